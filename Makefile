@@ -1,0 +1,53 @@
+# gosteady-sst-tx: the lane's build, benches and tests.
+#   make test     set up, build from source, run the tests and the whole sign-off (CI runs this)
+#   make lane     the transistor lane at typical: bits, errors, eye, energy and the eye plot
+#   make replica  the calibration search on transistors at typical
+SHELL := /bin/bash
+PY ?= python3.11
+VENV := .venv
+VPY := $(VENV)/bin/python
+CORNER ?= tt
+
+.PHONY: all venv build channels behavioural test pytest signoff lane replica clean
+
+all: build
+
+$(VPY): pyproject.toml
+	$(PY) -m venv $(VENV)
+	$(VPY) -m pip install --quiet --upgrade pip
+	$(VPY) -m pip install --quiet numpy scipy scikit-rf matplotlib pytest cocotb
+	touch $(VPY)
+
+venv: $(VPY)
+
+# Everything built from source: the channel netlists are regenerated from their fit and compared
+# with the committed ones; the behavioural bring-up models likewise.
+build: venv channels behavioural
+
+channels: venv
+	$(VPY) benches/channels/fit.py --check
+
+behavioural: venv
+	$(VPY) benches/behavioural/make_behavioural.py --check
+
+pytest: venv
+	$(VPY) -m pytest
+
+# The project's sign-off: signoff run, whole, on each configuration in signoff/.
+signoff: venv
+	signoff lock
+	@set -o pipefail; status=0; for cfg in signoff/*.toml; do \
+	  case $$cfg in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$cfg"; signoff run $$cfg || status=1; \
+	done; echo "== signoff/pending (open items)"; cat signoff/pending; exit $$status
+
+test: build pytest signoff
+
+lane: venv
+	LANE_PLOT=$(CURDIR)/docs/plots/eye_long_tt.png signoff sim signoff/tx.toml lane --corner $(CORNER)
+
+replica: venv
+	signoff sim signoff/tx.toml replica --corner $(CORNER)
+
+clean:
+	rm -rf build

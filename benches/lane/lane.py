@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+"""Bench `lane`: the whole transistor lane at one corner.
+
+First half (block simulations through $SIGNOFF_HEADER and $SIGNOFF_NETLIST): the calibration
+search on the transistor replica at this corner gives the pull-up and pull-down codes. Until the
+logic and the model exist, this search stands in for the logic's state machine (the README says so).
+
+Second half: the lane deck. PRBS7 as 16-bit words at 187.5 MHz, launched on the lane's own ld by
+kit standard-cell flops (sky130_fd_sc_hd__dfxtp_1, real source impedance and edges), four 750 MHz
+phases through sky130_fd_sc_hd__clkinv_4, static codes through sky130_fd_sc_hd__inv_1; the
+long channel with the long preset; a 100 ohm far-end termination. The tx_ cells have their own
+supply, vlane, whose current gives the energy per bit; the standard cells run from vbench.
+
+Prints bits_compared, bit_errors, eye_height_mv, eye_width_ui and energy_pj_per_bit as rows.md
+defines them, and lines of information that hold no '=' sign.
+"""
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from txlane import measure, prbs, presets, spice, wave  # noqa: E402
+
+UI = 1 / 3e9
+T_CK = 4 * UI            # 750 MHz phases
+T_WORD = 16 * UI         # 187.5 MHz words
+T0 = 1.0e-9              # first rising edge of phase 0 at the clock buffer's input
+EDGE = 40e-12            # bench source edges
+SKIP_WORDS = 3           # words left out while the pipeline and the channel settle
+WORDS = 22               # words sent: 352 bits, of which about 290 are compared
+REXT_OHM = 400.0         # the external precision resistor (four replica legs of 1600 ohm)
+BEHAVIOURAL = ROOT / "benches" / "behavioural"
+CELLS = ["tx_clkbuf", "tx_div4", "tx_mux16to4", "tx_mux4to1", "tx_predrv", "tx_sst_half", "tx_replica"]
+
+
+def calibration_codes(corner, behavioural):
+    """The codes that the transistor calibration search finds at this corner (first half)."""
+    if "tx_replica" in behavioural:
+        return {"pu_code": 15, "pd_code": 15, "source": "fixed (behavioural replica)"}
+    sys.path.insert(0, str(ROOT / "benches" / "replica"))
+    import replica  # the replica bench's search, run here again: benches share no results
+
+    found = replica.calibrate(corner.header, corner.netlist, corner.folder / "calibration", corner.vdd)
+    return {"pu_code": found["pu_code"], "pd_code": found["pd_code"], "source": "transistor search at this corner"}
+
+
+def bits_of(code, width=5):
+    return [(code >> i) & 1 for i in range(width)]
+
+
+def pwl(levels, t_change, vdd):
+    """A PWL of logic levels, each held from its change time, with EDGE-long ramps."""
+    points = [(0.0, levels[0] * vdd)]
+    for level, t in zip(levels[1:], t_change[1:]):
+        points += [(t, points[-1][1]), (t + EDGE, level * vdd)]
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
+
+
+def lane_deck(corner, codes, post, words, behavioural):
+    """The text of the lane deck and the bits in the order they are sent."""
+    vdd = corner.vdd
+    lines = [f"* lane: the transistor lane at corner {corner.name}", f".include {corner.header}"]
+    # Behavioural stand-ins come first: ngspice keeps the first definition of a subcircuit.
+    lines += [f".include {BEHAVIOURAL / (cell + '.spice')}" for cell in behavioural]
+    lines += [f".include {corner.netlist}", f".include {ROOT / 'circuits' / 'tx_lane.spice'}",
+              f".include {ROOT / 'benches' / 'channels' / 'long.spice'}",
+              f".include {ROOT / 'benches' / 'channels' / 'term.spice'}",
+              "vlane vdd 0 {vdd}", "vbench vddb 0 {vdd}"]
+    # Four phases: phase k rises at T0 + k UI at the clock buffer's input. The kit inverter
+    # inverts, so its source falls then.
+    for k, name in enumerate(["ph0", "ph90", "ph180", "ph270"]):
+        t_fall = T0 + k * UI
+        lines += [f"v{name} s{name} 0 pulse({{vdd}} 0 {t_fall:.6e} {EDGE:.1e} {EDGE:.1e} "
+                  f"{T_CK / 2 - EDGE:.6e} {T_CK:.6e})",
+                  f"xi{name} s{name} 0 0 vddb vddb {name} sky130_fd_sc_hd__clkinv_4"]
+    # Data: bit j of word n is sent bit 16 n + j. The bench flops capture on the lane's ld; their
+    # D inputs change half a ck period away from any ck edge, so any phase of the divider works.
+    bits = prbs.prbs7(16 * words)
+    t_change = [T0 + T_CK / 2 + n * T_WORD for n in range(words)]
+    for j in range(16):
+        levels = [int(bits[16 * n + j]) for n in range(words)]
+        lines += [f"vdd{j} dd{j} 0 {pwl(levels, t_change, vdd)}",
+                  f"xfd{j} ld dd{j} 0 0 vddb vddb d{j} sky130_fd_sc_hd__dfxtp_1"]
+    # Static codes through kit inverters (the source holds the complement).
+    static = {f"pu{i}": b for i, b in enumerate(bits_of(codes["pu_code"]))}
+    static |= {f"pd{i}": b for i, b in enumerate(bits_of(codes["pd_code"]))}
+    static |= {f"post{i}": int(i < post) for i in range(32)}
+    static |= {"en": 1, "cal_pd": 0}
+    for net, level in static.items():
+        lines += [f"vs_{net} ns_{net} 0 {0.0 if level else vdd}",
+                  f"xs_{net} ns_{net} 0 0 vddb vddb {net} sky130_fd_sc_hd__inv_1"]
+    # The comparator keeps clocking during data (the drift watchdog), at 23.4 MHz.
+    lines += ["vcmp scmp 0 pulse({vdd} 0 2n 40p 40p 21.293n 42.667n)",
+              "xicmp scmp 0 0 vddb vddb cmp_clk sky130_fd_sc_hd__inv_2"]
+    ports = (" ".join(f"d{i}" for i in range(16)) + " ph0 ph90 ph180 ph270 " +
+             " ".join(f"pu{i}" for i in range(5)) + " " + " ".join(f"pd{i}" for i in range(5)) + " " +
+             " ".join(f"post{i}" for i in range(32)) + " en cal_pd cmp_clk rext cmp_out ld txp txn vdd 0")
+    tstop = T0 + (words + 1) * T_WORD + 4e-9
+    lines += [f"xlane {ports} tx_lane", f"rext rext 0 {REXT_OHM}",
+              "xch txp txn rxp rxn chan_long", "xterm rxp rxn chan_term",
+              f".tran 1p {tstop:.6e} 0 5p",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15", "run",
+              "wrdata lane.dat v(rxp) v(rxn) v(txp) v(txn) i(vlane)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", bits, tstop
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--behavioural", default="", help="comma-separated cells to replace by "
+                        "bench-only behavioural models (bring-up only; never in a signed-off run)")
+    parser.add_argument("--plot", default=os.environ.get("LANE_PLOT"),
+                        help="write the far-end eye plot here (make lane sets LANE_PLOT)")
+    parser.add_argument("--words", type=int, default=WORDS)
+    args = parser.parse_args(argv)
+    behavioural = [c for c in args.behavioural.split(",") if c]
+    unknown = sorted(set(behavioural) - set(CELLS))
+    if unknown:
+        raise spice.BenchError(f"unknown cell(s) for --behavioural: {', '.join(unknown)}")
+    corner = spice.corner_from_env()
+
+    codes = calibration_codes(corner, behavioural)
+    post = presets.LONG_POST
+    deck, bits, tstop = lane_deck(corner, codes, post, args.words, behavioural)
+    path = corner.folder / "lane.sp"
+    path.write_text(deck)
+    spice.run(path, corner.folder)
+    table = wave.read_table(corner.folder / "lane.dat", ["v(rxp)", "v(rxn)", "i(vlane)"], t_stop=tstop)
+    t = table["time"]
+    vdiff = table["v(rxp)"] - table["v(rxn)"]
+    skip = SKIP_WORDS * 16
+    # Bit k leaves the bench flops one word after its word's D change (captured on ld).
+    result = measure.compare_bits(t, vdiff, bits, t_first=T0 + T_WORD, ui=UI, skip_bits=skip)
+    t_a = T0 + T_WORD + (skip + result.latency_ui) * UI
+    t_b = t_a + result.bits_compared * UI
+    energy = measure.energy_pj_per_bit(t, table["i(vlane)"], corner.vdd, t_a, t_b, bitrate=3e9,
+                                       convention="ngspice_branch")
+    summary = {"corner": corner.name, "codes": codes, "post": post, "skipped_bits": skip,
+               "latency_ui": result.latency_ui, "best_phase_ui": result.best_phase_ui,
+               "behavioural": behavioural, "bits_compared": result.bits_compared,
+               "bit_errors": result.bit_errors, "eye_height_mv": result.eye_height_mv,
+               "eye_width_ui": result.eye_width_ui, "energy_pj_per_bit": energy}
+    (corner.folder / "lane_result.json").write_text(json.dumps(summary, indent=1))
+    print(f"lane: corner {corner.name}; codes pu {codes['pu_code']} pd {codes['pd_code']} "
+          f"({codes['source']}); post setting {post} of 32; {skip} bits skipped while settling; "
+          f"latency {result.latency_ui} UI")
+    if behavioural:
+        print("lane: BEHAVIOURAL stand-ins for " + ", ".join(behavioural) + " (bring-up only)")
+    print(f"bits_compared = {result.bits_compared}")
+    print(f"bit_errors = {result.bit_errors}")
+    print(f"eye_height_mv = {result.eye_height_mv:.2f}")
+    print(f"eye_width_ui = {result.eye_width_ui:.4f}")
+    print(f"energy_pj_per_bit = {energy:.3f}")
+    if args.plot:
+        from txlane import plots
+        plots.eye(t, vdiff, bits, result, T0 + T_WORD, UI, skip, args.plot,
+                  title=f"far-end eye, long channel, post {post}/32, corner {corner.name}, "
+                        f"{result.bits_compared} bits (transistor lane, schematic)")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.BenchError, wave.WaveformError, ValueError) as error:
+        print(f"lane: FAILED: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,41 @@
+* tx_lane: the lane top. It only wires the seven cells of the lane; it holds no device.
+* Included by the benches (it is not a listed cell); the cells come from the sign-off netlist.
+*
+*   ph0..ph270 (four 750 MHz bench phases) -> tx_clkbuf x4 -> c0..c270 (y) and c0b..c270b (yb)
+*   c0/c0b -> tx_div4 -> ld/ldb (187.5 MHz load clock; ld is also a port, for the logic)
+*   d0..d15 -> tx_mux16to4 (ld, ck = c0, ckb = c0b) -> m0..m3 (main) and p0..p3 (post)
+*   m0..m3 -> tx_mux4to1 (main) -> tx_predrv -> mainy/mainyb
+*   p0..p3 -> tx_mux4to1 (post) -> tx_predrv -> posty/postyb
+*   p half: m = mainy,  p = postyb -> txp      n half: m = mainyb, p = posty -> txn
+*   tx_replica: replica legs into the external resistor at rext, comparator -> cmp_out
+* The yb outputs of the two 4:1 muxes are not used (the predriver makes both polarities).
+.subckt tx_lane d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ ph0 ph90 ph180 ph270
++ pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4
++ post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11 post12 post13
++ post14 post15 post16 post17 post18 post19 post20 post21 post22 post23 post24 post25 post26
++ post27 post28 post29 post30 post31
++ en cal_pd cmp_clk rext cmp_out ld txp txn vdd vss
+xcb0 ph0 c0 c0b vdd vss tx_clkbuf
+xcb90 ph90 c90 c90b vdd vss tx_clkbuf
+xcb180 ph180 c180 c180b vdd vss tx_clkbuf
+xcb270 ph270 c270 c270b vdd vss tx_clkbuf
+xdiv c0 c0b ld ldb vdd vss tx_div4
+xmux16 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ ld ldb c0 c0b m0 m1 m2 m3 p0 p1 p2 p3 vdd vss tx_mux16to4
+xmuxm m0 m1 m2 m3 c0 c90 c180 c270 ms ms_b vdd vss tx_mux4to1
+xmuxp p0 p1 p2 p3 c0 c90 c180 c270 ps ps_b vdd vss tx_mux4to1
+xpdm ms mainy mainyb vdd vss tx_predrv
+xpdp ps posty postyb vdd vss tx_predrv
+xhp mainy postyb pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4
++ post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11 post12 post13
++ post14 post15 post16 post17 post18 post19 post20 post21 post22 post23 post24 post25 post26
++ post27 post28 post29 post30 post31
++ en txp vdd vss tx_sst_half
+xhn mainyb posty pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4
++ post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11 post12 post13
++ post14 post15 post16 post17 post18 post19 post20 post21 post22 post23 post24 post25 post26
++ post27 post28 post29 post30 post31
++ en txn vdd vss tx_sst_half
+xrep pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 cal_pd cmp_clk rext cmp_out en vdd vss tx_replica
+.ends tx_lane

@@ -1,0 +1,69 @@
+"""Running ngspice from a command bench, and the sign-off tool's environment.
+
+A command bench gets its models and cells from the sign-off tool: $SIGNOFF_HEADER (models, .temp,
+.param vdd, the mismatch seed) and $SIGNOFF_NETLIST (the cells' subcircuits), and works in
+$SIGNOFF_DIR. Every failure here raises BenchError, so that the bench exits non-zero.
+"""
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or an input that is missing: the bench must exit non-zero."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    header: Path
+    netlist: Path
+    folder: Path
+    name: str
+    vdd: float
+    temp: float
+
+
+def corner_from_env(env=os.environ):
+    """The corner that the sign-off tool set up; raises BenchError naming what is missing."""
+    missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+                           "SIGNOFF_VDD", "SIGNOFF_TEMP") if not env.get(k)]
+    if missing:
+        raise BenchError("not run by the sign-off tool: " + ", ".join(missing) + " unset")
+    header, netlist, folder = Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), Path(env["SIGNOFF_DIR"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist")
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        vdd, temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
+    except ValueError as error:
+        raise BenchError(f"corner supply or temperature is not a number: {error}") from None
+    return Corner(header, netlist, folder, env["SIGNOFF_CORNER"], vdd, temp)
+
+
+# ngspice reports most failures on lines like these, sometimes with exit code 0.
+_FATAL = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|doanalyses: |timestep too small|"
+                    r"unknown subckt|could not find|no such|cannot open", re.IGNORECASE | re.MULTILINE)
+
+
+def run(deck, folder, log_name=None, timeout_s=None):
+    """Run `ngspice -b deck` in folder; return the log text. Raises BenchError on any failure."""
+    deck, folder = Path(deck), Path(folder)
+    log = folder / (log_name or deck.with_suffix(".log").name)
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout_s)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice timed out on {deck}") from None
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} on {deck}; see {log}")
+    bad = _FATAL.search(text)
+    if bad:
+        raise BenchError(f"ngspice reported '{bad.group(0).strip()}' on {deck}; see {log}")
+    return text

@@ -1,0 +1,119 @@
+"""Reading ngspice transient tables written by `wrdata`.
+
+The benches write their waveforms from a .control block with
+
+    set wr_singlescale
+    set wr_vecnames
+    set numdgt=15
+    wrdata FILE v(a) v(b) ...
+
+which gives one header line of vector names, the first being the scale (`time`), then one row per
+time point: the time, then one column per vector, separated by spaces, each line ending in a
+newline. (`numdgt=15` is advised: with ngspice's default of 9 digits, time points closer than a
+part in 1e8 would print as equal and the reader would refuse them as not increasing.)
+"""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+# A decimal number as ngspice prints it: no nan, no inf, no underscores, no hex.
+_NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+
+# A run is truncated when its last time falls short of the requested stop time by more than this
+# fraction of the stop time.
+T_STOP_TOLERANCE = 1e-3
+
+
+class WaveformError(ValueError):
+    """A waveform file that is missing, truncated, garbled or lacks what was asked of it."""
+
+
+def read_table(path, names, t_stop=None):
+    """Read an ngspice `wrdata` table (wr_singlescale, wr_vecnames) into arrays.
+
+    Definition: the file is a header line of vector names, the first of which is the scale `time`,
+    followed by rows of numbers, one field per header name; every line ends in a newline. The result
+    maps 'time' and each requested name to a numpy array of its column.
+
+    names: the vectors wanted, spelt as in the header. SPICE names are case-insensitive (ngspice
+    writes the name as the deck spelt it), so they are matched ignoring case; the result uses the
+    requested spelling.
+    t_stop: the stop time the run asked for, in seconds, or None. When given, a last time more than
+    0.1 % of t_stop short of it means the run stopped early, and the file is refused.
+
+    Raises WaveformError on: a missing or empty file; a scale other than time; a header name given
+    twice; a requested name missing from the header; a row with the wrong number of fields,
+    including a last line cut short (it lacks its newline); a field that is not a finite decimal
+    number; time not strictly increasing; fewer than two rows; a run short of t_stop.
+    Nothing is defaulted.
+    """
+    if isinstance(names, str):
+        raise TypeError("names must be a list of vector names, not one string")
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform file")
+    text = path.read_text(encoding="ascii", errors="replace")
+    if not text.strip():
+        raise WaveformError(f"{path}: empty waveform file")
+    if not text.endswith("\n"):
+        raise WaveformError(f"{path}: last line has no end of line: the file is truncated")
+
+    lines = text[:-1].split("\n")
+    header = lines[0].split()
+    rows = lines[1:]
+    _check_header(path, header, names)
+
+    fields = []
+    for line_no, line in enumerate(rows, start=2):
+        row = line.split()
+        if len(row) != len(header):
+            raise WaveformError(
+                f"{path}:{line_no}: {len(row)} fields where the header names {len(header)}")
+        for field in row:
+            if not _NUMBER.fullmatch(field):
+                raise WaveformError(f"{path}:{line_no}: field {field!r} is not a finite number")
+        fields.append(row)
+    if len(fields) < 2:
+        raise WaveformError(f"{path}: {len(fields)} data rows, at least 2 are needed")
+
+    table = np.array(fields, dtype=float)
+    if not np.all(np.isfinite(table)):
+        raise WaveformError(f"{path}: a field overflows to infinity")
+    time = table[:, 0]
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        bad = int(np.argmax(steps <= 0)) + 3  # line number of the second of the two rows
+        raise WaveformError(f"{path}:{bad}: time does not increase strictly")
+    if t_stop is not None:
+        if not t_stop > 0:
+            raise WaveformError(f"{path}: t_stop must be positive, got {t_stop!r}")
+        if time[-1] < t_stop * (1.0 - T_STOP_TOLERANCE):
+            raise WaveformError(
+                f"{path}: the run ends at {time[-1]:.6g} s, short of t_stop {t_stop:.6g} s: "
+                "the simulation stopped early")
+
+    column = {name.lower(): index for index, name in enumerate(header)}
+    result = {"time": time}
+    for name in names:
+        result[name] = table[:, column[name.lower()]]
+    return result
+
+
+def _check_header(path, header, names):
+    """Raise WaveformError unless the header starts with time, is unique, and has every name."""
+    if not header:
+        raise WaveformError(f"{path}: the first line holds no vector names")
+    lowered = [name.lower() for name in header]
+    for name in lowered:
+        if _NUMBER.fullmatch(name):
+            raise WaveformError(f"{path}: the header holds a number {name!r}: "
+                                "was the file written without wr_vecnames?")
+    if lowered[0] != "time":
+        raise WaveformError(f"{path}: the scale is {header[0]!r}, not time")
+    if len(set(lowered)) != len(lowered):
+        raise WaveformError(f"{path}: the header names a vector twice: {header}")
+    missing = [name for name in names if name.lower() not in lowered]
+    if missing:
+        raise WaveformError(f"{path}: no column {missing} in the header {header}")

@@ -1,0 +1,25 @@
+# Waveform reader test inputs
+
+Written by this project for tests/test_wave.py.
+
+- `rc_divider.cir`: a tiny ngspice deck (1 V step into a 1 kohm / 1 kohm divider with 1 pF on the
+  mid node) that writes its waveform with `set wr_singlescale`, `set wr_vecnames`, `set numdgt=15`
+  and `wrdata rc_divider.txt v(a) v(b)`.
+- `rc_divider.txt`: the good case, the unedited output of `ngspice -b rc_divider.cir` (ngspice-45),
+  66 rows from 0 to 2 ns.
+
+The bad cases were cut or edited by hand from rows of `rc_divider.txt`; each must make the reader
+raise WaveformError:
+
+| file | fault |
+|---|---|
+| `empty.txt` | no bytes |
+| `no_header.txt` | rows only, as written without `wr_vecnames` |
+| `one_row.txt` | the header and a single row |
+| `truncated_line.txt` | the last row stops after two of its three fields, with no end of line |
+| `truncated_number.txt` | the last row stops inside its third number, with no end of line |
+| `short_row.txt` | a row in the middle lacks its third field |
+| `garbled.txt` | a field with a stray character (`4.5559952#7734465e-02`) |
+| `garbled_nan.txt` | a field `nan` |
+| `time_backwards.txt` | two rows swapped, so time steps back |
+| `time_repeated.txt` | a row with the time of the row before it |
