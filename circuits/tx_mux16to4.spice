@@ -1,0 +1,204 @@
+* tx_mux16to4: CMOS 16:4 latch mux of the quarter-rate SST transmitter lane (SKY130, 1.8 V).
+*
+* Ports: d0 .. d15  word from the logic (launched on the rising ld edge, stable one ck period
+*                   before the load edge)
+*        ld ldb     187.5 MHz load clock from tx_div4 and its complement
+*        ck ckb     750 MHz phase 0 (tx_clkbuf 0 y) and its complement (yb)
+*        m0 .. m3   the four 750 Mb/s main streams (bit 4k+i on mi in the k-th ck cycle after the load)
+*        p0 .. p3   the post streams: p0 = m3, p1 = m0, p2 = m1, p3 = m2, separately buffered
+*
+* Topology
+*  - Load pulse: ldd = ld through one ck-clocked flop (clocked by ck/ckb directly);
+*    lpre = NOR(ldb, ldd) = ld AND NOT ldd, high for exactly one ck period, across the first
+*    rising ck edge after ld rises. selb = NOT lpre, sel = NOT selb select the word.
+*  - Per stream i (0..3) a 4-stage shift register R0..R3 (nets r0_i .. r3_i), clocked on ck
+*    through the local clock buffer (ckl = NOT ckb, cklb = NOT ck, one inverter after the pins):
+*    R_k (k = 0..2) takes d(4k+i) when sel = 1, else R_(k+1) (transmission-gate 2:1 mux);
+*    R3 takes d(12+i) on every edge (no mux: what it holds between loads is shifted out only after
+*    the next load has overwritten R0..R2).
+*  - Retiming (flops clocked by the ck/ckb pins directly, not the local buffer):
+*      m0: flop on ckb of r0_0           -> m0 changes just after ckb rises
+*      m1: flop on ck  of r0_1           -> m1 changes just after ck rises
+*      m2: flop on ck  of r0_2           -> m2 changes just after ck rises
+*      m3: flop on ckb of (flop on ck (local clock) of r0_3) -> m3 changes just after ckb rises
+*    Each retiming flop has two output inverters from its slave node: one drives mi, the other
+*    the post copy (p1 from the m0 flop, p2 from m1, p3 from m2, p0 from m3).
+*  - Timing (t_L = load edge, T = 1.333 ns, UI = T/4): in the cycle starting at t_L + (k+1) T,
+*    windows 0,1,2,3 of tx_mux4to1 see d(4k+0), d(4k+1), d(4k+2), d(4k+3) on m0..m3; the first
+*    window carrying d0 starts at t_L + T (4 UI after the load edge).
+*  - Flops: static transmission-gate master-slave, positive edge, clocked-TG feedback (no ratioed
+*    fights), both clock phases taken from outside (no local inverters in the flop).
+*
+* Sizes (all L = 0.15 um; junctions ad=as=W*0.29, pd=ps=2*(W+0.29))
+*  - Register flop tx_mux16to4_dff: every device 0.42 um (pMOS of forward inverters 0.84 um).
+*    Its clock-to-q only has to fit in one ck period (1.333 ns) less the mux and setup.
+*  - Retiming flop tx_mux16to4_dffr: master inverter 3.0/6.0 um and slave TG 2.0 (n) / 4.0 (p) um
+*    charge the slave node s1, which carries the two output inverters 3.0/6.0 um; each output
+*    drives ~28 fF (the 20 fF wire estimate placed here, the tx_mux4to1 NAND3 input ~5 fF, its own
+*    drain). The other latch devices are 0.42 um. Sized in a one-flop sweep (scratch deck, not kept) for
+*    clock-to-out under 200 ps at ss: 0.84/0.84/1.0 um gave ~200 ps at tt.
+*    THE LIMITING SIZE: the retiming flop's slave TG (2.0/4.0 um) and output inverters (3.0/6.0 um):
+*    they set the clock-to-out of m/p, the only critical delay of the block, and the slave TG is
+*    most of the ck/ckb pin load.
+*  - Local clock inverters 2.0/4.0 um for 17 register flops (~29 um of TG gate) plus 20 fF of wire.
+*  - Load NOR 0.42 (n) / 1.26 (p, series); sel/selb inverters 0.84/1.68 um for 24 TG gates
+*    plus 15 fF of wire each.
+*
+* Wire loads (estimates, sky130_fd_pr__cap_mim_m3_1 to vss, ~0.15 fF/um of metal1/metal2):
+*    m0..m3, p0..p3: 20 fF each (route to tx_mux4to1, ~130 um, as design.md gives; the lane must
+*    not add it again);
+*    ckl, cklb: 20 fF each (local clock spine over 17 flops, ~130 um);
+*    sel, selb: 15 fF each (~100 um over 12 muxes); ck, ckb inside the block: 8 fF each (~50 um).
+*
+* Clock load per pin (ck or ckb, gates of four retiming flops, the ldd flop and one local clock
+* inverter, plus the 8 fF of wire): 32 fF at tt (charge per rising edge / vdd, benches/blocks/mux16).
+*
+* Devices: 464 MOSFETs, 14 MIM wire-load capacitors.
+* Simulated: benches/blocks/mux16 (mux16_bench.py) at tt, ss and ff: 10 PRBS7 words, every m/p
+* sampled in the middle of its two windows, clock-to-out, energy, clock load.
+* Not simulated: mismatch, layout parasitics beyond the wire estimates above, supply noise.
+
+.subckt tx_mux16to4 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ld ldb ck ckb
++ m0 m1 m2 m3 p0 p1 p2 p3 vdd vss
+
+* ---- local clock buffer for the register bank: ckl follows ck, cklb follows ckb
+XCKLn ckl ckb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCKLp ckl ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCKBn cklb ck vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCKBp cklb ck vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCWckl ckl vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCWcklb cklb vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCWck ck vss sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+XCWckb ckb vss sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+
+* ---- load pulse: lpre = NOR(ldb, ldd) = ld AND NOT ldd
+XLDD ld ldd ck ckb vdd vss tx_mux16to4_dff
+XNRn1 lpre ldb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNRn2 lpre ldd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNRp1 nrx ldb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNRp2 lpre ldd nrx vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XSBn selb lpre vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSBp selb lpre vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XSLn sel selb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSLp sel selb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XCWsel sel vss sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
+XCWselb selb vss sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
+
+* ---- shift registers: stream i, stage k; mux x<k>_<i> = sel ? d(4k+i) : r<k+1>_<i>
+* stream 0
+XMA00 x0_0 d0  sel selb vdd vss tx_mux16to4_tg
+XMB00 x0_0 r1_0 selb sel vdd vss tx_mux16to4_tg
+XR00 x0_0 r0_0 ckl cklb vdd vss tx_mux16to4_dff
+XMA10 x1_0 d4  sel selb vdd vss tx_mux16to4_tg
+XMB10 x1_0 r2_0 selb sel vdd vss tx_mux16to4_tg
+XR10 x1_0 r1_0 ckl cklb vdd vss tx_mux16to4_dff
+XMA20 x2_0 d8  sel selb vdd vss tx_mux16to4_tg
+XMB20 x2_0 r3_0 selb sel vdd vss tx_mux16to4_tg
+XR20 x2_0 r2_0 ckl cklb vdd vss tx_mux16to4_dff
+XR30 d12 r3_0 ckl cklb vdd vss tx_mux16to4_dff
+* stream 1
+XMA01 x0_1 d1  sel selb vdd vss tx_mux16to4_tg
+XMB01 x0_1 r1_1 selb sel vdd vss tx_mux16to4_tg
+XR01 x0_1 r0_1 ckl cklb vdd vss tx_mux16to4_dff
+XMA11 x1_1 d5  sel selb vdd vss tx_mux16to4_tg
+XMB11 x1_1 r2_1 selb sel vdd vss tx_mux16to4_tg
+XR11 x1_1 r1_1 ckl cklb vdd vss tx_mux16to4_dff
+XMA21 x2_1 d9  sel selb vdd vss tx_mux16to4_tg
+XMB21 x2_1 r3_1 selb sel vdd vss tx_mux16to4_tg
+XR21 x2_1 r2_1 ckl cklb vdd vss tx_mux16to4_dff
+XR31 d13 r3_1 ckl cklb vdd vss tx_mux16to4_dff
+* stream 2
+XMA02 x0_2 d2  sel selb vdd vss tx_mux16to4_tg
+XMB02 x0_2 r1_2 selb sel vdd vss tx_mux16to4_tg
+XR02 x0_2 r0_2 ckl cklb vdd vss tx_mux16to4_dff
+XMA12 x1_2 d6  sel selb vdd vss tx_mux16to4_tg
+XMB12 x1_2 r2_2 selb sel vdd vss tx_mux16to4_tg
+XR12 x1_2 r1_2 ckl cklb vdd vss tx_mux16to4_dff
+XMA22 x2_2 d10 sel selb vdd vss tx_mux16to4_tg
+XMB22 x2_2 r3_2 selb sel vdd vss tx_mux16to4_tg
+XR22 x2_2 r2_2 ckl cklb vdd vss tx_mux16to4_dff
+XR32 d14 r3_2 ckl cklb vdd vss tx_mux16to4_dff
+* stream 3
+XMA03 x0_3 d3  sel selb vdd vss tx_mux16to4_tg
+XMB03 x0_3 r1_3 selb sel vdd vss tx_mux16to4_tg
+XR03 x0_3 r0_3 ckl cklb vdd vss tx_mux16to4_dff
+XMA13 x1_3 d7  sel selb vdd vss tx_mux16to4_tg
+XMB13 x1_3 r2_3 selb sel vdd vss tx_mux16to4_tg
+XR13 x1_3 r1_3 ckl cklb vdd vss tx_mux16to4_dff
+XMA23 x2_3 d11 sel selb vdd vss tx_mux16to4_tg
+XMB23 x2_3 r3_3 selb sel vdd vss tx_mux16to4_tg
+XR23 x2_3 r2_3 ckl cklb vdd vss tx_mux16to4_dff
+XR33 d15 r3_3 ckl cklb vdd vss tx_mux16to4_dff
+
+* ---- retiming (clock pins direct); outputs: m first, then the post copy
+XRM0 r0_0 m0 p1 ckb ck vdd vss tx_mux16to4_dffr
+XRM1 r0_1 m1 p2 ck ckb vdd vss tx_mux16to4_dffr
+XRM2 r0_2 m2 p3 ck ckb vdd vss tx_mux16to4_dffr
+XR3D r0_3 r3d ckl cklb vdd vss tx_mux16to4_dff
+XRM3 r3d m3 p0 ckb ck vdd vss tx_mux16to4_dffr
+
+* ---- output wire loads (route to tx_mux4to1, 20 fF each)
+XCWm0 m0 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCWm1 m1 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCWm2 m2 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCWm3 m3 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCWp0 p0 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCWp1 p1 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCWp2 p2 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCWp3 p3 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+.ends tx_mux16to4
+
+* Transmission gate a <-> b, on when en = 1 (enb = NOT en); 0.42/0.42 um
+.subckt tx_mux16to4_tg b a en enb vdd vss
+XTn a en b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTp a enb b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends tx_mux16to4_tg
+
+* Register flop: static TG master-slave, captures d on the rising edge of clk (clkb = NOT clk).
+* Master (m1 = d, m2 = NOT d) transparent while clk = 0, slave (s1 = NOT d, s2 = d) while clk = 1;
+* each latch holds through a feedback inverter and a clocked TG. q = NOT s1 (output inverter).
+.subckt tx_mux16to4_dff d q clk clkb vdd vss
+XTIn d clkb m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTIp d clk m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIn m2 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIp m2 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMFn mf m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFp mf m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTMn mf clk m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTMp mf clkb m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTSn m2 clk s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTSp m2 clkb s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSIn s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSIp s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSFn sf s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSFp sf s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTFn sf clkb s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTFp sf clk s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQn q s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQp q s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends tx_mux16to4_dff
+
+* Retiming flop: the same latch pair, faster master inverter and slave TG, and two output
+* inverters from the slave node s1: m = NOT s1 = captured d, p = the same bit, buffered apart.
+.subckt tx_mux16to4_dffr d m p clk clkb vdd vss
+XTIn d clkb m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTIp d clk m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIn m2 m1 vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMIp m2 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMFn mf m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFp mf m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTMn mf clk m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTMp mf clkb m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTSn m2 clk s1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTSp m2 clkb s1 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSIn s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSIp s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSFn sf s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSFp sf s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTFn sf clkb s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTFp sf clk s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOMn m s1 vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XOMp m s1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XOPn p s1 vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XOPp p s1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends tx_mux16to4_dffr

@@ -1,0 +1,218 @@
+* tx_replica: impedance calibration replica, half-supply reference and comparator.
+*
+* Ports: pu0..pu4 pd0..pd4 (trim codes, pu4/pd4 the MSB, larger = stronger), cal_pd (0: pull-up
+* search against rext, 1: pull-down search), cmp_clk (rising edge evaluates), rext (pin of the
+* external precision resistor, 1600/4 = 400 ohm to vss on the board), cmp_out (1 when the selected
+* level is above vdd/2, held by a latch through the rest of the cmp_clk period), en, vdd, vss.
+*
+* Topology
+* - Trim decode as in tx_sst_half: PMOS trim gate k = NAND(pu_k, en), NMOS trim gate k =
+*   AND(pd_k, en), PMOS base gate = NOT en, NMOS base gate = en. en = 0 turns off every leg and the
+*   divider (no static current; the StrongARM draws none while cmp_clk is low).
+* - tx_replica_leg is a copy of tx_sst_half_leg (see the note at the subcircuit). 4 legs with
+*   m = p = 1, post = 0 (pull-up conducting) drive rext: 4 x 1600 ohm against the 400 ohm resistor
+*   puts rext at vdd/2 when one leg is 1600 ohm (32 legs = 50 ohm).
+* - Pull-down pair: 4 pull-up legs (pu code) over 4 pull-down legs (pd code, m = p = 0) meeting at
+*   pdn, which is at vdd/2 when the pull-down matches the calibrated pull-up.
+* - Divider: 4 + 4 res_high_po_5p73 segments (l = 87.5 um, about 5.1 kohm each; 20.4 kohm per arm),
+*   switched by a PMOS at vdd and an NMOS at vss, 1.9 pF MIM bypass at ref.
+* - Select: static transmission gates, cal_pd = 0 passes rext, 1 passes pdn to inp. The reference
+*   reaches inn through an always-on copy of the same gate, and inp and inn each carry a 1 pF MIM
+*   hold capacitor, so that the StrongARM's kickback is common-mode.
+* - StrongARM (tx_replica_sa): clocked tail, NMOS input pair, cross-coupled latch, four reset PMOS;
+*   no offset trim. Each output drives two inverters in series (the first one's input load does not
+*   depend on the latch state, so the previous decision does not bias the next one), then a NAND SR
+*   latch; cmp_out = q through an inverter (a matching dummy inverter on the other side).
+*
+* Sizes and why
+* - Input pair 4 x (4 um / 0.5 um) per side: area for offset; the offset sets part of the
+*   impedance error (about 4 dv / vdd at the trip point). THIS IS THE SIZE THAT LIMITS THE BLOCK:
+*   the untrimmed offset (sigma about 4 mV, 20 mismatch samples, see below) is the largest random
+*   term after the replica-to-driver mismatch.
+* - Latch NMOS/PMOS 2 um / 0.3 um, reset PMOS 1 um, tail 2 x 4 um: resolve a 0.1 mV input in
+*   under 0.6 ns at tt (slower corners below).
+* - Divider arms 20.4 kohm of 5.73 um wide poly (w x l = 2005 um2 per arm): res_high_po mismatch
+*   is 2.06 %/sqrt(w l) per body and 6.3 %/sqrt(w) per head, so the ratio's sigma is about 0.04 %;
+*   current 45 uA at tt (36 uA ss, 56 uA ff), under the 100 uA allowed.
+* - Divider switches PMOS 8 x 10 um, NMOS 2 x 8 um: their on-resistance (tens of ohm) is under
+*   0.5 % of an arm, and the two are balanced so that ref/vdd = 0.50009 (tt), 0.50018 (ss),
+*   0.50000 (ff) without mismatch.
+* - Select gates NMOS 4 um / PMOS 8 um: with the 1 pF hold capacitor the input settles in about
+*   1 ns after a code change (source 200 ohm at rext).
+* - Hold capacitors 1 pF (22 x 22 um MIM) against about 70 fF of input-pair gate: kickback about
+*   35 mV common-mode; bypass 1.9 pF (30 x 30 um) on the divider.
+* - Logic (decode, buffers, SR latch): near-minimum static CMOS, not critical.
+*
+* Wire loads: MIM capacitors estimated at 0.15 fF/um of metal and about 2 fF/um2 of MIM: rext and
+* pdn about 100 um each, each trim gate net and en net about 100 um along the twelve legs.
+*
+* What was simulated (ngspice, schematic, sky130 tt/ss/ff and tt mismatch samples): the
+* calibration search of benches/replica/replica.py with this cell and tx_sst_half in one deck; the
+* comparator alone (with the same hold capacitors and 600 ohm sources) on a slow ramp for its
+* offset and hysteresis; the divider alone for ratio and current. Not simulated: supply noise,
+* the lane's switching currents on vdd during a comparison, extracted layout.
+
+* tx_replica_leg: MUST MATCH tx_sst_half_leg in circuits/tx_sst_half.spice device for device
+* (same devices, sizes, junction areas and ports); copied from it, only the name differs.
+* Copied from the first-cut tx_sst_half.spice; copy it again whenever that leg changes.
+* The replica holds m = p (and post = 0), the same inputs that the replica bench gives the driver,
+* so the leg's data gate sees the same levels in both.
+.subckt tx_replica_leg m p post ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss
+* per-leg static inverter: postb = NOT post
+xipn postb post vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xipp postb post vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* AOI22: g = NOT(m.postb + p.post); pull-down stacks m-postb and p-post, pull-up (m|postb) over (p|post)
+xan1 g m na vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xan2 na postb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xan3 g p nb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xan4 nb post vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xap1 pa m vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xap2 pa post vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xap3 g p pa vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xap4 g postb pa vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* data inverter: o = NOT g (the selected input); sources on the trim nodes sp / sn
+xdp o g sp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xdn o g sn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* pull-up trim network sp-vdd: base (always on with en) and binary units 1,2,4,8,16
+xtpb sp ptb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16
+xtp0 sp pt0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtp1 sp pt1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
+xtp2 sp pt2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
+xtp3 sp pt3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8
+xtp4 sp pt4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16
+* pull-down trim network sn-vss: the same in NMOS
+xtnb sn ntb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=6 m=6
+xtn0 sn nt0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtn1 sn nt1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
+xtn2 sn nt2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
+xtn3 sn nt3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8
+xtn4 sn nt4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16
+* leg resistor o-pad (res_high_po, w = 1.41 um)
+xr o pad vss sky130_fd_pr__res_high_po_1p41 l=2.3
+.ends tx_replica_leg
+
+* Static CMOS helpers (trim decode, select, clock buffer, SR latch).
+.subckt tx_replica_inv a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+.ends tx_replica_inv
+.subckt tx_replica_inv4 a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends tx_replica_inv4
+.subckt tx_replica_nand2 a b y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna y a ns vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb ns b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends tx_replica_nand2
+
+* StrongARM comparator: ck high evaluates; outm falls when inp > inn. No offset trim.
+.subckt tx_replica_sa inp inn ck outm outp vdd vss
+xt tail ck vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xi1 x1 inp tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xi2 x2 inn tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn3 outm outp x1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn4 outp outm x2 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp5 outm outp vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp6 outp outm vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1 outm ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr2 outp ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr3 x1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr4 x2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends tx_replica_sa
+
+.subckt tx_replica pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 cal_pd cmp_clk rext cmp_out en vdd vss
+* Enable: enb drives the PMOS base gates and the divider's top switch, eni the NMOS base gates
+* and the divider's bottom switch. en = 0 turns every leg and the divider off.
+xen0 en enb vdd vss tx_replica_inv
+xen1 enb eni vdd vss tx_replica_inv
+* Trim decode as in the driver: PMOS trim gate k = NAND(pu_k, en), NMOS trim gate k = AND(pd_k, en).
+xpg0 pu0 en pg0 vdd vss tx_replica_nand2
+xpg1 pu1 en pg1 vdd vss tx_replica_nand2
+xpg2 pu2 en pg2 vdd vss tx_replica_nand2
+xpg3 pu3 en pg3 vdd vss tx_replica_nand2
+xpg4 pu4 en pg4 vdd vss tx_replica_nand2
+xna0 pd0 en na0 vdd vss tx_replica_nand2
+xna1 pd1 en na1 vdd vss tx_replica_nand2
+xna2 pd2 en na2 vdd vss tx_replica_nand2
+xna3 pd3 en na3 vdd vss tx_replica_nand2
+xna4 pd4 en na4 vdd vss tx_replica_nand2
+xng0 na0 ng0 vdd vss tx_replica_inv
+xng1 na1 ng1 vdd vss tx_replica_inv
+xng2 na2 ng2 vdd vss tx_replica_inv
+xng3 na3 ng3 vdd vss tx_replica_inv
+xng4 na4 ng4 vdd vss tx_replica_inv
+* Pull-up replica into rext: 4 legs, m = p = 1, post = 0 (the pull-up conducts).
+xlr0 vdd vdd vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 rext vdd vss tx_replica_leg
+xlr1 vdd vdd vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 rext vdd vss tx_replica_leg
+xlr2 vdd vdd vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 rext vdd vss tx_replica_leg
+xlr3 vdd vdd vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 rext vdd vss tx_replica_leg
+* Pull-down calibration pair: 4 pull-up legs (pu code) over 4 pull-down legs (pd code, m = p = 0) at pdn.
+* Unused inputs of each leg are tied to a rail; trim gates are wired exactly as in the driver.
+xlu0 vdd vdd vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 pdn vdd vss tx_replica_leg
+xlu1 vdd vdd vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 pdn vdd vss tx_replica_leg
+xlu2 vdd vdd vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 pdn vdd vss tx_replica_leg
+xlu3 vdd vdd vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 pdn vdd vss tx_replica_leg
+xld0 vss vss vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 pdn vdd vss tx_replica_leg
+xld1 vss vss vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 pdn vdd vss tx_replica_leg
+xld2 vss vss vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 pdn vdd vss tx_replica_leg
+xld3 vss vss vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 pdn vdd vss tx_replica_leg
+* Half-supply divider: 4 + 4 res_high_po_5p73 segments (l = 87.5 um each), switched off by en = 0.
+xdsp dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrt0 dtop dt1 vss sky130_fd_pr__res_high_po_5p73 l=87.5
+xrt1 dt1 dt2 vss sky130_fd_pr__res_high_po_5p73 l=87.5
+xrt2 dt2 dt3 vss sky130_fd_pr__res_high_po_5p73 l=87.5
+xrt3 dt3 ref vss sky130_fd_pr__res_high_po_5p73 l=87.5
+xrb0 ref db1 vss sky130_fd_pr__res_high_po_5p73 l=87.5
+xrb1 db1 db2 vss sky130_fd_pr__res_high_po_5p73 l=87.5
+xrb2 db2 db3 vss sky130_fd_pr__res_high_po_5p73 l=87.5
+xrb3 db3 dbot vss sky130_fd_pr__res_high_po_5p73 l=87.5
+xdsn dbot eni vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Level select: cal_pd = 0 passes rext, cal_pd = 1 passes pdn to the comparator input inp.
+xcs0 cal_pd calb vdd vss tx_replica_inv
+xcs1 calb cali vdd vss tx_replica_inv
+xtan inp calb rext vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtap inp cali rext vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtbn inp cali pdn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtbp inp calb pdn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The reference reaches inn through an always-on copy of the gate, so that both comparator inputs
+* see the same series resistance and the same hold capacitor during a decision (kickback is then
+* common-mode).
+xtrn inn vdd ref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrp inn vss ref vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xchp inp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xchn inn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Comparator clock buffer (cmp_clk rising edge evaluates).
+xck0 cmp_clk ckb vdd vss tx_replica_inv
+xck1 ckb cki vdd vss tx_replica_inv4
+xsa inp inn cki outm outp vdd vss tx_replica_sa
+* Each StrongARM output drives one small inverter (the same load in either latch state, so the
+* latch's state does not unbalance the next decision), a second inverter, then the NAND SR latch,
+* which holds the decision while the StrongARM resets; cmp_out = q.
+xb1m outm bm vdd vss tx_replica_inv
+xb1p outp bp vdd vss tx_replica_inv
+xb2m bm sm vdd vss tx_replica_inv
+xb2p bp sp vdd vss tx_replica_inv
+xsr0 sm qb q vdd vss tx_replica_nand2
+xsr1 sp q qb vdd vss tx_replica_nand2
+xob qb cmp_out vdd vss tx_replica_inv4
+xod q qd vdd vss tx_replica_inv4
+* Estimated wire loads (0.15 fF/um of metal; MIM at ~2 fF/um2): rext and pdn ~100 um each,
+* each trim gate net ~100 um along the twelve legs.
+xwrext rext vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xwpdn pdn vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xwpg0 pg0 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xwpg1 pg1 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xwpg2 pg2 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xwpg3 pg3 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xwpg4 pg4 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xwng0 ng0 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xwng1 ng1 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xwng2 ng2 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xwng3 ng3 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xwng4 ng4 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xwenb enb vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xweni eni vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+.ends tx_replica

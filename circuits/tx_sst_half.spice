@@ -1,0 +1,150 @@
+* tx_sst_half: one output of the SST driver, 32 identical res_high_po legs in parallel on pad.
+*
+* STATUS: first cut, sizes provisional (being tuned at tt/ss/ff); the leg's ports are final.
+*
+* Leg tx_sst_half_leg (private subcircuit, copied device for device by tx_replica):
+*   ports  m p post ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss
+*   m      main data input (from the predriver, shared by the 32 legs)
+*   p      post data input (from the other predriver, shared by the 32 legs)
+*   post   this leg's tap select: 0 = follow m, 1 = follow p (static)
+*   ptb    PMOS base trim gate, active low (NOT en, made once per half)
+*   pt0..4 PMOS binary trim gates, active low, weights 1,2,4,8,16 (NAND(pu_k, en))
+*   ntb    NMOS base trim gate, active high (en)
+*   nt0..4 NMOS binary trim gates, active high, weights 1,2,4,8,16 (AND(pd_k, en))
+*   pad    the leg's output, at the far end of the leg resistor
+*   vdd vss supplies (PMOS bodies vdd, NMOS bodies vss, resistor substrate vss)
+* Leg topology: postb = NOT post (static inverter); g = AOI22(m, postb, p, post) = NOT(selected);
+*   data inverter o = NOT g, its PMOS source on node sp, its NMOS source on node sn;
+*   sp-vdd: always-on base PMOS + binary PMOS 1,2,4,8,16 (units in parallel, m = weight);
+*   sn-vss: the same in NMOS; resistor res_high_po_1p41 from o to pad.
+
+.subckt tx_sst_half_leg m p post ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss
+* per-leg static inverter: postb = NOT post
+xipn postb post vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xipp postb post vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* AOI22: g = NOT(m.postb + p.post); pull-down stacks m-postb and p-post, pull-up (m|postb) in series with (p|post)
+xan1 g m na vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xan2 na postb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xan3 g p nb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xan4 nb post vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xap1 pa m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xap2 pa postb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xap3 g p pa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xap4 g post pa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* data inverter: o = NOT g (the selected input); sources on the trim nodes sp / sn
+xdp o g sp sp sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xdn o g sn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+* pull-up trim network sp-vdd: base (always on with en) and binary units 1,2,4,8,16
+xtpb sp ptb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.5 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 mult=8 m=8
+xtp0 sp pt0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2
+xtp1 sp pt1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2 mult=2 m=2
+xtp2 sp pt2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2 mult=4 m=4
+xtp3 sp pt3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2 mult=8 m=8
+xtp4 sp pt4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2 mult=16 m=16
+* pull-down trim network sn-vss: the same in NMOS
+xtnb sn ntb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=1.2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 mult=7 m=7
+xtn0 sn nt0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64
+xtn1 sn nt1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 mult=2 m=2
+xtn2 sn nt2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 mult=4 m=4
+xtn3 sn nt3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 mult=8 m=8
+xtn4 sn nt4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 mult=16 m=16
+* leg resistor o-pad (res_high_po, w = 1.41 um)
+xr o pad vss sky130_fd_pr__res_high_po_1p41 l=2.5
+.ends tx_sst_half_leg
+
+.subckt tx_sst_half m p pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4
++ post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11 post12 post13 post14 post15 post16 post17 post18 post19 post20 post21 post22 post23 post24 post25 post26 post27 post28 post29 post30 post31
++ en pad vdd vss
+* en buffer: enb = NOT en (PMOS base gate ptb), enbuf = en (NMOS base gate ntb)
+xien1n ptb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xien1p ptb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xien2n ntb ptb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xien2p ntb ptb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* PMOS trim gates pt_k = NAND(pu_k, en); NMOS trim gates nt_k = AND(pd_k, en) = NOT NAND
+xgpn0a pt0 pu0 gpx0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgpn0b gpx0 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgpp0a pt0 pu0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgpp0b pt0 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgnn0a ntx0 pd0 gnx0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgnn0b gnx0 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgnp0a ntx0 pd0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgnp0b ntx0 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgni0n nt0 ntx0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgni0p nt0 ntx0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xgpn1a pt1 pu1 gpx1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgpn1b gpx1 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgpp1a pt1 pu1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgpp1b pt1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgnn1a ntx1 pd1 gnx1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgnn1b gnx1 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgnp1a ntx1 pd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgnp1b ntx1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgni1n nt1 ntx1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgni1p nt1 ntx1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xgpn2a pt2 pu2 gpx2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgpn2b gpx2 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgpp2a pt2 pu2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgpp2b pt2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgnn2a ntx2 pd2 gnx2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgnn2b gnx2 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgnp2a ntx2 pd2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgnp2b ntx2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgni2n nt2 ntx2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgni2p nt2 ntx2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xgpn3a pt3 pu3 gpx3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgpn3b gpx3 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgpp3a pt3 pu3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgpp3b pt3 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgnn3a ntx3 pd3 gnx3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgnn3b gnx3 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgnp3a ntx3 pd3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgnp3b ntx3 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgni3n nt3 ntx3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgni3p nt3 ntx3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xgpn4a pt4 pu4 gpx4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgpn4b gpx4 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgpp4a pt4 pu4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgpp4b pt4 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgnn4a ntx4 pd4 gnx4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgnn4b gnx4 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgnp4a ntx4 pd4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgnp4b ntx4 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgni4n nt4 ntx4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgni4p nt4 ntx4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* wire load of the m and p columns along the 32 legs (about 200 um of metal2 at 0.15 fF/um = 30 fF each)
+xcwm m vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+xcwp p vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+* the 32 legs
+xleg0 m p post0 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg1 m p post1 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg2 m p post2 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg3 m p post3 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg4 m p post4 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg5 m p post5 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg6 m p post6 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg7 m p post7 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg8 m p post8 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg9 m p post9 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg10 m p post10 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg11 m p post11 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg12 m p post12 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg13 m p post13 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg14 m p post14 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg15 m p post15 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg16 m p post16 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg17 m p post17 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg18 m p post18 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg19 m p post19 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg20 m p post20 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg21 m p post21 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg22 m p post22 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg23 m p post23 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg24 m p post24 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg25 m p post25 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg26 m p post26 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg27 m p post27 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg28 m p post28 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg29 m p post29 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg30 m p post30 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg31 m p post31 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+.ends tx_sst_half

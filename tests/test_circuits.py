@@ -1,0 +1,118 @@
+"""The cells are kit devices only, with the ports of the block list, junction areas on every
+transistor, and a replica leg that is a copy of the driver's leg."""
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CIRCUITS = ROOT / "circuits"
+
+
+def _bus(name, n):
+    return [f"{name}{i}" for i in range(n)]
+
+
+# Ports in order, as the block list gives them (supplies last).
+PORTS = {
+    "tx_clkbuf": ["a", "y", "yb", "vdd", "vss"],
+    "tx_div4": ["ck", "ckb", "ld", "ldb", "vdd", "vss"],
+    "tx_mux16to4": _bus("d", 16) + ["ld", "ldb", "ck", "ckb"] + _bus("m", 4) + _bus("p", 4) + ["vdd", "vss"],
+    "tx_mux4to1": _bus("a", 4) + ["c0", "c90", "c180", "c270", "y", "yb", "vdd", "vss"],
+    "tx_predrv": ["a", "y", "yb", "vdd", "vss"],
+    "tx_sst_half": ["m", "p"] + _bus("pu", 5) + _bus("pd", 5) + _bus("post", 32) + ["en", "pad", "vdd", "vss"],
+    "tx_replica": _bus("pu", 5) + _bus("pd", 5) + ["cal_pd", "cmp_clk", "rext", "cmp_out", "en", "vdd", "vss"],
+}
+KIT = re.compile(r"^sky130_fd_pr__(nfet_01v8|pfet_01v8)(_lvt|_hvt)?$|^sky130_fd_pr__res_high_po(_\dp\d\d)?$|"
+                 r"^sky130_fd_pr__cap_mim_m3_[12]$")
+FET = re.compile(r"^sky130_fd_pr__[np]fet_01v8")
+
+
+def cards(path):
+    """Logical lines of a SPICE file (continuations joined, comments dropped), lower case."""
+    out = []
+    for raw in path.read_text().splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line.strip())
+    return [c.lower() for c in out]
+
+
+def subckts(path):
+    """name -> (ports, element cards) for every .subckt of a file."""
+    found, current = {}, None
+    for card in cards(path):
+        words = card.split()
+        if words[0] == ".subckt":
+            ports = [w for w in words[2:] if "=" not in w]
+            current = found.setdefault(words[1], (ports, []))
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            current[1].append(card)
+    return found
+
+
+@pytest.mark.parametrize("cell", sorted(PORTS))
+def test_cell_ports(cell):
+    path = CIRCUITS / f"{cell}.spice"
+    assert path.is_file(), f"{path} is missing"
+    defined = subckts(path)
+    assert cell in defined, f"{path} defines no .subckt {cell}"
+    assert defined[cell][0] == PORTS[cell]
+
+
+@pytest.mark.parametrize("cell", sorted(PORTS))
+def test_cell_is_kit_devices_only(cell):
+    """Inside a cell: instances of kit devices or of subcircuits of the same file, nothing else."""
+    path = CIRCUITS / f"{cell}.spice"
+    defined = subckts(path)
+    for name, (_, elements) in defined.items():
+        for card in elements:
+            words = card.split()
+            assert words[0].startswith("x"), f"{path}: {name}: '{card}' is not a kit device or a subcircuit"
+            model = [w for w in words[1:] if "=" not in w][-1]
+            assert KIT.match(model) or model in defined, f"{path}: {name}: unknown model {model}"
+            if FET.match(model):
+                keys = {w.split("=")[0] for w in words if "=" in w}
+                assert {"w", "l", "ad", "as", "pd", "ps"} <= keys, f"{path}: '{card}' lacks junction areas"
+
+
+def test_lane_top_only_wires():
+    """The lane top holds instances of the seven cells and nothing else."""
+    lane = subckts(CIRCUITS / "tx_lane.spice")["tx_lane"][1]
+    assert lane
+    for card in lane:
+        model = card.split()[-1]
+        assert model in PORTS, f"tx_lane: '{card}' is not a lane cell"
+    assert {card.split()[-1] for card in lane} == set(PORTS)
+
+
+def _devices(elements):
+    """Devices of a subcircuit as sorted (model, sizes) with instance and net names left out."""
+    out = []
+    for card in elements:
+        words = card.split()
+        model = [w for w in words[1:] if "=" not in w][-1]
+        sizes = tuple(sorted(w for w in words if "=" in w))
+        out.append((model, sizes))
+    return sorted(out)
+
+
+def test_replica_leg_is_a_copy_of_the_driver_leg():
+    """Every device of the replica leg stands in the driver's leg with the same sizes, and the
+    legs' resistors are the same (the replica may leave out the leg's tap select)."""
+    driver = subckts(CIRCUITS / "tx_sst_half.spice").get("tx_sst_half_leg")
+    replica = subckts(CIRCUITS / "tx_replica.spice").get("tx_replica_leg")
+    assert driver and replica, "both files must define their leg subcircuit"
+    drv, rep = _devices(driver[1]), _devices(replica[1])
+    spare = list(drv)
+    for device in rep:
+        assert device in spare, f"replica device {device} is not in the driver's leg"
+        spare.remove(device)
+    res = lambda devs: [d for d in devs if "res_high_po" in d[0]]  # noqa: E731
+    assert res(rep) == res(drv) and res(rep)
