@@ -8,7 +8,7 @@ VENV := .venv
 VPY := $(VENV)/bin/python
 CORNER ?= tt
 
-.PHONY: all venv build channels behavioural test pytest signoff lane replica clean
+.PHONY: all venv build channels behavioural test pytest signoff lane replica headers clean
 
 all: build
 
@@ -48,6 +48,10 @@ lane: venv
 
 replica: venv
 	signoff sim signoff/tx.toml replica --corner $(CORNER)
+
+# Design-time model headers for the block benches in benches/blocks (not used by sign-off).
+headers:
+	scripts/dev_headers.sh build/hdr
 
 clean:
 	rm -rf build

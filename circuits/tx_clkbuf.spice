@@ -17,7 +17,9 @@
 *     load on a (23 fF).
 *   XO1/XO2 (n 2 / p 5): stronger pairs align better under unequal loads but fight the outputs
 *     (slower edges, more short-circuit current).
-* Wire: the output wire is part of the 150 fF load placed by the bench; internal nets are local
+* Wire: each output carries its clock route, about 200 um of metal2 to the two tx_mux4to1 (and,
+*   on phase 0, to tx_mux16to4 and tx_div4) at about 0.15 fF/um: 30 fF of MIM on y and on yb.
+*   The block benches' 150 fF loads stand for this wire plus the gates. Internal nets are local
 *   (a few um) and carry no separate wire load.
 *
 * Simulated (schematic, ngspice, benches/blocks/clk_mux/clkbuf_bench.py, clkinv_4 source with
@@ -56,4 +58,7 @@ XXO1n yb y vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XXO1p yb y vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XXO2n y yb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XXO2p y yb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* estimated wire loads of the two clock routes (30 fF each)
+XCWy y vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+XCWyb yb vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 .ends tx_clkbuf

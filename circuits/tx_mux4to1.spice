@@ -1,3 +1,40 @@
+* tx_mux4to1: 4:1 mux of the quarter-rate lane on the four 750 MHz phases (SKY130, 1.8 V).
+* Two in the lane: main (a = m0..m3) and post (a = p0..p3). Ports: a0 a1 a2 a3 c0 c90 c180 c270
+* y yb vdd vss.
+*
+* Topology (static CMOS, 96 transistors)
+*  - Window i is c_i AND c_(i-90) (c0 with c270, c90 with c0, c180 with c90, c270 with c180):
+*    one UI, 1/4 of the clock period, in which stream a_i drives y. Input a_i must be stable
+*    through its window (tx_mux16to4 retimes each stream so that it is).
+*  - y path: NAND3 n_i = NAND(c_i, c_(i-90), a_i) per window, then y = NAND4(n0..n3) = a of the
+*    open window. The NAND4 pull-down is four series stacks in parallel, each with the inputs in
+*    another order, so that every n_i has one stack in which it is next to the output: the four
+*    windows then see the same pull-down delay and the hand-overs between windows are symmetric.
+*  - yb path: the same on the complements ab_i = NOT a_i (input inverters), at about a third of
+*    the size; yb is a port for a differential user and is left unloaded in the lane (the
+*    predriver makes both polarities). Its gates add the same load to every clock phase.
+*
+* Sizes and why (L = 0.15 um; junctions ad = as = 0.29 W, pd = ps = 2 (W + 0.29), nf = 2
+* fingers sharing the drain)
+*  - NAND3 NMOS 4.5 um (three in series), PMOS 4 um: each n_i drives one gate of each of the four
+*    NAND4 stacks (4 x 2 um NMOS + 6 um PMOS, about 25 fF with wire); the clock inputs come
+*    first in the stack so that the data input, which settles earliest, is at the bottom.
+*  - NAND4 NMOS 2 um per device (four in series, four stacks), PMOS 6 um (nf = 2) each: y drives
+*    the tx_predrv input (1 / 2 um, about 5 fF) and the local wire. THE LIMITING SIZE: the four
+*    series NMOS set y's falling edge and, with the NAND3, the clock-to-out of the block, which
+*    must stay well under one UI (333 ps) at ss.
+*  - Input inverters 0.42 / 1 um: they load only the yb path.
+*  - yb path NAND3 1.575 / 1.4 um, NAND4 0.7 / 2.1 um: a third of the y path (no load).
+*
+* Clock load: every phase drives two NAND3 stages of the y path and two of the yb path (the
+* window i uses c_i and c_(i+90) uses it again) in each of the two muxes: about 30 fF a phase
+* a mux. Wire: the block is compact (a few tens of um); the long clock routes are carried by
+* tx_clkbuf's outputs and the stream routes by tx_mux16to4's outputs, so no wire load is
+* placed here.
+*
+* Simulated: benches/blocks/clk_mux/clk_mux_bench.py (four kit clkinv_4 phase sources, four
+* tx_clkbuf, this mux and a second one as clock load, PRBS7 on a0..a3 through kit inverters) and
+* the whole lane (benches/lane). Not simulated: mismatch, supply noise, extracted layout.
 .subckt tx_mux4to1 a0 a1 a2 a3 c0 c90 c180 c270 y yb vdd vss
 XD0n ab0 a0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD0p ab0 a0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

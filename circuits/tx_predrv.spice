@@ -1,4 +1,28 @@
-* tx_predrv: inverter predriver of one 3 Gb/s stream, y = a, yb = NOT a (header being written)
+* tx_predrv: inverter predriver of one 3 Gb/s stream (SKY130, 1.8 V): y = a, yb = NOT a.
+* One for the main stream, one for the post stream. Ports: a y yb vdd vss.
+*
+* Topology (18 transistors)
+*  - input inverter i1 (n1 = NOT a): the only load on a, so that tx_mux4to1's output sees 5 fF;
+*  - y path: n1 -> i2 -> i3 -> i4 -> y, four inversions in all, a taper of about 3 a stage;
+*  - yb path: n1 -> always-on transmission gate -> i3b -> i4b -> yb, three inversions; the gate
+*    stands in for i2 with about its delay, so that y and yb leave one stage apart in logic but
+*    level in time;
+*  - a weak cross-coupled inverter pair between y and yb pulls the two edges together.
+*
+* Sizes and why (L = 0.15 um; junctions ad = as = 0.29 W for one finger, shared drains for nf > 1)
+*  - i4, i4b (NMOS 10 um nf = 2, PMOS 26 um nf = 6): each output drives the 32 legs of one
+*    tx_sst_half (an AOI22 input of 0.84 + 2 um in each leg, about 160 fF with the leg's wiring)
+*    plus the 30 fF column wire estimate that tx_sst_half carries: about 190 fF, a fan-out of
+*    about 3.5 from i4. PMOS / NMOS = 2.6 levels the rise and fall at tt. THE LIMITING SIZE: i4
+*    and i4b set the edge at the legs' AOI inputs and most of the block's power.
+*  - i3, i3b (4 / 10 um), i2 (1.5 / 3.5 um), i1 (1 / 2 um): taper of about 3.
+*  - transmission gate 1.5 / 3 um: its delay into i3b matches that of i2 into i3.
+*  - cross-coupled pair 1.5 / 3 um: about an eighth of i4, enough to pull y and yb within a few
+*    ps of each other without slowing either edge much.
+* Wire: the output columns' wire is carried by tx_sst_half (m and p columns); the input comes
+*   from the adjacent tx_mux4to1.
+* Simulated: in the whole lane (benches/lane) at tt, ss and ff. Not simulated: mismatch, supply
+*   noise, extracted layout.
 .subckt tx_predrv a y yb vdd vss
 * input inverter: n1 = NOT a (input capacitance of a: this stage only)
 xi1n n1 a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -2,7 +2,7 @@
 *
 * Ports: pu0..pu4 pd0..pd4 (trim codes, pu4/pd4 the MSB, larger = stronger), cal_pd (0: pull-up
 * search against rext, 1: pull-down search), cmp_clk (rising edge evaluates), rext (pin of the
-* external precision resistor, 1600/4 = 400 ohm to vss on the board), cmp_out (1 when the selected
+* external precision resistor, 422 ohm 0.1 % to vss on the board), cmp_out (1 when the selected
 * level is above vdd/2, held by a latch through the rest of the cmp_clk period), en, vdd, vss.
 *
 * Topology
@@ -10,8 +10,11 @@
 *   AND(pd_k, en), PMOS base gate = NOT en, NMOS base gate = en. en = 0 turns off every leg and the
 *   divider (no static current; the StrongARM draws none while cmp_clk is low).
 * - tx_replica_leg is a copy of tx_sst_half_leg (see the note at the subcircuit). 4 legs with
-*   m = p = 1, post = 0 (pull-up conducting) drive rext: 4 x 1600 ohm against the 400 ohm resistor
-*   puts rext at vdd/2 when one leg is 1600 ohm (32 legs = 50 ohm).
+*   m = p = 1, post = 0 (pull-up conducting) drive rext, which balances at vdd/2 when one leg is
+*   4 x 422 = 1688 ohm with vdd/2 across it. The driver's operating point (50 ohm load to vdd/2)
+*   puts only vdd/4 across the conducting side, where the leg's transistors are less resistive:
+*   the leg is 4.5 to 5.5 % lower there over tt/ss/ff and codes 4..26 (DC sweep of one leg), so
+*   1688 ohm at vdd/2 is about 1600 ohm (50 ohm for 32 legs) at vdd/4. 422 ohm is an E96 value.
 * - Pull-down pair: 4 pull-up legs (pu code) over 4 pull-down legs (pd code, m = p = 0) meeting at
 *   pdn, which is at vdd/2 when the pull-down matches the calibrated pull-up.
 * - Divider: 4 + 4 res_high_po_5p73 segments (l = 87.5 um, about 5.1 kohm each; 20.4 kohm per arm),
@@ -27,13 +30,14 @@
 * Sizes and why
 * - Input pair 4 x (4 um / 0.5 um) per side: area for offset; the offset sets part of the
 *   impedance error (about 4 dv / vdd at the trip point). THIS IS THE SIZE THAT LIMITS THE BLOCK:
-*   the untrimmed offset (sigma about 4 mV, 20 mismatch samples, see below) is the largest random
-*   term after the replica-to-driver mismatch.
+*   the untrimmed offset is the largest random term after the replica-to-driver mismatch; the
+*   replica bench's ten mismatch samples at tt (offset and leg mismatch together) spread the
+*   calibrated impedance by a sigma of about 0.3 ohm.
 * - Latch NMOS/PMOS 2 um / 0.3 um, reset PMOS 1 um, tail 2 x 4 um: resolve a 0.1 mV input in
-*   under 0.6 ns at tt (slower corners below).
+*   under 0.6 ns at tt (scratch deck while sizing).
 * - Divider arms 20.4 kohm of 5.73 um wide poly (w x l = 2005 um2 per arm): res_high_po mismatch
 *   is 2.06 %/sqrt(w l) per body and 6.3 %/sqrt(w) per head, so the ratio's sigma is about 0.04 %;
-*   current 45 uA at tt (36 uA ss, 56 uA ff), under the 100 uA allowed.
+*   current 45 uA at tt (36 uA ss, 56 uA ff), about 0.08 mW, small in the lane's energy.
 * - Divider switches PMOS 8 x 10 um, NMOS 2 x 8 um: their on-resistance (tens of ohm) is under
 *   0.5 % of an arm, and the two are balanced so that ref/vdd = 0.50009 (tt), 0.50018 (ss),
 *   0.50000 (ff) without mismatch.
@@ -46,11 +50,11 @@
 * Wire loads: MIM capacitors estimated at 0.15 fF/um of metal and about 2 fF/um2 of MIM: rext and
 * pdn about 100 um each, each trim gate net and en net about 100 um along the twelve legs.
 *
-* What was simulated (ngspice, schematic, sky130 tt/ss/ff and tt mismatch samples): the
-* calibration search of benches/replica/replica.py with this cell and tx_sst_half in one deck; the
-* comparator alone (with the same hold capacitors and 600 ohm sources) on a slow ramp for its
-* offset and hysteresis; the divider alone for ratio and current. Not simulated: supply noise,
-* the lane's switching currents on vdd during a comparison, extracted layout.
+* What was simulated (ngspice, schematic): the calibration search of benches/replica/replica.py
+* with this cell and tx_sst_half in one deck, at tt, ss and ff and in ten tt mismatch samples;
+* the same search inside the lane bench at each corner. The comparator and the divider alone were
+* simulated in scratch decks while sizing (not kept). Not simulated: supply noise, the lane's
+* switching currents on vdd during a comparison, extracted layout.
 
 * tx_replica_leg: MUST MATCH tx_sst_half_leg in circuits/tx_sst_half.spice device for device
 * (same devices, sizes, junction areas and ports); copied from it, only the name differs.
@@ -61,34 +65,34 @@
 * per-leg static inverter: postb = NOT post
 xipn postb post vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xipp postb post vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* AOI22: g = NOT(m.postb + p.post); pull-down stacks m-postb and p-post, pull-up (m|postb) over (p|post)
-xan1 g m na vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xan2 na postb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xan3 g p nb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xan4 nb post vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xap1 pa m vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xap2 pa post vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xap3 g p pa vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xap4 g postb pa vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* AOI22: g = NOT(m.postb + p.post); pull-down stacks m-postb and p-post, pull-up (m|postb) in series with (p|post)
+xan1 g m na vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xan2 na postb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xan3 g p nb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xan4 nb post vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xap1 pa m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xap2 pa postb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xap3 g p pa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xap4 g post pa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * data inverter: o = NOT g (the selected input); sources on the trim nodes sp / sn
-xdp o g sp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xdn o g sn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xdp o g sp sp sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xdn o g sn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 * pull-up trim network sp-vdd: base (always on with en) and binary units 1,2,4,8,16
-xtpb sp ptb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16
-xtp0 sp pt0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp1 sp pt1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
-xtp2 sp pt2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
-xtp3 sp pt3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8
-xtp4 sp pt4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16
+xtpb sp ptb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.5 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 mult=8 m=8
+xtp0 sp pt0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2
+xtp1 sp pt1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2 mult=2 m=2
+xtp2 sp pt2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2 mult=4 m=4
+xtp3 sp pt3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2 mult=8 m=8
+xtp4 sp pt4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2 mult=16 m=16
 * pull-down trim network sn-vss: the same in NMOS
-xtnb sn ntb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=6 m=6
-xtn0 sn nt0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn1 sn nt1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
-xtn2 sn nt2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
-xtn3 sn nt3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8
-xtn4 sn nt4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16
+xtnb sn ntb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=1.2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 mult=7 m=7
+xtn0 sn nt0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64
+xtn1 sn nt1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 mult=2 m=2
+xtn2 sn nt2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 mult=4 m=4
+xtn3 sn nt3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 mult=8 m=8
+xtn4 sn nt4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 mult=16 m=16
 * leg resistor o-pad (res_high_po, w = 1.41 um)
-xr o pad vss sky130_fd_pr__res_high_po_1p41 l=2.3
+xr o pad vss sky130_fd_pr__res_high_po_1p41 l=2.5
 .ends tx_replica_leg
 
 * Static CMOS helpers (trim decode, select, clock buffer, SR latch).

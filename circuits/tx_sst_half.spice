@@ -1,22 +1,56 @@
-* tx_sst_half: one output of the SST driver, 32 identical res_high_po legs in parallel on pad.
+* tx_sst_half: one output of the SST driver (SKY130, 1.8 V): 32 identical res_high_po legs in
+* parallel on pad, each taking the main or the post drive by its own post bit, each with its own
+* binary pull-up and pull-down trim. Two in the lane (txp, txn). Ports: m p pu0..pu4 pd0..pd4
+* post0..post31 en pad vdd vss.
 *
-* STATUS: first cut, sizes provisional (being tuned at tt/ss/ff); the leg's ports are final.
-*
-* Leg tx_sst_half_leg (private subcircuit, copied device for device by tx_replica):
-*   ports  m p post ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss
-*   m      main data input (from the predriver, shared by the 32 legs)
-*   p      post data input (from the other predriver, shared by the 32 legs)
+* Leg tx_sst_half_leg (private subcircuit; tx_replica copies it device for device)
+*   ports  m p post ptb pt0..pt4 ntb nt0..nt4 pad vdd vss
+*   m, p   main and post drive (from the predrivers, shared by the 32 legs)
 *   post   this leg's tap select: 0 = follow m, 1 = follow p (static)
 *   ptb    PMOS base trim gate, active low (NOT en, made once per half)
 *   pt0..4 PMOS binary trim gates, active low, weights 1,2,4,8,16 (NAND(pu_k, en))
 *   ntb    NMOS base trim gate, active high (en)
 *   nt0..4 NMOS binary trim gates, active high, weights 1,2,4,8,16 (AND(pd_k, en))
-*   pad    the leg's output, at the far end of the leg resistor
-*   vdd vss supplies (PMOS bodies vdd, NMOS bodies vss, resistor substrate vss)
 * Leg topology: postb = NOT post (static inverter); g = AOI22(m, postb, p, post) = NOT(selected);
 *   data inverter o = NOT g, its PMOS source on node sp, its NMOS source on node sn;
-*   sp-vdd: always-on base PMOS + binary PMOS 1,2,4,8,16 (units in parallel, m = weight);
-*   sn-vss: the same in NMOS; resistor res_high_po_1p41 from o to pad.
+*   sp-vdd: base PMOS (on while en) + binary PMOS units 1,2,4,8,16 (m = weight);
+*   sn-vss: the same in NMOS; res_high_po_1p41 from o to pad.
+*   The trim gates are static, so the trim networks are plain resistors in the data path: a
+*   larger code is more conducting units, a lower impedance. en = 0 turns off the bases and all
+*   units, so both sides of every leg are off and pad is high-impedance.
+* Per half: the en buffer (ptb = NOT en, ntb = en) and the trim decode (NAND2 for each pu bit,
+*   AND2 for each pd bit), shared by the 32 legs.
+*
+* Sizes and why (single-finger junctions ad = as = 0.29 W, pd = ps = 2 (W + 0.29); nf = 2 devices
+* share their drain)
+*  - leg resistor res_high_po_1p41, l = 2.5 um: about 800 ohm with its two heads, half of the
+*    1600 ohm leg at tt, so that the trims can take up the resistor's +-14 % over corners as well
+*    as the transistors' spread. 1.41 um wide for its mismatch (2.06 %/sqrt(w l) per body).
+*  - data inverter PMOS 16 um (nf = 2, L = 0.15), NMOS lvt 6 um (nf = 2): their on-resistance is
+*    a small part of the leg, so the leg's impedance changes little across the output swing.
+*  - trim units PMOS lvt 0.71 / 0.5 um, base 8 x 0.65 / 0.5 um; NMOS lvt 0.53 / 1.2 um, base
+*    7 x 0.46 / 1.2 um: long channels make each unit a few kohm, so one code step near the middle
+*    of the range is under 1 % of the output impedance, and the base alone (code 0) leaves the leg
+*    weak enough for the fast corner. THE LIMITING SIZE: the NMOS trim range. At ss (1.71 V,
+*    100 C, high resistors) the pull-down reaches 48.6 ohm only at code 31 (50 ohm near code
+*    27): about three codes of margin for mismatch and comparator offset.
+*  - AOI22 NMOS 0.84 um, PMOS 2 um (two in series): drives the data inverter's 22 um of gate
+*    (about 35 fF) with edges of a few tens of ps; larger would load the predrivers, which drive
+*    32 of these inputs on each of m and p.
+*  - post inverter and trim decode: minimum-size static CMOS (they never switch in data).
+* Impedance per half, 50 ohm load to vdd/2 (DC sweep of one leg, x 1/32, both sides at the same
+* code; pull-up / pull-down in ohm):
+*        code 0          code 16         code 31
+*   tt   74.2 / 81.4     45.7 / 43.8     40.8 / 38.4
+*   ss   94.5 / 118.0    55.6 / 57.3     48.9 / 48.6
+*   ff   60.4 / 64.1     38.2 / 36.3     34.4 / 32.2
+* 50 ohm is inside the range at every corner: near code 10 at tt, 27 at ss, 3 at ff.
+* Wire loads: the m and p columns run about 200 um along the 32 legs (metal2, about 0.15 fF/um):
+*   30 fF each (MIM). pad carries the 200 fF of pad and ESD in the channel model, not here.
+* Devices: 822 MOSFETs (24 per leg, 54 shared), 32 res_high_po, 2 MIM wire loads.
+* Simulated: the DC sweep above (one leg, scratch deck), the replica bench (driver impedance at
+*   the codes found) and the whole lane (benches/lane) at tt, ss and ff. Not simulated:
+*   mismatch between legs, supply noise, extracted layout.
 
 .subckt tx_sst_half_leg m p post ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss
 * per-leg static inverter: postb = NOT post

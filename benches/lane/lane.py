@@ -5,11 +5,14 @@ First half (block simulations through $SIGNOFF_HEADER and $SIGNOFF_NETLIST): the
 search on the transistor replica at this corner gives the pull-up and pull-down codes. Until the
 logic and the model exist, this search stands in for the logic's state machine (the README says so).
 
-Second half: the lane deck. PRBS7 as 16-bit words at 187.5 MHz, launched on the lane's own ld by
-kit standard-cell flops (sky130_fd_sc_hd__dfxtp_1, real source impedance and edges), four 750 MHz
-phases through sky130_fd_sc_hd__clkinv_4, static codes through sky130_fd_sc_hd__inv_1; the
-long channel with the long preset; a 100 ohm far-end termination. The tx_ cells have their own
-supply, vlane, whose current gives the energy per bit; the standard cells run from vbench.
+Second half: the lane deck. PRBS7 as 16-bit words at 187.5 MHz, each bit from a PWL source
+(40 ps ramps) through a kit inverter (sky130_fd_sc_hd__inv_2: real source impedance and edges),
+changing half-way between the lane's load edges; the divider's power-up state is set by .ic (the
+lines that tx_div4 documents) so that the load edges fall where the sources expect them. Four
+750 MHz phases through sky130_fd_sc_hd__clkinv_4; the static levels (codes, post setting, en,
+cal_pd) from two kit inverters, one holding each level. The long channel with the long preset; a
+100 ohm far-end termination. The tx_ cells have their own supply, vlane, whose current gives the
+energy per bit; the standard cells run from vbench.
 
 Prints bits_compared, bit_errors, eye_height_mv, eye_width_ui and energy_pj_per_bit as rows.md
 defines them, and lines of information that hold no '=' sign.
@@ -30,9 +33,10 @@ T_CK = 4 * UI            # 750 MHz phases
 T_WORD = 16 * UI         # 187.5 MHz words
 T0 = 1.0e-9              # first rising edge of phase 0 at the clock buffer's input
 EDGE = 40e-12            # bench source edges
-SKIP_WORDS = 3           # words left out while the pipeline and the channel settle
-WORDS = 22               # words sent: 352 bits, of which about 290 are compared
-REXT_OHM = 400.0         # the external precision resistor (four replica legs of 1600 ohm)
+TMAX = 20e-12            # largest time step: 1/17 of a UI; the error control sets smaller ones
+SKIP_WORDS = 2           # words left out while the pipeline and the channel settle
+WORDS = 20               # words sent: 320 bits, of which about 270 are compared
+REXT_OHM = 422.0         # the external precision resistor (README: why 422 ohm)
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
 CELLS = ["tx_clkbuf", "tx_div4", "tx_mux16to4", "tx_mux4to1", "tx_predrv", "tx_sst_half", "tx_replica"]
 
@@ -44,7 +48,7 @@ def calibration_codes(corner, behavioural):
     sys.path.insert(0, str(ROOT / "benches" / "replica"))
     import replica  # the replica bench's search, run here again: benches share no results
 
-    found = replica.calibrate(corner.header, corner.netlist, corner.folder / "calibration", corner.vdd)
+    found = replica.calibrate(str(corner.header), str(corner.netlist), str(corner.folder / "calibration"))
     return {"pu_code": found["pu_code"], "pd_code": found["pd_code"], "source": "transistor search at this corner"}
 
 
@@ -77,33 +81,43 @@ def lane_deck(corner, codes, post, words, behavioural):
         lines += [f"v{name} s{name} 0 pulse({{vdd}} 0 {t_fall:.6e} {EDGE:.1e} {EDGE:.1e} "
                   f"{T_CK / 2 - EDGE:.6e} {T_CK:.6e})",
                   f"xi{name} s{name} 0 0 vddb vddb {name} sky130_fd_sc_hd__clkinv_4"]
-    # Data: bit j of word n is sent bit 16 n + j. The bench flops capture on the lane's ld; their
-    # D inputs change half a ck period away from any ck edge, so any phase of the divider works.
+    # Data: bit j of word n is sent bit 16 n + j. The divider starts in state (Q1, Q2) = (1, 0),
+    # so ld rises on the first rising edge of c0 (about T0 + 0.2 ns) and the mux loads word n on
+    # the next one, near T0 + 0.2 ns + T_CK + n T_WORD. Word n is applied from T0 + n T_WORD - T_CK,
+    # about half-way between the loads of words n - 1 and n (2.5 ns of margin either way).
     bits = prbs.prbs7(16 * words)
-    t_change = [T0 + T_CK / 2 + n * T_WORD for n in range(words)]
+    t_change = [0.0] + [T0 + n * T_WORD - T_CK for n in range(1, words)]
     for j in range(16):
-        levels = [int(bits[16 * n + j]) for n in range(words)]
+        levels = [1 - int(bits[16 * n + j]) for n in range(words)]   # the inverter inverts
         lines += [f"vdd{j} dd{j} 0 {pwl(levels, t_change, vdd)}",
-                  f"xfd{j} ld dd{j} 0 0 vddb vddb d{j} sky130_fd_sc_hd__dfxtp_1"]
-    # Static codes through kit inverters (the source holds the complement).
+                  f"xid{j} dd{j} 0 0 vddb vddb d{j} sky130_fd_sc_hd__inv_2"]
+    lines += [".ic v(xlane.xdiv.q1)={vdd} v(xlane.xdiv.q1n)=0 v(xlane.xdiv.q2)=0 v(xlane.xdiv.q2n)={vdd}",
+              ".ic v(xlane.xdiv.m1)={vdd} v(xlane.xdiv.m1n)=0 v(xlane.xdiv.m2)={vdd} v(xlane.xdiv.m2n)=0"]
+    # Static levels: every static net at 1 hangs on one kit inverter whose input is low, every net
+    # at 0 on another (they carry no current once settled, so one driver a level serves).
     static = {f"pu{i}": b for i, b in enumerate(bits_of(codes["pu_code"]))}
     static |= {f"pd{i}": b for i, b in enumerate(bits_of(codes["pd_code"]))}
     static |= {f"post{i}": int(i < post) for i in range(32)}
     static |= {"en": 1, "cal_pd": 0}
-    for net, level in static.items():
-        lines += [f"vs_{net} ns_{net} 0 {0.0 if level else vdd}",
-                  f"xs_{net} ns_{net} 0 0 vddb vddb {net} sky130_fd_sc_hd__inv_1"]
+    lines += ["vs_lo ns_lo 0 {vdd}", "xs_lo ns_lo 0 0 vddb vddb s_lo sky130_fd_sc_hd__inv_2",
+              "vs_hi ns_hi 0 0", "xs_hi ns_hi 0 0 vddb vddb s_hi sky130_fd_sc_hd__inv_2"]
     # The comparator keeps clocking during data (the drift watchdog), at 23.4 MHz.
     lines += ["vcmp scmp 0 pulse({vdd} 0 2n 40p 40p 21.293n 42.667n)",
               "xicmp scmp 0 0 vddb vddb cmp_clk sky130_fd_sc_hd__inv_2"]
+    level = {net: ("s_hi" if value else "s_lo") for net, value in static.items()}
     ports = (" ".join(f"d{i}" for i in range(16)) + " ph0 ph90 ph180 ph270 " +
-             " ".join(f"pu{i}" for i in range(5)) + " " + " ".join(f"pd{i}" for i in range(5)) + " " +
-             " ".join(f"post{i}" for i in range(32)) + " en cal_pd cmp_clk rext cmp_out ld txp txn vdd 0")
+             " ".join(level[f"pu{i}"] for i in range(5)) + " " +
+             " ".join(level[f"pd{i}"] for i in range(5)) + " " +
+             " ".join(level[f"post{i}"] for i in range(32)) +
+             f" {level['en']} {level['cal_pd']} cmp_clk rext cmp_out ld txp txn vdd 0")
     tstop = T0 + (words + 1) * T_WORD + 4e-9
     lines += [f"xlane {ports} tx_lane", f"rext rext 0 {REXT_OHM}",
               "xch txp txn rxp rxn chan_long", "xterm rxp rxn chan_term",
-              f".tran 1p {tstop:.6e} 0 5p",
+              ".options klu",
+              f".tran 10p {tstop:.6e} 0 {TMAX:.1e}",
+              ".save v(rxp) v(rxn) v(txp) v(txn) i(vlane)",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15", "run",
+              "rusage all",
               "wrdata lane.dat v(rxp) v(rxn) v(txp) v(txn) i(vlane)", ".endc", ".end"]
     return "\n".join(lines) + "\n", bits, tstop
 
@@ -133,8 +147,8 @@ def main(argv=None):
     vdiff = table["v(rxp)"] - table["v(rxn)"]
     skip = SKIP_WORDS * 16
     # Bit k leaves the bench flops one word after its word's D change (captured on ld).
-    result = measure.compare_bits(t, vdiff, bits, t_first=T0 + T_WORD, ui=UI, skip_bits=skip)
-    t_a = T0 + T_WORD + (skip + result.latency_ui) * UI
+    result = measure.compare_bits(t, vdiff, bits, t_first=T0, ui=UI, skip_bits=skip)
+    t_a = T0 + (skip + result.latency_ui) * UI
     t_b = t_a + result.bits_compared * UI
     energy = measure.energy_pj_per_bit(t, table["i(vlane)"], corner.vdd, t_a, t_b, bitrate=3e9,
                                        convention="ngspice_branch")
@@ -156,7 +170,7 @@ def main(argv=None):
     print(f"energy_pj_per_bit = {energy:.3f}")
     if args.plot:
         from txlane import plots
-        plots.eye(t, vdiff, bits, result, T0 + T_WORD, UI, skip, args.plot,
+        plots.eye(t, vdiff, bits, result, T0, UI, skip, args.plot,
                   title=f"far-end eye, long channel, post {post}/32, corner {corner.name}, "
                         f"{result.bits_compared} bits (transistor lane, schematic)")
     return 0

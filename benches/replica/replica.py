@@ -99,12 +99,20 @@ class Bench:
     SOURCES_PU = [f"vpu{k}" for k in range(NBITS)]
     SOURCES_PD = [f"vpd{k}" for k in range(NBITS)]
 
-    def __init__(self, header, netlist, workdir, timeout_s=900):
+    def __init__(self, header, netlist, workdir, timeout_s=900, driver=True):
         self.workdir = workdir
+        self.driver = driver
         self.vdd = header_vdd(header)
         self.timeout_s = timeout_s
         self.nrun = 0
         text = open(TEMPLATE).read().replace("@HEADER@", header).replace("@NETLIST@", netlist)
+        begin, end = "* @DRIVER_BEGIN@", "* @DRIVER_END@"
+        if text.count(begin) != 1 or text.count(end) != 1:
+            raise BenchError("deck template lacks its driver section markers")
+        if not driver:
+            text = text[:text.index(begin)] + text[text.index(end) + len(end):]
+        else:
+            text = text.replace(begin, "* driver section:").replace(end, "* end of driver section")
         if "@" in re.sub(r"^\*.*$", "", text, flags=re.M):
             raise BenchError("deck template has an unfilled @...@ field")
         self.deck = os.path.join(workdir, "replica_deck.spice")
@@ -148,11 +156,12 @@ class Bench:
         levels.update(zip(self.SOURCES_PD, bits(pd)))
         levels.update({"vcal": cal_pd, "vdat": data})
         lines = [f"alter {src} dc = {self.vdd * b:.6g}" for src, b in levels.items()]
+        columns = COLUMNS if self.driver else COLUMNS[:-3] + COLUMNS[-1:]
         lines += [f"tran 10p {T_STOP:.6g} 0 20p",
-                  f"wrdata {wave} " + " ".join(COLUMNS[1:]),
+                  f"wrdata {wave} " + " ".join(columns[1:]),
                   "destroy all"]
         self.command(lines, tag)
-        return read_wave(path)
+        return read_wave(path, columns)
 
     def close(self):
         """Quit ngspice and check its whole log for failures."""
@@ -174,27 +183,27 @@ class Bench:
                 raise BenchError(f"ngspice reported '{bad}' (see {self.logpath})")
 
 
-def read_wave(path):
+def read_wave(path, columns=COLUMNS):
     """Parse an ngspice wrdata file (single scale, vector names). Fails on anything odd."""
     if not os.path.exists(path):
         raise BenchError(f"no waveform file {path}")
     with open(path) as f:
         head = f.readline().split()
         rows = [line.split() for line in f if line.strip()]
-    if tuple(head) != COLUMNS:
+    if tuple(head) != tuple(columns):
         raise BenchError(f"{path}: unexpected columns {head}")
     try:
         data = np.array(rows, dtype=float)
     except ValueError as exc:
         raise BenchError(f"{path}: unparsable number ({exc})")
-    if data.ndim != 2 or data.shape[1] != len(COLUMNS) or data.shape[0] < 100:
+    if data.ndim != 2 or data.shape[1] != len(columns) or data.shape[0] < 100:
         raise BenchError(f"{path}: truncated waveform ({data.shape})")
     if not np.all(np.isfinite(data)):
         raise BenchError(f"{path}: non-finite values")
     t = data[:, 0]
     if np.any(np.diff(t) <= 0) or t[-1] < T_STOP * 0.999:
         raise BenchError(f"{path}: time axis ends at {t[-1]:.4g} s, before {T_STOP:.4g} s")
-    return {name: data[:, i] for i, name in enumerate(COLUMNS)}
+    return {name: data[:, i] for i, name in enumerate(columns)}
 
 
 def value_at(w, name, t):
@@ -253,7 +262,24 @@ def main():
     return 0
 
 
-def search_and_measure(bench, header, netlist, workdir):
+def calibrate(header, netlist, workdir):
+    """The calibration search alone, in its own ngspice session in workdir (the lane bench's first
+    half runs it at its own corner: benches share no results). Returns the codes and decisions."""
+    os.makedirs(workdir, exist_ok=True)
+    check_netlist(netlist)
+    bench = Bench(header, netlist, workdir, driver=False)
+    try:
+        log = search(bench, header, netlist)
+    finally:
+        bench.close()   # also checks the whole ngspice log
+    with open(os.path.join(workdir, "calibration_result.json"), "w") as f:
+        json.dump(log, f, indent=1)
+    return log
+
+
+def search(bench, header, netlist):
+    """Pull-up search against rext, then pull-down search against the calibrated pull-up, each
+    MSB first and decided by cmp_out; then a repeat of the first run (same mismatch draw)."""
     log = {"header": header, "netlist": netlist, "vdd": bench.vdd, "decisions": []}
 
     def step(phase, pu, pd, cal_pd):
@@ -291,6 +317,13 @@ def search_and_measure(bench, header, netlist, workdir):
     log["repeat_check"] = {"first": first[1], "again": lv_again, "same": same}
     if not same:
         raise BenchError("repeating a run gave other node voltages: mismatch differs between runs")
+    log.update({"pu_code": pu, "pd_code": pd})
+    return log
+
+
+def search_and_measure(bench, header, netlist, workdir):
+    log = search(bench, header, netlist)
+    pu, pd = log["pu_code"], log["pd_code"]
 
     # Driver impedance at the codes found.
     zs = {}

@@ -48,13 +48,14 @@ xbpost s_post 0 0 vddb vddb postlo sky130_fd_sc_hd__buf_2
 vclk s_clk 0 PULSE(0 {vdd} 0.3n 50p 50p 1.55n 3.2n)
 xbclk s_clk 0 0 vddb vddb cmp_clk sky130_fd_sc_hd__buf_2
 
-* The replica. rext: the external precision resistor (1600/4 ohm) with 1 pF of pin and board.
+* The replica. rext: the external precision resistor (422 ohm, 0.1 %) with 1 pF of pin and board.
 xrep pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 cal_pd cmp_clk rext cmp_out en vdd vss tx_replica
-rrext rext 0 400
+rrext rext 0 422
 crext rext 0 1p
 * cmp_out drives a logic input (a kit inverter as its load).
 xlcmp cmp_out 0 0 vddb vddb cmp_load sky130_fd_sc_hd__inv_2
 
+* @DRIVER_BEGIN@ (calibrate() leaves out the lines from here to DRIVER_END: the search needs no driver)
 * The driver half at the same codes: all post = 0, en = 1, m = p = data level, into 50 ohm to vdd/2.
 xdrv dat dat pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4
 + postlo postlo postlo postlo postlo postlo postlo postlo postlo postlo postlo postlo postlo postlo
@@ -62,6 +63,7 @@ xdrv dat dat pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4
 + postlo postlo postlo postlo en pad vdd vss tx_sst_half
 rload pad term 50
 vterm term 0 {vdd/2}
+* @DRIVER_END@
 
 .control
 set num_threads=1

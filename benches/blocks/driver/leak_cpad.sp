@@ -3,9 +3,10 @@
 * m = p = high, then low; the pad forced by a source to 0, vdd/2 and vdd. Prints the pad current
 * (into the pad, A) and the current drawn from vdd in each case.
 * Part B (en = 1, codes cpu/cpd, m = p static high or low, pad biased at its operating point
-* through 50 ohm to vdd/2): small-signal admittance at the pad from 100 MHz to 3 GHz;
+* through 50 ohm to vdd/2): small-signal admittance at the pad at 0.5, 1, 1.5, 2 and 2.5 GHz;
 * c_pad = Im(Y)/(2 pi f), r_pad = 1/Re(Y) (the driver's own output impedance).
-* Swap the corner header on the next line (tt, ss, ff); run from this folder: ngspice -b leak_cpad.sp
+* Swap the corner header on the next line (tt, ss, ff). Run from a run folder outside the repository
+* (relative includes resolve against this folder; see README.md): ngspice -b PATH/leak_cpad.sp
 .include /work/main/build/hdr/tt.spice
 .include ../../../circuits/tx_sst_half.spice
 .param cpu=10 cpd=9

@@ -9,7 +9,8 @@
 * Prints: pad 20-80 % rise and fall (txp), delay a -> differential zero crossing, y/yb skew of the
 * main predriver (both edges), supply energy (tx cells only: vdd source) static and per transition,
 * and the energy per bit at 0.5 transitions per bit.
-* Swap the corner header on the next line (tt, ss, ff); run from this folder: ngspice -b tran_driver.sp
+* Swap the corner header on the next line (tt, ss, ff). Run from a run folder outside the repository
+* (relative includes resolve against this folder; see README.md): ngspice -b PATH/tran_driver.sp
 .include /work/main/build/hdr/tt.spice
 .include ../../../circuits/tx_predrv.spice
 .include ../../../circuits/tx_sst_half.spice

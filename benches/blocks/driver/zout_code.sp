@@ -8,8 +8,8 @@
 * print columns: codes, zpu, zpd (half, ohm), zlpu/zlpd (leg, pad condition), zrpu/zrpd (leg, replica
 * condition), lin_pu/lin_pd in %.
 * zl_* are single-leg impedances (ohm, 1/32 of the half); lin_pu/lin_pd = (zl_rep/zl_pad - 1) in %.
-* Swap the corner header on the next line (tt, ss, ff); run from this folder:
-*   ngspice -b zout_code.sp
+* Swap the corner header on the next line (tt, ss, ff). Run from a run folder outside the repository
+* (relative includes resolve against this folder; see README.md): ngspice -b PATH/zout_code.sp
 .include /work/main/build/hdr/tt.spice
 .include ../../../circuits/tx_sst_half.spice
 

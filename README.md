@@ -21,7 +21,7 @@ signoff/pending).
    ^  ^      --p0..p3--> tx_mux4to1 (post) --> tx_predrv --+--> tx_sst_half (n) --> txn ---> pads, channel,
    |  ck0                     ^ c0 c90 c180 c270                                             100 ohm far end
    ld <-- tx_div4 <-- ck0   tx_clkbuf x4 <-- four 750 MHz bench phases
-   (187.5 MHz, also to the logic)           tx_replica: 4 replica legs -> rext (external 400 ohm),
+   (187.5 MHz, also to the logic)           tx_replica: 4 replica legs -> rext (external 422 ohm),
                                             StrongARM vs res_high_po vdd/2 -> cmp_out
 ```
 
@@ -63,7 +63,7 @@ docs/design.md gives the timing and electrical contracts between the blocks.
 | post0..post31 | thermometer of legs on the post tap: setting k gives -20 log10(1 - 2k/32) dB of de-emphasis |
 | en | 1 drives; 0 leaves txp/txn high-impedance and turns the replica off |
 | cal_pd, cmp_clk, cmp_out | calibration: 0 compares the pull-up replica (on rext), 1 the pull-down replica pair; cmp_clk rising edge decides; cmp_out = 1 when the selected level is above vdd/2 |
-| rext | the external precision resistor, 400 ohm 0.1 % to ground |
+| rext | the external precision resistor, 422 ohm 0.1 % to ground (E96): the replica balances with vdd/2 across the leg, where a leg is about 5 % more resistive than at the driver's vdd/4 operating point |
 | ld | the 187.5 MHz load clock, to the logic |
 | txp, txn | the differential output, to the pads |
 

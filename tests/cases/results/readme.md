@@ -1,0 +1,5 @@
+# t
+<!-- results:begin -->
+old
+<!-- results:end -->
+end
