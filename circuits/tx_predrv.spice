@@ -2,7 +2,7 @@
 * One for the main stream, one for the post stream. Ports: a y yb vdd vss.
 *
 * Topology (18 transistors)
-*  - input inverter i1 (n1 = NOT a): the only load on a, so that tx_mux4to1's output sees 5 fF;
+*  - input inverter i1 (n1 = NOT a): the only load on a (about 12 fF on tx_mux4to1's output);
 *  - y path: n1 -> i2 -> i3 -> i4 -> y, four inversions in all, a taper of about 3 a stage;
 *  - yb path: n1 -> always-on transmission gate -> i3b -> i4b -> yb, three inversions; the gate
 *    stands in for i2 with about its delay, so that y and yb leave one stage apart in logic but
@@ -15,7 +15,13 @@
 *    plus the 30 fF column wire estimate that tx_sst_half carries: about 190 fF, a fan-out of
 *    about 3.5 from i4. PMOS / NMOS = 2.6 levels the rise and fall at tt. THE LIMITING SIZE: i4
 *    and i4b set the edge at the legs' AOI inputs and most of the block's power.
-*  - i3, i3b (4 / 10 um), i2 (1.5 / 3.5 um), i1 (1 / 2 um): taper of about 3.
+*  - i3, i3b (4 / 10 um), i2 (1.5 / 3.5 um): taper of about 3.
+*  - i1 (2 / 5 um): it drives i2 and, through the transmission gate, i3b (about 20 um of gate).
+*    At 1 / 2 um its slow rising edge made the stream's rising edges leave 25 to 50 ps before its
+*    falling ones (duty-cycle distortion of the differential output: docs/failures). At 2 / 5 um
+*    the differential mismatch of rise and fall through the block is 3 ps at tt, 8 ps at ss and
+*    4 ps at ff (predriver probe: input from a kit inv_2, 32 AOI22 input loads and the 30 fF
+*    column wire on each output).
 *  - transmission gate 1.5 / 3 um: its delay into i3b matches that of i2 into i3.
 *  - cross-coupled pair 1.5 / 3 um: about an eighth of i4, enough to pull y and yb within a few
 *    ps of each other without slowing either edge much.
@@ -25,8 +31,8 @@
 *   noise, extracted layout.
 .subckt tx_predrv a y yb vdd vss
 * input inverter: n1 = NOT a (input capacitance of a: this stage only)
-xi1n n1 a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi1p n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi1n n1 a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi1p n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * y path: n1 -> i2 -> i3 -> i4 -> y (y = a)
 xi2n n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xi2p n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58

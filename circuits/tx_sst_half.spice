@@ -35,8 +35,11 @@
 *    100 C, high resistors) the pull-down reaches 48.6 ohm only at code 31 (50 ohm near code
 *    27): about three codes of margin for mismatch and comparator offset.
 *  - AOI22 NMOS 0.84 um, PMOS 2 um (two in series): drives the data inverter's 22 um of gate
-*    (about 35 fF) with edges of a few tens of ps; larger would load the predrivers, which drive
-*    32 of these inputs on each of m and p.
+*    (about 35 fF). Its edges are slow, 186 ps rising and 172 ps falling (20-80 %, block bench
+*    benches/blocks/driver/tran_driver.sp at tt), while the pad's are 45 to 50 ps, because the
+*    data inverter switches near the middle of the gate's swing; larger gates would load the
+*    predrivers, which drive 32 of these inputs on each of m and p. The slow gate edge costs
+*    short-circuit current in the data inverter: a candidate for the next cut.
 *  - post inverter and trim decode: minimum-size static CMOS (they never switch in data).
 * Impedance per half, 50 ohm load to vdd/2 (DC sweep of one leg, x 1/32, both sides at the same
 * code; pull-up / pull-down in ohm):

@@ -5,7 +5,7 @@ hold the same values (the lane bench uses these until the logic drives it).
 """
 import math
 
-LONG_POST = 6    # long channel (14 dB at 1.5 GHz)
+LONG_POST = 8    # long channel (14 dB at 1.5 GHz): 6.0 dB; docs/design.md gives the choice
 SHORT_POST = 2   # short channel (4 dB at 1.5 GHz)
 LEGS = 32
 

@@ -129,6 +129,8 @@ def main(argv=None):
     parser.add_argument("--plot", default=os.environ.get("LANE_PLOT"),
                         help="write the far-end eye plot here (make lane sets LANE_PLOT)")
     parser.add_argument("--words", type=int, default=WORDS)
+    parser.add_argument("--post", type=int, default=presets.LONG_POST,
+                        help="post setting for design sweeps (a sign-off run uses the long preset)")
     args = parser.parse_args(argv)
     behavioural = [c for c in args.behavioural.split(",") if c]
     unknown = sorted(set(behavioural) - set(CELLS))
@@ -137,7 +139,8 @@ def main(argv=None):
     corner = spice.corner_from_env()
 
     codes = calibration_codes(corner, behavioural)
-    post = presets.LONG_POST
+    post = args.post
+    presets.deemphasis_db(post)   # rejects a setting outside 0..15
     deck, bits, tstop = lane_deck(corner, codes, post, args.words, behavioural)
     path = corner.folder / "lane.sp"
     path.write_text(deck)

@@ -1,13 +1,14 @@
 * tx_sst_half block bench (3): en = 0 leakage, and the pad-side capacitance of one half.
 * Part A (en = 0): pu = pd = 31 (all trim inputs high: en must still turn every trim device off),
 * m = p = high, then low; the pad forced by a source to 0, vdd/2 and vdd. Prints the pad current
-* (into the pad, A) and the current drawn from vdd in each case.
+* (ipad, A: ngspice i(vpad), positive from the pad into the forcing source) and the current drawn
+* from vdd in each case.
 * Part B (en = 1, codes cpu/cpd, m = p static high or low, pad biased at its operating point
 * through 50 ohm to vdd/2): small-signal admittance at the pad at 0.5, 1, 1.5, 2 and 2.5 GHz;
 * c_pad = Im(Y)/(2 pi f), r_pad = 1/Re(Y) (the driver's own output impedance).
 * Swap the corner header on the next line (tt, ss, ff). Run from a run folder outside the repository
 * (relative includes resolve against this folder; see README.md): ngspice -b PATH/leak_cpad.sp
-.include /work/main/build/hdr/tt.spice
+.include ../../../build/hdr/tt.spice
 .include ../../../circuits/tx_sst_half.spice
 .param cpu=10 cpd=9
 
@@ -57,7 +58,7 @@ set width=200
 op
 let vdv = v(vdd)
 set vdn = "$&vdv"
-echo "PART A: en = 0 leakage (ipad: current into the pad from the forcing source; isup: drawn from vdd)"
+echo "PART A: en = 0 leakage (ipad: from the pad into the forcing source; isup: drawn from vdd)"
 foreach vin_v 1 0
   foreach vp 0 0.5 1
     alter vin dc = $vin_v * $vdn

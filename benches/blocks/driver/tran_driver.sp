@@ -11,7 +11,7 @@
 * and the energy per bit at 0.5 transitions per bit.
 * Swap the corner header on the next line (tt, ss, ff). Run from a run folder outside the repository
 * (relative includes resolve against this folder; see README.md): ngspice -b PATH/tran_driver.sp
-.include /work/main/build/hdr/tt.spice
+.include ../../../build/hdr/tt.spice
 .include ../../../circuits/tx_predrv.spice
 .include ../../../circuits/tx_sst_half.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -10,7 +10,7 @@
 * zl_* are single-leg impedances (ohm, 1/32 of the half); lin_pu/lin_pd = (zl_rep/zl_pad - 1) in %.
 * Swap the corner header on the next line (tt, ss, ff). Run from a run folder outside the repository
 * (relative includes resolve against this folder; see README.md): ngspice -b PATH/zout_code.sp
-.include /work/main/build/hdr/tt.spice
+.include ../../../build/hdr/tt.spice
 .include ../../../circuits/tx_sst_half.spice
 
 vdd vdd 0 {vdd}

@@ -189,7 +189,7 @@ def main():
     ap.add_argument("--run", default=None)
     ap.add_argument("--short", action="store_true")
     a = ap.parse_args()
-    rundir = a.run or os.path.join("/work/runs/mux16", a.corner + ("_s" + a.state if a.state != "10" else "")
+    rundir = a.run or os.path.join("/tmp/gosteady-mux16", a.corner + ("_s" + a.state if a.state != "10" else "")
                                    + ("_short" if a.short else ""))
     os.makedirs(rundir, exist_ok=True)
     vdd = {"tt": 1.8, "ss": 1.71, "ff": 1.89, "tt_mm": 1.8}[a.corner]

@@ -1,83 +1,0 @@
-* tx_sst_half block bench (3): en = 0 leakage, and the pad-side capacitance of one half.
-* Part A (en = 0): pu = pd = 31 (all trim inputs high: en must still turn every trim device off),
-* m = p = high, then low; the pad forced by a source to 0, vdd/2 and vdd. Prints the pad current
-* (into the pad, A) and the current drawn from vdd in each case.
-* Part B (en = 1, codes cpu/cpd, m = p static high or low, pad biased at its operating point
-* through 50 ohm to vdd/2): small-signal admittance at the pad from 100 MHz to 3 GHz;
-* c_pad = Im(Y)/(2 pi f), r_pad = 1/Re(Y) (the driver's own output impedance).
-* Swap the corner header on the next line (tt, ss, ff); run from this folder: ngspice -b leak_cpad.sp
-.include /work/main/build/hdr/ff.spice
-.include ../../../circuits/tx_sst_half.spice
-.param cpu=10 cpd=9
-
-vdd vdd 0 {vdd}
-vss vss 0 0
-vin in 0 {vdd}
-ven en 0 0
-vlo lo 0 0
-vc0 c0 0 {vdd}
-vc1 c1 0 {vdd}
-vc2 c2 0 {vdd}
-vc3 c3 0 {vdd}
-vc4 c4 0 {vdd}
-vd0 d0 0 {vdd}
-vd1 d1 0 {vdd}
-vd2 d2 0 {vdd}
-vd3 d3 0 {vdd}
-vd4 d4 0 {vdd}
-xdut in in c0 c1 c2 c3 c4 d0 d1 d2 d3 d4
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ en pad vdd vss tx_sst_half
-* part A: the pad forced by vpad
-vpad pad 0 0
-* part B: a second half on its own supply vdd2, en = 1, codes cpu/cpd, pad2 through 50 ohm to vdd/2 (ac source in series)
-vc20 c20 0 {vdd*(floor(cpu/1)-2*floor(cpu/2))}
-vc21 c21 0 {vdd*(floor(cpu/2)-2*floor(cpu/4))}
-vc22 c22 0 {vdd*(floor(cpu/4)-2*floor(cpu/8))}
-vc23 c23 0 {vdd*(floor(cpu/8)-2*floor(cpu/16))}
-vc24 c24 0 {vdd*(floor(cpu/16)-2*floor(cpu/32))}
-vd20 d20 0 {vdd*(floor(cpd/1)-2*floor(cpd/2))}
-vd21 d21 0 {vdd*(floor(cpd/2)-2*floor(cpd/4))}
-vd22 d22 0 {vdd*(floor(cpd/4)-2*floor(cpd/8))}
-vd23 d23 0 {vdd*(floor(cpd/8)-2*floor(cpd/16))}
-vd24 d24 0 {vdd*(floor(cpd/16)-2*floor(cpd/32))}
-vin2 in2 0 {vdd}
-ven2 en2 0 {vdd}
-xdut2 in2 in2 c20 c21 c22 c23 c24 d20 d21 d22 d23 d24
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ en2 pad2 vdd2 vss tx_sst_half
-vdd2 vdd2 0 {vdd}
-vtt vtt 0 dc {vdd/2} ac 1
-rtt vtt pad2 50
-.option num_threads=1
-.control
-set num_threads=1
-set width=200
-op
-let vdv = v(vdd)
-set vdn = "$&vdv"
-echo "PART A: en = 0 leakage (ipad: current into the pad from the forcing source; isup: drawn from vdd)"
-foreach vin_v 1 0
-  foreach vp 0 0.5 1
-    alter vin dc = $vin_v * $vdn
-    alter vpad dc = $vp * $vdn
-    op
-    let ipad = i(vpad)
-    let isup = -i(vdd)
-    echo "LEAK in=$vin_v vpad/vdd=$vp ipad=$&ipad isup=$&isup"
-  end
-end
-echo "PART B: en = 1, pad admittance at the operating point"
-foreach vin2_v 1 0
-  alter vin2 dc = $vin2_v * $vdn
-  ac lin 5 0.5e9 2.5e9
-  let ipad2 = (v(vtt) - v(pad2)) / 50
-  let y = ipad2 / v(pad2)
-  let cpad = imag(y) / (2 * pi * real(frequency))
-  let rpad = 1 / real(y)
-  let freq = real(frequency)
-  echo "CPAD in2=$vin2_v (1 = driving high)"
-  print freq cpad rpad
-end
-.endc
-.end

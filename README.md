@@ -67,7 +67,7 @@ docs/design.md gives the timing and electrical contracts between the blocks.
 | ld | the 187.5 MHz load clock, to the logic |
 | txp, txn | the differential output, to the pads |
 
-De-emphasis presets (txlane/presets.py): long channel post setting 6 of 32 (4.1 dB nominal), short
+De-emphasis presets (txlane/presets.py): long channel post setting 8 of 32 (6.0 dB nominal), short
 channel 2 of 32 (1.2 dB nominal).
 
 Calibration codes in the lane: until the logic and the model exist, the lane bench runs the same
