@@ -43,8 +43,16 @@ signoff: venv
 
 test: build pytest signoff
 
+# signoff sim exits non-zero while any row of the lane bench is unmet or unmeasured (the model's
+# agreement rows are, until the model exists); the target fails only when the bench itself did
+# not finish (no result file from this run).
+LANE_RESULT := build/signoff/tx.sim.lane/spec/lane/$(CORNER)/lane_result.json
 lane: venv
-	LANE_PLOT=$(CURDIR)/docs/plots/eye_long_tt.png signoff sim signoff/tx.toml lane --corner $(CORNER)
+	rm -f $(LANE_RESULT)
+	@status=0; LANE_PLOT=$(CURDIR)/docs/plots/eye_long_$(CORNER).png \
+	  signoff sim signoff/tx.toml lane --corner $(CORNER) || status=$$?; \
+	if [ ! -s $(LANE_RESULT) ]; then echo "make lane: the lane bench did not finish (signoff sim exit $$status)"; exit 1; fi; \
+	echo "make lane: the lane bench finished; signoff sim exit $$status (non-zero while rows of the bench are open)"
 
 replica: venv
 	signoff sim signoff/tx.toml replica --corner $(CORNER)

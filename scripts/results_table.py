@@ -106,11 +106,11 @@ def where_text(cell):
 
 
 def status_text(cell):
-    status = cell["Status"].lower()
+    status = cell["Status"].lower().replace("(stretch)", "").strip()
     for word in ("missed", "met", "failed"):
         if status.startswith(word):
             return word
-    return cell["Status"]
+    return status
 
 
 def build(rows, table, pending, run):
@@ -129,7 +129,7 @@ def build(rows, table, pending, run):
                 raise InputError(f"row {row['name']} was not judged by the run and is not pending")
             figure, where, status = "not run", "", "pending" if reason else "not run (stretch)"
         else:
-            figure = f"{cell['Worst']} {cell['Unit']}".strip()
+            figure = f"{cell['Worst']} {cell['Unit']}".strip() if cell["Worst"] else "none"
             where, status = where_text(cell), status_text(cell)
             if row.get("stretch"):
                 status += " (stretch, gates nothing)"

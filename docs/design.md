@@ -45,3 +45,19 @@ its topology and sizes; this page gives the contracts that the files rely on.
 ## Supplies
 All tx_ cells run from one vdd/vss pair; benches feed kit standard cells (sources) from a
 separate supply so that the energy per bit counts the tx_ cells alone.
+
+## Calibration operating point
+The replica balances the pull-up against rext with vdd/2 across the conducting side; the
+driver's 50 ohm operating point (a 50 ohm load to vdd/2, as the specification's notes define
+zout) puts vdd/4 across it. A DC sweep of one leg over all 32 codes at tt, ss and ff shows the
+leg 4.5 to 5.5 % more resistive at vdd/2 than at vdd/4, so rext is 422 ohm (E96, 0.1 %) rather
+than 400: 4 x 422 ohm at vdd/2 is about 1600 ohm, 50 ohm for 32 legs, at vdd/4.
+
+## De-emphasis presets
+Long channel: 8 of 32 legs on the post tap (6.0 dB). The first tt lane at 6 of 32 (4.1 dB)
+closed only after the predriver's duty-cycle distortion was removed, and a linear fit of its
+far-end samples against the bits sent (cursor 285 mV; post-cursors 88, 40, 24, 16, 11 mV at
+1 to 5 UI) showed a tail that one tap of 4.1 dB left large; the same linear model, taken to
+other settings, predicted a larger eye for 7 to 10 legs than for 6 (a linear estimate only). The tt lane at 8 of 32 (`signoff sim signoff/tx.toml lane --corner tt`,
+schematic, 288 bits) has no error, 257 mV of eye height and 0.64 UI of eye width.
+Short channel: 2 of 32 (1.2 dB), not yet simulated (no short-channel bench yet).
