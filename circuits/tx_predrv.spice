@@ -2,7 +2,7 @@
 * One for the main stream, one for the post stream. Ports: a y yb vdd vss.
 *
 * Topology (18 transistors)
-*  - input inverter i1 (n1 = NOT a): the only load on a (about 12 fF on tx_mux4to1's output);
+*  - input inverter i1 (n1 = NOT a): the only load on a (about 17 fF on tx_mux4to1's output);
 *  - y path: n1 -> i2 -> i3 -> i4 -> y, four inversions in all, a taper of about 3 a stage;
 *  - yb path: n1 -> always-on transmission gate -> i3b -> i4b -> yb, three inversions; the gate
 *    stands in for i2 with about its delay, so that y and yb leave one stage apart in logic but
@@ -10,46 +10,49 @@
 *  - a weak cross-coupled inverter pair between y and yb pulls the two edges together.
 *
 * Sizes and why (L = 0.15 um; junctions ad = as = 0.29 W for one finger, shared drains for nf > 1)
-*  - i4, i4b (NMOS 10 um nf = 2, PMOS 26 um nf = 6): each output drives the 32 legs of one
-*    tx_sst_half (an AOI22 input of 0.84 + 2 um in each leg, about 160 fF with the leg's wiring)
-*    plus the 30 fF column wire estimate that tx_sst_half carries: about 190 fF, a fan-out of
-*    about 3.5 from i4. PMOS / NMOS = 2.6 levels the rise and fall at tt. THE LIMITING SIZE: i4
-*    and i4b set the edge at the legs' AOI inputs and most of the block's power.
-*  - i3, i3b (4 / 10 um), i2 (1.5 / 3.5 um): taper of about 3.
-*  - i1 (2 / 5 um): it drives i2 and, through the transmission gate, i3b (about 20 um of gate).
-*    At 1 / 2 um its slow rising edge made the stream's rising edges leave 25 to 50 ps before its
-*    falling ones (duty-cycle distortion of the differential output: docs/failures). At 2 / 5 um
-*    the differential mismatch of rise and fall through the block is 3 ps at tt, 8 ps at ss and
-*    4 ps at ff (predriver probe: input from a kit inv_2, 32 AOI22 input loads and the 30 fF
-*    column wire on each output).
-*  - transmission gate 1.5 / 3 um: its delay into i3b matches that of i2 into i3.
-*  - cross-coupled pair 1.5 / 3 um: about an eighth of i4, enough to pull y and yb within a few
+*  - i4, i4b (NMOS 16 um nf = 4, PMOS 42 um nf = 10): each output drives the 32 legs of one
+*    tx_sst_half (an AOI22 input of 1.68 + 4 um in each leg, about 300 fF with the leg's wiring)
+*    plus the 30 fF column wire estimate that tx_sst_half carries: a fan-out of about 3.5 from i4.
+*    PMOS / NMOS = 2.6 levels the rise and fall at tt. THE LIMITING SIZE: i4 and i4b set the edge
+*    at the legs' AOI inputs and most of the block's power.
+*  - i3, i3b (6 / 15 um), i2 (2 / 5 um): taper of about 3.
+*  - i1 (3 / 7.5 um): it drives i2 and, through the transmission gate, i3b (about 30 um of gate).
+*    A small i1 (1 / 2 um in the first cut) made its rising edge slow and the stream's rising
+*    edges leave 25 to 50 ps before its falling ones (duty-cycle distortion of the differential
+*    output: docs/failures/lane-duty-cycle-distortion.md).
+*  - transmission gate 2 / 4 um: its delay into i3b matches that of i2 into i3.
+*  - cross-coupled pair 2 / 4 um: about an eighth of i4, enough to pull y and yb within a few
 *    ps of each other without slowing either edge much.
+* The sizes were scaled up by about 1.6 with the legs' AOI22 (docs/failures/lane-slow-corner-
+* jitter.md); the probe of the clock buffers, both 4:1 muxes, both predrivers and both halves
+* into the termination (no channel) gives the differential duty-cycle distortion at the pads:
+* 7 ps at tt, 25 ps at ss and 3 ps at ff (first cut: 12 ps at tt, 41 ps at ss), with 5, 8 and
+* 4 ps rms of spread on the crossings (scratch probe deck, schematic, 29 cycles of PRBS7).
 * Wire: the output columns' wire is carried by tx_sst_half (m and p columns); the input comes
 *   from the adjacent tx_mux4to1.
 * Simulated: in the whole lane (benches/lane) at tt, ss and ff. Not simulated: mismatch, supply
 *   noise, extracted layout.
 .subckt tx_predrv a y yb vdd vss
 * input inverter: n1 = NOT a (input capacitance of a: this stage only)
-xi1n n1 a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi1p n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xi1n n1 a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xi1p n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * y path: n1 -> i2 -> i3 -> i4 -> y (y = a)
-xi2n n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xi2p n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xi3n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xi3p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xi4n y n3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xi4p y n3 vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=6 ad=3.77 as=5.0267 pd=27.74 ps=36.9867
+xi2n n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi2p n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xi3n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xi3p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+xi4n y n3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xi4p y n3 vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=10 ad=6.09 as=7.308 pd=44.9 ps=53.88
 * yb path: n1 -> always-on transmission gate (delay of one inverter) -> i3b -> i4b -> yb (yb = NOT a)
-xtgn n1 vdd t1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xtgp n1 vss t1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xi3bn n3b t1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xi3bp n3b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xi4bn yb n3b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xi4bp yb n3b vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=6 ad=3.77 as=5.0267 pd=27.74 ps=36.9867
+xtgn n1 vdd t1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtgp n1 vss t1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xi3bn n3b t1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xi3bp n3b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+xi4bn yb n3b vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xi4bp yb n3b vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=10 ad=6.09 as=7.308 pd=44.9 ps=53.88
 * weak cross-coupled inverters between y and yb align the two edges
-xix1n yb y vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xix1p yb y vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xix2n y yb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xix2p y yb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xix1n yb y vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xix1p yb y vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xix2n y yb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xix2p y yb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends tx_predrv

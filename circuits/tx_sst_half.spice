@@ -34,12 +34,12 @@
 *    weak enough for the fast corner. THE LIMITING SIZE: the NMOS trim range. At ss (1.71 V,
 *    100 C, high resistors) the pull-down reaches 48.6 ohm only at code 31 (50 ohm near code
 *    27): about three codes of margin for mismatch and comparator offset.
-*  - AOI22 NMOS 0.84 um, PMOS 2 um (two in series): drives the data inverter's 22 um of gate
-*    (about 35 fF). Its edges are slow, 186 ps rising and 172 ps falling (20-80 %, block bench
-*    benches/blocks/driver/tran_driver.sp at tt), while the pad's are 45 to 50 ps, because the
-*    data inverter switches near the middle of the gate's swing; larger gates would load the
-*    predrivers, which drive 32 of these inputs on each of m and p. The slow gate edge costs
-*    short-circuit current in the data inverter: a candidate for the next cut.
+*  - AOI22 NMOS 1.68 um, PMOS 4 um (two in series): drives the data inverter's 22 um of gate
+*    (about 35 fF). At half this size (the first cut) its edges took 172 to 186 ps (20-80 %) at
+*    tt and at ss did not finish within a UI, which gave the ss lane 33 ps rms of data-dependent
+*    jitter at the pads (docs/failures/lane-slow-corner-jitter.md); at this size the same probe
+*    gives 8 ps rms at ss. Larger gates load the predrivers, which drive 32 of these inputs on
+*    each of m and p.
 *  - post inverter and trim decode: minimum-size static CMOS (they never switch in data).
 * Impedance per half, 50 ohm load to vdd/2 (DC sweep of one leg, x 1/32, both sides at the same
 * code; pull-up / pull-down in ohm):
@@ -60,14 +60,14 @@
 xipn postb post vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xipp postb post vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * AOI22: g = NOT(m.postb + p.post); pull-down stacks m-postb and p-post, pull-up (m|postb) in series with (p|post)
-xan1 g m na vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xan2 na postb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xan3 g p nb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xan4 nb post vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xap1 pa m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xap2 pa postb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xap3 g p pa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xap4 g post pa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xan1 g m na vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xan2 na postb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xan3 g p nb vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xan4 nb post vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xap1 pa m vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xap2 pa postb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xap3 g p pa vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xap4 g post pa vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * data inverter: o = NOT g (the selected input); sources on the trim nodes sp / sn
 xdp o g sp sp sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xdn o g sn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16

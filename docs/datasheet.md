@@ -90,7 +90,7 @@ DC sweep of one leg, scaled by 1/32 (circuits/tx_sst_half.spice gives the table)
 | tx_div4 | 44 MOSFETs, 4 MIM wire loads | the ld buffer on flop 2's slave node, 1.5 / 3 um: ld's clock-to-out |
 | tx_mux16to4 | 464 MOSFETs, 14 MIM wire loads | the retiming flops' slave gate (2 / 4 um) and output inverters (3 / 6 um): clock-to-out of m and p |
 | tx_mux4to1 (x2) | 96 MOSFETs | the NAND4's four series NMOS (2 um): the falling edge and the clock-to-out |
-| tx_predrv (x2) | 18 MOSFETs | the output inverters, n 10 / p 26 um, into 32 AOI22 inputs and the column wire |
+| tx_predrv (x2) | 18 MOSFETs | the output inverters, n 16 / p 42 um, into 32 AOI22 inputs and the column wire |
 | tx_sst_half (x2) | 822 MOSFETs, 32 res_high_po, 2 MIM wire loads | the NMOS trim range: at ss the pull-down reaches 48.6 ohm only at code 31 |
 | tx_replica | 389 MOSFETs, 20 res_high_po, 17 MIM | the StrongARM input pair, 4 x 4 / 0.5 um per side: the untrimmed offset |
 
