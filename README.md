@@ -8,10 +8,10 @@ a main and a post-cursor tap in steps of 1/32. Its output impedance calibrates i
 drives an external precision resistor, a StrongARM comparator with no offset trim compares that level
 with a res_high_po half-supply divider, and a search trims the pull-up and then the pull-down code until
 the level settles. This first release is the whole lane as first-cut transistors (schematic): it
-carries PRBS7 through the long channel without error at the typical and fast corners and calibrates
-within 45 to 55 ohm at all three corners with mismatch; at the slow corner its eye is shut. The
-logic, the model, the layout and the other benches are still to come (see the results and
-signoff/pending).
+carries PRBS7 through the long channel without error, with the eye open in height and width, at the
+typical, slow and fast corners, and calibrates within 45 to 55 ohm at all three corners with
+mismatch. The logic, the model, the layout and the other benches are still to come (see the
+results and signoff/pending).
 
 ## Block diagram
 
@@ -33,7 +33,7 @@ docs/design.md gives the timing and electrical contracts between the blocks.
 ## Results
 
 <!-- results:begin -->
-Made by `signoff run signoff/tx.toml` on 2026-12-19 (34 minutes on 8 cores; schematic at tt, ss and ff, ten mismatch samples at each corner for the replica rows); written into this page by scripts/results_table.py from the run's
+Made by `signoff run signoff/tx.toml` inside `bash .ci/run` on a clean clone of main, 2026-12-19 (35 minutes on 8 cores; schematic at tt, ss and ff, ten mismatch samples at each corner for the replica rows); written into this page by scripts/results_table.py from the run's
 spec/table.md and signoff/pending. Figures are ngspice figures of the schematic unless
 the Where column says otherwise; 'pending' rows are open items of signoff/pending.
 
@@ -41,13 +41,13 @@ the Where column says otherwise; 'pending' rows are open items of signoff/pendin
 |---|---|---|---|---|---|---|
 | prbs_tt | PRBS7 through the long channel, errors at the far end, typical (transistors) | at most 0 | 0 bits | tt; schematic | met |  |
 | prbs_tt_bits | PRBS7 bits compared after settling, typical (transistors) | at least 254 | 288 bits | tt; schematic | met |  |
-| prbs7_long | PRBS7 at 3 Gb/s, long channel, long preset: errors at the far end (transistors) | at most 0 | 5 bits | ss; schematic | missed, pending | missed at ss: 5 errors in 288 bits (tt 0, ff 0); zeros after runs of ones sample above 0 V (signoff run, schematic) |
+| prbs7_long | PRBS7 at 3 Gb/s, long channel, long preset: errors at the far end (transistors) | at most 0 | 0 bits | tt; schematic | met |  |
 | prbs7_long_bits | PRBS7 bits compared after settling (transistors) | at least 254 | 288 bits | tt; schematic | met |  |
-| eye_height_long | far-end differential eye height, long channel (transistors) | at least 60 | 18.64 mV | ss; schematic | missed, pending | missed at ss: 18.6 mV, best figure (tt 257.4 mV, ff 318.0 mV; signoff run, schematic) |
-| eye_width_long | far-end differential eye width, long channel (transistors) | at least 0.55 | 0 UI | ss; schematic | missed, pending | missed at ss: 0 UI, no phase free of errors (tt 0.64 UI, ff 0.75 UI; signoff run, schematic) |
-| eye_height_long_stretch | stretch: far-end eye height, long channel (transistors) | at least 100 (stretch) | 18.64 mV | ss; schematic | missed (stretch, gates nothing) |  |
-| energy | energy per bit at typical, analog blocks, clock buffers and replica (transistors) | at most 25 | 13.8 pJ/bit | tt; schematic | met |  |
-| energy_stretch | stretch: energy per bit at typical (transistors) | at most 15 (stretch) | 13.8 pJ/bit | tt; schematic | met (stretch, gates nothing) |  |
+| eye_height_long | far-end differential eye height, long channel (transistors) | at least 60 | 248.08 mV | ss; schematic | met |  |
+| eye_width_long | far-end differential eye width, long channel (transistors) | at least 0.55 | 0.5781 UI | ss; schematic | met |  |
+| eye_height_long_stretch | stretch: far-end eye height, long channel (transistors) | at least 100 (stretch) | 248.08 mV | ss; schematic | met (stretch, gates nothing) |  |
+| energy | energy per bit at typical, analog blocks, clock buffers and replica (transistors) | at most 25 | 15.055 pJ/bit | tt; schematic | met |  |
+| energy_stretch | stretch: energy per bit at typical (transistors) | at most 15 (stretch) | 15.055 pJ/bit | tt; schematic | missed (stretch, gates nothing) |  |
 | model_height_agreement | model against transistor lane: far-end eye height, long channel | at most 20 | none |  | not measured, pending | not built yet: the model does not exist, so the lane prints no agreement |
 | model_width_agreement | model against transistor lane: far-end eye width, long channel | at most 20 | none |  | not measured, pending | not built yet: the model does not exist, so the lane prints no agreement |
 | short_height_agreement | model against driver-plus-channel bench: eye height, short channel, short preset | at most 20 | none |  | not measured, pending | not built yet: no short-channel bench (it needs the model) |
@@ -89,15 +89,15 @@ the Where column says otherwise; 'pending' rows are open items of signoff/pendin
 
 | corner | codes pu / pd (found by the lane's own search) | bits compared | errors | eye height | eye width | energy |
 |---|---|---|---|---|---|---|
-| tt | 10 / 8 | 288 | 0 | 257.4 mV | 0.64 UI | 13.80 pJ/bit |
-| ss | 25 / 25 | 288 | 5 | 18.6 mV | 0 UI | 12.43 pJ/bit |
-| ff | 3 / 2 | 288 | 0 | 318.0 mV | 0.75 UI | 15.12 pJ/bit |
+| tt | 10 / 8 | 288 | 0 | 320.2 mV | 0.75 UI | 15.06 pJ/bit |
+| ss | 25 / 25 | 288 | 0 | 248.1 mV | 0.58 UI | 13.70 pJ/bit |
+| ff | 3 / 2 | 288 | 0 | 338.2 mV | 0.77 UI | 16.33 pJ/bit |
 
-From `signoff run signoff/tx.toml` on 2026-12-19 (schematic; build/signoff/tx/spec/lane/CORNER/
-lane_result.json for the energies at ss and ff, which no row judges). `make lane` on the same day
-gave the same tt figures and docs/plots/eye_long_tt.png. At ss every error is a zero after a run
-of ones that samples above 0 V: the eye there is 19 mV tall about a threshold a few mV above zero,
-and shut about zero.
+From `signoff run signoff/tx.toml` inside `bash .ci/run` on a clean clone, 2026-12-19 (schematic;
+build/signoff/tx/spec/lane/CORNER/lane_result.json for the energies at ss and ff, which no row
+judges). `make lane` on the same day gave the same tt figures and docs/plots/eye_long_tt.png.
+The least margin is the eye width at ss (0.58 UI against 0.55). The energy at tt is 0.06 pJ over
+the stretch row's 15 pJ (the specification's row, 25 pJ, is met).
 
 | corner | pu / pd code | zout_pu_ohm | zout_pd_ohm | mismatch, 10 samples: zout_pu (mean, sigma) | zout_pd (mean, sigma) |
 |---|---|---|---|---|---|
@@ -105,7 +105,8 @@ and shut about zero.
 | ss | 25 / 25 | 50.86 | 51.51 | 50.47 to 51.77 (51.09, 0.41) | 51.12 to 52.04 (51.44, 0.26) |
 | ff | 3 / 2 | 50.93 | 54.48 | 48.80 to 51.01 (50.70, 0.67) | 51.05 to 54.54 (53.12, 1.72) |
 
-From `signoff run signoff/tx.toml` on 2026-12-19 (schematic). The search keeps the last code on
+From `signoff run signoff/tx.toml` inside `bash .ci/run` on a clean clone, 2026-12-19 (schematic).
+The search keeps the last code on
 the weak side of the target, so both sides sit up to one step above 50 ohm; at ff the codes fall
 near the bottom of the range, where one step is about 2.7 ohm, and the pull-down lands at up to
 54.5 ohm: the least margin of the calibration (0.5 ohm to the 55 ohm bound).

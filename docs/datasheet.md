@@ -32,15 +32,15 @@ a larger code a stronger side; post0..31 is a thermometer of legs on the post ta
 <!-- lane figures are filled in from the sign-off run named below -->
 | corner | codes pu / pd (found by the lane's own search) | bits compared | errors | eye height | eye width | energy |
 |---|---|---|---|---|---|---|
-| tt | 10 / 8 | 288 | 0 | 257.4 mV | 0.64 UI | 13.80 pJ/bit |
-| ss | 25 / 25 | 288 | 5 | 18.6 mV | 0 UI | 12.43 pJ/bit |
-| ff | 3 / 2 | 288 | 0 | 318.0 mV | 0.75 UI | 15.12 pJ/bit |
+| tt | 10 / 8 | 288 | 0 | 320.2 mV | 0.75 UI | 15.06 pJ/bit |
+| ss | 25 / 25 | 288 | 0 | 248.1 mV | 0.58 UI | 13.70 pJ/bit |
+| ff | 3 / 2 | 288 | 0 | 338.2 mV | 0.77 UI | 16.33 pJ/bit |
 
-From `signoff run signoff/tx.toml` on 2026-12-19 (schematic; build/signoff/tx/spec/lane/CORNER/
-lane_result.json for the energies at ss and ff, which no row judges). `make lane` on the same day
-gave the same tt figures and docs/plots/eye_long_tt.png. At ss every error is a zero after a run
-of ones that samples above 0 V: the eye there is 19 mV tall about a threshold a few mV above zero,
-and shut about zero.
+From `signoff run signoff/tx.toml` inside `bash .ci/run` on a clean clone, 2026-12-19 (schematic;
+build/signoff/tx/spec/lane/CORNER/lane_result.json for the energies at ss and ff, which no row
+judges). `make lane` on the same day gave the same tt figures and docs/plots/eye_long_tt.png.
+The least margin is the eye width at ss (0.58 UI against 0.55). The energy at tt is 0.06 pJ over
+the stretch row's 15 pJ (the specification's row, 25 pJ, is met).
 
 The lane bench (benches/lane/lane.py): the calibration search on the transistor replica at the
 lane's own corner gives the codes; then PRBS7 as 16-bit words through every cell, the long channel
@@ -59,7 +59,8 @@ hold no noise, and a run of about 290 bits says nothing about a low error rate.
 | ss | 25 / 25 | 50.86 | 51.51 | 50.47 to 51.77 (51.09, 0.41) | 51.12 to 52.04 (51.44, 0.26) |
 | ff | 3 / 2 | 50.93 | 54.48 | 48.80 to 51.01 (50.70, 0.67) | 51.05 to 54.54 (53.12, 1.72) |
 
-From `signoff run signoff/tx.toml` on 2026-12-19 (schematic). The search keeps the last code on
+From `signoff run signoff/tx.toml` inside `bash .ci/run` on a clean clone, 2026-12-19 (schematic).
+The search keeps the last code on
 the weak side of the target, so both sides sit up to one step above 50 ohm; at ff the codes fall
 near the bottom of the range, where one step is about 2.7 ohm, and the pull-down lands at up to
 54.5 ohm: the least margin of the calibration (0.5 ohm to the 55 ohm bound).
@@ -89,7 +90,7 @@ DC sweep of one leg, scaled by 1/32 (circuits/tx_sst_half.spice gives the table)
 | tx_clkbuf (x4) | 20 MOSFETs, 2 MIM wire loads | output inverters, n 11.5 / p 30 um: edge rate and most of the power |
 | tx_div4 | 44 MOSFETs, 4 MIM wire loads | the ld buffer on flop 2's slave node, 1.5 / 3 um: ld's clock-to-out |
 | tx_mux16to4 | 464 MOSFETs, 14 MIM wire loads | the retiming flops' slave gate (2 / 4 um) and output inverters (3 / 6 um): clock-to-out of m and p |
-| tx_mux4to1 (x2) | 96 MOSFETs | the NAND4's four series NMOS (2 um): the falling edge and the clock-to-out |
+| tx_mux4to1 (x2) | 96 MOSFETs | the NAND4's four series NMOS (2 um): the falling edge and the clock-to-out (12 ps of duty-cycle distortion at ss) |
 | tx_predrv (x2) | 18 MOSFETs | the output inverters, n 16 / p 42 um, into 32 AOI22 inputs and the column wire |
 | tx_sst_half (x2) | 822 MOSFETs, 32 res_high_po, 2 MIM wire loads | the NMOS trim range: at ss the pull-down reaches 48.6 ohm only at code 31 |
 | tx_replica | 389 MOSFETs, 20 res_high_po, 17 MIM | the StrongARM input pair, 4 x 4 / 0.5 um per side: the untrimmed offset |

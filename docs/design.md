@@ -58,6 +58,7 @@ Long channel: 8 of 32 legs on the post tap (6.0 dB). The first tt lane at 6 of 3
 closed only after the predriver's duty-cycle distortion was removed, and a linear fit of its
 far-end samples against the bits sent (cursor 285 mV; post-cursors 88, 40, 24, 16, 11 mV at
 1 to 5 UI) showed a tail that one tap of 4.1 dB left large; the same linear model, taken to
-other settings, predicted a larger eye for 7 to 10 legs than for 6 (a linear estimate only). The tt lane at 8 of 32 (`signoff sim signoff/tx.toml lane --corner tt`,
-schematic, 288 bits) has no error, 257 mV of eye height and 0.64 UI of eye width.
+other settings, predicted a larger eye for 7 to 10 legs than for 6 (a linear estimate only). With the first-cut drivers, the tt lane at 8 of 32 (`signoff sim signoff/tx.toml lane --corner tt`,
+schematic, 288 bits) had no error, 257 mV of eye height and 0.64 UI of eye width; the README
+gives the figures of the present cells at each corner.
 Short channel: 2 of 32 (1.2 dB), not yet simulated (no short-channel bench yet).

@@ -15,3 +15,9 @@ Fix: the AOI22 is twice as wide (NMOS 1.68 um, PMOS 4 um), and tx_predrv is scal
 1.6 to drive the doubled load. The same probe at ss: 0.023 UI rms (8 ps) of spread and 25 ps
 of duty-cycle distortion (12 ps of it from the 4:1 mux's output, whose four-high NMOS stack
 falls late at ss).
+With the change, the lane bench (benches/lane/lane.py, run with the sign-off headers of tt, ss
+and ff and these cells) carries all 288 compared bits without error at every corner: eye height
+323.8, 254.6 and 341.1 mV, eye width 0.77, 0.61 and 0.77 UI at tt, ss and ff. The energy per bit
+at tt rose from 13.8 to 15.0 pJ (the larger gates and predrivers).
+(The sign-off run's figures in the README differ from these by about 1 %: signoff's netlist
+holds the same devices in another order, and ngspice's steps then fall elsewhere.)
