@@ -38,7 +38,8 @@
 *    (about 35 fF). At half this size (the first cut) its edges took 172 to 186 ps (20-80 %) at
 *    tt and at ss did not finish within a UI, which gave the ss lane 33 ps rms of data-dependent
 *    jitter at the pads (docs/failures/lane-slow-corner-jitter.md); at this size the same probe
-*    gives 8 ps rms at ss. Larger gates load the predrivers, which drive 32 of these inputs on
+*    gives 8 ps rms at ss, and benches/blocks/driver/tran_driver.sp gives 109 / 102 ps edges
+*    (20-80 %) at tt. Larger gates load the predrivers, which drive 32 of these inputs on
 *    each of m and p.
 *  - post inverter and trim decode: minimum-size static CMOS (they never switch in data).
 * Impedance per half, 50 ohm load to vdd/2 (DC sweep of one leg, x 1/32, both sides at the same

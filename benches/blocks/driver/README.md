@@ -8,11 +8,12 @@ outside the repository (ngspice writes its side files, such as bsim4v5.out, into
 folder). The header line is a path relative to the deck (`.include ../../../build/hdr/tt.spice`, written by `make headers`); for ss or
 ff, change the corner on that line before the run and back afterwards.
 
-    mkdir -p /work/runs/blocks/driver_tt && cd /work/runs/blocks/driver_tt
+    REPO=$(pwd)   # from the repository root
+    mkdir -p /tmp/gosteady-driver_tt && cd /tmp/gosteady-driver_tt
     printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > .spiceinit
-    ngspice -b /work/main/benches/blocks/driver/zout_code.sp   > zout_code.log
-    ngspice -b /work/main/benches/blocks/driver/tran_driver.sp > tran_driver.log
-    ngspice -b /work/main/benches/blocks/driver/leak_cpad.sp   > leak_cpad.log
+    ngspice -b "$REPO"/benches/blocks/driver/zout_code.sp   > zout_code.log
+    ngspice -b "$REPO"/benches/blocks/driver/tran_driver.sp > tran_driver.log
+    ngspice -b "$REPO"/benches/blocks/driver/leak_cpad.sp   > leak_cpad.log
 
 The .spiceinit is the one the Python block benches write (clk_mux/).
 
@@ -53,23 +54,25 @@ above in /work/runs/blocks/driver_tt, one ngspice at a time; each exited 0. Not 
 50 ohm falls between codes 10 and 11 for the pull-up and between 9 and 10 for the pull-down.
 The full 32-row table is in the run's zout_code.log.
 
-`tran_driver.sp` (cpu = 10, cpd = 9, npost = 0):
+`tran_driver.sp` (cpu = 10, cpd = 9, npost = 0), rerun on 2026-12-19 after the legs' AOI22 was
+doubled and tx_predrv scaled up (the first run, on 2026-12-18, had the first-cut cells: leg gate
+edges 186 / 172 ps, pad edges 49 / 45 ps, delay 398 / 434 ps, 7.525 pJ a bit):
 
 | figure | value |
 | --- | --- |
-| txp high / txn low in the static window | 1.34981 / 0.450633 V |
-| pad 20-80 % rise / fall, isolated | 49.36 / 44.58 ps |
-| pad 20-80 % rise / fall, alternating | 48.25 / 44.72 ps |
-| delay a -> differential zero crossing, rise / fall | 398.4 / 433.6 ps |
-| main predriver y/yb skew, rise / fall | 15.78 / -11.97 ps |
-| main predriver y 20-80 % rise / fall | 45.82 / 43.73 ps |
-| leg 0 gate (AOI22 output) 20-80 % rise / fall | 186.3 / 172.0 ps |
-| static power (vdd, both halves and predrivers) | 16.27 mW |
-| energy per transition (both streams, both halves) | 4.202 pJ |
-| energy per bit: static / dynamic / total | 5.424 / 2.101 / 7.525 pJ |
+| txp high / txn low in the static window | 1.34989 / 0.450466 V |
+| pad 20-80 % rise / fall, isolated | 31.25 / 26.30 ps |
+| pad 20-80 % rise / fall, alternating | 30.63 / 26.39 ps |
+| delay a -> differential zero crossing, rise / fall | 320.3 / 324.7 ps |
+| main predriver y/yb skew, rise / fall | 16.12 / -3.44 ps |
+| main predriver y 20-80 % rise / fall | 49.33 / 46.07 ps |
+| leg 0 gate (AOI22 output) 20-80 % rise / fall | 108.7 / 101.6 ps |
+| static power (vdd, both halves and predrivers) | 16.26 mW |
+| energy per transition (both streams, both halves) | 7.238 pJ |
+| energy per bit: static / dynamic / total | 5.420 / 3.619 / 9.039 pJ |
 
-The leg gate edges (172-186 ps, more than half of the 333 ps UI) are much slower than the
-"few tens of ps" stated in circuits/tx_sst_half.spice; the pad edges are still under 50 ps.
+The zout_code.sp and leak_cpad.sp figures above and below were the same in the rerun (the AOI22
+carries no static current).
 
 `leak_cpad.sp` part A (en = 0, A):
 

@@ -2,7 +2,7 @@
 
 Schematic bench (ngspice, one corner per call, header build/hdr/CORNER.spice). `mux16_bench.py`
 writes its deck (bench.sp), log (ngspice.log) and waveform (wave.dat) into the run folder given by
-`--run` (default /work/runs/mux16/CORNER...), never into the repository.
+`--run` (default /tmp/gosteady-mux16/CORNER...), never into the repository.
 
 - `mux16_bench.py CORNER [--words N] [--state Q1Q2] [--run DIR] [--short]`: a 750 MHz clock through
   sky130_fd_sc_hd__clkinv_4 and a kit-device ck/ckb generator clocks tx_div4 and tx_mux16to4;
