@@ -43,6 +43,7 @@ READ_TIMES = (3.45e-9,)      # cmp_out is read at the end of that 3.2 ns period
 T_STOP = 3.5e-9
 COLUMNS = ("time", "v(cmp_clk)", "v(cmp_out)", "v(rext)", "v(xrep.pdn)", "v(xrep.ref)",
            "v(xrep.inp)", "v(xrep.outm)", "v(xrep.outp)", "v(pad)", "i(vterm)", "v(vdd)")
+DRIVER_COLUMNS = ("v(pad)", "i(vterm)")   # vectors of the driver section, absent without it
 
 
 class BenchError(RuntimeError):
@@ -156,7 +157,7 @@ class Bench:
         levels.update(zip(self.SOURCES_PD, bits(pd)))
         levels.update({"vcal": cal_pd, "vdat": data})
         lines = [f"alter {src} dc = {self.vdd * b:.6g}" for src, b in levels.items()]
-        columns = COLUMNS if self.driver else COLUMNS[:-3] + COLUMNS[-1:]
+        columns = COLUMNS if self.driver else tuple(c for c in COLUMNS if c not in DRIVER_COLUMNS)
         lines += [f"tran 10p {T_STOP:.6g} 0 20p",
                   f"wrdata {wave} " + " ".join(columns[1:]),
                   "destroy all"]
