@@ -6,6 +6,9 @@ SHELL := /bin/bash
 PY ?= python3.11
 VENV := .venv
 VPY := $(VENV)/bin/python
+# Pinned: the channel fit (benches/channels/fit.py --check) regenerates the committed netlists
+# text for text, and another scipy or numpy can land on another equally good fit.
+PACKAGES := numpy==2.4.6 scipy==1.17.1 scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 CORNER ?= tt
 
 .PHONY: all venv build channels behavioural test pytest signoff lane replica headers clean
@@ -15,7 +18,7 @@ all: build
 $(VPY): pyproject.toml
 	$(PY) -m venv $(VENV)
 	$(VPY) -m pip install --quiet --upgrade pip
-	$(VPY) -m pip install --quiet numpy scipy scikit-rf matplotlib pytest cocotb
+	$(VPY) -m pip install --quiet $(PACKAGES)
 	touch $(VPY)
 
 venv: $(VPY)

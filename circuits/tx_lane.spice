@@ -8,6 +8,11 @@
 *   p0..p3 -> tx_mux4to1 (post) -> tx_predrv -> posty/postyb
 *   p half: m = mainy,  p = postyb -> txp      n half: m = mainyb, p = posty -> txn
 *   tx_replica: replica legs into the external resistor at rext, comparator -> cmp_out
+* Supplies (all 1.8 V, one pin each so that a bench can give each block's energy; vss is shared):
+*   vddc  clocks: the four tx_clkbuf and tx_div4
+*   vdds  serializer: tx_mux16to4 and the two tx_mux4to1
+*   vddd  driver: the two tx_predrv and the two tx_sst_half
+*   vddr  calibration: tx_replica
 * The yb outputs of the two 4:1 muxes are not used (the predriver makes both polarities).
 .subckt tx_lane d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + ph0 ph90 ph180 ph270
@@ -15,27 +20,27 @@
 + post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11 post12 post13
 + post14 post15 post16 post17 post18 post19 post20 post21 post22 post23 post24 post25 post26
 + post27 post28 post29 post30 post31
-+ en cal_pd cmp_clk rext cmp_out ld txp txn vdd vss
-xcb0 ph0 c0 c0b vdd vss tx_clkbuf
-xcb90 ph90 c90 c90b vdd vss tx_clkbuf
-xcb180 ph180 c180 c180b vdd vss tx_clkbuf
-xcb270 ph270 c270 c270b vdd vss tx_clkbuf
-xdiv c0 c0b ld ldb vdd vss tx_div4
++ en cal_pd cmp_clk rext cmp_out ld txp txn vddc vdds vddd vddr vss
+xcb0 ph0 c0 c0b vddc vss tx_clkbuf
+xcb90 ph90 c90 c90b vddc vss tx_clkbuf
+xcb180 ph180 c180 c180b vddc vss tx_clkbuf
+xcb270 ph270 c270 c270b vddc vss tx_clkbuf
+xdiv c0 c0b ld ldb vddc vss tx_div4
 xmux16 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ ld ldb c0 c0b m0 m1 m2 m3 p0 p1 p2 p3 vdd vss tx_mux16to4
-xmuxm m0 m1 m2 m3 c0 c90 c180 c270 ms ms_b vdd vss tx_mux4to1
-xmuxp p0 p1 p2 p3 c0 c90 c180 c270 ps ps_b vdd vss tx_mux4to1
-xpdm ms mainy mainyb vdd vss tx_predrv
-xpdp ps posty postyb vdd vss tx_predrv
++ ld ldb c0 c0b m0 m1 m2 m3 p0 p1 p2 p3 vdds vss tx_mux16to4
+xmuxm m0 m1 m2 m3 c0 c90 c180 c270 ms ms_b vdds vss tx_mux4to1
+xmuxp p0 p1 p2 p3 c0 c90 c180 c270 ps ps_b vdds vss tx_mux4to1
+xpdm ms mainy mainyb vddd vss tx_predrv
+xpdp ps posty postyb vddd vss tx_predrv
 xhp mainy postyb pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4
 + post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11 post12 post13
 + post14 post15 post16 post17 post18 post19 post20 post21 post22 post23 post24 post25 post26
 + post27 post28 post29 post30 post31
-+ en txp vdd vss tx_sst_half
++ en txp vddd vss tx_sst_half
 xhn mainyb posty pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4
 + post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11 post12 post13
 + post14 post15 post16 post17 post18 post19 post20 post21 post22 post23 post24 post25 post26
 + post27 post28 post29 post30 post31
-+ en txn vdd vss tx_sst_half
-xrep pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 cal_pd cmp_clk rext cmp_out en vdd vss tx_replica
++ en txn vddd vss tx_sst_half
+xrep pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 cal_pd cmp_clk rext cmp_out en vddr vss tx_replica
 .ends tx_lane

@@ -11,8 +11,8 @@ changing half-way between the lane's load edges; the divider's power-up state is
 lines that tx_div4 documents) so that the load edges fall where the sources expect them. Four
 750 MHz phases through sky130_fd_sc_hd__clkinv_4; the static levels (codes, post setting, en,
 cal_pd) from two kit inverters, one holding each level. The long channel with the long preset; a
-100 ohm far-end termination. The tx_ cells have their own supply, vlane, whose current gives the
-energy per bit; the standard cells run from vbench.
+100 ohm far-end termination. The tx_ cells have their own supplies (vclk, vser, vdrv, vrep: clocks,
+serializer, driver, replica), whose currents give the energy per bit; the standard cells run from vbench.
 
 Prints bits_compared, bit_errors, eye_height_mv, eye_width_ui and energy_pj_per_bit as rows.md
 defines them, and lines of information that hold no '=' sign.
@@ -73,7 +73,8 @@ def lane_deck(corner, codes, post, words, behavioural):
     lines += [f".include {corner.netlist}", f".include {ROOT / 'circuits' / 'tx_lane.spice'}",
               f".include {ROOT / 'benches' / 'channels' / 'long.spice'}",
               f".include {ROOT / 'benches' / 'channels' / 'term.spice'}",
-              "vlane vdd 0 {vdd}", "vbench vddb 0 {vdd}"]
+              "vclk vddc 0 {vdd}", "vser vdds 0 {vdd}", "vdrv vddd 0 {vdd}", "vrep vddr 0 {vdd}",
+              "vbench vddb 0 {vdd}"]
     # Four phases: phase k rises at T0 + k UI at the clock buffer's input. The kit inverter
     # inverts, so its source falls then.
     for k, name in enumerate(["ph0", "ph90", "ph180", "ph270"]):
@@ -109,16 +110,16 @@ def lane_deck(corner, codes, post, words, behavioural):
              " ".join(level[f"pu{i}"] for i in range(5)) + " " +
              " ".join(level[f"pd{i}"] for i in range(5)) + " " +
              " ".join(level[f"post{i}"] for i in range(32)) +
-             f" {level['en']} {level['cal_pd']} cmp_clk rext cmp_out ld txp txn vdd 0")
+             f" {level['en']} {level['cal_pd']} cmp_clk rext cmp_out ld txp txn vddc vdds vddd vddr 0")
     tstop = T0 + (words + 1) * T_WORD + 4e-9
     lines += [f"xlane {ports} tx_lane", f"rext rext 0 {REXT_OHM}",
               "xch txp txn rxp rxn chan_long", "xterm rxp rxn chan_term",
               ".options klu",
               f".tran 10p {tstop:.6e} 0 {TMAX:.1e}",
-              ".save v(rxp) v(rxn) v(txp) v(txn) i(vlane)",
+              ".save v(rxp) v(rxn) v(txp) v(txn) i(vclk) i(vser) i(vdrv) i(vrep)",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15", "run",
               "rusage all",
-              "wrdata lane.dat v(rxp) v(rxn) v(txp) v(txn) i(vlane)", ".endc", ".end"]
+              "wrdata lane.dat v(rxp) v(rxn) v(txp) v(txn) i(vclk) i(vser) i(vdrv) i(vrep)", ".endc", ".end"]
     return "\n".join(lines) + "\n", bits, tstop
 
 
@@ -145,7 +146,8 @@ def main(argv=None):
     path = corner.folder / "lane.sp"
     path.write_text(deck)
     spice.run(path, corner.folder)
-    table = wave.read_table(corner.folder / "lane.dat", ["v(rxp)", "v(rxn)", "i(vlane)"], t_stop=tstop)
+    supplies = ["i(vclk)", "i(vser)", "i(vdrv)", "i(vrep)"]
+    table = wave.read_table(corner.folder / "lane.dat", ["v(rxp)", "v(rxn)"] + supplies, t_stop=tstop)
     t = table["time"]
     vdiff = table["v(rxp)"] - table["v(rxn)"]
     skip = SKIP_WORDS * 16
@@ -153,13 +155,15 @@ def main(argv=None):
     result = measure.compare_bits(t, vdiff, bits, t_first=T0, ui=UI, skip_bits=skip)
     t_a = T0 + (skip + result.latency_ui) * UI
     t_b = t_a + result.bits_compared * UI
-    energy = measure.energy_pj_per_bit(t, table["i(vlane)"], corner.vdd, t_a, t_b, bitrate=3e9,
-                                       convention="ngspice_branch")
+    per_block = {name: measure.energy_pj_per_bit(t, table[name], corner.vdd, t_a, t_b, bitrate=3e9,
+                                                convention="ngspice_branch") for name in supplies}
+    energy = sum(per_block.values())
     summary = {"corner": corner.name, "codes": codes, "post": post, "skipped_bits": skip,
                "latency_ui": result.latency_ui, "best_phase_ui": result.best_phase_ui,
                "behavioural": behavioural, "bits_compared": result.bits_compared,
                "bit_errors": result.bit_errors, "eye_height_mv": result.eye_height_mv,
-               "eye_width_ui": result.eye_width_ui, "energy_pj_per_bit": energy}
+               "eye_width_ui": result.eye_width_ui, "energy_pj_per_bit": energy,
+               "energy_pj_per_bit_by_supply": per_block}
     (corner.folder / "lane_result.json").write_text(json.dumps(summary, indent=1))
     print(f"lane: corner {corner.name}; codes pu {codes['pu_code']} pd {codes['pd_code']} "
           f"({codes['source']}); post setting {post} of 32; {skip} bits skipped while settling; "

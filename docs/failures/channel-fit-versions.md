@@ -1,0 +1,15 @@
+# The channel netlists no longer matched a fresh fit
+
+**Seen.** `benches/channels/fit.py --check` (run by `make build` and by tests/test_channels.py)
+failed in a new virtual environment: the fresh fit wrote other ladder values (for example a skin
+pair of 0.29731 ohm where the committed long channel had 0.27265), with the same fitted losses
+(13.98 dB at 1.5 GHz long, 4.02 dB short) and the same reflection bound.
+
+**Cause.** The Makefile installed numpy and scipy unpinned, and the least-squares fit of the skin
+and dielectric branches has several equally good optima; another scipy landed on another one. The
+check compares the netlists text for text, so it refused them.
+
+**Fix.** The Makefile and pyproject.toml pin the Python packages (numpy 2.4.6, scipy 1.17.1,
+scikit-rf 2.3.0, matplotlib 3.11.2, pytest 9.2.0, cocotb 2.1.0), and the channel netlists were
+regenerated with them. Every lane figure after this change was simulated on the regenerated
+channels.
