@@ -14,13 +14,18 @@ interpolation is exact there; the ramp waveform is linear between its points.
 """
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from txlane.measure import (align, compare_bits, deemph_db, deemph_summary, energy_pj_per_bit,
-                            mean_power, sample, zout_pd, zout_pu)
+from txlane.measure import (Segment, align, compare_bits, compare_segments, deemph_db,
+                            deemph_summary, energy_pj_per_bit, latency_scores, mean_power, sample,
+                            zout_ohm)
 from txlane.prbs import prbs7
+from txlane.wave import WaveformError, read_table
+
+CASES = Path(__file__).parent / "cases"
 
 UI = 1.0 / 3e9
 N = 64            # sampling phases per UI
@@ -233,15 +238,35 @@ def test_eye_widths_agree_at_every_delay():
     assert max(widths) - min(widths) <= 1 / N  # only the grid differs
 
 
-def test_known_divider_scales_the_height_exactly():
-    t, v = exponential_wave(DRIVE, 3.3 * UI, N_SENT + 12)
-    full = compare_bits(t, v, DRIVE[:N_SENT], 0.0, UI, SKIP, n_phases=N)
-    ratio = 50.0 / (50.0 + 85.0)
-    divided = compare_bits(t, v * ratio, DRIVE[:N_SENT], 0.0, UI, SKIP, n_phases=N)
-    assert divided.eye_height_mv == pytest.approx(full.eye_height_mv * ratio, rel=1e-12)
-    assert np.allclose(divided.heights_mv, full.heights_mv * ratio, rtol=1e-12, atol=0)
-    assert divided.eye_width_ui == full.eye_width_ui
-    assert divided.best_phase_ui == full.best_phase_ui
+def test_known_divider_eye_matches_figures_worked_by_hand():
+    """A driver of open-circuit levels +-0.6 V, 50 ohm when high and 500 ohm when low, into a
+    100 ohm load: a one arrives at 0.6 * 100 / 150 = 0.4 V, a zero at -0.6 * 100 / 600 = -0.1 V.
+    Straight edges of 0.3 UI start at each bit boundary (RAMP_DELAY = 2.37 UI after launch):
+      - a rising edge (-0.1 to 0.4 V) crosses 0 V at 0.3 * 0.1 / 0.5 = 0.06 UI into its bit,
+        a falling edge (0.4 to -0.1 V) at 0.3 * 0.4 / 0.5 = 0.24 UI;
+      - every bit lies on its own side from the latest crossing into a bit to the earliest out
+        of it: bit-local time 0.24 < x < 1.06 UI, so delays J / 64 of 2.61 < J / 64 < 3.43 UI,
+        J = 168 .. 219: 52 delays, a width of 52 / 64 = 0.8125 UI;
+      - the best delay is the middle, J = 168 + 51 // 2 = 193: latency 3 UI, phase 1 / 64, at
+        x = 193 / 64 - 2.37 = 0.6456 UI, past the edges, so the height is 0.4 + 0.1 = 500 mV.
+    (An eye taken from one side only would give 400 or 100 mV, a width without the edges 1 UI.)
+    """
+    r_load = 100.0
+    one = 0.6 * r_load / (50.0 + r_load)
+    zero = -0.6 * r_load / (500.0 + r_load)
+    assert (one, zero) == (pytest.approx(0.4, rel=1e-15), pytest.approx(-0.1, rel=1e-15))
+    levels = np.where(DRIVE == 1, one, zero).astype(float)
+    t, v = ramp_wave(levels, RAMP_DELAY, (N_SENT + 6) * UI, tr=0.3 * UI)
+    result = compare_bits(t, v, DRIVE[:N_SENT], 0.0, UI, SKIP, n_phases=N)
+    assert result.eye_height_mv == pytest.approx(500.0, rel=1e-12)
+    assert result.eye_width_ui == 52 / 64
+    assert (result.latency_ui, result.best_phase_ui) == (3, 1 / 64)
+    assert result.bit_errors == 0
+    assert result.bits_compared == N_SENT - SKIP
+    # Bathtub: open at J = 168 .. 219, i.e. phases 40 .. 63 (latency 2) and 0 .. 27 (latency 3).
+    open_phases = np.flatnonzero(result.errors == 0)
+    assert list(open_phases) == list(range(0, 28)) + list(range(40, 64))
+    assert set(result.latencies_ui[:28]) == {3} and set(result.latencies_ui[40:]) == {2}
 
 
 def test_delay_by_whole_ui_adds_that_latency():
@@ -260,6 +285,53 @@ def test_inverted_waveform_fails():
     t, v = exponential_wave(DRIVE, 3.3 * UI, N_SENT + 12)
     with pytest.raises(ValueError, match="no clear latency"):
         compare_bits(t, -v, DRIVE[:N_SENT], 0.0, UI, SKIP, n_phases=N)
+
+
+@pytest.mark.parametrize("where", ["first compared bit", "middle", "last compared bit"])
+def test_a_nan_in_the_waveform_fails(where):
+    """A nan sample is no level: before, a nan compared as on its own side and made the eye nan."""
+    t, v = exponential_wave(DRIVE, 3.3 * UI, N_SENT + 12)
+    index = {"first compared bit": (SKIP + 3) * N, "middle": len(v) // 2,
+             "last compared bit": (N_SENT + 3) * N}[where]
+    v = v.copy()
+    v[index] = np.nan
+    with pytest.raises(ValueError, match="not a finite number"):
+        compare_bits(t, v, DRIVE[:N_SENT], 0.0, UI, SKIP, n_phases=N)
+
+
+def test_an_infinite_time_fails():
+    t, v = exponential_wave(DRIVE, 3.3 * UI, N_SENT + 12)
+    t = t.copy()
+    t[-1] = np.inf
+    with pytest.raises(ValueError, match="not a finite number"):
+        compare_bits(t, v, DRIVE[:N_SENT], 0.0, UI, SKIP, n_phases=N)
+
+
+@pytest.mark.parametrize("bad", [0.5, np.nan, 2, -1])
+def test_sent_bits_other_than_0_and_1_fail(bad):
+    t, v = exponential_wave(DRIVE, 3.3 * UI, N_SENT + 12)
+    sent = DRIVE[:N_SENT].astype(float)
+    sent[100] = bad
+    with pytest.raises(ValueError, match="0 and 1"):
+        compare_bits(t, v, sent, 0.0, UI, SKIP, n_phases=N)
+
+
+def test_sample_and_latency_scores_refuse_a_nan():
+    with pytest.raises(ValueError, match="not a finite number"):
+        sample([0.0, 1.0, 2.0], [0.0, np.nan, 1.0], [0.5])
+    with pytest.raises(ValueError, match="not a finite number"):
+        sample([0.0, 1.0, 2.0], [0.0, 1.0, 1.0], [np.nan])
+    rx = 2.0 * prbs7(300) - 1.0
+    rx[150] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        latency_scores(prbs7(300), rx)
+
+
+@pytest.mark.parametrize("skip", [-1, N_SENT, 2.5])
+def test_bad_skip_fails(skip):
+    t, v = exponential_wave(DRIVE, 3.3 * UI, N_SENT + 12)
+    with pytest.raises(ValueError, match="skip"):
+        compare_bits(t, v, DRIVE[:N_SENT], 0.0, UI, skip, n_phases=N)
 
 
 # ------------------------------------------------------------------ compare_bits: ramp waveforms
@@ -381,6 +453,171 @@ def test_no_bits_inside_the_record_fails():
         compare_bits(t, v, DRIVE[:N_SENT], 0.0, UI, 60, n_phases=N)
 
 
+# ------------------------------------------------------------------ compare_segments
+
+PREFIX = 20  # settling prefix of a later segment, taken from the sequence
+
+
+def exponential_segments(cuts, delay, extra_delay=None):
+    """The sequence DRIVE[:N_SENT] cut at the given bits: segment 0 sends bits 0..cut0-1 and skips
+    SKIP; each later segment starts PREFIX bits before its cut, skips those, and sends up to the
+    next cut. Each is its own transient from t = 0 (the line idle at -1, its bits launched from
+    t_first = 0), the driven bits going on past its last sent bit as the sequence does.
+    extra_delay: {segment index: added channel delay}."""
+    extra_delay = extra_delay or {}
+    bounds = [0] + list(cuts) + [N_SENT]
+    segments = []
+    for index, (start, stop) in enumerate(zip(bounds[:-1], bounds[1:])):
+        first = 0 if index == 0 else start - PREFIX
+        skip = SKIP if index == 0 else PREFIX
+        t, v = exponential_wave(DRIVE[first:], delay + extra_delay.get(index, 0.0),
+                                stop - first + 12)
+        segments.append(Segment(t, v, DRIVE[first:stop], 0.0, skip))
+    return segments
+
+
+@pytest.mark.parametrize("delay_ui", [3.3, 2.75])
+@pytest.mark.parametrize("cuts", [(200,), (120, 260)], ids=["two segments", "three segments"])
+def test_sequence_cut_in_segments_gives_the_figures_of_the_whole(cuts, delay_ui):
+    delay = delay_ui * UI
+    t, v = exponential_wave(DRIVE, delay, N_SENT + 12)
+    whole = compare_bits(t, v, DRIVE[:N_SENT], 0.0, UI, SKIP, n_phases=N)
+    cut = compare_segments(exponential_segments(cuts, delay), UI, n_phases=N)
+    expected = expected_exponential(delay)  # the closed form, as for the whole record
+    assert cut.bits_compared == whole.bits_compared == N_SENT - SKIP
+    assert cut.bit_errors == whole.bit_errors == 0
+    assert cut.eye_width_ui == whole.eye_width_ui == expected["eye_width_ui"]
+    assert cut.best_phase_ui == whole.best_phase_ui == expected["best_phase_ui"]
+    assert cut.latency_ui == whole.latency_ui == expected["latency_ui"]
+    assert cut.eye_height_mv == pytest.approx(expected["eye_height_mv"], rel=1e-9)
+    assert np.allclose(cut.heights_mv, whole.heights_mv, rtol=1e-9, atol=1e-9)
+    assert np.array_equal(cut.errors, whole.errors)
+    bounds = [0] + list(cuts) + [N_SENT]
+    assert cut.compared == tuple([(SKIP, bounds[1])] + [(PREFIX, stop - start + PREFIX)
+                                                       for start, stop in zip(bounds[1:-1],
+                                                                              bounds[2:])])
+    assert whole.compared == ((SKIP, N_SENT),)
+
+
+@pytest.mark.parametrize("late, extra_ui", [(1, 1.0), (0, 1.0), (1, -1.0), (1, 3.0)],
+                         ids=["second 1 UI late", "first 1 UI late", "second 1 UI early",
+                              "second 3 UI late"])
+def test_segment_with_a_different_latency_fails(late, extra_ui):
+    segments = exponential_segments((200,), 3.3 * UI, extra_delay={late: extra_ui * UI})
+    with pytest.raises(ValueError, match="segment 1: .*do not share one latency"):
+        compare_segments(segments, UI, n_phases=N)
+
+
+def test_segment_shifted_by_less_than_a_quarter_ui_is_one_eye():
+    """A segment 5 phases late narrows the common eye by those 5 phases and is not refused."""
+    segments = exponential_segments((200,), 3.3 * UI, extra_delay={1: 5 * UI / N})
+    alone = compare_segments(segments[:1], UI, n_phases=N)
+    both = compare_segments(segments, UI, n_phases=N)
+    assert both.eye_width_ui == alone.eye_width_ui - 5 / N
+
+
+def ramp_segments(levels, cut, edge_shift):
+    """DRIVE[:N_SENT] as two ramp-waveform segments cut at bit `cut` (segment 1 from cut - PREFIX);
+    levels and edge shifts are indexed by the whole sequence's bits."""
+    segments = []
+    for first, stop, skip in ((0, cut, SKIP), (cut - PREFIX, N_SENT, PREFIX)):
+        t, v = ramp_wave(levels[first:], RAMP_DELAY, (stop - first + 6) * UI,
+                         edge_shift=edge_shift[first:])
+        segments.append(Segment(t, v, DRIVE[first:stop], 0.0, skip))
+    return segments
+
+
+@pytest.mark.parametrize("order", ["late edge in segment 0", "late edge in segment 1"])
+def test_one_best_phase_common_to_segments_narrowed_on_either_side(order):
+    """One segment has an edge 10 phases late (its eye opens later), the other an edge 10 phases
+    early (its eye closes sooner): each alone is 54 phases wide, the union 44, centred between."""
+    cut = 200
+    sent = DRIVE[:N_SENT]
+    late_bit = next(k for k in range(60, 180) if sent[k] != sent[k - 1])
+    early_bit = next(k for k in range(240, 360) if sent[k] != sent[k - 1])
+    if order == "late edge in segment 1":
+        late_bit, early_bit = early_bit, late_bit
+    shift = np.zeros(len(DRIVE))
+    shift[late_bit], shift[early_bit] = 10 * UI / N, -10 * UI / N
+    segments = ramp_segments(levels_of(DRIVE), cut, shift)
+    result = compare_segments(segments, UI, n_phases=N)
+    # Open in bit-local time from 0.05 UI + 10 phases to 1.05 UI - 10 phases (crossings at tr / 2).
+    first, last = grid_delays(0.05 * UI + 10 * UI / N, 1.05 * UI - 10 * UI / N, RAMP_DELAY)
+    assert last - first + 1 == 44
+    assert result.eye_width_ui == 44 / N
+    best = first + (last - first) // 2
+    assert (result.latency_ui, result.best_phase_ui) == (best // N, (best % N) / N)
+    assert result.bit_errors == 0
+    for alone in segments:
+        assert compare_segments([alone], UI, n_phases=N).eye_width_ui == 54 / N
+
+
+@pytest.mark.parametrize("place", ["lowest one in segment 0", "lowest one in segment 1"])
+def test_union_height_takes_worst_cases_from_different_segments_in_both_orders(place):
+    cut = 200
+    sent = DRIVE[:N_SENT]
+    in_0 = [k for k in range(SKIP, cut)]
+    in_1 = [k for k in range(cut, N_SENT)]
+    one_0 = next(k for k in in_0 if sent[k] == 1)
+    zero_0 = next(k for k in in_0 if sent[k] == 0)
+    one_1 = next(k for k in in_1 if sent[k] == 1)
+    zero_1 = next(k for k in in_1 if sent[k] == 0)
+    levels = levels_of(DRIVE)
+    low_one, high_zero = 0.6 * AMP, -0.5 * AMP
+    if place == "lowest one in segment 0":
+        levels[one_0], levels[zero_1] = low_one, high_zero
+    else:
+        levels[one_1], levels[zero_0] = low_one, high_zero
+    result = compare_segments(ramp_segments(levels, cut, np.zeros(len(DRIVE))), UI, n_phases=N)
+    assert result.eye_height_mv == pytest.approx((low_one - high_zero) * 1e3, rel=1e-12)
+    assert result.bit_errors == 0
+    assert result.bits_compared == N_SENT - SKIP
+
+
+def test_errors_of_the_segments_add_up():
+    """A one between two zeros sent as a zero in each segment: two errors in all, and the height
+    at the best phase (the first of largest height, flat levels) is 0: the flipped ones sit at
+    the zeros' level."""
+    cut = 200
+    sent = DRIVE[:N_SENT]
+    driven = DRIVE.copy()
+    for lo, hi in ((SKIP + 10, cut), (cut + 10, N_SENT)):
+        k = next(k for k in range(lo, hi) if list(sent[k - 1:k + 2]) == [0, 1, 0])
+        driven[k] = 0
+    result = compare_segments(ramp_segments(levels_of(driven), cut, np.zeros(len(DRIVE))), UI,
+                              n_phases=N)
+    assert result.bit_errors == 2
+    assert result.eye_width_ui == 0.0
+    assert result.eye_height_mv == pytest.approx(0.0, abs=1e-9)
+    one_segment = compare_segments(ramp_segments(levels_of(driven), cut,
+                                                 np.zeros(len(DRIVE)))[:1], UI, n_phases=N)
+    assert one_segment.bit_errors == 1
+
+
+def test_garbled_segment_fails_and_is_named():
+    segments = exponential_segments((200,), 3.3 * UI)
+    bad = segments[1]
+    v = bad.vdiff.copy()
+    v[len(v) // 3] = np.nan
+    segments[1] = Segment(bad.t, v, bad.sent_bits, bad.t_first, bad.skip_bits)
+    with pytest.raises(ValueError, match="segment 1: .*not a finite number"):
+        compare_segments(segments, UI, n_phases=N)
+
+
+def test_segment_whose_record_ends_before_its_bits_fails():
+    segments = exponential_segments((200,), 3.3 * UI)
+    bad = segments[1]
+    keep = bad.t <= 40 * UI  # too short for its own alignment after its 20 skipped bits
+    segments[1] = Segment(bad.t[keep], bad.vdiff[keep], bad.sent_bits, bad.t_first, bad.skip_bits)
+    with pytest.raises(ValueError, match="segment 1: "):
+        compare_segments(segments, UI, n_phases=N)
+
+
+def test_no_segments_fail():
+    with pytest.raises(ValueError, match="no segments"):
+        compare_segments([], UI)
+
+
 # ------------------------------------------------------------------ energy
 
 @pytest.mark.parametrize("convention, sign", [("ngspice_branch", -1.0), ("drawn", 1.0)])
@@ -434,35 +671,89 @@ def test_mean_power_outside_the_record_fails():
 # ------------------------------------------------------------------ output impedance
 
 def driven_pad(vdd, r_source, r_load, high):
-    """Pad voltage and current of a source of r_source to vdd (high) or vss into r_load to vdd/2."""
+    """Pad voltage and signed current out of the pad, of a source of r_source to vdd (high) or
+    vss into r_load to vdd/2."""
     v_from = vdd if high else 0.0
-    i = (v_from - vdd / 2) / (r_source + r_load)  # out of the pad when positive
-    v_pad = v_from - i * r_source
-    return v_pad, abs(i)
+    i_out = (v_from - vdd / 2) / (r_source + r_load)  # out of the pad when positive
+    return v_from - i_out * r_source, i_out
 
 
 @pytest.mark.parametrize("r_source", [50.0, 45.0, 57.5])
 def test_zout_of_a_known_divider(r_source):
     vdd = 1.8
-    v_pad, i_pad = driven_pad(vdd, r_source, 50.0, high=True)
-    assert zout_pu(vdd, v_pad, i_pad) == pytest.approx(r_source, rel=1e-12)
-    v_pad, i_pad = driven_pad(vdd, r_source, 50.0, high=False)
-    assert zout_pd(v_pad, i_pad) == pytest.approx(r_source, rel=1e-12)
+    v_pad, i_out = driven_pad(vdd, r_source, 50.0, high=True)
+    assert i_out > 0
+    assert zout_ohm(vdd, v_pad, i_out, driving="high") == pytest.approx(r_source, rel=1e-12)
+    v_pad, i_out = driven_pad(vdd, r_source, 50.0, high=False)
+    assert i_out < 0
+    assert zout_ohm(vdd, v_pad, i_out, driving="low") == pytest.approx(r_source, rel=1e-12)
 
 
 def test_zout_50_ohm_into_50_ohm_is_exactly_50():
-    # 50 ohm to 1.8 V into 50 ohm to 0.9 V: 9 mA, pad at 1.35 V; driving low, pad at 0.45 V.
-    assert zout_pu(1.8, 1.35, 0.009) == pytest.approx(50.0, rel=1e-12)
-    assert zout_pd(0.45, 0.009) == pytest.approx(50.0, rel=1e-12)
+    # 50 ohm to 1.8 V into 50 ohm to 0.9 V: 9 mA out, pad at 1.35 V; driving low, 9 mA in, 0.45 V.
+    assert zout_ohm(1.8, 1.35, 0.009, driving="high") == pytest.approx(50.0, rel=1e-12)
+    assert zout_ohm(1.8, 0.45, -0.009, driving="low") == pytest.approx(50.0, rel=1e-12)
 
 
-@pytest.mark.parametrize("call", [lambda: zout_pu(1.8, 1.35, -0.009), lambda: zout_pd(0.45, -0.009),
-                                  lambda: zout_pu(1.8, 1.35, 0.0), lambda: zout_pu(1.8, 1.9, 0.009)],
-                         ids=["pu reversed current", "pd reversed current", "no current",
-                              "pad above vdd"])
-def test_zout_with_a_wrong_sign_fails(call):
+def test_zout_of_unequal_sides_in_both_orders():
+    """A 40 ohm pull-up with a 60 ohm pull-down, and the reverse: each side gives its own."""
+    for r_pu, r_pd in ((40.0, 60.0), (60.0, 40.0)):
+        v_high, i_high = driven_pad(1.8, r_pu, 50.0, high=True)
+        v_low, i_low = driven_pad(1.8, r_pd, 50.0, high=False)
+        assert zout_ohm(1.8, v_high, i_high, driving="high") == pytest.approx(r_pu, rel=1e-12)
+        assert zout_ohm(1.8, v_low, i_low, driving="low") == pytest.approx(r_pd, rel=1e-12)
+
+
+@pytest.mark.parametrize("args, driving", [
+    ((1.8, 1.35, -0.009), "high"),           # current of the wrong sign
+    ((1.8, 0.45, 0.009), "low"),             # current of the wrong sign
+    ((1.8, 1.35, 0.0), "high"),              # no current
+    ((1.8, 1.9, 0.009), "high"),             # pad above vdd
+    ((1.8, -0.1, -0.009), "low"),            # pad below ground
+    ((1.8, 0.45, -0.009), "high"),           # the low state taken as high
+    ((1.8, 1.35, 0.009), "low"),             # the high state taken as low
+    ((1.8, float("nan"), 0.009), "high"),
+    ((1.8, 1.35, float("nan")), "high"),
+    ((1.8, 1.35, 0.009), "pu"),              # no such state
+], ids=["high reversed", "low reversed", "no current", "pad above vdd", "pad below ground",
+        "low as high", "high as low", "nan pad", "nan current", "unknown state"])
+def test_zout_with_a_wrong_sign_or_bad_input_fails(args, driving):
     with pytest.raises(ValueError):
-        call()
+        zout_ohm(*args, driving=driving)
+
+
+def test_zout_needs_the_driving_state():
+    with pytest.raises(TypeError):
+        zout_ohm(1.8, 1.35, 0.009)
+
+
+ZOUT_CASE = CASES / "zout_divider.txt"
+ZOUT_COLUMNS = ["v(vdd)", "v(padh)", "i(vtermh)", "v(padl)", "i(vterml)"]
+
+
+def test_zout_of_ngspice_resistive_drivers():
+    """The ngspice output of tests/cases/zout_divider.cir, through read_table and zout_ohm as a
+    bench runs them: the 57.5 ohm pull-up and the 45 ohm pull-down, each from its own state, with
+    i(vterm) passed unchanged as i_out."""
+    table = read_table(ZOUT_CASE, ZOUT_COLUMNS, t_stop=100e-12)
+    last = {name: table[name][-1] for name in ZOUT_COLUMNS}
+    assert last["i(vtermh)"] > 0 > last["i(vterml)"]  # the sign that i(vterm) has in such a deck
+    z_pu = zout_ohm(last["v(vdd)"], last["v(padh)"], last["i(vtermh)"], driving="high")
+    z_pd = zout_ohm(last["v(vdd)"], last["v(padl)"], last["i(vterml)"], driving="low")
+    assert z_pu == pytest.approx(57.5, rel=1e-9)
+    assert z_pd == pytest.approx(45.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("cut", ["mid-number", "mid-row"])
+def test_zout_from_a_truncated_ngspice_table_fails(tmp_path, cut):
+    text = ZOUT_CASE.read_text()
+    last_line = text[:-1].rsplit("\n", 1)[1]
+    keep = len(text) - 1 - len(last_line) + (len(last_line) // 2 if cut == "mid-row" else
+                                              last_line.rindex("e-03") - 3)
+    path = tmp_path / "zout_cut.txt"
+    path.write_text(text[:keep])
+    with pytest.raises(WaveformError, match="truncated"):
+        read_table(path, ZOUT_COLUMNS, t_stop=100e-12)
 
 
 # ------------------------------------------------------------------ de-emphasis
@@ -501,7 +792,21 @@ def test_deemph_step_found_wherever_it_is(levels, step):
     assert (low, high) == (levels[0], levels[-1])
 
 
-@pytest.mark.parametrize("levels", [[0.0], [0.0, float("nan")], []])
+@pytest.mark.parametrize("levels", [[0.0], [0.0, float("nan")], [], [[0.0, 1.0]],
+                                    [0.0, float("inf")]])
 def test_deemph_summary_of_bad_levels_fails(levels):
     with pytest.raises(ValueError):
         deemph_summary(levels)
+
+
+@pytest.mark.parametrize("levels", [[6.0, 6.5, 7.0], [6.2, 1.0, 2.0], [6.0, 0.0]])
+def test_deemph_summary_with_setting_0_already_at_6_db_fails(levels):
+    """With k = 0 at or above 6 dB there is no step from 0 to 6 dB: no step of 0 is given."""
+    with pytest.raises(ValueError, match="no step"):
+        deemph_summary(levels)
+
+
+def test_deemph_summary_just_below_6_db_at_setting_0_judges_the_step():
+    low, high, step = deemph_summary([5.9, 6.4])
+    assert (low, high) == (5.9, 6.4)
+    assert step == pytest.approx(0.5, rel=1e-12)

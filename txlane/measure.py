@@ -1,8 +1,10 @@
 """Figures measured on simulated waveforms, as the specification's notes on each row define them.
 
-Far-end bits and eye (lane rows), energy per bit, single-ended output impedance (replica rows) and
-post-cursor de-emphasis (deemph rows). Times in seconds, voltages in volts, currents in amperes,
-unless a name says otherwise (_mv, _ui, _pj_per_bit, _db).
+Far-end bits and eye (lane rows), over one record or over several segments of one sequence,
+energy per bit, single-ended output impedance (replica rows) and post-cursor de-emphasis levels
+(deemph rows; txlane.deemph takes them from a waveform; txlane.rl gives the return loss). Times
+in seconds, voltages in volts, currents in amperes, unless a name says otherwise (_mv, _ui,
+_pj_per_bit, _db).
 """
 
 from dataclasses import dataclass
@@ -27,13 +29,18 @@ DEEMPH_TOP_DB = 6.0
 def sample(t, v, times):
     """v(times) by linear interpolation between the record's points (t strictly increasing).
 
-    Raises ValueError if any of the times lies outside the record [t[0], t[-1]].
+    Raises ValueError if any of the times lies outside the record [t[0], t[-1]], or if the record
+    or the times hold a value that is not a finite number (a nan is never taken as a level).
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     times = np.asarray(times, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
         raise ValueError(f"need matching 1-D t and v of 2 points or more, got {t.shape}, {v.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("the record holds a value that is not a finite number (nan or inf)")
+    if not np.all(np.isfinite(times)):
+        raise ValueError("a sampling time is not a finite number")
     if np.any(np.diff(t) <= 0):
         raise ValueError("record time does not increase strictly")
     if times.size and (times.min() < t[0] or times.max() > t[-1]):
@@ -47,10 +54,13 @@ def latency_scores(sent_bits, rx_samples, max_latency=MAX_LATENCY_UI):
 
     score[L] = mean over k of (2 sent_bits[k] - 1) * sign(rx_samples[k + L]), over the k for which
     both exist: +1 when every sign agrees, near 0 for an unrelated latency. nan where fewer than
-    ALIGN_MIN_BITS bits overlap.
+    ALIGN_MIN_BITS bits overlap. Raises ValueError when a sample is not a finite number.
     """
     symbols = 2.0 * _bits(sent_bits) - 1.0
-    signs = np.sign(np.asarray(rx_samples, dtype=float))
+    rx = np.asarray(rx_samples, dtype=float)
+    if rx.ndim != 1 or not np.all(np.isfinite(rx)):
+        raise ValueError("received samples must be a flat sequence of finite numbers (no nan)")
+    signs = np.sign(rx)
     scores = np.full(max_latency + 1, np.nan)
     for latency in range(max_latency + 1):
         overlap = min(len(symbols), len(signs) - latency)
@@ -80,9 +90,10 @@ def align(sent_bits, rx_samples, max_latency=MAX_LATENCY_UI):
 
 @dataclass(frozen=True)
 class EyeResult:
-    """Far-end comparison of compare_bits(); per-phase arrays are indexed by phase p = 0..n-1."""
+    """Far-end comparison of compare_bits() or compare_segments(); per-phase arrays are indexed by
+    phase p = 0..n-1."""
 
-    bits_compared: int
+    bits_compared: int          # over every segment
     bit_errors: int             # at the best phase
     eye_height_mv: float        # at the best phase
     eye_width_ui: float
@@ -92,6 +103,24 @@ class EyeResult:
     heights_mv: np.ndarray      # eye height at each phase (a bathtub)
     errors: np.ndarray          # compared bits off their side of 0 V at each phase
     latencies_ui: np.ndarray    # the latency each phase belongs to (differs across a wrap)
+    compared: tuple = ()        # per segment (first, stop): its sent bits first..stop-1 compared
+
+
+@dataclass(frozen=True, eq=False)
+class Segment:
+    """One transient of a sequence sent as several independent transients.
+
+    t, vdiff: the segment's far-end record (s, V), its time counted from its own start;
+    sent_bits: the bits this transient sends, its settling prefix first (taken from the sequence,
+    so that its compared bits follow the same bits as in the whole sequence); sent bit k is launched
+    at t_first + k UI of this record; skip_bits: the leading bits left out (at least the prefix).
+    """
+
+    t: np.ndarray
+    vdiff: np.ndarray
+    sent_bits: np.ndarray
+    t_first: float
+    skip_bits: int
 
 
 def compare_bits(t, vdiff, sent_bits, t_first, ui, skip_bits, n_phases=64,
@@ -122,45 +151,87 @@ def compare_bits(t, vdiff, sent_bits, t_first, ui, skip_bits, n_phases=64,
         the earlier run of two equally long); if no delay is open, the delay of largest height;
       - bit_errors, eye_height_mv: errors and height at the best phase;
       - best_phase_ui = p / n_phases and latency_ui of the best delay, as defined above;
-      - bits_compared: the number of compared bits.
-    Raises ValueError when the latency is not clear, or no ones or no zeros are compared.
+      - bits_compared: the number of compared bits; compared: ((first, stop),), the compared bits
+        being first..stop-1.
+    This is compare_segments() with one segment.
+    Raises ValueError when the latency is not clear, no ones or no zeros are compared, or the
+    record holds a value that is not a finite number.
     """
-    sent = _bits(sent_bits)
-    t = np.asarray(t, dtype=float)
-    vdiff = np.asarray(vdiff, dtype=float)
+    return compare_segments([Segment(t, vdiff, sent_bits, t_first, skip_bits)], ui, n_phases,
+                            max_latency_ui)
+
+
+# compare_segments(): segments whose eye centres lie further apart than this (UI) do not share one
+# latency and clock timing. (Segments of one sequence through one lane differ by a few phases.)
+SEGMENT_MAX_SKEW_UI = 0.25
+
+
+def compare_segments(segments, ui, n_phases=64, max_latency_ui=MAX_LATENCY_UI):
+    """The eye of one sequence sent as several independent transients (Segment), at one phase.
+
+    Each segment is its own record with its own sent bits, t_first and skip_bits, and the same
+    clock timing relative to its own start, so one sampling delay J / n_phases UI after launch
+    (as in compare_bits()) serves every segment: bit k of a segment is sampled at its own
+    t_first + (k + J / n_phases) ui.
+
+    Steps:
+    1. For each segment, its first sampling point (step 1 of compare_bits(), on its own bits) and
+       its eye centre over the two UI of delays around it (step 2 of compare_bits(), on its own
+       bits). The segments must agree: a centre more than SEGMENT_MAX_SKEW_UI from the first
+       segment's means a different latency or clock timing, and is refused.
+    2. From the first segment's first sampling point, steps 2 and 3 of compare_bits() over the
+       union of the segments' bits: at each delay, errors is the sum over the segments of their
+       compared bits off their own side of 0 V, and height is the lowest sample of the ones of
+       every segment minus the highest sample of the zeros of every segment.
+    Figures, as for compare_bits(), over that union at the one best phase common to all segments:
+    bits_compared is the sum of the segments' compared bits; bit_errors, eye_height_mv,
+    eye_width_ui, best_phase_ui and latency_ui as defined there; compared gives, for each segment
+    in order, (first, stop): its sent bits first..stop-1 compared.
+    Each segment needs at least ALIGN_MIN_BITS bits after its skip for its own alignment.
+    Raises ValueError when a segment is malformed (its record not finite, not increasing, or its
+    skip not inside its bits), a segment's latency is not clear, the segments disagree on their
+    latency, a segment has no compared bit, or the union lacks ones or zeros.
+    """
     n = int(n_phases)
-    if n < 2 or not ui > 0 or not 0 <= skip_bits < len(sent):
-        raise ValueError(f"bad arguments: n_phases {n_phases}, ui {ui}, skip_bits {skip_bits} "
-                         f"of {len(sent)} bits")
+    if n < 2 or not ui > 0:
+        raise ValueError(f"bad arguments: n_phases {n_phases}, ui {ui}")
+    segments = list(segments)
+    if not segments:
+        raise ValueError("no segments to compare")
+    many = len(segments) > 1
+    segs = [_checked_segment(seg, f"segment {index}: " if many else "")
+            for index, seg in enumerate(segments)]
 
-    # 1. First sampling point: the phase and latency that best match.
-    def samples_at_phase(p):
-        last_ui = int(np.floor((t[-1] - t_first) / ui - p / n))
-        return sample(t, vdiff, t_first + (np.arange(skip_bits, last_ui + 1) + p / n) * ui)
+    # 1. Each segment's first sampling point; with several, their eye centres must agree.
+    firsts = [_first_delay(seg, ui, n, max_latency_ui) for seg in segs]
+    if many:
+        centres = []
+        for seg, j_first in zip(segs, firsts):
+            scan = np.arange(j_first - n, j_first + n)
+            heights, errors, _ = _union_eye([seg], ui, scan / n)
+            centres.append(scan[_eye_centre(heights, errors)])
+        for seg, centre in zip(segs[1:], centres[1:]):
+            skew_ui = (centre - centres[0]) / n
+            if abs(skew_ui) > SEGMENT_MAX_SKEW_UI:
+                raise ValueError(f"{seg.label}its eye centre lies {skew_ui:+.3f} UI from segment "
+                                 "0's: the segments do not share one latency and clock timing")
 
-    scores = [latency_scores(sent[skip_bits:], samples_at_phase(p), max_latency_ui)
-              for p in range(n)]
-    best_scores = [np.nanmax(s) if np.any(~np.isnan(s)) else -np.inf for s in scores]
-    p_first = int(np.argmax(best_scores))
-    latency_first = align(sent[skip_bits:], samples_at_phase(p_first), max_latency_ui)
-    j_first = latency_first * n + p_first
-
-    # 2. The eye centre over two UI of delays around it, then the one-UI window centred there.
+    # 2. The eye centre of the union over two UI of delays around the first segment's point,
+    # then the one-UI window centred there.
+    j_first = firsts[0]
     scan = np.arange(j_first - n, j_first + n)
-    bits = _bits_inside(t, len(sent), skip_bits, t_first, ui, scan / n)
-    heights, errors = _eye_at_delays(t, vdiff, sent, bits, t_first, ui, scan / n)
+    heights, errors, _ = _union_eye(segs, ui, scan / n)
     centre = scan[_eye_centre(heights, errors)]
     window = np.arange(centre - (n - 1) // 2, centre - (n - 1) // 2 + n)  # holds a run of <= n
 
     # 3. The compared bits and the eye over the window.
-    bits = _bits_inside(t, len(sent), skip_bits, t_first, ui, window / n)
-    heights, errors = _eye_at_delays(t, vdiff, sent, bits, t_first, ui, window / n)
+    heights, errors, compared = _union_eye(segs, ui, window / n)
     best = _eye_centre(heights, errors)
     _, run_length = _widest_run(errors == 0)
 
     order = np.argsort(window % n)  # window delays in phase order 0..n-1
     return EyeResult(
-        bits_compared=len(bits),
+        bits_compared=sum(stop - first for first, stop in compared),
         bit_errors=int(errors[best]),
         eye_height_mv=float(heights[best] * 1e3),
         eye_width_ui=run_length / n,
@@ -170,15 +241,69 @@ def compare_bits(t, vdiff, sent_bits, t_first, ui, skip_bits, n_phases=64,
         heights_mv=heights[order] * 1e3,
         errors=errors[order],
         latencies_ui=window[order] // n,
+        compared=compared,
     )
+
+
+@dataclass(frozen=True, eq=False)
+class _Checked:
+    """A segment's arrays, checked; label prefixes its error messages."""
+
+    t: np.ndarray
+    v: np.ndarray
+    sent: np.ndarray
+    t_first: float
+    skip: int
+    label: str
+
+
+def _checked_segment(seg, label):
+    """The segment's record and bits as checked arrays, or ValueError naming what is wrong."""
+    t = np.asarray(seg.t, dtype=float)
+    v = np.asarray(seg.vdiff, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise ValueError(f"{label}need matching 1-D t and vdiff of 2 points or more, "
+                         f"got {t.shape}, {v.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError(f"{label}the record holds a value that is not a finite number (nan or "
+                         "inf)")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError(f"{label}record time does not increase strictly")
+    try:
+        sent = _bits(seg.sent_bits)
+    except ValueError as error:
+        raise ValueError(f"{label}{error}") from None
+    skip = seg.skip_bits
+    if int(skip) != skip or not 0 <= skip < len(sent):
+        raise ValueError(f"{label}bad skip_bits {skip} of {len(sent)} bits")
+    if not np.isfinite(seg.t_first):
+        raise ValueError(f"{label}t_first {seg.t_first!r} is not a finite time")
+    return _Checked(t, v, sent, float(seg.t_first), int(skip), label)
+
+
+def _first_delay(seg, ui, n, max_latency_ui):
+    """Step 1 of compare_bits(): the delay index J of the phase and latency that best match."""
+    def samples_at_phase(p):
+        last_ui = int(np.floor((seg.t[-1] - seg.t_first) / ui - p / n))
+        return sample(seg.t, seg.v, seg.t_first + (np.arange(seg.skip, last_ui + 1) + p / n) * ui)
+
+    sent = seg.sent[seg.skip:]
+    scores = [latency_scores(sent, samples_at_phase(p), max_latency_ui) for p in range(n)]
+    best_scores = [np.nanmax(s) if np.any(~np.isnan(s)) else -np.inf for s in scores]
+    p_first = int(np.argmax(best_scores))
+    try:
+        latency_first = align(sent, samples_at_phase(p_first), max_latency_ui)
+    except ValueError as error:
+        raise ValueError(f"{seg.label}{error}") from None
+    return latency_first * n + p_first
 
 
 def _bits(sent_bits):
     """sent_bits as an integer array, checked to hold only 0 and 1."""
-    bits = np.asarray(sent_bits).astype(int)
-    if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)):
-        raise ValueError("sent bits must be a flat sequence of 0 and 1")
-    return bits
+    bits = np.asarray(sent_bits)
+    if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)):  # checked before any cast: 0.5
+        raise ValueError("sent bits must be a flat sequence of 0 and 1")  # or nan is no bit
+    return bits.astype(int)
 
 
 def _bits_inside(t, n_sent, skip_bits, t_first, ui, delays_ui):
@@ -189,16 +314,31 @@ def _bits_inside(t, n_sent, skip_bits, t_first, ui, delays_ui):
     return k[inside]
 
 
-def _eye_at_delays(t, vdiff, sent, bits, t_first, ui, delays_ui):
-    """Eye height (V) and count of bits off their side of 0 V, at each delay, over the given bits."""
-    values = sent[bits]
-    if not (np.any(values == 1) and np.any(values == 0)):
-        raise ValueError(f"{len(bits)} compared bits: the eye needs both ones and zeros")
-    v = sample(t, vdiff, t_first + (bits[None, :] + delays_ui[:, None]) * ui)
-    ones, zeros = v[:, values == 1], v[:, values == 0]
-    heights = ones.min(axis=1) - zeros.max(axis=1)
-    errors = np.sum(ones <= 0, axis=1) + np.sum(zeros >= 0, axis=1)
-    return heights, errors
+def _union_eye(segs, ui, delays_ui):
+    """Eye height (V) and count of bits off their side of 0 V at each delay, over the compared bits
+    of every segment, and each segment's compared bits as (first, stop)."""
+    ones_min = np.full(len(delays_ui), np.inf)
+    zeros_max = np.full(len(delays_ui), -np.inf)
+    errors = np.zeros(len(delays_ui), dtype=int)
+    compared, n_ones, n_zeros = [], 0, 0
+    for seg in segs:
+        bits = _bits_inside(seg.t, len(seg.sent), seg.skip, seg.t_first, ui, delays_ui)
+        if len(bits) == 0:
+            raise ValueError(f"{seg.label}no bit after the {seg.skip} skipped has its samples at "
+                             "every delay measured inside the record")
+        values = seg.sent[bits]
+        v = sample(seg.t, seg.v, seg.t_first + (bits[None, :] + delays_ui[:, None]) * ui)
+        ones, zeros = v[:, values == 1], v[:, values == 0]
+        if ones.shape[1]:
+            ones_min = np.minimum(ones_min, ones.min(axis=1))
+        if zeros.shape[1]:
+            zeros_max = np.maximum(zeros_max, zeros.max(axis=1))
+        errors += np.sum(ones <= 0, axis=1) + np.sum(zeros >= 0, axis=1)
+        n_ones, n_zeros = n_ones + ones.shape[1], n_zeros + zeros.shape[1]
+        compared.append((int(bits[0]), int(bits[-1]) + 1))
+    if not (n_ones and n_zeros):
+        raise ValueError(f"{n_ones + n_zeros} compared bits: the eye needs both ones and zeros")
+    return ones_min - zeros_max, errors, tuple(compared)
 
 
 def _eye_centre(heights, errors):
@@ -263,28 +403,36 @@ def energy_pj_per_bit(t, i_supply, vdd, t0, t1, bitrate=3e9, *, convention):
     return power / bitrate * 1e12
 
 
-def zout_pu(vdd, v_pad, i_pad):
-    """Pull-up output impedance driving high: (vdd - v_pad) / i_pad.
+def zout_ohm(vdd, v_pad, i_out, *, driving):
+    """Single-ended output impedance of the driver at its operating point (ohm).
 
-    i_pad: the current flowing out of the pad into the load (positive when driving high).
-    Raises ValueError unless the result is a positive finite resistance.
+    Definition (the replica rows): driving high, the pull-up carries the pad current across
+    vdd - v_pad: zout_pu_ohm = (vdd - v_pad) / i_pad; driving low, the pull-down carries it across
+    v_pad: zout_pd_ohm = v_pad / i_pad, i_pad being the magnitude of the pad current.
+    vdd: the driver's supply (V); v_pad: the pad voltage (V); i_out: the signed current flowing
+    out of the pad into the load (A), positive while driving high into a load at vdd / 2 and
+    negative while driving low (so i_pad = i_out driving high, -i_out driving low). In a deck
+    with the load `rload pad term R` and `vterm term 0 {vdd/2}`, ngspice's i(vterm) is i_out.
+    driving (no default): "high" or "low".
+    Raises ValueError on another driving, a value that is not a finite number, or a result that
+    is not a positive finite resistance (a current of the wrong sign, no current, a pad beyond
+    the rail).
     """
-    return _positive_ohms((vdd - v_pad) / i_pad if i_pad else np.inf, "pull-up")
-
-
-def zout_pd(v_pad, i_pad):
-    """Pull-down output impedance driving low: v_pad / i_pad.
-
-    i_pad: the current flowing from the load into the pad (positive when driving low).
-    Raises ValueError unless the result is a positive finite resistance.
-    """
-    return _positive_ohms(v_pad / i_pad if i_pad else np.inf, "pull-down")
-
-
-def _positive_ohms(value, what):
+    values = np.array([vdd, v_pad, i_out], dtype=float)
+    if values.shape != (3,) or not np.all(np.isfinite(values)):
+        raise ValueError(f"vdd {vdd!r}, v_pad {v_pad!r}, i_out {i_out!r}: need three finite "
+                         "numbers")
+    if driving == "high":
+        drop, current, side = vdd - v_pad, i_out, "pull-up"
+    elif driving == "low":
+        drop, current, side = v_pad, -i_out, "pull-down"
+    else:
+        raise ValueError(f"driving must be 'high' or 'low', got {driving!r}")
+    value = drop / current if current else np.inf
     if not (np.isfinite(value) and value > 0):
-        raise ValueError(f"{what} impedance {value} ohm is not a positive resistance: "
-                         "check the current direction")
+        raise ValueError(f"{side} impedance {value} ohm (drop {drop:.6g} V, pad current "
+                         f"{current:.6g} A) is not a positive resistance: check the current "
+                         "direction and the driving state")
     return float(value)
 
 
@@ -293,6 +441,7 @@ def deemph_db(v_first, v_steady):
 
     v_first: the differential level at the centre of the first bit after a transition; v_steady:
     at the centre of the fourth identical bit. Both of one sign (either polarity of transition).
+    Raises ValueError when the two give no positive finite ratio (opposite signs, a zero, a nan).
     """
     ratio = v_first / v_steady if v_steady else np.inf
     if not (np.isfinite(ratio) and ratio > 0):
@@ -309,14 +458,17 @@ def deemph_summary(levels_db):
       - deemph_step_max_db: the largest |levels_db[k + 1] - levels_db[k]| between adjacent
         settings from k = 0 to the first setting at or above DEEMPH_TOP_DB (6 dB), that setting
         included. If no setting reaches 6 dB the step is taken over all settings (and
-        deemph_max_db then misses its 6 dB minimum); if k = 0 already does, there is no step
-        and it is 0 (deemph_min_db then misses its maximum).
+        deemph_max_db then misses its 6 dB minimum).
+    Raises ValueError on fewer than two settings, a level that is not a finite number, or
+    k = 0 already at or above 6 dB: then no step from 0 to 6 dB can be judged.
     """
     levels = np.asarray(levels_db, dtype=float)
     if levels.ndim != 1 or len(levels) < 2 or not np.all(np.isfinite(levels)):
         raise ValueError(f"need two or more finite levels, got {levels_db!r}")
+    if levels[0] >= DEEMPH_TOP_DB:
+        raise ValueError(f"setting 0 is already at {levels[0]:.4g} dB, at or above "
+                         f"{DEEMPH_TOP_DB} dB: there is no step from 0 to {DEEMPH_TOP_DB} dB to judge")
     reached = np.flatnonzero(levels >= DEEMPH_TOP_DB)
     top = reached[0] if len(reached) else len(levels) - 1
     steps = np.abs(np.diff(levels[:top + 1]))
-    step_max = float(steps.max()) if len(steps) else 0.0
-    return float(levels[0]), float(levels[-1]), step_max
+    return float(levels[0]), float(levels[-1]), float(steps.max())

@@ -23,3 +23,13 @@ raise WaveformError:
 | `garbled_nan.txt` | a field `nan` |
 | `time_backwards.txt` | two rows swapped, so time steps back |
 | `time_repeated.txt` | a row with the time of the row before it |
+
+## Output impedance test inputs
+
+Written by this project for tests/test_measure.py.
+
+- `zout_divider.cir`: a tiny ngspice deck of two resistive drivers (57.5 ohm pull-up driving high,
+  45 ohm pull-down driving low), each into the replica bench's load (50 ohm to a source at vdd/2,
+  `rload pad term 50`, `vterm term 0 0.9`); it writes `v(vdd) v(padh) i(vtermh) v(padl) i(vterml)`.
+- `zout_divider.txt`: the unedited output of `ngspice -b zout_divider.cir` (ngspice-45), 59 rows
+  from 0 to 100 ps. The tests cut it in their own temporary folder to make truncated copies.
