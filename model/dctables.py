@@ -1,0 +1,293 @@
+"""DC block simulations of the driver half and the replica, at one corner and its drift conditions.
+
+Two decks, each loaded once into one ngspice process (one thread) and swept with `alter`, so that
+the models' expansion (about 16 s for a tx_sst_half) is paid once a deck:
+
+half deck: one tx_sst_half, all legs on the main tap (post0..31 = 0), en = 1, m = p = the data
+  level; its pad into 50 ohm to a termination source vterm (the specification's notes: a 50 ohm
+  load to vdd/2). For each code c (pu = pd = c), driving high (data = 1) with vterm at 0, vdd/4
+  and vdd/2, and driving low (data = 0) with vterm at vdd/2, 3 vdd/4 and vdd. The point
+  vterm = vdd/2 gives the rows' impedances
+
+      zout_pu = (vdd - v_pad) / i_pad  (driving high),   zout_pd = v_pad / i_pad  (driving low);
+
+  the other two points give the conducting side's current at other voltages across it (its
+  current-voltage curve, used for the replica's pull-down legs, which are copies of these legs).
+
+replica deck: one tx_replica (en = 1, cal_pd = 0, cmp_clk low) with the external 422 ohm
+  resistor from rext to a source vrx and 1 pF at rext, as in the replica bench's deck. For each
+  code c (pu = pd = c), vrx at -0.3, 0 and +0.3 V: at vrx = 0 the pin sits at its real level; the
+  three points give the four pull-up legs' current i(vrx) against the voltage across them
+  (vdd - v_rext), so that another resistor can be modelled. The same runs give the pull-down
+  pair's node pdn at pu = pd = c and the divider's reference ref. At the corner condition alone,
+  pdn at off-diagonal codes (CHECK_PU x CHECK_PD) checks the level computed from the curves.
+
+Every static level (code bits, data, en, cal_pd, cmp_clk, post) comes from a DC source through a
+kit sky130_fd_sc_hd__buf_2 on its own bench supply, as in the replica bench.
+
+Conditions: the corner itself, its supply -5 % and +5 % at its temperature, and 0 C and 100 C at
+its supply (the drift runs). The supply is changed with `alter` on every source that the deck
+writes with {vdd}, the temperature with `option temp`.
+"""
+import json
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from txlane import spice
+
+NCODES = 32
+CODE_BITS = 5
+R_LOAD = 50.0            # the driver's load, to vterm (the rows' operating point)
+REXT_OHM = 422.0         # the external resistor of the replica deck (benches/replica/replica_deck.spice)
+CREXT = 1e-12            # its pin and board capacitance
+VRX_POINTS = (-0.3, 0.0, 0.3)
+HIGH_FRACTIONS = (0.0, 0.25, 0.5)   # vterm / vdd, driving high
+LOW_FRACTIONS = (0.5, 0.75, 1.0)    # vterm / vdd, driving low
+CHECK_PU = (0, 10, 20, 31)
+CHECK_PD = (0, 5, 10, 15, 20, 25, 31)
+SUPPLY_STEP = 0.05
+DRIFT_TEMPS = (0.0, 100.0)
+CONDITIONS = ("corner", "vdd_lo", "vdd_hi", "t_lo", "t_hi")
+
+
+class TableError(RuntimeError):
+    """A block simulation failed or its output is missing, truncated or garbled."""
+
+
+def conditions(vdd, temp):
+    """The five conditions of one corner: name -> (vdd, temp)."""
+    return {"corner": (vdd, temp), "vdd_lo": (vdd * (1 - SUPPLY_STEP), temp),
+            "vdd_hi": (vdd * (1 + SUPPLY_STEP), temp), "t_lo": (vdd, DRIFT_TEMPS[0]),
+            "t_hi": (vdd, DRIFT_TEMPS[1])}
+
+
+def code_bits(code):
+    if not 0 <= int(code) < NCODES or int(code) != code:
+        raise ValueError(f"code {code!r} outside 0..{NCODES - 1}")
+    return [(int(code) >> k) & 1 for k in range(CODE_BITS)]
+
+
+def _static_sources(names):
+    """DC sources (0 V until altered) and the kit buffers that drive the nets of these names."""
+    lines = []
+    for name in names:
+        lines += [f"vs_{name} s_{name} 0 0",
+                  f"xb_{name} s_{name} 0 0 vddb vddb {name} sky130_fd_sc_hd__buf_2"]
+    return lines
+
+
+def _head(title, header, netlist):
+    return [f"* {title}", f".include {header}", f".include {netlist}",
+            "vvdd vdd 0 {vdd}", "vbench vddb 0 {vdd}"]
+
+
+def _set_levels(levels, vdd):
+    return [f"alter vs_{name} dc = {vdd * bit:.6g}" for name, bit in levels.items()]
+
+
+def _set_condition(vdd, temp):
+    return [f"alter vvdd dc = {vdd:.6g}", f"alter vbench dc = {vdd:.6g}", f"option temp = {temp:.6g}"]
+
+
+def _code_levels(pu, pd):
+    levels = {f"pu{k}": b for k, b in enumerate(code_bits(pu))}
+    levels.update({f"pd{k}": b for k, b in enumerate(code_bits(pd))})
+    return levels
+
+
+def half_deck(header, netlist, conds, datafile):
+    """The half deck and the list of blocks (condition, code, side) it writes, in order."""
+    static = [f"pu{k}" for k in range(CODE_BITS)] + [f"pd{k}" for k in range(CODE_BITS)] + ["dat", "en", "postlo"]
+    lines = _head("model DC tables: one tx_sst_half into 50 ohm to vterm", header, netlist)
+    lines += _static_sources(static)
+    posts = " ".join(["postlo"] * 32)
+    lines += ["xdrv dat dat " + " ".join(f"pu{k}" for k in range(CODE_BITS)) + " "
+              + " ".join(f"pd{k}" for k in range(CODE_BITS)) + f" {posts} en pad vdd 0 tx_sst_half",
+              f"rload pad term {R_LOAD:g}", "vterm term 0 {vdd/2}",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "set numdgt=12", "set appendwrite"]
+    blocks = []
+    for cname, (vdd, temp) in conds.items():
+        lines += _set_condition(vdd, temp) + _set_levels({"en": 1, "postlo": 0}, vdd)
+        for code in range(NCODES):
+            lines += _set_levels(_code_levels(code, code), vdd)
+            for side, data, fractions in (("pu", 1, HIGH_FRACTIONS), ("pd", 0, LOW_FRACTIONS)):
+                lines += _set_levels({"dat": data}, vdd)
+                start, stop = fractions[0] * vdd, fractions[-1] * vdd
+                step = (stop - start) / (len(fractions) - 1)
+                lines += [f"dc vterm {start:.6g} {stop:.6g} {step:.6g}",
+                          f"wrdata {datafile} v(pad) i(vterm) v(vdd)", "destroy all"]
+                blocks.append((cname, code, side))
+    lines += ["rusage all", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", blocks
+
+
+def replica_deck(header, netlist, conds, datafile):
+    """The replica deck and the list of blocks (condition, pu, pd) it writes, in order."""
+    static = ([f"pu{k}" for k in range(CODE_BITS)] + [f"pd{k}" for k in range(CODE_BITS)]
+              + ["cal_pd", "cmp_clk", "en"])
+    lines = _head("model DC tables: tx_replica with the external resistor", header, netlist)
+    lines += _static_sources(static)
+    lines += ["xrep " + " ".join(f"pu{k}" for k in range(CODE_BITS)) + " "
+              + " ".join(f"pd{k}" for k in range(CODE_BITS))
+              + " cal_pd cmp_clk rext cmp_out en vdd 0 tx_replica",
+              f"rrext rext rx {REXT_OHM:g}", "vrx rx 0 0", f"crext rext 0 {CREXT:g}",
+              "xlcmp cmp_out 0 0 vddb vddb cmp_load sky130_fd_sc_hd__inv_2",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "set numdgt=12", "set appendwrite"]
+    blocks = []
+    step = VRX_POINTS[1] - VRX_POINTS[0]
+    vectors = "v(rext) i(vrx) v(xrep.pdn) v(xrep.ref) v(vdd)"
+    for cname, (vdd, temp) in conds.items():
+        lines += _set_condition(vdd, temp) + _set_levels({"en": 1, "cal_pd": 0, "cmp_clk": 0}, vdd)
+        pairs = [(c, c) for c in range(NCODES)]
+        if cname == "corner":
+            pairs += [(pu, pd) for pu in CHECK_PU for pd in CHECK_PD if pu != pd]
+        for pu, pd in pairs:
+            lines += _set_levels(_code_levels(pu, pd), vdd)
+            lines += [f"dc vrx {VRX_POINTS[0]:.6g} {VRX_POINTS[-1]:.6g} {step:.6g}",
+                      f"wrdata {datafile} {vectors}", "destroy all"]
+            blocks.append((cname, pu, pd))
+    lines += ["rusage all", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", blocks
+
+
+def read_blocks(path, columns, rows_per_block, nblocks):
+    """Blocks of an appended wrdata file: each a header line naming the sweep and `columns`, then
+    rows_per_block rows of numbers. Raises TableError on any difference from that."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such table")
+    text = path.read_text(errors="replace")
+    if not text.endswith("\n"):
+        raise TableError(f"{path}: last line has no end of line (truncated)")
+    lines = text.splitlines()
+    size = 1 + rows_per_block
+    if len(lines) != nblocks * size:
+        raise TableError(f"{path}: {len(lines)} lines where {nblocks} blocks of {size} were expected")
+    number = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?$")
+    out = np.empty((nblocks, rows_per_block, len(columns) + 1))
+    for b in range(nblocks):
+        head = lines[b * size].split()
+        if [h.lower() for h in head[1:]] != [c.lower() for c in columns]:
+            raise TableError(f"{path}:{b * size + 1}: header {head} does not name {columns}")
+        for r in range(rows_per_block):
+            fields = lines[b * size + 1 + r].split()
+            if len(fields) != len(columns) + 1 or not all(number.match(f) for f in fields):
+                raise TableError(f"{path}:{b * size + 2 + r}: garbled row {fields}")
+            out[b, r] = [float(f) for f in fields]
+    return out
+
+
+def _run_all(jobs):
+    """Run ngspice decks side by side (one process each, one thread each); raise on any failure."""
+    procs = []
+    for deck, folder in jobs:
+        log = open(Path(folder) / (Path(deck).stem + ".log"), "w")
+        procs.append((subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT), log, deck))
+    failures = []
+    for proc, log, deck in procs:
+        proc.wait()
+        log.close()
+        text = Path(log.name).read_text(errors="replace")
+        bad = spice._FATAL.search(text)
+        if proc.returncode != 0 or bad:
+            failures.append(f"{deck}: exit {proc.returncode}"
+                            + (f", '{bad.group(0).strip()}'" if bad else "") + f" (see {log.name})")
+    if failures:
+        raise TableError("ngspice failed: " + "; ".join(failures))
+
+
+def simulate(header, netlist, vdd, temp, workdir, processes=2):
+    """Run both decks at the corner (vdd, temp) and its drift conditions; return the tables.
+
+    Result: {"conditions": {name: [vdd, temp]}, "half": {name: {"pu"|"pd": {"vterm", "v_pad",
+    "i_pad", "zout"}}}, "replica": {name: {"v_rext", "i_rext", "vrx", "pdn_diag", "ref"}},
+    "pdn_check": [[pu, pd, v_pdn], ...]} with arrays as lists (JSON), codes along the first axis.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    conds = conditions(vdd, temp)
+    half_dat, rep_dat = workdir / "dc_half.dat", workdir / "dc_replica.dat"
+    for f in (half_dat, rep_dat):
+        if f.exists():
+            f.unlink()
+    half_text, half_blocks = half_deck(header, netlist, conds, half_dat.name)
+    rep_text, rep_blocks = replica_deck(header, netlist, conds, rep_dat.name)
+    (workdir / "dc_half.sp").write_text(half_text)
+    (workdir / "dc_replica.sp").write_text(rep_text)
+    jobs = [(workdir / "dc_half.sp", workdir), (workdir / "dc_replica.sp", workdir)]
+    if processes >= 2:
+        _run_all(jobs)
+    else:
+        for job in jobs:
+            _run_all([job])
+    half = read_blocks(half_dat, ["v(pad)", "i(vterm)", "v(vdd)"], 3, len(half_blocks))
+    rep = read_blocks(rep_dat, ["v(rext)", "i(vrx)", "v(xrep.pdn)", "v(xrep.ref)", "v(vdd)"],
+                      len(VRX_POINTS), len(rep_blocks))
+    return assemble(conds, half_blocks, half, rep_blocks, rep)
+
+
+def assemble(conds, half_blocks, half, rep_blocks, rep):
+    """Arrange the parsed blocks into the tables of simulate(); checks supplies and signs."""
+    tables = {"conditions": {k: list(v) for k, v in conds.items()}, "half": {}, "replica": {},
+              "pdn_check": []}
+    for cname, (vdd, temp) in conds.items():
+        sides = {}
+        for side in ("pu", "pd"):
+            idx = [i for i, (c, code, s) in enumerate(half_blocks) if c == cname and s == side]
+            if len(idx) != NCODES:
+                raise TableError(f"half table at {cname} {side}: {len(idx)} codes")
+            blk = half[idx]                      # code, point, (vterm, v_pad, i, v_vdd)
+            if np.any(np.abs(blk[:, :, 3] - vdd) > 1e-6):
+                raise TableError(f"half table at {cname}: supply is not {vdd} V")
+            vterm, v_pad = blk[:, :, 0], blk[:, :, 1]
+            i_pad = blk[:, :, 2] if side == "pu" else -blk[:, :, 2]   # out of the pad when high
+            mid = 2 if side == "pu" else 0       # vterm = vdd/2, the rows' operating point
+            if not np.allclose(vterm[:, mid], vdd / 2, atol=1e-6):
+                raise TableError(f"half table at {cname} {side}: vterm sweep misplaced")
+            drop = (vdd - v_pad) if side == "pu" else v_pad
+            if np.any(i_pad <= 0) or np.any(drop <= 0):
+                raise TableError(f"half table at {cname} {side}: current or drop not positive")
+            sides[side] = {"vterm": vterm.tolist(), "v_pad": v_pad.tolist(), "i_pad": i_pad.tolist(),
+                           "drop": drop.tolist(), "zout": (drop[:, mid] / i_pad[:, mid]).tolist()}
+        tables["half"][cname] = sides
+        idx = [i for i, (c, pu, pd) in enumerate(rep_blocks) if c == cname and pu == pd]
+        if len(idx) != NCODES:
+            raise TableError(f"replica table at {cname}: {len(idx)} codes")
+        blk = rep[idx]                           # code, point, (vrx, v_rext, i, pdn, ref, vdd)
+        if np.any(np.abs(blk[:, :, 5] - vdd) > 1e-6):
+            raise TableError(f"replica table at {cname}: supply is not {vdd} V")
+        real = VRX_POINTS.index(0.0)
+        if np.any(blk[:, :, 2] <= 0):
+            raise TableError(f"replica table at {cname}: pull-up current not positive")
+        tables["replica"][cname] = {
+            "vrx": blk[:, :, 0].tolist(), "v_rext": blk[:, :, 1].tolist(), "i_rext": blk[:, :, 2].tolist(),
+            "v_rext_422": blk[:, real, 1].tolist(), "pdn_diag": blk[:, real, 3].tolist(),
+            "ref": float(np.mean(blk[:, real, 4])), "ref_spread": float(np.ptp(blk[:, real, 4]))}
+    for i, (cname, pu, pd) in enumerate(rep_blocks):
+        if cname == "corner" and pu != pd:
+            tables["pdn_check"].append([pu, pd, float(rep[i, VRX_POINTS.index(0.0), 3])])
+    return tables
+
+
+def save(tables, path):
+    Path(path).write_text(json.dumps(tables))
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such table file")
+    try:
+        tables = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise TableError(f"{path}: not a table file ({error})") from None
+    for key in ("conditions", "half", "replica", "pdn_check"):
+        if key not in tables:
+            raise TableError(f"{path}: no '{key}' section")
+    return tables

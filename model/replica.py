@@ -1,0 +1,361 @@
+"""The replica, its divider and its comparator, as the calibration logic sees them.
+
+Circuit (circuits/tx_replica.spice): four replica legs (copies of the driver's leg, pull-up
+conducting) drive the external resistor rext to ground; a pair of four pull-up legs (pu code)
+over four pull-down legs (pd code) meets at node pdn; a res_high_po divider gives ref, about
+vdd / 2; a StrongARM comparator with no offset trim gives cmp_out = 1 when the selected level
+(rext for cal_pd = 0, pdn for cal_pd = 1) is above ref.
+
+Equations. R4(side, code, u) is the resistance of four legs of one side at a code, with u volts
+across them (u is the "drop": vdd - v for the pull-up, v for the pull-down). Then
+
+    rext level:  v_rext solves  (vdd - v) / R4(pu, pu_code, vdd - v) = v / rext
+    pdn level:   v_pdn  solves  (vdd - v) / R4(pu, pu_code, vdd - v) = v / R4(pd, pd_code, v)
+    decision:    cmp_out = 1  if  level - ref + offset_v + noise_v * n > 0,  n ~ N(0, 1) (seeded)
+
+and the driver's output impedance at the specification's operating point (one half, 32 legs, a
+50 ohm load to vdd / 2), zout_pu = (vdd - v_pad) / i_pad driving high, zout_pd = v_pad / i_pad
+driving low. Both sources of R4 below give it at five conditions of a corner (the corner, its
+supply -5 % and +5 %, 0 C and 100 C); between them a figure x is interpolated as
+
+    x(vdd, T) = x_c + [x_v(vdd) - x_c] + [x_T(T) - x_c]
+
+with x_v piecewise linear in vdd through (vdd_lo, vdd_c, vdd_hi) at the corner's temperature and
+x_T piecewise linear in T through (0 C, T_c, 100 C) at the corner's supply (linear beyond the ends,
+within MAX_VDD_REL and the TEMP_RANGE).
+
+Two sources of R4:
+- nominal: the parametric leg R4(code, u) = Rp + (1 + k1 u + k2 u^2) / (Gb + code Gu) for each side
+  and condition, with the values of NOMINAL below (typical corner, fitted to the DC tables of one
+  run; the run is named there). Used by the logic's bench (no corners) through nominal_comparator.
+- tables: the DC tables of model/dctables.py at the bench's own corner: R4 of the pull-up from the
+  replica's own rext sweep, R4 of the pull-down from the driver half's pull-down curve (32 legs,
+  x 32/4), each a quadratic in u through three points a code; zout straight from the half's table.
+  Used by table_comparator (model bench, drift runs).
+"""
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+NCODES = 32
+NBITS = 5
+LEGS_HALF = 32
+LEGS_REPLICA = 4
+R_LOAD = 50.0
+REXT_OHM = 422.0          # the external precision resistor of the design (README: why 422 ohm)
+MAX_VDD_REL = 0.10        # supplies further than this from the corner's are refused
+TEMP_RANGE = (-10.0, 110.0)
+
+# The comparator's offset and noise, as stated for the model (docs/model.md gives the reasoning).
+# OFFSET_SIGMA_V: sigma of the untrimmed StrongARM's input-referred offset. Its input pair is
+#   4 x (4 um / 0.5 um) NMOS a side (W L = 8 um2 a device); the kit's nfet_01v8 threshold
+#   mismatch in the replica's own mismatch draw (model/offset.py, `signoff sim ... modeldev`) gives the
+#   figure below for the pair; the latch adds a smaller share (divided by the pair's gain).
+# NOISE_RMS_V: input-referred noise of one decision (thermal noise of the pair and the
+#   kT/C of the 1 pF hold capacitors, sqrt(kT/C) = 64 uV a side), an estimate.
+OFFSET_SIGMA_V = 2.5e-3
+NOISE_RMS_V = 0.5e-3
+# The level must have settled when the comparator is clocked: the replica's header gives about
+# 1 ns for the input to settle after a code change; the handshake gives 21.3 ns. A decision
+# taken sooner than SETTLE_NS after a change raises (the model cannot say what it would be).
+SETTLE_NS = 5.0
+
+NOMINAL_VDD = 1.8
+NOMINAL_TEMP = 27.0
+# The nominal parametric replica: typical corner (process tt, resistors and capacitors typical).
+# Fitted to the DC tables of model/dctables.py made through `signoff sim signoff/tx.toml modeldev
+# --corner tt` (schematic, 2026-12-19): per side and condition (vdd, temp, Rp ohm, Gb S, Gu S,
+# k1 1/V, k2 1/V^2) of R4 = Rp + (1 + k1 u + k2 u^2) / (Gb + code Gu), four legs. Largest error
+# of the fit against the tables: 2.1 % over all codes and drops, 1.6 % for drops of 0.6 to 1.2 V
+# (where the calibration balances).
+NOMINAL = {
+    "pu": {
+        "corner": (1.8, 27, 268.625, 0.00284668, 0.000448957, -0.292736, 0.499101),
+        "vdd_lo": (1.71, 27, 272.808, 0.00262456, 0.000416617, -0.387291, 0.645285),
+        "vdd_hi": (1.89, 27, 265.336, 0.00304089, 0.000476307, -0.215513, 0.388123),
+        "t_lo": (1.8, 0, 266.672, 0.00288782, 0.000461887, -0.370877, 0.573491),
+        "t_hi": (1.8, 100, 275.28, 0.00271695, 0.000417615, -0.14952, 0.359944),
+    },
+    "pd": {
+        "corner": (1.8, 27, 244.783, 0.00221716, 0.000421652, -0.333049, 0.454108),
+        "vdd_lo": (1.71, 27, 245.621, 0.00202704, 0.000391593, -0.453115, 0.598437),
+        "vdd_hi": (1.89, 27, 244.358, 0.00238005, 0.000447406, -0.252458, 0.353768),
+        "t_lo": (1.8, 0, 240.9, 0.00252291, 0.000479579, -0.309733, 0.441437),
+        "t_hi": (1.8, 100, 256.643, 0.00163994, 0.000310916, -0.377183, 0.469814),
+    },
+}
+# The divider's reference over vdd at the same conditions (same run): ref / vdd.
+NOMINAL_REF_RATIO = {"corner": 0.500085, "vdd_lo": 0.500077, "vdd_hi": 0.500092,
+                     "t_lo": 0.500041, "t_hi": 0.500191}
+
+CONDITION_NAMES = ("corner", "vdd_lo", "vdd_hi", "t_lo", "t_hi")
+
+
+class ReplicaError(ValueError):
+    """A code, condition or table the replica model cannot serve."""
+
+
+def check_code(code, what="code"):
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < NCODES:
+        raise ReplicaError(f"{what} {code!r} is not an integer 0..{NCODES - 1}")
+    return int(code)
+
+
+class Conditions:
+    """The five conditions of a corner and the interpolation between them (module docstring)."""
+
+    def __init__(self, conds):
+        missing = [n for n in ("corner", "vdd_lo", "vdd_hi") if n not in conds]
+        if missing:
+            raise ReplicaError(f"conditions lack {missing}")
+        self.conds = {k: (float(v[0]), float(v[1])) for k, v in conds.items()}
+        self.vdd_c, self.temp_c = self.conds["corner"]
+        vs = [(self.conds[n][0], n) for n in ("vdd_lo", "corner", "vdd_hi")]
+        ts = [(self.conds[n][1], n) for n in ("t_lo", "corner", "t_hi") if n in self.conds]
+        # at a corner whose temperature is 0 or 100 C the corner itself stands for that end
+        ts = sorted({t: n for t, n in sorted(ts, key=lambda p: p[1] != "corner")}.items())
+        self.v_axis = sorted(vs)
+        self.t_axis = ts
+        if len(self.t_axis) < 2:
+            raise ReplicaError("conditions need two temperatures or more")
+
+    def check(self, vdd, temp):
+        if not (abs(vdd / self.vdd_c - 1) <= MAX_VDD_REL):
+            raise ReplicaError(f"supply {vdd} V is more than {MAX_VDD_REL:.0%} from the corner's {self.vdd_c} V")
+        if not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
+            raise ReplicaError(f"temperature {temp} C outside {TEMP_RANGE}")
+
+    @staticmethod
+    def _weights(axis, x):
+        """Linear weights of x on the axis [(position, name), ...], extrapolated at the ends."""
+        pos = [p for p, _ in axis]
+        i = int(np.clip(np.searchsorted(pos, x) - 1, 0, len(pos) - 2))
+        f = (x - pos[i]) / (pos[i + 1] - pos[i])
+        return {axis[i][1]: 1 - f, axis[i + 1][1]: f}
+
+    def weights(self, vdd, temp):
+        """Weights w[name] with x(vdd, T) = sum w[name] x[name] (module docstring)."""
+        self.check(vdd, temp)
+        w = {"corner": -1.0}
+        for axis, x in ((self.v_axis, vdd), (self.t_axis, temp)):
+            for name, value in self._weights(axis, x).items():
+                w[name] = w.get(name, 0.0) + value
+        return {k: v for k, v in w.items() if v != 0.0}
+
+
+class ReplicaModel:
+    """Levels of the replica and impedance of the driver against code, supply and temperature.
+
+    r4[side][cond](code, u) -> ohm (four legs, u volts across), ref[cond] = ref / vdd,
+    zout[side][cond][code] -> ohm (one half at the specification's operating point, or None for
+    the nominal source, where it is solved from r4).
+    """
+
+    def __init__(self, conds, r4, ref_ratio, zout=None, source=""):
+        self.conditions = Conditions(conds)
+        self.r4 = r4
+        self.ref_ratio = ref_ratio
+        self.zout_tables = zout
+        self.source = source
+        for side in ("pu", "pd"):
+            for name in self.conditions.conds:
+                if name not in r4[side] or name not in ref_ratio:
+                    raise ReplicaError(f"no {side} data at condition {name}")
+
+    # ------------------------------------------------------------------ construction
+    @classmethod
+    def nominal(cls):
+        conds = {name: NOMINAL["pu"][name][:2] for name in CONDITION_NAMES}
+        r4 = {side: {name: _leg_formula(NOMINAL[side][name][2:]) for name in CONDITION_NAMES}
+              for side in ("pu", "pd")}
+        return cls(conds, r4, dict(NOMINAL_REF_RATIO), None, "nominal (typical corner, NOMINAL)")
+
+    @classmethod
+    def from_tables(cls, tables):
+        """From the tables of model/dctables.py (a dict, or the path of its JSON file)."""
+        if isinstance(tables, (str, Path)):
+            from model import dctables
+            tables = dctables.load(tables)
+        try:
+            conds = {k: tuple(v) for k, v in tables["conditions"].items()}
+            r4 = {"pu": {}, "pd": {}}
+            zout = {"pu": {}, "pd": {}}
+            ref = {}
+            for name, (vdd, _) in conds.items():
+                rep = tables["replica"][name]
+                drop = vdd - np.asarray(rep["v_rext"], float)
+                r4["pu"][name] = _quadratic_rows(drop, drop / np.asarray(rep["i_rext"], float))
+                half = tables["half"][name]["pd"]
+                drop = np.asarray(half["drop"], float)
+                r4["pd"][name] = _quadratic_rows(drop, LEGS_HALF / LEGS_REPLICA * drop
+                                                 / np.asarray(half["i_pad"], float))
+                for side in ("pu", "pd"):
+                    z = np.asarray(tables["half"][name][side]["zout"], float)
+                    if z.shape != (NCODES,) or not np.all(np.isfinite(z) & (z > 0)):
+                        raise ReplicaError(f"zout table at {name} {side} is not 32 positive values")
+                    zout[side][name] = z
+                ref[name] = float(rep["ref"]) / vdd
+        except (KeyError, TypeError, IndexError) as error:
+            raise ReplicaError(f"tables lack an entry: {error!r}") from None
+        return cls(conds, r4, ref, zout, "tables of model/dctables.py")
+
+    # ------------------------------------------------------------------ figures
+    def _r4(self, side, code, u, w):
+        return sum(wk * self.r4[side][name](code, u) for name, wk in w.items())
+
+    def ref(self, vdd, temp):
+        w = self.conditions.weights(vdd, temp)
+        return vdd * sum(wk * self.ref_ratio[name] for name, wk in w.items())
+
+    def v_rext(self, pu, vdd, temp, rext_ohm):
+        """The pull-up replica's level on rext (V)."""
+        pu = check_code(pu, "pu code")
+        if not rext_ohm > 0:
+            raise ReplicaError(f"rext {rext_ohm!r} ohm is not a positive resistance")
+        w = self.conditions.weights(vdd, temp)
+        f = lambda v: (vdd - v) / self._r4("pu", pu, vdd - v, w) - v / rext_ohm
+        return brentq(f, 1e-6, vdd - 1e-6, xtol=1e-9)
+
+    def v_pdn(self, pu, pd, vdd, temp):
+        """The pull-down pair's node pdn (V)."""
+        pu, pd = check_code(pu, "pu code"), check_code(pd, "pd code")
+        w = self.conditions.weights(vdd, temp)
+        f = lambda v: (vdd - v) / self._r4("pu", pu, vdd - v, w) - v / self._r4("pd", pd, v, w)
+        return brentq(f, 1e-6, vdd - 1e-6, xtol=1e-9)
+
+    def level(self, pu, pd, cal_pd, vdd, temp, rext_ohm):
+        """The level that cal_pd selects into the comparator (V)."""
+        if cal_pd not in (0, 1):
+            raise ReplicaError(f"cal_pd {cal_pd!r} is not 0 or 1")
+        return self.v_pdn(pu, pd, vdd, temp) if cal_pd else self.v_rext(pu, vdd, temp, rext_ohm)
+
+    def zout(self, pu, pd, vdd, temp):
+        """(zout_pu, zout_pd) of one driver half at codes pu, pd (ohm), the specification's
+        operating point: a 50 ohm load to vdd / 2."""
+        pu, pd = check_code(pu, "pu code"), check_code(pd, "pd code")
+        w = self.conditions.weights(vdd, temp)
+        if self.zout_tables is not None:
+            return tuple(float(sum(wk * self.zout_tables[side][name][code] for name, wk in w.items()))
+                         for side, code in (("pu", pu), ("pd", pd)))
+        out = []
+        for side, code in (("pu", pu), ("pd", pd)):
+            z = R_LOAD
+            for _ in range(60):   # fixed point: z = R4(u) / 8 with u = (vdd / 2) z / (z + 50)
+                u = 0.5 * vdd * z / (z + R_LOAD)
+                z_new = self._r4(side, code, u, w) * LEGS_REPLICA / LEGS_HALF
+                if abs(z_new - z) < 1e-9:
+                    break
+                z = z_new
+            out.append(float(z_new))
+        return tuple(out)
+
+    def settled_codes(self, vdd, temp, rext_ohm):
+        """(pu, pd) that calibration settles at: the strongest pull-up code whose rext level is
+        still below ref (the last code on the weak side), then at that pull-up the strongest
+        pull-down code whose pdn is still above ref; 0 where no code is. The comparator's
+        offset and noise are not in this figure (an ideal comparator)."""
+        ref = self.ref(vdd, temp)
+        pu = max([c for c in range(NCODES) if self.v_rext(c, vdd, temp, rext_ohm) < ref], default=0)
+        pd = max([c for c in range(NCODES) if self.v_pdn(pu, c, vdd, temp) > ref], default=0)
+        return pu, pd
+
+    def levels(self, pu, pd, vdd, temp, rext_ohm):
+        """All the replica's levels at these codes: v_rext, v_pdn, ref (V)."""
+        return {"v_rext": self.v_rext(pu, vdd, temp, rext_ohm), "v_pdn": self.v_pdn(pu, pd, vdd, temp),
+                "ref": self.ref(vdd, temp)}
+
+
+def _leg_formula(params):
+    rp, gb, gu, k1, k2 = (float(p) for p in params)
+    return lambda code, u: rp + (1 + k1 * u + k2 * u * u) / (gb + code * gu)
+
+
+def _quadratic_rows(drop, resistance):
+    """Per code, the quadratic in u through its points (u, R); returns f(code, u)."""
+    drop, resistance = np.asarray(drop, float), np.asarray(resistance, float)
+    if drop.shape != resistance.shape or drop.shape[0] != NCODES or drop.shape[1] < 3:
+        raise ReplicaError(f"need 32 codes of 3 points or more, got {drop.shape}")
+    if not (np.all(np.isfinite(resistance)) and np.all(resistance > 0) and np.all(drop > 0)):
+        raise ReplicaError("replica table holds a resistance or drop that is not positive")
+    coeffs = [[float(x) for x in np.polyfit(drop[c], resistance[c], 2)] for c in range(NCODES)]
+    return lambda code, u: coeffs[code][0] * u * u + coeffs[code][1] * u + coeffs[code][2]
+
+
+# ---------------------------------------------------------------------- the comparator
+def _profile(value, what):
+    """A number, or a piecewise-linear [[t_ns, value], ...] with increasing times."""
+    if isinstance(value, (int, float)) and not isinstance(value, bool):
+        if not math.isfinite(value):
+            raise ReplicaError(f"{what} {value!r} is not finite")
+        v = float(value)
+        return lambda t: v
+    try:
+        pts = np.asarray(value, float)
+    except (TypeError, ValueError):
+        raise ReplicaError(f"{what} must be a number or [[t_ns, value], ...], got {value!r}") from None
+    if pts.ndim != 2 or pts.shape[1] != 2 or len(pts) < 1 or not np.all(np.isfinite(pts)):
+        raise ReplicaError(f"{what} must be a number or [[t_ns, value], ...], got {value!r}")
+    if np.any(np.diff(pts[:, 0]) <= 0):
+        raise ReplicaError(f"{what}: times do not increase")
+    return lambda t: float(np.interp(t, pts[:, 0], pts[:, 1]))
+
+
+class Comparator:
+    """The StrongARM with its stated offset and noise, fed by the replica model.
+
+    decide(pu, pd, cal_pd, en, t_ns, t_change_ns) -> 1 when the selected level, plus offset_v and
+    a seeded normal draw of noise_v rms, is above ref at vdd(t_ns) and temp(t_ns); with en = 0
+    the replica and the divider are off, both inputs at 0 V, and the offset and noise decide.
+    """
+
+    def __init__(self, model, *, rext_ohm, offset_v, noise_v, seed, vdd, temp, settle_ns=SETTLE_NS):
+        if not (isinstance(rext_ohm, (int, float)) and rext_ohm > 0):
+            raise ReplicaError(f"rext_ohm {rext_ohm!r} is not a positive resistance")
+        if not (isinstance(offset_v, (int, float)) and math.isfinite(offset_v)):
+            raise ReplicaError(f"offset_v {offset_v!r} is not a number")
+        if not (isinstance(noise_v, (int, float)) and noise_v >= 0):
+            raise ReplicaError(f"noise_v {noise_v!r} is not a non-negative number")
+        if isinstance(seed, bool) or not isinstance(seed, int):
+            raise ReplicaError(f"seed {seed!r} is not an integer")
+        self.model = model
+        self.rext_ohm, self.offset_v, self.noise_v = float(rext_ohm), float(offset_v), float(noise_v)
+        self.vdd, self.temp = _profile(vdd, "vdd"), _profile(temp, "temp")
+        self.rng = np.random.default_rng(seed)
+        self.settle_ns = float(settle_ns)
+        self.decisions = 0
+
+    def decide(self, pu, pd, cal_pd, en, t_ns, t_change_ns):
+        if t_change_ns is not None and t_ns - t_change_ns < self.settle_ns:
+            raise ReplicaError(f"comparator clocked {t_ns - t_change_ns:.3f} ns after a change of "
+                               f"pu/pd/cal_pd/en at {t_change_ns} ns: the level has not settled "
+                               f"(needs {self.settle_ns} ns)")
+        if en not in (0, 1):
+            raise ReplicaError(f"en {en!r} is not 0 or 1")
+        vdd, temp = self.vdd(t_ns), self.temp(t_ns)
+        if en:
+            diff = self.model.level(pu, pd, cal_pd, vdd, temp, self.rext_ohm) - self.model.ref(vdd, temp)
+        else:
+            check_code(pu, "pu code"), check_code(pd, "pd code")
+            diff = 0.0
+        noise = self.noise_v * self.rng.standard_normal() if self.noise_v else 0.0
+        self.decisions += 1
+        return 1 if diff + self.offset_v + noise > 0 else 0
+
+
+def nominal_comparator(*, rext_ohm, offset_v, noise_v, seed, vdd, temp):
+    """The comparator on the nominal parametric replica (typical corner): for the logic's bench.
+
+    Every argument is required: rext_ohm (the design's is REXT_OHM), offset_v (the stated sigma
+    is OFFSET_SIGMA_V), noise_v (NOISE_RMS_V), seed, vdd and temp (numbers or [[t_ns, x], ...]).
+    """
+    return Comparator(ReplicaModel.nominal(), rext_ohm=rext_ohm, offset_v=offset_v,
+                      noise_v=noise_v, seed=seed, vdd=vdd, temp=temp)
+
+
+def table_comparator(tables, *, rext_ohm, offset_v, noise_v, seed, vdd, temp):
+    """The comparator on the DC tables of one corner (model/dctables.py; a dict or a JSON path)."""
+    return Comparator(ReplicaModel.from_tables(tables), rext_ohm=rext_ohm, offset_v=offset_v,
+                      noise_v=noise_v, seed=seed, vdd=vdd, temp=temp)
