@@ -1,4 +1,5 @@
-"""Tests of txlane.wave.read_table on real ngspice output and on cut or garbled copies of it."""
+"""Tests of txlane.wave.read_table and read_ac_table on real ngspice output and on cut or garbled
+copies of it."""
 
 import math
 from pathlib import Path
@@ -6,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from txlane.wave import WaveformError, read_table
+from txlane.wave import WaveformError, read_ac_table, read_table
 
 CASES = Path(__file__).parent / "cases"
 GOOD = CASES / "rc_divider.txt"
@@ -104,3 +105,79 @@ def test_overflowing_field_fails(tmp_path):
 def test_names_given_as_one_string_fail():
     with pytest.raises(TypeError):
         read_table(GOOD, "v(a)")
+
+
+# ------------------------------------------------------------------ AC tables
+
+AC_GOOD = CASES / "rl_pads.txt"
+
+
+def test_ac_table_gives_complex_columns_as_written():
+    table = read_ac_table(AC_GOOD, ["v(p1)", "V(N2)"])
+    assert set(table) == {"frequency", "v(p1)", "V(N2)"}
+    assert len(table["frequency"]) == 44
+    assert table["frequency"][0] == 1e7
+    # The first row's fields, to the last digit: v(p1) re, im; v(n2) re, im.
+    assert table["v(p1)"][0] == complex(4.315907801648837e+01, -2.350288683049254e-02)
+    assert table["V(N2)"][0] == complex(5.224994915737269e+01, -5.152403282544184e-02)
+
+
+def test_ac_columns_are_not_swapped_or_shifted():
+    """v(n1) of run 1 and v(p2) of run 2 are the same transfer (reciprocity); v(p1) is not."""
+    table = read_ac_table(AC_GOOD, ["v(p1)", "v(n1)", "v(p2)"])
+    assert np.array_equal(table["v(n1)"], table["v(p2)"])
+    assert not np.allclose(table["v(p1)"], table["v(n1)"])
+
+
+@pytest.mark.parametrize("header, message", [
+    (" time v(a) v(a)", "not frequency"),
+    (" frequency v(a) v(b)", "twice in a row"),
+    (" frequency v(a) v(a) v(b)", "twice in a row"),
+    (" frequency v(a) v(a) V(A) v(A)", "twice"),
+])
+def test_bad_ac_header_fails(tmp_path, header, message):
+    fields = len(header.split())
+    path = tmp_path / "bad_ac.txt"
+    path.write_text(f"{header}\n" + " 1e7" + " 1" * (fields - 1) + "\n"
+                    + " 2e7" + " 1" * (fields - 1) + "\n")
+    with pytest.raises(WaveformError, match=message):
+        read_ac_table(path, ["v(a)"])
+
+
+def test_transient_table_is_not_an_ac_table_and_back():
+    with pytest.raises(WaveformError, match="not frequency"):
+        read_ac_table(GOOD, ["v(a)"])
+    with pytest.raises(WaveformError, match="not time"):
+        read_table(AC_GOOD, ["v(p1)"])
+
+
+@pytest.mark.parametrize("cut", [40, 300])
+def test_truncated_ac_table_fails(tmp_path, cut):
+    text = AC_GOOD.read_text()
+    path = tmp_path / "ac_cut.txt"
+    path.write_text(text[:-cut])
+    with pytest.raises(WaveformError, match="truncated"):
+        read_ac_table(path, ["v(p1)"])
+
+
+def test_garbled_ac_field_fails(tmp_path):
+    lines = AC_GOOD.read_text().splitlines(keepends=True)
+    lines[10] = lines[10].replace("e+01", "e+0#1", 1)
+    path = tmp_path / "ac_garbled.txt"
+    path.write_text("".join(lines))
+    with pytest.raises(WaveformError, match="not a finite number"):
+        read_ac_table(path, ["v(p1)"])
+
+
+def test_ac_frequency_not_increasing_fails(tmp_path):
+    lines = AC_GOOD.read_text().splitlines(keepends=True)
+    lines[5], lines[6] = lines[6], lines[5]
+    path = tmp_path / "ac_backwards.txt"
+    path.write_text("".join(lines))
+    with pytest.raises(WaveformError, match="frequency does not increase"):
+        read_ac_table(path, ["v(p1)"])
+
+
+def test_missing_ac_column_fails():
+    with pytest.raises(WaveformError, match="no column"):
+        read_ac_table(AC_GOOD, ["v(p3)"])

@@ -1,4 +1,4 @@
-"""Reading ngspice transient tables written by `wrdata`.
+"""Reading ngspice tables written by `wrdata`: transient waveforms and AC sweeps.
 
 The benches write their waveforms from a .control block with
 
@@ -11,6 +11,14 @@ which gives one header line of vector names, the first being the scale (`time`),
 time point: the time, then one column per vector, separated by spaces, each line ending in a
 newline. (`numdgt=15` is advised: with ngspice's default of 9 digits, time points closer than a
 part in 1e8 would print as equal and the reader would refuse them as not increasing.)
+
+After an AC analysis the same commands write the scale `frequency` (real) and each vector, which is
+complex, as two columns, its real then its imaginary part, the name given twice in the header:
+
+    frequency v(a) v(a) v(b) v(b)
+
+read_ac_table() reads those. (ngspice writes no file at all when a vector is unknown, such as
+i(I1) of a current source: the reader then fails on the missing file.)
 """
 
 import re
@@ -52,40 +60,9 @@ def read_table(path, names, t_stop=None):
     if isinstance(names, str):
         raise TypeError("names must be a list of vector names, not one string")
     path = Path(path)
-    if not path.is_file():
-        raise WaveformError(f"{path}: no such waveform file")
-    text = path.read_text(encoding="ascii", errors="replace")
-    if not text.strip():
-        raise WaveformError(f"{path}: empty waveform file")
-    if not text.endswith("\n"):
-        raise WaveformError(f"{path}: last line has no end of line: the file is truncated")
-
-    lines = text[:-1].split("\n")
-    header = lines[0].split()
-    rows = lines[1:]
-    _check_header(path, header, names)
-
-    fields = []
-    for line_no, line in enumerate(rows, start=2):
-        row = line.split()
-        if len(row) != len(header):
-            raise WaveformError(
-                f"{path}:{line_no}: {len(row)} fields where the header names {len(header)}")
-        for field in row:
-            if not _NUMBER.fullmatch(field):
-                raise WaveformError(f"{path}:{line_no}: field {field!r} is not a finite number")
-        fields.append(row)
-    if len(fields) < 2:
-        raise WaveformError(f"{path}: {len(fields)} data rows, at least 2 are needed")
-
-    table = np.array(fields, dtype=float)
-    if not np.all(np.isfinite(table)):
-        raise WaveformError(f"{path}: a field overflows to infinity")
+    header, table = _read_rows(path, lambda header: _check_header(path, header, names, "time"))
     time = table[:, 0]
-    steps = np.diff(time)
-    if np.any(steps <= 0):
-        bad = int(np.argmax(steps <= 0)) + 3  # line number of the second of the two rows
-        raise WaveformError(f"{path}:{bad}: time does not increase strictly")
+    _check_increasing(path, time, "time")
     if t_stop is not None:
         if not t_stop > 0:
             raise WaveformError(f"{path}: t_stop must be positive, got {t_stop!r}")
@@ -101,17 +78,97 @@ def read_table(path, names, t_stop=None):
     return result
 
 
-def _check_header(path, header, names):
-    """Raise WaveformError unless the header starts with time, is unique, and has every name."""
+def read_ac_table(path, names):
+    """Read an ngspice `wrdata` table of an AC analysis (wr_singlescale, wr_vecnames).
+
+    Definition: the header is the scale `frequency` and then each complex vector's name twice, its
+    real and its imaginary column side by side; then rows of numbers, one field per header name;
+    every line ends in a newline. The result maps 'frequency' (Hz, real) and each requested name
+    to a complex numpy array, real column + 1j * imaginary column.
+
+    names: the vectors wanted, matched ignoring case as for read_table().
+    Raises WaveformError on what read_table() refuses (frequency in place of time), and on a
+    header whose vectors are not each named twice in a row (a real vector, or a transient table).
+    The band that a figure needs is the caller's to check (txlane.rl does).
+    """
+    if isinstance(names, str):
+        raise TypeError("names must be a list of vector names, not one string")
+    path = Path(path)
+    header, table = _read_rows(path, lambda header: _check_ac_header(path, header, names))
+    pairs = [name.lower() for name in header[1::2]]
+    frequency = table[:, 0]
+    _check_increasing(path, frequency, "frequency")
+    if frequency[0] <= 0:
+        raise WaveformError(f"{path}: frequency {frequency[0]:.6g} Hz is not positive")
+    result = {"frequency": frequency}
+    for name in names:
+        index = 1 + 2 * pairs.index(name.lower())
+        result[name] = table[:, index] + 1j * table[:, index + 1]
+    return result
+
+
+def _check_ac_header(path, header, names):
+    """Raise WaveformError unless the header is frequency and pairs of names, every name there."""
+    if header[0].lower() != "frequency":
+        raise WaveformError(f"{path}: the scale is {header[0]!r}, not frequency: not an AC table")
+    vectors = header[1:]
+    if len(vectors) % 2 or [n.lower() for n in vectors[0::2]] != [n.lower() for n in vectors[1::2]]:
+        raise WaveformError(f"{path}: the header {header} does not name each vector twice in a "
+                            "row (real and imaginary part): not a table of complex vectors")
+    _check_header(path, [header[0]] + vectors[0::2], names, "frequency")
+
+
+def _read_rows(path, check_header):
+    """(header names, rows as a float array) of a wrdata file: check_header(header) runs on the
+    header before the rows are read; the rows are checked field by field."""
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform file")
+    text = path.read_text(encoding="ascii", errors="replace")
+    if not text.strip():
+        raise WaveformError(f"{path}: empty waveform file")
+    if not text.endswith("\n"):
+        raise WaveformError(f"{path}: last line has no end of line: the file is truncated")
+
+    lines = text[:-1].split("\n")
+    header = lines[0].split()
     if not header:
         raise WaveformError(f"{path}: the first line holds no vector names")
-    lowered = [name.lower() for name in header]
-    for name in lowered:
+    for name in header:
         if _NUMBER.fullmatch(name):
             raise WaveformError(f"{path}: the header holds a number {name!r}: "
                                 "was the file written without wr_vecnames?")
-    if lowered[0] != "time":
-        raise WaveformError(f"{path}: the scale is {header[0]!r}, not time")
+    check_header(header)
+    fields = []
+    for line_no, line in enumerate(lines[1:], start=2):
+        row = line.split()
+        if len(row) != len(header):
+            raise WaveformError(
+                f"{path}:{line_no}: {len(row)} fields where the header names {len(header)}")
+        for field in row:
+            if not _NUMBER.fullmatch(field):
+                raise WaveformError(f"{path}:{line_no}: field {field!r} is not a finite number")
+        fields.append(row)
+    if len(fields) < 2:
+        raise WaveformError(f"{path}: {len(fields)} data rows, at least 2 are needed")
+    table = np.array(fields, dtype=float)
+    if not np.all(np.isfinite(table)):
+        raise WaveformError(f"{path}: a field overflows to infinity")
+    return header, table
+
+
+def _check_increasing(path, scale, what):
+    """Raise WaveformError unless the scale increases strictly."""
+    steps = np.diff(scale)
+    if np.any(steps <= 0):
+        bad = int(np.argmax(steps <= 0)) + 3  # line number of the second of the two rows
+        raise WaveformError(f"{path}:{bad}: {what} does not increase strictly")
+
+
+def _check_header(path, header, names, scale):
+    """Raise WaveformError unless the header starts with the scale, is unique, and has every name."""
+    lowered = [name.lower() for name in header]
+    if lowered[0] != scale:
+        raise WaveformError(f"{path}: the scale is {header[0]!r}, not {scale}")
     if len(set(lowered)) != len(lowered):
         raise WaveformError(f"{path}: the header names a vector twice: {header}")
     missing = [name for name in names if name.lower() not in lowered]

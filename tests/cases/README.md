@@ -33,3 +33,14 @@ Written by this project for tests/test_measure.py.
   `rload pad term 50`, `vterm term 0 0.9`); it writes `v(vdd) v(padh) i(vtermh) v(padl) i(vterml)`.
 - `zout_divider.txt`: the unedited output of `ngspice -b zout_divider.cir` (ngspice-45), 59 rows
   from 0 to 100 ps. The tests cut it in their own temporary folder to make truncated copies.
+
+## Return-loss test inputs
+
+Written by this project for tests/test_rl.py and tests/test_wave.py.
+
+- `rl_pads.cir`: a tiny ngspice deck of a pad pair with unequal halves (txp 45 ohm || 200 fF,
+  txn 55 ohm || 300 fF, 1 kohm between them), twice: once with 1 A AC pushed into its txp, once
+  into its txn; an AC sweep `dec 20 10meg 1.5g` written with `wrdata` (each complex vector as
+  two columns, real and imaginary, under its name given twice).
+- `rl_pads.txt`: the unedited output of `ngspice -b rl_pads.cir` (ngspice-45), 44 rows from
+  10 MHz to 1.499999999999994 GHz. The tests cut or edit it in their own temporary folder.
