@@ -1,0 +1,197 @@
+"""Closed calibration loop: tx_logic (rtl/) in Icarus, driven by cocotb, against a comparator object.
+
+    run(workdir, comparator, scenario) -> dict
+
+comparator = {"factory": "package.module:callable", "args": {...}}. Inside the cocotb process the
+harness calls callable(**args) once; the object's decide(pu, pd, cal_pd, en, t_ns, t_change_ns)
+is called at each rising cmp_clk edge (t_ns the time of that edge, t_change_ns the time of the
+last change of pu, pd, cal_pd or en) and must return 0 or 1; the harness drives cmp_out with the
+answer 1 ns later. Any exception in the factory or in decide() fails the run.
+
+scenario (unknown keys are refused):
+  word_clocks        run length in word clocks after the reset is released (required)
+  reset_word_clocks  word clocks with rst held high at the start (default 8)
+  registers          [[addr, value], ...] written one a word clock right after the reset, in order;
+                     [addr, value, wclk] is written at word clock wclk instead
+  user_word          the user_word input from the start (default 0)
+  user_words         [[wclk, value], ...] later changes of user_word
+  capture_words      M: the harness records M consecutive d values (default 0)
+  capture_from       "cal_done" (default: from the first rising ld edge after cal_done rises) or
+                     a word clock number
+  cmp_out_initial    cmp_out before the first decision (default 0)
+  parameters         {name: value} overrides of tx_logic's parameters (default none); each set of
+                     parameters gets its own build folder inside workdir
+
+Word clock numbers (wclk) count word periods from the release of the reset:
+wclk = floor((t_ns - reset_release_ns) / word_period_ns). The result dict holds
+  final      {"pu", "pd", "post", "en", "cal_pd", "cal_done", "cal_timeout", "cal_unreachable",
+              "reg_refused"} at the end of the run
+  flags      {"cal_done", "cal_timeout", "cal_unreachable"}: wclk of the first rise, or None
+  trace      [{"wclk", "t_ns", "pu", "pd", "cal_pd", "en", "probe"}, ...]: one record at the release
+             and one at each change; "probe" is 1 while pu/pd carry a watchdog probe code (cal_probe)
+  decisions  [{"wclk", "t_ns", "t_change_ns", "pu", "pd", "cal_pd", "en", "cmp_out"}, ...]
+  words      the captured d values (16-bit ints, d0 = bit 0 = first in time); words_start_wclk
+  unknown_after_reset  {"count", "bits"}: output bits X or Z at the first falling ld edge after the
+             release of the reset (every input is driven from time 0)
+  ld_period_ns, word_period_ns, reset_release_ns, sim_wall_s, word_clocks_per_s
+
+The build (iverilog -g2012) is made once per work folder and parameter set and reused while the
+RTL is unchanged; callers that run at the same time must use different work folders. Every
+failure (Icarus missing, a compile error, an exception in the test or the comparator, a missing
+result) raises RuntimeError.
+"""
+import hashlib
+import json
+import os
+import shutil
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL_DIR = ROOT / "rtl"
+TOPLEVEL = "tx_logic"
+# The sources, top last; each module is one file.
+RTL_FILES = ("tx_clkgen.sv", "tx_prbs.sv", "tx_word.sv", "tx_ser2.sv", "tx_regs.sv", "tx_cal.sv",
+             "tx_logic.sv")
+SCENARIO_KEYS = {"word_clocks", "reset_word_clocks", "registers", "user_word", "user_words",
+                 "capture_words", "capture_from", "cmp_out_initial", "parameters"}
+# ld: 187.5 MHz; the simulator's step is 1 ps (the top's timescale), so the period is 5333 ps
+# with 2667 ps high (187.51 MHz).
+LD_PERIOD_PS = 5333
+LD_HIGH_PS = 2667
+
+
+class CalloopError(RuntimeError):
+    """The closed-loop run could not be made or did not finish."""
+
+
+def _check_scenario(scenario):
+    if not isinstance(scenario, dict):
+        raise CalloopError(f"scenario must be a dict, got {type(scenario).__name__}")
+    unknown = set(scenario) - SCENARIO_KEYS
+    if unknown:
+        raise CalloopError(f"unknown scenario keys: {sorted(unknown)}")
+    n = scenario.get("word_clocks")
+    if not isinstance(n, int) or isinstance(n, bool) or n <= 0:
+        raise CalloopError(f"scenario word_clocks must be a positive int, got {n!r}")
+    r = scenario.get("reset_word_clocks", 8)
+    if not isinstance(r, int) or r < 2:
+        raise CalloopError(f"reset_word_clocks must be an int of at least 2, got {r!r}")
+    for w in scenario.get("registers", []):
+        if not (isinstance(w, (list, tuple)) and len(w) in (2, 3)
+                and all(isinstance(v, int) for v in w)):
+            raise CalloopError(f"register write must be [addr, value] or [addr, value, wclk]: {w!r}")
+        if not 0 <= w[0] <= 7 or not 0 <= w[1] <= 255 or (len(w) == 3 and w[2] < 0):
+            raise CalloopError(f"register write out of range: {w!r}")
+    for w in scenario.get("user_words", []):
+        if not (isinstance(w, (list, tuple)) and len(w) == 2 and all(isinstance(v, int) for v in w)
+                and w[0] >= 0 and 0 <= w[1] < 1 << 32):
+            raise CalloopError(f"user_words entry must be [wclk, 32-bit value]: {w!r}")
+    if not 0 <= scenario.get("user_word", 0) < 1 << 32:
+        raise CalloopError("user_word must be a 32-bit value")
+    m = scenario.get("capture_words", 0)
+    if not isinstance(m, int) or m < 0:
+        raise CalloopError(f"capture_words must be a non-negative int, got {m!r}")
+    cf = scenario.get("capture_from", "cal_done")
+    if not (cf == "cal_done" or (isinstance(cf, int) and not isinstance(cf, bool) and cf >= 0)):
+        raise CalloopError(f"capture_from must be 'cal_done' or a word clock, got {cf!r}")
+    if scenario.get("cmp_out_initial", 0) not in (0, 1):
+        raise CalloopError("cmp_out_initial must be 0 or 1")
+    p = scenario.get("parameters", {})
+    if not isinstance(p, dict) or not all(isinstance(v, int) for v in p.values()):
+        raise CalloopError(f"parameters must map names to ints, got {p!r}")
+
+
+def _check_comparator(comparator):
+    if not isinstance(comparator, dict) or set(comparator) - {"factory", "args"} \
+            or "factory" not in comparator:
+        raise CalloopError(f"comparator must be {{'factory': 'module:callable', 'args': {{...}}}}, "
+                           f"got {comparator!r}")
+    f = comparator["factory"]
+    if not isinstance(f, str) or f.count(":") != 1 or not all(f.split(":")):
+        raise CalloopError(f"comparator factory must be 'package.module:callable', got {f!r}")
+    if not isinstance(comparator.get("args", {}), dict):
+        raise CalloopError("comparator args must be a dict")
+
+
+def build(workdir, parameters=None):
+    """Compile tx_logic for this work folder (once; reused while the RTL is unchanged).
+    Returns (runner, build_dir)."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise CalloopError("Icarus Verilog (iverilog, vvp) is not on PATH")
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as e:
+        raise CalloopError(f"cocotb is not installed: {e}") from e
+    parameters = dict(parameters or {})
+    tag = "default"
+    if parameters:
+        tag = hashlib.sha1(json.dumps(parameters, sort_keys=True).encode()).hexdigest()[:10]
+    build_dir = Path(workdir).resolve() / f"sim_build_{tag}"
+    sources = [RTL_DIR / f for f in RTL_FILES]
+    missing = [str(s) for s in sources if not s.is_file()]
+    if missing:
+        raise CalloopError(f"RTL files missing: {missing}")
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=sources, hdl_toplevel=TOPLEVEL, build_args=["-g2012"],
+                     parameters=parameters, build_dir=build_dir,
+                     log_file=build_dir.parent / f"build_{tag}.log")
+    except (RuntimeError, SystemExit) as e:
+        log = build_dir.parent / f"build_{tag}.log"
+        tail = log.read_text()[-3000:] if log.is_file() else ""
+        raise CalloopError(f"tx_logic build failed ({e}):\n{tail}") from None
+    return runner, build_dir
+
+
+def run(workdir, comparator, scenario):
+    """Run tx_logic against the comparator for the scenario; return the result dict."""
+    _check_comparator(comparator)
+    _check_scenario(scenario)
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    runner, build_dir = build(workdir, scenario.get("parameters"))
+    scenario_file = workdir / "calloop_scenario.json"
+    result_file = workdir / "calloop_result.json"
+    log_file = workdir / "calloop_sim.log"
+    for f in (result_file, log_file):
+        if f.exists():
+            f.unlink()
+    full = {"comparator": comparator, "scenario": scenario,
+            "ld_period_ps": LD_PERIOD_PS, "ld_high_ps": LD_HIGH_PS}
+    scenario_file.write_text(json.dumps(full))
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))   # the runner passes sys.path to the cocotb process
+    t0 = time.monotonic()
+    saved = os.environ.pop("PYTEST_CURRENT_TEST", None)   # keep the runner's plain behaviour
+    try:
+        xml = runner.test(test_module="model.calloop_tb", hdl_toplevel=TOPLEVEL,
+                          build_dir=build_dir, test_dir=workdir, results_xml="calloop_results.xml",
+                          extra_env={"CALLOOP_SCENARIO": str(scenario_file),
+                                     "CALLOOP_RESULT": str(result_file)},
+                          log_file=log_file)
+    except (RuntimeError, SystemExit) as e:
+        raise CalloopError(f"the simulation failed ({e}):\n{_tail(log_file)}") from None
+    finally:
+        if saved is not None:
+            os.environ["PYTEST_CURRENT_TEST"] = saved
+    wall = time.monotonic() - t0
+    from cocotb_tools.check_results import get_results
+    try:
+        n_tests, n_failed = get_results(Path(xml))
+    except RuntimeError as e:
+        raise CalloopError(f"{e}\n{_tail(log_file)}") from None
+    if n_tests != 1 or n_failed:
+        raise CalloopError(f"the cocotb test failed ({n_failed} of {n_tests}):\n{_tail(log_file)}")
+    if not result_file.is_file():
+        raise CalloopError(f"no result file {result_file}:\n{_tail(log_file)}")
+    result = json.loads(result_file.read_text())
+    result["sim_wall_s"] = wall
+    result["word_clocks_per_s"] = (scenario["word_clocks"] + scenario.get("reset_word_clocks", 8)) / wall
+    return result
+
+
+def _tail(path, n=4000):
+    path = Path(path)
+    return path.read_text(errors="replace")[-n:] if path.is_file() else "(no log)"

@@ -1,0 +1,370 @@
+`timescale 1ns/1ps
+// tx_cal: the bring-up sequencer, the impedance calibration state machine and its drift
+// watchdog (word-clock domain).
+//
+// Normalised decision. For the side under test, s = 1 means "this code is too strong":
+//   pull-up   (cal_pd = 0): s = cmp_out      (rext level above vdd/2: the pull-up is too strong)
+//   pull-down (cal_pd = 1): s = NOT cmp_out  (pull-down node below vdd/2: the pull-down is strong
+//                                             enough; above it, too weak)
+// s is monotonic in the code (a larger code is a stronger side). The settled code h of a side is
+// the last code on the weak side of the threshold: s(h) = 0 and s(h+1) = 1.
+//
+// Stepping (one code a decision): a fresh search decides at its code c and takes its direction
+// from the answer. Going up: s = 0 moves to c+1, s = 1 settles at c-1. Going down: s = 1 moves to
+// c-1, s = 0 settles at c. A search that asks to move beyond code 0 or 31 stays there ("pinned");
+// PIN_DECISIONS such decisions in a row raise cal_unreachable (sticky), and the search keeps
+// deciding until it settles or its phase times out (PHASE_TIMEOUT word clocks: cal_timeout,
+// sticky, and the code reached is held).
+//
+// Bring-up: enable (or a restart) -> en = 1, codes at START_CODE, REPLICA_WAIT word clocks for the
+// replica to settle -> pull-up search against rext -> pull-down search against the calibrated
+// pull-up -> drive (cal_done = 1) with the watchdog.
+//
+// Watchdog (hysteresis): every WATCH_PERIOD word clocks in drive it probes each held code h with
+// one decision at h-1 and one at h+1 (pull-up first, then pull-down; a probe beyond the code range
+// is skipped and counts as passed). A side is held while s(h-1) = 0 and s(h+1) = 1, i.e. while its
+// threshold stays within [h-1, h+1) in code units: a dead band of one step below the settled band
+// [h, h+1). A failed probe restarts that side's stepping from the probe code in the direction the
+// probe found (s(h+1) = 0: up from h+1; s(h-1) = 1: down from h-1). A pull-up search is always
+// followed by a fresh pull-down search from its held code, because the pull-down is calibrated
+// against the pull-up. Every code on the pins while a side is held is within one step of the held
+// code; cal_probe is 1 while a probe code is on the pins.
+//
+// Comparator handshake (each decision, word clocks after the edge E that applied the codes):
+//   E+2 cmp_clk rises; E+3 and E+4 the two-flop synchronizer takes cmp_out; E+5 the decision is
+//   used, cmp_clk falls and the next codes are applied (5 word clocks a decision). pu, pd,
+//   cal_pd and en are registers and change only on word-clock edges.
+module tx_cal #(
+    parameter int unsigned START_CODE    = 16,
+    parameter int unsigned REPLICA_WAIT  = 64,   // word clocks from en rising to the first decision
+    parameter int unsigned PHASE_TIMEOUT = 256,  // word clocks a search may take
+    parameter int unsigned WATCH_PERIOD  = 512,  // word clocks between watchdog checks
+    parameter int unsigned PIN_DECISIONS = 4     // decisions at a rail that flag cal_unreachable
+) (
+    input  logic       clk,        // word clock
+    input  logic       rst,        // synchronous reset
+    input  logic       enable,
+    input  logic       start,      // restart pulse
+    input  logic       watch_en,
+    input  logic       cmp_out,    // asynchronous: through the synchronizer
+    output logic [4:0] pu,
+    output logic [4:0] pd,
+    output logic       cal_pd,
+    output logic       en,
+    output logic       cmp_clk,
+    output logic       cal_done,
+    output logic       cal_timeout,
+    output logic       cal_unreachable,
+    output logic       cal_probe
+);
+    localparam int TW = 10;            // timer width
+    localparam logic [4:0] CODE_MAX = 5'd31;
+    localparam logic [4:0] CODE_START = 5'(START_CODE);
+    localparam logic SIDE_PU = 1'b0;
+    localparam logic SIDE_PD = 1'b1;
+    localparam logic [2:0] DEC_LAST = 3'd4;  // dcnt value of the word clock before a decision
+
+    initial begin
+        if (WATCH_PERIOD > (1 << TW) || PHASE_TIMEOUT > (1 << TW) - 8 ||
+            REPLICA_WAIT > (1 << TW) || START_CODE > 31 || PIN_DECISIONS > 7 ||
+            PIN_DECISIONS < 1 || WATCH_PERIOD < 1 || REPLICA_WAIT < 1)
+            $error("tx_cal: parameter out of range");
+    end
+
+    typedef enum logic [2:0] {ST_OFF, ST_WAIT, ST_STEP, ST_PROBE, ST_HOLD} state_t;
+    typedef enum logic [1:0] {M_FRESH, M_UP, M_DOWN} mode_t;
+
+    state_t     st_q, st_d;
+    mode_t      mode_q, mode_d;
+    logic       side_q, side_d;       // side under test; drives cal_pd
+    logic       boot_q, boot_d;       // the bring-up sequence is running
+    logic [4:0] pu_q, pu_d, pd_q, pd_d;      // codes on the pins
+    logic [4:0] puh_q, puh_d, pdh_q, pdh_d;  // held codes
+    logic       en_q, en_d, cmpclk_q, cmpclk_d;
+    logic [2:0] dcnt_q, dcnt_d;        // word clocks since the codes of this decision were applied
+    logic [TW-1:0] tmr_q, tmr_d;
+    logic [2:0] pin_q, pin_d;
+    logic [1:0] pidx_q, pidx_d;        // probe: 0 pull-up h-1, 1 pull-up h+1, 2 pull-down h-1, 3 pull-down h+1
+    logic       done_q, done_d, tout_q, tout_d, unr_q, unr_d;
+    logic       sync1_q, sync2_q;
+
+    // Decision, step and probe helpers (combinational).
+    logic       dec_ready;             // this word clock ends a decision
+    logic       s;                     // normalised decision: 1 = too strong
+    logic [4:0] cur;                   // code of the side under test on the pins
+    logic       up;                    // the step goes up
+    logic       settle;                // the step settles
+    logic       pinned;                // the step asks beyond the code range
+    logic [4:0] next_code;             // code after the step (the settled code when settle)
+    mode_t      step_mode;             // mode used by the step
+    logic [2:0] pin_next;
+    logic       probe_pass;
+    logic [3:0] pvalid;                // probe k exists (its code is in range)
+    logic       probe_hi;              // the present probe is at h+1
+    assign probe_hi = pidx_q[0];
+
+    assign dec_ready = (st_q == ST_STEP || st_q == ST_PROBE) && dcnt_q == DEC_LAST;
+    assign s   = side_q ? ~sync2_q : sync2_q;
+    assign cur = side_q ? pd_q : pu_q;
+    assign pvalid = {pdh_q != CODE_MAX, pdh_q != 5'd0, puh_q != CODE_MAX, puh_q != 5'd0};
+
+    always_comb begin
+        // The step rule, for a search in ST_STEP or a failed probe in ST_PROBE.
+        if (st_q != ST_PROBE) step_mode = mode_q;
+        else if (probe_hi)    step_mode = M_UP;
+        else                  step_mode = M_DOWN;
+        up = (step_mode == M_UP) || (step_mode == M_FRESH && !s);
+        settle = 1'b0;
+        pinned = 1'b0;
+        next_code = cur;
+        if (up) begin
+            if (s)                    begin settle = 1'b1; next_code = cur - 5'd1; end
+            else if (cur == CODE_MAX) pinned = 1'b1;
+            else                      next_code = cur + 5'd1;
+        end else begin
+            if (!s)                   settle = 1'b1;
+            else if (cur == 5'd0)     pinned = 1'b1;
+            else                      next_code = cur - 5'd1;
+        end
+        pin_next = pinned ? ((pin_q == 3'd7) ? pin_q : pin_q + 3'd1) : 3'd0;
+        probe_pass = probe_hi ? s : !s;
+    end
+
+    // First probe at or after index k; 3'd4 when there is none.
+    function automatic logic [2:0] first_probe(input logic [2:0] k, input logic [3:0] valid);
+        first_probe = 3'd4;
+        for (int i = 3; i >= 0; i--)
+            if (i >= k && valid[i]) first_probe = 3'(i);
+    endfunction
+
+    logic [2:0] pnext;                  // probe after the present one
+    logic [2:0] pfirst;                 // first probe of a check
+    assign pnext  = first_probe({1'b0, pidx_q} + 3'd1, pvalid);
+    assign pfirst = first_probe(3'd0, pvalid);
+    logic [1:0] pnext_k, pfirst_k;
+    assign pnext_k  = pnext[1:0];
+    assign pfirst_k = pfirst[1:0];
+
+    // Actions that several states share, applied at the end of the next-state logic.
+    logic       do_probe;              // apply probe probe_k
+    logic [1:0] probe_k;
+    logic       do_finish;             // the side under test has settled (or timed out) at finish_code
+    logic [4:0] finish_code;
+    logic       probe_side;
+    assign probe_side = probe_k[1];
+
+    always_comb begin
+        st_d     = st_q;
+        mode_d   = mode_q;
+        side_d   = side_q;
+        boot_d   = boot_q;
+        pu_d     = pu_q;
+        pd_d     = pd_q;
+        puh_d    = puh_q;
+        pdh_d    = pdh_q;
+        en_d     = en_q;
+        cmpclk_d = 1'b0;
+        dcnt_d   = dcnt_q;
+        tmr_d    = tmr_q;
+        pin_d    = pin_q;
+        pidx_d   = pidx_q;
+        done_d   = done_q;
+        tout_d   = tout_q;
+        unr_d    = unr_q;
+        do_probe    = 1'b0;
+        probe_k     = 2'd0;
+        do_finish   = 1'b0;
+        finish_code = cur;
+
+        if (!enable) begin
+            st_d   = ST_OFF;
+            en_d   = 1'b0;
+            boot_d = 1'b0;
+        end else if (start || st_q == ST_OFF) begin
+            // (Re)start the bring-up from the start codes.
+            st_d   = ST_WAIT;
+            en_d   = 1'b1;
+            boot_d = 1'b1;
+            side_d = SIDE_PU;
+            mode_d = M_FRESH;
+            pu_d   = CODE_START;
+            pd_d   = CODE_START;
+            puh_d  = CODE_START;
+            pdh_d  = CODE_START;
+            tmr_d  = '0;
+            dcnt_d = 3'd0;
+            pin_d  = 3'd0;
+            done_d = 1'b0;
+            tout_d = 1'b0;
+            unr_d  = 1'b0;
+        end else begin
+            case (st_q)
+                ST_WAIT: begin
+                    tmr_d = tmr_q + 1'b1;
+                    if (tmr_q == TW'(REPLICA_WAIT - 1)) begin
+                        st_d   = ST_STEP;
+                        side_d = SIDE_PU;
+                        mode_d = M_FRESH;
+                        tmr_d  = '0;
+                        dcnt_d = 3'd0;
+                        pin_d  = 3'd0;
+                    end
+                end
+
+                ST_STEP: begin
+                    if (tmr_q != {TW{1'b1}}) tmr_d = tmr_q + 1'b1;
+                    if (!dec_ready) begin
+                        dcnt_d   = dcnt_q + 3'd1;
+                        cmpclk_d = (dcnt_q >= 3'd1);
+                    end else begin
+                        pin_d = pin_next;
+                        if (pin_next == 3'(PIN_DECISIONS)) unr_d = 1'b1;
+                        if (settle) begin
+                            do_finish   = 1'b1;
+                            finish_code = next_code;
+                        end else if (tmr_q >= TW'(PHASE_TIMEOUT)) begin
+                            tout_d      = 1'b1;
+                            do_finish   = 1'b1;
+                            finish_code = cur;
+                        end else begin
+                            if (up) mode_d = M_UP; else mode_d = M_DOWN;
+                            if (side_q == SIDE_PU) pu_d = next_code;
+                            else                   pd_d = next_code;
+                            dcnt_d = 3'd0;
+                        end
+                    end
+                end
+
+                ST_PROBE: begin
+                    if (!dec_ready) begin
+                        dcnt_d   = dcnt_q + 3'd1;
+                        cmpclk_d = (dcnt_q >= 3'd1);
+                    end else if (probe_pass) begin
+                        if (pnext == 3'd4) begin
+                            pu_d  = puh_q;
+                            pd_d  = pdh_q;
+                            tmr_d = '0;
+                            st_d  = ST_HOLD;
+                        end else begin
+                            do_probe = 1'b1;
+                            probe_k  = pnext_k;
+                        end
+                    end else begin
+                        // Restart this side's stepping from the probe code, in the probe's direction.
+                        st_d   = ST_STEP;
+                        if (up) mode_d = M_UP; else mode_d = M_DOWN;
+                        tmr_d  = '0;
+                        dcnt_d = 3'd0;
+                        pin_d  = pin_next;
+                        if (pin_next == 3'(PIN_DECISIONS)) unr_d = 1'b1;
+                        if (side_q == SIDE_PU) pu_d = next_code;
+                        else                   pd_d = next_code;
+                    end
+                end
+
+                ST_HOLD: begin
+                    if (tmr_q != {TW{1'b1}}) tmr_d = tmr_q + 1'b1;
+                    if (watch_en && tmr_q >= TW'(WATCH_PERIOD - 1) && pfirst != 3'd4) begin
+                        do_probe = 1'b1;
+                        probe_k  = pfirst_k;
+                    end
+                end
+
+                default: ;  // ST_OFF is left through the restart branch above
+            endcase
+        end
+
+        // Probe k: its side's pin takes h-1 or h+1, the other side's pin its held code.
+        if (do_probe) begin
+            st_d   = ST_PROBE;
+            pidx_d = probe_k;
+            side_d = probe_side;
+            dcnt_d = 3'd0;
+            pu_d   = puh_q;
+            pd_d   = pdh_q;
+            case (probe_k)
+                2'd0:    pu_d = puh_q - 5'd1;
+                2'd1:    pu_d = puh_q + 5'd1;
+                2'd2:    pd_d = pdh_q - 5'd1;
+                default: pd_d = pdh_q + 5'd1;
+            endcase
+        end
+
+        // A side has settled (or timed out): hold its code and go on.
+        if (do_finish) begin
+            dcnt_d = 3'd0;
+            tmr_d  = '0;
+            pin_d  = 3'd0;
+            if (side_q == SIDE_PU) begin
+                puh_d  = finish_code;
+                pu_d   = finish_code;
+                side_d = SIDE_PD;       // the pull-down is searched again against this pull-up
+                pd_d   = pdh_q;
+                mode_d = M_FRESH;
+                st_d   = ST_STEP;
+            end else begin
+                pdh_d = finish_code;
+                pd_d  = finish_code;
+                st_d  = ST_HOLD;
+                if (boot_q) begin
+                    done_d = 1'b1;
+                    boot_d = 1'b0;
+                end
+            end
+        end
+    end
+
+    always_ff @(posedge clk) begin
+        if (rst) begin
+            st_q      <= ST_OFF;
+            mode_q    <= M_FRESH;
+            side_q    <= SIDE_PU;
+            boot_q    <= 1'b0;
+            pu_q      <= CODE_START;
+            pd_q      <= CODE_START;
+            puh_q     <= CODE_START;
+            pdh_q     <= CODE_START;
+            en_q      <= 1'b0;
+            cmpclk_q  <= 1'b0;
+            dcnt_q    <= 3'd0;
+            tmr_q     <= '0;
+            pin_q     <= 3'd0;
+            pidx_q    <= 2'd0;
+            done_q    <= 1'b0;
+            tout_q    <= 1'b0;
+            unr_q     <= 1'b0;
+            sync1_q   <= 1'b0;
+            sync2_q   <= 1'b0;
+        end else begin
+            st_q      <= st_d;
+            mode_q    <= mode_d;
+            side_q    <= side_d;
+            boot_q    <= boot_d;
+            pu_q      <= pu_d;
+            pd_q      <= pd_d;
+            puh_q     <= puh_d;
+            pdh_q     <= pdh_d;
+            en_q      <= en_d;
+            cmpclk_q  <= cmpclk_d;
+            dcnt_q    <= dcnt_d;
+            tmr_q     <= tmr_d;
+            pin_q     <= pin_d;
+            pidx_q    <= pidx_d;
+            done_q    <= done_d;
+            tout_q    <= tout_d;
+            unr_q     <= unr_d;
+            sync1_q   <= cmp_out;
+            sync2_q   <= sync1_q;
+        end
+    end
+
+    assign pu              = pu_q;
+    assign pd              = pd_q;
+    assign cal_pd          = side_q;
+    assign en              = en_q;
+    assign cmp_clk         = cmpclk_q;
+    assign cal_done        = done_q;
+    assign cal_timeout     = tout_q;
+    assign cal_unreachable = unr_q;
+    assign cal_probe       = (st_q == ST_PROBE);
+endmodule
