@@ -66,8 +66,9 @@ def ramp_wave(levels, delay_ui, t_end, edge_shift_ui=None):
 
 
 def one_pole_wave(levels, delay_ui, tau, points_per_ui=512):
-    """(t, v): a one-pole response of time constant tau to the target levels[i] through bit i
-    (from t_first + (i + delay) UI), settled at levels[0] before, on a grid of UI / points_per_ui."""
+    """(t, v, starts): a one-pole response of time constant tau to the target levels[i] through
+    bit i (from t_first + (i + delay) UI), settled at levels[0] before, on a grid of
+    UI / points_per_ui; starts[i] is the output at the start of bit i."""
     n = len(levels)
     t = T_FIRST + (np.arange((n + int(delay_ui) + 2) * points_per_ui + 1) / points_per_ui
                    - 1.0) * UI

@@ -13,8 +13,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from txlane.rl import (MAX_STEP_RATIO, return_loss, s11dd, worst_return_loss,
-                       z_from_current_runs)
+from txlane.rl import (MAX_STEP_HZ, MAX_STEP_RATIO, return_loss, s11dd, s_from_port_runs,
+                       worst_return_loss, z_from_current_runs)
 from txlane.wave import WaveformError, read_ac_table
 
 CASES = Path(__file__).parent / "cases"
@@ -164,11 +164,22 @@ def test_band_edges_within_rounding_are_accepted():
     return_loss(freq, z=diagonal_z(45.0, 45.0, freq))
 
 
-def test_too_sparse_a_sweep_fails():
-    freq = np.logspace(7, math.log10(1.5e9), 9)  # 4 points a decade
-    assert freq[1] / freq[0] > MAX_STEP_RATIO
+@pytest.mark.parametrize("freq", [
+    np.logspace(7, math.log10(1.5e9), 9),               # 4 points a decade
+    np.linspace(10e6, 1.5e9, 100),                      # linear in steps of 15 MHz
+], ids=["decade, 4 a decade", "linear, 15 MHz"])
+def test_too_sparse_a_sweep_fails(freq):
+    assert np.any((freq[1:] / freq[:-1] > MAX_STEP_RATIO) & (np.diff(freq) > MAX_STEP_HZ))
     with pytest.raises(ValueError, match="a decade"):
         return_loss(freq, z=diagonal_z(45.0, 45.0, freq))
+
+
+@pytest.mark.parametrize("freq", [
+    np.logspace(7, math.log10(1.5e9), 23),              # 10 points a decade
+    np.linspace(10e6, 1.5e9, 150),                      # linear in steps of 10 MHz
+], ids=["decade, 10 a decade", "linear, 10 MHz"])
+def test_sweeps_just_dense_enough_are_accepted(freq):
+    return_loss(freq, z=diagonal_z(45.0, 45.0, freq))
 
 
 def test_a_wrong_current_sign_fails():
@@ -261,6 +272,48 @@ def test_truncated_ngspice_ac_table_fails(tmp_path):
     path.write_text(text[:len(text) - 40])
     with pytest.raises(WaveformError, match="truncated"):
         rl_of_case(path)
+
+
+PORTS_CASE = CASES / "rl_ports.txt"
+
+
+def s_of_y(y, z0=50.0):
+    """Single-ended S of Y with z0 at each port: (I - z0 Y)(I + z0 Y)^-1, by numpy alone."""
+    eye = np.eye(2)
+    return np.array([(eye - z0 * m) @ np.linalg.inv(eye + z0 * m) for m in y])
+
+
+def test_return_loss_of_ngspice_50_ohm_port_runs_matches_the_circuit():
+    """ngspice's two AC runs of 50 ohm ports (1 V on one port's source at a time), a linear sweep
+    in 10 MHz steps: S from the pad voltages is the circuit's S, and so is its return loss."""
+    table = read_ac_table(PORTS_CASE, RL_COLUMNS)
+    freq = table["frequency"]
+    assert len(freq) == 150 and freq[0] == 1e7 and freq[-1] == 1.5e9
+    s = s_from_port_runs(1.0, (table["v(p1)"], table["v(n1)"]), (table["v(p2)"], table["v(n2)"]))
+    assert np.allclose(s, s_of_y(pads_y(freq)), rtol=1e-9, atol=1e-12)
+    result = return_loss(freq, s=s)
+    expected = return_loss(freq, y=pads_y(freq))
+    assert np.allclose(result.rl_db, expected.rl_db, rtol=1e-9)
+    assert result.f_worst_hz == expected.f_worst_hz == freq[-1]
+    # The same pads measured either way give the same figure.
+    _, _, injected = rl_of_case(RL_CASE)
+    assert result.rl_min_db == pytest.approx(injected.rl_min_db, rel=1e-9)
+
+
+def test_port_runs_with_the_source_taken_as_incident_wave_are_refused_or_wrong():
+    """S_ii = 2 V_i / V_s - 1, not V_i / V_s: a factor of 2 lost makes |S11dd| a different
+    value, and the matched 100 ohm case shows it: 50 ohm pads give V = V_s / 2 at the driven
+    pad, S11 = 0, while V / V_s - 1 would be -1/2."""
+    half = np.full(len(FREQ), 0.5, dtype=complex)
+    zero = np.zeros(len(FREQ), dtype=complex)
+    s = s_from_port_runs(1.0, (half, zero), (zero, half))
+    assert np.allclose(s, 0.0)
+    assert return_loss(FREQ, s=s).rl_min_db > 250
+
+
+def test_s_input_must_be_the_only_one():
+    with pytest.raises(ValueError, match="exactly one"):
+        return_loss(FREQ, s=np.zeros((len(FREQ), 2, 2)), z=diagonal_z(50.0, 50.0))
 
 
 def test_zero_current_fails():

@@ -467,7 +467,8 @@ def deemph_summary(levels_db):
         raise ValueError(f"need two or more finite levels, got {levels_db!r}")
     if levels[0] >= DEEMPH_TOP_DB:
         raise ValueError(f"setting 0 is already at {levels[0]:.4g} dB, at or above "
-                         f"{DEEMPH_TOP_DB} dB: there is no step from 0 to {DEEMPH_TOP_DB} dB to judge")
+                         f"{DEEMPH_TOP_DB} dB: there is no step from 0 to {DEEMPH_TOP_DB} dB "
+                         "to judge")
     reached = np.flatnonzero(levels >= DEEMPH_TOP_DB)
     top = reached[0] if len(reached) else len(levels) - 1
     steps = np.abs(np.diff(levels[:top + 1]))

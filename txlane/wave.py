@@ -165,7 +165,7 @@ def _check_increasing(path, scale, what):
 
 
 def _check_header(path, header, names, scale):
-    """Raise WaveformError unless the header starts with the scale, is unique, and has every name."""
+    """Raise WaveformError unless the header starts with the scale, is unique and has every name."""
     lowered = [name.lower() for name in header]
     if lowered[0] != scale:
         raise WaveformError(f"{path}: the scale is {header[0]!r}, not {scale}")

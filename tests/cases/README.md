@@ -44,3 +44,8 @@ Written by this project for tests/test_rl.py and tests/test_wave.py.
   two columns, real and imaginary, under its name given twice).
 - `rl_pads.txt`: the unedited output of `ngspice -b rl_pads.cir` (ngspice-45), 44 rows from
   10 MHz to 1.499999999999994 GHz. The tests cut or edit it in their own temporary folder.
+- `rl_ports.cir`: the same pad pair, each pad through 50 ohm to its port's source (0.9 V DC),
+  twice: once with 1 V AC on the txp port's source, once on the txn port's; a linear AC sweep
+  `lin 150 10meg 1.5g` (10 MHz steps) written as above.
+- `rl_ports.txt`: the unedited output of `ngspice -b rl_ports.cir` (ngspice-45), 150 rows from
+  10 MHz to 1.5 GHz.
