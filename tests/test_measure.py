@@ -23,7 +23,7 @@ from txlane.measure import (Segment, align, compare_bits, compare_segments, deem
                             deemph_summary, energy_pj_per_bit, latency_scores, mean_power, sample,
                             zout_ohm)
 from txlane.prbs import prbs7
-from txlane.wave import WaveformError, read_table
+from txlane.wave import WaveformError, read_op, read_table
 
 CASES = Path(__file__).parent / "cases"
 
@@ -742,6 +742,17 @@ def test_zout_of_ngspice_resistive_drivers():
     z_pd = zout_ohm(last["v(vdd)"], last["v(padl)"], last["i(vterml)"], driving="low")
     assert z_pu == pytest.approx(57.5, rel=1e-9)
     assert z_pd == pytest.approx(45.0, rel=1e-9)
+
+
+def test_zout_of_ngspice_operating_points():
+    """The same drivers from an `op` (tests/cases/zout_op.cir) through read_op and zout_ohm."""
+    op = read_op(CASES / "zout_op.txt", ZOUT_COLUMNS)
+    assert zout_ohm(op["v(vdd)"], op["v(padh)"], op["i(vtermh)"], driving="high") == \
+        pytest.approx(57.5, rel=1e-9)
+    assert zout_ohm(op["v(vdd)"], op["v(padl)"], op["i(vterml)"], driving="low") == \
+        pytest.approx(45.0, rel=1e-9)
+    with pytest.raises(ValueError):  # the sides swapped: each state read as the other
+        zout_ohm(op["v(vdd)"], op["v(padl)"], op["i(vterml)"], driving="high")
 
 
 @pytest.mark.parametrize("cut", ["mid-number", "mid-row"])

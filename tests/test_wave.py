@@ -1,5 +1,5 @@
-"""Tests of txlane.wave.read_table and read_ac_table on real ngspice output and on cut or garbled
-copies of it."""
+"""Tests of txlane.wave.read_table, read_ac_table and read_op on real ngspice output and on cut or
+garbled copies of it."""
 
 import math
 from pathlib import Path
@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from txlane.wave import WaveformError, read_ac_table, read_table
+from txlane.wave import WaveformError, read_ac_table, read_op, read_table
 
 CASES = Path(__file__).parent / "cases"
 GOOD = CASES / "rc_divider.txt"
@@ -181,3 +181,35 @@ def test_ac_frequency_not_increasing_fails(tmp_path):
 def test_missing_ac_column_fails():
     with pytest.raises(WaveformError, match="no column"):
         read_ac_table(AC_GOOD, ["v(p3)"])
+
+
+# ------------------------------------------------------------------ operating points
+
+OP_GOOD = CASES / "zout_op.txt"
+
+
+def test_operating_point_values_as_written():
+    op = read_op(OP_GOOD, ["v(padh)", "I(VTERML)"])
+    assert op == {"v(padh)": 1.318604651162791e+00, "I(VTERML)": -9.473684210526318e-03}
+
+
+def test_operating_point_scale_is_not_a_vector():
+    """ngspice heads the op table with a node's name (vdd here) as its scale: not a column."""
+    with pytest.raises(WaveformError, match="no column"):
+        read_op(OP_GOOD, ["vdd"])
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text + text.splitlines(keepends=True)[1], "2 rows"),
+    (lambda text: text[:-1], "truncated"),
+    (lambda text: text[:-30], "truncated"),
+    (lambda text: text.replace("8.372093023255818e-03", "8.37209302325#818e-03"),
+     "not a finite number"),
+    (lambda text: text.splitlines(keepends=True)[0], "0 data rows"),
+    (lambda text: text.replace(" v(padh) ", " v(vdd) "), "twice"),
+], ids=["two rows", "no end of line", "cut row", "garbled", "no row", "name twice"])
+def test_bad_operating_point_fails(tmp_path, edit, message):
+    path = tmp_path / "op.txt"
+    path.write_text(edit(OP_GOOD.read_text()))
+    with pytest.raises(WaveformError, match=message):
+        read_op(path, ["v(padh)"])

@@ -17,8 +17,10 @@ complex, as two columns, its real then its imaginary part, the name given twice 
 
     frequency v(a) v(a) v(b) v(b)
 
-read_ac_table() reads those. (ngspice writes no file at all when a vector is unknown, such as
-i(I1) of a current source: the reader then fails on the missing file.)
+read_ac_table() reads those. After an operating point (`op`) they write one row, under a header
+whose first name is whatever vector ngspice takes as the op plot's scale (a node's name, say),
+then the vectors asked for; read_op() reads that. (ngspice writes no file at all when a vector is
+unknown, such as i(I1) of a current source: the reader then fails on the missing file.)
 """
 
 import re
@@ -107,6 +109,31 @@ def read_ac_table(path, names):
     return result
 
 
+def read_op(path, names):
+    """Read an ngspice `wrdata` table of one operating point (wr_singlescale, wr_vecnames).
+
+    Definition: the header is the op plot's scale (any name) and then the vectors written; then
+    exactly one row of numbers, one field per header name, ending in a newline. The result maps
+    each requested name (matched ignoring case, among the names after the scale) to its value.
+    Raises WaveformError on what read_table() refuses (but the scale), a requested name that is
+    only the scale, and any number of rows other than one.
+    """
+    if isinstance(names, str):
+        raise TypeError("names must be a list of vector names, not one string")
+    path = Path(path)
+
+    def check(header):
+        if len(header) < 2:
+            raise WaveformError(f"{path}: the header {header} names no vector after the scale")
+        _check_header(path, ["scale"] + header[1:], names, "scale")
+
+    header, table = _read_rows(path, check, min_rows=1)
+    if len(table) != 1:
+        raise WaveformError(f"{path}: {len(table)} rows where one operating point has one")
+    column = {name.lower(): index for index, name in enumerate(header) if index}
+    return {name: float(table[0, column[name.lower()]]) for name in names}
+
+
 def _check_ac_header(path, header, names):
     """Raise WaveformError unless the header is frequency and pairs of names, every name there."""
     if header[0].lower() != "frequency":
@@ -118,9 +145,9 @@ def _check_ac_header(path, header, names):
     _check_header(path, [header[0]] + vectors[0::2], names, "frequency")
 
 
-def _read_rows(path, check_header):
+def _read_rows(path, check_header, min_rows=2):
     """(header names, rows as a float array) of a wrdata file: check_header(header) runs on the
-    header before the rows are read; the rows are checked field by field."""
+    header before the rows are read; the rows are checked field by field, at least min_rows."""
     if not path.is_file():
         raise WaveformError(f"{path}: no such waveform file")
     text = path.read_text(encoding="ascii", errors="replace")
@@ -148,8 +175,8 @@ def _read_rows(path, check_header):
             if not _NUMBER.fullmatch(field):
                 raise WaveformError(f"{path}:{line_no}: field {field!r} is not a finite number")
         fields.append(row)
-    if len(fields) < 2:
-        raise WaveformError(f"{path}: {len(fields)} data rows, at least 2 are needed")
+    if len(fields) < min_rows:
+        raise WaveformError(f"{path}: {len(fields)} data rows, at least {min_rows} are needed")
     table = np.array(fields, dtype=float)
     if not np.all(np.isfinite(table)):
         raise WaveformError(f"{path}: a field overflows to infinity")

@@ -33,6 +33,11 @@ Written by this project for tests/test_measure.py.
   `rload pad term 50`, `vterm term 0 0.9`); it writes `v(vdd) v(padh) i(vtermh) v(padl) i(vterml)`.
 - `zout_divider.txt`: the unedited output of `ngspice -b zout_divider.cir` (ngspice-45), 59 rows
   from 0 to 100 ps. The tests cut it in their own temporary folder to make truncated copies.
+- `zout_op.cir`: the same two drivers, written after an operating point (`op`) instead of a
+  transient.
+- `zout_op.txt`: the unedited output of `ngspice -b zout_op.cir` (ngspice-45): the header (the op
+  plot's scale, `vdd`, then the vectors) and one row. The tests edit it in their own temporary
+  folder to make bad copies.
 
 ## Return-loss test inputs
 
