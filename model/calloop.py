@@ -19,6 +19,7 @@ scenario (unknown keys are refused):
   capture_from       "cal_done" (default: from the first rising ld edge after cal_done rises) or
                      a word clock number
   cmp_out_initial    cmp_out before the first decision (default 0)
+  samples            [wclk, ...]: the outputs are read in the middle of each of these word clocks
   parameters         {name: value} overrides of tx_logic's parameters (default none); each set of
                      parameters gets its own build folder inside workdir
 
@@ -27,12 +28,18 @@ wclk = floor((t_ns - reset_release_ns) / word_period_ns). The result dict holds
   final      {"pu", "pd", "post", "en", "cal_pd", "cal_done", "cal_timeout", "cal_unreachable",
               "reg_refused"} at the end of the run
   flags      {"cal_done", "cal_timeout", "cal_unreachable"}: wclk of the first rise, or None
-  trace      [{"wclk", "t_ns", "pu", "pd", "cal_pd", "en", "probe"}, ...]: one record at the release
-             and one at each change; "probe" is 1 while pu/pd carry a watchdog probe code (cal_probe)
+  trace      [{"wclk", "t_ns", "pu", "pd", "cal_pd", "en", "probe", "search"}, ...]: one record at
+             the release and one at each change; "probe" (cal_probe) is 1 while the side that cal_pd
+             selects carries a watchdog probe code, "search" (cal_search) while it carries a search
+             code; otherwise, and always for the other side, the pins carry the held codes
   decisions  [{"wclk", "t_ns", "t_change_ns", "pu", "pd", "cal_pd", "en", "cmp_out"}, ...]
   words      the captured d values (16-bit ints, d0 = bit 0 = first in time); words_start_wclk
-  unknown_after_reset  {"count", "bits"}: output bits X or Z at the first falling ld edge after the
-             release of the reset (every input is driven from time 0)
+  samples    [{"wclk", "post", "pu", "pd", "en", "cal_pd", "cal_done", "cal_timeout",
+              "cal_unreachable", "cal_probe", "cal_search", "reg_refused"}, ...] at the scenario's
+             samples
+  unknown_after_reset  {"count", "bits"}: output bits X or Z at the end of the reset (the falling ld
+             edge where rst is released) and at the next falling ld edge (every input is driven
+             from time 0)
   ld_period_ns, word_period_ns, reset_release_ns, sim_wall_s, word_clocks_per_s
 
 The build (iverilog -g2012) is made once per work folder and parameter set and reused while the
@@ -55,7 +62,7 @@ TOPLEVEL = "tx_logic"
 RTL_FILES = ("tx_clkgen.sv", "tx_prbs.sv", "tx_word.sv", "tx_ser2.sv", "tx_regs.sv", "tx_cal.sv",
              "tx_logic.sv")
 SCENARIO_KEYS = {"word_clocks", "reset_word_clocks", "registers", "user_word", "user_words",
-                 "capture_words", "capture_from", "cmp_out_initial", "parameters"}
+                 "capture_words", "capture_from", "cmp_out_initial", "parameters", "samples"}
 # ld: 187.5 MHz; the simulator's step is 1 ps (the top's timescale), so the period is 5333 ps
 # with 2667 ps high (187.51 MHz).
 LD_PERIOD_PS = 5333
@@ -96,6 +103,12 @@ def _check_scenario(scenario):
     cf = scenario.get("capture_from", "cal_done")
     if not (cf == "cal_done" or (isinstance(cf, int) and not isinstance(cf, bool) and cf >= 0)):
         raise CalloopError(f"capture_from must be 'cal_done' or a word clock, got {cf!r}")
+    smp = scenario.get("samples", [])
+    if not isinstance(smp, list) or not all(isinstance(v, int) and not isinstance(v, bool)
+                                            and 0 <= v < n for v in smp):
+        raise CalloopError(f"samples must be word clocks within the run, got {smp!r}")
+    if len(set(smp)) != len(smp):
+        raise CalloopError(f"samples must not repeat a word clock, got {smp!r}")
     if scenario.get("cmp_out_initial", 0) not in (0, 1):
         raise CalloopError("cmp_out_initial must be 0 or 1")
     p = scenario.get("parameters", {})
@@ -169,7 +182,11 @@ def run(workdir, comparator, scenario):
         xml = runner.test(test_module="model.calloop_tb", hdl_toplevel=TOPLEVEL,
                           build_dir=build_dir, test_dir=workdir, results_xml="calloop_results.xml",
                           extra_env={"CALLOOP_SCENARIO": str(scenario_file),
-                                     "CALLOOP_RESULT": str(result_file)},
+                                     "CALLOOP_RESULT": str(result_file),
+                                     # cocotb rewrites the asserts of every imported file by
+                                     # default, which triples the import time of scipy; only the
+                                     # test module needs it.
+                                     "COCOTB_REWRITE_ASSERTION_FILES": "calloop_tb.py"},
                           log_file=log_file)
     except (RuntimeError, SystemExit) as e:
         raise CalloopError(f"the simulation failed ({e}):\n{_tail(log_file)}") from None

@@ -9,6 +9,7 @@ comparator object's decide() 1 ns later, and writes the result to CALLOOP_RESULT
 import importlib
 import json
 import os
+import time
 
 import cocotb
 from cocotb.clock import Clock
@@ -17,7 +18,7 @@ from cocotb.triggers import First, FallingEdge, ReadOnly, RisingEdge, Timer
 
 # Every output of tx_logic; the reset check counts their X and Z bits.
 OUTPUTS = ("d", "post", "pu", "pd", "en", "cal_pd", "cmp_clk", "cal_done", "cal_timeout",
-           "cal_unreachable", "cal_probe", "reg_refused")
+           "cal_unreachable", "cal_probe", "cal_search", "reg_refused")
 UNKNOWN = set("xXzZuUwW-")
 
 
@@ -45,11 +46,14 @@ def make_comparator(spec):
 
 @cocotb.test()
 async def calloop(dut):
-    full = json.loads(open(os.environ["CALLOOP_SCENARIO"]).read())
+    with open(os.environ["CALLOOP_SCENARIO"]) as f:
+        full = json.load(f)
     sc = full["scenario"]
     ld_ps, ld_high_ps = full["ld_period_ps"], full["ld_high_ps"]
     word_ps = 2 * ld_ps
+    t_factory = time.monotonic()
     comparator = make_comparator(full["comparator"])
+    t_factory = time.monotonic() - t_factory
 
     # Inputs known from time 0.
     dut.rst.value = 1
@@ -89,7 +93,7 @@ async def calloop(dut):
         # An unknown pin is recorded as None (the reset check counts it); decide() gets known pins only.
         rec = {"wclk": wclk_at(ps), "t_ns": ps / 1000.0}
         for key, sig in (("pu", dut.pu), ("pd", dut.pd), ("cal_pd", dut.cal_pd), ("en", dut.en),
-                         ("probe", dut.cal_probe)):
+                         ("probe", dut.cal_probe), ("search", dut.cal_search)):
             v = str(sig.value)
             rec[key] = None if set(v) & UNKNOWN else int(sig.value)
         return rec
@@ -102,7 +106,7 @@ async def calloop(dut):
         count_unknown("release+1ld", unknown)
 
     async def watch_codes():
-        sigs = (dut.pu, dut.pd, dut.cal_pd, dut.en, dut.cal_probe)
+        sigs = (dut.pu, dut.pd, dut.cal_pd, dut.en, dut.cal_probe, dut.cal_search)
         while True:
             await First(*(s.value_change for s in sigs))
             await ReadOnly()
@@ -111,7 +115,7 @@ async def calloop(dut):
             last = trace[-1]
             if any(rec[k] != last[k] for k in ("pu", "pd", "cal_pd", "en")):
                 state["t_change_ps"] = ps
-            if any(rec[k] != last[k] for k in ("pu", "pd", "cal_pd", "en", "probe")):
+            if any(rec[k] != last[k] for k in ("pu", "pd", "cal_pd", "en", "probe", "search")):
                 trace.append(rec)
 
     async def answer():
@@ -165,6 +169,18 @@ async def calloop(dut):
             dut.user_word.value = value
 
     capture = {"start_wclk": None}
+    samples = []
+    SAMPLED = ("post", "pu", "pd", "en", "cal_pd", "cal_done", "cal_timeout", "cal_unreachable",
+               "cal_probe", "cal_search", "reg_refused")
+
+    async def take_samples():
+        for n in sorted(sc.get("samples", [])):
+            await at_wclk(n)
+            await ReadOnly()
+            rec = {"wclk": n}
+            rec.update({name: _int(getattr(dut, name), name) for name in SAMPLED})
+            samples.append(rec)
+            await Timer(1, unit="step")
 
     async def capture_words():
         m = sc.get("capture_words", 0)
@@ -193,7 +209,8 @@ async def calloop(dut):
 
     tasks = [guarded(check_after_release), guarded(watch_codes), guarded(answer),
              *(guarded(watch_flag, f) for f in flags),
-             guarded(write_registers), guarded(change_user_words), guarded(capture_words)]
+             guarded(write_registers), guarded(change_user_words), guarded(capture_words),
+             guarded(take_samples)]
 
     end_ps = release_ps + sc["word_clocks"] * word_ps
     await Timer(end_ps - _now_ps(), unit="step")
@@ -214,11 +231,14 @@ async def calloop(dut):
              "cal_timeout": _int(dut.cal_timeout, "cal_timeout"),
              "cal_unreachable": _int(dut.cal_unreachable, "cal_unreachable"),
              "reg_refused": _int(dut.reg_refused, "reg_refused")}
+    if len(samples) != len(sc.get("samples", [])):
+        raise RuntimeError(f"took {len(samples)} of {len(sc.get('samples', []))} samples")
     result = {"final": final, "flags": flags, "trace": trace, "decisions": decisions,
-              "words": words, "words_start_wclk": capture["start_wclk"],
+              "words": words, "samples": samples, "words_start_wclk": capture["start_wclk"],
               "unknown_after_reset": unknown,
               "ld_period_ns": ld_ps / 1000.0, "word_period_ns": word_ps / 1000.0,
-              "reset_release_ns": release_ps / 1000.0, "word_clocks": sc["word_clocks"]}
+              "reset_release_ns": release_ps / 1000.0, "word_clocks": sc["word_clocks"],
+              "factory_wall_s": t_factory}
     tmp = os.environ["CALLOOP_RESULT"] + ".tmp"
     with open(tmp, "w") as f:
         json.dump(result, f)

@@ -24,11 +24,13 @@
 // one decision at h-1 and one at h+1 (pull-up first, then pull-down; a probe beyond the code range
 // is skipped and counts as passed). A side is held while s(h-1) = 0 and s(h+1) = 1, i.e. while its
 // threshold stays within [h-1, h+1) in code units: a dead band of one step below the settled band
-// [h, h+1). A failed probe restarts that side's stepping from the probe code in the direction the
-// probe found (s(h+1) = 0: up from h+1; s(h-1) = 1: down from h-1). A pull-up search is always
+// [h, h+1). A failed probe restarts that side's search afresh from its held code h (the search
+// decides again at h and then steps one code a decision), so that a single noisy probe decision
+// does not move the code by itself. A pull-up search is always
 // followed by a fresh pull-down search from its held code, because the pull-down is calibrated
 // against the pull-up. Every code on the pins while a side is held is within one step of the held
-// code; cal_probe is 1 while a probe code is on the pins.
+// code. Status: cal_probe is 1 while a probe code is on the pins, cal_search while a search code
+// is (for the side that cal_pd selects; the other side's pins carry its held code).
 //
 // Comparator handshake (each decision, word clocks after the edge E that applied the codes):
 //   E+2 cmp_clk rises; E+3 and E+4 the two-flop synchronizer takes cmp_out; E+5 the decision is
@@ -55,7 +57,8 @@ module tx_cal #(
     output logic       cal_done,
     output logic       cal_timeout,
     output logic       cal_unreachable,
-    output logic       cal_probe
+    output logic       cal_probe,
+    output logic       cal_search
 );
     localparam int TW = 10;            // timer width
     localparam logic [4:0] CODE_MAX = 5'd31;
@@ -96,7 +99,6 @@ module tx_cal #(
     logic       settle;                // the step settles
     logic       pinned;                // the step asks beyond the code range
     logic [4:0] next_code;             // code after the step (the settled code when settle)
-    mode_t      step_mode;             // mode used by the step
     logic [2:0] pin_next;
     logic       probe_pass;
     logic [3:0] pvalid;                // probe k exists (its code is in range)
@@ -109,11 +111,8 @@ module tx_cal #(
     assign pvalid = {pdh_q != CODE_MAX, pdh_q != 5'd0, puh_q != CODE_MAX, puh_q != 5'd0};
 
     always_comb begin
-        // The step rule, for a search in ST_STEP or a failed probe in ST_PROBE.
-        if (st_q != ST_PROBE) step_mode = mode_q;
-        else if (probe_hi)    step_mode = M_UP;
-        else                  step_mode = M_DOWN;
-        up = (step_mode == M_UP) || (step_mode == M_FRESH && !s);
+        // The step rule of a search (ST_STEP).
+        up = (mode_q == M_UP) || (mode_q == M_FRESH && !s);
         settle = 1'b0;
         pinned = 1'b0;
         next_code = cur;
@@ -250,15 +249,16 @@ module tx_cal #(
                             probe_k  = pnext_k;
                         end
                     end else begin
-                        // Restart this side's stepping from the probe code, in the probe's direction.
+                        // Restart this side's search afresh from its held code: the search
+                        // decides again at h, so that one noisy probe decision does not move the
+                        // code by itself.
                         st_d   = ST_STEP;
-                        if (up) mode_d = M_UP; else mode_d = M_DOWN;
+                        mode_d = M_FRESH;
                         tmr_d  = '0;
                         dcnt_d = 3'd0;
-                        pin_d  = pin_next;
-                        if (pin_next == 3'(PIN_DECISIONS)) unr_d = 1'b1;
-                        if (side_q == SIDE_PU) pu_d = next_code;
-                        else                   pd_d = next_code;
+                        pin_d  = 3'd0;
+                        if (side_q == SIDE_PU) pu_d = puh_q;
+                        else                   pd_d = pdh_q;
                     end
                 end
 
@@ -367,4 +367,5 @@ module tx_cal #(
     assign cal_timeout     = tout_q;
     assign cal_unreachable = unr_q;
     assign cal_probe       = (st_q == ST_PROBE);
+    assign cal_search      = (st_q == ST_STEP);
 endmodule

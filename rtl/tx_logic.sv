@@ -41,7 +41,8 @@ module tx_logic #(
     output logic        cal_timeout,
     output logic        cal_unreachable,
     // Status outputs beyond the lane's pins.
-    output logic        cal_probe,     // a watchdog probe code is on pu/pd
+    output logic        cal_probe,     // a watchdog probe code is on pu or pd (the side cal_pd selects)
+    output logic        cal_search,    // a search code is on pu or pd (the side cal_pd selects)
     output logic        reg_refused    // a setting above 15 was written and refused
 );
     logic        div_q, wclk, wrst;
@@ -66,5 +67,5 @@ module tx_logic #(
         .clk(wclk), .rst(wrst), .enable(enable), .start(cal_start), .watch_en(watch_en),
         .cmp_out(cmp_out), .pu(pu), .pd(pd), .cal_pd(cal_pd), .en(en), .cmp_clk(cmp_clk),
         .cal_done(cal_done), .cal_timeout(cal_timeout), .cal_unreachable(cal_unreachable),
-        .cal_probe(cal_probe));
+        .cal_probe(cal_probe), .cal_search(cal_search));
 endmodule

@@ -1,0 +1,614 @@
+#!/usr/bin/env python3
+"""The logic's self-checking bench (command bench `logic`, no corners): tx_logic in Icarus, driven
+by cocotb through model/calloop.py, around the model's nominal comparator
+(model/replica.py: nominal_comparator, the typical-corner replica with the stated comparator noise).
+
+Cases (each self-checking, each with a fixed seed):
+  powerup_low, powerup_mid, powerup_high   bring-up at references that put the pull-up's settled
+                      code near 0, 16 and 31: cal_done, no flag, the model's settled codes, the
+                      handshake spacing, one step a decision, the pull-up searched before the pull-down
+  supply_step_up, supply_step_down   a 5 % supply step after bring-up: word clocks until both held
+                      codes are within one step of the settled codes at the new supply and the
+                      impedance is within 50 ohm +-10 % (and stay so), at most 2000; then each
+                      code's span at most one step; the pull-down searched after each pull-up move
+  temp_ramp           0 to 100 C in 1 ms, 10,000 word clocks at 100 C, 100 to 0 C in 1 ms, 10,000
+                      word clocks at 0 C: the longest run of word clocks with a held code more than
+                      one step from the settled code at the present temperature or the impedance
+                      outside 50 ohm +-10 %, at most 2000; each code's span in the two holds at most 1
+  unreachable         references above and below the code range (rext 250 and 800 ohm): the pull-up
+                      pinned at 31 and 0, cal_unreachable raised after PIN_DECISIONS decisions at the rail
+  timeout             a dead comparator (cmp_out stuck at 0, then at 1): cal_timeout raised when the
+                      phase's time-out runs out, and the bring-up finishes (cal_done) with codes held
+  prbs7, prbs31       d over the 2:1 stage against txlane/prbs.py: a piece of the sequence; after
+                      a reseed, the sequence from its start, word-aligned (low half first)
+  user_word           the user word's halves, low half first, across a change of the word
+  presets             post after reset (long preset), short, long, direct, off, refused writes of
+                      settings above 15 (register unchanged, reg_refused), the clear bit
+  no_dither           comparator noise of 0.3 step with a threshold exactly on a code boundary, for
+                      the pull-up and then for the pull-down: the held code never alternates
+  reset               output bits X or Z at the end of the reset and one ld period later (every
+                      input driven from time 0), and the harness's output list against tx_logic's ports
+
+Prints one line a case, then `cases = N`, `failures = N`, `unreachable_flagged = 0|1`,
+`unknown_outputs_after_reset = N`. Exits non-zero when a run cannot be made (a missing tool, a
+compile error, a crash); a case whose check fails counts in failures.
+Work folder: $SIGNOFF_DIR, or --workdir.
+"""
+import argparse
+import ast
+import math
+import os
+import re
+import sys
+import time
+import traceback
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+import numpy as np                     # noqa: E402
+from scipy.optimize import brentq     # noqa: E402
+
+from model import calloop, replica    # noqa: E402
+from txlane import prbs               # noqa: E402
+
+# tx_logic's default parameters (rtl/tx_logic.sv), which the checks below use.
+REPLICA_WAIT = 64
+PHASE_TIMEOUT = 256
+WATCH_PERIOD = 512
+PIN_DECISIONS = 4
+START_CODE = 16
+PRESET_LONG = 8
+PRESET_SHORT = 2
+
+VDD = replica.NOMINAL_VDD
+TEMP = replica.NOMINAL_TEMP
+REXT = replica.REXT_OHM
+NOISE_V = replica.NOISE_RMS_V     # the model's stated comparator noise
+SEED = 1
+Z_LO, Z_HI = 45.0, 55.0            # 50 ohm +-10 %
+RESTORE_MAX = 2000                 # word clocks (the specification's)
+STEP_WCLK = 2000                   # where drift starts, after the bring-up
+
+# References for the bring-up cases (nominal replica, 1.8 V, 27 C): the pull-up settles near
+# 0, 16 and 31 (the regions are checked, so that a changed model cannot move a case silently).
+POWERUP = {"powerup_low": (640.0, (0, 2)), "powerup_mid": (380.0, (14, 18)),
+           "powerup_high": (340.0, (29, 30))}
+UNREACHABLE = ((250.0, 31), (800.0, 0))   # rext, the rail the pull-up is pinned at
+
+MODEL = replica.ReplicaModel.nominal()
+
+
+class CaseFailure(Exception):
+    """A check of a case failed (the bench goes on)."""
+
+
+def check(cond, msg):
+    if not cond:
+        raise CaseFailure(msg)
+
+
+def comparator(rext=REXT, vdd=VDD, temp=TEMP, noise=NOISE_V, seed=SEED, offset=0.0):
+    return {"factory": "model.replica:nominal_comparator",
+            "args": {"rext_ohm": rext, "offset_v": offset, "noise_v": noise, "seed": seed,
+                     "vdd": vdd, "temp": temp}}
+
+
+class StuckComparator:
+    """A dead comparator: it answers `value` whatever the level (the nominal comparator is still
+    asked, so that its argument checks hold)."""
+
+    def __init__(self, value, **args):
+        self.value = int(value)
+        self.inner = replica.nominal_comparator(**args)
+
+    def decide(self, pu, pd, cal_pd, en, t_ns, t_change_ns):
+        self.inner.decide(pu, pd, cal_pd, en, t_ns, t_change_ns)
+        return self.value
+
+
+def stuck_comparator(value, **args):
+    return StuckComparator(value, **args)
+
+
+# ---------------------------------------------------------------------- helpers
+def held_segments(result, from_wclk=0):
+    """[(wclk, pu, pd)]: the held codes from from_wclk on, one entry at each change. A side's pins
+    carry a probe or a search code while cal_probe or cal_search is 1 and cal_pd selects that
+    side; its held code is then the one it had before."""
+    segs = []
+    held = None
+    for rec in result["trace"]:
+        busy = rec["probe"] or rec["search"]
+        pu = held[0] if (busy and rec["cal_pd"] == 0 and held) else rec["pu"]
+        pd = held[1] if (busy and rec["cal_pd"] == 1 and held) else rec["pd"]
+        held = (pu, pd)
+        w = max(rec["wclk"], from_wclk)
+        if segs and segs[-1][0] == w:
+            segs[-1] = (w, pu, pd)
+        elif not segs or segs[-1][1:] != held:
+            if rec["wclk"] <= from_wclk and segs:
+                segs[-1] = (from_wclk, pu, pd)
+            else:
+                segs.append((w, pu, pd))
+    return segs
+
+
+def pd_given(pu, vdd, temp, rext=None):
+    """The pull-down code that calibration settles at against pull-up code pu (the strongest
+    code whose pdn is still above ref; 0 if none): the pull-down is calibrated against the
+    pull-up that is held."""
+    ref = MODEL.ref(vdd, temp)
+    if MODEL.v_pdn(pu, 0, vdd, temp) <= ref:
+        return 0
+    lo, hi = 0, replica.NCODES - 1          # v_pdn(pu, lo) > ref; find the largest such code
+    if MODEL.v_pdn(pu, hi, vdd, temp) > ref:
+        return hi
+    while hi - lo > 1:
+        m = (lo + hi) // 2
+        if MODEL.v_pdn(pu, m, vdd, temp) > ref:
+            lo = m
+        else:
+            hi = m
+    return lo
+
+
+def in_step(pu, pd, vdd, temp, want_pu):
+    """Held codes in step: the pull-up within one step of its settled code, the pull-down within
+    one step of the code it settles at against the held pull-up, the impedance within 50 ohm
+    +-10 %. Returns (ok, zout, pd_target)."""
+    z_ok, z = zout_ok(pu, pd, vdd, temp)
+    pdt = pd_given(pu, vdd, temp)
+    return (abs(pu - want_pu) <= 1 and abs(pd - pdt) <= 1 and z_ok), z, pdt
+
+
+def code_at(segs, w):
+    last = None
+    for s in segs:
+        if s[0] <= w:
+            last = s
+        else:
+            break
+    return last[1:] if last else None
+
+
+def span(segs, lo, hi):
+    inside = [s for s in segs if lo <= s[0] < hi]
+    start = code_at(segs, lo)
+    vals = ([start] if start else []) + [s[1:] for s in inside]
+    return (max(v[0] for v in vals) - min(v[0] for v in vals),
+            max(v[1] for v in vals) - min(v[1] for v in vals))
+
+
+def zout_ok(pu, pd, vdd, temp):
+    z = MODEL.zout(pu, pd, vdd, temp)
+    return Z_LO <= z[0] <= Z_HI and Z_LO <= z[1] <= Z_HI, z
+
+
+def flags_ok(r, done=True, timeout=False, unreachable=False):
+    f = r["flags"]
+    check((f["cal_done"] is not None) == done, f"cal_done {'did not rise' if done else 'rose'}")
+    check((f["cal_timeout"] is not None) == timeout,
+          f"cal_timeout {'did not rise' if timeout else 'rose'} (at {f['cal_timeout']})")
+    check((f["cal_unreachable"] is not None) == unreachable,
+          f"cal_unreachable {'did not rise' if unreachable else 'rose'} (at {f['cal_unreachable']})")
+
+
+def check_handshake(r):
+    wp = r["word_period_ns"]
+    for d in r["decisions"]:
+        check(d["t_ns"] - d["t_change_ns"] >= 2 * wp - 1e-3,
+              f"cmp_clk rose {d['t_ns'] - d['t_change_ns']:.2f} ns after a code change")
+        check(d["en"] == 1, "a decision with en = 0")
+
+
+# ---------------------------------------------------------------------- cases
+class Bench:
+    def __init__(self, workdir):
+        self.workdir = Path(workdir)
+        self.unreachable_flagged = 0
+        self.reset_unknowns = None
+        self.timing = None
+
+    def run(self, comp, **scenario):
+        r = calloop.run(self.workdir, comp, scenario)
+        check(r["unknown_after_reset"]["count"] == 0,
+              f"unknown outputs after reset: {r['unknown_after_reset']['bits']}")
+        return r
+
+    def t_ns(self, wclk):
+        """Simulation time of the start of word clock wclk (the harness's convention)."""
+        return self.timing[0] + wclk * self.timing[1]
+
+    def setup(self):
+        r = self.run(comparator(), word_clocks=20)
+        self.timing = (r["reset_release_ns"], r["word_period_ns"])
+
+    # -- bring-up
+    def powerup(self, name):
+        rext, (lo, hi) = POWERUP[name]
+        want = MODEL.settled_codes(VDD, TEMP, rext)
+        check(lo <= want[0] <= hi, f"the model settles the pull-up at {want[0]} for rext {rext}, "
+                                   f"outside this case's region {lo}..{hi}")
+        r = self.run(comparator(rext=rext), word_clocks=1500)
+        flags_ok(r)
+        got = (r["final"]["pu"], r["final"]["pd"])
+        check(got == want, f"codes {got}, the model settles at {want}")
+        check(r["final"]["en"] == 1, "en is 0 after bring-up")
+        check_handshake(r)
+        done = r["flags"]["cal_done"]
+        budget = REPLICA_WAIT + 2 * 5 * (abs(want[0] - START_CODE) + abs(want[1] - START_CODE) + 4) + 10
+        check(done <= budget, f"cal_done at word clock {done}, more than {budget}")
+        boot = [d for d in r["decisions"] if d["wclk"] <= done]
+        first_pd = next(i for i, d in enumerate(boot) if d["cal_pd"] == 1)
+        check(first_pd > 0 and all(d["cal_pd"] == 0 for d in boot[:first_pd]),
+              "the pull-down was searched before the pull-up")
+        for a, b in zip(boot, boot[1:]):
+            key = "pd" if b["cal_pd"] else "pu"
+            if a["cal_pd"] == b["cal_pd"]:
+                check(abs(a[key] - b[key]) <= 1, f"the search moved {key} from {a[key]} to {b[key]}")
+        check(r["trace"][0]["en"] == 0 and r["decisions"][0]["wclk"] >= REPLICA_WAIT,
+              "the first decision came before the replica's settling wait")
+        return f"rext {rext:.0f} ohm: codes {got} as the model, cal_done at word clock {done}"
+
+    # -- supply step
+    def supply_step(self, new_vdd, run_after=8000):
+        t_step = self.t_ns(STEP_WCLK)
+        vdd_pwl = [[0.0, VDD], [t_step, VDD], [t_step + 1.0, new_vdd]]
+        r = self.run(comparator(vdd=vdd_pwl), word_clocks=STEP_WCLK + run_after)
+        flags_ok(r)
+        check(r["flags"]["cal_done"] < STEP_WCLK, "bring-up not done before the step")
+        before = MODEL.settled_codes(VDD, TEMP, REXT)
+        want = MODEL.settled_codes(new_vdd, TEMP, REXT)
+        segs = held_segments(r, STEP_WCLK)
+        check(code_at(segs, STEP_WCLK) == before, f"codes {code_at(segs, STEP_WCLK)} before the "
+                                                  f"step, the model settles at {before}")
+        # Restored (the specification's notes): the impedance within 50 ohm +-10 % and each held
+        # code within one step of its final value, and both stay so.
+        final = segs[-1][1:]
+        ok = [zout_ok(pu, pd, new_vdd, TEMP)[0] and abs(pu - final[0]) <= 1 and abs(pd - final[1]) <= 1
+              for _, pu, pd in segs]
+        k = len(ok)
+        while k > 0 and ok[k - 1]:
+            k -= 1
+        check(k < len(ok), f"never restored: held codes {segs[-1][1:]}, settled {want}")
+        fin_ok, z_fin, pdt = in_step(*final, new_vdd, TEMP, want[0])
+        check(fin_ok, f"final codes {final} not in step: settled pull-up {want[0]}, pull-down "
+                      f"{pdt} against the held pull-up, zout {z_fin}")
+        restore = segs[k][0] - STEP_WCLK
+        check(restore <= RESTORE_MAX, f"restored after {restore} word clocks")
+        sp = span(segs, segs[k][0], STEP_WCLK + run_after)
+        check(max(sp) <= 1, f"code span {sp} after the restoration")
+        # Each pull-up move during the drive is followed by a pull-down search.
+        moves = [d for d in r["decisions"] if d["wclk"] > STEP_WCLK]
+        pu_changes = [s for a, s in zip(segs, segs[1:]) if s[1] != a[1]]
+        for s in pu_changes:
+            check(any(d["cal_pd"] == 1 and d["wclk"] >= s[0] for d in moves),
+                  f"no pull-down decision after the pull-up moved at word clock {s[0]}")
+        z = zout_ok(*segs[-1][1:], new_vdd, TEMP)[1]
+        off = max(abs(s_[2] - want[1]) for s_ in segs[k:])
+        return (f"vdd {VDD} -> {new_vdd} V: codes {before} -> {segs[-1][1:]} (settled {want}), "
+                f"restored after {restore} word clocks, span {sp}, zout {z[0]:.1f}/{z[1]:.1f} ohm, "
+                f"pull-down up to {off} steps from the model's settled pair")
+
+    # -- temperature ramp
+    def temp_ramp(self):
+        ramp = 93750                    # 1 ms of word clocks (10.666 ns)
+        hold = 10000
+        w = [0, STEP_WCLK, STEP_WCLK + ramp, STEP_WCLK + ramp + hold,
+             STEP_WCLK + 2 * ramp + hold, STEP_WCLK + 2 * ramp + 2 * hold]
+        temps = [0.0, 0.0, 100.0, 100.0, 0.0, 0.0]
+        temp_pwl = [[self.t_ns(a), b] for a, b in zip(w, temps)]
+        temp_pwl[0][0] = 0.0
+        r = self.run(comparator(temp=temp_pwl), word_clocks=w[-1])
+        flags_ok(r)
+        crossings = settled_steps(VDD, 0.0, 100.0)
+
+        def temp_at(x):
+            return float(np.interp(x, w, temps))
+
+        segs = held_segments(r, 0)
+        # Event points: held-code changes, settled-code changes, and a grid for the impedance.
+        pts = {s[0] for s in segs} | set(range(w[1], w[-1], 250)) | {w[-1]}
+        for tc, _ in crossings:
+            for a, b, ta, tb in ((w[1], w[2], 0.0, 100.0), (w[3], w[4], 100.0, 0.0)):
+                pts.add(int(round(a + (tc - ta) / (tb - ta) * (b - a))))
+        pts = sorted(p for p in pts if w[1] <= p <= w[-1])
+        longest, run_start, bad_worst = 0, None, None
+        off_pair = 0
+        ideal_longest, ideal_start = 0, None   # against the model's settled pair, for the notes
+        for a, b in zip(pts, pts[1:]):
+            mid = 0.5 * (a + b)
+            t = temp_at(mid)
+            pu, pd = code_at(segs, mid)
+            want = settled_at(crossings, t)
+            ok, z, pdt = in_step(pu, pd, VDD, t, want[0])
+            bad = not ok
+            if b - a >= 2:
+                off_pair = max(off_pair, abs(pd - want[1]))
+            if abs(pu - want[0]) > 1 or abs(pd - want[1]) > 1 or not zout_ok(pu, pd, VDD, t)[0]:
+                ideal_start = a if ideal_start is None else ideal_start
+                ideal_longest = max(ideal_longest, b - ideal_start)
+            else:
+                ideal_start = None
+            if bad:
+                run_start = a if run_start is None else run_start
+                if b - run_start > longest:
+                    longest, bad_worst = b - run_start, (run_start, (pu, pd), want, pdt, z)
+            else:
+                run_start = None
+        check(longest <= RESTORE_MAX, f"{longest} word clocks out of step or impedance "
+                                      f"(from word clock {bad_worst and bad_worst[0]}: {bad_worst})")
+        sp_hot = span(segs, w[2] + RESTORE_MAX, w[3])
+        sp_cold = span(segs, w[4] + RESTORE_MAX, w[5])
+        check(max(sp_hot) <= 1 and max(sp_cold) <= 1, f"code span at 100 C {sp_hot}, at 0 C {sp_cold}")
+        changes = len(segs) - 1
+        return (f"0 -> 100 -> 0 C, 1 ms each way: codes {code_at(segs, w[1])} -> {code_at(segs, w[3])}"
+                f" -> {segs[-1][1:]}, {changes} held-code changes, longest run out of step or "
+                f"impedance {longest} word clocks, span at 100 C {sp_hot}, at 0 C {sp_cold}, "
+                f"pull-down up to {off_pair} steps from the model's settled pair (longest run "
+                f"beyond one step of that pair or out of impedance {ideal_longest} word clocks); "
+                f"worst run from word clock {bad_worst and bad_worst[0]}: held {bad_worst and bad_worst[1]}, "
+                f"settled {bad_worst and bad_worst[2]}, pull-down target {bad_worst and bad_worst[3]}, "
+                f"zout {bad_worst and tuple(round(x, 1) for x in bad_worst[4])}")
+
+    # -- unreachable references
+    def unreachable(self):
+        notes = []
+        flagged = 0
+        for rext, rail in UNREACHABLE:
+            lv = [MODEL.v_rext(c, VDD, TEMP, rext) - MODEL.ref(VDD, TEMP) for c in (0, 31)]
+            check((lv[1] < 0) if rail == 31 else (lv[0] > 0),
+                  f"rext {rext} ohm is not out of range in the model (levels {lv})")
+            r = self.run(comparator(rext=rext), word_clocks=1500)
+            f = r["flags"]
+            if f["cal_unreachable"] is not None:
+                flagged += 1
+            check(f["cal_unreachable"] is not None, f"rext {rext}: cal_unreachable did not rise")
+            check(r["final"]["pu"] == rail, f"rext {rext}: pull-up at {r['final']['pu']}, not {rail}")
+            # Raised after the search reached the rail and PIN_DECISIONS decisions asked beyond it.
+            pu_dec = [d for d in r["decisions"] if d["cal_pd"] == 0]
+            at_rail = next(i for i, d in enumerate(pu_dec) if d["pu"] == rail)
+            expect = pu_dec[at_rail + PIN_DECISIONS - 1]["wclk"]
+            check(expect <= f["cal_unreachable"] <= expect + 5,
+                  f"rext {rext}: flag at word clock {f['cal_unreachable']}, expected about {expect}")
+            check(f["cal_done"] is not None, f"rext {rext}: the bring-up did not finish")
+            notes.append(f"rext {rext:.0f} ohm: pull-up pinned at {rail}, flagged at word clock "
+                         f"{f['cal_unreachable']}, time-out at {f['cal_timeout']}")
+        self.unreachable_flagged = 1 if flagged == len(UNREACHABLE) else 0
+        return "; ".join(notes)
+
+    # -- time-out
+    def timeout(self):
+        notes = []
+        for value, rails in ((0, (31, 0)), (1, (0, 31))):
+            comp = {"factory": "benches.logic.logic:stuck_comparator",
+                    "args": dict(comparator()["args"], value=value)}
+            r = self.run(comp, word_clocks=2000)
+            f = r["flags"]
+            check(f["cal_timeout"] is not None, f"stuck at {value}: cal_timeout did not rise")
+            lo = REPLICA_WAIT + PHASE_TIMEOUT
+            check(lo <= f["cal_timeout"] <= lo + 10,
+                  f"stuck at {value}: time-out at word clock {f['cal_timeout']}, expected {lo}..{lo + 10}")
+            check(f["cal_done"] is not None and f["cal_done"] <= REPLICA_WAIT + 2 * PHASE_TIMEOUT + 20,
+                  f"stuck at {value}: the bring-up did not finish after the time-outs")
+            got = (r["final"]["pu"], r["final"]["pd"])
+            check(got == rails, f"stuck at {value}: codes {got}, expected {rails}")
+            notes.append(f"cmp_out stuck at {value}: time-out at word clock {f['cal_timeout']}, "
+                         f"done at {f['cal_done']}, codes {got}")
+        return "; ".join(notes)
+
+    # -- data
+    def prbs_case(self, sel, gen, name):
+        reseed_at = 600
+        r = self.run(comparator(), word_clocks=reseed_at + 200, capture_words=128,
+                     registers=[[1, sel], [0, 0x15, reseed_at]], capture_from=reseed_at - 20)
+        flags_ok(r)
+        bits = prbs.bits_from_words16(r["words"])
+        ref = gen(len(bits))
+        # The earliest position from which the words carry the sequence from its seed to the end of
+        # the capture: the reseed (the register is written in word clock reseed_at and reloads at
+        # the next word-clock edge; the word reaches d a few ld periods later).
+        starts = [p for p in range(len(bits) - 256)
+                  if np.array_equal(bits[p:], ref[:len(bits) - p])]
+        check(starts, f"{name}: the sequence from its seed is not in the words after the reseed")
+        pos = starts[0]
+        expect = (reseed_at + 1 - r["words_start_wclk"]) * 32
+        check(expect <= pos <= expect + 64, f"{name}: the seeded sequence starts at bit {pos}, "
+                                            f"expected {expect} to {expect + 64}")
+        check(pos % 32 == 0, f"{name}: the sequence starts at bit {pos} of the capture, not at a "
+                             "word boundary (low half first)")
+        # Before the reseed: a piece of the sequence too.
+        long_ref = gen(32 * (reseed_at + 40))
+        check(pos < 64 or bytes(long_ref).find(bytes(bits[:pos])) >= 0,
+              f"{name}: words before the reseed are not a piece of the sequence")
+        return (f"{len(bits)} bits on d; from bit {pos} (a word boundary, after the reseed) the "
+                f"{len(bits) - pos} bits equal txlane/prbs.py from its seed")
+
+    def user_word(self):
+        a, b, change = 0x12345678, 0x9ABCDEF0, 400
+        r = self.run(comparator(), word_clocks=600, capture_words=64, capture_from=change - 16,
+                     registers=[[1, 2]], user_word=a, user_words=[[change, b]])
+        w = r["words"]
+        halves = {0x5678: "a_lo", 0x1234: "a_hi", 0xDEF0: "b_lo", 0x9ABC: "b_hi"}
+        names = [halves.get(x, f"{x:#06x}") for x in w]
+        check(all(n in halves.values() for n in names), f"unexpected words {names}")
+        k = names.index("b_lo") if "b_lo" in names else -1
+        check(k > 0, "the new word never appeared, or appeared first")
+        want = (["a_lo", "a_hi"] * 40)[(k % 2):][:k] + (["b_lo", "b_hi"] * 40)[:len(names) - k]
+        check(names[k - 1] == "a_hi" and names == want, f"halves out of order: {names[max(0, k - 4):k + 4]}")
+        return f"halves low then high, {k} words of the first word then the second"
+
+    def presets(self):
+        regs = [[2, 1, 100], [3, 5, 120], [2, 3, 140], [5, 13, 150], [5, 16, 170], [4, 200, 175],
+                [2, 0, 190], [2, 2, 210], [4, 15, 230], [0, 0x0D, 250], [3, 31, 270]]
+        samples = [50, 110, 130, 160, 180, 200, 220, 240, 260, 280]
+        want = {50: (PRESET_LONG, 0), 110: (PRESET_SHORT, 0), 130: (5, 0), 160: (13, 0), 180: (13, 1),
+                200: (0, 1), 220: (PRESET_LONG, 1), 240: (15, 1), 260: (15, 0), 280: (15, 1)}
+        r = self.run(comparator(), word_clocks=300, registers=regs, samples=samples)
+        got = {}
+        for s in r["samples"]:
+            k = s["post"]
+            check(k & (k + 1) == 0, f"post {k:#010x} at word clock {s['wclk']} is not a thermometer")
+            got[s["wclk"]] = (bin(k).count("1"), s["reg_refused"])
+        check(got == want, f"(legs on post, refused) {got}, expected {want}")
+        return "long, short, direct, off and refused writes as the register map (post thermometer)"
+
+    # -- no dithering
+    def no_dither(self):
+        notes = []
+        # Pull-up: rext that puts the pull-up's level exactly on ref at code c.
+        c = 12
+        ref = MODEL.ref(VDD, TEMP)
+        rext = brentq(lambda x: MODEL.v_rext(c, VDD, TEMP, x) - ref, 300.0, 700.0, xtol=1e-9)
+        cases = [("pull-up", rext, TEMP, c, None)]
+        # Pull-down: a temperature at which the pull-down's settled code changes at 422 ohm while
+        # the pull-up's does not (the pull-down's level on ref at a code boundary).
+        steps = settled_steps(VDD, 0.0, 100.0)
+        pick = [(tc, cb) for (ta, ca), (tc, cb) in zip(steps, steps[1:]) if ca[0] == cb[0] and ca[1] != cb[1]]
+        check(pick, "no pull-down code boundary between 0 and 100 C with the pull-up unchanged")
+        tc, (pu_c, pdc) = pick[0]
+        cases.append(("pull-down", REXT, tc, pu_c, pdc))
+        for n, (label, rx, temp, cu, cd) in enumerate(cases):
+            # The noise: 0.3 of the smaller step of the two sides at the codes held here.
+            hu, hd = MODEL.settled_codes(VDD, temp, rx)
+            step_u = MODEL.v_rext(min(hu + 1, 31), VDD, temp, rx) - MODEL.v_rext(max(hu - 1, 0), VDD, temp, rx)
+            step_d = abs(MODEL.v_pdn(hu, max(hd - 1, 0), VDD, temp) - MODEL.v_pdn(hu, min(hd + 1, 31), VDD, temp))
+            noise = 0.3 * 0.5 * min(step_u, step_d)
+            r = self.run(comparator(rext=rx, temp=temp, noise=noise, seed=SEED + 1 + n), word_clocks=20000)
+            flags_ok(r)
+            segs = held_segments(r, r["flags"]["cal_done"])
+            for i, side in ((1, "pu"), (2, "pd")):
+                seq = [s[i] for s in segs]
+                seq = [v for k, v in enumerate(seq) if k == 0 or v != seq[k - 1]]
+                alt = any(seq[k] == seq[k + 2] for k in range(len(seq) - 2))
+                check(not alt and len(seq) <= 2, f"{label}: held {side} codes {seq}")
+            notes.append(f"{label} threshold on a code boundary (rext {rx:.2f} ohm, {temp:.3f} C, "
+                         f"noise {noise * 1e3:.2f} mV rms, 0.3 step): {len(r['decisions'])} decisions, held codes "
+                         f"{[s[1:] for s in segs][:4]}")
+        return "; ".join(notes)
+
+    # -- reset
+    def reset(self):
+        r = calloop.run(self.workdir, comparator(), {"word_clocks": 10})
+        self.reset_unknowns = r["unknown_after_reset"]["count"]
+        ports = rtl_outputs()
+        listed = harness_outputs()
+        check(set(ports) == set(listed), f"harness outputs {sorted(listed)} != tx_logic outputs {sorted(ports)}")
+        check(self.reset_unknowns == 0, f"unknown output bits after reset: {r['unknown_after_reset']['bits']}")
+        return f"{len(ports)} outputs, {sum(rtl_widths().values())} bits, none X or Z after the reset"
+
+
+def settled_steps(vdd, t_lo, t_hi):
+    """[(T, (pu, pd))]: the settled codes of the nominal model at REXT from t_lo up, each entry
+    the temperature from which the codes hold (the first at t_lo), crossings bisected to 1e-4 C."""
+    grid = np.arange(t_lo, t_hi + 0.5, 1.0)
+    codes = [MODEL.settled_codes(vdd, float(t), REXT) for t in grid]
+    out = [(float(grid[0]), codes[0])]
+    for i in range(1, len(grid)):
+        if codes[i] != codes[i - 1]:
+            a, b = float(grid[i - 1]), float(grid[i])
+            ca = codes[i - 1]
+            while b - a > 1e-4:
+                m = 0.5 * (a + b)
+                if MODEL.settled_codes(vdd, m, REXT) == ca:
+                    a = m
+                else:
+                    b = m
+            out.append((b, MODEL.settled_codes(vdd, b, REXT)))
+    return out
+
+
+def settled_at(steps, t):
+    cur = steps[0][1]
+    for tc, c in steps:
+        if t >= tc:
+            cur = c
+    return cur
+
+
+def rtl_widths():
+    text = (ROOT / "rtl" / "tx_logic.sv").read_text()
+    out = {}
+    for m in re.finditer(r"^\s*output\s+logic\s*(\[(\d+):(\d+)\])?\s*(\w+)", text, re.M):
+        out[m.group(4)] = (int(m.group(2)) - int(m.group(3)) + 1) if m.group(1) else 1
+    if not out:
+        raise RuntimeError("no output ports found in rtl/tx_logic.sv")
+    return out
+
+
+def rtl_outputs():
+    return list(rtl_widths())
+
+
+def harness_outputs():
+    tree = ast.parse((ROOT / "model" / "calloop_tb.py").read_text())
+    for node in tree.body:
+        if isinstance(node, ast.Assign) and any(getattr(t, "id", "") == "OUTPUTS" for t in node.targets):
+            return list(ast.literal_eval(node.value))
+    raise RuntimeError("model/calloop_tb.py has no OUTPUTS list")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--workdir", help="work folder (default $SIGNOFF_DIR)")
+    ap.add_argument("--only", nargs="*", help="run these cases only (while designing)")
+    args = ap.parse_args(argv)
+    workdir = args.workdir or os.environ.get("SIGNOFF_DIR")
+    if not workdir:
+        print("logic: no work folder: set SIGNOFF_DIR or pass --workdir", file=sys.stderr)
+        return 2
+    bench = Bench(workdir)
+    cases = [
+        ("powerup_low", lambda: bench.powerup("powerup_low")),
+        ("powerup_mid", lambda: bench.powerup("powerup_mid")),
+        ("powerup_high", lambda: bench.powerup("powerup_high")),
+        ("supply_step_up", lambda: bench.supply_step(round(VDD * 1.05, 4))),
+        ("supply_step_down", lambda: bench.supply_step(round(VDD * 0.95, 4))),
+        ("temp_ramp", bench.temp_ramp),
+        ("unreachable", bench.unreachable),
+        ("timeout", bench.timeout),
+        ("prbs7", lambda: bench.prbs_case(0, prbs.prbs7, "PRBS7")),
+        ("prbs31", lambda: bench.prbs_case(1, prbs.prbs31, "PRBS31")),
+        ("user_word", bench.user_word),
+        ("presets", bench.presets),
+        ("no_dither", bench.no_dither),
+        ("reset", bench.reset),
+    ]
+    if args.only:
+        unknown = set(args.only) - {n for n, _ in cases}
+        if unknown:
+            print(f"logic: unknown cases {sorted(unknown)}", file=sys.stderr)
+            return 2
+        cases = [c for c in cases if c[0] in args.only]
+    t0 = time.monotonic()
+    failures = 0
+    try:
+        bench.setup()
+        for name, fn in cases:
+            t = time.monotonic()
+            try:
+                note = fn()
+                print(f"logic: case {name}: pass: {note} ({time.monotonic() - t:.1f} s)", flush=True)
+            except CaseFailure as e:
+                failures += 1
+                print(f"logic: case {name}: FAIL: {e} ({time.monotonic() - t:.1f} s)", flush=True)
+    except Exception:  # noqa: BLE001 - a run that cannot be made fails the bench
+        traceback.print_exc()
+        print("logic: a run could not be made; the bench did not finish", file=sys.stderr)
+        return 1
+    if bench.reset_unknowns is None and (not args.only or "reset" in args.only):
+        print("logic: the reset case did not report", file=sys.stderr)
+        return 1
+    print(f"logic: {len(cases)} cases in {time.monotonic() - t0:.1f} s", flush=True)
+    print(f"cases = {len(cases)}")
+    print(f"failures = {failures}")
+    print(f"unreachable_flagged = {bench.unreachable_flagged}")
+    print(f"unknown_outputs_after_reset = {bench.reset_unknowns if bench.reset_unknowns is not None else -1}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
