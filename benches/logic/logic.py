@@ -164,6 +164,31 @@ def in_step(pu, pd, vdd, temp, want_pu):
     return (abs(pu - want_pu) <= 1 and abs(pd - pdt) <= 1 and z_ok), z, pdt
 
 
+def restored_index(ok):
+    """The first index from which every entry of ok is true (ok[-1] must be), or None."""
+    k = len(ok)
+    while k > 0 and ok[k - 1]:
+        k -= 1
+    return k if k < len(ok) else None
+
+
+def longest_run(intervals):
+    """(length, start) of the longest stretch of consecutive bad intervals [(a, b, bad), ...]
+    (sorted, each starting where the last ended); (0, None) when none is bad."""
+    longest, start, run_start, last_b = 0, None, None, None
+    for a, b, bad in intervals:
+        if b < a or (last_b is not None and a != last_b):
+            raise ValueError(f"intervals not contiguous and sorted at ({a}, {b})")
+        last_b = b
+        if bad:
+            run_start = a if run_start is None else run_start
+            if b - run_start > longest:
+                longest, start = b - run_start, run_start
+        else:
+            run_start = None
+    return longest, start
+
+
 def code_at(segs, w):
     last = None
     for s in segs:
@@ -211,6 +236,7 @@ class Bench:
         self.unreachable_flagged = 0
         self.reset_unknowns = None
         self.timing = None
+        self.speed = None
 
     def run(self, comp, **scenario):
         r = calloop.run(self.workdir, comp, scenario)
@@ -270,10 +296,8 @@ class Bench:
         final = segs[-1][1:]
         ok = [zout_ok(pu, pd, new_vdd, TEMP)[0] and abs(pu - final[0]) <= 1 and abs(pd - final[1]) <= 1
               for _, pu, pd in segs]
-        k = len(ok)
-        while k > 0 and ok[k - 1]:
-            k -= 1
-        check(k < len(ok), f"never restored: held codes {segs[-1][1:]}, settled {want}")
+        k = restored_index(ok)
+        check(k is not None, f"never restored: held codes {segs[-1][1:]}, settled {want}")
         fin_ok, z_fin, pdt = in_step(*final, new_vdd, TEMP, want[0])
         check(fin_ok, f"final codes {final} not in step: settled pull-up {want[0]}, pull-down "
                       f"{pdt} against the held pull-up, zout {z_fin}")
@@ -304,6 +328,7 @@ class Bench:
         temp_pwl[0][0] = 0.0
         r = self.run(comparator(temp=temp_pwl), word_clocks=w[-1])
         flags_ok(r)
+        self.speed = (w[-1], r["sim_wall_s"], len(r["decisions"]))
         crossings = settled_steps(VDD, 0.0, 100.0)
 
         def temp_at(x):
@@ -316,36 +341,33 @@ class Bench:
             for a, b, ta, tb in ((w[1], w[2], 0.0, 100.0), (w[3], w[4], 100.0, 0.0)):
                 pts.add(int(round(a + (tc - ta) / (tb - ta) * (b - a))))
         pts = sorted(p for p in pts if w[1] <= p <= w[-1])
-        longest, run_start, bad_worst = 0, None, None
         off_pair = 0
-        ideal_longest, ideal_start = 0, None   # against the model's settled pair, for the notes
+        spec_iv, ideal_iv, info = [], [], {}
         for a, b in zip(pts, pts[1:]):
             mid = 0.5 * (a + b)
             t = temp_at(mid)
             pu, pd = code_at(segs, mid)
             want = settled_at(crossings, t)
             ok, z, pdt = in_step(pu, pd, VDD, t, want[0])
-            bad = not ok
+            spec_iv.append((a, b, not ok))
+            info[a] = ((pu, pd), want, pdt, z)
             if b - a >= 2:
                 off_pair = max(off_pair, abs(pd - want[1]))
-            if abs(pu - want[0]) > 1 or abs(pd - want[1]) > 1 or not zout_ok(pu, pd, VDD, t)[0]:
-                ideal_start = a if ideal_start is None else ideal_start
-                ideal_longest = max(ideal_longest, b - ideal_start)
-            else:
-                ideal_start = None
-            if bad:
-                run_start = a if run_start is None else run_start
-                if b - run_start > longest:
-                    longest, bad_worst = b - run_start, (run_start, (pu, pd), want, pdt, z)
-            else:
-                run_start = None
+            # Against the model's settled pair (for the notes only).
+            ideal_iv.append((a, b, abs(pu - want[0]) > 1 or abs(pd - want[1]) > 1
+                             or not zout_ok(pu, pd, VDD, t)[0]))
+        longest, start = longest_run(spec_iv)
+        ideal_longest, _ = longest_run(ideal_iv)
+        bad_worst = (start,) + info[start] if start is not None else None
         check(longest <= RESTORE_MAX, f"{longest} word clocks out of step or impedance "
                                       f"(from word clock {bad_worst and bad_worst[0]}: {bad_worst})")
         sp_hot = span(segs, w[2] + RESTORE_MAX, w[3])
         sp_cold = span(segs, w[4] + RESTORE_MAX, w[5])
         check(max(sp_hot) <= 1 and max(sp_cold) <= 1, f"code span at 100 C {sp_hot}, at 0 C {sp_cold}")
         changes = len(segs) - 1
-        return (f"0 -> 100 -> 0 C, 1 ms each way: codes {code_at(segs, w[1])} -> {code_at(segs, w[3])}"
+        return (f"harness {w[-1]} word clocks in {r['sim_wall_s']:.1f} s ({w[-1] / r['sim_wall_s']:.0f} "
+                f"word clocks/s, {len(r['decisions'])} decisions); "
+                f"0 -> 100 -> 0 C, 1 ms each way: codes {code_at(segs, w[1])} -> {code_at(segs, w[3])}"
                 f" -> {segs[-1][1:]}, {changes} held-code changes, longest run out of step or "
                 f"impedance {longest} word clocks, span at 100 C {sp_hot}, at 0 C {sp_cold}, "
                 f"pull-down up to {off_pair} steps from the model's settled pair (longest run "
