@@ -64,3 +64,16 @@ def test_factory_exception_fails_the_run(tmp_path):
 def test_decide_exception_fails_the_run(tmp_path):
     with pytest.raises(calloop.CalloopError, match="told to fail"):
         run(tmp_path, {"t_pu": 10.5, "t_pd": 12.3, "fail_after": 3})
+
+
+def test_watchdog_follows_a_threshold_step_within_two_periods(tmp_path):
+    # Thresholds step at 3 us (after the bring-up) from (10.5, 12.3) to (12.5, 9.7): the held codes
+    # must become floor() of the new thresholds within two watchdog periods (1024 word clocks).
+    t_step = 3000.0
+    r = run(tmp_path, {"t_pu": 10.5, "t_pd": 12.3, "steps": [[t_step, 12.5, 9.7]]},
+            word_clocks=1500)
+    assert r["final"]["pu"] == 12 and r["final"]["pd"] == 9
+    wp = r["word_period_ns"]
+    step_wclk = (t_step - r["reset_release_ns"]) / wp
+    last_change = max(t["wclk"] for t in r["trace"] if not t["probe"] and not t["search"])
+    assert 0 < last_change - step_wclk <= 1024
