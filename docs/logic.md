@@ -261,7 +261,7 @@ tx_logic's ports). It prints `cases`, `failures`, `unreachable_flagged`,
 
 Last run: `signoff sim signoff/tx.toml logic` (RTL in Icarus 13 around the model's nominal
 replica): cases = 14, failures = 0, unreachable_flagged = 1, unknown_outputs_after_reset = 0,
-under a minute of one core (two runs: 55 s and 44 s of bench time). In that run's cases (benches/logic/logic.py printed lines): restored after 267 to 297 word
+under a minute of one core (two runs: 55 s and 44 s of bench time). In that run's cases (benches/logic/logic.py printed lines): restored after 272 to 297 word
 clocks after the supply steps; the longest run out of step in the temperature ramp 449 word
 clocks; bring-up done after 94 to 234 word clocks.
 
