@@ -1,0 +1,319 @@
+"""The transistor comparator: tx_replica in ngspice answers each decision that tx_logic asks for.
+
+make(**args) returns an object with decide(pu, pd, cal_pd, en, t_ns, t_change_ns) -> 0 or 1, the
+comparator interface of model/calloop.py (factory "benches.replica.comparator:make"). It holds one
+ngspice session (pipe mode) with benches/replica/replica_deck.spice loaded once, without its
+driver section, so that every decision of a mismatch sample sees the same random draw.
+
+One decision, one transient (times from the start of the transient):
+  - t = 0: the operating point at the previous decision's inputs (pu, pd, cal_pd, en), cmp_clk low.
+    Before the first decision the previous inputs are taken as en = 0 with the same codes and
+    cal_pd: with en = 0 every trim gate, leg and the divider of tx_replica are off whatever the
+    codes, which is the state before the logic's bring-up raises en.
+  - t = LEAD_NS: every input that differs steps to this decision's level (kit buffers, 50 ps
+    edges at their inputs): the change that the logic made at t_change_ns.
+  - t = LEAD_NS + (t_ns - t_change_ns): cmp_clk rises (kit buffer), as the logic raised it.
+  - t_read = that edge + high_ns (one word clock: the logic's synchronizer takes cmp_out one word
+    clock after the edge, and cmp_clk stays high at least that long): cmp_out is read there.
+A decision counts only if the comparator resolved: its StrongARM outputs (xrep.outm, xrep.outp)
+apart by more than RESOLVED_FRACTION of vdd before t_read, and cmp_out at a logic level (above
+0.8 vdd or below 0.2 vdd) at t_read; otherwise decide() raises, which fails the logic's run.
+
+Every decision is appended to DECISIONS_FILE in the work folder (one JSON object a line): the
+inputs, the answer, the resolution time, the comparator's input difference at the edge and the
+replica's node levels, for the bench to check and report.
+"""
+import atexit
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from txlane import wave  # noqa: E402
+
+TEMPLATE = Path(__file__).resolve().parent / "replica_deck.spice"
+DECISIONS_FILE = "comparator_decisions.jsonl"
+NBITS = 5
+LEAD_NS = 1.0              # the inputs change this long after the transient starts
+EDGE_S = 50e-12            # source edges (at the kit buffers' inputs)
+RESOLVED_FRACTION = 0.8    # StrongARM outputs apart by more than this fraction of vdd: resolved
+LOGIC_HIGH, LOGIC_LOW = 0.8, 0.2   # cmp_out above / below this fraction of vdd: a logic level
+TSTEP_S = 20e-12
+# Largest time step: TMAX_S, or gap / TMAX_GAP_STEPS for a long wait (the bring-up's 683 ns), at
+# most TMAX_LONG_S; the sources' edges are breakpoints and the error control does the rest.
+# Against 0.1 ns at tt, 0.5 ns moves the comparator's input at the clock edge by about 1 uV and
+# 2 ns by up to 9 uV (a code step is about 4 mV there); the 683 ns decision is the same to 0.1 uV
+# at 2 ns.
+TMAX_S = 0.5e-9
+TMAX_GAP_STEPS = 300
+TMAX_LONG_S = 2e-9
+COLUMNS = ["v(cmp_clk)", "v(cmp_out)", "v(xrep.outm)", "v(xrep.outp)", "v(xrep.inp)",
+           "v(xrep.inn)", "v(rext)", "v(xrep.pdn)", "v(xrep.ref)", "v(vdd)"]
+# ngspice reports failures on lines like these, sometimes without stopping.
+FATAL = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|simulation\(s\) aborted|"
+                   r"no such vector|unknown subckt|could not find|doanalyses:|cannot open",
+                   re.IGNORECASE | re.MULTILINE)
+
+
+class ComparatorError(RuntimeError):
+    """A decision's simulation failed, or the comparator did not resolve."""
+
+
+def deck_text(header, netlist, driver):
+    """The replica deck with its includes filled in; the driver section kept or dropped."""
+    text = TEMPLATE.read_text().replace("@HEADER@", str(header)).replace("@NETLIST@", str(netlist))
+    begin, end = "* @DRIVER_BEGIN@", "* @DRIVER_END@"
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise ComparatorError(f"{TEMPLATE} lacks its driver section markers")
+    if driver:
+        text = text.replace(begin, "* driver section:").replace(end, "* end of driver section")
+    else:
+        text = text[:text.index(begin)] + text[text.index(end) + len(end):]
+    if "@" in re.sub(r"^\*.*$", "", text, flags=re.M):
+        raise ComparatorError(f"{TEMPLATE} has an unfilled @...@ field")
+    return text
+
+
+def header_vdd(header):
+    """The supply that the header sets (.param vdd=...); the deck's sources use it."""
+    m = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", Path(header).read_text(),
+                  re.M | re.I)
+    if not m:
+        raise ComparatorError(f"header {header} sets no .param vdd")
+    return float(m.group(1))
+
+
+def bits(code):
+    if not (isinstance(code, int) and 0 <= code < 1 << NBITS):
+        raise ComparatorError(f"code {code!r} outside 0..{(1 << NBITS) - 1}")
+    return [(code >> k) & 1 for k in range(NBITS)]
+
+
+def input_levels(pu, pd, cal_pd, en, data=1):
+    """{source name: 0 or 1} of the deck's static sources for these inputs."""
+    for name, value in (("cal_pd", cal_pd), ("en", en), ("data", data)):
+        if value not in (0, 1):
+            raise ComparatorError(f"{name} = {value!r} is not 0 or 1")
+    levels = {f"vpu{k}": b for k, b in enumerate(bits(pu))}
+    levels.update({f"vpd{k}": b for k, b in enumerate(bits(pd))})
+    levels.update({"vcal": cal_pd, "ven": en, "vdat": data})
+    return levels
+
+
+class Session:
+    """One ngspice process in pipe mode holding one deck; commands are sent and waited for."""
+
+    def __init__(self, deck, workdir, name, timeout_s=1800):
+        self.workdir = Path(workdir)
+        self.name = name
+        self.timeout_s = timeout_s
+        self.logpath = self.workdir / f"{name}_ngspice.log"
+        self.log_offset = 0
+        self.ncmd = 0
+        self.logfile = open(self.logpath, "w")
+        try:
+            self.proc = subprocess.Popen(["ngspice", "-p", str(deck)], stdin=subprocess.PIPE,
+                                         stdout=self.logfile, stderr=subprocess.STDOUT, text=True,
+                                         cwd=self.workdir)
+        except FileNotFoundError:
+            raise ComparatorError("ngspice is not on PATH") from None
+        self.command([], "load")
+
+    def command(self, lines, tag):
+        """Send lines, wait until ngspice has done them (it touches a marker file), then check the
+        new part of the log for failures."""
+        self.ncmd += 1
+        marker = self.workdir / f"{self.name}_{self.ncmd:04d}.done"
+        if marker.exists():
+            marker.unlink()
+        try:
+            self.proc.stdin.write("\n".join(lines + [f"shell touch {marker}"]) + "\n")
+            self.proc.stdin.flush()
+        except BrokenPipeError:
+            raise ComparatorError(f"ngspice exited (see {self.logpath})") from None
+        t0 = time.monotonic()
+        while not marker.exists():
+            if self.proc.poll() is not None:
+                raise ComparatorError(f"ngspice exited with code {self.proc.returncode} during "
+                                      f"'{tag}' (see {self.logpath})")
+            if time.monotonic() - t0 > self.timeout_s:
+                raise ComparatorError(f"ngspice did not finish '{tag}' in {self.timeout_s} s")
+            time.sleep(0.02)
+        marker.unlink()
+        self.logfile.flush()
+        text = self.logpath.read_text(errors="replace")
+        new, self.log_offset = text[self.log_offset:], len(text)
+        bad = FATAL.search(new)
+        if bad:
+            raise ComparatorError(f"ngspice reported '{bad.group(0).strip()}' during '{tag}' "
+                                  f"(see {self.logpath})")
+
+    def close(self):
+        if self.logfile.closed:
+            return
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.flush()
+                self.proc.wait(timeout=60)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.proc.kill()
+                self.proc.wait()
+        self.logfile.close()
+
+
+def pulse_alter(source, v_from, v_to, t_change_s):
+    """alter line: source steps from v_from to v_to at t_change_s and holds (pw, per beyond any run)."""
+    return (f"alter @{source}[pulse] = [ {v_from:.6g} {v_to:.6g} {t_change_s:.6e} "
+            f"{EDGE_S:.3e} {EDGE_S:.3e} 1 2 ]")
+
+
+def first_crossing(t, y, level, t_from):
+    """First time at or after t_from at which y rises through level (linear interpolation), or None."""
+    idx = np.flatnonzero(t >= t_from)
+    for i in idx[:-1]:
+        a, b = y[i] - level, y[i + 1] - level
+        if a < 0 <= b:
+            return float(t[i] + (t[i + 1] - t[i]) * a / (a - b))
+    return None
+
+
+class TransistorComparator:
+    """decide() by one transient of tx_replica each (module docstring)."""
+
+    def __init__(self, header, netlist, workdir, high_ns):
+        self.workdir = Path(workdir)
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        self.vdd = header_vdd(header)
+        if not high_ns > 0:
+            raise ComparatorError(f"high_ns must be positive, got {high_ns!r}")
+        self.high_ns = float(high_ns)
+        deck = self.workdir / "search_deck.spice"
+        deck.write_text(deck_text(header, netlist, driver=False))
+        self.log = self.workdir / DECISIONS_FILE
+        self.log.write_text("")
+        self.previous = None
+        self.n = 0
+        self.session = Session(deck, self.workdir, "search")
+        # The harness has no end call: quit ngspice (and wait for it) when the process ends.
+        atexit.register(self.session.close)
+
+    def decide(self, pu, pd, cal_pd, en, t_ns, t_change_ns):
+        gap_ns = float(t_ns) - float(t_change_ns)
+        if not gap_ns >= 0:
+            raise ComparatorError(f"cmp_clk edge at {t_ns} ns precedes the input change at "
+                                  f"{t_change_ns} ns")
+        now = input_levels(pu, pd, cal_pd, en)
+        if self.previous is None:
+            before = input_levels(pu, pd, cal_pd, 0)
+            prev = {"pu": pu, "pd": pd, "cal_pd": cal_pd, "en": 0}
+        else:
+            prev = self.previous
+            before = input_levels(prev["pu"], prev["pd"], prev["cal_pd"], prev["en"])
+        self.n += 1
+        t_change = LEAD_NS * 1e-9
+        t_clk = t_change + gap_ns * 1e-9
+        t_read = t_clk + self.high_ns * 1e-9
+        t_stop = t_read + 0.1e-9
+        wave_name = f"decision_{self.n:03d}.dat"
+        wave_path = self.workdir / wave_name
+        if wave_path.exists():
+            wave_path.unlink()
+        lines = [pulse_alter(src, before[src] * self.vdd, now[src] * self.vdd, t_change)
+                 for src in now]
+        lines.append(pulse_alter("vclk", 0.0, self.vdd, t_clk))
+        tmax = min(TMAX_LONG_S, max(TMAX_S, gap_ns * 1e-9 / TMAX_GAP_STEPS))
+        lines += [f"tran {TSTEP_S:.3e} {t_stop:.6e} 0 {tmax:.3e}",
+                  f"wrdata {wave_name} " + " ".join(COLUMNS), "destroy all"]
+        self.session.command(lines, f"decision {self.n}")
+        w = wave.read_table(wave_path, COLUMNS, t_stop=t_stop)
+        record = self._judge(w, t_clk, t_read)
+        record.update({"n": self.n, "pu": pu, "pd": pd, "cal_pd": cal_pd, "en": en,
+                       "t_ns": float(t_ns), "t_change_ns": float(t_change_ns), "gap_ns": gap_ns,
+                       "previous": prev})
+        with open(self.log, "a") as f:
+            f.write(json.dumps(record) + "\n")
+        wave_path.unlink()      # the record keeps what the bench uses
+        self.previous = {"pu": pu, "pd": pd, "cal_pd": cal_pd, "en": en}
+        if not record["resolved"]:
+            raise ComparatorError(f"decision {self.n} (pu {pu}, pd {pd}, cal_pd {cal_pd}, en {en}):"
+                                  f" {record['why']}")
+        return record["cmp_out"]
+
+    def _judge(self, w, t_clk, t_read):
+        t = w["time"]
+        vdd = self.vdd
+
+        def at(name, when):
+            return float(np.interp(when, t, w[name]))
+
+        rec = {"levels_t0": {k: at(f"v({k})", 0.0) for k in ("rext", "xrep.pdn", "xrep.ref")},
+               "levels_read": {k: at(f"v({k})", t_read) for k in ("rext", "xrep.pdn", "xrep.ref")}}
+        edge = first_crossing(t, w["v(cmp_clk)"], vdd / 2, t_clk - 0.2e-9)
+        if edge is None or edge > t_read:
+            rec.update(resolved=False, cmp_out=None, why="cmp_clk did not rise at the replica")
+            return rec
+        rec["input_diff_mv"] = (at("v(xrep.inp)", edge) - at("v(xrep.inn)", edge)) * 1e3
+        split = np.abs(w["v(xrep.outm)"] - w["v(xrep.outp)"])
+        t_res = first_crossing(t, split, RESOLVED_FRACTION * vdd, edge)
+        v_out = at("v(cmp_out)", t_read)
+        rec["cmp_out_v"] = v_out
+        rec["t_resolve_ps"] = None if t_res is None else (t_res - edge) * 1e12
+        if t_res is None or t_res > t_read:
+            rec.update(resolved=False, cmp_out=None,
+                       why=f"the StrongARM outputs were not {RESOLVED_FRACTION:g} vdd apart "
+                           f"within {(t_read - edge) * 1e9:.3f} ns of the clock edge")
+            return rec
+        if v_out > LOGIC_HIGH * vdd:
+            bit = 1
+        elif v_out < LOGIC_LOW * vdd:
+            bit = 0
+        else:
+            rec.update(resolved=False, cmp_out=None,
+                       why=f"cmp_out = {v_out:.3f} V at the read time is not a logic level")
+            return rec
+        rec.update(resolved=True, cmp_out=bit, why="")
+        return rec
+
+
+def make(header, netlist, workdir, high_ns):
+    """The factory that model/calloop.py calls inside its cocotb process."""
+    return TransistorComparator(header, netlist, workdir, high_ns)
+
+
+def read_decisions(workdir):
+    """The decisions that the comparator recorded in workdir, in order."""
+    path = Path(workdir) / DECISIONS_FILE
+    if not path.is_file():
+        raise ComparatorError(f"no decision record {path}")
+    out = []
+    for line_no, line in enumerate(path.read_text().splitlines(), start=1):
+        try:
+            out.append(json.loads(line))
+        except json.JSONDecodeError as error:
+            raise ComparatorError(f"{path}:{line_no}: not a JSON record ({error})") from None
+    return out
+
+
+if __name__ == "__main__" and os.environ.get("SIGNOFF_HEADER"):
+    # Stand-alone trial: a few decisions at fixed inputs (no logic).
+    c = make(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+             os.environ["SIGNOFF_DIR"], 32000 / 3000)
+    t = 1000.0
+    for args in [(16, 16, 0, 1, 683.0), (15, 16, 0, 1, 21.33), (10, 16, 0, 1, 21.33),
+                 (11, 16, 0, 1, 21.33), (10, 8, 1, 1, 21.33), (10, 9, 1, 1, 21.33)]:
+        t0 = time.process_time()
+        tc = time.monotonic()
+        bit = c.decide(*args[:4], t + args[4], t)
+        print(args, bit, f"{time.monotonic() - tc:.1f} s")
+        t += 53.33
+    c.session.close()

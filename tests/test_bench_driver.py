@@ -1,0 +1,110 @@
+"""Tests of the driver benches' deck writer (benches/deemph/driver_deck.py) and of their codes
+(benches/deemph/codes.py): the sources' levels and edges, the wiring of the two halves as the
+lane wires them, and the post legs of a setting."""
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "deemph"))
+
+import codes  # noqa: E402
+import driver_deck as dd  # noqa: E402
+
+UI = 1 / 3e9
+
+
+def pwl_points(text):
+    numbers = [float(x) for x in text[text.index("(") + 1:text.index(")")].split()]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def line_of(lines, name):
+    found = [ln for ln in lines if ln.split()[0] == name]
+    assert len(found) == 1, name
+    return found[0]
+
+
+def test_bits_of_a_known_code():
+    assert dd.bits_of(10) == [0, 1, 0, 1, 0]
+    assert dd.bits_of(31) == [1, 1, 1, 1, 1]
+
+
+@pytest.mark.parametrize("code", [-1, 32, 2.0, "3"])
+def test_bits_of_refuses_a_bad_code(code):
+    with pytest.raises(ValueError):
+        dd.bits_of(code)
+
+
+def test_pwl_holds_each_level_and_ramps_in_one_edge():
+    pts = pwl_points(dd.pwl([(0.0, 0), (1e-9, 1), (2e-9, 1), (3e-9, 0)], 1.8))
+    assert pts == [(0.0, 0.0), (1e-9, 0.0), (pytest.approx(1e-9 + dd.EDGE), 1.8),
+                   (3e-9, 1.8), (pytest.approx(3e-9 + dd.EDGE), 0.0)]
+
+
+def test_pwl_refuses_overlapping_edges_and_bad_levels():
+    with pytest.raises(ValueError):
+        dd.pwl([(0.0, 0), (1e-9, 1), (1e-9 + dd.EDGE / 2, 0)], 1.8)
+    with pytest.raises(ValueError):
+        dd.pwl([(0.0, 0), (1e-9, 2)], 1.8)
+
+
+def test_stream_is_inverted_for_its_kit_inverter():
+    # bits 0 1 1 0: the source holds 1 0 0 1, changing at t_first + k UI
+    pts = dd.stream_points([0, 1, 1, 0], 1e-9, UI)
+    assert pts[0] == (0.0, 1)
+    assert pts[1:] == [(1e-9, 1), (1e-9 + UI, 0), (1e-9 + 2 * UI, 0), (1e-9 + 3 * UI, 1)]
+
+
+def test_halves_are_wired_as_in_the_lane():
+    lines = dd.driver_lines(1.8, 10, 8, [0, 1], [0, 0], 1e-9, UI, post=3)
+    hp, hn = line_of(lines, "xhp").split(), line_of(lines, "xhn").split()
+    assert hp[1:3] == ["mainy", "postyb"] and hp[-5:] == ["s_hi", "txp", "vddd", "0", "tx_sst_half"]
+    assert hn[1:3] == ["mainyb", "posty"] and hn[-5:] == ["s_hi", "txn", "vddd", "0", "tx_sst_half"]
+    # codes: pu 10 = 01010, pd 8 = 01000 (bit 0 first)
+    assert hp[3:8] == ["s_lo", "s_hi", "s_lo", "s_hi", "s_lo"]
+    assert hp[8:13] == ["s_lo", "s_lo", "s_lo", "s_hi", "s_lo"]
+    # post 3: legs 0..2 on the post tap, the rest on the main tap, the same in both halves
+    assert hp[13:45] == ["s_hi"] * 3 + ["s_lo"] * 29 and hn[13:45] == hp[13:45]
+    assert line_of(lines, "xpdm").split()[1:4] == ["am", "mainy", "mainyb"]
+    assert line_of(lines, "xpdp").split()[1:4] == ["ap", "posty", "postyb"]
+
+
+def test_static_streams_are_dc_sources_inverted():
+    lines = dd.driver_lines(1.8, 0, 0, [1], [0], 0.0, UI, post=0)
+    assert line_of(lines, "vmain").split()[3:] == ["dc", "0"]          # inverter -> am high
+    assert line_of(lines, "vpost").split()[3:] == ["dc", "{vdd}"]      # inverter -> ap low
+
+
+def test_a_stepping_post_leg_gets_its_own_source():
+    lines = dd.driver_lines(1.8, 0, 0, [0, 1], [0, 0], 1e-9, UI, post=0,
+                            post_steps={4: [(0.0, 0), (5e-9, 1)]})
+    hp = line_of(lines, "xhp").split()
+    assert hp[13 + 4] == "post4" and hp[13 + 3] == "s_lo"
+    # the source holds the complement: vdd until 5 ns, then 0 (the leg joins the post tap)
+    assert pwl_points(line_of(lines, "vpl4"))[:3] == [(0.0, 1.8), (5e-9, 1.8),
+                                                     (pytest.approx(5e-9 + dd.EDGE), 0.0)]
+    assert re.search(r"^xipl4 npl4 0 0 vddb vddb post4 sky130_fd_sc_hd__inv_2$",
+                     line_of(lines, "xipl4"))
+
+
+def test_en_net_replaces_the_static_en():
+    lines = dd.driver_lines(1.8, 0, 0, [0, 1], [0, 0], 1e-9, UI, post=0, en_net="en_drv")
+    assert line_of(lines, "xhp").split()[-5] == "en_drv"
+    assert line_of(lines, "xhn").split()[-5] == "en_drv"
+
+
+def test_pads_carry_200_fF_each():
+    assert dd.pad_lines() == ["cpadp txp 0 2e-13", "cpadn txn 0 2e-13"]
+
+
+def test_codes_refuse_an_unknown_corner(tmp_path, monkeypatch):
+    class Corner:
+        name = "nokit"
+        folder = tmp_path
+    monkeypatch.setattr(codes, "ROOT", tmp_path)     # a tree without model/bench.py
+    with pytest.raises(ValueError):
+        codes.codes_for(Corner(), "deemph")
