@@ -107,6 +107,7 @@ def half_deck(header, netlist, conds, datafile):
     lines += ["xdrv dat dat " + " ".join(f"pu{k}" for k in range(CODE_BITS)) + " "
               + " ".join(f"pd{k}" for k in range(CODE_BITS)) + f" {posts} en pad vdd 0 tx_sst_half",
               f"rload pad term {R_LOAD:g}", "vterm term 0 {vdd/2}",
+              ".options klu",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "set numdgt=12", "set appendwrite"]
     blocks = []
@@ -155,6 +156,73 @@ def replica_deck(header, netlist, conds, datafile):
     return "\n".join(lines) + "\n", blocks
 
 
+SMALL_CODE = 16           # the small-signal deck's code (mid-range: its figures change little with it)
+AC_POINTS_PER_DECADE = 10
+NOISE_FSTOP = 3e9         # noise integrated to twice the Nyquist frequency of 3 Gb/s
+
+
+def smallsignal_deck(header, netlist, vdd, temp):
+    """One tx_sst_half at SMALL_CODE, all legs on the main tap, pad into 50 ohm to vdd/2, driving
+    high and then low: the pad's impedance with an AC current into the pad, Z = Z_s || 50 ohm,
+    and the pad's output noise (devices and the load) integrated from 10 MHz to NOISE_FSTOP.
+    No KLU (it breaks .noise)."""
+    static = [f"pu{k}" for k in range(CODE_BITS)] + [f"pd{k}" for k in range(CODE_BITS)] + ["dat", "en", "postlo"]
+    lines = _head("model small-signal: one tx_sst_half, output impedance and noise", header, netlist)
+    lines += _static_sources(static)
+    posts = " ".join(["postlo"] * 32)
+    lines += ["xdrv dat dat " + " ".join(f"pu{k}" for k in range(CODE_BITS)) + " "
+              + " ".join(f"pd{k}" for k in range(CODE_BITS)) + f" {posts} en pad vdd 0 tx_sst_half",
+              f"rload pad term {R_LOAD:g}", "vterm term 0 {vdd/2}", "iac 0 pad dc 0 ac 1",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+    lines += _set_condition(vdd, temp) + _set_levels({"en": 1, "postlo": 0}, vdd)
+    lines += _set_levels(_code_levels(SMALL_CODE, SMALL_CODE), vdd)
+    for name, data in (("hi", 1), ("lo", 0)):
+        lines += _set_levels({"dat": data}, vdd)
+        lines += [f"ac dec {AC_POINTS_PER_DECADE} 10meg 48g", f"wrdata zs_{name}.dat v(pad)",
+                  f"noise v(pad) iac dec 20 10meg {NOISE_FSTOP:g}", "setplot noise2",
+                  f"wrdata noise_{name}.dat onoise_total", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_smallsignal(workdir):
+    """Z_s (single-ended, both states) on the AC grid, the differential Z_s = Z_hi + Z_lo, and the
+    differential pad noise sqrt(n_hi^2 + n_lo^2) (V rms)."""
+    out = {}
+    for name in ("hi", "lo"):
+        path = Path(workdir) / f"zs_{name}.dat"
+        if not path.is_file():
+            raise TableError(f"{path}: no small-signal table")
+        rows = [ln.split() for ln in path.read_text().splitlines()[1:]]
+        try:
+            data = np.array(rows, dtype=float)
+        except ValueError:
+            raise TableError(f"{path}: garbled") from None
+        if data.ndim != 2 or data.shape[1] != 3 or len(data) < 20:
+            raise TableError(f"{path}: not a table of f, re, im")
+        z = data[:, 1] + 1j * data[:, 2]
+        zs = 1.0 / (1.0 / z - 1.0 / R_LOAD)
+        out[f"f"] = data[:, 0]
+        out[f"zs_{name}"] = zs
+        npath = Path(workdir) / f"noise_{name}.dat"
+        if not npath.is_file():
+            raise TableError(f"{npath}: no noise figure")
+        fields = npath.read_text().split()
+        try:
+            out[f"noise_{name}"] = float(fields[-1])
+        except (ValueError, IndexError):
+            raise TableError(f"{npath}: garbled") from None
+        if not 0 < out[f"noise_{name}"] < 1e-2:
+            raise TableError(f"{npath}: noise {out[f'noise_{name}']} V is not a pad's")
+    zd = out["zs_hi"] + out["zs_lo"]
+    if not (80 < zd[0].real < 130):
+        raise TableError(f"differential source resistance {zd[0].real:.1f} ohm at the lowest frequency is not a driver's")
+    return {"f": out["f"].tolist(), "zs_diff_re": zd.real.tolist(), "zs_diff_im": zd.imag.tolist(),
+            "noise_v_rms_hi": out["noise_hi"], "noise_v_rms_lo": out["noise_lo"],
+            "noise_v_rms_diff": float(np.hypot(out["noise_hi"], out["noise_lo"])),
+            "code": SMALL_CODE}
+
+
 def read_blocks(path, columns, rows_per_block, nblocks):
     """Blocks of an appended wrdata file: each a header line naming the sweep and `columns`, then
     rows_per_block rows of numbers. Raises TableError on any difference from that."""
@@ -182,10 +250,21 @@ def read_blocks(path, columns, rows_per_block, nblocks):
     return out
 
 
+# ngspice's HSPICE-compatible parameter handling: the same results here (checked on the half's
+# operating point) with the kit's subcircuit expansion about twelve times faster for two halves
+# (it grows with the square of the instances otherwise). Written into every run folder.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+
+
+def write_spiceinit(folder):
+    (Path(folder) / ".spiceinit").write_text(SPICEINIT)
+
+
 def _run_all(jobs):
     """Run ngspice decks side by side (one process each, one thread each); raise on any failure."""
     procs = []
     for deck, folder in jobs:
+        write_spiceinit(folder)
         log = open(Path(folder) / (Path(deck).stem + ".log"), "w")
         procs.append((subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
                                        stderr=subprocess.STDOUT), log, deck))
@@ -226,10 +305,14 @@ def simulate(header, netlist, vdd, temp, workdir, processes=2):
     else:
         for job in jobs:
             _run_all([job])
+    (workdir / "smallsignal.sp").write_text(smallsignal_deck(header, netlist, vdd, temp))
+    _run_all([(workdir / "smallsignal.sp", workdir)])
     half = read_blocks(half_dat, ["v(pad)", "i(vterm)", "v(vdd)"], 3, len(half_blocks))
     rep = read_blocks(rep_dat, ["v(rext)", "i(vrx)", "v(xrep.pdn)", "v(xrep.ref)", "v(vdd)"],
                       len(VRX_POINTS), len(rep_blocks))
-    return assemble(conds, half_blocks, half, rep_blocks, rep)
+    tables = assemble(conds, half_blocks, half, rep_blocks, rep)
+    tables["smallsignal"] = read_smallsignal(workdir)
+    return tables
 
 
 def assemble(conds, half_blocks, half, rep_blocks, rep):
@@ -287,7 +370,7 @@ def load(path):
         tables = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise TableError(f"{path}: not a table file ({error})") from None
-    for key in ("conditions", "half", "replica", "pdn_check"):
+    for key in ("conditions", "half", "replica", "pdn_check", "smallsignal"):
         if key not in tables:
             raise TableError(f"{path}: no '{key}' section")
     return tables

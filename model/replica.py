@@ -50,13 +50,15 @@ MAX_VDD_REL = 0.10        # supplies further than this from the corner's are ref
 TEMP_RANGE = (-10.0, 110.0)
 
 # The comparator's offset and noise, as stated for the model (docs/model.md gives the reasoning).
-# OFFSET_SIGMA_V: sigma of the untrimmed StrongARM's input-referred offset. Its input pair is
-#   4 x (4 um / 0.5 um) NMOS a side (W L = 8 um2 a device); the kit's nfet_01v8 threshold
-#   mismatch in the replica's own mismatch draw (model/offset.py, `signoff sim ... modeldev`) gives the
-#   figure below for the pair; the latch adds a smaller share (divided by the pair's gain).
+# OFFSET_SIGMA_V: sigma of the untrimmed StrongARM's input-referred offset, from its input pair:
+#   each side is one instance of sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4, and the kit's threshold
+#   mismatch is sw_mm_vth0 / sqrt(l w mult) with sw_mm_vth0 = 3.356 mV um (models_global.spice
+#   of the kit's combined models), one draw an instance (the m = 4 copies share it): 2.37 mV a
+#   side, 3.36 mV for the pair's difference. The latch's mismatch, divided by the pair's gain
+#   when it resolves, is left out (an estimate).
 # NOISE_RMS_V: input-referred noise of one decision (thermal noise of the pair and the
 #   kT/C of the 1 pF hold capacitors, sqrt(kT/C) = 64 uV a side), an estimate.
-OFFSET_SIGMA_V = 2.5e-3
+OFFSET_SIGMA_V = 3.36e-3
 NOISE_RMS_V = 0.5e-3
 # The level must have settled when the comparator is clocked: the replica's header gives about
 # 1 ns for the input to settle after a code change; the handshake gives 21.3 ns. A decision
@@ -252,14 +254,41 @@ class ReplicaModel:
             out.append(float(z_new))
         return tuple(out)
 
-    def settled_codes(self, vdd, temp, rext_ohm):
+    def _bisect(self, f, vdd, n):
+        """Roots of f(v) (an array of n, decreasing in v) on (0, vdd), by bisection to 1 uV."""
+        lo, hi = np.full(n, 1e-6), np.full(n, vdd - 1e-6)
+        for _ in range(42):
+            mid = 0.5 * (lo + hi)
+            pos = f(mid) > 0
+            lo, hi = np.where(pos, mid, lo), np.where(pos, hi, mid)
+        return 0.5 * (lo + hi)
+
+    def v_rext_all(self, vdd, temp, rext_ohm):
+        """The rext level at every pu code 0..31 (V)."""
+        w = self.conditions.weights(vdd, temp)
+        codes = np.arange(NCODES)
+        return self._bisect(lambda v: (vdd - v) / self._r4("pu", codes, vdd - v, w) - v / rext_ohm,
+                            vdd, NCODES)
+
+    def v_pdn_all(self, pu, vdd, temp):
+        """pdn at pull-up code pu and every pd code 0..31 (V)."""
+        pu = check_code(pu, "pu code")
+        w = self.conditions.weights(vdd, temp)
+        codes = np.arange(NCODES)
+        return self._bisect(lambda v: (vdd - v) / self._r4("pu", pu, vdd - v, w)
+                            - v / self._r4("pd", codes, v, w), vdd, NCODES)
+
+    def settled_codes(self, vdd, temp, rext_ohm, offset_v=0.0):
         """(pu, pd) that calibration settles at: the strongest pull-up code whose rext level is
-        still below ref (the last code on the weak side), then at that pull-up the strongest
-        pull-down code whose pdn is still above ref; 0 where no code is. The comparator's
-        offset and noise are not in this figure (an ideal comparator)."""
+        still below ref, then at that pull-up the strongest pull-down code whose pdn is still
+        above ref (the last code on the weak side, where the logic's search settles); 0 where
+        no code is. offset_v: the comparator's offset, added to the level as in decide()
+        (0.0: an ideal comparator); noise is not in this figure."""
         ref = self.ref(vdd, temp)
-        pu = max([c for c in range(NCODES) if self.v_rext(c, vdd, temp, rext_ohm) < ref], default=0)
-        pd = max([c for c in range(NCODES) if self.v_pdn(pu, c, vdd, temp) > ref], default=0)
+        below = np.flatnonzero(self.v_rext_all(vdd, temp, rext_ohm) + offset_v < ref)
+        pu = int(below.max()) if below.size else 0
+        above = np.flatnonzero(self.v_pdn_all(pu, vdd, temp) + offset_v > ref)
+        pd = int(above.max()) if above.size else 0
         return pu, pd
 
     def levels(self, pu, pd, vdd, temp, rext_ohm):
@@ -270,7 +299,7 @@ class ReplicaModel:
 
 def _leg_formula(params):
     rp, gb, gu, k1, k2 = (float(p) for p in params)
-    return lambda code, u: rp + (1 + k1 * u + k2 * u * u) / (gb + code * gu)
+    return lambda code, u: rp + (1 + k1 * u + k2 * u * u) / (gb + np.asarray(code) * gu)
 
 
 def _quadratic_rows(drop, resistance):
@@ -280,8 +309,12 @@ def _quadratic_rows(drop, resistance):
         raise ReplicaError(f"need 32 codes of 3 points or more, got {drop.shape}")
     if not (np.all(np.isfinite(resistance)) and np.all(resistance > 0) and np.all(drop > 0)):
         raise ReplicaError("replica table holds a resistance or drop that is not positive")
-    coeffs = [[float(x) for x in np.polyfit(drop[c], resistance[c], 2)] for c in range(NCODES)]
-    return lambda code, u: coeffs[code][0] * u * u + coeffs[code][1] * u + coeffs[code][2]
+    coeffs = np.array([np.polyfit(drop[c], resistance[c], 2) for c in range(NCODES)])
+
+    def r4(code, u):
+        c = coeffs[code]
+        return (c[..., 0] * u + c[..., 1]) * u + c[..., 2]
+    return r4
 
 
 # ---------------------------------------------------------------------- the comparator

@@ -1,0 +1,364 @@
+"""The model stage at one corner: block simulations, tx_logic on the model, the drift runs and the
+million-bit runs; the figures of the specification's notes, section "model".
+
+    codes_on_model(corner, workdir) -> {"pu", "pd", "words", "flags", "tables", "calibration"}
+    model_stage(corner, workdir, full) -> {"figures" (full only), "codes", "words", and what
+        model_waveform() needs}
+    model_waveform(stage, bits, channel, post, t_first, noise=False) -> (t, vdiff)
+
+corner: txlane.spice.corner_from_env() (header, netlist, folder, name, vdd, temp). Every block
+simulation goes through the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST; at most two processes
+run at once, one thread each. Nothing here prints: the caller prints the figures. Every failure
+raises.
+
+Steps:
+1. DC tables of the driver half and the replica at the corner and its drift conditions
+   (model/dctables.py), the channels' responses (model/channel.py) and the driver's small-signal
+   output impedance and pad noise (model/dctables.py, smallsignal).
+2. tx_logic on the model (model/calloop.py, table_comparator at the corner's supply and
+   temperature): the codes at power-up (held codes when cal_done has risen) and PRBS7 words.
+3. The block transient of the driver at those codes (model/drivertran.py) and its segment lookup
+   (model/driver.py).
+4. (full) the drift runs: a 5 % supply step up and one down, a 1 ms ramp 0 -> 100 C and one
+   100 -> 0 C, each with tx_logic on the model, and their figures (model/drift.py); the
+   million-bit runs: PRBS31 through each channel with its preset and the stated noise and jitter
+   (model/link.py).
+"""
+import json
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from model import calloop, channel, dctables, drift, driver, drivertran, link, replica
+from txlane import presets, prbs
+
+UI = 1 / 3e9
+S = driver.SAMPLES_PER_UI
+REXT_OHM = replica.REXT_OHM
+# The comparator of the model bench: the stated offset (one sigma, positive) and noise, one seed.
+COMPARATOR_OFFSET_V = replica.OFFSET_SIGMA_V
+COMPARATOR_NOISE_V = replica.NOISE_RMS_V
+COMPARATOR_SEED = 1
+# The link's stated random noise at the sampler and random jitter of the transmit edges: see
+# docs/model.md (noise: the driver's thermal noise at the pads from smallsignal(), differential,
+# taken unattenuated to the far end; jitter: the clock phases' source, outside the IP, and the
+# buffers, an assumption).
+JITTER_S_RMS = 1.0e-12
+LINK_SEED = 31
+MILLION = 1_000_000
+LINK_SKIP = 1500            # bits left out at the start: the channel's 400 ns memory, from idle
+POWER_UP_WCLK = 1500
+CAPTURE_WORDS = 200
+SUPPLY_STEP_AT = 2000       # word clocks after the release
+SUPPLY_RUN = 8000
+RAMP_AT = 2000
+RAMP_NS = 1.0e6             # 1 ms
+RAMP_HOLD_WCLK = 8000
+TEMP_ENDS = (0.0, 100.0)
+
+
+class ModelBenchError(RuntimeError):
+    """A step of the model stage failed."""
+
+
+def _parallel(jobs):
+    """Run up to two callables at once; return their results in order; re-raise the first error."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [f.result() for f in futures]
+
+
+# ------------------------------------------------------------------ tables and the comparator
+def block_tables(corner, workdir):
+    """DC tables and small-signal figures at the corner (cached in workdir for this run)."""
+    workdir = Path(workdir)
+    path = workdir / "dc" / "tables.json"
+    if path.is_file():
+        return dctables.load(path), path
+    tables = dctables.simulate(str(corner.header), str(corner.netlist), corner.vdd, corner.temp,
+                               workdir / "dc")
+    dctables.save(tables, path)
+    return tables, path
+
+
+def comparator_spec(tables_path, vdd, temp):
+    return {"factory": "model.replica:table_comparator",
+            "args": {"tables": str(tables_path), "rext_ohm": REXT_OHM, "offset_v": COMPARATOR_OFFSET_V,
+                     "noise_v": COMPARATOR_NOISE_V, "seed": COMPARATOR_SEED, "vdd": vdd, "temp": temp}}
+
+
+def held_codes(result):
+    """The driver's codes at the end of a run (the harness's final pu, pd), once cal_done rose
+    without a time-out or an unreachable reference."""
+    flags = result["flags"]
+    if flags.get("cal_done") is None:
+        raise ModelBenchError("tx_logic did not finish calibrating on the model (no cal_done)")
+    for bad in ("cal_timeout", "cal_unreachable"):
+        if flags.get(bad) is not None:
+            raise ModelBenchError(f"tx_logic raised {bad} at word clock {flags[bad]} on the model")
+    return int(result["final"]["pu"]), int(result["final"]["pd"])
+
+
+def codes_on_model(corner, workdir):
+    """Power-up calibration of tx_logic on the model at the corner: codes and PRBS7 words."""
+    workdir = Path(workdir)
+    tables, path = block_tables(corner, workdir)
+    result = calloop.run(workdir / "cal_powerup", comparator_spec(path, corner.vdd, corner.temp),
+                         {"word_clocks": POWER_UP_WCLK, "capture_words": CAPTURE_WORDS})
+    pu, pd = held_codes(result)
+    model = replica.ReplicaModel.from_tables(tables)
+    zpu, zpd = model.zout(pu, pd, corner.vdd, corner.temp)
+    return {"pu": pu, "pd": pd, "zout_pu_ohm": zpu, "zout_pd_ohm": zpd,
+            "settled": model.settled_codes(corner.vdd, corner.temp, REXT_OHM, COMPARATOR_OFFSET_V),
+            "words": [int(w) for w in result["words"]], "flags": result["flags"],
+            "tables": str(path), "reset_release_ns": result["reset_release_ns"],
+            "word_period_ns": result["word_period_ns"]}
+
+
+# ------------------------------------------------------------------ drift runs
+def _t_of(wclk, release_ns, period_ns):
+    return release_ns + (np.asarray(wclk, float) + 0.5) * period_ns
+
+
+def supply_run(corner, workdir, path, model, direction, release_ns, period_ns):
+    v0 = corner.vdd
+    v1 = v0 * (1 + direction * dctables.SUPPLY_STEP)
+    t_step = release_ns + SUPPLY_STEP_AT * period_ns
+    profile = [[0.0, v0], [t_step, v0], [t_step + 1.0, v1]]
+    name = "up" if direction > 0 else "down"
+    result = calloop.run(workdir / f"drift_supply_{name}", comparator_spec(path, profile, corner.temp),
+                         {"word_clocks": SUPPLY_STEP_AT + SUPPLY_RUN})
+    held_codes(result)
+    restore, span = drift.supply_restore(result["trace"], result["word_clocks"], SUPPLY_STEP_AT,
+                                         lambda pu, pd: model.zout(pu, pd, v1, corner.temp))
+    return {"supply_restore_clocks": restore, "supply_code_span": span}, result
+
+
+class TempTracker:
+    """settled(w) and zout(w, pu, pd) along a temperature profile, fast: settled codes as step
+    functions of temperature (their changes found by bisection to 1 mC), zout interpolated on a
+    1 C grid for each pair of codes met."""
+
+    def __init__(self, model, vdd, profile, release_ns, period_ns, offset_v):
+        self.model, self.vdd, self.offset_v = model, vdd, offset_v
+        pts = np.asarray(profile, float)
+        self.temp_of = lambda w: np.interp(_t_of(w, release_ns, period_ns), pts[:, 0], pts[:, 1])
+        lo, hi = float(pts[:, 1].min()), float(pts[:, 1].max())
+        grid = np.linspace(lo, hi, int(round(hi - lo)) + 1)
+        codes = [self._settled(t) for t in grid]
+        self.bounds, self.values = [], [codes[0]]
+        for t0, t1, c0, c1 in zip(grid, grid[1:], codes, codes[1:]):
+            while c0 != c1:      # bisect every change between two grid points
+                a, b = t0, t1
+                while b - a > 1e-3:
+                    m = 0.5 * (a + b)
+                    if self._settled(m) == c0:
+                        a = m
+                    else:
+                        b = m
+                self.bounds.append(b)
+                c0 = self._settled(b)
+                self.values.append(c0)
+                t0 = b
+        self.grid = grid
+        self._z = {}
+
+    def _settled(self, t):
+        return self.model.settled_codes(self.vdd, t, REXT_OHM, self.offset_v)
+
+    def settled(self, w):
+        t = self.temp_of(w)
+        idx = np.searchsorted(self.bounds, t, side="right")
+        vals = np.array(self.values)
+        return vals[idx, 0], vals[idx, 1]
+
+    def zout(self, w, pu, pd):
+        if (pu, pd) not in self._z:
+            z = np.array([self.model.zout(pu, pd, self.vdd, t) for t in self.grid])
+            self._z[(pu, pd)] = z
+        z = self._z[(pu, pd)]
+        t = self.temp_of(w)
+        return np.interp(t, self.grid, z[:, 0]), np.interp(t, self.grid, z[:, 1])
+
+
+def temp_run(corner, workdir, path, model, start, stop, release_ns, period_ns):
+    t_a = release_ns + RAMP_AT * period_ns
+    profile = [[0.0, start], [t_a, start], [t_a + RAMP_NS, stop]]
+    ramp_wclk = int(round(RAMP_NS / period_ns))
+    name = "up" if stop > start else "down"
+    result = calloop.run(workdir / f"drift_temp_{name}", comparator_spec(path, corner.vdd, profile),
+                         {"word_clocks": RAMP_AT + ramp_wclk + RAMP_HOLD_WCLK})
+    held_codes(result)
+    tracker = TempTracker(model, corner.vdd, profile, result["reset_release_ns"],
+                          result["word_period_ns"], COMPARATOR_OFFSET_V)
+    longest, span = drift.temp_restore(result["trace"], result["word_clocks"], RAMP_AT,
+                                       RAMP_AT + ramp_wclk, tracker.settled, tracker.zout)
+    return {"temp_restore_clocks": longest, "temp_code_span": span}, result
+
+
+def drift_runs(corner, workdir, path, model, release_ns, period_ns):
+    """The four drift runs, two at a time; the worst of each pair."""
+    workdir = Path(workdir)
+    up, down = _parallel([
+        lambda: supply_run(corner, workdir, path, model, +1, release_ns, period_ns),
+        lambda: supply_run(corner, workdir, path, model, -1, release_ns, period_ns)])
+    rise, fall = _parallel([
+        lambda: temp_run(corner, workdir, path, model, TEMP_ENDS[0], TEMP_ENDS[1], release_ns, period_ns),
+        lambda: temp_run(corner, workdir, path, model, TEMP_ENDS[1], TEMP_ENDS[0], release_ns, period_ns)])
+    figures = drift.worst(up[0], down[0]) | drift.worst(rise[0], fall[0])
+    runs = {"supply_up": up, "supply_down": down, "temp_up": rise, "temp_down": fall}
+    return figures, runs
+
+
+# ------------------------------------------------------------------ the link
+def tap_weights(tables, codes, vdd, post, r_dc):
+    """(alpha, beta) of model/driver.py at the codes and post setting, on a DC load r_dc."""
+    presets.deemphasis_db(post)                      # refuses a setting outside 0..15
+    r = driver.steady_ratio(tables["half"]["corner"], (vdd, codes[0], codes[1]), post, r_dc)
+    return (1 + r) / 2, (1 - r) / 2
+
+
+def channel_kernel(resp, z_s, long_resp):
+    """The channel's impulse response for pad waveforms taken on the long channel (model/link.py):
+    H times the source-and-load ratio from the long channel's input impedance to this one's."""
+    if resp is long_resp:
+        return resp["h"]
+    ratio = link.move_pad_filter(resp["f"], z_s, long_resp["z_in"], resp["z_in"], channel.NFFT)
+    spectrum = np.concatenate([[resp["h0"]], resp["H"]]) * ratio
+    return np.fft.irfft(spectrum, n=channel.NFFT) / channel.DT
+
+
+def far_waveform(stage, bits, channel_name, post, jitter=None):
+    """(t_start, v_far) for bits launched at 0, k UI (model/driver.py's synthesis, idle start)."""
+    alpha, beta = tap_weights(stage["tables"], stage["codes_pair"], stage["vdd"], post,
+                              stage["channels"][channel_name]["r_dc"])
+    t_start, pad = driver.synthesize(stage["lookup"], bits, alpha, beta, idle_start=True, jitter=jitter)
+    far = link.far_end(pad, stage["kernels"][channel_name], channel.DT)
+    return t_start, far
+
+
+def model_waveform(stage, bits, channel, post, t_first, noise=False):
+    """Far-end differential waveform of the model for these bits, bit k launched at
+    t_first + k UI, the driver off (0 V differential) before bit 0, as the lane's segments start.
+    The record runs to 60 UI after the last bit. noise: the stated jitter and noise (seeded)."""
+    if channel not in stage["kernels"]:
+        raise ModelBenchError(f"unknown channel {channel!r}")
+    bits = np.asarray(bits).astype(np.int64)
+    if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)) or len(bits) < 2:
+        raise ModelBenchError("bits must be a flat sequence of 0 and 1")
+    tail = np.full(60, bits[-1])
+    sent = np.concatenate([bits, tail])
+    rng = np.random.default_rng(LINK_SEED)
+    jitter = JITTER_S_RMS * rng.standard_normal(len(sent)) if noise else None
+    t_start, far = far_waveform(stage, sent, channel, post, jitter)
+    if noise:
+        far = far + stage["noise_v_rms"] * rng.standard_normal(len(far))
+    t = t_first + t_start + np.arange(len(far)) * channel.DT
+    return t, far
+
+
+def million_bits(stage, channel_name, post, n_bits=MILLION):
+    """PRBS31 bit by bit through a channel: the noiseless eye, the errors with the stated noise and
+    jitter (seeded) at the best delay, and the estimated error rate there."""
+    bits = prbs.prbs31(LINK_SKIP + n_bits + 64).astype(np.int64)
+    first, stop = LINK_SKIP, LINK_SKIP + n_bits
+    _, clean = far_waveform(stage, bits, channel_name, post)
+    eye = link.eye(clean, bits, S, first, stop)
+    rng = np.random.default_rng(LINK_SEED)
+    jitter = JITTER_S_RMS * rng.standard_normal(len(bits))
+    _, jittered = far_waveform(stage, bits, channel_name, post, jitter)
+    errors = link.noisy_errors(jittered, bits, S, first, eye["delay"], stage["noise_v_rms"], rng)
+    ber, terms = link.ber_estimate(clean, bits, S, first, eye["delay"], stage["noise_v_rms"],
+                                   JITTER_S_RMS, channel.DT)
+    return {"bits": n_bits, "errors": errors, "ber_log10": ber, "eye_height_mv": eye["height_v"] * 1e3,
+            "eye_width_ui": eye["width_ui"], "noiseless_errors": eye["errors"], **terms}
+
+
+# ------------------------------------------------------------------ the stage
+def model_stage(corner, workdir, full):
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    tables, path = block_tables(corner, workdir)
+    chans = {}
+    for name in ("long", "short"):
+        resp = channel.simulate(name, workdir)
+        if resp["step_check"]["max_rel_diff"] > 0.02:
+            raise ModelBenchError(f"{name} channel: AC and step transient differ by "
+                                  f"{resp['step_check']['max_rel_diff']:.1%} of the step")
+        chans[name] = resp
+    small = tables["smallsignal"]
+    codes = codes_on_model(corner, workdir)
+    pair = (codes["pu"], codes["pd"])
+    model = replica.ReplicaModel.from_tables(tables)
+
+    def transient():
+        record, bits, first, stop = drivertran.simulate(str(corner.header), str(corner.netlist),
+                                                        corner.vdd, pair[0], pair[1], workdir / "tran")
+        lookup = driver.build_lookup(record["time"], record["v(txp)"] - record["v(txn)"], bits,
+                                     drivertran.T0, first, stop)
+        return lookup, record, bits
+
+    jobs = [transient]
+    if full:
+        jobs.append(lambda: drift_runs(corner, workdir, path, model, codes["reset_release_ns"],
+                                       codes["word_period_ns"]))
+    out = _parallel(jobs)
+    lookup, record, bits = out[0]
+    z_s = np.interp(chans["long"]["f"], small["f"], np.asarray(small["zs_diff_re"]) + 1j * np.asarray(small["zs_diff_im"]))
+    kernels = {name: channel_kernel(resp, z_s, chans["long"]) for name, resp in chans.items()}
+    stage = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "codes": codes,
+             "codes_pair": pair, "words": codes["words"], "tables": tables, "lookup": lookup,
+             "channels": {n: {"r_dc": r["r_dc"], "h0": r["h0"], "step_check": r["step_check"]}
+                          for n, r in chans.items()},
+             "kernels": kernels, "noise_v_rms": small["noise_v_rms_diff"],
+             "jitter_s_rms": JITTER_S_RMS}
+    stage["block_check"] = block_check(stage, record, bits)
+    if full:
+        figures, runs = out[1]
+        long_run = million_bits(stage, "long", presets.LONG_POST)
+        short_run = million_bits(stage, "short", presets.SHORT_POST)
+        figures.update({"long_bits": long_run["bits"], "long_errors": long_run["errors"],
+                        "short_bits": short_run["bits"], "short_errors": short_run["errors"],
+                        "long_ber_log10": long_run["ber_log10"], "short_ber_log10": short_run["ber_log10"],
+                        "short_eye_height_mv": short_run["eye_height_mv"]})
+        stage["figures"] = figures
+        stage["runs"] = {"long": long_run, "short": short_run,
+                         "drift": {k: v[0] for k, v in runs.items()}}
+        stage["drift_traces"] = {k: {"trace": v[1]["trace"], "word_clocks": v[1]["word_clocks"],
+                                     "reset_release_ns": v[1]["reset_release_ns"],
+                                     "word_period_ns": v[1]["word_period_ns"]} for k, v in runs.items()}
+    summary = {k: stage[k] for k in ("corner", "vdd", "temp", "codes_pair", "channels", "noise_v_rms",
+                                     "jitter_s_rms", "block_check")}
+    summary["lookup"] = {k: lookup[k] for k in ("d_pad", "timing_ps", "edge_delay_rms_ps", "level")}
+    if full:
+        summary["figures"] = stage["figures"]
+        summary["runs"] = stage["runs"]
+        (workdir / "drift_traces.json").write_text(json.dumps(stage["drift_traces"]))
+    (workdir / "model_stage.json").write_text(json.dumps(summary, indent=1, default=_json))
+    return stage
+
+
+def block_check(stage, record, bits):
+    """The model against the block transient's own far end on its bits (long channel, no post):
+    rms and largest difference after the first 14 UI (the model starts from the block's initial
+    level held from minus infinity, as the block's operating point does)."""
+    t = record["time"]
+    far_block = record["v(rxp)"] - record["v(rxn)"]
+    hold = 1500
+    sent = np.concatenate([np.full(hold, bits[0]), bits, np.full(20, bits[-1])])
+    t_start, pad = driver.synthesize(stage["lookup"], sent, 1.0, 0.0, idle_start=False)
+    far = link.far_end(pad, stage["kernels"]["long"], channel.DT)
+    tt = drivertran.T0 - hold * UI + t_start + np.arange(len(far)) * channel.DT
+    sel = (tt > drivertran.T0 + 14 * UI) & (tt < t[-1])
+    err = far[sel] - np.interp(tt[sel], t, far_block)
+    return {"far_rms_mv": float(np.sqrt(np.mean(err ** 2)) * 1e3),
+            "far_max_mv": float(np.max(np.abs(err)) * 1e3)}
+
+
+def _json(x):
+    if isinstance(x, np.ndarray):
+        return x.tolist()
+    if isinstance(x, (np.floating, np.integer)):
+        return x.item()
+    raise TypeError(f"not JSON: {type(x)}")

@@ -1,0 +1,168 @@
+"""The block transient of the serializer's last stage and the driver, at one corner.
+
+Deck: four 750 MHz phases, each from a pulse source through a kit sky130_fd_sc_hd__clkinv_4, into
+four tx_clkbuf (phase k rises k UI after phase 0); c0/c0b also carry the clock pins of tx_div4
+and tx_mux16to4, as 41 fF of MIM each (9 fF and 32 fF, their headers' figures; the two blocks
+themselves are left out: they only load phase 0). The two tx_mux4to1 (main on a0..a3, post on
+p0..p3) take the four clocks; each stream comes from a PWL source through a kit
+sky130_fd_sc_hd__inv_2, with the 20 fF wire that tx_mux16to4 places on each of its outputs, and
+changes in the middle of the window two windows before its own (so it is stable through its
+window and the next). The muxes drive the two tx_predrv, which drive the two tx_sst_half wired as
+in circuits/tx_lane.spice (p half: m = main y, p = post yb -> txp; n half: m = main yb,
+p = post y -> txn), at the calibrated codes, every leg on the main tap (post0..31 = 0), into the
+long channel (benches/channels/long.spice) and its termination (term.spice). The post path runs
+(its predriver loads the legs' p inputs as in the lane) and carries the bits one UI later, as
+tx_mux16to4's post streams do.
+
+Bits: a de Bruijn sequence of order 4 (16 bits) and one more bit, 17 bits that are sent four
+times, so that every 4-bit pattern falls at least once in every one of the four windows (17 is
+odd: the sequence moves one window each time round); LEAD bits before (the end of the sequence,
+so the first occurrences have their history) and TAIL bits after.
+
+Bit k (k = 0 the first lead bit) goes through window k mod 4, the window of the lane's bit k
+(bit j of a word is on stream j mod 4). Phase 0 rises at the clock buffer's input at
+T0 + 4 m UI; window i of cycle m opens when phase i rises, T0 + (4 m + i) UI plus the buffer's
+delay, and carries bit 4 m + i.
+
+Saved: the pads v(txp), v(txn), the far end v(rxp), v(rxn) and the muxes' outputs v(xmuxm.y)...
+(in the deck the main mux output is net ms, the post mux output ps).
+"""
+from pathlib import Path
+
+import numpy as np
+
+from model.dctables import code_bits
+
+UI = 1 / 3e9
+T_CK = 4 * UI
+T0 = 1.0e-9              # first rising edge of phase 0 at the clock buffer's input
+EDGE = 40e-12            # bench source edges (as the lane bench)
+TMAX = 20e-12            # largest time step (as the lane bench)
+CLK_DELAY = 0.2e-9       # nominal clock buffer delay, used only to place the stream changes
+LEAD = 8
+TAIL = 3
+REPEATS = 4
+ROOT = Path(__file__).resolve().parents[1]
+CHANNELS = ROOT / "benches" / "channels"
+
+
+def de_bruijn(order):
+    """The binary de Bruijn sequence B(2, order) (Lyndon-word construction), length 2^order."""
+    a = [0] * (2 * order)
+    seq = []
+
+    def db(t, p):
+        if t > order:
+            if order % p == 0:
+                seq.extend(a[1:p + 1])
+        else:
+            a[t] = a[t - p]
+            db(t + 1, p)
+            for j in range(a[t - p] + 1, 2):
+                a[t] = j
+                db(t + 1, t)
+    db(1, 1)
+    return seq
+
+
+def pattern_bits():
+    """(bits, first, stop): the sent bits; bits[first:stop] are the REPEATS x 17 pattern bits."""
+    cycle = de_bruijn(4) + [1]            # 17 bits
+    body = cycle * REPEATS
+    lead = (cycle * 2)[-LEAD:]
+    tail = cycle[:TAIL]
+    bits = np.array(lead + body + tail, dtype=np.uint8)
+    return bits, LEAD, LEAD + len(body)
+
+
+def _pwl(levels, times, vdd):
+    pts = [(0.0, levels[0] * vdd)]
+    for level, t in zip(levels[1:], times[1:]):
+        pts += [(t, pts[-1][1]), (t + EDGE, level * vdd)]
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in pts) + ")"
+
+
+def stream_sources(bits, vdd):
+    """PWL sources and kit inverters for the main streams a0..a3 and the post streams p0..p3.
+
+    Stream i carries bit 4 m + i in cycle m (post: bit 4 m + i - 1); it changes at the middle of
+    window i + 2 of cycle m - 1, i.e. at T0 + (4 m + i - 1.5) UI + CLK_DELAY.
+    """
+    n = len(bits)
+    cycles = (n + 3) // 4
+    padded = np.concatenate([bits, np.zeros(4 * cycles - n + 1, dtype=np.uint8)])
+    lines = []
+    for tap, shift in (("a", 0), ("p", 1)):
+        for i in range(4):
+            levels, times = [], []
+            for m in range(cycles):
+                k = 4 * m + i - shift
+                bit = int(padded[k]) if k >= 0 else int(bits[-1])
+                levels.append(1 - bit)                     # the kit inverter inverts
+                times.append(0.0 if m == 0 else T0 + (4 * m + i - 1.5) * UI + CLK_DELAY)
+            lines += [f"vs{tap}{i} s{tap}{i} 0 {_pwl(levels, times, vdd)}",
+                      f"xi{tap}{i} s{tap}{i} 0 0 vddb vddb {tap}{i} sky130_fd_sc_hd__inv_2",
+                      f"xcw{tap}{i} {tap}{i} 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3"]
+    return lines
+
+
+def deck(header, netlist, vdd, pu, pd, bits, datafile, post=0):
+    """The deck text and its stop time. post: legs on the post tap (0 for the model's lookup; a
+    check of the model may set another)."""
+    pu_bits, pd_bits = code_bits(pu), code_bits(pd)
+    lines = [f"* model block transient: clocks, 4:1 muxes, predrivers, driver halves, long channel",
+             f".include {header}", f".include {netlist}",
+             f".include {CHANNELS / 'long.spice'}", f".include {CHANNELS / 'term.spice'}",
+             "vdd vdd 0 {vdd}", "vbench vddb 0 {vdd}"]
+    for k, name in enumerate(["ph0", "ph90", "ph180", "ph270"]):
+        t_fall = T0 + k * UI
+        lines += [f"v{name} s{name} 0 pulse({{vdd}} 0 {t_fall:.6e} {EDGE:.1e} {EDGE:.1e} "
+                  f"{T_CK / 2 - EDGE:.6e} {T_CK:.6e})",
+                  f"xi{name} s{name} 0 0 vddb vddb {name} sky130_fd_sc_hd__clkinv_4"]
+    lines += ["xcb0 ph0 c0 c0b vdd 0 tx_clkbuf", "xcb90 ph90 c90 c90b vdd 0 tx_clkbuf",
+              "xcb180 ph180 c180 c180b vdd 0 tx_clkbuf", "xcb270 ph270 c270 c270b vdd 0 tx_clkbuf",
+              # the clock pins of tx_div4 (9 fF) and tx_mux16to4 (32 fF) on c0 and c0b, as their
+              # headers give them: 41 fF of MIM on each
+              "xcl16a c0 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3",
+              "xcl16b c0b 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3"]
+    lines += stream_sources(bits, vdd)
+    lines += ["xmuxm a0 a1 a2 a3 c0 c90 c180 c270 ms ms_b vdd 0 tx_mux4to1",
+              "xmuxp p0 p1 p2 p3 c0 c90 c180 c270 ps ps_b vdd 0 tx_mux4to1",
+              "xpdm ms mainy mainyb vdd 0 tx_predrv", "xpdp ps posty postyb vdd 0 tx_predrv"]
+    # static levels: one kit inverter holds each level
+    lines += ["vs_lo ns_lo 0 {vdd}", "xs_lo ns_lo 0 0 vddb vddb s_lo sky130_fd_sc_hd__inv_2",
+              "vs_hi ns_hi 0 0", "xs_hi ns_hi 0 0 vddb vddb s_hi sky130_fd_sc_hd__inv_2"]
+    lvl = lambda b: "s_hi" if b else "s_lo"
+    codes = " ".join(lvl(b) for b in pu_bits) + " " + " ".join(lvl(b) for b in pd_bits)
+    posts = " ".join(["s_hi"] * post + ["s_lo"] * (32 - post))
+    lines += [f"xhp mainy postyb {codes} {posts} s_hi txp vdd 0 tx_sst_half",
+              f"xhn mainyb posty {codes} {posts} s_hi txn vdd 0 tx_sst_half",
+              "xch txp txn rxp rxn chan_long", "xterm rxp rxn chan_term"]
+    tstop = T0 + (len(bits) + 4) * UI + 0.8e-9
+    lines += [".options klu", f".tran 5p {tstop:.6e} 0 {TMAX:.1e}",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+              "run", "rusage all",
+              f"wrdata {datafile} v(txp) v(txn) v(rxp) v(rxn) v(ms) v(ps) v(c0) v(mainy) v(mainyb)",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", tstop
+
+
+COLUMNS = ["v(txp)", "v(txn)", "v(rxp)", "v(rxn)", "v(ms)", "v(ps)", "v(c0)", "v(mainy)", "v(mainyb)"]
+
+
+def simulate(header, netlist, vdd, pu, pd, workdir):
+    """Run the block transient in workdir; return (record, bits, first, stop): the record is the
+    table of COLUMNS over time (txlane.wave.read_table), bits the bits sent."""
+    from model.dctables import write_spiceinit, _run_all
+    from txlane import wave
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    bits, first, stop = pattern_bits()
+    datafile = workdir / "tran.dat"
+    if datafile.exists():
+        datafile.unlink()
+    text, tstop = deck(header, netlist, vdd, pu, pd, bits, datafile.name)
+    (workdir / "tran.sp").write_text(text)
+    _run_all([(workdir / "tran.sp", workdir)])
+    record = wave.read_table(datafile, COLUMNS, t_stop=tstop)
+    return record, bits, first, stop

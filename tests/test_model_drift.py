@@ -1,0 +1,125 @@
+"""model/drift.py: the drift counts of the specification's notes on traces of known answer."""
+import numpy as np
+import pytest
+
+from model import drift
+from model.drift import DriftError
+
+
+def zout_codes(pu, pd):
+    """A made-up driver: 2 ohm a step, 50 ohm at codes 12 / 9."""
+    return 50.0 + 2.0 * (12 - pu), 50.0 + 2.0 * (9 - pd)
+
+
+def rec(w, pu, pd):
+    return {"wclk": w, "pu": pu, "pd": pd, "cal_pd": 0, "en": 1}
+
+
+STEP_TRACE = [rec(0, 16, 16), rec(100, 10, 8), rec(1500, 11, 8), rec(1505, 12, 9), rec(3000, 13, 9),
+              rec(3005, 12, 9)]
+
+
+def test_supply_known_count():
+    # at the step (1000) the codes are 10 / 8, two steps from the final 12 / 9: not restored;
+    # 11 / 8 at 1500 is within one step and inside 45..55 ohm: restored 500 word clocks after
+    restore, span = drift.supply_restore(STEP_TRACE, 6000, 1000, zout_codes)
+    assert restore == 500
+    # from 1500: pu 11, 12, 13 (span 2), pd 8, 9 (span 1)
+    assert span == 2
+
+
+def test_supply_late_excursion_moves_restore():
+    trace = STEP_TRACE + [rec(4000, 15, 9), rec(4005, 12, 9)]     # 3 steps off for 5 clocks
+    restore, span = drift.supply_restore(trace, 6000, 1000, zout_codes)
+    assert restore == 3005
+    assert span == 0
+
+
+def test_supply_impedance_out_of_band():
+    # codes within one step but the made-up impedance outside 45..55 ohm counts as not restored
+    z = lambda pu, pd: (60.0, 50.0) if pu == 11 else (50.0, 50.0)
+    restore, _ = drift.supply_restore(STEP_TRACE, 6000, 1000, z)
+    assert restore == 505
+
+
+def test_supply_not_restored_fails():
+    trace = [rec(0, 16, 16), rec(100, 10, 8), rec(1500, 20, 20)]
+    with pytest.raises(DriftError):
+        drift.supply_restore(trace, 6000, 1000, zout_codes)       # final 20 / 20 is at 34 ohm
+
+
+def test_supply_restored_at_step():
+    trace = [rec(0, 12, 9)]
+    assert drift.supply_restore(trace, 6000, 1000, zout_codes) == (0, 0)
+
+
+def settled_step(w):
+    """Calibration settles at 10 / 8 before word clock 5000 and at 12 / 8 from there."""
+    w = np.asarray(w)
+    return np.where(w < 5000, 10, 12), np.full(w.shape, 8)
+
+
+def zout_band(w, pu, pd):
+    """In band, except from word clock 7000 to 7099."""
+    w = np.asarray(w)
+    bad = (w >= 7000) & (w < 7100)
+    return np.where(bad, 60.0, 50.0), np.full(w.shape, 50.0)
+
+
+def test_temp_known_run_across_intervals():
+    # the settled pull-up jumps by two at 5000; the trace follows at 5600, through an interval
+    # that changes pd (5300) but is still two steps off: one run of 600 bad word clocks
+    trace = [rec(0, 16, 16), rec(200, 10, 8), rec(5300, 10, 7), rec(5600, 12, 8)]
+    longest, span = drift.temp_restore(trace, 12000, 1000, 9000, settled_step, zout_band)
+    assert longest == 600
+    assert span == 0
+
+
+def test_temp_unequal_runs_both_orders():
+    # two bad runs, 600 (codes, from 5000) and 100 word clocks (impedance, from 7000): the
+    # longest is 600 with the long run first ...
+    trace = [rec(0, 10, 8), rec(5600, 12, 8)]
+    assert drift.temp_restore(trace, 12000, 1000, 9000, settled_step, zout_band)[0] == 600
+    # ... and with it last (the settled jump moved to 8000, after the impedance's run)
+    jump_late = lambda w: settled_step(np.asarray(w) - 3000)
+    trace2 = [rec(0, 10, 8), rec(8600, 12, 8)]
+    assert drift.temp_restore(trace2, 12000, 1000, 11000, jump_late, zout_band)[0] == 600
+    # a run of 100 alone
+    trace3 = [rec(0, 10, 8), rec(5000, 12, 8)]
+    assert drift.temp_restore(trace3, 12000, 1000, 9000, settled_step, zout_band)[0] == 100
+
+
+def test_temp_span_after_ramp():
+    trace = [rec(0, 10, 8), rec(5000, 12, 8), rec(9500, 13, 8), rec(9600, 12, 7)]
+    _, span = drift.temp_restore(trace, 12000, 1000, 9000, settled_step, zout_band)
+    assert span == 1
+
+
+def test_worst_both_orders():
+    a, b = {"restore": 500, "span": 1}, {"restore": 300, "span": 2}
+    assert drift.worst(a, b) == {"restore": 500, "span": 2}
+    assert drift.worst(b, a) == {"restore": 500, "span": 2}
+    with pytest.raises(DriftError):
+        drift.worst(a, {"restore": 1})
+    with pytest.raises(DriftError):
+        drift.worst()
+
+
+@pytest.mark.parametrize("trace, end", [
+    ([], 100),                                            # empty
+    ([rec(0, 10, 8), {"wclk": 50, "pu": 10}], 100),       # record without pd (truncated)
+    ([rec(0, 10, 8), rec(50, 10, "8")], 100),             # garbled field
+    ([rec(0, 10, 8), rec(50, 32, 8)], 100),               # code out of range
+    ([rec(0, 10, 8), rec(50, 11, 8), rec(40, 12, 8)], 100),   # word clocks backwards
+    ([rec(0, 10, 8), rec(150, 11, 8)], 100),              # run ends before the last record
+])
+def test_bad_traces_fail(trace, end):
+    with pytest.raises(DriftError):
+        drift.intervals(trace, end)
+    with pytest.raises(DriftError):
+        drift.supply_restore(trace, end, 10, zout_codes)
+
+
+def test_intervals_same_wclk_last_holds():
+    ivs = drift.intervals([rec(0, 10, 8), rec(5, 11, 8), rec(5, 12, 9)], 20)
+    assert ivs == [(0, 5, 10, 8), (5, 20, 12, 9)]
