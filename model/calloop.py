@@ -4,9 +4,12 @@
 
 comparator = {"factory": "package.module:callable", "args": {...}}. Inside the cocotb process the
 harness calls callable(**args) once; the object's decide(pu, pd, cal_pd, en, t_ns, t_change_ns)
-is called at each rising cmp_clk edge (t_ns the time of that edge, t_change_ns the time of the
-last change of pu, pd, cal_pd or en) and must return 0 or 1; the harness drives cmp_out with the
+is called at each rising cmp_clk edge and must return 0 or 1; the harness drives cmp_out with the
 answer 1 ns later. Any exception in the factory or in decide() fails the run.
+decide()'s pu and pd arguments are the REPLICA's codes, tx_logic's rpu and rpd outputs (the
+signature keeps its names): the comparator answers for tx_replica, which gets the search and
+probe codes. t_ns is the time of the cmp_clk edge, t_change_ns the time of the last change of
+rpu, rpd, cal_pd or en. tx_logic's pu and pd outputs are the DRIVER's codes (the held codes).
 
 scenario (unknown keys are refused):
   word_clocks        run length in word clocks after the reset is released (required)
@@ -17,7 +20,8 @@ scenario (unknown keys are refused):
   user_words         [[wclk, value], ...] later changes of user_word
   capture_words      M: the harness records M consecutive d values (default 0)
   capture_from       "cal_done" (default: from the first rising ld edge after cal_done rises) or
-                     a word clock number
+                     a word clock number; d is read at each rising ld edge, half an ld period
+                     after the falling ld edge that launched it
   cmp_out_initial    cmp_out before the first decision (default 0)
   samples            [wclk, ...]: the outputs are read in the middle of each of these word clocks
   parameters         {name: value} overrides of tx_logic's parameters (default none); each set of
@@ -25,18 +29,23 @@ scenario (unknown keys are refused):
 
 Word clock numbers (wclk) count word periods from the release of the reset:
 wclk = floor((t_ns - reset_release_ns) / word_period_ns). The result dict holds
-  final      {"pu", "pd", "post", "en", "cal_pd", "cal_done", "cal_timeout", "cal_unreachable",
-              "reg_refused"} at the end of the run
+  final      {"pu", "pd" (the driver's codes), "rpu", "rpd" (the replica's), "post", "en", "cal_pd",
+              "cal_done", "cal_timeout", "cal_unreachable", "reg_refused"} at the end of the run
   flags      {"cal_done", "cal_timeout", "cal_unreachable"}: wclk of the first rise, or None
-  trace      [{"wclk", "t_ns", "pu", "pd", "cal_pd", "en", "probe", "search"}, ...]: one record at
-             the release and one at each change; "probe" (cal_probe) is 1 while the side that cal_pd
-             selects carries a watchdog probe code, "search" (cal_search) while it carries a search
-             code; otherwise, and always for the other side, the pins carry the held codes
-  decisions  [{"wclk", "t_ns", "t_change_ns", "pu", "pd", "cal_pd", "en", "cmp_out"}, ...]
+  trace      [{"wclk", "t_ns", "pu", "pd", "rpu", "rpd", "cal_pd", "en", "probe", "search"}, ...]:
+             one record at the release and one at each change of any of them. "pu", "pd" are the
+             DRIVER's codes (the held codes: START_CODE after reset, a side's changes only where
+             its search settles); "rpu", "rpd" the REPLICA's codes. "probe" (cal_probe) is 1
+             while the replica side that cal_pd selects carries a watchdog probe code, "search"
+             (cal_search) while it carries a search code; otherwise, and always for the other
+             side, the replica carries the held code
+  decisions  [{"wclk", "t_ns", "t_change_ns", "pu", "pd", "rpu", "rpd", "cal_pd", "en", "cmp_out"},
+             ...]: "pu", "pd" here are decide()'s arguments, i.e. the REPLICA's codes ("rpu",
+             "rpd" repeat them under the trace's names)
   words      the captured d values (16-bit ints, d0 = bit 0 = first in time); words_start_wclk
-  samples    [{"wclk", "post", "pu", "pd", "en", "cal_pd", "cal_done", "cal_timeout",
+  samples    [{"wclk", "post", "pu", "pd", "rpu", "rpd", "en", "cal_pd", "cal_done", "cal_timeout",
               "cal_unreachable", "cal_probe", "cal_search", "reg_refused"}, ...] at the scenario's
-             samples
+             samples ("pu", "pd" the driver's codes, as in the trace)
   unknown_after_reset  {"count", "bits"}: output bits X or Z at the end of the reset (the falling ld
              edge where rst is released) and at the next falling ld edge (every input is driven
              from time 0)

@@ -5,6 +5,9 @@ the simulator's own clock driver, so that Python runs only at cmp_clk edges, at 
 register writes and while words are captured), answers each rising cmp_clk edge with the
 comparator object's decide() 1 ns later, and writes the result to CALLOOP_RESULT. Any exception
 (in the comparator factory, in decide(), a non-0/1 answer, an X on a sampled pin) fails the test.
+
+decide() gets the REPLICA's codes (rpu, rpd) in its pu and pd arguments: the comparator sees
+tx_replica. The trace keeps the driver's codes as "pu", "pd" and the replica's as "rpu", "rpd".
 """
 import importlib
 import json
@@ -17,7 +20,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import First, FallingEdge, ReadOnly, RisingEdge, Timer
 
 # Every output of tx_logic; the reset check counts their X and Z bits.
-OUTPUTS = ("d", "post", "pu", "pd", "en", "cal_pd", "cmp_clk", "cal_done", "cal_timeout",
+OUTPUTS = ("d", "post", "pu", "pd", "rpu", "rpd", "en", "cal_pd", "cmp_clk", "cal_done", "cal_timeout",
            "cal_unreachable", "cal_probe", "cal_search", "reg_refused")
 UNKNOWN = set("xXzZuUwW-")
 
@@ -92,7 +95,8 @@ async def calloop(dut):
     def snapshot(ps):
         # An unknown pin is recorded as None (the reset check counts it); decide() gets known pins only.
         rec = {"wclk": wclk_at(ps), "t_ns": ps / 1000.0}
-        for key, sig in (("pu", dut.pu), ("pd", dut.pd), ("cal_pd", dut.cal_pd), ("en", dut.en),
+        for key, sig in (("pu", dut.pu), ("pd", dut.pd), ("rpu", dut.rpu), ("rpd", dut.rpd),
+                         ("cal_pd", dut.cal_pd), ("en", dut.en),
                          ("probe", dut.cal_probe), ("search", dut.cal_search)):
             v = str(sig.value)
             rec[key] = None if set(v) & UNKNOWN else int(sig.value)
@@ -106,23 +110,26 @@ async def calloop(dut):
         count_unknown("release+1ld", unknown)
 
     async def watch_codes():
-        sigs = (dut.pu, dut.pd, dut.cal_pd, dut.en, dut.cal_probe, dut.cal_search)
+        sigs = (dut.pu, dut.pd, dut.rpu, dut.rpd, dut.cal_pd, dut.en, dut.cal_probe, dut.cal_search)
         while True:
             await First(*(s.value_change for s in sigs))
             await ReadOnly()
             ps = _now_ps()
             rec = snapshot(ps)
             last = trace[-1]
-            if any(rec[k] != last[k] for k in ("pu", "pd", "cal_pd", "en")):
+            # The comparator's handshake refers to what the replica sees.
+            if any(rec[k] != last[k] for k in ("rpu", "rpd", "cal_pd", "en")):
                 state["t_change_ps"] = ps
-            if any(rec[k] != last[k] for k in ("pu", "pd", "cal_pd", "en", "probe", "search")):
+            if any(rec[k] != last[k] for k in ("pu", "pd", "rpu", "rpd", "cal_pd", "en", "probe",
+                                                "search")):
                 trace.append(rec)
 
     async def answer():
         while True:
             await RisingEdge(dut.cmp_clk)
             ps = _now_ps()
-            pu, pd = _int(dut.pu, "pu"), _int(dut.pd, "pd")
+            # The replica's codes go to the comparator (decide()'s pu and pd arguments).
+            pu, pd = _int(dut.rpu, "rpu"), _int(dut.rpd, "rpd")
             cal_pd, en = _int(dut.cal_pd, "cal_pd"), _int(dut.en, "en")
             bit = comparator.decide(pu, pd, cal_pd, en, ps / 1000.0, state["t_change_ps"] / 1000.0)
             if isinstance(bit, bool) or bit not in (0, 1):
@@ -130,7 +137,8 @@ async def calloop(dut):
             bit = int(bit)
             decisions.append({"wclk": wclk_at(ps), "t_ns": ps / 1000.0,
                               "t_change_ns": state["t_change_ps"] / 1000.0,
-                              "pu": pu, "pd": pd, "cal_pd": cal_pd, "en": en, "cmp_out": bit})
+                              "pu": pu, "pd": pd, "rpu": pu, "rpd": pd,
+                              "cal_pd": cal_pd, "en": en, "cmp_out": bit})
             await Timer(1, unit="ns")
             dut.cmp_out.value = bit
 
@@ -170,7 +178,7 @@ async def calloop(dut):
 
     capture = {"start_wclk": None}
     samples = []
-    SAMPLED = ("post", "pu", "pd", "en", "cal_pd", "cal_done", "cal_timeout", "cal_unreachable",
+    SAMPLED = ("post", "pu", "pd", "rpu", "rpd", "en", "cal_pd", "cal_done", "cal_timeout", "cal_unreachable",
                "cal_probe", "cal_search", "reg_refused")
 
     async def take_samples():
@@ -225,7 +233,9 @@ async def calloop(dut):
                            f"(capture_from {sc.get('capture_from', 'cal_done')!r})")
 
     await ReadOnly()
-    final = {"pu": _int(dut.pu, "pu"), "pd": _int(dut.pd, "pd"), "post": _int(dut.post, "post"),
+    final = {"pu": _int(dut.pu, "pu"), "pd": _int(dut.pd, "pd"),
+             "rpu": _int(dut.rpu, "rpu"), "rpd": _int(dut.rpd, "rpd"),
+             "post": _int(dut.post, "post"),
              "en": _int(dut.en, "en"), "cal_pd": _int(dut.cal_pd, "cal_pd"),
              "cal_done": _int(dut.cal_done, "cal_done"),
              "cal_timeout": _int(dut.cal_timeout, "cal_timeout"),

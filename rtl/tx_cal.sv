@@ -2,6 +2,13 @@
 // tx_cal: the bring-up sequencer, the impedance calibration state machine and its drift
 // watchdog (word-clock domain).
 //
+// Two sets of codes. pu, pd are the DRIVER's codes (to the two tx_sst_half): the held codes.
+// rpu, rpd are the REPLICA's codes (to tx_replica): the search and probe codes, and the held codes
+// otherwise. The driver's codes are START_CODE after reset, and a side's driver code changes only
+// at the word-clock edge where that side's search settles (or ends by its time-out): a probe code
+// or a search code never reaches the driver, and a restart (a failed probe, cal_start, enable
+// rising) keeps the old driver code until the new search settles.
+//
 // Normalised decision. For the side under test, s = 1 means "this code is too strong":
 //   pull-up   (cal_pd = 0): s = cmp_out      (rext level above vdd/2: the pull-up is too strong)
 //   pull-down (cal_pd = 1): s = NOT cmp_out  (pull-down node below vdd/2: the pull-down is strong
@@ -9,33 +16,33 @@
 // s is monotonic in the code (a larger code is a stronger side). The settled code h of a side is
 // the last code on the weak side of the threshold: s(h) = 0 and s(h+1) = 1.
 //
-// Stepping (one code a decision): a fresh search decides at its code c and takes its direction
-// from the answer. Going up: s = 0 moves to c+1, s = 1 settles at c-1. Going down: s = 1 moves to
-// c-1, s = 0 settles at c. A search that asks to move beyond code 0 or 31 stays there ("pinned");
-// PIN_DECISIONS such decisions in a row raise cal_unreachable (sticky), and the search keeps
-// deciding until it settles or its phase times out (PHASE_TIMEOUT word clocks: cal_timeout,
-// sticky, and the code reached is held).
+// Stepping (one code a decision, on the replica's codes): a fresh search decides at its code c and
+// takes its direction from the answer. Going up: s = 0 moves to c+1, s = 1 settles at c-1. Going
+// down: s = 1 moves to c-1, s = 0 settles at c. A search that asks to move beyond code 0 or 31
+// stays there ("pinned"); PIN_DECISIONS such decisions in a row raise cal_unreachable (sticky),
+// and the search keeps deciding until it settles or its phase times out (PHASE_TIMEOUT word
+// clocks: cal_timeout, sticky, and the code reached is held).
 //
-// Bring-up: enable (or a restart) -> en = 1, codes at START_CODE, REPLICA_WAIT word clocks for the
-// replica to settle -> pull-up search against rext -> pull-down search against the calibrated
-// pull-up -> drive (cal_done = 1) with the watchdog.
+// Bring-up: enable (or a restart) -> en = 1, replica codes at START_CODE, REPLICA_WAIT word clocks
+// for the replica to settle -> pull-up search against rext -> pull-down search against the
+// calibrated pull-up (rpu = the held pull-up) -> drive (cal_done = 1) with the watchdog.
 //
-// Watchdog (hysteresis): every WATCH_PERIOD word clocks in drive it probes each held code h with
-// one decision at h-1 and one at h+1 (pull-up first, then pull-down; a probe beyond the code range
-// is skipped and counts as passed). A side is held while s(h-1) = 0 and s(h+1) = 1, i.e. while its
-// threshold stays within [h-1, h+1) in code units: a dead band of one step below the settled band
-// [h, h+1). A failed probe restarts that side's search afresh from its held code h (the search
-// decides again at h and then steps one code a decision), so that a single noisy probe decision
-// does not move the code by itself. A pull-up search is always
-// followed by a fresh pull-down search from its held code, because the pull-down is calibrated
-// against the pull-up. Every code on the pins while a side is held is within one step of the held
-// code. Status: cal_probe is 1 while a probe code is on the pins, cal_search while a search code
-// is (for the side that cal_pd selects; the other side's pins carry its held code).
+// Watchdog (hysteresis): every WATCH_PERIOD word clocks in drive it probes each held code h on the
+// replica with one decision at h-1 and one at h+1 (pull-up first, then pull-down; a probe beyond
+// the code range is skipped and counts as passed). A side is held while s(h-1) = 0 and
+// s(h+1) = 1, i.e. while its threshold stays within [h-1, h+1) in code units: a dead band of one
+// step below the settled band [h, h+1), on the strong side. A failed probe restarts that side's
+// search afresh from its held code h (the search decides again at h and then steps one code a
+// decision), so that a single noisy probe decision does not move the code by itself. A pull-up
+// search is always followed by a fresh pull-down search from its held code, because the
+// pull-down is calibrated against the pull-up. Status: cal_probe is 1 while a probe code is on
+// rpu or rpd, cal_search while a search code is (for the side that cal_pd selects; the other
+// side's replica code is its held code).
 //
-// Comparator handshake (each decision, word clocks after the edge E that applied the codes):
-//   E+2 cmp_clk rises; E+3 and E+4 the two-flop synchronizer takes cmp_out; E+5 the decision is
-//   used, cmp_clk falls and the next codes are applied (5 word clocks a decision). pu, pd,
-//   cal_pd and en are registers and change only on word-clock edges.
+// Comparator handshake (each decision, word clocks after the edge E that applied the replica
+// codes): E+2 cmp_clk rises; E+3 and E+4 the two-flop synchronizer takes cmp_out; E+5 the
+// decision is used, cmp_clk falls and the next codes are applied (5 word clocks a decision).
+// pu, pd, rpu, rpd, cal_pd and en are registers and change only on word-clock edges.
 module tx_cal #(
     parameter int unsigned START_CODE    = 16,
     parameter int unsigned REPLICA_WAIT  = 64,   // word clocks from en rising to the first decision
@@ -49,8 +56,10 @@ module tx_cal #(
     input  logic       start,      // restart pulse
     input  logic       watch_en,
     input  logic       cmp_out,    // asynchronous: through the synchronizer
-    output logic [4:0] pu,
+    output logic [4:0] pu,         // driver: the held codes
     output logic [4:0] pd,
+    output logic [4:0] rpu,        // replica: search and probe codes, else the held codes
+    output logic [4:0] rpd,
     output logic       cal_pd,
     output logic       en,
     output logic       cmp_clk,
@@ -81,8 +90,8 @@ module tx_cal #(
     mode_t      mode_q, mode_d;
     logic       side_q, side_d;       // side under test; drives cal_pd
     logic       boot_q, boot_d;       // the bring-up sequence is running
-    logic [4:0] pu_q, pu_d, pd_q, pd_d;      // codes on the pins
-    logic [4:0] puh_q, puh_d, pdh_q, pdh_d;  // held codes
+    logic [4:0] rpu_q, rpu_d, rpd_q, rpd_d;  // replica codes (rpu, rpd)
+    logic [4:0] puh_q, puh_d, pdh_q, pdh_d;  // held codes = the driver's codes (pu, pd)
     logic       en_q, en_d, cmpclk_q, cmpclk_d;
     logic [2:0] dcnt_q, dcnt_d;        // word clocks since the codes of this decision were applied
     logic [TW-1:0] tmr_q, tmr_d;
@@ -94,7 +103,7 @@ module tx_cal #(
     // Decision, step and probe helpers (combinational).
     logic       dec_ready;             // this word clock ends a decision
     logic       s;                     // normalised decision: 1 = too strong
-    logic [4:0] cur;                   // code of the side under test on the pins
+    logic [4:0] cur;                   // replica code of the side under test
     logic       up;                    // the step goes up
     logic       settle;                // the step settles
     logic       pinned;                // the step asks beyond the code range
@@ -107,7 +116,7 @@ module tx_cal #(
 
     assign dec_ready = (st_q == ST_STEP || st_q == ST_PROBE) && dcnt_q == DEC_LAST;
     assign s   = side_q ? ~sync2_q : sync2_q;
-    assign cur = side_q ? pd_q : pu_q;
+    assign cur = side_q ? rpd_q : rpu_q;
     assign pvalid = {pdh_q != CODE_MAX, pdh_q != 5'd0, puh_q != CODE_MAX, puh_q != 5'd0};
 
     always_comb begin
@@ -157,8 +166,8 @@ module tx_cal #(
         mode_d   = mode_q;
         side_d   = side_q;
         boot_d   = boot_q;
-        pu_d     = pu_q;
-        pd_d     = pd_q;
+        rpu_d    = rpu_q;
+        rpd_d    = rpd_q;
         puh_d    = puh_q;
         pdh_d    = pdh_q;
         en_d     = en_q;
@@ -180,16 +189,15 @@ module tx_cal #(
             en_d   = 1'b0;
             boot_d = 1'b0;
         end else if (start || st_q == ST_OFF) begin
-            // (Re)start the bring-up from the start codes.
+            // (Re)start the bring-up: the replica from the start codes. The driver keeps its
+            // codes (START_CODE after reset) until each side's new search settles.
             st_d   = ST_WAIT;
             en_d   = 1'b1;
             boot_d = 1'b1;
             side_d = SIDE_PU;
             mode_d = M_FRESH;
-            pu_d   = CODE_START;
-            pd_d   = CODE_START;
-            puh_d  = CODE_START;
-            pdh_d  = CODE_START;
+            rpu_d  = CODE_START;
+            rpd_d  = CODE_START;
             tmr_d  = '0;
             dcnt_d = 3'd0;
             pin_d  = 3'd0;
@@ -227,8 +235,8 @@ module tx_cal #(
                             finish_code = cur;
                         end else begin
                             if (up) mode_d = M_UP; else mode_d = M_DOWN;
-                            if (side_q == SIDE_PU) pu_d = next_code;
-                            else                   pd_d = next_code;
+                            if (side_q == SIDE_PU) rpu_d = next_code;
+                            else                   rpd_d = next_code;
                             dcnt_d = 3'd0;
                         end
                     end
@@ -240,8 +248,8 @@ module tx_cal #(
                         cmpclk_d = (dcnt_q >= 3'd1);
                     end else if (probe_pass) begin
                         if (pnext == 3'd4) begin
-                            pu_d  = puh_q;
-                            pd_d  = pdh_q;
+                            rpu_d  = puh_q;
+                            rpd_d  = pdh_q;
                             tmr_d = '0;
                             st_d  = ST_HOLD;
                         end else begin
@@ -251,14 +259,14 @@ module tx_cal #(
                     end else begin
                         // Restart this side's search afresh from its held code: the search
                         // decides again at h, so that one noisy probe decision does not move the
-                        // code by itself.
+                        // code by itself. The driver keeps h until the search settles.
                         st_d   = ST_STEP;
                         mode_d = M_FRESH;
                         tmr_d  = '0;
                         dcnt_d = 3'd0;
                         pin_d  = 3'd0;
-                        if (side_q == SIDE_PU) pu_d = puh_q;
-                        else                   pd_d = pdh_q;
+                        if (side_q == SIDE_PU) rpu_d = puh_q;
+                        else                   rpd_d = pdh_q;
                     end
                 end
 
@@ -274,37 +282,41 @@ module tx_cal #(
             endcase
         end
 
-        // Probe k: its side's pin takes h-1 or h+1, the other side's pin its held code.
+        // Probe k: its side's replica code takes h-1 or h+1, the other side's its held code.
+        // The driver's codes (the held codes) do not change.
         if (do_probe) begin
             st_d   = ST_PROBE;
             pidx_d = probe_k;
             side_d = probe_side;
             dcnt_d = 3'd0;
-            pu_d   = puh_q;
-            pd_d   = pdh_q;
+            rpu_d  = puh_q;
+            rpd_d  = pdh_q;
             case (probe_k)
-                2'd0:    pu_d = puh_q - 5'd1;
-                2'd1:    pu_d = puh_q + 5'd1;
-                2'd2:    pd_d = pdh_q - 5'd1;
-                default: pd_d = pdh_q + 5'd1;
+                2'd0:    rpu_d = puh_q - 5'd1;
+                2'd1:    rpu_d = puh_q + 5'd1;
+                2'd2:    rpd_d = pdh_q - 5'd1;
+                default: rpd_d = pdh_q + 5'd1;
             endcase
         end
 
-        // A side has settled (or timed out): hold its code and go on.
+        // A side has settled (or timed out): hold its code, apply it to the driver (at this
+        // word-clock edge) and go on.
         if (do_finish) begin
             dcnt_d = 3'd0;
             tmr_d  = '0;
             pin_d  = 3'd0;
             if (side_q == SIDE_PU) begin
                 puh_d  = finish_code;
-                pu_d   = finish_code;
-                side_d = SIDE_PD;       // the pull-down is searched again against this pull-up
-                pd_d   = pdh_q;
+                rpu_d  = finish_code;
+                // The pull-down is searched again against this pull-up, from its replica code:
+                // START_CODE in a bring-up, the held code after a watchdog restart (rpd_q is
+                // pdh_q whenever the pull-down is held).
+                side_d = SIDE_PD;
                 mode_d = M_FRESH;
                 st_d   = ST_STEP;
             end else begin
-                pdh_d = finish_code;
-                pd_d  = finish_code;
+                pdh_d  = finish_code;
+                rpd_d  = finish_code;
                 st_d  = ST_HOLD;
                 if (boot_q) begin
                     done_d = 1'b1;
@@ -320,8 +332,8 @@ module tx_cal #(
             mode_q    <= M_FRESH;
             side_q    <= SIDE_PU;
             boot_q    <= 1'b0;
-            pu_q      <= CODE_START;
-            pd_q      <= CODE_START;
+            rpu_q     <= CODE_START;
+            rpd_q     <= CODE_START;
             puh_q     <= CODE_START;
             pdh_q     <= CODE_START;
             en_q      <= 1'b0;
@@ -340,8 +352,8 @@ module tx_cal #(
             mode_q    <= mode_d;
             side_q    <= side_d;
             boot_q    <= boot_d;
-            pu_q      <= pu_d;
-            pd_q      <= pd_d;
+            rpu_q     <= rpu_d;
+            rpd_q     <= rpd_d;
             puh_q     <= puh_d;
             pdh_q     <= pdh_d;
             en_q      <= en_d;
@@ -358,8 +370,10 @@ module tx_cal #(
         end
     end
 
-    assign pu              = pu_q;
-    assign pd              = pd_q;
+    assign pu              = puh_q;
+    assign pd              = pdh_q;
+    assign rpu             = rpu_q;
+    assign rpd             = rpd_q;
     assign cal_pd          = side_q;
     assign en              = en_q;
     assign cmp_clk         = cmpclk_q;

@@ -1,6 +1,7 @@
 """TEST STAND-IN comparator for the logic's own tests (not a model of the replica).
 
-decide() answers from the code alone against a threshold in code units: a side's level crosses
+decide() answers from the code alone (the replica's codes, tx_logic's rpu and rpd, which the
+harness passes as pu and pd) against a threshold in code units: a side's level crosses
 vdd/2 between codes, at the real-valued code `t_pu` (pull-up) or `t_pd` (pull-down, which moves
 with the pull-up code by `pd_per_pu`). Normalised decision s(c) = 1 ("too strong") when c > t;
 cmp_out = s for the pull-up and NOT s for the pull-down, as the replica answers. Optional:

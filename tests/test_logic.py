@@ -1,6 +1,7 @@
 """Quick tests of the logic's closed-loop harness (model/calloop.py) on tx_logic with the test
 stand-in comparator (tests/logic_standin.py): known settled codes, the PRBS words against
-txlane/prbs.py, the reset check and the harness's refusals."""
+txlane/prbs.py, the reset check and the harness's refusals, the driver's codes (pu, pd) apart
+from the replica's (rpu, rpd)."""
 import pytest
 
 from model import calloop
@@ -75,5 +76,54 @@ def test_watchdog_follows_a_threshold_step_within_two_periods(tmp_path):
     assert r["final"]["pu"] == 12 and r["final"]["pd"] == 9
     wp = r["word_period_ns"]
     step_wclk = (t_step - r["reset_release_ns"]) / wp
-    last_change = max(t["wclk"] for t in r["trace"] if not t["probe"] and not t["search"])
-    assert 0 < last_change - step_wclk <= 1024
+    changes = [b["wclk"] for a, b in zip(r["trace"], r["trace"][1:])
+               if (a["pu"], a["pd"]) != (b["pu"], b["pd"])]
+    assert 0 < changes[-1] - step_wclk <= 1024
+    assert r["trace"][-1]["pu"] == 12 and r["trace"][-1]["pd"] == 9
+
+
+def test_probe_and_search_codes_reach_the_replica_only(tmp_path):
+    # Thresholds (9.5, 21.2): the searches and the watchdog's probes at h-1 and h+1 run on rpu and
+    # rpd (the comparator's codes); the driver's pu, pd go from the start code to the settled
+    # code once, at the word-clock edge where each search settles, and never move after.
+    r = run(tmp_path, {"t_pu": 9.5, "t_pd": 21.2}, word_clocks=3000)
+    assert (r["final"]["pu"], r["final"]["pd"]) == (9, 21)
+    assert (r["final"]["rpu"], r["final"]["rpd"]) == (9, 21)
+    done = r["flags"]["cal_done"]
+    after = [d for d in r["decisions"] if d["wclk"] > done]
+    # The decisions (decide()'s pu, pd = rpu, rpd) hold the probe codes.
+    assert {d["pu"] for d in after if d["cal_pd"] == 0} == {8, 10}
+    assert {d["pd"] for d in after if d["cal_pd"] == 1} == {20, 22}
+    assert all(d["rpu"] == d["pu"] and d["rpd"] == d["pd"] for d in r["decisions"])
+    # The driver's codes: 16 until each side settles, then the settled code.
+    assert [(t["pu"], t["pd"]) for t in r["trace"]][0] == (16, 16)
+    assert {t["pu"] for t in r["trace"]} == {16, 9} and {t["pd"] for t in r["trace"]} == {16, 21}
+    assert {t["rpu"] for t in r["trace"]} >= {8, 10, 16} and {t["rpd"] for t in r["trace"]} >= {20, 22}
+    # The pull-up's driver code takes 9 where the pull-up search ends (the pull-down's search
+    # starts there with rpu at 9), the pull-down's where its search ends.
+    k = next(i for i, t in enumerate(r["trace"]) if t["pu"] == 9)
+    assert r["trace"][k - 1]["search"] == 1 and r["trace"][k - 1]["cal_pd"] == 0
+    assert r["trace"][k]["cal_pd"] == 1 and r["trace"][k]["rpu"] == 9
+    j = next(i for i, t in enumerate(r["trace"]) if t["pd"] == 21)
+    assert r["trace"][j - 1]["search"] == 1 and r["trace"][j - 1]["cal_pd"] == 1
+    assert r["trace"][j]["search"] == 0 and r["trace"][j]["wclk"] == done
+
+
+def test_restart_keeps_the_driver_codes_until_the_search_settles(tmp_path):
+    # A cal_start write at word clock 1500, new thresholds from 16.3 us (within the replica's
+    # settling wait after the restart): the replica goes back to the start code and searches; the
+    # driver keeps (9, 21) until each side settles at (12, 18).
+    r = run(tmp_path, {"t_pu": 9.5, "t_pd": 21.2, "steps": [[16300.0, 12.5, 18.4]]},
+            word_clocks=2500, registers=[[0, 0x07, 1500]], samples=[1505, 2400])
+    assert [(x["cal_done"], x["pu"], x["pd"], x["rpu"]) for x in r["samples"]] == \
+        [(0, 9, 21, 16), (1, 12, 18, 12)]
+    tr = [t for t in r["trace"] if t["wclk"] >= 1500]
+    assert tr[0]["pu"] == 9 and tr[0]["pd"] == 21
+    back = next(t for t in tr if t["rpu"] == 16)
+    assert (back["pu"], back["pd"]) == (9, 21)
+    pu_vals = [t["pu"] for t in tr]
+    pd_vals = [t["pd"] for t in tr]
+    assert list(dict.fromkeys(pu_vals)) == [9, 12] and list(dict.fromkeys(pd_vals)) == [21, 18]
+    # The pull-up moves before the pull-down, each once.
+    assert pu_vals.index(12) < pd_vals.index(18)
+    assert (r["final"]["pu"], r["final"]["pd"]) == (12, 18)

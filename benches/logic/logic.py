@@ -3,18 +3,29 @@
 by cocotb through model/calloop.py, around the model's nominal comparator
 (model/replica.py: nominal_comparator, the typical-corner replica with the stated comparator noise).
 
+tx_logic has two sets of codes: pu, pd for the driver (the held codes) and rpu, rpd for the replica
+(the search and probe codes, the held codes otherwise). The comparator answers for the replica
+(decide() gets rpu, rpd); the drift, span and no-dither checks judge the driver's codes, the
+pins the driver sees. Every run is also checked for the driver's codes: they move only where a
+search settles (to the settled code), no watchdog probe changes them, and they equal the held
+codes read from the replica's codes and the status.
+
 Cases (each self-checking, each with a fixed seed):
   powerup_low, powerup_mid, powerup_high   bring-up at references that put the pull-up's settled
                       code near 0, 16 and 31: cal_done, no flag, the model's settled codes, the
                       handshake spacing, one step a decision, the pull-up searched before the pull-down
-  supply_step_up, supply_step_down   a 5 % supply step after bring-up: word clocks until both held
-                      codes are within one step of the settled codes at the new supply and the
-                      impedance is within 50 ohm +-10 % (and stay so), at most 2000; then each
-                      code's span at most one step; the pull-down searched after each pull-up move
+  supply_step_up, supply_step_down   a 5 % supply step after bring-up: word clocks until both
+                      driver codes are within one step of their final values and the impedance
+                      is within 50 ohm +-10 % (and stay so), at most 2000, the final codes in step
+                      (below); then each driver code's span at most one step; the pull-down
+                      searched after each pull-up move
   temp_ramp           0 to 100 C in 1 ms, 10,000 word clocks at 100 C, 100 to 0 C in 1 ms, 10,000
-                      word clocks at 0 C: the longest run of word clocks with a held code more than
-                      one step from the settled code at the present temperature or the impedance
-                      outside 50 ohm +-10 %, at most 2000; each code's span in the two holds at most 1
+                      word clocks at 0 C: the longest run of word clocks with a driver code more
+                      than one step from the code that calibration settles at for the present
+                      temperature (the pull-up: the fresh search's settled code; the pull-down: the
+                      pull-down search's settled code against the pull-up code held at that
+                      moment) or the impedance outside 50 ohm +-10 %, at most 2000; each driver
+                      code's span in the two holds at most 1
   unreachable         references above and below the code range (rext 250 and 800 ohm): the pull-up
                       pinned at 31 and 0, cal_unreachable raised after PIN_DECISIONS decisions at the rail
   timeout             a dead comparator (cmp_out stuck at 0, then at 1): cal_timeout raised when the
@@ -25,12 +36,15 @@ Cases (each self-checking, each with a fixed seed):
   presets             post after reset (long preset), short, long, direct, off, refused writes of
                       settings above 15 (register unchanged, reg_refused), the clear bit
   no_dither           comparator noise of 0.3 step with a threshold exactly on a code boundary, for
-                      the pull-up and then for the pull-down: the held code never alternates
+                      the pull-up and then for the pull-down: the driver's code never alternates
+                      (at most one move)
   reset               output bits X or Z at the end of the reset and one ld period later (every
-                      input driven from time 0), and the harness's output list against tx_logic's ports
+                      input driven from time 0, every output counted, rpu and rpd among them), and
+                      the harness's output list against tx_logic's ports
 
 Prints one line a case, then `cases = N`, `failures = N`, `unreachable_flagged = 0|1`,
-`unknown_outputs_after_reset = N`. Exits non-zero when a run cannot be made (a missing tool, a
+`unknown_outputs_after_reset = N`, and on one line the watchdog probes seen and how many moved a
+driver code. Exits non-zero when a run cannot be made (a missing tool, a
 compile error, a crash); a case whose check fails counts in failures.
 Work folder: $SIGNOFF_DIR, or --workdir.
 """
@@ -114,26 +128,86 @@ def stuck_comparator(value, **args):
 
 
 # ---------------------------------------------------------------------- helpers
-def held_segments(result, from_wclk=0):
-    """[(wclk, pu, pd)]: the held codes from from_wclk on, one entry at each change. A side's pins
-    carry a probe or a search code while cal_probe or cal_search is 1 and cal_pd selects that
-    side; its held code is then the one it had before."""
+def segments(points, from_wclk=0):
+    """[(wclk, pu, pd)] points in time order -> segments from from_wclk on, one entry at each
+    change (points before from_wclk give the codes at from_wclk)."""
     segs = []
-    held = None
-    for rec in result["trace"]:
-        busy = rec["probe"] or rec["search"]
-        pu = held[0] if (busy and rec["cal_pd"] == 0 and held) else rec["pu"]
-        pd = held[1] if (busy and rec["cal_pd"] == 1 and held) else rec["pd"]
-        held = (pu, pd)
-        w = max(rec["wclk"], from_wclk)
+    for w, pu, pd in points:
+        w = max(w, from_wclk)
         if segs and segs[-1][0] == w:
             segs[-1] = (w, pu, pd)
-        elif not segs or segs[-1][1:] != held:
-            if rec["wclk"] <= from_wclk and segs:
-                segs[-1] = (from_wclk, pu, pd)
-            else:
-                segs.append((w, pu, pd))
+            if len(segs) > 1 and segs[-2][1:] == segs[-1][1:]:
+                segs.pop()
+        elif not segs or segs[-1][1:] != (pu, pd):
+            segs.append((w, pu, pd))
     return segs
+
+
+def driver_segments(result, from_wclk=0):
+    """[(wclk, pu, pd)]: the DRIVER's codes (tx_logic's pu, pd pins: the trace's "pu", "pd") from
+    from_wclk on, one entry at each change."""
+    return segments([(rec["wclk"], rec["pu"], rec["pd"]) for rec in result["trace"]], from_wclk)
+
+
+def replica_held_segments(result, from_wclk=0):
+    """[(wclk, pu, pd)]: the held codes read from the REPLICA's codes (the trace's "rpu", "rpd") and
+    the status alone: a side's replica code is a probe or search code while cal_probe or
+    cal_search is 1 and cal_pd selects that side, and its held code is then the one it had
+    before. With no restart (cal_start, enable) in the run this equals driver_segments: the
+    driver gets the held codes and nothing else."""
+    points, held = [], None
+    for rec in result["trace"]:
+        busy = rec["probe"] or rec["search"]
+        pu = held[0] if (busy and rec["cal_pd"] == 0 and held) else rec["rpu"]
+        pd = held[1] if (busy and rec["cal_pd"] == 1 and held) else rec["rpd"]
+        held = (pu, pd)
+        points.append((rec["wclk"], pu, pd))
+    return segments(points, from_wclk)
+
+
+def driver_code_faults(trace):
+    """[(wclk, text)]: places where the driver's codes moved other than where a search settled.
+    A side's driver code may change only at the record where that side's search ends: the
+    previous record shows that side's search running (search = 1, cal_pd selecting it) and the
+    new record shows it over (the pull-up: the pull-down's search or no search; the pull-down: no
+    search). The driver must then take the code the replica settled at (the new record's replica
+    code of that side). A search step that reaches the driver is thus a fault too."""
+    faults = []
+    for a, b in zip(trace, trace[1:]):
+        for side, key, rkey in ((0, "pu", "rpu"), (1, "pd", "rpd")):
+            if b[key] == a[key]:
+                continue
+            ended = a["search"] and a["cal_pd"] == side and (not b["search"] or b["cal_pd"] != side)
+            if not ended:
+                faults.append((b["wclk"], f"{key} moved {a[key]} -> {b[key]} with no {key} search "
+                                          f"ending (before: probe {a['probe']}, search "
+                                          f"{a['search']}, cal_pd {a['cal_pd']}; after: probe "
+                                          f"{b['probe']}, search {b['search']}, cal_pd {b['cal_pd']})"))
+            elif b[rkey] != b[key]:
+                faults.append((b["wclk"], f"{key} took {b[key]}, the replica settled at {b[rkey]}"))
+    return faults
+
+
+def probe_driver_changes(trace):
+    """(probes, changes): the number of watchdog probe stretches in the trace (maximal runs of
+    records with probe = 1), and how many of them show a driver code other than the one before the
+    stretch, in the stretch or in the record that ends it."""
+    probes = changes = 0
+    k = 0
+    while k < len(trace):
+        if not trace[k]["probe"]:
+            k += 1
+            continue
+        j = k
+        while j < len(trace) and trace[j]["probe"]:
+            j += 1
+        probes += 1
+        if k > 0:
+            before = (trace[k - 1]["pu"], trace[k - 1]["pd"])
+            if any((rec["pu"], rec["pd"]) != before for rec in trace[k:j + 1]):
+                changes += 1
+        k = j
+    return probes, changes
 
 
 def pd_given(pu, vdd, temp, rext=None):
@@ -207,6 +281,12 @@ def span(segs, lo, hi):
             max(v[1] for v in vals) - min(v[1] for v in vals))
 
 
+def replica_span(result, lo, hi):
+    """(pu, pd) max - min of the REPLICA's codes (probe and search codes included) over [lo, hi)."""
+    segs = segments([(rec["wclk"], rec["rpu"], rec["rpd"]) for rec in result["trace"]], 0)
+    return span(segs, lo, hi)
+
+
 def zout_ok(pu, pd, vdd, temp):
     z = MODEL.zout(pu, pd, vdd, temp)
     return Z_LO <= z[0] <= Z_HI and Z_LO <= z[1] <= Z_HI, z
@@ -237,12 +317,33 @@ class Bench:
         self.reset_unknowns = None
         self.timing = None
         self.speed = None
+        self.probes = 0              # watchdog probe stretches seen in all runs
+        self.probe_moves = 0         # of them, those that changed a driver code
 
     def run(self, comp, **scenario):
         r = calloop.run(self.workdir, comp, scenario)
         check(r["unknown_after_reset"]["count"] == 0,
               f"unknown outputs after reset: {r['unknown_after_reset']['bits']}")
+        self.check_driver(r, scenario)
         return r
+
+    def check_driver(self, r, scenario):
+        """Every run: the driver's codes move only where a search settles, to the settled code; no
+        probe changes them; with no restart in the run they are the held codes read from the
+        replica's codes and the status."""
+        probes, moves = probe_driver_changes(r["trace"])
+        self.probes += probes
+        self.probe_moves += moves
+        check(moves == 0, f"{moves} of {probes} watchdog probes changed the driver's codes")
+        faults = driver_code_faults(r["trace"])
+        check(not faults, f"driver codes moved outside a settling search: {faults[:3]}")
+        restart = any(w[0] == 0 and (w[1] & 2 or not w[1] & 1) for w in scenario.get("registers", []))
+        if not restart:
+            drv, held = driver_segments(r), replica_held_segments(r)
+            if drv != held:
+                first = next((a, b) for a, b in zip(drv + [None], held + [None]) if a != b)
+                raise CaseFailure("driver codes differ from the held codes read from the replica's "
+                                  f"trace: first (driver, held) {first}")
 
     def t_ns(self, wclk):
         """Simulation time of the start of word clock wclk (the harness's convention)."""
@@ -277,7 +378,18 @@ class Bench:
                 check(abs(a[key] - b[key]) <= 1, f"the search moved {key} from {a[key]} to {b[key]}")
         check(r["trace"][0]["en"] == 0 and r["decisions"][0]["wclk"] >= REPLICA_WAIT,
               "the first decision came before the replica's settling wait")
-        return f"rext {rext:.0f} ohm: codes {got} as the model, cal_done at word clock {done}"
+        # The driver holds START_CODE until each side's search settles, then the settled code:
+        # the search codes reach the replica only.
+        drv = driver_segments(r)
+        check(drv[0][1:] == (START_CODE, START_CODE), f"driver codes {drv[0][1:]} at the release")
+        for i, side in ((1, "pu"), (2, "pd")):
+            vals = sorted({x[i] for x in drv})
+            check(set(vals) <= {START_CODE, want[i - 1]},
+                  f"driver {side} took {vals}; only {START_CODE} and the settled {want[i - 1]} allowed")
+        searched = {d["pu"] for d in boot if d["cal_pd"] == 0}
+        return (f"rext {rext:.0f} ohm: codes {got} as the model, cal_done at word clock {done}; "
+                f"replica pull-up searched over {min(searched)}..{max(searched)}, driver pull-up "
+                f"{' -> '.join(str(v) for v in dict.fromkeys(x[1] for x in drv))}")
 
     # -- supply step
     def supply_step(self, new_vdd, run_after=8000):
@@ -288,16 +400,16 @@ class Bench:
         check(r["flags"]["cal_done"] < STEP_WCLK, "bring-up not done before the step")
         before = MODEL.settled_codes(VDD, TEMP, REXT)
         want = MODEL.settled_codes(new_vdd, TEMP, REXT)
-        segs = held_segments(r, STEP_WCLK)
+        segs = driver_segments(r, STEP_WCLK)
         check(code_at(segs, STEP_WCLK) == before, f"codes {code_at(segs, STEP_WCLK)} before the "
                                                   f"step, the model settles at {before}")
-        # Restored (the specification's notes): the impedance within 50 ohm +-10 % and each held
+        # Restored (the specification's notes): the impedance within 50 ohm +-10 % and each driver
         # code within one step of its final value, and both stay so.
         final = segs[-1][1:]
         ok = [zout_ok(pu, pd, new_vdd, TEMP)[0] and abs(pu - final[0]) <= 1 and abs(pd - final[1]) <= 1
               for _, pu, pd in segs]
         k = restored_index(ok)
-        check(k is not None, f"never restored: held codes {segs[-1][1:]}, settled {want}")
+        check(k is not None, f"never restored: driver codes {segs[-1][1:]}, settled {want}")
         fin_ok, z_fin, pdt = in_step(*final, new_vdd, TEMP, want[0])
         check(fin_ok, f"final codes {final} not in step: settled pull-up {want[0]}, pull-down "
                       f"{pdt} against the held pull-up, zout {z_fin}")
@@ -313,9 +425,12 @@ class Bench:
                   f"no pull-down decision after the pull-up moved at word clock {s[0]}")
         z = zout_ok(*segs[-1][1:], new_vdd, TEMP)[1]
         off = max(abs(s_[2] - want[1]) for s_ in segs[k:])
-        return (f"vdd {VDD} -> {new_vdd} V: codes {before} -> {segs[-1][1:]} (settled {want}), "
-                f"restored after {restore} word clocks, span {sp}, zout {z[0]:.1f}/{z[1]:.1f} ohm, "
-                f"pull-down up to {off} steps from the model's settled pair")
+        probes, _ = probe_driver_changes(r["trace"])
+        rsp = replica_span(r, segs[k][0], STEP_WCLK + run_after)
+        return (f"vdd {VDD} -> {new_vdd} V: driver codes {before} -> {segs[-1][1:]} (settled "
+                f"{want}), restored after {restore} word clocks, driver span {sp} (replica's {rsp}), "
+                f"zout {z[0]:.1f}/{z[1]:.1f} ohm, pull-down up to {off} steps from the model's "
+                f"settled pair, {probes} probes with the driver unchanged")
 
     # -- temperature ramp
     def temp_ramp(self):
@@ -334,8 +449,8 @@ class Bench:
         def temp_at(x):
             return float(np.interp(x, w, temps))
 
-        segs = held_segments(r, 0)
-        # Event points: held-code changes, settled-code changes, and a grid for the impedance.
+        segs = driver_segments(r, 0)
+        # Event points: driver-code changes, settled-code changes, and a grid for the impedance.
         pts = {s[0] for s in segs} | set(range(w[1], w[-1], 250)) | {w[-1]}
         for tc, _ in crossings:
             for a, b, ta, tb in ((w[1], w[2], 0.0, 100.0), (w[3], w[4], 100.0, 0.0)):
@@ -365,14 +480,17 @@ class Bench:
         sp_cold = span(segs, w[4] + RESTORE_MAX, w[5])
         check(max(sp_hot) <= 1 and max(sp_cold) <= 1, f"code span at 100 C {sp_hot}, at 0 C {sp_cold}")
         changes = len(segs) - 1
+        rsp_hot = replica_span(r, w[2] + RESTORE_MAX, w[3])
+        probes, _ = probe_driver_changes(r["trace"])
         return (f"harness {w[-1]} word clocks in {r['sim_wall_s']:.1f} s ({w[-1] / r['sim_wall_s']:.0f} "
                 f"word clocks/s, {len(r['decisions'])} decisions); "
                 f"0 -> 100 -> 0 C, 1 ms each way: codes {code_at(segs, w[1])} -> {code_at(segs, w[3])}"
-                f" -> {segs[-1][1:]}, {changes} held-code changes, longest run out of step or "
-                f"impedance {longest} word clocks, span at 100 C {sp_hot}, at 0 C {sp_cold}, "
+                f" -> {segs[-1][1:]}, {changes} driver-code changes, {probes} probes, longest run "
+                f"out of step or impedance {longest} word clocks, driver span at 100 C {sp_hot} "
+                f"(replica's {rsp_hot}), at 0 C {sp_cold}, "
                 f"pull-down up to {off_pair} steps from the model's settled pair (longest run "
                 f"beyond one step of that pair or out of impedance {ideal_longest} word clocks); "
-                f"worst run from word clock {bad_worst and bad_worst[0]}: held {bad_worst and bad_worst[1]}, "
+                f"worst run from word clock {bad_worst and bad_worst[0]}: driver {bad_worst and bad_worst[1]}, "
                 f"settled {bad_worst and bad_worst[2]}, pull-down target {bad_worst and bad_worst[3]}, "
                 f"zout {bad_worst and tuple(round(x, 1) for x in bad_worst[4])}")
 
@@ -501,15 +619,17 @@ class Bench:
             noise = 0.3 * 0.5 * min(step_u, step_d)
             r = self.run(comparator(rext=rx, temp=temp, noise=noise, seed=SEED + 1 + n), word_clocks=20000)
             flags_ok(r)
-            segs = held_segments(r, r["flags"]["cal_done"])
+            segs = driver_segments(r, r["flags"]["cal_done"])
             for i, side in ((1, "pu"), (2, "pd")):
                 seq = [s[i] for s in segs]
                 seq = [v for k, v in enumerate(seq) if k == 0 or v != seq[k - 1]]
                 alt = any(seq[k] == seq[k + 2] for k in range(len(seq) - 2))
-                check(not alt and len(seq) <= 2, f"{label}: held {side} codes {seq}")
+                check(not alt and len(seq) <= 2, f"{label}: driver {side} codes {seq}")
+            rsp = replica_span(r, segs[-1][0], 20000)
             notes.append(f"{label} threshold on a code boundary (rext {rx:.2f} ohm, {temp:.3f} C, "
-                         f"noise {noise * 1e3:.2f} mV rms, 0.3 step): {len(r['decisions'])} decisions, held codes "
-                         f"{[s[1:] for s in segs][:4]}")
+                         f"noise {noise * 1e3:.2f} mV rms, 0.3 step): {len(r['decisions'])} decisions, "
+                         f"driver codes {[s[1:] for s in segs][:4]}, after the last move driver span "
+                         f"{span(segs, segs[-1][0], 20000)}, replica's {rsp}")
         return "; ".join(notes)
 
     # -- reset
@@ -519,6 +639,7 @@ class Bench:
         ports = rtl_outputs()
         listed = harness_outputs()
         check(set(ports) == set(listed), f"harness outputs {sorted(listed)} != tx_logic outputs {sorted(ports)}")
+        check({"pu", "pd", "rpu", "rpd"} <= set(ports), f"tx_logic lacks driver or replica codes: {ports}")
         check(self.reset_unknowns == 0, f"unknown output bits after reset: {r['unknown_after_reset']['bits']}")
         return f"{len(ports)} outputs, {sum(rtl_widths().values())} bits, none X or Z after the reset"
 
@@ -624,6 +745,8 @@ def main(argv=None):
     if bench.reset_unknowns is None and (not args.only or "reset" in args.only):
         print("logic: the reset case did not report", file=sys.stderr)
         return 1
+    print(f"logic: {bench.probes} watchdog probes in all runs, {bench.probe_moves} of them moved a "
+          "driver code", flush=True)
     print(f"logic: {len(cases)} cases in {time.monotonic() - t0:.1f} s", flush=True)
     print(f"cases = {len(cases)}")
     print(f"failures = {failures}")
