@@ -1,9 +1,9 @@
 # The logic: tx_logic
 
 Synthesisable SystemVerilog in rtl/, one module a file, top `tx_logic` (rtl/tx_logic.sv). It makes
-the 16-bit words of the lane, the de-emphasis thermometer and the impedance calibration codes,
-and runs the bring-up sequence. This page gives the design, the timing it relies on, and what was
-simulated.
+the 16-bit words of the lane, the de-emphasis thermometer and the impedance calibration codes
+(one pair for the driver, one for the replica), and runs the bring-up sequence. This page gives
+the design, the timing it relies on, and what was simulated.
 
 ## Block diagram
 
@@ -23,12 +23,15 @@ simulated.
  |   post[31:0]      |   | select -> word[31:0]     |   | drift watchdog with a dead band    |
  +---------+---------+   +------------+-------------+   | cmp_out -> 2-flop synchronizer     |
            |  enable, cal_start,      |                 +--+--------------------------------+
-           |  watch_en, reseed        v                    | pu, pd, cal_pd, en, cmp_clk,
-           +--------------------> tx_ser2 (ld domain)      | cal_done, cal_timeout,
-                                  h_q: next half on rising  | cal_unreachable, cal_probe,
-                                  ld, d_q on FALLING ld     | cal_search
-                                  -> d[15:0] (low half      v
-                                  first)                 to tx_replica / tx_sst_half
+           |  watch_en, reseed        v                    | pu, pd   (driver: held codes)
+           +--------------------> tx_ser2 (ld domain)      | rpu, rpd (replica: search and
+                                  h_q takes the next half   |   probe codes, else held codes)
+                                  at each rising ld edge;   | cal_pd, en, cmp_clk, cal_done,
+                                  d_q launches d[15:0] on   | cal_timeout, cal_unreachable,
+                                  the FALLING ld edge (low  | cal_probe, cal_search
+                                  half first)               v
+                                      pu, pd to the two tx_sst_half; rpu, rpd, cal_pd, en,
+                                      cmp_clk to tx_replica
 ```
 
 ## Clocks and reset
@@ -96,9 +99,9 @@ transition x load; the index points named are the table's own, no interpolation)
 (With sky130_fd_sc_hd__dfrtn_1, the kit's falling-edge flop, CLK_N->Q at the slow corner is
 0.6943 ns cell_fall at 0.0794 ns and 4.54 fF to 0.9551 ns cell_rise at 0.2236 ns and 13.7 fF, and
 no inverter: the margins move by less than 0.05 ns.) The capture edge sits near the middle of a
-5.3 ns window at both corners. A launch on the RISING ld edge would change d at 0.84 to 1.55 ns
-after that edge at the slow corner (tree plus CLK->Q, same tables), across t_cap = 1.12 ns: that
-is why d is launched on the falling edge. These are hand estimates from the Liberty tables, with
+5.3 ns window at both corners. The logic launches d on the falling ld edge only. The reason: a
+flop clocked by the same edge that starts tx_mux16to4's load would change d 0.84 to 1.55 ns after
+that edge at the slow corner (tree plus CLK->Q, same tables), across t_cap = 1.12 ns. These are hand estimates from the Liberty tables, with
 the input register's setup and hold times not subtracted (they come from the capture bench of
 tx_mux16to4); the flow will time the path.
 
@@ -123,6 +126,36 @@ when one is above 15.
 
 ## Calibration
 
+### Driver codes and replica codes
+
+tx_logic has two sets of impedance codes:
+
+| pins | goes to | carries |
+|---|---|---|
+| pu[4:0], pd[4:0] | the two tx_sst_half (the driver) | the held codes only |
+| rpu[4:0], rpd[4:0] | tx_replica | the search codes and the watchdog's probe codes; the held codes otherwise |
+
+The reason: the watchdog probes each held code with decisions at one step on either side of it,
+and a restart search steps through codes. On shared pins every probe and every search code sat on
+the driver for 5 word clocks (about 4 % of the time in drive), so the driver's code span over a
+run was 2 even while the held code never moved. A probe must not move the driver. With separate
+replica codes the driver sees only settled codes:
+
+- After reset pu and pd are START_CODE (16) until the bring-up settles each side.
+- A side's driver code changes only at the word-clock edge where that side's search settles (or
+  ends by its time-out), to the code it settled at. A watchdog restart search, a cal_start write
+  and an enable rising all keep the old driver code until the new search settles.
+- The pull-up's driver code changes where the pull-up search settles, the edge where the
+  pull-down search against it starts; the pull-down's driver code changes one search later.
+- The pull-down search runs against the held pull-up on rpu (the pull-down is calibrated against
+  the calibrated pull-up); in a bring-up it starts from rpd = START_CODE, after a watchdog
+  restart from its held code.
+
+cal_pd, en and cmp_clk and the comparator's handshake are as before, referred to changes of rpu,
+rpd, cal_pd and en: a change of pu or pd does not reach the comparator. The lane top needs the
+replica's code ports (rpu0..rpu4, rpd0..rpd4) wired to tx_replica and pu0..pu4, pd0..pd4 to the
+two tx_sst_half only.
+
 ### Decision and handshake
 
 For the side under test, the normalised decision s = 1 means "this code is too strong":
@@ -131,22 +164,22 @@ s = NOT cmp_out (cmp_out = 1: the pull-down node is above vdd/2, the pull-down i
 larger code is a stronger side, so s is monotonic in the code. The settled code h is the last code
 on the weak side: s(h) = 0, s(h+1) = 1.
 
-One decision takes 5 word clocks (E = the rising wclk edge that applies the codes):
+One decision takes 5 word clocks (E = the rising wclk edge that applies the replica codes):
 
 ```
- wclk edge   E        E+1      E+2      E+3      E+4      E+5
- pu/pd/cal_pd X new codes ..................................... X next codes
- cmp_clk     ________________/~~~~~~~~~~~~~~~~~~~~~~~~~~\________
- cmp_out                      (answer ~1 ns after E+2)
- sync1/sync2                          cmp_out  -> sync2          decision used at E+5
+ wclk edge      E        E+1      E+2      E+3      E+4      E+5
+ rpu/rpd/cal_pd X new codes ..................................... X next codes
+ cmp_clk        ________________/~~~~~~~~~~~~~~~~~~~~~~~~~~\________
+ cmp_out                         (answer ~1 ns after E+2)
+ sync1/sync2                             cmp_out  -> sync2          decision used at E+5
 ```
 
-cmp_clk rises two word clocks (21.3 ns) after the codes change and stays high three; cmp_out is
-taken through two word-clock flops while cmp_clk is high and used at E+5, where cmp_clk falls and
-the next codes are applied. pu, pd, cal_pd, en and cmp_clk are registers and change only on
-word-clock edges.
+cmp_clk rises two word clocks (21.3 ns) after the replica codes change and stays high three;
+cmp_out is taken through two word-clock flops while cmp_clk is high and used at E+5, where cmp_clk
+falls and the next codes are applied. pu, pd, rpu, rpd, cal_pd, en and cmp_clk are registers and
+change only on word-clock edges.
 
-### Search (one code a decision)
+### Search (one code a decision, on the replica's codes)
 
 A fresh search decides at its code c and takes its direction from the answer. Going up: s = 0
 moves to c+1, s = 1 settles at c-1. Going down: s = 1 moves to c-1, s = 0 settles at c. A search
@@ -155,31 +188,33 @@ settles in at most 17 decisions.
 
 ### Bring-up sequencer and time-outs
 
-Reset (or CTRL enable rising, or cal_start): codes at START_CODE = 16, en = 1, then
+Reset (or CTRL enable rising, or cal_start): replica codes at START_CODE = 16, en = 1, then
 REPLICA_WAIT = 64 word clocks (683 ns) for the replica and its divider to settle before the first
 decision (the replica's header gives about 1 ns for its input after a code change; the divider's
 1.9 pF bypass is the slower node), then the pull-up search against rext (cal_pd = 0), then the
 pull-down search against the calibrated pull-up (cal_pd = 1), then drive with the watchdog;
-cal_done rises there. Each search has PHASE_TIMEOUT = 256 word clocks (51 decisions, three times
-the longest search); a search still running at its end raises cal_timeout (sticky) and holds the
-code it has reached, and the sequence goes on. PIN_DECISIONS = 4 decisions in a row at a rail
-that ask to go beyond it raise cal_unreachable (sticky): a reference outside the code range. A
-pinned search never settles, so it also ends by the time-out; the lane then drives with the rail
-code. cal_done means "the bring-up has finished" (after about 100 to 250 word clocks on the
-nominal model); cal_timeout and cal_unreachable say whether its codes are to be trusted. A restart
-clears the three flags. CTRL enable = 0 stops the sequencer, en = 0 (the outputs high-impedance,
-the replica off); enable = 1 restarts it. Every output is known (0 or 1) at the end of the reset.
+cal_done rises there. The driver's codes are START_CODE after reset and otherwise keep their
+values until each search settles (above). Each search has PHASE_TIMEOUT = 256 word clocks
+(51 decisions, three times the longest search); a search still running at its end raises
+cal_timeout (sticky) and holds the code it has reached (the driver takes it), and the sequence
+goes on. PIN_DECISIONS = 4 decisions in a row at a rail that ask to go beyond it raise
+cal_unreachable (sticky): a reference outside the code range. A pinned search never settles, so
+it also ends by the time-out; the lane then drives with the rail code. cal_done means "the
+bring-up has finished" (after about 100 to 250 word clocks on the nominal model); cal_timeout and
+cal_unreachable say whether its codes are to be trusted. A restart clears the three flags. CTRL
+enable = 0 stops the sequencer, en = 0 (the outputs high-impedance, the replica off); enable = 1
+restarts it. Every output is known (0 or 1) at the end of the reset.
 
 ### Drift watchdog, hysteresis, rate and margin
 
-Every WATCH_PERIOD = 512 word clocks (5.46 us) in drive, the watchdog probes each held code h with
-one decision at h-1 and one at h+1, the pull-up first, then the pull-down (a probe beyond 0 or 31
-is skipped and counts as passed). A side is held while s(h-1) = 0 and s(h+1) = 1: its threshold
-stays within [h-1, h+1) in code units, a dead band of one step on the strong side of the settled
-band [h, h+1). A failed probe restarts that side's search afresh from h (so a single noisy probe
-decision does not move the code by itself: the search decides again at h and at its neighbour).
-A pull-up search is always followed by a fresh pull-down search, because the pull-down is
-calibrated against the pull-up.
+Every WATCH_PERIOD = 512 word clocks (5.46 us) in drive, the watchdog probes each held code h on
+the replica with one decision at h-1 and one at h+1, the pull-up first, then the pull-down (a
+probe beyond 0 or 31 is skipped and counts as passed); the driver keeps h throughout. A side is
+held while s(h-1) = 0 and s(h+1) = 1: its threshold stays within [h-1, h+1) in code units, a dead
+band of one step on the strong side of the settled band [h, h+1). A failed probe restarts that
+side's search afresh from h on the replica (so a single noisy probe decision does not move the
+code by itself: the search decides again at h and at its neighbour). A pull-up search is always
+followed by a fresh pull-down search, because the pull-down is calibrated against the pull-up.
 
 - Hysteresis: a threshold that sits on a code boundary (a decision there is a coin toss) can move
   the held code once, by one step; afterwards the boundary is one step inside the new dead band,
@@ -187,10 +222,6 @@ calibrated against the pull-up.
   never moves it again (no alternation). With the nominal replica a step of the rext level is
   45 mV at code 0, 10.5 mV at 10, 6.0 mV at 16 and 2.5 mV at 30 (model/replica.py, 1.8 V, 27 C,
   422 ohm); the model's stated comparator noise is 0.5 mV rms.
-- Where the dead band sits: a drift to the weak side (a threshold above h+1) restarts at the next
-  check; a drift to the strong side is held for one step. The held code is thus the settled code
-  or one step stronger, and the impedance stays between one step below and one step above 50 ohm
-  on each side (the settled code alone is up to one step above 50 ohm).
 - Rate. The nominal replica model (model/replica.py `ReplicaModel.nominal().settled_codes` at
   422 ohm, evaluated here) moves the settled pull-down from 6 to 14 and the pull-up from 9 to 12
   between 0 and 100 C (over a 1 ms ramp, one pull-down code in about 12,000 word clocks), and a
@@ -199,12 +230,61 @@ calibrated against the pull-up.
   drift between checks, and after a supply step the codes are restored in about one period plus
   the searches: at most 512 + 20 (the probes) + about 25 (a 2-code pull-up search) + about 25 (the
   pull-down search) word clocks, under 600, against the specification's 2,000; a noisy first check
-  adds one period. The cost: about 20 word clocks of probe codes (one step from the held code) on
-  the driver's pins per 512 (4 %).
-- Status: cal_probe is 1 while the side that cal_pd selects carries a probe code, cal_search
-  while it carries a search code; otherwise (and always for the other side) the pins carry the
-  held codes. The harness records both in its trace, so that held codes can be told from the
-  probe and search codes that the driver also sees for 5 word clocks at a time.
+  adds one period. The probes and searches cost the driver nothing: they run on the replica.
+- Status: cal_probe is 1 while the replica side that cal_pd selects carries a probe code,
+  cal_search while it carries a search code; otherwise (and always for the other side) rpu and rpd
+  carry the held codes, which are the driver's pu and pd. The harness records both in its trace.
+
+### Dead-band orientation and its consequence at the fast corner
+
+Both sides have the same orientation in code: a larger code is a stronger side (more legs on,
+lower impedance), the settled code is the last code on the weak side, and the dead band lies on
+the strong side.
+
+- Pull-up (cal_pd = 0, against rext): the held code is the pull-up's fresh settled code or one
+  step stronger. The fresh settled code puts the pull-up at or up to one step above its target
+  impedance; the held code adds up to one step below it. A drift that makes the held code too weak
+  (the threshold above h+1) fails the h+1 probe at the next check; a drift that makes it too strong
+  by less than a step is held.
+- Pull-down (cal_pd = 1, against the held pull-up): the held code is the pull-down search's
+  settled code against the pull-up held at that moment, or one step stronger. Its target follows
+  the held pull-up: when the pull-up is held one step strong, the pull-down's settled code is
+  about one step stronger too, and its own dead band can add one more, so the pull-down can sit
+  about two steps on the strong side of the pair that a fresh calibration of both sides gives.
+- Consequence: the dead band never holds a code weaker than the settled code, so it adds nothing
+  on the high-impedance side, where the settled codes have the least margin (the pull-down at the
+  fast corner: 54.48 ohm against the 55 ohm bound, replica bench, schematic, in the project
+  README's Results, "The lane and the calibration at each corner"). It widens the low side: at the
+  fast corner the codes fall near the bottom of the range (3/2 there), where one step is about
+  2.7 ohm, so the held pull-up can be up to about 2.7 ohm below its settled-code impedance and the
+  held pull-down up to about 5.4 ohm below the fresh pair's. In the worst alignment (both settled
+  codes just at 50 ohm and both dead bands used) that is about 50 - 2 x 2.7 = 44.6 ohm for the
+  pull-down, just below the 45 ohm bound of 50 ohm +-10 %. This is a hand estimate from the step
+  size at ff; nothing at ff has been run in the loop (the logic bench uses the nominal typical
+  model, where a step near the codes held is 1.0 ohm for the pull-up at 10 and 1.7 ohm for the
+  pull-down at 8, model/replica.py `zout` at 1.8 V, 27 C). The same estimate on the weak side is
+  what the settled codes already give (up to one step above 50 ohm on each side).
+
+### Reading of the drift rows
+
+The specification's temperature row counts word clocks in which "either code is more than one
+step from the code that calibration settles at for the present temperature". The bench (and this
+design) reads it as follows, on the DRIVER's codes (pu, pd: the pins the driver sees):
+
+- pull-up: the code that a fresh pull-up search settles at at that temperature (the nominal
+  model's settled pull-up code, model/replica.py `settled_codes`);
+- pull-down: the code that the pull-down search settles at against the pull-up code held at that
+  moment (the pull-down is calibrated against the calibrated pull-up), from the nominal model's
+  levels (benches/logic/logic.py `pd_given`).
+
+Against the model's settled pair instead (both sides fresh), the pull-down is out by two steps for
+long stretches while the pull-up sits inside its dead band: in the temp_ramp case 13,813 word
+clocks on the way down (the bench's printed line), where the driver holds (11, 11) against the
+model's pair (10, 9) from about 48 C to 34 C, with the impedance 49.4 to 49.9 ohm (pull-up) and
+48.4 to 49.9 ohm (pull-down) in the nominal model (model/replica.py `zout`; the same run's trace
+evaluated once with the bench's functions on a 50 word-clock grid, outside the bench). That
+reading would fail the row by design of the dead band, not by drift. The supply row's "within one step of its final value" is read on the
+driver's codes too.
 
 ### Parameters of tx_logic
 
@@ -214,10 +294,14 @@ can build other values (scenario key `parameters`) in a separate build folder.
 
 ## Synthesis
 
-`yosys -p "read_slang rtl/*.sv --top tx_logic; synth -top tx_logic; stat; check"`: no latch, no
-problem reported, 195 flops (38 PRBS, 32 in the 2:1 stage, 32 user word, the post thermometer,
-about 50 in the calibration and the rest registers). Mapped on the typical Liberty (`dfflibmap`, `abc`): 974 cells,
-8,496 um2 (yosys estimate, no placement). The OpenROAD flow has not been run on it.
+`yosys -p "read_slang rtl/*.sv --top tx_logic; synth -top tx_logic; stat; check"` (yosys 0.69,
+with the driver's and the replica's codes as separate outputs): no latch cell, no problem
+reported, 195 flops (38 PRBS, 32 in the 2:1 stage, 32 user word, the post thermometer, about 50 in
+the calibration and the rest registers; the driver's codes are the held-code registers, so the
+separate replica codes add no flop). Mapped on the typical Liberty
+(`read_liberty -lib`, then `dfflibmap`, `abc`, `stat -liberty` with
+sky130_fd_sc_hd__tt_025C_1v80): 994 cells, 194 of them sky130_fd_sc_hd__dfxtp_1, no latch cell,
+8,522 um2 (yosys estimate, no placement). The OpenROAD flow has not been run on it.
 
 ## The closed-loop harness (model/calloop.py, model/calloop_tb.py)
 
@@ -226,61 +310,117 @@ about 50 in the calibration and the rest registers). Mapped on the typical Liber
 unchanged), runs the cocotb test model/calloop_tb.py with ld from a cocotb clock in the
 simulator's own driver (5333 ps, 2667 ps high), calls the comparator object's decide() at each
 rising cmp_clk edge and drives cmp_out 1 ns later, and returns the result dict of the interface
-(written to workdir as JSON); the module docstring lists the scenario keys and the result. Python
+(written to workdir as JSON); the module docstring lists the scenario keys and the result.
+
+What the keys mean with the two sets of codes:
+
+| key | meaning |
+|---|---|
+| decide(pu, pd, cal_pd, en, t_ns, t_change_ns) | pu, pd are the REPLICA's codes (rpu, rpd; the signature keeps its names); t_change_ns is the last change of rpu, rpd, cal_pd or en |
+| trace[i]["pu"], ["pd"] | the DRIVER's codes (the held codes) |
+| trace[i]["rpu"], ["rpd"] | the REPLICA's codes (search and probe codes, else the held codes) |
+| trace[i]["probe"], ["search"] | cal_probe, cal_search: the replica side that cal_pd selects carries a probe or a search code |
+| trace | one record at the release and one at each change of pu, pd, rpu, rpd, cal_pd, en, probe or search |
+| decisions[i]["pu"], ["pd"] | decide()'s arguments: the REPLICA's codes ("rpu", "rpd" repeat them) |
+| final["pu"], ["pd"]; final["rpu"], ["rpd"] | the driver's codes; the replica's, at the end of the run |
+| samples[i]["pu"], ["pd"]; ["rpu"], ["rpd"] | as in the trace |
+
+A count of "the code" that the driver sees (drift, span) reads the trace's "pu" and "pd"
+directly; the probe and search fields are no longer needed for it. Python
 runs only at cmp_clk edges, code changes, flag edges, register writes, samples and captured words.
 Every failure raises (CalloopError). cocotb's assertion rewriting is limited to the test module
 (by default it rewrites every imported file, which tripled scipy's import time in the simulator).
 
-Speed, measured in the logic bench's temp_ramp case (209,500 word clocks, about 1,640 decisions,
-one core): 9.2 s and 14.0 s in two runs on this shared machine, 15,000 to 23,000 word clocks a
-second, plus about 1 s of start-up a run (the comparator's import of numpy and scipy).
+Speed, measured in the logic bench's temp_ramp case (209,500 word clocks, 1,640 decisions, one
+core): 13.4 s and 10.1 s in the two runs of `signoff sim signoff/tx.toml logic` with the separate
+replica codes (9.2 s and 14.0 s before them), 15,600 to 23,000 word clocks a second on this shared
+machine, plus about 1 s of start-up a run (the comparator's import of numpy and scipy).
 
 ## The logic bench (benches/logic/logic.py, bench `logic`)
 
 `signoff sim signoff/tx.toml logic` (or `.venv/bin/python benches/logic/logic.py --workdir DIR`;
 `--only CASE ...` while designing). Around model/replica.py's nominal_comparator (the nominal
-typical-corner replica, offset 0, the stated noise 0.5 mV rms, fixed seeds), 14 self-checking
-cases: bring-up at rext 640, 380 and 340 ohm (pull-up settled codes 0, 16 and 29 of the model:
-codes as the model, the handshake spacing, one step a decision, the pull-up first); supply steps
-1.8 -> 1.89 V and 1.8 -> 1.71 V (restored within 2,000 word clocks as the specification's notes
-define it, then each code's span at most one step, a pull-down search after each pull-up move);
-a temperature ramp 0 -> 100 C in 1 ms, 10,000 word clocks, 100 -> 0 C in 1 ms, 10,000 word clocks
-(the longest run with the pull-up more than one step from its settled code, or the pull-down more
-than one step from the code it settles at against the held pull-up, or the impedance outside
-50 ohm +-10 %, at most 2,000; the spans in the holds at most one step); unreachable references
-(rext 250 and 800 ohm: pinned at 31 and 0, flagged after 4 decisions at the rail); a dead
-comparator (cmp_out stuck at 0, then at 1: cal_timeout at the phase time-out, bring-up finished);
-PRBS7 and PRBS31 on d against txlane/prbs.py (after a reseed the sequence from its seed,
-word-aligned); the user word's halves across a change (low half first); the presets (long after
-reset, short, long, direct, off, refused writes, the clear bit); noise of 0.3 step with the
-pull-up's and then the pull-down's threshold exactly on a code boundary over 20,000 word clocks
-(the held code never alternates); the reset test (output bits X or Z at the end of the reset and
-one ld period later, every input driven from time 0, and the harness's output list against
-tx_logic's ports). It prints `cases`, `failures`, `unreachable_flagged`,
-`unknown_outputs_after_reset`, and exits non-zero when a run cannot be made.
+typical-corner replica, offset 0, the stated noise 0.5 mV rms, fixed seeds), which answers for
+the replica's codes (rpu, rpd). The drift, span and no-dither checks judge the DRIVER's codes
+(pu, pd: the pins the driver sees).
+
+Every run of the bench is checked for the driver's codes: a side's driver code changes only at
+the record where that side's search ends, to the code the replica settled at (a probe code or a
+search step on the driver fails); no watchdog probe stretch changes a driver code; and the
+driver's codes equal the held codes read from the replica's codes and the status (no run of the
+bench restarts the calibration). 14 self-checking cases:
+
+- powerup_low, powerup_mid, powerup_high: bring-up at rext 640, 380 and 340 ohm (pull-up settled
+  codes 0, 16 and 29 of the model): codes as the model, the handshake spacing, one step a
+  decision on the replica, the pull-up first; the driver at START_CODE until each side settles,
+  then the settled code, and no other value.
+- supply_step_up, supply_step_down: 1.8 -> 1.89 V and 1.8 -> 1.71 V (restored within 2,000 word
+  clocks as the specification's notes define it, then each driver code's span at most one step,
+  a pull-down search after each pull-up move).
+- temp_ramp: 0 -> 100 C in 1 ms, 10,000 word clocks, 100 -> 0 C in 1 ms, 10,000 word clocks (the
+  longest run with a driver code more than one step from the code that calibration settles at for
+  the present temperature, as read above, or the impedance outside 50 ohm +-10 %, at most 2,000;
+  the driver's spans in the holds at most one step).
+- unreachable: rext 250 and 800 ohm (pinned at 31 and 0, flagged after 4 decisions at the rail).
+- timeout: a dead comparator (cmp_out stuck at 0, then at 1: cal_timeout at the phase time-out,
+  bring-up finished, the driver at the codes reached).
+- prbs7, prbs31: d against txlane/prbs.py (after a reseed the sequence from its seed,
+  word-aligned).
+- user_word: the user word's halves across a change (low half first).
+- presets: long after reset, short, long, direct, off, refused writes, the clear bit.
+- no_dither: noise of 0.3 step with the pull-up's and then the pull-down's threshold exactly on a
+  code boundary over 20,000 word clocks (the driver's code never alternates: at most one move).
+- reset: output bits X or Z at the end of the reset and one ld period later, every input driven
+  from time 0, every output counted (rpu and rpd among them), and the harness's output list
+  against tx_logic's ports.
+
+It prints one line a case, the number of watchdog probes seen and how many moved a driver code,
+then `cases`, `failures`, `unreachable_flagged`, `unknown_outputs_after_reset`, and exits
+non-zero when a run cannot be made.
 
 Last run: `signoff sim signoff/tx.toml logic` (RTL in Icarus 13 around the model's nominal
-replica): cases = 14, failures = 0, unreachable_flagged = 1, unknown_outputs_after_reset = 0,
-under a minute of one core (two runs: 55 s and 44 s of bench time). In that run's cases (benches/logic/logic.py printed lines): restored after 272 to 297 word
-clocks after the supply steps; the longest run out of step in the temperature ramp 449 word
-clocks; bring-up done after 94 to 234 word clocks.
+replica, driver and replica codes separate; two runs, 48 s and 38 s of bench time on one core):
+cases = 14, failures = 0, unreachable_flagged = 1, unknown_outputs_after_reset = 0; 519 watchdog
+probes in all runs, none moved a driver code. From that run's printed lines:
 
-tests/faults/logic_deadband.patch (a planted slip: the weaker probe at h instead of h-1) applied
-to a copy of the project: failures = 2 (no_dither: the held pull-up alternates 11, 12, 11, ...;
-supply_step_down: a code span of 2).
+| case | figure |
+|---|---|
+| powerup_low / mid / high | driver (0, 0), (16, 13), (29, 21) as the model; cal_done at word clock 234, 94, 174; the replica's pull-up searched over 0..16, 16..17, 16..30 while the driver's stayed at 16 |
+| supply_step_up | driver (10, 8) -> (8, 7), restored after 272 word clocks, driver span (0, 1), the replica's (2, 2), 18 probes |
+| supply_step_down | driver (10, 8) -> (12, 10), restored after 297 word clocks, driver span (0, 1), the replica's (2, 3), 18 probes |
+| temp_ramp | driver (9, 6) -> (12, 14) -> (10, 8), 22 driver-code changes, 393 probes, longest run out of step 449 word clocks, driver span in the holds (0, 0), the replica's (2, 2) |
+| no_dither | pull-up on a boundary: driver (11, 9) -> (12, 9) -> (12, 10), then span (0, 0), the replica's (2, 2); pull-down on a boundary: driver (10, 7) throughout |
+
+The replica's span of 2 in the holds is the probes at h-1 and h+1; with shared pins the driver
+had that span too.
+
+### Planted faults (applied to a copy of the project outside the repository)
+
+- tests/faults/logic_deadband.patch (the watchdog's weaker probe at h instead of h-1, no dead
+  band): failures = 3: no_dither (the driver's pull-up alternates 11, 12, 11, 12, ...),
+  supply_step_down (a driver code span of 2 after the restoration), powerup_high (the driver's
+  pull-down takes 16, 20, 21 within the run).
+- tests/faults/logic_shared_codes.patch (the driver's pins fed from the replica's codes, as with
+  shared pins): failures = 13 of 14. The 11 cases with watchdog checks report that every probe
+  changed the driver's codes (478 of 478 probes in all); user_word and presets, whose runs end
+  before the first check, report the bring-up's search steps on the driver ("pu moved 16 -> 15
+  with no pu search ending"); only reset passes.
+
+Both were run with `.venv/bin/python benches/logic/logic.py --workdir DIR` on a copy of rtl/,
+model/, benches/logic/, txlane/ and tests/ outside the repository, after `patch -p1`.
 
 ## Open points and what was not done
 
-- The pull-down is calibrated against the pull-up that is held. While the pull-up is held one
-  step strong (inside its dead band), the pull-down's settled code is shifted by about one step,
-  and with its own dead band the pull-down can sit two steps from the pair that a fresh
-  calibration of both sides would give: in the temp_ramp case the longest such run is about 13,800
-  word clocks on the way down (the impedance stays in range: 48.4 to 49.4 ohm there). The bench
-  judges the pull-down against the code it settles at against the held pull-up; a count against
-  the model's settled pair (model/replica.py settled_codes) would exceed 2,000 word clocks.
-- The watchdog's probe and search codes reach the driver too (shared pu/pd pins), for 5 word
-  clocks at a time; counts of "the code" should use the held codes (trace fields probe, search).
+- The pull-down is calibrated against the pull-up that is held, so it can sit two steps from the
+  pair that a fresh calibration of both sides would give (see "Reading of the drift rows"); a
+  count against the model's settled pair (model/replica.py settled_codes) would exceed 2,000 word
+  clocks. At the fast corner the two dead bands together can take the pull-down about two steps
+  (about 5.4 ohm) below the fresh pair, near the 45 ohm bound (hand estimate above; not run).
+- The lane top (circuits/tx_lane.spice) and the interface table of the project overview still
+  have one set of codes: the replica's code ports rpu0..rpu4, rpd0..rpd4 are to be added there.
 - Not simulated: the synthesised netlist (gate level), the OpenROAD flow and its timing (the
   launch window above is a hand estimate), the transistor comparator in the loop (only the
   model's nominal comparator and the stand-in of tests/logic_standin.py), other corners' tables
-  in the loop, reset held for fewer than 16 ld periods, register writes during a search.
+  in the loop, reset held for fewer than 16 ld periods, register writes during a search (a
+  cal_start restart with the driver keeping its codes is run on the stand-in only, in
+  tests/test_logic.py).
