@@ -136,9 +136,10 @@ docs/datasheet.md gathers these with the blocks' device counts and limiting size
 
 | pins | meaning |
 |---|---|
-| d0..d15 | 16-bit word at 187.5 MHz, d0 sent first; launched by the logic on the rising edge of ld |
+| d0..d15 | 16-bit word at 187.5 MHz, d0 sent first; launched by the logic on the falling edge of ld (tx_mux16to4 captures it at the first rising ck edge after ld rises) |
 | ph0, ph90, ph180, ph270 | four 750 MHz phases, phase k rising k UI after phase 0 |
-| pu0..pu4, pd0..pd4 | static pull-up and pull-down trim codes, binary, bit 4 the most significant, a larger code a stronger (lower-impedance) side |
+| pu0..pu4, pd0..pd4 | the driver's static pull-up and pull-down trim codes (to both tx_sst_half), binary, bit 4 the most significant, a larger code a stronger (lower-impedance) side; tx_logic changes them only when a calibration search settles |
+| rpu0..rpu4, rpd0..rpd4 | the replica's codes (to tx_replica), same coding: the calibration's search and watchdog probe codes, and the held codes otherwise, so that no probe moves the driver |
 | post0..post31 | thermometer of legs on the post tap: setting k gives -20 log10(1 - 2k/32) dB of de-emphasis |
 | en | 1 drives; 0 leaves txp/txn high-impedance and turns the replica off |
 | cal_pd, cmp_clk, cmp_out | calibration: 0 compares the pull-up replica (on rext), 1 the pull-down replica pair; cmp_clk rising edge decides; cmp_out = 1 when the selected level is above vdd/2 |
