@@ -10,8 +10,9 @@
 2. The driver: tx_sst_half (all post = 0, en = 1, m = p) at the codes found, into 50 ohm to vdd/2,
    by two operating points (.op), driving high and low, in a second ngspice session whose deck is
    the search's deck with the driver section after it (benches/replica/replica_deck.spice), so
-   that the replica draws the same mismatch there: the bench checks that the replica's levels at
-   the found codes agree with the search's last decision. Then (rows.md, replica)
+   that the replica draws the same mismatch there: the bench checks that the replica's operating
+   point at the inputs that the search's last decision started from equals that decision's first
+   point (within SAME_DRAW_V). Then (rows.md, replica)
 
        zout_pu_ohm = (vdd - v_pad) / i_pad driving high,  zout_pd_ohm = v_pad / i_pad driving low
 
@@ -43,11 +44,11 @@ NEEDED_CELLS = ("tx_replica", "tx_sst_half", "sky130_fd_sc_hd__buf_2", "sky130_f
 # that times out takes 256 word clocks), and the first watchdog check (512 word clocks after
 # cal_done) lies beyond it.
 WORD_CLOCKS = 600
-# The replica's levels at the found codes in the driver's deck and at the end of the search's last
-# decision (at least one word clock after its inputs settled) agree within this (V). A different
-# mismatch draw of the replica legs moves them by millivolts.
-SAME_DRAW_V = 0.2e-3
-OP_COLUMNS = ["v(vdd)", "v(pad)", "i(vterm)", "v(rext)", "v(xrep.pdn)"]
+# The replica's operating point in the driver's deck and in the search agree within this (V) at
+# the same inputs (two operating points of the same devices). Another mismatch draw moves rext by
+# about a millivolt (sigma over ten samples at tt, pu = 10).
+SAME_DRAW_V = 1e-6
+OP_COLUMNS = ["v(vdd)", "v(pad)", "i(vterm)", "v(rext)", "v(xrep.pdn)", "v(xrep.ref)"]
 
 
 def check_netlist(path):
@@ -85,26 +86,32 @@ def search(corner, workdir):
     return result, decisions
 
 
-def driver_points(corner, workdir, pu, pd):
-    """Operating points of the driver half at the found codes, driving high and low."""
+def driver_points(corner, workdir, pu, pd, check):
+    """Operating points in the driver's deck: first at the inputs `check` (a dict pu, pd, cal_pd,
+    en) with the data high, for the same-draw check; then the driver half at the found codes,
+    driving high and low. Returns (check point, {"high": point, "low": point})."""
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / "driver_deck.spice"
     deck.write_text(cmp.deck_text(corner.header, corner.netlist, driver=True))
     session = cmp.Session(deck, workdir, "driver")
     vdd = cmp.header_vdd(corner.header)
-    points = {}
+
+    def op(levels, name):
+        lines = [cmp.pulse_alter(src, lv * vdd, lv * vdd, 1e-9) for src, lv in levels.items()]
+        lines.append(cmp.pulse_alter("vclk", 0.0, 0.0, 1e-9))
+        out = f"op_{name}.dat"
+        lines += ["op", f"wrdata {out} " + " ".join(OP_COLUMNS), "destroy all"]
+        session.command(lines, f"op {name}")
+        return wave.read_op(workdir / out, OP_COLUMNS)
+
     try:
-        for data, name in ((1, "high"), (0, "low")):
-            levels = cmp.input_levels(pu, pd, 0, 1, data=data)
-            lines = [cmp.pulse_alter(src, lv * vdd, lv * vdd, 1e-9) for src, lv in levels.items()]
-            lines.append(cmp.pulse_alter("vclk", 0.0, 0.0, 1e-9))
-            out = f"op_{name}.dat"
-            lines += ["op", f"wrdata {out} " + " ".join(OP_COLUMNS), "destroy all"]
-            session.command(lines, f"op driving {name}")
-            points[name] = wave.read_op(workdir / out, OP_COLUMNS)
+        checked = op(cmp.input_levels(check["pu"], check["pd"], check["cal_pd"], check["en"]),
+                     "check")
+        points = {name: op(cmp.input_levels(pu, pd, 0, 1, data=data), f"driving_{name}")
+                  for data, name in ((1, "high"), (0, "low"))}
     finally:
         session.close()
-    return points
+    return checked, points
 
 
 def main():
@@ -115,24 +122,21 @@ def main():
     t_search = time.monotonic() - t0
     pu, pd = result["final"]["pu"], result["final"]["pd"]
     t0 = time.monotonic()
-    points = driver_points(corner, corner.folder / "driver", pu, pd)
+    checked, points = driver_points(corner, corner.folder / "driver", pu, pd,
+                                    decisions[-1]["previous"])
     t_driver = time.monotonic() - t0
 
-    # The driver's deck draws the replica as the search did: its levels at the found codes agree
-    # with the end of the search's latest decision at those codes (rext depends on pu alone, pdn
-    # on both; the stepping search always decides at the code it settles at).
+    # The driver's deck draws the replica as the search did: at the inputs that the last
+    # decision started from, its operating point equals that decision's first point.
+    last = decisions[-1]
     same = {}
-    for node, keys in (("rext", ("pu",)), ("xrep.pdn", ("pu", "pd"))):
-        final = {"pu": pu, "pd": pd}
-        match = [d for d in decisions if d["en"] == 1 and all(d[k] == final[k] for k in keys)]
-        if not match:
-            raise spice.BenchError(f"no decision of the search at the found codes for v({node})")
-        a, b = points["high"][f"v({node})"], match[-1]["levels_read"][node]
+    for node in ("rext", "xrep.pdn", "xrep.ref"):
+        a, b = checked[f"v({node})"], last["levels_t0"][node]
         same[node] = a - b
         if abs(a - b) > SAME_DRAW_V:
-            raise spice.BenchError(f"v({node}) at the found codes is {a:.6f} V in the driver's "
-                                   f"deck and {b:.6f} V at the end of decision {match[-1]['n']}: "
-                                   "not the same mismatch draw, or that decision had not settled")
+            raise spice.BenchError(f"v({node}) at the inputs {last['previous']} is {a:.7f} V in the "
+                                   f"driver's deck and {b:.7f} V at the start of decision "
+                                   f"{last['n']}: the replica has not the same mismatch draw")
     z = {}
     for name, op in points.items():
         z[name] = measure.zout_ohm(op["v(vdd)"], op["v(pad)"], op["i(vterm)"], driving=name)
@@ -141,7 +145,8 @@ def main():
     summary = {"corner": corner.name, "seed": os.environ.get("SIGNOFF_SEED"),
                "pu_code": pu, "pd_code": pd, "zout_pu_ohm": z["high"], "zout_pd_ohm": z["low"],
                "flags": result["flags"], "final": result["final"], "trace": result["trace"],
-               "decisions": decisions, "driver": points, "same_draw_diff_v": same,
+               "decisions": decisions, "driver": points, "check_point": checked,
+               "same_draw_diff_v": same,
                "search_wall_s": t_search}
     (corner.folder / "replica_result.json").write_text(json.dumps(summary, indent=1))
     by_side = {0: [d for d in decisions if d["cal_pd"] == 0],
@@ -155,8 +160,8 @@ def main():
               f"{d['pd']:2d} cal_pd {d['cal_pd']} en {d['en']} -> cmp_out {d['cmp_out']} "
               f"(input {d['input_diff_mv']:+8.3f} mV, resolved in {d['t_resolve_ps']:4.0f} ps)")
     print(f"replica: driver at pu {pu} pd {pd}: v_pad {points['high']['v(pad)']:.4f} V high, "
-          f"{points['low']['v(pad)']:.4f} V low; replica levels agree with the search within "
-          f"{max(abs(v) for v in same.values()) * 1e6:.1f} uV")
+          f"{points['low']['v(pad)']:.4f} V low; the replica's operating point in the driver's deck "
+          f"equals the search's within {max(abs(v) for v in same.values()) * 1e9:.1f} nV")
     cpu = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"replica: {t_search:.0f} s for the search and {t_driver:.0f} s for the driver's "
           f"operating points (wall); {sum(r.ru_utime + r.ru_stime for r in cpu):.0f} CPU s in all")
