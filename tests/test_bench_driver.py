@@ -101,10 +101,12 @@ def test_pads_carry_200_fF_each():
     assert dd.pad_lines() == ["cpadp txp 0 2e-13", "cpadn txn 0 2e-13"]
 
 
-def test_codes_refuse_an_unknown_corner(tmp_path, monkeypatch):
-    class Corner:
-        name = "nokit"
-        folder = tmp_path
-    monkeypatch.setattr(codes, "ROOT", tmp_path)     # a tree without model/bench.py
+@pytest.mark.parametrize("got", [{"pu": 10}, {"pu": 32, "pd": 8}, {"pu": -1, "pd": 8},
+                                 {"pu": 10.0, "pd": 8}, {"pu": True, "pd": 8}, None])
+def test_codes_refuse_a_bad_answer(got):
     with pytest.raises(ValueError):
-        codes.codes_for(Corner(), "deemph")
+        codes.checked(got, "tt")
+
+
+def test_codes_take_a_good_answer():
+    assert codes.checked({"pu": 10, "pd": 8, "words": []}, "tt") == (10, 8)
