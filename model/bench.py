@@ -132,51 +132,60 @@ def supply_run(corner, workdir, path, model, direction, release_ns, period_ns):
     held_codes(result)
     restore, span = drift.supply_restore(result["trace"], result["word_clocks"], SUPPLY_STEP_AT,
                                          lambda pu, pd: model.zout(pu, pd, v1, corner.temp))
-    return {"supply_restore_clocks": restore, "supply_code_span": span}, result
+    return {"supply_restore_clocks": restore, "supply_code_span": span}, result, profile, corner.temp
 
 
 class TempTracker:
-    """settled(w) and zout(w, pu, pd) along a temperature profile, fast: settled codes as step
-    functions of temperature (their changes found by bisection to 1 mC), zout interpolated on a
-    1 C grid for each pair of codes met."""
+    """settled(w, pu) and zout(w, pu, pd) along a temperature profile, fast: the settled codes as
+    step functions of temperature (each change found by bisection to 1 mC), zout interpolated on
+    a 1 C grid for each pair of codes met. The settled pull-up is a fresh calibration's; the
+    settled pull-down is calibration's against the held pull-up pu (model/drift.py)."""
 
     def __init__(self, model, vdd, profile, release_ns, period_ns, offset_v):
         self.model, self.vdd, self.offset_v = model, vdd, offset_v
         pts = np.asarray(profile, float)
         self.temp_of = lambda w: np.interp(_t_of(w, release_ns, period_ns), pts[:, 0], pts[:, 1])
-        lo, hi = float(pts[:, 1].min()), float(pts[:, 1].max())
-        grid = np.linspace(lo, hi, int(round(hi - lo)) + 1)
-        codes = [self._settled(t) for t in grid]
-        self.bounds, self.values = [], [codes[0]]
-        for t0, t1, c0, c1 in zip(grid, grid[1:], codes, codes[1:]):
-            while c0 != c1:      # bisect every change between two grid points
+        self.lo, self.hi = float(pts[:, 1].min()), float(pts[:, 1].max())
+        self.grid = np.linspace(self.lo, self.hi, int(round(self.hi - self.lo)) + 1)
+        self.pu_steps = self._steps(lambda t: self.model.settled_codes(vdd, t, REXT_OHM, offset_v)[0])
+        self.pd_steps = {}
+        self._z = {}
+
+    def _pd_at(self, pu, t):
+        ref = self.model.ref(self.vdd, t)
+        above = np.flatnonzero(self.model.v_pdn_all(pu, self.vdd, t) + self.offset_v > ref)
+        return int(above.max()) if above.size else 0
+
+    def _steps(self, f):
+        """(bounds, values) of the step function f(t) over the profile's temperatures."""
+        values = [f(t) for t in self.grid]
+        bounds, out = [], [values[0]]
+        for t0, t1, c0, c1 in zip(self.grid, self.grid[1:], values, values[1:]):
+            while c0 != c1:
                 a, b = t0, t1
                 while b - a > 1e-3:
                     m = 0.5 * (a + b)
-                    if self._settled(m) == c0:
+                    if f(m) == c0:
                         a = m
                     else:
                         b = m
-                self.bounds.append(b)
-                c0 = self._settled(b)
-                self.values.append(c0)
+                bounds.append(b)
+                c0 = f(b)
+                out.append(c0)
                 t0 = b
-        self.grid = grid
-        self._z = {}
+        return np.array(bounds), np.array(out)
 
-    def _settled(self, t):
-        return self.model.settled_codes(self.vdd, t, REXT_OHM, self.offset_v)
-
-    def settled(self, w):
+    def settled(self, w, pu):
         t = self.temp_of(w)
-        idx = np.searchsorted(self.bounds, t, side="right")
-        vals = np.array(self.values)
-        return vals[idx, 0], vals[idx, 1]
+        if pu not in self.pd_steps:
+            self.pd_steps[pu] = self._steps(lambda tt: self._pd_at(pu, tt))
+        pb, pv = self.pu_steps
+        db, dv = self.pd_steps[pu]
+        return pv[np.searchsorted(pb, t, side="right")], dv[np.searchsorted(db, t, side="right")]
 
     def zout(self, w, pu, pd):
         if (pu, pd) not in self._z:
-            z = np.array([self.model.zout(pu, pd, self.vdd, t) for t in self.grid])
-            self._z[(pu, pd)] = z
+            self._z[(pu, pd)] = np.array([self.model.zout(pu, pd, self.vdd, t) for t in self.grid])
         z = self._z[(pu, pd)]
         t = self.temp_of(w)
         return np.interp(t, self.grid, z[:, 0]), np.interp(t, self.grid, z[:, 1])
@@ -194,7 +203,7 @@ def temp_run(corner, workdir, path, model, start, stop, release_ns, period_ns):
                           result["word_period_ns"], COMPARATOR_OFFSET_V)
     longest, span = drift.temp_restore(result["trace"], result["word_clocks"], RAMP_AT,
                                        RAMP_AT + ramp_wclk, tracker.settled, tracker.zout)
-    return {"temp_restore_clocks": longest, "temp_code_span": span}, result
+    return {"temp_restore_clocks": longest, "temp_code_span": span}, result, corner.vdd, profile
 
 
 def drift_runs(corner, workdir, path, model, release_ns, period_ns):
@@ -212,10 +221,10 @@ def drift_runs(corner, workdir, path, model, release_ns, period_ns):
 
 
 # ------------------------------------------------------------------ the link
-def tap_weights(tables, codes, vdd, post, r_dc):
+def tap_weights(model, codes, vdd, temp, post, r_dc):
     """(alpha, beta) of model/driver.py at the codes and post setting, on a DC load r_dc."""
     presets.deemphasis_db(post)                      # refuses a setting outside 0..15
-    r = driver.steady_ratio(tables["half"]["corner"], (vdd, codes[0], codes[1]), post, r_dc)
+    r = driver.steady_ratio(model, vdd, temp, codes, post, r_dc)
     return (1 + r) / 2, (1 - r) / 2
 
 
@@ -231,8 +240,8 @@ def channel_kernel(resp, z_s, long_resp):
 
 def far_waveform(stage, bits, channel_name, post, jitter=None):
     """(t_start, v_far) for bits launched at 0, k UI (model/driver.py's synthesis, idle start)."""
-    alpha, beta = tap_weights(stage["tables"], stage["codes_pair"], stage["vdd"], post,
-                              stage["channels"][channel_name]["r_dc"])
+    alpha, beta = tap_weights(stage["replica"], stage["codes_pair"], stage["vdd"], stage["temp"],
+                              post, stage["channels"][channel_name]["r_dc"])
     t_start, pad = driver.synthesize(stage["lookup"], bits, alpha, beta, idle_start=True, jitter=jitter)
     far = link.far_end(pad, stage["kernels"][channel_name], channel.DT)
     return t_start, far
@@ -268,9 +277,9 @@ def million_bits(stage, channel_name, post, n_bits=MILLION):
     rng = np.random.default_rng(LINK_SEED)
     jitter = JITTER_S_RMS * rng.standard_normal(len(bits))
     _, jittered = far_waveform(stage, bits, channel_name, post, jitter)
-    errors = link.noisy_errors(jittered, bits, S, first, eye["delay"], stage["noise_v_rms"], rng)
+    errors = link.noisy_errors(jittered, bits, S, first, eye["delay"], stage["noise_v_rms"], rng, stop)
     ber, terms = link.ber_estimate(clean, bits, S, first, eye["delay"], stage["noise_v_rms"],
-                                   JITTER_S_RMS, channel.DT)
+                                   JITTER_S_RMS, channel.DT, stop)
     return {"bits": n_bits, "errors": errors, "ber_log10": ber, "eye_height_mv": eye["height_v"] * 1e3,
             "eye_width_ui": eye["width_ui"], "noiseless_errors": eye["errors"], **terms}
 
@@ -288,9 +297,10 @@ def model_stage(corner, workdir, full):
                                   f"{resp['step_check']['max_rel_diff']:.1%} of the step")
         chans[name] = resp
     small = tables["smallsignal"]
+    model = replica.ReplicaModel.from_tables(tables)
+    pdn_check(model, tables, corner)
     codes = codes_on_model(corner, workdir)
     pair = (codes["pu"], codes["pd"])
-    model = replica.ReplicaModel.from_tables(tables)
 
     def transient():
         record, bits, first, stop = drivertran.simulate(str(corner.header), str(corner.netlist),
@@ -308,7 +318,8 @@ def model_stage(corner, workdir, full):
     z_s = np.interp(chans["long"]["f"], small["f"], np.asarray(small["zs_diff_re"]) + 1j * np.asarray(small["zs_diff_im"]))
     kernels = {name: channel_kernel(resp, z_s, chans["long"]) for name, resp in chans.items()}
     stage = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "codes": codes,
-             "codes_pair": pair, "words": codes["words"], "tables": tables, "lookup": lookup,
+             "codes_pair": pair, "words": codes["words"], "tables": tables, "replica": model,
+             "lookup": lookup,
              "channels": {n: {"r_dc": r["r_dc"], "h0": r["h0"], "step_check": r["step_check"]}
                           for n, r in chans.items()},
              "kernels": kernels, "noise_v_rms": small["noise_v_rms_diff"],
@@ -325,9 +336,10 @@ def model_stage(corner, workdir, full):
         stage["figures"] = figures
         stage["runs"] = {"long": long_run, "short": short_run,
                          "drift": {k: v[0] for k, v in runs.items()}}
-        stage["drift_traces"] = {k: {"trace": v[1]["trace"], "word_clocks": v[1]["word_clocks"],
-                                     "reset_release_ns": v[1]["reset_release_ns"],
-                                     "word_period_ns": v[1]["word_period_ns"]} for k, v in runs.items()}
+        stage["drift_traces"] = {"corner": corner.name, "runs": {
+            k: {"trace": v[1]["trace"], "word_clocks": v[1]["word_clocks"],
+                "reset_release_ns": v[1]["reset_release_ns"], "word_period_ns": v[1]["word_period_ns"],
+                "vdd": v[2], "temp": v[3]} for k, v in runs.items()}}
     summary = {k: stage[k] for k in ("corner", "vdd", "temp", "codes_pair", "channels", "noise_v_rms",
                                      "jitter_s_rms", "block_check")}
     summary["lookup"] = {k: lookup[k] for k in ("d_pad", "timing_ps", "edge_delay_rms_ps", "level")}
@@ -337,6 +349,45 @@ def model_stage(corner, workdir, full):
         (workdir / "drift_traces.json").write_text(json.dumps(stage["drift_traces"]))
     (workdir / "model_stage.json").write_text(json.dumps(summary, indent=1, default=_json))
     return stage
+
+
+def pdn_check(model, tables, corner):
+    """The pull-down pair's level computed from the curves (model/replica.py) against the level
+    simulated at the off-diagonal codes of the DC tables: each must be off by less than
+    1 mV + 5 % of its distance from ref, so that no decision of the comparator changes."""
+    ref = model.ref(corner.vdd, corner.temp)
+    worst = 0.0
+    for pu, pd, v in tables["pdn_check"]:
+        err = abs(model.v_pdn(pu, pd, corner.vdd, corner.temp) - v)
+        if err > 1e-3 + 0.05 * abs(v - ref):
+            raise ModelBenchError(f"pdn at codes ({pu}, {pd}): model {err * 1e3:.2f} mV off the "
+                                  f"simulated {v:.4f} V (ref {ref:.4f} V)")
+        worst = max(worst, err)
+    return worst
+
+
+def load_stage(workdir, name, vdd, temp):
+    """A stage rebuilt from the folder of a finished model_stage run (its DC tables, power-up
+    run and block transient), for design runs on the model such as the preset sweep: no block
+    simulation is repeated, the channels' AC runs are (they are cheap)."""
+    from txlane import wave
+    workdir = Path(workdir)
+    tables = dctables.load(workdir / "dc" / "tables.json")
+    result = json.loads((workdir / "cal_powerup" / "calloop_result.json").read_text())
+    pair = held_codes(result)
+    bits, first, stop = drivertran.pattern_bits()
+    record = wave.read_table(workdir / "tran" / "tran.dat", drivertran.COLUMNS)
+    lookup = driver.build_lookup(record["time"], record["v(txp)"] - record["v(txn)"], bits,
+                                 drivertran.T0, first, stop)
+    chans = {n: channel.simulate(n, workdir) for n in ("long", "short")}
+    small = tables["smallsignal"]
+    z_s = np.interp(chans["long"]["f"], small["f"], np.asarray(small["zs_diff_re"]) + 1j * np.asarray(small["zs_diff_im"]))
+    return {"corner": name, "vdd": vdd, "temp": temp, "codes_pair": pair, "tables": tables,
+            "replica": replica.ReplicaModel.from_tables(tables), "lookup": lookup,
+            "channels": {n: {"r_dc": r["r_dc"], "h0": r["h0"], "step_check": r["step_check"]}
+                         for n, r in chans.items()},
+            "kernels": {n: channel_kernel(r, z_s, chans["long"]) for n, r in chans.items()},
+            "noise_v_rms": small["noise_v_rms_diff"], "jitter_s_rms": JITTER_S_RMS}
 
 
 def block_check(stage, record, bits):

@@ -4,19 +4,19 @@ Two decks, each loaded once into one ngspice process (one thread) and swept with
 the models' expansion (about 16 s for a tx_sst_half) is paid once a deck:
 
 half deck: one tx_sst_half, all legs on the main tap (post0..31 = 0), en = 1, m = p = the data
-  level; its pad into 50 ohm to a termination source vterm (the specification's notes: a 50 ohm
-  load to vdd/2). For each code c (pu = pd = c), driving high (data = 1) with vterm at 0, vdd/4
-  and vdd/2, and driving low (data = 0) with vterm at vdd/2, 3 vdd/4 and vdd. The point
-  vterm = vdd/2 gives the rows' impedances
+  level, pu = pd = the code (one kit buffer a bit drives both); its pad into 50 ohm to vdd/2 (the
+  specification's notes: a 50 ohm load to vdd/2). For each pair of codes (2 n, 2 n + 1) one
+  nested DC sweep of the data level (0, vdd) inside code bit 0 (0, vdd) gives both sides of both
+  codes at that operating point: the rows' impedances
 
-      zout_pu = (vdd - v_pad) / i_pad  (driving high),   zout_pd = v_pad / i_pad  (driving low);
+      zout_pu = (vdd - v_pad) / i_pad  (driving high),   zout_pd = v_pad / i_pad  (driving low).
 
-  the other two points give the conducting side's current at other voltages across it (its
-  current-voltage curve, used for the replica's pull-down legs, which are copies of these legs).
+  (Each DC command starts from no solution and costs about as much as four points of a sweep,
+  so the tables are taken in as few commands as the points allow.)
 
 replica deck: one tx_replica (en = 1, cal_pd = 0, cmp_clk low) with the external 422 ohm
   resistor from rext to a source vrx and 1 pF at rext, as in the replica bench's deck. For each
-  code c (pu = pd = c), vrx at -0.3, 0 and +0.3 V: at vrx = 0 the pin sits at its real level; the
+  code c (pu = pd = c; one nested sweep covers codes 2 n and 2 n + 1), vrx at -0.3, 0 and +0.3 V: at vrx = 0 the pin sits at its real level; the
   three points give the four pull-up legs' current i(vrx) against the voltage across them
   (vdd - v_rext), so that another resistor can be modelled. The same runs give the pull-down
   pair's node pdn at pu = pd = c and the divider's reference ref. At the corner condition alone,
@@ -44,10 +44,8 @@ R_LOAD = 50.0            # the driver's load, to vterm (the rows' operating poin
 REXT_OHM = 422.0         # the external resistor of the replica deck (benches/replica/replica_deck.spice)
 CREXT = 1e-12            # its pin and board capacitance
 VRX_POINTS = (-0.3, 0.0, 0.3)
-HIGH_FRACTIONS = (0.0, 0.25, 0.5)   # vterm / vdd, driving high
-LOW_FRACTIONS = (0.5, 0.75, 1.0)    # vterm / vdd, driving low
-CHECK_PU = (0, 10, 20, 31)
-CHECK_PD = (0, 5, 10, 15, 20, 25, 31)
+CHECK_PU = (0, 10, 20, 30)       # even: the two codes of a block share bit 0
+CHECK_PD = (2, 8, 14, 20, 26)
 SUPPLY_STEP = 0.05
 DRIFT_TEMPS = (0.0, 100.0)
 CONDITIONS = ("corner", "vdd_lo", "vdd_hi", "t_lo", "t_hi")
@@ -58,10 +56,14 @@ class TableError(RuntimeError):
 
 
 def conditions(vdd, temp):
-    """The five conditions of one corner: name -> (vdd, temp)."""
-    return {"corner": (vdd, temp), "vdd_lo": (vdd * (1 - SUPPLY_STEP), temp),
-            "vdd_hi": (vdd * (1 + SUPPLY_STEP), temp), "t_lo": (vdd, DRIFT_TEMPS[0]),
-            "t_hi": (vdd, DRIFT_TEMPS[1])}
+    """The conditions of one corner (five, four at a corner at 0 or 100 C): name -> (vdd, temp)."""
+    out = {"corner": (vdd, temp), "vdd_lo": (vdd * (1 - SUPPLY_STEP), temp),
+           "vdd_hi": (vdd * (1 + SUPPLY_STEP), temp)}
+    # a corner at 0 or 100 C is itself that end of the range (model/replica.py Conditions)
+    for name, t in (("t_lo", DRIFT_TEMPS[0]), ("t_hi", DRIFT_TEMPS[1])):
+        if t != temp:
+            out[name] = (vdd, t)
+    return out
 
 
 def code_bits(code):
@@ -99,13 +101,14 @@ def _code_levels(pu, pd):
 
 
 def half_deck(header, netlist, conds, datafile):
-    """The half deck and the list of blocks (condition, code, side) it writes, in order."""
-    static = [f"pu{k}" for k in range(CODE_BITS)] + [f"pd{k}" for k in range(CODE_BITS)] + ["dat", "en", "postlo"]
-    lines = _head("model DC tables: one tx_sst_half into 50 ohm to vterm", header, netlist)
+    """The half deck and the list of blocks (condition, code pair n) it writes, in order; each
+    block has four rows: (data 0, code 2n), (data 1, code 2n), (data 0, code 2n+1), (data 1, 2n+1)."""
+    static = [f"c{k}" for k in range(CODE_BITS)] + ["dat", "en", "postlo"]
+    lines = _head("model DC tables: one tx_sst_half into 50 ohm to vdd/2", header, netlist)
     lines += _static_sources(static)
     posts = " ".join(["postlo"] * 32)
-    lines += ["xdrv dat dat " + " ".join(f"pu{k}" for k in range(CODE_BITS)) + " "
-              + " ".join(f"pd{k}" for k in range(CODE_BITS)) + f" {posts} en pad vdd 0 tx_sst_half",
+    code = " ".join(f"c{k}" for k in range(CODE_BITS))
+    lines += [f"xdrv dat dat {code} {code} {posts} en pad vdd 0 tx_sst_half",
               f"rload pad term {R_LOAD:g}", "vterm term 0 {vdd/2}",
               ".options klu",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -113,30 +116,30 @@ def half_deck(header, netlist, conds, datafile):
     blocks = []
     for cname, (vdd, temp) in conds.items():
         lines += _set_condition(vdd, temp) + _set_levels({"en": 1, "postlo": 0}, vdd)
-        for code in range(NCODES):
-            lines += _set_levels(_code_levels(code, code), vdd)
-            for side, data, fractions in (("pu", 1, HIGH_FRACTIONS), ("pd", 0, LOW_FRACTIONS)):
-                lines += _set_levels({"dat": data}, vdd)
-                start, stop = fractions[0] * vdd, fractions[-1] * vdd
-                step = (stop - start) / (len(fractions) - 1)
-                lines += [f"dc vterm {start:.6g} {stop:.6g} {step:.6g}",
-                          f"wrdata {datafile} v(pad) i(vterm) v(vdd)", "destroy all"]
-                blocks.append((cname, code, side))
+        lines += [f"alter vterm dc = {vdd / 2:.6g}"]
+        for pair in range(NCODES // 2):
+            bits = code_bits(2 * pair)
+            lines += _set_levels({f"c{k}": bits[k] for k in range(1, CODE_BITS)}, vdd)
+            lines += [f"dc vs_dat 0 {vdd:.6g} {vdd:.6g} vs_c0 0 {vdd:.6g} {vdd:.6g}",
+                      f"wrdata {datafile} v(pad) i(vterm) v(vdd)", "destroy all"]
+            blocks.append((cname, pair))
     lines += ["rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", blocks
 
 
 def replica_deck(header, netlist, conds, datafile):
-    """The replica deck and the list of blocks (condition, pu, pd) it writes, in order."""
-    static = ([f"pu{k}" for k in range(CODE_BITS)] + [f"pd{k}" for k in range(CODE_BITS)]
-              + ["cal_pd", "cmp_clk", "en"])
+    """The replica deck and the list of blocks (condition, pu, pd) it writes, in order. Code bit 0
+    of pu and pd comes from one source; each block is a nested sweep of vrx (VRX_POINTS) inside
+    that bit (0, vdd): rows 0..2 at codes (pu, pd), rows 3..5 at (pu + 1, pd + 1), pu and pd even."""
+    upper = lambda side: [f"{side}{k}" for k in range(1, CODE_BITS)]
+    static = ["c0"] + upper("pu") + upper("pd") + ["cal_pd", "cmp_clk", "en"]
     lines = _head("model DC tables: tx_replica with the external resistor", header, netlist)
     lines += _static_sources(static)
-    lines += ["xrep " + " ".join(f"pu{k}" for k in range(CODE_BITS)) + " "
-              + " ".join(f"pd{k}" for k in range(CODE_BITS))
+    lines += ["xrep c0 " + " ".join(upper("pu")) + " c0 " + " ".join(upper("pd"))
               + " cal_pd cmp_clk rext cmp_out en vdd 0 tx_replica",
               f"rrext rext rx {REXT_OHM:g}", "vrx rx 0 0", f"crext rext 0 {CREXT:g}",
               "xlcmp cmp_out 0 0 vddb vddb cmp_load sky130_fd_sc_hd__inv_2",
+              ".options klu",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "set numdgt=12", "set appendwrite"]
     blocks = []
@@ -144,12 +147,17 @@ def replica_deck(header, netlist, conds, datafile):
     vectors = "v(rext) i(vrx) v(xrep.pdn) v(xrep.ref) v(vdd)"
     for cname, (vdd, temp) in conds.items():
         lines += _set_condition(vdd, temp) + _set_levels({"en": 1, "cal_pd": 0, "cmp_clk": 0}, vdd)
-        pairs = [(c, c) for c in range(NCODES)]
+        pairs = [(c, c) for c in range(0, NCODES, 2)]
         if cname == "corner":
             pairs += [(pu, pd) for pu in CHECK_PU for pd in CHECK_PD if pu != pd]
         for pu, pd in pairs:
-            lines += _set_levels(_code_levels(pu, pd), vdd)
-            lines += [f"dc vrx {VRX_POINTS[0]:.6g} {VRX_POINTS[-1]:.6g} {step:.6g}",
+            bits_u, bits_d = code_bits(pu), code_bits(pd)
+            if bits_u[0] or bits_d[0]:
+                raise TableError(f"replica deck: codes ({pu}, {pd}) must be even")
+            levels = {f"pu{k}": bits_u[k] for k in range(1, CODE_BITS)}
+            levels.update({f"pd{k}": bits_d[k] for k in range(1, CODE_BITS)})
+            lines += _set_levels(levels, vdd)
+            lines += [f"dc vrx {VRX_POINTS[0]:.6g} {VRX_POINTS[-1]:.6g} {step:.6g} vs_c0 0 {vdd:.6g} {vdd:.6g}",
                       f"wrdata {datafile} {vectors}", "destroy all"]
             blocks.append((cname, pu, pd))
     lines += ["rusage all", "quit", ".endc", ".end"]
@@ -284,8 +292,8 @@ def _run_all(jobs):
 def simulate(header, netlist, vdd, temp, workdir, processes=2):
     """Run both decks at the corner (vdd, temp) and its drift conditions; return the tables.
 
-    Result: {"conditions": {name: [vdd, temp]}, "half": {name: {"pu"|"pd": {"vterm", "v_pad",
-    "i_pad", "zout"}}}, "replica": {name: {"v_rext", "i_rext", "vrx", "pdn_diag", "ref"}},
+    Result: {"conditions": {name: [vdd, temp]}, "half": {name: {"pu"|"pd": {"v_pad", "i_pad",
+    "drop", "zout"}}}, "replica": {name: {"v_rext", "i_rext", "vrx", "pdn_diag", "ref"}},
     "pdn_check": [[pu, pd, v_pdn], ...]} with arrays as lists (JSON), codes along the first axis.
     """
     workdir = Path(workdir)
@@ -307,9 +315,9 @@ def simulate(header, netlist, vdd, temp, workdir, processes=2):
             _run_all([job])
     (workdir / "smallsignal.sp").write_text(smallsignal_deck(header, netlist, vdd, temp))
     _run_all([(workdir / "smallsignal.sp", workdir)])
-    half = read_blocks(half_dat, ["v(pad)", "i(vterm)", "v(vdd)"], 3, len(half_blocks))
+    half = read_blocks(half_dat, ["v(pad)", "i(vterm)", "v(vdd)"], 4, len(half_blocks))
     rep = read_blocks(rep_dat, ["v(rext)", "i(vrx)", "v(xrep.pdn)", "v(xrep.ref)", "v(vdd)"],
-                      len(VRX_POINTS), len(rep_blocks))
+                      2 * len(VRX_POINTS), len(rep_blocks))
     tables = assemble(conds, half_blocks, half, rep_blocks, rep)
     tables["smallsignal"] = read_smallsignal(workdir)
     return tables
@@ -321,30 +329,36 @@ def assemble(conds, half_blocks, half, rep_blocks, rep):
               "pdn_check": []}
     for cname, (vdd, temp) in conds.items():
         sides = {}
-        for side in ("pu", "pd"):
-            idx = [i for i, (c, code, s) in enumerate(half_blocks) if c == cname and s == side]
-            if len(idx) != NCODES:
-                raise TableError(f"half table at {cname} {side}: {len(idx)} codes")
-            blk = half[idx]                      # code, point, (vterm, v_pad, i, v_vdd)
-            if np.any(np.abs(blk[:, :, 3] - vdd) > 1e-6):
-                raise TableError(f"half table at {cname}: supply is not {vdd} V")
-            vterm, v_pad = blk[:, :, 0], blk[:, :, 1]
-            i_pad = blk[:, :, 2] if side == "pu" else -blk[:, :, 2]   # out of the pad when high
-            mid = 2 if side == "pu" else 0       # vterm = vdd/2, the rows' operating point
-            if not np.allclose(vterm[:, mid], vdd / 2, atol=1e-6):
-                raise TableError(f"half table at {cname} {side}: vterm sweep misplaced")
+        idx = [i for i, (c, pair) in enumerate(half_blocks) if c == cname]
+        if len(idx) != NCODES // 2:
+            raise TableError(f"half table at {cname}: {len(idx)} code pairs")
+        blk = half[idx]                          # pair, row, (data, v_pad, i(vterm), v_vdd)
+        if np.any(np.abs(blk[:, :, 3] - vdd) > 1e-6):
+            raise TableError(f"half table at {cname}: supply is not {vdd} V")
+        if not (np.allclose(blk[:, 0::2, 0], 0.0, atol=1e-6) and np.allclose(blk[:, 1::2, 0], vdd, atol=1e-6)):
+            raise TableError(f"half table at {cname}: data sweep misplaced")
+        for side, rows in (("pu", (1, 3)), ("pd", (0, 2))):
+            # codes 2n and 2n + 1 of each pair, in code order
+            v_pad = blk[:, list(rows), 1].reshape(-1)
+            i_term = blk[:, list(rows), 2].reshape(-1)
+            i_pad = i_term if side == "pu" else -i_term          # out of the pad when high
             drop = (vdd - v_pad) if side == "pu" else v_pad
             if np.any(i_pad <= 0) or np.any(drop <= 0):
-                raise TableError(f"half table at {cname} {side}: current or drop not positive")
-            sides[side] = {"vterm": vterm.tolist(), "v_pad": v_pad.tolist(), "i_pad": i_pad.tolist(),
-                           "drop": drop.tolist(), "zout": (drop[:, mid] / i_pad[:, mid]).tolist()}
+                raise TableError(f"half table at {cname} {side}: current or drop not positive "
+                                 "(a swapped side or sign)")
+            sides[side] = {"v_pad": v_pad.tolist(), "i_pad": i_pad.tolist(), "drop": drop.tolist(),
+                           "zout": (drop / i_pad).tolist()}
         tables["half"][cname] = sides
         idx = [i for i, (c, pu, pd) in enumerate(rep_blocks) if c == cname and pu == pd]
-        if len(idx) != NCODES:
-            raise TableError(f"replica table at {cname}: {len(idx)} codes")
-        blk = rep[idx]                           # code, point, (vrx, v_rext, i, pdn, ref, vdd)
+        if len(idx) != NCODES // 2:
+            raise TableError(f"replica table at {cname}: {len(idx)} code pairs")
+        npts = len(VRX_POINTS)
+        # codes 2n (rows 0..2) and 2n + 1 (rows 3..5) of each block, in code order
+        blk = rep[idx].reshape(NCODES // 2, 2, npts, -1).reshape(NCODES, npts, -1)
         if np.any(np.abs(blk[:, :, 5] - vdd) > 1e-6):
             raise TableError(f"replica table at {cname}: supply is not {vdd} V")
+        if not np.allclose(blk[:, :, 0], np.array(VRX_POINTS)[None, :], atol=1e-6):
+            raise TableError(f"replica table at {cname}: vrx sweep misplaced")
         real = VRX_POINTS.index(0.0)
         if np.any(blk[:, :, 2] <= 0):
             raise TableError(f"replica table at {cname}: pull-up current not positive")
@@ -352,9 +366,11 @@ def assemble(conds, half_blocks, half, rep_blocks, rep):
             "vrx": blk[:, :, 0].tolist(), "v_rext": blk[:, :, 1].tolist(), "i_rext": blk[:, :, 2].tolist(),
             "v_rext_422": blk[:, real, 1].tolist(), "pdn_diag": blk[:, real, 3].tolist(),
             "ref": float(np.mean(blk[:, real, 4])), "ref_spread": float(np.ptp(blk[:, real, 4]))}
+    real = VRX_POINTS.index(0.0)
     for i, (cname, pu, pd) in enumerate(rep_blocks):
         if cname == "corner" and pu != pd:
-            tables["pdn_check"].append([pu, pd, float(rep[i, VRX_POINTS.index(0.0), 3])])
+            tables["pdn_check"].append([pu, pd, float(rep[i, real, 3])])
+            tables["pdn_check"].append([pu + 1, pd + 1, float(rep[i, len(VRX_POINTS) + real, 3])])
     return tables
 
 

@@ -16,9 +16,12 @@ is an error, not a figure.
 
 Temperature ramp (temp_restore): at each word clock w from the start of the ramp to the end of
 the run, w is bad when either code is more than one step from the code that calibration settles
-at for the temperature at w (settled(w)), or the impedance at w is outside 50 ohm +-10 %;
-temp_restore_clocks is the longest run of consecutive bad word clocks. temp_code_span: from the
-end of the ramp to the end of the run, as for the supply.
+at for the temperature at w, or the impedance at w is outside 50 ohm +-10 %; temp_restore_clocks
+is the longest run of consecutive bad word clocks. The pull-up's settled code is that of a fresh
+calibration at that temperature; the pull-down is calibrated against the pull-up (the replica's
+pull-down pair balances the pull-down against the pull-up code), so its settled code is the one
+calibration settles at against the pull-up code that the driver holds at w (settled(w, pu)).
+temp_code_span: from the end of the ramp to the end of the run, as for the supply.
 
 The worst of the two directions (step up and step down; ramp up and ramp down) is each figure's
 worst over the two runs, taken figure by figure (worst()).
@@ -106,9 +109,10 @@ def supply_restore(trace, end_wclk, step_wclk, zout):
 def temp_restore(trace, end_wclk, ramp_start, ramp_stop, settled, zout):
     """(temp_restore_clocks, temp_code_span) of a ramp from ramp_start to ramp_stop (word clocks).
 
-    settled(w) -> (pu, pd) arrays: the codes that calibration settles at for the temperature at
-    the word clocks w (an array); zout(w, pu, pd) -> (zout_pu, zout_pd) arrays at those word
-    clocks for the codes pu, pd.
+    settled(w, pu) -> (pu_settled, pd_settled) arrays: the pull-up code that calibration settles
+    at for the temperature at the word clocks w (an array), and the pull-down code it settles at
+    against the pull-up code pu held then; zout(w, pu, pd) -> (zout_pu, zout_pd) arrays at those
+    word clocks for the codes pu, pd.
     """
     ivs = intervals(trace, end_wclk)
     if not (ivs[0][0] <= ramp_start < ramp_stop < end_wclk):
@@ -118,7 +122,7 @@ def temp_restore(trace, end_wclk, ramp_start, ramp_stop, settled, zout):
         if b <= ramp_start:
             continue
         w = np.arange(max(a, ramp_start), b)
-        spu, spd = (np.asarray(x) for x in settled(w))
+        spu, spd = (np.asarray(x) for x in settled(w, pu))
         bad = (np.abs(pu - spu) > CODE_STEPS) | (np.abs(pd - spd) > CODE_STEPS) | ~_z_ok(*zout(w, pu, pd))
         # longest run of consecutive bad word clocks, carried across intervals
         edges = np.flatnonzero(np.diff(np.concatenate([[0], bad.astype(np.int8), [0]])))

@@ -26,9 +26,10 @@ legs' mean (each leg a source behind its resistance), so
 
     v_pad(t) = alpha D_main(t) - beta D_post(t),   alpha + beta = 1,   alpha - beta = r_k,
 
-where r_k is the steady level (all legs of the bit before agree, k of 32 oppose) over the full
-level, from the half's DC current-voltage tables (model/dctables.py) solved for k legs opposed
-into the channel's DC load; r_k = 1 - 2 k / 32 for ideal resistors, and alpha = 1 - k / 32.
+where r_k is the steady level (k of 32 legs oppose the others) over the full level (all agree),
+from the legs' DC resistance against the voltage across them (model/replica.py, from the DC
+tables) solved for k legs opposed into the channel's DC load; r_k = 1 - 2 k / 32 for ideal
+resistors, and then alpha = 1 - k / 32.
 """
 import numpy as np
 from scipy.optimize import brentq
@@ -170,34 +171,32 @@ def synthesize(lookup, bits, alpha, beta, idle_start=True, jitter=None):
     return lookup["d_pad"] - UI / 2, v.reshape(-1)
 
 
-def steady_ratio(tables_half, cond, k, r_load):
+def steady_ratio(model, vdd, temp, codes, k, r_load):
     """r_k: the steady differential level with k of 32 legs opposed over the level with none.
 
-    tables_half: the half's DC tables at a condition (model/dctables.py: per side, per code,
-    drop and current at three points); the codes are the calibrated ones (pu, pd) in cond.
-    Each half: (32 - k) legs one way, k the other; the two pads into r_load (the channel's DC
-    differential resistance) and no common-mode current.
+    model: a ReplicaModel (its four-leg resistances R4(side, code, u); one leg is 4 R4); codes:
+    (pu, pd) of both halves. Each half: 32 - k legs one way, k the other, the two pads into r_load
+    (the channel's DC differential resistance), no common-mode current.
     """
-    vdd, pu, pd = cond
+    from scipy.optimize import fsolve
     legs = 32
+    pu, pd = codes
+    w = model.conditions.weights(vdd, temp)
 
-    def leg_current(side, code, u):
-        d = np.asarray(tables_half[side]["drop"][code], float)
-        i = np.asarray(tables_half[side]["i_pad"][code], float) / legs
-        r = np.polyfit(d, d / i, 2)
-        return u / np.polyval(r, u)
+    def leg(side, code, u):
+        return u / (4.0 * model._r4(side, code, u, w))
 
     def level(n_up_p):
-        # p pad: n_up_p legs up, 32 - n_up_p down; n pad: the mirror
         def residual(x):
             vp, vn = x
-            ip = n_up_p * leg_current("pu", pu, vdd - vp) - (legs - n_up_p) * leg_current("pd", pd, vp)
-            i_n = (legs - n_up_p) * leg_current("pu", pu, vdd - vn) - n_up_p * leg_current("pd", pd, vn)
+            ip = n_up_p * leg("pu", pu, vdd - vp) - (legs - n_up_p) * leg("pd", pd, vp)
+            i_n = (legs - n_up_p) * leg("pu", pu, vdd - vn) - n_up_p * leg("pd", pd, vn)
             return [ip - (vp - vn) / r_load, i_n - (vn - vp) / r_load]
-        from scipy.optimize import fsolve
-        sol, info, ier, msg = fsolve(residual, [0.75 * vdd, 0.25 * vdd], full_output=True)
+        sol, _, ier, msg = fsolve(residual, [0.75 * vdd, 0.25 * vdd], full_output=True)
         if ier != 1:
             raise DriverError(f"steady level with {n_up_p} legs up did not solve: {msg}")
         return sol[0] - sol[1]
 
+    if not 0 <= k < legs // 2:
+        raise DriverError(f"post setting {k} outside 0..{legs // 2 - 1}")
     return level(legs - k) / level(legs)

@@ -134,10 +134,13 @@ def eye(v, bits, S, first, stop=None, max_latency_ui=40):
             "errors_by_delay": errors}
 
 
-def ber_estimate(v, bits, S, first, delay, sigma_v, sigma_t, dt):
-    """log10 of the estimated error rate at `delay` (module docstring), and its terms."""
+def ber_estimate(v, bits, S, first, delay, sigma_v, sigma_t, dt, stop=None):
+    """log10 of the estimated error rate of bits[first:stop] at `delay` (module docstring), and
+    its terms."""
     bits = np.asarray(bits, dtype=np.int64)
-    sel = np.arange(first, len(bits))
+    sel = np.arange(first, len(bits) if stop is None else stop)
+    if (sel[-1] + 1) * S + delay + 1 >= len(v):
+        raise LinkError("the record is too short for the bits at this delay")
     idx = (sel + 1) * S + delay
     s = v[idx]
     slope = (v[idx + 1] - v[idx - 1]) / (2 * dt)
@@ -151,9 +154,12 @@ def ber_estimate(v, bits, S, first, delay, sigma_v, sigma_t, dt):
                                          "worst_sigma_v": float(sigma[np.argmin(margin)])}
 
 
-def noisy_errors(v_jittered, bits, S, first, delay, sigma_v, rng):
-    """Errors at `delay` of the jittered far end with the sampler's noise added (seeded)."""
+def noisy_errors(v_jittered, bits, S, first, delay, sigma_v, rng, stop=None):
+    """Errors of bits[first:stop] at `delay` of the jittered far end with the sampler's noise
+    added (seeded)."""
     bits = np.asarray(bits, dtype=np.int64)
-    sel = np.arange(first, len(bits))
+    sel = np.arange(first, len(bits) if stop is None else stop)
+    if (sel[-1] + 1) * S + delay >= len(v_jittered):
+        raise LinkError("the record is too short for the bits at this delay")
     s = v_jittered[(sel + 1) * S + delay] + sigma_v * rng.standard_normal(len(sel))
     return int(np.count_nonzero((s > 0) != (bits[sel] == 1)))

@@ -29,8 +29,10 @@ Two sources of R4:
   and condition, with the values of NOMINAL below (typical corner, fitted to the DC tables of one
   run; the run is named there). Used by the logic's bench (no corners) through nominal_comparator.
 - tables: the DC tables of model/dctables.py at the bench's own corner: R4 of the pull-up from the
-  replica's own rext sweep, R4 of the pull-down from the driver half's pull-down curve (32 legs,
-  x 32/4), each a quadratic in u through three points a code; zout straight from the half's table.
+  replica's own rext sweep (a quadratic in u through its three points a code); R4 of the pull-down
+  linear in u through two points a code: the driver half's pull-down at the specification's
+  operating point (32 legs, x 32/4) and the replica's pdn at pu = pd (where the pull-down carries
+  the pull-up's current); zout straight from the half's table.
   Used by table_comparator (model bench, drift runs).
 """
 import json
@@ -191,9 +193,11 @@ class ReplicaModel:
                 drop = vdd - np.asarray(rep["v_rext"], float)
                 r4["pu"][name] = _quadratic_rows(drop, drop / np.asarray(rep["i_rext"], float))
                 half = tables["half"][name]["pd"]
-                drop = np.asarray(half["drop"], float)
-                r4["pd"][name] = _quadratic_rows(drop, LEGS_HALF / LEGS_REPLICA * drop
-                                                 / np.asarray(half["i_pad"], float))
+                u1 = np.asarray(half["drop"], float)
+                r1 = LEGS_HALF / LEGS_REPLICA * u1 / np.asarray(half["i_pad"], float)
+                u2 = np.asarray(rep["pdn_diag"], float)
+                i2 = (vdd - u2) / r4["pu"][name](np.arange(NCODES), vdd - u2)
+                r4["pd"][name] = _linear_rows(u1, r1, u2, u2 / i2)
                 for side in ("pu", "pd"):
                     z = np.asarray(tables["half"][name][side]["zout"], float)
                     if z.shape != (NCODES,) or not np.all(np.isfinite(z) & (z > 0)):
@@ -300,6 +304,18 @@ class ReplicaModel:
 def _leg_formula(params):
     rp, gb, gu, k1, k2 = (float(p) for p in params)
     return lambda code, u: rp + (1 + k1 * u + k2 * u * u) / (gb + np.asarray(code) * gu)
+
+
+def _linear_rows(u1, r1, u2, r2):
+    """Per code, R linear in u through (u1, r1) and (u2, r2); returns f(code, u)."""
+    u1, r1, u2, r2 = (np.asarray(x, float) for x in (u1, r1, u2, r2))
+    if not all(x.shape == (NCODES,) for x in (u1, r1, u2, r2)):
+        raise ReplicaError("need one point a code for each of the two points")
+    if not (np.all(np.isfinite(r1 + r2)) and np.all(r1 > 0) and np.all(r2 > 0)
+            and np.all(np.abs(u2 - u1) > 0.05)):
+        raise ReplicaError("pull-down points are not two positive resistances at distinct drops")
+    slope = (r2 - r1) / (u2 - u1)
+    return lambda code, u: r1[code] + slope[code] * (u - u1[code])
 
 
 def _quadratic_rows(drop, resistance):

@@ -53,10 +53,11 @@ def test_supply_restored_at_step():
     assert drift.supply_restore(trace, 6000, 1000, zout_codes) == (0, 0)
 
 
-def settled_step(w):
-    """Calibration settles at 10 / 8 before word clock 5000 and at 12 / 8 from there."""
+def settled_step(w, pu):
+    """Calibration settles at pu 10 before word clock 5000 and at 12 from there; the pull-down at
+    8 against any held pull-up up to 12, 6 against a stronger one."""
     w = np.asarray(w)
-    return np.where(w < 5000, 10, 12), np.full(w.shape, 8)
+    return np.where(w < 5000, 10, 12), np.full(w.shape, 8 if pu <= 12 else 6)
 
 
 def zout_band(w, pu, pd):
@@ -81,12 +82,20 @@ def test_temp_unequal_runs_both_orders():
     trace = [rec(0, 10, 8), rec(5600, 12, 8)]
     assert drift.temp_restore(trace, 12000, 1000, 9000, settled_step, zout_band)[0] == 600
     # ... and with it last (the settled jump moved to 8000, after the impedance's run)
-    jump_late = lambda w: settled_step(np.asarray(w) - 3000)
+    jump_late = lambda w, pu: settled_step(np.asarray(w) - 3000, pu)
     trace2 = [rec(0, 10, 8), rec(8600, 12, 8)]
     assert drift.temp_restore(trace2, 12000, 1000, 11000, jump_late, zout_band)[0] == 600
     # a run of 100 alone
     trace3 = [rec(0, 10, 8), rec(5000, 12, 8)]
     assert drift.temp_restore(trace3, 12000, 1000, 9000, settled_step, zout_band)[0] == 100
+
+
+def test_temp_pull_down_against_the_held_pull_up():
+    # from 6000 the pull-up is held at 13 (one step from 12: good), where the pull-down settles at
+    # 6: the held pull-down 8 is two steps off for 1000 word clocks, until it moves at 7000
+    trace = [rec(0, 10, 8), rec(5000, 12, 8), rec(6000, 13, 8), rec(7000, 13, 6)]
+    flat = lambda w, pu, pd: (np.full(np.shape(w), 50.0), np.full(np.shape(w), 50.0))
+    assert drift.temp_restore(trace, 12000, 1000, 9000, settled_step, flat)[0] == 1000
 
 
 def test_temp_span_after_ramp():

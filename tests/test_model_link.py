@@ -183,12 +183,19 @@ def test_lookup_inverted_record_fails():
 
 
 def test_steady_ratio_of_ideal_legs():
-    # legs as ideal 1600 ohm resistors: r_k = 1 - 2 k / 32 exactly; a factor 2 on k is caught
-    drops = [[0.45, 0.7, 0.9]] * 32
-    half = {side: {"drop": drops, "i_pad": [[32 * d / 1600.0 for d in row] for row in drops]}
-            for side in ("pu", "pd")}
+    # legs as ideal resistors (four legs 400 ohm): r_k = 1 - 2 k / 32 exactly, so a factor 2 on k
+    # or a swapped tap is caught; legs more resistive with more voltage across raise r_k
+    from model.replica import ReplicaModel
+    conds = {"corner": (1.8, 27), "vdd_lo": (1.71, 27), "vdd_hi": (1.89, 27), "t_hi": (1.8, 100)}
+    flat = {side: {n: (lambda code, u: 400.0 + 0 * u) for n in conds} for side in ("pu", "pd")}
+    m = ReplicaModel(conds, flat, {n: 0.5 for n in conds}, None, "resistors")
     for k in (0, 2, 8, 15):
-        assert driver.steady_ratio(half, (1.8, 10, 10), k, 100.0) == pytest.approx(1 - 2 * k / 32, abs=1e-9)
+        assert driver.steady_ratio(m, 1.8, 27, (10, 10), k, 100.0) == pytest.approx(1 - 2 * k / 32, abs=1e-9)
+    rising = {side: {n: (lambda code, u: 400.0 * (1 + 0.1 * u)) for n in conds} for side in ("pu", "pd")}
+    m2 = ReplicaModel(conds, rising, {n: 0.5 for n in conds}, None, "nonlinear")
+    assert driver.steady_ratio(m2, 1.8, 27, (10, 10), 8, 100.0) > 0.5
+    with pytest.raises(driver.DriverError):
+        driver.steady_ratio(m, 1.8, 27, (10, 10), 16, 100.0)
 
 
 def test_move_pad_filter_identity_and_direction():
