@@ -16,9 +16,11 @@ PWL through a kit inverter; the post stream is the main stream one UI later, thr
 The measurement (v_first, v_steady of each setting and polarity, their mean, the summary) is
 txlane.deemph.levels_from_wave.
 
-Cost and accuracy (`signoff sim signoff/tx.toml deemph --corner tt`, schematic): 256 bits, 134 CPU
-s at tt and 112 at ss with TMAX = 50 ps. The same deck at 20 ps (`--tmax 20e-12`, 198 CPU s at tt)
-gives every setting within 0.005 dB and deemph_step_max_db 1.1388 dB against 1.1421 dB.
+Cost and accuracy (`signoff sim signoff/tx.toml deemph --corner tt`, and `--corner ss`,
+schematic): 256 bits; the transient takes 111 s of ngspice at tt and 130 s at ss with TMAX =
+50 ps, the whole bench with the model's codes 187 and 220 CPU s. The same deck at 20 ps
+(`--tmax 20e-12`, README codes 10 / 8 at tt) gives every setting within 0.005 dB of 50 ps and
+deemph_step_max_db 1.1388 dB against 1.1421 dB.
 
 Prints deemph_min_db, deemph_max_db and deemph_step_max_db (rows.md, deemph), and each setting's
 levels as lines without an '=' sign. Exits non-zero when a simulation fails or a level is missing.
@@ -113,6 +115,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.BenchError, wave.WaveformError, ValueError, OSError, KeyError) as error:
+    except (spice.BenchError, wave.WaveformError, ValueError, OSError, KeyError,
+            RuntimeError) as error:
         print(f"deemph: FAILED: {error}", file=sys.stderr)
         sys.exit(1)

@@ -111,6 +111,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.BenchError, wave.WaveformError, ValueError, OSError, KeyError) as error:
+    except (spice.BenchError, wave.WaveformError, ValueError, OSError, KeyError,
+            RuntimeError) as error:
         print(f"rl: FAILED: {error}", file=sys.stderr)
         sys.exit(1)
