@@ -9,9 +9,10 @@ at this corner (model/bench.py codes_on_model); the log says where they came fro
 One transient steps through the settings k = 0 .. TOP (15 of 32 legs on the post tap): the
 pattern (txlane.deemph.pattern, runs of RUN_BITS, SETTLE_BITS settle zero) holds setting k for
 one block of 16 bits, and the post bit of leg k - 1 rises through its own kit inverter in the
-zeros between the last measured bit of block k - 1 and the first run of block k, when main and
-post have both been low for several UI, so that every leg drives the same level and the change
-moves no output; five more zeros lead into the block's rising run. The main stream comes from a
+zeros between the last measured bit of block k - 1 and the first run of block k (at the launch of
+the block's switch bit plus SETTING_LEAD_UI). No transition falls there: the steady zero level
+steps by one leg's share (the post legs drive the complement of the post stream) and settles
+within about a UI at the pads, and five more zeros lead into the block's rising run. The main stream comes from a
 PWL through a kit inverter; the post stream is the main stream one UI later, through its own.
 The measurement (v_first, v_steady of each setting and polarity, their mean, the summary) is
 txlane.deemph.levels_from_wave.
