@@ -1,6 +1,7 @@
 # gosteady-sst-tx: the lane's build, benches and tests.
 #   make test     set up, build from source, run the tests and the whole sign-off (CI runs this)
-#   make lane     the transistor lane at typical: bits, errors, eye, energy and the eye plot
+#   make lane     the transistor lane at typical: bits, errors, eye, energy, model agreement, eye plot
+#   make model    the model bench at typical: drift, million-bit runs and error-rate estimates
 #   make replica  the calibration search on transistors at typical
 SHELL := /bin/bash
 PY ?= python3.11
@@ -11,7 +12,7 @@ VPY := $(VENV)/bin/python
 PACKAGES := numpy==2.4.6 scipy==1.17.1 scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 CORNER ?= tt
 
-.PHONY: all venv build channels behavioural test pytest signoff lane replica headers clean
+.PHONY: all venv build channels behavioural test pytest signoff lane model replica headers clean
 
 all: build
 
@@ -46,9 +47,10 @@ signoff: venv
 
 test: build pytest signoff
 
-# signoff sim exits non-zero while any row of the lane bench is unmet or unmeasured (the model's
-# agreement rows are, until the model exists); the target fails only when the bench itself did
-# not finish (no result file from this run).
+# signoff sim exits non-zero while any row of its bench is unmet, or unmeasured; these targets
+# fail only when the bench itself did not finish (no result file from this run).
+# make lane: the model stage and the whole transistor lane at $(CORNER) (three segments of PRBS7
+# at once), with the eye plot docs/plots/eye_long_$(CORNER).png.
 LANE_RESULT := build/signoff/tx.sim.lane/spec/lane/$(CORNER)/lane_result.json
 lane: venv
 	rm -f $(LANE_RESULT)
@@ -56,6 +58,15 @@ lane: venv
 	  signoff sim signoff/tx.toml lane --corner $(CORNER) || status=$$?; \
 	if [ ! -s $(LANE_RESULT) ]; then echo "make lane: the lane bench did not finish (signoff sim exit $$status)"; exit 1; fi; \
 	echo "make lane: the lane bench finished; signoff sim exit $$status (non-zero while rows of the bench are open)"
+
+# make model: the model bench at $(CORNER): block simulations, the model, tx_logic on the model,
+# the drift runs and the million-bit runs.
+MODEL_RESULT := build/signoff/tx.sim.model/spec/model/$(CORNER)/model_result.json
+model: venv
+	rm -f $(MODEL_RESULT)
+	@status=0; signoff sim signoff/tx.toml model --corner $(CORNER) || status=$$?; \
+	if [ ! -s $(MODEL_RESULT) ]; then echo "make model: the model bench did not finish (signoff sim exit $$status)"; exit 1; fi; \
+	echo "make model: the model bench finished; signoff sim exit $$status (non-zero while rows of the bench are open)"
 
 replica: venv
 	signoff sim signoff/tx.toml replica --corner $(CORNER)

@@ -1,27 +1,68 @@
 #!/usr/bin/env python3
-"""Bench `lane`: the whole transistor lane at one corner.
+"""Benches `model` and `lane`: one script, two command benches (--bench model | --bench lane).
 
-First half (block simulations through $SIGNOFF_HEADER and $SIGNOFF_NETLIST): the calibration
-search on the transistor replica at this corner gives the pull-up and pull-down codes. Until the
-logic and the model exist, this search stands in for the logic's state machine (the README says so).
+Both start with the model stage at this corner (model/bench.py model_stage): block simulations
+through $SIGNOFF_HEADER and $SIGNOFF_NETLIST give the model its tables and step responses, and
+tx_logic (cocotb on Icarus, model/calloop.py) calibrates on the model.
 
-Second half: the lane deck. PRBS7 as 16-bit words at 187.5 MHz, each bit from a PWL source
-(40 ps ramps) through a kit inverter (sky130_fd_sc_hd__inv_2: real source impedance and edges),
-changing half-way between the lane's load edges; the divider's power-up state is set by .ic (the
-lines that tx_div4 documents) so that the load edges fall where the sources expect them. Four
-750 MHz phases through sky130_fd_sc_hd__clkinv_4; the static levels (codes, post setting, en,
-cal_pd) from two kit inverters, one holding each level. The long channel with the long preset; a
-100 ohm far-end termination. The tx_ cells have their own supplies (vclk, vser, vdrv, vrep: clocks,
-serializer, driver, replica), whose currents give the energy per bit; the standard cells run from vbench.
+bench model (model_stage with full = True: the drift runs and the million-bit runs as well) prints
+the model.* figures of the specification's notes, section "model".
 
-Prints bits_compared, bit_errors, eye_height_mv, eye_width_ui and energy_pj_per_bit as rows.md
-defines them, and lines of information that hold no '=' sign.
+bench lane (model_stage with full = False) goes on to the whole transistor lane at this corner,
+with the codes that tx_logic found on the model and PRBS7 words from tx_logic's generator (the
+words that the harness captured after cal_done), the long preset, pads and the long channel, and
+then to the comparison with the model on the same bits, channel, preset and codes.
+
+The lane deck (one per segment, see below)
+- Four 750 MHz phases, phase k rising at T0 + k UI, each from a PWL through a kit clkinv_4.
+- Words: tx_logic launches d0..d15 on the falling edge of ld. So does the bench: 16 kit flops
+  (sky130_fd_sc_hd__dfxtp_1, the logic's own flop type) clocked by the lane's ld through one kit
+  inv_2 drive d0..d15, so the launch comes from the lane's own ld with a real flop's clock-to-q.
+  Each flop's D comes from a PWL that changes at a rising ld edge, two ck periods from the
+  falling edge that samples it. The divider's power-up state (the .ic lines that tx_div4
+  documents) makes ld rise on the first rising c0 edge; tx_mux16to4 loads word 0 on the second
+  (about T0 + T_CK), which the flops hold from t = 0 (.ic on their four storage nodes); word
+  n + 1 is launched on ld's falling edge n and loaded one word period after word n. The flops
+  add 16 x 24 transistors to the deck's 3 300 or so (the lane top has 2 849), about 12 % more time
+  a segment, in place of 16 inv_2 driven from PWL sources at times fixed from ld's expected timing.
+- The static levels (codes, post setting, cal_pd) hang on two kit inverters, one a level;
+  cmp_clk keeps clocking at 23.4 MHz (the drift watchdog) through a kit inverter.
+- en comes from its own kit inverter: low (driver high-impedance, channel at rest at 0 V
+  differential) until T_EN, just before word 0 reaches the driver, then high. A segment then
+  starts from the channel state that a long balanced sequence leaves behind. Held high from
+  t = 0, the driver would sit at one level from minus infinity, and the long channel's slow tail
+  (8 % of a step is still to come 16 UI after it arrives, 5 % after 32 UI; benches/lane/settling.py)
+  would shift the first compared bits by tens of mV. settling.py checks the choice on the channel
+  alone with an ideal 50 ohm source and the long preset: see its docstring for the figures.
+- The long channel and the 100 ohm far-end termination. The tx_ cells have their own supplies
+  (vclk -> vddc clocks, vser -> vdds serializer, vdrv -> vddd driver, vrep -> vddr replica), whose
+  currents give the energy per bit; the kit cells run from vbench, the channel from nothing.
+
+Segments. The lane costs about 4.3 CPU s a bit (one thread), so the PRBS is sent as SEGMENTS
+independent transients run in parallel (one run folder and one ngspice thread each, at most JOBS
+at a time). Segment s sends words s * CW .. (s + 1) * CW + PREFIX_WORDS of the captured sequence:
+PREFIX_WORDS words of settling prefix (pipeline and channel: the words before its compared bits in
+the sequence, so that these follow the same bits as in the whole sequence), CW compared words, and
+one more word whose bits arrive after the last compared bit (its first bits still reach the last
+compared ones through the channel's precursor). txlane.measure.compare_segments gives one eye at
+one best phase over the union of the compared bits.
+
+Prints, as the specification's notes define them: bench model: the model.* figures; bench lane:
+bits_compared, bit_errors, eye_height_mv, eye_width_ui, energy_pj_per_bit, model_height_error_pct,
+model_width_error_pct; and lines of information that hold no '=' sign. Writes
+$SIGNOFF_DIR/model_result.json or lane_result.json.
 """
 import argparse
 import json
 import os
+import re
+import resource
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
@@ -34,26 +75,83 @@ T_WORD = 16 * UI         # 187.5 MHz words
 T0 = 1.0e-9              # first rising edge of phase 0 at the clock buffer's input
 EDGE = 40e-12            # bench source edges
 TMAX = 20e-12            # largest time step: 1/17 of a UI; the error control sets smaller ones
-SKIP_WORDS = 2           # words left out while the pipeline and the channel settle
-WORDS = 20               # words sent: 320 bits, of which 288 are compared at every corner
+# en rises (its source's edge) when word 0's first window opens at the 4:1 mux: the load edge is
+# about T0 + T_CK, the first window carrying d0 one ck period later (tx_mux16to4's timing).
+T_EN = T0 + 2 * T_CK
+PREFIX_WORDS = 1         # settling prefix of every segment (16 bits; settling.py gives why)
+SEGMENT_WORDS = 6        # compared words a segment: 96 bits
+SEGMENTS = 3             # 288 bits compared
+JOBS = 3                 # segments run at once, one ngspice thread each
+# The record of a segment runs to the far-end sample of its last compared bit: its launch time
+# plus at most LATENCY_MAX_UI (the lane's latency is the load edge, one ck period to the first
+# window, the 4:1 mux, predriver and leg, and the channel's 3.3 ns), plus the half UI of the
+# measuring window. A lane slower than that compares fewer bits, and the bench fails.
+LATENCY_MAX_UI = 24
 REXT_OHM = 422.0         # the external precision resistor (README: why 422 ohm)
+CHANNEL = "long"
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
 CELLS = ["tx_clkbuf", "tx_div4", "tx_mux16to4", "tx_mux4to1", "tx_predrv", "tx_sst_half", "tx_replica"]
+FLOP = "sky130_fd_sc_hd__dfxtp_1"
+# Storage nodes of the kit flop (its netlist's names): master a_466_413# = NOT D and
+# a_634_159# = D, slave a_891_413# = Q and a_1059_315# = NOT Q. Setting all four holds a value.
+FLOP_NODES = {"a_466_413#": 0, "a_634_159#": 1, "a_891_413#": 1, "a_1059_315#": 0}
+SUPPLIES = {"i(vclk)": "vddc clocks (4 tx_clkbuf, tx_div4)",
+            "i(vser)": "vdds serializer (tx_mux16to4, 2 tx_mux4to1)",
+            "i(vdrv)": "vddd driver (2 tx_predrv, 2 tx_sst_half)",
+            "i(vrep)": "vddr replica (tx_replica)"}
+# The model bench's figures (the specification's notes, section "model"), in that order.
+MODEL_FIGURES = ("supply_restore_clocks", "supply_code_span", "temp_restore_clocks",
+                 "temp_code_span", "long_bits", "long_errors", "short_bits", "short_errors",
+                 "long_ber_log10", "short_ber_log10", "short_eye_height_mv")
+MODEL_INTEGER_FIGURES = {"supply_restore_clocks", "supply_code_span", "temp_restore_clocks",
+                         "temp_code_span", "long_bits", "long_errors", "short_bits", "short_errors"}
 
 
-def calibration_codes(corner, behavioural):
-    """The codes that the transistor calibration search finds at this corner (first half)."""
-    if "tx_replica" in behavioural:
-        return {"pu_code": 15, "pd_code": 15, "source": "fixed (behavioural replica)"}
-    sys.path.insert(0, str(ROOT / "benches" / "replica"))
-    import replica  # the replica bench's search, run here again: benches share no results
+# ---------------------------------------------------------------- the words and the segments
+def prbs7_bits_of_words(words):
+    """The bits of tx_logic's captured words (d0 first), checked to be PRBS7.
 
-    found = replica.calibrate(str(corner.header), str(corner.netlist), str(corner.folder / "calibration"))
-    return {"pu_code": found["pu_code"], "pd_code": found["pd_code"], "source": "transistor search at this corner"}
+    Every bit from the eighth on must obey b[k] = b[k-7] XOR b[k-6] (x^7 + x^6 + 1, txlane.prbs),
+    and the bits must not all be zero; otherwise ValueError names the first bit that breaks it.
+    """
+    words = list(words)
+    if len(words) < 1:
+        raise ValueError("no words captured")
+    bits = prbs.bits_from_words16(words).astype(int)
+    if not bits.any():
+        raise ValueError("the captured words are all zero: not PRBS7")
+    bad = np.flatnonzero(bits[7:] != (bits[:-7] ^ bits[1:-6]))
+    if bad.size:
+        k = int(bad[0]) + 7
+        raise ValueError(f"captured bit {k} (word {k // 16}, d{k % 16}) breaks the PRBS7 recurrence "
+                         "b[k] = b[k-7] XOR b[k-6]")
+    return bits
 
 
+def plan_segments(n_segments, compared_words, prefix_words):
+    """Word ranges of the segments: a list of (first, stop) word indices into the captured words.
+
+    Segment s sends words s * compared_words .. (s + 1) * compared_words + prefix_words, i.e.
+    prefix_words of prefix, compared_words compared and one word after them. The segments'
+    compared words are consecutive and disjoint: words prefix_words .. prefix_words +
+    n_segments * compared_words - 1 of the sequence.
+    """
+    if n_segments < 1 or compared_words < 1 or prefix_words < 0:
+        raise ValueError(f"bad segment plan: {n_segments} segments of {compared_words} words, "
+                         f"prefix {prefix_words}")
+    return [(s * compared_words, (s + 1) * compared_words + prefix_words + 1)
+            for s in range(n_segments)]
+
+
+def words_needed(n_segments, compared_words, prefix_words):
+    return n_segments * compared_words + prefix_words + 1
+
+
+# ---------------------------------------------------------------- the deck
 def bits_of(code, width=5):
-    return [(code >> i) & 1 for i in range(width)]
+    if not 0 <= int(code) < 1 << width:
+        raise ValueError(f"code {code!r} outside 0..{(1 << width) - 1}")
+    return [(int(code) >> i) & 1 for i in range(width)]
 
 
 def pwl(levels, t_change, vdd):
@@ -64,14 +162,27 @@ def pwl(levels, t_change, vdd):
     return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
 
 
-def lane_deck(corner, codes, post, words, behavioural):
-    """The text of the lane deck and the bits in the order they are sent."""
+def segment_tstop(n_compared_bits_end):
+    """Stop time of a segment whose last compared bit is bit n_compared_bits_end - 1."""
+    return T0 + (n_compared_bits_end - 1 + LATENCY_MAX_UI + 1.5) * UI
+
+
+def lane_deck(corner, codes, post, words, n_compared_end, behavioural=()):
+    """The text of one segment's lane deck, the bits it sends (in order) and its stop time.
+
+    words: the segment's 16-bit words, d0 first in time; word 0 is held by the flops from t = 0,
+    word n + 1 launched on ld's falling edge n. n_compared_end: bits 0 .. n_compared_end - 1 are
+    the prefix and the compared bits; the record ends after the last of them arrives.
+    """
     vdd = corner.vdd
-    lines = [f"* lane: the transistor lane at corner {corner.name}", f".include {corner.header}"]
+    words = [int(w) for w in words]
+    bits = prbs.bits_from_words16(words).astype(int)
+    lines = [f"* lane: the transistor lane at corner {corner.name}, one segment of {len(words)} words",
+             f".include {corner.header}"]
     # Behavioural stand-ins come first: ngspice keeps the first definition of a subcircuit.
     lines += [f".include {BEHAVIOURAL / (cell + '.spice')}" for cell in behavioural]
     lines += [f".include {corner.netlist}", f".include {ROOT / 'circuits' / 'tx_lane.spice'}",
-              f".include {ROOT / 'benches' / 'channels' / 'long.spice'}",
+              f".include {ROOT / 'benches' / 'channels' / (CHANNEL + '.spice')}",
               f".include {ROOT / 'benches' / 'channels' / 'term.spice'}",
               "vclk vddc 0 {vdd}", "vser vdds 0 {vdd}", "vdrv vddd 0 {vdd}", "vrep vddr 0 {vdd}",
               "vbench vddb 0 {vdd}"]
@@ -82,54 +193,412 @@ def lane_deck(corner, codes, post, words, behavioural):
         lines += [f"v{name} s{name} 0 pulse({{vdd}} 0 {t_fall:.6e} {EDGE:.1e} {EDGE:.1e} "
                   f"{T_CK / 2 - EDGE:.6e} {T_CK:.6e})",
                   f"xi{name} s{name} 0 0 vddb vddb {name} sky130_fd_sc_hd__clkinv_4"]
-    # Data: bit j of word n is sent bit 16 n + j. The divider starts in state (Q1, Q2) = (1, 0),
-    # so ld rises on the first rising edge of c0 (about T0 + 0.2 ns) and the mux loads word n on
-    # the next one, near T0 + 0.2 ns + T_CK + n T_WORD. Word n is applied from T0 + n T_WORD - T_CK,
-    # about half-way between the loads of words n - 1 and n (2.5 ns of margin either way).
-    bits = prbs.prbs7(16 * words)
-    t_change = [0.0] + [T0 + n * T_WORD - T_CK for n in range(1, words)]
-    for j in range(16):
-        levels = [1 - int(bits[16 * n + j]) for n in range(words)]   # the inverter inverts
-        lines += [f"vdd{j} dd{j} 0 {pwl(levels, t_change, vdd)}",
-                  f"xid{j} dd{j} 0 0 vddb vddb d{j} sky130_fd_sc_hd__inv_2"]
+    # Divider power-up state (Q1, Q2) = (1, 0): ld rises on the first rising c0 edge.
     lines += [".ic v(xlane.xdiv.q1)={vdd} v(xlane.xdiv.q1n)=0 v(xlane.xdiv.q2)=0 v(xlane.xdiv.q2n)={vdd}",
               ".ic v(xlane.xdiv.m1)={vdd} v(xlane.xdiv.m1n)=0 v(xlane.xdiv.m2)={vdd} v(xlane.xdiv.m2n)=0"]
+    # While en is low the pads are high-impedance: the operating point pins them (and the far
+    # end) at the common mode, vdd / 2, which the driver then keeps (0 V differential). Left to
+    # the leakage of the off legs, the operating point needs about 1 600 Newton iterations
+    # instead of about 240 (gmin stepping through the floating trim nodes).
+    lines += [".ic v(txp)={vdd/2} v(txn)={vdd/2} v(rxp)={vdd/2} v(rxn)={vdd/2}"]
+    # Launch: flops clocked on ld's falling edge (ldn = NOT ld, one kit inverter, as the logic's
+    # clock buffer would be). Word n + 1 goes to D at the rising ld edge n, about T0 + n T_WORD,
+    # half a word period from the falling edge n that launches it.
+    lines += ["xild ld 0 0 vddb vddb ldn sky130_fd_sc_hd__inv_2"]
+    if len(words) < 3:
+        raise ValueError(f"a segment sends at least 3 words, got {len(words)}")
+    t_change = [0.0] + [T0 + n * T_WORD for n in range(1, len(words) - 1)]
+    for j in range(16):
+        levels = [(w >> j) & 1 for w in words[1:]]
+        lines += [f"vd{j} sd{j} 0 {pwl(levels, t_change, vdd)}",
+                  f"xfd{j} ldn sd{j} 0 0 vddb vddb d{j} {FLOP}"]
+        q = (words[0] >> j) & 1
+        values = {node: (q if is_q else 1 - q) for node, is_q in FLOP_NODES.items()}
+        lines.append(".ic " + " ".join(f"v(xfd{j}.{node})={'{vdd}' if value else '0'}"
+                                       for node, value in values.items()))
     # Static levels: every static net at 1 hangs on one kit inverter whose input is low, every net
     # at 0 on another (they carry no current once settled, so one driver a level serves).
-    static = {f"pu{i}": b for i, b in enumerate(bits_of(codes["pu_code"]))}
-    static |= {f"pd{i}": b for i, b in enumerate(bits_of(codes["pd_code"]))}
+    static = {f"pu{i}": b for i, b in enumerate(bits_of(codes["pu"]))}
+    static |= {f"pd{i}": b for i, b in enumerate(bits_of(codes["pd"]))}
     static |= {f"post{i}": int(i < post) for i in range(32)}
-    static |= {"en": 1, "cal_pd": 0}
+    static |= {"cal_pd": 0}
     lines += ["vs_lo ns_lo 0 {vdd}", "xs_lo ns_lo 0 0 vddb vddb s_lo sky130_fd_sc_hd__inv_2",
-              "vs_hi ns_hi 0 0", "xs_hi ns_hi 0 0 vddb vddb s_hi sky130_fd_sc_hd__inv_2"]
+              "vs_hi ns_hi 0 0", "xs_hi ns_hi 0 0 vddb vddb s_hi sky130_fd_sc_hd__inv_2",
+              f"ven sen 0 pwl(0 {{vdd}} {T_EN:.6e} {{vdd}} {T_EN + EDGE:.6e} 0)",
+              "xien sen 0 0 vddb vddb en sky130_fd_sc_hd__inv_2"]
     # The comparator keeps clocking during data (the drift watchdog), at 23.4 MHz.
     lines += ["vcmp scmp 0 pulse({vdd} 0 2n 40p 40p 21.293n 42.667n)",
               "xicmp scmp 0 0 vddb vddb cmp_clk sky130_fd_sc_hd__inv_2"]
-    level = {net: ("s_hi" if value else "s_lo") for net, value in static.items()}
-    ports = (" ".join(f"d{i}" for i in range(16)) + " ph0 ph90 ph180 ph270 " +
-             " ".join(level[f"pu{i}"] for i in range(5)) + " " +
-             " ".join(level[f"pd{i}"] for i in range(5)) + " " +
-             " ".join(level[f"post{i}"] for i in range(32)) +
-             f" {level['en']} {level['cal_pd']} cmp_clk rext cmp_out ld txp txn vddc vdds vddd vddr 0")
-    tstop = T0 + (words + 1) * T_WORD + 4e-9
-    lines += [f"xlane {ports} tx_lane", f"rext rext 0 {REXT_OHM}",
-              "xch txp txn rxp rxn chan_long", "xterm rxp rxn chan_term",
+    nets = {port: ("s_hi" if value else "s_lo") for port, value in static.items()}
+    nets |= {port: port for port in [f"d{i}" for i in range(16)] + [
+        "ph0", "ph90", "ph180", "ph270", "en", "cmp_clk", "rext", "cmp_out", "ld", "txp", "txn",
+        "vddc", "vdds", "vddd", "vddr"]}
+    nets["vss"] = "0"
+    # The replica's own codes, where the lane top has them: in the data phase, with no search or
+    # probe running, tx_logic drives them with the held codes.
+    nets |= {f"rpu{i}": nets[f"pu{i}"] for i in range(5)} | {f"rpd{i}": nets[f"pd{i}"] for i in range(5)}
+    ports = lane_ports()
+    unknown = [port for port in ports if port not in nets]
+    if unknown:
+        raise spice.BenchError(f"tx_lane has ports the lane deck does not know: {unknown}")
+    tstop = segment_tstop(n_compared_end)
+    vectors = "v(rxp) v(rxn) v(txp) v(txn) v(ld) v(d0) " + " ".join(SUPPLIES)
+    lines += ["xlane " + " ".join(nets[port] for port in ports) + " tx_lane", f"rext rext 0 {REXT_OHM}",
+              f"xch txp txn rxp rxn chan_{CHANNEL}", "xterm rxp rxn chan_term",
               ".options klu",
               f".tran 10p {tstop:.6e} 0 {TMAX:.1e}",
-              ".save v(rxp) v(rxn) v(txp) v(txn) i(vclk) i(vser) i(vdrv) i(vrep)",
+              f".save {vectors}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15", "run",
               "rusage all",
-              "wrdata lane.dat v(rxp) v(rxn) v(txp) v(txn) i(vclk) i(vser) i(vdrv) i(vrep)", ".endc", ".end"]
+              f"wrdata lane.dat {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n", bits, tstop
+
+
+def lane_ports(path=ROOT / "circuits" / "tx_lane.spice"):
+    """The port names of the lane top, in order, from its .subckt line and its continuations."""
+    ports, inside = [], False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "tx_lane"]:
+            ports, inside = words[2:], True
+        elif inside and words[:1] == ["+"]:
+            ports += words[1:]
+        elif inside:
+            break
+    if not ports:
+        raise spice.BenchError(f"{path} has no .subckt tx_lane line")
+    return ports
+
+
+def check_netlist(netlist):
+    """The sign-off netlist must hold the kit flop with the storage nodes that the .ic lines set."""
+    text = Path(netlist).read_text()
+    match = re.search(rf"^\.subckt\s+{FLOP}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise spice.BenchError(f"{netlist} has no {FLOP}: list it in the bench's cells")
+    missing = [node for node in FLOP_NODES if node not in match.group(0)]
+    if missing:
+        raise spice.BenchError(f"{FLOP} in {netlist} lacks the storage nodes {missing} that the "
+                               "deck's .ic lines set")
+
+
+# ---------------------------------------------------------------- running and reading segments
+_CPU = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.M)
+
+
+def run_segments(decks, jobs):
+    """Run each (folder, deck text) in its own folder, at most `jobs` at once; return the logs.
+
+    Every run is waited for; then the first failure, if any, is raised.
+    """
+    def one(item):
+        folder, text = item
+        folder.mkdir(parents=True, exist_ok=True)
+        for old in folder.glob("lane.*"):
+            old.unlink()
+        (folder / "lane.sp").write_text(text)
+        start = time.time()
+        log = spice.run(folder / "lane.sp", folder)
+        return log, time.time() - start
+
+    with ThreadPoolExecutor(max_workers=max(1, int(jobs))) as pool:
+        futures = [pool.submit(one, item) for item in decks]
+        outcomes = []
+        for future in futures:
+            try:
+                outcomes.append(future.result())
+            except Exception as error:  # noqa: BLE001 (kept, raised after the others finish)
+                outcomes.append(error)
+    for outcome in outcomes:
+        if isinstance(outcome, Exception):
+            raise outcome
+    return outcomes
+
+
+def analysis_seconds(log):
+    """ngspice's 'Total analysis time' from `rusage all`, or None if the log lacks it."""
+    match = _CPU.search(log)
+    return float(match.group(1)) if match else None
+
+
+def read_segment(folder, tstop):
+    names = ["v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "v(ld)", "v(d0)"] + list(SUPPLIES)
+    return wave.read_table(folder / "lane.dat", names, t_stop=tstop)
+
+
+def launch_delays(t, ld, d0, vdd):
+    """Delays (s) from each falling ld edge to the next d0 change before the following ld fall.
+
+    Information only: it shows where the flops launch the words relative to ld.
+    """
+    def crossings(v, rising):
+        above = v > vdd / 2
+        index = np.flatnonzero(above[1:] != above[:-1]) + 1
+        out = []
+        for i in index:
+            if above[i] == rising:
+                f = (vdd / 2 - v[i - 1]) / (v[i] - v[i - 1])
+                out.append(t[i - 1] + f * (t[i] - t[i - 1]))
+        return np.array(out)
+
+    falls = crossings(ld, rising=False)
+    changes = np.sort(np.concatenate([crossings(d0, True), crossings(d0, False)]))
+    delays = []
+    for a, b in zip(falls, list(falls[1:]) + [np.inf]):
+        after = changes[(changes > a) & (changes < b)]
+        if after.size:
+            delays.append(after[0] - a)
+    return np.array(delays)
+
+
+# ---------------------------------------------------------------- figures
+def error_pct(model, transistors, what):
+    """|model - transistors| / transistors x 100; ValueError unless transistors is positive."""
+    if not (np.isfinite(model) and np.isfinite(transistors)):
+        raise ValueError(f"{what}: model {model!r} or transistors {transistors!r} is not finite")
+    if not transistors > 0:
+        raise ValueError(f"{what}: the transistor lane's figure {transistors!r} is not positive "
+                         "(a closed eye): no agreement can be taken")
+    return abs(model - transistors) / transistors * 100.0
+
+
+def energy_by_supply(records, windows, vdd):
+    """Energy per bit (pJ) of each supply over the compared bits of every segment.
+
+    records: one wave table per segment; windows: per segment (t_a, t_b, bits), the interval over
+    which its compared bits leave the driver and their count. The result for each supply is the
+    sum over segments of its energy over its interval, over the sum of the compared bits.
+    """
+    total_bits = sum(bits for _, _, bits in windows)
+    if total_bits <= 0:
+        raise ValueError("no compared bits to take the energy over")
+    out = {}
+    for name in SUPPLIES:
+        pj = 0.0
+        for table, (t_a, t_b, bits) in zip(records, windows):
+            per_bit = measure.energy_pj_per_bit(table["time"], table[name], vdd, t_a, t_b,
+                                                bitrate=1 / UI, convention="ngspice_branch")
+            pj += per_bit * (t_b - t_a) / UI
+        out[name] = pj / total_bits
+    return out
+
+
+def print_model_figures(figures):
+    """Print the model.* figures in the notes' order; every one must be there and finite."""
+    missing = [name for name in MODEL_FIGURES if name not in figures]
+    if missing:
+        raise ValueError(f"the model stage gave no figure {', '.join(missing)}")
+    for name in MODEL_FIGURES:
+        value = figures[name]
+        if value is None or not np.isfinite(float(value)):
+            raise ValueError(f"the model stage's figure {name} is {value!r}, not a finite number")
+        if name in MODEL_INTEGER_FIGURES:
+            if float(value) != int(value):
+                raise ValueError(f"the model stage's figure {name} is {value!r}, not a count")
+            print(f"{name} = {int(value)}")
+        else:
+            print(f"{name} = {float(value):.4g}")
+
+
+# ---------------------------------------------------------------- the two benches
+def model_stage(corner, full):
+    from model import bench as model_bench  # the model stage (model/bench.py)
+
+    return model_bench.model_stage(corner, corner.folder / "model", full=full)
+
+
+def bench_model(corner):
+    stage = model_stage(corner, full=True)
+    figures, codes = stage["figures"], stage["codes"]
+    print(f"model: corner {corner.name}; block simulations through the sign-off header and netlist; "
+          f"tx_logic on the model settles at pu {codes['pu']} pd {codes['pd']}")
+    print_model_figures(figures)
+    (corner.folder / "model_result.json").write_text(json.dumps(
+        {"corner": corner.name, "codes": codes, "figures": figures}, indent=1, default=float))
+    return 0
+
+
+def logic_words(stage, n_words):
+    """n_words PRBS7 words of tx_logic's generator, as the harness captured them after cal_done."""
+    words = stage.get("words")
+    if words is None:
+        raise spice.BenchError("the model stage returned no words captured from tx_logic")
+    words = [int(w) for w in words]
+    if len(words) < n_words:
+        raise spice.BenchError(f"the model stage captured {len(words)} words of tx_logic, the "
+                               f"lane needs {n_words}")
+    prbs7_bits_of_words(words[:n_words])
+    return words[:n_words]
+
+
+def bench_lane(corner, args, behavioural):
+    post = args.post
+    presets.deemphasis_db(post)   # rejects a setting outside 0..15
+    n_seg, cw, pw = args.segments, args.segment_words, PREFIX_WORDS
+    plan = plan_segments(n_seg, cw, pw)
+    if not behavioural:
+        check_netlist(corner.netlist)
+
+    stage = model_stage(corner, full=False)
+    codes = {"pu": int(stage["codes"]["pu"]), "pd": int(stage["codes"]["pd"])}
+    words = logic_words(stage, words_needed(n_seg, cw, pw))
+    print(f"lane: corner {corner.name}; codes pu {codes['pu']} pd {codes['pd']} from tx_logic "
+          f"calibrating on the model at this corner; {len(words)} PRBS7 words from tx_logic's "
+          f"generator, captured after cal_done; post setting {post} of 32")
+
+    decks = segment_decks(corner, codes, post, words, plan, cw, pw, behavioural)
+    start = time.time()
+    outcomes = run_segments([(folder, deck) for folder, deck, _ in decks], args.jobs)
+    wall = time.time() - start
+    tables = [read_segment(folder, tstop) for folder, _, tstop in decks]
+    print(f"lane: {n_seg} segments in {wall:.0f} s wall, {args.jobs} at a time")
+    return report(corner, stage, codes, words, plan, cw, pw, post, tables,
+                  [w for _, w in outcomes], [analysis_seconds(log) for log, _ in outcomes],
+                  behavioural, args.plot)
+
+
+def segment_decks(corner, codes, post, words, plan, cw, pw, behavioural=()):
+    """(folder, deck text, stop time) of each segment of the plan."""
+    out = []
+    for s, (first, stop) in enumerate(plan):
+        deck, _, tstop = lane_deck(corner, codes, post, words[first:stop], 16 * (pw + cw), behavioural)
+        out.append((corner.folder / f"segment{s}", deck, tstop))
+    return out
+
+
+def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, behavioural, plot):
+    """Measure the segments' records, print the figures and write lane_result.json."""
+    skip, n_end = 16 * pw, 16 * (pw + cw)
+    sent = [prbs.bits_from_words16(words[first:stop]).astype(int) for first, stop in plan]
+    far = [measure.Segment(tb["time"], tb["v(rxp)"] - tb["v(rxn)"], bits[:n_end], T0, skip)
+           for tb, bits in zip(tables, sent)]
+    near = [measure.Segment(tb["time"], tb["v(txp)"] - tb["v(txn)"], bits[:n_end], T0, skip)
+            for tb, bits in zip(tables, sent)]
+    result = measure.compare_segments(far, UI)
+    driver = measure.compare_segments(near, UI)
+    for s, (first, stop) in enumerate(result.compared):
+        if (first, stop) != (skip, n_end):
+            raise spice.BenchError(f"segment {s} compared bits {first}..{stop - 1}, not "
+                                   f"{skip}..{n_end - 1}: its record ends too early "
+                                   f"(latency over LATENCY_MAX_UI = {LATENCY_MAX_UI} UI?)")
+    # Energy over the interval in which each segment's compared bits leave the driver.
+    t_a = T0 + (skip + driver.latency_ui + driver.best_phase_ui - 0.5) * UI
+    windows = [(t_a, t_a + 16 * cw * UI, 16 * cw) for _ in tables]
+    per_supply = energy_by_supply(tables, windows, corner.vdd)
+    energy = sum(per_supply.values())
+    delays = launch_delays(tables[0]["time"], tables[0]["v(ld)"], tables[0]["v(d0)"], corner.vdd)
+
+    for s, ((first, stop), (a, b)) in enumerate(zip(plan, result.compared)):
+        print(f"lane: segment {s}: words {first}..{stop - 1} of the sequence; {skip} bits skipped "
+              f"(pipeline and channel settling: the prefix word, sent as the driver starts from "
+              f"idle), bits {a}..{b - 1} compared, then one more word sent; {walls[s]:.0f} s wall")
+    if delays.size:
+        print(f"lane: d0 changes {delays.min() * 1e12:.0f} to {delays.max() * 1e12:.0f} ps after "
+              f"ld falls ({FLOP} clocked through sky130_fd_sc_hd__inv_2)")
+    print(f"lane: far-end latency {result.latency_ui} UI, best phase {result.best_phase_ui:.3f} UI; "
+          f"energy over the compared bits as they leave the driver (latency {driver.latency_ui} UI)")
+    for name, pj in per_supply.items():
+        print(f"lane: energy from {SUPPLIES[name]}: {pj:.3f} pJ/bit, {100 * pj / energy:.1f} % of the total")
+    if behavioural:
+        print("lane: BEHAVIOURAL stand-ins for " + ", ".join(behavioural) + " (bring-up only)")
+    print(f"bits_compared = {result.bits_compared}")
+    print(f"bit_errors = {result.bit_errors}")
+    print(f"eye_height_mv = {result.eye_height_mv:.2f}")
+    print(f"eye_width_ui = {result.eye_width_ui:.4f}")
+    print(f"energy_pj_per_bit = {energy:.3f}")
+    sys.stdout.flush()
+
+    # The model on the same bits (each segment's whole sent sequence), channel, preset and
+    # codes, noise and jitter zero, measured by the same code.
+    model_segments = []
+    for bits in sent:
+        t_m, v_m = stage_waveform(stage, bits, post)
+        model_segments.append(measure.Segment(t_m, v_m, bits[:n_end], T0, skip))
+    model_eye = measure.compare_segments(model_segments, UI)
+    height_err = error_pct(model_eye.eye_height_mv, result.eye_height_mv, "eye height")
+    width_err = error_pct(model_eye.eye_width_ui, result.eye_width_ui, "eye width")
+    print(f"lane: model on the same bits, noise and jitter zero: eye height "
+          f"{model_eye.eye_height_mv:.2f} mV, eye width {model_eye.eye_width_ui:.4f} UI, "
+          f"{model_eye.bit_errors} errors, latency {model_eye.latency_ui} UI")
+    print(f"model_height_error_pct = {height_err:.2f}")
+    print(f"model_width_error_pct = {width_err:.2f}")
+
+    summary = {
+        "corner": corner.name, "codes": codes, "codes_from": "tx_logic on the model (model/bench.py)",
+        "words_from": "tx_logic's PRBS7 generator, captured after cal_done (model/calloop.py)",
+        "post": post, "segments": [{"words": [first, stop], "skipped_bits": skip,
+                                    "compared_bits": [int(a), int(b)], "wall_s": w, "analysis_s": c}
+                                   for (first, stop), (a, b), w, c
+                                   in zip(plan, result.compared, walls, cpu)],
+        "latency_ui": result.latency_ui, "best_phase_ui": result.best_phase_ui,
+        "driver_latency_ui": driver.latency_ui, "behavioural": list(behavioural),
+        "bits_compared": result.bits_compared, "bit_errors": result.bit_errors,
+        "eye_height_mv": result.eye_height_mv, "eye_width_ui": result.eye_width_ui,
+        "energy_pj_per_bit": energy, "energy_pj_per_bit_by_supply": per_supply,
+        "model_eye_height_mv": model_eye.eye_height_mv, "model_eye_width_ui": model_eye.eye_width_ui,
+        "model_height_error_pct": height_err, "model_width_error_pct": width_err,
+        "launch_delay_ps": [float(d * 1e12) for d in delays]}
+    (corner.folder / "lane_result.json").write_text(json.dumps(summary, indent=1))
+    if plot:
+        eye_plot(far, result, plot,
+                 title=f"far-end eye, long channel, post {post}/32, corner {corner.name}, "
+                       f"{result.bits_compared} bits in {len(plan)} segments (transistor lane, schematic)")
+    return 0
+
+
+def stage_waveform(stage, bits, post):
+    from model import bench as model_bench
+
+    t, v = model_bench.model_waveform(stage, bits, CHANNEL, post, T0, noise=False)
+    return np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+
+
+def eye_plot(segments, result, path, title):
+    """The far-end eye of every segment's compared bits over two UI around the best delay, and
+    the eye height at each sampling phase beside it."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, (ax, scan) = plt.subplots(1, 2, figsize=(9, 4), dpi=100, gridspec_kw={"width_ratios": [3, 2]})
+    delay = result.latency_ui + result.best_phase_ui
+    grid = np.linspace(-1, 1, 121)
+    for seg, (first, stop) in zip(segments, result.compared):
+        for k in range(first, stop):
+            times = seg.t_first + (k + delay + grid) * UI
+            if times[0] < seg.t[0] or times[-1] > seg.t[-1]:
+                continue
+            ax.plot(grid, 1e3 * np.interp(times, seg.t, seg.vdiff), color="tab:blue", alpha=0.15, lw=0.7)
+    ax.axvline(0, color="k", lw=0.6, ls=":")
+    ax.axhline(0, color="k", lw=0.6)
+    ax.set_xlabel("time from the best sampling phase (UI)")
+    ax.set_ylabel("far-end differential (mV)")
+    ax.set_title(f"height {result.eye_height_mv:.0f} mV, width {result.eye_width_ui:.2f} UI, "
+                 f"{result.bit_errors} errors", fontsize=9)
+    scan.plot(result.phases_ui, result.heights_mv, marker=".", color="tab:red")
+    scan.axhline(0, color="k", lw=0.6)
+    scan.set_xlabel("sampling phase (UI)")
+    scan.set_ylabel("eye height (mV)")
+    scan.set_title("eye height at each phase", fontsize=9)
+    fig.suptitle(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--bench", required=True, choices=["model", "lane"],
+                        help="model: the model stage and its figures; lane: the transistor lane too")
     parser.add_argument("--behavioural", default="", help="comma-separated cells to replace by "
                         "bench-only behavioural models (bring-up only; never in a signed-off run)")
     parser.add_argument("--plot", default=os.environ.get("LANE_PLOT"),
                         help="write the far-end eye plot here (make lane sets LANE_PLOT)")
-    parser.add_argument("--words", type=int, default=WORDS)
+    parser.add_argument("--segments", type=int, default=SEGMENTS)
+    parser.add_argument("--segment-words", type=int, default=SEGMENT_WORDS,
+                        help="compared words a segment")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="segments run at once")
     parser.add_argument("--post", type=int, default=presets.LONG_POST,
                         help="post setting for design sweeps (a sign-off run uses the long preset)")
     args = parser.parse_args(argv)
@@ -138,54 +607,20 @@ def main(argv=None):
     if unknown:
         raise spice.BenchError(f"unknown cell(s) for --behavioural: {', '.join(unknown)}")
     corner = spice.corner_from_env()
-
-    codes = calibration_codes(corner, behavioural)
-    post = args.post
-    presets.deemphasis_db(post)   # rejects a setting outside 0..15
-    deck, bits, tstop = lane_deck(corner, codes, post, args.words, behavioural)
-    path = corner.folder / "lane.sp"
-    path.write_text(deck)
-    spice.run(path, corner.folder)
-    supplies = ["i(vclk)", "i(vser)", "i(vdrv)", "i(vrep)"]
-    table = wave.read_table(corner.folder / "lane.dat", ["v(rxp)", "v(rxn)"] + supplies, t_stop=tstop)
-    t = table["time"]
-    vdiff = table["v(rxp)"] - table["v(rxn)"]
-    skip = SKIP_WORDS * 16
-    # Bit k leaves the bench flops one word after its word's D change (captured on ld).
-    result = measure.compare_bits(t, vdiff, bits, t_first=T0, ui=UI, skip_bits=skip)
-    t_a = T0 + (skip + result.latency_ui) * UI
-    t_b = t_a + result.bits_compared * UI
-    per_block = {name: measure.energy_pj_per_bit(t, table[name], corner.vdd, t_a, t_b, bitrate=3e9,
-                                                convention="ngspice_branch") for name in supplies}
-    energy = sum(per_block.values())
-    summary = {"corner": corner.name, "codes": codes, "post": post, "skipped_bits": skip,
-               "latency_ui": result.latency_ui, "best_phase_ui": result.best_phase_ui,
-               "behavioural": behavioural, "bits_compared": result.bits_compared,
-               "bit_errors": result.bit_errors, "eye_height_mv": result.eye_height_mv,
-               "eye_width_ui": result.eye_width_ui, "energy_pj_per_bit": energy,
-               "energy_pj_per_bit_by_supply": per_block}
-    (corner.folder / "lane_result.json").write_text(json.dumps(summary, indent=1))
-    print(f"lane: corner {corner.name}; codes pu {codes['pu_code']} pd {codes['pd_code']} "
-          f"({codes['source']}); post setting {post} of 32; {skip} bits skipped while settling; "
-          f"latency {result.latency_ui} UI")
-    if behavioural:
-        print("lane: BEHAVIOURAL stand-ins for " + ", ".join(behavioural) + " (bring-up only)")
-    print(f"bits_compared = {result.bits_compared}")
-    print(f"bit_errors = {result.bit_errors}")
-    print(f"eye_height_mv = {result.eye_height_mv:.2f}")
-    print(f"eye_width_ui = {result.eye_width_ui:.4f}")
-    print(f"energy_pj_per_bit = {energy:.3f}")
-    if args.plot:
-        from txlane import plots
-        plots.eye(t, vdiff, bits, result, T0, UI, skip, args.plot,
-                  title=f"far-end eye, long channel, post {post}/32, corner {corner.name}, "
-                        f"{result.bits_compared} bits (transistor lane, schematic)")
-    return 0
+    start = time.time()
+    if args.bench == "model":
+        status = bench_model(corner)
+    else:
+        status = bench_lane(corner, args, behavioural)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{args.bench}: {time.time() - start:.0f} s wall, {usage.ru_utime + usage.ru_stime:.0f} s "
+          "CPU of its simulations")
+    return status
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.BenchError, wave.WaveformError, ValueError) as error:
+    except (spice.BenchError, wave.WaveformError, ValueError, KeyError) as error:
         print(f"lane: FAILED: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+"""How a lane segment must start: the long channel's memory, on the channel alone.
+
+A design check of the lane bench's method, not a figure of the IP: an ideal 50 ohm source per
+line (40 ps edges) with the long preset's two taps (main (32 - k) / 32, post k / 32 of the
+swing, k = presets.LONG_POST) stands in for the driver, into benches/channels/long.spice and the
+100 ohm far-end termination. It runs
+1. the step response: how much of a step is still to come N UI after it arrives;
+2. PRBS7 sent whole (REFERENCE_SKIP bits of settling, then SEGMENTS x CW bits compared) against
+   the same bits sent as independent segments with a prefix of P bits, for two starts:
+   "held": the source at a zero's level from minus infinity (a lane deck whose driver is
+   enabled from t = 0), and "idle": the source at 0 V differential until the prefix starts (a
+   lane deck that raises en just before its first word), and prints the eye over the union of
+   the segments' compared bits (txlane.measure.compare_segments) beside the whole run's.
+
+Usage: python benches/lane/settling.py --workdir DIR (a run folder outside the repository).
+`python benches/lane/settling.py --workdir /work/runs/lane/settling` gave (ngspice 45):
+step: 18.9 % still to come 4 UI after the 50 % point, 8.2 % after 16, 5.0 % after 32, 2.9 % after 64;
+whole sequence 366.9 mV, 0.828 UI; with a prefix of 16 bits and 3 segments of 96 bits, held
+357.9 mV, 0.750 UI, idle 371.6 mV, 0.828 UI; prefix 32: held 362.1 mV, 0.781 UI, idle 372.5 mV,
+0.844 UI. So the lane's segments start idle, with a 16-bit prefix.
+"""
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from txlane import measure, presets, prbs, wave  # noqa: E402
+
+UI = 1 / 3e9
+T0 = 1e-9
+EDGE = 40e-12
+SWING = 1.8            # open-circuit differential peak of the stand-in source, V (vdd: +-vdd / 2 loaded)
+REFERENCE_SKIP = 128   # settling bits of the whole run
+SEGMENTS, CW = 3, 96
+PREFIXES = (16, 32)
+STEP_UI = (4, 16, 32, 64)
+
+
+def run(folder, name, levels, tstop):
+    """Far-end differential of the channel driven by the differential PWL `levels` (t, v)."""
+    pos = " ".join(f"{t:.6e} {v / 2:.5f}" for t, v in levels)
+    neg = " ".join(f"{t:.6e} {-v / 2:.5f}" for t, v in levels)
+    deck = "\n".join([
+        f"* settling check {name}: ideal 50 ohm source into the long channel",
+        f".include {ROOT / 'benches' / 'channels' / 'long.spice'}",
+        f".include {ROOT / 'benches' / 'channels' / 'term.spice'}",
+        f"vp sp 0 pwl({pos})", f"vn sn 0 pwl({neg})", "rp sp txp 50", "rn sn txn 50",
+        "xch txp txn rxp rxn chan_long", "xt rxp rxn chan_term",
+        f".tran 2p {tstop:.6e} 0 5p", ".control", "set num_threads=1", "set wr_singlescale",
+        "set wr_vecnames", "set numdgt=15", "run", f"wrdata {name}.dat v(rxp) v(rxn)", ".endc",
+        ".end", ""])
+    (folder / f"{name}.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    if done.returncode:
+        raise RuntimeError(f"ngspice failed on {name}.sp: {done.stdout[-500:]}{done.stderr[-500:]}")
+    table = wave.read_table(folder / f"{name}.dat", ["v(rxp)", "v(rxn)"], t_stop=tstop)
+    return table["time"], table["v(rxp)"] - table["v(rxn)"]
+
+
+def source_levels(bits, post, start):
+    """PWL of the two-tap source: start level before T0 ('held': a zero's steady level,
+    'idle': 0 V), then bit k from T0 + k UI."""
+    b = 2.0 * np.asarray(bits, dtype=float) - 1.0
+    first_prev = -1.0 if start == "held" else 0.0
+    prev = np.concatenate([[first_prev], b[:-1]])
+    level = ((32 - post) * b - post * prev) / 32 * SWING
+    v0 = (32 - 2 * post) / 32 * SWING * first_prev
+    points, t = [(0.0, v0)], T0
+    for v in level:
+        points += [(t, points[-1][1]), (t + EDGE, v)]
+        t += UI
+    return points
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--workdir", required=True, type=Path)
+    args = parser.parse_args(argv)
+    folder = args.workdir
+    folder.mkdir(parents=True, exist_ok=True)
+    post = presets.LONG_POST
+
+    t, v = run(folder, "step", [(0.0, -SWING), (T0, -SWING), (T0 + EDGE, SWING)], 60e-9)
+    s = (v - v[0]) / (v[-1] - v[0])
+    t50 = t[np.argmax(s > 0.5)]
+    print("step: still to come after the 50 % point: " + ", ".join(
+        f"{100 * (1 - np.interp(t50 + n * UI, t, s)):.1f} % at {n} UI" for n in STEP_UI))
+
+    bits = prbs.prbs7(REFERENCE_SKIP + SEGMENTS * CW + 16)
+    n_ref = REFERENCE_SKIP + SEGMENTS * CW
+    t, v = run(folder, "whole", source_levels(bits, post, "held"), T0 + (len(bits) + 14) * UI)
+    whole = measure.compare_bits(t, v, bits[:n_ref], T0, UI, REFERENCE_SKIP)
+    print(f"whole sequence ({REFERENCE_SKIP} bits skipped, {whole.bits_compared} compared): "
+          f"{whole.eye_height_mv:.1f} mV, {whole.eye_width_ui:.3f} UI")
+    for prefix in PREFIXES:
+        for start in ("held", "idle"):
+            segments = []
+            for k in range(SEGMENTS):
+                first = REFERENCE_SKIP + k * CW - prefix
+                sent = bits[first:first + prefix + CW + 16]
+                ts, vs = run(folder, f"p{prefix}_{start}_{k}", source_levels(sent, post, start),
+                             T0 + (len(sent) + 14) * UI)
+                segments.append(measure.Segment(ts, vs, sent[:prefix + CW], T0, prefix))
+            eye = measure.compare_segments(segments, UI)
+            print(f"prefix {prefix} bits, start {start}: {SEGMENTS} segments, {eye.bits_compared} "
+                  f"bits: {eye.eye_height_mv:.1f} mV, {eye.eye_width_ui:.3f} UI")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

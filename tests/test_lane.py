@@ -1,0 +1,209 @@
+"""Known-answer tests of the lane bench's own code (benches/lane/lane.py): the words' check, the
+segment plan, the deck's launch timing and start, energy over segments, the agreement figure and
+the model figures' printing."""
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "lane"))
+
+import lane  # noqa: E402
+from txlane import prbs, spice  # noqa: E402
+
+CORNER = SimpleNamespace(name="tt", vdd=1.8, temp=27.0, header=Path("/hdr.spice"),
+                         netlist=Path("/net.spice"), folder=Path("/tmp"))
+
+
+# ---------------------------------------------------------------- words and segments
+def test_prbs7_words_pass_at_any_phase():
+    bits = prbs.prbs7(16 * 40)
+    for start in (0, 5, 37):
+        words = prbs.words16(bits[start:start + 16 * 20])
+        assert list(lane.prbs7_bits_of_words(words)) == list(bits[start:start + 16 * 20])
+
+
+def test_prbs7_check_names_a_flipped_bit():
+    bits = prbs.prbs7(16 * 10).astype(int)
+    bits[50] ^= 1
+    with pytest.raises(ValueError, match="bit 50 "):
+        lane.prbs7_bits_of_words(prbs.words16(bits))
+
+
+def test_prbs7_check_refuses_zeros_and_prbs31():
+    with pytest.raises(ValueError, match="all zero"):
+        lane.prbs7_bits_of_words([0] * 8)
+    with pytest.raises(ValueError, match="recurrence"):
+        lane.prbs7_bits_of_words(prbs.words16(prbs.prbs31(16 * 8, seed=0x1234567)))
+    with pytest.raises(ValueError):
+        lane.prbs7_bits_of_words([0x1FFFF])
+
+
+def test_segment_plan_compares_consecutive_disjoint_words():
+    plan = lane.plan_segments(3, 6, 1)
+    assert plan == [(0, 8), (6, 14), (12, 20)]
+    compared = [list(range(first + 1, stop - 1)) for first, stop in plan]
+    assert sum(compared, []) == list(range(1, 19))
+    assert lane.words_needed(3, 6, 1) == 20 == plan[-1][1]
+    with pytest.raises(ValueError):
+        lane.plan_segments(0, 6, 1)
+
+
+# ---------------------------------------------------------------- the deck
+def deck_lines(words, codes=None, post=8):
+    text, bits, tstop = lane.lane_deck(CORNER, codes or {"pu": 10, "pd": 8}, post, words, 48)
+    return text.splitlines(), bits, tstop
+
+
+def pwl_points(line):
+    inside = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return [(float(t), float(v)) for t, v in zip(inside[::2], inside[1::2])]
+
+
+def test_deck_flops_hold_word0_and_launch_later_words_from_ld():
+    words = [0x0001, 0x0002, 0x8004, 0x0008]
+    lines, bits, tstop = deck_lines(words)
+    assert list(bits[:16]) == [1] + [0] * 15
+    assert "xild ld 0 0 vddb vddb ldn sky130_fd_sc_hd__inv_2" in lines
+    assert "xfd0 ldn sd0 0 0 vddb vddb d0 sky130_fd_sc_hd__dfxtp_1" in lines
+    ic0 = next(line for line in lines if line.startswith(".ic v(xfd0."))
+    ic1 = next(line for line in lines if line.startswith(".ic v(xfd1."))
+    # word 0 has d0 = 1, d1 = 0: Q nodes high / low, their complements the other way
+    assert "v(xfd0.a_891_413#)={vdd}" in ic0 and "v(xfd0.a_1059_315#)=0" in ic0
+    assert "v(xfd0.a_634_159#)={vdd}" in ic0 and "v(xfd0.a_466_413#)=0" in ic0
+    assert "v(xfd1.a_891_413#)=0" in ic1 and "v(xfd1.a_466_413#)={vdd}" in ic1
+    # D of bit 1: word 1 (1) from t = 0, word 2 (0) from T0 + T_WORD, word 3 (0) from T0 + 2 T_WORD
+    d1 = pwl_points(next(line for line in lines if line.startswith("vd1 ")))
+    assert d1[0] == (0.0, 1.8)
+    falls = [t for (t, v), (_, v_next) in zip(d1, d1[1:]) if v == 1.8 and v_next == 0.0]
+    assert falls == pytest.approx([lane.T0 + lane.T_WORD])
+    d15 = pwl_points(next(line for line in lines if line.startswith("vd15 ")))
+    changes = [t for (t, v), (_, w) in zip(d15, d15[1:]) if v != w]
+    assert changes == pytest.approx([lane.T0 + lane.T_WORD, lane.T0 + 2 * lane.T_WORD])
+    assert tstop == pytest.approx(lane.T0 + (47 + lane.LATENCY_MAX_UI + 1.5) * lane.UI)
+
+
+def test_deck_enables_the_driver_just_before_word0():
+    lines, _, _ = deck_lines([1, 2, 3])
+    ven = pwl_points(next(line for line in lines if line.startswith("ven ")).replace("{vdd}", "1.8"))
+    # the kit inverter inverts: its input falls at T_EN, so en rises there
+    assert ven[0] == (0.0, 1.8) and ven[-1][1] == 0.0
+    assert ven[1][0] == pytest.approx(lane.T_EN)
+    assert lane.T0 + lane.T_CK < lane.T_EN < lane.T0 + 3 * lane.T_CK
+    assert "xien sen 0 0 vddb vddb en sky130_fd_sc_hd__inv_2" in lines
+    top = next(line for line in lines if line.startswith("xlane "))
+    assert " en s_lo cmp_clk " in top     # en from its own inverter; cal_pd at 0
+
+
+def test_deck_codes_and_post_reach_the_lane_pins():
+    lines, _, _ = deck_lines([1, 2, 3], codes={"pu": 0b10011, "pd": 0b00100}, post=3)
+    pins = next(line for line in lines if line.startswith("xlane ")).split()[1:]
+    assert pins[-1] == "tx_lane"
+    given = dict(zip(lane.lane_ports(), pins[:-1]))
+    assert len(pins) - 1 == len(lane.lane_ports())
+    assert [given[f"pu{i}"] for i in range(5)] == ["s_hi", "s_hi", "s_lo", "s_lo", "s_hi"]
+    assert [given[f"pd{i}"] for i in range(5)] == ["s_lo", "s_lo", "s_hi", "s_lo", "s_lo"]
+    assert [given[f"post{i}"] for i in range(32)].count("s_hi") == 3
+    assert given["post2"] == "s_hi" and given["post3"] == "s_lo"
+    with pytest.raises(ValueError):
+        deck_lines([1, 2, 3], codes={"pu": 32, "pd": 0})
+    with pytest.raises(ValueError):
+        deck_lines([1, 2])
+
+
+def test_netlist_must_hold_the_flop_with_its_storage_nodes(tmp_path):
+    net = tmp_path / "net.spice"
+    net.write_text(".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ends\n")
+    with pytest.raises(spice.BenchError, match="no sky130_fd_sc_hd__dfxtp_1"):
+        lane.check_netlist(net)
+    body = " ".join(lane.FLOP_NODES)
+    net.write_text(f".subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q\n* {body}\n.ends\n")
+    lane.check_netlist(net)
+    net.write_text(".subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q\n* a_466_413#\n.ends\n")
+    with pytest.raises(spice.BenchError, match="storage nodes"):
+        lane.check_netlist(net)
+
+
+# ---------------------------------------------------------------- figures
+def test_error_pct_known_answers_and_order():
+    assert lane.error_pct(330.0, 300.0, "h") == pytest.approx(10.0)
+    assert lane.error_pct(270.0, 300.0, "h") == pytest.approx(10.0)
+    assert lane.error_pct(300.0, 330.0, "h") == pytest.approx(100 * 30 / 330)
+    assert lane.error_pct(0.6, 0.75, "w") == pytest.approx(20.0)
+    for bad in (0.0, -5.0, float("nan")):
+        with pytest.raises(ValueError):
+            lane.error_pct(300.0, bad, "h")
+
+
+def supply_table(t, currents):
+    return {"time": t, **{name: currents.get(name, -1e-3 * np.ones_like(t)) for name in lane.SUPPLIES}}
+
+
+def test_energy_by_supply_known_answer_over_two_segments():
+    t = np.linspace(0, 100e-9, 3001)
+    first = supply_table(t, {"i(vclk)": -2e-3 * np.ones_like(t)})       # 3.6 mW: 1.2 pJ a bit
+    # second segment: vclk draws 1 mA inside its window (0.6 pJ a bit) and 5 mA outside it
+    inside = (t >= 60e-9) & (t <= 92e-9)
+    second = supply_table(t, {"i(vclk)": np.where(inside, -1e-3, -5e-3)})
+    ui = lane.UI
+    windows = [(10e-9, 10e-9 + 96 * ui, 96), (60e-9, 60e-9 + 96 * ui, 96)]
+    energy = lane.energy_by_supply([first, second], windows, 1.8)
+    assert energy["i(vclk)"] == pytest.approx(0.9, rel=2e-3)
+    assert energy["i(vdrv)"] == pytest.approx(0.6, rel=1e-6)              # 1 mA at 1.8 V
+    # unequal windows weigh by their bits
+    windows = [(10e-9, 10e-9 + 32 * ui, 32), (60e-9, 60e-9 + 96 * ui, 96)]
+    energy = lane.energy_by_supply([first, second], windows, 1.8)
+    assert energy["i(vclk)"] == pytest.approx((1.2 * 32 + 0.6 * 96) / 128, rel=2e-3)
+
+
+def test_energy_refuses_a_supply_that_delivers():
+    t = np.linspace(0, 100e-9, 1001)
+    table = supply_table(t, {"i(vrep)": 1e-3 * np.ones_like(t)})
+    with pytest.raises(ValueError, match="not positive"):
+        lane.energy_by_supply([table], [(10e-9, 40e-9, 90)], 1.8)
+
+
+def test_model_figures_print_in_order_and_refuse_gaps(capsys):
+    figures = {name: 3 for name in lane.MODEL_FIGURES}
+    figures.update(long_ber_log10=-15.25, short_ber_log10=-22.5, short_eye_height_mv=412.31)
+    lane.print_model_figures(figures)
+    out = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in out] == list(lane.MODEL_FIGURES)
+    assert "short_eye_height_mv = 412.3" in out and "long_bits = 3" in out
+    for bad in ({"long_bits": 2.5}, {"short_errors": float("nan")}, {"long_ber_log10": None}):
+        with pytest.raises(ValueError):
+            lane.print_model_figures({**figures, **bad})
+    gap = dict(figures)
+    del gap["temp_code_span"]
+    with pytest.raises(ValueError, match="temp_code_span"):
+        lane.print_model_figures(gap)
+
+
+def test_launch_delays_known_answer():
+    t = np.linspace(0, 40e-9, 40001)
+    period = lane.T_WORD
+    ld = np.where(((t - 0.2e-9) % period) < period / 2, 1.8, 0.0)     # falls at 0.2 ns + P/2 + n P
+    d0_times = [0.2e-9 + period / 2 + n * period + 0.3e-9 for n in (0, 2, 3)]
+    d0 = np.zeros_like(t)
+    for k, tc in enumerate(d0_times):
+        d0 = np.where(t >= tc, 1.8 * ((k + 1) % 2), d0)
+    delays = lane.launch_delays(t, ld, d0, 1.8)
+    assert delays == pytest.approx([0.3e-9] * 3, abs=2e-12)
+
+
+def test_lane_ports_read_continuations_and_unknown_ports_fail(tmp_path, monkeypatch):
+    top = tmp_path / "tx_lane.spice"
+    top.write_text("* top\n.subckt tx_lane d0 d1\n+ pu0 rpu0\n+ vss\nx1 a b c\n.ends tx_lane\n")
+    assert lane.lane_ports(top) == ["d0", "d1", "pu0", "rpu0", "vss"]
+    ports = lane.lane_ports()
+    assert ports[:2] == ["d0", "d1"] and ports[-1] == "vss" and "cmp_out" in ports
+    monkeypatch.setattr(lane, "lane_ports", lambda: ports + ["rpu0", "rpd4"])
+    lines, _, _ = deck_lines([1, 2, 3], codes={"pu": 0b00001, "pd": 0b10000})
+    pins = next(line for line in lines if line.startswith("xlane ")).split()[1:-1]
+    assert pins[-2:] == ["s_hi", "s_hi"]       # the replica's codes follow the held codes
+    monkeypatch.setattr(lane, "lane_ports", lambda: ports + ["spare"])
+    with pytest.raises(spice.BenchError, match="spare"):
+        deck_lines([1, 2, 3])
