@@ -35,6 +35,7 @@ from txlane import presets, prbs
 
 UI = 1 / 3e9
 S = driver.SAMPLES_PER_UI
+DT = channel.DT            # model_waveform's argument `channel` hides the module there
 REXT_OHM = replica.REXT_OHM
 # The comparator of the model bench: the stated offset (one sigma, positive) and noise, one seed.
 COMPARATOR_OFFSET_V = replica.OFFSET_SIGMA_V
@@ -263,7 +264,7 @@ def model_waveform(stage, bits, channel, post, t_first, noise=False):
     t_start, far = far_waveform(stage, sent, channel, post, jitter)
     if noise:
         far = far + stage["noise_v_rms"] * rng.standard_normal(len(far))
-    t = t_first + t_start + np.arange(len(far)) * channel.DT
+    t = t_first + t_start + np.arange(len(far)) * DT
     return t, far
 
 

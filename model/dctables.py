@@ -16,11 +16,14 @@ half deck: one tx_sst_half, all legs on the main tap (post0..31 = 0), en = 1, m 
 
 replica deck: one tx_replica (en = 1, cal_pd = 0, cmp_clk low) with the external 422 ohm
   resistor from rext to a source vrx and 1 pF at rext, as in the replica bench's deck. For each
-  code c (pu = pd = c; one nested sweep covers codes 2 n and 2 n + 1), vrx at -0.3, 0 and +0.3 V: at vrx = 0 the pin sits at its real level; the
-  three points give the four pull-up legs' current i(vrx) against the voltage across them
+  code c (pu = pd = c; one nested sweep covers codes 2 n and 2 n + 1), vrx at -0.3, 0, +0.3
+  and +0.6 V: at vrx = 0 the pin sits at its real level; the
+  four points give the four pull-up legs' current i(vrx) against the voltage across them
   (vdd - v_rext), so that another resistor can be modelled. The same runs give the pull-down
-  pair's node pdn at pu = pd = c and the divider's reference ref. At the corner condition alone,
-  pdn at off-diagonal codes (CHECK_PU x CHECK_PD) checks the level computed from the curves.
+  pair's node pdn at pu = pd = c and the divider's reference ref; a second block for each pd
+  code puts the pull-up PAIR_SHIFT codes away (pdn2), so that the pull-down's resistance is
+  known at three voltages with the half's. At the corner condition alone, pdn at off-diagonal
+  codes (CHECK_PU x CHECK_PD) checks the level computed from the curves (model/bench.py).
 
 Every static level (code bits, data, en, cal_pd, cmp_clk, post) comes from a DC source through a
 kit sky130_fd_sc_hd__buf_2 on its own bench supply, as in the replica bench.
@@ -43,9 +46,10 @@ CODE_BITS = 5
 R_LOAD = 50.0            # the driver's load, to vterm (the rows' operating point)
 REXT_OHM = 422.0         # the external resistor of the replica deck (benches/replica/replica_deck.spice)
 CREXT = 1e-12            # its pin and board capacitance
-VRX_POINTS = (-0.3, 0.0, 0.3)
+VRX_POINTS = (-0.3, 0.0, 0.3, 0.6)
 CHECK_PU = (0, 10, 20, 30)       # even: the two codes of a block share bit 0
 CHECK_PD = (2, 8, 14, 20, 26)
+PAIR_SHIFT = 6            # even, so that the two codes of a block share bit 0
 SUPPLY_STEP = 0.05
 DRIFT_TEMPS = (0.0, 100.0)
 CONDITIONS = ("corner", "vdd_lo", "vdd_hi", "t_lo", "t_hi")
@@ -148,6 +152,11 @@ def replica_deck(header, netlist, conds, datafile):
     for cname, (vdd, temp) in conds.items():
         lines += _set_condition(vdd, temp) + _set_levels({"en": 1, "cal_pd": 0, "cmp_clk": 0}, vdd)
         pairs = [(c, c) for c in range(0, NCODES, 2)]
+        # a second level of the pull-down pair for each pd code: against a pull-up PAIR_SHIFT
+        # codes stronger (weaker near the top of the range), so that the pull-down's resistance
+        # is known at three voltages across it (with the half's operating point)
+        pairs += [(c + PAIR_SHIFT if c + PAIR_SHIFT < NCODES else c - PAIR_SHIFT, c)
+                  for c in range(0, NCODES, 2)]
         if cname == "corner":
             pairs += [(pu, pd) for pu in CHECK_PU for pd in CHECK_PD if pu != pd]
         for pu, pd in pairs:
@@ -366,9 +375,26 @@ def assemble(conds, half_blocks, half, rep_blocks, rep):
             "vrx": blk[:, :, 0].tolist(), "v_rext": blk[:, :, 1].tolist(), "i_rext": blk[:, :, 2].tolist(),
             "v_rext_422": blk[:, real, 1].tolist(), "pdn_diag": blk[:, real, 3].tolist(),
             "ref": float(np.mean(blk[:, real, 4])), "ref_spread": float(np.ptp(blk[:, real, 4]))}
+        # the second pdn level of each pd code (pu PAIR_SHIFT away)
+        shifted = {}
+        for i, (c, pu, pd) in enumerate(rep_blocks):
+            if c == cname and abs(pu - pd) == PAIR_SHIFT and i not in shifted.values():
+                shifted.setdefault(pd, i)
+        if sorted(shifted) != list(range(0, NCODES, 2)):
+            raise TableError(f"replica table at {cname}: second pdn levels missing")
+        pu2, v2 = [], []
+        for pd in range(0, NCODES, 2):
+            i = shifted[pd]
+            for b in (0, 1):
+                pu2.append(rep_blocks[i][1] + b)
+                v2.append(float(rep[i, b * npts + real, 3]))
+        tables["replica"][cname]["pdn2_pu"] = pu2
+        tables["replica"][cname]["pdn2"] = v2
     real = VRX_POINTS.index(0.0)
+    seen = set()
     for i, (cname, pu, pd) in enumerate(rep_blocks):
-        if cname == "corner" and pu != pd:
+        if cname == "corner" and pu != pd and (pu, pd) not in seen and abs(pu - pd) != PAIR_SHIFT:
+            seen.add((pu, pd))
             tables["pdn_check"].append([pu, pd, float(rep[i, real, 3])])
             tables["pdn_check"].append([pu + 1, pd + 1, float(rep[i, len(VRX_POINTS) + real, 3])])
     return tables

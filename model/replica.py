@@ -30,9 +30,9 @@ Two sources of R4:
   run; the run is named there). Used by the logic's bench (no corners) through nominal_comparator.
 - tables: the DC tables of model/dctables.py at the bench's own corner: R4 of the pull-up from the
   replica's own rext sweep (a quadratic in u through its three points a code); R4 of the pull-down
-  linear in u through two points a code: the driver half's pull-down at the specification's
-  operating point (32 legs, x 32/4) and the replica's pdn at pu = pd (where the pull-down carries
-  the pull-up's current); zout straight from the half's table.
+  a quadratic in u through three points a code: the driver half's pull-down at the specification's
+  operating point (32 legs, x 32/4) and the replica's pdn at pu = pd and at a pull-up six codes
+  away (where the pull-down carries the pull-up's current); zout straight from the half's table.
   Used by table_comparator (model bench, drift runs).
 """
 import json
@@ -195,9 +195,14 @@ class ReplicaModel:
                 half = tables["half"][name]["pd"]
                 u1 = np.asarray(half["drop"], float)
                 r1 = LEGS_HALF / LEGS_REPLICA * u1 / np.asarray(half["i_pad"], float)
-                u2 = np.asarray(rep["pdn_diag"], float)
-                i2 = (vdd - u2) / r4["pu"][name](np.arange(NCODES), vdd - u2)
-                r4["pd"][name] = _linear_rows(u1, r1, u2, u2 / i2)
+                # at pdn the pull-down carries the pull-up's current
+                pts_u, pts_r = [u1], [r1]
+                for pu, v in ((np.arange(NCODES), rep["pdn_diag"]), (rep["pdn2_pu"], rep["pdn2"])):
+                    pu, v = np.asarray(pu, int), np.asarray(v, float)
+                    i = (vdd - v) / r4["pu"][name](pu, vdd - v)
+                    pts_u.append(v)
+                    pts_r.append(v / i)
+                r4["pd"][name] = _quadratic_rows(np.stack(pts_u, axis=1), np.stack(pts_r, axis=1))
                 for side in ("pu", "pd"):
                     z = np.asarray(tables["half"][name][side]["zout"], float)
                     if z.shape != (NCODES,) or not np.all(np.isfinite(z) & (z > 0)):
@@ -304,18 +309,6 @@ class ReplicaModel:
 def _leg_formula(params):
     rp, gb, gu, k1, k2 = (float(p) for p in params)
     return lambda code, u: rp + (1 + k1 * u + k2 * u * u) / (gb + np.asarray(code) * gu)
-
-
-def _linear_rows(u1, r1, u2, r2):
-    """Per code, R linear in u through (u1, r1) and (u2, r2); returns f(code, u)."""
-    u1, r1, u2, r2 = (np.asarray(x, float) for x in (u1, r1, u2, r2))
-    if not all(x.shape == (NCODES,) for x in (u1, r1, u2, r2)):
-        raise ReplicaError("need one point a code for each of the two points")
-    if not (np.all(np.isfinite(r1 + r2)) and np.all(r1 > 0) and np.all(r2 > 0)
-            and np.all(np.abs(u2 - u1) > 0.05)):
-        raise ReplicaError("pull-down points are not two positive resistances at distinct drops")
-    slope = (r2 - r1) / (u2 - u1)
-    return lambda code, u: r1[code] + slope[code] * (u - u1[code])
 
 
 def _quadratic_rows(drop, resistance):
