@@ -8,6 +8,9 @@
 *   p0..p3 -> tx_mux4to1 (post) -> tx_predrv -> posty/postyb
 *   p half: m = mainy,  p = postyb -> txp      n half: m = mainyb, p = posty -> txn
 *   tx_replica: replica legs into the external resistor at rext, comparator -> cmp_out
+* Codes: pu0..4, pd0..4 are the driver's (both tx_sst_half); rpu0..4, rpd0..4 the replica's. The
+*   logic's calibration searches and its watchdog's probes move only the replica's codes; the
+*   driver's change only when a search settles, so that no probe code ever reaches the pads.
 * Supplies (all 1.8 V, one pin each so that a bench can give each block's energy; vss is shared):
 *   vddc  clocks: the four tx_clkbuf and tx_div4
 *   vdds  serializer: tx_mux16to4 and the two tx_mux4to1
@@ -17,6 +20,7 @@
 .subckt tx_lane d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + ph0 ph90 ph180 ph270
 + pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4
++ rpu0 rpu1 rpu2 rpu3 rpu4 rpd0 rpd1 rpd2 rpd3 rpd4
 + post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11 post12 post13
 + post14 post15 post16 post17 post18 post19 post20 post21 post22 post23 post24 post25 post26
 + post27 post28 post29 post30 post31
@@ -42,5 +46,5 @@ xhn mainyb posty pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4
 + post14 post15 post16 post17 post18 post19 post20 post21 post22 post23 post24 post25 post26
 + post27 post28 post29 post30 post31
 + en txn vddd vss tx_sst_half
-xrep pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 cal_pd cmp_clk rext cmp_out en vddr vss tx_replica
+xrep rpu0 rpu1 rpu2 rpu3 rpu4 rpd0 rpd1 rpd2 rpd3 rpd4 cal_pd cmp_clk rext cmp_out en vddr vss tx_replica
 .ends tx_lane
