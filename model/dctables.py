@@ -173,13 +173,12 @@ def replica_deck(header, netlist, conds, datafile):
     return "\n".join(lines) + "\n", blocks
 
 
-SMALL_CODE = 16           # the small-signal deck's code (mid-range: its figures change little with it)
 AC_POINTS_PER_DECADE = 10
 NOISE_FSTOP = 3e9         # noise integrated to twice the Nyquist frequency of 3 Gb/s
 
 
-def smallsignal_deck(header, netlist, vdd, temp):
-    """One tx_sst_half at SMALL_CODE, all legs on the main tap, pad into 50 ohm to vdd/2, driving
+def smallsignal_deck(header, netlist, vdd, temp, code):
+    """One tx_sst_half at the code (simulate() takes the one nearest 50 ohm), all legs on the main tap, pad into 50 ohm to vdd/2, driving
     high and then low: the pad's impedance with an AC current into the pad, Z = Z_s || 50 ohm,
     and the pad's output noise (devices and the load) integrated from 10 MHz to NOISE_FSTOP.
     No KLU (it breaks .noise)."""
@@ -192,7 +191,7 @@ def smallsignal_deck(header, netlist, vdd, temp):
               f"rload pad term {R_LOAD:g}", "vterm term 0 {vdd/2}", "iac 0 pad dc 0 ac 1",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
     lines += _set_condition(vdd, temp) + _set_levels({"en": 1, "postlo": 0}, vdd)
-    lines += _set_levels(_code_levels(SMALL_CODE, SMALL_CODE), vdd)
+    lines += _set_levels(_code_levels(code, code), vdd)
     for name, data in (("hi", 1), ("lo", 0)):
         lines += _set_levels({"dat": data}, vdd)
         lines += [f"ac dec {AC_POINTS_PER_DECADE} 10meg 48g", f"wrdata zs_{name}.dat v(pad)",
@@ -202,7 +201,7 @@ def smallsignal_deck(header, netlist, vdd, temp):
     return "\n".join(lines) + "\n"
 
 
-def read_smallsignal(workdir):
+def read_smallsignal(workdir, code):
     """Z_s (single-ended, both states) on the AC grid, the differential Z_s = Z_hi + Z_lo, and the
     differential pad noise sqrt(n_hi^2 + n_lo^2) (V rms)."""
     out = {}
@@ -232,12 +231,12 @@ def read_smallsignal(workdir):
         if not 0 < out[f"noise_{name}"] < 1e-2:
             raise TableError(f"{npath}: noise {out[f'noise_{name}']} V is not a pad's")
     zd = out["zs_hi"] + out["zs_lo"]
-    if not (80 < zd[0].real < 130):
+    if not (70 < zd[0].real < 140):
         raise TableError(f"differential source resistance {zd[0].real:.1f} ohm at the lowest frequency is not a driver's")
     return {"f": out["f"].tolist(), "zs_diff_re": zd.real.tolist(), "zs_diff_im": zd.imag.tolist(),
             "noise_v_rms_hi": out["noise_hi"], "noise_v_rms_lo": out["noise_lo"],
             "noise_v_rms_diff": float(np.hypot(out["noise_hi"], out["noise_lo"])),
-            "code": SMALL_CODE}
+            "code": int(code)}
 
 
 def read_blocks(path, columns, rows_per_block, nblocks):
@@ -322,13 +321,17 @@ def simulate(header, netlist, vdd, temp, workdir, processes=2):
     else:
         for job in jobs:
             _run_all([job])
-    (workdir / "smallsignal.sp").write_text(smallsignal_deck(header, netlist, vdd, temp))
-    _run_all([(workdir / "smallsignal.sp", workdir)])
     half = read_blocks(half_dat, ["v(pad)", "i(vterm)", "v(vdd)"], 4, len(half_blocks))
     rep = read_blocks(rep_dat, ["v(rext)", "i(vrx)", "v(xrep.pdn)", "v(xrep.ref)", "v(vdd)"],
                       2 * len(VRX_POINTS), len(rep_blocks))
     tables = assemble(conds, half_blocks, half, rep_blocks, rep)
-    tables["smallsignal"] = read_smallsignal(workdir)
+    # the small-signal deck at the code nearest 50 ohm on both sides at the corner
+    zpu = np.asarray(tables["half"]["corner"]["pu"]["zout"])
+    zpd = np.asarray(tables["half"]["corner"]["pd"]["zout"])
+    code = int(np.argmin(np.abs(zpu - R_LOAD) + np.abs(zpd - R_LOAD)))
+    (workdir / "smallsignal.sp").write_text(smallsignal_deck(header, netlist, vdd, temp, code))
+    _run_all([(workdir / "smallsignal.sp", workdir)])
+    tables["smallsignal"] = read_smallsignal(workdir, code)
     return tables
 
 

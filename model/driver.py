@@ -10,9 +10,12 @@ grid: segment k runs from the centre of bit k to the centre of bit k + 1 at the 
 so that it holds the edge into bit k + 1 (if any) in its middle; d_pad is the mean delay from the
 phase edge at the clock buffer's input to the pad's zero crossing. Each segment is filed under its
 key (b[k+1], b[k], b[k-1], b[k-2]) and the window (k + 1) mod 4 of the 4:1 mux that sends bit
-k + 1, and the lookup holds the mean over the segments of each key and window:
+k + 1. The lookup holds, for each key and window,
 
-    seg[key, window, j],  j = 0 .. S - 1 samples at c_k + j UI / S.
+    seg[key, window, j],  j = 0 .. S - 1 samples at c_k + j UI / S:
+
+the key's shape (the mean of its segments in all four windows, aligned at their zero crossings)
+placed at that window's offset for the edge's polarity (pool_windows()).
 
 The lookup carries what the driver does that a linear model would not: edges that depend on the
 bits before (the legs' gates start from where the last bit left them), the rising/falling
@@ -118,16 +121,65 @@ def build_lookup(t, vdiff, bits, t0, first, stop, samples=SAMPLES_PER_UI):
     missing = [(key, w) for key in range(NKEYS) for w in range(4) if counts[key, w] == 0]
     if missing:
         raise DriverError(f"keys and windows never seen in the record: {missing}")
-    lookup = sums / counts[:, :, None]
-    timing = {}
-    for w in range(4):
-        for pol, name in ((True, "rise"), (False, "fall")):
-            sel = ((ks % 4) == w) & (rising == pol)
-            timing[f"w{w}_{name}"] = float(np.mean(delay[sel]) - d_pad) if sel.any() else None
+    lookup, offsets_samples = pool_windows(sums / counts[:, :, None])
+    step = UI / samples
+    timing = {f"w{w}_{name}": float(offsets_samples[pol][w] * step)
+              for w in range(4) for pol, name in ((True, "rise"), (False, "fall"))}
     return {"seg": lookup, "counts": counts, "d_pad": d_pad, "samples": samples,
-            "timing_ps": {k: (None if v is None else v * 1e12) for k, v in timing.items()},
+            "timing_ps": {k: v * 1e12 for k, v in timing.items()},
             "edge_delay_rms_ps": float(np.std(delay) * 1e12),
             "level": float(np.mean(np.abs(lookup[[0, NKEYS - 1]][:, :, samples // 2])))}
+
+
+def _crossing(seg):
+    """Fractional sample of seg's zero crossing nearest its middle, or None."""
+    s = np.sign(seg)
+    idx = np.nonzero((s[:-1] != s[1:]) & (s[:-1] != 0))[0]
+    if len(idx) == 0:
+        return None
+    i = idx[np.argmin(np.abs(idx - len(seg) / 2))]
+    return i + seg[i] / (seg[i] - seg[i + 1])
+
+
+def _shift(seg, d):
+    """seg delayed by d samples (linear between samples, the end values held)."""
+    n = np.arange(len(seg), dtype=float)
+    return np.interp(n - d, n, seg)
+
+
+def pool_windows(mean_seg):
+    """Pool the per-window means of each key: (seg, offsets).
+
+    For a key with an edge (b[k+1] != b[k]) the four windows' segments are aligned at their zero
+    crossings and averaged (the key's shape), then placed at each window's offset for that
+    polarity: the mean, over the keys of that polarity, of the window's crossing less the key's
+    mean crossing. A key without an edge is the mean of its four windows. This keeps what the
+    windows do to the timing (the serializer's four windows, rising and falling) and takes each
+    shape from every window's segments, not from the one or two of one window.
+    offsets[rising][w]: samples (UI / S) by which window w moves that polarity's edges.
+    """
+    nkeys, nwin, _ = mean_seg.shape
+    edge = np.array([((k >> 3) & 1) != ((k >> 2) & 1) for k in range(nkeys)])
+    rising = np.array([(k >> 3) & 1 == 1 for k in range(nkeys)])
+    tc = np.full((nkeys, nwin), np.nan)
+    for k in np.flatnonzero(edge):
+        for w in range(nwin):
+            c = _crossing(mean_seg[k, w])
+            if c is None:
+                raise DriverError(f"the edge of key {k:04b} in window {w} has no zero crossing")
+            tc[k, w] = c
+    dev = np.zeros((nkeys, nwin))
+    dev[edge] = tc[edge] - tc[edge].mean(axis=1, keepdims=True)
+    offsets = {pol: np.mean(dev[edge & (rising == pol)], axis=0) for pol in (True, False)}
+    out = np.empty_like(mean_seg)
+    for k in range(nkeys):
+        if edge[k]:
+            shape = np.mean([_shift(mean_seg[k, w], -dev[k, w]) for w in range(nwin)], axis=0)
+            for w in range(nwin):
+                out[k, w] = _shift(shape, offsets[rising[k]][w])
+        else:
+            out[k] = mean_seg[k].mean(axis=0)
+    return out, offsets
 
 
 def synthesize(lookup, bits, alpha, beta, idle_start=True, jitter=None):

@@ -70,25 +70,27 @@ SETTLE_NS = 5.0
 NOMINAL_VDD = 1.8
 NOMINAL_TEMP = 27.0
 # The nominal parametric replica: typical corner (process tt, resistors and capacitors typical).
-# Fitted to the DC tables of model/dctables.py made through `signoff sim signoff/tx.toml modeldev
-# --corner tt` (schematic, 2026-12-19): per side and condition (vdd, temp, Rp ohm, Gb S, Gu S,
-# k1 1/V, k2 1/V^2) of R4 = Rp + (1 + k1 u + k2 u^2) / (Gb + code Gu), four legs. Largest error
-# of the fit against the tables: 2.1 % over all codes and drops, 1.6 % for drops of 0.6 to 1.2 V
-# (where the calibration balances).
+# Fitted to the DC tables of model/dctables.py from `signoff sim signoff/tx.toml modeldev
+# --corner tt` (schematic, 2026-12-19; the stage's dc/tables.json): per side and condition
+# (vdd, temp, Rp ohm, Gb S, Gu S, k1 1/V, k2 1/V^2) of R4 = Rp + (1 + k1 u + k2 u^2) / (Gb + code Gu),
+# four legs, least squares on the simulated points (pull-up: the replica's four rext points and
+# the half's operating point a code; pull-down: the half's operating point and the pull-down
+# pair's two levels a code). Largest error of the fit: 2.0 % over every point, 0.9 % for drops
+# of 0.6 to 1.2 V (where the calibration balances).
 NOMINAL = {
     "pu": {
-        "corner": (1.8, 27, 268.625, 0.00284668, 0.000448957, -0.292736, 0.499101),
-        "vdd_lo": (1.71, 27, 272.808, 0.00262456, 0.000416617, -0.387291, 0.645285),
-        "vdd_hi": (1.89, 27, 265.336, 0.00304089, 0.000476307, -0.215513, 0.388123),
-        "t_lo": (1.8, 0, 266.672, 0.00288782, 0.000461887, -0.370877, 0.573491),
-        "t_hi": (1.8, 100, 275.28, 0.00271695, 0.000417615, -0.14952, 0.359944),
+        "corner": (1.8, 27, 268.412, 0.0028151, 0.000442327, -0.319625, 0.511091),
+        "vdd_lo": (1.71, 27, 272.41, 0.00258864, 0.000408838, -0.419323, 0.65856),
+        "vdd_hi": (1.89, 27, 265.187, 0.00301667, 0.000470638, -0.235748, 0.397216),
+        "t_lo": (1.8, 0, 266.397, 0.00285271, 0.000454371, -0.39857, 0.58527),
+        "t_hi": (1.8, 100, 275.126, 0.00269356, 0.00041226, -0.173398, 0.371013),
     },
     "pd": {
-        "corner": (1.8, 27, 244.783, 0.00221716, 0.000421652, -0.333049, 0.454108),
-        "vdd_lo": (1.71, 27, 245.621, 0.00202704, 0.000391593, -0.453115, 0.598437),
-        "vdd_hi": (1.89, 27, 244.358, 0.00238005, 0.000447406, -0.252458, 0.353768),
-        "t_lo": (1.8, 0, 240.9, 0.00252291, 0.000479579, -0.309733, 0.441437),
-        "t_hi": (1.8, 100, 256.643, 0.00163994, 0.000310916, -0.377183, 0.469814),
+        "corner": (1.8, 27, 242.045, 0.00211579, 0.000392202, -0.442802, 0.514477),
+        "vdd_lo": (1.71, 27, 243.106, 0.00198736, 0.000370349, -0.494684, 0.610963),
+        "vdd_hi": (1.89, 27, 241.317, 0.00223562, 0.000412891, -0.398296, 0.437702),
+        "t_lo": (1.8, 0, 237.827, 0.00238478, 0.00044391, -0.444844, 0.521031),
+        "t_hi": (1.8, 100, 255.275, 0.00160711, 0.000294873, -0.420098, 0.486209),
     },
 }
 # The divider's reference over vdd at the same conditions (same run): ref / vdd.

@@ -136,18 +136,22 @@ def test_step_from_impulse_of_a_smooth_pulse():
     assert channel.step_check(h, t, 1.1 * expect)["max_rel_diff"] > 0.05
 
 
-def synthetic_record(bits, t0, delay_slow=30e-12, delay_fast=10e-12, rise=40e-12):
+def synthetic_record(bits, t0, delay_slow=30e-12, delay_fast=10e-12, rise=40e-12, window_late=0.0):
     """A pad record whose edge into bit k is late by delay_slow after a single bit (b[k-2] != b[k-1])
-    and by delay_fast otherwise, with linear edges; 1 ps grid."""
+    and by delay_fast otherwise, rising edges in window 2 (k mod 4 = 2) window_late more, with
+    linear edges; 1 ps grid."""
     t = np.arange(0, t0 + (len(bits) + 3) * UI, 1e-12)
     v = np.full(len(t), 2.0 * bits[0] - 1.0)
     for k in range(1, len(bits)):
         if bits[k] == bits[k - 1]:
             continue
         d = delay_slow if (k >= 2 and bits[k - 2] != bits[k - 1]) else delay_fast
+        if k % 4 == 2 and bits[k] == 1:
+            d += window_late
         tc = t0 + k * UI + 0.5e-9 + d
         a = 2.0 * bits[k] - 1.0
         x = np.clip((t - tc) / rise + 0.5, 0, 1)
+        x = 0.5 - 0.5 * np.cos(np.pi * x)              # a raised-cosine edge
         sel = t >= tc - rise / 2
         v[sel] = -a + 2 * a * x[sel]
     return t, v
@@ -157,14 +161,21 @@ def test_lookup_reproduces_history_dependent_edges():
     from model import drivertran
     bits, first, stop = drivertran.pattern_bits()
     t0 = 1e-9
-    t, v = synthetic_record(bits, t0)
+    t, v = synthetic_record(bits, t0, rise=80e-12, window_late=8e-12)
     lk = driver.build_lookup(t, v, bits, t0, first, stop)
     start, pad = driver.synthesize(lk, bits, 1.0, 0.0, idle_start=False)
     tt = t0 + start + np.arange(len(pad)) * UI / S
     sel = (tt > t0 + (first + 1) * UI + lk["d_pad"]) & (tt < t0 + (stop - 1) * UI)
-    assert np.max(np.abs(pad[sel] - np.interp(tt[sel], t, v))) < 1e-6
-    # the two delays are in the lookup, 20 ps apart: edges after a single bit are later
+    # the edges at the right times (within 2 % of the 2 V swing: the pooled shapes are shifted
+    # by linear interpolation between samples 10.4 ps apart)
+    err = pad[sel] - np.interp(tt[sel], t, v)
+    assert np.max(np.abs(err)) < 0.04 and np.sqrt(np.mean(err ** 2)) < 0.01
+    # the history's two delays are in the lookup (20 ps apart) and window 2's rising edges are
+    # 8 ps later than the other windows' (the offsets sum to zero over the windows: 6 ps above
+    # their mean); its falling edges are not moved
     assert lk["edge_delay_rms_ps"] > 5
+    assert lk["timing_ps"]["w2_rise"] == pytest.approx(6.0, abs=0.5)
+    assert lk["timing_ps"]["w2_fall"] == pytest.approx(0.0, abs=0.5)
 
 
 def test_lookup_missing_key_fails():

@@ -105,4 +105,4 @@ def test_decks_cover_every_code():
 
 def test_smallsignal_missing_fails(tmp_path):
     with pytest.raises(TableError):
-        dctables.read_smallsignal(tmp_path)
+        dctables.read_smallsignal(tmp_path, 10)
