@@ -207,3 +207,76 @@ def test_lane_ports_read_continuations_and_unknown_ports_fail(tmp_path, monkeypa
     monkeypatch.setattr(lane, "lane_ports", lambda: ports + ["spare"])
     with pytest.raises(spice.BenchError, match="spare"):
         deck_lines([1, 2, 3])
+
+
+# ---------------------------------------------------------------- the report, end to end
+def nrz(bits, t, latency_ui, amplitude, edge_ui=0.2):
+    """An NRZ waveform: bit k from T0 + (k + latency) UI, linear edges edge_ui long, the level
+    before bit 0 zero (an idle start)."""
+    ui = lane.UI
+    x = (t - lane.T0) / ui - latency_ui           # in UI from the start of bit 0
+    levels = np.concatenate([[0.0], amplitude * (2.0 * np.asarray(bits) - 1.0)])
+    k = np.clip(np.floor(x).astype(int), -1, len(bits) - 1)
+    frac = x - np.floor(x)
+    now = levels[k + 1]
+    before = levels[np.clip(k, -1, len(bits) - 1)]
+    ramp = np.clip(frac / edge_ui, 0.0, 1.0)
+    return np.where(x < 0, 0.0, before + (now - before) * ramp)
+
+
+def synthetic_tables(words, plan, n_end, latency_far=19, latency_near=10, amplitude=0.3):
+    tables = []
+    for first, stop in plan:
+        bits = prbs.bits_from_words16(words[first:stop])
+        tstop = lane.segment_tstop(n_end)
+        t = np.linspace(0.0, tstop, int(tstop / 2e-12) + 1)
+        far = nrz(bits, t, latency_far, amplitude)
+        near = nrz(bits, t, latency_near, 2 * amplitude)
+        ld = np.where(((t - 0.2e-9) % lane.T_WORD) < lane.T_WORD / 2, 1.8, 0.0)
+        tables.append({"time": t, "v(rxp)": far / 2, "v(rxn)": -far / 2, "v(txp)": near / 2,
+                       "v(txn)": -near / 2, "v(ld)": ld, "v(d0)": np.zeros_like(t),
+                       **{name: -1e-3 * np.ones_like(t) for name in lane.SUPPLIES}})
+    return tables
+
+
+def test_report_known_answer(tmp_path, monkeypatch, capsys):
+    n_seg, cw, pw = 3, 6, 1
+    plan = lane.plan_segments(n_seg, cw, pw)
+    words = prbs.words16(prbs.prbs7(16 * 40)[37:37 + 16 * lane.words_needed(n_seg, cw, pw)])
+    n_end = 16 * (pw + cw)
+    tables = synthetic_tables(words, plan, n_end)
+
+    def model(stage, bits, post):       # the model: the same eye at 0.9 of the height
+        t = np.linspace(0.0, lane.T0 + (len(bits) + 30) * lane.UI, 20001)
+        v = nrz(bits, t, 11, 0.27)
+        return t, v
+
+    monkeypatch.setattr(lane, "stage_waveform", model)
+    corner = SimpleNamespace(name="tt", vdd=1.8, folder=tmp_path)
+    lane.report(corner, {}, {"pu": 9, "pd": 8}, words, plan, cw, pw, 8, tables, [1.0] * 3,
+                [None] * 3, [], None)
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert figures["bits_compared"] == "288" and figures["bit_errors"] == "0"
+    assert float(figures["eye_height_mv"]) == pytest.approx(600.0, abs=1.0)
+    assert float(figures["energy_pj_per_bit"]) == pytest.approx(4 * 0.6, rel=1e-3)
+    assert float(figures["model_height_error_pct"]) == pytest.approx(10.0, abs=0.2)
+    assert float(figures["model_width_error_pct"]) == pytest.approx(0.0, abs=1e-9)
+    assert "16 bits skipped" in out and "=" not in "".join(
+        line for line in out.splitlines() if line.startswith("lane:"))
+    saved = __import__("json").loads((tmp_path / "lane_result.json").read_text())
+    assert saved["bits_compared"] == 288 and saved["codes"] == {"pu": 9, "pd": 8}
+
+
+def test_report_refuses_a_record_that_ends_early(tmp_path, monkeypatch):
+    n_seg, cw, pw = 3, 6, 1
+    plan = lane.plan_segments(n_seg, cw, pw)
+    words = prbs.words16(prbs.prbs7(16 * 40)[:16 * lane.words_needed(n_seg, cw, pw)])
+    # a lane 3 UI slower than the record allows: the last compared bits fall outside it
+    tables = synthetic_tables(words, plan, 16 * (pw + cw), latency_far=lane.LATENCY_MAX_UI + 3)
+    monkeypatch.setattr(lane, "stage_waveform", lambda *a: pytest.fail("no model before the check"))
+    corner = SimpleNamespace(name="tt", vdd=1.8, folder=tmp_path)
+    with pytest.raises(spice.BenchError, match="ends too early"):
+        lane.report(corner, {}, {"pu": 9, "pd": 8}, words, plan, cw, pw, 8, tables, [1.0] * 3,
+                    [None] * 3, [], None)
+    assert not (tmp_path / "lane_result.json").exists()
