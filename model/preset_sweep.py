@@ -1,7 +1,7 @@
 """The de-emphasis preset sweep on the model: for each post setting 0..15, the far-end eye of a
 long PRBS31 sequence through each channel (noise and jitter zero), from a finished model stage.
 
-    python -m model.preset_sweep STAGE_FOLDER CORNER [--bits N]
+    python -m model.preset_sweep STAGE_FOLDER CORNER [--bits N] [--channel long|short|both]
 
 STAGE_FOLDER: the model folder of a `signoff sim signoff/tx.toml modeldev --corner CORNER` run
 (build/signoff/tx.sim.modeldev/spec/modeldev/CORNER/model), whose DC tables, power-up codes and
@@ -37,13 +37,14 @@ def main(argv):
     parser.add_argument("folder")
     parser.add_argument("corner", choices=sorted(CORNERS))
     parser.add_argument("--bits", type=int, default=bench.MILLION)
+    parser.add_argument("--channel", choices=("long", "short", "both"), default="both")
     args = parser.parse_args(argv)
     vdd, temp = CORNERS[args.corner]
     start = time.time()
     stage = bench.load_stage(args.folder, args.corner, vdd, temp)
     print(f"preset sweep: corner {args.corner}, codes {stage['codes_pair']}, PRBS31, "
           f"{args.bits} bits after {bench.LINK_SKIP}, noise and jitter zero")
-    for name in ("long", "short"):
+    for name in (("long", "short") if args.channel == "both" else (args.channel,)):
         for k, h, w, e in sweep(stage, name, range(16), args.bits):
             print(f"{name} {k:2d} {presets.deemphasis_db(k):5.2f} dB  {h:8.1f} mV  {w:.4f} UI  "
                   f"{e} errors")

@@ -1,0 +1,277 @@
+# The model
+
+A bit-by-bit Python model of the lane (model/), with tx_logic in Icarus calibrating on it
+(model/calloop.py). At each corner it takes its parameters from block simulations made through
+that corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST (schematic), and gives the model.* figures of
+the specification's notes (section "model"), the codes and PRBS7 words that the transistor lane
+uses, and the far-end waveform that the lane and the short-channel bench compare with the
+transistors (`model_waveform`). One part a file:
+
+| file | what it holds |
+|---|---|
+| model/dctables.py | DC decks of one tx_sst_half and of tx_replica at the corner and its drift conditions, and the half's small-signal deck |
+| model/replica.py | the replica's levels, the divider's reference, the driver's impedance, the comparator (`nominal_comparator`, `table_comparator`, `ReplicaModel`) |
+| model/drivertran.py | the block transient: clock buffers, both 4:1 muxes, both predrivers, both halves, long channel |
+| model/driver.py | the driver's pad waveforms as segments indexed by the bits around them; de-emphasis weights |
+| model/channel.py | the channels' responses from the lane's own netlists, AC checked against a step transient |
+| model/link.py | the far end, the eye, the error-rate estimate |
+| model/drift.py | the drift counts of the specification's notes |
+| model/bench.py | `codes_on_model`, `model_stage`, `model_waveform` |
+| model/plots.py | the drift-tracking plot |
+| model/preset_sweep.py | the de-emphasis sweep on a finished stage (docs/presets.md) |
+| model/dev_bench.py | the trial bench `modeldev` (runs the stage at a corner; design only, no row) |
+
+## Block simulations (at each corner)
+
+All through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngspice thread each, at most two at once;
+every static level and clock from a DC, pulse or PWL source through a kit standard cell
+(sky130_fd_sc_hd__buf_2, inv_2, clkinv_4), each block loaded by its next stage. Each run folder
+gets a `.spiceinit` with `set ngbehavior=hsa` and `set ng_nomodcheck`, the lines of the start-up
+file that the sign-off tool gives every command bench: they make the devices drawn with nf > 1
+read w as their total width, as in sign-off, and with them the kit's subcircuit expansion of two
+tx_sst_half took 3.6 s instead of 66 s (it grows with the square of the instances otherwise;
+scratch decks in /work/runs/model/exp, tt).
+
+1. **DC tables** (model/dctables.py), at five conditions: the corner, its supply -5 % and +5 % at
+   its temperature, 0 C and 100 C at its supply (four at ss and ff, whose temperature is one end).
+   Supply by `alter` of every {vdd} source, temperature by `option temp`.
+   - One tx_sst_half, all legs on the main tap, en = 1, pad into 50 ohm to vdd/2 (the operating
+     point of the specification's notes): for all 32 codes, both sides, zout_pu = (vdd - v_pad) /
+     i_pad driving high and zout_pd = v_pad / i_pad driving low. Sixteen nested DC sweeps a
+     condition (data level inside code bit 0).
+   - tx_replica with the external 422 ohm resistor at rext and 1 pF (as the replica bench's deck),
+     the resistor returned to a source vrx at -0.3, 0, +0.3 and +0.6 V: at vrx = 0 the real
+     level; the four points give the four pull-up legs' current against the voltage across them,
+     for any other resistor. The same runs give the pull-down pair's node pdn at pu = pd and at a
+     pull-up six codes away, and the divider's reference ref. At the corner, 38 off-diagonal pdn
+     levels check the computed ones (below).
+   - A small-signal deck: one half at the code nearest 50 ohm on both sides (from the table
+     just made) driving high and low, the pad's impedance with an AC current into it
+     (Z = Z_s || 50 ohm) from 10 MHz to 48 GHz, and its output noise (devices and load)
+     integrated from 10 MHz to 3 GHz (no KLU: it breaks .noise).
+2. **Block transient** (model/drivertran.py): four 750 MHz phases from pulse sources through
+   sky130_fd_sc_hd__clkinv_4 into the four tx_clkbuf, c0/c0b loaded with 41 fF of MIM for the
+   clock pins of tx_div4 and tx_mux16to4 (9 fF and 32 fF, their headers' figures); the two
+   tx_mux4to1 on streams from PWL sources through sky130_fd_sc_hd__inv_2 with the 20 fF of wire
+   that tx_mux16to4 puts on each output, each stream changing in the middle of the window two
+   before its own; the two tx_predrv; the two tx_sst_half wired as in circuits/tx_lane.spice at
+   the codes that tx_logic found on the model, every leg on the main tap; the long channel and
+   its termination. 17 bits (a de Bruijn sequence of order 4 and one more bit) sent four times,
+   so that every 4-bit pattern falls in every one of the four windows, with 8 bits before and 3
+   after: 79 bits, 28.4 ns.
+3. **Channels** (model/channel.py): benches/channels/long.spice and short.spice with term.spice,
+   the pads held by two antiphase voltage sources: H(f) = V_far,diff / V_pad,diff by AC on a
+   2.5 MHz grid to 48 GHz (the DC point from an operating point), the impulse response h by
+   inverse FFT on a 10.42 ps grid (400 ns long), the input impedance, and the DC load. The same
+   deck's step transient (20 ps rise, 20 ns) is checked against the running sum of h: largest
+   difference 0.08 % of the final value on the long channel and 0.61 % on the short
+   (`channel.simulate`, 2026-12-19; the stage refuses more than 2 %).
+
+Cost at one corner (the stage of `signoff sim signoff/tx.toml modeldev --corner tt`, on this
+shared machine): DC tables about 60 s (half) and 100 s (replica) in parallel, the small-signal deck
+10 s, the block transient 270 to 340 s of analysis, each drift run 5 to 15 s of Icarus, each
+million-bit run 20 s; the whole stage 6.5 to 8 minutes of wall time.
+
+## Equations
+
+### Replica and comparator (model/replica.py)
+
+R4(side, code, u): four legs of one side at a code with u volts across them.
+
+    rext level:  (vdd - v) / R4(pu, pu_code, vdd - v) = v / rext
+    pdn level:   (vdd - v) / R4(pu, pu_code, vdd - v) = v / R4(pd, pd_code, v)
+    cmp_out = 1  if  level - ref + offset_v + noise_v n > 0,   n ~ N(0, 1), seeded
+
+From the tables: R4 of the pull-up is a quadratic in u through its four rext points a code (least
+squares); R4 of the pull-down a quadratic through three points a code: the half's pull-down at the
+operating point (x 32/4) and the two pdn levels (where the pull-down carries the pull-up's
+current). Between conditions a figure x is x_c + [x_v(vdd) - x_c] + [x_T(T) - x_c], each part
+piecewise linear. The driver's impedance at codes (pu, pd) is read from the half's table the same
+way. The pdn check: the computed level must lie within 1 mV + 5 % of its distance from ref of every
+simulated off-diagonal level, or the stage fails; at ss the worst point was 1.68 mV off at a level
+far from ref (`dctables.simulate` at ss, 2026-12-19), near ref (within 50 mV) 0.35 mV at tt.
+
+settled_codes(vdd, temp, rext, offset): the strongest pull-up code whose rext level (plus the
+offset) is below ref, then at it the strongest pull-down code whose pdn (plus the offset) is above
+ref: the last code on the weak side, where tx_logic's search settles.
+
+The **nominal** form (for the logic's bench, no corners): per side and condition
+
+    R4 = Rp + (1 + k1 u + k2 u^2) / (Gb + code Gu)
+
+with the values in model/replica.py (NOMINAL), fitted by least squares to the simulated points of
+the tt tables of `signoff sim signoff/tx.toml modeldev --corner tt` (2026-12-19); largest error of
+the fit 2.0 % over every point, 0.9 % for drops of 0.6 to 1.2 V. It gives codes 10 / 8 at tt with
+422 ohm and no offset (the transistor replica bench's search found 10 / 8), zout 50.13 / 51.79 ohm,
+and codes 0, 16 and 29 at 640, 380 and 340 ohm (the logic bench's references).
+
+### Comparator offset and noise
+
+- Offset: the input pair is one instance of sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 a side; the
+  kit's threshold mismatch is sw_mm_vth0 / sqrt(l w mult), sw_mm_vth0 = 3.356 mV um (the kit's
+  combined models, models_global.spice), one draw an instance: 2.37 mV a side, sigma 3.36 mV for
+  the pair (OFFSET_SIGMA_V). The latch's share is left out. The model bench runs its comparator at
+  +1 sigma (+3.36 mV), seed 1, so its codes are those of an untrimmed comparator one sigma off; at
+  tt that moves the pull-up from 10 to 9 (zout_pu 51.2 ohm).
+- Noise: 0.5 mV rms a decision (NOISE_RMS_V), an estimate: the kT/C of the 1 pF hold capacitors
+  is 64 uV a side; the StrongARM pair's thermal noise over its integration is taken as the rest.
+
+### Driver (model/driver.py)
+
+The differential pad voltage of the block transient, D(t) = v(txp) - v(txn), is cut into
+segments one UI long on a uniform grid, each from the centre of bit k to the centre of bit k + 1
+(so it holds the edge into bit k + 1), 32 samples a UI, and filed under its key (b[k+1], b[k],
+b[k-1], b[k-2]) and the window (k + 1) mod 4 of the 4:1 mux that sends bit k + 1 (every one of
+the 64 is seen once or twice). The segments of a key with an edge are aligned at their zero
+crossings and averaged over the four windows (the key's shape, from four to eight segments), and
+the shape is placed at each window's offset for the edge's polarity: the mean, over the keys of
+that polarity, of the window's crossing less the key's mean crossing. A key without an edge is the
+mean of its windows. Pad waveforms for any bits are the concatenated segments. The lookup carries
+what a linear model would not: edges that depend on the bits before (the legs' AOI gates start
+from where the last bit left them), the rising and falling difference, and each window's timing.
+(The first version kept each key and window's own mean, from one or two segments; on the
+transistor lane's later tt records it read the eye 12 % narrow, the pooled lookup 10 %; at ss it
+read PRBS7 245.2 mV / 0.484 UI where the pooled lookup reads 277.1 mV / 0.547 UI.)
+
+De-emphasis with k of 32 legs on the post tap: the post legs follow the post predriver's yb in
+the p half and y in the n half, so they add -D of the post stream (the bits one UI later, in the
+window of the UI in which it is sent):
+
+    v_pad = alpha D_main - beta D_post,   alpha + beta = 1,   alpha - beta = r_k
+
+r_k: the steady level with k legs opposed over the level with none, solved from the legs' DC
+resistance against the voltage across them (the tables) into the channel's DC load (104.7 ohm
+long, 101.3 ohm short); 1 - 2k/32 for ideal resistors. At tt, codes 9 / 8, k = 8: r_k = 0.5157
+(0.5 for ideal resistors: the legs are more resistive with more voltage across them).
+
+### Link (model/link.py)
+
+    v_far[n] = sum_m v_pad[m] h[n - m] DT      (overlap-add FFT convolution)
+
+Pad waveforms are taken on the long channel; on the short one they are moved by the source and
+load ratio (Z_in,short / (Z_s + Z_in,short)) ((Z_s + Z_in,long) / Z_in,long), with Z_s the
+half's differential small-signal impedance (Z_hi + Z_lo at the code nearest 50 ohm, 10 at tt:
+103.5 ohm at 10 MHz, 98.4 - 10.9j ohm at 1.4 GHz), folded into the short channel's impulse
+response.
+
+Eye (as the specification's notes define it): bit k's samples at delays of 1/32 UI; height =
+lowest one minus highest zero; width = longest run of delays, within one UI, at which every bit is
+on its own side; the best delay the middle of that run. The tests check it against
+txlane.measure.compare_bits on the same record.
+
+Noise and jitter (model_waveform with noise = True, and the million-bit runs): each UI boundary's
+edge moves by delta_k (normal, 1.0 ps rms, seeded), applied to first order (v - delta dv/dt) to
+the segment that holds it; the sampler adds n_k (normal, the stated noise, seeded). The error rate
+estimated at the best delay from the noiseless samples s_k and slopes v'_k:
+
+    BER = mean_k Q(|s_k| / sigma_k) (1 - Q for a bit on the wrong side),
+    sigma_k^2 = sigma_n^2 + (sigma_t v'_k)^2
+
+an estimate: Gaussian tails taken far beyond the bits simulated.
+
+- Noise sigma_n: the driver's thermal noise at the pads, differential: sqrt(2) x the half's
+  output noise at its pad (devices and the 50 ohm load, 10 MHz to 3 GHz, the small-signal deck at
+  the corner): 0.048 mV rms at tt, 0.054 at ss, 0.047 at ff, taken to the far end unattenuated (conservative: the channel
+  loses most of it). The receiver's own noise is not the IP's and is not in it.
+- Jitter sigma_t: 1.0 ps rms of the transmit edges, an assumption: the four 750 MHz phases come
+  from outside the IP (the bench's sources are ideal), and a clock source for a 3 Gb/s lane with
+  its buffers is taken at 1 ps rms. The driver's own pattern-dependent timing is in the lookup,
+  not in this figure.
+
+### Calibration and drift runs (model/bench.py, model/drift.py)
+
+tx_logic on table_comparator at the corner (rext 422 ohm, offset +3.36 mV, noise 0.5 mV, seed 1):
+- power-up: 1,500 word clocks; the codes are the driver's pu, pd at the end, after cal_done with
+  no time-out and no unreachable flag; 200 PRBS7 words captured after cal_done (for the lane);
+- supply steps: the corner's supply, calibration, then at word clock 2,000 a step to +5 % (one
+  run) and to -5 % (another) in 1 ns, 8,000 word clocks after;
+- temperature ramps: 0 C (or 100 C) from the start, calibration, then from word clock 2,000 a
+  linear ramp to 100 C (or 0 C) over 1 ms (93,750 word clocks), 8,000 word clocks after.
+
+Figures (model/drift.py, as the specification's notes define them): supply_restore_clocks, word
+clocks from the step until both impedances lie within 50 ohm +-10 % and each code within one
+step of its value at the end of the run, and stay so; supply_code_span, the largest max - min of
+either code from there to the end; temp_restore_clocks, the longest run of word clocks (from the
+start of the ramp to the end) in which either code is more than one step from the code that
+calibration settles at for the present temperature, or an impedance is outside 50 ohm +-10 %;
+temp_code_span, after the ramp. The pull-up's settled code is a fresh calibration's; the
+pull-down is calibrated against the pull-up (the replica's pull-down pair balances against the
+pull-up code), so its settled code is the one calibration settles at against the pull-up that the
+driver holds. (Against a fresh calibration's pull-up instead, the ramp 100 -> 0 C at tt counted
+14,934 word clocks: tx_logic holds the pull-up one step strong inside its dead band, and the
+pull-down it settles at against that pull-up lies two steps from the fresh pair's, with both
+impedances inside 45 to 55 ohm throughout.) Each figure is the worse of its two runs.
+
+## What the model leaves out
+
+- The driver's memory beyond two bits before the edge; longer history (the lossy line's slow
+  input-impedance tail at the pad, a few mV) is averaged into the lookup.
+- The post tap's own path: the post mux and predriver are taken to behave as the main ones one
+  UI later (the same cells); opposed legs only through the DC ratio r_k, not their dynamics.
+- tx_mux16to4 and tx_div4 (as clock loads only) and their timing; the streams are ideal in time.
+- Mismatch between legs, halves and windows' devices; supply and ground noise; crosstalk; the
+  replica's settling (a decision sooner than 5 ns after a code change fails instead), kickback and
+  metastability; the divider's settling; the comparator latch's offset share.
+- The link at other supplies or temperatures than the corner's (the drift runs use the DC tables
+  only).
+- The short channel's pad waveforms are moved from the long channel's by a small-signal source
+  impedance taken at one code (the one nearest 50 ohm).
+- The transistor lane's own start: the model's driver turns on from 0 V differential into bit 0
+  with half an edge (the lane's segments raise en just before their first word); the first 16
+  bits of a segment, which the lane skips, carry what differs.
+
+## Validation
+
+- Out of sample, ss (the hardest corner): a separate block transient of the same driver at codes
+  25 / 25 with post 8/32 on 120 PRBS7 bits (`drivertran.deck(..., post=8)`, the deck of this
+  module with eight legs on the post tap; run folder /work/runs/model/val_ss, 2026-12-19) against
+  the model of the ss stage (its de Bruijn transient at codes 24 / 25, post 0): far-end eye over
+  96 bits 261.0 mV / 0.672 UI (transistors, compare_bits) and 273.5 mV / 0.688 UI (model), 4.8 %
+  and 2.4 % apart; far-end difference 9 to 12 mV rms once settled.
+- Against the transistor lane at tt: the segment records of two lane runs (benches/lane/lane.py,
+  three idle-started segments of 96 compared bits, post 8, codes 9 / 8, the PRBS7 words tx_logic
+  sent on the model; measured here with txlane.measure.compare_segments on the same bits) and the
+  model of the tt stage on those bits: the later run (/work/runs/lane/tt_run1, 2026-12-19 07:27)
+  337.9 mV / 0.781 UI for the transistors, 342.1 mV / 0.703 UI for the model (+1.2 %, -10.0 %);
+  an earlier deck of the lane (/work/runs/lane/dev/tt_full) 318.6 mV / 0.734 UI (+7.4 %, -4.3 %).
+  The model's closed span at the crossing is two to four 1/64-UI phases wider than the
+  transistors', on both sides, with the same slopes: about 10 ps more spread of the crossings.
+- A linear model (each segment the least-squares linear function of its four bits, windows
+  averaged) from the ss record gives 312.1 mV / 0.688 UI on PRBS7 with post 8 where the lookup
+  gives 277.1 mV / 0.547 UI on the same bits (three segments of 96 bits, idle start): 13 % and 26 %
+  higher (docs/failures, model-linear-driver).
+- In sample: the block's own far end against the model on its bits (`block_check` of the stage),
+  after 14 UI: 14.9 mV rms at tt, 15.4 mV rms at ss, 15.2 mV rms at ff (the model starts from
+  its own steady state, the block from its operating point).
+- The comparator model against the transistor replica: the codes at tt with no offset, 10 / 8,
+  are the replica bench's search's at tt (README results); at ss and ff the tables' settled codes
+  without offset, 25 / 25 and 3 / 2, are too.
+
+## Figures at each corner
+
+From `signoff sim signoff/tx.toml modeldev --corner CORNER` (the stage, full = True; model; DC
+tables and block transient of the corner's schematic), 2026-12-19:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| codes (tx_logic on the model at power-up), pu / pd | 9 / 8 | 24 / 25 | 3 / 3 |
+| zout_pu / zout_pd at those codes (model, tables) | 51.20 / 51.78 ohm | 51.26 / 51.51 ohm | 50.93 / 51.13 ohm |
+| supply_restore_clocks (worse of +5 % and -5 %) | 307 | 342 | 0 |
+| supply_code_span | 1 | 0 | 1 |
+| temp_restore_clocks (worse of 0 -> 100 C and 100 -> 0 C) | 629 | 84 | 201 |
+| temp_code_span | 0 | 0 | 0 |
+| long_bits / long_errors (PRBS31, long preset 8, noise and jitter) | 1,000,000 / 0 | 1,000,000 / 0 | 1,000,000 / 0 |
+| short_bits / short_errors (PRBS31, short preset 2) | 1,000,000 / 0 | 1,000,000 / 0 | 1,000,000 / 0 |
+| long_ber_log10 (estimate) | -4397 | -1570 | -5148 |
+| short_ber_log10 (estimate) | -15531 | -12400 | -27916 |
+| short_eye_height_mv (noise and jitter zero) | 999.2 | 945.2 | 1094.7 |
+| long channel PRBS31 eye, noise and jitter zero (not a row) | 252.1 mV / 0.594 UI | 182.7 mV / 0.438 UI | 277.3 mV / 0.656 UI |
+| short channel PRBS31 eye width (not a row) | 0.875 UI | 0.719 UI | 0.906 UI |
+| stated noise at the sampler (from the corner's pads) | 0.048 mV rms | 0.054 mV rms | 0.047 mV rms |
+| block check: far-end rms difference, in sample | 14.9 mV | 15.4 mV | 15.2 mV |
+| the stage's wall time on this shared machine | 416 s | 381 s | 553 s |
+
+The error-rate figures are estimates (Gaussian tails of a 0.05 mV noise and 1 ps of jitter taken
+over the worst margins of a million bits), not counts; the counts are the errors of the million
+bits simulated with that noise and jitter. All four drift figures lie within the specification's
+2,000 word clocks and one step at every corner.
