@@ -1,0 +1,82 @@
+# De-emphasis presets from the model
+
+The presets are chosen on the model's far-end eye for a long pattern, PRBS31, at the worst corner,
+over every post setting 0..15 (setting k puts k of 32 legs on the post tap: -20 log10(1 - 2k/32)
+dB, nominal). PRBS7 flatters the long channel: its longest run is 7 bits, and the long channel's
+step response is still short of its final value 10 ns (30 UI) after it arrives, so the long runs
+of PRBS31 (up to 31 bits) leave the line further from the level that the next short bits need.
+At ss with the long preset 8, the model gives 182.7 mV / 0.44 UI for PRBS31 (below) where it gives
+277.1 mV / 0.55 UI for PRBS7 in three idle-started segments of 96 bits (the lane's plan).
+
+## The run
+
+    signoff sim signoff/tx.toml modeldev --corner ss        # the model stage at ss (trial bench)
+    .venv/bin/python -m model.preset_sweep build/signoff/tx.sim.modeldev/spec/modeldev/ss/model ss
+
+2026-12-19, model at commit 6fbb776 (model/driver.py pooled lookup; the sweep was run on a copy of
+the stage folder, /work/runs/model/stage_ss/model). The stage's DC tables and block transient are
+the ss corner's schematic (ss devices, high resistors and capacitors, 1.71 V, 100 C), its codes
+those tx_logic found on the model there (pu 24, pd 25, comparator at +1 sigma of offset). Each
+line: PRBS31 from the all-ones seed, 1,500 bits of settling from idle, then 1,000,000 bits compared;
+noise and jitter zero; eye as the specification's notes define it (height at the best delay,
+width the longest open span of delays, 1/32 UI steps). Wall time 451 s for the 32 runs.
+
+| setting | de-emphasis (nominal) | long: height | long: width | long: errors | short: height | short: width |
+|---|---|---|---|---|---|---|
+| 0 | 0.00 dB | -206.1 mV | 0 UI | 45887 | 864.6 mV | 0.688 UI |
+| 1 | 0.56 dB | -158.2 mV | 0 UI | 34705 | 922.7 mV | 0.719 UI |
+| 2 | 1.16 dB | -109.9 mV | 0 UI | 24426 | 945.2 mV | 0.719 UI |
+| 3 | 1.80 dB | -62.2 mV | 0 UI | 14940 | 935.0 mV | 0.750 UI |
+| 4 | 2.50 dB | -13.8 mV | 0 UI | 6345 | 958.7 mV | 0.750 UI |
+| 5 | 3.25 dB | 35.1 mV | 0 UI | 1720 | 949.3 mV | 0.812 UI |
+| 6 | 4.08 dB | 84.3 mV | 0 UI | 33 | 885.1 mV | 0.812 UI |
+| 7 | 5.00 dB | 132.0 mV | 0.250 UI | 0 | 818.8 mV | 0.812 UI |
+| 8 | 6.02 dB | 182.7 mV | 0.438 UI | 0 | 738.9 mV | 0.812 UI |
+| 9 | 7.18 dB | 233.7 mV | 0.531 UI | 0 | 652.4 mV | 0.812 UI |
+| 10 | 8.52 dB | 283.8 mV | 0.656 UI | 0 | 565.4 mV | 0.781 UI |
+| 11 | 10.10 dB | 313.0 mV | 0.688 UI | 0 | 475.6 mV | 0.781 UI |
+| 12 | 12.04 dB | 293.8 mV | 0.656 UI | 0 | 381.6 mV | 0.750 UI |
+| 13 | 14.54 dB | 235.3 mV | 0.625 UI | 0 | 285.2 mV | 0.750 UI |
+| 14 | 18.06 dB | 163.5 mV | 0.531 UI | 0 | 188.6 mV | 0.719 UI |
+| 15 | 24.08 dB | 81.4 mV | 0.406 UI | 0 | 90.7 mV | 0.688 UI |
+
+(Settings 5 and 6 of the long channel: the largest height is positive but no delay has every bit
+on its own side of 0 V, so the width is 0 and some bits are in error.)
+
+## The choice
+
+The criterion: the largest eye at the worst corner, height times width (the eye's opening in both
+directions), on PRBS31.
+
+- **Long channel: setting 11 (10.1 dB nominal).** It has both the largest height and the largest
+  width of the sixteen (313.0 mV, 0.688 UI); the present preset, 8, gives 182.7 mV and 0.438 UI on
+  the same bits, under the specification's 0.55 UI for the lane's width (a row on PRBS7 on
+  transistors, but a long pattern is what the channel will carry).
+- **Short channel: setting 5 (3.25 dB nominal).** The largest height is setting 4's (958.7 mV,
+  0.750 UI); setting 5 gives 949.3 mV (1 % less) and the widest eye (0.812 UI, shared with 6 to 9),
+  the largest product; the present preset, 2, gives 945.2 mV and 0.719 UI.
+
+The integrator moves the presets: txlane/presets.py (LONG_POST = 11, SHORT_POST = 5) and tx_logic's
+reset defaults (parameters PRESET_LONG = 11, PRESET_SHORT = 5). Until then the benches run the
+present presets (8 and 2).
+
+## The long channel at the other corners (for information)
+
+The same sweep of the long channel on the tt and ff stages (`.venv/bin/python -m
+model.preset_sweep FOLDER tt --channel long`, and ff; the folders of `signoff sim signoff/tx.toml
+modeldev --corner tt` and `--corner ff`, 2026-12-19, same model; 210 s and 219 s):
+
+| setting | tt: height | tt: width | ff: height | ff: width |
+|---|---|---|---|---|
+| 7 | 202.2 mV | 0.500 UI | 223.2 mV | 0.562 UI |
+| 8 | 252.1 mV | 0.594 UI | 277.3 mV | 0.656 UI |
+| 9 | 300.2 mV | 0.688 UI | 328.7 mV | 0.750 UI |
+| 10 | 339.9 mV | 0.719 UI | 371.9 mV | 0.781 UI |
+| 11 | 356.9 mV | 0.750 UI | 384.6 mV | 0.750 UI |
+| 12 | 315.5 mV | 0.719 UI | 339.2 mV | 0.719 UI |
+| 13 | 255.5 mV | 0.656 UI | 275.6 mV | 0.688 UI |
+
+(Settings 0 to 3 have no open delay at tt, 0 to 3 at ff; the full lists are in the runs' output.)
+Setting 11 is also the best at tt in both figures; at ff setting 10 is 0.03 UI wider and 3 %
+lower. A linear estimate put the best long setting above 8 of 32 (docs/design.md); the model puts
+it at 11 at every corner (within one setting at ff).
