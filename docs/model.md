@@ -70,7 +70,9 @@ scratch decks in /work/runs/model/exp, tt).
 Cost at one corner (the stage of `signoff sim signoff/tx.toml modeldev --corner tt`, on this
 shared machine): DC tables about 60 s (half) and 100 s (replica) in parallel, the small-signal deck
 10 s, the block transient 270 to 340 s of analysis, each drift run 5 to 15 s of Icarus, each
-million-bit run 20 s; the whole stage 6.5 to 8 minutes of wall time.
+million-bit run about 20 s (two syntheses and two convolutions of 32 million samples); the whole
+stage 381 s at ss, 416 s at tt and 553 s at ff of wall time (about 7.5 CPU minutes at tt). The
+block transient is the largest part and the one that the aim of 8 minutes leaves little room for.
 
 ## Equations
 
@@ -171,8 +173,8 @@ an estimate: Gaussian tails taken far beyond the bits simulated.
 
 - Noise sigma_n: the driver's thermal noise at the pads, differential: sqrt(2) x the half's
   output noise at its pad (devices and the 50 ohm load, 10 MHz to 3 GHz, the small-signal deck at
-  the corner): 0.048 mV rms at tt, 0.054 at ss, 0.047 at ff, taken to the far end unattenuated (conservative: the channel
-  loses most of it). The receiver's own noise is not the IP's and is not in it.
+  the corner): 0.048 mV rms at tt, 0.054 at ss, 0.047 at ff, taken to the far end unattenuated
+  (conservative: the channel loses most of it). The receiver's own noise is not the IP's and is not in it.
 - Jitter sigma_t: 1.0 ps rms of the transmit edges, an assumption: the four 750 MHz phases come
   from outside the IP (the bench's sources are ideal), and a clock source for a 3 Gb/s lane with
   its buffers is taken at 1 ps rms. The driver's own pattern-dependent timing is in the lookup,
