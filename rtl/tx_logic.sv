@@ -17,8 +17,8 @@
 // The design notes of the logic give the register map, the state machines and the timing.
 module tx_logic #(
     // De-emphasis preset reset values (settings 0..15 of 32 legs on the post tap).
-    parameter int unsigned PRESET_LONG   = 8,
-    parameter int unsigned PRESET_SHORT  = 2,
+    parameter int unsigned PRESET_LONG   = 11,
+    parameter int unsigned PRESET_SHORT  = 5,
     // Calibration (word clocks, decisions, codes).
     parameter int unsigned START_CODE    = 16,
     parameter int unsigned REPLICA_WAIT  = 64,

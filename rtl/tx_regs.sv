@@ -18,8 +18,8 @@
 // keeps its value and reg_refused rises (it stays high until reset or a CTRL clear).
 // The selected setting k gives post[i] = 1 for i < k (k legs of 32 on the post tap).
 module tx_regs #(
-    parameter int unsigned PRESET_SHORT = 2,
-    parameter int unsigned PRESET_LONG  = 8
+    parameter int unsigned PRESET_SHORT = 5,
+    parameter int unsigned PRESET_LONG  = 11
 ) (
     input  logic        clk,          // word clock
     input  logic        rst,          // synchronous reset

@@ -1,12 +1,14 @@
 """De-emphasis presets: how many of the 32 legs of each half sit on the post tap.
 
 Setting k gives a post-cursor de-emphasis of -20 log10(1 - 2k/32) dB. The logic's preset registers
-hold the same values (the lane bench uses these until the logic drives it).
+hold the same values: rtl/tx_logic.sv PRESET_LONG and PRESET_SHORT reset to them (a test compares the two).
 """
 import math
 
-LONG_POST = 8    # long channel (14 dB at 1.5 GHz): 6.0 dB; docs/design.md gives the choice
-SHORT_POST = 2   # short channel (4 dB at 1.5 GHz)
+# Chosen on the model's PRBS31 worst-case eye at the slow corner over every setting 0..15
+# (docs/presets.md gives the sweep, its run and the reasons).
+LONG_POST = 11   # long channel (14 dB at 1.5 GHz): 10.1 dB nominal (the leg split alone)
+SHORT_POST = 5   # short channel (4 dB at 1.5 GHz): 3.3 dB nominal
 LEGS = 32
 
 

@@ -66,7 +66,7 @@ import numpy as np                     # noqa: E402
 from scipy.optimize import brentq     # noqa: E402
 
 from model import calloop, replica    # noqa: E402
-from txlane import prbs               # noqa: E402
+from txlane import presets, prbs      # noqa: E402
 
 # tx_logic's default parameters (rtl/tx_logic.sv), which the checks below use.
 REPLICA_WAIT = 64
@@ -74,8 +74,8 @@ PHASE_TIMEOUT = 256
 WATCH_PERIOD = 512
 PIN_DECISIONS = 4
 START_CODE = 16
-PRESET_LONG = 8
-PRESET_SHORT = 2
+PRESET_LONG = presets.LONG_POST     # rtl/tx_logic.sv resets to these (tests/test_presets.py)
+PRESET_SHORT = presets.SHORT_POST
 
 VDD = replica.NOMINAL_VDD
 TEMP = replica.NOMINAL_TEMP
@@ -582,10 +582,10 @@ class Bench:
         return f"halves low then high, {k} words of the first word then the second"
 
     def presets(self):
-        regs = [[2, 1, 100], [3, 5, 120], [2, 3, 140], [5, 13, 150], [5, 16, 170], [4, 200, 175],
+        regs = [[2, 1, 100], [3, 6, 120], [2, 3, 140], [5, 13, 150], [5, 16, 170], [4, 200, 175],
                 [2, 0, 190], [2, 2, 210], [4, 15, 230], [0, 0x0D, 250], [3, 31, 270]]
         samples = [50, 110, 130, 160, 180, 200, 220, 240, 260, 280]
-        want = {50: (PRESET_LONG, 0), 110: (PRESET_SHORT, 0), 130: (5, 0), 160: (13, 0), 180: (13, 1),
+        want = {50: (PRESET_LONG, 0), 110: (PRESET_SHORT, 0), 130: (6, 0), 160: (13, 0), 180: (13, 1),
                 200: (0, 1), 220: (PRESET_LONG, 1), 240: (15, 1), 260: (15, 0), 280: (15, 1)}
         r = self.run(comparator(), word_clocks=300, registers=regs, samples=samples)
         got = {}
