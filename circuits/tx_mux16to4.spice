@@ -1,26 +1,38 @@
 * tx_mux16to4: CMOS 16:4 latch mux of the quarter-rate SST transmitter lane (SKY130, 1.8 V).
 *
-* Ports: d0 .. d15  word from the logic (launched on the rising ld edge, stable one ck period
-*                   before the load edge)
+* Ports: d0 .. d15  word from the logic. The logic launches each word on the FALLING ld edge,
+*                   half an ld period (2.67 ns) before the rising ld edge whose load takes it;
+*                   the load edge comes about 1.2 to 1.4 ns after ld rises (capture window below).
 *        ld ldb     187.5 MHz load clock from tx_div4 and its complement
 *        ck ckb     750 MHz phase 0 (tx_clkbuf 0 y) and its complement (yb)
 *        m0 .. m3   the four 750 Mb/s main streams (bit 4k+i on mi in the k-th ck cycle after the load)
 *        p0 .. p3   the post streams: p0 = m3, p1 = m0, p2 = m1, p3 = m2, separately buffered
 *
 * Topology
-*  - Load pulse: ldd = ld through one ck-clocked flop (clocked by ck/ckb directly);
-*    lpre = NOR(ldb, ldd) = ld AND NOT ldd, high for exactly one ck period, across the first
-*    rising ck edge after ld rises. selb = NOT lpre, sel = NOT selb select the word.
+*  - Clock input buffer: the ck and ckb pins drive one inverter each (ckrb = NOT ck follows ckb,
+*    ckr = NOT ckb follows ck) and the retiming flops of m1 and m3, nothing else. Phase 0 of the
+*    lane also clocks the two tx_mux4to1 like the other three phases, so every fF on ck/ckb delays
+*    phase 0 against phases 90..270: with the first cut's 33 fF a pin (every flop on the pins),
+*    c0 came 12 ps after the other phases at ss and the 4:1 mux's window 2 (its falling edges timed
+*    by c0) spread the pads' crossings by 19 ps rms against 6 to 13 ps in the other windows
+*    (docs/failures/lane-slow-corner-window.md).
+*  - Load pulse: ldd = ld through one flop on ckr/ckrb; lpre = NOR(ldb, ldd) = ld AND NOT ldd,
+*    high for one ck period, across the first rising ck edge after ld rises. selb = NOT lpre,
+*    sel = NOT selb select the word.
 *  - Per stream i (0..3) a 4-stage shift register R0..R3 (nets r0_i .. r3_i), clocked on ck
-*    through the local clock buffer (ckl = NOT ckb, cklb = NOT ck, one inverter after the pins):
+*    through the local clock buffer (ckl = NOT ckrb, cklb = NOT ckr, two inverters after the pins):
 *    R_k (k = 0..2) takes d(4k+i) when sel = 1, else R_(k+1) (transmission-gate 2:1 mux);
 *    R3 takes d(12+i) on every edge (no mux: what it holds between loads is shifted out only after
 *    the next load has overwritten R0..R2).
-*  - Retiming (flops clocked by the ck/ckb pins directly, not the local buffer):
-*      m0: flop on ckb of r0_0           -> m0 changes just after ckb rises
-*      m1: flop on ck  of r0_1           -> m1 changes just after ck rises
-*      m2: flop on ck  of r0_2           -> m2 changes just after ck rises
-*      m3: flop on ckb of (flop on ck (local clock) of r0_3) -> m3 changes just after ckb rises
+*  - Retiming: stream pair (m_i, p_(i+1)) must hold still while phase c_i is high (windows i and
+*    i+1 of tx_mux4to1), so it may change anywhere while c_i is low. m0 and m2 change on the edge
+*    at which their phase falls (ckb rising for m0, ck rising for m2): their margin is the
+*    clock-to-out, and a later output helps them. m1 and m3 change one UI before their phase rises
+*    (ck rising for m1, ckb rising for m3): their margin is one UI less the clock-to-out. So:
+*      m0: flop on ckrb of r0_0 (buffered: one inverter later)  -> m0 changes just after ckb rises
+*      m1: flop on the ck pin of r0_1                            -> m1 changes just after ck rises
+*      m2: flop on ckr of r0_2 (buffered: one inverter later)   -> m2 changes just after ck rises
+*      m3: flop on the ckb pin of r3d; r3d = r0_3 through a flop on ckr
 *    Each retiming flop has two output inverters from its slave node: one drives mi, the other
 *    the post copy (p1 from the m0 flop, p2 from m1, p3 from m2, p0 from m3).
 *  - Timing (t_L = load edge, T = 1.333 ns, UI = T/4): in the cycle starting at t_L + (k+1) T,
@@ -30,16 +42,18 @@
 *    fights), both clock phases taken from outside (no local inverters in the flop).
 *
 * Sizes (all L = 0.15 um; junctions ad=as=W*0.29, pd=ps=2*(W+0.29))
+*  - Clock input inverters 2.5/6.0 um: each drives the clocks of the m0 and m2 retiming flops
+*    (2 x 3.3 or 5.3 um of TG gate), the ldd flop, the r3d flop, one local clock inverter (6 um) and
+*    8 fF of wire, a fan-out of about 4. THE LIMITING SIZE of the pin load: the pins carry 21 fF
+*    each at ss (these inverters and the m1/m3 retiming flops' clocks; 33 fF in the first cut),
+*    which sets how late phase 0 comes against the others (8 ps at ss, 12 ps in the first cut).
 *  - Register flop tx_mux16to4_dff: every device 0.42 um (pMOS of forward inverters 0.84 um).
 *    Its clock-to-q only has to fit in one ck period (1.333 ns) less the mux and setup.
 *  - Retiming flop tx_mux16to4_dffr: master inverter 3.0/6.0 um and slave TG 2.0 (n) / 4.0 (p) um
 *    charge the slave node s1, which carries the two output inverters 3.0/6.0 um; each output
 *    drives ~28 fF (the 20 fF wire estimate placed here, the tx_mux4to1 NAND3 input ~5 fF, its own
-*    drain). The other latch devices are 0.42 um. Sized in a one-flop sweep (scratch deck, not kept) for
-*    clock-to-out under 200 ps at ss: 0.84/0.84/1.0 um gave ~200 ps at tt.
-*    THE LIMITING SIZE: the retiming flop's slave TG (2.0/4.0 um) and output inverters (3.0/6.0 um):
-*    they set the clock-to-out of m/p, the only critical delay of the block, and the slave TG is
-*    most of the ck/ckb pin load.
+*    drain). The other latch devices are 0.42 um. Sized in a one-flop sweep (scratch deck, not kept)
+*    for clock-to-out under 200 ps at ss from its clock: 0.84/0.84/1.0 um gave ~200 ps at tt.
 *  - Local clock inverters 2.0/4.0 um for 17 register flops (~29 um of TG gate) plus 20 fF of wire.
 *  - Load NOR 0.42 (n) / 1.26 (p, series); sel/selb inverters 0.84/1.68 um for 24 TG gates
 *    plus 15 fF of wire each.
@@ -48,31 +62,49 @@
 *    m0..m3, p0..p3: 20 fF each (route to tx_mux4to1, ~130 um, as design.md gives; the lane must
 *    not add it again);
 *    ckl, cklb: 20 fF each (local clock spine over 17 flops, ~130 um);
-*    sel, selb: 15 fF each (~100 um over 12 muxes); ck, ckb inside the block: 8 fF each (~50 um).
+*    sel, selb: 15 fF each (~100 um over 12 muxes); ckr, ckrb: 8 fF each (~50 um to the flops);
+*    ck, ckb from the pins to the input inverters and the m1/m3 flops: 2 fF each (~10 um).
 *
-* Clock load per pin (ck or ckb, gates of four retiming flops, the ldd flop and one local clock
-* inverter, plus the 8 fF of wire): 32 fF at tt (charge per rising edge / vdd, benches/blocks/mux16).
+* Clock load per pin (charge per rising edge / vdd, benches/blocks/mux16/mux16_bench.py at ss,
+* 4 words): 21.4 fF on ck, 21.0 fF on ckb (the first cut: 33.5 / 33.8 fF).
+* Retiming margins (benches/blocks/datapath/datapath_bench.py CORNER, 12 words, schematic; the
+* smallest over the run, m0 hold / m1 setup / m2 hold / m3 setup, ps; first cut in brackets):
+*   ss 213 / 173 / 194 / 162 (150 / 168 / 144 / 153)
+*   tt 153 / 212 / 154 / 216 (102 / 209 / 118 / 212)
+*   ff 116 / 240 / 125 / 248 ( 77 / 237 /  96 / 246)
 *
-* Devices: 464 MOSFETs, 14 MIM wire-load capacitors.
-* Simulated: benches/blocks/mux16 (mux16_bench.py) at tt, ss and ff: 10 PRBS7 words, every m/p
-* sampled in the middle of its two windows, clock-to-out, energy, clock load.
-* Not simulated: mismatch, layout parasitics beyond the wire estimates above, supply noise.
+* Devices: 468 MOSFETs, 16 MIM wire-load capacitors.
+* Simulated (schematic, ngspice): benches/blocks/mux16/mux16_bench.py at ss (4 words, with the
+* clock input buffer); benches/blocks/datapath/datapath_bench.py (the whole data path, its
+* clocks and the long channel) at tt, ss and ff. Not simulated: mismatch, layout parasitics
+* beyond the wire estimates above, supply noise.
 
 .subckt tx_mux16to4 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ld ldb ck ckb
 + m0 m1 m2 m3 p0 p1 p2 p3 vdd vss
 
-* ---- local clock buffer for the register bank: ckl follows ck, cklb follows ckb
-XCKLn ckl ckb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCKLp ckl ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCKBn cklb ck vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCKBp cklb ck vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- clock input buffer: the ck/ckb pins drive these two inverters and the m1/m3 retiming flops
+* (21 fF a pin at ss), so that phase 0 of the lane carries little more than the other phases
+* ckr follows ck (ckr = NOT ckb), ckrb follows ckb (ckrb = NOT ck), one inverter after the pins
+XCRn ckr ckb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XCRp ckr ckb vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCRBn ckrb ck vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XCRBp ckrb ck vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* ---- local clock buffer for the register bank: ckl follows ck (NOT ckrb), cklb follows ckb (NOT ckr)
+XCKLn ckl ckrb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCKLp ckl ckrb vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCKBn cklb ckr vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCKBp cklb ckr vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCWckl ckl vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCWcklb cklb vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCWck ck vss sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
-XCWckb ckb vss sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+* wire: pins to the input buffer and the m1/m3 flops ~10 um (2 fF), the buffered clocks to the
+* flops ~50 um (8 fF)
+XCWck ck vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCWckb ckb vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCWckr ckr vss sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+XCWckrb ckrb vss sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
 
 * ---- load pulse: lpre = NOR(ldb, ldd) = ld AND NOT ldd
-XLDD ld ldd ck ckb vdd vss tx_mux16to4_dff
+XLDD ld ldd ckr ckrb vdd vss tx_mux16to4_dff
 XNRn1 lpre ldb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNRn2 lpre ldd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNRp1 nrx ldb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -130,11 +162,13 @@ XMB23 x2_3 r3_3 selb sel vdd vss tx_mux16to4_tg
 XR23 x2_3 r2_3 ckl cklb vdd vss tx_mux16to4_dff
 XR33 d15 r3_3 ckl cklb vdd vss tx_mux16to4_dff
 
-* ---- retiming (clock pins direct); outputs: m first, then the post copy
-XRM0 r0_0 m0 p1 ckb ck vdd vss tx_mux16to4_dffr
+* ---- retiming: m0, m2 (and r3d) on the buffered clocks ckr/ckrb, m1, m3 on the pins (header:
+* m0/m2 gain hold margin from the later clock, m1/m3 keep their setup margin); outputs: m first,
+* then the post copy
+XRM0 r0_0 m0 p1 ckrb ckr vdd vss tx_mux16to4_dffr
 XRM1 r0_1 m1 p2 ck ckb vdd vss tx_mux16to4_dffr
-XRM2 r0_2 m2 p3 ck ckb vdd vss tx_mux16to4_dffr
-XR3D r0_3 r3d ckl cklb vdd vss tx_mux16to4_dff
+XRM2 r0_2 m2 p3 ckr ckrb vdd vss tx_mux16to4_dffr
+XR3D r0_3 r3d ckr ckrb vdd vss tx_mux16to4_dff
 XRM3 r3d m3 p0 ckb ck vdd vss tx_mux16to4_dffr
 
 * ---- output wire loads (route to tx_mux4to1, 20 fF each)

@@ -1,0 +1,71 @@
+# Block bench: the lane's data path, edge by edge
+
+`datapath_bench.py CORNER [--words N] [--pu CODE] [--pd CODE] [--post K] [--workdir DIR]
+[--netlist FILE ...] [--analyse]` (schematic, ngspice, one corner per call, header
+build/hdr/CORNER.spice from `make headers`; deck, log, waveform and a JSON of the figures go into
+`--workdir`, a new temporary folder by default, never into the repository).
+
+It wires the data path as circuits/tx_lane.spice does, without tx_replica (which only holds
+static codes during data): four 750 MHz phases through sky130_fd_sc_hd__clkinv_4 into four
+tx_clkbuf, tx_div4, tx_mux16to4, both tx_mux4to1, both tx_predrv and both tx_sst_half, into the
+long channel (benches/channels/long.spice, with its pads) and the 100 ohm termination. Data as the
+lane bench's first version sent it: PRBS7 words from PWL sources through sky130_fd_sc_hd__inv_2,
+changing half-way between the mux's load edges (the divider's power-up state set by .ic).
+Codes default to the ones the sign-off run's lane found (tt 10/8, ss 25/25, ff 3/2), post 8.
+`--netlist` takes the six cell files of a trial instead of circuits/ (they are included in the
+order given); `--analyse` re-reads the waveform of an earlier run in the same folder.
+
+For each probed net (4:1 mux outputs, predriver outputs, the gate of a main and a post leg, txp,
+txn, the near-end and far-end differential signals) every crossing of its middle level is tied to
+the bit boundary it carries; the bench prints the mean delay of rising and falling bits, their
+difference (duty-cycle distortion, `dcd`, negative when the falling bits are late), and per
+quarter-rate window i the mean, the rms spread, the rms spread with the window's rising and
+falling means taken out (`rms_rf`) and the window's own `dcd`. It also prints the smallest setup
+and hold margins of each stream pair (m_i and p_(i+1) must hold still while phase c_i is high),
+the far-end eye of the compared bits (txlane.measure.compare_bits, as the lane bench) and the
+energy per bit of the clock, serializer and driver supplies.
+
+Exit status: 0 when the run finishes and the far end carries every compared bit, 1 when the
+simulation fails or a waveform is short or garbled, 2 on bit errors or a net that cannot be tied
+to the bits. Cost: about 13 CPU minutes for 12 words at ss, 22 for 20 words (one thread).
+This is a design bench: no pytest cases, not part of a sign-off configuration.
+
+## Runs
+
+Schematic, ngspice-45, build/hdr headers, 2026-12-19, run folders under /work/runs/circuits/, at
+most two at a time. "First cut" is the cells at commit 297de06; "now" the cells with
+tx_mux16to4's clock input buffer and tx_predrv's yb path resized
+(docs/failures/lane-slow-corner-window.md).
+
+`python3 benches/blocks/datapath/datapath_bench.py ss --words 20 --netlist ...` (288 bits):
+
+| figure | first cut | now |
+| --- | --- | --- |
+| bit errors | 0 | 0 |
+| far-end eye height / width | 248.3 mV / 0.578 UI | 267.7 mV / 0.656 UI |
+| near-end duty-cycle distortion | -24.6 ps | -13.9 ps |
+| near-end rms spread, windows 0 / 1 / 2 / 3 | 6.0 / 11.8 / 18.9 / 13.0 ps | 2.9 / 6.9 / 11.7 / 7.2 ps |
+| near-end window dcd, windows 0 / 1 / 2 / 3 | -11.1 / -23.1 / -36.6 / -25.9 ps | -4.3 / -13.3 / -22.5 / -14.3 ps |
+| 4:1 mux output dcd, windows 0 / 1 / 2 / 3 | +0.9 / -14.9 / -32.0 / -15.1 ps | -3.1 / -15.0 / -26.8 / -15.1 ps |
+| main predriver dcd y / yb (mux output: -15.8 / -15.3) | -19.6 / -33.0 ps | -17.7 / -13.2 ps |
+| smallest margin m0 hold / m1 setup / m2 hold / m3 setup | 150 / 168 / 144 / 153 ps | 213 / 173 / 194 / 162 ps |
+| energy clocks / serializer / driver | 1.18 / 0.53 / 9.67 pJ/bit | 1.16 / 0.58 / 9.66 pJ/bit |
+
+The first-cut figures at ss agree with the sign-off run's lane at ss (248.08 mV, 0.5781 UI).
+Phase 0 (c0) crossed vdd/2 12 ps after the other three phases with the first cut, 8 ps now
+(both edges; the phases' high time is 675 to 677 ps at ss, 662 to 663 ps at tt).
+
+`python3 benches/blocks/datapath/datapath_bench.py tt|ff --netlist ...` (12 words, 160 bits):
+
+| figure | tt first cut | tt now | ff first cut | ff now |
+| --- | --- | --- | --- | --- |
+| bit errors | 0 | 0 | 0 | 0 |
+| far-end eye height / width | 349.5 mV / 0.828 UI | 354.3 mV / 0.812 UI | 367.3 mV / 0.812 UI | 365.9 mV / 0.797 UI |
+| near-end duty-cycle distortion | -8.6 ps | -2.2 ps | -2.7 ps | +1.9 ps |
+| near-end rms spread, windows 0..3 | 5.1 / 7.0 / 10.5 / 6.2 ps | 5.6 / 5.0 / 6.8 / 4.5 ps | 4.9 / 5.1 / 6.3 / 5.0 ps | 5.7 / 4.4 / 4.5 / 5.0 ps |
+| smallest margin m0 hold / m1 setup / m2 hold / m3 setup | 102 / 209 / 118 / 212 ps | 153 / 212 / 154 / 216 ps | 77 / 237 / 96 / 246 ps | 116 / 240 / 125 / 248 ps |
+| energy clocks / serializer / driver | 1.25 / 0.56 / 10.68 pJ/bit | 1.23 / 0.61 / 10.67 pJ/bit | 1.36 / 0.61 / 11.62 pJ/bit | 1.34 / 0.66 / 11.61 pJ/bit |
+
+The ss run at 12 words (160 bits) gave 282.1 mV / 0.703 UI with the first cut and 298.5 mV /
+0.750 UI now: fewer bits see fewer of PRBS7's patterns in each window, so compare widths at the
+same word count only.
