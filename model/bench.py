@@ -25,6 +25,7 @@ Steps:
    (model/link.py).
 """
 import json
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -131,8 +132,12 @@ def supply_run(corner, workdir, path, model, direction, release_ns, period_ns):
     result = calloop.run(workdir / f"drift_supply_{name}", comparator_spec(path, profile, corner.temp),
                          {"word_clocks": SUPPLY_STEP_AT + SUPPLY_RUN})
     held_codes(result)
-    restore, span = drift.supply_restore(result["trace"], result["word_clocks"], SUPPLY_STEP_AT,
-                                         lambda pu, pd: model.zout(pu, pd, v1, corner.temp))
+    restore, span, restored = drift.supply_restore(result["trace"], result["word_clocks"], SUPPLY_STEP_AT,
+                                                   lambda pu, pd: model.zout(pu, pd, v1, corner.temp),
+                                                   with_flag=True)
+    if not restored:
+        print(f"model: supply step {name}: NOT restored by the end of the run; the count is the "
+              f"whole {restore} word clocks after the step (a lower bound)", file=sys.stderr)
     return {"supply_restore_clocks": restore, "supply_code_span": span}, result, profile, corner.temp
 
 

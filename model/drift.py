@@ -11,8 +11,10 @@ Supply step at word clock s (supply_restore): the restore point r is the first w
 from which, to the end of the run, the impedance of both sides (zout(pu, pd) at the supply after
 the step) lies within 50 ohm +-10 % and each code lies within one step of its final value (its
 value at the end of the run); supply_restore_clocks = r - s. supply_code_span: from r to the end
-of the run, the largest max - min of either code. No such r (the end of the run is not restored)
-is an error, not a figure.
+of the run, the largest max - min of either code. When no such r exists (the run ends still not
+restored) the figure is the whole rest of the run, end_wclk - s: a lower bound of the true count,
+which fails the specification's 2,000 word clocks whenever the run after the step is longer than
+that; the span is then taken from the step. supply_restore() says which in its third value.
 
 Temperature ramp (temp_restore): at each word clock w from the start of the ramp to the end of
 the run, w is bad when either code is more than one step from the code that calibration settles
@@ -83,10 +85,11 @@ def _span(ivs, start):
     return max(max(pus) - min(pus), max(pds) - min(pds))
 
 
-def supply_restore(trace, end_wclk, step_wclk, zout):
+def supply_restore(trace, end_wclk, step_wclk, zout, with_flag=False):
     """(supply_restore_clocks, supply_code_span) of a supply step at step_wclk (module docstring).
 
-    zout(pu, pd) -> (zout_pu, zout_pd) in ohm at the supply after the step.
+    zout(pu, pd) -> (zout_pu, zout_pd) in ohm at the supply after the step. With with_flag, a third
+    value: True when the run is restored, False when the count is the rest of the run (not restored).
     """
     ivs = intervals(trace, end_wclk)
     if not ivs[0][0] <= step_wclk < end_wclk:
@@ -102,8 +105,10 @@ def supply_restore(trace, end_wclk, step_wclk, zout):
             break
         restore = max(a, step_wclk)
     if restore >= end_wclk:
-        raise DriftError("the impedance is not restored by the end of the run")
-    return restore - step_wclk, _span(ivs, restore)
+        figures = (end_wclk - step_wclk, _span(ivs, step_wclk))
+        return figures + (False,) if with_flag else figures
+    figures = (restore - step_wclk, _span(ivs, restore))
+    return figures + (True,) if with_flag else figures
 
 
 def temp_restore(trace, end_wclk, ramp_start, ramp_stop, settled, zout):

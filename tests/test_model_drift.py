@@ -42,10 +42,13 @@ def test_supply_impedance_out_of_band():
     assert restore == 505
 
 
-def test_supply_not_restored_fails():
+def test_supply_not_restored_counts_the_rest_of_the_run():
+    # the final 20 / 20 is at 34 ohm: never restored, so the count is the whole run after the step
+    # (6000 - 1000), the span from the step (10 -> 20 on the pull-up, 8 -> 20 on the pull-down)
     trace = [rec(0, 16, 16), rec(100, 10, 8), rec(1500, 20, 20)]
-    with pytest.raises(DriftError):
-        drift.supply_restore(trace, 6000, 1000, zout_codes)       # final 20 / 20 is at 34 ohm
+    assert drift.supply_restore(trace, 6000, 1000, zout_codes) == (5000, 12)
+    assert drift.supply_restore(trace, 6000, 1000, zout_codes, with_flag=True) == (5000, 12, False)
+    assert drift.supply_restore(trace, 7000, 1000, zout_codes) == (6000, 12)
 
 
 def test_supply_restored_at_step():
