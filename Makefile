@@ -12,7 +12,7 @@ VPY := $(VENV)/bin/python
 PACKAGES := numpy==2.4.6 scipy==1.17.1 scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 CORNER ?= tt
 
-.PHONY: all venv build channels behavioural test pytest signoff lane model replica headers clean
+.PHONY: all venv build channels behavioural test pytest signoff lane model replica drift-plot presets headers clean
 
 all: build
 
@@ -70,6 +70,19 @@ model: venv
 
 replica: venv
 	signoff sim signoff/tx.toml replica --corner $(CORNER)
+
+# Longer runs on the model, results recorded in docs/ (not part of make test):
+# make drift-plot   the model bench at $(CORNER), then docs/plots/drift_$(CORNER).png (code and
+#                   impedance against word clocks in the drift runs)
+# make presets      the model bench at ss, then the PRBS31 sweep of every post setting 0..15 on
+#                   both channels (docs/presets.md gives the last one)
+MODEL_DIR := build/signoff/tx.sim.model/spec/model/$(CORNER)/model
+drift-plot: model
+	$(VPY) -m model.plots $(MODEL_DIR)/drift_traces.json $(MODEL_DIR)/dc/tables.json docs/plots/drift_$(CORNER).png
+
+presets: venv
+	$(MAKE) model CORNER=ss
+	$(VPY) -m model.preset_sweep build/signoff/tx.sim.model/spec/model/ss/model ss
 
 # Design-time model headers for the block benches in benches/blocks (not used by sign-off).
 headers:
