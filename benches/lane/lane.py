@@ -47,6 +47,11 @@ one more word whose bits arrive after the last compared bit (its first bits stil
 compared ones through the channel's precursor). txlane.measure.compare_segments gives one eye at
 one best phase over the union of the compared bits.
 
+Cost, `signoff sim signoff/tx.toml lane --corner tt` and `--corner ss` (schematic, one thread a
+segment, on a shared 8-core machine): a segment is 46.5 ns, about 9 000 time points, 640 to 657 s
+at tt and 531 to 562 s at ss; the model stage before them took 7.4 min at tt and 4.8 min at ss;
+the bench 18.4 min (41 CPU min) at tt and 14.3 min (33 CPU min) at ss.
+
 Prints, as the specification's notes define them: bench model: the model.* figures; bench lane:
 bits_compared, bit_errors, eye_height_mv, eye_width_ui, energy_pj_per_bit, model_height_error_pct,
 model_width_error_pct; and lines of information that hold no '=' sign. Writes
