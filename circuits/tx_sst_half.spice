@@ -49,12 +49,64 @@
 *   ss   94.5 / 118.0    55.6 / 57.3     48.9 / 48.6
 *   ff   60.4 / 64.1     38.2 / 36.3     34.4 / 32.2
 * 50 ohm is inside the range at every corner: near code 10 at tt, 27 at ss, 3 at ff.
+* De-emphasis, as measured (not the nominal -20 log10(1 - 2k/32)): DC levels of both halves into
+* 100 ohm, wired as in the lane (benches/blocks/driver/deemph_dc.py CORNER, schematic, the sign-off
+* run's codes tt 10/8, ss 25/25, ff 3/2). v_first: the bit after a change, every leg driving the
+* same way (891.6 / 845.0 / 920.1 mV differential at tt / ss / ff); v_steady: a run of equal bits,
+* 32 - k main legs against k post legs. 20 log10(v_first / v_steady) in dB:
+*   setting k     1      2      3      4      5      6      7      8      9      10
+*   nominal     0.561  1.160  1.804  2.499  3.255  4.082  4.998  6.021  7.180  8.519
+*   tt          0.520  1.082  1.691  2.353  3.079  3.880  4.770  5.771  6.911  8.233
+*   ss          0.535  1.110  1.732  2.406  3.143  3.954  4.853  5.862  7.010  8.338
+*   ff          0.509  1.059  1.657  2.310  3.027  3.819  4.702  5.696  6.830  8.147
+* Setting 8 (the long preset) gives 5.70 to 5.86 dB, not 6.0; the first setting at or above 6 dB
+* is 9 at every corner, and the largest step from setting 0 to 9 is the last, 8 -> 9: 1.140 /
+* 1.147 / 1.134 dB at tt / ss / ff (nominal 1.159 dB). Every setting falls 0.03 to 0.33 dB short.
+* Why: in a run of equal bits the post legs drive against the main legs. A post leg then has
+* about 2.5 times the drop it has without the fight (1.07 to 1.21 V instead of 0.43 to 0.50 V)
+* and a main leg about 1.5 times, and the transistors' share of the leg is more resistive at the
+* larger drop (mostly the long-channel trim units of the conducting side: at tt the pull-down
+* trim network carries 40 % of a leg's drop without the fight and 42 % in it). At setting 8 the
+* post legs' conducting side (pull-down in the p half) is +9.5 % / +6.1 % / +13.6 % more
+* resistive than without the fight at tt / ss / ff, the main legs' +2.4 / +1.7 / +2.9 %, so the
+* post tap takes less than its share of the level: v_steady is 458.8 mV at tt against the
+* nominal 445.8 mV. (ss is the most linear corner: its high-resistance res_high_po carries 61 %
+* of a leg's drop, against 53 % at tt and 45 % at ff.)
+* Weighed and not changed: a trial leg with more of its resistance in the res_high_po (l = 3.5 um
+* instead of 2.5, every trim unit and the data inverter 1.83 times as wide, so that the
+* transistors' share falls by about as much as the resistor's grows; 50 ohm near code 5 at tt,
+* 25 at ss; a scratch copy through deemph_dc.py and zout_code.sp) gave 5.93 / 5.99 /
+* 5.86 dB at setting 8 (still below 6 dB, so the step row still ends at 9) and a larger 8 -> 9
+* step (1.152 / 1.157 / 1.148 dB), while at ff its pull-up was 48.9 ohm already at code 0 (no code
+* reaches 50 ohm: the calibration range breaks) and the data inverter's gate, which the AOI22 and
+* the predrivers drive, nearly doubled. Reaching 6 dB at setting 8 by linearity alone would need
+* the fight's error cut about tenfold; the trim range (at ss 50 ohm needs code about 27 of 31)
+* leaves no room for that.
+* Trim and base gate nets (ptb, pt0..4, ntb, nt0..4): each is shared by the 32 legs and driven by
+* a minimum NAND2 / AND2 or the en buffer, with no decoupling, so the data moves them through the
+* trim units' gate capacitance. In a transient at ss (benches/blocks/driver/trim_bounce.py ss,
+* codes 25/25, post 8, PRBS7, 160 bits, predrivers and both halves into the long channel) the nets
+* of conducting units move by 41 to 55 mV from their level, those of units that are off by 2 to
+* 14 mV (the sp / sn trim nodes of a leg by 130 to 140 mV). With 1 nF on each of those nets (the
+* same bench with --stiff, a diagnostic that holds them) the far-end eye is 309.8 mV and 0.781 UI
+* against 312.5 mV and 0.797 UI as drawn, and the far-end samples differ by at most 2.4 mV
+* (1.2 mV rms): the movement costs no eye. It is what makes the pad's small-signal capacitance
+* larger below about 0.2 GHz (at ss 273 fF at 0.1 GHz against 187 fF at 0.73 GHz driving high,
+* the driver alone; 235 and 227 fF with the nets held), but there it is too small to matter, and
+* above it the moving nets take part of the trim units' capacitance off the pad: one half's
+* single-ended return loss with 200 fF of pad, worst from 10 MHz to 1.5 GHz, is 21.1 / 20.0 dB
+* (driving high / low) as drawn and 20.3 / 18.6 dB with the nets held (benches/blocks/driver/
+* pad_rl.sp at ss; at tt 19.7 / 18.6 against 18.9 / 17.2 dB, at ff 18.0 / 16.8 against 17.2 /
+* 15.5 dB). Decoupling (kit MIM or MOS capacitors) or larger decode gates would hold the nets
+* and cost 0.8 to 1.4 dB of return loss for no eye, so the nets are left as drawn.
 * Wire loads: the m and p columns run about 200 um along the 32 legs (metal2, about 0.15 fF/um):
 *   30 fF each (MIM). pad carries the 200 fF of pad and ESD in the channel model, not here.
 * Devices: 822 MOSFETs (24 per leg, 54 shared), 32 res_high_po, 2 MIM wire loads.
-* Simulated: the DC sweep above (one leg, scratch deck), the replica bench (driver impedance at
-*   the codes found) and the whole lane (benches/lane) at tt, ss and ff. Not simulated:
-*   mismatch between legs, supply noise, extracted layout.
+* Simulated: the DC sweep above (one leg, scratch deck), benches/blocks/driver (zout_code.sp,
+*   tran_driver.sp and leak_cpad.sp at tt; deemph_dc.py at tt, ss and ff; trim_bounce.py and
+*   pad_rl.sp at ss, pad_rl.sp also at tt and ff), benches/blocks/datapath at tt, ss and ff, the
+*   replica bench (driver impedance at the codes found) and the whole lane (benches/lane) at tt,
+*   ss and ff. Not simulated: mismatch between legs, supply noise, extracted layout.
 
 .subckt tx_sst_half_leg m p post ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss
 * per-leg static inverter: postb = NOT post

@@ -17,6 +17,14 @@ ff, change the corner on that line before the run and back afterwards.
 
 The .spiceinit is the one the Python block benches write (clk_mux/).
 
+Three more: `pad_rl.sp` (a plain deck like the three above, but its header line names ss; for tt
+or ff run a copy whose header and `.param cpu cpd` lines are edited, e.g. with sed, in the run
+folder), and two Python scripts that write their own decks into `--run`:
+
+    python3 benches/blocks/driver/deemph_dc.py CORNER [--pu CODE] [--pd CODE] [--half FILE] [--run DIR]
+    python3 benches/blocks/driver/trim_bounce.py CORNER [--pu CODE] [--pd CODE] [--post K] [--bits N]
+        [--stiff] [--half FILE] [--run DIR] [--compare FILE.npz]
+
 - `zout_code.sp` (operating points, about 30 s): one half, all legs on the main tap, pad into 50 ohm
   to vdd/2, pu = pd = code 0..31. Prints a table: codes, zpu and zpd of the half (ohm), and of one
   separate leg zlpu / zlpd (pad condition, 1600 ohm to vdd/2), zrpu / zrpd (replica condition,
@@ -31,6 +39,25 @@ The .spiceinit is the one the Python block benches write (clk_mux/).
   pad into the forcing source) and isup (drawn from vdd). Part B, en = 1, cpu = 10, cpd = 9, pad
   through 50 ohm to vdd/2: tables of c_pad = Im(Y)/(2 pi f) and r_pad = 1/Re(Y) at 0.5 to 2.5 GHz,
   driving high (in2 = 1) and low (in2 = 0).
+
+- `pad_rl.sp` (ac, about 5 s): two halves at codes cpu / cpd, all legs on the main tap, driving
+  high and then low, each pad biased through 50 ohm to vdd/2 with 200 fF of pad; the second half
+  has 1 nF from each trim and base gate net to ground (a diagnostic that holds them). Prints
+  c_pad (driver alone), r_pad and the single-ended return loss with the pad from 10 MHz to
+  1.5 GHz for both halves.
+- `deemph_dc.py` (operating points, about 1 min): both halves into 100 ohm as wired in the lane,
+  post settings 0..15; v_first (every leg driving the same way), v_steady (32 - k main legs
+  against k post legs), the de-emphasis in dB against the nominal, the first setting at or above
+  6 dB and the largest step up to it; at setting 8, the split of one main and one post leg's drop
+  between trim network, data transistor and resistor, and how much more resistive the fighting
+  side is than without the fight. Codes default to the sign-off run's (tt 10/8, ss 25/25, ff 3/2).
+- `trim_bounce.py` (transient, about 10 min at ss): two tx_predrv and two tx_sst_half as in the
+  lane into the long channel and its termination, PRBS7 (160 bits) through kit inverters, post 8;
+  prints how far every trim and base gate net of both halves (and a leg's sp / sn) moves from its
+  level after the first 10 ns, the near-end eye at its best phase and the far-end eye
+  (txlane.measure.compare_bits); `--stiff` puts 1 nF on each of those nets (the diagnostic
+  reference); `--compare` gives the differences of the near-end and far-end samples against the
+  waveform file (.npz) of another run.
 
 These are design decks: no pass/fail check, no pytest cases, not part of a signoff configuration.
 
@@ -54,7 +81,9 @@ above in /work/runs/blocks/driver_tt, one ngspice at a time; each exited 0. Not 
 50 ohm falls between codes 10 and 11 for the pull-up and between 9 and 10 for the pull-down.
 The full 32-row table is in the run's zout_code.log.
 
-`tran_driver.sp` (cpu = 10, cpd = 9, npost = 0), rerun on 2026-12-19 after the legs' AOI22 was
+`tran_driver.sp` (cpu = 10, cpd = 9, npost = 0; with tx_predrv's first yb path, before its
+transmission gate NMOS went from 2 to 1.5 um and i3b's PMOS from 15 to 13 um: not rerun since),
+rerun on 2026-12-19 after the legs' AOI22 was
 doubled and tx_predrv scaled up (the first run, on 2026-12-18, had the first-cut cells: leg gate
 edges 186 / 172 ps, pad edges 49 / 45 ps, delay 398 / 434 ps, 7.525 pJ a bit):
 
@@ -97,3 +126,52 @@ Part B (en = 1, cpu = 10, cpd = 9):
 
 c_pad falls with frequency (about 285 to 190 fF driving high), so the pad side is not a single
 capacitor: the leg resistors sit between the pad and the devices' capacitance.
+
+## Runs of 2026-12-19: de-emphasis, trim-net movement, return loss
+
+Schematic, ngspice-45, build/hdr headers, run folders under /work/runs/circuits/, one or two
+ngspice at a time.
+
+`python3 benches/blocks/driver/deemph_dc.py tt|ss|ff` (codes 10/8, 25/25, 3/2), dB:
+
+| setting | nominal | tt | ss | ff |
+| --- | --- | --- | --- | --- |
+| 1 | 0.561 | 0.520 | 0.535 | 0.509 |
+| 4 | 2.499 | 2.353 | 2.406 | 2.310 |
+| 7 | 4.998 | 4.770 | 4.853 | 4.702 |
+| 8 | 6.021 | 5.771 | 5.862 | 5.696 |
+| 9 | 7.180 | 6.911 | 7.010 | 6.830 |
+| step 8 -> 9 (the largest up to the first setting at or above 6 dB, 9) | 1.159 | 1.140 | 1.147 | 1.134 |
+| v_first (differential) | | 891.56 mV | 844.96 mV | 920.06 mV |
+| setting 8: post legs' pull-down / main legs' pull-up, more resistive than without the fight | | +9.47 / +2.40 % | +6.11 / +1.68 % | +13.62 / +2.88 % |
+
+tx_sst_half's header gives the whole table, the cause and a trial leg with more of its resistance
+in the res_high_po (weighed and not taken).
+
+`python3 benches/blocks/driver/trim_bounce.py ss` and `... ss --stiff` (codes 25/25, post 8,
+160 bits; 128 far-end bits compared):
+
+| figure | nets as drawn | nets held (1 nF each) |
+| --- | --- | --- |
+| largest movement, nets of conducting units (ptb, pt0, pt3, pt4, ntb, nt0, nt3, nt4, both halves) | 41.3 to 55.1 mV | under 0.14 mV |
+| largest movement, nets of units that are off (pt1, pt2, nt1, nt2) | 2.3 to 13.9 mV | under 0.01 mV |
+| a main leg's sp / sn | 139.3 / 129.9 mV | 140.8 / 132.3 mV |
+| far-end eye height / width | 312.5 mV / 0.797 UI | 309.8 mV / 0.781 UI |
+| far-end samples, largest / rms difference between the two | 2.4 / 1.2 mV | |
+| near-end samples, largest / rms difference | 8.6 / 5.1 mV (as drawn about 4 mV larger) | |
+
+`ngspice -b pad_rl.sp` at ss (codes 25/25), and copies at tt (10/8) and ff (3/2): driver's own
+c_pad driving high at 10 MHz / 0.1 GHz / 0.73 GHz, and the worst single-ended return loss from
+10 MHz to 1.5 GHz with 200 fF of pad, driving high / low:
+
+| corner | c_pad as drawn | c_pad nets held | worst RL as drawn | worst RL nets held |
+| --- | --- | --- | --- | --- |
+| tt | 663 / 456 / 264 fF | 311 / 311 / 304 fF | 19.69 / 18.61 dB | 18.86 / 17.23 dB |
+| ss | 681 / 273 / 187 fF | 235 / 235 / 227 fF | 21.08 / 19.96 dB | 20.26 / 18.60 dB |
+| ff | 757 / 605 / 370 fF | 407 / 407 / 399 fF | 17.99 / 16.79 dB | 17.22 / 15.50 dB |
+
+The worst return loss is at 1.5 GHz in every case. Holding the nets (decoupling or stiffer
+decode gates) would remove the low-frequency excess of c_pad but cost 0.8 to 1.4 dB of return
+loss at the top of the band and no eye, so the nets stay as drawn (tx_sst_half's header).
+These are one half, single-ended; the differential return loss of the specification's row is the
+return-loss bench's (not run here).
