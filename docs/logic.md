@@ -112,8 +112,8 @@ tx_mux16to4); the flow will time the path.
 | 0 | CTRL | [0] enable: 1 powers the lane (en) and starts the bring-up; 0 leaves the outputs high-impedance and the replica off. [1] cal_start (write 1): restart the bring-up from the start codes. [2] watch_en: the drift watchdog runs. [3] clear (write 1): clear reg_refused. [4] reseed (write 1): both PRBS registers back to all ones | enable 1, watch_en 1 |
 | 1 | DATA_SEL | [1:0] 0 PRBS7, 1 PRBS31, 2 user word, 3 idle (all zero) | 0 (PRBS7) |
 | 2 | POST_SEL | [1:0] 0 off, 1 short preset, 2 long preset, 3 direct setting | 2 (long) |
-| 3 | PRESET_SHORT | setting 0..15 | parameter PRESET_SHORT = 2 |
-| 4 | PRESET_LONG | setting 0..15 | parameter PRESET_LONG = 8 |
+| 3 | PRESET_SHORT | setting 0..15 | parameter PRESET_SHORT = 5 |
+| 4 | PRESET_LONG | setting 0..15 | parameter PRESET_LONG = 11 |
 | 5 | POST_DIRECT | setting 0..15 | 0 |
 | 6, 7 | none | writes ignored | |
 
@@ -288,7 +288,8 @@ driver's codes too.
 
 ### Parameters of tx_logic
 
-PRESET_LONG = 8, PRESET_SHORT = 2, START_CODE = 16, REPLICA_WAIT = 64, PHASE_TIMEOUT = 256,
+PRESET_LONG = 11, PRESET_SHORT = 5 (the model's choice, docs/presets.md; equal to txlane/presets.py,
+which tests/test_presets.py checks), START_CODE = 16, REPLICA_WAIT = 64, PHASE_TIMEOUT = 256,
 WATCH_PERIOD = 512, PIN_DECISIONS = 4. The bench and the harness use these defaults; the harness
 can build other values (scenario key `parameters`) in a separate build folder.
 

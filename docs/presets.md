@@ -13,6 +13,9 @@ At ss with the long preset 8, the model gives 182.7 mV / 0.44 UI for PRBS31 (bel
     signoff sim signoff/tx.toml modeldev --corner ss        # the model stage at ss (trial bench)
     .venv/bin/python -m model.preset_sweep build/signoff/tx.sim.modeldev/spec/modeldev/ss/model ss
 
+(The trial bench `modeldev` ran the same model stage that bench `model` runs; it has since left the
+configuration, and `make presets` repeats this sweep on the stage of bench `model` at ss.)
+
 2026-12-19, model at commit 6fbb776 (model/driver.py pooled lookup; the sweep was run on a copy of
 the stage folder, /work/runs/model/stage_ss/model). The stage's DC tables and block transient are
 the ss corner's schematic (ss devices, high resistors and capacitors, 1.71 V, 100 C), its codes
@@ -56,9 +59,10 @@ directions), on PRBS31.
   0.750 UI); setting 5 gives 949.3 mV (1 % less) and the widest eye (0.812 UI, shared with 6 to 9),
   the largest product; the present preset, 2, gives 945.2 mV and 0.719 UI.
 
-The integrator moves the presets: txlane/presets.py (LONG_POST = 11, SHORT_POST = 5) and tx_logic's
-reset defaults (parameters PRESET_LONG = 11, PRESET_SHORT = 5). Until then the benches run the
-present presets (8 and 2).
+These are the presets now: txlane/presets.py (LONG_POST = 11, SHORT_POST = 5) and tx_logic's reset
+values (parameters PRESET_LONG = 11, PRESET_SHORT = 5), held equal by tests/test_presets.py. The
+transistor lane confirms the long one at every corner (the README's results, from the sign-off run
+that it names).
 
 ## The long channel at the other corners (for information)
 
