@@ -280,3 +280,16 @@ def test_report_refuses_a_record_that_ends_early(tmp_path, monkeypatch):
         lane.report(corner, {}, {"pu": 9, "pd": 8}, words, plan, cw, pw, 8, tables, [1.0] * 3,
                     [None] * 3, [], None)
     assert not (tmp_path / "lane_result.json").exists()
+
+
+def test_lane_slots_are_distinct_and_bounded(tmp_path, monkeypatch):
+    # every slot held at once gives each number once; the slots are files in the slot folder
+    monkeypatch.setattr(lane, "SLOT_DIR", tmp_path)
+    import contextlib
+    with contextlib.ExitStack() as stack:
+        held = [stack.enter_context(lane.lane_slot()) for _ in range(lane.LANE_SLOTS)]
+        assert sorted(held) == list(range(lane.LANE_SLOTS))
+        assert sorted(p.name for p in tmp_path.iterdir()) == [f"slot{k}" for k in range(lane.LANE_SLOTS)]
+    # released: the first slot is free again
+    with lane.lane_slot() as k:
+        assert k == 0

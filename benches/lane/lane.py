@@ -58,6 +58,8 @@ model_width_error_pct; and lines of information that hold no '=' sign. Writes
 $SIGNOFF_DIR/model_result.json or lane_result.json.
 """
 import argparse
+import contextlib
+import fcntl
 import json
 import os
 import re
@@ -291,8 +293,40 @@ def check_netlist(netlist):
 _CPU = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.M)
 
 
+# A whole-lane ngspice run holds about 2.2 GB (resident, seen in the sign-off run); nine at once (three
+# corners of three segments) with the other benches exhausted the machine's 23 GB, and the kernel
+# killed segments (docs/failures/lane-segments-memory.md). So a segment runs only while it holds one
+# of LANE_SLOTS machine-wide slots: lock files shared by every lane bench on the machine, the
+# sign-off run's corners and its faults' copies alike.
+LANE_SLOTS = 4
+SLOT_DIR = Path(os.environ.get("GOSTEADY_SLOT_DIR", "/tmp/gosteady-sst-tx-lane-slots"))
+
+
+@contextlib.contextmanager
+def lane_slot():
+    """Hold one of the LANE_SLOTS machine-wide slots (an exclusive flock on a slot file) for one
+    segment's ngspice run; wait, polling each slot in turn, while all are taken."""
+    SLOT_DIR.mkdir(parents=True, exist_ok=True)
+    while True:
+        for k in range(LANE_SLOTS):
+            handle = open(SLOT_DIR / f"slot{k}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield k
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(2.0)
+
+
 def run_segments(decks, jobs):
-    """Run each (folder, deck text) in its own folder, at most `jobs` at once; return the logs.
+    """Run each (folder, deck text) in its own folder, at most `jobs` at once and each only while it
+    holds a machine-wide slot (lane_slot()); return the logs.
 
     Every run is waited for; then the first failure, if any, is raised.
     """
@@ -302,9 +336,10 @@ def run_segments(decks, jobs):
         for old in folder.glob("lane.*"):
             old.unlink()
         (folder / "lane.sp").write_text(text)
-        start = time.time()
-        log = spice.run(folder / "lane.sp", folder)
-        return log, time.time() - start
+        with lane_slot():
+            start = time.time()
+            log = spice.run(folder / "lane.sp", folder)
+            return log, time.time() - start
 
     with ThreadPoolExecutor(max_workers=max(1, int(jobs))) as pool:
         futures = [pool.submit(one, item) for item in decks]

@@ -1,0 +1,16 @@
+# Lane segments killed for want of memory
+
+**Seen.** In the first clean-clone sign-off run with the lane as three parallel segments a corner,
+the lane bench failed at tt and ss: `ngspice exited -9` on one segment of each. The kernel log
+showed "Out of memory: Killed process (ngspice)", each with about 2.15 GB resident. The
+de-emphasis bench at ff ran past its 20-minute time-out in the same run, on a machine loaded to
+14 runnable processes on 8 cores.
+
+**Cause.** A whole-lane ngspice run holds about 2.2 GB. The sign-off tool runs the benches of all
+corners side by side, so the three corners' nine segments started together, beside the model
+stages' block transients and the other benches, and the 23 GB of the machine ran out.
+
+**Fix.** benches/lane/lane.py runs a segment only while it holds one of four machine-wide slots
+(flock on files in /tmp/gosteady-sst-tx-lane-slots): at most about 9 GB of lane runs at once,
+whatever runs beside them. The bench time-outs in signoff/tx.toml were raised to allow for the
+wait (lane 100 minutes, the others 40 to 60); no figure and no limit changed.
