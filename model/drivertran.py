@@ -154,7 +154,7 @@ def simulate(header, netlist, vdd, pu, pd, workdir):
     """Run the block transient in workdir; return (record, bits, first, stop): the record is the
     table of COLUMNS over time (txlane.wave.read_table), bits the bits sent."""
     from model.dctables import write_spiceinit, _run_all
-    from txlane import wave
+    from txlane import spice, wave
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     bits, first, stop = pattern_bits()
@@ -163,6 +163,8 @@ def simulate(header, netlist, vdd, pu, pd, workdir):
         datafile.unlink()
     text, tstop = deck(header, netlist, vdd, pu, pd, bits, datafile.name)
     (workdir / "tran.sp").write_text(text)
-    _run_all([(workdir / "tran.sp", workdir)])
+    # a machine-wide slot: this transient holds about as much memory as a lane segment
+    with spice.machine_slot("driver-transient", 4):
+        _run_all([(workdir / "tran.sp", workdir)])
     record = wave.read_table(datafile, COLUMNS, t_stop=tstop)
     return record, bits, first, stop

@@ -213,3 +213,11 @@ def test_bad_operating_point_fails(tmp_path, edit, message):
     path.write_text(edit(OP_GOOD.read_text()))
     with pytest.raises(WaveformError, match=message):
         read_op(path, ["v(padh)"])
+
+
+def test_machine_slot_refuses_a_bad_count(tmp_path):
+    from txlane import spice
+    for bad in (0, -1, 1.5, "2"):
+        with pytest.raises(ValueError):
+            with spice.machine_slot("x", bad, tmp_path):
+                pass

@@ -4,9 +4,12 @@ A command bench gets its models and cells from the sign-off tool: $SIGNOFF_HEADE
 .param vdd, the mismatch seed) and $SIGNOFF_NETLIST (the cells' subcircuits), and works in
 $SIGNOFF_DIR. Every failure here raises BenchError, so that the bench exits non-zero.
 """
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -67,3 +70,35 @@ def run(deck, folder, log_name=None, timeout_s=None):
     if bad:
         raise BenchError(f"ngspice reported '{bad.group(0).strip()}' on {deck}; see {log}")
     return text
+
+
+# Machine-wide slots for the large simulations: the sign-off tool runs the benches of every corner
+# side by side, and a whole-lane or driver transient holds 1.5 to 2.2 GB, so a bench takes a slot
+# of its pool before such a run (docs/failures/lane-segments-memory.md).
+SLOT_ROOT = Path(os.environ.get("GOSTEADY_SLOT_DIR", "/tmp/gosteady-sst-tx-slots"))
+
+
+@contextlib.contextmanager
+def machine_slot(pool, slots, folder=None):
+    """Hold one of `slots` slots of `pool` (an exclusive flock on a file in folder, by default
+    SLOT_ROOT/pool) while the block runs; wait, polling the slots in turn, while all are taken.
+    Yields the slot's number. Every process on the machine that names the same folder shares them."""
+    if not isinstance(slots, int) or slots < 1:
+        raise ValueError(f"slots must be a whole number of at least 1, got {slots!r}")
+    folder = Path(folder) if folder is not None else SLOT_ROOT / pool
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for k in range(slots):
+            handle = open(folder / f"slot{k}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield k
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(2.0)

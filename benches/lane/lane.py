@@ -58,8 +58,6 @@ model_width_error_pct; and lines of information that hold no '=' sign. Writes
 $SIGNOFF_DIR/model_result.json or lane_result.json.
 """
 import argparse
-import contextlib
-import fcntl
 import json
 import os
 import re
@@ -299,29 +297,12 @@ _CPU = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", re
 # of LANE_SLOTS machine-wide slots: lock files shared by every lane bench on the machine, the
 # sign-off run's corners and its faults' copies alike.
 LANE_SLOTS = 4
-SLOT_DIR = Path(os.environ.get("GOSTEADY_SLOT_DIR", "/tmp/gosteady-sst-tx-lane-slots"))
+SLOT_DIR = spice.SLOT_ROOT / "lane"
 
 
-@contextlib.contextmanager
 def lane_slot():
-    """Hold one of the LANE_SLOTS machine-wide slots (an exclusive flock on a slot file) for one
-    segment's ngspice run; wait, polling each slot in turn, while all are taken."""
-    SLOT_DIR.mkdir(parents=True, exist_ok=True)
-    while True:
-        for k in range(LANE_SLOTS):
-            handle = open(SLOT_DIR / f"slot{k}", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield k
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(2.0)
+    """Hold one of the LANE_SLOTS machine-wide slots for one segment's ngspice run (spice.machine_slot)."""
+    return spice.machine_slot("lane", LANE_SLOTS, SLOT_DIR)
 
 
 def run_segments(decks, jobs):
