@@ -22,7 +22,9 @@
 *   .ic v(xdiv.m1)={vdd} v(xdiv.m1n)=0 v(xdiv.m2)={vdd} v(xdiv.m2n)=0
 * (state 00: ld rises on the 2nd edge; 01: 3rd; 11: 4th). With ck HIGH at t = 0 the master nets
 * must equal the slave state instead (the slave is transparent; not simulated).
-* benches/blocks/mux16 checks that these lines fix the phase of ld without uic, at tt, ss and ff.
+* benches/blocks/mux16/run_all.sh checks that these lines fix the phase of ld without uic, for all
+* four states at tt, ss and ff (run with these cells on 2026-12-19: ld first rose on ck edge 0, 1,
+* 2, 3 for states 10, 00, 01, 11 at every corner).
 *
 * Sizes (L = 0.15 um; junctions ad=as=W*0.29, pd=ps=2*(W+0.29)):
 *   flop: input TG and both feedback inverters/TGs 0.42 um; master inverter 0.84/1.68, slave TG
@@ -33,11 +35,16 @@
 *   THE LIMITING SIZE: the ld buffer (1.5/3.0 um) on the slave node q2n: it sets ld's clock-to-out
 *   (~150-200 ps at tt), which only has to stay well inside one ck period.
 *   Clock load per ck/ckb pin: 2 flops x 4 TG gates (2.1 um of gate) plus 5 fF of wire: 9 fF at tt.
+*   Phase 0's tx_clkbuf also drives the two tx_mux4to1 like the other phases, so every fF here
+*   delays c0 against them (docs/design.md, clocking): keep this load small.
 *
 * Devices: 44 MOSFETs, 4 MIM wire-load capacitors.
-* Simulated: benches/blocks/mux16 (with tx_mux16to4) at tt, ss and ff, the .ic lines above for all
-* four states. Not simulated: mismatch, power-up without .ic (the state is then whatever the
-* operating point gives; any state divides correctly).
+* Simulated (schematic): benches/blocks/mux16/mux16_bench.py (with tx_mux16to4) at tt, ss and ff,
+* the .ic lines above for all four states at each corner: ld period 5.33 ns, duty 50.85 / 51.14 /
+* 50.57 %, clock-to-out of ld 151-197 / 207-269 / 112-143 ps at tt / ss / ff, clock load 8.9 /
+* 10.1 / 7.9 fF a pin; capture_bench.py and benches/blocks/datapath at tt, ss and ff. Not
+* simulated: mismatch, power-up without .ic (the state is then whatever the operating point gives;
+* any state divides correctly).
 
 .subckt tx_div4 ck ckb ld ldb vdd vss
 * flop 1: d = NOT Q2 (q2n_o), flop 2: d = Q1 (q1_o)

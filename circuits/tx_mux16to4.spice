@@ -2,7 +2,7 @@
 *
 * Ports: d0 .. d15  word from the logic. The logic launches each word on the FALLING ld edge,
 *                   half an ld period (2.67 ns) before the rising ld edge whose load takes it;
-*                   the load edge comes about 1.2 to 1.4 ns after ld rises (capture window below).
+*                   the load edge comes 1.30 to 1.33 ns after ld rises (capture window below).
 *        ld ldb     187.5 MHz load clock from tx_div4 and its complement
 *        ck ckb     750 MHz phase 0 (tx_clkbuf 0 y) and its complement (yb)
 *        m0 .. m3   the four 750 Mb/s main streams (bit 4k+i on mi in the k-th ck cycle after the load)
@@ -65,19 +65,39 @@
 *    sel, selb: 15 fF each (~100 um over 12 muxes); ckr, ckrb: 8 fF each (~50 um to the flops);
 *    ck, ckb from the pins to the input inverters and the m1/m3 flops: 2 fF each (~10 um).
 *
-* Clock load per pin (charge per rising edge / vdd, benches/blocks/mux16/mux16_bench.py at ss,
-* 4 words): 21.4 fF on ck, 21.0 fF on ckb (the first cut: 33.5 / 33.8 fF).
+* Clock load per pin (charge per rising edge / vdd, benches/blocks/mux16/mux16_bench.py, 10
+* words): 20.7 / 21.3 / 20.6 fF on ck at tt / ss / ff (the first cut: 32.0 fF at tt, 33.5 fF at ss).
 * Retiming margins (benches/blocks/datapath/datapath_bench.py CORNER, 12 words, schematic; the
 * smallest over the run, m0 hold / m1 setup / m2 hold / m3 setup, ps; first cut in brackets):
 *   ss 213 / 173 / 194 / 162 (150 / 168 / 144 / 153)
 *   tt 153 / 212 / 154 / 216 (102 / 209 / 118 / 212)
 *   ff 116 / 240 / 125 / 248 ( 77 / 237 /  96 / 246)
 *
+* Capture window of the input registers, relative to the rising ld edge at the pins
+* (benches/blocks/mux16/capture_bench.py CORNER, schematic, 10 ps grid; each word all ones or all
+* zeros toggling once at a swept time; the window is where d must hold still, the union of
+* rising and falling data; setup edge: still taken as the new word with at most 10 % more
+* clock-to-q; hold edge: the old word kept):
+*        load edge         window (d stable)     setup / hold time (rising; falling data)
+*   tt   1.311-1.325 ns    1.117 to 1.231 ns     200 / -100 ps; 145 / -85 ps
+*   ss   1.295-1.312 ns    1.011 to 1.178 ns     295 / -145 ps; 201 / -121 ps
+*   ff   1.318-1.331 ns    1.177 to 1.256 ns     147 /  -67 ps; 105 / -65 ps
+* A word launched on the falling ld edge before the load has 3.68 ns at ss to arrive (3.78 at tt,
+* 3.84 at ff); the word launched on the falling edge after the load cannot come too early.
+* Least noise margin: r0_1 (and r0_2) dip to 67 % (72 %) of vdd at tt, 74 % (77 %) at ss, each
+* time the m1 (m2) retiming flop's master opens onto them: the register's 0.42/0.84 um output
+* inverter shares charge with that master's 3.0/6.0 um inverter through its input gate. They
+* recover within the half period and no bench saw an error (capture_bench.py, mux16_bench.py,
+* datapath_bench.py), but a larger register output stage for R0 would widen this margin; not done.
+*
 * Devices: 468 MOSFETs, 16 MIM wire-load capacitors.
-* Simulated (schematic, ngspice): benches/blocks/mux16/mux16_bench.py at ss (4 words, with the
-* clock input buffer); benches/blocks/datapath/datapath_bench.py (the whole data path, its
-* clocks and the long channel) at tt, ss and ff. Not simulated: mismatch, layout parasitics
-* beyond the wire estimates above, supply noise.
+* Simulated (schematic, ngspice, with these sizes): benches/blocks/mux16/mux16_bench.py at tt, ss
+* and ff (10 PRBS7 words launched on the falling ld edge, every m/p sampled in the middle of its
+* two windows, clock-to-out, slack, energy, clock load; run_all.sh: the ld phase check for all four
+* power-up states of tx_div4 at each corner), capture_bench.py at tt, ss and ff,
+* benches/blocks/datapath/datapath_bench.py (the whole data path, its clocks and the long channel)
+* at tt, ss and ff. Not simulated: mismatch, layout parasitics beyond the wire estimates above,
+* supply noise; the lane bench with these sizes.
 
 .subckt tx_mux16to4 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ld ldb ck ckb
 + m0 m1 m2 m3 p0 p1 p2 p3 vdd vss

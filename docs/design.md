@@ -10,6 +10,12 @@ its topology and sizes; this page gives the contracts that the files rely on.
   outputs `y`, and `c0b..c270b` the `yb` outputs.
 - tx_clkbuf: y follows a, yb its complement, y/yb skew under 10 ps; load per output about
   100 fF of gates plus wire (two tx_mux4to1, and on phase 0 also tx_mux16to4 and tx_div4).
+- Phase 0's extra load delays it against the other three phases, and the 4:1 mux times each
+  window's rising bits by its opening phase and its falling bits by the phase that closes the
+  window before, so that lag becomes duty-cycle distortion of windows 0 and 2 (opposite signs).
+  Hence tx_mux16to4 and tx_div4 keep their ck/ckb pin loads small: 21 fF and 10 fF a pin at ss
+  (mux16_bench.py), c0 8 ps after c90..c270 at ss (benches/blocks/datapath, schematic; 12 ps
+  with the first cut's 33 fF of tx_mux16to4; docs/failures/lane-slow-corner-window.md).
 - Window i of the 4:1 mux is one UI: window 0 = c0 AND c270 ([0, 1 UI) after c0 rises),
   window 1 = c90 AND c0, window 2 = c180 AND c90, window 3 = c270 AND c180. Stream ai drives the
   output in window i. Only the four true phases are needed for this.
@@ -20,20 +26,53 @@ its topology and sizes; this page gives the contracts that the files rely on.
   ldb is its complement. It has no reset; its internal state nets are named in its file so that a
   bench can set its power-up state with .ic.
 - tx_mux16to4 loads d0..d15 at the first rising ck edge after ld rises (its own load pulse:
-  ld AND NOT ld delayed by one ck cycle). The logic (and the lane bench, in its place) launches a
-  new word on each rising ld edge, so d is stable for about one ck period before the load edge.
-- After the load, the four 750 Mb/s streams carry bit 4k+i on mi in the k-th ck cycle. Each mi is
-  retimed so that it is stable through window i and window i+1 (for the post stream):
-  m1, m2 change just after ck rises, m0 and m3 just after ckb rises. Then the post streams are
-  plain buffered copies: p0 = m3, p1 = m0, p2 = m1, p3 = m2 (the same bits one UI later).
-- Clock-to-output of every retiming flop is well under one UI (target < 200 ps at ss).
+  ld AND NOT ld delayed by one ck cycle); its register bank is clocked two inverters after the
+  ck pins, so the load edge comes 1.31 to 1.33 ns after ld rises at tt, 1.30 to 1.31 ns at ss and
+  1.32 to 1.33 ns at ff (ld and ckl at vdd/2; capture_bench.py below).
+- The logic launches each word on the FALLING edge of ld, half an ld period (2.67 ns) before the
+  rising edge whose load takes it, and so does the lane bench (kit flops on ld's falling edge). A
+  launch on the rising edge cannot work with real logic: a standard-cell flop on the rising edge
+  through a clock tree misses the load, which came about 1.12 ns after ld rose at ss with the
+  first cut's clocking, while the kit's slow Liberty gives 0.64 to 0.91 ns of clock-to-q alone and
+  0.33 to 0.74 ns for one or two tree levels.
+- Capture window of the input registers, relative to the rising ld edge, from
+  `python3 benches/blocks/mux16/capture_bench.py CORNER` (schematic; ld and d at vdd/2 at the
+  block's pins; each word all ones or all zeros, toggling once at a time swept on a 10 ps grid,
+  judged on all 16 registers; setup edge: the latest change still taken as the new word with at
+  most 10 % more clock-to-q; hold edge: the earliest change after which the old word is kept;
+  rising and falling data apart; the window is the union of the two):
+
+  | corner | load edge | setup edge (rising / falling data) | hold edge (rising / falling data) | setup time | hold time | window |
+  | --- | --- | --- | --- | --- | --- | --- |
+  | tt | 1.311 to 1.325 ns | 1.117 / 1.171 ns | 1.217 / 1.231 ns | 200 / 145 ps | -100 / -85 ps | 1.117 to 1.231 ns |
+  | ss | 1.295 to 1.312 ns | 1.011 / 1.098 ns | 1.161 / 1.178 ns | 295 / 201 ps | -145 / -121 ps | 1.011 to 1.178 ns |
+  | ff | 1.318 to 1.331 ns | 1.177 / 1.215 ns | 1.256 / 1.255 ns | 147 / 105 ps | -67 / -65 ps | 1.177 to 1.256 ns |
+
+  (The hold times are negative: the path from the pins through the load gates to the registers
+  is slower than the clock's.) A word launched on the falling ld edge before the load must
+  therefore arrive within 3.68 ns of that edge at ss (3.78 ns at tt, 3.84 ns at ff; the kit's
+  slow figures above sum to at most 1.65 ns), and the next one, launched on the falling edge
+  after the load, may arrive at once: the hold edge comes 1.4 to 1.5 ns before that falling edge.
+- After the load, the four 750 Mb/s streams carry bit 4k+i on mi in the k-th ck cycle. Stream
+  pair (mi, p(i+1)) must hold still while phase ci is high (windows i and i+1), so it may change
+  while ci is low: m0 changes just after ckb rises and m2 just after ck rises, the edges at which
+  their phases fall (their margin is their clock-to-out: hold), m1 just after ck rises and m3
+  just after ckb rises, one UI before their phases rise (their margin is one UI less their
+  clock-to-out: setup). The m0/m2 retiming flops run one inverter after the pins, the m1/m3 flops
+  on the pins. Then the post streams are plain buffered copies: p0 = m3, p1 = m0, p2 = m1,
+  p3 = m2 (the same bits one UI later).
+- The smallest margins at ss, m0 hold / m1 setup / m2 hold / m3 setup: 213 / 173 / 194 / 162 ps
+  (benches/blocks/datapath, schematic; tx_mux16to4's header gives tt and ff).
 
 ## Driver
 - tx_mux4to1 (two: main on m0..m3, post on p0..p3) drives one tx_predrv each.
 - tx_predrv: y = a, yb = NOT a, edges aligned (skew < 10 ps), each output driving the m or p
   inputs of the 32 legs of one tx_sst_half plus the wire along them.
 - p half: m = main y, p = post yb. n half: m = main yb, p = post y. Setting k of post0..31 puts
-  k legs on the post tap: de-emphasis -20 log10(1 - 2k/32).
+  k legs on the post tap: de-emphasis -20 log10(1 - 2k/32) nominal. The legs' transistors make
+  the measured figure smaller (legs that drive against the others are more resistive): 5.77 /
+  5.86 / 5.70 dB for setting 8 at tt / ss / ff (DC levels into 100 ohm,
+  benches/blocks/driver/deemph_dc.py, schematic); tx_sst_half's header gives every setting.
 - A leg: a static 2:1 select (post_k) of m or p into a gate node, a data inverter (PMOS and
   NMOS switches) whose sources sit on static trim networks (pull-up: an always-on base PMOS
   plus five binary-weighted PMOS gated by pu0..4; pull-down: the same in NMOS by pd0..4), and a
@@ -43,8 +82,13 @@ its topology and sizes; this page gives the contracts that the files rely on.
   (pull-down search against the calibrated pull-up).
 
 ## Supplies
-All tx_ cells run from one vdd/vss pair; benches feed kit standard cells (sources) from a
-separate supply so that the energy per bit counts the tx_ cells alone.
+The lane top has four supply pins, all 1.8 V, and one shared vss: vddc feeds the clocks (the four
+tx_clkbuf and tx_div4), vdds the serializer (tx_mux16to4 and the two tx_mux4to1), vddd the driver
+(the two tx_predrv and the two tx_sst_half) and vddr the calibration (tx_replica). Each cell keeps
+one vdd/vss pair, which the lane top ties to its group's pin, so that a bench can give the energy
+of each group (the lane bench prints the energy per bit by supply). Benches feed the kit standard
+cells (sources, loads) from a separate supply so that the energy per bit counts the tx_ cells
+alone; the block benches give their blocks one supply each in the same way.
 
 ## Calibration operating point
 The replica balances the pull-up against rext with vdd/2 across the conducting side; the
@@ -54,11 +98,15 @@ leg 4.5 to 5.5 % more resistive at vdd/2 than at vdd/4, so rext is 422 ohm (E96,
 than 400: 4 x 422 ohm at vdd/2 is about 1600 ohm, 50 ohm for 32 legs, at vdd/4.
 
 ## De-emphasis presets
-Long channel: 8 of 32 legs on the post tap (6.0 dB). The first tt lane at 6 of 32 (4.1 dB)
+Long channel: 8 of 32 legs on the post tap (6.0 dB nominal; measured 5.77, 5.86 and 5.70 dB at
+tt, ss and ff, DC levels of both halves into 100 ohm, benches/blocks/driver/deemph_dc.py,
+schematic; the first setting at or above 6 dB is 9, and the largest step from setting 0 to 9 is
+8 -> 9, 1.13 to 1.15 dB against the specification's 1.2 dB). The first tt lane at 6 of 32 (4.1 dB)
 closed only after the predriver's duty-cycle distortion was removed, and a linear fit of its
 far-end samples against the bits sent (cursor 285 mV; post-cursors 88, 40, 24, 16, 11 mV at
 1 to 5 UI) showed a tail that one tap of 4.1 dB left large; the same linear model, taken to
 other settings, predicted a larger eye for 7 to 10 legs than for 6 (a linear estimate only). With the first-cut drivers, the tt lane at 8 of 32 (`signoff sim signoff/tx.toml lane --corner tt`,
 schematic, 288 bits) had no error, 257 mV of eye height and 0.64 UI of eye width; the README
 gives the figures of the present cells at each corner.
-Short channel: 2 of 32 (1.2 dB), not yet simulated (no short-channel bench yet).
+Short channel: 2 of 32 (1.2 dB nominal; measured 1.08, 1.11 and 1.06 dB at tt, ss and ff, the
+same DC deck), not yet simulated in a transient (no short-channel bench yet).
