@@ -54,12 +54,13 @@
 * run's codes tt 10/8, ss 25/25, ff 3/2). v_first: the bit after a change, every leg driving the
 * same way (891.6 / 845.0 / 920.1 mV differential at tt / ss / ff); v_steady: a run of equal bits,
 * 32 - k main legs against k post legs. 20 log10(v_first / v_steady) in dB:
-*   setting k     1      2      3      4      5      6      7      8      9      10
-*   nominal     0.561  1.160  1.804  2.499  3.255  4.082  4.998  6.021  7.180  8.519
-*   tt          0.520  1.082  1.691  2.353  3.079  3.880  4.770  5.771  6.911  8.233
-*   ss          0.535  1.110  1.732  2.406  3.143  3.954  4.853  5.862  7.010  8.338
-*   ff          0.509  1.059  1.657  2.310  3.027  3.819  4.702  5.696  6.830  8.147
-* Setting 8 (the long preset) gives 5.70 to 5.86 dB, not 6.0; the first setting at or above 6 dB
+*   setting k     1      2      3      4      5      6      7      8      9      10     11
+*   nominal     0.561  1.160  1.804  2.499  3.255  4.082  4.998  6.021  7.180  8.519 10.103
+*   tt          0.520  1.082  1.691  2.353  3.079  3.880  4.770  5.771  6.911  8.233  9.803
+*   ss          0.535  1.110  1.732  2.406  3.143  3.954  4.853  5.862  7.010  8.338  9.912
+*   ff          0.509  1.059  1.657  2.310  3.027  3.819  4.702  5.696  6.830  8.147  9.712
+* (The presets now in force are 11 and 5 of 32; the first lanes ran 8 of 32 on the long channel.)
+* Setting 8 gives 5.70 to 5.86 dB, not its nominal 6.0; the first setting at or above 6 dB
 * is 9 at every corner, and the largest step from setting 0 to 9 is the last, 8 -> 9: 1.140 /
 * 1.147 / 1.134 dB at tt / ss / ff (nominal 1.159 dB). Every setting falls 0.03 to 0.33 dB short.
 * Why: in a run of equal bits the post legs drive against the main legs. A post leg then has

@@ -35,7 +35,8 @@ What it prints (`name = value`, times in ps):
 Usage: datapath_bench.py CORNER [--words N] [--pu CODE] [--pd CODE] [--post K] [--workdir DIR]
        [--header FILE] [--netlist FILE ...]
   CORNER is tt, ss or ff (header build/hdr/CORNER.spice from `make headers`); the codes default
-  to the ones the sign-off run's lane found at that corner (tt 10/8, ss 25/25, ff 3/2).
+  to the ones the sign-off run's lane found at that corner (tt 10/8, ss 25/25, ff 3/2), the post
+  setting to the long preset (txlane/presets.py); the runs in README.md used --post 8.
   --netlist replaces the cells' files (default circuits/<cell>.spice) for a trial of a change.
 Exit status: 0 when the run finishes and the far end carries every compared bit, 1 when the
 simulation fails or a waveform is short or garbled, 2 on bit errors or a net that cannot be tied
@@ -52,7 +53,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
-from txlane import measure, prbs, wave  # noqa: E402
+from txlane import measure, prbs, presets, wave  # noqa: E402
 
 STDCELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
@@ -65,7 +66,6 @@ T0 = 1.0e-9          # first rising edge of phase 0 at the clock buffer's input 
 EDGE = 40e-12
 TMAX = 20e-12        # largest time step, as the lane bench (the error control sets smaller ones at edges)
 SKIP_WORDS = 2
-LONG_POST = 8
 
 # Probed nets: (vector, label, post path?)  The post path carries bit n in window n + 1.
 NETS = [
@@ -244,14 +244,16 @@ def stream_margins(t, W, vdd, t_from):
     return F
 
 
-def analyse(datfile, vecs, bits, corner, tstop):
+def analyse(datfile, vecs, bits, corner, tstop, post_setting):
     vdd = VDD[corner]
     W = wave.read_table(datfile, vecs, t_stop=tstop)
     t = W["time"]
     skip = SKIP_WORDS * 16
     F = {}
     bad = []
-    nets = [(vec, label, post, vdd / 2) for vec, label, post in NETS]
+    # leg 0 is on the post tap only when the post setting is at least 1
+    nets = [(vec, label, post, vdd / 2) for vec, label, post in NETS
+            if not (vec == "v(xhp.xleg0.g)" and post_setting == 0)]
     # single-ended pads and differential signals cross their own middle level
     for vec, label, post, _ in list(nets):
         if vec in ("v(txp)", "v(txn)"):
@@ -291,7 +293,7 @@ def main(argv=None):
     ap.add_argument("--words", type=int, default=12)
     ap.add_argument("--pu", type=int, default=None)
     ap.add_argument("--pd", type=int, default=None)
-    ap.add_argument("--post", type=int, default=LONG_POST)
+    ap.add_argument("--post", type=int, default=presets.LONG_POST)
     ap.add_argument("--workdir", default=None)
     ap.add_argument("--header", default=None)
     ap.add_argument("--netlist", nargs="*", default=None,
@@ -331,7 +333,7 @@ def main(argv=None):
             print(f"datapath_bench: simulation failed, see {log}", file=sys.stderr)
             return 1
     try:
-        F, bad = analyse(wd / dat, vecs, bits, a.corner, tstop)
+        F, bad = analyse(wd / dat, vecs, bits, a.corner, tstop, a.post)
     except (wave.WaveformError, ValueError) as err:
         print(f"datapath_bench: {err}", file=sys.stderr)
         return 1

@@ -8,8 +8,9 @@ Design bench (schematic, ngspice, one corner per call; the deck goes into --run)
   * data: PRBS7 at 3 Gb/s, bit k launched at T0 + k UI; the post stream is the main stream one UI
     later. Each stream is a PWL (40 ps edges) through sky130_fd_sc_hd__inv_2 and a kit inverter
     of Wn 1 / Wp 2 um (about the strength of the tx_mux4to1 output stage) into the predriver;
-  * codes pu / pd and the post setting as static levels from two kit inverters; the tx_ cells on
-    their own supply;
+  * codes pu / pd (default: the sign-off run's, tt 10/8, ss 25/25, ff 3/2) and the post setting
+    (default: the long preset, txlane/presets.py; the runs in README.md used --post 8) as static
+    levels from two kit inverters; the tx_ cells on their own supply;
   * --stiff adds a 1 nF bench capacitor from each trim and base gate net (ptb, pt0..4, ntb,
     nt0..4 of both halves) to ground: the reference in which those nets cannot move. It is a
     diagnostic of the bench, not a circuit.
@@ -38,7 +39,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
-from txlane import measure, prbs, wave  # noqa: E402
+from txlane import measure, prbs, presets, wave  # noqa: E402
 
 STDCELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
@@ -125,7 +126,7 @@ def main():
     ap.add_argument("corner", choices=sorted(VDD))
     ap.add_argument("--pu", type=int)
     ap.add_argument("--pd", type=int)
-    ap.add_argument("--post", type=int, default=8)
+    ap.add_argument("--post", type=int, default=presets.LONG_POST)
     ap.add_argument("--bits", type=int, default=160)
     ap.add_argument("--stiff", action="store_true")
     ap.add_argument("--half", default=str(ROOT / "circuits" / "tx_sst_half.spice"))

@@ -98,15 +98,14 @@ leg 4.5 to 5.5 % more resistive at vdd/2 than at vdd/4, so rext is 422 ohm (E96,
 than 400: 4 x 422 ohm at vdd/2 is about 1600 ohm, 50 ohm for 32 legs, at vdd/4.
 
 ## De-emphasis presets
-Long channel: 8 of 32 legs on the post tap (6.0 dB nominal; measured 5.77, 5.86 and 5.70 dB at
-tt, ss and ff, DC levels of both halves into 100 ohm, benches/blocks/driver/deemph_dc.py,
-schematic; the first setting at or above 6 dB is 9, and the largest step from setting 0 to 9 is
-8 -> 9, 1.13 to 1.15 dB against the specification's 1.2 dB). The first tt lane at 6 of 32 (4.1 dB)
-closed only after the predriver's duty-cycle distortion was removed, and a linear fit of its
-far-end samples against the bits sent (cursor 285 mV; post-cursors 88, 40, 24, 16, 11 mV at
-1 to 5 UI) showed a tail that one tap of 4.1 dB left large; the same linear model, taken to
-other settings, predicted a larger eye for 7 to 10 legs than for 6 (a linear estimate only). With the first-cut drivers, the tt lane at 8 of 32 (`signoff sim signoff/tx.toml lane --corner tt`,
-schematic, 288 bits) had no error, 257 mV of eye height and 0.64 UI of eye width; the README
-gives the figures of the present cells at each corner.
-Short channel: 2 of 32 (1.2 dB nominal; measured 1.08, 1.11 and 1.06 dB at tt, ss and ff, the
-same DC deck), not yet simulated in a transient (no short-channel bench yet).
+The presets in force are long 11 of 32 and short 5 of 32 (txlane/presets.py; chosen on the model's
+PRBS31 eye at ss, docs/presets.md): 10.1 and 3.3 dB nominal; measured 9.80 / 9.91 / 9.71 dB and
+3.08 / 3.14 / 3.03 dB at tt / ss / ff (DC levels of both halves into 100 ohm,
+benches/blocks/driver/deemph_dc.py, schematic; tx_sst_half's header gives every setting).
+The first transistor lanes, and the block benches of benches/blocks/datapath and
+benches/blocks/driver/trim_bounce.py recorded in their notes, ran the earlier long preset, 8 of
+32 (6.0 dB nominal; measured 5.77 / 5.86 / 5.70 dB), which the first tt lane had reached from 6
+of 32 (4.1 dB): a linear fit of that lane's far-end samples against the bits sent (cursor 285
+mV; post-cursors 88, 40, 24, 16, 11 mV at 1 to 5 UI) showed a tail that 4.1 dB left large.
+Whatever the preset, the first setting at or above 6 dB is 9 and the largest step from setting 0
+to 9 is 8 -> 9, 1.13 to 1.15 dB against the specification's 1.2 dB (the same DC deck).

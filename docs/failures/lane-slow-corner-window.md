@@ -13,7 +13,7 @@ bench's sources, codes 25 / 25 and post 8 (no tx_replica: it only holds static c
 each crossing of each net along the path to the bit boundary that it carries and gives, per net
 and per window, the delay of rising and falling bits and their spread; and the retiming margins
 of the four streams. With the first-cut cells and 20 words
-(`python3 benches/blocks/datapath/datapath_bench.py ss --words 20`) it gave the sign-off run's
+(`python3 benches/blocks/datapath/datapath_bench.py ss --words 20 --post 8`) it gave the sign-off run's
 figures: 288 bits, no error, eye height 248.3 mV and eye width 0.578 UI (sign-off: 248.08 mV,
 0.5781 UI); near-end duty-cycle distortion -24.6 ps (falling bits late) and per-window rms spread
 6.0 / 11.8 / 18.9 / 13.0 ps in windows 0 / 1 / 2 / 3.

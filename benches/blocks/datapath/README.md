@@ -11,7 +11,9 @@ tx_clkbuf, tx_div4, tx_mux16to4, both tx_mux4to1, both tx_predrv and both tx_sst
 long channel (benches/channels/long.spice, with its pads) and the 100 ohm termination. Data as the
 lane bench's first version sent it: PRBS7 words from PWL sources through sky130_fd_sc_hd__inv_2,
 changing half-way between the mux's load edges (the divider's power-up state set by .ic).
-Codes default to the ones the sign-off run's lane found (tt 10/8, ss 25/25, ff 3/2), post 8.
+Codes default to the ones the sign-off run's lane found (tt 10/8, ss 25/25, ff 3/2), the post
+setting to the long preset of txlane/presets.py (11 of 32 now); every run below used post 8, the
+long preset of the sign-off run that it was compared with.
 `--netlist` takes the six cell files of a trial instead of circuits/ (they are included in the
 order given); `--analyse` re-reads the waveform of an earlier run in the same folder.
 
@@ -37,7 +39,7 @@ most two at a time. "First cut" is the cells at commit 297de06; "now" the cells 
 tx_mux16to4's clock input buffer and tx_predrv's yb path resized
 (docs/failures/lane-slow-corner-window.md).
 
-`python3 benches/blocks/datapath/datapath_bench.py ss --words 20 --netlist ...` (288 bits):
+`python3 benches/blocks/datapath/datapath_bench.py ss --words 20 --post 8 --netlist ...` (288 bits):
 
 | figure | first cut | now |
 | --- | --- | --- |
@@ -55,7 +57,7 @@ The first-cut figures at ss agree with the sign-off run's lane at ss (248.08 mV,
 Phase 0 (c0) crossed vdd/2 12 ps after the other three phases with the first cut, 8 ps now
 (both edges; the phases' high time is 675 to 677 ps at ss, 662 to 663 ps at tt).
 
-`python3 benches/blocks/datapath/datapath_bench.py tt|ff --netlist ...` (12 words, 160 bits):
+`python3 benches/blocks/datapath/datapath_bench.py tt|ff --post 8 --netlist ...` (12 words, 160 bits):
 
 | figure | tt first cut | tt now | ff first cut | ff now |
 | --- | --- | --- | --- | --- |

@@ -148,8 +148,8 @@ ngspice at a time.
 tx_sst_half's header gives the whole table, the cause and a trial leg with more of its resistance
 in the res_high_po (weighed and not taken).
 
-`python3 benches/blocks/driver/trim_bounce.py ss` and `... ss --stiff` (codes 25/25, post 8,
-160 bits; 128 far-end bits compared):
+`python3 benches/blocks/driver/trim_bounce.py ss --post 8` and `... ss --post 8 --stiff` (codes 25/25,
+post 8, 160 bits; 128 far-end bits compared):
 
 | figure | nets as drawn | nets held (1 nF each) |
 | --- | --- | --- |
