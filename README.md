@@ -6,17 +6,23 @@ at quarter rate: a CMOS 16:4 latch mux and a 4:1 mux on four 750 MHz phases feed
 predriver and a source-series-terminated (SST) driver of 32 res_high_po legs per side, split between
 a main and a post-cursor tap in steps of 1/32. Its output impedance calibrates itself: a replica leg
 drives an external precision resistor, a StrongARM comparator with no offset trim compares that level
-with a res_high_po half-supply divider, and a search trims the pull-up and then the pull-down code until
-the level settles. This first release is the whole lane as first-cut transistors (schematic): it
-carries PRBS7 through the long channel without error, with the eye open in height and width, at the
-typical, slow and fast corners, and calibrates within 45 to 55 ohm at all three corners with
-mismatch. The logic, the model, the layout and the other benches are still to come (see the
-results and signoff/pending).
+with a res_high_po half-supply divider, and the logic's state machine steps the pull-up and then the
+pull-down code until the comparator's decision settles; a drift watchdog with hysteresis keeps
+checking the held codes on the replica's own code pins and moves the driver's codes only when a
+side has drifted past its dead band.
+
+This release holds the whole lane as first-cut transistors (schematic), the synthesisable
+SystemVerilog logic (rtl/, top tx_logic: word path and 2:1 stage, PRBS7 and PRBS31, de-emphasis
+presets, calibration state machine with its watchdog, bring-up sequencer), and the bit-by-bit
+Python model (model/) built at each corner from block simulations, with cocotb running the real
+tx_logic in Icarus against the model's replica and comparator. The transistor lane runs with the
+codes that tx_logic found on the model at its corner and with PRBS7 words from tx_logic's
+generator. Still to come: the layout of tx_sst_half and the logic's OpenROAD flow (signoff/pending).
 
 ## Block diagram
 
 ```
- logic (to come)                    pu0..4 pd0..4 post0..31 en cal_pd cmp_clk      cmp_out
+ tx_logic (rtl/)        pu0..4 pd0..4 post0..31 en | rpu0..4 rpd0..4 cal_pd cmp_clk  cmp_out
    | d0..d15 (187.5 MHz words)              |                                      ^
    v                                        v                                      |
  tx_mux16to4 --m0..m3--> tx_mux4to1 (main) --> tx_predrv --+--> tx_sst_half (p) --> txp --\
@@ -33,7 +39,7 @@ docs/design.md gives the timing and electrical contracts between the blocks.
 ## Results
 
 <!-- results:begin -->
-Made by `signoff run signoff/tx.toml` inside `bash .ci/run` on a clean clone of main, 2026-12-19 (35 minutes on 8 cores; schematic at tt, ss and ff, ten mismatch samples at each corner for the replica rows); written into this page by scripts/results_table.py from the run's
+Made by `signoff run signoff/tx.toml` inside `bash .ci/run` on a clean clone of main at commit 7b8ed8c, 2026-12-19 (schematic at tt, ss and ff, ten mismatch samples at each corner for the replica rows; the model and RTL rows from the model bench and the logic bench of the same run); written into this page by scripts/results_table.py from the run's
 spec/table.md and signoff/pending. Figures are ngspice figures of the schematic unless
 the Where column says otherwise; 'pending' rows are open items of signoff/pending.
 
@@ -43,84 +49,105 @@ the Where column says otherwise; 'pending' rows are open items of signoff/pendin
 | prbs_tt_bits | PRBS7 bits compared after settling, typical (transistors) | at least 254 | 288 bits | tt; schematic | met |  |
 | prbs7_long | PRBS7 at 3 Gb/s, long channel, long preset: errors at the far end (transistors) | at most 0 | 0 bits | tt; schematic | met |  |
 | prbs7_long_bits | PRBS7 bits compared after settling (transistors) | at least 254 | 288 bits | tt; schematic | met |  |
-| eye_height_long | far-end differential eye height, long channel (transistors) | at least 60 | 248.08 mV | ss; schematic | met |  |
-| eye_width_long | far-end differential eye width, long channel (transistors) | at least 0.55 | 0.5781 UI | ss; schematic | met |  |
-| eye_height_long_stretch | stretch: far-end eye height, long channel (transistors) | at least 100 (stretch) | 248.08 mV | ss; schematic | met (stretch, gates nothing) |  |
-| energy | energy per bit at typical, analog blocks, clock buffers and replica (transistors) | at most 25 | 15.055 pJ/bit | tt; schematic | met |  |
-| energy_stretch | stretch: energy per bit at typical (transistors) | at most 15 (stretch) | 15.055 pJ/bit | tt; schematic | missed (stretch, gates nothing) |  |
-| model_height_agreement | model against transistor lane: far-end eye height, long channel | at most 20 | none |  | not measured, pending | not built yet: the model does not exist, so the lane prints no agreement |
-| model_width_agreement | model against transistor lane: far-end eye width, long channel | at most 20 | none |  | not measured, pending | not built yet: the model does not exist, so the lane prints no agreement |
-| short_height_agreement | model against driver-plus-channel bench: eye height, short channel, short preset | at most 20 | none |  | not measured, pending | not built yet: no short-channel bench (it needs the model) |
-| short_width_agreement | model against driver-plus-channel bench: eye width, short channel, short preset | at most 20 | none |  | not measured, pending | not built yet: no short-channel bench (it needs the model) |
+| eye_height_long | far-end differential eye height, long channel (transistors) | at least 60 | 331.26 mV | ss; schematic | met |  |
+| eye_width_long | far-end differential eye width, long channel (transistors) | at least 0.55 | 0.8281 UI | ss; schematic | met |  |
+| eye_height_long_stretch | stretch: far-end eye height, long channel (transistors) | at least 100 (stretch) | 331.26 mV | ss; schematic | met (stretch, gates nothing) |  |
+| energy | energy per bit at typical, analog blocks, clock buffers and replica (transistors) | at most 25 | 15.051 pJ/bit | tt; schematic | met |  |
+| energy_stretch | stretch: energy per bit at typical (transistors) | at most 15 (stretch) | 15.051 pJ/bit | tt; schematic | missed (stretch, gates nothing) |  |
+| model_height_agreement | model against transistor lane: far-end eye height, long channel | at most 20 | 9.3 % | ss; schematic | met |  |
+| model_width_agreement | model against transistor lane: far-end eye width, long channel | at most 20 | 5.66 % | ss; schematic | met |  |
+| short_height_agreement | model against driver-plus-channel bench: eye height, short channel, short preset | at most 20 | 1.8 % | tt; schematic | met |  |
+| short_width_agreement | model against driver-plus-channel bench: eye width, short channel, short preset | at most 20 | 11.32 % | tt; schematic | met |  |
 | zout_pu | single-ended output impedance after calibration, driving high (transistors) | at least 45, at most 55 | 50.932 ohm | ff; schematic | met |  |
 | zout_pd | single-ended output impedance after calibration, driving low (transistors) | at least 45, at most 55 | 54.478 ohm | ff; schematic | met |  |
 | zout_pu_mismatch | the same, driving high, with mismatch and the untrimmed comparator offset, every sample | at least 45, at most 55 | 51.772 ohm | ss sample 1; schematic | met |  |
 | zout_pd_mismatch | the same, driving low, with mismatch and the untrimmed comparator offset, every sample | at least 45, at most 55 | 54.539 ohm | ff sample 3; schematic | met |  |
-| return_loss | differential return loss at the pad, worst from 10 MHz to 1.5 GHz (transistors) | at least 12 | none |  | not measured, pending | not built yet: no return-loss bench |
-| deemph_top | post-cursor de-emphasis, highest setting (transistors) | at least 6 | none |  | not measured, pending | not built yet: no de-emphasis bench |
-| deemph_bottom | post-cursor de-emphasis, lowest setting: off (transistors) | at most 0.1 | none |  | not measured, pending | not built yet: no de-emphasis bench |
-| deemph_step | largest step between adjacent de-emphasis settings from 0 to 6 dB (transistors) | at most 1.2 | none |  | not measured, pending | not built yet: no de-emphasis bench |
-| drift_supply_restore | after a 5 % supply step, word clocks until the impedance is restored (model) | at most 2000 | none |  | not measured, pending | not built yet: the model and the logic's state machine do not exist |
-| drift_supply_hold | after a 5 % supply step and its restoration, each code held within one leg (one step) (model) | at most 1 | none |  | not measured, pending | not built yet: the model and the logic's state machine do not exist |
-| drift_temp_restore | in and after a 1 ms ramp from 0 to 100 C, word clocks until the impedance is restored (model) | at most 2000 | none |  | not measured, pending | not built yet: the model and the logic's state machine do not exist |
-| drift_temp_hold | after the temperature ramp and its restoration, each code held within one leg (one step) (model) | at most 1 | none |  | not measured, pending | not built yet: the model and the logic's state machine do not exist |
-| model_long_errors | PRBS31 through the long channel with the long preset: errors (model) | at most 0 | none |  | not measured, pending | not built yet: the bit-by-bit model does not exist |
-| model_long_bits | PRBS31 bits simulated through the long channel (model) | at least 1000000 | none |  | not measured, pending | not built yet: the bit-by-bit model does not exist |
-| model_short_errors | PRBS31 through the short channel with the short preset: errors (model) | at most 0 | none |  | not measured, pending | not built yet: the bit-by-bit model does not exist |
-| model_short_bits | PRBS31 bits simulated through the short channel (model) | at least 1000000 | none |  | not measured, pending | not built yet: the bit-by-bit model does not exist |
-| model_long_ber | estimated error rate, long channel, with the noise and jitter the model states (model estimate) | at most -12 (stretch) | none |  | not measured (stretch, gates nothing) |  |
-| model_short_ber | estimated error rate, short channel, with the noise and jitter the model states (model estimate) | at most -12 (stretch) | none |  | not measured (stretch, gates nothing) |  |
-| model_short_height | far-end eye height, short channel, short preset (model) | at least 60 (stretch) | none |  | not measured (stretch, gates nothing) |  |
-| logic_failures | failed cases of the self-checking logic bench around the model | at most 0 | none |  | not measured, pending | not built yet: no logic and no logic bench |
-| logic_cases | cases run: power-up calibration, supply step, temperature ramp, unreachable reference, PRBS7 and PRBS31, presets and time-outs | at least 6 | none |  | not measured, pending | not built yet: no logic and no logic bench |
-| logic_unreachable_flagged | a reference outside the code range is flagged by the sequencer | at least 1 | none |  | not measured, pending | not built yet: no logic and no logic bench |
-| logic_reset_unknowns | outputs unknown after reset, in Icarus | at most 0 | none |  | not measured, pending | not built yet: no logic and no logic bench |
-| flow_violations | detailed-route violations after the stock flow | at most 0 | none |  | not measured, pending | not built yet: no logic, so no flow script |
-| flow_setup_slow | worst setup slack, slow corner, 5 % derate | at least 0 | none |  | not measured, pending | not built yet: no logic, so no flow script |
-| flow_hold_slow | worst hold slack, slow corner, 5 % derate | at least 0 | none |  | not measured, pending | not built yet: no logic, so no flow script |
-| flow_setup_fast | worst setup slack, fast corner, 5 % derate | at least 0 | none |  | not measured, pending | not built yet: no logic, so no flow script |
-| flow_hold_fast | worst hold slack, fast corner, 5 % derate | at least 0 | none |  | not measured, pending | not built yet: no logic, so no flow script |
-| flow_word_period | word clock period timed (93.75 MHz) | at most 10.667 | none |  | not measured, pending | not built yet: no logic, so no flow script |
-| flow_load_period | 2:1 stage clock period timed (187.5 MHz) | at most 5.334 | none |  | not measured, pending | not built yet: no logic, so no flow script |
-| flow_derate | on-chip variation derate, early and late, applied in the timing | at least 5 | none |  | not measured, pending | not built yet: no logic, so no flow script |
+| return_loss | differential return loss at the pad, worst from 10 MHz to 1.5 GHz (transistors) | at least 12 | 17.925 dB | ff; schematic | met |  |
+| deemph_top | post-cursor de-emphasis, highest setting (transistors) | at least 6 | 23.576 dB | ss; schematic | met |  |
+| deemph_bottom | post-cursor de-emphasis, lowest setting: off (transistors) | at most 0.1 | -0.0614 dB | ff; schematic | met |  |
+| deemph_step | largest step between adjacent de-emphasis settings from 0 to 6 dB (transistors) | at most 1.2 | 1.1464 dB | ss; schematic | met |  |
+| drift_supply_restore | after a 5 % supply step, word clocks until the impedance is restored (model) | at most 2000 | 342 word clocks | ss; schematic | met |  |
+| drift_supply_hold | after a 5 % supply step and its restoration, each code held within one leg (one step) (model) | at most 1 | 1 code steps | tt; schematic | met |  |
+| drift_temp_restore | in and after a 1 ms ramp from 0 to 100 C, word clocks until the impedance is restored (model) | at most 2000 | 629 word clocks | tt; schematic | met |  |
+| drift_temp_hold | after the temperature ramp and its restoration, each code held within one leg (one step) (model) | at most 1 | 0 code steps | tt; schematic | met |  |
+| model_long_errors | PRBS31 through the long channel with the long preset: errors (model) | at most 0 | 0 bits | tt; schematic | met |  |
+| model_long_bits | PRBS31 bits simulated through the long channel (model) | at least 1000000 | 1e+06 bits | tt; schematic | met |  |
+| model_short_errors | PRBS31 through the short channel with the short preset: errors (model) | at most 0 | 0 bits | tt; schematic | met |  |
+| model_short_bits | PRBS31 bits simulated through the short channel (model) | at least 1000000 | 1e+06 bits | tt; schematic | met |  |
+| model_long_ber | estimated error rate, long channel, with the noise and jitter the model states (model estimate) | at most -12 (stretch) | -6474 log10 | tt; schematic | met (stretch, gates nothing) |  |
+| model_short_ber | estimated error rate, short channel, with the noise and jitter the model states (model estimate) | at most -12 (stretch) | -14020 log10 | ss; schematic | met (stretch, gates nothing) |  |
+| model_short_height | far-end eye height, short channel, short preset (model) | at least 60 (stretch) | 953.6 mV | ss; schematic | met (stretch, gates nothing) |  |
+| logic_failures | failed cases of the self-checking logic bench around the model | at most 0 | 0 cases | tt | met |  |
+| logic_cases | cases run: power-up calibration, supply step, temperature ramp, unreachable reference, PRBS7 and PRBS31, presets and time-outs | at least 6 | 14 cases | tt | met |  |
+| logic_unreachable_flagged | a reference outside the code range is flagged by the sequencer | at least 1 | 1 flags | tt | met |  |
+| logic_reset_unknowns | outputs unknown after reset, in Icarus | at most 0 | 0 bits | tt | met |  |
+| flow_violations | detailed-route violations after the stock flow | at most 0 | none |  | not measured, pending | not built yet: no flow script for the logic (the stock OpenROAD flow comes with the flow) |
+| flow_setup_slow | worst setup slack, slow corner, 5 % derate | at least 0 | none |  | not measured, pending | not built yet: no flow script for the logic, so nothing is timed at the slow corner |
+| flow_hold_slow | worst hold slack, slow corner, 5 % derate | at least 0 | none |  | not measured, pending | not built yet: no flow script for the logic, so nothing is timed at the slow corner |
+| flow_setup_fast | worst setup slack, fast corner, 5 % derate | at least 0 | none |  | not measured, pending | not built yet: no flow script for the logic, so nothing is timed at the fast corner |
+| flow_hold_fast | worst hold slack, fast corner, 5 % derate | at least 0 | none |  | not measured, pending | not built yet: no flow script for the logic, so nothing is timed at the fast corner |
+| flow_word_period | word clock period timed (93.75 MHz) | at most 10.667 | none |  | not measured, pending | not built yet: no flow script for the logic, so no period is constrained |
+| flow_load_period | 2:1 stage clock period timed (187.5 MHz) | at most 5.334 | none |  | not measured, pending | not built yet: no flow script for the logic, so no period is constrained |
+| flow_derate | on-chip variation derate, early and late, applied in the timing | at least 5 | none |  | not measured, pending | not built yet: no flow script for the logic, so no derate is applied |
 <!-- results:end -->
 
-### The lane and the calibration at each corner
+### The lane, the model and the calibration at each corner
 
-| corner | codes pu / pd (found by the lane's own search) | bits compared | errors | eye height | eye width | energy |
+| corner | codes pu / pd (tx_logic on the model) | bits compared | errors | eye height | eye width | energy |
 |---|---|---|---|---|---|---|
-| tt | 10 / 8 | 288 | 0 | 320.2 mV | 0.75 UI | 15.06 pJ/bit |
-| ss | 25 / 25 | 288 | 0 | 248.1 mV | 0.58 UI | 13.70 pJ/bit |
-| ff | 3 / 2 | 288 | 0 | 338.2 mV | 0.77 UI | 16.33 pJ/bit |
+| tt | 9 / 8 | 288 | 0 | 396.9 mV | 0.844 UI | 15.05 pJ/bit |
+| ss | 24 / 25 | 288 | 0 | 331.3 mV | 0.828 UI | 13.85 pJ/bit |
+| ff | 3 / 3 | 288 | 0 | 416.6 mV | 0.859 UI | 16.82 pJ/bit |
 
-From `signoff run signoff/tx.toml` inside `bash .ci/run` on a clean clone, 2026-12-19 (schematic;
-build/signoff/tx/spec/lane/CORNER/lane_result.json for the energies at ss and ff, which no row
-judges). `make lane` on the same day gave the same tt figures and docs/plots/eye_long_tt.png.
-The least margin is the eye width at ss (0.58 UI against 0.55). The energy at tt is 0.06 pJ over
-the stretch row's 15 pJ (the specification's row, 25 pJ, is met).
+| channel, corner | transistors: height / width | model: height / width | height error (at most 20 %) | width error (at most 20 %) |
+|---|---|---|---|---|
+| long, tt (288 bits, lane) | 396.9 mV / 0.844 UI | 401.7 mV / 0.812 UI | 1.21 % | 3.70 % |
+| long, ss (288 bits, lane) | 331.3 mV / 0.828 UI | 362.1 mV / 0.781 UI | 9.30 % | 5.66 % |
+| long, ff (288 bits, lane) | 416.6 mV / 0.859 UI | 425.9 mV / 0.812 UI | 2.23 % | 5.45 % |
+| short, tt (127 bits, driver-plus-channel bench) | 1058.4 mV / 0.828 UI | 1039.4 mV / 0.922 UI | 1.80 % | 11.32 % |
 
-| corner | pu / pd code | zout_pu_ohm | zout_pd_ohm | mismatch, 10 samples: zout_pu (mean, sigma) | zout_pd (mean, sigma) |
+From the sign-off run named above (schematic and model). The lane's codes and its PRBS7 words come
+from tx_logic: it calibrated on the model at the lane's own corner, and its generator's words were
+captured in Icarus (the lane bench's log says so). The long preset, 11 of 32, chosen on the
+model's PRBS31 eye at ss (docs/presets.md), is confirmed on the transistor lane at every corner.
+
+| corner | pu / pd code | zout_pu_ohm | zout_pd_ohm | mismatch, 10 samples: zout_pu, least to greatest (mean, sigma) | zout_pd (mean, sigma) |
 |---|---|---|---|---|---|
 | tt | 10 / 8 | 50.11 | 51.78 | 49.93 to 51.29 (50.42, 0.55) | 51.60 to 51.87 (51.76, 0.08) |
 | ss | 25 / 25 | 50.86 | 51.51 | 50.47 to 51.77 (51.09, 0.41) | 51.12 to 52.04 (51.44, 0.26) |
 | ff | 3 / 2 | 50.93 | 54.48 | 48.80 to 51.01 (50.70, 0.67) | 51.05 to 54.54 (53.12, 1.72) |
 
-From `signoff run signoff/tx.toml` inside `bash .ci/run` on a clean clone, 2026-12-19 (schematic).
-The search keeps the last code on
-the weak side of the target, so both sides sit up to one step above 50 ohm; at ff the codes fall
-near the bottom of the range, where one step is about 2.7 ohm, and the pull-down lands at up to
-54.5 ohm: the least margin of the calibration (0.5 ohm to the 55 ohm bound).
+From the same run (schematic): tx_logic's own search, each decision answered by the transistor
+replica. The search keeps the last code on the weak side, so both sides sit up to one step above
+50 ohm; at ff the codes fall near the bottom of the range, where one step is about 2.7 ohm, and
+the pull-down lands at up to 54.5 ohm in mismatch: the least margin of the calibration.
 
-docs/datasheet.md gathers these with the blocks' device counts and limiting sizes.
+| figure (limit) | tt | ss | ff |
+|---|---|---|---|
+| after a 5 % supply step, word clocks until restored (at most 2 000) | 307 | 342 | 0 |
+| then the largest span of either code (at most 1 step) | 1 | 0 | 1 |
+| in and after the 1 ms ramp, longest run out of step (at most 2 000 word clocks) | 629 | 84 | 201 |
+| then the largest span of either code (at most 1 step) | 0 | 0 | 0 |
+
+From the same run (model and RTL: tx_logic in Icarus against the model's replica and comparator
+at each corner); docs/plots/drift_tt.png shows the trace at tt.
+
+docs/datasheet.md gathers these with the return loss, the de-emphasis of every setting, the
+model's million-bit runs and error-rate estimates (with the noise and jitter they assume), the
+energy of each block and the blocks' device counts.
 
 ## The two commands
 
-    make lane     # sets up the venv and runs the transistor lane at typical (signoff sim ... lane --corner tt):
-                  # prints bits, errors, eye and energy, and writes docs/plots/eye_long_tt.png
+    make lane     # sets up the venv and runs the lane bench at typical (signoff sim ... lane --corner tt):
+                  # the model stage, tx_logic on the model, then the transistor lane; prints bits,
+                  # errors, eye, energy and the model's agreement, and writes docs/plots/eye_long_tt.png
     make test     # sets up and passes the tests: builds from source, runs pytest, runs
                   # `signoff run` whole on each configuration in signoff/, and prints signoff/pending
 
 `bash .ci/run` installs what the project uses on a fresh machine and then runs `make test`.
+Longer runs, each recorded in docs/ with its results: `make model` (the model bench at
+CORNER=tt|ss|ff), `make drift-plot` (the drift runs' trace, docs/plots/drift_CORNER.png),
+`make presets` (the PRBS31 sweep of every post setting at ss, docs/presets.md).
 
 ## Tools the project needs
 
@@ -130,7 +157,8 @@ docs/datasheet.md gathers these with the blocks' device counts and limiting size
 - ngspice (45 here), with the SKY130 kit under $PDK_ROOT (sky130A): the signoff command supplies the models.
 - Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest and cocotb, installed into .venv by the
   Makefile from the package registry. Every package that the specification names was served.
-- Icarus Verilog, for the logic's bench when it lands.
+- Icarus Verilog 13 (`-g2012`), for tx_logic under cocotb (the logic bench, and the calibration loop
+  of every bench that takes its codes from the logic).
 
 ## Interface
 
@@ -147,16 +175,22 @@ docs/datasheet.md gathers these with the blocks' device counts and limiting size
 | ld | the 187.5 MHz load clock, to the logic |
 | txp, txn | the differential output, to the pads |
 
-De-emphasis presets (txlane/presets.py): long channel post setting 8 of 32 (6.0 dB nominal), short
-channel 2 of 32 (1.2 dB nominal).
+De-emphasis presets (txlane/presets.py, and tx_logic's reset values): long channel post setting
+11 of 32, short channel 5 of 32, chosen on the model's PRBS31 eye at the slow corner
+(docs/presets.md). Measured de-emphasis of the transistor driver at each setting is in the
+datasheet (0.2 to 0.5 dB under the nominal -20 log10(1 - 2k/32), the first bit not yet settled at its centre).
 
-Calibration codes in the lane: until the logic and the model exist, the lane bench runs the same
-successive-approximation search that the logic will run, by the transistor comparator's decisions at
-the lane's own corner, and uses the codes that it finds.
+Calibration codes in the lane: every bench that needs the driver's codes (lane, deemph, rl,
+short) runs tx_logic in Icarus against the model's replica and comparator at its own corner and
+takes the codes that it settles at; the replica bench runs the same tx_logic search with each
+decision answered by the transistor replica (benches/replica).
 
 ## Layout of the project
 
-circuits/ (one cell a file), benches/ (lane, replica, channels, block benches, behavioural bring-up
-models), txlane/ (measurement code: waveform reader, PRBS, eye, bit comparison, energy), tests/
-(pytest; cases/ holds inputs that the project wrote), signoff/ (tx.toml, the locked tx.limits.toml,
-pending), docs/ (design notes, datasheet, plots/, failures/, attempts/), Makefile, .ci/run.
+circuits/ (one cell a file), rtl/ (tx_logic, one module a file), model/ (the bit-by-bit model,
+its block simulations, the cocotb calibration loop), benches/ (lane and model, replica, deemph,
+rl, short, logic, channels, block benches, behavioural bring-up models), txlane/ (measurement
+code: waveform reader, PRBS, eye and bit comparison, impedance, energy, de-emphasis, return
+loss), tests/ (pytest; cases/ holds inputs that the project wrote, faults/ the planted faults),
+signoff/ (tx.toml, the locked limits, pending), docs/ (design, logic and model notes, presets,
+datasheet, plots/, failures/), Makefile, .ci/run.
