@@ -32,9 +32,18 @@
 * tx_clkbuf's outputs and the stream routes by tx_mux16to4's outputs, so no wire load is
 * placed here.
 *
+* The mux times a window's rising bits by the phase that opens it (c_i rising) and its falling
+* bits by the phase that closes the window before (c_(i+2) falling), so the clocks' duty and
+* phase errors become its output's duty-cycle distortion. In the data-path bench at ss
+* (benches/blocks/datapath/datapath_bench.py ss --words 20 --post 8, schematic) the output's
+* falling bits come 15.3 ps after its rising ones: 9.5 ps of it from the phases' high time (675 to
+* 677 ps against 667), about 6 ps from the four-high NMOS stack itself (about 3 ps at tt); phase
+* 0 coming 8 ps late adds and subtracts that in windows 0 and 2 (docs/failures/
+* lane-slow-corner-window.md).
 * Simulated: benches/blocks/clk_mux/clk_mux_bench.py (four kit clkinv_4 phase sources, four
-* tx_clkbuf, this mux and a second one as clock load, PRBS7 on a0..a3 through kit inverters) and
-* the whole lane (benches/lane). Not simulated: mismatch, supply noise, extracted layout.
+* tx_clkbuf, this mux and a second one as clock load, PRBS7 on a0..a3 through kit inverters),
+* benches/blocks/datapath at tt, ss and ff and the whole lane (benches/lane). Not simulated:
+* mismatch, supply noise, extracted layout.
 .subckt tx_mux4to1 a0 a1 a2 a3 c0 c90 c180 c270 y yb vdd vss
 XD0n ab0 a0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD0p ab0 a0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -66,4 +66,6 @@ clocks 1.23 pJ (1.25).
 What is left at ss is the common part: the clocks' duty at ss and the 4:1 mux's stack (about
 -15 ps together) and the remaining 8 ps of phase-0 lag (tx_div4's 10 fF and the input
 inverters); window 2 stays the widest (11.7 ps rms).
-Not run: the lane bench and the sign-off run with these cells (they are the integrator's runs).
+With the long preset now in force (11 of 32, same bench, 20 words at ss): 352.9 mV and 0.828 UI
+against 334.7 mV and 0.797 UI with the first cut.
+Not run: the lane bench and the sign-off run with these cells.

@@ -71,3 +71,9 @@ Phase 0 (c0) crossed vdd/2 12 ps after the other three phases with the first cut
 The ss run at 12 words (160 bits) gave 282.1 mV / 0.703 UI with the first cut and 298.5 mV /
 0.750 UI now: fewer bits see fewer of PRBS7's patterns in each window, so compare widths at the
 same word count only.
+
+With the long preset now in force, 11 of 32
+(`python3 benches/blocks/datapath/datapath_bench.py ss --words 20 --post 11 --netlist ...`, 288
+bits): first cut 334.7 mV / 0.797 UI, no error, near-end duty-cycle distortion -21.0 ps and rms
+spread 7.9 / 12.8 / 18.6 / 11.4 ps in windows 0..3; now 352.9 mV / 0.828 UI, no error, -11.7 ps
+and 6.2 / 8.3 / 12.4 / 7.4 ps.
