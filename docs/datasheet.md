@@ -231,7 +231,10 @@ stuck at either level (time-out), PRBS7, PRBS31 and the user word on d against t
 presets, no dithering with comparator noise of 0.3 step on a code boundary, and the reset test
 (77 output bits, none X or Z). Its launch window into tx_mux16to4, by hand from the kit's Liberty
 tables until the flow times it (docs/logic.md): setup margin 2.05 ns (slow) and 3.25 ns (fast),
-hold margin 2.46 ns (slow) and 1.79 ns (fast).
+hold margin 2.46 ns (slow) and 1.79 ns (fast). The mux's side of that window, from its own block
+bench (benches/blocks/mux16/capture_bench.py, schematic, design-time headers): d must hold still
+from 1.01 to 1.18 ns after ld rises at ss (1.12 to 1.23 ns at tt, 1.18 to 1.26 ns at ff), so a
+word launched on the falling edge of ld has 3.68 ns to arrive at ss.
 
 ## Blocks (schematic)
 
