@@ -50,6 +50,10 @@ SETTLE_BITS = 1           # zeros in which a setting changes (pattern(): settle_
 # first): the setting arrives about half a UI ahead of the data, so it is launched
 # SETTING_LEAD_UI after the launch of the block's switch bit (txlane.deemph.Block.switch_bit).
 SETTING_LEAD_UI = 0.5
+# The record runs TAIL_UI past the last bit's launch: the last measured sample lies 3.5 UI after
+# the last transition reaches the pads, and that delay is longer at ss and longer still when the
+# driver is slow (a run at ss once ended 0.05 UI short of it: docs/failures/deemph-record-tail.md).
+TAIL_UI = 4
 BENCH = "deemph"
 
 
@@ -68,7 +72,7 @@ def deck_text(corner, pu, pd, pat, tmax=TMAX):
                                       post=0, post_steps=steps)
     lines += driver_deck.pad_lines()
     lines += ["xterm txp txn chan_term"]
-    tstop = T_FIRST + len(main_bits) * UI
+    tstop = T_FIRST + (len(main_bits) + TAIL_UI) * UI
     lines += [".options klu", f".tran 10p {tstop:.6e} 0 {tmax:.1e}", ".save v(txp) v(txn)",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "set numdgt=15", "run", "rusage all", "wrdata deemph.dat v(txp) v(txn)", ".endc",
