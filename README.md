@@ -91,6 +91,14 @@ the Where column says otherwise; 'pending' rows are open items of signoff/pendin
 | flow_derate | on-chip variation derate, early and late, applied in the timing | at least 5 | none |  | not measured, pending | not built yet: no flow script for the logic, so no derate is applied |
 <!-- results:end -->
 
+That run's verdict was SIGNOFF FAIL, for its faults check alone. Its spec check ended OPEN, and
+every failing row is on signoff/pending. Three of the four planted faults were caught. The
+fourth (circuit_post_select) made the de-emphasis bench stop at ss on a record too short for the
+slower driver, instead of printing a failing figure. The bench now records 4 UI longer
+(docs/failures/deemph-record-tail.md). Run again with `signoff sim signoff/tx.toml deemph --corner
+ss`, on a copy with the fault, it gives deemph_max_db = -0.20 dB (missed, as it should be); without
+the fault it gives the figures above. The whole sign-off was not run again after that change.
+
 ### The lane, the model and the calibration at each corner
 
 | corner | codes pu / pd (tx_logic on the model) | bits compared | errors | eye height | eye width | energy |
