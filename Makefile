@@ -3,6 +3,7 @@
 #   make lane     the transistor lane at typical: bits, errors, eye, energy, model agreement, eye plot
 #   make model    the model bench at typical: drift, million-bit runs and error-rate estimates
 #   make replica  the calibration search on transistors at typical
+#   make layout   the layout of tx_sst_half, build/layout/tx_sst_half.gds (layout/tx_sst_half.py)
 SHELL := /bin/bash
 PY ?= python3.11
 VENV := .venv
@@ -12,7 +13,7 @@ VPY := $(VENV)/bin/python
 PACKAGES := numpy==2.4.6 scipy==1.17.1 scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 CORNER ?= tt
 
-.PHONY: all venv build channels behavioural test pytest signoff lane model replica drift-plot presets headers clean
+.PHONY: all venv build channels behavioural test pytest layout layout-plot signoff lane model replica drift-plot presets headers clean
 
 all: build
 
@@ -37,6 +38,18 @@ behavioural: venv
 pytest: venv
 	$(VPY) -m pytest
 
+# The one drawn block: tx_sst_half, by its klayout.db script, with the Python that has the klayout
+# module ($$PYTHON_EXE on this machine). The GDS is built, never committed.
+KLAYOUT_PY = $(or $(PYTHON_EXE),$(error PYTHON_EXE is not set: it names the Python with the klayout module))
+LAYOUT_GDS := build/layout/tx_sst_half.gds
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT_PY) layout/tx_sst_half.py $(LAYOUT_GDS)
+
+# docs/plots/layout_tx_sst_half.png from the GDS (layout/plot_layout.py).
+layout-plot: layout
+	$(KLAYOUT_PY) layout/plot_layout.py $(LAYOUT_GDS) docs/plots/layout_tx_sst_half.png
+
 # The project's sign-off: signoff run, whole, on each configuration in signoff/.
 signoff: venv
 	signoff lock
@@ -45,7 +58,7 @@ signoff: venv
 	  echo "== signoff run $$cfg"; signoff run $$cfg || status=1; \
 	done; echo "== signoff/pending (open items)"; cat signoff/pending; exit $$status
 
-test: build pytest signoff
+test: build pytest layout signoff
 
 # signoff sim exits non-zero while any row of its bench is unmet, or unmeasured; these targets
 # fail only when the bench itself did not finish (no result file from this run).
