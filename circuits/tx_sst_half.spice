@@ -100,9 +100,24 @@
 * pad_rl.sp at ss; at tt 19.7 / 18.6 against 18.9 / 17.2 dB, at ff 18.0 / 16.8 against 17.2 /
 * 15.5 dB). Decoupling (kit MIM or MOS capacitors) or larger decode gates would hold the nets
 * and cost 0.8 to 1.4 dB of return loss for no eye, so the nets are left as drawn.
-* Wire loads: the m and p columns run about 200 um along the 32 legs (metal2, about 0.15 fF/um):
-*   30 fF each (MIM). pad carries the 200 fF of pad and ESD in the channel model, not here.
-* Devices: 822 MOSFETs (24 per leg, 54 shared), 32 res_high_po, 2 MIM wire loads.
+* Wire loads: none in this file. This block's wire loads now come from its extracted layout
+*   (capacitance only); the other cells keep their estimated wire loads. pad carries the 200 fF
+*   of pad and ESD in the channel model, not here.
+* Devices: 822 MOSFETs (24 per leg, 54 shared), 32 res_high_po.
+* Layout: layout/tx_sst_half.py (klayout.db, `make layout`; build/layout/tx_sst_half.gds).
+*   One leg cell stepped 32 times side by side at a 9.3 um pitch (297.6 um), the res_high_po
+*   bodies in one row, same orientation, with a dummy res_high_po at each end (both heads and
+*   body on vss: a shorted dummy, which lvs drops); per leg from bottom to top the NMOS trim
+*   units, the pad bus over the res_high_po pad heads, the data NMOS/PMOS (the PMOS in its own
+*   n-well island on sp) beside the res_high_po, the post inverter and AOI22 with the m and p
+*   buses between their NMOS and PMOS, the PMOS trim units in the vdd n-well; the trim decode
+*   and en buffer in one row under the array's left end. 322.7 x 84.0 um (27 098 um2); metals
+*   li, met1, met2, met3. m and p: one metal2 track each along the legs, 1.1 um apart; the pad
+*   bus 2.5 um of met3 fed at its middle; vss and vdd 6.0 and 5.6 um met3 buses. Current
+*   density: at most 1 mA/um on met1 and met2, 2 mA/um on met3, 0.15 mA per via cut (a third to
+*   a half of the kit's DC limits at Tj = 90 C in its technology LEF). Extracted wiring
+*   (`signoff extract signoff/tx_sst_half.toml`, Magic, capacitance only): 75.1 fF on m,
+*   78.8 fF on p (20.0 fF of it between them), 74.6 fF on pad (48.5 fF of it to vss).
 * Simulated: the DC sweep above (one leg, scratch deck), benches/blocks/driver (zout_code.sp,
 *   tran_driver.sp and leak_cpad.sp at tt; deemph_dc.py at tt, ss and ff; trim_bounce.py and
 *   pad_rl.sp at ss, pad_rl.sp also at tt and ff), benches/blocks/datapath at tt, ss and ff, the
@@ -202,9 +217,6 @@ xgnp4a ntx4 pd4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xgnp4b ntx4 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xgni4n nt4 ntx4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xgni4p nt4 ntx4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* wire load of the m and p columns along the 32 legs (about 200 um of metal2 at 0.15 fF/um = 30 fF each)
-xcwm m vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-xcwp p vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 * the 32 legs
 xleg0 m p post0 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
 xleg1 m p post1 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg

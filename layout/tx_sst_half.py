@@ -1,0 +1,592 @@
+"""Layout of tx_sst_half (one output of the SST driver, SKY130), drawn with klayout.db.
+
+Usage: $PYTHON_EXE layout/tx_sst_half.py build/layout/tx_sst_half.gds
+
+What it draws (circuits/tx_sst_half.spice, device for device; 822 MOSFETs, 32 res_high_po):
+  - one leg cell, tx_sst_half_leg (24 schematic devices, 91 drawn fingers), stepped 32 times
+    side by side at LEG_PITCH = 9.3 um (a row of 297.6 um); every leg's res_high_po body sits in
+    the same row, in the same orientation (pad head down);
+  - a dummy res_high_po_1p41 at each end of that row, heads and body on vss through a p-tap
+    beside it (a shorted dummy, which lvs drops), so that the end legs' resistors have a
+    neighbour on both sides like the others;
+  - the trim decode and en buffer: one row of devices under the array's left end, every signal
+    terminal taken up to its net's metal2 track above the row, the twelve outputs taken up a
+    routing column (metal1) at the left to their trim-gate buses (metal2, along the legs);
+  - the m and p buses (metal2, one track each along the legs, 1.1 um apart; every leg taps
+    each with the same short stub), the pad bus and the supplies (metal3).
+Leg floorplan, bottom to top: the NMOS trim units (three vertical strips of lvt fingers, gates
+on poly combs, vss lines over p-taps, the sn lines between), the pad bus over the res_high_po
+pad heads, the output stage (data NMOS under the data PMOS, which sits in its own n-well island
+tied to sp by an n-tap; the res_high_po beside them, its upper head to o by a metal2 jumper),
+the post inverter and AOI22 (shared vertical poly, NMOS under PMOS, the m and p buses between
+them), and the PMOS trim units (two strips) in the vdd n-well that runs along the array.
+Block: 322.73 x 83.97 um (27 098 um2) with the decode and the supply straps; metals li, met1,
+met2, met3.
+
+Current-density rule used for the supplies, the pad bus and each leg's current path: at most
+1 mA per um of width on met1 and met2, 2 mA per um on met3 and 0.15 mA per via or via2 cut,
+about a third to a half of the kit's DC average limits at Tj = 90 C (met1/met2 2.8 mA/um, met3
+6.8 mA/um, via 0.29 mA, via2 0.48 mA per cut: the sky130_fd_sc_hd technology LEF in the kit),
+for the 100 C corner and the peaks of the edges. A half carries about 9.5 mA DC at 1.89 V, a leg
+about 0.3 mA. The pad bus is 2.5 um of met3 (PAD_BUS) fed at its middle, where the pad label
+is, so that each side carries at most 16 legs' current (4.8 mA, 2.4 um by the rule); it is one
+strip over the pad heads, kept off the signal and trim buses, since all of its capacitance loads
+the pad. vss and vdd are met3 buses of 6.0 and 5.6 um (9.5 mA by the rule needs 4.75 um) over
+the NMOS and PMOS trim units, fed at the left end by met3 straps; each leg reaches them through
+four (vss) and six (vdd) via stacks and its pad head the pad bus through six via and four via2
+cuts.
+
+Two one-line places for planted slips: TRIM_FINGERS (the number of fingers of each trim unit,
+used for drawing; the comb contacts and the strips follow it) and the line in leg_cell() that
+taps the AOI22's post-branch input (the shared gate of xan3/xap3) from the p bus.
+
+The kit's KLayout PCells are not used; the devices are drawn here: MOSFET strips with their
+contacts, taps, the res_high_po with its heads (head, slot and implant geometry read from Magic's
+sky130 generator, res_high_po_1p41 without guard ring, and redrawn here), vias.
+"""
+import sys
+
+import klayout.db as pya
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "lvtn": (125, 44), "rpm": (86, 20), "polyres": (66, 13),
+    "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5),
+}
+
+NLEG = 32
+LEG_PITCH = 9.3
+PWR_W = 5.6
+
+# Fingers of each trim unit (each finger a device of the schematic's w and l; lvs merges them).
+TRIM_FINGERS = {"pt0": 1, "pt1": 2, "pt2": 4, "pt3": 8, "pt4": 16, "ptb": 8,
+                "nt0": 1, "nt1": 2, "nt2": 4, "nt3": 8, "nt4": 16, "ntb": 7}
+
+
+def snap(value):
+    """To the 5 nm manufacturing grid."""
+    return round(round(value / 0.005) * 0.005, 4)
+
+
+class Pen:
+    """Draws boxes in a local frame: u across, v along; mx mirrors u, swap exchanges x and y."""
+
+    def __init__(self, layout, cell, ox=0.0, oy=0.0, swap=False, mx=False):
+        self.layout, self.cell, self.ox, self.oy, self.swap, self.mx = layout, cell, ox, oy, swap, mx
+
+    def xy(self, u, v):
+        u = -u if self.mx else u
+        x, y = (v, u) if self.swap else (u, v)
+        return self.ox + x, self.oy + y
+
+    def box(self, layer, u1, v1, u2, v2):
+        u1, v1, u2, v2 = (snap(a) for a in (u1, v1, u2, v2))
+        x1, y1 = self.xy(u1, v1)
+        x2, y2 = self.xy(u2, v2)
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def sq(self, layer, u, v, half):
+        u, v = snap(u), snap(v)
+        self.box(layer, u - half, v - half, u + half, v + half)
+
+
+def via1(pen, u, v):
+    pen.sq("met1", u, v, 0.16)
+    pen.sq("via", u, v, 0.075)
+    pen.sq("met2", u, v, 0.16)
+
+
+def via2(pen, u, v):
+    pen.sq("met2", u, v, 0.185)
+    pen.sq("via2", u, v, 0.1)
+    pen.sq("met3", u, v, 0.25)
+
+
+def stack3(pen, u, v):
+    """met1 to met3 at one point."""
+    via1(pen, u, v)
+    via2(pen, u, v)
+
+
+def mcon_m1(pen, u, v):
+    pen.sq("mcon", u, v, 0.085)
+    pen.sq("met1", u, v, 0.15)
+
+
+def polycon(pen, u, v):
+    """Poly pad with its licon, npc, li and met1."""
+    pen.sq("poly", u, v, 0.165)
+    pen.sq("licon", u, v, 0.085)
+    pen.sq("npc", u, v, 0.185)
+    pen.sq("li", u, v, 0.165)
+    mcon_m1(pen, u, v)
+
+
+def row_of(count_span, pitch, size):
+    """Number of cuts of `size` at `pitch` that fit in count_span."""
+    return int((count_span - size) / pitch + 1e-6) + 1
+
+
+def tapbar(pen, u1, v1, u2, v2, kind):
+    """A tap bar along v (u1..u2 is its 0.41 um width) with licons, li, mcons and met1."""
+    pen.box("tap", u1, v1, u2, v2)
+    pen.box("psdm" if kind == "p" else "nsdm", u1 - 0.125, v1 - 0.125, u2 + 0.125, v2 + 0.125)
+    uc = round((u1 + u2) / 2, 4)
+    n = row_of(v2 - v1 - 0.24, 0.34, 0.17)
+    start = snap((v1 + v2) / 2 - (n - 1) * 0.34 / 2)
+    for i in range(n):
+        pen.sq("licon", uc, start + i * 0.34, 0.085)
+    pen.box("li", uc - 0.085, start - 0.165, uc + 0.085, start + (n - 1) * 0.34 + 0.165)
+    lilen = (n - 1) * 0.34 + 0.33
+    m = row_of(lilen, 0.36, 0.17)
+    mstart = snap((v1 + v2) / 2 - (m - 1) * 0.36 / 2)
+    for i in range(m):
+        pen.sq("mcon", uc, mstart + i * 0.36, 0.085)
+    pen.box("met1", uc - 0.16, mstart - 0.145, uc + 0.16, mstart + (m - 1) * 0.36 + 0.145)
+
+
+def mos(pen, w, l, sdl, kind, lvt=False, contacted=None, ext_lo=0.13, ext_hi=0.13):
+    """A MOSFET strip: diffusion u in [0, w], S/D regions of lengths sdl along v, gates of
+    length l between them, poly from -ext_lo to w + ext_hi. Contacted S/D regions get licons
+    across w, li, mcons and a met1 strip. Returns (S/D centres, gate (v1, v2), met1 u range)."""
+    contacted = contacted or [True] * len(sdl)
+    v, centres, gates = 0.0, [], []
+    for i, length in enumerate(sdl):
+        centres.append(round(v + length / 2, 4))
+        v += length
+        if i < len(sdl) - 1:
+            gates.append((round(v, 4), round(v + l, 4)))
+            v += l
+    total = round(v, 4)
+    pen.box("diff", 0, 0, w, total)
+    pen.box("nsdm" if kind == "n" else "psdm", -0.125, -0.125, w + 0.125, total + 0.125)
+    if lvt:
+        pen.box("lvtn", -0.18, -0.18, w + 0.18, total + 0.18)
+    for g1, g2 in gates:
+        pen.box("poly", -ext_lo, g1, w + ext_hi, g2)
+    n = row_of(w - 0.12, 0.34, 0.17)
+    lstart = snap(w / 2 - (n - 1) * 0.34 / 2)
+    lilen = max((n - 1) * 0.34 + 0.33, 0.36)
+    m = row_of(lilen, 0.36, 0.17)
+    mstart = snap(w / 2 - (m - 1) * 0.36 / 2)
+    mu = (round(mstart - 0.145, 4), round(mstart + (m - 1) * 0.36 + 0.145, 4))
+    for c, yes in zip(centres, contacted):
+        if not yes:
+            continue
+        for i in range(n):
+            pen.sq("licon", lstart + i * 0.34, c, 0.085)
+        pen.box("li", w / 2 - lilen / 2, c - 0.085, w / 2 + lilen / 2, c + 0.085)
+        for i in range(m):
+            pen.sq("mcon", mstart + i * 0.36, c, 0.085)
+        pen.box("met1", mu[0], c - 0.115, mu[1], c + 0.115)
+    return centres, gates, mu, total
+
+
+def trim_strip(pen, w, l, groups, kind, tap_kind, tap=True):
+    """Trim units in one vertical strip: gates on combs at the left (u < 0), odd S/D to the
+    left line (over the tap, the supply), even S/D to the right line (the trim node).
+    groups: [(net, fingers, S/D index of its comb contact)]. Returns the contacts' v by net,
+    the S/D centres and the strip's length."""
+    nf = sum(count for _, count, _ in groups)
+    centres, gates, mu, total = mos(pen, w, l, [0.29] * (nf + 1), kind, lvt=True, ext_lo=0.58)
+    pads, first = {}, 0
+    for net, count, at in groups:
+        g1, g2 = gates[first][0], gates[first + count - 1][1]
+        vc = centres[at]
+        inside = first < at <= first + count - 1 or at == first == 0 or at == first + count == nf
+        if not inside or at % 2:
+            raise ValueError(f"comb contact of {net} at S/D {at} is not inside its group")
+        pen.box("poly", -0.58, min(g1, vc - 0.165), -0.25, max(g2, vc + 0.165))
+        polycon(pen, -0.415, vc)
+        via1(pen, -0.415, vc)
+        pads[net] = vc
+        first += count
+    for i, c in enumerate(centres):
+        if i % 2:
+            pen.box("met1", -1.11, c - 0.115, mu[1], c + 0.115)
+        else:
+            pen.box("met1", mu[0], c - 0.115, w + 0.57, c + 0.115)
+    pen.box("met1", -1.11, 0, -0.79, total)
+    pen.box("met1", w + 0.25, 0, w + 0.57, total)
+    if tap:
+        tapbar(pen, -1.155, 0, -0.745, total, tap_kind)
+    return pads, centres, total
+
+
+def res_1p41(pen, uc, v0, length=2.5):
+    """res_high_po_1p41 along v from v0: 2.08 um heads (two 0.19 x 2.0 licon slots each),
+    rpm 0.2, npc 0.095 and psdm 0.11 around the poly. Returns the centres (v) of its heads."""
+    head = 2.08
+    top = v0 + 2 * head + length
+    pen.box("poly", uc - 0.705, v0, uc + 0.705, top)
+    pen.box("rpm", uc - 0.905, v0 - 0.2, uc + 0.905, top + 0.2)
+    pen.box("npc", uc - 0.8, v0 - 0.095, uc + 0.8, top + 0.095)
+    pen.box("psdm", uc - 0.815, v0 - 0.11, uc + 0.815, top + 0.11)
+    pen.box("polyres", uc - 0.705, v0 + head, uc + 0.705, v0 + head + length)
+    heads = []
+    body_lo, body_hi = v0 + head, v0 + head + length
+    for side in (-1, 1):
+        # the licon slots, li and mcons start at the body's end; the head runs 2.08 um outwards
+        edge = body_lo if side < 0 else body_hi
+        far = edge + side * head
+        for du in (-0.355, 0.355):
+            pen.box("licon", uc + du - 0.095, edge, uc + du + 0.095, edge + side * 2.0)
+        pen.box("li", uc - 0.705, edge - side * 0.08, uc + 0.705, far)
+        for i in range(4):
+            for j in range(6):
+                pen.sq("mcon", uc - 0.54 + i * 0.36, edge + side * (0.095 + j * 0.36), 0.085)
+        pen.box("met1", uc - 0.655, edge - side * 0.055, uc + 0.655, far - side * 0.03)
+        heads.append(round((edge + far) / 2, 4))
+    return heads
+
+
+def comb_groups(names, pitch, v0, taken):
+    """Each trim unit's comb contact: an even S/D inside its group (or a free strip end), the one
+    nearest the group's middle whose bus keeps 0.6 um from the buses already placed."""
+    groups, first = [], 0
+    nf = sum(TRIM_FINGERS[n] for n in names)
+    for net in names:
+        count = TRIM_FINGERS[net]
+        last = first + count - 1
+        cands = [p for p in range(first + 1, last + 1) if p % 2 == 0]
+        cands += [p for p in (0,) if first == 0] + [p for p in (nf,) if last + 1 == nf and nf % 2 == 0]
+        cands.sort(key=lambda p: abs(p - (first + last + 1) / 2))
+        pick = next((p for p in cands if all(abs(v0 + 0.145 + p * pitch - t) >= 0.6 for t in taken)), None)
+        if pick is None:
+            raise ValueError(f"no place for the comb contact of {net}")
+        taken.append(round(v0 + 0.145 + pick * pitch, 4))
+        groups.append((net, count, pick))
+        first += count
+    return groups
+
+
+# Leg geometry (um, leg frame; x across the leg, y up)
+Y1 = 0.6                 # bottom of the NMOS trim strips
+X_A, X_B, X_C = 1.3, 3.18, 5.08
+Y_SNJ = (24.95, 25.35)   # the sn join above the NMOS trim strips
+XR, Y_RES = 1.2, 25.7    # res_high_po centre (x) and bottom of its poly
+X0 = 2.6                 # data NMOS/PMOS column (left edge of their diffusion)
+Y_DN = 25.6              # data NMOS diffusion bottom (W = 3 um along y)
+Y_DP = Y_DN + 3.8        # data PMOS diffusion bottom (W = 8 um along y)
+Y_NW5 = 39.56            # bottom of the vdd n-well of the PMOS trim units and the AOI22's PMOS
+XI, XA = 4.3, 5.84       # post inverter and AOI22 (left edges of their diffusions)
+YP = Y_NW5 + 0.18        # AOI22 / inverter PMOS diffusion bottom
+YN_TOP = YP - 3.0        # AOI22 / inverter NMOS diffusion top
+Y_JOG = YN_TOP + 0.2     # g jog between the AOI22's NMOS and PMOS outputs
+Y_C = YN_TOP + 0.65      # gate-contact row of the AOI22 and the inverter; the post track
+BUS_Y = {"m": Y_C + 0.55, "p": Y_C + 1.65}   # 1.1 um apart: little m-p coupling
+Y_D = 39.8               # bottom of the PMOS trim strip D
+Y_VSS2 = (33.9, 34.7)    # met3 vss strap under the AOI22's NMOS
+VSS_BUS = (2.5, 8.5)     # met3 vss bus over the NMOS trim units
+VDD_BUS = (43.6, 43.6 + PWR_W)
+PAD_BUS = (25.5, 28.0)   # met3 pad bus over the res_high_po pad heads
+LEG_TOP = 65.0
+
+
+def tap(pen, x, y_from, bus):
+    """A gate's stub from its contact (x, y_from) up to one of the m / p buses, with its via."""
+    y = BUS_Y[bus]
+    pen.box("met1", x - 0.115, y_from, x + 0.115, y)
+    via1(pen, x, y)
+
+
+def leg_cell(layout):
+    """One leg, tx_sst_half_leg. Returns the cell, the trim-gate buses' y, the pad-head box and
+    the post track's x range."""
+    cell = layout.create_cell("tx_sst_half_leg")
+
+    def pen(**k):
+        return Pen(layout, cell, **k)
+
+    top_pen = pen()
+    buses, taken = {}, []
+    # --- NMOS trim units: strips A (nt0..nt3), B (nt4, mirrored) and C (ntb) ---
+    pitch_n = 1.2 + 0.29
+    vss_lines, sn_lines = [X_A - 0.95, X_C - 0.95], [X_A + 0.53 + 0.41, X_C + 0.46 + 0.41]
+    spans = {}
+    for name, ox, mx, w, nets in (("A", X_A, False, 0.53, ["nt0", "nt1", "nt2", "nt3"]),
+                                  ("B", X_B, True, 0.53, ["nt4"]), ("C", X_C, False, 0.46, ["ntb"])):
+        groups = comb_groups(nets, pitch_n, Y1, taken)
+        pads, centres, total = trim_strip(pen(ox=ox, oy=Y1, mx=mx), w, 1.2, groups, "n", "p", tap=name == "A")
+        buses.update({net: Y1 + v for net, v in pads.items()})
+        spans[name] = (centres, total)
+    # the p-tap under the line that B and C share
+    t_bc = max(spans["B"][1], spans["C"][1])
+    tapbar(top_pen, vss_lines[1] - 0.205, Y1, vss_lines[1] + 0.205, Y1 + t_bc, "p")
+    for x in sn_lines:
+        top_pen.box("met1", x - 0.16, Y1, x + 0.16, Y_SNJ[1])
+    top_pen.box("met1", sn_lines[0] - 0.16, Y_SNJ[0], sn_lines[1] + 0.16, Y_SNJ[1])
+    # vss: stacks to the met3 bus at odd S/D of strip A (the left lines' stubs), on both lines
+    for i, c in enumerate(spans["A"][0]):
+        y = Y1 + c
+        if i % 2 and VSS_BUS[0] + 0.3 <= y <= VSS_BUS[1] - 0.3 and c < spans["B"][1] and c < spans["C"][1]:
+            for x in vss_lines:
+                stack3(top_pen, x, y)
+    # --- output stage: data NMOS (sn), data PMOS (sp, own n-well), res_high_po ---
+    heads = res_1p41(top_pen, XR, Y_RES)
+    dn = pen(ox=X0, oy=Y_DN, swap=True)
+    cn, gn, mun, _ = mos(dn, 3.0, 0.15, [0.29, 0.29, 0.29], "n", lvt=True, ext_hi=0.8)
+    dp = pen(ox=X0, oy=Y_DP, swap=True)
+    cp, gp, mup, _ = mos(dp, 8.0, 0.15, [0.29, 0.29, 0.29], "p", ext_lo=0.8)
+    x_o = X0 + cn[1]
+    for c in (cn[0], cn[2]):        # sn: down to the join
+        top_pen.box("met1", X0 + c - 0.115, Y_SNJ[0], X0 + c + 0.115, Y_DN + mun[1])
+    # the two gates on one bar in the gap, contacted at the right
+    y_bar = Y_DN + 3.4
+    x_gc = X0 + 1.17 + 0.465
+    top_pen.box("poly", X0 + gn[0][0], y_bar - 0.1, x_gc, y_bar + 0.1)
+    polycon(top_pen, x_gc, y_bar)
+    # o: one line from the data NMOS drain to the data PMOS drain, 0.36 um across the gap
+    top_pen.box("met1", x_o - 0.18, Y_DN + mun[1] - 0.3, x_o + 0.18, Y_DP + mup[0] + 0.3)
+    # o to the res_high_po's upper head: a met2 jumper (two vias at each end)
+    for x in (x_o, XR):
+        for y in (31.0, 31.4):
+            via1(top_pen, x, y)
+        top_pen.box("met1", x - 0.16, 30.84, x + 0.16, 31.56)
+    top_pen.box("met2", XR - 0.16, 30.84, x_o + 0.16, 31.56)
+    # data PMOS n-well island on sp, its n-tap above the diffusion, sp to the tap
+    y_tap = Y_DP + 8.0 + 0.3
+    tapbar(pen(ox=X0, swap=True), y_tap, 0.0, y_tap + 0.41, 1.0, "n")
+    top_pen.box("met1", X0 + 0.03, y_tap + 0.045, X0 + 1.14, y_tap + 0.365)
+    nw_top = y_tap + 0.41 + 0.18
+    top_pen.box("nwell", X0 - 0.18, Y_DN + 3.0 + 0.34, X0 + 1.17 + 0.18, nw_top)
+    for c in (cp[0], cp[2]):
+        top_pen.box("met1", X0 + c - 0.115, Y_DP + mup[0], X0 + c + 0.115, y_tap + 0.205)
+    # --- PMOS trim units: strip D (pt0..pt4) and E (ptb, mirrored, top-aligned) ---
+    pitch_p = 0.5 + 0.29
+    d_groups = comb_groups(["pt0", "pt1", "pt2", "pt3", "pt4"], pitch_p, Y_D, taken)
+    pads, d_centres, d_total = trim_strip(pen(ox=X_A, oy=Y_D), 0.71, 0.5, d_groups, "p", "n")
+    buses.update({net: Y_D + v for net, v in pads.items()})
+    e_fingers = TRIM_FINGERS["ptb"]
+    e_total = 0.29 + e_fingers * pitch_p
+    shift = (sum(TRIM_FINGERS[n] for n in ("pt0", "pt1", "pt2", "pt3", "pt4")) - e_fingers) % 2
+    y_e = Y_D + d_total - e_total - shift * pitch_p
+    x_e = X_A + 0.71 + 0.82 + 0.65
+    e_groups = comb_groups(["ptb"], pitch_p, y_e, taken)
+    pads, e_centres, _ = trim_strip(pen(ox=x_e, oy=y_e, mx=True), 0.65, 0.5, e_groups, "p", "n")
+    buses.update({net: y_e + v for net, v in pads.items()})
+    x_sp = X_A + 0.71 + 0.41
+    x_evdd = x_e + 0.95
+    # sp: the shared line down to the data PMOS's n-tap
+    top_pen.box("met1", x_sp - 0.16, y_tap + 0.045, x_sp + 0.16, Y_D + 0.3)
+    top_pen.box("met1", x_sp - 0.16, y_tap + 0.045, X0 + 0.6, y_tap + 0.365)
+    # vdd: stacks to the met3 bus at odd S/D of D, on D's line and on E's line (taken down)
+    top_pen.box("met1", x_evdd - 0.16, VDD_BUS[0] + 1.7, x_evdd + 0.16, y_e + 0.3)
+    for i, c in enumerate(d_centres):
+        y = Y_D + c
+        if i % 2 and VDD_BUS[0] + 0.3 <= y <= VDD_BUS[1] - 0.3:
+            stack3(top_pen, X_A - 0.95, y)
+            if y >= VDD_BUS[0] + 1.86:
+                stack3(top_pen, x_evdd, y)
+    top_pen.box("nwell", -0.6, Y_NW5, LEG_PITCH + 0.6, LEG_TOP)
+    # --- post inverter and AOI22 (shared vertical poly, NMOS under PMOS) ---
+    sdl = [0.29, 0.45, 0.75, 0.75, 0.29]
+    an = pen(ox=XA, oy=YN_TOP - 1.68, swap=True)
+    can, gan, muan, _ = mos(an, 1.68, 0.15, sdl, "n", contacted=[True, False, True, False, True],
+                            ext_hi=YP - YN_TOP)
+    ap = pen(ox=XA, oy=YP, swap=True)
+    cap, gap, muap, _ = mos(ap, 4.0, 0.15, sdl, "p", ext_lo=0.0)
+    inn = pen(ox=XI, oy=YN_TOP - 0.42, swap=True)
+    cin, gin, muin, _ = mos(inn, 0.42, 0.15, [0.29, 0.75], "n", ext_hi=YP - YN_TOP)
+    inp = pen(ox=XI, oy=YP, swap=True)
+    cip, gip, muip, _ = mos(inp, 0.84, 0.15, [0.29, 0.75], "p", ext_lo=0.0)
+    xg = {name: XA + (g1 + g2) / 2 for name, (g1, g2) in zip(("postb", "m", "p", "post"), gan)}
+    x_inv_g = XI + (gin[0][0] + gin[0][1]) / 2
+    for x in list(xg.values()) + [x_inv_g]:
+        polycon(top_pen, x, Y_C)
+    top_pen.box("npc", x_inv_g - 0.185, Y_C - 0.185, xg["post"] + 0.185, Y_C + 0.185)
+    top_pen.box("nsdm", XI - 0.125, YN_TOP - 1.68 - 0.125, XA + 3.13 + 0.125, YN_TOP + 0.125)
+    top_pen.box("psdm", XI - 0.125, YP - 0.125, XA + 3.13 + 0.125, YP + 4.125)
+    # the AOI22's inputs: main branch (xan1/xap1) from m, post branch (xan3/xap3) from p
+    tap(top_pen, xg["m"], Y_C, "m")
+    tap(top_pen, xg["p"], Y_C, "p")
+    # post: one met2 track from the inverter's gate to the AOI22's post gate (the leg's post pin)
+    via1(top_pen, x_inv_g, Y_C)
+    via1(top_pen, xg["post"], Y_C)
+    top_pen.box("met2", x_inv_g - 0.16, Y_C - 0.16, xg["post"] + 0.16, Y_C + 0.16)
+    # postb: the inverter's drains joined across the gap, over to the AOI22's postb gate
+    x_pb = XI + cin[1]
+    top_pen.box("met1", x_pb - 0.115, YN_TOP - 0.42 + muin[1] - 0.1, x_pb + 0.115, YP + muip[0] + 0.1)
+    top_pen.box("met1", x_pb - 0.115, Y_C - 0.115, xg["postb"], Y_C + 0.115)
+    # g: AOI22 NMOS output (S/D 2) down to the data stage's gate contact and up to the jog,
+    # across to the PMOS output (S/D 3)
+    x_gn, x_gp = XA + can[2], XA + cap[3]
+    top_pen.box("met1", x_gc - 0.15, y_bar - 0.115, x_gn + 0.115, y_bar + 0.115)
+    top_pen.box("met1", x_gn - 0.115, y_bar - 0.115, x_gn + 0.115, Y_JOG + 0.115)
+    top_pen.box("met1", x_gn - 0.115, Y_JOG - 0.115, x_gp + 0.115, Y_JOG + 0.115)
+    top_pen.box("met1", x_gp - 0.115, Y_JOG - 0.115, x_gp + 0.115, YP + muap[0] + 0.1)
+    # vss of the inverter and the AOI22 NMOS: down to a p-tap under them, met3 strap above it
+    y_vt = (Y_VSS2[0] + Y_VSS2[1]) / 2
+    x_split = (XA + can[2] - 0.45, XA + can[2] + 0.45)
+    for u1, u2 in ((XI + 0.12, x_split[0]), (x_split[1], XA + 3.13)):
+        tapbar(pen(ox=0, oy=0, swap=True), y_vt - 0.205, u1, y_vt + 0.205, u2, "p")
+    for x, ytop in ((XI + cin[0], YN_TOP - 0.42 + muin[0]), (XA + can[0], YN_TOP - 1.68 + muan[0]),
+                    (XA + can[4], YN_TOP - 1.68 + muan[0])):
+        top_pen.box("met1", x - 0.115, y_vt, x + 0.115, ytop + 0.1)
+    for x in (XI + cin[0], XA + can[0], XA + can[4]):
+        stack3(top_pen, x, y_vt)
+    # vdd of the inverter and the AOI22 PMOS (S/D 1): up to stacks; pa (S/D 0, 2, 4) joined above
+    y_v = YP + 4.0 + 0.3
+    for x, ybot in ((XI + cip[0], YP + muip[1]), (XA + cap[1], YP + muap[1])):
+        top_pen.box("met1", x - 0.115, ybot - 0.1, x + 0.115, y_v)
+        stack3(top_pen, x, y_v)
+    y_pa = y_v + 0.56
+    for i in (0, 2, 4):
+        x = XA + cap[i]
+        top_pen.box("met1", x - 0.115, YP + muap[1] - 0.1, x + 0.115, y_pa + 0.115)
+    top_pen.box("met1", XA + cap[0] - 0.115, y_pa - 0.115, XA + cap[4] + 0.115, y_pa + 0.115)
+    head_box = (XR - 0.655, heads[0] - 1.0, XR + 0.655, heads[0] + 1.0)
+    return cell, buses, head_box, (x_inv_g, xg["post"])
+
+
+# Trim decode and en buffer (circuits/tx_sst_half.spice, device for device): one row of
+# diffusions, NMOS then PMOS, tops at Y_DEC; every signal S/D and gate goes up to its net's
+# metal2 track in the channel above; vss and vdd S/D go down to their rails.
+# (kind, w, S/D nets (None: an uncontacted series node), gate nets)
+DECODE = ([("n", 0.42, ["vss", "ptb"], ["en"]), ("n", 0.84, ["vss", "ntb"], ["ptb"])]
+          + [("n", 0.84, [f"pt{k}", None, "vss"], [f"pu{k}", "en"]) for k in range(5)]
+          + [("n", 0.84, [f"ntx{k}", None, "vss"], [f"pd{k}", "en"]) for k in range(5)]
+          + [("n", 0.84, ["vss", f"nt{k}"], [f"ntx{k}"]) for k in range(5)]
+          + [("p", 0.84, ["vdd", "ptb"], ["en"]), ("p", 1.68, ["vdd", "ntb"], ["ptb"])]
+          + [("p", 0.84, ["vdd", f"pt{k}", "vdd"], [f"pu{k}", "en"]) for k in range(5)]
+          + [("p", 0.84, ["vdd", f"ntx{k}", "vdd"], [f"pd{k}", "en"]) for k in range(5)]
+          + [("p", 1.68, ["vdd", f"nt{k}"], [f"ntx{k}"]) for k in range(5)])
+OUTPUTS = ["ptb", "pt0", "pt1", "pt2", "pt3", "pt4", "ntb", "nt0", "nt1", "nt2", "nt3", "nt4"]
+TRACKS = ([f"ntx{k}" for k in range(5)] + ["en"] + [f"pu{k}" for k in range(5)]
+          + [f"pd{k}" for k in range(5)] + OUTPUTS)
+Y_DEC = -16.0            # top of the decode's diffusions
+X_DEC = -10.0            # left end of the decode row
+X_RC = -16.0             # routing column: output k's line at X_RC + 0.5 k
+X_VSS_STRAP = (-19.0, -17.0)
+X_VDD_STRAP = (-22.0, -19.6)
+
+
+def decode(pen):
+    """Draws the decode row; returns each track's y and the x of every point on it."""
+    y_gc = Y_DEC + 0.45
+    track_y = {net: round(y_gc + 0.55 + 0.5 * i, 4) for i, net in enumerate(TRACKS)}
+    points = {net: [] for net in TRACKS}
+    x, last_kind, x_nw = X_DEC, "n", None
+    y_vss = Y_DEC - 0.84 - 0.8           # p-tap bar / vss rail (under the NMOS)
+    y_vdd = Y_DEC - 1.68 - 0.8           # n-tap bar / vdd rail (under the PMOS), lower
+    x_n_end = None
+    for kind, w, sd, gates in DECODE:
+        if kind != last_kind:
+            x_n_end = x
+            x += 0.34 + 0.18 + 0.5
+            x_nw = x - 0.5
+        last_kind = kind
+        sdl = [(0.45 if n is None else 0.29 if n in ("vss", "vdd") else 0.75) for n in sd]
+        dev = Pen(pen.layout, pen.cell, ox=x, oy=Y_DEC - w, swap=True)
+        centres, gl, mu, total = mos(dev, w, 0.15, sdl, kind, contacted=[n is not None for n in sd],
+                                     ext_hi=0.45)
+        for c, net in zip(centres, sd):
+            if net is None:
+                continue
+            xc = x + c
+            if net in ("vss", "vdd"):
+                rail = y_vss if net == "vss" else y_vdd
+                pen.box("met1", xc - 0.115, rail, xc + 0.115, Y_DEC - w + mu[1])
+            else:
+                pen.box("met1", xc - 0.115, Y_DEC - w + mu[0], xc + 0.115, track_y[net])
+                via1(pen, xc, track_y[net])
+                points[net].append(xc)
+        for (g1, g2), net in zip(gl, gates):
+            xc = x + (g1 + g2) / 2
+            polycon(pen, xc, y_gc)
+            pen.box("met1", xc - 0.115, y_gc, xc + 0.115, track_y[net])
+            via1(pen, xc, track_y[net])
+            points[net].append(xc)
+        x += total + 0.4
+    x_end = x
+    pen.box("nsdm", X_DEC - 0.125, Y_DEC - 0.84 - 0.125, x_n_end - 0.4 + 0.125, Y_DEC + 0.125)
+    pen.box("psdm", x_nw + 0.5 - 0.125, Y_DEC - 1.68 - 0.125, x_end - 0.4 + 0.125, Y_DEC + 0.125)
+    pen.box("npc", X_DEC, y_gc - 0.185, x_end, y_gc + 0.185)
+    # rails and taps
+    tapbar(Pen(pen.layout, pen.cell, swap=True), y_vss - 0.205, X_DEC, y_vss + 0.205, x_n_end, "p")
+    pen.box("met1", X_VSS_STRAP[0], y_vss - 0.16, x_n_end, y_vss + 0.16)
+    tapbar(Pen(pen.layout, pen.cell, swap=True), y_vdd - 0.205, x_nw + 0.3, y_vdd + 0.205, x_end - 0.3, "n")
+    pen.box("met1", X_VDD_STRAP[0], y_vdd - 0.16, x_end - 0.3, y_vdd + 0.16)
+    pen.box("nwell", x_nw, y_vdd - 0.205 - 0.18 - 0.1, x_end, Y_DEC + 0.18)
+    for xs, y in ((X_VSS_STRAP, y_vss), (X_VDD_STRAP, y_vdd)):
+        for xv in (xs[0] + 0.5, xs[1] - 0.5):
+            stack3(pen, xv, y)
+    return track_y, points, (y_vss, y_vdd, x_end)
+
+
+def main(path):
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    leg, buses, head_box, post_x = leg_cell(layout)
+    top = layout.create_cell("tx_sst_half")
+    for k in range(NLEG):
+        top.insert(pya.DCellInstArray(leg.cell_index(), pya.DTrans(k * LEG_PITCH, 0.0)))
+    pen = Pen(layout, top)
+    x_right = NLEG * LEG_PITCH
+
+    def label(net, layer, x, y):
+        top.shapes(layout.layer(*LAYERS[layer + ".label"])).insert(pya.DText(net, x, y))
+
+    # decode, its tracks, the routing column up to the trim-gate buses
+    track_y, points, (y_vss, y_vdd, x_dec_end) = decode(pen)
+    for net in TRACKS:
+        xs = points[net]
+        x1 = X_RC + 0.5 * OUTPUTS.index(net) if net in OUTPUTS else min(xs) - 0.5
+        pen.box("met2", x1 - 0.16, track_y[net] - 0.16, max(xs) + 0.16, track_y[net] + 0.16)
+        if net not in OUTPUTS and not net.startswith("ntx"):
+            label(net, "met2", x1, track_y[net])
+    for i, net in enumerate(OUTPUTS):
+        x = X_RC + 0.5 * i
+        y = buses[net]
+        pen.box("met1", x - 0.115, track_y[net], x + 0.115, y)
+        via1(pen, x, track_y[net])
+        via1(pen, x, y)
+        pen.box("met2", x - 0.16, y - 0.16, x_right - 0.3, y + 0.16)
+    # m and p buses: one met2 track each along the 32 legs
+    for net in ("m", "p"):
+        y = BUS_Y[net]
+        pen.box("met2", X_RC + 6.5, y - 0.16, x_right - 0.3, y + 0.16)
+        label(net, "met2", X_RC + 6.6, y)
+    # pad: each leg's pad head up to the met3 pad bus (via1 and via2 arrays)
+    for k in range(NLEG):
+        x0 = k * LEG_PITCH
+        hx1, hy1, hx2, hy2 = head_box
+        for xv in (hx1 + 0.25, (hx1 + hx2) / 2, hx2 - 0.25):
+            for yv in (hy1 + 0.4, hy2 - 0.4):
+                pen.sq("via", x0 + xv, yv, 0.075)
+        pen.box("met2", x0 + hx1, hy1, x0 + hx2, hy2)
+        for xv in (hx1 + 0.3, hx2 - 0.3):
+            for yv in (hy1 + 0.45, hy2 - 0.45):
+                pen.sq("via2", x0 + xv, yv, 0.1)
+    pen.box("met3", 0.0, PAD_BUS[0], x_right, PAD_BUS[1])
+    label("pad", "met3", x_right / 2, (PAD_BUS[0] + PAD_BUS[1]) / 2)
+    # supplies: met3 straps at the left, buses along the legs
+    pen.box("met3", X_VSS_STRAP[0], y_vss - 0.4, X_VSS_STRAP[1], Y_VSS2[1])
+    pen.box("met3", X_VDD_STRAP[0], y_vdd - 0.4, X_VDD_STRAP[1], VDD_BUS[1])
+    pen.box("met3", X_VSS_STRAP[0], VSS_BUS[0], x_right, VSS_BUS[1])
+    pen.box("met3", X_VSS_STRAP[0], Y_VSS2[0], x_right, Y_VSS2[1])
+    pen.box("met3", X_VDD_STRAP[0], VDD_BUS[0], x_right, VDD_BUS[1])
+    label("vss", "met3", (X_VSS_STRAP[0] + X_VSS_STRAP[1]) / 2, 0.0)
+    label("vdd", "met3", (X_VDD_STRAP[0] + X_VDD_STRAP[1]) / 2, 0.0)
+    # post pins
+    for k in range(NLEG):
+        x = k * LEG_PITCH + (post_x[0] + post_x[1]) / 2
+        pen.box("met2", x - 0.3, Y_C - 0.16, x + 0.3, Y_C + 0.16)
+        label(f"post{k}", "met2", x, Y_C)
+    # dummy res_high_po at both ends of the row, heads tied to a p-tap beside each (vss)
+    for xd in (-LEG_PITCH + XR, x_right + XR):
+        heads = res_1p41(pen, xd, Y_RES)
+        xt = xd + 1.6
+        tapbar(pen, xt - 0.205, Y_RES, xt + 0.205, Y_RES + 6.66, "p")
+        for h in heads:
+            pen.box("met1", xd - 0.655, h - 0.5, xt + 0.16, h + 0.5)
+    layout.write(path)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: tx_sst_half.py OUTPUT.gds")
+    main(sys.argv[1])
