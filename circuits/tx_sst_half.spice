@@ -113,11 +113,12 @@
 *   buses between their NMOS and PMOS, the PMOS trim units in the vdd n-well; the trim decode
 *   and en buffer in one row under the array's left end. 322.7 x 84.0 um (27 098 um2); metals
 *   li, met1, met2, met3. m and p: one metal2 track each along the legs, 1.1 um apart; the pad
-*   bus 2.5 um of met3 fed at its middle; vss and vdd 6.0 and 5.6 um met3 buses. Current
+*   bus a met3 strip fed at its middle, 0.6 um wide at the ends and 2.4 um at the middle (as
+*   wide as the current it carries asks); vss and vdd 6.0 and 5.6 um met3 buses. Current
 *   density: at most 1 mA/um on met1 and met2, 2 mA/um on met3, 0.15 mA per via cut (a third to
 *   a half of the kit's DC limits at Tj = 90 C in its technology LEF). Extracted wiring
 *   (`signoff extract signoff/tx_sst_half.toml`, Magic, capacitance only): 75.1 fF on m,
-*   78.8 fF on p (20.0 fF of it between them), 74.6 fF on pad (48.5 fF of it to vss).
+*   78.8 fF on p (20.0 fF of it between them), 65.0 fF on pad (44.8 fF of it to vss).
 * Simulated: the DC sweep above (one leg, scratch deck), benches/blocks/driver (zout_code.sp,
 *   tran_driver.sp and leak_cpad.sp at tt; deemph_dc.py at tt, ss and ff; trim_bounce.py and
 *   pad_rl.sp at ss, pad_rl.sp also at tt and ff), benches/blocks/datapath at tt, ss and ff, the

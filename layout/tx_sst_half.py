@@ -26,15 +26,16 @@ met2, met3.
 Current-density rule used for the supplies, the pad bus and each leg's current path: at most
 1 mA per um of width on met1 and met2, 2 mA per um on met3 and 0.15 mA per via or via2 cut,
 about a third to a half of the kit's DC average limits at Tj = 90 C (met1/met2 2.8 mA/um, met3
-6.8 mA/um, via 0.29 mA, via2 0.48 mA per cut: the sky130_fd_sc_hd technology LEF in the kit),
-for the 100 C corner and the peaks of the edges. A half carries about 9.5 mA DC at 1.89 V, a leg
-about 0.3 mA. The pad bus is 2.5 um of met3 (PAD_BUS) fed at its middle, where the pad label
-is, so that each side carries at most 16 legs' current (4.8 mA, 2.4 um by the rule); it is one
-strip over the pad heads, kept off the signal and trim buses, since all of its capacitance loads
-the pad. vss and vdd are met3 buses of 6.0 and 5.6 um (9.5 mA by the rule needs 4.75 um) over
-the NMOS and PMOS trim units, fed at the left end by met3 straps; each leg reaches them through
-four (vss) and six (vdd) via stacks and its pad head the pad bus through six via and four via2
-cuts.
+6.8 mA/um, via 0.29 mA, via2 0.48 mA per cut: DCCURRENTDENSITY AVERAGE in the kit's nominal
+technology LEF of sky130_fd_sc_hd), for the 100 C corner and the peaks of the edges. A half
+carries about 9.5 mA DC at 1.89 V, a leg about 0.3 mA. The pad bus is one met3 strip over the
+pad heads, fed at its middle, where the pad label is: over each leg it is as wide as the rule
+asks for the legs between that leg and the nearer end (0.15 um a leg; 0.6 um at the ends,
+2.4 um at the middle, 16 legs or 4.8 mA), and it is kept off the signal and trim buses, since
+all of its capacitance loads the pad (return loss). vss and vdd are met3 buses of 6.0 and 5.6 um
+(9.5 mA by the rule needs 4.75 um) over the NMOS and PMOS trim units, fed at the left end by
+met3 straps; each leg reaches them through four (vss) and six (vdd) via stacks, and its pad head
+reaches the pad bus through six via and three via2 cuts.
 
 Two one-line places for planted slips: TRIM_FINGERS (the number of fingers of each trim unit,
 used for drawing; the comb contacts and the strips follow it) and the line in leg_cell() that
@@ -59,6 +60,8 @@ LAYERS = {
 NLEG = 32
 LEG_PITCH = 9.3
 PWR_W = 5.6
+LEG_MA = 0.3             # a leg's DC current at 1.89 V (a half: about 9.5 mA)
+MET3_MA_PER_UM = 2.0     # the current-density rule on met3 (see above)
 
 # Fingers of each trim unit (each finger a device of the schematic's w and l; lvs merges them).
 TRIM_FINGERS = {"pt0": 1, "pt1": 2, "pt2": 4, "pt3": 8, "pt4": 16, "ptb": 8,
@@ -282,7 +285,6 @@ Y_D = 39.8               # bottom of the PMOS trim strip D
 Y_VSS2 = (33.9, 34.7)    # met3 vss strap under the AOI22's NMOS
 VSS_BUS = (2.5, 8.5)     # met3 vss bus over the NMOS trim units
 VDD_BUS = (43.6, 43.6 + PWR_W)
-PAD_BUS = (25.5, 28.0)   # met3 pad bus over the res_high_po pad heads
 LEG_TOP = 65.0
 
 
@@ -341,6 +343,7 @@ def leg_cell(layout):
     polycon(top_pen, x_gc, y_bar)
     # o: one line from the data NMOS drain to the data PMOS drain, 0.36 um across the gap
     top_pen.box("met1", x_o - 0.18, Y_DN + mun[1] - 0.3, x_o + 0.18, Y_DP + mup[0] + 0.3)
+    top_pen.box("met1", x_o - 0.16, Y_DN + mun[0], x_o + 0.16, Y_DP + mup[1])   # 0.32 for 0.3 mA
     # o to the res_high_po's upper head: a met2 jumper (two vias at each end)
     for x in (x_o, XR):
         for y in (31.0, 31.4):
@@ -550,19 +553,23 @@ def main(path):
         y = BUS_Y[net]
         pen.box("met2", X_RC + 6.5, y - 0.16, x_right - 0.3, y + 0.16)
         label(net, "met2", X_RC + 6.6, y)
-    # pad: each leg's pad head up to the met3 pad bus (via1 and via2 arrays)
+    # pad bus (met3) along the pad heads, fed at its middle: over leg k it carries the current of
+    # the legs between k and its nearer end
+    hx1, hy1, hx2, hy2 = head_box
+    yc = (hy1 + hy2) / 2
+    for k in range(NLEG):
+        width = max(0.6, min(k + 1, NLEG - k) * LEG_MA / MET3_MA_PER_UM)
+        pen.box("met3", k * LEG_PITCH, yc - width / 2, (k + 1) * LEG_PITCH, yc + width / 2)
+    label("pad", "met3", x_right / 2, yc)
+    # pad: each leg's pad head up to the pad bus (via1 and via2 arrays)
     for k in range(NLEG):
         x0 = k * LEG_PITCH
-        hx1, hy1, hx2, hy2 = head_box
         for xv in (hx1 + 0.25, (hx1 + hx2) / 2, hx2 - 0.25):
             for yv in (hy1 + 0.4, hy2 - 0.4):
                 pen.sq("via", x0 + xv, yv, 0.075)
         pen.box("met2", x0 + hx1, hy1, x0 + hx2, hy2)
-        for xv in (hx1 + 0.3, hx2 - 0.3):
-            for yv in (hy1 + 0.45, hy2 - 0.45):
-                pen.sq("via2", x0 + xv, yv, 0.1)
-    pen.box("met3", 0.0, PAD_BUS[0], x_right, PAD_BUS[1])
-    label("pad", "met3", x_right / 2, (PAD_BUS[0] + PAD_BUS[1]) / 2)
+        for xv in (-0.45, 0.0, 0.45):
+            pen.sq("via2", x0 + (hx1 + hx2) / 2 + xv, yc, 0.1)
     # supplies: met3 straps at the left, buses along the legs
     pen.box("met3", X_VSS_STRAP[0], y_vss - 0.4, X_VSS_STRAP[1], Y_VSS2[1])
     pen.box("met3", X_VDD_STRAP[0], y_vdd - 0.4, X_VDD_STRAP[1], VDD_BUS[1])
