@@ -1,7 +1,7 @@
 """The model stage at one corner: block simulations, tx_logic on the model, the drift runs and the
 million-bit runs; the figures of the specification's notes, section "model".
 
-    codes_on_model(corner, workdir) -> {"pu", "pd", "words", "flags", "tables", "calibration"}
+    codes_on_model(corner, workdir, drift=False, checks=False) -> {"pu", "pd", "words", "flags", ...}
     model_stage(corner, workdir, full) -> {"figures" (full only), "codes", "words", and what
         model_waveform() needs}
     model_waveform(stage, bits, channel, post, t_first, noise=False) -> (t, vdiff)
@@ -12,11 +12,17 @@ run at once, one thread each. Nothing here prints: the caller prints the figures
 raises.
 
 Steps:
-1. DC tables of the driver half and the replica at the corner and its drift conditions
-   (model/dctables.py), the channels' responses (model/channel.py) and the driver's small-signal
-   output impedance and pad noise (model/dctables.py, smallsignal).
-2. tx_logic on the model (model/calloop.py, table_comparator at the corner's supply and
-   temperature): the codes at power-up (held codes when cal_done has risen) and PRBS7 words.
+1. DC tables of the driver half and the replica at the corner and, for the full stage (the drift
+   runs), its drift conditions (model/dctables.py), the channels' responses (model/channel.py) and
+   the driver's small-signal output impedance and pad noise (model/dctables.py, smallsignal).
+   Every figure of the stage without the drift runs is taken at the corner's own supply and
+   temperature, where the drift conditions weigh exactly 0 (model/dctables.py, corner_model), so
+   the stage with full = False and codes_on_model() simulate the corner's own condition alone;
+   codes_on_model() alone (the deemph and rl benches) also leaves out the off-diagonal pdn
+   levels, which only the stage's pdn_check() reads.
+2. tx_logic on the model (model/calloop.py, table_comparator, or corner_comparator on corner-only
+   tables, at the corner's supply and temperature): the codes at power-up (held codes when
+   cal_done has risen) and PRBS7 words.
 3. The block transient of the driver at those codes (model/drivertran.py) and its segment lookup
    (model/driver.py).
 4. (full) the drift runs: a 5 % supply step up and one down, a 1 ms ramp 0 -> 100 C and one
@@ -72,20 +78,29 @@ def _parallel(jobs):
 
 
 # ------------------------------------------------------------------ tables and the comparator
-def block_tables(corner, workdir):
-    """DC tables and small-signal figures at the corner (cached in workdir for this run)."""
+def block_tables(corner, workdir, drift=True, checks=True):
+    """DC tables and small-signal figures at the corner (cached in workdir for this run): with
+    drift, at the corner and its drift conditions; without, at the corner's own condition alone;
+    with checks, with the off-diagonal pdn levels that pdn_check() needs. Cached tables that hold
+    more than asked for serve too."""
     workdir = Path(workdir)
     path = workdir / "dc" / "tables.json"
     if path.is_file():
-        return dctables.load(path), path
+        tables = dctables.load(path)
+        if not (drift and dctables.corner_only(tables)) and not (checks and not tables["pdn_check"]):
+            return tables, path
     tables = dctables.simulate(str(corner.header), str(corner.netlist), corner.vdd, corner.temp,
-                               workdir / "dc")
+                               workdir / "dc", drift=drift, checks=checks)
     dctables.save(tables, path)
     return tables, path
 
 
-def comparator_spec(tables_path, vdd, temp):
-    return {"factory": "model.replica:table_comparator",
+def comparator_spec(tables_path, vdd, temp, corner_only=False):
+    """tx_logic's comparator on the tables: model/replica.py's table_comparator, or for
+    corner-only tables model/dctables.py's corner_comparator (the corner's supply and temperature
+    alone)."""
+    factory = "model.dctables:corner_comparator" if corner_only else "model.replica:table_comparator"
+    return {"factory": factory,
             "args": {"tables": str(tables_path), "rext_ohm": REXT_OHM, "offset_v": COMPARATOR_OFFSET_V,
                      "noise_v": COMPARATOR_NOISE_V, "seed": COMPARATOR_SEED, "vdd": vdd, "temp": temp}}
 
@@ -102,14 +117,18 @@ def held_codes(result):
     return int(result["final"]["pu"]), int(result["final"]["pd"])
 
 
-def codes_on_model(corner, workdir):
-    """Power-up calibration of tx_logic on the model at the corner: codes and PRBS7 words."""
+def codes_on_model(corner, workdir, drift=False, checks=False):
+    """Power-up calibration of tx_logic on the model at the corner: codes and PRBS7 words. Every
+    figure here is at the corner's own supply and temperature, so the DC tables are simulated
+    there alone and without pdn_check's levels unless drift and checks ask for them (or the
+    folder already holds them: the stage's tables)."""
     workdir = Path(workdir)
-    tables, path = block_tables(corner, workdir)
-    result = calloop.run(workdir / "cal_powerup", comparator_spec(path, corner.vdd, corner.temp),
+    tables, path = block_tables(corner, workdir, drift=drift, checks=checks)
+    result = calloop.run(workdir / "cal_powerup",
+                         comparator_spec(path, corner.vdd, corner.temp, dctables.corner_only(tables)),
                          {"word_clocks": POWER_UP_WCLK, "capture_words": CAPTURE_WORDS})
     pu, pd = held_codes(result)
-    model = replica.ReplicaModel.from_tables(tables)
+    model = dctables.model_of(tables)
     zpu, zpd = model.zout(pu, pd, corner.vdd, corner.temp)
     return {"pu": pu, "pd": pd, "zout_pu_ohm": zpu, "zout_pd_ohm": zpd,
             "settled": model.settled_codes(corner.vdd, corner.temp, REXT_OHM, COMPARATOR_OFFSET_V),
@@ -292,9 +311,30 @@ def million_bits(stage, channel_name, post, n_bits=MILLION):
 
 # ------------------------------------------------------------------ the stage
 def model_stage(corner, workdir, full):
+    """The whole stage: stage_codes() and then stage_rest()."""
+    return stage_rest(stage_codes(corner, workdir, full))
+
+
+def stage_codes(corner, workdir, full):
+    """Steps 1 and 2 of the stage, all that tx_logic's codes and words need: the DC tables (with
+    the drift conditions when full), the pdn check and codes_on_model(). The result goes to
+    stage_rest(); its "codes" holds the codes and words, so that a bench can start the
+    transistor runs at those codes while stage_rest() runs (benches/lane/lane.py, short.py)."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    tables, path = block_tables(corner, workdir)
+    tables, path = block_tables(corner, workdir, drift=full, checks=True)
+    model = dctables.model_of(tables)
+    pdn_check(model, tables, corner)
+    codes = codes_on_model(corner, workdir, drift=full, checks=True)
+    return {"corner": corner, "workdir": workdir, "full": full, "tables": tables, "path": path,
+            "model": model, "codes": codes}
+
+
+def stage_rest(first):
+    """Steps 3 and 4 of the stage after stage_codes(): the channels, the block transient at the
+    codes and (full) the drift runs and million-bit runs; returns the stage."""
+    corner, workdir, full = first["corner"], first["workdir"], first["full"]
+    tables, path, model, codes = first["tables"], first["path"], first["model"], first["codes"]
     chans = {}
     for name in ("long", "short"):
         resp = channel.simulate(name, workdir)
@@ -303,9 +343,6 @@ def model_stage(corner, workdir, full):
                                   f"{resp['step_check']['max_rel_diff']:.1%} of the step")
         chans[name] = resp
     small = tables["smallsignal"]
-    model = replica.ReplicaModel.from_tables(tables)
-    pdn_check(model, tables, corner)
-    codes = codes_on_model(corner, workdir)
     pair = (codes["pu"], codes["pd"])
 
     def transient():
@@ -362,6 +399,9 @@ def pdn_check(model, tables, corner):
     simulated at the off-diagonal codes of the DC tables: each must be off by less than
     1 mV + 5 % of its distance from ref, so that no decision of the comparator changes."""
     ref = model.ref(corner.vdd, corner.temp)
+    if not tables["pdn_check"]:
+        raise ModelBenchError("the DC tables hold no off-diagonal pdn levels to check "
+                              "(simulated with checks=False)")
     worst = 0.0
     for pu, pd, v in tables["pdn_check"]:
         err = abs(model.v_pdn(pu, pd, corner.vdd, corner.temp) - v)
@@ -389,7 +429,7 @@ def load_stage(workdir, name, vdd, temp):
     small = tables["smallsignal"]
     z_s = np.interp(chans["long"]["f"], small["f"], np.asarray(small["zs_diff_re"]) + 1j * np.asarray(small["zs_diff_im"]))
     return {"corner": name, "vdd": vdd, "temp": temp, "codes_pair": pair, "tables": tables,
-            "replica": replica.ReplicaModel.from_tables(tables), "lookup": lookup,
+            "replica": dctables.model_of(tables), "lookup": lookup,
             "channels": {n: {"r_dc": r["r_dc"], "h0": r["h0"], "step_check": r["step_check"]}
                          for n, r in chans.items()},
             "kernels": {n: channel_kernel(r, z_s, chans["long"]) for n, r in chans.items()},

@@ -31,6 +31,15 @@ kit sky130_fd_sc_hd__buf_2 on its own bench supply, as in the replica bench.
 Conditions: the corner itself, its supply -5 % and +5 % at its temperature, and 0 C and 100 C at
 its supply (the drift runs). The supply is changed with `alter` on every source that the deck
 writes with {vdd}, the temperature with `option temp`.
+
+simulate(..., drift=False) takes the corner's own condition alone, for the benches that need only
+figures at the corner itself (the codes of tx_logic on the model, the model's impedance there and
+its link at the corner): the decks then hold the corner's blocks alone. The corner comes first in
+both decks either way, so its blocks are the same commands from the same fresh load and give the
+same numbers. checks=False leaves out the off-diagonal check blocks, which come last among the
+corner's, for tables that only give codes (codes_on_model does not check pdn). Those tables serve corner_model() and corner_comparator() below, which answer at
+the corner's own supply and temperature only, where model/replica.py's interpolation between the
+five conditions weighs the corner's own values by exactly 1 and the others by exactly 0.
 """
 import json
 import re
@@ -39,6 +48,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model import replica
 from txlane import spice
 
 NCODES = 32
@@ -131,10 +141,12 @@ def half_deck(header, netlist, conds, datafile):
     return "\n".join(lines) + "\n", blocks
 
 
-def replica_deck(header, netlist, conds, datafile):
+def replica_deck(header, netlist, conds, datafile, checks=True):
     """The replica deck and the list of blocks (condition, pu, pd) it writes, in order. Code bit 0
     of pu and pd comes from one source; each block is a nested sweep of vrx (VRX_POINTS) inside
-    that bit (0, vdd): rows 0..2 at codes (pu, pd), rows 3..5 at (pu + 1, pd + 1), pu and pd even."""
+    that bit (0, vdd): rows 0..2 at codes (pu, pd), rows 3..5 at (pu + 1, pd + 1), pu and pd even.
+    checks: the off-diagonal check blocks at the corner (CHECK_PU x CHECK_PD), the last of the
+    corner's blocks."""
     upper = lambda side: [f"{side}{k}" for k in range(1, CODE_BITS)]
     static = ["c0"] + upper("pu") + upper("pd") + ["cal_pd", "cmp_clk", "en"]
     lines = _head("model DC tables: tx_replica with the external resistor", header, netlist)
@@ -157,7 +169,7 @@ def replica_deck(header, netlist, conds, datafile):
         # is known at three voltages across it (with the half's operating point)
         pairs += [(c + PAIR_SHIFT if c + PAIR_SHIFT < NCODES else c - PAIR_SHIFT, c)
                   for c in range(0, NCODES, 2)]
-        if cname == "corner":
+        if cname == "corner" and checks:
             pairs += [(pu, pd) for pu in CHECK_PU for pd in CHECK_PD if pu != pd]
         for pu, pd in pairs:
             bits_u, bits_d = code_bits(pu), code_bits(pd)
@@ -297,8 +309,16 @@ def _run_all(jobs):
         raise TableError("ngspice failed: " + "; ".join(failures))
 
 
-def simulate(header, netlist, vdd, temp, workdir, processes=2):
-    """Run both decks at the corner (vdd, temp) and its drift conditions; return the tables.
+def corner_conditions(vdd, temp):
+    """The corner's own condition alone: {"corner": (vdd, temp)}."""
+    return {"corner": conditions(vdd, temp)["corner"]}
+
+
+def simulate(header, netlist, vdd, temp, workdir, processes=2, drift=True, checks=True):
+    """Run both decks at the corner (vdd, temp) and, with drift, its drift conditions; return the
+    tables. drift=False: the corner's own condition alone (module docstring). checks=False: no
+    off-diagonal check blocks (pdn_check empty), for tables that serve codes_on_model alone,
+    which does not check the computed pdn (model/bench.py pdn_check does, in the stage).
 
     Result: {"conditions": {name: [vdd, temp]}, "half": {name: {"pu"|"pd": {"v_pad", "i_pad",
     "drop", "zout"}}}, "replica": {name: {"v_rext", "i_rext", "vrx", "pdn_diag", "ref"}},
@@ -306,13 +326,13 @@ def simulate(header, netlist, vdd, temp, workdir, processes=2):
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    conds = conditions(vdd, temp)
+    conds = conditions(vdd, temp) if drift else corner_conditions(vdd, temp)
     half_dat, rep_dat = workdir / "dc_half.dat", workdir / "dc_replica.dat"
     for f in (half_dat, rep_dat):
         if f.exists():
             f.unlink()
     half_text, half_blocks = half_deck(header, netlist, conds, half_dat.name)
-    rep_text, rep_blocks = replica_deck(header, netlist, conds, rep_dat.name)
+    rep_text, rep_blocks = replica_deck(header, netlist, conds, rep_dat.name, checks=checks)
     (workdir / "dc_half.sp").write_text(half_text)
     (workdir / "dc_replica.sp").write_text(rep_text)
     jobs = [(workdir / "dc_half.sp", workdir), (workdir / "dc_replica.sp", workdir)]
@@ -401,6 +421,68 @@ def assemble(conds, half_blocks, half, rep_blocks, rep):
             tables["pdn_check"].append([pu, pd, float(rep[i, real, 3])])
             tables["pdn_check"].append([pu + 1, pd + 1, float(rep[i, len(VRX_POINTS) + real, 3])])
     return tables
+
+
+def corner_only(tables):
+    """True when the tables hold the corner's own condition alone (simulate(drift=False))."""
+    return set(tables["conditions"]) == {"corner"}
+
+
+class CornerConditions(replica.Conditions):
+    """The corner's own condition alone, in place of model/replica.py's five: weights() gives
+    {"corner": 1.0} at exactly the corner's supply and temperature, which is what the five-condition
+    interpolation gives there (x_c + [x_v(vdd_c) - x_c] + [x_T(T_c) - x_c], each bracket exactly
+    0), and refuses any other supply or temperature: the drift conditions were not simulated."""
+
+    def __init__(self, conds):
+        if set(conds) != {"corner"}:
+            raise replica.ReplicaError(f"corner-only conditions hold {sorted(conds)}, not the corner alone")
+        vdd, temp = conds["corner"]
+        self.conds = {"corner": (float(vdd), float(temp))}
+        self.vdd_c, self.temp_c = self.conds["corner"]
+        self.v_axis = [(self.vdd_c, "corner")]
+        self.t_axis = [(self.temp_c, "corner")]
+
+    def weights(self, vdd, temp):
+        if float(vdd) != self.vdd_c or float(temp) != self.temp_c:
+            raise replica.ReplicaError(
+                f"the tables hold the corner's own condition alone ({self.vdd_c} V, {self.temp_c} C): "
+                f"no figure at {vdd} V, {temp} C (simulate the drift conditions for that)")
+        return {"corner": 1.0}
+
+
+class CornerModel(replica.ReplicaModel):
+    """model/replica.py's ReplicaModel on tables of the corner's own condition alone."""
+
+    def __init__(self, conds, r4, ref_ratio, zout=None, source=""):
+        self.conditions = CornerConditions(conds)
+        self.r4 = r4
+        self.ref_ratio = ref_ratio
+        self.zout_tables = zout
+        self.source = source + " (the corner's own condition alone)"
+        for side in ("pu", "pd"):
+            if "corner" not in r4[side] or "corner" not in ref_ratio:
+                raise replica.ReplicaError(f"no {side} data at the corner")
+
+
+def corner_model(tables):
+    """The replica model of corner-only tables (a dict or the path of their JSON file)."""
+    if isinstance(tables, (str, Path)):
+        tables = load(tables)
+    return CornerModel.from_tables(tables)
+
+
+def model_of(tables):
+    """The replica model of these tables: CornerModel for corner-only tables, otherwise
+    model/replica.py's ReplicaModel over the five conditions."""
+    return CornerModel.from_tables(tables) if corner_only(tables) else replica.ReplicaModel.from_tables(tables)
+
+
+def corner_comparator(tables, *, rext_ohm, offset_v, noise_v, seed, vdd, temp):
+    """model/replica.py's table_comparator on corner-only tables (the comparator factory for
+    tx_logic on the model when the drift conditions were not simulated)."""
+    return replica.Comparator(corner_model(tables), rext_ohm=rext_ohm, offset_v=offset_v,
+                              noise_v=noise_v, seed=seed, vdd=vdd, temp=temp)
 
 
 def save(tables, path):

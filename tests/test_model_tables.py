@@ -1,5 +1,7 @@
 """model/dctables.py: the readers of the DC tables refuse truncated, garbled or misplaced
 output, and the deck writers cover every code."""
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -106,3 +108,140 @@ def test_decks_cover_every_code():
 def test_smallsignal_missing_fails(tmp_path):
     with pytest.raises(TableError):
         dctables.read_smallsignal(tmp_path, 10)
+
+
+def leg_blocks(conds):
+    """Parsed half and replica blocks of made-up legs whose resistance depends on code, voltage and
+    condition: four legs of a side R4 = 180 + 9000 / (8 + code) * (1 + 0.2 u) * s, with s set by
+    the condition (so that each condition's tables differ); the half has 32 legs, R4 / 8."""
+    from scipy.optimize import brentq
+
+    def r4(side, code, u, vdd, temp):
+        s = (1 + 0.3 * (1.8 - vdd)) * (1 + 0.002 * (temp - 27)) * (1.0 if side == "pu" else 0.8)
+        return (180 + 9000 / (8 + code)) * (1 + 0.2 * u) * s
+
+    def solve(f, vdd):
+        return brentq(f, 1e-9, vdd - 1e-9, xtol=1e-15)
+
+    _, hb = dctables.half_deck("h", "n", conds, "x")
+    _, rb = dctables.replica_deck("h", "n", conds, "x")
+    half = np.zeros((len(hb), 4, 4))
+    for i, (c, pair) in enumerate(hb):
+        vdd, temp = conds[c]
+        for row in range(4):
+            data, code = row % 2, 2 * pair + row // 2
+            if data:   # pull-up into 50 ohm to vdd / 2
+                v = solve(lambda v: (vdd - v) / (r4("pu", code, vdd - v, vdd, temp) / 8) - (v - vdd / 2) / 50, vdd)
+            else:
+                v = solve(lambda v: (vdd / 2 - v) / 50 - v / (r4("pd", code, v, vdd, temp) / 8), vdd)
+            half[i, row] = [vdd * data, v, (v - vdd / 2) / 50, vdd]
+    npts = len(dctables.VRX_POINTS)
+    rep = np.zeros((len(rb), 2 * npts, 6))
+    for i, (c, pu, pd) in enumerate(rb):
+        vdd, temp = conds[c]
+        for b in range(2):
+            pdn = solve(lambda v: (vdd - v) / r4("pu", pu + b, vdd - v, vdd, temp)
+                        - v / r4("pd", pd + b, v, vdd, temp), vdd)
+            for j, vrx in enumerate(dctables.VRX_POINTS):
+                v = brentq(lambda v: (vdd - v) / r4("pu", pu + b, vdd - v, vdd, temp) - (v - vrx) / 422,
+                           -1, vdd - 1e-9, xtol=1e-15)
+                rep[i, b * npts + j] = [vrx, v, (v - vrx) / 422, pdn, 0.5 * vdd, vdd]
+    return hb, half, rb, rep
+
+
+@pytest.mark.parametrize("vdd, temp", [(1.8, 27.0), (1.71, 100.0), (1.89, 0.0)])
+def test_corner_only_tables_give_the_same_figures_at_the_corner(vdd, temp):
+    # the five-condition model weighs the corner by exactly 1 at the corner's own supply and
+    # temperature, so the model of the corner's condition alone gives the very same numbers
+    from model import driver, replica
+    conds = dctables.conditions(vdd, temp)
+    full = dctables.assemble(conds, *leg_blocks(conds))
+    assert replica.Conditions(conds).weights(vdd, temp) == {"corner": 1.0}
+    one = dctables.corner_conditions(vdd, temp)
+    alone = dctables.assemble(one, *leg_blocks(one))
+    assert alone["half"]["corner"] == full["half"]["corner"]
+    assert alone["replica"]["corner"] == full["replica"]["corner"]
+    assert alone["pdn_check"] == full["pdn_check"]
+    for t in (full, alone):
+        t["smallsignal"] = {}
+    five, corner = dctables.model_of(full), dctables.model_of(alone)
+    assert type(five) is replica.ReplicaModel and isinstance(corner, dctables.CornerModel)
+    assert np.array_equal(five.v_rext_all(vdd, temp, 422.0), corner.v_rext_all(vdd, temp, 422.0))
+    for pu in (0, 13, 31):
+        assert np.array_equal(five.v_pdn_all(pu, vdd, temp), corner.v_pdn_all(pu, vdd, temp))
+        assert five.zout(pu, 31 - pu, vdd, temp) == corner.zout(pu, 31 - pu, vdd, temp)
+        assert five.v_pdn(pu, 9, vdd, temp) == corner.v_pdn(pu, 9, vdd, temp)
+    assert five.ref(vdd, temp) == corner.ref(vdd, temp)
+    assert five.settled_codes(vdd, temp, 422.0, 3e-3) == corner.settled_codes(vdd, temp, 422.0, 3e-3)
+    for post in (0, 11):
+        assert driver.steady_ratio(five, vdd, temp, (12, 14), post, 100.0) == \
+            driver.steady_ratio(corner, vdd, temp, (12, 14), post, 100.0)
+    cmps = [dctables.corner_comparator(alone, rext_ohm=422.0, offset_v=3e-3, noise_v=5e-4, seed=1, vdd=vdd, temp=temp),
+            replica.table_comparator(full, rext_ohm=422.0, offset_v=3e-3, noise_v=5e-4, seed=1, vdd=vdd, temp=temp)]
+    calls = [(pu, pd, cal, 1, 10.0 * k, None) for k, (pu, pd, cal) in
+             enumerate((p, d, c) for p in range(0, 32, 3) for d in range(0, 32, 5) for c in (0, 1))]
+    assert [cmps[0].decide(*a) for a in calls] == [cmps[1].decide(*a) for a in calls]
+    # anywhere else the corner's tables alone have no answer
+    with pytest.raises(replica.ReplicaError):
+        corner.zout(10, 10, vdd * 1.01, temp)
+    with pytest.raises(replica.ReplicaError):
+        corner.ref(vdd, temp + 1.0)
+    with pytest.raises(replica.ReplicaError):
+        dctables.CornerModel.from_tables(full)
+
+
+@pytest.mark.parametrize("vdd, temp", [(1.8, 27.0), (1.71, 100.0), (1.89, 0.0)])
+def test_corner_only_decks_are_the_first_commands_of_the_whole_decks(vdd, temp):
+    # the corner comes first, and the check blocks last among its blocks: the smaller decks are
+    # the same netlist and the same first commands as the whole ones, so their numbers are the same
+    trailer = ["rusage all", "quit", ".endc", ".end"]
+    conds, one = dctables.conditions(vdd, temp), dctables.corner_conditions(vdd, temp)
+    whole = {"half": dctables.half_deck("h", "n", conds, "x"),
+             "replica": dctables.replica_deck("h", "n", conds, "x")}
+    parts = {"half": [dctables.half_deck("h", "n", one, "x")],
+             "replica": [dctables.replica_deck("h", "n", one, "x"),
+                         dctables.replica_deck("h", "n", one, "x", checks=False)]}
+    assert list(conds)[0] == "corner"
+    for deck, (text, blocks) in whole.items():
+        lines = text.splitlines()
+        assert lines[-4:] == trailer
+        for part_text, part_blocks in parts[deck]:
+            part = part_text.splitlines()
+            assert part[-4:] == trailer
+            assert lines[:len(part) - 4] == part[:-4]
+            assert blocks[:len(part_blocks)] == part_blocks
+            assert {b[0] for b in part_blocks} == {"corner"}
+            assert len(part_blocks) < len(blocks)
+    no_checks = parts["replica"][1][1]
+    assert len(no_checks) == 32 and all(abs(pu - pd) in (0, dctables.PAIR_SHIFT) for _, pu, pd in no_checks)
+
+
+def test_block_tables_reuses_only_tables_that_hold_what_is_asked(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+    from model import bench
+    calls = []
+
+    def simulate(header, netlist, vdd, temp, workdir, processes=2, drift=True, checks=True):
+        calls.append((drift, checks))
+        Path(workdir).mkdir(parents=True, exist_ok=True)
+        conds = dctables.conditions(vdd, temp) if drift else dctables.corner_conditions(vdd, temp)
+        return {"conditions": conds, "half": {}, "replica": {}, "smallsignal": {},
+                "pdn_check": [[0, 2, 0.9]] if checks else []}
+
+    monkeypatch.setattr(dctables, "simulate", simulate)
+    corner = SimpleNamespace(header="h", netlist="n", vdd=1.8, temp=27.0)
+    bench.block_tables(corner, tmp_path, drift=False, checks=False)     # the codes alone
+    bench.block_tables(corner, tmp_path, drift=False, checks=False)     # cached
+    bench.block_tables(corner, tmp_path, drift=False, checks=True)      # needs the check levels
+    bench.block_tables(corner, tmp_path, drift=False, checks=False)     # cached
+    bench.block_tables(corner, tmp_path, drift=True, checks=True)       # needs the drift conditions
+    bench.block_tables(corner, tmp_path, drift=False, checks=False)     # cached
+    assert calls == [(False, False), (False, True), (True, True)]
+
+
+def test_pdn_check_refuses_tables_without_check_levels():
+    from types import SimpleNamespace
+    from model import bench
+    model = SimpleNamespace(ref=lambda vdd, temp: 0.9, v_pdn=lambda *a: pytest.fail("nothing to check"))
+    with pytest.raises(bench.ModelBenchError, match="no off-diagonal"):
+        bench.pdn_check(model, {"pdn_check": []}, SimpleNamespace(vdd=1.8, temp=27.0))

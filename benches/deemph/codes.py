@@ -2,7 +2,8 @@
 the model at this corner, model/bench.py codes_on_model(corner, workdir), run in the bench's own
 folder (benches share no results). It simulates the driver half's and the replica's DC tables
 through the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST (so the bench's cell list holds
-tx_sst_half, tx_replica and the kit cells of those decks) and runs tx_logic on the model. Every
+tx_sst_half, tx_replica and the kit cells of those decks), at the corner's own condition alone
+(the codes need no drift condition: model/dctables.py), and runs tx_logic on the model. Every
 failure there raises; nothing is defaulted."""
 import sys
 from pathlib import Path

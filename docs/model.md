@@ -9,14 +9,14 @@ transistors (`model_waveform`). One part a file:
 
 | file | what it holds |
 |---|---|
-| model/dctables.py | DC decks of one tx_sst_half and of tx_replica at the corner and its drift conditions, and the half's small-signal deck |
+| model/dctables.py | DC decks of one tx_sst_half and of tx_replica at the corner and its drift conditions (or the corner alone), and the half's small-signal deck; the replica model of corner-only tables |
 | model/replica.py | the replica's levels, the divider's reference, the driver's impedance, the comparator (`nominal_comparator`, `table_comparator`, `ReplicaModel`) |
 | model/drivertran.py | the block transient: clock buffers, both 4:1 muxes, both predrivers, both halves, long channel |
 | model/driver.py | the driver's pad waveforms as segments indexed by the bits around them; de-emphasis weights |
 | model/channel.py | the channels' responses from the lane's own netlists, AC checked against a step transient |
 | model/link.py | the far end, the eye, the error-rate estimate |
 | model/drift.py | the drift counts of the specification's notes |
-| model/bench.py | `codes_on_model`, `model_stage`, `model_waveform` |
+| model/bench.py | `codes_on_model`, `model_stage` (`stage_codes`, then `stage_rest`), `model_waveform` |
 | model/plots.py | the drift-tracking plot |
 | model/preset_sweep.py | the de-emphasis sweep on a finished stage (docs/presets.md) |
 | model/dev_bench.py | the trial bench `modeldev` (runs the stage at a corner; design only, no row) |
@@ -34,7 +34,15 @@ scratch decks in /work/runs/model/exp, tt).
 
 1. **DC tables** (model/dctables.py), at five conditions: the corner, its supply -5 % and +5 % at
    its temperature, 0 C and 100 C at its supply (four at ss and ff, whose temperature is one end).
-   Supply by `alter` of every {vdd} source, temperature by `option temp`.
+   Supply by `alter` of every {vdd} source, temperature by `option temp`. Only the model bench
+   (its drift runs) needs the drift conditions: every other figure is taken at the corner's own
+   supply and temperature, where the interpolation below weighs the corner by exactly 1 and the
+   other conditions by exactly 0. So the stage without the drift runs (the lane and short
+   benches) and `codes_on_model` alone (the deemph and rl benches) simulate the corner's own
+   condition alone (`dctables.simulate(..., drift=False)`), and the model of those tables
+   (`dctables.CornerModel`, comparator `dctables.corner_comparator`) answers at the corner's
+   supply and temperature only and refuses any other. The corner's blocks come first in both
+   decks either way, so they are the same commands from the same fresh load.
    - One tx_sst_half, all legs on the main tap, en = 1, pad into 50 ohm to vdd/2 (the operating
      point of the specification's notes): for all 32 codes, both sides, zout_pu = (vdd - v_pad) /
      i_pad driving high and zout_pd = v_pad / i_pad driving low. Sixteen nested DC sweeps a
@@ -73,6 +81,11 @@ shared machine): DC tables about 60 s (half) and 100 s (replica) in parallel, th
 million-bit run about 20 s (two syntheses and two convolutions of 32 million samples); the whole
 stage 381 s at ss, 416 s at tt and 553 s at ff of wall time (about 7.5 CPU minutes at tt). The
 block transient is the largest part and the one that the aim of 8 minutes leaves little room for.
+At the corner's own condition alone the DC decks took 9 s (half) and 88 s (replica, with the
+check levels) of analysis in the lane bench at tt, against 78 s and 277 s at every condition; for
+the codes alone (no check levels) 8 s and 19 s at ss and 20 s and 94 s at ff, against 54 s and
+119 s, and 80 s and 456 s (`signoff sim` of the lane, deemph and rl benches, 2026-12-19, the
+same codes, words and printed figures either way).
 
 ## Equations
 
