@@ -293,3 +293,67 @@ def test_lane_slots_are_distinct_and_bounded(tmp_path, monkeypatch):
     # released: the first slot is free again
     with lane.lane_slot() as k:
         assert k == 0
+
+
+# ---------------------------------------------------------------- the stage beside the segments
+def _bench_lane_with(monkeypatch, tmp_path, segments_fail=False):
+    """bench_lane with the model stage, the segments and the report replaced by recorders."""
+    from model import bench as model_bench
+    events = []
+    words = prbs.words16(prbs.prbs7(16 * 40))[:30]
+    first = {"codes": {"pu": 9, "pd": 8, "words": words}}
+    rest_started = __import__("threading").Event()
+
+    def stage_codes(corner, workdir, full):
+        assert full is False
+        events.append("codes")
+        return first
+
+    def stage_rest(got):
+        assert got is first
+        rest_started.set()
+        events.append("rest start")
+        import time as _time
+        _time.sleep(0.3)
+        events.append("rest end")
+        return {"codes_pair": (9, 8)}
+
+    def run_segments(decks, jobs):
+        assert rest_started.wait(5), "the rest of the stage did not start beside the segments"
+        events.append("segments")
+        if segments_fail:
+            raise spice.BenchError("segment 1 failed")
+        return [("log", 1.0) for _ in decks]
+
+    monkeypatch.setattr(model_bench, "stage_codes", stage_codes)
+    monkeypatch.setattr(model_bench, "stage_rest", stage_rest)
+    monkeypatch.setattr(lane, "run_segments", run_segments)
+    monkeypatch.setattr(lane, "read_segment", lambda folder, tstop: {})
+    monkeypatch.setattr(lane, "check_netlist", lambda netlist: None)
+    monkeypatch.setattr(lane, "lane_ports", lambda: [])
+    monkeypatch.setattr(lane, "segment_decks", lambda corner, codes, post, words, plan, cw, pw, b=():
+                        [(tmp_path / f"segment{s}", "deck", 1e-9) for s in range(len(plan))])
+
+    def report(corner, stage, codes, *rest):
+        events.append(("report", stage["codes_pair"], codes["pu"], codes["pd"]))
+        return 0
+
+    monkeypatch.setattr(lane, "report", report)
+    args = SimpleNamespace(post=11, segments=3, segment_words=6, jobs=3, plot=None)
+    corner = SimpleNamespace(**{**vars(CORNER), "folder": tmp_path})
+    return events, lambda: lane.bench_lane(corner, args, [])
+
+
+def test_lane_runs_the_rest_of_the_stage_beside_the_segments(tmp_path, monkeypatch):
+    events, run = _bench_lane_with(monkeypatch, tmp_path)
+    assert run() == 0
+    assert events[:2] == ["codes", "rest start"]
+    assert events.index("segments") < events.index("rest end")
+    assert events[-1] == ("report", (9, 8), 9, 8)
+
+
+def test_lane_raises_a_failed_segment_after_the_stage_ends(tmp_path, monkeypatch):
+    events, run = _bench_lane_with(monkeypatch, tmp_path, segments_fail=True)
+    with pytest.raises(spice.BenchError, match="segment 1"):
+        run()
+    assert "rest end" in events and not any(isinstance(e, tuple) for e in events)

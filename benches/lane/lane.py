@@ -8,10 +8,14 @@ tx_logic (cocotb on Icarus, model/calloop.py) calibrates on the model.
 bench model (model_stage with full = True: the drift runs and the million-bit runs as well) prints
 the model.* figures of the specification's notes, section "model".
 
-bench lane (model_stage with full = False) goes on to the whole transistor lane at this corner,
-with the codes that tx_logic found on the model and PRBS7 words from tx_logic's generator (the
-words that the harness captured after cal_done), the long preset, pads and the long channel, and
-then to the comparison with the model on the same bits, channel, preset and codes.
+bench lane (the stage with full = False: DC tables at the corner's own condition alone) goes on to
+the whole transistor lane at this corner, with the codes that tx_logic found on the model and
+PRBS7 words from tx_logic's generator (the words that the harness captured after cal_done), the
+long preset, pads and the long channel, and then to the comparison with the model on the same
+bits, channel, preset and codes. The segments need only the codes and words (model/bench.py
+stage_codes), so they start as soon as those are known, and the rest of the stage (the channels
+and the block transient, model/bench.py stage_rest, which only the comparison needs) runs in a
+thread beside them.
 
 The lane deck (one per segment, see below)
 - Four 750 MHz phases, phase k rising at T0 + k UI, each from a PWL through a kit clkinv_4.
@@ -49,8 +53,13 @@ one best phase over the union of the compared bits.
 
 Cost, `signoff sim signoff/tx.toml lane --corner tt` and `--corner ss` (schematic, one thread a
 segment, on a shared 8-core machine): a segment is 46.5 ns, about 9 000 time points, 640 to 657 s
-at tt and 531 to 562 s at ss; the model stage before them took 7.4 min at tt and 4.8 min at ss;
-the bench 18.4 min (41 CPU min) at tt and 14.3 min (33 CPU min) at ss.
+at tt and 531 to 562 s at ss. The segments start once the codes and words are known: at tt
+1.6 min after the bench starts (DC tables at the corner's own condition alone, tx_logic on the
+model), where they started 11.6 min after it while the tables were also taken at the drift
+conditions and the block transient (367 to 391 s of analysis) ran before them; the printed
+figures and the decks of the two runs are the same, and the bench's simulations took 3241
+against 3355 CPU s (`/usr/bin/time -v signoff sim signoff/tx.toml lane --corner tt`, on a shared
+machine with at most three ngspice runs at once).
 
 Prints, as the specification's notes define them: bench model: the model.* figures; bench lane:
 bits_compared, bit_errors, eye_height_mv, eye_width_ui, energy_pj_per_bit, model_height_error_pct,
@@ -440,7 +449,8 @@ def bench_model(corner):
 
 
 def logic_words(stage, n_words):
-    """n_words PRBS7 words of tx_logic's generator, as the harness captured them after cal_done."""
+    """n_words PRBS7 words of tx_logic's generator, as the harness captured them after cal_done
+    (stage: the model stage, or codes_on_model's answer; both hold "words")."""
     words = stage.get("words")
     if words is None:
         raise spice.BenchError("the model stage returned no words captured from tx_logic")
@@ -460,17 +470,25 @@ def bench_lane(corner, args, behavioural):
     if not behavioural:
         check_netlist(corner.netlist)
 
-    stage = model_stage(corner, full=False)
-    codes = {"pu": int(stage["codes"]["pu"]), "pd": int(stage["codes"]["pd"])}
-    words = logic_words(stage, words_needed(n_seg, cw, pw))
+    # The model stage's codes and words first; the rest of the stage (the channels and the block
+    # transient, which only the comparison at the end needs) runs beside the segments.
+    from model import bench as model_bench
+
+    first = model_bench.stage_codes(corner, corner.folder / "model", full=False)
+    codes = {"pu": int(first["codes"]["pu"]), "pd": int(first["codes"]["pd"])}
+    words = logic_words(first["codes"], words_needed(n_seg, cw, pw))
     print(f"lane: corner {corner.name}; codes pu {codes['pu']} pd {codes['pd']} from tx_logic "
           f"calibrating on the model at this corner; {len(words)} PRBS7 words from tx_logic's "
           f"generator, captured after cal_done; post setting {post} of 32")
 
     decks = segment_decks(corner, codes, post, words, plan, cw, pw, behavioural)
-    start = time.time()
-    outcomes = run_segments([(folder, deck) for folder, deck, _ in decks], args.jobs)
-    wall = time.time() - start
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        rest = pool.submit(model_bench.stage_rest, first)
+        start = time.time()
+        # a failed segment is raised once the stage's thread has ended (the pool waits for it)
+        outcomes = run_segments([(folder, deck) for folder, deck, _ in decks], args.jobs)
+        wall = time.time() - start
+        stage = rest.result()
     tables = [read_segment(folder, tstop) for folder, _, tstop in decks]
     print(f"lane: {n_seg} segments in {wall:.0f} s wall, {args.jobs} at a time")
     return report(corner, stage, codes, words, plan, cw, pw, post, tables,

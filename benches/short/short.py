@@ -20,7 +20,10 @@ Both eyes are measured by txlane.measure.compare_bits on the same bits: the firs
 preamble and 8 PRBS bits) left out, then N_COMPARED = 127 bits (one whole PRBS7 period, every 7-bit
 pattern but all zeros once) compared, then TAIL_BITS more sent so that the last compared bits
 have their neighbours on both sides. The model's far-end waveform for the same bits, channel,
-preset and codes, with its noise and jitter zero, is model/bench.py model_waveform().
+preset and codes, with its noise and jitter zero, is model/bench.py model_waveform(). The
+transistors' transient starts as soon as the model stage has the codes (model/bench.py
+stage_codes, DC tables at the corner's own condition alone); the rest of the stage (channels,
+block transient: stage_rest) runs in a thread beside it.
 
 Prints (rows.md, short): model_height_error_pct and model_width_error_pct =
 |model - transistors| / transistors x 100, and the transistors' and the model's eye height and
@@ -29,6 +32,7 @@ garbled, or an eye cannot be measured on exactly the compared bits.
 """
 import json
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -103,20 +107,23 @@ def main():
     presets.deemphasis_db(post)            # rejects a setting outside 0..15
     bits = sent_bits()
 
-    # The model stage first: its codes (tx_logic on the model) are the transistors' codes too.
+    # The model stage's codes first (tx_logic on the model): they are the transistors' codes too.
+    # The rest of the stage (channels, block transient) runs beside the transistors' transient.
     from model import bench as model_bench
-    stage = model_bench.model_stage(corner, corner.folder / "model", full=False)
-    pu, pd = codes.checked({"pu": stage["codes_pair"][0], "pd": stage["codes_pair"][1]},
-                           corner.name)
+    first = model_bench.stage_codes(corner, corner.folder / "model", full=False)
+    pu, pd = codes.checked({"pu": first["codes"]["pu"], "pd": first["codes"]["pd"]}, corner.name)
     source = (f"tx_logic on the model at corner {corner.name} (model/bench.py model_stage, the "
               "model's own codes)")
-    t_m, v_m = model_bench.model_waveform(stage, bits, CHANNEL, post, T_FIRST, noise=False)
-    mo = eye_of(np.asarray(t_m, dtype=float), np.asarray(v_m, dtype=float), bits, "model")
-
     text, tstop = deck_text(corner, pu, pd, bits, post)
     deck = corner.folder / "short.sp"
     deck.write_text(text)
-    spice.run(deck, corner.folder)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        rest = pool.submit(model_bench.stage_rest, first)
+        spice.run(deck, corner.folder)     # a failure here is raised once the stage's thread ends
+        stage = rest.result()
+    t_m, v_m = model_bench.model_waveform(stage, bits, CHANNEL, post, T_FIRST, noise=False)
+    mo = eye_of(np.asarray(t_m, dtype=float), np.asarray(v_m, dtype=float), bits, "model")
+
     table = wave.read_table(corner.folder / "short.dat", ["v(rxp)", "v(rxn)"], t_stop=tstop)
     tr = eye_of(table["time"], table["v(rxp)"] - table["v(rxn)"], bits, "transistors")
 

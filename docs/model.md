@@ -85,7 +85,8 @@ At the corner's own condition alone the DC decks took 9 s (half) and 88 s (repli
 check levels) of analysis in the lane bench at tt, against 78 s and 277 s at every condition; for
 the codes alone (no check levels) 8 s and 19 s at ss and 20 s and 94 s at ff, against 54 s and
 119 s, and 80 s and 456 s (`signoff sim` of the lane, deemph and rl benches, 2026-12-19, the
-same codes, words and printed figures either way).
+same codes, words and printed figures either way). The lane and short benches run the block
+transient beside their transistor runs (`stage_codes`, then `stage_rest` in a thread).
 
 ## Equations
 
