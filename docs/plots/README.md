@@ -10,3 +10,6 @@
   replica, codes and the model's impedance against word clocks through the 1 ms ramps and the
   5 % supply steps. The one committed was drawn on 2026-12-19 from the model folder of the
   sign-off run that the README's results name (model and RTL).
+- layout_tx_sst_half.png: written by layout/plot_layout.py (`make layout-plot`), from the GDS that
+  layout/tx_sst_half.py draws (build/layout/tx_sst_half.gds, `make layout`): the whole block, one
+  output of the driver, 322.7 x 84.0 um, with its main layers.
