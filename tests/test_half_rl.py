@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "half_rl"))
 
 import half_rl as hr  # noqa: E402
-from txlane import wave  # noqa: E402
+from txlane import rl, wave  # noqa: E402
 
 BAND = np.linspace(10e6, 1.5e9, 150)          # the bench's sweep: steps of 10 MHz
 
@@ -92,7 +92,7 @@ def test_return_loss_of_a_resistor_and_capacitor():
     r, c = 50.0, 400e-15
     z = rc_load(BAND, r, c)
     s11 = hr.s11_from_port_run(1.0, port_run(z, BAND))
-    result = hr.return_loss_se(BAND, s11)
+    result = rl.return_loss_se(BAND, s11)
     gamma = (z - 50.0) / (z + 50.0)
     assert result.rl_min_db == pytest.approx(-20 * math.log10(abs(gamma[-1])))
     assert result.f_worst_hz == pytest.approx(1.5e9)
@@ -111,7 +111,7 @@ def test_return_loss_from_a_table_written_as_ngspice_writes_it(tmp_path):
     rows += [f"{f:.15e} {v.real:.15e} {v.imag:.15e} {1.0:.15e} {0.0:.15e}" for f, v in zip(freq, v_pad)]
     path.write_text("\n".join(rows) + "\n")
     table = wave.read_ac_table(path, ["v(pad)", "v(sport)"])
-    result = hr.return_loss_se(table["frequency"], hr.s11_from_port_run(table["v(sport)"], table["v(pad)"]))
+    result = rl.return_loss_se(table["frequency"], hr.s11_from_port_run(table["v(sport)"], table["v(pad)"]))
     gamma = (z - 50.0) / (z + 50.0)
     assert result.rl_min_db == pytest.approx(float(np.min(-20 * np.log10(abs(gamma)))), rel=1e-9)
 
@@ -170,12 +170,12 @@ def test_return_loss_refuses_a_band_not_covered_or_too_sparse():
     z = rc_load(BAND, 50.0, 200e-15)
     s11 = hr.s11_from_port_run(1.0, port_run(z, BAND))
     with pytest.raises(ValueError, match="upper edge"):
-        hr.return_loss_se(BAND[:-1], s11[:-1])
+        rl.return_loss_se(BAND[:-1], s11[:-1])
     with pytest.raises(ValueError, match="lower edge"):
-        hr.return_loss_se(BAND[1:], s11[1:])
+        rl.return_loss_se(BAND[1:], s11[1:])
     sparse = np.r_[BAND[:5], BAND[-1]]           # 50 MHz to 1.5 GHz in one step
-    with pytest.raises(ValueError, match="sparse"):
-        hr.return_loss_se(sparse, np.r_[s11[:5], s11[-1]])
+    with pytest.raises(ValueError, match="apart: need at most"):
+        rl.return_loss_se(sparse, np.r_[s11[:5], s11[-1]])
 
 
 def test_return_loss_refuses_gain_nan_and_bad_frequencies():
@@ -183,14 +183,14 @@ def test_return_loss_refuses_gain_nan_and_bad_frequencies():
     bad = s11.copy()
     bad[7] = 1.2
     with pytest.raises(ValueError, match="> 1"):
-        hr.return_loss_se(BAND, bad)
+        rl.return_loss_se(BAND, bad)
     bad[7] = np.nan
     with pytest.raises(ValueError):
-        hr.return_loss_se(BAND, bad)
+        rl.return_loss_se(BAND, bad)
     with pytest.raises(ValueError):
-        hr.return_loss_se(BAND[::-1], s11)
+        rl.return_loss_se(BAND[::-1], s11)
     with pytest.raises(ValueError):
-        hr.return_loss_se(BAND, s11[:-1])
+        rl.return_loss_se(BAND, s11[:-1])
 
 
 def test_s11_refuses_a_zero_source_and_nan():

@@ -99,6 +99,30 @@ def return_loss(freq_hz, *, z=None, y=None, s=None, band_hz=BAND_HZ):
     s11dd() refuses, and when |S11dd| exceeds 1 at a point in the band.
     """
     freq = _checked_frequency(freq_hz)
+    inside, band = _band_points(freq, band_hz)
+    magnitude = np.abs(s11dd(freq, z=z, y=y, s=s)[inside])
+    return _from_magnitude(magnitude, band, "|S11dd|", "check the sign of the currents")
+
+
+def return_loss_se(freq_hz, s11, band_hz=BAND_HZ):
+    """ReturnLoss of one single-ended port from its S11 over frequency: -20 log10 |S11| at each
+    point in the band, its lowest (rl_min_db) and where (f_worst_hz, the first of equal ones).
+    The points must cover the band as return_loss() requires; |S11| > 1 is refused, as are
+    values that are not finite and an S11 of another length than the frequencies.
+    """
+    freq = _checked_frequency(freq_hz)
+    s11 = np.asarray(s11, dtype=complex)
+    if s11.shape != freq.shape:
+        raise ValueError(f"S11 of shape {s11.shape} against {freq.shape} frequencies")
+    if not np.all(np.isfinite(s11)):
+        raise ValueError("S11 holds a value that is not a finite number (nan or inf)")
+    inside, band = _band_points(freq, band_hz)
+    return _from_magnitude(np.abs(s11[inside]), band, "|S11|", "check the port's wiring")
+
+
+def _band_points(freq, band_hz):
+    """The mask of the points in the band and those points; raises ValueError when they do not
+    cover the band or are too sparse in it (module docstring)."""
     lo, hi = band_hz
     if not 0 < lo < hi:
         raise ValueError(f"bad band {band_hz!r}")
@@ -120,11 +144,15 @@ def return_loss(freq_hz, *, z=None, y=None, s=None, band_hz=BAND_HZ):
         raise ValueError(f"the points at {band[k]:.6g} and {band[k + 1]:.6g} Hz lie a ratio of "
                          f"{ratio[k]:.4g} and {step[k]:.4g} Hz apart: need at most "
                          f"{MAX_STEP_RATIO:.4g} (10 points a decade) or {MAX_STEP_HZ:.4g} Hz")
-    magnitude = np.abs(s11dd(freq, z=z, y=y, s=s)[inside])
+    return inside, band
+
+
+def _from_magnitude(magnitude, band, what, hint):
+    """ReturnLoss from the reflection's magnitude at the band's points; refuses one above 1."""
     if np.any(magnitude > 1 + 1e-12):
         k = int(np.argmax(magnitude))
-        raise ValueError(f"|S11dd| = {magnitude[k]:.6g} > 1 at {band[k]:.6g} Hz: a passive pad "
-                         "reflects less than it receives; check the sign of the currents")
+        raise ValueError(f"{what} = {magnitude[k]:.6g} > 1 at {band[k]:.6g} Hz: a passive pad "
+                         f"reflects less than it receives; {hint}")
     with np.errstate(divide="ignore"):
         rl = -20.0 * np.log10(magnitude)
     k = int(np.argmin(rl))

@@ -9,6 +9,7 @@ import fcntl
 import os
 import re
 import subprocess
+import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -102,3 +103,18 @@ def machine_slot(pool, slots, folder=None):
                 handle.close()
             return
         time.sleep(2.0)
+
+
+def bench_main(name, main, errors=()):
+    """Run a command bench's main() and exit with its return code. A failed simulation, a
+    missing, truncated or garbled table or a bad figure (BenchError, txlane.wave.WaveformError,
+    ValueError, OSError, KeyError, RuntimeError, and the bench's own `errors`) prints
+    'NAME: FAILED: reason' on stderr and exits 1."""
+    from txlane.wave import WaveformError
+    try:
+        code = main()
+    except (BenchError, WaveformError, ValueError, OSError, KeyError, RuntimeError,
+            *errors) as error:
+        print(f"{name}: FAILED: {error}", file=sys.stderr)
+        sys.exit(1)
+    sys.exit(code)

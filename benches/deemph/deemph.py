@@ -122,9 +122,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.BenchError, wave.WaveformError, ValueError, OSError, KeyError,
-            RuntimeError) as error:
-        print(f"deemph: FAILED: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("deemph", main)

@@ -120,57 +120,6 @@ def s11_from_port_run(v_source, v_pad):
     return 2.0 * pad / source - 1.0
 
 
-def return_loss_se(freq_hz, s11, band_hz=rlmeasure.BAND_HZ):
-    """txlane.rl.ReturnLoss of a single-ended S11 over frequency: -20 log10 |S11| at each point in
-    the band, its lowest (rl_min_db) and where (f_worst_hz, the first of equal ones).
-
-    The points must cover the band and be dense in it as txlane.rl requires (a first point at or
-    below the lower edge and a last at or above the upper, within rl.BAND_TOLERANCE; no two
-    adjacent points in the band further apart than both rl.MAX_STEP_RATIO and rl.MAX_STEP_HZ).
-    |S11| > 1 (a passive pad reflects less than it receives) is refused, as are frequencies that
-    are not finite, positive and strictly increasing, and values that are not finite.
-    """
-    freq = np.asarray(freq_hz, dtype=float)
-    s11 = np.asarray(s11, dtype=complex)
-    if freq.ndim != 1 or len(freq) < 2:
-        raise ValueError(f"need a 1-D list of two frequencies or more, got shape {freq.shape}")
-    if not np.all(np.isfinite(freq)) or freq[0] <= 0 or np.any(np.diff(freq) <= 0):
-        raise ValueError("frequencies must be finite, positive and strictly increasing")
-    if s11.shape != freq.shape:
-        raise ValueError(f"S11 of shape {s11.shape} against {freq.shape} frequencies")
-    if not np.all(np.isfinite(s11)):
-        raise ValueError("S11 holds a value that is not a finite number (nan or inf)")
-    lo, hi = band_hz
-    if not 0 < lo < hi:
-        raise ValueError(f"bad band {band_hz!r}")
-    tol = rlmeasure.BAND_TOLERANCE
-    if freq[0] > lo * (1 + tol):
-        raise ValueError(f"the first point, {freq[0]:.6g} Hz, lies above the band's lower edge "
-                         f"{lo:.6g} Hz: the band is not covered")
-    if freq[-1] < hi * (1 - tol):
-        raise ValueError(f"the last point, {freq[-1]:.6g} Hz, lies below the band's upper edge "
-                         f"{hi:.6g} Hz: the band is not covered")
-    inside = (freq >= lo * (1 - tol)) & (freq <= hi * (1 + tol))
-    band = freq[inside]
-    if len(band) < 2:
-        raise ValueError(f"{len(band)} points in the band: need two or more")
-    ratio, step = band[1:] / band[:-1], np.diff(band)
-    sparse = (ratio > rlmeasure.MAX_STEP_RATIO * (1 + tol)) & (step > rlmeasure.MAX_STEP_HZ * (1 + tol))
-    if np.any(sparse):
-        k = int(np.argmax(sparse))
-        raise ValueError(f"the points at {band[k]:.6g} and {band[k + 1]:.6g} Hz lie a ratio of "
-                         f"{ratio[k]:.4g} and {step[k]:.4g} Hz apart: too sparse for the band")
-    magnitude = np.abs(s11[inside])
-    if np.any(magnitude > 1 + 1e-12):
-        k = int(np.argmax(magnitude))
-        raise ValueError(f"|S11| = {magnitude[k]:.6g} > 1 at {band[k]:.6g} Hz: a passive pad "
-                         "reflects less than it receives; check the port's wiring")
-    with np.errstate(divide="ignore"):
-        rl = -20.0 * np.log10(magnitude)
-    k = int(np.argmin(rl))
-    return rlmeasure.ReturnLoss(float(rl[k]), float(band[k]), band, rl)
-
-
 def port_admittance(v_source, v_node, r_port=Z0):
     """Admittance (S, one a frequency) seen from a port into its node: the port's current
     (v_source - v_node) / r_port over v_node. Raises ValueError on values that are not finite, a
@@ -394,7 +343,7 @@ def read_state(folder, state, vdd, z_expected):
     s11 = s11_from_port_run(table["v(sport)"], table["v(pad)"])
     y_mim = port_admittance(table["v(sref)"], table["v(cref)"])
     y_block = port_admittance(table["v(sport)"], table["v(pad)"]) - y_mim
-    return {"z": z, "v_pad": op["v(pad)"], "rl": return_loss_se(freq, s11),
+    return {"z": z, "v_pad": op["v(pad)"], "rl": rlmeasure.return_loss_se(freq, s11),
             "c_block": capacitance_at(freq, y_block, PAD_CAP_AT_HZ),
             "c_mim": capacitance_at(freq, y_mim, PAD_CAP_AT_HZ)}
 
@@ -454,9 +403,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.BenchError, wave.WaveformError, ValueError, OSError, KeyError,
-            RuntimeError) as error:
-        print(f"{BENCH}: FAILED: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(BENCH, main)

@@ -658,8 +658,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.BenchError, wave.WaveformError, ValueError, KeyError) as error:
-        print(f"lane: FAILED: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("lane", main)

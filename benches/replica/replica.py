@@ -173,9 +173,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.BenchError, cmp.ComparatorError, wave.WaveformError, ValueError, OSError,
-            RuntimeError, KeyError) as exc:
-        print(f"replica: FAILED: {exc}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("replica", main, errors=(cmp.ComparatorError,))

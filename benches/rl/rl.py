@@ -109,9 +109,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.BenchError, wave.WaveformError, ValueError, OSError, KeyError,
-            RuntimeError) as error:
-        print(f"rl: FAILED: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("rl", main)

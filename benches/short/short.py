@@ -153,9 +153,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.BenchError, wave.WaveformError, ValueError, OSError, KeyError,
-            RuntimeError) as error:
-        print(f"short: FAILED: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("short", main)
