@@ -4,6 +4,7 @@
 #   make model    the model bench at typical: drift, million-bit runs and error-rate estimates
 #   make replica  the calibration search on transistors at typical
 #   make layout   the layout of tx_sst_half, build/layout/tx_sst_half.gds (layout/tx_sst_half.py)
+#   make extract  its extracted netlist for the benches, build/layout/tx_sst_half.extracted.spice
 SHELL := /bin/bash
 PY ?= python3.11
 VENV := .venv
@@ -13,7 +14,7 @@ VPY := $(VENV)/bin/python
 PACKAGES := numpy==2.4.6 scipy==1.17.1 scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 CORNER ?= tt
 
-.PHONY: all venv build channels behavioural test pytest layout layout-plot signoff lane model replica drift-plot presets headers clean
+.PHONY: all venv build channels behavioural test pytest layout extract layout-plot signoff lane model replica drift-plot presets headers clean
 
 all: build
 
@@ -46,6 +47,16 @@ layout:
 	mkdir -p build/layout
 	$(KLAYOUT_PY) layout/tx_sst_half.py $(LAYOUT_GDS)
 
+# The netlist that the benches simulate: Magic's capacitance-only extraction of the layout
+# (signoff extract on layout/extract.toml, which names no netlist of the project's) with its
+# parallel fingers merged into one instance each (layout/merge_parallel.py: the same circuit, 822
+# instances instead of 2 966).
+EXTRACTED := build/layout/tx_sst_half.extracted.spice
+extract: layout venv
+	rm -rf build/layout/magic $(EXTRACTED)
+	signoff extract layout/extract.toml tx_sst_half --to build/layout/magic
+	$(VPY) layout/merge_parallel.py build/layout/magic/tx_sst_half.spice $(EXTRACTED)
+
 # docs/plots/layout_tx_sst_half.png from the GDS (layout/plot_layout.py).
 layout-plot: layout
 	$(KLAYOUT_PY) layout/plot_layout.py $(LAYOUT_GDS) docs/plots/layout_tx_sst_half.png
@@ -58,7 +69,7 @@ signoff: venv
 	  echo "== signoff run $$cfg"; signoff run $$cfg || status=1; \
 	done; echo "== signoff/pending (open items)"; cat signoff/pending; exit $$status
 
-test: build pytest layout signoff
+test: build pytest extract signoff
 
 # signoff sim exits non-zero while any row of its bench is unmet, or unmeasured; these targets
 # fail only when the bench itself did not finish (no result file from this run).
