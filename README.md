@@ -11,13 +11,16 @@ pull-down code until the comparator's decision settles; a drift watchdog with hy
 checking the held codes on the replica's own code pins and moves the driver's codes only when a
 side has drifted past its dead band.
 
-This release holds the whole lane as first-cut transistors (schematic), the synthesisable
-SystemVerilog logic (rtl/, top tx_logic: word path and 2:1 stage, PRBS7 and PRBS31, de-emphasis
-presets, calibration state machine with its watchdog, bring-up sequencer), and the bit-by-bit
-Python model (model/) built at each corner from block simulations, with cocotb running the real
-tx_logic in Icarus against the model's replica and comparator. The transistor lane runs with the
-codes that tx_logic found on the model at its corner and with PRBS7 words from tx_logic's
-generator. Still to come: the layout of tx_sst_half and the logic's OpenROAD flow (signoff/pending).
+This release holds the whole lane as first-cut transistors, the synthesisable SystemVerilog
+logic (rtl/, top tx_logic: word path and 2:1 stage, PRBS7 and PRBS31, de-emphasis presets,
+calibration state machine with its watchdog, bring-up sequencer), the bit-by-bit Python model
+(model/) built at each corner from block simulations, with cocotb running the real tx_logic in
+Icarus against the model's replica and comparator, and the layout of the driver's output half
+tx_sst_half (layout/tx_sst_half.py, one klayout.db script; its own sign-off in
+signoff/tx_sst_half.toml). Every bench simulates tx_sst_half as extracted from that layout
+(capacitance only); the other cells are schematics with estimated wire loads. The transistor lane
+runs with the codes that tx_logic found on the model at its corner and with PRBS7 words from
+tx_logic's generator. Still to come: the logic's OpenROAD flow (signoff/pending).
 
 ## Block diagram
 
@@ -151,6 +154,9 @@ energy of each block and the blocks' device counts.
                   # errors, eye, energy and the model's agreement, and writes docs/plots/eye_long_tt.png
     make test     # sets up and passes the tests: builds from source, runs pytest, runs
                   # `signoff run` whole on each configuration in signoff/, and prints signoff/pending
+    make layout   # draws tx_sst_half: build/layout/tx_sst_half.gds (layout/tx_sst_half.py)
+    make extract  # its extracted netlist for the benches (Magic, capacitance only, parallel fingers
+                  # merged): build/layout/tx_sst_half.extracted.spice; make test runs both
 
 `bash .ci/run` installs what the project uses on a fresh machine and then runs `make test`.
 Longer runs, each recorded in docs/ with its results: `make model` (the model bench at
@@ -167,6 +173,8 @@ CORNER=tt|ss|ff), `make drift-plot` (the drift runs' trace, docs/plots/drift_COR
   Makefile from the package registry. Every package that the specification names was served.
 - Icarus Verilog 13 (`-g2012`), for tx_logic under cocotb (the logic bench, and the calibration loop
   of every bench that takes its codes from the logic).
+- KLayout's Python module (`klayout.db`, in this machine's $PYTHON_EXE), for the layout script and
+  its plot; Magic and netgen, which signoff runs for drc, lvs and the extraction.
 
 ## Interface
 
@@ -200,5 +208,6 @@ its block simulations, the cocotb calibration loop), benches/ (lane and model, r
 rl, short, logic, channels, block benches, behavioural bring-up models), txlane/ (measurement
 code: waveform reader, PRBS, eye and bit comparison, impedance, energy, de-emphasis, return
 loss), tests/ (pytest; cases/ holds inputs that the project wrote, faults/ the planted faults),
-signoff/ (tx.toml, the locked limits, pending), docs/ (design, logic and model notes, presets,
+layout/ (the layout script of tx_sst_half, its plot, the merge of the extracted netlist's
+parallel fingers), signoff/ (tx.toml, tx_sst_half.toml, the locked limits, pending), docs/ (design, logic and model notes, presets,
 datasheet, plots/, failures/), Makefile, .ci/run.
