@@ -73,8 +73,9 @@ set at_ld   [at_mean_arrival ld]
 set at_wclk [at_mean_arrival wclk]
 
 # rst: synchronous reset from a register on ld outside the block; it reaches the ld registers
-# (divider, reset re-timing, the 2:1 stage) within 30 % of an ld period.
-set_input_delay {*}$at_ld -max 1.6 [get_ports rst]
+# (divider, reset re-timing, the 2:1 stage, whose d register takes it at the falling ld edge)
+# within a quarter of an ld period.
+set_input_delay {*}$at_ld -max 1.333 [get_ports rst]
 set_input_delay {*}$at_ld -min 0.0 [get_ports rst]
 
 # The register port and the user word are sampled at the rising word-clock edge; their source

@@ -36,9 +36,13 @@ the design, the timing it relies on, and what was simulated.
 
 ## Clocks and reset
 
-- `ld` (187.5 MHz, from tx_div4) clocks tx_clkgen and tx_ser2. `wclk = div_q` toggles on every
-  rising ld edge: it rises on every other rising ld edge (93.75 MHz, period 10.667 ns). Every
-  other register (registers, PRBS, user word, calibration) is on wclk.
+- `ld` (187.5 MHz, from tx_div4) clocks tx_clkgen and tx_ser2. The divider `div_q` toggles on
+  every rising ld edge; `wclk` rises on every other rising ld edge (93.75 MHz, period 10.667 ns).
+  wclk is `wclk_q & seen_q`, where wclk_q is a second register that toggles with div_q (equal to
+  it once the divider is cleared) and drives nothing but that AND gate: the gate is the word
+  clock's root in the netlist (the flow's generated clock sits on it), and div_q's data loads do
+  not slow the word clock's edge (see "The stock OpenROAD flow" below). Every other register
+  (registers, PRBS, user word, calibration) is on wclk.
 - `rst` is synchronous to ld and active high; hold it for at least 4 ld periods. tx_clkgen
   clears the divider at the first ld edge that sees rst (a flag, `seen_q`, records that rst has
   been seen; until then the divider is held at 0, and an uninitialised flag in simulation takes
@@ -103,7 +107,8 @@ no inverter: the margins move by less than 0.05 ns.) The capture edge sits near 
 flop clocked by the same edge that starts tx_mux16to4's load would change d 0.84 to 1.55 ns after
 that edge at the slow corner (tree plus CLK->Q, same tables), across t_cap = 1.12 ns. These are hand estimates from the Liberty tables, with
 the input register's setup and hold times not subtracted (they come from the capture bench of
-tx_mux16to4); the flow will time the path.
+tx_mux16to4); the stock flow times the path on the routed design ("The stock OpenROAD flow",
+below).
 
 ## Register map (word-clock domain)
 
@@ -302,7 +307,71 @@ the calibration and the rest registers; the driver's codes are the held-code reg
 separate replica codes add no flop). Mapped on the typical Liberty
 (`read_liberty -lib`, then `dfflibmap`, `abc`, `stat -liberty` with
 sky130_fd_sc_hd__tt_025C_1v80): 994 cells, 194 of them sky130_fd_sc_hd__dfxtp_1, no latch cell,
-8,522 um2 (yosys estimate, no placement). The OpenROAD flow has not been run on it.
+8,522 um2 (yosys estimate, no placement). That count was made before the word clock got its own
+register (wclk_q); the placed and routed figures are in the next section.
+
+## The stock OpenROAD flow (flow/, bench `flow`)
+
+`flow/run_flow.sh [WORK_HOME]` runs the kit's stock OpenROAD-flow-scripts (`make -C $FLOW_HOME ...
+finish`, platform sky130hd) with flow/config.mk, in WORK_HOME (default build/flow; never under
+$FLOW_HOME). Settings:
+
+- rtl/*.sv, top tx_logic, SYNTH_HDL_FRONTEND = slang; CORE_UTILIZATION 40 %, PLACE_DENSITY 0.60,
+  NUM_CORES = 2.
+- CORNERS = slow fast. SLOW_LIB_FILES sky130_fd_sc_hd__ss_100C_1v60 (the lane's slow corner is
+  1.71 V, 100 C; the nearest ss file at 100 C has a lower supply, so it is slower than the
+  corner); FAST_LIB_FILES sky130_fd_sc_hd__ff_n40C_1v95 (the lane's fast corner is 1.89 V, 0 C;
+  the nearest ff supply, and colder, so faster than the corner, the side that binds hold).
+- HOLD_SLACK_MARGIN 0.05 ns, SETUP_SLACK_MARGIN 0. SKIP_CTS_REPAIR_TIMING = 1; POST_CTS_TCL
+  (flow/post_cts.tcl) sets ::clock_tree_built, reads the SDC again (port delays then count from
+  the registers' mean clock arrival, /opt/signoff/sdc.tcl), runs repair_timing_helper and
+  detailed_placement. PRE_CTS_TCL (flow/pre_cts.tcl) and POST_CTS_TCL also shape the word
+  clock's root (below).
+- SDC flow/tx_logic.sdc: ld 5.333 ns on port ld; wclk a generated clock (-divide_by 2 of ld) on
+  the output of tx_clkgen's AND gate after wclk_q (found from the register by flow/wclk_root.tcl,
+  since synthesis names the gate after other things), with the gate's seen_q input a disabled
+  arc (seen_q is set once at the first reset and then held); set_timing_derate 0.95 early and
+  1.05 late on cell and net delays; inputs driven by sky130_fd_sc_hd__buf_2, 10 fF on every
+  output. rst: 1.333 ns (a quarter of ld) against ld; the register port, user_word and cmp_out
+  (strobed by cmp_clk, read through a two-flop synchronizer): 3.2 ns (30 % of wclk) against
+  wclk; the codes, post, en, cal_pd, cmp_clk and the flags (word-clock registers toward the analog
+  blocks and the status pins): 3.2 ns output delay against wclk; all -min 0.
+- The crossing of d into tx_mux16to4: set_output_delay on d[15:0] against ld at the port (the
+  same ld net as tx_mux16to4's, so the capture edge carries none of this block's tree): -max is
+  minus the start of the window in which d must hold still, -min minus its end, from
+  tx_mux16to4's capture bench (schematic): ss 1.01 to 1.18 ns, ff 1.18 to 1.26 ns after ld rises.
+  The bench times the slow corner against the ss window and the fast corner against the ff
+  window (Tcl variable ::tx_corner); the flow, which repairs both corners in one session, uses
+  the envelope, 1.01 to 1.26 ns.
+- The word clock's root: wclk's edge at a word-clock register is the divider's clock-to-output,
+  the gate and wclk's tree on top of ld's, and the word into tx_ser2's h_q has one ld period.
+  flow/pre_cts.tcl gives wclk_q and the gate the kit's strongest variants (dfxtp_4, and2_4; repair
+  leaves a clock network's cells alone), and flow/post_cts.tcl clocks wclk_q from the ld port's
+  net ahead of ld's tree (wclk_q loads only its own feedback and the gate). Without these the
+  slow corner failed by -0.7 ns (docs/failures/flow-word-clock-insertion.md).
+
+The bench (`signoff sim signoff/tx.toml flow`, flow/flow_bench.py) runs the flow in a fresh
+folder, then times 6_final.odb with the flow's 6_final.spef in openroad (flow/sta_corner.tcl), one
+Liberty corner loaded at a time, clocks propagated through the tree the flow built; the periods
+come from the timer's clocks and the derate from the SDC the timer writes back (write_sdc). The
+run of the present files (`signoff sim signoff/tx.toml flow`, the routed layout with extracted
+parasitics, 5.9 minutes for the flow) printed:
+
+| figure | slow (ss_100C_1v60) | fast (ff_n40C_1v95) |
+|---|---|---|
+| worst setup slack | 0.130 ns (rst to the 2:1 stage's d register) | 0.923 ns |
+| worst hold slack | 0.500 ns (user_word into its register) | 0.167 ns (the same) |
+| d into tx_mux16to4, setup slack | 1.720 ns | 3.148 ns |
+| d into tx_mux16to4, hold slack | 3.086 ns | 1.984 ns |
+
+route_violations = 0, load_period_ns = 5.333, word_period_ns = 10.666, derate_pct = 5. The word
+into h_q (wclk to ld) had 0.19 ns of setup slack at the slow corner in the same layout (a
+report_checks from wclk to ld after the bench). Size (6_report.json): 1,646 instances (313 tap
+cells, 196 registers, 799 multi-input gates, 255 repair buffers, 22 clock buffers, 61 inverters)
+and 12,919 um2 of cells; 1,959 fill cells besides. The flow's own final report, with both corners
+in one session, gives a worst hold slack of -0.565 ns (6_report.json), which the bench, one
+corner at a time, does not see: with several corners loaded, the divided clock takes the slow
+corner's latency up to its divider at the fast one too.
 
 ## The closed-loop harness (model/calloop.py, model/calloop_tb.py)
 
@@ -419,8 +488,8 @@ model/, benches/logic/, txlane/ and tests/ outside the repository, after `patch 
   (about 5.4 ohm) below the fresh pair, near the 45 ohm bound (hand estimate above; not run).
 - The lane top (circuits/tx_lane.spice) and the interface table of the project overview still
   have one set of codes: the replica's code ports rpu0..rpu4, rpd0..rpd4 are to be added there.
-- Not simulated: the synthesised netlist (gate level), the OpenROAD flow and its timing (the
-  launch window above is a hand estimate), the transistor comparator in the loop (only the
+- Not simulated: the synthesised netlist (gate level; the flow times it but no gate-level
+  simulation was run), the transistor comparator in the loop (only the
   model's nominal comparator and the stand-in of tests/logic_standin.py), other corners' tables
   in the loop, reset held for fewer than 16 ld periods, register writes during a search (a
   cal_start restart with the driver keeping its codes is run on the stand-in only, in
