@@ -348,7 +348,8 @@ $FLOW_HOME). Settings:
   flow/pre_cts.tcl gives wclk_q and the gate the kit's strongest variants (dfxtp_4, and2_4; repair
   leaves a clock network's cells alone), and flow/post_cts.tcl clocks wclk_q from the ld port's
   net ahead of ld's tree (wclk_q loads only its own feedback and the gate). Without these the
-  slow corner failed by -0.7 ns (docs/failures/flow-word-clock-insertion.md).
+  slow corner failed by -0.7 ns (design failure note "The word clock's insertion delay broke
+  the word's path into the 2:1 stage").
 
 The bench (`signoff sim signoff/tx.toml flow`, flow/flow_bench.py) runs the flow in a fresh
 folder, then times 6_final.odb with the flow's 6_final.spef in openroad (flow/sta_corner.tcl), one
