@@ -20,7 +20,9 @@ tx_sst_half (layout/tx_sst_half.py, one klayout.db script; its own sign-off in
 signoff/tx_sst_half.toml). Every bench simulates tx_sst_half as extracted from that layout
 (capacitance only); the other cells are schematics with estimated wire loads. The transistor lane
 runs with the codes that tx_logic found on the model at its corner and with PRBS7 words from
-tx_logic's generator. Still to come: the logic's OpenROAD flow (signoff/pending).
+tx_logic's generator. tx_logic also runs through the kit's stock OpenROAD flow (flow/, sky130hd,
+slow and fast Liberty corners, 5 % derate), routed and timed with d's crossing into tx_mux16to4
+(docs/logic.md).
 
 ## Block diagram
 
@@ -173,6 +175,8 @@ CORNER=tt|ss|ff), `make drift-plot` (the drift runs' trace, docs/plots/drift_COR
   Makefile from the package registry. Every package that the specification names was served.
 - Icarus Verilog 13 (`-g2012`), for tx_logic under cocotb (the logic bench, and the calibration loop
   of every bench that takes its codes from the logic).
+- OpenROAD-flow-scripts ($FLOW_HOME) with OpenROAD and Yosys (read_slang built in), for the logic's
+  flow (bench flow, flow/run_flow.sh); its work folder is build/flow.
 - KLayout's Python module (`klayout.db`, in this machine's $PYTHON_EXE), for the layout script and
   its plot; Magic and netgen, which signoff runs for drc, lvs and the extraction.
 
@@ -208,6 +212,7 @@ its block simulations, the cocotb calibration loop), benches/ (lane and model, r
 rl, short, logic, channels, block benches, behavioural bring-up models), txlane/ (measurement
 code: waveform reader, PRBS, eye and bit comparison, impedance, energy, de-emphasis, return
 loss), tests/ (pytest; cases/ holds inputs that the project wrote, faults/ the planted faults),
-layout/ (the layout script of tx_sst_half, its plot, the merge of the extracted netlist's
+flow/ (the logic's flow script, its configuration, SDC and timing scripts), layout/ (the
+layout script of tx_sst_half, its plot, the merge of the extracted netlist's
 parallel fingers), signoff/ (tx.toml, tx_sst_half.toml, the locked limits, pending), docs/ (design, logic and model notes, presets,
 datasheet, plots/, failures/), Makefile, .ci/run.
