@@ -14,7 +14,7 @@ VPY := $(VENV)/bin/python
 PACKAGES := numpy==2.4.6 scipy==1.17.1 scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 CORNER ?= tt
 
-.PHONY: all venv build channels behavioural test pytest layout extract layout-plot signoff lane model replica drift-plot presets headers clean
+.PHONY: all venv build channels behavioural test pytest layout extract layout-plot signoff lane model replica drift-plot presets headers clean corners mismatch
 
 all: build
 
@@ -107,6 +107,27 @@ drift-plot: model
 presets: venv
 	$(MAKE) model CORNER=ss
 	$(VPY) -m model.preset_sweep build/signoff/tx.sim.model/spec/model/ss/model ss
+
+# Sweeps on the model beyond the sign-off, results recorded in docs/sweeps.md (not part of make
+# test; sweeps/corners.toml includes signoff/tx.toml unchanged and adds the corners sf and fs):
+# make corners    the model bench at sf and at fs (1.8 V, 27 C), one after the other
+# make mismatch   the model bench at tt (signoff/tx.toml) with MISMATCH_SAMPLES mismatch samples (and the plain
+#                 tt run that the bench's rows ask for), SWEEP_JOBS bench runs at once
+# Each run is recorded by sweeps/sim.sh in build/sweeps/RUN.log and RUN.run.json; the table
+# script (scripts/sweep_table.py) writes its section of docs/sweeps.md, failed runs too, and
+# exits non-zero when a run did not finish. Both use the extracted tx_sst_half (make extract).
+MISMATCH_SAMPLES ?= 5
+SWEEP_JOBS ?= 3
+corners: venv
+	@test -s $(EXTRACTED) || { echo "make corners: $(EXTRACTED) is missing (make extract)"; exit 1; }
+	sweeps/sim.sh corner_sf sweeps/corners.toml model --corner sf -j 1
+	sweeps/sim.sh corner_fs sweeps/corners.toml model --corner fs -j 1
+	$(VPY) scripts/sweep_table.py corners docs/sweeps.md build/sweeps/corner_sf build/sweeps/corner_fs
+
+mismatch: venv
+	@test -s $(EXTRACTED) || { echo "make mismatch: $(EXTRACTED) is missing (make extract)"; exit 1; }
+	sweeps/sim.sh mismatch_tt signoff/tx.toml model --corner tt --samples $(MISMATCH_SAMPLES) -j $(SWEEP_JOBS)
+	$(VPY) scripts/sweep_table.py mismatch docs/sweeps.md build/sweeps/mismatch_tt
 
 # Design-time model headers for the block benches in benches/blocks (not used by sign-off).
 headers:
