@@ -44,10 +44,14 @@ RECORD_KEYS = {"run": str, "command": str, "out": str, "commit": str, "changed":
 ROW_LINE = re.compile(r"^row (\S+), (met|missed|measured|not measured)((?: on the schematic)?): (.*)$")
 VALUE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 CPU_LINE = re.compile(r"^model: (\d+) s wall, (\d+) s CPU of its simulations$")
+# What the kit's process sections do to the devices, as sweeps/device_skew.sh measured them in the
+# models that signoff loads (saturation current against tt; sweeps/corners.toml gives the figures).
 CORNER_WORDS = {
-    "tt": "typical devices",
-    "sf": "slow nMOS, fast pMOS",
-    "fs": "fast nMOS, slow pMOS",
+    "tt": "the kit's typical section",
+    "sf": "the kit's sf section: fast nMOS, slow pMOS (nfet_01v8 +8.0 %, pfet_01v8 -13.3 % of "
+          "saturation current on tt, sweeps/device_skew.sh)",
+    "fs": "the kit's fs section: slow nMOS, fast pMOS (nfet_01v8 -8.0 %, pfet_01v8 +13.0 % of "
+          "saturation current on tt, sweeps/device_skew.sh)",
 }
 
 
