@@ -48,10 +48,10 @@ CPU_LINE = re.compile(r"^model: (\d+) s wall, (\d+) s CPU of its simulations$")
 # models that signoff loads (saturation current against tt; sweeps/corners.toml gives the figures).
 CORNER_WORDS = {
     "tt": "the kit's typical section",
-    "sf": "the kit's sf section: fast nMOS, slow pMOS (nfet_01v8 +8.0 %, pfet_01v8 -13.3 % of "
-          "saturation current on tt, sweeps/device_skew.sh)",
-    "fs": "the kit's fs section: slow nMOS, fast pMOS (nfet_01v8 -8.0 %, pfet_01v8 +13.0 % of "
-          "saturation current on tt, sweeps/device_skew.sh)",
+    "sf": "the kit's sf section, fast nMOS and slow pMOS: nfet_01v8 +8.0 % and pfet_01v8 -13.3 % of "
+          "saturation current on tt (sweeps/device_skew.sh)",
+    "fs": "the kit's fs section, slow nMOS and fast pMOS: nfet_01v8 -8.0 % and pfet_01v8 +13.0 % of "
+          "saturation current on tt (sweeps/device_skew.sh)",
 }
 
 
@@ -434,13 +434,14 @@ def corners_section(runs, rows, figures):
     for run in runs:
         rec = run["record"]
         corners.append(rec["corner"])
-        lines.append(f"Corner {rec['corner']} ({CORNER_WORDS.get(rec['corner'], rec['corner'])}; "
-                     "1.8 V, 27 C, nominal resistors and capacitors):")
+        lines.append(f"Corner {rec['corner']}: {CORNER_WORDS.get(rec['corner'], 'process ' + rec['corner'])}; "
+                     "1.8 V, 27 C, nominal resistors and capacitors.")
         lines += run_lines(run)
         lines.append("")
     lines.append("Limits: the specification's rows on each figure. \"MISSED\" marks a binding row that a "
                  "figure misses; a stretch row gates nothing. signoff sim's verdict is its own judgement "
-                 "of the row at that corner.")
+                 "of the row at that corner; it says \"on the schematic\" because the bench holds cells "
+                 "simulated from their schematics (every cell but tx_sst_half).")
     lines.append("")
     head = ["Row", "Figure", "Limit"]
     for corner in corners:
@@ -533,11 +534,12 @@ def mismatch_section(run, rows, figures):
     lines = ["## Mismatch of the whole driver at tt (model)", "",
              f"`make mismatch`: the model bench at {rec['corner']} (1.8 V, 27 C) with "
              f"{rec['samples']} mismatch samples: signoff sim runs the bench once a sample, each with "
-             "its own fixed seed (the kit's mismatch models in every block simulation of that run, "
-             "so the DC tables of the driver legs and of the replica differ from sample to sample), "
+             "its own fixed seed (the kit's mismatch models in every block simulation of that run), "
              "and once without mismatch (\"nominal\") for the bench's rows, which have no samples. "
-             "The model's comparator keeps its stated offset (one sigma, positive) and noise in "
-             "every run. " + SOURCE, ""]
+             "Every simulation of a sample gets that sample's seed; the bench's decks hold different "
+             "circuits, and nothing here shows that two decks draw the same mismatch for the same "
+             "device. The model's comparator keeps its stated offset (one sigma, positive) and noise "
+             "in every run. " + SOURCE, ""]
     lines += run_lines(run)
     lines.append("")
     covered = {fig for _, _, fig in MISMATCH_QUANTITIES if fig}
