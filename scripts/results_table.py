@@ -7,6 +7,9 @@ Reads the specification's rows (signoff/tx.limits.toml, in their order), the run
 row per row of the specification: its limit, its worst figure and where (corner; schematic, model
 or extracted layout, as the run's status says), its status, and the pending reason where it has
 one. A row that the run did not judge must be on the pending list, or the script fails.
+With --config (the sign-off configuration), a row whose bench simulates a drawn cell (a [[cell]]
+with a layout) says so: signoff calls such a row "on the schematic" while any of its cells is a
+schematic, and the Where column then reads "schematic, CELL extracted".
 
 Usage: scripts/results_table.py --run "DESCRIPTION OF THE RUN" [--table ...] [--readme ...]
 Exits non-zero, writing nothing, on a missing or garbled input.
@@ -97,10 +100,29 @@ def limit_text(row):
     return text
 
 
-def where_text(cell):
+def read_drawn(config_path):
+    """{bench name: [drawn cells it simulates]} from a sign-off configuration; {} without one."""
+    if config_path is None:
+        return {}
+    try:
+        data = tomllib.loads(Path(config_path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise InputError(f"{config_path}: {error}") from None
+    drawn = [c["name"] for c in data.get("cell", []) if c.get("layout")]
+    benches = {}
+    for bench in data.get("bench", []):
+        cells = bench.get("cell", [])
+        cells = [cells] if isinstance(cells, str) else cells
+        benches[bench["name"]] = [c for c in drawn if c in cells]
+    return benches
+
+
+def where_text(cell, drawn=()):
     status = cell["Status"]
     for kind in ("extracted layout", "schematic", "model"):
         if kind in status:
+            if kind == "schematic" and drawn:
+                kind = "schematic, " + ", ".join(drawn) + " extracted"
             return f"{cell['Where']}; {kind}"
     return cell["Where"]
 
@@ -113,7 +135,7 @@ def status_text(cell):
     return status
 
 
-def build(rows, table, pending, run):
+def build(rows, table, pending, run, drawn=None):
     out = [f"Made by {run}; written into this page by scripts/results_table.py from the run's",
            "spec/table.md and signoff/pending. Figures are ngspice figures of the schematic unless",
            "the Where column says otherwise; 'pending' rows are open items of signoff/pending.",
@@ -130,7 +152,8 @@ def build(rows, table, pending, run):
             figure, where, status = "not run", "", "pending" if reason else "not run (stretch)"
         else:
             figure = f"{cell['Worst']} {cell['Unit']}".strip() if cell["Worst"] else "none"
-            where, status = where_text(cell), status_text(cell)
+            bench = row["figure"].split(".")[0]
+            where, status = where_text(cell, (drawn or {}).get(bench, [])), status_text(cell)
             if row.get("stretch"):
                 status += " (stretch, gates nothing)"
             elif reason:
@@ -147,11 +170,13 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/tx.limits.toml")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--config", default=None,
+                        help="the sign-off configuration, for the drawn cells of each bench")
     args = parser.parse_args(argv)
     rows = read_rows(args.limits)
     table = read_table(args.table)
     pending = read_pending(args.pending)
-    text = build(rows, table, pending, args.run)
+    text = build(rows, table, pending, args.run, read_drawn(args.config))
     readme = Path(args.readme).read_text()
     if readme.count(BEGIN) != 1 or readme.count(END) != 1:
         raise InputError(f"{args.readme}: needs one {BEGIN} and one {END}")

@@ -47,3 +47,23 @@ def test_row_neither_judged_nor_pending_fails(tmp_path):
 def test_garbled_table_fails(tmp_path, table):
     result = run(tmp_path, table=table)
     assert result.returncode == 1 and "FAILED" in result.stderr
+
+
+def test_a_bench_of_a_drawn_cell_says_so(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[cell]]\nname = "half"\nlayout = "build/half.gds"\n'
+                      '[[bench]]\nname = "b"\ncell = ["half", "other"]\n')
+    for name in ("limits.toml", "table.md", "pending", "readme.md"):
+        shutil.copy(CASES / name, tmp_path / name)
+    result = subprocess.run([sys.executable, str(SCRIPT), "--run", "a test run",
+                             "--table", str(tmp_path / "table.md"), "--limits", str(tmp_path / "limits.toml"),
+                             "--pending", str(tmp_path / "pending"), "--readme", str(tmp_path / "readme.md"),
+                             "--config", str(config)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "| 0 bits | tt; schematic, half extracted | met |" in (tmp_path / "readme.md").read_text()
+    config.write_text("[[cell]\n")
+    result = subprocess.run([sys.executable, str(SCRIPT), "--run", "x", "--table", str(tmp_path / "table.md"),
+                             "--limits", str(tmp_path / "limits.toml"), "--pending", str(tmp_path / "pending"),
+                             "--readme", str(tmp_path / "readme.md"), "--config", str(config)],
+                            capture_output=True, text=True)
+    assert result.returncode == 1 and "FAILED" in result.stderr

@@ -6,12 +6,16 @@ terminated driver of 32 res_high_po legs per side whose output impedance calibra
 an external precision resistor, with the logic (tx_logic, SystemVerilog) that calibrates it, keeps
 it calibrated and feeds it PRBS7, PRBS31 or a user word.
 
-Every figure below names the run that made it and says where it comes from: **schematic** (ngspice
-on the hand-written SPICE cells, with junction areas and estimated wire loads; nothing is drawn or
-extracted yet), **model** (the bit-by-bit Python model of model/, built at each corner from block
-simulations of the same schematic) or **RTL** (tx_logic in Icarus). Unless a line says otherwise
-the run is `signoff run signoff/tx.toml` inside `bash .ci/run` on a clean clone of main at
-commit 7b8ed8c, 2026-12-19 (below: "the sign-off run"); its folders are build/signoff/tx/spec/BENCH/CORNER/.
+Every figure below names the run that made it and says where it comes from: **extracted driver**
+(ngspice on the hand-written SPICE cells with junction areas and estimated wire loads, except
+tx_sst_half, which is its drawn layout extracted by Magic, capacitance only: signoff labels such a
+row "on the schematic", since the other cells are schematics), **schematic** (every cell from its
+SPICE netlist), **model** (the bit-by-bit Python model of model/, built at each corner from block
+simulations of the same netlists, tx_sst_half extracted) or **RTL** (tx_logic in Icarus). Unless a
+line says otherwise the run is `signoff run signoff/tx.toml` inside `bash .ci/run` on a clean
+clone of main at commit 8cff041, 2026-12-19 (below: "the sign-off run"); its folders are
+build/signoff/tx/spec/BENCH/CORNER/. "Schematic, before" names the figures of the last run on the
+schematic driver (with its 30 fF wire-load estimates on m and p), at commit 7b8ed8c.
 ngspice's devices are silent in transient: the transistor figures carry no noise, and a few
 hundred bits say nothing about a low error rate. Error rates below are the model's estimates.
 
@@ -42,9 +46,15 @@ short 5 of 32.
 
 | corner | codes pu / pd (tx_logic on the model) | bits compared | errors | eye height | eye width | energy |
 |---|---|---|---|---|---|---|
-| tt | 9 / 8 | 288 | 0 | 396.9 mV | 0.844 UI | 15.05 pJ/bit |
-| ss | 24 / 25 | 288 | 0 | 331.3 mV | 0.828 UI | 13.85 pJ/bit |
-| ff | 3 / 3 | 288 | 0 | 416.6 mV | 0.859 UI | 16.82 pJ/bit |
+| tt | 9 / 8 | 288 | 0 | 365.8 mV | 0.859 UI | 15.45 pJ/bit |
+| ss | 24 / 25 | 288 | 0 | 278.5 mV | 0.828 UI | 14.09 pJ/bit |
+| ff | 3 / 3 | 288 | 0 | 392.5 mV | 0.859 UI | 17.33 pJ/bit |
+
+Extracted driver. Schematic, before: eye height 396.9 / 331.3 / 416.6 mV, width 0.844 / 0.828 /
+0.859 UI, energy 15.05 / 13.85 / 16.82 pJ/bit at tt / ss / ff. With the drawn driver (its m and p
+columns carry 75 to 79 fF each against the 30 fF estimated, and its pad 84 to 120 fF more than the
+schematic's) the eye fell by 31 / 53 / 24 mV; which of the two costs more was not separated by
+simulation. The driver's supply draws 0.40 pJ/bit more at tt, for the capacitance it now switches.
 
 The lane bench (benches/lane/lane.py --bench lane) first runs the model stage at its corner
 (block simulations, then tx_logic calibrating on the model: the codes above) and captures 20
@@ -60,8 +70,8 @@ over the compared bits, divided by 3 Gb/s; the kit cells, the channel and the lo
 
 ### Energy by block (pJ/bit, the same run)
 
-The specification's row (at most 25 pJ/bit at tt) is met with 15.05; the stretch row (15 pJ/bit)
-is missed by 0.05 pJ/bit. The driver's supply carries 71 % of it (the SST legs' current into the
+The specification's row (at most 25 pJ/bit at tt) is met with 15.45; the stretch row (15 pJ/bit)
+is missed by 0.45 pJ/bit. The driver's supply carries 72 % of it (the SST legs' current into the
 termination and the predrivers); the replica's 2.5 pJ/bit is mostly static current: its replica
 legs conduct whenever en is high (into rext, and through the pull-up/pull-down pair), and so does
 its divider. Turning the replica off between watchdog checks would save most of it (not done in
@@ -69,18 +79,25 @@ this release, and not simulated).
 
 | corner | clocks (vddc) | serializer (vdds) | driver (vddd) | replica (vddr) | all |
 |---|---|---|---|---|---|
-| tt | 1.23 | 0.60 | 10.70 | 2.51 | 15.05 |
-| ss | 1.16 | 0.57 | 9.81 | 2.31 | 13.85 |
-| ff | 1.34 | 0.66 | 12.06 | 2.76 | 16.82 |
+| tt | 1.23 | 0.60 | 11.10 | 2.51 | 15.45 |
+| ss | 1.16 | 0.57 | 10.05 | 2.31 | 14.09 |
+| ff | 1.35 | 0.66 | 12.56 | 2.76 | 17.33 |
 
 ## The model beside the transistors
 
 | channel, corner | transistors: height / width | model: height / width | height error (at most 20 %) | width error (at most 20 %) |
 |---|---|---|---|---|
-| long, tt (288 bits, lane) | 396.9 mV / 0.844 UI | 401.7 mV / 0.812 UI | 1.21 % | 3.70 % |
-| long, ss (288 bits, lane) | 331.3 mV / 0.828 UI | 362.1 mV / 0.781 UI | 9.30 % | 5.66 % |
-| long, ff (288 bits, lane) | 416.6 mV / 0.859 UI | 425.9 mV / 0.812 UI | 2.23 % | 5.45 % |
-| short, tt (127 bits, driver-plus-channel bench) | 1058.4 mV / 0.828 UI | 1039.4 mV / 0.922 UI | 1.80 % | 11.32 % |
+| long, tt (288 bits, lane) | 365.8 mV / 0.859 UI | 400.8 mV / 0.812 UI | 9.57 % | 5.45 % |
+| long, ss (288 bits, lane) | 278.5 mV / 0.828 UI | 341.5 mV / 0.797 UI | **22.63 %: missed** | 3.77 % |
+| long, ff (288 bits, lane) | 392.5 mV / 0.859 UI | 423.0 mV / 0.828 UI | 7.78 % | 3.64 % |
+| short, tt (127 bits, driver-plus-channel bench) | 1048.7 mV / 0.844 UI | 1040.6 mV / 0.922 UI | 0.78 % | 9.26 % |
+
+Extracted driver and model. Schematic, before: height errors 1.21 / 9.30 / 2.23 % and width
+errors 3.70 / 5.66 / 5.45 % at tt / ss / ff on the long channel, 1.80 / 11.32 % on the short.
+With the drawn driver the lane's eye fell by 31 / 53 / 24 mV and the model's by 1 / 21 / 3 mV:
+the model, whose driver segments and small-signal impedance come from the same extracted block,
+does not follow most of what the drawn driver costs the lane, and at ss it reads the height 22.6 %
+high, past the 20 % of the row (signoff/pending). Its cause is not found yet.
 
 The model (docs/model.md): the channel's impulse response from an AC analysis of the same
 netlist (checked against a step transient); the driver's pad waveforms from one block transient
@@ -100,9 +117,9 @@ eyes are measured by the same code.
 | errors, long channel | 0 | 0 | 0 |
 | PRBS31 bits, short channel (preset 5) | 1000000 | 1000000 | 1000000 |
 | errors, short channel | 0 | 0 | 0 |
-| far-end eye height, short channel, noise and jitter zero (mV) | 1010.0 | 953.6 | 1071.0 |
-| estimated error rate, long channel (log10, an estimate) | -6474 | -7714 | -9529 |
-| estimated error rate, short channel (log10, an estimate) | -19460 | -14020 | -25710 |
+| far-end eye height, short channel, noise and jitter zero (mV) | 1012 | 942.8 | 1072 |
+| estimated error rate, long channel (log10, an estimate) | -6832 | -5496 | -9632 |
+| estimated error rate, short channel (log10, an estimate) | -16570 | -12260 | -22270 |
 
 PRBS31 from the all-ones seed, bit by bit, with the stated noise and jitter, seeded: noise is the
 driver's own thermal noise at the pads (ngspice .noise of a half with its 50 ohm load, 10 MHz to
@@ -125,9 +142,13 @@ choice, gave 183 mV, 0.44 UI); the short channel's widest eye is at 5 to 9 (sett
 
 | corner | pu / pd code | zout_pu_ohm | zout_pd_ohm | mismatch, 10 samples: zout_pu, least to greatest (mean, sigma) | zout_pd (mean, sigma) |
 |---|---|---|---|---|---|
-| tt | 10 / 8 | 50.11 | 51.78 | 49.93 to 51.29 (50.42, 0.55) | 51.60 to 51.87 (51.76, 0.08) |
-| ss | 25 / 25 | 50.86 | 51.51 | 50.47 to 51.77 (51.09, 0.41) | 51.12 to 52.04 (51.44, 0.26) |
-| ff | 3 / 2 | 50.93 | 54.48 | 48.80 to 51.01 (50.70, 0.67) | 51.05 to 54.54 (53.12, 1.72) |
+| tt | 10 / 8 | 50.11 | 51.78 | 50.01 to 51.28 (50.45, 0.55) | 51.67 to 51.94 (51.78, 0.08) |
+| ss | 25 / 25 | 50.87 | 51.53 | 50.48 to 51.80 (51.13, 0.43) | 51.02 to 51.95 (51.48, 0.28) |
+| ff | 3 / 2 | 50.93 | 54.47 | 48.87 to 51.05 (50.74, 0.66) | 51.09 to 54.58 (53.12, 1.72) |
+
+Extracted driver (the impedance is a DC figure: the extraction adds capacitance only, so the codes
+and impedances match the schematic's, 50.11 / 51.78, 50.86 / 51.51, 50.93 / 54.48 ohm, to 0.02 ohm;
+the mismatch samples moved by up to 0.1 ohm).
 
 The replica bench (benches/replica/replica.py): tx_logic's own search in Icarus (cocotb), each
 decision answered by a transient of the transistor tx_replica that starts at the previous code's
@@ -149,7 +170,7 @@ without mismatch gives 10 / 8 and 25 / 25.
 |---|---|---|---|
 | after a 5 % supply step, word clocks until restored (at most 2 000) | 307 | 342 | 0 |
 | then the largest span of either code (at most 1 step) | 1 | 0 | 1 |
-| in and after the 1 ms ramp, longest run out of step (at most 2 000 word clocks) | 629 | 84 | 201 |
+| in and after the 1 ms ramp, longest run out of step (at most 2 000 word clocks) | 629 | 83 | 203 |
 | then the largest span of either code (at most 1 step) | 0 | 0 | 0 |
 
 tx_logic on the model at each corner: a 5 % supply step up and down after calibration, and a
@@ -162,13 +183,16 @@ stronger on the replica's own codes; the driver's codes move only when a restart
 docs/plots/drift_tt.png shows the codes and the model's impedance against word clocks in the
 drift runs at tt (model/plots.py on the sign-off run's model folder).
 
-## Return loss (schematic)
+## Return loss (extracted driver)
 
-| corner | codes pu / pd | rl_min_db (limit at least 12) | where |
+| corner | codes pu / pd | rl_min_db (limit at least 12) | schematic, before |
 |---|---|---|---|
-| tt | 9 / 8 | 18.95 dB | 1.500 GHz, both states |
-| ss | 24 / 25 | 20.42 dB | 1.500 GHz, both states |
-| ff | 3 / 3 | 17.93 dB | 1.500 GHz, both states |
+| tt | 9 / 8 | 17.24 dB | 18.95 dB |
+| ss | 24 / 25 | 18.75 dB | 20.42 dB |
+| ff | 3 / 3 | 16.11 dB | 17.93 dB |
+
+The worst point is 1.5 GHz at every corner. The drawn block's pad carries 84 to 120 fF more than
+the schematic's (see "The drawn driver" below), which costs 1.7 to 1.8 dB.
 
 The rl bench (benches/rl/rl.py): both tx_sst_half at the codes of tx_logic on the model, post 0,
 the predrivers holding each static state through their real outputs, 200 fF of pad and ESD
@@ -176,29 +200,33 @@ capacitance at each pad, 50 ohm ports to vdd/2; AC from 10 MHz to 1.5 GHz (150 p
 -20 log10 |S11dd| with a 100 ohm differential reference (scikit-rf, txlane/rl.py). The worst
 point is the top of the band, where the pads' capacitance dominates.
 
-## De-emphasis (schematic)
+## De-emphasis (extracted driver)
 
 | setting k | nominal (dB) | tt (dB) | ss (dB) | ff (dB) |
 |---|---|---|---|---|
-| 0 | 0.00 | -0.16 | -0.23 | -0.06 |
-| 1 | 0.56 | 0.35 | 0.29 | 0.43 |
-| 2 | 1.16 | 0.91 | 0.86 | 0.97 |
-| 3 | 1.80 | 1.51 | 1.47 | 1.56 |
-| 4 | 2.50 | 2.17 | 2.13 | 2.20 |
-| 5 | 3.25 | 2.89 | 2.86 | 2.91 |
-| 6 | 4.08 | 3.68 | 3.67 | 3.69 |
-| 7 | 5.00 | 4.57 | 4.56 | 4.57 |
-| 8 | 6.02 | 5.57 | 5.57 | 5.56 |
-| 9 | 7.18 | 6.71 | 6.71 | 6.68 |
-| 10 | 8.52 | 8.02 | 8.04 | 8.00 |
-| 11 | 10.10 | 9.59 | 9.62 | 9.56 |
-| 12 | 12.04 | 11.52 | 11.54 | 11.48 |
-| 13 | 14.54 | 14.01 | 14.03 | 13.98 |
-| 14 | 18.06 | 17.54 | 17.55 | 17.52 |
-| 15 | 24.08 | 23.60 | 23.58 | 23.61 |
-| **deemph_min_db** (at most 0.1) | | -0.160 | -0.228 | -0.061 |
-| **deemph_max_db** (at least 6) | | 23.60 | 23.58 | 23.62 |
-| **deemph_step_max_db** (at most 1.2) | | 1.141 | 1.146 | 1.127 |
+| 0 | 0.00 | -0.25 | -0.24 | -0.16 |
+| 1 | 0.56 | 0.26 | 0.29 | 0.34 |
+| 2 | 1.16 | 0.82 | 0.86 | 0.89 |
+| 3 | 1.80 | 1.42 | 1.47 | 1.48 |
+| 4 | 2.50 | 2.06 | 2.14 | 2.12 |
+| 5 | 3.25 | 2.79 | 2.86 | 2.83 |
+| 6 | 4.08 | 3.59 | 3.66 | 3.62 |
+| 7 | 5.00 | 4.48 | 4.55 | 4.50 |
+| 8 | 6.02 | 5.48 | 5.55 | 5.49 |
+| 9 | 7.18 | 6.62 | 6.68 | 6.62 |
+| 10 | 8.52 | 7.94 | 8.00 | 7.93 |
+| 11 | 10.10 | 9.51 | 9.56 | 9.49 |
+| 12 | 12.04 | 11.43 | 11.47 | 11.41 |
+| 13 | 14.54 | 13.92 | 13.95 | 13.90 |
+| 14 | 18.06 | 17.44 | 17.45 | 17.43 |
+| 15 | 24.08 | 23.49 | 23.45 | 23.51 |
+| **deemph_min_db** (at most 0.1) | | -0.250 | -0.240 | -0.158 |
+| **deemph_max_db** (at least 6) | | 23.49 | 23.45 | 23.51 |
+| **deemph_step_max_db** (at most 1.2) | | 1.141 | 1.136 | 1.132 |
+
+Schematic, before: deemph_min_db -0.160 / -0.228 / -0.061, deemph_max_db 23.60 / 23.58 / 23.62,
+deemph_step_max_db 1.141 / 1.146 / 1.127 dB at tt / ss / ff; the drawn driver's levels run 0.03
+to 0.1 dB lower (the first bit settles a little less within its UI).
 
 The deemph bench (benches/deemph/deemph.py): both tx_predrv and both tx_sst_half into 100 ohm
 differential with 200 fF at each pad, at the codes of tx_logic on the model, settings 0 to 15 in
@@ -212,7 +240,8 @@ gives the DC levels). The step row runs from setting 0 to the first setting at o
 
 ## Impedance against code (one half, 50 ohm load to vdd/2)
 
-DC sweep of one leg, scaled by 1/32 (circuits/tx_sst_half.spice gives the table; schematic):
+DC sweep of one leg, scaled by 1/32 (circuits/tx_sst_half.spice gives the table; schematic; the
+drawn block is extracted with capacitance only, so its DC figures are the schematic's):
 
 | corner | code 0 pu / pd | code 16 pu / pd | code 31 pu / pd | 50 ohm near code |
 |---|---|---|---|---|
@@ -222,21 +251,82 @@ DC sweep of one leg, scaled by 1/32 (circuits/tx_sst_half.spice gives the table;
 
 ## The logic (RTL)
 
-tx_logic (rtl/, seven modules): 195 flip-flops; yosys (read_slang, synth on the typical Liberty,
-no placement) maps it to 994 cells, about 8 500 um2, no latch. The logic bench
-(benches/logic/logic.py, cocotb on Icarus around the model's nominal replica) runs 14 cases in
-the sign-off run, none failing: power-up calibration with the codes settling near 0, 16 and 29,
-supply steps, temperature ramps, references out of range at both ends (flagged), a comparator
-stuck at either level (time-out), PRBS7, PRBS31 and the user word on d against txlane/prbs.py,
-presets, no dithering with comparator noise of 0.3 step on a code boundary, and the reset test
-(77 output bits, none X or Z). Its launch window into tx_mux16to4, by hand from the kit's Liberty
-tables until the flow times it (docs/logic.md): setup margin 2.05 ns (slow) and 3.25 ns (fast),
-hold margin 2.46 ns (slow) and 1.79 ns (fast). The mux's side of that window, from its own block
-bench (benches/blocks/mux16/capture_bench.py, schematic, design-time headers): d must hold still
-from 1.01 to 1.18 ns after ld rises at ss (1.12 to 1.23 ns at tt, 1.18 to 1.26 ns at ff), so a
-word launched on the falling edge of ld has 3.68 ns to arrive at ss.
+tx_logic (rtl/, seven modules): 196 flip-flops. The logic bench (benches/logic/logic.py, cocotb on
+Icarus around the model's nominal replica) runs 14 cases in the sign-off run, none failing:
+power-up calibration with the codes settling near 0, 16 and 29, supply steps, temperature ramps,
+references out of range at both ends (flagged), a comparator stuck at either level (time-out),
+PRBS7, PRBS31 and the user word on d against txlane/prbs.py, presets, no dithering with comparator
+noise of 0.3 step on a code boundary, and the reset test (none of the output bits X or Z).
 
-## Blocks (schematic)
+Through the kit's stock OpenROAD flow (bench flow, flow/run_flow.sh; sky130hd, slow Liberty
+ss_100C_1v60 and fast ff_n40C_1v95, 5 % derate early and late; the sign-off run, 8.3 minutes for
+the flow), timed on the routed design with its extracted parasitics, one corner loaded at a time:
+
+| figure (limit) | slow | fast |
+|---|---|---|
+| worst setup slack (at least 0) | 0.130 ns | 0.923 ns |
+| worst hold slack (at least 0) | 0.500 ns | 0.167 ns |
+| d[15:0] into tx_mux16to4, setup slack of its capture window | 1.720 ns | 3.148 ns |
+| d[15:0] into tx_mux16to4, hold slack of its capture window | 3.086 ns | 1.984 ns |
+
+Route violations 0; periods constrained: ld 5.333 ns (187.5 MHz), the word clock 10.666 ns
+(93.75 MHz); derate 5 %; 1 646 cells (313 of them taps, 255 repair buffers, 22 clock buffers),
+12 919 um2 of cells. The crossing's window is that of tx_mux16to4's own block bench
+(benches/blocks/mux16/capture_bench.py, schematic, design-time headers): d must hold still from
+1.01 to 1.18 ns after ld rises at ss (1.12 to 1.23 ns at tt, 1.18 to 1.26 ns at ff); the slow
+corner is timed against the ss window and the fast against the ff window, the clocks propagated
+through the tree the flow built (docs/logic.md).
+
+## The drawn driver: tx_sst_half (extracted layout)
+
+docs/plots/layout_tx_sst_half.png (layout/plot_layout.py, from the GDS that layout/tx_sst_half.py
+draws, `make layout`). One output of the driver, 322.73 x 83.97 um, 27 098 um2 (signoff's figure
+tx_sst_half.area_um2); two in the lane. Metals li, met1, met2 and met3.
+
+- Floorplan: one leg cell stepped 32 times at a 9.3 um pitch, the 32 res_high_po_1p41 bodies
+  (l = 2.5 um) in one row in one orientation, with a shorted dummy res_high_po at each end (lvs
+  drops them: 854 devices match, 822 MOSFETs and 32 resistors); in each leg, from the bottom,
+  the NMOS trim units, the pad bus over the resistors' pad heads, the data inverter beside its
+  resistor, the post inverter and AOI22 with the m and p columns between their NMOS and PMOS,
+  and the PMOS trim units; the trim decode and en buffer in one row under the left end.
+- Each leg's data PMOS keeps its body on its own source node sp, in an n-well island of its own
+  (as the schematic and the replica's copy of the leg have it); tying it to vdd was not simulated.
+- Current density (the script's rule): at most 1 mA/um on met1 and met2, 2 mA/um on met3 and
+  0.15 mA a via cut, a third to a half of the DC limits at 90 C in the kit's sky130_fd_sc_hd
+  technology LEF, for a half's 9.5 mA DC at 1.89 V and its edges. The pad bus is met3 fed at its
+  middle and widens from 0.6 um at its ends to 2.4 um there (16 legs, 4.8 mA, each side); vss and
+  vdd are 6.0 and 5.6 um met3 buses.
+- Sign-off of the block alone (`signoff run signoff/tx_sst_half.toml`, 2026-12-19, at d1055cf):
+  drc (the kit's KLayout deck and Magic's full rules), lvs and pex pass; the layout fault
+  layout_open_leg (the last leg's pad head left off the pad bus) fails lvs, as it should.
+
+Extracted wiring (Magic, capacitance only, `signoff extract`): 3 663 fF in all. On the m and p
+columns 75.1 and 78.8 fF (20.0 fF of it between them), where the schematic had estimated 30 fF
+each; on pad 65.0 fF (44.8 fF of it to vss); on each leg's o, sp and sn nodes 5.5, 15.1 and 11.7
+fF (175, 483 and 375 fF over the 32 legs).
+
+The block's own capacitance at its pad and its return loss alone (bench half_rl: codes nearest
+50 ohm from its own DC sweep, 200 fF of pad and ESD, 50 ohm port; pad_cap_ff is Im(Y)/omega at
+1.5 GHz driving high without the 200 fF):
+
+| corner | codes pu / pd | pad capacitance, schematic / extracted | rl driving high, schematic / extracted | rl driving low, schematic / extracted | half_return_loss (at least 12) |
+|---|---|---|---|---|---|
+| tt | 10 / 9 | 240.7 / 341.2 fF | 19.69 / 17.95 dB | 19.08 / 17.27 dB | 17.27 dB |
+| ss | 27 / 28 | 162.8 / 246.8 fF | 21.36 / 19.58 dB | 20.47 / 18.76 dB | 18.76 dB |
+| ff | 3 / 3 | 333.0 / 452.9 fF | 17.98 / 16.31 dB | 17.84 / 15.89 dB | 15.89 dB |
+
+Extracted: that sign-off run; schematic: `signoff sim signoff/tx_sst_half.toml half_rl --corner C
+--schematic` on the same commit's schematic (no m/p wire loads). The drawn block adds 84 to 120 fF
+at its pad, more than the pad bus's own 65 fF: the wiring and drawn junctions of each leg's o,
+sp and sn nodes sit behind the leg resistors, and at 1.5 GHz the pad sees part of them (their
+share was not separated by simulation).
+
+The lane's benches simulate this extraction with its parallel fingers merged into one instance
+each (layout/merge_parallel.py, `make extract`): Magic extracts 2 966 fingers, the schematic has
+822 devices, and the merged netlist is the same circuit in 822 instances (its differential output
+0.08 mV rms from the unmerged one's on the de-emphasis deck at tt; docs/failures/extracted-fingers-cost.md).
+
+## Blocks (schematic; tx_sst_half drawn)
 
 | cell | devices | the size that limits it |
 |---|---|---|
@@ -245,13 +335,15 @@ word launched on the falling edge of ld has 3.68 ns to arrive at ss.
 | tx_mux16to4 | 468 MOSFETs, 16 MIM wire loads | the retiming flops' slave gate and output inverters: clock-to-out of m and p; its clock input buffer keeps phase 0 on time (docs/failures/lane-slow-corner-window.md) |
 | tx_mux4to1 (x2) | 96 MOSFETs | the NAND4's four series NMOS (2 um): the falling edge |
 | tx_predrv (x2) | 18 MOSFETs | the output inverters into 32 AOI22 inputs and the column wire; the yb path sized so that yb does not fall early |
-| tx_sst_half (x2) | 822 MOSFETs, 32 res_high_po, 2 MIM wire loads | the NMOS trim range: at ss the pull-down reaches 48.6 ohm only at code 31 |
+| tx_sst_half (x2) | 822 MOSFETs (2 966 drawn fingers), 32 res_high_po and 2 shorted dummies; drawn, its wiring extracted | the NMOS trim range: at ss the pull-down reaches 48.6 ohm only at code 31 |
 | tx_replica | 389 MOSFETs, 20 res_high_po, 17 MIM | the StrongARM input pair, 4 x 4 / 0.5 um per side: the untrimmed offset |
 
 ## Not yet verified
 
-Extracted layout (nothing is drawn yet); the logic through the OpenROAD flow (its timing, and the
-launch window of d into tx_mux16to4 with a real clock tree); gate-level simulation of tx_logic;
-supply noise and the lane's switching currents on the comparator; power-up without the
-divider's .ic state (the lane sets the divider's state; the mux16 block bench checks all four);
-the process corners sf and fs; mismatch of the whole driver (only the replica bench draws it).
+Extracted layout of every cell but tx_sst_half (they keep estimated wire loads); wire resistance
+(the extraction is capacitance only); the model's agreement with the lane at ss on the drawn
+driver (22.6 % in height, the row's 20 % missed, cause not found); gate-level simulation of
+tx_logic; the flow's GDS in Magic's drc and lvs (signoff times the routed design but draws no
+check of its layout here); supply noise and the lane's switching currents on the comparator;
+power-up without the divider's .ic state (the lane sets the divider's state; the mux16 block
+bench checks all four); mismatch between the legs of the drawn driver in the lane transient.
