@@ -61,6 +61,8 @@ SAME_LOG10 = 1e-6
 # TRAINING_TAIL_MIN word clocks).
 TRAINING_TAIL = 0.15
 TRAINING_TAIL_MIN = 10
+# The bathtub's lowest log10 error rate shown (the estimate runs to -6000 and beyond at the centre).
+BATHTUB_FLOOR = -40
 
 
 class PlotError(RuntimeError):
@@ -146,7 +148,7 @@ def copy_stage(model_dir, work):
     for key in ("vdd", "temp", "codes_pair"):
         if key not in summary:
             raise PlotError(f"{model_dir / 'model_stage.json'}: no {key}")
-    work = Path(work)
+    work = Path(work).resolve()          # txlane.spice.run() runs ngspice inside the folder
     if work.exists():
         shutil.rmtree(work)
     for name in needed:
@@ -326,7 +328,14 @@ def model_channel_run(stage, channel_name, post):
     return bits, v, first, stop, eye
 
 
-def draw_model_eye(v, first, stop, eye, S, out, title):
+def eye_levels(v, bits, first, stop, S, delay):
+    """(lowest one, highest zero) of bits first..stop-1 sampled at the delay."""
+    sel = np.arange(first, stop)
+    s = v[(sel + 1) * S + delay]
+    return float(s[bits[sel] == 1].min()), float(s[bits[sel] == 0].max())
+
+
+def draw_model_eye(v, bits, first, stop, eye, S, out, title):
     plt = _pyplot()
     peak = float(np.max(np.abs(v[(first + 1) * S:(stop + 1) * S])))
     v_edges = np.linspace(-1.1 * peak, 1.1 * peak, 241)
@@ -337,13 +346,12 @@ def draw_model_eye(v, first, stop, eye, S, out, title):
                          rasterized=True)
     cbar = fig.colorbar(mesh, ax=ax)
     cbar.set_label("log10 (bits through the cell)", fontsize=8)
-    half = eye["height_v"] / 2
-    ax.axvline(0, color="w", lw=0.6, ls=":")
-    ax.axhline(0, color="w", lw=0.6)
-    ax.plot([0, 0], [-1e3 * half, 1e3 * half], color="w", lw=1.5)
+    low_one, high_zero = eye_levels(v, bits, first, stop, S, eye["delay"])
+    ax.plot([0, 0], [1e3 * high_zero, 1e3 * low_one], color="k", lw=1.2)
+    ax.text(0.01, 0, " eye height\n at the best delay", fontsize=7, va="center")
     ax.set_xlabel("time from the best sampling delay (UI)")
     ax.set_ylabel("far-end differential (mV)")
-    ax.set_title(wrap(title, 6.4, 8), fontsize=8)
+    ax.set_title(wrap(title, 5.0, 8), fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
     plt.close(fig)
@@ -387,13 +395,13 @@ def draw_bathtub(phase, log_ber, centre, sigma_v, sigma_t, out, title):
     ax.axvline(0, color="k", lw=0.6, ls=":")
     ax.set_xlabel("sampling phase from the best delay (UI; one sample = 1/32 UI)")
     ax.set_ylabel("log10 estimated error rate")
-    ax.set_ylim(min(float(log_ber.min()) * 1.05, -15), 1)
-    ax.text(0.5, 0.55, f"at the best delay: log10 BER = {centre:.4g}\n"
+    ax.set_ylim(BATHTUB_FLOOR, 1)
+    ax.text(0.5, 0.04, f"off scale below {BATHTUB_FLOOR}; at the best delay: log10 BER = {centre:.4g}\n"
             f"stated noise {sigma_v * 1e3:.3g} mV rms at the sampler (differential)\n"
             f"stated jitter {sigma_t * 1e12:.2f} ps rms on the transmit edges",
-            transform=ax.transAxes, ha="center", fontsize=8,
+            transform=ax.transAxes, ha="center", va="bottom", fontsize=8,
             bbox={"facecolor": "w", "edgecolor": "0.7"})
-    ax.set_title(wrap(title, 6.4, 8), fontsize=8)
+    ax.set_title(wrap(title, 6.0, 8), fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
     plt.close(fig)
@@ -421,7 +429,7 @@ def plot_model_eyes(model_dir, out_dir, work, run):
         same(f"{name} eye height (mV)", eye["height_v"] * 1e3, theirs.get("eye_height_mv"), SAME_MV)
         same(f"{name} eye width (UI)", eye["width_ui"], theirs.get("eye_width_ui"), SAME_UI)
         path = out_dir / f"eye_model_{name}_{corner}.png"
-        draw_model_eye(v, first, stop, eye, S, path,
+        draw_model_eye(v, bits, first, stop, eye, S, path,
                        f"model far-end eye, {name} channel, post {post}/32, corner {corner}: "
                        f"PRBS31, {stop - first} bits after {first}, noise and jitter zero\n"
                        f"height {eye['height_v'] * 1e3:.1f} mV, width {eye['width_ui']:.3f} UI, "
@@ -517,7 +525,7 @@ def plot_short(short_dir, out, work, run):
     for ax, (label, t, v, res, color) in zip(axes[0], panels):
         eye_traces(ax, t, v, short.T_FIRST, res, color)
         ax.set_title(f"{label}: height {res.eye_height_mv:.0f} mV, width {res.eye_width_ui:.2f} UI, "
-                     f"{res.bit_errors} errors", fontsize=9)
+                     f"{res.bit_errors} errors", fontsize=8)
         print(f"short: {label}: eye height {res.eye_height_mv:.2f} mV, width {res.eye_width_ui:.4f} UI, "
               f"{res.bit_errors} errors over {res.bits_compared} bits")
     axes[0][0].set_ylabel("far-end differential (mV)")

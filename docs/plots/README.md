@@ -2,9 +2,13 @@
 
 - channel_loss.png: written by benches/channels/fit.py (the channel fit; `make channels` checks
   the netlists it writes), from the fitted models of the short and long channels.
-- eye_long_tt.png: written by `make lane` (benches/lane/lane.py), from the transistor lane at tt
-  (schematic): the far-end eye over the compared bits and the eye height at each phase. The one
-  committed is from `make lane` on 2026-12-19 (the plot's title gives the preset and the bits).
+- eye_long_tt.png: written by `make lane` (benches/lane/lane.py eye_plot), from the transistor
+  lane at tt: the far-end eye over the compared bits and the eye height at each phase. The one
+  committed was drawn by scripts/plot_datasheet.py (`lane`, which calls the same eye_plot on the
+  segment records of a finished lane folder) from the lane folder of the sign-off run in CI at
+  8cff041 (schematic with tx_sst_half extracted from its layout, capacitance only): long
+  channel, post 11/32, codes pu 9 pd 8, 288 bits in 3 segments, eye height 365.76 mV, width
+  0.8594 UI, 0 errors (the bench's own figures, which the script checks).
 - drift_tt.png: written by model/plots.py (`make drift-plot`, or by hand on a finished model
   bench's folder), from the model's drift runs at tt: tx_logic in Icarus against the model's
   replica, codes and the model's impedance against word clocks through the 1 ms ramps and the
@@ -13,3 +17,33 @@
 - layout_tx_sst_half.png: written by layout/plot_layout.py (`make layout-plot`), from the GDS that
   layout/tx_sst_half.py draws (build/layout/tx_sst_half.gds, `make layout`): the whole block, one
   output of the driver, 322.7 x 84.0 um, with its main layers.
+- scripts/plot_datasheet.py draws the plots below from the folders of finished bench runs, which
+  it only reads (its docstring gives each plot's source files; a plot whose figures differ from
+  the run's own figures is refused). Each plot's title names the run and what it simulated. The
+  ones committed come from the sign-off run in CI at 8cff041 (every bench with tx_sst_half
+  extracted from its layout, capacitance only), drawn with
+  `.venv/bin/python scripts/plot_datasheet.py PLOT RUN/build/signoff/tx/spec/BENCH/tt OUT
+  --run "sign-off run in CI at 8cff041"` (RUN: that run's clean clone; model-eyes and short
+  also take `--work build/plots_dev/...`, where the stage is rebuilt).
+- training_tt.png (`training`, model bench folder; model and RTL): the power-up calibration:
+  tx_logic in Icarus on the model's replica and comparator, the replica's codes (rpu, rpd) and
+  the driver's held codes (pu, pd) against word clocks from the release of the reset, the searches
+  shaded, cal_done marked. At tt cal_done rises at word clock 149 (1.59 us after the release),
+  with pu 9 pd 8.
+- eye_model_long_tt.png, eye_model_short_tt.png (`model-eyes`, model bench folder; model): the
+  model's far-end eyes as densities, PRBS31 through each channel with its preset (long post
+  11/32, short post 5/32), 1 000 000 bits after 1 500, noise and jitter zero, the stage rebuilt by
+  model/bench.py load_stage() from the run's DC tables, power-up run and block transient (the
+  channels' AC and step runs repeated). At tt: long 355.5 mV high, 0.750 UI wide; short 1011.6
+  mV high, 0.906 UI wide; no errors.
+- bathtub_long_tt.png (`model-eyes`; model): the model's error-rate estimate (model/link.py
+  ber_estimate, Gaussian tails: an estimate, not a count) against sampling phase, one sample
+  (1/32 UI) a point, over 1.5 UI around the best delay, long channel at tt, with the noise the
+  model states (the driver's thermal noise at the pads, 0.048 mV rms differential) and the
+  jitter it assumes (1 ps rms on the transmit edges). log10 BER at the best delay -6832; below
+  1e-12 over 0.750 UI.
+- eye_short_tt.png (`short`, short bench folder): the far-end eye of the transistor driver
+  (schematic with tx_sst_half extracted) through the short channel with the short preset, 127
+  PRBS7 bits from short.dat, beside the model's eye for the same bits (model_waveform on the
+  stage rebuilt from the bench's model folder, noise and jitter zero). At tt: transistors 1048.70
+  mV high, 0.8438 UI wide; model 1040.55 mV, 0.9219 UI; no errors.
