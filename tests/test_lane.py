@@ -357,3 +357,13 @@ def test_lane_raises_a_failed_segment_after_the_stage_ends(tmp_path, monkeypatch
     with pytest.raises(spice.BenchError, match="segment 1"):
         run()
     assert "rest end" in events and not any(isinstance(e, tuple) for e in events)
+
+
+def test_netlist_kind_names_the_extracted_cells(tmp_path):
+    import lane
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* tx_sst_half, extracted by the project\n.subckt tx_sst_half a\n.ends\n"
+                       ".subckt tx_predrv a\n.ends\n")
+    assert lane.netlist_kind(netlist) == "schematic, tx_sst_half extracted"
+    netlist.write_text(".subckt tx_predrv a\n.ends\n")
+    assert lane.netlist_kind(netlist) == "schematic"

@@ -581,8 +581,17 @@ def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, 
     if plot:
         eye_plot(far, result, plot,
                  title=f"far-end eye, long channel, post {post}/32, corner {corner.name}, "
-                       f"{result.bits_compared} bits in {len(plan)} segments (transistor lane, schematic)")
+                       f"{result.bits_compared} bits in {len(plan)} segments (transistor lane, "
+                       f"{netlist_kind(corner.netlist)})")
     return 0
+
+
+def netlist_kind(netlist):
+    """'schematic', or 'schematic, CELL extracted' for each cell that the sign-off netlist holds as
+    an extraction (its subcircuit's header line '* CELL, extracted by ...')."""
+    text = Path(netlist).read_text(errors="replace")
+    drawn = re.findall(r"^\* (\w+), extracted by", text, re.M)
+    return "schematic" + ("".join(f", {cell}" for cell in drawn) + " extracted" if drawn else "")
 
 
 def stage_waveform(stage, bits, post):
