@@ -35,6 +35,19 @@ Corners of the sign-off (signoff/tx.limits.toml): tt (tt, 1.8 V, 27 C); ss (ss, 
 high resistors and capacitors); ff (ff, 1.89 V, 0 C, low resistors and capacitors). The model's
 drift runs also use each corner at vdd +-5 % and at 0 and 100 C.
 
+## Plots (docs/plots; docs/plots/README.md gives each one's script)
+
+| plot | what | from |
+|---|---|---|
+| channel_loss.png | insertion loss of the short and long channels | the channel fit (benches/channels/fit.py) |
+| eye_long_tt.png | far-end eye, long channel, post 11/32, 288 bits: 365.8 mV, 0.859 UI | the sign-off run's lane bench at tt (transistors, tx_sst_half extracted) |
+| eye_short_tt.png | far-end eye, short channel, post 5/32, 127 bits, transistors beside the model: 1048.7 / 1040.6 mV | the sign-off run's short bench at tt (transistors, tx_sst_half extracted; model) |
+| eye_model_long_tt.png, eye_model_short_tt.png | the model's far-end eyes over 10^6 PRBS31 bits, noise and jitter zero: 355.5 mV, 0.750 UI (long); 1011.6 mV, 0.906 UI (short) | the sign-off run's model bench at tt (model) |
+| bathtub_long_tt.png | the model's error-rate estimate against sampling phase, long channel, with its stated 0.048 mV rms noise and 1 ps rms jitter: log10 -6832 at the centre | the sign-off run's model bench at tt (model estimate) |
+| training_tt.png | power-up calibration: replica and driver codes against word clocks; cal_done at word clock 149 (1.59 us), codes 9 / 8 | the sign-off run's model bench at tt (model and RTL) |
+| drift_tt.png | codes and the model's impedance through the supply steps and temperature ramps | the run at 7b8ed8c (model and RTL, schematic driver; its counts at tt equal the sign-off run's) |
+| layout_tx_sst_half.png | the drawn tx_sst_half | layout/plot_layout.py on the built GDS |
+
 ## Pins
 
 See the README's interface table. The driver's codes pu0..4, pd0..4 and the replica's codes
