@@ -351,6 +351,18 @@ each (layout/merge_parallel.py, `make extract`): Magic extracts 2 966 fingers, t
 | tx_sst_half (x2) | 822 MOSFETs (2 966 drawn fingers), 32 res_high_po and 2 shorted dummies; drawn, its wiring extracted | the NMOS trim range: at ss the pull-down reaches 48.6 ohm only at code 31 |
 | tx_replica | 389 MOSFETs, 20 res_high_po, 17 MIM | the StrongARM input pair, 4 x 4 / 0.5 um per side: the untrimmed offset |
 
+## The process corners sf and fs, and mismatch (model; docs/sweeps.md)
+
+`make corners` (the model bench at sf and fs, 1.8 V, 27 C, nominal resistors and capacitors) and
+`make mismatch` (the model bench at tt with five mismatch samples), model with tx_sst_half
+extracted, each run once on 2026-12-19 (docs/sweeps.md gives the commands, commits and every
+figure). Every model row's limit holds at sf, at fs and in every sample: codes 14 / 7 (sf) and
+7 / 9 (fs); supply restore 819 / 0 word clocks, temperature restore 753 / 702 (at most 2 000);
+PRBS31 0 errors in 10^6 bits on each channel; over the five samples the temperature restore
+spans 437 to 718 word clocks and the long channel's noiseless eye 354.6 to 362.3 mV. In this kit's
+models sf is the fast NMOS and slow PMOS corner (nfet +8.0 %, pfet -13.3 % of saturation current
+against tt). Signoff judges none of these: they are recorded runs, not sign-off corners.
+
 ## Not yet verified
 
 Extracted layout of every cell but tx_sst_half (they keep estimated wire loads); wire resistance
@@ -359,4 +371,5 @@ driver (22.6 % in height, the row's 20 % missed, cause not found); gate-level si
 tx_logic; the flow's GDS in Magic's drc and lvs (signoff times the routed design but draws no
 check of its layout here); supply noise and the lane's switching currents on the comparator;
 power-up without the divider's .ic state (the lane sets the divider's state; the mux16 block
-bench checks all four); mismatch between the legs of the drawn driver in the lane transient.
+bench checks all four); the sf and fs corners and the driver's mismatch on transistors (only on
+the model, above); mismatch between the legs of the drawn driver in the lane transient.
