@@ -44,110 +44,119 @@ docs/design.md gives the timing and electrical contracts between the blocks.
 ## Results
 
 <!-- results:begin -->
-Made by `signoff run signoff/tx.toml` inside `bash .ci/run` on a clean clone of main at commit 7b8ed8c, 2026-12-19 (schematic at tt, ss and ff, ten mismatch samples at each corner for the replica rows; the model and RTL rows from the model bench and the logic bench of the same run); written into this page by scripts/results_table.py from the run's
+Made by `signoff run signoff/tx.toml` inside `bash .ci/run` on a clean clone of main at commit 49cdbbd, 2026-12-19 (tx_sst_half extracted from its drawn layout, capacitance only, in every bench that simulates it; the other cells schematic; ten mismatch samples at each corner for the replica rows; the model and RTL rows from the model bench and the logic bench of the same run; the flow rows from the flow bench; every figure equal to that of the run at 8cff041 that the datasheet names); written into this page by scripts/results_table.py from the run's
 spec/table.md and signoff/pending. Figures are ngspice figures of the schematic unless
 the Where column says otherwise; 'pending' rows are open items of signoff/pending.
 
 | Row | What | Limit | Figure (worst) | Where | Status | Pending reason |
 |---|---|---|---|---|---|---|
-| prbs_tt | PRBS7 through the long channel, errors at the far end, typical (transistors) | at most 0 | 0 bits | tt; schematic | met |  |
-| prbs_tt_bits | PRBS7 bits compared after settling, typical (transistors) | at least 254 | 288 bits | tt; schematic | met |  |
-| prbs7_long | PRBS7 at 3 Gb/s, long channel, long preset: errors at the far end (transistors) | at most 0 | 0 bits | tt; schematic | met |  |
-| prbs7_long_bits | PRBS7 bits compared after settling (transistors) | at least 254 | 288 bits | tt; schematic | met |  |
-| eye_height_long | far-end differential eye height, long channel (transistors) | at least 60 | 331.26 mV | ss; schematic | met |  |
-| eye_width_long | far-end differential eye width, long channel (transistors) | at least 0.55 | 0.8281 UI | ss; schematic | met |  |
-| eye_height_long_stretch | stretch: far-end eye height, long channel (transistors) | at least 100 (stretch) | 331.26 mV | ss; schematic | met (stretch, gates nothing) |  |
-| energy | energy per bit at typical, analog blocks, clock buffers and replica (transistors) | at most 25 | 15.051 pJ/bit | tt; schematic | met |  |
-| energy_stretch | stretch: energy per bit at typical (transistors) | at most 15 (stretch) | 15.051 pJ/bit | tt; schematic | missed (stretch, gates nothing) |  |
-| model_height_agreement | model against transistor lane: far-end eye height, long channel | at most 20 | 9.3 % | ss; schematic | met |  |
-| model_width_agreement | model against transistor lane: far-end eye width, long channel | at most 20 | 5.66 % | ss; schematic | met |  |
-| short_height_agreement | model against driver-plus-channel bench: eye height, short channel, short preset | at most 20 | 1.8 % | tt; schematic | met |  |
-| short_width_agreement | model against driver-plus-channel bench: eye width, short channel, short preset | at most 20 | 11.32 % | tt; schematic | met |  |
-| zout_pu | single-ended output impedance after calibration, driving high (transistors) | at least 45, at most 55 | 50.932 ohm | ff; schematic | met |  |
-| zout_pd | single-ended output impedance after calibration, driving low (transistors) | at least 45, at most 55 | 54.478 ohm | ff; schematic | met |  |
-| zout_pu_mismatch | the same, driving high, with mismatch and the untrimmed comparator offset, every sample | at least 45, at most 55 | 51.772 ohm | ss sample 1; schematic | met |  |
-| zout_pd_mismatch | the same, driving low, with mismatch and the untrimmed comparator offset, every sample | at least 45, at most 55 | 54.539 ohm | ff sample 3; schematic | met |  |
-| return_loss | differential return loss at the pad, worst from 10 MHz to 1.5 GHz (transistors) | at least 12 | 17.925 dB | ff; schematic | met |  |
-| deemph_top | post-cursor de-emphasis, highest setting (transistors) | at least 6 | 23.576 dB | ss; schematic | met |  |
-| deemph_bottom | post-cursor de-emphasis, lowest setting: off (transistors) | at most 0.1 | -0.0614 dB | ff; schematic | met |  |
-| deemph_step | largest step between adjacent de-emphasis settings from 0 to 6 dB (transistors) | at most 1.2 | 1.1464 dB | ss; schematic | met |  |
-| drift_supply_restore | after a 5 % supply step, word clocks until the impedance is restored (model) | at most 2000 | 342 word clocks | ss; schematic | met |  |
-| drift_supply_hold | after a 5 % supply step and its restoration, each code held within one leg (one step) (model) | at most 1 | 1 code steps | tt; schematic | met |  |
-| drift_temp_restore | in and after a 1 ms ramp from 0 to 100 C, word clocks until the impedance is restored (model) | at most 2000 | 629 word clocks | tt; schematic | met |  |
-| drift_temp_hold | after the temperature ramp and its restoration, each code held within one leg (one step) (model) | at most 1 | 0 code steps | tt; schematic | met |  |
-| model_long_errors | PRBS31 through the long channel with the long preset: errors (model) | at most 0 | 0 bits | tt; schematic | met |  |
-| model_long_bits | PRBS31 bits simulated through the long channel (model) | at least 1000000 | 1e+06 bits | tt; schematic | met |  |
-| model_short_errors | PRBS31 through the short channel with the short preset: errors (model) | at most 0 | 0 bits | tt; schematic | met |  |
-| model_short_bits | PRBS31 bits simulated through the short channel (model) | at least 1000000 | 1e+06 bits | tt; schematic | met |  |
-| model_long_ber | estimated error rate, long channel, with the noise and jitter the model states (model estimate) | at most -12 (stretch) | -6474 log10 | tt; schematic | met (stretch, gates nothing) |  |
-| model_short_ber | estimated error rate, short channel, with the noise and jitter the model states (model estimate) | at most -12 (stretch) | -14020 log10 | ss; schematic | met (stretch, gates nothing) |  |
-| model_short_height | far-end eye height, short channel, short preset (model) | at least 60 (stretch) | 953.6 mV | ss; schematic | met (stretch, gates nothing) |  |
+| prbs_tt | PRBS7 through the long channel, errors at the far end, typical (transistors) | at most 0 | 0 bits | tt; schematic, tx_sst_half extracted | met |  |
+| prbs_tt_bits | PRBS7 bits compared after settling, typical (transistors) | at least 254 | 288 bits | tt; schematic, tx_sst_half extracted | met |  |
+| prbs7_long | PRBS7 at 3 Gb/s, long channel, long preset: errors at the far end (transistors) | at most 0 | 0 bits | tt; schematic, tx_sst_half extracted | met |  |
+| prbs7_long_bits | PRBS7 bits compared after settling (transistors) | at least 254 | 288 bits | tt; schematic, tx_sst_half extracted | met |  |
+| eye_height_long | far-end differential eye height, long channel (transistors) | at least 60 | 278.46 mV | ss; schematic, tx_sst_half extracted | met |  |
+| eye_width_long | far-end differential eye width, long channel (transistors) | at least 0.55 | 0.8281 UI | ss; schematic, tx_sst_half extracted | met |  |
+| eye_height_long_stretch | stretch: far-end eye height, long channel (transistors) | at least 100 (stretch) | 278.46 mV | ss; schematic, tx_sst_half extracted | met (stretch, gates nothing) |  |
+| energy | energy per bit at typical, analog blocks, clock buffers and replica (transistors) | at most 25 | 15.448 pJ/bit | tt; schematic, tx_sst_half extracted | met |  |
+| energy_stretch | stretch: energy per bit at typical (transistors) | at most 15 (stretch) | 15.448 pJ/bit | tt; schematic, tx_sst_half extracted | missed (stretch, gates nothing) |  |
+| model_height_agreement | model against transistor lane: far-end eye height, long channel | at most 20 | 22.63 % | ss; schematic, tx_sst_half extracted | missed, pending | unmet at ss on the extracted driver: the model reads the lane's far-end eye 22.63 % high (341.48 mV against 278.46 mV, limit 20 %); met at tt (9.57 %) and ff (7.78 %); the extraction cost the lane 53 mV at ss and the model 21 mV, and the cause is not found yet |
+| model_width_agreement | model against transistor lane: far-end eye width, long channel | at most 20 | 5.45 % | tt; schematic, tx_sst_half extracted | met |  |
+| short_height_agreement | model against driver-plus-channel bench: eye height, short channel, short preset | at most 20 | 0.78 % | tt; schematic, tx_sst_half extracted | met |  |
+| short_width_agreement | model against driver-plus-channel bench: eye width, short channel, short preset | at most 20 | 9.26 % | tt; schematic, tx_sst_half extracted | met |  |
+| zout_pu | single-ended output impedance after calibration, driving high (transistors) | at least 45, at most 55 | 50.929 ohm | ff; schematic, tx_sst_half extracted | met |  |
+| zout_pd | single-ended output impedance after calibration, driving low (transistors) | at least 45, at most 55 | 54.471 ohm | ff; schematic, tx_sst_half extracted | met |  |
+| zout_pu_mismatch | the same, driving high, with mismatch and the untrimmed comparator offset, every sample | at least 45, at most 55 | 51.801 ohm | ss sample 6; schematic, tx_sst_half extracted | met |  |
+| zout_pd_mismatch | the same, driving low, with mismatch and the untrimmed comparator offset, every sample | at least 45, at most 55 | 54.582 ohm | ff sample 8; schematic, tx_sst_half extracted | met |  |
+| return_loss | differential return loss at the pad, worst from 10 MHz to 1.5 GHz (transistors) | at least 12 | 16.108 dB | ff; schematic, tx_sst_half extracted | met |  |
+| deemph_top | post-cursor de-emphasis, highest setting (transistors) | at least 6 | 23.451 dB | ss; schematic, tx_sst_half extracted | met |  |
+| deemph_bottom | post-cursor de-emphasis, lowest setting: off (transistors) | at most 0.1 | -0.1582 dB | ff; schematic, tx_sst_half extracted | met |  |
+| deemph_step | largest step between adjacent de-emphasis settings from 0 to 6 dB (transistors) | at most 1.2 | 1.1412 dB | tt; schematic, tx_sst_half extracted | met |  |
+| drift_supply_restore | after a 5 % supply step, word clocks until the impedance is restored (model) | at most 2000 | 342 word clocks | ss; schematic, tx_sst_half extracted | met |  |
+| drift_supply_hold | after a 5 % supply step and its restoration, each code held within one leg (one step) (model) | at most 1 | 1 code steps | tt; schematic, tx_sst_half extracted | met |  |
+| drift_temp_restore | in and after a 1 ms ramp from 0 to 100 C, word clocks until the impedance is restored (model) | at most 2000 | 629 word clocks | tt; schematic, tx_sst_half extracted | met |  |
+| drift_temp_hold | after the temperature ramp and its restoration, each code held within one leg (one step) (model) | at most 1 | 0 code steps | tt; schematic, tx_sst_half extracted | met |  |
+| model_long_errors | PRBS31 through the long channel with the long preset: errors (model) | at most 0 | 0 bits | tt; schematic, tx_sst_half extracted | met |  |
+| model_long_bits | PRBS31 bits simulated through the long channel (model) | at least 1000000 | 1e+06 bits | tt; schematic, tx_sst_half extracted | met |  |
+| model_short_errors | PRBS31 through the short channel with the short preset: errors (model) | at most 0 | 0 bits | tt; schematic, tx_sst_half extracted | met |  |
+| model_short_bits | PRBS31 bits simulated through the short channel (model) | at least 1000000 | 1e+06 bits | tt; schematic, tx_sst_half extracted | met |  |
+| model_long_ber | estimated error rate, long channel, with the noise and jitter the model states (model estimate) | at most -12 (stretch) | -5496 log10 | ss; schematic, tx_sst_half extracted | met (stretch, gates nothing) |  |
+| model_short_ber | estimated error rate, short channel, with the noise and jitter the model states (model estimate) | at most -12 (stretch) | -12260 log10 | ss; schematic, tx_sst_half extracted | met (stretch, gates nothing) |  |
+| model_short_height | far-end eye height, short channel, short preset (model) | at least 60 (stretch) | 942.8 mV | ss; schematic, tx_sst_half extracted | met (stretch, gates nothing) |  |
 | logic_failures | failed cases of the self-checking logic bench around the model | at most 0 | 0 cases | tt | met |  |
 | logic_cases | cases run: power-up calibration, supply step, temperature ramp, unreachable reference, PRBS7 and PRBS31, presets and time-outs | at least 6 | 14 cases | tt | met |  |
 | logic_unreachable_flagged | a reference outside the code range is flagged by the sequencer | at least 1 | 1 flags | tt | met |  |
 | logic_reset_unknowns | outputs unknown after reset, in Icarus | at most 0 | 0 bits | tt | met |  |
-| flow_violations | detailed-route violations after the stock flow | at most 0 | none |  | not measured, pending | not built yet: no flow script for the logic (the stock OpenROAD flow comes with the flow) |
-| flow_setup_slow | worst setup slack, slow corner, 5 % derate | at least 0 | none |  | not measured, pending | not built yet: no flow script for the logic, so nothing is timed at the slow corner |
-| flow_hold_slow | worst hold slack, slow corner, 5 % derate | at least 0 | none |  | not measured, pending | not built yet: no flow script for the logic, so nothing is timed at the slow corner |
-| flow_setup_fast | worst setup slack, fast corner, 5 % derate | at least 0 | none |  | not measured, pending | not built yet: no flow script for the logic, so nothing is timed at the fast corner |
-| flow_hold_fast | worst hold slack, fast corner, 5 % derate | at least 0 | none |  | not measured, pending | not built yet: no flow script for the logic, so nothing is timed at the fast corner |
-| flow_word_period | word clock period timed (93.75 MHz) | at most 10.667 | none |  | not measured, pending | not built yet: no flow script for the logic, so no period is constrained |
-| flow_load_period | 2:1 stage clock period timed (187.5 MHz) | at most 5.334 | none |  | not measured, pending | not built yet: no flow script for the logic, so no period is constrained |
-| flow_derate | on-chip variation derate, early and late, applied in the timing | at least 5 | none |  | not measured, pending | not built yet: no flow script for the logic, so no derate is applied |
+| flow_violations | detailed-route violations after the stock flow | at most 0 | 0 markers | tt | met |  |
+| flow_setup_slow | worst setup slack, slow corner, 5 % derate | at least 0 | 0.1301 ns | tt | met |  |
+| flow_hold_slow | worst hold slack, slow corner, 5 % derate | at least 0 | 0.4996 ns | tt | met |  |
+| flow_setup_fast | worst setup slack, fast corner, 5 % derate | at least 0 | 0.9227 ns | tt | met |  |
+| flow_hold_fast | worst hold slack, fast corner, 5 % derate | at least 0 | 0.1672 ns | tt | met |  |
+| flow_word_period | word clock period timed (93.75 MHz) | at most 10.667 | 10.666 ns | tt | met |  |
+| flow_load_period | 2:1 stage clock period timed (187.5 MHz) | at most 5.334 | 5.333 ns | tt | met |  |
+| flow_derate | on-chip variation derate, early and late, applied in the timing | at least 5 | 5 % | tt | met |  |
 <!-- results:end -->
 
-That run's verdict was SIGNOFF FAIL, for its faults check alone. Its spec check ended OPEN, and
-every failing row is on signoff/pending. Three of the four planted faults were caught. The
-fourth (circuit_post_select) made the de-emphasis bench stop at ss on a record too short for the
-slower driver, instead of printing a failing figure. The bench now records 4 UI longer
-(docs/failures/deemph-record-tail.md). Run again with `signoff sim signoff/tx.toml deemph --corner
-ss`, on a copy with the fault, it gives deemph_max_db = -0.20 dB (missed, as it should be); without
-the fault it gives the figures above. The whole sign-off was not run again after that change.
+That run (`bash .ci/run`, exit 0, 4 394 s wall on 8 cores, part of it beside other runs) ended
+with `SIGNOFF OPEN` for signoff/tx.toml: its spec check passed 38 of 39 items, and the one that
+failed, model_height_agreement at ss, is on signoff/pending with its figure; its faults check
+caught all four planted faults. signoff/tx_sst_half.toml ended `SIGNOFF PASS` (drc, lvs, pex,
+half_return_loss at every corner, and its layout fault caught). Only SIGNOFF PASS is signed off,
+so the lane as a whole is not signed off yet.
 
 ### The lane, the model and the calibration at each corner
 
 | corner | codes pu / pd (tx_logic on the model) | bits compared | errors | eye height | eye width | energy |
 |---|---|---|---|---|---|---|
-| tt | 9 / 8 | 288 | 0 | 396.9 mV | 0.844 UI | 15.05 pJ/bit |
-| ss | 24 / 25 | 288 | 0 | 331.3 mV | 0.828 UI | 13.85 pJ/bit |
-| ff | 3 / 3 | 288 | 0 | 416.6 mV | 0.859 UI | 16.82 pJ/bit |
+| tt | 9 / 8 | 288 | 0 | 365.8 mV | 0.859 UI | 15.45 pJ/bit |
+| ss | 24 / 25 | 288 | 0 | 278.5 mV | 0.828 UI | 14.09 pJ/bit |
+| ff | 3 / 3 | 288 | 0 | 392.5 mV | 0.859 UI | 17.33 pJ/bit |
 
 | channel, corner | transistors: height / width | model: height / width | height error (at most 20 %) | width error (at most 20 %) |
 |---|---|---|---|---|
-| long, tt (288 bits, lane) | 396.9 mV / 0.844 UI | 401.7 mV / 0.812 UI | 1.21 % | 3.70 % |
-| long, ss (288 bits, lane) | 331.3 mV / 0.828 UI | 362.1 mV / 0.781 UI | 9.30 % | 5.66 % |
-| long, ff (288 bits, lane) | 416.6 mV / 0.859 UI | 425.9 mV / 0.812 UI | 2.23 % | 5.45 % |
-| short, tt (127 bits, driver-plus-channel bench) | 1058.4 mV / 0.828 UI | 1039.4 mV / 0.922 UI | 1.80 % | 11.32 % |
+| long, tt (288 bits, lane) | 365.8 mV / 0.859 UI | 400.8 mV / 0.812 UI | 9.57 % | 5.45 % |
+| long, ss (288 bits, lane) | 278.5 mV / 0.828 UI | 341.5 mV / 0.797 UI | 22.63 % (missed, pending) | 3.77 % |
+| long, ff (288 bits, lane) | 392.5 mV / 0.859 UI | 423.0 mV / 0.828 UI | 7.78 % | 3.64 % |
+| short, tt (127 bits, driver-plus-channel bench) | 1048.7 mV / 0.844 UI | 1040.6 mV / 0.922 UI | 0.78 % | 9.26 % |
 
-From the sign-off run named above (schematic and model). The lane's codes and its PRBS7 words come
-from tx_logic: it calibrated on the model at the lane's own corner, and its generator's words were
-captured in Icarus (the lane bench's log says so). The long preset, 11 of 32, chosen on the
-model's PRBS31 eye at ss (docs/presets.md), is confirmed on the transistor lane at every corner.
+From the sign-off run named above: schematic cells with tx_sst_half extracted from its layout, and
+the model built on the same netlists. The lane's codes and its PRBS7 words come from tx_logic: it
+calibrated on the model at the lane's own corner, and its generator's words were captured in
+Icarus (the lane bench's log says so). The long preset, 11 of 32, chosen on the model's PRBS31 eye
+at ss (docs/presets.md), holds on the transistor lane at every corner. On the schematic driver
+(the run at 7b8ed8c) the lane's eye was 396.9 / 331.3 / 416.6 mV and the model's height error
+1.21 / 9.30 / 2.23 %: the drawn driver costs the lane 24 to 53 mV and the model follows little of
+it, so at ss the model's height misses its 20 % (signoff/pending; docs/datasheet.md).
 
 | corner | pu / pd code | zout_pu_ohm | zout_pd_ohm | mismatch, 10 samples: zout_pu, least to greatest (mean, sigma) | zout_pd (mean, sigma) |
 |---|---|---|---|---|---|
-| tt | 10 / 8 | 50.11 | 51.78 | 49.93 to 51.29 (50.42, 0.55) | 51.60 to 51.87 (51.76, 0.08) |
-| ss | 25 / 25 | 50.86 | 51.51 | 50.47 to 51.77 (51.09, 0.41) | 51.12 to 52.04 (51.44, 0.26) |
-| ff | 3 / 2 | 50.93 | 54.48 | 48.80 to 51.01 (50.70, 0.67) | 51.05 to 54.54 (53.12, 1.72) |
+| tt | 10 / 8 | 50.11 | 51.78 | 50.01 to 51.28 (50.45, 0.55) | 51.67 to 51.94 (51.78, 0.08) |
+| ss | 25 / 25 | 50.87 | 51.53 | 50.48 to 51.80 (51.13, 0.43) | 51.02 to 51.95 (51.48, 0.28) |
+| ff | 3 / 2 | 50.93 | 54.47 | 48.87 to 51.05 (50.74, 0.66) | 51.09 to 54.58 (53.12, 1.72) |
 
-From the same run (schematic): tx_logic's own search, each decision answered by the transistor
-replica. The search keeps the last code on the weak side, so both sides sit up to one step above
-50 ohm; at ff the codes fall near the bottom of the range, where one step is about 2.7 ohm, and
-the pull-down lands at up to 54.5 ohm in mismatch: the least margin of the calibration.
+From the same run: tx_logic's own search, each decision answered by the transistor replica (a
+schematic), then the extracted driver's impedance at the codes found. The search keeps the last
+code on the weak side, so both sides sit up to one step above 50 ohm; at ff the codes fall near
+the bottom of the range, where one step is about 2.7 ohm, and the pull-down lands at up to 54.6
+ohm in mismatch: the least margin of the calibration.
 
 | figure (limit) | tt | ss | ff |
 |---|---|---|---|
 | after a 5 % supply step, word clocks until restored (at most 2 000) | 307 | 342 | 0 |
 | then the largest span of either code (at most 1 step) | 1 | 0 | 1 |
-| in and after the 1 ms ramp, longest run out of step (at most 2 000 word clocks) | 629 | 84 | 201 |
+| in and after the 1 ms ramp, longest run out of step (at most 2 000 word clocks) | 629 | 83 | 203 |
 | then the largest span of either code (at most 1 step) | 0 | 0 | 0 |
 
 From the same run (model and RTL: tx_logic in Icarus against the model's replica and comparator
-at each corner); docs/plots/drift_tt.png shows the trace at tt.
+at each corner); docs/plots/drift_tt.png shows the trace at tt (drawn from the run at 7b8ed8c, on
+the schematic driver; the counts at tt are the same).
+
+The drawn tx_sst_half (docs/plots/layout_tx_sst_half.png): 322.73 x 83.97 um (27 098 um2), drc,
+lvs and pex clean in its own sign-off (signoff/tx_sst_half.toml, SIGNOFF PASS), 3 663 fF of
+extracted wiring, half_return_loss 17.27 / 18.76 / 15.89 dB at tt / ss / ff (at least 12).
 
 docs/datasheet.md gathers these with the return loss, the de-emphasis of every setting, the
 model's million-bit runs and error-rate estimates (with the noise and jitter they assume), the
-energy of each block and the blocks' device counts.
+energy of each block, the layout and the flow, and the blocks' device counts.
 
 ## The two commands
 

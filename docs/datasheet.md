@@ -13,7 +13,9 @@ row "on the schematic", since the other cells are schematics), **schematic** (ev
 SPICE netlist), **model** (the bit-by-bit Python model of model/, built at each corner from block
 simulations of the same netlists, tx_sst_half extracted) or **RTL** (tx_logic in Icarus). Unless a
 line says otherwise the run is `signoff run signoff/tx.toml` inside `bash .ci/run` on a clean
-clone of main at commit 8cff041, 2026-12-19 (below: "the sign-off run"); its folders are
+clone of main at commit 8cff041, 2026-12-19 (below: "the sign-off run"; the run at 49cdbbd, which
+differs from it only in the README and the pending row of the model's height agreement, gave every figure again, equal to the
+last digit); its folders are
 build/signoff/tx/spec/BENCH/CORNER/. "Schematic, before" names the figures of the last run on the
 schematic driver (with its 30 fF wire-load estimates on m and p), at commit 7b8ed8c.
 ngspice's devices are silent in transient: the transistor figures carry no noise, and a few
