@@ -311,7 +311,8 @@ tx_sst_half.area_um2); two in the lane. Metals li, met1, met2 and met3.
   technology LEF, for a half's 9.5 mA DC at 1.89 V and its edges. The pad bus is met3 fed at its
   middle and widens from 0.6 um at its ends to 2.4 um there (16 legs, 4.8 mA, each side); vss and
   vdd are 6.0 and 5.6 um met3 buses.
-- Sign-off of the block alone (`signoff run signoff/tx_sst_half.toml`, 2026-12-19, at d1055cf):
+- Sign-off of the block alone (`signoff run signoff/tx_sst_half.toml` inside `bash .ci/run` on a
+  clean clone at 49cdbbd, 2026-12-19; the same figures by hand at d1055cf):
   drc (the kit's KLayout deck and Magic's full rules), lvs and pex pass; the layout fault
   layout_open_leg (the last leg's pad head left off the pad bus) fails lvs, as it should.
 
@@ -331,7 +332,7 @@ The block's own capacitance at its pad and its return loss alone (bench half_rl:
 | ff | 3 / 3 | 333.0 / 452.9 fF | 17.98 / 16.31 dB | 17.84 / 15.89 dB | 15.89 dB |
 
 Extracted: that sign-off run; schematic: `signoff sim signoff/tx_sst_half.toml half_rl --corner C
---schematic` on the same commit's schematic (no m/p wire loads). The drawn block adds 84 to 120 fF
+--schematic` at bae7f6a, whose schematic is the present one (no m/p wire loads). The drawn block adds 84 to 120 fF
 at its pad, more than the pad bus's own 65 fF: the wiring and drawn junctions of each leg's o,
 sp and sn nodes sit behind the leg resistors, and at 1.5 GHz the pad sees part of them (their
 share was not separated by simulation).
