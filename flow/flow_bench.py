@@ -56,15 +56,20 @@ def _number(text, what):
     return value
 
 
-def read_route_violations(path):
-    """detailedroute__route__drc_errors from the flow's 5_2_route.json."""
+def _load_json(path, why_missing):
+    """A flow report's JSON; FigureError when the file is missing (why_missing) or garbled."""
     path = Path(path)
     if not path.is_file():
-        raise FigureError(f"{path}: missing (detailed route did not finish)")
+        raise FigureError(f"{path}: missing ({why_missing})")
     try:
-        data = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as err:
         raise FigureError(f"{path}: garbled JSON: {err}") from None
+
+
+def read_route_violations(path):
+    """detailedroute__route__drc_errors from the flow's 5_2_route.json."""
+    data = _load_json(path, "detailed route did not finish")
     key = "detailedroute__route__drc_errors"
     if not isinstance(data, dict) or key not in data:
         raise FigureError(f"{path}: no {key}")
@@ -129,13 +134,7 @@ def read_derate_pct(sdc_text):
 
 def read_design_size(path):
     """Instance count and area (um2) of the finished design from the flow's 6_report.json."""
-    path = Path(path)
-    if not path.is_file():
-        raise FigureError(f"{path}: missing (final report did not run)")
-    try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as err:
-        raise FigureError(f"{path}: garbled JSON: {err}") from None
+    data = _load_json(path, "final report did not run")
     out = {}
     for name, key in (("cells", "finish__design__instance__count"),
                       ("area_um2", "finish__design__instance__area")):
