@@ -133,14 +133,19 @@ def judged(value, row):
 
 
 # ---------------------------------------------------------------- the record and signoff's log
-def read_record(run_dir):
-    path = Path(str(run_dir) + ".run.json")
+def load_json(path, missing):
+    """The JSON in path; InputError '<path>: <missing>' when it can't be read, or when it is not JSON."""
     try:
-        record = json.loads(path.read_text())
+        return json.loads(Path(path).read_text())
     except OSError:
-        raise InputError(f"{path}: no record of the run (sweeps/sim.sh writes it)") from None
+        raise InputError(f"{path}: {missing}") from None
     except json.JSONDecodeError as error:
         raise InputError(f"{path}: not JSON: {error}") from None
+
+
+def read_record(run_dir):
+    path = Path(str(run_dir) + ".run.json")
+    record = load_json(path, "no record of the run (sweeps/sim.sh writes it)")
     if not isinstance(record, dict):
         raise InputError(f"{path}: not a record")
     for key, kind in RECORD_KEYS.items():
@@ -276,12 +281,7 @@ def read_point(folder, figures, integers):
     for side in ("zout_pu_ohm", "zout_pd_ohm"):
         codes[side] = finite(result["codes"].get(side), f"{result_path}: {side}")
     stage_path = folder / "model" / "model_stage.json"
-    try:
-        stage = json.loads(stage_path.read_text())
-    except OSError:
-        raise InputError(f"{stage_path}: missing") from None
-    except json.JSONDecodeError as error:
-        raise InputError(f"{stage_path}: not JSON: {error}") from None
+    stage = load_json(stage_path, "missing")
     eyes = {}
     for channel in ("long", "short"):
         run = (stage.get("runs") or {}).get(channel)
