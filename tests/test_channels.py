@@ -141,3 +141,22 @@ def test_committed_netlists_match_a_fresh_fit():
     proc = subprocess.run([sys.executable, str(CHAN / "fit.py"), "--check"],
                           capture_output=True, text=True, timeout=300)
     assert proc.returncode == 0, proc.stdout + proc.stderr
+
+
+def test_fit_check_refuses_an_edited_netlist_and_another_response():
+    """same_fit: a committed file edited by hand, or written by the generator from element values
+    that respond otherwise (series R 1.5 times), is refused; the committed file itself passes."""
+    import copy
+    sys.path.insert(0, str(CHAN))
+    import fit
+
+    old = (CHAN / "long.spice").read_text()
+    fresh = fit.fit_channel("long")
+    assert fit.same_fit("long", old, fresh) == ""
+    edited = old.replace("RK1_0 s1_1 s1_2 0.29731", "RK1_0 s1_1 s1_2 0.39731")
+    assert edited != old
+    assert "generator" in fit.same_fit("long", edited, fresh)
+    other = copy.deepcopy(fit.read_netlist("long", old))
+    other["sv"]["rs"] *= 1.5
+    assert "loss" in fit.same_fit("long", fit.netlist(other), fresh)
+    assert "missing" in fit.same_fit("long", None, fresh)

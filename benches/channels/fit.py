@@ -20,7 +20,9 @@ line with its pads loses exactly the target at 1.5 GHz.
 
 Usage (from the repository root, with the project's venv):
     python benches/channels/fit.py            fit, write both .spice files, print the losses
-    python benches/channels/fit.py --check    fit afresh, exit 1 if a committed file differs
+    python benches/channels/fit.py --check    fit afresh; exit 1 unless each committed file is what
+                                              the generator writes for its own values and responds
+                                              as the fresh fit does (same_fit)
     python benches/channels/fit.py --plot     ngspice AC and pulse of the files on disk, plot
                                               docs/plots/channel_loss.png, print the figures
 """
@@ -365,28 +367,72 @@ def plot(png: Path, workdir: Path) -> dict:
 
 # ----------------------------------------------------------------------------- main
 
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
-def same_netlist(old, new, rtol=2e-3):
-    """'' when two netlists have the same words and numbers within rtol, else the first difference.
+ELEMENT = re.compile(r"^(RS|LS|RK|LK|CP|RD|CD)1(?:_(\d+))?\s+\S+\s+\S+\s+(\S+)$")
 
-    A fit from another numpy or BLAS build may round its last digits differently; the check is for
-    a committed netlist that no longer follows its generator, not for the fifth digit."""
+
+def read_netlist(name: str, text: str) -> dict:
+    """The fit record of a written netlist: its section values (from the elements of section 1
+    and inner node 1), the T line's delay and the ladder's, read back so that netlist() and
+    figures() can be applied to the committed file itself. ValueError on a file that lacks them."""
+    ch = CHANNELS[name]
+    sv = {"skin": [None] * KS, "diel": [None] * KD}
+    found = {}
+    for line in text.splitlines():
+        m = ELEMENT.match(line.strip())
+        if m:
+            found[(m.group(1), m.group(2))] = float(m.group(3))
+    try:
+        sv["rs"], sv["ls"], sv["cp"] = found[("RS", None)], found[("LS", None)], found[("CP", None)]
+        sv["skin"] = [(found[("RK", str(j))], found[("LK", str(j))]) for j in range(KS)]
+        sv["diel"] = [(found[("RD", str(j))], found[("CD", str(j))]) for j in range(KD)]
+    except KeyError as missing:
+        raise ValueError(f"{ch['file']}: no element {missing} of the ladder's first section") from None
+    m = re.search(r"^T1 m 0 b 0 z0=50 td=(\S+) rel=10$", text, re.M)
+    if not m:
+        raise ValueError(f"{ch['file']}: no T line 'T1 m 0 b 0 z0=50 td=... rel=10'")
+    td_t = float(m.group(1))
+    td_ladder = rnd(ch["delay"] - td_t)
+    return {"name": name, "curve": loss_curve(ch["loss_db"]), "sv": sv, "td_ladder": td_ladder,
+            "td_t": td_t, "delay": td_ladder + td_t}
+
+
+# How far a committed netlist's fit may be from a fresh one's. The least-squares problem has many
+# equally good optima, and which one it ends on depends on the last bits of the arithmetic:
+# on one machine kind with OpenBLAS' default kernels the skin pairs came out 8 % apart from the
+# committed ones, and 4 % with its Haswell kernels, at the same loss to 0.001 dB. So the check
+# compares what the fit is for (the response), not the element values.
+TOL_LOSS_DB = 0.05       # insertion loss at every point from 10 MHz to 6 GHz
+TOL_S11_DB = 1.0         # worst |S11| to 6 GHz
+TOL_DELAY_S = 2e-12      # group delay at 1.5 GHz
+
+
+def same_fit(name: str, old: str | None, fresh: dict) -> str:
+    """'' when the committed netlist `old` follows its generator (netlist() of its own values
+    gives it again, text for text) and responds as the fresh fit does (within the TOL_ figures),
+    else what differs."""
     if old is None:
         return "the committed file is missing"
-    a, b = old.split(), new.split()
-    if len(a) != len(b):
-        return f"{len(a)} words against {len(b)}"
-    for x, y in zip(a, b):
-        if x == y:
-            continue
-        nx, ny = NUMBER.findall(x), NUMBER.findall(y)
-        if NUMBER.sub("#", x) != NUMBER.sub("#", y) or len(nx) != len(ny):
-            return f"'{x}' against '{y}'"
-        for u, v in zip(nx, ny):
-            if abs(float(u) - float(v)) > rtol * max(abs(float(u)), abs(float(v)), 1e-300):
-                return f"'{x}' against '{y}'"
+    try:
+        mine = read_netlist(name, old)
+    except ValueError as error:
+        return str(error)
+    if netlist(mine) != old:
+        return "it is not what the generator writes for its own element values (edited by hand?)"
+    fg = np.linspace(10e6, 6e9, 600)
+    a, _ = line_s(fg, mine["sv"], mine["td_t"])
+    b, _ = line_s(fg, fresh["sv"], fresh["td_t"])
+    dloss = np.max(np.abs(20 * np.log10(np.abs(a)) - 20 * np.log10(np.abs(b))))
+    if dloss > TOL_LOSS_DB:
+        return f"its loss is up to {dloss:.3f} dB from a fresh fit's (at most {TOL_LOSS_DB})"
+    f_old, f_new = figures(mine), figures(fresh)
+    if abs(f_old["max_s11_db"] - f_new["max_s11_db"]) > TOL_S11_DB:
+        return (f"its worst |S11| is {f_old['max_s11_db']:.2f} dB, a fresh fit's "
+                f"{f_new['max_s11_db']:.2f} dB")
+    if abs(f_old["group_delay_1p5"] - f_new["group_delay_1p5"]) > TOL_DELAY_S:
+        return (f"its group delay at 1.5 GHz is {f_old['group_delay_1p5'] * 1e12:.2f} ps, a fresh "
+                f"fit's {f_new['group_delay_1p5'] * 1e12:.2f} ps")
     return ""
 
 
@@ -416,7 +462,7 @@ def main(argv=None) -> int:
                   f"group delay at 1.5 GHz {fg['group_delay_1p5'] * 1e9:.3f} ns")
             if args.check:
                 old = path.read_text() if path.is_file() else None
-                why = same_netlist(old, text)
+                why = same_fit(name, old, fr)
                 if why:
                     print(f"CHECK FAILED: {path.relative_to(ROOT)} differs from a fresh fit: {why}")
                     status = 1
