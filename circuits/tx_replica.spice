@@ -21,7 +21,12 @@
 *   switched by a PMOS at vdd and an NMOS at vss, 1.9 pF MIM bypass at ref.
 * - Select: static transmission gates, cal_pd = 0 passes rext, 1 passes pdn to inp. The reference
 *   reaches inn through an always-on copy of the same gate, and inp and inn each carry a 1 pF MIM
-*   hold capacitor, so that the StrongARM's kickback is common-mode.
+*   hold capacitor. The StrongARM's kickback is not common-mode over a search: inp, fed from about
+*   200 ohm at rext, recovers between decisions, while inn reaches the divider (two 20.4 kohm arms
+*   and the 1.9 pF bypass) only through its gate and recovers more slowly, so what each decision
+*   leaves on the reference side builds up over the decisions of a search and falls back once they
+*   stop. The replica bench (benches/replica/replica.py), whose decisions each start from an
+*   operating point, leaves this shift of the reference out.
 * - StrongARM (tx_replica_sa): clocked tail, NMOS input pair, cross-coupled latch, four reset PMOS;
 *   no offset trim. Each output drives two inverters in series (the first one's input load does not
 *   depend on the latch state, so the previous decision does not bias the next one), then a NAND SR
@@ -44,7 +49,8 @@
 * - Select gates NMOS 4 um / PMOS 8 um: with the 1 pF hold capacitor the input settles in about
 *   1 ns after a code change (source 200 ohm at rext).
 * - Hold capacitors 1 pF (22 x 22 um MIM) against about 70 fF of input-pair gate: kickback about
-*   35 mV common-mode; bypass 1.9 pF (30 x 30 um) on the divider.
+*   35 mV on each input in a decision (not common-mode over a search: see Select); bypass 1.9 pF
+*   (30 x 30 um) on the divider.
 * - Logic (decode, buffers, SR latch): near-minimum static CMOS, not critical.
 *
 * Wire loads: MIM capacitors estimated at 0.15 fF/um of metal and about 2 fF/um2 of MIM: rext and
@@ -182,8 +188,9 @@ xtap inp cali rext vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 xtbn inp cali pdn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtbp inp calb pdn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * The reference reaches inn through an always-on copy of the gate, so that both comparator inputs
-* see the same series resistance and the same hold capacitor during a decision (kickback is then
-* common-mode).
+* see the same series resistance and the same hold capacitor during a decision. The kickback is
+* not common-mode for all that: behind its gate the reference side recovers through the divider
+* more slowly than inp does through rext (header, Select).
 xtrn inn vdd ref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtrp inn vss ref vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xchp inp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22

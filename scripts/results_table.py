@@ -135,6 +135,10 @@ def status_text(cell):
     return status
 
 
+# The condition of a row's figure, where the bench holds one that the row's text does not give.
+CONDITIONS = {"return_loss": "post 0 (de-emphasis off); with a preset on, not measured"}
+
+
 def build(rows, table, pending, run, drawn=None):
     out = [f"Made by {run}; written into this page by scripts/results_table.py from the run's",
            "spec/table.md and signoff/pending. Figures are ngspice figures of the schematic unless",
@@ -158,7 +162,8 @@ def build(rows, table, pending, run, drawn=None):
                 status += " (stretch, gates nothing)"
             elif reason:
                 status += ", pending"
-        out.append(f"| {row['name']} | {row['about']} | {limit_text(row)} | {figure} | {where} | "
+        what = row["about"] + (f"; {CONDITIONS[row['name']]}" if row["name"] in CONDITIONS else "")
+        out.append(f"| {row['name']} | {what} | {limit_text(row)} | {figure} | {where} | "
                    f"{status} | {reason} |")
     return "\n".join(out)
 

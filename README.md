@@ -67,7 +67,7 @@ the Where column says otherwise; 'pending' rows are open items of signoff/pendin
 | zout_pd | single-ended output impedance after calibration, driving low (transistors) | at least 45, at most 55 | 54.471 ohm | ff; schematic, tx_sst_half extracted | met |  |
 | zout_pu_mismatch | the same, driving high, with mismatch and the untrimmed comparator offset, every sample | at least 45, at most 55 | 51.801 ohm | ss sample 6; schematic, tx_sst_half extracted | met |  |
 | zout_pd_mismatch | the same, driving low, with mismatch and the untrimmed comparator offset, every sample | at least 45, at most 55 | 54.582 ohm | ff sample 8; schematic, tx_sst_half extracted | met |  |
-| return_loss | differential return loss at the pad, worst from 10 MHz to 1.5 GHz (transistors) | at least 12 | 16.108 dB | ff; schematic, tx_sst_half extracted | met |  |
+| return_loss | differential return loss at the pad, worst from 10 MHz to 1.5 GHz (transistors); post 0 (de-emphasis off); with a preset on, not measured | at least 12 | 16.108 dB | ff; schematic, tx_sst_half extracted | met |  |
 | deemph_top | post-cursor de-emphasis, highest setting (transistors) | at least 6 | 23.451 dB | ss; schematic, tx_sst_half extracted | met |  |
 | deemph_bottom | post-cursor de-emphasis, lowest setting: off (transistors) | at most 0.1 | -0.1582 dB | ff; schematic, tx_sst_half extracted | met |  |
 | deemph_step | largest step between adjacent de-emphasis settings from 0 to 6 dB (transistors) | at most 1.2 | 1.1412 dB | tt; schematic, tx_sst_half extracted | met |  |
@@ -134,8 +134,10 @@ it, so at ss the model's height misses its 20 % (signoff/pending; docs/datasheet
 | ff | 3 / 2 | 50.93 | 54.47 | 48.87 to 51.05 (50.74, 0.66) | 51.09 to 54.58 (53.12, 1.72) |
 
 From the same run: tx_logic's own search, each decision answered by the transistor replica (a
-schematic), then the extracted driver's impedance at the codes found. The search keeps the last
-code on the weak side, so both sides sit up to one step above 50 ohm; at ff the codes fall near
+schematic), then the extracted driver's impedance at the codes found. In the replica bench, the
+search keeps the last code on the weak side, so both sides sit up to one step above 50 ohm (each
+of that bench's decisions starts from an operating point, so it leaves out the shift that the
+comparator's kickback leaves on the reference over a search: circuits/tx_replica.spice, Select); at ff the codes fall near
 the bottom of the range, where one step is about 2.7 ohm, and the pull-down lands at up to 54.6
 ohm in mismatch: the least margin of the calibration.
 

@@ -171,8 +171,10 @@ operating point, changes the codes when the logic does and is read when the logi
 comparator (16 to 29 decisions a run); then operating points of one tx_sst_half at the codes
 found into 50 ohm to vdd/2: zout_pu = (vdd - v_pad) / i_pad driving high, zout_pd = v_pad / i_pad
 driving low. Mismatch samples draw the comparator's offset and the replica-to-leg mismatch;
-nothing trims the offset. The search keeps the last code on the weak side, so both sides sit up to
-one step above 50 ohm; at ff the codes fall near the bottom of the range, where one step is about
+nothing trims the offset. In this bench, the search keeps the last code on the weak side, so both
+sides sit up to one step above 50 ohm (each decision starts from an operating point, so the bench
+leaves out the shift that the comparator's kickback leaves on the reference over a search:
+circuits/tx_replica.spice, Select); at ff the codes fall near the bottom of the range, where one step is about
 2.7 ohm, and the pull-down lands at up to 54.5 ohm: the least margin of the calibration.
 
 The model's calibration (tx_logic on the model, which assumes a comparator offset of +1 sigma,
@@ -198,7 +200,11 @@ stronger on the replica's own codes; the driver's codes move only when a restart
 docs/plots/drift_tt.png shows the codes and the model's impedance against word clocks in the
 drift runs at tt (model/plots.py on the sign-off run's model folder).
 
-## Return loss (extracted driver)
+## Return loss (extracted driver), post 0 (de-emphasis off)
+
+The rl bench holds the post setting at 0. The lane always runs a preset (with the long preset 11
+legs of each half drive against the other 21 in every bit); the return loss with a preset on was
+not measured.
 
 | corner | codes pu / pd | rl_min_db (limit at least 12) | schematic, before |
 |---|---|---|---|
