@@ -109,6 +109,15 @@ FLOP = "sky130_fd_sc_hd__dfxtp_1"
 # Storage nodes of the kit flop (its netlist's names): master a_466_413# = NOT D and
 # a_634_159# = D, slave a_891_413# = Q and a_1059_315# = NOT Q. Setting all four holds a value.
 FLOP_NODES = {"a_466_413#": 0, "a_634_159#": 1, "a_891_413#": 1, "a_1059_315#": 0}
+# The driver's turn-on: the trim and base gate nets of both tx_sst_half (each shared by the 32
+# legs and driven by the half's en buffer or a trim-decode gate). A segment's compared bits count
+# only if every one of them sits, at the first compared bit, within TURN_ON_TOL of vdd of its value
+# at the last compared bit (each the mean over one UI): else the bits were sent by a driver still
+# turning on, and the bench fails (turn_on()).
+HALVES = ("xhp", "xhn")
+TRIM_NETS = ("ptb", "pt0", "pt1", "pt2", "pt3", "pt4", "ntb", "nt0", "nt1", "nt2", "nt3", "nt4")
+TRIM_VECTORS = [f"v(xlane.{half}.{net})" for half in HALVES for net in TRIM_NETS]
+TURN_ON_TOL = 0.01
 SUPPLIES = {"i(vclk)": "vddc clocks (4 tx_clkbuf, tx_div4)",
             "i(vser)": "vdds serializer (tx_mux16to4, 2 tx_mux4to1)",
             "i(vdrv)": "vddd driver (2 tx_predrv, 2 tx_sst_half)",
@@ -256,7 +265,7 @@ def lane_deck(corner, codes, post, words, n_compared_end, behavioural=()):
     if unknown:
         raise spice.BenchError(f"tx_lane has ports the lane deck does not know: {unknown}")
     tstop = segment_tstop(n_compared_end)
-    vectors = "v(rxp) v(rxn) v(txp) v(txn) v(ld) v(d0) " + " ".join(SUPPLIES)
+    vectors = "v(rxp) v(rxn) v(txp) v(txn) v(ld) v(d0) " + " ".join(SUPPLIES) + " " + " ".join(TRIM_VECTORS)
     lines += ["xlane " + " ".join(nets[port] for port in ports) + " tx_lane", f"rext rext 0 {REXT_OHM}",
               f"xch txp txn rxp rxn chan_{CHANNEL}", "xterm rxp rxn chan_term",
               ".options klu",
@@ -352,7 +361,7 @@ def analysis_seconds(log):
 
 
 def read_segment(folder, tstop):
-    names = ["v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "v(ld)", "v(d0)"] + list(SUPPLIES)
+    names = ["v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "v(ld)", "v(d0)"] + list(SUPPLIES) + TRIM_VECTORS
     return wave.read_table(folder / "lane.dat", names, t_stop=tstop)
 
 
@@ -379,6 +388,33 @@ def launch_delays(t, ld, d0, vdd):
         if after.size:
             delays.append(after[0] - a)
     return np.array(delays)
+
+
+def turn_on(table, t_first, t_last, vdd, tol=TURN_ON_TOL):
+    """How far the driver had turned on at the first compared bit: for each trim or base gate net
+    (TRIM_VECTORS), its mean over [t_first, t_first + UI] and over [t_last, t_last + UI] (the
+    first and the last compared bit as they leave the driver), and the difference as a fraction
+    of vdd. Returns (rows, settled): rows = [(vector, v_first, v_last, fraction)], worst first;
+    settled = every |fraction| <= tol. ValueError if a window is outside the record or a vector
+    is missing."""
+    t = np.asarray(table["time"], dtype=float)
+    if not (t[0] <= t_first and t_last + UI <= t[-1] and t_first < t_last):
+        raise ValueError(f"turn-on windows {t_first:.4e} and {t_last:.4e} s are not inside the "
+                         f"record ({t[0]:.4e} to {t[-1]:.4e} s)")
+
+    def mean(v, a):
+        grid = np.linspace(a, a + UI, 65)
+        return float(np.mean(np.interp(grid, t, v)))
+
+    rows = []
+    for name in TRIM_VECTORS:
+        if name not in table:
+            raise ValueError(f"the record has no {name}")
+        v = np.asarray(table[name], dtype=float)
+        first, last = mean(v, t_first), mean(v, t_last)
+        rows.append((name, first, last, (first - last) / vdd))
+    rows.sort(key=lambda row: -abs(row[3]))
+    return rows, all(abs(row[3]) <= tol for row in rows)
 
 
 # ---------------------------------------------------------------- figures
@@ -523,6 +559,8 @@ def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, 
     # Energy over the interval in which each segment's compared bits leave the driver.
     t_a = T0 + (skip + driver.latency_ui + driver.best_phase_ui - 0.5) * UI
     windows = [(t_a, t_a + 16 * cw * UI, 16 * cw) for _ in tables]
+    # The driver must be on and settled before the first compared bit leaves it.
+    turned_on = [turn_on(tb, t_a, t_a + (16 * cw - 1) * UI, corner.vdd) for tb in tables]
     per_supply = energy_by_supply(tables, windows, corner.vdd)
     energy = sum(per_supply.values())
     delays = launch_delays(tables[0]["time"], tables[0]["v(ld)"], tables[0]["v(d0)"], corner.vdd)
@@ -531,6 +569,12 @@ def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, 
         print(f"lane: segment {s}: words {first}..{stop - 1} of the sequence; {skip} bits skipped "
               f"(pipeline and channel settling: the prefix word, sent as the driver starts from "
               f"idle), bits {a}..{b - 1} compared, then one more word sent; {walls[s]:.0f} s wall")
+    for s, (rows, settled) in enumerate(turned_on):
+        name, first, last, frac = rows[0]
+        print(f"lane: segment {s}: driver turn-on at the first compared bit: worst gate net "
+              f"{name.removeprefix('v(xlane.').removesuffix(')')} at {first:.3f} V against "
+              f"{last:.3f} V at the last compared bit ({100 * frac:+.2f} % of vdd; within "
+              f"{100 * TURN_ON_TOL:g} % required): {'settled' if settled else 'NOT SETTLED'}")
     if delays.size:
         print(f"lane: d0 changes {delays.min() * 1e12:.0f} to {delays.max() * 1e12:.0f} ps after "
               f"ld falls ({FLOP} clocked through sky130_fd_sc_hd__inv_2)")
@@ -576,13 +620,22 @@ def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, 
         "energy_pj_per_bit": energy, "energy_pj_per_bit_by_supply": per_supply,
         "model_eye_height_mv": model_eye.eye_height_mv, "model_eye_width_ui": model_eye.eye_width_ui,
         "model_height_error_pct": height_err, "model_width_error_pct": width_err,
-        "launch_delay_ps": [float(d * 1e12) for d in delays]}
+        "launch_delay_ps": [float(d * 1e12) for d in delays],
+        "turn_on": [{"settled": settled, "tolerance_of_vdd": TURN_ON_TOL,
+                     "nets": [{"net": n, "v_first": a, "v_last": b, "of_vdd": f} for n, a, b, f in rows]}
+                    for rows, settled in turned_on]}
     (corner.folder / "lane_result.json").write_text(json.dumps(summary, indent=1))
     if plot:
         eye_plot(far, result, plot,
                  title=f"far-end eye, long channel, post {post}/32, corner {corner.name}, "
                        f"{result.bits_compared} bits in {len(plan)} segments (transistor lane, "
                        f"{netlist_kind(corner.netlist)})")
+    unsettled = [s for s, (_, settled) in enumerate(turned_on) if not settled]
+    if unsettled:
+        raise spice.BenchError(f"segment(s) {unsettled}: the driver had not turned on at the first "
+                               f"compared bit (a trim or base gate net more than "
+                               f"{100 * TURN_ON_TOL:g} % of vdd from its value at the last one): "
+                               "the figures above were sent by a driver still turning on")
     return 0
 
 
