@@ -86,14 +86,17 @@ def test_deck_flops_hold_word0_and_launch_later_words_from_ld():
     assert tstop == pytest.approx(lane.T0 + (47 + lane.LATENCY_MAX_UI + 1.5) * lane.UI)
 
 
-def test_deck_enables_the_driver_just_before_word0():
+def test_deck_enables_the_driver_from_the_operating_point_with_the_channel_at_rest():
     lines, _, _ = deck_lines([1, 2, 3])
-    ven = pwl_points(next(line for line in lines if line.startswith("ven ")).replace("{vdd}", "1.8"))
-    # the kit inverter inverts: its input falls at T_EN, so en rises there
-    assert ven[0] == (0.0, 1.8) and ven[-1][1] == 0.0
-    assert ven[1][0] == pytest.approx(lane.T_EN)
-    assert lane.T0 + lane.T_CK < lane.T_EN < lane.T0 + 3 * lane.T_CK
+    # the kit inverter inverts: its input is held low, so en is high from the operating point
+    assert "ven sen 0 0" in lines
     assert "xien sen 0 0 vddb vddb en sky130_fd_sc_hd__inv_2" in lines
+    # the pads and the far end are held at the common mode for the operating point only
+    assert ".ic v(txp)={vdd/2} v(txn)={vdd/2} v(rxp)={vdd/2} v(rxn)={vdd/2}" in lines
+    assert not any("uic" in line.split() for line in lines if line.startswith(".tran"))
+    # the trim and base gate nets of both halves are recorded for the turn-on check
+    saved = next(line for line in lines if line.startswith(".save")).split()
+    assert set(lane.TRIM_VECTORS) <= set(saved) and len(lane.TRIM_VECTORS) == 24
     top = next(line for line in lines if line.startswith("xlane "))
     assert " en s_lo cmp_clk " in top     # en from its own inverter; cal_pd at 0
 
@@ -235,7 +238,9 @@ def synthetic_tables(words, plan, n_end, latency_far=19, latency_near=10, amplit
         ld = np.where(((t - 0.2e-9) % lane.T_WORD) < lane.T_WORD / 2, 1.8, 0.0)
         tables.append({"time": t, "v(rxp)": far / 2, "v(rxn)": -far / 2, "v(txp)": near / 2,
                        "v(txn)": -near / 2, "v(ld)": ld, "v(d0)": np.zeros_like(t),
-                       **{name: -1e-3 * np.ones_like(t) for name in lane.SUPPLIES}})
+                       **{name: -1e-3 * np.ones_like(t) for name in lane.SUPPLIES},
+                       **{name: (1.8 if ".n" in name else 0.0) * np.ones_like(t)
+                          for name in lane.TRIM_VECTORS}})
     return tables
 
 
@@ -266,6 +271,44 @@ def test_report_known_answer(tmp_path, monkeypatch, capsys):
         line for line in out.splitlines() if line.startswith("lane:"))
     saved = __import__("json").loads((tmp_path / "lane_result.json").read_text())
     assert saved["bits_compared"] == 288 and saved["codes"] == {"pu": 9, "pd": 8}
+
+
+def test_report_fails_a_driver_still_turning_on(tmp_path, monkeypatch, capsys):
+    """nt4 of the p half rising from 0.6 V with a 9 ns time constant from t = 0: at the first
+    compared word it is tens of % of vdd from its level at the last, and the bench fails after
+    printing its figures; a net 0.5 % of vdd off passes."""
+    n_seg, cw, pw = 3, 6, 1
+    plan = lane.plan_segments(n_seg, cw, pw)
+    words = prbs.words16(prbs.prbs7(16 * 40)[37:37 + 16 * lane.words_needed(n_seg, cw, pw)])
+    monkeypatch.setattr(lane, "stage_waveform", lambda stage, bits, post: (
+        np.linspace(0.0, lane.T0 + (len(bits) + 30) * lane.UI, 20001),
+        nrz(bits, np.linspace(0.0, lane.T0 + (len(bits) + 30) * lane.UI, 20001), 11, 0.27)))
+    corner = SimpleNamespace(name="ss", vdd=1.8, folder=tmp_path)
+    tables = synthetic_tables(words, plan, 16 * (pw + cw))
+    for tb in tables:
+        tb["v(xlane.xhp.nt4)"] = 1.8 - 1.2 * np.exp(-tb["time"] / 9e-9)
+    with pytest.raises(spice.BenchError, match="had not turned on"):
+        lane.report(corner, {}, {"pu": 24, "pd": 25}, words, plan, cw, pw, 11, tables, [1.0] * 3,
+                    [None] * 3, [], None)
+    out = capsys.readouterr().out
+    assert "eye_height_mv = " in out and "NOT SETTLED" in out and "xhp.nt4" in out
+    assert __import__("json").loads((tmp_path / "lane_result.json").read_text())["turn_on"][0]["settled"] is False
+    tables = synthetic_tables(words, plan, 16 * (pw + cw))
+    for tb in tables:
+        tb["v(xlane.xhn.pt2)"] = np.where(tb["time"] < 12e-9, 0.009, 0.0)
+    lane.report(corner, {}, {"pu": 24, "pd": 25}, words, plan, cw, pw, 11, tables, [1.0] * 3,
+                [None] * 3, [], None)
+    assert "NOT SETTLED" not in capsys.readouterr().out
+
+
+def test_turn_on_refuses_windows_outside_the_record():
+    t = np.linspace(0.0, 10e-9, 101)
+    table = {"time": t, **{name: np.zeros_like(t) for name in lane.TRIM_VECTORS}}
+    with pytest.raises(ValueError, match="not inside"):
+        lane.turn_on(table, 1e-9, 9e-9, 1.8)
+    del table[lane.TRIM_VECTORS[3]]
+    with pytest.raises(ValueError, match="no v"):
+        lane.turn_on(table, 1e-9, 2e-9, 1.8)
 
 
 def test_report_refuses_a_record_that_ends_early(tmp_path, monkeypatch):

@@ -31,13 +31,25 @@ The lane deck (one per segment, see below)
   a segment, in place of 16 inv_2 driven from PWL sources at times fixed from ld's expected timing.
 - The static levels (codes, post setting, cal_pd) hang on two kit inverters, one a level;
   cmp_clk keeps clocking at 23.4 MHz (the drift watchdog) through a kit inverter.
-- en comes from its own kit inverter: low (driver high-impedance, channel at rest at 0 V
-  differential) until T_EN, just before word 0 reaches the driver, then high. A segment then
-  starts from the channel state that a long balanced sequence leaves behind. Held high from
-  t = 0, the driver would sit at one level from minus infinity, and the long channel's slow tail
-  (8 % of a step is still to come 16 UI after it arrives, 5 % after 32 UI; benches/lane/settling.py)
-  would shift the first compared bits by tens of mV. settling.py checks the choice on the channel
-  alone with an ideal 50 ohm source and the long preset: see its docstring for the figures.
+- en comes from its own kit inverter and is high from the operating point on, so the driver is
+  on and its trim and base gate nets (each carrying the trim gates of all 32 legs from a small
+  decode gate or the en buffer, about 3 pF for nt4) sit at their DC levels from t = 0. Raised
+  with the data, they would take about 27 ns at ss to come within 4 % of those levels, longer
+  than a segment's prefix (docs/failures/lane-driver-turn-on.md).
+- The channel starts at rest. The operating point holds the pads and the far end at the common
+  mode, vdd / 2 (.ic, which binds the operating point only): no current flows along the lines,
+  and at t = 0 the channel is at 0 V differential, the state that a long balanced sequence
+  leaves behind, while the driver is already on. Started from an operating point in which the
+  driver had driven one level since minus infinity, the long channel's slow tail (8 % of a step
+  is still to come 16 UI after it arrives, 5 % after 32 UI; benches/lane/settling.py) would shift
+  the first compared bits by tens of mV. settling.py checks this start on the channel alone with
+  an ideal 50 ohm source and the long preset: see its docstring for the figures.
+- Before word 0 reaches it (about 13 UI from t = 0) the driver sends what the serializer holds
+  from the operating point; in a design run of segment 0 at ss that was about 6 UI low, then 7 UI
+  high, ending 16 UI before the first compared bit.
+- The check of the start (turn_on): at each segment's first compared word the trim and base gate
+  nets of both halves must sit within TURN_ON_TOL of vdd of their mean over the last compared
+  word; otherwise the bench fails.
 - The long channel and the 100 ohm far-end termination. The tx_ cells have their own supplies
   (vclk -> vddc clocks, vser -> vdds serializer, vdrv -> vddd driver, vrep -> vddr replica), whose
   currents give the energy per bit; the kit cells run from vbench, the channel from nothing.
@@ -89,9 +101,6 @@ T_WORD = 16 * UI         # 187.5 MHz words
 T0 = 1.0e-9              # first rising edge of phase 0 at the clock buffer's input
 EDGE = 40e-12            # bench source edges
 TMAX = 20e-12            # largest time step: 1/17 of a UI; the error control sets smaller ones
-# en rises (its source's edge) when word 0's first window opens at the 4:1 mux: the load edge is
-# about T0 + T_CK, the first window carrying d0 one ck period later (tx_mux16to4's timing).
-T_EN = T0 + 2 * T_CK
 PREFIX_WORDS = 1         # settling prefix of every segment (16 bits; settling.py gives why)
 SEGMENT_WORDS = 6        # compared words a segment: 96 bits
 SEGMENTS = 3             # 288 bits compared
@@ -111,9 +120,10 @@ FLOP = "sky130_fd_sc_hd__dfxtp_1"
 FLOP_NODES = {"a_466_413#": 0, "a_634_159#": 1, "a_891_413#": 1, "a_1059_315#": 0}
 # The driver's turn-on: the trim and base gate nets of both tx_sst_half (each shared by the 32
 # legs and driven by the half's en buffer or a trim-decode gate). A segment's compared bits count
-# only if every one of them sits, at the first compared bit, within TURN_ON_TOL of vdd of its value
-# at the last compared bit (each the mean over one UI): else the bits were sent by a driver still
-# turning on, and the bench fails (turn_on()).
+# only if every one of them sits, over the first compared word, within TURN_ON_TOL of vdd of its
+# mean over the last compared word: else the bits were sent by a driver still turning on, and the
+# bench fails (turn_on()). Means over a word, since every data edge kicks these nets through the
+# trim devices' gate capacitance (by up to 2 % of vdd at ss) and they recover in nanoseconds.
 HALVES = ("xhp", "xhn")
 TRIM_NETS = ("ptb", "pt0", "pt1", "pt2", "pt3", "pt4", "ntb", "nt0", "nt1", "nt2", "nt3", "nt4")
 TRIM_VECTORS = [f"v(xlane.{half}.{net})" for half in HALVES for net in TRIM_NETS]
@@ -219,10 +229,8 @@ def lane_deck(corner, codes, post, words, n_compared_end, behavioural=()):
     # Divider power-up state (Q1, Q2) = (1, 0): ld rises on the first rising c0 edge.
     lines += [".ic v(xlane.xdiv.q1)={vdd} v(xlane.xdiv.q1n)=0 v(xlane.xdiv.q2)=0 v(xlane.xdiv.q2n)={vdd}",
               ".ic v(xlane.xdiv.m1)={vdd} v(xlane.xdiv.m1n)=0 v(xlane.xdiv.m2)={vdd} v(xlane.xdiv.m2n)=0"]
-    # While en is low the pads are high-impedance: the operating point pins them (and the far
-    # end) at the common mode, vdd / 2, which the driver then keeps (0 V differential). Left to
-    # the leakage of the off legs, the operating point needs about 1 600 Newton iterations
-    # instead of about 240 (gmin stepping through the floating trim nodes).
+    # The operating point pins the pads and the far end at the common mode, vdd / 2: the channel
+    # starts at rest (0 V differential) with the driver on; the pins go at t = 0.
     lines += [".ic v(txp)={vdd/2} v(txn)={vdd/2} v(rxp)={vdd/2} v(rxn)={vdd/2}"]
     # Launch: flops clocked on ld's falling edge (ldn = NOT ld, one kit inverter, as the logic's
     # clock buffer would be). Word n + 1 goes to D at the rising ld edge n, about T0 + n T_WORD,
@@ -247,7 +255,7 @@ def lane_deck(corner, codes, post, words, n_compared_end, behavioural=()):
     static |= {"cal_pd": 0}
     lines += ["vs_lo ns_lo 0 {vdd}", "xs_lo ns_lo 0 0 vddb vddb s_lo sky130_fd_sc_hd__inv_2",
               "vs_hi ns_hi 0 0", "xs_hi ns_hi 0 0 vddb vddb s_hi sky130_fd_sc_hd__inv_2",
-              f"ven sen 0 pwl(0 {{vdd}} {T_EN:.6e} {{vdd}} {T_EN + EDGE:.6e} 0)",
+              "ven sen 0 0",
               "xien sen 0 0 vddb vddb en sky130_fd_sc_hd__inv_2"]
     # The comparator keeps clocking during data (the drift watchdog), at 23.4 MHz.
     lines += ["vcmp scmp 0 pulse({vdd} 0 2n 40p 40p 21.293n 42.667n)",
@@ -390,20 +398,20 @@ def launch_delays(t, ld, d0, vdd):
     return np.array(delays)
 
 
-def turn_on(table, t_first, t_last, vdd, tol=TURN_ON_TOL):
+def turn_on(table, t_first, t_last, vdd, tol=TURN_ON_TOL, span=T_WORD):
     """How far the driver had turned on at the first compared bit: for each trim or base gate net
-    (TRIM_VECTORS), its mean over [t_first, t_first + UI] and over [t_last, t_last + UI] (the
-    first and the last compared bit as they leave the driver), and the difference as a fraction
+    (TRIM_VECTORS), its mean over [t_first, t_first + span] and over [t_last, t_last + span] (the
+    first and the last compared word as they leave the driver), and the difference as a fraction
     of vdd. Returns (rows, settled): rows = [(vector, v_first, v_last, fraction)], worst first;
     settled = every |fraction| <= tol. ValueError if a window is outside the record or a vector
     is missing."""
     t = np.asarray(table["time"], dtype=float)
-    if not (t[0] <= t_first and t_last + UI <= t[-1] and t_first < t_last):
+    if not (t[0] <= t_first and t_last + span <= t[-1] and t_first < t_last):
         raise ValueError(f"turn-on windows {t_first:.4e} and {t_last:.4e} s are not inside the "
                          f"record ({t[0]:.4e} to {t[-1]:.4e} s)")
 
     def mean(v, a):
-        grid = np.linspace(a, a + UI, 65)
+        grid = np.linspace(a, a + span, 1025)
         return float(np.mean(np.interp(grid, t, v)))
 
     rows = []
@@ -560,20 +568,20 @@ def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, 
     t_a = T0 + (skip + driver.latency_ui + driver.best_phase_ui - 0.5) * UI
     windows = [(t_a, t_a + 16 * cw * UI, 16 * cw) for _ in tables]
     # The driver must be on and settled before the first compared bit leaves it.
-    turned_on = [turn_on(tb, t_a, t_a + (16 * cw - 1) * UI, corner.vdd) for tb in tables]
+    turned_on = [turn_on(tb, t_a, t_a + 16 * (cw - 1) * UI, corner.vdd) for tb in tables]
     per_supply = energy_by_supply(tables, windows, corner.vdd)
     energy = sum(per_supply.values())
     delays = launch_delays(tables[0]["time"], tables[0]["v(ld)"], tables[0]["v(d0)"], corner.vdd)
 
     for s, ((first, stop), (a, b)) in enumerate(zip(plan, result.compared)):
         print(f"lane: segment {s}: words {first}..{stop - 1} of the sequence; {skip} bits skipped "
-              f"(pipeline and channel settling: the prefix word, sent as the driver starts from "
-              f"idle), bits {a}..{b - 1} compared, then one more word sent; {walls[s]:.0f} s wall")
+              f"(pipeline and channel settling: the prefix word, sent into a channel that starts "
+              f"at rest), bits {a}..{b - 1} compared, then one more word sent; {walls[s]:.0f} s wall")
     for s, (rows, settled) in enumerate(turned_on):
         name, first, last, frac = rows[0]
-        print(f"lane: segment {s}: driver turn-on at the first compared bit: worst gate net "
+        print(f"lane: segment {s}: driver turn-on over the first compared word: worst gate net "
               f"{name.removeprefix('v(xlane.').removesuffix(')')} at {first:.3f} V against "
-              f"{last:.3f} V at the last compared bit ({100 * frac:+.2f} % of vdd; within "
+              f"{last:.3f} V over the last compared word ({100 * frac:+.2f} % of vdd; within "
               f"{100 * TURN_ON_TOL:g} % required): {'settled' if settled else 'NOT SETTLED'}")
     if delays.size:
         print(f"lane: d0 changes {delays.min() * 1e12:.0f} to {delays.max() * 1e12:.0f} ps after "

@@ -8,9 +8,10 @@ swing, k = presets.LONG_POST) stands in for the driver, into benches/channels/lo
 1. the step response: how much of a step is still to come N UI after it arrives;
 2. PRBS7 sent whole (REFERENCE_SKIP bits of settling, then SEGMENTS x CW bits compared) against
    the same bits sent as independent segments with a prefix of P bits, for two starts:
-   "held": the source at a zero's level from minus infinity (a lane deck whose driver is
-   enabled from t = 0), and "idle": the source at 0 V differential until the prefix starts (a
-   lane deck that raises en just before its first word), and prints the eye over the union of
+   "held": the source at a zero's level from minus infinity (a lane deck whose driver drives
+   one level through its operating point), and "idle": the source at 0 V differential until the
+   prefix starts (a lane deck whose channel starts at rest: the lane bench's operating point
+   holds the pads and the far end at the common mode), and prints the eye over the union of
    the segments' compared bits (txlane.measure.compare_segments) beside the whole run's.
 
 Usage: python benches/lane/settling.py --workdir DIR (a run folder outside the repository).
