@@ -305,10 +305,29 @@ def test_turn_on_refuses_windows_outside_the_record():
     t = np.linspace(0.0, 10e-9, 101)
     table = {"time": t, **{name: np.zeros_like(t) for name in lane.TRIM_VECTORS}}
     with pytest.raises(ValueError, match="not inside"):
-        lane.turn_on(table, 1e-9, 9e-9, 1.8)
+        lane.turn_on(table, 1e-9, 11e-9, 1.8)
+    with pytest.raises(ValueError, match="not inside"):       # shorter than one word
+        lane.turn_on(table, 1e-9, 3e-9, 1.8)
     del table[lane.TRIM_VECTORS[3]]
     with pytest.raises(ValueError, match="no v"):
-        lane.turn_on(table, 1e-9, 2e-9, 1.8)
+        lane.turn_on(table, 1e-9, 9e-9, 1.8)
+
+
+def test_turn_on_known_answer():
+    """A net 1.8 V over the first word and 1.71 V after it, over four words: first 1.8, all
+    1.7325, (1.8 - 1.7325) / 1.8 = 3.75 % of vdd; the other nets flat at 0.5 V pass."""
+    t = np.linspace(0.0, 40e-9, 40001)
+    t_a = 5e-9
+    table = {"time": t, **{name: 0.5 * np.ones_like(t) for name in lane.TRIM_VECTORS}}
+    table["v(xlane.xhn.pt3)"] = np.where(t < t_a + lane.T_WORD, 1.8, 1.71)
+    rows, settled = lane.turn_on(table, t_a, t_a + 4 * lane.T_WORD, 1.8)
+    assert not settled and rows[0][0] == "v(xlane.xhn.pt3)"
+    assert rows[0][1] == pytest.approx(1.8, abs=2e-3) and rows[0][2] == pytest.approx(1.7325, abs=2e-3)
+    assert rows[0][3] == pytest.approx(0.0375, abs=1e-3)
+    assert all(abs(r[3]) < 1e-12 for r in rows[1:])
+    # the same step of a tenth the size passes the 1 % tolerance
+    table["v(xlane.xhn.pt3)"] = np.where(t < t_a + lane.T_WORD, 1.719, 1.71)
+    assert lane.turn_on(table, t_a, t_a + 4 * lane.T_WORD, 1.8)[1]
 
 
 def test_report_refuses_a_record_that_ends_early(tmp_path, monkeypatch):

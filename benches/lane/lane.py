@@ -47,9 +47,9 @@ The lane deck (one per segment, see below)
 - Before word 0 reaches it (about 13 UI from t = 0) the driver sends what the serializer holds
   from the operating point; in a design run of segment 0 at ss that was about 6 UI low, then 7 UI
   high, ending 16 UI before the first compared bit.
-- The check of the start (turn_on): at each segment's first compared word the trim and base gate
-  nets of both halves must sit within TURN_ON_TOL of vdd of their mean over the last compared
-  word; otherwise the bench fails.
+- The check of the start (turn_on): over each segment's first compared word the trim and base
+  gate nets of both halves must sit within TURN_ON_TOL of vdd of their mean over all the compared
+  bits; otherwise the bench fails.
 - The long channel and the 100 ohm far-end termination. The tx_ cells have their own supplies
   (vclk -> vddc clocks, vser -> vdds serializer, vdrv -> vddd driver, vrep -> vddr replica), whose
   currents give the energy per bit; the kit cells run from vbench, the channel from nothing.
@@ -121,9 +121,11 @@ FLOP_NODES = {"a_466_413#": 0, "a_634_159#": 1, "a_891_413#": 1, "a_1059_315#": 
 # The driver's turn-on: the trim and base gate nets of both tx_sst_half (each shared by the 32
 # legs and driven by the half's en buffer or a trim-decode gate). A segment's compared bits count
 # only if every one of them sits, over the first compared word, within TURN_ON_TOL of vdd of its
-# mean over the last compared word: else the bits were sent by a driver still turning on, and the
-# bench fails (turn_on()). Means over a word, since every data edge kicks these nets through the
-# trim devices' gate capacitance (by up to 2 % of vdd at ss) and they recover in nanoseconds.
+# mean over all the compared bits: else the bits were sent by a driver still turning on, and the
+# bench fails (turn_on()). Means, since every data edge kicks these nets through the trim devices'
+# gate capacitance (by up to 3 % of vdd at ss) and they recover over nanoseconds: their mean over
+# one word moves with the data by up to about 1.3 % of vdd from one word to another at ss, and by
+# less against the mean over all the compared bits.
 HALVES = ("xhp", "xhn")
 TRIM_NETS = ("ptb", "pt0", "pt1", "pt2", "pt3", "pt4", "ntb", "nt0", "nt1", "nt2", "nt3", "nt4")
 TRIM_VECTORS = [f"v(xlane.{half}.{net})" for half in HALVES for net in TRIM_NETS]
@@ -398,20 +400,20 @@ def launch_delays(t, ld, d0, vdd):
     return np.array(delays)
 
 
-def turn_on(table, t_first, t_last, vdd, tol=TURN_ON_TOL, span=T_WORD):
+def turn_on(table, t_first, t_end, vdd, tol=TURN_ON_TOL, span=T_WORD):
     """How far the driver had turned on at the first compared bit: for each trim or base gate net
-    (TRIM_VECTORS), its mean over [t_first, t_first + span] and over [t_last, t_last + span] (the
-    first and the last compared word as they leave the driver), and the difference as a fraction
-    of vdd. Returns (rows, settled): rows = [(vector, v_first, v_last, fraction)], worst first;
-    settled = every |fraction| <= tol. ValueError if a window is outside the record or a vector
-    is missing."""
+    (TRIM_VECTORS), its mean over [t_first, t_first + span] (the first compared word as it leaves
+    the driver) and over [t_first, t_end] (all the compared bits), and the difference as a
+    fraction of vdd. Returns (rows, settled): rows = [(vector, v_first, v_all, fraction)], worst
+    first; settled = every |fraction| <= tol. ValueError if a window is outside the record or a
+    vector is missing."""
     t = np.asarray(table["time"], dtype=float)
-    if not (t[0] <= t_first and t_last + span <= t[-1] and t_first < t_last):
-        raise ValueError(f"turn-on windows {t_first:.4e} and {t_last:.4e} s are not inside the "
+    if not (t[0] <= t_first and t_first + span <= t_end <= t[-1]):
+        raise ValueError(f"turn-on windows from {t_first:.4e} to {t_end:.4e} s are not inside the "
                          f"record ({t[0]:.4e} to {t[-1]:.4e} s)")
 
-    def mean(v, a):
-        grid = np.linspace(a, a + span, 1025)
+    def mean(v, a, b):
+        grid = np.linspace(a, b, 1 + int(np.ceil(64 * (b - a) / UI)))
         return float(np.mean(np.interp(grid, t, v)))
 
     rows = []
@@ -419,8 +421,8 @@ def turn_on(table, t_first, t_last, vdd, tol=TURN_ON_TOL, span=T_WORD):
         if name not in table:
             raise ValueError(f"the record has no {name}")
         v = np.asarray(table[name], dtype=float)
-        first, last = mean(v, t_first), mean(v, t_last)
-        rows.append((name, first, last, (first - last) / vdd))
+        first, whole = mean(v, t_first, t_first + span), mean(v, t_first, t_end)
+        rows.append((name, first, whole, (first - whole) / vdd))
     rows.sort(key=lambda row: -abs(row[3]))
     return rows, all(abs(row[3]) <= tol for row in rows)
 
@@ -568,7 +570,7 @@ def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, 
     t_a = T0 + (skip + driver.latency_ui + driver.best_phase_ui - 0.5) * UI
     windows = [(t_a, t_a + 16 * cw * UI, 16 * cw) for _ in tables]
     # The driver must be on and settled before the first compared bit leaves it.
-    turned_on = [turn_on(tb, t_a, t_a + 16 * (cw - 1) * UI, corner.vdd) for tb in tables]
+    turned_on = [turn_on(tb, t_a, t_a + 16 * cw * UI, corner.vdd) for tb in tables]
     per_supply = energy_by_supply(tables, windows, corner.vdd)
     energy = sum(per_supply.values())
     delays = launch_delays(tables[0]["time"], tables[0]["v(ld)"], tables[0]["v(d0)"], corner.vdd)
@@ -581,7 +583,7 @@ def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, 
         name, first, last, frac = rows[0]
         print(f"lane: segment {s}: driver turn-on over the first compared word: worst gate net "
               f"{name.removeprefix('v(xlane.').removesuffix(')')} at {first:.3f} V against "
-              f"{last:.3f} V over the last compared word ({100 * frac:+.2f} % of vdd; within "
+              f"{last:.3f} V over all the compared bits ({100 * frac:+.2f} % of vdd; within "
               f"{100 * TURN_ON_TOL:g} % required): {'settled' if settled else 'NOT SETTLED'}")
     if delays.size:
         print(f"lane: d0 changes {delays.min() * 1e12:.0f} to {delays.max() * 1e12:.0f} ps after "
@@ -630,7 +632,8 @@ def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, 
         "model_height_error_pct": height_err, "model_width_error_pct": width_err,
         "launch_delay_ps": [float(d * 1e12) for d in delays],
         "turn_on": [{"settled": settled, "tolerance_of_vdd": TURN_ON_TOL,
-                     "nets": [{"net": n, "v_first": a, "v_last": b, "of_vdd": f} for n, a, b, f in rows]}
+                     "nets": [{"net": n, "v_first_word": a, "v_compared": b, "of_vdd": f}
+                              for n, a, b, f in rows]}
                     for rows, settled in turned_on]}
     (corner.folder / "lane_result.json").write_text(json.dumps(summary, indent=1))
     if plot:
@@ -642,7 +645,8 @@ def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, 
     if unsettled:
         raise spice.BenchError(f"segment(s) {unsettled}: the driver had not turned on at the first "
                                f"compared bit (a trim or base gate net more than "
-                               f"{100 * TURN_ON_TOL:g} % of vdd from its value at the last one): "
+                               f"{100 * TURN_ON_TOL:g} % of vdd, over the first compared word, from "
+                               "its mean over all the compared bits): "
                                "the figures above were sent by a driver still turning on")
     return 0
 
