@@ -323,8 +323,10 @@ _CPU = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", re
 # corners of three segments) with the other benches exhausted the machine's 23 GB, and the kernel
 # killed segments (docs/failures/lane-segments-memory.md). So a segment runs only while it holds one
 # of LANE_SLOTS machine-wide slots: lock files shared by every lane bench on the machine, the
-# sign-off run's corners and its faults' copies alike.
-LANE_SLOTS = 4
+# sign-off run's corners and its faults' copies alike. Five: the nine segments of a sign-off run
+# go in two waves (with four, the ninth ran alone in a third), and five of them with the four
+# slots of the model's driver transients (about 1.5 GB each) hold at most about 17 GB.
+LANE_SLOTS = 5
 SLOT_DIR = spice.SLOT_ROOT / "lane"
 
 

@@ -10,8 +10,9 @@ de-emphasis bench at ff ran past its 20-minute time-out in the same run, on a ma
 corners side by side, so the three corners' nine segments started together, beside the model
 stages' block transients and the other benches, and the 23 GB of the machine ran out.
 
-**Fix.** benches/lane/lane.py runs a segment only while it holds one of four machine-wide slots,
+**Fix.** benches/lane/lane.py runs a segment only while it holds one of five machine-wide slots
+(four at first, so that the ninth segment of a sign-off run ran alone in a third wave),
 and the model stage's driver transient (model/drivertran.py, about as large) one of four of its
 own (txlane/spice.py machine_slot: flock on files in /tmp/gosteady-sst-tx-slots): at most about
-15 GB of such runs at once, whatever runs beside them. The bench time-outs in signoff/tx.toml were raised to allow for the
+17 GB of such runs at once, whatever runs beside them. The bench time-outs in signoff/tx.toml were raised to allow for the
 wait (lane 100 minutes, the others 40 to 60); no figure and no limit changed.
