@@ -1,0 +1,122 @@
+# energy_stretch: three attempts at the energy per bit (open)
+
+Row: energy_stretch, lane.energy_pj_per_bit at tt, at most 15 pJ/bit (stretch; it gates nothing).
+Baseline: 15.45 pJ/bit at tt (clocks 1.23, serializer 0.60, driver 11.10, replica 2.51), lane
+bench on the extracted driver in the sign-off run `signoff run signoff/tx.toml` inside CI at
+49cdbbd (the datasheet, "Energy by block"; `signoff sim signoff/tx.toml lane --corner tt` runs the
+bench alone). A newer lane run may move the tt figures a little; every estimate below starts from
+15.45.
+
+Decks (all three attempts): scratch decks outside the project, not kept in it. tx_replica alone
+(schematic), ngspice, one thread, the sign-off tool's corner headers (tt 27 C 1.8 V, ss 100 C
+1.71 V, ff 0 C 1.89 V); every input through a kit sky130_fd_sc_hd__buf_2 on a bench supply, rext
+422 ohm with 1 pF, cmp_out into a kit inv_2, cmp_clk low, as in the replica bench's deck; a
+nodeset on the SR latch (without it the operating point can leave the latch at its metastable
+point, with 0.14 mA of crowbar current). Supply current = the replica's vdd source at the
+operating point. Estimates: 15.45 - (current saved x 1.8 V / 3 Gb/s), i.e. 0.6 pJ/bit per mA.
+Codes: 9 / 8 at tt (the lane's), 25 / 25 at ss, 3 / 3 at ff.
+
+Baseline replica (`python3 a1_run.py`, schematic, tt): 4.213 mA at either cal_pd, 2.53 pJ/bit
+static (the lane's vddr gives 2.51 with the comparator clocking): rext legs 2.098 mA
+(0.8856 V / 422 ohm), pull-down pair 2.070 mA, divider 0.045 mA (0.027 pJ/bit).
+
+Timing that any change must meet: tx_cal changes cal_pd and the codes at a word-clock edge E and
+raises cmp_clk at E+2 (its synchronizer takes cmp_out at E+3 and E+4; the decision is used at E+5).
+The comparator inputs therefore have two word clocks, 21.33 ns at 93.75 MHz, after a change of side.
+
+## Attempt 1: gate the side that cal_pd does not select
+
+Tried: in a scratch copy of tx_replica, no new port, the leg subcircuit untouched: the rext legs'
+PMOS base and trim gates take NAND(en, NOT cal_pd) and NAND(pu_k, that enable), the pair's
+pull-down legs' NMOS base and trim gates AND(en, cal_pd) and AND(pd_k, that enable) (kit devices,
+the cell's own static CMOS helpers; wire loads estimated as elsewhere in the cell). The pair's
+pull-up legs stay on; with its pull-down off, pdn rises to vdd and no current flows.
+
+Figures (`python3 a1_run.py`, `python3 a1_ss.py`, `python3 a1c_more.py`; schematic):
+- tt supply current: 2.143 mA at cal_pd = 0 (the lane bench's state), 2.114 mA at cal_pd = 1
+  (where tx_logic sits in drive: after the pull-down probes it holds cal_pd = 1), against 4.213.
+  Saved 2.070 / 2.099 mA: **estimate 14.21 / 14.19 pJ/bit**.
+- Accuracy: the selected level is unchanged (tt: rext 0.885564 V, pdn 0.900362 V, inp - inn the
+  same within 0.1 uV), so the calibrated codes should not move.
+- Settling at ss, inp - inn at E+2 against its settled value, for a pull-up probe from drive
+  (cal_pd 1 -> 0, pu 25 -> 24) and the pull-down search after the pull-up (cal_pd 0 -> 1, pu 26 ->
+  25, pd 25 -> 24); one code step there is 3.89 mV (pull-up) and 5.18 mV (pull-down):
+
+| cell | pull-up probe, error at E+2 | pull-down after pull-up, error at E+2 |
+|---|---|---|
+| baseline | +12.4 uV | -8.6 uV |
+| gated, as first tried | -442 uV (11 % of a step) | +2027 uV (39 % of a step) |
+| gated, select gates 4x | -2.9 uV | -53 uV |
+| gated, select gates 4x, pair pull-down gates on tx_replica_inv4 | -3.1 uV | -8.1 uV |
+
+  The first gated cell fails: the newly selected node starts at a rail (rext at 0, pdn at vdd),
+  inp's 1 pF charge-shares with it, and the select gate, weakly on at mid-rail at ss (a 3.5 ns
+  time constant in the baseline's waveform too: about 3 kohm with the 1 pF), brings inp back too
+  slowly. With 4x select gates the rest came from the pair's pull-down trim gates (minimum
+  inverters into 4 legs, on over 3 to 5 ns in the waveform): inp swung to 1.56 V, which kicks the
+  reference through the input pair, and the reference recovers through the divider. With both
+  changes the errors equal the baseline's. At tt and ff, same cases: +0.7 / -2.5 uV (baseline
+  +3.1 / -0.9) and +3.3 / -8.1 uV (baseline +6.1 / -3.6). The first gated cell is settled at E+4
+  (-3.0 / +0.7 uV), so a logic that waited four word clocks after a change of side would do
+  instead of the wider gates.
+- Switching a side costs a few pJ a change (transients at tt, -3.8 to +5.2 pJ): two changes a
+  watchdog check, one check every 532 word clocks (about 17 000 bits), under 0.001 pJ/bit, an
+  estimate.
+
+Analysis: this alone meets the row by estimate, 0.79 pJ/bit under it. Costs: 19 small gates and
+six select devices four times as wide; the rext pin now swings between 0 and 0.9 V at each
+change of side (board coupling not simulated). The model's DC tables read the pair's pdn with
+cal_pd = 0, where it would now sit at vdd: that deck must read pdn at cal_pd = 1. Not simulated:
+a whole search with the comparator clocked (the kickback's build-up on the reference with the
+wider select gates), mismatch samples, supply noise, the lane bench itself.
+
+## Attempt 2: fewer legs in the pull-down pair (a higher static resistance)
+
+Tried: the pair as 2 pull-up over 2 pull-down legs, and 1 over 1 (scratch copies, not gated);
+pdn balances at the same ratio, so its nominal level does not depend on the count.
+
+Figures (`python3 a2_run.py`; schematic, tt unless said):
+- Supply current 3.178 mA (2 over 2) and 2.661 mA (1 over 1) against 4.213: **estimates 14.83
+  and 14.52 pJ/bit**. pdn 0.900362 V in all three (unchanged).
+- Settling at ss, pull-down after pull-up, error at E+2: -11.3 uV (2 over 2), -21.3 uV (1 over 1).
+- Mismatch, ten samples (the kit's mismatch switch, seeds 1 to 10), pdn - ref at pu 9 pd 8:
+  sigma 1.20 mV (4 over 4), 3.00 mV (2 over 2), 5.11 mV (1 over 1); one pull-down step at tt is
+  19.0 mV at pdn, and 1 mV at pdn is about 0.22 % of the pull-down resistance (0.11 ohm).
+
+Analysis: 1 over 1 meets the row by estimate, with 0.48 pJ/bit to spare, but multiplies the pair's
+random error by about four (ten samples: a rough sigma), to about 0.6 ohm of pull-down impedance;
+at ff, where the pull-down already lands at up to 54.5 ohm against 55 (the datasheet, replica
+bench), that is not affordable without mismatch samples at every corner. With attempt 1 the pair
+conducts only at cal_pd = 1, so this adds nothing in the lane bench's state. The divider was left
+alone: its whole current is 0.027 pJ/bit, and raising it would slow the reference's recovery from
+kickback.
+
+## Attempt 3: the replica off between watchdog checks
+
+Tried: en = 0 between checks and woken before each check (measured on the baseline cell; the
+logic change was not written). Figures (`python3 a3_run.py`; schematic):
+- Supply current with en = 0, tt: 35 nA.
+- Wake-up (en 0 -> 1, cal_pd 0): inp - inn within 10 uV of settled after 474 ns at ss (356 ns at
+  tt); at 64 word clocks (683 ns, the logic's REPLICA_WAIT) the error is 0.2 uV at ss.
+- A check then keeps the replica on for about 84 of every 532 word clocks (64 to wake, 4 probes
+  of 5): **estimate 13.32 pJ/bit** (time average over a watchdog period; 3.55 mA saved).
+
+Analysis: the largest saving, but not a cell change: in the lane top en also enables both
+tx_sst_half, so the replica needs an enable of its own, a new lane-top port and tx_cal output,
+a wake state in tx_cal, and the model's logic loop and drift runs again (each check answers up
+to 64 word clocks later; the drift rows, 307 / 342 word clocks against 2 000, not rerun). The lane
+bench holds en high over its 288 compared bits, far shorter than a watchdog period; if it
+followed the new enable, its figure would read one state or the other, not this average.
+
+## Whether the row is reachable
+
+By estimate, yes: attempt 1 gives 14.21 pJ/bit in the lane bench's state (14.19 where the logic
+holds in drive), attempt 3 about 13.3, and both together less; the driver's own 11.1 pJ/bit was
+not touched (predriver and clock-buffer sizing need the driver-plus-channel eye at ss, not
+simulated here). To close the row with attempt 1: the gating, the 4x select gates and the stronger
+pull-down gate drivers in circuits/tx_replica.spice (its header's Topology and Sizes with them);
+the model's replica DC deck reading pdn at cal_pd = 1; then the replica bench (tt, ss, ff and the
+ten tt samples: output impedance 45 to 55 ohm), the model stage (its drift runs too) and the lane
+bench at every corner (energy, eyes, errors, model agreement), deemph, rl and short (their codes
+come from the model's tables), the circuit tests, and the sign-off run. Nothing here changes a
+figure of record; the row stays open at 15.45 pJ/bit.
