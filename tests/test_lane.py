@@ -305,12 +305,48 @@ def test_turn_on_refuses_windows_outside_the_record():
     t = np.linspace(0.0, 10e-9, 101)
     table = {"time": t, **{name: np.zeros_like(t) for name in lane.TRIM_VECTORS}}
     with pytest.raises(ValueError, match="not inside"):
-        lane.turn_on(table, 1e-9, 11e-9, 1.8)
+        lane.turn_on(table, 1e-9, 11e-9, 1.8, lane.TRIM_VECTORS)
     with pytest.raises(ValueError, match="not inside"):       # shorter than one word
-        lane.turn_on(table, 1e-9, 3e-9, 1.8)
+        lane.turn_on(table, 1e-9, 3e-9, 1.8, lane.TRIM_VECTORS)
     del table[lane.TRIM_VECTORS[3]]
     with pytest.raises(ValueError, match="no v"):
-        lane.turn_on(table, 1e-9, 9e-9, 1.8)
+        lane.turn_on(table, 1e-9, 9e-9, 1.8, lane.TRIM_VECTORS)
+
+
+def test_conducting_vectors_follow_the_codes():
+    """pu 24 = 11000b turns on pt3 and pt4, pd 25 = 11001b nt0, nt3 and nt4; ptb and ntb always."""
+    got = lane.conducting_vectors({"pu": 24, "pd": 25})
+    want = {f"v(xlane.{h}.{n})" for h in ("xhp", "xhn")
+            for n in ("ptb", "pt3", "pt4", "ntb", "nt0", "nt3", "nt4")}
+    assert set(got) == want and len(got) == 14
+    assert len(lane.conducting_vectors({"pu": 0, "pd": 31})) == 2 * (2 + 5)
+    with pytest.raises(ValueError):
+        lane.conducting_vectors({"pu": 32, "pd": 0})
+
+
+def test_turn_on_ignores_a_net_that_holds_its_units_off(tmp_path, monkeypatch, capsys):
+    """At pu 24 the unit of pt0 is off: pt0 kicked 3 % of vdd low over the first compared word
+    does not fail the bench; the same on pt3 (conducting) does."""
+    n_seg, cw, pw = 3, 6, 1
+    plan = lane.plan_segments(n_seg, cw, pw)
+    words = prbs.words16(prbs.prbs7(16 * 40)[37:37 + 16 * lane.words_needed(n_seg, cw, pw)])
+    grid = np.linspace(0.0, lane.T0 + 160 * lane.UI, 20001)
+    monkeypatch.setattr(lane, "stage_waveform", lambda stage, bits, post: (grid, nrz(bits, grid, 11, 0.27)))
+    corner = SimpleNamespace(name="ss", vdd=1.8, folder=tmp_path)
+    t_a = lane.T0 + (16 + 10 - 0.5) * lane.UI
+    for net, fails in (("pt0", False), ("pt3", True)):
+        tables = synthetic_tables(words, plan, 16 * (pw + cw))
+        for tb in tables:
+            tb[f"v(xlane.xhn.{net})"] = np.where((tb["time"] > t_a) & (tb["time"] < t_a + lane.T_WORD),
+                                                0.054, 0.0)
+        args = (corner, {}, {"pu": 24, "pd": 25}, words, plan, cw, pw, 11, tables, [1.0] * 3,
+                [None] * 3, [], None)
+        if fails:
+            with pytest.raises(spice.BenchError, match="had not turned on"):
+                lane.report(*args)
+        else:
+            lane.report(*args)
+        assert ("NOT SETTLED" in capsys.readouterr().out) == fails
 
 
 def test_turn_on_known_answer():
@@ -320,14 +356,14 @@ def test_turn_on_known_answer():
     t_a = 5e-9
     table = {"time": t, **{name: 0.5 * np.ones_like(t) for name in lane.TRIM_VECTORS}}
     table["v(xlane.xhn.pt3)"] = np.where(t < t_a + lane.T_WORD, 1.8, 1.71)
-    rows, settled = lane.turn_on(table, t_a, t_a + 4 * lane.T_WORD, 1.8)
+    rows, settled = lane.turn_on(table, t_a, t_a + 4 * lane.T_WORD, 1.8, lane.TRIM_VECTORS)
     assert not settled and rows[0][0] == "v(xlane.xhn.pt3)"
     assert rows[0][1] == pytest.approx(1.8, abs=2e-3) and rows[0][2] == pytest.approx(1.7325, abs=2e-3)
     assert rows[0][3] == pytest.approx(0.0375, abs=1e-3)
     assert all(abs(r[3]) < 1e-12 for r in rows[1:])
     # the same step of a tenth the size passes the 1 % tolerance
     table["v(xlane.xhn.pt3)"] = np.where(t < t_a + lane.T_WORD, 1.719, 1.71)
-    assert lane.turn_on(table, t_a, t_a + 4 * lane.T_WORD, 1.8)[1]
+    assert lane.turn_on(table, t_a, t_a + 4 * lane.T_WORD, 1.8, lane.TRIM_VECTORS)[1]
 
 
 def test_report_refuses_a_record_that_ends_early(tmp_path, monkeypatch):

@@ -48,8 +48,8 @@ The lane deck (one per segment, see below)
   from the operating point; in a design run of segment 0 at ss that was about 6 UI low, then 7 UI
   high, ending 16 UI before the first compared bit.
 - The check of the start (turn_on): over each segment's first compared word the trim and base
-  gate nets of both halves must sit within TURN_ON_TOL of vdd of their mean over all the compared
-  bits; otherwise the bench fails.
+  gate nets of both halves that turn their units on at the lane's codes must sit within
+  TURN_ON_TOL of vdd of their mean over all the compared bits; otherwise the bench fails.
 - The long channel and the 100 ohm far-end termination. The tx_ cells have their own supplies
   (vclk -> vddc clocks, vser -> vdds serializer, vdrv -> vddd driver, vrep -> vddr replica), whose
   currents give the energy per bit; the kit cells run from vbench, the channel from nothing.
@@ -119,16 +119,27 @@ FLOP = "sky130_fd_sc_hd__dfxtp_1"
 # a_634_159# = D, slave a_891_413# = Q and a_1059_315# = NOT Q. Setting all four holds a value.
 FLOP_NODES = {"a_466_413#": 0, "a_634_159#": 1, "a_891_413#": 1, "a_1059_315#": 0}
 # The driver's turn-on: the trim and base gate nets of both tx_sst_half (each shared by the 32
-# legs and driven by the half's en buffer or a trim-decode gate). A segment's compared bits count
-# only if every one of them sits, over the first compared word, within TURN_ON_TOL of vdd of its
-# mean over all the compared bits: else the bits were sent by a driver still turning on, and the
-# bench fails (turn_on()). Means, since every data edge kicks these nets through the trim devices'
-# gate capacitance (by up to 3 % of vdd at ss) and they recover over nanoseconds: their mean over
-# one word moves with the data by up to about 1.3 % of vdd from one word to another at ss, and by
-# less against the mean over all the compared bits.
+# legs and driven by the half's en buffer or a trim-decode gate) that turn their units on at the
+# lane's codes: ptb and ntb always, pt_k where bit k of the pu code is 1 (pt_k = NAND(pu_k, en)),
+# nt_k where bit k of the pd code is 1 (nt_k = AND(pd_k, en)). The others hold their units off
+# whatever en does. A segment's compared bits count only if every conducting net sits, over the
+# first compared word, within TURN_ON_TOL of vdd of its mean over all the compared bits: else the
+# bits were sent by a driver still turning on, and the bench fails (turn_on()). Means, since every
+# data edge kicks these nets through the trim devices' gate capacitance (by up to 3 % of vdd at ss)
+# and they recover over nanoseconds: their mean over one word moves with the data by up to about
+# 1.3 % of vdd from one word to another at ss, and by less against the mean over all the compared
+# bits. A net that holds its units off moves so too (by 0.93 % of vdd on xhn.pt0 at ss in one
+# segment), but an off unit stays off a few tens of mV from its rail.
 HALVES = ("xhp", "xhn")
 TRIM_NETS = ("ptb", "pt0", "pt1", "pt2", "pt3", "pt4", "ntb", "nt0", "nt1", "nt2", "nt3", "nt4")
 TRIM_VECTORS = [f"v(xlane.{half}.{net})" for half in HALVES for net in TRIM_NETS]
+
+
+def conducting_vectors(codes):
+    """The TRIM_VECTORS whose nets turn their units on at these codes ({"pu": .., "pd": ..})."""
+    pu, pd = bits_of(codes["pu"]), bits_of(codes["pd"])
+    nets = {"ptb", "ntb"} | {f"pt{k}" for k in range(5) if pu[k]} | {f"nt{k}" for k in range(5) if pd[k]}
+    return [f"v(xlane.{half}.{net})" for half in HALVES for net in TRIM_NETS if net in nets]
 TURN_ON_TOL = 0.01
 SUPPLIES = {"i(vclk)": "vddc clocks (4 tx_clkbuf, tx_div4)",
             "i(vser)": "vdds serializer (tx_mux16to4, 2 tx_mux4to1)",
@@ -402,9 +413,9 @@ def launch_delays(t, ld, d0, vdd):
     return np.array(delays)
 
 
-def turn_on(table, t_first, t_end, vdd, tol=TURN_ON_TOL, span=T_WORD):
-    """How far the driver had turned on at the first compared bit: for each trim or base gate net
-    (TRIM_VECTORS), its mean over [t_first, t_first + span] (the first compared word as it leaves
+def turn_on(table, t_first, t_end, vdd, vectors, tol=TURN_ON_TOL, span=T_WORD):
+    """How far the driver had turned on at the first compared bit: for each of `vectors` (the
+    conducting trim and base gate nets, conducting_vectors()), its mean over [t_first, t_first + span] (the first compared word as it leaves
     the driver) and over [t_first, t_end] (all the compared bits), and the difference as a
     fraction of vdd. Returns (rows, settled): rows = [(vector, v_first, v_all, fraction)], worst
     first; settled = every |fraction| <= tol. ValueError if a window is outside the record or a
@@ -418,8 +429,10 @@ def turn_on(table, t_first, t_end, vdd, tol=TURN_ON_TOL, span=T_WORD):
         grid = np.linspace(a, b, 1 + int(np.ceil(64 * (b - a) / UI)))
         return float(np.mean(np.interp(grid, t, v)))
 
+    if not vectors:
+        raise ValueError("no gate nets to check")
     rows = []
-    for name in TRIM_VECTORS:
+    for name in vectors:
         if name not in table:
             raise ValueError(f"the record has no {name}")
         v = np.asarray(table[name], dtype=float)
@@ -572,7 +585,8 @@ def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, 
     t_a = T0 + (skip + driver.latency_ui + driver.best_phase_ui - 0.5) * UI
     windows = [(t_a, t_a + 16 * cw * UI, 16 * cw) for _ in tables]
     # The driver must be on and settled before the first compared bit leaves it.
-    turned_on = [turn_on(tb, t_a, t_a + 16 * cw * UI, corner.vdd) for tb in tables]
+    turned_on = [turn_on(tb, t_a, t_a + 16 * cw * UI, corner.vdd, conducting_vectors(codes))
+                 for tb in tables]
     per_supply = energy_by_supply(tables, windows, corner.vdd)
     energy = sum(per_supply.values())
     delays = launch_delays(tables[0]["time"], tables[0]["v(ld)"], tables[0]["v(d0)"], corner.vdd)
@@ -583,7 +597,7 @@ def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, 
               f"at rest), bits {a}..{b - 1} compared, then one more word sent; {walls[s]:.0f} s wall")
     for s, (rows, settled) in enumerate(turned_on):
         name, first, last, frac = rows[0]
-        print(f"lane: segment {s}: driver turn-on over the first compared word: worst gate net "
+        print(f"lane: segment {s}: driver turn-on over the first compared word: worst conducting gate net "
               f"{name.removeprefix('v(xlane.').removesuffix(')')} at {first:.3f} V against "
               f"{last:.3f} V over all the compared bits ({100 * frac:+.2f} % of vdd; within "
               f"{100 * TURN_ON_TOL:g} % required): {'settled' if settled else 'NOT SETTLED'}")
