@@ -1,13 +1,16 @@
 """The drift-tracking trace for the docs: the codes that tx_logic drives and the driver's impedance
 against word clocks, in the model's drift runs (model/bench.py writes drift_traces.json).
 
-    python -m model.plots DRIFT_TRACES_JSON TABLES_JSON OUT.png
+    python -m model.plots DRIFT_TRACES_JSON TABLES_JSON NETLIST OUT.png
 
 DRIFT_TRACES_JSON: the model stage's drift_traces.json (each run: its trace, word clocks, the
 supply and temperature profiles); TABLES_JSON: the DC tables of the same stage (model/dc/
-tables.json), from which the impedance at each code, supply and temperature is taken.
+tables.json), from which the impedance at each code, supply and temperature is taken; NETLIST:
+the sign-off netlist that the stage simulated (its bench folder's cells.spice), whose cells the
+title names (schematic, or the cells extracted from their layout).
 """
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -82,15 +85,21 @@ def drift_trace(traces, tables, path, title):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) != 4:
         print(__doc__, file=sys.stderr)
         return 2
     traces = json.loads(Path(argv[0]).read_text())
     tables = json.loads(Path(argv[1]).read_text())
+    text = Path(argv[2]).read_text(errors="replace")
+    if ".subckt" not in text.lower():
+        print(f"model.plots: {argv[2]} holds no subcircuit: not a sign-off netlist", file=sys.stderr)
+        return 2
+    drawn = re.findall(r"^\* (\w+), extracted by", text, re.M)
+    kind = "schematic" + ("".join(f", {cell}" for cell in drawn) + " extracted" if drawn else "")
     corner = traces.get("corner", "?")
-    drift_trace(traces["runs"], tables, argv[2],
+    drift_trace(traces["runs"], tables, argv[3],
                 f"drift tracking of tx_logic on the model, corner {corner} "
-                f"(model: DC tables of this corner's schematic; codes from Icarus)")
+                f"(model: DC tables of this corner's {kind}; codes from Icarus)")
     return 0
 
 

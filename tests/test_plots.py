@@ -167,3 +167,18 @@ def test_cli_training_draws_a_known_trace(tmp_path):
     assert out.returncode == 0, out.stderr
     assert "cal_done at word clock 30" in out.stdout and "pu 14 pd 13" in out.stdout
     assert (tmp_path / "t.png").stat().st_size > 1000
+
+
+def test_drift_plot_refuses_a_file_that_is_not_a_netlist(tmp_path, capsys):
+    """model.plots takes the sign-off netlist for its title; a file with no subcircuit is refused
+    (exit 2), before anything is drawn."""
+    from model import plots
+
+    (tmp_path / "traces.json").write_text('{"corner": "tt", "runs": {}}')
+    (tmp_path / "tables.json").write_text("{}")
+    (tmp_path / "cells.spice").write_text("* nothing here\n")
+    out = tmp_path / "drift.png"
+    assert plots.main([str(tmp_path / "traces.json"), str(tmp_path / "tables.json"),
+                       str(tmp_path / "cells.spice"), str(out)]) == 2
+    assert "not a sign-off netlist" in capsys.readouterr().err and not out.exists()
+    assert plots.main([str(tmp_path / "traces.json")]) == 2

@@ -44,7 +44,7 @@ docs/design.md gives the timing and electrical contracts between the blocks.
 ## Results
 
 <!-- results:begin -->
-Made by `signoff run signoff/tx.toml` inside `bash .ci/run` on a clean clone of main at commit 49cdbbd, 2026-12-19 (tx_sst_half extracted from its drawn layout, capacitance only, in every bench that simulates it; the other cells schematic; ten mismatch samples at each corner for the replica rows; the model and RTL rows from the model bench and the logic bench of the same run; the flow rows from the flow bench; every figure equal to that of the run at 8cff041 that the datasheet names); written into this page by scripts/results_table.py from the run's
+Made by `signoff run signoff/tx.toml --release` at commit 6c9c660 in the project's checkout, 2026-12-19 (tx_sst_half extracted from its drawn layout, capacitance only, in every bench that simulates it; the other cells schematic; ten mismatch samples at each corner for the replica rows; the model and RTL rows from the model bench and the logic bench of the same run; the flow rows from the flow bench; every figure but the lane bench's equal to that of the run at 8cff041 that the datasheet names); written into this page by scripts/results_table.py from the run's
 spec/table.md and signoff/pending. Figures are ngspice figures of the schematic unless
 the Where column says otherwise; 'pending' rows are open items of signoff/pending.
 
@@ -54,12 +54,12 @@ the Where column says otherwise; 'pending' rows are open items of signoff/pendin
 | prbs_tt_bits | PRBS7 bits compared after settling, typical (transistors) | at least 254 | 288 bits | tt; schematic, tx_sst_half extracted | met |  |
 | prbs7_long | PRBS7 at 3 Gb/s, long channel, long preset: errors at the far end (transistors) | at most 0 | 0 bits | tt; schematic, tx_sst_half extracted | met |  |
 | prbs7_long_bits | PRBS7 bits compared after settling (transistors) | at least 254 | 288 bits | tt; schematic, tx_sst_half extracted | met |  |
-| eye_height_long | far-end differential eye height, long channel (transistors) | at least 60 | 278.46 mV | ss; schematic, tx_sst_half extracted | met |  |
+| eye_height_long | far-end differential eye height, long channel (transistors) | at least 60 | 347.91 mV | ss; schematic, tx_sst_half extracted | met |  |
 | eye_width_long | far-end differential eye width, long channel (transistors) | at least 0.55 | 0.8281 UI | ss; schematic, tx_sst_half extracted | met |  |
-| eye_height_long_stretch | stretch: far-end eye height, long channel (transistors) | at least 100 (stretch) | 278.46 mV | ss; schematic, tx_sst_half extracted | met (stretch, gates nothing) |  |
-| energy | energy per bit at typical, analog blocks, clock buffers and replica (transistors) | at most 25 | 15.448 pJ/bit | tt; schematic, tx_sst_half extracted | met |  |
-| energy_stretch | stretch: energy per bit at typical (transistors) | at most 15 (stretch) | 15.448 pJ/bit | tt; schematic, tx_sst_half extracted | missed (stretch, gates nothing) |  |
-| model_height_agreement | model against transistor lane: far-end eye height, long channel | at most 20 | 22.63 % | ss; schematic, tx_sst_half extracted | missed, pending | unmet at ss on the extracted driver: the model reads the lane's far-end eye 22.63 % high (341.48 mV against 278.46 mV, limit 20 %); met at tt (9.57 %) and ff (7.78 %); the extraction cost the lane 53 mV at ss and the model 21 mV, and the cause is not found yet |
+| eye_height_long_stretch | stretch: far-end eye height, long channel (transistors) | at least 100 (stretch) | 347.91 mV | ss; schematic, tx_sst_half extracted | met (stretch, gates nothing) |  |
+| energy | energy per bit at typical, analog blocks, clock buffers and replica (transistors) | at most 25 | 15.717 pJ/bit | tt; schematic, tx_sst_half extracted | met |  |
+| energy_stretch | stretch: energy per bit at typical (transistors) | at most 15 (stretch) | 15.717 pJ/bit | tt; schematic, tx_sst_half extracted | missed (stretch, gates nothing) |  |
+| model_height_agreement | model against transistor lane: far-end eye height, long channel | at most 20 | 2.09 % | tt; schematic, tx_sst_half extracted | met |  |
 | model_width_agreement | model against transistor lane: far-end eye width, long channel | at most 20 | 5.45 % | tt; schematic, tx_sst_half extracted | met |  |
 | short_height_agreement | model against driver-plus-channel bench: eye height, short channel, short preset | at most 20 | 0.78 % | tt; schematic, tx_sst_half extracted | met |  |
 | short_width_agreement | model against driver-plus-channel bench: eye width, short channel, short preset | at most 20 | 9.26 % | tt; schematic, tx_sst_half extracted | met |  |
@@ -107,25 +107,31 @@ so the lane as a whole is not signed off yet.
 
 | corner | codes pu / pd (tx_logic on the model) | bits compared | errors | eye height | eye width | energy |
 |---|---|---|---|---|---|---|
-| tt | 9 / 8 | 288 | 0 | 365.8 mV | 0.859 UI | 15.45 pJ/bit |
-| ss | 24 / 25 | 288 | 0 | 278.5 mV | 0.828 UI | 14.09 pJ/bit |
-| ff | 3 / 3 | 288 | 0 | 392.5 mV | 0.859 UI | 17.33 pJ/bit |
+| tt | 9 / 8 | 288 | 0 | 392.5 mV | 0.859 UI | 15.72 pJ/bit |
+| ss | 24 / 25 | 288 | 0 | 347.9 mV | 0.828 UI | 14.27 pJ/bit |
+| ff | 3 / 3 | 288 | 0 | 416.8 mV | 0.859 UI | 17.58 pJ/bit |
 
 | channel, corner | transistors: height / width | model: height / width | height error (at most 20 %) | width error (at most 20 %) |
 |---|---|---|---|---|
-| long, tt (288 bits, lane) | 365.8 mV / 0.859 UI | 400.8 mV / 0.812 UI | 9.57 % | 5.45 % |
-| long, ss (288 bits, lane) | 278.5 mV / 0.828 UI | 341.5 mV / 0.797 UI | 22.63 % (missed, pending) | 3.77 % |
-| long, ff (288 bits, lane) | 392.5 mV / 0.859 UI | 423.0 mV / 0.828 UI | 7.78 % | 3.64 % |
+| long, tt (288 bits, lane) | 392.5 mV / 0.859 UI | 400.8 mV / 0.812 UI | 2.09 % | 5.45 % |
+| long, ss (288 bits, lane) | 347.9 mV / 0.828 UI | 341.5 mV / 0.797 UI | 1.85 % | 3.77 % |
+| long, ff (288 bits, lane) | 416.8 mV / 0.859 UI | 423.0 mV / 0.828 UI | 1.50 % | 3.64 % |
 | short, tt (127 bits, driver-plus-channel bench) | 1048.7 mV / 0.844 UI | 1040.6 mV / 0.922 UI | 0.78 % | 9.26 % |
 
 From the sign-off run named above: schematic cells with tx_sst_half extracted from its layout, and
 the model built on the same netlists. The lane's codes and its PRBS7 words come from tx_logic: it
 calibrated on the model at the lane's own corner, and its generator's words were captured in
 Icarus (the lane bench's log says so). The long preset, 11 of 32, chosen on the model's PRBS31 eye
-at ss (docs/presets.md), holds on the transistor lane at every corner. On the schematic driver
-(the run at 7b8ed8c) the lane's eye was 396.9 / 331.3 / 416.6 mV and the model's height error
-1.21 / 9.30 / 2.23 %: the drawn driver costs the lane 24 to 53 mV and the model follows little of
-it, so at ss the model's height misses its 20 % (signoff/pending; docs/datasheet.md).
+at ss (docs/presets.md), holds on the transistor lane at every corner. Each segment of the lane
+bench starts with the driver on (en high from the operating point, so the trim and base gate nets
+sit at their levels) and the channel at rest; the bench checks that every conducting gate net of
+both halves sits, over the first compared word, within 1 % of vdd of its mean over the compared
+bits, and fails otherwise. The lane figures of earlier runs (the schematic driver's at 7b8ed8c and
+the extracted driver's at 8cff041 and 49cdbbd) were sent while the driver was still turning on and
+are not comparable with these (docs/failures/lane-driver-turn-on.md); what the drawn driver costs
+the lane against its schematic was not measured on the mended bench. The energy row's stretch
+(15 pJ/bit) is missed by 0.72 pJ/bit at tt: three attempts are recorded in
+docs/attempts/energy_stretch.md.
 
 | corner | pu / pd code | zout_pu_ohm | zout_pd_ohm | mismatch, 10 samples: zout_pu, least to greatest (mean, sigma) | zout_pd (mean, sigma) |
 |---|---|---|---|---|---|
@@ -149,8 +155,8 @@ ohm in mismatch: the least margin of the calibration.
 | then the largest span of either code (at most 1 step) | 0 | 0 | 0 |
 
 From the same run (model and RTL: tx_logic in Icarus against the model's replica and comparator
-at each corner); docs/plots/drift_tt.png shows the trace at tt (drawn from the run at 7b8ed8c, on
-the schematic driver; the counts at tt are the same).
+at each corner); docs/plots/drift_tt.png shows the trace at tt (drawn from the release run's model
+folder at tt, tx_sst_half extracted).
 
 The drawn tx_sst_half (docs/plots/layout_tx_sst_half.png): 322.73 x 83.97 um (27 098 um2), drc,
 lvs and pex clean in its own sign-off (signoff/tx_sst_half.toml, SIGNOFF PASS), 3 663 fF of

@@ -11,11 +11,14 @@ Every figure below names the run that made it and says where it comes from: **ex
 tx_sst_half, which is its drawn layout extracted by Magic, capacitance only: signoff labels such a
 row "on the schematic", since the other cells are schematics), **schematic** (every cell from its
 SPICE netlist), **model** (the bit-by-bit Python model of model/, built at each corner from block
-simulations of the same netlists, tx_sst_half extracted) or **RTL** (tx_logic in Icarus). Unless a
-line says otherwise the run is `signoff run signoff/tx.toml` inside `bash .ci/run` on a clean
-clone of main at commit 8cff041, 2026-12-19 (below: "the sign-off run"; the run at 49cdbbd, which
-differs from it only in the README and the pending row of the model's height agreement, gave every figure again, equal to the
-last digit); its folders are
+simulations of the same netlists, tx_sst_half extracted) or **RTL** (tx_logic in Icarus). The
+lane bench's figures (the transistor lane, its energy and the model's agreement with it) come from
+`signoff run signoff/tx.toml --release` at commit 6c9c660, 2026-12-19 (below: "the release run"),
+after the lane bench's start was mended (docs/failures/lane-driver-turn-on.md). Unless a line says
+otherwise every other figure is from `signoff run signoff/tx.toml` inside `bash .ci/run` on a
+clean clone of main at commit 8cff041, 2026-12-19 (below: "the sign-off run"); the release run
+gave each of those figures again, equal to the last digit (its spec/values.csv compared with the
+per-corner tables below, row by row), and so did the run at 49cdbbd. The folders are
 build/signoff/tx/spec/BENCH/CORNER/. "Schematic, before" names the figures of the last run on the
 schematic driver (with its 30 fF wire-load estimates on m and p), at commit 7b8ed8c.
 ngspice's devices are silent in transient: the transistor figures carry no noise, and a few
@@ -42,12 +45,12 @@ drift runs also use each corner at vdd +-5 % and at 0 and 100 C.
 | plot | what | from |
 |---|---|---|
 | channel_loss.png | insertion loss of the short and long channels | the channel fit (benches/channels/fit.py) |
-| eye_long_tt.png | far-end eye, long channel, post 11/32, 288 bits: 365.8 mV, 0.859 UI | the sign-off run's lane bench at tt (transistors, tx_sst_half extracted) |
+| eye_long_tt.png | far-end eye, long channel, post 11/32, 288 bits: 392.5 mV, 0.859 UI | the release run's lane bench at tt (transistors, tx_sst_half extracted) |
 | eye_short_tt.png | far-end eye, short channel, post 5/32, 127 bits, transistors beside the model: 1048.7 / 1040.6 mV | the sign-off run's short bench at tt (transistors, tx_sst_half extracted; model) |
 | eye_model_long_tt.png, eye_model_short_tt.png | the model's far-end eyes over 10^6 PRBS31 bits, noise and jitter zero: 355.5 mV, 0.750 UI (long); 1011.6 mV, 0.906 UI (short) | the sign-off run's model bench at tt (model) |
 | bathtub_long_tt.png | the model's error-rate estimate against sampling phase, long channel, with its stated 0.048 mV rms noise and 1 ps rms jitter: log10 -6832 at the centre | the sign-off run's model bench at tt (model estimate) |
 | training_tt.png | power-up calibration: replica and driver codes against word clocks; cal_done at word clock 149 (1.59 us), codes 9 / 8 | the sign-off run's model bench at tt (model and RTL) |
-| drift_tt.png | codes and the model's impedance through the supply steps and temperature ramps | the run at 7b8ed8c (model and RTL, schematic driver; its counts at tt equal the sign-off run's) |
+| drift_tt.png | codes and the model's impedance through the supply steps and temperature ramps | the release run's model bench at tt (model and RTL, tx_sst_half extracted) |
 | layout_tx_sst_half.png | the drawn tx_sst_half | layout/plot_layout.py on the built GDS |
 
 ## Pins
@@ -61,58 +64,68 @@ short 5 of 32.
 
 | corner | codes pu / pd (tx_logic on the model) | bits compared | errors | eye height | eye width | energy |
 |---|---|---|---|---|---|---|
-| tt | 9 / 8 | 288 | 0 | 365.8 mV | 0.859 UI | 15.45 pJ/bit |
-| ss | 24 / 25 | 288 | 0 | 278.5 mV | 0.828 UI | 14.09 pJ/bit |
-| ff | 3 / 3 | 288 | 0 | 392.5 mV | 0.859 UI | 17.33 pJ/bit |
+| tt | 9 / 8 | 288 | 0 | 392.5 mV | 0.859 UI | 15.72 pJ/bit |
+| ss | 24 / 25 | 288 | 0 | 347.9 mV | 0.828 UI | 14.27 pJ/bit |
+| ff | 3 / 3 | 288 | 0 | 416.8 mV | 0.859 UI | 17.58 pJ/bit |
 
-Extracted driver. Schematic, before: eye height 396.9 / 331.3 / 416.6 mV, width 0.844 / 0.828 /
-0.859 UI, energy 15.05 / 13.85 / 16.82 pJ/bit at tt / ss / ff. With the drawn driver (its m and p
-columns carry 75 to 79 fF each against the 30 fF estimated, and its pad 84 to 120 fF more than the
-schematic's) the eye fell by 31 / 53 / 24 mV; which of the two costs more was not separated by
-simulation. The driver's supply draws 0.40 pJ/bit more at tt, for the capacitance it now switches.
+Extracted driver, the release run. The lane figures of earlier runs, the schematic driver's at
+7b8ed8c among them, were sent while the driver was still turning on (docs/failures/
+lane-driver-turn-on.md) and are not comparable with these; what the drawn driver (its m and p
+columns carry 75 to 79 fF each against the 30 fF estimated, its pad 84 to 120 fF more than the
+schematic's) costs the lane against its schematic was not measured on the mended bench.
 
 The lane bench (benches/lane/lane.py --bench lane) first runs the model stage at its corner
 (block simulations, then tx_logic calibrating on the model: the codes above) and captures 20
 PRBS7 words from tx_logic's generator; then the whole transistor lane (every tx_ cell, 2 853
-MOSFETs) as three segments of eight words, each from idle with its own prefix word from the
-sequence (16 bits skipped while the pipeline and the driver start), 96 bits compared in each:
-288 bits in all at one sampling phase. Kit flops (sky130_fd_sc_hd__dfxtp_1) launch d0..d15 on the
+MOSFETs) as three segments of eight words, each with its own prefix word from the sequence (16
+bits skipped while the pipeline and the channel settle), 96 bits compared in each: 288 bits in
+all at one sampling phase. Each segment starts with the driver on (en high from the operating
+point, so the trim and base gate nets of both halves, each carrying the trim gates of all 32
+legs, sit at their levels) and the channel at rest (the operating point holds the pads and the
+far end at the common mode). The bench fails unless every conducting gate net sits, over the
+first compared word, within 1 % of vdd of its mean over the compared bits: in the release run the
+largest departure over all the gate nets was 0.41 / 0.93 / 0.37 % of vdd at tt / ss / ff. The
+0.93 % was on xhn.pt0, a net that holds its unit off at ss (the data kicks it, en does not move
+it); the check has since been narrowed to the conducting nets, which at ss departed by 0.33 and
+0.41 % in segments 0 and 1 (xhp.nt4). Kit flops (sky130_fd_sc_hd__dfxtp_1) launch d0..d15 on the
 falling edge of the lane's own ld; the four phases and every static level come through kit
 standard cells; the long channel (13.98 dB at 1.5 GHz, 200 fF of pad and ESD at each end) ends
 in 100 ohm differential. The eye is measured at 64 phases of the UI (txlane/measure.py,
 compare_segments over the three segments). The energy is the mean power of the four tx_ supplies
 over the compared bits, divided by 3 Gb/s; the kit cells, the channel and the logic are excluded.
 
-### Energy by block (pJ/bit, the same run)
+### Energy by block (pJ/bit, the release run)
 
-The specification's row (at most 25 pJ/bit at tt) is met with 15.45; the stretch row (15 pJ/bit)
-is missed by 0.45 pJ/bit. The driver's supply carries 72 % of it (the SST legs' current into the
+The specification's row (at most 25 pJ/bit at tt) is met with 15.72; the stretch row (15 pJ/bit)
+is missed by 0.72 pJ/bit. The driver's supply carries 72 % of it (the SST legs' current into the
 termination and the predrivers); the replica's 2.5 pJ/bit is mostly static current: its replica
 legs conduct whenever en is high (into rext, and through the pull-up/pull-down pair), and so does
-its divider. Turning the replica off between watchdog checks would save most of it (not done in
-this release, and not simulated).
+its divider. Three attempts at the stretch row are recorded in docs/attempts/energy_stretch.md:
+on scratch decks of tx_replica alone, turning off the side that cal_pd does not select is
+estimated at 14.21 pJ/bit, and the replica off between watchdog checks at about 13.3 pJ/bit
+averaged over a watchdog period (estimates from the supply currents saved, on the baseline of
+15.45 pJ/bit of the sign-off run; neither is in this release, and no lane run was made with them).
 
 | corner | clocks (vddc) | serializer (vdds) | driver (vddd) | replica (vddr) | all |
 |---|---|---|---|---|---|
-| tt | 1.23 | 0.60 | 11.10 | 2.51 | 15.45 |
-| ss | 1.16 | 0.57 | 10.05 | 2.31 | 14.09 |
-| ff | 1.35 | 0.66 | 12.56 | 2.76 | 17.33 |
+| tt | 1.23 | 0.60 | 11.36 | 2.53 | 15.72 |
+| ss | 1.16 | 0.57 | 10.23 | 2.31 | 14.27 |
+| ff | 1.35 | 0.66 | 12.80 | 2.78 | 17.58 |
 
 ## The model beside the transistors
 
 | channel, corner | transistors: height / width | model: height / width | height error (at most 20 %) | width error (at most 20 %) |
 |---|---|---|---|---|
-| long, tt (288 bits, lane) | 365.8 mV / 0.859 UI | 400.8 mV / 0.812 UI | 9.57 % | 5.45 % |
-| long, ss (288 bits, lane) | 278.5 mV / 0.828 UI | 341.5 mV / 0.797 UI | **22.63 %: missed** | 3.77 % |
-| long, ff (288 bits, lane) | 392.5 mV / 0.859 UI | 423.0 mV / 0.828 UI | 7.78 % | 3.64 % |
+| long, tt (288 bits, lane) | 392.5 mV / 0.859 UI | 400.8 mV / 0.812 UI | 2.09 % | 5.45 % |
+| long, ss (288 bits, lane) | 347.9 mV / 0.828 UI | 341.5 mV / 0.797 UI | 1.85 % | 3.77 % |
+| long, ff (288 bits, lane) | 416.8 mV / 0.859 UI | 423.0 mV / 0.828 UI | 1.50 % | 3.64 % |
 | short, tt (127 bits, driver-plus-channel bench) | 1048.7 mV / 0.844 UI | 1040.6 mV / 0.922 UI | 0.78 % | 9.26 % |
 
-Extracted driver and model. Schematic, before: height errors 1.21 / 9.30 / 2.23 % and width
-errors 3.70 / 5.66 / 5.45 % at tt / ss / ff on the long channel, 1.80 / 11.32 % on the short.
-With the drawn driver the lane's eye fell by 31 / 53 / 24 mV and the model's by 1 / 21 / 3 mV:
-the model, whose driver segments and small-signal impedance come from the same extracted block,
-does not follow most of what the drawn driver costs the lane, and at ss it reads the height 22.6 %
-high, past the 20 % of the row (signoff/pending). Its cause is not found yet.
+Extracted driver and model: the long channel from the release run, the short channel from the
+sign-off run. The model's height lies within 2.1 % of the lane's at every corner and its width
+within 5.5 %. The model's driver comes from a block transient with en high from its operating
+point, as the lane's driver now is; the lane's earlier figures (22.6 % in height at ss), sent
+while the driver was still turning on, are withdrawn (docs/failures/lane-driver-turn-on.md).
 
 The model (docs/model.md): the channel's impulse response from an AC analysis of the same
 netlist (checked against a step transient); the driver's pad waveforms from one block transient
@@ -198,7 +211,7 @@ code held at that moment (the pull-down calibrates against the calibrated pull-u
 The watchdog checks each side every 512 word clocks with one probe a step weaker and one a step
 stronger on the replica's own codes; the driver's codes move only when a restarted search settles.
 docs/plots/drift_tt.png shows the codes and the model's impedance against word clocks in the
-drift runs at tt (model/plots.py on the sign-off run's model folder).
+drift runs at tt (model/plots.py on the release run's model folder).
 
 ## Return loss (extracted driver), post 0 (de-emphasis off)
 
@@ -375,8 +388,8 @@ against tt). Signoff judges none of these: they are recorded runs, not sign-off 
 ## Not yet verified
 
 Extracted layout of every cell but tx_sst_half (they keep estimated wire loads); wire resistance
-(the extraction is capacitance only); the model's agreement with the lane at ss on the drawn
-driver (22.6 % in height, the row's 20 % missed, cause not found); gate-level simulation of
+(the extraction is capacitance only); what the drawn driver costs the lane against its
+schematic (not measured since the lane bench's start was mended); gate-level simulation of
 tx_logic; the flow's GDS in Magic's drc and lvs (signoff times the routed design but draws no
 check of its layout here); supply noise and the lane's switching currents on the comparator;
 power-up without the divider's .ic state (the lane sets the divider's state; the mux16 block

@@ -11,7 +11,9 @@ segment by a slowly decaying offset of tens of mV, which a PRBS history (balance
 Fix: each segment starts idle. en is low at the operating point (the pads high-impedance at the
 common mode, 0 V differential, as a long balanced sequence leaves the channel) and rises just
 before word 0 reaches the driver. The same check then gives 371.6 mV and 0.828 UI with a 16-bit
-prefix.
+prefix. (Superseded: raising en with the data left the driver turning on over the compared bits,
+docs/failures/lane-driver-turn-on.md. en is now high from the operating point, and the operating
+point's hold of the pads at the common mode, below, gives the channel its idle start.)
 
 Seen next: with en low, the lane's operating point took about 1 650 Newton iterations and 226 s
 (dynamic gmin stepping), against about 240 iterations and 48 s.

@@ -1,4 +1,4 @@
-# The model reads the lane's eye too high at ss on the drawn driver (open)
+# The model read the lane's eye too high at ss on the drawn driver (closed: the lane bench's start)
 
 Seen: `signoff run signoff/tx.toml` inside `bash .ci/run` at 8cff041 and again at 49cdbbd, with
 tx_sst_half extracted from its layout: model_height_agreement 9.57 / 22.63 / 7.78 % at tt / ss /
@@ -14,4 +14,15 @@ lane runs 11 of 32 on the post tap, whose legs' drawn o, sp and sn nodes switch 
 main legs; the model composes de-emphasis from the main-tap segments and DC weights. Whether
 that is the part it misses was not simulated.
 
-Cause: not found. Fix: none yet; the row stays on signoff/pending with its figure.
+Cause: the lane bench, not the model or the drawn driver. Each segment raised en with the data,
+and at ss the trim and base gate nets of both halves took about 27 ns to come within 4 % of their
+levels, so most of the compared bits were sent by a driver partly off
+(docs/failures/lane-driver-turn-on.md). The model's block transient holds en high from its
+operating point, so the model did not share the loss. The drawn driver's gate nets also carry
+their extracted wire, which slows the turn-on further; how much of the gap between the schematic
+and the extracted runs that explains was not separated.
+
+Fix: the lane bench starts each segment with the driver on. In `signoff run signoff/tx.toml
+--release` at commit 6c9c660 the lane's eye at ss is 347.9 mV against the model's 341.5 mV on the
+same bits: model_height_agreement 2.09 / 1.85 / 1.50 % at tt / ss / ff, and the row has left
+signoff/pending.

@@ -5,15 +5,21 @@
 - eye_long_tt.png: written by `make lane` (benches/lane/lane.py eye_plot), from the transistor
   lane at tt: the far-end eye over the compared bits and the eye height at each phase. The one
   committed was drawn by scripts/plot_datasheet.py (`lane`, which calls the same eye_plot on the
-  segment records of a finished lane folder) from the lane folder of the sign-off run in CI at
-  8cff041 (schematic with tx_sst_half extracted from its layout, capacitance only): long
-  channel, post 11/32, codes pu 9 pd 8, 288 bits in 3 segments, eye height 365.76 mV, width
-  0.8594 UI, 0 errors (the bench's own figures, which the script checks).
+  segment records of a finished lane folder) from the lane folder of `signoff run
+  signoff/tx.toml --release` at 6c9c660 (schematic with tx_sst_half extracted from its layout,
+  capacitance only; the lane bench's segments start with the driver on): long channel, post
+  11/32, codes pu 9 pd 8, 288 bits in 3 segments, eye height 392.55 mV, width 0.8594 UI, 0
+  errors (the bench's own figures, which the script checks), drawn with
+  `.venv/bin/python scripts/plot_datasheet.py lane build/signoff/tx/spec/lane/tt
+  docs/plots/eye_long_tt.png --run "release run at 6c9c660"`.
 - drift_tt.png: written by model/plots.py (`make drift-plot`, or by hand on a finished model
   bench's folder), from the model's drift runs at tt: tx_logic in Icarus against the model's
   replica, codes and the model's impedance against word clocks through the 1 ms ramps and the
-  5 % supply steps. The one committed was drawn on 2026-12-19 from the model folder of the
-  sign-off run that the README's results name (model and RTL).
+  5 % supply steps; its title names the netlist that the model's DC tables came from. The one
+  committed was drawn from the model folder of `signoff run signoff/tx.toml --release` at
+  6c9c660 (model and RTL, tx_sst_half extracted), with `.venv/bin/python -m model.plots
+  build/signoff/tx/spec/model/tt/model/drift_traces.json build/signoff/tx/spec/model/tt/model/dc/tables.json
+  build/signoff/tx/spec/model/tt/cells.spice docs/plots/drift_tt.png`.
 - layout_tx_sst_half.png: written by layout/plot_layout.py (`make layout-plot`), from the GDS that
   layout/tx_sst_half.py draws (build/layout/tx_sst_half.gds, `make layout`): the whole block, one
   output of the driver, 322.7 x 84.0 um, with its main layers.
