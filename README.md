@@ -96,12 +96,17 @@ the Where column says otherwise; 'pending' rows are open items of signoff/pendin
 | flow_derate | on-chip variation derate, early and late, applied in the timing | at least 5 | 5 % | tt | met |  |
 <!-- results:end -->
 
-That run (`bash .ci/run`, exit 0, 4 394 s wall on 8 cores, part of it beside other runs) ended
-with `SIGNOFF OPEN` for signoff/tx.toml: its spec check passed 38 of 39 items, and the one that
-failed, model_height_agreement at ss, is on signoff/pending with its figure; its faults check
-caught all four planted faults. signoff/tx_sst_half.toml ended `SIGNOFF PASS` (drc, lvs, pex,
-half_return_loss at every corner, and its layout fault caught). Only SIGNOFF PASS is signed off,
-so the lane as a whole is not signed off yet.
+That run, `signoff run signoff/tx.toml --release` (the release bars: nothing may be open), at
+commit 6c9c660 in the project's checkout, ended with the last line
+
+    SIGNOFF PASS tx: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+its spec check passing 39 of 39 items in 3 016 s and its faults check catching all four planted
+faults in 1 528 s; signoff/pending is empty. `signoff run signoff/tx_sst_half.toml --release` at the
+same commit ended `SIGNOFF PASS tx_sst_half: 6 passed; not applicable: lef, rebuilt, goals` (drc,
+lvs, pex, half_return_loss at every corner, and its layout fault caught). The one row the run
+printed as missed is the stretch row energy_stretch, which gates nothing (15.72 pJ/bit at tt
+against 15).
 
 ### The lane, the model and the calibration at each corner
 
@@ -177,7 +182,13 @@ energy of each block, the layout and the flow, and the blocks' device counts.
     make extract  # its extracted netlist for the benches (Magic, capacitance only, parallel fingers
                   # merged): build/layout/tx_sst_half.extracted.spice; make test runs both
 
-`bash .ci/run` installs what the project uses on a fresh machine and then runs `make test`.
+`bash .ci/run` installs what the project uses on a fresh machine and then runs `make test`. It
+takes well over the specification's aim of 30 minutes: 73 minutes (4 394 s) on this 8-core machine at
+49cdbbd, of which the sign-off's spec check took 53 and its faults 18 (the release run above: 50
+and 25). Most of it is the lane bench, nine single-thread transients of the whole transistor lane
+(three segments of 96 compared bits at each of three corners, 18 to 23 minutes each in that run,
+about 2.2 GB each, at most five at once), and the planted faults, which remake the extracted
+driver and run the model and de-emphasis benches again at every corner.
 Longer runs, each recorded in docs/ with its results: `make model` (the model bench at
 CORNER=tt|ss|ff), `make drift-plot` (the drift runs' trace, docs/plots/drift_CORNER.png),
 `make presets` (the PRBS31 sweep of every post setting at ss, docs/presets.md).
