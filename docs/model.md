@@ -252,6 +252,9 @@ impedances inside 45 to 55 ohm throughout.) Each figure is the worse of its two 
   an earlier deck of the lane (/work/runs/lane/dev/tt_full) 318.6 mV / 0.734 UI (+7.4 %, -4.3 %).
   The model's closed span at the crossing is two to four 1/64-UI phases wider than the
   transistors', on both sides, with the same slopes: about 10 ps more spread of the crossings.
+  Both lane runs raised en with the data, so their compared bits were sent while the driver was
+  still turning on (docs/failures/lane-driver-turn-on.md); the lane bench now starts with the
+  driver on, and its own comparison with the model is in the datasheet.
 - A linear model (each segment the least-squares linear function of its four bits, windows
   averaged) from the ss record gives 312.1 mV / 0.688 UI on PRBS7 with post 8 where the lookup
   gives 277.1 mV / 0.547 UI on the same bits (three segments of 96 bits, idle start): 13 % and 26 %
