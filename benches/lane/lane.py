@@ -71,7 +71,10 @@ model), where they started 11.6 min after it while the tables were also taken at
 conditions and the block transient (367 to 391 s of analysis) ran before them; the printed
 figures and the decks of the two runs are the same, and the bench's simulations took 3241
 against 3355 CPU s (`/usr/bin/time -v signoff sim signoff/tx.toml lane --corner tt`, on a shared
-machine with at most three ngspice runs at once).
+machine with at most three ngspice runs at once). With tx_sst_half extracted and the driver on
+from the operating point, inside `signoff run signoff/tx.toml --release` at 6c9c660 (the whole
+sign-off beside it, five segments at once), a segment took 1 051 to 1 368 s of analysis, and the
+lane bench 3 262 to 3 905 s of CPU a corner.
 
 Prints, as the specification's notes define them: bench model: the model.* figures; bench lane:
 bits_compared, bit_errors, eye_height_mv, eye_width_ui, energy_pj_per_bit, model_height_error_pct,
