@@ -183,9 +183,10 @@ energy of each block, the layout and the flow, and the blocks' device counts.
                   # merged): build/layout/tx_sst_half.extracted.spice; make test runs both
 
 `bash .ci/run` installs what the project uses on a fresh machine and then runs `make test`. It
-takes well over the specification's aim of 30 minutes: 73 minutes (4 394 s) on this 8-core machine at
-49cdbbd, of which the sign-off's spec check took 53 and its faults 18 (the release run above: 50
-and 25). Most of it is the lane bench, nine single-thread transients of the whole transistor lane
+takes well over the specification's aim of 30 minutes: on a clean clone at 9d24a5f, 83 minutes
+(4 991 s, exit 0, both configurations SIGNOFF PASS, every figure of signoff/tx.toml equal to the
+release run's) on this 8-core machine, of which the sign-off's spec check took 49 and its faults
+30. Most of it is the lane bench, nine single-thread transients of the whole transistor lane
 (three segments of 96 compared bits at each of three corners, 18 to 23 minutes each in that run,
 about 2.2 GB each, at most five at once), and the planted faults, which remake the extracted
 driver and run the model and de-emphasis benches again at every corner.

@@ -86,8 +86,9 @@ far end at the common mode). The bench fails unless every conducting gate net si
 first compared word, within 1 % of vdd of its mean over the compared bits: in the release run the
 largest departure over all the gate nets was 0.41 / 0.93 / 0.37 % of vdd at tt / ss / ff. The
 0.93 % was on xhn.pt0, a net that holds its unit off at ss (the data kicks it, en does not move
-it); the check has since been narrowed to the conducting nets, which at ss departed by 0.33 and
-0.41 % in segments 0 and 1 (xhp.nt4). Kit flops (sky130_fd_sc_hd__dfxtp_1) launch d0..d15 on the
+it); the check has since been narrowed to the conducting nets. In `bash .ci/run` on a clean
+clone at 9d24a5f, with that check and the same figures as the release run, the conducting nets
+departed by at most 0.41 / 0.41 / 0.37 % of vdd at tt / ss / ff. Kit flops (sky130_fd_sc_hd__dfxtp_1) launch d0..d15 on the
 falling edge of the lane's own ld; the four phases and every static level come through kit
 standard cells; the long channel (13.98 dB at 1.5 GHz, 200 fF of pad and ESD at each end) ends
 in 100 ohm differential. The eye is measured at 64 phases of the UI (txlane/measure.py,
