@@ -10,13 +10,13 @@ the sign-off netlist that the stage simulated (its bench folder's cells.spice), 
 title names (schematic, or the cells extracted from their layout).
 """
 import json
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from model import drift, replica
+from txlane import spice
 
 RUNS = (("temp_up", "1 ms ramp 0 to 100 C"), ("temp_down", "1 ms ramp 100 to 0 C"),
         ("supply_up", "5 % supply step up"), ("supply_down", "5 % supply step down"))
@@ -94,8 +94,7 @@ def main(argv):
     if ".subckt" not in text.lower():
         print(f"model.plots: {argv[2]} holds no subcircuit: not a sign-off netlist", file=sys.stderr)
         return 2
-    drawn = re.findall(r"^\* (\w+), extracted by", text, re.M)
-    kind = "schematic" + ("".join(f", {cell}" for cell in drawn) + " extracted" if drawn else "")
+    kind = spice.netlist_kind(argv[2])
     corner = traces.get("corner", "?")
     drift_trace(traces["runs"], tables, argv[3],
                 f"drift tracking of tx_logic on the model, corner {corner} "

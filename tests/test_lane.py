@@ -462,6 +462,6 @@ def test_netlist_kind_names_the_extracted_cells(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* tx_sst_half, extracted by the project\n.subckt tx_sst_half a\n.ends\n"
                        ".subckt tx_predrv a\n.ends\n")
-    assert lane.netlist_kind(netlist) == "schematic, tx_sst_half extracted"
+    assert spice.netlist_kind(netlist) == "schematic, tx_sst_half extracted"
     netlist.write_text(".subckt tx_predrv a\n.ends\n")
-    assert lane.netlist_kind(netlist) == "schematic"
+    assert spice.netlist_kind(netlist) == "schematic"

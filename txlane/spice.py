@@ -73,6 +73,14 @@ def run(deck, folder, log_name=None, timeout_s=None):
     return text
 
 
+def netlist_kind(netlist):
+    """'schematic', or 'schematic, CELL extracted' for each cell that the sign-off netlist holds as
+    an extraction (its subcircuit's header line '* CELL, extracted by ...')."""
+    text = Path(netlist).read_text(errors="replace")
+    drawn = re.findall(r"^\* (\w+), extracted by", text, re.M)
+    return "schematic" + ("".join(f", {cell}" for cell in drawn) + " extracted" if drawn else "")
+
+
 # Machine-wide slots for the large simulations: the sign-off tool runs the benches of every corner
 # side by side, and a whole-lane or driver transient holds 1.5 to 2.2 GB, so a bench takes a slot
 # of its pool before such a run (docs/failures/lane-segments-memory.md).

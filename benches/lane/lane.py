@@ -136,6 +136,7 @@ FLOP_NODES = {"a_466_413#": 0, "a_634_159#": 1, "a_891_413#": 1, "a_1059_315#": 
 HALVES = ("xhp", "xhn")
 TRIM_NETS = ("ptb", "pt0", "pt1", "pt2", "pt3", "pt4", "ntb", "nt0", "nt1", "nt2", "nt3", "nt4")
 TRIM_VECTORS = [f"v(xlane.{half}.{net})" for half in HALVES for net in TRIM_NETS]
+TURN_ON_TOL = 0.01
 
 
 def conducting_vectors(codes):
@@ -143,7 +144,8 @@ def conducting_vectors(codes):
     pu, pd = bits_of(codes["pu"]), bits_of(codes["pd"])
     nets = {"ptb", "ntb"} | {f"pt{k}" for k in range(5) if pu[k]} | {f"nt{k}" for k in range(5) if pd[k]}
     return [f"v(xlane.{half}.{net})" for half in HALVES for net in TRIM_NETS if net in nets]
-TURN_ON_TOL = 0.01
+
+
 SUPPLIES = {"i(vclk)": "vddc clocks (4 tx_clkbuf, tx_div4)",
             "i(vser)": "vdds serializer (tx_mux16to4, 2 tx_mux4to1)",
             "i(vdrv)": "vddd driver (2 tx_predrv, 2 tx_sst_half)",
@@ -418,9 +420,9 @@ def launch_delays(t, ld, d0, vdd):
 
 def turn_on(table, t_first, t_end, vdd, vectors, tol=TURN_ON_TOL, span=T_WORD):
     """How far the driver had turned on at the first compared bit: for each of `vectors` (the
-    conducting trim and base gate nets, conducting_vectors()), its mean over [t_first, t_first + span] (the first compared word as it leaves
-    the driver) and over [t_first, t_end] (all the compared bits), and the difference as a
-    fraction of vdd. Returns (rows, settled): rows = [(vector, v_first, v_all, fraction)], worst
+    conducting trim and base gate nets, conducting_vectors()), its mean over [t_first, t_first +
+    span] (the first compared word as it leaves the driver) and over [t_first, t_end] (all the
+    compared bits), and the difference as a fraction of vdd. Returns (rows, settled): rows = [(vector, v_first, v_all, fraction)], worst
     first; settled = every |fraction| <= tol. ValueError if a window is outside the record or a
     vector is missing."""
     t = np.asarray(table["time"], dtype=float)
@@ -659,23 +661,15 @@ def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, 
         eye_plot(far, result, plot,
                  title=f"far-end eye, long channel, post {post}/32, corner {corner.name}, "
                        f"{result.bits_compared} bits in {len(plan)} segments (transistor lane, "
-                       f"{netlist_kind(corner.netlist)})")
+                       f"{spice.netlist_kind(corner.netlist)})")
     unsettled = [s for s, (_, settled) in enumerate(turned_on) if not settled]
     if unsettled:
         raise spice.BenchError(f"segment(s) {unsettled}: the driver had not turned on at the first "
-                               f"compared bit (a trim or base gate net more than "
+                               f"compared bit (a conducting trim or base gate net more than "
                                f"{100 * TURN_ON_TOL:g} % of vdd, over the first compared word, from "
                                "its mean over all the compared bits): "
                                "the figures above were sent by a driver still turning on")
     return 0
-
-
-def netlist_kind(netlist):
-    """'schematic', or 'schematic, CELL extracted' for each cell that the sign-off netlist holds as
-    an extraction (its subcircuit's header line '* CELL, extracted by ...')."""
-    text = Path(netlist).read_text(errors="replace")
-    drawn = re.findall(r"^\* (\w+), extracted by", text, re.M)
-    return "schematic" + ("".join(f", {cell}" for cell in drawn) + " extracted" if drawn else "")
 
 
 def stage_waveform(stage, bits, post):
