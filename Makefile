@@ -3,8 +3,8 @@
 #   make lane     the transistor lane at typical: bits, errors, eye, energy, model agreement, eye plot
 #   make model    the model bench at typical: drift, million-bit runs and error-rate estimates
 #   make replica  the calibration search on transistors at typical
-#   make layout   the layout of tx_sst_half, build/layout/tx_sst_half.gds (layout/tx_sst_half.py)
-#   make extract  its extracted netlist for the benches, build/layout/tx_sst_half.extracted.spice
+#   make layout   the layout and LEF of every drawn block, build/layout/BLOCK.gds and .lef (layout/BLOCK.py)
+#   make extract  their extracted netlists for the benches, build/layout/BLOCK.extracted.spice
 SHELL := /bin/bash
 PY ?= python3.11
 VENV := .venv
@@ -39,23 +39,30 @@ behavioural: venv
 pytest: venv
 	$(VPY) -m pytest
 
-# The one drawn block: tx_sst_half, by its klayout.db script, with the Python that has the klayout
-# module ($$PYTHON_EXE on this machine). The GDS is built, never committed.
+# The drawn blocks: one klayout.db script each (layout/BLOCK.py), run with the Python that has the
+# klayout module ($$PYTHON_EXE on this machine), writing the block's GDS and its LEF abstract. A
+# block is drawn when it has its extraction configuration, layout/extract/BLOCK.toml. GDS, LEF and
+# extraction output are built, never committed.
 KLAYOUT_PY = $(or $(PYTHON_EXE),$(error PYTHON_EXE is not set: it names the Python with the klayout module))
+DRAWN := $(sort $(basename $(notdir $(wildcard layout/extract/*.toml))))
 LAYOUT_GDS := build/layout/tx_sst_half.gds
 layout:
 	mkdir -p build/layout
-	$(KLAYOUT_PY) layout/tx_sst_half.py $(LAYOUT_GDS)
+	@set -e; for b in $(DRAWN); do \
+	  echo "$(KLAYOUT_PY) layout/$$b.py build/layout/$$b.gds build/layout/$$b.lef"; \
+	  $(KLAYOUT_PY) layout/$$b.py build/layout/$$b.gds build/layout/$$b.lef; done
 
-# The netlist that the benches simulate: Magic's capacitance-only extraction of the layout
-# (signoff extract on layout/extract.toml, which names no netlist of the project's) with its
-# parallel fingers merged into one instance each (layout/merge_parallel.py: the same circuit, 822
-# instances instead of 2 966).
+# The netlists that the benches simulate: Magic's capacitance-only extraction of each layout
+# (signoff extract on layout/extract/BLOCK.toml, which names no netlist of the project's) with its
+# parallel fingers merged into one instance each (layout/merge_parallel.py: the same circuit; for
+# tx_sst_half 822 instances instead of 2 966), build/layout/BLOCK.extracted.spice.
 EXTRACTED := build/layout/tx_sst_half.extracted.spice
 extract: layout venv
-	rm -rf build/layout/magic $(EXTRACTED)
-	signoff extract layout/extract.toml tx_sst_half --to build/layout/magic
-	$(VPY) layout/merge_parallel.py build/layout/magic/tx_sst_half.spice $(EXTRACTED)
+	@set -e; for b in $(DRAWN); do \
+	  rm -rf build/layout/magic/$$b build/layout/$$b.extracted.spice; \
+	  echo "signoff extract layout/extract/$$b.toml $$b --to build/layout/magic/$$b"; \
+	  signoff extract layout/extract/$$b.toml $$b --to build/layout/magic/$$b; \
+	  $(VPY) layout/merge_parallel.py build/layout/magic/$$b/$$b.spice build/layout/$$b.extracted.spice; done
 
 # docs/plots/layout_tx_sst_half.png from the GDS (layout/plot_layout.py).
 layout-plot: layout

@@ -1,6 +1,9 @@
 """Layout of tx_sst_half (one output of the SST driver, SKY130), drawn with klayout.db.
 
-Usage: $PYTHON_EXE layout/tx_sst_half.py build/layout/tx_sst_half.gds
+Usage: $PYTHON_EXE layout/tx_sst_half.py build/layout/tx_sst_half.gds build/layout/tx_sst_half.lef
+
+It writes the GDS and the block's LEF abstract (layout/lef.py: pins on their labelled metal, all
+other metal as obstruction).
 
 What it draws (circuits/tx_sst_half.spice, device for device; 822 MOSFETs, 32 res_high_po):
   - one leg cell, tx_sst_half_leg (24 schematic devices, 91 drawn fingers), stepped 32 times
@@ -51,6 +54,7 @@ import sys
 import klayout.db as pya
 
 from draw import LAYERS, Pen, mos, polycon, stack3, tapbar, via1
+from lef import write_lef
 
 NLEG = 32
 LEG_PITCH = 9.3
@@ -395,7 +399,11 @@ def decode(pen):
     return track_y, points, (y_vss, y_vdd, x_end)
 
 
-def main(path):
+PINS = {**{net: "INPUT" for net in ["m", "p", "en"] + [f"pu{k}" for k in range(5)] + [f"pd{k}" for k in range(5)]
+            + [f"post{k}" for k in range(NLEG)]}, "pad": "OUTPUT", "vdd": "INOUT", "vss": "INOUT"}
+
+
+def main(path, lef_path):
     layout = pya.Layout()
     layout.dbu = 0.001
     leg, buses, head_box, post_x = leg_cell(layout)
@@ -466,9 +474,10 @@ def main(path):
         for h in heads:
             pen.box("met1", xd - 0.655, h - 0.5, xt + 0.16, h + 0.5)
     layout.write(path)
+    write_lef(layout, top, lef_path, PINS)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: tx_sst_half.py OUTPUT.gds")
-    main(sys.argv[1])
+    if len(sys.argv) != 3:
+        sys.exit("usage: tx_sst_half.py OUTPUT.gds OUTPUT.lef")
+    main(sys.argv[1], sys.argv[2])
