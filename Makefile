@@ -68,12 +68,24 @@ extract: layout venv
 layout-plot: layout
 	$(KLAYOUT_PY) layout/plot_layout.py $(LAYOUT_GDS) docs/plots/layout_tx_sst_half.png
 
-# The project's sign-off: signoff run, whole, on each configuration in signoff/.
+# The project's sign-off: signoff run, whole, on each configuration in signoff/. The drawn blocks'
+# own configurations (a few minutes each) run beside the lane's, each into its log under
+# build/signoff-logs/, which is printed whole when it ends; the lane's prints as it runs. The exit
+# status is non-zero when any of them is.
+BLOCK_CONFIGS := $(filter-out signoff/tx.toml,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 signoff: venv
 	signoff lock
-	@set -o pipefail; status=0; for cfg in signoff/*.toml; do \
-	  case $$cfg in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$cfg"; signoff run $$cfg || status=1; \
+	@set -o pipefail; status=0; mkdir -p build/signoff-logs; pids=""; \
+	for cfg in $(BLOCK_CONFIGS); do \
+	  log=build/signoff-logs/$$(basename $$cfg .toml).log; \
+	  ( signoff run $$cfg > $$log 2>&1; echo $$? > $$log.rc ) & pids="$$pids $$!"; \
+	done; \
+	echo "== signoff run signoff/tx.toml"; signoff run signoff/tx.toml || status=1; \
+	wait $$pids; \
+	for cfg in $(BLOCK_CONFIGS); do \
+	  log=build/signoff-logs/$$(basename $$cfg .toml).log; \
+	  echo "== signoff run $$cfg"; cat $$log; \
+	  [ "$$(cat $$log.rc 2>/dev/null)" = 0 ] || { echo "make signoff: $$cfg exited $$(cat $$log.rc 2>/dev/null || echo without a status)"; status=1; }; \
 	done; echo "== signoff/pending (open items)"; cat signoff/pending; exit $$status
 
 test: build pytest extract signoff
