@@ -64,9 +64,12 @@ extract: layout venv
 	  signoff extract layout/extract/$$b.toml $$b --to build/layout/magic/$$b; \
 	  $(VPY) layout/merge_parallel.py build/layout/magic/$$b/$$b.spice build/layout/$$b.extracted.spice; done
 
-# docs/plots/layout_tx_sst_half.png from the GDS (layout/plot_layout.py).
+# docs/plots/layout_tx_sst_half.png and docs/plots/layout_path.png (the 3 Gb/s path's three
+# drawn blocks side by side) from their GDS (layout/plot_layout.py).
+PATH_BLOCKS := tx_clkbuf tx_mux4to1 tx_predrv
 layout-plot: layout
-	$(KLAYOUT_PY) layout/plot_layout.py $(LAYOUT_GDS) docs/plots/layout_tx_sst_half.png
+	$(KLAYOUT_PY) layout/plot_layout.py docs/plots/layout_tx_sst_half.png $(LAYOUT_GDS)
+	$(KLAYOUT_PY) layout/plot_layout.py docs/plots/layout_path.png $(PATH_BLOCKS:%=build/layout/%.gds)
 
 # The project's sign-off: signoff run, whole, on each configuration in signoff/. The drawn blocks'
 # own configurations (a few minutes each) run beside the lane's, each into its log under
