@@ -1,0 +1,331 @@
+#!/usr/bin/env python3
+"""Bench `predrv_load`: the edges of one tx_predrv into the legs it drives (row predrv_edge), and
+the common mode at the pads of the driver alone (a proxy of the lane's row cm_tone, no row here).
+
+The deck (one transient per corner, PRBS7):
+- Sources as the 4:1 mux drives the predriver. Each stream (main, post) is a PWL of logic levels
+  with EDGE-long ramps into a kit sky130_fd_sc_hd__clkinv_4, whose output drives one input of a
+  copy of tx_mux4to1's output stage, the NAND4 (four stacks of four 2 um NMOS, each input once
+  next to the output; four 6 um PMOS), its other three inputs held high: the predriver's input a
+  sees the mux's own pull-up (one 6 um PMOS) and pull-down (the four stacks in parallel) and the
+  mux's drain capacitance on its output, with real edges. The stage is bench circuitry (device for
+  device the mux's), not the block under test.
+- The main tx_predrv (xpdm, from $SIGNOFF_NETLIST: its schematic or its extracted layout) and the
+  post tx_predrv (xpdp, the same cell) into two tx_sst_half wired as circuits/tx_lane.spice wires
+  them: p half m = mainy, p = postyb -> txp; n half m = mainyb, p = posty -> txn. The post
+  stream is the main stream one UI later (the post-cursor tap), with the long preset's legs on
+  it (txlane.presets.LONG_POST of 32), as in the lane.
+- tx_sst_half is its extracted layout, build/layout/tx_sst_half.extracted.spice (make extract;
+  the netlist the lane signs off), included by this deck: the bench fails if it is missing.
+- Codes: the driver's codes that tx_logic found on the model in the lane's sign-off run at each
+  corner (CODES), as calibration leaves them; en high from the operating point.
+- Pads: 200 fF of pad and ESD capacitance at each (the channel models' value) and a 100 ohm
+  differential termination between txp and txn (bench elements, the driver's load, not IP).
+- The tx_ cells run from vddd (source vdrv), the bench's cells (kit cells, NAND4 copies) from
+  vddb (vbench); static levels hang on two kit inv_2 (s_hi, s_lo).
+
+Figures (window: the N_BITS bits after PREFIX_BITS bits of prefix; PRBS7 is periodic in 127 bits,
+so a window of 127 UI holds the whole sequence once):
+- edge_ps (row predrv_edge): the slower of the four means of the 20-80 % transition times of the
+  main predriver's outputs: y rising, y falling, yb rising, yb falling (levels 0.2 and 0.8 vdd,
+  every edge whose mid crossing falls in the window); beside it the four means.
+- skew_ps (no limit): y-to-yb skew, t(y crosses vdd/2) - t(yb crosses vdd/2) at each data
+  transition of the window; skew_rise_ps over the rising-data transitions (y rising, yb
+  falling), skew_fall_ps over the falling ones, skew_ps the mean over all of them.
+- cm_tone_mv (the lane's cm_tone measured on this deck; no row in this configuration): the peak
+  DFT amplitude at 3 GHz of (v(txp) + v(txn)) / 2 over a window of N_BITS UI starting half a UI
+  before the mean differential crossing of the first window bit, computed by
+  txlane.common_mode.common_mode_tones (the lane bench's code); beside it cm_pp_mv, cm_1g5_mv,
+  cm_6g_mv, and the mean delay of the pads' rising and falling crossings of their middle level
+  after the input's crossing (pad_dly_rise_ps, pad_dly_fall_ps; both pads), and pad_dly_diff_ps,
+  the falling minus the rising: at every transition one pad rises and the other falls, so a
+  difference puts a common-mode glitch of the same sign at every transition, which makes the
+  3 GHz line.
+
+Prints each figure as "name = number"; lines of information hold no '='. Exits non-zero with a
+message when a simulation fails, a table is missing, truncated or garbled, the extracted
+tx_sst_half is missing, or an edge or transition is missing from the window.
+
+Usage (by signoff): .venv/bin/python benches/predrv_load/predrv_load.py [--bits N] [--post K]
+(--bits and --post are for design runs only; the sign-off bench runs the defaults.)
+"""
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches" / "deemph"))
+
+import driver_deck  # noqa: E402  (benches/deemph/driver_deck.py: PAD_F, bits_of, pwl)
+from txlane import common_mode, presets, prbs, spice, wave  # noqa: E402
+
+BENCH = "predrv_load"
+UI = common_mode.UI_S
+EDGE = driver_deck.EDGE          # 40 ps bench source edges
+T_FIRST = 1.0e-9                 # launch of the first bit at the bench source
+PREFIX_BITS = 8                  # the last bits of the sequence, sent before the window
+N_BITS = 127                     # one PRBS7 period in the window
+SUFFIX_BITS = 4                  # bits after the window (the pads' latency)
+TMAX = 10e-12                    # largest time step (1/33 of a UI)
+R_TERM = 100.0                   # differential termination (ohm)
+LEGS = 32
+HALF_NETLIST = ROOT / "build" / "layout" / "tx_sst_half.extracted.spice"
+# The driver's codes (pu, pd) of the lane's sign-off run (tx_logic on the model), by corner.
+CODES = {"tt": (9, 8), "ss": (24, 25), "ff": (3, 3)}
+KIT_INV, KIT_SRC = "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__clkinv_4"
+LO, HI = 0.2, 0.8                # transition-time levels, fractions of vdd
+
+# tx_mux4to1's output stage (y = NAND4(n0..n3)), device for device: input n0 is driven, n1..n3
+# are held high. The pull-down of every stack holds n0 once, so a falling output is pulled by
+# all four stacks as in the mux.
+NAND4_OUT = """.subckt bench_mux_nand4 n0 n1 n2 n3 y vdd vss
+xn00 y n0 q01 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn01 q01 n1 q02 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn02 q02 n2 q03 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn03 q03 n3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn10 y n1 q11 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn11 q11 n2 q12 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn12 q12 n3 q13 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn13 q13 n0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn20 y n2 q21 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn21 q21 n3 q22 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn22 q22 n0 q23 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn23 q23 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn30 y n3 q31 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn31 q31 n0 q32 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn32 q32 n1 q33 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn33 q33 n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp0 y n0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xp1 y n1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xp2 y n2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xp3 y n3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+.ends bench_mux_nand4"""
+
+VECS = ["v(am)", "v(mainy)", "v(mainyb)", "v(txp)", "v(txn)"]
+
+
+# ----------------------------------------------------------------------------- pure functions
+
+def window_bits(n_bits=N_BITS, prefix=PREFIX_BITS, suffix=SUFFIX_BITS):
+    """The main stream's bits: the PRBS7 window of n_bits, preceded by the prefix bits that come
+    before it in the periodic sequence and followed by suffix bits. Returns (bits, index of the
+    first window bit)."""
+    if n_bits < 8 or prefix < 2 or suffix < 1:
+        raise ValueError(f"window of {n_bits} bits, prefix {prefix}, suffix {suffix}: too short")
+    seq = prbs.prbs7(127)
+    total = prefix + n_bits + suffix
+    start = (-prefix) % 127
+    bits = [int(seq[(start + k) % 127]) for k in range(total)]
+    return bits, prefix
+
+
+def post_bits_of(main_bits):
+    """The post stream: the main stream one UI later (its first bit repeats the main's first)."""
+    return [int(main_bits[0])] + [int(b) for b in main_bits[:-1]]
+
+
+def crossings(t, v, level):
+    """(times, directions) of the crossings of level by v (linear interpolation), direction +1
+    rising and -1 falling."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    above = v > level
+    idx = np.flatnonzero(above[1:] != above[:-1])
+    frac = (level - v[idx]) / (v[idx + 1] - v[idx])
+    times = t[idx] + frac * (t[idx + 1] - t[idx])
+    dirs = np.where(above[idx + 1], 1, -1)
+    return times, dirs
+
+
+def transition_times(t, v, vdd, t0, t1):
+    """Mean 20-80 % transition times (s) of v's rising and falling edges whose mid crossing lies
+    in [t0, t1): (rise_mean, fall_mean, n_rise, n_fall). Each edge is the last crossing of the
+    start level before its mid crossing and the first of the end level after it. Raises
+    ValueError when an edge lacks either crossing or a direction has no edge."""
+    mids, dirs = crossings(t, v, 0.5 * vdd)
+    lo_t, lo_d = crossings(t, v, LO * vdd)
+    hi_t, hi_d = crossings(t, v, HI * vdd)
+    rise, fall = [], []
+    for tm, d in zip(mids, dirs):
+        if not t0 <= tm < t1:
+            continue
+        start_t, start_d = (lo_t, lo_d) if d > 0 else (hi_t, hi_d)
+        end_t, end_d = (hi_t, hi_d) if d > 0 else (lo_t, lo_d)
+        before = start_t[(start_t <= tm) & (start_d == d)]
+        after = end_t[(end_t >= tm) & (end_d == d)]
+        if not len(before) or not len(after):
+            raise ValueError(f"an edge at {tm:.6g} s lacks its {LO:.0%} or {HI:.0%} crossing")
+        (rise if d > 0 else fall).append(after[0] - before[-1])
+    if not rise or not fall:
+        raise ValueError(f"no rising or no falling edge in [{t0:.6g}, {t1:.6g}) s")
+    return float(np.mean(rise)), float(np.mean(fall)), len(rise), len(fall)
+
+
+def paired_delays(t_in, d_in, t_out, d_out, polarity, max_delay):
+    """For each input crossing, the first output crossing of direction polarity * d_in within
+    max_delay after it: (input directions, delays) of the pairs found. Raises ValueError when an
+    input crossing has none."""
+    dirs, delays = [], []
+    for ti, di in zip(t_in, d_in):
+        want = polarity * di
+        cand = t_out[(t_out >= ti) & (t_out <= ti + max_delay) & (d_out == want)]
+        if not len(cand):
+            raise ValueError(f"no output crossing within {max_delay:.3g} s of the input's at "
+                             f"{ti:.6g} s")
+        dirs.append(int(di))
+        delays.append(float(cand[0] - ti))
+    return np.array(dirs), np.array(delays)
+
+
+def figure_line(name, value, digits=3):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"figure {name} is {value!r}, not a finite number")
+    if isinstance(value, int):
+        return f"{name} = {value}"
+    return f"{name} = {value:.{digits}f}"
+
+
+# ----------------------------------------------------------------------------- the deck
+
+def deck_text(corner, bits, post, n_window, first):
+    if corner.name not in CODES:
+        raise ValueError(f"no codes for corner {corner.name!r} (known: {sorted(CODES)})")
+    if not 0 <= post <= LEGS // 2:
+        raise ValueError(f"post setting {post} outside 0..{LEGS // 2}")
+    if not HALF_NETLIST.is_file():
+        raise spice.BenchError(f"{HALF_NETLIST} does not exist: run make extract (tx_sst_half's "
+                               "extracted layout is this bench's load)")
+    pu, pd = CODES[corner.name]
+    vdd = corner.vdd
+    t_stop = T_FIRST + (len(bits) + 1) * UI
+    lines = [f"* {BENCH}: tx_predrv into two extracted tx_sst_half and the pads, corner {corner.name}",
+             f".include {corner.header}", f".include {corner.netlist}", f".include {HALF_NETLIST}",
+             NAND4_OUT,
+             "vdrv vddd 0 {vdd}", "vbench vddb 0 {vdd}",
+             "vs_lo ns_lo 0 {vdd}", f"xs_lo ns_lo 0 0 vddb vddb s_lo {KIT_INV}",
+             "vs_hi ns_hi 0 0", f"xs_hi ns_hi 0 0 vddb vddb s_hi {KIT_INV}"]
+    for name, stream in (("m", bits), ("p", post_bits_of(bits))):
+        # PWL level = bit; the clkinv_4 and the NAND4 each invert
+        points = [(0.0, int(stream[0]))] + [(T_FIRST + k * UI, int(b)) for k, b in enumerate(stream)]
+        lines += [f"vsrc{name} src{name} 0 {driver_deck.pwl(points, vdd)}",
+                  f"xsrc{name} src{name} 0 0 vddb vddb n0{name} {KIT_SRC}",
+                  f"xmux{name} n0{name} s_hi s_hi s_hi a{name} vddb 0 bench_mux_nand4"]
+    level = {f"pu{i}": b for i, b in enumerate(driver_deck.bits_of(pu))}
+    level |= {f"pd{i}": b for i, b in enumerate(driver_deck.bits_of(pd))}
+    codes = " ".join(("s_hi" if level[f"pu{i}"] else "s_lo") for i in range(5)) + " " + \
+        " ".join(("s_hi" if level[f"pd{i}"] else "s_lo") for i in range(5))
+    posts = " ".join("s_hi" if leg < post else "s_lo" for leg in range(LEGS))
+    lines += ["xpdm am mainy mainyb vddd 0 tx_predrv",
+              "xpdp ap posty postyb vddd 0 tx_predrv",
+              f"xhp mainy postyb {codes} {posts} s_hi txp vddd 0 tx_sst_half",
+              f"xhn mainyb posty {codes} {posts} s_hi txn vddd 0 tx_sst_half"]
+    lines += driver_deck.pad_lines()
+    lines += [f"rterm txp txn {R_TERM:g}",
+              f".tran 1e-12 {t_stop:.6e} 0 {TMAX:.1e}",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "set numdgt=15", "run", "rusage totaltime traniter tranpoints", f"wrdata {BENCH}.dat " + " ".join(VECS), ".endc", ".end"]
+    return "\n".join(lines) + "\n", t_stop
+
+
+# ----------------------------------------------------------------------------- the bench
+
+def analyse(tb, vdd, bits, first, n_window):
+    t = tb["time"]
+    t0 = T_FIRST + first * UI             # launch of the first window bit
+    t1 = t0 + n_window * UI
+    # predriver input: its crossings in the window and the data transitions they carry
+    a_t, a_d = crossings(t, tb["v(am)"], 0.5 * vdd)
+    keep = (a_t >= t0) & (a_t < t1 + UI)
+    a_t, a_d = a_t[keep], a_d[keep]
+    expected = sum(1 for k in range(first, first + n_window) if bits[k] != bits[k - 1])
+    n_in = int(np.sum(a_t < t1 + 0.5 * UI))
+    if abs(n_in - expected) > 1:
+        raise ValueError(f"the predriver's input crosses vdd/2 {n_in} times in the window where "
+                         f"the bits have {expected} transitions")
+    y_t, y_d = crossings(t, tb["v(mainy)"], 0.5 * vdd)
+    yb_t, yb_d = crossings(t, tb["v(mainyb)"], 0.5 * vdd)
+    dirs, dy = paired_delays(a_t, a_d, y_t, y_d, +1, UI)
+    _, dyb = paired_delays(a_t, a_d, yb_t, yb_d, -1, UI)
+    skew = dy - dyb                       # t_y - t_yb at each transition
+    up = dirs > 0
+    # edges of y and yb whose mid crossing falls in the window shifted by the predriver's delay
+    lag = float(np.mean(dy))
+    edges = {}
+    for net, key in (("y", "v(mainy)"), ("yb", "v(mainyb)")):
+        edges[net] = transition_times(t, tb[key], vdd, t0 + lag, t1 + lag)
+    # pads: differential crossings after the input's, rising (txp up) and falling
+    vdiff = tb["v(txp)"] - tb["v(txn)"]
+    d_t, d_d = crossings(t, vdiff, 0.0)
+    pdirs, pdly = paired_delays(a_t, a_d, d_t, d_d, +1, 2 * UI)
+    pad_lag = float(np.mean(pdly))
+    pads = {}
+    for net, key in (("txp", "v(txp)"), ("txn", "v(txn)")):
+        lo, hi = float(np.min(tb[key][t > t0])), float(np.max(tb[key][t > t0]))
+        mid = 0.5 * (lo + hi)
+        p_t, p_d = crossings(t, tb[key], mid)
+        pol = +1 if net == "txp" else -1
+        dd, dl = paired_delays(a_t, a_d, p_t, p_d, pol, 2 * UI)
+        out_dir = pol * dd
+        pads[net] = {"rise_dly": dl[out_dir > 0], "fall_dly": dl[out_dir < 0]}
+    # the common mode over a window of n_window UI from half a UI before the first window bit's
+    # mean differential crossing (the lane's window: half a UI before the eye's centre would be
+    # the same UI grid, shifted by half a UI; the amplitude of a whole PRBS7 period does not
+    # depend on where the window starts)
+    cm = common_mode.common_mode_tones(t, tb["v(txp)"], tb["v(txn)"], t0 + pad_lag - 0.5 * UI,
+                                       n_window, UI)
+    rise_dly = np.concatenate([pads[n]["rise_dly"] for n in pads])
+    fall_dly = np.concatenate([pads[n]["fall_dly"] for n in pads])
+    figures = {
+        "edge_ps": 1e12 * max(edges["y"][0], edges["y"][1], edges["yb"][0], edges["yb"][1]),
+        "y_rise_ps": 1e12 * edges["y"][0], "y_fall_ps": 1e12 * edges["y"][1],
+        "yb_rise_ps": 1e12 * edges["yb"][0], "yb_fall_ps": 1e12 * edges["yb"][1],
+        "skew_ps": 1e12 * float(np.mean(skew)),
+        "skew_rise_ps": 1e12 * float(np.mean(skew[up])),
+        "skew_fall_ps": 1e12 * float(np.mean(skew[~up])),
+        "delay_y_ps": 1e12 * lag, "delay_yb_ps": 1e12 * float(np.mean(dyb)),
+        "cm_tone_mv": cm.amplitude_mv[common_mode.TONE_HZ],
+        "cm_pp_mv": cm.pp_mv,
+        "cm_1g5_mv": cm.amplitude_mv[common_mode.INFO_HZ[0]],
+        "cm_6g_mv": cm.amplitude_mv[common_mode.INFO_HZ[1]],
+        "pad_dly_rise_ps": 1e12 * float(np.mean(rise_dly)),
+        "pad_dly_fall_ps": 1e12 * float(np.mean(fall_dly)),
+        "pad_dly_diff_ps": 1e12 * float(np.mean(fall_dly) - np.mean(rise_dly)),
+    }
+    info = {"edges": {n: {"rise_s": e[0], "fall_s": e[1], "n_rise": e[2], "n_fall": e[3]}
+                      for n, e in edges.items()},
+            "transitions": int(len(skew)), "cm_window_start_s": cm.t_start, "cm_mean_v": cm.mean_v}
+    return figures, info
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--bits", type=int, default=N_BITS, help="window bits (design runs)")
+    parser.add_argument("--post", type=int, default=presets.LONG_POST, help="legs on the post tap")
+    args = parser.parse_args(argv)
+    corner = spice.corner_from_env()
+    bits, first = window_bits(args.bits)
+    text, t_stop = deck_text(corner, bits, args.post, args.bits, first)
+    deck = corner.folder / f"{BENCH}.sp"
+    deck.write_text(text)
+    pu, pd = CODES[corner.name]
+    print(f"{BENCH}: corner {corner.name}; netlist {spice.netlist_kind(corner.netlist)}, "
+          f"tx_sst_half extracted ({HALF_NETLIST.name}); codes pu {pu} pd {pd}; post {args.post} "
+          f"of {LEGS}; PRBS7, {args.bits} bits in the window after {first} of prefix")
+    spice.run(deck, corner.folder)
+    tb = wave.read_table(corner.folder / f"{BENCH}.dat", VECS, t_stop=t_stop)
+    figures, info = analyse(tb, corner.vdd, bits, first, args.bits)
+    print(f"{BENCH}: {info['transitions']} data transitions; edges of y and yb (20-80 %): "
+          f"y {figures['y_rise_ps']:.2f} / {figures['y_fall_ps']:.2f} ps, yb "
+          f"{figures['yb_rise_ps']:.2f} / {figures['yb_fall_ps']:.2f} ps (rise / fall)")
+    (corner.folder / f"{BENCH}_result.json").write_text(
+        json.dumps({"corner": corner.name, "figures": figures, "info": info}, indent=1))
+    print("\n".join(figure_line(k, v) for k, v in figures.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    spice.bench_main(BENCH, main)
