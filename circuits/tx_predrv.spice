@@ -47,21 +47,21 @@
 *   supply noise, extracted layout.
 .subckt tx_predrv a y yb vdd vss
 * input inverter: n1 = NOT a (input capacitance of a: this stage only)
-xi1n n1 a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xi1p n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xi1n n1 a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+xi1p n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.0875 as=2.175 pd=8.08 ps=16.16
 * y path: n1 -> i2 -> i3 -> i4 -> y (y = a)
-xi2n n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi2p n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xi3n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xi3p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
-xi4n y n3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xi2n n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xi2p n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xi3n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
+xi3p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=4 ad=2.175 as=3.2625 pd=16.16 ps=24.24
+xi4n y n3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=10 ad=2.32 as=2.784 pd=18.9 ps=22.68
 xi4p y n3 vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=10 ad=6.09 as=7.308 pd=44.9 ps=53.88
 * yb path: n1 -> always-on transmission gate (delay of one inverter) -> i3b -> i4b -> yb (yb = NOT a)
-xtgn n1 vdd t1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xtgp n1 vss t1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xi3bn n3b t1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xi3bp n3b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
-xi4bn yb n3b vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xtgn n1 vdd t1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.585 as=0.585 pd=3.78 ps=3.78
+xtgp n1 vss t1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.56 as=1.56 pd=8.78 ps=8.78
+xi3bn n3b t1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
+xi3bp n3b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=4 ad=1.885 as=2.8275 pd=14.16 ps=21.24
+xi4bn yb n3b vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=10 ad=2.32 as=2.784 pd=18.9 ps=22.68
 xi4bp yb n3b vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=10 ad=6.09 as=7.308 pd=44.9 ps=53.88
 * weak cross-coupled inverters between y and yb align the two edges
 xix1n yb y vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -40,7 +40,9 @@ so a window of 127 UI holds the whole sequence once):
   after the input's crossing (pad_dly_rise_ps, pad_dly_fall_ps; both pads), and pad_dly_diff_ps,
   the falling minus the rising: at every transition one pad rises and the other falls, so a
   difference puts a common-mode glitch of the same sign at every transition, which makes the
-  3 GHz line.
+  3 GHz line; and the pads' mean slope at those crossings, rising and falling
+  (pad_slope_rise_mv_ps, pad_slope_fall_mv_ps, over +-5 ps): unequal slopes put a doublet of
+  the same sign at every transition, which no timing of the predriver's edges cancels.
 
 Prints each figure as "name = number"; lines of information hold no '='. Exits non-zero with a
 message when a simulation fails, a table is missing, truncated or garbled, the extracted
@@ -79,6 +81,7 @@ HALF_NETLIST = ROOT / "build" / "layout" / "tx_sst_half.extracted.spice"
 CODES = {"tt": (9, 8), "ss": (24, 25), "ff": (3, 3)}
 KIT_INV, KIT_SRC = "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__clkinv_4"
 LO, HI = 0.2, 0.8                # transition-time levels, fractions of vdd
+SLOPE_HALF_S = 5e-12             # the pads' slope at a crossing: over +-5 ps
 
 # tx_mux4to1's output stage (y = NAND4(n0..n3)), device for device: input n0 is driven, n1..n3
 # are held high. The pull-down of every stack holds n0 once, so a falling output is pulled by
@@ -270,7 +273,12 @@ def analyse(tb, vdd, bits, first, n_window):
         pol = +1 if net == "txp" else -1
         dd, dl = paired_delays(a_t, a_d, p_t, p_d, pol, 2 * UI)
         out_dir = pol * dd
-        pads[net] = {"rise_dly": dl[out_dir > 0], "fall_dly": dl[out_dir < 0]}
+        # the slope at each mid crossing, over +-SLOPE_HALF_S
+        tx = a_t + dl
+        slope = (np.interp(tx + SLOPE_HALF_S, t, tb[key]) - np.interp(tx - SLOPE_HALF_S, t, tb[key])) \
+            / (2 * SLOPE_HALF_S)
+        pads[net] = {"rise_dly": dl[out_dir > 0], "fall_dly": dl[out_dir < 0],
+                     "rise_slope": slope[out_dir > 0], "fall_slope": -slope[out_dir < 0]}
     # the common mode over a window of n_window UI from half a UI before the first window bit's
     # mean differential crossing (the lane's window: half a UI before the eye's centre would be
     # the same UI grid, shifted by half a UI; the amplitude of a whole PRBS7 period does not
@@ -294,6 +302,8 @@ def analyse(tb, vdd, bits, first, n_window):
         "pad_dly_rise_ps": 1e12 * float(np.mean(rise_dly)),
         "pad_dly_fall_ps": 1e12 * float(np.mean(fall_dly)),
         "pad_dly_diff_ps": 1e12 * float(np.mean(fall_dly) - np.mean(rise_dly)),
+        "pad_slope_rise_mv_ps": 1e-9 * float(np.mean(np.concatenate([pads[n]["rise_slope"] for n in pads]))),
+        "pad_slope_fall_mv_ps": 1e-9 * float(np.mean(np.concatenate([pads[n]["fall_slope"] for n in pads]))),
     }
     info = {"edges": {n: {"rise_s": e[0], "fall_s": e[1], "n_rise": e[2], "n_fall": e[3]}
                       for n, e in edges.items()},
