@@ -35,8 +35,8 @@ so a window of 127 UI holds the whole sequence once):
 - cm_tone_mv (the lane's cm_tone measured on this deck; no row in this configuration): the peak
   DFT amplitude at 3 GHz of (v(txp) + v(txn)) / 2 over a window of N_BITS UI starting half a UI
   before the mean differential crossing of the first window bit, computed by
-  txlane.common_mode.common_mode_tones (the lane bench's code); beside it cm_pp_mv, cm_1g5_mv,
-  cm_6g_mv, and the mean delay of the pads' rising and falling crossings of their middle level
+  txlane.common_mode.common_mode_tones (the lane bench's code); beside it cm_pp_mv, cm_6g_mv and
+  (for an even window only, where 1.5 GHz is a bin) cm_1g5_mv, and the mean delay of the pads' rising and falling crossings of their middle level
   after the input's crossing (pad_dly_rise_ps, pad_dly_fall_ps; both pads), and pad_dly_diff_ps,
   the falling minus the rising: at every transition one pad rises and the other falls, so a
   difference puts a common-mode glitch of the same sign at every transition, which makes the
@@ -184,6 +184,21 @@ def paired_delays(t_in, d_in, t_out, d_out, polarity, max_delay):
     return np.array(dirs), np.array(delays)
 
 
+INFO_NAMES = {common_mode.INFO_HZ[0]: "cm_1g5_mv", common_mode.INFO_HZ[1]: "cm_6g_mv"}
+
+
+def tone_freqs(n_window):
+    """The row's 3 GHz and those of the information frequencies (1.5 and 6 GHz) that are bins of
+    a window of n_window UI: 1.5 GHz is a bin only of an even window (the whole PRBS7 period,
+    127 UI, is odd, so its 1.5 GHz figure is left out)."""
+    freqs = [common_mode.TONE_HZ]
+    for f in common_mode.INFO_HZ:
+        cycles = f * n_window * UI
+        if abs(cycles - round(cycles)) <= common_mode.BIN_TOLERANCE:
+            freqs.append(f)
+    return tuple(freqs)
+
+
 def figure_line(name, value, digits=3):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise ValueError(f"figure {name} is {value!r}, not a finite number")
@@ -284,7 +299,7 @@ def analyse(tb, vdd, bits, first, n_window):
     # the same UI grid, shifted by half a UI; the amplitude of a whole PRBS7 period does not
     # depend on where the window starts)
     cm = common_mode.common_mode_tones(t, tb["v(txp)"], tb["v(txn)"], t0 + pad_lag - 0.5 * UI,
-                                       n_window, UI)
+                                       n_window, UI, freqs_hz=tone_freqs(n_window))
     rise_dly = np.concatenate([pads[n]["rise_dly"] for n in pads])
     fall_dly = np.concatenate([pads[n]["fall_dly"] for n in pads])
     figures = {
@@ -297,8 +312,7 @@ def analyse(tb, vdd, bits, first, n_window):
         "delay_y_ps": 1e12 * lag, "delay_yb_ps": 1e12 * float(np.mean(dyb)),
         "cm_tone_mv": cm.amplitude_mv[common_mode.TONE_HZ],
         "cm_pp_mv": cm.pp_mv,
-        "cm_1g5_mv": cm.amplitude_mv[common_mode.INFO_HZ[0]],
-        "cm_6g_mv": cm.amplitude_mv[common_mode.INFO_HZ[1]],
+        **{INFO_NAMES[f]: cm.amplitude_mv[f] for f in cm.amplitude_mv if f in INFO_NAMES},
         "pad_dly_rise_ps": 1e12 * float(np.mean(rise_dly)),
         "pad_dly_fall_ps": 1e12 * float(np.mean(fall_dly)),
         "pad_dly_diff_ps": 1e12 * float(np.mean(fall_dly) - np.mean(rise_dly)),
