@@ -58,7 +58,4 @@ XXO1n yb y vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XXO1p yb y vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XXO2n y yb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XXO2p y yb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* estimated wire loads of the two clock routes (30 fF each)
-XCWy y vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-XCWyb yb vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 .ends tx_clkbuf
