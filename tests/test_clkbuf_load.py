@@ -1,0 +1,120 @@
+"""Tests of the clkbuf_load bench's pure functions (benches/clkbuf_load/clkbuf_load.py): crossings
+at a level, whole periods, the duty error, the delays' pairing, an edge's charge, the figures from
+a table of known waveforms, the deck's loads, and the refusal of bad input. No simulation runs."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "clkbuf_load"))
+
+import clkbuf_load as cb  # noqa: E402
+
+T = cb.PERIOD_S
+
+
+def trapezoid(t, t_rise, t_high, edge, vdd=1.8, period=T):
+    """A periodic trapezoid: rising (0 to vdd over `edge`) at t_rise + k period, its 50 % high
+    time t_high."""
+    phase = np.mod(t - t_rise + edge / 2, period)
+    up = np.clip(phase / edge, 0, 1)
+    down = np.clip((phase - t_high) / edge, 0, 1)
+    return vdd * (up - down)
+
+
+def test_crossings_interpolate_linearly():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 2.0, 1.0, 0.0])
+    assert cb.crossings(t, v, 1.5, "rise") == pytest.approx([1.5])
+    assert cb.crossings(t, v, 1.5, "fall") == pytest.approx([2.5])
+
+
+def test_crossings_refuse_bad_input():
+    with pytest.raises(ValueError):
+        cb.crossings([0, 1], [0, 1, 2], 0.5, "rise")
+    with pytest.raises(ValueError):
+        cb.crossings([0, 1, 2], [0, np.nan, 1], 0.5, "rise")
+    with pytest.raises(ValueError):
+        cb.crossings([0, 1, 2], [0, 1, 2], 0.5, "up")
+
+
+def test_duty_error_of_a_known_trapezoid():
+    t = np.linspace(0, 14 * T, 140001)
+    high = T / 2 - 6e-12                       # 6 ps short: |t_high - t_low| / 2 = 6 ps
+    v = trapezoid(t, 200e-12, high, 40e-12)
+    periods = cb.periods_after(cb.crossings(t, v, 0.9, "rise"), cb.crossings(t, v, 0.9, "fall"),
+                               3 * T, 8)
+    assert len(periods) == 8
+    assert cb.duty_error(periods) == pytest.approx(6e-12, abs=0.01e-12)
+
+
+def test_periods_after_needs_enough_crossings_and_alternation():
+    with pytest.raises(ValueError, match="rising crossings"):
+        cb.periods_after([1.0, 2.0], [1.5], 0.0, 2)
+    with pytest.raises(ValueError, match="alternate"):
+        cb.periods_after([1.0, 2.0, 3.0], [1.5, 1.6, 2.5], 0.0, 2)
+    with pytest.raises(ValueError):
+        cb.duty_error([])
+
+
+def test_next_after_pairs_each_event_with_the_next_crossing():
+    assert cb.next_after([1.0, 3.0, 5.0], [0.5, 2.9]).tolist() == [1.0, 3.0]
+    with pytest.raises(ValueError):
+        cb.next_after([1.0], [2.0])
+
+
+def test_edge_charge_of_a_constant_current():
+    t = np.linspace(0, 10, 101)
+    i = np.full_like(t, 2.0)
+    assert cb.edge_charge(t, i, [1.0, 3.0], 2.5) == pytest.approx([5.0, 5.0])
+    with pytest.raises(ValueError):
+        cb.edge_charge(t, i, [9.0], 2.0)
+
+
+def test_figures_from_known_waveforms():
+    """y 150 ps after a, its high 4 ps short of half a period (duty error 4 ps); yb falls 2 ps
+    after y rises and rises 4 ps after y falls."""
+    vdd = 1.8
+    t = np.linspace(0, cb.T_STOP_S, 200001)
+    t_a = 200e-12
+    a = trapezoid(t, t_a, T / 2, 40e-12)
+    y = trapezoid(t, t_a + 150e-12, T / 2 - 4e-12, 50e-12)
+    yb = vdd - trapezoid(t, t_a + 152e-12, T / 2 - 2e-12, 50e-12)
+    table = {"time": t, "v(a)": a, "v(y)": y, "v(yb)": yb, "i(vdut)": np.full_like(t, -1e-3),
+             "i(vin)": np.zeros_like(t), "v(cr)": np.clip(t / 80e-12, 0, 1) * vdd,
+             "i(vcr)": -np.where((t > 0) & (t < 80e-12), 30e-15 * vdd / 80e-12, 0.0)}
+    got = cb.figures_from(table, vdd)
+    assert got["duty_err_ps"] == pytest.approx(4.0, abs=0.02)
+    assert got["duty_err_a_ps"] == pytest.approx(0.0, abs=0.02)
+    assert got["delay_rise_ps"] == pytest.approx(150.0, abs=0.05)
+    assert got["delay_fall_ps"] == pytest.approx(146.0, abs=0.05)
+    assert got["skew_rise_ps"] == pytest.approx(2.0, abs=0.05)
+    assert got["skew_fall_ps"] == pytest.approx(4.0, abs=0.05)
+    assert got["power_mw"] == pytest.approx(1.8, rel=1e-6)
+    assert got["route_cap_ff"] == pytest.approx(30.0, rel=2e-2)
+
+
+def test_figure_line_refuses_what_is_not_a_number():
+    assert cb.figure_line("duty_err_ps", 1.2345) == "duty_err_ps = 1.234" or \
+        cb.figure_line("duty_err_ps", 1.2345) == "duty_err_ps = 1.235"
+    for bad in (float("nan"), float("inf"), "1", True):
+        with pytest.raises(ValueError):
+            cb.figure_line("x", bad)
+
+
+def test_deck_loads_y_and_yb_alike(tmp_path):
+    """Each output: one route capacitor and the same pin of two tx_mux4to1."""
+    corner = type("C", (), {"name": "tt", "header": tmp_path / "h", "netlist": tmp_path / "n"})()
+    text = cb.deck_text(corner, tmp_path / "mux.spice")
+    lines = text.splitlines()
+    for out in ("y", "yb"):
+        caps = [l for l in lines if l.startswith(f"xcr_{out} ")]
+        assert len(caps) == 1 and cb.MIM in caps[0]
+        muxes = [l for l in lines if l.split()[0].startswith(("xym", "xbm"))
+                 and l.split()[5] == out]
+        assert len(muxes) == 2
+    assert "xdut a y yb vddc 0 tx_clkbuf" in lines
+    assert any(l.startswith("xsrc0 ") and cb.CLKINV in l for l in lines)
