@@ -63,12 +63,12 @@ Y_TP_GATE = 5.0          # T's PMOS gate contact (over its diffusion)
 
 # Columns of each path from the middle outwards: (name, NMOS w, PMOS w, fingers, gate net, drain
 # net). The yb path's twin follows it (same sizes); circuits/tx_clkbuf.spice gives the sizes.
-Y_PATH = [("T", 1.0, 2.0, 1, None, "ta"), ("XM2", 0.6, 1.4, 1, "mb", "ma"),
-          ("A1", 3.0, 7.0, 2, "ta", "ma"), ("XO2", 2.0, 5.0, 2, "yb", "y"),
-          ("A2", 10.0, 30.0, 8, "ma", "y")]
-YB_PATH = [("B0", 1.2, 2.8, 1, "a", "tb"), ("XM1", 0.6, 1.4, 1, "ma", "mb"),
-           ("B1", 3.0, 7.0, 2, "tb", "mb"), ("XO1", 2.0, 5.0, 2, "y", "yb"),
-           ("B2", 10.0, 30.0, 8, "mb", "yb")]
+Y_PATH = [("T", 0.42, 0.84, 1, None, "ta"), ("XM2", 1.2, 2.8, 1, "mb", "ma"),
+          ("A1", 6.0, 14.0, 4, "ta", "ma"), ("XO2", 2.0, 5.0, 2, "yb", "y"),
+          ("A2", 8.0, 30.0, 8, "ma", "y")]
+YB_PATH = [("B0", 0.42, 1.0, 1, "a", "tb"), ("XM1", 1.2, 2.8, 1, "ma", "mb"),
+           ("B1", 6.0, 14.0, 4, "tb", "mb"), ("XO1", 2.0, 5.0, 2, "y", "yb"),
+           ("B2", 8.0, 30.0, 8, "mb", "yb")]
 
 # The drain strips that take a via to their output track: (column, drain index from the middle).
 VIA_DRAINS = [(name, k) for name, _, _, nf, _, _ in Y_PATH + YB_PATH for k in range((nf + 1) // 2)]
