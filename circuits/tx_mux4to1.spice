@@ -2,94 +2,107 @@
 * Two in the lane: main (a = m0..m3) and post (a = p0..p3). Ports: a0 a1 a2 a3 c0 c90 c180 c270
 * y yb vdd vss.
 *
-* Topology (static CMOS, 96 transistors)
-*  - Window i is c_i AND c_(i-90) (c0 with c270, c90 with c0, c180 with c90, c270 with c180):
-*    one UI, 1/4 of the clock period, in which stream a_i drives y. Input a_i must be stable
-*    through its window (tx_mux16to4 retimes each stream so that it is).
-*  - y path: NAND3 n_i = NAND(c_i, c_(i-90), a_i) per window, then y = NAND4(n0..n3) = a of the
-*    open window. The NAND4 pull-down is four series stacks in parallel, each with the inputs in
-*    another order, so that every n_i has one stack in which it is next to the output: the four
-*    windows then see the same pull-down delay and the hand-overs between windows are symmetric.
-*  - yb path: the same on the complements ab_i = NOT a_i (input inverters), at about a third of
-*    the size; yb is a port for a differential user and is left unloaded in the lane (the
-*    predriver makes both polarities). Its gates add the same load to every clock phase.
+* Topology (static CMOS, 46 transistors)
+*  - Window i is c_(i-1) AND c_i (c270 with c0, c0 with c90, c90 with c180, c180 with c270):
+*    one UI, 1/4 of the clock period, in which stream a_i drives y. It opens when c_i rises and
+*    closes when c_(i-1) falls. Input a_i must be stable through its window (tx_mux16to4 retimes
+*    each stream so that it is).
+*  - NAND3 n_i = NAND(c_(i-1), c_i, a_i) per window, then y = NAND4(n0..n3) = a of the open
+*    window. In the NAND3's NMOS stack the closing phase c_(i-1) is next to n_i, the opening
+*    phase c_i in the middle and the data a_i, which settles earliest, at the bottom: when the
+*    window closes, the top device turns off and the PMOS charges n_i alone; with the opening
+*    phase next to n_i (the first cut) the PMOS also charged the stack's middle node through the
+*    still-on top device, and y's falling edges came 19.5 ps after its rising ones at ss
+*    (docs/failures/mux-window-falling-late.md).
+*  - The NAND4 pull-down is four series stacks in parallel, each with the inputs in another
+*    order, so that every n_i has one stack in which it is next to the output: the four windows
+*    see the same pull-down delay and the hand-overs between windows are symmetric.
+*  - yb = NOT y, one small inverter from y, one gate later than y: a port for a differential
+*    user, left unloaded in the lane (the predriver makes both polarities). It replaces the
+*    first cut's yb copy (input inverters, four NAND3 and a NAND4 at a third of the y path's
+*    size on the complements), which added about 26.9 fF to every phase.
 *
 * Sizes and why (L = 0.15 um; junctions ad = as = 0.29 W, pd = ps = 2 (W + 0.29), nf = 2
 * fingers sharing the drain)
-*  - NAND3 NMOS 4.5 um (three in series), PMOS 4 um: each n_i drives one gate of each of the four
-*    NAND4 stacks (4 x 2 um NMOS + 6 um PMOS, about 25 fF with wire); the clock inputs come
-*    first in the stack so that the data input, which settles earliest, is at the bottom.
-*  - NAND4 NMOS 2 um per device (four in series, four stacks), PMOS 6 um (nf = 2) each: y drives
-*    the tx_predrv input (1 / 2 um, about 5 fF) and the local wire. THE LIMITING SIZE: the four
-*    series NMOS set y's falling edge and, with the NAND3, the clock-to-out of the block, which
-*    must stay well under one UI (333 ps) at ss.
-*  - Input inverters 0.42 / 1 um: they load only the yb path.
-*  - yb path NAND3 1.575 / 1.4 um, NAND4 0.7 / 2.1 um: a third of the y path (no load).
+*  - NAND4 PMOS 7.6 um (nf = 2) each, NMOS 2.5 um per device (four in series, four stacks):
+*    y drives the tx_predrv input (3 / 7.5 um, about 17 fF), its own drains and 15.5 fF of the
+*    layout's wire. The PMOS sets the rising edge, the four-high stack the falling one.
+*  - NAND3 NMOS 3 um (three in series), PMOS 2.5 um: each n_i drives one gate of each of the
+*    four NAND4 stacks and one NAND4 PMOS (4 x 2.5 + 7.6 um of gate) and 11.2 fF of wire. The
+*    NAND3's clock devices are the phases' load, so they are kept small: a phase drives 11 um of
+*    gate (two NAND3, each 3 + 2.5 um) and 8.7 fF of wire in each mux.
+*  - THE LIMITING SIZES: the four widths together set the window duty-cycle distortion, the mean
+*    rising minus the mean falling crossing of y in each window (row mux_window_dcd, at most
+*    10 ps). The rising output goes through the NAND3's NMOS stack and the NAND4's PMOS, the
+*    falling one through the NAND3's PMOS and the four-high stack, so a PMOS-to-NMOS strength
+*    change between corners moves the two paths apart; and the phases' own source (a kit
+*    clkinv_4 in the bench, tx_clkbuf in the lane) rises and falls at different speeds, the
+*    other way round at ss than at ff (at ss its fall about 7 ps slower than its rise into this
+*    load, at ff about 7 ps faster: benches/mux_windows on the first cut's sizes), which spreads
+*    the figure across the corners by about twice that. A lighter clock load shrinks that spread
+*    (the small NAND3); the NAND4 stack at 2.5 um and the PMOS at 7.6 um centre it. Sized on the
+*    bench (benches/mux_windows, through a scratch copy of its deck with the sizes swept, not
+*    kept), first on the schematic and then on the extracted layout, whose wire on y and the
+*    n_i moved the figure by about -20 ps at ss.
 *
-* Clock load: every phase drives two NAND3 stages of the y path and two of the yb path (the
-* window i uses c_i and c_(i+90) uses it again) in each of the two muxes: about 30 fF a phase
-* a mux. Wire: the block is compact (a few tens of um); the long clock routes are carried by
-* tx_clkbuf's outputs and the stream routes by tx_mux16to4's outputs, so no wire load is
-* placed here.
+* Clock load (a phase, one mux): two NAND3 gates (3 + 2.5 um each) and 8.7 fF of wire
+* (extracted); the two muxes of the lane put twice that on each tx_clkbuf output.
 *
-* The mux times a window's rising bits by the phase that opens it (c_i rising) and its falling
-* bits by the phase that closes the window before (c_(i+2) falling), so the clocks' duty and
-* phase errors become its output's duty-cycle distortion. In the data-path bench at ss
-* (benches/blocks/datapath/datapath_bench.py ss --words 20 --post 8, schematic) the output's
-* falling bits come 15.3 ps after its rising ones: 9.5 ps of it from the phases' high time (675 to
-* 677 ps against 667), about 6 ps from the four-high NMOS stack itself (about 3 ps at tt); phase
-* 0 coming 8 ps late adds and subtracts that in windows 0 and 2 (docs/failures/
-* lane-slow-corner-window.md).
-* Simulated: benches/blocks/clk_mux/clk_mux_bench.py (four kit clkinv_4 phase sources, four
-* tx_clkbuf, this mux and a second one as clock load, PRBS7 on a0..a3 through kit inverters),
-* benches/blocks/datapath at tt, ss and ff and the whole lane (benches/lane). Not simulated:
-* mismatch, supply noise, extracted layout.
+* @LAYOUT@
+*
+* @SIM@
 .subckt tx_mux4to1 a0 a1 a2 a3 c0 c90 c180 c270 y yb vdd vss
-XN0c n0 c0 s0a vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XN0e s0a c270 s0b vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XN0d s0b a0 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XP0c n0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP0e n0 c270 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP0d n0 a0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN1c n1 c90 s1a vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XN1e s1a c0 s1b vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XN1d s1b a1 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XP1c n1 c90 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP1e n1 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP1d n1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN2c n2 c180 s2a vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XN2e s2a c90 s2b vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XN2d s2b a2 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XP2c n2 c180 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP2e n2 c90 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP2d n2 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN3c n3 c270 s3a vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XN3e s3a c180 s3b vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XN3d s3b a3 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XP3c n3 c270 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP3e n3 c180 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP3d n3 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN4_00 y n0 q01 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN4_01 q01 n1 q02 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN4_02 q02 n2 q03 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN4_03 q03 n3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN4_10 y n1 q11 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN4_11 q11 n2 q12 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN4_12 q12 n3 q13 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN4_13 q13 n0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN4_20 y n2 q21 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN4_21 q21 n3 q22 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN4_22 q22 n0 q23 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN4_23 q23 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN4_30 y n3 q31 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN4_31 q31 n0 q32 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN4_32 q32 n1 q33 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN4_33 q33 n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP4_0 y n0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XP4_1 y n1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XP4_2 y n2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XP4_3 y n3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+* window 0: n0 = NAND(c270, c0, a0); c270 (closing) next to n0, a0 at the bottom
+XN0t n0 c270 s0a vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XN0m s0a c0 s0b vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XN0d s0b a0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XP0t n0 c270 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XP0m n0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XP0d n0 a0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* window 1: n1 = NAND(c0, c90, a1); c0 (closing) next to n1, a1 at the bottom
+XN1t n1 c0 s1a vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XN1m s1a c90 s1b vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XN1d s1b a1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XP1t n1 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XP1m n1 c90 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XP1d n1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* window 2: n2 = NAND(c90, c180, a2); c90 (closing) next to n2, a2 at the bottom
+XN2t n2 c90 s2a vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XN2m s2a c180 s2b vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XN2d s2b a2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XP2t n2 c90 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XP2m n2 c180 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XP2d n2 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* window 3: n3 = NAND(c180, c270, a3); c180 (closing) next to n3, a3 at the bottom
+XN3t n3 c180 s3a vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XN3m s3a c270 s3b vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XN3d s3b a3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XP3t n3 c180 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XP3m n3 c270 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XP3d n3 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* y = NAND4(n0..n3): four stacks, stack s with n_s next to y, then n_(s+1), n_(s+2), n_(s+3)
+XN4_00 y n0 q01 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XN4_01 q01 n1 q02 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XN4_02 q02 n2 q03 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XN4_03 q03 n3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XN4_10 y n1 q11 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XN4_11 q11 n2 q12 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XN4_12 q12 n3 q13 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XN4_13 q13 n0 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XN4_20 y n2 q21 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XN4_21 q21 n3 q22 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XN4_22 q22 n0 q23 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XN4_23 q23 n1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XN4_30 y n3 q31 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XN4_31 q31 n0 q32 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XN4_32 q32 n1 q33 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XN4_33 q33 n2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XP4_0 y n0 vdd vdd sky130_fd_pr__pfet_01v8 w=7.6 l=0.15 nf=2 ad=1.102 as=2.204 pd=8.18 ps=16.36
+XP4_1 y n1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.6 l=0.15 nf=2 ad=1.102 as=2.204 pd=8.18 ps=16.36
+XP4_2 y n2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.6 l=0.15 nf=2 ad=1.102 as=2.204 pd=8.18 ps=16.36
+XP4_3 y n3 vdd vdd sky130_fd_pr__pfet_01v8 w=7.6 l=0.15 nf=2 ad=1.102 as=2.204 pd=8.18 ps=16.36
 * yb = NOT y: one small inverter, unloaded in the lane
 XIn yb y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIp yb y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 .ends tx_mux4to1

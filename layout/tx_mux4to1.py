@@ -31,8 +31,8 @@ from draw import LAYERS, Pen, mos, polycon, stack3, tapbar, via1
 from lef import write_lef
 
 # Device sizes (um), as in circuits/tx_mux4to1.spice
-WN3, WP3 = 4.5, 4.0          # NAND3 NMOS (three in series), PMOS (three in parallel)
-WN4, WP4, NF4 = 2.0, 6.0, 2  # NAND4 NMOS (four stacks of four), PMOS (total width, fingers)
+WN3, WP3 = 3.0, 2.5          # NAND3 NMOS (three in series), PMOS (three in parallel)
+WN4, WP4, NF4 = 2.5, 7.6, 2  # NAND4 NMOS (four stacks of four), PMOS (total width, fingers)
 WNI, WPI = 0.42, 1.0         # the yb inverter
 L = 0.15
 SD = 0.32                    # every S/D region's length along the row (gate pitch 0.47)
@@ -40,16 +40,16 @@ SD = 0.32                    # every S/D region's length along the row (gate pit
 SLICE = 5.0                  # slice pitch (um)
 NWIN = 4
 # channel (y, um; the NMOS row's diffusion tops at 0)
-JOG = (0.07, 0.30)           # the n_i and y jogs above the NMOS row
+JOG = (0.07, 0.30)           # the n_i jog above the NMOS row
 Y_N = [0.8, 1.35, 1.9, 2.45]             # tracks n0..n3
-Y_C = {"c0": 3.5, "c90": 4.5, "c180": 5.5, "c270": 6.5}
-Y_S = [0.25, 3.0, 4.0, 5.0, 6.0, 7.0]    # vss shields: below n0, then on both sides of every clock track
-Y_Y = 7.5                    # track y
-Y_A = 8.1                    # a_i pads (met1 to met3)
-# A's gate contacts: one near the NMOS (rows RB) and one near the PMOS (rows RT) on every
-# column, joined by the column's metal1 riser; columns 0 and 2 on rows 1, column 1 on rows 2
-RB1, RB2, RT1, RT2 = 0.75, 1.3, 8.65, 9.2
-YP = 9.8                     # bottom of the PMOS row's diffusions
+Y_C = {"c0": 3.5, "c90": 4.0, "c180": 4.5, "c270": 5.0}
+Y_S = [0.25, 3.0, 5.5]       # vss shields: under n0, and outside c0 and c270
+Y_A = 6.1                    # a_i pads (met1 to met3)
+# A's gate contacts under the clock tracks: columns 0 and 2 on row 1, column 1 on row 2
+ROW1, ROW2 = 3.75, 4.3
+YP = 7.0                     # bottom of the PMOS row's diffusions
+Y_YLO = -0.6                 # y over the NMOS row (the four stacks' drains)
+Y_YHI = YP + 1.0             # y over the PMOS row (the four PMOS drains)
 X_TRACK = (-1.0, NWIN * SLICE - 0.45)
 X_STRAP = NWIN * SLICE - 0.25   # the shields' strap down to the vss rail (metal1)
 # slice frame (x, um, from the slice's origin)
@@ -57,6 +57,9 @@ X_YL = -0.4                  # B's y line
 X_NL = 2.45                  # the n_i line
 X_A = 2.75                   # A's diffusions
 X_INV = NWIN * SLICE         # the yb inverter's diffusions
+Y_INVG = 2.0                 # its gate contact
+Y_YB = 4.0                   # the yb pin's pad
+X_YJ = X_INV + 1.4           # the metal2 line that joins the two y tracks
 PHASES = ["c0", "c90", "c180", "c270"]
 RAIL_H = 0.8                 # vdd and vss rails (met1)
 
@@ -81,27 +84,24 @@ def slice_cell(layout, i):
     x0n = X_A + can[0]
     top.box("met1", x0n - 0.115, -WN3 + muan[1] - 0.1, x0n + 0.115, JOG[1])
     top.box("met1", X_NL - 0.115, JOG[0], x0n + 0.115, JOG[1])
-    bar = (YP - 0.30, YP - 0.07)
+    bar = (YP - 0.45, YP - 0.22)
     for k in (0, 2):
         x = X_A + cap[k]
         top.box("met1", x - 0.115, bar[0], x + 0.115, YP + muap[0] + 0.1)
     top.box("met1", X_NL - 0.115, bar[0], X_A + cap[2] + 0.115, bar[1])
     top.box("met1", X_NL - 0.115, JOG[0], X_NL + 0.115, bar[1])
     via1(top, X_NL, Y_N[i])
-    # A's gates: c_i on column 0, c_(i-1) on column 1, a_i on column 2, each contacted at both
-    # ends of the channel; the clock risers are alike, each with its via at its own phase
-    lo, hi = RB1 - 0.15, RT2 + 0.15
-    for col, (rb, rt), net in ((0, (RB1, RT1), c_self), (1, (RB2, RT2), c_prev)):
-        polycon(top, xg[col], rb)
-        polycon(top, xg[col], rt)
+    # A's gates: c_(i-1) on column 0 (next to n_i), c_i on column 1, a_i on column 2, contacted
+    # under the clock tracks; the clock risers are alike, each with its via at its own phase
+    lo, hi = min(Y_C.values()) - 0.16, max(Y_C.values()) + 0.16
+    for col, row, net in ((0, ROW1, c_prev), (1, ROW2, c_self)):
+        polycon(top, xg[col], row)
         top.box("met1", xg[col] - 0.115, lo, xg[col] + 0.115, hi)
         via1(top, xg[col], Y_C[net])
-    polycon(top, xg[2], RB1)
-    polycon(top, xg[2], RT1)
-    top.box("met1", xg[2] - 0.115, RB1, xg[2] + 0.115, RT1)
+    polycon(top, xg[2], ROW1)
+    top.box("met1", xg[2] - 0.115, ROW1, xg[2] + 0.115, Y_A)
     stack3(top, xg[2], Y_A)
-    top.box("npc", xg[0] - 0.185, RB1 - 0.185, xg[2] + 0.185, RB2 + 0.185)
-    top.box("npc", xg[0] - 0.185, RT1 - 0.185, xg[2] + 0.185, RT2 + 0.185)
+    top.box("npc", xg[0] - 0.185, ROW1 - 0.185, xg[2] + 0.185, ROW2 + 0.185)
     # vss of A_n (S/D 3) down to the rail; vdd of A_p (S/D 1, 3) up to the rail
     y_vss, y_vdd = rails_y()
     x = X_A + can[3]
@@ -120,12 +120,8 @@ def slice_cell(layout, i):
         via1(top, x, y)
     top.box("npc", (gbn[0][0] + gbn[0][1]) / 2 - 0.185, Y_N[0] - 0.185,
             (gbn[-1][0] + gbn[-1][1]) / 2 + 0.185, Y_N[-1] + 0.185)
-    # y: B's S/D 0 up to the jog, over to B's y line, up to the y track
-    x = cbn[0]
-    top.box("met1", x - 0.115, -WN4 + mubn[1] - 0.1, x + 0.115, JOG[1])
-    top.box("met1", X_YL - 0.115, JOG[0], x + 0.115, JOG[1])
-    top.box("met1", X_YL - 0.115, JOG[0], X_YL + 0.115, Y_Y)
-    via1(top, X_YL, Y_Y)
+    # y: B's S/D 0 up to the y track over the NMOS row
+    via1(top, cbn[0], Y_YLO)
     # vss of B (S/D 4) down to the rail
     x = cbn[4]
     top.box("met1", x - 0.115, y_vss, x + 0.115, -WN4 + mubn[0] + 0.1)
@@ -136,9 +132,8 @@ def slice_cell(layout, i):
     top.box("poly", (gcp[0][0]), y_bar - 0.1, X_NL, y_bar + 0.1)
     polycon(top, X_NL, y_bar)
     for k, c in enumerate(ccp):
-        if k % 2:     # y: down to the y track
-            top.box("met1", c - 0.115, Y_Y, c + 0.115, YP + mucp[0] + 0.1)
-            via1(top, c, Y_Y)
+        if k % 2:     # y: up to the y track over the PMOS row
+            via1(top, c, Y_YHI)
         else:         # vdd: up to the rail
             top.box("met1", c - 0.115, YP + mucp[1] - 0.1, c + 0.115, y_vdd)
     return cell
@@ -161,8 +156,8 @@ def inverter(layout, cell):
     p = Pen(layout, cell, ox=X_INV, oy=YP, swap=True)
     cpp, gp, mup, _ = mos(p, WPI, L, lens, "p", ext_lo=0.0)
     xg = X_INV + (gn[0][0] + gn[0][1]) / 2
-    polycon(top, xg, Y_Y)
-    via1(top, xg, Y_Y)
+    polycon(top, xg, Y_INVG)
+    via1(top, xg, Y_INVG)
     y_vss, y_vdd = rails_y()
     top.box("met1", X_INV + cn[0] - 0.115, y_vss, X_INV + cn[0] + 0.115, -WNI + mun[0] + 0.1)
     top.box("met1", X_INV + cpp[0] - 0.115, YP + mup[1] - 0.1, X_INV + cpp[0] + 0.115, y_vdd)
@@ -200,18 +195,21 @@ def main(path, lef_path):
         pen.box("met2", X_TRACK[0], y - 0.16, X_STRAP + 0.16, y + 0.16)
         via1(pen, X_STRAP, y)
     pen.box("met1", X_STRAP - 0.115, y_vss, X_STRAP + 0.115, Y_S[-1])
-    pen.box("met2", X_TRACK[0], Y_Y - 0.16, x_ig + 0.16, Y_Y + 0.16)
-    label("y", "met2", X_TRACK[0] + 0.2, Y_Y)
+    for y in (Y_YLO, Y_YHI):
+        pen.box("met2", X_YL, y - 0.16, X_YJ + 0.16, y + 0.16)
+    pen.box("met2", X_YJ - 0.16, Y_YLO, X_YJ + 0.16, Y_YHI)
+    pen.box("met2", x_ig, Y_INVG - 0.16, X_YJ, Y_INVG + 0.16)
+    label("y", "met2", X_YJ, (Y_YLO + Y_YHI) / 2)
     # a_i pads
     for i in range(NWIN):
         x = i * SLICE + X_A + 3 * SD + 2.5 * L
         label(f"a{i}", "met3", x, Y_A)
     # yb: a met2 pad on its line
-    via1(pen, x_yb, Y_C["c90"])
-    pen.box("met2", x_yb - 0.16, Y_C["c90"] - 0.3, x_yb + 0.16, Y_C["c90"] + 0.3)
-    label("yb", "met2", x_yb, Y_C["c90"])
+    via1(pen, x_yb, Y_YB)
+    pen.box("met2", x_yb - 0.16, Y_YB - 0.3, x_yb + 0.16, Y_YB + 0.3)
+    label("yb", "met2", x_yb, Y_YB)
     # rails over their taps, n-well over the PMOS row
-    x1, x2 = X_TRACK[0], X_INV + 1.6
+    x1, x2 = X_TRACK[0], X_YJ + 0.5
     tapbar(Pen(layout, top, swap=True), y_vss - 0.205, x1 + 0.2, y_vss + 0.205, x2 - 0.2, "p")
     tapbar(Pen(layout, top, swap=True), y_vdd - 0.205, x1 + 0.2, y_vdd + 0.205, x2 - 0.2, "n")
     pen.box("met1", x1, y_vss - RAIL_H / 2, x2, y_vss + RAIL_H / 2)
