@@ -8,20 +8,32 @@ other metal as obstruction).
 What it draws (circuits/tx_mux4to1.spice, device for device; 46 MOSFETs): four window slices,
 cells tx_mux4to1_w0..w3 placed at SLICE um steps, and the yb inverter at the right.
 Slice i holds window i's NAND3 (A: three series NMOS under three parallel PMOS, on three shared
-poly columns, gates c_i, c_(i-1), a_i), the NAND4's stack i (B: four series NMOS, gates n_i,
-n_(i+1), n_(i+2), n_(i+3) from y down) and the NAND4's PMOS on n_i (C: two fingers). Every slice
-is the same drawing (slice_cell); only the track that each gate contact takes its via to differs.
+poly columns, gates c_(i-1), c_i, a_i from n_i down), the NAND4's stack i (B: four series NMOS,
+gates n_i, n_(i+1), n_(i+2), n_(i+3) from y down) and the NAND4's PMOS on n_i (C: two fingers).
+Every slice is the same drawing (slice_cell); only the track that each gate contact takes its
+via to differs.
 Floorplan, bottom to top: the vss rail over its p-tap; the NMOS row (A's and B's NMOS, tops
-aligned); the channel, with the horizontal metal2 tracks n0..n3 (B's gates are contacted on
-them), c0 and c90, the two contact rows of A's gates, c180 and c270, y, and the a_i pads; the
-PMOS row in the n-well (C and A's PMOS, bottoms aligned); the vdd rail over its n-tap.
-Clock wire: each phase is one metal2 track of the same length across the four slices, and
-reaches two gates (c_i is the top NMOS gate of window i and the middle one of window i+1): one
-contact on row 1 (the first column of its own window) and one on row 2 (the second column of the
-next), each on a metal1 riser spanning all four clock tracks with its via at its own; every A
-column's poly is the same length. So each phase pin carries the same wire and every window's
+aligned), with the y track over it (metal2, the four stacks' drains); the channel: a vss shield,
+the tracks n0..n3 (B's gates are contacted under them), a shield, the four clock tracks c0, c90,
+c180, c270 (A's gates contacted under them), a shield and the a_i pads (metal3); the PMOS row
+in the n-well (C and A's PMOS, bottoms aligned) with the second y track over it (the four PMOS
+drains); the vdd rail over its n-tap. The two y tracks are joined by one metal2 line at the
+right, beyond the yb inverter, where the y pin is. The shields are strapped to the vss rail at
+the right end.
+Clock wire: each phase is one metal2 track of the same length across the four slices, between
+two tracks that are still when it switches (a shield or a phase a UI away; the phases that
+switch together, c0 with c180 and c90 with c270, are not neighbours), and reaches two gates (c_i
+is the middle NMOS gate of window i and the top one of window i+1): one contact on row 1 (the
+first column of window i+1) and one on row 2 (the second column of window i), each on a metal1
+riser spanning all four clock tracks with its via at its own; every A column's poly is the same
+length. So each phase pin carries the same wire (extracted: 8.71 to 8.80 fF) and every window's
 clock gates see the same contact and poly. Likewise each n_i reaches one B column of each
-position (one in each slice) on the same length of track.
+position (one in each slice) on the same length of track (11.22 to 11.25 fF).
+Metals: li and metal1 in the devices and risers, metal2 for every track, metal3 only for the
+a_i pads. Poly: an A column runs about 7 um from the NMOS row to the PMOS row (about 2.2 kohm
+end to end at the kit's nominal 48 ohm per square, carried by no extraction here: parasitics
+are capacitance only); it is contacted under the clock tracks, 3.75 to 4.3 um from the NMOS and
+2.7 to 3.25 um from the PMOS, the same for every window.
 """
 import sys
 
@@ -31,8 +43,8 @@ from draw import LAYERS, Pen, mos, polycon, stack3, tapbar, via1
 from lef import write_lef
 
 # Device sizes (um), as in circuits/tx_mux4to1.spice
-WN3, WP3 = 3.0, 2.5          # NAND3 NMOS (three in series), PMOS (three in parallel)
-WN4, WP4, NF4 = 2.5, 7.6, 2  # NAND4 NMOS (four stacks of four), PMOS (total width, fingers)
+WN3, WP3 = 2.5, 2.0          # NAND3 NMOS (three in series), PMOS (three in parallel)
+WN4, WP4, NF4 = 2.7, 7.6, 2  # NAND4 NMOS (four stacks of four), PMOS (total width, fingers)
 WNI, WPI = 0.42, 1.0         # the yb inverter
 L = 0.15
 SD = 0.32                    # every S/D region's length along the row (gate pitch 0.47)
@@ -141,8 +153,10 @@ def slice_cell(layout, i):
 
 def rails_y():
     """Centres (y) of the vss and vdd rails and their taps."""
-    y_vss = -max(WN3, WN4, WNI) - 0.30 - 0.205
-    y_vdd = YP + max(WP3, WP4 / NF4, WPI) + 0.30 + 0.205
+    # the tap 0.3 um and the 0.8 um rail 0.25 um from the row (a device's met1 strip can end
+    # 0.055 um outside its diffusion)
+    y_vss = -max(WN3, WN4, WNI) - 0.50 - 0.205
+    y_vdd = YP + max(WP3, WP4 / NF4, WPI) + 0.50 + 0.205
     return y_vss, y_vdd
 
 

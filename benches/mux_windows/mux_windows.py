@@ -30,7 +30,11 @@ the bit stream (the count and the directions must agree, every delay lie between
 y is also sampled in the middle of every bit, where it must equal the bit). For each window w,
 window{w}_dcd_ps = the mean delay (against the ideal time) of the rising crossings at the starts
 of window w minus that of its falling ones; window_dcd_ps = the largest magnitude of the four.
-Also printed: each window's mean rising and falling delay, the crossings counted, bit_errors.
+Also printed: each window's mean rising and falling delay, the crossings counted, bit_errors, and
+the load of each phase and data pin (c0_load_ff .. a3_load_ff): the mean charge that its driver
+puts into it (a 0 V source in series) from 150 ps before to 250 ps after each of its rising
+crossings, over vdd: the gates' and the wire's capacitance as the block loads its driver; and
+supply_ua, the block's mean supply current over the measured bits.
 
 Prints "name = number" lines; exits non-zero with a message when a simulation fails, a table is
 missing, garbled or truncated, a crossing is missing or extra, a bit is wrong, or a figure is not
@@ -61,6 +65,10 @@ CLKINV = "sky130_fd_sc_hd__clkinv_4"
 INV = "sky130_fd_sc_hd__inv_2"
 LAUNCH_PS = {"ss": 160.0, "tt": 120.0, "ff": 95.0}   # nominal, tx_mux16to4's clock-to-out
 PHASES = ("c0", "c90", "c180", "c270")
+PINS = PHASES + ("a0", "a1", "a2", "a3")
+PROBES = ["v(y)"] + [f"v({p})" for p in PINS] + [f"i(vi{p})" for p in PHASES] + \
+    [f"i(via{i})" for i in range(4)] + ["i(vmux)"]
+LOAD_SPAN_S = (-150e-12, 250e-12)    # around a pin's rising crossing: its charge is taken here
 # The launch edge of each stream: the phase whose ideal rising edge launches it.
 LAUNCH_PHASE = {0: 2, 1: 0, 2: 0, 3: 2}
 
@@ -128,7 +136,8 @@ def deck_text(corner, predrv_path, bits, cycles):
              "vmux vddm 0 {vdd}", "vbench vddb 0 {vdd}"]
     for k, phase in enumerate(PHASES):
         lines += [pulse(f"p{k}", f"pc{k}", T0_S + k * UI_S),
-                  f"xck{k} pc{k} 0 0 vddb vddb {phase} {CLKINV}"]
+                  f"xck{k} pc{k} 0 0 vddb vddb {phase}_s {CLKINV}",
+                  f"vi{phase} {phase}_s {phase} 0"]
     if corner.name not in LAUNCH_PS:
         raise ValueError(f"no launch delay for corner {corner.name!r} (known: {sorted(LAUNCH_PS)})")
     for i in range(4):
@@ -137,12 +146,13 @@ def deck_text(corner, predrv_path, bits, cycles):
         if times[0] < EDGE_S:
             raise ValueError(f"stream {i} would change before the run starts")
         lines += [data_pwl(f"d{i}", f"dn{i}", values, times),
-                  f"xin{i} dn{i} 0 0 vddb vddb a{i} {INV}"]
+                  f"xin{i} dn{i} 0 0 vddb vddb a{i}_s {INV}",
+                  f"via{i} a{i}_s a{i} 0"]
     lines += ["xdut a0 a1 a2 a3 c0 c90 c180 c270 y yb vddm 0 tx_mux4to1",
               "xload y ly lyb vddb 0 tx_predrv"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "set numdgt=15", f"tran 1e-12 {t_stop:.6e} 0 {MAXSTEP_S:.3e}",
-              f"wrdata {BENCH}.dat v(y)",
+              f"wrdata {BENCH}.dat {' '.join(PROBES)}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n", t_stop
 
@@ -153,9 +163,12 @@ def crossings(t, v, level):
     s = v - level
     up = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0))
     down = np.flatnonzero((s[:-1] > 0) & (s[1:] <= 0))
-    idx = np.sort(np.concatenate([up, down]))
+    idx = np.concatenate([up, down])
+    dirs = np.concatenate([np.ones(len(up), dtype=int), -np.ones(len(down), dtype=int)])
+    order = np.argsort(idx, kind="stable")
+    idx, dirs = idx[order], dirs[order]
     times = t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
-    return times, np.where(s[idx + 1] >= 0, 1, -1)
+    return times, dirs
 
 
 def window_figures(t, y, vdd, bits, first_bit, last_bit):
@@ -207,6 +220,25 @@ def window_figures(t, y, vdd, bits, first_bit, last_bit):
     return figures
 
 
+def pin_load_f(t, v, i, vdd, t_lo, t_hi):
+    """A pin's load (F): the mean charge into it over LOAD_SPAN_S around each of its rising
+    crossings of vdd/2 between t_lo and t_hi, over vdd (the gates' and wire's capacitance as
+    its driver charges it, Miller and all). Raises ValueError when it has fewer than four
+    rising crossings there or a charge is not positive."""
+    times, dirs = crossings(t, v, vdd / 2)
+    rising = times[(dirs > 0) & (times >= t_lo) & (times + LOAD_SPAN_S[1] <= t_hi)]
+    if len(rising) < 4:
+        raise ValueError(f"{len(rising)} rising crossings where four or more are needed")
+    charges = []
+    for tc in rising:
+        m = (t >= tc + LOAD_SPAN_S[0]) & (t <= tc + LOAD_SPAN_S[1])
+        charges.append(np.trapezoid(i[m], t[m]))
+    charge = float(np.mean(charges))
+    if not charge > 0:
+        raise ValueError(f"charge {charge:.3e} C into the pin on its rising edges is not positive")
+    return charge / vdd
+
+
 def delay_mid(delays):
     """The mean of all delays (s): the sampling point of a bit is its ideal middle plus this."""
     every = [x for w in delays.values() for d in w.values() for x in d]
@@ -228,10 +260,18 @@ def main():
     deck = corner.folder / f"{BENCH}.sp"
     deck.write_text(text)
     spice.run(deck, corner.folder)
-    names = ["v(y)"]
-    table = wave.read_table(corner.folder / f"{BENCH}.dat", names, t_stop=t_stop)
+    table = wave.read_table(corner.folder / f"{BENCH}.dat", PROBES, t_stop=t_stop)
     first, last = 4 * LEAD_CYCLES, 4 * (LEAD_CYCLES + MEASURED_CYCLES)
-    figures = window_figures(table["time"], table["v(y)"], corner.vdd, bits, first, last)
+    t = table["time"]
+    figures = window_figures(t, table["v(y)"], corner.vdd, bits, first, last)
+    t_lo, t_hi = T0_S + first * UI_S, T0_S + last * UI_S
+    m = (t >= t_lo) & (t <= t_hi)
+    figures["supply_ua"] = float(-np.trapezoid(table["i(vmux)"][m], t[m]) / (t_hi - t_lo)) * 1e6
+    for pin in PINS:
+        # the 0 V source's current flows from the driver into the pin
+        source = f"i(vi{pin})" if pin in PHASES else f"i(via{pin[1]})"
+        figures[f"{pin}_load_ff"] = pin_load_f(t, table[f"v({pin})"], table[source], corner.vdd,
+                                               t_lo, t_hi) * 1e15
     if figures["bit_errors"]:
         raise ValueError(f"{figures['bit_errors']} bits of y are wrong in the middle of their UI")
     print(f"{BENCH}: corner {corner.name}; netlist {spice.netlist_kind(corner.netlist)}; "
