@@ -24,29 +24,31 @@
 *
 * Sizes and why (L = 0.15 um; junctions ad = as = 0.29 W, pd = ps = 2 (W + 0.29), nf = 2
 * fingers sharing the drain)
-*  - NAND4 PMOS 7.6 um (nf = 2) each, NMOS 2.5 um per device (four in series, four stacks):
-*    y drives the tx_predrv input (3 / 7.5 um, about 17 fF), its own drains and 15.5 fF of the
+*  - NAND4 PMOS 7.6 um (nf = 2) each, NMOS 2.7 um per device (four in series, four stacks):
+*    y drives the tx_predrv input (3 / 7.5 um, about 17 fF), its own drains and 15.8 fF of the
 *    layout's wire. The PMOS sets the rising edge, the four-high stack the falling one.
-*  - NAND3 NMOS 3 um (three in series), PMOS 2.5 um: each n_i drives one gate of each of the
-*    four NAND4 stacks and one NAND4 PMOS (4 x 2.5 + 7.6 um of gate) and 11.2 fF of wire. The
-*    NAND3's clock devices are the phases' load, so they are kept small: a phase drives 11 um of
-*    gate (two NAND3, each 3 + 2.5 um) and 8.7 fF of wire in each mux.
+*  - NAND3 NMOS 2.5 um (three in series), PMOS 2 um: each n_i drives one gate of each of the
+*    four NAND4 stacks and one NAND4 PMOS (4 x 2.7 + 7.6 um of gate) and 11.0 fF of wire. The
+*    NAND3's clock devices are the phases' load, so they are kept small: a phase drives 9 um of
+*    gate (two NAND3, each 2.5 + 2 um) and 8.7 fF of wire in each mux.
 *  - THE LIMITING SIZES: the four widths together set the window duty-cycle distortion, the mean
 *    rising minus the mean falling crossing of y in each window (row mux_window_dcd, at most
 *    10 ps). The rising output goes through the NAND3's NMOS stack and the NAND4's PMOS, the
 *    falling one through the NAND3's PMOS and the four-high stack, so a PMOS-to-NMOS strength
 *    change between corners moves the two paths apart; and the phases' own source (a kit
 *    clkinv_4 in the bench, tx_clkbuf in the lane) rises and falls at different speeds, the
-*    other way round at ss than at ff (at ss its fall about 7 ps slower than its rise into this
-*    load, at ff about 7 ps faster: benches/mux_windows on the first cut's sizes), which spreads
-*    the figure across the corners by about twice that. A lighter clock load shrinks that spread
-*    (the small NAND3); the NAND4 stack at 2.5 um and the PMOS at 7.6 um centre it. Sized on the
+*    other way round at ss than at ff (the bench's deck on a scratch copy with the first cut's
+*    sizes and the closing phase on top, schematic: from the source edge to the phase's vdd/2
+*    crossing, rising 47 / falling 54 ps at ss, 36 / 30 ps at ff), which spreads the figure
+*    across the corners by about twice that. A lighter clock load shrinks that spread
+*    (the small NAND3); the NAND4 stack at 2.7 um and the PMOS at 7.6 um centre it. Sized on the
 *    bench (benches/mux_windows, through a scratch copy of its deck with the sizes swept, not
 *    kept), first on the schematic and then on the extracted layout, whose wire on y and the
 *    n_i moved the figure by about -20 ps at ss.
 *
-* Clock load (a phase, one mux): two NAND3 gates (3 + 2.5 um each) and 8.7 fF of wire
-* (extracted); the two muxes of the lane put twice that on each tx_clkbuf output.
+* Clock load (a phase, one mux): two NAND3 gates (2.5 + 2 um each) and 8.7 fF of wire
+* (extracted); the two muxes of the lane put twice that on each tx_clkbuf output. Measured pin
+* loads (gates and wire, charge per rising edge over vdd) are in the Layout section.
 *
 * @LAYOUT@
 *
