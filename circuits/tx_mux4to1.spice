@@ -50,9 +50,60 @@
 * (extracted); the two muxes of the lane put twice that on each tx_clkbuf output. Measured pin
 * loads (gates and wire, charge per rising edge over vdd) are in the Layout section.
 *
-* @LAYOUT@
+* Layout (layout/tx_mux4to1.py, klayout.db with the primitives of layout/draw.py; make layout,
+* make extract): drc, lvs, pex and lef pass (`signoff run signoff/tx_mux4to1.toml -j 2` at
+* f445056: SIGNOFF PASS).
+*  - Floorplan: 23.3 x 15.7 um (368 um2). Four window slices of 5 um side by side, each with its
+*    NAND3 (three poly columns shared by its NMOS and PMOS), its NAND4 stack and its NAND4 PMOS,
+*    drawn alike (one drawing; only the vias down from the tracks differ), then the yb inverter
+*    and the y pin. Bottom to top: the vss rail on its p-tap; the NMOS row with a y track over
+*    it (the stacks' drains); the channel: a vss shield, the tracks n0..n3, a shield, the clock
+*    tracks c0 c90 c180 c270, a shield, the a_i pads; the PMOS row in the n-well with the second
+*    y track over it (the PMOS drains); the vdd rail on its n-tap. The two y tracks join at the
+*    right end.
+*  - Metals: li and metal1 in the devices and the gates' risers; metal2 for every track and for
+*    the pins c0 .. c270 (left end of their tracks), y (right end) and yb; metal3 only for the
+*    a_i pins, one over each slice; vdd and vss pins on the metal1 rails (0.8 um).
+*  - Clock inputs: each phase is one metal2 track of the same length across the four slices,
+*    between neighbours that are still when it switches (a shield, or a phase a UI away), and
+*    reaches its two gates (top of window i+1's stack, middle of window i's) through one contact
+*    of each of the two rows under the tracks, on risers drawn alike; every NAND3 poly column is
+*    the same (7 um from the NMOS row to the PMOS row, contacted 3.75 to 4.3 um from the NMOS;
+*    about 2.2 kohm end to end at the kit's nominal 48 ohm per square, which the
+*    capacitance-only extraction does not carry). Each n_i likewise reaches one NAND4 gate of
+*    each stack position on its own track.
+*  - Current density: the block draws 242 uA on average at ff (217 at ss, 230 at tt; extracted,
+*    bench mux_windows), so each rail carries at most 0.3 mA per um of its 0.8 um, against the
+*    rule of tx_sst_half's layout (1 mA per um on metal1 and metal2, 0.15 mA a via cut). The
+*    edges' peaks (an estimate: y's 40 fF or so charged in about 50 ps, about 1.4 mA for a few
+*    tens of ps) pass through one device's 0.23 um metal1 strip and the 0.32 um y track; their
+*    average is part of the figure above.
+*  - Extracted capacitance (Magic, capacitance only; build/layout/tx_mux4to1.extracted.spice):
+*    the wire of each net, the sum of its capacitances to every other net: c0 8.67, c90 8.75,
+*    c180 8.74, c270 8.74 fF; a0 2.01, a1 2.00, a2 2.00, a3 2.06 fF; n0 10.94, n1 10.94,
+*    n2 10.96, n3 10.97 fF; y 15.81 fF; yb 1.45 fF (94.2 fF in all, signoff's wiring_fF).
+*    The pins' loads, gates and wire, as the bench's drivers charge them (charge per rising
+*    edge over vdd; extracted, tt / ss / ff): c0 17.53 / 17.46 / 17.68 fF, c90 17.69 / 17.58 /
+*    17.88, c180 17.46 / 17.40 / 17.61, c270 17.32 / 17.28 / 17.46; a0 8.15 / 7.75 / 8.38,
+*    a1 6.95 / 6.84 / 7.29, a2 8.15 / 7.74 / 8.39, a3 7.06 / 7.01 / 7.41 fF (a1 and a3 change
+*    one UI before their window, a0 and a2 two UI before it).
+*    On the schematic (no wire) the same pins carry 8.5 to 8.9 fF (phases) and 5.4 to 5.8 fF
+*    (data).
 *
-* @SIM@
+* Simulated: benches/mux_windows (the block alone: phases from four kit clkinv_4 fed with 40 ps
+* edges, PRBS7 on a0..a3 through kit inv_2 launched as tx_mux16to4 launches them, y into one
+* tx_predrv input: the predriver's drawn extraction, build/layout/tx_predrv.extracted.spice of
+* its layout at c1d4960), 256 bits, at f445056. window_dcd_ps, the largest of the four windows
+* (each window's rising minus falling mean crossing, ps, windows 0 / 1 / 2 / 3):
+*   extracted (`signoff run signoff/tx_mux4to1.toml -j 2`): tt 0.37 (0.28 / -0.23 / 0.27 /
+*     -0.37), ss 1.96 (1.32 / 1.72 / 1.96 / -0.22), ff 2.02 (-1.49 / -2.02 / -1.67 / -1.75);
+*     mean delay from the ideal source edge to y's crossing 245 / 314 / 199 ps at tt / ss / ff;
+*   schematic, no wire (`signoff sim signoff/tx_mux4to1.toml mux_windows --corner C
+*     --schematic`): tt 11.85, ss 17.43, ff 6.43 ps: the sizes are set for the drawn block, whose
+*     wire on y and the n_i slows the falling path more than the rising one; the lane takes the
+*     extraction. No bit error in any run.
+* Not simulated with this cut: the lane (benches/lane), the data-path bench, mismatch, supply
+* noise.
 .subckt tx_mux4to1 a0 a1 a2 a3 c0 c90 c180 c270 y yb vdd vss
 * window 0: n0 = NAND(c270, c0, a0); c270 (closing) next to n0, a0 at the bottom
 XN0t n0 c270 s0a vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58

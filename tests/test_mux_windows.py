@@ -1,7 +1,7 @@
 """The mux_windows bench's measure (benches/mux_windows/mux_windows.py, window_figures) on
 synthetic waveforms of y: a known delay for each window's rising and falling crossings gives
-that window's figure; a missing or extra crossing, a crossing the wrong way or outside one UI is
-refused. And the bench's deck: each stream changes at its launching phase's edge plus the launch
+that window's figure, also beyond one UI; a missing or extra crossing, a crossing the wrong way
+or delays half a UI apart are refused. And the bench's deck: each stream changes at its launching phase's edge plus the launch
 delay, and an unknown corner is refused."""
 import sys
 from pathlib import Path
@@ -57,10 +57,17 @@ def test_an_extra_crossing_is_refused():
         mw.window_figures(t, y, VDD, bits, FIRST, LAST)
 
 
-def test_a_delay_beyond_one_ui_is_refused():
+def test_a_delay_beyond_one_ui_is_measured():
     bits = mw.bit_stream(CYCLES)
-    t, y = waveform(bits, [340e-12] * 4, [340e-12] * 4)
-    with pytest.raises(ValueError, match="outside 0 .. one UI|crosses (up|down) where"):
+    t, y = waveform(bits, [410e-12, 412e-12, 409e-12, 411e-12], [405e-12] * 4)
+    got = mw.window_figures(t, y, VDD, bits, FIRST, LAST)
+    assert [round(got[f"window{w}_dcd_ps"], 1) for w in range(4)] == [5.0, 7.0, 4.0, 6.0]
+
+
+def test_delays_half_a_ui_apart_are_refused():
+    bits = mw.bit_stream(CYCLES)
+    t, y = waveform(bits, [100e-12] * 4, [280e-12] * 4)
+    with pytest.raises(ValueError, match="half a UI or more|crossings|crosses"):
         mw.window_figures(t, y, VDD, bits, FIRST, LAST)
 
 

@@ -26,8 +26,10 @@ predriver run from a second supply source of the same vdd.
 
 Figures. The ideal time of bit n (window n mod 4 of cycle n div 4) is T0 + n UI plus half a
 source edge. Every crossing of y at vdd/2 in the measured bits is matched in order to a change of
-the bit stream (the count and the directions must agree, every delay lie between 0 and one UI;
-y is also sampled in the middle of every bit, where it must equal the bit). For each window w,
+the bit stream (the count and the directions must agree; the crossings taken are those around the
+measured bits shifted by a reference delay, that of the first change after three equal bits, which
+must be under 3 UI, and every delay must lie within half a UI of it; y is also sampled in the
+middle of every bit, one mean delay late, where it must equal the bit). For each window w,
 window{w}_dcd_ps = the mean delay (against the ideal time) of the rising crossings at the starts
 of window w minus that of its falling ones; window_dcd_ps = the largest magnitude of the four.
 Also printed: each window's mean rising and falling delay, the crossings counted, bit_errors, and
@@ -68,6 +70,8 @@ PHASES = ("c0", "c90", "c180", "c270")
 PINS = PHASES + ("a0", "a1", "a2", "a3")
 PROBES = ["v(y)"] + [f"v({p})" for p in PINS] + [f"i(vi{p})" for p in PHASES] + \
     [f"i(via{i})" for i in range(4)] + ["i(vmux)"]
+REF_RUN = 3                          # the reference change follows this many equal bits
+MAX_DELAY_UI = 3                     # its delay must be under this
 LOAD_SPAN_S = (-150e-12, 250e-12)    # around a pin's rising crossing: its charge is taken here
 # The launch edge of each stream: the phase whose ideal rising edge launches it.
 LAUNCH_PHASE = {0: 2, 1: 0, 2: 0, 3: 2}
@@ -176,13 +180,25 @@ def window_figures(t, y, vdd, bits, first_bit, last_bit):
 
     Returns {"window{w}_dcd_ps", "window{w}_rise_ps", "window{w}_fall_ps" for w in 0..3,
     "window_dcd_ps", "crossings", "bit_errors"}. Raises ValueError when the crossings of y do not
-    match the changes of the bits one for one, in order and direction, when a delay is not
-    between 0 and one UI, or when a window has no rising or no falling change."""
+    match the changes of the bits one for one, in order and direction, when the reference delay
+    (that of the first change after REF_RUN equal bits: the first crossing after its ideal time)
+    is not between 0 and MAX_DELAY_UI, when a delay is half a UI or more from it, or when a
+    window has no rising or no falling change. The crossings matched are those from half a UI
+    before the reference delay after the first bit's ideal time to as long after the last's."""
     level = vdd / 2
     ideal = lambda n: T0_S + n * UI_S + EDGE_S / 2
     changes = [n for n in range(first_bit, last_bit) if bits[n] != bits[n - 1]]
-    t_lo, t_hi = ideal(first_bit), ideal(last_bit)
     times, dirs = crossings(t, y, level)
+    ref = next((n for n in changes if len({bits[n - 1 - k] for k in range(REF_RUN)}) == 1), None)
+    if ref is None:
+        raise ValueError(f"no change after {REF_RUN} equal bits between bits {first_bit} and "
+                         f"{last_bit}")
+    after = times[times > ideal(ref)]
+    d_ref = float(after[0] - ideal(ref)) if len(after) else float("inf")
+    if not 0 < d_ref < MAX_DELAY_UI * UI_S:
+        raise ValueError(f"bit {ref}: the first crossing of y after its ideal time is not within "
+                         f"{MAX_DELAY_UI} UI of it")
+    t_lo, t_hi = ideal(first_bit) + d_ref - UI_S / 2, ideal(last_bit) + d_ref - UI_S / 2
     keep = (times >= t_lo) & (times < t_hi)
     times, dirs = times[keep], dirs[keep]
     if len(times) != len(changes):
@@ -196,9 +212,9 @@ def window_figures(t, y, vdd, bits, first_bit, last_bit):
             raise ValueError(f"bit {n}: y crosses {'up' if d > 0 else 'down'} where the bit "
                              f"goes {'up' if want > 0 else 'down'}")
         delay = tc - ideal(n)
-        if not 0 < delay < UI_S:
+        if not abs(delay - d_ref) < UI_S / 2:
             raise ValueError(f"bit {n}: y crosses {delay * 1e12:.1f} ps after its ideal time, "
-                             "outside 0 .. one UI")
+                             f"half a UI or more from the reference {d_ref * 1e12:.1f} ps")
         delays[n % 4][d].append(delay)
     samples = np.interp([ideal(n) + UI_S / 2 + delay_mid(delays) for n in range(first_bit, last_bit)],
                         t, y)

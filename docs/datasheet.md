@@ -604,7 +604,7 @@ each (layout/merge_parallel.py, `make extract`): Magic extracts 2 966 fingers, t
 | tx_clkbuf (x4) | 20 MOSFETs, 2 MIM wire loads | output inverters, n 11.5 / p 30 um: edge rate and most of the clock power |
 | tx_div4 | 44 MOSFETs, 4 MIM wire loads | the ld buffer on flop 2's slave node, 1.5 / 3 um: ld's clock-to-out |
 | tx_mux16to4 | 468 MOSFETs, 16 MIM wire loads | the retiming flops' slave gate and output inverters: clock-to-out of m and p; its clock input buffer keeps phase 0 on time (docs/failures/lane-slow-corner-window.md) |
-| tx_mux4to1 (x2) | 96 MOSFETs | the NAND4's four series NMOS (2 um): the falling edge |
+| tx_mux4to1 (x2) | 46 MOSFETs; drawn, its wiring extracted | the NAND3's clock devices (2.5 / 2 um, the phases' load) against the NAND4 (2.7 / 7.6 um): the windows' duty-cycle distortion (circuits/tx_mux4to1.spice) |
 | tx_predrv (x2) | 18 MOSFETs | the output inverters into 32 AOI22 inputs and the column wire; the yb path sized so that yb does not fall early |
 | tx_sst_half (x2) | 822 MOSFETs (2 966 drawn fingers), 32 res_high_po and 2 shorted dummies; drawn, its wiring extracted | the NMOS trim range: at ss the pull-down reaches 48.6 ohm only at code 31 |
 | tx_replica | 389 MOSFETs, 20 res_high_po, 17 MIM | the StrongARM input pair, 4 x 4 / 0.5 um per side: the untrimmed offset |

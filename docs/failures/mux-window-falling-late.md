@@ -6,7 +6,9 @@ first cut's sizes and topology (NAND3 NMOS 4.5 um with the opening phase next to
 um; NAND4 NMOS 2 um, PMOS 6 um; the yb copy already replaced by one inverter) gave, against the
 limit of 10 ps: -19.5 ps at ss (all four windows -18 to -19.5 ps: the falling crossings late),
 -1.6 ps at tt, +4.3 ps at ff (`signoff sim signoff/tx_mux4to1.toml mux_windows --corner C
---schematic` at 730b5f4, and the same deck on a scratch copy of the netlist).
+--schematic` on the bench's first version, whose streams came from kit flops, before 730b5f4;
+the same -19.5 ps at ss and +4.3 ps at ff with the streams launched as now, on a scratch copy
+of the deck).
 
 **Cause.** Two parts, found by probing the phases and n0, n1 in the same deck:
 1. The NAND3. A window closes when its earlier phase c_(i-1) falls; in the first cut that phase
@@ -24,8 +26,8 @@ limit of 10 ps: -19.5 ps at ss (all four windows -18 to -19.5 ps: the falling cr
    row at both ss and ff.
 
 **Fix.** The closing phase moves next to n_i (the opening phase to the middle): when the window
-closes the top device turns off and the PMOS charges n_i alone (same sizes: +6.6 ps at ss,
-+19.3 ps at ff, spread -13 ps). Then a lighter clock load (NAND3 3 / 2.5 um: 11 um of gate a
+closes the top device turns off and the PMOS charges n_i alone (same sizes, scratch copy:
++6.6 ps at ss, +19.3 ps at ff, spread -13 ps). Then a lighter clock load (NAND3 3 / 2.5 um: 11 um of gate a
 phase instead of 17, and 8.7 fF of wire in the drawn block) halves the spread that the source
 makes, and the NAND4 (NMOS 2.5 um, PMOS 7.6 um) centres the figure. On the extracted layout
 the row is met at all three corners (figures in circuits/tx_mux4to1.spice).
