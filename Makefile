@@ -14,7 +14,7 @@ VPY := $(VENV)/bin/python
 PACKAGES := numpy==2.4.6 scipy==1.17.1 scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 CORNER ?= tt
 
-.PHONY: all venv build channels behavioural test pytest layout extract layout-plot signoff lane model replica drift-plot presets headers clean corners mismatch
+.PHONY: all venv build channels behavioural test pytest layout extract layout-plot signoff lane model replica drift-plot presets headers clean corners mismatch lane-skew
 
 all: build
 
@@ -120,6 +120,7 @@ presets: venv
 # Sweeps on the model beyond the sign-off, results recorded in docs/sweeps.md (not part of make
 # test; sweeps/corners.toml includes signoff/tx.toml unchanged and adds the corners sf and fs):
 # make corners    the model bench at sf and at fs (1.8 V, 27 C), one after the other
+# make lane-skew  the transistor lane at sf and fs with the slow corner's environment (below)
 # make mismatch   the model bench at tt (signoff/tx.toml) with MISMATCH_SAMPLES mismatch samples (and the plain
 #                 tt run that the bench's rows ask for), SWEEP_JOBS bench runs at once
 # Each run is recorded by sweeps/sim.sh in build/sweeps/RUN.log and RUN.run.json; the table
@@ -137,6 +138,20 @@ mismatch: venv
 	@test -s $(EXTRACTED) || { echo "make mismatch: $(EXTRACTED) is missing (make extract)"; exit 1; }
 	sweeps/sim.sh mismatch_tt signoff/tx.toml model --corner tt --samples $(MISMATCH_SAMPLES) -j $(SWEEP_JOBS)
 	$(VPY) scripts/sweep_table.py mismatch docs/sweeps.md build/sweeps/mismatch_tt
+
+# make lane-skew: the transistor lane bench (benches/lane/lane.py --bench lane: the model stage at
+# the corner, then the lane's three segments, LANE_JOBS at once) at the corners of
+# sweeps/lane_skew.toml, which includes signoff/tx.toml unchanged and adds sf_hot and fs_hot (the
+# kit's sf and fs sections at 1.71 V, 100 C, high resistors and capacitors), one after the other;
+# each run recorded by sweeps/sim.sh, then the lane_skew section of docs/sweeps.md (eye, cm_tone_mv
+# and every other lane.* figure against its rows). Not part of make test: each corner costs about an
+# hour on LANE_JOBS cores.
+LANE_JOBS ?= 3
+lane-skew: venv
+	@test -s $(EXTRACTED) || { echo "make lane-skew: $(EXTRACTED) is missing (make extract)"; exit 1; }
+	LANE_JOBS=$(LANE_JOBS) sweeps/sim.sh lane_sf_hot sweeps/lane_skew.toml lane --corner sf_hot -j 1
+	LANE_JOBS=$(LANE_JOBS) sweeps/sim.sh lane_fs_hot sweeps/lane_skew.toml lane --corner fs_hot -j 1
+	$(VPY) scripts/sweep_table.py lane_skew docs/sweeps.md build/sweeps/lane_sf_hot build/sweeps/lane_fs_hot
 
 # Design-time model headers for the block benches in benches/blocks (not used by sign-off).
 headers:

@@ -1,4 +1,6 @@
-* tx_lane: the lane top. It only wires the seven cells of the lane; it holds no device.
+* tx_lane: the lane top. It wires the cells of the lane and carries the estimated loads of the
+* routes between them (kit MIM capacitors) and the dummy gate loads that balance the clock phases
+* (tx_clkdummy); it holds no other device and no ideal element.
 * Included by the benches (it is not a listed cell); the cells come from the sign-off netlist.
 *
 *   ph0..ph270 (four 750 MHz bench phases) -> tx_clkbuf x4 -> c0..c270 (y) and c0b..c270b (yb)
@@ -14,10 +16,44 @@
 *   a search settles, so that no probe code ever reaches the pads.
 * Supplies (all 1.8 V, one pin each so that a bench can give each block's energy; vss is shared):
 *   vddc  clocks: the four tx_clkbuf and tx_div4
-*   vdds  serializer: tx_mux16to4 and the two tx_mux4to1
+*   vdds  serializer: tx_mux16to4, the two tx_mux4to1 and the clock nets' dummy loads
 *   vddd  driver: the two tx_predrv and the two tx_sst_half
 *   vddr  calibration: tx_replica
 * The yb outputs of the two 4:1 muxes are not used (the predriver makes both polarities).
+*
+* Clock nets: the same load on every phase, and on yb the same as on y.
+*   Floorplan assumed for the estimate (not drawn yet): the two tx_sst_half (322.7 x 84.0 um
+*   each, drawn) one above the other by the pads; the two tx_predrv at the left end of their m/p
+*   tracks; the main and post tx_mux4to1 one above the other beside the predrivers; the four
+*   tx_clkbuf in a column beside the muxes; tx_mux16to4 and tx_div4 beyond the muxes, toward the
+*   logic. Each of the eight clock nets (c0..c270, c0b..c270b) runs from its tx_clkbuf about
+*   100 um to the mux pair, about 40 um along it (both muxes' NAND3 gates) and about 60 um on to
+*   tx_mux16to4 and tx_div4: 200 um of metal2, 0.4 um wide, between neighbouring tracks. Its
+*   capacitance, 0.2 fF/um: 0.082 fF/um to the substrate from the kit's nominal technology LEF
+*   for metal2 (16.9 aF/um2 of area, 37.8 aF/um of edge per side), the rest to the neighbouring
+*   tracks; the drawn tx_sst_half's metal2 m track gives 0.25 fF/um (75.1 fF extracted on about
+*   300 um, over the legs' gates and 1.1 um from the p track), the upper end. 200 um x 0.2 fF/um
+*   = 40 fF on each clock net: one cap_mim_m3_1 of 4.32 x 4.32 um (2 fF/um2 nominal on the
+*   plate grown by 0.15 um, 40.0 fF; 46.5 fF with the kit's high capacitors), lumped at the
+*   buffer's output. Every net gets the same route, yb too: the yb wires run beside the y wires
+*   to the places where the dummies below stand.
+*   Gate loads (charge per rising edge / vdd, scratch decks in the run notes of the lane's
+*   commit; tt, ideal 50 ps edges): a tx_mux4to1 phase pin 18.8 fF (its y path's two NAND3
+*   clock gates, once its yb copy is one inverter from y; 25.4 fF with the yb copy), tx_mux16to4
+*   ck / ckb 20.7 / 20.7 fF, tx_div4 ck / ckb 8.9 / 8.8 fF, one tx_clkdummy 10.0 fF (ss: see the
+*   README of benches/blocks/clk_mux). The dummies stand for what a phase lacks:
+*     c0   y : two tx_mux4to1, tx_mux16to4 ck, tx_div4 ck                  (real gates)
+*     c0b  yb: tx_mux16to4 ckb, tx_div4 ckb + 4 tx_clkdummy (the two muxes, beside them)
+*     c90, c180, c270  y : two tx_mux4to1 + 3 tx_clkdummy (tx_mux16to4 and tx_div4 pins,
+*                          beside tx_mux16to4)
+*     c90b, c180b, c270b yb: 7 tx_clkdummy (4 beside the muxes, 3 beside tx_mux16to4)
+*   so that each clock net carries 2 x 18.8 + 29.6 = 67.2 fF (c0), 2 x 18.8 + 30.0 = 67.6 fF
+*   (c90..c270), 29.5 + 40.0 = 69.5 fF (c0b) or 70.0 fF (c90b..c270b) of gates at tt, plus its
+*   40 fF of route. While tx_mux4to1 keeps its yb copy, each y carries 13.2 fF more than its yb
+*   (the four phases still alike).
+* Stream routes (tx_mux16to4 -> tx_mux4to1, m0..m3 and p0..p3) and the ld/ldb routes
+*   (tx_div4 -> tx_mux16to4 and the logic) are carried by those blocks' own files (20 fF each on
+*   m/p, 20 fF on ld, 10 fF on ldb), not again here.
 .subckt tx_lane d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + ph0 ph90 ph180 ph270
 + pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4
@@ -48,4 +84,49 @@ xhn mainyb posty pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4
 + post27 post28 post29 post30 post31
 + en txn vddd vss tx_sst_half
 xrep rpu0 rpu1 rpu2 rpu3 rpu4 rpd0 rpd1 rpd2 rpd3 rpd4 cal_pd cmp_clk rext cmp_out en vddr vss tx_replica
+* ---- clock routes: 200 um of metal2 at 0.2 fF/um on every clock net (40 fF; header)
+XCRc0 c0 vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+XCRc90 c90 vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+XCRc180 c180 vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+XCRc270 c270 vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+XCRc0b c0b vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+XCRc90b c90b vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+XCRc180b c180b vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+XCRc270b c270b vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+* ---- dummy gate loads (header): c0b the two muxes; c90..c270 tx_mux16to4 and tx_div4;
+* c90b..c270b both
+XDM0b_0 c0b vdds vss tx_clkdummy
+XDM0b_1 c0b vdds vss tx_clkdummy
+XDM0b_2 c0b vdds vss tx_clkdummy
+XDM0b_3 c0b vdds vss tx_clkdummy
+XDSc90_0 c90 vdds vss tx_clkdummy
+XDSc90_1 c90 vdds vss tx_clkdummy
+XDSc90_2 c90 vdds vss tx_clkdummy
+XDMc90b_0 c90b vdds vss tx_clkdummy
+XDMc90b_1 c90b vdds vss tx_clkdummy
+XDMc90b_2 c90b vdds vss tx_clkdummy
+XDMc90b_3 c90b vdds vss tx_clkdummy
+XDSc90b_0 c90b vdds vss tx_clkdummy
+XDSc90b_1 c90b vdds vss tx_clkdummy
+XDSc90b_2 c90b vdds vss tx_clkdummy
+XDSc180_0 c180 vdds vss tx_clkdummy
+XDSc180_1 c180 vdds vss tx_clkdummy
+XDSc180_2 c180 vdds vss tx_clkdummy
+XDMc180b_0 c180b vdds vss tx_clkdummy
+XDMc180b_1 c180b vdds vss tx_clkdummy
+XDMc180b_2 c180b vdds vss tx_clkdummy
+XDMc180b_3 c180b vdds vss tx_clkdummy
+XDSc180b_0 c180b vdds vss tx_clkdummy
+XDSc180b_1 c180b vdds vss tx_clkdummy
+XDSc180b_2 c180b vdds vss tx_clkdummy
+XDSc270_0 c270 vdds vss tx_clkdummy
+XDSc270_1 c270 vdds vss tx_clkdummy
+XDSc270_2 c270 vdds vss tx_clkdummy
+XDMc270b_0 c270b vdds vss tx_clkdummy
+XDMc270b_1 c270b vdds vss tx_clkdummy
+XDMc270b_2 c270b vdds vss tx_clkdummy
+XDMc270b_3 c270b vdds vss tx_clkdummy
+XDSc270b_0 c270b vdds vss tx_clkdummy
+XDSc270b_1 c270b vdds vss tx_clkdummy
+XDSc270b_2 c270b vdds vss tx_clkdummy
 .ends tx_lane

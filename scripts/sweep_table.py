@@ -4,6 +4,7 @@
 Usage:
     scripts/sweep_table.py corners DOC RUN_DIR...    one run a process corner (make corners)
     scripts/sweep_table.py mismatch DOC RUN_DIR      one run with mismatch samples (make mismatch)
+    scripts/sweep_table.py lane_skew DOC RUN_DIR...  the lane bench, one run a corner (make lane-skew)
 
 A RUN_DIR is the --out folder of one `signoff sim` run that sweeps/sim.sh recorded: beside it,
 RUN_DIR.run.json (the command, commit, start, end and exit status) and RUN_DIR.log (what signoff
@@ -12,7 +13,9 @@ printed), model_result.json (its codes and figures) and model/model_stage.json (
 noiseless eyes on both channels).
 
 Every model.* figure that the bench prints (benches/lane/lane.py, MODEL_FIGURES) is set beside the
-limits of the specification's rows on it (the [[spec]] rows of the run's configuration and of the
+limits of the specification's rows on it (for the lane_skew section: every lane.* figure of the
+lane bench, LANE_FIGURES, from spec/lane/POINT/lane_result.json and command.log, with the common
+mode's other figures, LANE_EXTRA_FIGURES, and the codes beside them) (the [[spec]] rows of the run's configuration and of the
 files it includes) and marked met or missed. signoff sim's own verdict on each row is given too
 where it judged one (plain runs; it judges no mismatch sample of a row that has no samples).
 
@@ -38,12 +41,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = "model"
-SECTIONS = ("corners", "mismatch")
+LANE_BENCH = "lane"
+SECTIONS = ("corners", "mismatch", "lane_skew")
+SECTION_BENCH = {"corners": BENCH, "mismatch": BENCH, "lane_skew": LANE_BENCH}
 RECORD_KEYS = {"run": str, "command": str, "out": str, "commit": str, "changed": list,
                "start_utc": str, "end_utc": str, "wall_s": int, "exit_status": int}
 ROW_LINE = re.compile(r"^row (\S+), (met|missed|measured|not measured)((?: on the schematic)?): (.*)$")
 VALUE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
-CPU_LINE = re.compile(r"^model: (\d+) s wall, (\d+) s CPU of its simulations$")
+CPU_LINE = {bench: re.compile(rf"^{bench}: (\d+) s wall, (\d+) s CPU of its simulations$")
+            for bench in (BENCH, LANE_BENCH)}
 # What the kit's process sections do to the devices, as sweeps/device_skew.sh measured them in the
 # models that signoff loads (saturation current against tt; sweeps/corners.toml gives the figures).
 CORNER_WORDS = {
@@ -59,12 +65,23 @@ class InputError(RuntimeError):
     """A missing or garbled input: nothing is written."""
 
 
-def bench_figures():
-    """MODEL_FIGURES and MODEL_INTEGER_FIGURES of the bench itself (benches/lane/lane.py)."""
+def bench_figures(bench=BENCH):
+    """The bench's figures and its whole-number figures, from the bench itself (benches/lane/lane.py:
+    MODEL_FIGURES and MODEL_INTEGER_FIGURES, or LANE_FIGURES and LANE_INTEGER_FIGURES)."""
     spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane" / "lane.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
+    if bench == LANE_BENCH:
+        return tuple(module.LANE_FIGURES), set(module.LANE_INTEGER_FIGURES)
     return tuple(module.MODEL_FIGURES), set(module.MODEL_INTEGER_FIGURES)
+
+
+def lane_extra_figures():
+    """The lane bench's common-mode figures that have no row (LANE_EXTRA_FIGURES)."""
+    spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane" / "lane.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return tuple(module.LANE_EXTRA_FIGURES)
 
 
 # ---------------------------------------------------------------- the configuration's rows
@@ -93,18 +110,56 @@ def config_rows(config, root=ROOT, seen=None):
     return rows
 
 
-def model_rows(rows, figures):
+def config_corners(config, root=ROOT, seen=None):
+    """{name: corner table} of a configuration's [[corner]] entries and those of the files it
+    includes."""
+    path = (root / config) if not Path(config).is_absolute() else Path(config)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        raise InputError(f"{config}: included twice")
+    seen.add(path.resolve())
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise InputError(f"{config}: {error}") from None
+    included = data.get("include", [])
+    corners = {}
+    for name in [included] if isinstance(included, str) else included:
+        corners.update(config_corners(name, root, seen))
+    for corner in data.get("corner", []):
+        if not isinstance(corner, dict) or "name" not in corner:
+            raise InputError(f"{config}: a [[corner]] lacks its name: {corner}")
+        corners[corner["name"]] = corner
+    return corners
+
+
+def corner_text(corner):
+    """The process section, supply, temperature and passives of one [[corner]] entry."""
+    process = corner.get("process")
+    vdd, temp = corner.get("vdd"), corner.get("temp")
+    if process is None or not isinstance(vdd, (int, float)) or not isinstance(temp, (int, float)):
+        raise InputError(f"corner {corner.get('name')}: no process, vdd or temp")
+    words = CORNER_WORDS.get(process, f"the kit's {process} section")
+    passives = {None: "nominal", "high": "high", "low": "low"}
+    res, cap = corner.get("res"), corner.get("cap")
+    if res not in passives or cap not in passives:
+        raise InputError(f"corner {corner.get('name')}: unknown res or cap {res!r} / {cap!r}")
+    return (f"{words}; {fmt(float(vdd))} V, {fmt(float(temp))} C, {passives[res]} resistors and "
+            f"{passives[cap]} capacitors")
+
+
+def model_rows(rows, figures, bench=BENCH):
     """{figure: [rows]} for the bench's figures; every figure must have a row."""
     out = {name: [] for name in figures}
     for row in rows:
-        bench, _, name = row["figure"].partition(".")
-        if bench == BENCH:
+        name_bench, _, name = row["figure"].partition(".")
+        if name_bench == bench:
             if name not in out:
                 raise InputError(f"row {row['name']} names {row['figure']}, which the bench does not print")
             out[name].append(row)
     lacking = [name for name, found in out.items() if not found]
     if lacking:
-        raise InputError("no row of the configuration names " + ", ".join(f"{BENCH}.{n}" for n in lacking))
+        raise InputError("no row of the configuration names " + ", ".join(f"{bench}.{n}" for n in lacking))
     return out
 
 
@@ -143,7 +198,7 @@ def load_json(path, missing):
         raise InputError(f"{path}: not JSON: {error}") from None
 
 
-def read_record(run_dir):
+def read_record(run_dir, bench=BENCH):
     path = Path(str(run_dir) + ".run.json")
     record = load_json(path, "no record of the run (sweeps/sim.sh writes it)")
     if not isinstance(record, dict):
@@ -156,11 +211,11 @@ def read_record(run_dir):
         raise InputError(f"{path}: 'untracked' is not a list of paths")
     if not re.fullmatch(r"[0-9a-f]{40}", record["commit"]):
         raise InputError(f"{path}: commit {record['commit']!r} is not a commit hash")
-    record.update(parse_command(record["command"], path))
+    record.update(parse_command(record["command"], path, bench))
     return record
 
 
-def parse_command(command, where):
+def parse_command(command, where, bench=BENCH):
     """config, corner and samples of `signoff sim CONFIG model --corner C [--samples N] ...`."""
     words = shlex.split(command)
     if words[:2] != ["signoff", "sim"] or len(words) < 4:
@@ -179,8 +234,8 @@ def parse_command(command, where):
         else:
             benches.append(rest[k])
             k += 1
-    if benches != [BENCH]:
-        raise InputError(f"{where}: the command runs {benches}, not the bench {BENCH} alone")
+    if benches != [bench]:
+        raise InputError(f"{where}: the command runs {benches}, not the bench {bench} alone")
     corner = options.get("--corner")
     if not corner or "," in corner:
         raise InputError(f"{where}: the command names no single --corner: {command!r}")
@@ -192,7 +247,7 @@ def parse_command(command, where):
     return {"config": config, "corner": corner, "samples": samples, "seed": seed}
 
 
-def read_sim_log(run_dir):
+def read_sim_log(run_dir, bench=BENCH):
     """What signoff sim printed: {"groups": {label: summary}, "rows": {row: (status, text)},
     "finished": bool, "last": last line}."""
     path = Path(str(run_dir) + ".log")
@@ -205,7 +260,7 @@ def read_sim_log(run_dir):
         match = ROW_LINE.match(line)
         if match:
             rows[match[1]] = (match[2] + match[3], match[4])
-        elif line.startswith(f"{BENCH} ") and ": " in line:
+        elif line.startswith(f"{bench} ") and ": " in line:
             label, _, summary = line.partition(": ")
             groups[label] = summary
         elif line.startswith("Not a sign-off."):
@@ -291,12 +346,76 @@ def read_point(folder, figures, integers):
                          "width_ui": finite(run.get("eye_width_ui"), f"{stage_path}: {channel} eye width")}
     if abs(eyes["short"]["height_mv"] - out["short_eye_height_mv"]) > 5e-4 * abs(out["short_eye_height_mv"]) + 1e-9:
         raise InputError(f"{folder}: the short eye height differs between the stage and the result")
+    return {"figures": out, "codes": codes, "eyes": eyes, "runtime": runtime(log, BENCH)}
+
+
+def runtime(log, bench):
+    """(wall, CPU) seconds that the bench printed last, or None."""
     cpu = None
     for line in log.splitlines():
-        match = CPU_LINE.match(line)
+        match = CPU_LINE[bench].match(line)
         if match:
             cpu = (int(match[1]), int(match[2]))
-    return {"figures": out, "codes": codes, "eyes": eyes, "runtime": cpu}
+    return cpu
+
+
+def printed_decimals(text):
+    """Half a unit of the last printed digit of a number as printed (0.005 for '1.23')."""
+    mantissa = text.lower().split("e")[0]
+    decimals = len(mantissa.split(".")[1]) if "." in mantissa else 0
+    exponent = int(text.lower().split("e")[1]) if "e" in text.lower() else 0
+    return 0.5 * 10.0 ** (exponent - decimals)
+
+
+def read_lane_point(folder, figures, integers):
+    """A finished run of the lane bench: its figures (LANE_FIGURES and LANE_EXTRA_FIGURES, each
+    as printed and as in lane_result.json), its codes, segments and runtime. Raises InputError on
+    a missing or garbled file; returns None when the run left no result (it failed)."""
+    folder = Path(folder)
+    result_path = folder / "lane_result.json"
+    log_path = folder / "command.log"
+    if not result_path.exists():
+        return None
+    try:
+        result = json.loads(result_path.read_text())
+        log = log_path.read_text()
+    except OSError as error:
+        raise InputError(f"{folder}: {error}") from None
+    except json.JSONDecodeError as error:
+        raise InputError(f"{result_path}: not JSON: {error}") from None
+    if not isinstance(result, dict) or not isinstance(result.get("codes"), dict) \
+            or not isinstance(result.get("segments"), list):
+        raise InputError(f"{result_path}: no codes or segments")
+    printed = printed_values(log)
+    out = {}
+    for name in tuple(figures) + lane_extra_figures():
+        if name not in printed:
+            raise InputError(f"{log_path}: the bench printed no {name}")
+        if name not in result:
+            raise InputError(f"{result_path}: no figure {name}")
+        try:
+            shown = float(printed[name])
+        except ValueError:
+            raise InputError(f"{log_path}: {name} = {printed[name]!r} is not a number") from None
+        if not math.isfinite(shown):
+            raise InputError(f"{log_path}: {name} = {printed[name]!r} is not finite")
+        value = finite(result[name], f"{result_path}: {name}")
+        if name in integers:
+            if value != int(value) or shown != value:
+                raise InputError(f"{folder}: {name} is {value!r} in the result and {printed[name]} "
+                                 "as printed, not one count")
+            value = int(value)
+        elif abs(shown - value) > printed_decimals(printed[name]) + 1e-12:
+            raise InputError(f"{folder}: {name} is {value!r} in the result and {printed[name]} as printed")
+        out[name] = value
+    codes = {}
+    for side in ("pu", "pd"):
+        code = result["codes"].get(side)
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 31:
+            raise InputError(f"{result_path}: code {side} is {code!r}, not a code 0 to 31")
+        codes[side] = code
+    return {"figures": out, "codes": codes, "segments": len(result["segments"]),
+            "runtime": runtime(log, LANE_BENCH)}
 
 
 def failure_reason(folder, summary):
@@ -332,11 +451,11 @@ def gave_values(summary):
     return bool(summary) and all(SUMMARY_ITEM.fullmatch(item) for item in items)
 
 
-def read_run(run_dir, figures, integers):
+def read_run(run_dir, figures, integers, bench=BENCH):
     """A recorded run: its record, signoff's log and each bench run it asked for."""
     run_dir = Path(run_dir)
-    record = read_record(run_dir)
-    sim = read_sim_log(run_dir)
+    record = read_record(run_dir, bench)
+    sim = read_sim_log(run_dir, bench)
     if (ROOT / record["out"]).resolve() != run_dir.resolve():
         raise InputError(f"{run_dir}: the record's --out is {record['out']}, another folder")
     run = {"dir": run_dir, "record": record, "sim": sim, "points": []}
@@ -345,7 +464,7 @@ def read_run(run_dir, figures, integers):
             raise InputError(f"{sim['path']}: truncated (no closing line) though signoff sim exited 0")
         run["failed"] = f"signoff sim exited {record['exit_status']}: {sim['last']}"
         return run
-    bench_dir = run_dir / "spec" / BENCH
+    bench_dir = run_dir / "spec" / bench
     expected = point_folders(record, run_dir)
     names = {name for _, name, _ in expected}
     present = {p.name for p in bench_dir.iterdir() if p.is_dir()} if bench_dir.is_dir() else set()
@@ -354,7 +473,7 @@ def read_run(run_dir, figures, integers):
     corner = record["corner"]
     groups = {}
     for label, name, seed in expected:
-        groups.setdefault(f"{BENCH} {corner}" + " mismatch" * bool(seed), []).append((label, name, seed))
+        groups.setdefault(f"{bench} {corner}" + " mismatch" * bool(seed), []).append((label, name, seed))
     for group, members in groups.items():
         if group not in sim["groups"]:
             raise InputError(f"{sim['path']}: no summary line for '{group}'")
@@ -363,13 +482,14 @@ def read_run(run_dir, figures, integers):
         found = []
         for label, name, seed in members:
             folder = bench_dir / name
-            point = read_point(folder, figures, integers) if folder.is_dir() else None
+            reader = read_lane_point if bench == LANE_BENCH else read_point
+            point = reader(folder, figures, integers) if folder.is_dir() else None
             if point is not None:
                 point.update(label=label, seed=seed)
             found.append((label, seed, folder, point))
         lacking = sum(point is None for *_, point in found)
         if not said_failed and lacking:
-            raise InputError(f"{bench_dir}: {lacking} run(s) of '{group}' left no model_result.json, "
+            raise InputError(f"{bench_dir}: {lacking} run(s) of '{group}' left no {bench}_result.json, "
                              "though signoff sim reports no failure")
         if said_failed and len(members) == 1:
             label, seed, folder, _ = found[0]
@@ -488,6 +608,80 @@ def corners_section(runs, rows, figures):
     return lines
 
 
+LANE_SOURCE = ("Every figure below comes from the transistor lane (benches/lane/lane.py --bench lane, "
+               "as signoff/tx.toml configures bench lane): tx_sst_half extracted from its layout "
+               "(capacitance only), the other cells' schematics with estimated wire loads and the lane "
+               "top's route and dummy loads, at the codes that tx_logic settles at on the model at the "
+               "run's corner, PRBS7 through the pads and the long channel: \"transistor lane, with "
+               "tx_sst_half extracted\".")
+
+
+def lane_skew_section(runs, rows, figures):
+    lines = ["## The transistor lane at the skewed corners, slow environment (transistor lane)", "",
+             "`make lane-skew`: the lane bench at the corners of sweeps/lane_skew.toml, which includes "
+             "signoff/tx.toml unchanged and adds the kit's skewed process sections at the slow "
+             "corner's supply, temperature and passives. " + LANE_SOURCE, ""]
+    corners = []
+    for run in runs:
+        rec = run["record"]
+        corners.append(rec["corner"])
+        table = config_corners(rec["config"]).get(rec["corner"])
+        if table is None:
+            raise InputError(f"{rec['config']} has no corner {rec['corner']}")
+        lines.append(f"Corner {rec['corner']}: {corner_text(table)}.")
+        lines += run_lines(run)
+        lines.append("")
+    lines.append("Limits: the specification's rows on each figure. \"MISSED\" marks a binding row that a "
+                 "figure misses; a stretch row gates nothing. signoff sim's verdict is its own judgement "
+                 "of the row at that corner; it says \"on the schematic\" because the bench holds cells "
+                 "simulated from their schematics (every cell but tx_sst_half).")
+    lines.append("")
+    head = ["Row", "Figure", "Limit"]
+    for corner in corners:
+        head += [corner, f"{corner}: judged", f"{corner}: signoff sim"]
+    lines += ["| " + " | ".join(head) + " |", "|---" * len(head) + "|"]
+    misses = []
+    for name in figures:
+        for row in rows[name]:
+            cells = [row["name"], f"{LANE_BENCH}.{name}",
+                     limit_text(row) + (f" {row['unit']}" if row.get("unit") else "")]
+            for run in runs:
+                point = run["points"][0] if run["points"] else None
+                if "failed" in run or point is None or "failed" in point:
+                    cells += ["run failed", "-", "-"]
+                    continue
+                value = point["figures"][name]
+                verdict = judged(value, row)
+                if verdict == "MISSED":
+                    misses.append(f"{row['name']} at {run['record']['corner']}: {fmt(value)} "
+                                  f"({limit_text(row)})")
+                said = run["sim"]["rows"].get(row["name"], ("not printed", ""))[0]
+                cells += [fmt(value), verdict, said]
+            lines.append("| " + " | ".join(cells) + " |")
+    lines.append("")
+    lines.append("Beside the rows (not a row's figure): the codes that tx_logic settles at on the model "
+                 "and drives the lane with, the segments run, and the common mode at the pads over the "
+                 "compared bits: its largest peak-to-peak over the segments and its largest DFT "
+                 "amplitudes at 1.5 and 6 GHz (cm_tone_mv above is the one at 3 GHz).")
+    lines.append("")
+    head = ["Corner", "pu", "pd", "segments", "cm p-p (mV)", "cm at 1.5 GHz (mV)", "cm at 6 GHz (mV)"]
+    lines += ["| " + " | ".join(head) + " |", "|---" * len(head) + "|"]
+    for run in runs:
+        corner = run["record"]["corner"]
+        point = run["points"][0] if run["points"] else None
+        if "failed" in run or point is None or "failed" in point:
+            lines.append(f"| {corner} | run failed | | | | | |")
+            continue
+        c, f = point["codes"], point["figures"]
+        lines.append(f"| {corner} | {c['pu']} | {c['pd']} | {point['segments']} | {fmt(f['cm_pp_mv'])} | "
+                     f"{fmt(f['cm_1g5_mv'])} | {fmt(f['cm_6g_mv'])} |")
+    lines.append("")
+    failures = failure_lines(runs)
+    lines.append("Missed binding rows: " + ("; ".join(misses) if misses else "none") + ".")
+    lines.append("Failed runs: " + ("; ".join(failures) if failures else "none") + ".")
+    return lines
+
+
 def failure_lines(runs):
     out = []
     for run in runs:
@@ -590,12 +784,14 @@ def markers(section):
     return f"<!-- sweep_table:{section}:begin -->", f"<!-- sweep_table:{section}:end -->"
 
 
-DOC_HEAD = """# Sweeps on the model
+DOC_HEAD = """# Sweeps on the model and the lane
 
 Longer runs than the sign-off makes, recorded here with their failures: the model bench at the
-skewed process corners sf and fs, and at typical with mismatch samples. They are not a sign-off:
-`make corners` and `make mismatch` run them (not part of `make test`), and scripts/sweep_table.py
-writes each section from the run's own record (build/sweeps/, not committed).
+skewed process corners sf and fs, and at typical with mismatch samples; the transistor lane at the
+skewed process corners with the slow corner's supply, temperature and passives. They are not a
+sign-off: `make corners`, `make mismatch` and `make lane-skew` run them (not part of `make test`),
+and scripts/sweep_table.py writes each section from the run's own record (build/sweeps/, not
+committed).
 """
 
 
@@ -622,18 +818,21 @@ def main(argv=None):
     parser.add_argument("doc", type=Path)
     parser.add_argument("runs", nargs="+", type=Path)
     args = parser.parse_args(argv)
+    bench = SECTION_BENCH[args.section]
     try:
-        figures, integers = bench_figures()
-        runs = [read_run(r, figures, integers) for r in args.runs]
+        figures, integers = bench_figures(bench)
+        runs = [read_run(r, figures, integers, bench) for r in args.runs]
         configs = {run["record"]["config"] for run in runs}
         rows = None
         for config in sorted(configs):
-            found = model_rows(config_rows(config), figures)
+            found = model_rows(config_rows(config), figures, bench)
             if rows is not None and found != rows:
                 raise InputError("the runs' configurations hold different rows on the bench's figures")
             rows = found
         if args.section == "corners":
             body = corners_section(runs, rows, figures)
+        elif args.section == "lane_skew":
+            body = lane_skew_section(runs, rows, figures)
         else:
             if len(runs) != 1 or runs[0]["record"]["samples"] < 2:
                 raise InputError("the mismatch section takes one run with --samples 2 or more")

@@ -22,7 +22,10 @@ PORTS = {
     "tx_predrv": ["a", "y", "yb", "vdd", "vss"],
     "tx_sst_half": ["m", "p"] + _bus("pu", 5) + _bus("pd", 5) + _bus("post", 32) + ["en", "pad", "vdd", "vss"],
     "tx_replica": _bus("pu", 5) + _bus("pd", 5) + ["cal_pd", "cmp_clk", "rext", "cmp_out", "en", "vdd", "vss"],
+    # the dummy gate load of the lane's clock nets (not a block of the block list; a leaf cell)
+    "tx_clkdummy": ["a", "vdd", "vss"],
 }
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 KIT = re.compile(r"^sky130_fd_pr__(nfet_01v8|pfet_01v8)(_lvt|_hvt)?$|^sky130_fd_pr__res_high_po(_\dp\d\d)?$|"
                  r"^sky130_fd_pr__cap_mim_m3_[12]$")
 FET = re.compile(r"^sky130_fd_pr__[np]fet_01v8")
@@ -83,13 +86,63 @@ def test_cell_is_kit_devices_only(cell):
 
 
 def test_lane_top_only_wires():
-    """The lane top holds instances of the seven cells and nothing else."""
+    """The lane top holds instances of the lane's cells and kit MIM capacitors (the routes'
+    estimated loads) and nothing else: no ideal element, no transistor of its own."""
     lane = subckts(CIRCUITS / "tx_lane.spice")["tx_lane"][1]
     assert lane
     for card in lane:
-        model = card.split()[-1]
-        assert model in PORTS, f"tx_lane: '{card}' is not a lane cell"
-    assert {card.split()[-1] for card in lane} == set(PORTS)
+        words = card.split()
+        assert words[0].startswith("x"), f"tx_lane: '{card}' is not an instance"
+        model = [w for w in words[1:] if "=" not in w][-1]
+        assert model in PORTS or model == MIM, f"tx_lane: '{card}' is not a lane cell or a kit capacitor"
+    assert {[w for w in c.split()[1:] if "=" not in w][-1] for c in lane} == set(PORTS) | {MIM}
+
+
+# Gate load of each clock pin in units of one tx_clkdummy (circuits/tx_lane.spice gives the
+# charges: a tx_mux4to1 phase pin 18.8 fF against 10.0 fF a dummy; tx_mux16to4 ck or ckb 20.7 fF
+# and tx_div4 ck or ckb 8.9 fF, 29.6 fF together, stand as 3).
+CLOCK_PIN_UNITS = {("tx_mux4to1", "c0"): 2, ("tx_mux4to1", "c90"): 2, ("tx_mux4to1", "c180"): 2,
+                   ("tx_mux4to1", "c270"): 2, ("tx_mux16to4", "ck"): 2, ("tx_mux16to4", "ckb"): 2,
+                   ("tx_div4", "ck"): 1, ("tx_div4", "ckb"): 1, ("tx_clkdummy", "a"): 1}
+CLOCK_NETS = ["c0", "c90", "c180", "c270", "c0b", "c90b", "c180b", "c270b"]
+
+
+def _clock_loads(path):
+    """Gate-load units and route capacitors on each clock net of a lane top."""
+    lane = subckts(path)["tx_lane"][1]
+    units = {net: 0 for net in CLOCK_NETS}
+    routes = {net: [] for net in CLOCK_NETS}
+    for card in lane:
+        words = card.split()
+        nodes = [w for w in words[1:] if "=" not in w]
+        model, nodes = nodes[-1], nodes[:-1]
+        if model == MIM:
+            if nodes[0] in routes:
+                routes[nodes[0]].append(tuple(sorted(w for w in words if "=" in w)))
+            continue
+        for port, net in zip(PORTS[model], nodes):
+            if net in units:
+                units[net] += CLOCK_PIN_UNITS.get((model, port), 0)
+    return units, routes
+
+
+def test_lane_clock_nets_balanced():
+    """Every clock net of the lane (c0..c270, c0b..c270b) carries the same gate load, real or
+    dummy, and the same route capacitor."""
+    units, routes = _clock_loads(CIRCUITS / "tx_lane.spice")
+    assert len(set(units.values())) == 1, f"clock nets carry unequal gate loads: {units}"
+    assert set(units.values()) != {0}
+    assert all(len(r) == 1 for r in routes.values()), f"each clock net has one route capacitor: {routes}"
+    assert len({r[0] for r in routes.values()}) == 1, f"the route capacitors differ: {routes}"
+
+
+def test_lane_clock_balance_sees_a_missing_dummy(tmp_path):
+    """A copy of the lane top with one dummy taken out is seen as unbalanced."""
+    text = (CIRCUITS / "tx_lane.spice").read_text()
+    first = next(line for line in text.splitlines() if line.endswith("tx_clkdummy"))
+    (tmp_path / "tx_lane.spice").write_text(text.replace(first + "\n", "", 1))
+    units, _ = _clock_loads(tmp_path / "tx_lane.spice")
+    assert len(set(units.values())) == 2
 
 
 def _devices(elements):

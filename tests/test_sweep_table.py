@@ -270,3 +270,99 @@ def test_a_command_that_is_no_sweep_is_refused(tmp_path):
     data["command"] = data["command"].replace(" model ", " model lane ")
     path.write_text(json.dumps(data))
     refused(tmp_path, sf)
+
+
+# ---------------------------------------------------------------- the lane bench (make lane-skew)
+LANE_FIGURES, LANE_INTEGERS = st.bench_figures("lane")
+LANE_GOOD = {"bits_compared": 1008, "bit_errors": 0, "eye_height_mv": 251.37, "eye_width_ui": 0.6406,
+             "energy_pj_per_bit": 12.412, "cm_tone_mv": 14.263, "model_height_error_pct": 3.21,
+             "model_width_error_pct": 1.52, "cm_pp_mv": 131.2, "cm_1g5_mv": 2.114, "cm_6g_mv": 0.913}
+LANE_FORMATS = {"eye_height_mv": ".2f", "eye_width_ui": ".4f", "energy_pj_per_bit": ".3f",
+                "cm_tone_mv": ".3f", "model_height_error_pct": ".2f", "model_width_error_pct": ".2f",
+                "cm_pp_mv": ".2f", "cm_1g5_mv": ".3f", "cm_6g_mv": ".3f"}
+
+
+def write_lane_point(folder, figures=LANE_GOOD, shown=None):
+    """A lane bench run folder: command.log printed as the bench prints, lane_result.json."""
+    folder.mkdir(parents=True)
+    shown = dict(figures, **(shown or {}))
+    lines = ["lane: corner x; codes pu 14 pd 7 from tx_logic on the model"]
+    for name, value in shown.items():
+        lines.append(f"{name} = {value}" if name in LANE_INTEGERS else f"{name} = {value:{LANE_FORMATS[name]}}")
+    lines.append("lane: 3100 s wall, 5900 s CPU of its simulations")
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+    result = dict(figures, corner="x", codes={"pu": 14, "pd": 7}, segments=[{}, {}, {}])
+    (folder / "lane_result.json").write_text(json.dumps(result))
+
+
+def write_lane_run(tmp, name, corner, figures=LANE_GOOD, shown=None, failed=False, status=1):
+    run_dir = tmp / name
+    bench = run_dir / "spec" / "lane"
+    bench.mkdir(parents=True)
+    command = f"signoff sim sweeps/lane_skew.toml lane --corner {corner} -j 1 --out {run_dir}"
+    record = {"run": name, "command": command, "out": str(run_dir), "commit": COMMIT, "changed": [],
+              "untracked": [], "start_utc": "2026-12-20T14:00:00Z", "end_utc": "2026-12-20T15:00:00Z",
+              "wall_s": 3600, "exit_status": status}
+    Path(f"{run_dir}.run.json").write_text(json.dumps(record))
+    if failed:
+        (bench / corner).mkdir()
+        (bench / corner / "command.log").write_text("lane: ngspice reported 'timestep too small'\n")
+        summary = "the command of bench lane exited 1; see build/x/command.log"
+    else:
+        write_lane_point(bench / corner, figures, shown)
+        summary = ", ".join(f"{n}={figures[n]:.5g}" for n in LANE_FIGURES)
+    log = [f"lane {corner}: {summary}",
+           f"row cm_tone, missed on the schematic: {figures['cm_tone_mv']} mV (at most 5) at {corner}",
+           "Not a sign-off. Configured netlists; runs in build/sweeps/x/spec"]
+    Path(f"{run_dir}.log").write_text("\n".join(log) + "\n")
+    return run_dir
+
+
+def test_a_finished_lane_run_is_tabled(tmp_path):
+    run = write_lane_run(tmp_path, "lane_sf_hot", "sf_hot")
+    doc = tmp_path / "sweeps.md"
+    assert run_table("lane_skew", doc, run) == 0
+    text = doc.read_text()
+    assert "Corner sf_hot: the kit's sf section" in text and "1.71 V, 100 C, high resistors and high capacitors" in text
+    assert "| cm_tone | lane.cm_tone_mv | <= 5 mV | 14.26 | MISSED | missed on the schematic |" in text
+    assert "| sf_hot | 14 | 7 | 3 | 131.2 | 2.114 | 0.913 |" in text
+    assert "Missed binding rows: cm_tone at sf_hot: 14.26 (<= 5)." in text
+    assert "5900 s CPU" in text
+    assert "<!-- sweep_table:corners:begin -->\n(not run yet)\n<!-- sweep_table:corners:end -->" in text
+
+
+def test_a_failed_lane_run_is_recorded(tmp_path):
+    run = write_lane_run(tmp_path, "lane_fs_hot", "fs_hot", failed=True)
+    doc = tmp_path / "sweeps.md"
+    assert run_table("lane_skew", doc, run) == 1
+    assert "Failed runs: lane_fs_hot nominal: lane: ngspice reported 'timestep too small'." in doc.read_text()
+
+
+@pytest.mark.parametrize("shown", [{"cm_tone_mv": 9.917}, {"model_height_error_pct": 3.25}])
+def test_a_lane_figure_unlike_what_was_printed_is_refused(tmp_path, shown):
+    run = write_lane_run(tmp_path, "lane_sf_hot", "sf_hot", shown=shown)
+    doc = tmp_path / "sweeps.md"
+    assert run_table("lane_skew", doc, run) == 2
+    assert not doc.exists()
+
+
+def test_a_lane_figure_not_printed_is_refused(tmp_path):
+    run = write_lane_run(tmp_path, "lane_sf_hot", "sf_hot")
+    log = run / "spec" / "lane" / "sf_hot" / "command.log"
+    log.write_text("".join(l for l in log.read_text().splitlines(True) if not l.startswith("cm_6g_mv")))
+    doc = tmp_path / "sweeps.md"
+    assert run_table("lane_skew", doc, run) == 2
+    assert not doc.exists()
+
+
+def test_a_lane_corner_the_configuration_lacks_is_refused(tmp_path):
+    run = write_lane_run(tmp_path, "lane_sf", "sf_cold")
+    doc = tmp_path / "sweeps.md"
+    assert run_table("lane_skew", doc, run) == 2
+    assert not doc.exists()
+
+
+def test_the_printed_precision():
+    assert st.printed_decimals("1.23") == pytest.approx(0.005)
+    assert st.printed_decimals("1008") == pytest.approx(0.5)
+    assert st.printed_decimals("1.5e-3") == pytest.approx(0.5e-4)

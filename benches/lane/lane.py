@@ -167,6 +167,12 @@ MODEL_FIGURES = ("supply_restore_clocks", "supply_code_span", "temp_restore_cloc
 MODEL_INTEGER_FIGURES = {"supply_restore_clocks", "supply_code_span", "temp_restore_clocks",
                          "temp_code_span", "long_bits", "long_errors", "short_bits", "short_errors",
                          "gen1_long_bits", "gen1_long_errors"}
+# The lane bench's figures with rows (printed by bench_lane, in that order) and those beside them
+# (no row); scripts/sweep_table.py tables them.
+LANE_FIGURES = ("bits_compared", "bit_errors", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit",
+                "cm_tone_mv", "model_height_error_pct", "model_width_error_pct")
+LANE_INTEGER_FIGURES = {"bits_compared", "bit_errors"}
+LANE_EXTRA_FIGURES = ("cm_pp_mv", "cm_1g5_mv", "cm_6g_mv")
 
 
 # ---------------------------------------------------------------- the words and the segments

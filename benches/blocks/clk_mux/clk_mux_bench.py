@@ -8,11 +8,15 @@ PWL sources through sky130_fd_sc_hd__inv_2, each changing in the middle of the w
 before its own. A PRBS7 stream (x^7 + x^6 + 1) is split over the four streams. Loads:
   mux y : inverter of kit devices (wn 2.4, wp 5.6, about 10 fF of gate, the tx_predrv input) plus
           a 10 fF MIM wire load; mux yb: 5 fF MIM.
-  clkbuf y : the two muxes plus a 90 fF MIM (flops of tx_mux16to4 and tx_div4 on phase 0, wire;
-          on phases 1-3 the same value is used as a dummy so that the four phases match);
-  clkbuf yb: 150 fF MIM.
-Bench sources (standard cells, load inverter, second mux) have their own supplies; Vck feeds
-the four clkbufs and Vmx the mux under test, which is the energy counted.
+  clkbuf y and yb: the lane's own neighbours. Phase 0 clocks tx_mux16to4 (ck = c0, ckb = c0b;
+          d0..d15 held static, its ld/ldb from tx_div4) and tx_div4 (ck/ckb, power-up state set by
+          the .ic lines of its file), and every clock net carries the route capacitor and the
+          dummy gate loads (tx_clkdummy) that circuits/tx_lane.spice places on it: those cards are
+          read from tx_lane.spice itself (lane_clock_loads), so that the bench loads each phase as
+          the lane does.
+Bench sources (standard cells, load inverter, second mux, tx_mux16to4, tx_div4, the dummies) have
+their own supplies; Vck feeds the four clkbufs and Vmx the mux under test, which is the energy
+counted.
 
 usage: clk_mux_bench.py CORNER [--bits N] [--workdir DIR] [--header FILE]
 Prints `name = value` figures; exits non-zero when the simulation or a check fails.
@@ -45,6 +49,41 @@ def mim(name, node, ff):
     return f'{name} {node} 0 sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}'
 
 
+LANE = ROOT / 'circuits' / 'tx_lane.spice'
+CLOCK_NETS = {'c0', 'c90', 'c180', 'c270', 'c0b', 'c90b', 'c180b', 'c270b'}
+LOAD_MODELS = {'sky130_fd_pr__cap_mim_m3_1', 'tx_clkdummy'}
+
+
+def lane_clock_loads(path=LANE, supply='vdd_ld'):
+    """The cards of the lane top that load its clock nets (route capacitors and tx_clkdummy),
+    with the lane's supplies renamed for the bench (vss -> 0, vdds -> supply)."""
+    cards, inside = [], False
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split('$')[0].rstrip()
+        words = line.split()
+        if words[:2] == ['.subckt', 'tx_lane']:
+            inside = True
+        elif words[:1] == ['.ends']:
+            inside = False
+        elif inside and words and not line.lstrip().startswith('*'):
+            if words[0] == '+' and cards:
+                cards[-1] += words[1:]
+            else:
+                cards.append(words)
+    out = []
+    for words in cards:
+        nodes = [w for w in words[1:] if '=' not in w]
+        model = nodes[-1]
+        if model in LOAD_MODELS and nodes[0] in CLOCK_NETS:
+            ren = {'vss': '0', 'vdds': supply}
+            if any(n not in CLOCK_NETS and n not in ren for n in nodes[:-1]):
+                raise ValueError(f'{path}: unexpected nets in {" ".join(words)}')
+            out.append(' '.join([words[0] + 'L'] + [ren.get(w, w) for w in words[1:]]))
+    if not any('tx_clkdummy' in c for c in out) or not any('cap_mim' in c for c in out):
+        raise ValueError(f'{path}: no clock route capacitor or dummy load found')
+    return out
+
+
 def make_deck(corner, header, bits, datfile):
     c_rise0 = TD0 + DCLK[corner]
     nb = len(bits)
@@ -53,14 +92,21 @@ def make_deck(corner, header, bits, datfile):
          f'.include {header}', f'.include {STDCELLS}',
          f'.include {ROOT / "circuits" / "tx_clkbuf.spice"}',
          f'.include {ROOT / "circuits" / "tx_mux4to1.spice"}',
+         f'.include {ROOT / "circuits" / "tx_mux16to4.spice"}',
+         f'.include {ROOT / "circuits" / "tx_div4.spice"}',
+         f'.include {ROOT / "circuits" / "tx_clkdummy.spice"}',
          'Vck vdd_ck 0 {vdd}', 'Vmx vdd_mx 0 {vdd}', 'Vld vdd_ld 0 {vdd}', 'Vb vb 0 {vdd}']
     PW = T / 2 - 50
     for k in range(4):
         L.append(f'Vp{k} p{k} 0 PULSE({{vdd}} 0 {TD0 + k * UI:.3f}p 50p 50p {PW:.3f}p {T:.3f}p)')
         L.append(f'Xs{k} p{k} 0 0 vb vb ca{k} sky130_fd_sc_hd__clkinv_4')
         L.append(f'Xcb{k} ca{k} {PH[k]} {PH[k]}b vdd_ck 0 tx_clkbuf')
-        L.append(mim(f'XCL{k}', PH[k], 90.0))
-        L.append(mim(f'XCLb{k}', PH[k] + 'b', 150.0))
+    # phase 0's real neighbours, and the lane's route and dummy loads on every clock net
+    L.append('Xdiv c0 c0b ld ldb vdd_ld 0 tx_div4')
+    L.append('.ic v(xdiv.q1)={vdd} v(xdiv.q1n)=0 v(xdiv.q2)=0 v(xdiv.q2n)={vdd}')
+    L.append('.ic v(xdiv.m1)={vdd} v(xdiv.m1n)=0 v(xdiv.m2)={vdd} v(xdiv.m2n)=0')
+    L.append('Xm16 ' + ' '.join(['0', 'vb'] * 8) + ' ld ldb c0 c0b q0 q1 q2 q3 r0 r1 r2 r3 vdd_ld 0 tx_mux16to4')
+    L += lane_clock_loads()
     for i in range(4):                       # bit 4k+i: ai changes at c_rise0 + kT + (i - 1.5) UI
         pts, prev = [], None
         for k in range(nb // 4):
@@ -171,6 +217,14 @@ def analyse(datfile, bits, V):
     for w in range(4):
         sel = (n_arr % 4) == w
         F[f'tie_window{w}_ps'] = tie[sel].mean() * ps if sel.any() else float('nan')
+    # phase 0 against the other three: mean rising vdd/2 crossing of each phase less k UI
+    # (positive: phase 0 late), and each phase's high time
+    T4 = 4 * ui
+    off = [np.mean((cr[c][2:-2] - k * ui - cr['c0'][0]) % T4) for k, c in enumerate(PH)]
+    off = [(o + T4 / 2) % T4 - T4 / 2 for o in off]
+    F['c0_lag_ps'] = (off[0] - np.mean(off[1:])) * ps
+    for k, c in enumerate(PH):
+        F[f'{c}_high_ps'] = np.mean([cf[c][cf[c] > r][0] - r for r in cr[c][2:-2]]) * ps
     return F
 
 

@@ -2,12 +2,17 @@
 """Block bench of the lane's data path: where the edges of each quarter-rate window move.
 
 What it builds (schematic, ngspice, one corner per call; the deck goes into --workdir):
-  * the data path of circuits/tx_lane.spice, wired the same way but without tx_replica: four
-    750 MHz phases (PULSE, 40 ps edges) through sky130_fd_sc_hd__clkinv_4 into four tx_clkbuf;
-    tx_div4 on c0/c0b; tx_mux16to4; two tx_mux4to1 (main on m0..m3, post on p0..p3); two
-    tx_predrv; two tx_sst_half (p half: m = main y, p = post yb; n half: m = main yb, p = post y);
-    the long channel (benches/channels/long.spice, 200 fF of pad at each end) and the 100 ohm
-    far-end termination;
+  * the lane top itself (circuits/tx_lane.spice, instance xlane), so that every block has the
+    lane's neighbours: four 750 MHz phases (PULSE, 40 ps edges) through
+    sky130_fd_sc_hd__clkinv_4 into the four tx_clkbuf; tx_div4 on c0/c0b; tx_mux16to4; two
+    tx_mux4to1 (main on m0..m3, post on p0..p3); two tx_predrv; two tx_sst_half (p half: m = main
+    y, p = post yb; n half: m = main yb, p = post y), extracted from their layout
+    (build/layout/tx_sst_half.extracted.spice, make extract: the drawn m/p columns load the
+    predrivers); the lane's route loads and the clock nets' dummy loads (tx_clkdummy); tx_replica
+    with its comparator clock held low (it holds static codes during data) and the 422 ohm
+    external resistor; ld into one kit sky130_fd_sc_hd__inv_2 (the logic's clock buffer, as the
+    lane bench); the long channel (benches/channels/long.spice, 200 fF of pad at each end) and
+    the 100 ohm far-end termination;
   * data as the lane bench's first version sent it: PRBS7 as 16-bit words, each bit a PWL
     through sky130_fd_sc_hd__inv_2, changing half-way between the mux's load edges (the
     divider's power-up state set by .ic, the lines that tx_div4 documents);
@@ -30,14 +35,19 @@ What it prints (`name = value`, times in ps):
   * for each quarter-rate stream pair (m_i, and its post copy p_(i+1)), which tx_mux4to1 needs
     stable while phase c_i is high: the smallest setup margin (c_i rising minus the last change
     before it) and hold margin (first change after c_i falls minus that fall), in ps;
-  * the far-end eye of the compared bits (txlane.measure.compare_bits, as the lane bench).
+  * the far-end eye of the compared bits (txlane.measure.compare_bits, as the lane bench);
+  * the clock phases at the buffers' outputs: c<k>_rise_ps, c<k>_fall_ps = mean rising and
+    falling vdd/2 crossing of phase k against its ideal time (k UI after phase 0's mean), and
+    c0_lag_ps = phase 0's rising crossings minus the mean of the other three phases' (each less
+    its k UI): positive when phase 0 comes late; c<k>_high_ps, the mean high time.
 
 Usage: datapath_bench.py CORNER [--words N] [--pu CODE] [--pd CODE] [--post K] [--workdir DIR]
        [--header FILE] [--netlist FILE ...]
   CORNER is tt, ss or ff (header build/hdr/CORNER.spice from `make headers`); the codes default
   to the ones the sign-off run's lane found at that corner (tt 10/8, ss 25/25, ff 3/2), the post
   setting to the long preset (txlane/presets.py); the runs in README.md used --post 8.
-  --netlist replaces the cells' files (default circuits/<cell>.spice) for a trial of a change.
+  --netlist replaces the cells' files (default circuits/<cell>.spice, and tx_sst_half's
+  extracted layout) for a trial of a change; the lane top is always circuits/tx_lane.spice.
 Exit status: 0 when the run finishes and the far end carries every compared bit, 1 when the
 simulation fails or a waveform is short or garbled, 2 on bit errors or a net that cannot be tied
 to the bits.
@@ -58,7 +68,10 @@ from txlane import measure, prbs, presets, wave  # noqa: E402
 STDCELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 CODES = {"tt": (10, 8), "ss": (25, 25), "ff": (3, 2)}
-CELLS = ["tx_clkbuf", "tx_div4", "tx_mux16to4", "tx_mux4to1", "tx_predrv", "tx_sst_half"]
+CELLS = ["tx_clkbuf", "tx_div4", "tx_mux16to4", "tx_mux4to1", "tx_predrv", "tx_replica", "tx_clkdummy"]
+EXTRACTED = ROOT / "build" / "layout" / "tx_sst_half.extracted.spice"
+LANE = ROOT / "circuits" / "tx_lane.spice"
+REXT_OHM = 422.0     # the external precision resistor, as the lane bench
 UI = 1 / 3e9
 T_CK = 4 * UI
 T_WORD = 16 * UI
@@ -68,16 +81,18 @@ TMAX = 20e-12        # largest time step, as the lane bench (the error control s
 SKIP_WORDS = 2
 
 # Probed nets: (vector, label, post path?)  The post path carries bit n in window n + 1.
+# Leg gate nets: g inside the schematic's leg subcircuit, xleg<k>_g in the extracted layout.
 NETS = [
-    ("v(ms)", "mux_main", False), ("v(ps)", "mux_post", True),
-    ("v(mainy)", "pre_main_y", False), ("v(mainyb)", "pre_main_yb", False),
-    ("v(posty)", "pre_post_y", True), ("v(postyb)", "pre_post_yb", True),
-    ("v(xhp.xleg31.g)", "gate_p_main", False), ("v(xhn.xleg31.g)", "gate_n_main", False),
-    ("v(xhp.xleg0.g)", "gate_p_post", True),
+    ("v(xlane.ms)", "mux_main", False), ("v(xlane.ps)", "mux_post", True),
+    ("v(xlane.mainy)", "pre_main_y", False), ("v(xlane.mainyb)", "pre_main_yb", False),
+    ("v(xlane.posty)", "pre_post_y", True), ("v(xlane.postyb)", "pre_post_yb", True),
+    ("v(xlane.xhp.xleg31{g})", "gate_p_main", False), ("v(xlane.xhn.xleg31{g})", "gate_n_main", False),
+    ("v(xlane.xhp.xleg0{g})", "gate_p_post", True),
     ("v(txp)", "txp", False), ("v(txn)", "txn", False),
 ]
-STREAMS = ["v(m0)", "v(m1)", "v(m2)", "v(m3)", "v(p0)", "v(p1)", "v(p2)", "v(p3)"]
-PHASES = ["v(c0)", "v(c90)", "v(c180)", "v(c270)"]
+POST_GATE = "v(xlane.xhp.xleg0{g})"
+STREAMS = [f"v(xlane.{s}{i})" for s in "mp" for i in range(4)]
+PHASES = ["v(xlane.c0)", "v(xlane.c90)", "v(xlane.c180)", "v(xlane.c270)"]
 SUPPLIES = ["i(vclk)", "i(vser)", "i(vdrv)"]
 
 
@@ -92,14 +107,41 @@ def pwl(levels, t_change, vdd):
     return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
 
 
+def lane_ports(path=LANE):
+    """The port names of the lane top, in order, from its .subckt line and its continuations."""
+    ports, inside = [], False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "tx_lane"]:
+            ports, inside = words[2:], True
+        elif inside and words[:1] == ["+"]:
+            ports += words[1:]
+        elif inside:
+            break
+    if not ports:
+        raise ValueError(f"{path} has no .subckt tx_lane line")
+    return ports
+
+
+def gate_suffix(files):
+    """'_g' when tx_sst_half comes from its extracted layout (flat leg nets), '.g' otherwise."""
+    for f in files:
+        text = Path(f).read_text()
+        if ".subckt tx_sst_half " in text:
+            return "_g" if "xleg31_g" in text else ".g"
+    raise ValueError("no file defines tx_sst_half")
+
+
 def make_deck(corner, header, files, pu, pd, post, words, datfile):
     vdd = VDD[corner]
+    g = gate_suffix(files)
     L = [f"* data-path block bench (datapath_bench.py), corner {corner}", f".include {header}",
          f".include {STDCELLS}"]
-    L += [f".include {f}" for f in files]
+    L += [f".include {f}" for f in files] + [f".include {LANE}"]
     L += [f".include {ROOT / 'benches' / 'channels' / 'long.spice'}",
           f".include {ROOT / 'benches' / 'channels' / 'term.spice'}",
-          "vclk vddc 0 {vdd}", "vser vdds 0 {vdd}", "vdrv vddd 0 {vdd}", "vbench vddb 0 {vdd}"]
+          "vclk vddc 0 {vdd}", "vser vdds 0 {vdd}", "vdrv vddd 0 {vdd}", "vrep vddr 0 {vdd}",
+          "vbench vddb 0 {vdd}"]
     for k, name in enumerate(["ph0", "ph90", "ph180", "ph270"]):
         t_fall = T0 + k * UI
         L += [f"v{name} s{name} 0 pulse({{vdd}} 0 {t_fall:.6e} {EDGE:.1e} {EDGE:.1e} "
@@ -111,26 +153,31 @@ def make_deck(corner, header, files, pu, pd, post, words, datfile):
         levels = [1 - int(bits[16 * n + j]) for n in range(words)]
         L += [f"vdd{j} dd{j} 0 {pwl(levels, t_change, vdd)}",
               f"xid{j} dd{j} 0 0 vddb vddb d{j} sky130_fd_sc_hd__inv_2"]
-    L += [".ic v(xdiv.q1)={vdd} v(xdiv.q1n)=0 v(xdiv.q2)=0 v(xdiv.q2n)={vdd}",
-          ".ic v(xdiv.m1)={vdd} v(xdiv.m1n)=0 v(xdiv.m2)={vdd} v(xdiv.m2n)=0",
+    L += [".ic v(xlane.xdiv.q1)={vdd} v(xlane.xdiv.q1n)=0 v(xlane.xdiv.q2)=0 v(xlane.xdiv.q2n)={vdd}",
+          ".ic v(xlane.xdiv.m1)={vdd} v(xlane.xdiv.m1n)=0 v(xlane.xdiv.m2)={vdd} v(xlane.xdiv.m2n)=0",
           "vs_lo ns_lo 0 {vdd}", "xs_lo ns_lo 0 0 vddb vddb s_lo sky130_fd_sc_hd__inv_2",
           "vs_hi ns_hi 0 0", "xs_hi ns_hi 0 0 vddb vddb s_hi sky130_fd_sc_hd__inv_2"]
-    lv = lambda b: "s_hi" if b else "s_lo"  # noqa: E731
-    codes = " ".join(lv(b) for b in bits_of(pu)) + " " + " ".join(lv(b) for b in bits_of(pd))
-    posts = " ".join(lv(i < post) for i in range(32))
-    L += ["xcb0 ph0 c0 c0b vddc 0 tx_clkbuf", "xcb90 ph90 c90 c90b vddc 0 tx_clkbuf",
-          "xcb180 ph180 c180 c180b vddc 0 tx_clkbuf", "xcb270 ph270 c270 c270b vddc 0 tx_clkbuf",
-          "xdiv c0 c0b ld ldb vddc 0 tx_div4",
-          "xmux16 " + " ".join(f"d{i}" for i in range(16)) +
-          " ld ldb c0 c0b m0 m1 m2 m3 p0 p1 p2 p3 vdds 0 tx_mux16to4",
-          "xmuxm m0 m1 m2 m3 c0 c90 c180 c270 ms ms_b vdds 0 tx_mux4to1",
-          "xmuxp p0 p1 p2 p3 c0 c90 c180 c270 ps ps_b vdds 0 tx_mux4to1",
-          "xpdm ms mainy mainyb vddd 0 tx_predrv", "xpdp ps posty postyb vddd 0 tx_predrv",
-          f"xhp mainy postyb {codes} {posts} s_hi txp vddd 0 tx_sst_half",
-          f"xhn mainyb posty {codes} {posts} s_hi txn vddd 0 tx_sst_half",
+    nets = {f"pu{i}": lv for i, lv in enumerate(bits_of(pu))}
+    nets |= {f"pd{i}": lv for i, lv in enumerate(bits_of(pd))}
+    nets |= {f"rpu{i}": lv for i, lv in enumerate(bits_of(pu))}
+    nets |= {f"rpd{i}": lv for i, lv in enumerate(bits_of(pd))}
+    nets |= {f"post{i}": int(i < post) for i in range(32)}
+    nets |= {"en": 1, "cal_pd": 0, "cmp_clk": 0}
+    nets = {port: ("s_hi" if level else "s_lo") for port, level in nets.items()}
+    nets |= {port: port for port in [f"d{i}" for i in range(16)] + [
+        "ph0", "ph90", "ph180", "ph270", "rext", "cmp_out", "ld", "txp", "txn",
+        "vddc", "vdds", "vddd", "vddr"]}
+    nets["vss"] = "0"
+    ports = lane_ports()
+    unknown = [port for port in ports if port not in nets]
+    if unknown:
+        raise ValueError(f"tx_lane has ports the data-path bench does not know: {unknown}")
+    L += ["xlane " + " ".join(nets[port] for port in ports) + " tx_lane",
+          f"rext rext 0 {REXT_OHM}",
+          "xild ld 0 0 vddb vddb ldn sky130_fd_sc_hd__inv_2",
           "xch txp txn rxp rxn chan_long", "xterm rxp rxn chan_term"]
     tstop = T0 + (words + 1) * T_WORD + 4e-9
-    vecs = ["v(rxp)", "v(rxn)"] + [n[0] for n in NETS] + STREAMS + PHASES + SUPPLIES
+    vecs = ["v(rxp)", "v(rxn)"] + [n[0].format(g=g) for n in NETS] + STREAMS + PHASES + SUPPLIES
     L += [".options klu", f".tran 5p {tstop:.6e} 0 {TMAX:.1e}", ".save " + " ".join(vecs),
           ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
           "run", "rusage all", f"wrdata {datfile} " + " ".join(vecs), ".endc", ".end"]
@@ -219,7 +266,7 @@ def stream_margins(t, W, vdd, t_from):
         c = W[PHASES[i]]
         cx, cd = crossings(t, c, vdd / 2)
         rise, fall = cx[cd > 0], cx[cd < 0]
-        for name in (f"v(m{i})", f"v(p{(i + 1) % 4})"):
+        for name in (f"v(xlane.m{i})", f"v(xlane.p{(i + 1) % 4})"):
             sx, _ = crossings(t, W[name], vdd / 2)
             sx = sx[sx > t_from]
             setup, hold = [], []
@@ -237,10 +284,31 @@ def stream_margins(t, W, vdd, t_from):
                     setup.append(r - before[-1])
                 if len(after):
                     hold.append(after[0] - f)
-            key = name[2:-1]
+            key = name[len("v(xlane."):-1]
             F[f"{key}_setup_min_ps"] = min(setup) * 1e12 if setup else float("nan")
             F[f"{key}_hold_min_ps"] = min(hold) * 1e12 if hold else float("nan")
             F[f"{key}_hold_mean_ps"] = np.mean(hold) * 1e12 if hold else float("nan")
+    return F
+
+
+def phase_figures(t, W, vdd, t_from):
+    """Each phase's mean rising and falling crossing against its ideal time, phase 0's lag and
+    the high times, in ps (module docstring)."""
+    F, rise_off = {}, []
+    period = T_CK
+    for k, name in enumerate(PHASES):
+        cx, cd = crossings(t, W[name], vdd / 2)
+        keep = cx > t_from
+        rise, fall = cx[keep & (cd > 0)], cx[keep & (cd < 0)]
+        if len(rise) < 4 or len(fall) < 4:
+            raise ValueError(f"{name}: too few clock edges after {t_from:.3e} s")
+        r = np.mean((rise - T0 - k * UI) % period)
+        f = np.mean((fall - T0 - k * UI) % period)
+        rise_off.append(r)
+        high = [fall[fall > x][0] - x for x in rise if np.any(fall > x)]
+        F[f"c{90 * k}_rise_ps"], F[f"c{90 * k}_fall_ps"] = r * 1e12, f * 1e12
+        F[f"c{90 * k}_high_ps"] = np.mean(high) * 1e12
+    F["c0_lag_ps"] = (rise_off[0] - np.mean(rise_off[1:])) * 1e12
     return F
 
 
@@ -251,9 +319,10 @@ def analyse(datfile, vecs, bits, corner, tstop, post_setting):
     skip = SKIP_WORDS * 16
     F = {}
     bad = []
+    g = "_g" if f"v(xlane.xhp.xleg0_g)" in vecs else ".g"
     # leg 0 is on the post tap only when the post setting is at least 1
-    nets = [(vec, label, post, vdd / 2) for vec, label, post in NETS
-            if not (vec == "v(xhp.xleg0.g)" and post_setting == 0)]
+    nets = [(vec.format(g=g), label, post, vdd / 2) for vec, label, post in NETS
+            if not (vec == POST_GATE and post_setting == 0)]
     # single-ended pads and differential signals cross their own middle level
     for vec, label, post, _ in list(nets):
         if vec in ("v(txp)", "v(txn)"):
@@ -276,6 +345,7 @@ def analyse(datfile, vecs, bits, corner, tstop, post_setting):
         F[f"{label}_latency_ui"] = lat
         F[f"{label}_polarity"] = s
     F.update(stream_margins(t, W, vdd, T0 + 2 * T_WORD))
+    F.update(phase_figures(t, W, vdd, T0 + 2 * T_WORD))
     res = measure.compare_bits(t, series["far"], bits, t_first=T0, ui=UI, skip_bits=skip)
     F.update(bits_compared=res.bits_compared, bit_errors=res.bit_errors,
              eye_height_mv=res.eye_height_mv, eye_width_ui=res.eye_width_ui)
@@ -312,10 +382,12 @@ def main(argv=None):
     if not 0 <= a.post <= 15:
         ap.error(f"--post must be 0..15, got {a.post}")
     header = Path(a.header or ROOT / "build" / "hdr" / f"{a.corner}.spice")
-    files = [Path(f).resolve() for f in a.netlist] if a.netlist else [ROOT / "circuits" / f"{c}.spice" for c in CELLS]
-    for f in [header] + files:
+    files = [Path(f).resolve() for f in a.netlist] if a.netlist else \
+        [ROOT / "circuits" / f"{c}.spice" for c in CELLS] + [EXTRACTED]
+    for f in [header, LANE] + files:
         if not f.is_file():
-            print(f"datapath_bench: {f} not found (make headers writes the headers)", file=sys.stderr)
+            print(f"datapath_bench: {f} not found (make headers writes the headers, make extract "
+                  f"the extracted tx_sst_half)", file=sys.stderr)
             return 1
     wd = Path(a.workdir or tempfile.mkdtemp(prefix="datapath_"))
     wd.mkdir(parents=True, exist_ok=True)

@@ -13,9 +13,11 @@ What it builds (deck written to the run folder):
     as the logic launches it: on the FALLING ld edge half an ld period before the rising edge whose
     load takes it, changing --logic-delay-ns (1.0 ns by default, a nominal flop clock-to-q plus
     clock tree) after that falling edge (printed as d_change_after_ld_fall_ps);
-  * loads: each m/p output drives the A input of a sky130_fd_sc_hd__nand3_2 (~5 fF, like the NAND3 of
-    tx_mux4to1; the 20 fF of route is inside tx_mux16to4); ld drives five sky130_fd_sc_hd__dfxtp_1 CLK
-    pins (the logic) besides tx_mux16to4;
+  * loads: each m/p output drives one tx_clkdummy (circuits/tx_clkdummy.spice: the gates of one
+    tx_mux4to1 NAND3 input, n 4.5 / p 4 um, 10.0 fF at tt: the whole tx_mux4to1 data input once its
+    yb copy is one inverter from y; the 20 fF of route is inside tx_mux16to4); ld drives one
+    sky130_fd_sc_hd__inv_2 (the logic's clock buffer, as the lane bench gives it) besides
+    tx_mux16to4 (ld's 20 fF of route is inside tx_div4);
   * the power-up state of tx_div4 by .ic (no uic); separate supplies for tx_mux16to4, tx_div4 and the
     bench, and 0 V ammeters in the ck/ckb pins of both blocks (clock load = charge per rising edge / vdd).
 
@@ -99,6 +101,7 @@ def build_deck(corner, words, state, rundir, tstop, bits, logic_delay):
     L.append(".include %s" % os.path.join(REPO, "build", "hdr", corner + ".spice"))
     L.append(".include %s" % os.path.join(CIRCUITS, "tx_div4.spice"))
     L.append(".include %s" % os.path.join(CIRCUITS, "tx_mux16to4.spice"))
+    L.append(".include %s" % os.path.join(CIRCUITS, "tx_clkdummy.spice"))
     L.append(".include %s" % STDCELL)
     L.append("Vmux vddm 0 {vdd}")
     L.append("Vdiv vddd 0 {vdd}")
@@ -134,10 +137,8 @@ def build_deck(corner, words, state, rundir, tstop, bits, logic_delay):
     L.append("xmux %s ld ldb ck_m ckb_m m0 m1 m2 m3 p0 p1 p2 p3 vddm 0 tx_mux16to4" % dn)
     # ---- loads
     for n in ["m0", "m1", "m2", "m3", "p0", "p1", "p2", "p3"]:
-        L.append("Xl%s %s vb vb 0 0 vb vb nl%s sky130_fd_sc_hd__nand3_2" % (n, n, n))
-        L.append("Cl%s nl%s 0 5f" % (n, n))
-    for k in range(5):
-        L.append("Xlg%d ld 0 0 0 vb vb qlg%d sky130_fd_sc_hd__dfxtp_1" % (k, k))
+        L.append("Xl%s %s vb 0 tx_clkdummy" % (n, n))
+    L.append("Xlg ld 0 0 vb vb ldn sky130_fd_sc_hd__inv_2")
     # ---- data: word w (bits 16w..16w+15) from t = 0 (w = 0) or from the ld edge that launches it
     # word w is loaded on ck edge e_ld + 4w + 1, the first after ld rises on edge e_ld + 4w; the
     # logic launches it on the falling ld edge before, on ck edge e_ld + 4w - 2. LAUNCH[corner] is

@@ -1,9 +1,11 @@
-# Sweeps on the model
+# Sweeps on the model and the lane
 
 Longer runs than the sign-off makes, recorded here with their failures: the model bench at the
-skewed process corners sf and fs, and at typical with mismatch samples. They are not a sign-off:
-`make corners` and `make mismatch` run them (not part of `make test`), and scripts/sweep_table.py
-writes each section from the run's own record (build/sweeps/, not committed).
+skewed process corners sf and fs, and at typical with mismatch samples; the transistor lane at the
+skewed process corners with the slow corner's supply, temperature and passives. They are not a
+sign-off: `make corners`, `make mismatch` and `make lane-skew` run them (not part of `make test`),
+and scripts/sweep_table.py writes each section from the run's own record (build/sweeps/, not
+committed).
 
 <!-- sweep_table:corners:begin -->
 ## Process corners sf and fs (model)
@@ -95,3 +97,7 @@ Each figure is judged against the specification's rows on it (MISSED: a binding 
 Missed binding rows: none.
 Failed runs: none.
 <!-- sweep_table:mismatch:end -->
+
+<!-- sweep_table:lane_skew:begin -->
+(not run yet: `make lane-skew` takes two lane runs of about an hour each)
+<!-- sweep_table:lane_skew:end -->
