@@ -8,14 +8,18 @@ its topology and sizes; this page gives the contracts that the files rely on.
   phase k rises at t0 + k UI (c0, c90, c180, c270). Each is fed through a kit standard cell
   (source impedance and real edges) into its own tx_clkbuf; `c0..c270` below mean the clkbuf
   outputs `y`, and `c0b..c270b` the `yb` outputs.
-- tx_clkbuf: y follows a, yb its complement, y/yb skew under 10 ps; load per output about
-  100 fF of gates plus wire (two tx_mux4to1, and on phase 0 also tx_mux16to4 and tx_div4).
-- Phase 0's extra load delays it against the other three phases, and the 4:1 mux times each
-  window's rising bits by its opening phase and its falling bits by the phase that closes the
-  window before, so that lag becomes duty-cycle distortion of windows 0 and 2 (opposite signs).
-  Hence tx_mux16to4 and tx_div4 keep their ck/ckb pin loads small: 21 fF and 10 fF a pin at ss
-  (mux16_bench.py), c0 8 ps after c90..c270 at ss (benches/blocks/datapath, schematic; 12 ps
-  with the first cut's 33 fF of tx_mux16to4; docs/failures/lane-slow-corner-window.md).
+- tx_clkbuf: y follows a, yb its complement, y/yb skew under 10 ps. Every one of the eight
+  clock nets (c0..c270, c0b..c270b) carries the same load, set in the lane top
+  (circuits/tx_lane.spice): its route, 200 um of metal2 estimated at 40 fF of kit MIM, and about
+  68 fF of gates at tt, real or dummy: the two tx_mux4to1 (two NAND3 clock gates each), and the
+  ck/ckb pins of tx_mux16to4 and tx_div4 on c0/c0b; the nets that lack some of these carry
+  tx_clkdummy cells (one tx_mux4to1 NAND3 input's gates each) in their place.
+- Phase 0's extra load would delay it against the other three phases, and the 4:1 mux times
+  each window's rising bits by its opening phase and its falling bits by the phase that closes
+  the window before, so that lag becomes duty-cycle distortion of windows 0 and 2 (opposite
+  signs): c0 came 12 ps after c90..c270 at ss with the first cut's 33 fF a pin of tx_mux16to4,
+  8 ps with its clock input buffer (21 fF a pin), before the other phases got the same load
+  (docs/failures/lane-slow-corner-window.md, lane-clock-phase-loads.md).
 - Window i of the 4:1 mux is one UI: window 0 = c0 AND c270 ([0, 1 UI) after c0 rises),
   window 1 = c90 AND c0, window 2 = c180 AND c90, window 3 = c270 AND c180. Stream ai drives the
   output in window i. Only the four true phases are needed for this.

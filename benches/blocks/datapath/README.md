@@ -5,17 +5,23 @@
 build/hdr/CORNER.spice from `make headers`; deck, log, waveform and a JSON of the figures go into
 `--workdir`, a new temporary folder by default, never into the repository).
 
-It wires the data path as circuits/tx_lane.spice does, without tx_replica (which only holds
-static codes during data): four 750 MHz phases through sky130_fd_sc_hd__clkinv_4 into four
-tx_clkbuf, tx_div4, tx_mux16to4, both tx_mux4to1, both tx_predrv and both tx_sst_half, into the
-long channel (benches/channels/long.spice, with its pads) and the 100 ohm termination. Data as the
+It instantiates the lane top itself (circuits/tx_lane.spice), so that every block sees the lane's
+neighbours: four 750 MHz phases through sky130_fd_sc_hd__clkinv_4 into the four tx_clkbuf,
+tx_div4, tx_mux16to4, both tx_mux4to1, both tx_predrv and both tx_sst_half extracted from their
+layout (build/layout/tx_sst_half.extracted.spice, `make extract`: the drawn m/p columns load the
+predrivers), the lane's clock routes and dummy loads, tx_replica holding static codes (its
+comparator clock held low, the 422 ohm external resistor at rext), ld into one kit inv_2 (the
+logic's clock buffer, as the lane bench), into the long channel (benches/channels/long.spice,
+with its pads) and the 100 ohm termination. Data as the
 lane bench's first version sent it: PRBS7 words from PWL sources through sky130_fd_sc_hd__inv_2,
 changing half-way between the mux's load edges (the divider's power-up state set by .ic).
 Codes default to the ones the sign-off run's lane found (tt 10/8, ss 25/25, ff 3/2), the post
 setting to the long preset of txlane/presets.py (11 of 32 now); every run below used post 8, the
 long preset of the sign-off run that it was compared with.
-`--netlist` takes the six cell files of a trial instead of circuits/ (they are included in the
-order given); `--analyse` re-reads the waveform of an earlier run in the same folder.
+`--netlist` takes the cell files of a trial instead of circuits/ and the extracted tx_sst_half
+(they are included in the order given, before circuits/tx_lane.spice); `--analyse` re-reads the
+waveform of an earlier run in the same folder. `lane_windows.py RUN_FOLDER` gives the same
+near-end figures for a finished lane bench run (its segments' decks and records).
 
 For each probed net (4:1 mux outputs, predriver outputs, the gate of a main and a post leg, txp,
 txn, the near-end and far-end differential signals) every crossing of its middle level is tied to
@@ -25,7 +31,9 @@ quarter-rate window i the mean, the rms spread, the rms spread with the window's
 falling means taken out (`rms_rf`) and the window's own `dcd`. It also prints the smallest setup
 and hold margins of each stream pair (m_i and p_(i+1) must hold still while phase c_i is high),
 the far-end eye of the compared bits (txlane.measure.compare_bits, as the lane bench) and the
-energy per bit of the clock, serializer and driver supplies.
+energy per bit of the clock, serializer and driver supplies, and where each clock phase crosses
+vdd/2 against its ideal time (c<k>_rise_ps, c<k>_fall_ps, c<k>_high_ps, and c0_lag_ps: phase 0
+against the mean of the other three, positive when late).
 
 Exit status: 0 when the run finishes and the far end carries every compared bit, 1 when the
 simulation fails or a waveform is short or garbled, 2 on bit errors or a net that cannot be tied
@@ -77,3 +85,36 @@ With the long preset now in force, 11 of 32
 bits): first cut 334.7 mV / 0.797 UI, no error, near-end duty-cycle distortion -21.0 ps and rms
 spread 7.9 / 12.8 / 18.6 / 11.4 ps in windows 0..3; now 352.9 mV / 0.828 UI, no error, -11.7 ps
 and 6.2 / 8.3 / 12.4 / 7.4 ps.
+
+## Runs with the lane's clock loads (2026-12-20)
+
+Schematic cells with tx_sst_half extracted from its layout, ngspice-45, build/hdr headers, the
+lane top with its clock routes and dummy loads (commit b3f28b3), run folder under the worktree's
+build/runs/. The cells are those of that commit: tx_clkbuf still has its two 30 fF wire MIMs (so
+each clock net carries 70 fF of wire in this run, not the lane's 40 fF alone) and tx_mux4to1 its
+yb copy (each y 13 fF more than its yb), both changes still to come from those blocks.
+
+`python3 benches/blocks/datapath/datapath_bench.py ss --words 20 --post 8 --workdir ...`
+(288 bits), beside the "now" column above (schematic tx_sst_half, no lane-level loads, phase 0
+loaded alone):
+
+| figure | before (above) | with the lane's clock loads |
+| --- | --- | --- |
+| bit errors | 0 | 0 |
+| far-end eye height / width | 267.7 mV / 0.656 UI | 257.7 mV / 0.641 UI |
+| phase 0 against phases 90..270 (rising crossing) | 8 ps late | 0.02 ps early |
+| phases' high time at the buffers' outputs | 675 to 677 ps | 677.2 to 677.8 ps |
+| 4:1 mux output dcd, windows 0 / 1 / 2 / 3 | -3.1 / -15.0 / -26.8 / -15.1 ps | -16.4 / -17.4 / -17.4 / -17.0 ps |
+| 4:1 mux output rms spread, windows 0..3 (rms_rf) | - | 8.0 / 8.7 / 8.7 / 8.5 ps (0.7 / 0.8 / 0.8 / 0.7) |
+| near-end duty-cycle distortion | -13.9 ps | -17.1 ps |
+| near-end window dcd, windows 0 / 1 / 2 / 3 | -4.3 / -13.3 / -22.5 / -14.3 ps | -17.1 / -16.3 / -17.1 / -17.7 ps |
+| near-end rms spread, windows 0..3 | 2.9 / 6.9 / 11.7 / 7.2 ps | 9.1 / 9.0 / 9.4 / 9.7 ps |
+| main predriver dcd y / yb | -17.7 / -13.2 ps | -18.8 / -14.1 ps |
+| smallest margin m0 hold / m1 setup / m2 hold / m3 setup | 213 / 173 / 194 / 162 ps | 225 / 166 / 200 / 155 ps |
+| energy clocks / serializer / driver | 1.16 / 0.58 / 9.66 pJ/bit | 1.71 / 0.58 / 9.98 pJ/bit |
+
+With every phase loaded alike the windows differ by 1.4 ps at the mux output (23.7 ps before):
+what is left is the common part, the phases' high time 10.5 to 11.1 ps above half a period
+(tx_clkbuf and its kit-inverter source) and the mux's four-high NMOS stack. The eye moves for
+other reasons too (the extracted tx_sst_half's drawn m/p columns on the predrivers, the clock
+nets' heavier wire), so the two columns differ in more than the clock loads.

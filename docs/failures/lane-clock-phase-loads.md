@@ -1,0 +1,25 @@
+# Clock phases loaded unequally: phase 0 late, the yb outputs of three buffers open
+
+**Seen.** With tx_mux16to4's clock input buffer (docs/failures/lane-slow-corner-window.md) phase
+0 still crossed vdd/2 8 ps after phases 90, 180 and 270 at ss (benches/blocks/datapath,
+schematic), and the 4:1 mux's window duty-cycle distortion stayed -3.1 / -15.0 / -26.8 / -15.1 ps
+in windows 0..3 (`python3 benches/blocks/datapath/datapath_bench.py ss --words 20 --post 8`):
+window 2, whose falling bits phase 0 times, was the worst.
+
+**Cause.** The lane loaded its four clock buffers unequally. Every phase's y drove the two
+tx_mux4to1 (about 25 fF a mux a phase), but only phase 0's y and yb also drove tx_mux16to4 (21 fF
+a pin at ss) and tx_div4 (10 fF a pin), and the yb outputs of phases 90, 180 and 270 drove
+nothing: about 84 fF on those y against the 30 fF of wire on their yb. Phase 0 carried about 31 fF
+more than the others on y and on yb, hence its lag; on the other three, y against an unloaded yb
+pulled their edges apart through tx_clkbuf's output cross-couple (its header: 0.2 ps per fF of
+y/yb difference). The block benches hid it: benches/blocks/clk_mux loaded every phase like phase
+0 (90 fF of MIM on each y, 150 fF on each yb), and the data-path bench had no lane-level loads at
+all (the 30 fF of each clock route sat inside tx_clkbuf, the same on every output).
+
+**Fix.** The lane top carries the clock routes and dummy loads (circuits/tx_lane.spice): every one
+of the eight clock nets gets the same 200 um route (40 fF of kit MIM) and the same gate load,
+real or dummy, made of the same kind of gates (tx_clkdummy, one tx_mux4to1 NAND3 input, n 4.5 /
+p 4 um, about 10 fF): c0b gets 4 dummies for the two muxes, c90..c270 3 each for tx_mux16to4 and
+tx_div4, c90b..c270b 7 each. tests/test_circuits.py checks that the eight nets stay equal. The
+data-path bench now instantiates the lane top itself, and the clock-mux bench reads the lane's
+clock loads from it, so that neither bench can load the phases otherwise than the lane.
