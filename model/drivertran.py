@@ -1,9 +1,11 @@
 """The block transient of the serializer's last stage and the driver, at one corner.
 
 Deck: four 750 MHz phases, each from a pulse source through a kit sky130_fd_sc_hd__clkinv_4, into
-four tx_clkbuf (phase k rises k UI after phase 0); c0/c0b also carry the clock pins of tx_div4
-and tx_mux16to4, as 41 fF of MIM each (9 fF and 32 fF, their headers' figures; the two blocks
-themselves are left out: they only load phase 0). The two tx_mux4to1 (main on a0..a3, post on
+four tx_clkbuf (phase k rises k UI after phase 0). Every clock net, y and yb, carries the loads
+that the lane top (circuits/tx_lane.spice) puts on phase 90's nets: its route's capacitor and its
+dummy gate loads (tx_clkdummy), read from that file (clock_loads()), since the lane gives every
+phase those same loads; on phase 0 of the lane, tx_mux16to4's and tx_div4's clock pins stand where
+the other phases have dummies, and the two blocks are left out here. The two tx_mux4to1 (main on a0..a3, post on
 p0..p3) take the four clocks; each stream comes from a PWL source through a kit
 sky130_fd_sc_hd__inv_2, with the 20 fF wire that tx_mux16to4 places on each of its outputs, and
 changes in the middle of the window two windows before its own (so it is stable through its
@@ -136,6 +138,30 @@ def stream_sources(bits, vdd):
     return lines
 
 
+LANE_TOP = ROOT / "circuits" / "tx_lane.spice"
+LANE_NETS = {"vss": "0", "vdds": "vdd"}      # the lane top's nets as this deck names them
+
+
+def clock_loads(path=LANE_TOP):
+    """Instance lines that load every clock net (c0..c270 and c0b..c270b) as the lane top loads
+    phase 90's: each element of the lane top whose first node is c90 or c90b (its route capacitor
+    and dummy gate loads), repeated on every phase's y or yb net. Raises ValueError when the lane
+    top has none on either net."""
+    found = {"c90": [], "c90b": []}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 2 and fields[0][0] in "xX" and fields[1] in found:
+            found[fields[1]].append([LANE_NETS.get(f, f) for f in fields[2:]])
+    if not found["c90"] or not found["c90b"]:
+        raise ValueError(f"{path}: no loads on c90 or c90b (the lane top's clock nets)")
+    lines = []
+    for phase in ("0", "90", "180", "270"):
+        for side in ("", "b"):
+            net = f"c{phase}{side}"
+            lines += [f"xl{net}_{j} {net} " + " ".join(rest) for j, rest in enumerate(found["c90" + side])]
+    return lines
+
+
 def deck(header, netlist, vdd, pu, pd, bits, datafile, post=0):
     """The deck text and its stop time. post: legs on the post tap (0 for the model's lookup; a
     check of the model may set another)."""
@@ -150,11 +176,8 @@ def deck(header, netlist, vdd, pu, pd, bits, datafile, post=0):
                   f"{T_CK / 2 - EDGE:.6e} {T_CK:.6e})",
                   f"xi{name} s{name} 0 0 vddb vddb {name} sky130_fd_sc_hd__clkinv_4"]
     lines += ["xcb0 ph0 c0 c0b vdd 0 tx_clkbuf", "xcb90 ph90 c90 c90b vdd 0 tx_clkbuf",
-              "xcb180 ph180 c180 c180b vdd 0 tx_clkbuf", "xcb270 ph270 c270 c270b vdd 0 tx_clkbuf",
-              # the clock pins of tx_div4 (9 fF) and tx_mux16to4 (32 fF) on c0 and c0b, as their
-              # headers give them: 41 fF of MIM on each
-              "xcl16a c0 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3",
-              "xcl16b c0b 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3"]
+              "xcb180 ph180 c180 c180b vdd 0 tx_clkbuf", "xcb270 ph270 c270 c270b vdd 0 tx_clkbuf"]
+    lines += clock_loads()
     lines += stream_sources(bits, vdd)
     lines += ["xmuxm a0 a1 a2 a3 c0 c90 c180 c270 ms ms_b vdd 0 tx_mux4to1",
               "xmuxp p0 p1 p2 p3 c0 c90 c180 c270 ps ps_b vdd 0 tx_mux4to1",
