@@ -51,8 +51,9 @@
 * loads (gates and wire, charge per rising edge over vdd) are in the Layout section.
 *
 * Layout (layout/tx_mux4to1.py, klayout.db with the primitives of layout/draw.py; make layout,
-* make extract): drc, lvs, pex and lef pass (`signoff run signoff/tx_mux4to1.toml -j 2` at
-* f445056: SIGNOFF PASS).
+* make extract): drc, lvs, pex and lef pass, and lvs catches the planted slip
+* tests/faults/layout_clock_phase_slip.patch (`signoff run signoff/tx_mux4to1.toml -j 2` at
+* 30b3231: SIGNOFF PASS).
 *  - Floorplan: 23.3 x 15.7 um (368 um2). Four window slices of 5 um side by side, each with its
 *    NAND3 (three poly columns shared by its NMOS and PMOS), its NAND4 stack and its NAND4 PMOS,
 *    drawn alike (one drawing; only the vias down from the tracks differ), then the yb inverter
@@ -73,7 +74,7 @@
 *    capacitance-only extraction does not carry). Each n_i likewise reaches one NAND4 gate of
 *    each stack position on its own track.
 *  - Current density: the block draws 242 uA on average at ff (217 at ss, 230 at tt; extracted,
-*    bench mux_windows), so each rail carries at most 0.3 mA per um of its 0.8 um, against the
+*    bench mux_windows at a6187e3), so each rail carries at most 0.3 mA per um of its 0.8 um, against the
 *    rule of tx_sst_half's layout (1 mA per um on metal1 and metal2, 0.15 mA a via cut). The
 *    edges' peaks (an estimate: y's 40 fF or so charged in about 50 ps, about 1.4 mA for a few
 *    tens of ps) pass through one device's 0.23 um metal1 strip and the 0.32 um y track; their
@@ -87,21 +88,24 @@
 *    17.88, c180 17.46 / 17.40 / 17.61, c270 17.32 / 17.28 / 17.46; a0 8.15 / 7.75 / 8.38,
 *    a1 6.95 / 6.84 / 7.29, a2 8.15 / 7.74 / 8.39, a3 7.06 / 7.01 / 7.41 fF (a1 and a3 change
 *    one UI before their window, a0 and a2 two UI before it).
-*    On the schematic (no wire) the same pins carry 8.5 to 8.9 fF (phases) and 5.4 to 5.8 fF
-*    (data).
+*    On the schematic (no wire) the same pins carry 8.46 to 8.97 fF (phases) and 5.39 to 5.82
+*    fF (data).
 *
 * Simulated: benches/mux_windows (the block alone: phases from four kit clkinv_4 fed with 40 ps
 * edges, PRBS7 on a0..a3 through kit inv_2 launched as tx_mux16to4 launches them, y into one
-* tx_predrv input: the predriver's drawn extraction, build/layout/tx_predrv.extracted.spice of
-* its layout at c1d4960), 256 bits, at f445056. window_dcd_ps, the largest of the four windows
-* (each window's rising minus falling mean crossing, ps, windows 0 / 1 / 2 / 3):
-*   extracted (`signoff run signoff/tx_mux4to1.toml -j 2`): tt 0.37 (0.28 / -0.23 / 0.27 /
-*     -0.37), ss 1.96 (1.32 / 1.72 / 1.96 / -0.22), ff 2.02 (-1.49 / -2.02 / -1.67 / -1.75);
-*     mean delay from the ideal source edge to y's crossing 245 / 314 / 199 ps at tt / ss / ff;
-*   schematic, no wire (`signoff sim signoff/tx_mux4to1.toml mux_windows --corner C
-*     --schematic`): tt 11.85, ss 17.43, ff 6.43 ps: the sizes are set for the drawn block, whose
-*     wire on y and the n_i slows the falling path more than the rising one; the lane takes the
-*     extraction. No bit error in any run.
+* tx_predrv input), 256 bits. window_dcd_ps, the largest of the four windows (each window's
+* rising minus falling mean crossing, ps, windows 0 / 1 / 2 / 3), extracted:
+*   y into the predriver's drawn extraction (build/layout/tx_predrv.extracted.spice of its
+*     layout at c1d4960; `signoff run signoff/tx_mux4to1.toml -j 2` at a6187e3): tt 0.37 (0.28
+*     / -0.23 / 0.27 / -0.37), ss 1.96 (1.32 / 1.72 / 1.96 / -0.22), ff 2.02 (-1.49 / -2.02 /
+*     -1.67 / -1.75); mean delay from the ideal source edge to y's crossing 245 / 314 / 199 ps
+*     at tt / ss / ff;
+*   y into the predriver's schematic (circuits/tx_predrv.spice, which the bench takes while
+*     tx_predrv has no layout here; the same run at 30b3231): tt 0.42, ss 2.02, ff 2.16.
+* On the schematic, no wire (`signoff sim signoff/tx_mux4to1.toml mux_windows --corner C
+* --schematic` at a6187e3, predriver extracted): tt 11.85, ss 17.43, ff 6.43 ps: the sizes are
+* set for the drawn block, whose wire on y and the n_i slows the falling path more than the
+* rising one, so the lane must simulate the extraction. No bit error in any run.
 * Not simulated with this cut: the lane (benches/lane), the data-path bench, mismatch, supply
 * noise.
 .subckt tx_mux4to1 a0 a1 a2 a3 c0 c90 c180 c270 y yb vdd vss
