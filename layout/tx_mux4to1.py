@@ -26,9 +26,9 @@ switch together, c0 with c180 and c90 with c270, are not neighbours), and reache
 is the middle NMOS gate of window i and the top one of window i+1): one contact on row 1 (the
 first column of window i+1) and one on row 2 (the second column of window i), each on a metal1
 riser spanning all four clock tracks with its via at its own; every A column's poly is the same
-length. So each phase pin carries the same wire (extracted: 8.71 to 8.80 fF) and every window's
+length. So each phase pin carries the same wire (extracted: 8.67 to 8.75 fF) and every window's
 clock gates see the same contact and poly. Likewise each n_i reaches one B column of each
-position (one in each slice) on the same length of track (11.22 to 11.25 fF).
+position (one in each slice) on the same length of track (10.94 to 10.97 fF).
 Metals: li and metal1 in the devices and risers, metal2 for every track, metal3 only for the
 a_i pads. Poly: an A column runs about 7 um from the NMOS row to the PMOS row (about 2.2 kohm
 end to end at the kit's nominal 48 ohm per square, carried by no extraction here: parasitics
