@@ -64,10 +64,10 @@ Y_TP_GATE = 5.0          # T's PMOS gate contact (over its diffusion)
 # Columns of each path from the middle outwards: (name, NMOS w, PMOS w, fingers, gate net, drain
 # net). The yb path's twin follows it (same sizes); circuits/tx_clkbuf.spice gives the sizes.
 Y_PATH = [("T", 0.42, 0.84, 1, None, "ta"), ("XM2", 1.2, 2.8, 1, "mb", "ma"),
-          ("A1", 6.0, 14.0, 4, "ta", "ma"), ("XO2", 2.0, 5.0, 2, "yb", "y"),
+          ("A1", 6.0, 14.0, 4, "ta", "ma"), ("XO2", 4.0, 10.0, 4, "yb", "y"),
           ("A2", 8.0, 30.0, 8, "ma", "y")]
 YB_PATH = [("B0", 0.42, 1.0, 1, "a", "tb"), ("XM1", 1.2, 2.8, 1, "ma", "mb"),
-           ("B1", 6.0, 14.0, 4, "tb", "mb"), ("XO1", 2.0, 5.0, 2, "y", "yb"),
+           ("B1", 6.0, 14.0, 4, "tb", "mb"), ("XO1", 4.0, 10.0, 4, "y", "yb"),
            ("B2", 8.0, 30.0, 8, "mb", "yb")]
 
 # The drain strips that take a via to their output track: (column, drain index from the middle).

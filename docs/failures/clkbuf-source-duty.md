@@ -10,6 +10,21 @@ gives a its own duty error, and it changes sign over the corners: (t_high - t_lo
 buffer's own rise-minus-fall delay moved the same way (its y rise comes through A2's PMOS, the
 stage with the largest delay), so it added to the source: +1.8 ps at tt, +6.8 at ss, +0.5 at ff.
 No fixed skew of the outputs' sizes can take out an error that changes sign with the corner.
-Fix (partial, see docs/attempts/clkbuf_duty.md): a smaller transmission gate T into a larger A1,
-so that the slow edge at ta meets A1's threshold, which moves with the corner the other way, and
-a smaller load at a (a smaller T and B0), which shrinks the source's own error.
+Fix: make the buffer's own error move against the corners. Runs, each `signoff sim CONFIG
+clkbuf_load --corner C --schematic` on a scratch copy of the schematic (build/scratch, not kept),
+figures (t_high - t_low) / 2 of y in ps, signed, ss / ff:
+- A1 / B1 halved (1.5 / 3.5 um; a slow ma into A2): ss 17.8 (unsigned), worse.
+- T 0.5 / 1 um, A1 / B1 4 / 9.4 um: ss +1.1, ff -12.7; the source's own error fell to +4.3 / -4.7.
+- T 0.42 / 0.84, A1 / B1 6 / 14, B0 0.6 / 1.4: ss -3.9, ff -10.4 (the buffer's own error now
+  nearly the same at both corners).
+- and A2 / B2 NMOS 8 um, B0 0.42 / 1: ss +3.4, ff -8.4.
+- and A1 / B1 8 / 12 um (a lower threshold): ss +26.6, ff -12.5 (unsigned); A1 / B1 9.6 / 20.4
+  um: ss -21.1, ff -23.4 (unsigned): both far off.
+- and XM1 / XM2 doubled (1.2 / 2.8 um): ss +2.6, ff -1.8; or XO1 / XO2 doubled instead
+  (4 / 10 um): ss +0.7, ff -4.8.
+The cross-coupled pairs bring in the yb path, whose slow tb (B0 at its smallest into B1) moves
+with the corners the other way. The extracted layout of the XM-doubled sizes (commit ec77e4c,
+`signoff sim signoff/tx_clkbuf.toml clkbuf_load --corner C`) gave +4.03 at ss and -4.01 at ff:
+its wiring (ma and mb about 15 fF, ta 4 fF) slowed the block by a fifth and raised the source's
+error at ss to +6.6 ps. Doubling XO1 / XO2 as well (both pairs doubled, the sizes kept) gave
++2.15 at ss and -1.03 at ff on the extracted layout (same command).
