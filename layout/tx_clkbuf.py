@@ -51,9 +51,9 @@ YP = 0.9                 # bottom of the PMOS diffusions (NMOS tops at 0)
 Y_GATE = 0.45            # centre of the gate bars in the gap
 GAP_X = 1.1              # diffusion to diffusion between neighbouring columns
 MID_GAP = 1.1            # between the two middle columns (T and B0)
-Y_VSS, Y_VDD = -2.2, 5.85          # rail centres (tap bars under them)
-RAIL_W = 0.8
-Y_NWELL_TOP = 6.3
+Y_VSS, Y_VDD = -2.4, 6.05          # rail centres (tap bars under them)
+RAIL_W = 1.2
+Y_NWELL_TOP = 6.5
 TRACK_Y = {"ta": 1.2, "ma": 1.8, "y": 2.45, "a": 3.1, "yb": 3.75, "mb": 4.4, "tb": 5.0}
 # every drain strip and gate channel but T's runs up to here, whatever its track: equal stubs
 STUB_TOP = 5.16
