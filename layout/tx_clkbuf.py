@@ -5,7 +5,7 @@ Usage: $PYTHON_EXE layout/tx_clkbuf.py build/layout/tx_clkbuf.gds build/layout/t
 It writes the GDS and the block's LEF abstract (layout/lef.py: pins on their labelled metal, all
 other metal as obstruction).
 
-What it draws (circuits/tx_clkbuf.spice, device for device; 20 MOSFETs in 44 fingers): one row of
+What it draws (circuits/tx_clkbuf.spice, device for device; 20 MOSFETs in 76 fingers): one row of
 columns, each column one inverter (or the transmission gate), its NMOS under its PMOS on shared
 vertical poly; the p-tap and vss rail along the bottom, the n-tap and vdd rail along the top.
 The y path (T, XM2, A1, XO2, A2) is drawn left of the middle, the yb path (B0, XM1, B1, XO1, B2)
@@ -23,14 +23,16 @@ on seven metal2 tracks over the PMOS, one net each, from bottom to top ta, ma, y
 an order symmetric about a: y's neighbours (ma, a) mirror yb's (a, mb), ma's (ta, y) mirror mb's
 (yb, tb). A drain reaches its track by a via on its strip, a gate by a metal1 line up the channel
 beside its column; every drain strip and every gate channel (but T's) runs up to the same height
-(STUB_TOP) whatever its track, so that twins carry equal stubs. Ports: a, y, yb on their metal2 tracks; vdd, vss on their metal1 rails.
+(STUB_TOP) whatever its track, so that twins carry equal stubs. Ports: a, y, yb on their metal2
+tracks; vdd, vss on their metal1 rails.
 
 Current density (the rule of the drawn tx_sst_half: at most 1 mA per um on metal1 and metal2,
-0.15 mA a via; about a third of the kit's DC average limits at 90 C): the block draws about 0.6 mA
-on average at 1.89 V (benches/clkbuf_load), so each rail is 0.8 um of metal1 fed along its whole
-length; each output charges about 100 fF at 750 MHz, 2 C vdd f = about 0.3 mA of average current
-through its driver, so the y and yb tracks are 0.5 um wide and A2 / B2 reach them through one via
-on each of their four drain strips; their source strips each carry a quarter of it (0.23 um).
+0.15 mA a via; about a third of the kit's DC average limits at 90 C): the block draws up to about
+0.9 mA on average (1.7 mW at ff, benches/clkbuf_load), so each rail is 1.2 um of metal1, enough
+when the lane feeds it from one end; each output charges about 120 fF (its load and this wiring)
+at 750 MHz, 2 C vdd f = about 0.35 mA of average current through its driver, so the y and yb
+tracks are 0.5 um wide and A2 / B2 reach them through one via on each of their four drain strips
+(0.6 mA by the rule); each of A2's five source strips carries a fifth of it.
 
 One place for a planted slip: the list VIA_DRAINS below, the drain strips that take a via to
 their output track (every drain strip of every column).
@@ -63,11 +65,11 @@ Y_TP_GATE = 5.0          # T's PMOS gate contact (over its diffusion)
 
 # Columns of each path from the middle outwards: (name, NMOS w, PMOS w, fingers, gate net, drain
 # net). The yb path's twin follows it (same sizes); circuits/tx_clkbuf.spice gives the sizes.
-Y_PATH = [("T", 0.42, 0.84, 1, None, "ta"), ("XM2", 1.2, 2.8, 1, "mb", "ma"),
-          ("A1", 6.0, 14.0, 4, "ta", "ma"), ("XO2", 4.0, 10.0, 4, "yb", "y"),
+Y_PATH = [("T", 0.42, 0.84, 1, None, "ta"), ("XM2", 1.5, 3.5, 2, "mb", "ma"),
+          ("A1", 6.08, 13.92, 4, "ta", "ma"), ("XO2", 4.0, 10.0, 4, "yb", "y"),
           ("A2", 8.0, 30.0, 8, "ma", "y")]
-YB_PATH = [("B0", 0.42, 1.0, 1, "a", "tb"), ("XM1", 1.2, 2.8, 1, "ma", "mb"),
-           ("B1", 6.0, 14.0, 4, "tb", "mb"), ("XO1", 4.0, 10.0, 4, "y", "yb"),
+YB_PATH = [("B0", 0.42, 1.0, 1, "a", "tb"), ("XM1", 1.5, 3.5, 2, "ma", "mb"),
+           ("B1", 6.08, 13.92, 4, "tb", "mb"), ("XO1", 4.0, 10.0, 4, "y", "yb"),
            ("B2", 8.0, 30.0, 8, "mb", "yb")]
 
 # The drain strips that take a via to their output track: (column, drain index from the middle).
