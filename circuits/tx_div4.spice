@@ -30,13 +30,20 @@
 *   flop: input TG and both feedback inverters/TGs 0.42 um; master inverter 0.84/1.68, slave TG
 *   0.84/0.84 and slave inverter 0.84/1.68 um, because the slave nodes also carry the ld/ldb
 *   buffers; q/qn inverters (the Johnson feedback) 0.42/0.84 um.
-*   ld buffer 1.5/3.0 um for ~35 fF (five logic flop clock pins ~9 fF, tx_mux16to4 ~2 fF, 20 fF of
-*   wire estimated here); ldb buffer 0.84/1.68 um for ~13 fF (tx_mux16to4 NOR ~2 fF, 10 fF of wire).
+*   ld buffer 1.5/3.0 um for about 27 fF: tx_mux16to4's ld pin (~2 fF, one flop's input gate),
+*   the logic's clock input (its clock buffer, one kit sky130_fd_sc_hd__inv_2 in the lane bench
+*   and in mux16_bench.py, 4.5 fF in the kit's typical Liberty) and 20 fF of route estimated here
+*   (~130 um to the logic and tx_mux16to4); the first cut guessed five logic flop clock pins
+*   (~9 fF) for the logic. With the inverter, ld's clock-to-out is 202-263 ps at ss (207-269 ps
+*   with the five flops; `python3 benches/blocks/mux16/mux16_bench.py ss`, schematic, commit of
+*   this header), well inside a ck period: the size stays. ldb buffer 0.84/1.68 um for ~13 fF
+*   (tx_mux16to4 NOR ~2 fF, 10 fF of wire).
 *   THE LIMITING SIZE: the ld buffer (1.5/3.0 um) on the slave node q2n: it sets ld's clock-to-out
 *   (~150-200 ps at tt), which only has to stay well inside one ck period.
 *   Clock load per ck/ckb pin: 2 flops x 4 TG gates (2.1 um of gate) plus 5 fF of wire: 9 fF at tt.
-*   Phase 0's tx_clkbuf also drives the two tx_mux4to1 like the other phases, so every fF here
-*   delays c0 against them (docs/design.md, clocking): keep this load small.
+*   Phase 0's tx_clkbuf also drives the two tx_mux4to1 like the other phases; the lane top puts
+*   the same load in dummies on the other seven clock nets (circuits/tx_lane.spice), so every fF
+*   here is paid eight times over: keep this load small.
 *
 * Devices: 44 MOSFETs, 4 MIM wire-load capacitors.
 * Simulated (schematic): benches/blocks/mux16/mux16_bench.py (with tx_mux16to4) at tt, ss and ff,

@@ -37,23 +37,30 @@
 *   plate grown by 0.15 um, 40.0 fF; 46.5 fF with the kit's high capacitors), lumped at the
 *   buffer's output. Every net gets the same route, yb too: the yb wires run beside the y wires
 *   to the places where the dummies below stand.
-*   Gate loads (charge per rising edge / vdd, scratch decks in the run notes of the lane's
-*   commit; tt, ideal 50 ps edges): a tx_mux4to1 phase pin 18.8 fF (its y path's two NAND3
-*   clock gates, once its yb copy is one inverter from y; 25.4 fF with the yb copy), tx_mux16to4
-*   ck / ckb 20.7 / 20.7 fF, tx_div4 ck / ckb 8.9 / 8.8 fF, one tx_clkdummy 10.0 fF (ss: see the
-*   README of benches/blocks/clk_mux). The dummies stand for what a phase lacks:
+*   Gate loads (charge per rising edge / vdd from its own ideal 50 ps source,
+*   `python3 benches/blocks/clk_mux/clock_pin_loads.py tt|ss --mux4-y-only`, schematic), tt / ss:
+*     a tx_mux4to1 phase pin        18.8 / 18.8 fF once its yb copy is one inverter from y (the
+*                                   y path's two NAND3 clock gates; 25.4 / 25.4 fF with the copy)
+*     tx_mux16to4 ck, ckb           20.7, 20.7 / 21.3, 21.3 fF
+*     tx_div4 ck, ckb                8.9,  8.8 / 10.1, 10.0 fF
+*     one tx_clkdummy               10.0 / 9.9 fF
+*   The dummies stand for what a net lacks, beside the blocks whose pins they stand for:
 *     c0   y : two tx_mux4to1, tx_mux16to4 ck, tx_div4 ck                  (real gates)
 *     c0b  yb: tx_mux16to4 ckb, tx_div4 ckb + 4 tx_clkdummy (the two muxes, beside them)
 *     c90, c180, c270  y : two tx_mux4to1 + 3 tx_clkdummy (tx_mux16to4 and tx_div4 pins,
 *                          beside tx_mux16to4)
 *     c90b, c180b, c270b yb: 7 tx_clkdummy (4 beside the muxes, 3 beside tx_mux16to4)
-*   so that each clock net carries 2 x 18.8 + 29.6 = 67.2 fF (c0), 2 x 18.8 + 30.0 = 67.6 fF
-*   (c90..c270), 29.5 + 40.0 = 69.5 fF (c0b) or 70.0 fF (c90b..c270b) of gates at tt, plus its
-*   40 fF of route. While tx_mux4to1 keeps its yb copy, each y carries 13.2 fF more than its yb
-*   (the four phases still alike).
+*   Gates on each net at ss: c0 68.9 fF, c90..c270 67.3 fF, c0b 71.0 fF, c90b..c270b 69.5 fF
+*   (within 3.7 fF of each other; tt 67.2 / 67.6 / 69.5 / 70.0 fF), each plus its 40 fF of route.
+*   While tx_mux4to1 keeps its yb copy, each y carries 13.2 fF more than its yb (the four phases
+*   still alike). tests/test_circuits.py checks that the eight nets carry the same count of gate
+*   units and the same route.
 * Stream routes (tx_mux16to4 -> tx_mux4to1, m0..m3 and p0..p3) and the ld/ldb routes
 *   (tx_div4 -> tx_mux16to4 and the logic) are carried by those blocks' own files (20 fF each on
-*   m/p, 20 fF on ld, 10 fF on ldb), not again here.
+*   m/p, 20 fF on ld, 10 fF on ldb; both blocks stay schematics), not again here.
+* Simulated with these loads (schematic cells, tx_sst_half extracted): benches/blocks/datapath
+*   and benches/blocks/clk_mux at ss (their READMEs: phase 0 within 0.1 ps of the others, 8 ps
+*   late before).
 .subckt tx_lane d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + ph0 ph90 ph180 ph270
 + pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4

@@ -45,15 +45,24 @@
 *  - Clock input inverters 2.5/6.0 um: each drives the clocks of the m0 and m2 retiming flops
 *    (2 x 3.3 or 5.3 um of TG gate), the ldd flop, the r3d flop, one local clock inverter (6 um) and
 *    8 fF of wire, a fan-out of about 4. THE LIMITING SIZE of the pin load: the pins carry 21 fF
-*    each at ss (these inverters and the m1/m3 retiming flops' clocks; 33 fF in the first cut),
-*    which sets how late phase 0 comes against the others (8 ps at ss, 12 ps in the first cut).
+*    each at ss (these inverters and the m1/m3 retiming flops' clocks; 33 fF in the first cut).
+*    Only phase 0 drives them, so the lane top gives the other phases the same load in dummies
+*    (circuits/tx_lane.spice): this load is paid on all eight clock nets. Before the dummies,
+*    phase 0 came 8 ps after the others at ss (12 ps in the first cut).
 *  - Register flop tx_mux16to4_dff: every device 0.42 um (pMOS of forward inverters 0.84 um).
 *    Its clock-to-q only has to fit in one ck period (1.333 ns) less the mux and setup.
 *  - Retiming flop tx_mux16to4_dffr: master inverter 3.0/6.0 um and slave TG 2.0 (n) / 4.0 (p) um
 *    charge the slave node s1, which carries the two output inverters 3.0/6.0 um; each output
-*    drives ~28 fF (the 20 fF wire estimate placed here, the tx_mux4to1 NAND3 input ~5 fF, its own
-*    drain). The other latch devices are 0.42 um. Sized in a one-flop sweep (scratch deck, not kept)
-*    for clock-to-out under 200 ps at ss from its clock: 0.84/0.84/1.0 um gave ~200 ps at tt.
+*    drives about 35 fF: the 20 fF route estimate placed here, the tx_mux4to1 data input it feeds
+*    and its own drain (about 3 fF). That input is 12.1 fF at ss (its NAND3 data gate, n 4.5 /
+*    p 4 um, and its input inverter to the yb path) and 10.3 fF once the mux's yb copy is one
+*    inverter from y (`python3 benches/blocks/clk_mux/clock_pin_loads.py ss --mux4-y-only`,
+*    schematic); the first cut took it as about 5 fF. With the real input (mux16_bench.py, one
+*    tx_clkdummy on each output: the NAND3 gate alone, 9.9 fF) the outputs come 8 ps later at ss
+*    than with a 5 fF kit NAND3 input, and m1/m3 stay at 166 ps, under the 200 ps they may take,
+*    so the sizes stay. The other latch devices are 0.42 um. Sized in a one-flop sweep (scratch
+*    deck, not kept) for clock-to-out under 200 ps at ss from its clock: 0.84/0.84/1.0 um gave
+*    ~200 ps at tt.
 *  - Local clock inverters 2.0/4.0 um for 17 register flops (~29 um of TG gate) plus 20 fF of wire.
 *  - Load NOR 0.42 (n) / 1.26 (p, series); sel/selb inverters 0.84/1.68 um for 24 TG gates
 *    plus 15 fF of wire each.
@@ -70,6 +79,8 @@
 * Retiming margins (benches/blocks/datapath/datapath_bench.py CORNER, 12 words, schematic; the
 * smallest over the run, m0 hold / m1 setup / m2 hold / m3 setup, ps; first cut in brackets):
 *   ss 213 / 173 / 194 / 162 (150 / 168 / 144 / 153)
+*   ss 225 / 166 / 200 / 155 with the lane top's clock loads and the real tx_mux4to1 on every
+*      stream (`datapath_bench.py ss --words 20 --post 8`, commit b3f28b3, tx_sst_half extracted)
 *   tt 153 / 212 / 154 / 216 (102 / 209 / 118 / 212)
 *   ff 116 / 240 / 125 / 248 ( 77 / 237 /  96 / 246)
 *
@@ -91,6 +102,11 @@
 * datapath_bench.py), but a larger register output stage for R0 would widen this margin; not done.
 *
 * Devices: 468 MOSFETs, 16 MIM wire-load capacitors.
+* With its next stages as they now are (`python3 benches/blocks/mux16/mux16_bench.py ss`: each m/p
+* into one tx_clkdummy, ld into one kit inv_2 as the logic's clock buffer; schematic, commit of
+* this header): clock-to-out m0 / m1 / m2 / m3 (max) 237.9 / 163.3 / 225.1 / 166.2 ps (229.6 /
+* 155.2 / 217.0 / 158.0 with kit NAND3 inputs), least slack 170.0 ps (m1 before its window), no
+* window sample error.
 * Simulated (schematic, ngspice, with these sizes): benches/blocks/mux16/mux16_bench.py at tt, ss
 * and ff (10 PRBS7 words launched on the falling ld edge, every m/p sampled in the middle of its
 * two windows, clock-to-out, slack, energy, clock load; run_all.sh: the ld phase check for all four

@@ -18,6 +18,11 @@ Bench sources (standard cells, load inverter, second mux, tx_mux16to4, tx_div4, 
 their own supplies; Vck feeds the four clkbufs and Vmx the mux under test, which is the energy
 counted.
 
+Window figures: tie_window<i>_ps, the mean time-interval error of the crossings that start window i;
+dcd_window<i>_ps, that of its rising bits less that of its falling ones; c0_lag_ps, phase 0's
+rising vdd/2 crossings against the mean of the other three phases' (each less its k UI; positive:
+phase 0 late); c<k>_high_ps, each phase's high time.
+
 usage: clk_mux_bench.py CORNER [--bits N] [--workdir DIR] [--header FILE]
 Prints `name = value` figures; exits non-zero when the simulation or a check fails.
 """
@@ -217,11 +222,13 @@ def analyse(datfile, bits, V):
     for w in range(4):
         sel = (n_arr % 4) == w
         F[f'tie_window{w}_ps'] = tie[sel].mean() * ps if sel.any() else float('nan')
+    for w in range(4):                             # rising minus falling bits of window w
+        r, f = ((n_arr % 4) == w) & (kinds == 'r'), ((n_arr % 4) == w) & (kinds == 'f')
+        F[f'dcd_window{w}_ps'] = (tie[r].mean() - tie[f].mean()) * ps if r.any() and f.any() else float('nan')
     # phase 0 against the other three: mean rising vdd/2 crossing of each phase less k UI
     # (positive: phase 0 late), and each phase's high time
     T4 = 4 * ui
-    off = [np.mean((cr[c][2:-2] - k * ui - cr['c0'][0]) % T4) for k, c in enumerate(PH)]
-    off = [(o + T4 / 2) % T4 - T4 / 2 for o in off]
+    off = [np.mean((cr[c][2:-2] - k * ui - cr['c0'][0] + T4 / 2) % T4 - T4 / 2) for k, c in enumerate(PH)]
     F['c0_lag_ps'] = (off[0] - np.mean(off[1:])) * ps
     for k, c in enumerate(PH):
         F[f'{c}_high_ps'] = np.mean([cf[c][cf[c] > r][0] - r for r in cr[c][2:-2]]) * ps

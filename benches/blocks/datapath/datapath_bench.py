@@ -47,7 +47,8 @@ Usage: datapath_bench.py CORNER [--words N] [--pu CODE] [--pd CODE] [--post K] [
   to the ones the sign-off run's lane found at that corner (tt 10/8, ss 25/25, ff 3/2), the post
   setting to the long preset (txlane/presets.py); the runs in README.md used --post 8.
   --netlist replaces the cells' files (default circuits/<cell>.spice, and tx_sst_half's
-  extracted layout) for a trial of a change; the lane top is always circuits/tx_lane.spice.
+  extracted layout) for a trial of a change; --lane FILE likewise replaces the lane top
+  (circuits/tx_lane.spice by default).
 Exit status: 0 when the run finishes and the far end carries every compared bit, 1 when the
 simulation fails or a waveform is short or garbled, 2 on bit errors or a net that cannot be tied
 to the bits.
@@ -132,12 +133,12 @@ def gate_suffix(files):
     raise ValueError("no file defines tx_sst_half")
 
 
-def make_deck(corner, header, files, pu, pd, post, words, datfile):
+def make_deck(corner, header, files, pu, pd, post, words, datfile, lane=LANE):
     vdd = VDD[corner]
     g = gate_suffix(files)
     L = [f"* data-path block bench (datapath_bench.py), corner {corner}", f".include {header}",
          f".include {STDCELLS}"]
-    L += [f".include {f}" for f in files] + [f".include {LANE}"]
+    L += [f".include {f}" for f in files] + [f".include {lane}"]
     L += [f".include {ROOT / 'benches' / 'channels' / 'long.spice'}",
           f".include {ROOT / 'benches' / 'channels' / 'term.spice'}",
           "vclk vddc 0 {vdd}", "vser vdds 0 {vdd}", "vdrv vddd 0 {vdd}", "vrep vddr 0 {vdd}",
@@ -168,7 +169,7 @@ def make_deck(corner, header, files, pu, pd, post, words, datfile):
         "ph0", "ph90", "ph180", "ph270", "rext", "cmp_out", "ld", "txp", "txn",
         "vddc", "vdds", "vddd", "vddr"]}
     nets["vss"] = "0"
-    ports = lane_ports()
+    ports = lane_ports(lane)
     unknown = [port for port in ports if port not in nets]
     if unknown:
         raise ValueError(f"tx_lane has ports the data-path bench does not know: {unknown}")
@@ -368,6 +369,7 @@ def main(argv=None):
     ap.add_argument("--header", default=None)
     ap.add_argument("--netlist", nargs="*", default=None,
                     help="cell files to include instead of circuits/<cell>.spice")
+    ap.add_argument("--lane", default=None, help="lane top to include instead of circuits/tx_lane.spice")
     ap.add_argument("--analyse", action="store_true",
                     help="analyse the waveform already in --workdir (same arguments) without simulating")
     a = ap.parse_args(argv)
@@ -384,7 +386,8 @@ def main(argv=None):
     header = Path(a.header or ROOT / "build" / "hdr" / f"{a.corner}.spice")
     files = [Path(f).resolve() for f in a.netlist] if a.netlist else \
         [ROOT / "circuits" / f"{c}.spice" for c in CELLS] + [EXTRACTED]
-    for f in [header, LANE] + files:
+    lane = Path(a.lane).resolve() if a.lane else LANE
+    for f in [header, lane] + files:
         if not f.is_file():
             print(f"datapath_bench: {f} not found (make headers writes the headers, make extract "
                   f"the extracted tx_sst_half)", file=sys.stderr)
@@ -393,7 +396,7 @@ def main(argv=None):
     wd.mkdir(parents=True, exist_ok=True)
     (wd / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     dat = f"datapath_{a.corner}.dat"
-    deck, bits, tstop, vecs = make_deck(a.corner, header, files, pu, pd, a.post, a.words, dat)
+    deck, bits, tstop, vecs = make_deck(a.corner, header, files, pu, pd, a.post, a.words, dat, lane)
     path = wd / f"datapath_{a.corner}.sp"
     path.write_text(deck)
     log = wd / f"datapath_{a.corner}.log"

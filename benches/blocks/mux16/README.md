@@ -10,7 +10,9 @@ another folder (trials of a change).
   generator clocks tx_div4 and tx_mux16to4; d0..d15 carry PRBS7 words (10 by default) through
   sky130_fd_sc_hd__inv_2, each word launched as the logic launches it, on the falling ld edge
   before its load, `--logic-delay-ns` (1.0 by default, a nominal flop and clock tree) after that
-  edge. It prints the ld phase, period, duty and clock-to-out, the ck/ckb skew and edges, the m/p
+  edge. Loads (since 2026-12-20): each m/p output into one tx_clkdummy (the gates of the
+  tx_mux4to1 NAND3 data input), ld into one kit inv_2 (the logic's clock buffer, as the lane
+  bench); before, a kit nand3_2 input on each m/p and five kit dfxtp_1 clock pins on ld. It prints the ld phase, period, duty and clock-to-out, the ck/ckb skew and edges, the m/p
   clock-to-out, every m_i and p_i sampled in the middle of its two windows against the PRBS7 bits,
   the stability slack around those windows, the energy per bit of each block and the clock load
   in fF, then PASS or FAIL with the failed checks (a sample error, a stream changing inside its
@@ -84,3 +86,21 @@ it). In these runs r0_1 (the register feeding the m1 retiming flop) dipped to 67
 (74 % at ss) each time ck fell, when that flop's master (3/6 um) opens onto it and shares charge;
 it recovered within the half period and no bench saw an error, but it is the block's least noise
 margin (tx_mux16to4's header).
+
+## Run with the next stages as they now are (2026-12-20)
+
+`python3 benches/blocks/mux16/mux16_bench.py ss --run ...` (schematic, 10 words, state 10,
+`--logic-delay-ns 1.0`, the cells of commit b3f28b3; PASS), beside the ss column above:
+
+| figure | kit NAND3 / five flops (above) | tx_clkdummy / one inv_2 |
+| --- | --- | --- |
+| ld clock-to-out min / max | 206.9 / 268.7 ps | 201.7 / 263.4 ps |
+| ldb clock-to-out min / max | - | 239.2 / 304.1 ps |
+| ld period / duty | 5.33 ns / 51.14 % | 5.33 ns / 51.14 % |
+| window samples checked / errors | 638 / 0 | 638 / 0 |
+| clock-to-out m0 / m1 / m2 / m3 (max) | 229.6 / 155.2 / 217.0 / 158.0 ps | 237.9 / 163.3 / 225.1 / 166.2 ps |
+| slack m0 after / m1 before / m2 after / m3 before | 194.2 / 178.2 / 200.4 / 205.9 ps | 202.6 / 170.0 / 208.1 / 197.6 ps |
+| clock load ck / ckb, tx_mux16to4 | 21.34 / 21.28 fF | 21.34 / 21.28 fF |
+| clock load ck / ckb, tx_div4 | 10.06 / 9.94 fF | 10.06 / 9.94 fF |
+
+capture_bench.py keeps its kit NAND3 and five-flop loads and its 60 fF on c0 (not rerun).
