@@ -603,11 +603,13 @@ each (layout/merge_parallel.py, `make extract`): Magic extracts 2 966 fingers, t
 |---|---|---|
 | tx_clkbuf (x4) | 20 MOSFETs, 2 MIM wire loads | output inverters, n 11.5 / p 30 um: edge rate and most of the clock power |
 | tx_div4 | 44 MOSFETs, 4 MIM wire loads | the ld buffer on flop 2's slave node, 1.5 / 3 um: ld's clock-to-out |
-| tx_mux16to4 | 468 MOSFETs, 16 MIM wire loads | the retiming flops' slave gate and output inverters: clock-to-out of m and p; its clock input buffer keeps phase 0 on time (docs/failures/lane-slow-corner-window.md) |
+| tx_mux16to4 | 468 MOSFETs, 16 MIM wire loads | the retiming flops' slave gate and output inverters: clock-to-out of m and p; its clock input buffer keeps the clock pin load (paid on every clock net) small |
 | tx_mux4to1 (x2) | 96 MOSFETs | the NAND4's four series NMOS (2 um): the falling edge |
 | tx_predrv (x2) | 18 MOSFETs | the output inverters into 32 AOI22 inputs and the column wire; the yb path sized so that yb does not fall early |
 | tx_sst_half (x2) | 822 MOSFETs (2 966 drawn fingers), 32 res_high_po and 2 shorted dummies; drawn, its wiring extracted | the NMOS trim range: at ss the pull-down reaches 48.6 ohm only at code 31 |
 | tx_replica | 389 MOSFETs, 20 res_high_po, 17 MIM | the StrongARM input pair, 4 x 4 / 0.5 um per side: the untrimmed offset |
+| tx_clkdummy (x34, in the lane top) | 2 MOSFETs (MOS capacitors) | one tx_mux4to1 NAND3 input's gates, n 4.5 / p 4 um: the unit of the dummy loads that give the eight clock nets the same load |
+| tx_lane (top) | 8 MIM route loads, 34 tx_clkdummy | each clock net's 200 um route estimated at 40 fF; with the dummies every phase carries the same load on y and yb (docs/failures/lane-clock-phase-loads.md) |
 
 ## The process corners sf and fs, and mismatch (model; docs/sweeps.md)
 

@@ -37,7 +37,9 @@ against the mean of the other three, positive when late).
 
 Exit status: 0 when the run finishes and the far end carries every compared bit, 1 when the
 simulation fails or a waveform is short or garbled, 2 on bit errors or a net that cannot be tied
-to the bits. Cost: about 13 CPU minutes for 12 words at ss, 22 for 20 words (one thread).
+to the bits. Cost: about 13 CPU minutes for 12 words at ss, 22 for 20 words (one thread), with
+the schematic tx_sst_half and no lane-level loads; 39 minutes wall for 20 words at ss with the
+lane top and the extracted tx_sst_half (one thread, beside other runs).
 This is a design bench: no pytest cases, not part of a sign-off configuration.
 
 ## Runs
