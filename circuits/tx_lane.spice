@@ -1,6 +1,6 @@
 * tx_lane: the lane top. It wires the cells of the lane and carries the estimated loads of the
 * routes between them (kit MIM capacitors) and the dummy gate loads that balance the clock phases
-* (tx_clkdummy); it holds no other device and no ideal element.
+* (tx_clkdummy, 64 of them); it holds no other device and no ideal element.
 * Included by the benches (it is not a listed cell); the cells come from the sign-off netlist.
 *
 *   ph0..ph270 (four 750 MHz bench phases) -> tx_clkbuf x4 -> c0..c270 (y) and c0b..c270b (yb)
@@ -37,24 +37,23 @@
 *   plate grown by 0.15 um, 40.0 fF; 46.5 fF with the kit's high capacitors), lumped at the
 *   buffer's output. Every net gets the same route, yb too: the yb wires run beside the y wires
 *   to the places where the dummies below stand.
-*   Gate loads (charge per rising edge / vdd from its own ideal 50 ps source,
-*   `python3 benches/blocks/clk_mux/clock_pin_loads.py tt|ss --mux4-y-only`, schematic), tt / ss:
-*     a tx_mux4to1 phase pin        18.8 / 18.8 fF once its yb copy is one inverter from y (the
-*                                   y path's two NAND3 clock gates; 25.4 / 25.4 fF with the copy)
-*     tx_mux16to4 ck, ckb           20.7, 20.7 / 21.3, 21.3 fF
-*     tx_div4 ck, ckb                8.9,  8.8 / 10.1, 10.0 fF
-*     one tx_clkdummy               10.0 / 9.9 fF
-*   The dummies stand for what a net lacks, beside the blocks whose pins they stand for:
-*     c0   y : two tx_mux4to1, tx_mux16to4 ck, tx_div4 ck                  (real gates)
-*     c0b  yb: tx_mux16to4 ckb, tx_div4 ckb + 4 tx_clkdummy (the two muxes, beside them)
-*     c90, c180, c270  y : two tx_mux4to1 + 3 tx_clkdummy (tx_mux16to4 and tx_div4 pins,
-*                          beside tx_mux16to4)
-*     c90b, c180b, c270b yb: 7 tx_clkdummy (4 beside the muxes, 3 beside tx_mux16to4)
-*   Gates on each net at ss: c0 68.9 fF, c90..c270 67.3 fF, c0b 71.0 fF, c90b..c270b 69.5 fF
-*   (within 3.7 fF of each other; tt 67.2 / 67.6 / 69.5 / 70.0 fF), each plus its 40 fF of route.
-*   While tx_mux4to1 keeps its yb copy, each y carries 13.2 fF more than its yb (the four phases
-*   still alike). tests/test_circuits.py checks that the eight nets carry the same count of gate
-*   units and the same route.
+*   Pin loads (charge per rising edge / vdd from its own ideal 50 ps source, tt / ss):
+*     a tx_mux4to1 phase pin        17.5 / 17.5 fF: its y path's two NAND3 clock gates (n 2.5 /
+*                                   p 2 um each, 8.6 fF) and its drawn clock track (8.7 fF),
+*                                   extracted layout (benches/mux_windows prints it)
+*     tx_mux16to4 ck, ckb           20.7, 20.7 / 21.3, 21.3 fF  (schematic,
+*     tx_div4 ck, ckb                8.9,  8.8 / 10.1, 10.0 fF   benches/blocks/clk_mux/
+*     one tx_clkdummy                5.3 / 5.3 fF                clock_pin_loads.py tt|ss)
+*   The dummies stand for what a net lacks, beside the blocks whose pins they stand for (a
+*   tx_mux4to1 phase pin as 3.5 units, since its track is drawn and the dummy has none; tx_mux16to4
+*   and tx_div4 together as 6):
+*     c0   y : two tx_mux4to1, tx_mux16to4 ck, tx_div4 ck                   (real pins) 64.6 fF
+*     c0b  yb: tx_mux16to4 ckb, tx_div4 ckb + 7 tx_clkdummy (the two muxes)             66.7 fF
+*     c90, c180, c270  y : two tx_mux4to1 + 6 tx_clkdummy (tx_mux16to4, tx_div4)        66.9 fF
+*     c90b, c180b, c270b yb: 13 tx_clkdummy (7 beside the muxes, 6 beside tx_mux16to4)  69.2 fF
+*   (tt), each plus its 40 fF of route: the eight nets within 4.6 fF of each other, about 1 ps of
+*   a clock buffer's delay at 0.2 ps per fF (circuits/tx_clkbuf.spice). tests/test_circuits.py
+*   checks that the eight nets carry the same route and gate loads within 5 fF, from these figures.
 * Stream routes (tx_mux16to4 -> tx_mux4to1, m0..m3 and p0..p3) and the ld/ldb routes
 *   (tx_div4 -> tx_mux16to4 and the logic) are carried by those blocks' own files (20 fF each on
 *   m/p, 20 fF on ld, 10 fF on ldb; both blocks stay schematics), not again here.
@@ -106,34 +105,64 @@ XDM0b_0 c0b vdds vss tx_clkdummy
 XDM0b_1 c0b vdds vss tx_clkdummy
 XDM0b_2 c0b vdds vss tx_clkdummy
 XDM0b_3 c0b vdds vss tx_clkdummy
+XDM0b_4 c0b vdds vss tx_clkdummy
+XDM0b_5 c0b vdds vss tx_clkdummy
+XDM0b_6 c0b vdds vss tx_clkdummy
 XDSc90_0 c90 vdds vss tx_clkdummy
 XDSc90_1 c90 vdds vss tx_clkdummy
 XDSc90_2 c90 vdds vss tx_clkdummy
+XDSc90_3 c90 vdds vss tx_clkdummy
+XDSc90_4 c90 vdds vss tx_clkdummy
+XDSc90_5 c90 vdds vss tx_clkdummy
 XDMc90b_0 c90b vdds vss tx_clkdummy
 XDMc90b_1 c90b vdds vss tx_clkdummy
 XDMc90b_2 c90b vdds vss tx_clkdummy
 XDMc90b_3 c90b vdds vss tx_clkdummy
+XDMc90b_4 c90b vdds vss tx_clkdummy
+XDMc90b_5 c90b vdds vss tx_clkdummy
+XDMc90b_6 c90b vdds vss tx_clkdummy
 XDSc90b_0 c90b vdds vss tx_clkdummy
 XDSc90b_1 c90b vdds vss tx_clkdummy
 XDSc90b_2 c90b vdds vss tx_clkdummy
+XDSc90b_3 c90b vdds vss tx_clkdummy
+XDSc90b_4 c90b vdds vss tx_clkdummy
+XDSc90b_5 c90b vdds vss tx_clkdummy
 XDSc180_0 c180 vdds vss tx_clkdummy
 XDSc180_1 c180 vdds vss tx_clkdummy
 XDSc180_2 c180 vdds vss tx_clkdummy
+XDSc180_3 c180 vdds vss tx_clkdummy
+XDSc180_4 c180 vdds vss tx_clkdummy
+XDSc180_5 c180 vdds vss tx_clkdummy
 XDMc180b_0 c180b vdds vss tx_clkdummy
 XDMc180b_1 c180b vdds vss tx_clkdummy
 XDMc180b_2 c180b vdds vss tx_clkdummy
 XDMc180b_3 c180b vdds vss tx_clkdummy
+XDMc180b_4 c180b vdds vss tx_clkdummy
+XDMc180b_5 c180b vdds vss tx_clkdummy
+XDMc180b_6 c180b vdds vss tx_clkdummy
 XDSc180b_0 c180b vdds vss tx_clkdummy
 XDSc180b_1 c180b vdds vss tx_clkdummy
 XDSc180b_2 c180b vdds vss tx_clkdummy
+XDSc180b_3 c180b vdds vss tx_clkdummy
+XDSc180b_4 c180b vdds vss tx_clkdummy
+XDSc180b_5 c180b vdds vss tx_clkdummy
 XDSc270_0 c270 vdds vss tx_clkdummy
 XDSc270_1 c270 vdds vss tx_clkdummy
 XDSc270_2 c270 vdds vss tx_clkdummy
+XDSc270_3 c270 vdds vss tx_clkdummy
+XDSc270_4 c270 vdds vss tx_clkdummy
+XDSc270_5 c270 vdds vss tx_clkdummy
 XDMc270b_0 c270b vdds vss tx_clkdummy
 XDMc270b_1 c270b vdds vss tx_clkdummy
 XDMc270b_2 c270b vdds vss tx_clkdummy
 XDMc270b_3 c270b vdds vss tx_clkdummy
+XDMc270b_4 c270b vdds vss tx_clkdummy
+XDMc270b_5 c270b vdds vss tx_clkdummy
+XDMc270b_6 c270b vdds vss tx_clkdummy
 XDSc270b_0 c270b vdds vss tx_clkdummy
 XDSc270b_1 c270b vdds vss tx_clkdummy
 XDSc270b_2 c270b vdds vss tx_clkdummy
+XDSc270b_3 c270b vdds vss tx_clkdummy
+XDSc270b_4 c270b vdds vss tx_clkdummy
+XDSc270b_5 c270b vdds vss tx_clkdummy
 .ends tx_lane

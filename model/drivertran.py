@@ -138,22 +138,17 @@ def stream_sources(bits, vdd):
     return lines
 
 
-LANE_TOP = ROOT / "circuits" / "tx_lane.spice"
-LANE_NETS = {"vss": "0", "vdds": "vdd"}      # the lane top's nets as this deck names them
-
-
-def clock_loads(path=LANE_TOP):
+def clock_loads():
     """Instance lines that load every clock net (c0..c270 and c0b..c270b) as the lane top loads
-    phase 90's: each element of the lane top whose first node is c90 or c90b (its route capacitor
-    and dummy gate loads), repeated on every phase's y or yb net. Raises ValueError when the lane
-    top has none on either net."""
+    phase 90's: its route capacitor and dummy gate loads on c90 and c90b (txlane.lanetop), repeated
+    on every phase's y or yb net."""
+    from txlane.lanetop import clock_load_cards
     found = {"c90": [], "c90b": []}
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if len(fields) > 2 and fields[0][0] in "xX" and fields[1] in found:
-            found[fields[1]].append([LANE_NETS.get(f, f) for f in fields[2:]])
+    for net, words in clock_load_cards(rename={"vss": "0", "vdds": "vdd"}):
+        if net in found:
+            found[net].append(words[2:])
     if not found["c90"] or not found["c90b"]:
-        raise ValueError(f"{path}: no loads on c90 or c90b (the lane top's clock nets)")
+        raise ValueError("the lane top has no loads on c90 or c90b")
     lines = []
     for phase in ("0", "90", "180", "270"):
         for side in ("", "b"):

@@ -98,19 +98,20 @@ def test_lane_top_only_wires():
     assert {[w for w in c.split()[1:] if "=" not in w][-1] for c in lane} == set(PORTS) | {MIM}
 
 
-# Gate load of each clock pin in units of one tx_clkdummy (circuits/tx_lane.spice gives the
-# charges: a tx_mux4to1 phase pin 18.8 fF against 10.0 fF a dummy; tx_mux16to4 ck or ckb 20.7 fF
-# and tx_div4 ck or ckb 8.9 fF, 29.6 fF together, stand as 3).
-CLOCK_PIN_UNITS = {("tx_mux4to1", "c0"): 2, ("tx_mux4to1", "c90"): 2, ("tx_mux4to1", "c180"): 2,
-                   ("tx_mux4to1", "c270"): 2, ("tx_mux16to4", "ck"): 2, ("tx_mux16to4", "ckb"): 2,
-                   ("tx_div4", "ck"): 1, ("tx_div4", "ckb"): 1, ("tx_clkdummy", "a"): 1}
+# Load of each clock pin at tt, fF (circuits/tx_lane.spice gives the runs: a tx_mux4to1 phase pin
+# extracted with its clock track, the others schematic, charge per rising edge / vdd).
+CLOCK_PIN_FF = {("tx_mux4to1", "c0"): 17.5, ("tx_mux4to1", "c90"): 17.5, ("tx_mux4to1", "c180"): 17.5,
+                ("tx_mux4to1", "c270"): 17.5, ("tx_mux16to4", "ck"): 20.7, ("tx_mux16to4", "ckb"): 20.7,
+                ("tx_div4", "ck"): 8.9, ("tx_div4", "ckb"): 8.8, ("tx_clkdummy", "a"): 5.32}
+# The clock nets may differ by this much (fF): about 1 ps of a clock buffer's delay at 0.2 ps per fF.
+CLOCK_BALANCE_FF = 5.0
 CLOCK_NETS = ["c0", "c90", "c180", "c270", "c0b", "c90b", "c180b", "c270b"]
 
 
 def _clock_loads(path):
-    """Gate-load units and route capacitors on each clock net of a lane top."""
+    """Pin loads (fF, CLOCK_PIN_FF) and route capacitors on each clock net of a lane top."""
     lane = subckts(path)["tx_lane"][1]
-    units = {net: 0 for net in CLOCK_NETS}
+    units = {net: 0.0 for net in CLOCK_NETS}
     routes = {net: [] for net in CLOCK_NETS}
     for card in lane:
         words = card.split()
@@ -122,16 +123,16 @@ def _clock_loads(path):
             continue
         for port, net in zip(PORTS[model], nodes):
             if net in units:
-                units[net] += CLOCK_PIN_UNITS.get((model, port), 0)
+                units[net] += CLOCK_PIN_FF.get((model, port), 0.0)
     return units, routes
 
 
 def test_lane_clock_nets_balanced():
-    """Every clock net of the lane (c0..c270, c0b..c270b) carries the same gate load, real or
-    dummy, and the same route capacitor."""
+    """Every clock net of the lane (c0..c270, c0b..c270b) carries the same pin load, real or
+    dummy, within CLOCK_BALANCE_FF, and the same route capacitor."""
     units, routes = _clock_loads(CIRCUITS / "tx_lane.spice")
-    assert len(set(units.values())) == 1, f"clock nets carry unequal gate loads: {units}"
-    assert set(units.values()) != {0}
+    assert min(units.values()) > 0
+    assert max(units.values()) - min(units.values()) <= CLOCK_BALANCE_FF, f"clock nets carry unequal loads: {units}"
     assert all(len(r) == 1 for r in routes.values()), f"each clock net has one route capacitor: {routes}"
     assert len({r[0] for r in routes.values()}) == 1, f"the route capacitors differ: {routes}"
 
@@ -142,7 +143,7 @@ def test_lane_clock_balance_sees_a_missing_dummy(tmp_path):
     first = next(line for line in text.splitlines() if line.endswith("tx_clkdummy"))
     (tmp_path / "tx_lane.spice").write_text(text.replace(first + "\n", "", 1))
     units, _ = _clock_loads(tmp_path / "tx_lane.spice")
-    assert len(set(units.values())) == 2
+    assert max(units.values()) - min(units.values()) > CLOCK_BALANCE_FF
 
 
 def _devices(elements):

@@ -31,6 +31,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[3]
+sys.path.insert(0, str(ROOT))
+from txlane.lanetop import clock_load_cards  # noqa: E402
 STDCELLS = '/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'
 VDD = {'tt': 1.8, 'ss': 1.71, 'ff': 1.89}
 UI = 1000.0 / 3          # ps
@@ -54,39 +56,11 @@ def mim(name, node, ff):
     return f'{name} {node} 0 sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}'
 
 
-LANE = ROOT / 'circuits' / 'tx_lane.spice'
-CLOCK_NETS = {'c0', 'c90', 'c180', 'c270', 'c0b', 'c90b', 'c180b', 'c270b'}
-LOAD_MODELS = {'sky130_fd_pr__cap_mim_m3_1', 'tx_clkdummy'}
-
-
-def lane_clock_loads(path=LANE, supply='vdd_ld'):
-    """The cards of the lane top that load its clock nets (route capacitors and tx_clkdummy),
-    with the lane's supplies renamed for the bench (vss -> 0, vdds -> supply)."""
-    cards, inside = [], False
-    for raw in Path(path).read_text().splitlines():
-        line = raw.split('$')[0].rstrip()
-        words = line.split()
-        if words[:2] == ['.subckt', 'tx_lane']:
-            inside = True
-        elif words[:1] == ['.ends']:
-            inside = False
-        elif inside and words and not line.lstrip().startswith('*'):
-            if words[0] == '+' and cards:
-                cards[-1] += words[1:]
-            else:
-                cards.append(words)
-    out = []
-    for words in cards:
-        nodes = [w for w in words[1:] if '=' not in w]
-        model = nodes[-1]
-        if model in LOAD_MODELS and nodes[0] in CLOCK_NETS:
-            ren = {'vss': '0', 'vdds': supply}
-            if any(n not in CLOCK_NETS and n not in ren for n in nodes[:-1]):
-                raise ValueError(f'{path}: unexpected nets in {" ".join(words)}')
-            out.append(' '.join([words[0] + 'L'] + [ren.get(w, w) for w in words[1:]]))
-    if not any('tx_clkdummy' in c for c in out) or not any('cap_mim' in c for c in out):
-        raise ValueError(f'{path}: no clock route capacitor or dummy load found')
-    return out
+def lane_clock_loads(supply='vdd_ld'):
+    """The cards of the lane top that load its clock nets (route capacitors and tx_clkdummy,
+    txlane.lanetop), with the lane's supplies renamed for the bench (vss -> 0, vdds -> supply)."""
+    return [' '.join([words[0] + 'L'] + words[1:])
+            for _, words in clock_load_cards(rename={'vss': '0', 'vdds': supply})]
 
 
 def make_deck(corner, header, bits, datfile):
