@@ -120,3 +120,17 @@ what is left is the common part, the phases' high time 10.5 to 11.1 ps above hal
 (tx_clkbuf and its kit-inverter source) and the mux's four-high NMOS stack. The eye moves for
 other reasons too (the extracted tx_sst_half's drawn m/p columns on the predrivers, the clock
 nets' heavier wire), so the two columns differ in more than the clock loads.
+
+The same bench with the two changes still to come from the blocks' own files made in trial copies
+(not the blocks; built under build/trial/ for the run: tx_clkbuf without its two wire MIMs, and
+tx_mux4to1 with its yb path replaced by one inverter from y, as
+benches/blocks/clk_mux/clock_pin_loads.py --mux4-y-only writes it), so that each clock net
+carries the lane's 40 fF of route and 67 to 71 fF of gates
+(`datapath_bench.py ss --words 20 --post 8 --netlist build/trial/tx_clkbuf.spice
+circuits/tx_div4.spice circuits/tx_mux16to4.spice build/trial/tx_mux4to1.spice
+circuits/tx_predrv.spice circuits/tx_replica.spice circuits/tx_clkdummy.spice
+build/layout/tx_sst_half.extracted.spice`, commit b3f28b3): no bit error, far-end eye 257.5 mV /
+0.656 UI; phase 0 0.12 ps late; phases high 676.8 to 677.3 ps; 4:1 mux output dcd -15.2 / -16.1 /
+-16.2 / -15.9 ps in windows 0..3 (rms_rf 0.8 to 0.9 ps); near-end dcd -15.6 ps, windows -15.7 /
+-14.7 / -15.7 / -16.3 ps; main predriver dcd y / yb -17.3 / -12.7 ps; smallest margins 219 / 172 /
+196 / 161 ps; energy clocks / serializer / driver 1.46 / 0.51 / 9.98 pJ/bit.
