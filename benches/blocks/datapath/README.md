@@ -134,3 +134,11 @@ build/layout/tx_sst_half.extracted.spice`, commit b3f28b3): no bit error, far-en
 -16.2 / -15.9 ps in windows 0..3 (rms_rf 0.8 to 0.9 ps); near-end dcd -15.6 ps, windows -15.7 /
 -14.7 / -15.7 / -16.3 ps; main predriver dcd y / yb -17.3 / -12.7 ps; smallest margins 219 / 172 /
 196 / 161 ps; energy clocks / serializer / driver 1.46 / 0.51 / 9.98 pJ/bit.
+
+The lane top as it was before its clock loads (`datapath_bench.py ss --words 20 --post 8 --lane
+build/trial/tx_lane_before.spice`, that file being `git show 541f3ac:circuits/tx_lane.spice`; the
+cells and the extracted tx_sst_half as in the first run above) isolates the clock loads: no bit
+error, far-end eye 223.4 mV / 0.578 UI (257.7 mV / 0.641 UI with the loads); phase 0 8.1 ps late;
+4:1 mux output dcd -3.1 / -15.0 / -26.8 / -15.1 ps; near-end windows -5.8 / -12.4 / -23.8 /
+-17.6 ps; margins 213 / 173 / 194 / 162 ps; clock energy 1.16 pJ/bit. With the extracted
+tx_sst_half the unequal phases cost 34 mV and 0.06 UI of far-end eye at ss.
