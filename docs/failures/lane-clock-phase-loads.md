@@ -23,3 +23,11 @@ p 4 um, about 10 fF): c0b gets 4 dummies for the two muxes, c90..c270 3 each for
 tx_div4, c90b..c270b 7 each. tests/test_circuits.py checks that the eight nets stay equal. The
 data-path bench now instantiates the lane top itself, and the clock-mux bench reads the lane's
 clock loads from it, so that neither bench can load the phases otherwise than the lane.
+
+**Result** (`python3 benches/blocks/datapath/datapath_bench.py ss --words 20 --post 8`, schematic
+cells, tx_sst_half extracted, commit b3f28b3, against the same run with the lane top of 541f3ac):
+phase 0 0.02 ps early instead of 8.1 ps late; the 4:1 mux's window dcd -16.4 / -17.4 / -17.4 /
+-17.0 ps instead of -3.1 / -15.0 / -26.8 / -15.1 ps; far-end eye 257.7 mV / 0.641 UI instead of
+223.4 mV / 0.578 UI; clock energy 1.71 pJ/bit instead of 1.16 (1.46 with tx_clkbuf's wire MIMs
+and tx_mux4to1's yb copy taken out in trial copies). The common -16 ps that is left comes from
+the phases' high time (677 against 666.7 ps) and the mux's NMOS stack.
