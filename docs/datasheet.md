@@ -608,8 +608,8 @@ each (layout/merge_parallel.py, `make extract`): Magic extracts 2 966 fingers, t
 | tx_predrv (x2) | 18 MOSFETs | the output inverters into 32 AOI22 inputs and the column wire; the yb path sized so that yb does not fall early |
 | tx_sst_half (x2) | 822 MOSFETs (2 966 drawn fingers), 32 res_high_po and 2 shorted dummies; drawn, its wiring extracted | the NMOS trim range: at ss the pull-down reaches 48.6 ohm only at code 31 |
 | tx_replica | 389 MOSFETs, 20 res_high_po, 17 MIM | the StrongARM input pair, 4 x 4 / 0.5 um per side: the untrimmed offset |
-| tx_clkdummy (x34, in the lane top) | 2 MOSFETs (MOS capacitors) | one tx_mux4to1 NAND3 input's gates, n 4.5 / p 4 um: the unit of the dummy loads that give the eight clock nets the same load |
-| tx_lane (top) | 8 MIM route loads, 34 tx_clkdummy | each clock net's 200 um route estimated at 40 fF; with the dummies every phase carries the same load on y and yb (docs/failures/lane-clock-phase-loads.md) |
+| tx_clkdummy (x64, in the lane top) | 2 MOSFETs (MOS capacitors) | one tx_mux4to1 NAND3 clock input's gates, n 2.5 / p 2 um (5.3 fF): the unit of the dummy loads that give the eight clock nets the same load |
+| tx_lane (top) | 8 MIM route loads, 64 tx_clkdummy | each clock net's 200 um route estimated at 40 fF; with the dummies every phase carries the same load on y and yb (docs/failures/lane-clock-phase-loads.md) |
 
 ## The process corners sf and fs, and mismatch (model; docs/sweeps.md)
 

@@ -18,9 +18,12 @@ all (the 30 fF of each clock route sat inside tx_clkbuf, the same on every outpu
 
 **Fix.** The lane top carries the clock routes and dummy loads (circuits/tx_lane.spice): every one
 of the eight clock nets gets the same 200 um route (40 fF of kit MIM) and the same gate load,
-real or dummy, made of the same kind of gates (tx_clkdummy, one tx_mux4to1 NAND3 input, n 4.5 /
-p 4 um, about 10 fF): c0b gets 4 dummies for the two muxes, c90..c270 3 each for tx_mux16to4 and
-tx_div4, c90b..c270b 7 each. tests/test_circuits.py checks that the eight nets stay equal. The
+real or dummy, made of the same kind of gates (tx_clkdummy, one NAND3 clock input of the drawn
+tx_mux4to1, n 2.5 / p 2 um, 5.3 fF; a mux phase pin with its drawn track is 17.5 fF, 3.5 units):
+c0b gets 7 dummies for the two muxes, c90..c270 6 each for tx_mux16to4 and tx_div4, c90b..c270b
+13 each, the eight nets within 4.6 fF at tt (the first cut, on the schematic mux with its yb copy,
+used 4 / 3 / 7 dummies of the NAND3's first sizes, n 4.5 / p 4 um). tests/test_circuits.py checks
+that the eight nets stay within 5 fF. The
 data-path bench now instantiates the lane top itself, and the clock-mux bench reads the lane's
 clock loads from it, so that neither bench can load the phases otherwise than the lane.
 
