@@ -2,37 +2,40 @@
 * One for the main stream, one for the post stream. Ports: a y yb vdd vss.
 *
 * Topology (18 transistors)
-*  - input inverter i1 (n1 = NOT a): the only load on a (about 17 fF on tx_mux4to1's output);
+*  - input inverter i1 (n1 = NOT a): the only load on a (tx_mux4to1's output);
 *  - y path: n1 -> i2 -> i3 -> i4 -> y, four inversions in all, a taper of about 3 a stage;
 *  - yb path: n1 -> always-on transmission gate -> i3b -> i4b -> yb, three inversions; the gate
 *    stands in for i2 with about its delay, so that y and yb leave one stage apart in logic but
 *    level in time;
 *  - a weak cross-coupled inverter pair between y and yb pulls the two edges together.
 *
-* Sizes and why (L = 0.15 um; junctions ad = as = 0.29 W for one finger, shared drains for nf > 1)
-*  - i4, i4b (NMOS 16 um nf = 4, PMOS 42 um nf = 10): each output drives the 32 legs of one
-*    tx_sst_half (an AOI22 input of 1.68 + 4 um in each leg, about 300 fF with the leg's wiring)
-*    plus the 30 fF column wire estimate that tx_sst_half carries: a fan-out of about 3.5 from i4.
-*    PMOS / NMOS = 2.6 levels the rise and fall at tt. THE LIMITING SIZE: i4 and i4b set the edge
-*    at the legs' AOI inputs and most of the block's power.
-*  - i3 (6 / 15 um), i2 (2 / 5 um): taper of about 3. i3b 6 / 13 um, and the transmission gate
-*    NMOS 1.5 / PMOS 4 um: with i3b at 6 / 15 um and the gate at 2 / 4 um (the first sizes) yb fell
-*    14 to 17 ps before y rose while it rose level with y's fall (the gate's NMOS passes the
-*    falling n1 faster than i2's PMOS makes the rising n2), and half of that reached the pads as
-*    duty-cycle distortion: with the clocks, both 4:1 muxes, both predrivers, both halves and the
-*    long channel (benches/blocks/datapath/datapath_bench.py ss, 12 words) the main yb's
-*    rising-data and falling-data delays differed by 17 ps more than the mux output's did, y's by
-*    4 ps. A smaller gate NMOS delays the falling t1; a smaller i3b PMOS moves i3b's threshold down
-*    and slows its rising output, which delays yb's falling edge and advances its rising one. The
-*    pair (1.5 um, 13 um) was fitted on a scratch deck (this cell driven through a 1 / 2 um
-*    inverter, two tx_sst_half as loads, not kept) to y - yb skews of -3.0 / +1.2 ps (rising /
-*    falling data) at ss, +3.7 / -2.8 at tt, +2.9 / +2.5 at ff (first sizes: +12.6 / -1.0,
-*    +15.6 / -4.0, +11.6 / +2.3 ps). In the data-path bench the yb path now adds +2 ps at ss and
-*    -6 ps at tt to the duty-cycle distortion of its input (first sizes: -17 and -20 ps).
-*  - i1 (3 / 7.5 um): it drives i2 and, through the transmission gate, i3b (about 30 um of gate).
-*    A small i1 (1 / 2 um in the first cut) made its rising edge slow and the stream's rising
-*    edges leave 25 to 50 ps before its falling ones (duty-cycle distortion of the differential
-*    output: docs/failures/lane-duty-cycle-distortion.md).
+* Sizes and why (L = 0.15 um; total widths, nf = the drawn fingers; junctions as drawn: each S/D
+* region 0.29 um long (the transmission gate's 0.39), area 0.29 w and perimeter 2 (0.29 + w) for
+* a finger of width w, sources at both ends of an even nf)
+*  - i4, i4b (NMOS 16 um, PMOS 42 um, nf = 10): each output drives the 32 legs of one
+*    tx_sst_half (an AOI22 input of 1.68 + 4 um in each leg) and that half's drawn m column
+*    (75.1 fF extracted), about 300 fF, plus this block's own 19.6 fF (y) or 18.5 fF (yb) of
+*    extracted wire: a fan-out of about 3.5 from i4. PMOS / NMOS = 2.6 levels the rise and fall
+*    at tt. THE LIMITING SIZE: i4 and i4b set the edge at the legs' AOI inputs (predrv_edge) and
+*    most of the block's power.
+*  - i3 (6 / 15 um, nf = 4), i2 (2 / 5 um, nf = 2): taper of about 3. i3b 6 / 13 um (nf = 4),
+*    and the transmission gate NMOS 1.5 / PMOS 4 um: with i3b at 6 / 15 um and the gate at 2 / 4 um
+*    (the first sizes) yb fell 14 to 17 ps before y rose while it rose level with y's fall (the
+*    gate's NMOS passes the falling n1 faster than i2's PMOS makes the rising n2), and half of that
+*    reached the pads as duty-cycle distortion: with the clocks, both 4:1 muxes, both predrivers,
+*    both halves and the long channel (benches/blocks/datapath/datapath_bench.py ss, 12 words) the
+*    main yb's rising-data and falling-data delays differed by 17 ps more than the mux output's
+*    did, y's by 4 ps. A smaller gate NMOS delays the falling t1; a smaller i3b PMOS moves i3b's
+*    threshold down and slows its rising output, which delays yb's falling edge and advances its
+*    rising one. The pair (1.5 um, 13 um) was fitted on a scratch deck (this cell driven through
+*    a 1 / 2 um inverter, two tx_sst_half as loads, not kept) to y - yb skews of -3.0 / +1.2 ps
+*    (rising / falling data) at ss, +3.7 / -2.8 at tt, +2.9 / +2.5 at ff (first sizes: +12.6 /
+*    -1.0, +15.6 / -4.0, +11.6 / +2.3 ps). In the data-path bench the yb path now adds +2 ps at ss
+*    and -6 ps at tt to the duty-cycle distortion of its input (first sizes: -17 and -20 ps).
+*  - i1 (3 / 7.5 um, nf = 2): it drives i2 and, through the transmission gate, i3b (about 30 um of
+*    gate). A small i1 (1 / 2 um in the first cut) made its rising edge slow and the stream's
+*    rising edges leave 25 to 50 ps before its falling ones (duty-cycle distortion of the
+*    differential output: docs/failures/lane-duty-cycle-distortion.md).
 *  - cross-coupled pair 2 / 4 um: about an eighth of i4, enough to pull y and yb within a few
 *    ps of each other without slowing either edge much.
 * The sizes were scaled up by about 1.6 with the legs' AOI22 (docs/failures/lane-slow-corner-
@@ -40,11 +43,57 @@
 * the sign-off run), the differential duty-cycle distortion is -13.9 ps at ss (20 words), -2.2 ps
 * at tt and +1.9 ps at ff (12 words); with the first sizes and tx_mux16to4's first clock input:
 * -24.6, -8.6 and -2.7 ps (docs/failures/lane-slow-corner-window.md).
-* Wire: the output columns' wire is carried by tx_sst_half (m and p columns); the input comes
-*   from the adjacent tx_mux4to1.
-* Simulated: benches/blocks/datapath/datapath_bench.py at tt, ss and ff; the scratch deck above.
-*   Not simulated with these sizes: the whole lane (benches/lane). Not simulated: mismatch,
-*   supply noise, extracted layout.
+* The pads' common mode (the lane's row cm_tone): the timing of the falling outputs against the
+*   rising ones (i3's and i4's PMOS / NMOS) moves the pads' falls against their rises; at tt these
+*   sizes already sit where the 3 GHz line is least, and what is left comes from the legs, whose
+*   pads rise at a smaller slope than they fall (at ss about half): docs/attempts/cm_tone.md.
+* Wire loads: none in this file. The block's own wire comes from its extracted layout
+*   (capacitance only); the output columns' wire is tx_sst_half's (its m and p columns, extracted),
+*   the route from the adjacent tx_mux4to1 the lane's.
+* Layout: layout/tx_predrv.py (klayout.db, `make layout`; build/layout/tx_predrv.gds), 20.39 x
+*   24.80 um (505.7 um2 by signoff's lvs). Two rows of stage columns, each column one stage: an
+*   NMOS and a PMOS strip of the same number of fingers on shared vertical poly (the transmission
+*   gate: one finger each on separate poly, its NMOS gate tied to vdd, its PMOS gate to vss). Row A
+*   (bottom, NMOS under PMOS): i1, i2, i3, i4, ix1; row B (top, mirrored about the shared vdd
+*   rail and n-well): the transmission gate, i3b, i4b, ix2. In a column the gates meet on a poly
+*   bar in the gap, the sources run straight to the rails on met1, the drains go up to a met2 bar
+*   over each strip and the two bars meet at a met2 join, which the next column's gate bar reaches
+*   through one via; n1 is one met2 line from i1's join up to the transmission gate's input, yb
+*   one met2 line from ix1's join to i4b's (placed right above it), y a met3 line from i4's join
+*   to ix2's. Rails met1 with their tap bars: vss at the bottom of row A and the top of row B
+*   (joined by a met3 strap at the right end), vdd in the middle. Metals li, met1, met2, met3.
+*   Pins: a met2 (bottom edge), y met3, yb met2, vdd and vss met1.
+*   Current density (tx_sst_half's rule: 1 mA/um on met1 and met2, 2 mA/um on met3, 0.15 mA a via
+*   or via2 cut): each output charges about 330 fF by 1.89 V at up to 1.5 GHz (1010...), 0.94 mA
+*   on average, 0.47 mA through each of i4's strips; their drains go up through 15 (NMOS) and 35
+*   (PMOS) via cuts, the joins are 0.5 um of met2, y's met3 0.5 um with three via2 cuts at each
+*   end. The supplies carry about 2.3 mA at most: vdd rail 2.4 um, each vss rail 1.6 um of met1
+*   (one row each), the vss strap 2.0 um of met3 fed by 12 via1 and 12 via2 cuts at each rail.
+*   Extracted wiring (`make extract`: Magic, capacitance only, build/layout/tx_predrv.extracted.
+*   spice; the sum of each net's coupling capacitances): y 19.6 fF (11.0 to vdd, 5.7 to vss, 1.6 to
+*   n3, 1.3 to yb), yb 18.5 fF, a 1.7 fF, n1 7.8 fF (1.3 of it to t1), n2 4.2 fF, n3 9.9 fF,
+*   t1 4.4 fF, n3b 9.3 fF. Input capacitance of a (the mux's load: the charge a takes over a
+*   60 ps ramp from an ideal source, divided by vdd; scratch deck at tt, not kept): 15.0 fF on
+*   the extracted layout (13.0 fF on the schematic), the same rising and falling.
+* Simulated: benches/predrv_load (row predrv_edge: the mux's output stage as source, both
+*   extracted tx_sst_half, the post predriver, pads, 100 ohm; PRBS7, 127 bits):
+*     extracted layout, `signoff run signoff/tx_predrv.toml -j 2` at 213125a (SIGNOFF PASS):
+*       corner  edge_ps  y rise / fall  yb rise / fall  skew rise / fall  cm_tone_mv  pads fall-rise
+*       tt      63.21    63.21 / 56.70  62.34 / 59.74   +5.08 / -2.61     7.28        -5.37 ps
+*       ss      77.97    76.75 / 74.09  75.58 / 77.97   -3.14 / +5.92     13.60       -7.41 ps
+*       ff      53.90    53.49 / 47.47  53.90 / 50.50   +7.17 / -0.73     3.66        -9.86 ps
+*     (edges 20-80 % in ps; skew = y - yb at vdd/2, rising / falling data, in ps; cm_tone_mv the
+*     3 GHz line of the pads' common mode on this driver-only deck, the lane's cm_tone measured
+*     without the channel; pads fall-rise = pad_dly_diff_ps). The thinnest margin is ss: yb's fall,
+*     2.0 ps under the row's 80 ps.
+*     schematic, `signoff sim signoff/tx_predrv.toml predrv_load --corner C --schematic` at 213125a
+*     (tx_sst_half extracted in both):
+*       tt      58.77    58.77 / 52.62  57.77 / 55.17   +3.31 / -4.13     6.64        -4.95 ps
+*       ss      71.48    70.84 / 68.10  69.28 / 71.48   -4.75 / +1.69     12.51       -11.38 ps
+*       ff      50.23    50.23 / 44.32  50.23 / 47.14   +5.37 / -1.67     2.44        -8.50 ps
+*   benches/blocks/datapath/datapath_bench.py at tt, ss and ff (these sizes, before the fingers
+*   were drawn); the scratch deck above. Not simulated with these sizes: the whole lane
+*   (benches/lane). Not simulated: mismatch, supply noise.
 .subckt tx_predrv a y yb vdd vss
 * input inverter: n1 = NOT a (input capacitance of a: this stage only)
 xi1n n1 a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16

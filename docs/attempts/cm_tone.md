@@ -1,0 +1,101 @@
+# cm_tone: attempts on the predriver at the pads' common-mode tone (open)
+
+Row: cm_tone, lane.cm_tone_mv, at most 5 mV at every corner: the 3 GHz line of (V_P + V_N) / 2 at
+the pads with PRBS7 (txlane.common_mode). The lane's figures in the clean-clone sign-off run at
+386a53f: 9.917 mV at ss, 3.058 mV at tt, 4.785 mV at ff (tx_sst_half extracted, tx_predrv
+schematic). Aim of this work: the predriver alone, measured on the driver without the lane (the
+proxy below), under about 3.5 mV at ss, tt and ff with predrv_edge (at most 80 ps) still met.
+
+## The proxy
+
+benches/predrv_load/predrv_load.py, figure cm_tone_mv (no row in signoff/tx_predrv.toml): the
+main and the post tx_predrv, their inputs from copies of tx_mux4to1's output stage, both
+tx_sst_half (extracted layout) as circuits/tx_lane.spice wires them at the codes of the lane's
+sign-off run, the long preset (11 of 32 legs on the post tap), 200 fF at each pad and a 100 ohm
+differential termination; the 3 GHz amplitude computed by txlane.common_mode.common_mode_tones,
+the lane bench's code. It prints beside it pad_dly_diff_ps: the mean delay of the pads' falling
+mid-level crossings minus that of their rising ones, after the predriver input's crossing (at
+every transition one pad rises and the other falls: a difference is a common-mode glitch of the
+same sign at every transition, the 3 GHz line), and the pads' slopes at those crossings. The
+proxy has no channel, so its common mode sees only the driver's impedance and the pads: it reads
+higher than the lane (at tt about 6 mV where the lane has 3.1 mV).
+
+Design runs (all below): scratch copies of circuits/tx_predrv.spice with the sizes changed (not
+kept), each through a scratch copy of signoff/tx_predrv.toml naming it as the schematic and
+running the bench with `--bits 40` (40 bits in the window after 8 of prefix), `signoff sim
+CONFIG predrv_load --corner C --schematic`, the bench as at 888e34d (the pads' slopes below by
+reading the same records again with the bench's code of c1d4960); tx_predrv schematic (fingers
+as before c1d4960), tx_sst_half extracted. Sizes are total widths in um (NMOS / PMOS),
+L = 0.15; base = the drawn sizes: i3 6 / 15, i3b 6 / 13, i4 and i4b 16 / 42. A 40-bit window is
+not the whole period: against the whole-period figures of the drawn layout below, base's 40-bit
+tones differ by up to 4.5 mV (ff 8.1 against 3.66 mV), so the table compares runs at one corner
+and the fits are rough.
+
+| run | change from base | corner | pad_dly_diff_ps | cm_tone_mv | edge_ps |
+|---|---|---|---|---|---|
+| base | - | tt | -8.22 | 6.04 | 58.96 |
+| base | - | ss | -16.47 | 14.28 | 71.22 |
+| base | - | ff | -3.34 | 8.13 | 50.97 |
+| v1 | i3 7 / 12, i3b 7 / 10 | tt | +24.63 | 40.84 | 62.00 |
+| v2 | i3 6.3 / 14.1, i3b 6.3 / 12.1 | tt | +1.99 | 13.85 | 59.82 |
+| v4 | i4, i4b PMOS 48 | tt | +8.45 | 20.40 | 53.90 |
+| v6 | i4, i4b PMOS 48; i3 5.6 / 16, i3b 5.6 / 14 | tt | -3.92 | 8.14 | 53.89 |
+| v6 | same | ss | -12.42 | 12.19 | 68.10 |
+| v6 | same | ff | +1.97 | 13.88 | 45.43 |
+| v7 | i4, i4b PMOS 48; i3 5.4 / 16.8, i3b 5.4 / 14.8 | tt | -12.51 | 6.44 | 53.92 |
+| v7 | same | ss | -22.78 | 21.23 | 68.38 |
+| v8 | v6 with the i3 and i3b NMOS lvt, 4.4 um | tt | -8.91 | 6.16 | 54.14 |
+| v8 | same | ss | -22.11 | 19.93 | 68.52 |
+| v9 | v6 with i4, i4b NMOS 12 | ss | +33.05 | 45.68 | 84.29 |
+| v10 | i4, i4b 13 / 52; i3 4.5 / 19.3, i3b 4.5 / 17.3 | tt | -9.62 | 5.77 | 63.68 |
+| v10 | same | ss | -19.00 | 20.03 | 82.21 |
+
+## Attempt 1: the predriver's fall against its rise (timing)
+
+Tried: a stronger i3 NMOS and weaker i3 PMOS (v1, v2; and the other way in v6, v7) move the
+falling outputs of both y and yb against their rising ones, which moves pad_dly_diff_ps by about
+33 ps at tt for 1 um of NMOS and 3 um of PMOS (v1), linearly (v2: 0.3 of that step, +10.2 ps).
+Result: the tone is not least where the pads' crossings line up. At tt, tone^2 = k^2 (x - x0)^2
++ q^2 through base, v2 and v1 (x = pad_dly_diff_ps) gives k = 1.23 mV/ps, x0 = -8.1 ps and
+q = 6.0 mV: the drawn sizes already sit at the best timing at tt (-8.2 ps), and the 6 mV left
+does not depend on the timing. At ss the same sizes sit 8 to 10 ps earlier than the best timing
+there (base, v6 and v7 give x0 between -6 and -9 ps and q between 9.6 and 11.4 mV for k from 1.1
+to 1.3 mV/ps), and at ff a few ps later (base -3.3 ps, 8.1 mV; v6 +2.0 ps, 13.9 mV): the spread
+between the corners is the legs', the same sizes move all three corners together, so one corner
+gains what another loses (v6 against base: ss 14.3 -> 12.2 mV, ff 8.1 -> 13.9 mV).
+
+## Attempt 2: the pads' edge shapes through the predriver's slews
+
+Seen: the mean common mode around a transition (conditional average of the records, a scratch
+script, not kept) is a doublet at tt (v6: +24 mV 30 ps before the differential crossing, -45 mV
+30 ps after) and a dip at ss: each pad falls later and faster than the other rises. The pads'
+slopes at their crossings: rising 8.70, falling 11.66 mV/ps at tt (v6); 5.24 and 9.45 mV/ps at ss
+(v6; base 5.11 and 9.44). Slopes that differ leave a line that no timing cancels: the 3 GHz content
+of a slower edge is smaller. That is the q above.
+Tried: a faster rise of y and yb (i4 PMOS 48, v4, v6, v7: y's rise 59.8 -> 53.7 ps at tt), with
+the timing re-centred by i3 (v6, v7): q at tt 6.0 -> 5.4 mV (fit through v4, v6, v7: x0 = -9.4
+ps, k = 1.10 mV/ps). A slower fall as well (v10: i4 NMOS 13, PMOS 52, i3 re-centred): 5.77 mV at
+tt at x = -9.6 ps, and at ss y's and yb's falls take 78.5 and 82.2 ps, past predrv_edge's 80 ps,
+while the pads' slopes at ss stay 5.33 / 9.77 mV/ps. v9 (i4 NMOS 12 alone) at ss: 84.3 ps.
+Result: the legs' AOI22 and data inverter set the pads' edges; the predriver's slew moves them
+little within the 80 ps that predrv_edge allows.
+
+## Attempt 3: a corner-tracking asymmetry (lvt NMOS in the rising path)
+
+Tried: the spread between the corners looked like the legs' pull-down (lvt data NMOS) gaining on
+their pull-up (regular devices) at ss; an lvt NMOS in the rising path of y and yb (i3 and i3b,
+v8) would make the predriver's rise gain in the same way and cancel it.
+Result: the other way: against v6 the lvt NMOS moved pad_dly_diff_ps by -5.0 ps at tt and -9.7 ps
+at ss (the pads' falls earlier still at ss). Dropped.
+
+## Where it stands
+
+The drawn sizes (base) are kept: among the runs above they give the smallest largest tone over
+the corners that were run on each (tt 6.0, ss 14.3, ff 8.1 mV, 40 bits). On the drawn layout,
+over the whole PRBS7 period (`signoff run signoff/tx_predrv.toml -j 2` at 213125a, extracted
+tx_predrv and tx_sst_half, 127 bits): cm_tone_mv 7.28 at tt, 13.60 at ss and 3.66 at ff, the pads'
+falls 5.4, 7.4 and 9.9 ps before their rises, their slopes 8.79 / 11.95 (tt), 5.38 / 9.30 (ss)
+and 11.57 / 15.49 mV/ps (ff), rising / falling. Missed at tt and ss against the aim of 3.5 mV.
+What is left is the legs' rise against their fall: at ss the pads rise at about 0.58 of the slope
+at which they fall. A change of tx_sst_half (its pull-up faster, or its pull-down slower, at ss
+most of all) is what the row needs; it is not made here.
