@@ -99,3 +99,12 @@ and 11.57 / 15.49 mV/ps (ff), rising / falling. Missed at tt and ss against the 
 What is left is the legs' rise against their fall: at ss the pads rise at about 0.58 of the slope
 at which they fall. A change of tx_sst_half (its pull-up faster, or its pull-down slower, at ss
 most of all) is what the row needs; it is not made here.
+
+One trial on the legs, for the size of that lever (scratch copies of the bench and of
+circuits/tx_sst_half.spice, not kept; both halves the schematic, not the extracted layout, in
+both runs; drawn tx_predrv sizes, schematic; ss, 40 bits): as drawn, pad_dly_diff_ps -8.54,
+slopes 6.33 / 11.83 mV/ps, cm_tone_mv 10.75; with the leg's four AOI22 PMOS at 2.8 um instead of
+4 um, pad_dly_diff_ps +111.6, slopes 9.42 / 8.55 mV/ps, cm_tone_mv 95.4. The AOI22's pull-up
+sets the pads' fall in time and in slope alike: a smaller one evens the slopes but delays the
+falls by far more than the predriver can take back, so a leg change has to keep the fall's timing
+(with the data inverter, the AOI22's NMOS, or both) while it evens the slopes.
