@@ -46,9 +46,9 @@ XA1n ma ta vss vss sky130_fd_pr__nfet_01v8 w=6.08 l=0.15 nf=4 ad=0.8816 as=1.322
 XA1p ma ta vdd vdd sky130_fd_pr__pfet_01v8 w=13.92 l=0.15 nf=4 ad=2.0184 as=3.0276 pd=15.08 ps=22.62
 XB1n mb tb vss vss sky130_fd_pr__nfet_01v8 w=6.08 l=0.15 nf=4 ad=0.8816 as=1.3224 pd=7.24 ps=10.86
 XB1p mb tb vdd vdd sky130_fd_pr__pfet_01v8 w=13.92 l=0.15 nf=4 ad=2.0184 as=3.0276 pd=15.08 ps=22.62
-XA2n y ma vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+XA2n y ma vss vss sky130_fd_pr__nfet_01v8 w=8.24 l=0.15 nf=8 ad=1.1948 as=1.4935 pd=10.56 ps=13.2
 XA2p y ma vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=8 ad=4.35 as=5.4375 pd=32.32 ps=40.4
-XB2n yb mb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+XB2n yb mb vss vss sky130_fd_pr__nfet_01v8 w=8.24 l=0.15 nf=8 ad=1.1948 as=1.4935 pd=10.56 ps=13.2
 XB2p yb mb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=8 ad=4.35 as=5.4375 pd=32.32 ps=40.4
 XXM1n mb ma vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
 XXM1p mb ma vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16

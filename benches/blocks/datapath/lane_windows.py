@@ -16,7 +16,8 @@ prints, over all segments together, the data-path bench's near_diff figures: dcd
 rising bits less that of falling ones) and, per quarter-rate window i (bit n with n mod 4 = i),
 the mean, rms, rms_rf and dcd, in ps (datapath_bench.edge_stats).
 Exit status: 0 when every segment was read and tied, 1 on a missing or garbled file.
-Not yet run on a finished lane run: none was made with it (no pytest case either).
+Run on the lane bench's run at ss with the 3 Gb/s path's blocks extracted (its figures are in
+docs/datasheet.md); no pytest case.
 """
 import json
 import re

@@ -17,11 +17,14 @@ logic (rtl/, top tx_logic: word path and 2:1 stage, PRBS7 and PRBS31, de-emphasi
 calibration state machine with its watchdog, bring-up sequencer, the link's modes and the host's
 register port), the bit-by-bit Python model
 (model/) built at each corner from block simulations, with cocotb running the real tx_logic in
-Icarus against the model's replica and comparator, and the layout of the driver's output half
-tx_sst_half (layout/tx_sst_half.py, one klayout.db script; its own sign-off in
-signoff/tx_sst_half.toml). Every bench simulates tx_sst_half as extracted from that layout
-(capacitance only); the other cells are schematics with estimated wire loads. The transistor lane
-runs with the codes that tx_logic found on the model at its corner and with PRBS7 words from
+Icarus against the model's replica and comparator, and the layouts of four blocks: the driver's
+output half tx_sst_half and the 3 Gb/s path's clock buffer tx_clkbuf, 4:1 mux tx_mux4to1 and
+predriver tx_predrv (layout/BLOCK.py, one klayout.db script each, writing the block's GDS and its
+LEF abstract; each block's own sign-off in signoff/BLOCK.toml). Every bench simulates those four as
+extracted from their layouts (capacitance only); the other cells (tx_div4, tx_mux16to4,
+tx_replica and the dummy clock load tx_clkdummy) are schematics with estimated wire loads, and the
+lane top carries the estimated loads of the routes between the blocks, which are not drawn. The
+transistor lane runs with the codes that tx_logic found on the model at its corner and with PRBS7 words from
 tx_logic's generator. tx_logic also runs through the kit's stock OpenROAD flow (flow/, sky130hd,
 slow and fast Liberty corners, 5 % derate), routed and timed with d's crossing into tx_mux16to4
 (docs/logic.md).
@@ -40,7 +43,9 @@ slow and fast Liberty corners, 5 % derate), routed and timed with d's crossing i
                                             StrongARM vs res_high_po vdd/2 -> cmp_out
 ```
 
-Each cell is one hand-written SPICE file in circuits/; circuits/tx_lane.spice only wires them.
+Each cell is one hand-written SPICE file in circuits/; circuits/tx_lane.spice wires them and
+carries the routes' estimated loads and the dummy gate loads (tx_clkdummy) that give the eight
+clock nets, y and yb of every phase, the same load.
 docs/design.md gives the timing and electrical contracts between the blocks.
 
 ## Results
@@ -221,9 +226,10 @@ energy of each block, the layout and the flow, and the blocks' device counts.
                   # writes docs/plots/eye_long_tt.png; LANE_JOBS=N runs N segments at once (default 3)
     make test     # sets up and passes the tests: builds from source, runs pytest, runs
                   # `signoff run` whole on each configuration in signoff/, and prints signoff/pending
-    make layout   # draws tx_sst_half: build/layout/tx_sst_half.gds (layout/tx_sst_half.py)
-    make extract  # its extracted netlist for the benches (Magic, capacitance only, parallel fingers
-                  # merged): build/layout/tx_sst_half.extracted.spice; make test runs both
+    make layout   # draws every drawn block: build/layout/BLOCK.gds and its LEF abstract BLOCK.lef
+                  # (layout/BLOCK.py, for each layout/extract/BLOCK.toml)
+    make extract  # their extracted netlists for the benches (Magic, capacitance only, parallel
+                  # fingers merged): build/layout/BLOCK.extracted.spice; make test runs both
 
 `bash .ci/run` installs what the project uses on a fresh machine and then runs `make test`. It
 takes well over the specification's aim of 30 minutes, and over the 75 minutes aimed at for this
@@ -318,8 +324,10 @@ bring-up models), txlane/ (measurement code: waveform reader, PRBS, eye and bit 
 impedance, energy, de-emphasis, return loss, the pads' common mode, electrical idle and bursts,
 8b/10b and the out-of-band sequences, the pipeline latency), tests/ (pytest; cases/ holds inputs
 that the project wrote, faults/ the planted faults),
-flow/ (the logic's flow script, its configuration, SDC and timing scripts), layout/ (the
-layout script of tx_sst_half, its plot, the merge of the extracted netlist's
-parallel fingers), signoff/ (tx.toml, tx_sst_half.toml, the locked limits, pending), sweeps/ (configurations
+flow/ (the logic's flow script, its configuration, SDC and timing scripts), layout/ (one
+layout script a drawn block, the drawn primitives they share (draw.py), the LEF writer (lef.py),
+the extraction configurations (extract/), the plot, the merge of the extracted netlists'
+parallel fingers), signoff/ (tx.toml, tx_sst_half.toml, tx_clkbuf.toml, tx_mux4to1.toml,
+tx_predrv.toml, the locked limits, pending), sweeps/ (configurations
 of recorded runs beyond the sign-off: the sf and fs corners, the pipeline latency), docs/ (design, logic and model notes, presets,
 datasheet, plots/, failures/), Makefile, .ci/run.
