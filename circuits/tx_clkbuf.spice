@@ -2,41 +2,63 @@
 * Four in the lane (c0, c90, c180, c270). Ports: a y yb vdd vss.
 *
 * Topology (20 transistors):
-*   y  path: a -> always-on transmission gate T (n 1 / p 2 um) -> A1 -> A2 -> y   (2 inversions)
-*   yb path: a -> B0 (n 1.2 / p 2.8) -> B1 -> B2 -> yb                            (3 inversions)
-*   The transmission gate stands in for B0 so that both paths have three stages of about the
-*   same delay. Small cross-coupled inverter pairs between the middle nodes (XM1/XM2, n 0.6 /
-*   p 1.4) and between the outputs (XO1/XO2, n 2 / p 5) pull the y/yb edges together.
-* Sizes and why:
-*   A2, B2 (n 11.5 um nf=4, p 30 um nf=8): sized for 150 fF on each output (two tx_mux4to1
-*     clock inputs of about 28 fF each, on phase 0 the flops of tx_mux16to4 and tx_div4, plus
-*     wire). p/n = 2.6 balances rise and fall delay at tt and ff (ss: 6 ps apart). These set the
-*     edge rate and most of the power: THE LIMITING SIZE of the block.
-*   A1, B1 (n 3 / p 7): fan-out about 4 into A2/B2.
-*   T and B0: set the y/yb alignment (T slower when smaller); B0 plus A1 through T make the
-*     load on a (23 fF).
-*   XO1/XO2 (n 2 / p 5): stronger pairs align better under unequal loads but fight the outputs
-*     (slower edges, more short-circuit current).
-* Wire: each output carries its clock route, about 200 um of metal2 to the two tx_mux4to1 (and,
-*   on phase 0, to tx_mux16to4 and tx_div4) at about 0.15 fF/um: 30 fF of MIM on y and on yb.
-*   The block benches' 150 fF loads stand for this wire plus the gates. Internal nets are local
-*   (a few um) and carry no separate wire load.
-*
-* Simulated (schematic, ngspice, benches/blocks/clk_mux/clkbuf_bench.py, clkinv_4 source with
-* 50 ps edges, MIM loads on y and yb):
-*               a->y delay   y/yb skew (rise, fall)  duty of y (a)    y 20-80 r/f   power
-*   tt 150/150  180 ps       -2.3 / -2.3 ps          49.8 (49.7) %    53 / 47 ps    1.40 mW
-*   ss 150/150  235/241 ps   -0.6 / -9.1 ps          50.9 (50.5) %    70 / 66 ps    1.37 mW
-*   ff 150/150  142 ps       -0.8 / -0.2 ps          49.4 (49.5) %    41 / 37 ps    1.44 mW
-*   100/100 fF: skews within 0.2 / 1 ps of the 150/150 values; duty unchanged.
-*   Unequal loads move the skew by about 0.2 ps per fF of difference (y 150 / yb 100 fF:
-*   -11 to -21 ps; y 100 / yb 150 fF: +4 to +11 ps): the skew stays under 10 ps only while the
-*   y and yb loads are within about 30 fF of each other, so unused yb outputs need a dummy load.
-*   Clock load at a: 23 fF (charge over one rising edge / vdd) at all three corners.
-*   Duty cycle at y within 50 % +-1 % at all corners; the buffer adds less than 0.5 % to the
-*   duty of a.
-* In the lane bench (clk_mux_bench.py: y = two muxes + 90 fF, yb = 150 fF), see tx_mux4to1.
-* Not simulated: mismatch, supply noise, layout parasitics.
+*   y  path: a -> always-on transmission gate T -> A1 -> A2 -> y   (2 inversions)
+*   yb path: a -> B0 -> B1 -> B2 -> yb                             (3 inversions)
+*   The transmission gate stands in for B0 so that both paths have three stages. Cross-coupled
+*   inverter pairs between the middle nodes (XM1/XM2) and between the outputs (XO1/XO2) pull the
+*   y/yb edges together.
+* What sets the sizes: the duty error of y (row clkbuf_duty, at most 3 ps). The phase comes from a
+*   kit clkinv_4, and a itself carries that cell's duty error, of opposite signs at ss (100 C) and
+*   ff (0 C); a plain chain of two inverters adds a rise-minus-fall delay that moves the same way
+*   (docs/failures/clkbuf-source-duty.md). The sizes make the buffer's own error move the other
+*   way over the corners:
+*   T (n 0.42 / p 0.84 um, the smallest): a slow edge at ta into the large A1, so that A1's
+*     threshold, which moves with the corner against the source's error, sets when ma switches;
+*     with B0 it is most of the load at a, and a small load there shrinks the source's own error.
+*   A1, B1 (n 6.08 / p 13.92 um, nf = 4): a fast edge at ma / mb into A2 / B2 (a slow ma lets A2's
+*     threshold add to the error); their ratio sets the offset of y's duty (n 8 / p 12 against
+*     6 / 14 moved it by about +30 ps at ss, schematic): THE LIMITING SIZE, with T and XM.
+*   A2, B2 (n 8 um nf = 8, p 30 um nf = 8): the outputs' load, two tx_mux4to1 clock pins and the
+*     lane's route, about 100 fF; the NMOS at 8 rather than 10 um sets the offset with A1.
+*   B0 (n 0.42 / p 1 um, the smallest): the load at a; its slow tb makes the yb path's error move
+*     against the corners too.
+*   XM1/XM2 (n 1.5 / p 3.5 um, nf = 2) and XO1/XO2 (n 4 / p 10 um, nf = 4): they mix the yb
+*     path's edges into y's, and the yb path's error moves over the corners the other way; the
+*     larger XM, the more y's duty moves up at tt and ff (extracted: +3.2 ps at tt and +5.3 ps
+*     at ff from 1.2 / 2.8 to 1.8 / 4.2 um), so XM sits between those two.
+*   The price: a->y is about twice the delay of a plain two-inverter buffer (about 450 ps at ss,
+*   extracted), the same in all four buffers of the lane.
+* Wire loads: none in this file. The block's own wire comes from its extracted layout; the routes
+*   from y and yb to the muxes (about 200 um of metal2 each) are the lane's (circuits/tx_lane.spice).
+* Layout: layout/tx_clkbuf.py (klayout.db, `make layout`; build/layout/tx_clkbuf.gds).
+*   One row of ten columns, each an inverter (T: the transmission gate) with its NMOS under its
+*   PMOS on shared vertical poly: the y path (T, XM2, A1, XO2, A2) left of the middle, the yb
+*   path (B0, XM1, B1, XO1, B2) its mirror image right of it; the p-tap and vss rail along the
+*   bottom, the n-tap and vdd rail along the top. 31.72 x 9.65 um (306.1 um2); metals li, met1,
+*   met2 (seven signal tracks over the PMOS in the order ta ma y a yb mb tb, symmetric about a)
+*   and met3 (T's two gate ties to the rails). Current density (tx_sst_half's rule: at most
+*   1 mA/um of met1 or met2, 0.15 mA a via): rails 1.2 um of met1 for the block's 0.9 mA at ff;
+*   y and yb tracks 0.5 um for about 0.35 mA of average output current, through one via on each
+*   of A2's / B2's four drain strips. Extracted wiring (make extract, Magic, capacitance only,
+*   at the commit named under Simulated; each net's total to all others, the devices' own
+*   capacitance apart): a 2.90 fF, ta 4.16, tb 5.20, ma 15.39, mb 15.45, y 19.68, yb 19.64 fF.
+* Loads in the bench (benches/clkbuf_load, the lane's as the lane balances them): y into pin c0
+*   of two tx_mux4to1 (circuits/tx_mux4to1.spice while that block is a schematic, its extraction
+*   once drawn) and a kit MIM of the route's estimate (200 um of metal2, 30 fF nominal); yb into
+*   an equal load (the same pin of two more tx_mux4to1 and the same MIM); the phase from a kit
+*   sky130_fd_sc_hd__clkinv_4 fed with 40 ps edges.
+* Simulated (extracted layout: `signoff run signoff/tx_clkbuf.toml` at commit f54f4cf, bench
+*   clkbuf_load; the same figures as `signoff sim signoff/tx_clkbuf.toml clkbuf_load --corner C`):
+*        duty_err  a's own  a->y rise/fall  skew rise/fall (yb-y)  power    charge at a / vdd
+*   tt   2.26     1.34     356.0 / 355.1   +13.1 / +6.1           1.497    34.9
+*   ss   1.28     6.59     464.3 / 459.0   +33.2 / -15.3          1.390    30.3
+*   ff   2.28     4.82     274.3 / 281.5   +8.9 / +13.5           1.719    36.7
+*   (ps, mW, fF). The schematic alone at these sizes was not run; the sizes were chosen on the
+*   extracted layout (docs/failures/clkbuf-source-duty.md).
+*   duty_err is the row (at most 3 ps); a's own is the same measure of a, the source's. The y/yb
+*   skew is up to 33 ps (ss): more than the 10 ps of the earlier sizes, since B0 at its smallest
+*   delays yb; it has no limit of its own here.
+* Not simulated: mismatch, supply noise.
 .subckt tx_clkbuf a y yb vdd vss
 XTn ta vdd a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTp ta vss a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -26,5 +26,7 @@ The cross-coupled pairs bring in the yb path, whose slow tb (B0 at its smallest 
 with the corners the other way. The extracted layout of the XM-doubled sizes (commit ec77e4c,
 `signoff sim signoff/tx_clkbuf.toml clkbuf_load --corner C`) gave +4.03 at ss and -4.01 at ff:
 its wiring (ma and mb about 15 fF, ta 4 fF) slowed the block by a fifth and raised the source's
-error at ss to +6.6 ps. Doubling XO1 / XO2 as well (both pairs doubled, the sizes kept) gave
-+2.15 at ss and -1.03 at ff on the extracted layout (same command).
+error at ss to +6.6 ps. On the extracted layout (same command): XO1 / XO2 doubled too gave
++2.15 / -3.75 / -1.03 at ss / tt / ff (tt now the worst); XM1 / XM2 at 1.8 / 4.2 um -0.58 at tt
+and +4.29 at ff; at 1.5 / 3.5 um +0.27 / -3.05 / +1.44; with A1 / B1 at 6.08 / 13.92 um (the
+offset up by about 0.8 ps) +1.28 / -2.26 / +2.28, the sizes kept (the sign-off run at f54f4cf).
