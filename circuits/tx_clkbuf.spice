@@ -18,8 +18,11 @@
 *   A1, B1 (n 6.08 / p 13.92 um, nf = 4): a fast edge at ma / mb into A2 / B2 (a slow ma lets A2's
 *     threshold add to the error); their ratio sets the offset of y's duty (n 8 / p 12 against
 *     6 / 14 moved it by about +30 ps at ss, schematic): THE LIMITING SIZE, with T and XM.
-*   A2, B2 (n 8 um nf = 8, p 30 um nf = 8): the outputs' load, two tx_mux4to1 clock pins and the
-*     lane's route, about 100 fF; the NMOS at 8 rather than 10 um sets the offset with A1.
+*   A2, B2 (n 8.24 um nf = 8, p 30 um nf = 8): the outputs' load, two tx_mux4to1 clock pins and
+*     the lane's route, about 65 fF in the bench (the drawn mux's pins, 17.5 fF each); the NMOS
+*     sets the offset with A1: y's duty moves by -5.4 / -6.3 / -4.7 ps (tt / ss / ff) for 1 um more,
+*     and 8.24 um centres it between tt and ff once the muxes are their extracted layouts (8 um,
+*     fitted on the schematic mux with its yb copy, left +3.49 ps at ff on the drawn mux).
 *   B0 (n 0.42 / p 1 um, the smallest): the load at a; its slow tb makes the yb path's error move
 *     against the corners too.
 *   XM1/XM2 (n 1.5 / p 3.5 um, nf = 2) and XO1/XO2 (n 4 / p 10 um, nf = 4): they mix the yb
@@ -43,16 +46,19 @@
 *   at the commit named under Simulated; each net's total to all others, the devices' own
 *   capacitance apart): a 2.90 fF, ta 4.16, tb 5.20, ma 15.39, mb 15.45, y 19.68, yb 19.64 fF.
 * Loads in the bench (benches/clkbuf_load, the lane's as the lane balances them): y into pin c0
-*   of two tx_mux4to1 (circuits/tx_mux4to1.spice while that block is a schematic, its extraction
-*   once drawn) and a kit MIM of the route's estimate (200 um of metal2, 30 fF nominal); yb into
+*   of two tx_mux4to1 (their extracted layout, build/layout/tx_mux4to1.extracted.spice) and a kit MIM of the route's estimate (200 um of metal2, 30 fF nominal); yb into
 *   an equal load (the same pin of two more tx_mux4to1 and the same MIM); the phase from a kit
 *   sky130_fd_sc_hd__clkinv_4 fed with 40 ps edges.
-* Simulated (extracted layout: `signoff run signoff/tx_clkbuf.toml` at commit f54f4cf, bench
-*   clkbuf_load; the same figures as `signoff sim signoff/tx_clkbuf.toml clkbuf_load --corner C`):
+* Simulated (extracted layout, the muxes extracted too: `signoff sim signoff/tx_clkbuf.toml
+*   clkbuf_load`, all three corners, on the integration of the drawn path before the clean-clone
+*   run that the README names, which repeats it in `signoff run signoff/tx_clkbuf.toml`):
 *        duty_err  a's own  a->y rise/fall  skew rise/fall (yb-y)  power    charge at a / vdd
-*   tt   2.26     1.34     356.0 / 355.1   +13.1 / +6.1           1.497    34.9
-*   ss   1.28     6.59     464.3 / 459.0   +33.2 / -15.3          1.390    30.3
-*   ff   2.28     4.82     274.3 / 281.5   +8.9 / +13.5           1.719    36.7
+*   tt   2.28     1.34     353.9 / 352.9   +13.4 / +6.1           1.450    34.9
+*   ss   0.71     6.59     461.7 / 455.8   +32.8 / -14.6          1.346    30.3
+*   ff   2.29     4.84     272.5 / 279.6   +9.2 / +13.4           1.667    36.7
+*   Signed, y's duty error (t_high - t_low) / 2 is -2.28 / +0.71 / +2.29 ps and a's -1.34 / +6.59 /
+*   -4.84 ps; yb's is +9.6 / +46.8 / -6.4 ps (no limit: yb's load, the lane's c0b, is the clock
+*   complement of tx_mux16to4's and tx_div4's flops and the dummies; its large error at ss is open).
 *   (ps, mW, fF). The schematic alone at these sizes was not run; the sizes were chosen on the
 *   extracted layout (docs/failures/clkbuf-source-duty.md).
 *   duty_err is the row (at most 3 ps); a's own is the same measure of a, the source's. The y/yb
