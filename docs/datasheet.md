@@ -55,6 +55,7 @@ power-down): "Modes" below, the README's Modes paragraph and docs/logic.md.
 | training_tt.png | power-up calibration: replica and driver codes against word clocks, the driver's codes one step every four word clocks; cal_done at word clock 183 (1.95 us), codes 9 / 8 | the sign-off run's model bench at tt (model and RTL) |
 | drift_tt.png | codes and the model's impedance through the supply steps and temperature ramps | the sign-off run's model bench at tt (model and RTL, tx_sst_half extracted) |
 | layout_tx_sst_half.png | the drawn tx_sst_half | layout/plot_layout.py on the built GDS |
+| layout_path.png | the drawn tx_clkbuf, tx_mux4to1 and tx_predrv, side by side | layout/plot_layout.py on the built GDS |
 | comwake_tt.png | a COMWAKE at the pads: the end of a burst (post 10 of 32), the gap, the next burst; idle_diff 3.277 mV, entry 0.6099 ns | the sign-off run's idle bench at tt (transistors, tx_sst_half extracted; codes from the model; streams from the RTL) |
 
 ## Pins

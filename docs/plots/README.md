@@ -34,6 +34,10 @@
 - layout_tx_sst_half.png: written by layout/plot_layout.py (`make layout-plot`), from the GDS that
   layout/tx_sst_half.py draws (build/layout/tx_sst_half.gds, `make layout`): the whole block, one
   output of the driver, 322.7 x 84.0 um, with its main layers.
+- layout_path.png: written by layout/plot_layout.py (`make layout-plot`), from the GDS that
+  layout/tx_clkbuf.py, layout/tx_mux4to1.py and layout/tx_predrv.py draw: the 3 Gb/s path's three
+  drawn blocks side by side at one scale, left to right tx_clkbuf (31.7 x 9.7 um), tx_mux4to1
+  (23.3 x 15.7 um) and tx_predrv (20.4 x 24.8 um), with their main layers.
 - scripts/plot_datasheet.py draws the plots below from the folders of finished bench runs, which
   it only reads (its docstring gives each plot's source files; a plot whose figures differ from
   the run's own figures is refused). Each plot's title names the run and what it simulated. The
