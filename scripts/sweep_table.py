@@ -561,29 +561,10 @@ def corners_section(runs, rows, figures):
     lines.append("Limits: the specification's rows on each figure. \"MISSED\" marks a binding row that a "
                  "figure misses; a stretch row gates nothing. signoff sim's verdict is its own judgement "
                  "of the row at that corner; it says \"on the schematic\" because the bench holds cells "
-                 "simulated from their schematics (every cell but tx_sst_half).")
+                 "simulated from their schematics (every cell but the drawn ones).")
     lines.append("")
-    head = ["Row", "Figure", "Limit"]
-    for corner in corners:
-        head += [corner, f"{corner}: judged", f"{corner}: signoff sim"]
-    lines += ["| " + " | ".join(head) + " |", "|---" * len(head) + "|"]
-    misses = []
-    for name in figures:
-        for row in rows[name]:
-            cells = [row["name"], f"{BENCH}.{name}", limit_text(row) + (f" {row['unit']}" if row.get("unit") else "")]
-            for run in runs:
-                point = run["points"][0] if run["points"] else None
-                if "failed" in run or point is None or "failed" in point:
-                    cells += ["run failed", "-", "-"]
-                    continue
-                value = point["figures"][name]
-                verdict = judged(value, row)
-                if verdict == "MISSED":
-                    misses.append(f"{row['name']} at {run['record']['corner']}: {fmt(value)} "
-                                  f"({limit_text(row)})")
-                said = run["sim"]["rows"].get(row["name"], ("not printed", ""))[0]
-                cells += [fmt(value), verdict, said]
-            lines.append("| " + " | ".join(cells) + " |")
+    table, misses = row_table(runs, rows, figures, corners, BENCH)
+    lines += table
     lines.append("")
     lines.append("Beside the rows (not a row's figure): the codes that tx_logic settles at on the model, "
                  "the model's impedance at those codes, and the noiseless PRBS31 eyes of the million-bit "
@@ -609,11 +590,11 @@ def corners_section(runs, rows, figures):
 
 
 LANE_SOURCE = ("Every figure below comes from the transistor lane (benches/lane/lane.py --bench lane, "
-               "as signoff/tx.toml configures bench lane): tx_sst_half extracted from its layout "
-               "(capacitance only), the other cells' schematics with estimated wire loads and the lane "
+               "as signoff/tx.toml configures bench lane): tx_sst_half, tx_clkbuf, tx_mux4to1 and "
+               "tx_predrv extracted from their layouts (capacitance only), the other cells' schematics with estimated wire loads and the lane "
                "top's route and dummy loads, at the codes that tx_logic settles at on the model at the "
                "run's corner, PRBS7 through the pads and the long channel: \"transistor lane, with "
-               "tx_sst_half extracted\".")
+               "the drawn blocks extracted\".")
 
 
 def lane_skew_section(runs, rows, figures):
@@ -634,30 +615,10 @@ def lane_skew_section(runs, rows, figures):
     lines.append("Limits: the specification's rows on each figure. \"MISSED\" marks a binding row that a "
                  "figure misses; a stretch row gates nothing. signoff sim's verdict is its own judgement "
                  "of the row at that corner; it says \"on the schematic\" because the bench holds cells "
-                 "simulated from their schematics (every cell but tx_sst_half).")
+                 "simulated from their schematics (every cell but the drawn ones).")
     lines.append("")
-    head = ["Row", "Figure", "Limit"]
-    for corner in corners:
-        head += [corner, f"{corner}: judged", f"{corner}: signoff sim"]
-    lines += ["| " + " | ".join(head) + " |", "|---" * len(head) + "|"]
-    misses = []
-    for name in figures:
-        for row in rows[name]:
-            cells = [row["name"], f"{LANE_BENCH}.{name}",
-                     limit_text(row) + (f" {row['unit']}" if row.get("unit") else "")]
-            for run in runs:
-                point = run["points"][0] if run["points"] else None
-                if "failed" in run or point is None or "failed" in point:
-                    cells += ["run failed", "-", "-"]
-                    continue
-                value = point["figures"][name]
-                verdict = judged(value, row)
-                if verdict == "MISSED":
-                    misses.append(f"{row['name']} at {run['record']['corner']}: {fmt(value)} "
-                                  f"({limit_text(row)})")
-                said = run["sim"]["rows"].get(row["name"], ("not printed", ""))[0]
-                cells += [fmt(value), verdict, said]
-            lines.append("| " + " | ".join(cells) + " |")
+    table, misses = row_table(runs, rows, figures, corners, LANE_BENCH)
+    lines += table
     lines.append("")
     lines.append("Beside the rows (not a row's figure): the codes that tx_logic settles at on the model "
                  "and drives the lane with, the segments run, and the common mode at the pads over the "
@@ -680,6 +641,34 @@ def lane_skew_section(runs, rows, figures):
     lines.append("Missed binding rows: " + ("; ".join(misses) if misses else "none") + ".")
     lines.append("Failed runs: " + ("; ".join(failures) if failures else "none") + ".")
     return lines
+
+
+def row_table(runs, rows, figures, corners, bench):
+    """The table of the specification's rows on the runs' figures (one column group a corner) and
+    the list of the binding rows that a figure misses."""
+    head = ["Row", "Figure", "Limit"]
+    for corner in corners:
+        head += [corner, f"{corner}: judged", f"{corner}: signoff sim"]
+    lines = ["| " + " | ".join(head) + " |", "|---" * len(head) + "|"]
+    misses = []
+    for name in figures:
+        for row in rows[name]:
+            cells = [row["name"], f"{bench}.{name}",
+                     limit_text(row) + (f" {row['unit']}" if row.get("unit") else "")]
+            for run in runs:
+                point = run["points"][0] if run["points"] else None
+                if "failed" in run or point is None or "failed" in point:
+                    cells += ["run failed", "-", "-"]
+                    continue
+                value = point["figures"][name]
+                verdict = judged(value, row)
+                if verdict == "MISSED":
+                    misses.append(f"{row['name']} at {run['record']['corner']}: {fmt(value)} "
+                                  f"({limit_text(row)})")
+                said = run["sim"]["rows"].get(row["name"], ("not printed", ""))[0]
+                cells += [fmt(value), verdict, said]
+            lines.append("| " + " | ".join(cells) + " |")
+    return lines, misses
 
 
 def failure_lines(runs):

@@ -65,6 +65,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 from txlane import measure, prbs, presets, wave  # noqa: E402
+from benches.lane.lane import lane_ports  # noqa: E402  (the lane bench's reader of the lane top's ports)
 
 STDCELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
@@ -106,22 +107,6 @@ def pwl(levels, t_change, vdd):
     for level, t in zip(levels[1:], t_change[1:]):
         points += [(t, points[-1][1]), (t + EDGE, level * vdd)]
     return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
-
-
-def lane_ports(path=LANE):
-    """The port names of the lane top, in order, from its .subckt line and its continuations."""
-    ports, inside = [], False
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", "tx_lane"]:
-            ports, inside = words[2:], True
-        elif inside and words[:1] == ["+"]:
-            ports += words[1:]
-        elif inside:
-            break
-    if not ports:
-        raise ValueError(f"{path} has no .subckt tx_lane line")
-    return ports
 
 
 def gate_suffix(files):
