@@ -598,15 +598,49 @@ each (layout/merge_parallel.py, `make extract`): Magic extracts 2 966 fingers, t
 822 devices, and the merged netlist is the same circuit in 822 instances (its differential output
 0.08 mV rms from the unmerged one's on the de-emphasis deck at tt; docs/failures/extracted-fingers-cost.md).
 
-## Blocks (schematic; tx_sst_half drawn)
+## The drawn 3 Gb/s path: tx_clkbuf, tx_mux4to1, tx_predrv (extracted layout)
+
+docs/plots/layout_path.png (layout/plot_layout.py from the GDS of layout/tx_clkbuf.py,
+layout/tx_mux4to1.py and layout/tx_predrv.py, `make layout`). Each block is one klayout.db script
+that draws its own devices with the shared pieces of layout/draw.py and writes its LEF abstract
+(layout/lef.py: every port on its labelled metal, all other metal as obstruction); each is signed
+off alone (signoff/BLOCK.toml, kind analog: drc, lvs, pex and lef, and its one row at tt, ss and
+ff on the extracted layout), and every bench of the lane simulates its extraction (capacitance
+only, parallel fingers merged). Figures: `signoff run signoff/tx_predrv.toml` and `signoff run
+signoff/tx_mux4to1.toml` (both SIGNOFF PASS) and `signoff sim signoff/tx_clkbuf.toml clkbuf_load`
+on the integration of the drawn path (main at cef3e66 holds the same blocks and benches); the
+clean-clone run that the README names repeats them.
+
+| block | size (um, um2) | metals | extracted wiring | row (limit) | tt | ss | ff |
+|---|---|---|---|---|---|---|---|
+| tx_clkbuf (x4) | 31.72 x 9.65, 306.1 | li, met1, met2, met3 | 93.9 fF | clkbuf_duty (at most 3 ps) | 2.28 | 0.71 | 2.29 |
+| tx_mux4to1 (x2) | 23.3 x 15.7, 368.0 | li, met1, met2 | 94.2 fF | mux_window_dcd (at most 10 ps) | 0.37 | 1.96 | 2.02 |
+| tx_predrv (x2) | 20.39 x 24.80, 505.7 | li, met1, met2, met3 | 99.7 fF | predrv_edge (at most 80 ps) | 63.2 | 77.97 | 53.9 |
+
+- tx_clkbuf: ten inverter columns, the y path and its mirror image the yb path about the input;
+  seven metal2 tracks in an order symmetric about a. Its sizes cancel the duty error that its
+  kit clkinv_4 source brings (a's own: 1.34 / 6.59 / 4.84 ps), so that y's is -2.28 / +0.71 /
+  +2.29 ps signed; the price is an a-to-y delay of 354 / 462 / 273 ps and a y-to-yb skew of up to
+  33 ps at ss (yb's own duty error 47 ps at ss, no limit; open). Supply 1.45 / 1.35 / 1.67 mW.
+- tx_mux4to1: four window slices drawn alike and the small inverter that now makes yb from y (its
+  yb copy is gone: 26.9 fF less on every phase); the four clock tracks of equal length between vss
+  shields. Each phase pin is 17.5 fF (8.7 fF of it the drawn track), each data input 6.8 to 8.4 fF.
+  Window duty-cycle distortion, windows 0..3: +0.28 / -0.23 / +0.27 / -0.37 ps (tt), +1.32 / +1.72
+  / +1.96 / -0.22 ps (ss), -1.49 / -2.02 / -1.67 / -1.75 ps (ff). On the schematic alone, which
+  carries no wire, the row misses (11.9 / 17.4 / 6.4 ps): the lane simulates the extraction.
+- tx_predrv: two mirrored rows of stage columns; input capacitance of a 15.0 fF extracted. Its y to
+  yb skew (no limit), rising / falling data: +5.1 / -2.6 (tt), -3.1 / +5.9 (ss), +7.2 / -0.7 ps
+  (ff). predrv_edge at ss has 2 ps of margin (yb's fall).
+
+## Blocks (tx_sst_half, tx_clkbuf, tx_mux4to1 and tx_predrv drawn)
 
 | cell | devices | the size that limits it |
 |---|---|---|
-| tx_clkbuf (x4) | 20 MOSFETs, 2 MIM wire loads | output inverters, n 11.5 / p 30 um: edge rate and most of the clock power |
+| tx_clkbuf (x4) | 20 MOSFETs (76 drawn fingers); drawn, its wiring extracted | the first stage A1 (n 6.08 / p 13.92 um) and the output NMOS (8.24 um) against the source's duty error (circuits/tx_clkbuf.spice) |
 | tx_div4 | 44 MOSFETs, 4 MIM wire loads | the ld buffer on flop 2's slave node, 1.5 / 3 um: ld's clock-to-out |
 | tx_mux16to4 | 468 MOSFETs, 16 MIM wire loads | the retiming flops' slave gate and output inverters: clock-to-out of m and p; its clock input buffer keeps the clock pin load (paid on every clock net) small |
 | tx_mux4to1 (x2) | 46 MOSFETs; drawn, its wiring extracted | the NAND3's clock devices (2.5 / 2 um, the phases' load) against the NAND4 (2.7 / 7.6 um): the windows' duty-cycle distortion (circuits/tx_mux4to1.spice) |
-| tx_predrv (x2) | 18 MOSFETs | the output inverters into 32 AOI22 inputs and the column wire; the yb path sized so that yb does not fall early |
+| tx_predrv (x2) | 18 MOSFETs; drawn, its wiring extracted | the output inverters (n 16 / p 42 um) into 32 AOI22 inputs and the drawn column; the yb path sized so that yb does not fall early |
 | tx_sst_half (x2) | 822 MOSFETs (2 966 drawn fingers), 32 res_high_po and 2 shorted dummies; drawn, its wiring extracted | the NMOS trim range: at ss the pull-down reaches 48.6 ohm only at code 31 |
 | tx_replica | 389 MOSFETs, 20 res_high_po, 17 MIM | the StrongARM input pair, 4 x 4 / 0.5 um per side: the untrimmed offset |
 | tx_clkdummy (x64, in the lane top) | 2 MOSFETs (MOS capacitors) | one tx_mux4to1 NAND3 clock input's gates, n 2.5 / p 2 um (5.3 fF): the unit of the dummy loads that give the eight clock nets the same load |

@@ -8,12 +8,14 @@ its topology and sizes; this page gives the contracts that the files rely on.
   phase k rises at t0 + k UI (c0, c90, c180, c270). Each is fed through a kit standard cell
   (source impedance and real edges) into its own tx_clkbuf; `c0..c270` below mean the clkbuf
   outputs `y`, and `c0b..c270b` the `yb` outputs.
-- tx_clkbuf: y follows a, yb its complement, y/yb skew under 10 ps. Every one of the eight
-  clock nets (c0..c270, c0b..c270b) carries the same load, set in the lane top
-  (circuits/tx_lane.spice): its route, 200 um of metal2 estimated at 40 fF of kit MIM, and about
-  68 fF of gates at tt, real or dummy: the two tx_mux4to1 (two NAND3 clock gates each), and the
-  ck/ckb pins of tx_mux16to4 and tx_div4 on c0/c0b; the nets that lack some of these carry
-  tx_clkdummy cells (one tx_mux4to1 NAND3 input's gates each) in their place.
+- tx_clkbuf: y follows a with its duty error within 3 ps (row clkbuf_duty), yb its complement;
+  the y/yb skew is up to 33 ps at ss (drawn sizes, extracted), which the flops of tx_mux16to4 and
+  tx_div4 take on c0/c0b. Every one of the eight clock nets (c0..c270, c0b..c270b) carries the
+  same load within 4.6 fF, set in the lane top (circuits/tx_lane.spice): its route, 200 um of
+  metal2 estimated at 40 fF of kit MIM, and about 67 fF of pins at tt, real or dummy: the two
+  drawn tx_mux4to1 (17.5 fF a phase pin with its track), and the ck/ckb pins of tx_mux16to4 and
+  tx_div4 on c0/c0b; the nets that lack some of these carry tx_clkdummy cells (one tx_mux4to1
+  NAND3 clock input's gates, 5.3 fF, each) in their place.
 - Phase 0's extra load would delay it against the other three phases, and the 4:1 mux times
   each window's rising bits by its opening phase and its falling bits by the phase that closes
   the window before, so that lag becomes duty-cycle distortion of windows 0 and 2 (opposite
@@ -70,8 +72,9 @@ its topology and sizes; this page gives the contracts that the files rely on.
 
 ## Driver
 - tx_mux4to1 (two: main on m0..m3, post on p0..p3) drives one tx_predrv each.
-- tx_predrv: y = a, yb = NOT a, edges aligned (skew < 10 ps), each output driving the m or p
-  inputs of the 32 legs of one tx_sst_half plus the wire along them.
+- tx_predrv: y = a, yb = NOT a, edges aligned (skew within 8 ps at tt, ss and ff, extracted),
+  each output driving the m or p inputs of the 32 legs of one tx_sst_half and their drawn column
+  (20-80 % edge at most 80 ps, row predrv_edge).
 - p half: m = main y, p = post yb. n half: m = main yb, p = post y. Setting k of post0..31 puts
   k legs on the post tap: de-emphasis -20 log10(1 - 2k/32) nominal. The legs' transistors make
   the measured figure smaller (legs that drive against the others are more resistive): 5.77 /
