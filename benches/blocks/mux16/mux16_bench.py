@@ -13,9 +13,11 @@ What it builds (deck written to the run folder):
     as the logic launches it: on the FALLING ld edge half an ld period before the rising edge whose
     load takes it, changing --logic-delay-ns (1.0 ns by default, a nominal flop clock-to-q plus
     clock tree) after that falling edge (printed as d_change_after_ld_fall_ps);
-  * loads: each m/p output drives one tx_clkdummy (circuits/tx_clkdummy.spice: the gates of one
-    tx_mux4to1 NAND3 input, n 4.5 / p 4 um, 10.0 fF at tt: the whole tx_mux4to1 data input once its
-    yb copy is one inverter from y; the 20 fF of route is inside tx_mux16to4); ld drives one
+  * loads: each m/p output drives two tx_clkdummy (circuits/tx_clkdummy.spice: the gates of one
+    drawn tx_mux4to1 NAND3 clock input, n 2.5 / p 2 um, 5.3 fF at tt; two, 10.6 fF, stand for the
+    drawn mux's data input, 6.8 to 8.4 fF extracted, with some over; the 20 fF of route is inside
+    tx_mux16to4; the runs recorded in the README and tx_mux16to4's header used one tx_clkdummy of
+    its first size, n 4.5 / p 4 um, 9.9 fF at ss); ld drives one
     sky130_fd_sc_hd__inv_2 (the logic's clock buffer, as the lane bench gives it) besides
     tx_mux16to4 (ld's 20 fF of route is inside tx_div4);
   * the power-up state of tx_div4 by .ic (no uic); separate supplies for tx_mux16to4, tx_div4 and the
@@ -138,6 +140,7 @@ def build_deck(corner, words, state, rundir, tstop, bits, logic_delay):
     # ---- loads
     for n in ["m0", "m1", "m2", "m3", "p0", "p1", "p2", "p3"]:
         L.append("Xl%s %s vb 0 tx_clkdummy" % (n, n))
+        L.append("Xl%sb %s vb 0 tx_clkdummy" % (n, n))
     L.append("Xlg ld 0 0 vb vb ldn sky130_fd_sc_hd__inv_2")
     # ---- data: word w (bits 16w..16w+15) from t = 0 (w = 0) or from the ld edge that launches it
     # word w is loaded on ck edge e_ld + 4w + 1, the first after ld rises on edge e_ld + 4w; the

@@ -10,8 +10,9 @@ another folder (trials of a change).
   generator clocks tx_div4 and tx_mux16to4; d0..d15 carry PRBS7 words (10 by default) through
   sky130_fd_sc_hd__inv_2, each word launched as the logic launches it, on the falling ld edge
   before its load, `--logic-delay-ns` (1.0 by default, a nominal flop and clock tree) after that
-  edge. Loads (since 2026-12-20): each m/p output into one tx_clkdummy (the gates of the
-  tx_mux4to1 NAND3 data input), ld into one kit inv_2 (the logic's clock buffer, as the lane
+  edge. Loads (since 2026-12-20): each m/p output into tx_clkdummy gates standing for the tx_mux4to1
+  data input (one of the dummy's first size, 9.9 fF at ss, in the runs below; two of its drawn
+  size, 10.6 fF, in the bench now, against the drawn mux's 6.8 to 8.4 fF extracted), ld into one kit inv_2 (the logic's clock buffer, as the lane
   bench); before, a kit nand3_2 input on each m/p and five kit dfxtp_1 clock pins on ld. It prints the ld phase, period, duty and clock-to-out, the ck/ckb skew and edges, the m/p
   clock-to-out, every m_i and p_i sampled in the middle of its two windows against the PRBS7 bits,
   the stability slack around those windows, the energy per bit of each block and the clock load
