@@ -72,24 +72,27 @@ layout-plot: layout
 	$(KLAYOUT_PY) layout/plot_layout.py docs/plots/layout_path.png $(PATH_BLOCKS:%=build/layout/%.gds)
 
 # The project's sign-off: signoff run, whole, on each configuration in signoff/. The drawn blocks'
-# own configurations (a few minutes each) run beside the lane's, each into its log under
-# build/signoff-logs/, which is printed whole when it ends; the lane's prints as it runs. The exit
+# own configurations (a few minutes each) run first, side by side, each into its log under
+# build/signoff-logs/, printed whole when it ends; then the lane's, which prints as it runs. They
+# do not overlap the lane's: its transients hold 1.5 to 2.2 GB each, and beside the blocks' benches
+# the machine ran out of memory (docs/failures/signoff-memory-blocks-beside-lane.md). The exit
 # status is non-zero when any of them is.
 BLOCK_CONFIGS := $(filter-out signoff/tx.toml,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 signoff: venv
 	signoff lock
 	@set -o pipefail; status=0; mkdir -p build/signoff-logs; pids=""; \
 	for cfg in $(BLOCK_CONFIGS); do \
-	  log=build/signoff-logs/$$(basename $$cfg .toml).log; \
+	  log=build/signoff-logs/$$(basename $$cfg .toml).log; rm -f $$log.rc; \
 	  ( signoff run $$cfg > $$log 2>&1; echo $$? > $$log.rc ) & pids="$$pids $$!"; \
 	done; \
-	echo "== signoff run signoff/tx.toml"; signoff run signoff/tx.toml || status=1; \
 	wait $$pids; \
 	for cfg in $(BLOCK_CONFIGS); do \
 	  log=build/signoff-logs/$$(basename $$cfg .toml).log; \
 	  echo "== signoff run $$cfg"; cat $$log; \
 	  [ "$$(cat $$log.rc 2>/dev/null)" = 0 ] || { echo "make signoff: $$cfg exited $$(cat $$log.rc 2>/dev/null || echo without a status)"; status=1; }; \
-	done; echo "== signoff/pending (open items)"; cat signoff/pending; exit $$status
+	done; \
+	echo "== signoff run signoff/tx.toml"; signoff run signoff/tx.toml || status=1; \
+	echo "== signoff/pending (open items)"; cat signoff/pending; exit $$status
 
 test: build pytest extract signoff
 
