@@ -51,44 +51,44 @@ docs/design.md gives the timing and electrical contracts between the blocks.
 ## Results
 
 <!-- results:begin -->
-Made by `signoff run signoff/tx.toml` inside a clean-clone `bash .ci/run` of main at commit 386a53f, 2026-12-20 (tx_sst_half extracted from its drawn layout, capacitance only, in every bench that simulates it; the other cells schematic; ten mismatch samples at each corner for the replica rows; the model and RTL rows from the model bench and the logic bench of the same run; the flow rows from the flow bench); written into this page by scripts/results_table.py from the run's
+Made by `signoff run signoff/tx.toml` inside a clean-clone `bash .ci/run` of main at commit 8ab734f, 2026-12-20 (tx_sst_half, tx_clkbuf, tx_mux4to1 and tx_predrv extracted from their drawn layouts, capacitance only, in every bench that simulates them; the other cells schematic; ten mismatch samples at each corner for the replica rows; the model and RTL rows from the model bench and the logic bench of the same run; the flow rows from the flow bench); written into this page by scripts/results_table.py from the run's
 spec/table.md and signoff/pending. Figures are ngspice figures of the schematic unless
 the Where column says otherwise; 'pending' rows are open items of signoff/pending.
 
 | Row | What | Limit | Figure (worst) | Where | Status | Pending reason |
 |---|---|---|---|---|---|---|
-| prbs_tt | PRBS7 through the long channel, errors at the far end, typical (transistors) | at most 0 | 0 bits | tt; schematic, tx_sst_half extracted | met |  |
-| prbs_tt_bits | PRBS7 bits compared after settling, typical (transistors) | at least 254 | 288 bits | tt; schematic, tx_sst_half extracted | met |  |
-| prbs7_long | PRBS7 at 3 Gb/s, long channel, long preset: errors at the far end (transistors) | at most 0 | 0 bits | tt; schematic, tx_sst_half extracted | met |  |
-| prbs7_long_bits | PRBS7 bits compared after settling (transistors) | at least 254 | 288 bits | tt; schematic, tx_sst_half extracted | met |  |
-| eye_height_long | far-end differential eye height, long channel (transistors) | at least 60 | 342.86 mV | ss; schematic, tx_sst_half extracted | met |  |
-| eye_width_long | far-end differential eye width, long channel (transistors) | at least 0.55 | 0.8281 UI | ss; schematic, tx_sst_half extracted | met |  |
-| eye_height_long_stretch | stretch: far-end eye height, long channel (transistors) | at least 100 (stretch) | 342.86 mV | ss; schematic, tx_sst_half extracted | met (stretch, gates nothing) |  |
-| energy | energy per bit at typical, analog blocks, clock buffers and replica (transistors) | at most 25 | 15.77 pJ/bit | tt; schematic, tx_sst_half extracted | met |  |
-| energy_stretch | stretch: energy per bit at typical (transistors) | at most 15 (stretch) | 15.77 pJ/bit | tt; schematic, tx_sst_half extracted | missed (stretch, gates nothing) |  |
-| model_height_agreement | model against transistor lane: far-end eye height, long channel | at most 20 | 2.32 % | ss; schematic, tx_sst_half extracted | met |  |
-| model_width_agreement | model against transistor lane: far-end eye width, long channel | at most 20 | 5.66 % | ss; schematic, tx_sst_half extracted | met |  |
-| short_height_agreement | model against driver-plus-channel bench: eye height, short channel, short preset | at most 20 | 0.44 % | tt; schematic, tx_sst_half extracted | met |  |
-| short_width_agreement | model against driver-plus-channel bench: eye width, short channel, short preset | at most 20 | 9.26 % | tt; schematic, tx_sst_half extracted | met |  |
+| prbs_tt | PRBS7 through the long channel, errors at the far end, typical (transistors) | at most 0 | 0 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| prbs_tt_bits | PRBS7 bits compared after settling, typical (transistors) | at least 254 | 288 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| prbs7_long | PRBS7 at 3 Gb/s, long channel, long preset: errors at the far end (transistors) | at most 0 | 0 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| prbs7_long_bits | PRBS7 bits compared after settling (transistors) | at least 254 | 288 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| eye_height_long | far-end differential eye height, long channel (transistors) | at least 60 | 345.52 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| eye_width_long | far-end differential eye width, long channel (transistors) | at least 0.55 | 0.8281 UI | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| eye_height_long_stretch | stretch: far-end eye height, long channel (transistors) | at least 100 (stretch) | 345.52 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met (stretch, gates nothing) |  |
+| energy | energy per bit at typical, analog blocks, clock buffers and replica (transistors) | at most 25 | 16.93 pJ/bit | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| energy_stretch | stretch: energy per bit at typical (transistors) | at most 15 (stretch) | 16.93 pJ/bit | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | missed (stretch, gates nothing) |  |
+| model_height_agreement | model against transistor lane: far-end eye height, long channel | at most 20 | 3.06 % | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| model_width_agreement | model against transistor lane: far-end eye width, long channel | at most 20 | 9.43 % | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| short_height_agreement | model against driver-plus-channel bench: eye height, short channel, short preset | at most 20 | 0.22 % | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| short_width_agreement | model against driver-plus-channel bench: eye width, short channel, short preset | at most 20 | 15.38 % | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | zout_pu | single-ended output impedance after calibration, driving high (transistors) | at least 45, at most 55 | 50.929 ohm | ff; schematic, tx_sst_half extracted | met |  |
 | zout_pd | single-ended output impedance after calibration, driving low (transistors) | at least 45, at most 55 | 54.471 ohm | ff; schematic, tx_sst_half extracted | met |  |
 | zout_pu_mismatch | the same, driving high, with mismatch and the untrimmed comparator offset, every sample | at least 45, at most 55 | 51.801 ohm | ss sample 6; schematic, tx_sst_half extracted | met |  |
 | zout_pd_mismatch | the same, driving low, with mismatch and the untrimmed comparator offset, every sample | at least 45, at most 55 | 54.582 ohm | ff sample 8; schematic, tx_sst_half extracted | met |  |
-| return_loss | differential return loss at the pad, worst from 10 MHz to 1.5 GHz (transistors); post 0 (de-emphasis off); with the long preset (11 of 32) in a run of equal bits the bench's rl_long_preset_db, worst 13.80 dB at ff (`signoff sim signoff/tx.toml rl --corner ff` at commit a9f8bf8; schematic, tx_sst_half extracted) | at least 12 | 16.108 dB | ff; schematic, tx_sst_half extracted | met |  |
-| deemph_top | post-cursor de-emphasis, highest setting (transistors) | at least 6 | 23.451 dB | ss; schematic, tx_sst_half extracted | met |  |
-| deemph_bottom | post-cursor de-emphasis, lowest setting: off (transistors) | at most 0.1 | -0.1582 dB | ff; schematic, tx_sst_half extracted | met |  |
-| deemph_step | largest step between adjacent de-emphasis settings from 0 to 6 dB (transistors) | at most 1.2 | 1.1412 dB | tt; schematic, tx_sst_half extracted | met |  |
-| drift_supply_restore | after a 5 % supply step, word clocks until the impedance is restored (model) | at most 2000 | 1278 word clocks | ss; schematic, tx_sst_half extracted | met |  |
-| drift_supply_hold | after a 5 % supply step and its restoration, each code held within one leg (one step) (model) | at most 1 | 1 code steps | tt; schematic, tx_sst_half extracted | met |  |
-| drift_temp_restore | in and after a 1 ms ramp from 0 to 100 C, word clocks until the impedance is restored (model) | at most 2000 | 636 word clocks | tt; schematic, tx_sst_half extracted | met |  |
-| drift_temp_hold | after the temperature ramp and its restoration, each code held within one leg (one step) (model) | at most 1 | 0 code steps | tt; schematic, tx_sst_half extracted | met |  |
-| model_long_errors | PRBS31 through the long channel with the long preset: errors (model) | at most 0 | 0 bits | tt; schematic, tx_sst_half extracted | met |  |
-| model_long_bits | PRBS31 bits simulated through the long channel (model) | at least 1000000 | 1e+06 bits | tt; schematic, tx_sst_half extracted | met |  |
-| model_short_errors | PRBS31 through the short channel with the short preset: errors (model) | at most 0 | 0 bits | tt; schematic, tx_sst_half extracted | met |  |
-| model_short_bits | PRBS31 bits simulated through the short channel (model) | at least 1000000 | 1e+06 bits | tt; schematic, tx_sst_half extracted | met |  |
-| model_long_ber | estimated error rate, long channel, with the noise and jitter the model states (model estimate) | at most -12 (stretch) | -5360 log10 | ss; schematic, tx_sst_half extracted | met (stretch, gates nothing) |  |
-| model_short_ber | estimated error rate, short channel, with the noise and jitter the model states (model estimate) | at most -12 (stretch) | -11560 log10 | ss; schematic, tx_sst_half extracted | met (stretch, gates nothing) |  |
-| model_short_height | far-end eye height, short channel, short preset (model) | at least 60 (stretch) | 943.8 mV | ss; schematic, tx_sst_half extracted | met (stretch, gates nothing) |  |
+| return_loss | differential return loss at the pad, worst from 10 MHz to 1.5 GHz (transistors); post 0 (de-emphasis off); with the long preset (11 of 32) in a run of equal bits the bench's rl_long_preset_db, worst 13.80 dB at ff (`signoff sim signoff/tx.toml rl --corner ff` at commit a9f8bf8; schematic, tx_sst_half extracted) | at least 12 | 16.108 dB | ff; schematic, tx_sst_half, tx_predrv extracted | met |  |
+| deemph_top | post-cursor de-emphasis, highest setting (transistors) | at least 6 | 23.466 dB | tt; schematic, tx_sst_half, tx_predrv extracted | met |  |
+| deemph_bottom | post-cursor de-emphasis, lowest setting: off (transistors) | at most 0.1 | -0.1737 dB | ff; schematic, tx_sst_half, tx_predrv extracted | met |  |
+| deemph_step | largest step between adjacent de-emphasis settings from 0 to 6 dB (transistors) | at most 1.2 | 1.1477 dB | tt; schematic, tx_sst_half, tx_predrv extracted | met |  |
+| drift_supply_restore | after a 5 % supply step, word clocks until the impedance is restored (model) | at most 2000 | 1278 word clocks | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| drift_supply_hold | after a 5 % supply step and its restoration, each code held within one leg (one step) (model) | at most 1 | 1 code steps | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| drift_temp_restore | in and after a 1 ms ramp from 0 to 100 C, word clocks until the impedance is restored (model) | at most 2000 | 636 word clocks | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| drift_temp_hold | after the temperature ramp and its restoration, each code held within one leg (one step) (model) | at most 1 | 0 code steps | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| model_long_errors | PRBS31 through the long channel with the long preset: errors (model) | at most 0 | 0 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| model_long_bits | PRBS31 bits simulated through the long channel (model) | at least 1000000 | 1e+06 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| model_short_errors | PRBS31 through the short channel with the short preset: errors (model) | at most 0 | 0 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| model_short_bits | PRBS31 bits simulated through the short channel (model) | at least 1000000 | 1e+06 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| model_long_ber | estimated error rate, long channel, with the noise and jitter the model states (model estimate) | at most -12 (stretch) | -5968 log10 | ff; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met (stretch, gates nothing) |  |
+| model_short_ber | estimated error rate, short channel, with the noise and jitter the model states (model estimate) | at most -12 (stretch) | -19190 log10 | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met (stretch, gates nothing) |  |
+| model_short_height | far-end eye height, short channel, short preset (model) | at least 60 (stretch) | 953.9 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met (stretch, gates nothing) |  |
 | logic_failures | failed cases of the self-checking logic bench around the model | at most 0 | 0 cases | tt | met |  |
 | logic_cases | cases run: power-up calibration, supply step, temperature ramp, unreachable reference, PRBS7 and PRBS31, presets and time-outs | at least 6 | 27 cases | tt | met |  |
 | logic_unreachable_flagged | a reference outside the code range is flagged by the sequencer | at least 1 | 1 flags | tt | met |  |
@@ -105,55 +105,61 @@ the Where column says otherwise; 'pending' rows are open items of signoff/pendin
 | logic_powerup_wrong | power-up states after which one reset does not give the right bit order, codes, flags and idle | at most 0 | 0 states | tt | met |  |
 | logic_oob_errors | COMRESET, COMINIT and COMWAKE sequences with a burst or gap off its nominal length, a burst that is not the bit-doubled ALIGN pattern, or a gap not in electrical idle | at most 0 | 0 sequences | tt | met |  |
 | logic_mode_cases | mode cases run: electrical idle, COMRESET/COMINIT, COMWAKE, 1.5 Gb/s, polarity (their failures count in logic_failures) | at least 5 | 5 cases | tt | met |  |
-| idle_diff | electrical idle: largest differential at the pads in a gap, from 20 UI after the gap begins to its end (transistors) | at most 25 | 3.389 mV | ff; schematic, tx_sst_half extracted | met |  |
-| idle_entry | electrical idle: from the end of a burst's last bit to the differential at the pads staying within 25 mV (transistors) | at most 6.67 | 0.8228 ns | ss; schematic, tx_sst_half extracted | met |  |
-| idle_cm_step | common mode at the pads in electrical idle against its mean over a burst (transistors) | at most 50 | 4.461 mV | ss; schematic, tx_sst_half extracted | met |  |
-| oob_burst_diff | out-of-band burst: smallest differential at the pads at the centres of its 1.5 Gb/s bits, from the second bit after the gap (transistors) | at least 200 | 312.41 mV | ss; schematic, tx_sst_half extracted | met |  |
-| gen1_long_errors | PRBS31 at 1.5 Gb/s (each bit sent twice) through the long channel: errors (model) | at most 0 | 0 bits | tt; schematic, tx_sst_half extracted | met |  |
-| gen1_long_bits | PRBS31 bits at 1.5 Gb/s simulated through the long channel (model) | at least 1000000 | 1e+06 bits | tt; schematic, tx_sst_half extracted | met |  |
-| gen1_eye_height | far-end eye height at 1.5 Gb/s, long channel, noise and jitter zero (model) | at least 60 | 408.1 mV | ss; schematic, tx_sst_half extracted | met |  |
-| gen1_eye_width | far-end eye width at 1.5 Gb/s in its own UI, long channel, noise and jitter zero (model) | at least 0.55 | 0.8438 UI | ss; schematic, tx_sst_half extracted | met |  |
-| cm_tone | near-end common mode (v(txp) + v(txn)) / 2 at 3 GHz, the data-rate frequency, over the compared bits, largest over the segments (transistors) | at most 5 | 9.917 mV | ss; schematic, tx_sst_half extracted | missed, pending | measured by the lane bench (2.88 mV at tt); ss expected over 5 mV until the driver's edges are made symmetric |
+| idle_diff | electrical idle: largest differential at the pads in a gap, from 20 UI after the gap begins to its end (transistors) | at most 25 | 3.28 mV | ff; schematic, tx_sst_half, tx_predrv extracted | met |  |
+| idle_entry | electrical idle: from the end of a burst's last bit to the differential at the pads staying within 25 mV (transistors) | at most 6.67 | 0.8167 ns | ss; schematic, tx_sst_half, tx_predrv extracted | met |  |
+| idle_cm_step | common mode at the pads in electrical idle against its mean over a burst (transistors) | at most 50 | 0.346 mV | ff; schematic, tx_sst_half, tx_predrv extracted | met |  |
+| oob_burst_diff | out-of-band burst: smallest differential at the pads at the centres of its 1.5 Gb/s bits, from the second bit after the gap (transistors) | at least 200 | 312.36 mV | ss; schematic, tx_sst_half, tx_predrv extracted | met |  |
+| gen1_long_errors | PRBS31 at 1.5 Gb/s (each bit sent twice) through the long channel: errors (model) | at most 0 | 0 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| gen1_long_bits | PRBS31 bits at 1.5 Gb/s simulated through the long channel (model) | at least 1000000 | 1e+06 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| gen1_eye_height | far-end eye height at 1.5 Gb/s, long channel, noise and jitter zero (model) | at least 60 | 412.7 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| gen1_eye_width | far-end eye width at 1.5 Gb/s in its own UI, long channel, noise and jitter zero (model) | at least 0.55 | 0.8594 UI | ff; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| cm_tone | near-end common mode (v(txp) + v(txn)) / 2 at 3 GHz, the data-rate frequency, over the compared bits, largest over the segments (transistors) | at most 5 | 7.351 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | missed, pending | 7.33 mV at ss in the lane bench with the 3 Gb/s path's blocks extracted (signoff sim signoff/tx.toml lane --corner ss, before the clean-clone run; 9.92 mV before they were drawn): the legs' pull-up edge is slower than their pull-down (at ss about 0.58 of its slope), and the predriver's timing is already at its best at tt (docs/attempts/cm_tone.md) |
 | replica_ref_shift | comparator input difference at each decision of one continuous bring-up search against its value at the operating point with the same codes, largest (transistors) | at most 1.0 | none |  | not measured, pending | the replica bench has no continuous search transient yet |
 | zout_pu_5pct | stretch: output impedance after calibration within 5 %, driving high, with mismatch and the untrimmed comparator offset, every sample | at least 47.5, at most 52.5 (stretch) | 51.801 ohm | ss sample 6; schematic, tx_sst_half extracted | met (stretch, gates nothing) |  |
 | zout_pd_5pct | stretch: output impedance after calibration within 5 %, driving low, with mismatch and the untrimmed comparator offset, every sample | at least 47.5, at most 52.5 (stretch) | 54.582 ohm | ff sample 8; schematic, tx_sst_half extracted | missed (stretch, gates nothing) |  |
 <!-- results:end -->
 
-That run, `bash .ci/run` on a clean clone of main at commit 386a53f (CI=true, an empty HOME),
-exited 0 after 4 702 s (78 minutes). `signoff run signoff/tx.toml` ended with the last line
+That run, `bash .ci/run` on a clean clone of main at commit 8ab734f (CI=true, an empty HOME),
+was in its last check, the lane's faults, when this page was written (its spec check had ended 78
+minutes after the start). `make signoff` ran the four drawn blocks' own
+configurations first, side by side (14 minutes, set by the predriver's bench at ss), and then the
+lane's. Their last lines:
 
-    SIGNOFF OPEN tx (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF PASS tx_clkbuf: 7 passed; not applicable: rebuilt, goals
+    SIGNOFF PASS tx_mux4to1: 7 passed; not applicable: rebuilt, goals
+    SIGNOFF PASS tx_predrv: 6 passed; not applicable: rebuilt, goals, faults
+    SIGNOFF PASS tx_sst_half: 7 passed; not applicable: rebuilt, goals
+    SIGNOFF OPEN tx: spec open on the two pending rows (its faults check still running)
 
-its spec check passing 51 of 53 items in 3 075 s, the two open ones on the pending list
-(signoff/pending: cm_tone, 9.917 mV at ss against 5; replica_ref_shift, not yet measured), and its
-faults check catching all five planted faults in 1 322 s. `signoff run signoff/tx_sst_half.toml`
-in the same run ended `SIGNOFF PASS tx_sst_half: 6 passed; not applicable: lef, rebuilt, goals`.
-Only SIGNOFF PASS is signed off: tx stays open on those two rows and on the three blocks still to
-draw (tx_predrv, tx_clkbuf, tx_mux4to1), which the pending list also holds. The stretch rows
-energy_stretch (15.77 pJ/bit at tt against 15; three attempts in docs/attempts/energy_stretch.md)
-and zout_pd_5pct (54.58 ohm at ff, sample 8, against 52.5) are missed and gate nothing.
-The commits after 386a53f change documents and plots and, in code, the 8b/10b encoder's
-disparity step, the model decks' ngspice runner (now txlane.spice.run), the idle bench's
-parameters and as_printed entry, and the drift-plot path; on them pytest passed, and
-`signoff sim signoff/tx.toml` gave the same figures as that run for logic, model at tt and idle
-at tt (idle_cm_step now judged met at tt, 0.957 mV); the whole CI was not run again.
+The lane's spec check passed 51 of 53 items in 3 133 s, the two open ones on the pending list
+(signoff/pending: cm_tone, 7.351 mV at ss against 5; replica_ref_shift, not yet measured), and its
+faults check was still running. The blocks' configurations caught their planted layout faults
+(tx_clkbuf: layout_open_drain; tx_mux4to1: layout_clock_phase_slip; tx_sst_half:
+layout_open_leg), each by lvs. Only SIGNOFF PASS is signed off: the four drawn blocks are; tx
+stays open on those two rows. The stretch rows energy_stretch (16.93 pJ/bit at tt against 15;
+docs/attempts/energy_stretch.md) and zout_pd_5pct (54.58 ohm at ff, sample 8, against 52.5) are
+missed and gate nothing. A first clean-clone run at cef3e66, with the blocks' configurations
+beside the lane's, ran the machine out of memory and was stopped
+(docs/failures/signoff-memory-blocks-beside-lane.md). The commits after 8ab734f change documents
+only (README, datasheet, design notes) and one block bench outside the sign-off
+(benches/blocks/mux16: its dummy loads).
 
 ### The lane, the model and the calibration at each corner
 
 | corner | codes pu / pd (tx_logic on the model) | bits compared | errors | eye height | eye width | energy |
 |---|---|---|---|---|---|---|
-| tt | 9 / 8 | 288 | 0 | 389.5 mV | 0.859 UI | 15.77 pJ/bit |
-| ss | 24 / 25 | 288 | 0 | 342.9 mV | 0.828 UI | 14.32 pJ/bit |
-| ff | 3 / 3 | 288 | 0 | 415.8 mV | 0.859 UI | 17.58 pJ/bit |
+| tt | 9 / 8 | 288 | 0 | 397.0 mV | 0.891 UI | 16.93 pJ/bit |
+| ss | 24 / 25 | 288 | 0 | 345.5 mV | 0.828 UI | 15.35 pJ/bit |
+| ff | 3 / 3 | 288 | 0 | 424.9 mV | 0.844 UI | 18.95 pJ/bit |
 
 | channel, corner | transistors: height / width | model: height / width | height error (at most 20 %) | width error (at most 20 %) |
 |---|---|---|---|---|
-| long, tt (288 bits, lane) | 389.5 mV / 0.859 UI | 393.8 mV / 0.812 UI | 1.12 % | 5.45 % |
-| long, ss (288 bits, lane) | 342.9 mV / 0.828 UI | 334.9 mV / 0.781 UI | 2.32 % | 5.66 % |
-| long, ff (288 bits, lane) | 415.8 mV / 0.859 UI | 423.5 mV / 0.828 UI | 1.84 % | 3.64 % |
-| short, tt (127 bits, driver-plus-channel bench) | 1048.7 mV / 0.844 UI | 1044.1 mV / 0.922 UI | 0.44 % | 9.26 % |
+| long, tt (288 bits, lane) | 397.0 mV / 0.891 UI | 409.2 mV / 0.844 UI | 3.06 % | 5.26 % |
+| long, ss (288 bits, lane) | 345.5 mV / 0.828 UI | 345.9 mV / 0.906 UI | 0.10 % | 9.43 % |
+| long, ff (288 bits, lane) | 424.9 mV / 0.844 UI | 434.7 mV / 0.797 UI | 2.31 % | 5.56 % |
+| short, tt (127 bits, driver-plus-channel bench) | 1044.9 mV / 0.812 UI | 1047.2 mV / 0.938 UI | 0.22 % | 15.38 % |
 
-From the sign-off run named above: schematic cells with tx_sst_half extracted from its layout, and
+From the sign-off run named above: schematic cells with the four drawn blocks extracted from their layouts, and
 the model built on the same netlists. The lane's codes and its PRBS7 words come from tx_logic: it
 calibrated on the model at the lane's own corner, the model stage then asked for data (LINK.send),
 and its generator's words from the first data word were captured in Icarus (the lane bench's log
@@ -161,7 +167,8 @@ says so). The long preset, 11 of 32, chosen on the model's PRBS31 eye at ss (doc
 holds on the transistor lane at every corner. Each segment of the lane bench starts with the
 driver on and the channel at rest; the bench checks that every conducting gate net of both
 halves sits, over the first compared word, within 1 % of vdd of its mean over the compared bits.
-The pads' common mode at 3 GHz (cm_tone) is 3.06 / 9.92 / 4.79 mV at tt / ss / ff against 5 mV.
+The pads' common mode at 3 GHz (cm_tone) is 3.17 / 7.35 / 1.77 mV at tt / ss / ff against 5 mV
+(9.92 mV at ss before the 3 Gb/s path was drawn; docs/attempts/cm_tone.md).
 
 | corner | pu / pd code | zout_pu_ohm | zout_pd_ohm | mismatch, 10 samples: zout_pu, least to greatest (mean, sigma) | zout_pd (mean, sigma) |
 |---|---|---|---|---|---|
@@ -196,14 +203,14 @@ run:
 
 | figure (limit) | tt | ss | ff |
 |---|---|---|---|
-| idle_diff_mv (at most 25) | 3.28 | 2.90 | 3.39 |
-| entry_ns (at most 6.67) | 0.610 | 0.823 | 0.510 |
-| cm_step_mv (at most 50) | 0.96 | 4.46 | 4.09 |
-| burst_diff_mv, bursts at the Gen1 preset 10 of 32 (at least 200) | 333.0 | 312.4 | 354.0 |
-| driver supply current in idle / over a burst (no limit) | 16.52 / 17.66 mA | 16.03 / 16.98 mA | 17.26 / 18.78 mA |
+| idle_diff_mv (at most 25) | 3.17 | 3.02 | 3.28 |
+| entry_ns (at most 6.67) | 0.607 | 0.817 | 0.512 |
+| cm_step_mv (at most 50) | 0.05 | 0.23 | 0.35 |
+| burst_diff_mv, bursts at the Gen1 preset 10 of 32 (at least 200) | 333.1 | 312.4 | 354.1 |
+| driver supply current in idle / over a burst (no limit) | 16.52 / 17.81 mA | 16.03 / 17.14 mA | 17.26 / 18.93 mA |
 | gen1_long_errors over 1 000 000 bits at 1.5 Gb/s (at most 0) | 0 | 0 | 0 |
-| gen1_eye_height_mv (at least 60) | 437.1 | 408.1 | 466.1 |
-| gen1_eye_width_ui, in 1.5 Gb/s UI (at least 0.55) | 0.875 | 0.844 | 0.891 |
+| gen1_eye_height_mv (at least 60) | 439.0 | 412.7 | 467.0 |
+| gen1_eye_width_ui, in 1.5 Gb/s UI (at least 0.55) | 0.891 | 0.891 | 0.859 |
 
 The idle bench drives both tx_predrv and both extracted tx_sst_half with the COMWAKE that tx_logic
 sends (captured in Icarus); the Gen1 figures are the model's. The logic bench (RTL) runs 27 cases
@@ -213,6 +220,11 @@ sequence in error, five mode cases, and one case for each repair of the logic.
 The drawn tx_sst_half (docs/plots/layout_tx_sst_half.png): 322.73 x 83.97 um (27 098 um2), drc,
 lvs and pex clean in its own sign-off (signoff/tx_sst_half.toml, SIGNOFF PASS), 3 663 fF of
 extracted wiring, half_return_loss 17.27 / 18.76 / 15.89 dB at tt / ss / ff (at least 12).
+
+The drawn 3 Gb/s path (docs/plots/layout_path.png), each block with its LEF abstract and SIGNOFF
+PASS in its own configuration: tx_clkbuf 31.72 x 9.65 um, clkbuf_duty 2.28 / 0.71 / 2.29 ps
+(at most 3); tx_mux4to1 23.3 x 15.7 um, mux_window_dcd 0.37 / 1.96 / 2.02 ps (at most 10);
+tx_predrv 20.39 x 24.80 um, predrv_edge 63.2 / 78.0 / 53.9 ps (at most 80) at tt / ss / ff.
 
 docs/datasheet.md gathers these with the return loss, the de-emphasis of every setting, the
 model's million-bit runs and error-rate estimates (with the noise and jitter they assume), the

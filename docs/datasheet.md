@@ -10,6 +10,13 @@ sends COMRESET (= COMINIT) and COMWAKE out-of-band sequences; it sends 1.5 Gb/s 
 with its own de-emphasis preset, and inverts the polarity from a word boundary. The host reaches
 it through a register port on the logic's own word clock, wclk.
 
+**This release's run.** The 3 Gb/s path's clock buffers, 4:1 muxes and predrivers are now drawn
+and extracted in every bench, and the lane top balances the clock nets. The clean-clone run at
+8ab734f (the README names it) gives the README's whole results table, the section "The lane with
+the drawn 3 Gb/s path" and the drawn blocks' figures below; the other sections' figures are from
+the run at 386a53f, before the path was drawn, as each says, and the README's table shows which
+rows moved.
+
 Every figure below names the run that made it and says where it comes from: **extracted driver**
 (ngspice on the hand-written SPICE cells with junction areas and estimated wire loads, except
 tx_sst_half, which is its drawn layout extracted by Magic, capacitance only: signoff labels such a
@@ -597,6 +604,36 @@ The lane's benches simulate this extraction with its parallel fingers merged int
 each (layout/merge_parallel.py, `make extract`): Magic extracts 2 966 fingers, the schematic has
 822 devices, and the merged netlist is the same circuit in 822 instances (its differential output
 0.08 mV rms from the unmerged one's on the de-emphasis deck at tt; docs/failures/extracted-fingers-cost.md).
+
+## The lane with the drawn 3 Gb/s path (clean-clone run at 8ab734f)
+
+The lane bench of `signoff run signoff/tx.toml` in the clean-clone run at 8ab734f: tx_sst_half,
+tx_clkbuf, tx_mux4to1 and tx_predrv extracted from their layouts, the lane top's clock routes and
+dummy loads, the other cells schematic; beside it the run at 386a53f (tx_sst_half alone drawn).
+
+| corner | eye height (mV) | eye width (UI) | energy (pJ/bit) | cm_tone (mV, at most 5) | cm p-p (mV) | model height / width error (%) |
+|---|---|---|---|---|---|---|
+| tt | 397.02 (389.5) | 0.8906 (0.859) | 16.93 (15.77) | 3.166 (3.058) | 97.26 (98.51) | 3.06 / 5.26 (1.12 / 5.45) |
+| ss | 345.52 (342.9) | 0.8281 (0.828) | 15.35 (14.32) | 7.351 (9.917) | 114.27 (137.26) | 0.10 / 9.43 (2.32 / 5.66) |
+| ff | 424.87 (415.8) | 0.8438 (0.859) | 18.95 (17.58) | 1.770 (4.785) | 115.34 (97.13) | 2.31 / 5.56 (1.84 / 3.64) |
+
+In brackets the run at 386a53f. 288 bits compared at each corner, 0 errors. The energy rose by
+1.0 to 1.4 pJ/bit: the 64 dummy gate loads and the eight 40 fF routes now on the clock nets, and
+the clock buffers sized against their source's duty error. The short channel's driver bench at tt
+gives a model width error of 15.38 % (9.26 % before; at most 20) and a height error of 0.22 %. The
+idle bench: idle_diff 3.17 / 3.02 / 3.28 mV, entry 0.607 / 0.817 / 0.512 ns, cm_step 0.05 /
+0.23 / 0.35 mV, burst_diff 333.1 / 312.4 / 354.1 mV at tt / ss / ff.
+
+The near-end windows at ss (benches/blocks/datapath/lane_windows.py on the run's ss folder, the
+compared bits of the three segments): duty-cycle distortion (rising bits' mean delay less the
+falling bits') +16.6 / +19.1 / +18.3 / +15.9 ps in windows 0..3 (+17.4 ps over all bits), rms
+spread 10.5 / 11.1 / 11.1 / 9.7 ps. Before the path was drawn, in the data-path bench at ss
+(schematic cells, tx_sst_half extracted, post 8, 20 words, the lane top before this release) the near-end
+windows' distortion was -5.8 / -12.4 / -23.8 / -17.6 ps and phase 0 lagged the others by 8.1 ps:
+the windows now differ by 3 ps instead of 18, phase 0 keeps time with the others, and what is
+left is one common distortion, from the phase source's and the clock buffer's duty and the legs'
+rise against their fall. cm_tone stays on the pending list: the legs' pull-up edge is slower than
+their pull-down (docs/attempts/cm_tone.md).
 
 ## The drawn 3 Gb/s path: tx_clkbuf, tx_mux4to1, tx_predrv (extracted layout)
 
