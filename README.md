@@ -140,9 +140,8 @@ stays open on those two rows. The stretch rows energy_stretch (16.93 pJ/bit at t
 docs/attempts/energy_stretch.md) and zout_pd_5pct (54.58 ohm at ff, sample 8, against 52.5) are
 missed and gate nothing. A first clean-clone run at cef3e66, with the blocks' configurations
 beside the lane's, ran the machine out of memory and was stopped
-(docs/failures/signoff-memory-blocks-beside-lane.md). The commits after 8ab734f change documents
-only (README, datasheet, design notes) and one block bench outside the sign-off
-(benches/blocks/mux16: its dummy loads).
+(docs/failures/signoff-memory-blocks-beside-lane.md). The commits after 8ab734f change the README,
+the datasheet and the pending list's wording only.
 
 ### The lane, the model and the calibration at each corner
 

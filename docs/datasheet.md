@@ -705,15 +705,16 @@ these: they are recorded runs, not sign-off corners.
 - The post override's residue: it reaches the legs 1.21 / 1.66 UI after the first constant bit at
   tt / ss, in the second UI, against "the same UI" of the specification's notes (met at ff, 0.97
   UI); a post register retimed on the quarter-rate clock is not built.
-- cm_tone (at most 5 mV) is on the pending list: 9.92 mV at ss in the sign-off run (3.06 / 4.79
-  mV at tt / ff), until the driver's rising and falling edges are made symmetric.
+- cm_tone (at most 5 mV) is on the pending list: 7.35 mV at ss in the clean-clone run at 8ab734f
+  (3.17 / 1.77 mV at tt / ff): the legs' pull-up edge is slower than their pull-down
+  (docs/attempts/cm_tone.md).
 - The watchdog's search span: a 5 % supply step down at ss raises cal_stuck although nothing is
   wrong (the span of four steps lets a search settle at most three steps up; the step moves the
   pull-up four), and the codes follow only at the third check (1 278 word clocks, within the row's
   2 000). A span of six is the proposed mend; it is not made or run in this release.
-- tx_predrv, tx_clkbuf and tx_mux4to1 are still schematics with estimated wire loads: none is
-  drawn yet (no layout, no configuration), and each is on the pending list with its row
-  (predrv_edge, clkbuf_duty, mux_window_dcd).
+- The routes between the blocks are not drawn (no lane layout): their loads are estimates in the
+  lane top; tx_div4, tx_mux16to4, tx_replica and tx_clkdummy are schematics. `make lane-skew`
+  (the lane at sf and fs, 1.71 V, 100 C) has not been run on the drawn path.
 - The comparator's reference shift over a search (row replica_ref_shift, on the pending list): the
   replica bench has no continuous search transient yet.
 - The +-5 % stretch rows zout_pu_5pct and zout_pd_5pct (47.5 to 52.5 ohm with mismatch; stretch,
