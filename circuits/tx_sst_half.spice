@@ -125,7 +125,7 @@
 *   replica bench (driver impedance at the codes found) and the whole lane (benches/lane) at tt,
 *   ss and ff. Not simulated: mismatch between legs, supply noise, extracted layout.
 
-.subckt tx_sst_half_leg m p post ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss
+.subckt tx_sst_half_leg m p post ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss
 * per-leg static inverter: postb = NOT post
 xipn postb post vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xipp postb post vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -141,25 +141,28 @@ xap4 g post pa vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 * data inverter: o = NOT g (the selected input); sources on the trim nodes sp / sn
 xdp o g sp sp sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xdn o g sn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-* pull-up trim network sp-vdd: base (always on with en) and binary units 1,2,4,8,16
+* pull-up trim network sp-vdd: base (always on with en), a half unit (the same width, about twice
+* the length: 0.50 to 0.53 of a unit's current at 0.1 V across it, tt/ss/ff) and binary units 1,2,4,8,16
 xtpb sp ptb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.5 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 mult=8 m=8
-xtp0 sp pt0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2
-xtp1 sp pt1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2 mult=2 m=2
-xtp2 sp pt2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2 mult=4 m=4
-xtp3 sp pt3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2 mult=8 m=8
-xtp4 sp pt4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2 mult=16 m=16
-* pull-down trim network sn-vss: the same in NMOS
+xtp0 sp pt0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=1.05 ad=0.2059 as=0.2059 pd=2 ps=2
+xtp1 sp pt1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2
+xtp2 sp pt2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2 mult=2 m=2
+xtp3 sp pt3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2 mult=4 m=4
+xtp4 sp pt4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2 mult=8 m=8
+xtp5 sp pt5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2 mult=16 m=16
+* pull-down trim network sn-vss: the same in NMOS (half unit 0.53 / 2.5 um: 0.49 to 0.51 of a unit)
 xtnb sn ntb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=1.2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 mult=7 m=7
-xtn0 sn nt0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64
-xtn1 sn nt1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 mult=2 m=2
-xtn2 sn nt2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 mult=4 m=4
-xtn3 sn nt3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 mult=8 m=8
-xtn4 sn nt4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 mult=16 m=16
+xtn0 sn nt0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=2.5 ad=0.1537 as=0.1537 pd=1.64 ps=1.64
+xtn1 sn nt1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64
+xtn2 sn nt2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 mult=2 m=2
+xtn3 sn nt3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 mult=4 m=4
+xtn4 sn nt4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 mult=8 m=8
+xtn5 sn nt5 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 mult=16 m=16
 * leg resistor o-pad (res_high_po, w = 1.41 um)
 xr o pad vss sky130_fd_pr__res_high_po_1p41 l=2.5
 .ends tx_sst_half_leg
 
-.subckt tx_sst_half m p pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4
+.subckt tx_sst_half m p pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
 + post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11 post12 post13 post14 post15 post16 post17 post18 post19 post20 post21 post22 post23 post24 post25 post26 post27 post28 post29 post30 post31
 + en pad vdd vss
 * en buffer: enb = NOT en (PMOS base gate ptb), enbuf = en (NMOS base gate ntb)
@@ -218,37 +221,47 @@ xgnp4a ntx4 pd4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xgnp4b ntx4 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xgni4n nt4 ntx4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xgni4p nt4 ntx4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xgpn5a pt5 pu5 gpx5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgpn5b gpx5 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgpp5a pt5 pu5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgpp5b pt5 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgnn5a ntx5 pd5 gnx5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgnn5b gnx5 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgnp5a ntx5 pd5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgnp5b ntx5 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgni5n nt5 ntx5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgni5p nt5 ntx5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * the 32 legs
-xleg0 m p post0 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg1 m p post1 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg2 m p post2 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg3 m p post3 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg4 m p post4 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg5 m p post5 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg6 m p post6 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg7 m p post7 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg8 m p post8 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg9 m p post9 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg10 m p post10 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg11 m p post11 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg12 m p post12 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg13 m p post13 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg14 m p post14 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg15 m p post15 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg16 m p post16 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg17 m p post17 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg18 m p post18 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg19 m p post19 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg20 m p post20 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg21 m p post21 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg22 m p post22 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg23 m p post23 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg24 m p post24 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg25 m p post25 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg26 m p post26 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg27 m p post27 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg28 m p post28 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg29 m p post29 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg30 m p post30 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
-xleg31 m p post31 ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss tx_sst_half_leg
+xleg0 m p post0 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg1 m p post1 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg2 m p post2 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg3 m p post3 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg4 m p post4 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg5 m p post5 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg6 m p post6 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg7 m p post7 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg8 m p post8 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg9 m p post9 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg10 m p post10 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg11 m p post11 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg12 m p post12 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg13 m p post13 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg14 m p post14 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg15 m p post15 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg16 m p post16 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg17 m p post17 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg18 m p post18 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg19 m p post19 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg20 m p post20 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg21 m p post21 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg22 m p post22 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg23 m p post23 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg24 m p post24 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg25 m p post25 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg26 m p post26 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg27 m p post27 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg28 m p post28 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg29 m p post29 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg30 m p post30 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
+xleg31 m p post31 ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss tx_sst_half_leg
 .ends tx_sst_half
