@@ -5,25 +5,28 @@ Usage: $PYTHON_EXE layout/tx_sst_half.py build/layout/tx_sst_half.gds build/layo
 It writes the GDS and the block's LEF abstract (layout/lef.py: pins on their labelled metal, all
 other metal as obstruction).
 
-What it draws (circuits/tx_sst_half.spice, device for device; 822 MOSFETs, 32 res_high_po):
-  - one leg cell, tx_sst_half_leg (24 schematic devices, 91 drawn fingers), stepped 32 times
+What it draws (circuits/tx_sst_half.spice, device for device; 896 MOSFETs, 32 res_high_po):
+  - one leg cell, tx_sst_half_leg (26 schematic devices, 93 drawn fingers), stepped 32 times
     side by side at LEG_PITCH = 9.3 um (a row of 297.6 um); every leg's res_high_po body sits in
     the same row, in the same orientation (pad head down);
   - a dummy res_high_po_1p41 at each end of that row, heads and body on vss through a p-tap
     beside it (a shorted dummy, which lvs drops), so that the end legs' resistors have a
     neighbour on both sides like the others;
-  - the trim decode and en buffer: one row of devices under the array's left end, every signal
-    terminal taken up to its net's metal2 track above the row, the twelve outputs taken up a
-    routing column (metal1) at the left to their trim-gate buses (metal2, along the legs);
+  - the trim decode and en buffer: one row of devices under the array's left end (six gate sets,
+    one for each code bit), every signal terminal taken up to its net's metal2 track above the
+    row, the fourteen outputs taken up a routing column (metal1) at the left to their trim-gate
+    buses (metal2, along the legs);
   - the m and p buses (metal2, one track each along the legs, 1.1 um apart; every leg taps
     each with the same short stub), the pad bus and the supplies (metal3).
 Leg floorplan, bottom to top: the NMOS trim units (three vertical strips of lvt fingers, gates
-on poly combs, vss lines over p-taps, the sn lines between), the pad bus over the res_high_po
+on poly combs, vss lines over p-taps, the sn lines between: A nt1..nt4, B nt5, C the base ntb
+with the half unit nt0, one 2.5 um finger, above it), the pad bus over the res_high_po
 pad heads, the output stage (data NMOS under the data PMOS, which sits in its own n-well island
 tied to sp by an n-tap; the res_high_po beside them, its upper head to o by a metal2 jumper),
 the post inverter and AOI22 (shared vertical poly, NMOS under PMOS, the m and p buses between
-them), and the PMOS trim units (two strips) in the vdd n-well that runs along the array.
-Block: 322.73 x 83.97 um (27 098 um2) with the decode and the supply straps; metals li, met1,
+them), and the PMOS trim units in the vdd n-well that runs along the array (two strips: D
+pt1..pt5, E the base ptb at its top with the half unit pt0, one 1.05 um finger, under it).
+Block: 322.73 x 86.47 um (27 905 um2) with the decode and the supply straps; metals li, met1,
 met2, met3.
 
 Current-density rule used for the supplies, the pad bus and each leg's current path: at most
@@ -50,11 +53,15 @@ heads (head, slot and implant geometry read from Magic's sky130 generator, res_h
 without guard ring, and redrawn here).
 """
 import sys
+from pathlib import Path
 
 import klayout.db as pya
 
 from draw import LAYERS, Pen, mos, polycon, stack3, tapbar, via1
 from lef import write_lef
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from txlane.codes import CODE_BITS  # noqa: E402  (the trim code's bits: pu0..pu5, pd0..pd5)
 
 NLEG = 32
 LEG_PITCH = 9.3
@@ -63,8 +70,12 @@ LEG_MA = 0.3             # a leg's DC current at 1.89 V (a half: about 9.5 mA)
 MET3_MA_PER_UM = 2.0     # the current-density rule on met3 (see above)
 
 # Fingers of each trim unit (each finger a device of the schematic's w and l; lvs merges them).
-TRIM_FINGERS = {"pt0": 1, "pt1": 2, "pt2": 4, "pt3": 8, "pt4": 16, "ptb": 8,
-                "nt0": 1, "nt1": 2, "nt2": 4, "nt3": 8, "nt4": 16, "ntb": 7}
+# pt0 / nt0 are the half-weight units (one finger each, about twice a unit's length).
+TRIM_FINGERS = {"pt0": 1, "pt1": 1, "pt2": 2, "pt3": 4, "pt4": 8, "pt5": 16, "ptb": 8,
+                "nt0": 1, "nt1": 1, "nt2": 2, "nt3": 4, "nt4": 8, "nt5": 16, "ntb": 7}
+# Sizes of the trim units (circuits/tx_sst_half.spice): width, length.
+UNIT_P, HALF_P, BASE_P = (0.71, 0.5), (0.71, 1.05), (0.65, 0.5)
+UNIT_N, HALF_N, BASE_N = (0.53, 1.2), (0.53, 2.5), (0.46, 1.2)
 
 
 def trim_strip(pen, w, l, groups, kind, tap_kind, tap=True):
@@ -145,6 +156,15 @@ def comb_groups(names, pitch, v0, taken):
     return groups
 
 
+def clear_origin(v0, taken):
+    """The lowest origin from v0 up (5 nm steps) at which a one-finger strip's comb contact
+    (S/D 0, at v0 + 0.145) keeps 0.6 um from the buses already placed."""
+    v = v0
+    while any(abs(v + 0.145 - t) < 0.6 for t in taken):
+        v = round(v + 0.005, 4)
+    return v
+
+
 # Leg geometry (um, leg frame; x across the leg, y up)
 Y1 = 0.6                 # bottom of the NMOS trim strips
 X_A, X_B, X_C = 1.3, 3.18, 5.08
@@ -188,12 +208,23 @@ def leg_cell(layout):
     pitch_n = 1.2 + 0.29
     vss_lines, sn_lines = [X_A - 0.95, X_C - 0.95], [X_A + 0.53 + 0.41, X_C + 0.46 + 0.41]
     spans = {}
-    for name, ox, mx, w, nets in (("A", X_A, False, 0.53, ["nt0", "nt1", "nt2", "nt3"]),
-                                  ("B", X_B, True, 0.53, ["nt4"]), ("C", X_C, False, 0.46, ["ntb"])):
+    for name, ox, mx, w, nets in (("A", X_A, False, UNIT_N[0], ["nt1", "nt2", "nt3", "nt4"]),
+                                  ("B", X_B, True, UNIT_N[0], ["nt5"]), ("C", X_C, False, BASE_N[0], ["ntb"])):
         groups = comb_groups(nets, pitch_n, Y1, taken)
-        pads, centres, total = trim_strip(pen(ox=ox, oy=Y1, mx=mx), w, 1.2, groups, "n", "p", tap=name == "A")
+        pads, centres, total = trim_strip(pen(ox=ox, oy=Y1, mx=mx), w, UNIT_N[1], groups, "n", "p", tap=name == "A")
         buses.update({net: Y1 + v for net, v in pads.items()})
         spans[name] = (centres, total)
+    # the NMOS half unit nt0: one finger of its own length in strip C's column above the base,
+    # on C's vss line (left) and sn line (right); its lvtn and nsdm merge with C's
+    y_hn = clear_origin(Y1 + spans["C"][1] + 0.3, taken)
+    groups = comb_groups(["nt0"], HALF_N[1] + 0.29, y_hn, taken)
+    pads, _, total = trim_strip(pen(ox=X_C, oy=y_hn), HALF_N[0], HALF_N[1], groups, "n", "p", tap=False)
+    buses.update({net: y_hn + v for net, v in pads.items()})
+    # one nsdm over the 0.3 um gap between the two strips' diffusions (their nsdm would be
+    # 0.05 um apart, under nsdm.1's 0.38; the lvtn already overlaps)
+    top_pen.box("nsdm", X_C - 0.125, Y1 + spans["C"][1], X_C + HALF_N[0] + 0.125, y_hn)
+    if y_hn + total > Y1 + spans["B"][1]:
+        raise ValueError("the NMOS half unit reaches above the p-tap of the B / C line")
     # the p-tap under the line that B and C share
     t_bc = max(spans["B"][1], spans["C"][1])
     tapbar(top_pen, vss_lines[1] - 0.205, Y1, vss_lines[1] + 0.205, Y1 + t_bc, "p")
@@ -239,17 +270,27 @@ def leg_cell(layout):
         top_pen.box("met1", X0 + c - 0.115, Y_DP + mup[0], X0 + c + 0.115, y_tap + 0.205)
     # --- PMOS trim units: strip D (pt0..pt4) and E (ptb, mirrored, top-aligned) ---
     pitch_p = 0.5 + 0.29
-    d_groups = comb_groups(["pt0", "pt1", "pt2", "pt3", "pt4"], pitch_p, Y_D, taken)
-    pads, d_centres, d_total = trim_strip(pen(ox=X_A, oy=Y_D), 0.71, 0.5, d_groups, "p", "n")
+    d_nets = [f"pt{k}" for k in range(1, CODE_BITS)]
+    d_groups = comb_groups(d_nets, pitch_p, Y_D, taken)
+    pads, d_centres, d_total = trim_strip(pen(ox=X_A, oy=Y_D), UNIT_P[0], UNIT_P[1], d_groups, "p", "n")
     buses.update({net: Y_D + v for net, v in pads.items()})
     e_fingers = TRIM_FINGERS["ptb"]
     e_total = 0.29 + e_fingers * pitch_p
-    shift = (sum(TRIM_FINGERS[n] for n in ("pt0", "pt1", "pt2", "pt3", "pt4")) - e_fingers) % 2
+    shift = (sum(TRIM_FINGERS[n] for n in d_nets) - e_fingers) % 2
     y_e = Y_D + d_total - e_total - shift * pitch_p
     x_e = X_A + 0.71 + 0.82 + 0.65
     e_groups = comb_groups(["ptb"], pitch_p, y_e, taken)
-    pads, e_centres, _ = trim_strip(pen(ox=x_e, oy=y_e, mx=True), 0.65, 0.5, e_groups, "p", "n")
+    pads, e_centres, _ = trim_strip(pen(ox=x_e, oy=y_e, mx=True), BASE_P[0], BASE_P[1], e_groups, "p", "n")
     buses.update({net: y_e + v for net, v in pads.items()})
+    # the PMOS half unit pt0: one finger of its own length in strip E's column under the base
+    # (mirrored like E, on E's vdd line with an n-tap under it, its sp side on D's sp line), its
+    # comb's bus above the vdd stacks
+    y_hp = clear_origin(VDD_BUS[1] + 0.5, taken)
+    h_groups = comb_groups(["pt0"], HALF_P[1] + 0.29, y_hp, taken)
+    pads, _, h_total = trim_strip(pen(ox=x_e, oy=y_hp, mx=True), HALF_P[0], HALF_P[1], h_groups, "p", "n")
+    buses.update({net: y_hp + v for net, v in pads.items()})
+    if y_hp + h_total + 0.3 > y_e:
+        raise ValueError("the PMOS half unit runs into strip E")
     x_sp = X_A + 0.71 + 0.41
     x_evdd = x_e + 0.95
     # sp: the shared line down to the data PMOS's n-tap
@@ -329,19 +370,19 @@ def leg_cell(layout):
 # metal2 track in the channel above; vss and vdd S/D go down to their rails.
 # (kind, w, S/D nets (None: an uncontacted series node), gate nets)
 DECODE = ([("n", 0.42, ["vss", "ptb"], ["en"]), ("n", 0.84, ["vss", "ntb"], ["ptb"])]
-          + [("n", 0.84, [f"pt{k}", None, "vss"], [f"pu{k}", "en"]) for k in range(5)]
-          + [("n", 0.84, [f"ntx{k}", None, "vss"], [f"pd{k}", "en"]) for k in range(5)]
-          + [("n", 0.84, ["vss", f"nt{k}"], [f"ntx{k}"]) for k in range(5)]
+          + [("n", 0.84, [f"pt{k}", None, "vss"], [f"pu{k}", "en"]) for k in range(CODE_BITS)]
+          + [("n", 0.84, [f"ntx{k}", None, "vss"], [f"pd{k}", "en"]) for k in range(CODE_BITS)]
+          + [("n", 0.84, ["vss", f"nt{k}"], [f"ntx{k}"]) for k in range(CODE_BITS)]
           + [("p", 0.84, ["vdd", "ptb"], ["en"]), ("p", 1.68, ["vdd", "ntb"], ["ptb"])]
-          + [("p", 0.84, ["vdd", f"pt{k}", "vdd"], [f"pu{k}", "en"]) for k in range(5)]
-          + [("p", 0.84, ["vdd", f"ntx{k}", "vdd"], [f"pd{k}", "en"]) for k in range(5)]
-          + [("p", 1.68, ["vdd", f"nt{k}"], [f"ntx{k}"]) for k in range(5)])
-OUTPUTS = ["ptb", "pt0", "pt1", "pt2", "pt3", "pt4", "ntb", "nt0", "nt1", "nt2", "nt3", "nt4"]
-TRACKS = ([f"ntx{k}" for k in range(5)] + ["en"] + [f"pu{k}" for k in range(5)]
-          + [f"pd{k}" for k in range(5)] + OUTPUTS)
-Y_DEC = -16.0            # top of the decode's diffusions
+          + [("p", 0.84, ["vdd", f"pt{k}", "vdd"], [f"pu{k}", "en"]) for k in range(CODE_BITS)]
+          + [("p", 0.84, ["vdd", f"ntx{k}", "vdd"], [f"pd{k}", "en"]) for k in range(CODE_BITS)]
+          + [("p", 1.68, ["vdd", f"nt{k}"], [f"ntx{k}"]) for k in range(CODE_BITS)])
+OUTPUTS = (["ptb"] + [f"pt{k}" for k in range(CODE_BITS)] + ["ntb"] + [f"nt{k}" for k in range(CODE_BITS)])
+TRACKS = ([f"ntx{k}" for k in range(CODE_BITS)] + ["en"] + [f"pu{k}" for k in range(CODE_BITS)]
+          + [f"pd{k}" for k in range(CODE_BITS)] + OUTPUTS)
+Y_DEC = -18.5            # top of the decode's diffusions (its 33 tracks end 2.1 um under the legs)
 X_DEC = -10.0            # left end of the decode row
-X_RC = -16.0             # routing column: output k's line at X_RC + 0.5 k
+X_RC = -17.0             # routing column: output k's line at X_RC + 0.5 k (14 lines, to -10.5)
 X_VSS_STRAP = (-19.0, -17.0)
 X_VDD_STRAP = (-22.0, -19.6)
 
@@ -399,7 +440,7 @@ def decode(pen):
     return track_y, points, (y_vss, y_vdd, x_end)
 
 
-PINS = {**{net: "INPUT" for net in ["m", "p", "en"] + [f"pu{k}" for k in range(5)] + [f"pd{k}" for k in range(5)]
+PINS = {**{net: "INPUT" for net in ["m", "p", "en"] + [f"pu{k}" for k in range(CODE_BITS)] + [f"pd{k}" for k in range(CODE_BITS)]
             + [f"post{k}" for k in range(NLEG)]}, "pad": "OUTPUT", "vdd": "INOUT", "vss": "INOUT"}
 
 
@@ -434,8 +475,8 @@ def main(path, lef_path):
     # m and p buses: one met2 track each along the 32 legs
     for net in ("m", "p"):
         y = BUS_Y[net]
-        pen.box("met2", X_RC + 6.5, y - 0.16, x_right - 0.3, y + 0.16)
-        label(net, "met2", X_RC + 6.6, y)
+        pen.box("met2", X_RC + 0.5 * len(OUTPUTS) + 0.5, y - 0.16, x_right - 0.3, y + 0.16)
+        label(net, "met2", X_RC + 0.5 * len(OUTPUTS) + 0.6, y)
     # pad bus (met3) along the pad heads, fed at its middle: over leg k it carries the current of
     # the legs between k and its nearer end
     hx1, hy1, hx2, hy2 = head_box
