@@ -274,14 +274,7 @@ def leg_cell(layout):
     d_groups = comb_groups(d_nets, pitch_p, Y_D, taken)
     pads, d_centres, d_total = trim_strip(pen(ox=X_A, oy=Y_D), UNIT_P[0], UNIT_P[1], d_groups, "p", "n")
     buses.update({net: Y_D + v for net, v in pads.items()})
-    e_fingers = TRIM_FINGERS["ptb"]
-    e_total = 0.29 + e_fingers * pitch_p
-    shift = (sum(TRIM_FINGERS[n] for n in d_nets) - e_fingers) % 2
-    y_e = Y_D + d_total - e_total - shift * pitch_p
     x_e = X_A + 0.71 + 0.82 + 0.65
-    e_groups = comb_groups(["ptb"], pitch_p, y_e, taken)
-    pads, e_centres, _ = trim_strip(pen(ox=x_e, oy=y_e, mx=True), BASE_P[0], BASE_P[1], e_groups, "p", "n")
-    buses.update({net: y_e + v for net, v in pads.items()})
     # the PMOS half unit pt0: one finger of its own length in strip E's column under the base
     # (mirrored like E, on E's vdd line with an n-tap under it, its sp side on D's sp line), its
     # comb's bus above the vdd stacks
@@ -289,12 +282,23 @@ def leg_cell(layout):
     h_groups = comb_groups(["pt0"], HALF_P[1] + 0.29, y_hp, taken)
     pads, _, h_total = trim_strip(pen(ox=x_e, oy=y_hp, mx=True), HALF_P[0], HALF_P[1], h_groups, "p", "n")
     buses.update({net: y_hp + v for net, v in pads.items()})
-    if y_hp + h_total + 0.3 > y_e:
-        raise ValueError("the PMOS half unit runs into strip E")
+    # E: top-aligned with D, its S/D in step with D's; above the half unit if D is too short
+    e_fingers = TRIM_FINGERS["ptb"]
+    e_total = 0.29 + e_fingers * pitch_p
+    shift = (sum(TRIM_FINGERS[n] for n in d_nets) - e_fingers) % 2
+    y_e = Y_D + d_total - e_total - shift * pitch_p
+    while y_e < y_hp + h_total + 0.3:
+        y_e = round(y_e + 2 * pitch_p, 4)
+    if y_e + e_total > LEG_TOP - 0.3:
+        raise ValueError("strip E does not fit between the PMOS half unit and the top of the leg")
+    e_groups = comb_groups(["ptb"], pitch_p, y_e, taken)
+    pads, e_centres, _ = trim_strip(pen(ox=x_e, oy=y_e, mx=True), BASE_P[0], BASE_P[1], e_groups, "p", "n")
+    buses.update({net: y_e + v for net, v in pads.items()})
     x_sp = X_A + 0.71 + 0.41
     x_evdd = x_e + 0.95
-    # sp: the shared line down to the data PMOS's n-tap
+    # sp: the shared line down to the data PMOS's n-tap, and up to E's top (D's and E's right lines)
     top_pen.box("met1", x_sp - 0.16, y_tap + 0.045, x_sp + 0.16, Y_D + 0.3)
+    top_pen.box("met1", x_sp - 0.16, Y_D, x_sp + 0.16, max(Y_D + d_total, y_e + e_total))
     top_pen.box("met1", x_sp - 0.16, y_tap + 0.045, X0 + 0.6, y_tap + 0.365)
     # vdd: stacks to the met3 bus at odd S/D of D, on D's line and on E's line (taken down)
     top_pen.box("met1", x_evdd - 0.16, VDD_BUS[0] + 1.7, x_evdd + 0.16, y_e + 0.3)

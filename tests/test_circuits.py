@@ -1,12 +1,16 @@
 """The cells are kit devices only, with the ports of the block list, junction areas on every
 transistor, and a replica leg that is a copy of the driver's leg."""
 import re
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CIRCUITS = ROOT / "circuits"
+sys.path.insert(0, str(ROOT))
+
+from txlane import codes  # noqa: E402  (the trim code's bits: pu0..pu5, pd0..pd5)
 
 
 def _bus(name, n):
@@ -20,7 +24,7 @@ PORTS = {
     "tx_mux16to4": _bus("d", 16) + ["ld", "ldb", "ck", "ckb"] + _bus("m", 4) + _bus("p", 4) + ["vdd", "vss"],
     "tx_mux4to1": _bus("a", 4) + ["c0", "c90", "c180", "c270", "y", "yb", "vdd", "vss"],
     "tx_predrv": ["a", "y", "yb", "vdd", "vss"],
-    "tx_sst_half": ["m", "p"] + _bus("pu", 5) + _bus("pd", 5) + _bus("post", 32) + ["en", "pad", "vdd", "vss"],
+    "tx_sst_half": ["m", "p"] + codes.ports("pu") + codes.ports("pd") + _bus("post", 32) + ["en", "pad", "vdd", "vss"],
     "tx_replica": _bus("pu", 5) + _bus("pd", 5) + ["cal_pd", "cmp_clk", "rext", "cmp_out", "en", "vdd", "vss"],
     # the dummy gate load of the lane's clock nets (not a block of the block list; a leaf cell)
     "tx_clkdummy": ["a", "vdd", "vss"],
@@ -170,3 +174,44 @@ def test_replica_leg_is_a_copy_of_the_driver_leg():
         spare.remove(device)
     res = lambda devs: [d for d in devs if "res_high_po" in d[0]]  # noqa: E731
     assert res(rep) == res(drv) and res(rep)
+
+
+def _fets(elements):
+    """{instance: (model, {size: value})} of the MOSFETs of a subcircuit's element cards."""
+    out = {}
+    for card in elements:
+        words = card.split()
+        model = [w for w in words[1:] if "=" not in w][-1]
+        if FET.match(model):
+            out[words[0]] = (model, dict(w.split("=") for w in words if "=" in w))
+    return out
+
+
+def test_sst_half_device_counts():
+    """tx_sst_half: 26 MOSFETs a leg (select, data inverter, base and six trim units on each
+    side) and its res_high_po, 32 legs, 64 shared (the en buffer and one decode gate set of ten
+    devices for each code bit): 896 MOSFETs."""
+    cells = subckts(CIRCUITS / "tx_sst_half.spice")
+    leg, half = cells["tx_sst_half_leg"][1], cells["tx_sst_half"][1]
+    assert len(_fets(leg)) == 26
+    assert sum("res_high_po" in card for card in leg) == 1
+    legs = [card for card in half if card.split()[-1] == "tx_sst_half_leg"]
+    assert len(legs) == 32
+    shared = _fets(half)
+    assert len(shared) == 4 + 10 * codes.CODE_BITS == 64
+    assert len(legs) * len(_fets(leg)) + len(shared) == 896
+
+
+def test_sst_half_trim_units():
+    """The half units (bit 0) are one device of a unit's width and about twice its length; the
+    units of bits 1..5 weigh 1, 2, 4, 8, 16 (m) at the unit's size."""
+    fets = _fets(subckts(CIRCUITS / "tx_sst_half.spice")["tx_sst_half_leg"][1])
+    for side, model, unit_l, half_l in (("p", "sky130_fd_pr__pfet_01v8_lvt", "0.5", "1.05"),
+                                        ("n", "sky130_fd_pr__nfet_01v8_lvt", "1.2", "2.5")):
+        width = {"p": "0.71", "n": "0.53"}[side]
+        m0, s0 = fets[f"xt{side}0"]
+        assert m0 == model and s0["w"] == width and s0["l"] == half_l and s0.get("m", "1") == "1"
+        for k in range(1, codes.CODE_BITS):
+            mk, sk = fets[f"xt{side}{k}"]
+            assert mk == model and sk["w"] == width and sk["l"] == unit_l
+            assert int(sk.get("m", "1")) == 1 << (k - 1)

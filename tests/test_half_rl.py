@@ -31,25 +31,25 @@ def rc_load(freq, r, c):
 # --------------------------------------------------------------------------- choose_code
 
 def test_choose_code_takes_the_nearest():
-    z = np.linspace(80.0, 40.0, 32)              # falling with the code, 50 near code 23.25
+    z = np.linspace(80.0, 40.0, 64)              # falling with the code, 50 near code 47.25
     code, value = hr.choose_code(z)
     assert code == int(np.argmin(abs(z - 50.0)))
     assert value == pytest.approx(z[code])
 
 
 def test_choose_code_takes_the_lower_of_two_equally_near():
-    z = [60.0] * 32
+    z = [60.0] * 64
     z[5], z[6] = 49.0, 51.0
     assert hr.choose_code(z) == (5, 49.0)
 
 
 def test_choose_code_outside_the_range_takes_the_end():
-    assert hr.choose_code(np.linspace(90.0, 55.0, 32))[0] == 31
+    assert hr.choose_code(np.linspace(90.0, 55.0, 64))[0] == 63
 
 
-@pytest.mark.parametrize("z", [[50.0] * 31, [50.0] * 33, [[50.0] * 32],
-                               [50.0] * 31 + [float("nan")], [50.0] * 31 + [-1.0],
-                               [50.0] * 31 + [0.0], [50.0] * 31 + [float("inf")]])
+@pytest.mark.parametrize("z", [[50.0] * 63, [50.0] * 65, [50.0] * 32, [[50.0] * 64],
+                               [50.0] * 63 + [float("nan")], [50.0] * 63 + [-1.0],
+                               [50.0] * 63 + [0.0], [50.0] * 63 + [float("inf")]])
 def test_choose_code_refuses_a_bad_sweep(z):
     with pytest.raises(ValueError):
         hr.choose_code(z)
@@ -264,7 +264,7 @@ def test_block_lines_drive_every_pin_through_a_kit_inverter():
     dut = [ln for ln in lines if ln.startswith("xdut ")]
     assert len(dut) == 1
     pins = dut[0].split()[1:-1]
-    assert len(pins) == 2 + 10 + 32 + 4
+    assert len(pins) == 2 + 12 + 32 + 4
     assert pins[-3:] == ["pad", "vddd", "0"]
     inverters = {ln.split()[6]: ln for ln in lines if ln.startswith("xi")}
     for pin in set(pins[:-3]):                   # every input, not pad / vdd / vss
@@ -273,9 +273,12 @@ def test_block_lines_drive_every_pin_through_a_kit_inverter():
     # the inverter inverts: a 1 at the pin is a 0 V source
     assert level["m"] == "0" and level["p"] == "0" and level["en"] == "0"
     assert level["postlo"] == "{vdd}"
-    assert [level[f"pu{i}"] for i in range(5)] == ["{vdd}", "0", "{vdd}", "0", "{vdd}"]   # 10
-    assert [level[f"pd{i}"] for i in range(5)] == ["0", "{vdd}", "{vdd}", "0", "{vdd}"]   # 9
+    # code 10 = bits 0 1 0 1 0 0, code 9 = bits 1 0 0 1 0 0 (bit 0 first, the half unit)
+    assert [level[f"pu{i}"] for i in range(6)] == ["{vdd}", "0", "{vdd}", "0", "{vdd}", "{vdd}"]
+    assert [level[f"pd{i}"] for i in range(6)] == ["0", "{vdd}", "{vdd}", "0", "{vdd}", "{vdd}"]
     with pytest.raises(ValueError):
         hr.block_lines(10, 9, "middle")
     with pytest.raises(ValueError):
-        hr.block_lines(32, 9, "high")
+        hr.block_lines(64, 9, "high")
+    with pytest.raises(ValueError):
+        hr.block_lines(10, -1, "high")

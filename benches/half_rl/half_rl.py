@@ -3,12 +3,12 @@
 
 One tx_sst_half from $SIGNOFF_NETLIST (the schematic, or the extracted layout: flat, same ports;
 no inner net of the block is probed), en = 1, all 32 legs on the main tap (post0..31 = 0), m = p.
-Every input (m, p, the ten code bits, en, the post bits) is a static logic level from a DC source
+Every input (m, p, the twelve code bits, en, the post bits) is a static logic level from a DC source
 through a kit sky130_fd_sc_hd__inv_2 (the DC source holds the complement), as in the other driver
 benches; the block and the kit cells run from separate supply sources of the corner's vdd.
 
-Session 1, the DC sweep (operating points, `alter` on the code sources): for code 0..31 (pu = pd
-= code), driving high (m = p = 1) and driving low (m = p = 0), the pad into 50 ohm to vdd/2 (a
+Session 1, the DC sweep (operating points, `alter` on the code sources): for code 0..63 (pu = pd
+= code, bits from txlane/codes.py: bit 0 the half-weight unit), driving high (m = p = 1) and driving low (m = p = 0), the pad into 50 ohm to vdd/2 (a
 bench resistor to a source of vdd/2, the replica rows' operating point). The impedance is that of
 txlane.measure.zout_ohm: driving high (vdd - v_pad) / i_pad (pu_code's side), driving low
 v_pad / i_pad. Each side takes the code whose impedance is nearest 50 ohm (the lower code of two
@@ -54,13 +54,12 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "deemph"))
 
-import driver_deck  # noqa: E402  (benches/deemph/driver_deck.py: PAD_F, bits_of)
-from txlane import measure, rl as rlmeasure, spice, wave  # noqa: E402
+import driver_deck  # noqa: E402  (benches/deemph/driver_deck.py: PAD_F)
+from txlane import codes as trim, measure, rl as rlmeasure, spice, wave  # noqa: E402
 
 BENCH = "half_rl"
 LEGS = 32
-NBITS = 5
-CODES = range(1 << NBITS)
+CODES = range(trim.NCODES)           # 0..63 (txlane/codes.py)
 Z_TARGET_OHM = 50.0                  # the codes nearest 50 ohm
 Z0 = rlmeasure.Z0_SE_OHM             # the port's reference and resistance (50 ohm)
 PAD_F = driver_deck.PAD_F            # 200 fF of pad and ESD capacitance at the pad
@@ -84,8 +83,8 @@ def choose_code(z_ohm, target=Z_TARGET_OHM):
     """(code, impedance) of the code whose impedance is nearest target; of two equally near (within
     TIE_TOLERANCE relative), the lower code.
 
-    z_ohm: the impedance of each code 0..31 in order (ohm). Raises ValueError unless there are
-    exactly 32, each a finite positive number.
+    z_ohm: the impedance of each code 0..CODE_MAX in order (ohm). Raises ValueError unless there
+    are exactly NCODES (64), each a finite positive number.
     """
     values = np.asarray(z_ohm, dtype=float)
     if values.shape != (len(CODES),):
@@ -221,20 +220,21 @@ def _level(bit):
 
 def block_lines(pu_code, pd_code, state):
     """The block and its input inverters: codes pu_code / pd_code, driving state; en = 1, every
-    post bit 0. Sources: vm, vp (m, p), vpu0..4, vpd0..4 (codes), ven (en), vpost (post bits):
-    each a DC level into a kit inverter whose output is the block's pin."""
+    post bit 0. Sources: vm, vp (m, p), vpu0..5, vpd0..5 (codes), ven (en), vpost (post bits):
+    each a DC level into a kit inverter whose output is the block's pin. Raises CodeError on a
+    code outside 0..CODE_MAX."""
     if state not in STATES:
         raise ValueError(f"state {state!r} is not one of {STATES}")
     data = 1 if state == "high" else 0
     lines = ["vblk vddd 0 {vdd}", "vbench vddb 0 {vdd}"]
     pins = [("m", data), ("p", data)]
-    pins += [(f"pu{i}", b) for i, b in enumerate(driver_deck.bits_of(pu_code))]
-    pins += [(f"pd{i}", b) for i, b in enumerate(driver_deck.bits_of(pd_code))]
+    pins += list(zip(trim.ports("pu"), trim.bits(pu_code, "pu code")))
+    pins += list(zip(trim.ports("pd"), trim.bits(pd_code, "pd code")))
     pins += [("en", 1), ("postlo", 0)]
     for net, bit in pins:
         lines += [f"v{net} n{net} 0 dc {_level(bit)}",
                   f"xi{net} n{net} 0 0 vddb vddb {net} {INV}"]
-    codes = " ".join([f"pu{i}" for i in range(NBITS)] + [f"pd{i}" for i in range(NBITS)])
+    codes = " ".join(trim.ports("pu") + trim.ports("pd"))
     posts = " ".join(["postlo"] * LEGS)
     lines += [f"xdut m p {codes} {posts} en pad vddd 0 tx_sst_half"]
     return lines
@@ -242,7 +242,7 @@ def block_lines(pu_code, pd_code, state):
 
 def _alter_code(side, code):
     return [f"alter v{side}{i} dc = {0 if b else '$vdd_s'}"
-            for i, b in enumerate(driver_deck.bits_of(code))]
+            for i, b in enumerate(trim.bits(code))]
 
 
 def _alter_state(state):
@@ -256,8 +256,8 @@ def _control_head():
 
 
 def dc_deck_text(corner):
-    """Session 1: the DC sweep of the 32 codes, both states, and the MIMs that size the pad's."""
-    lines = [f"* {BENCH}: DC sweep of the 32 codes of one tx_sst_half into 50 ohm to vdd/2, "
+    """Session 1: the DC sweep of the 64 codes, both states, and the MIMs that size the pad's."""
+    lines = [f"* {BENCH}: DC sweep of the {trim.NCODES} codes of one tx_sst_half into 50 ohm to vdd/2, "
              f"corner {corner.name}", f".include {corner.header}", f".include {corner.netlist}"]
     lines += block_lines(0, 0, "high")
     lines += [f"rport pad sport {Z0:g}", "vport sport 0 dc {vdd/2}"]
@@ -372,8 +372,9 @@ def main():
     for side, label in (("pu", "pull-up"), ("pd", "pull-down")):
         lo, hi = min(z[side]), max(z[side])
         where = "inside" if lo <= Z_TARGET_OHM <= hi else "OUTSIDE"
-        print(f"{BENCH}: {label} {z[side][0]:.3f} ohm at code 0, {z[side][-1]:.3f} ohm at code "
-              f"31: {Z_TARGET_OHM:g} ohm lies {where} the range")
+        print(f"{BENCH}: {label} {z[side][0]:.3f} ohm at code 0, {z[side][32]:.3f} ohm at code 32, "
+              f"{z[side][-1]:.3f} ohm at code {trim.CODE_MAX}: {Z_TARGET_OHM:g} ohm lies {where} "
+              f"the range")
     side_um = mim_side_for(SIZING_SIDES_UM, caps)
     print(f"{BENCH}: corner {corner.name}; kit MIM of side {side_um:.4f} um for "
           f"{PAD_F * 1e15:g} fF (sides {SIZING_SIDES_UM} um measured "
