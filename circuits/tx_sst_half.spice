@@ -1,25 +1,28 @@
 * tx_sst_half: one output of the SST driver (SKY130, 1.8 V): 32 identical res_high_po legs in
 * parallel on pad, each taking the main or the post drive by its own post bit, each with its own
-* binary pull-up and pull-down trim. Two in the lane (txp, txn). Ports: m p pu0..pu4 pd0..pd4
-* post0..post31 en pad vdd vss.
+* pull-up and pull-down trim of six bits (a half-weight unit and binary units). Two in the lane
+* (txp, txn). Ports: m p pu0..pu5 pd0..pd5 post0..post31 en pad vdd vss.
 *
 * Leg tx_sst_half_leg (private subcircuit; tx_replica copies it device for device)
-*   ports  m p post ptb pt0..pt4 ntb nt0..nt4 pad vdd vss
+*   ports  m p post ptb pt0..pt5 ntb nt0..nt5 pad vdd vss
 *   m, p   main and post drive (from the predrivers, shared by the 32 legs)
 *   post   this leg's tap select: 0 = follow m, 1 = follow p (static)
 *   ptb    PMOS base trim gate, active low (NOT en, made once per half)
-*   pt0..4 PMOS binary trim gates, active low, weights 1,2,4,8,16 (NAND(pu_k, en))
+*   pt0    PMOS half-weight trim gate (code bit 0), active low (NAND(pu0, en))
+*   pt1..5 PMOS binary trim gates (code bits 1..5), active low, weights 1,2,4,8,16 (NAND(pu_k, en))
 *   ntb    NMOS base trim gate, active high (en)
-*   nt0..4 NMOS binary trim gates, active high, weights 1,2,4,8,16 (AND(pd_k, en))
+*   nt0    NMOS half-weight trim gate (code bit 0), active high (AND(pd0, en))
+*   nt1..5 NMOS binary trim gates (code bits 1..5), active high, weights 1,2,4,8,16 (AND(pd_k, en))
+* A code c (0..63, txlane/codes.py) puts about c / 2 units beside the base on its side.
 * Leg topology: postb = NOT post (static inverter); g = AOI22(m, postb, p, post) = NOT(selected);
 *   data inverter o = NOT g, its PMOS source on node sp, its NMOS source on node sn;
-*   sp-vdd: base PMOS (on while en) + binary PMOS units 1,2,4,8,16 (m = weight);
+*   sp-vdd: base PMOS (on while en) + the half unit + binary PMOS units 1,2,4,8,16 (m = weight);
 *   sn-vss: the same in NMOS; res_high_po_1p41 from o to pad.
 *   The trim gates are static, so the trim networks are plain resistors in the data path: a
 *   larger code is more conducting units, a lower impedance. en = 0 turns off the bases and all
 *   units, so both sides of every leg are off and pad is high-impedance.
 * Per half: the en buffer (ptb = NOT en, ntb = en) and the trim decode (NAND2 for each pu bit,
-*   AND2 for each pd bit), shared by the 32 legs.
+*   AND2 for each pd bit, six of each), shared by the 32 legs.
 *
 * Sizes and why (single-finger junctions ad = as = 0.29 W, pd = ps = 2 (W + 0.29); nf = 2 devices
 * share their drain)
@@ -29,11 +32,23 @@
 *  - data inverter PMOS 16 um (nf = 2, L = 0.15), NMOS lvt 6 um (nf = 2): their on-resistance is
 *    a small part of the leg, so the leg's impedance changes little across the output swing.
 *  - trim units PMOS lvt 0.71 / 0.5 um, base 8 x 0.65 / 0.5 um; NMOS lvt 0.53 / 1.2 um, base
-*    7 x 0.46 / 1.2 um: long channels make each unit a few kohm, so one code step near the middle
-*    of the range is under 1 % of the output impedance, and the base alone (code 0) leaves the leg
-*    weak enough for the fast corner. THE LIMITING SIZE: the NMOS trim range. At ss (1.71 V,
-*    100 C, high resistors) the pull-down reaches 48.6 ohm only at code 31 (50 ohm near code
-*    27): about three codes of margin for mismatch and comparator offset.
+*    7 x 0.46 / 1.2 um: long channels make each unit a few kohm, and the base alone (code 0)
+*    leaves the leg weak enough for the fast corner. THE LIMITING SIZE: the NMOS trim range. At
+*    ss (1.71 V, 100 C, high resistors) the pull-down reaches 48.84 ohm only at code 63 (50 ohm
+*    at code 57): six codes, three whole units, of margin for mismatch and comparator offset.
+*  - half units (code bit 0): PMOS lvt 0.71 / 1.05 um, NMOS lvt 0.53 / 2.5 um, one device each:
+*    a unit's width and about twice its length, so half its current. Measured (a scratch
+*    operating-point deck, one device of each size, gate full on, 0.1 V across, the sign-off
+*    headers of tt, ss and ff): the PMOS half unit carries 0.521 / 0.504 / 0.532 of a PMOS unit's
+*    current at tt / ss / ff, the NMOS one 0.502 / 0.491 / 0.507 of an NMOS unit's. Why a half
+*    bit: with Z = Rf + A / (b + k) for k units beside a base b (Rf the part of the leg that the
+*    trim does not change), one unit's step near 50 ohm is dZ/dk = (50 - Rf)^2 / A, largest
+*    where the units are strongest. At ff a whole unit steps 2.09 ohm (pull-up) and 2.65 ohm
+*    (pull-down) across 50 ohm (even codes 6 -> 8 of the sweep below), 4.2 to 5.3 % of 50 ohm:
+*    the nearest code alone could then be 2.1 to 2.7 % off, half of the +-5 % that the
+*    calibration must hold with mismatch and the comparator's offset on top. The half unit
+*    splits the step into 1.16 / 1.42 ohm (codes 6 -> 7). At tt the step across 50 ohm is 0.52 /
+*    0.68 ohm (whole units 0.97 / 1.30), at ss 0.17 / 0.20 ohm (0.33 / 0.40).
 *  - AOI22 NMOS 1.68 um, PMOS 4 um (two in series): drives the data inverter's 22 um of gate
 *    (about 35 fF). At half this size (the first cut) its edges took 172 to 186 ps (20-80 %) at
 *    tt and at ss did not finish within a UI, which gave the ss lane 33 ps rms of data-dependent
@@ -42,16 +57,21 @@
 *    (20-80 %) at tt. Larger gates load the predrivers, which drive 32 of these inputs on
 *    each of m and p.
 *  - post inverter and trim decode: minimum-size static CMOS (they never switch in data).
-* Impedance per half, 50 ohm load to vdd/2 (DC sweep of one leg, x 1/32, both sides at the same
-* code; pull-up / pull-down in ohm):
-*        code 0          code 16         code 31
-*   tt   74.2 / 81.4     45.7 / 43.8     40.8 / 38.4
-*   ss   94.5 / 118.0    55.6 / 57.3     48.9 / 48.6
-*   ff   60.4 / 64.1     38.2 / 36.3     34.4 / 32.2
-* 50 ohm is inside the range at every corner: near code 10 at tt, 27 at ss, 3 at ff.
+* Impedance per half, 50 ohm to vdd/2 (benches/half_rl DC sweep of the 64 codes, both sides at
+* the same code, the whole block through kit inverters on its inputs; `signoff sim
+* signoff/tx_sst_half.toml half_rl --corner C --schematic` at 7f623c3, schematic; the extracted
+* layout, capacitance only, gives the same to 0.01 ohm; pull-up / pull-down in ohm):
+*        code 0           code 32         code 63
+*   tt   75.69 / 83.59    45.60 / 43.76   40.55 / 38.17
+*   ss   97.99 / 124.86   55.76 / 57.97   48.78 / 48.84
+*   ff   60.86 / 64.73    38.07 / 35.87   34.16 / 31.72
+* 50 ohm is inside the range at every corner. The codes nearest it (pull-up / pull-down): 20 / 18
+* at tt (50.11 / 50.29 ohm), 55 / 57 at ss (49.97 / 49.95 ohm), 7 / 7 at ff (49.77 / 49.70 ohm).
 * De-emphasis, as measured (not the nominal -20 log10(1 - 2k/32)): DC levels of both halves into
-* 100 ohm, wired as in the lane (benches/blocks/driver/deemph_dc.py CORNER, schematic, the sign-off
-* run's codes tt 10/8, ss 25/25, ff 3/2). v_first: the bit after a change, every leg driving the
+* 100 ohm, wired as in the lane (benches/blocks/driver/deemph_dc.py CORNER, schematic). These
+* figures were taken on the five-bit trim, before its half-weight bit, at the five-bit codes of
+* that sign-off run, tt 10/8, ss 25/25, ff 3/2 (about codes 20/16, 50/50, 6/4 now), and were not
+* rerun: the post taps are not changed by the trim bit. v_first: the bit after a change, every leg driving the
 * same way (891.6 / 845.0 / 920.1 mV differential at tt / ss / ff); v_steady: a run of equal bits,
 * 32 - k main legs against k post legs. 20 log10(v_first / v_steady) in dB:
 *   setting k     1      2      3      4      5      6      7      8      9      10     11
@@ -81,12 +101,14 @@
 * step (1.152 / 1.157 / 1.148 dB), while at ff its pull-up was 48.9 ohm already at code 0 (no code
 * reaches 50 ohm: the calibration range breaks) and the data inverter's gate, which the AOI22 and
 * the predrivers drive, nearly doubled. Reaching 6 dB at setting 8 by linearity alone would need
-* the fight's error cut about tenfold; the trim range (at ss 50 ohm needs code about 27 of 31)
-* leaves no room for that.
-* Trim and base gate nets (ptb, pt0..4, ntb, nt0..4): each is shared by the 32 legs and driven by
+* the fight's error cut about tenfold; the trim range (at ss 50 ohm needs code about 27 of 31 of
+* the five-bit trim, 57 of 63 now) leaves no room for that. (That trial was made on the five-bit
+* trim; its codes are five-bit codes.)
+* Trim and base gate nets (ptb, pt0..5, ntb, nt0..5): each is shared by the 32 legs and driven by
 * a minimum NAND2 / AND2 or the en buffer, with no decoupling, so the data moves them through the
-* trim units' gate capacitance. In a transient at ss (benches/blocks/driver/trim_bounce.py ss,
-* codes 25/25, post 8, PRBS7, 160 bits, predrivers and both halves into the long channel) the nets
+* trim units' gate capacitance. The figures of this paragraph were taken on the five-bit trim,
+* before its half-weight bit (not rerun). In a transient at ss (benches/blocks/driver/
+* trim_bounce.py ss, five-bit codes 25/25, post 8, PRBS7, 160 bits, predrivers and both halves into the long channel) the nets
 * of conducting units move by 41 to 55 mV from their level, those of units that are off by 2 to
 * 14 mV (the sp / sn trim nodes of a leg by 130 to 140 mV). With 1 nF on each of those nets (the
 * same bench with --stiff, a diagnostic that holds them) the far-end eye is 309.8 mV and 0.781 UI
@@ -103,27 +125,38 @@
 * Wire loads: none in this file. This block's wire loads now come from its extracted layout
 *   (capacitance only); the other cells keep their estimated wire loads. pad carries the 200 fF
 *   of pad and ESD in the channel model, not here.
-* Devices: 822 MOSFETs (24 per leg, 54 shared), 32 res_high_po.
+* Devices: 896 MOSFETs (26 per leg, 64 shared: the en buffer's 4 and 10 for each of the six code
+*   bits), 32 res_high_po.
 * Layout: layout/tx_sst_half.py (klayout.db, `make layout`; build/layout/tx_sst_half.gds).
 *   One leg cell stepped 32 times side by side at a 9.3 um pitch (297.6 um), the res_high_po
 *   bodies in one row, same orientation, with a dummy res_high_po at each end (both heads and
 *   body on vss: a shorted dummy, which lvs drops); per leg from bottom to top the NMOS trim
 *   units, the pad bus over the res_high_po pad heads, the data NMOS/PMOS (the PMOS in its own
 *   n-well island on sp) beside the res_high_po, the post inverter and AOI22 with the m and p
-*   buses between their NMOS and PMOS, the PMOS trim units in the vdd n-well; the trim decode
-*   and en buffer in one row under the array's left end. 322.7 x 84.0 um (27 098 um2); metals
+*   buses between their NMOS and PMOS, the PMOS trim units in the vdd n-well (each half unit
+*   one finger in the column of its side's base strip); the trim decode and en buffer (six gate
+*   sets) in one row under the array's left end. 322.73 x 86.47 um (27 905 um2); metals
 *   li, met1, met2, met3. m and p: one metal2 track each along the legs, 1.1 um apart; the pad
 *   bus a met3 strip fed at its middle, 0.6 um wide at the ends and 2.4 um at the middle (as
 *   wide as the current it carries asks); vss and vdd 6.0 and 5.6 um met3 buses. Current
 *   density: at most 1 mA/um on met1 and met2, 2 mA/um on met3, 0.15 mA per via cut (a third to
 *   a half of the kit's DC limits at Tj = 90 C in its technology LEF). Extracted wiring
-*   (`signoff extract signoff/tx_sst_half.toml`, Magic, capacitance only): 75.1 fF on m,
-*   78.8 fF on p (20.0 fF of it between them), 65.0 fF on pad (44.8 fF of it to vss).
-* Simulated: the DC sweep above (one leg, scratch deck), benches/blocks/driver (zout_code.sp,
-*   tran_driver.sp and leak_cpad.sp at tt; deemph_dc.py at tt, ss and ff; trim_bounce.py and
-*   pad_rl.sp at ss, pad_rl.sp also at tt and ff), benches/blocks/datapath at tt, ss and ff, the
-*   replica bench (driver impedance at the codes found) and the whole lane (benches/lane) at tt,
-*   ss and ff. Not simulated: mismatch between legs, supply noise, extracted layout.
+*   (`make extract` at 7f623c3: `signoff extract layout/extract/tx_sst_half.toml tx_sst_half`,
+*   Magic, capacitance only, summed over the capacitors on each net): 75.1 fF on m, 78.8 fF on
+*   p (20.0 fF of it between them, 17.6 fF between p and the pt1 bus), 65.0 fF on pad (44.8 fF
+*   of it to vss). drc, lvs, pex and lef pass (`signoff run signoff/tx_sst_half.toml`).
+* Simulated, six-bit trim (at 7f623c3): benches/half_rl (the DC sweep above and the return
+*   loss at the codes nearest 50 ohm, one half with 200 fF at its pad, 10 MHz to 1.5 GHz) at tt,
+*   ss and ff, on the schematic (`signoff sim signoff/tx_sst_half.toml half_rl --corner C
+*   --schematic`: worst 19.05 / 20.46 / 18.00 dB at tt / ss / ff, driving low, at 1.5 GHz; the
+*   block alone 242.0 / 163.3 / 328.4 fF at its pad driving high) and on the extracted layout
+*   (the same without --schematic: 17.22 / 18.75 / 16.04 dB, 343.6 / 247.6 / 447.8 fF); the half
+*   units' scratch operating-point deck above.
+*   Simulated on the five-bit trim, before its half-weight bit, and not rerun since:
+*   benches/blocks/driver (zout_code.sp, tran_driver.sp and leak_cpad.sp at tt; deemph_dc.py at
+*   tt, ss and ff; trim_bounce.py and pad_rl.sp at ss, pad_rl.sp also at tt and ff),
+*   benches/blocks/datapath at tt, ss and ff, the replica bench and the whole lane
+*   (benches/lane) at tt, ss and ff. Not simulated: mismatch between legs, supply noise.
 
 .subckt tx_sst_half_leg m p post ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss
 * per-leg static inverter: postb = NOT post

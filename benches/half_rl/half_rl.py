@@ -33,15 +33,21 @@ chosen codes), rl_min_db, rl_high_db, rl_low_db, f_worst_hz (of the worse state)
 pad_load_ff (the MIM's capacitance at 1.5 GHz from its copy). Exits non-zero with a message when a
 simulation fails, a table is missing, garbled or truncated, or a figure is not a finite number.
 
-Run on the schematic (`signoff sim signoff/tx_sst_half.toml half_rl --corner C --schematic`, about
-35 CPU s at tt and ss, 50 at ff; not run on an extracted layout):
+Run at 7f623c3 (`signoff sim signoff/tx_sst_half.toml half_rl --corner C`, with --schematic for
+the schematic; one thread, 2.3 minutes at ss on the extracted layout, the DC sweep's 128
+operating points in one session):
     corner  codes pu/pd  zout pu/pd (ohm)  rl high/low (dB)  pad_cap_ff
-    tt      10 / 9       50.11 / 50.29     19.69 / 19.08     240.6
-    ss      27 / 28      50.14 / 50.15     21.36 / 20.47     162.8
-    ff       3 / 3       50.93 / 51.13     17.98 / 17.84     332.9
-The worst point is 1.5 GHz, driving low, at every corner. benches/blocks/driver/pad_rl.sp (its
-codes on the block's pins as ideal levels) run at tt with the same codes 10 / 9 gives 19.69 /
-19.11 dB and 240.5 fF at 1.5 GHz driving high: the kit inverters on the inputs change little.
+    schematic
+    tt      20 / 18      50.11 / 50.29     19.66 / 19.05     242.0
+    ss      55 / 57      49.97 / 49.95     21.37 / 20.46     163.3
+    ff       7 / 7       49.77 / 49.70     18.18 / 18.00     328.4
+    extracted layout (capacitance only)
+    tt      20 / 18      50.11 / 50.29     17.92 / 17.22     343.6
+    ss      55 / 57      49.97 / 49.96     19.59 / 18.75     247.6
+    ff       7 / 7       49.77 / 49.70     16.47 / 16.04     447.8
+The worst point is 1.5 GHz, driving low, at every corner. (benches/blocks/driver/pad_rl.sp, its
+codes on the block's pins as ideal levels, was last run on the five-bit trim and is not a check
+of these figures.)
 """
 import json
 import math
