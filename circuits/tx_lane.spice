@@ -10,10 +10,13 @@
 *   p0..p3 -> tx_mux4to1 (post) -> tx_predrv -> posty/postyb
 *   p half: m = mainy,  p = postyb -> txp      n half: m = mainyb, p = posty -> txn
 *   tx_replica: replica legs into the external resistor at rext, comparator -> cmp_out
-* Codes: pu0..4, pd0..4 are the driver's (both tx_sst_half); rpu0..4, rpd0..4 the replica's. The
-*   logic's calibration searches and its watchdog's probes move only the replica's codes; the
-*   driver's move one step every four word clocks toward the held codes, which change only when
-*   a search settles, so that no probe code ever reaches the pads.
+* Codes (six bits each, 0..63): pu0..5, pd0..5 are the driver's (both tx_sst_half); rpu0..5,
+*   rpd0..5 the replica's. Bit 0 is the half-weight unit of the legs' trim, bits 1..5 the binary
+*   units 1..16 (txlane/codes.py). The logic's calibration searches and its watchdog's probes move
+*   only the replica's codes; the driver's move one step every four word clocks toward the held
+*   codes, which change only when a search settles, so that no probe code ever reaches the pads.
+*   The code nets are static between steps and carry no wire-load estimate here (none was
+*   added for the five-bit codes either); a step's edge is not timed by any bench.
 * Supplies (all 1.8 V, one pin each so that a bench can give each block's energy; vss is shared):
 *   vddc  clocks: the four tx_clkbuf and tx_div4
 *   vdds  serializer: tx_mux16to4, the two tx_mux4to1 and the clock nets' dummy loads
@@ -62,8 +65,8 @@
 *   late before).
 .subckt tx_lane d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + ph0 ph90 ph180 ph270
-+ pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4
-+ rpu0 rpu1 rpu2 rpu3 rpu4 rpd0 rpd1 rpd2 rpd3 rpd4
++ pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
++ rpu0 rpu1 rpu2 rpu3 rpu4 rpu5 rpd0 rpd1 rpd2 rpd3 rpd4 rpd5
 + post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11 post12 post13
 + post14 post15 post16 post17 post18 post19 post20 post21 post22 post23 post24 post25 post26
 + post27 post28 post29 post30 post31
@@ -79,17 +82,18 @@ xmuxm m0 m1 m2 m3 c0 c90 c180 c270 ms ms_b vdds vss tx_mux4to1
 xmuxp p0 p1 p2 p3 c0 c90 c180 c270 ps ps_b vdds vss tx_mux4to1
 xpdm ms mainy mainyb vddd vss tx_predrv
 xpdp ps posty postyb vddd vss tx_predrv
-xhp mainy postyb pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4
+xhp mainy postyb pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
 + post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11 post12 post13
 + post14 post15 post16 post17 post18 post19 post20 post21 post22 post23 post24 post25 post26
 + post27 post28 post29 post30 post31
 + en txp vddd vss tx_sst_half
-xhn mainyb posty pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4
+xhn mainyb posty pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
 + post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11 post12 post13
 + post14 post15 post16 post17 post18 post19 post20 post21 post22 post23 post24 post25 post26
 + post27 post28 post29 post30 post31
 + en txn vddd vss tx_sst_half
-xrep rpu0 rpu1 rpu2 rpu3 rpu4 rpd0 rpd1 rpd2 rpd3 rpd4 cal_pd cmp_clk rext cmp_out en vddr vss tx_replica
+xrep rpu0 rpu1 rpu2 rpu3 rpu4 rpu5 rpd0 rpd1 rpd2 rpd3 rpd4 rpd5
++ cal_pd cmp_clk rext cmp_out en vddr vss tx_replica
 * ---- clock routes: 200 um of metal2 at 0.2 fF/um on every clock net (40 fF; header)
 XCRc0 c0 vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 XCRc90 c90 vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from txlane import codes
+
 ROOT = Path(__file__).resolve().parents[1]
 CIRCUITS = ROOT / "circuits"
 
@@ -20,8 +22,8 @@ PORTS = {
     "tx_mux16to4": _bus("d", 16) + ["ld", "ldb", "ck", "ckb"] + _bus("m", 4) + _bus("p", 4) + ["vdd", "vss"],
     "tx_mux4to1": _bus("a", 4) + ["c0", "c90", "c180", "c270", "y", "yb", "vdd", "vss"],
     "tx_predrv": ["a", "y", "yb", "vdd", "vss"],
-    "tx_sst_half": ["m", "p"] + _bus("pu", 5) + _bus("pd", 5) + _bus("post", 32) + ["en", "pad", "vdd", "vss"],
-    "tx_replica": _bus("pu", 5) + _bus("pd", 5) + ["cal_pd", "cmp_clk", "rext", "cmp_out", "en", "vdd", "vss"],
+    "tx_sst_half": ["m", "p"] + codes.ports("pu") + codes.ports("pd") + _bus("post", 32) + ["en", "pad", "vdd", "vss"],
+    "tx_replica": codes.ports("pu") + codes.ports("pd") + ["cal_pd", "cmp_clk", "rext", "cmp_out", "en", "vdd", "vss"],
     # the dummy gate load of the lane's clock nets (not a block of the block list; a leaf cell)
     "tx_clkdummy": ["a", "vdd", "vss"],
 }
@@ -96,6 +98,36 @@ def test_lane_top_only_wires():
         model = [w for w in words[1:] if "=" not in w][-1]
         assert model in PORTS or model == MIM, f"tx_lane: '{card}' is not a lane cell or a kit capacitor"
     assert {[w for w in c.split()[1:] if "=" not in w][-1] for c in lane} == set(PORTS) | {MIM}
+
+
+def test_lane_instances_match_their_cells_ports():
+    """Every instance of the lane top has as many nodes as its cell has ports."""
+    lane = subckts(CIRCUITS / "tx_lane.spice")["tx_lane"][1]
+    for card in lane:
+        nodes = [w for w in card.split()[1:] if "=" not in w]
+        model, nodes = nodes[-1], nodes[:-1]
+        want = len(PORTS[model]) if model in PORTS else 2
+        assert len(nodes) == want, f"tx_lane: '{card}' has {len(nodes)} nodes, {model} takes {want}"
+
+
+def _code_nets(card):
+    nodes = [w for w in card.split()[1:] if "=" not in w]
+    model, nodes = nodes[-1], nodes[:-1]
+    return {port: net for port, net in zip(PORTS[model], nodes) if port[:2] in ("pu", "pd") and port[2:].isdigit()}
+
+
+def test_lane_code_nets_are_six_bits():
+    """The lane's ports carry the six bits of each code (txlane/codes.py); both tx_sst_half take
+    the driver's codes pu0..pu5, pd0..pd5 on their own bits and tx_replica the replica's rpu, rpd."""
+    ports, lane = subckts(CIRCUITS / "tx_lane.spice")["tx_lane"]
+    for side in ("pu", "pd", "rpu", "rpd"):
+        assert [p for p in ports if re.fullmatch(side + r"\d+", p)] == codes.ports(side)
+    halves = [c for c in lane if c.split()[-1] == "tx_sst_half"]
+    replica = [c for c in lane if c.split()[-1] == "tx_replica"]
+    assert len(halves) == 2 and len(replica) == 1
+    for card in halves:
+        assert _code_nets(card) == {p: p for p in codes.ports("pu") + codes.ports("pd")}
+    assert _code_nets(replica[0]) == {p: "r" + p for p in codes.ports("pu") + codes.ports("pd")}
 
 
 # Load of each clock pin at tt, fF (circuits/tx_lane.spice gives the runs: a tx_mux4to1 phase pin

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lane"))
 
 import lane  # noqa: E402
-from txlane import prbs, spice  # noqa: E402
+from txlane import codes, prbs, spice  # noqa: E402
 
 CORNER = SimpleNamespace(name="tt", vdd=1.8, temp=27.0, header=Path("/hdr.spice"),
                          netlist=Path("/net.spice"), folder=Path("/tmp"))
@@ -96,23 +96,31 @@ def test_deck_enables_the_driver_from_the_operating_point_with_the_channel_at_re
     assert not any("uic" in line.split() for line in lines if line.startswith(".tran"))
     # the trim and base gate nets of both halves are recorded for the turn-on check
     saved = next(line for line in lines if line.startswith(".save")).split()
-    assert set(lane.TRIM_VECTORS) <= set(saved) and len(lane.TRIM_VECTORS) == 24
+    assert set(lane.TRIM_VECTORS) <= set(saved) and len(lane.TRIM_VECTORS) == 2 * 2 * (1 + 6)
     top = next(line for line in lines if line.startswith("xlane "))
     assert " en s_lo cmp_clk " in top     # en from its own inverter; cal_pd at 0
 
 
 def test_deck_codes_and_post_reach_the_lane_pins():
-    lines, _, _ = deck_lines([1, 2, 3], codes={"pu": 0b10011, "pd": 0b00100}, post=3)
+    lines, _, _ = deck_lines([1, 2, 3], codes={"pu": 0b100011, "pd": 0b001000}, post=3)
     pins = next(line for line in lines if line.startswith("xlane ")).split()[1:]
     assert pins[-1] == "tx_lane"
     given = dict(zip(lane.lane_ports(), pins[:-1]))
     assert len(pins) - 1 == len(lane.lane_ports())
-    assert [given[f"pu{i}"] for i in range(5)] == ["s_hi", "s_hi", "s_lo", "s_lo", "s_hi"]
-    assert [given[f"pd{i}"] for i in range(5)] == ["s_lo", "s_lo", "s_hi", "s_lo", "s_lo"]
+    assert [given[p] for p in codes.ports("pu")] == ["s_hi", "s_hi", "s_lo", "s_lo", "s_lo", "s_hi"]
+    assert [given[p] for p in codes.ports("pd")] == ["s_lo", "s_lo", "s_lo", "s_hi", "s_lo", "s_lo"]
+    # the replica's codes follow the held codes in the data phase
+    assert [given["r" + p] for p in codes.ports("pu") + codes.ports("pd")] == \
+        [given[p] for p in codes.ports("pu") + codes.ports("pd")]
     assert [given[f"post{i}"] for i in range(32)].count("s_hi") == 3
     assert given["post2"] == "s_hi" and given["post3"] == "s_lo"
-    with pytest.raises(ValueError):
-        deck_lines([1, 2, 3], codes={"pu": 32, "pd": 0})
+    # the top code, 63, is all six bits; 64, a negative or a non-integer code is refused
+    lines, _, _ = deck_lines([1, 2, 3], codes={"pu": 63, "pd": 0})
+    given = dict(zip(lane.lane_ports(), next(line for line in lines if line.startswith("xlane ")).split()[1:-1]))
+    assert [given[p] for p in codes.ports("pu")] == ["s_hi"] * 6
+    for bad in (64, -1, 2.5, True):
+        with pytest.raises(codes.CodeError, match="0..63"):
+            deck_lines([1, 2, 3], codes={"pu": bad, "pd": 0})
     with pytest.raises(ValueError):
         deck_lines([1, 2])
 
@@ -203,12 +211,14 @@ def test_lane_ports_read_continuations_and_unknown_ports_fail(tmp_path, monkeypa
     assert lane.lane_ports(top) == ["d0", "d1", "pu0", "rpu0", "vss"]
     ports = lane.lane_ports()
     assert ports[:2] == ["d0", "d1"] and ports[-1] == "vss" and "cmp_out" in ports
-    monkeypatch.setattr(lane, "lane_ports", lambda: ports + ["rpu0", "rpd4"])
-    lines, _, _ = deck_lines([1, 2, 3], codes={"pu": 0b00001, "pd": 0b10000})
-    pins = next(line for line in lines if line.startswith("xlane ")).split()[1:-1]
-    assert pins[-2:] == ["s_hi", "s_hi"]       # the replica's codes follow the held codes
+    assert [p for p in ports if p.startswith(("pu", "pd", "rpu", "rpd"))] == \
+        codes.ports("pu") + codes.ports("pd") + codes.ports("rpu") + codes.ports("rpd")
     monkeypatch.setattr(lane, "lane_ports", lambda: ports + ["spare"])
     with pytest.raises(spice.BenchError, match="spare"):
+        deck_lines([1, 2, 3])
+    # a lane top still on five-bit codes (no pd5) is refused, by name
+    monkeypatch.setattr(lane, "lane_ports", lambda: [p for p in ports if p != "pd5"])
+    with pytest.raises(spice.BenchError, match="pd code ports"):
         deck_lines([1, 2, 3])
 
 
@@ -356,14 +366,15 @@ def test_turn_on_refuses_windows_outside_the_record():
 
 
 def test_conducting_vectors_follow_the_codes():
-    """pu 24 = 11000b turns on pt3 and pt4, pd 25 = 11001b nt0, nt3 and nt4; ptb and ntb always."""
-    got = lane.conducting_vectors({"pu": 24, "pd": 25})
+    """pu 48 = 110000b turns on pt4 and pt5, pd 51 = 110011b nt0 (the half unit), nt1, nt4 and
+    nt5; ptb and ntb always."""
+    got = lane.conducting_vectors({"pu": 48, "pd": 51})
     want = {f"v(xlane.{h}.{n})" for h in ("xhp", "xhn")
-            for n in ("ptb", "pt3", "pt4", "ntb", "nt0", "nt3", "nt4")}
-    assert set(got) == want and len(got) == 14
-    assert len(lane.conducting_vectors({"pu": 0, "pd": 31})) == 2 * (2 + 5)
+            for n in ("ptb", "pt4", "pt5", "ntb", "nt0", "nt1", "nt4", "nt5")}
+    assert set(got) == want and len(got) == 16
+    assert len(lane.conducting_vectors({"pu": 0, "pd": 63})) == 2 * (2 + 6)
     with pytest.raises(ValueError):
-        lane.conducting_vectors({"pu": 32, "pd": 0})
+        lane.conducting_vectors({"pu": 64, "pd": 0})
 
 
 def test_turn_on_ignores_a_net_that_holds_its_units_off(tmp_path, monkeypatch, capsys):

@@ -35,9 +35,10 @@ The lane deck (one per segment, see below)
   cmp_clk keeps clocking at 23.4 MHz (the drift watchdog) through a kit inverter.
 - en comes from its own kit inverter and is high from the operating point on, so the driver is
   on and its trim and base gate nets (each carrying the trim gates of all 32 legs from a small
-  decode gate or the en buffer, about 3 pF for nt4) sit at their DC levels from t = 0. Raised
-  with the data, they would take about 27 ns at ss to come within 4 % of those levels, longer
-  than a segment's prefix (docs/failures/lane-driver-turn-on.md).
+  decode gate or the en buffer, about 3 pF for the weight-16 units' gate net, nt4 when this was
+  taken at five-bit codes and nt5 now) sit at their DC levels from t = 0. Raised with the data,
+  they would take about 27 ns at ss to come within 4 % of those levels, longer than a segment's
+  prefix (docs/failures/lane-driver-turn-on.md; taken at five-bit codes).
 - The channel starts at rest. The operating point holds the pads and the far end at the common
   mode, vdd / 2 (.ic, which binds the operating point only): no current flows along the lines,
   and at t = 0 the channel is at 0 V differential, the state that a long balanced sequence
@@ -105,6 +106,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from txlane import codes as trim_codes  # noqa: E402
 from txlane import common_mode, measure, prbs, presets, spice, wave  # noqa: E402
 
 UI = 1 / 3e9
@@ -141,9 +143,11 @@ FLOP_NODES = {"a_466_413#": 0, "a_634_159#": 1, "a_891_413#": 1, "a_1059_315#": 
 # and they recover over nanoseconds: their mean over one word moves with the data by up to about
 # 1.3 % of vdd from one word to another at ss, and by less against the mean over all the compared
 # bits. A net that holds its units off moves so too (by 0.93 % of vdd on xhn.pt0 at ss in one
-# segment), but an off unit stays off a few tens of mV from its rail.
+# segment, taken at five-bit codes, when pt0 was the weight-1 unit's net), but an off unit stays
+# off a few tens of mV from its rail. These figures were all taken at five-bit codes (old code k
+# is about new code 2k); the nets are now ptb, pt0..pt5, ntb, nt0..nt5 (bit 0 the half unit).
 HALVES = ("xhp", "xhn")
-TRIM_NETS = ("ptb", "pt0", "pt1", "pt2", "pt3", "pt4", "ntb", "nt0", "nt1", "nt2", "nt3", "nt4")
+TRIM_NETS = ("ptb", *trim_codes.ports("pt"), "ntb", *trim_codes.ports("nt"))
 TRIM_VECTORS = [f"v(xlane.{half}.{net})" for half in HALVES for net in TRIM_NETS]
 TURN_ON_TOL = 0.01
 
@@ -151,7 +155,7 @@ TURN_ON_TOL = 0.01
 def conducting_vectors(codes):
     """The TRIM_VECTORS whose nets turn their units on at these codes ({"pu": .., "pd": ..})."""
     pu, pd = bits_of(codes["pu"]), bits_of(codes["pd"])
-    nets = {"ptb", "ntb"} | {f"pt{k}" for k in range(5) if pu[k]} | {f"nt{k}" for k in range(5) if pd[k]}
+    nets = {"ptb", "ntb"} | {f"pt{k}" for k, b in enumerate(pu) if b} | {f"nt{k}" for k, b in enumerate(pd) if b}
     return [f"v(xlane.{half}.{net})" for half in HALVES for net in TRIM_NETS if net in nets]
 
 
@@ -216,10 +220,9 @@ def words_needed(n_segments, compared_words, prefix_words):
 
 
 # ---------------------------------------------------------------- the deck
-def bits_of(code, width=5):
-    if not 0 <= int(code) < 1 << width:
-        raise ValueError(f"code {code!r} outside 0..{(1 << width) - 1}")
-    return [(int(code) >> i) & 1 for i in range(width)]
+def bits_of(code):
+    """[bit 0, ..., bit 5] of a trim code (txlane/codes.py; CodeError, a ValueError, outside 0..63)."""
+    return trim_codes.bits(code)
 
 
 def pwl(levels, t_change, vdd):
@@ -302,8 +305,9 @@ def lane_deck(corner, codes, post, words, n_compared_end, behavioural=()):
     nets["vss"] = "0"
     # The replica's own codes, where the lane top has them: in the data phase, with no search or
     # probe running, tx_logic drives them with the held codes.
-    nets |= {f"rpu{i}": nets[f"pu{i}"] for i in range(5)} | {f"rpd{i}": nets[f"pd{i}"] for i in range(5)}
+    nets |= {"r" + port: nets[port] for port in trim_codes.ports("pu") + trim_codes.ports("pd")}
     ports = lane_ports()
+    check_code_ports(ports)
     unknown = [port for port in ports if port not in nets]
     if unknown:
         raise spice.BenchError(f"tx_lane has ports the lane deck does not know: {unknown}")
@@ -334,6 +338,16 @@ def lane_ports(path=ROOT / "circuits" / "tx_lane.spice"):
     if not ports:
         raise spice.BenchError(f"{path} has no .subckt tx_lane line")
     return ports
+
+
+def check_code_ports(ports):
+    """The lane top's code ports must be the six bits of each code, in order (txlane/codes.py):
+    pu0..pu5, pd0..pd5 (the driver's), rpu0..rpu5, rpd0..rpd5 (the replica's); else BenchError."""
+    for side in ("pu", "pd", "rpu", "rpd"):
+        have = [port for port in ports if re.fullmatch(rf"{side}\d+", port)]
+        if have != trim_codes.ports(side):
+            raise spice.BenchError(f"tx_lane's {side} code ports are {have}, not the "
+                                   f"{trim_codes.CODE_BITS} bits {trim_codes.ports(side)}")
 
 
 def check_netlist(netlist):
@@ -559,7 +573,8 @@ def bench_lane(corner, args, behavioural):
     from model import bench as model_bench
 
     first = model_bench.stage_codes(corner, corner.folder / "model", full=False)
-    codes = {"pu": int(first["codes"]["pu"]), "pd": int(first["codes"]["pd"])}
+    codes = {side: trim_codes.check(first["codes"][side], f"the model stage's {side} code")
+             for side in ("pu", "pd")}
     words = logic_words(first["codes"], words_needed(n_seg, cw, pw))
     print(f"lane: corner {corner.name}; codes pu {codes['pu']} pd {codes['pd']} from tx_logic "
           f"calibrating on the model at this corner; {len(words)} PRBS7 words from tx_logic's "
