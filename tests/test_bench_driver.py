@@ -29,11 +29,13 @@ def line_of(lines, name):
 
 
 def test_bits_of_a_known_code():
-    assert dd.bits_of(10) == [0, 1, 0, 1, 0]
-    assert dd.bits_of(31) == [1, 1, 1, 1, 1]
+    """Six bits, bit 0 (the half unit) first."""
+    assert dd.bits_of(20) == [0, 0, 1, 0, 1, 0]
+    assert dd.bits_of(63) == [1, 1, 1, 1, 1, 1]
+    assert dd.bits_of(0) == [0] * 6
 
 
-@pytest.mark.parametrize("code", [-1, 32, 2.0, "3"])
+@pytest.mark.parametrize("code", [-1, 64, 2.0, "3", True])
 def test_bits_of_refuses_a_bad_code(code):
     with pytest.raises(ValueError):
         dd.bits_of(code)
@@ -60,15 +62,17 @@ def test_stream_is_inverted_for_its_kit_inverter():
 
 
 def test_halves_are_wired_as_in_the_lane():
-    lines = dd.driver_lines(1.8, 10, 8, [0, 1], [0, 0], 1e-9, UI, post=3)
+    lines = dd.driver_lines(1.8, 21, 40, [0, 1], [0, 0], 1e-9, UI, post=3)
     hp, hn = line_of(lines, "xhp").split(), line_of(lines, "xhn").split()
     assert hp[1:3] == ["mainy", "postyb"] and hp[-5:] == ["s_hi", "txp", "vddd", "0", "tx_sst_half"]
     assert hn[1:3] == ["mainyb", "posty"] and hn[-5:] == ["s_hi", "txn", "vddd", "0", "tx_sst_half"]
-    # codes: pu 10 = 01010, pd 8 = 01000 (bit 0 first)
-    assert hp[3:8] == ["s_lo", "s_hi", "s_lo", "s_hi", "s_lo"]
-    assert hp[8:13] == ["s_lo", "s_lo", "s_lo", "s_hi", "s_lo"]
+    # codes: pu 21 = 010101, pd 40 = 101000 (bit 0 first): pu0..pu5, then pd0..pd5
+    assert hp[3:9] == ["s_hi", "s_lo", "s_hi", "s_lo", "s_hi", "s_lo"]
+    assert hp[9:15] == ["s_lo", "s_lo", "s_lo", "s_hi", "s_lo", "s_hi"]
+    assert hn[3:15] == hp[3:15]
     # post 3: legs 0..2 on the post tap, the rest on the main tap, the same in both halves
-    assert hp[13:45] == ["s_hi"] * 3 + ["s_lo"] * 29 and hn[13:45] == hp[13:45]
+    assert hp[15:47] == ["s_hi"] * 3 + ["s_lo"] * 29 and hn[15:47] == hp[15:47]
+    assert len(hp) == 1 + 2 + 12 + 32 + 4 + 1
     assert line_of(lines, "xpdm").split()[1:4] == ["am", "mainy", "mainyb"]
     assert line_of(lines, "xpdp").split()[1:4] == ["ap", "posty", "postyb"]
 
@@ -83,7 +87,7 @@ def test_a_stepping_post_leg_gets_its_own_source():
     lines = dd.driver_lines(1.8, 0, 0, [0, 1], [0, 0], 1e-9, UI, post=0,
                             post_steps={4: [(0.0, 0), (5e-9, 1)]})
     hp = line_of(lines, "xhp").split()
-    assert hp[13 + 4] == "post4" and hp[13 + 3] == "s_lo"
+    assert hp[15 + 4] == "post4" and hp[15 + 3] == "s_lo"
     # the source holds the complement: vdd until 5 ns, then 0 (the leg joins the post tap)
     assert pwl_points(line_of(lines, "vpl4"))[:3] == [(0.0, 1.8), (5e-9, 1.8),
                                                      (pytest.approx(5e-9 + dd.EDGE), 0.0)]
@@ -101,7 +105,7 @@ def test_pads_carry_200_fF_each():
     assert dd.pad_lines() == ["cpadp txp 0 2e-13", "cpadn txn 0 2e-13"]
 
 
-@pytest.mark.parametrize("got", [{"pu": 10}, {"pu": 32, "pd": 8}, {"pu": -1, "pd": 8},
+@pytest.mark.parametrize("got", [{"pu": 10}, {"pu": 64, "pd": 8}, {"pu": -1, "pd": 64},
                                  {"pu": 10.0, "pd": 8}, {"pu": True, "pd": 8}, None])
 def test_codes_refuse_a_bad_answer(got):
     with pytest.raises(ValueError):
@@ -110,3 +114,4 @@ def test_codes_refuse_a_bad_answer(got):
 
 def test_codes_take_a_good_answer():
     assert codes.checked({"pu": 10, "pd": 8, "words": []}, "tt") == (10, 8)
+    assert codes.checked({"pu": 63, "pd": 0}, "ss") == (63, 0)

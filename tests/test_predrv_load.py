@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "predrv_load"))
 
 import predrv_load as pl  # noqa: E402
-from txlane import common_mode, prbs, spice  # noqa: E402
+from txlane import codes, common_mode, prbs, spice  # noqa: E402
 
 VDD = 1.8
 UI = pl.UI
@@ -190,3 +190,14 @@ def test_deck_wires_the_halves_as_the_lane(tmp_path, monkeypatch):
     assert "xpdm am mainy mainyb vddd 0 tx_predrv" in lines
     assert any(line.startswith("rterm txp txn 100") for line in lines)
     assert t_stop == pytest.approx(pl.T_FIRST + (len(bits) + 1) * UI)
+    # ss codes pu 48 = 110000b, pd 50 = 110010b on pu0..pu5, pd0..pd5 (bit 0 first)
+    assert pl.CODES["ss"] == (48, 50)
+    lo, hi = "s_lo", "s_hi"
+    assert hp.split()[3:15] == [lo, lo, lo, lo, hi, hi, lo, hi, lo, lo, hi, hi]
+    assert hn.split()[3:15] == hp.split()[3:15]
+    assert len(hp.split()) == 1 + 2 + 12 + 32 + 4 + 1
+
+
+def test_codes_are_six_bit_codes():
+    for pu, pd in pl.CODES.values():
+        assert 0 <= pu <= codes.CODE_MAX and 0 <= pd <= codes.CODE_MAX

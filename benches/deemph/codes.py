@@ -9,28 +9,31 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from txlane import codes as trim_codes  # noqa: E402
 # The cells that codes_on_model's decks instantiate (model/dctables.py), besides the bench's own.
 MODEL_CELLS = ("tx_sst_half", "tx_replica", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2")
 
 
 def checked(got, corner_name):
-    """pu and pd of codes_on_model's answer, as ints in 0..31; raises ValueError otherwise."""
+    """pu and pd of codes_on_model's answer, as ints in 0..CODE_MAX (0..63, txlane/codes.py);
+    raises ValueError otherwise."""
     try:
         pu, pd = got["pu"], got["pd"]
     except (KeyError, TypeError) as error:
         raise ValueError(f"codes_on_model gave no pu/pd at {corner_name}: {error}") from None
     for name, code in (("pu", pu), ("pd", pd)):
-        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 31:
-            raise ValueError(f"codes_on_model gave {name} = {code!r} at {corner_name}, not a "
-                             "code of 0..31")
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= trim_codes.CODE_MAX:
+            raise trim_codes.CodeError(f"codes_on_model gave {name} = {code!r} at {corner_name}, not a "
+                                       f"code of 0..{trim_codes.CODE_MAX}")
     return pu, pd
 
 
 def codes_for(corner, bench):
     """{"pu", "pd", "source", "model"} at this corner; the model's work folder is
     CORNER_FOLDER/codes."""
-    if str(ROOT) not in sys.path:
-        sys.path.insert(0, str(ROOT))
     from model import bench as model_bench
     got = model_bench.codes_on_model(corner, corner.folder / "codes")
     pu, pd = checked(got, corner.name)

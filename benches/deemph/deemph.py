@@ -18,13 +18,14 @@ The measurement (v_first, v_steady of each setting and polarity, their mean, the
 txlane.deemph.levels_from_wave.
 
 Cost and accuracy (`signoff sim signoff/tx.toml deemph --corner tt`, and `--corner ss`,
-schematic): 256 bits; the transient takes 111 s of ngspice at tt and 130 s at ss with TMAX =
+schematic; all taken at five-bit codes, before the trim's half unit: old code k is about new
+code 2k): 256 bits; the transient takes 111 s of ngspice at tt and 130 s at ss with TMAX =
 50 ps. The whole bench with the model's codes (their DC tables at the corner's own condition
 alone, benches/deemph/codes.py) took 258, 193 and 298 CPU s at tt, ss and ff under
 `/usr/bin/time -v signoff sim ...` on a shared machine; simulating the tables at the drift
 conditions too gives the same codes and figures and took 509, 334 and 705 CPU s (the replica's
 DC deck at ff: 456 s of analysis, against 94 s at the corner alone). The same deck at 20 ps
-(`--tmax 20e-12`, README codes 10 / 8 at tt) gives every setting within 0.005 dB of 50 ps and
+(`--tmax 20e-12`, the five-bit codes 10 / 8 at tt) gives every setting within 0.005 dB of 50 ps and
 deemph_step_max_db 1.1388 dB against 1.1421 dB.
 
 Prints deemph_min_db, deemph_max_db and deemph_step_max_db (rows.md, deemph), and each setting's

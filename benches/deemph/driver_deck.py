@@ -15,8 +15,15 @@ Sources (real source impedance and edges, no ideal source on a tx_ pin):
 The deck text is returned as a list of lines; the caller adds the load, the analysis and the
 .control block, and includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST first.
 """
+import sys
+from pathlib import Path
 
-NBITS = 5
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from txlane import codes as trim_codes  # noqa: E402
+
 LEGS = 32
 EDGE = 40e-12            # bench source edges (as in the lane bench)
 PAD_F = 200e-15          # pad and ESD capacitance at each pad (the channel models carry the same)
@@ -25,11 +32,12 @@ KIT_CELLS = ("sky130_fd_sc_hd__inv_2",)
 TX_CELLS = ("tx_predrv", "tx_sst_half")
 
 
-def bits_of(code, width=NBITS):
-    """Bits of a binary code, bit 0 first; rejects a code outside 0 .. 2**width - 1."""
-    if not (isinstance(code, int) and 0 <= code < 1 << width):
-        raise ValueError(f"code {code!r} outside 0..{(1 << width) - 1}")
-    return [(code >> i) & 1 for i in range(width)]
+def bits_of(code):
+    """The six bits of a trim code, bit 0 (the half unit) first (txlane/codes.py); a code that is
+    not an integer 0..63 raises CodeError (a ValueError)."""
+    if not isinstance(code, int):
+        raise trim_codes.CodeError(f"code {code!r} is not an integer 0..{trim_codes.CODE_MAX}")
+    return trim_codes.bits(code)
 
 
 def pwl(points, vdd):
@@ -106,8 +114,7 @@ def driver_lines(vdd, pu_code, pd_code, main_bits, post_bits, t_first, ui, post,
             post_nets.append(f"post{leg}")
         else:
             post_nets.append("s_hi" if leg < post else "s_lo")
-    codes = (" ".join(level[f"pu{i}"] for i in range(NBITS)) + " "
-             + " ".join(level[f"pd{i}"] for i in range(NBITS)))
+    codes = " ".join(level[port] for port in trim_codes.ports("pu") + trim_codes.ports("pd"))
     posts = " ".join(post_nets)
     lines += ["xpdm am mainy mainyb vddd 0 tx_predrv",
               "xpdp ap posty postyb vddd 0 tx_predrv",

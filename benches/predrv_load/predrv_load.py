@@ -17,8 +17,11 @@ The deck (one transient per corner, PRBS7):
   it (txlane.presets.LONG_POST of 32), as in the lane.
 - tx_sst_half is its extracted layout, build/layout/tx_sst_half.extracted.spice (make extract;
   the netlist the lane signs off), included by this deck: the bench fails if it is missing.
-- Codes: the driver's codes that tx_logic found on the model in the lane's sign-off run at each
-  corner (CODES), as calibration leaves them; en high from the operating point.
+- Codes (six bits, 0..63, txlane/codes.py): the driver's codes that tx_logic found on the model
+  in the lane's sign-off run at each corner, which were five-bit codes (tt 9 / 8, ss 24 / 25,
+  ff 3 / 3), doubled (old code k is about new code 2k: the trim's new half unit is
+  bit 0), as calibration leaves them (CODES); nominal codes until a lane run at six-bit codes gives
+  its own. en high from the operating point.
 - Pads: 200 fF of pad and ESD capacitance at each (the channel models' value) and a 100 ohm
   differential termination between txp and txn (bench elements, the driver's load, not IP).
 - The tx_ cells run from vddd (source vdrv), the bench's cells (kit cells, NAND4 copies) from
@@ -63,7 +66,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "deemph"))
 
-import driver_deck  # noqa: E402  (benches/deemph/driver_deck.py: PAD_F, bits_of, pwl)
+import driver_deck  # noqa: E402  (benches/deemph/driver_deck.py: PAD_F, pwl)
+from txlane import codes as trim_codes  # noqa: E402
 from txlane import common_mode, presets, prbs, spice, wave  # noqa: E402
 
 BENCH = "predrv_load"
@@ -77,8 +81,9 @@ TMAX = 10e-12                    # largest time step (1/33 of a UI)
 R_TERM = 100.0                   # differential termination (ohm)
 LEGS = 32
 HALF_NETLIST = ROOT / "build" / "layout" / "tx_sst_half.extracted.spice"
-# The driver's codes (pu, pd) of the lane's sign-off run (tx_logic on the model), by corner.
-CODES = {"tt": (9, 8), "ss": (24, 25), "ff": (3, 3)}
+# The driver's codes (pu, pd), by corner: the five-bit codes of the lane's sign-off run (tx_logic
+# on the model: tt 9 / 8, ss 24 / 25, ff 3 / 3) doubled onto the six-bit codes (header).
+CODES = {"tt": (18, 16), "ss": (48, 50), "ff": (6, 6)}
 KIT_INV, KIT_SRC = "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__clkinv_4"
 LO, HI = 0.2, 0.8                # transition-time levels, fractions of vdd
 SLOPE_HALF_S = 5e-12             # the pads' slope at a crossing: over +-5 ps
@@ -232,10 +237,8 @@ def deck_text(corner, bits, post, n_window, first):
         lines += [f"vsrc{name} src{name} 0 {driver_deck.pwl(points, vdd)}",
                   f"xsrc{name} src{name} 0 0 vddb vddb n0{name} {KIT_SRC}",
                   f"xmux{name} n0{name} s_hi s_hi s_hi a{name} vddb 0 bench_mux_nand4"]
-    level = {f"pu{i}": b for i, b in enumerate(driver_deck.bits_of(pu))}
-    level |= {f"pd{i}": b for i, b in enumerate(driver_deck.bits_of(pd))}
-    codes = " ".join(("s_hi" if level[f"pu{i}"] else "s_lo") for i in range(5)) + " " + \
-        " ".join(("s_hi" if level[f"pd{i}"] else "s_lo") for i in range(5))
+    levels = trim_codes.bits(pu, "pu code") + trim_codes.bits(pd, "pd code")
+    codes = " ".join("s_hi" if b else "s_lo" for b in levels)
     posts = " ".join("s_hi" if leg < post else "s_lo" for leg in range(LEGS))
     lines += ["xpdm am mainy mainyb vddd 0 tx_predrv",
               "xpdp ap posty postyb vddd 0 tx_predrv",
