@@ -43,8 +43,10 @@ What it prints (`name = value`, times in ps):
 
 Usage: datapath_bench.py CORNER [--words N] [--pu CODE] [--pd CODE] [--post K] [--workdir DIR]
        [--header FILE] [--netlist FILE ...]
-  CORNER is tt, ss or ff (header build/hdr/CORNER.spice from `make headers`); the codes default
-  to the ones the sign-off run's lane found at that corner (tt 10/8, ss 25/25, ff 3/2), the post
+  CORNER is tt, ss or ff (header build/hdr/CORNER.spice from `make headers`); the codes are six
+  bits, 0..63 (txlane/codes.py; a code outside 0..63 exits 2 with an error), and default to the
+  five-bit codes the sign-off run's lane found at that corner (tt 10/8, ss 25/25, ff 3/2)
+  doubled, as old code k is about new code 2k (tt 20/16, ss 50/50, ff 6/4); the post
   setting to the long preset (txlane/presets.py); the runs in README.md used --post 8.
   --netlist replaces the cells' files (default circuits/<cell>.spice, and tx_sst_half's
   extracted layout) for a trial of a change; --lane FILE likewise replaces the lane top
@@ -64,12 +66,14 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
+from txlane import codes as trim_codes  # noqa: E402
 from txlane import measure, prbs, presets, wave  # noqa: E402
 from benches.lane.lane import lane_ports  # noqa: E402  (the lane bench's reader of the lane top's ports)
 
 STDCELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
-CODES = {"tt": (10, 8), "ss": (25, 25), "ff": (3, 2)}
+# The sign-off run's five-bit codes (tt 10/8, ss 25/25, ff 3/2), doubled onto the six-bit codes.
+CODES = {"tt": (20, 16), "ss": (50, 50), "ff": (6, 4)}
 CELLS = ["tx_clkbuf", "tx_div4", "tx_mux16to4", "tx_mux4to1", "tx_predrv", "tx_replica", "tx_clkdummy"]
 EXTRACTED = ROOT / "build" / "layout" / "tx_sst_half.extracted.spice"
 LANE = ROOT / "circuits" / "tx_lane.spice"
@@ -98,8 +102,9 @@ PHASES = ["v(xlane.c0)", "v(xlane.c90)", "v(xlane.c180)", "v(xlane.c270)"]
 SUPPLIES = ["i(vclk)", "i(vser)", "i(vdrv)"]
 
 
-def bits_of(code, width=5):
-    return [(code >> i) & 1 for i in range(width)]
+def bits_of(code):
+    """The six bits of a trim code, bit 0 (the half unit) first (txlane/codes.py)."""
+    return trim_codes.bits(code)
 
 
 def pwl(levels, t_change, vdd):
@@ -364,8 +369,10 @@ def main(argv=None):
     pu = pu if a.pu is None else a.pu
     pd = pd if a.pd is None else a.pd
     for name, code in (("pu", pu), ("pd", pd)):
-        if not 0 <= code <= 31:
-            ap.error(f"--{name} must be 0..31, got {code}")
+        try:
+            trim_codes.check(code, f"--{name} code")
+        except trim_codes.CodeError as error:
+            ap.error(str(error))
     if not 0 <= a.post <= 15:
         ap.error(f"--post must be 0..15, got {a.post}")
     header = Path(a.header or ROOT / "build" / "hdr" / f"{a.corner}.spice")

@@ -19,6 +19,9 @@ fight (the first bit: p-half leg for the pull-up, n-half leg for the pull-down),
 the leg's drop to its resistor's drop.
 
 Usage: python3 deemph_dc.py CORNER [--pu CODE] [--pd CODE] [--half FILE] [--run DIR]
+  --pu, --pd: six-bit codes 0..63 (txlane/codes.py); a code outside 0..63 exits 2 with an error.
+    By default the sign-off run's five-bit codes (tt 10/8, ss 25/25, ff 3/2), doubled (old code
+    k is about new code 2k): tt 20/16, ss 50/50, ff 6/4.
   --half: the tx_sst_half file to use (default circuits/tx_sst_half.spice), for trials.
 Prints `name = value` lines; exit status 0 when the run and the table are complete, 1 when the
 simulation fails or prints fewer rows than asked.
@@ -33,8 +36,13 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
+sys.path.insert(0, str(ROOT))
+
+from txlane import codes as trim_codes  # noqa: E402
+
 VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
-CODES = {"tt": (10, 8), "ss": (25, 25), "ff": (3, 2)}
+# The sign-off run's five-bit codes (tt 10/8, ss 25/25, ff 3/2), doubled onto the six-bit codes.
+CODES = {"tt": (20, 16), "ss": (50, 50), "ff": (6, 4)}
 NK = 16
 
 
@@ -43,8 +51,7 @@ def deck(corner, half, pu, pd):
          f".include {ROOT / 'build' / 'hdr' / (corner + '.spice')}", f".include {half}",
          "vdd vdd 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0",
          "vmp mp 0 {vdd}", "vpp pp 0 0", "vmn mn 0 0", "vpn pn 0 {vdd}"]
-    codes = " ".join("hi" if (pu >> i) & 1 else "lo" for i in range(5)) + " " + \
-        " ".join("hi" if (pd >> i) & 1 else "lo" for i in range(5))
+    codes = " ".join("hi" if b else "lo" for b in trim_codes.bits(pu, "pu code") + trim_codes.bits(pd, "pd code"))
     for i in range(32):
         L.append(f"vpost{i} post{i} 0 0")
     posts = " ".join(f"post{i}" for i in range(32))
@@ -91,6 +98,11 @@ def main():
     a = ap.parse_args()
     pu = CODES[a.corner][0] if a.pu is None else a.pu
     pd = CODES[a.corner][1] if a.pd is None else a.pd
+    try:
+        trim_codes.check(pu, "--pu code")
+        trim_codes.check(pd, "--pd code")
+    except trim_codes.CodeError as error:
+        ap.error(str(error))
     run = Path(a.run or tempfile.mkdtemp(prefix="deemph_dc_"))
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")

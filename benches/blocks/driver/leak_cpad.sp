@@ -1,16 +1,20 @@
 * tx_sst_half block bench (3): en = 0 leakage, and the pad-side capacitance of one half.
-* Part A (en = 0): pu = pd = 31 (all trim inputs high: en must still turn every trim device off),
+* Part A (en = 0): pu = pd = 63 (all six trim inputs high: en must still turn every trim device off),
 * m = p = high, then low; the pad forced by a source to 0, vdd/2 and vdd. Prints the pad current
 * (ipad, A: ngspice i(vpad), positive from the pad into the forcing source) and the current drawn
 * from vdd in each case.
-* Part B (en = 1, codes cpu/cpd, m = p static high or low, pad biased at its operating point
+* Part B (en = 1, codes cpu/cpd (integers 0..63, else the deck stops with an error), m = p static high or low, pad biased at its operating point
 * through 50 ohm to vdd/2): small-signal admittance at the pad at 0.5, 1, 1.5, 2 and 2.5 GHz;
 * c_pad = Im(Y)/(2 pi f), r_pad = 1/Re(Y) (the driver's own output impedance).
 * Swap the corner header on the next line (tt, ss, ff). Run from a run folder outside the repository
 * (relative includes resolve against this folder; see README.md): ngspice -b PATH/leak_cpad.sp
 .include ../../../build/hdr/tt.spice
 .include ../../../circuits/tx_sst_half.spice
-.param cpu=10 cpd=9
+* cpu / cpd: the five-bit codes 10 / 9 of the runs in README.md, doubled (old code k is about new
+* code 2k)
+.param cpu=20 cpd=18
+.csparam cpu_chk={cpu}
+.csparam cpd_chk={cpd}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -22,12 +26,14 @@ vc1 c1 0 {vdd}
 vc2 c2 0 {vdd}
 vc3 c3 0 {vdd}
 vc4 c4 0 {vdd}
+vc5 c5 0 {vdd}
 vd0 d0 0 {vdd}
 vd1 d1 0 {vdd}
 vd2 d2 0 {vdd}
 vd3 d3 0 {vdd}
 vd4 d4 0 {vdd}
-xdut in in c0 c1 c2 c3 c4 d0 d1 d2 d3 d4
+vd5 d5 0 {vdd}
+xdut in in c0 c1 c2 c3 c4 c5 d0 d1 d2 d3 d4 d5
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + en pad vdd vss tx_sst_half
 * part A: the pad forced by vpad
@@ -38,14 +44,16 @@ vc21 c21 0 {vdd*(floor(cpu/2)-2*floor(cpu/4))}
 vc22 c22 0 {vdd*(floor(cpu/4)-2*floor(cpu/8))}
 vc23 c23 0 {vdd*(floor(cpu/8)-2*floor(cpu/16))}
 vc24 c24 0 {vdd*(floor(cpu/16)-2*floor(cpu/32))}
+vc25 c25 0 {vdd*(floor(cpu/32)-2*floor(cpu/64))}
 vd20 d20 0 {vdd*(floor(cpd/1)-2*floor(cpd/2))}
 vd21 d21 0 {vdd*(floor(cpd/2)-2*floor(cpd/4))}
 vd22 d22 0 {vdd*(floor(cpd/4)-2*floor(cpd/8))}
 vd23 d23 0 {vdd*(floor(cpd/8)-2*floor(cpd/16))}
 vd24 d24 0 {vdd*(floor(cpd/16)-2*floor(cpd/32))}
+vd25 d25 0 {vdd*(floor(cpd/32)-2*floor(cpd/64))}
 vin2 in2 0 {vdd}
 ven2 en2 0 {vdd}
-xdut2 in2 in2 c20 c21 c22 c23 c24 d20 d21 d22 d23 d24
+xdut2 in2 in2 c20 c21 c22 c23 c24 c25 d20 d21 d22 d23 d24 d25
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + en2 pad2 vdd2 vss tx_sst_half
 vdd2 vdd2 0 {vdd}
@@ -54,6 +62,11 @@ rtt vtt pad2 50
 .option num_threads=1
 .control
 set num_threads=1
+* the codes must be integers 0..63 (six bits): anything else stops the deck with an error
+if cpu_chk < 0 or cpu_chk > 63 or cpu_chk ne floor(cpu_chk) or cpd_chk < 0 or cpd_chk > 63 or cpd_chk ne floor(cpd_chk)
+  echo "ERROR: the codes cpu, cpd must be integers 0..63 (six bits); cpu = $&cpu_chk, cpd = $&cpd_chk"
+  quit 1
+end
 set width=200
 op
 let vdv = v(vdd)

@@ -5,7 +5,9 @@
 * sky130_fd_sc_hd__inv_2 and a bench inverter of Wn = 1 um / Wp = 2 um (the strength assumed for the
 * tx_mux4to1 output stage) into the predriver input a. The post stream is the main stream one UI later.
 * Bits (bit k starts at 0.3 ns + k UI): 000 1010101010101010 11111111 0011011100011110000
-* Codes: .param cpu / cpd (0..31); npost legs on the post tap (0 = no de-emphasis).
+* Codes: .param cpu / cpd (0..63, six bits pu0..pu5 / pd0..pd5, bit 0 the half unit; a code that is
+* not an integer 0..63 stops the deck with an error); npost legs on the post tap (0 = no
+* de-emphasis).
 * Prints: pad 20-80 % rise and fall (txp), delay a -> differential zero crossing, y/yb skew of the
 * main predriver (both edges), supply energy (tx cells only: vdd source) static and per transition,
 * and the energy per bit at 0.5 transitions per bit.
@@ -15,7 +17,11 @@
 .include ../../../circuits/tx_predrv.spice
 .include ../../../circuits/tx_sst_half.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param cpu=10 cpd=9 npost=0
+* cpu / cpd: the five-bit codes 10 / 9 of the runs in README.md, doubled (old code k is about new
+* code 2k)
+.param cpu=20 cpd=18 npost=0
+.csparam cpu_chk={cpu}
+.csparam cpd_chk={cpd}
 .param ui=333.333p
 
 * supplies: vdd feeds the tx cells only; vbench feeds the bench sources
@@ -54,11 +60,13 @@ vpu1 pu1 0 {vdd*(floor(cpu/2)-2*floor(cpu/4))}
 vpu2 pu2 0 {vdd*(floor(cpu/4)-2*floor(cpu/8))}
 vpu3 pu3 0 {vdd*(floor(cpu/8)-2*floor(cpu/16))}
 vpu4 pu4 0 {vdd*(floor(cpu/16)-2*floor(cpu/32))}
+vpu5 pu5 0 {vdd*(floor(cpu/32)-2*floor(cpu/64))}
 vpd0 pd0 0 {vdd*(floor(cpd/1)-2*floor(cpd/2))}
 vpd1 pd1 0 {vdd*(floor(cpd/2)-2*floor(cpd/4))}
 vpd2 pd2 0 {vdd*(floor(cpd/4)-2*floor(cpd/8))}
 vpd3 pd3 0 {vdd*(floor(cpd/8)-2*floor(cpd/16))}
 vpd4 pd4 0 {vdd*(floor(cpd/16)-2*floor(cpd/32))}
+vpd5 pd5 0 {vdd*(floor(cpd/32)-2*floor(cpd/64))}
 ven en 0 {vdd}
 vpost0 post0 0 {vdd*(npost>0)}
 vpost1 post1 0 {vdd*(npost>1)}
@@ -96,12 +104,12 @@ vpost31 post31 0 {vdd*(npost>31)}
 * the driver as in the lane
 xpdm am mainy mainyb vdd vss tx_predrv
 xpdp ap posty postyb vdd vss tx_predrv
-xhp mainy postyb pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4
+xhp mainy postyb pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
 + post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11 post12 post13
 + post14 post15 post16 post17 post18 post19 post20 post21 post22 post23 post24 post25 post26
 + post27 post28 post29 post30 post31
 + en txp vdd vss tx_sst_half
-xhn mainyb posty pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4
+xhn mainyb posty pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
 + post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11 post12 post13
 + post14 post15 post16 post17 post18 post19 post20 post21 post22 post23 post24 post25 post26
 + post27 post28 post29 post30 post31
@@ -113,6 +121,11 @@ rln txn vtt 50
 .tran 1p 10.7n
 .control
 set num_threads=1
+* the codes must be integers 0..63 (six bits): anything else stops the deck with an error
+if cpu_chk < 0 or cpu_chk > 63 or cpu_chk ne floor(cpu_chk) or cpd_chk < 0 or cpd_chk > 63 or cpd_chk ne floor(cpd_chk)
+  echo "ERROR: the codes cpu, cpd must be integers 0..63 (six bits); cpu = $&cpu_chk, cpd = $&cpd_chk"
+  quit 1
+end
 run
 let vdiff = v(txp) - v(txn)
 * levels in the static window (main = 1 from 6.63 ns to 9.3 ns)

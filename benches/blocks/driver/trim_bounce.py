@@ -8,11 +8,13 @@ Design bench (schematic, ngspice, one corner per call; the deck goes into --run)
   * data: PRBS7 at 3 Gb/s, bit k launched at T0 + k UI; the post stream is the main stream one UI
     later. Each stream is a PWL (40 ps edges) through sky130_fd_sc_hd__inv_2 and a kit inverter
     of Wn 1 / Wp 2 um (about the strength of the tx_mux4to1 output stage) into the predriver;
-  * codes pu / pd (default: the sign-off run's, tt 10/8, ss 25/25, ff 3/2) and the post setting
+  * codes pu / pd, six bits 0..63 (txlane/codes.py; a code outside 0..63 exits 2 with an error;
+    default: the sign-off run's five-bit codes tt 10/8, ss 25/25, ff 3/2 doubled, as old code k is
+    about new code 2k: tt 20/16, ss 50/50, ff 6/4) and the post setting
     (default: the long preset, txlane/presets.py; the runs in README.md used --post 8) as static
     levels from two kit inverters; the tx_ cells on their own supply;
-  * --stiff adds a 1 nF bench capacitor from each trim and base gate net (ptb, pt0..4, ntb,
-    nt0..4 of both halves) to ground: the reference in which those nets cannot move. It is a
+  * --stiff adds a 1 nF bench capacitor from each trim and base gate net (ptb, pt0..5, ntb,
+    nt0..5 of both halves) to ground: the reference in which those nets cannot move. It is a
     diagnostic of the bench, not a circuit.
 What it prints (`name = value`; millivolts, picoseconds):
   * for each gate net of the p half (and the n half's worst): its level after the first 10 ns,
@@ -39,16 +41,18 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
+from txlane import codes as trim_codes  # noqa: E402
 from txlane import measure, prbs, presets, wave  # noqa: E402
 
 STDCELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
-CODES = {"tt": (10, 8), "ss": (25, 25), "ff": (3, 2)}
+# The sign-off run's five-bit codes (tt 10/8, ss 25/25, ff 3/2), doubled onto the six-bit codes.
+CODES = {"tt": (20, 16), "ss": (50, 50), "ff": (6, 4)}
 UI = 1 / 3e9
 T0 = 1.0e-9
 EDGE = 40e-12
 SKIP = 32
-GATES = ["ptb", "pt0", "pt1", "pt2", "pt3", "pt4", "ntb", "nt0", "nt1", "nt2", "nt3", "nt4"]
+GATES = ["ptb", *trim_codes.ports("pt"), "ntb", *trim_codes.ports("nt")]
 
 
 def pwl(bits, t_first, vdd):
@@ -83,7 +87,7 @@ def make_deck(corner, header, half, pu, pd, post, bits, stiff, datfile):
     L += ["vs_lo ns_lo 0 {vdd}", "xs_lo ns_lo 0 0 vb vb s_lo sky130_fd_sc_hd__inv_2",
           "vs_hi ns_hi 0 0", "xs_hi ns_hi 0 0 vb vb s_hi sky130_fd_sc_hd__inv_2"]
     lv = lambda b: "s_hi" if b else "s_lo"  # noqa: E731
-    codes = " ".join(lv((pu >> i) & 1) for i in range(5)) + " " + " ".join(lv((pd >> i) & 1) for i in range(5))
+    codes = " ".join(lv(b) for b in trim_codes.bits(pu, "pu code") + trim_codes.bits(pd, "pd code"))
     posts = " ".join(lv(i < post) for i in range(32))
     L += ["xpdm am mainy mainyb vddd 0 tx_predrv", "xpdp ap posty postyb vddd 0 tx_predrv",
           f"xhp mainy postyb {codes} {posts} s_hi txp vddd 0 tx_sst_half",
@@ -135,6 +139,11 @@ def main():
     a = ap.parse_args()
     pu = CODES[a.corner][0] if a.pu is None else a.pu
     pd = CODES[a.corner][1] if a.pd is None else a.pd
+    try:
+        trim_codes.check(pu, "--pu code")
+        trim_codes.check(pd, "--pd code")
+    except trim_codes.CodeError as error:
+        ap.error(str(error))
     vdd = VDD[a.corner]
     header = ROOT / "build" / "hdr" / f"{a.corner}.spice"
     if not header.is_file():

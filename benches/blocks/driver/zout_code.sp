@@ -2,7 +2,7 @@
 * One half, all 32 legs on the main tap (post0..31 = 0), m = p = static input,
 * pad into 50 ohm to vdd/2 (the operating point of the impedance rows):
 *   zout_pu = (vdd - v_pad) / i_pad driving high, zout_pd = v_pad / i_pad driving low.
-* pu = pd = code, code 0..31. A second, separate leg (tx_sst_half_leg) measures the
+* pu = pd = code, code 0..63 (six bits pu0..pu5, bit 0 the half unit; txlane/codes.py). A second, separate leg (tx_sst_half_leg) measures the
 * replica condition: the leg alone driving high (low) into 1600 ohm to vss (vdd), i.e. about vdd/2
 * across the leg, against the pad condition (1600 ohm to vdd/2, about vdd/4 across the leg).
 * print columns: codes, zpu, zpd (half, ohm), zlpu/zlpd (leg, pad condition), zrpu/zrpd (leg, replica
@@ -23,17 +23,18 @@ vpu1 pu1 0 0
 vpu2 pu2 0 0
 vpu3 pu3 0 0
 vpu4 pu4 0 0
+vpu5 pu5 0 0
 vhalf mid 0 {vdd/2}
-xdut in in pu0 pu1 pu2 pu3 pu4 pu0 pu1 pu2 pu3 pu4
+xdut in in pu0 pu1 pu2 pu3 pu4 pu5 pu0 pu1 pu2 pu3 pu4 pu5
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + en pad vdd vss tx_sst_half
 rload pad mid 50
 * trim gate nets of the half reused by the single legs (the gates are static)
-xlpad in in lo xdut.ptb xdut.pt0 xdut.pt1 xdut.pt2 xdut.pt3 xdut.pt4
-+ xdut.ntb xdut.nt0 xdut.nt1 xdut.nt2 xdut.nt3 xdut.nt4 opad vdd vss tx_sst_half_leg
+xlpad in in lo xdut.ptb xdut.pt0 xdut.pt1 xdut.pt2 xdut.pt3 xdut.pt4 xdut.pt5
++ xdut.ntb xdut.nt0 xdut.nt1 xdut.nt2 xdut.nt3 xdut.nt4 xdut.nt5 opad vdd vss tx_sst_half_leg
 rlpad opad mid 1600
-xlrep in in lo xdut.ptb xdut.pt0 xdut.pt1 xdut.pt2 xdut.pt3 xdut.pt4
-+ xdut.ntb xdut.nt0 xdut.nt1 xdut.nt2 xdut.nt3 xdut.nt4 orep vdd vss tx_sst_half_leg
+xlrep in in lo xdut.ptb xdut.pt0 xdut.pt1 xdut.pt2 xdut.pt3 xdut.pt4 xdut.pt5
++ xdut.ntb xdut.nt0 xdut.nt1 xdut.nt2 xdut.nt3 xdut.nt4 xdut.nt5 orep vdd vss tx_sst_half_leg
 vrt rt 0 0
 rlrep orep rt 1600
 
@@ -41,27 +42,29 @@ rlrep orep rt 1600
 .control
 set num_threads=1
 let vd = 0
-let codes = vector(32)
-let zpu = vector(32)
-let zpd = vector(32)
-let zlpu = vector(32)
-let zlpd = vector(32)
-let zrpu = vector(32)
-let zrpd = vector(32)
+let codes = vector(64)
+let zpu = vector(64)
+let zpd = vector(64)
+let zlpu = vector(64)
+let zlpd = vector(64)
+let zrpu = vector(64)
+let zrpd = vector(64)
 let k = 0
 op
 let vd = v(vdd)
-while k < 32
+while k < 64
   let b0 = k % 2
   let b1 = floor(k / 2) % 2
   let b2 = floor(k / 4) % 2
   let b3 = floor(k / 8) % 2
   let b4 = floor(k / 16) % 2
+  let b5 = floor(k / 32) % 2
   alter vpu0 dc = $&b0 * $&vd
   alter vpu1 dc = $&b1 * $&vd
   alter vpu2 dc = $&b2 * $&vd
   alter vpu3 dc = $&b3 * $&vd
   alter vpu4 dc = $&b4 * $&vd
+  alter vpu5 dc = $&b5 * $&vd
   * drive high (replica: 1600 ohm to vss)
   alter vin dc = $&vd
   alter vrt dc = 0

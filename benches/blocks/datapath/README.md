@@ -15,7 +15,10 @@ logic's clock buffer, as the lane bench), into the long channel (benches/channel
 with its pads) and the 100 ohm termination. Data as the
 lane bench's first version sent it: PRBS7 words from PWL sources through sky130_fd_sc_hd__inv_2,
 changing half-way between the mux's load edges (the divider's power-up state set by .ic).
-Codes default to the ones the sign-off run's lane found (tt 10/8, ss 25/25, ff 3/2), the post
+Codes are six bits, 0..63 (bit 0 the trim's half unit; a code outside 0..63 is refused with an
+error); they default to the five-bit codes the sign-off run's lane found (tt 10/8, ss 25/25, ff
+3/2) doubled, as old code k is about new code 2k (tt 20/16, ss 50/50, ff 6/4). Every run below was
+taken at five-bit codes, before the half unit (at the five-bit codes above unless it says). The post
 setting to the long preset of txlane/presets.py (11 of 32 now); every run below used post 8, the
 long preset of the sign-off run that it was compared with.
 `--netlist` takes the cell files of a trial instead of circuits/ and the extracted tx_sst_half
