@@ -54,6 +54,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from txlane.codes import CODE_MAX  # noqa: E402  (codes are 0..CODE_MAX, six bits)
+
 UI = 1 / 3e9
 DPI = 100
 # Figures compared with the run's own: the same code on the same records gives the same numbers;
@@ -228,8 +230,8 @@ def training_series(result):
         raise PlotError("the power-up trace does not start at the release (word clock 0) "
                         "and run forward")
     for n, c in codes.items():
-        if np.any((c < 0) | (c > 31)):
-            raise PlotError(f"the power-up trace holds a {n} code outside 0..31")
+        if np.any((c < 0) | (c > CODE_MAX)):
+            raise PlotError(f"the power-up trace holds a {n} code outside 0..{CODE_MAX}")
     for n in ("pu", "pd"):
         jumps = np.flatnonzero(np.abs(np.diff(codes[n])) > 1)
         if len(jumps):
@@ -286,12 +288,12 @@ def plot_training(model_dir, out, run):
                 lw=width, alpha=alpha, label=label)
     ax.axvline(done, color="k", lw=1.0)
     ax.annotate(f"cal_done, word clock {done}\n({done * period / 1e3:.2f} us after the release)\n"
-                f"pu {at_done['pu']}  pd {at_done['pd']}", xy=(done, 31), xytext=(-6, 0),
+                f"pu {at_done['pu']}  pd {at_done['pd']}", xy=(done, CODE_MAX), xytext=(-6, 0),
                 textcoords="offset points", ha="right", va="top", fontsize=8)
     ax.set_xlim(0, end)
-    ax.set_ylim(-0.5, 32)
+    ax.set_ylim(-0.5, CODE_MAX + 1)
     ax.set_xlabel(f"word clocks from the release of the reset (one word clock {period:.3f} ns)")
-    ax.set_ylabel("code (0..31)")
+    ax.set_ylabel(f"code (0..{CODE_MAX})")
     ax.legend(fontsize=8, loc="lower left")
     ax.text(0.99, 0.02, "shaded: search of the pull-up (red) or pull-down (blue) replica side",
             transform=ax.transAxes, ha="right", va="bottom", fontsize=7, color="0.3")

@@ -40,6 +40,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from txlane.codes import CODE_MAX  # noqa: E402  (codes are 0..CODE_MAX, six bits)
+
 BENCH = "model"
 LANE_BENCH = "lane"
 SECTIONS = ("corners", "mismatch", "lane_skew")
@@ -330,8 +334,8 @@ def read_point(folder, figures, integers):
     codes = {}
     for side in ("pu", "pd"):
         code = result["codes"].get(side)
-        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 31:
-            raise InputError(f"{result_path}: code {side} is {code!r}, not a code 0 to 31")
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= CODE_MAX:
+            raise InputError(f"{result_path}: code {side} is {code!r}, not a code 0 to {CODE_MAX}")
         codes[side] = code
     for side in ("zout_pu_ohm", "zout_pd_ohm"):
         codes[side] = finite(result["codes"].get(side), f"{result_path}: {side}")
@@ -411,8 +415,8 @@ def read_lane_point(folder, figures, integers):
     codes = {}
     for side in ("pu", "pd"):
         code = result["codes"].get(side)
-        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 31:
-            raise InputError(f"{result_path}: code {side} is {code!r}, not a code 0 to 31")
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= CODE_MAX:
+            raise InputError(f"{result_path}: code {side} is {code!r}, not a code 0 to {CODE_MAX}")
         codes[side] = code
     return {"figures": out, "codes": codes, "segments": len(result["segments"]),
             "runtime": runtime(log, LANE_BENCH)}

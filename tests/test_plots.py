@@ -54,7 +54,8 @@ def test_training_series_known_answer():
     (lambda r: r["flags"].update(cal_timeout=40), "cal_timeout"),
     (lambda r: r["trace"][2].pop("rpu"), "garbled"),
     (lambda r: r["trace"].reverse(), "word clock 0"),
-    (lambda r: r["trace"][3].update(pd=32), "outside 0..31"),
+    (lambda r: r["trace"][3].update(pd=64), "outside 0..63"),
+    (lambda r: r["trace"][3].update(rpd=-1), "outside 0..63"),
     (lambda r: r.pop("trace"), "no trace"),
     (lambda r: r["trace"][4].update(pu=14), "more than one step"),
 ])

@@ -232,13 +232,24 @@ def test_a_result_unlike_what_was_printed_is_refused(tmp_path):
     refused(tmp_path, sf)
 
 
-def test_a_bad_code_is_refused(tmp_path):
+@pytest.mark.parametrize("code", [64, -1, 9.0, True])
+def test_a_bad_code_is_refused(tmp_path, code):
+    """Codes are six bits, 0..63 (txlane/codes.py): 64, a negative, a float or a bool is refused."""
     sf = write_run(tmp_path, "corner_sf", "sf")
     path = sf / "spec/model/sf/model_result.json"
     data = json.loads(path.read_text())
-    data["codes"]["pu"] = 40
+    data["codes"]["pu"] = code
     path.write_text(json.dumps(data))
     refused(tmp_path, sf)
+
+
+def test_the_top_six_bit_code_is_taken(tmp_path):
+    sf = write_run(tmp_path, "corner_sf", "sf")
+    path = sf / "spec/model/sf/model_result.json"
+    data = json.loads(path.read_text())
+    data["codes"]["pu"] = 63
+    path.write_text(json.dumps(data))
+    assert st.read_point(sf / "spec/model/sf", FIGURES, INTEGERS)["codes"]["pu"] == 63
 
 
 def test_a_missing_stage_is_refused(tmp_path):

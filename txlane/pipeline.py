@@ -36,6 +36,7 @@ WORD_CLOCK_NS = 2 * LD_NS     # 10.667 ns, 32 UI
 # codes): `signoff sim sweeps/latency.toml latency --corner tt` (codes pu 9 pd 8) and
 # `... --corner ss --out build/signoff/latency_ss` (codes 24 / 25) and `... --corner ff --out
 # build/signoff/latency_ff` at c676998 (the same bench and blocks; the merged RTL: codes 3 / 3).
+# All taken at five-bit codes, before the trim's half unit (old code k is about new code 2k).
 MEASURED_AT = "517c604"
 CORNERS = ("tt", "ss", "ff")
 D_LAUNCH_NS = {"tt": 0.4251, "ss": 0.5725, "ff": 0.3375}
