@@ -1,7 +1,7 @@
 # Block benches: tx_sst_half and tx_predrv (plain ngspice decks)
 
-Three decks against circuits/tx_sst_half.spice (ports m p pu0..pu4 pd0..pd4 post0..post31 en pad
-vdd vss), circuits/tx_predrv.spice (tran_driver.sp only) and the design-time header
+Three decks against circuits/tx_sst_half.spice (ports m p pu0..pu5 pd0..pd5 post0..post31 en pad
+vdd vss; codes are six bits, 0..63, bit 0 the trim's half unit, txlane/codes.py), circuits/tx_predrv.spice (tran_driver.sp only) and the design-time header
 build/hdr/tt.spice (written by scripts/dev_headers.sh). The circuit includes are relative to this
 folder, which ngspice resolves against the deck's own folder, so run each deck from a run folder
 outside the repository (ngspice writes its side files, such as bsim4v5.out, into the current
@@ -25,18 +25,18 @@ folder), and two Python scripts that write their own decks into `--run`:
     python3 benches/blocks/driver/trim_bounce.py CORNER [--pu CODE] [--pd CODE] [--post K] [--bits N]
         [--stiff] [--half FILE] [--run DIR] [--compare FILE.npz]
 
-- `zout_code.sp` (operating points, about 30 s): one half, all legs on the main tap, pad into 50 ohm
-  to vdd/2, pu = pd = code 0..31. Prints a table: codes, zpu and zpd of the half (ohm), and of one
+- `zout_code.sp` (operating points, about 90 s): one half, all legs on the main tap, pad into 50 ohm
+  to vdd/2, pu = pd = code 0..63. Prints a table: codes, zpu and zpd of the half (ohm), and of one
   separate leg zlpu / zlpd (pad condition, 1600 ohm to vdd/2), zrpu / zrpd (replica condition,
   1600 ohm to vss or vdd) and lin_pu / lin_pd = (z_replica / z_pad - 1) in %.
 - `tran_driver.sp` (transient of 10.7 ns, about 10 min): two tx_predrv and two tx_sst_half wired
-  as in the lane, 100 ohm differential load, 3 Gb/s PWL data through kit inverters, cpu = 10,
-  cpd = 9, npost = 0. Prints `RESULT` lines: pad levels, pad 20-80 % edges (isolated and
+  as in the lane, 100 ohm differential load, 3 Gb/s PWL data through kit inverters, cpu = 20,
+  cpd = 18 (the five-bit 10 / 9 of the earlier runs, doubled), npost = 0. Prints `RESULT` lines: pad levels, pad 20-80 % edges (isolated and
   alternating), delay a -> differential zero crossing, main predriver y/yb skew and edges, leg
   gate (xhp.xleg0.g) edges, static power, energy per transition and per bit.
-- `leak_cpad.sp` (operating points and AC, about 15 s): part A, en = 0 with all trim inputs high,
+- `leak_cpad.sp` (operating points and AC, about 20 s): part A, en = 0 with all trim inputs high,
   m = p high then low, pad forced to 0, vdd/2 and vdd: `LEAK` lines with ipad (positive from the
-  pad into the forcing source) and isup (drawn from vdd). Part B, en = 1, cpu = 10, cpd = 9, pad
+  pad into the forcing source) and isup (drawn from vdd). Part B, en = 1, cpu = 20, cpd = 18, pad
   through 50 ohm to vdd/2: tables of c_pad = Im(Y)/(2 pi f) and r_pad = 1/Re(Y) at 0.5 to 2.5 GHz,
   driving high (in2 = 1) and low (in2 = 0).
 
@@ -50,7 +50,8 @@ folder), and two Python scripts that write their own decks into `--run`:
   against k post legs), the de-emphasis in dB against the nominal, the first setting at or above
   6 dB and the largest step up to it; at setting 8, the split of one main and one post leg's drop
   between trim network, data transistor and resistor, and how much more resistive the fighting
-  side is than without the fight. Codes default to the sign-off run's (tt 10/8, ss 25/25, ff 3/2).
+  side is than without the fight. Codes default to the sign-off run's five-bit codes (tt 10/8,
+  ss 25/25, ff 3/2) doubled: tt 20/16, ss 50/50, ff 6/4 (old code k is about new code 2k).
 - `trim_bounce.py` (transient, about 10 min at ss): two tx_predrv and two tx_sst_half as in the
   lane into the long channel and its termination, PRBS7 (160 bits) through kit inverters, post 8;
   prints how far every trim and base gate net of both halves (and a leg's sp / sn) moves from its
@@ -60,10 +61,105 @@ folder), and two Python scripts that write their own decks into `--run`:
   waveform file (.npz) of another run.
 
 These are design decks: no pass/fail check, no pytest cases, not part of a signoff configuration.
+A code outside 0..63 stops each of them with an error: the plain decks check their `.param cpu
+cpd` in the .control block (non-zero exit), the Python scripts their `--pu` / `--pd` (exit 2).
 
-## Last run
+## Runs at six-bit codes (2026-12-20)
 
-Schematic simulations at tt only (ngspice-45, build/hdr/tt.spice), 2026-12-18, with the commands
+Schematic, ngspice-45, build/hdr/tt.spice (`make headers`), the decks as committed at b8e465e on
+circuits/tx_sst_half.spice and circuits/tx_predrv.spice of 7fda77f (the trim with its half unit),
+run folder build/scratch/driver_tt of the worktree with the .spiceinit above, one ngspice at a
+time; each exited 0. At tt only.
+
+`ngspice -b benches/blocks/driver/zout_code.sp` (all 64 codes; 92 CPU s; ohm for z, % for lin; leg
+figures are one leg of 32):
+
+| code | zpu | zpd | zlpu | zrpu | lin_pu | zlpd | zrpd | lin_pd |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0 | 75.69 | 83.59 | 2422.0 | 2957.7 | 22.12 | 2674.9 | 3246.8 | 21.38 |
+| 1 | 72.63 | 79.10 | 2324.3 | 2787.3 | 19.92 | 2531.2 | 3009.7 | 18.90 |
+| 16 | 52.44 | 51.78 | 1678.1 | 1803.3 | 7.47 | 1657.1 | 1757.5 | 6.06 |
+| 18 | 51.20 | 50.29 | 1638.4 | 1750.8 | 6.86 | 1609.2 | 1697.3 | 5.48 |
+| 19 | 50.62 | 49.61 | 1619.7 | 1726.4 | 6.59 | 1587.5 | 1670.3 | 5.21 |
+| 20 | 50.11 | 48.99 | 1603.5 | 1705.3 | 6.35 | 1567.5 | 1645.6 | 4.98 |
+| 21 | 49.59 | 48.39 | 1587.0 | 1684.0 | 6.11 | 1548.6 | 1622.3 | 4.76 |
+| 22 | 49.14 | 47.84 | 1572.6 | 1665.5 | 5.91 | 1531.0 | 1600.9 | 4.56 |
+| 32 | 45.60 | 43.76 | 1459.3 | 1523.6 | 4.41 | 1400.2 | 1444.5 | 3.17 |
+| 62 | 40.65 | 38.28 | 1300.8 | 1335.2 | 2.65 | 1224.9 | 1244.8 | 1.62 |
+| 63 | 40.55 | 38.17 | 1297.5 | 1331.5 | 2.62 | 1221.6 | 1241.0 | 1.59 |
+
+Every even code 2k gives the five-bit code k's figures of the table below to the printed digits
+(the half unit is off there; codes 0, 16, 18, 20, 22, 32, 62 against 0, 8, 9, 10, 11, 16, 31).
+50 ohm falls between codes 20 and 21 for the pull-up and between 18 and 19 for the pull-down. One
+code step there is 0.51 to 0.52 ohm of the pull-up (codes 19 -> 20 -> 21) and 0.63 to 0.68 ohm of
+the pull-down (18 -> 19 -> 20), about half of the five-bit step (0.97 and 1.30 ohm at 10 -> 11 and
+9 -> 10). In the half's conductance the half unit's step (code 2k -> 2k + 1) is 0.527 to 0.534
+of the unit step (2k -> 2k + 2) for the pull-up and 0.507 to 0.519 for the pull-down over all the
+codes, so that in ohm the pull-up's steps come in near pairs (0.584, 0.506, 0.517, 0.449 ohm for
+18 -> 19 -> 20 -> 21 -> 22) and the pull-down's fall more evenly. The largest step is the first, 0 -> 1: 3.05 ohm (pull-up), 4.49 ohm
+(pull-down); the smallest the last, 62 -> 63: 0.10 / 0.11 ohm. The full table is in the run's
+zout_code.log. Not run at ss or ff.
+
+`ngspice -b benches/blocks/driver/tran_driver.sp` (cpu = 20, cpd = 18, npost = 0; 931 CPU s):
+
+| figure | value |
+| --- | --- |
+| txp high / txn low in the static window | 1.34988 / 0.450436 V |
+| pad 20-80 % rise / fall, isolated | 31.17 / 26.26 ps |
+| pad 20-80 % rise / fall, alternating | 30.60 / 26.34 ps |
+| delay a -> differential zero crossing, rise / fall | 321.3 / 318.5 ps |
+| main predriver y/yb skew, rise / fall | 2.27 / -3.57 ps |
+| main predriver y 20-80 % rise / fall | 45.86 / 43.21 ps |
+| leg 0 gate (AOI22 output) 20-80 % rise / fall | 108.7 / 101.3 ps |
+| static power (vdd, both halves and predrivers) | 16.25 mW |
+| energy per transition (both streams, both halves) | 7.152 pJ |
+| energy per bit: static / dynamic / total | 5.416 / 3.576 / 8.992 pJ |
+
+This is also the first run of this deck with tx_predrv's present yb path (transmission gate NMOS
+1.5 um, i3b's PMOS 13 um): the skew and the predriver's edges moved with that, not with the codes.
+
+`ngspice -b benches/blocks/driver/leak_cpad.sp` (20 CPU s). Part A (en = 0, pu = pd = 63, A):
+
+| m = p | pad | ipad | isup |
+| --- | --- | --- | --- |
+| high | 0 | 2.151e-07 | 2.294e-07 |
+| high | vdd/2 | 1.426e-07 | 1.572e-07 |
+| high | vdd | -3.06e-10 | 1.431e-08 |
+| low | 0 | 2.490e-08 | 2.789e-08 |
+| low | vdd/2 | 2.23e-09 | 6.63e-09 |
+| low | vdd | -2.33e-09 | 2.98e-09 |
+
+Part B (en = 1, cpu = 20, cpd = 18):
+
+| f (GHz) | c_pad high (fF) | r_pad high (ohm) | c_pad low (fF) | r_pad low (ohm) |
+| --- | --- | --- | --- | --- |
+| 0.5 | 279.2 | 51.63 | 306.2 | 51.37 |
+| 1.0 | 255.9 | 51.07 | 285.4 | 50.89 |
+| 1.5 | 241.7 | 50.32 | 275.0 | 50.22 |
+| 2.0 | 227.8 | 49.46 | 265.6 | 49.39 |
+| 2.5 | 214.2 | 48.56 | 256.0 | 48.45 |
+
+`python3 benches/blocks/driver/deemph_dc.py tt --run ...` (its default codes at tt, 20 / 16; 71 CPU
+s): every figure as in the five-bit run at codes 10 / 8 below to the printed digits (v_first
+891.56 mV; setting 8 5.771 dB; first setting at or above 6 dB 9; largest step up to it 1.140 dB,
+8 -> 9; at setting 8 the post legs' pull-down +9.47 %, the main legs' pull-up +2.40 % more
+resistive than without the fight).
+
+`ngspice -b` on a copy of pad_rl.sp with the tt header and `.param cpu=20 cpd=16` (9 CPU s):
+driver's own c_pad at 10 MHz / 0.11 GHz / 0.73 GHz (the grid points) and the worst single-ended
+return loss from 10 MHz to 1.5 GHz with 200 fF of pad, driving high / low:
+
+| corner | c_pad high, as drawn | c_pad high, nets held | worst RL as drawn | worst RL nets held |
+| --- | --- | --- | --- | --- |
+| tt | 664 / 458 / 265 fF | 313 / 313 / 305 fF | 19.67 / 18.58 dB | 18.84 / 17.20 dB |
+
+(driving low, as drawn: 1211 / 578 / 307 fF). The worst return loss is at 1.5 GHz in each case.
+trim_bounce.py was not run at six-bit codes, nor any deck at ss or ff.
+
+## Runs at five-bit codes (before the trim's half unit), 2026-12-18 and 2026-12-19
+
+This section and the next were taken with the five-bit trim (codes 0..31, no half unit, ports
+pu0..pu4, pd0..pd4): old code k is about new code 2k. Schematic simulations at tt only (ngspice-45, build/hdr/tt.spice), 2026-12-18, with the commands
 above in /work/runs/blocks/driver_tt, one ngspice at a time; each exited 0. Not run at ss or ff.
 
 `zout_code.sp` (ohm for z, % for lin; leg figures are one leg of 32):
@@ -127,7 +223,7 @@ Part B (en = 1, cpu = 10, cpd = 9):
 c_pad falls with frequency (about 285 to 190 fF driving high), so the pad side is not a single
 capacitor: the leg resistors sit between the pad and the devices' capacitance.
 
-## Runs of 2026-12-19: de-emphasis, trim-net movement, return loss
+## Runs of 2026-12-19 (five-bit codes): de-emphasis, trim-net movement, return loss
 
 Schematic, ngspice-45, build/hdr headers, run folders under /work/runs/circuits/, one or two
 ngspice at a time.
