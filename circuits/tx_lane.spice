@@ -16,7 +16,8 @@
 *   only the replica's codes; the driver's move one step every four word clocks toward the held
 *   codes, which change only when a search settles, so that no probe code ever reaches the pads.
 *   The code nets are static between steps and carry no wire-load estimate here (none was
-*   added for the five-bit codes either); a step's edge is not timed by any bench.
+*   added for the five-bit codes either): the lane's benches hold them static, and the replica
+*   bench drives tx_replica's code pins itself, not through this file.
 * Supplies (all 1.8 V, one pin each so that a bench can give each block's energy; vss is shared):
 *   vddc  clocks: the four tx_clkbuf and tx_div4
 *   vdds  serializer: tx_mux16to4, the two tx_mux4to1 and the clock nets' dummy loads
@@ -62,7 +63,9 @@
 *   m/p, 20 fF on ld, 10 fF on ldb; both blocks stay schematics), not again here.
 * Simulated with these loads (schematic cells, tx_sst_half extracted): benches/blocks/datapath
 *   and benches/blocks/clk_mux at ss (their READMEs: phase 0 within 0.1 ps of the others, 8 ps
-*   late before).
+*   late before), at five-bit codes. The six-bit lane top (this file's code ports and the cells'
+*   six-bit instances) has not been simulated as a lane yet: only tests/test_circuits.py checks
+*   its instances against the cells' ports.
 .subckt tx_lane d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + ph0 ph90 ph180 ph270
 + pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
