@@ -154,7 +154,20 @@ return loss from 10 MHz to 1.5 GHz with 200 fF of pad, driving high / low:
 | tt | 664 / 458 / 265 fF | 313 / 313 / 305 fF | 19.67 / 18.58 dB | 18.84 / 17.20 dB |
 
 (driving low, as drawn: 1211 / 578 / 307 fF). The worst return loss is at 1.5 GHz in each case.
-trim_bounce.py was not run at six-bit codes, nor any deck at ss or ff.
+
+`python3 benches/blocks/driver/trim_bounce.py tt --run ...` (its defaults at tt: codes 20 / 16, the
+long preset's post 11, 160 bits, nets as drawn; 354 CPU s). No five-bit run at tt stands beside
+it (the five-bit runs below are at ss, post 8), and no `--stiff` reference was run:
+
+| figure | value |
+| --- | --- |
+| largest movement, nets of conducting units (ptb, pt2, pt4, ntb, nt4, both halves) | 67.2 to 88.4 mV |
+| largest movement, nets of units that are off (pt0, pt1, pt3, pt5, nt0..nt3, nt5) | 2.1 to 19.0 mV |
+| a main leg's sp / sn | 218.8 / 194.2 mV |
+| far-end eye height / width (128 bits, no error) | 403.1 mV / 0.859 UI |
+| near-end eye height at its best phase | 571.7 mV |
+
+No deck was run at ss or ff at six-bit codes.
 
 ## Runs at five-bit codes (before the trim's half unit), 2026-12-18 and 2026-12-19
 
