@@ -19,8 +19,8 @@
 //
 // Stepping (one code a decision, on the replica's codes): a fresh search decides at its code c and
 // takes its direction from the answer. Going up: s = 0 moves to c+1, s = 1 settles at c-1. Going
-// down: s = 1 moves to c-1, s = 0 settles at c. A search that asks to move beyond code 0 or 31
-// stays there ("pinned"); PIN_DECISIONS such decisions in a row at 0 or 31 raise
+// down: s = 1 moves to c-1, s = 0 settles at c. A search that asks to move beyond code 0 or 63
+// stays there ("pinned"); PIN_DECISIONS such decisions in a row at 0 or 63 raise
 // cal_unreachable (sticky), and the search keeps deciding until it settles or its phase times
 // out (PHASE_TIMEOUT word clocks). In the bring-up a time-out raises cal_timeout (sticky) and
 // the code reached is held.
@@ -31,6 +31,20 @@
 // PHASE_TIMEOUT keeps the held codes of both sides as they were, restores the replica's codes to
 // them, raises cal_stuck (sticky until CTRL clear or reset; a restart keeps it) and returns to
 // drive: a comparator that stops answering after the bring-up leaves the driver where it was.
+//
+// Codes are six bits, 0..63 (bit 0 the half unit of the driver's legs, txlane/codes.py), so one
+// step is half a unit. Step counts on the half step:
+//   START_CODE = 32, the middle: a bring-up search settles in at most 33 decisions (165 word
+//     clocks) a side, and pins at a rail after 32; PHASE_TIMEOUT = 256 word clocks is 51
+//     decisions, 18 beyond the longest search that settles.
+//   WATCH_SPAN = 12 steps: a search settles at c only after deciding at c + 1, so a span of W
+//     moves the held code by at most W - 1 steps up (W down). A 5 % supply step at ss moved the
+//     pull-up's threshold by 4 of the old whole steps (8 half steps) and a span of 4 whole steps
+//     could not follow it (cal_stuck); 12 half steps (6 whole, the same reach in ohm as the fix
+//     proposed on the whole step) follow 11 half steps, 3 beyond that move. A wider span does not
+//     let a dead comparator move the driver: a search that does not settle keeps the held codes.
+//   The dead band stays one step (probes at h-1 and h+1): half as wide in ohm as on the whole
+//     step, and still a whole step of margin for each probe once the threshold has moved.
 //
 // Bring-up: enable (or a restart) -> en = 1, replica codes at START_CODE, REPLICA_WAIT word clocks
 // for the replica to settle -> pull-up search against rext -> pull-down search against the
@@ -58,12 +72,12 @@
 // the last are left for ST_OFF, the reset state, whatever else the registers hold; from there
 // the bring-up restarts (the held codes kept until the new searches settle).
 module tx_cal #(
-    parameter int unsigned START_CODE    = 16,
+    parameter int unsigned START_CODE    = 32,   // the middle of the codes 0..63
     parameter int unsigned REPLICA_WAIT  = 64,   // word clocks from en rising to the first decision
     parameter int unsigned PHASE_TIMEOUT = 256,  // word clocks a search may take
     parameter int unsigned WATCH_PERIOD  = 512,  // word clocks between watchdog checks
     parameter int unsigned PIN_DECISIONS = 4,    // decisions at a rail that flag cal_unreachable
-    parameter int unsigned WATCH_SPAN    = 4     // a watchdog search's bound, steps either side of h
+    parameter int unsigned WATCH_SPAN    = 12    // a watchdog search's bound, steps either side of h
 ) (
     input  logic       clk,        // word clock
     input  logic       rst,        // asynchronous reset
@@ -73,10 +87,10 @@ module tx_cal #(
     input  logic       clear,      // CTRL clear: cal_stuck to 0
     input  logic       drv_at,     // the driver's codes equal the held codes (tx_slew)
     input  logic       cmp_out,    // asynchronous: through the synchronizer
-    output logic [4:0] pu,         // the held codes (the driver's targets)
-    output logic [4:0] pd,
-    output logic [4:0] rpu,        // replica: search and probe codes, else the held codes
-    output logic [4:0] rpd,
+    output logic [5:0] pu,         // the held codes (the driver's targets)
+    output logic [5:0] pd,
+    output logic [5:0] rpu,        // replica: search and probe codes, else the held codes
+    output logic [5:0] rpd,
     output logic       cal_pd,
     output logic       en,
     output logic       cmp_clk,
@@ -88,17 +102,17 @@ module tx_cal #(
     output logic       cal_search
 );
     localparam int TW = 10;            // timer width
-    localparam logic [4:0] CODE_MAX = 5'd31;
-    localparam logic [4:0] CODE_START = 5'(START_CODE);
+    localparam logic [5:0] CODE_MAX = 6'd63;
+    localparam logic [5:0] CODE_START = 6'(START_CODE);
     localparam logic SIDE_PU = 1'b0;
     localparam logic SIDE_PD = 1'b1;
     localparam logic [2:0] DEC_LAST = 3'd4;  // dcnt value of the word clock before a decision
 
     initial begin
         if (WATCH_PERIOD > (1 << TW) || PHASE_TIMEOUT > (1 << TW) - 8 ||
-            REPLICA_WAIT > (1 << TW) || START_CODE > 31 || PIN_DECISIONS > 7 ||
+            REPLICA_WAIT > (1 << TW) || START_CODE > 63 || PIN_DECISIONS > 7 ||
             PIN_DECISIONS < 1 || WATCH_PERIOD < 1 || REPLICA_WAIT < 1 || WATCH_SPAN < 1 ||
-            WATCH_SPAN > 15)
+            WATCH_SPAN > 31)
             $error("tx_cal: parameter out of range");
     end
 
@@ -114,8 +128,8 @@ module tx_cal #(
     logic       side_q, side_d;       // side under test; drives cal_pd
     logic       boot_q, boot_d;       // the bring-up sequence is running
     logic       arr_q, arr_d;         // the bring-up's searches ended: waiting for the driver's codes
-    logic [4:0] rpu_q, rpu_d, rpd_q, rpd_d;  // replica codes (rpu, rpd)
-    logic [4:0] puh_q, puh_d, pdh_q, pdh_d;  // held codes (pu, pd: the driver's targets)
+    logic [5:0] rpu_q, rpu_d, rpd_q, rpd_d;  // replica codes (rpu, rpd)
+    logic [5:0] puh_q, puh_d, pdh_q, pdh_d;  // held codes (pu, pd: the driver's targets)
     logic       en_q, en_d, cmpclk_q, cmpclk_d;
     logic [2:0] dcnt_q, dcnt_d;        // word clocks since the codes of this decision were applied
     logic [TW-1:0] tmr_q, tmr_d;
@@ -127,15 +141,15 @@ module tx_cal #(
     // Decision, step and probe helpers (combinational).
     logic       dec_ready;             // this word clock ends a decision
     logic       s;                     // normalised decision: 1 = too strong
-    logic [4:0] cur;                   // replica code of the side under test
+    logic [5:0] cur;                   // replica code of the side under test
     logic       up;                    // the step goes up
     logic       settle;                // the step settles
     logic       pinned;                // the step asks beyond the search's bound
     logic       at_rail;               // ... and the bound is the code range's end
-    logic [4:0] h_cur;                 // held code of the side under test
-    logic [4:0] lo, hi;                // the search's bounds
+    logic [5:0] h_cur;                 // held code of the side under test
+    logic [5:0] lo, hi;                // the search's bounds
     logic       legal;                 // the state registers hold used codes
-    logic [4:0] next_code;             // code after the step (the settled code when settle)
+    logic [5:0] next_code;             // code after the step (the settled code when settle)
     logic [2:0] pin_next;
     logic       probe_pass;
     logic [3:0] pvalid;                // probe k exists (its code is in range)
@@ -145,10 +159,10 @@ module tx_cal #(
     assign dec_ready = (st_q == ST_STEP || st_q == ST_PROBE) && dcnt_q == DEC_LAST;
     assign s   = side_q ? ~sync2_q : sync2_q;
     assign cur = side_q ? rpd_q : rpu_q;
-    assign pvalid = {pdh_q != CODE_MAX, pdh_q != 5'd0, puh_q != CODE_MAX, puh_q != 5'd0};
+    assign pvalid = {pdh_q != CODE_MAX, pdh_q != 6'd0, puh_q != CODE_MAX, puh_q != 6'd0};
     assign h_cur  = side_q ? pdh_q : puh_q;
-    assign lo = (boot_q || h_cur <= 5'(WATCH_SPAN)) ? 5'd0 : h_cur - 5'(WATCH_SPAN);
-    assign hi = (boot_q || h_cur >= CODE_MAX - 5'(WATCH_SPAN)) ? CODE_MAX : h_cur + 5'(WATCH_SPAN);
+    assign lo = (boot_q || h_cur <= 6'(WATCH_SPAN)) ? 6'd0 : h_cur - 6'(WATCH_SPAN);
+    assign hi = (boot_q || h_cur >= CODE_MAX - 6'(WATCH_SPAN)) ? CODE_MAX : h_cur + 6'(WATCH_SPAN);
     assign legal = (st_q == ST_OFF || st_q == ST_WAIT || st_q == ST_STEP || st_q == ST_PROBE ||
                     st_q == ST_HOLD) && (mode_q != M_BAD) && (dcnt_q <= DEC_LAST);
 
@@ -160,13 +174,13 @@ module tx_cal #(
         at_rail = 1'b0;
         next_code = cur;
         if (up) begin
-            if (s)               begin settle = 1'b1; next_code = cur - 5'd1; end
+            if (s)               begin settle = 1'b1; next_code = cur - 6'd1; end
             else if (cur >= hi)  begin pinned = 1'b1; at_rail = (cur == CODE_MAX); end
-            else                 next_code = cur + 5'd1;
+            else                 next_code = cur + 6'd1;
         end else begin
             if (!s)              settle = 1'b1;
-            else if (cur <= lo)  begin pinned = 1'b1; at_rail = (cur == 5'd0); end
-            else                 next_code = cur - 5'd1;
+            else if (cur <= lo)  begin pinned = 1'b1; at_rail = (cur == 6'd0); end
+            else                 next_code = cur - 6'd1;
         end
         pin_next = at_rail ? ((pin_q == 3'd7) ? pin_q : pin_q + 3'd1) : 3'd0;
         probe_pass = probe_hi ? s : !s;
@@ -191,7 +205,7 @@ module tx_cal #(
     logic       do_probe;              // apply probe probe_k
     logic [1:0] probe_k;
     logic       do_finish;             // the side under test has settled (or timed out) at finish_code
-    logic [4:0] finish_code;
+    logic [5:0] finish_code;
     logic       probe_side;
     assign probe_side = probe_k[1];
 
@@ -354,10 +368,10 @@ module tx_cal #(
             rpu_d  = puh_q;
             rpd_d  = pdh_q;
             case (probe_k)
-                2'd0:    rpu_d = puh_q - 5'd1;
-                2'd1:    rpu_d = puh_q + 5'd1;
-                2'd2:    rpd_d = pdh_q - 5'd1;
-                default: rpd_d = pdh_q + 5'd1;
+                2'd0:    rpu_d = puh_q - 6'd1;
+                2'd1:    rpu_d = puh_q + 6'd1;
+                2'd2:    rpd_d = pdh_q - 6'd1;
+                default: rpd_d = pdh_q + 6'd1;
             endcase
         end
 

@@ -30,13 +30,13 @@ module tx_logic #(
     // The 1.5 Gb/s preset: the model's choice on the far-end PRBS31 eye at 1.5 Gb/s, long
     // channel, slow corner (docs/presets.md, section "1.5 Gb/s (Gen1)").
     parameter int unsigned PRESET_GEN1   = 10,
-    // Calibration (word clocks, decisions, codes).
-    parameter int unsigned START_CODE    = 16,
+    // Calibration (word clocks, decisions, codes; codes 0..63 on six bits, bit 0 the half unit).
+    parameter int unsigned START_CODE    = 32,
     parameter int unsigned REPLICA_WAIT  = 64,
     parameter int unsigned PHASE_TIMEOUT = 256,
     parameter int unsigned WATCH_PERIOD  = 512,
     parameter int unsigned PIN_DECISIONS = 4,
-    parameter int unsigned WATCH_SPAN    = 4,
+    parameter int unsigned WATCH_SPAN    = 12,
     // Driver code moves: word clocks a step.
     parameter int unsigned CODE_STEP_WCLK = 4,
     // ld periods from a word's first half at d to its post setting at post: the smallest whole
@@ -54,10 +54,10 @@ module tx_logic #(
     output logic        wclk,          // the word clock, for the host's port
     output logic [15:0] d,
     output logic [31:0] post,
-    output logic [4:0]  pu,            // driver codes (moving one step at a time to the held codes)
-    output logic [4:0]  pd,
-    output logic [4:0]  rpu,           // replica codes (search and probe codes, else the held codes)
-    output logic [4:0]  rpd,
+    output logic [5:0]  pu,            // driver codes (moving one step at a time to the held codes)
+    output logic [5:0]  pd,
+    output logic [5:0]  rpu,           // replica codes (search and probe codes, else the held codes)
+    output logic [5:0]  rpd,
     output logic        en,
     output logic        cal_pd,
     output logic        cmp_clk,
@@ -82,7 +82,7 @@ module tx_logic #(
     logic [4:0]  wset;
     logic [2:0]  align_idx;
     logic [15:0] align_src;
-    logic [4:0]  hpu, hpd;
+    logic [5:0]  hpu, hpd;
     logic        drv_at;
 
     tx_clkgen u_clkgen (.ld(ld), .rst(rst), .arst(arst), .div_q(div_q), .wclk(wclk), .wrst(wrst));

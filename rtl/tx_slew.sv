@@ -6,46 +6,49 @@
 // driver's codes pu, pd follow their targets (the held codes) by one step every CODE_STEP_WCLK
 // word clocks: at each tick (every CODE_STEP_WCLK-th word clock, a free-running count) each code
 // that differs from its target moves one step toward it. A move of n steps thus takes at most
-// n * CODE_STEP_WCLK word clocks; the longest, 31 steps, at most 31 * CODE_STEP_WCLK. One step
-// of either code changes one leg's worth of the driver's strength: a move is a ramp of small
-// impedance steps on the line, never a jump of several codes in one edge.
+// n * CODE_STEP_WCLK word clocks; the longest, 63 steps, at most 63 * CODE_STEP_WCLK. One step
+// of either code changes about half a unit's worth of the driver's strength (six-bit codes, bit 0
+// the half unit, txlane/codes.py): a move is a ramp of small impedance steps on the line, never a
+// jump of several codes in one edge. CODE_STEP_WCLK stays 4 on the half step: the bring-up's
+// longest move (32 steps from START_CODE) takes 128 word clocks, a 5 % supply step's (about 8
+// steps at ss) 32.
 // at = 1 while both codes equal their targets.
 // An unused count (tick_q at or above CODE_STEP_WCLK) returns to 0, the reset state.
 module tx_slew #(
-    parameter int unsigned START_CODE     = 16,
+    parameter int unsigned START_CODE     = 32,
     parameter int unsigned CODE_STEP_WCLK = 4
 ) (
     input  logic       clk,       // word clock
     input  logic       rst,       // asynchronous reset
-    input  logic [4:0] tgt_pu,    // targets: the held codes
-    input  logic [4:0] tgt_pd,
-    output logic [4:0] pu,        // the driver's codes
-    output logic [4:0] pd,
+    input  logic [5:0] tgt_pu,    // targets: the held codes
+    input  logic [5:0] tgt_pd,
+    output logic [5:0] pu,        // the driver's codes
+    output logic [5:0] pd,
     output logic       at         // both codes at their targets
 );
     localparam int TW = 6;
     initial begin
-        if (CODE_STEP_WCLK < 1 || CODE_STEP_WCLK > (1 << TW) || START_CODE > 31)
+        if (CODE_STEP_WCLK < 1 || CODE_STEP_WCLK > (1 << TW) || START_CODE > 63)
             $error("tx_slew: parameter out of range");
     end
 
     logic [TW-1:0] tick_q;
     logic          tick;
-    logic [4:0]    pu_q, pd_q;
+    logic [5:0]    pu_q, pd_q;
 
     assign tick = (tick_q == TW'(CODE_STEP_WCLK - 1));
 
-    function automatic logic [4:0] toward(input logic [4:0] c, input logic [4:0] t);
-        if (c < t)      toward = c + 5'd1;
-        else if (c > t) toward = c - 5'd1;
+    function automatic logic [5:0] toward(input logic [5:0] c, input logic [5:0] t);
+        if (c < t)      toward = c + 6'd1;
+        else if (c > t) toward = c - 6'd1;
         else            toward = c;
     endfunction
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             tick_q <= '0;
-            pu_q   <= 5'(START_CODE);
-            pd_q   <= 5'(START_CODE);
+            pu_q   <= 6'(START_CODE);
+            pd_q   <= 6'(START_CODE);
         end else begin
             tick_q <= (tick || tick_q >= TW'(CODE_STEP_WCLK)) ? '0 : tick_q + 1'b1;
             if (tick) begin
