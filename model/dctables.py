@@ -34,8 +34,8 @@ Conditions: the corner itself, its supply -5 % and +5 % at its temperature, and 
 its supply (the drift runs). The supply is changed with `alter` on every source that the deck
 writes with {vdd}, the temperature with `option temp`.
 
-The decks of a corner (plan()): for each condition a half deck (16 sweeps) and two replica
-decks, "diag" (pu = pd, 16 sweeps) and "shift" (the pdn2 levels, 16 sweeps, and at the corner
+The decks of a corner (plan()): for each condition a half deck (32 sweeps) and two replica
+decks, "diag" (pu = pd, 32 sweeps) and "shift" (the pdn2 levels, 32 sweeps, and at the corner
 with checks the 19 off-diagonal levels after them). Every deck is its own fresh load and holds
 one condition, so a block's commands and their numbers are the same whichever other decks a
 bench runs.
@@ -57,16 +57,17 @@ from pathlib import Path
 import numpy as np
 
 from model import decks, replica
+from txlane import codes as txcodes
 
-NCODES = 32
-CODE_BITS = 5
+NCODES = txcodes.NCODES          # codes 0..63 on six bits, bit 0 the half unit (txlane/codes.py)
+CODE_BITS = txcodes.CODE_BITS
 R_LOAD = 50.0            # the driver's load, to vterm (the rows' operating point)
 REXT_OHM = 422.0         # the external resistor of the replica deck (benches/replica/replica_deck.spice)
 CREXT = 1e-12            # its pin and board capacitance
 VRX_POINTS = (-0.3, 0.0, 0.3, 0.6)
-CHECK_PU = (0, 10, 20, 30)       # even: the two codes of a block share bit 0
-CHECK_PD = (2, 8, 14, 20, 26)
-PAIR_SHIFT = 6            # even, so that the two codes of a block share bit 0
+CHECK_PU = (0, 20, 40, 60)       # even: the two codes of a block share bit 0 (the half unit)
+CHECK_PD = (4, 16, 28, 40, 52)
+PAIR_SHIFT = 12           # even, so that the two codes of a block share bit 0; 6 units
 SUPPLY_STEP = 0.05
 DRIFT_TEMPS = (0.0, 100.0)
 CONDITIONS = ("corner", "vdd_lo", "vdd_hi", "t_lo", "t_hi")
@@ -88,9 +89,8 @@ def conditions(vdd, temp):
 
 
 def code_bits(code):
-    if not 0 <= int(code) < NCODES or int(code) != code:
-        raise ValueError(f"code {code!r} outside 0..{NCODES - 1}")
-    return [(int(code) >> k) & 1 for k in range(CODE_BITS)]
+    """[bit 0, ..., bit 5] of a code (txlane/codes.py; a CodeError, a ValueError, outside 0..63)."""
+    return txcodes.bits(code)
 
 
 def _static_sources(names):

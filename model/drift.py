@@ -30,6 +30,8 @@ worst over the two runs, taken figure by figure (worst()).
 """
 import numpy as np
 
+from txlane.codes import CODE_MAX
+
 Z_NOMINAL = 50.0
 Z_TOLERANCE = 0.10
 CODE_STEPS = 1
@@ -43,7 +45,7 @@ def intervals(trace, end_wclk):
     """The trace as (start, stop, pu, pd) intervals covering [first record, end_wclk).
 
     Records at one word clock: the last one holds. Raises DriftError on an empty trace, a record
-    without its fields, codes outside 0..31, word clocks that go backwards, or an end of run at or
+    without its fields, codes outside 0..CODE_MAX (63), word clocks that go backwards, or an end of run at or
     before the last record.
     """
     if not isinstance(trace, (list, tuple)) or not trace:
@@ -57,8 +59,8 @@ def intervals(trace, end_wclk):
         for name, v in (("wclk", w), ("pu", pu), ("pd", pd)):
             if isinstance(v, bool) or not isinstance(v, (int, np.integer)):
                 raise DriftError(f"trace record {i}: {name} {v!r} is not an integer")
-        if not (0 <= pu <= 31 and 0 <= pd <= 31):
-            raise DriftError(f"trace record {i}: code outside 0..31 ({pu}, {pd})")
+        if not (0 <= pu <= CODE_MAX and 0 <= pd <= CODE_MAX):
+            raise DriftError(f"trace record {i}: code outside 0..{CODE_MAX} ({pu}, {pd})")
         if rows and w < rows[-1][0]:
             raise DriftError(f"trace record {i}: word clock {w} before {rows[-1][0]}")
         if rows and w == rows[-1][0]:

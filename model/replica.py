@@ -25,13 +25,16 @@ x_T piecewise linear in T through (0 C, T_c, 100 C) at the corner's supply (line
 within MAX_VDD_REL and the TEMP_RANGE).
 
 Two sources of R4:
-- nominal: the parametric leg R4(code, u) = Rp + (1 + k1 u + k2 u^2) / (Gb + code Gu) for each side
-  and condition, with the values of NOMINAL below (typical corner, fitted to the DC tables of one
-  run; the run is named there). Used by the logic's bench (no corners) through nominal_comparator.
+- nominal: the parametric leg R4(code, u) = Rp + (1 + k1 u + k2 u^2) / (Gb + n(code) Gu) for each
+  side and condition, where n(code) = (code >> 1) + HALF_UNIT[side] (code & 1) is the number of
+  trim units that the six-bit code puts on (bit 0 the half unit, bits 1..5 the units of weight 1
+  to 16, txlane/codes.py), with the values of NOMINAL below (typical corner, fitted to the DC
+  tables of one run of the five-bit trim, whose code k is n = k units; the run is named there).
+  Used by the logic's bench (no corners) through nominal_comparator.
 - tables: the DC tables of model/dctables.py at the bench's own corner: R4 of the pull-up from the
   replica's own rext sweep (a quadratic in u through its three points a code); R4 of the pull-down
   a quadratic in u through three points a code: the driver half's pull-down at the specification's
-  operating point (32 legs, x 32/4) and the replica's pdn at pu = pd and at a pull-up six codes
+  operating point (32 legs, x 32/4) and the replica's pdn at pu = pd and at a pull-up PAIR_SHIFT (12) codes
   away (where the pull-down carries the pull-up's current); zout straight from the half's table.
   Used by table_comparator (model bench, drift runs).
 
@@ -43,8 +46,10 @@ import math
 import numpy as np
 from scipy.optimize import brentq
 
-NCODES = 32
-NBITS = 5
+from txlane import codes as txcodes
+
+NCODES = txcodes.NCODES
+CODE_BITS = txcodes.CODE_BITS
 LEGS_HALF = 32
 LEGS_REPLICA = 4
 R_LOAD = 50.0
@@ -77,7 +82,10 @@ NOMINAL_TEMP = 27.0
 # four legs, least squares on the simulated points (pull-up: the replica's four rext points and
 # the half's operating point a code; pull-down: the half's operating point and the pull-down
 # pair's two levels a code). Largest error of the fit: 2.0 % over every point, 0.9 % for drops
-# of 0.6 to 1.2 V (where the calibration balances).
+# of 0.6 to 1.2 V (where the calibration balances). These constants are per unit of the trim (the
+# five-bit trim's code k is k units), and the six-bit codes map onto units through n(code) with
+# HALF_UNIT below; the parameters are not refitted on six-bit tables (none had been simulated when
+# the six-bit codes came in): derived, nominal.
 NOMINAL = {
     "pu": {
         "corner": (1.8, 27, 268.412, 0.0028151, 0.000442327, -0.319625, 0.511091),
@@ -99,6 +107,16 @@ NOMINAL_REF_RATIO = {"corner": 0.500085, "vdd_lo": 0.500077, "vdd_hi": 0.500092,
                      "t_lo": 0.500041, "t_hi": 0.500191}
 
 CONDITION_NAMES = ("corner", "vdd_lo", "vdd_hi", "t_lo", "t_hi")
+# The half unit's current over a unit's, per side (nominal): the middle of the ranges that
+# tx_sst_half's header gives for its half-unit devices at tt, ss and ff (pull-up PMOS lvt
+# 0.71 / 1.05 um: 0.50 to 0.53; pull-down NMOS lvt 0.53 / 2.5 um: 0.49 to 0.51).
+HALF_UNIT = {"pu": 0.515, "pd": 0.50}
+
+
+def trim_units(code, side):
+    """n(code): the trim units that a six-bit code puts on, bit 0 counting HALF_UNIT[side]."""
+    code = np.asarray(code)
+    return (code >> 1) + HALF_UNIT[side] * (code & 1)
 
 
 class ReplicaError(ValueError):
@@ -176,7 +194,7 @@ class ReplicaModel:
     @classmethod
     def nominal(cls):
         conds = {name: NOMINAL["pu"][name][:2] for name in CONDITION_NAMES}
-        r4 = {side: {name: _leg_formula(NOMINAL[side][name][2:]) for name in CONDITION_NAMES}
+        r4 = {side: {name: _leg_formula(NOMINAL[side][name][2:], side) for name in CONDITION_NAMES}
               for side in ("pu", "pd")}
         return cls(conds, r4, dict(NOMINAL_REF_RATIO), None, "nominal (typical corner, NOMINAL)")
 
@@ -210,7 +228,7 @@ class ReplicaModel:
                 for side in ("pu", "pd"):
                     z = np.asarray(tables["half"][name][side]["zout"], float)
                     if z.shape != (NCODES,) or not np.all(np.isfinite(z) & (z > 0)):
-                        raise ReplicaError(f"zout table at {name} {side} is not 32 positive values")
+                        raise ReplicaError(f"zout table at {name} {side} is not {NCODES} positive values")
                     zout[side][name] = z
                 ref[name] = float(rep["ref"]) / vdd
         except (KeyError, TypeError, IndexError) as error:
@@ -277,14 +295,14 @@ class ReplicaModel:
         return 0.5 * (lo + hi)
 
     def v_rext_all(self, vdd, temp, rext_ohm):
-        """The rext level at every pu code 0..31 (V)."""
+        """The rext level at every pu code 0..CODE_MAX (V)."""
         w = self.conditions.weights(vdd, temp)
         codes = np.arange(NCODES)
         return self._bisect(lambda v: (vdd - v) / self._r4("pu", codes, vdd - v, w) - v / rext_ohm,
                             vdd, NCODES)
 
     def v_pdn_all(self, pu, vdd, temp):
-        """pdn at pull-up code pu and every pd code 0..31 (V)."""
+        """pdn at pull-up code pu and every pd code 0..CODE_MAX (V)."""
         pu = check_code(pu, "pu code")
         w = self.conditions.weights(vdd, temp)
         codes = np.arange(NCODES)
@@ -310,16 +328,16 @@ class ReplicaModel:
                 "ref": self.ref(vdd, temp)}
 
 
-def _leg_formula(params):
+def _leg_formula(params, side):
     rp, gb, gu, k1, k2 = (float(p) for p in params)
-    return lambda code, u: rp + (1 + k1 * u + k2 * u * u) / (gb + np.asarray(code) * gu)
+    return lambda code, u: rp + (1 + k1 * u + k2 * u * u) / (gb + trim_units(code, side) * gu)
 
 
 def _quadratic_rows(drop, resistance):
     """Per code, the quadratic in u through its points (u, R); returns f(code, u)."""
     drop, resistance = np.asarray(drop, float), np.asarray(resistance, float)
     if drop.shape != resistance.shape or drop.shape[0] != NCODES or drop.shape[1] < 3:
-        raise ReplicaError(f"need 32 codes of 3 points or more, got {drop.shape}")
+        raise ReplicaError(f"need {NCODES} codes of 3 points or more, got {drop.shape}")
     if not (np.all(np.isfinite(resistance)) and np.all(resistance > 0) and np.all(drop > 0)):
         raise ReplicaError("replica table holds a resistance or drop that is not positive")
     coeffs = np.array([np.polyfit(drop[c], resistance[c], 2) for c in range(NCODES)])
@@ -381,10 +399,11 @@ class Comparator:
         if en not in (0, 1):
             raise ReplicaError(f"en {en!r} is not 0 or 1")
         vdd, temp = self.vdd(t_ns), self.temp(t_ns)
+        # both codes are checked whichever side is selected: a code outside 0..63 is refused
+        check_code(pu, "pu code"), check_code(pd, "pd code")
         if en:
             diff = self.model.level(pu, pd, cal_pd, vdd, temp, self.rext_ohm) - self.model.ref(vdd, temp)
         else:
-            check_code(pu, "pu code"), check_code(pd, "pd code")
             diff = 0.0
         noise = self.noise_v * self.rng.standard_normal() if self.noise_v else 0.0
         self.decisions += 1

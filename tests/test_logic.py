@@ -12,10 +12,10 @@ from txlane import prbs
 
 STANDIN = "tests.logic_standin:make"
 # tx_logic's defaults (rtl/tx_logic.sv) that the checks use.
-START_CODE = 16
+START_CODE = 32
 CODE_STEP_WCLK = 4
 WATCH_PERIOD = 512
-WATCH_SPAN = 4
+WATCH_SPAN = 12
 IDLE_POST_DELAY_LD = 1
 PRESET_LONG, PRESET_GEN1 = 11, 10
 IDLE_POST = (1 << 16) - 1            # 16 legs of 32 on the post tap
@@ -42,9 +42,10 @@ def driver_moves(trace):
 
 
 def test_settles_at_last_weak_code_both_sides(tmp_path):
-    # Thresholds in code units: the settled code is floor(t), one side below and one above 16.
-    r = run(tmp_path, {"t_pu": 9.5, "t_pd": 21.2})
-    assert r["final"]["pu"] == 9 and r["final"]["pd"] == 21
+    # Thresholds in code units (six-bit codes 0..63): the settled code is floor(t), one side below
+    # and one above the start code 32.
+    r = run(tmp_path, {"t_pu": 19.5, "t_pd": 42.4})
+    assert r["final"]["pu"] == 19 and r["final"]["pd"] == 42
     assert r["flags"]["cal_done"] is not None
     assert r["flags"]["cal_timeout"] is None and r["flags"]["cal_unreachable"] is None
     assert r["flags"]["cal_stuck"] is None
@@ -52,22 +53,22 @@ def test_settles_at_last_weak_code_both_sides(tmp_path):
     # The pull-up is searched first (cal_pd = 0), then the pull-down (cal_pd = 1).
     first_pd = next(i for i, d in enumerate(r["decisions"]) if d["cal_pd"] == 1)
     assert all(d["cal_pd"] == 0 for d in r["decisions"][:first_pd])
-    assert r["decisions"][first_pd - 1]["pu"] in (9, 10)
+    assert r["decisions"][first_pd - 1]["pu"] in (19, 20)
 
 
 def test_handshake_two_word_clocks_after_change(tmp_path):
-    r = run(tmp_path, {"t_pu": 12.5, "t_pd": 12.5})
+    r = run(tmp_path, {"t_pu": 25.5, "t_pd": 25.5})
     for d in r["decisions"]:
         assert d["t_ns"] - d["t_change_ns"] >= 2 * r["word_period_ns"] - 1e-6
 
 
 def test_idle_until_send_then_prbs7_from_its_first_word(tmp_path):
     # No LINK write: after the bring-up the lane sends electrical idle (all-zero words, post 16).
-    r = run(tmp_path, {"t_pu": 10.5, "t_pd": 12.3}, capture_words=64, capture_from=250)
+    r = run(tmp_path, {"t_pu": 21.5, "t_pd": 24.6}, capture_words=64, capture_from=250)
     assert r["flags"]["cal_done"] < 250
     assert set(r["words"]) == {0} and set(r["posts"]) == {IDLE_POST}
     # LINK.send written during the bring-up: data starts after cal_done, from the first word.
-    r = run(tmp_path, {"t_pu": 10.5, "t_pd": 12.3}, capture_words=64, capture_from="send",
+    r = run(tmp_path, {"t_pu": 21.5, "t_pd": 24.6}, capture_words=64, capture_from="send",
             registers=[[LINK, 1]])
     assert r["words_start_wclk"] > r["flags"]["cal_done"]
     bits = prbs.bits_from_words16(r["words"])
@@ -79,7 +80,7 @@ def test_idle_until_send_then_prbs7_from_its_first_word(tmp_path):
 
 @pytest.mark.parametrize("sel, gen", [(0, prbs.prbs7), (1, prbs.prbs31)])
 def test_prbs_words_match_reference(tmp_path, sel, gen):
-    r = run(tmp_path, {"t_pu": 10.5, "t_pd": 12.3}, capture_words=64, capture_from="send",
+    r = run(tmp_path, {"t_pu": 21.5, "t_pd": 24.6}, capture_words=64, capture_from="send",
             registers=[[1, sel], [LINK, 1, 300]])
     bits = prbs.bits_from_words16(r["words"])
     assert np.array_equal(bits, gen(len(bits)))
@@ -92,7 +93,7 @@ def test_prbs_words_match_reference(tmp_path, sel, gen):
 
 def test_gen1_sends_every_bit_twice_and_invert(tmp_path):
     # 1.5 Gb/s: PRBS7's bits from the first, each twice; then inverted from a word boundary.
-    r = run(tmp_path, {"t_pu": 10.5, "t_pd": 12.3}, word_clocks=500, capture_words=120,
+    r = run(tmp_path, {"t_pu": 21.5, "t_pd": 24.6}, word_clocks=500, capture_words=120,
             capture_from="send", registers=[[LINK, 0b011, 300], [LINK, 0b111, 340]])
     bits = prbs.bits_from_words16(r["words"])
     assert np.array_equal(bits[0::2], bits[1::2])
@@ -111,7 +112,7 @@ def test_gen1_sends_every_bit_twice_and_invert(tmp_path):
 def test_leaving_data_with_gen1_or_invert_in_one_write(tmp_path, link):
     # One LINK write of 0 after 1.5 Gb/s (or inverted) data: every data word up to the first idle
     # word is sent as the data mode was (doubled, or inverted, with its post), then only idle.
-    r = run(tmp_path, {"t_pu": 10.5, "t_pd": 12.3}, word_clocks=420, capture_words=120,
+    r = run(tmp_path, {"t_pu": 21.5, "t_pd": 24.6}, word_clocks=420, capture_words=120,
             capture_from="send", registers=[[LINK, link, 300], [LINK, 0, 340]])
     w = np.array(r["words"])
     nz = np.flatnonzero(w != 0)
@@ -141,7 +142,7 @@ ALIGN_10B = ("0011111010", "0101010101", "0101010101", "0010011100")
 def test_oob_sequence(tmp_path, which, gap_wclk):
     at = 300
     n_words = 2 * (6 * (10 + gap_wclk) + 20)
-    r = run(tmp_path, {"t_pu": 10.5, "t_pd": 12.3}, word_clocks=at + n_words // 2 + 40,
+    r = run(tmp_path, {"t_pu": 21.5, "t_pd": 24.6}, word_clocks=at + n_words // 2 + 40,
             capture_words=n_words, capture_from=at, registers=[[OOB, which, at]],
             samples=[at + 10, at + n_words // 2 + 30])
     assert r["final"]["reg_refused"] == 0
@@ -169,7 +170,7 @@ def test_oob_sequence(tmp_path, which, gap_wclk):
 
 def test_oob_refused_while_busy_and_status_readback(tmp_path):
     # A second request 4 word clocks into the first sequence is refused; STATUS read back then.
-    r = run(tmp_path, {"t_pu": 10.5, "t_pd": 12.3}, word_clocks=600,
+    r = run(tmp_path, {"t_pu": 21.5, "t_pd": 24.6}, word_clocks=600,
             registers=[[OOB, 2, 300], [OOB, 1, 304], [STATUS, 0, 306], [0, 0x0D, 320],
                        [STATUS, 0, 322]],
             samples=[308, 324])
@@ -180,17 +181,17 @@ def test_oob_refused_while_busy_and_status_readback(tmp_path):
 
 
 def test_one_step_at_a_time_and_cal_done_when_the_driver_arrives(tmp_path):
-    # Thresholds (9.5, 21.2): the searches and the watchdog's probes at h-1 and h+1 run on rpu and
+    # Thresholds (19.5, 42.4): the searches and the watchdog's probes at h-1 and h+1 run on rpu and
     # rpd (the comparator's codes); the driver's pu, pd move from the start code toward the held
     # code one step every CODE_STEP_WCLK word clocks, starting where each search settles, and
     # never move after.
-    r = run(tmp_path, {"t_pu": 9.5, "t_pd": 21.2}, word_clocks=3000)
-    assert (r["final"]["pu"], r["final"]["pd"]) == (9, 21)
-    assert (r["final"]["rpu"], r["final"]["rpd"]) == (9, 21)
+    r = run(tmp_path, {"t_pu": 19.5, "t_pd": 42.4}, word_clocks=3000)
+    assert (r["final"]["pu"], r["final"]["pd"]) == (19, 42)
+    assert (r["final"]["rpu"], r["final"]["rpd"]) == (19, 42)
     done = r["flags"]["cal_done"]
     after = [d for d in r["decisions"] if d["wclk"] > done]
-    assert {d["pu"] for d in after if d["cal_pd"] == 0} == {8, 10}
-    assert {d["pd"] for d in after if d["cal_pd"] == 1} == {20, 22}
+    assert {d["pu"] for d in after if d["cal_pd"] == 0} == {18, 20}
+    assert {d["pd"] for d in after if d["cal_pd"] == 1} == {41, 43}
     assert all(d["rpu"] == d["pu"] and d["rpd"] == d["pd"] for d in r["decisions"])
     tr = r["trace"]
     assert (tr[0]["pu"], tr[0]["pd"]) == (START_CODE, START_CODE)
@@ -198,8 +199,8 @@ def test_one_step_at_a_time_and_cal_done_when_the_driver_arrives(tmp_path):
     assert all(abs(new - old) == 1 for _, _, old, new in moves)
     pu_moves = [m for m in moves if m[1] == "pu"]
     pd_moves = [m for m in moves if m[1] == "pd"]
-    assert [m[3] for m in pu_moves] == list(range(15, 8, -1))
-    assert [m[3] for m in pd_moves] == list(range(17, 22))
+    assert [m[3] for m in pu_moves] == list(range(31, 18, -1))
+    assert [m[3] for m in pd_moves] == list(range(33, 43))
     for ms in (pu_moves, pd_moves):
         assert all(b[0] - a[0] == CODE_STEP_WCLK for a, b in zip(ms, ms[1:]))
     # The pull-up starts moving after its search settles (the pull-down search runs then).
@@ -210,13 +211,13 @@ def test_one_step_at_a_time_and_cal_done_when_the_driver_arrives(tmp_path):
 
 
 def test_watchdog_follows_a_threshold_step_within_two_periods(tmp_path):
-    # Thresholds step at 3 us (after the bring-up) from (10.5, 12.3) to (12.5, 9.7): the held codes
+    # Thresholds step at 3 us (after the bring-up) from (21.5, 24.6) to (25.5, 19.4): the held codes
     # must become floor() of the new thresholds within two watchdog periods, and the driver's
     # codes follow within a few steps' time.
     t_step = 3000.0
-    r = run(tmp_path, {"t_pu": 10.5, "t_pd": 12.3, "steps": [[t_step, 12.5, 9.7]]},
+    r = run(tmp_path, {"t_pu": 21.5, "t_pd": 24.6, "steps": [[t_step, 25.5, 19.4]]},
             word_clocks=1500)
-    assert r["final"]["pu"] == 12 and r["final"]["pd"] == 9
+    assert r["final"]["pu"] == 25 and r["final"]["pd"] == 19
     wp = r["word_period_ns"]
     step_wclk = (t_step - r["reset_release_ns"]) / wp
     moves = driver_moves(r["trace"])
@@ -228,39 +229,41 @@ def test_watchdog_follows_a_threshold_step_within_two_periods(tmp_path):
 @pytest.mark.parametrize("value", [0, 1])
 def test_dead_comparator_after_bring_up_keeps_the_codes(tmp_path, value):
     # cmp_out stuck from word clock 400 on: every watchdog search fails to settle; the driver keeps
-    # (9, 21), cal_stuck rises, cal_done stays, and the replica's search codes stay within
+    # (19, 42), cal_stuck rises, cal_done stays, and the replica's search codes stay within
     # WATCH_SPAN steps of the held codes.
-    r = run(tmp_path, {"t_pu": 9.5, "t_pd": 21.2}, word_clocks=2500,
+    r = run(tmp_path, {"t_pu": 19.5, "t_pd": 42.4}, word_clocks=2500,
             cmp_stuck_after={"wclk": 400, "value": value})
-    assert (r["final"]["pu"], r["final"]["pd"]) == (9, 21)
+    assert (r["final"]["pu"], r["final"]["pd"]) == (19, 42)
     assert r["final"]["cal_done"] == 1 and r["final"]["cal_stuck"] == 1
     assert r["flags"]["cal_stuck"] is not None and r["flags"]["cal_timeout"] is None
     later = [t for t in r["trace"] if t["wclk"] >= 400]
-    assert {(t["pu"], t["pd"]) for t in later} == {(9, 21)}
-    assert all(9 - WATCH_SPAN <= t["rpu"] <= 9 + WATCH_SPAN for t in later)
-    assert all(21 - WATCH_SPAN <= t["rpd"] <= 21 + WATCH_SPAN for t in later)
+    assert {(t["pu"], t["pd"]) for t in later} == {(19, 42)}
+    assert all(19 - WATCH_SPAN <= t["rpu"] <= 19 + WATCH_SPAN for t in later)
+    assert all(42 - WATCH_SPAN <= t["rpd"] <= 42 + WATCH_SPAN for t in later)
+    # the span is reached (the searches pin at its bound, not short of it)
+    assert {19 - WATCH_SPAN, 19 + WATCH_SPAN} & {t["rpu"] for t in later}
 
 
 def test_restart_keeps_the_driver_codes_until_the_search_settles(tmp_path):
     # A cal_start write at word clock 1500, new thresholds from 16.3 us (within the replica's
     # settling wait after the restart): the replica goes back to the start code and searches; the
-    # driver keeps (9, 21) until each side settles at (12, 18), then moves there step by step.
-    r = run(tmp_path, {"t_pu": 9.5, "t_pd": 21.2, "steps": [[16300.0, 12.5, 18.4]]},
+    # driver keeps (19, 42) until each side settles at (25, 36), then moves there step by step.
+    r = run(tmp_path, {"t_pu": 19.5, "t_pd": 42.4, "steps": [[16300.0, 25.5, 36.4]]},
             word_clocks=2500, registers=[[0, 0x07, 1500]], samples=[1505, 2400])
     assert [(x["cal_done"], x["pu"], x["pd"], x["rpu"]) for x in r["samples"]] == \
-        [(0, 9, 21, 16), (1, 12, 18, 12)]
+        [(0, 19, 42, START_CODE), (1, 25, 36, 25)]
     tr = [t for t in r["trace"] if t["wclk"] >= 1500]
-    assert tr[0]["pu"] == 9 and tr[0]["pd"] == 21
-    back = next(t for t in tr if t["rpu"] == 16)
-    assert (back["pu"], back["pd"]) == (9, 21)
+    assert tr[0]["pu"] == 19 and tr[0]["pd"] == 42
+    back = next(t for t in tr if t["rpu"] == START_CODE)
+    assert (back["pu"], back["pd"]) == (19, 42)
     pu_vals = list(dict.fromkeys(t["pu"] for t in tr))
     pd_vals = list(dict.fromkeys(t["pd"] for t in tr))
-    assert pu_vals == [9, 10, 11, 12] and pd_vals == [21, 20, 19, 18]
+    assert pu_vals == list(range(19, 26)) and pd_vals == list(range(42, 35, -1))
     # The pull-up moves before the pull-down.
-    first_pu = next(t["wclk"] for t in tr if t["pu"] != 9)
-    first_pd = next(t["wclk"] for t in tr if t["pd"] != 21)
+    first_pu = next(t["wclk"] for t in tr if t["pu"] != 19)
+    first_pd = next(t["wclk"] for t in tr if t["pd"] != 42)
     assert first_pu < first_pd
-    assert (r["final"]["pu"], r["final"]["pd"]) == (12, 18)
+    assert (r["final"]["pu"], r["final"]["pd"]) == (25, 36)
 
 
 def test_unknown_scenario_key_refused(tmp_path):
@@ -285,30 +288,30 @@ def test_bad_factory_fails_the_run(tmp_path):
 
 def test_factory_exception_fails_the_run(tmp_path):
     with pytest.raises(calloop.CalloopError):
-        run(tmp_path, {"t_pu": 10.5, "t_pd": 12.3, "noise": "not a number"})
+        run(tmp_path, {"t_pu": 21.5, "t_pd": 24.6, "noise": "not a number"})
 
 
 def test_decide_exception_fails_the_run(tmp_path):
     with pytest.raises(calloop.CalloopError, match="told to fail"):
-        run(tmp_path, {"t_pu": 10.5, "t_pd": 12.3, "fail_after": 3})
+        run(tmp_path, {"t_pu": 21.5, "t_pd": 24.6, "fail_after": 3})
 
 
 # ---------------------------------------------------------------- power-up states and unused codes
 # Plain SystemVerilog benches around tx_logic (no harness): a stand-in comparator answers from the
-# replica's codes with the thresholds 9.5 (pull-up) and 21.2 (pull-down) in code units, as
+# replica's codes with the thresholds 19.5 (pull-up) and 42.4 (pull-down) in code units, as
 # tests/logic_standin.py does.
 RTL = sorted(str(p) for p in (calloop.RTL_DIR).glob("*.sv"))
 TB_HEAD = """`timescale 1ns/1ps
 module tb;
   logic ld = 0, rst = 0, reg_we = 0, cmp_out = 0;
   logic [3:0] reg_addr = 0; logic [7:0] reg_wdata = 0; logic [31:0] user_word = 0;
-  logic wclk; logic [15:0] d; logic [31:0] post; logic [4:0] pu, pd, rpu, rpd;
+  logic wclk; logic [15:0] d; logic [31:0] post; logic [5:0] pu, pd, rpu, rpd;
   logic en, cal_pd, cmp_clk, cal_done, cal_timeout, cal_unreachable, cal_stuck, cal_probe,
         cal_search, reg_refused, oob_busy;
   logic [7:0] reg_rdata;
   tx_logic dut (.*);
   always #2.6665 ld = ~ld;
-  always @(posedge cmp_clk) #1 cmp_out = cal_pd ? !(rpd > 21) : (rpu > 9);
+  always @(posedge cmp_clk) #1 cmp_out = cal_pd ? !(rpd > 42) : (rpu > 19);
 """
 # One reset pulse of RST_MIN_NS (1 ns) at time T0, LINK.send launched 1 ns after a rising edge of
 # the wclk pin 40 word clocks later; prints cal_done's time and the codes, then 300 words of d and post from the first
@@ -358,7 +361,7 @@ def test_random_power_up_states_with_the_minimum_reset(tmp_path, t0):
         pytest.fail("verilator is not on PATH")
     text = TB_POWERUP.replace("T0", str(t0))
     ref = _record(_icarus(tmp_path, text, "x_run"))
-    assert ref and ref[0].split()[3:5] == ["9", "21"] and len(ref) == 301
+    assert ref and ref[0].split()[3:5] == ["19", "42"] and len(ref) == 301
     tb = tmp_path / "tb.sv"
     tb.write_text(text)
     subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
@@ -407,6 +410,6 @@ def test_unused_codes_return_to_the_reset_state(tmp_path):
     # its counters 0; a PRBS register at all zeros to its seed; tx_slew's count beyond its end to 0.
     lines = _icarus(tmp_path, TB_UNUSED, "unused").splitlines()
     assert [ln for ln in lines if ln.startswith("cal ")] == ["cal 0"] * 4
-    assert [ln for ln in lines if ln.startswith("cal_later")] == ["cal_later 4 1 9 21"] * 4
+    assert [ln for ln in lines if ln.startswith("cal_later")] == ["cal_later 4 1 19 42"] * 4
     assert [ln for ln in lines if ln.startswith("mode")] == ["mode 0 0"] * 3
     assert [ln for ln in lines if ln.startswith(("prbs", "tick"))] == ["prbs 7f 7fffffff", "tick 0"]

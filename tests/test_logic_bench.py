@@ -153,12 +153,12 @@ def test_longest_run_refuses_gaps():
 
 def test_pd_given_against_brute_force():
     m = lb.MODEL
-    for pu in (0, 10, 20, 31):
+    for pu in (0, 20, 41, 63):
         ref = m.ref(1.8, 27.0)
-        brute = max([c for c in range(32) if m.v_pdn(pu, c, 1.8, 27.0) > ref], default=0)
+        brute = max([c for c in range(64) if m.v_pdn(pu, c, 1.8, 27.0) > ref], default=0)
         assert lb.pd_given(pu, 1.8, 27.0) == brute
     # A stronger pull-up needs a stronger pull-down (a larger code), not a weaker one.
-    assert lb.pd_given(20, 1.8, 27.0) > lb.pd_given(5, 1.8, 27.0)
+    assert lb.pd_given(40, 1.8, 27.0) > lb.pd_given(10, 1.8, 27.0)
 
 
 def test_settled_steps_bracket_the_model():
@@ -174,3 +174,5 @@ def test_settled_steps_bracket_the_model():
 def test_rtl_outputs_match_the_harness_list():
     assert set(lb.rtl_outputs()) == set(lb.harness_outputs())
     assert lb.rtl_widths()["post"] == 32 and lb.rtl_widths()["d"] == 16
+    # the codes are six bits (txlane/codes.py), on the driver's pins and the replica's
+    assert all(lb.rtl_widths()[k] == 6 for k in ("pu", "pd", "rpu", "rpd"))

@@ -88,9 +88,11 @@ def test_script_memh_and_refusals():
 def test_comparator_table_settles_where_the_model_does():
     t = runs.comparator_table(modes.MODEL, modes.REXT, modes.VDD, modes.TEMP)
     pu_h, pd_h = modes.MODEL.settled_codes(modes.VDD, modes.TEMP, modes.REXT)
-    up = [t[(0 << 10) | (c << 5)] for c in range(32)]       # cmp_out = 1: the pull-up too strong
+    # index {cal_pd, rpu[5:0], rpd[5:0]}: 8192 answers
+    assert len(t) == runs.TABLE_SIZE == 8192
+    up = [t[(0 << 12) | (c << 6)] for c in range(64)]       # cmp_out = 1: the pull-up too strong
     assert up[pu_h] == 0 and up[pu_h + 1] == 1 and up == sorted(up)
-    down = [t[(1 << 10) | (pu_h << 5) | c] for c in range(32)]   # cmp_out = 0: strong enough
+    down = [t[(1 << 12) | (pu_h << 6) | c] for c in range(64)]   # cmp_out = 0: strong enough
     assert down[pd_h] == 1 and down[pd_h + 1] == 0
 
 

@@ -121,7 +121,7 @@ def test_worst_both_orders():
     ([], 100),                                            # empty
     ([rec(0, 10, 8), {"wclk": 50, "pu": 10}], 100),       # record without pd (truncated)
     ([rec(0, 10, 8), rec(50, 10, "8")], 100),             # garbled field
-    ([rec(0, 10, 8), rec(50, 32, 8)], 100),               # code out of range
+    ([rec(0, 10, 8), rec(50, 64, 8)], 100),               # code out of range (0..63)
     ([rec(0, 10, 8), rec(50, 11, 8), rec(40, 12, 8)], 100),   # word clocks backwards
     ([rec(0, 10, 8), rec(150, 11, 8)], 100),              # run ends before the last record
 ])
@@ -138,28 +138,29 @@ def test_intervals_same_wclk_last_holds():
 
 
 def test_temp_tracker_finds_the_settled_code_change():
-    # a replica of resistors whose pull-up R4 = 422 + 10 (12.4 - code) + 0.1 (T - 27) ohm: the rext
-    # level stays below ref (R4 > 422) up to code 12 below 87 C and up to 13 from 87 C
+    # a replica of resistors whose pull-up R4 = 422 + 5 (24.4 - code) + 0.05 (T - 27) ohm (positive
+    # at every code 0..63): the rext level stays below ref (R4 > 422) up to code 24 below 87 C and
+    # up to 25 from 87 C
     from model import bench
     from model.replica import ReplicaModel
     conds = {"corner": (1.8, 27), "vdd_lo": (1.71, 27), "vdd_hi": (1.89, 27), "t_lo": (1.8, 0),
              "t_hi": (1.8, 100)}
     temp = {name: t for name, (_, t) in conds.items()}
-    r4 = {"pu": {n: (lambda T: lambda code, u: 422 + 10 * (12.4 - np.asarray(code)) + 0.1 * (T - 27))(temp[n])
+    r4 = {"pu": {n: (lambda T: lambda code, u: 422 + 5 * (24.4 - np.asarray(code)) + 0.05 * (T - 27))(temp[n])
                  for n in conds},
-          "pd": {n: (lambda code, u: 422 + 10 * (9.6 - np.asarray(code))) for n in conds}}
+          "pd": {n: (lambda code, u: 422 + 5 * (18.6 - np.asarray(code))) for n in conds}}
     m = ReplicaModel(conds, r4, {n: 0.5 for n in conds}, None, "resistors")
     release, period = 100.0, 10.0
     ramp_start = release + 1000 * period
     profile = [[0.0, 0.0], [ramp_start, 0.0], [ramp_start + 1e5, 100.0]]      # 10,000 word clocks
     tk = bench.TempTracker(m, 1.8, profile, release, period, 0.0)
     w = np.arange(0, 12000)
-    pu, pd = tk.settled(w, 12)
+    pu, pd = tk.settled(w, 24)
     change = int(np.flatnonzero(np.diff(pu))[0]) + 1
     # 87 C is reached 8,700 word clocks into the ramp (word clock 9,700; the middle of a word clock)
     assert abs(change - 9700) <= 1
-    assert pu[0] == 12 and pu[-1] == 13
-    # the pull-down against the held pull-up 12 (426 + 0.1 (T - 27) ohm): code 9 while
-    # 422 + 10 (9.6 - 9) > 426 + 0.1 (T - 27), i.e. below 47 C (word clock 5,700), then 8
-    assert pd[0] == 9 and pd[-1] == 8
+    assert pu[0] == 24 and pu[-1] == 25
+    # the pull-down against the held pull-up 24 (424 + 0.05 (T - 27) ohm): code 18 while
+    # 422 + 5 (18.6 - 18) > 424 + 0.05 (T - 27), i.e. below 47 C (word clock 5,700), then 17
+    assert pd[0] == 18 and pd[-1] == 17
     assert abs(int(np.flatnonzero(np.diff(pd))[0]) + 1 - 5700) <= 1

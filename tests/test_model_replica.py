@@ -29,19 +29,20 @@ def test_known_divider():
 
 
 def test_settled_codes_known():
-    # R4 reaches 422 ohm (= rext, level vdd/2) at code 12.4: codes 0..12 stay below ref, 13 is above.
-    m = resistor_model(lambda c: 422 + 10 * (12.4 - c), lambda c: 422 + 10 * (9.6 - c))
+    # R4 reaches 422 ohm (= rext, level vdd/2) at code 24.8: codes 0..24 stay below ref, 25 is
+    # above (5 ohm a code keeps every code of 0..63 a positive resistance).
+    m = resistor_model(lambda c: 422 + 5 * (24.8 - c), lambda c: 422 + 5 * (19.2 - c))
     pu, pd = m.settled_codes(1.8, 27, 422)
-    assert pu == 12
-    # at pu 12 the pull-up is 426 ohm; pdn above vdd/2 while R4pd > 426: codes up to 9
-    assert pd == 9
+    assert pu == 24
+    # at pu 24 the pull-up is 426 ohm; pdn above vdd/2 while R4pd > 426: codes up to 18
+    assert pd == 18
 
 
 def test_settled_codes_order_of_sides():
     # swap which side is stronger: the result must follow, not stay
-    m = resistor_model(lambda c: 422 + 10 * (5.4 - c), lambda c: 422 + 10 * (20.6 - c))
+    m = resistor_model(lambda c: 422 + 5 * (10.8 - c), lambda c: 422 + 5 * (41.2 - c))
     pu, pd = m.settled_codes(1.8, 27, 422)
-    assert (pu, pd) == (5, 20)
+    assert (pu, pd) == (10, 40)
 
 
 def test_condition_weights():
@@ -67,17 +68,23 @@ def test_condition_at_hot_corner():
 
 def test_nominal_typical_codes():
     m = ReplicaModel.nominal()
-    # the transistor lane's own search at tt found 10 / 8 (README results)
-    assert m.settled_codes(1.8, 27, 422) == (10, 8)
-    zpu, zpd = m.zout(10, 8, 1.8, 27)
+    # on the five-bit trim the transistor lane's own search at tt found 10 / 8 (whole units); the
+    # six-bit codes of the same units are about twice those: 20 (10 units) and 17 (8.5 units)
+    assert m.settled_codes(1.8, 27, 422) == (20, 17)
+    zpu, zpd = m.zout(20, 17, 1.8, 27)
     assert 45 < zpu < 55 and 45 < zpd < 55
-    # a larger code is a stronger side: the rext level rises with pu, pdn falls with pd
-    v = [m.v_rext(c, 1.8, 27, 422) for c in range(32)]
-    assert np.all(np.diff(v) > 0)
-    p = [m.v_pdn(10, c, 1.8, 27) for c in range(32)]
+    # a larger code is a stronger side, the half unit included: the rext level rises with pu at
+    # every one of the 64 codes, pdn falls with pd
+    v = [m.v_rext(c, 1.8, 27, 422) for c in range(replica.NCODES)]
+    assert replica.NCODES == 64 and np.all(np.diff(v) > 0)
+    p = [m.v_pdn(20, c, 1.8, 27) for c in range(replica.NCODES)]
     assert np.all(np.diff(p) < 0)
+    # the half unit is about half a unit: code 2k + 1 lies about half way between 2k and 2k + 2
+    for k in (4, 10, 20):
+        frac = (v[2 * k + 1] - v[2 * k]) / (v[2 * k + 2] - v[2 * k])
+        assert 0.4 < frac < 0.6
     # a larger resistor moves the codes down, a smaller one up
-    assert m.settled_codes(1.8, 27, 560)[0] < 10 < m.settled_codes(1.8, 27, 360)[0]
+    assert m.settled_codes(1.8, 27, 560)[0] < 20 < m.settled_codes(1.8, 27, 360)[0]
 
 
 def test_comparator_sign_offset_and_noise():
@@ -112,7 +119,7 @@ def test_comparator_profiles_and_handshake():
     assert c.decide(12, 0, 0, 1, 500.0, 0.0) == 0
     with pytest.raises(ReplicaError):
         c.decide(12, 0, 0, 1, 100.0, 98.0)              # clocked 2 ns after a change
-    for bad in (dict(pu=32), dict(pu=-1), dict(cal_pd=2), dict(en=3)):
+    for bad in (dict(pu=64), dict(pu=-1), dict(pd=64), dict(pu=2.5), dict(cal_pd=2), dict(en=3)):
         kw = dict(pu=12, pd=0, cal_pd=0, en=1, t_ns=100.0, t_change_ns=0.0) | bad
         with pytest.raises(ReplicaError):
             c.decide(**kw)
@@ -127,8 +134,8 @@ def test_comparator_profiles_and_handshake():
 def test_nominal_comparator_factory():
     c = replica.nominal_comparator(rext_ohm=replica.REXT_OHM, offset_v=0.0, noise_v=0.0, seed=7,
                                    vdd=1.8, temp=27)
-    assert c.decide(10, 0, 0, 1, 50.0, None) == 0 and c.decide(11, 0, 0, 1, 50.0, None) == 1
-    assert c.decide(10, 8, 1, 1, 50.0, None) == 1 and c.decide(10, 9, 1, 1, 50.0, None) == 0
+    assert c.decide(20, 0, 0, 1, 50.0, None) == 0 and c.decide(21, 0, 0, 1, 50.0, None) == 1
+    assert c.decide(20, 17, 1, 1, 50.0, None) == 1 and c.decide(20, 18, 1, 1, 50.0, None) == 0
 
 
 def test_tables_refused_when_garbled(tmp_path):

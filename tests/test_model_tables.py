@@ -79,7 +79,7 @@ def test_assemble_known_and_sign():
     t = dctables.assemble(conds, hb, half, rb, rep)
     assert t["half"]["corner"]["pu"]["zout"][5] == pytest.approx(50.0)
     assert t["half"]["corner"]["pd"]["zout"][30] == pytest.approx(50.0)
-    assert len(t["replica"]["t_hi"]["pdn2"]) == 32
+    assert len(t["replica"]["t_hi"]["pdn2"]) == dctables.NCODES == 64
     # a swapped current sign is refused
     hb, half, rb, rep = fake_blocks(conds, sign=-1.0)
     with pytest.raises(TableError):
@@ -96,13 +96,18 @@ def test_conditions_of_hot_and_cold_corners():
 def test_decks_cover_every_code():
     conds = dctables.conditions(1.8, 27)
     text, blocks = dctables.half_deck("h", "n", conds, "x")
-    assert len(blocks) == 16 * len(conds)
+    assert len(blocks) == 32 * len(conds)          # 64 codes, two a sweep
     text, blocks = dctables.replica_deck("h", "n", conds, "x")
     diag = [b for b in blocks if b[0] == "corner" and b[1] == b[2]]
-    assert sorted(b[1] for b in diag) == list(range(0, 32, 2))
+    assert sorted(b[1] for b in diag) == list(range(0, 64, 2))
     assert "{vdd}" in text
-    with pytest.raises(ValueError):
-        dctables.code_bits(32)
+    for bad in (64, -1, 2.5):
+        with pytest.raises(ValueError):
+            dctables.code_bits(bad)
+    assert dctables.code_bits(33) == [1, 0, 0, 0, 0, 1]       # bit 0 (the half unit) first
+    # the instances take six bits a side, in the port order of tx_sst_half and tx_replica
+    assert "xdrv dat dat c0 c1 c2 c3 c4 c5 c0 c1 c2 c3 c4 c5 " in dctables.half_deck("h", "n", conds, "x")[0]
+    assert "xrep c0 pu1 pu2 pu3 pu4 pu5 c0 pd1 pd2 pd3 pd4 pd5 cal_pd" in text
 
 
 def test_smallsignal_missing_fails(tmp_path):
@@ -167,9 +172,9 @@ def test_corner_only_tables_give_the_same_figures_at_the_corner(vdd, temp):
     five, corner = dctables.model_of(full), dctables.model_of(alone)
     assert type(five) is replica.ReplicaModel and isinstance(corner, dctables.CornerModel)
     assert np.array_equal(five.v_rext_all(vdd, temp, 422.0), corner.v_rext_all(vdd, temp, 422.0))
-    for pu in (0, 13, 31):
+    for pu in (0, 27, 63):
         assert np.array_equal(five.v_pdn_all(pu, vdd, temp), corner.v_pdn_all(pu, vdd, temp))
-        assert five.zout(pu, 31 - pu, vdd, temp) == corner.zout(pu, 31 - pu, vdd, temp)
+        assert five.zout(pu, 63 - pu, vdd, temp) == corner.zout(pu, 63 - pu, vdd, temp)
         assert five.v_pdn(pu, 9, vdd, temp) == corner.v_pdn(pu, 9, vdd, temp)
     assert five.ref(vdd, temp) == corner.ref(vdd, temp)
     assert five.settled_codes(vdd, temp, 422.0, 3e-3) == corner.settled_codes(vdd, temp, 422.0, 3e-3)
@@ -179,7 +184,7 @@ def test_corner_only_tables_give_the_same_figures_at_the_corner(vdd, temp):
     cmps = [dctables.corner_comparator(alone, rext_ohm=422.0, offset_v=3e-3, noise_v=5e-4, seed=1, vdd=vdd, temp=temp),
             replica.table_comparator(full, rext_ohm=422.0, offset_v=3e-3, noise_v=5e-4, seed=1, vdd=vdd, temp=temp)]
     calls = [(pu, pd, cal, 1, 10.0 * k, None) for k, (pu, pd, cal) in
-             enumerate((p, d, c) for p in range(0, 32, 3) for d in range(0, 32, 5) for c in (0, 1))]
+             enumerate((p, d, c) for p in range(0, 64, 5) for d in range(0, 64, 9) for c in (0, 1))]
     assert [cmps[0].decide(*a) for a in calls] == [cmps[1].decide(*a) for a in calls]
     # anywhere else the corner's tables alone have no answer
     with pytest.raises(replica.ReplicaError):
@@ -213,7 +218,7 @@ def test_corner_only_decks_are_the_first_commands_of_the_whole_decks(vdd, temp):
             assert {b[0] for b in part_blocks} == {"corner"}
             assert len(part_blocks) < len(blocks)
     no_checks = parts["replica"][1][1]
-    assert len(no_checks) == 32 and all(abs(pu - pd) in (0, dctables.PAIR_SHIFT) for _, pu, pd in no_checks)
+    assert len(no_checks) == 64 and all(abs(pu - pd) in (0, dctables.PAIR_SHIFT) for _, pu, pd in no_checks)
 
 
 def test_block_tables_reuses_only_tables_that_hold_what_is_asked(tmp_path, monkeypatch):
@@ -265,14 +270,14 @@ def test_plan_one_condition_a_deck_and_the_corner_the_same_in_every_plan(vdd, te
     assert len(whole) == 3 * len(conds)
     # the check blocks follow the shift blocks in their deck, as in one deck holding every block
     shift = dict((d[0], d) for d in alone)["dc_replica_corner_shift"][3]
-    assert [abs(pu - pd) for _, pu, pd in shift[:16]] == [dctables.PAIR_SHIFT] * 16
-    assert len(shift) == 16 + 19
-    assert dict((d[0], d) for d in codes_only)["dc_replica_corner_shift"][3] == shift[:16]
+    assert [abs(pu - pd) for _, pu, pd in shift[:32]] == [dctables.PAIR_SHIFT] * 32
+    assert len(shift) == 32 + 19
+    assert dict((d[0], d) for d in codes_only)["dc_replica_corner_shift"][3] == shift[:32]
     half_all = [b for _, k, _, blocks in whole if k == "half" for b in blocks]
     rep_all = [b for _, k, _, blocks in whole if k == "replica" for b in blocks]
     assert half_all == dctables.half_deck("h", "n", conds, "x")[1]
     assert rep_all == dctables.replica_deck("h", "n", conds, "x")[1]
-    checks = shift[16:]
+    checks = shift[32:]
     assert all(b[0] == "corner" and b[1] != b[2] for b in checks)
     with pytest.raises(TableError):
         dctables.replica_pairs("vdd_lo", "checks")

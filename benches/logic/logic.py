@@ -12,7 +12,7 @@ CODE_STEP_WCLK word clocks a step, no watchdog probe changes them, and they end 
 
 Cases (each self-checking, each with a fixed seed):
   powerup_low, powerup_mid, powerup_high   bring-up at references that put the pull-up's settled
-                      code near 0, 16 and 31: cal_done, no flag, the model's settled codes, the
+                      code near 0, 32 and 63: cal_done, no flag, the model's settled codes, the
                       handshake spacing, one step a decision, the pull-up searched before the
                       pull-down, the driver stepping from the start code straight to the settled one
   supply_step_up, supply_step_down   a 5 % supply step after bring-up: word clocks until both
@@ -28,7 +28,7 @@ Cases (each self-checking, each with a fixed seed):
                       moment) or the impedance outside 50 ohm +-10 %, at most 2000; each driver
                       code's span in the two holds at most 1
   unreachable         references above and below the code range (rext 250 and 800 ohm): the pull-up
-                      pinned at 31 and 0, cal_unreachable raised after PIN_DECISIONS decisions at the rail
+                      pinned at 63 and 0, cal_unreachable raised after PIN_DECISIONS decisions at the rail
   timeout             a dead comparator (cmp_out stuck at 0, then at 1): cal_timeout raised when the
                       phase's time-out runs out, and the bring-up finishes (cal_done) with codes held
   prbs7, prbs31       d over the 2:1 stage against txlane/prbs.py (LINK.send written after the
@@ -81,14 +81,16 @@ from scipy.optimize import brentq     # noqa: E402
 
 from benches.logic import modes       # noqa: E402
 from model import calloop, replica    # noqa: E402
-from txlane import presets, prbs      # noqa: E402
+from txlane import codes, presets, prbs      # noqa: E402
 
 # tx_logic's default parameters (rtl/tx_logic.sv), which the checks below use.
 REPLICA_WAIT = 64
 PHASE_TIMEOUT = 256
 WATCH_PERIOD = 512
 PIN_DECISIONS = 4
-START_CODE = 16
+START_CODE = 32                     # the middle of the six-bit codes 0..63
+WATCH_SPAN = 12                     # steps (half units) either side of the held code
+CODE_MAX = codes.CODE_MAX
 CODE_STEP_WCLK = 4                  # word clocks a step of the driver's codes
 PRESET_LONG = presets.LONG_POST     # rtl/tx_logic.sv resets to these (tests/test_presets.py)
 PRESET_SHORT = presets.SHORT_POST
@@ -103,10 +105,10 @@ RESTORE_MAX = 2000                 # word clocks (the specification's)
 STEP_WCLK = 2000                   # where drift starts, after the bring-up
 
 # References for the bring-up cases (nominal replica, 1.8 V, 27 C): the pull-up settles near
-# 0, 16 and 31 (the regions are checked, so that a changed model cannot move a case silently).
-POWERUP = {"powerup_low": (640.0, (0, 2)), "powerup_mid": (380.0, (14, 18)),
-           "powerup_high": (340.0, (29, 30))}
-UNREACHABLE = ((250.0, 31), (800.0, 0))   # rext, the rail the pull-up is pinned at
+# 0, 32 and 63 (the regions are checked, so that a changed model cannot move a case silently).
+POWERUP = {"powerup_low": (640.0, (0, 4)), "powerup_mid": (380.0, (28, 36)),
+           "powerup_high": (340.0, (56, 61))}
+UNREACHABLE = ((250.0, CODE_MAX), (800.0, 0))   # rext, the rail the pull-up is pinned at
 
 MODEL = replica.ReplicaModel.nominal()
 
@@ -389,7 +391,7 @@ class Bench:
         check(not faults, f"driver codes not following the held codes one step at a time: {faults[:3]}")
         held = replica_held_segments(r)
         last_w, hpu, hpd = held[-1]
-        if scenario["word_clocks"] - last_w > CODE_STEP_WCLK * 32:
+        if scenario["word_clocks"] - last_w > CODE_STEP_WCLK * codes.NCODES:
             got = (r["final"]["pu"], r["final"]["pd"])
             check(got == (hpu, hpd), f"driver codes {got} at the end, the held codes ({hpu}, {hpd})")
 
@@ -551,8 +553,8 @@ class Bench:
         notes = []
         flagged = 0
         for rext, rail in UNREACHABLE:
-            lv = [MODEL.v_rext(c, VDD, TEMP, rext) - MODEL.ref(VDD, TEMP) for c in (0, 31)]
-            check((lv[1] < 0) if rail == 31 else (lv[0] > 0),
+            lv = [MODEL.v_rext(c, VDD, TEMP, rext) - MODEL.ref(VDD, TEMP) for c in (0, CODE_MAX)]
+            check((lv[1] < 0) if rail == CODE_MAX else (lv[0] > 0),
                   f"rext {rext} ohm is not out of range in the model (levels {lv})")
             r = self.run(comparator(rext=rext), word_clocks=1500)
             f = r["flags"]
@@ -575,7 +577,7 @@ class Bench:
     # -- time-out
     def timeout(self):
         notes = []
-        for value, rails in ((0, (31, 0)), (1, (0, 31))):
+        for value, rails in ((0, (CODE_MAX, 0)), (1, (0, CODE_MAX))):
             comp = {"factory": "benches.logic.logic:stuck_comparator",
                     "args": dict(comparator()["args"], value=value)}
             r = self.run(comp, word_clocks=2000)
@@ -638,7 +640,7 @@ class Bench:
 
     def presets(self):
         # The lane sends data (and post its preset) once calibrated and LINK.send is written, so
-        # the writes and samples start after the bring-up (cal_done near word clock 180).
+        # the writes and samples start after the bring-up (cal_done near word clock 220).
         t0 = 300
         regs = [[6, 1]] + [[a, v, w + t0] for a, v, w in
                            [[2, 1, 100], [3, 6, 120], [2, 3, 140], [5, 13, 150], [5, 16, 170], [4, 200, 175],
@@ -662,7 +664,7 @@ class Bench:
     def no_dither(self):
         notes = []
         # Pull-up: rext that puts the pull-up's level exactly on ref at code c.
-        c = 12
+        c = 24
         ref = MODEL.ref(VDD, TEMP)
         rext = brentq(lambda x: MODEL.v_rext(c, VDD, TEMP, x) - ref, 300.0, 700.0, xtol=1e-9)
         cases = [("pull-up", rext, TEMP, c, None)]
@@ -676,8 +678,8 @@ class Bench:
         for n, (label, rx, temp, cu, cd) in enumerate(cases):
             # The noise: 0.3 of the smaller step of the two sides at the codes held here.
             hu, hd = MODEL.settled_codes(VDD, temp, rx)
-            step_u = MODEL.v_rext(min(hu + 1, 31), VDD, temp, rx) - MODEL.v_rext(max(hu - 1, 0), VDD, temp, rx)
-            step_d = abs(MODEL.v_pdn(hu, max(hd - 1, 0), VDD, temp) - MODEL.v_pdn(hu, min(hd + 1, 31), VDD, temp))
+            step_u = MODEL.v_rext(min(hu + 1, CODE_MAX), VDD, temp, rx) - MODEL.v_rext(max(hu - 1, 0), VDD, temp, rx)
+            step_d = abs(MODEL.v_pdn(hu, max(hd - 1, 0), VDD, temp) - MODEL.v_pdn(hu, min(hd + 1, CODE_MAX), VDD, temp))
             noise = 0.3 * 0.5 * min(step_u, step_d)
             r = self.run(comparator(rext=rx, temp=temp, noise=noise, seed=SEED + 1 + n), word_clocks=20000)
             flags_ok(r)

@@ -51,6 +51,7 @@ PRE_PS = 37 * runs.LD_PERIOD_PS + 1234     # the reset pin rises here (not on an
 SEND_W = 400                               # the host writes LINK.send here (after the bring-up)
 POWERUP_END_W = 520
 WATCH_PERIOD = 512                         # tx_logic's default (rtl/tx_logic.sv)
+START_CODE = 32                            # tx_logic's default (rtl/tx_logic.sv)
 BUSY_SLACK_LD = 3                          # oob_busy against the sequence's words at d
 
 
@@ -510,7 +511,7 @@ class Modes:
     # -- repair 6: driver codes one step at a time
     def fix_code_steps(self):
         """Repair 6: the driver's codes move one step at a time. A bring-up at rext 640 ohm (the
-        pull-up settles near 0, 16 steps from the start code): no change of pu or pd at the
+        pull-up settles near 0, 32 steps from the start code): no change of pu or pd at the
         driver's pins by more than one code between two ld entries, and the driver ends at the
         model's settled codes. On the base RTL the driver takes the settled code in one edge:
         "2 driver-code jumps of more than one step, first [(150, 'pu', 16, 0), (235, 'pd', 16, 0)]"."""
@@ -522,7 +523,7 @@ class Modes:
         check(not jumps, f"{len(jumps)} driver-code jumps of more than one step, first {jumps[:2]}")
         got = (int(rec.pu[-1]), int(rec.pd[-1]))
         check(got == tuple(want), f"driver codes {got} at the end, the model settles at {want}")
-        return f"driver 16 -> {got} one step at a time"
+        return f"driver {START_CODE} -> {got} one step at a time"
 
     # -- repair 7: electrical idle from reset, not PRBS7
     def fix_idle_before_cal(self):

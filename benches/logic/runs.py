@@ -7,7 +7,7 @@ the reader of its record.
 
 script is a Script (the host's register writes, user words, the comparator's stuck intervals,
 later reset pulses, the end); table is comparator_table(...) (the model's nominal replica with no
-noise, as a 2048-entry 0/1 table indexed {cal_pd, rpu, rpd}). The record is a Record: one entry a
+noise, as a 8192-entry 0/1 table indexed {cal_pd, rpu, rpd}, six bits a code). The record is a Record: one entry a
 rising ld edge from the first one after the reset pin falls, taken 0.5 ns before that edge:
 
     ld (count from 1), w (word clocks counted at tx_logic's wclk output since the release),
@@ -27,6 +27,8 @@ from pathlib import Path
 
 import numpy as np
 
+from txlane import codes
+
 ROOT = Path(__file__).resolve().parents[2]
 TB = Path(__file__).resolve().parent / "tb_lane_logic.sv"
 TOP = "tb_lane_logic"
@@ -34,6 +36,8 @@ FLAG_NAMES = ("en", "cal_pd", "cmp_clk", "cal_done", "cal_timeout", "cal_unreach
               "cal_search", "reg_refused", "cal_stuck", "oob_busy")
 FIELDS = ("ld", "w", "wclk", "d", "post", "pu", "pd", "rpu", "rpd") + FLAG_NAMES + ("reg_rdata", "reg_we")
 LD_PERIOD_PS = 5333
+# The comparator's table: one answer for each {cal_pd, rpu, rpd}, six bits a code.
+TABLE_SIZE = 2 * codes.NCODES * codes.NCODES
 WORD_PERIOD_PS = 2 * LD_PERIOD_PS
 # Simulator limits: a run is killed (and fails) after this many seconds of wall time. This bounds a
 # hung simulator only; every run's length is set in word clocks by its script.
@@ -114,13 +118,14 @@ def comparator_table(model, rext_ohm, vdd, temp):
     """The model's nominal replica with no offset and no noise, as cmp_out for every
     {cal_pd, rpu, rpd}: cmp_out = 1 when the selected level (rext for cal_pd = 0, pdn for
     cal_pd = 1) is above ref (model/replica.py, the decision's equation with offset and noise 0).
-    Returns 2048 ints 0/1, index (cal_pd << 10) | (rpu << 5) | rpd."""
+    Returns TABLE_SIZE (8192) ints 0/1, index (cal_pd << 12) | (rpu << 6) | rpd."""
     ref = model.ref(vdd, temp)
-    up = [1 if model.v_rext(c, vdd, temp, rext_ohm) - ref > 0 else 0 for c in range(32)]
+    n = codes.NCODES
+    up = [1 if model.v_rext(c, vdd, temp, rext_ohm) - ref > 0 else 0 for c in range(n)]
     out = []
     for cal_pd in (0, 1):
-        for pu in range(32):
-            for pd in range(32):
+        for pu in range(n):
+            for pd in range(n):
                 if cal_pd == 0:
                     out.append(up[pu])
                 else:
@@ -178,8 +183,8 @@ def run(exe, script, table, workdir, tag, pre_ps, rst_ps, seed=None, rst_ofs_ps=
     work.mkdir(parents=True, exist_ok=True)
     cmds, tab, out = work / f"{tag}.cmds", work / f"{tag}.tab", work / f"{tag}.rec"
     cmds.write_text(script.memh())
-    if len(table) != 2048 or any(v not in (0, 1) for v in table):
-        raise RunError("the comparator table must hold 2048 values 0/1")
+    if len(table) != TABLE_SIZE or any(v not in (0, 1) for v in table):
+        raise RunError(f"the comparator table must hold {TABLE_SIZE} values 0/1")
     tab.write_text("\n".join(str(v) for v in table) + "\n")
     if out.exists():
         out.unlink()
@@ -267,8 +272,8 @@ def read_record(path, end_wclk=None):
     if not np.array_equal(cols["ld"], np.arange(1, len(rows) + 1)):
         raise RunError(f"{path}: the ld counts are not 1, 2, 3, ...")
     for k in ("pu", "pd", "rpu", "rpd"):
-        if cols[k].max() > 31:
-            raise RunError(f"{path}: {k} above 31")
+        if cols[k].max() > codes.CODE_MAX:
+            raise RunError(f"{path}: {k} above {codes.CODE_MAX}")
     if pre is None:
         raise RunError(f"{path}: no power-up line")
     rec = Record(cols, extra)

@@ -14,7 +14,7 @@
 //   the rising wclk edge that starts the word clock named by the command (tx_logic samples them
 //   at the falling edge in its middle). A write holds reg_we high for the number of word clocks
 //   the command gives (1 for an ordinary write), then low.
-// - The comparator: a table of the model's nominal replica with no noise (+table= , 2048 hex
+// - The comparator: a table of the model's nominal replica with no noise (+table= , 8192 hex
 //   digits 0/1, index {cal_pd, rpu, rpd}), answered 1 ns after each rising cmp_clk edge; the
 //   command list can hold cmp_out stuck at 0 or 1 from a word clock on.
 // - The record (+out=): one line a rising ld edge from the first one after the reset pin falls,
@@ -37,7 +37,7 @@ module tb_lane_logic;
     logic [31:0] user_word;
     logic [15:0] d;
     logic [31:0] post;
-    logic [4:0]  pu, pd, rpu, rpd;
+    logic [5:0]  pu, pd, rpu, rpd;
     logic        en, cal_pd, cmp_clk, cal_done, cal_timeout, cal_unreachable, cal_probe,
                  cal_search, reg_refused, cal_stuck, oob_busy, wclk;
     logic [7:0]  reg_rdata;
@@ -55,7 +55,7 @@ module tb_lane_logic;
     localparam int NCMD = 4096;
 
     logic [63:0] cmds [NCMD];
-    logic        tab [2048];
+    logic        tab [8192];   // {cal_pd, rpu[5:0], rpd[5:0]}
     integer      fd, pre_ps, rst_ps, rst_ofs_ps, nld, nw, stuck, released, end_w;
     string       cmds_file, tab_file, out_file;
 
