@@ -107,10 +107,14 @@ NOMINAL_REF_RATIO = {"corner": 0.500085, "vdd_lo": 0.500077, "vdd_hi": 0.500092,
                      "t_lo": 0.500041, "t_hi": 0.500191}
 
 CONDITION_NAMES = ("corner", "vdd_lo", "vdd_hi", "t_lo", "t_hi")
-# The half unit's current over a unit's, per side (nominal): the middle of the ranges that
-# tx_sst_half's header gives for its half-unit devices at tt, ss and ff (pull-up PMOS lvt
-# 0.71 / 1.05 um: 0.50 to 0.53; pull-down NMOS lvt 0.53 / 2.5 um: 0.49 to 0.51).
-HALF_UNIT = {"pu": 0.515, "pd": 0.50}
+# The half unit's weight in trim units, per side (nominal, typical corner): the weight at which
+# this model's zout at the odd codes 5..57 lies where the six-bit tx_sst_half's own does between
+# its even neighbours (least squares on (z(2k) - z(2k+1)) / (z(2k) - z(2k+2)), rms error 0.001),
+# from a scratch run of the DC half deck of model/dctables.py on the six-bit tx_sst_half schematic
+# at tt, 1.8 V, 27 C (2026-12-20); at the even codes this model's zout and that table's agree
+# within 0.17 % (codes 10..40). tx_sst_half's header gives 0.50 to 0.53 (pull-up) and 0.49 to
+# 0.51 (pull-down) of a unit's current for the half-unit devices alone at 0.1 V.
+HALF_UNIT = {"pu": 0.52, "pd": 0.50}
 
 
 def trim_units(code, side):
