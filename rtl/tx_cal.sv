@@ -58,8 +58,10 @@
 // step below the settled band [h, h+1), on the strong side. A failed probe restarts that side's
 // search afresh from its held code h (the search decides again at h and then steps one code a
 // decision), so that a single noisy probe decision does not move the code by itself. A pull-up
-// search that settles is always followed by a fresh pull-down search from its held code, because
-// the pull-down is calibrated against the pull-up. Status: cal_probe is 1 while a probe code is on
+// search that settles at a new code is followed by a fresh pull-down search from its held code,
+// because the pull-down is calibrated against the pull-up; one that settles at the pull-up's held
+// code (a noisy probe) goes on to the pull-down's own probes of this check, since the pull-down's
+// reference has not changed and a fresh search would bypass the pull-down's dead band. Status: cal_probe is 1 while a probe code is on
 // rpu or rpd, cal_search while a search code is (for the side that cal_pd selects; the other
 // side's replica code is its held code).
 //
@@ -197,6 +199,8 @@ module tx_cal #(
     logic [2:0] pfirst;                 // first probe of a check
     assign pnext  = first_probe({1'b0, pidx_q} + 3'd1, pvalid);
     assign pfirst = first_probe(3'd0, pvalid);
+    logic [2:0] pd_first;               // first pull-down probe of a check (3'd4: none)
+    assign pd_first = first_probe(3'd2, pvalid);
     logic [1:0] pnext_k, pfirst_k;
     assign pnext_k  = pnext[1:0];
     assign pfirst_k = pfirst[1:0];
@@ -358,6 +362,43 @@ module tx_cal #(
             end
         end
 
+        // A side has settled (or timed out): hold its code, apply it to the driver (at this
+        // word-clock edge) and go on.
+        if (do_finish) begin
+            dcnt_d = 3'd0;
+            tmr_d  = '0;
+            pin_d  = 3'd0;
+            if (side_q == SIDE_PU) begin
+                puh_d  = finish_code;
+                rpu_d  = finish_code;
+                if (boot_q || finish_code != puh_q) begin
+                    // The pull-down is searched again against this pull-up, from its replica
+                    // code: START_CODE in a bring-up, the held code after a watchdog restart
+                    // (rpd_q is pdh_q whenever the pull-down is held).
+                    side_d = SIDE_PD;
+                    mode_d = M_FRESH;
+                    st_d   = ST_STEP;
+                end else if (pd_first != 3'd4) begin
+                    // A watchdog search that settled at the pull-up's held code: the pull-down's
+                    // reference has not changed, so its own probes of this check go on (a fresh
+                    // pull-down search would bypass the pull-down's dead band).
+                    do_probe = 1'b1;
+                    probe_k  = pd_first[1:0];
+                end else begin
+                    rpd_d = pdh_q;
+                    st_d  = ST_HOLD;
+                end
+            end else begin
+                pdh_d  = finish_code;
+                rpd_d  = finish_code;
+                st_d  = ST_HOLD;
+                if (boot_q) begin
+                    arr_d  = 1'b1;
+                    boot_d = 1'b0;
+                end
+            end
+        end
+
         // Probe k: its side's replica code takes h-1 or h+1, the other side's its held code.
         // The driver's codes (the held codes) do not change.
         if (do_probe) begin
@@ -373,32 +414,6 @@ module tx_cal #(
                 2'd2:    rpd_d = pdh_q - 6'd1;
                 default: rpd_d = pdh_q + 6'd1;
             endcase
-        end
-
-        // A side has settled (or timed out): hold its code, apply it to the driver (at this
-        // word-clock edge) and go on.
-        if (do_finish) begin
-            dcnt_d = 3'd0;
-            tmr_d  = '0;
-            pin_d  = 3'd0;
-            if (side_q == SIDE_PU) begin
-                puh_d  = finish_code;
-                rpu_d  = finish_code;
-                // The pull-down is searched again against this pull-up, from its replica code:
-                // START_CODE in a bring-up, the held code after a watchdog restart (rpd_q is
-                // pdh_q whenever the pull-down is held).
-                side_d = SIDE_PD;
-                mode_d = M_FRESH;
-                st_d   = ST_STEP;
-            end else begin
-                pdh_d  = finish_code;
-                rpd_d  = finish_code;
-                st_d  = ST_HOLD;
-                if (boot_q) begin
-                    arr_d  = 1'b1;
-                    boot_d = 1'b0;
-                end
-            end
         end
     end
 
