@@ -51,8 +51,8 @@ This page gives the design, the timing it relies on, and what was simulated.
 | wclk | out | the 93.75 MHz word clock, for the host |
 | d[15:0] | out | the next 16 bits to tx_mux16to4, d[0] first in time |
 | post[31:0] | out | the de-emphasis thermometer: post[i] = 1 puts leg i on the post tap |
-| pu[4:0], pd[4:0] | out | the driver's impedance codes (the two tx_sst_half) |
-| rpu[4:0], rpd[4:0], cal_pd, en, cmp_clk | out | the replica's codes, its side select, the enable, the comparator strobe |
+| pu[5:0], pd[5:0] | out | the driver's impedance codes (the two tx_sst_half): 0..63, bit 0 the half unit, bits 1..5 the units of weight 1 to 16 (txlane/codes.py) |
+| rpu[5:0], rpd[5:0], cal_pd, en, cmp_clk | out | the replica's codes (six bits, as pu, pd), its side select, the enable, the comparator strobe |
 | cal_done, cal_timeout, cal_unreachable, cal_stuck | out | calibration flags (below) |
 | cal_probe, cal_search | out | a watchdog probe or a search code is on the replica side cal_pd selects |
 | reg_refused | out | a write was refused (sticky until CTRL clear or reset) |
@@ -271,15 +271,15 @@ tx_logic has two sets of impedance codes:
 
 | pins | goes to | carries |
 |---|---|---|
-| pu[4:0], pd[4:0] | the two tx_sst_half (the driver) | the driver's codes: they follow the held codes one step at a time (tx_slew) |
-| rpu[4:0], rpd[4:0] | tx_replica | the search codes and the watchdog's probe codes; the held codes otherwise |
+| pu[5:0], pd[5:0] | the two tx_sst_half (the driver) | the driver's codes: they follow the held codes one step at a time (tx_slew) |
+| rpu[5:0], rpd[5:0] | tx_replica | the search codes and the watchdog's probe codes; the held codes otherwise |
 
 The reason: the watchdog probes each held code with decisions at one step on either side of it,
 and a restart search steps through codes; on shared pins every probe and every search code would
 sit on the driver for 5 word clocks. With separate replica codes the driver sees only settled
 codes, reached one step at a time:
 
-- After reset the held codes and pu, pd are START_CODE (16).
+- After reset the held codes and pu, pd are START_CODE (32, the middle of 0..63).
 - A side's held code changes only at the word-clock edge where that side's search settles (or, in
   the bring-up, ends by its time-out), to the code it settled at. A watchdog restart search, a
   cal_start write and an enable rising all keep the old held code until the new search settles.
@@ -297,11 +297,14 @@ and en: a change of pu or pd does not reach the comparator.
 tx_slew moves each driver code toward its held code by one step every CODE_STEP_WCLK = 4 word
 clocks (a free-running count: at each fourth word clock each code that differs from its held code
 moves one step toward it). A move of n steps takes at most n x 4 word clocks, and at least
-(n - 1) x 4 + 1; the worst move, 31 steps (0 to 31), at most 124 word clocks (1.32 us). The
-bring-up's moves from the start code are at most 16 steps on the pull-up and 16 on the pull-down
-(at most 64 word clocks each, the pull-down's after the pull-up's has started); a 5 % supply step
-moves a code by 1 or 2 steps (4 to 8 word clocks). A 5-code change of the held code thus reaches
-the driver as five single steps 4 word clocks apart (42.7 ns), never in one edge.
+(n - 1) x 4 + 1; the worst move, 63 steps (0 to 63), at most 252 word clocks (2.69 us). The
+bring-up's moves from the start code are at most 32 steps on the pull-up and 32 on the pull-down
+(at most 128 word clocks each, the pull-down's after the pull-up's has started); a 5 % supply step
+moves a code by 2 or 3 steps at tt (the six-bit tx_sst_half's half deck, below) and by about 8 at
+ss (8 to 32 word clocks). A 5-code change of the held code thus reaches the driver as five single
+steps 4 word clocks apart (42.7 ns), never in one edge. One step is now half a unit (about 0.45 to
+0.85 ohm near 50 ohm at tt), so CODE_STEP_WCLK stays 4: the driver's ramp is finer, and the
+longest ramps above still end far inside the specification's 2,000 word clocks.
 
 ### Decision and handshake
 
@@ -331,16 +334,23 @@ change only on word-clock edges.
 A fresh search decides at its code c and takes its direction from the answer. Going up: s = 0
 moves to c+1, s = 1 settles at c-1. Going down: s = 1 moves to c-1, s = 0 settles at c. A search
 that asks to go beyond its bound stays there ("pinned"). In the bring-up the bound is the code
-range, 0 and 31; from the start code 16 a search settles in at most 17 decisions. After the
-bring-up (a watchdog search) the bound is WATCH_SPAN = 4 steps either side of the held code h:
-[h - 4, h + 4] (clipped to 0..31), so a watchdog search settles at most 4 steps from h. Four
-steps cover a 5 % supply step (1 or 2 steps on the nominal model, "Drift watchdog" below) and the
-drift of one watchdog period with a wide margin; a larger change between two checks is not
-followed (the search pins, times out and raises cal_stuck, below) and asks for a cal_start.
+range, 0 and 63; from the start code 32 a search settles in at most 33 decisions (165 word
+clocks). After the bring-up (a watchdog search) the bound is WATCH_SPAN = 12 steps either side of
+the held code h: [h - 12, h + 12] (clipped to 0..63). A search settles at c only after deciding at
+c + 1, so a watchdog search moves the held code by at most 11 steps up and 12 down. The span is
+chosen for the largest move between two checks, a 5 % supply step at ss: on the five-bit trim it
+moved the pull-up's threshold by 4 whole steps (8 of today's half steps), where a span of 4 whole
+steps raised cal_stuck (docs/failures/logic-watch-span-supply-step.md, whose fix proposed 6 whole
+steps). 12 half steps are those 6 whole steps, the same reach in ohm: 11 steps up cover the 8 with
+3 to spare, and the 2 or 3 steps of a 5 % supply step at tt and the drift of one watchdog period
+(under a tenth of a step, "Drift watchdog" below) with a wide margin. A wider span costs nothing
+when the comparator dies: a search that does not settle keeps the held codes (below). A larger
+change between two checks is not followed (the search pins, times out and raises cal_stuck) and
+asks for a cal_start.
 
 ### Bring-up sequencer and time-outs
 
-Reset (or CTRL enable rising, or cal_start): replica codes at START_CODE = 16, en = 1, then
+Reset (or CTRL enable rising, or cal_start): replica codes at START_CODE = 32, en = 1, then
 REPLICA_WAIT = 64 word clocks (683 ns) for the replica and its divider to settle before the first
 decision (the replica's header gives about 1 ns for its input after a code change; the divider's
 1.9 pF bypass is the slower node), then the pull-up search against rext (cal_pd = 0), then the
@@ -348,16 +358,19 @@ pull-down search against the calibrated pull-up (cal_pd = 1), then drive with th
 held codes are START_CODE after reset and otherwise keep their values until each search settles
 (above). cal_done rises at the word-clock edge after the driver's codes have reached the held
 codes (tx_slew), so cal_done means "the bring-up has finished and the driver is at its codes".
-Each search has PHASE_TIMEOUT = 256 word clocks (51 decisions, three times the longest search);
+Each search has PHASE_TIMEOUT = 256 word clocks (51 decisions, 18 more than the longest bring-up
+search that settles, 33 decisions from the start code to a rail; a search is monotonic, so
+comparator noise can only end it sooner; a watchdog search settles within 13);
 a bring-up search still running at its end raises cal_timeout (sticky) and holds the code it has
 reached (the driver then moves there), and the sequence goes on. PIN_DECISIONS = 4 decisions in a
-row at a rail (0 or 31) that ask to go beyond it raise cal_unreachable (sticky): a reference
+row at a rail (0 or 63) that ask to go beyond it raise cal_unreachable (sticky): a reference
 outside the code range. A pinned search never settles, so it also ends by the time-out; the lane
 then drives with the rail code. cal_timeout and cal_unreachable say whether the bring-up's codes
 are to be trusted. A restart clears cal_done, cal_timeout and cal_unreachable. CTRL enable = 0
 stops the sequencer, en = 0 (the outputs high-impedance, the replica off); enable = 1 restarts
-it. The longest bring-up, both searches timing out and both codes moving 16 steps, ends within
-64 + 2 x (256 + 5) + 64 + 1, under 660 word clocks of the first wclk edge.
+it. The longest bring-up, both searches timing out and both codes moving 32 steps, ends within
+64 + 2 x (256 + 5) + 128 + 1, under 720 word clocks of the first wclk edge; the longest that
+settles (both codes 32 steps from the start code) within 64 + 2 x 165 + 128 + 1 = 523.
 
 ### After the bring-up: a search that does not settle (cal_stuck)
 
@@ -365,7 +378,7 @@ A watchdog search (below) that does not settle within PHASE_TIMEOUT keeps the he
 are, puts the replica's codes back on them, raises cal_stuck (sticky until CTRL clear or reset; a
 restart keeps it) and returns to drive; cal_done stays 1. A comparator that stops answering after
 the bring-up (cmp_out stuck at 0 or 1) thus fails every later probe, and every restart search
-pins at h - 4 or h + 4 and times out: the driver keeps the codes it had, and cal_stuck tells the
+pins at h - 12 or h + 12 and times out: the driver keeps the codes it had, and cal_stuck tells the
 host. A pin at a rail during a watchdog search still counts toward cal_unreachable; a pin at the
 search's own bound does not.
 
@@ -373,31 +386,58 @@ search's own bound does not.
 
 Every WATCH_PERIOD = 512 word clocks (5.46 us) in drive, the watchdog probes each held code h on
 the replica with one decision at h-1 and one at h+1, the pull-up first, then the pull-down (a
-probe beyond 0 or 31 is skipped and counts as passed); the driver keeps h throughout. A side is
+probe beyond 0 or 63 is skipped and counts as passed); the driver keeps h throughout. A side is
 held while s(h-1) = 0 and s(h+1) = 1: its threshold stays within [h-1, h+1) in code units, a dead
 band of one step on the strong side of the settled band [h, h+1). A failed probe restarts that
 side's search afresh from h on the replica (so a single noisy probe decision does not move the
-code by itself: the search decides again at h and at its neighbour), bounded to h - 4 .. h + 4
-(above). A pull-up search that settles is always followed by a fresh pull-down search, because
-the pull-down is calibrated against the pull-up; one that does not settle raises cal_stuck and
-goes back to drive (above).
+code by itself: the search decides again at h and at its neighbour), bounded to h - 12 .. h + 12
+(above). A pull-up search that settles at a new code is followed by a fresh pull-down search,
+because the pull-down is calibrated against the pull-up; one that settles at the pull-up's held
+code (a noisy probe) goes on to the pull-down's own probes of the same check, because the
+pull-down's reference has not changed and a fresh search would bypass the pull-down's dead band
+(docs/failures/logic-pulldown-research-noisy-probe.md); one that does not settle raises cal_stuck
+and goes back to drive (above).
 
 - Hysteresis: a threshold that sits on a code boundary (a decision there is a coin toss) can move
   the held code once, by one step; afterwards the boundary is one step inside the new dead band,
   and decisions at h-1 and h+1 have a margin of a whole step, so noise of a fraction of a step
-  never moves it again (no alternation). With the nominal replica a step of the rext level is
-  45 mV at code 0, 10.5 mV at 10, 6.0 mV at 16 and 2.5 mV at 30 (model/replica.py, 1.8 V, 27 C,
-  422 ohm); the model's stated comparator noise is 0.5 mV rms.
-- Rate. The nominal replica model (model/replica.py `ReplicaModel.nominal().settled_codes` at
-  422 ohm, evaluated here) moves the settled pull-down from 6 to 14 and the pull-up from 9 to 12
-  between 0 and 100 C (over a 1 ms ramp, one pull-down code in about 12,000 word clocks), and a
-  5 % supply step moves the pull-up by 2 and the pull-down by 1 at once (10/8 at 1.8 V, 8/7 at
-  1.89 V, 12/9 at 1.71 V). A check every 512 word clocks sees a small fraction of a step of ramp
-  drift between checks, and after a supply step the codes are restored in about one period plus
-  the searches: at most 512 + 20 (the probes) + about 25 (a 2-code pull-up search) + about 25 (the
-  pull-down search) + 8 (two driver steps of 4 word clocks) word clocks, under 600, against the
-  specification's 2,000; a noisy first check adds one period. The probes and searches cost the
-  driver nothing: they run on the replica.
+  never moves it again (no alternation). The dead band is one step on the six-bit codes too, so
+  it is half as wide in ohm as on the five-bit trim, and the margin of each probe is one half-unit
+  step of the comparator's level. With the nominal replica (model/replica.py, six-bit codes,
+  1.8 V, 27 C, 422 ohm) a step of the rext level is 24.7 mV at code 0, 10.4 mV at 10, 5.6 mV at
+  20 (the pull-up's settled code), 3.2 mV at 32 and 1.3 mV at 60, and a step of pdn 8.4 mV at the
+  pull-down's settled 17 (pull-up 20): 11 and 17 times the model's stated comparator noise of
+  0.5 mV rms at the typical codes. At the top of the range (codes near 60, where the slow corner's
+  codes fall) the step is about 1.3 mV, 2.6 times the noise: a false probe there only restarts a
+  search from h, which moves the code only if a second decision is wrong too, and the move is one
+  step into a dead band that holds it. The logic bench's no_dither case runs the threshold on a
+  code boundary with noise of 0.3 step, for each side (results below).
+- Rate. With the codes held, the driver's impedance drifts as follows (the six-bit tx_sst_half's
+  DC half deck of model/dctables.py at tt and its drift conditions, schematic, a scratch run of
+  2026-12-20 on the kit's typical header with the kit's ngspice settings; the codes held are those
+  that put each side at or just above 50 ohm at 1.8 V, 27 C: pull-up 20 at 50.11 ohm, pull-down 18
+  at 50.29 ohm):
+
+  | condition | zout_pu at code 20 | zout_pd at code 18 | code that would be held (pu, pd) |
+  |---|---|---|---|
+  | 1.8 V, 27 C | 50.11 ohm | 50.29 ohm | 20, 18 |
+  | 1.8 V, 0 C | 49.14 ohm | 47.46 ohm | 18, 14 |
+  | 1.8 V, 100 C | 52.71 ohm | 58.63 ohm | 25, 31 |
+  | 1.71 V, 27 C | 51.66 ohm | 51.54 ohm | 23, 20 |
+  | 1.89 V, 27 C | 48.95 ohm | 49.26 ohm | 17, 16 |
+
+  So the pull-down held from 27 to 100 C rises by 8.3 ohm (13 steps, 5.6 C a step; the pull-up
+  5 steps, 14.6 C a step), and a 5 % supply step moves the pull-up by 3 steps (about 30 mV a
+  step) and the pull-down by 2 (about 45 mV a step). The nominal replica (model/replica.py
+  `ReplicaModel.nominal().settled_codes` at 422 ohm) gives the settled codes (18, 13) at 0 C,
+  (20, 17) at 27 C and (24, 29) at 100 C, and (24, 20) at 1.71 V, (17, 15) at 1.89 V. The fastest
+  drift the specification defines is the 1 ms ramp from 0 to 100 C, 0.1 C/us: 0.55 C a watchdog
+  period (5.46 us), a tenth of a pull-down step, one pull-down step in about 10 periods (about
+  5,200 word clocks); a supply step is a step, 2 or 3 steps at once at tt, about 8 at ss. After a
+  supply step the codes are restored in about one period plus the searches: at most 512 + 20 (the
+  probes) + about 25 (a 3-code pull-up search) + about 20 (the pull-down search) + 12 (three driver
+  steps of 4 word clocks) word clocks, under 600, against the specification's 2,000; a noisy first
+  check adds one period. The probes and searches cost the driver nothing: they run on the replica.
 - Status: cal_probe is 1 while the replica side that cal_pd selects carries a probe code,
   cal_search while it carries a search code; otherwise (and always for the other side) rpu and rpd
   carry the held codes, which are the driver's pu and pd. The harness records both in its trace.
@@ -419,18 +459,20 @@ the strong side.
   about one step stronger too, and its own dead band can add one more, so the pull-down can sit
   about two steps on the strong side of the pair that a fresh calibration of both sides gives.
 - Consequence: the dead band never holds a code weaker than the settled code, so it adds nothing
-  on the high-impedance side, where the settled codes have the least margin (the pull-down at the
-  fast corner: 54.48 ohm against the 55 ohm bound, replica bench, schematic, in the project
-  README's Results, "The lane and the calibration at each corner"). It widens the low side: at the
-  fast corner the codes fall near the bottom of the range (3/2 there), where one step is about
-  2.7 ohm, so the held pull-up can be up to about 2.7 ohm below its settled-code impedance and the
-  held pull-down up to about 5.4 ohm below the fresh pair's. In the worst alignment (both settled
-  codes just at 50 ohm and both dead bands used) that is about 50 - 2 x 2.7 = 44.6 ohm for the
-  pull-down, just below the 45 ohm bound of 50 ohm +-10 %. This is a hand estimate from the step
-  size at ff; nothing at ff has been run in the loop (the logic bench uses the nominal typical
-  model, where a step near the codes held is 1.0 ohm for the pull-up at 10 and 1.7 ohm for the
-  pull-down at 8, model/replica.py `zout` at 1.8 V, 27 C). The same estimate on the weak side is
-  what the settled codes already give (up to one step above 50 ohm on each side).
+  on the high-impedance side, where the settled codes have the least margin. It widens the low
+  side: at the fast corner the codes fall near the bottom of the range (five-bit 3/2 there, about
+  6/4 on six bits), where one six-bit step is about half of the five-bit trim's 2.0 to 3.2 ohm
+  (the specification's additions, section 5), about 1.0 to 1.6 ohm, so the held pull-up can be up
+  to about 1.6 ohm below its settled-code impedance and the held pull-down up to about 3.2 ohm
+  below the fresh pair's. In the worst alignment (both settled codes just at 50 ohm and both dead
+  bands used) that is about 50 - 2 x 1.6 = 46.8 ohm for the pull-down: inside 50 ohm +-10 %, but
+  below the 47.5 ohm of the +-5 % calibration target of the additions, section 5 (which the
+  bring-up's own codes, fresh and so outside any dead band, are held to). This is a hand estimate
+  from the step size at ff; nothing at ff has been run in the loop (the logic bench uses the
+  nominal typical model, where a step near the codes held is 0.51 ohm for the pull-up at 20 and
+  0.72 ohm for the pull-down at 17, model/replica.py `zout` at 1.8 V, 27 C). The same estimate on
+  the weak side is what the settled codes already give (up to one step above 50 ohm on each
+  side).
 
 ### Reading of the drift rows
 
@@ -445,12 +487,12 @@ design) reads it as follows, on the DRIVER's codes (pu, pd: the pins the driver 
   levels (benches/logic/logic.py `pd_given`).
 
 Against the model's settled pair instead (both sides fresh), the pull-down is out by two steps for
-long stretches while the pull-up sits inside its dead band (on the nominal model the driver holds
-(11, 11) against the model's pair (10, 9) from about 48 C to 34 C on the way down, with the
-impedance 49.4 to 49.9 ohm on the pull-up and 48.4 to 49.9 ohm on the pull-down, model/replica.py
-`zout`). That reading would fail the row by design of the dead band, not by drift. The supply
+long stretches while the pull-up sits inside its dead band (on the five-bit nominal model the
+driver held (11, 11) against the model's pair (10, 9) from about 48 C to 34 C on the way down,
+with the impedance 49.4 to 49.9 ohm on the pull-up and 48.4 to 49.9 ohm on the pull-down,
+model/replica.py `zout`; the six-bit figures are the temp_ramp case's, below). That reading would fail the row by design of the dead band, not by drift. The supply
 row's "within one step of its final value" is read on the driver's codes too; the driver's
-one-step moves (4 word clocks a step) add at most 8 word clocks to a restoration of 2 steps.
+one-step moves (4 word clocks a step) add at most 12 word clocks to a restoration of 3 steps.
 
 ### State machines and unused codes
 
@@ -477,12 +519,12 @@ synthesis showed), which adds unused codes that the RTL never names.
 |---|---|---|
 | PRESET_LONG, PRESET_SHORT | 11, 5 | the model's choice, docs/presets.md; equal to txlane/presets.py, which tests/test_presets.py checks |
 | PRESET_GEN1 | 10 | the 1.5 Gb/s preset (and the bursts'), the model's choice at ss, docs/presets.md section "1.5 Gb/s (Gen1)" |
-| START_CODE | 16 | the codes after reset and the bring-up's first decision |
+| START_CODE | 32 | the codes after reset and the bring-up's first decision (the middle of 0..63) |
 | REPLICA_WAIT | 64 | word clocks from en rising to the first decision |
 | PHASE_TIMEOUT | 256 | word clocks a search may take |
 | WATCH_PERIOD | 512 | word clocks between watchdog checks |
 | PIN_DECISIONS | 4 | decisions at a rail that raise cal_unreachable |
-| WATCH_SPAN | 4 | a watchdog search's bound, steps either side of the held code |
+| WATCH_SPAN | 12 | a watchdog search's bound, steps (half units) either side of the held code: 6 whole units, the reach a 5 % supply step at ss needs with 3 steps to spare |
 | CODE_STEP_WCLK | 4 | word clocks a driver code step |
 | IDLE_POST_DELAY_LD | 1 | ld periods from a word's first half at d to its post setting at post: the smallest whole number never early at the legs, from the d-to-legs latency measured on the transistor lane ("Modes", electrical idle); equal to txlane/pipeline.py IDLE_POST_DELAY_LD |
 
@@ -728,6 +770,6 @@ powerup_wrong (28 of 64 states wrong on such a copy).
   pair that a fresh calibration of both sides would give (see "Reading of the drift rows"). At
   the fast corner the two dead bands together can take the pull-down about two steps (about
   5.4 ohm) below the fresh pair, near the 45 ohm bound (hand estimate above; not run).
-- A watchdog search that needs more than WATCH_SPAN = 4 steps (a change of the reference larger
+- A watchdog search that needs more than WATCH_SPAN = 12 steps (a change of the reference larger
   than that between two checks) is not followed: it raises cal_stuck, and a cal_start restart
   recalibrates from the start codes.

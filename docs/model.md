@@ -61,15 +61,17 @@ scratch decks in /work/runs/model/exp, tt).
    weighs the corner by exactly 1 there), and its drift conditions' decks run beside the driver
    transient, asking for slots once its parts hold theirs; only the drift runs wait for them.
    - One tx_sst_half, all legs on the main tap, en = 1, pad into 50 ohm to vdd/2 (the operating
-     point of the specification's notes): for all 32 codes, both sides, zout_pu = (vdd - v_pad) /
-     i_pad driving high and zout_pd = v_pad / i_pad driving low. Sixteen nested DC sweeps a
-     condition (data level inside code bit 0).
+     point of the specification's notes): for all 64 codes (six bits, bit 0 the half unit,
+     txlane/codes.py), both sides, zout_pu = (vdd - v_pad) / i_pad driving high and zout_pd =
+     v_pad / i_pad driving low. Thirty-two nested DC sweeps a condition (data level inside code
+     bit 0, the half unit, so that each sweep gives codes 2n and 2n + 1).
    - tx_replica with the external 422 ohm resistor at rext and 1 pF (as the replica bench's deck),
      the resistor returned to a source vrx at -0.3, 0, +0.3 and +0.6 V: at vrx = 0 the real
      level; the four points give the four pull-up legs' current against the voltage across them,
      for any other resistor. The same runs give the pull-down pair's node pdn at pu = pd and at a
-     pull-up six codes away, and the divider's reference ref. At the corner, 38 off-diagonal pdn
-     levels check the computed ones (below).
+     pull-up twelve codes (six units) away, and the divider's reference ref. At the corner, 38
+     off-diagonal pdn levels (pull-up 0, 20, 40, 60 against pull-down 4, 16, 28, 40, 52, and the
+     odd codes after each) check the computed ones (below). Thirty-two sweeps a deck.
    - A small-signal deck: one half at the code nearest 50 ohm on both sides (from the table
      just made) driving high and low, the pad's impedance with an AC current into it
      (Z = Z_s || 50 ohm) from 10 MHz to 48 GHz, and its output noise (devices and load)
@@ -147,13 +149,21 @@ ref: the last code on the weak side, where tx_logic's search settles.
 
 The **nominal** form (for the logic's bench, no corners): per side and condition
 
-    R4 = Rp + (1 + k1 u + k2 u^2) / (Gb + code Gu)
+    R4 = Rp + (1 + k1 u + k2 u^2) / (Gb + n(code) Gu),   n(code) = (code >> 1) + HALF_UNIT (code & 1)
 
-with the values in model/replica.py (NOMINAL), fitted by least squares to the simulated points of
-the tt tables of `signoff sim signoff/tx.toml modeldev --corner tt` (2026-12-19); largest error of
-the fit 2.0 % over every point, 0.9 % for drops of 0.6 to 1.2 V. It gives codes 10 / 8 at tt with
-422 ohm and no offset (the transistor replica bench's search found 10 / 8), zout 50.13 / 51.79 ohm,
-and codes 0, 16 and 29 at 640, 380 and 340 ohm (the logic bench's references).
+n(code) is the number of trim units a six-bit code puts on (bits 1..5 the units of weight 1 to 16,
+bit 0 the half unit). The values in model/replica.py (NOMINAL) are those fitted by least squares to
+the simulated points of the five-bit trim's tt tables (`signoff sim signoff/tx.toml modeldev
+--corner tt`, 2026-12-19, where code k was k units); largest error of that fit 2.0 % over every
+point, 0.9 % for drops of 0.6 to 1.2 V. They were not refitted on six-bit tables: the trim's base
+and whole units are the same devices, and the six-bit tables of the replica have not been
+simulated (tx_replica on this base still has five code bits). HALF_UNIT = 0.52 (pull-up) and 0.50
+(pull-down) are fitted to the odd codes of the six-bit tx_sst_half's own DC half deck
+(model/dctables.py's half deck on the six-bit schematic, tt, 1.8 V, 27 C, a scratch run of
+2026-12-20: the odd codes' place between their even neighbours, rms error 0.001), and at the even
+codes 10..40 this form's zout and that table's agree within 0.17 %. It gives codes 20 / 17 at tt
+with 422 ohm and no offset (the five-bit form gave 10 / 8: 10 and 8.5 units), zout 50.13 /
+51.01 ohm, and codes 0, 32 and 58 at 640, 380 and 340 ohm (the logic bench's references).
 
 ### Comparator offset and noise
 
@@ -342,6 +352,11 @@ impedances inside 45 to 55 ohm throughout.) Each figure is the worse of its two 
 
 ## Figures at each corner
 
+These figures are of the five-bit trim (codes 0..31, one unit a step) and of the model and RTL of
+that trim; the model stage has not run on six-bit codes (its DC tables need the six-bit tx_replica,
+and the extracted tx_sst_half still has five code bits). On six bits the codes are about twice
+these.
+
 From `signoff sim signoff/tx.toml modeldev --corner CORNER` (the stage, full = True; model; DC
 tables and block transient of the corner's schematic), 2026-12-19:
 
@@ -366,7 +381,7 @@ tables and block transient of the corner's schematic), 2026-12-19:
 
 ### 1.5 Gb/s (model.gen1_* figures)
 
-From `signoff sim signoff/tx.toml model --corner CORNER` at commit 27e8806, 2026-12-20 (model; DC
+From `signoff sim signoff/tx.toml model --corner CORNER` at commit 27e8806, 2026-12-20 (five-bit trim; model; DC
 tables and block transient of the corner's schematic; PRBS31 at 1.5 Gb/s, each bit twice, long
 channel, Gen1 preset 10 of 32; errors with the stated noise and jitter, the eye with both zero;
 width in 1.5 Gb/s UI):
