@@ -700,11 +700,28 @@ two directions each. The 7 word clocks more are the driver's one-step moves.
 `--only CASE ...` while designing) runs self-checking cases around model/replica.py's
 nominal_comparator (the nominal typical-corner replica, offset 0, the stated noise 0.5 mV rms,
 fixed seeds), which answers for the replica's codes (rpu, rpd); its module docstring lists the
-cases (benches/logic/modes.py those of the power-up states and the modes). On this RTL (PRESET_GEN1 = 10, IDLE_POST_DELAY_LD = 1),
-`signoff sim signoff/tx.toml logic` at commit 30ebeb8 (78 s on one core, about 20 s of it the
-one Verilator build) gave cases = 27, failures = 0, unreachable_flagged = 1,
-unknown_outputs_after_reset = 0, powerup_states = 64, powerup_wrong = 0, oob_errors = 0,
-mode_cases = 5. The power-up states are Verilator's own random initialisation of every register
+cases (benches/logic/modes.py those of the power-up states and the modes). On this RTL (six-bit
+codes, START_CODE 32, WATCH_SPAN 12), `signoff sim signoff/tx.toml logic --corner tt` at commit
+2000693 (RTL simulation around the nominal model) gave cases = 27, failures = 1,
+unreachable_flagged = 1, unknown_outputs_after_reset = 0, powerup_states = 64, powerup_wrong = 0,
+oob_errors = 0, mode_cases = 5; 523 watchdog probes in all runs, none of which moved a driver
+code. The one failure, kept as it is, is temp_ramp: 2,520 word clocks with the pull-up two steps
+from the noise-free settled code at the end of the ramp down, the impedance inside 50 ohm +-10 %
+throughout (docs/failures/logic-temp-ramp-boundary-noise.md gives the cause and the options).
+Figures of that run:
+
+| case | result |
+|---|---|
+| powerup_low / mid / high | rext 640 / 380 / 340 ohm: codes (0, 1) / (32, 26) / (58, 41), the model's; cal_done at word clock 515 / 135 / 311 |
+| supply_step_up | 1.8 -> 1.89 V: driver (20, 17) -> (17, 15), the model's settled codes; restored after 362 word clocks; driver span (0, 1) after; zout 50.5 / 51.5 ohm |
+| supply_step_down | 1.8 -> 1.71 V: driver (20, 17) -> (24, 20); restored after 390 word clocks; driver span (0, 1); zout 49.7 / 50.2 ohm |
+| temp_ramp | FAIL: longest run out of step 2,520 word clocks (above) |
+| unreachable | rext 250 ohm: pull-up pinned at 63, cal_unreachable at word clock 242; rext 800 ohm: pinned at 0, at 247; time-outs at 327 |
+| timeout | cmp_out stuck at 0 / 1: cal_timeout at word clock 327, cal_done at 715 / 711, codes (63, 0) / (0, 63) |
+| no_dither | pull-up threshold on a code boundary (rext 407.20 ohm, noise 1.36 mV rms, 0.3 step): driver (23, 20) -> (24, 20), one move, none after; pull-down threshold on a boundary (422 ohm, 7.117 C, noise 1.75 mV rms): (19, 14) -> (19, 15), one move, none after |
+| fix_dead_comparator | driver held at (20, 17) over 5,120 word clocks of a dead comparator; cal_stuck from word clock 994 |
+
+The power-up states are Verilator's own random initialisation of every register
 (`--x-initial unique --x-initial-edge`, +verilator+rand+reset+2, seeds 1 to 64), each with one
 reset pulse of RST_MIN_NS, compared word clock by word clock with the Icarus run from X (d halves,
 post, driver and replica codes, every flag, reg_rdata). The comparator of those runs is a
@@ -714,21 +731,21 @@ benches/logic/modes.py says how), and passes here.
 
 ### What was simulated on this RTL
 
-- tests/test_logic.py (`.venv/bin/python -m pytest -q tests/test_logic.py` at commit b8db5f7, 25
-  tests, all passed), around the stand-in comparator of tests/logic_standin.py: settled codes on both sides,
-  the handshake spacing, electrical idle after the bring-up until LINK.send and PRBS7 from its
-  first word after it (post idle, then the long preset IDLE_POST_DELAY_LD halves later), PRBS7
-  and PRBS31 against txlane/prbs.py from the first word, 1.5 Gb/s (each bit twice, the PRBS
-  advancing 16 bits a word clock) and polarity inversion from a word boundary, a LINK write of 0
-  after 1.5 Gb/s and after inverted data (every data word doubled or inverted, with its post, up
-  to the first idle word), COMRESET and
-  COMWAKE (six bursts of 20 halves, gaps of 60 and 20 halves, burst bits equal to the doubled
-  ALIGN typed from the 8b/10b tables, post PRESET_GEN1 in bursts and 16 in gaps, idle after),
-  a refused request while busy and the STATUS read-back, the driver's codes moving one step every
-  4 word clocks (16 -> 9 and 16 -> 21, cal_done one edge after the last step), the watchdog
-  following a threshold step, a comparator stuck at 0 and at 1 after the bring-up (driver kept at
-  (9, 21), cal_stuck, cal_done kept, replica codes within 4 steps), a cal_start restart, and the
-  harness's refusals.
+- tests/test_logic.py (`.venv/bin/python -m pytest -q tests/test_logic.py` at commit 2000693, 25
+  tests, all passed), around the stand-in comparator of tests/logic_standin.py, thresholds in
+  six-bit code units: settled codes on both sides, the handshake spacing, electrical idle after
+  the bring-up until LINK.send and PRBS7 from its first word after it (post idle, then the long
+  preset IDLE_POST_DELAY_LD halves later), PRBS7 and PRBS31 against txlane/prbs.py from the first
+  word, 1.5 Gb/s (each bit twice, the PRBS advancing 16 bits a word clock) and polarity inversion
+  from a word boundary, a LINK write of 0 after 1.5 Gb/s and after inverted data (every data word
+  doubled or inverted, with its post, up to the first idle word), COMRESET and COMWAKE (six
+  bursts of 20 halves, gaps of 60 and 20 halves, burst bits equal to the doubled ALIGN typed from
+  the 8b/10b tables, post PRESET_GEN1 in bursts and 16 in gaps, idle after), a refused request
+  while busy and the STATUS read-back, the driver's codes moving one step every 4 word clocks
+  (32 -> 19 and 32 -> 42, cal_done one edge after the last step), the watchdog following a
+  threshold step, a comparator stuck at 0 and at 1 after the bring-up (driver kept at (19, 42),
+  cal_stuck, cal_done kept, replica codes within 12 steps and reaching the span's bound), a
+  cal_start restart, and the harness's refusals.
 - The same file's plain SystemVerilog benches: random power-up states (Verilator 5.046,
   --x-initial unique, +verilator+rand+reset+2, seeds 1 to 6) with one 1 ns reset pulse at three
   phases against ld (100.3, 101.5 and 102.9 ns), each run equal, line for line, to the Icarus run
@@ -736,29 +753,37 @@ benches/logic/modes.py says how), and passes here.
   first data word); and every state machine put into each unused code after the bring-up (tx_cal
   to ST_OFF and recalibrated to the same codes, tx_mode to S_IDLE, the PRBS registers from zero
   to the seed, tx_slew's count to 0).
-- On the RTL before b8db5f7 (IDLE_POST_DELAY_LD = 2, PRESET_GEN1 = 5, gen1 and invert used live
-  by tx_mode), not rerun since; the calibration logic they exercise is the same: the model
-  stage's power-up run on earlier stages' DC tables at tt and ss, and its four drift runs at tt
-  ("The closed-loop harness", above), and the replica bench, `signoff sim signoff/tx.toml
-  replica --corner tt` (tx_logic's search, each decision answered by the transistor replica,
-  schematic; at commit 9643c81): codes 10 / 8, zout_pu 50.11 ohm, zout_pd 51.78 ohm; over its 10
-  mismatch samples zout_pu 50.01 to 51.28 ohm and zout_pd 51.67 to 51.94 ohm.
+- Lint and synthesis of the six-bit RTL at commit 2000693: `verilator --lint-only -Wall rtl/*.sv
+  --top-module tx_logic` gives the two warnings of the five-bit RTL (tx_cal's unused `pinned`,
+  arst both synchronous and asynchronous in tx_clkgen's seen_q) and no other; `yosys -p
+  "read_slang rtl/*.sv --top tx_logic; synth -top tx_logic; stat; check"`: 2,089 generic cells,
+  no latch, no problem reported. The stock flow (bench `flow`) has not been run on the six-bit
+  RTL; its figures in "The stock OpenROAD flow" above are of the five-bit RTL.
+- On the five-bit RTL, not rerun on six bits: the model stage's power-up and drift runs ("The
+  closed-loop harness", above) and the replica bench, `signoff sim signoff/tx.toml replica
+  --corner tt` (tx_logic's search, each decision answered by the transistor replica, schematic;
+  at commit 9643c81): codes 10 / 8, zout_pu 50.11 ohm, zout_pd 51.78 ohm; over its 10 mismatch
+  samples zout_pu 50.01 to 51.28 ohm and zout_pd 51.67 to 51.94 ohm.
 
-Not simulated: the synthesised netlist (gate level), the replica bench at ss and ff with this RTL
-(the sign-off run has them), the drift runs on other corners' tables (likewise).
+Not simulated: the synthesised netlist (gate level), the replica bench and the model stage on
+six-bit codes (they need the six-bit tx_replica), the drift runs on the corners' tables.
 
 ### Planted faults (applied to a copy of the project outside the repository)
 
 tests/faults/logic_deadband.patch (the watchdog's weaker probe at h instead of h-1, no dead band)
 and tests/faults/logic_shared_codes.patch (tx_cal's held-code outputs pu, pd, tx_slew's targets,
-fed from the replica's codes) apply to rtl/tx_cal.sv at b8db5f7 (`patch -p1 --dry-run`,
-`git apply --check`). With the one-step moves the second makes the driver follow every search
-and probe code one step at a time, stepping off the held code while it stays, which the logic
-bench's every-run check of the driver's codes (each step toward the held code) reports. The
-logic bench catches both on a copy with the patch applied (runs on branch copies before the
-merge; the sign-off's faults check runs them again). tests/faults/logic_powerup_slip.patch (the
-word clock's register left out of the reset, the slip of the first repair) is caught by
-powerup_wrong (28 of 64 states wrong on such a copy).
+fed from the replica's codes) apply to rtl/tx_cal.sv at commit 2000693 (`git apply --check`).
+With the one-step moves the second makes the driver follow every search and probe code one step
+at a time, stepping off the held code while it stays, which the logic bench's every-run check of
+the driver's codes (each step toward the held code, no probe changing them) reports. Each was run
+on a copy of that commit with the patch applied (`benches/logic/logic.py --only ...`, the cases
+named, not the whole bench): the deadband copy's no_dither fails ("driver pu codes [23, 24, 23,
+24, 23, 24, 23, 24, 23, 24, 23]"), the shared-codes copy's powerup_mid and supply_step_up fail
+("2 of 2" and "19 of 19 watchdog probes changed the driver's codes"); the sign-off's faults check
+runs the whole bench on each. tests/faults/logic_powerup_slip.patch (the word clock's register
+left out of the reset, the slip of the first repair; it touches tx_clkgen only and still applies)
+was caught by powerup_wrong on the five-bit RTL (28 of 64 states wrong on such a copy), not rerun
+on six bits.
 
 ## Open points and what was not done
 

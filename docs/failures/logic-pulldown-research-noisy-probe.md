@@ -1,8 +1,8 @@
 # On six-bit codes a noisy pull-up probe moved the pull-down: a fresh search bypassed its dead band
 
-**Seen.** `signoff sim signoff/tx.toml logic --corner tt` on the six-bit RTL of commit 1f25d1e
-(with the nominal replica's HALF_UNIT of the commit after it): case no_dither, pull-up threshold
-on a code boundary (rext 407.20 ohm, noise 0.3 of a step), failed with "driver pd codes
+**Seen.** `signoff sim signoff/tx.toml logic --corner tt` at commit c221e0f (six-bit RTL and
+model): case no_dither, pull-up threshold on a code boundary (rext 407.20 ohm, noise 0.3 of a
+step), failed with "driver pd codes
 [20, 19, 20]". The pull-up sat at 23 with its h+1 probe a coin toss; each failed probe restarted a
 pull-up search that settled at 23 again, and each such search was followed by a fresh pull-down
 search from its held 20. The pull-down's own threshold lay within the noise of the 19/20 boundary
