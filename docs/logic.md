@@ -683,7 +683,7 @@ in the simulator).
 
 The model stage (model/bench.py, codes_on_model) runs its power-up calibration with LINK.send
 written at word clock 1000 (after cal_done) and captures its 200 PRBS7 words from "send": the
-captured words start at the generator's first bit. Run here on the DC tables of two earlier model
+captured words start at the generator's first bit. Run on the five-bit RTL (not rerun on six bits) on the DC tables of two earlier model
 stages at tt (1.8 V, 27 C) and ss (1.71 V, 100 C), read from their run folders (a scratch script
 calling calloop.run with model/bench.py's scenario and the comparator those stages used): the
 same 29 decisions, bit for bit, as those stages' own power-up runs, the same held codes (9, 8) at
