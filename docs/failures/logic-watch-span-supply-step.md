@@ -19,3 +19,10 @@ the one decision beyond it: WATCH_SPAN = 6 covers the four steps at ss with one 
 larger span does not let a dead comparator move the driver, since a search that does not settle
 keeps the held codes). To be checked on the model bench at every corner and by the logic bench's
 dead-comparator case before it replaces 4.
+
+**Fix made with the six-bit codes.** rtl/tx_cal.sv: WATCH_SPAN = 12 steps of the six-bit codes
+(a step half a unit): 6 whole units, the span proposed above, the same reach in ohm; a search
+moves the held code by up to 11 steps up, against about 8 half steps of that supply step at ss.
+The logic bench's dead-comparator case (fix_dead_comparator) holds the driver's codes with it
+(commit 2000693, nominal model at tt). Not yet checked on the model bench at ss: the model stage
+needs the six-bit tx_replica's DC tables.
