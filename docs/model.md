@@ -69,9 +69,11 @@ scratch decks in /work/runs/model/exp, tt).
      the resistor returned to a source vrx at -0.3, 0, +0.3 and +0.6 V: at vrx = 0 the real
      level; the four points give the four pull-up legs' current against the voltage across them,
      for any other resistor. The same runs give the pull-down pair's node pdn at pu = pd and at a
-     pull-up twelve codes (six units) away, and the divider's reference ref. At the corner, 38
-     off-diagonal pdn levels (pull-up 0, 20, 40, 60 against pull-down 4, 16, 28, 40, 52, and the
-     odd codes after each) check the computed ones (below). Thirty-two sweeps a deck.
+     pull-up twelve codes (six units) away, and the divider's reference ref. At the corner, the
+     off-diagonal pdn levels of pull-up 0, 20, 40, 60 against pull-down 4, 16, 28, 40, 52 (and the
+     odd codes after each) check the computed ones (below): 34 levels, since the two pairs that
+     lie PAIR_SHIFT apart, (40, 28) and (40, 52), are read as second pdn levels and not as checks
+     (as on the five-bit trim, where (20, 14) and (20, 26) were). Thirty-two sweeps a deck.
    - A small-signal deck: one half at the code nearest 50 ohm on both sides (from the table
      just made) driving high and low, the pad's impedance with an AC current into it
      (Z = Z_s || 50 ohm) from 10 MHz to 48 GHz, and its output noise (devices and load)
@@ -349,6 +351,40 @@ impedances inside 45 to 55 ohm throughout.) Each figure is the worse of its two 
 - The comparator model against the transistor replica: the codes at tt with no offset, 10 / 8,
   are the replica bench's search's at tt (README results); at ss and ff the tables' settled codes
   without offset, 25 / 25 and 3 / 2, are too.
+
+## Six-bit codes: the model stage at tt, a scratch run
+
+`benches/lane/lane.py --bench model` by hand at commit 2000693 (SIGNOFF_CORNER tt, 1.8 V, 27 C;
+SIGNOFF_HEADER the kit's typical header of a `signoff sim` folder; GOSTEADY_MODEL_JOBS=2;
+SIGNOFF_NETLIST a scratch netlist of the worktree's schematics of every block with tx_sst_half's
+six-bit schematic, and, in place of tx_replica, a scratch copy of the five-bit tx_replica with
+its leg replaced by the six-bit tx_sst_half_leg and the decode given bit 5, since the six-bit
+tx_replica had not been committed; model; schematic, scratch run; 864 s wall):
+
+| figure | tt |
+|---|---|
+| codes (tx_logic on the model at power-up, comparator +1 sigma), pu / pd | 19 / 17 (20 / 17 with no offset) |
+| zout_pu / zout_pd at those codes (model, tables) | 50.62 / 51.00 ohm |
+| supply_restore_clocks (worse of +5 % and -5 %) | 418 (+5 %: 378) |
+| supply_code_span | 1 |
+| temp_restore_clocks (worse of 0 -> 100 C and 100 -> 0 C) | 1191 |
+| temp_code_span | 0 |
+| long_bits / long_errors | 1,000,000 / 0 |
+| short_bits / short_errors | 1,000,000 / 0 |
+| long_ber_log10 / short_ber_log10 (estimates) | -7699 / -22180 |
+| short_eye_height_mv | 1026 |
+| gen1_long_bits / gen1_long_errors | 1,000,000 / 0 |
+| gen1_eye_height_mv / gen1_eye_width_ui | 441.4 / 0.906 |
+
+With the codes held at (19, 17) the same tables give the driver's impedance 53.28 / 59.61 ohm at
+100 C, 49.62 / 48.09 ohm at 0 C, 52.20 / 52.30 ohm at 1.71 V and 49.43 / 49.94 ohm at 1.89 V; a
+step is 0.51 ohm (pull-up 19 to 20) and 0.72 ohm (pull-down 17 to 18), so the pull-up moves a
+step in about 14 C and the pull-down in about 6 C, and a 5 % supply step moves them 2 to 4 steps
+and 1 to 2. In the four drift runs no code reverses its direction once: the pull-up goes 18 -> 24
+and back in 6 steps, the pull-down 14 -> 30 and back in 16, the supply steps move each code one
+way to its new value and the codes then stay over the 8,000 word clocks after it (21 watchdog
+checks). The comparator's level steps by 5.5 mV (rext, pull-up 19) and 8.1 mV (pdn, pull-down
+17) a code at the held codes, 11 and 16 times the stated noise.
 
 ## Figures at each corner
 
