@@ -89,7 +89,6 @@ PHASE_TIMEOUT = 256
 WATCH_PERIOD = 512
 PIN_DECISIONS = 4
 START_CODE = 32                     # the middle of the six-bit codes 0..63
-WATCH_SPAN = 12                     # steps (half units) either side of the held code
 CODE_MAX = codes.CODE_MAX
 CODE_STEP_WCLK = 4                  # word clocks a step of the driver's codes
 PRESET_LONG = presets.LONG_POST     # rtl/tx_logic.sv resets to these (tests/test_presets.py)

@@ -354,7 +354,8 @@ impedances inside 45 to 55 ohm throughout.) Each figure is the worse of its two 
 
 ## Six-bit codes: the model stage at tt, a scratch run
 
-`benches/lane/lane.py --bench model` by hand at commit 2000693 (SIGNOFF_CORNER tt, 1.8 V, 27 C;
+`benches/lane/lane.py --bench model` by hand at commit 5457b31 (its code that of 2000693; the commits
+between change documents only; SIGNOFF_CORNER tt, 1.8 V, 27 C;
 SIGNOFF_HEADER the kit's typical header of a `signoff sim` folder; GOSTEADY_MODEL_JOBS=2;
 SIGNOFF_NETLIST a scratch netlist of the worktree's schematics of every block with tx_sst_half's
 six-bit schematic, and, in place of tx_replica, a scratch copy of the five-bit tx_replica with
