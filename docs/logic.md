@@ -707,7 +707,7 @@ unreachable_flagged = 1, unknown_outputs_after_reset = 0, powerup_states = 64, p
 oob_errors = 0, mode_cases = 5; 523 watchdog probes in all runs, none of which moved a driver
 code. The one failure, kept as it is, is temp_ramp: 2,520 word clocks with the pull-up two steps
 from the noise-free settled code at the end of the ramp down, the impedance inside 50 ohm +-10 %
-throughout (docs/failures/logic-temp-ramp-boundary-noise.md gives the cause and the options).
+throughout (docs/failures/logic-restore-boundary-noise.md gives the cause and the options).
 Figures of that run:
 
 | case | result |

@@ -387,6 +387,17 @@ way to its new value and the codes then stay over the 8,000 word clocks after it
 checks). The comparator's level steps by 5.5 mV (rext, pull-up 19) and 8.1 mV (pdn, pull-down
 17) a code at the held codes, 11 and 16 times the stated noise.
 
+The same scratch run at ss (commit 44903c6, code of 2000693; SIGNOFF_CORNER ss, 1.71 V, 100 C,
+the kit's ss header; the same scratch netlist; model; schematic, scratch run; 632 s wall): codes
+48 / 51 (50 / 51 with no offset), zout 51.26 / 51.27 ohm; supply_restore_clocks = 4230, above the
+specification's 2,000 (+5 % step; docs/failures/logic-restore-boundary-noise.md: the end codes
+the row measures from lie on a boundary within the comparator's noise), supply_code_span 1;
+temp_restore_clocks 921, temp_code_span 0; long and short 1,000,000 bits with no error
+(long_ber_log10 -7696, short_ber_log10 -21320), short_eye_height_mv 965.5; gen1 1,000,000 bits
+with no error, eye 413.3 mV / 0.891 UI. The -5 % step moves the pull-up 48 -> 56 (8 steps, inside
+WATCH_SPAN = 12, no cal_stuck: the slip of docs/failures/logic-watch-span-supply-step.md does not
+recur here) and the pull-down 51 -> 57. ff was not run.
+
 ## Figures at each corner
 
 These figures are of the five-bit trim (codes 0..31, one unit a step) and of the model and RTL of
