@@ -300,8 +300,8 @@ moves one step toward it). A move of n steps takes at most n x 4 word clocks, an
 (n - 1) x 4 + 1; the worst move, 63 steps (0 to 63), at most 252 word clocks (2.69 us). The
 bring-up's moves from the start code are at most 32 steps on the pull-up and 32 on the pull-down
 (at most 128 word clocks each, the pull-down's after the pull-up's has started); a 5 % supply step
-moves a code by 2 or 3 steps at tt (the six-bit tx_sst_half's half deck, below) and by about 8 at
-ss (8 to 32 word clocks). A 5-code change of the held code thus reaches the driver as five single
+moves a code by 1 to 4 steps at tt and up to 8 at ss (the six-bit model stage's drift runs,
+scratch, docs/model.md; 4 to 32 word clocks). A 5-code change of the held code thus reaches the driver as five single
 steps 4 word clocks apart (42.7 ns), never in one edge. One step is now half a unit (about 0.45 to
 0.85 ohm near 50 ohm at tt), so CODE_STEP_WCLK stays 4: the driver's ramp is finer, and the
 longest ramps above still end far inside the specification's 2,000 word clocks.
@@ -342,7 +342,9 @@ chosen for the largest move between two checks, a 5 % supply step at ss: on the 
 moved the pull-up's threshold by 4 whole steps (8 of today's half steps), where a span of 4 whole
 steps raised cal_stuck (docs/failures/logic-watch-span-supply-step.md, whose fix proposed 6 whole
 steps). 12 half steps are those 6 whole steps, the same reach in ohm: 11 steps up cover the 8 with
-3 to spare, and the 2 or 3 steps of a 5 % supply step at tt and the drift of one watchdog period
+3 to spare (the six-bit model stage at ss, a scratch run, docs/model.md: the -5 % step moved the
+pull-up 48 -> 56 with no cal_stuck), and the 1 to 4 steps of a 5 % supply step at tt and the drift
+of one watchdog period
 (under a tenth of a step, "Drift watchdog" below) with a wide margin. A wider span costs nothing
 when the comparator dies: a search that does not settle keeps the held codes (below). A larger
 change between two checks is not followed (the search pins, times out and raises cal_stuck) and
