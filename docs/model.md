@@ -61,15 +61,19 @@ scratch decks in /work/runs/model/exp, tt).
    weighs the corner by exactly 1 there), and its drift conditions' decks run beside the driver
    transient, asking for slots once its parts hold theirs; only the drift runs wait for them.
    - One tx_sst_half, all legs on the main tap, en = 1, pad into 50 ohm to vdd/2 (the operating
-     point of the specification's notes): for all 32 codes, both sides, zout_pu = (vdd - v_pad) /
-     i_pad driving high and zout_pd = v_pad / i_pad driving low. Sixteen nested DC sweeps a
-     condition (data level inside code bit 0).
+     point of the specification's notes): for all 64 codes (six bits, bit 0 the half unit,
+     txlane/codes.py), both sides, zout_pu = (vdd - v_pad) / i_pad driving high and zout_pd =
+     v_pad / i_pad driving low. Thirty-two nested DC sweeps a condition (data level inside code
+     bit 0, the half unit, so that each sweep gives codes 2n and 2n + 1).
    - tx_replica with the external 422 ohm resistor at rext and 1 pF (as the replica bench's deck),
      the resistor returned to a source vrx at -0.3, 0, +0.3 and +0.6 V: at vrx = 0 the real
      level; the four points give the four pull-up legs' current against the voltage across them,
      for any other resistor. The same runs give the pull-down pair's node pdn at pu = pd and at a
-     pull-up six codes away, and the divider's reference ref. At the corner, 38 off-diagonal pdn
-     levels check the computed ones (below).
+     pull-up twelve codes (six units) away, and the divider's reference ref. At the corner, the
+     off-diagonal pdn levels of pull-up 0, 20, 40, 60 against pull-down 4, 16, 28, 40, 52 (and the
+     odd codes after each) check the computed ones (below): 34 levels, since the two pairs that
+     lie PAIR_SHIFT apart, (40, 28) and (40, 52), are read as second pdn levels and not as checks
+     (as on the five-bit trim, where (20, 14) and (20, 26) were). Thirty-two sweeps a deck.
    - A small-signal deck: one half at the code nearest 50 ohm on both sides (from the table
      just made) driving high and low, the pad's impedance with an AC current into it
      (Z = Z_s || 50 ohm) from 10 MHz to 48 GHz, and its output noise (devices and load)
@@ -147,13 +151,21 @@ ref: the last code on the weak side, where tx_logic's search settles.
 
 The **nominal** form (for the logic's bench, no corners): per side and condition
 
-    R4 = Rp + (1 + k1 u + k2 u^2) / (Gb + code Gu)
+    R4 = Rp + (1 + k1 u + k2 u^2) / (Gb + n(code) Gu),   n(code) = (code >> 1) + HALF_UNIT (code & 1)
 
-with the values in model/replica.py (NOMINAL), fitted by least squares to the simulated points of
-the tt tables of `signoff sim signoff/tx.toml modeldev --corner tt` (2026-12-19); largest error of
-the fit 2.0 % over every point, 0.9 % for drops of 0.6 to 1.2 V. It gives codes 10 / 8 at tt with
-422 ohm and no offset (the transistor replica bench's search found 10 / 8), zout 50.13 / 51.79 ohm,
-and codes 0, 16 and 29 at 640, 380 and 340 ohm (the logic bench's references).
+n(code) is the number of trim units a six-bit code puts on (bits 1..5 the units of weight 1 to 16,
+bit 0 the half unit). The values in model/replica.py (NOMINAL) are those fitted by least squares to
+the simulated points of the five-bit trim's tt tables (`signoff sim signoff/tx.toml modeldev
+--corner tt`, 2026-12-19, where code k was k units); largest error of that fit 2.0 % over every
+point, 0.9 % for drops of 0.6 to 1.2 V. They were not refitted on six-bit tables: the trim's base
+and whole units are the same devices, and the six-bit tables of the replica have not been
+simulated (tx_replica on this base still has five code bits). HALF_UNIT = 0.52 (pull-up) and 0.50
+(pull-down) are fitted to the odd codes of the six-bit tx_sst_half's own DC half deck
+(model/dctables.py's half deck on the six-bit schematic, tt, 1.8 V, 27 C, a scratch run of
+2026-12-20: the odd codes' place between their even neighbours, rms error 0.001), and at the even
+codes 10..40 this form's zout and that table's agree within 0.17 %. It gives codes 20 / 17 at tt
+with 422 ohm and no offset (the five-bit form gave 10 / 8: 10 and 8.5 units), zout 50.13 /
+51.01 ohm, and codes 0, 32 and 58 at 640, 380 and 340 ohm (the logic bench's references).
 
 ### Comparator offset and noise
 
@@ -340,7 +352,58 @@ impedances inside 45 to 55 ohm throughout.) Each figure is the worse of its two 
   are the replica bench's search's at tt (README results); at ss and ff the tables' settled codes
   without offset, 25 / 25 and 3 / 2, are too.
 
+## Six-bit codes: the model stage at tt, a scratch run
+
+`benches/lane/lane.py --bench model` by hand at commit 5457b31 (its code that of 2000693; the commits
+between change documents only; SIGNOFF_CORNER tt, 1.8 V, 27 C;
+SIGNOFF_HEADER the kit's typical header of a `signoff sim` folder; GOSTEADY_MODEL_JOBS=2;
+SIGNOFF_NETLIST a scratch netlist of the worktree's schematics of every block with tx_sst_half's
+six-bit schematic, and, in place of tx_replica, a scratch copy of the five-bit tx_replica with
+its leg replaced by the six-bit tx_sst_half_leg and the decode given bit 5, since the six-bit
+tx_replica had not been committed; model; schematic, scratch run; 864 s wall):
+
+| figure | tt |
+|---|---|
+| codes (tx_logic on the model at power-up, comparator +1 sigma), pu / pd | 19 / 17 (20 / 17 with no offset) |
+| zout_pu / zout_pd at those codes (model, tables) | 50.62 / 51.00 ohm |
+| supply_restore_clocks (worse of +5 % and -5 %) | 418 (+5 %: 378) |
+| supply_code_span | 1 |
+| temp_restore_clocks (worse of 0 -> 100 C and 100 -> 0 C) | 1191 |
+| temp_code_span | 0 |
+| long_bits / long_errors | 1,000,000 / 0 |
+| short_bits / short_errors | 1,000,000 / 0 |
+| long_ber_log10 / short_ber_log10 (estimates) | -7699 / -22180 |
+| short_eye_height_mv | 1026 |
+| gen1_long_bits / gen1_long_errors | 1,000,000 / 0 |
+| gen1_eye_height_mv / gen1_eye_width_ui | 441.4 / 0.906 |
+
+With the codes held at (19, 17) the same tables give the driver's impedance 53.28 / 59.61 ohm at
+100 C, 49.62 / 48.09 ohm at 0 C, 52.20 / 52.30 ohm at 1.71 V and 49.43 / 49.94 ohm at 1.89 V; a
+step is 0.51 ohm (pull-up 19 to 20) and 0.72 ohm (pull-down 17 to 18), so the pull-up moves a
+step in about 14 C and the pull-down in about 6 C, and a 5 % supply step moves them 2 to 4 steps
+and 1 to 2. In the four drift runs no code reverses its direction once: the pull-up goes 18 -> 24
+and back in 6 steps, the pull-down 14 -> 30 and back in 16, the supply steps move each code one
+way to its new value and the codes then stay over the 8,000 word clocks after it (21 watchdog
+checks). The comparator's level steps by 5.5 mV (rext, pull-up 19) and 8.1 mV (pdn, pull-down
+17) a code at the held codes, 11 and 16 times the stated noise.
+
+The same scratch run at ss (commit 44903c6, code of 2000693; SIGNOFF_CORNER ss, 1.71 V, 100 C,
+the kit's ss header; the same scratch netlist; model; schematic, scratch run; 632 s wall): codes
+48 / 51 (50 / 51 with no offset), zout 51.26 / 51.27 ohm; supply_restore_clocks = 4230, above the
+specification's 2,000 (+5 % step; docs/failures/logic-restore-boundary-noise.md: the end codes
+the row measures from lie on a boundary within the comparator's noise), supply_code_span 1;
+temp_restore_clocks 921, temp_code_span 0; long and short 1,000,000 bits with no error
+(long_ber_log10 -7696, short_ber_log10 -21320), short_eye_height_mv 965.5; gen1 1,000,000 bits
+with no error, eye 413.3 mV / 0.891 UI. The -5 % step moves the pull-up 48 -> 56 (8 steps, inside
+WATCH_SPAN = 12, no cal_stuck: the slip of docs/failures/logic-watch-span-supply-step.md does not
+recur here) and the pull-down 51 -> 57. ff was not run.
+
 ## Figures at each corner
+
+These figures are of the five-bit trim (codes 0..31, one unit a step) and of the model and RTL of
+that trim; the model stage has not run on six-bit codes (its DC tables need the six-bit tx_replica,
+and the extracted tx_sst_half still has five code bits). On six bits the codes are about twice
+these.
 
 From `signoff sim signoff/tx.toml modeldev --corner CORNER` (the stage, full = True; model; DC
 tables and block transient of the corner's schematic), 2026-12-19:
@@ -366,7 +429,7 @@ tables and block transient of the corner's schematic), 2026-12-19:
 
 ### 1.5 Gb/s (model.gen1_* figures)
 
-From `signoff sim signoff/tx.toml model --corner CORNER` at commit 27e8806, 2026-12-20 (model; DC
+From `signoff sim signoff/tx.toml model --corner CORNER` at commit 27e8806, 2026-12-20 (five-bit trim; model; DC
 tables and block transient of the corner's schematic; PRBS31 at 1.5 Gb/s, each bit twice, long
 channel, Gen1 preset 10 of 32; errors with the stated noise and jitter, the eye with both zero;
 width in 1.5 Gb/s UI):
