@@ -118,6 +118,20 @@ xnb ns b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 .ends tx_replica_nand2
 
 * StrongARM comparator: ck high evaluates; outm falls when inp > inn. No offset trim.
+.subckt tx_replica_nor2 a b y vdd vss
+xpa pm a vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb y b pm vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+.ends tx_replica_nor2
+* Delay stage: a long-channel (weak) inverter into a MIM load, then a minimum inverter (not
+* inverting overall). Only its falling edge matters (header, Isolation).
+.subckt tx_replica_dly a y vdd vss
+xp m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc m vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xo m y vdd vss tx_replica_inv
+.ends tx_replica_dly
 .subckt tx_replica_sa inp inn ck outm outp vdd vss
 xt tail ck vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xi1 x1 inp tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -130,19 +144,40 @@ xr1 outm ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58
 xr2 outp ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr3 x1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr4 x2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr5 tail ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends tx_replica_sa
 
 .subckt tx_replica pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 cal_pd cmp_clk rext cmp_out en vdd vss
-* Enable: enb drives the PMOS base gates and the divider's top switch, eni the NMOS base gates
-* and the divider's bottom switch. en = 0 turns every leg and the divider off.
+* Enable: enb drives the pair's PMOS base gates and the divider's top switch, eni the NMOS base
+* gates of the rext legs and the pair's pull-up legs and the divider's bottom switch. en = 0 turns
+* every leg and the divider off.
 xen0 en enb vdd vss tx_replica_inv
 xen1 enb eni vdd vss tx_replica_inv
-* Trim decode as in the driver: PMOS trim gate k = NAND(pu_k, en), NMOS trim gate k = AND(pd_k, en).
+* Side select: calb = NOT cal_pd, cali = cal_pd (buffered), each driving the select gates.
+xcs0 cal_pd calb vdd vss tx_replica_inv4
+xcs1 calb cali vdd vss tx_replica_inv4
+* Side enables (header, Energy): the rext legs' pull-up conducts only with en and cal_pd = 0
+* (PMOS base gate enbu = NAND(en, calb), trim enable enu = AND(en, calb)); the pair's pull-down
+* conducts only with en and cal_pd = 1 (NMOS base gate end = AND(en, cali)).
+xseu0 en calb enbu vdd vss tx_replica_nand2
+xseu1 enbu enu vdd vss tx_replica_inv
+xsed0 en cali enbd vdd vss tx_replica_nand2
+xsed1 enbd end vdd vss tx_replica_inv4
+* Trim decode as in the driver: PMOS trim gate k = NAND(pu_k, enable), NMOS trim gate k =
+* AND(pd_k, enable). pg: the pair's pull-up legs (en); pgr: the rext legs (enu); ng: the NMOS
+* trim gates of the rext legs and of the pair's pull-up legs, which conduct no current there
+* (their data inverter's output is high) and stay on en as in the driver; ngd: the pair's
+* pull-down legs (end), on stronger inverters (header, Sizes).
 xpg0 pu0 en pg0 vdd vss tx_replica_nand2
 xpg1 pu1 en pg1 vdd vss tx_replica_nand2
 xpg2 pu2 en pg2 vdd vss tx_replica_nand2
 xpg3 pu3 en pg3 vdd vss tx_replica_nand2
 xpg4 pu4 en pg4 vdd vss tx_replica_nand2
+xpr0 pu0 enu pgr0 vdd vss tx_replica_nand2
+xpr1 pu1 enu pgr1 vdd vss tx_replica_nand2
+xpr2 pu2 enu pgr2 vdd vss tx_replica_nand2
+xpr3 pu3 enu pgr3 vdd vss tx_replica_nand2
+xpr4 pu4 enu pgr4 vdd vss tx_replica_nand2
 xna0 pd0 en na0 vdd vss tx_replica_nand2
 xna1 pd1 en na1 vdd vss tx_replica_nand2
 xna2 pd2 en na2 vdd vss tx_replica_nand2
@@ -153,21 +188,32 @@ xng1 na1 ng1 vdd vss tx_replica_inv
 xng2 na2 ng2 vdd vss tx_replica_inv
 xng3 na3 ng3 vdd vss tx_replica_inv
 xng4 na4 ng4 vdd vss tx_replica_inv
-* Pull-up replica into rext: 4 legs, m = p = 1, post = 0 (the pull-up conducts).
-xlr0 vdd vdd vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 rext vdd vss tx_replica_leg
-xlr1 vdd vdd vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 rext vdd vss tx_replica_leg
-xlr2 vdd vdd vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 rext vdd vss tx_replica_leg
-xlr3 vdd vdd vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 rext vdd vss tx_replica_leg
-* Pull-down calibration pair: 4 pull-up legs (pu code) over 4 pull-down legs (pd code, m = p = 0) at pdn.
-* Unused inputs of each leg are tied to a rail; trim gates are wired exactly as in the driver.
+xnd0 pd0 end nd0 vdd vss tx_replica_nand2
+xnd1 pd1 end nd1 vdd vss tx_replica_nand2
+xnd2 pd2 end nd2 vdd vss tx_replica_nand2
+xnd3 pd3 end nd3 vdd vss tx_replica_nand2
+xnd4 pd4 end nd4 vdd vss tx_replica_nand2
+xgd0 nd0 ngd0 vdd vss tx_replica_inv4
+xgd1 nd1 ngd1 vdd vss tx_replica_inv4
+xgd2 nd2 ngd2 vdd vss tx_replica_inv4
+xgd3 nd3 ngd3 vdd vss tx_replica_inv4
+xgd4 nd4 ngd4 vdd vss tx_replica_inv4
+* Pull-up replica into rext: 4 legs, m = p = 1, post = 0 (the pull-up conducts with cal_pd = 0).
+xlr0 vdd vdd vss enbu pgr0 pgr1 pgr2 pgr3 pgr4 eni ng0 ng1 ng2 ng3 ng4 rext vdd vss tx_replica_leg
+xlr1 vdd vdd vss enbu pgr0 pgr1 pgr2 pgr3 pgr4 eni ng0 ng1 ng2 ng3 ng4 rext vdd vss tx_replica_leg
+xlr2 vdd vdd vss enbu pgr0 pgr1 pgr2 pgr3 pgr4 eni ng0 ng1 ng2 ng3 ng4 rext vdd vss tx_replica_leg
+xlr3 vdd vdd vss enbu pgr0 pgr1 pgr2 pgr3 pgr4 eni ng0 ng1 ng2 ng3 ng4 rext vdd vss tx_replica_leg
+* Pull-down calibration pair: 4 pull-up legs (pu code) over 4 pull-down legs (pd code, m = p = 0)
+* at pdn; the pull-down conducts with cal_pd = 1 (with it off, pdn sits at vdd and no current flows).
+* Unused inputs of each leg are tied to a rail; trim gates are wired as in the driver.
 xlu0 vdd vdd vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 pdn vdd vss tx_replica_leg
 xlu1 vdd vdd vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 pdn vdd vss tx_replica_leg
 xlu2 vdd vdd vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 pdn vdd vss tx_replica_leg
 xlu3 vdd vdd vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 pdn vdd vss tx_replica_leg
-xld0 vss vss vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 pdn vdd vss tx_replica_leg
-xld1 vss vss vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 pdn vdd vss tx_replica_leg
-xld2 vss vss vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 pdn vdd vss tx_replica_leg
-xld3 vss vss vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 pdn vdd vss tx_replica_leg
+xld0 vss vss vss enb pg0 pg1 pg2 pg3 pg4 end ngd0 ngd1 ngd2 ngd3 ngd4 pdn vdd vss tx_replica_leg
+xld1 vss vss vss enb pg0 pg1 pg2 pg3 pg4 end ngd0 ngd1 ngd2 ngd3 ngd4 pdn vdd vss tx_replica_leg
+xld2 vss vss vss enb pg0 pg1 pg2 pg3 pg4 end ngd0 ngd1 ngd2 ngd3 ngd4 pdn vdd vss tx_replica_leg
+xld3 vss vss vss enb pg0 pg1 pg2 pg3 pg4 end ngd0 ngd1 ngd2 ngd3 ngd4 pdn vdd vss tx_replica_leg
 * Half-supply divider: 4 + 4 res_high_po_5p73 segments (l = 87.5 um each), switched off by en = 0.
 xdsp dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrt0 dtop dt1 vss sky130_fd_pr__res_high_po_5p73 l=87.5
@@ -180,24 +226,34 @@ xrb2 db2 db3 vss sky130_fd_pr__res_high_po_5p73 l=87.5
 xrb3 db3 dbot vss sky130_fd_pr__res_high_po_5p73 l=87.5
 xdsn dbot eni vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* Level select: cal_pd = 0 passes rext, cal_pd = 1 passes pdn to the comparator input inp.
-xcs0 cal_pd calb vdd vss tx_replica_inv
-xcs1 calb cali vdd vss tx_replica_inv
-xtan inp calb rext vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtap inp cali rext vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtbn inp cali pdn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtbp inp calb pdn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* The reference reaches inn through an always-on copy of the gate, so that both comparator inputs
-* see the same series resistance and the same hold capacitor during a decision. The kickback is
-* not common-mode for all that: behind its gate the reference side recovers through the divider
-* more slowly than inp does through rext (header, Select).
-xtrn inn vdd ref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtrp inn vss ref vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Level select: cal_pd = 0 passes rext, cal_pd = 1 passes pdn to sel (static transmission gates).
+xtan sel calb rext vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtap sel cali rext vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtbn sel cali pdn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtbp sel calb pdn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The reference reaches rsel through an always-on copy of one select gate (the same series
+* resistance and junctions as the selected level's path).
+xtrn rsel vdd ref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrp rsel vss ref vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Isolation (header): two matched transmission gates, sel -> inp and rsel -> inn, open (off) from
+* cmp_clk's rising edge until a delay after its fall, when the StrongARM has reset; the hold
+* capacitors sit on the comparator side, at inp and inn. swc = NOR(cmp_clk, ckd) is high while
+* the gates conduct and drives their NMOS; swo = NOT swc drives their PMOS.
+xdl0 cmp_clk ckd vdd vss tx_replica_dly
+xsw0 cmp_clk ckd swc vdd vss tx_replica_nor2
+xsw1 swc swo vdd vss tx_replica_inv
+xsin inp swc sel vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsip inp swo sel vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrn inn swc rsel vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsrp inn swo rsel vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xchp inp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xchn inn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* Comparator clock buffer (cmp_clk rising edge evaluates).
-xck0 cmp_clk ckb vdd vss tx_replica_inv
-xck1 ckb cki vdd vss tx_replica_inv4
+* Comparator clock buffer (cmp_clk rising edge evaluates): four inverters, so that the StrongARM's
+* tail turns on two gate delays after the isolation gates have opened (NOR, inverter).
+xck0 cmp_clk ck1 vdd vss tx_replica_inv
+xck1 ck1 ck2 vdd vss tx_replica_inv
+xck2 ck2 ckb vdd vss tx_replica_inv
+xck3 ckb cki vdd vss tx_replica_inv4
 xsa inp inn cki outm outp vdd vss tx_replica_sa
 * Each StrongARM output drives one small inverter (the same load in either latch state, so the
 * latch's state does not unbalance the next decision), a second inverter, then the NAND SR latch,
@@ -210,20 +266,37 @@ xsr0 sm qb q vdd vss tx_replica_nand2
 xsr1 sp q qb vdd vss tx_replica_nand2
 xob qb cmp_out vdd vss tx_replica_inv4
 xod q qd vdd vss tx_replica_inv4
-* Estimated wire loads (0.15 fF/um of metal; MIM at ~2 fF/um2): rext and pdn ~100 um each,
-* each trim gate net ~100 um along the twelve legs.
+* Estimated wire loads (0.15 fF/um of metal; MIM at ~2 fF/um2): rext, pdn and sel ~100 um each,
+* each trim gate net and enable net ~100 um along its legs (w = l = 2.8 um, ~16 fF), each net
+* along four legs only ~50 um (w = l = 2 um, ~8 fF); the isolation controls swc and swo ~50 um.
 xwrext rext vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 xwpdn pdn vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-xwpg0 pg0 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-xwpg1 pg1 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-xwpg2 pg2 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-xwpg3 pg3 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-xwpg4 pg4 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xwsel sel vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xwrsel rsel vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xwpg0 pg0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwpg1 pg1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwpg2 pg2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwpg3 pg3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwpg4 pg4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwpr0 pgr0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwpr1 pgr1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwpr2 pgr2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwpr3 pgr3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwpr4 pgr4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xwng0 ng0 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 xwng1 ng1 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 xwng2 ng2 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 xwng3 ng3 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 xwng4 ng4 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-xwenb enb vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xwnd0 ngd0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwnd1 ngd1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwnd2 ngd2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwnd3 ngd3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwnd4 ngd4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwenb enb vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xweni eni vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xwenbu enbu vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwend end vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwswc swc vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwswo swo vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends tx_replica

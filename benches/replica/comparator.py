@@ -190,8 +190,14 @@ def first_crossing(t, y, level, t_from):
 class TransistorComparator:
     """decide() by one transient of tx_replica each (module docstring)."""
 
-    def __init__(self, header, netlist, workdir, high_ns):
+    def __init__(self, header, netlist, workdir, high_ns, forced=()):
         self.workdir = Path(workdir)
+        # forced[n - 1]: the answer of decision n, which the continuous transient of the whole
+        # search gave where it differed from this co-simulation (benches/replica/replica.py);
+        # the decision is still simulated and recorded ("cosim_cmp_out").
+        self.forced = list(forced)
+        if any(b not in (0, 1) for b in self.forced):
+            raise ComparatorError(f"forced answers must be 0 or 1, got {self.forced!r}")
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.vdd = header_vdd(header)
         if not high_ns > 0:
@@ -240,6 +246,7 @@ class TransistorComparator:
         record.update({"n": self.n, "pu": pu, "pd": pd, "cal_pd": cal_pd, "en": en,
                        "t_ns": float(t_ns), "t_change_ns": float(t_change_ns), "gap_ns": gap_ns,
                        "previous": prev})
+        self._forced(record)
         with open(self.log, "a") as f:
             f.write(json.dumps(record) + "\n")
         wave_path.unlink()      # the record keeps what the bench uses
@@ -248,6 +255,13 @@ class TransistorComparator:
             raise ComparatorError(f"decision {self.n} (pu {pu}, pd {pd}, cal_pd {cal_pd}, en {en}):"
                                   f" {record['why']}")
         return record["cmp_out"]
+
+    def _forced(self, record):
+        """The answer that decide() returns: the co-simulation's, or the forced one."""
+        record["cosim_cmp_out"] = record["cmp_out"]
+        record["forced"] = self.n <= len(self.forced)
+        if record["forced"] and record["resolved"]:
+            record["cmp_out"] = self.forced[self.n - 1]
 
     def _judge(self, w, t_clk, t_read):
         t = w["time"]
@@ -285,9 +299,9 @@ class TransistorComparator:
         return rec
 
 
-def make(header, netlist, workdir, high_ns):
+def make(header, netlist, workdir, high_ns, forced=()):
     """The factory that model/calloop.py calls inside its cocotb process."""
-    return TransistorComparator(header, netlist, workdir, high_ns)
+    return TransistorComparator(header, netlist, workdir, high_ns, forced)
 
 
 def read_decisions(workdir):

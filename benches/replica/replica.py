@@ -36,6 +36,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from benches.replica import comparator as cmp  # noqa: E402
+from benches.replica import continuous  # noqa: E402
 from txlane import measure, spice, wave  # noqa: E402
 
 FACTORY = "benches.replica.comparator:make"
@@ -49,6 +50,9 @@ WORD_CLOCKS = 600
 # about a millivolt (sigma over ten samples at tt, pu = 10).
 SAME_DRAW_V = 1e-6
 OP_COLUMNS = ["v(vdd)", "v(pad)", "i(vterm)", "v(rext)", "v(xrep.pdn)", "v(xrep.ref)"]
+# Co-simulations at most (the first, and one more each time the continuous transient answers a
+# decision otherwise than the logic was answered; each rerun forces one more decision at least).
+MAX_SEARCHES = 4
 
 
 def check_netlist(path):
@@ -59,13 +63,19 @@ def check_netlist(path):
         raise spice.BenchError(f"netlist {path} does not define: {', '.join(missing)}")
 
 
-def search(corner, workdir):
-    """tx_logic's calibration against the transistor comparator; returns (result, decisions)."""
+def word_ns():
     from model import calloop
-    word_ns = 2 * calloop.LD_PERIOD_PS / 1000.0
+    return 2 * calloop.LD_PERIOD_PS / 1000.0
+
+
+def search(corner, workdir, forced=()):
+    """tx_logic's calibration against the transistor comparator, the first len(forced) decisions
+    answered by `forced` (the continuous transient's answers); returns (result, decisions)."""
+    from model import calloop
     comparator = {"factory": FACTORY,
                   "args": {"header": str(corner.header), "netlist": str(corner.netlist),
-                           "workdir": str(workdir), "high_ns": word_ns}}
+                           "workdir": str(workdir), "high_ns": word_ns(),
+                           "forced": list(forced)}}
     result = calloop.run(workdir, comparator, {"word_clocks": WORD_CLOCKS})
     decisions = cmp.read_decisions(workdir)
     logic = result["decisions"]
@@ -84,6 +94,32 @@ def search(corner, workdir):
         raise spice.BenchError(f"the logic did not finish its calibration in {WORD_CLOCKS} word "
                                f"clocks (flags {flags}, final {result['final']})")
     return result, decisions
+
+
+def search_and_replay(corner):
+    """The co-simulated search, then the same sequence in one continuous transient; the search is
+    rerun with the continuous answers up to the first decision where they differ, until they
+    agree (MAX_SEARCHES in all). Returns (result, decisions, continuous result, searches)."""
+    forced = []
+    for k in range(1, MAX_SEARCHES + 1):
+        result, decisions = search(corner, corner.folder / "search", forced)
+        pu, pd = result["final"]["pu"], result["final"]["pd"]
+        extra = [{"pu": pu, "pd": pd, "cal_pd": side, "en": 1} for side in (0, 1)]
+        cont = continuous.run(corner.header, corner.netlist, corner.folder / "continuous",
+                              result["trace"], decisions, word_ns(),
+                              [d["cmp_out"] for d in decisions], extra_states=extra)
+        bad = cont["first_disagreement"]
+        if bad is None:
+            return result, decisions, cont, k
+        if bad <= len(forced):
+            raise spice.BenchError(f"decision {bad} of the continuous transient differs from its "
+                                   f"forced answer: the replay does not converge")
+        print(f"replica: search {k}: decision {bad} answers {cont['decisions'][bad - 1]['cmp_out']} "
+              f"in the continuous transient and {decisions[bad - 1]['cmp_out']} in the "
+              f"co-simulation; the search is rerun with the continuous answers up to it")
+        forced = [r["cmp_out"] for r in cont["decisions"][:bad]]
+    raise spice.BenchError(f"the continuous transient and the co-simulation still disagree after "
+                           f"{MAX_SEARCHES} searches (decision {bad})")
 
 
 def driver_points(corner, workdir, pu, pd, check):
@@ -118,7 +154,7 @@ def main():
     corner = spice.corner_from_env()
     check_netlist(corner.netlist)
     t0 = time.monotonic()
-    result, decisions = search(corner, corner.folder / "search")
+    result, decisions, cont, searches = search_and_replay(corner)
     t_search = time.monotonic() - t0
     pu, pd = result["final"]["pu"], result["final"]["pd"]
     t0 = time.monotonic()
@@ -147,7 +183,10 @@ def main():
                "flags": result["flags"], "final": result["final"], "trace": result["trace"],
                "decisions": decisions, "driver": points, "check_point": checked,
                "same_draw_diff_v": same,
-               "search_wall_s": t_search}
+               "search_wall_s": t_search, "searches": searches,
+               "ref_shift_mv": cont["ref_shift_mv"], "continuous": {
+                   k: cont[k] for k in ("decisions", "worst", "settling", "ops", "extra_ops",
+                                        "t0_ns")}}
     (corner.folder / "replica_result.json").write_text(json.dumps(summary, indent=1))
     by_side = {0: [d for d in decisions if d["cal_pd"] == 0],
                1: [d for d in decisions if d["cal_pd"] == 1]}
@@ -159,12 +198,29 @@ def main():
         print(f"replica: decision {d['n']:2d} wclk {d['t_ns']:9.2f} ns pu {d['pu']:2d} pd "
               f"{d['pd']:2d} cal_pd {d['cal_pd']} en {d['en']} -> cmp_out {d['cmp_out']} "
               f"(input {d['input_diff_mv']:+8.3f} mV, resolved in {d['t_resolve_ps']:4.0f} ps)")
+    print(f"replica: the same search in one continuous transient from the en = 0 operating point "
+          f"({searches} co-simulation(s)); shift = (inp - inn) at the edge minus its value at the "
+          f"operating point with the same inputs and cmp_clk low:")
+    for r in cont["decisions"]:
+        print(f"replica: continuous decision {r['n']:2d} pu {r['pu']:2d} pd {r['pd']:2d} cal_pd "
+              f"{r['cal_pd']} -> cmp_out {r['cmp_out']} (logic got {r['logic_cmp_out']}): input "
+              f"{r['diff_mv']:+8.3f} mV, operating point {r['op_diff_mv']:+8.3f} mV, shift "
+              f"{r['shift_mv']:+7.3f} mV, resolved in {r['t_resolve_ps']:4.0f} ps")
+    for s in cont["settling"]:
+        pts = ", ".join(f"{dv:+.3f} mV at {dt:.2f} ns" for dt, dv in s["points"])
+        print(f"replica: settling after the change of side before decision {s['n']} (cal_pd "
+              f"{s['from_cal_pd']} to {s['to_cal_pd']}), inp - inn against its operating point: "
+              f"{pts}")
+    for st, op in zip((0, 1), cont["extra_ops"]):
+        print(f"replica: supply current at pu {pu} pd {pd}, en 1, cal_pd {st}, cmp_clk low "
+              f"(operating point): {-op['i(vvdd)'] * 1e3:.3f} mA")
     print(f"replica: driver at pu {pu} pd {pd}: v_pad {points['high']['v(pad)']:.4f} V high, "
           f"{points['low']['v(pad)']:.4f} V low; the replica's operating point in the driver's deck "
           f"equals the search's within {max(abs(v) for v in same.values()) * 1e9:.1f} nV")
     cpu = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"replica: {t_search:.0f} s for the search and {t_driver:.0f} s for the driver's "
           f"operating points (wall); {sum(r.ru_utime + r.ru_stime for r in cpu):.0f} CPU s in all")
+    print(f"ref_shift_mv = {cont['ref_shift_mv']:.4f}")
     print(f"pu_code = {pu}")
     print(f"pd_code = {pd}")
     print(f"zout_pu_ohm = {z['high']:.4f}")
