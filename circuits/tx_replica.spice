@@ -64,10 +64,11 @@
 
 * tx_replica_leg: MUST MATCH tx_sst_half_leg in circuits/tx_sst_half.spice device for device
 * (same devices, sizes, junction areas and ports); copied from it, only the name differs.
-* Copied from the first-cut tx_sst_half.spice; copy it again whenever that leg changes.
+* Copied from tx_sst_half.spice with the sixth trim bit (pt0/nt0 the half units); copy it
+* again whenever that leg changes.
 * The replica holds m = p (and post = 0), the same inputs that the replica bench gives the driver,
 * so the leg's data gate sees the same levels in both.
-.subckt tx_replica_leg m p post ptb pt0 pt1 pt2 pt3 pt4 ntb nt0 nt1 nt2 nt3 nt4 pad vdd vss
+.subckt tx_replica_leg m p post ptb pt0 pt1 pt2 pt3 pt4 pt5 ntb nt0 nt1 nt2 nt3 nt4 nt5 pad vdd vss
 * per-leg static inverter: postb = NOT post
 xipn postb post vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xipp postb post vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -83,20 +84,23 @@ xap4 g post pa vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 * data inverter: o = NOT g (the selected input); sources on the trim nodes sp / sn
 xdp o g sp sp sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xdn o g sn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-* pull-up trim network sp-vdd: base (always on with en) and binary units 1,2,4,8,16
+* pull-up trim network sp-vdd: base (always on with en), a half unit (the same width, about twice
+* the length: 0.50 to 0.53 of a unit's current at 0.1 V across it, tt/ss/ff) and binary units 1,2,4,8,16
 xtpb sp ptb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.5 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 mult=8 m=8
-xtp0 sp pt0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2
-xtp1 sp pt1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2 mult=2 m=2
-xtp2 sp pt2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2 mult=4 m=4
-xtp3 sp pt3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2 mult=8 m=8
-xtp4 sp pt4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2 mult=16 m=16
-* pull-down trim network sn-vss: the same in NMOS
+xtp0 sp pt0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=1.05 ad=0.2059 as=0.2059 pd=2 ps=2
+xtp1 sp pt1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2
+xtp2 sp pt2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2 mult=2 m=2
+xtp3 sp pt3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2 mult=4 m=4
+xtp4 sp pt4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2 mult=8 m=8
+xtp5 sp pt5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.5 ad=0.2059 as=0.2059 pd=2 ps=2 mult=16 m=16
+* pull-down trim network sn-vss: the same in NMOS (half unit 0.53 / 2.5 um: 0.49 to 0.51 of a unit)
 xtnb sn ntb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=1.2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 mult=7 m=7
-xtn0 sn nt0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64
-xtn1 sn nt1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 mult=2 m=2
-xtn2 sn nt2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 mult=4 m=4
-xtn3 sn nt3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 mult=8 m=8
-xtn4 sn nt4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 mult=16 m=16
+xtn0 sn nt0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=2.5 ad=0.1537 as=0.1537 pd=1.64 ps=1.64
+xtn1 sn nt1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64
+xtn2 sn nt2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 mult=2 m=2
+xtn3 sn nt3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 mult=4 m=4
+xtn4 sn nt4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 mult=8 m=8
+xtn5 sn nt5 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=1.2 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 mult=16 m=16
 * leg resistor o-pad (res_high_po, w = 1.41 um)
 xr o pad vss sky130_fd_pr__res_high_po_1p41 l=2.5
 .ends tx_replica_leg
@@ -147,7 +151,7 @@ xr4 x2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xr5 tail ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends tx_replica_sa
 
-.subckt tx_replica pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 cal_pd cmp_clk rext cmp_out en vdd vss
+.subckt tx_replica pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 cal_pd cmp_clk rext cmp_out en vdd vss
 * Enable: enb drives the pair's PMOS base gates and the divider's top switch, eni the NMOS base
 * gates of the rext legs and the pair's pull-up legs and the divider's bottom switch. en = 0 turns
 * every leg and the divider off.
@@ -173,47 +177,53 @@ xpg1 pu1 en pg1 vdd vss tx_replica_nand2
 xpg2 pu2 en pg2 vdd vss tx_replica_nand2
 xpg3 pu3 en pg3 vdd vss tx_replica_nand2
 xpg4 pu4 en pg4 vdd vss tx_replica_nand2
+xpg5 pu5 en pg5 vdd vss tx_replica_nand2
 xpr0 pu0 enu pgr0 vdd vss tx_replica_nand2
 xpr1 pu1 enu pgr1 vdd vss tx_replica_nand2
 xpr2 pu2 enu pgr2 vdd vss tx_replica_nand2
 xpr3 pu3 enu pgr3 vdd vss tx_replica_nand2
 xpr4 pu4 enu pgr4 vdd vss tx_replica_nand2
+xpr5 pu5 enu pgr5 vdd vss tx_replica_nand2
 xna0 pd0 en na0 vdd vss tx_replica_nand2
 xna1 pd1 en na1 vdd vss tx_replica_nand2
 xna2 pd2 en na2 vdd vss tx_replica_nand2
 xna3 pd3 en na3 vdd vss tx_replica_nand2
 xna4 pd4 en na4 vdd vss tx_replica_nand2
+xna5 pd5 en na5 vdd vss tx_replica_nand2
 xng0 na0 ng0 vdd vss tx_replica_inv
 xng1 na1 ng1 vdd vss tx_replica_inv
 xng2 na2 ng2 vdd vss tx_replica_inv
 xng3 na3 ng3 vdd vss tx_replica_inv
 xng4 na4 ng4 vdd vss tx_replica_inv
+xng5 na5 ng5 vdd vss tx_replica_inv
 xnd0 pd0 end nd0 vdd vss tx_replica_nand2
 xnd1 pd1 end nd1 vdd vss tx_replica_nand2
 xnd2 pd2 end nd2 vdd vss tx_replica_nand2
 xnd3 pd3 end nd3 vdd vss tx_replica_nand2
 xnd4 pd4 end nd4 vdd vss tx_replica_nand2
+xnd5 pd5 end nd5 vdd vss tx_replica_nand2
 xgd0 nd0 ngd0 vdd vss tx_replica_inv4
 xgd1 nd1 ngd1 vdd vss tx_replica_inv4
 xgd2 nd2 ngd2 vdd vss tx_replica_inv4
 xgd3 nd3 ngd3 vdd vss tx_replica_inv4
 xgd4 nd4 ngd4 vdd vss tx_replica_inv4
+xgd5 nd5 ngd5 vdd vss tx_replica_inv4
 * Pull-up replica into rext: 4 legs, m = p = 1, post = 0 (the pull-up conducts with cal_pd = 0).
-xlr0 vdd vdd vss enbu pgr0 pgr1 pgr2 pgr3 pgr4 eni ng0 ng1 ng2 ng3 ng4 rext vdd vss tx_replica_leg
-xlr1 vdd vdd vss enbu pgr0 pgr1 pgr2 pgr3 pgr4 eni ng0 ng1 ng2 ng3 ng4 rext vdd vss tx_replica_leg
-xlr2 vdd vdd vss enbu pgr0 pgr1 pgr2 pgr3 pgr4 eni ng0 ng1 ng2 ng3 ng4 rext vdd vss tx_replica_leg
-xlr3 vdd vdd vss enbu pgr0 pgr1 pgr2 pgr3 pgr4 eni ng0 ng1 ng2 ng3 ng4 rext vdd vss tx_replica_leg
+xlr0 vdd vdd vss enbu pgr0 pgr1 pgr2 pgr3 pgr4 pgr5 eni ng0 ng1 ng2 ng3 ng4 ng5 rext vdd vss tx_replica_leg
+xlr1 vdd vdd vss enbu pgr0 pgr1 pgr2 pgr3 pgr4 pgr5 eni ng0 ng1 ng2 ng3 ng4 ng5 rext vdd vss tx_replica_leg
+xlr2 vdd vdd vss enbu pgr0 pgr1 pgr2 pgr3 pgr4 pgr5 eni ng0 ng1 ng2 ng3 ng4 ng5 rext vdd vss tx_replica_leg
+xlr3 vdd vdd vss enbu pgr0 pgr1 pgr2 pgr3 pgr4 pgr5 eni ng0 ng1 ng2 ng3 ng4 ng5 rext vdd vss tx_replica_leg
 * Pull-down calibration pair: 4 pull-up legs (pu code) over 4 pull-down legs (pd code, m = p = 0)
 * at pdn; the pull-down conducts with cal_pd = 1 (with it off, pdn sits at vdd and no current flows).
 * Unused inputs of each leg are tied to a rail; trim gates are wired as in the driver.
-xlu0 vdd vdd vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 pdn vdd vss tx_replica_leg
-xlu1 vdd vdd vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 pdn vdd vss tx_replica_leg
-xlu2 vdd vdd vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 pdn vdd vss tx_replica_leg
-xlu3 vdd vdd vss enb pg0 pg1 pg2 pg3 pg4 eni ng0 ng1 ng2 ng3 ng4 pdn vdd vss tx_replica_leg
-xld0 vss vss vss enb pg0 pg1 pg2 pg3 pg4 end ngd0 ngd1 ngd2 ngd3 ngd4 pdn vdd vss tx_replica_leg
-xld1 vss vss vss enb pg0 pg1 pg2 pg3 pg4 end ngd0 ngd1 ngd2 ngd3 ngd4 pdn vdd vss tx_replica_leg
-xld2 vss vss vss enb pg0 pg1 pg2 pg3 pg4 end ngd0 ngd1 ngd2 ngd3 ngd4 pdn vdd vss tx_replica_leg
-xld3 vss vss vss enb pg0 pg1 pg2 pg3 pg4 end ngd0 ngd1 ngd2 ngd3 ngd4 pdn vdd vss tx_replica_leg
+xlu0 vdd vdd vss enb pg0 pg1 pg2 pg3 pg4 pg5 eni ng0 ng1 ng2 ng3 ng4 ng5 pdn vdd vss tx_replica_leg
+xlu1 vdd vdd vss enb pg0 pg1 pg2 pg3 pg4 pg5 eni ng0 ng1 ng2 ng3 ng4 ng5 pdn vdd vss tx_replica_leg
+xlu2 vdd vdd vss enb pg0 pg1 pg2 pg3 pg4 pg5 eni ng0 ng1 ng2 ng3 ng4 ng5 pdn vdd vss tx_replica_leg
+xlu3 vdd vdd vss enb pg0 pg1 pg2 pg3 pg4 pg5 eni ng0 ng1 ng2 ng3 ng4 ng5 pdn vdd vss tx_replica_leg
+xld0 vss vss vss enb pg0 pg1 pg2 pg3 pg4 pg5 end ngd0 ngd1 ngd2 ngd3 ngd4 ngd5 pdn vdd vss tx_replica_leg
+xld1 vss vss vss enb pg0 pg1 pg2 pg3 pg4 pg5 end ngd0 ngd1 ngd2 ngd3 ngd4 ngd5 pdn vdd vss tx_replica_leg
+xld2 vss vss vss enb pg0 pg1 pg2 pg3 pg4 pg5 end ngd0 ngd1 ngd2 ngd3 ngd4 ngd5 pdn vdd vss tx_replica_leg
+xld3 vss vss vss enb pg0 pg1 pg2 pg3 pg4 pg5 end ngd0 ngd1 ngd2 ngd3 ngd4 ngd5 pdn vdd vss tx_replica_leg
 * Half-supply divider: 4 + 4 res_high_po_5p73 segments (l = 87.5 um each), switched off by en = 0.
 xdsp dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrt0 dtop dt1 vss sky130_fd_pr__res_high_po_5p73 l=87.5
@@ -278,21 +288,25 @@ xwpg1 pg1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xwpg2 pg2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xwpg3 pg3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xwpg4 pg4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwpg5 pg5 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xwpr0 pgr0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xwpr1 pgr1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xwpr2 pgr2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xwpr3 pgr3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xwpr4 pgr4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwpr5 pgr5 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xwng0 ng0 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 xwng1 ng1 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 xwng2 ng2 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 xwng3 ng3 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 xwng4 ng4 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xwng5 ng5 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 xwnd0 ngd0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xwnd1 ngd1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xwnd2 ngd2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xwnd3 ngd3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xwnd4 ngd4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwnd5 ngd5 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xwenb enb vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xweni eni vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 xwenbu enbu vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2

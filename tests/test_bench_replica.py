@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from benches.replica import comparator as cmp
+from txlane import codes
 
 VDD = 1.8
 T_CLK = 22.33e-9          # source edge of cmp_clk
@@ -110,14 +111,24 @@ def test_a_clock_that_never_rises_does_not_count(tmp_path):
 # ------------------------------------------------------------------ inputs, deck, record
 
 def test_input_levels_of_a_known_code():
-    levels = cmp.input_levels(10, 8, 1, 1)
-    assert [levels[f"vpu{k}"] for k in range(5)] == [0, 1, 0, 1, 0]     # 10 = 0b01010
-    assert [levels[f"vpd{k}"] for k in range(5)] == [0, 0, 0, 1, 0]     # 8 = 0b01000
+    levels = cmp.input_levels(21, 40, 1, 1)
+    assert [levels[f"vpu{k}"] for k in range(codes.CODE_BITS)] == [1, 0, 1, 0, 1, 0]   # 21 = 0b010101
+    assert [levels[f"vpd{k}"] for k in range(codes.CODE_BITS)] == [0, 0, 0, 1, 0, 1]   # 40 = 0b101000
     assert (levels["vcal"], levels["ven"], levels["vdat"]) == (1, 1, 1)
+    assert sorted(k for k in levels if k.startswith("vpu")) == sorted(
+        "v" + n for n in codes.ports("pu"))
 
 
-@pytest.mark.parametrize("args", [(32, 0, 0, 1), (-1, 0, 0, 1), (0, 0, 2, 1), (0, 0, 0, True + 1),
-                                  (1.5, 0, 0, 1)])
+def test_deck_has_a_source_and_a_replica_port_for_every_code_bit():
+    deck = cmp.deck_text("HDR", "NET", driver=True)
+    for name in codes.ports("pu") + codes.ports("pd"):
+        assert f"\nv{name} s_{name} 0 pulse(" in deck
+    xrep = next(ln for ln in deck.splitlines() if ln.startswith("xrep "))
+    assert xrep.split()[1:1 + 2 * codes.CODE_BITS] == codes.ports("pu") + codes.ports("pd")
+
+
+@pytest.mark.parametrize("args", [(codes.NCODES, 0, 0, 1), (-1, 0, 0, 1), (0, 0, 2, 1),
+                                  (0, 0, 0, True + 1), (1.5, 0, 0, 1), (0, codes.NCODES, 0, 1)])
 def test_input_levels_refuse_bad_inputs(args):
     with pytest.raises(cmp.ComparatorError):
         cmp.input_levels(*args)
@@ -151,3 +162,124 @@ def test_read_decisions_refuses_a_garbled_record(tmp_path):
 def test_read_decisions_refuses_a_missing_record(tmp_path):
     with pytest.raises(cmp.ComparatorError):
         cmp.read_decisions(tmp_path)
+
+
+# ------------------------------------------------------------------ the continuous replay
+
+from benches.replica import continuous as cont  # noqa: E402
+
+WORD = 10.666
+
+
+def logic_run():
+    """A made-up bring-up: en rises at 100 ns, two pull-up decisions, then one pull-down."""
+    trace = [{"t_ns": 50.0, "rpu": 32, "rpd": 32, "cal_pd": 0, "en": 0},
+             {"t_ns": 100.0, "rpu": 32, "rpd": 32, "cal_pd": 0, "en": 1},
+             {"t_ns": 700.0, "rpu": 32, "rpd": 32, "cal_pd": 0, "en": 1},   # no change
+             {"t_ns": 800.0 + 3 * WORD, "rpu": 31, "rpd": 32, "cal_pd": 0, "en": 1},
+             {"t_ns": 800.0 + 8 * WORD, "rpu": 31, "rpd": 32, "cal_pd": 1, "en": 1}]
+    decisions = [{"t_ns": 800.0, "pu": 32, "pd": 32, "cal_pd": 0, "en": 1},
+                 {"t_ns": 800.0 + 5 * WORD, "pu": 31, "pd": 32, "cal_pd": 0, "en": 1},
+                 {"t_ns": 800.0 + 10 * WORD, "pu": 31, "pd": 32, "cal_pd": 1, "en": 1}]
+    return trace, decisions
+
+
+def test_schedule_starts_from_en_low_and_falls_three_word_clocks_after_each_rise():
+    trace, decisions = logic_run()
+    t0, states, edges = cont.schedule(trace, decisions, WORD)
+    assert t0 == pytest.approx(100.0 - cont.LEAD_NS)
+    assert states[0][1] == {"pu": 32, "pd": 32, "cal_pd": 0, "en": 0}
+    assert [s["en"] for _, s in states[1:]] == [1, 1, 1]
+    assert len(states) == 4                         # the unchanged record is dropped
+    assert edges[1] == pytest.approx((800.0 + 5 * WORD, 800.0 + 8 * WORD))
+
+
+def test_schedule_refuses_a_decision_whose_inputs_the_trace_does_not_hold():
+    trace, decisions = logic_run()
+    decisions[1]["pu"] = 30
+    with pytest.raises(cont.ReplayError, match="decision 2"):
+        cont.schedule(trace, decisions, WORD)
+
+
+def test_schedule_refuses_an_input_change_while_cmp_clk_is_high():
+    trace, decisions = logic_run()
+    trace[3]["t_ns"] = 800.0 + 1.5 * WORD
+    with pytest.raises(cont.ReplayError, match="while cmp_clk was high"):
+        cont.schedule(trace, decisions, WORD)
+
+
+def test_schedule_refuses_a_trace_without_en_low_first():
+    trace, decisions = logic_run()
+    with pytest.raises(cont.ReplayError):
+        cont.schedule(trace[1:], decisions, WORD)
+
+
+def test_pwl_vectors_step_each_source_where_the_logic_changed_it():
+    trace, decisions = logic_run()
+    t0, states, edges = cont.schedule(trace, decisions, WORD)
+    vec = cont.pwl_vectors(t0, states, edges, VDD)
+    en = vec["ven"]
+    assert en[:2] == [0.0, 0.0] and en[-1] == VDD
+    assert en[2] == pytest.approx(cont.LEAD_NS * 1e-9)
+    # pu 32 -> 31: bit 5 falls and bits 0..4 rise at the same time
+    t_change = (800.0 + 3 * WORD - t0) * 1e-9
+    assert vec["vpu5"][-4:] == pytest.approx([t_change, VDD, t_change + cont.EDGE_S, 0.0])
+    assert vec["vpu0"][-2:] == pytest.approx([t_change + cont.EDGE_S, VDD])
+    clk = vec["vclk"]
+    assert len(clk) == 2 + 8 * len(decisions)
+    times = clk[0::2]
+    assert times == sorted(times)
+
+
+def continuous_wave(t0, edges, diffs, outs):
+    """A made-up continuous transient: cmp_clk as scheduled, inp - inn = diffs[n] around edge n,
+    the StrongARM resolving 300 ps after each edge towards outs[n]."""
+    t_end = (edges[-1][1] - t0) * 1e-9 + 2e-9
+    t = np.linspace(0.0, t_end, 400001)
+    clk = np.zeros_like(t)
+    inp = np.full_like(t, 0.9)
+    outm = np.full_like(t, VDD)
+    outp = np.full_like(t, VDD)
+    cmp_out = np.zeros_like(t)
+    for (rise, fall), dv, bit in zip(edges, diffs, outs):
+        a, b = (rise - t0) * 1e-9, (fall - t0) * 1e-9
+        clk = np.where((t >= a) & (t < b), VDD, clk)
+        inp = np.where((t > a - 5e-9) & (t < a + 1e-9), 0.9 + dv * 1e-3, inp)
+        res = (t >= a + 300e-12) & (t < b)
+        (outm if bit else outp)[res] = 0.0
+        cmp_out = np.where(t >= a + 400e-12, VDD * bit, cmp_out)
+    flat = np.full_like(t, 0.9)
+    return {"time": t, "v(cmp_clk)": clk, "v(cmp_out)": cmp_out, "v(xrep.outm)": outm,
+            "v(xrep.outp)": outp, "v(xrep.inp)": inp, "v(xrep.inn)": flat}
+
+
+def test_judge_takes_the_largest_shift_whatever_its_sign_and_finds_a_disagreement():
+    trace, decisions = logic_run()
+    t0, _, edges = cont.schedule(trace, decisions, WORD)
+    w = continuous_wave(t0, edges, [5.0, -2.0, 3.0], [1, 0, 1])
+    op = lambda dv: {"v(xrep.inp)": 0.9 + dv * 1e-3, "v(xrep.inn)": 0.9, "i(vvdd)": -2e-3}
+    ops = [op(0.0), op(5.2), op(-1.2), op(3.1)]
+    r = cont.judge(w, ops, t0, edges, decisions, WORD, VDD, [1, 1, 1])
+    shifts = [d["shift_mv"] for d in r["decisions"]]
+    assert shifts == pytest.approx([-0.2, -0.8, -0.1], abs=1e-6)
+    assert r["ref_shift_mv"] == pytest.approx(0.8, abs=1e-6) and r["worst"] == 2
+    assert r["first_disagreement"] == 2
+    assert [d["cmp_out"] for d in r["decisions"]] == [1, 0, 1]
+
+
+def test_judge_refuses_an_unresolved_decision():
+    trace, decisions = logic_run()
+    t0, _, edges = cont.schedule(trace, decisions, WORD)
+    w = continuous_wave(t0, edges, [5.0, -2.0, 3.0], [1, 0, 1])
+    w["v(xrep.outm)"] = np.full_like(w["time"], VDD)
+    w["v(xrep.outp)"] = np.full_like(w["time"], VDD)
+    ops = [{"v(xrep.inp)": 0.9, "v(xrep.inn)": 0.9, "i(vvdd)": 0.0}] * 4
+    with pytest.raises(cont.ReplayError, match="did not resolve"):
+        cont.judge(w, ops, t0, edges, decisions, WORD, VDD, [1, 0, 1])
+
+
+def test_continuous_deck_replays_every_static_source_and_the_clock():
+    deck = cont.deck_text("HDR", "NET")
+    assert "pulse(" not in deck.split(".control")[0].lower()
+    for name in codes.ports("pu") + codes.ports("pd") + ["cal", "en", "dat", "clk"]:
+        assert f"\nv{name} s_{name} 0 pwl(0 0 1 0)" in deck

@@ -38,11 +38,10 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from txlane import wave  # noqa: E402
+from txlane import codes, wave  # noqa: E402
 
 TEMPLATE = Path(__file__).resolve().parent / "replica_deck.spice"
 DECISIONS_FILE = "comparator_decisions.jsonl"
-NBITS = 5
 LEAD_NS = 1.0              # the inputs change this long after the transient starts
 EDGE_S = 50e-12            # source edges (at the kit buffers' inputs)
 RESOLVED_FRACTION = 0.8    # StrongARM outputs apart by more than this fraction of vdd: resolved
@@ -93,9 +92,11 @@ def header_vdd(header):
 
 
 def bits(code):
-    if not (isinstance(code, int) and 0 <= code < 1 << NBITS):
-        raise ComparatorError(f"code {code!r} outside 0..{(1 << NBITS) - 1}")
-    return [(code >> k) & 1 for k in range(NBITS)]
+    """The code's bits (txlane/codes.py), bit 0 the half unit; a bad code is a ComparatorError."""
+    try:
+        return codes.bits(code)
+    except codes.CodeError as error:
+        raise ComparatorError(str(error)) from None
 
 
 def input_levels(pu, pd, cal_pd, en, data=1):
@@ -323,8 +324,8 @@ if __name__ == "__main__" and os.environ.get("SIGNOFF_HEADER"):
     c = make(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
              os.environ["SIGNOFF_DIR"], 32000 / 3000)
     t = 1000.0
-    for args in [(16, 16, 0, 1, 683.0), (15, 16, 0, 1, 21.33), (10, 16, 0, 1, 21.33),
-                 (11, 16, 0, 1, 21.33), (10, 8, 1, 1, 21.33), (10, 9, 1, 1, 21.33)]:
+    for args in [(32, 32, 0, 1, 683.0), (31, 32, 0, 1, 21.33), (20, 32, 0, 1, 21.33),
+                 (21, 32, 0, 1, 21.33), (20, 16, 1, 1, 21.33), (20, 17, 1, 1, 21.33)]:
         t0 = time.process_time()
         tc = time.monotonic()
         bit = c.decide(*args[:4], t + args[4], t)

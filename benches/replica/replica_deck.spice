@@ -18,16 +18,19 @@ vbench vddb 0 {vdd}
 
 * Static levels through kit buffers. Each source is a PULSE from the previous level (v1) to this
 * decision's level (v2), both 0 or vdd, at the change time; comparator.py alters all seven fields.
+* Six code bits a side (txlane/codes.py): pu0 / pd0 the half unit, pu5 / pd5 the MSB.
 vpu0 s_pu0 0 pulse(0 0 1n 50p 50p 1 2)
 vpu1 s_pu1 0 pulse(0 0 1n 50p 50p 1 2)
 vpu2 s_pu2 0 pulse(0 0 1n 50p 50p 1 2)
 vpu3 s_pu3 0 pulse(0 0 1n 50p 50p 1 2)
 vpu4 s_pu4 0 pulse(0 0 1n 50p 50p 1 2)
+vpu5 s_pu5 0 pulse(0 0 1n 50p 50p 1 2)
 vpd0 s_pd0 0 pulse(0 0 1n 50p 50p 1 2)
 vpd1 s_pd1 0 pulse(0 0 1n 50p 50p 1 2)
 vpd2 s_pd2 0 pulse(0 0 1n 50p 50p 1 2)
 vpd3 s_pd3 0 pulse(0 0 1n 50p 50p 1 2)
 vpd4 s_pd4 0 pulse(0 0 1n 50p 50p 1 2)
+vpd5 s_pd5 0 pulse(0 0 1n 50p 50p 1 2)
 vcal s_cal 0 pulse(0 0 1n 50p 50p 1 2)
 ven s_en 0 pulse(0 0 1n 50p 50p 1 2)
 vdat s_dat 0 pulse(0 0 1n 50p 50p 1 2)
@@ -37,11 +40,13 @@ xbpu1 s_pu1 0 0 vddb vddb pu1 sky130_fd_sc_hd__buf_2
 xbpu2 s_pu2 0 0 vddb vddb pu2 sky130_fd_sc_hd__buf_2
 xbpu3 s_pu3 0 0 vddb vddb pu3 sky130_fd_sc_hd__buf_2
 xbpu4 s_pu4 0 0 vddb vddb pu4 sky130_fd_sc_hd__buf_2
+xbpu5 s_pu5 0 0 vddb vddb pu5 sky130_fd_sc_hd__buf_2
 xbpd0 s_pd0 0 0 vddb vddb pd0 sky130_fd_sc_hd__buf_2
 xbpd1 s_pd1 0 0 vddb vddb pd1 sky130_fd_sc_hd__buf_2
 xbpd2 s_pd2 0 0 vddb vddb pd2 sky130_fd_sc_hd__buf_2
 xbpd3 s_pd3 0 0 vddb vddb pd3 sky130_fd_sc_hd__buf_2
 xbpd4 s_pd4 0 0 vddb vddb pd4 sky130_fd_sc_hd__buf_2
+xbpd5 s_pd5 0 0 vddb vddb pd5 sky130_fd_sc_hd__buf_2
 xbcal s_cal 0 0 vddb vddb cal_pd sky130_fd_sc_hd__buf_2
 xben s_en 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
 xbdat s_dat 0 0 vddb vddb dat sky130_fd_sc_hd__buf_2
@@ -53,7 +58,7 @@ vclk s_clk 0 pulse(0 0 1n 50p 50p 1 2)
 xbclk s_clk 0 0 vddb vddb cmp_clk sky130_fd_sc_hd__buf_2
 
 * The replica. rext: the external precision resistor (422 ohm, 0.1 %) with 1 pF of pin and board.
-xrep pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 cal_pd cmp_clk rext cmp_out en vdd vss tx_replica
+xrep pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 cal_pd cmp_clk rext cmp_out en vdd vss tx_replica
 rrext rext 0 422
 crext rext 0 1p
 * cmp_out drives a logic input (a kit inverter as its load).
@@ -62,7 +67,7 @@ xlcmp cmp_out 0 0 vddb vddb cmp_load sky130_fd_sc_hd__inv_2
 * @DRIVER_BEGIN@ (only in the deck of the driver's operating points; the search has no driver)
 * The driver half at the same codes: all post = 0, en = 1, m = p = data level, into 50 ohm to
 * vdd/2 (the operating point of the impedance rows).
-xdrv dat dat pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4
+xdrv dat dat pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
 + postlo postlo postlo postlo postlo postlo postlo postlo postlo postlo postlo postlo postlo postlo
 + postlo postlo postlo postlo postlo postlo postlo postlo postlo postlo postlo postlo postlo postlo
 + postlo postlo postlo postlo en pad vdd vss tx_sst_half
