@@ -1,66 +1,124 @@
 * tx_replica: impedance calibration replica, half-supply reference and comparator.
 *
-* Ports: pu0..pu4 pd0..pd4 (trim codes, pu4/pd4 the MSB, larger = stronger), cal_pd (0: pull-up
-* search against rext, 1: pull-down search), cmp_clk (rising edge evaluates), rext (pin of the
-* external precision resistor, 422 ohm 0.1 % to vss on the board), cmp_out (1 when the selected
-* level is above vdd/2, held by a latch through the rest of the cmp_clk period), en, vdd, vss.
+* Ports: pu0..pu5 pd0..pd5 (trim codes 0..63, txlane/codes.py: bit 0 the half unit, pu5/pd5 the
+* MSB, larger = stronger), cal_pd (0: pull-up search against rext, 1: pull-down search), cmp_clk
+* (rising edge evaluates), rext (pin of the external precision resistor, 422 ohm 0.1 % to vss on
+* the board), cmp_out (1 when the selected level is above vdd/2, held by a latch through the rest
+* of the cmp_clk period), en, vdd, vss.
 *
 * Topology
-* - Trim decode as in tx_sst_half: PMOS trim gate k = NAND(pu_k, en), NMOS trim gate k =
-*   AND(pd_k, en), PMOS base gate = NOT en, NMOS base gate = en. en = 0 turns off every leg and the
-*   divider (no static current; the StrongARM draws none while cmp_clk is low).
+* - Trim decode as in tx_sst_half: PMOS trim gate k = NAND(pu_k, enable), NMOS trim gate k =
+*   AND(pd_k, enable), PMOS base gate = NOT enable, NMOS base gate = enable, six bits a side.
+*   en = 0 turns off every leg and the divider (no static current; the StrongARM draws none
+*   while cmp_clk is low).
 * - tx_replica_leg is a copy of tx_sst_half_leg (see the note at the subcircuit). 4 legs with
 *   m = p = 1, post = 0 (pull-up conducting) drive rext, which balances at vdd/2 when one leg is
 *   4 x 422 = 1688 ohm with vdd/2 across it. The driver's operating point (50 ohm load to vdd/2)
 *   puts only vdd/4 across the conducting side, where the leg's transistors are less resistive:
-*   the leg is 4.5 to 5.5 % lower there over tt/ss/ff and codes 4..26 (DC sweep of one leg), so
-*   1688 ohm at vdd/2 is about 1600 ohm (50 ohm for 32 legs) at vdd/4. 422 ohm is an E96 value.
+*   the leg is 4.5 to 5.5 % lower there over tt/ss/ff (DC sweep of one leg of the five-bit trim,
+*   codes 4..26), so 1688 ohm at vdd/2 is about 1600 ohm (50 ohm for 32 legs) at vdd/4. 422 ohm
+*   is an E96 value.
 * - Pull-down pair: 4 pull-up legs (pu code) over 4 pull-down legs (pd code, m = p = 0) meeting at
 *   pdn, which is at vdd/2 when the pull-down matches the calibrated pull-up.
+* - Only the side that cal_pd selects conducts (Energy): the rext legs' PMOS base and trim gates
+*   take the enable en AND NOT cal_pd (enbu, enu), the pair's pull-down legs' NMOS base and trim
+*   gates en AND cal_pd (end). The pair's pull-up legs stay on en: with its pull-down off, pdn
+*   sits at vdd and no current flows; with the rext legs off, rext sits at vss. The NMOS trim
+*   gates of the rext legs and of the pair's pull-up legs (whose data inverters hold their
+*   outputs high, so these carry no current) stay on en, wired as in the driver.
 * - Divider: 4 + 4 res_high_po_5p73 segments (l = 87.5 um, about 5.1 kohm each; 20.4 kohm per arm),
 *   switched by a PMOS at vdd and an NMOS at vss, 1.9 pF MIM bypass at ref.
-* - Select: static transmission gates, cal_pd = 0 passes rext, 1 passes pdn to inp. The reference
-*   reaches inn through an always-on copy of the same gate, and inp and inn each carry a 1 pF MIM
-*   hold capacitor. The StrongARM's kickback is not common-mode over a search: inp, fed from about
-*   200 ohm at rext, recovers between decisions, while inn reaches the divider (two 20.4 kohm arms
-*   and the 1.9 pF bypass) only through its gate and recovers more slowly, so what each decision
-*   leaves on the reference side builds up over the decisions of a search and falls back once they
-*   stop. The replica bench (benches/replica/replica.py), whose decisions each start from an
-*   operating point, leaves this shift of the reference out.
-* - StrongARM (tx_replica_sa): clocked tail, NMOS input pair, cross-coupled latch, four reset PMOS;
-*   no offset trim. Each output drives two inverters in series (the first one's input load does not
-*   depend on the latch state, so the previous decision does not bias the next one), then a NAND SR
-*   latch; cmp_out = q through an inverter (a matching dummy inverter on the other side).
+* - Select: static transmission gates, cal_pd = 0 passes rext, 1 passes pdn to sel. The reference
+*   reaches rsel through an always-on copy of the same gate (the same series resistance and
+*   junctions on both paths).
+* - Isolation: two matched transmission gates, sel -> inp and rsel -> inn, with the 1 pF hold
+*   capacitors on the comparator side (inp, inn). They conduct while cmp_clk is low and open
+*   from its rising edge until a delay after its fall: swc = NOR(cmp_clk, ckd), where ckd is
+*   cmp_clk through a slow inverter into a MIM load and an inverter (tx_replica_dly; only its
+*   falling edge matters), drives their NMOS, swo = NOT swc their PMOS. The StrongARM's clock is
+*   cmp_clk through four inverters, two gate delays behind the gates' opening. What the input
+*   pair's gates take from inp and inn in the evaluation stays on the isolated hold capacitors
+*   and comes back when the StrongARM resets at cmp_clk's fall, before the gates close, so no
+*   decision's kickback reaches the reference or the selected level: without the isolation the
+*   reference side (inn, fed through the divider's 10 kohm with the 1.9 pF bypass, about 30 ns
+*   against the clock's 21 ns low phase) kept each decision's kickback, and over a continuous
+*   bring-up search the input difference settled 3.8 mV below its operating point at tt.
+* - StrongARM (tx_replica_sa): clocked tail, NMOS input pair, cross-coupled latch, five reset
+*   PMOS (outputs, both drains of the input pair and the tail node); no offset trim. The tail's
+*   reset makes the reset state the same after every decision (left floating, the tail node
+*   creeps back through the input pair in subthreshold for tens of ns, the pair's gate charge
+*   with it, and the charge left on inn at the isolation's closing reached the reference). Each
+*   output drives two inverters in series (the first one's input load does not depend on the
+*   latch state, so the previous decision does not bias the next one), then a NAND SR latch;
+*   cmp_out = q through an inverter (a matching dummy inverter on the other side).
 *
 * Sizes and why
 * - Input pair 4 x (4 um / 0.5 um) per side: area for offset; the offset sets part of the
 *   impedance error (about 4 dv / vdd at the trip point). THIS IS THE SIZE THAT LIMITS THE BLOCK:
 *   the untrimmed offset is the largest random term after the replica-to-driver mismatch; the
-*   replica bench's ten mismatch samples at tt (offset and leg mismatch together) spread the
-*   calibrated impedance by a sigma of about 0.3 ohm.
-* - Latch NMOS/PMOS 2 um / 0.3 um, reset PMOS 1 um, tail 2 x 4 um: resolve a 0.1 mV input in
-*   under 0.6 ns at tt (scratch deck while sizing).
+*   replica bench's ten mismatch samples at tt (offset and leg mismatch together, five-bit trim)
+*   spread the calibrated impedance by a sigma of about 0.3 ohm.
+* - Latch NMOS/PMOS 2 um / 0.3 um, reset PMOS 1 um (tail reset the same), tail 2 x 4 um: resolve
+*   a 0.1 mV input in under 0.6 ns at tt (scratch deck while sizing).
 * - Divider arms 20.4 kohm of 5.73 um wide poly (w x l = 2005 um2 per arm): res_high_po mismatch
 *   is 2.06 %/sqrt(w l) per body and 6.3 %/sqrt(w) per head, so the ratio's sigma is about 0.04 %;
 *   current 45 uA at tt (36 uA ss, 56 uA ff), about 0.08 mW, small in the lane's energy.
 * - Divider switches PMOS 8 x 10 um, NMOS 2 x 8 um: their on-resistance (tens of ohm) is under
 *   0.5 % of an arm, and the two are balanced so that ref/vdd = 0.50009 (tt), 0.50018 (ss),
 *   0.50000 (ff) without mismatch.
-* - Select gates NMOS 4 um / PMOS 8 um: with the 1 pF hold capacitor the input settles in about
-*   1 ns after a code change (source 200 ohm at rext).
+* - Select gates and the reference's copy NMOS 4 x 4 um / PMOS 4 x 8 um, side-select buffers and
+*   the pair's pull-down enable and trim gates on 4 um / 2 um inverters (tx_replica_inv4): after
+*   a change of side the newly selected node starts at a rail (rext at vss, pdn at vdd) and
+*   shares its charge with sel and the hold capacitor; gates of 4 / 8 um (the earlier size) left
+*   a 2 mV error two word clocks later at ss, and the minimum inverters on the pull-down trim
+*   gates (on over 3 to 5 ns) let pdn overshoot (scratch copies, schematic, ss).
+* - Isolation gates NMOS 2 x 4 um / PMOS 2 x 8 um, the same on both sides (matched: their
+*   charge injection and junctions are common-mode at the comparator): on-resistance in series
+*   with the select gate small against the 1 pF's settling window; wider gates inject more charge
+*   onto the reference side at each opening and closing.
+* - Isolation delay (tx_replica_dly): inverter W/L 0.42 / 0.5 um into a 4 x 4 um MIM (about
+*   32 fF), falling delay about 1.0 / 1.6 / 2.3 ns at ff / tt / ss (scratch deck, one stage):
+*   longer than the StrongARM's reset (0.36 to 0.56 ns after cmp_clk's fall over ff to ss,
+*   Simulated), short against the 21.3 ns in which the inputs must settle after the logic's
+*   change at cmp_clk's fall.
 * - Hold capacitors 1 pF (22 x 22 um MIM) against about 70 fF of input-pair gate: kickback about
-*   35 mV on each input in a decision (not common-mode over a search: see Select); bypass 1.9 pF
-*   (30 x 30 um) on the divider.
-* - Logic (decode, buffers, SR latch): near-minimum static CMOS, not critical.
+*   35 mV on each input in a decision, held on the isolated node; bypass 1.9 pF (30 x 30 um) on
+*   the divider.
+* - Logic (decode, buffers, SR latch, NOR): near-minimum static CMOS, not critical.
 *
-* Wire loads: MIM capacitors estimated at 0.15 fF/um of metal and about 2 fF/um2 of MIM: rext and
-* pdn about 100 um each, each trim gate net and en net about 100 um along the twelve legs.
+* Energy: only the selected side conducts. Supply current at the operating point
+*   (en = 1, cmp_clk low), at the codes the replica bench finds (the bench prints it): 2.171 /
+*   2.153 mA at tt (cal_pd 0 / 1, codes 20 / 17), 2.061 / 2.054 mA at ss (50 / 51), 2.278 /
+*   2.241 mA at ff (7 / 6); with both sides on, the cell before this change drew 4.398 / 4.261 mA
+*   at tt, 4.074 / 4.074 at ss and 4.330 / 4.330 at ff (five-bit trim, codes 10 / 8, 25 / 25,
+*   3 / 2; scratch decks, where the gated cell on the five-bit leg drew 2.308 / 2.135, 2.061 /
+*   2.049 and 2.247 / 2.139 mA). At tt about 2.1 mA saved, about 1.25 pJ/bit of the lane's
+*   energy at 3 Gb/s (estimate; the lane bench measures it).
 *
-* What was simulated (ngspice, schematic): the calibration search of benches/replica/replica.py
-* with this cell and tx_sst_half in one deck, at tt, ss and ff and in ten tt mismatch samples;
-* the same search inside the lane bench at each corner. The comparator and the divider alone were
-* simulated in scratch decks while sizing (not kept). Not simulated: supply noise, the lane's
-* switching currents on vdd during a comparison, extracted layout.
+* Wire loads: MIM capacitors estimated at 0.15 fF/um of metal and about 2 fF/um2 of MIM: rext,
+* pdn, sel and rsel about 100 um each, each trim gate net and enable net along eight legs about
+* 100 um, along four legs about 50 um, the isolation controls swc and swo about 50 um each.
+*
+* Simulated (ngspice, schematic of this cell; tx_sst_half as its extracted layout):
+*   `signoff sim signoff/tx.toml replica --corner C --samples 0` at tt, ss and ff (circuit as
+*   committed at 997681c; later commits change only comments and the bench's texts): tx_logic's
+*   six-bit bring-up search co-simulated on this cell (29 / 41 / 53 decisions), then replayed in one
+*   continuous transient from the en = 0 operating point; ref_shift_mv (the largest |shift| of the
+*   comparator's input difference at a decision's edge from its operating point) 0.194 / 0.242 /
+*   0.196 mV at tt / ss / ff, every continuous decision answering as in the co-simulation. The
+*   largest shift is at the first decision after the change of side at ss (-0.242 mV; the
+*   search's other decisions within -0.070 mV): at the decision's edge, 21.3 ns after the
+*   change, the input is within -0.255 mV of its operating point (-33 / -6.0 / -1.1 mV at a
+*   quarter, half and three quarters of the window; docs/plots/replica_settling.png). StrongARM
+*   reset (both outputs above 0.9 vdd) 0.53 to 0.56 ns after cmp_clk's fall at ss, 0.36 to
+*   0.40 ns at ff (benches/replica/plot_settling.py on those runs), inside the isolation delay.
+*   Codes found and the driver's impedance at them (extracted tx_sst_half): 20 / 17, 50.11 /
+*   51.00 ohm (tt); 50 / 51, 50.87 / 51.29 ohm (ss); 7 / 6, 49.77 / 51.12 ohm (ff).
+*   Without the isolation (the cell before this change, five-bit trim, scratch replay of the
+*   five-bit bench's search at tt) the shift settled at -3.79 mV.
+*   Not simulated: mismatch samples of the six-bit cell except as the bench's sample runs
+*   record, supply noise, the lane's switching currents on vdd during a comparison, extracted
+*   layout of this cell.
 
 * tx_replica_leg: MUST MATCH tx_sst_half_leg in circuits/tx_sst_half.spice device for device
 * (same devices, sizes, junction areas and ports); copied from it, only the name differs.

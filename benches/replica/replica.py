@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Bench `replica`: calibration on transistors, tx_logic's own search, then the driver's impedance.
+"""Bench `replica`: calibration on transistors, tx_logic's own search, the comparator's reference
+over that search in one continuous transient, then the driver's impedance.
 
 1. The search: tx_logic (rtl/, in Icarus under cocotb: model/calloop.py run()) runs its bring-up
    and its pull-up and pull-down searches by itself after the reset; each decision it asks for is
@@ -7,7 +8,27 @@
    tx_replica and its kit-cell sources in one persistent ngspice session, from the previous
    decision's operating point, with the inputs changed when the logic changed them and cmp_clk
    raised when the logic raised it. A decision counts only if the comparator resolved.
-2. The driver: tx_sst_half (all post = 0, en = 1, m = p) at the codes found, into 50 ohm to vdd/2,
+2. The continuous transient (benches/replica/continuous.py): the whole sequence that the logic
+   drove in step 1 (its trace of rpu, rpd, cal_pd and en, and its cmp_clk edges) replayed in ONE
+   transient of the same deck from the en = 0 operating point, so that what each decision leaves
+   on the replica carries over to the next, as on the chip. At each rising cmp_clk edge the
+   comparator's input difference (xrep.inp - xrep.inn, at its own input nodes) is read against
+   the same difference at the operating point with that decision's codes, cal_pd and en and
+   cmp_clk low (rows.md, "replica: the comparator's reference over a search"):
+
+       ref_shift_mv = max over the decisions of |(inp - inn)(edge) - (inp - inn)(operating point)|
+
+   Every decision of the continuous transient must resolve and give the cmp_out that the logic
+   got in step 1; where one differs, the chip would have gone another way: step 1 is rerun with
+   the continuous answers forced up to that decision (the comparator still simulates them) and
+   the whole is replayed again, MAX_SEARCHES co-simulations at most, or the bench fails.
+   Why a replay and not one ngspice transient that the comparator extends decision by decision
+   (stop / alter / resume): the co-simulation keeps its tested decision-by-decision interface to
+   the logic, the replay is one plain transient with PWL sources (no resumed analysis whose time
+   step control restarts at every stop), and the check of every answer against the logic's shows
+   where the co-simulation's operating-point start would have misled the search. It costs one
+   extra transient of the whole search (about 100 to 200 s at one thread).
+3. The driver: tx_sst_half (all post = 0, en = 1, m = p) at the codes found, into 50 ohm to vdd/2,
    by two operating points (.op), driving high and low, in a second ngspice session whose deck is
    the search's deck with the driver section after it (benches/replica/replica_deck.spice), so
    that the replica draws the same mismatch there: the bench checks that the replica's operating
@@ -19,10 +40,13 @@
    by txlane.measure.zout_ohm.
 
 Inputs (environment): SIGNOFF_HEADER (models, .temp, .param vdd, seed), SIGNOFF_NETLIST (tx_replica,
-tx_sst_half and the kit standard cells of the sources), SIGNOFF_DIR. Prints pu_code, pd_code,
-zout_pu_ohm and zout_pd_ohm, and lines without '=' on the search; writes
-$SIGNOFF_DIR/replica_result.json. Exits non-zero when a simulation fails, the comparator does not
-resolve, the logic does not finish its calibration, or an output can't be parsed.
+tx_sst_half and the kit standard cells of the sources), SIGNOFF_DIR. Prints ref_shift_mv, pu_code,
+pd_code, zout_pu_ohm and zout_pd_ohm, and lines without '=' on the search (each decision's shift,
+the settling after each change of side, the replica's supply current at the codes found with
+cal_pd 0 and 1); writes $SIGNOFF_DIR/replica_result.json. Exits non-zero when a simulation fails,
+the comparator does not resolve (in the co-simulation or the continuous transient), the logic
+does not finish its calibration, the replay does not agree with the logic, or an output can't be
+parsed.
 """
 import json
 import os
@@ -229,4 +253,4 @@ def main():
 
 
 if __name__ == "__main__":
-    spice.bench_main("replica", main, errors=(cmp.ComparatorError,))
+    spice.bench_main("replica", main, errors=(cmp.ComparatorError, continuous.ReplayError))

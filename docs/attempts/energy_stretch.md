@@ -1,4 +1,4 @@
-# energy_stretch: three attempts at the energy per bit (open)
+# energy_stretch: attempts at the energy per bit (open)
 
 Row: energy_stretch, lane.energy_pj_per_bit at tt, at most 15 pJ/bit (stretch; it gates nothing).
 Baseline: 15.45 pJ/bit at tt (clocks 1.23, serializer 0.60, driver 11.10, replica 2.51), lane
@@ -118,5 +118,52 @@ pull-down gate drivers in circuits/tx_replica.spice (its header's Topology and S
 the model's replica DC deck reading pdn at cal_pd = 1; then the replica bench (tt, ss, ff and the
 ten tt samples: output impedance 45 to 55 ohm), the model stage (its drift runs too) and the lane
 bench at every corner (energy, eyes, errors, model agreement), deemph, rl and short (their codes
-come from the model's tables), the circuit tests, and the sign-off run. Nothing here changes a
-figure of record; the row stays open at 15.45 pJ/bit.
+come from the model's tables), the circuit tests, and the sign-off run. Attempt 4 below builds
+attempt 1 into the cell; the row stays open at 15.45 pJ/bit until a lane run measures it.
+
+## Attempt 4: attempt 1 built into tx_replica (with the comparator's isolation)
+
+Built (circuits/tx_replica.spice, its header's Topology, Sizes and Energy): attempt 1's scheme
+in the cell itself, on the six-bit trim: the rext legs' PMOS base and trim gates on
+en AND NOT cal_pd, the pair's pull-down legs' NMOS base and trim gates on en AND cal_pd (those on
+4 um / 2 um inverters), the select gates and the reference's copy four times wider (NMOS 4 x 4 um,
+PMOS 4 x 8 um), as attempt 1 found necessary. In the same change the comparator's inputs are
+isolated from their sources during each decision (matched transmission gates, hold capacitors on
+the comparator side), which adds a series gate to both paths; the settling after a change of
+side was measured with it.
+
+Supply current of the replica at the operating point (en = 1, cmp_clk low), schematic, scratch
+decks outside the project, not kept in it (operating points of the replica bench's deck with the
+sign-off tool's corner headers, the five-bit cell
+before this change against this cell on the five-bit leg, at the codes that the replica bench
+found on the five-bit trim: 10 / 8 tt, 25 / 25 ss, 3 / 2 ff):
+
+| corner | before, cal_pd 0 / 1 | after, cal_pd 0 / 1 | saved at cal_pd 0 / 1 |
+|---|---|---|---|
+| tt | 4.398 / 4.261 mA | 2.308 / 2.135 mA | 2.090 / 2.126 mA |
+| ss | 4.074 / 4.074 mA | 2.061 / 2.049 mA | 2.013 / 2.025 mA |
+| ff | 4.330 / 4.330 mA | 2.247 / 2.139 mA | 2.083 / 2.191 mA |
+
+On the six-bit cell the replica bench prints the same current at the codes it finds:
+2.171 / 2.153 mA at tt (codes 20 / 17, cal_pd 0 / 1), 2.061 / 2.054 mA at ss (50 / 51), 2.278 /
+2.241 mA at ff (7 / 6) (`signoff sim signoff/tx.toml replica --corner C --samples 0`, circuit as
+committed at 997681c, schematic of tx_replica).
+
+Estimate at tt: 15.45 - 2.090 mA x 1.8 V / 3 Gb/s = 15.45 - 1.25 = **14.20 pJ/bit** with
+cal_pd = 0 (the lane bench's state), 14.17 pJ/bit with cal_pd = 1 (an estimate from the
+operating point; the isolation's delay stage, NOR and two more clock inverters switch only with
+cmp_clk, a few fF each, at one decision every five word clocks in a search and none in drive).
+The lane figure itself comes from the integration run.
+
+Settling after a change of side at ss (the replica bench's continuous transient, schematic of
+this cell, extracted tx_sst_half; `signoff sim signoff/tx.toml replica --corner ss --samples 0`):
+inp - inn against the operating point of the first pull-down decision, -33.2 / -6.0 / -1.1 mV at a
+quarter, half and three quarters of the two word clocks after the change, -0.255 mV at the
+decision's edge (21.3 ns), where the search's other decisions sit within -0.070 mV of theirs: the
+change of side leaves 0.19 mV, under a tenth of a six-bit step there (1.9 mV pull-up, 2.4 mV
+pull-down). Plot: docs/plots/replica_settling.png (benches/replica/plot_settling.py on that run).
+At tt and ff the same decision is -0.194 and -0.193 mV, as the steady value of their searches.
+
+Still to do for the row: the model's replica DC deck (it reads pdn with cal_pd = 0, where pdn now
+sits at vdd: pdn must be read with cal_pd = 1), then the model stage and the lane bench at every
+corner.
