@@ -75,7 +75,11 @@
 * - Isolation gates NMOS 2 x 4 um / PMOS 2 x 8 um, the same on both sides (matched: their
 *   charge injection and junctions are common-mode at the comparator): on-resistance in series
 *   with the select gate small against the 1 pF's settling window; wider gates inject more charge
-*   onto the reference side at each opening and closing.
+*   onto the reference side at each opening and closing. Gates of 4 x 4 / 4 x 8 um (scratch
+*   replay of the six-bit ss search, schematic) settled the change of side to -0.03 mV beyond
+*   the steady shift, but raised the steady shift from -0.06 to -0.17 mV: largest 0.19 against
+*   0.24 mV at ss; at tt and ff, where the steady shift (about -0.19 mV) is already the largest,
+*   the wider gates were not simulated.
 * - Isolation delay (tx_replica_dly): inverter W/L 0.42 / 0.5 um into a 4 x 4 um MIM (about
 *   32 fF), falling delay about 1.0 / 1.6 / 2.3 ns at ff / tt / ss (scratch deck, one stage):
 *   longer than the StrongARM's reset (0.36 to 0.56 ns after cmp_clk's fall over ff to ss,
