@@ -283,3 +283,16 @@ def test_continuous_deck_replays_every_static_source_and_the_clock():
     assert "pulse(" not in deck.split(".control")[0].lower()
     for name in codes.ports("pu") + codes.ports("pd") + ["cal", "en", "dat", "clk"]:
         assert f"\nv{name} s_{name} 0 pwl(0 0 1 0)" in deck
+
+
+def test_same_draw_refuses_a_continuous_session_with_another_mismatch_draw():
+    from benches.replica import replica
+    from txlane import spice
+    levels = {"rext": 0.9, "xrep.pdn": 0.91, "xrep.ref": 0.9}
+    decisions = [{"levels_t0": dict(levels)} for _ in range(3)]
+    op = {"v(rext)": 0.9, "v(xrep.pdn)": 0.91, "v(xrep.ref)": 0.9}
+    cont = {"ops": [dict(op) for _ in range(4)]}
+    replica.same_draw(decisions, cont)                   # the same draw: no error
+    cont["ops"][2]["v(xrep.ref)"] += 1e-3                # decision 2's point, another draw
+    with pytest.raises(spice.BenchError, match="decision 2"):
+        replica.same_draw(decisions, cont)

@@ -120,6 +120,22 @@ def search(corner, workdir, forced=()):
     return result, decisions
 
 
+def same_draw(decisions, cont):
+    """The continuous transient's session draws the replica as the search did: its operating point
+    at decision n's inputs equals the first point of the search's decision n + 1 (which starts from
+    decision n's inputs), within SAME_DRAW_V."""
+    ops = cont["ops"]
+    for n in range(1, len(decisions)):
+        first = decisions[n]["levels_t0"]
+        for node in ("rext", "xrep.pdn", "xrep.ref"):
+            a, b = ops[n][f"v({node})"], first[node]
+            if abs(a - b) > SAME_DRAW_V:
+                raise spice.BenchError(f"v({node}) at the inputs of decision {n} is {a:.7f} V in "
+                                       f"the continuous transient's session and {b:.7f} V at the "
+                                       f"start of decision {n + 1} of the search: the replica has "
+                                       f"not the same mismatch draw")
+
+
 def search_and_replay(corner):
     """The co-simulated search, then the same sequence in one continuous transient; the search is
     rerun with the continuous answers up to the first decision where they differ, until they
@@ -132,6 +148,7 @@ def search_and_replay(corner):
         cont = continuous.run(corner.header, corner.netlist, corner.folder / "continuous",
                               result["trace"], decisions, word_ns(),
                               [d["cmp_out"] for d in decisions], extra_states=extra)
+        same_draw(decisions, cont)
         bad = cont["first_disagreement"]
         if bad is None:
             return result, decisions, cont, k
