@@ -83,7 +83,7 @@
 * - Isolation delay (tx_replica_dly): inverter W/L 0.42 / 0.5 um into a 4 x 4 um MIM (about
 *   32 fF), falling delay about 1.0 / 1.6 / 2.3 ns at ff / tt / ss (scratch deck, one stage):
 *   longer than the StrongARM's reset (0.36 to 0.56 ns after cmp_clk's fall over ff to ss,
-*   Simulated), short against the 21.3 ns in which the inputs must settle after the logic's
+*   see Simulated), short against the 21.3 ns in which the inputs must settle after the logic's
 *   change at cmp_clk's fall.
 * - Hold capacitors 1 pF (22 x 22 um MIM) against about 70 fF of input-pair gate: kickback about
 *   35 mV on each input in a decision, held on the isolated node; bypass 1.9 pF (30 x 30 um) on
@@ -104,8 +104,8 @@
 * 100 um, along four legs about 50 um, the isolation controls swc and swo about 50 um each.
 *
 * Simulated (ngspice, schematic of this cell; tx_sst_half as its extracted layout):
-*   `signoff sim signoff/tx.toml replica --corner C --samples 0` at tt, ss and ff (circuit as
-*   committed at 997681c; later commits change only comments and the bench's texts): tx_logic's
+*   `signoff sim signoff/tx.toml replica --corner C --samples 0 --out build/signoff/fin_C` at tt,
+*   ss and ff, at commit 5144e58 (the same figures at 997681c, the circuit unchanged): tx_logic's
 *   six-bit bring-up search co-simulated on this cell (29 / 41 / 53 decisions), then replayed in one
 *   continuous transient from the en = 0 operating point; ref_shift_mv (the largest |shift| of the
 *   comparator's input difference at a decision's edge from its operating point) 0.194 / 0.242 /
@@ -114,15 +114,18 @@
 *   search's other decisions within -0.070 mV): at the decision's edge, 21.3 ns after the
 *   change, the input is within -0.255 mV of its operating point (-33 / -6.0 / -1.1 mV at a
 *   quarter, half and three quarters of the window; docs/plots/replica_settling.png). StrongARM
-*   reset (both outputs above 0.9 vdd) 0.53 to 0.56 ns after cmp_clk's fall at ss, 0.36 to
-*   0.40 ns at ff (benches/replica/plot_settling.py on those runs), inside the isolation delay.
+*   reset (both outputs above 0.9 vdd) 0.42 to 0.45 ns after cmp_clk's fall at tt, 0.53 to
+*   0.56 ns at ss, 0.36 to 0.40 ns at ff (benches/replica/plot_settling.py on those runs),
+*   inside the isolation delay.
 *   Codes found and the driver's impedance at them (extracted tx_sst_half): 20 / 17, 50.11 /
 *   51.00 ohm (tt); 50 / 51, 50.87 / 51.29 ohm (ss); 7 / 6, 49.77 / 51.12 ohm (ff).
 *   Without the isolation (the cell before this change, five-bit trim, scratch replay of the
 *   five-bit bench's search at tt) the shift settled at -3.79 mV.
-*   Not simulated: mismatch samples of the six-bit cell except as the bench's sample runs
-*   record, supply noise, the lane's switching currents on vdd during a comparison, extracted
-*   layout of this cell.
+*   Mismatch: two samples at ff (`signoff sim signoff/tx.toml replica --corner ff --samples 2
+*   -j 2`, at a734aca, seeds 1 and 2): ref_shift_mv 0.201 / 0.190 mV, codes 7 / 6 and 7 / 7,
+*   zout 49.74 / 51.11 and 49.95 / 49.72 ohm. Not simulated: the other mismatch samples (ten a
+*   corner for the 5 % rows), supply noise, the lane's switching currents on vdd during a
+*   comparison, extracted layout of this cell.
 
 * tx_replica_leg: MUST MATCH tx_sst_half_leg in circuits/tx_sst_half.spice device for device
 * (same devices, sizes, junction areas and ports); copied from it, only the name differs.
