@@ -38,11 +38,10 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from txlane import wave  # noqa: E402
+from txlane import codes, wave  # noqa: E402
 
 TEMPLATE = Path(__file__).resolve().parent / "replica_deck.spice"
 DECISIONS_FILE = "comparator_decisions.jsonl"
-NBITS = 5
 LEAD_NS = 1.0              # the inputs change this long after the transient starts
 EDGE_S = 50e-12            # source edges (at the kit buffers' inputs)
 RESOLVED_FRACTION = 0.8    # StrongARM outputs apart by more than this fraction of vdd: resolved
@@ -93,9 +92,11 @@ def header_vdd(header):
 
 
 def bits(code):
-    if not (isinstance(code, int) and 0 <= code < 1 << NBITS):
-        raise ComparatorError(f"code {code!r} outside 0..{(1 << NBITS) - 1}")
-    return [(code >> k) & 1 for k in range(NBITS)]
+    """The code's bits (txlane/codes.py), bit 0 the half unit; a bad code is a ComparatorError."""
+    try:
+        return codes.bits(code)
+    except codes.CodeError as error:
+        raise ComparatorError(str(error)) from None
 
 
 def input_levels(pu, pd, cal_pd, en, data=1):
@@ -190,8 +191,14 @@ def first_crossing(t, y, level, t_from):
 class TransistorComparator:
     """decide() by one transient of tx_replica each (module docstring)."""
 
-    def __init__(self, header, netlist, workdir, high_ns):
+    def __init__(self, header, netlist, workdir, high_ns, forced=()):
         self.workdir = Path(workdir)
+        # forced[n - 1]: the answer of decision n, which the continuous transient of the whole
+        # search gave where it differed from this co-simulation (benches/replica/replica.py);
+        # the decision is still simulated and recorded ("cosim_cmp_out").
+        self.forced = list(forced)
+        if any(b not in (0, 1) for b in self.forced):
+            raise ComparatorError(f"forced answers must be 0 or 1, got {self.forced!r}")
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.vdd = header_vdd(header)
         if not high_ns > 0:
@@ -240,6 +247,7 @@ class TransistorComparator:
         record.update({"n": self.n, "pu": pu, "pd": pd, "cal_pd": cal_pd, "en": en,
                        "t_ns": float(t_ns), "t_change_ns": float(t_change_ns), "gap_ns": gap_ns,
                        "previous": prev})
+        self._forced(record)
         with open(self.log, "a") as f:
             f.write(json.dumps(record) + "\n")
         wave_path.unlink()      # the record keeps what the bench uses
@@ -248,6 +256,13 @@ class TransistorComparator:
             raise ComparatorError(f"decision {self.n} (pu {pu}, pd {pd}, cal_pd {cal_pd}, en {en}):"
                                   f" {record['why']}")
         return record["cmp_out"]
+
+    def _forced(self, record):
+        """The answer that decide() returns: the co-simulation's, or the forced one."""
+        record["cosim_cmp_out"] = record["cmp_out"]
+        record["forced"] = self.n <= len(self.forced)
+        if record["forced"] and record["resolved"]:
+            record["cmp_out"] = self.forced[self.n - 1]
 
     def _judge(self, w, t_clk, t_read):
         t = w["time"]
@@ -285,9 +300,9 @@ class TransistorComparator:
         return rec
 
 
-def make(header, netlist, workdir, high_ns):
+def make(header, netlist, workdir, high_ns, forced=()):
     """The factory that model/calloop.py calls inside its cocotb process."""
-    return TransistorComparator(header, netlist, workdir, high_ns)
+    return TransistorComparator(header, netlist, workdir, high_ns, forced)
 
 
 def read_decisions(workdir):
@@ -309,8 +324,8 @@ if __name__ == "__main__" and os.environ.get("SIGNOFF_HEADER"):
     c = make(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
              os.environ["SIGNOFF_DIR"], 32000 / 3000)
     t = 1000.0
-    for args in [(16, 16, 0, 1, 683.0), (15, 16, 0, 1, 21.33), (10, 16, 0, 1, 21.33),
-                 (11, 16, 0, 1, 21.33), (10, 8, 1, 1, 21.33), (10, 9, 1, 1, 21.33)]:
+    for args in [(32, 32, 0, 1, 683.0), (31, 32, 0, 1, 21.33), (20, 32, 0, 1, 21.33),
+                 (21, 32, 0, 1, 21.33), (20, 16, 1, 1, 21.33), (20, 17, 1, 1, 21.33)]:
         t0 = time.process_time()
         tc = time.monotonic()
         bit = c.decide(*args[:4], t + args[4], t)
