@@ -27,7 +27,13 @@ over that search in one continuous transient, then the driver's impedance.
    the logic, the replay is one plain transient with PWL sources (no resumed analysis whose time
    step control restarts at every stop), and the check of every answer against the logic's shows
    where the co-simulation's operating-point start would have misled the search. It costs one
-   extra transient of the whole search (about 100 to 200 s at one thread).
+   extra transient of the whole search (150 to 340 s at one thread, tt to ff, against 120 to
+   205 s for the co-simulated search). It runs at the corners alone (SIGNOFF_SEED empty), where
+   the row replica_ref_shift stands; a mismatch sample (SIGNOFF_SEED set: the rows zout_*_mismatch
+   and zout_*_5pct) runs the co-simulated search and the driver alone, so that the 30 samples of
+   a sign-off run do not take the replay's time again. Its codes are then those of the
+   decision-by-decision search, without the check that a continuous transient answers the same;
+   the bench says so on a line of its output.
 3. The driver: tx_sst_half (all post = 0, en = 1, m = p) at the codes found, into 50 ohm to vdd/2,
    by two operating points (.op), driving high and low, in a second ngspice session whose deck is
    the search's deck with the driver section after it (benches/replica/replica_deck.spice), so
@@ -191,11 +197,37 @@ def driver_points(corner, workdir, pu, pd, check):
     return checked, points
 
 
+def print_continuous(cont, searches, pu, pd):
+    """The continuous transient's lines (each decision's shift, the settling after each change of
+    side, the replica's supply current at the codes found)."""
+    print(f"replica: the same search in one continuous transient from the en = 0 operating point "
+          f"({searches} co-simulation(s)); shift = (inp - inn) at the edge minus its value at the "
+          f"operating point with the same inputs and cmp_clk low:")
+    for r in cont["decisions"]:
+        print(f"replica: continuous decision {r['n']:2d} pu {r['pu']:2d} pd {r['pd']:2d} cal_pd "
+              f"{r['cal_pd']} -> cmp_out {r['cmp_out']} (logic got {r['logic_cmp_out']}): input "
+              f"{r['diff_mv']:+8.3f} mV, operating point {r['op_diff_mv']:+8.3f} mV, shift "
+              f"{r['shift_mv']:+7.3f} mV, resolved in {r['t_resolve_ps']:4.0f} ps")
+    for s in cont["settling"]:
+        pts = ", ".join(f"{dv:+.3f} mV at {dt:.2f} ns" for dt, dv in s["points"])
+        print(f"replica: settling after the change of side before decision {s['n']} (cal_pd "
+              f"{s['from_cal_pd']} to {s['to_cal_pd']}), inp - inn against its operating point: "
+              f"{pts}")
+    for st, op in zip((0, 1), cont["extra_ops"]):
+        print(f"replica: supply current at pu {pu} pd {pd}, en 1, cal_pd {st}, cmp_clk low "
+              f"(operating point): {-op['i(vvdd)'] * 1e3:.3f} mA")
+
+
 def main():
     corner = spice.corner_from_env()
     check_netlist(corner.netlist)
+    seed = os.environ.get("SIGNOFF_SEED", "")
     t0 = time.monotonic()
-    result, decisions, cont, searches = search_and_replay(corner)
+    if seed:
+        result, decisions = search(corner, corner.folder / "search")
+        cont, searches = None, 1
+    else:
+        result, decisions, cont, searches = search_and_replay(corner)
     t_search = time.monotonic() - t0
     pu, pd = result["final"]["pu"], result["final"]["pd"]
     t0 = time.monotonic()
@@ -225,9 +257,9 @@ def main():
                "decisions": decisions, "driver": points, "check_point": checked,
                "same_draw_diff_v": same,
                "search_wall_s": t_search, "searches": searches,
-               "ref_shift_mv": cont["ref_shift_mv"], "continuous": {
+               "ref_shift_mv": cont["ref_shift_mv"] if cont else None, "continuous": {
                    k: cont[k] for k in ("decisions", "worst", "settling", "ops", "extra_ops",
-                                        "t0_ns")}}
+                                        "t0_ns")} if cont else None}
     (corner.folder / "replica_result.json").write_text(json.dumps(summary, indent=1))
     by_side = {0: [d for d in decisions if d["cal_pd"] == 0],
                1: [d for d in decisions if d["cal_pd"] == 1]}
@@ -239,29 +271,20 @@ def main():
         print(f"replica: decision {d['n']:2d} wclk {d['t_ns']:9.2f} ns pu {d['pu']:2d} pd "
               f"{d['pd']:2d} cal_pd {d['cal_pd']} en {d['en']} -> cmp_out {d['cmp_out']} "
               f"(input {d['input_diff_mv']:+8.3f} mV, resolved in {d['t_resolve_ps']:4.0f} ps)")
-    print(f"replica: the same search in one continuous transient from the en = 0 operating point "
-          f"({searches} co-simulation(s)); shift = (inp - inn) at the edge minus its value at the "
-          f"operating point with the same inputs and cmp_clk low:")
-    for r in cont["decisions"]:
-        print(f"replica: continuous decision {r['n']:2d} pu {r['pu']:2d} pd {r['pd']:2d} cal_pd "
-              f"{r['cal_pd']} -> cmp_out {r['cmp_out']} (logic got {r['logic_cmp_out']}): input "
-              f"{r['diff_mv']:+8.3f} mV, operating point {r['op_diff_mv']:+8.3f} mV, shift "
-              f"{r['shift_mv']:+7.3f} mV, resolved in {r['t_resolve_ps']:4.0f} ps")
-    for s in cont["settling"]:
-        pts = ", ".join(f"{dv:+.3f} mV at {dt:.2f} ns" for dt, dv in s["points"])
-        print(f"replica: settling after the change of side before decision {s['n']} (cal_pd "
-              f"{s['from_cal_pd']} to {s['to_cal_pd']}), inp - inn against its operating point: "
-              f"{pts}")
-    for st, op in zip((0, 1), cont["extra_ops"]):
-        print(f"replica: supply current at pu {pu} pd {pd}, en 1, cal_pd {st}, cmp_clk low "
-              f"(operating point): {-op['i(vvdd)'] * 1e3:.3f} mA")
+    if cont is None:
+        print(f"replica: mismatch sample {seed}: the continuous transient is not run (it runs at "
+              f"the corners alone, where replica_ref_shift stands); these codes are the "
+              f"decision-by-decision search's, not checked against a continuous transient")
+    else:
+        print_continuous(cont, searches, pu, pd)
     print(f"replica: driver at pu {pu} pd {pd}: v_pad {points['high']['v(pad)']:.4f} V high, "
           f"{points['low']['v(pad)']:.4f} V low; the replica's operating point in the driver's deck "
           f"equals the search's within {max(abs(v) for v in same.values()) * 1e9:.1f} nV")
     cpu = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"replica: {t_search:.0f} s for the search and {t_driver:.0f} s for the driver's "
           f"operating points (wall); {sum(r.ru_utime + r.ru_stime for r in cpu):.0f} CPU s in all")
-    print(f"ref_shift_mv = {cont['ref_shift_mv']:.4f}")
+    if cont is not None:
+        print(f"ref_shift_mv = {cont['ref_shift_mv']:.4f}")
     print(f"pu_code = {pu}")
     print(f"pd_code = {pd}")
     print(f"zout_pu_ohm = {z['high']:.4f}")
