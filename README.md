@@ -32,7 +32,7 @@ slow and fast Liberty corners, 5 % derate), routed and timed with d's crossing i
 ## Block diagram
 
 ```
- tx_logic (rtl/)        pu0..4 pd0..4 post0..31 en | rpu0..4 rpd0..4 cal_pd cmp_clk  cmp_out
+ tx_logic (rtl/)        pu0..5 pd0..5 post0..31 en | rpu0..5 rpd0..5 cal_pd cmp_clk  cmp_out
    | d0..d15 (187.5 MHz words)              |                                      ^
    v                                        v                                      |
  tx_mux16to4 --m0..m3--> tx_mux4to1 (main) --> tx_predrv --+--> tx_sst_half (p) --> txp --\
@@ -291,17 +291,17 @@ CORNER=tt|ss|ff), `make drift-plot` (the drift runs' trace, docs/plots/drift_COR
 | reg_we, reg_addr[3:0], reg_wdata[7:0] | the host's register port: one write per rising edge of reg_we as sampled (a level held for several word clocks makes one write; the host drops reg_we for at least one word clock between writes); a write launched at rising wclk edge k takes effect at edge k+1. The register map is in docs/logic.md |
 | reg_rdata[7:0] | out: the register at the sampled reg_addr, registered (an address launched at rising edge k is read at edge k+2) |
 | user_word[31:0] | the user word (DATA_SEL 2), bit 0 first in time, sampled with the port at the falling wclk edge; at 1.5 Gb/s its bits 0..15 |
-| cal_done, cal_timeout, cal_unreachable, cal_stuck | out: calibration flags. cal_done: the bring-up has finished and the driver is at its codes; cal_timeout: a bring-up search did not settle; cal_unreachable: a search pinned at code 0 or 31; cal_stuck (sticky until CTRL clear or reset): after the bring-up a watchdog search did not settle and the held codes were kept |
+| cal_done, cal_timeout, cal_unreachable, cal_stuck | out: calibration flags. cal_done: the bring-up has finished and the driver is at its codes; cal_timeout: a bring-up search did not settle; cal_unreachable: a search pinned at code 0 or 63; cal_stuck (sticky until CTRL clear or reset): after the bring-up a watchdog search did not settle and the held codes were kept |
 | cal_probe, cal_search | out: a watchdog probe code or a search code is on the replica side that cal_pd selects |
 | reg_refused | out: a register write was refused (a setting above 15, DATA_SEL 3, an out-of-band request while a sequence runs or before calibration is done; docs/logic.md lists every refusal; sticky until CTRL clear or reset) |
 | oob_busy | out: a COMRESET/COMINIT or COMWAKE sequence is being sent |
 | d0..d15 | 16-bit word at 187.5 MHz, d0 sent first; launched by the logic on the falling edge of ld (tx_mux16to4 captures it at the first rising ck edge after ld rises) |
 | ph0, ph90, ph180, ph270 | four 750 MHz phases, phase k rising k UI after phase 0 |
-| pu0..pu4, pd0..pd4 | the driver's static pull-up and pull-down trim codes (to both tx_sst_half), binary, bit 4 the most significant, a larger code a stronger (lower-impedance) side; tx_logic moves them one step every four word clocks toward the held codes, which change only when a calibration search settles |
-| rpu0..rpu4, rpd0..rpd4 | the replica's codes (to tx_replica), same coding: the calibration's search and watchdog probe codes, and the held codes otherwise, so that no probe moves the driver |
+| pu0..pu5, pd0..pd5 | the driver's static pull-up and pull-down trim codes 0..63 (to both tx_sst_half), a larger code a stronger (lower-impedance) side: bit 0 switches each leg's half-weight trim unit, bits 1..5 its binary units of weight 1, 2, 4, 8 and 16 (bit 5 the most significant). Six bits, not the block list's five: with whole units alone one step near 50 ohm is 2.0 to 3.2 ohm at ff, too coarse for 50 ohm +-5 %; the half unit halves it. tx_logic moves them one step every four word clocks toward the held codes, which change only when a calibration search settles |
+| rpu0..rpu5, rpd0..rpd5 | the replica's codes (to tx_replica), same coding: the calibration's search and watchdog probe codes, and the held codes otherwise, so that no probe moves the driver |
 | post0..post31 | thermometer of legs on the post tap: setting k gives -20 log10(1 - 2k/32) dB of de-emphasis; 16 legs in electrical idle; launched with d on the falling edge of ld, IDLE_POST_DELAY_LD = 1 ld period after the half it belongs to (docs/logic.md) |
 | en | 1 drives; 0 leaves txp/txn high-impedance and turns the replica off (CTRL enable) |
-| cal_pd, cmp_clk, cmp_out | calibration: 0 compares the pull-up replica (on rext), 1 the pull-down replica pair; cmp_clk rising edge decides; cmp_out = 1 when the selected level is above vdd/2 |
+| cal_pd, cmp_clk, cmp_out | calibration: 0 compares the pull-up replica (on rext), 1 the pull-down replica pair, and the side not selected is off (no current); cmp_clk rising edge decides, and both comparator inputs are cut from their sources from that edge until shortly after its fall, so that no decision leaves charge on the next; cmp_out = 1 when the selected level is above vdd/2 |
 | rext | the external precision resistor, 422 ohm 0.1 % to ground (E96): the replica balances with vdd/2 across the leg, where a leg is about 5 % more resistive than at the driver's vdd/4 operating point |
 | ld | the 187.5 MHz load clock, to the logic |
 | txp, txn | the differential output, to the pads |
