@@ -75,9 +75,10 @@ sampled) with its registered read-back reg_rdata[7:0], and user_word[31:0]. Flag
 cal_timeout, cal_unreachable, cal_stuck (sticky: a watchdog search after the bring-up did not
 settle and the held codes were kept), cal_probe and cal_search (a probe or search code is on the
 replica), reg_refused (sticky: a refused write) and oob_busy (an out-of-band sequence is being
-sent). The driver's codes pu0..4, pd0..4 and the replica's codes rpu0..4, rpd0..4 are binary
-(bit 4 the most significant), a larger code a stronger side; the driver's codes move one step
-every four word clocks toward the held codes. post0..31 is a thermometer of legs on the post tap,
+sent). The driver's codes pu0..5, pd0..5 and the replica's codes rpu0..5, rpd0..5 are 0..63: bit 0
+switches each leg's half-weight trim unit, bits 1..5 its binary units 1, 2, 4, 8, 16 (bit 5 the
+most significant), a larger code a stronger side; the driver's codes move one step every four word
+clocks toward the held codes. post0..31 is a thermometer of legs on the post tap,
 16 in electrical idle. Presets (tx_logic's reset values): long 11, short 5 and Gen1 10 of 32.
 
 ## The lane on transistors (long channel, long preset 11 of 32)
