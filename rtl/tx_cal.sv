@@ -79,7 +79,9 @@ module tx_cal #(
     parameter int unsigned PHASE_TIMEOUT = 256,  // word clocks a search may take
     parameter int unsigned WATCH_PERIOD  = 512,  // word clocks between watchdog checks
     parameter int unsigned PIN_DECISIONS = 4,    // decisions at a rail that flag cal_unreachable
-    parameter int unsigned WATCH_SPAN    = 12    // a watchdog search's bound, steps either side of h
+    parameter int unsigned WATCH_SPAN    = 12,   // a watchdog search's bound, steps either side of h
+    parameter int unsigned HOLD_DECISIONS = 4,   // weak answers at h-1 in a row that pass the h-1 probe
+    parameter int unsigned MOVE_DECISIONS = 8    // weak answers at h+1 in a row that fail the h+1 probe
 ) (
     input  logic       clk,        // word clock
     input  logic       rst,        // asynchronous reset
@@ -109,12 +111,15 @@ module tx_cal #(
     localparam logic SIDE_PU = 1'b0;
     localparam logic SIDE_PD = 1'b1;
     localparam logic [2:0] DEC_LAST = 3'd4;  // dcnt value of the word clock before a decision
+    localparam logic [2:0] HOLD_LAST = 3'(HOLD_DECISIONS - 1);  // ccnt at the h-1 probe's last decision
+    localparam logic [2:0] MOVE_LAST = 3'(MOVE_DECISIONS - 1);  // ccnt at the h+1 probe's last decision
 
     initial begin
         if (WATCH_PERIOD > (1 << TW) || PHASE_TIMEOUT > (1 << TW) - 8 ||
             REPLICA_WAIT > (1 << TW) || START_CODE > 63 || PIN_DECISIONS > 7 ||
             PIN_DECISIONS < 1 || WATCH_PERIOD < 1 || REPLICA_WAIT < 1 || WATCH_SPAN < 1 ||
-            WATCH_SPAN > 31)
+            WATCH_SPAN > 31 || HOLD_DECISIONS < 1 || HOLD_DECISIONS > 8 || MOVE_DECISIONS < 1 ||
+            MOVE_DECISIONS > 8)
             $error("tx_cal: parameter out of range");
     end
 
@@ -136,6 +141,7 @@ module tx_cal #(
     logic [2:0] dcnt_q, dcnt_d;        // word clocks since the codes of this decision were applied
     logic [TW-1:0] tmr_q, tmr_d;
     logic [2:0] pin_q, pin_d;
+    logic [2:0] ccnt_q, ccnt_d;        // weak answers so far at the present probe code
     logic [1:0] pidx_q, pidx_d;        // probe: 0 pull-up h-1, 1 pull-up h+1, 2 pull-down h-1, 3 pull-down h+1
     logic       done_q, done_d, tout_q, tout_d, unr_q, unr_d, stuck_q, stuck_d;
     logic       sync1_q, sync2_q;
@@ -166,7 +172,8 @@ module tx_cal #(
     assign lo = (boot_q || h_cur <= 6'(WATCH_SPAN)) ? 6'd0 : h_cur - 6'(WATCH_SPAN);
     assign hi = (boot_q || h_cur >= CODE_MAX - 6'(WATCH_SPAN)) ? CODE_MAX : h_cur + 6'(WATCH_SPAN);
     assign legal = (st_q == ST_OFF || st_q == ST_WAIT || st_q == ST_STEP || st_q == ST_PROBE ||
-                    st_q == ST_HOLD) && (mode_q != M_BAD) && (dcnt_q <= DEC_LAST);
+                    st_q == ST_HOLD) && (mode_q != M_BAD) && (dcnt_q <= DEC_LAST) &&
+                   (ccnt_q <= (probe_hi ? MOVE_LAST : HOLD_LAST));
 
     always_comb begin
         // The step rule of a search (ST_STEP).
@@ -228,6 +235,7 @@ module tx_cal #(
         dcnt_d   = dcnt_q;
         tmr_d    = tmr_q;
         pin_d    = pin_q;
+        ccnt_d   = ccnt_q;
         pidx_d   = pidx_q;
         done_d   = done_q;
         tout_d   = tout_q;
@@ -249,6 +257,7 @@ module tx_cal #(
             mode_d = M_FRESH;
             side_d = SIDE_PU;
             dcnt_d = 3'd0;
+            ccnt_d = 3'd0;
             boot_d = 1'b0;
             arr_d  = 1'b0;
         end else if (start || st_q == ST_OFF) begin
@@ -264,6 +273,7 @@ module tx_cal #(
             rpd_d  = CODE_START;
             tmr_d  = '0;
             dcnt_d = 3'd0;
+            ccnt_d = 3'd0;
             pin_d  = 3'd0;
             done_d = 1'b0;
             tout_d = 1'b0;
@@ -278,6 +288,7 @@ module tx_cal #(
                         mode_d = M_FRESH;
                         tmr_d  = '0;
                         dcnt_d = 3'd0;
+                        ccnt_d = 3'd0;
                         pin_d  = 3'd0;
                     end
                 end
@@ -321,7 +332,15 @@ module tx_cal #(
                     if (!dec_ready) begin
                         dcnt_d   = dcnt_q + 3'd1;
                         cmpclk_d = (dcnt_q >= 3'd1);
+                    end else if (!s && ccnt_q != (probe_hi ? MOVE_LAST : HOLD_LAST)) begin
+                        // A weak answer (s = 0) is confirmed: decide again at the same probe code
+                        // (the codes stay; the next handshake starts at this edge). The h-1 probe
+                        // passes only on HOLD_DECISIONS weak answers in a row, the h+1 probe fails
+                        // only on MOVE_DECISIONS; one strong answer (s = 1) ends either probe.
+                        ccnt_d = ccnt_q + 3'd1;
+                        dcnt_d = 3'd0;
                     end else if (probe_pass) begin
+                        ccnt_d = 3'd0;
                         if (pnext == 3'd4) begin
                             rpu_d  = puh_q;
                             rpd_d  = pdh_q;
@@ -339,6 +358,7 @@ module tx_cal #(
                         mode_d = M_FRESH;
                         tmr_d  = '0;
                         dcnt_d = 3'd0;
+                        ccnt_d = 3'd0;
                         pin_d  = 3'd0;
                         if (side_q == SIDE_PU) rpu_d = puh_q;
                         else                   rpd_d = pdh_q;
@@ -366,6 +386,7 @@ module tx_cal #(
         // word-clock edge) and go on.
         if (do_finish) begin
             dcnt_d = 3'd0;
+            ccnt_d = 3'd0;
             tmr_d  = '0;
             pin_d  = 3'd0;
             if (side_q == SIDE_PU) begin
@@ -406,6 +427,7 @@ module tx_cal #(
             pidx_d = probe_k;
             side_d = probe_side;
             dcnt_d = 3'd0;
+            ccnt_d = 3'd0;
             rpu_d  = puh_q;
             rpd_d  = pdh_q;
             case (probe_k)
@@ -433,6 +455,7 @@ module tx_cal #(
             dcnt_q    <= 3'd0;
             tmr_q     <= '0;
             pin_q     <= 3'd0;
+            ccnt_q    <= 3'd0;
             pidx_q    <= 2'd0;
             done_q    <= 1'b0;
             tout_q    <= 1'b0;
@@ -455,6 +478,7 @@ module tx_cal #(
             dcnt_q    <= dcnt_d;
             tmr_q     <= tmr_d;
             pin_q     <= pin_d;
+            ccnt_q    <= ccnt_d;
             pidx_q    <= pidx_d;
             done_q    <= done_d;
             tout_q    <= tout_d;
