@@ -52,12 +52,26 @@
 // driver's codes have reached the held codes (drv_at from tx_slew).
 //
 // Watchdog (hysteresis): every WATCH_PERIOD word clocks in drive it probes each held code h on the
-// replica with one decision at h-1 and one at h+1 (pull-up first, then pull-down; a probe beyond
-// the code range is skipped and counts as passed). A side is held while s(h-1) = 0 and
-// s(h+1) = 1, i.e. while its threshold stays within [h-1, h+1) in code units: a dead band of one
-// step below the settled band [h, h+1), on the strong side. A failed probe restarts that side's
-// search afresh from its held code h (the search decides again at h and then steps one code a
-// decision), so that a single noisy probe decision does not move the code by itself. A pull-up
+// replica at h-1 and at h+1 (pull-up first, then pull-down; a probe beyond the code range is
+// skipped and counts as passed). A side is held while s(h-1) = 0 and s(h+1) = 1, i.e. while its
+// threshold stays within [h-1, h+1) in code units: a dead band of one step below the settled band
+// [h, h+1), on the strong side. Probe rule: a weak answer (s = 0) is confirmed at the same code,
+// a strong one (s = 1) is taken at once. The h-1 probe passes only on HOLD_DECISIONS weak answers
+// in a row and fails at its first strong answer; the h+1 probe passes at its first strong answer
+// and fails only on MOVE_DECISIONS weak answers in a row. The reason: the dead band's strong edge
+// h-1 is also where the code becomes two steps strong of the settled code (the drift rows' "one
+// step"); with a threshold just below h-1 one decision there is a coin toss, and a code could be
+// held two steps strong for several checks. Under the rule each check passes there with a
+// probability below 2^-HOLD_DECISIONS (a decision at a code on the strong side of the threshold
+// answers weak with a probability below 1/2), whatever the threshold's distance. On the weak side
+// the row has a whole step beyond h+1, where MOVE_DECISIONS weak answers come at once; a threshold
+// just inside h+1 moves a settled code late (a late one-step move of the pull-up moves the
+// pull-down's search by up to two) only with a probability below 2^-MOVE_DECISIONS a check. The
+// searches take one decision a code (the bring-up's time is unchanged). A check of two held sides
+// takes 2 x (HOLD_DECISIONS + 1) decisions (50 word clocks), at most 2 x (HOLD_DECISIONS +
+// MOVE_DECISIONS) (120). A failed probe restarts that side's search afresh from its held code h
+// (the search decides again at h and then steps one code a decision), so that a single noisy
+// probe decision does not move the code by itself. A pull-up
 // search that settles at a new code is followed by a fresh pull-down search from its held code,
 // because the pull-down is calibrated against the pull-up; one that settles at the pull-up's held
 // code (a noisy probe) goes on to the pull-down's own probes of this check, since the pull-down's

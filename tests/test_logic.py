@@ -187,8 +187,11 @@ def test_one_step_at_a_time_and_cal_done_when_the_driver_arrives(tmp_path):
     # never move after.
     r = run(tmp_path, {"t_pu": 19.5, "t_pd": 42.4}, word_clocks=3000)
     assert (r["final"]["pu"], r["final"]["pd"]) == (19, 42)
-    assert (r["final"]["rpu"], r["final"]["rpd"]) == (19, 42)
     done = r["flags"]["cal_done"]
+    # Outside the watchdog's probes (a check's decisions take up to 2 x (HOLD_DECISIONS + 1) x 5
+    # word clocks, so the run may end inside one) the replica carries the held codes.
+    idle = [t for t in r["trace"] if t["wclk"] > done and not t["probe"] and not t["search"]]
+    assert idle and all((t["rpu"], t["rpd"]) == (19, 42) for t in idle)
     after = [d for d in r["decisions"] if d["wclk"] > done]
     assert {d["pu"] for d in after if d["cal_pd"] == 0} == {18, 20}
     assert {d["pd"] for d in after if d["cal_pd"] == 1} == {41, 43}
