@@ -16,13 +16,16 @@ half deck: one tx_sst_half, all legs on the main tap (post0..31 = 0), en = 1, m 
   (Each DC command starts from no solution and costs about as much as four points of a sweep,
   so the tables are taken in as few commands as the points allow.)
 
-replica deck: one tx_replica (en = 1, cal_pd = 0, cmp_clk low) with the external 422 ohm
+replica deck: one tx_replica (en = 1, cmp_clk low) with the external 422 ohm
   resistor from rext to a source vrx and 1 pF at rext, as in the replica bench's deck. For each
   code c (pu = pd = c; one nested sweep covers codes 2 n and 2 n + 1), vrx at -0.3, 0, +0.3
   and +0.6 V: at vrx = 0 the pin sits at its real level; the
   four points give the four pull-up legs' current i(vrx) against the voltage across them
-  (vdd - v_rext), so that another resistor can be modelled. The same runs give the pull-down
-  pair's node pdn at pu = pd = c and the divider's reference ref; a second block for each pd
+  (vdd - v_rext), so that another resistor can be modelled, and the divider's reference ref;
+  these sweeps run with cal_pd = 0. tx_replica turns off the side that cal_pd does not select
+  (with cal_pd = 0 the pair's pull-down is off and pdn sits at vdd), so each block is swept again
+  with cal_pd = 1 for the pull-down pair's node pdn at pu = pd = c (sweeps_of(), merge_sweeps());
+  the other blocks give pdn alone and are swept with cal_pd = 1 only. A second block for each pd
   code puts the pull-up PAIR_SHIFT codes away (pdn2), so that the pull-down's resistance is
   known at three voltages with the half's. At the corner condition alone, pdn at off-diagonal
   codes (CHECK_PU x CHECK_PD) checks the level computed from the curves (model/bench.py).
@@ -169,6 +172,34 @@ def replica_pairs(cname, group):
     raise TableError(f"unknown group of replica blocks {group!r}")
 
 
+def sweeps_of(pu, pd):
+    """The cal_pd values a replica block is swept at, in order: a diagonal block (pu = pd) gives
+    the rext levels (cal_pd = 0) and pdn (cal_pd = 1), the others pdn alone (cal_pd = 1)."""
+    return (0, 1) if pu == pd else (1,)
+
+
+def merge_sweeps(blocks, raw):
+    """One array of the blocks' rows (the REPLICA_COLUMNS after the sweep) from the raw sweeps
+    of the deck (sweeps_of() for each block, in order): v(rext), i(vrx), ref and vdd from the
+    cal_pd = 0 sweep, v(xrep.pdn) from the cal_pd = 1 sweep; a block swept at cal_pd = 1 alone
+    keeps that sweep's columns (its rext columns are not read: the rext legs are off)."""
+    raw = np.asarray(raw)
+    want = sum(len(sweeps_of(pu, pd)) for _, pu, pd in blocks)
+    if raw.shape[0] != want:
+        raise TableError(f"replica deck: {raw.shape[0]} sweeps where {want} were expected")
+    pdn = 1 + REPLICA_COLUMNS.index("v(xrep.pdn)")
+    out, k = [], 0
+    for _, pu, pd in blocks:
+        sw = sweeps_of(pu, pd)
+        blk = raw[k + sw.index(1)].copy()
+        if 0 in sw:
+            blk = raw[k + sw.index(0)].copy()
+            blk[:, pdn] = raw[k + sw.index(1)][:, pdn]
+        out.append(blk)
+        k += len(sw)
+    return np.stack(out)
+
+
 def replica_deck(header, netlist, conds, datafile, checks=True, groups=None):
     """The replica deck and the list of blocks (condition, pu, pd) it writes, in order. Code bit 0
     of pu and pd comes from one source; each block is a nested sweep of vrx (VRX_POINTS) inside
@@ -206,8 +237,12 @@ def replica_deck(header, netlist, conds, datafile, checks=True, groups=None):
             levels = {f"pu{k}": bits_u[k] for k in range(1, CODE_BITS)}
             levels.update({f"pd{k}": bits_d[k] for k in range(1, CODE_BITS)})
             lines += _set_levels(levels, vdd)
-            lines += [f"dc vrx {VRX_POINTS[0]:.6g} {VRX_POINTS[-1]:.6g} {step:.6g} vs_c0 0 {vdd:.6g} {vdd:.6g}",
-                      f"wrdata {datafile} {vectors}", "destroy all"]
+            # Only the side that cal_pd selects conducts (tx_replica): the rext levels with
+            # cal_pd = 0 (diagonal blocks only), the pull-down pair's pdn with cal_pd = 1.
+            for cal_pd in sweeps_of(pu, pd):
+                lines += _set_levels({"cal_pd": cal_pd}, vdd)
+                lines += [f"dc vrx {VRX_POINTS[0]:.6g} {VRX_POINTS[-1]:.6g} {step:.6g} vs_c0 0 {vdd:.6g} {vdd:.6g}",
+                          f"wrdata {datafile} {vectors}", "destroy all"]
             blocks.append((cname, pu, pd))
     lines += ["rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", blocks
@@ -362,7 +397,9 @@ def _run_plan(decks_of_plan, workdir, priority, after_half_corner=None):
     def read(name, kind, blocks):
         if kind == "half":
             return read_blocks(workdir / f"{name}.dat", HALF_COLUMNS, 4, len(blocks))
-        return read_blocks(workdir / f"{name}.dat", REPLICA_COLUMNS, 2 * len(VRX_POINTS), len(blocks))
+        nsweeps = sum(len(sweeps_of(pu, pd)) for _, pu, pd in blocks)
+        raw = read_blocks(workdir / f"{name}.dat", REPLICA_COLUMNS, 2 * len(VRX_POINTS), nsweeps)
+        return merge_sweeps(blocks, raw)
 
     parsed = {}
     failures = []

@@ -68,10 +68,15 @@ TEMP_RANGE = (-10.0, 110.0)
 #   kT/C of the 1 pF hold capacitors, sqrt(kT/C) = 64 uV a side), an estimate.
 OFFSET_SIGMA_V = 3.36e-3
 NOISE_RMS_V = 0.5e-3
-# The level must have settled when the comparator is clocked: the replica's header gives about
-# 1 ns for the input to settle after a code change; the handshake gives 21.3 ns. A decision
-# taken sooner than SETTLE_NS after a change raises (the model cannot say what it would be).
-SETTLE_NS = 5.0
+# The level must have settled when the comparator is clocked. With only the side that cal_pd
+# selects conducting, a change of side starts the newly selected node at a rail (rext at vss, pdn
+# at vdd): tx_replica's header (the replica bench's continuous replay at ss, schematic) gives the
+# comparator's input -33 / -6.0 / -1.1 mV from its operating point at a quarter, half and three
+# quarters of the handshake's 21.3 ns, and within -0.255 mV at the decision's edge. So a decision
+# is taken as settled only 21.0 ns or more after a change of pu, pd, cal_pd or en (the handshake's
+# two word clocks, 21.33 ns); a decision taken sooner raises (the model cannot say what it would
+# be).
+SETTLE_NS = 21.0
 
 NOMINAL_VDD = 1.8
 NOMINAL_TEMP = 27.0

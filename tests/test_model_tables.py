@@ -266,7 +266,12 @@ def test_plan_one_condition_a_deck_and_the_corner_the_same_in_every_plan(vdd, te
     assert whole[:len(alone)] == alone
     for name, kind, text, blocks in whole:
         assert len({b[0] for b in blocks}) == 1 and "{vdd}" in text
-        assert text.count("dc vs_dat" if kind == "half" else "dc vrx") == len(blocks)
+        # a replica block is swept at each cal_pd of sweeps_of(): the rext levels with cal_pd = 0
+        # (diagonal blocks), pdn with cal_pd = 1 (every block)
+        want = len(blocks) if kind == "half" else sum(len(dctables.sweeps_of(pu, pd)) for _, pu, pd in blocks)
+        assert text.count("dc vs_dat" if kind == "half" else "dc vrx") == want
+        if kind != "half":
+            assert text.count("alter vs_cal_pd dc = ") == want + 1
     assert len(whole) == 3 * len(conds)
     # the check blocks follow the shift blocks in their deck, as in one deck holding every block
     shift = dict((d[0], d) for d in alone)["dc_replica_corner_shift"][3]
@@ -316,3 +321,20 @@ def test_add_drift_gives_the_tables_of_every_condition_at_once(vdd, temp, tmp_pa
         dctables.add_drift(full, "h", "n", vdd, temp, tmp_path)       # not corner-only tables
     with pytest.raises(TableError):
         dctables.add_drift(corner, "h", "n", vdd * 1.01, temp, tmp_path)  # another corner's
+
+
+def test_replica_sweeps_by_side_and_their_merge():
+    # diagonal blocks: cal_pd 0 (rext) then 1 (pdn); other blocks: cal_pd 1 alone. merge_sweeps
+    # takes rext, i(vrx), ref and vdd from the cal_pd = 0 sweep and pdn from the cal_pd = 1 sweep
+    assert dctables.sweeps_of(4, 4) == (0, 1) and dctables.sweeps_of(16, 4) == (1,)
+    rows, cols = 2 * len(dctables.VRX_POINTS), 1 + len(dctables.REPLICA_COLUMNS)
+    blocks = [("corner", 0, 0), ("corner", 12, 0)]
+    raw = np.zeros((3, rows, cols))
+    raw[0, :, 1], raw[0, :, 3] = 0.9, 1.8        # cal_pd = 0: rext real, pdn at vdd (side off)
+    raw[1, :, 1], raw[1, :, 3] = 0.0, 0.91       # cal_pd = 1: rext off, pdn real
+    raw[2, :, 3] = 0.95
+    out = dctables.merge_sweeps(blocks, raw)
+    assert out.shape == (2, rows, cols)
+    assert np.all(out[0, :, 1] == 0.9) and np.all(out[0, :, 3] == 0.91) and np.all(out[1, :, 3] == 0.95)
+    with pytest.raises(dctables.TableError, match="sweeps where"):
+        dctables.merge_sweeps(blocks, raw[:2])
