@@ -387,10 +387,11 @@ search's own bound does not.
 ### Drift watchdog, hysteresis, rate and margin
 
 Every WATCH_PERIOD = 512 word clocks (5.46 us) in drive, the watchdog probes each held code h on
-the replica with one decision at h-1 and one at h+1, the pull-up first, then the pull-down (a
-probe beyond 0 or 63 is skipped and counts as passed); the driver keeps h throughout. A side is
-held while s(h-1) = 0 and s(h+1) = 1: its threshold stays within [h-1, h+1) in code units, a dead
-band of one step on the strong side of the settled band [h, h+1). A failed probe restarts that
+the replica at h-1 and at h+1, the pull-up first, then the pull-down (a probe beyond 0 or 63 is
+skipped and counts as passed); the driver keeps h throughout. A side is held while s(h-1) = 0 and
+s(h+1) = 1: its threshold stays within [h-1, h+1) in code units, a dead band of one step on the
+strong side of the settled band [h, h+1). Each probe follows the probe rule below (a weak answer
+is confirmed at the same code, a strong one is taken at once). A failed probe restarts that
 side's search afresh from h on the replica (so a single noisy probe decision does not move the
 code by itself: the search decides again at h and at its neighbour), bounded to h - 12 .. h + 12
 (above). A pull-up search that settles at a new code is followed by a fresh pull-down search,
@@ -436,13 +437,83 @@ and goes back to drive (above).
   drift the specification defines is the 1 ms ramp from 0 to 100 C, 0.1 C/us: 0.55 C a watchdog
   period (5.46 us), a tenth of a pull-down step, one pull-down step in about 10 periods (about
   5,200 word clocks); a supply step is a step, 2 or 3 steps at once at tt, about 8 at ss. After a
-  supply step the codes are restored in about one period plus the searches: at most 512 + 20 (the
-  probes) + about 25 (a 3-code pull-up search) + about 20 (the pull-down search) + 12 (three driver
-  steps of 4 word clocks) word clocks, under 600, against the specification's 2,000; a noisy first
-  check adds one period. The probes and searches cost the driver nothing: they run on the replica.
+  supply step the codes are restored in about one period plus the searches: at most 512 + 120 (the
+  probes under the probe rule, below) + about 25 (a 3-code pull-up search) + about 20 (the
+  pull-down search) + 12 (three driver steps of 4 word clocks) word clocks, under 700, against the
+  specification's 2,000; a noisy first check adds one period. The probes and searches cost the driver nothing: they run on the replica.
 - Status: cal_probe is 1 while the replica side that cal_pd selects carries a probe code,
   cal_search while it carries a search code; otherwise (and always for the other side) rpu and rpd
   carry the held codes, which are the driver's pu and pd. The harness records both in its trace.
+
+#### The probe rule (a weak answer confirmed)
+
+A probe's strong answer (s = 1) is taken at once; a weak answer (s = 0) is confirmed by further
+decisions at the same code:
+
+- h-1: the code is held only on HOLD_DECISIONS = 4 weak answers in a row; the first strong answer
+  fails the probe (a search from h follows).
+- h+1: the first strong answer passes the probe; it fails (a search from h follows) only on
+  MOVE_DECISIONS = 8 weak answers in a row.
+
+A check of two held sides thus takes 2 x (4 + 1) decisions (50 word clocks), at most
+2 x (4 + 8) (120 word clocks). The searches (bring-up and watchdog) take one decision a code as
+before, so the bring-up's time and codes are unchanged (the logic bench's power-up cases give the
+same codes and cal_done word clocks as before the rule).
+
+Why. On the half step the comparator's level moves 5 to 11 times the stated noise (0.5 mV rms,
+model/replica.py NOISE_RMS_V) per step, so thresholds lie within a sigma of a code boundary more
+often than on the five-bit trim. The dead band's strong edge, h-1, is also where the code becomes
+two steps strong of the noise-free settled code (the drift rows' "more than one step"): with the
+threshold just below h-1 (settled code h-2) one decision at h-1 is a coin toss, and with one
+decision a probe the code stayed two steps strong for 2,520 word clocks in the logic bench's
+temp_ramp at 0 C (docs/failures/logic-restore-boundary-noise.md). A majority of N decisions does
+not help there: it narrows the ambiguous zone but is still a coin toss at the edge itself. The
+rule instead bounds every point of the out-of-step zone: there the threshold is below h-1, so one
+decision at h-1 answers weak with a probability below 1/2, and a check passes with a probability
+below 2^-4 = 1/16, whatever the threshold's distance from the edge. On the weak side the drift
+rows allow a whole step beyond h+1 (the code one step weak of the settled code), where the h+1
+probe's margin is a whole step, 4.5 sigma or more at every code the corners use (one step is
+2.3 mV or more, the six-bit model stage at ss, scratch run, docs/model.md), so eight weak answers
+come at once; and a threshold just inside h+1 (a settled code's late move, which the supply row's
+"within one step of its final value" counts, since one late pull-up step moved the pull-down's
+search two steps at ss) fails the probe only with a probability below 2^-8 a check. The rule is
+the same as probing each side with a small margin: in effect h-1 and h+1 are probed about
+1.0 sigma (h-1) and 1.4 sigma (h+1) on the weak side of their codes (where a check holds half the
+time), so the dead band moves about a sigma into the rows' allowed zone.
+
+The figures (`.venv/bin/python model/probe_rule.py` at commit 085773a; model/replica.py's
+stated noise and the nominal replica; a calculation, no simulation):
+
+| level at the probe code minus ref | one decision says strong | h-1 holds, one decision | h-1 holds, rule | h+1 fails, one decision | h+1 fails, rule |
+|---|---|---|---|---|---|
+| -1.0 mV (-2 sigma) | 0.023 | 0.977 | 0.912 | 0.977 | 0.832 |
+| -0.5 mV (-1 sigma) | 0.159 | 0.841 | 0.501 | 0.841 | 0.251 |
+| 0 (on the edge) | 0.500 | 0.500 | 0.0625 | 0.500 | 0.0039 |
+| +0.19 mV (the temp_ramp case at 0 C) | 0.648 | 0.352 | 0.0153 | 0.352 | 2.4e-4 |
+| +0.5 mV (+1 sigma) | 0.841 | 0.159 | 6.3e-4 | 0.159 | 4.0e-7 |
+| +1.0 mV (+2 sigma) | 0.977 | 0.023 | 2.7e-7 | 0.023 | 7.2e-14 |
+
+- The longest run the temperature row can see. A run out of step on the strong side starts when
+  the threshold falls below h-1, at worst just after a check; if k checks in a row pass wrongly it
+  ends by (k + 1) x 512 + 182 word clocks (the failing check's probes, at most 120 word clocks,
+  the two searches of a 3-step move and the driver's steps). So a run beyond the specification's
+  2,000 word clocks needs 3 wrong passes in a row: a probability below (1/16)^3 = 2.4e-4 each time
+  a threshold enters the zone, against (1/2)^3 = 0.125 with one decision a probe; at the
+  temp_ramp case's 0.19 mV, 3.6e-6 against 0.044. A ramp that keeps the threshold moving makes
+  each later check surer still. The weak side cannot reach the zone: there a check fails
+  (a search follows) with 0.99998 or more (ss, 2.3 mV a step) at the first check.
+- The supply row's late moves. A settled code with its threshold just inside h+1 is moved a step
+  late when the h+1 probe fails and the search from h then answers weak at h+1 once more: on the
+  edge a probability of 2^-9 = 2.0e-3 a check with the rule against 0.25 with one decision; at the
+  ss supply step's pull-up 43 (its level 0.25 mV above ref, the failure note) 2.5e-5 against
+  0.095; over the model stage's 15 checks after a step, 0.029 against 0.99 on the edge and 4e-4
+  against 0.78 at 0.25 mV. This bounds the late moves in probability, not to zero: a move that
+  does happen moves the pull-up one step and the pull-down's fresh search up to two (an open
+  point below).
+- No dither. The hysteresis is unchanged in code (the dead band), and a held code whose threshold
+  sits a whole step inside the band fails a probe falsely only with a probability of 4 x
+  Phi(-step / sigma) a check: below 1e-20 at tt's 5.6 mV step, 8.5e-6 at ss's 2.3 mV. The logic
+  bench's no_dither case (noise 0.3 step) made no move at all on either side.
 
 ### Dead-band orientation and its consequence at the fast corner
 
@@ -527,6 +598,8 @@ synthesis showed), which adds unused codes that the RTL never names.
 | WATCH_PERIOD | 512 | word clocks between watchdog checks |
 | PIN_DECISIONS | 4 | decisions at a rail that raise cal_unreachable |
 | WATCH_SPAN | 12 | a watchdog search's bound, steps (half units) either side of the held code: 6 whole units, the reach a 5 % supply step at ss needs with 3 steps to spare |
+| HOLD_DECISIONS | 4 | weak answers in a row at h-1 that hold a code (the first strong answer fails the probe): "The probe rule" |
+| MOVE_DECISIONS | 8 | weak answers in a row at h+1 that fail the probe (the first strong answer passes it) |
 | CODE_STEP_WCLK | 4 | word clocks a driver code step |
 | IDLE_POST_DELAY_LD | 1 | ld periods from a word's first half at d to its post setting at post: the smallest whole number never early at the legs, from the d-to-legs latency measured on the transistor lane ("Modes", electrical idle); equal to txlane/pipeline.py IDLE_POST_DELAY_LD |
 
@@ -703,25 +776,26 @@ two directions each. The 7 word clocks more are the driver's one-step moves.
 nominal_comparator (the nominal typical-corner replica, offset 0, the stated noise 0.5 mV rms,
 fixed seeds), which answers for the replica's codes (rpu, rpd); its module docstring lists the
 cases (benches/logic/modes.py those of the power-up states and the modes). On this RTL (six-bit
-codes, START_CODE 32, WATCH_SPAN 12), `signoff sim signoff/tx.toml logic --corner tt` at commit
-2000693 (RTL simulation around the nominal model) gave cases = 27, failures = 1,
-unreachable_flagged = 1, unknown_outputs_after_reset = 0, powerup_states = 64, powerup_wrong = 0,
-oob_errors = 0, mode_cases = 5; 523 watchdog probes in all runs, none of which moved a driver
-code. The one failure, kept as it is, is temp_ramp: 2,520 word clocks with the pull-up two steps
-from the noise-free settled code at the end of the ramp down, the impedance inside 50 ohm +-10 %
-throughout (docs/failures/logic-restore-boundary-noise.md gives the cause and the options).
-Figures of that run:
+codes, START_CODE 32, WATCH_SPAN 12, the probe rule with HOLD_DECISIONS 4 and MOVE_DECISIONS 8),
+`signoff sim signoff/tx.toml logic --corner tt` at commit eee4f1e (RTL simulation around the
+nominal model) gave cases = 27, failures = 0, unreachable_flagged = 1,
+unknown_outputs_after_reset = 0, powerup_states = 64, powerup_wrong = 0, oob_errors = 0,
+mode_cases = 5; 490 watchdog probes in all runs, none of which moved a driver code (the same
+figures at commit 085773a, whose RTL differs only in comments). temp_ramp, which failed before
+the probe rule (2,520 word clocks with the pull-up two steps from the noise-free settled code at
+0 C, docs/failures/logic-restore-boundary-noise.md), passes with the same seed: its longest run
+out of step is 16 word clocks. Figures of that run:
 
 | case | result |
 |---|---|
 | powerup_low / mid / high | rext 640 / 380 / 340 ohm: codes (0, 1) / (32, 26) / (58, 41), the model's; cal_done at word clock 515 / 135 / 311 |
-| supply_step_up | 1.8 -> 1.89 V: driver (20, 17) -> (17, 15), the model's settled codes; restored after 362 word clocks; driver span (0, 1) after; zout 50.5 / 51.5 ohm |
-| supply_step_down | 1.8 -> 1.71 V: driver (20, 17) -> (24, 20); restored after 390 word clocks; driver span (0, 1); zout 49.7 / 50.2 ohm |
-| temp_ramp | FAIL: longest run out of step 2,520 word clocks (above) |
+| supply_step_up | 1.8 -> 1.89 V: driver (20, 17) -> (17, 15), the model's settled codes; restored after 454 word clocks; driver span (0, 1) after; zout 50.5 / 51.5 ohm |
+| supply_step_down | 1.8 -> 1.71 V: driver (20, 17) -> (24, 20); restored after 522 word clocks; driver span (1, 1); zout 49.7 / 50.2 ohm |
+| temp_ramp | 0 -> 100 -> 0 C: codes (18, 13) -> (24, 29) -> (19, 14), 75 driver-code changes, 3,975 decisions; longest run out of step or impedance 16 word clocks; driver span (0, 0) at 100 C and at 0 C; the pull-down up to 2 steps from the model's settled pair (both sides fresh), for 6,523 word clocks at most ("Reading of the drift rows") |
 | unreachable | rext 250 ohm: pull-up pinned at 63, cal_unreachable at word clock 242; rext 800 ohm: pinned at 0, at 247; time-outs at 327 |
 | timeout | cmp_out stuck at 0 / 1: cal_timeout at word clock 327, cal_done at 715 / 711, codes (63, 0) / (0, 63) |
-| no_dither | pull-up threshold on a code boundary (rext 407.20 ohm, noise 1.36 mV rms, 0.3 step): driver (23, 20) -> (24, 20), one move, none after; pull-down threshold on a boundary (422 ohm, 7.117 C, noise 1.75 mV rms): (19, 14) -> (19, 15), one move, none after |
-| fix_dead_comparator | driver held at (20, 17) over 5,120 word clocks of a dead comparator; cal_stuck from word clock 994 |
+| no_dither | pull-up threshold on a code boundary (rext 407.20 ohm, noise 1.36 mV rms, 0.3 step): driver (23, 20) throughout, no move (398 decisions); pull-down threshold on a boundary (422 ohm, 7.117 C, noise 1.75 mV rms): (19, 14) throughout, no move (413 decisions) |
+| fix_dead_comparator | driver held at (20, 17) over 5,120 word clocks of a dead comparator; cal_stuck from word clock 1044 |
 
 The power-up states are Verilator's own random initialisation of every register
 (`--x-initial unique --x-initial-edge`, +verilator+rand+reset+2, seeds 1 to 64), each with one
@@ -733,8 +807,16 @@ benches/logic/modes.py says how), and passes here.
 
 ### What was simulated on this RTL
 
-- tests/test_logic.py (`.venv/bin/python -m pytest -q tests/test_logic.py` at commit 2000693, 25
-  tests, all passed), around the stand-in comparator of tests/logic_standin.py, thresholds in
+- tests/test_logic_probe.py (`.venv/bin/python -m pytest -q tests/test_logic_probe.py` at commit
+  085773a, 4 tests, all passed), the probe rule around the stand-in comparator: a check of two
+  held sides asks h-1 four times and h+1 once a side, the pull-up first; a threshold stepped a
+  step and a half weak fails the h+1 probe after eight weak answers and the search settles at its
+  floor; one stepped strong fails the h-1 probe at its first answer; the bring-up takes one
+  decision a code.
+- tests/test_logic.py (`.venv/bin/python -m pytest -q tests/test_logic.py`, 25 tests: at commit
+  085773a 24 passed and one failed, the replica's codes read at the run's end, which now fell
+  inside a check's longer probes; from commit eee4f1e that test judges the replica's codes
+  outside the probes, and it passed), around the stand-in comparator of tests/logic_standin.py, thresholds in
   six-bit code units: settled codes on both sides, the handshake spacing, electrical idle after
   the bring-up until LINK.send and PRBS7 from its first word after it (post idle, then the long
   preset IDLE_POST_DELAY_LD halves later), PRBS7 and PRBS31 against txlane/prbs.py from the first
@@ -755,11 +837,12 @@ benches/logic/modes.py says how), and passes here.
   first data word); and every state machine put into each unused code after the bring-up (tx_cal
   to ST_OFF and recalibrated to the same codes, tx_mode to S_IDLE, the PRBS registers from zero
   to the seed, tx_slew's count to 0).
-- Lint and synthesis of the six-bit RTL at commit 2000693: `verilator --lint-only -Wall rtl/*.sv
-  --top-module tx_logic` gives the two warnings of the five-bit RTL (tx_cal's unused `pinned`,
-  arst both synchronous and asynchronous in tx_clkgen's seen_q) and no other; `yosys -p
-  "read_slang rtl/*.sv --top tx_logic; synth -top tx_logic; stat; check"`: 2,089 generic cells,
-  no latch, no problem reported. The stock flow (bench `flow`) has not been run on the six-bit
+- Lint and synthesis of the six-bit RTL with the probe rule at commit 335a0ab (the RTL of
+  eee4f1e): `verilator --lint-only -Wall rtl/*.sv --top-module tx_logic` gives the two warnings of
+  the five-bit RTL (tx_cal's unused `pinned`, arst both synchronous and asynchronous in
+  tx_clkgen's seen_q) and no other; `yosys -p "read_slang rtl/*.sv --top tx_logic; synth -top
+  tx_logic; stat; check"`: 2,115 generic cells (2,089 before the probe rule), no latch, no problem
+  reported. The stock flow (bench `flow`) has not been run on the six-bit
   RTL; its figures in "The stock OpenROAD flow" above are of the five-bit RTL.
 - On the five-bit RTL, not rerun on six bits: the model stage's power-up and drift runs ("The
   closed-loop harness", above) and the replica bench, `signoff sim signoff/tx.toml replica
@@ -772,16 +855,22 @@ six-bit codes (they need the six-bit tx_replica), the drift runs on the corners'
 
 ### Planted faults (applied to a copy of the project outside the repository)
 
-tests/faults/logic_deadband.patch (the watchdog's weaker probe at h instead of h-1, no dead band)
-and tests/faults/logic_shared_codes.patch (tx_cal's held-code outputs pu, pd, tx_slew's targets,
-fed from the replica's codes) apply to rtl/tx_cal.sv at commit 2000693 (`git apply --check`).
+tests/faults/logic_deadband.patch (the watchdog's weaker probe at h instead of h-1, no dead band,
+and each probe one decision, the probe rule's confirmation left out: no hysteresis at all) and
+tests/faults/logic_shared_codes.patch (tx_cal's held-code outputs pu, pd, tx_slew's targets, fed
+from the replica's codes) apply to rtl/tx_cal.sv at commit eee4f1e (`git apply --check`; both
+regenerated there). The deadband patch as it was before (the probe at h alone) is no longer
+caught: with the probe rule a code held at the boundary's weak side fails its h+1 probe only on
+eight weak answers, so no_dither saw one move and none after (a copy of commit eee4f1e's parent
+with that patch); the rule's confirmation is part of the hysteresis, and the regenerated fault
+takes out both.
 With the one-step moves the second makes the driver follow every search and probe code one step
 at a time, stepping off the held code while it stays, which the logic bench's every-run check of
 the driver's codes (each step toward the held code, no probe changing them) reports. Each was run
-on a copy of that commit with the patch applied (`benches/logic/logic.py --only ...`, the cases
+on a copy of commit eee4f1e with the patch applied (`benches/logic/logic.py --only ...`, the cases
 named, not the whole bench): the deadband copy's no_dither fails ("driver pu codes [23, 24, 23,
 24, 23, 24, 23, 24, 23, 24, 23]"), the shared-codes copy's powerup_mid and supply_step_up fail
-("2 of 2" and "19 of 19 watchdog probes changed the driver's codes"); the sign-off's faults check
+("2 of 2" and "17 of 17 watchdog probes changed the driver's codes"); the sign-off's faults check
 runs the whole bench on each. tests/faults/logic_powerup_slip.patch (the word clock's register
 left out of the reset, the slip of the first repair; it touches tx_clkgen only and still applies)
 was caught by powerup_wrong on the five-bit RTL (28 of 64 states wrong on such a copy), not rerun
@@ -800,3 +889,10 @@ on six bits.
 - A watchdog search that needs more than WATCH_SPAN = 12 steps (a change of the reference larger
   than that between two checks) is not followed: it raises cal_stuck, and a cal_start restart
   recalibrates from the start codes.
+- The probe rule bounds the drift rows' runs in probability, not to zero (Gaussian noise can pass
+  any number of checks wrongly): below 2.4e-4 a threshold's entry into the out-of-step zone for a
+  temperature run beyond 2,000 word clocks, and below 2.0e-3 a check for a late one-step move of a
+  settled code whose threshold sits on its h+1 edge. Such a late pull-up move is followed by a
+  fresh pull-down search, which can move the pull-down two steps (the supply row counts that);
+  following a one-step pull-up move with the pull-down's probes (its dead band kept) instead would
+  narrow that further and is not built.

@@ -35,12 +35,23 @@ measures from is itself one of several that calibration settles at with noise, a
 step moved the pull-down's by two. The temperature ramps at ss: temp_restore_clocks = 921, temp_code_span 0;
 supply_code_span 1.
 
-**Fix.** Not made in this release. The case's fixed seed is kept (it is not re-drawn to pass).
-The same cause underlies both: on the half step the comparator's level steps by 5.5 mV (tt,
-pull-up 19) down to about 2.3 mV (ss, pull-up 43), 11 to 5 times the stated noise, and code
-boundaries are twice as dense as on the five-bit trim, so more thresholds lie within a sigma of
-one. Options, for a decision at the specification's level: read the row's "one step" as the
-specification's "within one leg" (one unit of the trim, two six-bit steps), or judge against the
-codes that calibration settles at with the stated noise (a boundary within a few sigma of the
-threshold gives both neighbours), or repeat the h-1 probe's decision (a majority of three), which
-shortens such runs without bounding them.
+**Fix** (tx_cal at commit 085773a, the watchdog's probe rule; docs/logic.md "The probe rule"). A
+probe's weak answer is confirmed at the same code, a strong one is taken at once: the h-1 probe
+holds the code only on HOLD_DECISIONS = 4 weak answers in a row, the h+1 probe fails only on
+MOVE_DECISIONS = 8. The dead band's strong edge h-1 is where the code becomes two steps strong of
+the noise-free settled code; on that side of it one decision at h-1 answers weak with a probability
+below 1/2, so a check now passes there with a probability below 1/16 whatever the threshold's
+distance (0.015 at this case's 0.19 mV, against 0.35 with one decision), and a run beyond 2,000
+word clocks, which needs three wrong passes in a row, has a probability below 2.4e-4 each time a
+threshold enters that zone (model/probe_rule.py). A settled code whose threshold is just inside
+h+1 (the ss supply step's pull-up 43) is moved late only when eight weak answers come in a row:
+2.5e-5 a check at its 0.25 mV, against 0.095 before. A majority of N decisions at each probe and
+at the search's settle point was weighed and not taken: at the edge itself a majority is still a
+coin toss, and a majority taken only when the first answer flips is biased (at 0.25 mV it would
+have settled this release's powerup_mid case one step strong more often than one decision does).
+The searches still take one decision a code, so the bring-up is as before. No check, case, seed,
+noise or offset was changed.
+
+Result: `signoff sim signoff/tx.toml logic --corner tt` at commit eee4f1e: failures 0 of 27;
+temp_ramp's longest run out of step 16 word clocks (the same seed). The model stage at ss on the
+six-bit replica with its unselected side off: docs/model.md.
