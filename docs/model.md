@@ -53,6 +53,10 @@ scratch decks in /work/runs/model/exp, tt).
    the 16 of the pull-down's second level followed at the corner by the 19 check levels: the
    replica's DC levels depend a little on what the deck solved before, and the check levels in a
    deck of their own came out up to 2.3 mV lower, docs/failures/model-dc-deck-history.md).
+   tx_replica turns off the side that cal_pd does not select, so the replica decks sweep each
+   pu = pd block twice, with cal_pd = 0 for the rext levels and the pull-up's current and with
+   cal_pd = 1 for pdn, and the other blocks (pdn alone) with cal_pd = 1 (`dctables.sweeps_of`,
+   `merge_sweeps`); a pdn taken with cal_pd = 0 would read vdd (the pair's pull-down off).
    Fifteen DC decks at tt (twelve at ss and ff), three for the corner's own condition, each from
    a fresh load (a few seconds); at tt (2662751) every table of every condition was, to the
    last digit, the one deck's of 68999e1 (one earlier run was not: docs/failures,
@@ -135,6 +139,12 @@ R4(side, code, u): four legs of one side at a code with u volts across them.
     rext level:  (vdd - v) / R4(pu, pu_code, vdd - v) = v / rext
     pdn level:   (vdd - v) / R4(pu, pu_code, vdd - v) = v / R4(pd, pd_code, v)
     cmp_out = 1  if  level - ref + offset_v + noise_v n > 0,   n ~ N(0, 1), seeded
+
+A decision taken less than SETTLE_NS = 21.0 ns after a change of the replica's codes, cal_pd or en
+raises: after a change of side the newly selected node starts at a rail, and tx_replica's header
+(the replica bench's continuous replay at ss, schematic) gives the comparator's input 1.1 mV off
+its operating point at three quarters of the handshake's 21.3 ns and within 0.255 mV at the
+decision's edge; tx_logic's handshake clocks the comparator 21.33 ns after a change.
 
 From the tables: R4 of the pull-up is a quadratic in u through its four rext points a code (least
 squares); R4 of the pull-down a quadratic through three points a code: the half's pull-down at the
@@ -398,12 +408,44 @@ with no error, eye 413.3 mV / 0.891 UI. The -5 % step moves the pull-up 48 -> 56
 WATCH_SPAN = 12, no cal_stuck: the slip of docs/failures/logic-watch-span-supply-step.md does not
 recur here) and the pull-down 51 -> 57. ff was not run.
 
+## Six-bit codes: the model stage with the watchdog's probe rule (signoff sim)
+
+`GOSTEADY_MODEL_JOBS=3 signoff sim signoff/tx.toml model --corner C` (model; tx_sst_half its
+extracted six-bit layout from `make extract`, tx_replica the six-bit schematic with its unselected
+side off, the other blocks their schematics; the replica decks with cal_pd = 0 for the rext levels
+and cal_pd = 1 for pdn; tx_logic with the probe rule, docs/logic.md). ss at commit 335a0ab
+(1,587 s wall, 3,472 s of simulation CPU); tt at commit af4255c (the code of 335a0ab; 1,572 s
+wall, 3,673 s CPU):
+
+| figure | tt | ss |
+|---|---|---|
+| codes (tx_logic on the model at power-up, comparator +1 sigma), pu / pd | 19 / 17 | 48 / 51 |
+| zout_pu / zout_pd at those codes (model, tables) | 50.62 / 51.00 ohm | 51.27 / 51.29 ohm (the corner's half deck alone, a scratch run on the same netlist and the kit's ss header) |
+| supply_restore_clocks (worse of +5 % and -5 %) | 526 | 630 |
+| supply_code_span | 1 | 1 |
+| temp_restore_clocks (worse of 0 -> 100 C and 100 -> 0 C) | 16 | 24 |
+| temp_code_span | 1 | 0 |
+| long_bits / long_errors | 1,000,000 / 0 | 1,000,000 / 0 |
+| short_bits / short_errors | 1,000,000 / 0 | 1,000,000 / 0 |
+| long_ber_log10 / short_ber_log10 (estimates) | -7473 / -19680 | -6382 / -20250 |
+| short_eye_height_mv | 1027 | 955 |
+| gen1_long_bits / gen1_long_errors | 1,000,000 / 0 | 1,000,000 / 0 |
+| gen1_eye_height_mv / gen1_eye_width_ui | 441.6 / 0.8906 | 413.1 / 0.8906 |
+
+At ss supply_restore_clocks was 4,230 before the probe rule (the scratch run below, on a scratch
+six-bit replica with both sides on, schematic tx_sst_half): a late watchdog move of the pull-up by
+one step took the pull-down two. With the rule the row is 630 word clocks. At tt the codes and
+zout are those of the scratch run below (19 / 17, 50.62 / 51.00 ohm); supply_restore_clocks 526
+(418 there) and temp_restore_clocks 16 (1,191 there); temp_code_span is 1 at tt (0 there), at the
+row's limit of one step. ff was not run in this
+round (the stage takes about 26 minutes a corner here, three decks at once).
+
 ## Figures at each corner
 
 These figures are of the five-bit trim (codes 0..31, one unit a step) and of the model and RTL of
-that trim; the model stage has not run on six-bit codes (its DC tables need the six-bit tx_replica,
-and the extracted tx_sst_half still has five code bits). On six bits the codes are about twice
-these.
+that trim; the six-bit stage's figures at tt and ss are in the section "Six-bit codes: the model
+stage with the watchdog's probe rule" above (ff not yet run on six bits). On six bits the codes
+are about twice these.
 
 From `signoff sim signoff/tx.toml modeldev --corner CORNER` (the stage, full = True; model; DC
 tables and block transient of the corner's schematic), 2026-12-19:
