@@ -53,5 +53,8 @@ The searches still take one decision a code, so the bring-up is as before. No ch
 noise or offset was changed.
 
 Result: `signoff sim signoff/tx.toml logic --corner tt` at commit eee4f1e: failures 0 of 27;
-temp_ramp's longest run out of step 16 word clocks (the same seed). The model stage at ss on the
-six-bit replica with its unselected side off: docs/model.md.
+temp_ramp's longest run out of step 16 word clocks (the same seed). The model stage
+(`signoff sim signoff/tx.toml model --corner C`, extracted six-bit tx_sst_half, the six-bit
+tx_replica with its unselected side off, schematic): at ss (commit 335a0ab) supply_restore_clocks
+630, supply_code_span 1, temp_restore_clocks 24; at tt (af4255c) 526, 1 and 16 (docs/model.md).
+These are single fixed-seed runs; the bound is the probability above, not these seeds. ff not run.
