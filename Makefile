@@ -55,7 +55,7 @@ layout:
 # The netlists that the benches simulate: Magic's capacitance-only extraction of each layout
 # (signoff extract on layout/extract/BLOCK.toml, which names no netlist of the project's) with its
 # parallel fingers merged into one instance each (layout/merge_parallel.py: the same circuit; for
-# tx_sst_half 822 instances instead of 2 966), build/layout/BLOCK.extracted.spice.
+# tx_sst_half 896 instances instead of 3 040), build/layout/BLOCK.extracted.spice.
 EXTRACTED := build/layout/tx_sst_half.extracted.spice
 extract: layout venv
 	@set -e; for b in $(DRAWN); do \

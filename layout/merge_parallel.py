@@ -4,7 +4,7 @@ Usage: python layout/merge_parallel.py EXTRACTED.spice MERGED.spice
 
 Input: the flat, capacitance-only netlist of tx_sst_half that Magic extracts from the drawn layout
 (`signoff extract layout/extract/tx_sst_half.toml tx_sst_half --to build/layout/magic/tx_sst_half`, make extract).
-Magic extracts every drawn finger as its own MOSFET: 2 966 of them for the 822 devices of the
+Magic extracts every drawn finger as its own MOSFET: 3 040 of them for the 896 devices of the
 schematic (a trim unit of weight 16 is 16 fingers; an input line's m, if any, counts as m
 fingers). ngspice evaluates each instance on its own,
 so two extracted halves make a lane transient about 3.5 times slower and 1.7 times larger in

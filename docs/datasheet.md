@@ -212,60 +212,121 @@ to 9 (setting 5: 949 mV, 0.81 UI). The 1.5 Gb/s preset, 10, is in "1.5 Gb/s on t
 
 ### Impedance after calibration on transistors (replica bench)
 
-| corner | pu / pd code | zout_pu_ohm | zout_pd_ohm | mismatch, 10 samples: zout_pu, least to greatest (mean, sigma) | zout_pd (mean, sigma) |
+Six-bit trim (codes 0..63, bit 0 the half unit), the comparator's inputs isolated for each
+decision, the side that cal_pd does not select off (`signoff sim signoff/tx.toml replica --corner C --samples 10 -j 4` at d638658, each corner
+and its ten samples; schematic of tx_replica, tx_sst_half extracted):
+
+| corner | pu / pd code | zout_pu_ohm | zout_pd_ohm | ref_shift_mv (at most 1) | mismatch, 10 samples: zout_pu, least to greatest (mean, sigma) | zout_pd (mean, sigma) |
+|---|---|---|---|---|---|---|
+| tt | 20 / 17 | 50.1098 | 51.0034 | 0.194 | 49.52 to 50.75 (50.17, 0.39) | 50.19 to 51.76 (50.95, 0.43) |
+| ss | 50 / 51 | 50.8688 | 51.2863 | 0.242 | 50.22 to 51.68 (51.00, 0.46) | 50.85 to 52.27 (51.45, 0.45) |
+| ff | 7 / 6 | 49.7672 | 51.1188 | 0.196 | 48.80 to 49.95 (49.60, 0.40) | 49.72 to 51.26 (50.99, 0.46) |
+
+Every figure lies within 47.5 to 52.5 ohm, the stretch rows zout_pu_5pct and zout_pd_5pct (the
+least room: 52.27 ohm, ss sample 7, pull-down). The release before (five-bit trim, the kickback
+left on the reference, both replica sides on), from the clean-clone run at 386a53f:
+
+| corner | pu / pd code (five-bit) | zout_pu_ohm | zout_pd_ohm | mismatch: zout_pu | zout_pd |
 |---|---|---|---|---|---|
 | tt | 10 / 8 | 50.1098 | 51.7829 | 50.01 to 51.28 (50.45, 0.55) | 51.67 to 51.94 (51.78, 0.08) |
 | ss | 25 / 25 | 50.8688 | 51.5285 | 50.48 to 51.80 (51.13, 0.43) | 51.02 to 51.95 (51.48, 0.28) |
 | ff | 3 / 2 | 50.9287 | 54.4705 | 48.87 to 51.05 (50.74, 0.66) | 51.09 to 54.58 (53.12, 1.72) |
 
-Extracted driver, the sign-off run. The impedance is a DC figure: the extraction adds capacitance
-only, so the codes and impedances are the schematic's.
+The impedance is a DC figure: the extraction adds capacitance only, so the codes and impedances
+are the schematic's (tx_replica is a schematic; the driver half is its extraction).
 
 The replica bench (benches/replica/replica.py): tx_logic's own search in Icarus (cocotb), each
 decision answered by a transient of the transistor tx_replica that starts at the previous code's
 operating point, changes the codes when the logic does and is read when the logic clocks the
-comparator (16 to 29 decisions a run); then operating points of one tx_sst_half at the codes
-found into 50 ohm to vdd/2: zout_pu = (vdd - v_pad) / i_pad driving high, zout_pd = v_pad / i_pad
-driving low. Mismatch samples draw the comparator's offset and the replica-to-leg mismatch;
-nothing trims the offset. In this bench, the search keeps the last code on the weak side, so both
-sides sit up to one step above 50 ohm; at ff the codes fall near the bottom of the range, where
-one step is about 2.7 ohm: the least margin of the calibration. Each decision starts from an
-operating point, so the bench leaves out the shift that the comparator's kickback leaves on the
-reference over a search (circuits/tx_replica.spice, Select); its row, replica_ref_shift, is on
-the pending list (no continuous search transient yet).
+comparator (29 / 41 / 53 decisions at tt / ss / ff); then operating points of one tx_sst_half at
+the codes found into 50 ohm to vdd/2: zout_pu = (vdd - v_pad) / i_pad driving high, zout_pd =
+v_pad / i_pad driving low. At each corner the bench then replays the logic's whole sequence of
+code changes and comparator clock edges in ONE transient of the replica from the en = 0 operating
+point, so that what a decision leaves on the replica carries over to the next as on the chip; every
+replayed decision must give the answer the logic got (they all did, in one search at each corner),
+and ref_shift_mv is the largest change of the comparator's input difference at a clock edge
+against its operating point with the same inputs (rows.md, "replica: the comparator's reference
+over a search"). Mismatch samples draw the comparator's offset and the replica-to-leg mismatch;
+nothing trims the offset; a sample runs the decision-by-decision search and the driver alone (the
+replay's 150 to 340 s would run again in each of the 30 samples), and says so in its output: its
+codes are not checked against a continuous transient. Two ff samples replayed while designing
+(seeds 1 and 2) gave ref_shift_mv 0.201 and 0.190 mV and the same codes.
+
+Why the figures moved:
+- The comparator's reference. Before, inp (fed from about 200 ohm at rext) recovered between
+  decisions and inn (behind the divider's two 20.4 kohm arms and 1.9 pF) did not, so the kickback
+  of each decision built up on the reference: a replay of the five-bit cell's tt search gave -3.79
+  mV, about one offset sigma, which the decision-by-decision bench did not see. Now both inputs are
+  cut from their sources by matched transmission gates from cmp_clk's rise until 1.0 / 1.6 / 2.3 ns
+  (ff / tt / ss) after its fall, after the StrongARM has reset (0.36 to 0.56 ns), so the charge
+  each input's gate took comes back before the gate closes; the hold capacitors sit on the
+  comparator's side (circuits/tx_replica.spice, Isolation).
+- The half step. Near 50 ohm one step is now 0.52 / 0.68 ohm at tt, 0.17 / 0.20 ohm at ss and
+  1.16 / 1.42 ohm at ff (pull-up / pull-down; half_rl's 64-code sweep, extracted), against 0.97 /
+  1.30, 0.33 / 0.42 and 2.09 / 2.65 ohm with whole units. The search keeps the last code on the
+  weak side, so a side sits up to one step above 50 ohm: at ff that was up to 2.7 ohm.
+- The energy: the side that cal_pd does not select is off, 2.1 mA less at every corner (2.171 /
+  2.153 mA at tt, cal_pd 0 / 1, against 4.4 / 4.3 mA before; the replica bench's operating points).
+  After a change of side the newly selected input is within 0.255 mV of its operating point at
+  the decision, 21.3 ns later, at ss (docs/plots/replica_settling.png).
 
 The model's calibration (tx_logic on the model, which assumes a comparator offset of +1 sigma,
-3.36 mV) settles at 9 / 8 / 24 / 25 / 3 / 3 at
-tt / ss / ff (the model bench's line "tx_logic on the model settles at"). The lane, deemph, rl,
-short and idle benches each run the same calibration on the model at their corner; their codes are
-in their own tables.
+3.36 mV) settles at @MODELCODES@ (the model bench's line "tx_logic on the model settles at"). The
+lane, deemph, rl, short and idle benches each run the same calibration on the model at their
+corner; their codes are in their own tables.
 
 ### Drift (model and RTL)
 
 | figure (limit) | tt | ss | ff |
 |---|---|---|---|
-| after a 5 % supply step, word clocks until restored (at most 2 000): supply_restore_clocks | 314 | 1278 | 0 |
-| then the largest span of either code (at most 1 step): supply_code_span | 1 | 1 | 1 |
-| in and after the 1 ms ramp, longest run out of step (at most 2 000 word clocks): temp_restore_clocks | 636 | 87 | 210 |
-| then the largest span of either code (at most 1 step): temp_code_span | 0 | 0 | 0 |
+| after a 5 % supply step, word clocks until restored (at most 2 000): supply_restore_clocks | @S_TT@ | @S_SS@ | @S_FF@ |
+| then the largest span of either code (at most 1 step): supply_code_span | @SS_TT@ | @SS_SS@ | @SS_FF@ |
+| in and after the 1 ms ramp, longest run out of step (at most 2 000 word clocks): temp_restore_clocks | @T_TT@ | @T_SS@ | @T_FF@ |
+| then the largest span of either code (at most 1 step): temp_code_span | @TS_TT@ | @TS_SS@ | @TS_FF@ |
 
-The model bench of the sign-off run: tx_logic on the model at each corner: a 5 % supply step up
-and down after calibration, and a 1 ms linear ramp from 0 to 100 C and back (93 750 word clocks
-each way), the comparator's noise 0.5 mV rms; the counts are those of the specification's notes
-(model/drift.py), the worst of both directions, on the driver's codes. The pull-down's "settled
-code" is the pull-down search's result against the pull-up code held at that moment (the
-pull-down calibrates against the calibrated pull-up; docs/logic.md). The watchdog checks each side
-every 512 word clocks with one probe a step weaker and one a step stronger on the replica's own
-codes; the driver's codes move only after a restarted search settles, one step every four word
-clocks toward the settled code. A watchdog search is bounded to four steps either side of the
-held code; one that does not settle keeps the held codes and raises cal_stuck.
+@DRIFTRUN@: tx_logic on the model at each corner: a 5 % supply step up and down after
+calibration, and a 1 ms linear ramp from 0 to 100 C and back (93 750 word clocks each way), the
+comparator's noise 0.5 mV rms; the counts are those of the specification's notes (model/drift.py),
+the worst of both directions, on the driver's codes, and a step is one six-bit code (half a trim
+unit). The pull-down's "settled code" is the pull-down search's result against the pull-up code
+held at that moment (the pull-down calibrates against the calibrated pull-up; docs/logic.md).
 
-At ss the supply step down is restored only at the third check after it (1 278 word clocks, the
-row's worst), and it raises cal_stuck although nothing is wrong: the pull-up's threshold moves
-by four steps there (24 to 28), the span lets a search settle at most three steps up, so the
-first search times out at the span's end and keeps (24, 25); the next one settles at 27 on a
-noisy decision at 28, the one after at 28. No other drift run raised cal_stuck. A span of six
-would cover the step; it is not made in this release (docs/failures/logic-watch-span-supply-step.md).
+The watchdog checks each side every 512 word clocks on the replica's own codes, with a dead band
+of one step: a held code h stays while its threshold lies between h-1 and h+1. Each probe follows
+a rule that confirms a weak answer (docs/logic.md, "The probe rule"): at h-1 the code is held only
+on four weak answers in a row (HOLD_DECISIONS) and fails at the first strong one; at h+1 the first
+strong answer passes and the probe fails only on eight weak answers in a row (MOVE_DECISIONS).
+On the half step the comparator's level moves 5 to 11 times the stated noise per step, so a
+threshold lies within a sigma of a code boundary twice as often as on whole units; with one
+decision a probe, a threshold just past h-1 held a code two steps off for 2 520 word clocks in the
+logic bench's temperature ramp, and at ss a late one-step pull-up move after the +5 % step took the
+pull-down two steps (supply_restore_clocks 4 230, a scratch model stage): docs/failures/logic-
+restore-boundary-noise.md. Under the rule a check passes with a probability below 1/16 anywhere in
+the zone where the code is two steps strong, whatever the threshold's distance from the edge, and a
+late one-step move on the weak side comes with below 2e-3 a check at the edge (model/probe_rule.py,
+against the stated noise): bounds in probability, not to zero. A check of both held sides takes 50
+word clocks, at most 120. The searches take one decision a code, so the bring-up is unchanged. The
+driver's codes move only after a restarted search settles, one step every four word clocks toward
+the settled code. A watchdog search is bounded to twelve steps either side of the held code
+(WATCH_SPAN, six whole units: the 5 % supply step at ss moves the pull-up's threshold by eight);
+one that does not settle keeps the held codes and raises cal_stuck.
+
+How often the watchdog must move a code (model: the DC tables of a model stage at tt, 1.8 V and
+27 C, codes 19 / 17 held; `benches/lane/lane.py --bench model` run by hand at 5457b31, a scratch
+run with the schematic of tx_sst_half and a scratch six-bit replica; the driver's tables do not
+depend on the replica): with the
+codes held the driver's impedance is 53.28 / 59.61 ohm at 100 C, 49.62 / 48.09 ohm at 0 C, 52.20 /
+52.30 ohm at 1.71 V and 49.43 / 49.94 ohm at 1.89 V (pull-up / pull-down). One code step is 0.51
+ohm (pull-up) and 0.72 ohm (pull-down) there: about 14 C or 29 to 38 mV of supply a step for the
+pull-up, about 6 C or 50 to 61 mV for the pull-down. At the fastest drift the specification
+defines (0 to 100 C in 1 ms), one watchdog period (512 word clocks, 5.46 us) is 0.55 C, 0.09 of a
+pull-down step, so a check finds at most one step to move. That the dead band never dithers on the
+finer step: the comparator's level moves 5.5 mV (pull-up) and 8.1 mV (pull-down) a step at the held
+codes, 11 and 16 times the noise; in the logic bench's no_dither case (a threshold held between two
+codes; `signoff sim signoff/tx.toml logic --corner tt` at eee4f1e, RTL) neither side moved after
+calibration; in the four drift runs of that scratch stage at tt, before the probe rule, no code
+reversed direction (pull-up 18 to 24, pull-down 14 to 30 and back, monotonic each way); under the
+rule a held code falsely fails a probe with 8.5e-6 a check at ss (model/probe_rule.py).
 
 ## Return loss (extracted driver), post 0 and the long preset
 
@@ -470,14 +531,21 @@ setting 0 is higher (426.3 mV) but 0.27 UI narrower, and the 3 Gb/s long preset,
 
 ## Impedance against code (one half, 50 ohm load to vdd/2)
 
-DC sweep of one leg, scaled by 1/32 (circuits/tx_sst_half.spice gives the table; schematic; the
-drawn block is extracted with capacitance only, so its DC figures are the schematic's):
+The half's DC sweep over the 64 codes, both sides at the same code, its inputs through kit
+inverters (bench half_rl, `signoff sim signoff/tx_sst_half.toml half_rl --corner C --schematic`
+at 7f623c3; schematic; the drawn block, extracted with capacitance only, gives the same within
+0.01 ohm):
 
-| corner | code 0 pu / pd | code 16 pu / pd | code 31 pu / pd | 50 ohm near code |
-|---|---|---|---|---|
-| tt | 74.2 / 81.4 | 45.7 / 43.8 | 40.8 / 38.4 | 10 |
-| ss | 94.5 / 118.0 | 55.6 / 57.3 | 48.9 / 48.6 | 27 |
-| ff | 60.4 / 64.1 | 38.2 / 36.3 | 34.4 / 32.2 | 3 |
+| corner | code 0 pu / pd | code 32 pu / pd | code 63 pu / pd | codes nearest 50 ohm, pu / pd | one step there, pu / pd |
+|---|---|---|---|---|---|
+| tt | 75.69 / 83.59 | 45.60 / 43.76 | 40.55 / 38.17 | 20 / 18 (50.11 / 50.29) | 0.52 / 0.68 |
+| ss | 97.99 / 124.86 | 55.76 / 57.97 | 48.78 / 48.84 | 55 / 57 (49.97 / 49.95) | 0.17 / 0.20 |
+| ff | 60.86 / 64.73 | 38.07 / 35.87 | 34.16 / 31.72 | 7 / 7 (49.77 / 49.70) | 1.16 / 1.42 |
+
+(ohm). Code 2k is the five-bit code k exactly (the same units on); an odd code adds the half unit,
+0.50 to 0.53 of a unit's current at 0.1 V across it (circuits/tx_sst_half.spice, Sizes). A leg is
+Z = Rf + A / (b + k) with k units on, so one step near 50 ohm is (50 - Rf)^2 / A whatever the base:
+with whole units 2.1 / 2.7 ohm at ff, too coarse for 50 ohm +-5 %; the half unit halves it.
 
 ## The logic (RTL)
 
@@ -558,15 +626,17 @@ propagated through the tree the flow built (docs/logic.md).
 ## The drawn driver: tx_sst_half (extracted layout)
 
 docs/plots/layout_tx_sst_half.png (layout/plot_layout.py, from the GDS that layout/tx_sst_half.py
-draws, `make layout`). One output of the driver, 322.73 x 83.97 um,
-27 098 um2 (signoff's figure tx_sst_half.area_um2); two in the lane. Metals li, met1, met2 and met3.
+draws, `make layout`). One output of the driver, 322.73 x 86.47 um,
+27 905 um2 (signoff's figure tx_sst_half.area_um2; 2.5 um taller than the five-bit block for the
+sixth decode gate set's tracks); two in the lane. Metals li, met1, met2 and met3.
 
 - Floorplan: one leg cell stepped 32 times at a 9.3 um pitch, the 32 res_high_po_1p41 bodies
   (l = 2.5 um) in one row in one orientation, with a shorted dummy res_high_po at each end (lvs
-  drops them: 854 devices match, 822 MOSFETs and 32 resistors); in each leg, from the bottom,
-  the NMOS trim units, the pad bus over the resistors' pad heads, the data inverter beside its
+  drops them: 928 devices match, 896 MOSFETs and 32 resistors); in each leg, from the bottom,
+  the NMOS trim units (the half unit, one 2.5 um finger, above the base strip), the pad bus over the resistors' pad heads, the data inverter beside its
   resistor, the post inverter and AOI22 with the m and p columns between their NMOS and PMOS,
-  and the PMOS trim units; the trim decode and en buffer in one row under the left end.
+  and the PMOS trim units (the half unit, one 1.05 um finger, under the base strip); the trim
+  decode (six gate sets) and en buffer in one row under the left end.
 - Each leg's data PMOS keeps its body on its own source node sp, in an n-well island of its own
   (as the schematic and the replica's copy of the leg have it); tying it to vdd was not simulated.
 - Current density (the script's rule): at most 1 mA/um on met1 and met2, 2 mA/um on met3 and
@@ -590,20 +660,20 @@ The block's own capacitance at its pad and its return loss alone (bench half_rl:
 
 | corner | codes pu / pd | pad capacitance, schematic / extracted | rl driving high, schematic / extracted | rl driving low, schematic / extracted | half_return_loss (at least 12) |
 |---|---|---|---|---|---|
-| tt | 10 / 9 | 240.7 / 341.2 fF | 19.69 / 17.95 dB | 19.08 / 17.27 dB | 17.27 dB |
-| ss | 27 / 28 | 162.8 / 246.8 fF | 21.36 / 19.58 dB | 20.47 / 18.76 dB | 18.76 dB |
-| ff | 3 / 3 | 333.0 / 452.9 fF | 17.98 / 16.31 dB | 17.84 / 15.89 dB | 15.89 dB |
+| tt | 20 / 18 | 242.0 / 343.6 fF | 19.66 / 17.91 dB | 19.05 / 17.22 dB | 17.22 dB |
+| ss | 55 / 57 | 163.3 / 247.6 fF | 21.37 / 19.59 dB | 20.46 / 18.74 dB | 18.74 dB |
+| ff | 7 / 7 | 328.4 / 447.8 fF | 18.18 / 16.47 dB | 18.00 / 16.04 dB | 16.04 dB |
 
-Extracted: the sign-off run; schematic: `signoff sim signoff/tx_sst_half.toml half_rl --corner C
---schematic` at bae7f6a, whose schematic is the present one (no m/p wire loads), at codes 10 / 9,
-27 / 28 and 3 / 3. The drawn block adds 84 to 120 fF at its pad (the extracted run at 49cdbbd),
-more than the pad bus's own 65 fF: the wiring and drawn junctions of each leg's o, sp and sn nodes
-sit behind the leg resistors, and at 1.5 GHz the pad sees part of them (their share was not
-separated by simulation).
+Extracted: `signoff run signoff/tx_sst_half.toml` at 7f623c3 (SIGNOFF PASS; the clean-clone run
+repeats it); schematic: `signoff sim signoff/tx_sst_half.toml half_rl --corner C --schematic` at
+7f623c3, the codes of its own 64-code sweep. The drawn block adds 100 to 120 fF at its pad, more
+than the pad bus's own 65 fF: the wiring and drawn junctions of each leg's o, sp and sn nodes sit
+behind the leg resistors, and at 1.5 GHz the pad sees part of them (their share was not separated
+by simulation).
 
 The lane's benches simulate this extraction with its parallel fingers merged into one instance
-each (layout/merge_parallel.py, `make extract`): Magic extracts 2 966 fingers, the schematic has
-822 devices, and the merged netlist is the same circuit in 822 instances (its differential output
+each (layout/merge_parallel.py, `make extract`): Magic extracts 3 040 fingers, the schematic has
+896 devices, and the merged netlist is the same circuit in 896 instances (its differential output
 0.08 mV rms from the unmerged one's on the de-emphasis deck at tt; docs/failures/extracted-fingers-cost.md).
 
 ## The lane with the drawn 3 Gb/s path (clean-clone run at 8ab734f)
@@ -679,8 +749,8 @@ clean-clone run that the README names repeats them.
 | tx_mux16to4 | 468 MOSFETs, 16 MIM wire loads | the retiming flops' slave gate and output inverters: clock-to-out of m and p; its clock input buffer keeps the clock pin load (paid on every clock net) small |
 | tx_mux4to1 (x2) | 46 MOSFETs; drawn, its wiring extracted | the NAND3's clock devices (2.5 / 2 um, the phases' load) against the NAND4 (2.7 / 7.6 um): the windows' duty-cycle distortion (circuits/tx_mux4to1.spice) |
 | tx_predrv (x2) | 18 MOSFETs; drawn, its wiring extracted | the output inverters (n 16 / p 42 um) into 32 AOI22 inputs and the drawn column; the yb path sized so that yb does not fall early |
-| tx_sst_half (x2) | 822 MOSFETs (2 966 drawn fingers), 32 res_high_po and 2 shorted dummies; drawn, its wiring extracted | the NMOS trim range: at ss the pull-down reaches 48.6 ohm only at code 31 |
-| tx_replica | 389 MOSFETs, 20 res_high_po, 17 MIM | the StrongARM input pair, 4 x 4 / 0.5 um per side: the untrimmed offset |
+| tx_sst_half (x2) | 896 MOSFETs (3 040 drawn fingers), 32 res_high_po and 2 shorted dummies; drawn, its wiring extracted | the NMOS trim range: at ss the pull-down reaches 48.84 ohm only at code 63 (50 ohm at 57) |
+| tx_replica | 514 MOSFET instances, 20 res_high_po, 38 MIM | the StrongARM input pair, 4 x 4 / 0.5 um per side: the untrimmed offset; the isolation gates (2 x 4 / 2 x 8 um), matched on both inputs, and their closing delay after cmp_clk falls (circuits/tx_replica.spice) |
 | tx_clkdummy (x64, in the lane top) | 2 MOSFETs (MOS capacitors) | one tx_mux4to1 NAND3 clock input's gates, n 2.5 / p 2 um (5.3 fF): the unit of the dummy loads that give the eight clock nets the same load |
 | tx_lane (top) | 8 MIM route loads, 64 tx_clkdummy | each clock net's 200 um route estimated at 40 fF; with the dummies every phase carries the same load on y and yb (docs/failures/lane-clock-phase-loads.md) |
 
