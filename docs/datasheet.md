@@ -779,19 +779,15 @@ these: they are recorded runs, not sign-off corners.
 - cm_tone (at most 5 mV) is on the pending list: 7.35 mV at ss in the clean-clone run at 8ab734f
   (3.17 / 1.77 mV at tt / ff): the legs' pull-up edge is slower than their pull-down
   (docs/attempts/cm_tone.md).
-- The watchdog's search span: a 5 % supply step down at ss raises cal_stuck although nothing is
-  wrong (the span of four steps lets a search settle at most three steps up; the step moves the
-  pull-up four), and the codes follow only at the third check (1 278 word clocks, within the row's
-  2 000). A span of six is the proposed mend; it is not made or run in this release.
+- The watchdog's probe rule bounds the drift rows' runs in probability, not to zero: Gaussian
+  noise can pass any number of confirmations (docs/logic.md, "The probe rule"). The watchdog span
+  is now twelve six-bit steps (six whole units), which covers the 5 % supply step at ss.
 - The routes between the blocks are not drawn (no lane layout): their loads are estimates in the
   lane top; tx_div4, tx_mux16to4, tx_replica and tx_clkdummy are schematics. `make lane-skew`
   (the lane at sf and fs, 1.71 V, 100 C) has not been run on the drawn path.
-- The comparator's reference shift over a search (row replica_ref_shift, on the pending list): the
-  replica bench has no continuous search transient yet.
-- The +-5 % stretch rows zout_pu_5pct and zout_pd_5pct (47.5 to 52.5 ohm with mismatch; stretch,
-  gating nothing): at ff one step of the 5-bit trim is 2.0 to 3.2 ohm near 50 ohm and the search
-  keeps the last code on the weak side, so the pull-down can land up to a step above 50 ohm; a
-  finer trim is not built.
+- Mismatch samples of the replica bench run the decision-by-decision search without the
+  continuous replay (it runs at the three corners, and in two ff samples while designing): a
+  sample's codes are not checked against a continuous transient.
 - Extracted layout of every cell but tx_sst_half (they keep estimated wire loads); wire
   resistance (the extraction is capacitance only); what the drawn driver costs the lane against
   its schematic (not measured on the lane bench as it now starts); the flow's GDS in Magic's drc
