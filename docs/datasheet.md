@@ -271,7 +271,7 @@ Why the figures moved:
   the decision, 21.3 ns later, at ss (docs/plots/replica_settling.png).
 
 The model's calibration (tx_logic on the model, which assumes a comparator offset of +1 sigma,
-3.36 mV) settles at @MODELCODES@ (the model bench's line "tx_logic on the model settles at"). The
+3.36 mV) settles at 19 / 17, 48 / 51 and 7 / 6 at tt / ss / ff (the model bench's line "tx_logic on the model settles at"). The
 lane, deemph, rl, short and idle benches each run the same calibration on the model at their
 corner; their codes are in their own tables.
 
@@ -279,12 +279,14 @@ corner; their codes are in their own tables.
 
 | figure (limit) | tt | ss | ff |
 |---|---|---|---|
-| after a 5 % supply step, word clocks until restored (at most 2 000): supply_restore_clocks | @S_TT@ | @S_SS@ | @S_FF@ |
-| then the largest span of either code (at most 1 step): supply_code_span | @SS_TT@ | @SS_SS@ | @SS_FF@ |
-| in and after the 1 ms ramp, longest run out of step (at most 2 000 word clocks): temp_restore_clocks | @T_TT@ | @T_SS@ | @T_FF@ |
-| then the largest span of either code (at most 1 step): temp_code_span | @TS_TT@ | @TS_SS@ | @TS_FF@ |
+| after a 5 % supply step, word clocks until restored (at most 2 000): supply_restore_clocks | 526 | 630 | 634 |
+| then the largest span of either code (at most 1 step): supply_code_span | 1 | 1 | 1 |
+| in and after the 1 ms ramp, longest run out of step (at most 2 000 word clocks): temp_restore_clocks | 16 | 24 | 55 |
+| then the largest span of either code (at most 1 step): temp_code_span | 1 | 0 | 0 |
 
-@DRIFTRUN@: tx_logic on the model at each corner: a 5 % supply step up and down after
+The model stage, `GOSTEADY_MODEL_JOBS=3 signoff sim signoff/tx.toml model --corner C`
+(model; tx_sst_half extracted, the other blocks schematics) at af4255c (tt), 335a0ab (ss) and
+c85e75c (ff), the logic of each the same: tx_logic on the model at each corner: a 5 % supply step up and down after
 calibration, and a 1 ms linear ramp from 0 to 100 C and back (93 750 word clocks each way), the
 comparator's noise 0.5 mV rms; the counts are those of the specification's notes (model/drift.py),
 the worst of both directions, on the driver's codes, and a step is one six-bit code (half a trim
