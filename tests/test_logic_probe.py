@@ -53,15 +53,20 @@ def test_a_check_in_band_takes_hold_decisions_at_h_minus_1_and_one_at_h_plus_1(t
         assert all(d["cal_pd"] == 0 for d in decs[:first_pd])
 
 
+def stepped(tmp_path, t_pu_after, t_step=3000.0):
+    """The pull-up's threshold steps from 19.5 to t_pu_after at t_step (ns), the pull-down's stays
+    at 42.4; returns the run and the pull-up's (code, decisions) runs after the step."""
+    r = run(tmp_path, {"t_pu": 19.5, "t_pd": 42.4, "steps": [[t_step, t_pu_after, 42.4]]},
+            word_clocks=1500)
+    later = [d for d in r["decisions"] if d["t_ns"] > t_step]
+    return r, runs(later, "pu", 0)
+
+
 def test_a_weak_code_moves_after_move_decisions_weak_answers(tmp_path):
     # The pull-up's threshold steps from 19.5 to 21.5 at 3 us: at the next check the h+1 probe
     # (code 20) answers weak MOVE_DECISIONS times, then the search from 19 settles at 21.
-    t_step = 3000.0
-    r = run(tmp_path, {"t_pu": 19.5, "t_pd": 42.4, "steps": [[t_step, 21.5, 42.4]]},
-            word_clocks=1500)
+    r, seq = stepped(tmp_path, 21.5)
     assert (r["final"]["pu"], r["final"]["pd"]) == (21, 42)
-    later = [d for d in r["decisions"] if d["t_ns"] > t_step]
-    seq = runs(later, "pu", 0)
     # The first check after the step: h-1 held (4 weak), h+1 weak 8 times, then the search.
     assert seq[0] == (18, HOLD_DECISIONS)
     assert seq[1] == (20, MOVE_DECISIONS)
@@ -71,12 +76,8 @@ def test_a_weak_code_moves_after_move_decisions_weak_answers(tmp_path):
 def test_a_strong_code_fails_at_the_first_strong_answer(tmp_path):
     # The pull-up's threshold steps from 19.5 to 16.5: at the next check the h-1 probe (code 18)
     # answers strong at once and the search from 19 settles at 16.
-    t_step = 3000.0
-    r = run(tmp_path, {"t_pu": 19.5, "t_pd": 42.4, "steps": [[t_step, 16.5, 42.4]]},
-            word_clocks=1500)
+    r, seq = stepped(tmp_path, 16.5)
     assert (r["final"]["pu"], r["final"]["pd"]) == (16, 42)
-    later = [d for d in r["decisions"] if d["t_ns"] > t_step]
-    seq = runs(later, "pu", 0)
     assert seq[0] == (18, 1)
     assert [c for c, _ in seq[1:5]] == [19, 18, 17, 16]
 

@@ -223,32 +223,28 @@ def test_a_figure_that_is_not_a_number_is_refused(tmp_path):
     refused(tmp_path, sf)
 
 
-def test_a_result_unlike_what_was_printed_is_refused(tmp_path):
+def edited_result(tmp_path, edit):
+    """A written sf run whose model_result.json has gone through edit(data); returns its folder."""
     sf = write_run(tmp_path, "corner_sf", "sf")
     path = sf / "spec/model/sf/model_result.json"
     data = json.loads(path.read_text())
-    data["figures"]["temp_restore_clocks"] = 630
+    edit(data)
     path.write_text(json.dumps(data))
-    refused(tmp_path, sf)
+    return sf
+
+
+def test_a_result_unlike_what_was_printed_is_refused(tmp_path):
+    refused(tmp_path, edited_result(tmp_path, lambda d: d["figures"].update(temp_restore_clocks=630)))
 
 
 @pytest.mark.parametrize("code", [64, -1, 9.0, True])
 def test_a_bad_code_is_refused(tmp_path, code):
     """Codes are six bits, 0..63 (txlane/codes.py): 64, a negative, a float or a bool is refused."""
-    sf = write_run(tmp_path, "corner_sf", "sf")
-    path = sf / "spec/model/sf/model_result.json"
-    data = json.loads(path.read_text())
-    data["codes"]["pu"] = code
-    path.write_text(json.dumps(data))
-    refused(tmp_path, sf)
+    refused(tmp_path, edited_result(tmp_path, lambda d: d["codes"].update(pu=code)))
 
 
 def test_the_top_six_bit_code_is_taken(tmp_path):
-    sf = write_run(tmp_path, "corner_sf", "sf")
-    path = sf / "spec/model/sf/model_result.json"
-    data = json.loads(path.read_text())
-    data["codes"]["pu"] = 63
-    path.write_text(json.dumps(data))
+    sf = edited_result(tmp_path, lambda d: d["codes"].update(pu=63))
     assert st.read_point(sf / "spec/model/sf", FIGURES, INTEGERS)["codes"]["pu"] == 63
 
 
