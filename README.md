@@ -169,19 +169,22 @@ halves sits, over the first compared word, within 1 % of vdd of its mean over th
 The pads' common mode at 3 GHz (cm_tone) is 3.17 / 7.35 / 1.77 mV at tt / ss / ff against 5 mV
 (9.92 mV at ss before the 3 Gb/s path was drawn; docs/attempts/cm_tone.md).
 
-| corner | pu / pd code | zout_pu_ohm | zout_pd_ohm | mismatch, 10 samples: zout_pu, least to greatest (mean, sigma) | zout_pd (mean, sigma) |
-|---|---|---|---|---|---|
-| tt | 10 / 8 | 50.11 | 51.78 | 50.01 to 51.28 (50.45, 0.55) | 51.67 to 51.94 (51.78, 0.08) |
-| ss | 25 / 25 | 50.87 | 51.53 | 50.48 to 51.80 (51.13, 0.43) | 51.02 to 51.95 (51.48, 0.28) |
-| ff | 3 / 2 | 50.93 | 54.47 | 48.87 to 51.05 (50.74, 0.66) | 51.09 to 54.58 (53.12, 1.72) |
+| corner | pu / pd code (six-bit) | zout_pu_ohm | zout_pd_ohm | ref_shift_mv (at most 1) | mismatch, 10 samples: zout_pu, least to greatest (mean, sigma) | zout_pd (mean, sigma) |
+|---|---|---|---|---|---|---|
+| tt | @R_TT@ |
+| ss | @R_SS@ |
+| ff | @R_FF@ |
 
 From the same run: tx_logic's own search, each decision answered by the transistor replica (a
-schematic), then the extracted driver's impedance at the codes found. In the replica bench, the
-search keeps the last code on the weak side, so both sides sit up to one step above 50 ohm (each
-of that bench's decisions starts from an operating point, so it leaves out the shift that the
-comparator's kickback leaves on the reference over a search: circuits/tx_replica.spice, Select); at ff the codes fall near
-the bottom of the range, where one step is about 2.7 ohm, and the pull-down lands at up to 54.6
-ohm in mismatch: the least margin of the calibration.
+schematic), then the extracted driver's impedance at the codes found; at each corner the whole
+search replayed in one continuous transient of the replica (every decision gave the logic's
+answer), which gives ref_shift_mv. Every figure, mismatch samples included, lies within 47.5 to
+52.5 ohm (the stretch rows zout_pu_5pct and zout_pd_5pct). Before this release (five-bit trim, the
+kickback left on the reference): the ff pull-down reached 54.58 ohm in mismatch and a replay of the
+tt search gave -3.79 mV. Three changes: a sixth trim bit of half weight in every leg (one step near
+50 ohm 1.16 / 1.42 ohm at ff, against 2.09 / 2.65 ohm), the comparator's inputs cut from their
+sources by matched gates from cmp_clk's rise until after the StrongARM has reset, and the side of
+the replica that cal_pd does not select turned off (2.1 mA less; circuits/tx_replica.spice).
 
 | figure (limit) | tt | ss | ff |
 |---|---|---|---|
@@ -191,11 +194,15 @@ ohm in mismatch: the least margin of the calibration.
 | then the largest span of either code (at most 1 step) | 0 | 0 | 0 |
 
 From the same run (model and RTL: tx_logic in Icarus against the model's replica and comparator
-at each corner); docs/plots/drift_tt.png shows the trace at tt. At ss the supply step down is
-restored only at the third watchdog check after it, and the first check's search raises cal_stuck
-although nothing is wrong: the watchdog's search span (four steps) is one step short of the four
-steps the step moves the pull-up there (docs/failures/logic-watch-span-supply-step.md; not yet
-mended).
+at each corner); docs/plots/drift_tt.png shows the trace at tt. A step is now one six-bit code,
+half a trim unit. On the half step the comparator's level moves only 5 to 11 times its stated
+noise a step, and with one decision a watchdog probe two rows missed (a threshold just past the
+dead band's edge held a code two steps off for 2 520 word clocks in the logic bench's temperature
+ramp; supply_restore_clocks 4 230 at ss in a model stage). The watchdog now confirms a weak answer
+(four in a row to hold a code at h-1, eight to move at h+1; a strong answer is taken at once),
+which bounds both rows in probability (docs/logic.md, "The probe rule";
+docs/failures/logic-restore-boundary-noise.md); its search span is twelve six-bit steps, which
+covers the 5 % supply step at ss (the false cal_stuck of the release before is gone).
 
 Modes (electrical idle, COMWAKE bursts on transistors and 1.5 Gb/s on the model), from the same
 run:

@@ -33,7 +33,7 @@
   clean-clone .ci/run at 386a53f, idle bench, tt"`.
 - layout_tx_sst_half.png: written by layout/plot_layout.py (`make layout-plot`), from the GDS that
   layout/tx_sst_half.py draws (build/layout/tx_sst_half.gds, `make layout`): the whole block, one
-  output of the driver, 322.7 x 84.0 um, with its main layers.
+  output of the driver, 322.7 x 86.5 um (six trim bits), with its main layers.
 - layout_path.png: written by layout/plot_layout.py (`make layout-plot`), from the GDS that
   layout/tx_clkbuf.py, layout/tx_mux4to1.py and layout/tx_predrv.py draw: the 3 Gb/s path's three
   drawn blocks side by side at one scale, left to right tx_clkbuf (31.7 x 9.7 um), tx_mux4to1
