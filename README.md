@@ -171,9 +171,9 @@ The pads' common mode at 3 GHz (cm_tone) is 3.17 / 7.35 / 1.77 mV at tt / ss / f
 
 | corner | pu / pd code (six-bit) | zout_pu_ohm | zout_pd_ohm | ref_shift_mv (at most 1) | mismatch, 10 samples: zout_pu, least to greatest (mean, sigma) | zout_pd (mean, sigma) |
 |---|---|---|---|---|---|---|
-| tt | @R_TT@ |
-| ss | @R_SS@ |
-| ff | @R_FF@ |
+| tt | 20 / 17 | 50.11 | 51.00 | 0.194 | 49.52 to 50.75 (50.17, 0.39) | 50.19 to 51.76 (50.95, 0.43) |
+| ss | 50 / 51 | 50.87 | 51.29 | 0.242 | 50.22 to 51.68 (51.00, 0.46) | 50.85 to 52.27 (51.45, 0.45) |
+| ff | 7 / 6 | 49.77 | 51.12 | 0.196 | 48.80 to 49.95 (49.60, 0.40) | 49.72 to 51.26 (50.99, 0.46) |
 
 From the same run: tx_logic's own search, each decision answered by the transistor replica (a
 schematic), then the extracted driver's impedance at the codes found; at each corner the whole

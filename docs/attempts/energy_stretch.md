@@ -166,6 +166,12 @@ run).
 At tt and ff the first decision after the change of side is at -0.192 and -0.193 mV at its edge,
 the steady value of those searches (about -0.19 mV).
 
-Still to do for the row: the model's replica DC deck (it reads pdn with cal_pd = 0, where pdn now
-sits at vdd: pdn must be read with cal_pd = 1), then the model stage and the lane bench at every
-corner.
+Measured (lane bench, `signoff run signoff/tx.toml` inside the clean-clone `bash .ci/run` at
+1d1e176, the model's replica deck reading pdn with cal_pd = 1; schematic, the four drawn blocks
+extracted): **15.80 pJ/bit at tt** (clocks 2.30, serializer 0.58, driver 11.62, replica 1.30),
+against 16.93 in the clean-clone run at 8ab734f (replica 2.5 there); 14.23 pJ/bit at ss (15.35
+before). The saving is 1.1 to 1.2 pJ/bit, as estimated; the row still misses by 0.80 pJ/bit at
+tt because the baseline rose from 15.45 to 16.93 when the 3 Gb/s path was drawn (clock buffers,
+dummy clock loads and routes: the clocks' share is 2.30 pJ/bit, against 1.23 in the baseline).
+Attempt 3 (the replica off between watchdog checks, about 0.9 pJ/bit more by its estimate) is the
+remaining step on the replica; the row stays missed (stretch; it gates nothing).
