@@ -147,16 +147,16 @@ the datasheet and the pending list's wording only.
 
 | corner | codes pu / pd (tx_logic on the model) | bits compared | errors | eye height | eye width | energy |
 |---|---|---|---|---|---|---|
-| tt | 9 / 8 | 288 | 0 | 397.0 mV | 0.891 UI | 16.93 pJ/bit |
-| ss | 24 / 25 | 288 | 0 | 345.5 mV | 0.828 UI | 15.35 pJ/bit |
-| ff | 3 / 3 | 288 | 0 | 424.9 mV | 0.844 UI | 18.95 pJ/bit |
+| tt | 19 / 17 | 288 | 0 | 398.8 mV | 0.891 UI | 15.80 pJ/bit |
+| ss | 48 / 51 | 288 | 0 | 345.8 mV | 0.828 UI | 14.23 pJ/bit |
+| ff | 7 / 6 | 288 | 0 | 426.9 mV | 0.844 UI | 17.71 pJ/bit |
 
 | channel, corner | transistors: height / width | model: height / width | height error (at most 20 %) | width error (at most 20 %) |
 |---|---|---|---|---|
-| long, tt (288 bits, lane) | 397.0 mV / 0.891 UI | 409.2 mV / 0.844 UI | 3.06 % | 5.26 % |
-| long, ss (288 bits, lane) | 345.5 mV / 0.828 UI | 345.9 mV / 0.906 UI | 0.10 % | 9.43 % |
-| long, ff (288 bits, lane) | 424.9 mV / 0.844 UI | 434.7 mV / 0.797 UI | 2.31 % | 5.56 % |
-| short, tt (127 bits, driver-plus-channel bench) | 1044.9 mV / 0.812 UI | 1047.2 mV / 0.938 UI | 0.22 % | 15.38 % |
+| long, tt (288 bits, lane) | 398.8 mV / 0.891 UI | 411.0 mV / 0.844 UI | 3.06 % | 5.26 % |
+| long, ss (288 bits, lane) | 345.8 mV / 0.828 UI | 346.4 mV / 0.906 UI | 0.17 % | 9.43 % |
+| long, ff (288 bits, lane) | 426.9 mV / 0.844 UI | 436.3 mV / 0.797 UI | 2.20 % | 5.56 % |
+| short, tt (127 bits, driver-plus-channel bench) | 1052.8 mV / 0.812 UI | 1053.0 mV / 0.938 UI | 0.02 % | 15.38 % |
 
 From the sign-off run named above: schematic cells with the four drawn blocks extracted from their layouts, and
 the model built on the same netlists. The lane's codes and its PRBS7 words come from tx_logic: it
@@ -166,8 +166,8 @@ says so). The long preset, 11 of 32, chosen on the model's PRBS31 eye at ss (doc
 holds on the transistor lane at every corner. Each segment of the lane bench starts with the
 driver on and the channel at rest; the bench checks that every conducting gate net of both
 halves sits, over the first compared word, within 1 % of vdd of its mean over the compared bits.
-The pads' common mode at 3 GHz (cm_tone) is 3.17 / 7.35 / 1.77 mV at tt / ss / ff against 5 mV
-(9.92 mV at ss before the 3 Gb/s path was drawn; docs/attempts/cm_tone.md).
+The pads' common mode at 3 GHz (cm_tone) is 3.17 / 7.55 / 0.85 mV at tt / ss / ff against 5 mV
+(7.35 mV at ss in the run at 8ab734f, 9.92 mV before the 3 Gb/s path was drawn; docs/attempts/cm_tone.md).
 
 | corner | pu / pd code (six-bit) | zout_pu_ohm | zout_pd_ohm | ref_shift_mv (at most 1) | mismatch, 10 samples: zout_pu, least to greatest (mean, sigma) | zout_pd (mean, sigma) |
 |---|---|---|---|---|---|---|

@@ -10,12 +10,13 @@ sends COMRESET (= COMINIT) and COMWAKE out-of-band sequences; it sends 1.5 Gb/s 
 with its own de-emphasis preset, and inverts the polarity from a word boundary. The host reaches
 it through a register port on the logic's own word clock, wclk.
 
-**This release's run.** The 3 Gb/s path's clock buffers, 4:1 muxes and predrivers are now drawn
-and extracted in every bench, and the lane top balances the clock nets. The clean-clone run at
-8ab734f (the README names it) gives the README's whole results table, the section "The lane with
-the drawn 3 Gb/s path" and the drawn blocks' figures below; the other sections' figures are from
-the run at 386a53f, before the path was drawn, as each says, and the README's table shows which
-rows moved.
+**This release's run.** The trim has a sixth, half-weight bit (codes 0..63), the replica's
+comparator inputs are isolated for each decision, its unselected side is off, and the watchdog
+confirms its probes. The clean-clone run at 1d1e176 (the README names it) gives the README's whole
+results table and the sections "Calibration and its drift" (its replica and drift tables, which
+the runs they name gave identically), "The lane on six-bit codes, with the drawn 3 Gb/s path" and
+"Energy by block"; sections that name the runs at 8ab734f or 386a53f keep those runs' figures (five-bit
+trim), as each says, and the README's table shows which rows moved.
 
 Every figure below names the run that made it and says where it comes from: **extracted driver**
 (ngspice on the hand-written SPICE cells with junction areas and estimated wire loads, except
@@ -137,17 +138,18 @@ The specification's row is at most 25 pJ/bit at tt; the stretch row is 15 pJ/bit
 supply carries most of it (the SST legs' current into the termination and the predrivers); the
 replica's share is mostly static current: its replica legs conduct whenever en is high (into rext,
 and through the pull-up/pull-down pair), and so does its divider. Three attempts at the stretch
-row are recorded in docs/attempts/energy_stretch.md (estimates on scratch decks of tx_replica
-alone: turning off the side that cal_pd does not select, and the replica off between watchdog
-checks; neither is built).
+row are recorded in docs/attempts/energy_stretch.md; the fourth builds the first (the side that
+cal_pd does not select turned off).
 
 | corner | clocks (vddc) | serializer (vdds) | driver (vddd) | replica (vddr) | all |
 |---|---|---|---|---|---|
-| tt | 1.228 | 0.608 | 11.406 | 2.528 | 15.770 |
-| ss | 1.159 | 0.576 | 10.268 | 2.314 | 14.317 |
-| ff | 1.346 | 0.654 | 12.802 | 2.777 | 17.580 |
+| tt | 2.299 | 0.577 | 11.623 | 1.301 | 15.800 |
+| ss | 2.130 | 0.539 | 10.381 | 1.176 | 14.227 |
+| ff | 2.613 | 0.626 | 13.031 | 1.442 | 17.711 |
 
-Extracted driver, the sign-off run (the bench's lines "lane: energy from SUPPLY").
+The lane bench of the clean-clone run at 1d1e176 (the bench's lines "lane: energy from SUPPLY";
+schematic, the four drawn blocks extracted). The replica's side that cal_pd does not select is
+off; the replica off between watchdog checks (attempt 3) is not built.
 
 ## The model beside the transistors
 
@@ -678,27 +680,28 @@ each (layout/merge_parallel.py, `make extract`): Magic extracts 3 040 fingers, t
 896 devices, and the merged netlist is the same circuit in 896 instances (its differential output
 0.08 mV rms from the unmerged one's on the de-emphasis deck at tt; docs/failures/extracted-fingers-cost.md).
 
-## The lane with the drawn 3 Gb/s path (clean-clone run at 8ab734f)
+## The lane on six-bit codes, with the drawn 3 Gb/s path (clean-clone run at 1d1e176)
 
-The lane bench of `signoff run signoff/tx.toml` in the clean-clone run at 8ab734f: tx_sst_half,
-tx_clkbuf, tx_mux4to1 and tx_predrv extracted from their layouts, the lane top's clock routes and
-dummy loads, the other cells schematic; beside it the run at 386a53f (tx_sst_half alone drawn).
+The lane bench of `signoff run signoff/tx.toml` in the clean-clone run at 1d1e176: tx_sst_half
+(six trim bits), tx_clkbuf, tx_mux4to1 and tx_predrv extracted from their layouts, the lane top's
+clock routes and dummy loads, the other cells schematic, tx_replica with its unselected side off;
+codes from tx_logic on the model. Beside it, in brackets, the run at 8ab734f (five-bit trim, both
+replica sides on).
 
-| corner | eye height (mV) | eye width (UI) | energy (pJ/bit) | cm_tone (mV, at most 5) | cm p-p (mV) | model height / width error (%) |
-|---|---|---|---|---|---|---|
-| tt | 397.02 (389.5) | 0.8906 (0.859) | 16.93 (15.77) | 3.166 (3.058) | 97.26 (98.51) | 3.06 / 5.26 (1.12 / 5.45) |
-| ss | 345.52 (342.9) | 0.8281 (0.828) | 15.35 (14.32) | 7.351 (9.917) | 114.27 (137.26) | 0.10 / 9.43 (2.32 / 5.66) |
-| ff | 424.87 (415.8) | 0.8438 (0.859) | 18.95 (17.58) | 1.770 (4.785) | 115.34 (97.13) | 2.31 / 5.56 (1.84 / 3.64) |
+| corner | codes pu / pd | eye height (mV) | eye width (UI) | energy (pJ/bit) | cm_tone (mV, at most 5) | cm p-p (mV) | model height / width error (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 19 / 17 (9 / 8) | 398.78 (397.02) | 0.8906 (0.8906) | 15.80 (16.93) | 3.167 (3.166) | 98.83 (97.26) | 3.06 / 5.26 (3.06 / 5.26) |
+| ss | 48 / 51 (24 / 25) | 345.79 (345.52) | 0.8281 (0.8281) | 14.23 (15.35) | 7.552 (7.351) | 116.09 (114.27) | 0.17 / 9.43 (0.10 / 9.43) |
+| ff | 7 / 6 (3 / 3) | 426.92 (424.87) | 0.8438 (0.8438) | 17.71 (18.95) | 0.854 (1.77) | 111.98 (115.34) | 2.20 / 5.56 (2.31 / 5.56) |
 
-In brackets the run at 386a53f. 288 bits compared at each corner, 0 errors. The energy rose by
-1.0 to 1.4 pJ/bit: the 64 dummy gate loads and the eight 40 fF routes now on the clock nets, and
-the clock buffers sized against their source's duty error. The short channel's driver bench at tt
-gives a model width error of 15.38 % (9.26 % before; at most 20) and a height error of 0.22 %. The
-idle bench: idle_diff 3.17 / 3.02 / 3.28 mV, entry 0.607 / 0.817 / 0.512 ns, cm_step 0.05 /
-0.23 / 0.35 mV, burst_diff 333.1 / 312.4 / 354.1 mV at tt / ss / ff.
+288 bits compared at each corner, 0 errors. The energy fell by 1.12 to 1.24 pJ/bit with the replica's
+unselected side off (the replica's own supply: 1.301 / 1.176 / 1.442 pJ/bit at tt / ss / ff); energy_stretch (15
+pJ/bit at tt, stretch) is still missed (docs/attempts/energy_stretch.md). The short channel's
+driver bench at tt gives a model width error of 15.38 % and a height error of 0.02 %. The idle
+bench's figures of this run are in the README's modes table.
 
-The near-end windows at ss (benches/blocks/datapath/lane_windows.py on the run's ss folder, the
-compared bits of the three segments): duty-cycle distortion (rising bits' mean delay less the
+The near-end windows at ss, in the run at 8ab734f (five-bit codes; benches/blocks/datapath/lane_windows.py on that run's ss folder, the
+compared bits of the three segments; not rerun on six bits): duty-cycle distortion (rising bits' mean delay less the
 falling bits') +16.6 / +19.1 / +18.3 / +15.9 ps in windows 0..3 (+17.4 ps over all bits), rms
 spread 10.5 / 11.1 / 11.1 / 9.7 ps. Before the path was drawn, in the data-path bench at ss
 (schematic cells, tx_sst_half extracted, post 8, 20 words, the lane top before this release) the near-end
