@@ -781,8 +781,8 @@ these: they are recorded runs, not sign-off corners.
 - The post override's residue: it reaches the legs 1.21 / 1.66 UI after the first constant bit at
   tt / ss, in the second UI, against "the same UI" of the specification's notes (met at ff, 0.97
   UI); a post register retimed on the quarter-rate clock is not built.
-- cm_tone (at most 5 mV) is on the pending list: 7.35 mV at ss in the clean-clone run at 8ab734f
-  (3.17 / 1.77 mV at tt / ff): the legs' pull-up edge is slower than their pull-down
+- cm_tone (at most 5 mV) is on the pending list: 7.55 mV at ss in the clean-clone run at 1d1e176
+  (3.17 / 0.85 mV at tt / ff): the legs' pull-up edge is slower than their pull-down
   (docs/attempts/cm_tone.md).
 - The watchdog's probe rule bounds the drift rows' runs in probability, not to zero: Gaussian
   noise can pass any number of confirmations (docs/logic.md, "The probe rule"). The watchdog span
