@@ -345,11 +345,12 @@ the pad in a bit after a change with a preset on) and the long preset in a run o
 
 | corner | codes pu / pd | rl_min_db, post 0 (limit at least 12) | rl_long_preset_db, long preset, run of equal bits |
 |---|---|---|---|
-| tt | 9 / 8 | 17.235 dB | 15.057 dB |
-| ss | 24 / 25 | 18.745 dB | 17.066 dB |
-| ff | 3 / 3 | 16.108 dB | 13.800 dB |
+| tt | 19 / 17 | 17.325 dB (17.235) | 15.277 dB (15.057) |
+| ss | 48 / 51 | 18.742 dB (18.745) | 17.093 dB (17.066) |
+| ff | 7 / 6 | 16.164 dB (16.108) | 13.971 dB (13.800) |
 
-Extracted driver, the sign-off run. At the bottom of the band the preset costs more than at its
+Extracted driver, six-bit codes: the rl bench of the clean-clone run at 1d1e176; in brackets the
+run at 386a53f (five-bit codes 9 / 8, 24 / 25, 3 / 3). At the bottom of the band the preset costs more than at its
 top: in `signoff sim signoff/tx.toml rl --corner tt` at a9f8bf8 it gave 19.28 dB at 10 MHz
 against 28.14 dB at post 0, since the opposed legs carry a larger drop, at which their transistors
 are more resistive (circuits/tx_sst_half.spice, De-emphasis), and the pair's differential
