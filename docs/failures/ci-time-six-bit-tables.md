@@ -3,7 +3,7 @@
 **Seen.** `bash .ci/run` on a clean clone at 1d1e176 (this 8-core machine, 24 GB): the four block
 configurations took 21 minutes (14 at 8ab734f), and 112 minutes after the start the lane's spec
 check had not finished (52 minutes at 8ab734f): the model benches at the three corners started
-45 minutes into it and ran more than 36 minutes each (15 before), the idle benches about 20
+45 minutes into it and ran more than 36 minutes each (15 before), the idle benches more than 20
 (10 before). At 22:09 the spec stage held 23.7 of the 24 GB (five lane segments of 2.3 GB, five
 model transients of 1.4 GB, the short bench); a swap file was added to this machine by hand for
 that run; no swap was used from 22:20 on.
