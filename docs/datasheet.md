@@ -288,7 +288,8 @@ corner; their codes are in their own tables.
 
 The model stage, `GOSTEADY_MODEL_JOBS=3 signoff sim signoff/tx.toml model --corner C`
 (model; tx_sst_half extracted, the other blocks schematics) at af4255c (tt), 335a0ab (ss) and
-c85e75c (ff), the logic of each the same: tx_logic on the model at each corner: a 5 % supply step up and down after
+c85e75c (ff), the logic of each the same; the model benches of the clean-clone run at 1d1e176
+gave the same figures at tt and ss (ff had not finished when this was written): tx_logic on the model at each corner: a 5 % supply step up and down after
 calibration, and a 1 ms linear ramp from 0 to 100 C and back (93 750 word clocks each way), the
 comparator's noise 0.5 mV rms; the counts are those of the specification's notes (model/drift.py),
 the worst of both directions, on the driver's codes, and a step is one six-bit code (half a trim
