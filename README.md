@@ -119,7 +119,7 @@ the Where column says otherwise; 'pending' rows are open items of signoff/pendin
 | zout_pd_5pct | stretch: output impedance after calibration within 5 %, driving low, with mismatch and the untrimmed comparator offset, every sample | at least 47.5, at most 52.5 (stretch) | 54.582 ohm | ff sample 8; schematic, tx_sst_half extracted | missed (stretch, gates nothing) |  |
 <!-- results:end -->
 
-**Which run.** The results table above and this paragraph are still those of the clean-clone run at 8ab734f (five-bit trim). The tables below (the lane, the calibration, the drift, the modes rows that moved) are from the clean-clone run at 1d1e176 (six-bit trim), whose lane, replica, deemph, rl, short, logic and flow benches and the model benches at tt and ss had finished when this was written; that run had not ended (no exit code, no total time, no faults check yet), so the table was not regenerated from it.
+**Which run.** The results table above and this paragraph are still those of the clean-clone run at 8ab734f (five-bit trim). The lane, model-agreement and calibration tables below are from the clean-clone run at 1d1e176 (six-bit trim); the drift and modes tables below still hold the figures of 8ab734f (five-bit; the datasheet's drift table has the six-bit ones), whose lane, replica, deemph, rl, short, logic and flow benches and the model benches at tt and ss had finished when this was written; that run had not ended (no exit code, no total time, no faults check yet), so the table was not regenerated from it.
 
 That run, `bash .ci/run` on a clean clone of main at commit 8ab734f (CI=true, an empty HOME),
 exited 0 after 5 353 s (89 minutes), under the 90 minutes aimed at for this release, by one
