@@ -214,7 +214,11 @@ def replica_deck(header, netlist, conds, datafile, checks=True, groups=None):
               + " cal_pd cmp_clk rext cmp_out en vdd 0 tx_replica",
               f"rrext rext rx {REXT_OHM:g}", "vrx rx 0 0", f"crext rext 0 {CREXT:g}",
               "xlcmp cmp_out 0 0 vddb vddb cmp_load sky130_fd_sc_hd__inv_2",
-              ".options klu",
+              # No KLU here: with KLU (and the kit's ngbehavior=hsa) the Newton step from the
+              # last point failed at nearly every point of the sweep, even 0.1 mV away, and
+              # every point fell back to gmin stepping (about 150 iterations a point); ngspice's
+              # own sparse solver takes each point from the last one, at a quarter of the
+              # iterations, to the same levels within 2e-12 (docs/failures/ci-time-six-bit-tables.md).
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "set numdgt=12", "set appendwrite"]
     blocks = []
