@@ -1,4 +1,4 @@
-# On six-bit codes the clean-clone run takes well over the 90 minutes aimed at
+# On six-bit codes the clean-clone run ran past the CI's two hours
 
 **Seen.** `bash .ci/run` on a clean clone at 1d1e176 (this 8-core machine, 24 GB): the four block
 configurations took 21 minutes (14 at 8ab734f), and 112 minutes after the start the lane's spec
@@ -6,15 +6,27 @@ check had not finished (52 minutes at 8ab734f): the model benches at the three c
 45 minutes into it and ran more than 36 minutes each (15 before), the idle benches more than 20
 (10 before). At 22:09 the spec stage held 23.7 of the 24 GB (five lane segments of 2.3 GB, five
 model transients of 1.4 GB, the short bench); a swap file was added to this machine by hand for
-that run; no swap was used from 22:20 on.
+that run; no swap was used from 22:20 on. The CI of that commit stopped at its 7 200 s in the
+lane's spec check.
 
-**Cause.** Every model stage builds its DC tables over the 64 codes (twice the sweeps of the
-five-bit trim), and its replica decks are now swept once with cal_pd = 0 (the rext levels) and
-once with cal_pd = 1 (pdn), since the replica turns off the side that cal_pd does not select:
-about four times the replica sweeps. The lane, deemph, rl, idle and short benches each run such a
-stage (corner tables only) before their own transients. The replica bench adds its continuous
-replay at the three corners (150 to 340 s each; the 30 mismatch samples leave it out).
+**Cause.** The replica decks of the model DC tables (model/dctables.py) took 450 to 860 s each in
+that run, against 50 to 140 s for the half decks of the same conditions, and every model stage
+(the model bench, and the corner tables of the lane, deemph, rl, idle and short benches) runs
+two of them for each condition. Their logs showed about 150 Newton iterations a point and a
+dynamic gmin stepping at nearly every point of every sweep. A scratch copy of the tt diagonal
+deck cut to 8 sweeps (64 points) showed why: with `.options klu` and the kit's `ngbehavior=hsa`
+the Newton step from the last converged point failed at every point, even in a sweep of 0.1 mV
+steps (10 points, 10 gmin steppings), whatever itl2 (up to 1 000), abstol, vntol, pivtol or
+rshunt = 1e12 was set to; without hsa it failed once in 10, and with ngspice's own sparse solver
+never. The six-bit tables had made it four times worse, not caused it: 64 codes where there were
+32, and each diagonal block swept for both sides of cal_pd.
 
-**Fix.** Not made in this release (nothing could be verified after the run had started): sweep
-both sides of cal_pd in one replica deck, and take the codes-only tables (checks=False) over the
-codes that a search from START_CODE can reach at the corner.
+**Fix.** The replica decks run on ngspice's sparse solver (no `.options klu`; the half deck, the
+transients and the lane keep KLU, which is twice as fast as the sparse solver on a lane segment:
+4 ns of the tt segment took 57.6 s of analysis with KLU, 119.4 s without). On the whole tt corner
+decks of the lane bench (scratch runs of the CI's decks without KLU, one process each): replica
+diagonal 105 s (18 308 iterations, 76 526 with KLU), shift 84 s (14 711, 69 802), every level the
+same within 2e-12 V; the half deck took 48 s either way (its levels within 2.7e-9 V) and keeps
+KLU. `signoff sim signoff/tx.toml model --corner tt` then took 691 s
+wall and 1 672 s of CPU (2 720 s and 3 947 s in the CI run at 1d1e176) and printed the same 15
+figures, digit for digit.
