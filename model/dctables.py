@@ -61,6 +61,7 @@ import numpy as np
 
 from model import decks, replica
 from txlane import codes as txcodes
+from txlane import spice
 
 NCODES = txcodes.NCODES          # codes 0..63 on six bits, bit 0 the half unit (txlane/codes.py)
 CODE_BITS = txcodes.CODE_BITS
@@ -409,7 +410,7 @@ def _run_plan(decks_of_plan, workdir, priority, after_half_corner=None):
     failures = []
     with ThreadPoolExecutor(max_workers=len(decks_of_plan)) as pool:
         def job(name, kind, blocks):
-            decks.run_one(workdir / f"{name}.sp", workdir, priority)
+            decks.run_one(workdir / f"{name}.sp", workdir, priority, spice.DC_POOL)
             parsed[name] = read(name, kind, blocks)
             if kind == "half" and name == "dc_half_corner" and after_half_corner is not None:
                 after_half_corner(blocks, parsed[name])
@@ -451,7 +452,7 @@ def simulate(header, netlist, vdd, temp, workdir, drift=True, checks=True, prior
         zpu, zpd = np.asarray(corner["pu"]["zout"]), np.asarray(corner["pd"]["zout"])
         code = int(np.argmin(np.abs(zpu - R_LOAD) + np.abs(zpd - R_LOAD)))
         (workdir / "smallsignal.sp").write_text(smallsignal_deck(header, netlist, vdd, temp, code))
-        decks.run_one(workdir / "smallsignal.sp", workdir, priority)
+        decks.run_one(workdir / "smallsignal.sp", workdir, priority, spice.DC_POOL)
         small["tables"] = read_smallsignal(workdir, code)
 
     half_blocks, half, rep_blocks, rep = _run_plan(plan(header, netlist, conds, checks), workdir,

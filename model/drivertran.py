@@ -40,6 +40,7 @@ from pathlib import Path
 import numpy as np
 
 from model.dctables import code_bits
+from txlane import spice
 
 UI = 1 / 3e9
 T_CK = 4 * UI
@@ -53,10 +54,10 @@ PARTS = 2
 ROOT = Path(__file__).resolve().parents[1]
 CHANNELS = ROOT / "benches" / "channels"
 COLUMNS = ["v(txp)", "v(txn)", "v(rxp)", "v(rxn)", "v(ms)", "v(ps)", "v(c0)", "v(mainy)", "v(mainyb)"]
-# A machine-wide slot for each part's run (txlane/spice.py machine_slot): the benches of every
-# corner run side by side in a sign-off run, and a part holds 1.29 GB (the one deck of 79 bits
-# that it replaces held 1.62 GB, in four slots): five slots hold about what those four did.
-MACHINE_POOL = ("driver-transient", 5)
+# A machine-wide slot for each part's run (txlane/spice.py machine_slot, DRIVER_POOL): the benches
+# of every corner run side by side in a sign-off run, and a part holds 1.41 GB (the pools' budget
+# is at txlane/spice.py LANE_POOL).
+MACHINE_POOL = spice.DRIVER_POOL
 
 
 def de_bruijn(order):

@@ -82,9 +82,21 @@ def netlist_kind(netlist):
 
 
 # Machine-wide slots for the large simulations: the sign-off tool runs the benches of every corner
-# side by side, and a whole-lane or driver transient holds 1.5 to 2.2 GB, so a bench takes a slot
-# of its pool before such a run (docs/failures/lane-segments-memory.md).
+# side by side (eight commands at once on this machine), so a bench takes a slot of a pool before
+# such a run (docs/failures/lane-segments-memory.md). The pools, (name, slots), and what one run
+# of each holds (resident, seen in the sign-off runs):
+#   LANE_POOL    a whole-lane segment (benches/lane/lane.py), 2.34 GB;
+#   DRIVER_POOL  a part of the model's driver transient (model/drivertran.py), 1.41 GB, and the
+#                transistor-driver decks of the short, idle, deemph and rl benches (1.1 GB, short);
+#   DC_POOL      a model DC table deck or the small-signal deck (model/dctables.py), 0.43 GB.
+# Full, they hold 4 x 2.34 + 3 x 1.41 + 6 x 0.43 = 16.2 GB, which leaves about 7 GB of the 23.5 GB
+# for what runs beside them unpooled: the replica bench's ngspice sessions (0.43 to 0.53 GB, at most
+# one a command), the benches' Python and Icarus processes and the system. Fewer slots cost little
+# time: the runs are CPU-bound, and the eight cores are taken whenever the pools are full.
 SLOT_ROOT = Path(os.environ.get("GOSTEADY_SLOT_DIR", "/tmp/gosteady-sst-tx-slots"))
+LANE_POOL = ("lane", 4)
+DRIVER_POOL = ("driver-transient", 3)
+DC_POOL = ("dc", 6)
 
 
 @contextlib.contextmanager
@@ -111,6 +123,13 @@ def machine_slot(pool, slots, folder=None):
                 handle.close()
             return
         time.sleep(2.0)
+
+
+def run_in_pool(deck, folder, pool, timeout_s=None):
+    """run(deck, folder) while holding a slot of the machine-wide pool (name, slots)."""
+    name, slots = pool
+    with machine_slot(name, slots):
+        return run(deck, folder, timeout_s=timeout_s)
 
 
 def bench_main(name, main, errors=()):

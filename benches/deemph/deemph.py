@@ -97,7 +97,7 @@ def main(argv=None):
     text, tstop = deck_text(corner, pu, pd, pat, args.tmax)
     deck = corner.folder / "deemph.sp"
     deck.write_text(text)
-    spice.run(deck, corner.folder)
+    spice.run_in_pool(deck, corner.folder, spice.DRIVER_POOL)
     table = wave.read_table(corner.folder / "deemph.dat", ["v(txp)", "v(txn)"], t_stop=tstop)
     t = table["time"]
     vdiff = table["v(txp)"] - table["v(txn)"]

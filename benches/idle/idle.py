@@ -288,7 +288,7 @@ def prepare_and_run(corner, tmax):
     legs = [leg for leg in range(idle.LEGS) if len({(p >> leg) & 1 for p in record_posts}) > 1]
     text, tstop, probe_vectors = probe_deck(corner, pu, pd, burst_post, legs)
     (corner.folder / "probe.sp").write_text(text)
-    spice.run(corner.folder / "probe.sp", corner.folder)
+    spice.run_in_pool(corner.folder / "probe.sp", corner.folder, spice.DRIVER_POOL)
     probe = wave.read_table(corner.folder / "probe.dat", probe_vectors, t_stop=tstop)
     to_m = source_to_m(probe["time"], probe["v(mainy)"], np.array(PROBE_BITS), corner.vdd)
     pin = pin_delays(probe, legs, corner.vdd)
@@ -306,7 +306,7 @@ def prepare_and_run(corner, tmax):
     (corner.folder / "plan.json").write_text(json.dumps(plan, indent=1))
     deck = corner.folder / "idle.sp"
     deck.write_text(text)
-    spice.run(deck, corner.folder)
+    spice.run_in_pool(deck, corner.folder, spice.DRIVER_POOL)
     return plan
 
 

@@ -366,20 +366,19 @@ def check_netlist(netlist):
 _CPU = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.M)
 
 
-# A whole-lane ngspice run holds about 2.2 GB (resident, seen in the sign-off run); nine at once (three
+# A whole-lane ngspice run holds about 2.3 GB (resident, seen in the sign-off run); nine at once (three
 # corners of three segments) with the other benches exhausted the machine's 23 GB, and the kernel
 # killed segments (docs/failures/lane-segments-memory.md). So a segment runs only while it holds one
-# of LANE_SLOTS machine-wide slots: lock files shared by every lane bench on the machine, the
-# sign-off run's corners and its faults' copies alike. Five: the nine segments of a sign-off run
-# go in two waves (with four, the ninth ran alone in a third), and five of them with the four
-# slots of the model's driver transients (about 1.5 GB each) hold at most about 17 GB.
-LANE_SLOTS = 5
-SLOT_DIR = spice.SLOT_ROOT / "lane"
+# of the LANE_SLOTS slots of txlane/spice.py's LANE_POOL: lock files shared by every lane bench on
+# the machine, the sign-off run's corners and its faults' copies alike, beside the driver and DC
+# pools (the budget of all three is at LANE_POOL).
+LANE_SLOTS = spice.LANE_POOL[1]
+SLOT_DIR = spice.SLOT_ROOT / spice.LANE_POOL[0]
 
 
 def lane_slot():
     """Hold one of the LANE_SLOTS machine-wide slots for one segment's ngspice run (spice.machine_slot)."""
-    return spice.machine_slot("lane", LANE_SLOTS, SLOT_DIR)
+    return spice.machine_slot(spice.LANE_POOL[0], LANE_SLOTS, SLOT_DIR)
 
 
 def run_segments(decks, jobs):

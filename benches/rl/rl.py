@@ -131,7 +131,7 @@ def main():
     for setting, (post, figure) in SETTINGS.items():
         deck = corner.folder / f"rl_{setting}.sp"
         deck.write_text(deck_text(corner, pu, pd, setting))
-        spice.run(deck, corner.folder)
+        spice.run_in_pool(deck, corner.folder, spice.DRIVER_POOL)
         results = measure(corner, setting)
         worst = rlmeasure.worst_return_loss(results.values())
         figures[figure] = worst.rl_min_db

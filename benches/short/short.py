@@ -119,7 +119,8 @@ def main():
     deck.write_text(text)
     with ThreadPoolExecutor(max_workers=1) as pool:
         rest = pool.submit(model_bench.stage_rest, first)
-        spice.run(deck, corner.folder)     # a failure here is raised once the stage's thread ends
+        # a failure here is raised once the stage's thread ends
+        spice.run_in_pool(deck, corner.folder, spice.DRIVER_POOL)
         stage = rest.result()
     t_m, v_m = model_bench.model_waveform(stage, bits, CHANNEL, post, T_FIRST, noise=False)
     mo = eye_of(np.asarray(t_m, dtype=float), np.asarray(v_m, dtype=float), bits, "model")

@@ -16,3 +16,13 @@ and the model stage's driver transient (model/drivertran.py, about as large) one
 own (txlane/spice.py machine_slot: flock on files in /tmp/gosteady-sst-tx-slots): at most about
 17 GB of such runs at once, whatever runs beside them. The bench time-outs in signoff/tx.toml were raised to allow for the
 wait (lane 100 minutes, the others 40 to 60); no figure and no limit changed.
+
+**Again, once the model stages got faster.** In the clean-clone run at cefdd52 (the replica DC
+decks on the sparse solver, docs/failures/ci-time-six-bit-tables.md) the three lane benches
+reached their segments within a few minutes of each other instead of 15 minutes apart, and at
+02:25 and 02:27 the kernel killed two lane segments (2.3 GB each) with 20.8 to 22.2 GB in use:
+four lane segments (9.4 GB), five driver transients (7.1 GB), the short bench's transistor deck
+(1.1 GB, outside every pool), the replica sessions and DC decks, and a 1.4 GB scratch deck run by
+hand beside the CI run. **Fix:** txlane/spice.py holds the three machine-wide pools and their
+budget: four lane slots, three for the driver transients and the short, idle, deemph and rl
+benches' transistor-driver decks, six for the DC table decks (16.2 GB in all when full).
