@@ -245,7 +245,10 @@ def deck_text(corner, bits, post, n_window, first):
               f"xhp mainy postyb {codes} {posts} s_hi txp vddd 0 tx_sst_half",
               f"xhn mainyb posty {codes} {posts} s_hi txn vddd 0 tx_sst_half"]
     lines += driver_deck.pad_lines()
-    lines += [f"rterm txp txn {R_TERM:g}",
+    # KLU: on the ss deck the same 5 353 time points and 17 848 iterations as ngspice's own
+    # sparse solver, every saved node within 5e-11 V of it, in 426 s against 797 s (both run at
+    # once on this machine); it sets the drawn blocks' stage of the sign-off run.
+    lines += [f"rterm txp txn {R_TERM:g}", ".options klu",
               f".tran 1e-12 {t_stop:.6e} 0 {TMAX:.1e}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "set numdgt=15", "run", "rusage totaltime traniter tranpoints", f"wrdata {BENCH}.dat " + " ".join(VECS), ".endc", ".end"]
