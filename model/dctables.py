@@ -25,7 +25,10 @@ replica deck: one tx_replica (en = 1, cmp_clk low) with the external 422 ohm
   these sweeps run with cal_pd = 0. tx_replica turns off the side that cal_pd does not select
   (with cal_pd = 0 the pair's pull-down is off and pdn sits at vdd), so each block is swept again
   with cal_pd = 1 for the pull-down pair's node pdn at pu = pd = c (sweeps_of(), merge_sweeps());
-  the other blocks give pdn alone and are swept with cal_pd = 1 only. A second block for each pd
+  the other blocks give pdn alone and are swept with cal_pd = 1 only. A cal_pd = 1 sweep takes
+  code bit 0 alone, at vrx = 0: with the rext legs off, vrx moves rext only (pdn the same within
+  1e-13 V as at the vrx = 0 point of the whole sweep, on the tt corner's shift deck, in 46 s
+  instead of 84 s). A second block for each pd
   code puts the pull-up PAIR_SHIFT codes away (pdn2), so that the pull-down's resistance is
   known at three voltages with the half's. At the corner condition alone, pdn at off-diagonal
   codes (CHECK_PU x CHECK_PD) checks the level computed from the curves (model/bench.py).
@@ -179,23 +182,45 @@ def sweeps_of(pu, pd):
     return (0, 1) if pu == pd else (1,)
 
 
+def sweep_rows(cal_pd):
+    """The rows that one replica sweep writes: with cal_pd = 0 vrx (VRX_POINTS) inside code bit 0
+    (0, vdd); with cal_pd = 1 code bit 0 alone, at vrx = 0 (module docstring)."""
+    return 2 * len(VRX_POINTS) if cal_pd == 0 else 2
+
+
 def merge_sweeps(blocks, raw):
-    """One array of the blocks' rows (the REPLICA_COLUMNS after the sweep) from the raw sweeps
-    of the deck (sweeps_of() for each block, in order): v(rext), i(vrx), ref and vdd from the
-    cal_pd = 0 sweep, v(xrep.pdn) from the cal_pd = 1 sweep; a block swept at cal_pd = 1 alone
-    keeps that sweep's columns (its rext columns are not read: the rext legs are off)."""
-    raw = np.asarray(raw)
+    """One array of the blocks' rows (the REPLICA_COLUMNS after the sweep, 2 x len(VRX_POINTS)
+    rows: vrx inside code bit 0) from the raw sweeps of the deck (a list, sweeps_of() for each
+    block, in order; sweep_rows() rows each): v(rext), i(vrx), ref and vdd from the cal_pd = 0
+    sweep, v(xrep.pdn) at vrx = 0 from the cal_pd = 1 sweep. What no sweep gave is NaN: pdn at
+    vrx other than 0, and every column but vrx and pdn of a block swept at cal_pd = 1 alone (the
+    rext legs are off there; those are not read)."""
+    raw = list(raw)
     want = sum(len(sweeps_of(pu, pd)) for _, pu, pd in blocks)
-    if raw.shape[0] != want:
-        raise TableError(f"replica deck: {raw.shape[0]} sweeps where {want} were expected")
+    if len(raw) != want:
+        raise TableError(f"replica deck: {len(raw)} sweeps where {want} were expected")
+    npts, real = len(VRX_POINTS), VRX_POINTS.index(0.0)
     pdn = 1 + REPLICA_COLUMNS.index("v(xrep.pdn)")
+    vdd_col = 1 + REPLICA_COLUMNS.index("v(vdd)")
     out, k = [], 0
     for _, pu, pd in blocks:
         sw = sweeps_of(pu, pd)
-        blk = raw[k + sw.index(1)].copy()
+        side = np.asarray(raw[k + sw.index(1)])
+        if side.shape != (sweep_rows(1), 1 + len(REPLICA_COLUMNS)):
+            raise TableError(f"replica deck: a cal_pd = 1 sweep of shape {side.shape} at ({pu}, {pd})")
+        vdd = side[0, vdd_col]
+        if not (abs(side[0, 0]) < 1e-6 and abs(side[1, 0] - vdd) < 1e-6):
+            raise TableError(f"replica deck: the cal_pd = 1 sweep at ({pu}, {pd}) is not code bit 0 "
+                             f"from 0 to vdd (swept {side[:, 0].tolist()})")
         if 0 in sw:
-            blk = raw[k + sw.index(0)].copy()
-            blk[:, pdn] = raw[k + sw.index(1)][:, pdn]
+            blk = np.asarray(raw[k + sw.index(0)], dtype=float).copy()
+            if blk.shape != (sweep_rows(0), 1 + len(REPLICA_COLUMNS)):
+                raise TableError(f"replica deck: a cal_pd = 0 sweep of shape {blk.shape} at ({pu}, {pd})")
+        else:
+            blk = np.full((sweep_rows(0), 1 + len(REPLICA_COLUMNS)), np.nan)
+            blk[:, 0] = np.tile(VRX_POINTS, 2)
+        blk[:, pdn] = np.nan
+        blk[real, pdn], blk[npts + real, pdn] = side[0, pdn], side[1, pdn]
         out.append(blk)
         k += len(sw)
     return np.stack(out)
@@ -203,8 +228,10 @@ def merge_sweeps(blocks, raw):
 
 def replica_deck(header, netlist, conds, datafile, checks=True, groups=None):
     """The replica deck and the list of blocks (condition, pu, pd) it writes, in order. Code bit 0
-    of pu and pd comes from one source; each block is a nested sweep of vrx (VRX_POINTS) inside
-    that bit (0, vdd): rows 0..2 at codes (pu, pd), rows 3..5 at (pu + 1, pd + 1), pu and pd even.
+    of pu and pd comes from one source; each block is swept at each cal_pd of sweeps_of(): with
+    cal_pd = 0 a nested sweep of vrx (VRX_POINTS) inside that bit (0, vdd), rows 0..3 at codes
+    (pu, pd) and rows 4..7 at (pu + 1, pd + 1); with cal_pd = 1 that bit alone at vrx = 0
+    (sweep_rows()); pu and pd even.
     groups: which groups of replica_pairs() each condition holds, in the order diag, shift,
     checks (default all three; checks at the corner only, and only with checks)."""
     upper = lambda side: [f"{side}{k}" for k in range(1, CODE_BITS)]
@@ -246,8 +273,12 @@ def replica_deck(header, netlist, conds, datafile, checks=True, groups=None):
             # cal_pd = 0 (diagonal blocks only), the pull-down pair's pdn with cal_pd = 1.
             for cal_pd in sweeps_of(pu, pd):
                 lines += _set_levels({"cal_pd": cal_pd}, vdd)
-                lines += [f"dc vrx {VRX_POINTS[0]:.6g} {VRX_POINTS[-1]:.6g} {step:.6g} vs_c0 0 {vdd:.6g} {vdd:.6g}",
-                          f"wrdata {datafile} {vectors}", "destroy all"]
+                if cal_pd == 0:
+                    lines.append(f"dc vrx {VRX_POINTS[0]:.6g} {VRX_POINTS[-1]:.6g} {step:.6g} "
+                                 f"vs_c0 0 {vdd:.6g} {vdd:.6g}")
+                else:   # pdn alone: code bit 0 at vrx = 0 (sweep_rows())
+                    lines.append(f"dc vs_c0 0 {vdd:.6g} {vdd:.6g}")
+                lines += [f"wrdata {datafile} {vectors}", "destroy all"]
             blocks.append((cname, pu, pd))
     lines += ["rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", blocks
@@ -322,6 +353,12 @@ def read_smallsignal(workdir, code):
 def read_blocks(path, columns, rows_per_block, nblocks):
     """Blocks of an appended wrdata file: each a header line naming the sweep and `columns`, then
     rows_per_block rows of numbers. Raises TableError on any difference from that."""
+    return np.stack(read_sized_blocks(path, columns, [rows_per_block] * nblocks))
+
+
+def read_sized_blocks(path, columns, sizes):
+    """Blocks of an appended wrdata file, block b a header line naming the sweep and `columns`,
+    then sizes[b] rows of numbers; a list of arrays. Raises TableError on any difference."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such table")
@@ -329,20 +366,24 @@ def read_blocks(path, columns, rows_per_block, nblocks):
     if not text.endswith("\n"):
         raise TableError(f"{path}: last line has no end of line (truncated)")
     lines = text.splitlines()
-    size = 1 + rows_per_block
-    if len(lines) != nblocks * size:
-        raise TableError(f"{path}: {len(lines)} lines where {nblocks} blocks of {size} were expected")
+    want = sum(1 + n for n in sizes)
+    if len(lines) != want:
+        raise TableError(f"{path}: {len(lines)} lines where {len(sizes)} blocks of {want} lines "
+                         "in all were expected")
     number = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?$")
-    out = np.empty((nblocks, rows_per_block, len(columns) + 1))
-    for b in range(nblocks):
-        head = lines[b * size].split()
+    out, at = [], 0
+    for n in sizes:
+        head = lines[at].split()
         if [h.lower() for h in head[1:]] != [c.lower() for c in columns]:
-            raise TableError(f"{path}:{b * size + 1}: header {head} does not name {columns}")
-        for r in range(rows_per_block):
-            fields = lines[b * size + 1 + r].split()
+            raise TableError(f"{path}:{at + 1}: header {head} does not name {columns}")
+        blk = np.empty((n, len(columns) + 1))
+        for r in range(n):
+            fields = lines[at + 1 + r].split()
             if len(fields) != len(columns) + 1 or not all(number.match(f) for f in fields):
-                raise TableError(f"{path}:{b * size + 2 + r}: garbled row {fields}")
-            out[b, r] = [float(f) for f in fields]
+                raise TableError(f"{path}:{at + 2 + r}: garbled row {fields}")
+            blk[r] = [float(f) for f in fields]
+        out.append(blk)
+        at += 1 + n
     return out
 
 
@@ -402,8 +443,8 @@ def _run_plan(decks_of_plan, workdir, priority, after_half_corner=None):
     def read(name, kind, blocks):
         if kind == "half":
             return read_blocks(workdir / f"{name}.dat", HALF_COLUMNS, 4, len(blocks))
-        nsweeps = sum(len(sweeps_of(pu, pd)) for _, pu, pd in blocks)
-        raw = read_blocks(workdir / f"{name}.dat", REPLICA_COLUMNS, 2 * len(VRX_POINTS), nsweeps)
+        sizes = [sweep_rows(cal_pd) for _, pu, pd in blocks for cal_pd in sweeps_of(pu, pd)]
+        raw = read_sized_blocks(workdir / f"{name}.dat", REPLICA_COLUMNS, sizes)
         return merge_sweeps(blocks, raw)
 
     parsed = {}
@@ -520,7 +561,7 @@ def assemble(conds, half_blocks, half, rep_blocks, rep):
         if len(idx) != NCODES // 2:
             raise TableError(f"replica table at {cname}: {len(idx)} code pairs")
         npts = len(VRX_POINTS)
-        # codes 2n (rows 0..2) and 2n + 1 (rows 3..5) of each block, in code order
+        # codes 2n (rows 0..3) and 2n + 1 (rows 4..7) of each block, in code order
         blk = rep[idx].reshape(NCODES // 2, 2, npts, -1).reshape(NCODES, npts, -1)
         if np.any(np.abs(blk[:, :, 5] - vdd) > 1e-6):
             raise TableError(f"replica table at {cname}: supply is not {vdd} V")

@@ -2,6 +2,8 @@
 output, and the deck writers cover every code."""
 from pathlib import Path
 
+import re
+
 import numpy as np
 import pytest
 
@@ -269,8 +271,13 @@ def test_plan_one_condition_a_deck_and_the_corner_the_same_in_every_plan(vdd, te
         # a replica block is swept at each cal_pd of sweeps_of(): the rext levels with cal_pd = 0
         # (diagonal blocks), pdn with cal_pd = 1 (every block)
         want = len(blocks) if kind == "half" else sum(len(dctables.sweeps_of(pu, pd)) for _, pu, pd in blocks)
-        assert text.count("dc vs_dat" if kind == "half" else "dc vrx") == want
-        if kind != "half":
+        if kind == "half":
+            assert text.count("dc vs_dat") == want
+        else:
+            # the rext levels sweep vrx inside code bit 0; pdn is code bit 0 alone at vrx = 0
+            diag = sum(1 for _, pu, pd in blocks if pu == pd)
+            assert text.count("dc vrx") == diag
+            assert len(re.findall(r"^dc vs_c0 0 \S+ \S+$", text, re.M)) == want - diag
             assert text.count("alter vs_cal_pd dc = ") == want + 1
     assert len(whole) == 3 * len(conds)
     # the check blocks follow the shift blocks in their deck, as in one deck holding every block
@@ -327,14 +334,44 @@ def test_replica_sweeps_by_side_and_their_merge():
     # diagonal blocks: cal_pd 0 (rext) then 1 (pdn); other blocks: cal_pd 1 alone. merge_sweeps
     # takes rext, i(vrx), ref and vdd from the cal_pd = 0 sweep and pdn from the cal_pd = 1 sweep
     assert dctables.sweeps_of(4, 4) == (0, 1) and dctables.sweeps_of(16, 4) == (1,)
-    rows, cols = 2 * len(dctables.VRX_POINTS), 1 + len(dctables.REPLICA_COLUMNS)
+    npts = len(dctables.VRX_POINTS)
+    real = dctables.VRX_POINTS.index(0.0)
+    rows, cols = 2 * npts, 1 + len(dctables.REPLICA_COLUMNS)
+    assert dctables.sweep_rows(0) == rows and dctables.sweep_rows(1) == 2
     blocks = [("corner", 0, 0), ("corner", 12, 0)]
-    raw = np.zeros((3, rows, cols))
-    raw[0, :, 1], raw[0, :, 3] = 0.9, 1.8        # cal_pd = 0: rext real, pdn at vdd (side off)
-    raw[1, :, 1], raw[1, :, 3] = 0.0, 0.91       # cal_pd = 1: rext off, pdn real
-    raw[2, :, 3] = 0.95
+    rext = np.zeros((rows, cols))
+    rext[:, 0] = np.tile(dctables.VRX_POINTS, 2)
+    rext[:, 1], rext[:, 3], rext[:, 5] = 0.9, 1.8, 1.8   # cal_pd = 0: rext real, pdn at vdd (side off)
+
+    def side(pdn_lo, pdn_hi):                             # cal_pd = 1: code bit 0 (0, vdd) at vrx = 0
+        s = np.zeros((2, cols))
+        s[:, 0], s[:, 3], s[:, 5] = (0.0, 1.8), (pdn_lo, pdn_hi), 1.8
+        return s
+    raw = [rext, side(0.91, 0.92), side(0.95, 0.96)]
     out = dctables.merge_sweeps(blocks, raw)
     assert out.shape == (2, rows, cols)
-    assert np.all(out[0, :, 1] == 0.9) and np.all(out[0, :, 3] == 0.91) and np.all(out[1, :, 3] == 0.95)
+    assert np.all(out[0, :, 1] == 0.9)
+    assert out[0, real, 3] == 0.91 and out[0, npts + real, 3] == 0.92
+    assert out[1, real, 3] == 0.95 and out[1, npts + real, 3] == 0.96
+    # pdn away from vrx = 0, and the off-diagonal block's rext columns, were not simulated
+    others = [r for r in range(rows) if r not in (real, npts + real)]
+    assert np.all(np.isnan(out[0, others, 3])) and np.all(np.isnan(out[1, :, 1]))
+    assert np.all(out[1, :, 0] == np.tile(dctables.VRX_POINTS, 2))
     with pytest.raises(dctables.TableError, match="sweeps where"):
         dctables.merge_sweeps(blocks, raw[:2])
+    with pytest.raises(dctables.TableError, match="not code bit 0"):
+        bad = side(0.95, 0.96)
+        bad[1, 0] = 0.9
+        dctables.merge_sweeps(blocks, [rext, side(0.91, 0.92), bad])
+    with pytest.raises(dctables.TableError, match="shape"):
+        dctables.merge_sweeps(blocks, [rext, rext, side(0.95, 0.96)])
+
+
+def test_sized_blocks_read_and_refuse_a_short_block(tmp_path):
+    path = tmp_path / "t.dat"
+    head = " v-sweep v(a)\n"
+    path.write_text(head + "0 1\n1 2\n" + head + "5 6\n")
+    got = dctables.read_sized_blocks(path, ["v(a)"], [2, 1])
+    assert [g.tolist() for g in got] == [[[0, 1], [1, 2]], [[5, 6]]]
+    with pytest.raises(dctables.TableError, match="lines where"):
+        dctables.read_sized_blocks(path, ["v(a)"], [2, 2])
