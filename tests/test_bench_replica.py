@@ -146,8 +146,11 @@ def test_deck_with_and_without_the_driver(tmp_path):
     assert ".include HDR" in search and ".include NET" in search
     assert "tx_sst_half" not in search.split(".control")[0].replace("* ", "")
     assert "xdrv " in full and "xdrv " not in search
+    # the search's transients on KLU, the driver's operating points (DC) on the sparse solver
+    assert ".options klu" in search.splitlines() and ".options klu" not in full
     # the driver section comes after every line of the search deck's circuit
-    circuit = [ln for ln in search.split(".control")[0].splitlines() if ln and not ln.startswith("*")]
+    circuit = [ln for ln in search.split(".control")[0].splitlines()
+               if ln and not ln.startswith("*") and not ln.startswith(".options")]
     full_lines = full.splitlines()
     assert full_lines.index(circuit[-1]) < full_lines.index(next(ln for ln in full_lines
                                                                  if ln.startswith("xdrv ")))

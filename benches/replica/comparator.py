@@ -77,6 +77,15 @@ def deck_text(header, netlist, driver):
         text = text.replace(begin, "* driver section:").replace(end, "* end of driver section")
     else:
         text = text[:text.index(begin)] + text[text.index(end) + len(end):]
+        # The search's and the replay's transients on KLU: six decisions of a tt sample's search
+        # in 38.6 s against 60.5 s on ngspice's sparse solver, the comparator's input at each
+        # clock edge the same within 0.43 uV (the first decision, 683 ns from en rising) and
+        # 2e-9 V after it. The driver's operating points (driver=True, DC) stay on the sparse
+        # solver: on tx_replica's DC sweeps KLU failed the Newton step at nearly every point
+        # (docs/failures/ci-time-six-bit-tables.md).
+        if text.count("\n.control") != 1:
+            raise ComparatorError(f"{TEMPLATE} has not one .control section")
+        text = text.replace("\n.control", "\n.options klu\n.control")
     if "@" in re.sub(r"^\*.*$", "", text, flags=re.M):
         raise ComparatorError(f"{TEMPLATE} has an unfilled @...@ field")
     return text
