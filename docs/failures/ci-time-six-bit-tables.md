@@ -30,3 +30,26 @@ same within 2e-12 V; the half deck took 48 s either way (its levels within 2.7e-
 KLU. `signoff sim signoff/tx.toml model --corner tt` then took 691 s
 wall and 1 672 s of CPU (2 720 s and 3 947 s in the CI run at 1d1e176) and printed the same 15
 figures, digit for digit.
+
+**Still too slow after that fix.** A clean-clone run at 59c4e43 (the fix above and the memory
+pools of docs/failures/lane-segments-memory.md) was stopped by hand 60 minutes in: its drawn
+blocks' stage took 20 minutes (the predriver's bench at ss 797 s wall), and 40 minutes into the
+lane's spec check only the lane, short and replica benches had run (the lane at ss 1 814 s wall;
+the replica bench's 33 runs, 330 to 623 s of CPU each at the corners), the model, idle, rl, deemph,
+flow and logic benches had just started. Estimated from what ran, the whole run would have taken
+about 115 minutes on this machine, which shares its cores (12.5 % of their time stolen, read by
+`top` during the run).
+
+**Further fixes,** each checked against the runs before it:
+- The cal_pd = 1 replica sweeps take code bit 0 alone at vrx = 0 (model/dctables.py sweep_rows):
+  pdn the same within 1e-13 V, the tt shift deck in 46 s instead of 84 s; the corner tables at tt
+  the same within 1e-9 in every entry.
+- The replica bench's search and continuous replay on KLU (benches/replica/comparator.py):
+  1.57 times faster on six decisions of a tt sample, the comparator's input at the clock edge the
+  same within 0.43 uV; `signoff sim signoff/tx.toml replica --corner tt --samples 0` gave the same
+  codes, impedances and ref_shift_mv (0.1938 mV) as the CI run's replica bench at tt, in 246 s of
+  search.
+- The predriver's bench deck on KLU (benches/predrv_load/predrv_load.py): the same 5 353 time
+  points and 17 848 iterations at ss, every node within 5e-11 V, 426 s against 797 s.
+- `signoff sim signoff/tx.toml model --corner tt` with the DC changes: 480 s wall, 1 172 s of CPU
+  (691 s and 1 672 s with the first fix alone), the same 15 figures.
