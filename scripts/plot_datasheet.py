@@ -45,6 +45,7 @@ prints 'plot_datasheet: FAILED: reason' and exits 1.
 """
 import argparse
 import json
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -118,21 +119,27 @@ def parse_figures(text):
 
 
 EXTRACTED_MARK = "* tx_sst_half, extracted by the project"
+EXTRACTED_LINE = re.compile(r"^\* (\w+), extracted by the project")
 
 
 def transistors_of(folder):
     """What the run simulated for the blocks, from the cells netlist that signoff wrote into
-    the run folder (cells.spice): the schematic, with tx_sst_half extracted from its layout
-    where the netlist says so."""
+    the run folder (cells.spice): the schematic, with each cell extracted from its layout whose
+    subcircuit the netlist heads with '* CELL, extracted by the project' (anywhere in the file:
+    the drawn cells follow each other in it)."""
     path = Path(folder) / "cells.spice"
     if not path.is_file():
         raise PlotError(f"{path}: missing (the run's cells netlist)")
     lines = path.read_text(errors="replace").splitlines()
     if not any(line.startswith(".subckt tx_sst_half ") for line in lines):
         raise PlotError(f"{path}: holds no tx_sst_half")
-    if EXTRACTED_MARK in lines[:5]:
-        return "schematic with tx_sst_half extracted from its layout (capacitance only)"
-    return "schematic"
+    drawn = [m.group(1) for m in (EXTRACTED_LINE.match(line) for line in lines) if m]
+    if not drawn:
+        return "schematic"
+    if len(drawn) == 1:
+        return f"schematic with {drawn[0]} extracted from its layout (capacitance only)"
+    return (f"schematic with {', '.join(drawn[:-1])} and {drawn[-1]} extracted from their "
+            "layouts (capacitance only)")
 
 
 def corner_of(folder):

@@ -164,7 +164,13 @@ def test_transistors_of_reads_the_cells_netlist(tmp_path):
     assert pds.transistors_of(tmp_path) == "schematic"
     (tmp_path / "cells.spice").write_text("* The cells of bench x\n" + pds.EXTRACTED_MARK + "\n"
                                           ".subckt tx_sst_half m p pad vdd vss\n.ends\n")
-    assert "extracted from its layout" in pds.transistors_of(tmp_path)
+    assert "tx_sst_half extracted from its layout" in pds.transistors_of(tmp_path)
+    # several drawn cells, tx_sst_half's mark far down the file
+    (tmp_path / "cells.spice").write_text("* The cells of bench x\n* tx_clkbuf, extracted by the project\n"
+                                          + "* a line\n" * 300 + pds.EXTRACTED_MARK + "\n"
+                                          ".subckt tx_sst_half m p pad vdd vss\n.ends\n")
+    assert pds.transistors_of(tmp_path) == ("schematic with tx_clkbuf and tx_sst_half extracted "
+                                            "from their layouts (capacitance only)")
 
 
 def test_cli_training_draws_a_known_trace(tmp_path):

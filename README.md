@@ -174,7 +174,7 @@ The pads' common mode at 3 GHz (cm_tone) is 3.17 / 7.55 / 0.85 mV at tt / ss / f
 | corner | pu / pd code (six-bit) | zout_pu_ohm | zout_pd_ohm | ref_shift_mv (at most 1) | mismatch, 10 samples: zout_pu, least to greatest (mean, sigma) | zout_pd (mean, sigma) |
 |---|---|---|---|---|---|---|
 | tt | 20 / 17 | 50.11 | 51.00 | 0.194 | 49.52 to 50.75 (50.17, 0.39) | 50.19 to 51.76 (50.95, 0.43) |
-| ss | 50 / 51 | 50.87 | 51.29 | 0.242 | 50.22 to 51.68 (51.00, 0.46) | 50.85 to 52.27 (51.45, 0.45) |
+| ss | 50 / 51 | 50.87 | 51.29 | 0.236 | 50.22 to 51.68 (51.00, 0.46) | 50.85 to 52.27 (51.45, 0.45) |
 | ff | 7 / 6 | 49.77 | 51.12 | 0.196 | 48.80 to 49.95 (49.60, 0.40) | 49.72 to 51.26 (50.99, 0.46) |
 
 From the same run: tx_logic's own search, each decision answered by the transistor replica (a
@@ -190,10 +190,10 @@ the replica that cal_pd does not select turned off (2.1 mA less; circuits/tx_rep
 
 | figure (limit) | tt | ss | ff |
 |---|---|---|---|
-| after a 5 % supply step, word clocks until restored (at most 2 000) | 314 | 1278 | 0 |
+| after a 5 % supply step, word clocks until restored (at most 2 000) | 526 | 630 | 634 |
 | then the largest span of either code (at most 1 step) | 1 | 1 | 1 |
-| in and after the 1 ms ramp, longest run out of step (at most 2 000 word clocks) | 636 | 87 | 210 |
-| then the largest span of either code (at most 1 step) | 0 | 0 | 0 |
+| in and after the 1 ms ramp, longest run out of step (at most 2 000 word clocks) | 16 | 24 | 55 |
+| then the largest span of either code (at most 1 step) | 1 | 0 | 0 |
 
 From the same run (model and RTL: tx_logic in Icarus against the model's replica and comparator
 at each corner); docs/plots/drift_tt.png shows the trace at tt. A step is now one six-bit code,
@@ -211,13 +211,13 @@ run:
 
 | figure (limit) | tt | ss | ff |
 |---|---|---|---|
-| idle_diff_mv (at most 25) | 3.17 | 3.02 | 3.28 |
-| entry_ns (at most 6.67) | 0.607 | 0.817 | 0.512 |
-| cm_step_mv (at most 50) | 0.05 | 0.23 | 0.35 |
-| burst_diff_mv, bursts at the Gen1 preset 10 of 32 (at least 200) | 333.1 | 312.4 | 354.1 |
-| driver supply current in idle / over a burst (no limit) | 16.52 / 17.81 mA | 16.03 / 17.14 mA | 17.26 / 18.93 mA |
+| idle_diff_mv (at most 25) | 3.18 | 3.02 | 3.26 |
+| entry_ns (at most 6.67) | 0.606 | 0.815 | 0.511 |
+| cm_step_mv (at most 50) | 0.20 | 0.49 | 2.45 |
+| burst_diff_mv, bursts at the Gen1 preset 10 of 32 (at least 200) | 335.0 | 312.7 | 355.9 |
+| driver supply current in idle / over a burst (no limit) | 16.77 / 17.99 mA | 16.07 / 17.17 mA | 17.48 / 19.09 mA |
 | gen1_long_errors over 1 000 000 bits at 1.5 Gb/s (at most 0) | 0 | 0 | 0 |
-| gen1_eye_height_mv (at least 60) | 439.0 | 412.7 | 467.0 |
+| gen1_eye_height_mv (at least 60) | 441.6 | 413.1 | 469.3 |
 | gen1_eye_width_ui, in 1.5 Gb/s UI (at least 0.55) | 0.891 | 0.891 | 0.859 |
 
 The idle bench drives both tx_predrv and both extracted tx_sst_half with the COMWAKE that tx_logic
@@ -225,9 +225,9 @@ sends (captured in Icarus); the Gen1 figures are the model's. The logic bench (R
 with none failing: 64 random power-up states with none wrong, COMRESET and COMWAKE with no
 sequence in error, five mode cases, and one case for each repair of the logic.
 
-The drawn tx_sst_half (docs/plots/layout_tx_sst_half.png): 322.73 x 83.97 um (27 098 um2), drc,
-lvs and pex clean in its own sign-off (signoff/tx_sst_half.toml, SIGNOFF PASS), 3 663 fF of
-extracted wiring, half_return_loss 17.27 / 18.76 / 15.89 dB at tt / ss / ff (at least 12).
+The drawn tx_sst_half (docs/plots/layout_tx_sst_half.png), six trim bits a side: 322.73 x 86.47 um
+(27 905 um2), drc, lvs and pex clean in its own sign-off (signoff/tx_sst_half.toml, SIGNOFF PASS),
+3 877 fF of extracted wiring, half_return_loss 17.22 / 18.74 / 16.04 dB at tt / ss / ff (at least 12).
 
 The drawn 3 Gb/s path (docs/plots/layout_path.png), each block with its LEF abstract and SIGNOFF
 PASS in its own configuration: tx_clkbuf 31.72 x 9.65 um, clkbuf_duty 2.28 / 0.71 / 2.29 ps

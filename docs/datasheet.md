@@ -12,8 +12,11 @@ it through a register port on the logic's own word clock, wclk.
 
 **This release's run.** The trim has a sixth, half-weight bit (codes 0..63), the replica's
 comparator inputs are isolated for each decision, its unselected side is off, and the watchdog
-confirms its probes. The clean-clone run at 1d1e176 (the README names it) gives the README's whole
-results table and the sections "Calibration and its drift" (its replica and drift tables, which
+confirms its probes. The clean-clone run at 8b4da21 (the README names it) gives the README's whole
+results table; the sections naming the clean-clone run at 1d1e176 (its CI stopped at two hours, in
+the spec check) have the figures that the run at 8b4da21 printed again, digit for digit, except
+ref_shift_mv at ss (0.236 mV at 8b4da21, 0.242 at 1d1e176: the replica search's transients now on
+KLU, docs/failures/ci-time-six-bit-tables.md). Those sections are "Calibration and its drift" (its replica and drift tables, which
 the runs they name gave identically), "The lane on six-bit codes, with the drawn 3 Gb/s path" and
 "Energy by block"; sections that name the runs at 8ab734f or 386a53f keep those runs' figures (five-bit
 trim), as each says, and the README's table shows which rows moved.
@@ -60,7 +63,7 @@ power-down): "Modes" below, the README's Modes paragraph and docs/logic.md.
 | eye_short_tt.png | far-end eye, short channel, post 5/32, 127 bits, transistors beside the model: 1048.7 / 1044.1 mV | the sign-off run's short bench at tt (transistors, tx_sst_half extracted; model) |
 | eye_model_long_tt.png, eye_model_short_tt.png | the model's far-end eyes over 10^6 PRBS31 bits, noise and jitter zero: 355.1 mV, 0.750 UI (long); 1014.6 mV, 0.906 UI (short) | the sign-off run's model bench at tt (model) |
 | bathtub_long_tt.png | the model's error-rate estimate against sampling phase, long channel, with its stated 0.048 mV rms noise and 1 ps rms jitter: log10 -6801 at the centre | the sign-off run's model bench at tt (model estimate) |
-| training_tt.png | power-up calibration: replica and driver codes against word clocks, the driver's codes one step every four word clocks; cal_done at word clock 183 (1.95 us), codes 9 / 8 | the sign-off run's model bench at tt (model and RTL) |
+| training_tt.png | power-up calibration on six-bit codes: replica and driver codes against word clocks, from START_CODE 32, the driver's codes one step every four word clocks; cal_done at word clock 275 (2.93 us), codes 19 / 17 | the model bench at tt of the clean-clone run at 8b4da21 (model and RTL; model tables from the schematic with the four drawn blocks extracted) |
 | drift_tt.png | codes and the model's impedance through the supply steps and temperature ramps | the sign-off run's model bench at tt (model and RTL, tx_sst_half extracted) |
 | layout_tx_sst_half.png | the drawn tx_sst_half | layout/plot_layout.py on the built GDS |
 | layout_path.png | the drawn tx_clkbuf, tx_mux4to1 and tx_predrv, side by side | layout/plot_layout.py on the built GDS |
@@ -221,7 +224,7 @@ and its ten samples; schematic of tx_replica, tx_sst_half extracted):
 | corner | pu / pd code | zout_pu_ohm | zout_pd_ohm | ref_shift_mv (at most 1) | mismatch, 10 samples: zout_pu, least to greatest (mean, sigma) | zout_pd (mean, sigma) |
 |---|---|---|---|---|---|---|
 | tt | 20 / 17 | 50.1098 | 51.0034 | 0.194 | 49.52 to 50.75 (50.17, 0.39) | 50.19 to 51.76 (50.95, 0.43) |
-| ss | 50 / 51 | 50.8688 | 51.2863 | 0.242 | 50.22 to 51.68 (51.00, 0.46) | 50.85 to 52.27 (51.45, 0.45) |
+| ss | 50 / 51 | 50.8688 | 51.2863 | 0.242 (0.236 at 8b4da21) | 50.22 to 51.68 (51.00, 0.46) | 50.85 to 52.27 (51.45, 0.45) |
 | ff | 7 / 6 | 49.7672 | 51.1188 | 0.196 | 48.80 to 49.95 (49.60, 0.40) | 49.72 to 51.26 (50.99, 0.46) |
 
 Every figure lies within 47.5 to 52.5 ohm, the stretch rows zout_pu_5pct and zout_pd_5pct (the
@@ -288,8 +291,8 @@ corner; their codes are in their own tables.
 
 The model stage, `GOSTEADY_MODEL_JOBS=3 signoff sim signoff/tx.toml model --corner C`
 (model; tx_sst_half extracted, the other blocks schematics) at af4255c (tt), 335a0ab (ss) and
-c85e75c (ff), the logic of each the same; the model benches of the clean-clone run at 1d1e176
-gave the same figures at tt and ss (ff had not finished when this was written): tx_logic on the model at each corner: a 5 % supply step up and down after
+c85e75c (ff), the logic of each the same; the model benches of the clean-clone run at 8b4da21
+gave the same figures at every corner (those of the run at 1d1e176 at tt and ss): tx_logic on the model at each corner: a 5 % supply step up and down after
 calibration, and a 1 ms linear ramp from 0 to 100 C and back (93 750 word clocks each way), the
 comparator's noise 0.5 mV rms; the counts are those of the specification's notes (model/drift.py),
 the worst of both directions, on the driver's codes, and a step is one six-bit code (half a trim
