@@ -51,7 +51,7 @@ docs/design.md gives the timing and electrical contracts between the blocks.
 ## Results
 
 <!-- results:begin -->
-Made by `signoff run signoff/tx.toml` inside a clean-clone `bash .ci/run` of main at commit 8ab734f, 2026-12-20 (tx_sst_half, tx_clkbuf, tx_mux4to1 and tx_predrv extracted from their drawn layouts, capacitance only, in every bench that simulates them; the other cells schematic; ten mismatch samples at each corner for the replica rows; the model and RTL rows from the model bench and the logic bench of the same run; the flow rows from the flow bench); written into this page by scripts/results_table.py from the run's
+Made by `signoff run signoff/tx.toml` inside a clean-clone `bash .ci/run` of main at commit 8b4da21, 2026-12-21 (tx_sst_half, tx_clkbuf, tx_mux4to1 and tx_predrv extracted from their drawn layouts, capacitance only, in every bench that simulates them; the other cells schematic; ten mismatch samples at each corner for the replica rows; the model and RTL rows from the model bench and the logic bench of the same run; the flow rows from the flow bench); written into this page by scripts/results_table.py from the run's
 spec/table.md and signoff/pending. Figures are ngspice figures of the schematic unless
 the Where column says otherwise; 'pending' rows are open items of signoff/pending.
 
@@ -61,43 +61,43 @@ the Where column says otherwise; 'pending' rows are open items of signoff/pendin
 | prbs_tt_bits | PRBS7 bits compared after settling, typical (transistors) | at least 254 | 288 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | prbs7_long | PRBS7 at 3 Gb/s, long channel, long preset: errors at the far end (transistors) | at most 0 | 0 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | prbs7_long_bits | PRBS7 bits compared after settling (transistors) | at least 254 | 288 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| eye_height_long | far-end differential eye height, long channel (transistors) | at least 60 | 345.52 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| eye_height_long | far-end differential eye height, long channel (transistors) | at least 60 | 345.79 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | eye_width_long | far-end differential eye width, long channel (transistors) | at least 0.55 | 0.8281 UI | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| eye_height_long_stretch | stretch: far-end eye height, long channel (transistors) | at least 100 (stretch) | 345.52 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met (stretch, gates nothing) |  |
-| energy | energy per bit at typical, analog blocks, clock buffers and replica (transistors) | at most 25 | 16.93 pJ/bit | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| energy_stretch | stretch: energy per bit at typical (transistors) | at most 15 (stretch) | 16.93 pJ/bit | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | missed (stretch, gates nothing) |  |
+| eye_height_long_stretch | stretch: far-end eye height, long channel (transistors) | at least 100 (stretch) | 345.79 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met (stretch, gates nothing) |  |
+| energy | energy per bit at typical, analog blocks, clock buffers and replica (transistors) | at most 25 | 15.8 pJ/bit | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| energy_stretch | stretch: energy per bit at typical (transistors) | at most 15 (stretch) | 15.8 pJ/bit | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | missed (stretch, gates nothing) |  |
 | model_height_agreement | model against transistor lane: far-end eye height, long channel | at most 20 | 3.06 % | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | model_width_agreement | model against transistor lane: far-end eye width, long channel | at most 20 | 9.43 % | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| short_height_agreement | model against driver-plus-channel bench: eye height, short channel, short preset | at most 20 | 0.22 % | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| short_height_agreement | model against driver-plus-channel bench: eye height, short channel, short preset | at most 20 | 0.02 % | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | short_width_agreement | model against driver-plus-channel bench: eye width, short channel, short preset | at most 20 | 15.38 % | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| zout_pu | single-ended output impedance after calibration, driving high (transistors) | at least 45, at most 55 | 50.929 ohm | ff; schematic, tx_sst_half extracted | met |  |
-| zout_pd | single-ended output impedance after calibration, driving low (transistors) | at least 45, at most 55 | 54.471 ohm | ff; schematic, tx_sst_half extracted | met |  |
-| zout_pu_mismatch | the same, driving high, with mismatch and the untrimmed comparator offset, every sample | at least 45, at most 55 | 51.801 ohm | ss sample 6; schematic, tx_sst_half extracted | met |  |
-| zout_pd_mismatch | the same, driving low, with mismatch and the untrimmed comparator offset, every sample | at least 45, at most 55 | 54.582 ohm | ff sample 8; schematic, tx_sst_half extracted | met |  |
-| return_loss | differential return loss at the pad, worst from 10 MHz to 1.5 GHz (transistors); post 0 (de-emphasis off); with the long preset (11 of 32) in a run of equal bits the bench's rl_long_preset_db, worst 13.80 dB at ff (`signoff sim signoff/tx.toml rl --corner ff` at commit a9f8bf8; schematic, tx_sst_half extracted) | at least 12 | 16.108 dB | ff; schematic, tx_sst_half, tx_predrv extracted | met |  |
-| deemph_top | post-cursor de-emphasis, highest setting (transistors) | at least 6 | 23.466 dB | tt; schematic, tx_sst_half, tx_predrv extracted | met |  |
-| deemph_bottom | post-cursor de-emphasis, lowest setting: off (transistors) | at most 0.1 | -0.1737 dB | ff; schematic, tx_sst_half, tx_predrv extracted | met |  |
-| deemph_step | largest step between adjacent de-emphasis settings from 0 to 6 dB (transistors) | at most 1.2 | 1.1477 dB | tt; schematic, tx_sst_half, tx_predrv extracted | met |  |
-| drift_supply_restore | after a 5 % supply step, word clocks until the impedance is restored (model) | at most 2000 | 1278 word clocks | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| zout_pu | single-ended output impedance after calibration, driving high (transistors) | at least 45, at most 55 | 50.869 ohm | ss; schematic, tx_sst_half extracted | met |  |
+| zout_pd | single-ended output impedance after calibration, driving low (transistors) | at least 45, at most 55 | 51.286 ohm | ss; schematic, tx_sst_half extracted | met |  |
+| zout_pu_mismatch | the same, driving high, with mismatch and the untrimmed comparator offset, every sample | at least 45, at most 55 | 51.675 ohm | ss sample 7; schematic, tx_sst_half extracted | met |  |
+| zout_pd_mismatch | the same, driving low, with mismatch and the untrimmed comparator offset, every sample | at least 45, at most 55 | 52.271 ohm | ss sample 7; schematic, tx_sst_half extracted | met |  |
+| return_loss | differential return loss at the pad, worst from 10 MHz to 1.5 GHz (transistors); post 0 (de-emphasis off); with the long preset (11 of 32) in a run of equal bits the bench's rl_long_preset_db, worst 13.80 dB at ff (`signoff sim signoff/tx.toml rl --corner ff` at commit a9f8bf8; schematic, tx_sst_half extracted) | at least 12 | 16.164 dB | ff; schematic, tx_sst_half, tx_predrv extracted | met |  |
+| deemph_top | post-cursor de-emphasis, highest setting (transistors) | at least 6 | 23.481 dB | tt; schematic, tx_sst_half, tx_predrv extracted | met |  |
+| deemph_bottom | post-cursor de-emphasis, lowest setting: off (transistors) | at most 0.1 | -0.1706 dB | ff; schematic, tx_sst_half, tx_predrv extracted | met |  |
+| deemph_step | largest step between adjacent de-emphasis settings from 0 to 6 dB (transistors) | at most 1.2 | 1.1483 dB | tt; schematic, tx_sst_half, tx_predrv extracted | met |  |
+| drift_supply_restore | after a 5 % supply step, word clocks until the impedance is restored (model) | at most 2000 | 634 word clocks | ff; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | drift_supply_hold | after a 5 % supply step and its restoration, each code held within one leg (one step) (model) | at most 1 | 1 code steps | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| drift_temp_restore | in and after a 1 ms ramp from 0 to 100 C, word clocks until the impedance is restored (model) | at most 2000 | 636 word clocks | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| drift_temp_hold | after the temperature ramp and its restoration, each code held within one leg (one step) (model) | at most 1 | 0 code steps | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| drift_temp_restore | in and after a 1 ms ramp from 0 to 100 C, word clocks until the impedance is restored (model) | at most 2000 | 55 word clocks | ff; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| drift_temp_hold | after the temperature ramp and its restoration, each code held within one leg (one step) (model) | at most 1 | 1 code steps | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | model_long_errors | PRBS31 through the long channel with the long preset: errors (model) | at most 0 | 0 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | model_long_bits | PRBS31 bits simulated through the long channel (model) | at least 1000000 | 1e+06 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | model_short_errors | PRBS31 through the short channel with the short preset: errors (model) | at most 0 | 0 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | model_short_bits | PRBS31 bits simulated through the short channel (model) | at least 1000000 | 1e+06 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| model_long_ber | estimated error rate, long channel, with the noise and jitter the model states (model estimate) | at most -12 (stretch) | -5968 log10 | ff; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met (stretch, gates nothing) |  |
-| model_short_ber | estimated error rate, short channel, with the noise and jitter the model states (model estimate) | at most -12 (stretch) | -19190 log10 | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met (stretch, gates nothing) |  |
-| model_short_height | far-end eye height, short channel, short preset (model) | at least 60 (stretch) | 953.9 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met (stretch, gates nothing) |  |
+| model_long_ber | estimated error rate, long channel, with the noise and jitter the model states (model estimate) | at most -12 (stretch) | -6025 log10 | ff; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met (stretch, gates nothing) |  |
+| model_short_ber | estimated error rate, short channel, with the noise and jitter the model states (model estimate) | at most -12 (stretch) | -19680 log10 | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met (stretch, gates nothing) |  |
+| model_short_height | far-end eye height, short channel, short preset (model) | at least 60 (stretch) | 955 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met (stretch, gates nothing) |  |
 | logic_failures | failed cases of the self-checking logic bench around the model | at most 0 | 0 cases | tt | met |  |
 | logic_cases | cases run: power-up calibration, supply step, temperature ramp, unreachable reference, PRBS7 and PRBS31, presets and time-outs | at least 6 | 27 cases | tt | met |  |
 | logic_unreachable_flagged | a reference outside the code range is flagged by the sequencer | at least 1 | 1 flags | tt | met |  |
 | logic_reset_unknowns | outputs unknown after reset, in Icarus | at most 0 | 0 bits | tt | met |  |
 | flow_violations | detailed-route violations after the stock flow | at most 0 | 0 markers | tt | met |  |
-| flow_setup_slow | worst setup slack, slow corner, 5 % derate | at least 0 | 0.2698 ns | tt | met |  |
-| flow_hold_slow | worst hold slack, slow corner, 5 % derate | at least 0 | 0.273 ns | tt | met |  |
-| flow_setup_fast | worst setup slack, fast corner, 5 % derate | at least 0 | 1.8535 ns | tt | met |  |
-| flow_hold_fast | worst hold slack, fast corner, 5 % derate | at least 0 | 0.0854 ns | tt | met |  |
+| flow_setup_slow | worst setup slack, slow corner, 5 % derate | at least 0 | 0.1602 ns | tt | met |  |
+| flow_hold_slow | worst hold slack, slow corner, 5 % derate | at least 0 | 0.321 ns | tt | met |  |
+| flow_setup_fast | worst setup slack, fast corner, 5 % derate | at least 0 | 1.8079 ns | tt | met |  |
+| flow_hold_fast | worst hold slack, fast corner, 5 % derate | at least 0 | 0.106 ns | tt | met |  |
 | flow_word_period | word clock period timed (93.75 MHz) | at most 10.667 | 10.666 ns | tt | met |  |
 | flow_load_period | 2:1 stage clock period timed (187.5 MHz) | at most 5.334 | 5.333 ns | tt | met |  |
 | flow_derate | on-chip variation derate, early and late, applied in the timing | at least 5 | 5 % | tt | met |  |
@@ -105,27 +105,31 @@ the Where column says otherwise; 'pending' rows are open items of signoff/pendin
 | logic_powerup_wrong | power-up states after which one reset does not give the right bit order, codes, flags and idle | at most 0 | 0 states | tt | met |  |
 | logic_oob_errors | COMRESET, COMINIT and COMWAKE sequences with a burst or gap off its nominal length, a burst that is not the bit-doubled ALIGN pattern, or a gap not in electrical idle | at most 0 | 0 sequences | tt | met |  |
 | logic_mode_cases | mode cases run: electrical idle, COMRESET/COMINIT, COMWAKE, 1.5 Gb/s, polarity (their failures count in logic_failures) | at least 5 | 5 cases | tt | met |  |
-| idle_diff | electrical idle: largest differential at the pads in a gap, from 20 UI after the gap begins to its end (transistors) | at most 25 | 3.28 mV | ff; schematic, tx_sst_half, tx_predrv extracted | met |  |
-| idle_entry | electrical idle: from the end of a burst's last bit to the differential at the pads staying within 25 mV (transistors) | at most 6.67 | 0.8167 ns | ss; schematic, tx_sst_half, tx_predrv extracted | met |  |
-| idle_cm_step | common mode at the pads in electrical idle against its mean over a burst (transistors) | at most 50 | 0.346 mV | ff; schematic, tx_sst_half, tx_predrv extracted | met |  |
-| oob_burst_diff | out-of-band burst: smallest differential at the pads at the centres of its 1.5 Gb/s bits, from the second bit after the gap (transistors) | at least 200 | 312.36 mV | ss; schematic, tx_sst_half, tx_predrv extracted | met |  |
+| idle_diff | electrical idle: largest differential at the pads in a gap, from 20 UI after the gap begins to its end (transistors) | at most 25 | 3.258 mV | ff; schematic, tx_sst_half, tx_predrv extracted | met |  |
+| idle_entry | electrical idle: from the end of a burst's last bit to the differential at the pads staying within 25 mV (transistors) | at most 6.67 | 0.8152 ns | ss; schematic, tx_sst_half, tx_predrv extracted | met |  |
+| idle_cm_step | common mode at the pads in electrical idle against its mean over a burst (transistors) | at most 50 | 2.454 mV | ff; schematic, tx_sst_half, tx_predrv extracted | met |  |
+| oob_burst_diff | out-of-band burst: smallest differential at the pads at the centres of its 1.5 Gb/s bits, from the second bit after the gap (transistors) | at least 200 | 312.68 mV | ss; schematic, tx_sst_half, tx_predrv extracted | met |  |
 | gen1_long_errors | PRBS31 at 1.5 Gb/s (each bit sent twice) through the long channel: errors (model) | at most 0 | 0 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | gen1_long_bits | PRBS31 bits at 1.5 Gb/s simulated through the long channel (model) | at least 1000000 | 1e+06 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| gen1_eye_height | far-end eye height at 1.5 Gb/s, long channel, noise and jitter zero (model) | at least 60 | 412.7 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| gen1_eye_height | far-end eye height at 1.5 Gb/s, long channel, noise and jitter zero (model) | at least 60 | 413.1 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | gen1_eye_width | far-end eye width at 1.5 Gb/s in its own UI, long channel, noise and jitter zero (model) | at least 0.55 | 0.8594 UI | ff; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| cm_tone | near-end common mode (v(txp) + v(txn)) / 2 at 3 GHz, the data-rate frequency, over the compared bits, largest over the segments (transistors) | at most 5 | 7.351 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | missed, pending | 7.33 mV at ss in the lane bench with the 3 Gb/s path's blocks extracted (signoff sim signoff/tx.toml lane --corner ss, before the clean-clone run; 9.92 mV before they were drawn): the legs' pull-up edge is slower than their pull-down (at ss about 0.58 of its slope), and the predriver's timing is already at its best at tt (docs/attempts/cm_tone.md) |
-| replica_ref_shift | comparator input difference at each decision of one continuous bring-up search against its value at the operating point with the same codes, largest (transistors) | at most 1.0 | none |  | not measured, pending | the replica bench has no continuous search transient yet |
-| zout_pu_5pct | stretch: output impedance after calibration within 5 %, driving high, with mismatch and the untrimmed comparator offset, every sample | at least 47.5, at most 52.5 (stretch) | 51.801 ohm | ss sample 6; schematic, tx_sst_half extracted | met (stretch, gates nothing) |  |
-| zout_pd_5pct | stretch: output impedance after calibration within 5 %, driving low, with mismatch and the untrimmed comparator offset, every sample | at least 47.5, at most 52.5 (stretch) | 54.582 ohm | ff sample 8; schematic, tx_sst_half extracted | missed (stretch, gates nothing) |  |
+| cm_tone | near-end common mode (v(txp) + v(txn)) / 2 at 3 GHz, the data-rate frequency, over the compared bits, largest over the segments (transistors) | at most 5 | 7.552 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | missed, pending | 7.552 mV at ss in the clean-clone sign-off run at 8b4da21 (as at 1d1e176), six-bit trim, the 3 Gb/s path's blocks extracted (3.167 / 0.854 mV at tt / ff; 7.351 mV at 8ab734f, 9.917 mV before the path was drawn): the legs' pull-up edge is slower than their pull-down (at ss about 0.58 of its slope), and the predriver's timing is already at its best at tt (docs/attempts/cm_tone.md) |
+| replica_ref_shift | comparator input difference at each decision of one continuous bring-up search against its value at the operating point with the same codes, largest (transistors) | at most 1.0 | 0.2356 mV | ss; schematic, tx_sst_half extracted | met |  |
+| zout_pu_5pct | stretch: output impedance after calibration within 5 %, driving high, with mismatch and the untrimmed comparator offset, every sample | at least 47.5, at most 52.5 (stretch) | 51.675 ohm | ss sample 7; schematic, tx_sst_half extracted | met (stretch, gates nothing) |  |
+| zout_pd_5pct | stretch: output impedance after calibration within 5 %, driving low, with mismatch and the untrimmed comparator offset, every sample | at least 47.5, at most 52.5 (stretch) | 52.271 ohm | ss sample 7; schematic, tx_sst_half extracted | met (stretch, gates nothing) |  |
 <!-- results:end -->
 
-**Which run.** The results table above and this paragraph are still those of the clean-clone run at 8ab734f (five-bit trim). The lane, model-agreement and calibration tables below are from the clean-clone run at 1d1e176 (six-bit trim); the drift and modes tables below still hold the figures of 8ab734f (five-bit; the datasheet's drift table has the six-bit ones), whose lane, replica, deemph, rl, short, logic and flow benches and the model benches at tt and ss had finished when this was written; that run had not ended (no exit code, no total time, no faults check yet), so the table was not regenerated from it.
+**Which run.** The results table above, this paragraph and every table below are from the
+clean-clone run at 8b4da21 (six-bit trim).
 
-That run, `bash .ci/run` on a clean clone of main at commit 8ab734f (CI=true, an empty HOME),
-exited 0 after 5 353 s (89 minutes), under the 90 minutes aimed at for this release, by one
-minute, on this 8-core machine. `make signoff` ran the four drawn blocks' own
-configurations first, side by side (14 minutes, set by the predriver's bench at ss), and then the
-lane's. Their last lines:
+That run, `bash .ci/run` on a clean clone of main at commit 8b4da21 (CI=true, an empty HOME),
+exited 0 after 6 834 s (114 minutes) on this 8-core machine, whose cores are shared (12.5 % of
+their time stolen, read by `top` during the runs). That is close to the CI's limit of two hours:
+the CI of 8ab734f ran in 0.91 of this machine's time, but the CI of 1d1e176 stopped at its two
+hours in the spec check, and this machine's time varies from run to run. Set-up, build, pytest
+(732 passed) and the extraction took 4 minutes; `make signoff` ran the four drawn blocks' own
+configurations first, side by side (7 minutes, set by the predriver's bench, 427 s), and then
+the lane's. Their last lines:
 
     SIGNOFF PASS tx_clkbuf: 7 passed; not applicable: rebuilt, goals
     SIGNOFF PASS tx_mux4to1: 7 passed; not applicable: rebuilt, goals
@@ -133,17 +137,21 @@ lane's. Their last lines:
     SIGNOFF PASS tx_sst_half: 7 passed; not applicable: rebuilt, goals
     SIGNOFF OPEN tx (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-The lane's spec check passed 51 of 53 items in 3 133 s, the two open ones on the pending list
-(signoff/pending: cm_tone, 7.351 mV at ss against 5; replica_ref_shift, not yet measured), and its
-faults check caught all five planted faults in 1 204 s. The blocks' configurations caught their planted layout faults
-(tx_clkbuf: layout_open_drain; tx_mux4to1: layout_clock_phase_slip; tx_sst_half:
-layout_open_leg), each by lvs. Only SIGNOFF PASS is signed off: the four drawn blocks are; tx
-stays open on those two rows. The stretch rows energy_stretch (16.93 pJ/bit at tt against 15;
-docs/attempts/energy_stretch.md) and zout_pd_5pct (54.58 ohm at ff, sample 8, against 52.5) are
-missed and gate nothing. A first clean-clone run at cef3e66, with the blocks' configurations
-beside the lane's, ran the machine out of memory and was stopped
-(docs/failures/signoff-memory-blocks-beside-lane.md). The commits after 8ab734f change the README,
-the datasheet and the pending list's wording only.
+The lane's spec check passed 52 of 53 items in 4 039 s, the open one on the pending list
+(signoff/pending: cm_tone, 7.552 mV at ss against 5), and its faults check caught all five
+planted faults in 2 132 s (the trim-unit fault reruns the model bench at every corner; at ff its
+replica DC decks fall back to gmin stepping at every point and take 25 minutes). The blocks'
+configurations caught their planted layout faults (tx_clkbuf: layout_open_drain; tx_mux4to1:
+layout_clock_phase_slip; tx_sst_half: layout_open_leg), each by lvs. Only SIGNOFF PASS is signed
+off: the four drawn blocks are; tx stays open on cm_tone. The stretch row energy_stretch (15.80
+pJ/bit at tt against 15; docs/attempts/energy_stretch.md) is missed and gates nothing; the
+stretch rows zout_pu_5pct and zout_pd_5pct are met (least room 52.27 ohm, ss sample 7). The run
+at 1d1e176 before it, with the same figures (the replica's ref_shift_mv at ss 0.242 mV there,
+0.236 here), ran past the CI's two hours: its model DC tables on KLU
+(docs/failures/ci-time-six-bit-tables.md); a run at 59c4e43 lost two lane segments to the
+out-of-memory killer and was stopped (docs/failures/lane-segments-memory.md). The commits after
+8b4da21 change the README, the datasheet, the pending list's wording, docs/plots/training_tt.png
+and its script's label of the extracted cells (scripts/plot_datasheet.py, with its test).
 
 ### The lane, the model and the calibration at each corner
 
@@ -252,24 +260,23 @@ energy of each block, the layout and the flow, and the blocks' device counts.
                   # fingers merged): build/layout/BLOCK.extracted.spice; make test runs both
 
 `bash .ci/run` installs what the project uses on a fresh machine and then runs `make test`. It
-takes well over the specification's aim of 30 minutes: on a clean clone at 8ab734f, with the
-three blocks of the 3 Gb/s path drawn and extracted in the lane, 89 minutes (5 353 s, exit 0) on
-this 8-core machine: about 4 minutes of set-up, build and pytest, 14 minutes of the drawn blocks'
-own sign-offs (the predriver's bench at ss, 11 minutes, sets it), the lane's spec check 3 133 s
-and its faults check 1 204 s. Before this release: on a clean clone at 386a53f, 78 minutes (4 702 s, exit 0) on this 8-core machine, of
-which the sign-off's spec check took 3 075 s and its faults check 1 322 s (the clean clone at
-9d24a5f before this release: 4 991 s, spec 49 minutes, faults 30, with four faults, no idle
-bench, no 1.5 Gb/s run and a flow of 1 646 cells). The model stage now runs its block decks side
-by side (model/decks.py; the model bench at tt went from 13.3 to about 8 minutes beside other
-runs, docs/model.md), and the faults check, which reruns the model bench at every corner for one
-fault, took 22 minutes against 30 with one fault more; the new idle bench (about 10 minutes a corner), the Gen1 run and the larger flow (2 506 cells, 18
-minutes against 8.3) took the rest of the saving. Most of the time is still the lane bench: nine
-single-thread transients of the whole transistor lane (three segments of 96 compared bits at each
-of three corners, about 25 minutes each in that run, 2.2 GB each, at most five at once, so two
-waves), beside the replica bench's 33 searches on transistors (each decision a transient with
-the driver section in the deck). Two ways to shorten it, not built: run the replica's search
-without the driver section in its deck, and fit the nine lane segments into one wave (at 2.2 GB
-each, beside the other benches, that needs a smaller deck or more memory than the machine's 24 GB).
+takes well over the specification's aim of 30 minutes: on a clean clone at 8b4da21 (six-bit trim,
+the four blocks drawn and extracted), 114 minutes (6 834 s, exit 0) on this 8-core machine: 4
+minutes of set-up, build, pytest and extraction, 7 minutes of the drawn blocks' own sign-offs (the
+predriver's bench, 427 s on KLU), the lane's spec check 4 039 s and its faults check 2 132 s. At
+8ab734f (five-bit trim) it took 89 minutes (5 353 s): the six-bit trim doubled the replica
+bench's searches (29 decisions at tt from code 32, about twice the five-bit search's) and the
+model DC tables' codes,
+and added the continuous replay. Where the time goes now: the lane bench's nine single-thread
+transients of the whole transistor lane (three segments of 96 compared bits at each corner, 2.3
+GB each, at most four at once in txlane/spice.py's LANE_POOL, so three waves; the lane at tt 1 407
+s wall), the replica bench's 33 searches on transistors, and the model bench at ff (1 656 s wall:
+at ff the replica DC decks fall back to gmin stepping at every point, on either solver, 1 070 s
+for one deck), which the trim-unit fault reruns at the end. Ways to shorten it, not built: the ff
+replica DC decks' convergence (a scratch test: neither itl2 = 300, a nodeset on the comparator's
+latch nor noopiter removed the gmin stepping; KLU with noopiter took half the time at ff and 1.5
+times the time at tt), a smaller lane deck (a fifth lane slot needs about 2.3 GB more than the 19.0 GB
+seen at the peak of this run), and a fault aimed at a shorter bench than the model bench.
 Longer runs, each recorded in docs/ with its results: `make model` (the model bench at
 CORNER=tt|ss|ff), `make drift-plot` (the drift runs' trace, docs/plots/drift_CORNER.png),
 `make presets` (the PRBS31 sweeps of every post setting at ss, 3 Gb/s and 1.5 Gb/s, docs/presets.md).
