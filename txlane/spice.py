@@ -91,8 +91,9 @@ def netlist_kind(netlist):
 #   DC_POOL      a model DC table deck or the small-signal deck (model/dctables.py), 0.43 GB.
 # Full, they hold 4 x 2.34 + 3 x 1.41 + 6 x 0.43 = 16.2 GB, which leaves about 7 GB of the 23.5 GB
 # for what runs beside them unpooled: the replica bench's ngspice sessions (0.43 to 0.53 GB, at most
-# one a command), the benches' Python and Icarus processes and the system. Fewer slots cost little
-# time: the runs are CPU-bound, and the eight cores are taken whenever the pools are full.
+# one a command), the benches' Python and Icarus processes and the system (19.0 GB at the peak of
+# the clean-clone run at 8b4da21). The cost is time: with four lane slots the nine segments of a
+# sign-off run go in three waves, and the last one ran alone for about 18 minutes in that run.
 SLOT_ROOT = Path(os.environ.get("GOSTEADY_SLOT_DIR", "/tmp/gosteady-sst-tx-slots"))
 LANE_POOL = ("lane", 4)
 DRIVER_POOL = ("driver-transient", 3)
