@@ -63,9 +63,15 @@
 * - Divider arms 20.4 kohm of 5.73 um wide poly (w x l = 2005 um2 per arm): res_high_po mismatch
 *   is 2.06 %/sqrt(w l) per body and 6.3 %/sqrt(w) per head, so the ratio's sigma is about 0.04 %;
 *   current 45 uA at tt (36 uA ss, 56 uA ff), about 0.08 mW, small in the lane's energy.
-* - Divider switches PMOS 8 x 10 um, NMOS 2 x 8 um: their on-resistance (tens of ohm) is under
-*   0.5 % of an arm, and the two are balanced so that ref/vdd = 0.50009 (tt), 0.50018 (ss),
-*   0.50000 (ff) without mismatch.
+* - Divider switches PMOS 8 x 10 um, NMOS 8 x 2 um: their on-resistance (tens of ohm) is under
+*   0.5 % of an arm, and the two are balanced so that ref/vdd = 0.50010 (tt), 0.50024 (ss),
+*   0.50006 (ff) without mismatch (0.50006 to 0.50024 at 0 and 100 C at each corner). The NMOS
+*   is eight fingers of 2 um, not two of 8 um: the kit's model bin for l = 0.15 um and w of 7 um
+*   and more (nshort_model.8), fully on at ff and 0 to 5 C, never converges in Newton's method
+*   (a lone device of that bin fails so even 0.1 mV from a solution), so every DC point of the
+*   replica there fell back to gmin stepping, ten times the iterations
+*   (docs/failures/replica-divider-switch-bin.md); the 2 um fingers (w 1 to 3 um bin) converge
+*   and change ref/vdd by at most 6.2e-5 (ff, 100 C).
 * - Select gates and the reference's copy NMOS 4 x 4 um / PMOS 4 x 8 um, side-select buffers and
 *   the pair's pull-down enable and trim gates on 4 um / 2 um inverters (tx_replica_inv4): after
 *   a change of side the newly selected node starts at a rail (rext at vss, pdn at vdd) and
@@ -299,7 +305,7 @@ xrb0 ref db1 vss sky130_fd_pr__res_high_po_5p73 l=87.5
 xrb1 db1 db2 vss sky130_fd_pr__res_high_po_5p73 l=87.5
 xrb2 db2 db3 vss sky130_fd_pr__res_high_po_5p73 l=87.5
 xrb3 db3 dbot vss sky130_fd_pr__res_high_po_5p73 l=87.5
-xdsn dbot eni vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdsn dbot eni vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Level select: cal_pd = 0 passes rext, cal_pd = 1 passes pdn to sel (static transmission gates).
 xtan sel calb rext vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
