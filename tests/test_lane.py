@@ -518,3 +518,10 @@ def test_netlist_kind_names_the_extracted_cells(tmp_path):
     assert spice.netlist_kind(netlist) == "schematic, tx_sst_half extracted"
     netlist.write_text(".subckt tx_predrv a\n.ends\n")
     assert spice.netlist_kind(netlist) == "schematic"
+
+
+def test_settling_check_mirrors_the_lane_plan():
+    """benches/lane/settling.py checks the segment plan that the lane bench runs."""
+    from benches.lane import settling
+    assert (settling.SEGMENTS, settling.CW) == (lane.SEGMENTS, 16 * lane.SEGMENT_WORDS)
+    assert lane.SEGMENTS * 16 * lane.SEGMENT_WORDS >= 254   # the rows' bits_compared

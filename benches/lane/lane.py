@@ -116,9 +116,16 @@ T0 = 1.0e-9              # first rising edge of phase 0 at the clock buffer's in
 EDGE = 40e-12            # bench source edges
 TMAX = 20e-12            # largest time step: 1/17 of a UI; the error control sets smaller ones
 PREFIX_WORDS = 1         # settling prefix of every segment (16 bits; settling.py gives why)
-SEGMENT_WORDS = 6        # compared words a segment: 96 bits
-SEGMENTS = 3             # 288 bits compared
-JOBS = 3                 # segments run at once, one ngspice thread each (LANE_JOBS, --jobs)
+# Four segments of four compared words: 256 bits compared (the rows ask for 254, two PRBS7
+# periods). A segment costs its 64 compared bits plus about 42 UI of prefix and latency; the
+# sign-off runs the three corners' twelve segments in the four slots of txlane/spice.py's
+# LANE_POOL, three full waves of 106 UI, where the three segments of 96 bits a corner before
+# went in three waves of 138 UI, the last with one segment alone (docs/failures/
+# ci-time-lane-waves.md). settling.py: four segments of 64 bits give the eye of three of 96
+# within 0.1 mV on the channel alone.
+SEGMENT_WORDS = 4        # compared words a segment: 64 bits
+SEGMENTS = 4             # 256 bits compared
+JOBS = 4                 # segments run at once, one ngspice thread each (LANE_JOBS, --jobs)
 # The record of a segment runs to the far-end sample of its last compared bit: its launch time
 # plus at most LATENCY_MAX_UI (the lane's latency is the load edge, one ck period to the first
 # window, the 4:1 mux, predriver and leg, and the channel's 3.3 ns), plus the half UI of the

@@ -14,12 +14,17 @@ swing, k = presets.LONG_POST) stands in for the driver, into benches/channels/lo
    holds the pads and the far end at the common mode), and prints the eye over the union of
    the segments' compared bits (txlane.measure.compare_segments) beside the whole run's.
 
-Usage: python benches/lane/settling.py --workdir DIR (a run folder outside the repository).
-`python benches/lane/settling.py --workdir /work/runs/lane/settling` gave (ngspice 45):
+Usage: python benches/lane/settling.py --workdir DIR [--segments N --cw BITS] (a run folder
+outside the repository; the default is the lane bench's plan, SEGMENTS of CW bits).
+`python benches/lane/settling.py --workdir /tmp/exp/settle/s4` (ngspice 45, the long preset of
+txlane/presets.py) gave:
 step: 18.9 % still to come 4 UI after the 50 % point, 8.2 % after 16, 5.0 % after 32, 2.9 % after 64;
-whole sequence 366.9 mV, 0.828 UI; with a prefix of 16 bits and 3 segments of 96 bits, held
-357.9 mV, 0.750 UI, idle 371.6 mV, 0.828 UI; prefix 32: held 362.1 mV, 0.781 UI, idle 372.5 mV,
-0.844 UI. So the lane's segments start idle, with a 16-bit prefix.
+whole sequence 394.5 mV, 0.859 UI (256 bits compared); with a prefix of 16 bits and 4 segments of
+64 bits, held 396.7 mV, 0.828 UI, idle 397.0 mV, 0.875 UI; prefix 32: held 397.2 mV, 0.828 UI,
+idle 397.4 mV, 0.875 UI. With `--segments 3 --cw 96` (the plan before, 288 bits): whole 394.5 mV,
+0.859 UI; prefix 16 held 390.2 mV, 0.828 UI, idle 397.1 mV, 0.875 UI; prefix 32 held 392.0 mV,
+idle 397.5 mV. So the lane's segments start idle, with a 16-bit prefix; four segments of 64 bits
+give the eye of three of 96 within 0.1 mV, both 2.5 mV above the whole sequence's.
 """
 import argparse
 import subprocess
@@ -38,7 +43,7 @@ T0 = 1e-9
 EDGE = 40e-12
 SWING = 1.8            # open-circuit differential peak of the stand-in source, V (vdd: +-vdd / 2 loaded)
 REFERENCE_SKIP = 128   # settling bits of the whole run
-SEGMENTS, CW = 3, 96
+SEGMENTS, CW = 4, 64    # benches/lane/lane.py: SEGMENTS and 16 x SEGMENT_WORDS
 PREFIXES = (16, 32)
 STEP_UI = (4, 16, 32, 64)
 
@@ -82,7 +87,12 @@ def source_levels(bits, post, start):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--workdir", required=True, type=Path)
+    parser.add_argument("--segments", type=int, default=SEGMENTS, help="segments (default SEGMENTS)")
+    parser.add_argument("--cw", type=int, default=CW, help="compared bits a segment (default CW)")
     args = parser.parse_args(argv)
+    n_segments, cw = args.segments, args.cw
+    if n_segments < 1 or cw < 1:
+        parser.error(f"--segments {n_segments} --cw {cw}: each must be 1 or more")
     folder = args.workdir
     folder.mkdir(parents=True, exist_ok=True)
     post = presets.LONG_POST
@@ -93,8 +103,8 @@ def main(argv=None):
     print("step: still to come after the 50 % point: " + ", ".join(
         f"{100 * (1 - np.interp(t50 + n * UI, t, s)):.1f} % at {n} UI" for n in STEP_UI))
 
-    bits = prbs.prbs7(REFERENCE_SKIP + SEGMENTS * CW + 16)
-    n_ref = REFERENCE_SKIP + SEGMENTS * CW
+    bits = prbs.prbs7(REFERENCE_SKIP + n_segments * cw + 16)
+    n_ref = REFERENCE_SKIP + n_segments * cw
     t, v = run(folder, "whole", source_levels(bits, post, "held"), T0 + (len(bits) + 14) * UI)
     whole = measure.compare_bits(t, v, bits[:n_ref], T0, UI, REFERENCE_SKIP)
     print(f"whole sequence ({REFERENCE_SKIP} bits skipped, {whole.bits_compared} compared): "
@@ -102,14 +112,14 @@ def main(argv=None):
     for prefix in PREFIXES:
         for start in ("held", "idle"):
             segments = []
-            for k in range(SEGMENTS):
-                first = REFERENCE_SKIP + k * CW - prefix
-                sent = bits[first:first + prefix + CW + 16]
+            for k in range(n_segments):
+                first = REFERENCE_SKIP + k * cw - prefix
+                sent = bits[first:first + prefix + cw + 16]
                 ts, vs = run(folder, f"p{prefix}_{start}_{k}", source_levels(sent, post, start),
                              T0 + (len(sent) + 14) * UI)
-                segments.append(measure.Segment(ts, vs, sent[:prefix + CW], T0, prefix))
+                segments.append(measure.Segment(ts, vs, sent[:prefix + cw], T0, prefix))
             eye = measure.compare_segments(segments, UI)
-            print(f"prefix {prefix} bits, start {start}: {SEGMENTS} segments, {eye.bits_compared} "
+            print(f"prefix {prefix} bits, start {start}: {n_segments} segments, {eye.bits_compared} "
                   f"bits: {eye.eye_height_mv:.1f} mV, {eye.eye_width_ui:.3f} UI")
     return 0
 
