@@ -1,0 +1,35 @@
+# The CI of d76f372 ran past its two hours: the lane's third wave and the faults' model benches
+
+**Seen.** `bash .ci/run` on a clean clone at 8b4da21 took 6 834 s (114 minutes) on this machine
+(docs/failures/ci-time-six-bit-tables.md); the project's CI of d76f372 (the same benches, README
+and comment changes after them) stopped at its 7 200 s in the faults check of the lane's
+sign-off, after the spec check had printed its table. Where the 114 minutes went: 11 minutes of
+set-up and the drawn blocks' sign-offs, 67 (4 039 s) in the spec check and 36 (2 132 s) in the
+faults check.
+
+**Causes.**
+1. The spec check ended on the lane bench: nine segments (three corners of three segments of 96
+   compared bits, about 138 UI each with the prefix and the latency) in the four slots of
+   txlane/spice.py's LANE_POOL go in three waves, 4 + 4 + 1, and the last segment ran alone for
+   about 18 minutes while the rest of the machine was idle. A slot holds 2.34 GB (every kit FET
+   instance carries its own copy of its model bin, about 0.77 MB: 200 nfet_01v8 alone hold 175
+   MB in ngspice), so a fifth slot would not fit beside the other benches.
+2. The faults check ended on the trim-unit fault (circuit_msb_trim_unit), whose row
+   drift_temp_restore reruns the model bench at every corner on a patched copy: 25 minutes at
+   ff, where the replica DC decks of the drift condition vdd_lo fell back to gmin stepping at
+   every point (docs/failures/replica-divider-switch-bin.md).
+
+**Fixes.**
+1. The lane bench sends four segments of four compared words a corner (SEGMENTS = 4,
+   SEGMENT_WORDS = 4): 256 bits compared at each corner (the rows ask for at least 254, two
+   PRBS7 periods), twelve segments of about 106 UI in three full waves of the four slots: about
+   a quarter less on the lane's path. `signoff sim signoff/tx.toml lane --corner tt` (one corner
+   alone, four segments at once, 770 s wall each): 256 bits, 0 errors, eye 398.71 mV and
+   0.8906 UI, 15.772 pJ/bit, cm_tone 3.289 mV, model errors 3.03 / 3.51 %, against 398.78 mV,
+   0.891 UI, 15.80 pJ/bit, 3.167 mV on 288 bits in the run at 8b4da21. On the channel alone
+   (benches/lane/settling.py) four segments of 64 bits give the eye of three of 96 within 0.1 mV.
+2. The trim-unit fault is caught by the replica bench's zout_pu (the driver measured at the codes
+   that the search on the unchanged replica finds): `signoff sim signoff/tx.toml replica --corner
+   ss --samples 0` on a patched copy gave pu code 50 and 62.04 ohm against 55, in 4 minutes.
+3. The divider's bottom switch of tx_replica in a bin that converges: `signoff sim
+   signoff/tx.toml model --corner ff` took 8.8 minutes wall (27.6 in the run at 8b4da21).
