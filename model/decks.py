@@ -22,6 +22,7 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from model import deckcache
 from txlane import spice
 
 JOBS_ENV = "GOSTEADY_MODEL_JOBS"
@@ -119,14 +120,22 @@ def run_one(deck, folder, priority=0, machine_pool=None, on_queued=None):
     write_spiceinit(folder)
     pool = slots()
     pool.acquire(priority, on_queued)
-    try:
+
+    def simulate():
         if machine_pool is not None:
             with spice.machine_slot(*machine_pool):
                 spice.run(deck, folder)
         else:
             spice.run(deck, folder)
+
+    try:
+        # The same simulation asked for by another bench of this checkout runs once
+        # (model/deckcache.py); the bench's slot is held while it waits, the machine's is not.
+        deckcache.run(deck, folder, simulate)
     except spice.BenchError as error:
         raise DeckError(f"ngspice failed: {deck}: {error}") from None
+    except OSError as error:
+        raise DeckError(f"deck cache: {deck}: {error}") from None
     finally:
         pool.release()
 
