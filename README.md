@@ -51,43 +51,43 @@ docs/design.md gives the timing and electrical contracts between the blocks.
 ## Results
 
 <!-- results:begin -->
-Made by `signoff run signoff/tx.toml` inside a clean-clone `bash .ci/run` of main at commit 8b4da21, 2026-12-21 (tx_sst_half, tx_clkbuf, tx_mux4to1 and tx_predrv extracted from their drawn layouts, capacitance only, in every bench that simulates them; the other cells schematic; ten mismatch samples at each corner for the replica rows; the model and RTL rows from the model bench and the logic bench of the same run; the flow rows from the flow bench); written into this page by scripts/results_table.py from the run's
+Made by `signoff run signoff/tx.toml` inside a clean-clone `bash .ci/run` of main at commit 96d6b7f, 2026-12-21 (tx_sst_half, tx_clkbuf, tx_mux4to1 and tx_predrv extracted from their drawn layouts, capacitance only, in every bench that simulates them; the other cells schematic; ten mismatch samples at each corner for the replica rows; the model and RTL rows from the model bench and the logic bench of the same run; the flow rows from the flow bench); written into this page by scripts/results_table.py from the run's
 spec/table.md and signoff/pending. Figures are ngspice figures of the schematic unless
 the Where column says otherwise; 'pending' rows are open items of signoff/pending.
 
 | Row | What | Limit | Figure (worst) | Where | Status | Pending reason |
 |---|---|---|---|---|---|---|
 | prbs_tt | PRBS7 through the long channel, errors at the far end, typical (transistors) | at most 0 | 0 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| prbs_tt_bits | PRBS7 bits compared after settling, typical (transistors) | at least 254 | 288 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| prbs_tt_bits | PRBS7 bits compared after settling, typical (transistors) | at least 254 | 256 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | prbs7_long | PRBS7 at 3 Gb/s, long channel, long preset: errors at the far end (transistors) | at most 0 | 0 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| prbs7_long_bits | PRBS7 bits compared after settling (transistors) | at least 254 | 288 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| prbs7_long_bits | PRBS7 bits compared after settling (transistors) | at least 254 | 256 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | eye_height_long | far-end differential eye height, long channel (transistors) | at least 60 | 345.79 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | eye_width_long | far-end differential eye width, long channel (transistors) | at least 0.55 | 0.8281 UI | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | eye_height_long_stretch | stretch: far-end eye height, long channel (transistors) | at least 100 (stretch) | 345.79 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met (stretch, gates nothing) |  |
-| energy | energy per bit at typical, analog blocks, clock buffers and replica (transistors) | at most 25 | 15.8 pJ/bit | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| energy_stretch | stretch: energy per bit at typical (transistors) | at most 15 (stretch) | 15.8 pJ/bit | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | missed (stretch, gates nothing) |  |
-| model_height_agreement | model against transistor lane: far-end eye height, long channel | at most 20 | 3.06 % | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| energy | energy per bit at typical, analog blocks, clock buffers and replica (transistors) | at most 25 | 15.863 pJ/bit | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| energy_stretch | stretch: energy per bit at typical (transistors) | at most 15 (stretch) | 15.863 pJ/bit | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | missed (stretch, gates nothing) |  |
+| model_height_agreement | model against transistor lane: far-end eye height, long channel | at most 20 | 3.07 % | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | model_width_agreement | model against transistor lane: far-end eye width, long channel | at most 20 | 9.43 % | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| short_height_agreement | model against driver-plus-channel bench: eye height, short channel, short preset | at most 20 | 0.02 % | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| short_height_agreement | model against driver-plus-channel bench: eye height, short channel, short preset | at most 20 | 0.08 % | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | short_width_agreement | model against driver-plus-channel bench: eye width, short channel, short preset | at most 20 | 15.38 % | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | zout_pu | single-ended output impedance after calibration, driving high (transistors) | at least 45, at most 55 | 50.869 ohm | ss; schematic, tx_sst_half extracted | met |  |
 | zout_pd | single-ended output impedance after calibration, driving low (transistors) | at least 45, at most 55 | 51.286 ohm | ss; schematic, tx_sst_half extracted | met |  |
 | zout_pu_mismatch | the same, driving high, with mismatch and the untrimmed comparator offset, every sample | at least 45, at most 55 | 51.675 ohm | ss sample 7; schematic, tx_sst_half extracted | met |  |
 | zout_pd_mismatch | the same, driving low, with mismatch and the untrimmed comparator offset, every sample | at least 45, at most 55 | 52.271 ohm | ss sample 7; schematic, tx_sst_half extracted | met |  |
 | return_loss | differential return loss at the pad, worst from 10 MHz to 1.5 GHz (transistors); post 0 (de-emphasis off); with the long preset (11 of 32) in a run of equal bits the bench's rl_long_preset_db, worst 13.80 dB at ff (`signoff sim signoff/tx.toml rl --corner ff` at commit a9f8bf8; schematic, tx_sst_half extracted) | at least 12 | 16.164 dB | ff; schematic, tx_sst_half, tx_predrv extracted | met |  |
-| deemph_top | post-cursor de-emphasis, highest setting (transistors) | at least 6 | 23.481 dB | tt; schematic, tx_sst_half, tx_predrv extracted | met |  |
+| deemph_top | post-cursor de-emphasis, highest setting (transistors) | at least 6 | 23.487 dB | ss; schematic, tx_sst_half, tx_predrv extracted | met |  |
 | deemph_bottom | post-cursor de-emphasis, lowest setting: off (transistors) | at most 0.1 | -0.1706 dB | ff; schematic, tx_sst_half, tx_predrv extracted | met |  |
-| deemph_step | largest step between adjacent de-emphasis settings from 0 to 6 dB (transistors) | at most 1.2 | 1.1483 dB | tt; schematic, tx_sst_half, tx_predrv extracted | met |  |
+| deemph_step | largest step between adjacent de-emphasis settings from 0 to 6 dB (transistors) | at most 1.2 | 1.1471 dB | tt; schematic, tx_sst_half, tx_predrv extracted | met |  |
 | drift_supply_restore | after a 5 % supply step, word clocks until the impedance is restored (model) | at most 2000 | 634 word clocks | ff; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | drift_supply_hold | after a 5 % supply step and its restoration, each code held within one leg (one step) (model) | at most 1 | 1 code steps | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| drift_temp_restore | in and after a 1 ms ramp from 0 to 100 C, word clocks until the impedance is restored (model) | at most 2000 | 55 word clocks | ff; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| drift_temp_restore | in and after a 1 ms ramp from 0 to 100 C, word clocks until the impedance is restored (model) | at most 2000 | 26 word clocks | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | drift_temp_hold | after the temperature ramp and its restoration, each code held within one leg (one step) (model) | at most 1 | 1 code steps | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | model_long_errors | PRBS31 through the long channel with the long preset: errors (model) | at most 0 | 0 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | model_long_bits | PRBS31 bits simulated through the long channel (model) | at least 1000000 | 1e+06 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | model_short_errors | PRBS31 through the short channel with the short preset: errors (model) | at most 0 | 0 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | model_short_bits | PRBS31 bits simulated through the short channel (model) | at least 1000000 | 1e+06 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | model_long_ber | estimated error rate, long channel, with the noise and jitter the model states (model estimate) | at most -12 (stretch) | -6025 log10 | ff; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met (stretch, gates nothing) |  |
-| model_short_ber | estimated error rate, short channel, with the noise and jitter the model states (model estimate) | at most -12 (stretch) | -19680 log10 | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met (stretch, gates nothing) |  |
+| model_short_ber | estimated error rate, short channel, with the noise and jitter the model states (model estimate) | at most -12 (stretch) | -19830 log10 | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met (stretch, gates nothing) |  |
 | model_short_height | far-end eye height, short channel, short preset (model) | at least 60 (stretch) | 955 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met (stretch, gates nothing) |  |
 | logic_failures | failed cases of the self-checking logic bench around the model | at most 0 | 0 cases | tt | met |  |
 | logic_cases | cases run: power-up calibration, supply step, temperature ramp, unreachable reference, PRBS7 and PRBS31, presets and time-outs | at least 6 | 27 cases | tt | met |  |
@@ -113,23 +113,32 @@ the Where column says otherwise; 'pending' rows are open items of signoff/pendin
 | gen1_long_bits | PRBS31 bits at 1.5 Gb/s simulated through the long channel (model) | at least 1000000 | 1e+06 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | gen1_eye_height | far-end eye height at 1.5 Gb/s, long channel, noise and jitter zero (model) | at least 60 | 413.1 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | gen1_eye_width | far-end eye width at 1.5 Gb/s in its own UI, long channel, noise and jitter zero (model) | at least 0.55 | 0.8594 UI | ff; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| cm_tone | near-end common mode (v(txp) + v(txn)) / 2 at 3 GHz, the data-rate frequency, over the compared bits, largest over the segments (transistors) | at most 5 | 7.552 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | missed, pending | 7.552 mV at ss in the clean-clone sign-off run at 8b4da21 (as at 1d1e176), six-bit trim, the 3 Gb/s path's blocks extracted (3.167 / 0.854 mV at tt / ff; 7.351 mV at 8ab734f, 9.917 mV before the path was drawn): the legs' pull-up edge is slower than their pull-down (at ss about 0.58 of its slope), and the predriver's timing is already at its best at tt (docs/attempts/cm_tone.md) |
-| replica_ref_shift | comparator input difference at each decision of one continuous bring-up search against its value at the operating point with the same codes, largest (transistors) | at most 1.0 | 0.2356 mV | ss; schematic, tx_sst_half extracted | met |  |
+| cm_tone | near-end common mode (v(txp) + v(txn)) / 2 at 3 GHz, the data-rate frequency, over the compared bits, largest over the segments (transistors) | at most 5 | 7.927 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | missed, pending | 7.927 mV at ss in the clean-clone sign-off run at 96d6b7f, the lane in four segments of 64 bits a corner (7.552 mV over three segments of 96 bits at 8b4da21), six-bit trim, the 3 Gb/s path's blocks extracted (3.224 / 1.008 mV at tt / ff; 7.351 mV at 8ab734f, 9.917 mV before the path was drawn): the legs' pull-up edge is slower than their pull-down (at ss about 0.58 of its slope), and the predriver's timing is already at its best at tt (docs/attempts/cm_tone.md) |
+| replica_ref_shift | comparator input difference at each decision of one continuous bring-up search against its value at the operating point with the same codes, largest (transistors) | at most 1.0 | 0.2353 mV | ss; schematic, tx_sst_half extracted | met |  |
 | zout_pu_5pct | stretch: output impedance after calibration within 5 %, driving high, with mismatch and the untrimmed comparator offset, every sample | at least 47.5, at most 52.5 (stretch) | 51.675 ohm | ss sample 7; schematic, tx_sst_half extracted | met (stretch, gates nothing) |  |
 | zout_pd_5pct | stretch: output impedance after calibration within 5 %, driving low, with mismatch and the untrimmed comparator offset, every sample | at least 47.5, at most 52.5 (stretch) | 52.271 ohm | ss sample 7; schematic, tx_sst_half extracted | met (stretch, gates nothing) |  |
 <!-- results:end -->
 
 **Which run.** The results table above, this paragraph and every table below are from the
-clean-clone run at 8b4da21 (six-bit trim).
+clean-clone run at 96d6b7f (six-bit trim; the lane bench in four segments of 64 compared bits at
+each corner; tx_replica's divider switch in 2 um fingers; the model stage's repeated decks run
+once, model/deckcache.py).
 
-That run, `bash .ci/run` on a clean clone of main at commit 8b4da21 (CI=true, an empty HOME),
-exited 0 after 6 834 s (114 minutes) on this 8-core machine, whose cores are shared (12.5 % of
-their time stolen, read by `top` during the runs). That is close to the CI's limit of two hours:
-the CI of 8ab734f ran in 0.91 of this machine's time, but the CI of 1d1e176 stopped at its two
-hours in the spec check, and this machine's time varies from run to run. Set-up, build, pytest
-(732 passed) and the extraction took 4 minutes; `make signoff` ran the four drawn blocks' own
-configurations first, side by side (7 minutes, set by the predriver's bench, 427 s), and then
-the lane's. Their last lines:
+That run, `bash .ci/run` on a clean clone of main at commit 96d6b7f (CI=true, an empty HOME),
+exited 0 after 5 161 s (86 minutes) on this 8-core machine, whose cores are shared (12.5 % of
+their time stolen, read by `top` during earlier runs). The project's CI of d76f372 had stopped at
+its two hours in the faults check (the same benches took 114 minutes here at 8b4da21);
+docs/failures/ci-time-lane-waves.md gives the causes and the fixes, each measured: the trim-unit
+fault is caught by the replica bench's zout_pu (62.04 ohm at ss on the patched copy) instead of
+by a drift row that reruns the model bench at every corner; the divider's bottom switch of
+tx_replica no longer sits in a kit model bin where Newton's method never converges at ff and 0 C
+(the model bench at ff 8.8 minutes instead of 27.6; docs/failures/replica-divider-switch-bin.md);
+the lane's twelve segments fill the four lane slots in three waves; and a deck that another
+bench already ran is not run again. The run at 3c6e50d, with the first three of these, took 5 496
+s (spec check 3 829 s, faults check 992 s) and printed every figure of the run at 96d6b7f, value
+for value (the two spec/values.csv files are the same): the cache changes no figure. Set-up, build, pytest (742 passed) and the
+extraction took about 3 minutes; `make signoff` ran the four drawn blocks' own configurations
+first, side by side (about 7 minutes, set by the predriver's checks, 453 s), and then the lane's. Their last lines:
 
     SIGNOFF PASS tx_clkbuf: 7 passed; not applicable: rebuilt, goals
     SIGNOFF PASS tx_mux4to1: 7 passed; not applicable: rebuilt, goals
@@ -137,36 +146,34 @@ the lane's. Their last lines:
     SIGNOFF PASS tx_sst_half: 7 passed; not applicable: rebuilt, goals
     SIGNOFF OPEN tx (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-The lane's spec check passed 52 of 53 items in 4 039 s, the open one on the pending list
-(signoff/pending: cm_tone, 7.552 mV at ss against 5), and its faults check caught all five
-planted faults in 2 132 s (the trim-unit fault reruns the model bench at every corner; at ff its
-replica DC decks fall back to gmin stepping at every point and take 25 minutes). The blocks'
-configurations caught their planted layout faults (tx_clkbuf: layout_open_drain; tx_mux4to1:
-layout_clock_phase_slip; tx_sst_half: layout_open_leg), each by lvs. Only SIGNOFF PASS is signed
-off: the four drawn blocks are; tx stays open on cm_tone. The stretch row energy_stretch (15.80
-pJ/bit at tt against 15; docs/attempts/energy_stretch.md) is missed and gates nothing; the
-stretch rows zout_pu_5pct and zout_pd_5pct are met (least room 52.27 ohm, ss sample 7). The run
-at 1d1e176 before it, with the same figures (the replica's ref_shift_mv at ss 0.242 mV there,
-0.236 here), ran past the CI's two hours: its model DC tables on KLU
-(docs/failures/ci-time-six-bit-tables.md); a run at 59c4e43 lost two lane segments to the
-out-of-memory killer and was stopped (docs/failures/lane-segments-memory.md). The commits after
-8b4da21 change the README, the datasheet, the pending list's wording, docs/plots/training_tt.png
-and its script's label of the extracted cells (scripts/plot_datasheet.py, with its test).
+The lane's spec check passed 52 of 53 items in 3 293 s, the open one on the pending list
+(signoff/pending: cm_tone, 7.927 mV at ss against 5), and its faults check caught all five
+planted faults in 1 252 s. The blocks' configurations caught their planted layout faults
+(tx_clkbuf: layout_open_drain; tx_mux4to1: layout_clock_phase_slip; tx_sst_half:
+layout_open_leg), each by lvs. Only SIGNOFF PASS is signed off: the four drawn blocks are; tx
+stays open on cm_tone. The stretch row energy_stretch (15.86 pJ/bit at tt against 15;
+docs/attempts/energy_stretch.md) is missed and gates nothing; the stretch rows zout_pu_5pct and
+zout_pd_5pct are met (least room 52.27 ohm, ss sample 7). Against the run at 8b4da21: the lane
+compares 256 bits a corner where it compared 288; the model's codes at tt moved one step, to
+pu 20 / pd 18 (19 / 17 there), with the divider switch (ref/vdd up by 1.7e-5 at tt), and with
+them the tt figures of the lane, the model and the driver benches; the replica bench's codes and
+impedances at the corners are the same to 0.01 ohm, and its mismatch samples' ranges lie within
+0.27 ohm of that run's (the least pull-up at tt 49.25 ohm against 49.52).
 
 ### The lane, the model and the calibration at each corner
 
 | corner | codes pu / pd (tx_logic on the model) | bits compared | errors | eye height | eye width | energy |
 |---|---|---|---|---|---|---|
-| tt | 19 / 17 | 288 | 0 | 398.8 mV | 0.891 UI | 15.80 pJ/bit |
-| ss | 48 / 51 | 288 | 0 | 345.8 mV | 0.828 UI | 14.23 pJ/bit |
-| ff | 7 / 6 | 288 | 0 | 426.9 mV | 0.844 UI | 17.71 pJ/bit |
+| tt | 20 / 18 | 256 | 0 | 400.6 mV | 0.891 UI | 15.86 pJ/bit |
+| ss | 48 / 51 | 256 | 0 | 345.8 mV | 0.828 UI | 14.21 pJ/bit |
+| ff | 7 / 6 | 256 | 0 | 426.6 mV | 0.844 UI | 17.68 pJ/bit |
 
 | channel, corner | transistors: height / width | model: height / width | height error (at most 20 %) | width error (at most 20 %) |
 |---|---|---|---|---|
-| long, tt (288 bits, lane) | 398.8 mV / 0.891 UI | 411.0 mV / 0.844 UI | 3.06 % | 5.26 % |
-| long, ss (288 bits, lane) | 345.8 mV / 0.828 UI | 346.4 mV / 0.906 UI | 0.17 % | 9.43 % |
-| long, ff (288 bits, lane) | 426.9 mV / 0.844 UI | 436.3 mV / 0.797 UI | 2.20 % | 5.56 % |
-| short, tt (127 bits, driver-plus-channel bench) | 1052.8 mV / 0.812 UI | 1053.0 mV / 0.938 UI | 0.02 % | 15.38 % |
+| long, tt (256 bits, lane) | 400.6 mV / 0.891 UI | 412.9 mV / 0.859 UI | 3.07 % | 3.51 % |
+| long, ss (256 bits, lane) | 345.8 mV / 0.828 UI | 346.4 mV / 0.906 UI | 0.17 % | 9.43 % |
+| long, ff (256 bits, lane) | 426.6 mV / 0.844 UI | 436.1 mV / 0.797 UI | 2.23 % | 5.56 % |
+| short, tt (127 bits, driver-plus-channel bench) | 1059.5 mV / 0.812 UI | 1058.7 mV / 0.938 UI | 0.08 % | 15.38 % |
 
 From the sign-off run named above: schematic cells with the four drawn blocks extracted from their layouts, and
 the model built on the same netlists. The lane's codes and its PRBS7 words come from tx_logic: it
@@ -176,13 +183,14 @@ says so). The long preset, 11 of 32, chosen on the model's PRBS31 eye at ss (doc
 holds on the transistor lane at every corner. Each segment of the lane bench starts with the
 driver on and the channel at rest; the bench checks that every conducting gate net of both
 halves sits, over the first compared word, within 1 % of vdd of its mean over the compared bits.
-The pads' common mode at 3 GHz (cm_tone) is 3.17 / 7.55 / 0.85 mV at tt / ss / ff against 5 mV
-(7.35 mV at ss in the run at 8ab734f, 9.92 mV before the 3 Gb/s path was drawn; docs/attempts/cm_tone.md).
+The pads' common mode at 3 GHz (cm_tone, the largest over the segments) is 3.22 / 7.93 / 1.01 mV
+at tt / ss / ff against 5 mV (7.55 mV at ss over the three segments of 96 bits at 8b4da21, 7.35
+mV at 8ab734f, 9.92 mV before the 3 Gb/s path was drawn; docs/attempts/cm_tone.md).
 
 | corner | pu / pd code (six-bit) | zout_pu_ohm | zout_pd_ohm | ref_shift_mv (at most 1) | mismatch, 10 samples: zout_pu, least to greatest (mean, sigma) | zout_pd (mean, sigma) |
 |---|---|---|---|---|---|---|
-| tt | 20 / 17 | 50.11 | 51.00 | 0.194 | 49.52 to 50.75 (50.17, 0.39) | 50.19 to 51.76 (50.95, 0.43) |
-| ss | 50 / 51 | 50.87 | 51.29 | 0.236 | 50.22 to 51.68 (51.00, 0.46) | 50.85 to 52.27 (51.45, 0.45) |
+| tt | 20 / 17 | 50.11 | 51.00 | 0.194 | 49.25 to 50.75 (50.13, 0.47) | 50.19 to 51.76 (50.88, 0.46) |
+| ss | 50 / 51 | 50.87 | 51.29 | 0.235 | 50.22 to 51.68 (50.98, 0.48) | 50.85 to 52.27 (51.43, 0.43) |
 | ff | 7 / 6 | 49.77 | 51.12 | 0.196 | 48.80 to 49.95 (49.60, 0.40) | 49.72 to 51.26 (50.99, 0.46) |
 
 From the same run: tx_logic's own search, each decision answered by the transistor replica (a
@@ -198,9 +206,9 @@ the replica that cal_pd does not select turned off (2.1 mA less; circuits/tx_rep
 
 | figure (limit) | tt | ss | ff |
 |---|---|---|---|
-| after a 5 % supply step, word clocks until restored (at most 2 000) | 526 | 630 | 634 |
+| after a 5 % supply step, word clocks until restored (at most 2 000) | 498 | 630 | 634 |
 | then the largest span of either code (at most 1 step) | 1 | 1 | 1 |
-| in and after the 1 ms ramp, longest run out of step (at most 2 000 word clocks) | 16 | 24 | 55 |
+| in and after the 1 ms ramp, longest run out of step (at most 2 000 word clocks) | 26 | 16 | 24 |
 | then the largest span of either code (at most 1 step) | 1 | 0 | 0 |
 
 From the same run (model and RTL: tx_logic in Icarus against the model's replica and comparator
@@ -221,11 +229,11 @@ run:
 |---|---|---|---|
 | idle_diff_mv (at most 25) | 3.18 | 3.02 | 3.26 |
 | entry_ns (at most 6.67) | 0.606 | 0.815 | 0.511 |
-| cm_step_mv (at most 50) | 0.20 | 0.49 | 2.45 |
-| burst_diff_mv, bursts at the Gen1 preset 10 of 32 (at least 200) | 335.0 | 312.7 | 355.9 |
-| driver supply current in idle / over a burst (no limit) | 16.77 / 17.99 mA | 16.07 / 17.17 mA | 17.48 / 19.09 mA |
+| cm_step_mv (at most 50) | 0.89 | 0.49 | 2.45 |
+| burst_diff_mv, bursts at the Gen1 preset 10 of 32 (at least 200) | 336.7 | 312.7 | 355.9 |
+| driver supply current in idle / over a burst (no limit) | 16.99 / 18.14 mA | 16.07 / 17.17 mA | 17.48 / 19.09 mA |
 | gen1_long_errors over 1 000 000 bits at 1.5 Gb/s (at most 0) | 0 | 0 | 0 |
-| gen1_eye_height_mv (at least 60) | 441.6 | 413.1 | 469.3 |
+| gen1_eye_height_mv (at least 60) | 443.8 | 413.1 | 469.3 |
 | gen1_eye_width_ui, in 1.5 Gb/s UI (at least 0.55) | 0.891 | 0.891 | 0.859 |
 
 The idle bench drives both tx_predrv and both extracted tx_sst_half with the COMWAKE that tx_logic
@@ -260,23 +268,18 @@ energy of each block, the layout and the flow, and the blocks' device counts.
                   # fingers merged): build/layout/BLOCK.extracted.spice; make test runs both
 
 `bash .ci/run` installs what the project uses on a fresh machine and then runs `make test`. It
-takes well over the specification's aim of 30 minutes: on a clean clone at 8b4da21 (six-bit trim,
-the four blocks drawn and extracted), 114 minutes (6 834 s, exit 0) on this 8-core machine: 4
-minutes of set-up, build, pytest and extraction, 7 minutes of the drawn blocks' own sign-offs (the
-predriver's bench, 427 s on KLU), the lane's spec check 4 039 s and its faults check 2 132 s. At
-8ab734f (five-bit trim) it took 89 minutes (5 353 s): the six-bit trim doubled the replica
-bench's searches (29 decisions at tt from code 32, about twice the five-bit search's) and the
-model DC tables' codes,
-and added the continuous replay. Where the time goes now: the lane bench's nine single-thread
-transients of the whole transistor lane (three segments of 96 compared bits at each corner, 2.3
-GB each, at most four at once in txlane/spice.py's LANE_POOL, so three waves; the lane at tt 1 407
-s wall), the replica bench's 33 searches on transistors, and the model bench at ff (1 656 s wall:
-at ff the replica DC decks fall back to gmin stepping at every point, on either solver, 1 070 s
-for one deck), which the trim-unit fault reruns at the end. Ways to shorten it, not built: the ff
-replica DC decks' convergence (a scratch test: neither itl2 = 300, a nodeset on the comparator's
-latch nor noopiter removed the gmin stepping; KLU with noopiter took half the time at ff and 1.5
-times the time at tt), a smaller lane deck (a fifth lane slot needs about 2.3 GB more than the 19.0 GB
-seen at the peak of this run), and a fault aimed at a shorter bench than the model bench.
+takes well over the specification's aim of 30 minutes: on a clean clone at 96d6b7f, 86 minutes
+(5 161 s, exit 0) on this 8-core machine: about 3 minutes of set-up, build, pytest and extraction,
+about 7 of the drawn blocks' own sign-offs (the predriver's checks, 453 s), the lane's spec check 3 293 s and its faults
+check 1 252 s. At 8b4da21 the same sign-off took 114 minutes (6 834 s: spec 4 039 s, faults 2 132
+s) and the CI of d76f372 ran past its two hours; at 3c6e50d, 5 496 s (docs/failures/
+ci-time-lane-waves.md). Where the time goes now: the lane bench's twelve single-thread
+transients of the whole transistor lane (four segments of 64 compared bits at each corner, 2.3
+GB each, at most four at once in txlane/spice.py's LANE_POOL, so three waves of about 18 to 23
+minutes with every core shared), the replica bench's 33 searches on transistors, and the model
+benches. Ways to shorten it further, not built: fewer transistors in a lane deck (each kit FET
+instance carries its own copy of its model bin, about 0.77 MB, which is what bounds the lane
+slots), and the idle, deemph and rl benches' transistor decks, which no other bench repeats.
 Longer runs, each recorded in docs/ with its results: `make model` (the model bench at
 CORNER=tt|ss|ff), `make drift-plot` (the drift runs' trace, docs/plots/drift_CORNER.png),
 `make presets` (the PRBS31 sweeps of every post setting at ss, 3 Gb/s and 1.5 Gb/s, docs/presets.md).

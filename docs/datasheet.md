@@ -12,14 +12,16 @@ it through a register port on the logic's own word clock, wclk.
 
 **This release's run.** The trim has a sixth, half-weight bit (codes 0..63), the replica's
 comparator inputs are isolated for each decision, its unselected side is off, and the watchdog
-confirms its probes. The clean-clone run at 8b4da21 (the README names it) gives the README's whole
-results table; the sections naming the clean-clone run at 1d1e176 (its CI stopped at two hours, in
-the spec check) have the figures that the run at 8b4da21 printed again, digit for digit, except
-ref_shift_mv at ss (0.236 mV at 8b4da21, 0.242 at 1d1e176: the replica search's transients now on
-KLU, docs/failures/ci-time-six-bit-tables.md). Those sections are "Calibration and its drift" (its replica and drift tables, which
-the runs they name gave identically), "The lane on six-bit codes, with the drawn 3 Gb/s path" and
-"Energy by block"; sections that name the runs at 8ab734f or 386a53f keep those runs' figures (five-bit
-trim), as each says, and the README's table shows which rows moved.
+confirms its probes. The clean-clone run at 96d6b7f (the README names it) gives the README's whole
+results table and the section "The lane in four segments, tx_replica's divider switch in 2 um
+fingers", which sets its figures beside those of the run at 8b4da21. The sections naming the
+clean-clone runs at 1d1e176 and 8b4da21 keep those runs' figures, with the divider switch of two
+8 um fingers and the lane in three segments of 96 bits (the two runs printed the same figures,
+digit for digit, except ref_shift_mv at ss: 0.236 mV at 8b4da21, 0.242 at 1d1e176, the replica
+search's transients now on KLU, docs/failures/ci-time-six-bit-tables.md). Those sections are
+"Calibration and its drift" (its replica and drift tables), "The lane on six-bit codes, with the
+drawn 3 Gb/s path" and "Energy by block"; sections that name the runs at 8ab734f or 386a53f keep
+those runs' figures (five-bit trim), as each says, and the README's table shows which rows moved.
 
 Every figure below names the run that made it and says where it comes from: **extracted driver**
 (ngspice on the hand-written SPICE cells with junction areas and estimated wire loads, except
@@ -63,7 +65,7 @@ power-down): "Modes" below, the README's Modes paragraph and docs/logic.md.
 | eye_short_tt.png | far-end eye, short channel, post 5/32, 127 bits, transistors beside the model: 1048.7 / 1044.1 mV | the sign-off run's short bench at tt (transistors, tx_sst_half extracted; model) |
 | eye_model_long_tt.png, eye_model_short_tt.png | the model's far-end eyes over 10^6 PRBS31 bits, noise and jitter zero: 355.1 mV, 0.750 UI (long); 1014.6 mV, 0.906 UI (short) | the sign-off run's model bench at tt (model) |
 | bathtub_long_tt.png | the model's error-rate estimate against sampling phase, long channel, with its stated 0.048 mV rms noise and 1 ps rms jitter: log10 -6801 at the centre | the sign-off run's model bench at tt (model estimate) |
-| training_tt.png | power-up calibration on six-bit codes: replica and driver codes against word clocks, from START_CODE 32, the driver's codes one step every four word clocks; cal_done at word clock 275 (2.93 us), codes 19 / 17 | the model bench at tt of the clean-clone run at 8b4da21 (model and RTL; model tables from the schematic with the four drawn blocks extracted) |
+| training_tt.png | power-up calibration on six-bit codes: replica and driver codes against word clocks, from START_CODE 32, the driver's codes one step every four word clocks; cal_done at word clock 263 (2.81 us), codes 20 / 18 | the model bench at tt of the clean-clone run at 96d6b7f (model and RTL; model tables from the schematic with the four drawn blocks extracted) |
 | drift_tt.png | codes and the model's impedance through the supply steps and temperature ramps | the sign-off run's model bench at tt (model and RTL, tx_sst_half extracted) |
 | layout_tx_sst_half.png | the drawn tx_sst_half | layout/plot_layout.py on the built GDS |
 | layout_path.png | the drawn tx_clkbuf, tx_mux4to1 and tx_predrv, side by side | layout/plot_layout.py on the built GDS |
@@ -102,7 +104,9 @@ and leaving idle restarts the generator from its seed, so the words are captured
 data word after the model stage's LINK.send write and start at the generator's first bit. Then
 the whole transistor lane (every tx_ cell, 2 853 MOSFETs) runs as three segments of eight words,
 each with its own prefix word from the sequence (16 bits skipped while the pipeline and the
-channel settle), 96 bits compared in each: 288 bits in all at one sampling phase. Each segment
+channel settle), 96 bits compared in each: 288 bits in all at one sampling phase (in that run;
+the bench now sends four segments of six words, 64 bits compared in each, 256 in all: section
+"The lane in four segments, tx_replica's divider switch in 2 um fingers"). Each segment
 starts with the driver on (en high from the operating point, so the trim and base gate nets of
 both halves, each carrying the trim gates of all 32 legs, sit at their levels) and the channel at
 rest (the operating point holds the pads and the far end at the common mode). The bench fails
@@ -685,6 +689,36 @@ The lane's benches simulate this extraction with its parallel fingers merged int
 each (layout/merge_parallel.py, `make extract`): Magic extracts 3 040 fingers, the schematic has
 896 devices, and the merged netlist is the same circuit in 896 instances (its differential output
 0.08 mV rms from the unmerged one's on the de-emphasis deck at tt; docs/failures/extracted-fingers-cost.md).
+
+## The lane in four segments, tx_replica's divider switch in 2 um fingers (clean-clone run at 96d6b7f)
+
+The lane bench of `signoff run signoff/tx.toml` in the clean-clone run at 96d6b7f: the same cells as
+in the section below, except tx_replica's divider bottom switch (eight 2 um fingers where it had
+two of 8 um: the kit's model bin of the wide fingers never converges in Newton's method at ff and
+0 C, docs/failures/replica-divider-switch-bin.md; ref/vdd up by 1.7e-5 / 5.4e-5 / 5.1e-5 at tt /
+ss / ff), and the lane sent as four segments of 64 compared bits a corner (256 bits) where it
+was three of 96 (288 bits). Beside it, in brackets, the run at 8b4da21.
+
+| corner | codes pu / pd | eye height (mV) | eye width (UI) | energy (pJ/bit) | cm_tone (mV, at most 5) | cm p-p (mV) | model height / width error (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 20 / 18 (19 / 17) | 400.62 (398.78) | 0.8906 (0.8906) | 15.86 (15.80) | 3.224 (3.167) | 100.20 (98.83) | 3.07 / 3.51 (3.06 / 5.26) |
+| ss | 48 / 51 (48 / 51) | 345.79 (345.79) | 0.8281 (0.8281) | 14.21 (14.23) | 7.927 (7.552) | 113.61 (116.09) | 0.17 / 9.43 (0.17 / 9.43) |
+| ff | 7 / 6 (7 / 6) | 426.60 (426.92) | 0.8438 (0.8438) | 17.68 (17.71) | 1.008 (0.854) | 111.63 (111.98) | 2.23 / 5.56 (2.20 / 5.56) |
+
+256 bits compared at each corner, 0 errors; the replica's own supply 1.312 / 1.179 / 1.445
+pJ/bit at tt / ss / ff. The codes at tt, tx_logic's on the model, moved one step with the divider
+switch, and the tt figures with them; at ss and ff the codes are the same and the figures differ
+mostly by the bits compared (the replica in the lane draws 1.179 against 1.176 pJ/bit at ss):
+cm_tone is the largest over the segments, and four shorter ones gave a larger largest at ss
+(7.927 mV, on the pending list). On the channel alone
+(benches/lane/settling.py) four segments of 64 bits give the eye of three of 96 within 0.1 mV.
+From the same run, the replica bench (the replica a schematic, tx_sst_half extracted): codes
+20 / 17, 50 / 51 and 7 / 6, impedances 50.11 / 51.00, 50.87 / 51.29 and 49.77 / 51.12 ohm and
+ref_shift_mv 0.194, 0.235 and 0.196 at tt / ss / ff, the same as at 8b4da21 to 0.01 ohm and
+0.001 mV; the model bench's drift rows 498 / 630 / 634 word clocks after the supply step and
+26 / 16 / 24 in the temperature ramp (526 / 630 / 634 and 16 / 24 / 55 at 8b4da21), every span
+at most one step; deemph_step_max 1.147 / 1.115 / 1.134 dB; rl_min 17.57 / 18.74 / 16.16 dB,
+with the long preset 15.60 / 17.09 / 13.97 dB; the README's tables have the rest.
 
 ## The lane on six-bit codes, with the drawn 3 Gb/s path (clean-clone run at 1d1e176)
 

@@ -108,3 +108,11 @@ slopes 6.33 / 11.83 mV/ps, cm_tone_mv 10.75; with the leg's four AOI22 PMOS at 2
 sets the pads' fall in time and in slope alike: a smaller one evens the slopes but delays the
 falls by far more than the predriver can take back, so a leg change has to keep the fall's timing
 (with the data inverter, the AOI22's NMOS, or both) while it evens the slopes.
+
+## The lane's figure on four segments
+
+The lane bench now sends four segments of 64 compared bits a corner where it sent three of 96
+(docs/failures/ci-time-lane-waves.md), and cm_tone is the largest over the segments: the
+clean-clone run at 3c6e50d gave 3.224 / 7.927 / 1.008 mV at tt / ss / ff (3.167 / 7.552 / 0.854 mV
+on three segments at 8b4da21). The row's best figure at ss stays 7.35 mV (8ab734f, three
+segments); no attempt on the legs was made since.

@@ -33,3 +33,27 @@ faults check.
    ss --samples 0` on a patched copy gave pu code 50 and 62.04 ohm against 55, in 4 minutes.
 3. The divider's bottom switch of tx_replica in a bin that converges: `signoff sim
    signoff/tx.toml model --corner ff` took 8.8 minutes wall (27.6 in the run at 8b4da21).
+
+**Measured.** `bash .ci/run` on a clean clone at 3c6e50d (fixes 1 to 3): exit 0 in 5 496 s (92
+minutes; 114 at 8b4da21): set-up and the drawn blocks 11 minutes, the spec check 3 829 s (4 039),
+the faults check 992 s (2 132). The faults check gained most: the trim-unit fault's replica bench
+takes about 5 minutes a corner. The spec check gained little: the lane's segments took 1 076 to
+1 400 s each with every core shared (770 s in a run of that bench alone at tt, about six
+simulations on the machine), so its three waves still
+took most of the check, and the machine was busy throughout: the spec check is bound by the work
+on the machine more than by any one bench.
+
+4. So the work was cut where it repeated. The model, lane, deemph, rl, idle and short benches each
+   build the model stage at their corner, and in that run 6 850 of the 12 800 s of those decks
+   were decks that another bench had run before with the same circuit, models and analyses (the
+   lane's and the model bench's driver transient parts, byte for byte the same tables; the corner
+   DC decks of five or six benches at each corner). model/deckcache.py keys a deck by what it
+   simulates (its lines and its included files read in full, with the subcircuits that it
+   never instantiates left out, the kit's files by path, size and time, the run folder's
+   .spiceinit and ngspice's version) and runs it once a checkout: the other benches wait for the
+   first and copy its tables and log.
+
+`bash .ci/run` on a clean clone at 96d6b7f (all four): exit 0 in 5 161 s (86 minutes): the spec
+check 3 293 s, the faults check 1 252 s, every figure the same as at 3c6e50d (spec/values.csv the
+same file). Not built: running the benches off the lane's path at a higher niceness (the
+replica bench's runs on a saturated machine could then be starved past the sign-off's time-out).

@@ -50,7 +50,8 @@
   tx_logic in Icarus on the model's replica and comparator, the replica's codes (rpu, rpd) and
   the driver's held codes (pu, pd) against word clocks from the release of the reset, the searches
   shaded, cal_done marked; the driver's codes follow the settled codes one step every four word
-  clocks. At tt cal_done rises at word clock 183 (1.95 us after the release), with pu 9 pd 8.
+  clocks. In the plot (the model bench at tt of the clean-clone run at 96d6b7f, six-bit codes)
+  cal_done rises at word clock 263 (2.81 us after the release), with pu 20 pd 18.
 - eye_model_long_tt.png, eye_model_short_tt.png (`model-eyes`, model bench folder; model): the
   model's far-end eyes as densities, PRBS31 through each channel with its preset (long post
   11/32, short post 5/32), 1 000 000 bits after 1 500, noise and jitter zero, the stage rebuilt by
