@@ -8,9 +8,9 @@ the decks on the way to the codes and the driver transient before the drift cond
 and then in the order they were asked for.
 
 jobs(): $GOSTEADY_MODEL_JOBS if set (a whole number of at least 1), else DEFAULT_JOBS = 4. Four
-because CI runs on 8 cores and the sign-off tool runs two benches at once in its faults stage (the
-trim-unit fault reruns this bench at every corner): four processes a bench fill the machine
-without queueing behind each other. A shared machine gives its own count (for example 3).
+because CI runs on 8 cores and the sign-off tool runs two benches at once in its faults stage:
+four processes a bench fill the machine without queueing behind each other. A shared machine
+gives its own count (for example 3).
 
 Each run folder gets SPICEINIT as its .spiceinit, the lines of the start-up file that the sign-off
 tool gives every command bench: one in the run folder replaces the tool's, so it holds them too.
