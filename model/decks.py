@@ -134,8 +134,8 @@ def run_one(deck, folder, priority=0, machine_pool=None, on_queued=None):
         deckcache.run(deck, folder, simulate)
     except spice.BenchError as error:
         raise DeckError(f"ngspice failed: {deck}: {error}") from None
-    except OSError as error:
-        raise DeckError(f"deck cache: {deck}: {error}") from None
+    except OSError as error:    # a file of the run or of the cache (model/deckcache.py)
+        raise DeckError(f"deck {deck}: {error}") from None
     finally:
         pool.release()
 

@@ -520,8 +520,7 @@ def test_netlist_kind_names_the_extracted_cells(tmp_path):
     assert spice.netlist_kind(netlist) == "schematic"
 
 
-def test_settling_check_mirrors_the_lane_plan():
-    """benches/lane/settling.py checks the segment plan that the lane bench runs."""
-    from benches.lane import settling
-    assert (settling.SEGMENTS, settling.CW) == (lane.SEGMENTS, 16 * lane.SEGMENT_WORDS)
-    assert lane.SEGMENTS * 16 * lane.SEGMENT_WORDS >= 254   # the rows' bits_compared
+
+def test_the_lane_plan_compares_the_bits_the_rows_ask_for():
+    """SEGMENTS x SEGMENT_WORDS words of 16 bits: at least the rows' 254 bits."""
+    assert lane.SEGMENTS * 16 * lane.SEGMENT_WORDS >= 254

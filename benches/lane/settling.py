@@ -36,6 +36,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from benches.lane import lane  # noqa: E402  (the segment plan checked here)
 from txlane import measure, presets, prbs, wave  # noqa: E402
 
 UI = 1 / 3e9
@@ -43,7 +44,7 @@ T0 = 1e-9
 EDGE = 40e-12
 SWING = 1.8            # open-circuit differential peak of the stand-in source, V (vdd: +-vdd / 2 loaded)
 REFERENCE_SKIP = 128   # settling bits of the whole run
-SEGMENTS, CW = 4, 64    # benches/lane/lane.py: SEGMENTS and 16 x SEGMENT_WORDS
+SEGMENTS, CW = lane.SEGMENTS, 16 * lane.SEGMENT_WORDS   # the lane bench's plan (--segments, --cw)
 PREFIXES = (16, 32)
 STEP_UI = (4, 16, 32, 64)
 
