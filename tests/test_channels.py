@@ -144,7 +144,7 @@ def test_committed_netlists_match_a_fresh_fit():
 
 
 def test_fit_check_refuses_an_edited_netlist_and_another_response():
-    """same_fit: a committed file edited by hand, or written by the generator from element values
+    """same_fit: a committed file edited after the generator wrote it, or written by the generator from element values
     that respond otherwise (series R 1.5 times), is refused; the committed file itself passes."""
     import copy
     sys.path.insert(0, str(CHAN))

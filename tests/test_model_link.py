@@ -1,5 +1,5 @@
 """model/link.py, model/driver.py and model/channel.py on inputs of known answer: the far-end eye
-(against txlane.measure.compare_bits and by hand), the error-rate estimate, the convolution, the
+(against txlane.measure.compare_bits and against answers worked out in the tests), the error-rate estimate, the convolution, the
 driver's segment lookup and its tap weights, and bad input."""
 import numpy as np
 import pytest

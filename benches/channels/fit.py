@@ -419,7 +419,7 @@ def same_fit(name: str, old: str | None, fresh: dict) -> str:
     except ValueError as error:
         return str(error)
     if netlist(mine) != old:
-        return "it is not what the generator writes for its own element values (edited by hand?)"
+        return "it is not what the generator writes for its own element values (edited after the generator wrote it?)"
     fg = np.linspace(10e6, 6e9, 600)
     a, _ = line_s(fg, mine["sv"], mine["td_t"])
     b, _ = line_s(fg, fresh["sv"], fresh["td_t"])

@@ -12,7 +12,7 @@
   which the script checks), drawn with `.venv/bin/python scripts/plot_datasheet.py lane
   build/signoff/tx/spec/lane/tt docs/plots/eye_long_tt.png --run "the clean-clone sign-off run at
   386a53f (schematic, tx_sst_half extracted)"`.
-- drift_tt.png: written by model/plots.py (`make drift-plot`, or by hand on a finished model
+- drift_tt.png: written by model/plots.py (`make drift-plot`, or `model/plots.py` run on a finished model
   bench's folder), from the model's drift runs at tt: tx_logic in Icarus against the model's
   replica, codes and the model's impedance against word clocks through the 1 ms ramps and the
   5 % supply steps; its title names the netlist that the model's DC tables came from. The one

@@ -8,7 +8,7 @@ Written by this project for tests/test_wave.py.
 - `rc_divider.txt`: the good case, the unedited output of `ngspice -b rc_divider.cir` (ngspice-45),
   66 rows from 0 to 2 ns.
 
-The bad cases were cut or edited by hand from rows of `rc_divider.txt`; each must make the reader
+The bad cases were cut or edited from rows of `rc_divider.txt`; each must make the reader
 raise WaveformError:
 
 | file | fault |
