@@ -38,9 +38,12 @@ class MergeError(RuntimeError):
     pass
 
 
-def parse_mos(line):
+def parse_mos(line, junction=True):
     """(drain, gate, source, bulk, model, params) of an extracted MOSFET line, or None for any
-    other line (a subcircuit call whose model is no fet)."""
+    other line (a subcircuit call whose model is no fet). With junction=False (a kit standard
+    cell's lines, which give no junction areas) only w and l are needed and no junction key may
+    stand; any key but w, l, m and the junction keys is refused either way, since merge would
+    drop it."""
     fields = line.split()
     if not fields or fields[0][0] not in "Xx" or len(fields) < 6 or "fet" not in fields[5]:
         return None
@@ -51,28 +54,37 @@ def parse_mos(line):
         if not sep:
             raise MergeError(f"not key=value: {item!r} in {line.strip()!r}")
         params[key.lower()] = value
-    for key in ("w", "l") + JUNCTION:
+    for key in ("w", "l") + (JUNCTION if junction else ()):
         if key not in params:
             raise MergeError(f"no {key} in {line.strip()!r}")
+    known = ("w", "l", "m") + JUNCTION
+    other = [key for key in params if key not in known or not junction and key in JUNCTION]
+    if "mult" in params and params["mult"] == params.get("m"):
+        other.remove("mult")                 # a merged line's own record of its fingers
+    if other:
+        raise MergeError(f"{', '.join(other)} in {line.strip()!r}: merge keeps only w, l, m"
+                         + (" and the junction areas" if junction else ""))
     return d, g, s, b, model, params
 
 
-def merge(lines):
-    """The merged netlist's lines, from the extracted netlist's lines."""
+def merge(lines, junction=True, mult=False):
+    """The merged netlist's lines, from the extracted netlist's lines. junction=False: lines with
+    no junction areas (a kit standard cell), merged instances without them; mult=True: each merged
+    instance also gets mult = m (the kit FET's mismatch then spreads as that many fingers')."""
     groups = OrderedDict()
     first_device = None
     kept = []
     for number, line in enumerate(lines):
-        mos = parse_mos(line)
+        mos = parse_mos(line, junction)
         if mos is None:
             kept.append(line)
             continue
         if first_device is None:
             first_device = len(kept)
         d, g, s, b, model, params = mos
-        values = {k: float(params[k]) for k in JUNCTION}
+        values = {k: float(params[k]) for k in JUNCTION} if junction else {}
         a, c = sorted((d, s))
-        if (d, s) != (a, c):
+        if junction and (d, s) != (a, c):
             values["ad"], values["as"] = values["as"], values["ad"]
             values["pd"], values["ps"] = values["ps"], values["pd"]
         key = (model, a, g, c, b, params["w"], params["l"])
@@ -82,23 +94,40 @@ def merge(lines):
     merged = []
     for index, ((model, a, g, c, b, w, l), fingers) in enumerate(groups.items()):
         n = len(fingers)
-        mean = {k: sum(f[k] for f in fingers) / n for k in JUNCTION}
-        merged.append(f"XM{index} {a} {g} {c} {b} {model} ad={mean['ad']:.9g} pd={mean['pd']:.9g} "
-                      f"as={mean['as']:.9g} ps={mean['ps']:.9g} w={w} l={l} m={n}")
+        areas = ""
+        if junction:
+            mean = {k: sum(f[k] for f in fingers) / n for k in JUNCTION}
+            areas = (f"ad={mean['ad']:.9g} pd={mean['pd']:.9g} as={mean['as']:.9g} "
+                     f"ps={mean['ps']:.9g} ")
+        merged.append(f"XM{index} {a} {g} {c} {b} {model} {areas}w={w} l={l} m={n}"
+                      + (f" mult={n}" if mult else ""))
     return kept[:first_device] + merged + kept[first_device:]
 
 
-def summary(lines):
+SUFFIX = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15, "a": 1e-18}
+
+
+def value(text):
+    """A SPICE number with an optional scale suffix (a kit cell writes w=650000u, i.e. 0.65)."""
+    low = text.lower()
+    for suffix, factor in SUFFIX.items():
+        if low.endswith(suffix):
+            return float(low[:-len(suffix)]) * factor
+    return float(low)
+
+
+def summary(lines, junction=True):
     """Nets, fingers and gate width per model, and the capacitors, of a netlist's lines."""
     nets, fingers, width, caps = set(), Counter(), Counter(), []
     for line in lines:
-        mos = parse_mos(line)
+        mos = parse_mos(line, junction)
         if mos is not None:
             d, g, s, b, model, params = mos
             m = int(params.get("m", "1"))
             nets.update((d, g, s, b))
             fingers[model] += m
-            width[model] += round(m * float(params["w"]) * 1000)
+            width[model] += round(m * value(params["w"]) * 1000)
         elif line[:1] in "Cc":
             fields = line.split()
             nets.update(fields[1:3])

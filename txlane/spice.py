@@ -29,8 +29,13 @@ class Corner:
     temp: float
 
 
-def corner_from_env(env=os.environ):
-    """The corner that the sign-off tool set up; raises BenchError naming what is missing."""
+def corner_from_env(env=os.environ, devices=()):
+    """The corner that the sign-off tool set up; raises BenchError naming what is missing.
+
+    Its header and netlist are the run folder's own copies (txlane/kitmodels.py): the kit's FET
+    model file reduced to the bins that the run's devices reach, and the kit standard cells'
+    parallel fingers merged. devices: texts or Paths of kit FET lines that a bench's own decks
+    hold besides the netlist and circuits/*.spice, so that their bins are kept too."""
     missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
                            "SIGNOFF_VDD", "SIGNOFF_TEMP") if not env.get(k)]
     if missing:
@@ -44,6 +49,8 @@ def corner_from_env(env=os.environ):
         vdd, temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
     except ValueError as error:
         raise BenchError(f"corner supply or temperature is not a number: {error}") from None
+    from txlane import kitmodels
+    header, netlist = kitmodels.prepare(header, netlist, folder, devices)
     return Corner(header, netlist, folder, env["SIGNOFF_CORNER"], vdd, temp)
 
 
