@@ -290,12 +290,15 @@ def run_in(folder, deck_text):
 
 
 @needs_kit
-@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
-def test_every_device_size_gives_identical_output_through_the_reduced_file(tmp_path, monkeypatch, name):
+@pytest.mark.parametrize("name, section", [("tt", "tt"), ("ss", "ss"), ("ff", "ff"), ("tt", "tt_mm")])
+def test_every_device_size_gives_identical_output_through_the_reduced_file(tmp_path, monkeypatch,
+                                                                           name, section):
+    """tt_mm: the mismatch section with seed 1 (the kit draws mismatch in the subcircuits'
+    parameters, never in the bins, so a sample is the same sample through the reduced file)."""
     monkeypatch.setattr(km, "PROJECT_FILES", (("circuits", "*.spice"),))
     corner = corners()[name]
     header = tmp_path / "header.spice"
-    header.write_text(kit_header(corner["process"], corner["temp"], corner["vdd"]))
+    header.write_text(kit_header(section, corner["temp"], corner["vdd"]))
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* the project's cells and the listed kit cells\n"
                        + "".join(p.read_text() for p in sorted((ROOT / "circuits").glob("*.spice")))
@@ -309,6 +312,9 @@ def test_every_device_size_gives_identical_output_through_the_reduced_file(tmp_p
     reduced = run_in(tmp_path / "reduced", deck.replace(f".include {header}", f".include {reduced_header}"))
     assert full[0] == reduced[0] and full[1] == reduced[1]
     assert len(full[1].splitlines()) > 50
+    if section.endswith("_mm"):                  # the sample does move the devices
+        header.write_text(kit_header(corner["process"], corner["temp"], corner["vdd"]))
+        assert run_in(tmp_path / "nominal", deck)[1] != full[1]
 
 
 @needs_kit
