@@ -214,6 +214,16 @@ def test_kit_cell_fingers_merge_with_mult_and_other_cells_stay():
     assert "X1 y a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15" in lines   # not a kit cell: unchanged
 
 
+def test_merge_refuses_keys_it_would_drop():
+    mp = km.merge_parallel
+    with pytest.raises(mp.MergeError, match="nf"):
+        mp.merge(["X0 a g 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2"], junction=False)
+    with pytest.raises(mp.MergeError, match="ad"):
+        mp.merge(["X0 a g 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.1"], junction=False)
+    line = "X0 a g 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 mult=3"
+    assert mp.merge([line, line], junction=False, mult=True)[0].endswith(" m=6 mult=6")
+
+
 # ---------------------------------------------------------------- ngspice
 def kit_header(process, temp, vdd):
     """The sign-off header of a corner as the sign-off tool writes it: the kit's section of the
@@ -336,6 +346,41 @@ def test_a_device_that_no_kept_bin_covers_is_an_ngspice_error(tmp_path, monkeypa
         log = (folder / "deck.log").read_text()
         assert "could not find a valid modelname" in log
         assert spice._FATAL.search(log), kind
+
+
+@needs_kit
+def test_ngspice_bins_by_w_over_nf_under_hsa_and_by_w_without(tmp_path, monkeypatch):
+    """Bins kept for w = 3 um alone: a w=6 nf=2 device runs under ngbehavior=hsa (w/nf = 3) and
+    is refused without it (w = 6): so the reduction keeps the bins of both rules."""
+    monkeypatch.setattr(km, "PROJECT_FILES", ())
+    header = tmp_path / "header.spice"
+    header.write_text(kit_header("tt", 27, 1.8))
+    text = (COMBINED / "continuous" / "models_fet.spice").read_text()
+    subckts = km.fet_subckts("models_fet.spice", text)
+    only_w3 = km.devices_of("x1 d g 0 0 sky130_fd_pr__pfet_01v8 w=3 l=0.15", "w3")
+    kept = km.kept_bins(subckts, only_w3, 1e-6, [])
+    assert not any(b.holds(0.15e-6, 6e-6) for b in subckts["sky130_fd_pr__pfet_01v8"].bins
+                   if b.name in kept["sky130_fd_pr__pfet_01v8"])
+    reduced = tmp_path / "models_fet_w3.spice"
+    reduced.write_text(km.reduce_text(text, subckts, kept))
+    w3_header = tmp_path / "header_w3.spice"
+    w3_header.write_text(header.read_text().replace(str(COMBINED / "continuous" / "models_fet.spice"),
+                                                    str(reduced)))
+    deck = (f"* w/nf binning\n.include {w3_header}\nvd d 0 -0.9\nvg g 0 -1.8\n"
+            "x1 d g 0 0 sky130_fd_pr__pfet_01v8 w=6 nf=2 l=0.15\n"
+            ".control\nop\nwrdata op.txt i(vd)\n.endc\n.end\n")
+    for name, spiceinit in (("hsa", SPICEINIT), ("plain", "set num_threads=1\nset ng_nomodcheck\n")):
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / ".spiceinit").write_text(spiceinit)
+        (folder / "deck.sp").write_text(deck)
+        if name == "hsa":
+            spice.run(folder / "deck.sp", folder)                 # runs
+            assert (folder / "op.txt").read_text().split()
+        else:
+            with pytest.raises(spice.BenchError):
+                spice.run(folder / "deck.sp", folder)
+            assert "could not find a valid modelname" in (folder / "deck.log").read_text()
 
 
 @needs_kit
