@@ -56,6 +56,7 @@ Mdev d g s b pfake_model l = {l} w = {w}
 def fake_kit(tmp_path, monkeypatch):
     """A header that includes the made-up model file; the project's own files left out."""
     monkeypatch.setattr(km, "PROJECT_FILES", ())
+    monkeypatch.setattr(km, "CONFIGS", ())
     models = tmp_path / "kit" / "models_fake.spice"
     models.parent.mkdir()
     models.write_text(FAKE_MODELS)
@@ -330,6 +331,7 @@ def test_every_device_size_gives_identical_output_through_the_reduced_file(tmp_p
 @needs_kit
 def test_a_device_that_no_kept_bin_covers_is_an_ngspice_error(tmp_path, monkeypatch):
     monkeypatch.setattr(km, "PROJECT_FILES", ())
+    monkeypatch.setattr(km, "CONFIGS", ())
     header = tmp_path / "header.spice"
     header.write_text(kit_header("tt", 27, 1.8))
     netlist = write_netlist(tmp_path / "cells.spice",
@@ -346,6 +348,20 @@ def test_a_device_that_no_kept_bin_covers_is_an_ngspice_error(tmp_path, monkeypa
         log = (folder / "deck.log").read_text()
         assert "could not find a valid modelname" in log
         assert spice._FATAL.search(log), kind
+
+
+@needs_kit
+def test_every_bench_of_a_corner_gets_the_same_reduced_file(tmp_path):
+    """The kit cells that the configurations name count whichever of them a netlist holds."""
+    assert "sky130_fd_sc_hd__dfxtp_1" in km.listed_kit_cells()
+    header = tmp_path / "header.spice"
+    header.write_text(kit_header("tt", 27, 1.8))
+    files = []
+    for name, cells in (("a", ["sky130_fd_sc_hd__inv_2"]), ("b", ["sky130_fd_sc_hd__dfxtp_1"])):
+        netlist = write_netlist(tmp_path / f"{name}.spice", kit_cell_text(cells))
+        reduced = km.prepare(header, netlist, tmp_path / name)[0].parent / "04_models_fet.spice"
+        files.append(reduced.read_text())
+    assert files[0] == files[1]
 
 
 @needs_kit

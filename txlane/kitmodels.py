@@ -29,7 +29,9 @@ bench that prepare the same folder never read half a file. A header that is alre
 The devices whose sizes are read: every kit FET line (an X line whose subcircuit is named
 sky130_fd_pr__...fet...) of the netlist and of the files it includes, of circuits/*.spice (the levels
 above the cells, which the benches include), of build/layout/*.extracted.spice where made (some
-benches include an extraction directly) and of `devices`. Continuation lines, inline comments
+benches include an extraction directly), of the kit standard cells that signoff/*.toml name (read
+from the kit's cell library, so that every bench of a corner gets the same reduced file whichever
+cells its netlist holds) and of `devices`. Continuation lines, inline comments
 and .control blocks are read as ngspice reads them; numbers take SPICE suffixes (650000u = 0.65),
 and the header's `.option scale` (sky130: 1.0u) turns instance sizes into metres, as the bins'
 lmin/lmax/wmin/wmax are written.
@@ -76,6 +78,10 @@ merge_parallel = _merge_module()
 # the project's root. The levels above the cells, and the drawn blocks' merged extractions (made by
 # make extract; some benches include one directly).
 PROJECT_FILES = (("circuits", "*.spice"), ("build/layout", "*.extracted.spice"))
+# The project's configurations: the kit standard cells that any of them names are read from the
+# kit's cell library too, so that the kept bins are the same for every bench whose netlist holds
+# only some of them (the model stage's decks then have the same models in every bench).
+CONFIGS = ("signoff", "*.toml")
 FOLDER_NAME = "kitmodels"
 MARK = "* kitmodels: reduced copy of "
 TOL_M = 1.01e-9                     # a bin edge within 1 nm counts as reached (closed ranges)
@@ -268,6 +274,7 @@ def project_devices(netlist, devices=()):
     netlist = Path(netlist)
     found = devices_of(netlist.read_text(errors="replace"), str(netlist), netlist.parent)
     files = [path for folder, pattern in PROJECT_FILES for path in sorted((ROOT / folder).glob(pattern))]
+    found += devices_of(listed_kit_cells(), "the kit cells that the configurations name")
     for item in devices:
         if isinstance(item, Path):
             if not item.is_file():
@@ -278,6 +285,35 @@ def project_devices(netlist, devices=()):
     for path in files:
         found += devices_of(path.read_text(errors="replace"), str(path), path.parent)
     return found
+
+
+def listed_kit_cells():
+    """The subcircuits, from the kit's cell libraries ($PDK_ROOT/sky130A/libs.ref/LIB/spice/
+    LIB.spice), of every kit standard cell that a file of CONFIGS names."""
+    if not CONFIGS:
+        return ""
+    names = set()
+    for path in sorted((ROOT / CONFIGS[0]).glob(CONFIGS[1])):
+        names.update(re.findall(r"\b(sky130_fd_sc_\w+?__\w+)\b", path.read_text(errors="replace")))
+    if not names:
+        return ""
+    if not os.environ.get("PDK_ROOT"):
+        raise KitModelError(f"PDK_ROOT is unset: the kit cells {', '.join(sorted(names))} that the "
+                            "configurations name cannot be read")
+    texts, libraries = [], {}
+    for name in sorted(names):
+        library = name.split("__")[0]
+        if library not in libraries:
+            path = Path(os.environ["PDK_ROOT"], "sky130A", "libs.ref", library, "spice", f"{library}.spice")
+            if not path.is_file():
+                raise KitModelError(f"{path} (the library of {name}) does not exist")
+            libraries[library] = path.read_text(errors="replace")
+        match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends", libraries[library],
+                          re.S | re.M | re.I)
+        if not match:
+            raise KitModelError(f"{name}, named in {CONFIGS[0]}/, is not in the kit's {library}")
+        texts.append(match.group(0))
+    return "\n".join(texts) + "\n"
 
 
 def sizes(device, subckt, scale):

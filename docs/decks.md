@@ -13,7 +13,7 @@ them by whole path, so decks in a bench's subfolders find them too.
   (within 1 nm) hold the device's l and either its w or its w/nf. Every other line is the
   kit's: the subcircuits' parameters and their mismatch, the unused subcircuits (whole; they
   cost nothing per instance) and the file's other cards. The first line says which bins were
-  kept, for example `sky130_fd_pr__nfet_01v8 11 of 48` for the lane's netlist.
+  kept, for example `sky130_fd_pr__nfet_01v8 11 of 48`.
 - `header.spice`: the sign-off header, each line unchanged except the `.include` of the model
   file, which names the reduced copy.
 - `cells.spice`: the sign-off netlist, with the parallel fingers of each kit standard cell merged
@@ -36,7 +36,10 @@ with only the bins that hold w = 3 um runs under hsa and stops without it with `
 valid modelname`. Both rules' bins are kept, so a deck run under either setting sees the kit's choice.
 The sizes read are those of every kit FET line of the netlist (and the files it includes), of
 circuits/*.spice, of the drawn blocks' merged extractions in build/layout/ where they are made,
-and of any deck lines that a bench passes (`corner_from_env(devices=[...])`). Numbers take SPICE
+of the kit standard cells that signoff/*.toml name (from the kit's cell library), and of any deck
+lines that a bench passes (`corner_from_env(devices=[...])`). So every bench of a corner gets the
+same reduced file whichever cells its netlist holds, and the model stage's decks are the same
+circuit, with the same models, in every bench. Numbers take SPICE
 suffixes (a kit cell's `w=650000u` is 0.65) and the kit's `.option scale=1.0u`.
 
 A device whose size no kept bin covers stops ngspice with `could not find a valid modelname`
