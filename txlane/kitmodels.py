@@ -3,13 +3,15 @@ kit standard cells' parallel fingers merged at device level.
 
 Why: ngspice copies every .model card of a kit FET subcircuit into each instance of it, so an
 instance of sky130_fd_pr__nfet_01v8 (48 bins) holds 0.78 MB, against 0.05 MB when only the bins
-that the netlist's sizes reach are defined; a lane deck held 2.29 GB with the kit's file and 0.48 GB
-with such a reduced one, with byte-identical output. And an X line's m= reaches only the devices
-directly inside its subcircuit: a kit FET is a subcircuit with its M card directly inside, so
-parallel fingers of a kit standard cell become one instance with m = mult = the number of fingers
-(the kit scales a device's mismatch by 1/sqrt(l*w*mult), so mult=N draws the spread of N fingers).
+that the netlist's sizes reach are defined: a lane deck held 2.29 GB with the kit's file and
+0.48 GB with such a reduced one, with byte-identical output ('Known here', Cost of the
+simulations), and the model stage's driver transient 1.42 GB against 0.34 GB, also byte-identical
+(docs/decks.md). And an X line's m= reaches only the devices directly inside its subcircuit: a kit
+FET is a subcircuit with its M card directly inside, so the parallel fingers of a kit standard
+cell become one instance with m = mult = the number of fingers (the kit scales a device's
+mismatch by 1/sqrt(l*w*mult), so mult=N draws the spread of N fingers).
 
-API (stable; txlane.spice.corner_from_env calls prepare for every bench):
+API (stable; txlane.spice.corner_from_env(env, devices=()) calls prepare for every bench):
 
     prepare(header, netlist, folder, devices=()) -> (header_copy, netlist_copy)
 
@@ -24,7 +26,7 @@ decks hold. The files go to FOLDER/kitmodels/ (whole paths, so decks in any subf
                       (layout/merge_parallel.py's merge, junction-free, with mult).
 Every file is written whole to a temporary name and then renamed, so that two processes of one
 bench that prepare the same folder never read half a file. A header that is already such a copy
-(its first line) is returned as it is, with its netlist.
+(its first line says so) is returned as it is, with the cells.spice beside it.
 
 The devices whose sizes are read: every kit FET line (an X line whose subcircuit is named
 sky130_fd_pr__...fet...) of the netlist and of the files it includes, of circuits/*.spice (the levels
