@@ -69,3 +69,8 @@ that no included file defines, a missing file or a bin whose limits are no numbe
 
   Analysis time is the same within the machine's noise: the model bins cost memory and set-up,
   not Newton iterations.
+- A whole bench through the sign-off tool: `signoff sim signoff/tx.toml rl --corner tt` (schematic
+  tx_replica and kit cells; tx_predrv and tx_sst_half extracted) printed the same lines, byte for
+  byte, with the run folder's copies (commit 6a0b3f7) and without them (txlane/spice.py of commit
+  5fbf61f, which gives the sign-off tool's files, in a checkout otherwise at 3db4fc2):
+  rl_min_db = 17.571, rl_long_preset_db = 15.599 (return loss, model stage's codes at tt).
