@@ -24,7 +24,7 @@ differ by 0.08 mV rms and 6 mV at most in the differential output (at edges), an
 crossings by less than 0.001 ps.
 
 Checks (each failure exits non-zero, nothing is written): every MOSFET line has the six fields and
-w, l, ad, pd, as, ps; the merged netlist has the same nets, the same number of fingers of each
+w, l, ad, pd, as, ps, and no other key but m (which the merge would drop); the merged netlist has the same nets, the same number of fingers of each
 model and the same total gate width, and the same capacitors and their total, as the input.
 """
 import sys
@@ -82,6 +82,8 @@ def merge(lines, junction=True, mult=False):
         if first_device is None:
             first_device = len(kept)
         d, g, s, b, model, params = mos
+        if "mult" in params and not mult:
+            raise MergeError(f"mult in {line.strip()!r}: merge it with mult=True, or it is lost")
         values = {k: float(params[k]) for k in JUNCTION} if junction else {}
         a, c = sorted((d, s))
         if junction and (d, s) != (a, c):

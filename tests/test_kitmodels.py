@@ -223,6 +223,8 @@ def test_merge_refuses_keys_it_would_drop():
         mp.merge(["X0 a g 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.1"], junction=False)
     line = "X0 a g 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 mult=3"
     assert mp.merge([line, line], junction=False, mult=True)[0].endswith(" m=6 mult=6")
+    with pytest.raises(mp.MergeError, match="mult"):
+        mp.merge([line, line], junction=False)
 
 
 # ---------------------------------------------------------------- ngspice
