@@ -74,3 +74,8 @@ that no included file defines, a missing file or a bin whose limits are no numbe
   byte, with the run folder's copies (commit 6a0b3f7) and without them (txlane/spice.py of commit
   5fbf61f, which gives the sign-off tool's files, in a checkout otherwise at 3db4fc2):
   rl_min_db = 17.571, rl_long_preset_db = 15.599 (return loss, model stage's codes at tt).
+- `signoff sim signoff/tx.toml short --corner tt` with the run folder's copies (commit 9663013;
+  tx_clkbuf, tx_mux4to1, tx_predrv and tx_sst_half extracted, the rest schematic): codes 20 / 18,
+  model_height_error_pct = 0.08 and model_width_error_pct = 15.38, the figures of the sign-off run
+  at 96d6b7f; ngspice's own `rusage` gave 266 MB for the bench's transistor deck (short.sp, 376 s
+  of analysis on a shared machine) and 330 MB for each part of the model stage's driver transient.
