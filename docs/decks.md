@@ -31,16 +31,28 @@ them by whole path, so decks in a bench's subfolders find them too.
 
 ## Which bins a device reaches
 ngspice 45 picks a bin by l and by w / nf when `ngbehavior=hsa` is set (the sign-off tool's
-start-up file sets it), and by w when it is not. Checked (tests/test_kitmodels.py): `pfet_01v8 w=6 nf=2 l=0.15`
-with only the bins that hold w = 3 um runs under hsa and stops without it with `could not find a
-valid modelname`. Both rules' bins are kept, so a deck run under either setting sees the kit's choice.
-The sizes read are those of every kit FET line of the netlist (and the files it includes), of
-circuits/*.spice, of the drawn blocks' merged extractions in build/layout/ where they are made,
-of the kit standard cells that signoff/*.toml name (from the kit's cell library), and of any deck
-lines that a bench passes (`corner_from_env(devices=[...])`). So every bench of a corner gets the
-same reduced file whichever cells its netlist holds, and the model stage's decks are the same
-circuit, with the same models, in every bench. Numbers take SPICE
-suffixes (a kit cell's `w=650000u` is 0.65) and the kit's `.option scale=1.0u`.
+start-up file sets it), and by w when it is not. Checked (tests/test_kitmodels.py):
+`pfet_01v8 w=6 nf=2 l=0.15` with only the bins that hold w = 3 um runs under hsa and stops
+without it with `could not find a valid modelname`. Both rules' bins are kept, so a deck run
+under either setting sees the kit's choice. The sizes read are those of every kit FET line of the
+netlist (and the files it includes), of circuits/*.spice, of the drawn blocks' merged extractions
+in build/layout/ where they are made, of the kit standard cells that signoff/*.toml name (from
+the kit's cell library), and of any deck lines that a bench passes
+(`corner_from_env(devices=[...])`). So every bench of a corner gets the same reduced file
+whichever cells its netlist holds, and the model stage's decks are the same circuit, with the
+same models, in every bench. Numbers take SPICE suffixes (a kit cell's `w=650000u` is 0.65) and
+the kit's `.option scale=1.0u`.
+
+## Mismatch samples
+The kit draws mismatch in each FET subcircuit's parameters (AGAUSS in its .param lines and on its
+M card), never in the bins, so the reduced file leaves a seeded sample as it was (the tt_mm case
+of tests/test_kitmodels.py: byte-identical). The merge of a kit cell's fingers does not: a merged
+instance draws once where its fingers drew once each, so the random sequence moves for every
+device drawn after it. On a scratch deck at tt_mm, seed 1 (clkinv_4 and then a lone nfet_01v8
+w=1 l=0.15 at 0.9 V gate and drain) the lone device's current went from 41.13 uA to 29.55 uA
+with the cell merged. The samples stay samples of the same spread (mult = fingers), but a seed's
+sample is another one than before the merge, so mismatch figures of a run before the merge are
+not reproduced sample for sample after it.
 
 A device whose size no kept bin covers stops ngspice with `could not find a valid modelname`
 (exit code 0 when the analysis is a plain card): `txlane.spice.run()` raises BenchError on that
