@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from benches.replica import comparator as cmp
-from txlane import codes
+from txlane import codes, timegrid
 
 VDD = 1.8
 T_CLK = 22.33e-9          # source edge of cmp_clk
@@ -136,8 +136,21 @@ def test_input_levels_refuse_bad_inputs(args):
 
 def test_pulse_alter_steps_from_old_to_new_level():
     line = cmp.pulse_alter("vpu0", 0.0, 1.8, 1e-9)
-    assert line.startswith("alter @vpu0[pulse] = [ 0 1.8 1.000000e-09 ")
-    assert line.split("[ ")[1].split()[:3] == ["0", "1.8", "1.000000e-09"]
+    assert line.startswith("alter @vpu0[pulse] = [ 0 1.8 1.0000000000000001e-09 ")
+    fields = line.split("[ ")[1].split()
+    assert [float(x) for x in fields[:5]] == [0.0, 1.8, 1e-9, cmp.EDGE_S, cmp.EDGE_S]
+
+
+def test_pulse_alter_prints_grid_times_at_full_precision():
+    # the logic's times are whole picoseconds: 21.332 ns after a 0.25 ns lead
+    t = timegrid.at(0.25e-9) + timegrid.at(21.332e-9)
+    field = cmp.pulse_alter("vclk", 0.0, 1.8, t).split("[ ")[1].split()[2]
+    assert float(field) == timegrid.at(t) and len(field.replace(".", "").split("e")[0]) >= 16
+
+
+def test_pulse_alter_refuses_an_off_grid_time():
+    with pytest.raises(timegrid.OffGridError):
+        cmp.pulse_alter("vclk", 0.0, 1.8, 1e-9 + 0.05e-12)
 
 
 def test_deck_with_and_without_the_driver(tmp_path):
@@ -146,8 +159,10 @@ def test_deck_with_and_without_the_driver(tmp_path):
     assert ".include HDR" in search and ".include NET" in search
     assert "tx_sst_half" not in search.split(".control")[0].replace("* ", "")
     assert "xdrv " in full and "xdrv " not in search
-    # the search's transients on KLU, the driver's operating points (DC) on the sparse solver
-    assert ".options klu" in search.splitlines() and ".options klu" not in full
+    # the search's transients on KLU without the direct Newton iteration of their operating
+    # points, the driver's operating points (DC) on the sparse solver with it
+    assert ".options klu noopiter" in search.splitlines()
+    assert ".options klu" not in full and "noopiter" not in full
     # the driver section comes after every line of the search deck's circuit
     circuit = [ln for ln in search.split(".control")[0].splitlines()
                if ln and not ln.startswith("*") and not ln.startswith(".options")]
@@ -299,3 +314,70 @@ def test_same_draw_refuses_a_continuous_session_with_another_mismatch_draw():
     cont["ops"][2]["v(xrep.ref)"] += 1e-3                # decision 2's point, another draw
     with pytest.raises(spice.BenchError, match="decision 2"):
         replica.same_draw(decisions, cont)
+
+
+# ------------------------------------------------------------------ the read window, the grid
+
+def test_cmp_out_that_does_not_hold_its_level_before_the_read_does_not_count(tmp_path):
+    w = waveform()
+    # a dip below the logic-high level 0.3 ns before the read: not settled
+    dip = (w["time"] > T_READ - 0.3e-9) & (w["time"] < T_READ - 0.2e-9)
+    w["v(cmp_out)"] = np.where(dip, 0.5 * VDD, w["v(cmp_out)"])
+    rec = fake_comparator(tmp_path)._judge(w, T_CLK, T_READ)
+    assert not rec["resolved"] and "did not hold" in rec["why"]
+
+
+def deciding_comparator(tmp_path, answers):
+    """A comparator whose transients are made up: answers[k] is the record of its k-th."""
+    obj = fake_comparator(tmp_path)
+    obj.forced, obj.previous, obj.n = [], None, 0
+    obj.log = Path(tmp_path) / cmp.DECISIONS_FILE
+    calls = []
+
+    def transient(lines, t_clk, t_read, tmax):
+        calls.append((t_clk, t_read))
+        return dict(answers[len(calls) - 1])
+    obj._transient = transient
+    return obj, calls
+
+
+def test_a_decision_unresolved_in_the_window_is_simulated_again_to_the_logic_read(tmp_path):
+    slow = {"resolved": False, "cmp_out": None, "why": "not apart"}
+    late = {"resolved": True, "cmp_out": 1, "why": "", "t_resolve_ps": 4000.0}
+    obj, calls = deciding_comparator(tmp_path, [slow, late])
+    assert obj.decide(20, 32, 0, 1, 1021.332, 1000.0) == 1
+    (c1, r1), (c2, r2) = calls
+    assert c1 == c2 == timegrid.at(cmp.LEAD_NS * 1e-9 + 21.332e-9)
+    assert r1 == pytest.approx(c1 + cmp.WINDOW_NS * 1e-9, abs=1e-18)
+    assert r2 == pytest.approx(c2 + obj.high_ns * 1e-9, abs=1e-18)
+    rec = cmp.read_decisions(tmp_path)[0]
+    assert rec["read_after_edge_ns"] == pytest.approx(obj.high_ns) and rec["first_read_why"]
+
+
+def test_a_decision_resolved_in_the_window_is_read_there(tmp_path):
+    fast = {"resolved": True, "cmp_out": 0, "why": "", "t_resolve_ps": 500.0}
+    obj, calls = deciding_comparator(tmp_path, [fast])
+    assert obj.decide(20, 32, 0, 1, 1021.332, 1000.0) == 0
+    assert len(calls) == 1
+    assert cmp.read_decisions(tmp_path)[0]["read_after_edge_ns"] == pytest.approx(cmp.WINDOW_NS)
+
+
+def test_a_decision_unresolved_at_the_logic_read_fails(tmp_path):
+    slow = {"resolved": False, "cmp_out": None, "why": "not apart"}
+    obj, calls = deciding_comparator(tmp_path, [slow, slow])
+    with pytest.raises(cmp.ComparatorError, match="not apart"):
+        obj.decide(20, 32, 0, 1, 1021.332, 1000.0)
+    assert len(calls) == 2
+
+
+def test_replay_times_are_grid_times_at_full_precision():
+    trace, decisions = logic_run()
+    t0, states, edges = cont.schedule(trace, decisions, WORD)
+    vec = cont.pwl_vectors(t0, states, edges, VDD)
+    for src, values in vec.items():
+        for t in values[0::2]:
+            assert timegrid.at(t) == t
+        fields = cont.alter_pwl(src, values).split("[ ")[1].rstrip(" ]").split()
+        assert [float(x) for x in fields] == values
+    with pytest.raises(timegrid.OffGridError):
+        cont.alter_pwl("vclk", [0.0, 0.0, 1e-9 + 0.05e-12, 1.8])

@@ -5,19 +5,39 @@ comparator interface of model/calloop.py (factory "benches.replica.comparator:ma
 ngspice session (pipe mode) with benches/replica/replica_deck.spice loaded once, without its
 driver section, so that every decision of a mismatch sample sees the same random draw.
 
-One decision, one transient (times from the start of the transient):
+One decision, one transient (times from the start of the transient, every source time on the
+1/9 ps grid of txlane/timegrid.py and printed at full precision; the logic's times are whole
+picoseconds):
   - t = 0: the operating point at the previous decision's inputs (pu, pd, cal_pd, en), cmp_clk low.
     Before the first decision the previous inputs are taken as en = 0 with the same codes and
     cal_pd: with en = 0 every trim gate, leg and the divider of tx_replica are off whatever the
     codes, which is the state before the logic's bring-up raises en.
   - t = LEAD_NS: every input that differs steps to this decision's level (kit buffers, 50 ps
     edges at their inputs): the change that the logic made at t_change_ns.
-  - t = LEAD_NS + (t_ns - t_change_ns): cmp_clk rises (kit buffer), as the logic raised it.
-  - t_read = that edge + high_ns (one word clock: the logic's synchronizer takes cmp_out one word
-    clock after the edge, and cmp_clk stays high at least that long): cmp_out is read there.
+  - t_clk = LEAD_NS + (t_ns - t_change_ns): cmp_clk rises (kit buffer), as the logic raised it.
+  - t_read: where cmp_out is read and the transient ends. First t_clk + WINDOW_NS; only if the
+    comparator has not resolved and settled by then is the decision simulated again to the
+    logic's own read time, t_clk + high_ns (one word clock: the logic's synchronizer takes cmp_out
+    one word clock after the edge, and cmp_clk stays high at least that long). Between the two
+    nothing reaches the comparator: its inputs are isolated from the rising edge on, the
+    StrongARM holds its regenerated outputs while cmp_clk is high and the SR latch holds cmp_out;
+    the next inputs come where cmp_clk falls, three word clocks after the edge (the continuous
+    transient of benches/replica/continuous.py reads cmp_out at the logic's own read time at the
+    corners). The slowest resolution of the searches at tt / ss / ff was 657 / 1042 / below 600
+    ps, so WINDOW_NS leaves more than twice the slowest.
 A decision counts only if the comparator resolved: its StrongARM outputs (xrep.outm, xrep.outp)
-apart by more than RESOLVED_FRACTION of vdd before t_read, and cmp_out at a logic level (above
-0.8 vdd or below 0.2 vdd) at t_read; otherwise decide() raises, which fails the logic's run.
+apart by more than RESOLVED_FRACTION of vdd before t_read, and cmp_out settled at a logic level
+(above 0.8 vdd or below 0.2 vdd at every time point of the last SETTLED_NS before t_read, the
+same level at t_read); otherwise decide() raises, which fails the logic's run.
+
+The deck of the search (and of the continuous transient) holds tx_replica, its external resistor,
+the kit buffers of its inputs and the kit inverter that cmp_out drives, and nothing else that is
+simulated (the driver section is left out). Its operating points skip ngspice's direct Newton
+iteration (.options noopiter): at every decision's start it failed after its 100 iterations and
+dynamic gmin stepping found the point (171 iterations at tt); from the start, gmin stepping takes
+about 70. The point is the same: the bench checks that the driver's deck, on the sparse solver
+with the direct iteration, finds the replica where the search did within SAME_DRAW_V
+(benches/replica/replica.py).
 
 Every decision is appended to DECISIONS_FILE in the work folder (one JSON object a line): the
 inputs, the answer, the resolution time, the comparator's input difference at the edge and the
@@ -38,14 +58,18 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from txlane import codes, wave  # noqa: E402
+from txlane import codes, timegrid, wave  # noqa: E402
 
 TEMPLATE = Path(__file__).resolve().parent / "replica_deck.spice"
 DECISIONS_FILE = "comparator_decisions.jsonl"
-LEAD_NS = 1.0              # the inputs change this long after the transient starts
+LEAD_NS = 0.25             # the inputs change this long after the transient starts
 EDGE_S = 50e-12            # source edges (at the kit buffers' inputs)
 RESOLVED_FRACTION = 0.8    # StrongARM outputs apart by more than this fraction of vdd: resolved
 LOGIC_HIGH, LOGIC_LOW = 0.8, 0.2   # cmp_out above / below this fraction of vdd: a logic level
+# The first read, this long after the cmp_clk edge (module docstring); cmp_out must have held its
+# logic level over the last SETTLED_NS before a read.
+WINDOW_NS = 2.5
+SETTLED_NS = 0.5
 TSTEP_S = 20e-12
 # Largest time step: TMAX_S, or gap / TMAX_GAP_STEPS for a long wait (the bring-up's 683 ns), at
 # most TMAX_LONG_S; the sources' edges are breakpoints and the error control does the rest.
@@ -85,7 +109,7 @@ def deck_text(header, netlist, driver):
         # (docs/failures/ci-time-six-bit-tables.md).
         if text.count("\n.control") != 1:
             raise ComparatorError(f"{TEMPLATE} has not one .control section")
-        text = text.replace("\n.control", "\n.options klu\n.control")
+        text = text.replace("\n.control", "\n.options klu noopiter\n.control")
     if "@" in re.sub(r"^\*.*$", "", text, flags=re.M):
         raise ComparatorError(f"{TEMPLATE} has an unfilled @...@ field")
     return text
@@ -183,8 +207,8 @@ class Session:
 
 def pulse_alter(source, v_from, v_to, t_change_s):
     """alter line: source steps from v_from to v_to at t_change_s and holds (pw, per beyond any run)."""
-    return (f"alter @{source}[pulse] = [ {v_from:.6g} {v_to:.6g} {t_change_s:.6e} "
-            f"{EDGE_S:.3e} {EDGE_S:.3e} 1 2 ]")
+    return (f"alter @{source}[pulse] = [ {v_from:.17g} {v_to:.17g} {timegrid.fmt(t_change_s)} "
+            f"{timegrid.fmt(EDGE_S)} {timegrid.fmt(EDGE_S)} 1 2 ]")
 
 
 def first_crossing(t, y, level, t_from):
@@ -236,35 +260,47 @@ class TransistorComparator:
             prev = self.previous
             before = input_levels(prev["pu"], prev["pd"], prev["cal_pd"], prev["en"])
         self.n += 1
-        t_change = LEAD_NS * 1e-9
-        t_clk = t_change + gap_ns * 1e-9
-        t_read = t_clk + self.high_ns * 1e-9
-        t_stop = t_read + 0.1e-9
-        wave_name = f"decision_{self.n:03d}.dat"
-        wave_path = self.workdir / wave_name
-        if wave_path.exists():
-            wave_path.unlink()
+        t_change = timegrid.at(LEAD_NS * 1e-9)
+        t_clk = timegrid.at(t_change + timegrid.at(gap_ns * 1e-9))
         lines = [pulse_alter(src, before[src] * self.vdd, now[src] * self.vdd, t_change)
                  for src in now]
         lines.append(pulse_alter("vclk", 0.0, self.vdd, t_clk))
         tmax = min(TMAX_LONG_S, max(TMAX_S, gap_ns * 1e-9 / TMAX_GAP_STEPS))
-        lines += [f"tran {TSTEP_S:.3e} {t_stop:.6e} 0 {tmax:.3e}",
-                  f"wrdata {wave_name} " + " ".join(COLUMNS), "destroy all"]
-        self.session.command(lines, f"decision {self.n}")
-        w = wave.read_table(wave_path, COLUMNS, t_stop=t_stop)
-        record = self._judge(w, t_clk, t_read)
+        # The first read WINDOW_NS after the edge; the logic's own read time only if the
+        # comparator had not resolved and settled by then (module docstring).
+        first_why = ""
+        for window_ns in (WINDOW_NS, self.high_ns):
+            t_read = timegrid.at(t_clk + timegrid.at(window_ns * 1e-9))
+            record = self._transient(lines, t_clk, t_read, tmax)
+            if record["resolved"] or window_ns >= self.high_ns:
+                break
+            first_why = record["why"]
+        record["read_after_edge_ns"] = (t_read - t_clk) * 1e9
+        record["first_read_why"] = first_why
         record.update({"n": self.n, "pu": pu, "pd": pd, "cal_pd": cal_pd, "en": en,
                        "t_ns": float(t_ns), "t_change_ns": float(t_change_ns), "gap_ns": gap_ns,
                        "previous": prev})
         self._forced(record)
         with open(self.log, "a") as f:
             f.write(json.dumps(record) + "\n")
-        wave_path.unlink()      # the record keeps what the bench uses
         self.previous = {"pu": pu, "pd": pd, "cal_pd": cal_pd, "en": en}
         if not record["resolved"]:
             raise ComparatorError(f"decision {self.n} (pu {pu}, pd {pd}, cal_pd {cal_pd}, en {en}):"
                                   f" {record['why']}")
         return record["cmp_out"]
+
+    def _transient(self, lines, t_clk, t_read, tmax):
+        """One transient of the decision to t_read, judged there."""
+        wave_name = f"decision_{self.n:03d}.dat"
+        wave_path = self.workdir / wave_name
+        if wave_path.exists():
+            wave_path.unlink()
+        cmd = lines + [f"tran {TSTEP_S:.3e} {timegrid.fmt(t_read)} 0 {tmax:.3e}",
+                       f"wrdata {wave_name} " + " ".join(COLUMNS), "destroy all"]
+        self.session.command(cmd, f"decision {self.n}")
+        w = wave.read_table(wave_path, COLUMNS, t_stop=t_read)
+        wave_path.unlink()      # the record keeps what the bench uses
+        return self._judge(w, t_clk, t_read)
 
     def _forced(self, record):
         """The answer that decide() returns: the co-simulation's, or the forced one."""
@@ -305,6 +341,14 @@ class TransistorComparator:
             rec.update(resolved=False, cmp_out=None,
                        why=f"cmp_out = {v_out:.3f} V at the read time is not a logic level")
             return rec
+        # Settled: cmp_out at that logic level at every point of the last SETTLED_NS.
+        last = (t >= t_read - SETTLED_NS * 1e-9) & (t <= t_read)
+        held = w["v(cmp_out)"][last]
+        if bit == 1 and held.min() <= LOGIC_HIGH * vdd or bit == 0 and held.max() >= LOGIC_LOW * vdd:
+            rec.update(resolved=False, cmp_out=None,
+                       why=f"cmp_out did not hold its logic level over the last {SETTLED_NS:g} ns "
+                           f"before the read time")
+            return rec
         rec.update(resolved=True, cmp_out=bit, why="")
         return rec
 
@@ -329,13 +373,15 @@ def read_decisions(workdir):
 
 
 if __name__ == "__main__" and os.environ.get("SIGNOFF_HEADER"):
-    # Stand-alone trial: a few decisions at fixed inputs (no logic).
-    c = make(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-             os.environ["SIGNOFF_DIR"], 32000 / 3000)
+    # Stand-alone trial: a few decisions at fixed inputs (no logic), on the corner that
+    # txlane/spice.py corner_from_env() gives (its header and netlist, not the environment's).
+    from model import calloop
+    from txlane import spice
+    corner = spice.corner_from_env()
+    c = make(corner.header, corner.netlist, corner.folder, 2 * calloop.LD_PERIOD_PS / 1000.0)
     t = 1000.0
-    for args in [(32, 32, 0, 1, 683.0), (31, 32, 0, 1, 21.33), (20, 32, 0, 1, 21.33),
-                 (21, 32, 0, 1, 21.33), (20, 16, 1, 1, 21.33), (20, 17, 1, 1, 21.33)]:
-        t0 = time.process_time()
+    for args in [(32, 32, 0, 1, 683.0), (31, 32, 0, 1, 21.332), (20, 32, 0, 1, 21.332),
+                 (21, 32, 0, 1, 21.332), (20, 16, 1, 1, 21.332), (20, 17, 1, 1, 21.332)]:
         tc = time.monotonic()
         bit = c.decide(*args[:4], t + args[4], t)
         print(args, bit, f"{time.monotonic() - tc:.1f} s")

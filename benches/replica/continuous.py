@@ -32,7 +32,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.replica import comparator as cmp
-from txlane import wave
+from txlane import timegrid, wave
 
 # tx_cal: cmp_clk rises at E+2 and falls at E+5 (three word clocks high), where the next codes are
 # applied; the logic's synchronizer takes cmp_out at E+3 (one word clock after the edge).
@@ -125,29 +125,37 @@ def schedule(trace, decisions, word_ns):
 
 
 def pwl_vectors(t0, states, edges, vdd):
-    """{source: [t0, v0, t1, v1, ...]} in seconds and volts from the transient's start."""
+    """{source: [t0, v0, t1, v1, ...]} in seconds and volts from the transient's start, every time
+    on the grid of txlane/timegrid.py (the logic's times are whole picoseconds), so that a code
+    change and the cmp_clk fall that it coincides with by design are one time in the deck."""
     names = list(cmp.input_levels(0, 0, 0, 0))
     vec = {}
     levels = [(t - t0, cmp.input_levels(s["pu"], s["pd"], s["cal_pd"], s["en"]))
               for t, s in states]
+    edge = timegrid.at(EDGE_S)
     for src in names:
         pts = [(0.0, levels[0][1][src] * vdd)]
         for t_ns, lv in levels[1:]:
             v = lv[src] * vdd
             if v != pts[-1][1]:
-                t = t_ns * 1e-9
-                pts += [(t, pts[-1][1]), (t + EDGE_S, v)]
+                t = timegrid.at(t_ns * 1e-9)
+                pts += [(t, pts[-1][1]), (timegrid.at(t + edge), v)]
         vec[src] = pts
     clk = [(0.0, 0.0)]
     for t_rise, t_fall in edges:
-        a, b = (t_rise - t0) * 1e-9, (t_fall - t0) * 1e-9
-        clk += [(a, 0.0), (a + EDGE_S, vdd), (b, vdd), (b + EDGE_S, 0.0)]
+        a, b = timegrid.at((t_rise - t0) * 1e-9), timegrid.at((t_fall - t0) * 1e-9)
+        clk += [(a, 0.0), (timegrid.at(a + edge), vdd), (b, vdd), (timegrid.at(b + edge), 0.0)]
     vec["vclk"] = clk
     return {k: [x for p in v for x in p] for k, v in vec.items()}
 
 
 def alter_pwl(src, values):
-    return f"alter @{src}[pwl] = [ " + " ".join(f"{x:.9g}" for x in values) + " ]"
+    """alter line of a PWL source from [t0, v0, t1, v1, ...]: times on the grid at full precision
+    (timegrid.fmt, off-grid times refused), levels with 17 digits."""
+    if len(values) % 2:
+        raise ReplayError(f"PWL vector of {src} has an odd count of values")
+    fields = [timegrid.fmt(x) if k % 2 == 0 else f"{x:.17g}" for k, x in enumerate(values)]
+    return f"alter @{src}[pwl] = [ " + " ".join(fields) + " ]"
 
 
 def run(header, netlist, workdir, trace, decisions, word_ns, logic_answers, extra_states=()):
@@ -180,9 +188,9 @@ def run(header, netlist, workdir, trace, decisions, word_ns, logic_answers, extr
             session.command(lines, f"operating point {n}")
             ops.append(wave.read_op(workdir / out, OP_COLUMNS))
         vec = pwl_vectors(t0, states, edges, vdd)
-        t_stop = (edges[-1][1] - t0) * 1e-9 + TAIL_NS * 1e-9
+        t_stop = timegrid.at(timegrid.at((edges[-1][1] - t0) * 1e-9) + timegrid.at(TAIL_NS * 1e-9))
         lines = [alter_pwl(src, v) for src, v in vec.items()]
-        lines += [f"tran {TSTEP_S:.3e} {t_stop:.6e} 0 {TMAX_S:.3e}",
+        lines += [f"tran {TSTEP_S:.3e} {timegrid.fmt(t_stop)} 0 {TMAX_S:.3e}",
                   "wrdata continuous.dat " + " ".join(COLUMNS), "destroy all"]
         session.command(lines, "continuous transient")
     finally:

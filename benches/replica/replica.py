@@ -45,6 +45,29 @@ over that search in one continuous transient, then the driver's impedance.
 
    by txlane.measure.zout_ohm.
 
+Where the time goes, and the mismatch draw. A decision's transient is the replica's circuit alone
+(tx_replica, rext, the seventeen kit buffers of its inputs and cmp_clk, the inverter that cmp_out
+drives): the driver section (the extracted tx_sst_half, 896 instances) is in none of the search's
+or the replay's decks, only in the driver's, whose session runs once a search (its parse and
+three operating points). ngspice draws a device's mismatch when it expands the device, in the
+order of the deck, from the header's seed; the bench sets no seed. So every deck of a run holds
+the same lines in the same order up to the replica's last device: the replica draws the same
+numbers in the search, the replay and the driver's deck (checked, SAME_DRAW_V), and the driver,
+after it in the driver's deck, draws the numbers that follow, which no device of the replica
+drew. A driver deck of its own (without the replica before it) would give the driver's first
+devices the very numbers that the replica's devices drew, a driver whose mismatch repeats the
+replica's; another seed for it is not the bench's to set. Hence the driver's deck keeps the
+replica, and costs its parse once a search, not once a decision. In a decision's transient the
+time is the devices' evaluation (ngspice's matrix load is three quarters of the analysis); what
+was cut: the read window (comparator.py: the transient ends WINDOW_NS after the cmp_clk edge
+instead of one word clock, rerun to the word clock only for a comparator that has not resolved
+by then), the lead before the inputs change (0.25 ns instead of 1 ns), the direct Newton
+iteration of every operating point that always failed before gmin stepping (.options noopiter),
+and source times on the 1/9 ps grid printed at full precision (txlane/timegrid.py; the replay's
+code changes and the cmp_clk falls that they coincide with are one time). Kept: TMAX (0.5 ns; the
+replay at 1 ns and 2 ns moved replica_ref_shift by 2.5 and 4.7 uV at tt, 1.3 and 2.4 %, for 20 and
+45 % of the replay's time: not taken), KLU and the one persistent session a search.
+
 Inputs (environment): SIGNOFF_HEADER (models, .temp, .param vdd, seed), SIGNOFF_NETLIST (tx_replica,
 tx_sst_half and the kit standard cells of the sources), SIGNOFF_DIR. Prints ref_shift_mv, pu_code,
 pd_code, zout_pu_ohm and zout_pd_ohm, and lines without '=' on the search (each decision's shift,
