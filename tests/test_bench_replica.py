@@ -114,7 +114,8 @@ def test_input_levels_of_a_known_code():
     levels = cmp.input_levels(21, 40, 1, 1)
     assert [levels[f"vpu{k}"] for k in range(codes.CODE_BITS)] == [1, 0, 1, 0, 1, 0]   # 21 = 0b010101
     assert [levels[f"vpd{k}"] for k in range(codes.CODE_BITS)] == [0, 0, 0, 1, 0, 1]   # 40 = 0b101000
-    assert (levels["vcal"], levels["ven"], levels["vdat"]) == (1, 1, 1)
+    assert (levels["vcal"], levels["ven"]) == (1, 1) and "vdat" not in levels
+    assert cmp.input_levels(21, 40, 1, 1, data=0)["vdat"] == 0
     assert sorted(k for k in levels if k.startswith("vpu")) == sorted(
         "v" + n for n in codes.ports("pu"))
 
@@ -299,8 +300,10 @@ def test_judge_refuses_an_unresolved_decision():
 def test_continuous_deck_replays_every_static_source_and_the_clock():
     deck = cont.deck_text("HDR", "NET")
     assert "pulse(" not in deck.split(".control")[0].lower()
-    for name in codes.ports("pu") + codes.ports("pd") + ["cal", "en", "dat", "clk"]:
+    for name in codes.ports("pu") + codes.ports("pd") + ["cal", "en", "clk"]:
         assert f"\nv{name} s_{name} 0 pwl(0 0 1 0)" in deck
+    # the driver's own sources are in the driver section alone
+    assert "vdat " not in deck and "xbdat " not in deck and "xbpost " not in deck
 
 
 def test_same_draw_refuses_a_continuous_session_with_another_mismatch_draw():

@@ -132,14 +132,18 @@ def bits(code):
         raise ComparatorError(str(error)) from None
 
 
-def input_levels(pu, pd, cal_pd, en, data=1):
-    """{source name: 0 or 1} of the deck's static sources for these inputs."""
-    for name, value in (("cal_pd", cal_pd), ("en", en), ("data", data)):
+def input_levels(pu, pd, cal_pd, en, data=None):
+    """{source name: 0 or 1} of the deck's static sources for these inputs; the driver's data
+    source (vdat, in the driver section alone) only when data is given."""
+    for name, value in (("cal_pd", cal_pd), ("en", en)) + ((("data", data),) if data is not None
+                                                           else ()):
         if value not in (0, 1):
             raise ComparatorError(f"{name} = {value!r} is not 0 or 1")
     levels = {f"vpu{k}": b for k, b in enumerate(bits(pu))}
     levels.update({f"vpd{k}": b for k, b in enumerate(bits(pd))})
-    levels.update({"vcal": cal_pd, "ven": en, "vdat": data})
+    levels.update({"vcal": cal_pd, "ven": en})
+    if data is not None:
+        levels["vdat"] = data
     return levels
 
 

@@ -46,7 +46,7 @@ over that search in one continuous transient, then the driver's impedance.
    by txlane.measure.zout_ohm.
 
 Where the time goes, and the mismatch draw. A decision's transient is the replica's circuit alone
-(tx_replica, rext, the seventeen kit buffers of its inputs and cmp_clk, the inverter that cmp_out
+(tx_replica, rext, the fifteen kit buffers of its inputs and cmp_clk, the inverter that cmp_out
 drives): the driver section (the extracted tx_sst_half, 896 instances) is in none of the search's
 or the replay's decks, only in the driver's, whose session runs once a search (its parse and
 three operating points). ngspice draws a device's mismatch when it expands the device, in the

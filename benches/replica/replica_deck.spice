@@ -7,7 +7,7 @@
 * same random draw from the header's .option seed. No seed is set here.
 * The driver section (between the markers) is kept only in the deck of the driver's operating
 * points (benches/replica/replica.py), after everything else, so that the replica's devices draw
-* the same mismatch there as in the search.
+* the same mismatch there as in the search, and the driver the numbers after them.
 .include @HEADER@
 .include @NETLIST@
 
@@ -33,8 +33,6 @@ vpd4 s_pd4 0 pulse(0 0 1n 50p 50p 1 2)
 vpd5 s_pd5 0 pulse(0 0 1n 50p 50p 1 2)
 vcal s_cal 0 pulse(0 0 1n 50p 50p 1 2)
 ven s_en 0 pulse(0 0 1n 50p 50p 1 2)
-vdat s_dat 0 pulse(0 0 1n 50p 50p 1 2)
-vpost s_post 0 0
 xbpu0 s_pu0 0 0 vddb vddb pu0 sky130_fd_sc_hd__buf_2
 xbpu1 s_pu1 0 0 vddb vddb pu1 sky130_fd_sc_hd__buf_2
 xbpu2 s_pu2 0 0 vddb vddb pu2 sky130_fd_sc_hd__buf_2
@@ -49,8 +47,6 @@ xbpd4 s_pd4 0 0 vddb vddb pd4 sky130_fd_sc_hd__buf_2
 xbpd5 s_pd5 0 0 vddb vddb pd5 sky130_fd_sc_hd__buf_2
 xbcal s_cal 0 0 vddb vddb cal_pd sky130_fd_sc_hd__buf_2
 xben s_en 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
-xbdat s_dat 0 0 vddb vddb dat sky130_fd_sc_hd__buf_2
-xbpost s_post 0 0 vddb vddb postlo sky130_fd_sc_hd__buf_2
 
 * Comparator clock through a kit buffer: low at the start of each transient, a 50 ps rising edge
 * at the time the logic raised it, then high for the rest of the run (comparator.py alters it).
@@ -65,6 +61,12 @@ crext rext 0 1p
 xlcmp cmp_out 0 0 vddb vddb cmp_load sky130_fd_sc_hd__inv_2
 
 * @DRIVER_BEGIN@ (only in the deck of the driver's operating points; the search has no driver)
+* The driver's data (m = p) and post inputs through kit buffers of their own; the replica's
+* decisions need neither, so they are here, after the replica, with the driver.
+vdat s_dat 0 pulse(0 0 1n 50p 50p 1 2)
+vpost s_post 0 0
+xbdat s_dat 0 0 vddb vddb dat sky130_fd_sc_hd__buf_2
+xbpost s_post 0 0 vddb vddb postlo sky130_fd_sc_hd__buf_2
 * The driver half at the same codes: all post = 0, en = 1, m = p = data level, into 50 ohm to
 * vdd/2 (the operating point of the impedance rows).
 xdrv dat dat pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
