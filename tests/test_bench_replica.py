@@ -333,9 +333,16 @@ def test_cmp_out_that_does_not_hold_its_level_before_the_read_does_not_count(tmp
 def deciding_comparator(tmp_path, answers):
     """A comparator whose transients are made up: answers[k] is the record of its k-th."""
     obj = fake_comparator(tmp_path)
-    obj.forced, obj.previous, obj.n = [], None, 0
+    obj.forced, obj.previous, obj.n, obj.work = [], None, 0, {}
     obj.log = Path(tmp_path) / cmp.DECISIONS_FILE
     calls = []
+
+    class Counts:
+        """ngspice's cumulative counts, 100 iterations and 10 points a transient."""
+        def work(self):
+            return {"iterations": 100.0 * len(calls), "points": 10.0 * len(calls),
+                    "analysis_s": 0.5 * len(calls), "parse_s": 1.0}
+    obj.session = Counts()
 
     def transient(lines, t_clk, t_read, tmax):
         calls.append((t_clk, t_read))
@@ -355,6 +362,7 @@ def test_a_decision_unresolved_in_the_window_is_simulated_again_to_the_logic_rea
     assert r2 == pytest.approx(c2 + obj.high_ns * 1e-9, abs=1e-18)
     rec = cmp.read_decisions(tmp_path)[0]
     assert rec["read_after_edge_ns"] == pytest.approx(obj.high_ns) and rec["first_read_why"]
+    assert rec["ngspice"] == {"iterations": 200.0, "points": 20.0, "analysis_s": 1.0}
 
 
 def test_a_decision_resolved_in_the_window_is_read_there(tmp_path):

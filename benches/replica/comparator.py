@@ -75,8 +75,10 @@ TSTEP_S = 20e-12
 # most TMAX_LONG_S; the sources' edges are breakpoints and the error control does the rest.
 # Against 0.1 ns at tt, 0.5 ns moves the comparator's input at the clock edge by about 1 uV and
 # 2 ns by up to 9 uV (a code step is about 4 mV there); the 683 ns decision is the same to 0.1 uV
-# at 2 ns.
-TMAX_S = 0.5e-9
+# at 2 ns. A whole tt search (29 decisions, the same codes) at 1 ns against 0.5 ns: every
+# decision's input at its edge within 0.75 uV, its resolution within 4.6 ps, for 17 % less CPU
+# time (scratch runs of the search alone on one header and netlist, at commit acdbb7a).
+TMAX_S = 1e-9
 TMAX_GAP_STEPS = 300
 TMAX_LONG_S = 2e-9
 COLUMNS = ["v(cmp_clk)", "v(cmp_out)", "v(xrep.outm)", "v(xrep.outp)", "v(xrep.inp)",
@@ -195,6 +197,26 @@ class Session:
             raise ComparatorError(f"ngspice reported '{bad.group(0).strip()}' during '{tag}' "
                                   f"(see {self.logpath})")
 
+    def work(self):
+        """ngspice's own counts since the deck was loaded (rusage): {"iterations", "points",
+        "analysis_s", "parse_s"}: Newton iterations, transient time points, analysis time and the
+        deck's loading, expansion and parsing time (s)."""
+        self.command(["rusage all"], "rusage")
+        text = self.logpath.read_text(errors="replace")
+        keys = {"iterations": r"Total iterations = (\d+)", "points": r"Transient timepoints = (\d+)",
+                "analysis_s": r"Total analysis time \(seconds\) = ([0-9.eE+-]+)",
+                "load_s": r"Netlist loading time = ([0-9.eE+-]+)",
+                "expand_s": r"Subckt and Param expansion time = ([0-9.eE+-]+)",
+                "parsing_s": r"Netlist parsing time = ([0-9.eE+-]+)"}
+        out = {}
+        for key, pattern in keys.items():
+            found = re.findall(pattern, text)
+            if not found:
+                raise ComparatorError(f"ngspice's rusage gave no '{pattern}' (see {self.logpath})")
+            out[key] = float(found[-1])
+        out["parse_s"] = out.pop("load_s") + out.pop("expand_s") + out.pop("parsing_s")
+        return out
+
     def close(self):
         if self.logfile.closed:
             return
@@ -247,6 +269,7 @@ class TransistorComparator:
         self.log.write_text("")
         self.previous = None
         self.n = 0
+        self.work = {}
         self.session = Session(deck, self.workdir, "search")
         # The harness has no end call: quit ngspice (and wait for it) when the process ends.
         atexit.register(self.session.close)
@@ -281,6 +304,12 @@ class TransistorComparator:
             first_why = record["why"]
         record["read_after_edge_ns"] = (t_read - t_clk) * 1e9
         record["first_read_why"] = first_why
+        # ngspice's counts of this decision (its transients and their operating points)
+        work = self.session.work()
+        record["ngspice"] = {k: work[k] - self.work.get(k, 0.0)
+                             for k in ("iterations", "points", "analysis_s")}
+        record["ngspice_session"] = work
+        self.work = work
         record.update({"n": self.n, "pu": pu, "pd": pd, "cal_pd": cal_pd, "en": en,
                        "t_ns": float(t_ns), "t_change_ns": float(t_change_ns), "gap_ns": gap_ns,
                        "previous": prev})

@@ -41,7 +41,12 @@ READ_WCLK = 1
 LEAD_NS = 5.0              # en rises this long after the start of the transient
 EDGE_S = cmp.EDGE_S
 TSTEP_S = 20e-12
-TMAX_S = 0.5e-9            # as the co-simulation's decisions (comparator.py, TMAX_S)
+# Largest time step. The row replica_ref_shift is read here to the microvolt: on the tt search's
+# replay (scratch runs at commit 5fbf61f's code, the same header, netlist and logic trace), 1 ns
+# and 2 ns gave 0.1961 and 0.1983 mV against 0.1936 mV at 0.5 ns (a decision's shift up to 2.8
+# and 4.8 uV away): kept at 0.5 ns. (The search's decisions, which need only the sign of inputs
+# of 2 mV and more, run at comparator.py's TMAX_S.)
+TMAX_S = 0.5e-9
 TAIL_NS = 2.0              # the transient runs this long past the last cmp_clk fall
 SOURCES_STATIC = None      # filled from comparator.input_levels() (all static sources)
 COLUMNS = ["v(cmp_clk)", "v(cmp_out)", "v(xrep.outm)", "v(xrep.outp)", "v(xrep.inp)",
@@ -193,11 +198,13 @@ def run(header, netlist, workdir, trace, decisions, word_ns, logic_answers, extr
         lines += [f"tran {TSTEP_S:.3e} {timegrid.fmt(t_stop)} 0 {TMAX_S:.3e}",
                   "wrdata continuous.dat " + " ".join(COLUMNS), "destroy all"]
         session.command(lines, "continuous transient")
+        work = session.work()
     finally:
         session.close()
     w = wave.read_table(workdir / "continuous.dat", COLUMNS, t_stop=t_stop)
     result = judge(w, ops[:len(decisions) + 1], t0, edges, decisions, word_ns, vdd, logic_answers)
     result["extra_ops"] = ops[len(decisions) + 1:]
+    result["ngspice"] = work
     return result
 
 

@@ -215,6 +215,7 @@ def driver_points(corner, workdir, pu, pd, check):
                      "check")
         points = {name: op(cmp.input_levels(pu, pd, 0, 1, data=data), f"driving_{name}")
                   for data, name in ((1, "high"), (0, "low"))}
+        points["ngspice"] = session.work()
     finally:
         session.close()
     return checked, points
@@ -269,6 +270,7 @@ def main():
             raise spice.BenchError(f"v({node}) at the inputs {last['previous']} is {a:.7f} V in the "
                                    f"driver's deck and {b:.7f} V at the start of decision "
                                    f"{last['n']}: the replica has not the same mismatch draw")
+    driver_work = points.pop("ngspice")
     z = {}
     for name, op in points.items():
         z[name] = measure.zout_ohm(op["v(vdd)"], op["v(pad)"], op["i(vterm)"], driving=name)
@@ -278,7 +280,7 @@ def main():
                "pu_code": pu, "pd_code": pd, "zout_pu_ohm": z["high"], "zout_pd_ohm": z["low"],
                "flags": result["flags"], "final": result["final"], "trace": result["trace"],
                "decisions": decisions, "driver": points, "check_point": checked,
-               "same_draw_diff_v": same,
+               "same_draw_diff_v": same, "ngspice": dict(work),
                "search_wall_s": t_search, "searches": searches,
                "ref_shift_mv": cont["ref_shift_mv"] if cont else None, "continuous": {
                    k: cont[k] for k in ("decisions", "worst", "settling", "ops", "extra_ops",
@@ -303,6 +305,21 @@ def main():
     print(f"replica: driver at pu {pu} pd {pd}: v_pad {points['high']['v(pad)']:.4f} V high, "
           f"{points['low']['v(pad)']:.4f} V low; the replica's operating point in the driver's deck "
           f"equals the search's within {max(abs(v) for v in same.values()) * 1e9:.1f} nV")
+    search_work = decisions[-1]["ngspice_session"]
+    work = [("search", search_work)] + ([("replay", cont["ngspice"])] if cont else []) + [
+        ("driver", driver_work)]
+    print("replica: ngspice's own counts (rusage): " + "; ".join(
+        f"{name} {w['iterations']:.0f} iterations, {w['points']:.0f} time points, "
+        f"{w['analysis_s']:.1f} s of analysis, {w['parse_s']:.1f} s of parsing"
+        for name, w in work))
+    rest = [d for d in decisions if d["gap_ns"] < 100]      # after the bring-up's long wait
+    if rest:
+        mean = {k: sum(d["ngspice"][k] for d in rest) / len(rest)
+                for k in ("iterations", "points", "analysis_s")}
+        reads = sorted({round(d["read_after_edge_ns"], 3) for d in decisions})
+        print(f"replica: a decision after the first, on average: {mean['iterations']:.0f} iterations, "
+              f"{mean['points']:.0f} time points, {mean['analysis_s']:.2f} s of analysis; cmp_out "
+              f"read {' or '.join(f'{r:g}' for r in reads)} ns after the edge")
     cpu = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"replica: {t_search:.0f} s for the search and {t_driver:.0f} s for the driver's "
           f"operating points (wall); {sum(r.ru_utime + r.ru_stime for r in cpu):.0f} CPU s in all")

@@ -16,6 +16,13 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 vbench vddb 0 {vdd}
 
+* The replica, first of all devices: ngspice draws each device's mismatch as it expands the deck,
+* in order, so the replica's draw does not depend on the sources after it. rext: the external
+* precision resistor (422 ohm, 0.1 %) with 1 pF of pin and board.
+xrep pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 cal_pd cmp_clk rext cmp_out en vdd vss tx_replica
+rrext rext 0 422
+crext rext 0 1p
+
 * Static levels through kit buffers. Each source is a PULSE from the previous level (v1) to this
 * decision's level (v2), both 0 or vdd, at the change time; comparator.py alters all seven fields.
 * Six code bits a side (txlane/codes.py): pu0 / pd0 the half unit, pu5 / pd5 the MSB.
@@ -53,10 +60,6 @@ xben s_en 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
 vclk s_clk 0 pulse(0 0 1n 50p 50p 1 2)
 xbclk s_clk 0 0 vddb vddb cmp_clk sky130_fd_sc_hd__buf_2
 
-* The replica. rext: the external precision resistor (422 ohm, 0.1 %) with 1 pF of pin and board.
-xrep pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 cal_pd cmp_clk rext cmp_out en vdd vss tx_replica
-rrext rext 0 422
-crext rext 0 1p
 * cmp_out drives a logic input (a kit inverter as its load).
 xlcmp cmp_out 0 0 vddb vddb cmp_load sky130_fd_sc_hd__inv_2
 
