@@ -392,3 +392,49 @@ def test_replay_times_are_grid_times_at_full_precision():
         assert [float(x) for x in fields] == values
     with pytest.raises(timegrid.OffGridError):
         cont.alter_pwl("vclk", [0.0, 0.0, 1e-9 + 0.05e-12, 1.8])
+
+
+# ------------------------------------------------------------------ the bench's report
+
+def fake_bench_run(monkeypatch, tmp_path, seed):
+    """replica.main() on made-up search, replay and driver results (no ngspice, no logic)."""
+    from benches.replica import replica
+    from txlane import spice
+    corner = spice.Corner(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, "tt", 1.8, 27.0)
+    monkeypatch.setattr(spice, "corner_from_env", lambda *a, **k: corner)
+    monkeypatch.setattr(replica, "check_netlist", lambda path: None)
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    levels = {"rext": 0.9, "xrep.pdn": 0.91, "xrep.ref": 0.9}
+    counts = {"iterations": 500.0, "points": 100.0, "analysis_s": 1.5}
+    session = {"iterations": 1000.0, "points": 200.0, "analysis_s": 3.0, "parse_s": 1.0}
+    decisions = [{"n": n, "pu": 20, "pd": 17, "cal_pd": n - 1, "en": 1, "cmp_out": 1,
+                  "t_ns": 800.0 + 53.33 * n, "gap_ns": 700.0 if n == 1 else 21.332,
+                  "input_diff_mv": 2.0, "t_resolve_ps": 600.0, "levels_t0": levels,
+                  "previous": {"pu": 20, "pd": 17, "cal_pd": 0, "en": 1},
+                  "read_after_edge_ns": 2.5, "ngspice": counts, "ngspice_session": session}
+                 for n in (1, 2)]
+    result = {"final": {"pu": 20, "pd": 17}, "flags": {"cal_done": 271}, "trace": []}
+    cont = {"ref_shift_mv": 0.19, "decisions": [], "worst": 1, "settling": [], "ops": [],
+            "extra_ops": [{"i(vvdd)": -2e-3}, {"i(vvdd)": -2e-3}], "t0_ns": 0.0,
+            "ngspice": session}
+    monkeypatch.setattr(replica, "search", lambda *a, **k: (result, decisions))
+    monkeypatch.setattr(replica, "search_and_replay", lambda *a, **k: (result, decisions, cont, 1))
+    op = {"v(vdd)": 1.8, "v(rext)": 0.9, "v(xrep.pdn)": 0.91, "v(xrep.ref)": 0.9}
+    points = {"high": dict(op, **{"v(pad)": 1.35, "i(vterm)": 0.009}),
+              "low": dict(op, **{"v(pad)": 0.45, "i(vterm)": -0.009}), "ngspice": session}
+    monkeypatch.setattr(replica, "driver_points", lambda *a, **k: (dict(op), dict(points)))
+    assert replica.main() == 0
+    summary = json.loads((tmp_path / "replica_result.json").read_text())
+    return summary
+
+
+@pytest.mark.parametrize("seed", ["", "3"])
+def test_the_bench_reports_its_figures_and_ngspice_counts(monkeypatch, tmp_path, capsys, seed):
+    summary = fake_bench_run(monkeypatch, tmp_path, seed)
+    out = capsys.readouterr().out
+    assert "pu_code = 20" in out and "zout_pu_ohm = 50.0000" in out
+    assert ("ref_shift_mv = 0.1900" in out) == (seed == "")
+    assert "search 1000 iterations, 200 time points" in out and "driver 1000 iterations" in out
+    assert ("replay 1000 iterations" in out) == (seed == "")
+    assert "read 2.5 ns after the edge" in out
+    assert summary["ngspice"]["search"]["iterations"] == 1000.0

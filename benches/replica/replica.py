@@ -275,6 +275,9 @@ def main():
     for name, op in points.items():
         z[name] = measure.zout_ohm(op["v(vdd)"], op["v(pad)"], op["i(vterm)"], driving=name)
 
+    # ngspice's own counts: the (last) search's session, the replay's and the driver's
+    work = [("search", decisions[-1]["ngspice_session"])] + (
+        [("replay", cont["ngspice"])] if cont else []) + [("driver", driver_work)]
     res = [d["t_resolve_ps"] for d in decisions]
     summary = {"corner": corner.name, "seed": os.environ.get("SIGNOFF_SEED"),
                "pu_code": pu, "pd_code": pd, "zout_pu_ohm": z["high"], "zout_pd_ohm": z["low"],
@@ -305,9 +308,6 @@ def main():
     print(f"replica: driver at pu {pu} pd {pd}: v_pad {points['high']['v(pad)']:.4f} V high, "
           f"{points['low']['v(pad)']:.4f} V low; the replica's operating point in the driver's deck "
           f"equals the search's within {max(abs(v) for v in same.values()) * 1e9:.1f} nV")
-    search_work = decisions[-1]["ngspice_session"]
-    work = [("search", search_work)] + ([("replay", cont["ngspice"])] if cont else []) + [
-        ("driver", driver_work)]
     print("replica: ngspice's own counts (rusage): " + "; ".join(
         f"{name} {w['iterations']:.0f} iterations, {w['points']:.0f} time points, "
         f"{w['analysis_s']:.1f} s of analysis, {w['parse_s']:.1f} s of parsing"
