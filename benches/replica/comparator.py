@@ -23,8 +23,10 @@ picoseconds):
     StrongARM holds its regenerated outputs while cmp_clk is high and the SR latch holds cmp_out;
     the next inputs come where cmp_clk falls, three word clocks after the edge (the continuous
     transient of benches/replica/continuous.py reads cmp_out at the logic's own read time at the
-    corners). The slowest resolution of the searches at tt / ss / ff was 657 / 1042 / below 600
-    ps, so WINDOW_NS leaves more than twice the slowest.
+    corners). The slowest resolution in the searches of the corner runs at tt and ss was 657 and
+    1042 ps (`signoff sim signoff/tx.toml replica --corner tt|ss --samples 0` at 5fbf61f), so
+    WINDOW_NS leaves more than twice the slowest; a slower decision costs a second transient,
+    never a wrong answer.
 A decision counts only if the comparator resolved: its StrongARM outputs (xrep.outm, xrep.outp)
 apart by more than RESOLVED_FRACTION of vdd before t_read, and cmp_out settled at a logic level
 (above 0.8 vdd or below 0.2 vdd at every time point of the last SETTLED_NS before t_read, the
@@ -34,10 +36,11 @@ The deck of the search (and of the continuous transient) holds tx_replica, its e
 the kit buffers of its inputs and the kit inverter that cmp_out drives, and nothing else that is
 simulated (the driver section is left out). Its operating points skip ngspice's direct Newton
 iteration (.options noopiter): at every decision's start it failed after its 100 iterations and
-dynamic gmin stepping found the point (171 iterations at tt); from the start, gmin stepping takes
-about 70. The point is the same: the bench checks that the driver's deck, on the sparse solver
-with the direct iteration, finds the replica where the search did within SAME_DRAW_V
-(benches/replica/replica.py).
+dynamic gmin stepping found the point (171 iterations in all, a tt decision in a scratch copy of
+the deck); from the start, gmin stepping takes about 70. The point is the same: the bench checks
+that the driver's deck, on the sparse solver with the direct iteration, finds the replica where
+the search did within SAME_DRAW_V (benches/replica/replica.py), and a tt search's first points
+were the same to the printed digit with and without it.
 
 Every decision is appended to DECISIONS_FILE in the work folder (one JSON object a line): the
 inputs, the answer, the resolution time, the comparator's input difference at the edge and the
@@ -375,8 +378,9 @@ class TransistorComparator:
                        why=f"cmp_out = {v_out:.3f} V at the read time is not a logic level")
             return rec
         # Settled: cmp_out at that logic level at every point of the last SETTLED_NS.
-        last = (t >= t_read - SETTLED_NS * 1e-9) & (t <= t_read)
-        held = w["v(cmp_out)"][last]
+        t_from = t_read - SETTLED_NS * 1e-9
+        last = (t > t_from) & (t < t_read)
+        held = np.concatenate(([at("v(cmp_out)", t_from), v_out], w["v(cmp_out)"][last]))
         if bit == 1 and held.min() <= LOGIC_HIGH * vdd or bit == 0 and held.max() >= LOGIC_LOW * vdd:
             rec.update(resolved=False, cmp_out=None,
                        why=f"cmp_out did not hold its logic level over the last {SETTLED_NS:g} ns "

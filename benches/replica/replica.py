@@ -45,31 +45,59 @@ over that search in one continuous transient, then the driver's impedance.
 
    by txlane.measure.zout_ohm.
 
-Where the time goes, and the mismatch draw. A decision's transient is the replica's circuit alone
-(tx_replica, rext, the fifteen kit buffers of its inputs and cmp_clk, the inverter that cmp_out
-drives): the driver section (the extracted tx_sst_half, 896 instances) is in none of the search's
-or the replay's decks, only in the driver's, whose session runs once a search (its parse and
-three operating points). ngspice draws a device's mismatch when it expands the device, in the
-order of the deck, from the header's seed; the bench sets no seed. So every deck of a run holds
-the same lines in the same order up to the replica's last device: the replica draws the same
-numbers in the search, the replay and the driver's deck (checked, SAME_DRAW_V), and the driver,
-after it in the driver's deck, draws the numbers that follow, which no device of the replica
-drew. A driver deck of its own (without the replica before it) would give the driver's first
+The decks and the mismatch draw. A decision's transient holds the replica's circuit alone
+(tx_replica, rext, the fifteen kit buffers of its code, cal_pd, en and cmp_clk inputs, the kit
+inverter that cmp_out drives): the driver section (the extracted tx_sst_half, 896 instances, with
+the buffers of its data and post inputs) is in none of the search's or the replay's decks, only in
+the driver's, whose session runs once a search (its parse and three operating points). ngspice
+draws a device's mismatch as it expands the deck, in the deck's order, from the header's seed;
+the bench sets no seed. The replica is the first device of every deck (replica_deck.spice), so
+it draws the same numbers in the search, the replay and the driver's deck (checked, SAME_DRAW_V),
+whatever the sources after it; the driver, last, draws the numbers that follow, which no device
+of the replica drew. (Checked on the ss sample-1 header in a scratch run: a kit buffer added after
+the replica left its operating point the same to 9 digits, one added before it moved v(rext) by
+2.7 mV.) A driver deck of its own, without the replica before it, would give the driver's first
 devices the very numbers that the replica's devices drew, a driver whose mismatch repeats the
-replica's; another seed for it is not the bench's to set. Hence the driver's deck keeps the
-replica, and costs its parse once a search, not once a decision. In a decision's transient the
-time is the devices' evaluation (ngspice's matrix load is three quarters of the analysis); what
-was cut: the read window (comparator.py: the transient ends WINDOW_NS after the cmp_clk edge
-instead of one word clock, rerun to the word clock only for a comparator that has not resolved
-by then), the lead before the inputs change (0.25 ns instead of 1 ns), the direct Newton
-iteration of every operating point that always failed before gmin stepping (.options noopiter),
-and source times on the 1/9 ps grid printed at full precision (txlane/timegrid.py; the replay's
-code changes and the cmp_clk falls that they coincide with are one time). Kept: TMAX (0.5 ns; the
-replay at 1 ns and 2 ns moved replica_ref_shift by 2.5 and 4.7 uV at tt, 1.3 and 2.4 %, for 20 and
-45 % of the replay's time: not taken), KLU and the one persistent session a search.
+replica's; another seed for it is not the bench's to set. So the driver's deck keeps the
+replica, at the cost of its parse once a search.
+
+Where a decision's time went, and what was cut (docs/failures/replica-decision-cost.md): the
+devices' evaluation is about three quarters of ngspice's analysis time, so the cuts are in Newton
+iterations and time points: the operating points skip the direct Newton iteration that always
+failed (.options noopiter), each decision ends WINDOW_NS after its cmp_clk edge (comparator.py;
+simulated again to the logic's read time only if unresolved), a 0.25 ns lead, TMAX 1 ns in the
+decisions, two kit buffers fewer in the search's and the replay's decks, and source times on the
+1/9 ps grid at full precision (txlane/timegrid.py; in the replay a code change and the cmp_clk
+fall that it coincides with are one time). Kept: the replay's TMAX of 0.5 ns (continuous.py),
+KLU, the one persistent session a search, every decision, sample and corner.
+
+Figures before and after, `signoff sim signoff/tx.toml replica --corner C --samples N -j 1`
+(schematic of tx_replica, tx_sst_half extracted; CPU = user + sys of all processes of the command,
+/usr/bin/time -v) at 5fbf61f (before) and at da67781 (after: this bench's changes with txlane/
+kitmodels.py's reduced model file and merged kit-cell fingers, from the kit models' branch):
+  - tt, --samples 0, the two runs side by side on the same loaded machine: pu_code 20, pd_code 17,
+    zout_pu_ohm 50.1098, zout_pd_ohm 51.0034, ref_shift_mv 0.1936, all the same before and after;
+    298.6 CPU s before, 185.4 after; the co-simulated search 145 s wall before (29 decisions, 5.0 s
+    a decision with the logic's own time), 81 s after (2.8 s); the replay 195 s and 148 s, the
+    driver's deck 39 s and 22 s. ngspice's counts after: a decision after the first 413 Newton
+    iterations and 90 time points (a decision of the deck before, in a scratch copy: 638 and 121).
+  - ss, --samples 2 (the corner run and samples 1 and 2), 499.9 CPU s before, 410.8 after (the
+    two runs at different times). The corner run: pu_code 50, pd_code 51, zout_pu_ohm 50.8688,
+    zout_pd_ohm 51.2863 before and after; ref_shift_mv 0.2353 before, 0.2421 after. Every edge's
+    input is the same to 1 uV; the operating points of the pull-down decisions moved by 7 to 15 uV:
+    the deck before converged them short of the point (decision 21's operating point: 66.5125 mV
+    before, 66.5192 mV after, 66.5192 mV in either deck with reltol 1e-6, vntol 1e-9, scratch
+    runs), so the figure after is the converged one. The samples draw otherwise after than before
+    (the replica is now first in its deck, and the kit cells' fingers are merged), so they compare
+    as samples: before pu/pd 50/51 and 48/53, zout_pu_ohm 50.814 and 51.371, zout_pd_ohm 51.224 and
+    50.853; after 48/52 and 52/51, 51.171 and 50.409, 50.959 and 51.238; a sample's bench took 119
+    and 128 CPU s before, 89 and 82 after (its own count, process and children).
 
 Inputs (environment): SIGNOFF_HEADER (models, .temp, .param vdd, seed), SIGNOFF_NETLIST (tx_replica,
-tx_sst_half and the kit standard cells of the sources), SIGNOFF_DIR. Prints ref_shift_mv, pu_code,
+tx_sst_half and the kit standard cells of the sources), SIGNOFF_DIR, read through txlane/spice.py
+corner_from_env(), whose Corner names the run's own copies (txlane/kitmodels.py: the kit's FET
+model file reduced to the bins that the devices reach, the kit cells' fingers merged); every deck
+of the bench, the comparator's in the logic's process too, includes those. Prints ref_shift_mv, pu_code,
 pd_code, zout_pu_ohm and zout_pd_ohm, and lines without '=' on the search (each decision's shift,
 the settling after each change of side, the replica's supply current at the codes found with
 cal_pd 0 and 1); writes $SIGNOFF_DIR/replica_result.json. Exits non-zero when a simulation fails,
