@@ -81,8 +81,9 @@ kitmodels.py's reduced model file and merged kit-cell fingers, from the kit mode
     a decision with the logic's own time), 81 s after (2.8 s); the replay 195 s and 148 s, the
     driver's deck 39 s and 22 s. ngspice's counts after: a decision after the first 413 Newton
     iterations and 90 time points (a decision of the deck before, in a scratch copy: 638 and 121).
-  - ss, --samples 2 (the corner run and samples 1 and 2), 499.9 CPU s before, 410.8 after (the
-    two runs at different times). The corner run: pu_code 50, pd_code 51, zout_pu_ohm 50.8688,
+  - ss, --samples 2 (the corner run and samples 1 and 2), the two runs side by side: 547.1 CPU s
+    before, 368.7 after; the bench's own count (process and children) 256 and 194 CPU s for the
+    corner run, 136 and 139 before against 77 and 83 after for the two samples. The corner run: pu_code 50, pd_code 51, zout_pu_ohm 50.8688,
     zout_pd_ohm 51.2863 before and after; ref_shift_mv 0.2353 before, 0.2421 after. Every edge's
     input is the same to 1 uV; the operating points of the pull-down decisions moved by 7 to 15 uV:
     the deck before converged them short of the point (decision 21's operating point: 66.5125 mV
@@ -90,8 +91,12 @@ kitmodels.py's reduced model file and merged kit-cell fingers, from the kit mode
     runs), so the figure after is the converged one. The samples draw otherwise after than before
     (the replica is now first in its deck, and the kit cells' fingers are merged), so they compare
     as samples: before pu/pd 50/51 and 48/53, zout_pu_ohm 50.814 and 51.371, zout_pd_ohm 51.224 and
-    50.853; after 48/52 and 52/51, 51.171 and 50.409, 50.959 and 51.238; a sample's bench took 119
-    and 128 CPU s before, 89 and 82 after (its own count, process and children).
+    50.853; after 48/52 and 52/51, 51.171 and 50.409, 50.959 and 51.238.
+  - The first of these changes alone, with the deck's order and the kit's files as before
+    (acdbb7a: the read window, the lead, noopiter, the grid), ss --samples 2: samples 1 and 2 the
+    same as before to the printed digit (pu/pd 50/51, 50.8137 and 51.2235 ohm; 48/53, 51.3712 and
+    50.8532 ohm), the corner run's figures as after (ref_shift_mv 0.2421); tt --samples 0 the same
+    as before in every figure.
 
 Inputs (environment): SIGNOFF_HEADER (models, .temp, .param vdd, seed), SIGNOFF_NETLIST (tx_replica,
 tx_sst_half and the kit standard cells of the sources), SIGNOFF_DIR, read through txlane/spice.py
