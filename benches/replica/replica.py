@@ -27,8 +27,8 @@ over that search in one continuous transient, then the driver's impedance.
    the logic, the replay is one plain transient with PWL sources (no resumed analysis whose time
    step control restarts at every stop), and the check of every answer against the logic's shows
    where the co-simulation's operating-point start would have misled the search. It costs one
-   extra transient of the whole search (150 to 340 s at one thread, tt to ff, against 120 to
-   205 s for the co-simulated search). It runs at the corners alone (SIGNOFF_SEED empty), where
+   extra transient of the whole search (at tt 148 s wall against 81 s for the co-simulated
+   search, in the runs of the figures below). It runs at the corners alone (SIGNOFF_SEED empty), where
    the row replica_ref_shift stands; a mismatch sample (SIGNOFF_SEED set: the rows zout_*_mismatch
    and zout_*_5pct) runs the co-simulated search and the driver alone, so that the 30 samples of
    a sign-off run do not take the replay's time again. Its codes are then those of the
