@@ -32,7 +32,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.replica import comparator as cmp
-from txlane import wave
+from txlane import timegrid, wave
 
 # tx_cal: cmp_clk rises at E+2 and falls at E+5 (three word clocks high), where the next codes are
 # applied; the logic's synchronizer takes cmp_out at E+3 (one word clock after the edge).
@@ -41,7 +41,12 @@ READ_WCLK = 1
 LEAD_NS = 5.0              # en rises this long after the start of the transient
 EDGE_S = cmp.EDGE_S
 TSTEP_S = 20e-12
-TMAX_S = 0.5e-9            # as the co-simulation's decisions (comparator.py, TMAX_S)
+# Largest time step. The row replica_ref_shift is read here to the microvolt: on the tt search's
+# replay (scratch runs at commit 5fbf61f's code, the same header, netlist and logic trace), 1 ns
+# and 2 ns gave 0.1961 and 0.1983 mV against 0.1936 mV at 0.5 ns (a decision's shift up to 2.8
+# and 4.8 uV away): kept at 0.5 ns. (The search's decisions, which need only the sign of inputs
+# of 2 mV and more, run at comparator.py's TMAX_S.)
+TMAX_S = 0.5e-9
 TAIL_NS = 2.0              # the transient runs this long past the last cmp_clk fall
 SOURCES_STATIC = None      # filled from comparator.input_levels() (all static sources)
 COLUMNS = ["v(cmp_clk)", "v(cmp_out)", "v(xrep.outm)", "v(xrep.outp)", "v(xrep.inp)",
@@ -125,29 +130,37 @@ def schedule(trace, decisions, word_ns):
 
 
 def pwl_vectors(t0, states, edges, vdd):
-    """{source: [t0, v0, t1, v1, ...]} in seconds and volts from the transient's start."""
+    """{source: [t0, v0, t1, v1, ...]} in seconds and volts from the transient's start, every time
+    on the grid of txlane/timegrid.py (the logic's times are whole picoseconds), so that a code
+    change and the cmp_clk fall that it coincides with by design are one time in the deck."""
     names = list(cmp.input_levels(0, 0, 0, 0))
     vec = {}
     levels = [(t - t0, cmp.input_levels(s["pu"], s["pd"], s["cal_pd"], s["en"]))
               for t, s in states]
+    edge = timegrid.at(EDGE_S)
     for src in names:
         pts = [(0.0, levels[0][1][src] * vdd)]
         for t_ns, lv in levels[1:]:
             v = lv[src] * vdd
             if v != pts[-1][1]:
-                t = t_ns * 1e-9
-                pts += [(t, pts[-1][1]), (t + EDGE_S, v)]
+                t = timegrid.at(t_ns * 1e-9)
+                pts += [(t, pts[-1][1]), (timegrid.at(t + edge), v)]
         vec[src] = pts
     clk = [(0.0, 0.0)]
     for t_rise, t_fall in edges:
-        a, b = (t_rise - t0) * 1e-9, (t_fall - t0) * 1e-9
-        clk += [(a, 0.0), (a + EDGE_S, vdd), (b, vdd), (b + EDGE_S, 0.0)]
+        a, b = timegrid.at((t_rise - t0) * 1e-9), timegrid.at((t_fall - t0) * 1e-9)
+        clk += [(a, 0.0), (timegrid.at(a + edge), vdd), (b, vdd), (timegrid.at(b + edge), 0.0)]
     vec["vclk"] = clk
     return {k: [x for p in v for x in p] for k, v in vec.items()}
 
 
 def alter_pwl(src, values):
-    return f"alter @{src}[pwl] = [ " + " ".join(f"{x:.9g}" for x in values) + " ]"
+    """alter line of a PWL source from [t0, v0, t1, v1, ...]: times on the grid at full precision
+    (timegrid.fmt, off-grid times refused), levels with 17 digits."""
+    if len(values) % 2:
+        raise ReplayError(f"PWL vector of {src} has an odd count of values")
+    fields = [timegrid.fmt(x) if k % 2 == 0 else f"{x:.17g}" for k, x in enumerate(values)]
+    return f"alter @{src}[pwl] = [ " + " ".join(fields) + " ]"
 
 
 def run(header, netlist, workdir, trace, decisions, word_ns, logic_answers, extra_states=()):
@@ -180,16 +193,18 @@ def run(header, netlist, workdir, trace, decisions, word_ns, logic_answers, extr
             session.command(lines, f"operating point {n}")
             ops.append(wave.read_op(workdir / out, OP_COLUMNS))
         vec = pwl_vectors(t0, states, edges, vdd)
-        t_stop = (edges[-1][1] - t0) * 1e-9 + TAIL_NS * 1e-9
+        t_stop = timegrid.at(timegrid.at((edges[-1][1] - t0) * 1e-9) + timegrid.at(TAIL_NS * 1e-9))
         lines = [alter_pwl(src, v) for src, v in vec.items()]
-        lines += [f"tran {TSTEP_S:.3e} {t_stop:.6e} 0 {TMAX_S:.3e}",
+        lines += [f"tran {TSTEP_S:.3e} {timegrid.fmt(t_stop)} 0 {TMAX_S:.3e}",
                   "wrdata continuous.dat " + " ".join(COLUMNS), "destroy all"]
         session.command(lines, "continuous transient")
+        work = session.work()
     finally:
         session.close()
     w = wave.read_table(workdir / "continuous.dat", COLUMNS, t_stop=t_stop)
     result = judge(w, ops[:len(decisions) + 1], t0, edges, decisions, word_ns, vdd, logic_answers)
     result["extra_ops"] = ops[len(decisions) + 1:]
+    result["ngspice"] = work
     return result
 
 

@@ -27,8 +27,8 @@ over that search in one continuous transient, then the driver's impedance.
    the logic, the replay is one plain transient with PWL sources (no resumed analysis whose time
    step control restarts at every stop), and the check of every answer against the logic's shows
    where the co-simulation's operating-point start would have misled the search. It costs one
-   extra transient of the whole search (150 to 340 s at one thread, tt to ff, against 120 to
-   205 s for the co-simulated search). It runs at the corners alone (SIGNOFF_SEED empty), where
+   extra transient of the whole search (at tt 148 s wall against 81 s for the co-simulated
+   search, in the runs of the figures below). It runs at the corners alone (SIGNOFF_SEED empty), where
    the row replica_ref_shift stands; a mismatch sample (SIGNOFF_SEED set: the rows zout_*_mismatch
    and zout_*_5pct) runs the co-simulated search and the driver alone, so that the 30 samples of
    a sign-off run do not take the replay's time again. Its codes are then those of the
@@ -45,8 +45,64 @@ over that search in one continuous transient, then the driver's impedance.
 
    by txlane.measure.zout_ohm.
 
+The decks and the mismatch draw. A decision's transient holds the replica's circuit alone
+(tx_replica, rext, the fifteen kit buffers of its code, cal_pd, en and cmp_clk inputs, the kit
+inverter that cmp_out drives): the driver section (the extracted tx_sst_half, 896 instances, with
+the buffers of its data and post inputs) is in none of the search's or the replay's decks, only in
+the driver's, whose session runs once a search (its parse and three operating points). ngspice
+draws a device's mismatch as it expands the deck, in the deck's order, from the header's seed;
+the bench sets no seed. The replica is the first device of every deck (replica_deck.spice), so
+it draws the same numbers in the search, the replay and the driver's deck (checked, SAME_DRAW_V),
+whatever the sources after it; the driver, last, draws the numbers that follow, which no device
+of the replica drew. (Checked on the ss sample-1 header in a scratch run: a kit buffer added after
+the replica left its operating point the same to 9 digits, one added before it moved v(rext) by
+2.7 mV.) A driver deck of its own, without the replica before it, would give the driver's first
+devices the very numbers that the replica's devices drew, a driver whose mismatch repeats the
+replica's; another seed for it is not the bench's to set. So the driver's deck keeps the
+replica, at the cost of its parse once a search.
+
+Where a decision's time went, and what was cut (docs/failures/replica-decision-cost.md): the
+devices' evaluation is about three quarters of ngspice's analysis time, so the cuts are in Newton
+iterations and time points: the operating points skip the direct Newton iteration that always
+failed (.options noopiter), each decision ends WINDOW_NS after its cmp_clk edge (comparator.py;
+simulated again to the logic's read time only if unresolved), a 0.25 ns lead, TMAX 1 ns in the
+decisions, two kit buffers fewer in the search's and the replay's decks, and source times on the
+1/9 ps grid at full precision (txlane/timegrid.py; in the replay a code change and the cmp_clk
+fall that it coincides with are one time). Kept: the replay's TMAX of 0.5 ns (continuous.py),
+KLU, the one persistent session a search, every decision, sample and corner.
+
+Figures before and after, `signoff sim signoff/tx.toml replica --corner C --samples N -j 1`
+(schematic of tx_replica, tx_sst_half extracted; CPU = user + sys of all processes of the command,
+/usr/bin/time -v) at 5fbf61f (before) and at da67781 (after: this bench's changes with txlane/
+kitmodels.py's reduced model file and merged kit-cell fingers, from the kit models' branch):
+  - tt, --samples 0, the two runs side by side on the same loaded machine: pu_code 20, pd_code 17,
+    zout_pu_ohm 50.1098, zout_pd_ohm 51.0034, ref_shift_mv 0.1936, all the same before and after;
+    298.6 CPU s before, 185.4 after; the co-simulated search 145 s wall before (29 decisions, 5.0 s
+    a decision with the logic's own time), 81 s after (2.8 s); the replay 195 s and 148 s, the
+    driver's deck 39 s and 22 s. ngspice's counts after: a decision after the first 413 Newton
+    iterations and 90 time points (a decision of the deck before, in a scratch copy: 638 and 121).
+  - ss, --samples 2 (the corner run and samples 1 and 2), the two runs side by side: 547.1 CPU s
+    before, 368.7 after; the bench's own count (process and children) 256 and 194 CPU s for the
+    corner run, 136 and 139 before against 77 and 83 after for the two samples. The corner run: pu_code 50, pd_code 51, zout_pu_ohm 50.8688,
+    zout_pd_ohm 51.2863 before and after; ref_shift_mv 0.2353 before, 0.2421 after. Every edge's
+    input is the same to 1 uV; the operating points of the pull-down decisions moved by 7 to 15 uV:
+    the deck before converged them short of the point (decision 21's operating point: 66.5125 mV
+    before, 66.5192 mV after, 66.5192 mV in either deck with reltol 1e-6, vntol 1e-9, scratch
+    runs), so the figure after is the converged one. The samples draw otherwise after than before
+    (the replica is now first in its deck, and the kit cells' fingers are merged), so they compare
+    as samples: before pu/pd 50/51 and 48/53, zout_pu_ohm 50.814 and 51.371, zout_pd_ohm 51.224 and
+    50.853; after 48/52 and 52/51, 51.171 and 50.409, 50.959 and 51.238.
+  - The first of these changes alone, with the deck's order and the kit's files as before
+    (acdbb7a: the read window, the lead, noopiter, the grid), ss --samples 2: samples 1 and 2 the
+    same as before to the printed digit (pu/pd 50/51, 50.8137 and 51.2235 ohm; 48/53, 51.3712 and
+    50.8532 ohm), the corner run's figures as after (ref_shift_mv 0.2421); tt --samples 0 the same
+    as before in every figure.
+
 Inputs (environment): SIGNOFF_HEADER (models, .temp, .param vdd, seed), SIGNOFF_NETLIST (tx_replica,
-tx_sst_half and the kit standard cells of the sources), SIGNOFF_DIR. Prints ref_shift_mv, pu_code,
+tx_sst_half and the kit standard cells of the sources), SIGNOFF_DIR, read through txlane/spice.py
+corner_from_env(), whose Corner names the run's own copies (txlane/kitmodels.py: the kit's FET
+model file reduced to the bins that the devices reach, the kit cells' fingers merged); every deck
+of the bench, the comparator's in the logic's process too, includes those. Prints ref_shift_mv, pu_code,
 pd_code, zout_pu_ohm and zout_pd_ohm, and lines without '=' on the search (each decision's shift,
 the settling after each change of side, the replica's supply current at the codes found with
 cal_pd 0 and 1); writes $SIGNOFF_DIR/replica_result.json. Exits non-zero when a simulation fails,
@@ -192,6 +248,7 @@ def driver_points(corner, workdir, pu, pd, check):
                      "check")
         points = {name: op(cmp.input_levels(pu, pd, 0, 1, data=data), f"driving_{name}")
                   for data, name in ((1, "high"), (0, "low"))}
+        points["ngspice"] = session.work()
     finally:
         session.close()
     return checked, points
@@ -246,16 +303,20 @@ def main():
             raise spice.BenchError(f"v({node}) at the inputs {last['previous']} is {a:.7f} V in the "
                                    f"driver's deck and {b:.7f} V at the start of decision "
                                    f"{last['n']}: the replica has not the same mismatch draw")
+    driver_work = points.pop("ngspice")
     z = {}
     for name, op in points.items():
         z[name] = measure.zout_ohm(op["v(vdd)"], op["v(pad)"], op["i(vterm)"], driving=name)
 
+    # ngspice's own counts: the (last) search's session, the replay's and the driver's
+    work = [("search", decisions[-1]["ngspice_session"])] + (
+        [("replay", cont["ngspice"])] if cont else []) + [("driver", driver_work)]
     res = [d["t_resolve_ps"] for d in decisions]
     summary = {"corner": corner.name, "seed": os.environ.get("SIGNOFF_SEED"),
                "pu_code": pu, "pd_code": pd, "zout_pu_ohm": z["high"], "zout_pd_ohm": z["low"],
                "flags": result["flags"], "final": result["final"], "trace": result["trace"],
                "decisions": decisions, "driver": points, "check_point": checked,
-               "same_draw_diff_v": same,
+               "same_draw_diff_v": same, "ngspice": dict(work),
                "search_wall_s": t_search, "searches": searches,
                "ref_shift_mv": cont["ref_shift_mv"] if cont else None, "continuous": {
                    k: cont[k] for k in ("decisions", "worst", "settling", "ops", "extra_ops",
@@ -280,6 +341,18 @@ def main():
     print(f"replica: driver at pu {pu} pd {pd}: v_pad {points['high']['v(pad)']:.4f} V high, "
           f"{points['low']['v(pad)']:.4f} V low; the replica's operating point in the driver's deck "
           f"equals the search's within {max(abs(v) for v in same.values()) * 1e9:.1f} nV")
+    print("replica: ngspice's own counts (rusage): " + "; ".join(
+        f"{name} {w['iterations']:.0f} iterations, {w['points']:.0f} time points, "
+        f"{w['analysis_s']:.1f} s of analysis, {w['parse_s']:.1f} s of parsing"
+        for name, w in work))
+    rest = [d for d in decisions if d["gap_ns"] < 100]      # after the bring-up's long wait
+    if rest:
+        mean = {k: sum(d["ngspice"][k] for d in rest) / len(rest)
+                for k in ("iterations", "points", "analysis_s")}
+        reads = sorted({round(d["read_after_edge_ns"], 3) for d in decisions})
+        print(f"replica: a decision after the first, on average: {mean['iterations']:.0f} iterations, "
+              f"{mean['points']:.0f} time points, {mean['analysis_s']:.2f} s of analysis; cmp_out "
+              f"read {' or '.join(f'{r:g}' for r in reads)} ns after the edge")
     cpu = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"replica: {t_search:.0f} s for the search and {t_driver:.0f} s for the driver's "
           f"operating points (wall); {sum(r.ru_utime + r.ru_stime for r in cpu):.0f} CPU s in all")
