@@ -482,7 +482,7 @@ def _bench_lane_with(monkeypatch, tmp_path, segments_fail=False):
     monkeypatch.setattr(lane, "read_segment", lambda folder, tstop: {})
     monkeypatch.setattr(lane, "check_netlist", lambda netlist: None)
     monkeypatch.setattr(lane, "lane_ports", lambda: [])
-    monkeypatch.setattr(lane, "segment_decks", lambda corner, codes, post, words, plan, cw, pw, b=():
+    monkeypatch.setattr(lane, "segment_decks", lambda corner, codes, post, words, plan, cw, pw, b=(), *settings:
                         [(tmp_path / f"segment{s}", "deck", 1e-9) for s in range(len(plan))])
 
     def report(corner, stage, codes, *rest):
@@ -490,7 +490,8 @@ def _bench_lane_with(monkeypatch, tmp_path, segments_fail=False):
         return 0
 
     monkeypatch.setattr(lane, "report", report)
-    args = SimpleNamespace(post=11, segments=3, segment_words=6, jobs=3, plot=None)
+    args = SimpleNamespace(post=11, segments=3, segment_words=6, jobs=3, plot=None, tmax=lane.TMAX,
+                           reltol=lane.RELTOL)
     corner = SimpleNamespace(**{**vars(CORNER), "folder": tmp_path})
     return events, lambda: lane.bench_lane(corner, args, [])
 

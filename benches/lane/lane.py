@@ -107,14 +107,25 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from txlane import codes as trim_codes  # noqa: E402
-from txlane import common_mode, measure, prbs, presets, spice, wave  # noqa: E402
+from txlane import common_mode, measure, prbs, presets, spice, timegrid, wave  # noqa: E402
 
-UI = 1 / 3e9
-T_CK = 4 * UI            # 750 MHz phases
-T_WORD = 16 * UI         # 187.5 MHz words
-T0 = 1.0e-9              # first rising edge of phase 0 at the clock buffer's input
-EDGE = 40e-12            # bench source edges
-TMAX = 20e-12            # largest time step: 1/17 of a UI; the error control sets smaller ones
+# Every time of a source is on one grid (txlane/timegrid.py: 1/9 ps ticks, printed with 17
+# digits), so that corners that coincide by design (one phase's fall and the next one's rise, a
+# data change and the clock edge it waits for, a comparator clock edge and a phase edge) are the
+# same number in the deck: printed with six digits they were 0.3 to 10 fs apart, and ngspice
+# restarted its step at each pair (62 % of the steps under 1 ps; docs/failures/
+# lane-source-times-rounded.md).
+UI = timegrid.ui(1)
+T_CK = timegrid.ui(4)    # 750 MHz phases
+T_WORD = timegrid.ui(16)  # 187.5 MHz words
+T0 = timegrid.at(1.0e-9)  # first rising edge of phase 0 at the clock buffer's input
+EDGE = timegrid.at(40e-12)  # bench source edges
+T_CMP = timegrid.ui(128)  # comparator clock period, 23.4 MHz (the drift watchdog's clock)
+T_CMP0 = timegrid.ui(6)   # its first falling source edge (2 ns; with phase 270's first fall)
+# The time step and the error tolerance of the lane deck: chosen by the convergence check on one
+# segment at tt (docs/convergence.md; make convergence).
+TMAX = 20e-12            # largest time step; the error control sets smaller ones
+RELTOL = None            # None: signoff/tx.toml's global reltol; else the deck's own .options
 PREFIX_WORDS = 1         # settling prefix of every segment (16 bits; settling.py gives why)
 # Four segments of four compared words: 256 bits compared (the rows ask for 254, two PRBS7
 # periods). A segment costs its 64 compared bits plus about 42 UI of prefix and latency; the
@@ -233,11 +244,22 @@ def bits_of(code):
 
 
 def pwl(levels, t_change, vdd):
-    """A PWL of logic levels, each held from its change time, with EDGE-long ramps."""
+    """A PWL of logic levels, each held from its change time, with EDGE-long ramps; every time on
+    the deck's time grid (txlane/timegrid.py, OffGridError off it) and printed in full."""
     points = [(0.0, levels[0] * vdd)]
     for level, t in zip(levels[1:], t_change[1:]):
         points += [(t, points[-1][1]), (t + EDGE, level * vdd)]
-    return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
+    return "pwl(" + " ".join(f"{timegrid.fmt(t)} {v:.4f}" for t, v in points) + ")"
+
+
+def pulse(v1, v2, delay, period, high):
+    """A PULSE from v1 to v2 (deck text, '{vdd}' or a number) at delay, EDGE-long edges, v2 held
+    `high` from the end of its first edge to the start of its second, repeated every period:
+    every time on the deck's time grid and printed in full, so that an edge that coincides with
+    another source's by design is the same time in the deck."""
+    edge = timegrid.fmt(EDGE)
+    return (f"pulse({v1} {v2} {timegrid.fmt(delay)} {edge} {edge} {timegrid.fmt(high - EDGE)} "
+            f"{timegrid.fmt(period)})")
 
 
 def segment_tstop(n_compared_bits_end):
@@ -245,13 +267,17 @@ def segment_tstop(n_compared_bits_end):
     return T0 + (n_compared_bits_end - 1 + LATENCY_MAX_UI + 1.5) * UI
 
 
-def lane_deck(corner, codes, post, words, n_compared_end, behavioural=()):
+def lane_deck(corner, codes, post, words, n_compared_end, behavioural=(), tmax=None, reltol=None):
     """The text of one segment's lane deck, the bits it sends (in order) and its stop time.
 
     words: the segment's 16-bit words, d0 first in time; word 0 is held by the flops from t = 0,
     word n + 1 launched on ld's falling edge n. n_compared_end: bits 0 .. n_compared_end - 1 are
-    the prefix and the compared bits; the record ends after the last of them arrives.
+    the prefix and the compared bits; the record ends after the last of them arrives. tmax (s)
+    and reltol: the transient's largest step and the deck's own reltol (defaults TMAX and RELTOL;
+    a reltol of None leaves the sign-off header's).
     """
+    tmax = TMAX if tmax is None else tmax
+    reltol = RELTOL if reltol is None else reltol
     vdd = corner.vdd
     words = [int(w) for w in words]
     bits = prbs.bits_from_words16(words).astype(int)
@@ -267,9 +293,7 @@ def lane_deck(corner, codes, post, words, n_compared_end, behavioural=()):
     # Four phases: phase k rises at T0 + k UI at the clock buffer's input. The kit inverter
     # inverts, so its source falls then.
     for k, name in enumerate(["ph0", "ph90", "ph180", "ph270"]):
-        t_fall = T0 + k * UI
-        lines += [f"v{name} s{name} 0 pulse({{vdd}} 0 {t_fall:.6e} {EDGE:.1e} {EDGE:.1e} "
-                  f"{T_CK / 2 - EDGE:.6e} {T_CK:.6e})",
+        lines += [f"v{name} s{name} 0 {pulse('{vdd}', 0, T0 + k * UI, T_CK, T_CK / 2)}",
                   f"xi{name} s{name} 0 0 vddb vddb {name} sky130_fd_sc_hd__clkinv_4"]
     # Divider power-up state (Q1, Q2) = (1, 0): ld rises on the first rising c0 edge.
     lines += [".ic v(xlane.xdiv.q1)={vdd} v(xlane.xdiv.q1n)=0 v(xlane.xdiv.q2)=0 v(xlane.xdiv.q2n)={vdd}",
@@ -303,7 +327,7 @@ def lane_deck(corner, codes, post, words, n_compared_end, behavioural=()):
               "ven sen 0 0",
               "xien sen 0 0 vddb vddb en sky130_fd_sc_hd__inv_2"]
     # The comparator keeps clocking during data (the drift watchdog), at 23.4 MHz.
-    lines += ["vcmp scmp 0 pulse({vdd} 0 2n 40p 40p 21.293n 42.667n)",
+    lines += [f"vcmp scmp 0 {pulse('{vdd}', 0, T_CMP0, T_CMP, T_CMP / 2)}",
               "xicmp scmp 0 0 vddb vddb cmp_clk sky130_fd_sc_hd__inv_2"]
     nets = {port: ("s_hi" if value else "s_lo") for port, value in static.items()}
     nets |= {port: port for port in [f"d{i}" for i in range(16)] + [
@@ -322,8 +346,8 @@ def lane_deck(corner, codes, post, words, n_compared_end, behavioural=()):
     vectors = "v(rxp) v(rxn) v(txp) v(txn) v(ld) v(d0) " + " ".join(SUPPLIES) + " " + " ".join(TRIM_VECTORS)
     lines += ["xlane " + " ".join(nets[port] for port in ports) + " tx_lane", f"rext rext 0 {REXT_OHM}",
               f"xch txp txn rxp rxn chan_{CHANNEL}", "xterm rxp rxn chan_term",
-              ".options klu",
-              f".tran 10p {tstop:.6e} 0 {TMAX:.1e}",
+              ".options klu" + ("" if reltol is None else f" reltol={reltol:g}"),
+              f".tran 10p {timegrid.fmt(tstop)} 0 {tmax:.6g}",
               f".save {vectors}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15", "run",
               "rusage all",
@@ -586,7 +610,10 @@ def bench_lane(corner, args, behavioural):
           f"calibrating on the model at this corner; {len(words)} PRBS7 words from tx_logic's "
           f"generator, captured from the first data word after LINK.send; post setting {post} of 32")
 
-    decks = segment_decks(corner, codes, post, words, plan, cw, pw, behavioural)
+    tmax, reltol = args.tmax, args.reltol
+    print(f"lane: transient TMAX {tmax * 1e12:g} ps, reltol "
+          + ("of the sign-off header" if reltol is None else f"{reltol:g} (the lane deck's own .options)"))
+    decks = segment_decks(corner, codes, post, words, plan, cw, pw, behavioural, tmax, reltol)
     with ThreadPoolExecutor(max_workers=1) as pool:
         rest = pool.submit(model_bench.stage_rest, first)
         start = time.time()
@@ -601,11 +628,12 @@ def bench_lane(corner, args, behavioural):
                   behavioural, args.plot)
 
 
-def segment_decks(corner, codes, post, words, plan, cw, pw, behavioural=()):
+def segment_decks(corner, codes, post, words, plan, cw, pw, behavioural=(), tmax=None, reltol=None):
     """(folder, deck text, stop time) of each segment of the plan."""
     out = []
     for s, (first, stop) in enumerate(plan):
-        deck, _, tstop = lane_deck(corner, codes, post, words[first:stop], 16 * (pw + cw), behavioural)
+        deck, _, tstop = lane_deck(corner, codes, post, words[first:stop], 16 * (pw + cw), behavioural,
+                                   tmax, reltol)
         out.append((corner.folder / f"segment{s}", deck, tstop))
     return out
 
@@ -773,6 +801,34 @@ def eye_plot(segments, result, path, title):
     plt.close(fig)
 
 
+def number_from_env(name, kind, low, env=os.environ):
+    """$name as a kind (int or float) of at least `low`, or None where it is unset; BenchError if
+    it is set to anything else."""
+    text = env.get(name)
+    if text is None:
+        return None
+    try:
+        value = kind(text)
+    except ValueError:
+        value = None
+    if value is None or not value >= low or not np.isfinite(value):
+        raise spice.BenchError(f"{name} = {text!r}: not a {kind.__name__} of at least {low:g}")
+    return value
+
+
+def settings_from_env(env=os.environ):
+    """The design-time settings that a run through signoff sim may take from the environment
+    (make convergence sets them; a sign-off run leaves them unset): LANE_SEGMENTS (segments),
+    LANE_TMAX_PS (the transient's largest step, ps) and LANE_RELTOL (the lane deck's own reltol).
+    Returns {segments, tmax (s), reltol}, the bench's defaults where unset."""
+    segments = number_from_env("LANE_SEGMENTS", int, 1, env)
+    tmax_ps = number_from_env("LANE_TMAX_PS", float, 0.1, env)
+    reltol = number_from_env("LANE_RELTOL", float, 1e-6, env)
+    return {"segments": SEGMENTS if segments is None else segments,
+            "tmax": TMAX if tmax_ps is None else timegrid.at(tmax_ps * 1e-12),
+            "reltol": RELTOL if reltol is None else reltol}
+
+
 def jobs_from_env(env=os.environ):
     """Segments run at once: $LANE_JOBS (a whole number of 1 or more) where it is set, else JOBS.
     A machine shared with other work may ask for fewer; the figures do not depend on it."""
@@ -792,7 +848,14 @@ def main(argv=None):
                         "bench-only behavioural models (bring-up only; never in a signed-off run)")
     parser.add_argument("--plot", default=os.environ.get("LANE_PLOT"),
                         help="write the far-end eye plot here (make lane sets LANE_PLOT)")
-    parser.add_argument("--segments", type=int, default=SEGMENTS)
+    settings = settings_from_env()
+    parser.add_argument("--segments", type=int, default=settings["segments"],
+                        help="segments (default $LANE_SEGMENTS, else SEGMENTS)")
+    parser.add_argument("--tmax-ps", type=float, default=settings["tmax"] * 1e12,
+                        help="the transient's largest step, ps (default $LANE_TMAX_PS, else TMAX)")
+    parser.add_argument("--reltol", type=float, default=settings["reltol"],
+                        help="the lane deck's own reltol (default $LANE_RELTOL, else RELTOL: "
+                             "the sign-off header's)")
     parser.add_argument("--segment-words", type=int, default=SEGMENT_WORDS,
                         help="compared words a segment")
     parser.add_argument("--jobs", type=int, default=jobs_from_env(),
@@ -800,6 +863,11 @@ def main(argv=None):
     parser.add_argument("--post", type=int, default=presets.LONG_POST,
                         help="post setting for design sweeps (a sign-off run uses the long preset)")
     args = parser.parse_args(argv)
+    if not args.tmax_ps >= 0.1 or (args.reltol is not None and not args.reltol > 0) or args.segments < 1:
+        raise spice.BenchError(f"--tmax-ps {args.tmax_ps}, --reltol {args.reltol}, --segments "
+                               f"{args.segments}: a step of 0.1 ps or more, a positive reltol and "
+                               "one segment or more are needed")
+    args.tmax = timegrid.at(args.tmax_ps * 1e-12)
     behavioural = [c for c in args.behavioural.split(",") if c]
     unknown = sorted(set(behavioural) - set(CELLS))
     if unknown:
