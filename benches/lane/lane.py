@@ -825,7 +825,7 @@ def settings_from_env(env=os.environ):
     tmax_ps = number_from_env("LANE_TMAX_PS", float, 0.1, env)
     reltol = number_from_env("LANE_RELTOL", float, 1e-6, env)
     return {"segments": SEGMENTS if segments is None else segments,
-            "tmax": TMAX if tmax_ps is None else timegrid.at(tmax_ps * 1e-12),
+            "tmax": TMAX if tmax_ps is None else tmax_ps * 1e-12,
             "reltol": RELTOL if reltol is None else reltol}
 
 
@@ -867,7 +867,7 @@ def main(argv=None):
         raise spice.BenchError(f"--tmax-ps {args.tmax_ps}, --reltol {args.reltol}, --segments "
                                f"{args.segments}: a step of 0.1 ps or more, a positive reltol and "
                                "one segment or more are needed")
-    args.tmax = timegrid.at(args.tmax_ps * 1e-12)
+    args.tmax = args.tmax_ps * 1e-12
     behavioural = [c for c in args.behavioural.split(",") if c]
     unknown = sorted(set(behavioural) - set(CELLS))
     if unknown:
