@@ -485,7 +485,7 @@ def _bench_lane_with(monkeypatch, tmp_path, segments_fail=False):
     monkeypatch.setattr(lane, "segment_decks", lambda corner, codes, post, words, plan, cw, pw, b=(), *settings:
                         [(tmp_path / f"segment{s}", "deck", 1e-9) for s in range(len(plan))])
 
-    def report(corner, stage, codes, *rest):
+    def report(corner, stage, codes, *rest, **settings):
         events.append(("report", stage["codes_pair"], codes["pu"], codes["pd"]))
         return 0
 

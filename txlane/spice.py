@@ -94,7 +94,31 @@ def netlist_kind(netlist):
 # one a command), the benches' Python and Icarus processes and the system (19.0 GB at the peak of
 # the clean-clone run at 8b4da21). The cost is time: with four lane slots the nine segments of a
 # sign-off run go in three waves, and the last one ran alone for about 18 minutes in that run.
-SLOT_ROOT = Path(os.environ.get("GOSTEADY_SLOT_DIR", "/tmp/gosteady-sst-tx-slots"))
+#
+# The pools' folder: $GOSTEADY_SLOT_DIR where it is set, else SLOT_FOLDER under $TMPDIR. The sign-off
+# tool sets TMPDIR for every process it starts (a bench command, and the sign-off runs of its
+# faults' copies, which run from throw-away copies of the project beside the original checkout and
+# inherit it), so every bench of a sign-off run, at every corner and in every fault's copy, takes
+# its slots from the same folder, and so does every other run of these benches on the machine. A
+# folder taken from a checkout (its build folder) would not be: a fault's copy is another checkout.
+# Neither set: BenchError, never a folder chosen here.
+SLOT_FOLDER = "gosteady-sst-tx-slots"
+
+
+def slot_root(env=os.environ):
+    """The folder of the machine-wide pools (above); BenchError when neither variable is set."""
+    for name, sub in (("GOSTEADY_SLOT_DIR", None), ("TMPDIR", SLOT_FOLDER)):
+        text = env.get(name)
+        if text:
+            root = Path(text)
+            if not root.is_absolute():
+                raise BenchError(f"{name} = {text!r} is not an absolute path: the pools' folder "
+                                 "must be the same for every bench of a run")
+            return root / sub if sub else root
+    raise BenchError("no folder for the machine-wide pools: set GOSTEADY_SLOT_DIR or TMPDIR (the "
+                     "sign-off tool sets TMPDIR for every command it starts)")
+
+
 LANE_POOL = ("lane", 4)
 DRIVER_POOL = ("driver-transient", 3)
 DC_POOL = ("dc", 6)
@@ -103,11 +127,11 @@ DC_POOL = ("dc", 6)
 @contextlib.contextmanager
 def machine_slot(pool, slots, folder=None):
     """Hold one of `slots` slots of `pool` (an exclusive flock on a file in folder, by default
-    SLOT_ROOT/pool) while the block runs; wait, polling the slots in turn, while all are taken.
+    slot_root()/pool) while the block runs; wait, polling the slots in turn, while all are taken.
     Yields the slot's number. Every process on the machine that names the same folder shares them."""
     if not isinstance(slots, int) or slots < 1:
         raise ValueError(f"slots must be a whole number of at least 1, got {slots!r}")
-    folder = Path(folder) if folder is not None else SLOT_ROOT / pool
+    folder = Path(folder) if folder is not None else slot_root() / pool
     folder.mkdir(parents=True, exist_ok=True)
     while True:
         for k in range(slots):

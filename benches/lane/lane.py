@@ -395,6 +395,15 @@ def check_netlist(netlist):
 
 # ---------------------------------------------------------------- running and reading segments
 _CPU = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.M)
+_POINTS = re.compile(r"^\s*Transient timepoints\s*=\s*([0-9]+)", re.M)
+_SIZE_MB = re.compile(r"^\s*Maximum ngspice program size\s*=\s*([0-9.]+)\s*MB", re.M)
+
+
+def run_figure(log, pattern):
+    """A figure of ngspice's `rusage all` lines in a log, or None if the log lacks it
+    (information only)."""
+    match = pattern.search(log)
+    return float(match.group(1)) if match else None
 
 
 # A whole-lane ngspice run holds about 2.3 GB (resident, seen in the sign-off run); nine at once (three
@@ -404,7 +413,7 @@ _CPU = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", re
 # the machine, the sign-off run's corners and its faults' copies alike, beside the driver and DC
 # pools (the budget of all three is at LANE_POOL).
 LANE_SLOTS = spice.LANE_POOL[1]
-SLOT_DIR = spice.SLOT_ROOT / spice.LANE_POOL[0]
+SLOT_DIR = None          # None: the pool's folder under txlane/spice.py slot_root()
 
 
 def lane_slot():
@@ -625,7 +634,8 @@ def bench_lane(corner, args, behavioural):
     print(f"lane: {n_seg} segments in {wall:.0f} s wall, {args.jobs} at a time")
     return report(corner, stage, codes, words, plan, cw, pw, post, tables,
                   [w for _, w in outcomes], [analysis_seconds(log) for log, _ in outcomes],
-                  behavioural, args.plot)
+                  behavioural, args.plot, transient={"tmax_s": tmax, "reltol": reltol,
+                                                     "logs": [log for log, _ in outcomes]})
 
 
 def segment_decks(corner, codes, post, words, plan, cw, pw, behavioural=(), tmax=None, reltol=None):
@@ -638,8 +648,13 @@ def segment_decks(corner, codes, post, words, plan, cw, pw, behavioural=(), tmax
     return out
 
 
-def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, behavioural, plot):
-    """Measure the segments' records, print the figures and write lane_result.json."""
+def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, behavioural, plot,
+           transient=None):
+    """Measure the segments' records, print the figures and write lane_result.json. transient:
+    {tmax_s, reltol, logs} of the segments' runs, recorded with the figures (None in tests)."""
+    transient = transient or {"tmax_s": TMAX, "reltol": RELTOL, "logs": []}
+    points = [run_figure(log, _POINTS) for log in transient["logs"]]
+    sizes = [run_figure(log, _SIZE_MB) for log in transient["logs"]]
     skip, n_end = 16 * pw, 16 * (pw + cw)
     sent = [prbs.bits_from_words16(words[first:stop]).astype(int) for first, stop in plan]
     far = [measure.Segment(tb["time"], tb["v(rxp)"] - tb["v(rxn)"], bits[:n_end], T0, skip)
@@ -671,7 +686,10 @@ def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, 
     for s, ((first, stop), (a, b)) in enumerate(zip(plan, result.compared)):
         print(f"lane: segment {s}: words {first}..{stop - 1} of the sequence; {skip} bits skipped "
               f"(pipeline and channel settling: the prefix word, sent into a channel that starts "
-              f"at rest), bits {a}..{b - 1} compared, then one more word sent; {walls[s]:.0f} s wall")
+              f"at rest), bits {a}..{b - 1} compared, then one more word sent; {walls[s]:.0f} s wall"
+              + (f", {cpu[s]:.0f} s of analysis" if s < len(cpu) and cpu[s] is not None else "")
+              + (f", {points[s]:.0f} time points" if s < len(points) and points[s] is not None else "")
+              + (f", largest ngspice program size {sizes[s]:.0f} MB" if s < len(sizes) and sizes[s] is not None else ""))
     for s, (rows, settled) in enumerate(turned_on):
         name, first, last, frac = rows[0]
         print(f"lane: segment {s}: driver turn-on over the first compared word: worst conducting gate net "
@@ -727,7 +745,10 @@ def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, 
                                    for (first, stop), (a, b), w, c
                                    in zip(plan, result.compared, walls, cpu)],
         "latency_ui": result.latency_ui, "best_phase_ui": result.best_phase_ui,
-        "driver_latency_ui": driver.latency_ui, "behavioural": list(behavioural),
+        "driver_latency_ui": driver.latency_ui, "driver_best_phase_ui": driver.best_phase_ui,
+        "behavioural": list(behavioural),
+        "tmax_s": transient["tmax_s"], "reltol": transient["reltol"],
+        "time_points": points, "max_program_size_mb": sizes,
         "bits_compared": result.bits_compared, "bit_errors": result.bit_errors,
         "eye_height_mv": result.eye_height_mv, "eye_width_ui": result.eye_width_ui,
         "energy_pj_per_bit": energy, "energy_pj_per_bit_by_supply": per_supply,

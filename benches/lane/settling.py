@@ -14,10 +14,12 @@ swing, k = presets.LONG_POST) stands in for the driver, into benches/channels/lo
    holds the pads and the far end at the common mode), and prints the eye over the union of
    the segments' compared bits (txlane.measure.compare_segments) beside the whole run's.
 
-Usage: python benches/lane/settling.py --workdir DIR [--segments N --cw BITS] (a run folder
-outside the repository; the default is the lane bench's plan, SEGMENTS of CW bits).
-`python benches/lane/settling.py --workdir /tmp/exp/settle/s4` (ngspice 45, the long preset of
-txlane/presets.py) gave:
+Usage: python benches/lane/settling.py --workdir DIR [--segments N --cw BITS] (DIR a run folder
+outside the repository; the default plan is the lane bench's, SEGMENTS of CW bits). Every source
+time is on the lane bench's time grid (txlane/timegrid.py), printed in full.
+`python benches/lane/settling.py --workdir DIR` (ngspice 45, the long preset of
+txlane/presets.py; 17 s of CPU) gave, with its source times on the grid as with the six digits
+that it printed before:
 step: 18.9 % still to come 4 UI after the 50 % point, 8.2 % after 16, 5.0 % after 32, 2.9 % after 64;
 whole sequence 394.5 mV, 0.859 UI (256 bits compared); with a prefix of 16 bits and 4 segments of
 64 bits, held 396.7 mV, 0.828 UI, idle 397.0 mV, 0.875 UI; prefix 32: held 397.2 mV, 0.828 UI,
@@ -37,11 +39,11 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from benches.lane import lane  # noqa: E402  (the segment plan checked here)
-from txlane import measure, presets, prbs, wave  # noqa: E402
+from txlane import measure, presets, prbs, timegrid, wave  # noqa: E402
 
-UI = 1 / 3e9
-T0 = 1e-9
-EDGE = 40e-12
+UI = lane.UI           # the lane bench's UI, first bit time and edges, on its time grid
+T0 = lane.T0
+EDGE = lane.EDGE
 SWING = 1.8            # open-circuit differential peak of the stand-in source, V (vdd: +-vdd / 2 loaded)
 REFERENCE_SKIP = 128   # settling bits of the whole run
 SEGMENTS, CW = lane.SEGMENTS, 16 * lane.SEGMENT_WORDS   # the lane bench's plan (--segments, --cw)
@@ -51,15 +53,15 @@ STEP_UI = (4, 16, 32, 64)
 
 def run(folder, name, levels, tstop):
     """Far-end differential of the channel driven by the differential PWL `levels` (t, v)."""
-    pos = " ".join(f"{t:.6e} {v / 2:.5f}" for t, v in levels)
-    neg = " ".join(f"{t:.6e} {-v / 2:.5f}" for t, v in levels)
+    pos = " ".join(f"{timegrid.fmt(t)} {v / 2:.5f}" for t, v in levels)
+    neg = " ".join(f"{timegrid.fmt(t)} {-v / 2:.5f}" for t, v in levels)
     deck = "\n".join([
         f"* settling check {name}: ideal 50 ohm source into the long channel",
         f".include {ROOT / 'benches' / 'channels' / 'long.spice'}",
         f".include {ROOT / 'benches' / 'channels' / 'term.spice'}",
         f"vp sp 0 pwl({pos})", f"vn sn 0 pwl({neg})", "rp sp txp 50", "rn sn txn 50",
         "xch txp txn rxp rxn chan_long", "xt rxp rxn chan_term",
-        f".tran 2p {tstop:.6e} 0 5p", ".control", "set num_threads=1", "set wr_singlescale",
+        f".tran 2p {timegrid.fmt(tstop)} 0 5p", ".control", "set num_threads=1", "set wr_singlescale",
         "set wr_vecnames", "set numdgt=15", "run", f"wrdata {name}.dat v(rxp) v(rxn)", ".endc",
         ".end", ""])
     (folder / f"{name}.sp").write_text(deck)
@@ -78,10 +80,10 @@ def source_levels(bits, post, start):
     prev = np.concatenate([[first_prev], b[:-1]])
     level = ((32 - post) * b - post * prev) / 32 * SWING
     v0 = (32 - 2 * post) / 32 * SWING * first_prev
-    points, t = [(0.0, v0)], T0
-    for v in level:
+    points = [(0.0, v0)]
+    for k, v in enumerate(level):
+        t = timegrid.at(T0 + k * UI)     # bit k from T0 + k UI, on the grid (no running sum)
         points += [(t, points[-1][1]), (t + EDGE, v)]
-        t += UI
     return points
 
 

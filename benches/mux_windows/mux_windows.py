@@ -52,16 +52,20 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from txlane import prbs, spice, wave  # noqa: E402
+from txlane import prbs, spice, timegrid, wave  # noqa: E402
 
 BENCH = "mux_windows"
-UI_S = 1.0 / 3e9                     # 333.3 ps
-T_S = 4 * UI_S                       # 1.333 ns, the 750 MHz period
-EDGE_S = 40e-12                      # the bench pulses' edges
-T0_S = 1.0e-9                        # pulse 0 falls here (c0 rises); cycle 0 starts
+# Every source time is on one grid (txlane/timegrid.py: 1/9 ps ticks, printed with 17 digits), so
+# that edges that coincide by design (one phase's fall and another's rise, a data change and a
+# phase edge) are the same time in the deck, not a few fs apart (ngspice restarts its step at each
+# breakpoint).
+UI_S = timegrid.ui(1)                # 333.3 ps
+T_S = timegrid.ui(4)                 # 1.333 ns, the 750 MHz period
+EDGE_S = timegrid.at(40e-12)         # the bench pulses' edges
+T0_S = timegrid.at(1.0e-9)           # pulse 0 falls here (c0 rises); cycle 0 starts
 LEAD_CYCLES = 2                      # cycles not measured at the start (the flops' first loads)
 MEASURED_CYCLES = 64                 # 256 bits, about 16 rising and 16 falling changes a window
-TAIL_S = 0.5e-9
+TAIL_S = timegrid.at(0.5e-9)
 MAXSTEP_S = 5e-12
 CLKINV = "sky130_fd_sc_hd__clkinv_4"
 INV = "sky130_fd_sc_hd__inv_2"
@@ -103,8 +107,8 @@ def pulse(name, node, t_fall):
     t_rise = t_fall - EDGE_S - width
     if t_rise < 0:
         raise ValueError(f"pulse {name} would start before time 0")
-    return (f"v{name} {node} 0 pulse(0 {{vdd}} {t_rise:.6e} {EDGE_S:.3e} {EDGE_S:.3e} "
-            f"{width:.6e} {T_S:.6e})")
+    f = timegrid.fmt
+    return f"v{name} {node} 0 pulse(0 {{vdd}} {f(t_rise)} {f(EDGE_S)} {f(EDGE_S)} {f(width)} {f(T_S)})"
 
 
 def data_pwl(name, node, values, t_change):
@@ -115,7 +119,8 @@ def data_pwl(name, node, values, t_change):
     for j in range(1, len(values)):
         if values[j] != values[j - 1]:
             t = t_change[j] - EDGE_S / 2
-            points.append(f"{t:.6e} {level(values[j - 1])} {t + EDGE_S:.6e} {level(values[j])}")
+            points.append(f"{timegrid.fmt(t)} {level(values[j - 1])} {timegrid.fmt(t + EDGE_S)} "
+                          f"{level(values[j])}")
     return f"v{name} {node} 0 pwl({' '.join(points)})"
 
 
@@ -155,7 +160,7 @@ def deck_text(corner, predrv_path, bits, cycles):
     lines += ["xdut a0 a1 a2 a3 c0 c90 c180 c270 y yb vddm 0 tx_mux4to1",
               "xload y ly lyb vddb 0 tx_predrv"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "set numdgt=15", f"tran 1e-12 {t_stop:.6e} 0 {MAXSTEP_S:.3e}",
+              "set numdgt=15", f"tran 1e-12 {timegrid.fmt(t_stop)} 0 {MAXSTEP_S:.3e}",
               f"wrdata {BENCH}.dat {' '.join(PROBES)}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n", t_stop

@@ -33,7 +33,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 from txlane.lanetop import clock_load_cards  # noqa: E402
-STDCELLS = '/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'
+from benches.blocks import kitpaths  # noqa: E402  (the kit's standard cells under $PDK_ROOT)
+from benches.blocks.gridtimes import ps  # noqa: E402  (source times on the one grid, in full)
 VDD = {'tt': 1.8, 'ss': 1.71, 'ff': 1.89}
 UI = 1000.0 / 3          # ps
 T = 4 * UI
@@ -68,7 +69,7 @@ def make_deck(corner, header, bits, datfile):
     nb = len(bits)
     tstop = c_rise0 + (nb // 4 + 1) * T
     L = [f'* tx_clkbuf + tx_mux4to1 block bench, corner {corner}',
-         f'.include {header}', f'.include {STDCELLS}',
+         f'.include {header}', f'.include {kitpaths.stdcells()}',
          f'.include {ROOT / "circuits" / "tx_clkbuf.spice"}',
          f'.include {ROOT / "circuits" / "tx_mux4to1.spice"}',
          f'.include {ROOT / "circuits" / "tx_mux16to4.spice"}',
@@ -77,7 +78,7 @@ def make_deck(corner, header, bits, datfile):
          'Vck vdd_ck 0 {vdd}', 'Vmx vdd_mx 0 {vdd}', 'Vld vdd_ld 0 {vdd}', 'Vb vb 0 {vdd}']
     PW = T / 2 - 50
     for k in range(4):
-        L.append(f'Vp{k} p{k} 0 PULSE({{vdd}} 0 {TD0 + k * UI:.3f}p 50p 50p {PW:.3f}p {T:.3f}p)')
+        L.append(f'Vp{k} p{k} 0 PULSE({{vdd}} 0 {ps(TD0 + k * UI)} {ps(50)} {ps(50)} {ps(PW)} {ps(T)})')
         L.append(f'Xs{k} p{k} 0 0 vb vb ca{k} sky130_fd_sc_hd__clkinv_4')
         L.append(f'Xcb{k} ca{k} {PH[k]} {PH[k]}b vdd_ck 0 tx_clkbuf')
     # phase 0's real neighbours, and the lane's route and dummy loads on every clock net
@@ -94,7 +95,7 @@ def make_deck(corner, header, bits, datfile):
             if prev is None:
                 pts.append(f'0 {lvl}')
             elif lvl != prev:
-                pts.append(f'{t - 25:.2f}p {prev} {t + 25:.2f}p {lvl}')
+                pts.append(f'{ps(t - 25)} {prev} {ps(t + 25)} {lvl}')
             prev = lvl
         L.append(f'Vd{i} dn{i} 0 PWL({" ".join(pts)})')
         L.append(f'Xd{i} dn{i} 0 0 vb vb a{i} sky130_fd_sc_hd__inv_2')
@@ -105,7 +106,7 @@ def make_deck(corner, header, bits, datfile):
     L.append(mim('XCw', 'y', 10.0))
     L.append(mim('XCwb', 'yb', 5.0))
     L.append(mim('XCy2', 'y2', 20.0))
-    L += [f'.tran 1p {tstop:.0f}p', '.control', 'set num_threads=1', 'option maxstep=2p', 'run',
+    L += [f'.tran 1p {ps(tstop)}', '.control', 'set num_threads=1', 'option maxstep=2p', 'run',
           f'wrdata {datfile} v(y) v(yb) v(c0) v(c90) v(c180) v(c270) i(Vck) i(Vmx) v(c0b)',
           '.endc', '.end']
     return '\n'.join(L) + '\n'

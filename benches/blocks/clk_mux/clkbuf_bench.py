@@ -13,7 +13,9 @@ import argparse, re, subprocess, sys, tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
-STDCELLS = '/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'
+sys.path.insert(0, str(ROOT))
+from benches.blocks import kitpaths  # noqa: E402  (the kit's standard cells under $PDK_ROOT)
+from benches.blocks.gridtimes import ps  # noqa: E402  (source times on the one grid, in full)
 VDD = {'tt': 1.8, 'ss': 1.71, 'ff': 1.89}
 
 
@@ -38,9 +40,9 @@ def main():
             ('y20', 'y', 0.2 * V, 'rise=4'), ('y80', 'y', 0.8 * V, 'rise=4'),
             ('y80f', 'y', 0.8 * V, 'fall=4'), ('y20f', 'y', 0.2 * V, 'fall=4')]
     deck = [f'* tx_clkbuf standalone bench, corner {a.corner}', f'.include {header}',
-            f'.include {STDCELLS}', f'.include {ROOT / "circuits" / "tx_clkbuf.spice"}',
+            f'.include {kitpaths.stdcells()}', f'.include {ROOT / "circuits" / "tx_clkbuf.spice"}',
             'Vdd vdd 0 {vdd}', 'Vb vb 0 {vdd}',
-            f'Vp p 0 PULSE({{vdd}} 0 200p 50p 50p {PW:.3f}p {T:.3f}p)',
+            f'Vp p 0 PULSE({{vdd}} 0 {ps(200)} {ps(50)} {ps(50)} {ps(PW)} {ps(T)})',
             'Xsrc p 0 0 vb vb ai sky130_fd_sc_hd__clkinv_4', 'Vmeas ai a 0',
             'Xdut a y yb vdd 0 tx_clkbuf',
             f'XCy y 0 sky130_fd_pr__cap_mim_m3_1 w={sy:.3f} l={sy:.3f}',

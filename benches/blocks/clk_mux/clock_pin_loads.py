@@ -31,6 +31,8 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
+sys.path.insert(0, str(ROOT))
+from benches.blocks.gridtimes import ps  # noqa: E402  (source times on the one grid, in full)
 VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 UI = 1000.0 / 3          # ps
 T = 4 * UI
@@ -55,7 +57,7 @@ def trial_mux(path):
 
 def pulse(name, node, k, inverted=False):
     lo, hi = ("{vdd}", "0") if inverted else ("0", "{vdd}")
-    return f"V{name} {node} 0 PULSE({lo} {hi} {TD0 + k * UI:.2f}p 50p 50p {T / 2 - 50:.2f}p {T:.2f}p)"
+    return f"V{name} {node} 0 PULSE({lo} {hi} {ps(TD0 + k * UI)} {ps(50)} {ps(50)} {ps(T / 2 - 50)} {ps(T)})"
 
 
 def make_deck(header, trial):
@@ -73,7 +75,7 @@ def make_deck(header, trial):
             pins[f"{cell}_{c}"] = (f"V{c}{tag}", TD0 + k * UI, T)
         for i in range(4):
             t = TD0 + (i - 1.5) * UI + T
-            L.append(f"Va{i}{tag} a{i}{tag} 0 PULSE(0 {{vdd}} {t:.2f}p 50p 50p {T - 50:.2f}p {2 * T:.2f}p)")
+            L.append(f"Va{i}{tag} a{i}{tag} 0 PULSE(0 {{vdd}} {ps(t)} {ps(50)} {ps(50)} {ps(T - 50)} {ps(2 * T)})")
         pins[f"{cell}_a0"] = (f"Va0{tag}", TD0 - 1.5 * UI + T, 2 * T)
         L.append(f"Xm{tag} " + " ".join(f"a{i}{tag}" for i in range(4)) + " " +
                  " ".join(f"{c}{tag}" for c in ["c0", "c90", "c180", "c270"]) + f" y{tag} yb{tag} vdd 0 {cell}")
@@ -94,7 +96,7 @@ def make_deck(header, trial):
             t0 = t_edge + (n - CYCLES[0] + 4 * T / period) * period - 20
             L.append(f".meas tran q_{name}_{n} integ i({src}) from={t0:.1f}p to={t0 + 300:.1f}p")
     tstop = TD0 + (2 * len(CYCLES) + 6) * T
-    L += [".control", "set num_threads=1", f"tran 2p {tstop:.0f}p", ".endc", ".end"]
+    L += [".control", "set num_threads=1", f"tran 2p {ps(tstop)}", ".endc", ".end"]
     return "\n".join(L) + "\n", list(pins)
 
 

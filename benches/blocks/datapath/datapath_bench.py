@@ -67,10 +67,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 from txlane import codes as trim_codes  # noqa: E402
-from txlane import measure, prbs, presets, wave  # noqa: E402
+from txlane import measure, prbs, presets, timegrid, wave  # noqa: E402
+from benches.blocks import kitpaths  # noqa: E402  (the kit's standard cells under $PDK_ROOT)
 from benches.lane.lane import lane_ports  # noqa: E402  (the lane bench's reader of the lane top's ports)
 
-STDCELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 # The sign-off run's five-bit codes (tt 10/8, ss 25/25, ff 3/2), doubled onto the six-bit codes.
 CODES = {"tt": (20, 16), "ss": (50, 50), "ff": (6, 4)}
@@ -78,11 +78,13 @@ CELLS = ["tx_clkbuf", "tx_div4", "tx_mux16to4", "tx_mux4to1", "tx_predrv", "tx_r
 EXTRACTED = ROOT / "build" / "layout" / "tx_sst_half.extracted.spice"
 LANE = ROOT / "circuits" / "tx_lane.spice"
 REXT_OHM = 422.0     # the external precision resistor, as the lane bench
-UI = 1 / 3e9
-T_CK = 4 * UI
-T_WORD = 16 * UI
-T0 = 1.0e-9          # first rising edge of phase 0 at the clock buffer's input (as the lane)
-EDGE = 40e-12
+# Every source time on one grid (txlane/timegrid.py: 1/9 ps ticks, printed with 17 digits), as
+# the lane bench: edges that coincide by design are the same time in the deck.
+UI = timegrid.ui(1)
+T_CK = timegrid.ui(4)
+T_WORD = timegrid.ui(16)
+T0 = timegrid.at(1.0e-9)  # first rising edge of phase 0 at the clock buffer's input (as the lane)
+EDGE = timegrid.at(40e-12)
 TMAX = 20e-12        # largest time step, as the lane bench (the error control sets smaller ones at edges)
 SKIP_WORDS = 2
 
@@ -111,7 +113,7 @@ def pwl(levels, t_change, vdd):
     points = [(0.0, levels[0] * vdd)]
     for level, t in zip(levels[1:], t_change[1:]):
         points += [(t, points[-1][1]), (t + EDGE, level * vdd)]
-    return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
+    return "pwl(" + " ".join(f"{timegrid.fmt(t)} {v:.4f}" for t, v in points) + ")"
 
 
 def gate_suffix(files):
@@ -127,16 +129,16 @@ def make_deck(corner, header, files, pu, pd, post, words, datfile, lane=LANE):
     vdd = VDD[corner]
     g = gate_suffix(files)
     L = [f"* data-path block bench (datapath_bench.py), corner {corner}", f".include {header}",
-         f".include {STDCELLS}"]
+         f".include {kitpaths.stdcells()}"]
     L += [f".include {f}" for f in files] + [f".include {lane}"]
     L += [f".include {ROOT / 'benches' / 'channels' / 'long.spice'}",
           f".include {ROOT / 'benches' / 'channels' / 'term.spice'}",
           "vclk vddc 0 {vdd}", "vser vdds 0 {vdd}", "vdrv vddd 0 {vdd}", "vrep vddr 0 {vdd}",
           "vbench vddb 0 {vdd}"]
     for k, name in enumerate(["ph0", "ph90", "ph180", "ph270"]):
-        t_fall = T0 + k * UI
-        L += [f"v{name} s{name} 0 pulse({{vdd}} 0 {t_fall:.6e} {EDGE:.1e} {EDGE:.1e} "
-              f"{T_CK / 2 - EDGE:.6e} {T_CK:.6e})",
+        f = timegrid.fmt
+        L += [f"v{name} s{name} 0 pulse({{vdd}} 0 {f(T0 + k * UI)} {f(EDGE)} {f(EDGE)} "
+              f"{f(T_CK / 2 - EDGE)} {f(T_CK)})",
               f"xi{name} s{name} 0 0 vddb vddb {name} sky130_fd_sc_hd__clkinv_4"]
     bits = prbs.prbs7(16 * words)
     t_change = [0.0] + [T0 + n * T_WORD - T_CK for n in range(1, words)]
@@ -167,9 +169,9 @@ def make_deck(corner, header, files, pu, pd, post, words, datfile, lane=LANE):
           f"rext rext 0 {REXT_OHM}",
           "xild ld 0 0 vddb vddb ldn sky130_fd_sc_hd__inv_2",
           "xch txp txn rxp rxn chan_long", "xterm rxp rxn chan_term"]
-    tstop = T0 + (words + 1) * T_WORD + 4e-9
+    tstop = timegrid.at(T0 + (words + 1) * T_WORD + 4e-9)
     vecs = ["v(rxp)", "v(rxn)"] + [n[0].format(g=g) for n in NETS] + STREAMS + PHASES + SUPPLIES
-    L += [".options klu", f".tran 5p {tstop:.6e} 0 {TMAX:.1e}", ".save " + " ".join(vecs),
+    L += [".options klu", f".tran 5p {timegrid.fmt(tstop)} 0 {TMAX:.1e}", ".save " + " ".join(vecs),
           ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
           "run", "rusage all", f"wrdata {datfile} " + " ".join(vecs), ".endc", ".end"]
     return "\n".join(L) + "\n", bits, tstop, vecs
@@ -388,7 +390,11 @@ def main(argv=None):
     wd.mkdir(parents=True, exist_ok=True)
     (wd / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     dat = f"datapath_{a.corner}.dat"
-    deck, bits, tstop, vecs = make_deck(a.corner, header, files, pu, pd, a.post, a.words, dat, lane)
+    try:
+        deck, bits, tstop, vecs = make_deck(a.corner, header, files, pu, pd, a.post, a.words, dat, lane)
+    except kitpaths.KitPathError as err:
+        print(f"datapath_bench: {err}", file=sys.stderr)
+        return 1
     path = wd / f"datapath_{a.corner}.sp"
     path.write_text(deck)
     log = wd / f"datapath_{a.corner}.log"

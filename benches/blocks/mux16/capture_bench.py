@@ -50,12 +50,15 @@ import argparse
 import os
 import subprocess
 import sys
+import tempfile
 
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, "..", "..", ".."))
-STDCELL = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+sys.path.insert(0, REPO)
+from benches.blocks import kitpaths  # noqa: E402  (the kit's standard cells under $PDK_ROOT)
+from benches.blocks.gridtimes import nearest_s, s as grid_s  # noqa: E402  (source times on the one grid)
 sys.path.insert(0, HERE)
 from mux16_bench import ic_lines  # noqa: E402  (the .ic lines of tx_div4's power-up state)
 
@@ -92,9 +95,9 @@ def build_deck(corner, xs, off_ld, off_inv, rundir):
          f".include {os.path.join(CIRCUITS, 'tx_clkbuf.spice')}",
          f".include {os.path.join(CIRCUITS, 'tx_div4.spice')}",
          f".include {os.path.join(CIRCUITS, 'tx_mux16to4.spice')}",
-         f".include {STDCELL}",
+         f".include {kitpaths.stdcells()}",
          "Vclk vddc 0 {vdd}", "Vmux vdds 0 {vdd}", "Vbench vb 0 {vdd}",
-         f"Vph ph 0 PULSE({{vdd}} 0 {T0:.6e} {EDGE:.1e} {EDGE:.1e} {T / 2 - EDGE:.6e} {T:.6e})",
+         f"Vph ph 0 PULSE({{vdd}} 0 {grid_s(T0)} {grid_s(EDGE)} {grid_s(EDGE)} {grid_s(T / 2 - EDGE)} {grid_s(T)})",
          "Xci ph 0 0 vb vb pha sky130_fd_sc_hd__clkinv_4",
          "Xcb pha ck ckb vddc 0 tx_clkbuf",
          mim("CWmx", "ck", 60.0),
@@ -111,7 +114,8 @@ def build_deck(corner, xs, off_ld, off_inv, rundir):
         level = 1 - level
         tt_ = T0 + j * TLD + off_ld + x - off_inv[bool(level)] - EDGE / 2
         pts += [(tt_, pts[-1][1]), (tt_ + EDGE, 1 - level)]
-    pwl = " ".join("%.6e %s" % (t, "{vdd}" if v else "0") for t, v in pts)
+    # the toggles sit at searched offsets (a grid of x, measured delays): each at its nearest tick
+    pwl = " ".join("%s %s" % (nearest_s(t), "{vdd}" if v else "0") for t, v in pts)
     L.append(f"Vd dn 0 PWL({pwl})")
     for i in range(16):
         L.append(f"Xdi{i} dn 0 0 vb vb d{i} sky130_fd_sc_hd__inv_2")
@@ -120,7 +124,7 @@ def build_deck(corner, xs, off_ld, off_inv, rundir):
     vecs = ["v(ld)", "v(ck)", "v(xmux.ckl)"] + [f"v(d{i})" for i in range(16)] + \
            [f"v(xmux.r{k}_{i})" for k, i in REGS]
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-          "option noinit", f"tran 1p {tstop:.6e} 0 5p",
+          "option noinit", f"tran 1p {grid_s(tstop)} 0 5p",
           f"wrdata {os.path.join(rundir, 'wave.dat')} " + " ".join(vecs), "quit", ".endc", ".end"]
     return "\n".join(L) + "\n", vecs, tstop
 
@@ -264,7 +268,7 @@ def main():
                     help="analyse the coarse run already in --run instead of simulating it again")
     a = ap.parse_args()
     set_circuits(a.circuits)
-    run = a.run or os.path.join("/tmp/gosteady-capture", a.corner)
+    run = a.run or tempfile.mkdtemp(prefix=f"capture_{a.corner}_")   # --run, else a new temporary folder
     try:
         # pass 1: a coarse grid (50 ps), from 600 ps before to 600 ps after a guessed load edge,
         # each x once (the direction alternates from cycle to cycle)

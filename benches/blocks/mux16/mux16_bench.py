@@ -40,12 +40,15 @@ import argparse
 import os
 import subprocess
 import sys
+import tempfile
 
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, "..", "..", ".."))
-STDCELL = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+sys.path.insert(0, REPO)
+from benches.blocks import kitpaths  # noqa: E402  (the kit's standard cells under $PDK_ROOT)
+from benches.blocks.gridtimes import nearest_s, s as grid_s  # noqa: E402  (source times on the one grid)
 
 T = 4.0 / 3.0 * 1e-9   # ck period
 UI = T / 4.0
@@ -104,12 +107,12 @@ def build_deck(corner, words, state, rundir, tstop, bits, logic_delay):
     L.append(".include %s" % os.path.join(CIRCUITS, "tx_div4.spice"))
     L.append(".include %s" % os.path.join(CIRCUITS, "tx_mux16to4.spice"))
     L.append(".include %s" % os.path.join(CIRCUITS, "tx_clkdummy.spice"))
-    L.append(".include %s" % STDCELL)
+    L.append(".include %s" % kitpaths.stdcells())
     L.append("Vmux vddm 0 {vdd}")
     L.append("Vdiv vddd 0 {vdd}")
     L.append("Vbench vb 0 {vdd}")
     # ---- clock generator
-    L.append("Vclk pin 0 PULSE(0 {vdd} %g %g %g %g %g)" % (TD, TEDGE, TEDGE, T / 2 - TEDGE, T))
+    L.append("Vclk pin 0 PULSE(0 {vdd} %s)" % " ".join(grid_s(x) for x in (TD, TEDGE, TEDGE, T / 2 - TEDGE, T)))
     L.append("Xci pin 0 0 vb vb n1 sky130_fd_sc_hd__clkinv_4")
     # pre-driver n1 -> n0 (kit devices), then ck path: two inverters; ckb path: always-on TG + inverter
     L.append(fet("i0n", "n0", "n1", "0", "0", "nfet_01v8", 4.0))
@@ -162,8 +165,9 @@ def build_deck(corner, words, state, rundir, tstop, bits, logic_delay):
                 s.append("0 %s" % ("{vdd}" if vin else "0"))
             else:
                 if vin != prev:
-                    s.append("%.5gn %s" % (t * 1e9, "{vdd}" if prev else "0"))
-                    s.append("%.5gn %s" % ((t + TEDGE) * 1e9, "{vdd}" if vin else "0"))
+                    # the launch time adds a delay given in ns (--logic-delay-ns): nearest tick
+                    s.append("%s %s" % (nearest_s(t), "{vdd}" if prev else "0"))
+                    s.append("%s %s" % (nearest_s(t + TEDGE), "{vdd}" if vin else "0"))
             prev = vin
         L.append("Vd%d din%d 0 PWL(%s)" % (i, i, " ".join(s)))
         L.append("Xdi%d din%d 0 0 vb vb d%d sky130_fd_sc_hd__inv_2" % (i, i, i))
@@ -176,7 +180,7 @@ def build_deck(corner, words, state, rundir, tstop, bits, logic_delay):
     L.append("set num_threads=1")
     L.append("set wr_singlescale")
     L.append("option noinit")
-    L.append("tran 1p %g 0 5p" % tstop)
+    L.append("tran 1p %s 0 5p" % nearest_s(tstop))
     L.append("wrdata %s %s" % (os.path.join(rundir, "wave.dat"), " ".join(vecs)))
     L.append("quit")
     L.append(".endc")
@@ -212,8 +216,9 @@ def main():
                     help="data change after the falling ld edge that launches the word (nominal)")
     a = ap.parse_args()
     set_circuits(a.circuits)
-    rundir = a.run or os.path.join("/tmp/gosteady-mux16", a.corner + ("_s" + a.state if a.state != "10" else "")
-                                   + ("_short" if a.short else ""))
+    # the run folder: --run, else a new temporary folder (under $TMPDIR)
+    rundir = a.run or tempfile.mkdtemp(prefix="mux16_%s_" % (a.corner + ("_s" + a.state if a.state != "10" else "")
+                                                             + ("_short" if a.short else "")))
     os.makedirs(rundir, exist_ok=True)
     vdd = {"tt": 1.8, "ss": 1.71, "ff": 1.89, "tt_mm": 1.8}[a.corner]
     e_ld = STATES[a.state]

@@ -2,10 +2,10 @@
 # Block benches of tx_div4 + tx_mux16to4, one ngspice at a time.
 #  1. the full bench (10 PRBS7 words) at tt, ss and ff, tx_div4 state 10 (ld rises on the first ck edge);
 #  2. the ld phase check for the other three power-up states at each corner (--short).
-# Results go to the run folder (default /tmp/gosteady-mux16, or $1). Exit non-zero on any failure.
+# Results go to the run folder $1 (outside the repository; required). Exit non-zero on any failure.
 set -u
 HERE="$(cd "$(dirname "$0")" && pwd)"
-RUN="${1:-/tmp/gosteady-mux16}"
+RUN="${1:?usage: run_all.sh RUN_FOLDER (a folder outside the repository)}"
 rc=0
 for c in tt ss ff; do
   echo "== $c full"

@@ -13,7 +13,8 @@ stages' block transients and the other benches, and the 23 GB of the machine ran
 **Fix.** benches/lane/lane.py runs a segment only while it holds one of five machine-wide slots
 (four at first, so that the ninth segment of a sign-off run ran alone in a third wave),
 and the model stage's driver transient (model/drivertran.py, about as large) one of four of its
-own (txlane/spice.py machine_slot: flock on files in /tmp/gosteady-sst-tx-slots): at most about
+own (txlane/spice.py machine_slot: flock on files in one folder of the machine, from the
+environment: txlane/spice.py slot_root): at most about
 17 GB of such runs at once, whatever runs beside them. The bench time-outs in signoff/tx.toml were raised to allow for the
 wait (lane 100 minutes, the others 40 to 60); no figure and no limit changed.
 

@@ -34,9 +34,10 @@ configuration yet.
 ## Last run
 
 Schematic simulations at tt only (ngspice-45, build/hdr/tt.spice from scripts/dev_headers.sh),
-2026-12-18, run from the repository root, one ngspice at a time. Not run at ss or ff.
+2026-12-18, run from the repository root, one ngspice at a time, each into a run folder RUN
+outside the repository. Not run at ss or ff.
 
-`python3 benches/blocks/clk_mux/clkbuf_bench.py tt --workdir /work/runs/blocks/clkbuf_tt`
+`python3 benches/blocks/clk_mux/clkbuf_bench.py tt --workdir RUN`
 (exit 0, about 4 s; cy = cyb = 150 fF):
 
 | figure | value |
@@ -48,7 +49,7 @@ Schematic simulations at tt only (ngspice-45, build/hdr/tt.spice from scripts/de
 | clock load at a | 22.978 fF |
 | supply power | 1.550 mW |
 
-`python3 benches/blocks/clk_mux/clk_mux_bench.py tt --workdir /work/runs/blocks/clkmux_tt`
+`python3 benches/blocks/clk_mux/clk_mux_bench.py tt --workdir RUN`
 (exit 0, about 8 min; default 270 bits):
 
 | figure | value |

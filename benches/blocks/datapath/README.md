@@ -47,7 +47,7 @@ This is a design bench: no pytest cases, not part of a sign-off configuration.
 
 ## Runs
 
-Schematic, ngspice-45, build/hdr headers, 2026-12-19, run folders under /work/runs/circuits/, at
+Schematic, ngspice-45, build/hdr headers, 2026-12-19, run folders outside the repository, at
 most two at a time. "First cut" is the cells at commit 297de06; "now" the cells with
 tx_mux16to4's clock input buffer and tx_predrv's yb path resized
 (docs/failures/lane-slow-corner-window.md).

@@ -8,8 +8,8 @@ outside the repository (ngspice writes its side files, such as bsim4v5.out, into
 folder). The header line is a path relative to the deck (`.include ../../../build/hdr/tt.spice`, written by `make headers`); for ss or
 ff, change the corner on that line before the run and back afterwards.
 
-    REPO=$(pwd)   # from the repository root
-    mkdir -p /tmp/gosteady-driver_tt && cd /tmp/gosteady-driver_tt
+    REPO=$(pwd)   # from the repository root; RUN: a run folder outside the repository
+    mkdir -p "$RUN" && cd "$RUN"
     printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > .spiceinit
     ngspice -b "$REPO"/benches/blocks/driver/zout_code.sp   > zout_code.log
     ngspice -b "$REPO"/benches/blocks/driver/tran_driver.sp > tran_driver.log
@@ -173,7 +173,7 @@ No deck was run at ss or ff at six-bit codes.
 
 This section and the next were taken with the five-bit trim (codes 0..31, no half unit, ports
 pu0..pu4, pd0..pd4): old code k is about new code 2k. Schematic simulations at tt only (ngspice-45, build/hdr/tt.spice), 2026-12-18, with the commands
-above in /work/runs/blocks/driver_tt, one ngspice at a time; each exited 0. Not run at ss or ff.
+above in a run folder outside the repository, one ngspice at a time; each exited 0. Not run at ss or ff.
 
 `zout_code.sp` (ohm for z, % for lin; leg figures are one leg of 32):
 
@@ -238,7 +238,7 @@ capacitor: the leg resistors sit between the pad and the devices' capacitance.
 
 ## Runs of 2026-12-19 (five-bit codes): de-emphasis, trim-net movement, return loss
 
-Schematic, ngspice-45, build/hdr headers, run folders under /work/runs/circuits/, one or two
+Schematic, ngspice-45, build/hdr headers, run folders outside the repository, one or two
 ngspice at a time.
 
 `python3 benches/blocks/driver/deemph_dc.py tt|ss|ff` (codes 10/8, 25/25, 3/2), dB:

@@ -2,7 +2,7 @@
 
 Schematic benches (ngspice, one corner per call, header build/hdr/CORNER.spice from `make
 headers`). Each writes its decks, logs and waveforms into the run folder given by `--run`
-(default under /tmp/), never into the repository; `--circuits DIR` takes the cell files from
+(default: a new temporary folder, from $TMPDIR), never into the repository; `--circuits DIR` takes the cell files from
 another folder (trials of a change).
 
 - `mux16_bench.py CORNER [--words N] [--state Q1Q2] [--run DIR] [--short] [--logic-delay-ns NS]
@@ -40,9 +40,9 @@ were not, 2 when a simulation failed or a register never took a word.
 ## Last runs
 
 Schematic simulations, ngspice-45, build/hdr headers, 2026-12-19, with tx_mux16to4's clock input
-buffer (commit 566b2bb), run folders under /work/runs/circuits/, at most two ngspice at a time.
+buffer (commit 566b2bb), run folders outside the repository, at most two ngspice at a time.
 
-`bash benches/blocks/mux16/run_all.sh /work/runs/circuits/m16_all` ran the three full benches and
+`bash benches/blocks/mux16/run_all.sh RUN` (RUN a run folder outside the repository) ran the three full benches and
 the nine ld phase checks; every ld phase check passed (ld first rose on ck edge 1, 2 and 3 for
 states 00, 01 and 11 at tt, ss and ff). Its ss full run failed the check of that day's bench,
 which held every m/p clock-to-out under 200 ps (m0 and m2 now come later by design); with the
