@@ -171,6 +171,16 @@ lane-skew: venv
 	LANE_JOBS=$(LANE_JOBS) sweeps/sim.sh lane_fs_hot sweeps/lane_skew.toml lane --corner fs_hot -j 1
 	$(VPY) scripts/sweep_table.py lane_skew docs/sweeps.md build/sweeps/lane_sf_hot build/sweeps/lane_fs_hot
 
+# make convergence: the lane deck's convergence check (benches/lane/convergence.py; not part of
+# make test or make signoff): one lane segment at tt through signoff sim, as the reference (TMAX
+# 2.5 ps, reltol 1e-4) and at the lane deck's own TMAX and reltol, side by side (two ngspice
+# threads; the reference runs about an hour), each in its own folder under build/convergence/; then
+# the far end and the pads at the eye centres against the reference (docs/convergence.md).
+.PHONY: convergence
+convergence: venv
+	@test -s $(EXTRACTED) || { echo "make convergence: $(EXTRACTED) is missing (make extract)"; exit 1; }
+	$(VPY) benches/lane/convergence.py run --out build/convergence
+
 # Design-time model headers for the block benches in benches/blocks (not used by sign-off).
 headers:
 	scripts/dev_headers.sh build/hdr

@@ -12,9 +12,9 @@ check refuses runs whose decks differ in anything but the step and the tolerance
 
 Then, for each candidate against the reference: the far-end differential v(rxp) - v(rxn) and the
 pads' v(txp) - v(txn) sampled at the eye centre of every compared bit (the time T0 + (k +
-latency + phase) UI of bit k, with the latency and phase at which the reference's smallest |v|
-over the compared bits is largest: the centre of the eye, found on the reference alone, the same
-times for every run), and the largest difference of each from the reference's; beside them the
+latency + phase) UI of bit k, with the latency and best phase that the lane bench's measure,
+txlane.measure.compare_segments, finds on the reference's record for the bits that its deck sends:
+the same times for every run), and the largest difference of each from the reference's; beside them the
 largest difference of the far end over the whole compared record (edges included). A candidate
 passes when its far-end figure is within FAR_TOL_MV. Printed with each run's analysis CPU seconds
 and time points (ngspice's rusage lines) and its largest resident memory (ngspice's "Maximum
@@ -41,13 +41,12 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from benches.lane import lane  # noqa: E402
-from txlane import wave  # noqa: E402
+from txlane import measure, prbs, wave  # noqa: E402
 
 REF_TMAX_PS = 2.5
 REF_RELTOL = 1e-4
 FAR_TOL_MV = 1.0
 CORNER = "tt"
-PHASES = 200                 # phase grid over one UI for the eye centre
 RUN_FOLDER = Path("spec", "lane", CORNER)   # the bench's folder under signoff sim's --out
 
 
@@ -123,26 +122,41 @@ def read_run(run):
     table = wave.read_table(seg / "lane.dat", ["v(rxp)", "v(rxn)", "v(txp)", "v(txn)"], t_stop=tstop)
     comparable = [line for line in deck.splitlines()
                   if not line.startswith((".tran", ".options", "*", ".include"))]
-    return {"run": str(run), "tmax_s": float(tran.group(2)),
+    return {"run": str(run), "tmax_s": float(tran.group(2)), "bits": deck_bits(deck),
             "reltol": float(options.group(1)) if options.group(1) else None,
             "result": result, "comparable": comparable, "table": table, **figures}
 
 
-def eye_centre(t, v, times_of):
-    """(latency_ui, phase_ui, smallest |v|) that make the smallest |v(times_of(L + phase))| over
-    the compared bits largest, over latencies 0..LATENCY_MAX_UI and PHASES phases of a UI."""
-    best = None
-    for latency in range(lane.LATENCY_MAX_UI + 1):
-        for phase in np.arange(PHASES) / PHASES:
-            times = times_of(latency + phase)
-            if times[-1] > t[-1]:
-                continue
-            low = float(np.min(np.abs(np.interp(times, t, v))))
-            if best is None or low > best[2]:
-                best = (latency, float(phase), low)
-    if best is None:
-        raise CheckError("no sampling delay keeps the compared bits inside the record")
-    return best
+_FLOP_Q = re.compile(r"v\(xfd(\d+)\.a_891_413#\)=(\S+)")
+_WORD_PWL = re.compile(r"^vd(\d+) sd\d+ 0 pwl\((.*)\)$", re.M)
+
+
+def deck_bits(deck):
+    """The bits that a lane deck sends, d0 first: word 0 from the flops' .ic (their Q node), words
+    1.. from the levels of the flops' D sources (txlane/prbs.py order). CheckError if the deck
+    does not hold all 16 of each."""
+    q = {int(j): value != "0" for j, value in _FLOP_Q.findall(deck)}
+    pwl = {int(j): [float(x) for x in body.split()] for j, body in _WORD_PWL.findall(deck)}
+    if sorted(q) != list(range(16)) or sorted(pwl) != list(range(16)):
+        raise CheckError("the deck lacks the 16 launch flops' .ic or D sources")
+    # each D source: the level at 0, then two points (hold, new level) per later word
+    levels = {j: [v[1]] + v[5::4] for j, v in pwl.items()}
+    n_words = {len(x) for x in levels.values()}
+    if len(n_words) != 1:
+        raise CheckError("the D sources of the deck hold different numbers of words")
+    vdd = max(max(x) for x in levels.values())
+    words = [sum(1 << j for j in range(16) if q[j])]
+    words += [sum(1 << j for j in range(16) if levels[j][n] > vdd / 2) for n in range(n_words.pop())]
+    return prbs.bits_from_words16(words).astype(int)
+
+
+def eye_centre(table, bits, result, p, n):
+    """(latency_ui, best phase_ui) of the record's p - n as the lane bench measures it
+    (txlane.measure.compare_segments over the prefix and compared bits)."""
+    (first, stop), = [s["compared_bits"] for s in result["segments"]]
+    seg = measure.Segment(table["time"], table[p] - table[n], bits[:stop], lane.T0, first)
+    eye = measure.compare_segments([seg], lane.UI)
+    return eye.latency_ui, eye.best_phase_ui
 
 
 def compare(ref, cand):
@@ -157,13 +171,10 @@ def compare(ref, cand):
         t_r, v_r = ref["table"]["time"], ref["table"][p] - ref["table"][n]
         t_c, v_c = cand["table"]["time"], cand["table"][p] - cand["table"][n]
 
-        def times_of(delay_ui):
-            return lane.T0 + (bits + delay_ui) * lane.UI
-
-        latency, phase, low = eye_centre(t_r, v_r, times_of)
-        times = times_of(latency + phase)
+        latency, phase = eye_centre(ref["table"], ref["bits"], ref["result"], p, n)
+        times = lane.T0 + (bits + latency + phase) * lane.UI
         diff = np.interp(times, t_c, v_c) - np.interp(times, t_r, v_r)
-        out[name] = {"latency_ui": latency, "phase_ui": phase, "smallest_mv": 1e3 * low,
+        out[name] = {"latency_ui": latency, "phase_ui": phase,
                      "max_mv": 1e3 * float(np.max(np.abs(diff))),
                      "rms_mv": 1e3 * float(np.sqrt(np.mean(diff ** 2)))}
         # the whole record from the first compared bit's centre on, edges included
