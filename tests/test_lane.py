@@ -440,7 +440,7 @@ def test_lane_slots_are_distinct_and_bounded(tmp_path, monkeypatch):
     with contextlib.ExitStack() as stack:
         held = [stack.enter_context(lane.lane_slot()) for _ in range(lane.LANE_SLOTS)]
         assert sorted(held) == list(range(lane.LANE_SLOTS))
-        assert sorted(p.name for p in tmp_path.iterdir()) == [f"slot{k}" for k in range(lane.LANE_SLOTS)]
+        assert sorted(p.name for p in tmp_path.iterdir()) == sorted(f"slot{k}" for k in range(lane.LANE_SLOTS))
     # released: the first slot is free again
     with lane.lane_slot() as k:
         assert k == 0

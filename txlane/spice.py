@@ -90,17 +90,30 @@ def netlist_kind(netlist):
 
 # Machine-wide slots for the large simulations: the sign-off tool runs the benches of every corner
 # side by side (eight commands at once on this machine), so a bench takes a slot of a pool before
-# such a run (docs/failures/lane-segments-memory.md). The pools, (name, slots), and what one run
-# of each holds (resident, seen in the sign-off runs):
-#   LANE_POOL    a whole-lane segment (benches/lane/lane.py), 2.34 GB;
-#   DRIVER_POOL  a part of the model's driver transient (model/drivertran.py), 1.41 GB, and the
-#                transistor-driver decks of the short, idle, deemph and rl benches (1.1 GB, short);
-#   DC_POOL      a model DC table deck or the small-signal deck (model/dctables.py), 0.43 GB.
-# Full, they hold 4 x 2.34 + 3 x 1.41 + 6 x 0.43 = 16.2 GB, which leaves about 7 GB of the 23.5 GB
-# for what runs beside them unpooled: the replica bench's ngspice sessions (0.43 to 0.53 GB, at most
-# one a command), the benches' Python and Icarus processes and the system (19.0 GB at the peak of
-# the clean-clone run at 8b4da21). The cost is time: with four lane slots the nine segments of a
-# sign-off run go in three waves, and the last one ran alone for about 18 minutes in that run.
+# such a run (docs/failures/lane-segments-memory.md). Each pool's slots are sized by the largest
+# resident memory that one of its runs holds, RUN_GB, so that all of them full stay within
+# POOL_BUDGET_GB; what runs beside them unpooled (the replica bench's ngspice sessions, the benches'
+# Python and Icarus processes and the system: 19.0 GB at the peak of the clean-clone run at 8b4da21
+# with the pools then at 16.2 GB) keeps the rest of the 23.5 GB. Measured (resident set, sampled
+# every 2 s from ps, and ngspice's "Maximum ngspice program size") in `signoff sim signoff/tx.toml
+# lane --corner tt` runs of one segment at ed10770, with each run's own reduced kit model file
+# (txlane/kitmodels.py; before it, in the sign-off runs, the figures in brackets):
+#   LANE_POOL    a whole-lane segment (benches/lane/lane.py), 0.54 GB (2.34 GB): twelve slots, so
+#                that the twelve segments of a sign-off run (three corners of four) go in one wave
+#                instead of three (docs/failures/ci-time-lane-waves.md);
+#   DRIVER_POOL  a part of the model's driver transient (model/drivertran.py), 0.33 GB (1.41 GB),
+#                and the transistor-driver decks of the short, idle, deemph and rl benches (1.1 GB
+#                before the reduction, not measured since): counted at 1.1 GB a slot;
+#   DC_POOL      a model DC table deck or the small-signal deck (model/dctables.py), 0.20 GB
+#                (0.43 GB).
+# Full: 12 x 0.55 + 6 x 1.1 + 8 x 0.2 = 14.8 GB, within the 16.2 GB that the pools held before.
+# More slots than cores do not add CPU time: they share the cores that the runs would otherwise
+# wait for.
+RUN_GB = {"lane": 0.55, "driver-transient": 1.1, "dc": 0.2}
+POOL_BUDGET_GB = 16.2
+LANE_POOL = ("lane", 12)
+DRIVER_POOL = ("driver-transient", 6)
+DC_POOL = ("dc", 8)
 #
 # The pools' folder: $GOSTEADY_SLOT_DIR where it is set, else SLOT_FOLDER under $TMPDIR. The sign-off
 # tool sets TMPDIR for every process it starts (a bench command, and the sign-off runs of its
@@ -124,11 +137,6 @@ def slot_root(env=os.environ):
             return root / sub if sub else root
     raise BenchError("no folder for the machine-wide pools: set GOSTEADY_SLOT_DIR or TMPDIR (the "
                      "sign-off tool sets TMPDIR for every command it starts)")
-
-
-LANE_POOL = ("lane", 4)
-DRIVER_POOL = ("driver-transient", 3)
-DC_POOL = ("dc", 6)
 
 
 @contextlib.contextmanager

@@ -129,10 +129,10 @@ RELTOL = None            # None: signoff/tx.toml's global reltol; else the deck'
 PREFIX_WORDS = 1         # settling prefix of every segment (16 bits; settling.py gives why)
 # Four segments of four compared words: 256 bits compared (the rows ask for 254, two PRBS7
 # periods). A segment costs its 64 compared bits plus about 42 UI of prefix and latency; the
-# sign-off runs the three corners' twelve segments in the four slots of txlane/spice.py's
-# LANE_POOL, three full waves of 106 UI, where the three segments of 96 bits a corner before
-# went in three waves of 138 UI, the last with one segment alone (docs/failures/
-# ci-time-lane-waves.md). settling.py: four segments of 64 bits give the eye of three of 96
+# sign-off ran the three corners' twelve segments in the four slots that txlane/spice.py's
+# LANE_POOL had while a segment held 2.3 GB, three full waves of 106 UI, where the three segments
+# of 96 bits a corner before went in three waves of 138 UI, the last with one segment alone
+# (docs/failures/ci-time-lane-waves.md); with twelve slots they go in one. settling.py: four segments of 64 bits give the eye of three of 96
 # within 0.1 mV on the channel alone.
 SEGMENT_WORDS = 4        # compared words a segment: 64 bits
 SEGMENTS = 4             # 256 bits compared
@@ -406,12 +406,13 @@ def run_figure(log, pattern):
     return float(match.group(1)) if match else None
 
 
-# A whole-lane ngspice run holds about 2.3 GB (resident, seen in the sign-off run); nine at once (three
+# A whole-lane ngspice run held about 2.3 GB (resident, seen in the sign-off run); nine at once (three
 # corners of three segments) with the other benches exhausted the machine's 23 GB, and the kernel
 # killed segments (docs/failures/lane-segments-memory.md). So a segment runs only while it holds one
 # of the LANE_SLOTS slots of txlane/spice.py's LANE_POOL: lock files shared by every lane bench on
 # the machine, the sign-off run's corners and its faults' copies alike, beside the driver and DC
-# pools (the budget of all three is at LANE_POOL).
+# pools (their sizes and budget are at LANE_POOL: with the run's own reduced kit model file a
+# segment holds 0.54 GB, and the twelve segments of a sign-off run fit at once).
 LANE_SLOTS = spice.LANE_POOL[1]
 SLOT_DIR = None          # None: the pool's folder under txlane/spice.py slot_root()
 
