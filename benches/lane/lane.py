@@ -124,9 +124,12 @@ T_CMP = timegrid.ui(128)  # comparator clock period, 23.4 MHz (the drift watchdo
 T_CMP0 = timegrid.ui(6)   # its first falling source edge (2 ns; with phase 270's first fall)
 # The time step and the error tolerance of the lane deck: chosen by the convergence check on one
 # segment at tt against a run at TMAX 2.5 ps and reltol 1e-4 (docs/convergence.md, make
-# convergence): the far end at the eye centres within 1 mV of it. At 20 ps (before, with the
-# source times in six digits) it was 5.1 mV off; at 10 ps, with the times in full, 1.4 mV.
-TMAX = 5e-12             # largest time step; the error control sets smaller ones at the edges
+# convergence): the far end at the eye centres within 1 mV of it. With the source times in full
+# (and the header's reltol 1e-3) 10 ps gave 0.95 mV there and 5 ps 0.25 mV, the error about as
+# the square of the step; 7.5 ps keeps about half the limit in hand at 0.7 of the 5 ps run's time
+# points (docs/convergence.md gives its own figure). At 20 ps, with the times in six digits, the
+# deck had been 5.1 mV off.
+TMAX = 7.5e-12           # largest time step; the error control sets smaller ones at the edges
 RELTOL = None            # None: signoff/tx.toml's global reltol (1e-3); else the deck's own .options
 PREFIX_WORDS = 1         # settling prefix of every segment (16 bits; settling.py gives why)
 # Four segments of four compared words: 256 bits compared (the rows ask for 254, two PRBS7
