@@ -42,15 +42,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 from txlane import codes as trim_codes  # noqa: E402
-from txlane import measure, prbs, presets, wave  # noqa: E402
+from txlane import measure, prbs, presets, timegrid, wave  # noqa: E402
+from benches.blocks import kitpaths  # noqa: E402  (the kit's standard cells under $PDK_ROOT)
 
-STDCELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 # The sign-off run's five-bit codes (tt 10/8, ss 25/25, ff 3/2), doubled onto the six-bit codes.
 CODES = {"tt": (20, 16), "ss": (50, 50), "ff": (6, 4)}
-UI = 1 / 3e9
-T0 = 1.0e-9
-EDGE = 40e-12
+UI = timegrid.ui(1)      # source times on the one grid (txlane/timegrid.py), printed in full
+T0 = timegrid.at(1.0e-9)
+EDGE = timegrid.at(40e-12)
 SKIP = 32
 GATES = ["ptb", *trim_codes.ports("pt"), "ntb", *trim_codes.ports("nt")]
 
@@ -62,7 +62,7 @@ def pwl(bits, t_first, vdd):
         if bits[k] != bits[k - 1]:
             t = t_first + k * UI - EDGE / 2
             pts += [(t, bits[k - 1] * vdd), (t + EDGE, bits[k] * vdd)]
-    return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in pts) + ")"
+    return "pwl(" + " ".join(f"{timegrid.fmt(t)} {v:.4f}" for t, v in pts) + ")"
 
 
 def fet(name, d, g, s, b, kind, w):
@@ -73,7 +73,7 @@ def fet(name, d, g, s, b, kind, w):
 def make_deck(corner, header, half, pu, pd, post, bits, stiff, datfile):
     vdd = VDD[corner]
     L = [f"* trim and base gate nets of tx_sst_half in a transient (trim_bounce.py), corner {corner}",
-         f".include {header}", f".include {STDCELLS}",
+         f".include {header}", f".include {kitpaths.stdcells()}",
          f".include {ROOT / 'circuits' / 'tx_predrv.spice'}", f".include {half}",
          f".include {ROOT / 'benches' / 'channels' / 'long.spice'}",
          f".include {ROOT / 'benches' / 'channels' / 'term.spice'}",
@@ -100,7 +100,7 @@ def make_deck(corner, header, half, pu, pd, post, bits, stiff, datfile):
     tstop = T0 + (len(bits) + 30) * UI
     vecs = ["v(txp)", "v(txn)", "v(rxp)", "v(rxn)"] + [f"v(xhp.{g})" for g in GATES] + \
         [f"v(xhn.{g})" for g in GATES] + ["v(xhp.xleg31.sp)", "v(xhp.xleg31.sn)", "i(vdrv)"]
-    L += [".options klu", f".tran 5p {tstop:.6e} 0 10p", ".save " + " ".join(vecs), ".control",
+    L += [".options klu", f".tran 5p {timegrid.fmt(tstop)} 0 10p", ".save " + " ".join(vecs), ".control",
           "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15", "run",
           f"wrdata {datfile} " + " ".join(vecs), ".endc", ".end"]
     return "\n".join(L) + "\n", vecs, tstop

@@ -1,0 +1,77 @@
+# The lane deck's time step: a convergence check
+
+The lane bench (benches/lane/lane.py) sends its PRBS7 words through the whole transistor lane in
+independent transient segments of 107.5 UI. How finely ngspice steps through them is set by two
+figures: TMAX, the largest step, and reltol, the tolerance of the error control (the sign-off
+header's global reltol=1e-3 of signoff/tx.toml unless the lane deck sets its own). They are chosen
+by this check, not by speed: one segment at tt against a converged run, the far end's samples at
+the eye centres within 1 mV of it.
+
+## The check
+
+`make convergence` (benches/lane/convergence.py run; not part of `make test` or `make signoff`)
+runs the lane bench through `signoff sim signoff/tx.toml lane --corner tt`, each run in its own
+folder, with one segment (segment 0 of the sign-off plan: words 0..5 of tx_logic's PRBS7, bits
+16..79 compared), as the reference (TMAX 2.5 ps, reltol 1e-4, set in the lane deck's own
+.options) and at the lane deck's own TMAX and reltol. The two runs' model stages find the same
+codes (pu 20, pd 18) and words, and their decks differ only in the .tran and .options lines (the
+check refuses them otherwise). Then, against the reference: the far-end differential v(rxp) -
+v(rxn) and the pads' v(txp) - v(txn) at the eye centre of each of the 64 compared bits (the
+latency and best phase that the bench's own measure, txlane.measure.compare_segments, finds on
+the reference: far end 20 UI and 0.703 UI, pads 11 UI and 0.453 UI), and the far end's and the
+pads' largest difference over the whole compared record, edges included. The runs below were made
+one at a time with the same environment variables (LANE_SEGMENTS=1, LANE_TMAX_PS, LANE_RELTOL),
+as `LANE_SEGMENTS=1 LANE_TMAX_PS=T [LANE_RELTOL=R] signoff sim signoff/tx.toml lane --corner tt
+-j 1 --out RUN`, and compared with `python benches/lane/convergence.py compare REF RUN`;
+`make convergence` repeats the reference and the lane deck's own setting side by side.
+
+All are schematic cells with tx_sst_half, tx_clkbuf, tx_mux4to1 and tx_predrv extracted from
+their layouts, ngspice 45, one thread each, on this 8-core machine shared with other work (load
+averages of 9 to 17 during the runs): CPU seconds grew with the load (the same deck took 748 s at
+2ee8ffb and 1 056 s at ed10770 with the same 4 189 time points), so the time points, which the
+load does not change, are the measure of cost here; CPU seconds are ngspice's "Total analysis
+time", size its "Maximum ngspice program size" (the resident set: 2.36 GB by `/usr/bin/time -v`
+for the reference).
+
+| run | commit | TMAX | reltol | time points | analysis CPU s (load) | program size | far end at the eye centres, largest / rms | pads at the eye centres, largest / rms | far end over the record | pads over the record |
+|---|---|---|---|---|---|---|---|---|---|---|
+| reference | 2ee8ffb | 2.5 ps | 1e-4 (the deck's own) | 14 960 | 2 742 (9 to 11) | 2.30 GB | - | - | - | - |
+| | 2ee8ffb | 10 ps | 1e-3 (header) | 4 189 | 748 (9 to 11) | 2.30 GB | 0.951 / 0.475 mV | 0.204 / 0.110 mV | 1.42 mV | 21.78 mV |
+| | ed10770 | 10 ps | 1e-3 (header) | 4 189 | 1 056 (13) | 0.54 GB | 0.951 / 0.475 mV | 0.204 / 0.110 mV | 1.42 mV | 21.78 mV |
+| | ed10770 | 5 ps | 1e-3 (header) | 7 839 | 1 944 (13 to 17) | 0.54 GB | 0.253 / 0.129 mV | 0.044 / 0.023 mV | 0.32 mV | 5.39 mV |
+| the lane deck | 655af40 | 7.5 ps | 1e-3 (header) | FILL | FILL | FILL | FILL | FILL | FILL | FILL |
+
+2ee8ffb runs with the kit's whole FET model file, ed10770 and later with each run's own copy
+reduced to the bins that its devices reach and the kit cells' fingers merged (txlane/kitmodels.py):
+the two 10 ps runs' records differ by at most 0.6 uV in any saved vector, so the reference of
+2ee8ffb serves the later runs. The 7.5 ps row is segment 0 of the whole lane bench's run at
+655af40 (below): the same deck as a one-segment run's.
+
+**Chosen: TMAX 7.5 ps, the header's reltol 1e-3** (the lane deck sets no reltol of its own). 10 ps
+passes by 5 % on this one segment at one corner; the error goes about as the square of the step
+(0.951 mV at 10 ps, 0.253 mV at 5 ps), and 7.5 ps keeps about half of the limit in hand for the
+segments and corners that no reference run covers, at 0.7 of the 5 ps run's time points. The
+pads at the eye centres are ten times closer than the far end; over the record, at the edges,
+they are not (21.8 mV at 10 ps): no figure of the bench samples the pads at their edges, but the
+common mode at the pads (cm_tone) is taken over the whole record, and its figure at 10 ps (3.120
+mV) and in the reference (3.126 mV) differ by 6 uV.
+
+Before, the deck at e130a86 printed its source times with six digits and stepped at 20 ps: on a
+copy of the sign-off run's tt segment 0 it took 714 s of analysis on a quiet core, 6 529 time
+points, 2.29 GB, 11.2 CPU s a compared bit, and was 5.1 mV from a converged run at the far end and
+9.5 mV at the pads' eye centres (from the notes on this machine's tools, section "Cost of the
+simulations measured here"; not rerun here). With the times in full (txlane/timegrid.py;
+docs/failures/lane-source-times-rounded.md) the same step gave 2 533 points.
+
+## Cost a compared bit and memory a segment
+
+| deck | time points a segment | CPU s a compared bit | memory a segment |
+|---|---|---|---|
+| e130a86 (six-digit times, TMAX 20 ps, the kit's whole model file) | 6 529 | 11.2 (quiet core) | 2.29 GB |
+| 655af40 (times in full, TMAX 7.5 ps, reduced model file) | FILL | FILL | FILL |
+
+FILL
+
+## The whole lane bench on this deck
+
+FILL
