@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT / "benches" / "lane"))
 import lane  # noqa: E402
 from txlane import codes, prbs, spice  # noqa: E402
 
-CORNER = SimpleNamespace(name="tt", vdd=1.8, temp=27.0, header=Path("/hdr.spice"),
-                         netlist=Path("/net.spice"), folder=Path("/tmp"))
+CORNER = SimpleNamespace(name="tt", vdd=1.8, temp=27.0, header=Path("hdr.spice"),
+                         netlist=Path("net.spice"), folder=Path("run"))
 
 
 # ---------------------------------------------------------------- words and segments

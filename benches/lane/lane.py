@@ -20,7 +20,9 @@ thread beside them; the stage's own decks (the corner's DC decks, then the trans
 parts) run side by side as model/decks.py allows, apart from the segments' JOBS.
 
 The lane deck (one per segment, see below)
-- Four 750 MHz phases, phase k rising at T0 + k UI, each from a PWL through a kit clkinv_4.
+- Four 750 MHz phases, phase k rising at T0 + k UI, each from a PULSE through a kit clkinv_4; every
+  source time (phases, the flops' data, the comparator clock) on one 1/9 ps grid, printed in full
+  (txlane/timegrid.py), so that edges that coincide by design are the same time in the deck.
 - Words: tx_logic launches d0..d15 on the falling edge of ld. So does the bench: 16 kit flops
   (sky130_fd_sc_hd__dfxtp_1, the logic's own flop type) clocked by the lane's ld through one kit
   inv_2 drive d0..d15, so the launch comes from the lane's own ld with a real flop's clock-to-q.
