@@ -59,27 +59,21 @@ The lane deck (one per segment, see below)
   (vclk -> vddc clocks, vser -> vdds serializer, vdrv -> vddd driver, vrep -> vddr replica), whose
   currents give the energy per bit; the kit cells run from vbench, the channel from nothing.
 
-Segments. The lane costs about 4.3 CPU s a bit (one thread), so the PRBS is sent as SEGMENTS
-independent transients run in parallel (one run folder and one ngspice thread each, at most JOBS
-at a time). Segment s sends words s * CW .. (s + 1) * CW + PREFIX_WORDS of the captured sequence:
+Segments. The lane costs about 10 to 20 CPU s a compared bit (one thread), so the PRBS is sent as
+SEGMENTS independent transients run in parallel (one run folder and one ngspice thread each, at
+most JOBS at a time). Segment s sends words s * CW .. (s + 1) * CW + PREFIX_WORDS of the captured sequence:
 PREFIX_WORDS words of settling prefix (pipeline and channel: the words before its compared bits in
 the sequence, so that these follow the same bits as in the whole sequence), CW compared words, and
 one more word whose bits arrive after the last compared bit (its first bits still reach the last
 compared ones through the channel's precursor). txlane.measure.compare_segments gives one eye at
 one best phase over the union of the compared bits.
 
-Cost, `signoff sim signoff/tx.toml lane --corner tt` and `--corner ss` (schematic, one thread a
-segment, on a shared 8-core machine): a segment is 46.5 ns, about 9 000 time points, 640 to 657 s
-at tt and 531 to 562 s at ss. The segments start once the codes and words are known: at tt
-1.6 min after the bench starts (DC tables at the corner's own condition alone, tx_logic on the
-model), where they started 11.6 min after it while the tables were also taken at the drift
-conditions and the block transient (367 to 391 s of analysis) ran before them; the printed
-figures and the decks of the two runs are the same, and the bench's simulations took 3241
-against 3355 CPU s (`/usr/bin/time -v signoff sim signoff/tx.toml lane --corner tt`, on a shared
-machine with at most three ngspice runs at once). With tx_sst_half extracted and the driver on
-from the operating point, inside `signoff run signoff/tx.toml --release` at 6c9c660 (the whole
-sign-off beside it, five segments at once), a segment took 1 051 to 1 368 s of analysis, and the
-lane bench 3 262 to 3 905 s of CPU a corner.
+Cost (docs/convergence.md): `LANE_JOBS=4 signoff sim signoff/tx.toml lane --corner tt` at
+655af40 (schematic cells, the four drawn blocks extracted, on a shared 8-core machine): a segment
+is 107.5 UI, 5 376 time points at TMAX 7.5 ps, 1 225 to 1 256 s of analysis and 540 MB with the
+run's own reduced kit model file (txlane/kitmodels.py); the bench took 1 459 s wall and 3 040 s
+of CPU. Before, with its source times in six digits, TMAX 20 ps and the kit's whole model file, a
+segment took 6 529 time points and 2.29 GB (714 s of analysis on a quiet core).
 
 The common mode at the pads (row cm_tone; txlane.common_mode): for each segment, (v(txp) +
 v(txn)) / 2 over its compared bits as they leave the driver (the window of the energy figure:

@@ -39,7 +39,7 @@ for the reference).
 | | 2ee8ffb | 10 ps | 1e-3 (header) | 4 189 | 748 (9 to 11) | 2.30 GB | 0.951 / 0.475 mV | 0.204 / 0.110 mV | 1.42 mV | 21.78 mV |
 | | ed10770 | 10 ps | 1e-3 (header) | 4 189 | 1 056 (13) | 0.54 GB | 0.951 / 0.475 mV | 0.204 / 0.110 mV | 1.42 mV | 21.78 mV |
 | | ed10770 | 5 ps | 1e-3 (header) | 7 839 | 1 944 (13 to 17) | 0.54 GB | 0.253 / 0.129 mV | 0.044 / 0.023 mV | 0.32 mV | 5.39 mV |
-| the lane deck | 655af40 | 7.5 ps | 1e-3 (header) | FILL | FILL | FILL | FILL | FILL | FILL | FILL |
+| the lane deck | 655af40 | 7.5 ps | 1e-3 (header) | 5 376 | 1 225 (11 to 13) | 0.54 GB | 0.607 / 0.328 mV | 0.101 / 0.059 mV | 0.76 mV | 12.25 mV |
 
 2ee8ffb runs with the kit's whole FET model file, ed10770 and later with each run's own copy
 reduced to the bins that its devices reach and the kit cells' fingers merged (txlane/kitmodels.py):
@@ -47,10 +47,13 @@ the two 10 ps runs' records differ by at most 0.6 uV in any saved vector, so the
 2ee8ffb serves the later runs. The 7.5 ps row is segment 0 of the whole lane bench's run at
 655af40 (below): the same deck as a one-segment run's.
 
-**Chosen: TMAX 7.5 ps, the header's reltol 1e-3** (the lane deck sets no reltol of its own). 10 ps
-passes by 5 % on this one segment at one corner; the error goes about as the square of the step
-(0.951 mV at 10 ps, 0.253 mV at 5 ps), and 7.5 ps keeps about half of the limit in hand for the
-segments and corners that no reference run covers, at 0.7 of the 5 ps run's time points. The
+**Chosen: TMAX 7.5 ps, the header's reltol 1e-3** (the lane deck sets no reltol of its own: at
+these steps the largest step, not the error control, sets most of them, and the tighter reltol
+was left to the reference). 10 ps passes by 5 % on this one segment at one corner; the error goes
+about as the square of the step (0.951 mV at 10 ps, 0.607 mV at 7.5 ps, 0.253 mV at 5 ps), and
+7.5 ps keeps 0.39 mV of the limit in hand for the segments and corners that no reference run
+covers, at 0.69 of the 5 ps run's time points (1.28 of the 10 ps run's). Not checked: the other
+three segments and the ss and ff corners against a reference of their own. The
 pads at the eye centres are ten times closer than the far end; over the record, at the edges,
 they are not (21.8 mV at 10 ps): no figure of the bench samples the pads at their edges, but the
 common mode at the pads (cm_tone) is taken over the whole record, and its figure at 10 ps (3.120
@@ -74,4 +77,23 @@ FILL
 
 ## The whole lane bench on this deck
 
-FILL
+`LANE_JOBS=4 signoff sim signoff/tx.toml lane --corner tt -j 1 --out RUN` at 655af40 (the lane's
+default of four segments at once; schematic cells with the four drawn blocks extracted; exit 0):
+1 459 s wall, 3 040 CPU s of the whole run by `/usr/bin/time -v` (the model stage, its block
+transient and the four segments), largest resident set 0.55 GB. Each segment: 5 376 time points,
+1 225 to 1 256 s of analysis beside the rest of the machine (load 11 to 13), 540 MB. Against the
+clean-clone sign-off run at 96d6b7f (TMAX 20 ps, six-digit source times, the kit's whole model
+file), at tt:
+
+| figure | this run | 96d6b7f |
+|---|---|---|
+| bits compared / errors | 256 / 0 | 256 / 0 |
+| far-end eye height / width | 401.67 mV / 0.8906 UI | 400.6 mV / 0.891 UI |
+| energy | 15.841 pJ/bit | 15.86 pJ/bit |
+| cm_tone (largest over the segments) | 3.261 mV | 3.22 mV |
+| model height / width error | 2.81 % / 3.51 % | 3.07 % / 3.51 % |
+
+Every row of the lane bench at tt was met but energy_stretch (15.841 pJ/bit against the stretch
+goal of 15, which gates nothing); cm_tone, met at tt, stays pending for its figure at ss (not run
+here). The eye height moved by 1.1 mV against the run at 96d6b7f, within what the 20 ps deck with its
+six-digit times was off a converged run (5.1 mV at the far end).

@@ -27,3 +27,11 @@ four lane segments (9.4 GB), five driver transients (7.1 GB), the short bench's 
 hand beside the CI run. **Fix:** txlane/spice.py holds the three machine-wide pools and their
 budget: four lane slots, three for the driver transients and the short, idle, deemph and rl
 benches' transistor-driver decks, six for the DC table decks (16.2 GB in all when full).
+
+**Since, with each run's own reduced kit model file** (txlane/kitmodels.py: only the model bins
+that the run's devices reach), a lane segment holds 0.54 GB, a part of the model's driver
+transient 0.33 GB and a DC table deck 0.20 GB (one-segment runs of `signoff sim signoff/tx.toml
+lane --corner tt` at ed10770, docs/convergence.md). txlane/spice.py now gives the lane pool twelve
+slots, the twelve segments of a sign-off run at once, the driver pool six and the DC pool eight:
+14.8 GB when all are full, with the driver decks of the other benches, not measured since, still
+counted at their 1.1 GB of before.
