@@ -59,7 +59,7 @@ The lane deck (one per segment, see below)
   (vclk -> vddc clocks, vser -> vdds serializer, vdrv -> vddd driver, vrep -> vddr replica), whose
   currents give the energy per bit; the kit cells run from vbench, the channel from nothing.
 
-Segments. The lane costs about 10 to 20 CPU s a compared bit (one thread), so the PRBS is sent as
+Segments. The lane costs about 10 CPU s a compared bit (one thread), so the PRBS is sent as
 SEGMENTS independent transients run in parallel (one run folder and one ngspice thread each, at
 most JOBS at a time). Segment s sends words s * CW .. (s + 1) * CW + PREFIX_WORDS of the captured sequence:
 PREFIX_WORDS words of settling prefix (pipeline and channel: the words before its compared bits in
@@ -72,8 +72,9 @@ Cost (docs/convergence.md): `LANE_JOBS=4 signoff sim signoff/tx.toml lane --corn
 655af40 (schematic cells, the four drawn blocks extracted, on a shared 8-core machine): a segment
 is 107.5 UI, 5 376 time points at TMAX 7.5 ps, 1 225 to 1 256 s of analysis and 540 MB with the
 run's own reduced kit model file (txlane/kitmodels.py); the bench took 1 459 s wall and 3 040 s
-of CPU. Before, with its source times in six digits, TMAX 20 ps and the kit's whole model file, a
-segment took 6 529 time points and 2.29 GB (714 s of analysis on a quiet core).
+of CPU. Segment 0's deck rerun beside e130a86's (six-digit source times, TMAX 20 ps, the kit's
+whole model file), one thread each: 640.6 against 792.8 s of analysis (10.0 against 12.4 CPU s a
+compared bit), 5 376 against 6 529 time points, 0.55 against 2.35 GB.
 
 The common mode at the pads (row cm_tone; txlane.common_mode): for each segment, (v(txp) +
 v(txn)) / 2 over its compared bits as they leave the driver (the window of the energy figure:

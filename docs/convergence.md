@@ -59,21 +59,31 @@ they are not (21.8 mV at 10 ps): no figure of the bench samples the pads at thei
 common mode at the pads (cm_tone) is taken over the whole record, and its figure at 10 ps (3.120
 mV) and in the reference (3.126 mV) differ by 6 uV.
 
-Before, the deck at e130a86 printed its source times with six digits and stepped at 20 ps: on a
-copy of the sign-off run's tt segment 0 it took 714 s of analysis on a quiet core, 6 529 time
-points, 2.29 GB, 11.2 CPU s a compared bit, and was 5.1 mV from a converged run at the far end and
-9.5 mV at the pads' eye centres (from the notes on this machine's tools, section "Cost of the
-simulations measured here"; not rerun here). With the times in full (txlane/timegrid.py;
-docs/failures/lane-source-times-rounded.md) the same step gave 2 533 points.
+Before, the deck at e130a86 printed its source times with six digits and stepped at 20 ps. The
+same segment 0, written by e130a86's lane.py for the same codes and words (the kit's whole model
+file, as then), against the reference: 4.300 mV at the far end's eye centres (5.89 mV over the
+record) and 0.799 mV at the pads' (88.08 mV over the record, at the edges). The notes on this
+machine's tools (section "Cost of the simulations measured here") give 5.1 mV at the far end and
+9.5 mV at the pads' eye centres for a copy of the sign-off's deck against a converged run of
+their own, and, with the times in full at the same 20 ps, 2 533 points and 296 s.
 
 ## Cost a compared bit and memory a segment
 
-| deck | time points a segment | CPU s a compared bit | memory a segment |
-|---|---|---|---|
-| e130a86 (six-digit times, TMAX 20 ps, the kit's whole model file) | 6 529 | 11.2 (quiet core) | 2.29 GB |
-| 655af40 (times in full, TMAX 7.5 ps, reduced model file) | FILL | FILL | FILL |
+The two decks of segment 0 at tt, e130a86's (written by its lane.py for the codes and words of
+the runs above, with the kit's whole model file) and 655af40's (its copy from the whole bench's
+run below, with that run's reduced model file), run side by side as `ngspice -b lane.sp` under
+`/usr/bin/time -v`, with the sign-off tool's start-up file, one thread each, load average 5 to 8:
 
-FILL
+| deck | time points a segment | analysis CPU s | CPU s a compared bit | memory a segment (largest resident set) | far end at the eye centres, off the reference |
+|---|---|---|---|---|---|
+| e130a86: six-digit times, TMAX 20 ps, the kit's whole model file | 6 529 | 792.8 | 12.4 | 2.35 GB | 4.300 mV |
+| 655af40: times in full, TMAX 7.5 ps, the run's reduced model file | 5 376 | 640.6 | 10.0 | 0.55 GB | 0.607 mV |
+
+So a compared bit costs 0.81 of the CPU seconds of before and a segment 0.23 of the memory, at a
+seventh of the error. The notes on this machine's tools give 714 s (11.2 CPU s a compared bit) for
+e130a86's deck on a quiet core. In a sign-off run the memory is what sets the lane's wall time:
+txlane/spice.py's lane pool now holds the twelve segments of the three corners at once (0.55 GB
+each), where four slots of 2.3 GB ran them in three waves.
 
 ## The whole lane bench on this deck
 
