@@ -122,10 +122,9 @@ T_CMP0 = timegrid.ui(6)   # its first falling source edge (2 ns; with phase 270'
 # The time step and the error tolerance of the lane deck: chosen by the convergence check on one
 # segment at tt against a run at TMAX 2.5 ps and reltol 1e-4 (docs/convergence.md, make
 # convergence): the far end at the eye centres within 1 mV of it. With the source times in full
-# (and the header's reltol 1e-3) 10 ps gave 0.95 mV there and 5 ps 0.25 mV, the error about as
-# the square of the step; 7.5 ps keeps about half the limit in hand at 0.7 of the 5 ps run's time
-# points (docs/convergence.md gives its own figure). At 20 ps, with the times in six digits, the
-# deck had been 5.1 mV off.
+# (and the header's reltol 1e-3) 10 ps gave 0.95 mV there, 7.5 ps 0.61 mV and 5 ps 0.25 mV, the
+# error about as the square of the step: 7.5 ps keeps 0.39 mV of the limit in hand at 0.69 of the
+# 5 ps run's time points. At 20 ps, with the times in six digits, the deck was 4.3 mV off.
 TMAX = 7.5e-12           # largest time step; the error control sets smaller ones at the edges
 RELTOL = None            # None: signoff/tx.toml's global reltol (1e-3); else the deck's own .options
 PREFIX_WORDS = 1         # settling prefix of every segment (16 bits; settling.py gives why)

@@ -20,7 +20,7 @@ v(rxn) and the pads' v(txp) - v(txn) at the eye centre of each of the 64 compare
 latency and best phase that the bench's own measure, txlane.measure.compare_segments, finds on
 the reference: far end 20 UI and 0.703 UI, pads 11 UI and 0.453 UI), and the far end's and the
 pads' largest difference over the whole compared record, edges included. The runs below were made
-one at a time with the same environment variables (LANE_SEGMENTS=1, LANE_TMAX_PS, LANE_RELTOL),
+each in its own folder (several side by side) with the environment variables (LANE_SEGMENTS=1, LANE_TMAX_PS, LANE_RELTOL),
 as `LANE_SEGMENTS=1 LANE_TMAX_PS=T [LANE_RELTOL=R] signoff sim signoff/tx.toml lane --corner tt
 -j 1 --out RUN`, and compared with `python benches/lane/convergence.py compare REF RUN`;
 `make convergence` repeats the reference and the lane deck's own setting side by side.
@@ -54,7 +54,7 @@ about as the square of the step (0.951 mV at 10 ps, 0.607 mV at 7.5 ps, 0.253 mV
 7.5 ps keeps 0.39 mV of the limit in hand for the segments and corners that no reference run
 covers, at 0.69 of the 5 ps run's time points (1.28 of the 10 ps run's). Not checked: the other
 three segments and the ss and ff corners against a reference of their own. The
-pads at the eye centres are ten times closer than the far end; over the record, at the edges,
+pads at the eye centres are five to six times closer than the far end; over the record, at the edges,
 they are not (21.8 mV at 10 ps): no figure of the bench samples the pads at their edges, but the
 common mode at the pads (cm_tone) is taken over the whole record, and its figure at 10 ps (3.120
 mV) and in the reference (3.126 mV) differ by 6 uV.
@@ -81,7 +81,7 @@ run below, with that run's reduced model file), run side by side as `ngspice -b 
 
 So a compared bit costs 0.81 of the CPU seconds of before and a segment 0.23 of the memory, at a
 seventh of the error. The notes on this machine's tools give 714 s (11.2 CPU s a compared bit) for
-e130a86's deck on a quiet core. In a sign-off run the memory is what sets the lane's wall time:
+e130a86's deck on a quiet core. In a sign-off run the memory is what bounded the lane's slots:
 txlane/spice.py's lane pool now holds the twelve segments of the three corners at once (0.55 GB
 each), where four slots of 2.3 GB ran them in three waves.
 
@@ -106,4 +106,4 @@ file), at tt:
 Every row of the lane bench at tt was met but energy_stretch (15.841 pJ/bit against the stretch
 goal of 15, which gates nothing); cm_tone, met at tt, stays pending for its figure at ss (not run
 here). The eye height moved by 1.1 mV against the run at 96d6b7f, within what the 20 ps deck with its
-six-digit times was off a converged run (5.1 mV at the far end).
+six-digit times was off the converged run (4.3 mV at the far end's eye centres, above).
