@@ -56,3 +56,30 @@ def test_runs_of_different_decks_are_refused():
 def test_a_missing_record_fails_with_exit_2(tmp_path, capsys):
     assert convergence.main(["compare", str(tmp_path / "nokit"), str(tmp_path / "nokit")]) == 2
     assert "is missing" in capsys.readouterr().err
+
+
+def test_run_one_runs_the_lane_bench_through_signoff_sim(tmp_path, monkeypatch):
+    seen = {}
+
+    def fake_run(argv, cwd, env, stdout, stderr):
+        seen.update(argv=argv, env=env)
+        out = Path(argv[argv.index("--out") + 1])
+        (out / convergence.RUN_FOLDER).mkdir(parents=True)
+        (out / convergence.RUN_FOLDER / "lane_result.json").write_text("{}")
+        return SimpleNamespace(returncode=1)     # a one-segment run misses the bits rows
+
+    monkeypatch.setattr(convergence.subprocess, "run", fake_run)
+    monkeypatch.setenv("LANE_RELTOL", "1e-2")
+    out = convergence.run_one(tmp_path / "ref", 2.5, 1e-4)
+    assert out == tmp_path / "ref"
+    assert seen["argv"][:5] == ["signoff", "sim", "signoff/tx.toml", "lane", "--corner"]
+    assert seen["env"]["LANE_SEGMENTS"] == "1" and seen["env"]["LANE_TMAX_PS"] == "2.5"
+    assert seen["env"]["LANE_RELTOL"] == "0.0001"
+    convergence.run_one(tmp_path / "cand", 7.5, None)
+    assert "LANE_RELTOL" not in seen["env"]
+
+
+def test_run_one_fails_without_a_result(tmp_path, monkeypatch):
+    monkeypatch.setattr(convergence.subprocess, "run", lambda *a, **k: SimpleNamespace(returncode=1))
+    with pytest.raises(convergence.CheckError, match="left no lane_result.json"):
+        convergence.run_one(tmp_path / "ref", 2.5, 1e-4)
