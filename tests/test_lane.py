@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT / "benches" / "lane"))
 import lane  # noqa: E402
 from txlane import codes, prbs, spice  # noqa: E402
 
-CORNER = SimpleNamespace(name="tt", vdd=1.8, temp=27.0, header=Path("/hdr.spice"),
-                         netlist=Path("/net.spice"), folder=Path("/tmp"))
+CORNER = SimpleNamespace(name="tt", vdd=1.8, temp=27.0, header=Path("hdr.spice"),
+                         netlist=Path("net.spice"), folder=Path("run"))
 
 
 # ---------------------------------------------------------------- words and segments
@@ -440,7 +440,7 @@ def test_lane_slots_are_distinct_and_bounded(tmp_path, monkeypatch):
     with contextlib.ExitStack() as stack:
         held = [stack.enter_context(lane.lane_slot()) for _ in range(lane.LANE_SLOTS)]
         assert sorted(held) == list(range(lane.LANE_SLOTS))
-        assert sorted(p.name for p in tmp_path.iterdir()) == [f"slot{k}" for k in range(lane.LANE_SLOTS)]
+        assert sorted(p.name for p in tmp_path.iterdir()) == sorted(f"slot{k}" for k in range(lane.LANE_SLOTS))
     # released: the first slot is free again
     with lane.lane_slot() as k:
         assert k == 0
@@ -482,15 +482,16 @@ def _bench_lane_with(monkeypatch, tmp_path, segments_fail=False):
     monkeypatch.setattr(lane, "read_segment", lambda folder, tstop: {})
     monkeypatch.setattr(lane, "check_netlist", lambda netlist: None)
     monkeypatch.setattr(lane, "lane_ports", lambda: [])
-    monkeypatch.setattr(lane, "segment_decks", lambda corner, codes, post, words, plan, cw, pw, b=():
+    monkeypatch.setattr(lane, "segment_decks", lambda corner, codes, post, words, plan, cw, pw, b=(), *settings:
                         [(tmp_path / f"segment{s}", "deck", 1e-9) for s in range(len(plan))])
 
-    def report(corner, stage, codes, *rest):
+    def report(corner, stage, codes, *rest, **settings):
         events.append(("report", stage["codes_pair"], codes["pu"], codes["pd"]))
         return 0
 
     monkeypatch.setattr(lane, "report", report)
-    args = SimpleNamespace(post=11, segments=3, segment_words=6, jobs=3, plot=None)
+    args = SimpleNamespace(post=11, segments=3, segment_words=6, jobs=3, plot=None, tmax=lane.TMAX,
+                           reltol=lane.RELTOL)
     corner = SimpleNamespace(**{**vars(CORNER), "folder": tmp_path})
     return events, lambda: lane.bench_lane(corner, args, [])
 

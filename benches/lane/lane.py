@@ -20,7 +20,9 @@ thread beside them; the stage's own decks (the corner's DC decks, then the trans
 parts) run side by side as model/decks.py allows, apart from the segments' JOBS.
 
 The lane deck (one per segment, see below)
-- Four 750 MHz phases, phase k rising at T0 + k UI, each from a PWL through a kit clkinv_4.
+- Four 750 MHz phases, phase k rising at T0 + k UI, each from a PULSE through a kit clkinv_4; every
+  source time (phases, the flops' data, the comparator clock) on one 1/9 ps grid, printed in full
+  (txlane/timegrid.py), so that edges that coincide by design are the same time in the deck.
 - Words: tx_logic launches d0..d15 on the falling edge of ld. So does the bench: 16 kit flops
   (sky130_fd_sc_hd__dfxtp_1, the logic's own flop type) clocked by the lane's ld through one kit
   inv_2 drive d0..d15, so the launch comes from the lane's own ld with a real flop's clock-to-q.
@@ -57,27 +59,22 @@ The lane deck (one per segment, see below)
   (vclk -> vddc clocks, vser -> vdds serializer, vdrv -> vddd driver, vrep -> vddr replica), whose
   currents give the energy per bit; the kit cells run from vbench, the channel from nothing.
 
-Segments. The lane costs about 4.3 CPU s a bit (one thread), so the PRBS is sent as SEGMENTS
-independent transients run in parallel (one run folder and one ngspice thread each, at most JOBS
-at a time). Segment s sends words s * CW .. (s + 1) * CW + PREFIX_WORDS of the captured sequence:
+Segments. The lane costs about 10 CPU s a compared bit (one thread), so the PRBS is sent as
+SEGMENTS independent transients run in parallel (one run folder and one ngspice thread each, at
+most JOBS at a time). Segment s sends words s * CW .. (s + 1) * CW + PREFIX_WORDS of the captured sequence:
 PREFIX_WORDS words of settling prefix (pipeline and channel: the words before its compared bits in
 the sequence, so that these follow the same bits as in the whole sequence), CW compared words, and
 one more word whose bits arrive after the last compared bit (its first bits still reach the last
 compared ones through the channel's precursor). txlane.measure.compare_segments gives one eye at
 one best phase over the union of the compared bits.
 
-Cost, `signoff sim signoff/tx.toml lane --corner tt` and `--corner ss` (schematic, one thread a
-segment, on a shared 8-core machine): a segment is 46.5 ns, about 9 000 time points, 640 to 657 s
-at tt and 531 to 562 s at ss. The segments start once the codes and words are known: at tt
-1.6 min after the bench starts (DC tables at the corner's own condition alone, tx_logic on the
-model), where they started 11.6 min after it while the tables were also taken at the drift
-conditions and the block transient (367 to 391 s of analysis) ran before them; the printed
-figures and the decks of the two runs are the same, and the bench's simulations took 3241
-against 3355 CPU s (`/usr/bin/time -v signoff sim signoff/tx.toml lane --corner tt`, on a shared
-machine with at most three ngspice runs at once). With tx_sst_half extracted and the driver on
-from the operating point, inside `signoff run signoff/tx.toml --release` at 6c9c660 (the whole
-sign-off beside it, five segments at once), a segment took 1 051 to 1 368 s of analysis, and the
-lane bench 3 262 to 3 905 s of CPU a corner.
+Cost (docs/convergence.md): `LANE_JOBS=4 signoff sim signoff/tx.toml lane --corner tt` at
+655af40 (schematic cells, the four drawn blocks extracted, on a shared 8-core machine): a segment
+is 107.5 UI, 5 376 time points at TMAX 7.5 ps, 1 225 to 1 256 s of analysis and 540 MB with the
+run's own reduced kit model file (txlane/kitmodels.py); the bench took 1 459 s wall and 3 040 s
+of CPU. Segment 0's deck rerun beside e130a86's (six-digit source times, TMAX 20 ps, the kit's
+whole model file), one thread each: 640.6 against 792.8 s of analysis (10.0 against 12.4 CPU s a
+compared bit), 5 376 against 6 529 time points, 0.55 against 2.35 GB.
 
 The common mode at the pads (row cm_tone; txlane.common_mode): for each segment, (v(txp) +
 v(txn)) / 2 over its compared bits as they leave the driver (the window of the energy figure:
@@ -107,21 +104,36 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from txlane import codes as trim_codes  # noqa: E402
-from txlane import common_mode, measure, prbs, presets, spice, wave  # noqa: E402
+from txlane import common_mode, measure, prbs, presets, spice, timegrid, wave  # noqa: E402
 
-UI = 1 / 3e9
-T_CK = 4 * UI            # 750 MHz phases
-T_WORD = 16 * UI         # 187.5 MHz words
-T0 = 1.0e-9              # first rising edge of phase 0 at the clock buffer's input
-EDGE = 40e-12            # bench source edges
-TMAX = 20e-12            # largest time step: 1/17 of a UI; the error control sets smaller ones
+# Every time of a source is on one grid (txlane/timegrid.py: 1/9 ps ticks, printed with 17
+# digits), so that corners that coincide by design (one phase's fall and the next one's rise, a
+# data change and the clock edge it waits for, a comparator clock edge and a phase edge) are the
+# same number in the deck: printed with six digits they were 0.3 to 10 fs apart, and ngspice
+# restarted its step at each pair (62 % of the steps under 1 ps; docs/failures/
+# lane-source-times-rounded.md).
+UI = timegrid.ui(1)
+T_CK = timegrid.ui(4)    # 750 MHz phases
+T_WORD = timegrid.ui(16)  # 187.5 MHz words
+T0 = timegrid.at(1.0e-9)  # first rising edge of phase 0 at the clock buffer's input
+EDGE = timegrid.at(40e-12)  # bench source edges
+T_CMP = timegrid.ui(128)  # comparator clock period, 23.4 MHz (the drift watchdog's clock)
+T_CMP0 = timegrid.ui(6)   # its first falling source edge (2 ns; with phase 270's first fall)
+# The time step and the error tolerance of the lane deck: chosen by the convergence check on one
+# segment at tt against a run at TMAX 2.5 ps and reltol 1e-4 (docs/convergence.md, make
+# convergence): the far end at the eye centres within 1 mV of it. With the source times in full
+# (and the header's reltol 1e-3) 10 ps gave 0.95 mV there, 7.5 ps 0.61 mV and 5 ps 0.25 mV, the
+# error about as the square of the step: 7.5 ps keeps 0.39 mV of the limit in hand at 0.69 of the
+# 5 ps run's time points. At 20 ps, with the times in six digits, the deck was 4.3 mV off.
+TMAX = 7.5e-12           # largest time step; the error control sets smaller ones at the edges
+RELTOL = None            # None: signoff/tx.toml's global reltol (1e-3); else the deck's own .options
 PREFIX_WORDS = 1         # settling prefix of every segment (16 bits; settling.py gives why)
 # Four segments of four compared words: 256 bits compared (the rows ask for 254, two PRBS7
 # periods). A segment costs its 64 compared bits plus about 42 UI of prefix and latency; the
-# sign-off runs the three corners' twelve segments in the four slots of txlane/spice.py's
-# LANE_POOL, three full waves of 106 UI, where the three segments of 96 bits a corner before
-# went in three waves of 138 UI, the last with one segment alone (docs/failures/
-# ci-time-lane-waves.md). settling.py: four segments of 64 bits give the eye of three of 96
+# sign-off ran the three corners' twelve segments in the four slots that txlane/spice.py's
+# LANE_POOL had while a segment held 2.3 GB, three full waves of 106 UI, where the three segments
+# of 96 bits a corner before went in three waves of 138 UI, the last with one segment alone
+# (docs/failures/ci-time-lane-waves.md); with twelve slots they go in one. settling.py: four segments of 64 bits give the eye of three of 96
 # within 0.1 mV on the channel alone.
 SEGMENT_WORDS = 4        # compared words a segment: 64 bits
 SEGMENTS = 4             # 256 bits compared
@@ -233,11 +245,22 @@ def bits_of(code):
 
 
 def pwl(levels, t_change, vdd):
-    """A PWL of logic levels, each held from its change time, with EDGE-long ramps."""
+    """A PWL of logic levels, each held from its change time, with EDGE-long ramps; every time on
+    the deck's time grid (txlane/timegrid.py, OffGridError off it) and printed in full."""
     points = [(0.0, levels[0] * vdd)]
     for level, t in zip(levels[1:], t_change[1:]):
         points += [(t, points[-1][1]), (t + EDGE, level * vdd)]
-    return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
+    return "pwl(" + " ".join(f"{timegrid.fmt(t)} {v:.4f}" for t, v in points) + ")"
+
+
+def pulse(v1, v2, delay, period, high):
+    """A PULSE from v1 to v2 (deck text, '{vdd}' or a number) at delay, EDGE-long edges, v2 held
+    `high` from the end of its first edge to the start of its second, repeated every period:
+    every time on the deck's time grid and printed in full, so that an edge that coincides with
+    another source's by design is the same time in the deck."""
+    edge = timegrid.fmt(EDGE)
+    return (f"pulse({v1} {v2} {timegrid.fmt(delay)} {edge} {edge} {timegrid.fmt(high - EDGE)} "
+            f"{timegrid.fmt(period)})")
 
 
 def segment_tstop(n_compared_bits_end):
@@ -245,13 +268,17 @@ def segment_tstop(n_compared_bits_end):
     return T0 + (n_compared_bits_end - 1 + LATENCY_MAX_UI + 1.5) * UI
 
 
-def lane_deck(corner, codes, post, words, n_compared_end, behavioural=()):
+def lane_deck(corner, codes, post, words, n_compared_end, behavioural=(), tmax=None, reltol=None):
     """The text of one segment's lane deck, the bits it sends (in order) and its stop time.
 
     words: the segment's 16-bit words, d0 first in time; word 0 is held by the flops from t = 0,
     word n + 1 launched on ld's falling edge n. n_compared_end: bits 0 .. n_compared_end - 1 are
-    the prefix and the compared bits; the record ends after the last of them arrives.
+    the prefix and the compared bits; the record ends after the last of them arrives. tmax (s)
+    and reltol: the transient's largest step and the deck's own reltol (defaults TMAX and RELTOL;
+    a reltol of None leaves the sign-off header's).
     """
+    tmax = TMAX if tmax is None else tmax
+    reltol = RELTOL if reltol is None else reltol
     vdd = corner.vdd
     words = [int(w) for w in words]
     bits = prbs.bits_from_words16(words).astype(int)
@@ -267,9 +294,7 @@ def lane_deck(corner, codes, post, words, n_compared_end, behavioural=()):
     # Four phases: phase k rises at T0 + k UI at the clock buffer's input. The kit inverter
     # inverts, so its source falls then.
     for k, name in enumerate(["ph0", "ph90", "ph180", "ph270"]):
-        t_fall = T0 + k * UI
-        lines += [f"v{name} s{name} 0 pulse({{vdd}} 0 {t_fall:.6e} {EDGE:.1e} {EDGE:.1e} "
-                  f"{T_CK / 2 - EDGE:.6e} {T_CK:.6e})",
+        lines += [f"v{name} s{name} 0 {pulse('{vdd}', 0, T0 + k * UI, T_CK, T_CK / 2)}",
                   f"xi{name} s{name} 0 0 vddb vddb {name} sky130_fd_sc_hd__clkinv_4"]
     # Divider power-up state (Q1, Q2) = (1, 0): ld rises on the first rising c0 edge.
     lines += [".ic v(xlane.xdiv.q1)={vdd} v(xlane.xdiv.q1n)=0 v(xlane.xdiv.q2)=0 v(xlane.xdiv.q2n)={vdd}",
@@ -303,7 +328,7 @@ def lane_deck(corner, codes, post, words, n_compared_end, behavioural=()):
               "ven sen 0 0",
               "xien sen 0 0 vddb vddb en sky130_fd_sc_hd__inv_2"]
     # The comparator keeps clocking during data (the drift watchdog), at 23.4 MHz.
-    lines += ["vcmp scmp 0 pulse({vdd} 0 2n 40p 40p 21.293n 42.667n)",
+    lines += [f"vcmp scmp 0 {pulse('{vdd}', 0, T_CMP0, T_CMP, T_CMP / 2)}",
               "xicmp scmp 0 0 vddb vddb cmp_clk sky130_fd_sc_hd__inv_2"]
     nets = {port: ("s_hi" if value else "s_lo") for port, value in static.items()}
     nets |= {port: port for port in [f"d{i}" for i in range(16)] + [
@@ -322,8 +347,8 @@ def lane_deck(corner, codes, post, words, n_compared_end, behavioural=()):
     vectors = "v(rxp) v(rxn) v(txp) v(txn) v(ld) v(d0) " + " ".join(SUPPLIES) + " " + " ".join(TRIM_VECTORS)
     lines += ["xlane " + " ".join(nets[port] for port in ports) + " tx_lane", f"rext rext 0 {REXT_OHM}",
               f"xch txp txn rxp rxn chan_{CHANNEL}", "xterm rxp rxn chan_term",
-              ".options klu",
-              f".tran 10p {tstop:.6e} 0 {TMAX:.1e}",
+              ".options klu" + ("" if reltol is None else f" reltol={reltol:g}"),
+              f".tran 10p {timegrid.fmt(tstop)} 0 {tmax:.6g}",
               f".save {vectors}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15", "run",
               "rusage all",
@@ -371,16 +396,26 @@ def check_netlist(netlist):
 
 # ---------------------------------------------------------------- running and reading segments
 _CPU = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.M)
+_POINTS = re.compile(r"^\s*Transient timepoints\s*=\s*([0-9]+)", re.M)
+_SIZE_MB = re.compile(r"^\s*Maximum ngspice program size\s*=\s*([0-9.]+)\s*MB", re.M)
 
 
-# A whole-lane ngspice run holds about 2.3 GB (resident, seen in the sign-off run); nine at once (three
+def run_figure(log, pattern):
+    """A figure of ngspice's `rusage all` lines in a log, or None if the log lacks it
+    (information only)."""
+    match = pattern.search(log)
+    return float(match.group(1)) if match else None
+
+
+# A whole-lane ngspice run held about 2.3 GB (resident, seen in the sign-off run); nine at once (three
 # corners of three segments) with the other benches exhausted the machine's 23 GB, and the kernel
 # killed segments (docs/failures/lane-segments-memory.md). So a segment runs only while it holds one
 # of the LANE_SLOTS slots of txlane/spice.py's LANE_POOL: lock files shared by every lane bench on
 # the machine, the sign-off run's corners and its faults' copies alike, beside the driver and DC
-# pools (the budget of all three is at LANE_POOL).
+# pools (their sizes and budget are at LANE_POOL: with the run's own reduced kit model file a
+# segment holds 0.54 GB, and the twelve segments of a sign-off run fit at once).
 LANE_SLOTS = spice.LANE_POOL[1]
-SLOT_DIR = spice.SLOT_ROOT / spice.LANE_POOL[0]
+SLOT_DIR = None          # None: the pool's folder under txlane/spice.py slot_root()
 
 
 def lane_slot():
@@ -586,7 +621,10 @@ def bench_lane(corner, args, behavioural):
           f"calibrating on the model at this corner; {len(words)} PRBS7 words from tx_logic's "
           f"generator, captured from the first data word after LINK.send; post setting {post} of 32")
 
-    decks = segment_decks(corner, codes, post, words, plan, cw, pw, behavioural)
+    tmax, reltol = args.tmax, args.reltol
+    print(f"lane: transient TMAX {tmax * 1e12:g} ps, reltol "
+          + ("of the sign-off header" if reltol is None else f"{reltol:g} (the lane deck's own .options)"))
+    decks = segment_decks(corner, codes, post, words, plan, cw, pw, behavioural, tmax, reltol)
     with ThreadPoolExecutor(max_workers=1) as pool:
         rest = pool.submit(model_bench.stage_rest, first)
         start = time.time()
@@ -598,20 +636,27 @@ def bench_lane(corner, args, behavioural):
     print(f"lane: {n_seg} segments in {wall:.0f} s wall, {args.jobs} at a time")
     return report(corner, stage, codes, words, plan, cw, pw, post, tables,
                   [w for _, w in outcomes], [analysis_seconds(log) for log, _ in outcomes],
-                  behavioural, args.plot)
+                  behavioural, args.plot, transient={"tmax_s": tmax, "reltol": reltol,
+                                                     "logs": [log for log, _ in outcomes]})
 
 
-def segment_decks(corner, codes, post, words, plan, cw, pw, behavioural=()):
+def segment_decks(corner, codes, post, words, plan, cw, pw, behavioural=(), tmax=None, reltol=None):
     """(folder, deck text, stop time) of each segment of the plan."""
     out = []
     for s, (first, stop) in enumerate(plan):
-        deck, _, tstop = lane_deck(corner, codes, post, words[first:stop], 16 * (pw + cw), behavioural)
+        deck, _, tstop = lane_deck(corner, codes, post, words[first:stop], 16 * (pw + cw), behavioural,
+                                   tmax, reltol)
         out.append((corner.folder / f"segment{s}", deck, tstop))
     return out
 
 
-def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, behavioural, plot):
-    """Measure the segments' records, print the figures and write lane_result.json."""
+def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, behavioural, plot,
+           transient=None):
+    """Measure the segments' records, print the figures and write lane_result.json. transient:
+    {tmax_s, reltol, logs} of the segments' runs, recorded with the figures (None in tests)."""
+    transient = transient or {"tmax_s": TMAX, "reltol": RELTOL, "logs": []}
+    points = [run_figure(log, _POINTS) for log in transient["logs"]]
+    sizes = [run_figure(log, _SIZE_MB) for log in transient["logs"]]
     skip, n_end = 16 * pw, 16 * (pw + cw)
     sent = [prbs.bits_from_words16(words[first:stop]).astype(int) for first, stop in plan]
     far = [measure.Segment(tb["time"], tb["v(rxp)"] - tb["v(rxn)"], bits[:n_end], T0, skip)
@@ -643,7 +688,10 @@ def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, 
     for s, ((first, stop), (a, b)) in enumerate(zip(plan, result.compared)):
         print(f"lane: segment {s}: words {first}..{stop - 1} of the sequence; {skip} bits skipped "
               f"(pipeline and channel settling: the prefix word, sent into a channel that starts "
-              f"at rest), bits {a}..{b - 1} compared, then one more word sent; {walls[s]:.0f} s wall")
+              f"at rest), bits {a}..{b - 1} compared, then one more word sent; {walls[s]:.0f} s wall"
+              + (f", {cpu[s]:.0f} s of analysis" if s < len(cpu) and cpu[s] is not None else "")
+              + (f", {points[s]:.0f} time points" if s < len(points) and points[s] is not None else "")
+              + (f", largest ngspice program size {sizes[s]:.0f} MB" if s < len(sizes) and sizes[s] is not None else ""))
     for s, (rows, settled) in enumerate(turned_on):
         name, first, last, frac = rows[0]
         print(f"lane: segment {s}: driver turn-on over the first compared word: worst conducting gate net "
@@ -699,7 +747,10 @@ def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, 
                                    for (first, stop), (a, b), w, c
                                    in zip(plan, result.compared, walls, cpu)],
         "latency_ui": result.latency_ui, "best_phase_ui": result.best_phase_ui,
-        "driver_latency_ui": driver.latency_ui, "behavioural": list(behavioural),
+        "driver_latency_ui": driver.latency_ui, "driver_best_phase_ui": driver.best_phase_ui,
+        "behavioural": list(behavioural),
+        "tmax_s": transient["tmax_s"], "reltol": transient["reltol"],
+        "time_points": points, "max_program_size_mb": sizes,
         "bits_compared": result.bits_compared, "bit_errors": result.bit_errors,
         "eye_height_mv": result.eye_height_mv, "eye_width_ui": result.eye_width_ui,
         "energy_pj_per_bit": energy, "energy_pj_per_bit_by_supply": per_supply,
@@ -773,6 +824,34 @@ def eye_plot(segments, result, path, title):
     plt.close(fig)
 
 
+def number_from_env(name, kind, low, env=os.environ):
+    """$name as a kind (int or float) of at least `low`, or None where it is unset; BenchError if
+    it is set to anything else."""
+    text = env.get(name)
+    if text is None:
+        return None
+    try:
+        value = kind(text)
+    except ValueError:
+        value = None
+    if value is None or not value >= low or not np.isfinite(value):
+        raise spice.BenchError(f"{name} = {text!r}: not a {kind.__name__} of at least {low:g}")
+    return value
+
+
+def settings_from_env(env=os.environ):
+    """The design-time settings that a run through signoff sim may take from the environment
+    (make convergence sets them; a sign-off run leaves them unset): LANE_SEGMENTS (segments),
+    LANE_TMAX_PS (the transient's largest step, ps) and LANE_RELTOL (the lane deck's own reltol).
+    Returns {segments, tmax (s), reltol}, the bench's defaults where unset."""
+    segments = number_from_env("LANE_SEGMENTS", int, 1, env)
+    tmax_ps = number_from_env("LANE_TMAX_PS", float, 0.1, env)
+    reltol = number_from_env("LANE_RELTOL", float, 1e-6, env)
+    return {"segments": SEGMENTS if segments is None else segments,
+            "tmax": TMAX if tmax_ps is None else tmax_ps * 1e-12,
+            "reltol": RELTOL if reltol is None else reltol}
+
+
 def jobs_from_env(env=os.environ):
     """Segments run at once: $LANE_JOBS (a whole number of 1 or more) where it is set, else JOBS.
     A machine shared with other work may ask for fewer; the figures do not depend on it."""
@@ -792,7 +871,14 @@ def main(argv=None):
                         "bench-only behavioural models (bring-up only; never in a signed-off run)")
     parser.add_argument("--plot", default=os.environ.get("LANE_PLOT"),
                         help="write the far-end eye plot here (make lane sets LANE_PLOT)")
-    parser.add_argument("--segments", type=int, default=SEGMENTS)
+    settings = settings_from_env()
+    parser.add_argument("--segments", type=int, default=settings["segments"],
+                        help="segments (default $LANE_SEGMENTS, else SEGMENTS)")
+    parser.add_argument("--tmax-ps", type=float, default=settings["tmax"] * 1e12,
+                        help="the transient's largest step, ps (default $LANE_TMAX_PS, else TMAX)")
+    parser.add_argument("--reltol", type=float, default=settings["reltol"],
+                        help="the lane deck's own reltol (default $LANE_RELTOL, else RELTOL: "
+                             "the sign-off header's)")
     parser.add_argument("--segment-words", type=int, default=SEGMENT_WORDS,
                         help="compared words a segment")
     parser.add_argument("--jobs", type=int, default=jobs_from_env(),
@@ -800,6 +886,11 @@ def main(argv=None):
     parser.add_argument("--post", type=int, default=presets.LONG_POST,
                         help="post setting for design sweeps (a sign-off run uses the long preset)")
     args = parser.parse_args(argv)
+    if not args.tmax_ps >= 0.1 or (args.reltol is not None and not args.reltol > 0) or args.segments < 1:
+        raise spice.BenchError(f"--tmax-ps {args.tmax_ps}, --reltol {args.reltol}, --segments "
+                               f"{args.segments}: a step of 0.1 ps or more, a positive reltol and "
+                               "one segment or more are needed")
+    args.tmax = args.tmax_ps * 1e-12
     behavioural = [c for c in args.behavioural.split(",") if c]
     unknown = sorted(set(behavioural) - set(CELLS))
     if unknown:

@@ -1,0 +1,109 @@
+# The lane deck's time step: a convergence check
+
+The lane bench (benches/lane/lane.py) sends its PRBS7 words through the whole transistor lane in
+independent transient segments of 107.5 UI. How finely ngspice steps through them is set by two
+figures: TMAX, the largest step, and reltol, the tolerance of the error control (the sign-off
+header's global reltol=1e-3 of signoff/tx.toml unless the lane deck sets its own). They are chosen
+by this check, not by speed: one segment at tt against a converged run, the far end's samples at
+the eye centres within 1 mV of it.
+
+## The check
+
+`make convergence` (benches/lane/convergence.py run; not part of `make test` or `make signoff`)
+runs the lane bench through `signoff sim signoff/tx.toml lane --corner tt`, each run in its own
+folder, with one segment (segment 0 of the sign-off plan: words 0..5 of tx_logic's PRBS7, bits
+16..79 compared), as the reference (TMAX 2.5 ps, reltol 1e-4, set in the lane deck's own
+.options) and at the lane deck's own TMAX and reltol. The two runs' model stages find the same
+codes (pu 20, pd 18) and words, and their decks differ only in the .tran and .options lines (the
+check refuses them otherwise). Then, against the reference: the far-end differential v(rxp) -
+v(rxn) and the pads' v(txp) - v(txn) at the eye centre of each of the 64 compared bits (the
+latency and best phase that the bench's own measure, txlane.measure.compare_segments, finds on
+the reference: far end 20 UI and 0.703 UI, pads 11 UI and 0.453 UI), and the far end's and the
+pads' largest difference over the whole compared record, edges included. The runs below were made
+each in its own folder (several side by side) with the environment variables (LANE_SEGMENTS=1, LANE_TMAX_PS, LANE_RELTOL),
+as `LANE_SEGMENTS=1 LANE_TMAX_PS=T [LANE_RELTOL=R] signoff sim signoff/tx.toml lane --corner tt
+-j 1 --out RUN`, and compared with `python benches/lane/convergence.py compare REF RUN`;
+`make convergence` repeats the reference and the lane deck's own setting side by side.
+
+All are schematic cells with tx_sst_half, tx_clkbuf, tx_mux4to1 and tx_predrv extracted from
+their layouts, ngspice 45, one thread each, on this 8-core machine shared with other work (load
+averages of 9 to 17 during the runs): CPU seconds grew with the load (the same deck took 748 s at
+2ee8ffb and 1 056 s at ed10770 with the same 4 189 time points), so the time points, which the
+load does not change, are the measure of cost here; CPU seconds are ngspice's "Total analysis
+time", size its "Maximum ngspice program size" (the resident set: 2.36 GB by `/usr/bin/time -v`
+for the reference).
+
+| run | commit | TMAX | reltol | time points | analysis CPU s (load) | program size | far end at the eye centres, largest / rms | pads at the eye centres, largest / rms | far end over the record | pads over the record |
+|---|---|---|---|---|---|---|---|---|---|---|
+| reference | 2ee8ffb | 2.5 ps | 1e-4 (the deck's own) | 14 960 | 2 742 (9 to 11) | 2.30 GB | - | - | - | - |
+| | 2ee8ffb | 10 ps | 1e-3 (header) | 4 189 | 748 (9 to 11) | 2.30 GB | 0.951 / 0.475 mV | 0.204 / 0.110 mV | 1.42 mV | 21.78 mV |
+| | ed10770 | 10 ps | 1e-3 (header) | 4 189 | 1 056 (13) | 0.54 GB | 0.951 / 0.475 mV | 0.204 / 0.110 mV | 1.42 mV | 21.78 mV |
+| | ed10770 | 5 ps | 1e-3 (header) | 7 839 | 1 944 (13 to 17) | 0.54 GB | 0.253 / 0.129 mV | 0.044 / 0.023 mV | 0.32 mV | 5.39 mV |
+| the lane deck | 655af40 | 7.5 ps | 1e-3 (header) | 5 376 | 1 225 (11 to 13) | 0.54 GB | 0.607 / 0.328 mV | 0.101 / 0.059 mV | 0.76 mV | 12.25 mV |
+
+2ee8ffb runs with the kit's whole FET model file, ed10770 and later with each run's own copy
+reduced to the bins that its devices reach and the kit cells' fingers merged (txlane/kitmodels.py):
+the two 10 ps runs' records differ by at most 0.6 uV in any saved vector, so the reference of
+2ee8ffb serves the later runs. The 7.5 ps row is segment 0 of the whole lane bench's run at
+655af40 (below): the same deck as a one-segment run's.
+
+**Chosen: TMAX 7.5 ps, the header's reltol 1e-3** (the lane deck sets no reltol of its own: at
+these steps the largest step, not the error control, sets most of them, and the tighter reltol
+was left to the reference). 10 ps passes by 5 % on this one segment at one corner; the error goes
+about as the square of the step (0.951 mV at 10 ps, 0.607 mV at 7.5 ps, 0.253 mV at 5 ps), and
+7.5 ps keeps 0.39 mV of the limit in hand for the segments and corners that no reference run
+covers, at 0.69 of the 5 ps run's time points (1.28 of the 10 ps run's). Not checked: the other
+three segments and the ss and ff corners against a reference of their own. The
+pads at the eye centres are five to six times closer than the far end; over the record, at the edges,
+they are not (21.8 mV at 10 ps): no figure of the bench samples the pads at their edges, but the
+common mode at the pads (cm_tone) is taken over the whole record, and its figure at 10 ps (3.120
+mV) and in the reference (3.126 mV) differ by 6 uV.
+
+Before, the deck at e130a86 printed its source times with six digits and stepped at 20 ps. The
+same segment 0, written by e130a86's lane.py for the same codes and words (the kit's whole model
+file, as then), against the reference: 4.300 mV at the far end's eye centres (5.89 mV over the
+record) and 0.799 mV at the pads' (88.08 mV over the record, at the edges). The notes on this
+machine's tools (section "Cost of the simulations measured here") give 5.1 mV at the far end and
+9.5 mV at the pads' eye centres for a copy of the sign-off's deck against a converged run of
+their own, and, with the times in full at the same 20 ps, 2 533 points and 296 s.
+
+## Cost a compared bit and memory a segment
+
+The two decks of segment 0 at tt, e130a86's (written by its lane.py for the codes and words of
+the runs above, with the kit's whole model file) and 655af40's (its copy from the whole bench's
+run below, with that run's reduced model file), run side by side as `ngspice -b lane.sp` under
+`/usr/bin/time -v`, with the sign-off tool's start-up file, one thread each, load average 5 to 8:
+
+| deck | time points a segment | analysis CPU s | CPU s a compared bit | memory a segment (largest resident set) | far end at the eye centres, off the reference |
+|---|---|---|---|---|---|
+| e130a86: six-digit times, TMAX 20 ps, the kit's whole model file | 6 529 | 792.8 | 12.4 | 2.35 GB | 4.300 mV |
+| 655af40: times in full, TMAX 7.5 ps, the run's reduced model file | 5 376 | 640.6 | 10.0 | 0.55 GB | 0.607 mV |
+
+So a compared bit costs 0.81 of the CPU seconds of before and a segment 0.23 of the memory, at a
+seventh of the error. The notes on this machine's tools give 714 s (11.2 CPU s a compared bit) for
+e130a86's deck on a quiet core. In a sign-off run the memory is what bounded the lane's slots:
+txlane/spice.py's lane pool now holds the twelve segments of the three corners at once (0.55 GB
+each), where four slots of 2.3 GB ran them in three waves.
+
+## The whole lane bench on this deck
+
+`LANE_JOBS=4 signoff sim signoff/tx.toml lane --corner tt -j 1 --out RUN` at 655af40 (the lane's
+default of four segments at once; schematic cells with the four drawn blocks extracted; exit 0):
+1 459 s wall, 3 040 CPU s of the whole run by `/usr/bin/time -v` (the model stage, its block
+transient and the four segments), largest resident set 0.55 GB. Each segment: 5 376 time points,
+1 225 to 1 256 s of analysis beside the rest of the machine (load 11 to 13), 540 MB. Against the
+clean-clone sign-off run at 96d6b7f (TMAX 20 ps, six-digit source times, the kit's whole model
+file), at tt:
+
+| figure | this run | 96d6b7f |
+|---|---|---|
+| bits compared / errors | 256 / 0 | 256 / 0 |
+| far-end eye height / width | 401.67 mV / 0.8906 UI | 400.6 mV / 0.891 UI |
+| energy | 15.841 pJ/bit | 15.86 pJ/bit |
+| cm_tone (largest over the segments) | 3.261 mV | 3.22 mV |
+| model height / width error | 2.81 % / 3.51 % | 3.07 % / 3.51 % |
+
+Every row of the lane bench at tt was met but energy_stretch (15.841 pJ/bit against the stretch
+goal of 15, which gates nothing); cm_tone, met at tt, stays pending for its figure at ss (not run
+here). The eye height moved by 1.1 mV against the run at 96d6b7f, within what the 20 ps deck with its
+six-digit times was off the converged run (4.3 mV at the far end's eye centres, above).
