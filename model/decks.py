@@ -22,7 +22,6 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from model import deckcache
 from txlane import spice
 
 JOBS_ENV = "GOSTEADY_MODEL_JOBS"
@@ -121,20 +120,15 @@ def run_one(deck, folder, priority=0, machine_pool=None, on_queued=None):
     pool = slots()
     pool.acquire(priority, on_queued)
 
-    def simulate():
+    try:
         if machine_pool is not None:
             with spice.machine_slot(*machine_pool):
                 spice.run(deck, folder)
         else:
             spice.run(deck, folder)
-
-    try:
-        # The same simulation asked for by another bench of this checkout runs once
-        # (model/deckcache.py); the bench's slot is held while it waits, the machine's is not.
-        deckcache.run(deck, folder, simulate)
     except spice.BenchError as error:
         raise DeckError(f"ngspice failed: {deck}: {error}") from None
-    except OSError as error:    # a file of the run or of the cache (model/deckcache.py)
+    except OSError as error:    # a file of the run folder
         raise DeckError(f"deck {deck}: {error}") from None
     finally:
         pool.release()
