@@ -23,6 +23,7 @@ from pathlib import Path
 import numpy as np
 
 from txlane import spice
+from txlane.timegrid import fmt
 
 ROOT = Path(__file__).resolve().parents[1]
 CHANNELS = ROOT / "benches" / "channels"
@@ -35,6 +36,7 @@ NFFT = int(round(1 / (DF * DT)))   # 38400 points of DT
 FMAX = (NFFT // 2) * DF            # 48 GHz, the Nyquist frequency of DT
 STEP_TSTOP = 20e-9
 STEP_RISE = 20e-12
+STEP_START = 100e-12
 
 
 class ChannelError(RuntimeError):
@@ -60,10 +62,9 @@ def ac_deck(channel):
 
 
 def step_deck(channel):
-    step = f"pwl(0 0 100p 0 {100e-12 + STEP_RISE:.4g} 0.5)"
-    stepn = f"pwl(0 0 100p 0 {100e-12 + STEP_RISE:.4g} -0.5)"
-    return _deck(channel, [f"vp inp 0 {step}", f"vn inn 0 {stepn}"],
-                 [f"tran 1p {STEP_TSTOP:g} 0 2p", "let hdiff = v(outp) - v(outn)",
+    corners = f"0 0 {fmt(STEP_START)} 0 {fmt(STEP_START + STEP_RISE)}"
+    return _deck(channel, [f"vp inp 0 pwl({corners} 0.5)", f"vn inn 0 pwl({corners} -0.5)"],
+                 [f"tran 1p {fmt(STEP_TSTOP)} 0 2p", "let hdiff = v(outp) - v(outn)",
                   "wrdata step.dat hdiff"])
 
 
@@ -133,7 +134,7 @@ def response(dc, ac, step):
 
 
 def step_from_impulse(h, t):
-    """The response to the deck's step (0 to 1 V over STEP_RISE from 100 ps) from h.
+    """The response to the deck's step (0 to 1 V over STEP_RISE from STEP_START) from h.
 
     The unit step response at n DT is the trapezoidal integral of h over [0, n DT]; the ramp's
     response is that averaged over the STEP_RISE before (trapezoidal weights)."""
@@ -143,7 +144,7 @@ def step_from_impulse(h, t):
     w = np.ones(k + 1)
     w[0] = w[-1] = 0.5
     ramp = np.convolve(s, w / k)[:len(s)]
-    return np.interp(t - 100e-12, n * DT, ramp, left=0.0)
+    return np.interp(t - STEP_START, n * DT, ramp, left=0.0)
 
 
 def step_check(h, t, v):

@@ -308,7 +308,7 @@ def smallsignal_deck(header, netlist, vdd, temp, code):
         lines += [f"ac dec {AC_POINTS_PER_DECADE} 10meg 48g", f"wrdata zs_{name}.dat v(pad)",
                   f"noise v(pad) iac dec 20 10meg {NOISE_FSTOP:g}", "setplot noise2",
                   f"wrdata noise_{name}.dat onoise_total", "destroy all"]
-    lines += ["quit", ".endc", ".end"]
+    lines += ["rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

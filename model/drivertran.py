@@ -32,8 +32,11 @@ bit k (bit j of a word is on stream j mod 4). Phase 0 rises at the clock buffer'
 T0 + 4 m UI; window i of cycle m opens when phase i rises, T0 + (4 m + i) UI plus the buffer's
 delay, and carries bit 4 m + i.
 
-Saved: the pads v(txp), v(txn), the far end v(rxp), v(rxn) and the muxes' outputs v(xmuxm.y)...
-(in the deck the main mux output is net ms, the post mux output ps).
+Saved: the pads v(txp), v(txn) and the far end v(rxp), v(rxn) (COLUMNS), all that the stage
+reads. Every source time (the phases' pulses, the streams' PWL corners, the stop time) is on the
+1/9 ps grid of txlane/timegrid.py and printed at full precision, so that corners that coincide by
+design (one phase's fall and another's rise) are the same number in the deck: printed with six
+digits they lay up to 10 fs apart and ngspice restarted its step at each.
 """
 from pathlib import Path
 
@@ -41,6 +44,7 @@ import numpy as np
 
 from model.dctables import code_bits
 from txlane import spice
+from txlane.timegrid import fmt
 
 UI = 1 / 3e9
 T_CK = 4 * UI
@@ -53,7 +57,9 @@ TAIL = 3
 PARTS = 2
 ROOT = Path(__file__).resolve().parents[1]
 CHANNELS = ROOT / "benches" / "channels"
-COLUMNS = ["v(txp)", "v(txn)", "v(rxp)", "v(rxn)", "v(ms)", "v(ps)", "v(c0)", "v(mainy)", "v(mainyb)"]
+# The vectors that the stage reads: the pads (the segment lookup, model/driver.py) and the far end
+# (the block check, model/bench.py block_check); nothing reads another net of this deck.
+COLUMNS = ["v(txp)", "v(txn)", "v(rxp)", "v(rxn)"]
 # A machine-wide slot for each part's run (txlane/spice.py machine_slot, DRIVER_POOL): the benches
 # of every corner run side by side in a sign-off run, and a part holds 1.41 GB (the pools' budget
 # is at txlane/spice.py LANE_POOL).
@@ -112,7 +118,7 @@ def _pwl(levels, times, vdd):
     pts = [(0.0, levels[0] * vdd)]
     for level, t in zip(levels[1:], times[1:]):
         pts += [(t, pts[-1][1]), (t + EDGE, level * vdd)]
-    return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in pts) + ")"
+    return "pwl(" + " ".join(f"{fmt(t)} {v:.4f}" for t, v in pts) + ")"
 
 
 def stream_sources(bits, vdd):
@@ -168,8 +174,8 @@ def deck(header, netlist, vdd, pu, pd, bits, datafile, post=0):
              "vdd vdd 0 {vdd}", "vbench vddb 0 {vdd}"]
     for k, name in enumerate(["ph0", "ph90", "ph180", "ph270"]):
         t_fall = T0 + k * UI
-        lines += [f"v{name} s{name} 0 pulse({{vdd}} 0 {t_fall:.6e} {EDGE:.1e} {EDGE:.1e} "
-                  f"{T_CK / 2 - EDGE:.6e} {T_CK:.6e})",
+        lines += [f"v{name} s{name} 0 pulse({{vdd}} 0 {fmt(t_fall)} {fmt(EDGE)} {fmt(EDGE)} "
+                  f"{fmt(T_CK / 2 - EDGE)} {fmt(T_CK)})",
                   f"xi{name} s{name} 0 0 vddb vddb {name} sky130_fd_sc_hd__clkinv_4"]
     lines += ["xcb0 ph0 c0 c0b vdd 0 tx_clkbuf", "xcb90 ph90 c90 c90b vdd 0 tx_clkbuf",
               "xcb180 ph180 c180 c180b vdd 0 tx_clkbuf", "xcb270 ph270 c270 c270b vdd 0 tx_clkbuf"]
@@ -188,10 +194,10 @@ def deck(header, netlist, vdd, pu, pd, bits, datafile, post=0):
               f"xhn mainyb posty {codes} {posts} s_hi txn vdd 0 tx_sst_half",
               "xch txp txn rxp rxn chan_long", "xterm rxp rxn chan_term"]
     tstop = T0 + (len(bits) + 4) * UI + 0.8e-9
-    lines += [".options klu", f".tran 5p {tstop:.6e} 0 {TMAX:.1e}", ".save " + " ".join(COLUMNS),
+    lines += [".options klu", f".tran 5p {fmt(tstop)} 0 {TMAX:.1e}", ".save " + " ".join(COLUMNS),
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
               "run", "rusage all",
-              f"wrdata {datafile} v(txp) v(txn) v(rxp) v(rxn) v(ms) v(ps) v(c0) v(mainy) v(mainyb)",
+              f"wrdata {datafile} " + " ".join(COLUMNS),
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", tstop
 
