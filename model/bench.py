@@ -85,10 +85,11 @@ def _parallel(jobs):
 
 # ------------------------------------------------------------------ tables and the comparator
 def block_tables(corner, workdir, drift=True, checks=True):
-    """DC tables and small-signal figures at the corner (cached in workdir for this run): with
-    drift, at the corner and its drift conditions; without, at the corner's own condition alone;
-    with checks, with the off-diagonal pdn levels that pdn_check() needs. Cached tables that hold
-    more than asked for serve too."""
+    """DC tables and small-signal figures at the corner, simulated in this run's workdir and
+    read again from there by the later steps of the same run (the stage's first call simulates
+    them; a run folder starts empty): with drift, at the corner and its drift conditions;
+    without, at the corner's own condition alone; with checks, with the off-diagonal pdn levels
+    that pdn_check() needs. Tables of this run that hold more than asked for serve too."""
     workdir = Path(workdir)
     path = workdir / "dc" / "tables.json"
     if path.is_file():

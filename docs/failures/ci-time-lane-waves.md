@@ -43,17 +43,15 @@ simulations on the machine), so its three waves still
 took most of the check, and the machine was busy throughout: the spec check is bound by the work
 on the machine more than by any one bench.
 
-4. So the work was cut where it repeated. The model, lane, deemph, rl, idle and short benches each
-   build the model stage at their corner, and in that run 6 850 of the 12 800 s of those decks
-   were decks that another bench had run before with the same circuit, models and analyses (the
-   lane's and the model bench's driver transient parts, byte for byte the same tables; the corner
-   DC decks of five or six benches at each corner). model/deckcache.py keys a deck by what it
-   simulates (its lines and its included files read in full, with the subcircuits that it
-   never instantiates left out, the kit's files by path, size and time, the run folder's
-   .spiceinit and ngspice's version) and runs it once a checkout: the other benches wait for the
-   first and copy its tables and log.
+4. The work was then cut where it repeated: the model, lane, deemph, rl, idle and short benches
+   each build the model stage at their corner, and in that run 6 850 of the 12 800 s of those
+   decks were decks that another bench had run before with the same circuit, models and
+   analyses. A deck cache in the checkout ran each such deck once and copied its tables and log
+   into the other benches' folders. It is gone: benches share no results and write no cache, so
+   every bench runs its own decks in its own run folder again, and the model stage was made
+   cheaper instead (docs/failures/model-deck-cache.md).
 
-`bash .ci/run` on a clean clone at 96d6b7f (all four): exit 0 in 5 161 s (86 minutes): the spec
+`bash .ci/run` on a clean clone at 96d6b7f (all four, the cache among them): exit 0 in 5 161 s (86 minutes): the spec
 check 3 293 s, the faults check 1 252 s, every figure the same as at 3c6e50d (spec/values.csv the
 same file). Not built: running the benches off the lane's path at a higher niceness (the
 replica bench's runs on a saturated machine could then be starved past the sign-off's time-out).
