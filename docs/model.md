@@ -26,18 +26,20 @@ transistors (`model_waveform`). One part a file:
 ## Block simulations (at each corner)
 
 All through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngspice thread each, each deck its own
-process, started as soon as its inputs are known and run side by side (model/decks.py): at most
-`jobs()` at once in a bench, $GOSTEADY_MODEL_JOBS or else 4 (CI runs on 8 cores and the sign-off
-tool runs two benches at once in its faults stage; a shared machine sets its own count), the
-decks on the way to the codes and the driver transient before the drift conditions' tables;
-every static level and clock from a DC, pulse or PWL source through a kit standard cell
-(sky130_fd_sc_hd__buf_2, inv_2, clkinv_4), each block loaded by its next stage. Each run folder
-gets a `.spiceinit` with `set ngbehavior=hsa`, `set ng_nomodcheck`, `set norefvalue` and
-`set num_threads=1`, lines of the start-up file that the sign-off tool gives every command bench
-(one in the run folder replaces the tool's): the first two make the devices drawn with nf > 1
-read w as their total width, as in sign-off, and with them the kit's subcircuit expansion of two
-tx_sst_half took 3.6 s instead of 66 s (it grows with the square of the instances otherwise;
-scratch decks in /work/runs/model/exp, tt).
+process in the bench's own run folder (every bench that builds the stage runs its own decks:
+benches share no results, and nothing of a run is kept for another), started as soon as its
+inputs are known and run side by side (model/decks.py): at most `jobs()` at once in a bench,
+$GOSTEADY_MODEL_JOBS or else 4 (CI runs on 8 cores and the sign-off tool runs two benches at once
+in its faults stage; a shared machine sets its own count), the decks on the way to the codes and
+the driver transient before the drift conditions' tables; every static level and clock from a
+DC, pulse or PWL source through a kit standard cell (sky130_fd_sc_hd__buf_2, inv_2, clkinv_4),
+each block loaded by its next stage. Each run folder gets a `.spiceinit` with `set
+ngbehavior=hsa`, `set ng_nomodcheck`, `set norefvalue` and `set num_threads=1`, lines of the
+start-up file that the sign-off tool gives every command bench (one in the run folder replaces
+the tool's): the first two make the devices drawn with nf > 1 read w as their total width, as in
+sign-off, and with them the kit's subcircuit expansion of two tx_sst_half took 3.6 s instead of
+66 s (it grows with the square of the instances otherwise; scratch decks at tt, 2026-12-20,
+whose commit was not recorded).
 
 1. **DC tables** (model/dctables.py), at five conditions: the corner, its supply -5 % and +5 % at
    its temperature, 0 C and 100 C at its supply (four at ss and ff, whose temperature is one end).
@@ -49,8 +51,8 @@ scratch decks in /work/runs/model/exp, tt).
    condition alone (`dctables.simulate(..., drift=False)`), and the model of those tables
    (`dctables.CornerModel`, comparator `dctables.corner_comparator`) answers at the corner's
    supply and temperature only and refuses any other. Each condition is
-   its own decks: one half deck (16 sweeps) and two replica decks (the 16 sweeps at pu = pd, and
-   the 16 of the pull-down's second level followed at the corner by the 19 check levels: the
+   its own decks: one half deck (32 sweeps) and two replica decks (the 32 blocks at pu = pd, and
+   the 32 of the pull-down's second level followed at the corner by the 19 check blocks: the
    replica's DC levels depend a little on what the deck solved before, and the check levels in a
    deck of their own came out up to 2.3 mV lower, docs/failures/model-dc-deck-history.md).
    tx_replica turns off the side that cal_pd does not select, so the replica decks sweep each
@@ -58,8 +60,8 @@ scratch decks in /work/runs/model/exp, tt).
    cal_pd = 1 for pdn, and the other blocks (pdn alone) with cal_pd = 1 (`dctables.sweeps_of`,
    `merge_sweeps`); a pdn taken with cal_pd = 0 would read vdd (the pair's pull-down off).
    Fifteen DC decks at tt (twelve at ss and ff), three for the corner's own condition, each from
-   a fresh load (a few seconds); at tt (2662751) every table of every condition was, to the
-   last digit, the one deck's of 68999e1 (one earlier run was not: docs/failures,
+   a fresh load (a few seconds); every table of every condition was the same file in the two
+   runs at tt of section "Cost" (one earlier run's were not: docs/failures,
    model-spiceinit-race).
    The model bench's codes come from the corner's decks alone (the five-condition interpolation
    weighs the corner by exactly 1 there), and its drift conditions' decks run beside the driver
@@ -76,59 +78,93 @@ scratch decks in /work/runs/model/exp, tt).
      pull-up twelve codes (six units) away, and the divider's reference ref. At the corner, the
      off-diagonal pdn levels of pull-up 0, 20, 40, 60 against pull-down 4, 16, 28, 40, 52 (and the
      odd codes after each) check the computed ones (below): 34 levels, since the two pairs that
-     lie PAIR_SHIFT apart, (40, 28) and (40, 52), are read as second pdn levels and not as checks
-     (as on the five-bit trim, where (20, 14) and (20, 26) were). Thirty-two sweeps a deck.
+     lie PAIR_SHIFT apart, (40, 28) and (40, 52), are read as second pdn levels and not as
+     checks. Thirty-two sweeps a deck.
    - A small-signal deck: one half at the code nearest 50 ohm on both sides (from the table
      just made) driving high and low, the pad's impedance with an AC current into it
      (Z = Z_s || 50 ohm) from 10 MHz to 48 GHz, and its output noise (devices and load)
      integrated from 10 MHz to 3 GHz (no KLU: it breaks .noise).
 2. **Block transient** (model/drivertran.py): four 750 MHz phases from pulse sources through
-   sky130_fd_sc_hd__clkinv_4 into the four tx_clkbuf, c0/c0b loaded with 41 fF of MIM for the
-   clock pins of tx_div4 and tx_mux16to4 (9 fF and 32 fF, their headers' figures); the two
-   tx_mux4to1 on streams from PWL sources through sky130_fd_sc_hd__inv_2 with the 20 fF of wire
-   that tx_mux16to4 puts on each output, each stream changing in the middle of the window two
-   before its own; the two tx_predrv; the two tx_sst_half wired as in circuits/tx_lane.spice at
-   the codes that tx_logic found on the model, every leg on the main tap; the long channel and
-   its termination. 17 bits (a de Bruijn sequence of order 4 and one more bit) sent four times,
-   so that every 4-bit pattern falls in every one of the four windows: every key and window of
-   the lookup once or twice (64 of them in 68 segments). The four times round are two decks run
-   side by side, each from its own operating point, the cycle twice in each: 8 bits before and 3
-   after (45 bits, 18.1 ns), and 10 before, so that its first bit falls in window 2, and 3 after
-   (47 bits, 18.8 ns). Every segment follows at least the same eight bits as in one deck of 79
-   bits (29.5 ns) that sent the cycle four times over. Each deck saves only the nine vectors
-   that the stage reads.
+   sky130_fd_sc_hd__clkinv_4 into the four tx_clkbuf, every clock net (y and yb of each phase)
+   loaded as the lane top loads phase 90's, with its route's capacitor and its dummy gate loads
+   (tx_clkdummy), read from circuits/tx_lane.spice; the two tx_mux4to1 on streams from PWL
+   sources through sky130_fd_sc_hd__inv_2 with the 20 fF of wire that tx_mux16to4 puts on each
+   output, each stream changing in the middle of the window two before its own; the two
+   tx_predrv; the two tx_sst_half wired as in circuits/tx_lane.spice at the codes that tx_logic
+   found on the model, every leg on the main tap (the post mux and predriver run, as the clock
+   buffers' and the legs' p inputs' loads); the long channel and its termination. 17 bits (a de
+   Bruijn sequence of order 4 and one more bit) sent four times, so that every 4-bit pattern
+   falls in every one of the four windows: every key and window of the lookup once or twice (64
+   of them in 68 segments). The four times round are two decks run side by side, each from its
+   own operating point, the cycle twice in each: 8 bits before and 3 after (45 bits, 18.1 ns),
+   and 10 before, so that its first bit falls in window 2, and 3 after (47 bits, 18.8 ns). Every
+   segment follows at least the same eight bits as in one deck of 79 bits (29.5 ns) that sent
+   the cycle four times over. Every source time (the phases' pulses, the streams' corners, the
+   stop time) lies on the 1/9 ps grid of txlane/timegrid.py and is printed with 17 digits, so
+   that corners that coincide by design are one number in the deck (printed with six digits they
+   lay up to 10 fs apart, and ngspice restarted its step at each: 57 % of the steps were under
+   1 ps, section "Cost"). Each deck saves the four vectors that the stage reads: the pads
+   v(txp), v(txn) (the lookup) and the far end v(rxp), v(rxn) (the block check).
 3. **Channels** (model/channel.py): benches/channels/long.spice and short.spice with term.spice,
    the pads held by two antiphase voltage sources: H(f) = V_far,diff / V_pad,diff by AC on a
    2.5 MHz grid to 48 GHz (the DC point from an operating point), the impulse response h by
    inverse FFT on a 10.42 ps grid (400 ns long), the input impedance, and the DC load. The same
-   deck's step transient (20 ps rise, 20 ns) is checked against the running sum of h: largest
-   difference 0.08 % of the final value on the long channel and 0.61 % on the short
-   (`channel.simulate`, 2026-12-19; the stage refuses more than 2 %).
+   deck's step transient (20 ps rise from 100 ps, its corners on the same grid, 20 ns) is checked
+   against the running sum of h: largest difference 0.08 % of the final value on the long
+   channel and 0.61 % on the short (`channel.simulate`, 2026-12-19; the stage refuses more than
+   2 %).
 
-Cost at one corner, before and after the decks ran side by side (`time signoff sim
-signoff/tx.toml model --corner tt` and `... short --corner tt`, 2026-12-20, on this shared 8-core
-machine with three cores for the run and a load of 4 to 11 from other runs, so that the times
-move by tens of percent from run to run; the seconds of a deck are ngspice's own elapsed time;
-after the change with GOSTEADY_MODEL_JOBS=3):
+### What each deck simulates and what the stage reads
 
-| part | model bench, 68999e1 | model bench, 2662751 | short bench, 68999e1 | short bench, 6593641 |
-|---|---|---|---|---|
-| DC tables at the corner, small-signal deck, tx_logic's codes | 223 s (one half deck of 68 s beside one replica deck of 216 s, every condition) | 58 s (half 16 s, replica 34 s and 57 s, side by side) | 191 s (half 44 s beside replica 177 s) | 62 s (half 15 s, replica 29 s and 59 s, side by side) |
-| driver transient | 465 s (one deck, 79 bits, 1.62 GB) | 311 s and 311 s, side by side (two parts, 45 and 47 bits, 1.29 GB each) | 581 s, beside the short deck's 433 s | 297 s and 274 s, beside the short deck's 302 s |
-| drift conditions' tables, drift runs | in the DC tables; drift runs 13 s beside the transient | 12 decks, 315 s in all, in the third slot beside the transient, ending with it; drift runs 15 s | none | none |
-| million-bit runs and the summary | 89 s | 78 s | none | none |
-| whole bench | 13 min 17 s | 8 min 11 s | 13 min 22 s | 6 min 21 s |
+Each deck holds the block under test, the kit cells that drive its inputs and the loads of its
+outputs, and the analyses whose results the stage reads; nothing else.
 
-A second run of the model bench at 717681a (the .spiceinit written in one step, a load of 4 to
-7) took 7 min 11 s, the bench 418 s of it, with every DC table of every condition and every
-printed figure the same as at 2662751. The bench's simulations took 773 s of CPU before and 986 s
-after (`lane.py`'s own count): the
-two parts each repeat the lead bits and the start from an operating point. The million-bit runs
-(PRBS31 through each channel, one after the other, 45 to 83 s each on this machine) are now the
-model bench's largest part after the transient. The lane bench
-(`make lane CORNER=tt` at 6593641 with GOSTEADY_MODEL_JOBS=1, the model's decks one at a time
-beside the three segments) took 26 min 41 s, its segments 1 446 s or less of wall time each; the
-model stage's transient is not on its critical path.
+| deck | simulates | the stage reads |
+|---|---|---|
+| half (`dc_half_C`, one a condition) | one tx_sst_half into 50 ohm to vdd/2, nine buffered static levels; 32 nested DC sweeps (data inside code bit 0), four points each | every point: v(pad) and i(vterm) give both sides' impedance and drop at all 64 codes (the codes, zout, the pull-down's R4); v(vdd) checks the supply |
+| replica diag (`dc_replica_C_diag`) | one tx_replica with rext, its pin capacitance and the comparator output's inverter load, fourteen buffered levels; at each pu = pd block a sweep of vrx inside code bit 0 (eight points, cal_pd = 0) and one of code bit 0 (two points, cal_pd = 1) | v(rext), i(vrx) at the four vrx points (the pull-up's R4 by least squares), ref (the reference), pdn at vrx = 0 (the pull-down's R4); pdn of the cal_pd = 0 sweep is written with the others and not read (it reads vdd there, and costs no analysis) |
+| replica shift (`dc_replica_C_shift`) | the same deck; the pdn levels against a pull-up twelve codes away (32 sweeps of two points), and at the corner the 19 off-diagonal check blocks after them | pdn: the pull-down's third point a code, and the pdn check |
+| small-signal (`smallsignal`) | one tx_sst_half at the code nearest 50 ohm, driving high and then low: AC 10 MHz to 48 GHz (ten points a decade), noise 10 MHz to 3 GHz | Z_s on the AC grid (moving the pad waveforms to the short channel), the integrated noise (the link's stated noise) |
+| channels (`ac`, `step`, each channel) | the channel netlist and its termination between two sources: an operating point, AC on 19 200 points, a 20 ns step | the DC load and H(f) on every point (the impulse response by FFT), the step against h (the check) |
+| driver transient (`tran/part0`, `part1`) | the 3 Gb/s path from clock buffers to channel (item 2) | the pads and the far end, four vectors (it saved nine before: the muxes' outputs, c0 and the main predriver's y and yb, which nothing read) |
+
+### Cost
+
+The model bench at tt before and after its decks' source times went to full precision and the
+transient's saves were cut (`GOSTEADY_MODEL_JOBS=2 /usr/bin/time -v signoff sim signoff/tx.toml
+model --corner tt -j 2`, at 5fbf61f and at ce481b8, 2026-12-21; two decks at once in the bench;
+the machine shared by six such sessions, a load of 8 to 10 on its 8 cores and its three
+machine-wide driver-transient slots mostly taken by other runs, so wall times and the decks'
+own elapsed seconds move by tens of percent from run to run and are given for the record only;
+the iteration counts and the CPU seconds are the comparison):
+
+| part | 5fbf61f | ce481b8 |
+|---|---|---|
+| driver transient, part 0 / part 1: accepted time points | 3 509 / 3 629 | 1 642 / 1 688 |
+| steps under 1 ps / under 1 fs | 57 % / 27 % | 5.7 % / 0.0 % |
+| Newton iterations | 10 585 / 10 969 | 6 260 / 6 450 |
+| ngspice's elapsed seconds | 308 / 313 | 271 / 188 (part 0 ran beside more work) |
+| the 15 DC decks: Newton iterations, elapsed seconds in all | 87 939, 750 s | 87 939 (the same decks), 820 s |
+| small-signal deck | not timed | 11.5 s |
+| whole bench: user + sys CPU of every process | 1 315 s | 1 150 s (-13 %) |
+| whole bench: wall | 23 min 0 s | 28 min 31 s (part 0 waited about ten minutes for a machine-wide slot) |
+| largest resident process | 3.76 GB | 3.76 GB |
+
+The DC decks' tables were the same file before and after (dc/tables_drift.json, byte for byte),
+and so were tx_logic's codes and words. The driver transient's figures moved by what its time
+step leaves, at TMAX 20 ps, as breakpoints move: the pads by 3.1 to 3.3 mV rms (29.5 mV at
+most, at the edges), the far end by 0.47 to 0.50 mV rms (2.1 mV at most); the lookup's mean
+pad delay by -0.53 ps, its eight window timings by 0.2 to 0.5 ps, its level by 0.01 mV, its
+segments by 6.3 mV rms (40 mV at most, on edges 0.5 ps apart); every printed figure of the bench
+is the same but the two error-rate estimates (section "Figures"). The lane deck at TMAX 20 ps
+lay 5.1 mV (far end) and 87 mV (pads, at edges) from a converged run at 2.5 ps (the
+specification's facts about this machine's tools, section "Cost of the simulations measured
+here"), so these moves lie inside the deck's numerical noise at that step.
+
+At ss and ff only the patched copies of the fault below ran (`GOSTEADY_MODEL_JOBS=1`, one deck at
+a time, at ce481b8 with the patch): 1 052 s at ss and 1 284 s at ff of CPU (user + sys), against
+1 247 s at tt on the same copy. No run of the unpatched bench at ss or ff was made at either
+commit, so the saving there is not measured.
 
 ## Equations
 
@@ -168,14 +204,13 @@ bit 0 the half unit). The values in model/replica.py (NOMINAL) are those fitted 
 the simulated points of the five-bit trim's tt tables (`signoff sim signoff/tx.toml modeldev
 --corner tt`, 2026-12-19, where code k was k units); largest error of that fit 2.0 % over every
 point, 0.9 % for drops of 0.6 to 1.2 V. They were not refitted on six-bit tables: the trim's base
-and whole units are the same devices, and the six-bit tables of the replica have not been
-simulated (tx_replica on this base still has five code bits). HALF_UNIT = 0.52 (pull-up) and 0.50
-(pull-down) are fitted to the odd codes of the six-bit tx_sst_half's own DC half deck
-(model/dctables.py's half deck on the six-bit schematic, tt, 1.8 V, 27 C, a scratch run of
-2026-12-20: the odd codes' place between their even neighbours, rms error 0.001), and at the even
-codes 10..40 this form's zout and that table's agree within 0.17 %. It gives codes 20 / 17 at tt
-with 422 ohm and no offset (the five-bit form gave 10 / 8: 10 and 8.5 units), zout 50.13 /
-51.01 ohm, and codes 0, 32 and 58 at 640, 380 and 340 ohm (the logic bench's references).
+and whole units are the same devices. HALF_UNIT = 0.52 (pull-up) and 0.50 (pull-down) are fitted
+to the odd codes of the six-bit tx_sst_half's own DC half deck (model/dctables.py's half deck on
+the six-bit schematic, tt, 1.8 V, 27 C, a scratch run of 2026-12-20: the odd codes' place between
+their even neighbours, rms error 0.001), and at the even codes 10..40 this form's zout and that
+table's agree within 0.17 %. With 422 ohm and no offset it settles at codes 20 / 17, zout 50.13 /
+51.01 ohm; at 640, 380 and 340 ohm (the logic bench's references) at pull-up codes 0, 32 and 58
+(model/replica.py at ce481b8, computed).
 
 ### Comparator offset and noise
 
@@ -183,8 +218,10 @@ with 422 ohm and no offset (the five-bit form gave 10 / 8: 10 and 8.5 units), zo
   kit's threshold mismatch is sw_mm_vth0 / sqrt(l w mult), sw_mm_vth0 = 3.356 mV um (the kit's
   combined models, models_global.spice), one draw an instance: 2.37 mV a side, sigma 3.36 mV for
   the pair (OFFSET_SIGMA_V). The latch's share is left out. The model bench runs its comparator at
-  +1 sigma (+3.36 mV), seed 1, so its codes are those of an untrimmed comparator one sigma off; at
-  tt that moves the pull-up from 10 to 9 (zout_pu 51.2 ohm).
+  +1 sigma (+3.36 mV), seed 1, so its codes are those of an untrimmed comparator one sigma off. At
+  tt the tables' settled codes are 20 / 17 with no offset and 19 / 17 with it; tx_logic, whose
+  search settles inside its dead band, holds 20 / 18 there (zout 50.11 / 50.29 ohm; the model
+  bench at tt, section "Figures").
 - Noise: 0.5 mV rms a decision (NOISE_RMS_V), an estimate: the kT/C of the 1 pF hold capacitors
   is 64 uV a side; the StrongARM pair's thermal noise over its integration is taken as the rest.
 
@@ -214,8 +251,9 @@ window of the UI in which it is sent):
 
 r_k: the steady level with k legs opposed over the level with none, solved from the legs' DC
 resistance against the voltage across them (the tables) into the channel's DC load (104.7 ohm
-long, 101.3 ohm short); 1 - 2k/32 for ideal resistors. At tt, codes 9 / 8, k = 8: r_k = 0.5157
-(0.5 for ideal resistors: the legs are more resistive with more voltage across them).
+long, 101.3 ohm short); 1 - 2k/32 for ideal resistors. At tt, codes 20 / 18, into the long
+channel's DC load: k = 11 (the long preset) r_k = 0.3239 (0.3125 for ideal resistors), k = 5 (the
+short preset) 0.7016 (0.6875): the legs are more resistive with more voltage across them.
 
 ### Link (model/link.py)
 
@@ -223,8 +261,8 @@ long, 101.3 ohm short); 1 - 2k/32 for ideal resistors. At tt, codes 9 / 8, k = 8
 
 Pad waveforms are taken on the long channel; on the short one they are moved by the source and
 load ratio (Z_in,short / (Z_s + Z_in,short)) ((Z_s + Z_in,long) / Z_in,long), with Z_s the
-half's differential small-signal impedance (Z_hi + Z_lo at the code nearest 50 ohm, 10 at tt:
-103.5 ohm at 10 MHz, 98.4 - 10.9j ohm at 1.4 GHz), folded into the short channel's impulse
+half's differential small-signal impedance (Z_hi + Z_lo at the code nearest 50 ohm, 19 at tt:
+104.9 ohm at 10 MHz, 97.3 - 16.0j ohm at 1.4 GHz), folded into the short channel's impulse
 response.
 
 Eye (as the specification's notes define it): bit k's samples at delays of 1/32 UI; height =
@@ -244,8 +282,9 @@ an estimate: Gaussian tails taken far beyond the bits simulated.
 
 - Noise sigma_n: the driver's thermal noise at the pads, differential: sqrt(2) x the half's
   output noise at its pad (devices and the 50 ohm load, 10 MHz to 3 GHz, the small-signal deck at
-  the corner): 0.048 mV rms at tt, 0.054 at ss, 0.047 at ff, taken to the far end unattenuated
-  (conservative: the channel loses most of it). The receiver's own noise is not the IP's and is not in it.
+  the corner): 0.048 mV rms at tt (the five-bit trim's stage gave 0.054 at ss and 0.047 at ff),
+  taken to the far end unattenuated (conservative: the channel loses most of it). The receiver's
+  own noise is not the IP's and is not in it.
 - Jitter sigma_t: 1.0 ps rms of the transmit edges, an assumption: the four 750 MHz phases come
   from outside the IP (the bench's sources are ideal), and a clock source for a 3 Gb/s lane with
   its buffers is taken at 1 ps rms. The driver's own pattern-dependent timing is in the lookup,
@@ -279,7 +318,8 @@ bits and errors counted at 1.5 Gb/s, and the eye of a known pulse in 1.5 Gb/s UI
 Cost at one corner: two syntheses and two convolutions of 2,001,628 bits of 3 Gb/s (64 million
 samples), twice a 3 Gb/s million-bit run's, and the eye's scans over 1.5 Gb/s delays: 62 s of
 wall time, 61 s of CPU, one thread, a peak of 3.7 GB resident for the whole process (`gen1.run`
-alone on the ff stage folder of the run below, model code of commit 27e8806, 2026-12-20).
+alone on the ff stage folder of a model bench run, model code of commit 27e8806, five-bit trim,
+2026-12-20).
 
 ### Calibration and drift runs (model/bench.py, model/drift.py)
 
@@ -314,12 +354,12 @@ impedances inside 45 to 55 ohm throughout.) Each figure is the worse of its two 
   passes of the cycle differed at their bits' centres by up to 32 mV of a 0.9 V pad level (the
   first pass, nearest the deck's start, lowest at its start), and a part that starts from its own
   operating point 9 bits before the same bits differs from the one deck's second pass by 47 mV at
-  its first segment, by 2 mV at its last (scratch decks at codes 9 / 8).
+  its first segment, by 2 mV at its last (scratch decks of the five-bit trim at codes 9 / 8).
 - The post tap's own path: the post mux and predriver are taken to behave as the main ones one
   UI later (the same cells); opposed legs only through the DC ratio r_k, not their dynamics.
 - tx_mux16to4 and tx_div4 (as clock loads only) and their timing; the streams are ideal in time.
 - Mismatch between legs, halves and windows' devices; supply and ground noise; crosstalk; the
-  replica's settling (a decision sooner than 5 ns after a code change fails instead), kickback and
+  replica's settling (a decision sooner than SETTLE_NS, 21.0 ns, after a change fails instead), kickback and
   metastability; the divider's settling; the comparator latch's offset share.
 - The link at other supplies or temperatures than the corner's (the drift runs use the DC tables
   only).
@@ -331,164 +371,99 @@ impedances inside 45 to 55 ohm throughout.) Each figure is the worse of its two 
 
 ## Validation
 
-- Out of sample, ss (the hardest corner): a separate block transient of the same driver at codes
-  25 / 25 with post 8/32 on 120 PRBS7 bits (`drivertran.deck(..., post=8)`, the deck of this
-  module with eight legs on the post tap; run folder /work/runs/model/val_ss, 2026-12-19) against
-  the model of the ss stage (its de Bruijn transient at codes 24 / 25, post 0): far-end eye over
-  96 bits 261.0 mV / 0.672 UI (transistors, compare_bits) and 273.5 mV / 0.688 UI (model), 4.8 %
-  and 2.4 % apart; far-end difference 9 to 12 mV rms once settled.
-- Against the transistor lane at tt: the segment records of two lane runs (benches/lane/lane.py,
-  three idle-started segments of 96 compared bits, post 8, codes 9 / 8, the PRBS7 words tx_logic
-  sent on the model; measured here with txlane.measure.compare_segments on the same bits) and the
-  model of the tt stage on those bits: the later run (/work/runs/lane/tt_run1, 2026-12-19 07:27)
-  337.9 mV / 0.781 UI for the transistors, 342.1 mV / 0.703 UI for the model (+1.2 %, -10.0 %);
-  an earlier deck of the lane (/work/runs/lane/dev/tt_full) 318.6 mV / 0.734 UI (+7.4 %, -4.3 %).
-  The model's closed span at the crossing is two to four 1/64-UI phases wider than the
-  transistors', on both sides, with the same slopes: about 10 ps more spread of the crossings.
-  Both lane runs raised en with the data, so their compared bits were sent while the driver was
-  still turning on (docs/failures/lane-driver-turn-on.md); the lane bench now starts with the
-  driver on, and its own comparison with the model is in the datasheet.
-- A linear model (each segment the least-squares linear function of its four bits, windows
-  averaged) from the ss record gives 312.1 mV / 0.688 UI on PRBS7 with post 8 where the lookup
-  gives 277.1 mV / 0.547 UI on the same bits (three segments of 96 bits, idle start): 13 % and 26 %
-  higher (docs/failures, model-linear-driver).
+The lane bench and the short bench compare the model with the transistors on the same bits at
+every sign-off run (rows model_height_agreement, model_width_agreement and their short-channel
+pair; the README's results name the run). Checks of the model's own parts:
+
 - In sample: the block's own far end against the model on the bits it sent (`block_check` of
-  the stage), after 14 UI of each part: 21.9 mV rms, 64.9 mV at most, at tt (2662751, the model
-  bench above; each part starts from its own operating point, so its first bits weigh more than
-  in the one deck of 79 bits: `block_check` of that deck's record at 68999e1 gives 16.6 mV rms
-  against this lookup, a scratch computation, and the bench gave 15.1 mV against its own
-  lookup). Not rerun at ss and ff since the change.
-- The comparator model against the transistor replica: the codes at tt with no offset, 10 / 8,
-  are the replica bench's search's at tt (README results); at ss and ff the tables' settled codes
-  without offset, 25 / 25 and 3 / 2, are too.
+  the stage), after the first 14 UI of each part: 26.1 mV rms, 92.1 mV at most, at tt (the model
+  bench at tt at ce481b8, section "Figures"). Each part
+  starts from its own operating point, so its first bits weigh more than in one deck of 79 bits
+  sending the cycle four times.
+- The comparator model against the transistor replica: at tt the six-bit tables' settled codes
+  with no offset, 20 / 17, are the replica bench's search's at tt (tx_replica's header, the
+  replica bench at 5144e58); at ss and ff the six-bit tables were not compared so.
+- Five-bit trim, not rerun on six bits (codes 0..31): out of sample at ss, a separate block
+  transient of the same driver at codes 25 / 25 with post 8/32 on 120 PRBS7 bits
+  (`drivertran.deck(..., post=8)`, 2026-12-19, commit not recorded) against the model of the ss
+  stage at codes 24 / 25, post 0: far-end eye over 96 bits 261.0 mV / 0.672 UI (transistors,
+  compare_bits) and 273.5 mV / 0.688 UI (model), 4.8 % and 2.4 % apart; far-end difference 9 to
+  12 mV rms once settled. A linear model (each segment the least-squares linear function of its
+  four bits, windows averaged) from the ss record gave 312.1 mV / 0.688 UI on PRBS7 with post 8
+  where the lookup gave 277.1 mV / 0.547 UI on the same bits (three segments of 96 bits, idle
+  start): 13 % and 26 % higher (docs/failures, model-linear-driver).
 
-## Six-bit codes: the model stage at tt, a scratch run
+## Figures
 
-`benches/lane/lane.py --bench model` by hand at commit 5457b31 (its code that of 2000693; the commits
-between change documents only; SIGNOFF_CORNER tt, 1.8 V, 27 C;
-SIGNOFF_HEADER the kit's typical header of a `signoff sim` folder; GOSTEADY_MODEL_JOBS=2;
-SIGNOFF_NETLIST a scratch netlist of the worktree's schematics of every block with tx_sst_half's
-six-bit schematic, and, in place of tx_replica, a scratch copy of the five-bit tx_replica with
-its leg replaced by the six-bit tx_sst_half_leg and the decode given bit 5, since the six-bit
-tx_replica had not been committed; model; schematic, scratch run; 864 s wall):
+The model rows at every corner are in the README's results table, from the sign-off run that it
+names. The model bench at tt on this branch (`GOSTEADY_MODEL_JOBS=2 signoff sim signoff/tx.toml
+model --corner tt -j 2` at ce481b8; model; tx_sst_half, tx_clkbuf, tx_mux4to1 and tx_predrv their
+extracted layouts from `make extract`, the other blocks their schematics), beside the same bench
+at 5fbf61f, before the decks' source times were printed at full precision:
 
-| figure | tt |
-|---|---|
-| codes (tx_logic on the model at power-up, comparator +1 sigma), pu / pd | 19 / 17 (20 / 17 with no offset) |
-| zout_pu / zout_pd at those codes (model, tables) | 50.62 / 51.00 ohm |
-| supply_restore_clocks (worse of +5 % and -5 %) | 418 (+5 %: 378) |
-| supply_code_span | 1 |
-| temp_restore_clocks (worse of 0 -> 100 C and 100 -> 0 C) | 1191 |
-| temp_code_span | 0 |
-| long_bits / long_errors | 1,000,000 / 0 |
-| short_bits / short_errors | 1,000,000 / 0 |
-| long_ber_log10 / short_ber_log10 (estimates) | -7699 / -22180 |
-| short_eye_height_mv | 1026 |
-| gen1_long_bits / gen1_long_errors | 1,000,000 / 0 |
-| gen1_eye_height_mv / gen1_eye_width_ui | 441.4 / 0.906 |
-
-With the codes held at (19, 17) the same tables give the driver's impedance 53.28 / 59.61 ohm at
-100 C, 49.62 / 48.09 ohm at 0 C, 52.20 / 52.30 ohm at 1.71 V and 49.43 / 49.94 ohm at 1.89 V; a
-step is 0.51 ohm (pull-up 19 to 20) and 0.72 ohm (pull-down 17 to 18), so the pull-up moves a
-step in about 14 C and the pull-down in about 6 C, and a 5 % supply step moves them 2 to 4 steps
-and 1 to 2. In the four drift runs no code reverses its direction once: the pull-up goes 18 -> 24
-and back in 6 steps, the pull-down 14 -> 30 and back in 16, the supply steps move each code one
-way to its new value and the codes then stay over the 8,000 word clocks after it (21 watchdog
-checks). The comparator's level steps by 5.5 mV (rext, pull-up 19) and 8.1 mV (pdn, pull-down
-17) a code at the held codes, 11 and 16 times the stated noise.
-
-The same scratch run at ss (commit 44903c6, code of 2000693; SIGNOFF_CORNER ss, 1.71 V, 100 C,
-the kit's ss header; the same scratch netlist; model; schematic, scratch run; 632 s wall): codes
-48 / 51 (50 / 51 with no offset), zout 51.26 / 51.27 ohm; supply_restore_clocks = 4230, above the
-specification's 2,000 (+5 % step; docs/failures/logic-restore-boundary-noise.md: the end codes
-the row measures from lie on a boundary within the comparator's noise), supply_code_span 1;
-temp_restore_clocks 921, temp_code_span 0; long and short 1,000,000 bits with no error
-(long_ber_log10 -7696, short_ber_log10 -21320), short_eye_height_mv 965.5; gen1 1,000,000 bits
-with no error, eye 413.3 mV / 0.891 UI. The -5 % step moves the pull-up 48 -> 56 (8 steps, inside
-WATCH_SPAN = 12, no cal_stuck: the slip of docs/failures/logic-watch-span-supply-step.md does not
-recur here) and the pull-down 51 -> 57. ff was not run.
-
-## Six-bit codes: the model stage with the watchdog's probe rule (signoff sim)
-
-`GOSTEADY_MODEL_JOBS=3 signoff sim signoff/tx.toml model --corner C` (model; tx_sst_half its
-extracted six-bit layout from `make extract`, tx_replica the six-bit schematic with its unselected
-side off, the other blocks their schematics; the replica decks with cal_pd = 0 for the rext levels
-and cal_pd = 1 for pdn; tx_logic with the probe rule, docs/logic.md). ss at commit 335a0ab
-(1,587 s wall, 3,472 s of simulation CPU); tt at commit af4255c (the code of 335a0ab; 1,572 s
-wall, 3,673 s CPU):
-
-| figure | tt | ss |
+| figure | 5fbf61f | ce481b8 |
 |---|---|---|
-| codes (tx_logic on the model at power-up, comparator +1 sigma), pu / pd | 19 / 17 | 48 / 51 |
-| zout_pu / zout_pd at those codes (model, tables) | 50.62 / 51.00 ohm | 51.27 / 51.29 ohm (the corner's half deck alone, a scratch run on the same netlist and the kit's ss header) |
-| supply_restore_clocks (worse of +5 % and -5 %) | 526 | 630 |
+| codes (tx_logic on the model at power-up, comparator +1 sigma), pu / pd | 20 / 18 | 20 / 18 |
+| zout_pu / zout_pd at those codes (model, tables) | 50.11 / 50.29 ohm | the same |
+| supply_restore_clocks (worse of +5 % and -5 %) | 498 (+5 %: 446) | 498 |
 | supply_code_span | 1 | 1 |
-| temp_restore_clocks (worse of 0 -> 100 C and 100 -> 0 C) | 16 | 24 |
-| temp_code_span | 1 | 0 |
-| long_bits / long_errors | 1,000,000 / 0 | 1,000,000 / 0 |
-| short_bits / short_errors | 1,000,000 / 0 | 1,000,000 / 0 |
-| long_ber_log10 / short_ber_log10 (estimates) | -7473 / -19680 | -6382 / -20250 |
-| short_eye_height_mv | 1027 | 955 |
+| temp_restore_clocks (worse of 0 -> 100 C and 100 -> 0 C) | 26 (0 -> 100 C: 0) | 26 |
+| temp_code_span | 1 | 1 |
+| long_bits / long_errors (PRBS31, long preset 11, noise and jitter) | 1,000,000 / 0 | 1,000,000 / 0 |
+| short_bits / short_errors (PRBS31, short preset 5) | 1,000,000 / 0 | 1,000,000 / 0 |
+| long_ber_log10 / short_ber_log10 (estimates) | -7525 / -19830 | -7570 / -19780 |
+| short_eye_height_mv (noise and jitter zero) | 1032.0 | 1031.9 |
+| long channel PRBS31 eye, noise and jitter zero (not a row) | 383.7 mV / 0.8125 UI | 382.9 mV / 0.8125 UI |
+| short channel PRBS31 eye width (not a row) | 0.906 UI | 0.906 UI |
 | gen1_long_bits / gen1_long_errors | 1,000,000 / 0 | 1,000,000 / 0 |
-| gen1_eye_height_mv / gen1_eye_width_ui | 441.6 / 0.8906 | 413.1 / 0.8906 |
-
-At ss supply_restore_clocks was 4,230 before the probe rule (the scratch run below, on a scratch
-six-bit replica with both sides on, schematic tx_sst_half): a late watchdog move of the pull-up by
-one step took the pull-down two. With the rule the row is 630 word clocks. At tt the codes and
-zout are those of the scratch run below (19 / 17, 50.62 / 51.00 ohm); supply_restore_clocks 526
-(418 there) and temp_restore_clocks 16 (1,191 there); temp_code_span is 1 at tt (0 there), at the
-row's limit of one step. ff was not run in this
-round (the stage takes about 26 minutes a corner here, three decks at once).
-
-## Figures at each corner
-
-These figures are of the five-bit trim (codes 0..31, one unit a step) and of the model and RTL of
-that trim; the six-bit stage's figures at tt and ss are in the section "Six-bit codes: the model
-stage with the watchdog's probe rule" above (ff not yet run on six bits). On six bits the codes
-are about twice these.
-
-From `signoff sim signoff/tx.toml modeldev --corner CORNER` (the stage, full = True; model; DC
-tables and block transient of the corner's schematic), 2026-12-19:
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| codes (tx_logic on the model at power-up), pu / pd | 9 / 8 | 24 / 25 | 3 / 3 |
-| zout_pu / zout_pd at those codes (model, tables) | 51.20 / 51.78 ohm | 51.26 / 51.51 ohm | 50.93 / 51.13 ohm |
-| supply_restore_clocks (worse of +5 % and -5 %) | 307 | 342 | 0 |
-| supply_code_span | 1 | 0 | 1 |
-| temp_restore_clocks (worse of 0 -> 100 C and 100 -> 0 C) | 629 | 84 | 201 |
-| temp_code_span | 0 | 0 | 0 |
-| long_bits / long_errors (PRBS31, long preset 8, noise and jitter) | 1,000,000 / 0 | 1,000,000 / 0 | 1,000,000 / 0 |
-| short_bits / short_errors (PRBS31, short preset 2) | 1,000,000 / 0 | 1,000,000 / 0 | 1,000,000 / 0 |
-| long_ber_log10 (estimate) | -4397 | -1570 | -5148 |
-| short_ber_log10 (estimate) | -15531 | -12400 | -27916 |
-| short_eye_height_mv (noise and jitter zero) | 999.2 | 945.2 | 1094.7 |
-| long channel PRBS31 eye, noise and jitter zero (not a row) | 252.1 mV / 0.594 UI | 182.7 mV / 0.438 UI | 277.3 mV / 0.656 UI |
-| short channel PRBS31 eye width (not a row) | 0.875 UI | 0.719 UI | 0.906 UI |
-| stated noise at the sampler (from the corner's pads) | 0.048 mV rms | 0.054 mV rms | 0.047 mV rms |
-| block check: far-end rms difference, in sample | 14.9 mV | 15.4 mV | 15.2 mV |
-| the stage's wall time on this shared machine | 416 s | 381 s | 553 s |
-
-### 1.5 Gb/s (model.gen1_* figures)
-
-From `signoff sim signoff/tx.toml model --corner CORNER` at commit 27e8806, 2026-12-20 (five-bit trim; model; DC
-tables and block transient of the corner's schematic; PRBS31 at 1.5 Gb/s, each bit twice, long
-channel, Gen1 preset 10 of 32; errors with the stated noise and jitter, the eye with both zero;
-width in 1.5 Gb/s UI):
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| codes (tx_logic on the model at power-up), pu / pd | 9 / 8 | 24 / 25 | 3 / 3 |
-| gen1_long_bits (counted at 1.5 Gb/s) | 1,000,000 | 1,000,000 | 1,000,000 |
-| gen1_long_errors | 0 | 0 | 0 |
-| gen1_eye_height_mv | 435.3 | 407.1 | 464.2 |
-| gen1_eye_width_ui | 0.8906 | 0.8438 | 0.8906 |
-| the bench's wall time on this shared machine (the whole model bench) | 961 s | 669 s | 1258 s |
-
-The ss figures equal the sweep's line for setting 10 (docs/presets.md), from the same code on
-another run of the same stage.
+| gen1_eye_height_mv / gen1_eye_width_ui | 443.8 / 0.8906 | 443.8 / 0.8906 |
+| stated noise at the sampler (differential, from the pads) | 0.048 mV rms | 0.048 mV rms |
+| block check: far-end rms / largest difference, in sample | 26.04 / 91.7 mV | 26.10 / 92.1 mV |
 
 The error-rate figures are estimates (Gaussian tails of a 0.05 mV noise and 1 ps of jitter taken
 over the worst margins of a million bits), not counts; the counts are the errors of the million
-bits simulated with that noise and jitter. All four drift figures lie within the specification's
-2,000 word clocks and one step at every corner.
+bits simulated with that noise and jitter.
+
+## Earlier six-bit runs (a record; other notes cite them)
+
+Before the runs of section "Figures", the six-bit stage ran as follows; their figures stand for
+those commits only.
+
+- A scratch run at tt (`benches/lane/lane.py --bench model` run directly, not through signoff, at
+  commit 5457b31, code of 2000693; the kit's tt header of a `signoff sim` folder; a scratch
+  netlist of the schematics, with a scratch six-bit copy of tx_replica, since the six-bit
+  tx_replica was not yet committed; GOSTEADY_MODEL_JOBS=2; 864 s wall): codes 19 / 17 (20 / 17
+  with no offset), zout 50.62 / 51.00 ohm; supply_restore_clocks 418, temp_restore_clocks 1191,
+  spans 1 and 0; with the codes held, a 5 % supply step moves them 2 to 4 steps (pull-up) and 1
+  to 2 (pull-down); one step is 0.51 ohm (pull-up 19 to 20) and 0.72 ohm (pull-down 17 to 18),
+  and the comparator's level steps by 5.5 mV (rext) and 8.1 mV (pdn) a code there.
+- The same at ss (commit 44903c6, code of 2000693; 632 s wall): codes 48 / 51, zout 51.26 /
+  51.27 ohm; supply_restore_clocks 4230 (+5 % step; docs/failures/logic-restore-boundary-noise.md),
+  the -5 % step moving the pull-up 48 -> 56 (8 steps, no cal_stuck); temp_restore_clocks 921.
+- With the watchdog's probe rule (`GOSTEADY_MODEL_JOBS=3 signoff sim signoff/tx.toml model
+  --corner C`; tx_sst_half extracted; ss at 335a0ab, tt at af4255c): supply_restore_clocks 630
+  (ss) and 526 (tt), temp_restore_clocks 24 and 16, supply_code_span 1 and 1, temp_code_span 0
+  and 1; codes 48 / 51 and 19 / 17.
+
+## The circuit fault on a model row
+
+circuit_replica_divider_segment (signoff/tx.toml and its patch in tests/faults/): one segment of tx_replica's half-supply divider, in the lower arm, 37.5 um long instead of
+87.5 um, so that ref sits below half the supply. tx_logic calibrates on that reference: the
+pull-up settles weak, above 55 ohm, and the drift runs never see both impedances within 50 ohm
++-10 % after the supply step, so drift_supply_restore counts the whole 8,000 word clocks after
+it. The model bench on a copy of ce481b8 with the patch applied (`GOSTEADY_MODEL_JOBS=1 signoff
+sim signoff/tx.toml model --corner C -j 1`; model; the same netlists as in section "Figures",
+with the patched tx_replica):
+
+| corner | ref / vdd | codes pu / pd (tx_logic on the model) | zout_pu / zout_pd there (tables) | drift_supply_restore (at most 2,000) | the other rows that missed |
+|---|---|---|---|---|---|
+| tt | 0.4623 | 10 / 16 | 57.44 / 51.78 ohm | 8,000 word clocks (both steps) | drift_supply_hold 3 steps, drift_temp_restore 101,756 word clocks |
+| ss | 0.4625 | 26 / 49 | 58.42 / 51.79 ohm | 8,000 word clocks (both steps) | drift_supply_hold 6 steps, drift_temp_restore 101,756 word clocks |
+| ff | 0.4623 | 2 / 6 | 56.71 / 51.12 ohm | 8,000 word clocks (both steps) | drift_temp_restore 101,756 word clocks |
+
+Unpatched at tt, ref / vdd is 0.5001, the codes 20 / 18 (50.11 / 50.29 ohm) and
+drift_supply_restore 498 word clocks (section "Figures"). At ff the weakest pull-up code, 0, is
+60.86 ohm: the slip leaves the calibration a code to settle at there, 4 ohm stronger. A first
+choice of the
+slip, the lower arm a whole segment short, stopped the bench at ff before any figure
+(docs/failures/model-fault-reference-range.md).

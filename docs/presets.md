@@ -11,18 +11,18 @@ At ss with the long preset 8, the model gives 182.7 mV / 0.44 UI for PRBS31 (bel
 ## The run
 
     signoff sim signoff/tx.toml modeldev --corner ss        # the model stage at ss (trial bench)
-    .venv/bin/python -m model.preset_sweep build/signoff/tx.sim.modeldev/spec/modeldev/ss/model ss
+    .venv/bin/python -m model.preset_sweep FOLDER ss        # FOLDER: that run's stage folder, spec/modeldev/ss/model
 
-(The trial bench `modeldev` ran the same model stage that bench `model` runs; it has since left the
-configuration, and `make presets` repeats this sweep on the stage of bench `model` at ss.)
-
-2026-12-19, model at commit 6fbb776 (model/driver.py pooled lookup; the sweep was run on a copy of
-the stage folder, /work/runs/model/stage_ss/model). The stage's DC tables and block transient are
-the ss corner's schematic (ss devices, high resistors and capacitors, 1.71 V, 100 C), its codes
-those tx_logic found on the model there (pu 24, pd 25, comparator at +1 sigma of offset). Each
-line: PRBS31 from the all-ones seed, 1,500 bits of settling from idle, then 1,000,000 bits compared;
-noise and jitter zero; eye as the specification's notes define it (height at the best delay,
-width the longest open span of delays, 1/32 UI steps). Wall time 451 s for the 32 runs.
+2026-12-19, model at commit 6fbb776 (model/driver.py pooled lookup), on the five-bit trim (codes
+0..31); the sweep ran on a copy of the stage's folder. The trial bench `modeldev` ran the same
+model stage that bench `model` runs; it is no longer in signoff/tx.toml, and `make presets` runs
+this sweep on the stage of bench `model` at ss. No rerun on the six-bit trim is recorded here.
+The stage's DC tables and block transient are the ss corner's schematic (ss devices, high
+resistors and capacitors, 1.71 V, 100 C), its codes those tx_logic found on the model there (pu
+24, pd 25, comparator at +1 sigma of offset). Each line: PRBS31 from the all-ones seed, 1,500
+bits of settling from idle, then 1,000,000 bits compared; noise and jitter zero; eye as the
+specification's notes define it (height at the best delay, width the longest open span of
+delays, 1/32 UI steps). Wall time 451 s for the 32 runs.
 
 | setting | de-emphasis (nominal) | long: height | long: width | long: errors | short: height | short: width |
 |---|---|---|---|---|---|---|
@@ -67,8 +67,9 @@ that it names).
 ## The long channel at the other corners (for information)
 
 The same sweep of the long channel on the tt and ff stages (`.venv/bin/python -m
-model.preset_sweep FOLDER tt --channel long`, and ff; the folders of `signoff sim signoff/tx.toml
-modeldev --corner tt` and `--corner ff`, 2026-12-19, same model; 210 s and 219 s):
+model.preset_sweep FOLDER tt --channel long`, and ff; the stage folders of `signoff sim
+signoff/tx.toml modeldev --corner tt` and `--corner ff`, 2026-12-19, same model and five-bit
+trim; 210 s and 219 s):
 
 | setting | tt: height | tt: width | ff: height | ff: width |
 |---|---|---|---|---|
@@ -100,8 +101,8 @@ preset is chosen as the 3 Gb/s ones were: the far-end PRBS31 eye at ss over ever
     make model CORNER=ss         # the model stage at ss (signoff sim signoff/tx.toml model --corner ss)
     .venv/bin/python -m model.preset_sweep build/signoff/tx.sim.model/spec/model/ss/model ss --gen1
 
-2026-12-20: the stage folder of `make model CORNER=ss` at commit 68999e1 (its codes pu 24, pd 25
-from tx_logic on the model at ss); the sweep with model/gen1.py and model/preset_sweep.py as at
+2026-12-20: the stage folder of `make model CORNER=ss` at commit 68999e1 (five-bit trim; its codes
+pu 24, pd 25 from tx_logic on the model at ss); the sweep with model/gen1.py and model/preset_sweep.py as at
 commit 75b07d9 (run through a wrapper that only added periodic stack dumps to stderr). Model;
 the stage's DC tables and block transient are the ss corner's schematic (1.71 V, 100 C). Each
 line: PRBS31 from the all-ones seed at 1.5 Gb/s, each bit twice, 750 bits (500 ns) of settling
@@ -141,5 +142,5 @@ and why the height turns at 5 was not examined further.
   gives 356.7 mV and 0.891 UI here.
 
 It is txlane/presets.py GEN1_POST = 10, the value for tx_logic's PRESET_GEN1. The model bench
-prints the 1.5 Gb/s figures with it at each corner (docs/model.md, section "Figures at each
-corner").
+prints the 1.5 Gb/s figures with it at each corner (docs/model.md, section "Figures"; the
+README's results give them at every corner of the sign-off run that it names).

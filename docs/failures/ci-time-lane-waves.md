@@ -51,7 +51,7 @@ on the machine more than by any one bench.
    every bench runs its own decks in its own run folder again, and the model stage was made
    cheaper instead (docs/failures/model-deck-cache.md).
 
-`bash .ci/run` on a clean clone at 96d6b7f (all four, the cache among them): exit 0 in 5 161 s (86 minutes): the spec
-check 3 293 s, the faults check 1 252 s, every figure the same as at 3c6e50d (spec/values.csv the
-same file). Not built: running the benches off the lane's path at a higher niceness (the
+`bash .ci/run` on a clean clone at 96d6b7f (all four, the cache among them): exit 0 in 5 161 s
+(86 minutes): the spec check 3 293 s, the faults check 1 252 s, every figure the same as at
+3c6e50d (spec/values.csv the same file). Not built: running the benches off the lane's path at a higher niceness (the
 replica bench's runs on a saturated machine could then be starved past the sign-off's time-out).
