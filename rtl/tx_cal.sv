@@ -28,9 +28,25 @@
 // either side of its held code h: it stays at h - WATCH_SPAN or h + WATCH_SPAN as at a rail (a
 // pin there does not count toward cal_unreachable, which is about the code range), so a watchdog
 // search settles at most WATCH_SPAN steps from h. A watchdog search that does not settle within
-// PHASE_TIMEOUT keeps the held codes of both sides as they were, restores the replica's codes to
-// them, raises cal_stuck (sticky until CTRL clear or reset; a restart keeps it) and returns to
-// drive: a comparator that stops answering after the bring-up leaves the driver where it was.
+// PHASE_TIMEOUT puts back the anchor codes (below) as the held codes of both sides and on the
+// replica, raises cal_stuck and returns to drive with the watchdog stopped: a comparator that
+// stops answering after the bring-up leaves the driver where it was.
+//
+// A comparator that answers at random. Every check of a working comparator passes unless its
+// threshold has drifted past a dead band since the last one: the specification's drift (a 5 %
+// supply step once, a ramp of 100 C in 1 ms, 0.55 C a check) moves a threshold by a fraction of a
+// step a check, so that a failed check (one whose probe fails and starts a search) is followed by
+// one that passes. A comparator that answers at random fails a check with a probability of
+// 1 - 1/256 (the h-1 probe passes only on HOLD_DECISIONS weak answers, 1/16 a side). The anchor
+// codes (apu_q, apd_q) are the held codes at the end of the bring-up and at the end of each check
+// that passed; fcnt_q counts the checks that failed since. STUCK_CHECKS failed checks in a row put
+// the anchor codes back as the held codes (the driver steps back to them), raise cal_stuck and
+// stop the watchdog: such a comparator moves the held codes for STUCK_CHECKS - 1 checks at most
+// (each search within WATCH_SPAN), and the driver ends at the codes of the last passed check. The
+// bound needs a threshold that moves past a dead band at STUCK_CHECKS checks in a row, one step
+// every WATCH_PERIOD word clocks (5.5 us) for 22 us, to trip on a working comparator.
+// cal_stuck is sticky until CTRL clear or reset (a restart keeps it); while it is 1 the watchdog
+// makes no check (the held codes stay), and a CTRL clear starts the checks again.
 //
 // Codes are six bits, 0..63 (bit 0 the half unit of the driver's legs, txlane/codes.py), so one
 // step is half a unit. Step counts on the half step:
@@ -84,9 +100,10 @@
 // decision is used, cmp_clk falls and the next codes are applied (5 word clocks a decision).
 // pu, pd, rpu, rpd, cal_pd and en are registers and change only on word-clock edges.
 //
-// Unused codes: a state code beyond ST_HOLD, the unused search mode, or a decision count beyond
-// the last are left for ST_OFF, the reset state, whatever else the registers hold; from there
-// the bring-up restarts (the held codes kept until the new searches settle).
+// Unused codes: a state code beyond ST_HOLD, the unused search mode, a decision count beyond the
+// last, a confirmation count beyond its probe's last or a failed-check count beyond STUCK_LAST
+// are left for ST_OFF, the reset state, whatever else the registers hold; from there the bring-up
+// restarts (the held codes kept until the new searches settle).
 module tx_cal #(
     parameter int unsigned START_CODE    = 32,   // the middle of the codes 0..63
     parameter int unsigned REPLICA_WAIT  = 64,   // word clocks from en rising to the first decision
@@ -95,7 +112,8 @@ module tx_cal #(
     parameter int unsigned PIN_DECISIONS = 4,    // decisions at a rail that flag cal_unreachable
     parameter int unsigned WATCH_SPAN    = 12,   // a watchdog search's bound, steps either side of h
     parameter int unsigned HOLD_DECISIONS = 4,   // weak answers at h-1 in a row that pass the h-1 probe
-    parameter int unsigned MOVE_DECISIONS = 8    // weak answers at h+1 in a row that fail the h+1 probe
+    parameter int unsigned MOVE_DECISIONS = 8,   // weak answers at h+1 in a row that fail the h+1 probe
+    parameter int unsigned STUCK_CHECKS   = 4    // failed watchdog checks in a row that raise cal_stuck
 ) (
     input  logic       clk,        // word clock
     input  logic       rst,        // asynchronous reset
@@ -127,13 +145,14 @@ module tx_cal #(
     localparam logic [2:0] DEC_LAST = 3'd4;  // dcnt value of the word clock before a decision
     localparam logic [2:0] HOLD_LAST = 3'(HOLD_DECISIONS - 1);  // ccnt at the h-1 probe's last decision
     localparam logic [2:0] MOVE_LAST = 3'(MOVE_DECISIONS - 1);  // ccnt at the h+1 probe's last decision
+    localparam logic [2:0] STUCK_LAST = 3'(STUCK_CHECKS - 1);   // fcnt at the last failed check allowed
 
     initial begin
         if (WATCH_PERIOD > (1 << TW) || PHASE_TIMEOUT > (1 << TW) - 8 ||
             REPLICA_WAIT > (1 << TW) || START_CODE > 63 || PIN_DECISIONS > 7 ||
             PIN_DECISIONS < 1 || WATCH_PERIOD < 1 || REPLICA_WAIT < 1 || WATCH_SPAN < 1 ||
             WATCH_SPAN > 31 || HOLD_DECISIONS < 1 || HOLD_DECISIONS > 8 || MOVE_DECISIONS < 1 ||
-            MOVE_DECISIONS > 8)
+            MOVE_DECISIONS > 8 || STUCK_CHECKS < 1 || STUCK_CHECKS > 8)
             $error("tx_cal: parameter out of range");
     end
 
@@ -159,6 +178,10 @@ module tx_cal #(
     logic [1:0] pidx_q, pidx_d;        // probe: 0 pull-up h-1, 1 pull-up h+1, 2 pull-down h-1, 3 pull-down h+1
     logic       done_q, done_d, tout_q, tout_d, unr_q, unr_d, stuck_q, stuck_d;
     logic       sync1_q, sync2_q;
+    logic [5:0] apu_q, apu_d, apd_q, apd_d;  // anchor codes: held at the bring-up's end or the last passed check
+    logic [2:0] fcnt_q, fcnt_d;        // watchdog checks failed in a row since the anchor
+    logic       fail_q, fail_d;        // a probe of the present check has failed
+    logic       run;                   // the state machine runs (enabled, legal, no restart)
 
     // Decision, step and probe helpers (combinational).
     logic       dec_ready;             // this word clock ends a decision
@@ -187,7 +210,7 @@ module tx_cal #(
     assign hi = (boot_q || h_cur >= CODE_MAX - 6'(WATCH_SPAN)) ? CODE_MAX : h_cur + 6'(WATCH_SPAN);
     assign legal = (st_q == ST_OFF || st_q == ST_WAIT || st_q == ST_STEP || st_q == ST_PROBE ||
                     st_q == ST_HOLD) && (mode_q != M_BAD) && (dcnt_q <= DEC_LAST) &&
-                   (ccnt_q <= (probe_hi ? MOVE_LAST : HOLD_LAST));
+                   (ccnt_q <= (probe_hi ? MOVE_LAST : HOLD_LAST)) && (fcnt_q <= STUCK_LAST);
 
     always_comb begin
         // The step rule of a search (ST_STEP).
@@ -255,16 +278,23 @@ module tx_cal #(
         tout_d   = tout_q;
         unr_d    = unr_q;
         stuck_d  = clear ? 1'b0 : stuck_q;
+        apu_d    = apu_q;
+        apd_d    = apd_q;
+        fcnt_d   = fcnt_q;
+        fail_d   = fail_q;
+        run      = 1'b0;
         do_probe    = 1'b0;
         probe_k     = 2'd0;
         do_finish   = 1'b0;
         finish_code = cur;
 
         if (!enable) begin
+            // Off: the lane is not calibrated any more (a new bring-up follows enable).
             st_d   = ST_OFF;
             en_d   = 1'b0;
             boot_d = 1'b0;
             arr_d  = 1'b0;
+            done_d = 1'b0;
         end else if (!legal) begin
             // An unused code: back to the reset state (the held codes kept), restart from there.
             st_d   = ST_OFF;
@@ -272,6 +302,7 @@ module tx_cal #(
             side_d = SIDE_PU;
             dcnt_d = 3'd0;
             ccnt_d = 3'd0;
+            fcnt_d = 3'd0;
             boot_d = 1'b0;
             arr_d  = 1'b0;
         end else if (start || st_q == ST_OFF) begin
@@ -292,7 +323,10 @@ module tx_cal #(
             done_d = 1'b0;
             tout_d = 1'b0;
             unr_d  = 1'b0;
+            fcnt_d = 3'd0;
+            fail_d = 1'b0;
         end else begin
+            run = 1'b1;
             case (st_q)
                 ST_WAIT: begin
                     tmr_d = tmr_q + 1'b1;
@@ -323,11 +357,15 @@ module tx_cal #(
                             do_finish   = 1'b1;
                             finish_code = cur;
                         end else if (tmr_q >= TW'(PHASE_TIMEOUT)) begin
-                            // A watchdog search that did not settle: keep both held codes,
-                            // the replica back on them, flag it, back to drive.
+                            // A watchdog search that did not settle: the anchor codes back as
+                            // the held codes and on the replica, flag it, back to drive with
+                            // the watchdog stopped.
                             stuck_d = 1'b1;
-                            rpu_d   = puh_q;
-                            rpd_d   = pdh_q;
+                            puh_d   = apu_q;
+                            pdh_d   = apd_q;
+                            rpu_d   = apu_q;
+                            rpd_d   = apd_q;
+                            fcnt_d  = 3'd0;
                             dcnt_d  = 3'd0;
                             tmr_d   = '0;
                             pin_d   = 3'd0;
@@ -368,6 +406,7 @@ module tx_cal #(
                         // Restart this side's search afresh from its held code: the search
                         // decides again at h, so that one noisy probe decision does not move the
                         // code by itself. The driver keeps h until the search settles.
+                        fail_d = 1'b1;
                         st_d   = ST_STEP;
                         mode_d = M_FRESH;
                         tmr_d  = '0;
@@ -381,9 +420,10 @@ module tx_cal #(
 
                 ST_HOLD: begin
                     if (tmr_q != {TW{1'b1}}) tmr_d = tmr_q + 1'b1;
-                    if (watch_en && tmr_q >= TW'(WATCH_PERIOD - 1) && pfirst != 3'd4) begin
+                    if (watch_en && !stuck_q && tmr_q >= TW'(WATCH_PERIOD - 1) && pfirst != 3'd4) begin
                         do_probe = 1'b1;
                         probe_k  = pfirst_k;
+                        fail_d   = 1'b0;
                     end
                 end
 
@@ -451,6 +491,28 @@ module tx_cal #(
                 default: rpd_d = pdh_q + 6'd1;
             endcase
         end
+
+        // The end of the bring-up or of a watchdog check (back to ST_HOLD from a probe or a
+        // search; a search that timed out has raised cal_stuck above). The bring-up's codes and
+        // those of a check that passed become the anchor; a failed check counts, and the
+        // STUCK_CHECKS-th in a row puts the anchor back (the driver steps back to it), raises
+        // cal_stuck and stops the watchdog.
+        if (run && st_d == ST_HOLD && st_q != ST_HOLD && !(stuck_d && !stuck_q)) begin
+            if (boot_q || !fail_q) begin
+                apu_d  = puh_d;
+                apd_d  = pdh_d;
+                fcnt_d = 3'd0;
+            end else if (fcnt_q == STUCK_LAST) begin
+                stuck_d = 1'b1;
+                puh_d   = apu_q;
+                pdh_d   = apd_q;
+                rpu_d   = apu_q;
+                rpd_d   = apd_q;
+                fcnt_d  = 3'd0;
+            end else begin
+                fcnt_d = fcnt_q + 3'd1;
+            end
+        end
     end
 
     always_ff @(posedge clk or posedge rst) begin
@@ -477,6 +539,10 @@ module tx_cal #(
             stuck_q   <= 1'b0;
             sync1_q   <= 1'b0;
             sync2_q   <= 1'b0;
+            apu_q     <= CODE_START;
+            apd_q     <= CODE_START;
+            fcnt_q    <= 3'd0;
+            fail_q    <= 1'b0;
         end else begin
             st_q      <= st_d;
             mode_q    <= mode_d;
@@ -500,6 +566,10 @@ module tx_cal #(
             stuck_q   <= stuck_d;
             sync1_q   <= cmp_out;
             sync2_q   <= sync1_q;
+            apu_q     <= apu_d;
+            apd_q     <= apd_d;
+            fcnt_q    <= fcnt_d;
+            fail_q    <= fail_d;
         end
     end
 

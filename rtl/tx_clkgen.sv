@@ -15,14 +15,16 @@
 //   two word clocks after the divider starts: every register of tx_logic sees the reset, however
 //   short the pulse at rst (the documented minimum, RST_MIN_NS in the design notes of the logic,
 //   comes from the flops' minimum set pulse).
-// Divider. div_q and wclk_q both toggle on every rising ld edge and are both cleared
-// asynchronously by arst, so they are equal after every reset whatever they started from (no
-// power-up state of the two survives a reset), and the divider always starts in the same phase:
-// div_q and wclk_q leave 0 at the first rising ld edge after arst falls, where wclk rises for
-// the first time. wclk is low while arst is high.
-// - wclk comes from wclk_q, a register that drives only its own feedback and the AND gate
-//   wclk = wclk_q & seen_q: div_q's data loads (the 2:1 stage's select) then do not slow the word
-//   clock's edge. The AND gate is the word clock's root: the timing constraints put the generated
+// Divider. wclk_q toggles on every rising ld edge; div_q takes ~wclk_q, the value that wclk_q
+// takes at the same edge, so div_q equals wclk_q from the first ld edge after any upset of either
+// register (an upset of wclk_q moves the word clock by one ld period, and div_q, the 2:1 stage's
+// select, follows it at once; an upset of div_q lasts one ld period): the halves of each word
+// keep their order without a reset. Both are cleared asynchronously by arst, so the divider
+// always starts in the same phase: div_q and wclk_q leave 0 at the first rising ld edge after
+// arst falls, where wclk rises for the first time. wclk is low while arst is high.
+// - wclk comes from wclk_q, a register that drives only the inverter of its own feedback (whose
+//   output also feeds div_q) and the AND gate wclk = wclk_q & seen_q: div_q's data loads (the 2:1
+//   stage's select) then do not slow the word clock's edge. The AND gate is the word clock's root: the timing constraints put the generated
 //   clock on the gate's output, not on a register's own output (a generated clock there stops the
 //   clock tree builder). seen_q is set at the first ld edge of the first reset and then held at
 //   1; it makes no edge of wclk.
@@ -50,7 +52,7 @@ module tx_clkgen (
             div_q  <= 1'b0;
             wclk_q <= 1'b0;
         end else begin
-            div_q  <= ~div_q;
+            div_q  <= ~wclk_q;
             wclk_q <= ~wclk_q;
         end
     end

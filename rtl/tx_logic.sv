@@ -39,6 +39,7 @@ module tx_logic #(
     parameter int unsigned WATCH_SPAN    = 12,
     parameter int unsigned HOLD_DECISIONS = 4,  // weak answers at h-1 that pass the watchdog's h-1 probe
     parameter int unsigned MOVE_DECISIONS = 8,  // weak answers at h+1 that fail the watchdog's h+1 probe
+    parameter int unsigned STUCK_CHECKS   = 4,  // failed watchdog checks in a row that raise cal_stuck
     // Driver code moves: word clocks a step.
     parameter int unsigned CODE_STEP_WCLK = 4,
     // ld periods from a word's first half at d to its post setting at post: the smallest whole
@@ -116,7 +117,8 @@ module tx_logic #(
 
     tx_cal #(.START_CODE(START_CODE), .REPLICA_WAIT(REPLICA_WAIT), .PHASE_TIMEOUT(PHASE_TIMEOUT),
              .WATCH_PERIOD(WATCH_PERIOD), .PIN_DECISIONS(PIN_DECISIONS), .WATCH_SPAN(WATCH_SPAN),
-             .HOLD_DECISIONS(HOLD_DECISIONS), .MOVE_DECISIONS(MOVE_DECISIONS)) u_cal (
+             .HOLD_DECISIONS(HOLD_DECISIONS), .MOVE_DECISIONS(MOVE_DECISIONS),
+             .STUCK_CHECKS(STUCK_CHECKS)) u_cal (
         .clk(wclk), .rst(wrst), .enable(enable), .start(cal_start), .watch_en(watch_en),
         .clear(clear), .drv_at(drv_at), .cmp_out(cmp_out), .pu(hpu), .pd(hpd), .rpu(rpu), .rpd(rpd),
         .cal_pd(cal_pd), .en(en), .cmp_clk(cmp_clk), .cal_done(cal_done), .cal_timeout(cal_timeout),

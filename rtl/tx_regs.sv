@@ -173,6 +173,8 @@ module tx_regs #(
                 endcase
             end
             rdata_q <= rmux;
+            // DATA_SEL's unused value 3 (never written) returns to its reset value.
+            if (data_sel_q == 2'd3 && !(wr && addr_s == 4'd1)) data_sel_q <= 2'd0;
         end
     end
 

@@ -13,7 +13,8 @@
 // longest move (32 steps from START_CODE) takes 128 word clocks, a 5 % supply step's (about 8
 // steps at ss) 32.
 // at = 1 while both codes equal their targets.
-// An unused count (tick_q at or above CODE_STEP_WCLK) returns to 0, the reset state.
+// tick_q is as wide as CODE_STEP_WCLK needs (2 bits for 4, every value used); an unused count (at
+// or above CODE_STEP_WCLK, for a value that is not a power of two) returns to 0, the reset state.
 module tx_slew #(
     parameter int unsigned START_CODE     = 32,
     parameter int unsigned CODE_STEP_WCLK = 4
@@ -26,9 +27,9 @@ module tx_slew #(
     output logic [5:0] pd,
     output logic       at         // both codes at their targets
 );
-    localparam int TW = 6;
+    localparam int TW = (CODE_STEP_WCLK > 2) ? $clog2(CODE_STEP_WCLK) : 1;
     initial begin
-        if (CODE_STEP_WCLK < 1 || CODE_STEP_WCLK > (1 << TW) || START_CODE > 63)
+        if (CODE_STEP_WCLK < 1 || CODE_STEP_WCLK > 64 || START_CODE > 63)
             $error("tx_slew: parameter out of range");
     end
 
@@ -50,7 +51,7 @@ module tx_slew #(
             pu_q   <= 6'(START_CODE);
             pd_q   <= 6'(START_CODE);
         end else begin
-            tick_q <= (tick || tick_q >= TW'(CODE_STEP_WCLK)) ? '0 : tick_q + 1'b1;
+            tick_q <= (tick || 32'(tick_q) >= CODE_STEP_WCLK) ? '0 : tick_q + 1'b1;
             if (tick) begin
                 pu_q <= toward(pu_q, tgt_pu);
                 pd_q <= toward(pd_q, tgt_pd);
