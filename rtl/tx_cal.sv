@@ -157,7 +157,7 @@ module tx_cal #(
     end
 
     typedef enum logic [2:0] {ST_OFF, ST_WAIT, ST_STEP, ST_PROBE, ST_HOLD} state_t;
-    typedef enum logic [1:0] {M_FRESH, M_UP, M_DOWN, M_BAD} mode_t;   // M_BAD: unused
+    typedef enum logic [1:0] {M_FRESH, M_UP, M_DOWN} mode_t;   // the code 3 is unused
 
     // fsm_encoding "none": synthesis keeps the encodings above, for which the unused codes are
     // defined (a re-encoding, such as yosys's one-hot, would add unused codes with no way out).
@@ -209,7 +209,7 @@ module tx_cal #(
     assign lo = (boot_q || h_cur <= 6'(WATCH_SPAN)) ? 6'd0 : h_cur - 6'(WATCH_SPAN);
     assign hi = (boot_q || h_cur >= CODE_MAX - 6'(WATCH_SPAN)) ? CODE_MAX : h_cur + 6'(WATCH_SPAN);
     assign legal = (st_q == ST_OFF || st_q == ST_WAIT || st_q == ST_STEP || st_q == ST_PROBE ||
-                    st_q == ST_HOLD) && (mode_q != M_BAD) && (dcnt_q <= DEC_LAST) &&
+                    st_q == ST_HOLD) && (mode_q == M_FRESH || mode_q == M_UP || mode_q == M_DOWN) && (dcnt_q <= DEC_LAST) &&
                    (ccnt_q <= (probe_hi ? MOVE_LAST : HOLD_LAST)) && (fcnt_q <= STUCK_LAST);
 
     always_comb begin

@@ -342,8 +342,10 @@ def zout_ok(pu, pd, vdd, temp):
     return Z_LO <= z[0] <= Z_HI and Z_LO <= z[1] <= Z_HI, z
 
 
-def flags_ok(r, done=True, timeout=False, unreachable=False):
+def flags_ok(r, done=True, timeout=False, unreachable=False, stuck=False):
     f = r["flags"]
+    check((f["cal_stuck"] is not None) == stuck,
+          f"cal_stuck {'did not rise' if stuck else 'rose'} (at {f['cal_stuck']})")
     check((f["cal_done"] is not None) == done, f"cal_done {'did not rise' if done else 'rose'}")
     check((f["cal_timeout"] is not None) == timeout,
           f"cal_timeout {'did not rise' if timeout else 'rose'} (at {f['cal_timeout']})")
@@ -698,9 +700,12 @@ class Bench:
     # -- reset
     def reset(self):
         r = calloop.run(self.workdir, comparator(), {"word_clocks": 10})
-        self.reset_unknowns = r["unknown_after_reset"]["count"]
         ports = rtl_outputs()
         listed = harness_outputs()
+        # The figure, once the harness is known to count every output: the unknown bits, or
+        # every output bit when the harness's list is not tx_logic's.
+        ok_list = set(ports) == set(listed) and {"pu", "pd", "rpu", "rpd"} <= set(ports)
+        self.reset_unknowns = r["unknown_after_reset"]["count"] if ok_list else sum(rtl_widths().values())
         check(set(ports) == set(listed), f"harness outputs {sorted(listed)} != tx_logic outputs {sorted(ports)}")
         check({"pu", "pd", "rpu", "rpd"} <= set(ports), f"tx_logic lacks driver or replica codes: {ports}")
         check(self.reset_unknowns == 0, f"unknown output bits after reset: {r['unknown_after_reset']['bits']}")
@@ -785,7 +790,7 @@ def main(argv=None):
         ("reset", bench.reset),
         # Power-up states (Verilator, seeded random registers) against the run from X.
         ("powerup_states", mb.powerup),
-        # The seven repairs of 2026-12-20, each a case that fails on the logic before them.
+        # The repairs, each a case that fails on the logic before it (modes.py).
         ("fix_halves", mb.fix_halves),
         ("fix_dead_comparator", mb.fix_dead_comparator),
         ("fix_illegal_states", mb.fix_illegal_states),
@@ -793,6 +798,11 @@ def main(argv=None):
         ("fix_host_writes", mb.fix_host_writes),
         ("fix_code_steps", mb.fix_code_steps),
         ("fix_idle_before_cal", mb.fix_idle_before_cal),
+        ("fix_divider_upset", mb.fix_divider_upset),
+        ("fix_random_comparator", mb.fix_random_comparator),
+        ("fix_enable_restart", mb.fix_enable_restart),
+        ("fix_comreset_from_data", mb.fix_comreset_from_data),
+        ("fix_gap_polarity", mb.fix_gap_polarity),
         # The modes.
         ("mode_idle", mb.mode_idle),
         ("mode_comreset", mb.mode_comreset),
@@ -839,7 +849,7 @@ def main(argv=None):
             return 1
         print(f"powerup_states = {mb.powerup_states}")
         print(f"powerup_wrong = {mb.powerup_wrong}")
-    if names & {"mode_comreset", "mode_comwake"}:
+    if names & {"mode_comreset", "mode_comwake", "fix_comreset_from_data", "fix_gap_polarity"}:
         print(f"oob_errors = {mb.oob_errors}")
     mode_names = [n for n in names if n.startswith("mode_")]
     if mode_names:

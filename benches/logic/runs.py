@@ -85,9 +85,17 @@ class Script:
         self._add("user", wclk, value)
         return self
 
-    def cmp(self, wclk, mode):
-        """mode 0 or 1: cmp_out stuck at that value from this word clock; 'table': the comparator again."""
-        arg = {0: 0, 1: 1, "table": 2}[mode]
+    def cmp(self, wclk, mode, seed=None):
+        """mode 0 or 1: cmp_out stuck at that value from this word clock; 'table': the comparator
+        again; 'random': answers at random from the bench's generator seeded with seed (1..2^24-1)."""
+        if mode == "random":
+            if not isinstance(seed, int) or not 1 <= seed < 1 << 24:
+                raise ValueError(f"a random comparator needs a seed 1..2^24-1, got {seed!r}")
+            arg = 3 | (seed << 8)
+        else:
+            if seed is not None:
+                raise ValueError("only a random comparator takes a seed")
+            arg = {0: 0, 1: 1, "table": 2}[mode]
         self._add("cmp", wclk, arg)
         return self
 

@@ -16,7 +16,8 @@
 //   the command gives (1 for an ordinary write), then low.
 // - The comparator: a table of the model's nominal replica with no noise (+table= , 8192 hex
 //   digits 0/1, index {cal_pd, rpu, rpd}), answered 1 ns after each rising cmp_clk edge; the
-//   command list can hold cmp_out stuck at 0 or 1 from a word clock on.
+//   command list can hold cmp_out stuck at 0 or 1 from a word clock on, or make it answer at
+//   random (a xorshift32 generator seeded by the command, one draw a decision, its bit 16).
 // - The record (+out=): one line a rising ld edge from the first one after the reset pin falls,
 //   taken 0.5 ns before that edge (so that no record races a register): the ld count, the word
 //   clock count, wclk, d, post, pu, pd, rpu, rpd, the flags, reg_rdata and reg_we (see FIELDS in
@@ -27,7 +28,8 @@
 //   [63:56] op  [55:32] word clock  [31:0] argument
 //   op 1 register write: arg[11:8] addr, arg[7:0] data, arg[23:16] word clocks reg_we stays high
 //   op 2 user word: arg
-//   op 3 comparator: arg 0 or 1 = cmp_out stuck at that value from this word clock, 2 = the table
+//   op 3 comparator: arg 0 or 1 = cmp_out stuck at that value from this word clock, 2 = the table,
+//        3 | (seed << 8) = random answers from the generator seeded with seed (1..2^24-1)
 //   op 4 a reset pulse of arg picoseconds, starting +rst_ofs_ps= after the command's launch
 //   op 5 the end of the run (the last entry before op 0)
 module tb_lane_logic;
@@ -57,13 +59,14 @@ module tb_lane_logic;
     logic [63:0] cmds [NCMD];
     logic        tab [8192];   // {cal_pd, rpu[5:0], rpd[5:0]}
     integer      fd, pre_ps, rst_ps, rst_ofs_ps, nld, nw, stuck, released, end_w;
+    logic [31:0] rng;
     string       cmds_file, tab_file, out_file;
 
     // Everything of the bench is set here, at time 0 (Verilator's random initialisation gives
     // the bench's own variables random values too; only tx_logic's must stay random).
     initial begin
         ld = 1'b0; rst = 1'b0; reg_we = 1'b0; reg_addr = 4'd0; reg_wdata = 8'd0; user_word = 32'd0;
-        cmp_out = 1'b0; nld = 0; nw = 0; stuck = 2; released = 0; end_w = 0; fd = 0;
+        cmp_out = 1'b0; nld = 0; nw = 0; stuck = 2; released = 0; end_w = 0; fd = 0; rng = 32'd1;
         if (!$value$plusargs("cmds=%s", cmds_file)) $fatal(1, "tb: no +cmds=");
         if (!$value$plusargs("table=%s", tab_file)) $fatal(1, "tb: no +table=");
         if (!$value$plusargs("out=%s", out_file)) $fatal(1, "tb: no +out=");
@@ -110,10 +113,16 @@ module tb_lane_logic;
     // Word clocks counted from the release.
     always @(posedge wclk) if (released) nw = nw + 1;
 
-    // The comparator: the table, or stuck.
+    // The comparator: the table, stuck, or at random.
     always @(posedge cmp_clk) begin
         #1;
         if (stuck == 0 || stuck == 1) cmp_out = stuck[0];
+        else if (stuck == 3) begin
+            rng = rng ^ (rng << 13);
+            rng = rng ^ (rng >> 17);
+            rng = rng ^ (rng << 5);
+            cmp_out = rng[16];
+        end
         else cmp_out = tab[{cal_pd, rpu, rpd}];
     end
 
@@ -145,7 +154,13 @@ module tb_lane_logic;
                     #1 reg_we = 1'b0;
                 end
                 2: user_word = arg;
-                3: stuck = arg;
+                3: begin
+                    stuck = {24'd0, arg[7:0]};
+                    if (arg[7:0] == 8'd3) begin
+                        if (arg[31:8] == 24'd0) $fatal(1, "tb: a random comparator needs a seed of at least 1");
+                        rng = {8'd0, arg[31:8]};
+                    end
+                end
                 4: begin
                     #(rst_ofs_ps / 1000.0);
                     rst = 1'b1;
