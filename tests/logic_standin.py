@@ -8,6 +8,7 @@ cmp_out = s for the pull-up and NOT s for the pull-down, as the replica answers.
   noise   standard deviation of a Gaussian added to t at each decision, in code steps (seeded)
   steps   [[t_ns, t_pu, t_pd], ...]: thresholds that take effect from t_ns on
   stuck   0 or 1: cmp_out is that value whatever the codes (a comparator that never answers)
+  random_after_ns  from this time on, cmp_out is a fair coin (seeded), whatever the codes
   fail_after  decide() raises at that call (to test that the harness fails the run)
 The settled codes are floor(t_pu) and floor(t_pd) (the last code on the weak side).
 """
@@ -16,7 +17,7 @@ import random
 
 class StandIn:
     def __init__(self, t_pu=10.5, t_pd=12.5, pd_per_pu=0.0, noise=0.0, seed=1, steps=(),
-                 stuck=None, pu_ref=None, fail_after=None):
+                 stuck=None, pu_ref=None, fail_after=None, random_after_ns=None):
         self.t_pu, self.t_pd, self.pd_per_pu = float(t_pu), float(t_pd), float(pd_per_pu)
         self.noise = float(noise)
         self.rng = random.Random(seed)
@@ -25,6 +26,7 @@ class StandIn:
         self.pu_ref = pu_ref
         self.calls = 0
         self.fail_after = fail_after
+        self.random_after_ns = random_after_ns
 
     def thresholds(self, t_ns):
         t_pu, t_pd = self.t_pu, self.t_pd
@@ -44,6 +46,8 @@ class StandIn:
                              "(the handshake asks for two word clocks)")
         if self.stuck is not None:
             return int(self.stuck)
+        if self.random_after_ns is not None and t_ns >= self.random_after_ns:
+            return self.rng.randrange(2)
         t_pu, t_pd = self.thresholds(t_ns)
         if cal_pd:
             ref = self.pu_ref if self.pu_ref is not None else int(t_pu)

@@ -3,7 +3,8 @@ stand-in comparator (tests/logic_standin.py): known settled codes, the driver's 
 apart from the replica's (rpu, rpd) and moving one step at a time, the PRBS words against
 txlane/prbs.py from the first data word, electrical idle until LINK.send, the out-of-band bursts
 against the ALIGN primitive's 8b/10b codes, 1.5 Gb/s and polarity, a comparator that stops
-answering after the bring-up, the read-back, the reset check and the harness's refusals."""
+answering after the bring-up or answering at random, cal_done with enable, the read-back, the
+reset check and the harness's refusals."""
 import numpy as np
 import pytest
 
@@ -162,7 +163,7 @@ def test_oob_sequence(tmp_path, which, gap_wclk):
     posts = np.array(r["posts"])
     k = IDLE_POST_DELAY_LD
     for a, b in zip(starts, stops):
-        assert set(posts[a + k:b + k]) == {therm(PRESET_GEN1)}
+        assert set(posts[a + k:b + k]) == {0}           # no de-emphasis in a burst
     assert set(posts[stops[0] + k:starts[1] + k]) == {IDLE_POST}
     # After the last gap: idle again (send = 0).
     assert set(w[stops[-1]:]) == {0}
@@ -245,6 +246,26 @@ def test_dead_comparator_after_bring_up_keeps_the_codes(tmp_path, value):
     assert all(42 - WATCH_SPAN <= t["rpd"] <= 42 + WATCH_SPAN for t in later)
     # the span is reached (the searches pin at its bound, not short of it)
     assert {19 - WATCH_SPAN, 19 + WATCH_SPAN} & {t["rpu"] for t in later}
+
+
+def test_random_comparator_after_bring_up_raises_cal_stuck(tmp_path):
+    # cmp_out at random from word clock 400 on (the stand-in's coin, seeded): cal_stuck rises
+    # within STUCK_CHECKS + 2 watchdog periods, the driver ends at the bring-up's (19, 42) and
+    # the watchdog stops (no probe or search after cal_stuck).
+    r = run(tmp_path, {"t_pu": 19.5, "t_pd": 42.4, "random_after_ns": 400 * 10.6667 + 200, "seed": 3},
+            word_clocks=8000)
+    assert r["final"]["cal_stuck"] == 1 and r["final"]["cal_done"] == 1
+    assert 400 < r["flags"]["cal_stuck"] <= 400 + 6 * WATCH_PERIOD
+    assert (r["final"]["pu"], r["final"]["pd"]) == (19, 42)
+    after = [t for t in r["trace"] if t["wclk"] > r["flags"]["cal_stuck"]]
+    assert not any(t["probe"] or t["search"] for t in after)
+
+
+def test_cal_done_falls_with_enable(tmp_path):
+    # CTRL.enable 0 at word clock 500, 1 at 520: cal_done 0 until the new bring-up ends.
+    r = run(tmp_path, {"t_pu": 19.5, "t_pd": 42.4}, word_clocks=1200,
+            registers=[[0, 0x04, 500], [0, 0x05, 520]], samples=[505, 530, 700, 1150])
+    assert [s["cal_done"] for s in r["samples"]] == [0, 0, 0, 1]
 
 
 def test_restart_keeps_the_driver_codes_until_the_search_settles(tmp_path):

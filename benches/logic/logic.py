@@ -102,6 +102,8 @@ SEED = 1
 Z_LO, Z_HI = 45.0, 55.0            # 50 ohm +-10 %
 RESTORE_MAX = 2000                 # word clocks (the specification's)
 STEP_WCLK = 2000                   # where drift starts, after the bring-up
+STUCK_CHECKS = 4                   # failed watchdog checks in a row that raise cal_stuck
+FAST_RAMP = (4, 8)                 # the fast ramps' rates, in times the specification's
 
 # References for the bring-up cases (nominal replica, 1.8 V, 27 C): the pull-up settles near
 # 0, 32 and 63 (the regions are checked, so that a changed model cannot move a case silently).
@@ -258,6 +260,28 @@ def probe_driver_changes(trace):
                 changes += 1
         k = j
     return probes, changes
+
+
+def check_streaks(trace):
+    """(checks, failed, longest): the watchdog checks in the trace (each from a probe that follows a
+    stretch with neither probe nor search, to the next such stretch), those in which a search ran
+    (a probe failed), and the longest run of failed checks in a row. tx_cal raises cal_stuck at
+    STUCK_CHECKS failed checks in a row."""
+    checks = failed = longest = run = 0
+    in_check, bad = False, False
+    for rec in trace:
+        busy = rec["probe"] or rec["search"]
+        if not in_check and rec["probe"]:
+            in_check, bad = True, False
+        if in_check and rec["search"]:
+            bad = True
+        if in_check and not busy:
+            checks += 1
+            failed += bad
+            run = run + 1 if bad else 0
+            longest = max(longest, run)
+            in_check = False
+    return checks, failed, longest
 
 
 def pd_given(pu, vdd, temp, rext=None):
@@ -482,10 +506,12 @@ class Bench:
         off = max(abs(s_[2] - want[1]) for s_ in segs[k:])
         probes, _ = probe_driver_changes(r["trace"])
         rsp = replica_span(r, segs[k][0], STEP_WCLK + run_after)
+        nchk, nfail, streak = check_streaks(r["trace"])
         return (f"vdd {VDD} -> {new_vdd} V: driver codes {before} -> {segs[-1][1:]} (settled "
                 f"{want}), restored after {restore} word clocks, driver span {sp} (replica's {rsp}), "
                 f"zout {z[0]:.1f}/{z[1]:.1f} ohm, pull-down up to {off} steps from the model's "
-                f"settled pair, {probes} probes with the driver unchanged")
+                f"settled pair, {probes} probes with the driver unchanged; {nfail} of {nchk} checks "
+                f"failed, at most {streak} in a row (cal_stuck at {STUCK_CHECKS}), no cal_stuck")
 
     # -- temperature ramp
     def temp_ramp(self):
@@ -537,7 +563,9 @@ class Bench:
         changes = len(segs) - 1
         rsp_hot = replica_span(r, w[2] + RESTORE_MAX, w[3])
         probes, _ = probe_driver_changes(r["trace"])
-        return (f"harness {w[-1]} word clocks in {r['sim_wall_s']:.1f} s ({w[-1] / r['sim_wall_s']:.0f} "
+        nchk, nfail, streak = check_streaks(r["trace"])
+        return (f"{nfail} of {nchk} checks failed, at most {streak} in a row (cal_stuck at "
+                f"{STUCK_CHECKS}), no cal_stuck; harness {w[-1]} word clocks in {r['sim_wall_s']:.1f} s ({w[-1] / r['sim_wall_s']:.0f} "
                 f"word clocks/s, {len(r['decisions'])} decisions); "
                 f"0 -> 100 -> 0 C, 1 ms each way: codes {code_at(segs, w[1])} -> {code_at(segs, w[3])}"
                 f" -> {segs[-1][1:]}, {changes} driver-code changes, {probes} probes, longest run "
@@ -548,6 +576,46 @@ class Bench:
                 f"worst run from word clock {bad_worst and bad_worst[0]}: driver {bad_worst and bad_worst[1]}, "
                 f"settled {bad_worst and bad_worst[2]}, pull-down target {bad_worst and bad_worst[3]}, "
                 f"zout {bad_worst and tuple(round(x, 1) for x in bad_worst[4])}")
+
+    # -- drift beyond the specification's, as a stand-in for the corners
+    def drift_fast_ramp(self):
+        """The temperature ramp 0 -> 100 -> 0 C at FAST_RAMP times the specification's rate (each
+        way in 1 ms / factor, 4000 word clocks held at each end) on the nominal model: the codes
+        move that many times as many steps a watchdog check as at tt, more than the corner with
+        the most steps a degree (ss, whose codes are about 2.5 times tt's) would at the
+        specification's rate. No cal_stuck, no other flag, fewer than STUCK_CHECKS failed checks
+        in a row, and after the hold at 0 C the codes in step."""
+        notes = []
+        for factor in FAST_RAMP:
+            ramp, hold = 93750 // factor, 4000
+            w = [0, STEP_WCLK, STEP_WCLK + ramp, STEP_WCLK + ramp + hold,
+                 STEP_WCLK + 2 * ramp + hold, STEP_WCLK + 2 * ramp + 2 * hold]
+            temps = [0.0, 0.0, 100.0, 100.0, 0.0, 0.0]
+            pwl = [[self.t_ns(a), b] for a, b in zip(w, temps)]
+            pwl[0][0] = 0.0
+            r = self.run(comparator(temp=pwl), word_clocks=w[-1])
+            flags_ok(r)
+            nchk, nfail, streak = check_streaks(r["trace"])
+            check(streak < STUCK_CHECKS, f"x{factor}: {streak} failed checks in a row")
+            want = MODEL.settled_codes(VDD, 0.0, REXT)
+            end = (r["final"]["pu"], r["final"]["pd"])
+            ok, z, pdt = in_step(*end, VDD, 0.0, want[0])
+            check(ok, f"x{factor}: codes {end} at the end, settled pull-up {want[0]}, pull-down "
+                      f"{pdt} against it, zout {z}")
+            notes.append(f"x{factor} ({ramp} word clocks each way): {nfail} of {nchk} checks "
+                         f"failed, at most {streak} in a row, codes {end} at the end")
+        return "; ".join(notes) + f" (cal_stuck at {STUCK_CHECKS}); no cal_stuck"
+
+    def drift_wide_step(self):
+        """A 10 % supply step (1.8 -> 1.62 V and 1.8 -> 1.98 V, the model's range) on the nominal
+        model: it moves the codes about as far as the specification's 5 % step does at ss (the
+        pull-up 8 steps there). The codes follow (restored as in supply_step, within WATCH_SPAN
+        of a search) with no cal_stuck and fewer than STUCK_CHECKS failed checks in a row."""
+        notes = []
+        for new_vdd in (round(VDD * 0.9, 4), round(VDD * 1.1, 4)):
+            note = self.supply_step(new_vdd)
+            notes.append(note.split(", zout")[0] + "; " + note.split("; ")[-1])
+        return "; ".join(notes)
 
     # -- unreachable references
     def unreachable(self):
@@ -780,6 +848,8 @@ def main(argv=None):
         ("supply_step_up", lambda: bench.supply_step(round(VDD * 1.05, 4))),
         ("supply_step_down", lambda: bench.supply_step(round(VDD * 0.95, 4))),
         ("temp_ramp", bench.temp_ramp),
+        ("drift_fast_ramp", bench.drift_fast_ramp),
+        ("drift_wide_step", bench.drift_wide_step),
         ("unreachable", bench.unreachable),
         ("timeout", bench.timeout),
         ("prbs7", lambda: bench.prbs_case(0, prbs.prbs7, "PRBS7")),

@@ -537,9 +537,9 @@ class Modes:
         checked against the registers that the RTL assigns) gets each of those values deposited
         at word clock 400 (Verilator, seed 1); within 4 word clocks it must hold a legal value,
         and by the end of the run the lane must be calibrated again (cal_done) with the bring-up's
-        codes. On commit e130a86's RTL tx_cal's search mode keeps its unused code (it is a member
-        of its enum there, M_BAD), and tx_mode's cnt_q keeps 30 and 31 in S_IDLE, DATA_SEL keeps 3
-        and the slew counter keeps 4..63 (the run in docs/logic.md)."""
+        codes. On commit e130a86's RTL tx_mode's cnt_q keeps 30 and 31 in S_IDLE and DATA_SEL
+        keeps 3: 3 of its 122 deposits are not left (its search mode's unused code, a member of
+        its enum there, and the slew counter's 4..63 are; the run in docs/logic.md)."""
         check(self.rtl_dir.is_dir(), "no rtl/")
         self.build("verilator")
         check(self.regs, "no register with unused values found in the RTL")
