@@ -419,8 +419,10 @@ TB_UNUSED = TB_HEAD + """  task poke_cal(input [2:0] st, input [1:0] mode, input
     @(posedge wclk); #1 $display("mode %0d %0d", dut.u_mode.st_q, dut.u_mode.aidx_q);
     @(negedge wclk); $deposit(dut.u_word.u_prbs7.s_q, 7'd0); $deposit(dut.u_word.u_prbs31.s_q, 31'd0);
     @(posedge wclk); #1 $display("prbs %h %h", dut.u_word.u_prbs7.s_q, dut.u_word.u_prbs31.s_q);
-    @(negedge wclk); $deposit(dut.u_slew.tick_q, 6'd50);
+    @(negedge wclk); $deposit(dut.u_slew.tick_q, 2'd3);
     @(posedge wclk); #1 $display("tick %0d", dut.u_slew.tick_q);
+    @(negedge wclk); $deposit(dut.u_regs.data_sel_q, 2'd3);
+    @(posedge wclk); #1 $display("data_sel %0d", dut.u_regs.data_sel_q);
     $finish;
   end
 endmodule
@@ -431,9 +433,11 @@ def test_unused_codes_return_to_the_reset_state(tmp_path):
     # Each state machine put into an unused code after the bring-up: tx_cal (a state code beyond
     # ST_HOLD, the unused search mode, a decision count beyond the last) goes to ST_OFF at the next
     # edge and calibrates again to the same codes; tx_mode (a counter beyond its end) to S_IDLE with
-    # its counters 0; a PRBS register at all zeros to its seed; tx_slew's count beyond its end to 0.
+    # its counters 0; a PRBS register at all zeros to its seed; tx_slew's count (2 bits, every
+    # value used) wraps from 3 to 0; DATA_SEL's unused 3 returns to 0.
     lines = _icarus(tmp_path, TB_UNUSED, "unused").splitlines()
     assert [ln for ln in lines if ln.startswith("cal ")] == ["cal 0"] * 4
     assert [ln for ln in lines if ln.startswith("cal_later")] == ["cal_later 4 1 19 42"] * 4
     assert [ln for ln in lines if ln.startswith("mode")] == ["mode 0 0"] * 3
-    assert [ln for ln in lines if ln.startswith(("prbs", "tick"))] == ["prbs 7f 7fffffff", "tick 0"]
+    assert [ln for ln in lines if ln.startswith(("prbs", "tick", "data_sel"))] == \
+        ["prbs 7f 7fffffff", "tick 0", "data_sel 0"]

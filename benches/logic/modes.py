@@ -717,15 +717,19 @@ class Modes:
              .end(SEND_W + 6 * 20 + 60))
         rec = self.run(s, "gap_polarity")
         k_w = entry_of_w(rec, SEND_W)
-        idle_run_check(rec, entry_of_w(rec, 384), k_w, "idle before the request, inverted", level=0xFFFF)
         bits, post = ui_streams(rec, k_w, rec.n)
-        res = oob.check_sequence(1 - bits, post, "comwake", burst_post=0)
-        errs = list(res.errors)
+        errs = []
         idle_ui = np.flatnonzero(post[1:] == IDLE_POST) + 1
         full = idle_ui[bits[idle_ui] != bits[idle_ui - 1]]
         if len(full):
             errs.append(f"{len(full)} UI of idle whose bit differs from the one before (full swing), "
-                        f"first at UI {int(full[0])}")
+                        f"at UI {[int(x) for x in full[:6]]}")
+        try:
+            idle_run_check(rec, entry_of_w(rec, 384), k_w, "idle before the request, inverted", level=0xFFFF)
+        except CaseFailure as e:
+            errs.append(str(e))
+        res = oob.check_sequence(1 - bits, post, "comwake", burst_post=0)
+        errs += list(res.errors)
         check(not errs, f"inverted comwake: {errs[:4]}")
         self.oob_passed += 1
         return (f"inverted COMWAKE: bursts {[n for _, n in res.bursts]} UI, gaps "

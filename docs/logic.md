@@ -62,11 +62,20 @@ This page gives the design, the timing it relies on, and what was simulated.
 ## Clocks and reset
 
 - `ld` (187.5 MHz, from tx_div4) clocks tx_clkgen's divider and reset synchroniser and tx_ser2.
-  div_q and wclk_q toggle on every rising ld edge; `wclk` = wclk_q & seen_q rises on every other
-  rising ld edge (93.75 MHz, period 10.667 ns). wclk_q drives nothing but its own feedback and
-  that AND gate: the gate is the word clock's root in the netlist (the flow's generated clock sits
-  on it), and div_q's data loads do not slow the word clock's edge (see "The stock OpenROAD flow"
-  below). seen_q is set at the first ld edge of the first reset and then held at 1. Every other
+  wclk_q toggles on every rising ld edge and div_q takes ~wclk_q, the value wclk_q takes at the
+  same edge, so the two are equal from the first ld edge after an upset of either (below);
+  `wclk` = wclk_q & seen_q rises on every other rising ld edge (93.75 MHz, period 10.667 ns).
+  wclk_q drives nothing but the inverter of its own feedback (whose output also feeds div_q's
+  data input) and that AND gate: the gate is the word clock's root in the netlist (the flow's
+  generated clock sits on it), and div_q's data loads do not slow the word clock's edge (see "The
+  stock OpenROAD flow" below).
+- Re-alignment. The 2:1 stage's select div_q is 1 in the first ld period of each word clock. An
+  upset of div_q (one flop flipped, by whatever cause) lasts one ld period: at the next rising ld
+  edge div_q takes ~wclk_q again. An upset of wclk_q moves the word clock by one ld period (a short
+  word clock) and div_q follows it at the same edge. Either way the halves of every later word
+  leave d in their order, low half first, without a reset (the logic bench's fix_divider_upset).
+  Before this, div_q and wclk_q toggled independently, and one upset of either swapped every
+  word's halves until the next reset. seen_q is set at the first ld edge of the first reset and then held at 1. Every other
   register (registers, PRBS, user word, modes, calibration, code moves) is on wclk.
 - `rst` is a raw pin. It sets the three flops of the reset synchroniser rs_q asynchronously;
   zeros shift in at the rising ld edges once it is low, so the ld domain's reset `arst` = rs_q[2]
@@ -180,7 +189,7 @@ below).
 
 | addr | name | bits | reset |
 |---|---|---|---|
-| 0 | CTRL | [0] enable: 1 powers the lane (en) and starts the bring-up; 0 leaves the outputs high-impedance and the replica off. [1] cal_start (write 1): restart the bring-up from the start codes. [2] watch_en: the drift watchdog runs. [3] clear (write 1): clear reg_refused and cal_stuck. [4] reseed (write 1): both PRBS registers back to all ones | enable 1, watch_en 1 |
+| 0 | CTRL | [0] enable: 1 powers the lane (en) and starts the bring-up; 0 leaves the outputs high-impedance and the replica off. [1] cal_start (write 1): restart the bring-up from the start codes. [2] watch_en: the drift watchdog runs. [3] clear (write 1): clear reg_refused and cal_stuck (the watchdog's checks start again). [4] reseed (write 1): both PRBS registers back to all ones | enable 1, watch_en 1 |
 | 1 | DATA_SEL | [1:0] 0 PRBS7, 1 PRBS31, 2 user word; a write of 3 is refused | 0 (PRBS7) |
 | 2 | POST_SEL | [1:0] 0 off, 1 short preset, 2 long preset, 3 direct setting (post while sending data at 3 Gb/s) | 2 (long) |
 | 3 | PRESET_SHORT | setting 0..15 | parameter PRESET_SHORT = 5 |
@@ -188,7 +197,7 @@ below).
 | 5 | POST_DIRECT | setting 0..15 | 0 |
 | 6 | LINK | [0] send: 0 electrical idle, 1 the selected data. [1] gen1: 1.5 Gb/s, each bit of the word source twice. [2] invert: data and burst bits inverted | 0 |
 | 7 | OOB | write [0] = 1: a COMRESET (= COMINIT) sequence; [1] = 1: a COMWAKE sequence. Reads [0] 1 while COMRESET is sent, [1] 1 while COMWAKE is sent | 0 |
-| 8 | PRESET_GEN1 | setting 0..15: post at 1.5 Gb/s and in the bursts | parameter PRESET_GEN1 = 10 |
+| 8 | PRESET_GEN1 | setting 0..15: post at 1.5 Gb/s (data; the out-of-band bursts have no de-emphasis, post 0) | parameter PRESET_GEN1 = 10 |
 | 9 | STATUS | read only: [0] cal_done [1] cal_timeout [2] cal_unreachable [3] cal_stuck [4] reg_refused [5] oob_busy [6] idle (the word register holds an electrical idle word) [7] 0 | |
 | 10..15 | none | writes ignored, reads 0 | |
 
@@ -204,7 +213,10 @@ of the far-end PRBS31 eye at 1.5 Gb/s on the long channel at ss, over every sett
 reg_rdata is registered: at each rising wclk edge it takes the register at the reg_addr sampled
 at the falling edge before; a host that launches an address at rising edge k reads it at k+2.
 cal_timeout and cal_unreachable describe the bring-up's codes and are cleared by a restart
-(cal_start, enable rising), not by clear; cal_stuck is cleared by clear or reset only.
+(cal_start, enable rising), not by clear; cal_stuck is cleared by clear or reset only. cal_done
+is cleared by a restart and when enable falls: after enable rises again no data goes out before
+the new bring-up ends (before this, cal_done kept its old 1 and data went out for about 220 word
+clocks before the new calibration ended).
 
 ## Modes
 
@@ -213,13 +225,20 @@ edge), for whole words.
 
 - After reset: S_IDLE. The calibration runs (as "Calibration" below) and the lane sends electrical
   idle until the host writes LINK.send = 1. The lane is "ready" from the first cal_done after
-  reset or after enable rises; enable = 0 makes it not ready and sends idle. Data is sent while
+  reset or after enable rises (cal_done falls with enable, so "ready" waits for the new
+  bring-up's cal_done); enable = 0 makes it not ready and sends idle. Data is sent while
   send = 1 and the lane is ready: a send written during the bring-up starts the data when cal_done
   rises; a later cal_start restart does not stop the data (the driver keeps its codes during it).
-- Electrical idle (S_IDLE, S_GAP): every word all zero and post = 16 of 32 (post[15:0] = 1,
-  post[31:16] = 0): 16 legs drive the main tap's 0 and 16 the post tap's 1, each pad at the common
-  mode behind its calibrated impedance. Idle words are not inverted (an inverted idle word, all
-  ones with the same split, is the same common-mode level).
+- Electrical idle (S_IDLE, S_GAP): every word constant, all zero (all one with LINK.invert = 1),
+  and post = 16 of 32 (post[15:0] = 1, post[31:16] = 0): 16 legs drive the main tap's constant
+  and 16 the post tap's complement of the bit before, each pad at the common mode behind its
+  calibrated impedance. Polarity takes the idle words too: the post tap carries the complement of
+  the last bit before the idle into the idle's first UI, which cancels the main tap only when the
+  idle's constant equals that bit. A burst ends with ALIGN's last bit (0, inverted 1), so a gap
+  of zero words after an inverted burst started with one UI at full swing (all 32 legs at 0);
+  with the gaps inverted with the bursts, every gap starts at the common mode (the logic bench's
+  fix_gap_polarity). The idle after data starts after a data bit of either value, so its first UI
+  is at full swing half the time, inverted or not (the data's own last bit).
 - The post change's delay, IDLE_POST_DELAY_LD = 1. The post thermometer goes from tx_logic's pins
   to the legs directly, the data through tx_mux16to4, tx_mux4to1 and tx_predrv, so a word's post
   setting must leave later than its data. Measured on the transistor lane by benches/idle/latency.py,
@@ -255,10 +274,17 @@ edge), for whole words.
   no sequence runs: from the next word clock, six bursts, each 10 word clocks (320 UI: 160 bits of
   ALIGN at 1.5 Gb/s, four ALIGNs, each starting at bit a of K28.5), each followed by idle of 30
   word clocks (960 UI, COMRESET) or 10 (320 UI, COMWAKE); then S_DATA (send = 1, ready) or S_IDLE.
-  During the bursts post = PRESET_GEN1's thermometer, during the gaps idle (post 16, zero words).
-  Burst bits are inverted with invert = 1. oob_busy (registered with the word) rises at the edge
-  where the first burst word enters the word register and falls at the edge where the first word
-  after the last gap does; the words reach d 1.5 ld periods after that edge, post
+  A request taken while data is sent (S_DATA) starts with one gap of its kind (lead_q: 960 or
+  320 UI of electrical idle) before the first burst, so that the first burst follows idle as the
+  others do; before this the first burst followed the data directly. A request from S_IDLE
+  starts the first burst at the next word clock (the idle before it is what the host held).
+  During the bursts post = 0: no de-emphasis, every leg on the main tap (the bursts are judged by
+  their amplitude; before this they carried the 1.5 Gb/s preset, 10 of 32 legs on the post tap,
+  which put 208 of each burst's 320 UI at 12/32 of full swing); during the gaps idle (post 16,
+  constant words). Burst bits and gap words are inverted with invert = 1. oob_busy (registered
+  with the word) rises at the edge where the sequence's first word (a burst word, or the lead
+  gap's) enters the word register and falls at the edge where the first word after the last gap
+  does; the words reach d 1.5 ld periods after that edge, post
   IDLE_POST_DELAY_LD ld periods later still. A request during a sequence is refused (not queued).
   enable = 0 ends a sequence.
 - Power-down is en = 0 (CTRL enable = 0), the low-power state.
@@ -374,15 +400,47 @@ it. The longest bring-up, both searches timing out and both codes moving 32 step
 64 + 2 x (256 + 5) + 128 + 1, under 720 word clocks of the first wclk edge; the longest that
 settles (both codes 32 steps from the start code) within 64 + 2 x 165 + 128 + 1 = 523.
 
-### After the bring-up: a search that does not settle (cal_stuck)
+### After the bring-up: a comparator that stops answering or answers at random (cal_stuck)
 
-A watchdog search (below) that does not settle within PHASE_TIMEOUT keeps the held codes as they
-are, puts the replica's codes back on them, raises cal_stuck (sticky until CTRL clear or reset; a
-restart keeps it) and returns to drive; cal_done stays 1. A comparator that stops answering after
-the bring-up (cmp_out stuck at 0 or 1) thus fails every later probe, and every restart search
-pins at h - 12 or h + 12 and times out: the driver keeps the codes it had, and cal_stuck tells the
-host. A pin at a rail during a watchdog search still counts toward cal_unreachable; a pin at the
+The anchor codes (apu_q, apd_q in tx_cal) are the held codes at the end of the bring-up and at
+the end of each watchdog check that passed (no probe failed). cal_stuck rises, the anchor codes
+become the held codes again (on the replica at once, on the driver one step at a time) and the
+watchdog stops, in two cases:
+
+- a watchdog search (below) that does not settle within PHASE_TIMEOUT: a comparator stuck at 0 or
+  1 fails a probe at the first check, and the search pins at h - 12 or h + 12 and times out;
+- STUCK_CHECKS = 4 failed checks in a row (fcnt_q counts them; a check that passes resets it): a
+  comparator that answers at random fails a check with a probability of 1 - 1/256 (the h-1 probe
+  holds only on four weak answers in a row, 1/16 a side), and its searches settle near h, so
+  without this bound the held codes walked the code range (before this: six seeds of 30 000
+  word clocks ended at (0, 0), (4, 0), (16, 0), (0, 0), (0, 6) and (0, 0) with cal_done 1 and no
+  flag). With it, the held codes move for three checks at most, each search within WATCH_SPAN,
+  and then return to the anchor: the six seeds of fix_random_comparator end at the bring-up's
+  codes (figures below).
+
+cal_stuck is sticky until CTRL clear or reset (a restart keeps it); while it is 1 the watchdog
+makes no check and the held codes stay where they are; cal_done stays 1 and data goes on. A CTRL
+clear starts the checks again (a comparator still bad raises cal_stuck again within four checks).
+A pin at a rail during a watchdog search still counts toward cal_unreachable; a pin at the
 search's own bound does not.
+
+Why four checks do not trip on the specification's drift. A working comparator fails a check only
+when its threshold has moved past a dead band since the last one; the search that follows settles
+the threshold inside the new band, so the next check fails again only if the threshold moves
+another step within one watchdog period (5.46 us). The specification's fastest drift, the ramp of
+100 C in 1 ms, moves the threshold 0.55 C a period: a tenth of a pull-down step at tt (5.6 C a
+step, "Rate" below), about a quarter at ss, whose codes are about 2.5 times tt's (the six-bit
+model stage at ss, docs/model.md, codes 48 / 51 against 19 / 17; a hand estimate from the code
+ratio). A supply step is one event: one failed check, and at most one more where the pull-down's
+fresh search settles at a dead band's edge. The logic bench counts the failed checks of every
+drift run (on the nominal model, RTL simulation; `signoff sim signoff/tx.toml logic --corner tt`,
+the figures below): at most 1 in a row after the 5 % supply steps, 2 in the temperature ramp,
+1 after 10 % supply steps (drift_wide_step: the codes move about as far as a 5 % step moves them
+at ss), and 2 and 3 in the ramp run 4 and 8 times faster (drift_fast_ramp). The model stage's
+drift runs at tt, ss and ff (model/bench.py, tx_logic on the corner's DC tables) run this RTL
+too, but were not rerun for this change, and that bench does not check cal_stuck (it checks
+cal_timeout and cal_unreachable): a false trip there would show only as a drift row that fails
+because the codes stopped following.
 
 ### Drift watchdog, hysteresis, rate and margin
 
@@ -571,15 +629,27 @@ one-step moves (4 word clocks a step) add at most 12 word clocks to a restoratio
 
 Every state machine returns to its reset state from any code it does not use:
 
-- tx_cal: a state code beyond ST_HOLD (the 3-bit state has five states), the unused search mode
-  (M_BAD) or a decision count beyond its last value send it to ST_OFF at the next edge, and from
-  there the bring-up restarts (the held codes, which are data rather than state, are kept until
-  the new searches settle; the flags are those of a restart).
-- tx_mode: a burst or gap counter beyond its end, a burst number above 5 or an ALIGN index above 4
-  send it to S_IDLE with its counters 0 (its four states use every code of its 2-bit state).
+- tx_cal: a state code beyond ST_HOLD (the 3-bit state has five states), the search mode's
+  unused code 3 (not a member of its enum), a decision count beyond 4, a confirmation count
+  beyond its probe's last or a failed-check count beyond STUCK_CHECKS - 1 send it to ST_OFF at the
+  next edge, and from there the bring-up restarts (the held codes, which are data rather than
+  state, are kept until the new searches settle; the flags are those of a restart).
+- tx_mode: a burst or gap counter above 29 or beyond its end in its state, a burst number above 5,
+  an ALIGN index above 4 or the lead-gap flag outside the first gap send it to S_IDLE with its
+  counters 0 (its four states use every code of its 2-bit state).
 - tx_prbs: the all-zero register loads the seed.
-- tx_slew: a count at or above CODE_STEP_WCLK returns to 0.
-- tx_regs: every value of its registers is used (DATA_SEL 3 cannot be written).
+- tx_slew: its count is as wide as CODE_STEP_WCLK needs (2 bits for 4: every value used); a count
+  at or above CODE_STEP_WCLK (for a value that is not a power of two) returns to 0.
+- tx_regs: DATA_SEL's unused 3 (a write of 3 is refused) returns to 0; every value of its other
+  registers is used.
+- The post settings (tx_mode's wset, tx_ser2's hset_q and delay line, 0..16 on 5 bits) are
+  reloaded at every edge: a value above 16 gives 16 legs for one period.
+
+The logic bench's fix_illegal_states deposits every unused value of every register that has one
+(benches/logic/modes.py register_table: the enum registers read from the RTL, and a list of the
+counters and settings with their bounds, checked against every register the RTL assigns, so that
+a register added without a place in it fails the case): 66 values in 13 registers, each left
+within 4 word clocks and the lane recalibrated to its codes (figures below).
 
 The state registers of tx_cal (st_q, mode_q) and tx_mode (st_q) carry the attribute
 (* fsm_encoding = "none" *), so that synthesis keeps the encodings these rules are written for:
@@ -591,7 +661,7 @@ synthesis showed), which adds unused codes that the RTL never names.
 | parameter | value | meaning |
 |---|---|---|
 | PRESET_LONG, PRESET_SHORT | 11, 5 | the model's choice, docs/presets.md; equal to txlane/presets.py, which tests/test_presets.py checks |
-| PRESET_GEN1 | 10 | the 1.5 Gb/s preset (and the bursts'), the model's choice at ss, docs/presets.md section "1.5 Gb/s (Gen1)" |
+| PRESET_GEN1 | 10 | the 1.5 Gb/s preset (data only; the bursts have none), the model's choice at ss, docs/presets.md section "1.5 Gb/s (Gen1)" |
 | START_CODE | 32 | the codes after reset and the bring-up's first decision (the middle of 0..63) |
 | REPLICA_WAIT | 64 | word clocks from en rising to the first decision |
 | PHASE_TIMEOUT | 256 | word clocks a search may take |
@@ -600,6 +670,7 @@ synthesis showed), which adds unused codes that the RTL never names.
 | WATCH_SPAN | 12 | a watchdog search's bound, steps (half units) either side of the held code: 6 whole units, the reach a 5 % supply step at ss needs with 3 steps to spare |
 | HOLD_DECISIONS | 4 | weak answers in a row at h-1 that hold a code (the first strong answer fails the probe): "The probe rule" |
 | MOVE_DECISIONS | 8 | weak answers in a row at h+1 that fail the probe (the first strong answer passes it) |
+| STUCK_CHECKS | 4 | failed watchdog checks in a row that put the anchor codes back and raise cal_stuck ("After the bring-up") |
 | CODE_STEP_WCLK | 4 | word clocks a driver code step |
 | IDLE_POST_DELAY_LD | 1 | ld periods from a word's first half at d to its post setting at post: the smallest whole number never early at the legs, from the d-to-legs latency measured on the transistor lane ("Modes", electrical idle); equal to txlane/pipeline.py IDLE_POST_DELAY_LD |
 
