@@ -19,9 +19,14 @@
 // takes at the same edge, so div_q equals wclk_q from the first ld edge after any upset of either
 // register (an upset of wclk_q moves the word clock by one ld period, and div_q, the 2:1 stage's
 // select, follows it at once; an upset of div_q lasts one ld period): the halves of each word
-// keep their order without a reset. Both are cleared asynchronously by arst, so the divider
-// always starts in the same phase: div_q and wclk_q leave 0 at the first rising ld edge after
-// arst falls, where wclk rises for the first time. wclk is low while arst is high.
+// keep their order without a reset. arst clears wclk_q and sets div_q, so the divider always
+// starts in the same phase: wclk_q leaves 0 at the first rising ld edge after arst falls, where
+// wclk rises for the first time, and div_q (= ~wclk_q from that edge on) is 1 there too. wclk is
+// low while arst is high. div_q is set, not cleared, by arst: a flop with the same data and the
+// same reset as wclk_q holds wclk_q's value at every edge, and synthesis merges the two into one
+// (it did: the stock flow found no wclk_q), which would hang div_q's loads on the word clock's
+// root. The reset value only picks which half of the reset word (all zero) h_q takes at the first
+// ld edge after the release.
 // - wclk comes from wclk_q, a register that drives only the inverter of its own feedback (whose
 //   output also feeds div_q) and the AND gate wclk = wclk_q & seen_q: div_q's data loads (the 2:1
 //   stage's select) then do not slow the word clock's edge. The AND gate is the word clock's root: the timing constraints put the generated
@@ -48,13 +53,13 @@ module tx_clkgen (
     assign arst = rs_q[2];
 
     always_ff @(posedge ld or posedge arst) begin
-        if (arst) begin
-            div_q  <= 1'b0;
-            wclk_q <= 1'b0;
-        end else begin
-            div_q  <= ~wclk_q;
-            wclk_q <= ~wclk_q;
-        end
+        if (arst) wclk_q <= 1'b0;
+        else      wclk_q <= ~wclk_q;
+    end
+
+    always_ff @(posedge ld or posedge arst) begin
+        if (arst) div_q <= 1'b1;
+        else      div_q <= ~wclk_q;
     end
 
     always_ff @(posedge ld) begin

@@ -20,6 +20,7 @@ Cases (each self-checking, each with a fixed seed):
                       is within 50 ohm +-10 % (and stay so), at most 2000, the final codes in step
                       (below); then each driver code's span at most one step; the pull-down
                       searched after each pull-up move
+  (every drift case: no cal_stuck, and the longest run of failed watchdog checks reported)
   temp_ramp           0 to 100 C in 1 ms, 10,000 word clocks at 100 C, 100 to 0 C in 1 ms, 10,000
                       word clocks at 0 C: the longest run of word clocks with a driver code more
                       than one step from the code that calibration settles at for the present
@@ -27,6 +28,9 @@ Cases (each self-checking, each with a fixed seed):
                       pull-down search's settled code against the pull-up code held at that
                       moment) or the impedance outside 50 ohm +-10 %, at most 2000; each driver
                       code's span in the two holds at most 1
+  drift_fast_ramp     the ramp at 4 and 8 times the specification's rate (a stand-in for a corner
+                      with more steps a degree): fewer than STUCK_CHECKS failed checks in a row
+  drift_wide_step     a 10 % supply step each way (about the codes' move of a 5 % step at ss)
   unreachable         references above and below the code range (rext 250 and 800 ohm): the pull-up
                       pinned at 63 and 0, cal_unreachable raised after PIN_DECISIONS decisions at the rail
   timeout             a dead comparator (cmp_out stuck at 0, then at 1): cal_timeout raised when the
@@ -51,14 +55,20 @@ one reset of the documented minimum (docs/logic.md RST_MIN_NS):
   powerup_states      64 random power-up states against the run from X (powerup_states,
                       powerup_wrong); the run from X itself idle until LINK.send, then PRBS7
   fix_halves, fix_dead_comparator, fix_illegal_states, fix_one_ld_reset, fix_host_writes,
-  fix_code_steps, fix_idle_before_cal   one case for each repair of the logic (modes.py gives
-                      each case's check and how it fails on the logic before the repairs)
-  mode_idle, mode_comreset, mode_comwake, mode_gen1, mode_polarity   the modes (mode_cases; the
-                      two out-of-band cases count their wrong sequences in oob_errors)
+  fix_code_steps, fix_idle_before_cal, fix_divider_upset, fix_random_comparator,
+  fix_enable_restart, fix_comreset_from_data, fix_gap_polarity   one case for each repair of the
+                      logic (modes.py gives each case's check and how it fails on the logic
+                      before its repair)
+  mode_idle, mode_comreset, mode_comwake, mode_gen1, mode_polarity   the modes (mode_cases counts
+                      those that passed; every case that requests a sequence counts it in
+                      oob_errors until its checks pass)
 
 Prints one line a case, then `cases = N`, `failures = N`, `unreachable_flagged = 0|1`,
 `unknown_outputs_after_reset = N`, `powerup_states = N`, `powerup_wrong = N`, `oob_errors = N`,
-`mode_cases = N`, and on one line the watchdog probes seen and how many moved a driver code. Exits non-zero when a run cannot be made (a missing tool, a
+`mode_cases = N`, and on one line the watchdog probes seen and how many moved a driver code.
+Each figure is set after the checks it stands for: powerup_states counts the states equal to a
+right run from X, mode_cases the mode cases that passed, oob_errors the sequences requested less
+those that passed, unreachable_flagged 1 only when both references are flagged and checked. Exits non-zero when a run cannot be made (a missing tool, a
 compile error, a crash); a case whose check fails counts in failures.
 Work folder: $SIGNOFF_DIR, or --workdir.
 """

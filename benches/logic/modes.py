@@ -21,7 +21,11 @@ the driver's and the replica's codes, the flags (cal_done, cal_timeout, cal_unre
 cal_stuck, reg_refused, oob_busy, en, cal_pd, cmp_clk, cal_probe, cal_search) and reg_rdata;
 electrical idle until the host's LINK.send write is checked in every run as well.
 
-Each repair case's docstring says how it fails on the logic before the repairs (commit 68999e1's
+Each repair case's docstring says how it fails on the logic before its repair: fix_divider_upset,
+fix_random_comparator, fix_enable_restart, fix_comreset_from_data, fix_gap_polarity, the burst's
+post 0 in mode_comreset and mode_comwake, the inverted idle in mode_polarity and the counters of
+fix_illegal_states on commit e130a86's rtl/ (a copy outside the repository, the bench's register
+lists cut to that RTL's registers; docs/logic.md names the run); the earlier ones on commit 68999e1's
 rtl/, run on a copy outside the repository behind a port adapter that gives it the present port
 list: wclk taken from inside, reg_rdata, cal_stuck and oob_busy tied to 0, writes to addresses
 8..15 dropped; its reset pulse 21.333 ns, the 4 ld periods its notes ask for).
