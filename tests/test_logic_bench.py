@@ -176,3 +176,17 @@ def test_rtl_outputs_match_the_harness_list():
     assert lb.rtl_widths()["post"] == 32 and lb.rtl_widths()["d"] == 16
     # the codes are six bits (txlane/codes.py), on the driver's pins and the replica's
     assert all(lb.rtl_widths()[k] == 6 for k in ("pu", "pd", "rpu", "rpd"))
+
+
+def _rec(w, probe=0, search=0):
+    return {"wclk": w, "pu": 20, "pd": 17, "rpu": 20, "rpd": 17, "cal_pd": 0, "en": 1,
+            "probe": probe, "search": search}
+
+
+def test_check_streaks_counts_failed_checks_in_a_row():
+    # Three checks: a search in the first two (failed), none in the third (passed).
+    trace = [_rec(0), _rec(10, probe=1), _rec(20, search=1), _rec(30),
+             _rec(40, probe=1), _rec(45, search=1), _rec(50),
+             _rec(60, probe=1), _rec(70)]
+    assert lb.check_streaks(trace) == (3, 2, 2)
+    assert lb.check_streaks([_rec(0)]) == (0, 0, 0)

@@ -169,3 +169,17 @@ def test_post_lag_whole_ld_periods_only():
     with pytest.raises(ValueError, match="whole number"):
         pipeline.post_after_d_ld(40, 16)
     assert pipeline.POST_AFTER_D_LD == pipeline.post_after_d_ld()
+
+
+def test_register_table_covers_every_register_of_the_rtl(monkeypatch):
+    # The table of the real RTL holds every register the RTL assigns; one left out fails.
+    regs = modes.register_table()
+    paths = {p for p, *_ in regs}
+    assert {"u_cal.st_q", "u_cal.mode_q", "u_cal.fcnt_q", "u_mode.cnt_q"} <= paths
+    mode = next(r for r in regs if r[0] == "u_cal.mode_q")
+    assert mode[3] == [3]                      # the search mode's unused code is tried
+    data = {k: dict(v) for k, v in modes.DATA_REGISTERS.items()}
+    del data["tx_cal"]["stuck_q"]
+    monkeypatch.setattr(modes, "DATA_REGISTERS", data)
+    with pytest.raises(modes.CaseFailure, match="u_cal.stuck_q"):
+        modes.register_table()
