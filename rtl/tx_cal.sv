@@ -181,7 +181,9 @@ module tx_cal #(
     logic [5:0] apu_q, apu_d, apd_q, apd_d;  // anchor codes: held at the bring-up's end or the last passed check
     logic [2:0] fcnt_q, fcnt_d;        // watchdog checks failed in a row since the anchor
     logic       fail_q, fail_d;        // a probe of the present check has failed
-    logic       run;                   // the state machine runs (enabled, legal, no restart)
+    logic       hold_q;                // st_q was ST_HOLD at the edge before
+    logic       entry;                 // the first word clock in ST_HOLD: a bring-up or a check has ended
+    assign entry = (st_q == ST_HOLD) && !hold_q;
 
     // Decision, step and probe helpers (combinational).
     logic       dec_ready;             // this word clock ends a decision
@@ -282,7 +284,6 @@ module tx_cal #(
         apd_d    = apd_q;
         fcnt_d   = fcnt_q;
         fail_d   = fail_q;
-        run      = 1'b0;
         do_probe    = 1'b0;
         probe_k     = 2'd0;
         do_finish   = 1'b0;
@@ -326,7 +327,6 @@ module tx_cal #(
             fcnt_d = 3'd0;
             fail_d = 1'b0;
         end else begin
-            run = 1'b1;
             case (st_q)
                 ST_WAIT: begin
                     tmr_d = tmr_q + 1'b1;
@@ -366,6 +366,7 @@ module tx_cal #(
                             rpu_d   = apu_q;
                             rpd_d   = apd_q;
                             fcnt_d  = 3'd0;
+                            fail_d  = 1'b0;   // the anchor is already back (ST_HOLD's entry below)
                             dcnt_d  = 3'd0;
                             tmr_d   = '0;
                             pin_d   = 3'd0;
@@ -420,7 +421,30 @@ module tx_cal #(
 
                 ST_HOLD: begin
                     if (tmr_q != {TW{1'b1}}) tmr_d = tmr_q + 1'b1;
-                    if (watch_en && !stuck_q && tmr_q >= TW'(WATCH_PERIOD - 1) && pfirst != 3'd4) begin
+                    // The first word clock here ends the bring-up or a watchdog check (fail_q:
+                    // a probe of it failed; the bring-up and a timed-out search leave fail_q 0).
+                    // The codes of a bring-up or of a check that passed become the anchor; a
+                    // failed check counts, and the STUCK_CHECKS-th in a row puts the anchor back
+                    // (the driver steps back to it), raises cal_stuck and stops the watchdog.
+                    // Taken from registers alone, one word clock after the check's last edge,
+                    // so that this choice does not lengthen the search's paths.
+                    if (entry) begin
+                        fail_d = 1'b0;
+                        if (!fail_q) begin
+                            apu_d  = puh_q;
+                            apd_d  = pdh_q;
+                            fcnt_d = 3'd0;
+                        end else if (fcnt_q == STUCK_LAST) begin
+                            stuck_d = 1'b1;
+                            puh_d   = apu_q;
+                            pdh_d   = apd_q;
+                            rpu_d   = apu_q;
+                            rpd_d   = apd_q;
+                            fcnt_d  = 3'd0;
+                        end else begin
+                            fcnt_d = fcnt_q + 3'd1;
+                        end
+                    end else if (watch_en && !stuck_q && tmr_q >= TW'(WATCH_PERIOD - 1) && pfirst != 3'd4) begin
                         do_probe = 1'b1;
                         probe_k  = pfirst_k;
                         fail_d   = 1'b0;
@@ -491,28 +515,6 @@ module tx_cal #(
                 default: rpd_d = pdh_q + 6'd1;
             endcase
         end
-
-        // The end of the bring-up or of a watchdog check (back to ST_HOLD from a probe or a
-        // search; a search that timed out has raised cal_stuck above). The bring-up's codes and
-        // those of a check that passed become the anchor; a failed check counts, and the
-        // STUCK_CHECKS-th in a row puts the anchor back (the driver steps back to it), raises
-        // cal_stuck and stops the watchdog.
-        if (run && st_d == ST_HOLD && st_q != ST_HOLD && !(stuck_d && !stuck_q)) begin
-            if (boot_q || !fail_q) begin
-                apu_d  = puh_d;
-                apd_d  = pdh_d;
-                fcnt_d = 3'd0;
-            end else if (fcnt_q == STUCK_LAST) begin
-                stuck_d = 1'b1;
-                puh_d   = apu_q;
-                pdh_d   = apd_q;
-                rpu_d   = apu_q;
-                rpd_d   = apd_q;
-                fcnt_d  = 3'd0;
-            end else begin
-                fcnt_d = fcnt_q + 3'd1;
-            end
-        end
     end
 
     always_ff @(posedge clk or posedge rst) begin
@@ -543,6 +545,7 @@ module tx_cal #(
             apd_q     <= CODE_START;
             fcnt_q    <= 3'd0;
             fail_q    <= 1'b0;
+            hold_q    <= 1'b0;
         end else begin
             st_q      <= st_d;
             mode_q    <= mode_d;
@@ -570,6 +573,7 @@ module tx_cal #(
             apd_q     <= apd_d;
             fcnt_q    <= fcnt_d;
             fail_q    <= fail_d;
+            hold_q    <= (st_q == ST_HOLD);
         end
     end
 
