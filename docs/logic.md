@@ -11,7 +11,7 @@ This page gives the design, the timing it relies on, and what was simulated.
 ```
           +-- tx_clkgen -------------------------------------------------------------+
  rst ---->|  rs_q: 3-flop reset synchroniser, set asynchronously by rst -> arst (ld)  |
- ld ----->|  div_q, wclk_q: divide-by-two, cleared by arst -> wclk (93.75 MHz) ------+--> wclk pin
+ ld ----->|  wclk_q: divide-by-two (div_q = its copy), reset by arst -> wclk ------+--> wclk pin
           |  wr_q: 2-flop synchroniser on wclk, set by arst -> wrst (word clock)     |
           +----------+----------------------------------------------------------------+
                      | wclk, wrst (word-clock domain)               arst, div_q (ld domain)
@@ -80,11 +80,15 @@ This page gives the design, the timing it relies on, and what was simulated.
 - `rst` is a raw pin. It sets the three flops of the reset synchroniser rs_q asynchronously;
   zeros shift in at the rising ld edges once it is low, so the ld domain's reset `arst` = rs_q[2]
   rises with rst and falls at the third rising ld edge after rst falls. arst resets every ld
-  register asynchronously (the 2:1 stage, the post thermometer and its delay line) and clears
-  div_q and wclk_q, so the divider stops with wclk low and starts in the same phase after every
-  reset: the first rising wclk edge is one ld period after arst falls. Both divider registers are
-  cleared by every reset, so no power-up state of the pair (one in four left them out of step)
-  survives a reset. The word-clock domain's reset `wrst` comes from wr_q, two flops on wclk set
+  register asynchronously (the 2:1 stage, the post thermometer and its delay line), clears
+  wclk_q and sets div_q, so the divider stops with wclk low and starts in the same phase after
+  every reset: the first rising wclk edge is one ld period after arst falls, and div_q is 1 there,
+  as it is in the first ld period of every word clock. No power-up state of the pair survives a
+  reset, nor (since div_q takes ~wclk_q) an upset. div_q is set rather than cleared so that
+  synthesis does not merge it with wclk_q: with the same data and the same reset the two flops
+  hold the same value at every edge, and yosys kept one (the stock flow found no wclk_q and its
+  word clock's root constraint failed); the set value only picks which half of the all-zero
+  reset word h_q takes at the first edge after the release. The word-clock domain's reset `wrst` comes from wr_q, two flops on wclk set
   asynchronously by arst: every word-clock register is in reset from the moment rst rises until
   the second rising wclk edge after the divider starts.
 - RST_MIN_NS = 1.0 ns (nominal): the shortest rst pulse that the logic is specified to catch.
@@ -412,9 +416,10 @@ watchdog stops, in two cases:
 - STUCK_CHECKS = 4 failed checks in a row (fcnt_q counts them; a check that passes resets it): a
   comparator that answers at random fails a check with a probability of 1 - 1/256 (the h-1 probe
   holds only on four weak answers in a row, 1/16 a side), and its searches settle near h, so
-  without this bound the held codes walked the code range (before this: six seeds of 30 000
-  word clocks ended at (0, 0), (4, 0), (16, 0), (0, 0), (0, 6) and (0, 0) with cal_done 1 and no
-  flag). With it, the held codes move for three checks at most, each search within WATCH_SPAN,
+  without this bound the held codes walked the code range (on commit e130a86's RTL the six
+  seeds of fix_random_comparator, 30 000 word clocks each, ended at (0, 0) five times and at
+  (6, 11) once, from the bring-up's (20, 17), with cal_done 1 and no cal_stuck: the run named in
+  "The logic bench" below). With it, the held codes move for three checks at most, each search within WATCH_SPAN,
   and then return to the anchor: the six seeds of fix_random_comparator end at the bring-up's
   codes (figures below).
 
@@ -744,7 +749,22 @@ The bench (`signoff sim signoff/tx.toml flow`, flow/flow_bench.py) runs the flow
 folder, then times 6_final.odb with the flow's 6_final.spef in openroad (flow/sta_corner.tcl), one
 Liberty corner loaded at a time, clocks propagated through the tree the flow built; the periods
 come from the timer's clocks and the derate from the SDC the timer writes back (write_sdc).
-The run of the present RTL and flow files (`signoff sim signoff/tx.toml flow` at commit b8db5f7,
+Runs of 2026-12-21 (`signoff sim signoff/tx.toml flow`, the routed layout with extracted
+parasitics, NUM_CORES 2 on a shared machine):
+
+- at commit d570196 (the repairs of 2026-12-21 before the check-end repair; 42.5 minutes):
+  route_violations = 0; setup slack -0.1501 ns slow (a word-clock path in tx_cal, u_cal.cal_pd to
+  u_cal.rpu[4], 10.5 ns of logic: docs/failures/logic-check-end-setup-path.md) and 1.8078 ns
+  fast; hold slack 0.2705 / 0.0851 ns; d into tx_mux16to4 setup 1.6108 / 3.1076 ns, hold 3.1734 /
+  1.9979 ns; load_period_ns 5.333, word_period_ns 10.666, derate_pct 5; 2,926 cells, 23,734 um2.
+  flow_setup_slow missed there.
+- at commit b9e78bd (the check-end repair, docs/failures/logic-check-end-setup-path.md): the run
+  was stopped in detailed routing after 36 minutes (iteration 11, 19 met3 spacing markers left;
+  the run before had cleared its 18 such markers only after about 35 minutes of detailed routing)
+  for want of time in this round. The slack of this RTL is not measured: flow_setup_slow stays
+  open until a run of the flow bench on it.
+
+Earlier, the five-bit RTL: the run of those RTL and flow files (`signoff sim signoff/tx.toml flow` at commit b8db5f7,
 pinned to one processor with `taskset -c 5`; the later commits change comments and documents
 only; the routed layout with extracted parasitics; 25.2 minutes for the flow) printed:
 
@@ -842,11 +862,84 @@ two directions each. The 7 word clocks more are the driver's one-step moves.
 
 ## The logic bench (benches/logic/logic.py, bench `logic`)
 
+### The repairs of 2026-12-21 (this RTL)
+
+`.venv/bin/python benches/logic/logic.py --workdir DIR` (the bench's own command, as `signoff sim
+signoff/tx.toml logic` runs it) at commit 79914cd (RTL simulation, Icarus and Verilator, around
+the nominal model; 149 s): cases = 34, failures = 0, unreachable_flagged = 1,
+unknown_outputs_after_reset = 0, powerup_states = 64, powerup_wrong = 0, oob_errors = 0,
+mode_cases = 5; 681 watchdog probes in all runs, none of which moved a driver code. Each figure is set after the checks it stands for:
+powerup_states counts the states equal to a right run from X (0 when that run is wrong),
+powerup_wrong the rest, mode_cases the mode cases that passed, oob_errors the sequences requested
+less those that passed every check of their case (mode_comreset, mode_comwake,
+fix_comreset_from_data, fix_gap_polarity), unreachable_flagged 1 only when both references are
+flagged and checked, unknown_outputs_after_reset every output bit when the harness's output list
+is not tx_logic's. cases is the cases run, as the rows define it; failures those that failed.
+The new and changed cases of that run:
+
+| case | result |
+|---|---|
+| fix_random_comparator | six seeds of 30 000 word clocks, random from word clock 400: cal_stuck at word clock 2416 / 2451 / 2431 / 2451 / 2421 / 2436, the driver at most 2 / 3 / 3 / 4 / 4 / 9 steps from the bring-up's (20, 17) and back there at the end, no move in the runs' second halves |
+| fix_dead_comparator | cmp_out stuck at 0 then 1: driver held at (20, 17) over 5,120 word clocks, cal_stuck from word clock 1044 |
+| fix_divider_upset | 1 deposited into div_q, and (another run) into wclk_q, at word clock 600: PRBS7's recurrence holds from 4 word clocks after it to the end |
+| fix_enable_restart | enable 0 at 600, 1 at 620: cal_done 0 from word clock 604, up again at 832; idle until the first data half at 835, PRBS7 from its seed |
+| fix_comreset_from_data | COMRESET at 600 during PRBS7: 960 UI of idle after the data, then six bursts of 320 UI at post 0 and gaps of 960 UI |
+| fix_gap_polarity | inverted COMWAKE: six bursts of 320 UI, gaps of 320 UI, every idle UI equal to the bit before (no UI at full swing) |
+| mode_comreset, mode_comwake | post 0 in every burst (COMWAKE after a PRESET_GEN1 write of 7) |
+| mode_polarity | inverted from data bit 3200 (a word boundary); idle after it all ones |
+| fix_illegal_states | 66 unused values of 13 registers (u_cal st_q 5..7, mode_q 3, dcnt_q 5..7, fcnt_q 4..7; u_mode cnt_q 30, 31, nb_q 6, 7, aidx_q 5..7, wset 17..31; u_regs data_sel_q 3; both PRBS registers 0; u_ser2 hset_q and line_q[0] 17..31) each left within 4 word clocks, the lane recalibrated to (20, 17) each time; every value used in post_sel_q, u_mode st_q, ccnt_q, pin_q, pidx_q, tmr_q, tick_q |
+| supply_step_up / down | restored after 454 / 522 word clocks; 1 / 2 of 17 checks failed, at most 1 in a row; no cal_stuck |
+| temp_ramp | longest run out of step 16 word clocks; 28 of 370 checks failed, at most 2 in a row; no cal_stuck |
+| drift_fast_ramp | x4: 25 of 99 checks failed, at most 2 in a row; x8: 21 of 58, at most 3 in a row; codes (19, 14) at the end of each; no cal_stuck |
+| drift_wide_step | 1.8 -> 1.62 V: (20, 17) -> (27, 21), restored after 554 word clocks; 1.8 -> 1.98 V: -> (15, 14), after 470; 1 of 17 checks failed each; no cal_stuck |
+
+Each repair's case on commit e130a86's RTL (the run that shows it fails there): a copy of the
+project at commit c10bb39 (and again at 79914cd for the six cases named below) in /tmp with rtl/ replaced by `git show e130a86:rtl/...` and the
+bench's register lists (modes.py counter_table, DATA_REGISTERS) cut to that RTL's registers (no
+fcnt_q, apu_q, apd_q, fail_q, lead_q; tick_q 6 bits; the search mode's code 3 taken as unused),
+`.venv/bin/python benches/logic/logic.py --workdir DIR --only ...` (RTL simulation):
+
+| case | on e130a86's RTL |
+|---|---|
+| fix_random_comparator | fails: in each of the six seeds "cal_stuck never rose", the driver ended at (0, 0) (seeds 1 to 5) and (6, 11) (seed 6) from the bring-up's (20, 17); cal_timeout or cal_unreachable rose in seeds 5 and 6 |
+| fix_enable_restart | fails: "cal_done did not fall with enable" |
+| fix_divider_upset | fails (c10bb39's and 79914cd's bench alike): after an upset of div_q, and after one of wclk_q, "2098 of 9465 bits after it break PRBS7's recurrence" (every word's halves swapped) |
+| fix_comreset_from_data | fails: "5 bursts, not 6" after the first idle (the first burst follows the data), and every burst at post 0x3ff |
+| fix_gap_polarity | fails (79914cd's bench): "6 UI of idle whose bit differs from the one before (full swing), at UI [432, 1072, 1712, 2352, 2992, 3632]", the first UI of each gap; and the idle words not inverted |
+| mode_comreset, mode_comwake | fail: "post 0x000003ff" (COMRESET) and "post 0x0000007f" (COMWAKE, PRESET_GEN1 7) in each burst, not 0 |
+| mode_polarity | fails: "no idle (inverted) after send = 0" |
+| fix_illegal_states | fails: "3 of 122 deposits not left": u_mode.cnt_q 30 and 31, u_regs.data_sel_q 3 (the search mode's code 3 and the slew counter's 4..63 are left there) |
+| supply_step_up, supply_step_down, temp_ramp, reset | pass (no repair of theirs; run to see that the new no-cal_stuck check and streak count do not depend on the new RTL) |
+
+The drift cases and false trips. cal_stuck's bound, STUCK_CHECKS = 4 failed checks in a row, must
+not trip on a working comparator. The cases report each run's failed checks (the table above): at most 1 in a row after the 5 % and 10 % supply steps, 2 in the specification's ramp, 2 and 3 in the ramps four and eight times faster. The
+ramp four and eight times faster than the specification's stands in for the corner with the most
+steps a degree (ss, codes about 2.5 times tt's: a hand estimate), the 10 % supply step for the
+size of a 5 % step at ss (pull-up 20 -> 27 on the nominal model, 8 steps at ss in the model stage).
+These run on the nominal (tt) model: the model stage's own drift runs at tt, ss and ff
+(model/bench.py on each corner's DC tables) run this RTL but were not rerun for this change.
+
+Planted faults on this RTL (tests/faults/logic_*.patch, refreshed here; `git apply --check`
+passes on commit 79914cd for all three). Each was run on a copy of the project (`cp` of the tracked
+files to /tmp, `patch -p1`), the whole bench at commit 2e90420 (its tx_cal and tx_clkgen differ from
+this RTL only in the two timing repairs: the check's end from registers, div_q set by arst):
+logic_deadband failures = 5 (no_dither, temp_ramp and drift_fast_ramp raise cal_stuck, a dithering
+watchdog fails check after check; drift_wide_step's code span (1, 2); one random seed ends off the
+bring-up's codes), logic_shared_codes failures = 17 (every calibration run: "N of N watchdog probes
+changed the driver's codes"), logic_powerup_slip failures = 15, powerup_states = 0,
+powerup_wrong = 64 (the run from X itself sends swapped halves, so the comparison is void). On
+commit 79914cd, the patches as committed, the cases that catch them (`--only`, not the whole
+bench): logic_deadband's no_dither and temp_ramp fail ("cal_stuck rose (at 2366)", "(at 20027)");
+logic_shared_codes' powerup_mid and supply_step_up fail ("2 of 2" and "17 of 17 watchdog probes
+changed the driver's codes"); logic_powerup_slip's powerup_states and fix_halves fail
+(powerup_states = 0, powerup_wrong = 64; "797 of 3577 bits break PRBS7's recurrence" in the run
+from X). The sign-off's faults check runs the whole bench on each.
+
 `signoff sim signoff/tx.toml logic` (or `.venv/bin/python benches/logic/logic.py --workdir DIR`;
 `--only CASE ...` while designing) runs self-checking cases around model/replica.py's
 nominal_comparator (the nominal typical-corner replica, offset 0, the stated noise 0.5 mV rms,
 fixed seeds), which answers for the replica's codes (rpu, rpd); its module docstring lists the
-cases (benches/logic/modes.py those of the power-up states and the modes). On this RTL (six-bit
+cases (benches/logic/modes.py those of the power-up states and the modes). On the RTL of commit eee4f1e (six-bit
 codes, START_CODE 32, WATCH_SPAN 12, the probe rule with HOLD_DECISIONS 4 and MOVE_DECISIONS 8),
 `signoff sim signoff/tx.toml logic --corner tt` at commit eee4f1e (RTL simulation around the
 nominal model) gave cases = 27, failures = 0, unreachable_flagged = 1,
@@ -876,7 +969,7 @@ noise-free table of the model's nominal replica (threshold answers at 1.8 V, 27 
 Each of the seven repair cases fails on the RTL before the repairs (its docstring in
 benches/logic/modes.py says how), and passes here.
 
-### What was simulated on this RTL
+### What was simulated on the RTL of commit eee4f1e (before the repairs of 2026-12-21)
 
 - tests/test_logic_probe.py (`.venv/bin/python -m pytest -q tests/test_logic_probe.py` at commit
   085773a, 4 tests, all passed), the probe rule around the stand-in comparator: a check of two
