@@ -1042,6 +1042,19 @@ on six bits.
 
 ## Open points and what was not done
 
+- The stock flow has not been run to its end on this RTL (commit b9e78bd's check-end repair): the
+  run before it (commit d570196) missed flow_setup_slow by 0.150 ns on the path that repair
+  shortens ("The stock OpenROAD flow").
+- The model stage's drift runs at tt, ss and ff (tx_logic on each corner's DC tables) were not
+  rerun with cal_stuck's new bound; the logic bench's stand-ins for the corners (drift_fast_ramp,
+  drift_wide_step) run on the nominal model. model/bench.py checks cal_timeout and
+  cal_unreachable but not cal_stuck after its drift runs.
+- The idle bench (transistors, a COMWAKE captured from tx_logic) was not rerun: with the bursts at
+  post 0 its burst_diff, entry and cm_step figures change.
+- A sequence asked for from S_IDLE starts its first burst at the next word clock, whatever idle
+  came before (a host that drops LINK.send and asks in the next word clock gets one idle word
+  before the first burst); only a request taken during data gets the lead gap.
+
 - The post change into and out of electrical idle and the bursts reaches the legs 1.21 / 1.66 UI
   after the first constant bit at tt / ss, in the second UI, and 0.97 UI after it at ff ("Modes",
   electrical idle): whole ld periods allow no closer launch that is never early. A post register
