@@ -20,6 +20,7 @@ Cases (each self-checking, each with a fixed seed):
                       is within 50 ohm +-10 % (and stay so), at most 2000, the final codes in step
                       (below); then each driver code's span at most one step; the pull-down
                       searched after each pull-up move
+  (every drift case: no cal_stuck, and the longest run of failed watchdog checks reported)
   temp_ramp           0 to 100 C in 1 ms, 10,000 word clocks at 100 C, 100 to 0 C in 1 ms, 10,000
                       word clocks at 0 C: the longest run of word clocks with a driver code more
                       than one step from the code that calibration settles at for the present
@@ -27,6 +28,9 @@ Cases (each self-checking, each with a fixed seed):
                       pull-down search's settled code against the pull-up code held at that
                       moment) or the impedance outside 50 ohm +-10 %, at most 2000; each driver
                       code's span in the two holds at most 1
+  drift_fast_ramp     the ramp at 4 and 8 times the specification's rate (a stand-in for a corner
+                      with more steps a degree): fewer than STUCK_CHECKS failed checks in a row
+  drift_wide_step     a 10 % supply step each way (about the codes' move of a 5 % step at ss)
   unreachable         references above and below the code range (rext 250 and 800 ohm): the pull-up
                       pinned at 63 and 0, cal_unreachable raised after PIN_DECISIONS decisions at the rail
   timeout             a dead comparator (cmp_out stuck at 0, then at 1): cal_timeout raised when the
@@ -51,14 +55,20 @@ one reset of the documented minimum (docs/logic.md RST_MIN_NS):
   powerup_states      64 random power-up states against the run from X (powerup_states,
                       powerup_wrong); the run from X itself idle until LINK.send, then PRBS7
   fix_halves, fix_dead_comparator, fix_illegal_states, fix_one_ld_reset, fix_host_writes,
-  fix_code_steps, fix_idle_before_cal   one case for each repair of the logic (modes.py gives
-                      each case's check and how it fails on the logic before the repairs)
-  mode_idle, mode_comreset, mode_comwake, mode_gen1, mode_polarity   the modes (mode_cases; the
-                      two out-of-band cases count their wrong sequences in oob_errors)
+  fix_code_steps, fix_idle_before_cal, fix_divider_upset, fix_random_comparator,
+  fix_enable_restart, fix_comreset_from_data, fix_gap_polarity   one case for each repair of the
+                      logic (modes.py gives each case's check and how it fails on the logic
+                      before its repair)
+  mode_idle, mode_comreset, mode_comwake, mode_gen1, mode_polarity   the modes (mode_cases counts
+                      those that passed; every case that requests a sequence counts it in
+                      oob_errors until its checks pass)
 
 Prints one line a case, then `cases = N`, `failures = N`, `unreachable_flagged = 0|1`,
 `unknown_outputs_after_reset = N`, `powerup_states = N`, `powerup_wrong = N`, `oob_errors = N`,
-`mode_cases = N`, and on one line the watchdog probes seen and how many moved a driver code. Exits non-zero when a run cannot be made (a missing tool, a
+`mode_cases = N`, and on one line the watchdog probes seen and how many moved a driver code.
+Each figure is set after the checks it stands for: powerup_states counts the states equal to a
+right run from X, mode_cases the mode cases that passed, oob_errors the sequences requested less
+those that passed, unreachable_flagged 1 only when both references are flagged and checked. Exits non-zero when a run cannot be made (a missing tool, a
 compile error, a crash); a case whose check fails counts in failures.
 Work folder: $SIGNOFF_DIR, or --workdir.
 """
@@ -102,6 +112,8 @@ SEED = 1
 Z_LO, Z_HI = 45.0, 55.0            # 50 ohm +-10 %
 RESTORE_MAX = 2000                 # word clocks (the specification's)
 STEP_WCLK = 2000                   # where drift starts, after the bring-up
+STUCK_CHECKS = 4                   # failed watchdog checks in a row that raise cal_stuck
+FAST_RAMP = (4, 8)                 # the fast ramps' rates, in times the specification's
 
 # References for the bring-up cases (nominal replica, 1.8 V, 27 C): the pull-up settles near
 # 0, 32 and 63 (the regions are checked, so that a changed model cannot move a case silently).
@@ -260,6 +272,28 @@ def probe_driver_changes(trace):
     return probes, changes
 
 
+def check_streaks(trace):
+    """(checks, failed, longest): the watchdog checks in the trace (each from a probe that follows a
+    stretch with neither probe nor search, to the next such stretch), those in which a search ran
+    (a probe failed), and the longest run of failed checks in a row. tx_cal raises cal_stuck at
+    STUCK_CHECKS failed checks in a row."""
+    checks = failed = longest = run = 0
+    in_check, bad = False, False
+    for rec in trace:
+        busy = rec["probe"] or rec["search"]
+        if not in_check and rec["probe"]:
+            in_check, bad = True, False
+        if in_check and rec["search"]:
+            bad = True
+        if in_check and not busy:
+            checks += 1
+            failed += bad
+            run = run + 1 if bad else 0
+            longest = max(longest, run)
+            in_check = False
+    return checks, failed, longest
+
+
 def pd_given(pu, vdd, temp, rext=None):
     """The pull-down code that calibration settles at against pull-up code pu (the strongest
     code whose pdn is still above ref; 0 if none): the pull-down is calibrated against the
@@ -342,8 +376,10 @@ def zout_ok(pu, pd, vdd, temp):
     return Z_LO <= z[0] <= Z_HI and Z_LO <= z[1] <= Z_HI, z
 
 
-def flags_ok(r, done=True, timeout=False, unreachable=False):
+def flags_ok(r, done=True, timeout=False, unreachable=False, stuck=False):
     f = r["flags"]
+    check((f["cal_stuck"] is not None) == stuck,
+          f"cal_stuck {'did not rise' if stuck else 'rose'} (at {f['cal_stuck']})")
     check((f["cal_done"] is not None) == done, f"cal_done {'did not rise' if done else 'rose'}")
     check((f["cal_timeout"] is not None) == timeout,
           f"cal_timeout {'did not rise' if timeout else 'rose'} (at {f['cal_timeout']})")
@@ -480,10 +516,12 @@ class Bench:
         off = max(abs(s_[2] - want[1]) for s_ in segs[k:])
         probes, _ = probe_driver_changes(r["trace"])
         rsp = replica_span(r, segs[k][0], STEP_WCLK + run_after)
+        nchk, nfail, streak = check_streaks(r["trace"])
         return (f"vdd {VDD} -> {new_vdd} V: driver codes {before} -> {segs[-1][1:]} (settled "
                 f"{want}), restored after {restore} word clocks, driver span {sp} (replica's {rsp}), "
                 f"zout {z[0]:.1f}/{z[1]:.1f} ohm, pull-down up to {off} steps from the model's "
-                f"settled pair, {probes} probes with the driver unchanged")
+                f"settled pair, {probes} probes with the driver unchanged; {nfail} of {nchk} checks "
+                f"failed, at most {streak} in a row (cal_stuck at {STUCK_CHECKS}), no cal_stuck")
 
     # -- temperature ramp
     def temp_ramp(self):
@@ -535,7 +573,9 @@ class Bench:
         changes = len(segs) - 1
         rsp_hot = replica_span(r, w[2] + RESTORE_MAX, w[3])
         probes, _ = probe_driver_changes(r["trace"])
-        return (f"harness {w[-1]} word clocks in {r['sim_wall_s']:.1f} s ({w[-1] / r['sim_wall_s']:.0f} "
+        nchk, nfail, streak = check_streaks(r["trace"])
+        return (f"{nfail} of {nchk} checks failed, at most {streak} in a row (cal_stuck at "
+                f"{STUCK_CHECKS}), no cal_stuck; harness {w[-1]} word clocks in {r['sim_wall_s']:.1f} s ({w[-1] / r['sim_wall_s']:.0f} "
                 f"word clocks/s, {len(r['decisions'])} decisions); "
                 f"0 -> 100 -> 0 C, 1 ms each way: codes {code_at(segs, w[1])} -> {code_at(segs, w[3])}"
                 f" -> {segs[-1][1:]}, {changes} driver-code changes, {probes} probes, longest run "
@@ -546,6 +586,46 @@ class Bench:
                 f"worst run from word clock {bad_worst and bad_worst[0]}: driver {bad_worst and bad_worst[1]}, "
                 f"settled {bad_worst and bad_worst[2]}, pull-down target {bad_worst and bad_worst[3]}, "
                 f"zout {bad_worst and tuple(round(x, 1) for x in bad_worst[4])}")
+
+    # -- drift beyond the specification's, as a stand-in for the corners
+    def drift_fast_ramp(self):
+        """The temperature ramp 0 -> 100 -> 0 C at FAST_RAMP times the specification's rate (each
+        way in 1 ms / factor, 4000 word clocks held at each end) on the nominal model: the codes
+        move that many times as many steps a watchdog check as at tt, more than the corner with
+        the most steps a degree (ss, whose codes are about 2.5 times tt's) would at the
+        specification's rate. No cal_stuck, no other flag, fewer than STUCK_CHECKS failed checks
+        in a row, and after the hold at 0 C the codes in step."""
+        notes = []
+        for factor in FAST_RAMP:
+            ramp, hold = 93750 // factor, 4000
+            w = [0, STEP_WCLK, STEP_WCLK + ramp, STEP_WCLK + ramp + hold,
+                 STEP_WCLK + 2 * ramp + hold, STEP_WCLK + 2 * ramp + 2 * hold]
+            temps = [0.0, 0.0, 100.0, 100.0, 0.0, 0.0]
+            pwl = [[self.t_ns(a), b] for a, b in zip(w, temps)]
+            pwl[0][0] = 0.0
+            r = self.run(comparator(temp=pwl), word_clocks=w[-1])
+            flags_ok(r)
+            nchk, nfail, streak = check_streaks(r["trace"])
+            check(streak < STUCK_CHECKS, f"x{factor}: {streak} failed checks in a row")
+            want = MODEL.settled_codes(VDD, 0.0, REXT)
+            end = (r["final"]["pu"], r["final"]["pd"])
+            ok, z, pdt = in_step(*end, VDD, 0.0, want[0])
+            check(ok, f"x{factor}: codes {end} at the end, settled pull-up {want[0]}, pull-down "
+                      f"{pdt} against it, zout {z}")
+            notes.append(f"x{factor} ({ramp} word clocks each way): {nfail} of {nchk} checks "
+                         f"failed, at most {streak} in a row, codes {end} at the end")
+        return "; ".join(notes) + f" (cal_stuck at {STUCK_CHECKS}); no cal_stuck"
+
+    def drift_wide_step(self):
+        """A 10 % supply step (1.8 -> 1.62 V and 1.8 -> 1.98 V, the model's range) on the nominal
+        model: it moves the codes about as far as the specification's 5 % step does at ss (the
+        pull-up 8 steps there). The codes follow (restored as in supply_step, within WATCH_SPAN
+        of a search) with no cal_stuck and fewer than STUCK_CHECKS failed checks in a row."""
+        notes = []
+        for new_vdd in (round(VDD * 0.9, 4), round(VDD * 1.1, 4)):
+            note = self.supply_step(new_vdd)
+            notes.append(note.split(", zout")[0] + "; " + note.split("; ")[-1])
+        return "; ".join(notes)
 
     # -- unreachable references
     def unreachable(self):
@@ -698,9 +778,12 @@ class Bench:
     # -- reset
     def reset(self):
         r = calloop.run(self.workdir, comparator(), {"word_clocks": 10})
-        self.reset_unknowns = r["unknown_after_reset"]["count"]
         ports = rtl_outputs()
         listed = harness_outputs()
+        # The figure, once the harness is known to count every output: the unknown bits, or
+        # every output bit when the harness's list is not tx_logic's.
+        ok_list = set(ports) == set(listed) and {"pu", "pd", "rpu", "rpd"} <= set(ports)
+        self.reset_unknowns = r["unknown_after_reset"]["count"] if ok_list else sum(rtl_widths().values())
         check(set(ports) == set(listed), f"harness outputs {sorted(listed)} != tx_logic outputs {sorted(ports)}")
         check({"pu", "pd", "rpu", "rpd"} <= set(ports), f"tx_logic lacks driver or replica codes: {ports}")
         check(self.reset_unknowns == 0, f"unknown output bits after reset: {r['unknown_after_reset']['bits']}")
@@ -775,6 +858,8 @@ def main(argv=None):
         ("supply_step_up", lambda: bench.supply_step(round(VDD * 1.05, 4))),
         ("supply_step_down", lambda: bench.supply_step(round(VDD * 0.95, 4))),
         ("temp_ramp", bench.temp_ramp),
+        ("drift_fast_ramp", bench.drift_fast_ramp),
+        ("drift_wide_step", bench.drift_wide_step),
         ("unreachable", bench.unreachable),
         ("timeout", bench.timeout),
         ("prbs7", lambda: bench.prbs_case(0, prbs.prbs7, "PRBS7")),
@@ -785,7 +870,7 @@ def main(argv=None):
         ("reset", bench.reset),
         # Power-up states (Verilator, seeded random registers) against the run from X.
         ("powerup_states", mb.powerup),
-        # The seven repairs of 2026-12-20, each a case that fails on the logic before them.
+        # The repairs, each a case that fails on the logic before it (modes.py).
         ("fix_halves", mb.fix_halves),
         ("fix_dead_comparator", mb.fix_dead_comparator),
         ("fix_illegal_states", mb.fix_illegal_states),
@@ -793,6 +878,11 @@ def main(argv=None):
         ("fix_host_writes", mb.fix_host_writes),
         ("fix_code_steps", mb.fix_code_steps),
         ("fix_idle_before_cal", mb.fix_idle_before_cal),
+        ("fix_divider_upset", mb.fix_divider_upset),
+        ("fix_random_comparator", mb.fix_random_comparator),
+        ("fix_enable_restart", mb.fix_enable_restart),
+        ("fix_comreset_from_data", mb.fix_comreset_from_data),
+        ("fix_gap_polarity", mb.fix_gap_polarity),
         # The modes.
         ("mode_idle", mb.mode_idle),
         ("mode_comreset", mb.mode_comreset),
@@ -839,7 +929,7 @@ def main(argv=None):
             return 1
         print(f"powerup_states = {mb.powerup_states}")
         print(f"powerup_wrong = {mb.powerup_wrong}")
-    if names & {"mode_comreset", "mode_comwake"}:
+    if names & {"mode_comreset", "mode_comwake", "fix_comreset_from_data", "fix_gap_polarity"}:
         print(f"oob_errors = {mb.oob_errors}")
     mode_names = [n for n in names if n.startswith("mode_")]
     if mode_names:
