@@ -8,6 +8,8 @@ constant TAU; the common mode is CM_BURST in the bursts and CM_GAP in the gap. T
 breakpoints themselves (piecewise linear), so interpolation is exact.
 """
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -237,58 +239,105 @@ def test_gap_bits_must_be_idle():
 
 
 # ------------------------------------------------------------------ pipeline rule
-def test_post_offset_rule(monkeypatch):
-    for name, value in (("D_TO_LEGS_NS", 5.60), ("M_TO_GATE_NS", 0.05), ("POST_LAUNCH_NS", 0.40),
-                        ("POST_PIN_TO_GATE_NS", 0.08)):
-        monkeypatch.setattr(pipeline, name, {"nokit": value})
+def lat(d_to_legs=(5.60, 5.60), m_to_gate=(0.05, 0.05), post_launch=(0.40, 0.40),
+        post_pin_to_gate=(0.08, 0.08), corner="nokit"):
+    """Latencies as one run of the latency deck would give them at a corner that is not measured
+    (the made-up name nokit): rising and falling edges."""
+    return pipeline.Latencies(corner, (0.42, 0.43), d_to_legs, m_to_gate, post_launch,
+                              post_pin_to_gate)
+
+
+def test_post_offset_rule():
+    x = lat()
     # post at the gate: n 5.333 + 0.48 ns; data: 5.65 ns
-    assert pipeline.post_gate_offset_ui("nokit", 1) == pytest.approx((16 / 3 + 0.48 - 5.65) * 3)
-    assert pipeline.post_delay_ld("nokit") == 1
-    assert pipeline.post_pin_after_m_ns("nokit") == pytest.approx(0.40 - 5.60)
-    assert pipeline.d_to_legs_ld("nokit") == pytest.approx(5.60 / (16 / 3))
-    with pytest.raises(ValueError, match="no pipeline latency"):
-        pipeline.d_to_legs_ui("tt_unknown")
+    assert pipeline.post_gate_offset_ui(x, 1) == pytest.approx((16 / 3 + 0.48 - 5.65) * 3)
+    assert pipeline.post_delay_ld(x) == 1
+    assert pipeline.post_pin_after_m_ns(x) == pytest.approx(0.40 - 5.60)
+    assert pipeline.d_to_legs_ld(x) == pytest.approx(5.60 / (16 / 3))
+    assert pipeline.d_to_legs_ui(x) == pytest.approx(5.60 * 3)
     # a post path 0.2 ns slower than the data's lands the change 1.2 UI late: still 1, never 0
-    monkeypatch.setattr(pipeline, "POST_LAUNCH_NS", {"nokit": 0.60 + 0.0})
-    monkeypatch.setattr(pipeline, "D_TO_LEGS_NS", {"nokit": 5.40})
-    assert pipeline.post_gate_offset_ui("nokit", 1) == pytest.approx((16 / 3 + 0.68 - 5.45) * 3)
-    assert pipeline.post_delay_ld("nokit") == 1
-    monkeypatch.setattr(pipeline, "D_TO_LEGS_NS", {"nokit": 30.0})
+    y = lat(d_to_legs=(5.40, 5.40), post_launch=(0.60, 0.60))
+    assert pipeline.post_gate_offset_ui(y, 1) == pytest.approx((16 / 3 + 0.68 - 5.45) * 3)
+    assert pipeline.post_delay_ld(y) == 1
     with pytest.raises(ValueError, match="no delay of 0 to 3"):
+        pipeline.post_delay_ld(lat(d_to_legs=(21.0, 21.0)))
+
+
+def test_the_rule_takes_the_worst_edges():
+    # the earliest post change against the latest first bit
+    x = lat(d_to_legs=(5.60, 5.80), post_launch=(0.40, 0.30))
+    assert pipeline.post_gate_offset_ui(x, 1) == pytest.approx((16 / 3 + 0.38 - 5.85) * 3)
+    assert pipeline.post_pin_after_m_ns(x) == pytest.approx(0.35 - 5.70)
+
+
+def test_the_rtl_delay_is_checked_against_the_rule():
+    x = lat()
+    assert pipeline.check_rule(x, 1) == pytest.approx(pipeline.post_gate_offset_ui(x, 1))
+    with pytest.raises(ValueError, match="before the first constant bit"):
+        pipeline.check_rule(x, 0)
+    with pytest.raises(ValueError, match="later than the rule's delay"):
+        pipeline.check_rule(x, 2)
+    # data 0.2 ns later than post can follow within one ld period: the rule wants 2
+    late = lat(d_to_legs=(5.90, 5.90), post_launch=(0.40, 0.40))
+    assert pipeline.post_delay_ld(late) == 2
+    with pytest.raises(ValueError, match="IDLE_POST_DELAY_LD = 1 breaks the delay rule at nokit"):
+        pipeline.check_rule(late, 1)
+
+
+def test_latencies_refuse_bad_input():
+    with pytest.raises(ValueError, match="no value measured"):
+        lat(d_to_legs=(), m_to_gate=())
+    with pytest.raises(ValueError, match="not a latency"):
+        lat(d_to_legs=(float("nan"), 5.6))
+    with pytest.raises(ValueError, match="not a latency"):
+        lat(post_launch=(-0.1, 0.4))
+    with pytest.raises(ValueError, match="data edges to the legs"):
+        lat(m_to_gate=(0.05,))
+    with pytest.raises(ValueError, match="not a Latencies"):
         pipeline.post_delay_ld("nokit")
 
 
-def test_the_delay_follows_the_measured_latency():
-    # the parameter's value is the rule's at every measured corner, and the figures are there
-    assert set(pipeline.CORNERS) <= set(pipeline.D_TO_LEGS_NS)
-    for corner in pipeline.CORNERS:
-        assert pipeline.post_delay_ld(corner) == pipeline.IDLE_POST_DELAY_LD
-        assert 0 <= pipeline.RESIDUE_UI[corner] < 2
-        assert pipeline.D_TO_LEGS_LD[corner] == pytest.approx(pipeline.D_TO_LEGS_UI[corner] / 16)
-
-
 def test_the_logic_benchs_counts():
-    # the names the logic bench imports: whole UI from its sampling instant, their difference the
-    # parameter's whole ld periods
+    # the names the logic bench imports: by construction, the data's bit in UI 10 from its
+    # sampling instant, post on the ld grid IDLE_POST_DELAY_LD periods earlier
     assert pipeline.PLACEHOLDER is False
+    assert pipeline.D_TO_LEGS_D_UI == 10
+    assert pipeline.D_TO_LEGS_POST_UI == 10 - 16 * pipeline.IDLE_POST_DELAY_LD
     assert pipeline.POST_AFTER_D_LD == pipeline.IDLE_POST_DELAY_LD == pipeline.post_after_d_ld()
-    for corner in pipeline.CORNERS:
-        assert pipeline.D_TO_LEGS_D_UI <= pipeline.D_FROM_SAMPLE_UI[corner] < pipeline.D_TO_LEGS_D_UI + 1
-        # the post value really reaches the legs no earlier than the count says
-        assert pipeline.POST_FROM_SAMPLE_UI[corner] + 16 * pipeline.IDLE_POST_DELAY_LD >= \
-            pipeline.D_FROM_SAMPLE_UI[corner]
     assert pipeline.post_after_d_ld(48, 16) == 2
     with pytest.raises(ValueError, match="whole number"):
         pipeline.post_after_d_ld(40, 16)
 
 
-def test_the_rtl_launches_post_at_the_measured_delay():
-    # tx_logic's own default (and tx_ser2's, where the delay line sits) is the measured delay, so
-    # that the lane gets the override where the idle bench sends it
-    import re
-    from pathlib import Path
+def test_the_count_is_checked_against_a_measurement():
+    # from the sampling instant (launch + 2.667 - 0.5 ns): 5.65 ns -> 10.45 UI, in UI 10
+    x = lat()
+    got = pipeline.check_logic_counts(x)
+    assert got == pytest.approx([(5.65 - (8 / 3 - 0.5)) * 3] * 2)
+    assert pipeline.post_from_sample_ui(x) == pytest.approx([(0.48 - (8 / 3 - 0.5)) * 3] * 2)
+    # a data path 0.2 ns slower puts the rising bit in UI 11: the construction's count is wrong
+    with pytest.raises(ValueError, match="not in UI 10"):
+        pipeline.check_logic_counts(lat(d_to_legs=(5.80, 5.60)))
+    with pytest.raises(ValueError, match="not in UI 10"):
+        pipeline.check_logic_counts(lat(d_to_legs=(5.30, 5.60)))
+
+
+def test_the_delay_is_read_from_the_rtl(tmp_path):
     root = Path(__file__).resolve().parents[1]
     for name in ("tx_logic.sv", "tx_ser2.sv"):
         text = (root / "rtl" / name).read_text()
         found = re.findall(r"parameter\s+int\s+unsigned\s+IDLE_POST_DELAY_LD\s*=\s*(\d+)", text)
         assert found == [str(pipeline.IDLE_POST_DELAY_LD)], name
+    assert pipeline.rtl_idle_post_delay_ld() == pipeline.IDLE_POST_DELAY_LD
+    # a missing file, a missing parameter and two defaults that disagree are refused
+    with pytest.raises(ValueError, match="does not exist"):
+        pipeline.rtl_idle_post_delay_ld(tmp_path)
+    (tmp_path / "tx_logic.sv").write_text("parameter int unsigned IDLE_POST_DELAY_LD = 1\n")
+    (tmp_path / "tx_ser2.sv").write_text("module tx_ser2; endmodule\n")
+    with pytest.raises(ValueError, match="0 times"):
+        pipeline.rtl_idle_post_delay_ld(tmp_path)
+    (tmp_path / "tx_ser2.sv").write_text("parameter int unsigned IDLE_POST_DELAY_LD = 2\n")
+    with pytest.raises(ValueError, match="disagree"):
+        pipeline.rtl_idle_post_delay_ld(tmp_path)
+    (tmp_path / "tx_ser2.sv").write_text("parameter int unsigned IDLE_POST_DELAY_LD = 1\n")
+    assert pipeline.rtl_idle_post_delay_ld(tmp_path) == 1

@@ -1,13 +1,12 @@
-"""Pipeline latency of the lane from tx_logic's pins to the driver's legs, and the delay of the
-post override in electrical idle that follows from it.
+"""Pipeline latency of the lane from tx_logic's pins to the driver's legs, the delay rule of the
+post override in electrical idle, and the logic bench's counts.
 
 Electrical idle is constant words on d and post = 16 of 32 legs on the post tap. The post
 thermometer goes from tx_logic straight to the legs of both tx_sst_half; the data goes d ->
 tx_mux16to4 -> tx_mux4to1 -> tx_predrv -> the legs, about one ld period longer. tx_logic therefore
 launches its post override IDLE_POST_DELAY_LD ld periods after the half it belongs to, so that it
 reaches the legs as close after the first constant bit as whole ld periods allow (post_delay_ld():
-never before it). Measured, it lands RESIDUE_UI after that bit at a leg's gate: 0.97 UI at ff
-(within the first bit's UI), 1.21 at tt and 1.66 at ss (in the next UI, the second constant bit).
+never before it).
 
 The contract with tx_logic (rtl/tx_ser2.sv): d[15:0] and post[31:0] are both launched on the
 FALLING edge of ld by flops of the same kind; the post value that goes with the half launched on
@@ -15,77 +14,125 @@ falling ld edge n is launched on falling edge n + IDLE_POST_DELAY_LD. (The harne
 model/calloop.py reads d and post at the same instant, so its capture holds each post value with
 the half launched together with it, IDLE_POST_DELAY_LD halves after its own data.)
 
-Figures (ns), measured on the transistor lane by benches/idle/latency.py, run as
-`signoff sim sweeps/latency.toml latency --corner C` (C = tt, ss, ff) at commit MEASURED_AT, with
-tx_sst_half extracted (the sign-off netlist) and the codes of tx_logic on the model at each corner:
-- D_LAUNCH_NS: the falling ld edge at the lane's ld (vdd/2) to d0 at vdd/2: the bench's launch
-  flop (sky130_fd_sc_hd__dfxtp_1 clocked through one sky130_fd_sc_hd__inv_2, as the lane bench);
-- D_TO_LEGS_NS: the falling ld edge that launches a half to that half's first bit at the legs'
-  m input (the main predriver's y at vdd/2), launch flop included, over all-ones and all-zeros
-  halves (rising and falling first bits; RANGE gives their spread);
-- M_TO_GATE_NS: m to the AOI22 output g of a main leg (the leg's own select, vdd/2);
-- POST_LAUNCH_NS: the falling ld edge to post0 at vdd/2 (the same flop type);
-- POST_PIN_TO_GATE_NS: post0 at vdd/2 to g of post leg 0 (its post inverter and AOI22).
-"""
+No latency is stored here. The idle bench (benches/idle/idle.py) measures them on the transistor
+lane in its own run at its corner (benches/idle/latency.py's deck) and hands them to the
+functions below as a Latencies; IDLE_POST_DELAY_LD is read from the RTL (rtl_idle_post_delay_ld).
 
+A Latencies holds, in ns:
+- d_launch: the falling ld edge at the lane's ld (vdd/2) to d0 at vdd/2 (the bench's launch flop,
+  sky130_fd_sc_hd__dfxtp_1 clocked through one sky130_fd_sc_hd__inv_2, as the lane bench);
+- d_to_legs: the falling ld edge that launches a half to that half's first bit at the legs' m
+  input (the main predriver's y at vdd/2), launch flop included, one value per half that starts
+  with an edge (rising and falling first bits);
+- m_to_gate: m to the AOI22 output g of a main leg (the leg's own select, vdd/2), per edge;
+- post_launch: the falling ld edge to post0 at vdd/2 (the same flop type), per post edge;
+- post_pin_to_gate: post0 at vdd/2 to g of post leg 0 (its post inverter and AOI22), per edge.
+"""
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
 UI_NS = 1e9 / 3e9            # 0.3333 ns
 LD_NS = 16 * UI_NS            # 5.333 ns: one ld period, one half on d
 WORD_CLOCK_NS = 2 * LD_NS     # 10.667 ns, 32 UI
-
-# benches/idle/latency.py at 517c604 (the blocks' netlists as at 68999e1; the RTL only gives the
-# codes): `signoff sim sweeps/latency.toml latency --corner tt` (codes pu 9 pd 8) and
-# `... --corner ss --out build/signoff/latency_ss` (codes 24 / 25) and `... --corner ff --out
-# build/signoff/latency_ff` at c676998 (the same bench and blocks; the merged RTL: codes 3 / 3).
-# All taken at five-bit codes, before the trim's half unit (old code k is about new code 2k).
-MEASURED_AT = "517c604"
-CORNERS = ("tt", "ss", "ff")
-D_LAUNCH_NS = {"tt": 0.4251, "ss": 0.5725, "ff": 0.3375}
-D_TO_LEGS_NS = {"tt": 5.4692, "ss": 5.4961, "ff": 5.4472}
-D_TO_LEGS_RANGE_NS = {"tt": (5.4630, 5.4753), "ss": (5.4930, 5.4993), "ff": (5.4427, 5.4518)}
-M_TO_GATE_NS = {"tt": 0.1202, "ss": 0.1602, "ff": 0.0950}
-POST_LAUNCH_NS = {"tt": 0.5268, "ss": 0.6986, "ff": 0.4315}
-POST_PIN_TO_GATE_NS = {"tt": 0.1315, "ss": 0.1771, "ff": 0.1003}
-
-# The delay that tx_logic's parameter IDLE_POST_DELAY_LD takes: the post override launched this many
-# ld periods after the first constant half (post_delay_ld() gives it at every corner; a test holds
-# the two equal).
-IDLE_POST_DELAY_LD = 1
+UI_PER_LD = 16
+RTL_FILES = ("tx_logic.sv", "tx_ser2.sv")   # both declare the parameter; their defaults must agree
+_PARAMETER = re.compile(r"parameter\s+int\s+unsigned\s+IDLE_POST_DELAY_LD\s*=\s*(\d+)")
 
 
-def _corner(corner):
-    if corner not in D_TO_LEGS_NS:
-        raise ValueError(f"no pipeline latency measured at corner {corner!r} (measured: "
-                         f"{', '.join(sorted(D_TO_LEGS_NS))})")
-    return corner
+def rtl_idle_post_delay_ld(rtl_dir=ROOT / "rtl"):
+    """The default of tx_logic's (and tx_ser2's) parameter IDLE_POST_DELAY_LD, read from the RTL.
+    ValueError when a file is missing, declares it other than once, or the two disagree."""
+    found = {}
+    for name in RTL_FILES:
+        path = Path(rtl_dir) / name
+        if not path.is_file():
+            raise ValueError(f"{path} does not exist: no IDLE_POST_DELAY_LD to read")
+        values = _PARAMETER.findall(path.read_text())
+        if len(values) != 1:
+            raise ValueError(f"{path} declares IDLE_POST_DELAY_LD {len(values)} times, not once")
+        found[name] = int(values[0])
+    if len(set(found.values())) != 1:
+        raise ValueError(f"the RTL's defaults of IDLE_POST_DELAY_LD disagree: {found}")
+    return found[RTL_FILES[0]]
 
 
-def d_to_legs_ld(corner):
-    """The data's latency to the legs in ld periods."""
-    return D_TO_LEGS_NS[_corner(corner)] / LD_NS
+@dataclass(frozen=True)
+class Latencies:
+    """The lane's latencies at one corner, measured in one run (ns; the module docstring)."""
+    corner: str
+    d_launch: tuple
+    d_to_legs: tuple
+    m_to_gate: tuple
+    post_launch: tuple
+    post_pin_to_gate: tuple
+
+    def __post_init__(self):
+        if not isinstance(self.corner, str) or not self.corner:
+            raise ValueError(f"corner {self.corner!r} is not a name")
+        for name in ("d_launch", "d_to_legs", "m_to_gate", "post_launch", "post_pin_to_gate"):
+            values = tuple(float(x) for x in getattr(self, name))
+            if not values:
+                raise ValueError(f"{name} at {self.corner}: no value measured")
+            if not all(math.isfinite(x) and 0.0 < x < 4 * LD_NS for x in values):
+                raise ValueError(f"{name} at {self.corner}: {values} ns is not a latency of "
+                                 f"0 to 4 ld periods")
+            object.__setattr__(self, name, values)
+        if len(self.d_to_legs) != len(self.m_to_gate):
+            raise ValueError(f"at {self.corner}: {len(self.d_to_legs)} data edges to the legs but "
+                             f"{len(self.m_to_gate)} to a main leg's gate")
+        if len(self.post_launch) != len(self.post_pin_to_gate):
+            raise ValueError(f"at {self.corner}: {len(self.post_launch)} post launches but "
+                             f"{len(self.post_pin_to_gate)} post edges at the gate")
+
+    @staticmethod
+    def _mean(values):
+        return sum(values) / len(values)
+
+    def data_at_gate_ns(self):
+        """Each measured first bit at a main leg's gate, from its falling ld edge (ns)."""
+        return [a + b for a, b in zip(self.d_to_legs, self.m_to_gate)]
+
+    def post_at_gate_ns(self):
+        """Each measured post change at a post leg's gate, from its falling ld edge (ns)."""
+        return [a + b for a, b in zip(self.post_launch, self.post_pin_to_gate)]
 
 
-def d_to_legs_ui(corner):
-    """The data's latency to the legs in UI."""
-    return D_TO_LEGS_NS[_corner(corner)] / UI_NS
+def _check(lat):
+    if not isinstance(lat, Latencies):
+        raise ValueError(f"{lat!r} is not a Latencies measured at a corner")
+    return lat
 
 
-def post_gate_offset_ui(corner, delay_ld=IDLE_POST_DELAY_LD):
+def d_to_legs_ld(lat):
+    """The data's mean latency to the legs in ld periods."""
+    return Latencies._mean(_check(lat).d_to_legs) / LD_NS
+
+
+def d_to_legs_ui(lat):
+    """The data's mean latency to the legs in UI."""
+    return Latencies._mean(_check(lat).d_to_legs) / UI_NS
+
+
+def post_gate_offset_ui(lat, delay_ld):
     """Where a post change launched delay_ld ld periods after a half reaches a post leg's gate,
-    against that half's first bit at a main leg's gate, in UI (0 to 1: within the first bit)."""
-    c = _corner(corner)
-    data = D_TO_LEGS_NS[c] + M_TO_GATE_NS[c]
-    post = delay_ld * LD_NS + POST_LAUNCH_NS[c] + POST_PIN_TO_GATE_NS[c]
-    return (post - data) / UI_NS
+    against that half's first bit at a main leg's gate, in UI, taken at its worst: the earliest
+    measured post change (rising or falling) against the latest measured first bit (rising or
+    falling). 0 to 1: within the first constant bit."""
+    _check(lat)
+    return (delay_ld * LD_NS + min(lat.post_at_gate_ns()) - max(lat.data_at_gate_ns())) / UI_NS
 
 
-def post_pin_after_m_ns(corner):
+def post_pin_after_m_ns(lat):
     """When the post value launched with a half reaches the post pins, against that half's first
-    bit at the legs' m input (ns; negative: the post pins lead it, by about an ld period)."""
-    c = _corner(corner)
-    return POST_LAUNCH_NS[c] - D_TO_LEGS_NS[c]
+    bit at the legs' m input (ns, means; negative: the post pins lead it, by about an ld period)."""
+    _check(lat)
+    return Latencies._mean(lat.post_launch) - Latencies._mean(lat.d_to_legs)
 
 
-def post_delay_ld(corner):
+def post_delay_ld(lat):
     """The delay rule: the smallest whole number of ld periods whose post change reaches the post
     leg's gate no earlier than the first constant bit reaches a main leg's gate
     (post_gate_offset_ui >= 0). An earlier post change would move the legs while the half before
@@ -94,16 +141,26 @@ def post_delay_ld(corner):
     setting (a differential step in the gap). The residue, post_gate_offset_ui at that delay, is
     within the first constant bit when it is below 1 UI."""
     for n in range(0, 4):
-        if post_gate_offset_ui(corner, n) >= 0.0:
+        if post_gate_offset_ui(lat, n) >= 0.0:
             return n
     raise ValueError(f"no delay of 0 to 3 ld periods puts the post change at or after the first "
-                     f"constant bit at {corner}")
+                     f"constant bit at {lat.corner}")
 
 
-# The figures in ld periods and UI, and where the post change lands at IDLE_POST_DELAY_LD.
-D_TO_LEGS_LD = {c: D_TO_LEGS_NS[c] / LD_NS for c in CORNERS}
-D_TO_LEGS_UI = {c: D_TO_LEGS_NS[c] / UI_NS for c in CORNERS}
-RESIDUE_UI = {c: post_gate_offset_ui(c) for c in CORNERS}
+def check_rule(lat, delay_ld):
+    """ValueError when delay_ld (the RTL's IDLE_POST_DELAY_LD) is not the rule's delay at this
+    corner: too short (the post change reaches the legs before the first constant bit) or longer
+    than the smallest that meets the rule (it lands a whole ld period later than it need).
+    Returns the residue, post_gate_offset_ui at delay_ld."""
+    want = post_delay_ld(lat)
+    residue = post_gate_offset_ui(lat, delay_ld)
+    if delay_ld != want:
+        why = ("reaches the post leg's gate before the first constant bit reaches a main leg's "
+               "gate" if delay_ld < want else "lands a whole ld period later than the rule's delay")
+        raise ValueError(f"IDLE_POST_DELAY_LD = {delay_ld} breaks the delay rule at {lat.corner}: "
+                         f"the post change {why} ({residue:+.3f} UI from it; the rule gives "
+                         f"{want} ld periods)")
+    return residue
 
 
 # ------------------------------------------------------------------ the logic bench's counts
@@ -112,27 +169,57 @@ RESIDUE_UI = {c: post_gate_offset_ui(c) for c in CORNERS}
 # that half, i.e. half an ld period after the falling edge that launched both, less 0.5 ns:
 #   D_TO_LEGS_D_UI     a bit of a d half at tx_logic's d pins -> that bit at the legs
 #   D_TO_LEGS_POST_UI  a post value at tx_logic's post pins   -> that value at the legs
-# Measured (from the figures above, to a leg's gate), from that instant:
-#   d:    tt 10.27, ss 10.47, ff 10.13 UI: the bit starts in UI 10 at every corner;
-#   post: tt -4.52, ss -3.87, ff -4.90 UI (it reaches the legs before the sampling instant).
-# Their difference, 14.34 to 15.03 UI, is not a whole number of ld periods, and the logic moves
-# post by whole ld periods only. D_TO_LEGS_D_UI is the whole UI in which the data's bit starts;
-# D_TO_LEGS_POST_UI is the post latency taken to the ld grid by post_delay_ld()'s rule (never
-# before the first constant bit): D_TO_LEGS_D_UI - UI_PER_LD * IDLE_POST_DELAY_LD. The post change
-# then lands RESIDUE_UI after the first constant bit, not in its UI at tt and ss.
+#
+# They follow from the serializer's construction:
+# - d: the half sits in the logic's word register from the falling ld edge that launches it and
+#   is sampled 0.5 ns (1.5 UI) before ld rises. ld rises t_cq (tx_div4's clock-to-ld) after a
+#   rising phase-0 edge; tx_mux16to4's load pulse takes the word at the next rising ck edge, one
+#   ck period (T = 4 UI) after that one, and its first window carrying d0 opens one ck period
+#   after the load, when c0 rises at tx_mux4to1 (window 0: c270 AND c0). So d0's window opens
+#   1.5 + 4 + 4 UI - t_cq = 9.5 UI - t_cq after the sampling instant, and d0 reaches a main leg's
+#   gate delta = t_mux4to1 + t_predrv + t_AOI22 - t_cq later. Whenever 0.5 UI <= delta < 1.5 UI
+#   (the gates' delays from a phase's edge to the leg, less the divider's clock-to-ld: about 0.6
+#   to 1.0 UI), the bit starts in UI D_TO_LEGS_D_UI = 10 from the sampling instant. That
+#   condition is analog: the idle bench checks it at every corner it runs, from its own run's
+#   latencies (d_from_sample_ui).
+# - post: the post pins drive the legs' selects directly (no register between), so post reaches
+#   the legs within the ld period of its launch; the logic moves post by whole ld periods only,
+#   and tx_ser2 launches the post value of a half IDLE_POST_DELAY_LD falling edges after that
+#   half. The post latency is therefore counted on the ld grid, by the delay rule (never before
+#   the first constant bit, which the idle bench checks at every corner it runs):
+#   D_TO_LEGS_POST_UI = D_TO_LEGS_D_UI - UI_PER_LD * IDLE_POST_DELAY_LD.
+# - So a post entry of the logic's record meets at the legs the d half of the entry
+#   POST_AFTER_D_LD = IDLE_POST_DELAY_LD ld periods earlier (post_after_d_ld()).
 PLACEHOLDER = False
-UI_PER_LD = 16
 SAMPLE_BEFORE_LOAD_NS = 0.5
 _SAMPLE_AFTER_LAUNCH_NS = LD_NS / 2 - SAMPLE_BEFORE_LOAD_NS
-D_FROM_SAMPLE_UI = {c: (D_TO_LEGS_NS[c] + M_TO_GATE_NS[c] - _SAMPLE_AFTER_LAUNCH_NS) / UI_NS
-                    for c in CORNERS}
-POST_FROM_SAMPLE_UI = {c: (POST_LAUNCH_NS[c] + POST_PIN_TO_GATE_NS[c] - _SAMPLE_AFTER_LAUNCH_NS)
-                       / UI_NS for c in CORNERS}
-_d_whole = {int(D_FROM_SAMPLE_UI[c] // 1) for c in CORNERS}
-if len(_d_whole) != 1:
-    raise ValueError(f"the data's bit starts in different UIs at the corners: {D_FROM_SAMPLE_UI}")
-D_TO_LEGS_D_UI = _d_whole.pop()
+D_TO_LEGS_D_UI = 10
+IDLE_POST_DELAY_LD = rtl_idle_post_delay_ld()
 D_TO_LEGS_POST_UI = D_TO_LEGS_D_UI - UI_PER_LD * IDLE_POST_DELAY_LD
+
+
+def d_from_sample_ui(lat):
+    """Each measured first bit at a main leg's gate, from the logic bench's sampling instant (UI)."""
+    return [(x - _SAMPLE_AFTER_LAUNCH_NS) / UI_NS for x in _check(lat).data_at_gate_ns()]
+
+
+def post_from_sample_ui(lat):
+    """Each measured post change at a post leg's gate, from the logic bench's sampling instant (UI)."""
+    return [(x - _SAMPLE_AFTER_LAUNCH_NS) / UI_NS for x in _check(lat).post_at_gate_ns()]
+
+
+def check_logic_counts(lat, d_ui=D_TO_LEGS_D_UI):
+    """ValueError unless every measured first bit at a main leg's gate starts in UI d_ui from the
+    logic bench's sampling instant (d_ui <= d_from_sample_ui < d_ui + 1), the count that the
+    construction gives. Returns the measured values."""
+    got = d_from_sample_ui(lat)
+    bad = [x for x in got if not d_ui <= x < d_ui + 1]
+    if bad:
+        raise ValueError(f"at {lat.corner} the data's bit reaches a main leg's gate "
+                         f"{', '.join(f'{x:.3f}' for x in got)} UI after the logic bench's "
+                         f"sampling instant, not in UI {d_ui} as the serializer's construction "
+                         f"gives (D_TO_LEGS_D_UI)")
+    return got
 
 
 def post_after_d_ld(d_ui=None, post_ui=None):

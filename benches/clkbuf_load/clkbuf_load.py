@@ -48,6 +48,7 @@ interpolated linearly between time points:
 Exits non-zero with a message when a simulation fails, a table is missing, garbled or truncated,
 fewer crossings than the periods need are found, or a figure is not a finite number.
 """
+import argparse
 import json
 import math
 import sys
@@ -58,7 +59,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from txlane import measure, spice, wave  # noqa: E402
+from txlane import measure, spice, timegrid, wave  # noqa: E402
 
 BENCH = "clkbuf_load"
 PERIOD_S = 4e-9 / 3                   # 750 MHz
@@ -187,19 +188,20 @@ def _suffix(phase):
     return "" if phase == 0 else str(phase)
 
 
-def deck_text(corner, mux_file):
-    period_ps = PERIOD_S * 1e12
-    edge_ps = EDGE_S * 1e12
-    width_ps = period_ps / 2 - edge_ps
+def deck_text(corner, mux_file, tmax=MAX_STEP_S, reltol=None):
+    # every PULSE time on the source grid (txlane/timegrid.py), printed at 17 digits: one phase's
+    # corners and the next phases' coincide by design and are then the same number in the deck
+    f = timegrid.fmt
+    width_s = PERIOD_S / 2 - EDGE_S
     lines = [f"* {BENCH}: one tx_clkbuf (phase 0) in its lane load, corner {corner.name}",
              f".include {corner.header}", f".include {corner.netlist}", f".include {mux_file}",
              "vdut vddc 0 {vdd}", "vclk vddk 0 {vdd}", "vmux vddm 0 {vdd}", "vsrc vdds 0 {vdd}"]
     for phase in PHASES:
         s = _suffix(phase)
-        delay_ps = 100.0 + period_ps * phase / 360
+        delay_s = 100e-12 + PERIOD_S * phase / 360
         # the kit inverter inverts: its input is low while the phase is to be high
-        lines += [f"vp{phase} p{phase} 0 pulse({{vdd}} 0 {delay_ps:.3f}p {edge_ps:g}p {edge_ps:g}p "
-                  f"{width_ps:.3f}p {period_ps:.3f}p)",
+        lines += [f"vp{phase} p{phase} 0 pulse({{vdd}} 0 {f(delay_s)} {f(EDGE_S)} {f(EDGE_S)} "
+                  f"{f(width_s)} {f(PERIOD_S)})",
                   f"xsrc{phase} p{phase} 0 0 vdds vdds ai{phase} {CLKINV}"]
         if phase == 0:
             lines += ["vin ai0 a 0", "xdut a y yb vddc 0 tx_clkbuf"]
@@ -215,9 +217,10 @@ def deck_text(corner, mux_file):
         lines += [f"xym{m} {data} y y90 y180 y270 ym{m}o ym{m}ob vddm 0 tx_mux4to1",
                   f"xbm{m} {data} yb yb90 yb180 yb270 bm{m}o bm{m}ob vddm 0 tx_mux4to1"]
     # a copy of the route capacitor, charged by a ramp of one edge, for route_cap_ff
-    lines += [f"vcr cr 0 pulse(0 {{vdd}} 50p {edge_ps:g}p {edge_ps:g}p 1n 2n)",
+    lines += [f"vcr cr 0 pulse(0 {{vdd}} {f(50e-12)} {f(EDGE_S)} {f(EDGE_S)} {f(1e-9)} {f(2e-9)})",
               f"xcrm cr 0 {MIM} w={ROUTE_MIM_SIDE_UM:g} l={ROUTE_MIM_SIDE_UM:g}"]
-    lines += [f".tran {MAX_STEP_S * 1e12:g}p {T_STOP_S * 1e9:.4f}n 0 {MAX_STEP_S * 1e12:g}p",
+    lines += ([] if reltol is None else [f".options reltol={reltol:g}"])
+    lines += [f".tran {tmax:.6g} {f(T_STOP_S)} 0 {tmax:.6g}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "set numdgt=15", "run", f"wrdata {BENCH}.dat " + " ".join(VECTORS), ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -278,11 +281,17 @@ def figures_from(table, vdd):
     }
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--tmax", type=float, default=MAX_STEP_S, help="largest time step (s), "
+                        "for accuracy checks of the bench itself")
+    parser.add_argument("--reltol", type=float, default=None, help="the deck's own reltol "
+                        "(default: the sign-off header's), for accuracy checks")
+    args = parser.parse_args(argv)
     corner = spice.corner_from_env()
     mux_file, mux_kind = mux_netlist()
     deck = corner.folder / f"{BENCH}.sp"
-    deck.write_text(deck_text(corner, mux_file))
+    deck.write_text(deck_text(corner, mux_file, args.tmax, args.reltol))
     spice.run(deck, corner.folder)
     table = wave.read_table(corner.folder / f"{BENCH}.dat", VECTORS, t_stop=T_STOP_S)
     figures = figures_from(table, corner.vdd)

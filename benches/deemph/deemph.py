@@ -42,7 +42,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import codes  # noqa: E402
 import driver_deck  # noqa: E402
-from txlane import deemph, presets, spice, wave  # noqa: E402
+from txlane import deemph, presets, spice, timegrid, wave  # noqa: E402
 
 UI = 1 / 3e9
 T_FIRST = 1.0e-9          # first bit at the bench source
@@ -62,7 +62,14 @@ TAIL_UI = 4
 BENCH = "deemph"
 
 
-def deck_text(corner, pu, pd, pat, tmax=TMAX):
+def analysis_lines(tstop, tmax, reltol, tstep="10p"):
+    """.options (klu, and the deck's own reltol when given: None keeps the sign-off header's) and
+    .tran, its stop time on the source grid (txlane/timegrid.py) at 17 digits."""
+    return [".options klu" + ("" if reltol is None else f" reltol={reltol:g}"),
+            f".tran {tstep} {timegrid.fmt(tstop)} 0 {tmax:.6g}"]
+
+
+def deck_text(corner, pu, pd, pat, tmax=TMAX, reltol=None):
     """The deck: driver, pads, termination, one transient over every setting of pattern pat."""
     main_bits = [int(b) for b in pat.bits]
     post_bits = [main_bits[0]] + main_bits[:-1]          # the main stream one UI later
@@ -78,7 +85,7 @@ def deck_text(corner, pu, pd, pat, tmax=TMAX):
     lines += driver_deck.pad_lines()
     lines += ["xterm txp txn chan_term"]
     tstop = T_FIRST + (len(main_bits) + TAIL_UI) * UI
-    lines += [".options klu", f".tran 10p {tstop:.6e} 0 {tmax:.1e}", ".save v(txp) v(txn)",
+    lines += analysis_lines(tstop, tmax, reltol) + [".save v(txp) v(txn)",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "set numdgt=15", "run", "rusage all", "wrdata deemph.dat v(txp) v(txn)", ".endc",
               ".end"]
@@ -89,12 +96,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--tmax", type=float, default=TMAX, help="largest time step (s), for "
                         "accuracy checks of the bench itself")
+    parser.add_argument("--reltol", type=float, default=None, help="the deck's own reltol "
+                        "(default: the sign-off header's), for accuracy checks")
     args = parser.parse_args(argv)
     corner = spice.corner_from_env()
     got = codes.codes_for(corner, BENCH)
     pu, pd = got["pu"], got["pd"]
     pat = deemph.pattern(TOP, run_bits=RUN_BITS, repeats=1, settle_bits=SETTLE_BITS)
-    text, tstop = deck_text(corner, pu, pd, pat, args.tmax)
+    text, tstop = deck_text(corner, pu, pd, pat, args.tmax, args.reltol)
     deck = corner.folder / "deemph.sp"
     deck.write_text(text)
     spice.run_in_pool(deck, corner.folder, spice.DRIVER_POOL)

@@ -23,6 +23,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from txlane import codes as trim_codes  # noqa: E402
+from txlane import timegrid  # noqa: E402
 
 LEGS = 32
 EDGE = 40e-12            # bench source edges (as in the lane bench)
@@ -44,7 +45,9 @@ def pwl(points, vdd):
     """PWL text of logic levels: points [(t, level), ...], level 0 or 1, times increasing.
 
     Each level is held from its time; the change to it takes EDGE. The first point sets the level
-    at t = 0 (its time is ignored)."""
+    at t = 0 (its time is ignored). Every time is on the source grid (txlane/timegrid.py: whole
+    1/9 ps ticks, printed at 17 digits, so that corners that coincide by design are one number);
+    a time off the grid raises timegrid.OffGridError (a ValueError)."""
     if not points:
         raise ValueError("a PWL needs at least one point")
     out = [(0.0, points[0][1] * vdd)]
@@ -55,8 +58,9 @@ def pwl(points, vdd):
             raise ValueError(f"PWL change at {t:.6g} s comes before the previous edge ends")
         if level * vdd == out[-1][1]:
             continue
-        out += [(t, out[-1][1]), (t + EDGE, level * vdd)]
-    return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in out) + ")"
+        t = timegrid.at(t)
+        out += [(t, out[-1][1]), (timegrid.at(t + EDGE), level * vdd)]
+    return "pwl(" + " ".join(f"{timegrid.fmt(t)} {v:.4f}" for t, v in out) + ")"
 
 
 def stream_points(bits, t_first, ui):

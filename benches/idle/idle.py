@@ -8,13 +8,25 @@ long.spice, chan_long, with the 200 fF pads at both ends) and the 100 ohm far-en
 model/calloop.py) calibrates on the model at this corner (the DC tables of the driver half and the replica through
 the sign-off header and netlist, model/bench.py) and, once calibrated, is asked for a COMWAKE
 (register OOB, written at the word clock where model/bench.py's power-up run ends, the link left
-in electrical idle); the harness captures the d halves and the post thermometer launched with each (its result's "words"
-and "posts"). The codes are the driver's held codes at the end of that run. tx_logic runs with
-its own parameters: its IDLE_POST_DELAY_LD is the delay measured on the transistor lane
-(txlane/pipeline.py; tests/test_idle.py holds the two equal, and the capture check below refuses a
-post that lags its data otherwise), and its PRESET_GEN1 sets the bursts' post setting. The capture is checked to be a COMWAKE (txlane.idle.oob_spans: six bursts of doubled
-ALIGN of 320 UI, gaps of 320 UI of zero halves, post 16 of 32 in idle and the burst setting in
-the bursts, IDLE_POST_DELAY_LD halves after their data) before it is sent.
+in electrical idle); the harness captures the d halves and the post thermometer launched with
+each (its result's "words" and "posts"). The codes are the driver's held codes at the end of that
+run. tx_logic runs with its own parameters; IDLE_POST_DELAY_LD is read from the RTL
+(txlane.pipeline.rtl_idle_post_delay_ld). The bursts' post setting is the one the capture holds
+in its first burst, whatever it is (no setting is assumed); the capture is checked to be a
+COMWAKE (txlane.idle.oob_spans: six bursts of doubled ALIGN of 320 UI, gaps of 320 UI of zero
+halves, post 16 of 32 in idle and one setting throughout the bursts, IDLE_POST_DELAY_LD halves
+after their data) before it is sent.
+
+Latencies, measured in this run: before its main transient the bench runs the latency deck of
+benches/idle/latency.py (the transistor lane from tx_logic's pins to the legs, at this corner and
+these codes, in the subfolder `latency` of the run folder) and takes from it the post pins'
+placement and two checks (txlane/pipeline.py), each of which fails the bench:
+- the delay rule: the RTL's IDLE_POST_DELAY_LD must be the smallest whole number of ld periods
+  whose post change reaches a post leg's gate no earlier than the first constant bit reaches a
+  main leg's gate (pipeline.check_rule; worst of rising and falling edges);
+- the logic bench's count: every first bit reaches a main leg's gate in UI D_TO_LEGS_D_UI from
+  the logic bench's sampling instant, as the serializer's construction gives
+  (pipeline.check_logic_counts).
 
 The record: the last A_HALVES halves of the second burst, the gap after it, and the first
 B_HALVES halves of the third burst (the end of one burst with the gap after it and the end of a
@@ -23,13 +35,15 @@ T_FIRST + k UI), the post stream the data one UI later (tx_mux16to4's post copie
 PWL through a kit inverter into its predriver. Post legs that hold one value over the record hang
 on the static level inverters; each leg whose post bit changes has its own PWL and kit inverter.
 The post pins change where the lane would change them against the data: the post value launched
-with a half reaches the post pins txlane.pipeline.post_pin_after_m_ns(corner) after that half's
-first bit reaches the legs' m input (the post launch less the data's latency to the legs,
-measured on the transistor lane at this corner). Two delays of this bench's own sources at this
+with a half reaches the post pins txlane.pipeline.post_pin_after_m_ns(latencies) after that half's
+first bit reaches the legs' m input (the post launch less the data's latency to the legs, from
+this run's latency deck). Two delays of this bench's own sources at this
 corner come from a short probe run first (probe_deck: the same driver and channel): the bench
 source to m (a kit inverter and the predriver), and each changing post pin's kit inverter (rising
 and falling). The record is checked against the plan (check_timing): the main predriver's output
 against the bits, and every post pin against its planned time, each within ALIGN_TOL_NS.
+Source times are on the 1/9 ps grid of txlane/timegrid.py, printed at 17 digits; the post pins'
+PWL times, placed from measured delays, are taken to the nearest tick (snap()).
 
 Start: the driver is on from the operating point (en on a static level) and the channel at rest
 (the operating point holds the pads and the far end at the common mode, vdd / 2, as the lane
@@ -39,9 +53,12 @@ Figures (txlane/idle.py, the specification's notes, section "idle"): idle_diff_m
 cm_step_mv, burst_diff_mv; and, without '=', the driver supply's current in idle (vddd: both
 tx_predrv and both tx_sst_half), its mean over the gap's window, and in the burst.
 
-Cost (`signoff sim signoff/tx.toml idle --corner C`): see signoff/tx.toml's entry.
+Cost and convergence (`signoff sim signoff/tx.toml idle --corner C`): signoff/tx.toml's entry and
+docs/convergence-driver-benches.md. --tmax, --reltol and --latency-tmax change the decks' largest
+steps and reltol, for those checks only (the run prints what it used).
 Exits non-zero when a simulation fails, the stream is not a COMWAKE, a waveform is missing,
-truncated or garbled, or the record's timing is not the lane's.
+truncated or garbled, the record's timing is not the lane's, the RTL's delay breaks the rule or
+the data's latency is not the construction's at this corner.
 """
 import argparse
 import json
@@ -55,9 +72,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "deemph"))   # driver_deck.py
+sys.path.insert(0, str(ROOT / "benches" / "idle"))     # latency.py
 
 import driver_deck  # noqa: E402
-from txlane import idle, measure, pipeline, spice, wave  # noqa: E402
+import latency  # noqa: E402
+from txlane import idle, measure, pipeline, spice, timegrid, wave  # noqa: E402
 
 UI = 1 / 3e9
 T_FIRST = 1.0e-9
@@ -73,6 +92,7 @@ BURST_INDEX = 1               # the record holds the end of the second burst (0-
 # delay (rising or falling pin) before the pin is to cross vdd/2.
 PROBE_POST_UP, PROBE_POST_DOWN = T_FIRST + 3e-9, T_FIRST + 5e-9
 ALIGN_TOL_NS = 0.02           # the record's timing against the plan (check_timing)
+RELTOL = None                 # None: the sign-off header's reltol; else the decks' own
 PROBE_BITS = [0, 0, 1, 1, 0, 0, 1, 1, 1, 1, 0, 0, 0, 0, 1, 1, 0, 0, 1, 1, 0, 0]   # 1.5 Gb/s-like
 OOB_REGISTER, COMWAKE_WRITE = 7, 0x2
 BENCH = "idle"
@@ -118,6 +138,18 @@ def window(spans, halves):
     return first, stop, a.stop, b.first
 
 
+def snap(t):
+    """A time placed from measured delays (s), taken to the nearest tick of the source grid
+    (1/9 ps; txlane/timegrid.py), far below ALIGN_TOL_NS."""
+    return timegrid.at(round(t * timegrid.TICKS_PER_SECOND) / timegrid.TICKS_PER_SECOND)
+
+
+def tran_lines(tstop, tmax, reltol):
+    """The analysis lines: .options (klu, and the deck's own reltol when given) and .tran."""
+    return [".options klu" + ("" if reltol is None else f" reltol={reltol:g}"),
+            f".tran 10p {timegrid.fmt(tstop)} 0 {tmax:.6g}"]
+
+
 def post_steps(posts, lead_s, pin_delay=(0.0, 0.0)):
     """{leg: [(t, level), ...]} for the legs whose post bit changes over the record, and the set
     of legs held at 1 throughout. posts[n]: the thermometer launched with half n of the record,
@@ -134,7 +166,7 @@ def post_steps(posts, lead_s, pin_delay=(0.0, 0.0)):
         for n, p in enumerate(posts[1:], start=1):
             level = (p >> leg) & 1
             if level != points[-1][1]:
-                t_pin = T_FIRST + n * idle.HALF_BITS * UI + lead_s - pin_delay[level]
+                t_pin = snap(T_FIRST + n * idle.HALF_BITS * UI + lead_s - pin_delay[level])
                 if t_pin <= driver_deck.EDGE:
                     raise ValueError(f"post leg {leg} changes at {t_pin * 1e9:.3f} ns, before the "
                                      "record starts: begin the record earlier")
@@ -143,7 +175,7 @@ def post_steps(posts, lead_s, pin_delay=(0.0, 0.0)):
     return steps, steady_on
 
 
-def probe_deck(corner, pu, pd, post, legs):
+def probe_deck(corner, pu, pd, post, legs, tmax=TMAX, reltol=RELTOL):
     """A short run of the same driver and channel: PROBE_BITS with legs 0..post-1 on the post
     tap, to measure the bench source's delay to the legs' m input at this corner, and the legs
     `legs` (those that change in the record) stepped onto the post tap and back, to time their
@@ -160,7 +192,7 @@ def probe_deck(corner, pu, pd, post, legs):
               ".ic v(txp)={vdd/2} v(txn)={vdd/2} v(rxp)={vdd/2} v(rxn)={vdd/2}"]
     tstop = max(T_FIRST + (len(bits) + 2) * UI, PROBE_POST_DOWN + 1e-9)
     vectors = ["v(mainy)"] + [f"v(post{leg})" for leg in legs]
-    lines += [".options klu", f".tran 10p {tstop:.6e} 0 {TMAX:.1e}", ".save " + " ".join(vectors),
+    lines += tran_lines(tstop, tmax, reltol) + [".save " + " ".join(vectors),
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "set numdgt=15", "run", "wrdata probe.dat " + " ".join(vectors), ".endc", ".end"]
     return "\n".join(lines) + "\n", tstop, vectors
@@ -207,7 +239,8 @@ def source_to_m(t, mainy, bits, vdd, first_bit=1):
     return float(np.mean(delays)), float(np.min(delays)), float(np.max(delays))
 
 
-def deck_text(corner, pu, pd, bits, prev_bit, posts, lead_s, pin_delay, tmax=TMAX):
+def deck_text(corner, pu, pd, bits, prev_bit, posts, lead_s, pin_delay, tmax=TMAX,
+              reltol=RELTOL):
     """The record's deck: bits (the data, from T_FIRST), prev_bit (the data bit before the record,
     the post stream's first), posts (one a half), lead_s (post_steps())."""
     main_bits = [int(b) for b in bits]
@@ -227,7 +260,7 @@ def deck_text(corner, pu, pd, bits, prev_bit, posts, lead_s, pin_delay, tmax=TMA
     vectors = ["v(txp)", "v(txn)", "v(rxp)", "v(rxn)", "v(mainy)", "i(vdrv)"]
     vectors += [f"v(post{leg})" for leg in sorted(steps)]
     tstop = T_FIRST + (len(main_bits) + TAIL_UI) * UI
-    lines += [".options klu", f".tran 10p {tstop:.6e} 0 {tmax:.1e}", ".save " + " ".join(vectors),
+    lines += tran_lines(tstop, tmax, reltol) + [".save " + " ".join(vectors),
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "set numdgt=15", "run", "rusage all", "wrdata idle.dat " + " ".join(vectors), ".endc",
               ".end"]
@@ -268,41 +301,87 @@ def check_timing(table, bits, steps, vdd, first_bit, planned_to_m, pin_delay):
     return mean, post_err
 
 
-def prepare_and_run(corner, tmax):
-    """Codes, streams, the probe run and the record's run; returns the plan (what analyse()
-    needs, also written to plan.json in the run folder)."""
+def latencies_here(corner, pu, pd, tmax, reltol):
+    """This run's latency deck (benches/idle/latency.py) and the two checks that fail the bench:
+    the RTL's delay against the rule, the data's count against the construction. Returns a dict
+    for the plan."""
+    delay_ld = pipeline.IDLE_POST_DELAY_LD       # the RTL's (txlane.pipeline.rtl_idle_post_delay_ld)
+    lat, edges, cpu, points = latency.run(corner, {"pu": pu, "pd": pd}, tmax=tmax, reltol=reltol)
+    offsets = {n: pipeline.post_gate_offset_ui(lat, n) for n in range(0, 3)}
+    d_sample = pipeline.d_from_sample_ui(lat)
+    out = {"latency_ns": {k: list(getattr(lat, k)) for k in
+                          ("d_launch", "d_to_legs", "m_to_gate", "post_launch", "post_pin_to_gate")},
+           "ld_period_ns": edges["ld_period_ns"], "latency_tmax": tmax,
+           "latency_analysis_s": cpu, "latency_points": points,
+           "post_gate_offset_ui": offsets, "rule_delay_ld": None, "rtl_delay_ld": delay_ld,
+           "d_from_sample_ui": d_sample, "post_from_sample_ui": pipeline.post_from_sample_ui(lat),
+           "post_pin_after_m_s": pipeline.post_pin_after_m_ns(lat) * 1e-9}
+    (corner.folder / latency.FOLDER / "latency_result.json").write_text(json.dumps(out, indent=1))
+    print(f"idle: latency deck (the transistor lane, {len(latency.HALVES)} halves, TMAX "
+          f"{tmax:.3g} s, analysis {cpu} s, {points} time points): d to legs "
+          + ", ".join(f"{x:.4f}" for x in lat.d_to_legs) + " ns; m to gate "
+          + ", ".join(f"{x:.4f}" for x in lat.m_to_gate) + " ns; post launch "
+          + ", ".join(f"{x:.4f}" for x in lat.post_launch) + " ns; post pin to gate "
+          + ", ".join(f"{x:.4f}" for x in lat.post_pin_to_gate) + " ns (rising, falling)")
+    print("idle: post change at a post leg's gate against the first constant bit at a main leg's "
+          "gate (worst edges), launched N ld periods after its half: "
+          + "; ".join(f"N = {n}: {off:+.3f} UI" for n, off in offsets.items()))
+    print("idle: first bit at a main leg's gate from the logic bench's sampling instant "
+          + ", ".join(f"{x:.3f}" for x in d_sample) + f" UI (the construction: UI "
+          f"{pipeline.D_TO_LEGS_D_UI}); post at the gate from it "
+          + ", ".join(f"{x:.3f}" for x in out["post_from_sample_ui"]) + " UI")
+    out["rule_delay_ld"] = pipeline.post_delay_ld(lat)
+    try:
+        out["residue_ui"] = pipeline.check_rule(lat, delay_ld)
+        pipeline.check_logic_counts(lat)
+    except ValueError as error:
+        raise spice.BenchError(str(error)) from None
+    print(f"idle: the RTL's IDLE_POST_DELAY_LD = {delay_ld} is the rule's delay at "
+          f"{corner.name}: the post change lands {out['residue_ui']:+.3f} UI after the first "
+          f"constant bit; the data's bit starts in UI {pipeline.D_TO_LEGS_D_UI} "
+          f"(POST_AFTER_D_LD = {pipeline.POST_AFTER_D_LD})")
+    return out
+
+
+def prepare_and_run(corner, tmax, reltol=RELTOL, latency_tmax=latency.TMAX):
+    """Codes, streams, the latency deck, the probe run and the record's run; returns the plan
+    (what analyse() needs, also written to plan.json in the run folder)."""
     delay_halves = pipeline.IDLE_POST_DELAY_LD     # one ld period is one half on d
     pu, pd, halves, posts, source = logic_comwake(corner, corner.folder / "codes")
     first_burst = next((n for n, h in enumerate(halves) if h), None)
     if first_burst is None or first_burst + delay_halves >= len(posts):
         raise ValueError("the capture holds no burst")
-    burst_post = idle.setting_of(posts[first_burst + delay_halves])  # the logic's PRESET_GEN1
+    # the setting that the logic sends in its bursts, read from the capture (oob_spans holds
+    # every burst half to it)
+    burst_post = idle.setting_of(posts[first_burst + delay_halves])
     (corner.folder / "capture.json").write_text(json.dumps({"halves": halves, "posts": posts}))
     spans = idle.oob_spans(halves, posts, burst_post, delay_halves)
     first, stop, gap_first, gap_stop = window(spans, halves)
     bits_all = idle.bits_of_halves(halves)
     bits = bits_all[16 * first:16 * stop]
+    lat = latencies_here(corner, pu, pd, latency_tmax, reltol)
     # The bench source's delay to the legs' m input at this corner (a short probe run), then the
-    # post pins placed against the data as the lane has them (txlane/pipeline.py).
+    # post pins placed against the data as the lane has them (this run's latencies).
     record_posts = posts[first:stop]
     legs = [leg for leg in range(idle.LEGS) if len({(p >> leg) & 1 for p in record_posts}) > 1]
-    text, tstop, probe_vectors = probe_deck(corner, pu, pd, burst_post, legs)
+    text, tstop, probe_vectors = probe_deck(corner, pu, pd, burst_post, legs, tmax, reltol)
     (corner.folder / "probe.sp").write_text(text)
     spice.run_in_pool(corner.folder / "probe.sp", corner.folder, spice.DRIVER_POOL)
     probe = wave.read_table(corner.folder / "probe.dat", probe_vectors, t_stop=tstop)
     to_m = source_to_m(probe["time"], probe["v(mainy)"], np.array(PROBE_BITS), corner.vdd)
     pin = pin_delays(probe, legs, corner.vdd)
-    post_after_m = pipeline.post_pin_after_m_ns(corner.name) * 1e-9
+    post_after_m = lat["post_pin_after_m_s"]
     text, tstop, vectors, steps = deck_text(corner, pu, pd, bits, bits_all[16 * first - 1],
-                                            record_posts, to_m[0] + post_after_m, pin, tmax)
+                                            record_posts, to_m[0] + post_after_m, pin, tmax,
+                                            reltol)
     plan = {"corner": corner.name, "vdd": corner.vdd, "netlist": spice.netlist_kind(corner.netlist),
             "codes": {"pu": pu, "pd": pd, "source": source}, "stream": "logic",
             "burst_post": burst_post, "post_delay_ld": delay_halves, "tmax": tmax,
-            "record_halves": [first, stop], "gap_halves": [gap_first, gap_stop],
+            "reltol": reltol, "record_halves": [first, stop], "gap_halves": [gap_first, gap_stop],
             "bits": [int(b) for b in bits], "t_first": T_FIRST, "ui": UI, "tstop": tstop,
             "vectors": vectors, "steps": {str(k): v for k, v in steps.items()},
             "probe_to_m_s": list(to_m), "pin_delay_s": list(pin),
-            "post_pin_after_m_s": post_after_m}
+            "post_pin_after_m_s": post_after_m, "latency": lat}
     (corner.folder / "plan.json").write_text(json.dumps(plan, indent=1))
     deck = corner.folder / "idle.sp"
     deck.write_text(text)
@@ -347,11 +426,12 @@ def analyse(folder, plan):
           f"override {plan['post_delay_ld']} ld periods after the data; netlist {plan['netlist']}")
     print(f"idle: record: halves {first}..{stop - 1} of the sequence ({len(bits)} UI): burst "
           f"{BURST_INDEX} from half {first} ({SETTLE_HALVES} settling), gap halves {gap_first}.."
-          f"{gap_stop - 1}, burst {BURST_INDEX + 1} to half {stop - 1}; TMAX {plan['tmax']:.0e} s")
+          f"{gap_stop - 1}, burst {BURST_INDEX + 1} to half {stop - 1}; TMAX {plan['tmax']:.3g} s, "
+          f"reltol {plan.get('reltol') or 'of the sign-off header'}")
     print(f"idle: bench source to the legs' m input {bench_to_m * 1e9:.3f} ns over the record "
           f"(probe: {to_m * 1e9:.3f} ns, {to_m_low * 1e9:.3f} to {to_m_high * 1e9:.3f}); each "
           f"half's post at the post pins {plan['post_pin_after_m_s'] * 1e9:+.3f} ns from the "
-          f"half's first bit at m (txlane/pipeline.py), within {post_err * 1e12:.0f} ps")
+          f"half's first bit at m (this run's latency deck), within {post_err * 1e12:.0f} ps")
     print(f"idle: pad delay {delay_a * 1e9:.3f} ns (burst before the gap) / {delay_b * 1e9:.3f} ns "
           f"(burst after it); gap window {fig.gap_window[0] * 1e9:.3f} to "
           f"{fig.gap_window[1] * 1e9:.3f} ns; {fig.burst_bits_compared} burst bits compared")
@@ -386,6 +466,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--tmax", type=float, default=TMAX, help="largest time step (s), for "
                         "accuracy checks of the bench itself")
+    parser.add_argument("--reltol", type=float, default=RELTOL, help="the decks' own reltol "
+                        "(default: the sign-off header's), for accuracy checks")
+    parser.add_argument("--latency-tmax", type=float, default=latency.TMAX, help="the latency "
+                        "deck's largest time step (s), for accuracy checks")
     parser.add_argument("--analyse", type=Path, help="measure an earlier run's folder again "
                         "(its plan.json and idle.dat; no simulation, no sign-off environment)")
     args = parser.parse_args(argv)
@@ -393,7 +477,7 @@ def main(argv=None):
         return analyse(args.analyse, json.loads((args.analyse / "plan.json").read_text()))
     corner = spice.corner_from_env()
     start = time.time()
-    plan = prepare_and_run(corner, args.tmax)
+    plan = prepare_and_run(corner, args.tmax, args.reltol, args.latency_tmax)
     status = analyse(corner.folder, plan)
     print(f"idle: {time.time() - start:.0f} s wall for the whole bench")
     return status

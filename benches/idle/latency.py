@@ -1,11 +1,12 @@
-#!/usr/bin/env python3
-"""Pipeline latency of the transistor lane: from tx_logic's pins to the driver's legs.
+"""Pipeline latency of the transistor lane, from tx_logic's pins to the driver's legs: the deck and
+its measurement, run by the idle bench (benches/idle/idle.py) in its own run at its corner, before
+its main transient, in the subfolder `latency` of its run folder.
 
 Electrical idle is constant words on d and post = 16 of 32. The post thermometer goes from tx_logic
 straight to the legs of both tx_sst_half; the data goes d -> tx_mux16to4 -> tx_mux4to1 -> tx_predrv
--> the legs. tx_logic delays its post override so that it reaches the legs in the same UI as the
-first constant bit; this bench measures the two paths on transistors so that the delay can be
-chosen (txlane/pipeline.py holds the figures and the rule).
+-> the legs. tx_logic delays its post override by IDLE_POST_DELAY_LD ld periods; this deck measures
+the two paths on transistors so that the idle bench places its post pins from them and checks the
+RTL's delay against the rule (txlane/pipeline.py holds the rule and the arithmetic).
 
 The deck is the lane deck of benches/lane/lane.py (every tx_ cell of circuits/tx_lane.spice, the
 long channel with its pads and the 100 ohm far end, the four phases through kit clkinv_4, static
@@ -13,65 +14,57 @@ levels on kit inverters, the divider's power-up state by .ic, the pads and far e
 mode at the operating point), with one change: post0..post15 are launched, like d0..d15, by kit
 flops (sky130_fd_sc_hd__dfxtp_1, the logic's flop type) clocked on the falling edge of the lane's
 own ld through one kit inv_2, so that post leaves the logic's place with the same clock-to-q as d.
-post16..post31 stay low. Codes: tx_logic on the model at this corner (benches/deemph/codes.py).
+post16..post31 stay low. Codes: the idle bench's (tx_logic on the model at this corner).
 
 Words (16-bit halves, d0 first): HALVES below; half 0 is held by the flops from t = 0 and half
-n + 1 launched on ld's falling edge n (as the lane bench). The first halves alternate all ones and
-all zeros, so that each half's first bit makes the only edge of the main stream at a half
-boundary: its crossing at the legs' m input (the main predriver's y, vdd/2) is that half's first
-bit. Then the data stays zero and post0..post15 rise (launched on falling edge POST_RISE_EDGE)
-and fall again (POST_FALL_EDGE), each change alone, with no data edge near it.
+n + 1 launched on ld's falling edge n (as the lane bench). Half n reaches the legs about 0.14 ns
+after falling edge n (one ld period and a little after its launch). The pattern is as short as
+the measurement allows: one all-ones stretch, so that half 1's first bit is a rising edge at the
+legs and half 4's a falling one (the only edges of the main stream: each half's first bit is its
+crossing at the legs' m input, the main predriver's y at vdd/2), and post0..post15 rise on falling
+edge POST_RISE_EDGE and fall on POST_FALL_EDGE, where halves 1 to 3 are all ones (at the legs
+about 0.5 ns after those edges the data is constant for more than 4 UI each way). The record
+stops at T0 + len(HALVES) ld periods, past the search window of half 4's first bit.
 
-Figures (printed as lines without '='; txlane/pipeline.py takes them):
+Figures (measure()): per edge, in ns:
 - d launch: falling ld edge (v(ld) at vdd/2) to d0 at vdd/2 (the bench flop's clock-to-q);
-- d to legs: falling ld edge that launches a half to that half's first bit at v(mainy) (vdd/2),
-  for each all-ones or all-zeros half; in ns, ld periods and UI;
+- d to legs: falling ld edge that launches a half to that half's first bit at v(mainy) (vdd/2);
 - m to gate: v(mainy) to the AOI22 output g of main leg 31 of the p half (the leg's own select);
 - post launch: falling ld edge to post0 at vdd/2; post pin to gate: post0 at vdd/2 to g of leg 0
-  of the p half (through the leg's post inverter and its AOI22);
-- the post leg's gate against the first constant bit at a main leg's gate, for a post launched N
-  ld periods after the half: offset = N T_ld + post launch + post pin to gate - d to legs -
-  m to gate.
-
-Usage: run by the sign-off tool's environment ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR,
-$SIGNOFF_CORNER ...), e.g. `signoff sim sweeps/latency.toml latency --corner tt`
-(sweeps/latency.toml adds this bench to the sign-off configuration; it is not part of a sign-off
-run). Writes $SIGNOFF_DIR/latency_result.json. Exits non-zero when the simulation fails, a
-waveform is missing, truncated or garbled, or an edge is not where the pattern puts it.
+  of the p half (through the leg's post inverter and its AOI22).
+latencies() turns them into a txlane.pipeline.Latencies. Every function raises ValueError or
+BenchError when the record is missing, truncated or garbled, or an edge is not where the pattern
+puts it.
 """
-import json
 import re
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches" / "lane"))
-sys.path.insert(0, str(ROOT / "benches" / "deemph"))
+for _p in (ROOT, ROOT / "benches" / "lane"):
+    if str(_p) not in sys.path:
+        sys.path.insert(0, str(_p))
 
-import codes as codes_mod  # noqa: E402  (benches/deemph/codes.py)
 import lane  # noqa: E402  (benches/lane/lane.py: the lane deck's parts)
-from txlane import spice, wave  # noqa: E402
+from txlane import pipeline, spice, timegrid, wave  # noqa: E402
 
 UI = lane.UI
 T_WORD = lane.T_WORD            # one ld period, 16 UI
 T0 = lane.T0
-# Halves sent, d0 first: alternating all ones / all zeros, then zeros while post moves.
-# Half n + 1 leaves the legs about one ld period after its launch on falling edge n, so the last
-# data edge (half 4, launched on edge 3) reaches them just after falling edge 4: the post changes
-# come at edges 6 and 8, two ld periods clear of any data edge.
-HALVES = [0x0000, 0xFFFF, 0x0000, 0xFFFF, 0x0000, 0x0000, 0x0000, 0x0000, 0x0000, 0x0000]
-POST_RISE_EDGE = 6              # post0..15 launched high on falling ld edge 6
-POST_FALL_EDGE = 8              # and low again on falling edge 8
+TMAX = lane.TMAX                # the lane deck's largest step (docs/convergence-driver-benches.md)
+HALVES = [0x0000, 0xFFFF, 0xFFFF, 0xFFFF, 0x0000]
+POST_RISE_EDGE = 2              # post0..15 launched high on falling ld edge 2
+POST_FALL_EDGE = 3              # and low again on falling edge 3
 POST_LEGS = 16
-BENCH = "latency"
+FOLDER = "latency"              # the subfolder of the idle bench's run folder
 
 
-def deck_text(corner, codes, halves=HALVES):
-    """The lane deck with post0..15 on kit flops; returns (text, t_stop, saved vectors)."""
+def deck_text(corner, codes, halves=HALVES, tmax=TMAX, reltol=None):
+    """The lane deck with post0..15 on kit flops; returns (text, t_stop, saved vectors, the
+    vectors of main leg 31's and post leg 0's g). reltol: the deck's own (None: the sign-off
+    header's)."""
     vdd = corner.vdd
     text, _, _ = lane.lane_deck(corner, codes, 0, halves, 16 * len(halves))
     # lane_deck ties every post leg to its static low level; legs 0..15 get flops here.
@@ -95,21 +88,28 @@ def deck_text(corner, codes, halves=HALVES):
                                     for node, is_q in lane.FLOP_NODES.items())]
     half = "xhp"
     g_main, g_post = gate_vector(corner.netlist, half, 31), gate_vector(corner.netlist, half, 0)
-    vectors = ["v(ld)", "v(d0)", "v(post0)", "v(xlane.mainy)", "v(xlane.postyb)", g_main, g_post,
-               "v(txp)", "v(txn)", "v(rxp)", "v(rxn)"]
-    t_stop = T0 + (POST_FALL_EDGE + 2) * T_WORD
+    vectors = ["v(ld)", "v(d0)", "v(post0)", "v(xlane.mainy)", g_main, g_post]
+    t_stop = T0 + len(halves) * T_WORD
     out = []
+    seen = set()
     for line in text.splitlines():
         if line.startswith("xlane "):
             out += flops + [new_x]
+        elif line.startswith(".options "):
+            out.append(".options klu" + ("" if reltol is None else f" reltol={reltol:g}"))
         elif line.startswith(".tran "):
-            out.append(f".tran 10p {t_stop:.6e} 0 {lane.TMAX:.1e}")
+            out.append(f".tran 10p {timegrid.fmt(t_stop)} 0 {tmax:.6g}")
         elif line.startswith(".save "):
             out.append(".save " + " ".join(vectors))
         elif line.startswith("wrdata "):
             out.append("wrdata latency.dat " + " ".join(vectors))
         else:
             out.append(line)
+            continue
+        seen.add(line.split()[0])
+    if seen != {"xlane", ".options", ".tran", ".save", "wrdata"}:
+        raise spice.BenchError(f"the lane deck lacks lines the latency deck replaces: it has "
+                               f"{sorted(seen)}")
     return "\n".join(out) + "\n", t_stop, vectors, (g_main, g_post)
 
 
@@ -197,58 +197,22 @@ def measure(table, vdd, gates, halves=HALVES):
             "post_pin_to_gate_ns": [x * 1e9 for x in post_to_gate]}
 
 
-def summary(got):
-    def mean(key):
-        return float(np.mean(got[key]))
-    d_to_legs = mean("d_to_legs_ns")
-    out = {key: {"mean": mean(key), "min": float(np.min(got[key])), "max": float(np.max(got[key]))}
-           for key in ("d_launch_ns", "d_to_legs_ns", "m_to_gate_ns", "post_launch_ns",
-                       "post_pin_to_gate_ns")}
-    out["d_to_legs_ld"] = d_to_legs / (T_WORD * 1e9)
-    out["d_to_legs_ui"] = d_to_legs / (UI * 1e9)
-    data_gate = d_to_legs + mean("m_to_gate_ns")
-    post_gate = mean("post_launch_ns") + mean("post_pin_to_gate_ns")
-    out["offset_ui_by_post_delay_ld"] = {
-        n: (n * T_WORD * 1e9 + post_gate - data_gate) / (UI * 1e9) for n in range(0, 3)}
-    return out
-
-
-def main():
-    corner = spice.corner_from_env()
+def run(corner, codes, tmax=TMAX, reltol=None):
+    """The latency deck at this corner in corner.folder/FOLDER: (Latencies, the edges, analysis
+    seconds or None, the deck's time points or None)."""
     lane.check_netlist(corner.netlist)
-    start = time.time()
-    got = codes_mod.codes_for(corner, BENCH)
-    codes = {"pu": got["pu"], "pd": got["pd"]}
-    text, t_stop, vectors, gates = deck_text(corner, codes)
-    deck = corner.folder / "latency.sp"
+    folder = corner.folder / FOLDER
+    folder.mkdir(parents=True, exist_ok=True)
+    text, t_stop, vectors, gates = deck_text(corner, codes, tmax=tmax, reltol=reltol)
+    deck = folder / "latency.sp"
     deck.write_text(text)
-    log = spice.run(deck, corner.folder)
+    log = spice.run_in_pool(deck, folder, spice.LANE_POOL)
+    table = wave.read_table(folder / "latency.dat", vectors, t_stop=t_stop)
+    edges = measure(table, corner.vdd, gates)
+    lat = pipeline.Latencies(corner.name, edges["d_launch_ns"], edges["d_to_legs_ns"],
+                             edges["m_to_gate_ns"], edges["post_launch_ns"],
+                             edges["post_pin_to_gate_ns"])
     cpu = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
-    table = wave.read_table(corner.folder / "latency.dat", vectors, t_stop=t_stop)
-    res = measure(table, corner.vdd, gates)
-    s = summary(res)
-    print(f"latency: corner {corner.name}; codes pu {codes['pu']} pd {codes['pd']} ({got['source']}); "
-          f"netlist {spice.netlist_kind(corner.netlist)}; {len(HALVES)} halves; ld period "
-          f"{res['ld_period_ns']:.4f} ns")
-    for key, label in (("d_launch_ns", "d launch (falling ld to d0)"),
-                       ("d_to_legs_ns", "d to legs (falling ld to the half's first bit at mainy)"),
-                       ("m_to_gate_ns", "m to gate (mainy to main leg 31's g)"),
-                       ("post_launch_ns", "post launch (falling ld to post0)"),
-                       ("post_pin_to_gate_ns", "post pin to gate (post0 to post leg 0's g)")):
-        v = s[key]
-        print(f"latency: {label}: mean {v['mean']:.4f} ns, {v['min']:.4f} to {v['max']:.4f} ns "
-              f"over {len(res[key])} edges")
-    print(f"latency: d to legs = {s['d_to_legs_ld']:.4f} ld periods = {s['d_to_legs_ui']:.3f} UI")
-    for n, off in s["offset_ui_by_post_delay_ld"].items():
-        print(f"latency: post launched {n} ld periods after the half: post leg's gate "
-              f"{off:+.3f} UI from the first constant bit at a main leg's gate")
-    print(f"latency: {time.time() - start:.0f} s wall; analysis "
-          f"{cpu.group(1) if cpu else 'not reported'} s")
-    (corner.folder / "latency_result.json").write_text(json.dumps(
-        {"corner": corner.name, "codes": got, "netlist": spice.netlist_kind(corner.netlist),
-         "halves": HALVES, "edges": res, "summary": s}, indent=1, default=str))
-    return 0
-
-
-if __name__ == "__main__":
-    spice.bench_main(BENCH, main)
+    points = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
+    return (lat, edges, float(cpu.group(1)) if cpu else None,
+            int(points.group(1)) if points else None)

@@ -68,7 +68,7 @@ sys.path.insert(0, str(ROOT / "benches" / "deemph"))
 
 import driver_deck  # noqa: E402  (benches/deemph/driver_deck.py: PAD_F, pwl)
 from txlane import codes as trim_codes  # noqa: E402
-from txlane import common_mode, presets, prbs, spice, wave  # noqa: E402
+from txlane import common_mode, presets, prbs, spice, timegrid, wave  # noqa: E402
 
 BENCH = "predrv_load"
 UI = common_mode.UI_S
@@ -214,7 +214,7 @@ def figure_line(name, value, digits=3):
 
 # ----------------------------------------------------------------------------- the deck
 
-def deck_text(corner, bits, post, n_window, first):
+def deck_text(corner, bits, post, n_window, first, tmax=TMAX, reltol=None):
     if corner.name not in CODES:
         raise ValueError(f"no codes for corner {corner.name!r} (known: {sorted(CODES)})")
     if not 0 <= post <= LEGS // 2:
@@ -248,8 +248,9 @@ def deck_text(corner, bits, post, n_window, first):
     # KLU: on the ss deck the same 5 353 time points and 17 848 iterations as ngspice's own
     # sparse solver, every saved node within 5e-11 V of it, in 426 s against 797 s (both run at
     # once on this machine); it sets the drawn blocks' stage of the sign-off run.
-    lines += [f"rterm txp txn {R_TERM:g}", ".options klu",
-              f".tran 1e-12 {t_stop:.6e} 0 {TMAX:.1e}",
+    lines += [f"rterm txp txn {R_TERM:g}",
+              ".options klu" + ("" if reltol is None else f" reltol={reltol:g}"),
+              f".tran 1e-12 {timegrid.fmt(t_stop)} 0 {tmax:.6g}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "set numdgt=15", "run", "rusage totaltime traniter tranpoints", f"wrdata {BENCH}.dat " + " ".join(VECS), ".endc", ".end"]
     return "\n".join(lines) + "\n", t_stop
@@ -335,10 +336,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--bits", type=int, default=N_BITS, help="window bits (design runs)")
     parser.add_argument("--post", type=int, default=presets.LONG_POST, help="legs on the post tap")
+    parser.add_argument("--tmax", type=float, default=TMAX, help="largest time step (s), for "
+                        "accuracy checks of the bench itself")
+    parser.add_argument("--reltol", type=float, default=None, help="the deck's own reltol "
+                        "(default: the sign-off header's), for accuracy checks")
     args = parser.parse_args(argv)
     corner = spice.corner_from_env()
     bits, first = window_bits(args.bits)
-    text, t_stop = deck_text(corner, bits, args.post, args.bits, first)
+    text, t_stop = deck_text(corner, bits, args.post, args.bits, first, args.tmax, args.reltol)
     deck = corner.folder / f"{BENCH}.sp"
     deck.write_text(text)
     pu, pd = CODES[corner.name]

@@ -30,6 +30,7 @@ Prints (rows.md, short): model_height_error_pct and model_width_error_pct =
 width as lines without '='. Exits non-zero when a simulation fails, a waveform is missing or
 garbled, or an eye cannot be measured on exactly the compared bits.
 """
+import argparse
 import json
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -43,7 +44,7 @@ sys.path.insert(0, str(ROOT / "benches" / "deemph"))
 
 import codes  # noqa: E402  (benches/deemph/codes.py)
 import driver_deck  # noqa: E402
-from txlane import measure, presets, prbs, spice, wave  # noqa: E402
+from txlane import measure, presets, prbs, spice, timegrid, wave  # noqa: E402
 
 UI = 1 / 3e9
 T_FIRST = 1.0e-9            # launch of bit 0 at the bench source
@@ -64,7 +65,14 @@ CHANNEL = "short"
 BENCH = "short"
 
 
-def deck_text(corner, pu, pd, bits, post):
+def analysis_lines(tstop, tmax, reltol, tstep="10p"):
+    """.options (klu, and the deck's own reltol when given: None keeps the sign-off header's) and
+    .tran, its stop time on the source grid (txlane/timegrid.py) at 17 digits."""
+    return [".options klu" + ("" if reltol is None else f" reltol={reltol:g}"),
+            f".tran {tstep} {timegrid.fmt(tstop)} 0 {tmax:.6g}"]
+
+
+def deck_text(corner, pu, pd, bits, post, tmax=TMAX, reltol=None):
     main_bits = [int(b) for b in bits]
     post_bits = [main_bits[0]] + main_bits[:-1]            # the main stream one UI later
     lines = [f"* short: driver and the short channel, corner {corner.name}, post {post} of 32",
@@ -77,7 +85,7 @@ def deck_text(corner, pu, pd, bits, post):
               "xien nen 0 0 vddb vddb en_drv sky130_fd_sc_hd__inv_2",
               "xch txp txn rxp rxn chan_short", "xterm rxp rxn chan_term"]
     tstop = T_FIRST + len(main_bits) * UI
-    lines += [".options klu", f".tran 10p {tstop:.6e} 0 {TMAX:.1e}",
+    lines += analysis_lines(tstop, tmax, reltol) + [
               ".save v(rxp) v(rxn) v(txp) v(txn)",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "set numdgt=15", "run", "rusage all", "wrdata short.dat v(rxp) v(rxn) v(txp) v(txn)",
@@ -101,7 +109,13 @@ def error_pct(model, transistors, what):
     return abs(model - transistors) / transistors * 100.0
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--tmax", type=float, default=TMAX, help="largest time step (s), for "
+                        "accuracy checks of the bench itself")
+    parser.add_argument("--reltol", type=float, default=None, help="the deck's own reltol "
+                        "(default: the sign-off header's), for accuracy checks")
+    args = parser.parse_args(argv)
     corner = spice.corner_from_env()
     post = presets.SHORT_POST
     presets.deemphasis_db(post)            # rejects a setting outside 0..15
@@ -114,7 +128,7 @@ def main():
     pu, pd = codes.checked({"pu": first["codes"]["pu"], "pd": first["codes"]["pd"]}, corner.name)
     source = (f"tx_logic on the model at corner {corner.name} (model/bench.py model_stage, the "
               "model's own codes)")
-    text, tstop = deck_text(corner, pu, pd, bits, post)
+    text, tstop = deck_text(corner, pu, pd, bits, post, args.tmax, args.reltol)
     deck = corner.folder / "short.sp"
     deck.write_text(text)
     with ThreadPoolExecutor(max_workers=1) as pool:
