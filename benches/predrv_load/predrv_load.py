@@ -341,7 +341,7 @@ def main(argv=None):
     parser.add_argument("--reltol", type=float, default=None, help="the deck's own reltol "
                         "(default: the sign-off header's), for accuracy checks")
     args = parser.parse_args(argv)
-    corner = spice.corner_from_env()
+    corner = spice.corner_from_env(devices=[NAND4_OUT])   # the bench's own kit FETs keep their bins
     bits, first = window_bits(args.bits)
     text, t_stop = deck_text(corner, bits, args.post, args.bits, first, args.tmax, args.reltol)
     deck = corner.folder / f"{BENCH}.sp"
