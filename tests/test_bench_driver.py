@@ -115,3 +115,17 @@ def test_codes_refuse_a_bad_answer(got):
 def test_codes_take_a_good_answer():
     assert codes.checked({"pu": 10, "pd": 8, "words": []}, "tt") == (10, 8)
     assert codes.checked({"pu": 63, "pd": 0}, "ss") == (63, 0)
+
+
+def test_pwl_times_are_on_the_grid_at_full_precision():
+    # coinciding corners print as one number: a stream's bit boundary k UI and another stream's
+    # step at the same time
+    from txlane import timegrid
+    ui = 1 / 3e9
+    text = dd.pwl([(0.0, 0), (1e-9 + 7 * ui, 1), (1e-9 + 9 * ui, 0)], 1.8)
+    times = [t for t, _ in pwl_points(text)]
+    assert all(timegrid.ticks(t) == timegrid.at(t) * timegrid.TICKS_PER_SECOND for t in times)
+    assert f"{timegrid.at(1e-9 + 7 * ui):.17g}" in text
+    assert "e-09 " in text and ".6e" not in text
+    with pytest.raises(timegrid.OffGridError):
+        dd.pwl([(0.0, 0), (1e-9 + 1e-14, 1)], 1.8)

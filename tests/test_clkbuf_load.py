@@ -118,3 +118,24 @@ def test_deck_loads_y_and_yb_alike(tmp_path):
         assert len(muxes) == 2
     assert "xdut a y yb vddc 0 tx_clkbuf" in lines
     assert any(l.startswith("xsrc0 ") and cb.CLKINV in l for l in lines)
+
+
+def test_the_phases_pulses_are_on_the_grid(tmp_path):
+    # every PULSE time is a whole number of 1/9 ps ticks printed at 17 digits: phase 0's return
+    # (delay + edge + width) is phase 180's delay as the same double
+    from txlane import spice, timegrid
+    corner = spice.Corner(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, "nokit", 1.8, 27)
+    text = cb.deck_text(corner, tmp_path / "mux.spice")
+    pulses = [line for line in text.splitlines() if line.startswith("vp")]
+    assert len(pulses) == 4
+    for line in pulses:
+        args = line.split("pulse(")[1].rstrip(")").split()
+        for value in args[2:]:
+            timegrid.ticks(float(value))
+    d0 = float(pulses[0].split("pulse(")[1].split()[2])
+    edge, width = float(pulses[0].split()[6]), float(pulses[0].split()[8])
+    d180 = float(pulses[2].split("pulse(")[1].split()[2])
+    assert timegrid.ticks(d0 + edge + width) == timegrid.ticks(d180)
+    assert ".tran" in text and "reltol" not in text
+    assert ".options reltol=0.0001" in cb.deck_text(corner, tmp_path / "m.spice",
+                                                              reltol=1e-4)

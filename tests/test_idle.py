@@ -341,3 +341,79 @@ def test_the_delay_is_read_from_the_rtl(tmp_path):
         pipeline.rtl_idle_post_delay_ld(tmp_path)
     (tmp_path / "tx_ser2.sv").write_text("parameter int unsigned IDLE_POST_DELAY_LD = 1\n")
     assert pipeline.rtl_idle_post_delay_ld(tmp_path) == 1
+
+
+# ------------------------------------------------------------------ the latency deck's measurement
+def _latency_module():
+    import sys
+    root = Path(__file__).resolve().parents[1]
+    for sub in ("benches/lane", "benches/idle"):
+        if str(root / sub) not in sys.path:
+            sys.path.insert(0, str(root / sub))
+    import latency
+    return latency
+
+
+def synthetic_latency_record(d_to_legs=5.47e-9, m_to_gate=0.12e-9, post_launch=0.53e-9,
+                             pin_to_gate=0.13e-9, clk_to_q=0.42e-9, extra_gate_edge=None):
+    """A record of the latency deck's vectors built from known delays: ld falls at
+    T0 + (n + 0.5) ld periods; each vector a sequence of straight 20 ps ramps."""
+    lt = _latency_module()
+    vdd, tw, ramp = 1.8, lt.T_WORD, 20e-12
+    t = np.arange(0, lt.T0 + len(lt.HALVES) * tw, 1e-12)
+    falls = [lt.T0 + (n + 0.5) * tw for n in range(len(lt.HALVES))]
+
+    def wave(edges, start):       # edges: times where the level toggles (crossing at the time)
+        v = np.full_like(t, start * vdd)
+        level = start
+        for te in sorted(edges):
+            level = 1 - level
+            ramp_v = np.clip((t - te) / ramp + 0.5, 0, 1)
+            v = np.where(t > te - ramp / 2, (ramp_v if level else 1 - ramp_v) * vdd, v)
+        return v
+
+    ld_edges = []
+    for f in falls:
+        ld_edges += [f - tw / 2, f]
+    data_edges = [n for n in range(len(lt.HALVES) - 1) if (lt.HALVES[n + 1] ^ lt.HALVES[n]) & 1]
+    post_edges = [lt.POST_RISE_EDGE, lt.POST_FALL_EDGE]
+    gate_main = [falls[n] + d_to_legs + m_to_gate for n in data_edges]
+    if extra_gate_edge is not None:
+        gate_main += [extra_gate_edge, extra_gate_edge + 0.2e-9]
+    table = {"time": t,
+             "v(ld)": wave(ld_edges, 0),
+             "v(d0)": wave([falls[n] + clk_to_q for n in data_edges], 0),
+             "v(post0)": wave([falls[n] + post_launch for n in post_edges], 0),
+             "v(xlane.mainy)": wave([falls[n] + d_to_legs for n in data_edges], 0),
+             "main_g": wave(gate_main, 1),
+             "post_g": wave([falls[n] + post_launch + pin_to_gate for n in post_edges], 1)}
+    return lt, table
+
+
+def test_the_latency_deck_measures_known_delays():
+    lt, table = synthetic_latency_record()
+    got = lt.measure(table, 1.8, ("main_g", "post_g"))
+    assert got["d_to_legs_ns"] == pytest.approx([5.47, 5.47], abs=2e-3)
+    assert got["m_to_gate_ns"] == pytest.approx([0.12, 0.12], abs=2e-3)
+    assert got["d_launch_ns"] == pytest.approx([0.42, 0.42], abs=2e-3)
+    assert got["post_launch_ns"] == pytest.approx([0.53, 0.53], abs=2e-3)
+    assert got["post_pin_to_gate_ns"] == pytest.approx([0.13, 0.13], abs=2e-3)
+    lat = pipeline.Latencies("nokit", got["d_launch_ns"], got["d_to_legs_ns"],
+                             got["m_to_gate_ns"], got["post_launch_ns"], got["post_pin_to_gate_ns"])
+    assert pipeline.post_delay_ld(lat) == 1
+    assert pipeline.check_logic_counts(lat) == pytest.approx(
+        [(5.59 - (8 / 3 - 0.5)) / (1 / 3)] * 2, abs=1e-2)
+
+
+def test_the_latency_deck_refuses_a_record_against_its_pattern():
+    lt, table = synthetic_latency_record()
+    # a main leg's gate that moves beside a post change: the data is not constant there
+    t_post = lt.T0 + (lt.POST_RISE_EDGE + 0.5) * lt.T_WORD + 0.53e-9
+    _, bad = synthetic_latency_record(extra_gate_edge=t_post + 0.1e-9)
+    with pytest.raises(ValueError, match="not constant"):
+        lt.measure(bad, 1.8, ("main_g", "post_g"))
+    # a record cut before half 4's first bit reaches the legs
+    keep = table["time"] < lt.T0 + 4.4 * lt.T_WORD
+    cut = {k: v[keep] for k, v in table.items()}
+    with pytest.raises(ValueError, match="crossings"):
+        lt.measure(cut, 1.8, ("main_g", "post_g"))
