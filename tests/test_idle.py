@@ -417,3 +417,14 @@ def test_the_latency_deck_refuses_a_record_against_its_pattern():
     cut = {k: v[keep] for k, v in table.items()}
     with pytest.raises(ValueError, match="crossings"):
         lt.measure(cut, 1.8, ("main_g", "post_g"))
+
+
+def test_the_latency_deck_refuses_a_netlist_without_the_lanes_cells(tmp_path):
+    lt = _latency_module()
+    from txlane.spice import BenchError
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt tx_predrv a y yb vdd vss\n.ends\n.subckt tx_sst_half a\n.ends\n")
+    with pytest.raises(BenchError, match="lacks tx_clkbuf, tx_div4, tx_mux16to4"):
+        lt.check_cells(net)
+    net.write_text("".join(f".SUBCKT {c} a b\n.ends\n" for c in lt.LANE_CELLS))
+    lt.check_cells(net)

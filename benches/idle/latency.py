@@ -59,6 +59,22 @@ POST_RISE_EDGE = 2              # post0..15 launched high on falling ld edge 2
 POST_FALL_EDGE = 3              # and low again on falling edge 3
 POST_LEGS = 16
 FOLDER = "latency"              # the subfolder of the idle bench's run folder
+# The cells that the lane deck instantiates (circuits/tx_lane.spice and the deck's sources): the
+# bench's cell list in signoff/tx.toml must hold them all.
+LANE_CELLS = ("tx_clkbuf", "tx_div4", "tx_mux16to4", "tx_mux4to1", "tx_predrv", "tx_sst_half",
+              "tx_replica", "tx_clkdummy", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkinv_4",
+              "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__dfxtp_1")
+
+
+def check_cells(netlist):
+    """BenchError naming the lane's cells that the sign-off netlist does not define."""
+    text = Path(netlist).read_text(errors="replace")
+    have = {m.lower() for m in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+    missing = [cell for cell in LANE_CELLS if cell.lower() not in have]
+    if missing:
+        raise spice.BenchError(f"the sign-off netlist {netlist} lacks {', '.join(missing)}: the "
+                               "latency deck is the whole lane, so the bench's cells in "
+                               "signoff/tx.toml must list every cell of LANE_CELLS")
 
 
 def deck_text(corner, codes, halves=HALVES, tmax=TMAX, reltol=None):
@@ -200,6 +216,7 @@ def measure(table, vdd, gates, halves=HALVES):
 def run(corner, codes, tmax=TMAX, reltol=None):
     """The latency deck at this corner in corner.folder/FOLDER: (Latencies, the edges, analysis
     seconds or None, the deck's time points or None)."""
+    check_cells(corner.netlist)
     lane.check_netlist(corner.netlist)
     folder = corner.folder / FOLDER
     folder.mkdir(parents=True, exist_ok=True)
