@@ -53,6 +53,9 @@ Figures (txlane/idle.py, the specification's notes, section "idle"): idle_diff_m
 cm_step_mv, burst_diff_mv; and, without '=', the driver supply's current in idle (vddd: both
 tx_predrv and both tx_sst_half), its mean over the gap's window, and in the burst.
 
+The latency deck is the whole lane: the bench's cells (signoff/tx.toml) must hold every cell of
+latency.LANE_CELLS, or the bench stops with an error that names the missing ones.
+
 Cost and convergence (`signoff sim signoff/tx.toml idle --corner C`): signoff/tx.toml's entry and
 docs/convergence-driver-benches.md. --tmax, --reltol and --latency-tmax change the decks' largest
 steps and reltol, for those checks only (the run prints what it used).
