@@ -56,6 +56,7 @@ Mdev d g s b pfake_model l = {l} w = {w}
 def fake_kit(tmp_path, monkeypatch):
     """A header that includes the made-up model file; the project's own files left out."""
     monkeypatch.setattr(km, "PROJECT_FILES", ())
+    monkeypatch.setattr(km, "CONFIGS", ())
     models = tmp_path / "kit" / "models_fake.spice"
     models.parent.mkdir()
     models.write_text(FAKE_MODELS)
@@ -214,6 +215,16 @@ def test_kit_cell_fingers_merge_with_mult_and_other_cells_stay():
     assert "X1 y a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15" in lines   # not a kit cell: unchanged
 
 
+def test_merge_refuses_keys_it_would_drop():
+    mp = km.merge_parallel
+    with pytest.raises(mp.MergeError, match="nf"):
+        mp.merge(["X0 a g 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2"], junction=False)
+    with pytest.raises(mp.MergeError, match="ad"):
+        mp.merge(["X0 a g 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.1"], junction=False)
+    line = "X0 a g 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 mult=3"
+    assert mp.merge([line, line], junction=False, mult=True)[0].endswith(" m=6 mult=6")
+
+
 # ---------------------------------------------------------------- ngspice
 def kit_header(process, temp, vdd):
     """The sign-off header of a corner as the sign-off tool writes it: the kit's section of the
@@ -290,12 +301,15 @@ def run_in(folder, deck_text):
 
 
 @needs_kit
-@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
-def test_every_device_size_gives_identical_output_through_the_reduced_file(tmp_path, monkeypatch, name):
+@pytest.mark.parametrize("name, section", [("tt", "tt"), ("ss", "ss"), ("ff", "ff"), ("tt", "tt_mm")])
+def test_every_device_size_gives_identical_output_through_the_reduced_file(tmp_path, monkeypatch,
+                                                                           name, section):
+    """tt_mm: the mismatch section with seed 1 (the kit draws mismatch in the subcircuits'
+    parameters, never in the bins, so a sample is the same sample through the reduced file)."""
     monkeypatch.setattr(km, "PROJECT_FILES", (("circuits", "*.spice"),))
     corner = corners()[name]
     header = tmp_path / "header.spice"
-    header.write_text(kit_header(corner["process"], corner["temp"], corner["vdd"]))
+    header.write_text(kit_header(section, corner["temp"], corner["vdd"]))
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* the project's cells and the listed kit cells\n"
                        + "".join(p.read_text() for p in sorted((ROOT / "circuits").glob("*.spice")))
@@ -309,11 +323,15 @@ def test_every_device_size_gives_identical_output_through_the_reduced_file(tmp_p
     reduced = run_in(tmp_path / "reduced", deck.replace(f".include {header}", f".include {reduced_header}"))
     assert full[0] == reduced[0] and full[1] == reduced[1]
     assert len(full[1].splitlines()) > 50
+    if section.endswith("_mm"):                  # the sample does move the devices
+        header.write_text(kit_header(corner["process"], corner["temp"], corner["vdd"]))
+        assert run_in(tmp_path / "nominal", deck)[1] != full[1]
 
 
 @needs_kit
 def test_a_device_that_no_kept_bin_covers_is_an_ngspice_error(tmp_path, monkeypatch):
     monkeypatch.setattr(km, "PROJECT_FILES", ())
+    monkeypatch.setattr(km, "CONFIGS", ())
     header = tmp_path / "header.spice"
     header.write_text(kit_header("tt", 27, 1.8))
     netlist = write_netlist(tmp_path / "cells.spice",
@@ -330,6 +348,55 @@ def test_a_device_that_no_kept_bin_covers_is_an_ngspice_error(tmp_path, monkeypa
         log = (folder / "deck.log").read_text()
         assert "could not find a valid modelname" in log
         assert spice._FATAL.search(log), kind
+
+
+@needs_kit
+def test_every_bench_of_a_corner_gets_the_same_reduced_file(tmp_path):
+    """The kit cells that the configurations name count whichever of them a netlist holds."""
+    assert "sky130_fd_sc_hd__dfxtp_1" in km.listed_kit_cells()
+    header = tmp_path / "header.spice"
+    header.write_text(kit_header("tt", 27, 1.8))
+    files = []
+    for name, cells in (("a", ["sky130_fd_sc_hd__inv_2"]), ("b", ["sky130_fd_sc_hd__dfxtp_1"])):
+        netlist = write_netlist(tmp_path / f"{name}.spice", kit_cell_text(cells))
+        reduced = km.prepare(header, netlist, tmp_path / name)[0].parent / "04_models_fet.spice"
+        files.append(reduced.read_text())
+    assert files[0] == files[1]
+
+
+@needs_kit
+def test_ngspice_bins_by_w_over_nf_under_hsa_and_by_w_without(tmp_path, monkeypatch):
+    """Bins kept for w = 3 um alone: a w=6 nf=2 device runs under ngbehavior=hsa (w/nf = 3) and
+    is refused without it (w = 6): so the reduction keeps the bins of both rules."""
+    monkeypatch.setattr(km, "PROJECT_FILES", ())
+    header = tmp_path / "header.spice"
+    header.write_text(kit_header("tt", 27, 1.8))
+    text = (COMBINED / "continuous" / "models_fet.spice").read_text()
+    subckts = km.fet_subckts("models_fet.spice", text)
+    only_w3 = km.devices_of("x1 d g 0 0 sky130_fd_pr__pfet_01v8 w=3 l=0.15", "w3")
+    kept = km.kept_bins(subckts, only_w3, 1e-6, [])
+    assert not any(b.holds(0.15e-6, 6e-6) for b in subckts["sky130_fd_pr__pfet_01v8"].bins
+                   if b.name in kept["sky130_fd_pr__pfet_01v8"])
+    reduced = tmp_path / "models_fet_w3.spice"
+    reduced.write_text(km.reduce_text(text, subckts, kept))
+    w3_header = tmp_path / "header_w3.spice"
+    w3_header.write_text(header.read_text().replace(str(COMBINED / "continuous" / "models_fet.spice"),
+                                                    str(reduced)))
+    deck = (f"* w/nf binning\n.include {w3_header}\nvd d 0 -0.9\nvg g 0 -1.8\n"
+            "x1 d g 0 0 sky130_fd_pr__pfet_01v8 w=6 nf=2 l=0.15\n"
+            ".control\nop\nwrdata op.txt i(vd)\n.endc\n.end\n")
+    for name, spiceinit in (("hsa", SPICEINIT), ("plain", "set num_threads=1\nset ng_nomodcheck\n")):
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / ".spiceinit").write_text(spiceinit)
+        (folder / "deck.sp").write_text(deck)
+        if name == "hsa":
+            spice.run(folder / "deck.sp", folder)                 # runs
+            assert (folder / "op.txt").read_text().split()
+        else:
+            with pytest.raises(spice.BenchError):
+                spice.run(folder / "deck.sp", folder)
+            assert "could not find a valid modelname" in (folder / "deck.log").read_text()
 
 
 @needs_kit
