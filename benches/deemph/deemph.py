@@ -20,7 +20,8 @@ txlane.deemph.levels_from_wave.
 Cost and accuracy (`signoff sim signoff/tx.toml deemph --corner tt`, and `--corner ss`,
 schematic; all taken at five-bit codes, before the trim's half unit: old code k is about new
 code 2k): 256 bits; the transient takes 111 s of ngspice at tt and 130 s at ss with TMAX =
-50 ps. The whole bench with the model's codes (their DC tables at the corner's own condition
+50 ps. (Since then the deck sets its own reltol, RELTOL, and its source times are on the 1/9 ps
+grid: docs/convergence-driver-benches.md has the check that chose both and its cost.) The whole bench with the model's codes (their DC tables at the corner's own condition
 alone, benches/deemph/codes.py) took 258, 193 and 298 CPU s at tt, ss and ff under
 `/usr/bin/time -v signoff sim ...` on a shared machine; simulating the tables at the drift
 conditions too gives the same codes and figures and took 509, 334 and 705 CPU s (the replica's
@@ -46,7 +47,9 @@ from txlane import deemph, presets, spice, timegrid, wave  # noqa: E402
 
 UI = 1 / 3e9
 T_FIRST = 1.0e-9          # first bit at the bench source
-TMAX = 50e-12             # largest time step (see the docstring: against 20 ps)
+TMAX = 50e-12             # largest time step, with the deck's own RELTOL (docs/convergence-driver-benches.md)
+RELTOL = 1e-4             # the deck's reltol: at the header's 1e-3 deemph_min_db and deemph_step_max_db
+                          # were 0.005 and 0.006 dB from a run at 12.5 ps and 1e-4, at 25 ps 0.013 dB
 TOP = presets.LEGS // 2 - 1   # highest setting: 15 of 32
 RUN_BITS = 5              # bits in each measured run: the fourth lies a bit clear of the next edge
 SETTLE_BITS = 1           # zeros in which a setting changes (pattern(): settle_bits)
@@ -69,7 +72,7 @@ def analysis_lines(tstop, tmax, reltol, tstep="10p"):
             f".tran {tstep} {timegrid.fmt(tstop)} 0 {tmax:.6g}"]
 
 
-def deck_text(corner, pu, pd, pat, tmax=TMAX, reltol=None):
+def deck_text(corner, pu, pd, pat, tmax=TMAX, reltol=RELTOL):
     """The deck: driver, pads, termination, one transient over every setting of pattern pat."""
     main_bits = [int(b) for b in pat.bits]
     post_bits = [main_bits[0]] + main_bits[:-1]          # the main stream one UI later
@@ -96,8 +99,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--tmax", type=float, default=TMAX, help="largest time step (s), for "
                         "accuracy checks of the bench itself")
-    parser.add_argument("--reltol", type=float, default=None, help="the deck's own reltol "
-                        "(default: the sign-off header's), for accuracy checks")
+    parser.add_argument("--reltol", type=float, default=RELTOL, help="the deck's own reltol, "
+                        "for accuracy checks of the bench itself")
     args = parser.parse_args(argv)
     corner = spice.corner_from_env()
     got = codes.codes_for(corner, BENCH)
