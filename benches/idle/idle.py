@@ -83,8 +83,8 @@ from txlane import idle, measure, pipeline, spice, timegrid, wave  # noqa: E402
 
 UI = 1 / 3e9
 T_FIRST = 1.0e-9
-TMAX = 50e-12                 # largest time step; the error control sets smaller ones at edges (cost and
-                              # accuracy against 20 ps: signoff/tx.toml, the bench's entry)
+TMAX = 50e-12                 # largest time step, with the decks' own RELTOL; the error control sets
+                              # smaller ones at edges (docs/convergence-driver-benches.md)
 A_HALVES = 6                  # halves of the burst before the gap in the record
 SETTLE_HALVES = 2             # of which the first two settle (no figure is taken over them)
 B_HALVES = 8                  # halves of the burst after the gap in the record
@@ -95,7 +95,8 @@ BURST_INDEX = 1               # the record holds the end of the second burst (0-
 # delay (rising or falling pin) before the pin is to cross vdd/2.
 PROBE_POST_UP, PROBE_POST_DOWN = T_FIRST + 3e-9, T_FIRST + 5e-9
 ALIGN_TOL_NS = 0.02           # the record's timing against the plan (check_timing)
-RELTOL = None                 # None: the sign-off header's reltol; else the decks' own
+RELTOL = 1e-4                 # the probe's and the record's own reltol: at the header's 1e-3, cm_step_mv
+                              # was 0.28 mV (23 %) from a run at 12.5 ps and 1e-4; at 1e-4, 0.032 mV
 PROBE_BITS = [0, 0, 1, 1, 0, 0, 1, 1, 1, 1, 0, 0, 0, 0, 1, 1, 0, 0, 1, 1, 0, 0]   # 1.5 Gb/s-like
 OOB_REGISTER, COMWAKE_WRITE = 7, 0x2
 BENCH = "idle"
@@ -362,7 +363,7 @@ def prepare_and_run(corner, tmax, reltol=RELTOL, latency_tmax=latency.TMAX):
     first, stop, gap_first, gap_stop = window(spans, halves)
     bits_all = idle.bits_of_halves(halves)
     bits = bits_all[16 * first:16 * stop]
-    lat = latencies_here(corner, pu, pd, latency_tmax, reltol)
+    lat = latencies_here(corner, pu, pd, latency_tmax, None)   # the header's reltol (checked: the document)
     # The bench source's delay to the legs' m input at this corner (a short probe run), then the
     # post pins placed against the data as the lane has them (this run's latencies).
     record_posts = posts[first:stop]
@@ -469,8 +470,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--tmax", type=float, default=TMAX, help="largest time step (s), for "
                         "accuracy checks of the bench itself")
-    parser.add_argument("--reltol", type=float, default=RELTOL, help="the decks' own reltol "
-                        "(default: the sign-off header's), for accuracy checks")
+    parser.add_argument("--reltol", type=float, default=RELTOL, help="the probe's and the "
+                        "record's own reltol, for accuracy checks (the latency deck keeps the "
+                        "header's)")
     parser.add_argument("--latency-tmax", type=float, default=latency.TMAX, help="the latency "
                         "deck's largest time step (s), for accuracy checks")
     parser.add_argument("--analyse", type=Path, help="measure an earlier run's folder again "
