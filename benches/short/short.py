@@ -49,7 +49,9 @@ from txlane import measure, presets, prbs, spice, timegrid, wave  # noqa: E402
 UI = 1 / 3e9
 T_FIRST = 1.0e-9            # launch of bit 0 at the bench source
 T_EN = T_FIRST              # en rises (its source's edge) as bit 0 is launched
-TMAX = 20e-12               # largest time step (as the lane bench)
+TMAX = 20e-12               # largest time step, with the deck's own RELTOL (docs/convergence-driver-benches.md)
+RELTOL = 1e-4               # the deck's reltol: at the header's 1e-3 the eye height was 9.8 mV above a run
+                            # at 5 ps and 1e-4, at 1e-4 1.6 mV
 PREAMBLE_BITS = 40          # alternating bits while the driver turns on (about 5 time constants)
 SKIP_BITS = PREAMBLE_BITS + 8   # left out: the preamble and the first PRBS bits
 N_COMPARED = 127            # one PRBS7 period
@@ -72,7 +74,7 @@ def analysis_lines(tstop, tmax, reltol, tstep="10p"):
             f".tran {tstep} {timegrid.fmt(tstop)} 0 {tmax:.6g}"]
 
 
-def deck_text(corner, pu, pd, bits, post, tmax=TMAX, reltol=None):
+def deck_text(corner, pu, pd, bits, post, tmax=TMAX, reltol=RELTOL):
     main_bits = [int(b) for b in bits]
     post_bits = [main_bits[0]] + main_bits[:-1]            # the main stream one UI later
     lines = [f"* short: driver and the short channel, corner {corner.name}, post {post} of 32",
@@ -113,8 +115,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--tmax", type=float, default=TMAX, help="largest time step (s), for "
                         "accuracy checks of the bench itself")
-    parser.add_argument("--reltol", type=float, default=None, help="the deck's own reltol "
-                        "(default: the sign-off header's), for accuracy checks")
+    parser.add_argument("--reltol", type=float, default=RELTOL, help="the deck's own reltol, "
+                        "for accuracy checks of the bench itself")
     args = parser.parse_args(argv)
     corner = spice.corner_from_env()
     post = presets.SHORT_POST

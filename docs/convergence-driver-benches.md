@@ -1,0 +1,169 @@
+# Convergence of the driver benches' transients
+
+Each transient bench of the driver (idle with its latency deck, deemph, short, predrv_load,
+clkbuf_load) was run at tt at the largest step (TMAX) it ran with, and again at a quarter of it
+with the deck's own reltol at 1e-4 (the tight run; the sign-off header's reltol is 1e-3). A
+bench's TMAX (and, where TMAX alone did not do it, its deck's reltol) is chosen so that each of
+its figures is within the smaller of a tenth of its margin to its limit and 1 % of its value in
+the tight run, at the lowest cost found. The rl and half_rl benches have no transient (AC and
+operating point only): nothing here applies to them.
+
+Every source time of these decks is on the 1/9 ps grid of txlane/timegrid.py, printed with 17
+digits (benches/deemph/driver_deck.py pwl() for the driver benches, the clock buffer bench's
+pulses, every .tran stop time).
+
+## How the runs were made
+
+- Before: the benches as they were (5fbf61f: main at e130a86 and txlane/timegrid.py, not yet
+  used), `/usr/bin/time -v signoff sim signoff/tx.toml BENCH --corner tt` (predrv_load and
+  clkbuf_load: signoff/tx_predrv.toml, signoff/tx_clkbuf.toml), GOSTEADY_MODEL_JOBS=1.
+- After: the same command on this branch. The idle bench needs the lane's cells in its netlist
+  (its latency deck is the whole lane), which its entry in signoff/tx.toml does not list yet: it
+  was run through a scratch configuration that includes signoff/tx.toml and adds the same bench
+  with the cells of benches/idle/latency.py LANE_CELLS (`signoff sim CONFIG idle_lane --corner
+  tt`), at d44ceab.
+- Tight and intermediate runs: scratch copies of the decks that a finished run wrote, with only
+  `.tran`'s TMAX and `.options ... reltol=` changed, run with ngspice in a slot of the machine's
+  pool as the bench runs them, and measured by the bench's own functions (the idle bench:
+  `benches/idle/idle.py --analyse FOLDER`; the latency deck: benches/idle/latency.py measure();
+  deemph: txlane.deemph.levels_from_wave; short: the bench's eye_of and error_pct against the
+  model's eye of the same run; clkbuf_load: the bench itself with `--tmax` and `--reltol`, which
+  every one of these benches now takes).
+- CPU seconds are user plus system of the whole command under `/usr/bin/time -v`, or ngspice's
+  "Total analysis time" of one deck, where named. The machine was shared by six helpers and
+  oversubscribed (load 8 to 9 on 8 cores): the same deck's analysis time moved by up to a
+  factor of 1.8 between runs (deemph: 162 s and 287 s for the same 2 591 points). Time points are
+  the steadier measure of cost.
+- Models: the before runs and the idle runs used the kit's whole FET model file; deemph, short
+  and the tight runs copied from them used each run's reduced copy (txlane/kitmodels.py, merged
+  from the branch that builds it at a437b61 and 3db4fc2), except predrv_load and clkbuf_load: with
+  the reduced copy both stop at once ("kit cell sky130_fd_sc_hd__inv_2 cannot be merged: ad, pd,
+  as, ps ...": their configurations extract the kit cells, whose devices carry junction areas),
+  so their after and tight runs were made on a scratch checkout of 5fbf61f with this branch's
+  bench files (and driver_deck.py) copied in, without the reduced models.
+
+## The latency deck (inside the idle bench)
+
+Figures: the latencies that place the idle bench's post pins and its two checks. Margins: the
+rule's residue (post change after the first constant bit, at least 0) and the logic bench's count
+(the data's bit in UI 10 from the sampling instant: 10 to 11 UI).
+
+| run | TMAX, reltol | d to legs (ns) | post launch (ns) | post pin to gate (ns) | residue at 1 ld (UI) | from the sampling instant (UI) | points | analysis |
+|---|---|---|---|---|---|---|---|---|
+| idle run, d44ceab | 20 ps, 1e-3 | 5.5863 / 5.5838 | 0.5699 / 0.4848 | 0.3084 / 0.2477 | +1.0495 | 10.604 / 10.648 | 4 995 | 808 s |
+| tight copy | 5 ps, 1e-4 | 5.5843 / 5.5818 | 0.5683 / 0.4826 | 0.3086 / 0.2474 | +1.0491 | 10.598 / 10.641 | 8 849 | 1 631 s |
+
+(rising / falling edges.) Every latency within 2.2 ps, the residue within 0.0004 UI (allowed:
+0.0105 UI, 1 %), the count within 0.0064 UI (allowed: 0.036 UI, a tenth of its 0.36 UI margin to
+UI 11). TMAX stays 20 ps (lane.TMAX). The lane deck's own sources (benches/lane/lane.py, another
+branch moves them to the grid) were still printed with six digits in these runs.
+
+## idle (the record)
+
+Limits: idle_diff_mv at most 25, entry_ns at most 6.67, cm_step_mv at most 50, burst_diff_mv at
+least 200. The same stimulus (the plan of the run at d44ceab) in every row.
+
+| TMAX, reltol | idle_diff_mv | entry_ns | cm_step_mv | burst_diff_mv | points | analysis |
+|---|---|---|---|---|---|---|
+| 50 ps, 1e-3 (as it was) | 3.011 | 0.4888 | 0.959 | 336.72 | 5 281 | 376 s |
+| 50 ps, 1e-4 | 3.083 | 0.4894 | 1.205 | 336.74 | 9 968 | 812 s |
+| 25 ps, 1e-4 | 3.075 | 0.4882 | 1.199 | 336.80 | 12 424 | 797 s |
+| 12.5 ps, 1e-4 (tight) | 3.070 | 0.4888 | 1.237 | 336.81 | 17 129 | 1 722 s |
+| allowed difference | 0.031 | 0.0049 | 0.012 | 3.37 | | |
+
+Chosen: TMAX 50 ps with the probe's and the record's own reltol 1e-4 (benches/idle/idle.py
+RELTOL). idle_diff_mv (0.013 mV off), entry_ns (0.6 ps) and burst_diff_mv (0.07 mV) meet the
+criterion there. **cm_step_mv does not**: 0.032 mV from the tight run (2.6 %), where 0.012 mV
+(1 %) is allowed; at 25 ps it is 0.038 mV off, so a smaller TMAX at this reltol does not bring it
+closer (1.205, 1.199, 1.237 mV at 50, 25, 12.5 ps: not monotonic), and at the header's reltol it
+was 0.28 mV off (23 %). The figure is a difference of two means of about 0.9 V each, and 0.03 mV
+of it is 3e-5 of either: about what reltol 1e-4 resolves. Its margin to its limit is 48.8 mV, so
+the miss does not move the row's verdict, but the criterion is not met; a run at a tighter
+reltol (1e-5) to find what meets it was not made. Cost of the record: 9 968 time points and
+603 CPU s at 50 ps and 1e-4, against 5 281 points (376 s of analysis) at the header's reltol and
+17 129 points (995 CPU s) in the tight run.
+
+## deemph
+
+Limits: deemph_max_db at least 6, deemph_min_db at most 0.1, deemph_step_max_db at most 1.2.
+
+| TMAX, reltol | deemph_min_db | deemph_max_db | deemph_step_max_db | points | analysis |
+|---|---|---|---|---|---|
+| 50 ps, 1e-3 (as it was; after: the same figures) | -0.2330 | 23.5188 | 1.1471 | 2 591 | 162 s before, 287 s after |
+| 25 ps, 1e-3 | -0.2252 | 23.5342 | 1.1409 | 4 032 | 280 s |
+| 50 ps, 1e-4 (chosen) | -0.2370 | 23.5449 | 1.1419 | 4 879 | 413 s |
+| 12.5 ps, 1e-4 (tight) | -0.2380 | 23.5436 | 1.1407 | 7 812 | 527 s |
+| allowed difference | 0.0024 | 0.235 | 0.0059 | | |
+
+At the header's reltol neither 50 ps (min 0.0050, step 0.0064 dB off) nor 25 ps (min 0.0128 dB
+off) meets it; at 50 ps with the deck's reltol 1e-4 every figure is within 0.0013 dB. Chosen:
+TMAX 50 ps, the deck's reltol 1e-4 (benches/deemph/deemph.py RELTOL). The whole bench: 368 CPU s
+after the change of source times alone (a166e42's parent, 3e1ed75), the tight run 600 CPU s.
+
+## short
+
+Limits: model_height_error_pct and model_width_error_pct at most 20.
+
+The model's eye (1 058.65 mV, 0.9375 UI) is the same in every row: only the transistors' deck
+changes.
+
+| TMAX, reltol | transistors' eye height | eye width | model_height_error_pct | model_width_error_pct | points | analysis |
+|---|---|---|---|---|---|---|
+| 20 ps, 1e-3 (as it was; before and after alike) | 1 059.53 mV | 0.8125 UI | 0.083 | 15.385 | 4 038 | 396 s before, 333 s after |
+| 20 ps, 1e-4 (chosen) | 1 051.35 mV | 0.8125 UI | 0.695 | 15.385 | 8 241 | 493 s |
+| 5 ps, 1e-4 (tight) | 1 049.76 mV | 0.8125 UI | 0.847 | 15.385 | 13 346 | 751 s |
+| allowed difference | | | 0.0085 | 0.154 | | |
+
+Chosen: TMAX 20 ps with the deck's own reltol 1e-4 (benches/short/short.py RELTOL).
+model_width_error_pct meets the criterion at every setting. **model_height_error_pct does not**:
+at 20 ps and 1e-4 it is 0.152 (percentage points) from the tight run, at the header's reltol
+0.764, where 1 % of its value, 0.0085, is allowed (a tenth of its margin would be 1.9). The
+criterion asks the transistors' eye height to be within 0.09 mV of the tight run's; at the
+chosen setting it is 1.6 mV (0.15 %) away, at the header's reltol 9.8 mV (0.9 %). So the figure
+printed before (0.08 %) understated the model's error: the converged transistors' eye is 0.85 %
+below the model's. Runs at 10 ps and 1e-4, or at 20 ps and 1e-5, which might meet it, were not
+made.
+
+## predrv_load
+
+Limit: edge_ps at most 80.
+
+PREDRV
+
+## clkbuf_load
+
+Limit: duty_err_ps at most 3.
+
+| TMAX (= .tran step), reltol | duty_err_ps | CPU |
+|---|---|---|
+| 2 ps, 1e-3 (before, 5fbf61f) | 2.284 | 73 s |
+| 2 ps, 1e-3 (source times on the grid) | 2.284 | 89 s |
+| 4 ps, 1e-3 | 2.266 | 52 s |
+| 3 ps, 1e-3 (chosen) | 2.284 | 58 s |
+| 0.5 ps, 1e-4 (tight) | 2.290 | 296 s |
+| allowed difference | 0.023 | |
+
+Chosen: 3 ps (0.006 ps from the tight run; 4 ps is 0.024 ps off). The 2 ps and 3 ps rows' CPU
+seconds come from runs at different machine loads: the 3 ps run took fewer steps, but its
+saving is not measured here beyond that.
+
+## Cost at tt, before and after
+
+CPU seconds of the whole command (user plus system, `/usr/bin/time -v`), with the decks'
+time points; shared machine (see above).
+
+| bench | before (5fbf61f) | after |
+|---|---|---|
+| idle | 425 s (record 5 288 points, 281 s of analysis) | 1 061 s at d44ceab: latency deck 4 995 points (808 s), record 5 281 points (376 s) at 50 ps and the header's reltol; at the chosen reltol 1e-4 the record alone is 9 968 points, 603 CPU s (a scratch copy): about 1 290 s for the bench (latency deck plus record, the codes and probe besides) |
+| deemph | not timed as a whole (transient 2 591 points, 162 s of analysis) | 368 s at 3e1ed75 (2 591 points, 287 s); at the chosen reltol 1e-4 the transient is 4 879 points, 413 s of analysis (a scratch copy; the whole bench not rerun) |
+| short | 947 s (4 038 points, 396 s) | 969 s at 3e1ed75 (4 038 points, 333 s), TMAX and reltol as before (see short) |
+| predrv_load | 366 s (5 353 points) | 378 s (5 353 points), scratch checkout with this branch's bench files |
+| clkbuf_load | 73 s | 89 s at 2 ps, 58 s at the chosen 3 ps (bench run outside the sign-off tool on the same netlists) |
+
+Full-precision source times changed no figure of deemph, short, predrv_load and clkbuf_load and
+no count of time points: in these decks the corners that coincide by design (the main stream's
+and the post stream's bit boundaries) were already printed alike with six digits. The idle
+bench's figures moved because its post pins are now placed from its own latencies (post pins
+116 ps later than the stored figures placed them at tt): idle_diff_mv 3.176 -> 3.011, entry_ns
+0.606 -> 0.489, cm_step_mv 0.886 -> 0.959, burst_diff_mv 336.68 -> 336.72, all at 50 ps and the
+header's reltol.
