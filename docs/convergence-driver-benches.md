@@ -128,7 +128,16 @@ made.
 
 Limit: edge_ps at most 80.
 
-PREDRV
+| TMAX, reltol | edge_ps | points | CPU |
+|---|---|---|---|
+| 10 ps, 1e-3 (before, 5fbf61f) | 63.212 | 5 353 | 366 s |
+| 10 ps, 1e-3 (after; chosen, unchanged) | 63.212 | 5 353 | 378 s |
+| 20 ps, 1e-3 | 64.086 | 3 021 | 182 s |
+| 2.5 ps, 1e-4 (tight) | 62.725 | 19 651 | 1 182 s |
+| allowed difference | 0.627 | | |
+
+Chosen: TMAX 10 ps, unchanged (0.487 ps from the tight run; 1 % of the figure is allowed).
+At 20 ps it is 1.361 ps off: 10 ps is the cheapest of the steps tried that meets it.
 
 ## clkbuf_load
 
@@ -143,9 +152,10 @@ Limit: duty_err_ps at most 3.
 | 0.5 ps, 1e-4 (tight) | 2.290 | 296 s |
 | allowed difference | 0.023 | |
 
-Chosen: 3 ps (0.006 ps from the tight run; 4 ps is 0.024 ps off). The 2 ps and 3 ps rows' CPU
-seconds come from runs at different machine loads: the 3 ps run took fewer steps, but its
-saving is not measured here beyond that.
+Chosen: 3 ps (0.006 ps from the tight run; 4 ps is 0.024 ps off). The 2 ps row ran under the
+sign-off tool and the 3 ps and 4 ps rows ran the bench alone on the same netlists, at different
+machine loads: the saving of 3 ps over 2 ps is not measured here. The bench prints no count of
+time points.
 
 ## Cost at tt, before and after
 
