@@ -30,17 +30,20 @@ pulses, every .tran stop time).
   model's eye of the same run; clkbuf_load: the bench itself with `--tmax` and `--reltol`, which
   every one of these benches now takes).
 - CPU seconds are user plus system of the whole command under `/usr/bin/time -v`, or ngspice's
-  "Total analysis time" of one deck, where named. The machine was shared by six helpers and
+  "Total analysis time" of one deck, where named. The machine was shared with other runs and
   oversubscribed (load 8 to 9 on 8 cores): the same deck's analysis time moved by up to a
   factor of 1.8 between runs (deemph: 162 s and 287 s for the same 2 591 points). Time points are
   the steadier measure of cost.
 - Models: the before runs and the idle runs used the kit's whole FET model file; deemph, short
   and the tight runs copied from them used each run's reduced copy (txlane/kitmodels.py, merged
-  from the branch that builds it at a437b61 and 3db4fc2), except predrv_load and clkbuf_load: with
+  from the branch that builds it: a437b61 in the deemph runs at 5119bd2, 3db4fc2 in the short
+  runs at c4f7fa2), except predrv_load and clkbuf_load: with
   the reduced copy both stop at once ("kit cell sky130_fd_sc_hd__inv_2 cannot be merged: ad, pd,
   as, ps ...": their configurations extract the kit cells, whose devices carry junction areas),
   so their after and tight runs were made on a scratch checkout of 5fbf61f with this branch's
-  bench files (and driver_deck.py) copied in, without the reduced models.
+  bench files (and driver_deck.py) copied in, without the reduced models (predrv_load.py as at
+  e74b62d less its devices argument, which that checkout's corner_from_env lacks;
+  clkbuf_load.py as at a166e42's parent, its step set by `--tmax`).
 
 ## The latency deck (inside the idle bench)
 
@@ -98,7 +101,7 @@ Limits: deemph_max_db at least 6, deemph_min_db at most 0.1, deemph_step_max_db 
 At the header's reltol neither 50 ps (min 0.0050, step 0.0064 dB off) nor 25 ps (min 0.0128 dB
 off) meets it; at 50 ps with the deck's reltol 1e-4 every figure is within 0.0013 dB. Chosen:
 TMAX 50 ps, the deck's reltol 1e-4 (benches/deemph/deemph.py RELTOL). The whole bench: 368 CPU s
-after the change of source times alone (a166e42's parent, 3e1ed75), the tight run 600 CPU s.
+at 5119bd2 (source times on the grid, the header's reltol), the tight run 600 CPU s.
 
 ## short
 
@@ -165,8 +168,8 @@ time points; shared machine (see above).
 | bench | before (5fbf61f) | after |
 |---|---|---|
 | idle | 425 s (record 5 288 points, 281 s of analysis) | 1 061 s at d44ceab: latency deck 4 995 points (808 s), record 5 281 points (376 s) at 50 ps and the header's reltol; at the chosen reltol 1e-4 the record alone is 9 968 points, 603 CPU s (a scratch copy): about 1 290 s for the bench (latency deck plus record, the codes and probe besides) |
-| deemph | not timed as a whole (transient 2 591 points, 162 s of analysis) | 368 s at 3e1ed75 (2 591 points, 287 s); at the chosen reltol 1e-4 the transient is 4 879 points, 413 s of analysis (a scratch copy; the whole bench not rerun) |
-| short | 947 s (4 038 points, 396 s) | 969 s at 3e1ed75 (4 038 points, 333 s), TMAX and reltol as before (see short) |
+| deemph | not timed as a whole (transient 2 591 points, 162 s of analysis) | 368 s at 5119bd2 (2 591 points, 287 s); at the chosen reltol 1e-4 the transient is 4 879 points, 413 s of analysis (a scratch copy; the whole bench not rerun) |
+| short | 947 s (4 038 points, 396 s) | 969 s at c4f7fa2 (4 038 points, 333 s), TMAX and reltol as before (see short) |
 | predrv_load | 366 s (5 353 points) | 378 s (5 353 points), scratch checkout with this branch's bench files |
 | clkbuf_load | 73 s | 89 s at 2 ps, 58 s at the chosen 3 ps (bench run outside the sign-off tool on the same netlists) |
 
