@@ -20,7 +20,8 @@ txlane.deemph.levels_from_wave.
 Cost and accuracy (`signoff sim signoff/tx.toml deemph --corner tt`, and `--corner ss`,
 schematic; all taken at five-bit codes, before the trim's half unit: old code k is about new
 code 2k): 256 bits; the transient takes 111 s of ngspice at tt and 130 s at ss with TMAX =
-50 ps. The whole bench with the model's codes (their DC tables at the corner's own condition
+50 ps. (Since then the deck sets its own reltol, RELTOL, and its source times are on the 1/9 ps
+grid: docs/convergence-driver-benches.md has the check that chose both and its cost.) The whole bench with the model's codes (their DC tables at the corner's own condition
 alone, benches/deemph/codes.py) took 258, 193 and 298 CPU s at tt, ss and ff under
 `/usr/bin/time -v signoff sim ...` on a shared machine; simulating the tables at the drift
 conditions too gives the same codes and figures and took 509, 334 and 705 CPU s (the replica's
@@ -42,11 +43,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import codes  # noqa: E402
 import driver_deck  # noqa: E402
-from txlane import deemph, presets, spice, wave  # noqa: E402
+from txlane import deemph, presets, spice, timegrid, wave  # noqa: E402
 
 UI = 1 / 3e9
 T_FIRST = 1.0e-9          # first bit at the bench source
-TMAX = 50e-12             # largest time step (see the docstring: against 20 ps)
+TMAX = 50e-12             # largest time step, with the deck's own RELTOL (docs/convergence-driver-benches.md)
+RELTOL = 1e-4             # the deck's reltol: at the header's 1e-3 deemph_min_db and deemph_step_max_db
+                          # were 0.005 and 0.006 dB from a run at 12.5 ps and 1e-4, at 25 ps 0.013 dB
 TOP = presets.LEGS // 2 - 1   # highest setting: 15 of 32
 RUN_BITS = 5              # bits in each measured run: the fourth lies a bit clear of the next edge
 SETTLE_BITS = 1           # zeros in which a setting changes (pattern(): settle_bits)
@@ -62,7 +65,14 @@ TAIL_UI = 4
 BENCH = "deemph"
 
 
-def deck_text(corner, pu, pd, pat, tmax=TMAX):
+def analysis_lines(tstop, tmax, reltol, tstep="10p"):
+    """.options (klu, and the deck's own reltol when given: None keeps the sign-off header's) and
+    .tran, its stop time on the source grid (txlane/timegrid.py) at 17 digits."""
+    return [".options klu" + ("" if reltol is None else f" reltol={reltol:g}"),
+            f".tran {tstep} {timegrid.fmt(tstop)} 0 {tmax:.6g}"]
+
+
+def deck_text(corner, pu, pd, pat, tmax=TMAX, reltol=RELTOL):
     """The deck: driver, pads, termination, one transient over every setting of pattern pat."""
     main_bits = [int(b) for b in pat.bits]
     post_bits = [main_bits[0]] + main_bits[:-1]          # the main stream one UI later
@@ -78,7 +88,7 @@ def deck_text(corner, pu, pd, pat, tmax=TMAX):
     lines += driver_deck.pad_lines()
     lines += ["xterm txp txn chan_term"]
     tstop = T_FIRST + (len(main_bits) + TAIL_UI) * UI
-    lines += [".options klu", f".tran 10p {tstop:.6e} 0 {tmax:.1e}", ".save v(txp) v(txn)",
+    lines += analysis_lines(tstop, tmax, reltol) + [".save v(txp) v(txn)",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "set numdgt=15", "run", "rusage all", "wrdata deemph.dat v(txp) v(txn)", ".endc",
               ".end"]
@@ -89,12 +99,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--tmax", type=float, default=TMAX, help="largest time step (s), for "
                         "accuracy checks of the bench itself")
+    parser.add_argument("--reltol", type=float, default=RELTOL, help="the deck's own reltol, "
+                        "for accuracy checks of the bench itself")
     args = parser.parse_args(argv)
     corner = spice.corner_from_env()
     got = codes.codes_for(corner, BENCH)
     pu, pd = got["pu"], got["pd"]
     pat = deemph.pattern(TOP, run_bits=RUN_BITS, repeats=1, settle_bits=SETTLE_BITS)
-    text, tstop = deck_text(corner, pu, pd, pat, args.tmax)
+    text, tstop = deck_text(corner, pu, pd, pat, args.tmax, args.reltol)
     deck = corner.folder / "deemph.sp"
     deck.write_text(text)
     spice.run_in_pool(deck, corner.folder, spice.DRIVER_POOL)
