@@ -43,8 +43,9 @@ module tx_logic #(
     // Driver code moves: word clocks a step.
     parameter int unsigned CODE_STEP_WCLK = 4,
     // ld periods from a word's first half at d to its post setting at post: the smallest whole
-    // number that never puts the post change on the legs before the first bit of that half, from
-    // the lane's measured delay from d to the legs (txlane/pipeline.py IDLE_POST_DELAY_LD).
+    // number that never puts the post change on the legs before the first bit of that half, given
+    // the lane's delay from d to the legs (the idle bench measures it and checks this value against
+    // the rule at each corner: txlane/pipeline.py).
     parameter int unsigned IDLE_POST_DELAY_LD = 1
 ) (
     input  logic        ld,

@@ -439,3 +439,23 @@ def test_merged_kit_cells_keep_their_delays(tmp_path):
     for key, plain_s in results[0].items():
         assert 5e-12 < plain_s < 1e-9, (key, plain_s)
         assert results[1][key] == pytest.approx(plain_s, abs=0.01e-12), key
+
+
+def test_extracted_kit_cell_with_junction_areas_is_merged_with_them():
+    """A kit cell extracted from its layout (the drawn blocks' own configurations simulate their
+    kit cells so) carries ad/as/pd/ps: its parallel fingers merge with the mean of their junction
+    areas, m times which is their sum, as an extraction's fingers do."""
+    text = "\n".join([
+        ".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y",
+        "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.17 pd=1.82 as=0.1 ps=0.96 w=0.65 l=0.15",
+        "X1 VGND A Y VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=0.96 as=0.17 ps=1.82 w=0.65 l=0.15",
+        "X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.14 ps=1.28 w=1 l=0.15",
+        "X3 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt ad=0.14 pd=1.28 as=0.26 ps=2.52 w=1 l=0.15",
+        ".ends", ""])
+    merged, cells = km.merge_kit_cells(text)
+    assert cells == ["sky130_fd_sc_hd__inv_2"]
+    fets = [line for line in merged.splitlines() if line.startswith("X")]
+    assert len(fets) == 2
+    for line in fets:
+        assert "m=2" in line and "mult=2" in line
+        assert re.search(r"\bad=", line) and re.search(r"\bps=", line)

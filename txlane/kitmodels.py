@@ -23,7 +23,8 @@ decks hold. The files go to FOLDER/kitmodels/ (whole paths, so decks in any subf
   NN_NAME             a reduced copy of each included model file that holds a binned FET
                       subcircuit that a device uses (for sky130: continuous/models_fet.spice);
   cells.spice         the netlist, with each kit standard cell's parallel fingers merged
-                      (layout/merge_parallel.py's merge, junction-free, with mult).
+                      (layout/merge_parallel.py's merge, with mult; junction areas merged as an
+                      extraction's where the cell's lines carry them).
 Every file is written whole to a temporary name and then renamed, so that two processes of one
 bench that prepare the same folder never read half a file. A header that is already such a copy
 (its first line says so) is returned as it is, with the cells.spice beside it.
@@ -394,8 +395,18 @@ def _write(path, text):
     os.replace(temporary, path)
 
 
-def _is_fet(line):
-    return merge_parallel.parse_mos(line, junction=False) is not None
+def _is_fet(line, junction=False):
+    return merge_parallel.parse_mos(line, junction=junction) is not None
+
+
+_JUNCTION_KEY = re.compile(r"\s(ad|as|pd|ps)\s*=", re.I)
+
+
+def _has_junctions(block):
+    """Whether a kit cell's device lines carry junction areas (a kit cell extracted from its
+    layout, as the drawn blocks' own configurations simulate them, does; the kit's cell library
+    does not)."""
+    return any(_JUNCTION_KEY.search(line) for line in block if not line.lstrip().startswith("*"))
 
 
 def merge_kit_cells(text):
@@ -414,13 +425,18 @@ def merge_kit_cells(text):
             if first == ".ends":
                 if any(l.strip().startswith("+") for l in block):
                     raise KitModelError(f"{name}: continuation lines in a kit cell")
+                # Junction areas, where the cell's lines carry them, are merged as an
+                # extraction's are: each merged instance takes its fingers' mean, m times which
+                # is their sum (layout/merge_parallel.py).
+                junction = _has_junctions(block)
                 try:
-                    new = merge_parallel.merge(block, junction=False, mult=True)
-                    if merge_parallel.summary(new, False)[:3] != merge_parallel.summary(block, False)[:3]:
+                    new = merge_parallel.merge(block, junction=junction, mult=True)
+                    if merge_parallel.summary(new, junction)[:3] != merge_parallel.summary(block, junction)[:3]:
                         raise merge_parallel.MergeError("nets, fingers or widths changed")
                 except (merge_parallel.MergeError, ValueError) as error:
                     raise KitModelError(f"kit cell {name} cannot be merged: {error}") from None
-                if sum(map(bool, map(_is_fet, new))) < sum(map(bool, map(_is_fet, block))):
+                fets = lambda lines: sum(bool(_is_fet(line, junction)) for line in lines)  # noqa: E731
+                if fets(new) < fets(block):
                     out += new
                     merged_cells.append(name)
                 else:

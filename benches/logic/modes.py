@@ -830,10 +830,9 @@ class Modes:
     def mode_idle(self):
         """Electrical idle: send at 400, idle at 600, send at 800: idle words d = 0 with post = 16
         of 32, the post override at the pins POST_AFTER_D_LD ld periods after the first constant
-        half (txlane/pipeline.py: the whole ld periods that the lane's measured latency gives; at
-        the legs that lands 0.97 / 1.21 / 1.66 UI after the first constant bit at ff / tt / ss,
-        so "the same UI" holds at ff only, which this RTL case cannot see), and each return to
-        data from PRBS7's seed."""
+        half (txlane/pipeline.py: the whole ld periods that follow from the serializer's
+        construction; the idle bench measures where that lands at the legs at each corner, which
+        this RTL case cannot see), and each return to data from PRBS7's seed."""
         s = (runs.Script().write(SEND_W, A_LINK, LINK_SEND).write(600, A_LINK, 0)
              .write(800, A_LINK, LINK_SEND).end(1000))
         rec = self.run(s, "mode_idle")

@@ -245,25 +245,24 @@ edge), for whole words.
   is at full swing half the time, inverted or not (the data's own last bit).
 - The post change's delay, IDLE_POST_DELAY_LD = 1. The post thermometer goes from tx_logic's pins
   to the legs directly, the data through tx_mux16to4, tx_mux4to1 and tx_predrv, so a word's post
-  setting must leave later than its data. Measured on the transistor lane by benches/idle/latency.py,
-  run as `signoff sim sweeps/latency.toml latency --corner C` at tt, ss and ff (the commits that
-  txlane/pipeline.py names, 517c604 and c676998; the blocks' schematics with tx_sst_half
-  extracted, the codes tx_logic found on the model at each corner; the figures typed into
-  txlane/pipeline.py): the data's latency from the falling ld edge that launches a half to that
-  half's first bit at the legs is 5.47 / 5.50 / 5.45 ns at tt / ss / ff, a little more than one
-  ld period (5.333 ns). With the post change launched one ld period after its half, it reaches a
-  post leg's gate 1.21 / 1.66 / 0.97 UI after the first constant bit reaches a main leg's gate:
-  within the first constant bit's UI at ff only, and in the second UI at tt and ss. So "post on
-  the legs in the same UI as the first constant bit" is met at ff and missed at tt and ss (by
-  0.21 and 0.66 UI): there the first constant bit, and the start of the second, go out with the
-  previous word's post setting (into idle: the data's or the burst's setting; out of idle: 16).
-  The reason: the logic launches post on ld edges only, in whole ld periods of 16 UI, so the
-  residue is what the lane's d-to-legs latency leaves over a whole ld period. Whole ld periods
-  allow no closer launch that is never early: at 0 ld periods the post change would reach the
-  legs 14.8 / 14.3 / 15.0 UI before the first constant bit, while the bits of the word before are
-  still going out (txlane/pipeline.py post_delay_ld() gives 1 at every corner). A post register
-  retimed on the quarter-rate clock at the mux (steps of 4 UI) would close the residue; it is not
-  built.
+  setting must leave later than its data. The idle bench measures both latencies on the
+  transistor lane in its own run at each corner, before its record (benches/idle/latency.py, the
+  whole lane with the post pins launched by kit flops like d; txlane/pipeline.py holds the rule
+  and the arithmetic, no figure): the data's latency from the falling ld edge that launches a half
+  to that half's first bit at the legs is a little more than one ld period (5.333 ns), so a post
+  change launched one ld period after its half reaches a post leg's gate just after the first
+  constant bit reaches a main leg's gate (1.05 UI after it at tt in the idle bench's run at
+  d44ceab). The bench fails when the RTL's IDLE_POST_DELAY_LD (read from rtl/) would put the
+  post change on the legs before the first constant bit at its corner (txlane/pipeline.py
+  check_rule), or when the data's bit does not start in the UI that the logic bench counts by
+  construction (txlane/pipeline.py POST_AFTER_D_LD's derivation). The residue beyond the first
+  constant bit's UI means that bit, and the start of the next, go out with the previous word's
+  post setting (into idle: the data's setting; out of idle: 16). The reason: the logic launches
+  post on ld edges only, in whole ld periods of 16 UI, so the residue is what the lane's d-to-legs
+  latency leaves over a whole ld period; at 0 ld periods the post change would reach the legs
+  about 15 UI before the first constant bit, while the bits of the word before are still going
+  out. A post register retimed on the quarter-rate clock at the mux (steps of 4 UI) would close
+  the residue; it is not built.
 - Data (S_DATA): the word source (DATA_SEL) at 3 Gb/s with post from POST_SEL, or with gen1 = 1
   its bits 0..15 each sent twice (the PRBS generators advance 16 bits a word clock; the user
   word's bits 0..15 are its bits) with post = PRESET_GEN1. With invert = 1 every bit is inverted,
@@ -677,7 +676,7 @@ synthesis showed), which adds unused codes that the RTL never names.
 | MOVE_DECISIONS | 8 | weak answers in a row at h+1 that fail the probe (the first strong answer passes it) |
 | STUCK_CHECKS | 4 | failed watchdog checks in a row that put the anchor codes back and raise cal_stuck ("After the bring-up") |
 | CODE_STEP_WCLK | 4 | word clocks a driver code step |
-| IDLE_POST_DELAY_LD | 1 | ld periods from a word's first half at d to its post setting at post: the smallest whole number never early at the legs, from the d-to-legs latency measured on the transistor lane ("Modes", electrical idle); equal to txlane/pipeline.py IDLE_POST_DELAY_LD |
+| IDLE_POST_DELAY_LD | 1 | ld periods from a word's first half at d to its post setting at post: the smallest whole number never early at the legs, checked against the d-to-legs latency that the idle bench measures in its own run at each corner ("Modes", electrical idle; txlane/pipeline.py reads it from rtl/) |
 
 Documented figures beside the parameters: RST_MIN_NS = 1.0 ns (nominal, "Clocks and reset").
 The benches and the harness use these defaults; the harness can build other values (scenario

@@ -5,7 +5,7 @@ configurations took 21 minutes (14 at 8ab734f), and 112 minutes after the start 
 check had not finished (52 minutes at 8ab734f): the model benches at the three corners started
 45 minutes into it and ran more than 36 minutes each (15 before), the idle benches more than 20
 (10 before). At 22:09 the spec stage held 23.7 of the 24 GB (five lane segments of 2.3 GB, five
-model transients of 1.4 GB, the short bench); a swap file was added to this machine by hand for
+model transients of 1.4 GB, the short bench); a swap file was added to this machine for
 that run; no swap was used from 22:20 on. The CI of that commit stopped at its 7 200 s in the
 lane's spec check.
 
@@ -32,7 +32,7 @@ wall and 1 672 s of CPU (2 720 s and 3 947 s in the CI run at 1d1e176) and print
 figures, digit for digit.
 
 **Still too slow after that fix.** A clean-clone run at 59c4e43 (the fix above and the memory
-pools of docs/failures/lane-segments-memory.md) was stopped by hand 60 minutes in: its drawn
+pools of docs/failures/lane-segments-memory.md) was stopped 60 minutes in: its drawn
 blocks' stage took 20 minutes (the predriver's bench at ss 797 s wall), and 40 minutes into the
 lane's spec check only the lane, short and replica benches had run (the lane at ss 1 814 s wall;
 the replica bench's 33 runs, 330 to 623 s of CPU each at the corners), the model, idle, rl, deemph,

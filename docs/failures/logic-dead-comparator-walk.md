@@ -1,6 +1,6 @@
 # A dead comparator walked the driver to a rail
 
-**Seen.** At a design review of rtl/: with cmp_out stuck after the bring-up, the watchdog's
+**Seen.** In rtl/: with cmp_out stuck after the bring-up, the watchdog's
 restart searches ran to the time-out and applied the code they reached; the driver went from
 (9, 7) to (0, 31) with cal_done still 1 and no flag.
 

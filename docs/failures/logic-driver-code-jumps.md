@@ -1,6 +1,6 @@
 # Driver codes jumped by several steps in one edge
 
-**Seen.** At a design review of rtl/: a 5-code change went out on the driver's pins in one
+**Seen.** In rtl/: a 5-code change went out on the driver's pins in one
 word-clock edge (pu 9 -> 14), a step of several legs at once on the line.
 
 **Cause.** The driver's codes were the held codes, which take a search's result at once.

@@ -1,6 +1,6 @@
 # The host had no clock for its port, and a held write fired again and again
 
-**Seen.** At a design review of rtl/: the register port and user_word were sampled on wclk,
+**Seen.** In rtl/: the register port and user_word were sampled on wclk,
 which was no pin, and reg_we was a level (held for n word clocks it fired cal_start n times);
 there was no read-back. After wclk became an output pin, the first flow run with the port sampled
 at the rising edge failed hold: the flow's repair after the tree (both corners loaded) started at

@@ -1,6 +1,6 @@
 # The lane sent data before calibration was done
 
-**Seen.** At a design review of rtl/: after reset the lane sent PRBS7 from the first word clock,
+**Seen.** In rtl/: after reset the lane sent PRBS7 from the first word clock,
 with the driver at its start codes, while the calibration was still searching.
 
 **Cause.** Data was the reset state of the word path; there was no electrical idle and no host

@@ -20,7 +20,7 @@ settles at" against the noise-free settled code, so a threshold held within the 
 boundary can keep the code two steps from that reading for several watchdog periods. On the
 five-bit trim the same holds; a step of twice the size put fewer boundaries in the ramp's end.
 
-**Seen again, the model stage at ss.** `benches/lane/lane.py --bench model` by hand at commit
+**Seen again, the model stage at ss.** `benches/lane/lane.py --bench model` run outside signoff at commit
 44903c6 (code of 2000693), corner ss (1.71 V, 100 C, the kit's ss header), the scratch netlist of
 docs/model.md's six-bit tt run (a scratch six-bit copy of tx_replica; schematic): supply_restore_clocks
 = 4230 (limit 2,000), from the +5 % step; -5 %: the pull-up 48 -> 56, 8 steps, inside

@@ -1,6 +1,6 @@
 # A short reset was missed
 
-**Seen.** At a design review of rtl/: rst was a raw pin sampled only at the ld edges where
+**Seen.** In rtl/: rst was a raw pin sampled only at the ld edges where
 div_q = 1, so a reset one ld period long was lost in one divider phase.
 
 **Cause.** The reset was treated as synchronous to ld and re-timed at every other ld edge.

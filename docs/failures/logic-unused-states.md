@@ -1,6 +1,6 @@
 # State machines could not leave unused codes
 
-**Seen.** At a design review of rtl/: tx_cal's `default: ;` left a state code beyond ST_HOLD
+**Seen.** In rtl/: tx_cal's `default: ;` left a state code beyond ST_HOLD
 unchanged for ever (restart only from ST_OFF). Later, in the stock flow's synthesis log, yosys
 recoded tx_cal's and tx_mode's state registers to one-hot (5, 3 and 4 flops), which adds unused
 codes that the RTL never names.

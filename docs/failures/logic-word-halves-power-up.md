@@ -1,6 +1,6 @@
 # Word halves swapped after one power-up in four
 
-**Seen.** At a design review of rtl/: tx_clkgen's seen_q had no reset, and div_q (the 2:1
+**Seen.** In rtl/: tx_clkgen's seen_q had no reset, and div_q (the 2:1
 stage's half select) and wclk_q (the word clock's register) toggled independently. Started with
 seen_q = 1 and div_q != wclk_q, the pair never came back into step: the 2:1 stage took the high
 half where it meant the low half, and every word went out high half first, through every later
