@@ -8,6 +8,7 @@ import contextlib
 import fcntl
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -172,16 +173,33 @@ def run_in_pool(deck, folder, pool, timeout_s=None):
         return run(deck, folder, timeout_s=timeout_s)
 
 
+def cpu_seconds():
+    """User plus system CPU seconds of this process (all its threads) and of every child process
+    it has waited for (each ngspice, Icarus and Verilator run), from getrusage."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def print_cpu(name):
+    """A line of information (no '=' sign) with the bench's CPU seconds, so that a sign-off run's
+    logs say what each bench cost."""
+    print(f"{name}: CPU of the bench and the processes it ran: {cpu_seconds():.0f} s (user + system)",
+          flush=True)
+
+
 def bench_main(name, main, errors=()):
     """Run a command bench's main() and exit with its return code. A failed simulation, a
     missing, truncated or garbled table or a bad figure (BenchError, txlane.wave.WaveformError,
     ValueError, OSError, KeyError, RuntimeError, and the bench's own `errors`) prints
-    'NAME: FAILED: reason' on stderr and exits 1."""
+    'NAME: FAILED: reason' on stderr and exits 1. Either way the bench's CPU seconds are printed
+    (print_cpu)."""
     from txlane.wave import WaveformError
     try:
         code = main()
     except (BenchError, WaveformError, ValueError, OSError, KeyError, RuntimeError,
             *errors) as error:
+        print_cpu(name)
         print(f"{name}: FAILED: {error}", file=sys.stderr)
         sys.exit(1)
+    print_cpu(name)
     sys.exit(code)

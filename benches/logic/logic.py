@@ -92,6 +92,7 @@ from scipy.optimize import brentq     # noqa: E402
 from benches.logic import modes       # noqa: E402
 from model import calloop, replica    # noqa: E402
 from txlane import codes, presets, prbs      # noqa: E402
+from txlane.spice import print_cpu          # noqa: E402
 
 # tx_logic's default parameters (rtl/tx_logic.sv), which the checks below use.
 REPLICA_WAIT = 64
@@ -938,4 +939,8 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        code = main()
+    finally:
+        print_cpu("logic")
+    sys.exit(code)
