@@ -181,6 +181,19 @@ convergence: venv
 	@test -s $(EXTRACTED) || { echo "make convergence: $(EXTRACTED) is missing (make extract)"; exit 1; }
 	$(VPY) benches/lane/convergence.py run --out build/convergence
 
+# make convergence-driver: the same check on the model's driver transient (model/
+# drivertran_convergence.py; not part of make test or make signoff): the model bench at tt (about
+# 20 minutes), then its transient's part 0 rerun as the reference (TMAX 2.5 ps, reltol 1e-4) and at
+# model/drivertran.py's own step, side by side (about 10 minutes), under build/convergence-driver/.
+.PHONY: convergence-driver
+convergence-driver: venv
+	@test -s $(EXTRACTED) || { echo "make convergence-driver: $(EXTRACTED) is missing (make extract)"; exit 1; }
+	rm -rf build/convergence-driver
+	@status=0; signoff sim signoff/tx.toml model --corner tt --out build/convergence-driver/stage || status=$$?; \
+	part=build/convergence-driver/stage/spec/model/tt/model/tran/part0; \
+	if [ ! -s $$part/tran.dat ]; then echo "make convergence-driver: the model bench left no transient (signoff sim exit $$status)"; exit 1; fi
+	$(VPY) model/drivertran_convergence.py --part build/convergence-driver/stage/spec/model/tt/model/tran/part0 --out build/convergence-driver/runs
+
 # Design-time model headers for the block benches in benches/blocks (not used by sign-off).
 headers:
 	scripts/dev_headers.sh build/hdr

@@ -50,7 +50,13 @@ UI = 1 / 3e9
 T_CK = 4 * UI
 T0 = 1.0e-9              # first rising edge of phase 0 at the clock buffer's input
 EDGE = 40e-12            # bench source edges (as the lane bench)
-TMAX = 20e-12            # largest time step (as the lane bench)
+# The time step, chosen by a convergence check (model/drivertran_convergence.py, make
+# convergence-driver; docs/convergence.md, "The model's driver transient"): part 0 at tt against a
+# run at TMAX 2.5 ps and reltol 1e-4, the far end at the eye centres within 1 mV: 0.447 mV at 5 ps
+# and the header's reltol (4 228 time points a part), where 20 ps gave 3.90 mV (1 642 points),
+# 10 ps 1.86 mV and 7.5 ps 1.21 mV.
+TMAX = 5e-12             # largest time step
+RELTOL = None            # the deck's own reltol; None: the sign-off header's (reltol=1e-3)
 CLK_DELAY = 0.2e-9       # nominal clock buffer delay, used only to place the stream changes
 LEAD = 8
 TAIL = 3
@@ -61,8 +67,8 @@ CHANNELS = ROOT / "benches" / "channels"
 # (the block check, model/bench.py block_check); nothing reads another net of this deck.
 COLUMNS = ["v(txp)", "v(txn)", "v(rxp)", "v(rxn)"]
 # A machine-wide slot for each part's run (txlane/spice.py machine_slot, DRIVER_POOL): the benches
-# of every corner run side by side in a sign-off run, and a part holds 1.41 GB (the pools' budget
-# is at txlane/spice.py LANE_POOL).
+# of every corner run side by side in a sign-off run, and a part holds 0.33 GB with the run's reduced
+# kit model file (the pools' budget is at txlane/spice.py LANE_POOL).
 MACHINE_POOL = spice.DRIVER_POOL
 
 
@@ -194,7 +200,8 @@ def deck(header, netlist, vdd, pu, pd, bits, datafile, post=0):
               f"xhn mainyb posty {codes} {posts} s_hi txn vdd 0 tx_sst_half",
               "xch txp txn rxp rxn chan_long", "xterm rxp rxn chan_term"]
     tstop = T0 + (len(bits) + 4) * UI + 0.8e-9
-    lines += [".options klu", f".tran 5p {fmt(tstop)} 0 {TMAX:.1e}", ".save " + " ".join(COLUMNS),
+    lines += [".options klu" + (f" reltol={RELTOL:g}" if RELTOL is not None else ""),
+              f".tran 5p {fmt(tstop)} 0 {TMAX:.1e}", ".save " + " ".join(COLUMNS),
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
               "run", "rusage all",
               f"wrdata {datafile} " + " ".join(COLUMNS),

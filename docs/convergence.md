@@ -107,3 +107,37 @@ Every row of the lane bench at tt was met but energy_stretch (15.841 pJ/bit agai
 goal of 15, which gates nothing); cm_tone, met at tt, stays pending for its figure at ss (not run
 here). The eye height moved by 1.1 mV against the run at 96d6b7f, within what the 20 ps deck with its
 six-digit times was off the converged run (4.3 mV at the far end's eye centres, above).
+
+## The model's driver transient
+
+The model takes its pad waveforms from a block transient (model/drivertran.py: the clock buffers,
+both tx_mux4to1, both tx_predrv and both tx_sst_half into the long channel's ends, in two parts of
+a PRBS pattern), which the model, lane and short benches run in their own model stage. The same
+rule holds for it: the far end at the eye centres within 1 mV of a run at TMAX 2.5 ps and reltol
+1e-4. `make convergence-driver` repeats the check (model/drivertran_convergence.py): the model bench
+at tt, then its transient's part 0 rerun, with only its step and its tolerance changed, as the
+reference and at model/drivertran.py's own setting. The eye centre is the phase of the UI (in 64
+steps) where the reference's smallest |far end| over the UIs from 5 ns on is largest.
+
+The runs below are part 0 of the model stage at tt from `signoff sim signoff/tx.toml model
+--corner tt` at ce481b8 (source times on the grid; codes 20 / 18; 54.4 UI), rerun with that deck's
+.tran and .options lines changed and the run folder's reduced kit model file of
+txlane/kitmodels.py at ed10770 (byte-identical output, above), ngspice 45, one thread each, side by
+side on the shared machine (load 5 to 9: the CPU seconds are noisy; the time points and Newton
+iterations are not):
+
+| TMAX | reltol | time points | Newton iterations | analysis CPU s | far end at the eye centres, largest / rms | far end over the record from 5 ns |
+|---|---|---|---|---|---|---|
+| 2.5 ps | 1e-4 (the reference) | 7 819 | - | 538 | - | - |
+| 20 ps | 1e-3 (header) | 1 642 | 6 203 | 176 | 3.903 / 1.775 mV | 4.749 mV |
+| 10 ps | 1e-3 (header) | 2 425 | 8 359 | 223 | 1.863 / 0.834 mV | 1.874 mV |
+| 7.5 ps | 1e-3 (header) | 3 023 | 10 105 | 162 | 1.207 / 0.521 mV | 1.229 mV |
+| 10 ps | 1e-4 | 2 656 | 10 599 | 177 | 0.982 / 0.464 mV | 1.204 mV |
+| **5 ps** | 1e-3 (header) | 4 228 | 13 419 | 223 | **0.447 / 0.194 mV** | 0.455 mV |
+
+**Chosen: TMAX 5 ps, the header's reltol.** At 20 ps, the step the transient took before, the far
+end was 3.9 mV off the converged run: the model was built on a deck that did not meet the lane's
+rule. 10 ps at reltol 1e-4 passes by 2 % only; 5 ps keeps 0.55 mV in hand, for 2.2 times the Newton
+iterations of the 20 ps deck (the cost of the stage's transient, about 200 s a part at 20 ps). Not
+checked: part 1 and the ss and ff corners against a reference of their own. The resident set of
+every run was 0.33 GB.
