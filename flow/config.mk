@@ -21,6 +21,13 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
+# The margin between the core and the die edge, where the pins are. With the flow's default of
+# 1 um, the power grid's last met4 strap, at the core's right edge (x 217.70 to 219.30 um on a die
+# of 220.05 um), put its via stacks' met3 pads among the right edge's met3 pins: the detailed
+# route of the repaired logic (2 926 cells) was left with 19 to 21 met3 spacing markers, each
+# between a pin's net and VDD at x 218.58 to 219.29 um, after eleven passes (docs/failures/
+# flow-pins-beside-edge-strap.md). 4 um keeps the edge strap clear of the pins.
+export CORE_MARGIN      = 4
 
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.0
