@@ -48,6 +48,18 @@ carries the routes' estimated loads and the dummy gate loads (tx_clkdummy) that 
 clock nets, y and yb of every phase, the same load.
 docs/design.md gives the timing and electrical contracts between the blocks.
 
+How the benches simulate. Every bench makes its own figures in its own run folder: nothing is
+shared between benches and nothing outlives a run. Each run writes its own copies of the sign-off
+header and netlist (txlane/kitmodels.py, docs/decks.md): the kit's FET model file reduced to the
+bins that the run's devices reach (byte-identical output; a kit FET instance holds 0.05 MB instead
+of 0.78 MB) and the kit standard cells' parallel fingers merged. Every source time of a transient
+deck lies on one 1/9 ps grid and is printed in full (txlane/timegrid.py), so that edges that
+coincide by design coincide in the deck. The time steps are chosen by convergence checks against
+runs at TMAX 2.5 ps and reltol 1e-4 (docs/convergence.md: the lane deck at 7.5 ps, the model's
+driver transient at 5 ps, within 1 mV at the far end's eye centres; the driver benches' steps in
+docs/convergence-driver-benches.md). Latencies that place a bench's stimulus are measured by that
+bench in its own run (the idle bench's post pins: benches/idle/latency.py).
+
 ## Results
 
 <!-- results:begin -->
@@ -310,7 +322,7 @@ CORNER=tt|ss|ff), `make drift-plot` (the drift runs' trace, docs/plots/drift_COR
 | reg_we, reg_addr[3:0], reg_wdata[7:0] | the host's register port: one write per rising edge of reg_we as sampled (a level held for several word clocks makes one write; the host drops reg_we for at least one word clock between writes); a write launched at rising wclk edge k takes effect at edge k+1. The register map is in docs/logic.md |
 | reg_rdata[7:0] | out: the register at the sampled reg_addr, registered (an address launched at rising edge k is read at edge k+2) |
 | user_word[31:0] | the user word (DATA_SEL 2), bit 0 first in time, sampled with the port at the falling wclk edge; at 1.5 Gb/s its bits 0..15 |
-| cal_done, cal_timeout, cal_unreachable, cal_stuck | out: calibration flags. cal_done: the bring-up has finished and the driver is at its codes; cal_timeout: a bring-up search did not settle; cal_unreachable: a search pinned at code 0 or 63; cal_stuck (sticky until CTRL clear or reset): after the bring-up a watchdog search did not settle and the held codes were kept |
+| cal_done, cal_timeout, cal_unreachable, cal_stuck | out: calibration flags. cal_done: the bring-up has finished and the driver is at its codes (cleared by a restart and when CTRL enable falls, so that no data goes out before a new bring-up ends); cal_timeout: a bring-up search did not settle; cal_unreachable: a search pinned at code 0 or 63; cal_stuck (sticky until CTRL clear or reset): after the bring-up, STUCK_CHECKS = 4 watchdog checks failed in a row, or a watchdog search did not settle: the codes held at the bring-up or at the last check that passed are put back and the watchdog stops until CTRL clear (a comparator that answers at random or is stuck after the bring-up ends here) |
 | cal_probe, cal_search | out: a watchdog probe code or a search code is on the replica side that cal_pd selects |
 | reg_refused | out: a register write was refused (a setting above 15, DATA_SEL 3, an out-of-band request while a sequence runs or before calibration is done; docs/logic.md lists every refusal; sticky until CTRL clear or reset) |
 | oob_busy | out: a COMRESET/COMINIT or COMWAKE sequence is being sent |
@@ -332,11 +344,12 @@ and the calibration is done; the data then starts from the generator's first wor
 reset) with post from POST_SEL (the long preset after reset). A write to OOB sends a COMRESET
 (= COMINIT) or a COMWAKE sequence: six bursts of 320 UI of ALIGN primitives at 1.5 Gb/s,
 separated by 960 UI (COMRESET) or 320 UI (COMWAKE) of electrical idle, then idle or data again;
-oob_busy is high meanwhile. LINK.gen1 sends 1.5 Gb/s (each bit of the word source twice) with
-post setting PRESET_GEN1 = 10 of 32, which is also the bursts' setting, chosen on the model's
-1.5 Gb/s PRBS31 eye at the slow corner (docs/presets.md). LINK.invert inverts every data and
-burst bit (idle words are not inverted). Each LINK change takes effect at a word boundary. CTRL
-enable = 0 is the power-down state (en = 0).
+oob_busy is high meanwhile; the bursts go out at post 0 (no de-emphasis), and a sequence asked
+for while data is sent starts with one gap of idle. LINK.gen1 sends 1.5 Gb/s (each bit of the word
+source twice) with post setting PRESET_GEN1 = 10 of 32, chosen on the model's 1.5 Gb/s PRBS31 eye
+at the slow corner (docs/presets.md). LINK.invert inverts every data and burst bit and the idle
+words too (all ones), so that every gap starts at the common mode. Each LINK change takes effect
+at a word boundary. CTRL enable = 0 is the power-down state (en = 0).
 
 De-emphasis presets (txlane/presets.py, and tx_logic's reset values): long channel post setting
 11 of 32, short channel 5 of 32, chosen on the model's PRBS31 eye at the slow corner
@@ -352,7 +365,7 @@ decision answered by the transistor replica (benches/replica).
 
 circuits/ (one cell a file), rtl/ (tx_logic, one module a file), model/ (the bit-by-bit model,
 its block simulations, the cocotb calibration loop), benches/ (lane and model, replica, deemph,
-rl, short, idle and the lane's pipeline latency, logic, channels, block benches, behavioural
+rl, short, idle (with the lane's pipeline latency, measured in its own run), logic, channels, block benches, behavioural
 bring-up models), txlane/ (measurement code: waveform reader, PRBS, eye and bit comparison,
 impedance, energy, de-emphasis, return loss, the pads' common mode, electrical idle and bursts,
 8b/10b and the out-of-band sequences, the pipeline latency), tests/ (pytest; cases/ holds inputs
@@ -362,5 +375,5 @@ layout script a drawn block, the drawn primitives they share (draw.py), the LEF 
 the extraction configurations (extract/), the plot, the merge of the extracted netlists'
 parallel fingers), signoff/ (tx.toml, tx_sst_half.toml, tx_clkbuf.toml, tx_mux4to1.toml,
 tx_predrv.toml, the locked limits, pending), sweeps/ (configurations
-of recorded runs beyond the sign-off: the sf and fs corners, the pipeline latency), docs/ (design, logic and model notes, presets,
+of recorded runs beyond the sign-off: the sf and fs corners), docs/ (design, logic and model notes, presets,
 datasheet, plots/, failures/), Makefile, .ci/run.
