@@ -63,7 +63,7 @@ bench in its own run (the idle bench's post pins: benches/idle/latency.py).
 ## Results
 
 <!-- results:begin -->
-Made by `signoff run signoff/tx.toml` inside a clean-clone `bash .ci/run` of main at commit 96d6b7f, 2026-12-21 (tx_sst_half, tx_clkbuf, tx_mux4to1 and tx_predrv extracted from their drawn layouts, capacitance only, in every bench that simulates them; the other cells schematic; ten mismatch samples at each corner for the replica rows; the model and RTL rows from the model bench and the logic bench of the same run; the flow rows from the flow bench); written into this page by scripts/results_table.py from the run's
+Made by `signoff run signoff/tx.toml` inside a clean-clone `bash .ci/run` of main at commit 93ad9a0, 2026-12-21 (tx_sst_half, tx_clkbuf, tx_mux4to1 and tx_predrv extracted from their drawn layouts, capacitance only, in every bench that simulates them; the other cells schematic; ten mismatch samples at each corner for the replica rows; the model and RTL rows from the model bench and the logic bench of the same run; the flow rows from the flow bench; the pending list as at 4d77c7c; written into this page by scripts/results_table.py from the run's
 spec/table.md and signoff/pending. Figures are ngspice figures of the schematic unless
 the Where column says otherwise; 'pending' rows are open items of signoff/pending.
 
@@ -73,23 +73,23 @@ the Where column says otherwise; 'pending' rows are open items of signoff/pendin
 | prbs_tt_bits | PRBS7 bits compared after settling, typical (transistors) | at least 254 | 256 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | prbs7_long | PRBS7 at 3 Gb/s, long channel, long preset: errors at the far end (transistors) | at most 0 | 0 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | prbs7_long_bits | PRBS7 bits compared after settling (transistors) | at least 254 | 256 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| eye_height_long | far-end differential eye height, long channel (transistors) | at least 60 | 345.79 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| eye_width_long | far-end differential eye width, long channel (transistors) | at least 0.55 | 0.8281 UI | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| eye_height_long_stretch | stretch: far-end eye height, long channel (transistors) | at least 100 (stretch) | 345.79 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met (stretch, gates nothing) |  |
-| energy | energy per bit at typical, analog blocks, clock buffers and replica (transistors) | at most 25 | 15.863 pJ/bit | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| energy_stretch | stretch: energy per bit at typical (transistors) | at most 15 (stretch) | 15.863 pJ/bit | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | missed (stretch, gates nothing) |  |
-| model_height_agreement | model against transistor lane: far-end eye height, long channel | at most 20 | 3.07 % | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| model_width_agreement | model against transistor lane: far-end eye width, long channel | at most 20 | 9.43 % | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| short_height_agreement | model against driver-plus-channel bench: eye height, short channel, short preset | at most 20 | 0.08 % | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| eye_height_long | far-end differential eye height, long channel (transistors) | at least 60 | 348.27 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| eye_width_long | far-end differential eye width, long channel (transistors) | at least 0.55 | 0.8125 UI | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| eye_height_long_stretch | stretch: far-end eye height, long channel (transistors) | at least 100 (stretch) | 348.27 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met (stretch, gates nothing) |  |
+| energy | energy per bit at typical, analog blocks, clock buffers and replica (transistors) | at most 25 | 15.841 pJ/bit | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| energy_stretch | stretch: energy per bit at typical (transistors) | at most 15 (stretch) | 15.841 pJ/bit | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | missed (stretch, gates nothing) |  |
+| model_height_agreement | model against transistor lane: far-end eye height, long channel | at most 20 | 2.79 % | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| model_width_agreement | model against transistor lane: far-end eye width, long channel | at most 20 | 11.54 % | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| short_height_agreement | model against driver-plus-channel bench: eye height, short channel, short preset | at most 20 | 0.62 % | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | short_width_agreement | model against driver-plus-channel bench: eye width, short channel, short preset | at most 20 | 15.38 % | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | zout_pu | single-ended output impedance after calibration, driving high (transistors) | at least 45, at most 55 | 50.869 ohm | ss; schematic, tx_sst_half extracted | met |  |
 | zout_pd | single-ended output impedance after calibration, driving low (transistors) | at least 45, at most 55 | 51.286 ohm | ss; schematic, tx_sst_half extracted | met |  |
-| zout_pu_mismatch | the same, driving high, with mismatch and the untrimmed comparator offset, every sample | at least 45, at most 55 | 51.675 ohm | ss sample 7; schematic, tx_sst_half extracted | met |  |
-| zout_pd_mismatch | the same, driving low, with mismatch and the untrimmed comparator offset, every sample | at least 45, at most 55 | 52.271 ohm | ss sample 7; schematic, tx_sst_half extracted | met |  |
+| zout_pu_mismatch | the same, driving high, with mismatch and the untrimmed comparator offset, every sample | at least 45, at most 55 | 51.83 ohm | ss sample 10; schematic, tx_sst_half extracted | met |  |
+| zout_pd_mismatch | the same, driving low, with mismatch and the untrimmed comparator offset, every sample | at least 45, at most 55 | 51.534 ohm | ss sample 3; schematic, tx_sst_half extracted | met |  |
 | return_loss | differential return loss at the pad, worst from 10 MHz to 1.5 GHz (transistors); post 0 (de-emphasis off); with the long preset (11 of 32) in a run of equal bits the bench's rl_long_preset_db, worst 13.80 dB at ff (`signoff sim signoff/tx.toml rl --corner ff` at commit a9f8bf8; schematic, tx_sst_half extracted) | at least 12 | 16.164 dB | ff; schematic, tx_sst_half, tx_predrv extracted | met |  |
-| deemph_top | post-cursor de-emphasis, highest setting (transistors) | at least 6 | 23.487 dB | ss; schematic, tx_sst_half, tx_predrv extracted | met |  |
-| deemph_bottom | post-cursor de-emphasis, lowest setting: off (transistors) | at most 0.1 | -0.1706 dB | ff; schematic, tx_sst_half, tx_predrv extracted | met |  |
-| deemph_step | largest step between adjacent de-emphasis settings from 0 to 6 dB (transistors) | at most 1.2 | 1.1471 dB | tt; schematic, tx_sst_half, tx_predrv extracted | met |  |
+| deemph_top | post-cursor de-emphasis, highest setting (transistors) | at least 6 | 23.473 dB | ss; schematic, tx_sst_half, tx_predrv extracted | met |  |
+| deemph_bottom | post-cursor de-emphasis, lowest setting: off (transistors) | at most 0.1 | -0.1612 dB | ff; schematic, tx_sst_half, tx_predrv extracted | met |  |
+| deemph_step | largest step between adjacent de-emphasis settings from 0 to 6 dB (transistors) | at most 1.2 | 1.1419 dB | tt; schematic, tx_sst_half, tx_predrv extracted | met |  |
 | drift_supply_restore | after a 5 % supply step, word clocks until the impedance is restored (model) | at most 2000 | 634 word clocks | ff; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | drift_supply_hold | after a 5 % supply step and its restoration, each code held within one leg (one step) (model) | at most 1 | 1 code steps | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | drift_temp_restore | in and after a 1 ms ramp from 0 to 100 C, word clocks until the impedance is restored (model) | at most 2000 | 26 word clocks | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
@@ -98,18 +98,18 @@ the Where column says otherwise; 'pending' rows are open items of signoff/pendin
 | model_long_bits | PRBS31 bits simulated through the long channel (model) | at least 1000000 | 1e+06 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | model_short_errors | PRBS31 through the short channel with the short preset: errors (model) | at most 0 | 0 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | model_short_bits | PRBS31 bits simulated through the short channel (model) | at least 1000000 | 1e+06 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| model_long_ber | estimated error rate, long channel, with the noise and jitter the model states (model estimate) | at most -12 (stretch) | -6025 log10 | ff; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met (stretch, gates nothing) |  |
-| model_short_ber | estimated error rate, short channel, with the noise and jitter the model states (model estimate) | at most -12 (stretch) | -19830 log10 | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met (stretch, gates nothing) |  |
-| model_short_height | far-end eye height, short channel, short preset (model) | at least 60 (stretch) | 955 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met (stretch, gates nothing) |  |
+| model_long_ber | estimated error rate, long channel, with the noise and jitter the model states (model estimate) | at most -12 (stretch) | -5825 log10 | ff; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met (stretch, gates nothing) |  |
+| model_short_ber | estimated error rate, short channel, with the noise and jitter the model states (model estimate) | at most -12 (stretch) | -19570 log10 | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met (stretch, gates nothing) |  |
+| model_short_height | far-end eye height, short channel, short preset (model) | at least 60 (stretch) | 952.5 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met (stretch, gates nothing) |  |
 | logic_failures | failed cases of the self-checking logic bench around the model | at most 0 | 0 cases | tt | met |  |
-| logic_cases | cases run: power-up calibration, supply step, temperature ramp, unreachable reference, PRBS7 and PRBS31, presets and time-outs | at least 6 | 27 cases | tt | met |  |
+| logic_cases | cases run: power-up calibration, supply step, temperature ramp, unreachable reference, PRBS7 and PRBS31, presets and time-outs | at least 6 | 34 cases | tt | met |  |
 | logic_unreachable_flagged | a reference outside the code range is flagged by the sequencer | at least 1 | 1 flags | tt | met |  |
 | logic_reset_unknowns | outputs unknown after reset, in Icarus | at most 0 | 0 bits | tt | met |  |
 | flow_violations | detailed-route violations after the stock flow | at most 0 | 0 markers | tt | met |  |
-| flow_setup_slow | worst setup slack, slow corner, 5 % derate | at least 0 | 0.1602 ns | tt | met |  |
-| flow_hold_slow | worst hold slack, slow corner, 5 % derate | at least 0 | 0.321 ns | tt | met |  |
-| flow_setup_fast | worst setup slack, fast corner, 5 % derate | at least 0 | 1.8079 ns | tt | met |  |
-| flow_hold_fast | worst hold slack, fast corner, 5 % derate | at least 0 | 0.106 ns | tt | met |  |
+| flow_setup_slow | worst setup slack, slow corner, 5 % derate | at least 0 | 0.2333 ns | tt | met |  |
+| flow_hold_slow | worst hold slack, slow corner, 5 % derate | at least 0 | 0.3023 ns | tt | met |  |
+| flow_setup_fast | worst setup slack, fast corner, 5 % derate | at least 0 | 1.8398 ns | tt | met |  |
+| flow_hold_fast | worst hold slack, fast corner, 5 % derate | at least 0 | 0.0638 ns | tt | met |  |
 | flow_word_period | word clock period timed (93.75 MHz) | at most 10.667 | 10.666 ns | tt | met |  |
 | flow_load_period | 2:1 stage clock period timed (187.5 MHz) | at most 5.334 | 5.333 ns | tt | met |  |
 | flow_derate | on-chip variation derate, early and late, applied in the timing | at least 5 | 5 % | tt | met |  |
@@ -117,104 +117,92 @@ the Where column says otherwise; 'pending' rows are open items of signoff/pendin
 | logic_powerup_wrong | power-up states after which one reset does not give the right bit order, codes, flags and idle | at most 0 | 0 states | tt | met |  |
 | logic_oob_errors | COMRESET, COMINIT and COMWAKE sequences with a burst or gap off its nominal length, a burst that is not the bit-doubled ALIGN pattern, or a gap not in electrical idle | at most 0 | 0 sequences | tt | met |  |
 | logic_mode_cases | mode cases run: electrical idle, COMRESET/COMINIT, COMWAKE, 1.5 Gb/s, polarity (their failures count in logic_failures) | at least 5 | 5 cases | tt | met |  |
-| idle_diff | electrical idle: largest differential at the pads in a gap, from 20 UI after the gap begins to its end (transistors) | at most 25 | 3.258 mV | ff; schematic, tx_sst_half, tx_predrv extracted | met |  |
-| idle_entry | electrical idle: from the end of a burst's last bit to the differential at the pads staying within 25 mV (transistors) | at most 6.67 | 0.8152 ns | ss; schematic, tx_sst_half, tx_predrv extracted | met |  |
-| idle_cm_step | common mode at the pads in electrical idle against its mean over a burst (transistors) | at most 50 | 2.454 mV | ff; schematic, tx_sst_half, tx_predrv extracted | met |  |
-| oob_burst_diff | out-of-band burst: smallest differential at the pads at the centres of its 1.5 Gb/s bits, from the second bit after the gap (transistors) | at least 200 | 312.68 mV | ss; schematic, tx_sst_half, tx_predrv extracted | met |  |
+| idle_diff | electrical idle: largest differential at the pads in a gap, from 20 UI after the gap begins to its end (transistors) | at most 25 | 4.913 mV | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| idle_entry | electrical idle: from the end of a burst's last bit to the differential at the pads staying within 25 mV (transistors) | at most 6.67 | 0.7753 ns | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| idle_cm_step | common mode at the pads in electrical idle against its mean over a burst (transistors) | at most 50 | 10.161 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| oob_burst_diff | out-of-band burst: smallest differential at the pads at the centres of its 1.5 Gb/s bits, from the second bit after the gap (transistors) | at least 200 | 785.01 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | gen1_long_errors | PRBS31 at 1.5 Gb/s (each bit sent twice) through the long channel: errors (model) | at most 0 | 0 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | gen1_long_bits | PRBS31 bits at 1.5 Gb/s simulated through the long channel (model) | at least 1000000 | 1e+06 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| gen1_eye_height | far-end eye height at 1.5 Gb/s, long channel, noise and jitter zero (model) | at least 60 | 413.1 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
+| gen1_eye_height | far-end eye height at 1.5 Gb/s, long channel, noise and jitter zero (model) | at least 60 | 412.9 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | gen1_eye_width | far-end eye width at 1.5 Gb/s in its own UI, long channel, noise and jitter zero (model) | at least 0.55 | 0.8594 UI | ff; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| cm_tone | near-end common mode (v(txp) + v(txn)) / 2 at 3 GHz, the data-rate frequency, over the compared bits, largest over the segments (transistors) | at most 5 | 7.927 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | missed, pending | 7.927 mV at ss in the clean-clone sign-off run at 96d6b7f, the lane in four segments of 64 bits a corner (7.552 mV over three segments of 96 bits at 8b4da21), six-bit trim, the 3 Gb/s path's blocks extracted (3.224 / 1.008 mV at tt / ff; 7.351 mV at 8ab734f, 9.917 mV before the path was drawn): the legs' pull-up edge is slower than their pull-down (at ss about 0.58 of its slope), and the predriver's timing is already at its best at tt (docs/attempts/cm_tone.md) |
-| replica_ref_shift | comparator input difference at each decision of one continuous bring-up search against its value at the operating point with the same codes, largest (transistors) | at most 1.0 | 0.2353 mV | ss; schematic, tx_sst_half extracted | met |  |
-| zout_pu_5pct | stretch: output impedance after calibration within 5 %, driving high, with mismatch and the untrimmed comparator offset, every sample | at least 47.5, at most 52.5 (stretch) | 51.675 ohm | ss sample 7; schematic, tx_sst_half extracted | met (stretch, gates nothing) |  |
-| zout_pd_5pct | stretch: output impedance after calibration within 5 %, driving low, with mismatch and the untrimmed comparator offset, every sample | at least 47.5, at most 52.5 (stretch) | 52.271 ohm | ss sample 7; schematic, tx_sst_half extracted | met (stretch, gates nothing) |  |
+| cm_tone | near-end common mode (v(txp) + v(txn)) / 2 at 3 GHz, the data-rate frequency, over the compared bits, largest over the segments (transistors) | at most 5 | 8.113 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | missed, pending | 8.113 mV at ss in the clean-clone sign-off run at 93ad9a0 (3.261 / 1.001 mV at tt / ff), the lane in four segments of 64 bits a corner on the converged deck (TMAX 7.5 ps, source times on one grid; 7.927 mV at ss at 96d6b7f on the 20 ps deck): the legs' pull-up edge is slower than their pull-down (at ss about 0.58 of its slope), and the predriver's timing is already at its best at tt (docs/attempts/cm_tone.md) |
+| replica_ref_shift | comparator input difference at each decision of one continuous bring-up search against its value at the operating point with the same codes, largest (transistors) | at most 1.0 | 0.2421 mV | ss; schematic, tx_sst_half extracted | met |  |
+| zout_pu_5pct | stretch: output impedance after calibration within 5 %, driving high, with mismatch and the untrimmed comparator offset, every sample | at least 47.5, at most 52.5 (stretch) | 51.83 ohm | ss sample 10; schematic, tx_sst_half extracted | met (stretch, gates nothing) |  |
+| zout_pd_5pct | stretch: output impedance after calibration within 5 %, driving low, with mismatch and the untrimmed comparator offset, every sample | at least 47.5, at most 52.5 (stretch) | 51.534 ohm | ss sample 3; schematic, tx_sst_half extracted | met (stretch, gates nothing) |  |
+| ls_swing | low-swing mode, nominal swing code: near-end differential peak-to-peak in runs of equal bits, post 0 (transistors) | at least 400, at most 700 | none |  | not measured, pending | not built yet: the low-swing mode (tx_ldo, the legs on its rail and the bench ls_driver) is not designed yet |
+| ls_swing_low | low-swing mode, lowest swing code: the same swing (transistors) | at most 450 | none |  | not measured, pending | not built yet: the low-swing mode (tx_ldo, the legs on its rail and the bench ls_driver) is not designed yet |
+| ls_swing_high | low-swing mode, highest swing code: the same swing (transistors) | at least 650 | none |  | not measured, pending | not built yet: the low-swing mode (tx_ldo, the legs on its rail and the bench ls_driver) is not designed yet |
+| ls_zout_pu | low-swing mode: single-ended output impedance driving high at the pull-up code nearest 50 ohm, on the rail (transistors) | at least 47.5, at most 52.5 | none |  | not measured, pending | not built yet: the low-swing mode (tx_ldo, the legs on its rail and the bench ls_driver) is not designed yet |
+| ls_zout_pd | low-swing mode: single-ended output impedance driving low at the pull-down code nearest 50 ohm, on the rail (transistors) | at least 47.5, at most 52.5 | none |  | not measured, pending | not built yet: the low-swing mode (tx_ldo, the legs on its rail and the bench ls_driver) is not designed yet |
+| ls_rail_ripple | low-swing mode: peak-to-peak of the regulated rail at the legs while both halves send PRBS7 at 3 Gb/s from idle, from the first bit (transistors) | at most 30 | none |  | not measured, pending | not built yet: the low-swing mode (tx_ldo, the legs on its rail and the bench ls_driver) is not designed yet |
+| ls_rail_settle | low-swing mode: from the regulator's enable to its rail within 2 % of its final level, legs enabled (transistors) | at most 1000 | none |  | not measured, pending | not built yet: the low-swing mode (tx_ldo, the legs on its rail and the bench ls_driver) is not designed yet |
+| ls_return_loss | low-swing mode: differential return loss at the pad, worst from 10 MHz to 1.5 GHz, post 0 (transistors) | at least 12 | none |  | not measured, pending | not built yet: the low-swing mode (tx_ldo, the legs on its rail and the bench ls_driver) is not designed yet |
+| ls_energy | low-swing mode at typical, nominal swing code, PRBS7 at 3 Gb/s: energy per bit of both halves, their predrivers and the regulator, from the 1.8 V supply (transistors) | at most 6 | none |  | not measured, pending | not built yet: the low-swing mode (tx_ldo, the legs on its rail and the bench ls_driver) is not designed yet |
+| ls_energy_stretch | stretch: the same energy per bit (transistors) | at most 4 (stretch) | none |  | not measured (stretch, gates nothing) |  |
 <!-- results:end -->
 
-**Which run.** The results table above, this paragraph and every table below are from the
-clean-clone run at 96d6b7f (six-bit trim; the lane bench in four segments of 64 compared bits at
-each corner; tx_replica's divider switch in 2 um fingers; the model stage's repeated decks run
-once, model/deckcache.py).
-
-That run, `bash .ci/run` on a clean clone of main at commit 96d6b7f (CI=true, an empty HOME),
-exited 0 after 5 161 s (86 minutes) on this 8-core machine, whose cores are shared (12.5 % of
-their time stolen, read by `top` during earlier runs). The project's CI of d76f372 had stopped at
-its two hours in the faults check (the same benches took 114 minutes here at 8b4da21);
-docs/failures/ci-time-lane-waves.md gives the causes and the fixes, each measured: the trim-unit
-fault is caught by the replica bench's zout_pu (62.04 ohm at ss on the patched copy) instead of
-by a drift row that reruns the model bench at every corner; the divider's bottom switch of
-tx_replica no longer sits in a kit model bin where Newton's method never converges at ff and 0 C
-(the model bench at ff 8.8 minutes instead of 27.6; docs/failures/replica-divider-switch-bin.md);
-the lane's twelve segments fill the four lane slots in three waves; and a deck that another
-bench already ran is not run again. The run at 3c6e50d, with the first three of these, took 5 496
-s (spec check 3 829 s, faults check 992 s) and printed every figure of the run at 96d6b7f, value
-for value (the two spec/values.csv files are the same): the cache changes no figure. Set-up, build, pytest (742 passed) and the
-extraction took about 3 minutes; `make signoff` ran the four drawn blocks' own configurations
-first, side by side (about 7 minutes, set by the predriver's checks, 453 s), and then the lane's. Their last lines:
+**Which run.** The results table above and every figure below are from one run: `bash .ci/run`
+on a clean clone of main at commit 93ad9a0 (CI=true, an empty HOME) on this 8-core machine, timed
+by `/usr/bin/time -v` (5 630 s, 93.8 minutes, of wall time and 34 872 s, 581 minutes, of CPU, user plus system). Every bench made its own figures in its own run folder (no deck
+cache: model/deckcache.py is gone), on the converged decks of docs/convergence.md. Set-up, build,
+pytest and the extraction took about 6 minutes; `make signoff` ran the four drawn blocks' own
+configurations side by side (about 7 minutes) and then the lane's, whose spec check ran 3 926 s and
+its faults check 1 133 s. Their last lines:
 
     SIGNOFF PASS tx_clkbuf: 7 passed; not applicable: rebuilt, goals
     SIGNOFF PASS tx_mux4to1: 7 passed; not applicable: rebuilt, goals
     SIGNOFF PASS tx_predrv: 6 passed; not applicable: rebuilt, goals, faults
     SIGNOFF PASS tx_sst_half: 7 passed; not applicable: rebuilt, goals
-    SIGNOFF OPEN tx (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF FAIL tx (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-The lane's spec check passed 52 of 53 items in 3 293 s, the open one on the pending list
-(signoff/pending: cm_tone, 7.927 mV at ss against 5), and its faults check caught all five
-planted faults in 1 252 s. The blocks' configurations caught their planted layout faults
-(tx_clkbuf: layout_open_drain; tx_mux4to1: layout_clock_phase_slip; tx_sst_half:
-layout_open_leg), each by lvs. Only SIGNOFF PASS is signed off: the four drawn blocks are; tx
-stays open on cm_tone. The stretch row energy_stretch (15.86 pJ/bit at tt against 15;
-docs/attempts/energy_stretch.md) is missed and gates nothing; the stretch rows zout_pu_5pct and
-zout_pd_5pct are met (least room 52.27 ohm, ss sample 7). Against the run at 8b4da21: the lane
-compares 256 bits a corner where it compared 288; the model's codes at tt moved one step, to
-pu 20 / pd 18 (19 / 17 there), with the divider switch (ref/vdd up by 1.7e-5 at tt), and with
-them the tt figures of the lane, the model and the driver benches; the replica bench's codes and
-impedances at the corners are the same to 0.01 ohm, and its mismatch samples' ranges lie within
-0.27 ohm of that run's (the least pull-up at tt 49.25 ohm against 49.52).
+The lane's spec check passed 52 of 63 items. Ten of the eleven others are on the pending list
+(cm_tone, 8.113 mV at ss against 5, and the nine binding rows of the low-swing mode, which is not
+built yet); the eleventh was the pending list itself: it held a row for the low-swing mode's
+stretch row ls_energy_stretch, which gates nothing, so nothing could fail under it, and signoff
+refuses such a row ("remove the row"). So that run ended in SIGNOFF FAIL and `bash .ci/run` exited
+2; the row went at 4d77c7c (the tx_ldo line of the list says why), which changes no
+simulation. Its faults check caught all six planted faults (6 of 6), among them the new circuit fault on a model row, circuit_replica_divider_segment (one segment of tx_replica's divider lower arm drawn 37.5 um long instead of 87.5, a slip of one digit), which fails drift_supply_restore (8 000 word clocks at tt, ss and ff in `signoff sim signoff/tx.toml model` runs on a patched copy at ce481b8, where the unpatched tt run gives 498). Only SIGNOFF PASS is signed off: the four drawn blocks are; tx stays
+open on cm_tone and the low-swing mode. The stretch row energy_stretch (15.841 pJ/bit at tt
+against 15; docs/attempts/energy_stretch.md) is missed and gates nothing; the stretch rows
+zout_pu_5pct and zout_pd_5pct are met (least room 51.83 ohm, ss sample 10).
 
 ### The lane, the model and the calibration at each corner
 
-| corner | codes pu / pd (tx_logic on the model) | bits compared | errors | eye height | eye width | energy |
-|---|---|---|---|---|---|---|
-| tt | 20 / 18 | 256 | 0 | 400.6 mV | 0.891 UI | 15.86 pJ/bit |
-| ss | 48 / 51 | 256 | 0 | 345.8 mV | 0.828 UI | 14.21 pJ/bit |
-| ff | 7 / 6 | 256 | 0 | 426.6 mV | 0.844 UI | 17.68 pJ/bit |
+| corner | codes pu / pd (tx_logic on the model) | bits compared | errors | eye height | eye width | energy | cm_tone |
+|---|---|---|---|---|---|---|---|
+| tt | 20 / 18 | 256 | 0 | 401.67 mV | 0.8906 UI | 15.841 pJ/bit | 3.261 mV |
+| ss | 48 / 51 | 256 | 0 | 348.27 mV | 0.8125 UI | 14.197 pJ/bit | 8.113 mV |
+| ff | 7 / 6 | 256 | 0 | 427.52 mV | 0.8438 UI | 17.659 pJ/bit | 1.001 mV |
 
 | channel, corner | transistors: height / width | model: height / width | height error (at most 20 %) | width error (at most 20 %) |
 |---|---|---|---|---|
-| long, tt (256 bits, lane) | 400.6 mV / 0.891 UI | 412.9 mV / 0.859 UI | 3.07 % | 3.51 % |
-| long, ss (256 bits, lane) | 345.8 mV / 0.828 UI | 346.4 mV / 0.906 UI | 0.17 % | 9.43 % |
-| long, ff (256 bits, lane) | 426.6 mV / 0.844 UI | 436.1 mV / 0.797 UI | 2.23 % | 5.56 % |
-| short, tt (127 bits, driver-plus-channel bench) | 1059.5 mV / 0.812 UI | 1058.7 mV / 0.938 UI | 0.08 % | 15.38 % |
+| long, tt (256 bits, lane) | 401.67 mV / 0.8906 UI | 412.89 mV / 0.8594 UI | 2.79 % | 3.51 % |
+| long, ss (256 bits, lane) | 348.27 mV / 0.8125 UI | 348.84 mV / 0.9062 UI | 0.16 % | 11.54 % |
+| long, ff (256 bits, lane) | 427.52 mV / 0.8438 UI | 434.54 mV / 0.7969 UI | 1.64 % | 5.56 % |
+| short, tt (127 bits, driver-plus-channel bench) | 1051.35 mV / 0.8125 UI | 1057.88 mV / 0.9375 UI | 0.62 % | 15.38 % |
 
-From the sign-off run named above: schematic cells with the four drawn blocks extracted from their layouts, and
-the model built on the same netlists. The lane's codes and its PRBS7 words come from tx_logic: it
-calibrated on the model at the lane's own corner, the model stage then asked for data (LINK.send),
-and its generator's words from the first data word were captured in Icarus (the lane bench's log
-says so). The long preset, 11 of 32, chosen on the model's PRBS31 eye at ss (docs/presets.md),
-holds on the transistor lane at every corner. Each segment of the lane bench starts with the
-driver on and the channel at rest; the bench checks that every conducting gate net of both
-halves sits, over the first compared word, within 1 % of vdd of its mean over the compared bits.
-The pads' common mode at 3 GHz (cm_tone, the largest over the segments) is 3.22 / 7.93 / 1.01 mV
-at tt / ss / ff against 5 mV (7.55 mV at ss over the three segments of 96 bits at 8b4da21, 7.35
-mV at 8ab734f, 9.92 mV before the 3 Gb/s path was drawn; docs/attempts/cm_tone.md).
+Transistors (schematic cells with the four drawn blocks extracted from their layouts) and the model
+built on the same netlists. The lane's codes and PRBS7 words come from tx_logic calibrating on the
+model at the lane's own corner. Against the run at 96d6b7f, whose deck stepped at 20 ps with its
+source times printed to six digits: the eyes moved by 1.1 mV (tt), 2.5 mV (ss) and 0.9 mV (ff),
+within what that deck was off a converged run (4.3 mV at the far end's eye centres at tt,
+docs/convergence.md); the model's width error at ss went from 9.43 to 11.54 %, with the model's
+driver transient now converged too (TMAX 5 ps instead of 20).
 
-| corner | pu / pd code (six-bit) | zout_pu_ohm | zout_pd_ohm | ref_shift_mv (at most 1) | mismatch, 10 samples: zout_pu, least to greatest (mean, sigma) | zout_pd (mean, sigma) |
+| corner | pu / pd code | zout_pu_ohm | zout_pd_ohm | ref_shift_mv (at most 1) | mismatch, 10 samples: zout_pu, least to greatest (mean, sigma) | zout_pd (mean, sigma) |
 |---|---|---|---|---|---|---|
-| tt | 20 / 17 | 50.11 | 51.00 | 0.194 | 49.25 to 50.75 (50.13, 0.47) | 50.19 to 51.76 (50.88, 0.46) |
-| ss | 50 / 51 | 50.87 | 51.29 | 0.235 | 50.22 to 51.68 (50.98, 0.48) | 50.85 to 52.27 (51.43, 0.43) |
-| ff | 7 / 6 | 49.77 | 51.12 | 0.196 | 48.80 to 49.95 (49.60, 0.40) | 49.72 to 51.26 (50.99, 0.46) |
+| tt | 20 / 17 | 50.11 | 51.00 | 0.194 | 49.48 to 51.17 (50.25, 0.45) | 50.29 to 51.09 (50.86, 0.31) |
+| ss | 50 / 51 | 50.87 | 51.29 | 0.242 | 50.41 to 51.83 (51.05, 0.43) | 50.96 to 51.53 (51.21, 0.20) |
+| ff | 7 / 6 | 49.77 | 51.12 | 0.196 | 48.69 to 50.92 (49.77, 0.53) | 49.64 to 51.20 (50.84, 0.62) |
 
-From the same run: tx_logic's own search, each decision answered by the transistor replica (a
-schematic), then the extracted driver's impedance at the codes found; at each corner the whole
-search replayed in one continuous transient of the replica (every decision gave the logic's
-answer), which gives ref_shift_mv. Every figure, mismatch samples included, lies within 47.5 to
-52.5 ohm (the stretch rows zout_pu_5pct and zout_pd_5pct). Before this release (five-bit trim, the
-kickback left on the reference): the ff pull-down reached 54.58 ohm in mismatch and a replay of the
-tt search gave -3.79 mV. Three changes: a sixth trim bit of half weight in every leg (one step near
-50 ohm 1.16 / 1.42 ohm at ff, against 2.09 / 2.65 ohm), the comparator's inputs cut from their
-sources by matched gates from cmp_clk's rise until after the StrongARM has reset, and the side of
-the replica that cal_pd does not select turned off (2.1 mA less; circuits/tx_replica.spice).
+tx_logic's own search, each decision answered by the transistor replica (a schematic), then the
+extracted driver's impedance at the codes found; at each corner the whole search replayed in one
+continuous transient of the replica (every decision gave the logic's answer), which gives
+ref_shift_mv. The corner figures are those of the run at 96d6b7f (ref_shift at ss 0.242 mV against
+0.235: the pull-down decisions' reference operating points now converge,
+docs/failures/replica-decision-cost.md); the mismatch samples draw other numbers than there (the
+replica now comes first in every deck and the kit cells' fingers are merged), so they compare only
+statistically.
 
 | figure (limit) | tt | ss | ff |
 |---|---|---|---|
@@ -223,48 +211,40 @@ the replica that cal_pd does not select turned off (2.1 mA less; circuits/tx_rep
 | in and after the 1 ms ramp, longest run out of step (at most 2 000 word clocks) | 26 | 16 | 24 |
 | then the largest span of either code (at most 1 step) | 1 | 0 | 0 |
 
-From the same run (model and RTL: tx_logic in Icarus against the model's replica and comparator
-at each corner); docs/plots/drift_tt.png shows the trace at tt. A step is now one six-bit code,
-half a trim unit. On the half step the comparator's level moves only 5 to 11 times its stated
-noise a step, and with one decision a watchdog probe two rows missed (a threshold just past the
-dead band's edge held a code two steps off for 2 520 word clocks in the logic bench's temperature
-ramp; supply_restore_clocks 4 230 at ss in a model stage). The watchdog now confirms a weak answer
-(four in a row to hold a code at h-1, eight to move at h+1; a strong answer is taken at once),
-which bounds both rows in probability (docs/logic.md, "The probe rule";
-docs/failures/logic-restore-boundary-noise.md); its search span is twelve six-bit steps, which
-covers the 5 % supply step at ss (the false cal_stuck of the release before is gone).
-
-Modes (electrical idle, COMWAKE bursts on transistors and 1.5 Gb/s on the model), from the same
-run:
+Model and RTL: tx_logic in Icarus against the model's replica and comparator at each corner;
+docs/plots/drift_tt.png shows the trace at tt. None of the drift runs raised cal_stuck, which the
+logic now raises after four failed watchdog checks in a row (or a watchdog search that does not
+settle), putting back the codes of the bring-up or of the last check that passed: a comparator that
+answers at random or is stuck after the bring-up no longer walks the driver's codes to the rails.
 
 | figure (limit) | tt | ss | ff |
 |---|---|---|---|
-| idle_diff_mv (at most 25) | 3.18 | 3.02 | 3.26 |
-| entry_ns (at most 6.67) | 0.606 | 0.815 | 0.511 |
-| cm_step_mv (at most 50) | 0.89 | 0.49 | 2.45 |
-| burst_diff_mv, bursts at the Gen1 preset 10 of 32 (at least 200) | 336.7 | 312.7 | 355.9 |
-| driver supply current in idle / over a burst (no limit) | 16.99 / 18.14 mA | 16.07 / 17.17 mA | 17.48 / 19.09 mA |
+| idle_diff_mv (at most 25) | 4.913 | 4.695 | 4.857 |
+| entry_ns (at most 6.67) | 0.585 | 0.775 | 0.495 |
+| cm_step_mv (at most 50) | 3.681 | 10.161 | 9.508 |
+| burst_diff_mv, bursts at post 0 (at least 200) | 836.6 | 785.0 | 876.9 |
 | gen1_long_errors over 1 000 000 bits at 1.5 Gb/s (at most 0) | 0 | 0 | 0 |
-| gen1_eye_height_mv (at least 60) | 443.8 | 413.1 | 469.3 |
-| gen1_eye_width_ui, in 1.5 Gb/s UI (at least 0.55) | 0.891 | 0.891 | 0.859 |
+| gen1_eye_height_mv (at least 60) | 443.7 | 412.9 | 469.2 |
+| gen1_eye_width_ui, in 1.5 Gb/s UI (at least 0.55) | 0.891 | 0.875 | 0.859 |
 
 The idle bench drives both tx_predrv and both extracted tx_sst_half with the COMWAKE that tx_logic
-sends (captured in Icarus); the Gen1 figures are the model's. The logic bench (RTL) runs 27 cases
-with none failing: 64 random power-up states with none wrong, COMRESET and COMWAKE with no
-sequence in error, five mode cases, and one case for each repair of the logic.
+sends (captured in Icarus), its post pins placed by the latencies that its own latency deck (the
+whole lane, five halves) measured in the same run; the bursts now carry no de-emphasis, so their
+bits swing the full level (336.7 / 312.7 / 355.9 mV at the Gen1 preset before) and the common mode
+steps more between a burst and its gap (still a fifth of the limit). The Gen1 figures are the
+model's. The logic bench (RTL) runs 34 cases with none failing: 64 random power-up states with
+none wrong, COMRESET and COMWAKE with no sequence in error, five mode cases, a comparator answering
+at random (six seeds) and one case for each repair of the logic.
 
 The drawn tx_sst_half (docs/plots/layout_tx_sst_half.png), six trim bits a side: 322.73 x 86.47 um
-(27 905 um2), drc, lvs and pex clean in its own sign-off (signoff/tx_sst_half.toml, SIGNOFF PASS),
-3 877 fF of extracted wiring, half_return_loss 17.22 / 18.74 / 16.04 dB at tt / ss / ff (at least 12).
+(27 905 um2), SIGNOFF PASS in its own configuration, half_return_loss 17.22 / 18.74 / 16.04 dB at
+tt / ss / ff (at least 12). The drawn 3 Gb/s path (docs/plots/layout_path.png), each block SIGNOFF
+PASS in its own configuration: clkbuf_duty 2.28 / 0.73 / 2.29 ps (at most 3), mux_window_dcd
+0.36 / 1.96 / 2.02 ps (at most 10), predrv_edge 63.2 / 78.0 / 53.9 ps (at most 80) at tt / ss / ff.
 
-The drawn 3 Gb/s path (docs/plots/layout_path.png), each block with its LEF abstract and SIGNOFF
-PASS in its own configuration: tx_clkbuf 31.72 x 9.65 um, clkbuf_duty 2.28 / 0.71 / 2.29 ps
-(at most 3); tx_mux4to1 23.3 x 15.7 um, mux_window_dcd 0.37 / 1.96 / 2.02 ps (at most 10);
-tx_predrv 20.39 x 24.80 um, predrv_edge 63.2 / 78.0 / 53.9 ps (at most 80) at tt / ss / ff.
-
-docs/datasheet.md gathers these with the return loss, the de-emphasis of every setting, the
-model's million-bit runs and error-rate estimates (with the noise and jitter they assume), the
-energy of each block, the layout and the flow, and the blocks' device counts.
+docs/datasheet.md gathers these with the return loss, the de-emphasis, the model's million-bit
+runs and error-rate estimates (with the noise and jitter they assume), the energy of each block,
+the pipeline latencies, the logic and the flow, from the same run.
 
 ## The two commands
 
@@ -279,19 +259,38 @@ energy of each block, the layout and the flow, and the blocks' device counts.
     make extract  # their extracted netlists for the benches (Magic, capacitance only, parallel
                   # fingers merged): build/layout/BLOCK.extracted.spice; make test runs both
 
-`bash .ci/run` installs what the project uses on a fresh machine and then runs `make test`. It
-takes well over the specification's aim of 30 minutes: on a clean clone at 96d6b7f, 86 minutes
-(5 161 s, exit 0) on this 8-core machine: about 3 minutes of set-up, build, pytest and extraction,
-about 7 of the drawn blocks' own sign-offs (the predriver's checks, 453 s), the lane's spec check 3 293 s and its faults
-check 1 252 s. At 8b4da21 the same sign-off took 114 minutes (6 834 s: spec 4 039 s, faults 2 132
-s) and the CI of d76f372 ran past its two hours; at 3c6e50d, 5 496 s (docs/failures/
-ci-time-lane-waves.md). Where the time goes now: the lane bench's twelve single-thread
-transients of the whole transistor lane (four segments of 64 compared bits at each corner, 2.3
-GB each, at most four at once in txlane/spice.py's LANE_POOL, so three waves of about 18 to 23
-minutes with every core shared), the replica bench's 33 searches on transistors, and the model
-benches. Ways to shorten it further, not built: fewer transistors in a lane deck (each kit FET
-instance carries its own copy of its model bin, about 0.77 MB, which is what bounds the lane
-slots), and the idle, deemph and rl benches' transistor decks, which no other bench repeats.
+`bash .ci/run` installs what the project uses on a fresh machine and then runs `make test`. On
+a clean clone at 93ad9a0 it took 5 630 s (93.8 minutes) on this 8-core machine and 34 872 s (581 minutes) of CPU (user plus
+system, summed over every process, by `/usr/bin/time -v`): well over the specification's aims of
+30 minutes and of 180 CPU minutes, so a 2-core machine would take about five hours (581 CPU minutes over two cores). What the
+benches cost in that run (each bench prints its own CPU seconds, with every process it ran; spec
+check):
+
+| bench | runs | CPU s | what sets it |
+|---|---|---|---|
+| lane | 3 corners | 10 618 | twelve segments of the whole transistor lane (3 598 MOSFETs; about 1 600 CPU s each beside the rest of the run), the model stage and its driver transient |
+| model | 3 corners | 4 407 | DC tables of the half and the replica, the driver transient (two parts), tx_logic on the model in Icarus, the drift and million-bit runs |
+| replica | 3 corners, 30 samples | 4 196 | 33 searches of tx_logic on the transistor replica (about 80 CPU s a sample), the continuous replay at each corner (about 150 s) |
+| idle | 3 corners | 3 162 | the latency deck (the whole lane, five halves) and the COMWAKE record at reltol 1e-4 |
+| flow | 1 | 2 326 | the stock OpenROAD flow of tx_logic (2 905 cells), 27.4 minutes |
+| deemph | 3 corners | 1 472 | the codes on the model, one transient of every post setting at reltol 1e-4 |
+| short | tt | 1 301 | its model stage (with the driver transient) and the driver through the short channel |
+| rl | 3 corners | 686 | the codes on the model, one AC analysis a state |
+| logic | 1 | 148 | tx_logic in Icarus and Verilator |
+
+Beside them: the four drawn blocks' configurations (their benches 1 368 CPU s, with drc, lvs and
+pex), and the faults check (1 133 s of wall time: the planted circuit fault on a model row reruns the model
+bench at every corner). Against the run at 96d6b7f: a lane segment costs 0.81 of its CPU seconds a
+compared bit (10.0 against 12.4 on one quiet core; docs/convergence.md) and 0.23 of its memory
+(0.55 GB against 2.35 GB), the replica bench's searches about 0.6 of theirs, but nothing is now
+taken from another bench's run (the deck cache had saved 6 850 s of repeated decks), the model's
+driver transient steps at 5 ps instead of 20 (2.2 times its Newton iterations), the idle bench
+measures its own latencies, and a sixth fault in tx.toml reruns the model bench at every corner. What is left to reach the
+aims, not built: a lane deck with fewer devices or fewer UI of prefix and latency per compared bit
+(the lane is 28 % of the CPU; a segment's 43 UI of settling and latency cost two thirds as much as its 64
+compared bits), and the driver benches' decks at the header's reltol where their own convergence
+checks allow it.
+
 Longer runs, each recorded in docs/ with its results: `make model` (the model bench at
 CORNER=tt|ss|ff), `make drift-plot` (the drift runs' trace, docs/plots/drift_CORNER.png),
 `make presets` (the PRBS31 sweeps of every post setting at ss, 3 Gb/s and 1.5 Gb/s, docs/presets.md).

@@ -116,3 +116,12 @@ The lane bench now sends four segments of 64 compared bits a corner where it sen
 clean-clone run at 3c6e50d gave 3.224 / 7.927 / 1.008 mV at tt / ss / ff (3.167 / 7.552 / 0.854 mV
 on three segments at 8b4da21). The row's best figure at ss stays 7.35 mV (8ab734f, three
 segments); no attempt on the legs was made since.
+
+## The lane's figure on the converged deck
+
+The lane deck now steps at TMAX 7.5 ps with its source times on one 1/9 ps grid, 0.607 mV from a
+converged run at the far end's eye centres (docs/convergence.md), where the deck of the runs above
+stepped at 20 ps with its times printed to six digits (4.3 mV off at tt). The clean-clone sign-off
+run at 93ad9a0 gave cm_tone 3.261 / 8.113 / 1.001 mV at tt / ss / ff (the segment whose largest is
+ss: 8.113 mV; the other three 7.858, 6.582 and 6.395 mV). No attempt on the legs was made since:
+the figure is the same circuit measured on a converged deck, and the row stays pending.

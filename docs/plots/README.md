@@ -6,18 +6,18 @@
   lane at tt: the far-end eye over the compared bits and the eye height at each phase. The one
   committed was drawn by scripts/plot_datasheet.py (`lane`, which calls the same eye_plot on the
   segment records of a finished lane folder) from the lane folder of `signoff run
-  signoff/tx.toml` inside a clean-clone `bash .ci/run` at 386a53f (schematic with tx_sst_half
-  extracted from its layout, capacitance only): long channel, post 11/32, codes pu 9 pd 8, 288
-  bits in 3 segments, eye height 389.48 mV, width 0.8594 UI, 0 errors (the bench's own figures,
-  which the script checks), drawn with `.venv/bin/python scripts/plot_datasheet.py lane
-  build/signoff/tx/spec/lane/tt docs/plots/eye_long_tt.png --run "the clean-clone sign-off run at
-  386a53f (schematic, tx_sst_half extracted)"`.
+  signoff/tx.toml` inside a clean-clone `bash .ci/run` at 93ad9a0 (schematic with tx_sst_half,
+  tx_clkbuf, tx_mux4to1 and tx_predrv extracted from their layouts, capacitance only): long
+  channel, post 11/32, codes pu 20 pd 18, 256 bits in 4 segments, eye height 401.67 mV, width
+  0.8906 UI, 0 errors (the bench's own figures, which the script checks), drawn with
+  `.venv/bin/python scripts/plot_datasheet.py lane build/signoff/tx/spec/lane/tt
+  docs/plots/eye_long_tt.png --run "the clean-clone sign-off run at 93ad9a0 (schematic, tx_sst_half, tx_clkbuf, tx_mux4to1 and tx_predrv extracted)"`.
 - drift_tt.png: written by model/plots.py (`make drift-plot`, or `model/plots.py` run on a finished model
   bench's folder), from the model's drift runs at tt: tx_logic in Icarus against the model's
   replica, codes and the model's impedance against word clocks through the 1 ms ramps and the
   5 % supply steps; its title names the netlist that the model's DC tables came from. The one
   committed was drawn from the model folder of `signoff run signoff/tx.toml` inside a clean-clone
-  `bash .ci/run` at 386a53f (model and RTL, tx_sst_half extracted), with `.venv/bin/python -m
+  `bash .ci/run` at 93ad9a0 (model and RTL, the four drawn blocks extracted), with `.venv/bin/python -m
   model.plots build/signoff/tx/spec/model/tt/model/drift_traces.json
   build/signoff/tx/spec/model/tt/model/dc/tables_drift.json build/signoff/tx/spec/model/tt/cells.spice
   docs/plots/drift_tt.png`.
@@ -26,11 +26,11 @@
   record whose figures differ from the bench's): both pads, and the differential and the common
   mode with the gap's window shaded, around the end of a COMWAKE burst, its gap and the next
   burst. The one committed was drawn from the idle bench's tt folder of `signoff run
-  signoff/tx.toml` inside a clean-clone `bash .ci/run` at 386a53f (tx_sst_half extracted; codes
-  pu 9 pd 8 from tx_logic on the model; the COMWAKE captured from tx_logic in Icarus, bursts at the
-  Gen1 preset 10 of 32), with `.venv/bin/python benches/idle/plot_comwake.py
+  signoff/tx.toml` inside a clean-clone `bash .ci/run` at 93ad9a0 (tx_predrv and tx_sst_half
+  extracted; codes pu 20 pd 18 from tx_logic on the model; the COMWAKE captured from tx_logic in
+  Icarus, bursts at post 0), with `.venv/bin/python benches/idle/plot_comwake.py
   build/signoff/tx/spec/idle/tt docs/plots/comwake_tt.png --run "signoff run signoff/tx.toml in a
-  clean-clone .ci/run at 386a53f, idle bench, tt"`.
+  clean-clone .ci/run at 93ad9a0, idle bench, tt"`.
 - layout_tx_sst_half.png: written by layout/plot_layout.py (`make layout-plot`), from the GDS that
   layout/tx_sst_half.py draws (build/layout/tx_sst_half.gds, `make layout`): the whole block, one
   output of the driver, 322.7 x 86.5 um (six trim bits), with its main layers.
@@ -42,30 +42,30 @@
   it only reads (its docstring gives each plot's source files; a plot whose figures differ from
   the run's own figures is refused). Each plot's title names the run and what it simulated. The
   ones committed come from `signoff run signoff/tx.toml` inside a clean-clone `bash .ci/run` at
-  386a53f (every bench with tx_sst_half extracted from its layout, capacitance only), drawn with
-  `.venv/bin/python scripts/plot_datasheet.py PLOT RUN/build/signoff/tx/spec/BENCH/tt OUT
-  --run "the clean-clone sign-off run at 386a53f (schematic, tx_sst_half extracted)"` (RUN: that
+  93ad9a0 (every bench with the four drawn blocks extracted from their layouts, capacitance only),
+  drawn with `.venv/bin/python scripts/plot_datasheet.py PLOT RUN/build/signoff/tx/spec/BENCH/tt
+  OUT --run "the clean-clone sign-off run at 93ad9a0 (schematic, tx_sst_half, tx_clkbuf, tx_mux4to1 and tx_predrv extracted)"` (RUN: that
   run's clean clone; model-eyes and short also take `--work DIR`, where the stage is rebuilt).
 - training_tt.png (`training`, model bench folder; model and RTL): the power-up calibration:
   tx_logic in Icarus on the model's replica and comparator, the replica's codes (rpu, rpd) and
   the driver's held codes (pu, pd) against word clocks from the release of the reset, the searches
   shaded, cal_done marked; the driver's codes follow the settled codes one step every four word
-  clocks. In the plot (the model bench at tt of the clean-clone run at 96d6b7f, six-bit codes)
-  cal_done rises at word clock 263 (2.81 us after the release), with pu 20 pd 18.
+  clocks. In the plot cal_done rises at word clock 263 (2.805 us after the release), with pu 20
+  pd 18.
 - eye_model_long_tt.png, eye_model_short_tt.png (`model-eyes`, model bench folder; model): the
   model's far-end eyes as densities, PRBS31 through each channel with its preset (long post
   11/32, short post 5/32), 1 000 000 bits after 1 500, noise and jitter zero, the stage rebuilt by
   model/bench.py load_stage() from the run's DC tables, power-up run and block transient (the
-  channels' AC and step runs repeated). At tt: long 355.05 mV high, 0.750 UI wide; short 1014.57
-  mV high, 0.906 UI wide; no errors.
+  channels' AC and step runs repeated). At tt: long 383.90 mV high, 0.8125 UI wide; short 1031.47
+  mV high, 0.9062 UI wide; no errors.
 - bathtub_long_tt.png (`model-eyes`; model): the model's error-rate estimate (model/link.py
   ber_estimate, Gaussian tails: an estimate, not a count) against sampling phase, one sample
   (1/32 UI) a point, over 1.5 UI around the best delay, long channel at tt, with the noise the
   model states (the driver's thermal noise at the pads, 0.048 mV rms differential) and the
-  jitter it assumes (1 ps rms on the transmit edges). log10 BER at the best delay -6801; below
-  1e-12 over 0.750 UI.
+  jitter it assumes (1 ps rms on the transmit edges). log10 BER at the best delay -7452; below
+  1e-12 over 0.781 UI.
 - eye_short_tt.png (`short`, short bench folder): the far-end eye of the transistor driver
-  (schematic with tx_sst_half extracted) through the short channel with the short preset, 127
+  (schematic with the four drawn blocks extracted) through the short channel with the short preset, 127
   PRBS7 bits from short.dat, beside the model's eye for the same bits (model_waveform on the
-  stage rebuilt from the bench's model folder, noise and jitter zero). At tt: transistors 1048.70
-  mV high, 0.8438 UI wide; model 1044.07 mV, 0.9219 UI; no errors.
+  stage rebuilt from the bench's model folder, noise and jitter zero). At tt: transistors 1051.35
+  mV high, 0.8125 UI wide; model 1057.88 mV, 0.9375 UI; no errors.
