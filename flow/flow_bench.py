@@ -230,13 +230,10 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    sys.path.insert(0, str(ROOT))
+    from txlane.spice import print_cpu
     try:
         code = main()
     finally:
-        # The flow's CPU seconds (OpenROAD, Yosys and their children, waited for by make):
-        # user plus system, a line of information with no '=' sign.
-        import resource
-        used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-        print(f"flow: CPU of the bench and the processes it ran: "
-              f"{sum(u.ru_utime + u.ru_stime for u in used):.0f} s (user + system)", flush=True)
+        print_cpu("flow")    # OpenROAD, Yosys and their children, waited for by make
     sys.exit(code)
