@@ -66,16 +66,16 @@
 *   delays yb; it has no limit of its own here.
 * Not simulated: mismatch, supply noise.
 .subckt tx_clkbuf a y yb vdd vss
-XTn ta vdd a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTp ta vss a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XB0n tb a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB0p tb a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTn ta vdd a vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+XTp ta vss a vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XB0n tb a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XB0p tb a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XA1n ma ta vss vss sky130_fd_pr__nfet_01v8 w=6.08 l=0.15 nf=4 ad=0.8816 as=1.3224 pd=7.24 ps=10.86
 XA1p ma ta vdd vdd sky130_fd_pr__pfet_01v8 w=13.92 l=0.15 nf=4 ad=2.0184 as=3.0276 pd=15.08 ps=22.62
 XB1n mb tb vss vss sky130_fd_pr__nfet_01v8 w=6.08 l=0.15 nf=4 ad=0.8816 as=1.3224 pd=7.24 ps=10.86
 XB1p mb tb vdd vdd sky130_fd_pr__pfet_01v8 w=13.92 l=0.15 nf=4 ad=2.0184 as=3.0276 pd=15.08 ps=22.62
 XA2n y ma vss vss sky130_fd_pr__nfet_01v8 w=8.24 l=0.15 nf=8 ad=1.1948 as=1.4935 pd=10.56 ps=13.2
-XA2p y ma vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=8 ad=4.35 as=5.4375 pd=32.32 ps=40.4
+XA2p y ma vdd vdd sky130_fd_pr__pfet_01v8 w=22.2 l=0.15 nf=8 ad=3.219 as=4.024 pd=24.52 ps=30.65
 XB2n yb mb vss vss sky130_fd_pr__nfet_01v8 w=8.24 l=0.15 nf=8 ad=1.1948 as=1.4935 pd=10.56 ps=13.2
 XB2p yb mb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=8 ad=4.35 as=5.4375 pd=32.32 ps=40.4
 XXM1n mb ma vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16

@@ -1,6 +1,8 @@
 * tx_div4: divide-by-four of the 750 MHz phase 0 clock (SKY130, 1.8 V): the 187.5 MHz load clock.
 *
-* Ports: ck ckb   750 MHz phase 0 (tx_clkbuf 0 y) and its complement (yb)
+* Ports: ck ckb   750 MHz phase 0 (tx_clkbuf 0 y) and its complement (yb). Only ck clocks the
+*                 block; ckb carries a load only (two MOS capacitors, as tx_clkdummy's), about
+*                 ck's, so that the lane's c0b stays as loaded as c0 (circuits/tx_lane.spice).
 *        ld ldb   187.5 MHz, 50 % duty, changing just after a rising ck edge; ldb = NOT ld.
 *                 ld goes to tx_mux16to4 and to the logic as its clock.
 *
@@ -8,8 +10,15 @@
 * ld = Q2. The state sequence (Q1,Q2) at successive rising ck edges is 00 -> 10 -> 11 -> 01 -> 00;
 * all four states of two flops lie on the cycle, so any power-up state divides correctly and the
 * power-up state only picks the phase of ld. Flops: static TG master-slave (clocked-TG feedback),
-* clocked by the ck/ckb pins directly. Output buffers from flop 2's slave storage: ld = NOT q2n,
-* ldb = NOT q2 (ldb is one inverter later than ld's input, so it lags ld by ~20-30 ps).
+* clocked by ckt and its complement ckc, both made here from ck by a clock splitter: ckt = NOT n1,
+* n1 = NOT ck (two inverters); ckc = NOT n2, n2 = ck through an always-on transmission gate (the
+* stage that stands for n1's inverter), and a cross-coupled inverter pair between ckt and ckc
+* that pulls their crossings together. The first cut clocked the flops with ck and ckb directly:
+* ckb was the lane's c0b, one inversion more than c0 in tx_clkbuf and never sized as c0's
+* complement; at ss its duty error was +55 ps, so ck and ckb were both high for about 55 ps a
+* period (docs/failures/clock-complement-from-yb.md). Output buffers from flop 2's slave storage:
+* ld = NOT q2n, ldb = NOT q2 (ldb is one inverter later than ld's input, so it lags ld by ~20-30
+* ps).
 *
 * STATE NETS (for .ic; all are nets of this cell, probe as v(XDIV.net)):
 *   q1  q1n   flop 1 slave storage: Q1 and NOT Q1 (q1n is the slave TG node, q1 its inverter)
@@ -40,34 +49,70 @@
 *   (tx_mux16to4 NOR ~2 fF, 10 fF of wire).
 *   THE LIMITING SIZE: the ld buffer (1.5/3.0 um) on the slave node q2n: it sets ld's clock-to-out
 *   (~150-200 ps at tt), which only has to stay well inside one ck period.
-*   Clock load per ck/ckb pin: 2 flops x 4 TG gates (2.1 um of gate) plus 5 fF of wire: 9 fF at tt.
+*   Clock splitter (two flops, 2 x 2.1 um of TG gate on each of ckt and ckc, and 5 fF of wire):
+*   n1 inverter n 0.42 / p 1.0 and the transmission gate n 0.52 / p 0.52 um, which match each
+*   other's delay into the second stage; ckt and ckc inverters n 0.84 / p 2.0 um; cross-coupled
+*   pair n 0.84 / p 1.68 um. THE LIMITING SIZES of the overlap: the transmission gate (0.42 um
+*   left the ckc path 7 ps later than ckt at ss, 0.64 um 6 ps earlier; scratch deck, not kept)
+*   and the p/n ratio of the ckt/ckc inverters and of the pair, which set how long both stay
+*   above (overlap) or below (underlap) vdd/2 at an edge.
+*   ckb's load: n 2.3 / p 3.5 um of MOS capacitor and 2 fF of wire, for about ck's load.
+*   Clock load of the pins (charge per rising edge / vdd, `python3 benches/blocks/clk_mux/
+*   clock_pin_loads.py tt`, schematic): see the figures under Simulated.
 *   Phase 0's tx_clkbuf also drives the two tx_mux4to1 like the other phases; the lane top puts
 *   the same load in dummies on the other seven clock nets (circuits/tx_lane.spice), so every fF
 *   here is paid eight times over: keep this load small.
 *
-* Devices: 44 MOSFETs, 4 MIM wire-load capacitors.
-* Simulated (schematic): benches/blocks/mux16/mux16_bench.py (with tx_mux16to4) at tt, ss and ff,
+* Devices: 58 MOSFETs, 6 MIM wire-load capacitors.
+* Simulated (this cut, schematic, in the lane's clock net: `signoff sim signoff/tx_clkbuf.toml
+* clkbuf_load --corner C`, which puts this block and tx_mux16to4 on the c0 / c0b of the lane
+* top driven by the extracted tx_clkbuf from a 50 % source; tx_mux4to1 extracted): the longest
+* time a period that ckt and ckc are both above vdd/2 (overlap) / both below it (underlap):
+*   CLKOVERLAP_DIV4
+* (at most 10 ps asked for). Clock pin loads: CLKPINS_DIV4.
+* From an earlier cut (ck / ckb on the flops directly, commit before this header's), not rerun
+* with the splitter: benches/blocks/mux16/mux16_bench.py (with tx_mux16to4) at tt, ss and ff,
 * the .ic lines above for all four states at each corner: ld period 5.33 ns, duty 50.85 / 51.14 /
-* 50.57 %, clock-to-out of ld 151-197 / 207-269 / 112-143 ps at tt / ss / ff, clock load 8.9 /
-* 10.1 / 7.9 fF a pin; capture_bench.py and benches/blocks/datapath at tt, ss and ff. Not
-* simulated: mismatch, power-up without .ic (the state is then whatever the operating point gives;
-* any state divides correctly).
+* 50.57 %, clock-to-out of ld 151-197 / 207-269 / 112-143 ps at tt / ss / ff (the splitter adds
+* its two stages, about 100 / 130 / 80 ps at tt / ss / ff, to these), capture_bench.py and
+* benches/blocks/datapath at tt, ss and ff. Not simulated: mismatch, power-up without .ic (the
+* state is then whatever the operating point gives; any state divides correctly).
 
 .subckt tx_div4 ck ckb ld ldb vdd vss
 * flop 1: d = NOT Q2 (q2n_o), flop 2: d = Q1 (q1_o)
-XF1 q2n_o ck ckb m1 m1n q1n q1 q1_o q1n_o vdd vss tx_div4_dff
-XF2 q1_o  ck ckb m2 m2n q2n q2 q2_o q2n_o vdd vss tx_div4_dff
+XF1 q2n_o ckt ckc m1 m1n q1n q1 q1_o q1n_o vdd vss tx_div4_dff
+XF2 q1_o  ckt ckc m2 m2n q2n q2 q2_o q2n_o vdd vss tx_div4_dff
+* clock splitter (header): n1 = NOT ck, n2 = ck through an always-on transmission gate;
+* ckt = NOT n1 follows ck, ckc = NOT n2 is its complement, pulled together by a cross-coupled pair
+XK1n n1 ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK1p n1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKTn n2 vdd ck vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+XKTp n2 vss ck vdd sky130_fd_pr__pfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+XK2n ckt n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XK2p ckt n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XK3n ckc n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XK3p ckc n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKX1n ckc ckt vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKX1p ckc ckt vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XKX2n ckt ckc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKX2p ckt ckc vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* the ckb pin: a load only (MOS capacitors, gates on ckb, as tx_clkdummy), sized to ck's load
+XBDn vss ckb vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
+XBDp vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 * output buffers
 XLDn ld q2n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XLDp ld q2n vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XLBn ldb q2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XLBp ldb q2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * wire loads (cap_mim_m3_1 to vss, ~0.15 fF/um): ld ~130 um to the logic and tx_mux16to4 (20 fF),
-* ldb ~70 um to tx_mux16to4 (10 fF), ck/ckb inside the block ~30 um (5 fF)
+* ldb ~70 um to tx_mux16to4 (10 fF), ck/ckb from the pins to the splitter and the load ~10 um
+* (2 fF each), ckt/ckc from the splitter to the two flops ~30 um (5 fF each)
 XCWld ld vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCWldb ldb vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCWck ck vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
-XCWckb ckb vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XCWck ck vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCWckb ckb vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCWckt ckt vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XCWckc ckc vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
 .ends tx_div4
 
 * Flop: static TG master-slave, captures d on the rising edge of clk (clkb = NOT clk).

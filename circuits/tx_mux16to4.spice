@@ -4,23 +4,34 @@
 *                   half an ld period (2.67 ns) before the rising ld edge whose load takes it;
 *                   the load edge comes 1.30 to 1.33 ns after ld rises (capture window below).
 *        ld ldb     187.5 MHz load clock from tx_div4 and its complement
-*        ck ckb     750 MHz phase 0 (tx_clkbuf 0 y) and its complement (yb)
+*        ck ckb     750 MHz phase 0 (tx_clkbuf 0 y) and its complement (yb). Only ck clocks the
+*                   block; ckb carries a load only (two MOS capacitors, as tx_clkdummy's), about
+*                   ck's, so that the lane's c0b stays as loaded as c0 (circuits/tx_lane.spice)
 *        m0 .. m3   the four 750 Mb/s main streams (bit 4k+i on mi in the k-th ck cycle after the load)
 *        p0 .. p3   the post streams: p0 = m3, p1 = m0, p2 = m1, p3 = m2, separately buffered
 *
 * Topology
-*  - Clock input buffer: the ck and ckb pins drive one inverter each (ckrb = NOT ck follows ckb,
-*    ckr = NOT ckb follows ck) and the retiming flops of m1 and m3, nothing else. Phase 0 of the
-*    lane also clocks the two tx_mux4to1 like the other three phases, so every fF on ck/ckb delays
-*    phase 0 against phases 90..270: with the first cut's 33 fF a pin (every flop on the pins),
-*    c0 came 12 ps after the other phases at ss and the 4:1 mux's window 2 (its falling edges timed
-*    by c0) spread the pads' crossings by 19 ps rms against 6 to 13 ps in the other windows
-*    (docs/failures/lane-slow-corner-window.md).
+*  - Clock splitter: every clock pair is made here from the ck pin, so that a clock and its
+*    complement cross within a few ps of each other. The first cut took the complement from the
+*    ckb pin, the lane's c0b: one inversion more than c0 in tx_clkbuf, never sized as c0's
+*    complement; at ss its duty error was +55 ps, so ck and ckb were both high for about 55 ps a
+*    period at the m1 / m3 flops and 37 ps at the register bank (docs/failures/
+*    clock-complement-from-yb.md). Now, from ck:
+*      ckf = NOT n1, n1 = NOT ck (two inverters), and ckfb = NOT n2, n2 = ck through an always-on
+*        transmission gate (the stage that stands for n1's inverter), with a cross-coupled
+*        inverter pair between ckf and ckfb: the earliest pair, for the m1 / m3 retiming flops
+*        and two small inverters nr, nrb only;
+*      ckr = NOT nrb (nrb = NOT ckf) and ckrb = NOT nr (nr = NOT ckfb), with their own pair: the
+*        m0 / m2 retiming flops, the ldd and r3d flops and the register bank's inverters;
+*      ckl = NOT ckrb and cklb = NOT ckr, with their own pair: the register bank.
+*    ckr / ckrb come two stages after ckf / ckfb, ckl / cklb one more: every later pair clocks
+*    flops whose data come from flops on an earlier or the same pair, so that each hold margin
+*    grows by the pairs' delay (the m1 flop, on ckf, takes r0_1 from the bank, on ckl).
 *  - Load pulse: ldd = ld through one flop on ckr/ckrb; lpre = NOR(ldb, ldd) = ld AND NOT ldd,
 *    high for one ck period, across the first rising ck edge after ld rises. selb = NOT lpre,
 *    sel = NOT selb select the word.
 *  - Per stream i (0..3) a 4-stage shift register R0..R3 (nets r0_i .. r3_i), clocked on ck
-*    through the local clock buffer (ckl = NOT ckrb, cklb = NOT ckr, two inverters after the pins):
+*    through the local clock buffer (ckl = NOT ckrb, cklb = NOT ckr):
 *    R_k (k = 0..2) takes d(4k+i) when sel = 1, else R_(k+1) (transmission-gate 2:1 mux);
 *    R3 takes d(12+i) on every edge (no mux: what it holds between loads is shifted out only after
 *    the next load has overwritten R0..R2).
@@ -29,26 +40,34 @@
 *    at which their phase falls (ckb rising for m0, ck rising for m2): their margin is the
 *    clock-to-out, and a later output helps them. m1 and m3 change one UI before their phase rises
 *    (ck rising for m1, ckb rising for m3): their margin is one UI less the clock-to-out. So:
-*      m0: flop on ckrb of r0_0 (buffered: one inverter later)  -> m0 changes just after ckb rises
-*      m1: flop on the ck pin of r0_1                            -> m1 changes just after ck rises
-*      m2: flop on ckr of r0_2 (buffered: one inverter later)   -> m2 changes just after ck rises
-*      m3: flop on the ckb pin of r3d; r3d = r0_3 through a flop on ckr
+*      m0: flop on ckrb of r0_0                    -> m0 changes just after ck falls (ckrb rises)
+*      m1: flop on ckf of r0_1                     -> m1 changes just after ck rises
+*      m2: flop on ckr of r0_2                     -> m2 changes just after ck rises
+*      m3: flop on ckfb of r3d; r3d = r0_3 through a flop on ckr
+*    m1's and m3's margin is one UI less their clock-to-out from ck, the splitter's first pair
+*    included: that pair is kept light and early for them.
 *    Each retiming flop has two output inverters from its slave node: one drives mi, the other
 *    the post copy (p1 from the m0 flop, p2 from m1, p3 from m2, p0 from m3).
 *  - Timing (t_L = load edge, T = 1.333 ns, UI = T/4): in the cycle starting at t_L + (k+1) T,
 *    windows 0,1,2,3 of tx_mux4to1 see d(4k+0), d(4k+1), d(4k+2), d(4k+3) on m0..m3; the first
 *    window carrying d0 starts at t_L + T (4 UI after the load edge).
 *  - Flops: static transmission-gate master-slave, positive edge, clocked-TG feedback (no ratioed
-*    fights), both clock phases taken from outside (no local inverters in the flop).
+*    fights), both clock phases from the splitter (no local inverters in the flop).
 *
 * Sizes (all L = 0.15 um; junctions ad=as=W*0.29, pd=ps=2*(W+0.29))
-*  - Clock input inverters 2.5/6.0 um: each drives the clocks of the m0 and m2 retiming flops
-*    (2 x 3.3 or 5.3 um of TG gate), the ldd flop, the r3d flop, one local clock inverter (6 um) and
-*    8 fF of wire, a fan-out of about 4. THE LIMITING SIZE of the pin load: the pins carry 21 fF
-*    each at ss (these inverters and the m1/m3 retiming flops' clocks; 33 fF in the first cut).
-*    Only phase 0 drives them, so the lane top gives the other phases the same load in dummies
-*    (circuits/tx_lane.spice): this load is paid on all eight clock nets. Before the dummies,
-*    phase 0 came 8 ps after the others at ss (12 ps in the first cut).
+*  - Clock splitter (sized on a scratch copy of this file on a 50 % clock with about c0's edge, then
+*    checked in the lane's clock net by the clkbuf_load bench; the figures under Simulated):
+*    n1 inverter n 1.5 / p 3.5 um and the transmission gate n 1.5 / p 1.5 um (ck's load);
+*    ckf / ckfb inverters n 2.0 / p 4.2 um, their pair n 1.2 / p 2.8 um; nr / nrb n 1.0 / p 2.4;
+*    ckr / ckrb n 2.5 / p 6.0 um, their pair n 1.5 / p 3.5 um. THE LIMITING SIZES of the overlap:
+*    each pair's p/n ratio, which sets how long both stay above (overlap) or below (underlap)
+*    vdd/2 at an edge, and the transmission gate against n1's inverter, which sets which of the
+*    two lags (ckf / ckfb at p 4.8 um: overlap 13 ps at ss; a pair of n 0.84 / p 2 um: 13 ps). A
+*    stronger pair pulls the crossings together but slows the edges: the ckf pair's n 1.2 / p 2.8
+*    um costs ckf about 12 ps at ss against n 0.84 / p 2.0, which m1 and m3 pay in their margin.
+*    ckb's load: n 6.5 / p 8.0 um of MOS capacitor and 2 fF of wire, for about ck's load.
+*    Only phase 0 drives the ck pin, so the lane top gives the other phases the same load in
+*    dummies (circuits/tx_lane.spice): this load is paid on all eight clock nets.
 *  - Register flop tx_mux16to4_dff: every device 0.42 um (pMOS of forward inverters 0.84 um).
 *    Its clock-to-q only has to fit in one ck period (1.333 ns) less the mux and setup.
 *  - Retiming flop tx_mux16to4_dffr: master inverter 3.0/6.0 um and slave TG 2.0 (n) / 4.0 (p) um
@@ -63,7 +82,8 @@
 *    so the sizes stay. The other latch devices are 0.42 um. Sized in a one-flop sweep (scratch
 *    deck, not kept) for clock-to-out under 200 ps at ss from its clock: 0.84/0.84/1.0 um gave
 *    ~200 ps at tt.
-*  - Local clock inverters 2.0/4.0 um for 17 register flops (~29 um of TG gate) plus 20 fF of wire.
+*  - Local clock inverters n 2.0 / p 5.3 um for 17 register flops (~29 um of TG gate) plus 20 fF of
+*    wire, their pair n 1.5 / p 3.5 um (p 5.0 um left both low for 11 ps at tt).
 *  - Load NOR 0.42 (n) / 1.26 (p, series); sel/selb inverters 0.84/1.68 um for 24 TG gates
 *    plus 15 fF of wire each.
 *
@@ -72,7 +92,8 @@
 *    not add it again);
 *    ckl, cklb: 20 fF each (local clock spine over 17 flops, ~130 um);
 *    sel, selb: 15 fF each (~100 um over 12 muxes); ckr, ckrb: 8 fF each (~50 um to the flops);
-*    ck, ckb from the pins to the input inverters and the m1/m3 flops: 2 fF each (~10 um).
+*    ckf, ckfb: 2 fF each (~10 um to the m1 / m3 flops); ck, ckb from the pins to the splitter
+*    and the load: 2 fF each (~10 um).
 *
 * Clock load per pin (charge per rising edge / vdd, benches/blocks/mux16/mux16_bench.py, 10
 * words): 20.7 / 21.3 / 20.6 fF on ck at tt / ss / ff (the first cut: 32.0 fF at tt, 33.5 fF at ss).
@@ -118,24 +139,59 @@
 .subckt tx_mux16to4 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ld ldb ck ckb
 + m0 m1 m2 m3 p0 p1 p2 p3 vdd vss
 
-* ---- clock input buffer: the ck/ckb pins drive these two inverters and the m1/m3 retiming flops
-* (21 fF a pin at ss), so that phase 0 of the lane carries little more than the other phases
-* ckr follows ck (ckr = NOT ckb), ckrb follows ckb (ckrb = NOT ck), one inverter after the pins
-XCRn ckr ckb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XCRp ckr ckb vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XCRBn ckrb ck vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XCRBp ckrb ck vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* ---- local clock buffer for the register bank: ckl follows ck (NOT ckrb), cklb follows ckb (NOT ckr)
+* ---- clock splitter: every clock pair is made here from the ck pin alone (header); ckb only
+* carries a load about ck's, so that the lane's phase 0 and its complement net stay balanced
+* n1 = NOT ck; n2 = ck through an always-on transmission gate (the stage that matches n1's inverter)
+XC1n n1 ck vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC1p n1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XCTn n2 vdd ck vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCTp n2 vss ck vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* ckf follows ck (NOT n1), ckfb is its complement (NOT n2), pulled together by a cross-coupled
+* pair: the m1 / m3 retiming flops (which must change within one UI of ck's rising edge) and the
+* small inverters nr, nrb only, so that this pair stays early
+XCFn ckf n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCFp ckf n1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XCFBn ckfb n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCFBp ckfb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XKF1n ckfb ckf vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XKF1p ckfb ckf vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XKF2n ckf ckfb vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XKF2p ckf ckfb vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+* nr = NOT ckfb, nrb = NOT ckf; ckr = NOT nrb follows ck, ckrb = NOT nr, with their own pair:
+* m0, m2, ldd and r3d, and the register bank's inverters
+XNRn nr ckfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNRp nr ckfb vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XNRBn nrb ckf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNRBp nrb ckf vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XCRn ckr nrb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XCRp ckr nrb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCRBn ckrb nr vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XCRBp ckrb nr vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XKR1n ckrb ckr vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XKR1p ckrb ckr vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XKR2n ckr ckrb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XKR2p ckr ckrb vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+
+* ---- local clock buffer for the register bank: ckl follows ck (NOT ckrb), cklb = NOT ckr, with
+* its own cross-coupled pair
 XCKLn ckl ckrb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCKLp ckl ckrb vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCKLp ckl ckrb vdd vdd sky130_fd_pr__pfet_01v8 w=5.3 l=0.15 ad=1.537 as=1.537 pd=11.18 ps=11.18
 XCKBn cklb ckr vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCKBp cklb ckr vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCKBp cklb ckr vdd vdd sky130_fd_pr__pfet_01v8 w=5.3 l=0.15 ad=1.537 as=1.537 pd=11.18 ps=11.18
+XKL1n cklb ckl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XKL1p cklb ckl vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XKL2n ckl cklb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XKL2p ckl cklb vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XCWckl ckl vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCWcklb cklb vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-* wire: pins to the input buffer and the m1/m3 flops ~10 um (2 fF), the buffered clocks to the
-* flops ~50 um (8 fF)
+* ---- the ckb pin: a load only (MOS capacitors, gates on ckb, as tx_clkdummy), sized to ck's load
+XBDn vss ckb vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XBDp vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* wire: pins to the splitter ~10 um (2 fF each), the split clocks to the flops ~50 um (8 fF)
 XCWck ck vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCWckb ckb vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCWckf ckf vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCWckfb ckfb vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCWckr ckr vss sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
 XCWckrb ckrb vss sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
 
@@ -202,10 +258,10 @@ XR33 d15 r3_3 ckl cklb vdd vss tx_mux16to4_dff
 * m0/m2 gain hold margin from the later clock, m1/m3 keep their setup margin); outputs: m first,
 * then the post copy
 XRM0 r0_0 m0 p1 ckrb ckr vdd vss tx_mux16to4_dffr
-XRM1 r0_1 m1 p2 ck ckb vdd vss tx_mux16to4_dffr
+XRM1 r0_1 m1 p2 ckf ckfb vdd vss tx_mux16to4_dffr
 XRM2 r0_2 m2 p3 ckr ckrb vdd vss tx_mux16to4_dffr
 XR3D r0_3 r3d ckr ckrb vdd vss tx_mux16to4_dff
-XRM3 r3d m3 p0 ckb ck vdd vss tx_mux16to4_dffr
+XRM3 r3d m3 p0 ckfb ckf vdd vss tx_mux16to4_dffr
 
 * ---- output wire loads (route to tx_mux4to1, 20 fF each)
 XCWm0 m0 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3

@@ -65,10 +65,10 @@ Y_TP_GATE = 5.0          # T's PMOS gate contact (over its diffusion)
 
 # Columns of each path from the middle outwards: (name, NMOS w, PMOS w, fingers, gate net, drain
 # net). The yb path's twin follows it (same sizes); circuits/tx_clkbuf.spice gives the sizes.
-Y_PATH = [("T", 0.42, 0.84, 1, None, "ta"), ("XM2", 1.5, 3.5, 2, "mb", "ma"),
+Y_PATH = [("T", 1.05, 2.1, 1, None, "ta"), ("XM2", 1.5, 3.5, 2, "mb", "ma"),
           ("A1", 6.08, 13.92, 4, "ta", "ma"), ("XO2", 4.0, 10.0, 4, "yb", "y"),
-          ("A2", 8.24, 30.0, 8, "ma", "y")]
-YB_PATH = [("B0", 0.42, 1.0, 1, "a", "tb"), ("XM1", 1.5, 3.5, 2, "ma", "mb"),
+          ("A2", 8.24, 22.2, 8, "ma", "y")]
+YB_PATH = [("B0", 0.84, 2.0, 1, "a", "tb"), ("XM1", 1.5, 3.5, 2, "ma", "mb"),
            ("B1", 6.08, 13.92, 4, "tb", "mb"), ("XO1", 4.0, 10.0, 4, "y", "yb"),
            ("B2", 8.24, 30.0, 8, "mb", "yb")]
 

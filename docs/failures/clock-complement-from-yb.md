@@ -1,0 +1,31 @@
+# Clock complements from the buffer's yb, and the clock buffer judged on a lighter load
+
+Seen (main at e130a86, scratch decks, not kept): phase 0's yb (c0b) clocked tx_div4's flops and
+tx_mux16to4's m1 / m3 retiming flops as their complement, and, through one inverter each, the
+rest of tx_mux16to4. At ss c0b's duty error was +55 ps, so ck and ckb were both high for about
+55 ps a period at tx_div4 and at the m1 / m3 flops (37 ps at the register bank): the transmission
+gates of master and slave were open together for that long. The streams still had 147 ps of
+slack and no row measured it. In the same runs the clkbuf_load bench judged y at about 65 fF
+(two tx_mux4to1 pins and a 30 fF route estimate) where the lane's c0 carries about 105 fF (the
+40 fF route of the lane top, both muxes, tx_mux16to4's and tx_div4's clock pins), from a kit
+clkinv_4 whose own duty error cancelled the buffer's: on the 105 fF net with a 50 % source the
+buffer gave 1.1 ps at ss and 13.9 ps at ff (against at most 3).
+Cause: yb has one inversion more than y, and nothing sized it to be y's complement within a
+few ps: it was sized for load balance only. The bench's source and load were chosen before the
+lane top's route and block loads were settled, and the buffer was tuned on them.
+Fix:
+- tx_div4 and tx_mux16to4 make their complement clocks from their own ck pin: a splitter of two
+  inverters (true) against a transmission gate and an inverter (complement), pulled together by
+  a cross-coupled pair, one for tx_div4's two flops, one for tx_mux16to4's retiming flops, and
+  the register bank's inverter pair after it with its own cross-coupled pair. The ckb pins only
+  carry a load (MOS capacitors) for the lane's balance. The overlap of each pair is printed by
+  the clkbuf_load bench (overlap_GROUP_ps, underlap_GROUP_ps), which puts both blocks on the
+  lane's c0 from the lane's clock buffer; figures in the cells' headers.
+- benches/clkbuf_load now drives the buffer from a 50 % PULSE through a kit resistor, its
+  width calibrated at each corner so that a itself is at 50 % within 0.5 ps (the bench refuses a
+  run where it is not), and loads every clock net with what circuits/tx_lane.spice puts on it,
+  read from that file. On that load the old sizes gave 3.0 / 4.7 ps at tt / ss (`signoff sim
+  signoff/tx_clkbuf.toml clkbuf_load --corner C`, extracted, this branch before the resize).
+- tx_clkbuf resized: T (the y path's always-on transmission gate) 1.05 / 2.1 um and B0 0.84 /
+  2.0 um, so that ta and tb are sharp edges and A1's and B1's thresholds no longer move the
+  delay with the corner; A2's PMOS 22.2 um for the offset (figures in circuits/tx_clkbuf.spice).
