@@ -7,30 +7,38 @@
 *   The transmission gate stands in for B0 so that both paths have three stages. Cross-coupled
 *   inverter pairs between the middle nodes (XM1/XM2) and between the outputs (XO1/XO2) pull the
 *   y/yb edges together.
-* What sets the sizes: the duty error of y (row clkbuf_duty, at most 3 ps). The phase comes from a
-*   kit clkinv_4, and a itself carries that cell's duty error, of opposite signs at ss (100 C) and
-*   ff (0 C); a plain chain of two inverters adds a rise-minus-fall delay that moves the same way
-*   (docs/failures/clkbuf-source-duty.md). The sizes make the buffer's own error move the other
-*   way over the corners:
-*   T (n 0.42 / p 0.84 um, the smallest): a slow edge at ta into the large A1, so that A1's
-*     threshold, which moves with the corner against the source's error, sets when ma switches;
-*     with B0 it is most of the load at a, and a small load there shrinks the source's own error.
-*   A1, B1 (n 6.08 / p 13.92 um, nf = 4): a fast edge at ma / mb into A2 / B2 (a slow ma lets A2's
-*     threshold add to the error); their ratio sets the offset of y's duty (n 8 / p 12 against
-*     6 / 14 moved it by about +30 ps at ss, schematic): THE LIMITING SIZE, with T and XM.
-*   A2, B2 (n 8.24 um nf = 8, p 30 um nf = 8): the outputs' load, two tx_mux4to1 clock pins and
-*     the lane's route, about 65 fF in the bench (the drawn mux's pins, 17.5 fF each); the NMOS
-*     sets the offset with A1: y's duty moves by -5.4 / -6.3 / -4.7 ps (tt / ss / ff) for 1 um more,
-*     and 8.24 um centres it between tt and ff once the muxes are their extracted layouts (8 um,
-*     fitted on the schematic mux with its yb copy, left +3.49 ps at ff on the drawn mux).
-*   B0 (n 0.42 / p 1 um, the smallest): the load at a; its slow tb makes the yb path's error move
-*     against the corners too.
+* What sets the sizes: the duty error of y (row clkbuf_duty, at most 3 ps) on the lane's own c0 net
+*   (routes, both tx_mux4to1, tx_mux16to4's and tx_div4's ck pins: about 105 fF) from a 50 %
+*   source with edges of about 40 ps. A two-stage path adds the difference of its stages'
+*   rise-minus-fall delays; what made that difference move with the corner was the slow edge at
+*   ta into the large A1 (and at tb into B1), whose switching threshold moves with the PMOS/NMOS
+*   strength. The first sizes used that to cancel the kit clkinv_4 source's own error, which
+*   changes sign over the corners (docs/failures/clkbuf-source-duty.md); with a 50 % source and
+*   the lane's load those sizes gave -3.0 / -4.7 ps at tt / ss, 13.9 ps at ff on the earlier
+*   105 fF scratch deck (docs/failures/clock-complement-from-yb.md). Now:
+*   T (n 1.05 / p 2.1 um, 2.5 times the first size): a sharp edge at ta, so that A1's threshold
+*     no longer moves y's timing with the corner; it is most of the load at a with B0 (cin_a 43
+*     fF: A1's gate through T). THE LIMITING SIZE with B0 and A2's PMOS. On a scratch deck of the
+*     first extraction with its device widths scaled (a kit-resistor source, a MIM and MOS
+*     capacitors of the lane net's size on y and yb; not kept), y's own error (a's taken off)
+*     spread over 28 ps across tt, ss and ff at the first sizes (T n 0.42 / p 0.84 um), over
+*     6.7 ps with T n 0.84 / p 1.68, B0 n 0.84 / p 2 and A2's PMOS at 21 um, over 3.1 ps with T
+*     at n 1.05 / p 2.1 um.
+*   A1, B1 (n 6.08 / p 13.92 um, nf = 4): a fast edge at ma / mb into A2 / B2.
+*   A2 (n 8.24 um nf = 8, p 22.2 um nf = 8), B2 (n 8.24 um, p 30 um, nf = 8): the outputs' load,
+*     about 65 fF of gates and wire plus the lane's 40 fF route on each. A2's PMOS sets the
+*     offset of y's duty, nearly alike at every corner: 21 um gave -3.0 / -4.7 ps (tt / ss),
+*     22.2 um the figures under Simulated. B2 keeps the first size: yb drives load only now (the
+*     lane's c0b and the other yb nets carry dummies and the ckb load pins of tx_div4 and
+*     tx_mux16to4, which make their complements themselves), and its PMOS moves y's figure only
+*     through the XO pair (B2 at 0.72 times with A2 moved y by +4 ps at every corner).
+*   B0 (n 0.84 / p 2 um, twice the first size): the yb path's first stage, its tb edge sharp for
+*     the same reason as ta's.
 *   XM1/XM2 (n 1.5 / p 3.5 um, nf = 2) and XO1/XO2 (n 4 / p 10 um, nf = 4): they mix the yb
-*     path's edges into y's, and the yb path's error moves over the corners the other way; the
-*     larger XM, the more y's duty moves up at tt and ff (extracted: +3.2 ps at tt and +5.3 ps
-*     at ff from 1.2 / 2.8 to 1.8 / 4.2 um), so XM sits between those two.
-*   The price: a->y is about twice the delay of a plain two-inverter buffer (about 450 ps at ss,
-*   extracted), the same in all four buffers of the lane.
+*     path's edges into y's (XO at 1.5 times moved y by -0.2 / -4.5 / +1.9 ps at tt / ss / ff,
+*     schematic of the earlier sizes); first sizes kept.
+*   The price: a->y 239 / 305 / 191 ps at tt / ss / ff (extracted, Simulated), about 110 ps less
+*   than the first sizes at ss, the same in all four buffers of the lane.
 * Wire loads: none in this file. The block's own wire comes from its extracted layout; the routes
 *   from y and yb to the muxes (about 200 um of metal2 each) are the lane's (circuits/tx_lane.spice).
 * Layout: layout/tx_clkbuf.py (klayout.db, `make layout`; build/layout/tx_clkbuf.gds).
@@ -40,30 +48,28 @@
 *   bottom, the n-tap and vdd rail along the top. 31.72 x 9.65 um (306.1 um2); metals li, met1,
 *   met2 (seven signal tracks over the PMOS in the order ta ma y a yb mb tb, symmetric about a)
 *   and met3 (T's two gate ties to the rails). Current density (tx_sst_half's rule: at most
-*   1 mA/um of met1 or met2, 0.15 mA a via): rails 1.2 um of met1 for the block's 0.9 mA at ff;
+*   1 mA/um of met1 or met2, 0.15 mA a via): rails 1.2 um of met1 for the block's 0.96 mA at ff (its 1.81 mW in clkbuf_load);
 *   y and yb tracks 0.5 um for about 0.35 mA of average output current, through one via on each
 *   of A2's / B2's four drain strips. Extracted wiring (make extract, Magic, capacitance only,
 *   at the commit named under Simulated; each net's total to all others, the devices' own
-*   capacitance apart): a 2.90 fF, ta 4.16, tb 5.20, ma 15.39, mb 15.45, y 19.68, yb 19.64 fF.
-* Loads in the bench (benches/clkbuf_load, the lane's as the lane balances them): y into pin c0
-*   of two tx_mux4to1 (their extracted layout, build/layout/tx_mux4to1.extracted.spice) and a kit MIM of the route's estimate (200 um of metal2, 30 fF nominal); yb into
-*   an equal load (the same pin of two more tx_mux4to1 and the same MIM); the phase from a kit
-*   sky130_fd_sc_hd__clkinv_4 fed with 40 ps edges.
-* Simulated (extracted layout, the muxes extracted too: `signoff sim signoff/tx_clkbuf.toml
-*   clkbuf_load`, all three corners, on the integration of the drawn path before the clean-clone
-*   run that the README names, which repeats it in `signoff run signoff/tx_clkbuf.toml`):
-*        duty_err  a's own  a->y rise/fall  skew rise/fall (yb-y)  power    charge at a / vdd
-*   tt   2.28     1.34     353.9 / 352.9   +13.4 / +6.1           1.450    34.9
-*   ss   0.71     6.59     461.7 / 455.8   +32.8 / -14.6          1.346    30.3
-*   ff   2.29     4.84     272.5 / 279.6   +9.2 / +13.4           1.667    36.7
-*   Signed, y's duty error (t_high - t_low) / 2 is -2.28 / +0.71 / +2.29 ps and a's -1.34 / +6.59 /
-*   -4.84 ps; yb's is +9.6 / +46.8 / -6.4 ps (no limit: yb's load, the lane's c0b, is the clock
-*   complement of tx_mux16to4's and tx_div4's flops and the dummies; its large error at ss is open).
-*   (ps, mW, fF). The schematic alone at these sizes was not run; the sizes were chosen on the
-*   extracted layout (docs/failures/clkbuf-source-duty.md).
-*   duty_err is the row (at most 3 ps); a's own is the same measure of a, the source's. The y/yb
-*   skew is up to 33 ps (ss): more than the 10 ps of the earlier sizes, since B0 at its smallest
-*   delays yb; it has no limit of its own here.
+*   capacitance apart): a 3.34 fF, ta 4.81, tb 5.42, ma 15.17, mb 15.46, y 19.14, yb 19.64 fF.
+* Loads in the bench (benches/clkbuf_load): every clock net as circuits/tx_lane.spice wires it,
+*   read from that file: y (c0) into pin c0 of both tx_mux4to1 (their extraction), tx_mux16to4's
+*   and tx_div4's ck pins (schematics) and the 40 fF route capacitor; yb (c0b) into those blocks'
+*   ckb pins, 7 tx_clkdummy and the route; the other three phases' buffers likewise. The phase
+*   from a 50 % PULSE (40 ps edges) through a kit res_high_po, its width calibrated at each corner
+*   so that a itself is at 50 % within 0.5 ps.
+* Simulated (extracted layout, tx_mux4to1 extracted, tx_div4 / tx_mux16to4 / tx_clkdummy
+*   schematic: `signoff sim signoff/tx_clkbuf.toml clkbuf_load --corner C` at 8182861):
+*        duty_err  a's own  a's 20-80 %  a->y rise/fall  skew rise/fall (yb-y)  power   cin_a
+*   tt   0.643     0.007    27.05        238.96 / 239.32  +12.27 / +10.56        1.629   42.73
+*   ss   0.520     0.037    27.87        305.51 / 305.23  +28.48 / +1.31         1.509   42.94
+*   ff   0.633     0.031    26.58        191.96 / 192.38  +6.00 / +12.48         1.808   43.20
+*   (ps, mW, fF; duty_err is the row, at most 3; signed, y's (t_high - t_low) / 2 is +0.347 / -0.328 / +0.455 ps at
+*   tt / ss / ff). The y/yb skew (up to 28 ps at ss) has no limit: yb clocks nothing now.
+*   The schematic alone at these sizes was not run; the sizes were chosen on the extracted
+*   layout. Figures of the first sizes (the kit clkinv_4 source, 65 fF) are in docs/failures/
+*   clkbuf-source-duty.md and the git history of this file, not repeated here.
 * Not simulated: mismatch, supply noise.
 .subckt tx_clkbuf a y yb vdd vss
 XTn ta vdd a vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68

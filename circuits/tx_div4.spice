@@ -44,8 +44,8 @@
 *   and in mux16_bench.py, 4.5 fF in the kit's typical Liberty) and 20 fF of route estimated here
 *   (~130 um to the logic and tx_mux16to4); the first cut guessed five logic flop clock pins
 *   (~9 fF) for the logic. With the inverter, ld's clock-to-out is 202-263 ps at ss (207-269 ps
-*   with the five flops; `python3 benches/blocks/mux16/mux16_bench.py ss`, schematic, commit of
-*   this header), well inside a ck period: the size stays. ldb buffer 0.84/1.68 um for ~13 fF
+*   with the five flops; `python3 benches/blocks/mux16/mux16_bench.py ss`, schematic, the first
+*   cut's clocking from the pins), well inside a ck period: the size stays. ldb buffer 0.84/1.68 um for ~13 fF
 *   (tx_mux16to4 NOR ~2 fF, 10 fF of wire).
 *   THE LIMITING SIZE: the ld buffer (1.5/3.0 um) on the slave node q2n: it sets ld's clock-to-out
 *   (~150-200 ps at tt), which only has to stay well inside one ck period.
@@ -68,13 +68,17 @@
 * clkbuf_load --corner C`, which puts this block and tx_mux16to4 on the c0 / c0b of the lane
 * top driven by the extracted tx_clkbuf from a 50 % source; tx_mux4to1 extracted): the longest
 * time a period that ckt and ckc are both above vdd/2 (overlap) / both below it (underlap):
-*   CLKOVERLAP_DIV4
-* (at most 10 ps asked for). Clock pin loads: CLKPINS_DIV4.
+*   tt 0 / 5.50 ps, ss 7.35 / 0 ps, ff 0 / 7.85 ps (at 8182861; at most 10 ps asked for);
+* c0 to ckt's rising crossing 137 / 186 ps at tt / ss (the same command on this branch just
+* before 8182861, this block's splitter as now, its ckb load smaller: the splitter's delay,
+* which ld's clock-to-out now carries on top of the flop's). Clock pin loads (`python3 benches/blocks/
+* clk_mux/clock_pin_loads.py tt|ss`, schematic, charge per rising edge / vdd): ck 10.11 / 10.97
+* fF, ckb 9.29 / 10.08 fF at tt / ss (8.9 / 10.1 fF on ck in the first cut).
 * From an earlier cut (ck / ckb on the flops directly, commit before this header's), not rerun
 * with the splitter: benches/blocks/mux16/mux16_bench.py (with tx_mux16to4) at tt, ss and ff,
 * the .ic lines above for all four states at each corner: ld period 5.33 ns, duty 50.85 / 51.14 /
-* 50.57 %, clock-to-out of ld 151-197 / 207-269 / 112-143 ps at tt / ss / ff (the splitter adds
-* its two stages, about 100 / 130 / 80 ps at tt / ss / ff, to these), capture_bench.py and
+* 50.57 %, clock-to-out of ld 151-197 / 207-269 / 112-143 ps at tt / ss / ff (from ck; the
+* splitter's delay above now adds to them), capture_bench.py and
 * benches/blocks/datapath at tt, ss and ff. Not simulated: mismatch, power-up without .ic (the
 * state is then whatever the operating point gives; any state divides correctly).
 

@@ -45,27 +45,31 @@
 *     a tx_mux4to1 phase pin        17.5 / 17.5 fF: its y path's two NAND3 clock gates (n 2.5 /
 *                                   p 2 um each, 8.6 fF) and its drawn clock track (8.7 fF),
 *                                   extracted layout (benches/mux_windows prints it)
-*     tx_mux16to4 ck, ckb           20.7, 20.7 / 21.3, 21.3 fF  (schematic,
-*     tx_div4 ck, ckb                8.9,  8.8 / 10.1, 10.0 fF   benches/blocks/clk_mux/
+*     tx_mux16to4 ck, ckb           22.5, 19.4 / 23.6, 20.1 fF  (schematic,
+*     tx_div4 ck, ckb               10.1,  9.3 / 11.0, 10.1 fF  benches/blocks/clk_mux/
 *     one tx_clkdummy                5.3 / 5.3 fF                clock_pin_loads.py tt|ss)
+*   tx_mux16to4 and tx_div4 clock themselves from ck alone (their own clock splitters); their ckb
+*   pins carry a load only, of about ck's, so that c0b stays as loaded as c0.
 *   The dummies stand for what a net lacks, beside the blocks whose pins they stand for (a
 *   tx_mux4to1 phase pin as 3.5 units, since its track is drawn and the dummy has none; tx_mux16to4
 *   and tx_div4 together as 6):
-*     c0   y : two tx_mux4to1, tx_mux16to4 ck, tx_div4 ck                   (real pins) 64.6 fF
-*     c0b  yb: tx_mux16to4 ckb, tx_div4 ckb + 7 tx_clkdummy (the two muxes)             66.7 fF
+*     c0   y : two tx_mux4to1, tx_mux16to4 ck, tx_div4 ck                   (real pins) 67.6 fF
+*     c0b  yb: tx_mux16to4 ckb, tx_div4 ckb + 7 tx_clkdummy (the two muxes)             65.9 fF
 *     c90, c180, c270  y : two tx_mux4to1 + 6 tx_clkdummy (tx_mux16to4, tx_div4)        66.9 fF
 *     c90b, c180b, c270b yb: 13 tx_clkdummy (7 beside the muxes, 6 beside tx_mux16to4)  69.2 fF
-*   (tt), each plus its 40 fF of route: the eight nets within 4.6 fF of each other, about 1 ps of
+*   (tt), each plus its 40 fF of route: the eight nets within 3.3 fF of each other, about 1 ps of
 *   a clock buffer's delay at 0.2 ps per fF (circuits/tx_clkbuf.spice). tests/test_circuits.py
 *   checks that the eight nets carry the same route and gate loads within 5 fF, from these figures.
+*   benches/clkbuf_load puts these nets, read from this file, on the four tx_clkbuf (the phase-0
+*   buffer under test, both tx_mux4to1, tx_div4 and tx_mux16to4 as wired here).
 * Stream routes (tx_mux16to4 -> tx_mux4to1, m0..m3 and p0..p3) and the ld/ldb routes
 *   (tx_div4 -> tx_mux16to4 and the logic) are carried by those blocks' own files (20 fF each on
 *   m/p, 20 fF on ld, 10 fF on ldb; both blocks stay schematics), not again here.
-* Simulated with these loads (schematic cells, tx_sst_half extracted): benches/blocks/datapath
-*   and benches/blocks/clk_mux at ss (their READMEs: phase 0 within 0.1 ps of the others, 8 ps
-*   late before), at five-bit codes. The six-bit lane top (this file's code ports and the cells'
-*   six-bit instances) has not been simulated as a lane yet: only tests/test_circuits.py checks
-*   its instances against the cells' ports.
+* Simulated: the lane bench of the clean-clone sign-off run at 93ad9a0 (the README's results
+*   table) ran this file with the earlier clock loads (tx_mux16to4 ck / ckb 20.7 / 20.7 fF, tx_div4
+*   8.9 / 8.8 fF at tt: the same dummy counts) and the blocks' clocks from the ck / ckb pins; it was
+*   not rerun with the blocks' own clock splitters and the resized tx_clkbuf. The clock nets as
+*   they are now: benches/clkbuf_load (tx_clkbuf's sign-off bench) at tt, ss and ff.
 .subckt tx_lane d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + ph0 ph90 ph180 ph270
 + pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5

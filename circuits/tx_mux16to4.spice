@@ -57,14 +57,17 @@
 * Sizes (all L = 0.15 um; junctions ad=as=W*0.29, pd=ps=2*(W+0.29))
 *  - Clock splitter (sized on a scratch copy of this file on a 50 % clock with about c0's edge, then
 *    checked in the lane's clock net by the clkbuf_load bench; the figures under Simulated):
-*    n1 inverter n 1.5 / p 3.5 um and the transmission gate n 1.5 / p 1.5 um (ck's load);
-*    ckf / ckfb inverters n 2.0 / p 4.2 um, their pair n 1.2 / p 2.8 um; nr / nrb n 1.0 / p 2.4;
-*    ckr / ckrb n 2.5 / p 6.0 um, their pair n 1.5 / p 3.5 um. THE LIMITING SIZES of the overlap:
-*    each pair's p/n ratio, which sets how long both stay above (overlap) or below (underlap)
-*    vdd/2 at an edge, and the transmission gate against n1's inverter, which sets which of the
-*    two lags (ckf / ckfb at p 4.8 um: overlap 13 ps at ss; a pair of n 0.84 / p 2 um: 13 ps). A
-*    stronger pair pulls the crossings together but slows the edges: the ckf pair's n 1.2 / p 2.8
-*    um costs ckf about 12 ps at ss against n 0.84 / p 2.0, which m1 and m3 pay in their margin.
+*    n1 inverter n 2.0 / p 4.7 um and the transmission gate n 2.0 / p 2.0 um (ck's load);
+*    ckf / ckfb inverters n 2.5 / p 5.0 um, their pair n 1.2 / p 2.8 um; nr / nrb n 0.84 / p 2.0;
+*    ckr / ckrb n 2.5 / p 6.0 um, their pair n 1.5 / p 3.5 um. THE LIMITING SIZES: each pair's p/n
+*    ratio, which sets how long both stay above (overlap) or below (underlap) vdd/2 at an edge,
+*    and the transmission gate against n1's inverter, which sets which of the two lags; and the
+*    first pair's delay, which m1 and m3 pay out of their margin. On the scratch deck at ss: with
+*    the first stage at n 1.5 / p 3.5 um, ckf / ckfb at p 4.8 um and a pair of n 0.84 / p 2 um
+*    left both high for 13 ps; p 4.2 um and a pair of n 1.2 / p 2.8 um for 5 ps, the pair costing
+*    ckf about 12 ps of delay; the first stage at n 2.0 / p 4.7 um, ckf / ckfb at n 2.5 / p 5.3 um
+*    and nr / nrb at n 0.84 / p 2.0 um took 18 ps off ckf's delay for about 5 fF more on ck, and
+*    left both high for 10.85 ps at ss in the clkbuf_load bench: p 5.0 um.
 *    ckb's load: n 6.5 / p 8.0 um of MOS capacitor and 2 fF of wire, for about ck's load.
 *    Only phase 0 drives the ck pin, so the lane top gives the other phases the same load in
 *    dummies (circuits/tx_lane.spice): this load is paid on all eight clock nets.
@@ -95,8 +98,21 @@
 *    ckf, ckfb: 2 fF each (~10 um to the m1 / m3 flops); ck, ckb from the pins to the splitter
 *    and the load: 2 fF each (~10 um).
 *
-* Clock load per pin (charge per rising edge / vdd, benches/blocks/mux16/mux16_bench.py, 10
-* words): 20.7 / 21.3 / 20.6 fF on ck at tt / ss / ff (the first cut: 32.0 fF at tt, 33.5 fF at ss).
+* Clock load per pin (charge per rising edge / vdd, `python3 benches/blocks/clk_mux/
+* clock_pin_loads.py tt|ss`, schematic): ck PINCK fF, ckb PINCKB fF at tt / ss (the first cut's
+* clocking from the pins: 20.7 / 21.3 fF on ck, measured by mux16_bench.py).
+* Clock pairs in the lane's clock net (`signoff sim signoff/tx_clkbuf.toml clkbuf_load --corner C`:
+* this block and tx_div4 on the lane top's c0 / c0b from the extracted tx_clkbuf, a 50 % source,
+* tx_mux4to1 extracted; COMMITREF): the longest time a period that a pair is both above vdd/2
+* (overlap) / both below it (underlap), ps, and c0's rising crossing to the pair's (its delay):
+*        ckf / ckfb            ckr / ckrb            ckl / cklb
+*   tt   OVTT
+*   ss   OVSS
+*   ff   OVFF
+* (at most 10 ps asked for).
+* From the first cut's clocking (m1 / m3 on the pins, m0 / m2 one inverter after them), not rerun
+* with the splitter, which delays m1's and m3's clock by the ckf delay above and so takes as much
+* from their margin (m0's and m2's clocks come later too, which adds to theirs):
 * Retiming margins (benches/blocks/datapath/datapath_bench.py CORNER, 12 words, schematic; the
 * smallest over the run, m0 hold / m1 setup / m2 hold / m3 setup, ps; first cut in brackets):
 *   ss 213 / 173 / 194 / 162 (150 / 168 / 144 / 153)
@@ -142,27 +158,27 @@
 * ---- clock splitter: every clock pair is made here from the ck pin alone (header); ckb only
 * carries a load about ck's, so that the lane's phase 0 and its complement net stay balanced
 * n1 = NOT ck; n2 = ck through an always-on transmission gate (the stage that matches n1's inverter)
-XC1n n1 ck vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XC1p n1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XCTn n2 vdd ck vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XCTp n2 vss ck vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC1n n1 ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XC1p n1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=4.7 l=0.15 ad=1.363 as=1.363 pd=9.98 ps=9.98
+XCTn n2 vdd ck vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCTp n2 vss ck vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ckf follows ck (NOT n1), ckfb is its complement (NOT n2), pulled together by a cross-coupled
 * pair: the m1 / m3 retiming flops (which must change within one UI of ck's rising edge) and the
 * small inverters nr, nrb only, so that this pair stays early
-XCFn ckf n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCFp ckf n1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-XCFBn ckfb n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCFBp ckfb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XCFn ckf n1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XCFp ckf n1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCFBn ckfb n2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XCFBp ckfb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XKF1n ckfb ckf vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XKF1p ckfb ckf vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XKF2n ckf ckfb vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XKF2p ckf ckfb vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 * nr = NOT ckfb, nrb = NOT ckf; ckr = NOT nrb follows ck, ckrb = NOT nr, with their own pair:
 * m0, m2, ldd and r3d, and the register bank's inverters
-XNRn nr ckfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNRp nr ckfb vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XNRBn nrb ckf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNRBp nrb ckf vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XNRn nr ckfb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNRp nr ckfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNRBn nrb ckf vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNRBp nrb ckf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCRn ckr nrb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XCRp ckr nrb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XCRBn ckrb nr vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58

@@ -106,8 +106,12 @@
 * --schematic` at a6187e3, predriver extracted): tt 11.85, ss 17.43, ff 6.43 ps: the sizes are
 * set for the drawn block, whose wire on y and the n_i slows the falling path more than the
 * rising one, so the lane must simulate the extraction. No bit error in any run.
-* Not simulated with this cut: the lane (benches/lane), the data-path bench, mismatch, supply
-* noise.
+* In the lane: this cut is in the lane bench of the clean-clone sign-off run at 93ad9a0 (the
+* README's results table), extracted, with tx_clkbuf at its first sizes and the clock
+* complements of tx_div4 / tx_mux16to4 still taken from the ckb pins; the lane was not rerun
+* after tx_clkbuf's resize and the blocks' own clock splitters. As a load, this block's extraction
+* is in benches/clkbuf_load (both muxes on the lane's clock nets). Not simulated with this cut:
+* the data-path bench, mismatch, supply noise.
 .subckt tx_mux4to1 a0 a1 a2 a3 c0 c90 c180 c270 y yb vdd vss
 * window 0: n0 = NAND(c270, c0, a0); c270 (closing) next to n0, a0 at the bottom
 XN0t n0 c270 s0a vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58

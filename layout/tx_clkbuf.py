@@ -10,10 +10,12 @@ columns, each column one inverter (or the transmission gate), its NMOS under its
 vertical poly; the p-tap and vss rail along the bottom, the n-tap and vdd rail along the top.
 The y path (T, XM2, A1, XO2, A2) is drawn left of the middle, the yb path (B0, XM1, B1, XO1, B2)
 its mirror image right of it: every column of one path has its twin at the same distance from the
-middle with the same fingers, the same contacts and the same wires, so that the two outputs and
-the two middle nodes see the same drawn load. Only the middle pair differs: T (a transmission gate,
-its NMOS gate on vdd and its PMOS gate on vss, each taken to its rail on metal3) against B0 (an
-inverter from a); both have one finger of the same length.
+middle with the same number of fingers, the same contacts and the same wires, so that the two
+outputs and the two middle nodes see the same drawn load. The middle pair differs: T (a
+transmission gate, its NMOS gate on vdd and its PMOS gate on vss, each taken to its rail on
+metal3; n 1.05 / p 2.1 um) against B0 (an inverter from a; n 0.84 / p 2 um); both have one finger
+of the same length. And A2's PMOS fingers are 2.775 um wide against B2's 3.75 um (22.2 against
+30 um in all: y's duty offset, circuits/tx_clkbuf.spice).
 Column floorplan, bottom to top: vss rail (metal1 over the p-tap), the NMOS fingers (tops aligned
 at y = 0), a 0.9 um gap in which a poly bar joins the column's gates and a li bar takes them to a
 contact at the column's outer side, the PMOS fingers (bottoms aligned at the n-well's inner edge),
@@ -28,8 +30,8 @@ tracks; vdd, vss on their metal1 rails.
 
 Current density (the rule of the drawn tx_sst_half: at most 1 mA per um on metal1 and metal2,
 0.15 mA a via; about a third of the kit's DC average limits at 90 C): the block draws up to about
-0.9 mA on average (1.7 mW at ff, benches/clkbuf_load), so each rail is 1.2 um of metal1, enough
-when the lane feeds it from one end; each output charges about 120 fF (its load and this wiring)
+0.96 mA on average (1.81 mW at ff, benches/clkbuf_load), so each rail is 1.2 um of metal1, enough
+when the lane feeds it from one end; each output charges about 125 fF (its load and this wiring)
 at 750 MHz, 2 C vdd f = about 0.35 mA of average current through its driver, so the y and yb
 tracks are 0.5 um wide and A2 / B2 reach them through one via on each of their four drain strips
 (0.6 mA by the rule); each of A2's five source strips carries a fifth of it.

@@ -7,14 +7,18 @@ extracted layout: flat, same ports; no inner net of the block is probed). It run
 supply source of the corner's vdd (vdut), whose mean current gives the block's power.
 
 Sources: four 750 MHz phases (period 4/3 ns), each a PULSE from 0 to vdd with 0-100 % transitions
-of EDGE_S, high for half the period less one edge (so exactly half the period at vdd/2: an ideal
-50 % duty), through a kit resistor (SOURCE_RES, a res_high_po of SOURCE_RES_L_UM, about 0.5 kohm:
-the source impedance, which follows the kit's resistor corner) into the input a of a tx_clkbuf.
-Phase k (0, 90, 180, 270) is delayed by k / 360 of the period. The phase-0 resistor reaches
-xdut's a through a 0 V source (vin), whose current over each rising edge of a gives the charge
-that a draws (cin_a_ff = charge / vdd). The bench refuses a run in which a's own duty error
-exceeds DUTY_A_MAX_PS (the row asks for a at 50 % within 0.5 ps): then the source, not the
-buffer, would set the figure.
+of EDGE_S, through a kit resistor (SOURCE_RES, a res_high_po of SOURCE_RES_L_UM, a few hundred ohm:
+the source impedance, which follows the kit's resistor corner) into the input a of a tx_clkbuf;
+a's 20-80 % rise is about 27 ps (edge_a_ps), that of a 40 ps 0-100 % edge. Phase k (0, 90, 180,
+270) is delayed by k / 360 of the period. The phase-0 resistor reaches xdut's a through a 0 V
+source (vin), whose current over each rising edge of a gives the charge that a draws (cin_a_ff =
+charge / vdd). The pulse is high for half the period less one edge plus a correction: a's own
+waveform is not quite symmetric (the buffer's input load, A1's gate through its transmission gate,
+takes more charge on one edge than on the other, about 1 ps of duty error at a), so a calibration
+run first (phase 0's source into one tx_clkbuf whose outputs each carry the lane's route
+capacitor and CAL_DUMMIES dummies, CAL_PERIODS periods) measures a's signed duty error, and every
+phase's high time is lengthened by minus that, on the source grid. The bench refuses a run in
+which a's own duty error is still over DUTY_A_MAX_PS (the row asks for a at 50 % within 0.5 ps).
 
 Loads: the lane's clock nets as circuits/tx_lane.spice wires them, read from that file
 (txlane/lanetop.py), not copied: the four tx_clkbuf drive c0..c270 (y) and c0b..c270b (yb), and
@@ -35,12 +39,17 @@ for even k: every stream alternates 1, 0 from load to load), ld into one kit inv
 clock buffer, as in the lane bench), the 4:1 muxes' data are the 16:4 mux's streams and their
 outputs are left open (loads here, not under test).
 
-One transient of SETTLE_PERIODS + N_PERIODS periods (maximum step MAX_STEP_S); the figures come
-from the N_PERIODS whole periods of y (c0) that start after SETTLE_PERIODS, every crossing at
-vdd/2 interpolated linearly between time points:
+One transient of SETTLE_PERIODS + N_PERIODS periods and a little more (maximum step MAX_STEP_S, 8
+ps: it gave duty_err_ps 0.622 and its signed value -0.013 ps at tt where 5 ps gave 0.608 / 0.079,
+3 ps 0.584 / 0.111 and a converged run, 1.5 ps and reltol 1e-4, 0.585 / 0.124, the overlap
+figures within 0.05 ps of the converged run's at every step; at tt, with the tx_clkbuf of
+8182861 and an earlier tx_mux16to4 splitter of the same branch, runs of this bench with --tmax
+and --reltol, not kept; 8 ps costs 37 CPU s there against 48 s at 5 ps); the figures come from the N_PERIODS whole periods of y (c0) that start after
+SETTLE_PERIODS, every crossing at vdd/2 interpolated linearly between time points:
   duty_err_ps       mean over those periods of |t_high - t_low| / 2 of y (t_high from a rising
                     crossing to the next falling one, t_low from there to the next rising one);
-  duty_err_a_ps     the same of a (what the source brings);
+  duty_signed_ps    the mean of (t_high - t_low) / 2 of y, signed;
+  duty_err_a_ps     the same as duty_err_ps of a (what the source brings, after the calibration);
   edge_a_ps         a's mean 20-80 % rise time;
   delay_rise_ps, delay_fall_ps   a's crossing to y's next crossing of the same direction, means;
   skew_rise_ps      yb's falling crossing minus y's rising crossing, mean (yb late: positive);
@@ -76,8 +85,8 @@ EDGE_S = 40e-12                       # the phases' PULSE transitions (0-100 %),
 PHASES = (0, 90, 180, 270)
 SETTLE_PERIODS = 1
 N_PERIODS = 8                         # the row asks for at least 8
-MAX_STEP_S = 5e-12                    # largest step (and .tran step): checked against 3 ps and a converged
-                                      # run (1.5 ps, reltol 1e-4) in the module docstring
+MAX_STEP_S = 8e-12                    # largest step (and .tran step): checked against 5 and 3 ps and a
+                                      # converged run (1.5 ps, reltol 1e-4) in the module docstring
 T_STOP_S = (SETTLE_PERIODS + N_PERIODS + 0.6) * PERIOD_S
 SOURCE_RES = "sky130_fd_pr__res_high_po_1p41"
 SOURCE_RES_L_UM = 1.2
