@@ -37,7 +37,7 @@
 *   XM1/XM2 (n 1.5 / p 3.5 um, nf = 2) and XO1/XO2 (n 4 / p 10 um, nf = 4): they mix the yb
 *     path's edges into y's (XO at 1.5 times moved y by -0.2 / -4.5 / +1.9 ps at tt / ss / ff,
 *     schematic of the earlier sizes); first sizes kept.
-*   The price: a->y 239 / 305 / 191 ps at tt / ss / ff (extracted, Simulated), about 110 ps less
+*   The price: a->y 240 / 307 / 193 ps at tt / ss / ff (extracted, Simulated), about 110 ps less
 *   than the first sizes at ss, the same in all four buffers of the lane.
 * Wire loads: none in this file. The block's own wire comes from its extracted layout; the routes
 *   from y and yb to the muxes (about 200 um of metal2 each) are the lane's (circuits/tx_lane.spice).
@@ -60,12 +60,12 @@
 *   from a 50 % PULSE (40 ps edges) through a kit res_high_po, its width calibrated at each corner
 *   so that a itself is at 50 % within 0.5 ps.
 * Simulated (extracted layout, tx_mux4to1 extracted, tx_div4 / tx_mux16to4 / tx_clkdummy
-*   schematic: `signoff sim signoff/tx_clkbuf.toml clkbuf_load --corner C` at 8182861):
+*   schematic: `signoff sim signoff/tx_clkbuf.toml clkbuf_load --corner C` at 79645eb):
 *        duty_err  a's own  a's 20-80 %  a->y rise/fall  skew rise/fall (yb-y)  power   cin_a
-*   tt   0.643     0.007    27.05        238.96 / 239.32  +12.27 / +10.56        1.629   42.73
-*   ss   0.520     0.037    27.87        305.51 / 305.23  +28.48 / +1.31         1.509   42.94
-*   ff   0.633     0.031    26.58        191.96 / 192.38  +6.00 / +12.48         1.808   43.20
-*   (ps, mW, fF; duty_err is the row, at most 3; signed, y's (t_high - t_low) / 2 is +0.347 / -0.328 / +0.455 ps at
+*   tt   0.649     0.009    27.02        240.20 / 240.40  +11.23 / +9.64         1.646   42.73
+*   ss   0.362     0.001    28.04        307.10 / 306.74  +27.26 / -0.08         1.525   42.94
+*   ff   0.574     0.098    26.75        192.93 / 192.95  +5.20 / +12.03         1.823   43.20
+*   (ps, mW, fF; duty_err is the row, at most 3; signed, y's (t_high - t_low) / 2 is +0.201 / -0.355 / +0.099 ps at
 *   tt / ss / ff). The y/yb skew (up to 28 ps at ss) has no limit: yb clocks nothing now.
 *   The schematic alone at these sizes was not run; the sizes were chosen on the extracted
 *   layout. Figures of the first sizes (the kit clkinv_4 source, 65 fF) are in docs/failures/

@@ -68,10 +68,9 @@
 * clkbuf_load --corner C`, which puts this block and tx_mux16to4 on the c0 / c0b of the lane
 * top driven by the extracted tx_clkbuf from a 50 % source; tx_mux4to1 extracted): the longest
 * time a period that ckt and ckc are both above vdd/2 (overlap) / both below it (underlap):
-*   tt 0 / 5.50 ps, ss 7.35 / 0 ps, ff 0 / 7.85 ps (at 8182861; at most 10 ps asked for);
-* c0 to ckt's rising crossing 137 / 186 ps at tt / ss (the same command on this branch just
-* before 8182861, this block's splitter as now, its ckb load smaller: the splitter's delay,
-* which ld's clock-to-out now carries on top of the flop's). Clock pin loads (`python3 benches/blocks/
+*   tt 0 / 5.60 ps, ss 7.40 / 0 ps, ff 0 / 7.85 ps (at 79645eb; at most 10 ps asked for);
+* c0 to ckt's rising crossing 139 / 188 / 107 ps at tt / ss / ff (the same runs: the splitter's
+* delay, which ld's clock-to-out now carries on top of the flop's). Clock pin loads (`python3 benches/blocks/
 * clk_mux/clock_pin_loads.py tt|ss`, schematic, charge per rising edge / vdd): ck 10.11 / 10.97
 * fF, ckb 9.29 / 10.08 fF at tt / ss (8.9 / 10.1 fF on ck in the first cut).
 * From an earlier cut (ck / ckb on the flops directly, commit before this header's), not rerun

@@ -1,6 +1,6 @@
 * tx_lane: the lane top. It wires the cells of the lane and carries the estimated loads of the
 * routes between them (kit MIM capacitors) and the dummy gate loads that balance the clock phases
-* (tx_clkdummy, 64 of them); it holds no other device and no ideal element.
+* (tx_clkdummy, 68 of them); it holds no other device and no ideal element.
 * Included by the benches (it is not a listed cell); the cells come from the sign-off netlist.
 *
 *   ph0..ph270 (four 750 MHz bench phases) -> tx_clkbuf x4 -> c0..c270 (y) and c0b..c270b (yb)
@@ -45,19 +45,21 @@
 *     a tx_mux4to1 phase pin        17.5 / 17.5 fF: its y path's two NAND3 clock gates (n 2.5 /
 *                                   p 2 um each, 8.6 fF) and its drawn clock track (8.7 fF),
 *                                   extracted layout (benches/mux_windows prints it)
-*     tx_mux16to4 ck, ckb           22.5, 19.4 / 23.6, 20.1 fF  (schematic,
-*     tx_div4 ck, ckb               10.1,  9.3 / 11.0, 10.1 fF  benches/blocks/clk_mux/
-*     one tx_clkdummy                5.3 / 5.3 fF                clock_pin_loads.py tt|ss)
+*     tx_mux16to4 ck, ckb           28.2, 19.4 fF at tt  (schematic, benches/blocks/
+*     tx_div4 ck, ckb               10.1,  9.3 fF at tt  clk_mux/clock_pin_loads.py tt;
+*     one tx_clkdummy                5.3 / 5.3 fF         ss not rerun at these sizes)
 *   tx_mux16to4 and tx_div4 clock themselves from ck alone (their own clock splitters); their ckb
-*   pins carry a load only, of about ck's, so that c0b stays as loaded as c0.
+*   pins carry a load only (MOS capacitors, most of ck's load; the dummies on c0b make up the
+*   rest), so that c0b stays as loaded as c0.
 *   The dummies stand for what a net lacks, beside the blocks whose pins they stand for (a
 *   tx_mux4to1 phase pin as 3.5 units, since its track is drawn and the dummy has none; tx_mux16to4
-*   and tx_div4 together as 6):
-*     c0   y : two tx_mux4to1, tx_mux16to4 ck, tx_div4 ck                   (real pins) 67.6 fF
-*     c0b  yb: tx_mux16to4 ckb, tx_div4 ckb + 7 tx_clkdummy (the two muxes)             65.9 fF
-*     c90, c180, c270  y : two tx_mux4to1 + 6 tx_clkdummy (tx_mux16to4, tx_div4)        66.9 fF
+*   and tx_div4's ck pins together as 7):
+*     c0   y : two tx_mux4to1, tx_mux16to4 ck, tx_div4 ck                   (real pins) 73.3 fF
+*     c0b  yb: tx_mux16to4 ckb, tx_div4 ckb + 8 tx_clkdummy (the two muxes and the   71.2 fF
+*              rest of the blocks' ck load)
+*     c90, c180, c270  y : two tx_mux4to1 + 7 tx_clkdummy (tx_mux16to4, tx_div4)        72.2 fF
 *     c90b, c180b, c270b yb: 13 tx_clkdummy (7 beside the muxes, 6 beside tx_mux16to4)  69.2 fF
-*   (tt), each plus its 40 fF of route: the eight nets within 3.3 fF of each other, about 1 ps of
+*   (tt), each plus its 40 fF of route: the eight nets within 4.1 fF of each other, about 1 ps of
 *   a clock buffer's delay at 0.2 ps per fF (circuits/tx_clkbuf.spice). tests/test_circuits.py
 *   checks that the eight nets carry the same route and gate loads within 5 fF, from these figures.
 *   benches/clkbuf_load puts these nets, read from this file, on the four tx_clkbuf (the phase-0
@@ -119,12 +121,14 @@ XDM0b_3 c0b vdds vss tx_clkdummy
 XDM0b_4 c0b vdds vss tx_clkdummy
 XDM0b_5 c0b vdds vss tx_clkdummy
 XDM0b_6 c0b vdds vss tx_clkdummy
+XDM0b_7 c0b vdds vss tx_clkdummy
 XDSc90_0 c90 vdds vss tx_clkdummy
 XDSc90_1 c90 vdds vss tx_clkdummy
 XDSc90_2 c90 vdds vss tx_clkdummy
 XDSc90_3 c90 vdds vss tx_clkdummy
 XDSc90_4 c90 vdds vss tx_clkdummy
 XDSc90_5 c90 vdds vss tx_clkdummy
+XDSc90_6 c90 vdds vss tx_clkdummy
 XDMc90b_0 c90b vdds vss tx_clkdummy
 XDMc90b_1 c90b vdds vss tx_clkdummy
 XDMc90b_2 c90b vdds vss tx_clkdummy
@@ -144,6 +148,7 @@ XDSc180_2 c180 vdds vss tx_clkdummy
 XDSc180_3 c180 vdds vss tx_clkdummy
 XDSc180_4 c180 vdds vss tx_clkdummy
 XDSc180_5 c180 vdds vss tx_clkdummy
+XDSc180_6 c180 vdds vss tx_clkdummy
 XDMc180b_0 c180b vdds vss tx_clkdummy
 XDMc180b_1 c180b vdds vss tx_clkdummy
 XDMc180b_2 c180b vdds vss tx_clkdummy
@@ -163,6 +168,7 @@ XDSc270_2 c270 vdds vss tx_clkdummy
 XDSc270_3 c270 vdds vss tx_clkdummy
 XDSc270_4 c270 vdds vss tx_clkdummy
 XDSc270_5 c270 vdds vss tx_clkdummy
+XDSc270_6 c270 vdds vss tx_clkdummy
 XDMc270b_0 c270b vdds vss tx_clkdummy
 XDMc270b_1 c270b vdds vss tx_clkdummy
 XDMc270b_2 c270b vdds vss tx_clkdummy

@@ -5,8 +5,9 @@
 *                   the load edge comes 1.30 to 1.33 ns after ld rises (capture window below).
 *        ld ldb     187.5 MHz load clock from tx_div4 and its complement
 *        ck ckb     750 MHz phase 0 (tx_clkbuf 0 y) and its complement (yb). Only ck clocks the
-*                   block; ckb carries a load only (two MOS capacitors, as tx_clkdummy's), about
-*                   ck's, so that the lane's c0b stays as loaded as c0 (circuits/tx_lane.spice)
+*                   block; ckb carries a load only (two MOS capacitors, as tx_clkdummy's), most
+*                   of ck's, so that the lane's c0b, with its dummies, stays as loaded as c0
+*                   (circuits/tx_lane.spice)
 *        m0 .. m3   the four 750 Mb/s main streams (bit 4k+i on mi in the k-th ck cycle after the load)
 *        p0 .. p3   the post streams: p0 = m3, p1 = m0, p2 = m1, p3 = m2, separately buffered
 *
@@ -68,7 +69,8 @@
 *    ckf about 12 ps of delay; the first stage at n 2.0 / p 4.7 um, ckf / ckfb at n 2.5 / p 5.3 um
 *    and nr / nrb at n 0.84 / p 2.0 um took 18 ps off ckf's delay for about 5 fF more on ck, and
 *    left both high for 10.85 ps at ss in the clkbuf_load bench: p 5.0 um.
-*    ckb's load: n 6.5 / p 8.0 um of MOS capacitor and 2 fF of wire, for about ck's load.
+*    ckb's load: n 6.5 / p 8.0 um of MOS capacitor and 2 fF of wire, 19.4 fF against ck's 28.2 fF
+*    at tt (the lane's dummies on c0b make up the rest).
 *    Only phase 0 drives the ck pin, so the lane top gives the other phases the same load in
 *    dummies (circuits/tx_lane.spice): this load is paid on all eight clock nets.
 *  - Register flop tx_mux16to4_dff: every device 0.42 um (pMOS of forward inverters 0.84 um).
@@ -99,16 +101,16 @@
 *    and the load: 2 fF each (~10 um).
 *
 * Clock load per pin (charge per rising edge / vdd, `python3 benches/blocks/clk_mux/
-* clock_pin_loads.py tt|ss`, schematic): ck PINCK fF, ckb PINCKB fF at tt / ss (the first cut's
-* clocking from the pins: 20.7 / 21.3 fF on ck, measured by mux16_bench.py).
+* clock_pin_loads.py tt`, schematic): ck 28.15 fF, ckb 19.37 fF at tt (ss not rerun at these
+* sizes; the first cut's clocking from the pins: 20.7 / 21.3 fF on ck at tt / ss, mux16_bench.py).
 * Clock pairs in the lane's clock net (`signoff sim signoff/tx_clkbuf.toml clkbuf_load --corner C`:
 * this block and tx_div4 on the lane top's c0 / c0b from the extracted tx_clkbuf, a 50 % source,
-* tx_mux4to1 extracted; COMMITREF): the longest time a period that a pair is both above vdd/2
+* tx_mux4to1 extracted; at 79645eb): the longest time a period that a pair is both above vdd/2
 * (overlap) / both below it (underlap), ps, and c0's rising crossing to the pair's (its delay):
 *        ckf / ckfb            ckr / ckrb            ckl / cklb
-*   tt   OVTT
-*   ss   OVSS
-*   ff   OVFF
+*   tt   3.05 / 5.60, 87 ps     0 / 7.60, 206 ps      0 / 6.70, 303 ps
+*   ss   8.65 / 4.20, 114 ps    0 / 6.35, 268 ps      8.95 / 0, 392 ps
+*   ff   1.90 / 4.70, 68 ps     0 / 4.30, 164 ps      0 / 6.30, 242 ps
 * (at most 10 ps asked for).
 * From the first cut's clocking (m1 / m3 on the pins, m0 / m2 one inverter after them), not rerun
 * with the splitter, which delays m1's and m3's clock by the ckf delay above and so takes as much

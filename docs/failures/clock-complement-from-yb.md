@@ -16,11 +16,16 @@ lane top's route and block loads were settled, and the buffer was tuned on them.
 Fix:
 - tx_div4 and tx_mux16to4 make their complement clocks from their own ck pin: a splitter of two
   inverters (true) against a transmission gate and an inverter (complement), pulled together by
-  a cross-coupled pair, one for tx_div4's two flops, one for tx_mux16to4's retiming flops, and
-  the register bank's inverter pair after it with its own cross-coupled pair. The ckb pins only
-  carry a load (MOS capacitors) for the lane's balance. The overlap of each pair is printed by
-  the clkbuf_load bench (overlap_GROUP_ps, underlap_GROUP_ps), which puts both blocks on the
-  lane's c0 from the lane's clock buffer; figures in the cells' headers.
+  a cross-coupled pair. One for tx_div4's two flops; in tx_mux16to4 a light one (ckf / ckfb) for
+  the m1 / m3 retiming flops, which must change within one UI of ck's rising edge, then ckr /
+  ckrb for the other retiming flops and the register bank's inverter pair, each with its own
+  cross-coupled pair. The ckb pins only carry a load (MOS capacitors) for the lane's balance.
+  The overlap of each pair is printed by the clkbuf_load bench (overlap_GROUP_ps,
+  underlap_GROUP_ps), which puts both blocks on the lane's c0 from the lane's clock buffer;
+  figures in the cells' headers, all at most 10 ps at tt, ss and ff. The price: the splitters'
+  delay (ckf 114 ps after c0 at ss) comes off m1's and m3's margin before their windows, where
+  the pins had clocked them directly; a first splitter that clocked m1 / m3 with everything
+  else (ckr, 184 ps after c0 at ss) would have left them almost none.
 - benches/clkbuf_load now drives the buffer from a 50 % PULSE through a kit resistor, its
   width calibrated at each corner so that a itself is at 50 % within 0.5 ps (the bench refuses a
   run where it is not), and loads every clock net with what circuits/tx_lane.spice puts on it,
