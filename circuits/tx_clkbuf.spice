@@ -37,7 +37,7 @@
 *   XM1/XM2 (n 1.5 / p 3.5 um, nf = 2) and XO1/XO2 (n 4 / p 10 um, nf = 4): they mix the yb
 *     path's edges into y's (XO at 1.5 times moved y by -0.2 / -4.5 / +1.9 ps at tt / ss / ff,
 *     schematic of the earlier sizes); first sizes kept.
-*   The price: a->y 240 / 307 / 193 ps at tt / ss / ff (extracted, Simulated), about 110 ps less
+*   The price: a->y 240 / 307 / 193 ps at tt / ss / ff (extracted, Simulated), about 150 ps less
 *   than the first sizes at ss, the same in all four buffers of the lane.
 * Wire loads: none in this file. The block's own wire comes from its extracted layout; the routes
 *   from y and yb to the muxes (about 200 um of metal2 each) are the lane's (circuits/tx_lane.spice).
@@ -48,7 +48,7 @@
 *   bottom, the n-tap and vdd rail along the top. 31.72 x 9.65 um (306.1 um2); metals li, met1,
 *   met2 (seven signal tracks over the PMOS in the order ta ma y a yb mb tb, symmetric about a)
 *   and met3 (T's two gate ties to the rails). Current density (tx_sst_half's rule: at most
-*   1 mA/um of met1 or met2, 0.15 mA a via): rails 1.2 um of met1 for the block's 0.96 mA at ff (its 1.81 mW in clkbuf_load);
+*   1 mA/um of met1 or met2, 0.15 mA a via): rails 1.2 um of met1 for the block's 0.97 mA at ff (its 1.84 mW in clkbuf_load);
 *   y and yb tracks 0.5 um for about 0.35 mA of average output current, through one via on each
 *   of A2's / B2's four drain strips. Extracted wiring (make extract, Magic, capacitance only,
 *   at the commit named under Simulated; each net's total to all others, the devices' own
@@ -60,12 +60,13 @@
 *   from a 50 % PULSE (40 ps edges) through a kit res_high_po, its width calibrated at each corner
 *   so that a itself is at 50 % within 0.5 ps.
 * Simulated (extracted layout, tx_mux4to1 extracted, tx_div4 / tx_mux16to4 / tx_clkdummy
-*   schematic: `signoff sim signoff/tx_clkbuf.toml clkbuf_load --corner C` at 79645eb):
+*   schematic: `signoff run signoff/tx_clkbuf.toml -j 2` at e6155ea, SIGNOFF PASS: drc, lvs,
+*   pex, lef, the planted layout fault caught by lvs, and the bench at every corner):
 *        duty_err  a's own  a's 20-80 %  a->y rise/fall  skew rise/fall (yb-y)  power   cin_a
-*   tt   0.649     0.009    27.02        240.20 / 240.40  +11.23 / +9.64         1.646   42.73
-*   ss   0.362     0.001    28.04        307.10 / 306.74  +27.26 / -0.08         1.525   42.94
-*   ff   0.574     0.098    26.75        192.93 / 192.95  +5.20 / +12.03         1.823   43.20
-*   (ps, mW, fF; duty_err is the row, at most 3; signed, y's (t_high - t_low) / 2 is +0.201 / -0.355 / +0.099 ps at
+*   tt   0.623     0.009    27.02        240.41 / 240.49  +12.28 / +10.49        1.661   42.73
+*   ss   0.348     0.001    28.04        307.24 / 306.93  +28.75 / +0.85         1.539   42.94
+*   ff   0.622     0.098    26.75        193.17 / 193.00  +6.01 / +12.76         1.840   43.20
+*   (ps, mW, fF; duty_err is the row, at most 3; signed, y's (t_high - t_low) / 2 is +0.091 / -0.307 / -0.083 ps at
 *   tt / ss / ff). The y/yb skew (up to 28 ps at ss) has no limit: yb clocks nothing now.
 *   The schematic alone at these sizes was not run; the sizes were chosen on the extracted
 *   layout. Figures of the first sizes (the kit clkinv_4 source, 65 fF) are in docs/failures/

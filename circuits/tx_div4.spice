@@ -32,8 +32,9 @@
 * (state 00: ld rises on the 2nd edge; 01: 3rd; 11: 4th). With ck HIGH at t = 0 the master nets
 * must equal the slave state instead (the slave is transparent; not simulated).
 * benches/blocks/mux16/run_all.sh checks that these lines fix the phase of ld without uic, for all
-* four states at tt, ss and ff (run with these cells on 2026-12-19: ld first rose on ck edge 0, 1,
-* 2, 3 for states 10, 00, 01, 11 at every corner).
+* four states at tt, ss and ff (run with the first cut's clocking on 2026-12-19: ld first rose on
+* ck edge 0, 1, 2, 3 for states 10, 00, 01, 11 at every corner; not rerun with the splitter but
+* for state 10 at ss, mux16_bench.py at 79645eb: edge 0). The .ic nets are unchanged.
 *
 * Sizes (L = 0.15 um; junctions ad=as=W*0.29, pd=ps=2*(W+0.29)):
 *   flop: input TG and both feedback inverters/TGs 0.42 um; master inverter 0.84/1.68, slave TG
@@ -68,13 +69,17 @@
 * clkbuf_load --corner C`, which puts this block and tx_mux16to4 on the c0 / c0b of the lane
 * top driven by the extracted tx_clkbuf from a 50 % source; tx_mux4to1 extracted): the longest
 * time a period that ckt and ckc are both above vdd/2 (overlap) / both below it (underlap):
-*   tt 0 / 5.60 ps, ss 7.40 / 0 ps, ff 0 / 7.85 ps (at 79645eb; at most 10 ps asked for);
-* c0 to ckt's rising crossing 139 / 188 / 107 ps at tt / ss / ff (the same runs: the splitter's
-* delay, which ld's clock-to-out now carries on top of the flop's). Clock pin loads (`python3 benches/blocks/
-* clk_mux/clock_pin_loads.py tt|ss`, schematic, charge per rising edge / vdd): ck 10.11 / 10.97
-* fF, ckb 9.29 / 10.08 fF at tt / ss (8.9 / 10.1 fF on ck in the first cut).
-* From an earlier cut (ck / ckb on the flops directly, commit before this header's), not rerun
-* with the splitter: benches/blocks/mux16/mux16_bench.py (with tx_mux16to4) at tt, ss and ff,
+*   tt 0 / 5.60 ps, ss 7.45 / 0 ps, ff 0 / 7.85 ps (at most 10 ps asked for; in `signoff run
+* signoff/tx_clkbuf.toml -j 2` at e6155ea); c0 to ckt's rising crossing 139 / 188 / 107 ps at
+* tt / ss / ff (`signoff sim ... clkbuf_load --corner C` at 79645eb, the same c0 net: the
+* splitter's delay, which ld's clock-to-out now carries on top of the flop's: ld 387-448 ps,
+* ldb 425-489 ps after the bench's ck at ss in `python3 benches/blocks/mux16/mux16_bench.py ss`,
+* schematic, at 79645eb, ld period 5.33 ns, duty 51.14 %, ld first up on ck edge 0 from state 10).
+* Clock pin loads (`python3 benches/blocks/clk_mux/clock_pin_loads.py tt`, mux16_bench.py ss;
+* schematic, charge per rising edge / vdd): ck 10.11 / 11.04 fF, ckb 9.29 / 10.07 fF at tt / ss
+* (8.9 / 10.1 fF on ck in the first cut).
+* From the first cut (ck / ckb on the flops directly), not rerun with the splitter:
+* benches/blocks/mux16/mux16_bench.py (with tx_mux16to4) at tt and ff (ss above),
 * the .ic lines above for all four states at each corner: ld period 5.33 ns, duty 50.85 / 51.14 /
 * 50.57 %, clock-to-out of ld 151-197 / 207-269 / 112-143 ps at tt / ss / ff (from ck; the
 * splitter's delay above now adds to them), capture_bench.py and

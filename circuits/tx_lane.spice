@@ -45,9 +45,10 @@
 *     a tx_mux4to1 phase pin        17.5 / 17.5 fF: its y path's two NAND3 clock gates (n 2.5 /
 *                                   p 2 um each, 8.6 fF) and its drawn clock track (8.7 fF),
 *                                   extracted layout (benches/mux_windows prints it)
-*     tx_mux16to4 ck, ckb           28.2, 19.4 fF at tt  (schematic, benches/blocks/
-*     tx_div4 ck, ckb               10.1,  9.3 fF at tt  clk_mux/clock_pin_loads.py tt;
-*     one tx_clkdummy                5.3 / 5.3 fF         ss not rerun at these sizes)
+*     tx_mux16to4 ck, ckb           28.2, 19.4 / 29.4, 20.1 fF  (schematic; tt: benches/blocks/
+*     tx_div4 ck, ckb               10.1,  9.3 / 11.0, 10.1 fF  clk_mux/clock_pin_loads.py tt,
+*     one tx_clkdummy                5.3 / 5.3 fF                ss: benches/blocks/mux16/
+*                                                                mux16_bench.py ss)
 *   tx_mux16to4 and tx_div4 clock themselves from ck alone (their own clock splitters); their ckb
 *   pins carry a load only (MOS capacitors, most of ck's load; the dummies on c0b make up the
 *   rest), so that c0b stays as loaded as c0.

@@ -101,16 +101,18 @@
 *    and the load: 2 fF each (~10 um).
 *
 * Clock load per pin (charge per rising edge / vdd, `python3 benches/blocks/clk_mux/
-* clock_pin_loads.py tt`, schematic): ck 28.15 fF, ckb 19.37 fF at tt (ss not rerun at these
-* sizes; the first cut's clocking from the pins: 20.7 / 21.3 fF on ck at tt / ss, mux16_bench.py).
-* Clock pairs in the lane's clock net (`signoff sim signoff/tx_clkbuf.toml clkbuf_load --corner C`:
-* this block and tx_div4 on the lane top's c0 / c0b from the extracted tx_clkbuf, a 50 % source,
-* tx_mux4to1 extracted; at 79645eb): the longest time a period that a pair is both above vdd/2
-* (overlap) / both below it (underlap), ps, and c0's rising crossing to the pair's (its delay):
+* clock_pin_loads.py tt`, schematic): ck 28.15 fF, ckb 19.37 fF at tt; 29.42 / 20.10 fF at ss
+* (mux16_bench.py ss); the first cut's clocking from the pins: 20.7 / 21.3 fF on ck at tt / ss.
+* Clock pairs in the lane's clock net (benches/clkbuf_load: this block and tx_div4 on the lane
+* top's c0 / c0b from the extracted tx_clkbuf, a 50 % source, tx_mux4to1 extracted; in
+* `signoff run signoff/tx_clkbuf.toml -j 2` at e6155ea; the delays from `signoff sim ...
+* clkbuf_load --corner C` at 79645eb, the same c0 net): the longest time a period that a pair is
+* both above vdd/2 (overlap) / both below it (underlap), ps, and c0's rising crossing to the
+* pair's (its delay):
 *        ckf / ckfb            ckr / ckrb            ckl / cklb
-*   tt   3.05 / 5.60, 87 ps     0 / 7.60, 206 ps      0 / 6.70, 303 ps
-*   ss   8.65 / 4.20, 114 ps    0 / 6.35, 268 ps      8.95 / 0, 392 ps
-*   ff   1.90 / 4.70, 68 ps     0 / 4.30, 164 ps      0 / 6.30, 242 ps
+*   tt   3.10 / 5.60, 87 ps     0 / 7.55, 206 ps      0 / 6.75, 303 ps
+*   ss   8.70 / 4.20, 114 ps    0 / 6.35, 268 ps      8.90 / 0, 392 ps
+*   ff   1.85 / 4.70, 68 ps     0 / 4.35, 164 ps      0 / 6.25, 242 ps
 * (at most 10 ps asked for).
 * From the first cut's clocking (m1 / m3 on the pins, m0 / m2 one inverter after them), not rerun
 * with the splitter, which delays m1's and m3's clock by the ckf delay above and so takes as much
@@ -123,7 +125,8 @@
 *   tt 153 / 212 / 154 / 216 (102 / 209 / 118 / 212)
 *   ff 116 / 240 / 125 / 248 ( 77 / 237 /  96 / 246)
 *
-* Capture window of the input registers, relative to the rising ld edge at the pins
+* From the first cut's clocking, not rerun: the capture window of the input registers, relative to
+* the rising ld edge at the pins
 * (benches/blocks/mux16/capture_bench.py CORNER, schematic, 10 ps grid; each word all ones or all
 * zeros toggling once at a swept time; the window is where d must hold still, the union of
 * rising and falling data; setup edge: still taken as the new word with at most 10 % more
@@ -138,21 +141,26 @@
 * time the m1 (m2) retiming flop's master opens onto them: the register's 0.42/0.84 um output
 * inverter shares charge with that master's 3.0/6.0 um inverter through its input gate. They
 * recover within the half period and no bench saw an error (capture_bench.py, mux16_bench.py,
-* datapath_bench.py), but a larger register output stage for R0 would widen this margin; not done.
+* datapath_bench.py with the first cut's clocking; mux16_bench.py at ss with this one), but a larger register output stage for R0 would widen this margin; not done.
 *
-* Devices: 468 MOSFETs, 16 MIM wire-load capacitors.
+* Devices: 494 MOSFETs, 18 MIM wire-load capacitors.
 * With its next stages as they now are (`python3 benches/blocks/mux16/mux16_bench.py ss`: each m/p
-* into one tx_clkdummy, ld into one kit inv_2 as the logic's clock buffer; schematic, commit of
-* this header): clock-to-out m0 / m1 / m2 / m3 (max) 237.9 / 163.3 / 225.1 / 166.2 ps (229.6 /
-* 155.2 / 217.0 / 158.0 with kit NAND3 inputs), least slack 170.0 ps (m1 before its window), no
-* window sample error.
-* Simulated (schematic, ngspice, with these sizes): benches/blocks/mux16/mux16_bench.py at tt, ss
-* and ff (10 PRBS7 words launched on the falling ld edge, every m/p sampled in the middle of its
-* two windows, clock-to-out, slack, energy, clock load; run_all.sh: the ld phase check for all four
-* power-up states of tx_div4 at each corner), capture_bench.py at tt, ss and ff,
-* benches/blocks/datapath/datapath_bench.py (the whole data path, its clocks and the long channel)
-* at tt, ss and ff. Not simulated: mismatch, layout parasitics beyond the wire estimates above,
-* supply noise; the lane bench with these sizes.
+* into two tx_clkdummy, ld into one kit inv_2 as the logic's clock buffer, ck / ckb from the bench's
+* own kit-device splitter with 60 fF on each; schematic, at 79645eb): clock-to-out (max) m0 / m1 /
+* m2 / m3 445.0 / 264.7 / 423.0 / 297.9 ps, least slack 66.7 ps (m3 and p0 before their window; m1
+* 68.7 ps), no window sample error in 638 samples, ck / ckb loads 29.4 / 20.1 fF; energy 0.45
+* pJ/bit (1.36 mW). The bench's own check that m1, m3, p0 and p2 change within 200 ps of ck FAILS
+* (297.9 ps): their clock now comes through the splitter's first pair (114 ps after c0 at ss in
+* the lane's net, above) where the first cut clocked them from the pins (then 237.9 / 163.3 /
+* 225.1 / 166.2 ps and 170.0 ps of slack, the bench's first-cut run). The slack check (at least 50
+* ps) passes. docs/failures/clock-complement-from-yb.md gives the trade.
+* Simulated (schematic, ngspice): with this clocking, the clkbuf_load bench (above) at tt, ss and
+* ff and mux16_bench.py at ss. From the first cut's clocking only, not rerun: mux16_bench.py at
+* tt and ff, run_all.sh (the ld phase check for all four power-up states of tx_div4 at each
+* corner), capture_bench.py at tt, ss and ff (the capture window above: the register bank's clock
+* now comes about 150 ps later after c0 at ss, which moves that window by as much),
+* benches/blocks/datapath/datapath_bench.py (the margins above). Not simulated: mismatch, layout
+* parasitics beyond the wire estimates above, supply noise; the lane bench with this clocking.
 
 .subckt tx_mux16to4 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ld ldb ck ckb
 + m0 m1 m2 m3 p0 p1 p2 p3 vdd vss

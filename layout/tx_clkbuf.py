@@ -30,7 +30,7 @@ tracks; vdd, vss on their metal1 rails.
 
 Current density (the rule of the drawn tx_sst_half: at most 1 mA per um on metal1 and metal2,
 0.15 mA a via; about a third of the kit's DC average limits at 90 C): the block draws up to about
-0.96 mA on average (1.81 mW at ff, benches/clkbuf_load), so each rail is 1.2 um of metal1, enough
+0.97 mA on average (1.84 mW at ff, benches/clkbuf_load), so each rail is 1.2 um of metal1, enough
 when the lane feeds it from one end; each output charges about 125 fF (its load and this wiring)
 at 750 MHz, 2 C vdd f = about 0.35 mA of average current through its driver, so the y and yb
 tracks are 0.5 um wide and A2 / B2 reach them through one via on each of their four drain strips

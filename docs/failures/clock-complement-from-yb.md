@@ -25,7 +25,11 @@ Fix:
   figures in the cells' headers, all at most 10 ps at tt, ss and ff. The price: the splitters'
   delay (ckf 114 ps after c0 at ss) comes off m1's and m3's margin before their windows, where
   the pins had clocked them directly; a first splitter that clocked m1 / m3 with everything
-  else (ckr, 184 ps after c0 at ss) would have left them almost none.
+  else (ckr, 184 ps after c0 at ss) would have left them almost none. With the light pair,
+  `python3 benches/blocks/mux16/mux16_bench.py ss` (schematic, 79645eb) finds no window sample
+  error and 66.7 ps of least slack (170.0 ps with the pins), but its own check that m1, m3, p0
+  and p2 change within 200 ps of ck fails (297.9 ps): still open. What would close it: a
+  single-phase flop (no complement at all) for m1 / m3, or faster retiming flops on that pair.
 - benches/clkbuf_load now drives the buffer from a 50 % PULSE through a kit resistor, its
   width calibrated at each corner so that a itself is at 50 % within 0.5 ps (the bench refuses a
   run where it is not), and loads every clock net with what circuits/tx_lane.spice puts on it,
