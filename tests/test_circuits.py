@@ -245,3 +245,38 @@ def test_sst_half_trim_units():
             mk, sk = fets[f"xt{side}{k}"]
             assert mk == model and sk["w"] == width and sk["l"] == unit_l
             assert int(sk.get("m", "1")) == 1 << (k - 1)
+
+
+def _ckb_cards(cell):
+    """The element cards of a cell's top subcircuit that touch its ckb port."""
+    _, elements = subckts(CIRCUITS / f"{cell}.spice")[cell]
+    return [card for card in elements if "ckb" in [w for w in card.split()[1:] if "=" not in w]]
+
+
+@pytest.mark.parametrize("cell", ["tx_div4", "tx_mux16to4"])
+def test_ckb_only_loads_the_clock(cell):
+    """tx_div4 and tx_mux16to4 make their clock complements from ck: their ckb port reaches only
+    MOS capacitors (its gate, drain, source and body on one rail) and its wire capacitor, no
+    flop and no inverter."""
+    cards = _ckb_cards(cell)
+    assert cards, f"{cell}: nothing on ckb"
+    for card in cards:
+        nodes = [w for w in card.split()[1:] if "=" not in w]
+        model, nodes = nodes[-1], nodes[:-1]
+        if model == MIM:
+            assert nodes == ["ckb", "vss"], card
+            continue
+        assert model in ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"), card
+        d, g, s, b = nodes
+        assert g == "ckb" and d == s == b and d in ("vdd", "vss"), card
+
+
+def test_ckb_check_sees_a_flop_on_ckb(tmp_path, monkeypatch):
+    """A copy of tx_div4 whose first flop takes ckb again is refused by the check above."""
+    text = (CIRCUITS / "tx_div4.spice").read_text()
+    bad = text.replace("XF1 q2n_o ckt ckc ", "XF1 q2n_o ckt ckb ", 1)
+    assert bad != text
+    (tmp_path / "tx_div4.spice").write_text(bad)
+    monkeypatch.setattr(sys.modules[__name__], "CIRCUITS", tmp_path)
+    with pytest.raises(AssertionError):
+        test_ckb_only_loads_the_clock("tx_div4")
