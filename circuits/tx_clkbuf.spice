@@ -13,9 +13,10 @@
 *   rise-minus-fall delays; what made that difference move with the corner was the slow edge at
 *   ta into the large A1 (and at tb into B1), whose switching threshold moves with the PMOS/NMOS
 *   strength. The first sizes used that to cancel the kit clkinv_4 source's own error, which
-*   changes sign over the corners (docs/failures/clkbuf-source-duty.md); with a 50 % source and
-*   the lane's load those sizes gave -3.0 / -4.7 ps at tt / ss, 13.9 ps at ff on the earlier
-*   105 fF scratch deck (docs/failures/clock-complement-from-yb.md). Now:
+*   changes sign over the corners (docs/failures/clkbuf-source-duty.md); on the lane's net from a
+*   50 % PULSE through a kit resistor (this bench before its calibration, a's own 0.8 to 1.0 ps
+*   included) those sizes gave 8.4 / 9.4 / 18.7 ps at tt / ss / ff
+*   (docs/failures/clock-complement-from-yb.md). Now:
 *   T (n 1.05 / p 2.1 um, 2.5 times the first size): a sharp edge at ta, so that A1's threshold
 *     no longer moves y's timing with the corner; it is most of the load at a with B0 (cin_a 43
 *     fF: A1's gate through T). THE LIMITING SIZE with B0 and A2's PMOS. On a scratch deck of the
@@ -31,14 +32,14 @@
 *     22.2 um the figures under Simulated. B2 keeps the first size: yb drives load only now (the
 *     lane's c0b and the other yb nets carry dummies and the ckb load pins of tx_div4 and
 *     tx_mux16to4, which make their complements themselves), and its PMOS moves y's figure only
-*     through the XO pair (B2 at 0.72 times with A2 moved y by +4 ps at every corner).
+*     through the XO pair (B2's PMOS at 0.72 times moved y by +4 to +6 ps, scratch deck).
 *   B0 (n 0.84 / p 2 um, twice the first size): the yb path's first stage, its tb edge sharp for
 *     the same reason as ta's.
 *   XM1/XM2 (n 1.5 / p 3.5 um, nf = 2) and XO1/XO2 (n 4 / p 10 um, nf = 4): they mix the yb
-*     path's edges into y's (XO at 1.5 times moved y by -0.2 / -4.5 / +1.9 ps at tt / ss / ff,
-*     schematic of the earlier sizes); first sizes kept.
-*   The price: a->y 240 / 307 / 193 ps at tt / ss / ff (extracted, Simulated), about 150 ps less
-*   than the first sizes at ss, the same in all four buffers of the lane.
+*     path's edges into y's (XO at 1.5 times moved y by -0.2 / -4.5 / +1.9 ps at tt / ss / ff on
+*     the scratch deck of the first extraction); first sizes kept.
+*   The delay: a->y 240 / 307 / 193 ps at tt / ss / ff (extracted, Simulated; the first sizes
+*   took 462 ps at ss on the old bench's lighter load), the same in all four buffers.
 * Wire loads: none in this file. The block's own wire comes from its extracted layout; the routes
 *   from y and yb to the muxes (about 200 um of metal2 each) are the lane's (circuits/tx_lane.spice).
 * Layout: layout/tx_clkbuf.py (klayout.db, `make layout`; build/layout/tx_clkbuf.gds).
@@ -48,7 +49,8 @@
 *   bottom, the n-tap and vdd rail along the top. 31.72 x 9.65 um (306.1 um2); metals li, met1,
 *   met2 (seven signal tracks over the PMOS in the order ta ma y a yb mb tb, symmetric about a)
 *   and met3 (T's two gate ties to the rails). Current density (tx_sst_half's rule: at most
-*   1 mA/um of met1 or met2, 0.15 mA a via): rails 1.2 um of met1 for the block's 0.97 mA at ff (its 1.84 mW in clkbuf_load);
+*   1 mA/um of met1 or met2, 0.15 mA a via): rails 1.2 um of met1 for the block's 0.97 mA at ff
+*   (1.84 mW in clkbuf_load);
 *   y and yb tracks 0.5 um for about 0.35 mA of average output current, through one via on each
 *   of A2's / B2's four drain strips. Extracted wiring (make extract, Magic, capacitance only,
 *   at the commit named under Simulated; each net's total to all others, the devices' own
@@ -66,8 +68,9 @@
 *   tt   0.623     0.009    27.02        240.41 / 240.49  +12.28 / +10.49        1.661   42.73
 *   ss   0.348     0.001    28.04        307.24 / 306.93  +28.75 / +0.85         1.539   42.94
 *   ff   0.622     0.098    26.75        193.17 / 193.00  +6.01 / +12.76         1.840   43.20
-*   (ps, mW, fF; duty_err is the row, at most 3; signed, y's (t_high - t_low) / 2 is +0.091 / -0.307 / -0.083 ps at
-*   tt / ss / ff). The y/yb skew (up to 28 ps at ss) has no limit: yb clocks nothing now.
+*   (ps, mW, fF; duty_err is the row, at most 3; signed, y's (t_high - t_low) / 2 is +0.091 /
+*   -0.307 / -0.083 ps at tt / ss / ff). The y/yb skew (up to 28 ps at ss) has no limit: yb
+*   clocks nothing now.
 *   The schematic alone at these sizes was not run; the sizes were chosen on the extracted
 *   layout. Figures of the first sizes (the kit clkinv_4 source, 65 fF) are in docs/failures/
 *   clkbuf-source-duty.md and the git history of this file, not repeated here.

@@ -46,7 +46,8 @@
 *   (~130 um to the logic and tx_mux16to4); the first cut guessed five logic flop clock pins
 *   (~9 fF) for the logic. With the inverter, ld's clock-to-out is 202-263 ps at ss (207-269 ps
 *   with the five flops; `python3 benches/blocks/mux16/mux16_bench.py ss`, schematic, the first
-*   cut's clocking from the pins), well inside a ck period: the size stays. ldb buffer 0.84/1.68 um for ~13 fF
+*   cut's clocking from the pins), well inside a ck period: the size stays. ldb buffer 0.84/1.68
+*   um for ~13 fF
 *   (tx_mux16to4 NOR ~2 fF, 10 fF of wire).
 *   THE LIMITING SIZE: the ld buffer (1.5/3.0 um) on the slave node q2n: it sets ld's clock-to-out
 *   (~150-200 ps at tt), which only has to stay well inside one ck period.

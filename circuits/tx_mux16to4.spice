@@ -141,7 +141,8 @@
 * time the m1 (m2) retiming flop's master opens onto them: the register's 0.42/0.84 um output
 * inverter shares charge with that master's 3.0/6.0 um inverter through its input gate. They
 * recover within the half period and no bench saw an error (capture_bench.py, mux16_bench.py,
-* datapath_bench.py with the first cut's clocking; mux16_bench.py at ss with this one), but a larger register output stage for R0 would widen this margin; not done.
+* datapath_bench.py with the first cut's clocking; mux16_bench.py at ss with this one), but a
+* larger register output stage for R0 would widen this margin; not done.
 *
 * Devices: 494 MOSFETs, 18 MIM wire-load capacitors.
 * With its next stages as they now are (`python3 benches/blocks/mux16/mux16_bench.py ss`: each m/p
