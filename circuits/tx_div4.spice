@@ -53,11 +53,13 @@
 *   (~150-200 ps at tt), which only has to stay well inside one ck period.
 *   Clock splitter (two flops, 2 x 2.1 um of TG gate on each of ckt and ckc, and 5 fF of wire):
 *   n1 inverter n 0.42 / p 1.0 and the transmission gate n 0.52 / p 0.52 um, which match each
-*   other's delay into the second stage; ckt and ckc inverters n 0.84 / p 2.0 um; cross-coupled
-*   pair n 0.84 / p 1.68 um. THE LIMITING SIZES of the overlap: the transmission gate (0.42 um
+*   other's delay into the second stage; ckt and ckc inverters n 0.84 / p 1.75 um; cross-coupled
+*   pair n 0.42 / p 0.84 um. THE LIMITING SIZES of the overlap: the transmission gate (0.42 um
 *   left the ckc path 7 ps later than ckt at ss, 0.64 um 6 ps earlier; scratch deck, not kept)
 *   and the p/n ratio of the ckt/ckc inverters and of the pair, which set how long both stay
-*   above (overlap) or below (underlap) vdd/2 at an edge.
+*   above (overlap) or below (underlap) vdd/2 at an edge. A pair as strong as the drivers (n 0.84
+*   / p 1.68 um, with p 2.0 um drivers) kept the same overlap but its fights drew more power (figures under
+*   Simulated).
 *   ckb's load: n 2.3 / p 3.5 um of MOS capacitor and 2 fF of wire, for about ck's load.
 *   Clock load of the pins (charge per rising edge / vdd, `python3 benches/blocks/clk_mux/
 *   clock_pin_loads.py tt`, schematic): see the figures under Simulated.
@@ -98,13 +100,13 @@ XK1p n1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XKTn n2 vdd ck vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 XKTp n2 vss ck vdd sky130_fd_pr__pfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 XK2n ckt n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XK2p ckt n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XK2p ckt n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 XK3n ckc n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XK3p ckc n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKX1n ckc ckt vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XKX1p ckc ckt vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XKX2n ckt ckc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XKX2p ckt ckc vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XK3p ckc n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+XKX1n ckc ckt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKX1p ckc ckt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKX2n ckt ckc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKX2p ckt ckc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * the ckb pin: a load only (MOS capacitors, gates on ckb, as tx_clkdummy), sized to ck's load
 XBDn vss ckb vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
 XBDp vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58

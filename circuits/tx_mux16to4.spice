@@ -83,12 +83,15 @@
 *    inverter from y (`python3 benches/blocks/clk_mux/clock_pin_loads.py ss --mux4-y-only`,
 *    schematic); the first cut took it as about 5 fF. With the real input (mux16_bench.py, one
 *    tx_clkdummy on each output: the NAND3 gate alone, 9.9 fF) the outputs come 8 ps later at ss
-*    than with a 5 fF kit NAND3 input, and m1/m3 stay at 166 ps, under the 200 ps they may take,
-*    so the sizes stay. The other latch devices are 0.42 um. Sized in a one-flop sweep (scratch
+*    than with a 5 fF kit NAND3 input, and m1/m3 stayed at 166 ps, under the 200 ps they may take,
+*    with the first cut's clocking from the pins (now 264.7 / 297.9 ps at ss with the splitter's
+*    delay: Simulated below), so the sizes stayed. The other latch devices are 0.42 um. Sized in a one-flop sweep (scratch
 *    deck, not kept) for clock-to-out under 200 ps at ss from its clock: 0.84/0.84/1.0 um gave
 *    ~200 ps at tt.
-*  - Local clock inverters n 2.0 / p 5.3 um for 17 register flops (~29 um of TG gate) plus 20 fF of
-*    wire, their pair n 1.5 / p 3.5 um (p 5.0 um left both low for 11 ps at tt).
+*  - Local clock inverters n 2.0 / p 4.9 um for 17 register flops (~29 um of TG gate) plus 20 fF of
+*    wire, their pair n 0.84 / p 2.0 um (with a pair of n 1.5 / p 3.5 um, p 5.0 um left both low
+*    for 11 ps at tt and p 5.3 um both high for 9 ps at ss; the stronger pair also drew more
+*    power in its fights).
 *  - Load NOR 0.42 (n) / 1.26 (p, series); sel/selb inverters 0.84/1.68 um for 24 TG gates
 *    plus 15 fF of wire each.
 *
@@ -202,13 +205,13 @@ XKR2p ckr ckrb vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd
 * ---- local clock buffer for the register bank: ckl follows ck (NOT ckrb), cklb = NOT ckr, with
 * its own cross-coupled pair
 XCKLn ckl ckrb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCKLp ckl ckrb vdd vdd sky130_fd_pr__pfet_01v8 w=5.3 l=0.15 ad=1.537 as=1.537 pd=11.18 ps=11.18
+XCKLp ckl ckrb vdd vdd sky130_fd_pr__pfet_01v8 w=4.9 l=0.15 ad=1.421 as=1.421 pd=10.38 ps=10.38
 XCKBn cklb ckr vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCKBp cklb ckr vdd vdd sky130_fd_pr__pfet_01v8 w=5.3 l=0.15 ad=1.537 as=1.537 pd=11.18 ps=11.18
-XKL1n cklb ckl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XKL1p cklb ckl vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XKL2n ckl cklb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XKL2p ckl cklb vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XCKBp cklb ckr vdd vdd sky130_fd_pr__pfet_01v8 w=4.9 l=0.15 ad=1.421 as=1.421 pd=10.38 ps=10.38
+XKL1n cklb ckl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKL1p cklb ckl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKL2n ckl cklb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKL2p ckl cklb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCWckl ckl vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCWcklb cklb vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * ---- the ckb pin: a load only (MOS capacitors, gates on ckb, as tx_clkdummy), sized to ck's load
