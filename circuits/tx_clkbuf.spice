@@ -62,14 +62,15 @@
 *   from a 50 % PULSE (40 ps edges) through a kit res_high_po, its width calibrated at each corner
 *   so that a itself is at 50 % within 0.5 ps.
 * Simulated (extracted layout, tx_mux4to1 extracted, tx_div4 / tx_mux16to4 / tx_clkdummy
-*   schematic: `signoff run signoff/tx_clkbuf.toml -j 2` at e6155ea, SIGNOFF PASS: drc, lvs,
-*   pex, lef, the planted layout fault caught by lvs, and the bench at every corner):
+*   schematic: `signoff sim signoff/tx_clkbuf.toml clkbuf_load --corner C` at ea2975c, repeated
+*   in `signoff run signoff/tx_clkbuf.toml -j 2`: drc, lvs, pex, lef, the planted layout fault
+*   caught by lvs, and the bench at every corner):
 *        duty_err  a's own  a's 20-80 %  a->y rise/fall  skew rise/fall (yb-y)  power   cin_a
-*   tt   0.623     0.009    27.02        240.41 / 240.49  +12.28 / +10.49        1.661   42.73
-*   ss   0.348     0.001    28.04        307.24 / 306.93  +28.75 / +0.85         1.539   42.94
-*   ff   0.622     0.098    26.75        193.17 / 193.00  +6.01 / +12.76         1.840   43.20
-*   (ps, mW, fF; duty_err is the row, at most 3; signed, y's (t_high - t_low) / 2 is +0.091 /
-*   -0.307 / -0.083 ps at tt / ss / ff). The y/yb skew (up to 28 ps at ss) has no limit: yb
+*   tt   0.653     0.009    27.02        240.30 / 240.12  +12.37 / +10.81        1.657   42.73
+*   ss   0.359     0.001    28.04        307.19 / 306.92  +28.78 / +0.86         1.538   42.94
+*   ff   0.636     0.098    26.75        193.15 / 193.17  +6.02 / +12.62         1.842   43.20
+*   (ps, mW, fF; duty_err is the row, at most 3; signed, y's (t_high - t_low) / 2 is -0.172 /
+*   -0.266 / +0.113 ps at tt / ss / ff). The y/yb skew (up to 28 ps at ss) has no limit: yb
 *   clocks nothing now.
 *   The schematic alone at these sizes was not run; the sizes were chosen on the extracted
 *   layout. Figures of the first sizes (the kit clkinv_4 source, 65 fF) are in docs/failures/

@@ -58,8 +58,8 @@
 *   left the ckc path 7 ps later than ckt at ss, 0.64 um 6 ps earlier; scratch deck, not kept)
 *   and the p/n ratio of the ckt/ckc inverters and of the pair, which set how long both stay
 *   above (overlap) or below (underlap) vdd/2 at an edge. A pair as strong as the drivers (n 0.84
-*   / p 1.68 um, with p 2.0 um drivers) kept the same overlap but its fights drew more power (figures under
-*   Simulated).
+*   / p 1.68 um, with p 2.0 um drivers) kept the same overlap but its fights drew more power
+*   (figures under Simulated).
 *   ckb's load: n 2.3 / p 3.5 um of MOS capacitor and 2 fF of wire, for about ck's load.
 *   Clock load of the pins (charge per rising edge / vdd, `python3 benches/blocks/clk_mux/
 *   clock_pin_loads.py tt`, schematic): see the figures under Simulated.
@@ -72,15 +72,20 @@
 * clkbuf_load --corner C`, which puts this block and tx_mux16to4 on the c0 / c0b of the lane
 * top driven by the extracted tx_clkbuf from a 50 % source; tx_mux4to1 extracted): the longest
 * time a period that ckt and ckc are both above vdd/2 (overlap) / both below it (underlap):
-*   tt 0 / 5.60 ps, ss 7.45 / 0 ps, ff 0 / 7.85 ps (at most 10 ps asked for; in `signoff run
-* signoff/tx_clkbuf.toml -j 2` at e6155ea); c0 to ckt's rising crossing 139 / 188 / 107 ps at
-* tt / ss / ff (`signoff sim ... clkbuf_load --corner C` at 79645eb, the same c0 net: the
+*   tt 0 / 2.85 ps, ss 7.15 / 0 ps, ff 0 / 6.50 ps (at most 10 ps asked for; at ea2975c,
+* repeated in `signoff run signoff/tx_clkbuf.toml -j 2`); c0 to ckt's rising crossing 119 / 163
+* / 90 ps at tt / ss / ff (the same runs: the
 * splitter's delay, which ld's clock-to-out now carries on top of the flop's: ld 387-448 ps,
 * ldb 425-489 ps after the bench's ck at ss in `python3 benches/blocks/mux16/mux16_bench.py ss`,
 * schematic, at 79645eb, ld period 5.33 ns, duty 51.14 %, ld first up on ck edge 0 from state 10).
 * Clock pin loads (`python3 benches/blocks/clk_mux/clock_pin_loads.py tt`, mux16_bench.py ss;
 * schematic, charge per rising edge / vdd): ck 10.11 / 11.04 fF, ckb 9.29 / 10.07 fF at tt / ss
-* (8.9 / 10.1 fF on ck in the first cut).
+* (8.9 / 10.1 fF on ck in the first cut). At tt (`python3 benches/blocks/mux16/mux16_bench.py
+* tt`, schematic, at ea2975c): ld 264-308 ps after the bench's ck, no window sample error, ck / ckb
+* loads 9.84 / 9.28 fF, power 156.7 uW (0.05 pJ/bit), against 195.5 uW with the strong pair
+* (79645eb) and 64.3 uW in the first cut (the same bench on a copy of the first cut's files): the
+* splitter's own nodes and its pair's fights, about 38 fF switched at 750 MHz more than the
+* first cut.
 * From the first cut (ck / ckb on the flops directly), not rerun with the splitter:
 * benches/blocks/mux16/mux16_bench.py (with tx_mux16to4) at tt and ff (ss above),
 * the .ic lines above for all four states at each corner: ld period 5.33 ns, duty 50.85 / 51.14 /

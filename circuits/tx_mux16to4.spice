@@ -85,9 +85,9 @@
 *    tx_clkdummy on each output: the NAND3 gate alone, 9.9 fF) the outputs come 8 ps later at ss
 *    than with a 5 fF kit NAND3 input, and m1/m3 stayed at 166 ps, under the 200 ps they may take,
 *    with the first cut's clocking from the pins (now 264.7 / 297.9 ps at ss with the splitter's
-*    delay: Simulated below), so the sizes stayed. The other latch devices are 0.42 um. Sized in a one-flop sweep (scratch
-*    deck, not kept) for clock-to-out under 200 ps at ss from its clock: 0.84/0.84/1.0 um gave
-*    ~200 ps at tt.
+*    delay: Simulated below), so the sizes stayed. The other latch devices are 0.42 um. Sized in
+*    a one-flop sweep (scratch deck, not kept) for clock-to-out under 200 ps at ss from its
+*    clock: 0.84/0.84/1.0 um gave ~200 ps at tt.
 *  - Local clock inverters n 2.0 / p 4.9 um for 17 register flops (~29 um of TG gate) plus 20 fF of
 *    wire, their pair n 0.84 / p 2.0 um (with a pair of n 1.5 / p 3.5 um, p 5.0 um left both low
 *    for 11 ps at tt and p 5.3 um both high for 9 ps at ss; the stronger pair also drew more
@@ -107,15 +107,14 @@
 * clock_pin_loads.py tt`, schematic): ck 28.15 fF, ckb 19.37 fF at tt; 29.42 / 20.10 fF at ss
 * (mux16_bench.py ss); the first cut's clocking from the pins: 20.7 / 21.3 fF on ck at tt / ss.
 * Clock pairs in the lane's clock net (benches/clkbuf_load: this block and tx_div4 on the lane
-* top's c0 / c0b from the extracted tx_clkbuf, a 50 % source, tx_mux4to1 extracted; in
-* `signoff run signoff/tx_clkbuf.toml -j 2` at e6155ea; the delays from `signoff sim ...
-* clkbuf_load --corner C` at 79645eb, the same c0 net): the longest time a period that a pair is
-* both above vdd/2 (overlap) / both below it (underlap), ps, and c0's rising crossing to the
-* pair's (its delay):
+* top's c0 / c0b from the extracted tx_clkbuf, a 50 % source, tx_mux4to1 extracted; `signoff sim
+* signoff/tx_clkbuf.toml clkbuf_load --corner C` at ea2975c, repeated in `signoff run
+* signoff/tx_clkbuf.toml -j 2`): the longest time a period that a pair is both above vdd/2
+* (overlap) / both below it (underlap), ps, and c0's rising crossing to the pair's (its delay):
 *        ckf / ckfb            ckr / ckrb            ckl / cklb
-*   tt   3.10 / 5.60, 87 ps     0 / 7.55, 206 ps      0 / 6.75, 303 ps
-*   ss   8.70 / 4.20, 114 ps    0 / 6.35, 268 ps      8.90 / 0, 392 ps
-*   ff   1.85 / 4.70, 68 ps     0 / 4.35, 164 ps      0 / 6.25, 242 ps
+*   tt   3.10 / 5.90, 88 ps     0 / 7.45, 207 ps      0 / 7.60, 294 ps
+*   ss   8.70 / 4.20, 113 ps    0 / 6.15, 267 ps      7.65 / 0.25, 380 ps
+*   ff   1.90 / 4.55, 68 ps     0 / 4.15, 163 ps      0 / 6.85, 233 ps
 * (at most 10 ps asked for).
 * From the first cut's clocking (m1 / m3 on the pins, m0 / m2 one inverter after them), not rerun
 * with the splitter, which delays m1's and m3's clock by the ckf delay above and so takes as much
@@ -158,6 +157,12 @@
 * the lane's net, above) where the first cut clocked them from the pins (then 237.9 / 163.3 /
 * 225.1 / 166.2 ps and 170.0 ps of slack, the bench's first-cut run). The slack check (at least 50
 * ps) passes. docs/failures/clock-complement-from-yb.md gives the trade.
+* At tt (`mux16_bench.py tt`, schematic, at ea2975c): least slack 132.2 ps (m1 before its window;
+* 210.0 ps in the first cut), clock-to-out of m1 / m3 / p0 / p2 up to 201.2 ps (the same check
+* fails by 1.2 ps), no window sample error, ck / ckb 28.14 / 19.37 fF, power 1363.7 uW (0.45
+* pJ/bit), against 1432.2 uW with the stronger bank pair (79645eb) and 917.6 uW in the first cut
+* (the same bench on a copy of the first cut's files): the splitter's nodes and its pairs' fights,
+* about 180 fF switched at 750 MHz more than the first cut.
 * Simulated (schematic, ngspice): with this clocking, the clkbuf_load bench (above) at tt, ss and
 * ff and mux16_bench.py at ss. From the first cut's clocking only, not rerun: mux16_bench.py at
 * tt and ff, run_all.sh (the ld phase check for all four power-up states of tx_div4 at each

@@ -38,3 +38,11 @@ Fix:
 - tx_clkbuf resized: T (the y path's always-on transmission gate) 1.05 / 2.1 um and B0 0.84 /
   2.0 um, so that ta and tb are sharp edges and A1's and B1's thresholds no longer move the
   delay with the corner; A2's PMOS 22.2 um for the offset (figures in circuits/tx_clkbuf.spice).
+- Power, `python3 benches/blocks/mux16/mux16_bench.py tt` (schematic, ea2975c, against the same
+  bench on a copy of the first cut's files): tx_mux16to4 1363.7 uW (917.6 before), tx_div4
+  156.7 uW (64.3 before), about 222 fF more switched at 750 MHz inside the two blocks (the
+  splitters' nodes and the cross-coupled pairs' fights; cross-coupled pairs as strong as their
+  drivers drew 107 uW more again, so they were weakened and the drivers' PMOS re-centred); and
+  about 29 fF more on the clock nets (tx_mux16to4's ck pin, 20.7 to 28.1 fF at tt, and four more
+  tx_clkdummy in the lane top to keep the eight nets balanced): together about 0.20 pJ/bit at
+  3 Gb/s.
