@@ -78,9 +78,9 @@
 * splitter's delay, which ld's clock-to-out now carries on top of the flop's: ld 387-448 ps,
 * ldb 425-489 ps after the bench's ck at ss in `python3 benches/blocks/mux16/mux16_bench.py ss`,
 * schematic, at 79645eb, ld period 5.33 ns, duty 51.14 %, ld first up on ck edge 0 from state 10).
-* Clock pin loads (`python3 benches/blocks/clk_mux/clock_pin_loads.py tt`, mux16_bench.py ss;
-* schematic, charge per rising edge / vdd): ck 10.11 / 11.04 fF, ckb 9.29 / 10.07 fF at tt / ss
-* (8.9 / 10.1 fF on ck in the first cut). At tt (`python3 benches/blocks/mux16/mux16_bench.py
+* Clock pin loads (mux16_bench.py, schematic, charge per rising edge / vdd): ck 9.84 / 11.04 fF,
+* ckb 9.28 / 10.07 fF at tt (ea2975c) / ss (79645eb, the pair then n 0.84 / p 1.68 um); 8.9 /
+* 10.1 fF on ck in the first cut. At tt (`python3 benches/blocks/mux16/mux16_bench.py
 * tt`, schematic, at ea2975c): ld 264-308 ps after the bench's ck, no window sample error, ck / ckb
 * loads 9.84 / 9.28 fF, power 156.7 uW (0.05 pJ/bit), against 195.5 uW with the strong pair
 * (79645eb) and 64.3 uW in the first cut (the same bench on a copy of the first cut's files): the

@@ -45,22 +45,24 @@
 *     a tx_mux4to1 phase pin        17.5 / 17.5 fF: its y path's two NAND3 clock gates (n 2.5 /
 *                                   p 2 um each, 8.6 fF) and its drawn clock track (8.7 fF),
 *                                   extracted layout (benches/mux_windows prints it)
-*     tx_mux16to4 ck, ckb           28.2, 19.4 / 29.4, 20.1 fF  (schematic; tt: benches/blocks/
-*     tx_div4 ck, ckb               10.1,  9.3 / 11.0, 10.1 fF  clk_mux/clock_pin_loads.py tt,
-*     one tx_clkdummy                5.3 / 5.3 fF                ss: benches/blocks/mux16/
-*                                                                mux16_bench.py ss)
+*     tx_mux16to4 ck, ckb           28.1, 19.4 / 29.4, 20.1 fF  (schematic; tt: benches/blocks/
+*     tx_div4 ck, ckb                9.8,  9.3 / 11.0, 10.1 fF  mux16/mux16_bench.py tt at
+*     one tx_clkdummy                5.3 / 5.3 fF                ea2975c; ss: the same at ss at
+*                                                                79645eb, tx_div4's pair then
+*                                                                stronger; the dummy:
+*                                                                clock_pin_loads.py)
 *   tx_mux16to4 and tx_div4 clock themselves from ck alone (their own clock splitters); their ckb
 *   pins carry a load only (MOS capacitors, most of ck's load; the dummies on c0b make up the
 *   rest), so that c0b stays as loaded as c0.
 *   The dummies stand for what a net lacks, beside the blocks whose pins they stand for (a
 *   tx_mux4to1 phase pin as 3.5 units, since its track is drawn and the dummy has none; tx_mux16to4
 *   and tx_div4's ck pins together as 7):
-*     c0   y : two tx_mux4to1, tx_mux16to4 ck, tx_div4 ck                   (real pins) 73.3 fF
+*     c0   y : two tx_mux4to1, tx_mux16to4 ck, tx_div4 ck                   (real pins) 73.0 fF
 *     c0b  yb: tx_mux16to4 ckb, tx_div4 ckb + 8 tx_clkdummy (the two muxes and the   71.2 fF
 *              rest of the blocks' ck load)
 *     c90, c180, c270  y : two tx_mux4to1 + 7 tx_clkdummy (tx_mux16to4, tx_div4)        72.2 fF
 *     c90b, c180b, c270b yb: 13 tx_clkdummy (7 beside the muxes, 6 beside tx_mux16to4)  69.2 fF
-*   (tt), each plus its 40 fF of route: the eight nets within 4.1 fF of each other, about 1 ps of
+*   (tt), each plus its 40 fF of route: the eight nets within 3.8 fF of each other, about 1 ps of
 *   a clock buffer's delay at 0.2 ps per fF (circuits/tx_clkbuf.spice). tests/test_circuits.py
 *   checks that the eight nets carry the same route and gate loads within 5 fF, from these figures.
 *   benches/clkbuf_load puts these nets, read from this file, on the four tx_clkbuf (the phase-0

@@ -135,8 +135,8 @@ def test_lane_code_nets_are_six_bits():
 # Load of each clock pin at tt, fF (circuits/tx_lane.spice gives the runs: a tx_mux4to1 phase pin
 # extracted with its clock track, the others schematic, charge per rising edge / vdd).
 CLOCK_PIN_FF = {("tx_mux4to1", "c0"): 17.5, ("tx_mux4to1", "c90"): 17.5, ("tx_mux4to1", "c180"): 17.5,
-                ("tx_mux4to1", "c270"): 17.5, ("tx_mux16to4", "ck"): 28.15, ("tx_mux16to4", "ckb"): 19.37,
-                ("tx_div4", "ck"): 10.11, ("tx_div4", "ckb"): 9.29, ("tx_clkdummy", "a"): 5.32}
+                ("tx_mux4to1", "c270"): 17.5, ("tx_mux16to4", "ck"): 28.14, ("tx_mux16to4", "ckb"): 19.37,
+                ("tx_div4", "ck"): 9.84, ("tx_div4", "ckb"): 9.28, ("tx_clkdummy", "a"): 5.32}
 # The clock nets may differ by this much (fF): about 1 ps of a clock buffer's delay at 0.2 ps per fF.
 CLOCK_BALANCE_FF = 5.0
 CLOCK_NETS = ["c0", "c90", "c180", "c270", "c0b", "c90b", "c180b", "c270b"]
