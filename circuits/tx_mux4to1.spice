@@ -103,7 +103,7 @@
 *   y into the predriver's schematic (circuits/tx_predrv.spice, which the bench takes while
 *     tx_predrv has no layout here; the same run at 30b3231): tt 0.42, ss 2.02, ff 2.16.
 *   Rerun unchanged by the clock changes of tx_clkbuf, tx_div4 and tx_mux16to4 (the bench
-*     holds none of them): `signoff run signoff/tx_mux4to1.toml -j 2` at e6155ea, SIGNOFF PASS,
+*     holds none of them): `signoff run signoff/tx_mux4to1.toml -j 2` at 010e6b8, SIGNOFF PASS,
 *     window_dcd_ps tt 0.364, ss 1.956, ff 2.024.
 * On the schematic, no wire (`signoff sim signoff/tx_mux4to1.toml mux_windows --corner C
 * --schematic` at a6187e3, predriver extracted): tt 11.85, ss 17.43, ff 6.43 ps: the sizes are
