@@ -208,9 +208,9 @@ xc m vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xo m y vdd vss tx_replica_inv
 .ends tx_replica_dly
 .subckt tx_replica_sa inp inn ck outm outp vdd vss
-xt tail ck vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xi1 x1 inp tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xi2 x2 inn tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xt tail ck vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xi1 x1 inp tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xi2 x2 inn tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn3 outm outp x1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn4 outp outm x2 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp5 outm outp vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -296,7 +296,7 @@ xld1 vss vss vss enb pg0 pg1 pg2 pg3 pg4 pg5 end ngd0 ngd1 ngd2 ngd3 ngd4 ngd5 p
 xld2 vss vss vss enb pg0 pg1 pg2 pg3 pg4 pg5 end ngd0 ngd1 ngd2 ngd3 ngd4 ngd5 pdn vdd vss tx_replica_leg
 xld3 vss vss vss enb pg0 pg1 pg2 pg3 pg4 pg5 end ngd0 ngd1 ngd2 ngd3 ngd4 ngd5 pdn vdd vss tx_replica_leg
 * Half-supply divider: 4 + 4 res_high_po_5p73 segments (l = 87.5 um each), switched off by en = 0.
-xdsp dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdsp dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 mult=8 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrt0 dtop dt1 vss sky130_fd_pr__res_high_po_5p73 l=87.5
 xrt1 dt1 dt2 vss sky130_fd_pr__res_high_po_5p73 l=87.5
 xrt2 dt2 dt3 vss sky130_fd_pr__res_high_po_5p73 l=87.5
@@ -305,17 +305,17 @@ xrb0 ref db1 vss sky130_fd_pr__res_high_po_5p73 l=87.5
 xrb1 db1 db2 vss sky130_fd_pr__res_high_po_5p73 l=87.5
 xrb2 db2 db3 vss sky130_fd_pr__res_high_po_5p73 l=87.5
 xrb3 db3 dbot vss sky130_fd_pr__res_high_po_5p73 l=87.5
-xdsn dbot eni vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdsn dbot eni vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=8 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Level select: cal_pd = 0 passes rext, cal_pd = 1 passes pdn to sel (static transmission gates).
-xtan sel calb rext vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtap sel cali rext vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtbn sel cali pdn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtbp sel calb pdn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtan sel calb rext vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtap sel cali rext vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 mult=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtbn sel cali pdn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtbp sel calb pdn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 mult=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * The reference reaches rsel through an always-on copy of one select gate (the same series
 * resistance and junctions as the selected level's path).
-xtrn rsel vdd ref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtrp rsel vss ref vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtrn rsel vdd ref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrp rsel vss ref vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 mult=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Isolation (header): two matched transmission gates, sel -> inp and rsel -> inn, open (off) from
 * cmp_clk's rising edge until a delay after its fall, when the StrongARM has reset; the hold
 * capacitors sit on the comparator side, at inp and inn. swc = NOR(cmp_clk, ckd) is high while
@@ -323,10 +323,10 @@ xtrp rsel vss ref vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=4 ad=2.32 as=2.32 pd=
 xdl0 cmp_clk ckd vdd vss tx_replica_dly
 xsw0 cmp_clk ckd swc vdd vss tx_replica_nor2
 xsw1 swc swo vdd vss tx_replica_inv
-xsin inp swc sel vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsip inp swo sel vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsrn inn swc rsel vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsrp inn swo rsel vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsin inp swc sel vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsip inp swo sel vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrn inn swc rsel vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsrp inn swo rsel vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xchp inp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xchn inn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * Comparator clock buffer (cmp_clk rising edge evaluates): four inverters, so that the StrongARM's

@@ -58,3 +58,17 @@ def test_the_command_writes_nothing_on_bad_input(tmp_path):
     assert mp.main(["merge_parallel.py", str(src), str(dst)]) == 1
     assert not dst.exists()
     assert mp.main(["merge_parallel.py", str(tmp_path / "missing.spice"), str(dst)]) == 1
+
+
+def test_the_command_writes_mult_beside_m(tmp_path):
+    # The kit divides a FET's mismatch by sqrt(l w mult): each merged instance carries mult = m,
+    # so that its fingers draw the mismatch of a device that many fingers wide.
+    src, dst = tmp_path / "in.spice", tmp_path / "out.spice"
+    src.write_text("\n".join(NETLIST) + "\n")
+    assert mp.main(["merge_parallel.py", str(src), str(dst)]) == 0
+    mos = [line for line in dst.read_text().splitlines() if mp.parse_mos(line)]
+    assert len(mos) == 3
+    for line in mos:
+        p = params(line)
+        assert p["mult"] == p["m"], line
+    assert [params(line)["m"] for line in mos] == ["2", "1", "2"]
