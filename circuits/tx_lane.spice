@@ -73,7 +73,7 @@
 + post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11 post12 post13
 + post14 post15 post16 post17 post18 post19 post20 post21 post22 post23 post24 post25 post26
 + post27 post28 post29 post30 post31
-+ en cal_pd cmp_clk rext cmp_out ld txp txn vddc vdds vddd vddr vss
++ en rep_en cal_pd cmp_clk rext cmp_out ld txp txn vddc vdds vddd vddr vss
 xcb0 ph0 c0 c0b vddc vss tx_clkbuf
 xcb90 ph90 c90 c90b vddc vss tx_clkbuf
 xcb180 ph180 c180 c180b vddc vss tx_clkbuf
@@ -95,8 +95,10 @@ xhn mainyb posty pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
 + post14 post15 post16 post17 post18 post19 post20 post21 post22 post23 post24 post25 post26
 + post27 post28 post29 post30 post31
 + en txn vddd vss tx_sst_half
+* The replica's enable is rep_en (tx_logic), not the driver's en: the replica sleeps between the
+* calibration's checks while the driver stays on.
 xrep rpu0 rpu1 rpu2 rpu3 rpu4 rpu5 rpd0 rpd1 rpd2 rpd3 rpd4 rpd5
-+ cal_pd cmp_clk rext cmp_out en vddr vss tx_replica
++ cal_pd cmp_clk rext cmp_out rep_en vddr vss tx_replica
 * ---- clock routes: 200 um of metal2 at 0.2 fF/um on every clock net (40 fF; header)
 XCRc0 c0 vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 XCRc90 c90 vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32

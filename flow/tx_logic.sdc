@@ -100,7 +100,7 @@ set_input_delay {*}$at_wclk -min 0.0 [get_ports cmp_out]
 # Static or slow outputs toward the analog blocks, registered on the word clock: the codes, the
 # enables and the comparator strobe. Their loads take them within a word clock; they are given
 # 30 % of it outside the block.
-set wclk_outputs [get_ports {pu[*] pd[*] rpu[*] rpd[*] en cal_pd cmp_clk}]
+set wclk_outputs [get_ports {pu[*] pd[*] rpu[*] rpd[*] en rep_en cal_pd cmp_clk}]
 set_output_delay {*}$at_wclk -max 3.2 $wclk_outputs
 set_output_delay {*}$at_wclk -min 0.0 $wclk_outputs
 

@@ -5,11 +5,14 @@
 comparator = {"factory": "package.module:callable", "args": {...}}. Inside the cocotb process the
 harness calls callable(**args) once; the object's decide(pu, pd, cal_pd, en, t_ns, t_change_ns)
 is called at each rising cmp_clk edge and must return 0 or 1; the harness drives cmp_out with the
-answer 1 ns later. Any exception in the factory or in decide() fails the run.
+answer 1 ns later. Any exception in the factory or in decide() fails the run. decide()'s en is the
+replica's enable, tx_logic's rep_en (the lane's en enables the driver); an object that has
+replica_enable(t_ns, rep_en) is also told each change of rep_en (the model's comparator models the
+replica's wake-up with it).
 decide()'s pu and pd arguments are the REPLICA's codes, tx_logic's rpu and rpd outputs (the
 signature keeps its names): the comparator answers for tx_replica, which gets the search and
 probe codes. t_ns is the time of the cmp_clk edge, t_change_ns the time of the last change of
-rpu, rpd, cal_pd or en. tx_logic's pu and pd outputs are the DRIVER's codes (the held codes).
+rpu, rpd, cal_pd or rep_en. tx_logic's pu and pd outputs are the DRIVER's codes (the held codes).
 
 scenario (unknown keys are refused):
   word_clocks        run length in word clocks after the reset is released (required)
@@ -40,12 +43,12 @@ scenario (unknown keys are refused):
 
 Word clock numbers (wclk) count word periods from the release of the reset:
 wclk = floor((t_ns - reset_release_ns) / word_period_ns). The result dict holds
-  final      {"pu", "pd" (the driver's codes), "rpu", "rpd" (the replica's), "post", "en", "cal_pd",
+  final      {"pu", "pd" (the driver's codes), "rpu", "rpd" (the replica's), "post", "en", "rep_en", "cal_pd",
               "cal_done", "cal_timeout", "cal_unreachable", "cal_stuck", "reg_refused", "oob_busy",
               "reg_rdata"} at the end of the run
   flags      {"cal_done", "cal_timeout", "cal_unreachable", "cal_stuck", "oob_busy"}: wclk of the
              first rise, or None
-  trace      [{"wclk", "t_ns", "pu", "pd", "rpu", "rpd", "cal_pd", "en", "probe", "search"}, ...]:
+  trace      [{"wclk", "t_ns", "pu", "pd", "rpu", "rpd", "cal_pd", "en", "rep_en", "probe", "search"}, ...]:
              one record at the release and one at each change of any of them. "pu", "pd" are the
              DRIVER's codes (START_CODE after reset; they follow the held codes one step at a
              time, and a held code changes only where its search settles); "rpu", "rpd" the
@@ -53,12 +56,12 @@ wclk = floor((t_ns - reset_release_ns) / word_period_ns). The result dict holds
              while the replica side that cal_pd selects carries a watchdog probe code, "search"
              (cal_search) while it carries a search code; otherwise, and always for the other
              side, the replica carries the held code
-  decisions  [{"wclk", "t_ns", "t_change_ns", "pu", "pd", "rpu", "rpd", "cal_pd", "en", "cmp_out"},
-             ...]: "pu", "pd" here are decide()'s arguments, i.e. the REPLICA's codes ("rpu",
-             "rpd" repeat them under the trace's names)
+  decisions  [{"wclk", "t_ns", "t_change_ns", "pu", "pd", "rpu", "rpd", "cal_pd", "en", "rep_en",
+             "cmp_out"}, ...]: "pu", "pd" here are decide()'s arguments, i.e. the REPLICA's codes
+             ("rpu", "rpd" repeat them under the trace's names); "en" and "rep_en" are both rep_en
   words      the captured d values (16-bit ints, d0 = bit 0 = first in time); words_start_wclk
   posts      post (32-bit ints) read at the same instants as words
-  samples    [{"wclk", "post", "pu", "pd", "rpu", "rpd", "en", "cal_pd", "cal_done", "cal_timeout",
+  samples    [{"wclk", "post", "pu", "pd", "rpu", "rpd", "en", "rep_en", "cal_pd", "cal_done", "cal_timeout",
               "cal_unreachable", "cal_stuck", "cal_probe", "cal_search", "reg_refused", "oob_busy",
               "reg_rdata"}, ...] at the scenario's samples ("pu", "pd" the driver's codes, as in
              the trace)

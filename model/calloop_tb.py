@@ -29,7 +29,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import First, FallingEdge, ReadOnly, RisingEdge, Timer
 
 # Every output of tx_logic; the reset check counts their X and Z bits.
-OUTPUTS = ("wclk", "d", "post", "pu", "pd", "rpu", "rpd", "en", "cal_pd", "cmp_clk", "cal_done",
+OUTPUTS = ("wclk", "d", "post", "pu", "pd", "rpu", "rpd", "en", "rep_en", "cal_pd", "cmp_clk", "cal_done",
            "cal_timeout", "cal_unreachable", "cal_stuck", "cal_probe", "cal_search", "reg_refused",
            "oob_busy", "reg_rdata")
 UNKNOWN = set("xXzZuUwW-")
@@ -114,7 +114,7 @@ async def calloop(dut):
         # An unknown pin is recorded as None (the reset check counts it); decide() gets known pins only.
         rec = {"wclk": wclk_at(ps), "t_ns": ps / 1000.0}
         for key, sig in (("pu", dut.pu), ("pd", dut.pd), ("rpu", dut.rpu), ("rpd", dut.rpd),
-                         ("cal_pd", dut.cal_pd), ("en", dut.en),
+                         ("cal_pd", dut.cal_pd), ("en", dut.en), ("rep_en", dut.rep_en),
                          ("probe", dut.cal_probe), ("search", dut.cal_search)):
             v = str(sig.value)
             rec[key] = None if set(v) & UNKNOWN else int(sig.value)
@@ -128,18 +128,22 @@ async def calloop(dut):
         count_unknown("release+1ld", unknown)
 
     async def watch_codes():
-        sigs = (dut.pu, dut.pd, dut.rpu, dut.rpd, dut.cal_pd, dut.en, dut.cal_probe, dut.cal_search)
+        sigs = (dut.pu, dut.pd, dut.rpu, dut.rpd, dut.cal_pd, dut.en, dut.rep_en, dut.cal_probe,
+                dut.cal_search)
         while True:
             await First(*(s.value_change for s in sigs))
             await ReadOnly()
             ps = _now_ps()
             rec = snapshot(ps)
             last = trace[-1]
-            # The comparator's handshake refers to what the replica sees.
-            if any(rec[k] != last[k] for k in ("rpu", "rpd", "cal_pd", "en")):
+            # The comparator's handshake refers to what the replica sees (its enable is rep_en).
+            if any(rec[k] != last[k] for k in ("rpu", "rpd", "cal_pd", "rep_en")):
                 state["t_change_ps"] = ps
-            if any(rec[k] != last[k] for k in ("pu", "pd", "rpu", "rpd", "cal_pd", "en", "probe",
-                                                "search")):
+            # A comparator that models the replica's wake-up is told of each change of rep_en.
+            if rec["rep_en"] != last["rep_en"] and hasattr(comparator, "replica_enable"):
+                comparator.replica_enable(ps / 1000.0, rec["rep_en"])
+            if any(rec[k] != last[k] for k in ("pu", "pd", "rpu", "rpd", "cal_pd", "en", "rep_en",
+                                                "probe", "search")):
                 trace.append(rec)
 
     async def answer():
@@ -148,7 +152,8 @@ async def calloop(dut):
             ps = _now_ps()
             # The replica's codes go to the comparator (decide()'s pu and pd arguments).
             pu, pd = _int(dut.rpu, "rpu"), _int(dut.rpd, "rpd")
-            cal_pd, en = _int(dut.cal_pd, "cal_pd"), _int(dut.en, "en")
+            # decide()'s en is the replica's enable, rep_en (the lane's en is the driver's).
+            cal_pd, en = _int(dut.cal_pd, "cal_pd"), _int(dut.rep_en, "rep_en")
             if stuck is not None and wclk_at(ps) >= stuck["wclk"]:
                 bit = stuck["value"]     # the comparator has stopped answering
             else:
@@ -160,7 +165,7 @@ async def calloop(dut):
             decisions.append({"wclk": wclk_at(ps), "t_ns": ps / 1000.0,
                               "t_change_ns": state["t_change_ps"] / 1000.0,
                               "pu": pu, "pd": pd, "rpu": pu, "rpd": pd,
-                              "cal_pd": cal_pd, "en": en, "cmp_out": bit})
+                              "cal_pd": cal_pd, "en": en, "rep_en": en, "cmp_out": bit})
             await Timer(1, unit="ns")
             dut.cmp_out.value = bit
 
@@ -217,7 +222,7 @@ async def calloop(dut):
 
     capture = {"start_wclk": None}
     samples = []
-    SAMPLED = ("post", "pu", "pd", "rpu", "rpd", "en", "cal_pd", "cal_done", "cal_timeout",
+    SAMPLED = ("post", "pu", "pd", "rpu", "rpd", "en", "rep_en", "cal_pd", "cal_done", "cal_timeout",
                "cal_unreachable", "cal_stuck", "cal_probe", "cal_search", "reg_refused", "oob_busy",
                "reg_rdata")
 
@@ -286,7 +291,7 @@ async def calloop(dut):
     final = {"pu": _int(dut.pu, "pu"), "pd": _int(dut.pd, "pd"),
              "rpu": _int(dut.rpu, "rpu"), "rpd": _int(dut.rpd, "rpd"),
              "post": _int(dut.post, "post"),
-             "en": _int(dut.en, "en"), "cal_pd": _int(dut.cal_pd, "cal_pd"),
+             "en": _int(dut.en, "en"), "rep_en": _int(dut.rep_en, "rep_en"), "cal_pd": _int(dut.cal_pd, "cal_pd"),
              "cal_done": _int(dut.cal_done, "cal_done"),
              "cal_timeout": _int(dut.cal_timeout, "cal_timeout"),
              "cal_unreachable": _int(dut.cal_unreachable, "cal_unreachable"),

@@ -61,8 +61,12 @@ TEMP_RANGE = (-10.0, 110.0)
 # OFFSET_SIGMA_V: sigma of the untrimmed StrongARM's input-referred offset, from its input pair:
 #   each side is one instance of sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4, and the kit's threshold
 #   mismatch is sw_mm_vth0 / sqrt(l w mult) with sw_mm_vth0 = 3.356 mV um (models_global.spice
-#   of the kit's combined models), one draw an instance (the m = 4 copies share it): 2.37 mV a
-#   side, 3.36 mV for the pair's difference. The latch's mismatch, divided by the pair's gain
+#   of the kit's combined models). The value below was taken when the pair was written with m = 4
+#   and no mult, one draw for the four copies: 2.37 mV a side, 3.36 mV for the pair's difference.
+#   The pair is now written mult = 4 m = 4 (circuits/tx_replica.spice), as the kit expects, and
+#   the kit draws 1.19 mV a side, 1.68 mV for the pair: the 3.36 mV kept here is twice the pair's
+#   sigma, a pessimistic offset, until the model's figures that use it (the model bench's codes
+#   at +1 sigma, docs/model.md) are taken again. The latch's mismatch, divided by the pair's gain
 #   when it resolves, is left out (an estimate).
 # NOISE_RMS_V: input-referred noise of one decision (thermal noise of the pair and the
 #   kT/C of the 1 pF hold capacitors, sqrt(kT/C) = 64 uV a side), an estimate.
@@ -77,6 +81,17 @@ NOISE_RMS_V = 0.5e-3
 # two word clocks, 21.33 ns); a decision taken sooner raises (the model cannot say what it would
 # be).
 SETTLE_NS = 21.0
+# The replica's wake-up (tx_logic's rep_en rising after a sleep, before a watchdog check): the
+# comparator's input difference starts far below its operating point (the divider and its 1.9 pF
+# bypass, and the 1 pF hold capacitor at inn, start discharged) and settles as
+#   error(t) = WAKE_ERROR_V * exp(-(t - t_wake) / WAKE_TAU_NS),
+# fitted at ss, the slowest corner, over word clocks 10 to 40 after the wake (within 0.3 % of
+# the transistors there and at word clock 42, the first decision of a check; tt 32.0 ns and
+# -0.91 V, ff 31.4 ns and -0.86 V): benches/replica/wake.py settling() on the schematic of
+# tx_replica at the ss codes 50 / 51, the same for cal_pd 0 and 1 (docs/logic.md, "Replica sleep").
+# Before word clock 10 the transistors' error is larger still (-1.7 V at the wake).
+WAKE_ERROR_V = -0.986
+WAKE_TAU_NS = 33.7
 
 NOMINAL_VDD = 1.8
 NOMINAL_TEMP = 27.0
@@ -382,6 +397,11 @@ class Comparator:
     decide(pu, pd, cal_pd, en, t_ns, t_change_ns) -> 1 when the selected level, plus offset_v and
     a seeded normal draw of noise_v rms, is above ref at vdd(t_ns) and temp(t_ns); with en = 0
     the replica and the divider are off, both inputs at 0 V, and the offset and noise decide.
+    en is the replica's enable (tx_logic's rep_en). replica_enable(t_ns, en), which the harness
+    calls at each change of rep_en, records the wake-up: a decision after it carries the wake-up
+    error WAKE_ERROR_V * exp(-(t - t_wake) / WAKE_TAU_NS) on its input; a comparator never told
+    (a direct caller of decide()) has no wake-up error, and one told en = 0 refuses a decision
+    with en = 1 (the harness would have told it of the rise).
     """
 
     def __init__(self, model, *, rext_ohm, offset_v, noise_v, seed, vdd, temp, settle_ns=SETTLE_NS):
@@ -399,6 +419,23 @@ class Comparator:
         self.rng = np.random.default_rng(seed)
         self.settle_ns = float(settle_ns)
         self.decisions = 0
+        self.told = None           # the last rep_en the harness reported, or None
+        self.t_wake_ns = None
+
+    def replica_enable(self, t_ns, en):
+        if en not in (0, 1) or isinstance(en, bool):
+            raise ReplicaError(f"rep_en {en!r} is not 0 or 1")
+        if not (isinstance(t_ns, (int, float)) and math.isfinite(t_ns)):
+            raise ReplicaError(f"wake time {t_ns!r} is not a number")
+        if en and self.told != 1:
+            self.t_wake_ns = float(t_ns)
+        self.told = en
+
+    def wake_error_v(self, t_ns):
+        """The wake-up error on the comparator's input at t_ns (0 when no wake was reported)."""
+        if self.t_wake_ns is None:
+            return 0.0
+        return WAKE_ERROR_V * math.exp(-(t_ns - self.t_wake_ns) / WAKE_TAU_NS)
 
     def decide(self, pu, pd, cal_pd, en, t_ns, t_change_ns):
         if t_change_ns is not None and t_ns - t_change_ns < self.settle_ns:
@@ -410,8 +447,11 @@ class Comparator:
         vdd, temp = self.vdd(t_ns), self.temp(t_ns)
         # both codes are checked whichever side is selected: a code outside 0..63 is refused
         check_code(pu, "pu code"), check_code(pd, "pd code")
+        if self.told is not None and self.told != en:
+            raise ReplicaError(f"a decision with en {en} while the replica's enable was reported {self.told}")
         if en:
-            diff = self.model.level(pu, pd, cal_pd, vdd, temp, self.rext_ohm) - self.model.ref(vdd, temp)
+            diff = (self.model.level(pu, pd, cal_pd, vdd, temp, self.rext_ohm) - self.model.ref(vdd, temp)
+                    + self.wake_error_v(t_ns))
         else:
             diff = 0.0
         noise = self.noise_v * self.rng.standard_normal() if self.noise_v else 0.0

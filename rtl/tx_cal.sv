@@ -67,6 +67,20 @@
 // calibrated pull-up (rpu = the held pull-up) -> drive with the watchdog; cal_done rises when the
 // driver's codes have reached the held codes (drv_at from tx_slew).
 //
+// Sleep between checks: rep_en, the replica's enable (its legs and its divider; the lane's en keeps
+// the driver on), is 1 only in the bring-up (from its start, with en) and in each watchdog check,
+// and 0 in drive between the checks, in ST_OFF and after reset, so that the replica draws no
+// static current while nothing is decided. A check wakes the replica WAKE_WAIT word clocks before
+// its first probe code (ST_WAKE), at the word clock where a replica that never slept would have
+// been probed, so the checks come at the same times as before; rep_en falls at the edge where the
+// check ends. WAKE_WAIT = 40 word clocks (427 ns), the first decision's cmp_clk edge 2 word
+// clocks after the probe code (42 word clocks, 448 ns, from rep_en rising): on transistors the
+// comparator's input difference comes within 0.02 mV of its operating point 334 / 343 / 364 ns
+// after rep_en rises at ff / tt / ss (the divider's 10 kohm into its 1.9 pF bypass and the 1 pF
+// hold capacitor, a time constant of about 33 ns, is the slowest part), and is within 2 uV at the
+// first decision (the logic's design notes, "Replica sleep", give the runs).
+// The bring-up waits REPLICA_WAIT (64) word clocks from en and rep_en rising, more than WAKE_WAIT.
+//
 // Watchdog (hysteresis): every WATCH_PERIOD word clocks in drive it probes each held code h on the
 // replica at h-1 and at h+1 (pull-up first, then pull-down; a probe beyond the code range is
 // skipped and counts as passed). A side is held while s(h-1) = 0 and s(h+1) = 1, i.e. while its
@@ -98,15 +112,16 @@
 // Comparator handshake (each decision, word clocks after the edge E that applied the replica
 // codes): E+2 cmp_clk rises; E+3 and E+4 the two-flop synchronizer takes cmp_out; E+5 the
 // decision is used, cmp_clk falls and the next codes are applied (5 word clocks a decision).
-// pu, pd, rpu, rpd, cal_pd and en are registers and change only on word-clock edges.
+// pu, pd, rpu, rpd, cal_pd, en and rep_en are registers and change only on word-clock edges.
 //
-// Unused codes: a state code beyond ST_HOLD, the unused search mode, a decision count beyond the
+// Unused codes: a state code beyond ST_WAKE, the unused search mode, a decision count beyond the
 // last, a confirmation count beyond its probe's last or a failed-check count beyond STUCK_LAST
 // are left for ST_OFF, the reset state, whatever else the registers hold; from there the bring-up
 // restarts (the held codes kept until the new searches settle).
 module tx_cal #(
     parameter int unsigned START_CODE    = 32,   // the middle of the codes 0..63
     parameter int unsigned REPLICA_WAIT  = 64,   // word clocks from en rising to the first decision
+    parameter int unsigned WAKE_WAIT     = 40,   // word clocks from rep_en rising to a check's first probe code
     parameter int unsigned PHASE_TIMEOUT = 256,  // word clocks a search may take
     parameter int unsigned WATCH_PERIOD  = 512,  // word clocks between watchdog checks
     parameter int unsigned PIN_DECISIONS = 4,    // decisions at a rail that flag cal_unreachable
@@ -129,6 +144,7 @@ module tx_cal #(
     output logic [5:0] rpd,
     output logic       cal_pd,
     output logic       en,
+    output logic       rep_en,     // the replica's enable: 1 in the bring-up and in each check only
     output logic       cmp_clk,
     output logic       cal_done,
     output logic       cal_timeout,
@@ -150,13 +166,14 @@ module tx_cal #(
     initial begin
         if (WATCH_PERIOD > (1 << TW) || PHASE_TIMEOUT > (1 << TW) - 8 ||
             REPLICA_WAIT > (1 << TW) || START_CODE > 63 || PIN_DECISIONS > 7 ||
+            WAKE_WAIT < 1 || WAKE_WAIT >= WATCH_PERIOD || WAKE_WAIT > REPLICA_WAIT ||
             PIN_DECISIONS < 1 || WATCH_PERIOD < 1 || REPLICA_WAIT < 1 || WATCH_SPAN < 1 ||
             WATCH_SPAN > 31 || HOLD_DECISIONS < 1 || HOLD_DECISIONS > 8 || MOVE_DECISIONS < 1 ||
             MOVE_DECISIONS > 8 || STUCK_CHECKS < 1 || STUCK_CHECKS > 8)
             $error("tx_cal: parameter out of range");
     end
 
-    typedef enum logic [2:0] {ST_OFF, ST_WAIT, ST_STEP, ST_PROBE, ST_HOLD} state_t;
+    typedef enum logic [2:0] {ST_OFF, ST_WAIT, ST_STEP, ST_PROBE, ST_HOLD, ST_WAKE} state_t;
     typedef enum logic [1:0] {M_FRESH, M_UP, M_DOWN} mode_t;   // the code 3 is unused
 
     // fsm_encoding "none": synthesis keeps the encodings above, for which the unused codes are
@@ -171,6 +188,7 @@ module tx_cal #(
     logic [5:0] rpu_q, rpu_d, rpd_q, rpd_d;  // replica codes (rpu, rpd)
     logic [5:0] puh_q, puh_d, pdh_q, pdh_d;  // held codes (pu, pd: the driver's targets)
     logic       en_q, en_d, cmpclk_q, cmpclk_d;
+    logic       repen_q, repen_d;      // the replica's enable (rep_en)
     logic [2:0] dcnt_q, dcnt_d;        // word clocks since the codes of this decision were applied
     logic [TW-1:0] tmr_q, tmr_d;
     logic [2:0] pin_q, pin_d;
@@ -211,7 +229,7 @@ module tx_cal #(
     assign lo = (boot_q || h_cur <= 6'(WATCH_SPAN)) ? 6'd0 : h_cur - 6'(WATCH_SPAN);
     assign hi = (boot_q || h_cur >= CODE_MAX - 6'(WATCH_SPAN)) ? CODE_MAX : h_cur + 6'(WATCH_SPAN);
     assign legal = (st_q == ST_OFF || st_q == ST_WAIT || st_q == ST_STEP || st_q == ST_PROBE ||
-                    st_q == ST_HOLD) && (mode_q == M_FRESH || mode_q == M_UP || mode_q == M_DOWN) && (dcnt_q <= DEC_LAST) &&
+                    st_q == ST_HOLD || st_q == ST_WAKE) && (mode_q == M_FRESH || mode_q == M_UP || mode_q == M_DOWN) && (dcnt_q <= DEC_LAST) &&
                    (ccnt_q <= (probe_hi ? MOVE_LAST : HOLD_LAST)) && (fcnt_q <= STUCK_LAST);
 
     always_comb begin
@@ -444,10 +462,26 @@ module tx_cal #(
                         end else begin
                             fcnt_d = fcnt_q + 3'd1;
                         end
-                    end else if (watch_en && !stuck_q && tmr_q >= TW'(WATCH_PERIOD - 1) && pfirst != 3'd4) begin
+                    end else if (watch_en && !stuck_q && tmr_q >= TW'(WATCH_PERIOD - WAKE_WAIT - 1) &&
+                                 pfirst != 3'd4) begin
+                        // A check is due: wake the replica (rep_en rises at this edge) WAKE_WAIT
+                        // word clocks before its first probe code, which comes at the same word
+                        // clock as with a replica that never sleeps.
+                        st_d   = ST_WAKE;
+                        tmr_d  = '0;
+                        fail_d = 1'b0;
+                    end
+                end
+
+                ST_WAKE: begin
+                    // The replica wakes: its divider settles into its bypass and the legs into
+                    // rext before the comparator's first decision (WAKE_WAIT, tx_logic's notes).
+                    // The held codes do not change here, so the first probe is the one chosen at
+                    // this check's start; a check once woken always runs (as one in ST_PROBE).
+                    tmr_d = tmr_q + 1'b1;
+                    if (tmr_q >= TW'(WAKE_WAIT - 1)) begin
                         do_probe = 1'b1;
                         probe_k  = pfirst_k;
-                        fail_d   = 1'b0;
                     end
                 end
 
@@ -515,6 +549,11 @@ module tx_cal #(
                 default: rpd_d = pdh_q + 6'd1;
             endcase
         end
+
+        // The replica is awake in every state that decides or waits for a decision (the bring-up's
+        // wait, a check's wake-up, the searches and the probes) and asleep in ST_OFF and ST_HOLD:
+        // its legs and divider draw no current between the checks.
+        repen_d = (st_d == ST_WAIT || st_d == ST_WAKE || st_d == ST_STEP || st_d == ST_PROBE);
     end
 
     always_ff @(posedge clk or posedge rst) begin
@@ -529,6 +568,7 @@ module tx_cal #(
             puh_q     <= CODE_START;
             pdh_q     <= CODE_START;
             en_q      <= 1'b0;
+            repen_q   <= 1'b0;
             cmpclk_q  <= 1'b0;
             dcnt_q    <= 3'd0;
             tmr_q     <= '0;
@@ -557,6 +597,7 @@ module tx_cal #(
             puh_q     <= puh_d;
             pdh_q     <= pdh_d;
             en_q      <= en_d;
+            repen_q   <= repen_d;
             cmpclk_q  <= cmpclk_d;
             dcnt_q    <= dcnt_d;
             tmr_q     <= tmr_d;
@@ -583,6 +624,7 @@ module tx_cal #(
     assign rpd             = rpd_q;
     assign cal_pd          = side_q;
     assign en              = en_q;
+    assign rep_en          = repen_q;
     assign cmp_clk         = cmpclk_q;
     assign cal_done        = done_q;
     assign cal_timeout     = tout_q;

@@ -9,7 +9,7 @@
 //      ld:   tx_ser2   (2:1 stage, falling-edge launch, low half first) --> d[15:0]
 //                      (the setting, IDLE_POST_DELAY_LD ld periods later) --> post[31:0]
 //      wclk: tx_cal    (bring-up, searches, watchdog)  --held codes--> tx_slew --> pu, pd
-//                       ^-- cmp_out                     rpu, rpd, cal_pd, en, cmp_clk, flags
+//                       ^-- cmp_out                     rpu, rpd, cal_pd, en, rep_en, cmp_clk, flags
 //
 // The word path, the registers and the calibration run on the word clock; the 2:1 stage and the
 // post thermometer run on ld and launch d and post on the falling ld edge, low half (word bits
@@ -33,6 +33,9 @@ module tx_logic #(
     // Calibration (word clocks, decisions, codes; codes 0..63 on six bits, bit 0 the half unit).
     parameter int unsigned START_CODE    = 32,
     parameter int unsigned REPLICA_WAIT  = 64,
+    // Word clocks that a watchdog check wakes the replica (rep_en) before its first probe code:
+    // the replica's wake-up settling with margin (the logic's design notes, "Replica sleep").
+    parameter int unsigned WAKE_WAIT     = 40,
     parameter int unsigned PHASE_TIMEOUT = 256,
     parameter int unsigned WATCH_PERIOD  = 512,
     parameter int unsigned PIN_DECISIONS = 4,
@@ -62,7 +65,8 @@ module tx_logic #(
     output logic [5:0]  pd,
     output logic [5:0]  rpu,           // replica codes (search and probe codes, else the held codes)
     output logic [5:0]  rpd,
-    output logic        en,
+    output logic        en,            // the driver halves' enable (and the replica's in the bring-up)
+    output logic        rep_en,        // the replica's enable: 1 in the bring-up and in each check only
     output logic        cal_pd,
     output logic        cmp_clk,
     output logic        cal_done,
@@ -116,13 +120,14 @@ module tx_logic #(
     tx_ser2 #(.IDLE_POST_DELAY_LD(IDLE_POST_DELAY_LD)) u_ser2 (
         .ld(ld), .arst(arst), .div_q(div_q), .word(word), .wset(wset), .d(d), .post(post));
 
-    tx_cal #(.START_CODE(START_CODE), .REPLICA_WAIT(REPLICA_WAIT), .PHASE_TIMEOUT(PHASE_TIMEOUT),
+    tx_cal #(.START_CODE(START_CODE), .REPLICA_WAIT(REPLICA_WAIT), .WAKE_WAIT(WAKE_WAIT),
+             .PHASE_TIMEOUT(PHASE_TIMEOUT),
              .WATCH_PERIOD(WATCH_PERIOD), .PIN_DECISIONS(PIN_DECISIONS), .WATCH_SPAN(WATCH_SPAN),
              .HOLD_DECISIONS(HOLD_DECISIONS), .MOVE_DECISIONS(MOVE_DECISIONS),
              .STUCK_CHECKS(STUCK_CHECKS)) u_cal (
         .clk(wclk), .rst(wrst), .enable(enable), .start(cal_start), .watch_en(watch_en),
         .clear(clear), .drv_at(drv_at), .cmp_out(cmp_out), .pu(hpu), .pd(hpd), .rpu(rpu), .rpd(rpd),
-        .cal_pd(cal_pd), .en(en), .cmp_clk(cmp_clk), .cal_done(cal_done), .cal_timeout(cal_timeout),
+        .cal_pd(cal_pd), .en(en), .rep_en(rep_en), .cmp_clk(cmp_clk), .cal_done(cal_done), .cal_timeout(cal_timeout),
         .cal_unreachable(cal_unreachable), .cal_stuck(cal_stuck), .cal_probe(cal_probe),
         .cal_search(cal_search));
 

@@ -191,14 +191,16 @@ WORD = 10.666
 
 
 def logic_run():
-    """A made-up bring-up: en rises at 100 ns, two pull-up decisions, then one pull-down."""
-    trace = [{"t_ns": 50.0, "rpu": 32, "rpd": 32, "cal_pd": 0, "en": 0},
-             {"t_ns": 100.0, "rpu": 32, "rpd": 32, "cal_pd": 0, "en": 1},
-             {"t_ns": 700.0, "rpu": 32, "rpd": 32, "cal_pd": 0, "en": 1},   # no change
-             {"t_ns": 800.0 + 3 * WORD, "rpu": 31, "rpd": 32, "cal_pd": 0, "en": 1},
-             {"t_ns": 800.0 + 8 * WORD, "rpu": 31, "rpd": 32, "cal_pd": 1, "en": 1}]
-    decisions = [{"t_ns": 800.0, "pu": 32, "pd": 32, "cal_pd": 0, "en": 1},
-                 {"t_ns": 800.0 + 5 * WORD, "pu": 31, "pd": 32, "cal_pd": 0, "en": 1},
+    """A made-up bring-up: en and rep_en rise at 100 ns, two pull-up decisions, then one pull-down;
+    rep_en (the replica's enable, which the replay follows) falls after the last decision."""
+    trace = [{"t_ns": 50.0, "rpu": 32, "rpd": 32, "cal_pd": 0, "en": 0, "rep_en": 0},
+             {"t_ns": 100.0, "rpu": 32, "rpd": 32, "cal_pd": 0, "en": 1, "rep_en": 1},
+             {"t_ns": 700.0, "rpu": 32, "rpd": 32, "cal_pd": 0, "en": 1, "rep_en": 1},   # no change
+             {"t_ns": 800.0 + 3 * WORD, "rpu": 31, "rpd": 32, "cal_pd": 0, "en": 1, "rep_en": 1},
+             {"t_ns": 800.0 + 8 * WORD, "rpu": 31, "rpd": 32, "cal_pd": 1, "en": 1, "rep_en": 1},
+             {"t_ns": 800.0 + 13 * WORD, "rpu": 31, "rpd": 32, "cal_pd": 1, "en": 1, "rep_en": 0}]
+    decisions = [{"t_ns": 800.0, "pu": 32, "pd": 32, "cal_pd": 0, "en": 1, "rep_en": 1},
+                 {"t_ns": 800.0 + 5 * WORD, "pu": 31, "pd": 32, "cal_pd": 0, "en": 1, "rep_en": 1},
                  {"t_ns": 800.0 + 10 * WORD, "pu": 31, "pd": 32, "cal_pd": 1, "en": 1}]
     return trace, decisions
 
@@ -208,8 +210,8 @@ def test_schedule_starts_from_en_low_and_falls_three_word_clocks_after_each_rise
     t0, states, edges = cont.schedule(trace, decisions, WORD)
     assert t0 == pytest.approx(100.0 - cont.LEAD_NS)
     assert states[0][1] == {"pu": 32, "pd": 32, "cal_pd": 0, "en": 0}
-    assert [s["en"] for _, s in states[1:]] == [1, 1, 1]
-    assert len(states) == 4                         # the unchanged record is dropped
+    assert [s["en"] for _, s in states[1:]] == [1, 1, 1, 0]
+    assert len(states) == 5                         # the unchanged record is dropped
     assert edges[1] == pytest.approx((800.0 + 5 * WORD, 800.0 + 8 * WORD))
 
 
@@ -233,12 +235,21 @@ def test_schedule_refuses_a_trace_without_en_low_first():
         cont.schedule(trace[1:], decisions, WORD)
 
 
+def test_schedule_follows_rep_en_not_the_lanes_en():
+    # The replica sleeps when rep_en is 0 even while the lane's en (the driver's) stays 1; a
+    # rep_en that falls before the last decision is refused.
+    trace, decisions = logic_run()
+    trace[3]["rep_en"] = 0
+    with pytest.raises(cont.ReplayError, match="does not rise once and stay high"):
+        cont.schedule(trace, decisions, WORD)
+
+
 def test_pwl_vectors_step_each_source_where_the_logic_changed_it():
     trace, decisions = logic_run()
     t0, states, edges = cont.schedule(trace, decisions, WORD)
     vec = cont.pwl_vectors(t0, states, edges, VDD)
     en = vec["ven"]
-    assert en[:2] == [0.0, 0.0] and en[-1] == VDD
+    assert en[:2] == [0.0, 0.0] and en[-3] == VDD and en[-1] == 0.0   # rep_en falls at the end
     assert en[2] == pytest.approx(cont.LEAD_NS * 1e-9)
     # pu 32 -> 31: bit 5 falls and bits 0..4 rise at the same time
     t_change = (800.0 + 3 * WORD - t0) * 1e-9

@@ -14,6 +14,10 @@ sys.path.insert(0, str(ROOT / "benches" / "lane"))
 import lane  # noqa: E402
 from txlane import codes, prbs, spice  # noqa: E402
 
+# One check of the replica (lane.replica_check's result) for the report's energy accounting.
+CHECK = {"check_pj": 3600.0, "awake_ma": 2.17, "decisions_side": 5, "awake_wclk": 90,
+         "cycle_wclk": 562, "WAKE_WAIT": 40, "WATCH_PERIOD": 512, "HOLD_DECISIONS": 4}
+
 CORNER = SimpleNamespace(name="tt", vdd=1.8, temp=27.0, header=Path("hdr.spice"),
                          netlist=Path("net.spice"), folder=Path("run"))
 
@@ -98,7 +102,12 @@ def test_deck_enables_the_driver_from_the_operating_point_with_the_channel_at_re
     saved = next(line for line in lines if line.startswith(".save")).split()
     assert set(lane.TRIM_VECTORS) <= set(saved) and len(lane.TRIM_VECTORS) == 2 * 2 * (1 + 6)
     top = next(line for line in lines if line.startswith("xlane "))
-    assert " en s_lo cmp_clk " in top     # en from its own inverter; cal_pd at 0
+    # en from its own inverter; rep_en, cal_pd and cmp_clk at 0 (the replica asleep, as between
+    # the checks)
+    ports = lane.lane_ports()
+    given = dict(zip(ports, top.split()[1:-1]))
+    assert given["en"] == "en" and [given[p] for p in ("rep_en", "cal_pd", "cmp_clk")] == ["s_lo"] * 3
+    assert not any(line.startswith("vcmp ") for line in lines)
 
 
 def test_deck_codes_and_post_reach_the_lane_pins():
@@ -269,12 +278,13 @@ def test_report_known_answer(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(lane, "stage_waveform", model)
     corner = SimpleNamespace(name="tt", vdd=1.8, folder=tmp_path)
     lane.report(corner, {}, {"pu": 9, "pd": 8}, words, plan, cw, pw, 8, tables, [1.0] * 3,
-                [None] * 3, [], None)
+                [None] * 3, [], None, check=CHECK)
     out = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
     assert figures["bits_compared"] == "288" and figures["bit_errors"] == "0"
     assert float(figures["eye_height_mv"]) == pytest.approx(600.0, abs=1.0)
-    assert float(figures["energy_pj_per_bit"]) == pytest.approx(4 * 0.6, rel=1e-3)
+    # four supplies at 0.6 pJ/bit, and the replica's checks at their duty (CHECK)
+    assert float(figures["energy_pj_per_bit"]) == pytest.approx(4 * 0.6 + 3600.0 / (562 * 32), rel=1e-3)
     assert float(figures["model_height_error_pct"]) == pytest.approx(10.0, abs=0.2)
     assert float(figures["model_width_error_pct"]) == pytest.approx(0.0, abs=1e-9)
     assert "16 bits skipped" in out and "=" not in "".join(
@@ -300,7 +310,7 @@ def test_report_prints_the_pads_common_mode_tone(tmp_path, monkeypatch, capsys):
         nrz(bits, np.linspace(0.0, lane.T0 + (len(bits) + 30) * lane.UI, 20001), 11, 0.27)))
     corner = SimpleNamespace(name="tt", vdd=1.8, folder=tmp_path)
     lane.report(corner, {}, {"pu": 9, "pd": 8}, words, plan, cw, pw, 11, tables, [1.0] * 3,
-                [None] * 3, [], None)
+                [None] * 3, [], None, check=CHECK)
     out = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
     assert float(figures["cm_tone_mv"]) == pytest.approx(9.0, abs=0.02)
@@ -341,7 +351,7 @@ def test_report_fails_a_driver_still_turning_on(tmp_path, monkeypatch, capsys):
         tb["v(xlane.xhp.nt4)"] = 1.8 - 1.2 * np.exp(-tb["time"] / 9e-9)
     with pytest.raises(spice.BenchError, match="had not turned on"):
         lane.report(corner, {}, {"pu": 24, "pd": 25}, words, plan, cw, pw, 11, tables, [1.0] * 3,
-                    [None] * 3, [], None)
+                    [None] * 3, [], None, check=CHECK)
     out = capsys.readouterr().out
     assert "eye_height_mv = " in out and "NOT SETTLED" in out and "xhp.nt4" in out
     assert __import__("json").loads((tmp_path / "lane_result.json").read_text())["turn_on"][0]["settled"] is False
@@ -349,7 +359,7 @@ def test_report_fails_a_driver_still_turning_on(tmp_path, monkeypatch, capsys):
     for tb in tables:
         tb["v(xlane.xhn.pt2)"] = np.where(tb["time"] < 12e-9, 0.009, 0.0)
     lane.report(corner, {}, {"pu": 24, "pd": 25}, words, plan, cw, pw, 11, tables, [1.0] * 3,
-                [None] * 3, [], None)
+                [None] * 3, [], None, check=CHECK)
     assert "NOT SETTLED" not in capsys.readouterr().out
 
 
@@ -396,9 +406,9 @@ def test_turn_on_ignores_a_net_that_holds_its_units_off(tmp_path, monkeypatch, c
                 [None] * 3, [], None)
         if fails:
             with pytest.raises(spice.BenchError, match="had not turned on"):
-                lane.report(*args)
+                lane.report(*args, check=CHECK)
         else:
-            lane.report(*args)
+            lane.report(*args, check=CHECK)
         assert ("NOT SETTLED" in capsys.readouterr().out) == fails
 
 
@@ -429,7 +439,7 @@ def test_report_refuses_a_record_that_ends_early(tmp_path, monkeypatch):
     corner = SimpleNamespace(name="tt", vdd=1.8, folder=tmp_path)
     with pytest.raises(spice.BenchError, match="ends too early"):
         lane.report(corner, {}, {"pu": 9, "pd": 8}, words, plan, cw, pw, 8, tables, [1.0] * 3,
-                    [None] * 3, [], None)
+                    [None] * 3, [], None, check=CHECK)
     assert not (tmp_path / "lane_result.json").exists()
 
 
@@ -479,6 +489,12 @@ def _bench_lane_with(monkeypatch, tmp_path, segments_fail=False):
     monkeypatch.setattr(model_bench, "stage_codes", stage_codes)
     monkeypatch.setattr(model_bench, "stage_rest", stage_rest)
     monkeypatch.setattr(lane, "run_segments", run_segments)
+
+    def replica_check(corner, codes, folder):
+        events.append("check")
+        return CHECK
+
+    monkeypatch.setattr(lane, "replica_check", replica_check)
     monkeypatch.setattr(lane, "read_segment", lambda folder, tstop: {})
     monkeypatch.setattr(lane, "check_netlist", lambda netlist: None)
     monkeypatch.setattr(lane, "lane_ports", lambda: [])
@@ -486,6 +502,7 @@ def _bench_lane_with(monkeypatch, tmp_path, segments_fail=False):
                         [(tmp_path / f"segment{s}", "deck", 1e-9) for s in range(len(plan))])
 
     def report(corner, stage, codes, *rest, **settings):
+        assert settings["check"] is CHECK        # the run's own check deck reaches the report
         events.append(("report", stage["codes_pair"], codes["pu"], codes["pd"]))
         return 0
 
@@ -525,3 +542,43 @@ def test_netlist_kind_names_the_extracted_cells(tmp_path):
 def test_the_lane_plan_compares_the_bits_the_rows_ask_for():
     """SEGMENTS x SEGMENT_WORDS words of 16 bits: at least the rows' 254 bits."""
     assert lane.SEGMENTS * 16 * lane.SEGMENT_WORDS >= 254
+
+
+def test_replica_checks_counted_at_their_duty_from_the_logic_parameters(tmp_path):
+    params = lane.logic_parameters()
+    assert set(params) == {"WAKE_WAIT", "WATCH_PERIOD", "HOLD_DECISIONS"}
+    duty = lane.check_duty({"WAKE_WAIT": 40, "WATCH_PERIOD": 512, "HOLD_DECISIONS": 4})
+    # a passing check: 5 decisions a side, 5 word clocks each; awake with the wake-up wait
+    assert duty == {"decisions_side": 5, "awake_wclk": 90, "cycle_wclk": 562}
+    assert lane.check_energy_per_bit(3600.0, duty) == pytest.approx(3600.0 / (562 * 32))
+    for bad in (0.0, -1.0, float("nan"), None):
+        with pytest.raises(ValueError):
+            lane.check_energy_per_bit(bad, duty)
+    top = tmp_path / "tx_logic.sv"
+    top.write_text("module m #(parameter int unsigned WATCH_PERIOD = 512) ();\nendmodule\n")
+    with pytest.raises(spice.BenchError, match="WAKE_WAIT"):
+        lane.logic_parameters(top)
+
+
+def test_report_adds_the_checks_to_the_replica_supply(tmp_path, monkeypatch, capsys):
+    n_seg, cw, pw = 3, 6, 1
+    plan = lane.plan_segments(n_seg, cw, pw)
+    words = prbs.words16(prbs.prbs7(16 * 40)[37:37 + 16 * lane.words_needed(n_seg, cw, pw)])
+    tables = synthetic_tables(words, plan, 16 * (pw + cw))
+
+    def model(stage, bits, post):
+        t = np.linspace(0.0, lane.T0 + (len(bits) + 30) * lane.UI, 20001)
+        return t, nrz(bits, t, 11, 0.27)
+
+    monkeypatch.setattr(lane, "stage_waveform", model)
+    corner = SimpleNamespace(name="tt", vdd=1.8, folder=tmp_path)
+    lane.report(corner, {}, {"pu": 9, "pd": 8}, words, plan, cw, pw, 8, tables, [1.0] * 3,
+                [None] * 3, [], None, check=CHECK)
+    import json
+    res = json.loads((tmp_path / "lane_result.json").read_text())
+    rep = res["replica_energy"]
+    assert rep["checks_pj_per_bit"] == pytest.approx(3600.0 / (562 * 32))
+    assert res["energy_pj_per_bit_by_supply"]["i(vrep)"] == pytest.approx(
+        rep["asleep_pj_per_bit"] + rep["checks_pj_per_bit"])
+    assert res["energy_pj_per_bit"] == pytest.approx(sum(res["energy_pj_per_bit_by_supply"].values()))
+    assert "of its checks" in capsys.readouterr().out

@@ -330,7 +330,7 @@ module tb;
   logic ld = 0, rst = 0, reg_we = 0, cmp_out = 0;
   logic [3:0] reg_addr = 0; logic [7:0] reg_wdata = 0; logic [31:0] user_word = 0;
   logic wclk; logic [15:0] d; logic [31:0] post; logic [5:0] pu, pd, rpu, rpd;
-  logic en, cal_pd, cmp_clk, cal_done, cal_timeout, cal_unreachable, cal_stuck, cal_probe,
+  logic en, rep_en, cal_pd, cmp_clk, cal_done, cal_timeout, cal_unreachable, cal_stuck, cal_probe,
         cal_search, reg_refused, oob_busy;
   logic [7:0] reg_rdata;
   tx_logic dut (.*);
@@ -409,7 +409,7 @@ TB_UNUSED = TB_HEAD + """  task poke_cal(input [2:0] st, input [1:0] mode, input
   initial begin
     rst = 1; #20 rst = 0;
     repeat (400) @(posedge wclk);
-    poke_cal(3'd5, 2'd0, 3'd0); poke_cal(3'd7, 2'd0, 3'd0); poke_cal(3'd4, 2'd3, 3'd0);
+    poke_cal(3'd6, 2'd0, 3'd0); poke_cal(3'd7, 2'd0, 3'd0); poke_cal(3'd4, 2'd3, 3'd0);
     poke_cal(3'd2, 2'd0, 3'd6);
     @(negedge wclk); $deposit(dut.u_mode.cnt_q, 5'd31); $deposit(dut.u_mode.st_q, 2'd3);
     @(posedge wclk); #1 $display("mode %0d %0d", dut.u_mode.st_q, dut.u_mode.cnt_q);
@@ -431,7 +431,7 @@ endmodule
 
 def test_unused_codes_return_to_the_reset_state(tmp_path):
     # Each state machine put into an unused code after the bring-up: tx_cal (a state code beyond
-    # ST_HOLD, the unused search mode, a decision count beyond the last) goes to ST_OFF at the next
+    # ST_WAKE, the unused search mode, a decision count beyond the last) goes to ST_OFF at the next
     # edge and calibrates again to the same codes; tx_mode (a counter beyond its end) to S_IDLE with
     # its counters 0; a PRBS register at all zeros to its seed; tx_slew's count (2 bits, every
     # value used) wraps from 3 to 0; DATA_SEL's unused 3 returns to 0.

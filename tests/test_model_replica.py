@@ -147,3 +147,28 @@ def test_tables_refused_when_garbled(tmp_path):
         ReplicaModel.from_tables(tmp_path / "missing.json")
     with pytest.raises(ReplicaError):
         ReplicaModel.from_tables({"conditions": CONDS, "half": {}, "replica": {}, "pdn_check": []})
+
+
+def test_comparator_models_the_replica_waking():
+    # A pull-up code one step weak of the threshold answers "weak" (0) once awake long enough;
+    # right after the wake the input is still far below its operating point (the reference
+    # charging): a level above ref reads as below it.
+    m = ReplicaModel.nominal()
+    pu, _ = m.settled_codes(1.8, 27.0, replica.REXT_OHM)
+    c = replica.nominal_comparator(rext_ohm=replica.REXT_OHM, offset_v=0.0, noise_v=0.0, seed=1,
+                                   vdd=1.8, temp=27.0)
+    strong = pu + 1                      # above the threshold: answers 1 when settled
+    c.replica_enable(1000.0, 1)
+    assert c.wake_error_v(1000.0) == pytest.approx(replica.WAKE_ERROR_V)
+    assert c.decide(strong, 0, 0, 1, 1000.0 + 21.0, 1000.0) == 0          # too soon after the wake
+    assert c.decide(strong, 0, 0, 1, 1000.0 + 448.0, 1000.0) == 1         # the check's first decision
+    assert abs(c.wake_error_v(1000.0 + 448.0)) < 2e-6                     # 42 word clocks: under 2 uV
+    # asleep: a decision with en = 1 is refused (the harness would have reported the rise)
+    c.replica_enable(2000.0, 0)
+    with pytest.raises(ReplicaError, match="reported 0"):
+        c.decide(strong, 0, 0, 1, 2100.0, 2000.0)
+    # the next wake starts the settling again
+    c.replica_enable(3000.0, 1)
+    assert c.decide(strong, 0, 0, 1, 3000.0 + 21.0, 3000.0) == 0
+    with pytest.raises(ReplicaError):
+        c.replica_enable(3100.0, 2)

@@ -33,8 +33,10 @@ The lane deck (one per segment, see below)
   n + 1 is launched on ld's falling edge n and loaded one word period after word n. The flops
   add 16 x 24 transistors to the deck's 3 300 or so (the lane top has 2 849), about 12 % more time
   a segment, in place of 16 inv_2 driven from PWL sources at times fixed from ld's expected timing.
-- The static levels (codes, post setting, cal_pd) hang on two kit inverters, one a level;
-  cmp_clk keeps clocking at 23.4 MHz (the drift watchdog) through a kit inverter.
+- The static levels (codes, post setting, cal_pd) hang on two kit inverters, one a level. The
+  replica is asleep, as tx_logic keeps it between the drift watchdog's checks: rep_en and cmp_clk
+  low (tx_cal raises cmp_clk only in a decision), so vddr carries the sleeping replica's leakage.
+  The checks' energy comes from a short deck of this run (below, "The replica's checks").
 - en comes from its own kit inverter and is high from the operating point on, so the driver is
   on and its trim and base gate nets (each carrying the trim gates of all 32 legs from a small
   decode gate or the en buffer, about 3 pF for the weight-16 units' gate net, nt4 when this was
@@ -117,8 +119,6 @@ T_CK = timegrid.ui(4)    # 750 MHz phases
 T_WORD = timegrid.ui(16)  # 187.5 MHz words
 T0 = timegrid.at(1.0e-9)  # first rising edge of phase 0 at the clock buffer's input
 EDGE = timegrid.at(40e-12)  # bench source edges
-T_CMP = timegrid.ui(128)  # comparator clock period, 23.4 MHz (the drift watchdog's clock)
-T_CMP0 = timegrid.ui(6)   # its first falling source edge (2 ns; with phase 270's first fall)
 # The time step and the error tolerance of the lane deck: chosen by the convergence check on one
 # segment at tt against a run at TMAX 2.5 ps and reltol 1e-4 (docs/convergence.md, make
 # convergence): the far end at the eye centres within 1 mV of it. With the source times in full
@@ -322,17 +322,14 @@ def lane_deck(corner, codes, post, words, n_compared_end, behavioural=(), tmax=N
     static = {f"pu{i}": b for i, b in enumerate(bits_of(codes["pu"]))}
     static |= {f"pd{i}": b for i, b in enumerate(bits_of(codes["pd"]))}
     static |= {f"post{i}": int(i < post) for i in range(32)}
-    static |= {"cal_pd": 0}
+    static |= {"cal_pd": 0, "rep_en": 0, "cmp_clk": 0}   # the replica asleep between checks
     lines += ["vs_lo ns_lo 0 {vdd}", "xs_lo ns_lo 0 0 vddb vddb s_lo sky130_fd_sc_hd__inv_2",
               "vs_hi ns_hi 0 0", "xs_hi ns_hi 0 0 vddb vddb s_hi sky130_fd_sc_hd__inv_2",
               "ven sen 0 0",
               "xien sen 0 0 vddb vddb en sky130_fd_sc_hd__inv_2"]
-    # The comparator keeps clocking during data (the drift watchdog), at 23.4 MHz.
-    lines += [f"vcmp scmp 0 {pulse('{vdd}', 0, T_CMP0, T_CMP, T_CMP / 2)}",
-              "xicmp scmp 0 0 vddb vddb cmp_clk sky130_fd_sc_hd__inv_2"]
     nets = {port: ("s_hi" if value else "s_lo") for port, value in static.items()}
     nets |= {port: port for port in [f"d{i}" for i in range(16)] + [
-        "ph0", "ph90", "ph180", "ph270", "en", "cmp_clk", "rext", "cmp_out", "ld", "txp", "txn",
+        "ph0", "ph90", "ph180", "ph270", "en", "rext", "cmp_out", "ld", "txp", "txn",
         "vddc", "vdds", "vddd", "vddr"]}
     nets["vss"] = "0"
     # The replica's own codes, where the lane top has them: in the data phase, with no search or
@@ -551,6 +548,66 @@ def energy_by_supply(records, windows, vdd):
     return out
 
 
+# ---------------------------------------------------------------- the replica's checks
+# tx_logic keeps the replica asleep (rep_en = 0) between the drift watchdog's checks and wakes it
+# WAKE_WAIT word clocks before each (rtl/tx_cal.sv). The lane deck runs the replica asleep; one
+# check, awake and deciding, is a short deck of this run (benches/replica/wake.py check_energy:
+# tx_replica at the lane's codes with kit-buffer sources, from its sleeping operating point),
+# whose energy is added at its duty: one check every WATCH_PERIOD word clocks of drive plus the
+# check itself. The check counted is one that passes, the watchdog's usual one: each side's h-1
+# probe takes HOLD_DECISIONS weak answers and its h+1 probe one strong answer, five word clocks a
+# decision. A failed check (a search after drift) is longer and rare, and is not counted.
+LOGIC_TOP = ROOT / "rtl" / "tx_logic.sv"
+CHECK_PARAMETERS = ("WAKE_WAIT", "WATCH_PERIOD", "HOLD_DECISIONS")
+BITS_PER_WORD_CLOCK = 32        # 3 Gb/s over the 93.75 MHz word clock
+DECISION_WCLK = 5               # word clocks a decision (tx_cal's handshake)
+
+
+def logic_parameters(path=LOGIC_TOP, names=CHECK_PARAMETERS):
+    """{name: default} of tx_logic's parameters named; a missing or unreadable one is a BenchError."""
+    text = Path(path).read_text()
+    out = {}
+    for name in names:
+        found = re.findall(rf"^\s*parameter\s+int\s+unsigned\s+{name}\s*=\s*(\d+)\s*,?", text, re.M)
+        if len(found) != 1:
+            raise spice.BenchError(f"{path}: parameter {name} found {len(found)} times, not once")
+        out[name] = int(found[0])
+    return out
+
+
+def check_duty(params):
+    """The checks' timing in word clocks: {"decisions_side", "awake_wclk", "cycle_wclk"}."""
+    side = params["HOLD_DECISIONS"] + 1
+    check = 2 * side * DECISION_WCLK
+    return {"decisions_side": side, "awake_wclk": params["WAKE_WAIT"] + check,
+            "cycle_wclk": params["WATCH_PERIOD"] + check}
+
+
+def check_energy_per_bit(check_pj, duty):
+    """One check's energy (pJ) spread over the bits of its cycle (pJ/bit)."""
+    if not (isinstance(check_pj, (int, float)) and np.isfinite(check_pj) and check_pj > 0):
+        raise ValueError(f"a check's energy {check_pj!r} pJ is not a positive number")
+    if duty["cycle_wclk"] <= 0 or duty["awake_wclk"] > duty["cycle_wclk"]:
+        raise ValueError(f"the checks' timing {duty} is not possible")
+    return check_pj / (duty["cycle_wclk"] * BITS_PER_WORD_CLOCK)
+
+
+def replica_check(corner, codes, folder):
+    """One check's energy on transistors at the lane's codes, in this run's folder."""
+    from benches.replica import wake
+    params = logic_parameters()
+    duty = check_duty(params)
+    try:
+        e = wake.check_energy(corner.header, corner.netlist, folder, codes["pu"], codes["pd"],
+                              params["WAKE_WAIT"], duty["decisions_side"], duty["decisions_side"])
+    except wake.WakeError as error:
+        raise spice.BenchError(f"the replica's check deck: {error}") from None
+    if e["awake_wclk"] != duty["awake_wclk"]:
+        raise spice.BenchError(f"the check deck was awake {e['awake_wclk']} word clocks, not "
+                               f"{duty['awake_wclk']}")
+    return {"check_pj": e["check_pj"], "awake_ma": e["awake_ma"], **duty, **params}
+
+
 def print_model_figures(figures):
     """Print the model.* figures in the notes' order; every one must be there and finite."""
     missing = [name for name in MODEL_FIGURES if name not in figures]
@@ -627,17 +684,21 @@ def bench_lane(corner, args, behavioural):
     decks = segment_decks(corner, codes, post, words, plan, cw, pw, behavioural, tmax, reltol)
     with ThreadPoolExecutor(max_workers=1) as pool:
         rest = pool.submit(model_bench.stage_rest, first)
+        # the replica's check deck (small) after the stage, in the same thread
+        check = pool.submit(replica_check, corner, codes, corner.folder / "replica_check")
         start = time.time()
         # a failed segment is raised once the stage's thread has ended (the pool waits for it)
         outcomes = run_segments([(folder, deck) for folder, deck, _ in decks], args.jobs)
         wall = time.time() - start
         stage = rest.result()
+        check = check.result()
     tables = [read_segment(folder, tstop) for folder, _, tstop in decks]
     print(f"lane: {n_seg} segments in {wall:.0f} s wall, {args.jobs} at a time")
     return report(corner, stage, codes, words, plan, cw, pw, post, tables,
                   [w for _, w in outcomes], [analysis_seconds(log) for log, _ in outcomes],
                   behavioural, args.plot, transient={"tmax_s": tmax, "reltol": reltol,
-                                                     "logs": [log for log, _ in outcomes]})
+                                                     "logs": [log for log, _ in outcomes]},
+                  check=check)
 
 
 def segment_decks(corner, codes, post, words, plan, cw, pw, behavioural=(), tmax=None, reltol=None):
@@ -651,9 +712,10 @@ def segment_decks(corner, codes, post, words, plan, cw, pw, behavioural=(), tmax
 
 
 def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, behavioural, plot,
-           transient=None):
+           transient=None, *, check):
     """Measure the segments' records, print the figures and write lane_result.json. transient:
-    {tmax_s, reltol, logs} of the segments' runs, recorded with the figures (None in tests)."""
+    {tmax_s, reltol, logs} of the segments' runs, recorded with the figures (None in tests);
+    check: replica_check()'s one check of the replica, added to vddr at its duty."""
     transient = transient or {"tmax_s": TMAX, "reltol": RELTOL, "logs": []}
     points = [run_figure(log, _POINTS) for log in transient["logs"]]
     sizes = [run_figure(log, _SIZE_MB) for log in transient["logs"]]
@@ -677,6 +739,9 @@ def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, 
     turned_on = [turn_on(tb, t_a, t_a + 16 * cw * UI, corner.vdd, conducting_vectors(codes))
                  for tb in tables]
     per_supply = energy_by_supply(tables, windows, corner.vdd)
+    asleep_pj = per_supply["i(vrep)"]
+    checks_pj = check_energy_per_bit(check["check_pj"], check)
+    per_supply["i(vrep)"] = asleep_pj + checks_pj
     energy = sum(per_supply.values())
     # The common mode at the pads over the same windows (row cm_tone).
     cm = [common_mode.common_mode_tones(tb["time"], tb["v(txp)"], tb["v(txn)"], a, bits, UI)
@@ -705,6 +770,11 @@ def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, 
           f"energy over the compared bits as they leave the driver (latency {driver.latency_ui} UI)")
     for name, pj in per_supply.items():
         print(f"lane: energy from {SUPPLIES[name]}: {pj:.3f} pJ/bit, {100 * pj / energy:.1f} % of the total")
+    print(f"lane: replica: {asleep_pj:.4f} pJ/bit asleep (the lane deck) + {checks_pj:.4f} pJ/bit of "
+          f"its checks: {check['check_pj']:.1f} pJ a check (this run's check deck, awake "
+          f"{check['awake_wclk']} word clocks: WAKE_WAIT {check['WAKE_WAIT']} and "
+          f"{2 * check['decisions_side']} decisions, {check['awake_ma']:.3f} mA while deciding) "
+          f"once every {check['cycle_wclk']} word clocks ({check['cycle_wclk'] * BITS_PER_WORD_CLOCK} bits)")
     for s, tone in enumerate(cm):
         print(f"lane: segment {s}: common mode at the pads over its {tone.n_ui} compared UI from "
               f"{tone.t_start * 1e9:.4f} ns: mean {tone.mean_v:.4f} V, {tone.pp_mv:.2f} mV "
@@ -754,6 +824,8 @@ def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, 
         "bits_compared": result.bits_compared, "bit_errors": result.bit_errors,
         "eye_height_mv": result.eye_height_mv, "eye_width_ui": result.eye_width_ui,
         "energy_pj_per_bit": energy, "energy_pj_per_bit_by_supply": per_supply,
+        "replica_energy": {"asleep_pj_per_bit": asleep_pj, "checks_pj_per_bit": checks_pj,
+                           "check": check},
         "cm_tone_mv": cm_worst[common_mode.TONE_HZ][1], "cm_pp_mv": cm_pp,
         "cm_1g5_mv": cm_worst[1.5e9][1], "cm_6g_mv": cm_worst[6e9][1],
         "common_mode": [{"t_start_s": tone.t_start, "n_ui": tone.n_ui, "mean_v": tone.mean_v,

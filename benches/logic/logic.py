@@ -35,6 +35,13 @@ Cases (each self-checking, each with a fixed seed):
                       pinned at 63 and 0, cal_unreachable raised after PIN_DECISIONS decisions at the rail
   timeout             a dead comparator (cmp_out stuck at 0, then at 1): cal_timeout raised when the
                       phase's time-out runs out, and the bring-up finishes (cal_done) with codes held
+  replica_sleep       the replica's enable rep_en: 0 from reset, up with en for the bring-up and
+                      down after its last decision, then up only for each watchdog check, WAKE_WAIT
+                      word clocks before its first probe code and down where the check ends (awake
+                      WAKE_WAIT + 5 word clocks a decision), every decision awake, each check
+                      WATCH_PERIOD word clocks after the last one ended, en (the driver's) up
+  replica_sleep_stuck a comparator dead after the bring-up: asleep from cal_stuck on; CTRL enable 0:
+                      rep_en and en 0 and no decision
   prbs7, prbs31       d over the 2:1 stage against txlane/prbs.py (LINK.send written after the
                       reset): a piece of the sequence; after a reseed, the sequence from its start,
                       word-aligned (low half first)
@@ -96,6 +103,10 @@ from txlane.spice import print_cpu          # noqa: E402
 
 # tx_logic's default parameters (rtl/tx_logic.sv), which the checks below use.
 REPLICA_WAIT = 64
+WAKE_WAIT = 40                      # word clocks a check wakes the replica before its first probe
+HOLD_DECISIONS = 4
+MOVE_DECISIONS = 8
+DECISION_WCLK = 5                   # word clocks a decision (the handshake)
 PHASE_TIMEOUT = 256
 WATCH_PERIOD = 512
 PIN_DECISIONS = 4
@@ -393,7 +404,24 @@ def check_handshake(r):
     for d in r["decisions"]:
         check(d["t_ns"] - d["t_change_ns"] >= 2 * wp - 1e-3,
               f"cmp_clk rose {d['t_ns'] - d['t_change_ns']:.2f} ns after a code change")
-        check(d["en"] == 1, "a decision with en = 0")
+        check(d["en"] == 1, "a decision with the replica asleep (rep_en = 0)")
+
+
+def awake_intervals(trace, end_wclk):
+    """[(rise, fall), ...] word clocks of the replica's enable rep_en at 1 (fall = end_wclk while
+    still awake at the end of the run)."""
+    out, rise, last = [], None, 0
+    for rec in trace:
+        check(rec.get("rep_en") in (0, 1), f"rep_en unknown or missing in the trace at word clock "
+                                            f"{rec.get('wclk')}")
+        if rec["rep_en"] and not last:
+            rise = rec["wclk"]
+        elif last and not rec["rep_en"]:
+            out.append((rise, rec["wclk"]))
+        last = rec["rep_en"]
+    if last:
+        out.append((rise, end_wclk))
+    return out
 
 
 # ---------------------------------------------------------------------- cases
@@ -676,6 +704,84 @@ class Bench:
                          f"done at {f['cal_done']}, codes {got}")
         return "; ".join(notes)
 
+    # -- the replica asleep between the checks
+    def replica_sleep(self):
+        """rep_en: 0 from reset, 1 from the bring-up's start (with en) to its last decision, then 1
+        only for each watchdog check: WAKE_WAIT word clocks before its first probe code and until
+        the check ends; every decision is taken awake; the checks come WATCH_PERIOD word clocks
+        after the previous one ended, as with a replica that never sleeps; en stays 1."""
+        n = 6000
+        r = self.run(comparator(), word_clocks=n)
+        flags_ok(r)
+        check_handshake(r)
+        tr = r["trace"]
+        check(tr[0]["rep_en"] == 0, "rep_en is not 0 at the release of the reset")
+        awake = awake_intervals(tr, n)
+        check(len(awake) >= 3, f"the replica woke {len(awake)} times in {n} word clocks")
+        en_rise = next(rec["wclk"] for rec in tr if rec["en"] == 1)
+        check(awake[0][0] == en_rise, f"rep_en rose at word clock {awake[0][0]}, en at {en_rise}")
+        check(all(rec["en"] == 1 for rec in tr if rec["wclk"] >= en_rise),
+              "en (the driver's enable) fell after the bring-up")
+        decs = r["decisions"]
+        for d in decs:
+            check(any(a <= d["wclk"] < b for a, b in awake),
+                  f"a decision at word clock {d['wclk']} outside the replica's awake intervals")
+        boot = [d for d in decs if d["wclk"] < awake[0][1]]
+        check(boot and awake[0][1] - boot[-1]["wclk"] <= DECISION_WCLK,
+              f"the replica stayed awake to word clock {awake[0][1]} after the bring-up's last "
+              f"decision at {boot[-1]['wclk'] if boot else None}")
+        lengths = []
+        for k, (a, b) in enumerate(awake[1:], start=1):
+            if b == n:
+                break                         # a check cut by the end of the run
+            inside = [d for d in decs if a <= d["wclk"] < b]
+            probe_at = next((rec["wclk"] for rec in tr if rec["wclk"] >= a and rec["probe"] == 1), None)
+            check(probe_at == a + WAKE_WAIT, f"check {k}: first probe code at word clock {probe_at}, "
+                                             f"{WAKE_WAIT} after the wake at {a} expected")
+            check(inside and inside[0]["wclk"] >= a + WAKE_WAIT + 2,
+                  f"check {k}: a decision {inside[0]['wclk'] - a if inside else None} word clocks "
+                  f"after the wake, before the wait of {WAKE_WAIT} and the handshake")
+            check(b - a == WAKE_WAIT + DECISION_WCLK * len(inside),
+                  f"check {k}: awake {b - a} word clocks for {len(inside)} decisions (the wait of "
+                  f"{WAKE_WAIT} and {DECISION_WCLK} a decision expected)")
+            check(a - awake[k - 1][1] == WATCH_PERIOD - WAKE_WAIT,
+                  f"check {k}: woke {a - awake[k - 1][1]} word clocks after the last one ended, "
+                  f"WATCH_PERIOD - WAKE_WAIT = {WATCH_PERIOD - WAKE_WAIT} expected")
+            lengths.append(b - a)
+        check(lengths, "no whole check in the run")
+        drive = n - awake[0][1]
+        on = sum(min(b, n) - a for a, b in awake[1:])
+        return (f"bring-up awake word clocks {awake[0][0]}..{awake[0][1]}; {len(lengths)} whole "
+                f"checks awake {min(lengths)}..{max(lengths)} word clocks each (wait {WAKE_WAIT}); "
+                f"awake {on} of {drive} word clocks of drive ({100 * on / drive:.1f} %)")
+
+    def replica_sleep_stuck(self):
+        """A comparator that stops answering after the bring-up: once cal_stuck stops the watchdog
+        the replica stays asleep; and it is asleep while the lane is disabled (CTRL enable 0)."""
+        n = 4000
+        comp = comparator()
+        r = self.run(comp, word_clocks=n, cmp_stuck_after={"wclk": 700, "value": 0})
+        f = r["flags"]
+        check(f["cal_stuck"] is not None, "cal_stuck did not rise with a dead comparator")
+        awake = awake_intervals(r["trace"], n)
+        last = awake[-1]
+        check(last[1] <= f["cal_stuck"] + 1,
+              f"the replica awake at word clock {last[1]} after cal_stuck at {f['cal_stuck']}")
+        check(r["final"]["rep_en"] == 0 and r["final"]["en"] == 1,
+              f"at the end rep_en {r['final']['rep_en']}, en {r['final']['en']} (0 and 1 expected)")
+        # CTRL (address 0) enable = 0 after the bring-up: en and rep_en low, no wake.
+        off = 1500
+        r2 = self.run(comp, word_clocks=off + 1200, registers=[[0, 0x00, off]])
+        after = [rec for rec in r2["trace"] if rec["wclk"] >= off]
+        check(after and after[0]["wclk"] <= off + 3 and after[0]["rep_en"] == after[0]["en"] == 0
+              and all(rec["rep_en"] == 0 and rec["en"] == 0 for rec in after),
+              "the replica or the driver enabled while CTRL enable is 0")
+        check(r2["final"]["rep_en"] == 0, "the replica awake at the end of the disabled run")
+        check(not [d for d in r2["decisions"] if d["wclk"] > off + 2], "a decision while disabled")
+        return (f"cal_stuck at word clock {f['cal_stuck']}, last awake {last[0]}..{last[1]}, asleep "
+                f"after; disabled at word clock {off}: rep_en and en 0 from word clock {after[0]['wclk']} "
+                f"to the end ({off + 1200})")
+
     # -- data
     def prbs_case(self, sel, gen, name):
         reseed_at = 600
@@ -863,6 +969,8 @@ def main(argv=None):
         ("drift_wide_step", bench.drift_wide_step),
         ("unreachable", bench.unreachable),
         ("timeout", bench.timeout),
+        ("replica_sleep", bench.replica_sleep),
+        ("replica_sleep_stuck", bench.replica_sleep_stuck),
         ("prbs7", lambda: bench.prbs_case(0, prbs.prbs7, "PRBS7")),
         ("prbs31", lambda: bench.prbs_case(1, prbs.prbs31, "PRBS31")),
         ("user_word", bench.user_word),

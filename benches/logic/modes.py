@@ -233,7 +233,7 @@ DATA_REGISTERS = {
     "tx_ser2": {"h_q": "a half (data)", "d_q": "a half (data)",
                 "post_q": "the thermometer, reloaded from the setting at every falling ld edge"},
     "tx_cal": {n: "a code 0..63 or one bit"
-               for n in ("side_q", "boot_q", "arr_q", "rpu_q", "rpd_q", "puh_q", "pdh_q", "en_q",
+               for n in ("side_q", "boot_q", "arr_q", "rpu_q", "rpd_q", "puh_q", "pdh_q", "en_q", "repen_q",
                          "cmpclk_q", "done_q", "tout_q", "unr_q", "stuck_q", "sync1_q", "sync2_q",
                          "apu_q", "apd_q", "fail_q", "hold_q")},
     "tx_slew": {"pu_q": "a code 0..63", "pd_q": "a code 0..63"},

@@ -40,13 +40,13 @@ module tb_lane_logic;
     logic [15:0] d;
     logic [31:0] post;
     logic [5:0]  pu, pd, rpu, rpd;
-    logic        en, cal_pd, cmp_clk, cal_done, cal_timeout, cal_unreachable, cal_probe,
+    logic        en, rep_en, cal_pd, cmp_clk, cal_done, cal_timeout, cal_unreachable, cal_probe,
                  cal_search, reg_refused, cal_stuck, oob_busy, wclk;
     logic [7:0]  reg_rdata;
 
     tx_logic dut (.ld(ld), .rst(rst), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
                   .user_word(user_word), .cmp_out(cmp_out), .d(d), .post(post), .pu(pu), .pd(pd),
-                  .rpu(rpu), .rpd(rpd), .en(en), .cal_pd(cal_pd), .cmp_clk(cmp_clk),
+                  .rpu(rpu), .rpd(rpd), .en(en), .rep_en(rep_en), .cal_pd(cal_pd), .cmp_clk(cmp_clk),
                   .cal_done(cal_done), .cal_timeout(cal_timeout),
                   .cal_unreachable(cal_unreachable), .cal_probe(cal_probe),
                   .cal_search(cal_search), .reg_refused(reg_refused), .wclk(wclk),

@@ -77,18 +77,19 @@ def schedule(trace, decisions, word_ns):
     """The replay from the logic's run: (t0_ns, states, edges).
 
     states: [(t_ns, {"pu", "pd", "cal_pd", "en"}), ...] from the trace, the first the state before
-    en rises (en = 0); edges: [(t_rise_ns, t_fall_ns), ...] one per decision. t0_ns is the logic
+    en rises (en = 0; "en" is the replica's enable, the trace's rep_en, which tx_logic lowers
+    again when the bring-up's searches end); edges: [(t_rise_ns, t_fall_ns), ...] one per decision. t0_ns is the logic
     time of the transient's t = 0."""
     if not trace or not decisions:
         raise ReplayError("the logic's run has no trace or no decisions")
-    keys = ("rpu", "rpd", "cal_pd", "en")
+    keys = ("rpu", "rpd", "cal_pd", "rep_en")
     for rec in trace:
         missing = [k for k in keys + ("t_ns",) if k not in rec]
         if missing:
             raise ReplayError(f"trace record {rec} lacks {missing}")
     states = []
     for rec in trace:
-        st = {"pu": rec["rpu"], "pd": rec["rpd"], "cal_pd": rec["cal_pd"], "en": rec["en"]}
+        st = {"pu": rec["rpu"], "pd": rec["rpd"], "cal_pd": rec["cal_pd"], "en": rec["rep_en"]}
         cmp.input_levels(st["pu"], st["pd"], st["cal_pd"], st["en"])   # refuses bad levels
         if states and st == states[-1][1]:
             continue
@@ -98,7 +99,8 @@ def schedule(trace, decisions, word_ns):
     if states[0][1]["en"] != 0:
         raise ReplayError("the trace does not start with en = 0 (the bring-up's first state)")
     rises = [i for i in range(1, len(states)) if states[i][1]["en"] == 1]
-    if not rises or any(s["en"] == 0 for _, s in states[rises[0]:]):
+    t_last = float(decisions[-1]["t_ns"])
+    if not rises or any(s["en"] == 0 for t, s in states[rises[0]:] if t <= t_last):
         raise ReplayError("en does not rise once and stay high over the bring-up search")
     t_en = states[rises[0]][0]
     t0 = t_en - LEAD_NS

@@ -52,7 +52,8 @@ This page gives the design, the timing it relies on, and what was simulated.
 | d[15:0] | out | the next 16 bits to tx_mux16to4, d[0] first in time |
 | post[31:0] | out | the de-emphasis thermometer: post[i] = 1 puts leg i on the post tap |
 | pu[5:0], pd[5:0] | out | the driver's impedance codes (the two tx_sst_half): 0..63, bit 0 the half unit, bits 1..5 the units of weight 1 to 16 (txlane/codes.py) |
-| rpu[5:0], rpd[5:0], cal_pd, en, cmp_clk | out | the replica's codes (six bits, as pu, pd), its side select, the enable, the comparator strobe |
+| rpu[5:0], rpd[5:0], cal_pd, en, cmp_clk | out | the replica's codes (six bits, as pu, pd), its side select, the lane's enable (the driver halves; the replica's in the bring-up through rep_en), the comparator strobe |
+| rep_en | out | the replica's enable (tx_replica en: its legs and divider): 1 in the bring-up and in each watchdog check only ("Replica sleep") |
 | cal_done, cal_timeout, cal_unreachable, cal_stuck | out | calibration flags (below) |
 | cal_probe, cal_search | out | a watchdog probe or a search code is on the replica side cal_pd selects |
 | reg_refused | out | a write was refused (sticky until CTRL clear or reset) |
@@ -398,10 +399,59 @@ row at a rail (0 or 63) that ask to go beyond it raise cal_unreachable (sticky):
 outside the code range. A pinned search never settles, so it also ends by the time-out; the lane
 then drives with the rail code. cal_timeout and cal_unreachable say whether the bring-up's codes
 are to be trusted. A restart clears cal_done, cal_timeout and cal_unreachable. CTRL enable = 0
-stops the sequencer, en = 0 (the outputs high-impedance, the replica off); enable = 1 restarts
-it. The longest bring-up, both searches timing out and both codes moving 32 steps, ends within
+stops the sequencer, en = 0 and rep_en = 0 (the outputs high-impedance, the replica off);
+enable = 1 restarts it. The longest bring-up, both searches timing out and both codes moving 32 steps, ends within
 64 + 2 x (256 + 5) + 128 + 1, under 720 word clocks of the first wclk edge; the longest that
 settles (both codes 32 steps from the start code) within 64 + 2 x 165 + 128 + 1 = 523.
+
+### Replica sleep (rep_en)
+
+The replica (tx_replica: four legs into rext, the pull-down pair, the res_high_po divider) draws
+about 2.2 mA whenever its enable is 1 (its header), 1.31 pJ/bit of the lane's energy when it was
+on the lane's en (lane bench at tt, main at e130a86), though after the bring-up it decides only in
+the watchdog's checks: 10 decisions (50 word clocks) every WATCH_PERIOD = 512 word clocks when a
+check passes. tx_cal therefore drives the replica's enable on its own pin, rep_en, separate from
+en because en also enables the two driver halves, which must stay on while the replica sleeps:
+
+- rep_en is a register, 0 after reset, in ST_OFF and in ST_HOLD (drive between checks, and after
+  cal_stuck, which stops the checks), 1 in ST_WAIT (the bring-up's REPLICA_WAIT, rising with en),
+  ST_STEP and ST_PROBE, and in ST_WAKE, a state of WAKE_WAIT word clocks that each check starts
+  with. It falls at the edge where the bring-up's pull-down search settles or a check ends.
+- A check is due WATCH_PERIOD word clocks after the last one ended, as before; ST_HOLD leaves for
+  ST_WAKE WAKE_WAIT word clocks earlier, so the first probe code still comes at that word clock
+  (the checks' times, and the drift figures' timing, are those of a replica that never sleeps).
+  A woken check always runs to its end (a watchdog check once started is not cut, as in ST_PROBE).
+  A passing check keeps the replica awake WAKE_WAIT + 50 = 90 word clocks of every 562 (16 %).
+- WAKE_WAIT = 40 word clocks (427 ns; the first decision's cmp_clk edge 2 word clocks after the
+  probe code, 42 word clocks = 448 ns after rep_en rises). Measured on transistors (schematic of
+  tx_replica, benches/replica/wake.py settling(): the replica bench's deck, the codes held at the
+  corner's calibrated codes, cmp_clk low, en stepped from its sleeping operating point; the
+  comparator's input difference v(inp) - v(inn) against its operating point awake):
+
+  | corner (codes pu/pd) | within 1 mV | within 0.1 mV | within 0.02 mV | error at 42 word clocks |
+  |---|---|---|---|---|
+  | tt (20/17) | 218 ns | 291 ns | 343 ns | -0.8 uV (cal_pd 0), -1.1 uV (1) |
+  | ss (50/51) | 232 ns | 309 ns | 364 ns | -1.6 uV |
+  | ff (7/6)   | 212 ns | 284 ns | 335 ns | -0.8 uV |
+
+  The same within 0.2 ns for cal_pd 0 and 1. The slow part is the reference: the divider's two
+  20.4 kohm arms (10.2 kohm) into its 1.9 pF bypass and, through the always-on select copy, the
+  1 pF hold capacitor at inn, a time constant of 32 ns at tt and 34 ns at ss (the error's ratio
+  from one word clock to the next, 0.717 / 0.729, over word clocks 10 to 40); the legs into rext
+  settle within a few ns. The wait puts the first decision 2.4 time constants (8 word clocks at
+  ss) beyond the 0.02 mV point, a tenth of the 0.2 mV that a decision's own settling leaves
+  (replica_ref_shift) and a twenty-fifth of the comparator's stated 0.5 mV noise. Runs (scratch,
+  from the worktree at the commit that brought rep_en; the tt header and netlist of a
+  `signoff sim signoff/tx.toml replica --corner tt` run folder, the ss and ff headers that copy
+  with the kit's ss / ff files, 100 / 0 C and 1.71 / 1.89 V, as signoff/tx.limits.toml's
+  corners): `python benches/replica/wake.py --header H --netlist N --workdir W --pu P --pd D`,
+  27 to 29 CPU s a corner.
+- The bring-up's REPLICA_WAIT (64 word clocks, 683 ns) is longer than the wake-up's 42.
+- The model's comparator (model/replica.py) takes the wake-up into account: the harness tells it
+  each change of rep_en, and a decision's input carries the wake-up error, fitted at ss
+  (WAKE_ERROR_V, WAKE_TAU_NS), so that a wait too short for the replica shows in the model's
+  drift runs.
+- The logic bench's replica_sleep and replica_sleep_stuck cases check it (below).
 
 ### After the bring-up: a comparator that stops answering or answers at random (cal_stuck)
 
@@ -633,7 +683,7 @@ one-step moves (4 word clocks a step) add at most 12 word clocks to a restoratio
 
 Every state machine returns to its reset state from any code it does not use:
 
-- tx_cal: a state code beyond ST_HOLD (the 3-bit state has five states), the search mode's
+- tx_cal: a state code beyond ST_WAKE (the 3-bit state has six states), the search mode's
   unused code 3 (not a member of its enum), a decision count beyond 4, a confirmation count
   beyond its probe's last or a failed-check count beyond STUCK_CHECKS - 1 send it to ST_OFF at the
   next edge, and from there the bring-up restarts (the held codes, which are data rather than
@@ -668,6 +718,7 @@ synthesis showed), which adds unused codes that the RTL never names.
 | PRESET_GEN1 | 10 | the 1.5 Gb/s preset (data only; the bursts have none), the model's choice at ss, docs/presets.md section "1.5 Gb/s (Gen1)" |
 | START_CODE | 32 | the codes after reset and the bring-up's first decision (the middle of 0..63) |
 | REPLICA_WAIT | 64 | word clocks from en rising to the first decision |
+| WAKE_WAIT | 40 | word clocks that a check wakes the replica (rep_en) before its first probe code: the replica's wake-up settling, within 0.02 mV by 364 ns at ss, with 8 word clocks of margin ("Replica sleep"); 1 to REPLICA_WAIT, below WATCH_PERIOD |
 | PHASE_TIMEOUT | 256 | word clocks a search may take |
 | WATCH_PERIOD | 512 | word clocks between watchdog checks |
 | PIN_DECISIONS | 4 | decisions at a rail that raise cal_unreachable |
@@ -831,11 +882,12 @@ What the keys mean with the two sets of codes:
 
 | key | meaning |
 |---|---|
-| decide(pu, pd, cal_pd, en, t_ns, t_change_ns) | pu, pd are the REPLICA's codes (rpu, rpd; the signature keeps its names); t_change_ns is the last change of rpu, rpd, cal_pd or en |
+| decide(pu, pd, cal_pd, en, t_ns, t_change_ns) | pu, pd are the REPLICA's codes (rpu, rpd; the signature keeps its names), en is the replica's enable rep_en; t_change_ns is the last change of rpu, rpd, cal_pd or rep_en |
+| replica_enable(t_ns, rep_en) | called at each change of rep_en on a comparator that has it (the model's, for its wake-up) |
 | trace[i]["pu"], ["pd"] | the DRIVER's codes (moving one step at a time to the held codes) |
 | trace[i]["rpu"], ["rpd"] | the REPLICA's codes (search and probe codes, else the held codes) |
 | trace[i]["probe"], ["search"] | cal_probe, cal_search: the replica side that cal_pd selects carries a probe or a search code |
-| trace | one record at the release and one at each change of pu, pd, rpu, rpd, cal_pd, en, probe or search |
+| trace | one record at the release and one at each change of pu, pd, rpu, rpd, cal_pd, en, rep_en, probe or search ("en" the lane's enable, "rep_en" the replica's) |
 | decisions[i]["pu"], ["pd"] | decide()'s arguments: the REPLICA's codes ("rpu", "rpd" repeat them) |
 | final["pu"], ["pd"]; final["rpu"], ["rpd"] | the driver's codes; the replica's, at the end of the run |
 | samples[i]["pu"], ["pd"]; ["rpu"], ["rpd"] | as in the trace |
