@@ -4,13 +4,22 @@
 * MSB, larger = stronger), cal_pd (0: pull-up search against rext, 1: pull-down search), cmp_clk
 * (rising edge evaluates), rext (pin of the external precision resistor, 422 ohm 0.1 % to vss on
 * the board), cmp_out (1 when the selected level is above vdd/2, held by a latch through the rest
-* of the cmp_clk period), en, vdd, vss.
+* of the cmp_clk period), en (tx_logic's rep_en, not the driver's en: 1 in the bring-up and in
+* each watchdog check only, so the replica sleeps between the checks), vdd, vss.
 *
 * Topology
 * - Trim decode as in tx_sst_half: PMOS trim gate k = NAND(pu_k, enable), NMOS trim gate k =
 *   AND(pd_k, enable), PMOS base gate = NOT enable, NMOS base gate = enable, six bits a side.
 *   en = 0 turns off every leg and the divider (no static current; the StrongARM draws none
-*   while cmp_clk is low).
+*   while cmp_clk is low). tx_logic holds en (its rep_en) at 0 between the watchdog's checks and
+*   raises it WAKE_WAIT = 40 word clocks before a check's first probe code; the first decision
+*   comes 42 word clocks (448 ns) after the wake. Wake-up settling from the sleeping operating
+*   point (benches/replica/wake.py settling(), schematic, codes held at the corner's calibrated
+*   ones, cmp_clk low): the comparator's input difference within 0.02 mV of its operating point
+*   343 / 364 / 335 ns after en rises at tt / ss / ff (within 0.1 mV after 291 / 309 / 284 ns),
+*   within 2 uV at the first decision; the slow node is the reference (the divider's 10.2 kohm
+*   into its 1.9 pF bypass and, through the always-on select copy, the 1 pF hold capacitor at
+*   inn: a time constant of 32 / 34 / 31 ns). docs/logic.md, "Replica sleep", gives the runs.
 * - tx_replica_leg is a copy of tx_sst_half_leg (see the note at the subcircuit). 4 legs with
 *   m = p = 1, post = 0 (pull-up conducting) drive rext, which balances at vdd/2 when one leg is
 *   4 x 422 = 1688 ohm with vdd/2 across it. The driver's operating point (50 ohm load to vdd/2)
@@ -55,9 +64,13 @@
 * Sizes and why
 * - Input pair 4 x (4 um / 0.5 um) per side: area for offset; the offset sets part of the
 *   impedance error (about 4 dv / vdd at the trip point). THIS IS THE SIZE THAT LIMITS THE BLOCK:
-*   the untrimmed offset is the largest random term after the replica-to-driver mismatch; the
-*   replica bench's ten mismatch samples at tt (offset and leg mismatch together, five-bit trim)
-*   spread the calibrated impedance by a sigma of about 0.3 ohm.
+*   the untrimmed offset is the largest random term after the replica-to-driver mismatch (the
+*   replica bench's mismatch figures: Simulated, below).
+* - Multi-device instances (input pair, tail, divider switches, select, reference-copy and
+*   isolation gates) are written mult = N m = N: the kit divides a FET's mismatch by
+*   sqrt(l w mult) (models_fet.spice of its combined models), while m alone copies one draw to
+*   all N, sqrt(N) times the mismatch of the N devices (the pair's offset sigma 3.36 mV with m = 4
+*   alone, 1.68 mV with mult = 4). The legs (tx_replica_leg) are the driver's leg's copy.
 * - Latch NMOS/PMOS 2 um / 0.3 um, reset PMOS 1 um (tail reset the same), tail 2 x 4 um: resolve
 *   a 0.1 mV input in under 0.6 ns at tt (scratch deck while sizing).
 * - Divider arms 20.4 kohm of 5.73 um wide poly (w x l = 2005 um2 per arm): res_high_po mismatch
@@ -96,14 +109,23 @@
 *   the divider.
 * - Logic (decode, buffers, SR latch, NOR): near-minimum static CMOS, not critical.
 *
-* Energy: only the selected side conducts. Supply current at the operating point
+* Energy: asleep between the checks (en = 0) the cell draws its leakage, 0.09 uW at tt
+*   (benches/replica/wake.py, scratch runs on the worktree of e868629 with the tt header and
+*   netlist of a replica bench run folder at fa34657: mult changes nothing at a corner; tt codes
+*   20 / 17). One passing check awake (the wait of 40 word clocks and ten decisions, 90 word
+*   clocks in all, and 10 word clocks after) drew 3759 pJ at tt (benches/lane/lane.py
+*   replica_check on that header and netlist; 2.17 mA while deciding): once every 562 word
+*   clocks (17 984 bits) it is 0.209 pJ/bit (estimate from that scratch run; the lane bench
+*   measures the check in its own run and adds it at this duty). Awake, only the selected side
+*   conducts. Supply current at the operating point
 *   (en = 1, cmp_clk low), at the codes the replica bench finds (the bench prints it): 2.171 /
 *   2.153 mA at tt (cal_pd 0 / 1, codes 20 / 17), 2.061 / 2.054 mA at ss (50 / 51), 2.278 /
 *   2.241 mA at ff (7 / 6); with both sides on, the cell before this change drew 4.398 / 4.261 mA
 *   at tt, 4.074 / 4.074 at ss and 4.330 / 4.330 at ff (five-bit trim, codes 10 / 8, 25 / 25,
 *   3 / 2; scratch decks, where the gated cell on the five-bit leg drew 2.308 / 2.135, 2.061 /
 *   2.049 and 2.247 / 2.139 mA). At tt about 2.1 mA saved, about 1.25 pJ/bit of the lane's
-*   energy at 3 Gb/s (estimate; the lane bench measures it).
+*   energy at 3 Gb/s (estimate, from before the sleep; the lane bench measured the awake replica
+*   at 1.31 pJ/bit at tt on main at e130a86, before the sleep).
 *
 * Wire loads: MIM capacitors estimated at 0.15 fF/um of metal and about 2 fF/um2 of MIM: rext,
 * pdn, sel and rsel about 100 um each, each trim gate net and enable net along eight legs about
@@ -127,11 +149,20 @@
 *   51.00 ohm (tt); 50 / 51, 50.87 / 51.29 ohm (ss); 7 / 6, 49.77 / 51.12 ohm (ff).
 *   Without the isolation (the cell before this change, five-bit trim, scratch replay of the
 *   five-bit bench's search at tt) the shift settled at -3.79 mV.
-*   Mismatch: two samples at ff (`signoff sim signoff/tx.toml replica --corner ff --samples 2
-*   -j 2`, at a734aca, seeds 1 and 2): ref_shift_mv 0.201 / 0.190 mV, codes 7 / 6 and 7 / 7,
-*   zout 49.74 / 51.11 and 49.95 / 49.72 ohm. Not simulated: the other mismatch samples (ten a
-*   corner for the 5 % rows), supply noise, the lane's switching currents on vdd during a
-*   comparison, extracted layout of this cell.
+*   The tt corner run again with the sleeping replica's logic (rep_en) and mult (the replay
+*   follows rep_en): the same codes, zout and ref_shift_mv 0.1936 mV.
+*   Mismatch at tt, ten samples (`signoff sim signoff/tx.toml replica --corner tt --samples 10
+*   -j 2`, seeds 1 to 10, the number CI runs; tx_sst_half extracted):
+*     before (m without mult here and in the merged extraction; fa34657): zout_pu 49.476 to
+*       51.170 ohm, sigma 0.447; zout_pd 50.288 to 51.092, sigma 0.307; codes pu 18..21, pd 17..18;
+*     mult in this cell only (2be211e): zout_pu 49.988 to 50.624, sigma 0.223; zout_pd 50.230 to
+*       51.092, sigma 0.252; pu 19..20, pd 17..18;
+*     mult here and in the merged extraction of tx_sst_half (layout/merge_parallel.py, make
+*       extract again): zout_pu 50.026 to 50.599, sigma 0.207; zout_pd 50.228 to 51.078, sigma
+*       0.250; pu 19..20, pd 17..18 (sample sigmas over the ten; the corner run unchanged).
+*   An earlier pair of samples at ff (at a734aca, m without mult): zout 49.74 / 51.11 and
+*   49.95 / 49.72 ohm. Not simulated: mismatch samples at ss and ff with mult, supply noise, the
+*   lane's switching currents on vdd during a comparison, extracted layout of this cell.
 
 * tx_replica_leg: MUST MATCH tx_sst_half_leg in circuits/tx_sst_half.spice device for device
 * (same devices, sizes, junction areas and ports); copied from it, only the name differs.

@@ -190,3 +190,12 @@ def test_check_streaks_counts_failed_checks_in_a_row():
              _rec(60, probe=1), _rec(70)]
     assert lb.check_streaks(trace) == (3, 2, 2)
     assert lb.check_streaks([_rec(0)]) == (0, 0, 0)
+
+
+def test_awake_intervals_of_rep_en():
+    trace = [{"wclk": 0, "rep_en": 0}, {"wclk": 3, "rep_en": 1}, {"wclk": 200, "rep_en": 0},
+             {"wclk": 672, "rep_en": 1}, {"wclk": 762, "rep_en": 0}, {"wclk": 1234, "rep_en": 1}]
+    assert lb.awake_intervals(trace, 1300) == [(3, 200), (672, 762), (1234, 1300)]
+    assert lb.awake_intervals([{"wclk": 0, "rep_en": 0}], 10) == []
+    with pytest.raises(lb.CaseFailure, match="rep_en"):
+        lb.awake_intervals([{"wclk": 0, "en": 1}], 10)

@@ -78,6 +78,17 @@ of CPU. Segment 0's deck rerun beside e130a86's (six-digit source times, TMAX 20
 whole model file), one thread each: 640.6 against 792.8 s of analysis (10.0 against 12.4 CPU s a
 compared bit), 5 376 against 6 529 time points, 0.55 against 2.35 GB.
 
+The energy (row energy, energy_stretch): each supply's charge over the window of the compared bits
+(below), per compared bit. The replica (vddr) sleeps in the lane deck, as tx_logic keeps it
+between the drift watchdog's checks; its checks are a short deck of this run (replica_check:
+benches/replica/wake.py check_energy, tx_replica at the lane's codes from its sleeping operating
+point, WAKE_WAIT word clocks of wake-up and the ten decisions of a passing check), whose energy is
+added at its duty, one check every WATCH_PERIOD word clocks of drive plus the check's own 50,
+32 bits a word clock (the parameters read from rtl/tx_logic.sv). Scratch estimate at tt (the
+check deck alone, replica_check on the tt header and netlist of a replica bench run, before this
+bench ran it): 3759 pJ a check, 0.209 pJ/bit, against 1.31 pJ/bit for the replica always on at
+e130a86; the check deck costs about 40 CPU s, beside the segments.
+
 The common mode at the pads (row cm_tone; txlane.common_mode): for each segment, (v(txp) +
 v(txn)) / 2 over its compared bits as they leave the driver (the window of the energy figure:
 16 x SEGMENT_WORDS UI from half a UI before the near-end eye's best phase of the first compared
