@@ -440,12 +440,17 @@ en because en also enables the two driver halves, which must stay on while the r
   from one word clock to the next, 0.717 / 0.729, over word clocks 10 to 40); the legs into rext
   settle within a few ns. The wait puts the first decision 2.4 time constants (8 word clocks at
   ss) beyond the 0.02 mV point, a tenth of the 0.2 mV that a decision's own settling leaves
-  (replica_ref_shift) and a twenty-fifth of the comparator's stated 0.5 mV noise. Runs (scratch,
-  from the worktree at the commit that brought rep_en; the tt header and netlist of a
-  `signoff sim signoff/tx.toml replica --corner tt` run folder, the ss and ff headers that copy
-  with the kit's ss / ff files, 100 / 0 C and 1.71 / 1.89 V, as signoff/tx.limits.toml's
-  corners): `python benches/replica/wake.py --header H --netlist N --workdir W --pu P --pd D`,
-  27 to 29 CPU s a corner.
+  (replica_ref_shift) and a twenty-fifth of the comparator's stated 0.5 mV noise. The transient
+  starts from the operating point with en = 0, the state after a long sleep, in which the
+  floating reference has leaked to near vdd: after the 5.5 us between two checks the reference
+  is still near its level (1.9 pF), so a check's wake-up settles sooner than this. Runs
+  (scratch, schematic of tx_replica, the worktree of e868629 before its commit; the tt header and
+  netlist of the run folder of `signoff sim signoff/tx.toml replica --corner tt --samples 10` at
+  fa34657, and for ss and ff copies of that header with the kit's ss / ff files, high / low
+  passives, 100 / 0 C and 1.71 / 1.89 V, as signoff/tx.limits.toml's corners; mult, which came
+  after, changes nothing at a corner): `.venv/bin/python benches/replica/wake.py --header H
+  --netlist N --workdir W --pu P --pd D` (with a .spiceinit of the kit's set-up in W's parent,
+  SPICE_USERINIT_DIR), 26 to 29 CPU s a corner.
 - The bring-up's REPLICA_WAIT (64 word clocks, 683 ns) is longer than the wake-up's 42.
 - The model's comparator (model/replica.py) takes the wake-up into account: the harness tells it
   each change of rep_en, and a decision's input carries the wake-up error, fitted at ss
@@ -1019,6 +1024,29 @@ post, driver and replica codes, every flag, reg_rdata). The comparator of those 
 noise-free table of the model's nominal replica (threshold answers at 1.8 V, 27 C, 422 ohm).
 Each of the seven repair cases fails on the RTL before the repairs (its docstring in
 benches/logic/modes.py says how), and passes here.
+
+### The replica's sleep (rep_en), on this RTL
+
+`.venv/bin/python benches/logic/logic.py --workdir DIR` at 33629a9 (the RTL of e868629; RTL
+simulation, Icarus and Verilator, around the nominal model, whose comparator now carries the
+replica's wake-up error): cases = 36, failures = 0, unreachable_flagged = 1,
+unknown_outputs_after_reset = 0, powerup_states = 64, powerup_wrong = 0, oob_errors = 0,
+mode_cases = 5; 694 watchdog probes, none of which moved a driver code; 225 s wall on a loaded
+machine, 118 CPU s (the bench's CPU line). The two new cases:
+
+| case | result |
+|---|---|
+| replica_sleep | bring-up awake over word clocks 3..212 (rising with en); 10 whole checks in 6 000 word clocks, each awake 90 word clocks (the wait of 40 and ten decisions), the first probe code 40 word clocks after the wake, each wake 472 word clocks (WATCH_PERIOD - WAKE_WAIT) after the last check ended; awake 900 of 5 788 word clocks of drive (15.5 %); every decision awake; en 1 throughout |
+| replica_sleep_stuck | a comparator stuck at 0 from word clock 700: cal_stuck at 1044, the last wake 684..1044, asleep after; CTRL enable 0 at word clock 1500: rep_en and en 0 from 1502 to the end, no decision |
+
+Both fail on the logic before this change with the replica on the lane's en (a scratch copy of
+the RTL of fa34657 with rep_en = en added to tx_logic, the harness pointed at it):
+replica_sleep "the replica woke 1 times in 6000 word clocks", replica_sleep_stuck "the replica
+awake at word clock 4000 after cal_stuck at 1044"; on the RTL of fa34657 itself, which has no
+rep_en, the harness cannot run at all. The drift cases on this RTL (the sleeping replica and
+the model's wake-up): supply_step_up / down restored after 454 / 522 word clocks, temp_ramp's
+longest run out of step 16 word clocks, drift_fast_ramp at most 3 failed checks in a row, no
+cal_stuck.
 
 ### What was simulated on the RTL of commit eee4f1e (before the repairs of 2026-12-21)
 
