@@ -1027,7 +1027,7 @@ benches/logic/modes.py says how), and passes here.
 
 ### The replica's sleep (rep_en), on this RTL
 
-`.venv/bin/python benches/logic/logic.py --workdir DIR` at 33629a9 (the RTL of e868629; RTL
+`.venv/bin/python benches/logic/logic.py --workdir DIR` at e868629 (RTL
 simulation, Icarus and Verilator, around the nominal model, whose comparator now carries the
 replica's wake-up error): cases = 36, failures = 0, unreachable_flagged = 1,
 unknown_outputs_after_reset = 0, powerup_states = 64, powerup_wrong = 0, oob_errors = 0,
