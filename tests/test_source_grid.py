@@ -54,8 +54,8 @@ def test_lane_deck_sources_are_on_the_grid_and_coincide_exactly():
     phase0 = [float(t) for t in times["vph0"]]
     for n, t in enumerate(float(x) for x in times["vd0"][1::2]):
         assert t == timegrid.at(phase0[0] + (n + 1) * lane.T_WORD)
-    # the comparator clock's first edge is phase 270's first edge, the same number in the deck
-    assert times["vcmp"][0] == times["vph270"][0]
+    # no comparator clock: the replica sleeps in the lane deck (cmp_clk low between the checks)
+    assert "vcmp" not in times
     assert re.search(rf"^\.tran 10p {re.escape(timegrid.fmt(tstop))} 0 ", text, re.M)
 
 
