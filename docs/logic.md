@@ -456,6 +456,13 @@ en because en also enables the two driver halves, which must stay on while the r
   each change of rep_en, and a decision's input carries the wake-up error, fitted at ss
   (WAKE_ERROR_V, WAKE_TAU_NS), so that a wait too short for the replica shows in the model's
   drift runs.
+- The drift rows with the sleeping replica (model bench, `signoff sim signoff/tx.toml model
+  --corner tt --out build/signoff/model-tt` at cf3cf38, the model's comparator on the corner's
+  DC tables with the wake-up error; schematic blocks, tx_sst_half extracted; 1 048 s wall,
+  1 460 CPU s on a loaded machine): supply_restore_clocks 498, supply_code_span 1,
+  temp_restore_clocks 26, temp_code_span 1 (limits 2 000, 1, 2 000, 1), the same as the tt run
+  before the sleep (498, README); each drift run's trace holds the replica's wakes (18 in a
+  supply run, 183 and 185 in the two temperature runs). Not rerun with the sleep: ss and ff.
 - The logic bench's replica_sleep and replica_sleep_stuck cases check it (below).
 
 ### After the bring-up: a comparator that stops answering or answers at random (cal_stuck)
