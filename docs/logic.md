@@ -826,6 +826,20 @@ parasitics, NUM_CORES 2 on a shared machine):
   for want of time in this round. The slack of this RTL is not measured: flow_setup_slow stays
   open until a run of the flow bench on it.
 
+- at commit e868629 (the replica's sleep: rep_en, ST_WAKE; rep_en added to the SDC's word-clock
+  outputs beside en; the RTL and flow files unchanged since; 50.4 minutes on a loaded machine,
+  `signoff sim signoff/tx.toml flow --out build/signoff/flow`): route_violations = 0; setup slack
+  -0.1806 ns slow (u_cal.cal_pd to u_cal.rpd[5], the search's path of
+  docs/failures/logic-check-end-setup-path.md) and 1.8364 ns fast; hold slack 0.3059 / 0.0865 ns;
+  d into tx_mux16to4 setup 1.6222 / 3.1104 ns, hold 3.1986 / 2.0092 ns; load_period_ns 5.333,
+  word_period_ns 10.666, derate_pct 5; 2,904 cells, 23,948 um2. flow_setup_slow missed
+  (docs/attempts/flow_setup_slow.md). The same path was -0.150 ns at d570196, and the RTL of
+  fa34657 (before the sleep) has no flow run of its own; a scratch comparison of the two RTLs
+  synthesised alike (yosys read_slang, synth -flatten, dfflibmap and abc on the ss_100C_1v60
+  Liberty, OpenSTA with ideal clocks of 10.667 ns on every register, no placement or wires):
+  worst word-clock setup slack -1.99 ns for fa34657 and -1.02 ns for e868629, i.e. the sleep's
+  logic does not lengthen that path (abc's mapping differs from run to run by more than that).
+
 Earlier, the five-bit RTL: the run of those RTL and flow files (`signoff sim signoff/tx.toml flow` at commit b8db5f7,
 pinned to one processor with `taskset -c 5`; the later commits change comments and documents
 only; the routed layout with extracted parasitics; 25.2 minutes for the flow) printed:
