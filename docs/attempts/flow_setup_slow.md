@@ -19,6 +19,10 @@ register), the RTL before the sleep (fa34657) gave -1.99 ns and e868629 -1.02 ns
 clock: the path is the search's own (the step rule on the side under test, the settle, the probe
 choice and the finish in front of rpu and rpd, about 11 ns of logic in a 10.667 ns word clock).
 
-Why it is still open: a flow run takes 27 to 50 minutes here, and a repair of that path (taking
-the step's result one word clock later, from registers, as the check-end choice was) changes
-the search's timing, which the logic bench and the model's drift runs must see again.
+Why it is still open: a flow run takes 27 to 50 minutes here, and no repair could be run through
+the flow, the logic bench and the drift runs again in this round. A candidate not yet tried: the
+search's bounds lo and hi (WATCH_SPAN either side of the held code of the side under test, a
+6-bit subtraction and a comparison in front of the step rule) taken from registers loaded one
+word clock earlier: side_q, boot_q and the held codes change only at the edge that starts a
+decision's five word clocks, so registered bounds are the same at every decision's edge, and the
+subtraction leaves the path.
