@@ -463,9 +463,9 @@ en because en also enables the two driver halves, which must stay on while the r
   temp_restore_clocks 26, temp_code_span 1 (limits 2 000, 1, 2 000, 1), the same as the tt run
   before the sleep (498, README); each drift run's trace holds the replica's wakes (18 in a
   supply run, 183 and 185 in the two temperature runs). The same at ff and ss (`--corner ff`,
-  `--corner ss`, same commit): ff 634, 1, 24, 0 (859 s wall, 1 145 CPU s); ss 630, 1, 16, 0;
-  ss's 630 equals the run of main's model bench at ss before the sleep
-  (630 / 1 / 16 / 0).
+  `--corner ss`, same commit): ff 634, 1, 24, 0 (859 s wall, 1 145 CPU s; README's ff figure
+  before the sleep 634); ss 630, 1, 16, 0 (583 s wall, 1 130 CPU s), as an ss run of the model
+  bench on main before the sleep read here (630 / 1 / 16 / 0, its run folder's output).
 - The logic bench's replica_sleep and replica_sleep_stuck cases check it (below).
 
 ### After the bring-up: a comparator that stops answering or answers at random (cal_stuck)
