@@ -52,7 +52,8 @@ This page gives the design, the timing it relies on, and what was simulated.
 | d[15:0] | out | the next 16 bits to tx_mux16to4, d[0] first in time |
 | post[31:0] | out | the de-emphasis thermometer: post[i] = 1 puts leg i on the post tap |
 | pu[5:0], pd[5:0] | out | the driver's impedance codes (the two tx_sst_half): 0..63, bit 0 the half unit, bits 1..5 the units of weight 1 to 16 (txlane/codes.py) |
-| rpu[5:0], rpd[5:0], cal_pd, en, cmp_clk | out | the replica's codes (six bits, as pu, pd), its side select, the enable, the comparator strobe |
+| rpu[5:0], rpd[5:0], cal_pd, en, cmp_clk | out | the replica's codes (six bits, as pu, pd), its side select, the lane's enable (the driver halves; the replica's in the bring-up through rep_en), the comparator strobe |
+| rep_en | out | the replica's enable (tx_replica en: its legs and divider): 1 in the bring-up and in each watchdog check only ("Replica sleep") |
 | cal_done, cal_timeout, cal_unreachable, cal_stuck | out | calibration flags (below) |
 | cal_probe, cal_search | out | a watchdog probe or a search code is on the replica side cal_pd selects |
 | reg_refused | out | a write was refused (sticky until CTRL clear or reset) |
@@ -398,10 +399,74 @@ row at a rail (0 or 63) that ask to go beyond it raise cal_unreachable (sticky):
 outside the code range. A pinned search never settles, so it also ends by the time-out; the lane
 then drives with the rail code. cal_timeout and cal_unreachable say whether the bring-up's codes
 are to be trusted. A restart clears cal_done, cal_timeout and cal_unreachable. CTRL enable = 0
-stops the sequencer, en = 0 (the outputs high-impedance, the replica off); enable = 1 restarts
-it. The longest bring-up, both searches timing out and both codes moving 32 steps, ends within
+stops the sequencer, en = 0 and rep_en = 0 (the outputs high-impedance, the replica off);
+enable = 1 restarts it. The longest bring-up, both searches timing out and both codes moving 32 steps, ends within
 64 + 2 x (256 + 5) + 128 + 1, under 720 word clocks of the first wclk edge; the longest that
 settles (both codes 32 steps from the start code) within 64 + 2 x 165 + 128 + 1 = 523.
+
+### Replica sleep (rep_en)
+
+The replica (tx_replica: four legs into rext, the pull-down pair, the res_high_po divider) draws
+about 2.2 mA whenever its enable is 1 (its header), 1.31 pJ/bit of the lane's energy when it was
+on the lane's en (lane bench at tt, main at e130a86), though after the bring-up it decides only in
+the watchdog's checks: 10 decisions (50 word clocks) every WATCH_PERIOD = 512 word clocks when a
+check passes. tx_cal therefore drives the replica's enable on its own pin, rep_en, separate from
+en because en also enables the two driver halves, which must stay on while the replica sleeps:
+
+- rep_en is a register, 0 after reset, in ST_OFF and in ST_HOLD (drive between checks, and after
+  cal_stuck, which stops the checks), 1 in ST_WAIT (the bring-up's REPLICA_WAIT, rising with en),
+  ST_STEP and ST_PROBE, and in ST_WAKE, a state of WAKE_WAIT word clocks that each check starts
+  with. It falls at the edge where the bring-up's pull-down search settles or a check ends.
+- A check is due WATCH_PERIOD word clocks after the last one ended, as before; ST_HOLD leaves for
+  ST_WAKE WAKE_WAIT word clocks earlier, so the first probe code still comes at that word clock
+  (the checks' times, and the drift figures' timing, are those of a replica that never sleeps).
+  A woken check always runs to its end (a watchdog check once started is not cut, as in ST_PROBE).
+  A passing check keeps the replica awake WAKE_WAIT + 50 = 90 word clocks of every 562 (16 %).
+- WAKE_WAIT = 40 word clocks (427 ns; the first decision's cmp_clk edge 2 word clocks after the
+  probe code, 42 word clocks = 448 ns after rep_en rises). Measured on transistors (schematic of
+  tx_replica, benches/replica/wake.py settling(): the replica bench's deck, the codes held at the
+  corner's calibrated codes, cmp_clk low, en stepped from its sleeping operating point; the
+  comparator's input difference v(inp) - v(inn) against its operating point awake):
+
+  | corner (codes pu/pd) | within 1 mV | within 0.1 mV | within 0.02 mV | error at 42 word clocks |
+  |---|---|---|---|---|
+  | tt (20/17) | 218 ns | 291 ns | 343 ns | -0.8 uV (cal_pd 0), -1.1 uV (1) |
+  | ss (50/51) | 232 ns | 309 ns | 364 ns | -1.6 uV |
+  | ff (7/6)   | 212 ns | 284 ns | 335 ns | -0.8 uV |
+
+  The same within 0.2 ns for cal_pd 0 and 1. The slow part is the reference: the divider's two
+  20.4 kohm arms (10.2 kohm) into its 1.9 pF bypass and, through the always-on select copy, the
+  1 pF hold capacitor at inn, a time constant of 32 ns at tt and 34 ns at ss (the error's ratio
+  from one word clock to the next, 0.717 / 0.729, over word clocks 10 to 40); the legs into rext
+  settle within a few ns. The wait puts the first decision 2.4 time constants (8 word clocks at
+  ss) beyond the 0.02 mV point, a tenth of the 0.2 mV that a decision's own settling leaves
+  (replica_ref_shift) and a twenty-fifth of the comparator's stated 0.5 mV noise. The transient
+  starts from the operating point with en = 0, the state after a long sleep, in which the
+  floating reference has leaked to near vdd: after the 5.5 us between two checks the reference
+  is still near its level (1.9 pF), so a check's wake-up settles sooner than this. Runs
+  (scratch, schematic of tx_replica, the worktree of e868629 before its commit; the tt header and
+  netlist of the run folder of `signoff sim signoff/tx.toml replica --corner tt --samples 10` at
+  fa34657, and for ss and ff copies of that header with the kit's ss / ff files, high / low
+  passives, 100 / 0 C and 1.71 / 1.89 V, as signoff/tx.limits.toml's corners; mult, which came
+  after, changes nothing at a corner): `.venv/bin/python benches/replica/wake.py --header H
+  --netlist N --workdir W --pu P --pd D` (with a .spiceinit of the kit's set-up in W's parent,
+  SPICE_USERINIT_DIR), 26 to 29 CPU s a corner.
+- The bring-up's REPLICA_WAIT (64 word clocks, 683 ns) is longer than the wake-up's 42.
+- The model's comparator (model/replica.py) takes the wake-up into account: the harness tells it
+  each change of rep_en, and a decision's input carries the wake-up error, fitted at ss
+  (WAKE_ERROR_V, WAKE_TAU_NS), so that a wait too short for the replica shows in the model's
+  drift runs.
+- The drift rows with the sleeping replica (model bench, `signoff sim signoff/tx.toml model
+  --corner tt --out build/signoff/model-tt` at cf3cf38, the model's comparator on the corner's
+  DC tables with the wake-up error; schematic blocks, tx_sst_half extracted; 1 048 s wall,
+  1 460 CPU s on a loaded machine): supply_restore_clocks 498, supply_code_span 1,
+  temp_restore_clocks 26, temp_code_span 1 (limits 2 000, 1, 2 000, 1), the same as the tt run
+  before the sleep (498, README); each drift run's trace holds the replica's wakes (18 in a
+  supply run, 183 and 185 in the two temperature runs). The same at ff and ss (`--corner ff`,
+  `--corner ss`, same commit): ff 634, 1, 24, 0 (859 s wall, 1 145 CPU s; README's ff figure
+  before the sleep 634); ss 630, 1, 16, 0 (583 s wall, 1 130 CPU s), as an ss run of the model
+  bench on main before the sleep read here (630 / 1 / 16 / 0, its run folder's output).
+- The logic bench's replica_sleep and replica_sleep_stuck cases check it (below).
 
 ### After the bring-up: a comparator that stops answering or answers at random (cal_stuck)
 
@@ -633,7 +698,7 @@ one-step moves (4 word clocks a step) add at most 12 word clocks to a restoratio
 
 Every state machine returns to its reset state from any code it does not use:
 
-- tx_cal: a state code beyond ST_HOLD (the 3-bit state has five states), the search mode's
+- tx_cal: a state code beyond ST_WAKE (the 3-bit state has six states), the search mode's
   unused code 3 (not a member of its enum), a decision count beyond 4, a confirmation count
   beyond its probe's last or a failed-check count beyond STUCK_CHECKS - 1 send it to ST_OFF at the
   next edge, and from there the bring-up restarts (the held codes, which are data rather than
@@ -668,6 +733,7 @@ synthesis showed), which adds unused codes that the RTL never names.
 | PRESET_GEN1 | 10 | the 1.5 Gb/s preset (data only; the bursts have none), the model's choice at ss, docs/presets.md section "1.5 Gb/s (Gen1)" |
 | START_CODE | 32 | the codes after reset and the bring-up's first decision (the middle of 0..63) |
 | REPLICA_WAIT | 64 | word clocks from en rising to the first decision |
+| WAKE_WAIT | 40 | word clocks that a check wakes the replica (rep_en) before its first probe code: the replica's wake-up settling, within 0.02 mV by 364 ns at ss, with 8 word clocks of margin ("Replica sleep"); 1 to REPLICA_WAIT, below WATCH_PERIOD |
 | PHASE_TIMEOUT | 256 | word clocks a search may take |
 | WATCH_PERIOD | 512 | word clocks between watchdog checks |
 | PIN_DECISIONS | 4 | decisions at a rail that raise cal_unreachable |
@@ -763,6 +829,20 @@ parasitics, NUM_CORES 2 on a shared machine):
   for want of time in this round. The slack of this RTL is not measured: flow_setup_slow stays
   open until a run of the flow bench on it.
 
+- at commit e868629 (the replica's sleep: rep_en, ST_WAKE; rep_en added to the SDC's word-clock
+  outputs beside en; the RTL and flow files unchanged since; 50.4 minutes on a loaded machine,
+  `signoff sim signoff/tx.toml flow --out build/signoff/flow`): route_violations = 0; setup slack
+  -0.1806 ns slow (u_cal.cal_pd to u_cal.rpd[5], the search's path of
+  docs/failures/logic-check-end-setup-path.md) and 1.8364 ns fast; hold slack 0.3059 / 0.0865 ns;
+  d into tx_mux16to4 setup 1.6222 / 3.1104 ns, hold 3.1986 / 2.0092 ns; load_period_ns 5.333,
+  word_period_ns 10.666, derate_pct 5; 2,904 cells, 23,948 um2. flow_setup_slow missed
+  (docs/attempts/flow_setup_slow.md). The same path was -0.150 ns at d570196, and the RTL of
+  fa34657 (before the sleep) has no flow run of its own; a scratch comparison of the two RTLs
+  synthesised alike (yosys read_slang, synth -flatten, dfflibmap and abc on the ss_100C_1v60
+  Liberty, OpenSTA with ideal clocks of 10.667 ns on every register, no placement or wires):
+  worst word-clock setup slack -1.99 ns for fa34657 and -1.02 ns for e868629, i.e. the sleep's
+  logic does not lengthen that path (abc's mapping differs from run to run by more than that).
+
 Earlier, the five-bit RTL: the run of those RTL and flow files (`signoff sim signoff/tx.toml flow` at commit b8db5f7,
 pinned to one processor with `taskset -c 5`; the later commits change comments and documents
 only; the routed layout with extracted parasitics; 25.2 minutes for the flow) printed:
@@ -831,11 +911,12 @@ What the keys mean with the two sets of codes:
 
 | key | meaning |
 |---|---|
-| decide(pu, pd, cal_pd, en, t_ns, t_change_ns) | pu, pd are the REPLICA's codes (rpu, rpd; the signature keeps its names); t_change_ns is the last change of rpu, rpd, cal_pd or en |
+| decide(pu, pd, cal_pd, en, t_ns, t_change_ns) | pu, pd are the REPLICA's codes (rpu, rpd; the signature keeps its names), en is the replica's enable rep_en; t_change_ns is the last change of rpu, rpd, cal_pd or rep_en |
+| replica_enable(t_ns, rep_en) | called at each change of rep_en on a comparator that has it (the model's, for its wake-up) |
 | trace[i]["pu"], ["pd"] | the DRIVER's codes (moving one step at a time to the held codes) |
 | trace[i]["rpu"], ["rpd"] | the REPLICA's codes (search and probe codes, else the held codes) |
 | trace[i]["probe"], ["search"] | cal_probe, cal_search: the replica side that cal_pd selects carries a probe or a search code |
-| trace | one record at the release and one at each change of pu, pd, rpu, rpd, cal_pd, en, probe or search |
+| trace | one record at the release and one at each change of pu, pd, rpu, rpd, cal_pd, en, rep_en, probe or search ("en" the lane's enable, "rep_en" the replica's) |
 | decisions[i]["pu"], ["pd"] | decide()'s arguments: the REPLICA's codes ("rpu", "rpd" repeat them) |
 | final["pu"], ["pd"]; final["rpu"], ["rpd"] | the driver's codes; the replica's, at the end of the run |
 | samples[i]["pu"], ["pd"]; ["rpu"], ["rpd"] | as in the trace |
@@ -967,6 +1048,29 @@ post, driver and replica codes, every flag, reg_rdata). The comparator of those 
 noise-free table of the model's nominal replica (threshold answers at 1.8 V, 27 C, 422 ohm).
 Each of the seven repair cases fails on the RTL before the repairs (its docstring in
 benches/logic/modes.py says how), and passes here.
+
+### The replica's sleep (rep_en), on this RTL
+
+`.venv/bin/python benches/logic/logic.py --workdir DIR` at e868629 (RTL
+simulation, Icarus and Verilator, around the nominal model, whose comparator now carries the
+replica's wake-up error): cases = 36, failures = 0, unreachable_flagged = 1,
+unknown_outputs_after_reset = 0, powerup_states = 64, powerup_wrong = 0, oob_errors = 0,
+mode_cases = 5; 694 watchdog probes, none of which moved a driver code; 225 s wall on a loaded
+machine, 118 CPU s (the bench's CPU line). The two new cases:
+
+| case | result |
+|---|---|
+| replica_sleep | bring-up awake over word clocks 3..212 (rising with en); 10 whole checks in 6 000 word clocks, each awake 90 word clocks (the wait of 40 and ten decisions), the first probe code 40 word clocks after the wake, each wake 472 word clocks (WATCH_PERIOD - WAKE_WAIT) after the last check ended; awake 900 of 5 788 word clocks of drive (15.5 %); every decision awake; en 1 throughout |
+| replica_sleep_stuck | a comparator stuck at 0 from word clock 700: cal_stuck at 1044, the last wake 684..1044, asleep after; CTRL enable 0 at word clock 1500: rep_en and en 0 from 1502 to the end, no decision |
+
+Both fail on the logic before this change with the replica on the lane's en (a scratch copy of
+the RTL of fa34657 with rep_en = en added to tx_logic, the harness pointed at it):
+replica_sleep "the replica woke 1 times in 6000 word clocks", replica_sleep_stuck "the replica
+awake at word clock 4000 after cal_stuck at 1044"; on the RTL of fa34657 itself, which has no
+rep_en, the harness cannot run at all. The drift cases on this RTL (the sleeping replica and
+the model's wake-up): supply_step_up / down restored after 454 / 522 word clocks, temp_ramp's
+longest run out of step 16 word clocks, drift_fast_ramp at most 3 failed checks in a row, no
+cal_stuck.
 
 ### What was simulated on the RTL of commit eee4f1e (before the repairs of 2026-12-21)
 
