@@ -155,7 +155,7 @@ def make_deck(corner, header, files, pu, pd, post, words, datfile, lane=LANE):
     nets |= {f"rpu{i}": lv for i, lv in enumerate(bits_of(pu))}
     nets |= {f"rpd{i}": lv for i, lv in enumerate(bits_of(pd))}
     nets |= {f"post{i}": int(i < post) for i in range(32)}
-    nets |= {"en": 1, "cal_pd": 0, "cmp_clk": 0}
+    nets |= {"en": 1, "rep_en": 0, "cal_pd": 0, "cmp_clk": 0}  # the replica asleep, as in the lane deck
     nets = {port: ("s_hi" if level else "s_lo") for port, level in nets.items()}
     nets |= {port: port for port in [f"d{i}" for i in range(16)] + [
         "ph0", "ph90", "ph180", "ph270", "rext", "cmp_out", "ld", "txp", "txn",
