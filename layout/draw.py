@@ -14,9 +14,11 @@ import klayout.db as pya
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
+    "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
     "lvtn": (125, 44), "rpm": (86, 20), "polyres": (66, 13),
     "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5),
+    "met4.label": (71, 5), "met5.label": (72, 5),
 }
 
 def snap(value):

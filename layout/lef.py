@@ -5,10 +5,10 @@ What it writes (LEF 5.8, one MACRO of CLASS BLOCK, in um):
   - SIZE: the bounding box of every shape in the block; every shape is given in the layout's own
     frame, and ORIGIN is the shift that takes the box's lower-left corner to (0, 0), as the LEF
     reference defines it (the placement point of a North-oriented instance);
-  - one PIN for each port: the merged metal under the port's labels (text on 68/5, 69/5 or 70/5 in
-    the top cell), each labelled piece whole, on its own metal, with the DIRECTION and USE that the
+  - one PIN for each port: the merged metal under the port's labels (text on 68/5, 69/5, 70/5, 71/5 or
+    72/5 in the top cell), each labelled piece whole, on its own metal, with the DIRECTION and USE that the
     script gives (vdd and vss: USE POWER and GROUND);
-  - OBS: all the rest of li1, met1, met2 and met3, merged, so that no drawn metal is outside a PIN
+  - OBS: all the rest of li1 and met1 to met5, merged, so that no drawn metal is outside a PIN
     or an OBS.
 A port without a label, a label that lands on no metal and a label of a net that the script did
 not name are errors: the abstract is not written.
@@ -17,8 +17,10 @@ import klayout.db as pya
 
 from draw import LAYERS
 
-METALS = [("li", "li1"), ("met1", "met1"), ("met2", "met2"), ("met3", "met3")]
-LABELLED = {"met1": "met1.label", "met2": "met2.label", "met3": "met3.label"}
+METALS = [("li", "li1"), ("met1", "met1"), ("met2", "met2"), ("met3", "met3"), ("met4", "met4"),
+          ("met5", "met5")]
+LABELLED = {"met1": "met1.label", "met2": "met2.label", "met3": "met3.label", "met4": "met4.label",
+            "met5": "met5.label"}
 
 
 class LefError(RuntimeError):

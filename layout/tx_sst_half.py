@@ -59,6 +59,7 @@ import klayout.db as pya
 
 from draw import LAYERS, Pen, mos, polycon, stack3, tapbar, via1
 from lef import write_lef
+import busres
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from txlane.codes import CODE_BITS  # noqa: E402  (the trim code's bits: pu0..pu5, pd0..pd5)
@@ -66,8 +67,6 @@ from txlane.codes import CODE_BITS  # noqa: E402  (the trim code's bits: pu0..pu
 NLEG = 32
 LEG_PITCH = 9.3
 PWR_W = 5.6
-LEG_MA = 0.3             # a leg's DC current at 1.89 V (a half: about 9.5 mA)
-MET3_MA_PER_UM = 2.0     # the current-density rule on met3 (see above)
 
 # Fingers of each trim unit (each finger a device of the schematic's w and l; lvs merges them).
 # pt0 / nt0 are the half-weight units (one finger each, about twice a unit's length).
@@ -476,36 +475,68 @@ def main(path, lef_path):
         via1(pen, x, track_y[net])
         via1(pen, x, y)
         pen.box("met2", x - 0.16, y - 0.16, x_right - 0.3, y + 0.16)
-    # m and p buses: one met2 track each along the 32 legs
+    # m and p buses: one met2 track each along the 32 legs, doubled by a met4 strip (busres.SIG_M4)
+    # through a via stack in every leg and at the pin end: two via2 on the track, a met3 stub, two
+    # via3 on the strip (m's strip under its track, p's above, 2.9 um apart: little m-p coupling)
     for net in ("m", "p"):
         y = BUS_Y[net]
-        pen.box("met2", X_RC + 0.5 * len(OUTPUTS) + 0.5, y - 0.16, x_right - 0.3, y + 0.16)
-        label(net, "met2", X_RC + 0.5 * len(OUTPUTS) + 0.6, y)
-    # pad bus (met3) along the pad heads, fed at its middle: over leg k it carries the current of
-    # the legs between k and its nearer end
-    hx1, hy1, hx2, hy2 = head_box
-    yc = (hy1 + hy2) / 2
-    for k in range(NLEG):
-        width = max(0.6, min(k + 1, NLEG - k) * LEG_MA / MET3_MA_PER_UM)
-        pen.box("met3", k * LEG_PITCH, yc - width / 2, (k + 1) * LEG_PITCH, yc + width / 2)
-    label("pad", "met3", x_right / 2, yc)
-    # pad: each leg's pad head up to the pad bus (via1 and via2 arrays)
+        pen.box("met2", busres.SIG_X0, y - 0.16, x_right - 0.3, y + 0.16)
+        label(net, "met2", busres.SIG_PIN_X, y)
+        y4 = busres.SIG_M4[net]
+        y3 = round((y4[0] + y4[1]) / 2, 4)
+        pen.box("met4", busres.SIG_X0, y4[0], busres.SIG_END_X, y4[1])
+        stub_lo, stub_hi = min(y, y3) - 0.3, max(y, y3) + 0.3
+        stacks = [busres.SIG_PIN_STACK_X] + [k * LEG_PITCH + busres.SIG_STACK_X[net] for k in range(NLEG)]
+        half = busres.SIG_STUB_W / 2
+        for xs in stacks:
+            pen.box("met2", xs - 0.385, y - 0.16, xs + 0.385, y + 0.16)
+            pen.box("met3", xs - half, stub_lo, xs + half, stub_hi)
+            for dx in (-0.2, 0.2):
+                pen.sq("via2", xs + dx, y, 0.1)
+                pen.sq("via3", xs + dx, y3, 0.1)
+    # pad bus (met3, 2.0 um, uniform) along the pad heads, doubled by a met4 bar (busres.PAD_M4)
+    # through a via3 array in every leg; the pin: a met5 stripe at the block's middle, on the bar
+    # through a via4 array, down to the block's bottom edge (placed below, with the supplies' stripes)
+    hx1, hx2 = head_box[0], head_box[2]
+    yc = (head_box[1] + head_box[3]) / 2
+    pen.box("met3", 0.0, yc - busres.PAD_M3_HALF, x_right, yc + busres.PAD_M3_HALF)
+    pen.box("met4", 0.0, busres.PAD_M4[0], x_right, busres.PAD_M4[1])
+    cols, rows = busres.PAD_HEAD_VIA
+    via_x = [hx1 + 0.25 + i * (hx2 - hx1 - 0.5) / (cols - 1) for i in range(cols)]
+    via_y = [yc + (j - (rows - 1) / 2) * 0.4 for j in range(rows)]
+    c2, r2 = busres.PAD_HEAD_VIA2
     for k in range(NLEG):
         x0 = k * LEG_PITCH
-        for xv in (hx1 + 0.25, (hx1 + hx2) / 2, hx2 - 0.25):
-            for yv in (hy1 + 0.4, hy2 - 0.4):
+        # each leg's pad head up to the pad bus (via1 and via2 arrays), the bus up to the bar (via3)
+        for xv in via_x:
+            for yv in via_y:
                 pen.sq("via", x0 + xv, yv, 0.075)
-        pen.box("met2", x0 + hx1, hy1, x0 + hx2, hy2)
-        for xv in (-0.45, 0.0, 0.45):
-            pen.sq("via2", x0 + (hx1 + hx2) / 2 + xv, yc, 0.1)
-    # supplies: met3 straps at the left, buses along the legs
+        pen.box("met2", x0 + hx1, head_box[1], x0 + hx2, head_box[3])
+        for i in range(c2):
+            for j in range(r2):
+                pen.sq("via2", x0 + (hx1 + hx2) / 2 + (i - (c2 - 1) / 2) * 0.45, yc + (j - (r2 - 1) / 2) * 0.45, 0.1)
+        for xv in busres.PAD_VIA3_X:
+            for dy in busres.PAD_VIA3_DY:
+                pen.sq("via3", x0 + xv, yc + dy, 0.1)
+    # supplies: met3 straps at the left (the decode's), met3 buses along the legs, each doubled by a
+    # met4 bar (busres.PWR_M4) through via3 arrays in every leg; the pins are met5 stripes across
+    # the block at leg boundaries (busres.STRIPES), on the bars through via4 arrays
     pen.box("met3", X_VSS_STRAP[0], y_vss - 0.4, X_VSS_STRAP[1], Y_VSS2[1])
     pen.box("met3", X_VDD_STRAP[0], y_vdd - 0.4, X_VDD_STRAP[1], VDD_BUS[1])
     pen.box("met3", X_VSS_STRAP[0], VSS_BUS[0], x_right, VSS_BUS[1])
     pen.box("met3", X_VSS_STRAP[0], Y_VSS2[0], x_right, Y_VSS2[1])
     pen.box("met3", X_VDD_STRAP[0], VDD_BUS[0], x_right, VDD_BUS[1])
-    label("vss", "met3", (X_VSS_STRAP[0] + X_VSS_STRAP[1]) / 2, 0.0)
-    label("vdd", "met3", (X_VDD_STRAP[0] + X_VDD_STRAP[1]) / 2, 0.0)
+    if (busres.PWR_M3["vss"], busres.PWR_M3["vss2"], busres.PWR_M3["vdd"]) != (VSS_BUS, Y_VSS2, VDD_BUS):
+        raise ValueError("layout/busres.py's supply buses are not the leg cell's")
+    x4 = (-busres.STRIPE_W / 2, x_right + busres.STRIPE_W / 2)
+    for bus in ("vss", "vss2", "vdd"):
+        y1, y2 = busres.PWR_M4[bus]
+        pen.box("met4", x4[0], y1, x4[1], y2)
+        xs, ys = busres.PWR_VIA3[bus]
+        for k in range(NLEG):
+            for xv in xs:
+                for yv in ys:
+                    pen.sq("via3", k * LEG_PITCH + xv, yv, 0.1)
     # post pins
     for k in range(NLEG):
         x = k * LEG_PITCH + (post_x[0] + post_x[1]) / 2
@@ -518,8 +549,30 @@ def main(path, lef_path):
         tapbar(pen, xt - 0.205, Y_RES, xt + 0.205, Y_RES + 6.66, "p")
         for h in heads:
             pen.box("met1", xd - 0.655, h - 0.5, xt + 0.16, h + 0.5)
+    # met5 stripes: the supplies' pins across the whole height of the block (where the chip's grid
+    # meets them), and the pad's pin from the pad bar down to the block's bottom edge
+    box = top.dbbox()
+    y_bot, y_top = box.bottom, box.top
+    for net, edges in busres.STRIPES.items():
+        bars = ["vss", "vss2"] if net == "vss" else ["vdd"]
+        for k in edges:
+            xc = k * LEG_PITCH
+            pen.box("met5", xc - busres.STRIPE_W / 2, y_bot, xc + busres.STRIPE_W / 2, y_top)
+            for bar in bars:
+                for yv in busres.via4_rows(*busres.PWR_M4[bar]):
+                    for dx in (-0.8, 0.8):
+                        pen.sq("via4", xc + dx, yv, 0.4)
+            label(net, "met5", xc, (y_bot + y_top) / 2)
+    px1, px2 = busres.PAD_PIN_X
+    pad_rows = busres.via4_rows(*busres.PAD_M4)
+    pen.box("met5", px1, y_bot, px2, max(pad_rows) + 0.71)
+    for yv in pad_rows:
+        for i in range(busres.PAD_VIA4_COLS):
+            pen.sq("via4", (px1 + px2) / 2 + (i - (busres.PAD_VIA4_COLS - 1) / 2) * 1.6, yv, 0.4)
+    label("pad", "met5", (px1 + px2) / 2, (y_bot + busres.PAD_M4[0]) / 2)
     layout.write(path)
     write_lef(layout, top, lef_path, PINS)
+    print("\n".join(busres.report()))
 
 
 if __name__ == "__main__":
