@@ -175,19 +175,18 @@ SIG_TRACK_W = 0.32                       # metal2 track width
 SIG_X0 = -9.66                           # left end of the tracks (the pins' end)
 SIG_PIN_X = -9.4                         # the pins' labels (met2)
 SIG_END_X = X_RIGHT - 0.3                # right end
-SIG_M4 = {"m": (35.5, 37.3), "p": (40.2, 42.2)}      # metal4 strips (y)
+SIG_M4 = {"m": (35.9, 36.9), "p": (40.6, 41.6)}      # metal4 strips (y)
 SIG_STACK_X = {"m": 1.6, "p": 3.1}                    # stack x in each leg (leg frame)
 SIG_PIN_STACK_X = -9.1                                # stack at the pin end
-SIG_STUB = {"m": (35.9, 38.1), "p": (38.88, 41.9)}   # metal3 stubs (y), 0.9 um wide
-SIG_STUB_W = 0.9
+SIG_STUB_W = 0.9                                      # metal3 stubs: track to strip, 0.9 um wide
 SIG_VIA2, SIG_VIA3 = 2, 2                             # cuts in each stack
 SIG_GATE_X = 6.8                                      # the legs' gate taps on the track (leg frame, m and p alike, as drawn at this commit)
 
-# pad: the metal3 bus over the pad heads (uniform now), a metal4 bar under it... above it, a
+# pad: the metal3 bus over the pad heads (uniform now), a metal4 bar above it joined by a
 # via3 array in each leg, and the pin: a metal5 stripe at the block's middle from the bar down to
 # the block's bottom edge, on the bar through a via4 array.
 PAD_M3_HALF = 1.0                        # the metal3 pad bus: head centre +-1.0 um
-PAD_M4 = (16.0, 28.0)                    # the metal4 pad bar (y)
+PAD_M4 = (18.0, 28.0)                    # the metal4 pad bar (y)
 PAD_HEAD_VIA = (3, 4)                    # via1 cuts on each pad head (columns, rows)
 PAD_HEAD_VIA2 = (3, 3)                   # via2 cuts on each pad head
 PAD_VIA3_X = [3.0 + 0.8 * i for i in range(8)]       # via3 columns in each leg (leg frame)
