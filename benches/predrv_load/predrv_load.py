@@ -57,6 +57,7 @@ Usage (by signoff): .venv/bin/python benches/predrv_load/predrv_load.py [--bits 
 import argparse
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -65,7 +66,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "deemph"))
+sys.path.insert(0, str(ROOT / "layout"))
 
+import busres  # noqa: E402  (layout/busres.py: the drawn buses' resistances)
 import driver_deck  # noqa: E402  (benches/deemph/driver_deck.py: PAD_F, pwl)
 from txlane import codes as trim_codes  # noqa: E402
 from txlane import common_mode, presets, prbs, spice, timegrid, wave  # noqa: E402
@@ -81,40 +84,129 @@ TMAX = 10e-12                    # largest time step (1/33 of a UI)
 R_TERM = 100.0                   # differential termination (ohm)
 LEGS = 32
 HALF_NETLIST = ROOT / "build" / "layout" / "tx_sst_half.extracted.spice"
-# The driver's codes (pu, pd), by corner: the five-bit codes of the lane's sign-off run (tx_logic
-# on the model: tt 9 / 8, ss 24 / 25, ff 3 / 3) doubled onto the six-bit codes (header).
-CODES = {"tt": (18, 16), "ss": (48, 50), "ff": (6, 6)}
+# The driver's codes (pu, pd), by corner: the six-bit codes nearest 50 ohm of benches/half_rl's DC
+# sweep of the 64 codes (circuits/tx_sst_half.spice's header: tt 20 / 18, ss 55 / 57, ff 7 / 7).
+CODES = {"tt": (20, 18), "ss": (55, 57), "ff": (7, 7)}
 KIT_INV, KIT_SRC = "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__clkinv_4"
 LO, HI = 0.2, 0.8                # transition-time levels, fractions of vdd
 SLOPE_HALF_S = 5e-12             # the pads' slope at a crossing: over +-5 ps
 
-# tx_mux4to1's output stage (y = NAND4(n0..n3)), device for device: input n0 is driven, n1..n3
-# are held high. The pull-down of every stack holds n0 once, so a falling output is pulled by
-# all four stacks as in the mux.
+# tx_mux4to1's output stage (y = NAND4(n0..n3)), device for device as circuits/tx_mux4to1.spice
+# draws it (XN4_*, XP4_*: NMOS 2.7 um, four in series, four stacks; PMOS 7.6 um, nf = 2): input n0
+# is driven, n1..n3 are held high. The pull-down of every stack holds n0 once, so a falling output
+# is pulled by all four stacks as in the mux.
 NAND4_OUT = """.subckt bench_mux_nand4 n0 n1 n2 n3 y vdd vss
-xn00 y n0 q01 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn01 q01 n1 q02 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn02 q02 n2 q03 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn03 q03 n3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn10 y n1 q11 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn11 q11 n2 q12 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn12 q12 n3 q13 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn13 q13 n0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn20 y n2 q21 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn21 q21 n3 q22 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn22 q22 n0 q23 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn23 q23 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn30 y n3 q31 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn31 q31 n0 q32 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn32 q32 n1 q33 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn33 q33 n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp0 y n0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xp1 y n1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xp2 y n2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xp3 y n3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xn00 y n0 q01 vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xn01 q01 n1 q02 vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xn02 q02 n2 q03 vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xn03 q03 n3 vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xn10 y n1 q11 vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xn11 q11 n2 q12 vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xn12 q12 n3 q13 vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xn13 q13 n0 vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xn20 y n2 q21 vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xn21 q21 n3 q22 vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xn22 q22 n0 q23 vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xn23 q23 n1 vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xn30 y n3 q31 vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xn31 q31 n0 q32 vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xn32 q32 n1 q33 vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xn33 q33 n2 vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xp0 y n0 vdd vdd sky130_fd_pr__pfet_01v8 w=7.6 l=0.15 nf=2 ad=1.102 as=2.204 pd=8.18 ps=16.36
+xp1 y n1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.6 l=0.15 nf=2 ad=1.102 as=2.204 pd=8.18 ps=16.36
+xp2 y n2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.6 l=0.15 nf=2 ad=1.102 as=2.204 pd=8.18 ps=16.36
+xp3 y n3 vdd vdd sky130_fd_pr__pfet_01v8 w=7.6 l=0.15 nf=2 ad=1.102 as=2.204 pd=8.18 ps=16.36
 .ends bench_mux_nand4"""
 
 VECS = ["v(am)", "v(mainy)", "v(mainyb)", "v(txp)", "v(txn)"]
+HALF_CELL = "tx_sst_half_buses"
+MUX_NETLIST = ROOT / "build" / "layout" / "tx_mux4to1.extracted.spice"
+# the near (0) and far (31) legs' gate taps on each half's m and p buses (the pins at leg 0's end)
+NEAR, FAR = 0, LEGS - 1
+PROBES = {f"{half}_{bus}": (f"v(x{half}.{bus}b_leg{NEAR})", f"v(x{half}.{bus}b_leg{FAR})")
+          for half in ("hp", "hn") for bus in ("m", "p")}
+VECS += [v for pair in PROBES.values() for v in pair]
+BUS_NETS = ("m", "p", "pad")
+_LEG_NET = re.compile(r"^xleg(\d+)_")
+
+
+def _node(bus, name):
+    """A ladder node's name in the deck: the bus's prefix and the name with only [a-z0-9_]."""
+    return f"{bus}b_" + re.sub(r"[^a-z0-9]", "_", name.lower())
+
+
+def half_with_buses(text, kit):
+    """The extracted tx_sst_half (capacitance only, one node for each of m, p and pad) with those
+    three buses put back as the drawn resistor networks (layout/busres.py, from the drawn geometry
+    and the kit's sheet and via resistances): every device terminal on m, p or pad goes to its
+    own leg's tap (the leg named by the device's other nets), every capacitor from a bus to a
+    net of one leg goes to that leg's tap, and a bus's capacitance to the nets shared by all legs
+    is spread evenly over the 32 taps. The subcircuit keeps tx_sst_half's ports and is named
+    HALF_CELL. Raises ValueError when a line cannot be placed."""
+    lines = text.splitlines()
+    try:
+        start = next(i for i, l in enumerate(lines) if l.lower().startswith(".subckt tx_sst_half "))
+        end = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
+    except StopIteration:
+        raise ValueError("the extracted netlist has no complete .subckt tx_sst_half") from None
+    ports = lines[start].split()[2:]
+    if any(b not in ports for b in BUS_NETS):
+        raise ValueError("the extracted tx_sst_half lacks a port m, p or pad")
+    body, shared = [], {}
+    for line in lines[start + 1:end]:
+        f = line.split()
+        if not f or f[0].startswith("*"):
+            continue
+        kind = f[0][0].lower()
+        if kind == "x":
+            nets = [t for t in f[1:] if "=" not in t][:-1]
+        elif kind == "c":
+            nets = f[1:3]
+        else:
+            raise ValueError(f"an element of the extracted tx_sst_half that is neither X nor C: {line}")
+        on_bus = [n for n in nets if n in BUS_NETS]
+        if not on_bus:
+            body.append(line)
+            continue
+        legs = {int(m.group(1)) for n in nets if (m := _LEG_NET.match(n))}
+        if len(legs) > 1:
+            raise ValueError(f"an element between two legs on a bus: {line}")
+        if kind == "x":
+            if len(legs) != 1:
+                raise ValueError(f"a device on a bus with no leg's net: {line}")
+            k = legs.pop()
+            f = [f[0]] + [_node(t, f"leg{k}") if t in BUS_NETS else t for t in f[1:]]
+            body.append(" ".join(f))
+        elif legs:
+            k = legs.pop()
+            body.append(" ".join([f[0]] + [_node(t, f"leg{k}") if t in BUS_NETS else t for t in f[1:3]] + f[3:]))
+        else:
+            a, b = sorted(nets)
+            shared[(a, b)] = shared.get((a, b), 0.0) + float(f[3])
+    for (a, b), farads in sorted(shared.items()):
+        for k in range(LEGS):
+            na = _node(a, f"leg{k}") if a in BUS_NETS else a
+            nb = _node(b, f"leg{k}") if b in BUS_NETS else b
+            body.append(f"cbus_{a}_{b}_{k} {na} {nb} {farads / LEGS:.6g}")
+    for bus in BUS_NETS:
+        for i, (a, b, ohm) in enumerate(busres.ladder(bus, kit)):
+            na = bus if a == "PIN" else _node(bus, a)
+            nb = bus if b == "PIN" else _node(bus, b)
+            body.append(f"rbus_{bus}_{i} {na} {nb} {ohm:.6g}")
+    return "\n".join([f".subckt {HALF_CELL} " + " ".join(ports)] + body + [f".ends {HALF_CELL}"])
+
+
+def mux_wire_farads(text):
+    """tx_mux4to1's extracted wire capacitance on its output y (the sum of every capacitor on y)."""
+    total, found = 0.0, False
+    for line in text.splitlines():
+        f = line.split()
+        if f and f[0][0].lower() == "c" and "y" in f[1:3]:
+            total += float(f[3])
+            found = True
+    if not found:
+        raise ValueError("the extracted tx_mux4to1 has no capacitor on y")
+    return total
 
 
 # ----------------------------------------------------------------------------- pure functions
@@ -214,19 +306,16 @@ def figure_line(name, value, digits=3):
 
 # ----------------------------------------------------------------------------- the deck
 
-def deck_text(corner, bits, post, n_window, first, tmax=TMAX, reltol=None):
+def deck_text(corner, bits, post, n_window, first, half_path, mux_wire, tmax=TMAX, reltol=None):
     if corner.name not in CODES:
         raise ValueError(f"no codes for corner {corner.name!r} (known: {sorted(CODES)})")
     if not 0 <= post <= LEGS // 2:
         raise ValueError(f"post setting {post} outside 0..{LEGS // 2}")
-    if not HALF_NETLIST.is_file():
-        raise spice.BenchError(f"{HALF_NETLIST} does not exist: run make extract (tx_sst_half's "
-                               "extracted layout is this bench's load)")
     pu, pd = CODES[corner.name]
     vdd = corner.vdd
     t_stop = T_FIRST + (len(bits) + 1) * UI
     lines = [f"* {BENCH}: tx_predrv into two extracted tx_sst_half and the pads, corner {corner.name}",
-             f".include {corner.header}", f".include {corner.netlist}", f".include {HALF_NETLIST}",
+             f".include {corner.header}", f".include {corner.netlist}", f".include {half_path}",
              NAND4_OUT,
              "vdrv vddd 0 {vdd}", "vbench vddb 0 {vdd}",
              "vs_lo ns_lo 0 {vdd}", f"xs_lo ns_lo 0 0 vddb vddb s_lo {KIT_INV}",
@@ -236,14 +325,16 @@ def deck_text(corner, bits, post, n_window, first, tmax=TMAX, reltol=None):
         points = [(0.0, int(stream[0]))] + [(T_FIRST + k * UI, int(b)) for k, b in enumerate(stream)]
         lines += [f"vsrc{name} src{name} 0 {driver_deck.pwl(points, vdd)}",
                   f"xsrc{name} src{name} 0 0 vddb vddb n0{name} {KIT_SRC}",
-                  f"xmux{name} n0{name} s_hi s_hi s_hi a{name} vddb 0 bench_mux_nand4"]
+                  f"xmux{name} n0{name} s_hi s_hi s_hi a{name} vddb 0 bench_mux_nand4",
+                  # the drawn mux's own wire on its output (extracted, lumped)
+                  f"cmuxw{name} a{name} 0 {mux_wire:.6g}"]
     levels = trim_codes.bits(pu, "pu code") + trim_codes.bits(pd, "pd code")
     codes = " ".join("s_hi" if b else "s_lo" for b in levels)
     posts = " ".join("s_hi" if leg < post else "s_lo" for leg in range(LEGS))
     lines += ["xpdm am mainy mainyb vddd 0 tx_predrv",
               "xpdp ap posty postyb vddd 0 tx_predrv",
-              f"xhp mainy postyb {codes} {posts} s_hi txp vddd 0 tx_sst_half",
-              f"xhn mainyb posty {codes} {posts} s_hi txn vddd 0 tx_sst_half"]
+              f"xhp mainy postyb {codes} {posts} s_hi txp vddd 0 {HALF_CELL}",
+              f"xhn mainyb posty {codes} {posts} s_hi txn vddd 0 {HALF_CELL}"]
     lines += driver_deck.pad_lines()
     # KLU: on the ss deck the same 5 353 time points and 17 848 iterations as ngspice's own
     # sparse solver, every saved node within 5e-11 V of it, in 426 s against 797 s (both run at
@@ -307,6 +398,16 @@ def analyse(tb, vdd, bits, first, n_window):
     # depend on where the window starts)
     cm = common_mode.common_mode_tones(t, tb["v(txp)"], tb["v(txn)"], t0 + pad_lag - 0.5 * UI,
                                        n_window, UI, freqs_hz=tone_freqs(n_window))
+    # the far leg's gate against the near leg's on each bus: crossings of vdd/2, and the far
+    # leg's 20-80 % edges
+    near_far = {}
+    for name, (near, far) in PROBES.items():
+        n_t, n_d = crossings(t, tb[near], 0.5 * vdd)
+        f_t, f_d = crossings(t, tb[far], 0.5 * vdd)
+        keep = (n_t >= t0) & (n_t < t1)
+        _, lag_nf = paired_delays(n_t[keep], n_d[keep], f_t, f_d, +1, 0.5 * UI)
+        near_far[name] = lag_nf
+    far_edges = transition_times(t, tb[PROBES["hp_m"][1]], vdd, t0 + lag, t1 + lag)
     rise_dly = np.concatenate([pads[n]["rise_dly"] for n in pads])
     fall_dly = np.concatenate([pads[n]["fall_dly"] for n in pads])
     figures = {
@@ -320,6 +421,10 @@ def analyse(tb, vdd, bits, first, n_window):
         "cm_tone_mv": cm.amplitude_mv[common_mode.TONE_HZ],
         "cm_pp_mv": cm.pp_mv,
         **{INFO_NAMES[f]: cm.amplitude_mv[f] for f in cm.amplitude_mv if f in INFO_NAMES},
+        "near_far_ps": 1e12 * max(float(np.mean(v)) for v in near_far.values()),
+        "near_far_max_ps": 1e12 * max(float(np.max(v)) for v in near_far.values()),
+        **{f"near_far_{name}_ps": 1e12 * float(np.mean(v)) for name, v in near_far.items()},
+        "far_m_rise_ps": 1e12 * far_edges[0], "far_m_fall_ps": 1e12 * far_edges[1],
         "pad_dly_rise_ps": 1e12 * float(np.mean(rise_dly)),
         "pad_dly_fall_ps": 1e12 * float(np.mean(fall_dly)),
         "pad_dly_diff_ps": 1e12 * float(np.mean(fall_dly) - np.mean(rise_dly)),
@@ -341,15 +446,31 @@ def main(argv=None):
     parser.add_argument("--reltol", type=float, default=None, help="the deck's own reltol "
                         "(default: the sign-off header's), for accuracy checks")
     args = parser.parse_args(argv)
-    corner = spice.corner_from_env(devices=[NAND4_OUT])   # the bench's own kit FETs keep their bins
+    for path, what in ((HALF_NETLIST, "tx_sst_half's extracted layout is this bench's load"),
+                       (MUX_NETLIST, "tx_mux4to1's extracted wire loads the predriver's input")):
+        if not path.is_file():
+            raise spice.BenchError(f"{path} does not exist: run make extract ({what})")
+    kit = busres.kit_resistances()
+    half_text = half_with_buses(HALF_NETLIST.read_text(), kit)
+    mux_wire = mux_wire_farads(MUX_NETLIST.read_text())
+    # the bench's own kit FETs keep their bins
+    corner = spice.corner_from_env(devices=[NAND4_OUT, half_text])
+    half_path = corner.folder / f"{HALF_CELL}.spice"
+    half_path.write_text(half_text + "\n")
     bits, first = window_bits(args.bits)
-    text, t_stop = deck_text(corner, bits, args.post, args.bits, first, args.tmax, args.reltol)
+    text, t_stop = deck_text(corner, bits, args.post, args.bits, first, half_path, mux_wire,
+                             args.tmax, args.reltol)
     deck = corner.folder / f"{BENCH}.sp"
     deck.write_text(text)
     pu, pd = CODES[corner.name]
+    ends = {bus: busres.signal_ends(bus, kit) for bus in ("m", "p")}
     print(f"{BENCH}: corner {corner.name}; netlist {spice.netlist_kind(corner.netlist)}, "
-          f"tx_sst_half extracted ({HALF_NETLIST.name}); codes pu {pu} pd {pd}; post {args.post} "
-          f"of {LEGS}; PRBS7, {args.bits} bits in the window after {first} of prefix")
+          f"tx_sst_half extracted ({HALF_NETLIST.name}) with its m, p and pad buses as the drawn "
+          f"resistor networks (layout/busres.py: pin to leg {NEAR} / leg {FAR} "
+          f"m {ends['m'][NEAR]:.2f} / {ends['m'][FAR]:.2f} ohm, p {ends['p'][NEAR]:.2f} / "
+          f"{ends['p'][FAR]:.2f} ohm); mux output wire {mux_wire * 1e15:.2f} fF (extracted); codes "
+          f"pu {pu} pd {pd}; post {args.post} of {LEGS}; PRBS7, {args.bits} bits in the window after "
+          f"{first} of prefix")
     spice.run(deck, corner.folder)
     tb = wave.read_table(corner.folder / f"{BENCH}.dat", VECS, t_stop=t_stop)
     figures, info = analyse(tb, corner.vdd, bits, first, args.bits)
