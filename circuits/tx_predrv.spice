@@ -99,19 +99,19 @@
 xi1n n1 a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
 xi1p n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.0875 as=2.175 pd=8.08 ps=16.16
 * y path: n1 -> i2 -> i3 -> i4 -> y (y = a)
-xi2n n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xi2p n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
-xi3n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
-xi3p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=4 ad=2.175 as=3.2625 pd=16.16 ps=24.24
-xi4n y n3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=10 ad=2.32 as=2.784 pd=18.9 ps=22.68
-xi4p y n3 vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=10 ad=6.09 as=7.308 pd=44.9 ps=53.88
+xi2n n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+xi2p n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.0875 as=2.175 pd=8.08 ps=16.16
+xi3n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32
+xi3p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.15 nf=6 ad=3.2625 as=4.35 pd=24.24 ps=32.32
+xi4n y n3 vss vss sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 nf=14 ad=3.248 as=3.712 pd=26.46 ps=30.24
+xi4p y n3 vdd vdd sky130_fd_pr__pfet_01v8 w=58.8 l=0.15 nf=14 ad=8.526 as=9.744 pd=62.86 ps=71.84
 * yb path: n1 -> always-on transmission gate (delay of one inverter) -> i3b -> i4b -> yb (yb = NOT a)
-xtgn n1 vdd t1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.585 as=0.585 pd=3.78 ps=3.78
-xtgp n1 vss t1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.56 as=1.56 pd=8.78 ps=8.78
-xi3bn n3b t1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
-xi3bp n3b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=4 ad=1.885 as=2.8275 pd=14.16 ps=21.24
-xi4bn yb n3b vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=10 ad=2.32 as=2.784 pd=18.9 ps=22.68
-xi4bp yb n3b vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=10 ad=6.09 as=7.308 pd=44.9 ps=53.88
+xtgn n1 vdd t1 vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.8775 as=0.8775 pd=5.28 ps=5.28
+xtgp n1 vss t1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=2.34 as=2.34 pd=12.78 ps=12.78
+xi3bn n3b t1 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32
+xi3bp n3b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=19.5 l=0.15 nf=6 ad=2.8275 as=3.77 pd=21.24 ps=28.32
+xi4bn yb n3b vss vss sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 nf=14 ad=3.248 as=3.712 pd=26.46 ps=30.24
+xi4bp yb n3b vdd vdd sky130_fd_pr__pfet_01v8 w=58.8 l=0.15 nf=14 ad=8.526 as=9.744 pd=62.86 ps=71.84
 * weak cross-coupled inverters between y and yb align the two edges
 xix1n yb y vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xix1p yb y vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -323,15 +323,47 @@ def signal_ends(net, kit):
     return out
 
 
+def series_merged(elements, keep):
+    """[(a, b, ohm)] with every node that joins exactly two elements and is not in keep taken
+    out, its two elements replaced by one of their sum (the same network seen from the others)."""
+    elems = {i: e for i, e in enumerate(elements)}
+    at = {}
+    for i, (a, b, _) in elems.items():
+        at.setdefault(a, set()).add(i)
+        at.setdefault(b, set()).add(i)
+    nxt = len(elems)
+    todo = [n for n, s in at.items() if len(s) == 2 and n not in keep]
+    while todo:
+        n = todo.pop()
+        if n in keep or len(at.get(n, ())) != 2:
+            continue
+        i, j = sorted(at.pop(n))
+        (a1, b1, r1), (a2, b2, r2) = elems.pop(i), elems.pop(j)
+        u = a1 if b1 == n else b1
+        v = a2 if b2 == n else b2
+        for end, old in ((u, i), (v, j)):
+            at[end].discard(old)
+        if u == v:              # a loop through n alone: it carries nothing
+            continue
+        elems[nxt] = (u, v, r1 + r2)
+        at[u].add(nxt)
+        at[v].add(nxt)
+        todo += [u, v]
+        nxt += 1
+    return list(elems.values())
+
+
 def ladder(net, kit):
     """The bus as the benches put it in a deck: [(node a, node b, ohm)] with the pin node
-    'PIN' and each leg's tap named 'LEG{k}' (m and p: the gate tap; pad: the head)."""
+    'PIN' and each leg's tap named 'LEG{k}' (m and p: the gate tap; pad: the head), the nodes
+    that only join two pieces in series merged away (series_merged: the same network)."""
     nw, pins, taps = network(net, kit)
     pins = [pins] if isinstance(pins, str) else pins
     if len(pins) != 1:
         raise BusError(f"{net}: a ladder needs one pin node, the bus has {len(pins)}")
     rename = {pins[0]: "PIN", **{t: f"LEG{k}" for k, t in enumerate(taps)}}
-    return [(rename.get(a, a), rename.get(b, b), ohm) for a, b, ohm, _, _ in nw.elements]
+    elems = [(rename.get(a, a), rename.get(b, b), ohm) for a, b, ohm, _, _ in nw.elements]
+    return series_merged(elems, set(rename.values()))
 
 
 def report(kit=None):

@@ -60,13 +60,13 @@ RAIL_GAP = 1.2            # from the widest strip to the rail's centre... (plus 
 # gate (input) net, drain (output) net. The schematic's widths are fingers x width; lvs compares
 # them after merging the fingers.
 ROW_A = [("i1", "inv", 2, 1.5, 3.75, "a", "n1"),
-         ("i2", "inv", 2, 1.0, 2.5, "n1", "n2"),
-         ("i3", "inv", 4, 1.5, 3.75, "n2", "n3"),
-         ("i4", "inv", 10, 1.6, 4.2, "n3", "y"),
+         ("i2", "inv", 2, 1.5, 3.75, "n1", "n2"),
+         ("i3", "inv", 6, 1.5, 3.75, "n2", "n3"),
+         ("i4", "inv", 14, 1.6, 4.2, "n3", "y"),
          ("ix1", "inv", 1, 2.0, 4.0, "y", "yb")]
-ROW_B = [("tg", "tg", 1, 1.5, 4.0, "n1", "t1"),
-         ("i3b", "inv", 4, 1.5, 3.25, "t1", "n3b"),
-         ("i4b", "inv", 10, 1.6, 4.2, "n3b", "yb"),
+ROW_B = [("tg", "tg", 1, 2.25, 6.0, "n1", "t1"),
+         ("i3b", "inv", 6, 1.5, 3.25, "t1", "n3b"),
+         ("i4b", "inv", 14, 1.6, 4.2, "n3b", "yb"),
          ("ix2", "inv", 1, 2.0, 4.0, "yb", "y")]
 
 

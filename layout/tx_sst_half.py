@@ -16,8 +16,21 @@ What it draws (circuits/tx_sst_half.spice, device for device; 896 MOSFETs, 32 re
     one for each code bit), every signal terminal taken up to its net's metal2 track above the
     row, the fourteen outputs taken up a routing column (metal1) at the left to their trim-gate
     buses (metal2, along the legs);
-  - the m and p buses (metal2, one track each along the legs, 1.1 um apart; every leg taps
-    each with the same short stub), the pad bus and the supplies (metal3).
+  - the buses (main(); their numbers are layout/busres.py's, which computes their resistances
+    from the same numbers and the kit's technology LEF, and which this script prints):
+    m and p, one metal2 track each along the legs, 1.1 um apart (every leg taps each with the
+    same short stub), each doubled by a 1.0 um metal4 strip (m's under the tracks, p's above
+    them, 3.7 um apart) through a via stack (two via2, a 0.9 um metal3 stub, two via3) in every
+    leg and at the pin end, so that the far legs switch about as early as the near ones; the pad
+    bus, a 2.0 um metal3 strip over the pad heads (each head up to it through 12 via and 9 via2
+    cuts), doubled by a 10 um metal4 bar through 32 via3 cuts in every leg, its pin a metal5
+    stripe at the block's middle, on the bar through 18 via4 cuts, down to the block's bottom
+    edge; vss and vdd, the metal3 buses (6.0 and 5.6 um, and the 0.8 um vss strap under the
+    AOI22s), each doubled by a metal4 bar (12.0, 21.5 and 3.5 um) through via3 arrays in every
+    leg, their pins metal5 stripes 3.2 um wide across the whole height of the block at leg
+    boundaries (vss at 0, 8, 24 and 32, vdd at 4, 12, 20 and 28), where the chip's grid meets
+    them, on the bars through via4 arrays; the decode's supplies come from the metal3 straps at
+    the left end, on the buses.
 Leg floorplan, bottom to top: the NMOS trim units (three vertical strips of lvt fingers, gates
 on poly combs, vss lines over p-taps, the sn lines between: A nt1..nt4, B nt5, C the base ntb
 with the half unit nt0, one 2.5 um finger, above it), the pad bus over the res_high_po
@@ -26,22 +39,18 @@ tied to sp by an n-tap; the res_high_po beside them, its upper head to o by a me
 the post inverter and AOI22 (shared vertical poly, NMOS under PMOS, the m and p buses between
 them), and the PMOS trim units in the vdd n-well that runs along the array (two strips: D
 pt1..pt5, E the base ptb at its top with the half unit pt0, one 1.05 um finger, under it).
-Block: 322.73 x 86.47 um (27 905 um2) with the decode and the supply straps; metals li, met1,
-met2, met3.
+Block: 322.73 x 86.47 um (27 905 um2) with the decode and the supply straps; metals li and
+met1 to met5.
 
 Current-density rule used for the supplies, the pad bus and each leg's current path: at most
-1 mA per um of width on met1 and met2, 2 mA per um on met3 and 0.15 mA per via or via2 cut,
-about a third to a half of the kit's DC average limits at Tj = 90 C (met1/met2 2.8 mA/um, met3
-6.8 mA/um, via 0.29 mA, via2 0.48 mA per cut: DCCURRENTDENSITY AVERAGE in the kit's nominal
-technology LEF of sky130_fd_sc_hd), for the 100 C corner and the peaks of the edges. A half
-carries about 9.5 mA DC at 1.89 V, a leg about 0.3 mA. The pad bus is one met3 strip over the
-pad heads, fed at its middle, where the pad label is: over each leg it is as wide as the rule
-asks for the legs between that leg and the nearer end (0.15 um a leg; 0.6 um at the ends,
-2.4 um at the middle, 16 legs or 4.8 mA), and it is kept off the signal and trim buses, since
-all of its capacitance loads the pad (return loss). vss and vdd are met3 buses of 6.0 and 5.6 um
-(9.5 mA by the rule needs 4.75 um) over the NMOS and PMOS trim units, fed at the left end by
-met3 straps; each leg reaches them through four (vss) and six (vdd) via stacks, and its pad head
-reaches the pad bus through six via and three via2 cuts.
+1 mA per um of width on met1 and met2, 2 mA per um on met3 and met4, 3 mA per um on met5, 0.15 mA
+per via, via2 or via3 cut and 0.8 mA per via4 cut, about a third to a half of the kit's DC
+average limits at Tj = 90 C (met1/met2 2.8 mA/um, met3/met4 6.8 mA/um, met5 10.17 mA/um, via
+0.29 mA, via2 and via3 0.48 mA, via4 2.49 mA per cut: DCCURRENTDENSITY AVERAGE in the kit's
+nominal technology LEF of sky130_fd_sc_hd), for the 100 C corner and the peaks of the edges. A
+half carries about 9.5 mA DC at 1.89 V, a leg about 0.3 mA (the AOI22s' strap about 0.15 mA a
+leg of switching current). layout/busres.py checks every piece of the pad and supply buses
+against the rule with those currents (the worst: the pad pin's via4 array, 67 % of it).
 
 Two one-line places for planted slips: TRIM_FINGERS (the number of fingers of each trim unit,
 used for drawing; the comb contacts and the strips follow it) and the line in leg_cell() that

@@ -94,3 +94,18 @@ def test_signal_buses_ladder_names_every_leg():
         assert {"PIN"} | {f"LEG{k}" for k in range(busres.NLEG)} <= nodes
     ends = busres.signal_ends("m", kit)
     assert ends[0] < ends[-1]
+
+
+def test_series_merge_keeps_the_network():
+    # a - n1 - n2 - b in series (1 + 2 + 3 ohm) and a branch n1 - c (4 ohm): n2 goes (6 ohm of
+    # it between n1 and b as 5), n1 stays (three elements), c is kept
+    elems = [("a", "n1", 1.0), ("n1", "n2", 2.0), ("n2", "b", 3.0), ("n1", "c", 4.0)]
+    merged = busres.series_merged(elems, {"a", "b", "c"})
+    assert sorted(merged) == sorted([("a", "n1", 1.0), ("n1", "b", 5.0), ("n1", "c", 4.0)])
+    # the drawn m bus: the ladder has the same resistance from the pin to the far leg as the network
+    kit = busres.kit_resistances()
+    nw = busres.Network(kit)
+    for a, b, ohm in busres.ladder("m", kit):
+        nw.piece(a, b, "met1", ohm / kit["met1"], 1.0)
+    far = nw.solve({f"LEG{busres.NLEG - 1}": 1.0}, ["PIN"])[f"LEG{busres.NLEG - 1}"]
+    assert far == pytest.approx(busres.signal_ends("m", kit)[-1])

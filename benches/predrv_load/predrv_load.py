@@ -127,7 +127,8 @@ PROBES = {f"{half}_{bus}": (f"v(x{half}.{bus}b_leg{NEAR})", f"v(x{half}.{bus}b_l
           for half in ("hp", "hn") for bus in ("m", "p")}
 VECS += [v for pair in PROBES.values() for v in pair]
 BUS_NETS = ("m", "p", "pad")
-_LEG_NET = re.compile(r"^xleg(\d+)_")
+_LEG_NET = re.compile(r"^(?:xleg(\d+)_|post(\d+)$)")
+SPREAD_F = 1e-15         # a bus's capacitance to a shared net from this total up is spread over the legs
 
 
 def _node(bus, name):
@@ -140,8 +141,10 @@ def half_with_buses(text, kit):
     three buses put back as the drawn resistor networks (layout/busres.py, from the drawn geometry
     and the kit's sheet and via resistances): every device terminal on m, p or pad goes to its
     own leg's tap (the leg named by the device's other nets), every capacitor from a bus to a
-    net of one leg goes to that leg's tap, and a bus's capacitance to the nets shared by all legs
-    is spread evenly over the 32 taps. The subcircuit keeps tx_sst_half's ports and is named
+    net of one leg (its inner nets, its post pin) goes to that leg's tap, and a bus's capacitance
+    to a net shared by all legs is spread evenly over the 32 taps when it adds up to SPREAD_F or
+    more, and put whole on the middle leg's tap when less (the bus's capacitances under 1 fF
+    each: 1.7 fF in all on m, under 0.4 fF on p and pad in the extraction of this layout). The subcircuit keeps tx_sst_half's ports and is named
     HALF_CELL. Raises ValueError when a line cannot be placed."""
     lines = text.splitlines()
     try:
@@ -168,7 +171,7 @@ def half_with_buses(text, kit):
         if not on_bus:
             body.append(line)
             continue
-        legs = {int(m.group(1)) for n in nets if (m := _LEG_NET.match(n))}
+        legs = {int(m.group(1) or m.group(2)) for n in nets if (m := _LEG_NET.match(n))}
         if len(legs) > 1:
             raise ValueError(f"an element between two legs on a bus: {line}")
         if kind == "x":
@@ -184,10 +187,11 @@ def half_with_buses(text, kit):
             a, b = sorted(nets)
             shared[(a, b)] = shared.get((a, b), 0.0) + float(f[3])
     for (a, b), farads in sorted(shared.items()):
-        for k in range(LEGS):
+        for k in (range(LEGS) if farads >= SPREAD_F else [LEGS // 2]):
             na = _node(a, f"leg{k}") if a in BUS_NETS else a
             nb = _node(b, f"leg{k}") if b in BUS_NETS else b
-            body.append(f"cbus_{a}_{b}_{k} {na} {nb} {farads / LEGS:.6g}")
+            share = farads / LEGS if farads >= SPREAD_F else farads
+            body.append(f"cbus_{a}_{b}_{k} {na} {nb} {share:.6g}")
     for bus in BUS_NETS:
         for i, (a, b, ohm) in enumerate(busres.ladder(bus, kit)):
             na = bus if a == "PIN" else _node(bus, a)
