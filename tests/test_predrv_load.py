@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "predrv_load"))
 
 import predrv_load as pl  # noqa: E402
+import busres  # noqa: E402  (layout/busres.py, on the path through predrv_load)
 from txlane import codes, common_mode, prbs, spice  # noqa: E402
 
 VDD = 1.8
@@ -129,7 +130,11 @@ def made_up_record(bits, first, skew_s, pad_fall_late_s):
             v = np.where(t >= c - edge / 2, a + (b - a) * x, v)
         return v
 
-    return {"time": t,
+    probes = {}
+    for near, far in pl.PROBES.values():
+        probes[near] = wave(200e-12, 60e-12 / 0.6, 0, VDD)
+        probes[far] = wave(202e-12, 60e-12 / 0.6, 0, VDD)
+    return {"time": t, **probes,
             "v(am)": wave(0.0, 40e-12, 0, VDD),
             "v(mainy)": wave(200e-12, 60e-12 / 0.6, 0, VDD),
             "v(mainyb)": wave(200e-12 + skew_s, 60e-12 / 0.6, 0, VDD, pol=-1),
@@ -146,6 +151,7 @@ def test_analyse_a_made_up_record_gives_its_edges_skew_and_common_mode():
     assert figures["skew_rise_ps"] == pytest.approx(5.0, abs=0.01)
     assert figures["pad_dly_diff_ps"] == pytest.approx(0.0, abs=0.01)
     assert figures["cm_tone_mv"] == pytest.approx(0.0, abs=0.05)   # pads mirror each other
+    assert figures["near_far_ps"] == pytest.approx(2.0, abs=0.01)     # far legs 2 ps behind
 
 
 def test_analyse_sees_late_falls_as_a_3ghz_common_mode_line():
@@ -161,27 +167,64 @@ def test_deck_refuses_an_unknown_corner_and_a_bad_post_setting(tmp_path):
     corner = spice.Corner(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, "sf", 1.8, 27.0)
     bits, first = pl.window_bits(40)
     with pytest.raises(ValueError):
-        pl.deck_text(corner, bits, 11, 40, first)
+        pl.deck_text(corner, bits, 11, 40, first, tmp_path / "half.spice", 15e-15)
     corner = spice.Corner(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, "tt", 1.8, 27.0)
     with pytest.raises(ValueError):
-        pl.deck_text(corner, bits, 17, 40, first)
+        pl.deck_text(corner, bits, 17, 40, first, tmp_path / "half.spice", 15e-15)
 
 
-def test_deck_refuses_a_missing_extracted_half(tmp_path, monkeypatch):
+def test_bench_refuses_a_missing_extraction(tmp_path, monkeypatch):
     monkeypatch.setattr(pl, "HALF_NETLIST", tmp_path / "missing.spice")
-    corner = spice.Corner(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, "tt", 1.8, 27.0)
-    bits, first = pl.window_bits(40)
-    with pytest.raises(spice.BenchError):
-        pl.deck_text(corner, bits, 11, 40, first)
+    with pytest.raises(spice.BenchError, match="tx_sst_half"):
+        pl.check_extractions()
+    present = tmp_path / "present.spice"
+    present.write_text("* stand-in\n")
+    monkeypatch.setattr(pl, "HALF_NETLIST", present)
+    monkeypatch.setattr(pl, "MUX_NETLIST", tmp_path / "missing.spice")
+    with pytest.raises(spice.BenchError, match="tx_mux4to1"):
+        pl.check_extractions()
 
 
-def test_deck_wires_the_halves_as_the_lane(tmp_path, monkeypatch):
+# a made-up extracted half: two legs' devices on m, p and pad, a leg-local and a shared capacitor
+TINY_HALF = """.subckt tx_sst_half m p pad vss vdd post0 post1
+XM1 xleg0_g m xleg0_na vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15
+XM2 xleg1_g p xleg1_nb vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15
+X3 xleg1_o pad vss sky130_fd_pr__res_high_po_1p41 l=2.5
+C1 m xleg1_postb 1e-15
+C2 m post0 0.5e-15
+C3 pad vss 32e-15
+C4 m vdd 0.2e-15
+.ends tx_sst_half
+"""
+
+
+def test_half_with_buses_puts_each_leg_on_its_own_tap():
+    kit = busres.kit_resistances()
+    text = pl.half_with_buses(TINY_HALF, kit)
+    lines = text.splitlines()
+    assert lines[0] == f".subckt {pl.HALF_CELL} m p pad vss vdd post0 post1"
+    assert "XM1 xleg0_g mb_leg0 xleg0_na vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15" in lines
+    assert "XM2 xleg1_g pb_leg1 xleg1_nb vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15" in lines
+    assert "X3 xleg1_o padb_leg1 vss sky130_fd_pr__res_high_po_1p41 l=2.5" in lines
+    assert "C1 mb_leg1 xleg1_postb 1e-15" in lines and "C2 mb_leg0 post0 0.5e-15" in lines
+    spread = [l for l in lines if l.startswith("cbus_pad_vss_")]
+    assert len(spread) == busres.NLEG and all(l.endswith(" 1e-15") for l in spread)
+    assert [l for l in lines if l.startswith("cbus_m_vdd_")] == [f"cbus_m_vdd_{busres.NLEG // 2} mb_leg16 vdd 2e-16"]
+    # every bus's network is there, from its pin (the port) to each leg's tap
+    for bus in ("m", "p", "pad"):
+        rs = [l.split() for l in lines if l.startswith(f"rbus_{bus}_")]
+        nodes = {n for r in rs for n in r[1:3]}
+        assert bus in nodes and {f"{bus}b_leg{k}" for k in range(busres.NLEG)} <= nodes
+    with pytest.raises(ValueError, match="two legs"):
+        pl.half_with_buses(TINY_HALF.replace("XM1 xleg0_g m xleg0_na", "XM1 xleg0_g m xleg1_na"), kit)
+
+
+def test_deck_wires_the_halves_as_the_lane(tmp_path):
     half = tmp_path / "half.spice"
     half.write_text("* stand-in\n")
-    monkeypatch.setattr(pl, "HALF_NETLIST", half)
     corner = spice.Corner(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, "ss", 1.71, 100.0)
     bits, first = pl.window_bits(40)
-    text, t_stop = pl.deck_text(corner, bits, 11, 40, first)
+    text, t_stop = pl.deck_text(corner, bits, 11, 40, first, half, 15.8e-15)
     lines = text.splitlines()
     hp = next(line for line in lines if line.startswith("xhp "))
     hn = next(line for line in lines if line.startswith("xhn "))
@@ -190,10 +233,12 @@ def test_deck_wires_the_halves_as_the_lane(tmp_path, monkeypatch):
     assert "xpdm am mainy mainyb vddd 0 tx_predrv" in lines
     assert any(line.startswith("rterm txp txn 100") for line in lines)
     assert t_stop == pytest.approx(pl.T_FIRST + (len(bits) + 1) * UI)
-    # ss codes pu 48 = 110000b, pd 50 = 110010b on pu0..pu5, pd0..pd5 (bit 0 first)
-    assert pl.CODES["ss"] == (48, 50)
+    assert f".include {half}" in lines
+    assert "cmuxwm am 0 1.58e-14" in lines and "cmuxwp ap 0 1.58e-14" in lines
+    # ss codes pu 55 = 110111b, pd 57 = 111001b on pu0..pu5, pd0..pd5 (bit 0 first)
+    assert pl.CODES["ss"] == (55, 57)
     lo, hi = "s_lo", "s_hi"
-    assert hp.split()[3:15] == [lo, lo, lo, lo, hi, hi, lo, hi, lo, lo, hi, hi]
+    assert hp.split()[3:15] == [hi, hi, hi, lo, hi, hi, hi, lo, lo, hi, hi, hi]
     assert hn.split()[3:15] == hp.split()[3:15]
     assert len(hp.split()) == 1 + 2 + 12 + 32 + 4 + 1
 

@@ -5,23 +5,29 @@ the common mode at the pads of the driver alone (a proxy of the lane's row cm_to
 The deck (one transient per corner, PRBS7):
 - Sources as the 4:1 mux drives the predriver. Each stream (main, post) is a PWL of logic levels
   with EDGE-long ramps into a kit sky130_fd_sc_hd__clkinv_4, whose output drives one input of a
-  copy of tx_mux4to1's output stage, the NAND4 (four stacks of four 2 um NMOS, each input once
-  next to the output; four 6 um PMOS), its other three inputs held high: the predriver's input a
-  sees the mux's own pull-up (one 6 um PMOS) and pull-down (the four stacks in parallel) and the
-  mux's drain capacitance on its output, with real edges. The stage is bench circuitry (device for
-  device the mux's), not the block under test.
+  copy of the drawn tx_mux4to1's output stage, the NAND4 (four stacks of four 2.7 um NMOS, each
+  input once next to the output; four 7.6 um PMOS, nf = 2: circuits/tx_mux4to1.spice's XN4_* and
+  XP4_*), its other three inputs held high, with the drawn mux's extracted wire on its output
+  (the sum of the capacitors on y in build/layout/tx_mux4to1.extracted.spice, 15.8 fF at this
+  commit, read at run time and lumped on the predriver's input): the predriver's input a sees
+  the mux's own pull-up (one 7.6 um PMOS) and pull-down (the four stacks in parallel), its drain
+  and wire capacitance, with real edges. The stage is bench circuitry (device for device the
+  mux's), not the block under test.
 - The main tx_predrv (xpdm, from $SIGNOFF_NETLIST: its schematic or its extracted layout) and the
   post tx_predrv (xpdp, the same cell) into two tx_sst_half wired as circuits/tx_lane.spice wires
   them: p half m = mainy, p = postyb -> txp; n half m = mainyb, p = posty -> txn. The post
   stream is the main stream one UI later (the post-cursor tap), with the long preset's legs on
   it (txlane.presets.LONG_POST of 32), as in the lane.
 - tx_sst_half is its extracted layout, build/layout/tx_sst_half.extracted.spice (make extract;
-  the netlist the lane signs off), included by this deck: the bench fails if it is missing.
-- Codes (six bits, 0..63, txlane/codes.py): the driver's codes that tx_logic found on the model
-  in the lane's sign-off run at each corner, which were five-bit codes (tt 9 / 8, ss 24 / 25,
-  ff 3 / 3), doubled (old code k is about new code 2k: the trim's new half unit is
-  bit 0), as calibration leaves them (CODES); nominal codes until a lane run at six-bit codes gives
-  its own. en high from the operating point.
+  the netlist the lane signs off; capacitance only), with its m, p and pad buses put back as the
+  drawn resistor networks between the legs (half_with_buses: each bus's pieces and vias from
+  layout/busres.py, computed at run time from the drawn geometry and the kit's technology LEF,
+  series nodes merged; each leg's devices and leg-local capacitances on its own tap, the
+  capacitances to the shared nets spread over the taps), written into the run folder as
+  tx_sst_half_buses.spice: the bench fails if the extraction is missing.
+- Codes (six bits, 0..63, txlane/codes.py): the codes nearest 50 ohm of benches/half_rl's DC
+  sweep (circuits/tx_sst_half.spice's header: pull-up / pull-down 20 / 18 at tt, 55 / 57 at ss,
+  7 / 7 at ff), which calibration aims at (CODES). en high from the operating point.
 - Pads: 200 fF of pad and ESD capacitance at each (the channel models' value) and a 100 ohm
   differential termination between txp and txn (bench elements, the driver's load, not IP).
 - The tx_ cells run from vddd (source vdrv), the bench's cells (kit cells, NAND4 copies) from
@@ -32,6 +38,11 @@ so a window of 127 UI holds the whole sequence once):
 - edge_ps (row predrv_edge): the slower of the four means of the 20-80 % transition times of the
   main predriver's outputs: y rising, y falling, yb rising, yb falling (levels 0.2 and 0.8 vdd,
   every edge whose mid crossing falls in the window); beside it the four means.
+- near_far_ps (no limit; the bus's aim is 3 ps): the far leg's (leg 31's) gate tap against the
+  near leg's (leg 0's, at the pins' end), t(far crosses vdd/2) - t(near crosses vdd/2) at each
+  transition of the window on each half's m and p buses (near_far_hp_m_ps, _hp_p_, _hn_m_,
+  _hn_p_: their means); near_far_ps the largest of those means, near_far_max_ps the largest
+  single one; far_m_rise_ps and far_m_fall_ps the far leg's 20-80 % edges on the p half's m.
 - skew_ps (no limit): y-to-yb skew, t(y crosses vdd/2) - t(yb crosses vdd/2) at each data
   transition of the window; skew_rise_ps over the rising-data transitions (y rising, yb
   falling), skew_fall_ps over the falling ones, skew_ps the mean over all of them.
@@ -144,8 +155,9 @@ def half_with_buses(text, kit):
     net of one leg (its inner nets, its post pin) goes to that leg's tap, and a bus's capacitance
     to a net shared by all legs is spread evenly over the 32 taps when it adds up to SPREAD_F or
     more, and put whole on the middle leg's tap when less (the bus's capacitances under 1 fF
-    each: 1.7 fF in all on m, under 0.4 fF on p and pad in the extraction of this layout). The subcircuit keeps tx_sst_half's ports and is named
-    HALF_CELL. Raises ValueError when a line cannot be placed."""
+    each: 1.7 fF in all on m, under 0.4 fF on p and pad in the extraction of this layout). The
+    subcircuit keeps tx_sst_half's ports and is named HALF_CELL. Raises ValueError when a line
+    cannot be placed."""
     lines = text.splitlines()
     try:
         start = next(i for i, l in enumerate(lines) if l.lower().startswith(".subckt tx_sst_half "))
@@ -198,6 +210,14 @@ def half_with_buses(text, kit):
             nb = bus if b == "PIN" else _node(bus, b)
             body.append(f"rbus_{bus}_{i} {na} {nb} {ohm:.6g}")
     return "\n".join([f".subckt {HALF_CELL} " + " ".join(ports)] + body + [f".ends {HALF_CELL}"])
+
+
+def check_extractions():
+    """BenchError unless both extracted netlists that the deck is built from exist."""
+    for path, what in ((HALF_NETLIST, "tx_sst_half's extracted layout is this bench's load"),
+                       (MUX_NETLIST, "tx_mux4to1's extracted wire loads the predriver's input")):
+        if not path.is_file():
+            raise spice.BenchError(f"{path} does not exist: run make extract ({what})")
 
 
 def mux_wire_farads(text):
@@ -450,10 +470,7 @@ def main(argv=None):
     parser.add_argument("--reltol", type=float, default=None, help="the deck's own reltol "
                         "(default: the sign-off header's), for accuracy checks")
     args = parser.parse_args(argv)
-    for path, what in ((HALF_NETLIST, "tx_sst_half's extracted layout is this bench's load"),
-                       (MUX_NETLIST, "tx_mux4to1's extracted wire loads the predriver's input")):
-        if not path.is_file():
-            raise spice.BenchError(f"{path} does not exist: run make extract ({what})")
+    check_extractions()
     kit = busres.kit_resistances()
     half_text = half_with_buses(HALF_NETLIST.read_text(), kit)
     mux_wire = mux_wire_farads(MUX_NETLIST.read_text())
