@@ -12,14 +12,22 @@
 * Sizes and why (L = 0.15 um; total widths, nf = the drawn fingers; junctions as drawn: each S/D
 * region 0.29 um long (the transmission gate's 0.39), area 0.29 w and perimeter 2 (0.29 + w) for
 * a finger of width w, sources at both ends of an even nf)
-*  - i4, i4b (NMOS 16 um, PMOS 42 um, nf = 10): each output drives the 32 legs of one
-*    tx_sst_half (an AOI22 input of 1.68 + 4 um in each leg) and that half's drawn m column
-*    (75.1 fF extracted), about 300 fF, plus this block's own 19.6 fF (y) or 18.5 fF (yb) of
-*    extracted wire: a fan-out of about 3.5 from i4. PMOS / NMOS = 2.6 levels the rise and fall
-*    at tt. THE LIMITING SIZE: i4 and i4b set the edge at the legs' AOI inputs (predrv_edge) and
-*    most of the block's power.
-*  - i3 (6 / 15 um, nf = 4), i2 (2 / 5 um, nf = 2): taper of about 3. i3b 6 / 13 um (nf = 4),
-*    and the transmission gate NMOS 1.5 / PMOS 4 um: with i3b at 6 / 15 um and the gate at 2 / 4 um
+*  - i4, i4b (NMOS 22.4 um, PMOS 58.8 um, nf = 14): each output drives the 32 legs of one
+*    tx_sst_half (an AOI22 input of 1.68 + 4 um in each leg) and that half's drawn m bus (129.4 fF
+*    extracted with its met4 strip; its resistance, 18.3 ohm from the pin to the far leg, in the
+*    bench's deck), about 400 fF, plus this block's own extracted wire: a fan-out of about 3.5
+*    from i4. PMOS / NMOS = 2.6 levels the rise and fall at tt. THE LIMITING SIZE: i4 and i4b set
+*    the edge at the legs' AOI inputs (predrv_edge) and most of the block's power. At 16 / 42 um
+*    (nf = 10, the sizes before the buses got their met4 strips, with i3 and i3b at nf = 4, i2 at
+*    2 / 5 um and the gate at 1.5 / 4 um) the edge on the drawn buses was 89.05 ps at ss and
+*    73.83 ps at tt (predrv_load with the drawn mux stage and the bus networks, extracted, at
+*    8cfd136's bench), over the row's 80 ps; every stage from i2 on was scaled by about 1.4
+*    (i4, i3, i3b) and 1.5 (i2, the gate), i1 kept (the mux's load).
+*  - i3 (9 / 22.5 um, nf = 6), i2 (3 / 7.5 um, nf = 2): taper of about 3. i3b 9 / 19.5 um (nf = 6),
+*    and the transmission gate NMOS 2.25 / PMOS 6 um: the yb path's pair, gate NMOS and i3b PMOS,
+*    was fitted at two thirds of these sizes (i3b 6 / 13 um, gate 1.5 / 4 um; below) and scaled
+*    with the rest; its skews on the drawn load now are predrv_load's (Simulated). The fit: with
+*    i3b at 6 / 15 um and the gate at 2 / 4 um
 *    (the first sizes) yb fell 14 to 17 ps before y rose while it rose level with y's fall (the
 *    gate's NMOS passes the falling n1 faster than i2's PMOS makes the rising n2), and half of that
 *    reached the pads as duty-cycle distortion: with the clocks, both 4:1 muxes, both predrivers,
@@ -30,18 +38,19 @@
 *    rising one. The pair (1.5 um, 13 um) was fitted on a scratch deck (this cell driven through
 *    a 1 / 2 um inverter, two tx_sst_half as loads, not kept) to y - yb skews of -3.0 / +1.2 ps
 *    (rising / falling data) at ss, +3.7 / -2.8 at tt, +2.9 / +2.5 at ff (first sizes: +12.6 /
-*    -1.0, +15.6 / -4.0, +11.6 / +2.3 ps). In the data-path bench the yb path now adds +2 ps at ss
+*    -1.0, +15.6 / -4.0, +11.6 / +2.3 ps). In the data-path bench the yb path added +2 ps at ss
 *    and -6 ps at tt to the duty-cycle distortion of its input (first sizes: -17 and -20 ps).
-*  - i1 (3 / 7.5 um, nf = 2): it drives i2 and, through the transmission gate, i3b (about 30 um of
+*  - i1 (3 / 7.5 um, nf = 2): it drives i2 and, through the transmission gate, i3b (about 39 um of
 *    gate). A small i1 (1 / 2 um in the first cut) made its rising edge slow and the stream's
 *    rising edges leave 25 to 50 ps before its falling ones (duty-cycle distortion of the
 *    differential output: docs/failures/lane-duty-cycle-distortion.md).
 *  - cross-coupled pair 2 / 4 um: about an eighth of i4, enough to pull y and yb within a few
 *    ps of each other without slowing either edge much.
-* The sizes were scaled up by about 1.6 with the legs' AOI22 (docs/failures/lane-slow-corner-
-* jitter.md). At the near end, in the data-path bench (schematic, long channel, post 8, codes of
-* the sign-off run), the differential duty-cycle distortion is -13.9 ps at ss (20 words), -2.2 ps
-* at tt and +1.9 ps at ff (12 words); with the first sizes and tx_mux16to4's first clock input:
+* The sizes before the buses' scaling were scaled up by about 1.6 with the legs' AOI22
+* (docs/failures/lane-slow-corner-jitter.md). At those sizes, at the near end, in the data-path
+* bench (schematic, long channel, post 8, codes of the sign-off run), the differential duty-cycle
+* distortion was -13.9 ps at ss (20 words), -2.2 ps at tt and +1.9 ps at ff (12 words; not rerun
+* at these sizes); with the first sizes and tx_mux16to4's first clock input:
 * -24.6, -8.6 and -2.7 ps (docs/failures/lane-slow-corner-window.md).
 * The pads' common mode (the lane's row cm_tone): the timing of the falling outputs against the
 *   rising ones (i3's and i4's PMOS / NMOS) moves the pads' falls against their rises; at tt these

@@ -29,12 +29,13 @@ Current-density rule (the same as tx_sst_half's): at most 1 mA per um of width o
 2 mA per um on met3 and 0.15 mA per via or via2 cut, about a third to a half of the kit's DC
 average limits at Tj = 90 C (met1/met2 2.8 mA/um, met3 6.8 mA/um, via 0.29 mA, via2 0.48 mA per
 cut: DCCURRENTDENSITY AVERAGE in the kit's nominal technology LEF of sky130_fd_sc_hd). Each
-output charges and discharges about 330 fF (the 32 legs' AOI22 inputs, the m column and this
-block's own drains) by 1.89 V at most 1.5 GHz (1010...): C V f = 0.94 mA on average, half of it
-through each strip of i4 or i4b, 0.47 mA. Each strip's drains take it up to metal2 through 5 x 3
-(NMOS) or 5 x 7 (PMOS) via cuts, and the joins are 0.5 um of metal2; y's metal3 is 0.5 um. The
-supply carries both outputs and the inner stages, about 2.3 mA at most: the vdd rail is 2.4 um
-of metal1 and each vss rail 1.6 um (each carries one row), the vss strap 2.0 um of metal3 fed by
+output charges and discharges about 430 fF (the 32 legs' AOI22 inputs, tx_sst_half's m bus with
+its met4 strip, this block's own drains) by 1.89 V at most 1.5 GHz (1010...): C V f = 1.22 mA on
+average, half of it through each strip of i4 or i4b, 0.61 mA. Each strip's drains take it up to
+metal2 through 7 x 3 (NMOS) or 7 x 7 (PMOS) via cuts, and the joins are 0.7 um of metal2; y's
+metal3 is 0.7 um, on i4's join through nine via2 cuts. The supply carries both outputs and the inner
+stages, about 3.0 mA at most: the vdd rail is 3.0 um of metal1 and each vss rail 1.6 um (each
+carries one row, 1.5 mA), the vss strap 2.0 um of metal3 fed by
 3 x 4 stacks (12 via and 12 via2 cuts) at each rail.
 
 The kit's KLayout PCells are not used; the devices are drawn with the pieces of layout/draw.py
@@ -52,8 +53,8 @@ SD = 0.29                 # length of a contacted S/D region
 G = 1.4                   # gap between a column's NMOS and PMOS strips
 JOIN = 0.45               # from a column's diffusion end to its output join's centre
 NEXT = 0.5                # from a join's centre to the next column's diffusion
-JOIN_W = 0.5              # width of a join (metal2)
-VSS_H, VDD_H = 1.6, 2.4   # rail heights (metal1)
+JOIN_W = 0.7              # width of a join (metal2)
+VSS_H, VDD_H = 1.6, 3.0   # rail heights (metal1)
 RAIL_GAP = 1.2            # from the widest strip to the rail's centre... (plus half the rail)
 
 # The stages (circuits/tx_predrv.spice): name, kind, fingers, NMOS and PMOS width per finger (um),
@@ -224,12 +225,14 @@ def main(path, lef_path):
     x_y4, x_y2 = cols_a["i4"]["x_join"], cols_b["ix2"]["x_join"]
     y_a = (cols_a["i4"]["join_y"][0] + cols_a["i4"]["join_y"][1]) / 2
     y_b = 2 * ya_vdd - (cols_b["ix2"]["join_y"][0] + cols_b["ix2"]["join_y"][1]) / 2
-    for xv, yv in ((x_y4, y_a), (x_y2, y_b)):
-        for dy in (-0.45, 0.0, 0.45):
-            via2(pen_a, yv + dy, xv)
-    pen_a.box("met3", y_a - 0.7, x_y4 - 0.25, ya_vdd + 0.25, x_y4 + 0.25)
-    pen_a.box("met3", ya_vdd - 0.25, x_y4 - 0.25, ya_vdd + 0.25, x_y2 + 0.25)
-    pen_a.box("met3", ya_vdd - 0.25, x_y2 - 0.25, y_b + 0.7, x_y2 + 0.25)
+    # nine via2 cuts at i4's join (its 1.22 mA at 0.15 mA a cut), three at ix2's; 0.7 um of met3
+    for dy in [0.45 * (j - 4) for j in range(9)]:
+        via2(pen_a, y_a + dy, x_y4)
+    for dy in (-0.45, 0.0, 0.45):
+        via2(pen_a, y_b + dy, x_y2)
+    pen_a.box("met3", y_a - 2.05, x_y4 - 0.35, ya_vdd + 0.35, x_y4 + 0.35)
+    pen_a.box("met3", ya_vdd - 0.35, x_y4 - 0.35, ya_vdd + 0.35, x_y2 + 0.35)
+    pen_a.box("met3", ya_vdd - 0.35, x_y2 - 0.35, y_b + 0.7, x_y2 + 0.35)
     label("y", "met3", (x_y4 + x_y2) / 2, ya_vdd)
     # a: a metal2 line from i1's input via down to the bottom edge
     x_a = cols_a["i1"]["x_in"]
