@@ -172,6 +172,7 @@ CENTRE = LEG_PITCH / 2
 # m and p: the legs' metal2 tracks (BUS_Y of the leg cell), each doubled by a metal4 strip with a
 # via stack (two via2, a metal3 stub, two via3) in every leg and at the pin end.
 SIG_TRACK_W = 0.32                       # metal2 track width
+SIG_TRACK_Y = {"m": 37.94, "p": 39.04}   # the tracks' centres (the leg cell's BUS_Y)
 SIG_X0 = -9.66                           # left end of the tracks (the pins' end)
 SIG_PIN_X = -9.4                         # the pins' labels (met2)
 SIG_END_X = X_RIGHT - 0.3                # right end
@@ -230,7 +231,7 @@ def signal_network(net, kit):
     gate_x = [x + SIG_GATE_X for x in LEG_X]
     m2 = nw.rail(f"{net}.m2", "met2", SIG_TRACK_W, [SIG_PIN_X] + stack_x + gate_x)
     m4 = nw.rail(f"{net}.m4", "met4", SIG_M4[net][1] - SIG_M4[net][0], stack_x)
-    y_track = {"m": 37.94, "p": 39.04}[net]
+    y_track = SIG_TRACK_Y[net]
     y_via3 = sum(SIG_M4[net]) / 2
     stub_len = abs(y_track - y_via3)
     for i, x in enumerate(stack_x):

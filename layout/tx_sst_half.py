@@ -457,8 +457,9 @@ PINS = {**{net: "INPUT" for net in ["m", "p", "en"] + [f"pu{k}" for k in range(C
 
 
 def main(path, lef_path):
-    if (busres.NLEG, busres.LEG_PITCH) != (NLEG, LEG_PITCH):
-        raise ValueError("layout/busres.py's legs are not the ones drawn here")
+    if (busres.NLEG, busres.LEG_PITCH) != (NLEG, LEG_PITCH) or any(
+            abs(busres.SIG_TRACK_Y[n] - BUS_Y[n]) > 1e-6 for n in BUS_Y):
+        raise ValueError("layout/busres.py's legs or m / p tracks are not the ones drawn here")
     layout = pya.Layout()
     layout.dbu = 0.001
     leg, buses, head_box, post_x = leg_cell(layout)
