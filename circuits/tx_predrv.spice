@@ -59,8 +59,8 @@
 * Wire loads: none in this file. The block's own wire comes from its extracted layout
 *   (capacitance only); the output columns' wire is tx_sst_half's (its m and p columns, extracted),
 *   the route from the adjacent tx_mux4to1 the lane's.
-* Layout: layout/tx_predrv.py (klayout.db, `make layout`; build/layout/tx_predrv.gds), 20.39 x
-*   24.80 um (505.7 um2 by signoff's lvs). Two rows of stage columns, each column one stage: an
+* Layout: layout/tx_predrv.py (klayout.db, `make layout`; build/layout/tx_predrv.gds), 23.13 x
+*   29.50 um (682.3 um2 by signoff's lvs). Two rows of stage columns, each column one stage: an
 *   NMOS and a PMOS strip of the same number of fingers on shared vertical poly (the transmission
 *   gate: one finger each on separate poly, its NMOS gate tied to vdd, its PMOS gate to vss). Row A
 *   (bottom, NMOS under PMOS): i1, i2, i3, i4, ix1; row B (top, mirrored about the shared vdd
@@ -73,36 +73,37 @@
 *   (joined by a met3 strap at the right end), vdd in the middle. Metals li, met1, met2, met3.
 *   Pins: a met2 (bottom edge), y met3, yb met2, vdd and vss met1.
 *   Current density (tx_sst_half's rule: 1 mA/um on met1 and met2, 2 mA/um on met3, 0.15 mA a via
-*   or via2 cut): each output charges about 330 fF by 1.89 V at up to 1.5 GHz (1010...), 0.94 mA
-*   on average, 0.47 mA through each of i4's strips; their drains go up through 15 (NMOS) and 35
-*   (PMOS) via cuts, the joins are 0.5 um of met2, y's met3 0.5 um with three via2 cuts at each
-*   end. The supplies carry about 2.3 mA at most: vdd rail 2.4 um, each vss rail 1.6 um of met1
-*   (one row each), the vss strap 2.0 um of met3 fed by 12 via1 and 12 via2 cuts at each rail.
-*   Extracted wiring (`make extract`: Magic, capacitance only, build/layout/tx_predrv.extracted.
-*   spice; the sum of each net's coupling capacitances): y 19.6 fF (11.0 to vdd, 5.7 to vss, 1.6 to
-*   n3, 1.3 to yb), yb 18.5 fF, a 1.7 fF, n1 7.8 fF (1.3 of it to t1), n2 4.2 fF, n3 9.9 fF,
-*   t1 4.4 fF, n3b 9.3 fF. Input capacitance of a (the mux's load: the charge a takes over a
-*   60 ps ramp from an ideal source, divided by vdd; scratch deck at tt, not kept): 15.0 fF on
-*   the extracted layout (13.0 fF on the schematic), the same rising and falling.
-* Simulated: benches/predrv_load (row predrv_edge: the mux's output stage as source, both
-*   extracted tx_sst_half, the post predriver, pads, 100 ohm; PRBS7, 127 bits):
-*     extracted layout, `signoff run signoff/tx_predrv.toml -j 2` at 213125a (SIGNOFF PASS):
+*   or via2 cut): each output charges about 430 fF by 1.89 V at up to 1.5 GHz (1010...), 1.22 mA
+*   on average, 0.61 mA through each of i4's strips; their drains go up through 21 (NMOS) and 49
+*   (PMOS) via cuts, the joins are 0.7 um of met2, y's met3 0.7 um with nine via2 cuts at i4's
+*   join and three at ix2's. The supplies carry about 3.0 mA at most: vdd rail 3.0 um, each vss
+*   rail 1.6 um of met1 (one row each, 1.5 mA), the vss strap 2.0 um of met3 fed by 12 via1 and
+*   12 via2 cuts at each rail.
+*   Extracted wiring (`make extract` at f16ace1: Magic, capacitance only, build/layout/tx_predrv.
+*   extracted.spice; the sum of each net's coupling capacitances): y 25.8 fF, yb 24.7 fF, a 1.7 fF,
+*   n1 9.9 fF, n2 6.0 fF, n3 13.9 fF, t1 6.6 fF, n3b 13.0 fF. The input capacitance of a was
+*   measured at the earlier sizes only (15.0 fF extracted, a scratch deck at tt, not kept); i1 is
+*   unchanged, and i2 and the gate that it drives are 1.5 times as wide.
+* Simulated: benches/predrv_load (row predrv_edge: a copy of the drawn tx_mux4to1's output stage
+*   (2.7 / 7.6 um) with its extracted output wire as source, both extracted tx_sst_half with their
+*   m, p and pad buses as the drawn resistor networks between the legs (layout/busres.py), the
+*   post predriver, pads, 100 ohm; the six-bit codes nearest 50 ohm; PRBS7, 127 bits), this block
+*   extracted, `signoff run signoff/tx_predrv.toml -j 2` at 4d6162b (SIGNOFF PASS):
 *       corner  edge_ps  y rise / fall  yb rise / fall  skew rise / fall  cm_tone_mv  pads fall-rise
-*       tt      63.21    63.21 / 56.70  62.34 / 59.74   +5.08 / -2.61     7.28        -5.37 ps
-*       ss      77.97    76.75 / 74.09  75.58 / 77.97   -3.14 / +5.92     13.60       -7.41 ps
-*       ff      53.90    53.49 / 47.47  53.90 / 50.50   +7.17 / -0.73     3.66        -9.86 ps
+*       tt      56.84    56.84 / 50.81  56.55 / 53.69   +4.59 / -4.87     5.81        -6.38 ps
+*       ss      70.59    69.08 / 67.01  69.43 / 70.59   -2.59 / +1.03     10.50       -13.41 ps
+*       ff      49.02    48.67 / 41.87  49.02 / 44.70   +4.79 / -0.62     2.50        -7.44 ps
 *     (edges 20-80 % in ps; skew = y - yb at vdd/2, rising / falling data, in ps; cm_tone_mv the
 *     3 GHz line of the pads' common mode on this driver-only deck, the lane's cm_tone measured
-*     without the channel; pads fall-rise = pad_dly_diff_ps). The thinnest margin is ss: yb's fall,
-*     2.0 ps under the row's 80 ps.
-*     schematic, `signoff sim signoff/tx_predrv.toml predrv_load --corner C --schematic` at 213125a
-*     (tx_sst_half extracted in both):
-*       tt      58.77    58.77 / 52.62  57.77 / 55.17   +3.31 / -4.13     6.64        -4.95 ps
-*       ss      71.48    70.84 / 68.10  69.28 / 71.48   -4.75 / +1.69     12.51       -11.38 ps
-*       ff      50.23    50.23 / 44.32  50.23 / 47.14   +5.37 / -1.67     2.44        -8.50 ps
-*   benches/blocks/datapath/datapath_bench.py at tt, ss and ff (these sizes, before the fingers
-*   were drawn); the scratch deck above. Not simulated with these sizes: the whole lane
-*   (benches/lane). Not simulated: mismatch, supply noise.
+*     without the channel; pads fall-rise = pad_dly_diff_ps). The thinnest margin is ss: yb's
+*     fall, 9.4 ps under the row's 80 ps. On the same deck the far leg's gate follows the near
+*     leg's by 2.16 to 2.20 ps on average (2.35 ps at most; near_far_ps).
+*   Earlier runs, at the earlier sizes and not rerun: the 2 / 6 um mux stage copy, five-bit codes
+*   doubled and the buses as one node each (213125a: 63.21 / 77.97 / 53.90 ps at tt / ss / ff
+*   extracted, 58.77 / 71.48 / 50.23 ps on the schematic); benches/blocks/datapath/datapath_bench.py
+*   at tt, ss and ff (before the fingers were drawn); the scratch deck above. Not simulated with
+*   these sizes: the schematic alone, the data-path bench, the whole lane (benches/lane). Not
+*   simulated: mismatch, supply noise.
 .subckt tx_predrv a y yb vdd vss
 * input inverter: n1 = NOT a (input capacitance of a: this stage only)
 xi1n n1 a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
