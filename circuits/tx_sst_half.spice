@@ -137,42 +137,41 @@
 *   one finger in the column of its side's base strip); the trim decode and en buffer (six gate
 *   sets) in one row under the array's left end. 322.73 x 86.47 um (27 905 um2); metals
 *   li and met1 to met5; the buses: the paragraph Buses below.
-* Buses (main() of layout/tx_sst_half.py; their numbers in layout/busres.py, which computes their
-*   resistances from them and from the kit's nominal technology LEF of sky130_fd_sc_hd, RESISTANCE
-*   RPERSQ of each metal and RESISTANCE of each via, and which the layout script prints).
-*   m and p: one metal2 track each along the legs, 1.1 um apart, each doubled by a 1.0 um met4
-*   strip (m's under the tracks, p's above, 3.7 um apart) through a via stack in every leg and at
-*   the pins' end (the left). Pin to the near / far leg's gate tap: 3.60 / 18.33 ohm on m, 3.61 /
-*   17.89 ohm on p (the metal2 track alone, 0.32 um by about 300 um, is about 117 ohm). pad: a 2.0 um met3 bus over the
-*   pad heads (each head on it through 12 via and 9 via2 cuts), doubled by a 10 um met4 bar
-*   (32 via3 cuts a leg); its pin a met5 stripe at the block's middle from the bar down to the
-*   block's bottom edge. vdd and vss: the met3 buses (6.0, 5.6 um and the 0.8 um vss strap under
-*   the AOI22s), each doubled by a met4 bar (12.0, 21.5 and 3.5 um; via3 arrays in every leg);
-*   their pins met5 stripes 3.2 um wide across the block's whole height at leg boundaries (vss
-*   at legs 0, 8, 24, 32, vdd at 4, 12, 20, 28), where the chip's grid meets them, on the bars
-*   through via4 arrays. Resistance from each leg to its pin, nodal (every leg drawing 1/32 of
-*   the current, the pin shapes at 0 V; what a bus adds to the half's impedance is the legs'
-*   mean): pad worst 0.207 ohm (leg 0), mean 0.150; vss worst 0.037, mean 0.023; the AOI22s'
-*   vss strap worst 0.152, mean 0.091; vdd worst 0.012, mean 0.010 ohm (before, the met3 buses
-*   alone, fed from the left straps only; layout/busres.py was not run on that geometry).
-*   Current density (1 mA/um on met1 and met2, 2 mA/um on met3 and met4, 3 mA/um on met5, 0.15 mA a via, via2 or via3 cut, 0.8 mA a via4 cut: a third to a half of
-*   the kit's DC limits at Tj = 90 C in its technology LEF), every piece of the pad and supply
-*   buses checked at 0.3 mA a leg (0.15 mA on the AOI22s' strap): worst the pad pin's via4 array,
-*   67 % of the rule. Extracted wiring (`make extract`: `signoff extract
-*   layout/extract/tx_sst_half.toml tx_sst_half`, Magic, capacitance only, summed over the
-*   capacitors on each net; at 1b2c46b): 129.4 fF on m, 139.8 fF on p (29.6 fF of it between
-*   them, 24.0 fF between p and the pt1 bus), 179.6 fF on pad (114.8 fF of it to vss); before
-*   the buses (7f623c3) 75.1, 78.8 (20.0 between them) and 65.0 fF. The extraction has no
-*   resistance: benches/predrv_load puts the m, p and pad networks back between the legs (its
-*   header), and there the far leg's (leg 31's) gate follows the near one's by 2.16 to 2.20 ps
-*   on average and 2.35 ps at most, on m and p, at tt, ss and ff (`signoff run
+* Buses (main() of layout/tx_sst_half.py; their numbers in layout/busres.py, which computes
+*   their resistances from them and from the kit's nominal technology LEF of sky130_fd_sc_hd,
+*   RESISTANCE RPERSQ of each metal and RESISTANCE of each via, and which the layout script
+*   prints). m and p: one metal2 track each along the legs, 1.1 um apart, each doubled by a 1.0 um
+*   met4 strip (m's under the tracks, p's above, 3.7 um apart) through a via stack in every leg
+*   and at the pins' end (the left). Pin to the near / far leg's gate tap: 3.60 / 18.33 ohm on m,
+*   3.61 / 17.89 ohm on p (the metal2 track alone, 0.32 um by about 300 um, is about 117 ohm).
+*   pad: a 2.0 um met3 bus over the pad heads (each head on it through 12 via and 9 via2 cuts),
+*   doubled by a 10 um met4 bar (32 via3 cuts a leg); its pin a met5 stripe at the block's middle
+*   from the bar down to the block's bottom edge. vdd and vss: the met3 buses (6.0, 5.6 um and the
+*   0.8 um vss strap under the AOI22s), each doubled by a met4 bar (12.0, 21.5 and 3.5 um; via3
+*   arrays in every leg); their pins met5 stripes 3.2 um wide across the block's whole height at
+*   leg boundaries (vss at legs 0, 8, 24, 32, vdd at 4, 12, 20, 28), where the chip's grid meets
+*   them, on the bars through via4 arrays. Resistance from each leg to its pin, nodal (every leg
+*   drawing 1/32 of the current, the pin shapes at 0 V; what a bus adds to the half's impedance is
+*   the legs' mean): pad worst 0.207 ohm (leg 0), mean 0.150; vss worst 0.037, mean 0.023; the
+*   AOI22s' vss strap worst 0.152, mean 0.091; vdd worst 0.012, mean 0.010 ohm (before, the met3
+*   buses alone, fed from the left straps only; layout/busres.py was not run on that geometry).
+*   Current density (1 mA/um on met1 and met2, 2 mA/um on met3 and met4, 3 mA/um on met5, 0.15 mA
+*   a via, via2 or via3 cut, 0.8 mA a via4 cut: a third to a half of the kit's DC limits at Tj =
+*   90 C in its technology LEF), every piece of the pad and supply buses checked at 0.3 mA a leg
+*   (0.15 mA on the AOI22s' strap): worst the pad pin's via4 array, 67 % of the rule. Extracted
+*   wiring (`make extract`: `signoff extract layout/extract/tx_sst_half.toml tx_sst_half`, Magic,
+*   capacitance only, summed over the capacitors on each net; at 1b2c46b): 129.4 fF on m, 139.8 fF
+*   on p (29.6 fF of it between them, 24.0 fF between p and the pt1 bus), 179.6 fF on pad (114.8
+*   fF of it to vss); before the buses (7f623c3) 75.1, 78.8 (20.0 between them) and 65.0 fF. The
+*   extraction has no resistance: benches/predrv_load puts the m, p and pad networks back between
+*   the legs (its header), and there the far leg's (leg 31's) gate follows the near one's by 2.16
+*   to 2.20 ps on average and 2.35 ps at most, on m and p, at tt, ss and ff (`signoff run
 *   signoff/tx_predrv.toml -j 2` at 4d6162b; on the metal2 tracks alone the far legs switched
-*   about 14 ps late, a scratch deck at e130a86, not kept). drc, lvs, pex and lef pass and
-*   half_rl meets its row (`signoff run signoff/tx_sst_half.toml -j 1` at 9ee4973, the geometry of
-*   1b2c46b, SIGNOFF PASS; the
-*   extracted return loss with these buses, worst 14.83 dB at ff driving low, 15.84 dB at tt,
-*   17.08 dB at ss; the block alone 589.3 fF at its pad at ff; the extracted figures in Simulated
-*   below are from the layout before these buses).
+*   about 14 ps late, a scratch deck at e130a86, not kept). drc, lvs, pex and lef pass and half_rl
+*   meets its row (`signoff run signoff/tx_sst_half.toml -j 1` at 9ee4973, the geometry of
+*   1b2c46b, SIGNOFF PASS; the extracted return loss with these buses, worst 14.83 dB at ff
+*   driving low, 15.84 dB at tt, 17.08 dB at ss; the block alone 589.3 fF at its pad at ff; the
+*   extracted figures in Simulated below are from the layout before these buses).
 * Simulated, six-bit trim (at 7f623c3): benches/half_rl (the DC sweep above and the return
 *   loss at the codes nearest 50 ohm, one half with 200 fF at its pad, 10 MHz to 1.5 GHz) at tt,
 *   ss and ff, on the schematic (`signoff sim signoff/tx_sst_half.toml half_rl --corner C
