@@ -14,8 +14,8 @@ capacitors a half): 306 to 288 s at tt, within the load's scatter. The networks 
 pin and the 32 taps (Kron reduction, 33 nodes and 528 resistors a bus): 57.26 against 57.01 CPU s
 for the merged networks side by side (12 ns window). The buses' capacitances to the trim-gate
 nets put on one tap (so that no trim net joins all 32 taps): 65.38 against 65.39 s.
-Cause: the nodes themselves, not the fill: the per-iteration cost grows with the rows that the
-networks add, about 6 % for the ~600 rows of the two halves.
+Cause (inferred from the trials above, not profiled): the rows that the networks add to the
+matrix, about 600 for the two halves, not the fill between them.
 Not fixed: the bench costs about 6 % more CPU than before the networks (the rest of the
 difference between runs is the machine's load), which the bench aim (no more CPU than before)
-does not allow; see the list of what is left open.
+does not allow: it stays unmet, written down here.
