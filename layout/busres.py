@@ -367,36 +367,6 @@ def ladder(net, kit):
     return series_merged(elems, set(rename.values()))
 
 
-def reduced_ladder(net, kit):
-    """The bus reduced to its pin and its leg taps (every other node eliminated: Kron reduction,
-    exact for every current into the taps): [(node a, node b, ohm)] between 'PIN' and
-    'LEG0'..'LEG31', one resistor for each pair that the reduction couples."""
-    elems = ladder(net, kit)
-    names = sorted({n for a, b, _ in elems for n in (a, b)})
-    idx = {n: i for i, n in enumerate(names)}
-    g = np.zeros((len(names), len(names)))
-    for a, b, ohm in elems:
-        i, j, y = idx[a], idx[b], 1.0 / ohm
-        g[i, i] += y
-        g[j, j] += y
-        g[i, j] -= y
-        g[j, i] -= y
-    keep = ["PIN"] + [f"LEG{k}" for k in range(NLEG)]
-    k = [idx[n] for n in keep]
-    kept = set(k)
-    e = [i for i in range(len(names)) if i not in kept]
-    red = g[np.ix_(k, k)] - g[np.ix_(k, e)] @ np.linalg.solve(g[np.ix_(e, e)], g[np.ix_(e, k)])
-    out = []
-    for i in range(len(k)):
-        for j in range(i + 1, len(k)):
-            y = -red[i, j]
-            if y < -1e-12 * abs(red[i, i]):
-                raise BusError(f"{net}: the reduced network has a negative conductance")
-            if y > 0:
-                out.append((keep[i], keep[j], 1.0 / y))
-    return out
-
-
 def report(kit=None):
     """The figures as lines of text (the layout script prints them)."""
     kit = kit or kit_resistances()
