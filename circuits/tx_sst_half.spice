@@ -168,7 +168,7 @@
 *   to 2.20 ps on average and 2.35 ps at most, on m and p, at tt, ss and ff (`signoff run
 *   signoff/tx_predrv.toml -j 2` at 4d6162b; on the metal2 tracks alone the far legs switched
 *   about 14 ps late, a scratch deck at e130a86, not kept). drc, lvs, pex and lef pass and half_rl
-*   meets its row (`signoff run signoff/tx_sst_half.toml -j 1` at 9ee4973, the geometry of
+*   meets its row (`signoff run signoff/tx_sst_half.toml -j 2` at 1eea9d9, the geometry of
 *   1b2c46b, SIGNOFF PASS; the extracted return loss with these buses, worst 14.83 dB at ff
 *   driving low, 15.84 dB at tt, 17.08 dB at ss; the block alone 589.3 fF at its pad at ff; the
 *   extracted figures in Simulated below are from the layout before these buses).
