@@ -16,8 +16,21 @@ What it draws (circuits/tx_sst_half.spice, device for device; 896 MOSFETs, 32 re
     one for each code bit), every signal terminal taken up to its net's metal2 track above the
     row, the fourteen outputs taken up a routing column (metal1) at the left to their trim-gate
     buses (metal2, along the legs);
-  - the m and p buses (metal2, one track each along the legs, 1.1 um apart; every leg taps
-    each with the same short stub), the pad bus and the supplies (metal3).
+  - the buses (main(); their numbers are layout/busres.py's, which computes their resistances
+    from the same numbers and the kit's technology LEF, and which this script prints):
+    m and p, one metal2 track each along the legs, 1.1 um apart (every leg taps each with the
+    same short stub), each doubled by a 1.0 um metal4 strip (m's under the tracks, p's above
+    them, 3.7 um apart) through a via stack (two via2, a 0.9 um metal3 stub, two via3) in every
+    leg and at the pin end, so that the far legs switch about as early as the near ones; the pad
+    bus, a 2.0 um metal3 strip over the pad heads (each head up to it through 12 via and 9 via2
+    cuts), doubled by a 10 um metal4 bar through 32 via3 cuts in every leg, its pin a metal5
+    stripe at the block's middle, on the bar through 18 via4 cuts, down to the block's bottom
+    edge; vss and vdd, the metal3 buses (6.0 and 5.6 um, and the 0.8 um vss strap under the
+    AOI22s), each doubled by a metal4 bar (12.0, 21.5 and 3.5 um) through via3 arrays in every
+    leg, their pins metal5 stripes 3.2 um wide across the whole height of the block at leg
+    boundaries (vss at 0, 8, 24 and 32, vdd at 4, 12, 20 and 28), where the chip's grid meets
+    them, on the bars through via4 arrays; the decode's supplies come from the metal3 straps at
+    the left end, on the buses.
 Leg floorplan, bottom to top: the NMOS trim units (three vertical strips of lvt fingers, gates
 on poly combs, vss lines over p-taps, the sn lines between: A nt1..nt4, B nt5, C the base ntb
 with the half unit nt0, one 2.5 um finger, above it), the pad bus over the res_high_po
@@ -26,22 +39,18 @@ tied to sp by an n-tap; the res_high_po beside them, its upper head to o by a me
 the post inverter and AOI22 (shared vertical poly, NMOS under PMOS, the m and p buses between
 them), and the PMOS trim units in the vdd n-well that runs along the array (two strips: D
 pt1..pt5, E the base ptb at its top with the half unit pt0, one 1.05 um finger, under it).
-Block: 322.73 x 86.47 um (27 905 um2) with the decode and the supply straps; metals li, met1,
-met2, met3.
+Block: 322.73 x 86.47 um (27 905 um2) with the decode and the supply straps; metals li and
+met1 to met5.
 
 Current-density rule used for the supplies, the pad bus and each leg's current path: at most
-1 mA per um of width on met1 and met2, 2 mA per um on met3 and 0.15 mA per via or via2 cut,
-about a third to a half of the kit's DC average limits at Tj = 90 C (met1/met2 2.8 mA/um, met3
-6.8 mA/um, via 0.29 mA, via2 0.48 mA per cut: DCCURRENTDENSITY AVERAGE in the kit's nominal
-technology LEF of sky130_fd_sc_hd), for the 100 C corner and the peaks of the edges. A half
-carries about 9.5 mA DC at 1.89 V, a leg about 0.3 mA. The pad bus is one met3 strip over the
-pad heads, fed at its middle, where the pad label is: over each leg it is as wide as the rule
-asks for the legs between that leg and the nearer end (0.15 um a leg; 0.6 um at the ends,
-2.4 um at the middle, 16 legs or 4.8 mA), and it is kept off the signal and trim buses, since
-all of its capacitance loads the pad (return loss). vss and vdd are met3 buses of 6.0 and 5.6 um
-(9.5 mA by the rule needs 4.75 um) over the NMOS and PMOS trim units, fed at the left end by
-met3 straps; each leg reaches them through four (vss) and six (vdd) via stacks, and its pad head
-reaches the pad bus through six via and three via2 cuts.
+1 mA per um of width on met1 and met2, 2 mA per um on met3 and met4, 3 mA per um on met5, 0.15 mA
+per via, via2 or via3 cut and 0.8 mA per via4 cut, about a third to a half of the kit's DC
+average limits at Tj = 90 C (met1/met2 2.8 mA/um, met3/met4 6.8 mA/um, met5 10.17 mA/um, via
+0.29 mA, via2 and via3 0.48 mA, via4 2.49 mA per cut: DCCURRENTDENSITY AVERAGE in the kit's
+nominal technology LEF of sky130_fd_sc_hd), for the 100 C corner and the peaks of the edges. A
+half carries about 9.5 mA DC at 1.89 V, a leg about 0.3 mA (the AOI22s' strap about 0.15 mA a
+leg of switching current). layout/busres.py checks every piece of the pad and supply buses
+against the rule with those currents (the worst: the pad pin's via4 array, 67 % of it).
 
 Two one-line places for planted slips: TRIM_FINGERS (the number of fingers of each trim unit,
 used for drawing; the comb contacts and the strips follow it) and the line in leg_cell() that
@@ -59,6 +68,7 @@ import klayout.db as pya
 
 from draw import LAYERS, Pen, mos, polycon, stack3, tapbar, via1
 from lef import write_lef
+import busres
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from txlane.codes import CODE_BITS  # noqa: E402  (the trim code's bits: pu0..pu5, pd0..pd5)
@@ -66,8 +76,6 @@ from txlane.codes import CODE_BITS  # noqa: E402  (the trim code's bits: pu0..pu
 NLEG = 32
 LEG_PITCH = 9.3
 PWR_W = 5.6
-LEG_MA = 0.3             # a leg's DC current at 1.89 V (a half: about 9.5 mA)
-MET3_MA_PER_UM = 2.0     # the current-density rule on met3 (see above)
 
 # Fingers of each trim unit (each finger a device of the schematic's w and l; lvs merges them).
 # pt0 / nt0 are the half-weight units (one finger each, about twice a unit's length).
@@ -449,6 +457,9 @@ PINS = {**{net: "INPUT" for net in ["m", "p", "en"] + [f"pu{k}" for k in range(C
 
 
 def main(path, lef_path):
+    if (busres.NLEG, busres.LEG_PITCH) != (NLEG, LEG_PITCH) or any(
+            abs(busres.SIG_TRACK_Y[n] - BUS_Y[n]) > 1e-6 for n in BUS_Y):
+        raise ValueError("layout/busres.py's legs or m / p tracks are not the ones drawn here")
     layout = pya.Layout()
     layout.dbu = 0.001
     leg, buses, head_box, post_x = leg_cell(layout)
@@ -476,36 +487,68 @@ def main(path, lef_path):
         via1(pen, x, track_y[net])
         via1(pen, x, y)
         pen.box("met2", x - 0.16, y - 0.16, x_right - 0.3, y + 0.16)
-    # m and p buses: one met2 track each along the 32 legs
+    # m and p buses: one met2 track each along the 32 legs, doubled by a met4 strip (busres.SIG_M4)
+    # through a via stack in every leg and at the pin end: two via2 on the track, a met3 stub, two
+    # via3 on the strip (m's strip under its track, p's above, 2.9 um apart: little m-p coupling)
     for net in ("m", "p"):
         y = BUS_Y[net]
-        pen.box("met2", X_RC + 0.5 * len(OUTPUTS) + 0.5, y - 0.16, x_right - 0.3, y + 0.16)
-        label(net, "met2", X_RC + 0.5 * len(OUTPUTS) + 0.6, y)
-    # pad bus (met3) along the pad heads, fed at its middle: over leg k it carries the current of
-    # the legs between k and its nearer end
-    hx1, hy1, hx2, hy2 = head_box
-    yc = (hy1 + hy2) / 2
-    for k in range(NLEG):
-        width = max(0.6, min(k + 1, NLEG - k) * LEG_MA / MET3_MA_PER_UM)
-        pen.box("met3", k * LEG_PITCH, yc - width / 2, (k + 1) * LEG_PITCH, yc + width / 2)
-    label("pad", "met3", x_right / 2, yc)
-    # pad: each leg's pad head up to the pad bus (via1 and via2 arrays)
+        pen.box("met2", busres.SIG_X0, y - 0.16, x_right - 0.3, y + 0.16)
+        label(net, "met2", busres.SIG_PIN_X, y)
+        y4 = busres.SIG_M4[net]
+        y3 = round((y4[0] + y4[1]) / 2, 4)
+        pen.box("met4", busres.SIG_X0, y4[0], busres.SIG_END_X, y4[1])
+        stub_lo, stub_hi = min(y, y3) - 0.3, max(y, y3) + 0.3
+        stacks = [busres.SIG_PIN_STACK_X] + [k * LEG_PITCH + busres.SIG_STACK_X[net] for k in range(NLEG)]
+        half = busres.SIG_STUB_W / 2
+        for xs in stacks:
+            pen.box("met2", xs - 0.385, y - 0.16, xs + 0.385, y + 0.16)
+            pen.box("met3", xs - half, stub_lo, xs + half, stub_hi)
+            for dx in (-0.2, 0.2):
+                pen.sq("via2", xs + dx, y, 0.1)
+                pen.sq("via3", xs + dx, y3, 0.1)
+    # pad bus (met3, 2.0 um, uniform) along the pad heads, doubled by a met4 bar (busres.PAD_M4)
+    # through a via3 array in every leg; the pin: a met5 stripe at the block's middle, on the bar
+    # through a via4 array, down to the block's bottom edge (placed below, with the supplies' stripes)
+    hx1, hx2 = head_box[0], head_box[2]
+    yc = (head_box[1] + head_box[3]) / 2
+    pen.box("met3", 0.0, yc - busres.PAD_M3_HALF, x_right, yc + busres.PAD_M3_HALF)
+    pen.box("met4", 0.0, busres.PAD_M4[0], x_right, busres.PAD_M4[1])
+    cols, rows = busres.PAD_HEAD_VIA
+    via_x = [hx1 + 0.25 + i * (hx2 - hx1 - 0.5) / (cols - 1) for i in range(cols)]
+    via_y = [yc + (j - (rows - 1) / 2) * 0.4 for j in range(rows)]
+    c2, r2 = busres.PAD_HEAD_VIA2
     for k in range(NLEG):
         x0 = k * LEG_PITCH
-        for xv in (hx1 + 0.25, (hx1 + hx2) / 2, hx2 - 0.25):
-            for yv in (hy1 + 0.4, hy2 - 0.4):
+        # each leg's pad head up to the pad bus (via1 and via2 arrays), the bus up to the bar (via3)
+        for xv in via_x:
+            for yv in via_y:
                 pen.sq("via", x0 + xv, yv, 0.075)
-        pen.box("met2", x0 + hx1, hy1, x0 + hx2, hy2)
-        for xv in (-0.45, 0.0, 0.45):
-            pen.sq("via2", x0 + (hx1 + hx2) / 2 + xv, yc, 0.1)
-    # supplies: met3 straps at the left, buses along the legs
+        pen.box("met2", x0 + hx1, head_box[1], x0 + hx2, head_box[3])
+        for i in range(c2):
+            for j in range(r2):
+                pen.sq("via2", x0 + (hx1 + hx2) / 2 + (i - (c2 - 1) / 2) * 0.45, yc + (j - (r2 - 1) / 2) * 0.45, 0.1)
+        for xv in busres.PAD_VIA3_X:
+            for dy in busres.PAD_VIA3_DY:
+                pen.sq("via3", x0 + xv, yc + dy, 0.1)
+    # supplies: met3 straps at the left (the decode's), met3 buses along the legs, each doubled by a
+    # met4 bar (busres.PWR_M4) through via3 arrays in every leg; the pins are met5 stripes across
+    # the block at leg boundaries (busres.STRIPES), on the bars through via4 arrays
     pen.box("met3", X_VSS_STRAP[0], y_vss - 0.4, X_VSS_STRAP[1], Y_VSS2[1])
     pen.box("met3", X_VDD_STRAP[0], y_vdd - 0.4, X_VDD_STRAP[1], VDD_BUS[1])
     pen.box("met3", X_VSS_STRAP[0], VSS_BUS[0], x_right, VSS_BUS[1])
     pen.box("met3", X_VSS_STRAP[0], Y_VSS2[0], x_right, Y_VSS2[1])
     pen.box("met3", X_VDD_STRAP[0], VDD_BUS[0], x_right, VDD_BUS[1])
-    label("vss", "met3", (X_VSS_STRAP[0] + X_VSS_STRAP[1]) / 2, 0.0)
-    label("vdd", "met3", (X_VDD_STRAP[0] + X_VDD_STRAP[1]) / 2, 0.0)
+    if (busres.PWR_M3["vss"], busres.PWR_M3["vss2"], busres.PWR_M3["vdd"]) != (VSS_BUS, Y_VSS2, VDD_BUS):
+        raise ValueError("layout/busres.py's supply buses are not the leg cell's")
+    x4 = (-busres.STRIPE_W / 2, x_right + busres.STRIPE_W / 2)
+    for bus in ("vss", "vss2", "vdd"):
+        y1, y2 = busres.PWR_M4[bus]
+        pen.box("met4", x4[0], y1, x4[1], y2)
+        xs, ys = busres.PWR_VIA3[bus]
+        for k in range(NLEG):
+            for xv in xs:
+                for yv in ys:
+                    pen.sq("via3", k * LEG_PITCH + xv, yv, 0.1)
     # post pins
     for k in range(NLEG):
         x = k * LEG_PITCH + (post_x[0] + post_x[1]) / 2
@@ -518,8 +561,30 @@ def main(path, lef_path):
         tapbar(pen, xt - 0.205, Y_RES, xt + 0.205, Y_RES + 6.66, "p")
         for h in heads:
             pen.box("met1", xd - 0.655, h - 0.5, xt + 0.16, h + 0.5)
+    # met5 stripes: the supplies' pins across the whole height of the block (where the chip's grid
+    # meets them), and the pad's pin from the pad bar down to the block's bottom edge
+    box = top.dbbox()
+    y_bot, y_top = box.bottom, box.top
+    for net, edges in busres.STRIPES.items():
+        bars = ["vss", "vss2"] if net == "vss" else ["vdd"]
+        for k in edges:
+            xc = k * LEG_PITCH
+            pen.box("met5", xc - busres.STRIPE_W / 2, y_bot, xc + busres.STRIPE_W / 2, y_top)
+            for bar in bars:
+                for yv in busres.via4_rows(*busres.PWR_M4[bar]):
+                    for dx in (-0.8, 0.8):
+                        pen.sq("via4", xc + dx, yv, 0.4)
+            label(net, "met5", xc, (y_bot + y_top) / 2)
+    px1, px2 = busres.PAD_PIN_X
+    pad_rows = busres.via4_rows(*busres.PAD_M4)
+    pen.box("met5", px1, y_bot, px2, max(pad_rows) + 0.71)
+    for yv in pad_rows:
+        for i in range(busres.PAD_VIA4_COLS):
+            pen.sq("via4", (px1 + px2) / 2 + (i - (busres.PAD_VIA4_COLS - 1) / 2) * 1.6, yv, 0.4)
+    label("pad", "met5", (px1 + px2) / 2, (y_bot + busres.PAD_M4[0]) / 2)
     layout.write(path)
     write_lef(layout, top, lef_path, PINS)
+    print("\n".join(busres.report()))
 
 
 if __name__ == "__main__":
