@@ -174,11 +174,11 @@ X0 = 2.6                 # data NMOS/PMOS column (left edge of their diffusion)
 Y_DN = 25.6              # data NMOS diffusion bottom (W = 3 um along y)
 Y_DP = Y_DN + 3.8        # data PMOS diffusion bottom (W = 8 um along y)
 Y_NW5 = 39.56            # bottom of the vdd n-well of the PMOS trim units and the AOI22's PMOS
-XI, XA = 4.3, 5.84       # post inverter and AOI22 (left edges of their diffusions)
-YP = Y_NW5 + 0.18        # AOI22 / inverter PMOS diffusion bottom
-YN_TOP = YP - 3.0        # AOI22 / inverter NMOS diffusion top
-Y_JOG = YN_TOP + 0.2     # g jog between the AOI22's NMOS and PMOS outputs
-Y_C = YN_TOP + 0.65      # gate-contact row of the AOI22 and the inverter; the post track
+XI, XA = 4.3, 5.84       # post inverter and tap select (left edges of their diffusions)
+YP = Y_NW5 + 0.18        # select / inverter PMOS diffusion bottom
+YN_TOP = YP - 3.0        # select / inverter NMOS diffusion top
+SEL_N, SEL_P = 1.68, 4.0  # the select's NMOS and PMOS strip widths (each of its four gates)
+Y_C = YN_TOP + 0.65      # gate-contact row of the select and the inverter; the post track
 BUS_Y = {"m": Y_C + 0.55, "p": Y_C + 1.65}   # 1.1 um apart: little m-p coupling
 Y_D = 39.8               # bottom of the PMOS trim strip D
 Y_VSS2 = (33.9, 34.7)    # met3 vss strap under the AOI22's NMOS
@@ -309,64 +309,83 @@ def leg_cell(layout):
             if y >= VDD_BUS[0] + 1.86:
                 stack3(top_pen, x_evdd, y)
     top_pen.box("nwell", -0.6, Y_NW5, LEG_PITCH + 0.6, LEG_TOP)
-    # --- post inverter and AOI22 (shared vertical poly, NMOS under PMOS) ---
+    # --- post inverter and the tap select: two tri-state inverters on one NMOS and one PMOS
+    # strip (gates m, enable, enable, p; g in the middle), NMOS under PMOS, the m and p buses
+    # between them. The outer gates (m, p) are one poly from strip to strip, contacted under
+    # their bus; the enable gates are split: NMOS postb / post, PMOS post / postb. postb runs
+    # in poly from the NMOS's first enable gate to the PMOS's second; post reaches the PMOS's
+    # first enable gate in li from the inverter's gate.
     sdl = [0.29, 0.45, 0.75, 0.75, 0.29]
-    an = pen(ox=XA, oy=YN_TOP - 1.68, swap=True)
-    can, gan, muan, _ = mos(an, 1.68, 0.15, sdl, "n", contacted=[True, False, True, False, True],
-                            ext_hi=YP - YN_TOP)
+    an = pen(ox=XA, oy=YN_TOP - SEL_N, swap=True)
+    can, gan, muan, _ = mos(an, SEL_N, 0.15, sdl, "n", contacted=[True, False, True, False, True])
     ap = pen(ox=XA, oy=YP, swap=True)
-    cap, gap, muap, _ = mos(ap, 4.0, 0.15, sdl, "p", ext_lo=0.0)
+    cap, gap, muap, _ = mos(ap, SEL_P, 0.15, sdl, "p", contacted=[True, False, True, False, True])
     inn = pen(ox=XI, oy=YN_TOP - 0.42, swap=True)
     cin, gin, muin, _ = mos(inn, 0.42, 0.15, [0.29, 0.75], "n", ext_hi=YP - YN_TOP)
     inp = pen(ox=XI, oy=YP, swap=True)
     cip, gip, muip, _ = mos(inp, 0.84, 0.15, [0.29, 0.75], "p", ext_lo=0.0)
-    xg = {name: XA + (g1 + g2) / 2 for name, (g1, g2) in zip(("postb", "m", "p", "post"), gan)}
+    xs = [XA + (g1 + g2) / 2 for g1, g2 in gan]          # gate columns: m, enable 1, enable 2, p
     x_inv_g = XI + (gin[0][0] + gin[0][1]) / 2
-    for x in list(xg.values()) + [x_inv_g]:
+    y_t = YP - 0.35                                       # contact row under the PMOS strip (licon.9 + psdm.5a: 0.235 to the p diffusion)
+    y_z = YN_TOP + 1.9                                    # postb's poly jog
+    # poly between the strips: m and p whole; enable 1 NMOS (postb) up to the jog, across to
+    # enable 2 and up into the PMOS; enable 2 NMOS (post) up to its contact; enable 1 PMOS (post)
+    # down to its contact
+    for x in (xs[0], xs[3]):
+        top_pen.box("poly", x - 0.075, YN_TOP, x + 0.075, YP)
+    top_pen.box("poly", xs[1] - 0.075, YN_TOP, xs[1] + 0.075, y_z + 0.075)
+    top_pen.box("poly", xs[1] - 0.075, y_z - 0.075, xs[2] + 0.075, y_z + 0.075)
+    top_pen.box("poly", xs[2] - 0.075, y_z - 0.075, xs[2] + 0.075, YP)
+    top_pen.box("poly", xs[2] - 0.075, YN_TOP, xs[2] + 0.075, Y_C)
+    top_pen.box("poly", xs[1] - 0.075, y_t, xs[1] + 0.075, YP)
+    # m and p: contacted right under their bus, with the via there (the select's inputs)
+    for x, bus in ((xs[0], "m"), (xs[3], "p")):
+        polycon(top_pen, x, BUS_Y[bus])
+        via1(top_pen, x, BUS_Y[bus])
+    # the Y_C row: the inverter's gate and enable 2 NMOS (post, on the post track), enable 1
+    # NMOS (postb, from the inverter's drains)
+    for x in (x_inv_g, xs[1], xs[2]):
         polycon(top_pen, x, Y_C)
-    top_pen.box("npc", x_inv_g - 0.185, Y_C - 0.185, xg["post"] + 0.185, Y_C + 0.185)
-    top_pen.box("nsdm", XI - 0.125, YN_TOP - 1.68 - 0.125, XA + 3.13 + 0.125, YN_TOP + 0.125)
-    top_pen.box("psdm", XI - 0.125, YP - 0.125, XA + 3.13 + 0.125, YP + 4.125)
-    # the AOI22's inputs: main branch (xan1/xap1) from m, post branch (xan3/xap3) from p
-    tap(top_pen, xg["m"], Y_C, "m")
-    tap(top_pen, xg["p"], Y_C, "p")
-    # post: one met2 track from the inverter's gate to the AOI22's post gate (the leg's post pin)
+    top_pen.box("npc", x_inv_g - 0.185, Y_C - 0.185, xs[2] + 0.185, Y_C + 0.185)
+    top_pen.box("npc", xs[0] - 0.185, Y_C - 0.185, xs[0] + 0.185, BUS_Y["m"] + 0.185)
+    # the y_t row: post from the inverter's gate to enable 1 PMOS in li
+    for x in (x_inv_g, xs[1]):
+        top_pen.sq("poly", x, y_t, 0.165)
+        top_pen.sq("licon", x, y_t, 0.085)
+        top_pen.sq("li", x, y_t, 0.165)
+    top_pen.box("npc", x_inv_g - 0.185, y_t - 0.185, xs[1] + 0.185, y_t + 0.185)
+    top_pen.box("li", x_inv_g, y_t - 0.085, xs[1], y_t + 0.085)
+    top_pen.box("nsdm", XI - 0.125, YN_TOP - SEL_N - 0.125, XA + 3.13 + 0.125, YN_TOP + 0.125)
+    top_pen.box("psdm", XI - 0.125, YP - 0.125, XA + 3.13 + 0.125, YP + SEL_P + 0.125)
+    # post: one met2 track from the inverter's gate to enable 2 NMOS (the leg's post pin)
     via1(top_pen, x_inv_g, Y_C)
-    via1(top_pen, xg["post"], Y_C)
-    top_pen.box("met2", x_inv_g - 0.16, Y_C - 0.16, xg["post"] + 0.16, Y_C + 0.16)
-    # postb: the inverter's drains joined across the gap, over to the AOI22's postb gate
+    via1(top_pen, xs[2], Y_C)
+    top_pen.box("met2", x_inv_g - 0.16, Y_C - 0.16, xs[2] + 0.16, Y_C + 0.16)
+    # postb: the inverter's drains joined across the gap, over to enable 1 NMOS
     x_pb = XI + cin[1]
     top_pen.box("met1", x_pb - 0.115, YN_TOP - 0.42 + muin[1] - 0.1, x_pb + 0.115, YP + muip[0] + 0.1)
-    top_pen.box("met1", x_pb - 0.115, Y_C - 0.115, xg["postb"], Y_C + 0.115)
-    # g: AOI22 NMOS output (S/D 2) down to the data stage's gate contact and up to the jog,
-    # across to the PMOS output (S/D 3)
-    x_gn, x_gp = XA + can[2], XA + cap[3]
+    top_pen.box("met1", x_pb - 0.115, Y_C - 0.115, xs[1], Y_C + 0.115)
+    # g: the strips' middle S/D, one line from the data stage's gate contact up to the PMOS
+    x_gn = XA + can[2]
     top_pen.box("met1", x_gc - 0.15, y_bar - 0.115, x_gn + 0.115, y_bar + 0.115)
-    top_pen.box("met1", x_gn - 0.115, y_bar - 0.115, x_gn + 0.115, Y_JOG + 0.115)
-    top_pen.box("met1", x_gn - 0.115, Y_JOG - 0.115, x_gp + 0.115, Y_JOG + 0.115)
-    top_pen.box("met1", x_gp - 0.115, Y_JOG - 0.115, x_gp + 0.115, YP + muap[0] + 0.1)
-    # vss of the inverter and the AOI22 NMOS: down to a p-tap under them, met3 strap above it
+    top_pen.box("met1", x_gn - 0.115, y_bar - 0.115, x_gn + 0.115, YP + muap[0] + 0.1)
+    # vss of the inverter and the select's NMOS (S/D 0, 4): down to a p-tap under them, met3 strap
     y_vt = (Y_VSS2[0] + Y_VSS2[1]) / 2
     x_split = (XA + can[2] - 0.45, XA + can[2] + 0.45)
     for u1, u2 in ((XI + 0.12, x_split[0]), (x_split[1], XA + 3.13)):
         tapbar(pen(ox=0, oy=0, swap=True), y_vt - 0.205, u1, y_vt + 0.205, u2, "p")
-    for x, ytop in ((XI + cin[0], YN_TOP - 0.42 + muin[0]), (XA + can[0], YN_TOP - 1.68 + muan[0]),
-                    (XA + can[4], YN_TOP - 1.68 + muan[0])):
+    for x, ytop in ((XI + cin[0], YN_TOP - 0.42 + muin[0]), (XA + can[0], YN_TOP - SEL_N + muan[0]),
+                    (XA + can[4], YN_TOP - SEL_N + muan[0])):
         top_pen.box("met1", x - 0.115, y_vt, x + 0.115, ytop + 0.1)
     for x in (XI + cin[0], XA + can[0], XA + can[4]):
         stack3(top_pen, x, y_vt)
-    # vdd of the inverter and the AOI22 PMOS (S/D 1): up to stacks; pa (S/D 0, 2, 4) joined above
-    y_v = YP + 4.0 + 0.3
-    for x, ybot in ((XI + cip[0], YP + muip[1]), (XA + cap[1], YP + muap[1])):
+    # vdd of the inverter and the select's PMOS (S/D 0, 4): up to stacks on the vdd bus
+    y_v = YP + SEL_P + 0.3
+    for x, ybot in ((XI + cip[0], YP + muip[1]), (XA + cap[0], YP + muap[1]), (XA + cap[4], YP + muap[1])):
         top_pen.box("met1", x - 0.115, ybot - 0.1, x + 0.115, y_v)
         stack3(top_pen, x, y_v)
-    y_pa = y_v + 0.56
-    for i in (0, 2, 4):
-        x = XA + cap[i]
-        top_pen.box("met1", x - 0.115, YP + muap[1] - 0.1, x + 0.115, y_pa + 0.115)
-    top_pen.box("met1", XA + cap[0] - 0.115, y_pa - 0.115, XA + cap[4] + 0.115, y_pa + 0.115)
     head_box = (XR - 0.655, heads[0] - 1.0, XR + 0.655, heads[0] + 1.0)
-    return cell, buses, head_box, (x_inv_g, xg["post"])
+    return cell, buses, head_box, (x_inv_g, xs[2])
 
 
 # Trim decode and en buffer (circuits/tx_sst_half.spice, device for device): one row of
