@@ -177,7 +177,7 @@ Y_NW5 = 39.56            # bottom of the vdd n-well of the PMOS trim units and t
 XI, XA = 4.3, 5.84       # post inverter and tap select (left edges of their diffusions)
 YP = Y_NW5 + 0.18        # select / inverter PMOS diffusion bottom
 YN_TOP = YP - 3.0        # select / inverter NMOS diffusion top
-SEL_N, SEL_P = 1.68, 4.0  # the select's NMOS and PMOS strip widths (each of its four gates)
+SEL_N, SEL_P = 1.44, 4.0  # the select's NMOS and PMOS strip widths (each of its four gates)
 Y_C = YN_TOP + 0.65      # gate-contact row of the select and the inverter; the post track
 BUS_Y = {"m": Y_C + 0.55, "p": Y_C + 1.65}   # 1.1 um apart: little m-p coupling
 Y_D = 39.8               # bottom of the PMOS trim strip D
@@ -187,11 +187,10 @@ VDD_BUS = (43.6, 43.6 + PWR_W)
 LEG_TOP = 65.0
 
 
-def tap(pen, x, y_from, bus):
-    """A gate's stub from its contact (x, y_from) up to one of the m / p buses, with its via."""
-    y = BUS_Y[bus]
-    pen.box("met1", x - 0.115, y_from, x + 0.115, y)
-    via1(pen, x, y)
+def bus_contact(pen, x, bus):
+    """A gate's poly contact right under one of the m / p buses, with its via up to it."""
+    polycon(pen, x, BUS_Y[bus])
+    via1(pen, x, BUS_Y[bus])
 
 
 def leg_cell(layout):
@@ -338,10 +337,10 @@ def leg_cell(layout):
     top_pen.box("poly", xs[2] - 0.075, y_z - 0.075, xs[2] + 0.075, YP)
     top_pen.box("poly", xs[2] - 0.075, YN_TOP, xs[2] + 0.075, Y_C)
     top_pen.box("poly", xs[1] - 0.075, y_t, xs[1] + 0.075, YP)
-    # m and p: contacted right under their bus, with the via there (the select's inputs)
-    for x, bus in ((xs[0], "m"), (xs[3], "p")):
-        polycon(top_pen, x, BUS_Y[bus])
-        via1(top_pen, x, BUS_Y[bus])
+    # the select's inputs: the m branch's gate (xsmn/xsmp) from m, the p branch's (xspn/xspp)
+    # from p, each contacted right under its bus with the via there
+    bus_contact(top_pen, xs[0], "m")
+    bus_contact(top_pen, xs[3], "p")
     # the Y_C row: the inverter's gate and enable 2 NMOS (post, on the post track), enable 1
     # NMOS (postb, from the inverter's drains)
     for x in (x_inv_g, xs[1], xs[2]):
