@@ -14,7 +14,14 @@
 *   nt0    NMOS half-weight trim gate (code bit 0), active high (AND(pd0, en))
 *   nt1..5 NMOS binary trim gates (code bits 1..5), active high, weights 1,2,4,8,16 (AND(pd_k, en))
 * A code c (0..63, txlane/codes.py) puts about c / 2 units beside the base on its side.
-* Leg topology: postb = NOT post (static inverter); g = AOI22(m, postb, p, post) = NOT(selected);
+* Leg topology: postb = NOT post (static inverter); the tap select, g = NOT(selected), is two
+*   tri-state inverters on one node g: NOT m enabled by postb (NMOS xsmn on m at vss, xsme on
+*   postb at g; PMOS xsmp on m at vdd, xsmf on post at g) and NOT p enabled by post (xspn / xspe,
+*   xspp / xspf). The enable devices sit next to g and the input devices at the rails, so the
+*   unselected inverter's input moves only its own inner nodes (xp, yp), behind an enable
+*   device that is off: g's edge does not depend on the unselected stream. (The AOI22 this
+*   replaces put the p branch's PMOS in parallel with the post PMOS whenever p was 0, so a main
+*   leg's edge moved with the post stream.)
 *   data inverter o = NOT g, its PMOS source on node sp, its NMOS source on node sn;
 *   sp-vdd: base PMOS (on while en) + the half unit + binary PMOS units 1,2,4,8,16 (m = weight);
 *   sn-vss: the same in NMOS; res_high_po_1p41 from o to pad.
@@ -49,13 +56,34 @@
 *    calibration must hold with mismatch and the comparator's offset on top. The half unit
 *    splits the step into 1.16 / 1.42 ohm (codes 6 -> 7). At tt the step across 50 ohm is 0.52 /
 *    0.68 ohm (whole units 0.97 / 1.30), at ss 0.17 / 0.20 ohm (0.33 / 0.40).
-*  - AOI22 NMOS 1.68 um, PMOS 4 um (two in series): drives the data inverter's 22 um of gate
-*    (about 35 fF). At half this size (the first cut) its edges took 172 to 186 ps (20-80 %) at
-*    tt and at ss did not finish within a UI, which gave the ss lane 33 ps rms of data-dependent
-*    jitter at the pads (docs/failures/lane-slow-corner-jitter.md); at this size the same probe
-*    gives 8 ps rms at ss, and benches/blocks/driver/tran_driver.sp gives 109 / 102 ps edges
-*    (20-80 %) at tt. Larger gates load the predrivers, which drive 32 of these inputs on
-*    each of m and p.
+*  - tap select NMOS 1.44 um (input and enable devices alike), PMOS 4 um (two in series in
+*    each branch): it drives the data inverter's 22 um of gate (about 35 fF). The pad's rise
+*    passes through the select's NMOS (g falls) and the data PMOS, its fall through the select's
+*    PMOS (g rises) and the data NMOS: one NMOS-limited and one PMOS-limited stage each. The
+*    PMOS keeps the AOI22's 4 um (the predrivers' load per input per leg may not grow: one NMOS
+*    1.68 um and one PMOS 4 um of gate, as in the AOI22); the NMOS width is the one knob that sets
+*    where the pads' rise falls against their fall, and it moves every corner the same way.
+*    Scratch proxy (benches/leg_edges, `signoff sim CONFIG leg_edges --corner C --schematic` on a
+*    scratch configuration naming a scratch copy of this file, the bench at 819cf4d with `--bits
+*    40 --select-bits 32`, both halves schematic, codes 20/18, 55/57, 7/7): pad_dly_diff_ps
+*    (falls minus rises) at tt / ss / ff, slope ratio rise / fall:
+*      NMOS 1.68 um   +26.0 / +37.8 / +15.7 ps   1.36 / 1.25 / 1.40
+*      NMOS 1.5 um    +11.2 / +14.5 /  +3.1 ps   1.17 / 0.94 / 1.17
+*      NMOS 1.44 um    +3.9 /  +1.8 /  -1.7 ps   1.07 / 0.81 / 1.06   (drawn)
+*      NMOS 1.2 um    -35.3 / -55.0 / -27.2 ps   0.68 / 0.54 / 0.72
+*    and the AOI22 leg (NMOS 1.68, PMOS 4) at ss: -7.45 ps, 0.55 (the select deck of that run
+*    was the first one, docs/failures/leg-edges-select-deck-isi.md). The unselected stream's
+*    pull on a main leg's pad edge (sel_dep_ps) is -0.97 / -0.35 / -1.86 ps at 1.44 um, where the
+*    AOI22 moved it by 38 ps. What is left: at ss the rise's slope is 0.81 of the fall's (the
+*    select's NMOS slows at ss more than its PMOS against tt), outside the 15 % aimed at.
+*    The drawn layout: see "Edge alignment, extracted" below.
+*    Tried and not kept: the data NMOS a regular-threshold 7.5 um (so that both paths pass through
+*    devices of one flavour): +34.6 / +44.4 / +27.3 ps at the AOI22's sizes, and a regular NMOS
+*    as strong as the lvt 6 um would shift the pull-down's trim range at ss, which reaches 50 ohm
+*    at code 57 of 63 (docs/failures/leg-select-tristate-first-sizes.md).
+*    History: the AOI22 at half the first sizes took 172 to 186 ps (20-80 %) at tt and at ss did
+*    not finish within a UI, which gave the ss lane 33 ps rms of data-dependent jitter at the
+*    pads (docs/failures/lane-slow-corner-jitter.md).
 *  - post inverter and trim decode: minimum-size static CMOS (they never switch in data).
 * Impedance per half, 50 ohm to vdd/2 (benches/half_rl DC sweep of the 64 codes, both sides at
 * the same code, the whole block through kit inverters on its inputs; `signoff sim

@@ -23,8 +23,8 @@ on poly combs, vss lines over p-taps, the sn lines between: A nt1..nt4, B nt5, C
 with the half unit nt0, one 2.5 um finger, above it), the pad bus over the res_high_po
 pad heads, the output stage (data NMOS under the data PMOS, which sits in its own n-well island
 tied to sp by an n-tap; the res_high_po beside them, its upper head to o by a metal2 jumper),
-the post inverter and AOI22 (shared vertical poly, NMOS under PMOS, the m and p buses between
-them), and the PMOS trim units in the vdd n-well that runs along the array (two strips: D
+the post inverter and the tap select (two tri-state inverters on one NMOS and one PMOS strip,
+gates m, enable, enable, p; NMOS under PMOS, the m and p buses between them), and the PMOS trim units in the vdd n-well that runs along the array (two strips: D
 pt1..pt5, E the base ptb at its top with the half unit pt0, one 1.05 um finger, under it).
 Block: 322.73 x 86.47 um (27 905 um2) with the decode and the supply straps; metals li, met1,
 met2, met3.
@@ -45,7 +45,7 @@ reaches the pad bus through six via and three via2 cuts.
 
 Two one-line places for planted slips: TRIM_FINGERS (the number of fingers of each trim unit,
 used for drawing; the comb contacts and the strips follow it) and the line in leg_cell() that
-taps the AOI22's post-branch input (the shared gate of xan3/xap3) from the p bus.
+contacts the select's p-branch input (the shared gate of xspn/xspp) under the p bus.
 
 The kit's KLayout PCells are not used; the devices are drawn here, with the pieces of
 layout/draw.py (MOSFET strips with their contacts, taps, vias), and the res_high_po with its
@@ -173,7 +173,7 @@ XR, Y_RES = 1.2, 25.7    # res_high_po centre (x) and bottom of its poly
 X0 = 2.6                 # data NMOS/PMOS column (left edge of their diffusion)
 Y_DN = 25.6              # data NMOS diffusion bottom (W = 3 um along y)
 Y_DP = Y_DN + 3.8        # data PMOS diffusion bottom (W = 8 um along y)
-Y_NW5 = 39.56            # bottom of the vdd n-well of the PMOS trim units and the AOI22's PMOS
+Y_NW5 = 39.56            # bottom of the vdd n-well of the PMOS trim units and the select's PMOS
 XI, XA = 4.3, 5.84       # post inverter and tap select (left edges of their diffusions)
 YP = Y_NW5 + 0.18        # select / inverter PMOS diffusion bottom
 YN_TOP = YP - 3.0        # select / inverter NMOS diffusion top
