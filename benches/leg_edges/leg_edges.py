@@ -254,7 +254,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     corner = spice.corner_from_env(devices=[pl.NAND4_OUT, PREDRV_NETLIST])
     pu, pd = CODES.get(corner.name, (None, None))
-    print(f"{BENCH}: corner {corner.name}; tx_sst_half {spice.netlist_kind(corner.netlist)}; "
+    print(f"{BENCH}: corner {corner.name}; netlist {spice.netlist_kind(corner.netlist)}; "
           f"tx_predrv extracted; codes pu {pu} pd {pd}")
     figures = {}
     bits, first = pl.window_bits(args.bits, PREFIX_BITS, SUFFIX_BITS)
