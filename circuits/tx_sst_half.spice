@@ -56,27 +56,42 @@
 *    calibration must hold with mismatch and the comparator's offset on top. The half unit
 *    splits the step into 1.16 / 1.42 ohm (codes 6 -> 7). At tt the step across 50 ohm is 0.52 /
 *    0.68 ohm (whole units 0.97 / 1.30), at ss 0.17 / 0.20 ohm (0.33 / 0.40).
-*  - tap select NMOS 1.44 um (input and enable devices alike), PMOS 4 um (two in series in
+*  - tap select NMOS 1.40 um (input and enable devices alike), PMOS 4 um (two in series in
 *    each branch): it drives the data inverter's 22 um of gate (about 35 fF). The pad's rise
 *    passes through the select's NMOS (g falls) and the data PMOS, its fall through the select's
 *    PMOS (g rises) and the data NMOS: one NMOS-limited and one PMOS-limited stage each. The
-*    PMOS keeps the AOI22's 4 um (the predrivers' load per input per leg may not grow: one NMOS
-*    1.68 um and one PMOS 4 um of gate, as in the AOI22); the NMOS width is the one knob that sets
-*    where the pads' rise falls against their fall, and it moves every corner the same way.
+*    PMOS keeps the AOI22's 4 um and the NMOS is below its 1.68 um (each of m and p drives one
+*    NMOS 1.40 um and one PMOS 4 um of gate per leg; the predrivers drive 32 legs); the NMOS
+*    width is the knob that sets where the pads' rise falls against their fall.
 *    Scratch proxy (benches/leg_edges, `signoff sim CONFIG leg_edges --corner C --schematic` on a
 *    scratch configuration naming a scratch copy of this file, the bench at 819cf4d with `--bits
 *    40 --select-bits 32`, both halves schematic, codes 20/18, 55/57, 7/7): pad_dly_diff_ps
 *    (falls minus rises) at tt / ss / ff, slope ratio rise / fall:
 *      NMOS 1.68 um   +26.0 / +37.8 / +15.7 ps   1.36 / 1.25 / 1.40
 *      NMOS 1.5 um    +11.2 / +14.5 /  +3.1 ps   1.17 / 0.94 / 1.17
-*      NMOS 1.44 um    +3.9 /  +1.8 /  -1.7 ps   1.07 / 0.81 / 1.06   (drawn)
+*      NMOS 1.44 um    +3.9 /  +1.8 /  -1.7 ps   1.07 / 0.81 / 1.06
 *      NMOS 1.2 um    -35.3 / -55.0 / -27.2 ps   0.68 / 0.54 / 0.72
 *    and the AOI22 leg (NMOS 1.68, PMOS 4) at ss: -7.45 ps, 0.55 (the select deck of that run
-*    was the first one, docs/failures/leg-edges-select-deck-isi.md). The unselected stream's
-*    pull on a main leg's pad edge (sel_dep_ps) is -0.97 / -0.35 / -1.86 ps at 1.44 um, where the
-*    AOI22 moved it by 38 ps. What is left: at ss the rise's slope is 0.81 of the fall's (the
-*    select's NMOS slows at ss more than its PMOS against tt), outside the 15 % aimed at.
-*    The drawn layout: see "Edge alignment, extracted" below.
+*    was the first one, docs/failures/leg-edges-select-deck-isi.md).
+*    Edge alignment, extracted (this layout at each width, `make extract`, then `signoff sim
+*    signoff/tx_sst_half.toml leg_edges --corner C`, the bench's defaults: 127 bits in the lane
+*    deck, 48 in the select deck; tx_predrv extracted; at d201b65 for 1.44 um, e30f109 for 1.37
+*    um, abdc32a for 1.40 um): pad_dly_diff_ps, slope ratio, the proxy's cm_tone_mv, tt / ss / ff:
+*      NMOS 1.44 um   +8.4 / +10.6 / -0.2 ps   1.14 / 0.89 / 1.13   17.9 / 15.0 / 7.9 mV
+*      NMOS 1.37 um   -2.8 / -11.4 / -7.5 ps   1.00 / 0.73 / 1.00    4.6 / 13.6 / 2.8 mV
+*      NMOS 1.40 um   +2.2 /  -1.3 / -4.3 ps   1.07 / 0.80 / 1.06   10.0 / 10.6 / 2.3 mV (drawn)
+*    The AOI22 leg's proxy, extracted (benches/predrv_load at 213125a, whole period): 7.28 /
+*    13.60 / 3.66 mV, its pads' falls 5.4 / 7.4 / 9.9 ps before their rises, slope ratio 0.74 /
+*    0.58 / 0.75. The unselected stream's pull on the main legs' pad edges (sel_dep_ps,
+*    extracted, 1.40 um): +0.92 / +2.09 / -1.25 ps, where the AOI22 moved them by 38 ps.
+*    Why 1.40 um: the width that lines the ss edges up (-1.3 ps), ss having the largest tone,
+*    with tt and ff within 4.3 ps. Against the aims: crossings within 3 ps met at tt and ss,
+*    missed at ff (-4.3 ps); slopes within 15 % met at tt and ff, missed at ss (0.80).
+*    What is left: at ss the select's NMOS slows against its PMOS more than at tt and ff, so one
+*    width cannot both time the ss edges and match their slopes (at 1.37 um tt and ff have slope
+*    ratio 1.00 and the least tone, ss 0.73). The extracted runs read +4.5 / +8.8 / +1.5 ps
+*    against the schematic proxy at 1.44 um (the extraction's wiring and the whole period
+*    against 40 bits, not separated).
 *    Tried and not kept: the data NMOS a regular-threshold 7.5 um (so that both paths pass through
 *    devices of one flavour): +34.6 / +44.4 / +27.3 ps at the AOI22's sizes, and a regular NMOS
 *    as strong as the lvt 6 um would shift the pull-down's trim range at ss, which reaches 50 ohm
@@ -87,14 +102,19 @@
 *  - post inverter and trim decode: minimum-size static CMOS (they never switch in data).
 * Impedance per half, 50 ohm to vdd/2 (benches/half_rl DC sweep of the 64 codes, both sides at
 * the same code, the whole block through kit inverters on its inputs; `signoff sim
-* signoff/tx_sst_half.toml half_rl --corner C --schematic` at 7f623c3, schematic; the extracted
-* layout, capacitance only, gives the same to 0.01 ohm; pull-up / pull-down in ohm):
+* signoff/tx_sst_half.toml half_rl --corner C --schematic` at 7f623c3, schematic, on the AOI22
+* leg; the extracted layout, capacitance only, gives the same to 0.01 ohm. The tri-state select
+* is not in the DC path and the data inverter and trim units are unchanged: the extracted layout
+* of the tri-state leg (`signoff run signoff/tx_sst_half.toml -j 2` at d201b65, select NMOS
+* 1.44 um, and again at HALFRLCOMMIT with 1.40 um) gives every entry below to 0.03 ohm and the same
+* nearest codes; pull-up / pull-down in ohm):
 *        code 0           code 32         code 63
 *   tt   75.69 / 83.59    45.60 / 43.76   40.55 / 38.17
 *   ss   97.99 / 124.86   55.76 / 57.97   48.78 / 48.84
 *   ff   60.86 / 64.73    38.07 / 35.87   34.16 / 31.72
 * 50 ohm is inside the range at every corner. The codes nearest it (pull-up / pull-down): 20 / 18
-* at tt (50.11 / 50.29 ohm), 55 / 57 at ss (49.97 / 49.95 ohm), 7 / 7 at ff (49.77 / 49.70 ohm).
+* at tt (50.11 / 50.29 ohm), 55 / 57 at ss (49.97 / 49.96 ohm), 7 / 7 at ff (49.77 / 49.70 ohm);
+* at ss pull-down 63 gives 48.86 ohm: six codes (three whole units) of margin, as before.
 * De-emphasis, as measured (not the nominal -20 log10(1 - 2k/32)): DC levels of both halves into
 * 100 ohm, wired as in the lane (benches/blocks/driver/deemph_dc.py CORNER, schematic). These
 * figures were taken on the five-bit trim, before its half-weight bit, at the five-bit codes of
@@ -173,7 +193,27 @@
 *   Magic, capacitance only, summed over the capacitors on each net): 75.1 fF on m, 78.8 fF on
 *   p (20.0 fF of it between them, 17.6 fF between p and the pt1 bus), 65.0 fF on pad (44.8 fF
 *   of it to vss). drc, lvs, pex and lef pass (`signoff run signoff/tx_sst_half.toml`).
-* Simulated, six-bit trim (at 7f623c3): benches/half_rl (the DC sweep above and the return
+* Leg layout (the tap select, leg_cell() in layout/tx_sst_half.py; the paragraph above on the
+*   layout is of the AOI22 leg where it names the AOI22 and the m and p wiring): the select is
+*   one NMOS and one PMOS strip with the gates m, enable, enable, p and g at the middle S/D; m
+*   and p one poly each from strip to strip, contacted under their met2 bus; the enable gates
+*   split, postb in poly from the NMOS's first enable gate to the PMOS's second, post in li from
+*   the post inverter's gate to the PMOS's first. Leg pitch, the buses' positions (VSS_BUS,
+*   VDD_BUS, Y_VSS2, BUS_Y, the pad-head box) and the block's outline unchanged. Extracted
+*   wiring (`make extract` at abdc32a, summed over the capacitors on each net): 69.8 fF on
+*   m, 66.5 fF on p (14.9 fF of it between them, 17.7 fF between p and the pt1 bus), 65.0 fF on
+*   pad (44.8 fF of it to vss), against 75.1 / 78.8 / 65.0 fF with the AOI22.
+*   Input capacitance per half, extracted layout at tt (a scratch AC deck at 1 GHz, all legs on
+*   the main tap, codes 20 / 18, the pad 50 ohm to vdd/2 and 200 fF): CINLINE
+* Simulated on the tri-state leg: benches/leg_edges (above) on the schematic proxy and the
+*   extracted layout at tt, ss and ff; benches/half_rl extracted at tt, ss and ff (`signoff run
+*   signoff/tx_sst_half.toml -j 2`, SIGNOFF PASS: RLLINE); the de-emphasis bench at ss (`signoff
+*   sim signoff/tx.toml deemph --corner ss` at d201b65, select NMOS 1.44 um, tx_sst_half and
+*   tx_predrv extracted: deemph_min_db -0.2631, deemph_max_db 23.439, deemph_step_max_db 1.1384);
+*   LANELINE
+*   Not rerun on the tri-state leg: benches/blocks/*, the replica bench, the idle, short and rl
+*   benches, de-emphasis at tt and ff.
+* Simulated, six-bit trim, on the AOI22 leg (at 7f623c3): benches/half_rl (the DC sweep above and the return
 *   loss at the codes nearest 50 ohm, one half with 200 fF at its pad, 10 MHz to 1.5 GHz) at tt,
 *   ss and ff, on the schematic (`signoff sim signoff/tx_sst_half.toml half_rl --corner C
 *   --schematic`: worst 19.05 / 20.46 / 18.00 dB at tt / ss / ff, driving low, at 1.5 GHz; the

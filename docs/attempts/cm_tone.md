@@ -125,3 +125,53 @@ stepped at 20 ps with its times printed to six digits (4.3 mV off at tt). The cl
 run at 93ad9a0 gave cm_tone 3.261 / 8.113 / 1.001 mV at tt / ss / ff (the segment whose largest is
 ss: 8.113 mV; the other three 7.858, 6.582 and 6.395 mV). No attempt on the legs was made since:
 the figure is the same circuit measured on a converged deck, and the row stays pending.
+
+## Attempts on the legs: a tri-state tap select (tx_sst_half_leg)
+
+The leg's AOI22 select is replaced by two tri-state inverters on g (NOT m enabled by postb, NOT
+p enabled by post, the enable devices next to g): g's edge no longer depends on the unselected
+stream, and the pads' rise (g falling through the select's NMOS, then the data PMOS) is timed
+against their fall (g rising through the select's PMOS, then the data NMOS) by the select's NMOS
+width alone (circuits/tx_sst_half.spice, its header). Measured with benches/leg_edges (the same
+proxy as above: both predrivers extracted, both halves, 200 fF and 100 ohm, PRBS7; codes near
+50 ohm at each corner, 20/18, 55/57, 7/7; the whole period), `signoff sim
+signoff/tx_sst_half.toml leg_edges --corner C`, tx_sst_half extracted at each width:
+
+| select NMOS | corner | pad_dly_diff_ps | slope ratio (rise / fall) | cm_tone_mv | sel_dep_ps |
+|---|---|---|---|---|---|
+| 1.44 um (d201b65) | tt | +8.38 | 1.142 | 17.92 | +0.96 |
+| 1.44 um | ss | +10.55 | 0.890 | 15.03 | +2.15 |
+| 1.44 um | ff | -0.24 | 1.127 | 7.92 | -1.22 |
+| 1.37 um (e30f109) | tt | -2.76 | 1.001 | 4.59 | +0.89 |
+| 1.37 um | ss | -11.43 | 0.730 | 13.59 | +2.05 |
+| 1.37 um | ff | -7.49 | 0.996 | 2.76 | -1.28 |
+| 1.40 um (abdc32a, drawn) | tt | +2.18 | 1.067 | 10.01 | +0.92 |
+| 1.40 um | ss | -1.34 | 0.795 | 10.57 | +2.09 |
+| 1.40 um | ff | -4.32 | 1.060 | 2.30 | -1.25 |
+
+(The AOI22 leg in the same proxy, benches/predrv_load at 213125a: 7.28 / 13.60 / 3.66 mV, its
+main legs' edges moved 38 ps by the post stream.)
+
+### Attempt 4: the tri-state select at the AOI22's sizes, then narrowed
+
+Tried: the tri-state select at NMOS 1.68 / PMOS 4 um, and narrower NMOS (scratch proxy,
+schematic, 40 bits: docs/failures/leg-select-tristate-first-sizes.md), then the drawn layout at
+1.44, 1.37 and 1.40 um (the table). Result: the select's pull of the unselected stream is gone
+(0.9 to 2.1 ps against 38 ps), and at tt and ff the tone follows the pads' timing and slopes:
+1.37 um gives 4.59 mV at tt and 2.76 mV at ff with slope ratio 1.00 at both, the least of any
+run. At ss it does not: the same width puts the falls 11.4 ps early with the rises' slope 0.73 of
+the falls', and widening the NMOS until the ss edges line up (1.40 um, -1.3 ps) leaves the slope
+ratio at 0.80 and 10.6 mV, while tt moves to +2.2 ps and 10.0 mV. Why: at ss (1.71 V, 100 C, slow
+devices) the select's series NMOS pair loses more against its PMOS pair than at tt and ff, and
+the data PMOS (regular threshold) turns on later in g's fall than the lvt data NMOS does in g's
+rise; one width cannot time and shape the ss edges together.
+LANE4
+
+### Attempt 5: a regular-threshold data NMOS (corner tracking)
+
+Tried (scratch proxy, schematic, 40 bits, the select at the AOI22's sizes): the data NMOS a
+regular 7.5 um in place of the lvt 6 um, so that both paths pass through regular devices.
+Result: +34.6 / +44.4 / +27.3 ps at tt / ss / ff against +26.0 / +37.8 / +15.7 ps with the lvt
+6 um: the spread between ss and ff shrinks by 5 ps only, and a regular NMOS as strong as the lvt
+one would take the pull-down's trim range at ss (50 ohm at code 57 of 63 now) past code 63.
+Dropped; the data inverter is unchanged.
