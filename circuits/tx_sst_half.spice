@@ -106,7 +106,7 @@
 * leg; the extracted layout, capacitance only, gives the same to 0.01 ohm. The tri-state select
 * is not in the DC path and the data inverter and trim units are unchanged: the extracted layout
 * of the tri-state leg (`signoff run signoff/tx_sst_half.toml -j 2` at d201b65, select NMOS
-* 1.44 um, and again at HALFRLCOMMIT with 1.40 um) gives every entry below to 0.03 ohm and the same
+* 1.44 um, and again at b8ee55d with 1.40 um) gives every entry below to 0.03 ohm and the same
 * nearest codes; pull-up / pull-down in ohm):
 *        code 0           code 32         code 63
 *   tt   75.69 / 83.59    45.60 / 43.76   40.55 / 38.17
@@ -204,10 +204,14 @@
 *   m, 66.5 fF on p (14.9 fF of it between them, 17.7 fF between p and the pt1 bus), 65.0 fF on
 *   pad (44.8 fF of it to vss), against 75.1 / 78.8 / 65.0 fF with the AOI22.
 *   Input capacitance per half, extracted layout at tt (a scratch AC deck at 1 GHz, all legs on
-*   the main tap, codes 20 / 18, the pad 50 ohm to vdd/2 and 200 fF): CINLINE
+*   the main tap, codes 20 / 18, the pad 50 ohm to vdd/2 and 200 fF, `ngspice -b` with the
+*   sign-off header and .spiceinit): m 280.1 / 222.8 fF at 0 V / vdd, p (unselected) 275.5 /
+*   217.1 fF. The same deck on the schematics (no wiring): m 210.6 / 153.2 fF, against 220.3 /
+*   167.1 fF for the AOI22 leg.
 * Simulated on the tri-state leg: benches/leg_edges (above) on the schematic proxy and the
 *   extracted layout at tt, ss and ff; benches/half_rl extracted at tt, ss and ff (`signoff run
-*   signoff/tx_sst_half.toml -j 2`, SIGNOFF PASS: RLLINE); the de-emphasis bench at ss (`signoff
+*   signoff/tx_sst_half.toml -j 2` at b8ee55d, SIGNOFF PASS: worst 17.24 / 18.76 / 16.06 dB at tt /
+*   ss / ff, driving low, at 1.5 GHz, the block alone 341.6 / 245.9 / 445.2 fF driving high); the de-emphasis bench at ss (`signoff
 *   sim signoff/tx.toml deemph --corner ss` at d201b65, select NMOS 1.44 um, tx_sst_half and
 *   tx_predrv extracted: deemph_min_db -0.2631, deemph_max_db 23.439, deemph_step_max_db 1.1384);
 *   LANELINE
