@@ -40,8 +40,9 @@ with the main predriver input's crossing before it:
 Cost (`signoff sim signoff/tx_sst_half.toml leg_edges --corner C` at b8ee55d, tx_sst_half and
 tx_predrv extracted, on a shared machine): 355 / 331 / 355 CPU s at tt / ss / ff, most of it the
 lane deck's 135 bits. The step (TMAX 10 ps, KLU) is predrv_load's, whose deck is this one's lane
-deck with other codes and converged at it (docs/convergence-driver-benches.md); this bench's own
-figures were not checked at a smaller step.
+deck with other codes; it was checked there for that bench's row edge_ps alone
+(docs/convergence-driver-benches.md). The pads' figures here were not checked at a smaller step:
+an open item, and a reason to read differences under about a picosecond with care.
 
 Prints each figure as "name = number"; lines of information hold no '='. Exits non-zero with a
 message when a simulation fails, a table is missing, truncated or garbled, the extracted
