@@ -214,7 +214,11 @@
 *   ss / ff, driving low, at 1.5 GHz, the block alone 341.6 / 245.9 / 445.2 fF driving high); the de-emphasis bench at ss (`signoff
 *   sim signoff/tx.toml deemph --corner ss` at d201b65, select NMOS 1.44 um, tx_sst_half and
 *   tx_predrv extracted: deemph_min_db -0.2631, deemph_max_db 23.439, deemph_step_max_db 1.1384);
-*   LANELINE
+*   the whole lane at ss (`signoff sim signoff/tx.toml lane --corner ss` at 20ea068, the circuits
+*   of abdc32a, tx_sst_half and the 3 Gb/s path extracted, four segments of 64 compared bits):
+*   cm_tone_mv 6.196 (segments 6.105 / 5.098 / 6.196 / 5.039; 8.113 on the AOI22 leg in the
+*   clean-clone run at 93ad9a0), eye 332.59 mV and 0.7969 UI (348.27 mV there), 0 bit errors,
+*   13.956 pJ/bit; LANETT
 *   Not rerun on the tri-state leg: benches/blocks/*, the replica bench, the idle, short and rl
 *   benches, de-emphasis at tt and ff.
 * Simulated, six-bit trim, on the AOI22 leg (at 7f623c3): benches/half_rl (the DC sweep above and the return

@@ -165,7 +165,12 @@ ratio at 0.80 and 10.6 mV, while tt moves to +2.2 ps and 10.0 mV. Why: at ss (1.
 devices) the select's series NMOS pair loses more against its PMOS pair than at tt and ff, and
 the data PMOS (regular threshold) turns on later in g's fall than the lvt data NMOS does in g's
 rise; one width cannot time and shape the ss edges together.
-LANE4
+The lane at ss with the drawn 1.40 um (`signoff sim signoff/tx.toml lane --corner ss --out
+build/signoff/lane-ss` at 20ea068, the circuits of abdc32a; tx_sst_half and the 3 Gb/s path
+extracted; four segments of 64 compared bits, codes 48 / 51 from tx_logic on the model):
+cm_tone_mv 6.196 (segments 6.105 / 5.098 / 6.196 / 5.039 mV) against 8.113 mV on the AOI22 leg in
+the clean-clone run at 93ad9a0; the eye 332.59 mV and 0.7969 UI against 348.27 mV there (15.7 mV
+less: the pads' slower rise at ss, slope ratio 0.80), 0 bit errors. LANETTFF
 
 ### Attempt 5: a regular-threshold data NMOS (corner tracking)
 
