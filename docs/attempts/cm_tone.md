@@ -170,7 +170,18 @@ build/signoff/lane-ss` at 20ea068, the circuits of abdc32a; tx_sst_half and the 
 extracted; four segments of 64 compared bits, codes 48 / 51 from tx_logic on the model):
 cm_tone_mv 6.196 (segments 6.105 / 5.098 / 6.196 / 5.039 mV) against 8.113 mV on the AOI22 leg in
 the clean-clone run at 93ad9a0; the eye 332.59 mV and 0.7969 UI against 348.27 mV there (15.7 mV
-less: the pads' slower rise at ss, slope ratio 0.80), 0 bit errors. LANETTFF
+less; not analysed: the pads' rise at ss is slower than their fall, slope ratio 0.80 in the
+proxy, which may be the cause), 0 bit errors. LANETTFF
+
+## Where it stands (tri-state leg)
+
+The row is still missed at ss: 6.196 mV on the drawn 1.40 um (best figure at ss), down from 8.113
+mV. What is left is the ss corner's edge shape: at ss the pads rise at 0.80 of the slope at which
+they fall while their mid-level crossings line up (-1.3 ps in the proxy), and no width of the
+select's NMOS both times and shapes the ss edges. Next levers, not tried: a select whose NMOS
+tracks its PMOS across corners (an NMOS pair whose gate drive or width moves with the corner,
+e.g. a wider enable device with the input device kept at 1.40 um), or a data PMOS that turns on
+earlier in g's fall at ss (lower threshold), which asks for a new data-stage layout.
 
 ### Attempt 5: a regular-threshold data NMOS (corner tracking)
 
