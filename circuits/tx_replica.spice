@@ -143,6 +143,9 @@
 * per-leg static inverter: postb = NOT post
 xipn postb post vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xipp postb post vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* tap select, g = NOT(selected): two tri-state inverters on g, the enable devices next to g and
+* the input devices at the rails (xsm*: NOT m enabled by postb; xsp*: NOT p enabled by post);
+* then the data inverter o = NOT g (xdp, xdn), its sources on the trim nodes sp / sn
 xsmn xm m vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xsme g postb xm vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xsmp ym m vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
