@@ -217,8 +217,10 @@
 *   the whole lane at ss (`signoff sim signoff/tx.toml lane --corner ss` at 20ea068, the circuits
 *   of abdc32a, tx_sst_half and the 3 Gb/s path extracted, four segments of 64 compared bits):
 *   cm_tone_mv 6.196 (segments 6.105 / 5.098 / 6.196 / 5.039; 8.113 on the AOI22 leg in the
-*   clean-clone run at 93ad9a0), eye 332.59 mV and 0.7969 UI (348.27 mV there), 0 bit errors,
-*   13.956 pJ/bit; LANETT
+*   clean-clone run at 93ad9a0), eye 332.59 mV and 0.7969 UI (348.27 mV, 0.8125 UI there), 0 errors,
+*   13.956 pJ/bit (14.197 there); the lane at tt (the same at tt, `--corner tt`): cm_tone_mv
+*   4.684 (segments 4.474 / 4.207 / 4.684 / 4.002; 3.261 at 93ad9a0), eye 408.06 mV and 0.875
+*   UI (401.67 mV, 0.8906 UI), 0 errors, 15.551 pJ/bit (15.841); LANEFF
 *   Not rerun on the tri-state leg: benches/blocks/*, the replica bench, the idle, short and rl
 *   benches, de-emphasis at tt and ff.
 * Simulated, six-bit trim, on the AOI22 leg (at 7f623c3): benches/half_rl (the DC sweep above and the return

@@ -169,9 +169,11 @@ The lane at ss with the drawn 1.40 um (`signoff sim signoff/tx.toml lane --corne
 build/signoff/lane-ss` at 20ea068, the circuits of abdc32a; tx_sst_half and the 3 Gb/s path
 extracted; four segments of 64 compared bits, codes 48 / 51 from tx_logic on the model):
 cm_tone_mv 6.196 (segments 6.105 / 5.098 / 6.196 / 5.039 mV) against 8.113 mV on the AOI22 leg in
-the clean-clone run at 93ad9a0; the eye 332.59 mV and 0.7969 UI against 348.27 mV there (15.7 mV
+the clean-clone run at 93ad9a0; the eye 332.59 mV and 0.7969 UI against 348.27 mV and 0.8125 UI there (15.7 mV
 less; not analysed: the pads' rise at ss is slower than their fall, slope ratio 0.80 in the
-proxy, which may be the cause), 0 bit errors. LANETTFF
+proxy, which may be the cause), 0 bit errors. At tt (`--corner tt`, the same commit): 4.684 mV
+(segments 4.474 / 4.207 / 4.684 / 4.002) against 3.261 mV, eye 408.06 mV and 0.875 UI against
+401.67 mV and 0.8906 UI: met, though higher than on the AOI22 leg. LANEFF
 
 ## Where it stands (tri-state leg)
 
