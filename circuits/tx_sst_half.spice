@@ -220,7 +220,9 @@
 *   clean-clone run at 93ad9a0), eye 332.59 mV and 0.7969 UI (348.27 mV, 0.8125 UI there), 0 errors,
 *   13.956 pJ/bit (14.197 there); the lane at tt (the same at tt, `--corner tt`): cm_tone_mv
 *   4.684 (segments 4.474 / 4.207 / 4.684 / 4.002; 3.261 at 93ad9a0), eye 408.06 mV and 0.875
-*   UI (401.67 mV, 0.8906 UI), 0 errors, 15.551 pJ/bit (15.841); LANEFF
+*   UI (401.67 mV, 0.8906 UI), 0 errors, 15.551 pJ/bit (15.841); and at ff (`--corner ff`):
+*   cm_tone_mv 1.827 (segments 1.714 / 1.805 / 1.827 / 1.648; 1.001 at 93ad9a0), eye 424.18 mV
+*   and 0.8281 UI (427.52 mV, 0.8438 UI), 0 errors, 17.369 pJ/bit (17.659).
 *   Not rerun on the tri-state leg: benches/blocks/*, the replica bench, the idle, short and rl
 *   benches, de-emphasis at tt and ff.
 * Simulated, six-bit trim, on the AOI22 leg (at 7f623c3): benches/half_rl (the DC sweep above and the return

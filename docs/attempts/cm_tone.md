@@ -173,7 +173,9 @@ the clean-clone run at 93ad9a0; the eye 332.59 mV and 0.7969 UI against 348.27 m
 less; not analysed: the pads' rise at ss is slower than their fall, slope ratio 0.80 in the
 proxy, which may be the cause), 0 bit errors. At tt (`--corner tt`, the same commit): 4.684 mV
 (segments 4.474 / 4.207 / 4.684 / 4.002) against 3.261 mV, eye 408.06 mV and 0.875 UI against
-401.67 mV and 0.8906 UI: met, though higher than on the AOI22 leg. LANEFF
+401.67 mV and 0.8906 UI: met, though higher than on the AOI22 leg. At ff: 1.827 mV (segments 1.714
+/ 1.805 / 1.827 / 1.648) against 1.001 mV, eye 424.18 mV and 0.8281 UI against 427.52 mV and
+0.8438 UI: met.
 
 ## Where it stands (tri-state leg)
 
