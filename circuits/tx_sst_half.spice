@@ -14,7 +14,14 @@
 *   nt0    NMOS half-weight trim gate (code bit 0), active high (AND(pd0, en))
 *   nt1..5 NMOS binary trim gates (code bits 1..5), active high, weights 1,2,4,8,16 (AND(pd_k, en))
 * A code c (0..63, txlane/codes.py) puts about c / 2 units beside the base on its side.
-* Leg topology: postb = NOT post (static inverter); g = AOI22(m, postb, p, post) = NOT(selected);
+* Leg topology: postb = NOT post (static inverter); the tap select, g = NOT(selected), is two
+*   tri-state inverters on one node g: NOT m enabled by postb (NMOS xsmn on m at vss, xsme on
+*   postb at g; PMOS xsmp on m at vdd, xsmf on post at g) and NOT p enabled by post (xspn / xspe,
+*   xspp / xspf). The enable devices sit next to g and the input devices at the rails, so the
+*   unselected inverter's input moves only its own inner nodes (xp, yp), behind an enable
+*   device that is off: g's edge does not depend on the unselected stream. (The AOI22 this
+*   replaces put the p branch's PMOS in parallel with the post PMOS whenever p was 0, so a main
+*   leg's edge moved with the post stream.)
 *   data inverter o = NOT g, its PMOS source on node sp, its NMOS source on node sn;
 *   sp-vdd: base PMOS (on while en) + the half unit + binary PMOS units 1,2,4,8,16 (m = weight);
 *   sn-vss: the same in NMOS; res_high_po_1p41 from o to pad.
@@ -49,24 +56,65 @@
 *    calibration must hold with mismatch and the comparator's offset on top. The half unit
 *    splits the step into 1.16 / 1.42 ohm (codes 6 -> 7). At tt the step across 50 ohm is 0.52 /
 *    0.68 ohm (whole units 0.97 / 1.30), at ss 0.17 / 0.20 ohm (0.33 / 0.40).
-*  - AOI22 NMOS 1.68 um, PMOS 4 um (two in series): drives the data inverter's 22 um of gate
-*    (about 35 fF). At half this size (the first cut) its edges took 172 to 186 ps (20-80 %) at
-*    tt and at ss did not finish within a UI, which gave the ss lane 33 ps rms of data-dependent
-*    jitter at the pads (docs/failures/lane-slow-corner-jitter.md); at this size the same probe
-*    gives 8 ps rms at ss, and benches/blocks/driver/tran_driver.sp gives 109 / 102 ps edges
-*    (20-80 %) at tt. Larger gates load the predrivers, which drive 32 of these inputs on
-*    each of m and p.
+*  - tap select NMOS 1.40 um (input and enable devices alike), PMOS 4 um (two in series in
+*    each branch): it drives the data inverter's 22 um of gate (about 35 fF). The pad's rise
+*    passes through the select's NMOS (g falls) and the data PMOS, its fall through the select's
+*    PMOS (g rises) and the data NMOS: one NMOS-limited and one PMOS-limited stage each. The
+*    PMOS keeps the AOI22's 4 um and the NMOS is below its 1.68 um (each of m and p drives one
+*    NMOS 1.40 um and one PMOS 4 um of gate per leg; the predrivers drive 32 legs); the NMOS
+*    width is the knob that sets where the pads' rise falls against their fall.
+*    Scratch proxy (benches/leg_edges, `signoff sim CONFIG leg_edges --corner C --schematic` on a
+*    scratch configuration naming a scratch copy of this file, the bench at 819cf4d with `--bits
+*    40 --select-bits 32`, both halves schematic, codes 20/18, 55/57, 7/7): pad_dly_diff_ps
+*    (falls minus rises) at tt / ss / ff, slope ratio rise / fall:
+*      NMOS 1.68 um   +26.0 / +37.8 / +15.7 ps   1.36 / 1.25 / 1.40
+*      NMOS 1.5 um    +11.2 / +14.5 /  +3.1 ps   1.17 / 0.94 / 1.17
+*      NMOS 1.44 um    +3.9 /  +1.8 /  -1.7 ps   1.07 / 0.81 / 1.06
+*      NMOS 1.2 um    -35.3 / -55.0 / -27.2 ps   0.68 / 0.54 / 0.72
+*    and the AOI22 leg (NMOS 1.68, PMOS 4) at ss: -7.45 ps, 0.55 (the select deck of that run
+*    was the first one, docs/failures/leg-edges-select-deck-isi.md).
+*    Edge alignment, extracted (this layout at each width, `make extract`, then `signoff sim
+*    signoff/tx_sst_half.toml leg_edges --corner C`, the bench's defaults: 127 bits in the lane
+*    deck, 48 in the select deck; tx_predrv extracted; at d201b65 for 1.44 um, e30f109 for 1.37
+*    um, abdc32a for 1.40 um): pad_dly_diff_ps, slope ratio, the proxy's cm_tone_mv, tt / ss / ff:
+*      NMOS 1.44 um   +8.4 / +10.6 / -0.2 ps   1.14 / 0.89 / 1.13   17.9 / 15.0 / 7.9 mV
+*      NMOS 1.37 um   -2.8 / -11.4 / -7.5 ps   1.00 / 0.73 / 1.00    4.6 / 13.6 / 2.8 mV
+*      NMOS 1.40 um   +2.2 /  -1.3 / -4.3 ps   1.07 / 0.80 / 1.06   10.0 / 10.6 / 2.3 mV (drawn)
+*    The AOI22 leg's proxy, extracted (benches/predrv_load at 213125a, whole period): 7.28 /
+*    13.60 / 3.66 mV, its pads' falls 5.4 / 7.4 / 9.9 ps before their rises, slope ratio 0.74 /
+*    0.58 / 0.75. The unselected stream's pull on the main legs' pad edges (sel_dep_ps,
+*    extracted, 1.40 um): +0.92 / +2.09 / -1.25 ps, where the AOI22 moved them by 38 ps.
+*    Why 1.40 um: the width that lines the ss edges up (-1.3 ps), ss having the largest tone,
+*    with tt and ff within 4.3 ps. Against the aims: crossings within 3 ps met at tt and ss,
+*    missed at ff (-4.3 ps); slopes within 15 % met at tt and ff, missed at ss (0.80).
+*    What is left: at ss the select's NMOS slows against its PMOS more than at tt and ff, so one
+*    width cannot both time the ss edges and match their slopes (at 1.37 um tt and ff have slope
+*    ratio 1.00 and the least tone, ss 0.73). The extracted runs read +4.5 / +8.8 / +1.5 ps
+*    against the schematic proxy at 1.44 um (the extraction's wiring and the whole period
+*    against 40 bits, not separated).
+*    Tried and not kept: the data NMOS a regular-threshold 7.5 um (so that both paths pass through
+*    devices of one flavour): +34.6 / +44.4 / +27.3 ps at the AOI22's sizes, and a regular NMOS
+*    as strong as the lvt 6 um would shift the pull-down's trim range at ss, which reaches 50 ohm
+*    at code 57 of 63 (docs/failures/leg-select-tristate-first-sizes.md).
+*    History: the AOI22 at half the first sizes took 172 to 186 ps (20-80 %) at tt and at ss did
+*    not finish within a UI, which gave the ss lane 33 ps rms of data-dependent jitter at the
+*    pads (docs/failures/lane-slow-corner-jitter.md).
 *  - post inverter and trim decode: minimum-size static CMOS (they never switch in data).
 * Impedance per half, 50 ohm to vdd/2 (benches/half_rl DC sweep of the 64 codes, both sides at
 * the same code, the whole block through kit inverters on its inputs; `signoff sim
-* signoff/tx_sst_half.toml half_rl --corner C --schematic` at 7f623c3, schematic; the extracted
-* layout, capacitance only, gives the same to 0.01 ohm; pull-up / pull-down in ohm):
+* signoff/tx_sst_half.toml half_rl --corner C --schematic` at 7f623c3, schematic, on the AOI22
+* leg; the extracted layout, capacitance only, gives the same to 0.01 ohm. The tri-state select
+* is not in the DC path and the data inverter and trim units are unchanged: the extracted layout
+* of the tri-state leg (`signoff run signoff/tx_sst_half.toml -j 2` at d201b65, select NMOS
+* 1.44 um, and again at b8ee55d with 1.40 um) gives every entry below to 0.03 ohm and the same
+* nearest codes; pull-up / pull-down in ohm):
 *        code 0           code 32         code 63
 *   tt   75.69 / 83.59    45.60 / 43.76   40.55 / 38.17
 *   ss   97.99 / 124.86   55.76 / 57.97   48.78 / 48.84
 *   ff   60.86 / 64.73    38.07 / 35.87   34.16 / 31.72
 * 50 ohm is inside the range at every corner. The codes nearest it (pull-up / pull-down): 20 / 18
-* at tt (50.11 / 50.29 ohm), 55 / 57 at ss (49.97 / 49.95 ohm), 7 / 7 at ff (49.77 / 49.70 ohm).
+* at tt (50.11 / 50.29 ohm), 55 / 57 at ss (49.97 / 49.96 ohm), 7 / 7 at ff (49.77 / 49.70 ohm);
+* at ss pull-down 63 gives 48.86 ohm: six codes (three whole units) of margin, as before.
 * De-emphasis, as measured (not the nominal -20 log10(1 - 2k/32)): DC levels of both halves into
 * 100 ohm, wired as in the lane (benches/blocks/driver/deemph_dc.py CORNER, schematic). These
 * figures were taken on the five-bit trim, before its half-weight bit, at the five-bit codes of
@@ -132,8 +180,8 @@
 *   bodies in one row, same orientation, with a dummy res_high_po at each end (both heads and
 *   body on vss: a shorted dummy, which lvs drops); per leg from bottom to top the NMOS trim
 *   units, the pad bus over the res_high_po pad heads, the data NMOS/PMOS (the PMOS in its own
-*   n-well island on sp) beside the res_high_po, the post inverter and AOI22 with the m and p
-*   buses between their NMOS and PMOS, the PMOS trim units in the vdd n-well (each half unit
+*   n-well island on sp) beside the res_high_po, the post inverter and the tap select with the m and
+*   p buses between their NMOS and PMOS, the PMOS trim units in the vdd n-well (each half unit
 *   one finger in the column of its side's base strip); the trim decode and en buffer (six gate
 *   sets) in one row under the array's left end. 322.73 x 86.47 um (27 905 um2); metals
 *   li and met1 to met5; the buses: the paragraph Buses below.
@@ -147,18 +195,18 @@
 *   pad: a 2.0 um met3 bus over the pad heads (each head on it through 12 via and 9 via2 cuts),
 *   doubled by a 10 um met4 bar (32 via3 cuts a leg); its pin a met5 stripe at the block's middle
 *   from the bar down to the block's bottom edge. vdd and vss: the met3 buses (6.0, 5.6 um and the
-*   0.8 um vss strap under the AOI22s), each doubled by a met4 bar (12.0, 21.5 and 3.5 um; via3
+*   0.8 um vss strap under the select's NMOS), each doubled by a met4 bar (12.0, 21.5 and 3.5 um; via3
 *   arrays in every leg); their pins met5 stripes 3.2 um wide across the block's whole height at
 *   leg boundaries (vss at legs 0, 8, 24, 32, vdd at 4, 12, 20, 28), where the chip's grid meets
 *   them, on the bars through via4 arrays. Resistance from each leg to its pin, nodal (every leg
 *   drawing 1/32 of the current, the pin shapes at 0 V; what a bus adds to the half's impedance is
 *   the legs' mean): pad worst 0.207 ohm (leg 0), mean 0.150; vss worst 0.037, mean 0.023; the
-*   AOI22s' vss strap worst 0.152, mean 0.091; vdd worst 0.012, mean 0.010 ohm (before, the met3
+*   select's vss strap worst 0.152, mean 0.091; vdd worst 0.012, mean 0.010 ohm (before, the met3
 *   buses alone, fed from the left straps only; layout/busres.py was not run on that geometry).
 *   Current density (1 mA/um on met1 and met2, 2 mA/um on met3 and met4, 3 mA/um on met5, 0.15 mA
 *   a via, via2 or via3 cut, 0.8 mA a via4 cut: a third to a half of the kit's DC limits at Tj =
 *   90 C in its technology LEF), every piece of the pad and supply buses checked at 0.3 mA a leg
-*   (0.15 mA on the AOI22s' strap): worst the pad pin's via4 array, 67 % of the rule. Extracted
+*   (0.15 mA on the select's strap): worst the pad pin's via4 array, 67 % of the rule. Extracted
 *   wiring (`make extract`: `signoff extract layout/extract/tx_sst_half.toml tx_sst_half`, Magic,
 *   capacitance only, summed over the capacitors on each net; at 1b2c46b): 129.4 fF on m, 139.8 fF
 *   on p (29.6 fF of it between them, 24.0 fF between p and the pt1 bus), 179.6 fF on pad (114.8
@@ -169,10 +217,45 @@
 *   signoff/tx_predrv.toml -j 2` at 4d6162b; on the metal2 tracks alone the far legs switched
 *   about 14 ps late, a scratch deck at e130a86, not kept). drc, lvs, pex and lef pass and half_rl
 *   meets its row (`signoff run signoff/tx_sst_half.toml -j 2` at 1eea9d9, the geometry of
-*   1b2c46b, SIGNOFF PASS; the extracted return loss with these buses, worst 14.83 dB at ff
+*   1b2c46b with the AOI22 leg, SIGNOFF PASS; the extracted return loss with these buses, worst 14.83 dB at ff
 *   driving low, 15.84 dB at tt, 17.08 dB at ss; the block alone 589.3 fF at its pad at ff; the
 *   extracted figures in Simulated below are from the layout before these buses).
 * Simulated, six-bit trim (at 7f623c3): benches/half_rl (the DC sweep above and the return
+* Leg layout (the tap select, leg_cell() in layout/tx_sst_half.py; drawn in the same
+*   cell outline as the AOI22 leg before it): the select is
+*   one NMOS and one PMOS strip with the gates m, enable, enable, p and g at the middle S/D; m
+*   and p one poly each from strip to strip, contacted under their met2 bus; the enable gates
+*   split, postb in poly from the NMOS's first enable gate to the PMOS's second, post in li from
+*   the post inverter's gate to the PMOS's first. Leg pitch, the buses' positions (VSS_BUS,
+*   VDD_BUS, Y_VSS2, BUS_Y, the pad-head box) and the block's outline unchanged. Extracted
+*   wiring of the tri-state leg before the buses of the paragraph above (`make extract` at abdc32a,
+*   summed over the capacitors on each net): 69.8 fF on
+*   m, 66.5 fF on p (14.9 fF of it between them, 17.7 fF between p and the pt1 bus), 65.0 fF on
+*   pad (44.8 fF of it to vss), against 75.1 / 78.8 / 65.0 fF with the AOI22.
+*   Input capacitance per half, extracted layout at tt (a scratch AC deck at 1 GHz, all legs on
+*   the main tap, codes 20 / 18, the pad 50 ohm to vdd/2 and 200 fF, `ngspice -b` with the
+*   sign-off header and .spiceinit): m 280.1 / 222.8 fF at 0 V / vdd, p (unselected) 275.5 /
+*   217.1 fF. The same deck on the schematics (no wiring): m 210.6 / 153.2 fF, against 220.3 /
+*   167.1 fF for the AOI22 leg.
+* Simulated on the tri-state leg, on the met3 buses before those of the paragraph Buses (the block as
+*   drawn now, tri-state leg and buses together, is in the paragraph Drawn below): benches/leg_edges (above) on the schematic proxy and the
+*   extracted layout at tt, ss and ff; benches/half_rl extracted at tt, ss and ff (`signoff run
+*   signoff/tx_sst_half.toml -j 2` at b8ee55d, SIGNOFF PASS: worst 17.24 / 18.76 / 16.06 dB at tt /
+*   ss / ff, driving low, at 1.5 GHz, the block alone 341.6 / 245.9 / 445.2 fF driving high); the de-emphasis bench at ss (`signoff
+*   sim signoff/tx.toml deemph --corner ss` at d201b65, select NMOS 1.44 um, tx_sst_half and
+*   tx_predrv extracted: deemph_min_db -0.2631, deemph_max_db 23.439, deemph_step_max_db 1.1384);
+*   the whole lane at ss (`signoff sim signoff/tx.toml lane --corner ss` at 20ea068, the circuits
+*   of abdc32a, tx_sst_half and the 3 Gb/s path extracted, four segments of 64 compared bits):
+*   cm_tone_mv 6.196 (segments 6.105 / 5.098 / 6.196 / 5.039; 8.113 on the AOI22 leg in the
+*   clean-clone run at 93ad9a0), eye 332.59 mV and 0.7969 UI (348.27 mV, 0.8125 UI there), 0 errors,
+*   13.956 pJ/bit (14.197 there); the lane at tt (the same at tt, `--corner tt`): cm_tone_mv
+*   4.684 (segments 4.474 / 4.207 / 4.684 / 4.002; 3.261 at 93ad9a0), eye 408.06 mV and 0.875
+*   UI (401.67 mV, 0.8906 UI), 0 errors, 15.551 pJ/bit (15.841); and at ff (`--corner ff`):
+*   cm_tone_mv 1.827 (segments 1.714 / 1.805 / 1.827 / 1.648; 1.001 at 93ad9a0), eye 424.18 mV
+*   and 0.8281 UI (427.52 mV, 0.8438 UI), 0 errors, 17.369 pJ/bit (17.659).
+*   Not rerun on the tri-state leg: benches/blocks/*, the replica bench, the idle, short and rl
+*   benches, de-emphasis at tt and ff.
+* Simulated, six-bit trim, on the AOI22 leg (at 7f623c3): benches/half_rl (the DC sweep above and the return
 *   loss at the codes nearest 50 ohm, one half with 200 fF at its pad, 10 MHz to 1.5 GHz) at tt,
 *   ss and ff, on the schematic (`signoff sim signoff/tx_sst_half.toml half_rl --corner C
 *   --schematic`: worst 19.05 / 20.46 / 18.00 dB at tt / ss / ff, driving low, at 1.5 GHz; the
@@ -189,16 +272,17 @@
 * per-leg static inverter: postb = NOT post
 xipn postb post vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xipp postb post vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* AOI22: g = NOT(m.postb + p.post); pull-down stacks m-postb and p-post, pull-up (m|postb) in series with (p|post)
-xan1 g m na vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xan2 na postb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xan3 g p nb vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xan4 nb post vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xap1 pa m vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xap2 pa postb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xap3 g p pa vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xap4 g post pa vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* data inverter: o = NOT g (the selected input); sources on the trim nodes sp / sn
+* tap select, g = NOT(selected): two tri-state inverters on g, the enable devices next to g and
+* the input devices at the rails (xsm*: NOT m enabled by postb; xsp*: NOT p enabled by post);
+* then the data inverter o = NOT g (xdp, xdn), its sources on the trim nodes sp / sn
+xsmn xm m vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsme g postb xm vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsmp ym m vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsmf g post ym vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xspn xp p vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xspe g post xp vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xspp yp p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xspf g postb yp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdp o g sp sp sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xdn o g sn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 * pull-up trim network sp-vdd: base (always on with en), a half unit (the same width, about twice
