@@ -32,7 +32,7 @@ slow and fast Liberty corners, 5 % derate), routed and timed with d's crossing i
 ## Block diagram
 
 ```
- tx_logic (rtl/)        pu0..5 pd0..5 post0..31 en | rpu0..5 rpd0..5 cal_pd cmp_clk  cmp_out
+ tx_logic (rtl/)        pu0..5 pd0..5 post0..31 en | rpu0..5 rpd0..5 rep_en cal_pd cmp_clk cmp_out
    | d0..d15 (187.5 MHz words)              |                                      ^
    v                                        v                                      |
  tx_mux16to4 --m0..m3--> tx_mux4to1 (main) --> tx_predrv --+--> tx_sst_half (p) --> txp --\
@@ -330,11 +330,19 @@ CORNER=tt|ss|ff), `make drift-plot` (the drift runs' trace, docs/plots/drift_COR
 | pu0..pu5, pd0..pd5 | the driver's static pull-up and pull-down trim codes 0..63 (to both tx_sst_half), a larger code a stronger (lower-impedance) side: bit 0 switches each leg's half-weight trim unit, bits 1..5 its binary units of weight 1, 2, 4, 8 and 16 (bit 5 the most significant). Six bits, not the block list's five: with whole units alone one step near 50 ohm is 2.0 to 3.2 ohm at ff, too coarse for 50 ohm +-5 %; the half unit halves it. tx_logic moves them one step every four word clocks toward the held codes, which change only when a calibration search settles |
 | rpu0..rpu5, rpd0..rpd5 | the replica's codes (to tx_replica), same coding: the calibration's search and watchdog probe codes, and the held codes otherwise, so that no probe moves the driver |
 | post0..post31 | thermometer of legs on the post tap: setting k gives -20 log10(1 - 2k/32) dB of de-emphasis; 16 legs in electrical idle; launched with d on the falling edge of ld, IDLE_POST_DELAY_LD = 1 ld period after the half it belongs to (docs/logic.md) |
-| en | 1 drives; 0 leaves txp/txn high-impedance and turns the replica off (CTRL enable) |
+| en | 1 drives both tx_sst_half; 0 leaves txp/txn high-impedance (CTRL enable) |
+| rep_en | out of tx_logic, to tx_replica's en: the replica (its legs and divider) is on only while the calibration uses it: from en rising to the end of the bring-up's pull-down search, and for each drift watchdog check from WAKE_WAIT = 40 word clocks before its first probe code (the reference's settling after the wake, measured on transistors, docs/logic.md) to its end (90 of every 562 word clocks when a check passes); 0 between checks, after cal_stuck, when CTRL enable is 0 and after reset. Its own pin because en also turns on both driver halves, which stay on while the replica sleeps |
 | cal_pd, cmp_clk, cmp_out | calibration: 0 compares the pull-up replica (on rext), 1 the pull-down replica pair, and the side not selected is off (no current); cmp_clk rising edge decides, and both comparator inputs are cut from their sources from that edge until shortly after its fall, so that no decision leaves charge on the next; cmp_out = 1 when the selected level is above vdd/2 |
 | rext | the external precision resistor, 422 ohm 0.1 % to ground (E96): the replica balances with vdd/2 across the leg, where a leg is about 5 % more resistive than at the driver's vdd/4 operating point |
 | ld | the 187.5 MHz load clock, to the logic |
 | txp, txn | the differential output, to the pads |
+
+tx_sst_half's supplies and pad (layout/tx_sst_half.py, its LEF): vdd and vss are each four met5
+stripes 3.2 um wide across the block's full height (vss at x = 0, 74.4, 223.2 and 297.6 um, vdd at
+37.2, 111.6, 186.0 and 260.4 um), several pin shapes of one net joined inside the block, which the
+chip's grid meets at every stripe; pad is a 4.8 um met5 stripe at the block's middle reaching its
+bottom edge; m and p are on met2 at the left end. The block uses metals up to met5: nothing is
+routed over it.
 
 Modes (tx_logic's registers LINK and OOB; docs/logic.md gives the register map and the timing).
 After reset tx_logic calibrates by itself; from reset it sends electrical idle (constant words,
