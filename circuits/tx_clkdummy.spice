@@ -9,8 +9,10 @@
 *   current but the charge of a.
 * Why this unit: the loads it stands for are gates of the same kind: a tx_mux4to1 puts two NAND3
 *   clock gates on each phase, plus its drawn clock track (17.5 fF a pin extracted, 3.5 units);
-*   the ck or ckb pins of tx_mux16to4 and tx_div4 together are 29.6 fF at tt, 31.4 fF at ss
-*   (6 units). circuits/tx_lane.spice gives the counts on each clock net.
+*   the ck or ckb pins of tx_mux16to4 and tx_div4 together were 29.6 fF at tt, 31.4 fF at ss
+*   (6 units) before those blocks made their clock complements from their own ck; tx_mux16to4's
+*   ck pin is now 28.1 fF at tt alone (20.7 fF before), about 7 units with tx_div4's (the
+*   clock-net paragraph of circuits/tx_lane.spice gives the counts on each net, 68 cells in all).
 * Sizes: those of the tx_mux4to1 NAND3 clock devices (its header gives the reasons); junctions
 *   ad = as = 0.29 W, pd = ps = 2 (W + 0.29), as every transistor of the lane.
 * Simulated (schematic): `python3 benches/blocks/clk_mux/clock_pin_loads.py tt|ss`, charge per

@@ -29,7 +29,7 @@ Current-density rule (the same as tx_sst_half's): at most 1 mA per um of width o
 2 mA per um on met3 and 0.15 mA per via or via2 cut, about a third to a half of the kit's DC
 average limits at Tj = 90 C (met1/met2 2.8 mA/um, met3 6.8 mA/um, via 0.29 mA, via2 0.48 mA per
 cut: DCCURRENTDENSITY AVERAGE in the kit's nominal technology LEF of sky130_fd_sc_hd). Each
-output charges and discharges about 430 fF (the 32 legs' AOI22 inputs, tx_sst_half's m bus with
+output charges and discharges about 430 fF (the 32 legs' select inputs, tx_sst_half's m bus with
 its met4 strip, this block's own drains) by 1.89 V at most 1.5 GHz (1010...): C V f = 1.22 mA on
 average, half of it through each strip of i4 or i4b, 0.61 mA. Each strip's drains take it up to
 metal2 through 7 x 3 (NMOS) or 7 x 7 (PMOS) via cuts, and the joins are 0.7 um of metal2; y's

@@ -24,9 +24,9 @@ A Latencies holds, in ns:
 - d_to_legs: the falling ld edge that launches a half to that half's first bit at the legs' m
   input (the main predriver's y at vdd/2), launch flop included, one value per half that starts
   with an edge (rising and falling first bits);
-- m_to_gate: m to the AOI22 output g of a main leg (the leg's own select, vdd/2), per edge;
+- m_to_gate: m to the tap select's output g of a main leg (the leg's own select, vdd/2), per edge;
 - post_launch: the falling ld edge to post0 at vdd/2 (the same flop type), per post edge;
-- post_pin_to_gate: post0 at vdd/2 to g of post leg 0 (its post inverter and AOI22), per edge.
+- post_pin_to_gate: post0 at vdd/2 to g of post leg 0 (its post inverter and tap select), per edge.
 """
 import math
 import re
@@ -177,7 +177,7 @@ def check_rule(lat, delay_ld):
 #   ck period (T = 4 UI) after that one, and its first window carrying d0 opens one ck period
 #   after the load, when c0 rises at tx_mux4to1 (window 0: c270 AND c0). So d0's window opens
 #   1.5 + 4 + 4 UI - t_cq = 9.5 UI - t_cq after the sampling instant, and d0 reaches a main leg's
-#   gate delta = t_mux4to1 + t_predrv + t_AOI22 - t_cq later. Whenever 0.5 UI <= delta < 1.5 UI
+#   gate delta = t_mux4to1 + t_predrv + t_select - t_cq later. Whenever 0.5 UI <= delta < 1.5 UI
 #   (the gates' delays from a phase's edge to the leg, less the divider's clock-to-ld: about 0.6
 #   to 1.0 UI), the bit starts in UI D_TO_LEGS_D_UI = 10 from the sampling instant. That
 #   condition is analog: the idle bench checks it at every corner it runs, from its own run's

@@ -29,9 +29,9 @@ stops at T0 + len(HALVES) ld periods, past the search window of half 4's first b
 Figures (measure()): per edge, in ns:
 - d launch: falling ld edge (v(ld) at vdd/2) to d0 at vdd/2 (the bench flop's clock-to-q);
 - d to legs: falling ld edge that launches a half to that half's first bit at v(mainy) (vdd/2);
-- m to gate: v(mainy) to the AOI22 output g of main leg 31 of the p half (the leg's own select);
+- m to gate: v(mainy) to the tap select's output g of main leg 31 of the p half (the leg's own select);
 - post launch: falling ld edge to post0 at vdd/2; post pin to gate: post0 at vdd/2 to g of leg 0
-  of the p half (through the leg's post inverter and its AOI22).
+  of the p half (through the leg's post inverter and its tap select).
 latencies() turns them into a txlane.pipeline.Latencies. Every function raises ValueError or
 BenchError when the record is missing, truncated or garbled, or an edge is not where the pattern
 puts it.
@@ -130,7 +130,7 @@ def deck_text(corner, codes, halves=HALVES, tmax=TMAX, reltol=None):
 
 
 def gate_vector(netlist, half, leg):
-    """The vector of leg `leg`'s AOI22 output g in half `half` of the lane: xleg<k>.g in the
+    """The vector of leg `leg`'s tap-select output g in half `half` of the lane: xleg<k>.g in the
     schematic, xleg<k>_g in the extracted layout (the sign-off netlist says which)."""
     extracted = "tx_sst_half" in spice.netlist_kind(netlist).split("schematic", 1)[1]
     return f"v(xlane.{half}.xleg{leg}{'_' if extracted else '.'}g)"

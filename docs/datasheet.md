@@ -403,7 +403,7 @@ described in their cells' headers (circuits/tx_clkbuf.spice, tx_mux4to1.spice, t
 | tx_sst_half (x2) | 896 MOSFETs (3 040 drawn fingers), 32 res_high_po and 2 shorted dummies; drawn | the NMOS trim range: at ss the pull-down reaches 50 ohm near code 57 of 63 |
 | tx_replica | 514 MOSFET instances, 20 res_high_po, 38 MIM | the StrongARM input pair, 4 x 4 / 0.5 um per side: the untrimmed offset; the isolation gates and their closing delay after cmp_clk falls |
 | tx_clkdummy (x64, in the lane top) | 2 MOSFETs (MOS capacitors) | one tx_mux4to1 NAND3 clock input's gates (5.3 fF): the unit of the dummy loads that give the eight clock nets the same load |
-| tx_lane (top) | 8 MIM route loads, 64 tx_clkdummy | each clock net's 200 um route estimated at 40 fF |
+| tx_lane (top) | 8 MIM route loads, 68 tx_clkdummy | each clock net's 200 um route estimated at 40 fF |
 
 ## What the sign-off run cost
 

@@ -214,10 +214,13 @@ table's agree within 0.17 %. With 422 ohm and no offset it settles at codes 20 /
 
 ### Comparator offset and noise
 
-- Offset: the input pair is one instance of sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 a side; the
+- Offset: the input pair is one instance of sky130_fd_pr__nfet_01v8 w=4 l=0.5 a side; the
   kit's threshold mismatch is sw_mm_vth0 / sqrt(l w mult), sw_mm_vth0 = 3.356 mV um (the kit's
-  combined models, models_global.spice), one draw an instance: 2.37 mV a side, sigma 3.36 mV for
-  the pair (OFFSET_SIGMA_V). The latch's share is left out. The model bench runs its comparator at
+  combined models, models_global.spice), one draw an instance. OFFSET_SIGMA_V = 3.36 mV was
+  derived when the pair was written m=4 without mult (2.37 mV a side, one draw for all four
+  devices); the pair is now written mult=4 m=4, and the kit gives 1.68 mV for the pair. The model
+  keeps 3.36 mV, twice the kit's figure: pessimistic, so the model's figures did not move (its
+  comment in model/replica.py says so). The latch's share is left out. The model bench runs its comparator at
   +1 sigma (+3.36 mV), seed 1, so its codes are those of an untrimmed comparator one sigma off. At
   tt the tables' settled codes are 20 / 17 with no offset and 19 / 17 with it; tx_logic, whose
   search settles inside its dead band, holds 20 / 18 there (zout 50.11 / 50.29 ohm; the model
