@@ -215,6 +215,7 @@ module tx_cal #(
     logic [5:0] lo, hi;                // the search's bounds
     logic       legal;                 // the state registers hold used codes
     logic [5:0] next_code;             // code after the step (the settled code when settle)
+    logic       moved;                 // next_code != puh_q (for a pull-up search)
     logic [2:0] pin_next;
     logic       probe_pass;
     logic [3:0] pvalid;                // probe k exists (its code is in range)
@@ -228,6 +229,44 @@ module tx_cal #(
     assign h_cur  = side_q ? pdh_q : puh_q;
     assign lo = (boot_q || h_cur <= 6'(WATCH_SPAN)) ? 6'd0 : h_cur - 6'(WATCH_SPAN);
     assign hi = (boot_q || h_cur >= CODE_MAX - 6'(WATCH_SPAN)) ? CODE_MAX : h_cur + 6'(WATCH_SPAN);
+
+    // The step rule's arithmetic, registered one word clock ahead of the decision. The bounds lo
+    // and hi (a 6-bit subtraction or addition from the held code, then a comparison with cur),
+    // the codes cur - 1 and cur + 1, the rail tests and the comparisons of the settled code with
+    // the held pull-up stood in front of the step rule, the settle, the probe choice and the
+    // finish on the path from cal_pd to rpu and rpd (longer than the word clock at the slow
+    // corner). They depend only on side_q, boot_q, cur (rpu_q, rpd_q) and the held codes, which
+    // change only at an edge that starts a decision's five word clocks (dcnt_d = 0) or leaves
+    // ST_STEP: a search's decision edge (dcnt_q = DEC_LAST) always follows four word clocks in
+    // ST_STEP in which none of them changes, so each of these registers, loaded at every edge
+    // from the present registers, holds at the decision edge exactly what the combinational
+    // terms would give there. The logic's behaviour (every register's value at every word
+    // clock) is the same; only the path is shorter. They are used nowhere else.
+    logic       pin_up_q, pin_dn_q;    // cur >= hi, cur <= lo: a step up / down would be pinned
+    logic       rail_up_q, rail_dn_q;  // cur == CODE_MAX, cur == 0
+    logic [5:0] cur_p1_q, cur_m1_q;    // cur + 1, cur - 1
+    logic       ne_cur_q, ne_m1_q;     // cur != puh_q, cur - 1 != puh_q (the pull-up moved)
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            pin_up_q  <= 1'b0;
+            pin_dn_q  <= 1'b0;
+            rail_up_q <= 1'b0;
+            rail_dn_q <= 1'b0;
+            cur_p1_q  <= CODE_START + 6'd1;
+            cur_m1_q  <= CODE_START - 6'd1;
+            ne_cur_q  <= 1'b0;
+            ne_m1_q   <= 1'b1;
+        end else begin
+            pin_up_q  <= (cur >= hi);
+            pin_dn_q  <= (cur <= lo);
+            rail_up_q <= (cur == CODE_MAX);
+            rail_dn_q <= (cur == 6'd0);
+            cur_p1_q  <= cur + 6'd1;
+            cur_m1_q  <= cur - 6'd1;
+            ne_cur_q  <= (cur != puh_q);
+            ne_m1_q   <= (cur - 6'd1 != puh_q);
+        end
+    end
     assign legal = (st_q == ST_OFF || st_q == ST_WAIT || st_q == ST_STEP || st_q == ST_PROBE ||
                     st_q == ST_HOLD || st_q == ST_WAKE) && (mode_q == M_FRESH || mode_q == M_UP || mode_q == M_DOWN) && (dcnt_q <= DEC_LAST) &&
                    (ccnt_q <= (probe_hi ? MOVE_LAST : HOLD_LAST)) && (fcnt_q <= STUCK_LAST);
@@ -239,14 +278,16 @@ module tx_cal #(
         pinned = 1'b0;
         at_rail = 1'b0;
         next_code = cur;
+        moved = ne_cur_q;
+        // The same rule as on cur, lo and hi, from the registers above (valid at the decision).
         if (up) begin
-            if (s)               begin settle = 1'b1; next_code = cur - 6'd1; end
-            else if (cur >= hi)  begin pinned = 1'b1; at_rail = (cur == CODE_MAX); end
-            else                 next_code = cur + 6'd1;
+            if (s)               begin settle = 1'b1; next_code = cur_m1_q; moved = ne_m1_q; end
+            else if (pin_up_q)   begin pinned = 1'b1; at_rail = rail_up_q; end
+            else                 next_code = cur_p1_q;
         end else begin
             if (!s)              settle = 1'b1;
-            else if (cur <= lo)  begin pinned = 1'b1; at_rail = (cur == 6'd0); end
-            else                 next_code = cur - 6'd1;
+            else if (pin_dn_q)   begin pinned = 1'b1; at_rail = rail_dn_q; end
+            else                 next_code = cur_m1_q;
         end
         pin_next = at_rail ? ((pin_q == 3'd7) ? pin_q : pin_q + 3'd1) : 3'd0;
         probe_pass = probe_hi ? s : !s;
@@ -274,6 +315,7 @@ module tx_cal #(
     logic [1:0] probe_k;
     logic       do_finish;             // the side under test has settled (or timed out) at finish_code
     logic [5:0] finish_code;
+    logic       finish_moved;          // finish_code != puh_q
     logic       probe_side;
     assign probe_side = probe_k[1];
 
@@ -306,6 +348,7 @@ module tx_cal #(
         probe_k     = 2'd0;
         do_finish   = 1'b0;
         finish_code = cur;
+        finish_moved = ne_cur_q;
 
         if (!enable) begin
             // Off: the lane is not calibrated any more (a new bring-up follows enable).
@@ -368,12 +411,14 @@ module tx_cal #(
                         pin_d = pin_next;
                         if (pin_next == 3'(PIN_DECISIONS)) unr_d = 1'b1;
                         if (settle) begin
-                            do_finish   = 1'b1;
-                            finish_code = next_code;
+                            do_finish    = 1'b1;
+                            finish_code  = next_code;
+                            finish_moved = moved;
                         end else if (tmr_q >= TW'(PHASE_TIMEOUT) && boot_q) begin
-                            tout_d      = 1'b1;
-                            do_finish   = 1'b1;
-                            finish_code = cur;
+                            tout_d       = 1'b1;
+                            do_finish    = 1'b1;
+                            finish_code  = cur;
+                            finish_moved = ne_cur_q;
                         end else if (tmr_q >= TW'(PHASE_TIMEOUT)) begin
                             // A watchdog search that did not settle: the anchor codes back as
                             // the held codes and on the replica, flag it, back to drive with
@@ -504,7 +549,7 @@ module tx_cal #(
             if (side_q == SIDE_PU) begin
                 puh_d  = finish_code;
                 rpu_d  = finish_code;
-                if (boot_q || finish_code != puh_q) begin
+                if (boot_q || finish_moved) begin
                     // The pull-down is searched again against this pull-up, from its replica
                     // code: START_CODE in a bring-up, the held code after a watchdog restart
                     // (rpd_q is pdh_q whenever the pull-down is held).

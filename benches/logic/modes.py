@@ -235,7 +235,11 @@ DATA_REGISTERS = {
     "tx_cal": {n: "a code 0..63 or one bit"
                for n in ("side_q", "boot_q", "arr_q", "rpu_q", "rpd_q", "puh_q", "pdh_q", "en_q", "repen_q",
                          "cmpclk_q", "done_q", "tout_q", "unr_q", "stuck_q", "sync1_q", "sync2_q",
-                         "apu_q", "apd_q", "fail_q", "hold_q")},
+                         "apu_q", "apd_q", "fail_q", "hold_q")} | {
+        n: "a code 0..63 or one bit: a term of the step rule, reloaded at every word clock from the"
+           " present registers (held one word clock ahead of the decision)"
+        for n in ("pin_up_q", "pin_dn_q", "rail_up_q", "rail_dn_q", "cur_p1_q", "cur_m1_q",
+                  "ne_cur_q", "ne_m1_q")},
     "tx_slew": {"pu_q": "a code 0..63", "pd_q": "a code 0..63"},
 }
 
