@@ -380,6 +380,19 @@ when the comparator dies: a search that does not settle keeps the held codes (be
 change between two checks is not followed (the search pins, times out and raises cal_stuck) and
 asks for a cal_start.
 
+The step rule's arithmetic is registered one word clock ahead of the decision, for the word
+clock's setup at the slow corner (docs/attempts/flow_setup_slow.md): the bounds' comparisons
+(cur >= hi, cur <= lo, with lo and hi a 6-bit subtraction and addition from the held code), the
+rail tests (cur = 63, cur = 0), the codes cur + 1 and cur - 1, and whether the settled code
+differs from the held pull-up (cur, cur - 1 against pu) are eight registers of tx_cal (pin_up_q,
+pin_dn_q, rail_up_q, rail_dn_q, cur_p1_q, cur_m1_q, ne_cur_q, ne_m1_q), loaded at every
+word-clock edge from the present registers. Their inputs (cal_pd, the bring-up flag, the replica
+and held codes) change only at an edge that starts a decision's five word clocks or leaves the
+search, and a search's decision comes after four word clocks of the search in which none of them
+changes, so at every decision these registers hold what the combinational terms would give: the
+behaviour (every register at every word clock) is that of the rule above, with the arithmetic off
+the path from cal_pd to rpu and rpd.
+
 ### Bring-up sequencer and time-outs
 
 Reset (or CTRL enable rising, or cal_start): replica codes at START_CODE = 32, en = 1, then
@@ -702,7 +715,9 @@ Every state machine returns to its reset state from any code it does not use:
   unused code 3 (not a member of its enum), a decision count beyond 4, a confirmation count
   beyond its probe's last or a failed-check count beyond STUCK_CHECKS - 1 send it to ST_OFF at the
   next edge, and from there the bring-up restarts (the held codes, which are data rather than
-  state, are kept until the new searches settle; the flags are those of a restart).
+  state, are kept until the new searches settle; the flags are those of a restart). The step
+  rule's eight registers ("Search" above) are codes or bits whose every value is used; each is
+  reloaded at every edge from the present registers.
 - tx_mode: a burst or gap counter above 29 or beyond its end in its state, a burst number above 5,
   an ALIGN index above 4 or the lead-gap flag outside the first gap send it to S_IDLE with its
   counters 0 (its four states use every code of its 2-bit state).
@@ -842,6 +857,20 @@ parasitics, NUM_CORES 2 on a shared machine):
   Liberty, OpenSTA with ideal clocks of 10.667 ns on every register, no placement or wires):
   worst word-clock setup slack -1.99 ns for fa34657 and -1.02 ns for e868629, i.e. the sleep's
   logic does not lengthen that path (abc's mapping differs from run to run by more than that).
+- at commit 5e97bb8 (the step rule's terms registered one word clock ahead of the decision,
+  "Search" above and docs/attempts/flow_setup_slow.md; 19.5 minutes for the flow,
+  `signoff sim signoff/tx.toml flow --out build/signoff/flow`): route_violations = 0; setup slack
+  0.0901 ns slow and 1.817 ns fast; hold slack 0.3187 / 0.0647 ns; d into tx_mux16to4 setup
+  1.5824 / 3.0932 ns, hold 3.2161 / 2.0151 ns; load_period_ns 5.333, word_period_ns 10.666,
+  derate_pct 5; 2,874 cells, 23,535 um2. flow_setup_slow is met there, and every other row of the
+  bench. The slow corner's worst path is now the reset's recovery check from u_clkgen.rs_q[2] into
+  the set input of u_ser2.post[6] on ld's falling edge (0.0901 ns); the word clock's worst setup
+  path is u_regs.wdata_s[6] to u_regs.long_q[2] (0.8539 ns), so tx_cal's search path has more
+  than that. The logic bench on this RTL (`.venv/bin/python benches/logic/logic.py --workdir
+  $PWD/build/logic-full`, RTL simulation): cases = 36, failures = 0, unreachable_flagged = 1,
+  unknown_outputs_after_reset = 0, powerup_states = 64, powerup_wrong = 0, oob_errors = 0,
+  mode_cases = 5; 694 watchdog probes, none of which moved a driver code (the figures of
+  e868629); 136 CPU s on a loaded machine.
 
 Earlier, the five-bit RTL: the run of those RTL and flow files (`signoff sim signoff/tx.toml flow` at commit b8db5f7,
 pinned to one processor with `taskset -c 5`; the later commits change comments and documents
