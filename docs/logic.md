@@ -1174,9 +1174,10 @@ on six bits.
 
 ## Open points and what was not done
 
-- The stock flow has not been run to its end on this RTL (commit b9e78bd's check-end repair): the
-  run before it (commit d570196) missed flow_setup_slow by 0.150 ns on the path that repair
-  shortens ("The stock OpenROAD flow").
+- The stock flow's last run is that of commit 5e97bb8 ("The stock OpenROAD flow"): every row of
+  the flow bench met, flow_setup_slow by 0.0901 ns at the slow corner, on the reset's recovery
+  path into tx_ser2's post register rather than in tx_cal. The runs before it missed
+  flow_setup_slow on tx_cal's search path (-0.150 ns at d570196, -0.1806 ns at e868629).
 - The model stage's drift runs at tt, ss and ff (tx_logic on each corner's DC tables) were not
   rerun with cal_stuck's new bound; the logic bench's stand-ins for the corners (drift_fast_ramp,
   drift_wide_step) run on the nominal model. model/bench.py checks cal_timeout and
