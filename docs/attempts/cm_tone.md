@@ -195,3 +195,15 @@ Result: +34.6 / +44.4 / +27.3 ps at tt / ss / ff against +26.0 / +37.8 / +15.7 p
 6 um: the spread between ss and ff shrinks by 5 ps only, and a regular NMOS as strong as the lvt
 one would take the pull-down's trim range at ss (50 ohm at code 57 of 63 now) past code 63.
 Dropped; the data inverter is unchanged.
+
+## The lane on the drawn block: the tri-state leg with the half's buses
+
+The half's buses were redrawn beside the leg (met4 straps on m and p, a met4 bar and met5 pin on
+the pad bus, met4 bars and met5 pins on the supplies: the paragraph Buses of tx_sst_half's
+header), which brings the far legs within 2.4 ps of the near ones and every bus under 0.25 ohm,
+and adds 114.6 fF of extracted capacitance on each pad. The lane at ss on that block, with the
+resized tx_predrv and the clock complements made in tx_div4 and tx_mux16to4 (`signoff sim
+signoff/tx.toml lane --corner ss --out build/signoff/lane-ss` on the circuits of c5e13ae; tx_sst_half,
+tx_predrv, tx_clkbuf and tx_mux4to1 extracted, the rest schematic): cm_tone_mv 6.623, eye 311.68
+mV and 0.8125 UI, 0 bit errors, 13.496 pJ/bit. No new attempt was made on the legs with this
+block: the row stays open at ss, its best figure 6.196 mV (tri-state leg before the buses).
