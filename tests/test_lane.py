@@ -158,8 +158,13 @@ def test_error_pct_known_answers_and_order():
             lane.error_pct(300.0, bad, "h")
 
 
+def supply_current(name, t):
+    """A supply's current in the synthetic records: 1 mA drawn, or 50 nA for the sleeping replica."""
+    return (-50e-9 if name in lane.ASLEEP_SUPPLIES else -1e-3) * np.ones_like(t)
+
+
 def supply_table(t, currents):
-    return {"time": t, **{name: currents.get(name, -1e-3 * np.ones_like(t)) for name in lane.SUPPLIES}}
+    return {"time": t, **{name: currents.get(name, supply_current(name, t)) for name in lane.SUPPLIES}}
 
 
 def test_energy_by_supply_known_answer_over_two_segments():
@@ -181,9 +186,28 @@ def test_energy_by_supply_known_answer_over_two_segments():
 
 def test_energy_refuses_a_supply_that_delivers():
     t = np.linspace(0, 100e-9, 1001)
-    table = supply_table(t, {"i(vrep)": 1e-3 * np.ones_like(t)})
+    table = supply_table(t, {"i(vdrv)": 1e-3 * np.ones_like(t)})
     with pytest.raises(ValueError, match="not positive"):
         lane.energy_by_supply([table], [(10e-9, 40e-9, 90)], 1.8)
+
+
+def test_energy_takes_the_sleeping_replica_with_its_sign_and_refuses_it_awake():
+    t = np.linspace(0, 100e-9, 1001)
+    ui = lane.UI
+    window = [(10e-9, 10e-9 + 90 * ui, 90)]
+    # -50 nA at 1.8 V delivered: -90 nW, taken as measured (-0.03 fJ a bit)
+    table = supply_table(t, {"i(vrep)": 50e-9 * np.ones_like(t)})
+    energy = lane.energy_by_supply([table], window, 1.8)
+    assert energy["i(vrep)"] == pytest.approx(-90e-9 * ui * 1e12, rel=1e-6)
+    # +50 nA drawn: +90 nW, the same size with the other sign
+    table = supply_table(t, {"i(vrep)": -50e-9 * np.ones_like(t)})
+    assert lane.energy_by_supply([table], window, 1.8)["i(vrep)"] == pytest.approx(
+        90e-9 * ui * 1e12, rel=1e-6)
+    # awake (1 mA drawn, 1.8 mW) or a wrong sign of that size: refused
+    for current in (-1e-3, 1e-3):
+        table = supply_table(t, {"i(vrep)": current * np.ones_like(t)})
+        with pytest.raises(ValueError, match="not asleep"):
+            lane.energy_by_supply([table], window, 1.8)
 
 
 def test_model_figures_print_in_order_and_refuse_gaps(capsys):
@@ -257,7 +281,7 @@ def synthetic_tables(words, plan, n_end, latency_far=19, latency_near=10, amplit
         ld = np.where(((t - 0.2e-9) % lane.T_WORD) < lane.T_WORD / 2, 1.8, 0.0)
         tables.append({"time": t, "v(rxp)": far / 2, "v(rxn)": -far / 2, "v(txp)": near / 2,
                        "v(txn)": -near / 2, "v(ld)": ld, "v(d0)": np.zeros_like(t),
-                       **{name: -1e-3 * np.ones_like(t) for name in lane.SUPPLIES},
+                       **{name: supply_current(name, t) for name in lane.SUPPLIES},
                        **{name: (1.8 if ".n" in name else 0.0) * np.ones_like(t)
                           for name in lane.TRIM_VECTORS}})
     return tables
@@ -283,8 +307,10 @@ def test_report_known_answer(tmp_path, monkeypatch, capsys):
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
     assert figures["bits_compared"] == "288" and figures["bit_errors"] == "0"
     assert float(figures["eye_height_mv"]) == pytest.approx(600.0, abs=1.0)
-    # four supplies at 0.6 pJ/bit, and the replica's checks at their duty (CHECK)
-    assert float(figures["energy_pj_per_bit"]) == pytest.approx(4 * 0.6 + 3600.0 / (562 * 32), rel=1e-3)
+    # three supplies at 0.6 pJ/bit, the sleeping replica's 50 nA (0.03 fJ/bit), and the
+    # replica's checks at their duty (CHECK)
+    assert float(figures["energy_pj_per_bit"]) == pytest.approx(
+        3 * 0.6 + 90e-9 * lane.UI * 1e12 + 3600.0 / (562 * 32), rel=1e-3)
     assert float(figures["model_height_error_pct"]) == pytest.approx(10.0, abs=0.2)
     assert float(figures["model_width_error_pct"]) == pytest.approx(0.0, abs=1e-9)
     assert "16 bits skipped" in out and "=" not in "".join(

@@ -538,12 +538,24 @@ def error_pct(model, transistors, what):
     return abs(model - transistors) / transistors * 100.0
 
 
+# The sleeping replica's supply (vddr) in the lane deck: its mean power over a window is its
+# leakage (about 0.09 uW at tt) plus the net charge that the data's coupling moves through its
+# capacitances, tens of nW of either sign (at tt in the clean-clone run at 97dd179: -86 nW over
+# one segment's window, +19 to +83 nW over the last 70 % of each segment's record). Its figure is
+# taken as measured, sign and all; it must stay within ASLEEP_MAX_W of zero (1/200 of the 2.17 mA
+# at 1.8 V that the replica draws awake while deciding), or the replica is not asleep and the
+# bench fails. Every other supply must draw a positive mean power.
+ASLEEP_SUPPLIES = ("i(vrep)",)
+ASLEEP_MAX_W = 20e-6
+
+
 def energy_by_supply(records, windows, vdd):
     """Energy per bit (pJ) of each supply over the compared bits of every segment.
 
     records: one wave table per segment; windows: per segment (t_a, t_b, bits), the interval over
     which its compared bits leave the driver and their count. The result for each supply is the
-    sum over segments of its energy over its interval, over the sum of the compared bits.
+    sum over segments of its energy over its interval, over the sum of the compared bits. A
+    supply of ASLEEP_SUPPLIES is taken with its sign, within ASLEEP_MAX_W of zero (see above).
     """
     total_bits = sum(bits for _, _, bits in windows)
     if total_bits <= 0:
@@ -552,8 +564,16 @@ def energy_by_supply(records, windows, vdd):
     for name in SUPPLIES:
         pj = 0.0
         for table, (t_a, t_b, bits) in zip(records, windows):
-            per_bit = measure.energy_pj_per_bit(table["time"], table[name], vdd, t_a, t_b,
-                                                bitrate=1 / UI, convention="ngspice_branch")
+            if name in ASLEEP_SUPPLIES:
+                power = measure.mean_power(table["time"], table[name], vdd, t_a, t_b,
+                                           convention="ngspice_branch")
+                if not abs(power) <= ASLEEP_MAX_W:
+                    raise ValueError(f"{name}: mean power {power:.6g} W over a window, more than "
+                                     f"{ASLEEP_MAX_W:g} W from zero: the replica is not asleep")
+                per_bit = power * UI * 1e12
+            else:
+                per_bit = measure.energy_pj_per_bit(table["time"], table[name], vdd, t_a, t_b,
+                                                    bitrate=1 / UI, convention="ngspice_branch")
             pj += per_bit * (t_b - t_a) / UI
         out[name] = pj / total_bits
     return out
