@@ -380,3 +380,38 @@ def test_a_pattern_of_another_kind_fails():
     _, t, v = good_wave()
     with pytest.raises(ValueError, match="DeemphPattern"):
         levels_from_wave(t, v, [0, 1, 1, 1, 1], T_FIRST, UI)
+
+
+def test_slow_edges_at_the_top_setting_move_the_zero_crossings_but_not_the_edges():
+    """Edges of 0.99 UI (a straight ramp between the levels): at setting 15 the steady level is 1/16
+    of the first bit's, so a transition from it crosses 0 V about 0.44 UI earlier in its ramp than
+    one at setting 0, 0.261 UI from the mean delay of all the 0 V crossings (a spread check on the
+    0 V crossings refuses it); the edges themselves keep one timing, which the spread check takes
+    at their mid-level, so the run is measured."""
+    pat = pattern(15)
+    levels = sst_levels(pat.bits, settings_by_bit(pat))
+    slow = 0.99 * UI
+    shift = np.zeros(len(pat.bits))
+    t, v = ramp_wave_tr(levels, 3.3, T_FIRST + (len(pat.bits) + 5) * UI, slow, shift)
+    result = levels_from_wave(t, v, pat, T_FIRST, UI)
+    assert len(result.levels_db) == 16
+    # one edge 0.35 UI late at the top setting (ramps of 0.6 UI, so that none overlaps the next
+    # bit's) still fails
+    shift[pat.blocks[15].runs[0].first] = 0.35
+    t, v = ramp_wave_tr(levels, 3.3, T_FIRST + (len(pat.bits) + 5) * UI, 0.6 * UI, shift)
+    with pytest.raises(ValueError, match="common delay"):
+        levels_from_wave(t, v, pat, T_FIRST, UI)
+
+
+def ramp_wave_tr(levels, delay_ui, t_end, tr, edge_shift_ui):
+    """ramp_wave() with the ramp's duration tr."""
+    times, values = [0.0], [levels[0]]
+    for i in range(1, len(levels)):
+        start = T_FIRST + (i + delay_ui + edge_shift_ui[i]) * UI
+        times += [start, start + tr]
+        values += [levels[i - 1], levels[i]]
+    times.append(T_FIRST + (len(levels) + delay_ui + 1) * UI)
+    values.append(levels[-1])
+    t, v = np.array(times), np.array(values)
+    inside = t < t_end
+    return np.append(t[inside], t_end), np.append(v[inside], np.interp(t_end, t, v))

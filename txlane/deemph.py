@@ -25,7 +25,9 @@ The measurement (levels_from_wave()) times each run from the waveform itself:
     within half a UI of t_first + (i + d) UI, and no other crossing lies between the first and
     the last of those windows; d is searched from -0.5 to max_delay_ui UI, from each crossing of
     the first transition's direction, and must be unique; it is then the mean over the matched
-    crossings, every one of which must lie within DEEMPH_MAX_SPREAD_UI of t_first + (i + d) UI;
+    crossings; each transition's edge, timed at its mid-level (halfway between vdiff half a UI
+    before and half a UI after its 0 V crossing), must lie within DEEMPH_MAX_SPREAD_UI of
+    t_first + (i + d_mid) UI, d_mid the mean delay of those mid-level times;
   - a run whose first bit is f and whose transition crossed 0 V at c: v_first = vdiff(c + UI / 2)
     (the centre of the first bit, half a UI after the crossing that starts it), v_steady =
     vdiff(c + 3.5 UI) (the centre of the fourth identical bit);
@@ -48,8 +50,14 @@ import numpy as np
 from . import presets
 from .measure import MAX_LATENCY_UI, deemph_db, deemph_summary, sample
 
-# A measured crossing may lie at most this far (UI) from the crossing time that the common delay
-# predicts; further means the edges' timing is not one delay (a rise and fall far apart, say).
+# A transition's edge may lie at most this far (UI) from the time that the common delay predicts;
+# further means the edges' timing is not one delay (a rise and fall far apart, say). The edge is
+# timed for this check at its own mid-level (_mid_crossing), halfway between the levels half a UI
+# before and half a UI after its 0 V crossing: the 0 V crossing itself moves with the setting,
+# earlier the smaller the steady level it starts from (at setting 15 of 32 the steady level is
+# 1/16 of the first bit's), and at ss on the drawn driver (the clean-clone run at 97dd179) the
+# highest setting's 0 V crossings lay 0.256 UI from the common delay while the edges themselves
+# kept one timing. The levels are still sampled from the 0 V crossings (the definition above).
 DEEMPH_MAX_SPREAD_UI = 0.25
 # v_steady is taken at the centre of this bit of a run (the first bit is bit 1).
 STEADY_BIT = 4
@@ -203,6 +211,7 @@ def levels_from_wave(t, vdiff, pat, t_first, ui, max_delay_ui=MAX_LATENCY_UI):
     cross_t, cross_dir = _crossings(t, v)
     matched, delay_ui = _match_crossings(cross_t, cross_dir, transitions, directions, t, t_first,
                                          ui, max_delay_ui)
+    _check_edge_spread(t, v, matched, transitions, t_first, ui)
     crossing_of = dict(zip(transitions.tolist(), matched.tolist()))
 
     last_sample = max(crossing_of[run.first] for block in blocks for run in block.runs)
@@ -305,10 +314,36 @@ def _match_crossings(cross_t, cross_dir, transitions, directions, t, t_first, ui
         raise ValueError(f"{len(found)} delays explain the crossings: the timing is ambiguous")
     matched = found[0]
     delay_ui = float(np.mean((matched - t_first) / ui - transitions))
-    spread = np.abs(matched - (t_first + (transitions + delay_ui) * ui)) / ui
+    return matched, delay_ui
+
+
+def _mid_crossing(t, v, c, ui):
+    """The time near the 0 V crossing c at which v passes the mid-level of its transition, halfway
+    between v(c - UI/2) and v(c + UI/2), linearly interpolated; the passing nearest c."""
+    lo, hi = c - 0.5 * ui, c + 0.5 * ui
+    if lo < t[0] or hi > t[-1]:
+        raise ValueError(f"the edge at {c:.6g} s lies within half a UI of the record's ends")
+    v_lo, v_hi = sample(t, v, [lo, hi])
+    mid = 0.5 * (v_lo + v_hi)
+    inner = (t > lo) & (t < hi)
+    tt = np.concatenate([[lo], t[inner], [hi]])
+    vv = np.concatenate([[v_lo], v[inner], [v_hi]]) - mid
+    above = vv >= 0
+    i = np.flatnonzero(above[1:] != above[:-1])
+    if len(i) == 0:
+        raise ValueError(f"the edge at {c:.6g} s does not pass its own mid-level")
+    times = tt[i] + (tt[i + 1] - tt[i]) * (-vv[i]) / (vv[i + 1] - vv[i])
+    return float(times[np.argmin(np.abs(times - c))])
+
+
+def _check_edge_spread(t, v, matched, transitions, t_first, ui):
+    """Every edge, timed at its mid-level, within DEEMPH_MAX_SPREAD_UI of the common delay."""
+    mids = np.array([_mid_crossing(t, v, c, ui) for c in matched])
+    delays = (mids - t_first) / ui - transitions
+    d_mid = float(np.mean(delays))
+    spread = np.abs(delays - d_mid)
     if spread.max() > DEEMPH_MAX_SPREAD_UI:
         worst = int(np.argmax(spread))
-        raise ValueError(f"the crossing of the transition at bit {transitions[worst]} lies "
-                         f"{spread[worst]:.3f} UI from the common delay of {delay_ui:.3f} UI: "
-                         f"more than {DEEMPH_MAX_SPREAD_UI} UI")
-    return matched, delay_ui
+        raise ValueError(f"the edge of the transition at bit {transitions[worst]} lies "
+                         f"{spread[worst]:.3f} UI from the common delay of {d_mid:.3f} UI at its "
+                         f"mid-level: more than {DEEMPH_MAX_SPREAD_UI} UI")
