@@ -62,6 +62,14 @@ bench in its own run (the idle bench's post pins: benches/idle/latency.py).
 
 ## Results
 
+**This table is from the run at 93ad9a0**, before the tri-state leg, the half's buses, the clock
+complements made in tx_div4 and tx_mux16to4 and the replica's sleep. The figures of the design as it
+is now are in the next section ("The lane, the model and the calibration at each corner") and in
+docs/datasheet.md, from the clean-clone runs at 97dd179 (stopped after its lane at tt failed a check
+of the energy's sign and its de-emphasis bench at ss failed a spread check, both mended since,
+docs/failures/) and 484a55a (not ended when this page was written); this table is to be written again
+by scripts/results_table.py from a whole run of the present design.
+
 <!-- results:begin -->
 Made by `signoff run signoff/tx.toml` inside a clean-clone `bash .ci/run` of main at commit 93ad9a0, 2026-12-21 (tx_sst_half, tx_clkbuf, tx_mux4to1 and tx_predrv extracted from their drawn layouts, capacitance only, in every bench that simulates them; the other cells schematic; ten mismatch samples at each corner for the replica rows; the model and RTL rows from the model bench and the logic bench of the same run; the flow rows from the flow bench; the pending list as at 4d77c7c; written into this page by scripts/results_table.py from the run's
 spec/table.md and signoff/pending. Figures are ngspice figures of the schematic unless
@@ -168,41 +176,51 @@ zout_pu_5pct and zout_pd_5pct are met (least room 51.83 ohm, ss sample 10).
 
 ### The lane, the model and the calibration at each corner
 
+From the clean-clone `bash .ci/run` at 484a55a (CI=true, an empty HOME), read from its run folders
+(build/signoff/NAME/spec/BENCH/CORNER/) where it had printed them when this was written: the lane,
+short, replica, rl, de-emphasis and logic benches and the four drawn blocks' configurations (every
+one of these benches that the run at 97dd179 had also finished printed the same figures there);
+the drift rows from the model bench of the run at 97dd179 (the same circuits and RTL). The idle
+bench, the flow and the faults check of the run at 484a55a had not ended.
+
 | corner | codes pu / pd (tx_logic on the model) | bits compared | errors | eye height | eye width | energy | cm_tone |
 |---|---|---|---|---|---|---|---|
-| tt | 20 / 18 | 256 | 0 | 401.67 mV | 0.8906 UI | 15.841 pJ/bit | 3.261 mV |
-| ss | 48 / 51 | 256 | 0 | 348.27 mV | 0.8125 UI | 14.197 pJ/bit | 8.113 mV |
-| ff | 7 / 6 | 256 | 0 | 427.52 mV | 0.8438 UI | 17.659 pJ/bit | 1.001 mV |
+| tt | 20 / 18 | 256 | 0 | 405.83 mV | 0.8594 UI | 15.051 pJ/bit | 3.495 mV |
+| ss | 48 / 51 | 256 | 0 | 311.68 mV | 0.8125 UI | 13.496 pJ/bit | 6.623 mV |
+| ff | 7 / 6 | 256 | 0 | 426.79 mV | 0.8438 UI | 16.773 pJ/bit | 3.647 mV |
 
 | channel, corner | transistors: height / width | model: height / width | height error (at most 20 %) | width error (at most 20 %) |
 |---|---|---|---|---|
-| long, tt (256 bits, lane) | 401.67 mV / 0.8906 UI | 412.89 mV / 0.8594 UI | 2.79 % | 3.51 % |
-| long, ss (256 bits, lane) | 348.27 mV / 0.8125 UI | 348.84 mV / 0.9062 UI | 0.16 % | 11.54 % |
-| long, ff (256 bits, lane) | 427.52 mV / 0.8438 UI | 434.54 mV / 0.7969 UI | 1.64 % | 5.56 % |
-| short, tt (127 bits, driver-plus-channel bench) | 1051.35 mV / 0.8125 UI | 1057.88 mV / 0.9375 UI | 0.62 % | 15.38 % |
+| long, tt (256 bits, lane) | 405.83 mV / 0.8594 UI | 418.54 mV / 0.9062 UI | 3.13 % | 5.45 % |
+| long, ss (256 bits, lane) | 311.68 mV / 0.8125 UI | 287.18 mV / 0.7969 UI | 7.86 % | 1.92 % |
+| long, ff (256 bits, lane) | 426.79 mV / 0.8438 UI | 436.19 mV / 0.8750 UI | 2.20 % | 3.70 % |
+| short, tt (127 bits, driver-plus-channel bench) | 1050.55 mV / 0.8125 UI | 1057.54 mV / 0.9375 UI | 0.67 % | 15.38 % |
 
 Transistors (schematic cells with the four drawn blocks extracted from their layouts) and the model
 built on the same netlists. The lane's codes and PRBS7 words come from tx_logic calibrating on the
-model at the lane's own corner. Against the run at 96d6b7f, whose deck stepped at 20 ps with its
-source times printed to six digits: the eyes moved by 1.1 mV (tt), 2.5 mV (ss) and 0.9 mV (ff),
-within what that deck was off a converged run (4.3 mV at the far end's eye centres at tt,
-docs/convergence.md); the model's width error at ss went from 9.43 to 11.54 %, with the model's
-driver transient now converged too (TMAX 5 ps instead of 20).
+model at the lane's own corner. Against the run at 93ad9a0 (the AOI22 leg, the half's met3 buses,
+the clock complements from the buffers' yb): the eye at ss is 36.6 mV lower (311.68 against 348.27
+mV), of which 15.7 mV came with the tri-state leg (332.59 mV on it before the buses, its header) and
+the rest with the buses' 114.6 fF more at each pad and the larger tx_predrv; cm_tone fell at ss
+(8.113 to 6.623 mV, still over its 5 mV) and rose at tt and ff, within the row.
+The energy counts the replica asleep in the lane deck (its leakage) and one check of its own deck
+at the watchdog's duty (lane: "replica: ... pJ a check ... once every 562 word clocks"): the
+replica costs 0.209 (3 766.7 pJ a check at tt: 2.182 mA while deciding, 90 word clocks awake) pJ/bit at tt where it cost 1.312 awake all the time.
 
 | corner | pu / pd code | zout_pu_ohm | zout_pd_ohm | ref_shift_mv (at most 1) | mismatch, 10 samples: zout_pu, least to greatest (mean, sigma) | zout_pd (mean, sigma) |
 |---|---|---|---|---|---|---|
-| tt | 20 / 17 | 50.11 | 51.00 | 0.194 | 49.48 to 51.17 (50.25, 0.45) | 50.29 to 51.09 (50.86, 0.31) |
-| ss | 50 / 51 | 50.87 | 51.29 | 0.242 | 50.41 to 51.83 (51.05, 0.43) | 50.96 to 51.53 (51.21, 0.20) |
-| ff | 7 / 6 | 49.77 | 51.12 | 0.196 | 48.69 to 50.92 (49.77, 0.53) | 49.64 to 51.20 (50.84, 0.62) |
+| tt | 20 / 17 | 50.11 | 51.00 | 0.193 | 50.05 to 50.58 (50.20, 0.20) | 50.23 to 51.09 (50.92, 0.25) |
+| ss | 50 / 51 | 50.87 | 51.29 | 0.242 | 50.62 to 51.39 (50.94, 0.25) | 50.98 to 51.52 (51.20, 0.19) |
+| ff | 7 / 6 | 49.77 | 51.12 | 0.196 | 49.70 to 49.81 (49.76, 0.04) | 51.03 to 51.19 (51.11, 0.05) |
 
 tx_logic's own search, each decision answered by the transistor replica (a schematic), then the
 extracted driver's impedance at the codes found; at each corner the whole search replayed in one
 continuous transient of the replica (every decision gave the logic's answer), which gives
-ref_shift_mv. The corner figures are those of the run at 96d6b7f (ref_shift at ss 0.242 mV against
-0.235: the pull-down decisions' reference operating points now converge,
-docs/failures/replica-decision-cost.md); the mismatch samples draw other numbers than there (the
-replica now comes first in every deck and the kit cells' fingers are merged), so they compare only
-statistically.
+ref_shift_mv. The replica's multi-device transistors now carry mult beside m, so the kit's
+mismatch is divided by sqrt(mult) as for separate devices: the samples' spread is about half
+what it was at 93ad9a0 (zout_pu sigma 0.45 to 0.20 ohm at tt), where each group drew one
+device's mismatch for all its devices. The replica wakes WAKE_WAIT = 40 word clocks before the
+first decision of each check (docs/logic.md, "Replica sleep").
 
 | figure (limit) | tt | ss | ff |
 |---|---|---|---|
@@ -211,36 +229,30 @@ statistically.
 | in and after the 1 ms ramp, longest run out of step (at most 2 000 word clocks) | 26 | 16 | 24 |
 | then the largest span of either code (at most 1 step) | 1 | 0 | 0 |
 
-Model and RTL: tx_logic in Icarus against the model's replica and comparator at each corner;
-docs/plots/drift_tt.png shows the trace at tt. None of the drift runs raised cal_stuck, which the
-logic now raises after four failed watchdog checks in a row (or a watchdog search that does not
-settle), putting back the codes of the bring-up or of the last check that passed: a comparator that
-answers at random or is stuck after the bring-up no longer walks the driver's codes to the rails.
+Model and RTL: tx_logic in Icarus against the model's replica and comparator at each corner, the
+replica asleep between checks and woken for each; docs/plots/drift_tt.png shows the trace at tt.
+None of the drift runs raised cal_stuck.
 
 | figure (limit) | tt | ss | ff |
 |---|---|---|---|
-| idle_diff_mv (at most 25) | 4.913 | 4.695 | 4.857 |
-| entry_ns (at most 6.67) | 0.585 | 0.775 | 0.495 |
-| cm_step_mv (at most 50) | 3.681 | 10.161 | 9.508 |
-| burst_diff_mv, bursts at post 0 (at least 200) | 836.6 | 785.0 | 876.9 |
 | gen1_long_errors over 1 000 000 bits at 1.5 Gb/s (at most 0) | 0 | 0 | 0 |
-| gen1_eye_height_mv (at least 60) | 443.7 | 412.9 | 469.2 |
-| gen1_eye_width_ui, in 1.5 Gb/s UI (at least 0.55) | 0.891 | 0.875 | 0.859 |
+| gen1_eye_height_mv (at least 60) | 443.4 | 412.3 | 469.0 |
+| gen1_eye_width_ui, in 1.5 Gb/s UI (at least 0.55) | 0.9062 | 0.9062 | 0.8906 |
 
-The idle bench drives both tx_predrv and both extracted tx_sst_half with the COMWAKE that tx_logic
-sends (captured in Icarus), its post pins placed by the latencies that its own latency deck (the
-whole lane, five halves) measured in the same run; the bursts now carry no de-emphasis, so their
-bits swing the full level (336.7 / 312.7 / 355.9 mV at the Gen1 preset before) and the common mode
-steps more between a burst and its gap (still a fifth of the limit). The Gen1 figures are the
-model's. The logic bench (RTL) runs 34 cases with none failing: 64 random power-up states with
-none wrong, COMRESET and COMWAKE with no sequence in error, five mode cases, a comparator answering
-at random (six seeds) and one case for each repair of the logic.
+The Gen1 figures are the model's (the model bench of the run at 97dd179). The idle bench (electrical
+idle and COMWAKE on transistors: idle_diff_mv, entry_ns, cm_step_mv, burst_diff_mv) had not printed
+its figures on the present design when this was written: its last figures are those of the run at
+93ad9a0 on the AOI22 leg (docs/datasheet.md names them so).
 
-The drawn tx_sst_half (docs/plots/layout_tx_sst_half.png), six trim bits a side: 322.73 x 86.47 um
-(27 905 um2), SIGNOFF PASS in its own configuration, half_return_loss 17.22 / 18.74 / 16.04 dB at
-tt / ss / ff (at least 12). The drawn 3 Gb/s path (docs/plots/layout_path.png), each block SIGNOFF
-PASS in its own configuration: clkbuf_duty 2.28 / 0.73 / 2.29 ps (at most 3), mux_window_dcd
-0.36 / 1.96 / 2.02 ps (at most 10), predrv_edge 63.2 / 78.0 / 53.9 ps (at most 80) at tt / ss / ff.
+The logic bench (RTL) runs 36 cases with none failing: 64 random power-up states with none wrong,
+COMRESET and COMWAKE with no sequence in error, five mode cases, a comparator answering at random
+(six seeds), one case for each repair of the logic and two for the replica's sleep.
+
+The drawn tx_sst_half (docs/plots/layout_tx_sst_half.png), the tri-state leg and its buses: 322.73 x
+86.47 um (27 905 um2), SIGNOFF PASS in its own configuration, half_return_loss 15.85 / 17.09 / 14.85 dB at tt / ss /
+ff (at least 12). The drawn 3 Gb/s path (docs/plots/layout_path.png), each block SIGNOFF PASS in its
+own configuration: clkbuf_duty 0.65 / 0.36 / 0.64 ps (at most 3), mux_window_dcd 0.44 / 1.93 / 2.07 ps (at most 10),
+predrv_edge 56.6 / 69.0 / 49.2 ps (at most 80) at tt / ss / ff.
 
 docs/datasheet.md gathers these with the return loss, the de-emphasis, the model's million-bit
 runs and error-rate estimates (with the noise and jitter they assume), the energy of each block,
@@ -259,7 +271,9 @@ the pipeline latencies, the logic and the flow, from the same run.
     make extract  # their extracted netlists for the benches (Magic, capacitance only, parallel
                   # fingers merged): build/layout/BLOCK.extracted.spice; make test runs both
 
-`bash .ci/run` installs what the project uses on a fresh machine and then runs `make test`. On
+`bash .ci/run` installs what the project uses on a fresh machine and then runs `make test`. (The
+clean-clone runs of the present design, at 97dd179 and 484a55a, were not timed to their end when
+this was written; the benches' CPU below is of the run at 93ad9a0.) On
 a clean clone at 93ad9a0 it took 5 630 s (93.8 minutes) on this 8-core machine and 34 872 s (581 minutes) of CPU (user plus
 system, summed over every process, by `/usr/bin/time -v`): well over the specification's aims of
 30 minutes and of 180 CPU minutes, so a 2-core machine would take about five hours (581 CPU minutes over two cores). What the

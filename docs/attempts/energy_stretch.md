@@ -175,3 +175,19 @@ tt because the baseline rose from 15.45 to 16.93 when the 3 Gb/s path was drawn 
 dummy clock loads and routes: the clocks' share is 2.30 pJ/bit, against 1.23 in the baseline).
 Attempt 3 (the replica off between watchdog checks, about 0.9 pJ/bit more by its estimate) is the
 remaining step on the replica; the row stays missed (stretch; it gates nothing).
+
+## Attempt 3: the replica asleep between the watchdog's checks
+
+Built: tx_logic's rep_en turns the replica (legs and divider) on only for the bring-up and for
+each watchdog check, WAKE_WAIT = 40 word clocks before the check's first decision (docs/logic.md,
+"Replica sleep"); the lane deck runs the replica asleep and adds one check of its own check deck
+at the checks' duty (90 of every 562 word clocks when a check passes).
+Measured (lane bench, `signoff run signoff/tx.toml` inside the clean-clone `bash .ci/run` at
+484a55a; schematic, the four drawn blocks extracted): **15.051 pJ/bit at tt** (clocks 2.268,
+serializer 0.724, driver 11.849, replica 0.209: 0.0000 asleep and 3 766.7 pJ a check), against
+15.841 in the clean-clone run at 93ad9a0 (replica 1.312 there). The replica's saving is 1.10
+pJ/bit, as estimated; the same run's other changes took part of it back: the clocks' local
+complements in tx_div4 and tx_mux16to4 (about 0.2 pJ/bit by their bench) and the larger tx_predrv
+that drives the half's new buses (the driver's 11.849 against 11.665). The row misses by 0.051
+pJ/bit at tt (stretch; it gates nothing). What is left on the energy: the legs' DC current
+(about 7.5 pJ/bit at full swing), which the low-swing mode addresses.
