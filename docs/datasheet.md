@@ -66,8 +66,14 @@ sampled) with its registered read-back reg_rdata[7:0], and user_word[31:0]. Flag
 until CTRL clear or reset: after the bring-up, four watchdog checks failed in a row or a watchdog
 search did not settle; the codes of the bring-up or of the last check that passed are put back and
 the watchdog stops), cal_probe and cal_search (a probe or search code is on the replica),
-reg_refused (sticky: a refused write) and oob_busy (an out-of-band sequence is being sent). The
-driver's codes pu0..5, pd0..5 and the replica's codes rpu0..5, rpd0..5 are 0..63: bit 0 switches
+reg_refused (sticky: a refused write) and oob_busy (an out-of-band sequence is being sent). To
+the analog blocks: en drives the two tx_sst_half only (0 leaves txp and txn high-impedance);
+rep_en is the replica's own enable (tx_replica's en: its legs and divider), 1 from en rising to
+the end of the bring-up's pull-down search and, for each drift watchdog check, from WAKE_WAIT =
+40 word clocks before its first probe code to the check's end (90 of every 562 word clocks when
+a check passes), 0 between checks, after cal_stuck, while CTRL enable is 0 and after reset
+(docs/logic.md, "Replica sleep"); cal_pd selects the replica's side, cmp_clk strobes the
+comparator and cmp_out is its answer. The driver's codes pu0..5, pd0..5 and the replica's codes rpu0..5, rpd0..5 are 0..63: bit 0 switches
 each leg's half-weight trim unit, bits 1..5 its binary units 1, 2, 4, 8, 16 (bit 5 the most
 significant), a larger code a stronger side; the driver's codes move one step every four word
 clocks toward the held codes. post0..31 is a thermometer of legs on the post tap, 16 in electrical
@@ -90,16 +96,23 @@ Then the whole transistor lane (every tx_ cell of circuits/tx_lane.spice) runs a
 of six words, each with a prefix word from the sequence (16 bits while the pipeline and the
 channel settle) and 64 bits compared: 256 bits at one sampling phase (the rows ask for 254). Each
 segment starts with the driver on (en high from the operating point) and the channel at rest (the
-operating point holds the pads and the far end at the common mode); the bench fails unless every
-conducting trim and base gate net sits, over the first compared word, within 1 % of vdd of its
-mean over the compared bits. Kit flops (sky130_fd_sc_hd__dfxtp_1) launch d0..d15 on the falling
+operating point holds the pads and the far end at the common mode) and the replica asleep, as
+tx_logic keeps it between the drift watchdog's checks (rep_en and cmp_clk low); the bench fails
+unless every conducting trim and base gate net sits, over the first compared word, within 1 % of
+vdd of its mean over the compared bits. Kit flops (sky130_fd_sc_hd__dfxtp_1) launch d0..d15 on the falling
 edge of the lane's own ld; the four phases and every static level come through kit standard
 cells; the long channel (13.98 dB at 1.5 GHz, 200 fF of pad and ESD at each end) ends in 100 ohm
 differential. The deck steps at TMAX 7.5 ps with the header's reltol 1e-3, 0.607 mV from a run at
 2.5 ps and 1e-4 at the far end's eye centres (docs/convergence.md); every source time lies on
 one 1/9 ps grid. The eye is measured at 64 phases of the UI over the four segments together
 (txlane/measure.py). The energy is the mean power of the four tx_ supplies over the compared
-bits, divided by 3 Gb/s; the kit cells, the channel and the logic are excluded.
+bits, divided by 3 Gb/s; the kit cells, the channel and the logic are excluded. The replica's
+share (vddr) is its leakage asleep in the lane deck plus its checks: one passing watchdog check
+(WAKE_WAIT = 40 word clocks of wake-up and ten decisions, awake 90 word clocks) simulated on
+transistors in a short deck of the same run (benches/replica/wake.py check_energy, tx_replica at
+the lane's codes from its sleeping operating point), counted once every 562 word clocks (WATCH_PERIOD
+512 and the check's own 50, 32 bits a word clock; the parameters read from rtl/tx_logic.sv). A
+failed check (a search after drift) is longer and rare and is not counted.
 
 The pads' common mode (row cm_tone): for each segment, (v(txp) + v(txn)) / 2 over its compared
 bits as they leave the driver, resampled at 64 points a UI, its mean removed, and the peak
@@ -113,8 +126,9 @@ peak-to-peak and the amplitudes at 1.5 and 6 GHz:
 | ss | 8.113 | 117.57 | 2.364 | 6.343 |
 | ff | 1.001 | 113.01 | 1.956 | 2.100 |
 
-cm_tone is on the pending list (signoff/pending) for its figure at ss: the legs' pull-up edge is
-slower than their pull-down (docs/attempts/cm_tone.md).
+cm_tone is on the pending list (signoff/pending) for its figure at ss: at ss the pads rise at
+about 0.80 of the slope at which they fall while their crossings line up, and no width of the
+tap select's NMOS both times and shapes the ss edges (docs/attempts/cm_tone.md).
 
 ### Energy by block (pJ/bit)
 
@@ -124,10 +138,10 @@ slower than their pull-down (docs/attempts/cm_tone.md).
 | ss | 2.126 | 0.537 | 10.355 | 1.179 | 14.197 |
 | ff | 2.608 | 0.622 | 12.984 | 1.445 | 17.659 |
 
-The lane bench's lines "lane: energy from SUPPLY". The row is at most 25 pJ/bit at tt; the stretch
-row, 15 pJ/bit, is missed (docs/attempts/energy_stretch.md): the replica's legs and divider
-conduct whenever en is high (the side that cal_pd does not select is off); turning the replica off
-between watchdog checks is not built.
+The lane bench's lines "lane: energy from SUPPLY" (vddr: asleep in the lane deck plus one check
+at its duty, the bench's line "lane: replica"). The row is at most 25 pJ/bit at tt; the stretch
+row, 15 pJ/bit at tt, gates nothing (docs/attempts/energy_stretch.md). The replica is on only in
+the bring-up and in the watchdog's checks (rep_en), not whenever en is high.
 
 ## The model beside the transistors
 
@@ -190,13 +204,15 @@ changes and comparator clock edges in one transient of the replica from the en =
 point, so that what a decision leaves on the replica carries over to the next as on the chip;
 every replayed decision must give the answer the logic got, and ref_shift_mv is the largest
 change of the comparator's input difference at a clock edge against its operating point with the
-same inputs. Mismatch samples draw the comparator's offset and the replica-to-leg mismatch;
-nothing trims the offset; a sample runs the decision-by-decision search and the driver alone, and
+same inputs. Mismatch samples draw the comparator's offset and the replica-to-leg mismatch as the
+kit scales them (every multi-device FET of tx_replica, and every merged group of the extracted
+tx_sst_half, carries mult beside m, so it draws the mismatch of its whole width); nothing trims
+the offset; a sample runs the decision-by-decision search and the driver alone, and
 says so in its output. The stretch rows zout_pu_5pct and zout_pd_5pct ask every figure within
 47.5 to 52.5 ohm. The impedance is a DC figure: the extraction adds capacitance only.
 
-The model's calibration (tx_logic on the model, which assumes a comparator offset of +1 sigma,
-3.36 mV) settles at 20 / 18, 48 / 51 and 7 / 6 at tt / ss / ff
+The model's calibration (tx_logic on the model, which assumes a comparator offset of +3.36 mV,
+twice the 1.68 mV sigma that the kit gives the pair written with mult: pessimistic, docs/model.md) settles at 20 / 18, 48 / 51 and 7 / 6 at tt / ss / ff
 (the model bench's codes); the lane, deemph, rl, short and idle benches each run the same
 calibration on the model at their corner.
 
@@ -214,7 +230,8 @@ supply step up and down after calibration, and a 1 ms linear ramp from 0 to 100 
 (93 750 word clocks each way), the comparator's noise 0.5 mV rms; the counts are those of the
 specification's notes (model/drift.py), the worst of both directions, on the driver's codes; a
 step is one six-bit code (half a trim unit). The watchdog checks each side every 512 word clocks
-on the replica's own codes, with a dead band of one step and a probe rule that confirms a weak
+on the replica's own codes, waking the replica WAKE_WAIT = 40 word clocks before each check (the
+model's comparator carries the replica's wake-up error, fitted on transistors at ss), with a dead band of one step and a probe rule that confirms a weak
 answer (docs/logic.md, "The probe rule"); a watchdog search is bounded to twelve steps either side
 of the held code; four failed checks in a row, or a search that does not settle, put back the
 codes of the bring-up or of the last check that passed and raise cal_stuck (none of the drift
@@ -356,6 +373,10 @@ routed design with its extracted parasitics, one corner loaded at a time:
 Route violations 0; periods constrained: ld 5.3330 ns
 (187.5 MHz), the word clock 10.6660 ns (93.75 MHz); derate 5.0000 %.
 The crossing of d[15:0] into tx_mux16to4's capture window is timed in the same run (docs/logic.md).
+The calibration search's step rule takes its bounds, the code +- 1, the rail tests and the
+pull-up's moved test from eight registers loaded one word clock ahead of the decision
+(docs/logic.md, "Search"; docs/attempts/flow_setup_slow.md), which took the slow corner's
+word-clock path from cal_pd into the replica's codes out of the worst setup slack.
 
 ## The drawn blocks (extracted layouts)
 
@@ -363,16 +384,20 @@ docs/plots/layout_tx_sst_half.png and docs/plots/layout_path.png (layout/plot_la
 GDS that each block's klayout.db script draws, `make layout`). Each drawn block is signed off alone
 (signoff/BLOCK.toml: drc with the kit's KLayout deck and Magic's full rules, lvs, pex, its LEF
 abstract, its one row at tt, ss and ff on the extracted layout, and a planted layout fault that
-lvs must catch), and every bench of the lane simulates its extraction (capacitance only, parallel
-fingers merged into one instance each by layout/merge_parallel.py). In the sign-off run each
+lvs must catch), and every bench of the lane simulates its extraction (capacitance only; parallel
+fingers merged into one instance each by layout/merge_parallel.py, with m = mult = the number of
+fingers, so that a merged group draws the kit's mismatch for its whole width). tx_predrv's bench
+(predrv_load) also puts tx_sst_half's m, p and pad buses back between the legs as their drawn
+resistor networks (layout/busres.py, from the drawn geometry and the kit's technology LEF); the
+other benches simulate the extraction without resistance. In the sign-off run each
 block's configuration ended in SIGNOFF PASS.
 
 | block | size | its row (limit) | tt | ss | ff |
 |---|---|---|---|---|---|
 | tx_sst_half (x2) | 322.73 x 86.47 um, 27 905 um2 | half_return_loss (at least 12 dB) | 17.2228 | 18.7447 | 16.0351 |
 | tx_clkbuf (x4) | 31.72 x 9.65 um | clkbuf_duty (at most 3 ps) | 2.284 | 0.730 | 2.285 |
-| tx_mux4to1 (x2) | 23.3 x 15.7 um | mux_window_dcd (at most 10 ps) | 0.364 | 1.956 | 2.024 |
-| tx_predrv (x2) | 20.39 x 24.80 um | predrv_edge (at most 80 ps) | 63.212 | 77.973 | 53.905 |
+| tx_mux4to1 (x2) | 23.30 x 15.80 um | mux_window_dcd (at most 10 ps) | 0.364 | 1.956 | 2.024 |
+| tx_predrv (x2) | 23.13 x 29.50 um | predrv_edge (at most 80 ps) | 63.212 | 77.973 | 53.905 |
 
 tx_sst_half alone (bench half_rl: the codes nearest 50 ohm from its own 64-code DC sweep, 200 fF of
 pad and ESD, a 50 ohm port; pad_cap_ff is Im(Y)/omega at 1.5 GHz driving high without the 200 fF):
@@ -386,23 +411,44 @@ pad and ESD, a 50 ohm port; pad_cap_ff is Im(Y)/omega at 1.5 GHz driving high wi
 The block's layout (layout/tx_sst_half.py): one leg cell stepped 32 times at a 9.3 um pitch, the
 32 res_high_po_1p41 bodies (l = 2.5 um) in one row with a shorted dummy at each end; in each leg the
 NMOS trim units, the pad bus over the resistors' pad heads, the data inverter, the post inverter and
-AOI22 with the m and p columns between their NMOS and PMOS, and the PMOS trim units; the trim decode
-(six gate sets) and en buffer in one row under the left end. Current density by the script's rule:
-at most 1 mA/um on met1 and met2, 2 mA/um on met3 and 0.15 mA a via cut. The path's blocks are
-described in their cells' headers (circuits/tx_clkbuf.spice, tx_mux4to1.spice, tx_predrv.spice).
+the tap select (two tri-state inverters on the data inverter's input g, their enable devices next
+to g and their input devices at the rails: the unselected stream moves only the inner nodes of
+its own branch, behind an enable device that is off) with the m and p buses between their NMOS
+and PMOS, and the PMOS trim units; the trim decode (six gate sets) and en buffer in one row under
+the left end. Metals li and met1 to met5. The buses (circuits/tx_sst_half.spice, "Buses"): m and
+p each a metal2 track along the legs doubled by a 1.0 um met4 strip, through a via stack in every
+leg and at the pins' end; the pad a 2.0 um met3 bus over the pad heads doubled by a 10 um met4
+bar, its pin a met5 stripe at the block's middle; vdd and vss met3 buses each doubled by a met4
+bar, their pins met5 stripes 3.2 um wide across the block's height at leg boundaries (four each).
+layout/busres.py computes each bus's resistance from the drawn geometry (the layout script prints
+them): every bus under 0.25 ohm from any leg to its pin (pad worst 0.207 ohm, vss 0.037, the
+select's vss strap 0.152, vdd 0.012 ohm), and 3.60 / 18.33 ohm on m and 3.61 / 17.89 ohm on p
+from the pin to the near / far leg's gate tap (nominal resistances of the technology LEF).
+Current density by the script's rule: at most 1 mA/um on met1 and met2, 2 mA/um on met3 and
+met4, 3 mA/um on met5, 0.15 mA a via, via2 or via3 cut and 0.8 mA a via4 cut (a third to a half
+of the kit's DC limits at 90 C); worst the pad pin's via4 array, 67 % of the rule. The path's
+blocks are described in their cells' headers (circuits/tx_clkbuf.spice, tx_mux4to1.spice,
+tx_predrv.spice).
+
+The tap select's edges (bench leg_edges, recorded with no row; `signoff run` leaves it out, so the
+sign-off run did not run it): on the extracted layout at the select's NMOS 1.40 um (`signoff sim
+signoff/tx_sst_half.toml leg_edges --corner C` at abdc32a, tx_predrv extracted; the header of
+circuits/tx_sst_half.spice), the unselected stream moves a main leg's pad edges by +0.92 / +2.09 /
+-1.25 ps at tt / ss / ff, where the AOI22 select before it moved them by 38 ps; the pads' falls
+come +2.2 / -1.3 / -4.3 ps after their rises, the rises' slope 1.07 / 0.80 / 1.06 of the falls'.
 
 ## Blocks
 
 | cell | devices | the size that limits it |
 |---|---|---|
-| tx_clkbuf (x4) | 20 MOSFETs (76 drawn fingers); drawn | the first stage A1 (n 6.08 / p 13.92 um) and the output NMOS (8.24 um) against the source's duty error (circuits/tx_clkbuf.spice) |
-| tx_div4 | 44 MOSFETs, 4 MIM wire loads | the ld buffer on flop 2's slave node, 1.5 / 3 um: ld's clock-to-out |
-| tx_mux16to4 | 468 MOSFETs, 16 MIM wire loads | the retiming flops' slave gate and output inverters: clock-to-out of m and p |
-| tx_mux4to1 (x2) | 46 MOSFETs; drawn | the NAND3's clock devices (2.5 / 2 um, the phases' load) against the NAND4 (2.7 / 7.6 um): the windows' duty-cycle distortion |
-| tx_predrv (x2) | 18 MOSFETs; drawn | the output inverters (n 16 / p 42 um) into 32 AOI22 inputs and the drawn column |
-| tx_sst_half (x2) | 896 MOSFETs (3 040 drawn fingers), 32 res_high_po and 2 shorted dummies; drawn | the NMOS trim range: at ss the pull-down reaches 50 ohm near code 57 of 63 |
-| tx_replica | 514 MOSFET instances, 20 res_high_po, 38 MIM | the StrongARM input pair, 4 x 4 / 0.5 um per side: the untrimmed offset; the isolation gates and their closing delay after cmp_clk falls |
-| tx_clkdummy (x64, in the lane top) | 2 MOSFETs (MOS capacitors) | one tx_mux4to1 NAND3 clock input's gates (5.3 fF): the unit of the dummy loads that give the eight clock nets the same load |
+| tx_clkbuf (x4) | 20 MOSFETs (76 drawn fingers); drawn | the y path's transmission gate T (n 1.05 / p 2.1 um), B0 (n 0.84 / p 2 um) and A2's PMOS (22.2 um): the duty error of y on the lane's own clock net from a 50 % source (circuits/tx_clkbuf.spice) |
+| tx_div4 | 58 MOSFETs, 6 MIM wire loads | the ld buffer on flop 2's slave node, 1.5 / 3 um: ld's clock-to-out; the clock splitter's transmission gate and p/n ratios (ckt / ckc make their own complement from ck; ckb is a load only): the overlap of the flops' clocks |
+| tx_mux16to4 | 494 MOSFETs, 18 MIM wire loads | the clock splitter's pairs (ckf / ckfb, ckr / ckrb, ckl / cklb made from ck; ckb is a load only): their overlap and the first pair's delay, which m1 and m3 pay out of their margin; the retiming flops' slave gate and output inverters: clock-to-out of m and p |
+| tx_mux4to1 (x2) | 46 MOSFETs (50 drawn fingers); drawn | the NAND3's clock devices (2.5 / 2 um, the phases' load) against the NAND4 (2.7 / 7.6 um): the windows' duty-cycle distortion |
+| tx_predrv (x2) | 18 MOSFETs (94 drawn fingers); drawn | the output inverters i4, i4b (n 22.4 / p 58.8 um) into 32 tap-select inputs (NMOS 1.40 + PMOS 4 um a leg) and the drawn m or p bus with its met4 strip (129.4 / 139.8 fF extracted, 18.3 ohm to the far leg) |
+| tx_sst_half (x2) | 896 MOSFETs (3 040 drawn fingers), 32 res_high_po and 2 shorted dummies; drawn | the NMOS trim range: at ss the pull-down reaches 50 ohm near code 57 of 63; the tap select's NMOS (1.40 um, PMOS 4 um): where the pads' rises fall against their falls |
+| tx_replica | 514 MOSFET instances (mult beside m on every multi-device one), 20 res_high_po, 38 MIM | the StrongARM input pair, 4 x 4 / 0.5 um per side: the untrimmed offset; the isolation gates and their closing delay after cmp_clk falls |
+| tx_clkdummy (x68, in the lane top) | 2 MOSFETs (MOS capacitors) | one tx_mux4to1 NAND3 clock input's gates (5.3 fF): the unit of the dummy loads that give the eight clock nets the same load |
 | tx_lane (top) | 8 MIM route loads, 68 tx_clkdummy | each clock net's 200 um route estimated at 40 fF |
 
 ## What the sign-off run cost
@@ -434,9 +480,17 @@ rest of the run and held 0.55 GB; on one quiet core it is 10.0 CPU s a compared 
 
 ## Not yet verified
 
-- cm_tone (at most 5 mV) is on the pending list: 8.113 mV at ss in the sign-off
-  run (3.261 / 1.001 mV at tt / ff): the legs' pull-up edge is
-  slower than their pull-down (docs/attempts/cm_tone.md).
+- cm_tone (at most 5 mV) is on the pending list: 8.113 mV at ss in the sign-off run
+  (3.261 / 1.001 mV at tt / ff): at ss the pads rise at about 0.80 of the slope at
+  which they fall while their crossings line up (docs/attempts/cm_tone.md).
+- tx_mux16to4's own block bench (benches/blocks/mux16/mux16_bench.py, schematic, not a sign-off
+  bench) fails its check that m1, m3, p0 and p2 change within 200 ps of ck: 297.9 ps at ss and
+  201.2 ps at tt (ss at 79645eb, tt at ea2975c, circuits/tx_mux16to4.spice; not run at ff with
+  the block's own clocking), since their retiming flops
+  take their clock from the block's own first clock pair (ckf / ckfb) instead of the pins; the
+  slack before the 4:1 windows stays 66.7 ps at ss (its check, at least 50 ps, passes). On the
+  pending list (signoff/pending); a single-phase flop for m1 / m3 or faster retiming flops on ckf
+  would restore it (docs/failures/clock-complement-from-yb.md).
 - Gate-level simulation of tx_logic (the synthesised or routed netlist); the logic bench runs the
   RTL only. The logic bench's ss and ff drift cases are stand-ins on the tt model (ramps four and
   eight times faster, a 10 % supply step); the model bench's drift runs at tt, ss and ff run the
@@ -453,13 +507,14 @@ rest of the run and held 0.55 GB; on one quiet core it is 10.0 CPU s a compared 
   (idle cm_step_mv, short model_height_error_pct; docs/convergence-driver-benches.md), both far
   inside their rows' limits.
 - The routes between the blocks are not drawn (no lane layout): their loads are estimates in the
-  lane top; tx_div4, tx_mux16to4, tx_replica and tx_clkdummy are schematics. Wire resistance (the
-  extraction is capacitance only); supply noise and the lane's switching currents on the
+  lane top; tx_div4, tx_mux16to4, tx_replica and tx_clkdummy are schematics. Wire resistance:
+  the extraction is capacitance only; only predrv_load puts resistance back, tx_sst_half's m, p
+  and pad buses as their drawn networks (layout/busres.py), while the lane and the other benches
+  simulate the buses without it, and tx_sst_half's vdd and vss buses (computed under 0.04 ohm
+  from any leg to its pin, the select's vss strap 0.152 ohm) and every other block's wiring are
+  not simulated with resistance. Supply noise and the lane's switching currents on the
   comparator; power-up without the divider's .ic state; the sf and fs corners and the driver's
   mismatch on transistors (the model's sf and fs runs are in docs/sweeps.md, with their own runs);
   mismatch between the legs of the drawn driver in the lane transient.
-- The mismatch of merged fingers: the extraction's merge (layout/merge_parallel.py) writes m
-  without mult, so a merged group of the extracted tx_sst_half draws one finger's mismatch for all
-  its fingers, and tx_replica's multi-device instances are written with m and, for the comparator
-  pair, select gates and divider switches, no mult: their mismatch is simulated larger than the
-  kit scales it (pessimistic in the mismatch rows).
+- The replica's energy counts one passing watchdog check at its duty; a failed check (a search
+  after drift) and the bring-up are not counted in the energy row.
