@@ -12,9 +12,21 @@ from a word boundary. The host reaches it through a register port on the logic's
 wclk.
 
 **The run.** Every figure below, unless a line names another run, is from one run: `bash .ci/run`
-on a clean clone of main at commit 93ad9a0, 2026-12-21 (CI=true, an empty HOME), which ran `signoff
-run` on signoff/tx.toml and on each drawn block's own configuration (below: "the sign-off run";
-its folders are build/signoff/NAME/spec/BENCH/CORNER/ in that clone). Where a figure comes from:
+on a clean clone of main at commit 97dd179, 2026-12-22 (CI=true, an empty HOME), which ran `signoff
+run` on each drawn block's own configuration and then on signoff/tx.toml (below: "the sign-off run";
+its folders are build/signoff/NAME/spec/BENCH/CORNER/ in that clone). That run did not end: it was
+stopped at 01:41 UTC, 63 minutes after its start, when the lane's spec check had ended in ERROR
+(28 of 62 items passed) and its faults check was running. What it finished: the four drawn blocks'
+configurations (each SIGNOFF PASS); the lane bench at ss and ff; the short, replica (three corners
+and 30 mismatch samples), rl, model and logic benches; the deemph bench at tt and ff. What it did
+not: the lane bench at tt ran its four segments and then failed its own check of the sleeping
+replica's supply ("lane: FAILED: mean power drawn is -8.63881e-08 W: not positive; check the
+convention"; the check was changed after this run, in 63d9194), so it printed no figure; the deemph
+bench at ss failed its own timing check ("deemph: FAILED: the crossing of the transition at bit
+251 lies 0.256 UI from the common delay of 1.789 UI: more than 0.25 UI"); the idle bench (three
+corners) and the flow bench were stopped before their end; the lane's planted faults were not
+judged. A figure of those benches below names the earlier run it comes from, and the circuits it
+was made on. Where a figure comes from:
 **transistors** (ngspice on the hand-written SPICE cells, with junction areas and estimated wire
 loads, and the four drawn blocks tx_sst_half, tx_clkbuf, tx_mux4to1 and tx_predrv as extracted
 from their layouts by Magic, capacitance only: signoff labels such rows "on the schematic", since
@@ -46,13 +58,14 @@ drift runs also use each corner at vdd +-5 % and at 0 and 100 C.
 | plot | what | from |
 |---|---|---|
 | channel_loss.png | insertion loss of the short and long channels | the channel fit (benches/channels/fit.py) |
-| eye_long_tt.png | far-end eye of the transistor lane, long channel, post 11/32, 256 bits | the sign-off run's lane bench at tt (transistors) |
+| eye_long_ss.png | far-end eye of the transistor lane, long channel, post 11/32, 256 bits | the sign-off run's lane bench at ss (transistors) |
+| eye_long_tt.png | the same at tt | the lane bench at tt of the clean-clone run at 93ad9a0 (transistors, the AOI22 select, before the half's buses): this run's lane bench at tt printed no figure |
 | eye_short_tt.png | far-end eye, short channel, post 5/32, transistors beside the model | the sign-off run's short bench at tt (transistors; model) |
 | eye_model_long_tt.png, eye_model_short_tt.png | the model's far-end eyes over 10^6 PRBS31 bits, noise and jitter zero | the sign-off run's model bench at tt (model) |
 | bathtub_long_tt.png | the model's error-rate estimate against sampling phase, long channel, with its stated noise and jitter | the sign-off run's model bench at tt (model estimate) |
 | training_tt.png | power-up calibration: replica and driver codes against word clocks | the sign-off run's model bench at tt (model and RTL) |
 | drift_tt.png | codes and the model's impedance through the supply steps and temperature ramps | the sign-off run's model bench at tt (model and RTL) |
-| comwake_tt.png | a COMWAKE at the pads: the end of a burst (post 0), the gap, the next burst | the sign-off run's idle bench at tt (transistors; codes from the model; streams from the RTL) |
+| comwake_tt.png | a COMWAKE at the pads: the end of a burst (post 0), the gap, the next burst | the idle bench at tt of the clean-clone run at 93ad9a0 (transistors, the AOI22 select, before the half's buses; codes from the model; streams from the RTL): this run's idle bench was stopped |
 | layout_tx_sst_half.png, layout_path.png | the drawn tx_sst_half; tx_clkbuf, tx_mux4to1 and tx_predrv side by side | layout/plot_layout.py on the built GDS |
 
 ## Pins
@@ -84,11 +97,20 @@ of 32.
 
 | corner | codes pu / pd (tx_logic on the model) | bits compared | errors | eye height | eye width | energy | cm_tone (at most 5 mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 20 / 18 | 256 | 0 | 401.67 mV | 0.8906 UI | 15.841 pJ/bit | 3.261 mV |
-| ss | 48 / 51 | 256 | 0 | 348.27 mV | 0.8125 UI | 14.197 pJ/bit | 8.113 mV |
-| ff | 7 / 6 | 256 | 0 | 427.52 mV | 0.8438 UI | 17.659 pJ/bit | 1.001 mV |
+| tt | 20 / 18 | (no figure) | | | | | |
+| ss | 48 / 51 | 256 | 0 | 311.68 mV | 0.8125 UI | 13.496 pJ/bit | 6.623 mV |
+| ff | 7 / 6 | 256 | 0 | 426.79 mV | 0.8438 UI | 16.773 pJ/bit | 3.647 mV |
 
 Transistors, the sign-off run's lane bench (codes: its line "lane: corner C; codes pu .. pd ..").
+At tt the bench ran its four segments at codes 20 / 18 and then failed its check of the sleeping
+replica's supply (above), so the rows at tt (prbs_tt, prbs_tt_bits, the eye at tt, energy and
+the model's agreement at tt) were not measured in this run. The last lane runs at tt, on earlier
+circuits: the clean-clone run at 93ad9a0 (the AOI22 select, the half's met3 buses, tx_predrv's and
+tx_clkbuf's earlier sizes, the blocks' clocks from the ckb pins, the replica always on): 0 errors
+in 256 bits, 401.67 mV, 0.8906 UI, 15.841 pJ/bit, cm_tone 3.261 mV; `signoff sim signoff/tx.toml
+lane --corner tt` at 20ea068 (the tri-state select before the half's buses, the circuits of
+abdc32a, the other blocks and the replica as at 93ad9a0; circuits/tx_sst_half.spice): 0 errors,
+408.06 mV, 0.875 UI, 15.551 pJ/bit, 4.684 mV.
 The lane bench (benches/lane/lane.py --bench lane) first runs the model stage at its corner
 (block simulations, then tx_logic calibrating on the model: the codes above) and captures PRBS7
 words from tx_logic's generator from the first data word after the model stage's LINK.send write.
@@ -120,11 +142,11 @@ amplitude of its DFT at 3 GHz, where a rise/fall mismatch at the pads puts a ton
 (txlane/common_mode.py); the largest over the segments. Beside it, with no row, the largest
 peak-to-peak and the amplitudes at 1.5 and 6 GHz:
 
-| corner | cm_tone_mv (3 GHz) | cm_pp_mv | cm_1g5_mv | cm_6g_mv |
-|---|---|---|---|---|
-| tt | 3.261 | 101.15 | 1.791 | 3.864 |
-| ss | 8.113 | 117.57 | 2.364 | 6.343 |
-| ff | 1.001 | 113.01 | 1.956 | 2.100 |
+| corner | cm_tone_mv (3 GHz) | cm_pp_mv | cm_1g5_mv | cm_6g_mv | cm_tone_mv of the four segments |
+|---|---|---|---|---|---|
+| tt | (no figure) | | | | |
+| ss | 6.623 | 64.72 | 1.018 | 3.081 | 6.534 / 5.943 / 6.623 / 5.938 |
+| ff | 3.647 | 76.30 | 1.280 | 1.883 | 3.499 / 3.224 / 3.647 / 3.061 |
 
 cm_tone is on the pending list (signoff/pending) for its figure at ss: at ss the pads rise at
 about 0.80 of the slope at which they fall while their crossings line up, and no width of the
@@ -134,12 +156,15 @@ tap select's NMOS both times and shapes the ss edges (docs/attempts/cm_tone.md).
 
 | corner | clocks (vddc) | serializer (vdds) | driver (vddd) | replica (vddr) | all |
 |---|---|---|---|---|---|
-| tt | 2.289 | 0.575 | 11.665 | 1.312 | 15.841 |
-| ss | 2.126 | 0.537 | 10.355 | 1.179 | 14.197 |
-| ff | 2.608 | 0.622 | 12.984 | 1.445 | 17.659 |
+| tt | (no figure) | | | | |
+| ss | 2.099 | 0.672 | 10.536 | 0.188 | 13.496 |
+| ff | 2.527 | 0.794 | 13.223 | 0.230 | 16.773 |
 
 The lane bench's lines "lane: energy from SUPPLY" (vddr: asleep in the lane deck plus one check
-at its duty, the bench's line "lane: replica"). The row is at most 25 pJ/bit at tt; the stretch
+at its duty, the bench's line "lane: replica": at ss 0.0001 pJ/bit asleep and 0.1882 pJ/bit of
+checks, 3385.3 pJ a check, 2.063 mA while deciding; at ff 0.0001 and 0.2297 pJ/bit, 4130.7 pJ,
+2.270 mA; one check every 562 word clocks, 17 984 bits). In the run at 93ad9a0, with the replica
+always on, vddr was 1.179 pJ/bit at ss and 1.445 at ff. The row is at most 25 pJ/bit at tt; the stretch
 row, 15 pJ/bit at tt, gates nothing (docs/attempts/energy_stretch.md). The replica is on only in
 the bring-up and in the watchdog's checks (rep_en), not whenever en is high.
 
@@ -147,10 +172,10 @@ the bring-up and in the watchdog's checks (rep_en), not whenever en is high.
 
 | channel, corner | transistors: height / width | model: height / width | height error (at most 20 %) | width error (at most 20 %) |
 |---|---|---|---|---|
-| long, tt (lane) | 401.67 mV / 0.8906 UI | 412.89 mV / 0.8594 UI | 2.79 % | 3.51 % |
-| long, ss (lane) | 348.27 mV / 0.8125 UI | 348.84 mV / 0.9062 UI | 0.16 % | 11.54 % |
-| long, ff (lane) | 427.52 mV / 0.8438 UI | 434.54 mV / 0.7969 UI | 1.64 % | 5.56 % |
-| short, tt (driver-plus-channel bench) | 1051.35 mV / 0.8125 UI | 1057.88 mV / 0.9375 UI | 0.62 % | 15.38 % |
+| long, tt (lane) | (no figure) | | | |
+| long, ss (lane) | 311.68 mV / 0.8125 UI | 287.18 mV / 0.7969 UI | 7.86 % | 1.92 % |
+| long, ff (lane) | 426.79 mV / 0.8438 UI | 436.19 mV / 0.8750 UI | 2.20 % | 3.70 % |
+| short, tt (driver-plus-channel bench) | 1050.55 mV / 0.8125 UI | 1057.54 mV / 0.9375 UI | 0.67 % | 15.38 % |
 
 Transistors and model, the sign-off run (the lane's model eye: its line "lane: model on the same
 bits"; the short bench's eyes: its lines "short: transistors" and "short: model"). The model
@@ -171,9 +196,9 @@ and jitter set to zero, and both eyes are measured by the same code.
 | errors, long channel: long_errors | 0 | 0 | 0 |
 | PRBS31 bits, short channel (preset 5): short_bits | 1000000 | 1000000 | 1000000 |
 | errors, short channel: short_errors | 0 | 0 | 0 |
-| far-end eye height, short channel, noise and jitter zero (mV): short_eye_height_mv | 1031 | 952.5 | 1083 |
-| estimated error rate, long channel (log10, an estimate): long_ber_log10 | -7452 | -6169 | -5825 |
-| estimated error rate, short channel (log10, an estimate): short_ber_log10 | -1.957e+04 | -1.961e+04 | -2.123e+04 |
+| far-end eye height, short channel, noise and jitter zero (mV): short_eye_height_mv | 1031 | 887.3 | 1084 |
+| estimated error rate, long channel (log10, an estimate): long_ber_log10 | -1.37e+04 | -5593 | -8095 |
+| estimated error rate, short channel (log10, an estimate): short_ber_log10 | -2.031e+04 | -1.128e+04 | -2.447e+04 |
 
 The model bench of the sign-off run (model). PRBS31 from the all-ones seed, bit by bit, with the
 stated noise and jitter, seeded: noise is the driver's own thermal noise at the pads (ngspice
@@ -191,9 +216,9 @@ docs/presets.md, which names its own runs).
 
 | corner | pu / pd code | zout_pu_ohm | zout_pd_ohm | ref_shift_mv (at most 1) | mismatch, 10 samples: zout_pu, least to greatest (mean, sigma) | zout_pd (mean, sigma) |
 |---|---|---|---|---|---|---|
-| tt | 20 / 17 | 50.1098 | 51.0034 | 0.1936 | 49.48 to 51.17 (50.25, 0.45) | 50.29 to 51.09 (50.86, 0.31) |
-| ss | 50 / 51 | 50.8688 | 51.2863 | 0.2421 | 50.41 to 51.83 (51.05, 0.43) | 50.96 to 51.53 (51.21, 0.20) |
-| ff | 7 / 6 | 49.7672 | 51.1188 | 0.1960 | 48.69 to 50.92 (49.77, 0.53) | 49.64 to 51.20 (50.84, 0.62) |
+| tt | 20 / 17 | 50.1098 | 51.0034 | 0.1934 | 50.05 to 50.58 (50.20, 0.20) | 50.23 to 51.09 (50.92, 0.25) |
+| ss | 50 / 51 | 50.8688 | 51.2863 | 0.2422 | 50.62 to 51.39 (50.94, 0.25) | 50.98 to 51.52 (51.20, 0.19) |
+| ff | 7 / 6 | 49.7672 | 51.1188 | 0.1960 | 49.70 to 49.81 (49.76, 0.04) | 51.03 to 51.19 (51.11, 0.05) |
 
 Transistors (tx_replica a schematic, tx_sst_half extracted), the sign-off run's replica bench:
 tx_logic's own search in Icarus (cocotb), each decision answered by a transient of the transistor
@@ -209,11 +234,15 @@ kit scales them (every multi-device FET of tx_replica, and every merged group of
 tx_sst_half, carries mult beside m, so it draws the mismatch of its whole width); nothing trims
 the offset; a sample runs the decision-by-decision search and the driver alone, and
 says so in its output. The stretch rows zout_pu_5pct and zout_pd_5pct ask every figure within
-47.5 to 52.5 ohm. The impedance is a DC figure: the extraction adds capacitance only.
+47.5 to 52.5 ohm (met: 49.703 to 51.522 ohm over the 30 samples). sigma is the samples' standard
+deviation (n - 1). The spread is smaller than in the run at 93ad9a0 (sigma 0.20 to 0.62 ohm
+there), whose netlists wrote m without mult, so that each merged group and multi-device instance
+drew one device's mismatch for all its devices. The impedance is a DC figure: the extraction
+adds capacitance only.
 
 The model's calibration (tx_logic on the model, which assumes a comparator offset of +3.36 mV,
-twice the 1.68 mV sigma that the kit gives the pair written with mult: pessimistic, docs/model.md) settles at 20 / 18, 48 / 51 and 7 / 6 at tt / ss / ff
-(the model bench's codes); the lane, deemph, rl, short and idle benches each run the same
+twice the 1.68 mV sigma that the kit gives the pair written with mult: pessimistic,
+docs/model.md) settles at 20 / 18, 48 / 51 and 7 / 6 at tt / ss / ff (the model bench's codes); the lane, deemph, rl, short and idle benches each run the same
 calibration on the model at their corner.
 
 ### Drift (model and RTL)
@@ -241,9 +270,9 @@ runs raised it).
 
 | corner | codes pu / pd | rl_min_db, post 0 (at least 12) | rl_long_preset_db, long preset, run of equal bits |
 |---|---|---|---|
-| tt | 20 / 18 | 17.571 dB | 15.599 dB |
-| ss | 48 / 51 | 18.742 dB | 17.093 dB |
-| ff | 7 / 6 | 16.164 dB | 13.971 dB |
+| tt | 20 / 18 | 16.070 dB | 14.399 dB |
+| ss | 48 / 51 | 17.020 dB | 15.674 dB |
+| ff | 7 / 6 | 14.875 dB | 12.972 dB |
 
 The rl bench (benches/rl/rl.py) of the sign-off run: both tx_sst_half (extracted) at the codes of
 tx_logic on the model, the predrivers holding each static state through their real outputs, 200
@@ -251,15 +280,17 @@ fF of pad and ESD capacitance at each pad, 50 ohm ports to vdd/2; AC from 10 MHz
 points); -20 log10 |S11dd| with a 100 ohm differential reference (scikit-rf, txlane/rl.py). The
 row holds the post setting at 0; with the long preset the 11 post legs drive against the other 21
 only in a bit that repeats the bit before, which the second column measures (no row). The worst
-point is the top of the band, where the pads' capacitance dominates.
+point is the top of the band, where the pads' capacitance dominates (the half's drawn buses
+added capacitance at each pad: 179.6 fF of wiring on pad in the sign-off run's extraction against
+65.0 fF before them, circuits/tx_sst_half.spice; in the run at 93ad9a0 rl_min_db was 17.571 / 18.742 / 16.164 dB).
 
 ## De-emphasis (transistors)
 
 | figure (limit) | tt | ss | ff |
 |---|---|---|---|
-| deemph_min_db, setting 0 (at most 0.1) | -0.2370 | -0.2282 | -0.1612 |
-| deemph_max_db, setting 15 (at least 6) | 23.5449 | 23.4729 | 23.5190 |
-| deemph_step_max_db, 0 to the first setting at or above 6 dB (at most 1.2) | 1.1419 | 1.1322 | 1.1312 |
+| deemph_min_db, setting 0 (at most 0.1) | -0.2075 | (failed) | -0.1713 |
+| deemph_max_db, setting 15 (at least 6) | 23.4740 | (failed) | 23.4523 |
+| deemph_step_max_db, 0 to the first setting at or above 6 dB (at most 1.2) | 1.1359 | (failed) | 1.1284 |
 
 The deemph bench (benches/deemph/deemph.py) of the sign-off run: both tx_predrv and both
 tx_sst_half into 100 ohm differential with 200 fF at each pad, at the codes of tx_logic on the
@@ -267,9 +298,16 @@ model, settings 0 to 15 in one transient of 256 bits (runs of five identical bit
 polarity); 20 log10(v_first / v_steady) at the centre of the first and of the fourth bit after
 each transition, the mean of both polarities (txlane/deemph.py); each setting's figure is on the
 bench's line "deemph: setting k". The nominal de-emphasis of setting k is -20 log10(1 - 2k/32); the
-measured levels run 0.24 to 0.61 dB under it in the sign-off run (the first bit has not fully settled at its centre, and
-the legs that fight each other are not linear resistors). TMAX 50 ps with the deck's own reltol
-1e-4 (docs/convergence-driver-benches.md).
+measured levels of settings 1 to 15 run 0.26 to 0.62 dB under it at tt and 0.23 to 0.67 dB at ff
+in the sign-off run (the first bit has not fully settled at its centre, and the legs that fight
+each other are not linear resistors). TMAX 50 ps with the deck's own reltol 1e-4
+(docs/convergence-driver-benches.md). At ss the bench failed before its figures: its check that
+every transition's crossing lies within 0.25 UI of one common delay refused the transition at bit
+251 (bit 251 lies in setting 15's runs, the largest de-emphasis; not analysed), 0.256 UI from the
+common delay of 1.789 UI; the rows deemph_top, deemph_bottom and deemph_step have no ss
+figure in this run. The last ss figures, on the tri-state select before the half's buses
+(`signoff sim signoff/tx.toml deemph --corner ss` at d201b65, select NMOS 1.44 um, tx_sst_half and
+tx_predrv extracted; circuits/tx_sst_half.spice): -0.2631, 23.439 and 1.1384 dB.
 
 ## Modes: electrical idle, out-of-band bursts, 1.5 Gb/s and polarity
 
@@ -292,13 +330,19 @@ tx_logic's modes (docs/logic.md, "Modes"), as simulated on the RTL by the logic 
 
 ### Electrical idle and COMWAKE bursts on transistors
 
+Not from the sign-off run, whose idle bench was stopped in its latency deck at every corner: the
+two tables of this section are the idle bench's of the clean-clone run at 93ad9a0, on the circuits
+of that commit (the AOI22 select and the half's met3 buses, tx_predrv at its earlier sizes, the
+blocks' clocks from the ckb pins, the replica always on); they were not repeated on the circuits
+of 97dd179.
+
 | corner | codes pu / pd | idle_diff_mv (at most 25) | entry_ns (at most 6.67) | cm_step_mv (at most 50) | burst_diff_mv (at least 200) |
 |---|---|---|---|---|---|
 | tt | 20 / 18 | 4.913 | 0.5852 | 3.681 | 836.61 |
 | ss | 48 / 51 | 4.695 | 0.7753 | 10.161 | 785.01 |
 | ff | 7 / 6 | 4.857 | 0.4946 | 9.508 | 876.93 |
 
-The idle bench (benches/idle/idle.py, measurement in txlane/idle.py) of the sign-off run: a
+The idle bench (benches/idle/idle.py, measurement in txlane/idle.py) of the run at 93ad9a0: a
 COMWAKE as tx_logic sends it (captured in Icarus), at the pads: the end of its second burst, the
 gap after it and the start of its third burst (544 UI), both tx_predrv and both tx_sst_half into
 the long channel and the 100 ohm far end, at the codes of tx_logic on the model. Before its record
@@ -329,8 +373,8 @@ burst edges, gaps of 960 UI); the far end; mismatch.
 |---|---|---|---|
 | gen1_long_bits, counted at 1.5 Gb/s (at least 1 000 000) | 1000000 | 1000000 | 1000000 |
 | gen1_long_errors (at most 0) | 0 | 0 | 0 |
-| gen1_eye_height_mv (at least 60) | 443.7 | 412.9 | 469.2 |
-| gen1_eye_width_ui, in 1.5 Gb/s UI (at least 0.55) | 0.8906 | 0.875 | 0.8594 |
+| gen1_eye_height_mv (at least 60) | 443.4 | 412.3 | 469 |
+| gen1_eye_width_ui, in 1.5 Gb/s UI (at least 0.55) | 0.9062 | 0.9062 | 0.8906 |
 
 The model bench of the sign-off run (model): PRBS31 at 1.5 Gb/s, each bit twice through the
 3 Gb/s lane's model (model/gen1.py), long channel, PRESET_GEN1 = 10 of 32; errors with the stated
@@ -340,7 +384,7 @@ noise and jitter, the eye with both zero, width in 1/64 of a 1.5 Gb/s UI.
 
 | figure (limit) | value |
 |---|---|
-| cases (at least 6) | 34 |
+| cases (at least 6) | 36 |
 | failures (at most 0) | 0 |
 | unreachable_flagged (at least 1) | 1 |
 | unknown_outputs_after_reset (at most 0) | 0 |
@@ -358,20 +402,27 @@ temperature ramps (the specification's and four and eight times faster), referen
 seeds: each ends in cal_stuck with the bring-up's codes), PRBS7, PRBS31 and the user word against
 txlane/prbs.py, presets, no dithering on a code boundary, the reset case, the power-up states, the
 modes, and one case for each repair of the logic (docs/logic.md lists them and how each fails on
-the logic before it). fix_illegal_states deposits every unused value of every state register and
+the logic before it), and the replica's sleep (replica_sleep, replica_sleep_stuck: rep_en's
+wakes before each check, and none after cal_stuck or with CTRL enable 0). fix_illegal_states deposits every unused value of every state register and
 counter (enums included) and checks that each returns to its reset state.
 
 Through the kit's stock OpenROAD flow (bench flow, flow/run_flow.sh; sky130hd, slow Liberty
 ss_100C_1v60 and fast ff_n40C_1v95, 5 % derate early and late, CORE_MARGIN 4 um), timed on the
-routed design with its extracted parasitics, one corner loaded at a time:
+routed design with its extracted parasitics, one corner loaded at a time. Not from the sign-off
+run, whose flow bench was stopped in detailed routing: the flow bench's run `signoff sim
+signoff/tx.toml flow --out build/signoff/flow` at 5e97bb8 (docs/logic.md; rtl/ and flow/ are the
+same at 97dd179; 19.5 minutes for the flow):
 
 | figure (limit) | slow | fast |
 |---|---|---|
-| worst setup slack (at least 0) | 0.2333 ns | 1.8398 ns |
-| worst hold slack (at least 0) | 0.3023 ns | 0.0638 ns |
+| worst setup slack (at least 0) | 0.0901 ns | 1.817 ns |
+| worst hold slack (at least 0) | 0.3187 ns | 0.0647 ns |
+| d into tx_mux16to4, setup / hold slack | 1.5824 / 3.2161 ns | 3.0932 / 2.0151 ns |
 
-Route violations 0; periods constrained: ld 5.3330 ns
-(187.5 MHz), the word clock 10.6660 ns (93.75 MHz); derate 5.0000 %.
+Route violations 0; periods constrained: ld 5.333 ns (187.5 MHz), the word clock 10.666 ns
+(93.75 MHz); derate 5 %; 2,874 cells, 23,535 um2. The slow corner's worst path is the reset's
+recovery check from u_clkgen.rs_q[2] into the set input of u_ser2.post[6] on ld's falling edge;
+the word clock's worst setup path is u_regs.wdata_s[6] to u_regs.long_q[2] (0.8539 ns).
 The crossing of d[15:0] into tx_mux16to4's capture window is timed in the same run (docs/logic.md).
 The calibration search's step rule takes its bounds, the code +- 1, the rail tests and the
 pull-up's moved test from eight registers loaded one word clock ahead of the decision
@@ -383,30 +434,51 @@ word-clock path from cal_pd into the replica's codes out of the worst setup slac
 docs/plots/layout_tx_sst_half.png and docs/plots/layout_path.png (layout/plot_layout.py, from the
 GDS that each block's klayout.db script draws, `make layout`). Each drawn block is signed off alone
 (signoff/BLOCK.toml: drc with the kit's KLayout deck and Magic's full rules, lvs, pex, its LEF
-abstract, its one row at tt, ss and ff on the extracted layout, and a planted layout fault that
-lvs must catch), and every bench of the lane simulates its extraction (capacitance only; parallel
+abstract, its one row at tt, ss and ff on the extracted layout, and, for tx_clkbuf, tx_mux4to1
+and tx_sst_half, a planted layout fault that lvs must catch; tx_predrv's configuration lists no
+fault), and every bench of the lane simulates its extraction (capacitance only; parallel
 fingers merged into one instance each by layout/merge_parallel.py, with m = mult = the number of
 fingers, so that a merged group draws the kit's mismatch for its whole width). tx_predrv's bench
 (predrv_load) also puts tx_sst_half's m, p and pad buses back between the legs as their drawn
 resistor networks (layout/busres.py, from the drawn geometry and the kit's technology LEF); the
 other benches simulate the extraction without resistance. In the sign-off run each
-block's configuration ended in SIGNOFF PASS.
+block's configuration ended in SIGNOFF PASS (tx_clkbuf, tx_mux4to1 and tx_sst_half: 7 passed;
+tx_predrv: 6 passed, faults not applicable).
 
 | block | size | its row (limit) | tt | ss | ff |
 |---|---|---|---|---|---|
-| tx_sst_half (x2) | 322.73 x 86.47 um, 27 905 um2 | half_return_loss (at least 12 dB) | 17.2228 | 18.7447 | 16.0351 |
-| tx_clkbuf (x4) | 31.72 x 9.65 um | clkbuf_duty (at most 3 ps) | 2.284 | 0.730 | 2.285 |
-| tx_mux4to1 (x2) | 23.30 x 15.80 um | mux_window_dcd (at most 10 ps) | 0.364 | 1.956 | 2.024 |
-| tx_predrv (x2) | 23.13 x 29.50 um | predrv_edge (at most 80 ps) | 63.212 | 77.973 | 53.905 |
+| tx_sst_half (x2) | 322.73 x 86.47 um, 27 905 um2 | half_return_loss (at least 12 dB) | 15.8523 | 17.0891 | 14.8463 |
+| tx_clkbuf (x4) | 31.72 x 9.65 um, 306.1 um2 | clkbuf_duty (at most 3 ps) | 0.653 | 0.359 | 0.636 |
+| tx_mux4to1 (x2) | 23.30 x 15.80 um, 368.0 um2 | mux_window_dcd (at most 10 ps) | 0.444 | 1.928 | 2.068 |
+| tx_predrv (x2) | 23.13 x 29.50 um, 682.3 um2 | predrv_edge (at most 80 ps) | 56.611 | 69.035 | 49.186 |
 
 tx_sst_half alone (bench half_rl: the codes nearest 50 ohm from its own 64-code DC sweep, 200 fF of
 pad and ESD, a 50 ohm port; pad_cap_ff is Im(Y)/omega at 1.5 GHz driving high without the 200 fF):
 
 | corner | codes pu / pd | zout_pu / zout_pd at those codes | pad capacitance | rl driving high / low |
 |---|---|---|---|---|
-| tt | 20 / 18 | 50.1098 / 50.2862 ohm | 343.6262 fF | 17.9146 / 17.2228 dB |
-| ss | 55 / 57 | 49.9706 / 49.9636 ohm | 247.5884 fF | 19.5866 / 18.7447 dB |
-| ff | 7 / 7 | 49.7672 / 49.6967 ohm | 447.7975 fF | 16.4734 / 16.0351 dB |
+| tt | 20 / 18 | 50.1098 / 50.2862 ohm | 458.6852 fF | 16.2913 / 15.8523 dB |
+| ss | 55 / 57 | 49.9706 / 49.9636 ohm | 361.6223 fF | 17.6510 / 17.0891 dB |
+| ff | 7 / 7 | 49.7672 / 49.6967 ohm | 564.2327 fF | 15.0878 / 14.8463 dB |
+
+The pad capacitance is about 115 fF more than in the run at 93ad9a0 (343.6 / 247.6 / 447.8 fF),
+the half's drawn buses (179.6 fF of wiring on pad in the sign-off run's extraction, summed over
+its capacitors, against 65.0 fF before the buses, circuits/tx_sst_half.spice), and the return loss
+1.2 to 1.7 dB less (17.22 / 18.74 / 16.04 dB there).
+
+The other drawn blocks' benches in the sign-off run (extracted): clkbuf_load (tx_clkbuf on the
+lane's c0 net from a 50 % source through a kit resistor, both tx_mux4to1 extracted, tx_div4 and
+tx_mux16to4 schematic): a->y 240.30 / 307.19 / 193.15 ps rising at tt / ss / ff, 1.657 / 1.538 /
+1.842 mW; the clock pairs that tx_div4 and tx_mux16to4 make from ck, both above vdd/2 (overlap) /
+both below it (underlap), at most over a period: tx_div4 0 / 2.85, 7.15 / 0, 0 / 6.50 ps; tx_mux16to4's
+ckf / ckfb 3.10 / 5.90, 8.70 / 4.20, 1.90 / 4.55 ps, ckr / ckrb 0 / 7.45, 0 / 6.15, 0 / 4.15 ps,
+ckl / cklb 0 / 7.60, 7.65 / 0.25, 0 / 6.85 ps at tt / ss / ff. predrv_load (tx_predrv into both
+extracted halves with their bus networks, from a copy of the drawn mux stage, six-bit codes 20 /
+18, 55 / 57, 7 / 7): the far leg's gate after the near one's by 2.132 / 2.107 / 2.177 ps on
+average (2.250 / 2.199 / 2.365 ps at most; near_far_ps); the pads' falls against their rises
+(pad_dly_diff_ps) +0.33 / -12.06 / -2.12 ps, their slopes rising / falling 8.681 / 8.557, 4.585 /
+6.105, 12.160 / 11.362 mV/ps, and the common mode's 3 GHz line on that driver-only deck 6.620 /
+7.870 / 4.338 mV (no row; the lane's cm_tone measured without the channel).
 
 The block's layout (layout/tx_sst_half.py): one leg cell stepped 32 times at a 9.3 um pitch, the
 32 res_high_po_1p41 bodies (l = 2.5 um) in one row with a shorted dummy at each end; in each leg the
@@ -445,7 +517,7 @@ come +2.2 / -1.3 / -4.3 ps after their rises, the rises' slope 1.07 / 0.80 / 1.0
 | tx_div4 | 58 MOSFETs, 6 MIM wire loads | the ld buffer on flop 2's slave node, 1.5 / 3 um: ld's clock-to-out; the clock splitter's transmission gate and p/n ratios (ckt / ckc make their own complement from ck; ckb is a load only): the overlap of the flops' clocks |
 | tx_mux16to4 | 494 MOSFETs, 18 MIM wire loads | the clock splitter's pairs (ckf / ckfb, ckr / ckrb, ckl / cklb made from ck; ckb is a load only): their overlap and the first pair's delay, which m1 and m3 pay out of their margin; the retiming flops' slave gate and output inverters: clock-to-out of m and p |
 | tx_mux4to1 (x2) | 46 MOSFETs (50 drawn fingers); drawn | the NAND3's clock devices (2.5 / 2 um, the phases' load) against the NAND4 (2.7 / 7.6 um): the windows' duty-cycle distortion |
-| tx_predrv (x2) | 18 MOSFETs (94 drawn fingers); drawn | the output inverters i4, i4b (n 22.4 / p 58.8 um) into 32 tap-select inputs (NMOS 1.40 + PMOS 4 um a leg) and the drawn m or p bus with its met4 strip (129.4 / 139.8 fF extracted, 18.3 ohm to the far leg) |
+| tx_predrv (x2) | 18 MOSFETs (94 drawn fingers); drawn | the output inverters i4, i4b (n 22.4 / p 58.8 um) into 32 tap-select inputs (NMOS 1.40 + PMOS 4 um a leg) and the drawn m or p bus with its met4 strip (123.9 / 127.5 fF of wiring in the sign-off run's extraction, 18.3 ohm to the far leg) |
 | tx_sst_half (x2) | 896 MOSFETs (3 040 drawn fingers), 32 res_high_po and 2 shorted dummies; drawn | the NMOS trim range: at ss the pull-down reaches 50 ohm near code 57 of 63; the tap select's NMOS (1.40 um, PMOS 4 um): where the pads' rises fall against their falls |
 | tx_replica | 514 MOSFET instances (mult beside m on every multi-device one), 20 res_high_po, 38 MIM | the StrongARM input pair, 4 x 4 / 0.5 um per side: the untrimmed offset; the isolation gates and their closing delay after cmp_clk falls |
 | tx_clkdummy (x68, in the lane top) | 2 MOSFETs (MOS capacitors) | one tx_mux4to1 NAND3 clock input's gates (5.3 fF): the unit of the dummy loads that give the eight clock nets the same load |
@@ -453,36 +525,46 @@ come +2.2 / -1.3 / -4.3 ps after their rises, the rises' slope 1.07 / 0.80 / 1.0
 
 ## What the sign-off run cost
 
-`bash .ci/run` in the sign-off run: 5 630 s (93.8 minutes) of wall time on this 8-core machine
-and 34 872 s (581 minutes) of CPU, user plus system over every process (`/usr/bin/time -v`). The
-lane's spec check ran 3 926 s, its faults check 1 133 s (all six planted faults caught), the four
-drawn blocks' configurations about 7 minutes. Each bench prints its own CPU seconds, with every
-process it ran ("BENCH: CPU of the bench and the processes it ran"):
+The sign-off run was stopped (above), so it has no total: `/usr/bin/time -v` printed no wall or
+CPU time. It had run 63 minutes of wall time on this 8-core machine when it was stopped: the
+four drawn blocks' configurations side by side first (76 to 317 s of checks each, tx_predrv's the
+longest), then the lane's spec check, 3 264 s until it ended. Each bench prints its own CPU
+seconds, with every process it ran ("BENCH: CPU of the bench and the processes it ran"); in this
+run:
 
 | bench | runs | CPU s |
 |---|---|---|
-| lane | 3 corners | 10 618 |
-| model | 3 corners | 4 407 |
-| replica | 3 corners and 30 samples | 4 196 |
-| idle | 3 corners | 3 162 |
-| flow | 1 (27.4 minutes) | 2 326 |
-| deemph | 3 corners | 1 472 |
-| short | tt | 1 301 |
-| rl | 3 corners | 686 |
-| logic | 1 | 148 |
-| the drawn blocks' benches (half_rl, clkbuf_load, mux_windows, predrv_load) | 12 | 1 368 |
+| lane | 3 corners (tt failed after its segments) | 10 347 |
+| model | 3 corners | 4 789 |
+| replica | 3 corners and 30 samples | 3 746 |
+| idle | 3 corners, stopped in their latency decks | 1 598 (not a whole run) |
+| flow | 1, stopped in detailed routing | 460 (not a whole run) |
+| deemph | 3 corners (ss failed its own check) | 1 586 |
+| short | tt | 1 337 |
+| rl | 3 corners | 811 |
+| logic | 1 | 174 |
+| the drawn blocks' benches (half_rl, clkbuf_load, mux_windows, predrv_load) | 12 | 1 205 |
 
-The specification aims at 30 minutes and at most 180 CPU minutes (so that a 2-core machine ends
+The last whole run, the clean-clone run at 93ad9a0, took 5 630 s (93.8 minutes) of wall time and
+34 872 s (581 minutes) of CPU, user plus system over every process (`/usr/bin/time -v`). The
+specification aims at 30 minutes and at most 180 CPU minutes (so that a 2-core machine ends
 within 120 minutes); both are missed, by the lane above all (the README's "The two commands" says
-what is left). A lane segment (107.5 UI, 64 compared bits) took 1 537 to 1 742 s of CPU beside the
-rest of the run and held 0.55 GB; on one quiet core it is 10.0 CPU s a compared bit
-(docs/convergence.md).
+what is left). A lane segment (107.5 UI, 64 compared bits) took 1 547 to 1 605 s of analysis at
+ss and ff in this run, beside the rest of the run, and held 548 MB; on one quiet core it is 10.0
+CPU s a compared bit (docs/convergence.md).
 
 ## Not yet verified
 
-- cm_tone (at most 5 mV) is on the pending list: 8.113 mV at ss in the sign-off run
-  (3.261 / 1.001 mV at tt / ff): at ss the pads rise at about 0.80 of the slope at
-  which they fall while their crossings line up (docs/attempts/cm_tone.md).
+- In the sign-off run (stopped, above): the lane at tt printed no figure (its check of the
+  sleeping replica's supply refused -86 nW; changed after this run, in 63d9194), so the rows at
+  tt (prbs_tt, prbs_tt_bits, energy, and the tt values of the eye and the model's agreement) are
+  not measured on these circuits; the deemph bench failed its own crossing check at ss (0.256 UI
+  against at most 0.25 at bit 251, not analysed); the idle and flow benches were stopped before
+  their end (their figures here are from the runs they name); the lane's planted faults were not
+  judged.
+- cm_tone (at most 5 mV) is on the pending list: 6.623 mV at ss in the sign-off run (3.647 mV
+  at ff, met; no figure at tt): at ss the pads rise at about 0.80 of the slope at which they fall
+  while their crossings line up (docs/attempts/cm_tone.md).
 - tx_mux16to4's own block bench (benches/blocks/mux16/mux16_bench.py, schematic, not a sign-off
   bench) fails its check that m1, m3, p0 and p2 change within 200 ps of ck: 297.9 ps at ss and
   201.2 ps at tt (ss at 79645eb, tt at ea2975c, circuits/tx_mux16to4.spice; not run at ff with
