@@ -164,8 +164,9 @@ The lane bench's lines "lane: energy from SUPPLY" (vddr: asleep in the lane deck
 at its duty, the bench's line "lane: replica": at ss 0.0001 pJ/bit asleep and 0.1882 pJ/bit of
 checks, 3385.3 pJ a check, 2.063 mA while deciding; at ff 0.0001 and 0.2297 pJ/bit, 4130.7 pJ,
 2.270 mA; one check every 562 word clocks, 17 984 bits). In the run at 93ad9a0, with the replica
-always on, vddr was 1.179 pJ/bit at ss and 1.445 at ff. The row is at most 25 pJ/bit at tt; the stretch
-row, 15 pJ/bit at tt, gates nothing (docs/attempts/energy_stretch.md). The replica is on only in
+always on, vddr was 1.179 pJ/bit at ss and 1.445 at ff. The row is at most 25 pJ/bit at tt; the
+stretch row, 15 pJ/bit at tt, gates nothing (docs/attempts/energy_stretch.md); neither has a
+figure in this run, which has no lane figure at tt. The replica is on only in
 the bring-up and in the watchdog's checks (rep_en), not whenever en is high.
 
 ## The model beside the transistors
