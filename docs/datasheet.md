@@ -315,8 +315,8 @@ every transition's crossing lies within 0.25 UI of one common delay refused the 
 common delay of 1.789 UI; the rows deemph_top, deemph_bottom and deemph_step have no ss
 figure in this run. The ss column is the deemph bench at ss of the clean-clone run at 63d9194
 (the same circuits and codes 48 / 51; read while that run went on), where the same bench passed
-its checks: the failure at ss did not recur on the same circuits, which the bench's run-to-run
-repeatability does not explain (not analysed). The earlier ss figures, on the tri-state select before the half's buses
+its checks: the failure at ss did not recur on the same circuits and codes, where the bench
+should give the same result; why it did not is not analysed. The earlier ss figures, on the tri-state select before the half's buses
 (`signoff sim signoff/tx.toml deemph --corner ss` at d201b65, select NMOS 1.44 um, tx_sst_half and
 tx_predrv extracted; circuits/tx_sst_half.spice): -0.2631, 23.439 and 1.1384 dB.
 
@@ -570,8 +570,7 @@ CPU s a compared bit (docs/convergence.md).
   sleeping replica's supply refused -86 nW; changed after this run, in 63d9194), so the rows at
   tt (prbs_tt, prbs_tt_bits, energy, and the tt values of the eye and the model's agreement) are
   not measured in it (their figures here are from the run at 63d9194, read before that run
-  ended: the energy at tt 15.051 pJ/bit, 0.051 over the stretch row's 15); the deemph bench failed its own crossing check at ss (0.256 UI
-  against at most 0.25 at bit 251, not analysed); the idle and flow benches were stopped before
+  ended: the energy at tt 15.051 pJ/bit, 0.051 over the stretch row's 15); the deemph bench failed its own crossing check at ss (0.256 UI against at most 0.25 at bit 251; on the same circuits it passed at 63d9194, not analysed); the idle and flow benches were stopped before
   their end (their figures here are from the runs they name); the lane's planted faults were not
   judged.
 - cm_tone (at most 5 mV) is on the pending list: 6.623 mV at ss in the sign-off run (3.647 mV at ff,
