@@ -26,7 +26,7 @@
 * The yb outputs of the two 4:1 muxes are not used (the predriver makes both polarities).
 *
 * Clock nets: the same load on every phase, and on yb the same as on y.
-*   Floorplan assumed for the estimate (not drawn yet): the two tx_sst_half (322.7 x 84.0 um
+*   Floorplan assumed for the estimate (not drawn yet): the two tx_sst_half (322.73 x 86.47 um
 *   each, drawn) one above the other by the pads; the two tx_predrv at the left end of their m/p
 *   tracks; the main and post tx_mux4to1 one above the other beside the predrivers; the four
 *   tx_clkbuf in a column beside the muxes; tx_mux16to4 and tx_div4 beyond the muxes, toward the

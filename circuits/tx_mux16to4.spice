@@ -289,8 +289,9 @@ XMB23 x2_3 r3_3 selb sel vdd vss tx_mux16to4_tg
 XR23 x2_3 r2_3 ckl cklb vdd vss tx_mux16to4_dff
 XR33 d15 r3_3 ckl cklb vdd vss tx_mux16to4_dff
 
-* ---- retiming: m0, m2 (and r3d) on the buffered clocks ckr/ckrb, m1, m3 on the pins (header:
-* m0/m2 gain hold margin from the later clock, m1/m3 keep their setup margin); outputs: m first,
+* ---- retiming: m0, m2 (and r3d) on the buffered clocks ckr/ckrb, m1, m3 on the light first pair
+* ckf/ckfb (header: m0/m2 gain hold margin from the later clock, m1/m3 keep what setup margin the
+* first pair's delay leaves them); outputs: m first,
 * then the post copy
 XRM0 r0_0 m0 p1 ckrb ckr vdd vss tx_mux16to4_dffr
 XRM1 r0_1 m1 p2 ckf ckfb vdd vss tx_mux16to4_dffr

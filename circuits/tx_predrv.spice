@@ -13,11 +13,12 @@
 * region 0.29 um long (the transmission gate's 0.39), area 0.29 w and perimeter 2 (0.29 + w) for
 * a finger of width w, sources at both ends of an even nf)
 *  - i4, i4b (NMOS 22.4 um, PMOS 58.8 um, nf = 14): each output drives the 32 legs of one
-*    tx_sst_half (an AOI22 input of 1.68 + 4 um in each leg) and that half's drawn m bus (129.4 fF
+*    tx_sst_half (a tap-select input of 1.40 + 4 um in each leg, the tri-state leg; the sizes
+*    below were set on the AOI22 leg, 1.68 + 4 um, and sign off on the tri-state one) and that half's drawn m bus (129.4 fF
 *    extracted with its met4 strip; its resistance, 18.3 ohm from the pin to the far leg, in the
 *    bench's deck), about 400 fF, plus this block's own extracted wire: a fan-out of about 3.5
 *    from i4. PMOS / NMOS = 2.6 levels the rise and fall at tt. THE LIMITING SIZE: i4 and i4b set
-*    the edge at the legs' AOI inputs (predrv_edge) and most of the block's power. At 16 / 42 um
+*    the edge at the legs' select inputs (predrv_edge) and most of the block's power. At 16 / 42 um
 *    (nf = 10, the sizes before the buses got their met4 strips, with i3 and i3b at nf = 4, i2 at
 *    2 / 5 um and the gate at 1.5 / 4 um) the edge on the drawn buses was 89.05 ps at ss and
 *    73.83 ps at tt (predrv_load with the drawn mux stage and the bus networks, extracted, at

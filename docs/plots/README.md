@@ -14,12 +14,12 @@
     bench's own figures, which the script checks), drawn with `.venv/bin/python
     scripts/plot_datasheet.py lane build/signoff/tx/spec/lane/ss docs/plots/eye_long_ss.png --run
     "the clean-clone sign-off run at 97dd179, stopped after the lane at tt (schematic, tx_sst_half, tx_clkbuf, tx_mux4to1 and tx_predrv extracted)"`.
-  - eye_long_tt.png from the lane folder at tt of the clean-clone `bash .ci/run` at 63d9194 (main
+  - eye_long_tt.png from the lane folder at tt of the clean-clone `bash .ci/run` at 484a55a (main
     after the run at 97dd179: the lane bench's check of the sleeping replica's supply changed,
     the circuits the same), read while that run went on, since the run at 97dd179 printed no lane
     figure at tt: codes pu 20 pd 18, 256 bits, eye height 405.83 mV, width 0.8594 UI, 0 errors,
     drawn with the same command on that folder and `--run "the clean-clone run of .ci/run at
-    63d9194, read while it went on (schematic, tx_sst_half, tx_clkbuf, tx_mux4to1 and tx_predrv
+    484a55a, read while it went on (schematic, tx_sst_half, tx_clkbuf, tx_mux4to1 and tx_predrv
     extracted)"`.
 - drift_tt.png: written by model/plots.py (`make drift-plot`, or `model/plots.py` run on a finished model
   bench's folder), from the model's drift runs at tt: tx_logic in Icarus against the model's
