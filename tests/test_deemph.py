@@ -48,14 +48,14 @@ def sst_levels(bits, settings, swapped_tap=False):
     return VDD * (2 * h_p - 32) / 64
 
 
-def ramp_wave(levels, delay_ui, t_end, edge_shift_ui=None):
-    """(t, v): bit i at levels[i] from a ramp of TR that starts at t_first + (i + delay) UI
-    (+ edge_shift_ui[i] UI), levels[0] before; a straight line to t_end."""
+def ramp_wave(levels, delay_ui, t_end, edge_shift_ui=None, tr=TR):
+    """(t, v): bit i at levels[i] from a ramp of tr (TR unless given) that starts at
+    t_first + (i + delay) UI (+ edge_shift_ui[i] UI), levels[0] before; a straight line to t_end."""
     shift = np.zeros(len(levels)) if edge_shift_ui is None else edge_shift_ui
     times, values = [0.0], [levels[0]]
     for i in range(1, len(levels)):
         start = T_FIRST + (i + delay_ui + shift[i]) * UI
-        times += [start, start + TR]
+        times += [start, start + tr]
         values += [levels[i - 1], levels[i]]
     times.append(T_FIRST + (len(levels) + delay_ui + 1) * UI)
     values.append(levels[-1])
@@ -392,26 +392,13 @@ def test_slow_edges_at_the_top_setting_move_the_zero_crossings_but_not_the_edges
     levels = sst_levels(pat.bits, settings_by_bit(pat))
     slow = 0.99 * UI
     shift = np.zeros(len(pat.bits))
-    t, v = ramp_wave_tr(levels, 3.3, T_FIRST + (len(pat.bits) + 5) * UI, slow, shift)
+    t, v = ramp_wave(levels, 3.3, T_FIRST + (len(pat.bits) + 5) * UI, shift, tr=slow)
     result = levels_from_wave(t, v, pat, T_FIRST, UI)
     assert len(result.levels_db) == 16
     # one edge 0.35 UI late at the top setting (ramps of 0.6 UI, so that none overlaps the next
     # bit's) still fails
     shift[pat.blocks[15].runs[0].first] = 0.35
-    t, v = ramp_wave_tr(levels, 3.3, T_FIRST + (len(pat.bits) + 5) * UI, 0.6 * UI, shift)
+    t, v = ramp_wave(levels, 3.3, T_FIRST + (len(pat.bits) + 5) * UI, shift, tr=0.6 * UI)
     with pytest.raises(ValueError, match="common delay"):
         levels_from_wave(t, v, pat, T_FIRST, UI)
 
-
-def ramp_wave_tr(levels, delay_ui, t_end, tr, edge_shift_ui):
-    """ramp_wave() with the ramp's duration tr."""
-    times, values = [0.0], [levels[0]]
-    for i in range(1, len(levels)):
-        start = T_FIRST + (i + delay_ui + edge_shift_ui[i]) * UI
-        times += [start, start + tr]
-        values += [levels[i - 1], levels[i]]
-    times.append(T_FIRST + (len(levels) + delay_ui + 1) * UI)
-    values.append(levels[-1])
-    t, v = np.array(times), np.array(values)
-    inside = t < t_end
-    return np.append(t[inside], t_end), np.append(v[inside], np.interp(t_end, t, v))
