@@ -178,10 +178,10 @@ zout_pu_5pct and zout_pd_5pct are met (least room 51.83 ohm, ss sample 10).
 
 From the clean-clone `bash .ci/run` at 484a55a (CI=true, an empty HOME), read from its run folders
 (build/signoff/NAME/spec/BENCH/CORNER/) where it had printed them when this was written: the lane,
-short, replica, rl, de-emphasis and logic benches and the four drawn blocks' configurations (every
+short, replica, rl, de-emphasis, logic, idle and flow benches and the four drawn blocks' configurations (every
 one of these benches that the run at 97dd179 had also finished printed the same figures there);
-the drift rows from the model bench of the run at 97dd179 (the same circuits and RTL). The idle
-bench, the flow and the faults check of the run at 484a55a had not ended.
+the idle and flow benches; the drift rows from the model bench of the run at 97dd179 (the same
+circuits and RTL). The model bench and the faults check of the run at 484a55a had not ended.
 
 | corner | codes pu / pd (tx_logic on the model) | bits compared | errors | eye height | eye width | energy | cm_tone |
 |---|---|---|---|---|---|---|---|
@@ -235,14 +235,19 @@ None of the drift runs raised cal_stuck.
 
 | figure (limit) | tt | ss | ff |
 |---|---|---|---|
+| idle_diff_mv (at most 25) | 5.361 | 4.969 | 5.433 |
+| entry_ns (at most 6.67) | 0.6713 | 0.8774 | 0.5648 |
+| cm_step_mv (at most 50) | 0.380 | 9.631 | 4.890 |
+| burst_diff_mv, bursts at post 0 (at least 200) | 835.33 | 783.98 | 874.78 |
 | gen1_long_errors over 1 000 000 bits at 1.5 Gb/s (at most 0) | 0 | 0 | 0 |
 | gen1_eye_height_mv (at least 60) | 443.4 | 412.3 | 469.0 |
 | gen1_eye_width_ui, in 1.5 Gb/s UI (at least 0.55) | 0.9062 | 0.9062 | 0.8906 |
 
-The Gen1 figures are the model's (the model bench of the run at 97dd179). The idle bench (electrical
-idle and COMWAKE on transistors: idle_diff_mv, entry_ns, cm_step_mv, burst_diff_mv) had not printed
-its figures on the present design when this was written: its last figures are those of the run at
-93ad9a0 on the AOI22 leg (docs/datasheet.md names them so).
+The idle figures are the idle bench's of the run at 484a55a (both tx_predrv and both extracted
+tx_sst_half with the COMWAKE that tx_logic sends; its own latency deck placed the post pins, and
+IDLE_POST_DELAY_LD = 1 is the rule's delay at every corner: the post change lands +1.296 / +1.854 /
++0.990 UI after the first constant bit at tt / ss / ff). The Gen1 figures are the model's (the model
+bench of the run at 97dd179). docs/datasheet.md's idle tables are still those of 93ad9a0 and say so.
 
 The logic bench (RTL) runs 36 cases with none failing: 64 random power-up states with none wrong,
 COMRESET and COMWAKE with no sequence in error, five mode cases, a comparator answering at random
