@@ -180,7 +180,7 @@ From the clean-clone `bash .ci/run` at 484a55a (CI=true, an empty HOME), read fr
 (build/signoff/NAME/spec/BENCH/CORNER/) where it had printed them when this was written: the lane,
 short, replica, rl, de-emphasis, logic, idle and flow benches and the four drawn blocks' configurations (every
 one of these benches that the run at 97dd179 had also finished printed the same figures there);
-the idle and flow benches; the drift rows from the model bench of the run at 97dd179 (the same
+the drift rows from the model bench of the run at 97dd179 (the same
 circuits and RTL). The model bench and the faults check of the run at 484a55a had not ended.
 
 | corner | codes pu / pd (tx_logic on the model) | bits compared | errors | eye height | eye width | energy | cm_tone |
