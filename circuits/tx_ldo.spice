@@ -1,68 +1,104 @@
 * tx_ldo: the regulator of the legs' rail vreg in the low-swing mode (additions to the
-* specification, section 6; blocks.md, tx_ldo).
+* specification, section 6; blocks.md, tx_ldo). Schematic only; not drawn.
 *
-* Ports: en s0 s1 s2 vreg vdd vss. en = 1 regulates; s2..s0 the swing code s (s0 the LSB):
-* vreg nominal 0.40 + 0.05 s V at vdd = 1.8 V (the reference is a fixed fraction of vdd, so the
-* rail scales with vdd: 0.95 x nominal at 1.71 V, 1.05 x at 1.89 V). en = 0: vreg pulled to vss,
-* no current but leakage.
-*
-* STATE: first working version (DC verified at tt/ss/ff; dynamics being refined, figures below
-* are from this version's runs and say so). Schematic only; not drawn.
+* Ports: en s0 s1 s2 vreg vdd vss. en = 1 regulates; s2..s0 is the swing code s (s0 the LSB):
+* vreg nominal 0.40 + 0.05 s V at vdd = 1.8 V. The reference is a fixed fraction of vdd, so the
+* rail follows vdd: nominal x 0.95 at ss (1.71 V), x 1.05 at ff (1.89 V). en = 0: vreg pulled to
+* vss, no current but leakage (divider, bias, amplifier tail, buffer and bleed open, pass gate
+* pulled to vss).
 *
 * Topology
-* - Reference: 36 equal res_high_po_0p35 units (l = 5 um, about 5.9 kohm each, 214 kohm in all,
-*   8.4 uA at tt) from vdd through a PMOS switch (on when en = 1) to vss; tap k (k = 0..7) sits
-*   8 + k units above vss, i.e. (8 + k)/36 x vdd = 0.40 + 0.05 k V at 1.8 V. Equal units keep the
-*   ratio free of the poly heads' resistance and of the sheet corner. A binary tree of static
-*   transmission gates (s0, then s1, then s2) picks the tap onto vref (1 pF MIM at vref against
-*   the error amplifier's gate charge kicked in by rail steps).
-* - Error amplifier: PMOS lvt input pair (vref on xi1, vreg on xi2, n-well at vdd), NMOS mirror
-*   load; output oa. A series res_high_po (about 17 kohm) and 14.5 pF MIM from oa to vss form a
-*   lag network: full gain (about 35 dB loop gain) at DC for the rail's accuracy, a mid-band gain
-*   of gm x 17 kohm (about 3) above its zero (about 0.65 MHz), so that the rail's own pole (the
-*   pass device's gm into the 1 nF decoupling) is the dominant pole at every load.
+* - Reference: 36 equal res_high_po_0p35 units (l = 5 um, 5.94 kohm each at tt, 214 kohm in all,
+*   8.4 uA) from vdd through a PMOS switch (2 x 4 / 0.15, about 0.2 % of the string) to vss. Tap
+*   k = 0..7 sits 8 + k units above vss: (8 + k) / 36 x vdd = 0.40 + 0.05 k V at 1.8 V. Equal units
+*   keep the ratio free of the poly heads and of the sheet's corner. A binary tree of static
+*   transmission gates (s0, s1, s2; 1 / 0.15 each side) puts the tap on vref (no filter capacitor:
+*   a 1 pF one slowed the start-up, docs/failures/ldo-start-up-lag-capacitor.md).
+* - Error amplifier: PMOS lvt input pair (vref on xi1, vreg on xi2; n-well at vdd, whose body
+*   effect lifts the tail so that xi2 keeps 0.25 V across it with oa at 1.04 V at ss, code 7),
+*   NMOS mirror load, output oa. Lag network oa - 34 kohm (res_high_po) - z - 9.1 pF (MIM) - vss:
+*   the full DC gain (loop gain 29 to 37 dB) for the rail's accuracy and, above the network's zero
+*   (about 0.5 MHz), a flat mid-band gain of gm x 34 kohm, so that the rail's pole (the pass
+*   device's gm into the decoupling) is the loop's dominant pole at every load and the loop's
+*   crossing rises with the load (0.3 to 0.8 MHz with the legs off, 12 to 30 MHz loaded).
+* - Start-up precharge of the lag capacitor: it is split 2 : 3 (C_za, C_zb). With en = 0, C_za is
+*   held at vdd and z at vss; at en's rise a transmission gate (4 / 0.15) joins them and z starts at
+*   0.4 vdd, near its operating point at the nominal code (0.72 V at tt), instead of 0 V, from which
+*   it had to charge through the 34 kohm (docs/failures/ldo-start-up-lag-capacitor.md).
 * - Buffer: PMOS lvt source follower (n-well at vdd) from oa onto the pass gate gp, its current
-*   source from vdd; it shifts oa up by 0.37 to 0.55 V so that gp reaches 1.41 V at ss with the
-*   amplifier's output still 0.25 V below the pair's tail (the headroom problem at ss, code 7,
-*   7.5 mA).
-* - Pass device: NMOS lvt source follower from vdd, body tied to vreg (its own p-well over a deep
-*   n-well held at vdd; the p-well/deep-n-well junction is not in this netlist).
-* - Bias: one branch vdd - PMOS lvt diode (pb) - res_high_po 37.7 kohm - NMOS lvt diode (bx) -
-*   enable switch: about 11.6 uA at tt. pb feeds the tail (2x) and the buffer (4x); bx the bleed
-*   (3x) from vreg, which keeps the pass device's gm (so the rail's pole) up with the legs off.
-* - Off (en = 0): divider switch off, bias branch open and pb pulled to vdd (tail, buffer current
-*   source off), bleed switch off, pass gate pulled to vss, vreg pulled to vss by an NMOS.
+*   source from vdd. It lifts oa by 0.37 (top) to 0.55 V (bottom), so gp reaches the 1.41 V that
+*   ss, code 7 and 7.1 mA need (vdd 1.71 V) while oa stays inside the amplifier's range (0.23 to
+*   1.04 V over every corner, code and load), and it gives the large pass gate a low-impedance drive
+*   (its pole above 100 MHz).
+* - Pass device: NMOS lvt source follower from vdd; its body is tied to vreg (its own p-well over a
+*   deep n-well held at vdd). The p-well / deep n-well junction (vreg to vdd, reverse biased) is not
+*   in this netlist: the kit's diode model for it, placed here, pulled vreg to 1.1 V with no load in
+*   the operating point (not understood; the diode alone behaves), so it is left out.
+* - Bias: vdd - PMOS lvt diode pb (2 x 4 / 1) - res_high_po 99 um (about 100 kohm) - switch - vss:
+*   about 11.6 uA at tt. pb feeds the tail (x2) and the buffer (x4).
+* - Bleed: res_high_po 16 um (about 17 kohm) with a switch from vreg: 24 to 48 uA (codes 0..7). It
+*   keeps the pass device's gm, and so the rail's pole, high enough with the legs off for the
+*   phase margin there (the crossing must stay above the lag network's zero).
+* - Off switches: xoff (vreg, 4 / 0.15), xgoff (gp), xbpu (pb to vdd), xszb (z), xsza (C_za to vdd).
 *
-* Sizes and why (this version)
-* - Pass device 96 x (5 / 0.15) lvt = 480 um, body at vreg: at ss, code 7 (0.71 V) and 7.1 mA its
-*   gate sits at 1.41 V (vdd 1.71 V); without the body tie 1200 um were needed for the same gate
-*   voltage (scratch sweep of nfet_01v8_lvt, build/ldo/dev).
-* - Input pair 4 x (8 / 2) per side: l = 2 for the DC gain, w for gm at about 11 uA a side.
-* - Mirror 16 / 4: weak inversion, so its output still holds gain with oa down at 0.23 V
-*   (light load, code 0).
-* - Tail 4 x (4 / 1), buffer current source 8 x (4 / 1), bias diode 2 x (4 / 1): ratios 2 and 4.
-* - Buffer 8 x (5 / 0.35) lvt (0.35 um is the lvt PMOS's shortest length): its gm (about
-*   0.3 to 0.5 mS) sets the pass gate's pole well above the loop's crossing.
-* - Decoupling 550 x cap_mim_m3_1 30 x 30 um = 1.0 nF, 0.495 mm2 (2.02 fF/um2 measured).
-* - Transmission gates 0.42 / 0.15 each side: the tap carries no current.
+* Sizes and why
+* - Pass device 96 x (5 / 0.15) lvt = 480 um, body at vreg: gate 1.41 V at ss, code 7 (0.706 V,
+*   7.1 mA); with the body at vss 1200 um were needed for the same gate voltage (scratch sweep of
+*   nfet_01v8_lvt in build/). Its gm (about 0.05 S at 2.75 mA, 0.13 S at 7.5 mA) sets the rail's
+*   pole with the decoupling.
+* - Input pair 4 x (8 / 2) per side at about 11.6 uA a side: l = 2 for the DC gain (gm about
+*   90 uS at ss, code 7); mirror 16 / 4 in weak inversion so that it keeps its gain with oa at
+*   0.23 V (legs off, code 0, ss). Tail 4 x (4 / 1) = 2 x bias, buffer source 8 x (4 / 1) = 4 x bias.
+* - Buffer 8 x (5 / 0.35) lvt (0.35 um is the lvt PMOS's shortest length) at 46 uA.
+* - Lag network 34 kohm and 9.1 pF: the mid-band gain (ripple on a load step about 1 / (1 + gain)
+*   of the open-loop follower's) against the loaded crossing (PM >= 61 deg at ff, idle, every code);
+*   the zero low enough for the light-load margin (>= 57.9 deg) and high enough for the start-up.
+* - Decoupling about 1.0 nF: nfet_01v8_lvt MOS capacitor, 11600 x (5 / 2), gate on vreg, source,
+*   drain and body at vss: 116000 um2 of gate, 5.5 / 6.6 / 7.3 fF/um2 at 0.40 / 0.55 / 0.75 V (tt,
+*   scratch ac deck): 0.64 / 0.77 / 0.85 nF; the kit's model gives it no gate current (0 A printed at
+*   0.38 to 0.79 V); its channel (l = 2) time constant, about 40 ps, keeps it effective for the
+*   pads' 100 ps charge pulses. Over it, in met3 / met4, 128 x cap_mim_m3_1 30 x 30 um = 0.233 nF
+*   (2.02 fF/um2). Footprint about 0.15 mm2 (the MOS array's gate area x 1.3 for contacts and taps,
+*   the MIM in the same footprint; an estimate, not drawn).
+* - Wire load: vreg's route to the two halves, estimated as two 150 um runs of 10 um met4 (the
+*   kit's technology LEF: 8.4 aF/um2 area, 36.7 aF/um edge): 48 fF, doubled for vias and
+*   neighbours: 0.1 pF, the 7 x 7 um cap_mim_m3_1 xcw. The same route is about 0.7 ohm a branch
+*   (0.047 ohm/sq), 2.6 mV at 3.75 mA a half: left to the lane top (not in this cell).
 *
-* Verified in this version (block bench benches/blocks/ldo/ldo_bench.py on the design-time
-* headers, schematic):
-* - dc, every corner, codes 0..7, loads none / 200 / 100 ohm: vreg within -0.92 % .. +1.54 % of
-*   the nominal scaled by vdd/1.8 V (ss), -0.68 .. +1.22 % (tt), -0.64 .. +1.11 % (ff); against
-*   the 1.8 V nominal -5.9 .. -3.5 % at ss and +3.5 .. +6.2 % at ff (the reference follows vdd).
-*   Quiescent current 120 to 124 uA (tt), 97 to 102 (ss), 163 to 168 (ff). en = 0: vreg 7.5 uV,
-*   vdd current 47 nA (ss), 5.9 nA (tt), 11 nA (ff).
-*
+* Figures (schematic; benches/blocks/ldo/ldo_bench.py on the design-time headers of `make
+* headers`; loads: none = legs off, 200 ohm = vreg/200 = PRBS, 100 ohm = vreg/100 = idle)
+* - dc (`ldo_bench.py dc C`, codes 0..7, the three loads): vreg within -0.68 .. +1.30 % (tt),
+*   -0.92 .. +1.78 % (ss), -0.66 .. +1.13 % (ff) of the nominal scaled by vdd / 1.8 V; against the
+*   1.8 V nominal -5.9 .. -3.3 % at ss and +4.3 .. +6.2 % at ff (the reference follows vdd).
+*   Quiescent current (vdd current minus the load's): 111 to 129 uA (tt), 92 to 107 (ss), 139 to
+*   160 (ff), rising with the code (the bleed). en = 0: vdd current 6 nA (tt), 49 nA (ss), 13 nA (ff).
+* - loop (`ldo_bench.py loop C --code S`: the loop broken at xi2's gate by 1 MH from vreg and 1 F
+*   from the ac source; phase margin light / PRBS / idle, deg): tt s0 61.0 / 71.1 / 64.4, s3 61.5 /
+*   71.0 / 66.2, s7 65.1 / 72.5 / 69.9; ss s0 63.2 / 78.0 / 71.2, s3 57.9 / 76.8 / 72.2, s7 61.4 /
+*   78.9 / 78.6; ff s0 60.4 / 68.0 / 61.3, s3 61.9 / 68.2 / 63.5, s7 65.7 / 69.5 / 66.5. Gain margin
+*   >= 16.3 dB. Crossing 0.28 to 0.84 MHz (light), 12.5 to 22 MHz (PRBS), 17.7 to 29.7 MHz (idle).
+* - start (`ldo_bench.py start C --code S`, en rising, idle load, to within 2 % of the DC point):
+*   code 3: 86 ns (tt), 312 (ss), 83 (ff); code 0: 517 / 491 / 355; code 7: 527 / 868 / 384. Away
+*   from code 3 the precharge misses z's operating point and the lag network's tail (34 kohm x
+*   9.1 pF) sets the time. vreg overshoots in the first 100 ns (to 0.70 V at ss, code 3): the input
+*   pair's tail kicks vref up as it turns on.
+* - step (`ldo_bench.py step C --code S`, idle 100 ohm -> PRBS 200 ohm plus 0.15 pC pulses at
+*   1.5 GHz, vreg peak-to-peak over 145 ns): code 3: 12.4 mV (tt), 14.9 (ss), 11.4 (ff); code 0:
+*   10.5 / 12.5 / 9.6; code 7: 15.5 / 18.3 / 14.2.
 .subckt tx_ldo_inv a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 .ends tx_ldo_inv
 
 .subckt tx_ldo_tg a y c cb vdd vss
-xn a c y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp a cb y vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn a c y vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp a cb y vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends tx_ldo_tg
+
+.subckt tx_ldo_tgw a y c cb vdd vss
+xn a c y vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp a cb y vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends tx_ldo_tgw
 
 .subckt tx_ldo en s0 s1 s2 vreg vdd vss
 * enable and code inverters
@@ -124,11 +160,9 @@ xg12 m45 n47 s1b s1 vdd vss tx_ldo_tg
 xg13 m67 n47 s1 s1b vdd vss tx_ldo_tg
 xg20 n03 vref s2b s2 vdd vss tx_ldo_tg
 xg21 n47 vref s2 s2b vdd vss tx_ldo_tg
-xcr vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
 * bias branch
 xbp pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
-xbr pb bx vss sky130_fd_pr__res_high_po_0p35 l=36
-xbn bx bx bs vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbr pb bs vss sky130_fd_pr__res_high_po_0p35 l=99
 xbs bs eni vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbpu pb eni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * error amplifier: PMOS lvt pair, NMOS mirror
@@ -137,19 +171,25 @@ xi1 d1 vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.5
 xi2 oa vreg tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=4 m=4
 xm1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm2 oa d1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrz oa z vss sky130_fd_pr__res_high_po_0p35 l=16
-xcz z vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
+xrz oa z vss sky130_fd_pr__res_high_po_0p35 l=33
+xczb z vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
+xcza za vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+xsza za eni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtgz za z eni enb vdd vss tx_ldo_tgw
+xszb z enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * buffer: PMOS lvt source follower (level shift up) into the pass gate
 xcs gp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8
 xsf vss oa gp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8
 xgoff gp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pass device, body tied to vreg (own p-well over deep n-well at vdd)
 xpass vdd gp vreg vreg sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=96
-*xdpw vreg vdd sky130_fd_pr__diode_pw2nd_05v5 area=800 perim=120
 * bleed and off switch
-xbl vreg bx bls vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3
-xbls bls eni vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3
+xbl vreg bls vss sky130_fd_pr__res_high_po_0p35 l=16
+xbls bls eni vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff vreg enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* decoupling
-xcd vreg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=550
+* decoupling (MOS capacitor under MIM in the same footprint) and the estimated wire load of
+* vreg's route to the two halves
+xcdn vss vreg vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=11600
+xcdm vreg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=128
+xcw vreg vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 .ends tx_ldo
