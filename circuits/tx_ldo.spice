@@ -12,24 +12,27 @@
 *   8.4 uA) from vdd through a PMOS switch (2 x 4 / 0.15, about 0.2 % of the string) to vss. Tap
 *   k = 0..7 sits 8 + k units above vss: (8 + k) / 36 x vdd = 0.40 + 0.05 k V at 1.8 V. Equal units
 *   keep the ratio free of the poly heads and of the sheet's corner. A binary tree of static
-*   transmission gates (s0, s1, s2; 1 / 0.15 each side) puts the tap on vref (no filter capacitor:
-*   a 1 pF one slowed the start-up, docs/failures/ldo-start-up-lag-capacitor.md).
+*   transmission gates (s0, s1, s2; 1 / 0.15 each side) puts the tap on vref, with 0.34 pF MIM
+*   (13 x 13 um) at vref: it slows the reference's rise at enable to a few tens of ns (a soft
+*   start: without it the rail overshot to 0.75 V at ss, code 3) and holds vref against the input
+*   pair's charge when the rail moves (the loaded phase margins rose by about 6 degrees with it).
 * - Error amplifier: PMOS lvt input pair (vref on xi1, vreg on xi2; n-well at vdd, whose body
 *   effect lifts the tail so that xi2 keeps 0.25 V across it with oa at 1.04 V at ss, code 7),
 *   NMOS mirror load, output oa. Lag network oa - 34 kohm (res_high_po) - z - 9.1 pF (MIM) - vss:
-*   the full DC gain (loop gain 29 to 37 dB) for the rail's accuracy and, above the network's zero
+*   the full DC gain (loop gain 22 to 37 dB) for the rail's accuracy and, above the network's zero
 *   (about 0.5 MHz), a flat mid-band gain of gm x 34 kohm, so that the rail's pole (the pass
 *   device's gm into the decoupling) is the loop's dominant pole at every load and the loop's
-*   crossing rises with the load (0.3 to 0.8 MHz with the legs off, 12 to 30 MHz loaded).
-* - Start-up precharge of the lag capacitor: it is split 2 : 3 (C_za, C_zb). With en = 0, C_za is
-*   held at vdd and z at vss; at en's rise a transmission gate (4 / 0.15) joins them and z starts at
-*   0.4 vdd, near its operating point at the nominal code (0.72 V at tt), instead of 0 V, from which
-*   it had to charge through the 34 kohm (docs/failures/ldo-start-up-lag-capacitor.md).
+*   crossing rises with the load (0.28 to 0.83 MHz with the legs off, 13 to 35 MHz loaded).
+* - Start-up precharge of the lag capacitor (28 units of 12.7 x 12.7 um, 0.326 pF each): 12 units
+*   sit on z, which en = 0 holds at vss; 9 units are held at vdd; 1 / 2 / 4 units are held at vdd
+*   or at vss as s0 / s1 / s2 is 1 or 0 (tx_ldo_pre). At en's rise transmission gates (4 / 0.15)
+*   join them all to z, which starts at (9 + s) / 28 x vdd (0.58 + 0.064 s V at tt), near its
+*   operating point at every code (0.52 + 0.07 s V at tt with the idle load), instead of 0 V, from
+*   which it had to charge through the 34 kohm (docs/failures/ldo-start-up-lag-capacitor.md).
 * - Buffer: PMOS lvt source follower (n-well at vdd) from oa onto the pass gate gp, its current
 *   source from vdd. It lifts oa by 0.37 (top) to 0.55 V (bottom), so gp reaches the 1.41 V that
 *   ss, code 7 and 7.1 mA need (vdd 1.71 V) while oa stays inside the amplifier's range (0.23 to
-*   1.04 V over every corner, code and load), and it gives the large pass gate a low-impedance drive
-*   (its pole above 100 MHz).
+*   1.04 V over every corner, code and load), and it gives the large pass gate a low-impedance drive.
 * - Pass device: NMOS lvt source follower from vdd; its body is tied to vreg (its own p-well over a
 *   deep n-well held at vdd). The p-well / deep n-well junction (vreg to vdd, reverse biased) is not
 *   in this netlist: the kit's diode model for it, placed here, pulled vreg to 1.1 V with no load in
@@ -39,7 +42,8 @@
 * - Bleed: res_high_po 16 um (about 17 kohm) with a switch from vreg: 24 to 48 uA (codes 0..7). It
 *   keeps the pass device's gm, and so the rail's pole, high enough with the legs off for the
 *   phase margin there (the crossing must stay above the lag network's zero).
-* - Off switches: xoff (vreg, 4 / 0.15), xgoff (gp), xbpu (pb to vdd), xszb (z), xsza (C_za to vdd).
+* - Off switches: xoff (vreg, 4 / 0.15), xgoff (gp), xbpu (pb to vdd), xszb (z), the precharge
+*   switches.
 *
 * Sizes and why
 * - Pass device 96 x (5 / 0.15) lvt = 480 um, body at vreg: gate 1.41 V at ss, code 7 (0.706 V,
@@ -50,16 +54,17 @@
 *   90 uS at ss, code 7); mirror 16 / 4 in weak inversion so that it keeps its gain with oa at
 *   0.23 V (legs off, code 0, ss). Tail 4 x (4 / 1) = 2 x bias, buffer source 8 x (4 / 1) = 4 x bias.
 * - Buffer 8 x (5 / 0.35) lvt (0.35 um is the lvt PMOS's shortest length) at 46 uA.
-* - Lag network 34 kohm and 9.1 pF: the mid-band gain (ripple on a load step about 1 / (1 + gain)
-*   of the open-loop follower's) against the loaded crossing (PM >= 61 deg at ff, idle, every code);
-*   the zero low enough for the light-load margin (>= 57.9 deg) and high enough for the start-up.
+* - Lag network 34 kohm and 9.1 pF: the mid-band gain (a load step's excursion is about
+*   1 / (1 + gain) of the open-loop follower's) against the loaded crossing (PM >= 66.7 deg idle);
+*   the zero low enough for the light-load margin (>= 58.6 deg).
 * - Decoupling about 1.0 nF: nfet_01v8_lvt MOS capacitor, 11600 x (5 / 2), gate on vreg, source,
 *   drain and body at vss: 116000 um2 of gate, 5.5 / 6.6 / 7.3 fF/um2 at 0.40 / 0.55 / 0.75 V (tt,
 *   scratch ac deck): 0.64 / 0.77 / 0.85 nF; the kit's model gives it no gate current (0 A printed at
 *   0.38 to 0.79 V); its channel (l = 2) time constant, about 40 ps, keeps it effective for the
 *   pads' 100 ps charge pulses. Over it, in met3 / met4, 128 x cap_mim_m3_1 30 x 30 um = 0.233 nF
 *   (2.02 fF/um2). Footprint about 0.15 mm2 (the MOS array's gate area x 1.3 for contacts and taps,
-*   the MIM in the same footprint; an estimate, not drawn).
+*   the MIM in the same footprint; an estimate, not drawn). The lag capacitor adds 0.005 mm2 of
+*   MIM.
 * - Wire load: vreg's route to the two halves, estimated as two 150 um runs of 10 um met4 (the
 *   kit's technology LEF: 8.4 aF/um2 area, 36.7 aF/um edge): 48 fF, doubled for vias and
 *   neighbours: 0.1 pF, the 7 x 7 um cap_mim_m3_1 xcw. The same route is about 0.7 ohm a branch
@@ -68,23 +73,27 @@
 * Figures (schematic; benches/blocks/ldo/ldo_bench.py on the design-time headers of `make
 * headers`; loads: none = legs off, 200 ohm = vreg/200 = PRBS, 100 ohm = vreg/100 = idle)
 * - dc (`ldo_bench.py dc C`, codes 0..7, the three loads): vreg within -0.68 .. +1.30 % (tt),
-*   -0.92 .. +1.78 % (ss), -0.66 .. +1.13 % (ff) of the nominal scaled by vdd / 1.8 V; against the
+*   -0.92 .. +1.79 % (ss), -0.66 .. +1.13 % (ff) of the nominal scaled by vdd / 1.8 V; against the
 *   1.8 V nominal -5.9 .. -3.3 % at ss and +4.3 .. +6.2 % at ff (the reference follows vdd).
 *   Quiescent current (vdd current minus the load's): 111 to 129 uA (tt), 92 to 107 (ss), 139 to
-*   160 (ff), rising with the code (the bleed). en = 0: vdd current 6 nA (tt), 49 nA (ss), 13 nA (ff).
+*   160 (ff), rising with the code (the bleed). en = 0: vdd current 8.5 nA (tt), 63 nA (ss), 21 nA
+*   (ff); vreg under 8 uV.
 * - loop (`ldo_bench.py loop C --code S`: the loop broken at xi2's gate by 1 MH from vreg and 1 F
-*   from the ac source; phase margin light / PRBS / idle, deg): tt s0 61.0 / 71.1 / 64.4, s3 61.5 /
-*   71.0 / 66.2, s7 65.1 / 72.5 / 69.9; ss s0 63.2 / 78.0 / 71.2, s3 57.9 / 76.8 / 72.2, s7 61.4 /
-*   78.9 / 78.6; ff s0 60.4 / 68.0 / 61.3, s3 61.9 / 68.2 / 63.5, s7 65.7 / 69.5 / 66.5. Gain margin
-*   >= 16.3 dB. Crossing 0.28 to 0.84 MHz (light), 12.5 to 22 MHz (PRBS), 17.7 to 29.7 MHz (idle).
+*   from the ac source, T = -v(vreg); phase margin light / PRBS / idle, deg): tt s0 61.4 / 78.3 /
+*   69.3, s3 62.0 / 77.1 / 68.5, s7 65.7 / 76.3 / 68.9; ss s0 63.7 / 84.9 / 76.6, s3 58.6 / 83.0 /
+*   75.0, s7 62.1 / 83.1 / 78.3; ff s0 60.7 / 76.1 / 67.4, s3 62.2 / 75.3 / 66.8, s7 66.0 / 74.5 /
+*   66.7. Gain margin >= 13.6 dB (ff, s7, idle). Crossing 0.28 to 0.83 MHz (light), 12.7 to
+*   24.8 MHz (PRBS), 19.7 to 34.8 MHz (idle).
 * - start (`ldo_bench.py start C --code S`, en rising, idle load, to within 2 % of the DC point):
-*   code 3: 86 ns (tt), 312 (ss), 83 (ff); code 0: 517 / 491 / 355; code 7: 527 / 868 / 384. Away
-*   from code 3 the precharge misses z's operating point and the lag network's tail (34 kohm x
-*   9.1 pF) sets the time. vreg overshoots in the first 100 ns (to 0.70 V at ss, code 3): the input
-*   pair's tail kicks vref up as it turns on.
+*   s0 / s3 / s7: 73 / 86 / 107 ns (tt), 114 / 161 / 229 (ss), 67 / 62 / 78 (ff). vreg overshoots in
+*   the first 100 ns: peak 0.58 / 0.68 / 0.75 V (tt), 0.51 / 0.60 / 0.70 (ss), 0.63 / 0.72 / 0.80
+*   (ff): the pass device charges the decoupling faster than the loop turns round.
 * - step (`ldo_bench.py step C --code S`, idle 100 ohm -> PRBS 200 ohm plus 0.15 pC pulses at
-*   1.5 GHz, vreg peak-to-peak over 145 ns): code 3: 12.4 mV (tt), 14.9 (ss), 11.4 (ff); code 0:
-*   10.5 / 12.5 / 9.6; code 7: 15.5 / 18.3 / 14.2.
+*   1.5 GHz, vreg peak-to-peak over 145 ns): s0 / s3 / s7: 9.9 / 11.7 / 14.5 mV (tt), 11.8 / 14.0 /
+*   17.2 (ss), 9.0 / 10.6 / 13.2 (ff).
+* - zout (`ldo_bench.py zout C`, code 3, idle load): |Zout| 0.16 ohm at 1 kHz (tt), peak 5.3 ohm
+*   at 41 MHz (tt), 6.5 at 31 MHz (ss), 4.6 at 47 MHz (ff); 0.11 ohm at 1.5 GHz.
+* - Each run costs 1 to 15 CPU s (its BENCH line).
 .subckt tx_ldo_inv a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -99,6 +108,25 @@ xp a cb y vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn a c y vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp a cb y vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends tx_ldo_tgw
+
+* precharge of one code-weighted part c of the lag capacitor: while en = 0 (eni low) c is held at
+* vdd if the code bit b is 1 and at vss if it is 0; while en = 1 c is joined to z
+.subckt tx_ldo_pre c b eni z vdd vss
+xib eni enb vdd vss tx_ldo_inv
+* NAND(enb, b): low (PMOS on) when en = 0 and b = 1
+xna1 pg enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xna2 pg b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xna3 pg enb na vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xna4 na b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NOR(eni, b): high (NMOS on) when en = 0 and b = 0
+xno1 no eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xno2 ng b no vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xno3 ng eni vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xno4 ng b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd c ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtg c z eni enb vdd vss tx_ldo_tgw
+.ends tx_ldo_pre
 
 .subckt tx_ldo en s0 s1 s2 vreg vdd vss
 * enable and code inverters
@@ -160,6 +188,7 @@ xg12 m45 n47 s1b s1 vdd vss tx_ldo_tg
 xg13 m67 n47 s1 s1b vdd vss tx_ldo_tg
 xg20 n03 vref s2b s2 vdd vss tx_ldo_tg
 xg21 n47 vref s2 s2b vdd vss tx_ldo_tg
+xcr vref vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 * bias branch
 xbp pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 xbr pb bs vss sky130_fd_pr__res_high_po_0p35 l=99
@@ -172,11 +201,19 @@ xi2 oa vreg tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.5
 xm1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm2 oa d1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrz oa z vss sky130_fd_pr__res_high_po_0p35 l=33
-xczb z vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
-xcza za vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+* lag capacitor in 28 units of 12.7 x 12.7 um: 12 on z, 9 precharged to vdd, 1 / 2 / 4 precharged
+* to vdd or vss by s0 / s1 / s2 while en = 0, all joined to z while en = 1
+xczz z vss sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7 m=12
+xszb z enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcza za vss sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7 m=9
 xsza za eni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtgz za z eni enb vdd vss tx_ldo_tgw
-xszb z enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcz0 zc0 vss sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7 m=1
+xcz1 zc1 vss sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7 m=2
+xcz2 zc2 vss sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7 m=4
+xpc0 zc0 s0 eni z vdd vss tx_ldo_pre
+xpc1 zc1 s1 eni z vdd vss tx_ldo_pre
+xpc2 zc2 s2 eni z vdd vss tx_ldo_pre
 * buffer: PMOS lvt source follower (level shift up) into the pass gate
 xcs gp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8
 xsf vss oa gp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8

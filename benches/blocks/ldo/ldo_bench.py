@@ -17,10 +17,12 @@ TEST is one of
          folder) by 1 MH from vreg to that gate and 1 F from the gate to the ac source; T = -v(vreg).
          Prints T at DC, the unity-gain frequency, phase margin and gain margin.
   start  en rising (100 ps edge through the block's own inverters) with the idle load
-         (100 ohm); the settling time to within 2 % of the DC operating point at that load.
+         (100 ohm); the settling time to within 2 % of the DC operating point at that load,
+         and vreg's peak on the way.
   step   from the DC operating point at the idle load, the load steps to the PRBS load (100 ->
          200 ohm in 20 ps) and 0.15 pC triangular pulses (100 ps wide) every 1/1.5 GHz start
-         1 ns later; vreg peak-to-peak over 150 ns.
+         1 ns later; vreg peak-to-peak over 145 ns.
+  zout   |Zout| of vreg at the idle load (1 A ac into vreg), 1 kHz to 3 GHz.
 Bad input (an unknown test, corner or code, a missing file, a failed simulation or an unparsed
 output) exits non-zero with a message.
 """
@@ -191,7 +193,8 @@ echo FINAL $&v(vreg)
     if len(bad) and bad[-1] == len(t) - 1:
         fail(f"start: vreg not within 2 % of {vf:.4f} V by 1.5 us ({v[-1]:.4f})")
     ts = t[bad[-1] + 1] - ten if len(bad) else 0.0
-    print(f"RESULT start corner={a.corner} code={a.code} final_V={vf:.4f} settle_2pct_ns={ts * 1e9:.0f}")
+    print(f"RESULT start corner={a.corner} code={a.code} final_V={vf:.4f} settle_2pct_ns={ts * 1e9:.0f} "
+          f"peak_V={v.max():.4f}")
 
 
 def test_step(a, run):
@@ -221,9 +224,32 @@ wrdata step.txt v(vreg)
           f"max_V={v.max():.4f} pp_mV={1e3 * (v.max() - v.min()):.1f} end_V={v[-1]:.4f}")
 
 
+def test_zout(a, run):
+    deck = deck_head(a.corner, a.circuit, "tx_ldo output impedance") + f"""ven en 0 {{vdd}}
+{codes_src(a.code)}
+rl vreg 0 100
+x1 en s0 s1 s2 vreg vdd 0 tx_ldo
+iac 0 vreg dc 0 ac 1
+.control
+ac dec 50 1e3 3e9
+wrdata zout.txt v(vreg)
+.endc
+.end
+"""
+    ngspice(run, "zout", deck)
+    d = load(run, "zout.txt")
+    f, z = d[:, 0], np.abs(d[:, 1] + 1j * d[:, 2])
+    at = " ".join(f"z_{lab}_ohm={np.interp(fx, f, z):.3f}" for lab, fx in
+                  (("1k", 1e3), ("1M", 1e6), ("10M", 1e7), ("100M", 1e8), ("1.5G", 1.5e9)))
+    m = (f >= 1e7) & (f <= 1.5e9)
+    i = int(np.argmax(np.where(m, z, 0)))
+    print(f"RESULT zout corner={a.corner} code={a.code} (idle load, 1 A ac into vreg) {at} "
+          f"max_10M_1.5G_ohm={z[i]:.3f} at_MHz={f[i] / 1e6:.1f} max_ohm={z.max():.3f} at_MHz={f[int(np.argmax(z))] / 1e6:.3f}")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("test", choices=["dc", "loop", "start", "step"])
+    ap.add_argument("test", choices=["dc", "loop", "start", "step", "zout"])
     ap.add_argument("corner")
     ap.add_argument("--code", type=int, default=3)
     ap.add_argument("--run", default=None)
@@ -239,7 +265,7 @@ def main():
     run = Path(a.run or REPO / "build" / "ldo_bench" / f"{a.test}_{a.corner}_{a.code}").resolve()
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(SPICEINIT)
-    {"dc": test_dc, "loop": test_loop, "start": test_start, "step": test_step}[a.test](a, run)
+    {"dc": test_dc, "loop": test_loop, "start": test_start, "step": test_step, "zout": test_zout}[a.test](a, run)
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"BENCH: CPU {ru.ru_utime + ru.ru_stime:.1f} s (ngspice, {a.test} {a.corner})")
 
