@@ -37,8 +37,9 @@
 *   deep n-well held at vdd). The p-well / deep n-well junction (vreg to vdd, reverse biased) is not
 *   in this netlist: the kit's diode model for it, placed here, pulled vreg to 1.1 V with no load in
 *   the operating point (not understood; the diode alone behaves), so it is left out.
-* - Bias: vdd - PMOS lvt diode pb (2 x 4 / 1) - res_high_po 99 um (about 100 kohm) - switch - vss:
-*   about 11.6 uA at tt. pb feeds the tail (x2) and the buffer (x4).
+* - Bias: vdd - PMOS lvt diode pb (2 x 4 / 1) - res_high_po 118 um (about 118 kohm) - switch -
+*   vss: about 10 uA at tt. pb feeds the tail (x2) and the buffer (x4). The resistor sets the
+*   quiescent current's spread over the corners (83 uA at ss to 146 uA at ff, below).
 * - Bleed: res_high_po 16 um (about 17 kohm) with a switch from vreg: 24 to 48 uA (codes 0..7). It
 *   keeps the pass device's gm, and so the rail's pole, high enough with the legs off for the
 *   phase margin there (the crossing must stay above the lag network's zero).
@@ -50,13 +51,13 @@
 *   7.1 mA); with the body at vss 1200 um were needed for the same gate voltage (scratch sweep of
 *   nfet_01v8_lvt in build/). Its gm (about 0.05 S at 2.75 mA, 0.13 S at 7.5 mA) sets the rail's
 *   pole with the decoupling.
-* - Input pair 4 x (8 / 2) per side at about 11.6 uA a side: l = 2 for the DC gain (gm about
-*   90 uS at ss, code 7); mirror 16 / 4 in weak inversion so that it keeps its gain with oa at
+* - Input pair 4 x (8 / 2) per side at about 10 uA a side: l = 2 for the DC gain (gm about
+*   90 uS at ss, code 7, before the bias was cut by 16 %); mirror 16 / 4 in weak inversion so that it keeps its gain with oa at
 *   0.23 V (legs off, code 0, ss). Tail 4 x (4 / 1) = 2 x bias, buffer source 8 x (4 / 1) = 4 x bias.
-* - Buffer 8 x (5 / 0.35) lvt (0.35 um is the lvt PMOS's shortest length) at 46 uA.
+* - Buffer 8 x (5 / 0.35) lvt (0.35 um is the lvt PMOS's shortest length) at about 40 uA.
 * - Lag network 34 kohm and 9.1 pF: the mid-band gain (a load step's excursion is about
-*   1 / (1 + gain) of the open-loop follower's) against the loaded crossing (PM >= 66.7 deg idle);
-*   the zero low enough for the light-load margin (>= 58.6 deg).
+*   1 / (1 + gain) of the open-loop follower's) against the loaded crossing (PM >= 70.6 deg idle);
+*   the zero low enough for the light-load margin (>= 57.5 deg).
 * - Decoupling about 1.0 nF: nfet_01v8_lvt MOS capacitor, 11600 x (5 / 2), gate on vreg, source,
 *   drain and body at vss: 116000 um2 of gate, 5.5 / 6.6 / 7.3 fF/um2 at 0.40 / 0.55 / 0.75 V (tt,
 *   scratch ac deck): 0.64 / 0.77 / 0.85 nF; the kit's model gives it no gate current (0 A printed at
@@ -72,28 +73,30 @@
 *
 * Figures (schematic; benches/blocks/ldo/ldo_bench.py on the design-time headers of `make
 * headers`; loads: none = legs off, 200 ohm = vreg/200 = PRBS, 100 ohm = vreg/100 = idle)
-* - dc (`ldo_bench.py dc C`, codes 0..7, the three loads): vreg within -0.68 .. +1.30 % (tt),
-*   -0.92 .. +1.79 % (ss), -0.66 .. +1.13 % (ff) of the nominal scaled by vdd / 1.8 V; against the
-*   1.8 V nominal -5.9 .. -3.3 % at ss and +4.3 .. +6.2 % at ff (the reference follows vdd).
-*   Quiescent current (vdd current minus the load's): 111 to 129 uA (tt), 92 to 107 (ss), 139 to
-*   160 (ff), rising with the code (the bleed). en = 0: vdd current 8.5 nA (tt), 63 nA (ss), 21 nA
+* - dc (`ldo_bench.py dc C`, codes 0..7, the three loads): vreg within -0.72 .. +1.17 % (tt),
+*   -0.97 .. +1.52 % (ss), -0.70 .. +1.02 % (ff) of the nominal scaled by vdd / 1.8 V; against the
+*   1.8 V nominal -5.9 .. -3.6 % at ss and +4.3 .. +6.1 % at ff (the reference follows vdd).
+*   Quiescent current (vdd current minus the load's): 100 to 118 uA (tt), 83 to 98 (ss), 124 to
+*   146 (ff), rising with the code (the bleed). en = 0: vdd current 8.5 nA (tt), 63 nA (ss), 21 nA
 *   (ff); vreg under 8 uV.
 * - loop (`ldo_bench.py loop C --code S`: the loop broken at xi2's gate by 1 MH from vreg and 1 F
-*   from the ac source, T = -v(vreg); phase margin light / PRBS / idle, deg): tt s0 61.4 / 78.3 /
-*   69.3, s3 62.0 / 77.1 / 68.5, s7 65.7 / 76.3 / 68.9; ss s0 63.7 / 84.9 / 76.6, s3 58.6 / 83.0 /
-*   75.0, s7 62.1 / 83.1 / 78.3; ff s0 60.7 / 76.1 / 67.4, s3 62.2 / 75.3 / 66.8, s7 66.0 / 74.5 /
-*   66.7. Gain margin >= 13.6 dB (ff, s7, idle). Crossing 0.28 to 0.83 MHz (light), 12.7 to
-*   24.8 MHz (PRBS), 19.7 to 34.8 MHz (idle).
+*   from the ac source, T = -v(vreg); phase margin light / PRBS / idle, deg): tt s0 59.6 / 81.7 /
+*   73.6, s3 61.0 / 80.7 / 72.9, s7 64.8 / 80.0 / 73.4; ss s0 59.3 / 88.8 / 81.5, s3 57.5 / 87.1 /
+*   80.0, s7 61.2 / 87.4 / 83.8; ff s0 59.3 / 79.1 / 71.1, s3 61.2 / 78.4 / 70.6, s7 65.2 / 77.8 /
+*   70.7. Gain margin >= 14.7 dB (ff, s7, idle). Crossing 0.27 to 0.78 MHz (light), 11.3 to
+*   22.6 MHz (PRBS), 17.5 to 31.7 MHz (idle).
 * - start (`ldo_bench.py start C --code S`, en rising, idle load, to within 2 % of the DC point):
-*   s0 / s3 / s7: 73 / 86 / 107 ns (tt), 114 / 161 / 229 (ss), 67 / 62 / 78 (ff). vreg overshoots in
-*   the first 100 ns: peak 0.58 / 0.68 / 0.75 V (tt), 0.51 / 0.60 / 0.70 (ss), 0.63 / 0.72 / 0.80
+*   s0 / s3 / s7: 74 / 86 / 109 ns (tt), 121 / 186 / 280 (ss), 67 / 63 / 78 (ff). vreg overshoots in
+*   the first 100 ns: peak 0.56 / 0.67 / 0.76 V (tt), 0.50 / 0.60 / 0.70 (ss), 0.61 / 0.72 / 0.81
 *   (ff): the pass device charges the decoupling faster than the loop turns round.
 * - step (`ldo_bench.py step C --code S`, idle 100 ohm -> PRBS 200 ohm plus 0.15 pC pulses at
-*   1.5 GHz, vreg peak-to-peak over 145 ns): s0 / s3 / s7: 9.9 / 11.7 / 14.5 mV (tt), 11.8 / 14.0 /
-*   17.2 (ss), 9.0 / 10.6 / 13.2 (ff).
-* - zout (`ldo_bench.py zout C`, code 3, idle load): |Zout| 0.16 ohm at 1 kHz (tt), peak 5.3 ohm
-*   at 41 MHz (tt), 6.5 at 31 MHz (ss), 4.6 at 47 MHz (ff); 0.11 ohm at 1.5 GHz.
-* - Each run costs 1 to 15 CPU s (its BENCH line).
+*   1.5 GHz, vreg peak-to-peak over 145 ns): s0 / s3 / s7: 10.4 / 12.3 / 15.3 mV (tt), 12.5 / 14.8 /
+*   18.1 (ss), 9.4 / 11.1 / 13.9 (ff).
+* - zout (`ldo_bench.py zout C`, code 3, idle load): |Zout| 0.16 ohm at 1 kHz (tt), peak 5.5 ohm
+*   at 37 MHz (tt), 6.7 at 30 MHz (ss), 4.7 at 45 MHz (ff); 0.11 ohm at 1.5 GHz.
+* - Each run costs 1 to 15 CPU s (its BENCH line). Not run: mismatch (the input pair's offset adds
+*   to the rail's error), supply rejection, a vdd ramp.
+*
 .subckt tx_ldo_inv a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -191,7 +194,7 @@ xg21 n47 vref s2 s2b vdd vss tx_ldo_tg
 xcr vref vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 * bias branch
 xbp pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
-xbr pb bs vss sky130_fd_pr__res_high_po_0p35 l=99
+xbr pb bs vss sky130_fd_pr__res_high_po_0p35 l=118
 xbs bs eni vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbpu pb eni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * error amplifier: PMOS lvt pair, NMOS mirror
