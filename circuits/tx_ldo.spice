@@ -19,10 +19,10 @@
 * - Error amplifier: PMOS lvt input pair (vref on xi1, vreg on xi2; n-well at vdd, whose body
 *   effect lifts the tail so that xi2 keeps 0.25 V across it with oa at 1.04 V at ss, code 7),
 *   NMOS mirror load, output oa. Lag network oa - 34 kohm (res_high_po) - z - 9.1 pF (MIM) - vss:
-*   the full DC gain (loop gain 22 to 37 dB) for the rail's accuracy and, above the network's zero
+*   the full DC gain (loop gain 25 to 37 dB) for the rail's accuracy and, above the network's zero
 *   (about 0.5 MHz), a flat mid-band gain of gm x 34 kohm, so that the rail's pole (the pass
 *   device's gm into the decoupling) is the loop's dominant pole at every load and the loop's
-*   crossing rises with the load (0.28 to 0.83 MHz with the legs off, 13 to 35 MHz loaded).
+*   crossing rises with the load (0.27 to 0.78 MHz with the legs off, 11 to 32 MHz loaded).
 * - Start-up precharge of the lag capacitor (28 units of 12.7 x 12.7 um, 0.326 pF each): 12 units
 *   sit on z, which en = 0 holds at vss; 9 units are held at vdd; 1 / 2 / 4 units are held at vdd
 *   or at vss as s0 / s1 / s2 is 1 or 0 (tx_ldo_pre). At en's rise transmission gates (4 / 0.15)
@@ -40,7 +40,8 @@
 * - Bias: vdd - PMOS lvt diode pb (2 x 4 / 1) - res_high_po 118 um (about 118 kohm) - switch -
 *   vss: about 10 uA at tt. pb feeds the tail (x2) and the buffer (x4). The resistor sets the
 *   quiescent current's spread over the corners (83 uA at ss to 146 uA at ff, below).
-* - Bleed: res_high_po 16 um (about 17 kohm) with a switch from vreg: 24 to 48 uA (codes 0..7). It
+* - Bleed: res_high_po 16 um (about 17 kohm) with a switch from vreg: vreg / 17 kohm, about 23 to 52 uA over the codes
+*   and corners. It
 *   keeps the pass device's gm, and so the rail's pole, high enough with the legs off for the
 *   phase margin there (the crossing must stay above the lag network's zero).
 * - Off switches: xoff (vreg, 4 / 0.15), xgoff (gp), xbpu (pb to vdd), xszb (z), the precharge
