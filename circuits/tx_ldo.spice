@@ -40,10 +40,10 @@
 * - Bias: vdd - PMOS lvt diode pb (2 x 4 / 1) - res_high_po 118 um (about 118 kohm) - switch -
 *   vss: about 10 uA at tt. pb feeds the tail (x2) and the buffer (x4). The resistor sets the
 *   quiescent current's spread over the corners (83 uA at ss to 146 uA at ff, below).
-* - Bleed: res_high_po 16 um (about 17 kohm) with a switch from vreg: vreg / 17 kohm, about 23 to 52 uA over the codes
-*   and corners. It
-*   keeps the pass device's gm, and so the rail's pole, high enough with the legs off for the
-*   phase margin there (the crossing must stay above the lag network's zero).
+* - Bleed: res_high_po 16 um (about 17 kohm) with a switch from vreg: vreg / 17 kohm, about 23 to
+*   52 uA over the codes and corners. It keeps the pass device's gm, and so the rail's pole, high
+*   enough with the legs off for the phase margin there (the crossing must stay above the lag
+*   network's zero).
 * - Off switches: xoff (vreg, 4 / 0.15), xgoff (gp), xbpu (pb to vdd), xszb (z), the precharge
 *   switches.
 *
