@@ -35,8 +35,11 @@
 *   1.04 V over every corner, code and load), and it gives the large pass gate a low-impedance drive.
 * - Pass device: NMOS lvt source follower from vdd; its body is tied to vreg (its own p-well over a
 *   deep n-well held at vdd). The p-well / deep n-well junction (vreg to vdd, reverse biased) is not
-*   in this netlist: the kit's diode model for it, placed here, pulled vreg to 1.1 V with no load in
-*   the operating point (not understood; the diode alone behaves), so it is left out.
+*   in this netlist: sky130_fd_pr__diode_pw2nd_05v5 (which the kit's model file describes as an n+
+*   to p-well diode), placed here with 800 um2, first pulled vreg to 1.1 V with no load in the
+*   operating point and, in the present netlist, kept the dc bench from finishing in 10 minutes
+*   (the diode alone behaves in a sweep); it is left out. Its capacitance, about 0.1 pF to vdd, is
+*   small beside the 1 nF decoupling.
 * - Bias: vdd - PMOS lvt diode pb (2 x 4 / 1) - res_high_po 118 um (about 118 kohm) - switch -
 *   vss: about 10 uA at tt. pb feeds the tail (x2) and the buffer (x4). The resistor sets the
 *   quiescent current's spread over the corners (83 uA at ss to 146 uA at ff, below).
