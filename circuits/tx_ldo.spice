@@ -8,10 +8,11 @@
 * pulled to vss).
 *
 * Topology
-* - Reference: 36 equal res_high_po_0p35 units (l = 5 um, 5.94 kohm each at tt, 214 kohm in all,
-*   8.4 uA) from vdd through a PMOS switch (2 x 4 / 0.15, about 0.2 % of the string) to vss. Tap
+* - Reference: 36 equal res_high_po_1p41 units (l = 20 um, 4.88 kohm each at tt, 176 kohm in all,
+*   10.2 uA) from vdd through a PMOS switch (2 x 4 / 0.15, about 0.2 % of the string) to vss. Tap
 *   k = 0..7 sits 8 + k units above vss: (8 + k) / 36 x vdd = 0.40 + 0.05 k V at 1.8 V. Equal units
-*   keep the ratio free of the poly heads and of the sheet's corner. A binary tree of static
+*   keep the ratio free of the poly heads and of the sheet's corner; 1.41 um wide units for the
+*   ratio's mismatch (0.35 / 5 um units gave vref a sigma of 2.63 mV at code 3, these 0.63 mV). A binary tree of static
 *   transmission gates (s0, s1, s2; 1 / 0.15 each side) puts the tap on vref, with 0.34 pF MIM
 *   (13 x 13 um) at vref: it slows the reference's rise at enable to a few tens of ns (a soft
 *   start: without it the rail overshot to 0.75 V at ss, code 3) and holds vref against the input
@@ -77,29 +78,31 @@
 *
 * Figures (schematic; benches/blocks/ldo/ldo_bench.py on the design-time headers of `make
 * headers`; loads: none = legs off, 200 ohm = vreg/200 = PRBS, 100 ohm = vreg/100 = idle)
-* - dc (`ldo_bench.py dc C`, codes 0..7, the three loads): vreg within -0.72 .. +1.17 % (tt),
-*   -0.97 .. +1.52 % (ss), -0.70 .. +1.02 % (ff) of the nominal scaled by vdd / 1.8 V; against the
-*   1.8 V nominal -5.9 .. -3.6 % at ss and +4.3 .. +6.1 % at ff (the reference follows vdd).
-*   Quiescent current (vdd current minus the load's): 100 to 118 uA (tt), 83 to 98 (ss), 124 to
-*   146 (ff), rising with the code (the bleed). en = 0: vdd current 8.5 nA (tt), 63 nA (ss), 21 nA
+* - dc (`ldo_bench.py dc C`, codes 0..7, the three loads): vreg within -0.76 .. +1.13 % (tt),
+*   -1.01 .. +1.48 % (ss), -0.74 .. +0.98 % (ff) of the nominal scaled by vdd / 1.8 V; against the
+*   1.8 V nominal -6.0 .. -3.6 % at ss and +4.2 .. +6.0 % at ff (the reference follows vdd).
+*   Quiescent current (vdd current minus the load's): 102 to 120 uA (tt), 84 to 100 (ss), 127 to
+*   149 (ff), rising with the code (the bleed). en = 0: vdd current 8.5 nA (tt), 63 nA (ss), 21 nA
 *   (ff); vreg under 8 uV.
+* - mismatch (scratch decks under build/: the tt design-time header with MC_MM_SWITCH = 1, seeds
+*   1..16, code 3, idle load; not a block-bench test): vreg sigma 1.64 mV (0.30 %), of which vref
+*   0.63 mV and the amplifier's offset (vreg - vref) 1.71 mV.
 * - loop (`ldo_bench.py loop C --code S`: the loop broken at xi2's gate by 1 MH from vreg and 1 F
-*   from the ac source, T = -v(vreg); phase margin light / PRBS / idle, deg): tt s0 59.6 / 81.7 /
-*   73.6, s3 61.0 / 80.7 / 72.9, s7 64.8 / 80.0 / 73.4; ss s0 59.3 / 88.8 / 81.5, s3 57.5 / 87.1 /
-*   80.0, s7 61.2 / 87.4 / 83.8; ff s0 59.3 / 79.1 / 71.1, s3 61.2 / 78.4 / 70.6, s7 65.2 / 77.8 /
-*   70.7. Gain margin >= 14.7 dB (ff, s7, idle). Crossing 0.27 to 0.78 MHz (light), 11.3 to
-*   22.6 MHz (PRBS), 17.5 to 31.7 MHz (idle).
+*   from the ac source, T = -v(vreg); phase margin light / PRBS / idle, deg): tt s0 59.7 / 81.2 /
+*   73.0, s3 61.0 / 80.1 / 72.3, s7 64.9 / 79.5 / 72.9; ss s0 59.3 / 88.4 / 80.9, s3 57.6 / 86.6 /
+*   79.5, s7 61.3 / 87.0 / 83.3; ff s0 59.4 / 78.4 / 70.2, s3 61.3 / 77.6 / 69.8, s7 65.4 / 77.0 /
+*   69.9. Gain margin >= 14.0 dB (ff, s7, idle). Crossing 0.27 to 0.78 MHz (light), 11.4 to
+*   22.8 MHz (PRBS), 17.7 to 31.9 MHz (idle). DC loop gain 25 to 37 dB.
 * - start (`ldo_bench.py start C --code S`, en rising, idle load, to within 2 % of the DC point):
-*   s0 / s3 / s7: 74 / 86 / 109 ns (tt), 121 / 186 / 280 (ss), 67 / 63 / 78 (ff). vreg overshoots in
-*   the first 100 ns: peak 0.56 / 0.67 / 0.76 V (tt), 0.50 / 0.60 / 0.70 (ss), 0.61 / 0.72 / 0.81
+*   s0 / s3 / s7: 72 / 73 / 98 ns (tt), 116 / 173 / 263 (ss), 66 / 61 / 69 (ff). vreg overshoots in
+*   the first 100 ns: peak 0.56 / 0.68 / 0.77 V (tt), 0.50 / 0.59 / 0.70 (ss), 0.62 / 0.73 / 0.83
 *   (ff): the pass device charges the decoupling faster than the loop turns round.
 * - step (`ldo_bench.py step C --code S`, idle 100 ohm -> PRBS 200 ohm plus 0.15 pC pulses at
-*   1.5 GHz, vreg peak-to-peak over 145 ns): s0 / s3 / s7: 10.4 / 12.3 / 15.3 mV (tt), 12.5 / 14.8 /
-*   18.1 (ss), 9.4 / 11.1 / 13.9 (ff).
+*   1.5 GHz, vreg peak-to-peak over 145 ns): s0 / s3 / s7: 10.4 / 12.3 / 15.2 mV (tt), 12.4 / 14.8 /
+*   18.1 (ss), 9.4 / 11.1 / 13.8 (ff).
 * - zout (`ldo_bench.py zout C`, code 3, idle load): |Zout| 0.16 ohm at 1 kHz (tt), peak 5.5 ohm
 *   at 37 MHz (tt), 6.7 at 30 MHz (ss), 4.7 at 45 MHz (ff); 0.11 ohm at 1.5 GHz.
-* - Each run costs 1 to 15 CPU s (its BENCH line). Not run: mismatch (the input pair's offset adds
-*   to the rail's error), supply rejection, a vdd ramp.
+* - Each run costs 1 to 15 CPU s (its BENCH line). Not run: supply rejection, a vdd ramp.
 *
 .subckt tx_ldo_inv a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -144,42 +147,42 @@ xis1 s1 s1b vdd vss tx_ldo_inv
 xis2 s2 s2b vdd vss tx_ldo_inv
 * reference divider of vdd, switched at the top
 xdsw dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
-xr0 rd1 vss vss sky130_fd_pr__res_high_po_0p35 l=5
-xr1 rd2 rd1 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr2 rd3 rd2 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr3 rd4 rd3 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr4 rd5 rd4 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr5 rd6 rd5 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr6 rd7 rd6 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr7 t0 rd7 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr8 t1 t0 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr9 t2 t1 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr10 t3 t2 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr11 t4 t3 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr12 t5 t4 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr13 t6 t5 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr14 t7 t6 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr15 rd16 t7 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr16 rd17 rd16 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr17 rd18 rd17 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr18 rd19 rd18 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr19 rd20 rd19 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr20 rd21 rd20 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr21 rd22 rd21 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr22 rd23 rd22 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr23 rd24 rd23 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr24 rd25 rd24 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr25 rd26 rd25 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr26 rd27 rd26 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr27 rd28 rd27 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr28 rd29 rd28 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr29 rd30 rd29 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr30 rd31 rd30 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr31 rd32 rd31 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr32 rd33 rd32 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr33 rd34 rd33 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr34 rd35 rd34 vss sky130_fd_pr__res_high_po_0p35 l=5
-xr35 dtop rd35 vss sky130_fd_pr__res_high_po_0p35 l=5
+xr0 rd1 vss vss sky130_fd_pr__res_high_po_1p41 l=20
+xr1 rd2 rd1 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr2 rd3 rd2 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr3 rd4 rd3 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr4 rd5 rd4 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr5 rd6 rd5 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr6 rd7 rd6 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr7 t0 rd7 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr8 t1 t0 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr9 t2 t1 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr10 t3 t2 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr11 t4 t3 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr12 t5 t4 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr13 t6 t5 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr14 t7 t6 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr15 rd16 t7 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr16 rd17 rd16 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr17 rd18 rd17 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr18 rd19 rd18 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr19 rd20 rd19 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr20 rd21 rd20 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr21 rd22 rd21 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr22 rd23 rd22 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr23 rd24 rd23 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr24 rd25 rd24 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr25 rd26 rd25 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr26 rd27 rd26 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr27 rd28 rd27 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr28 rd29 rd28 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr29 rd30 rd29 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr30 rd31 rd30 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr31 rd32 rd31 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr32 rd33 rd32 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr33 rd34 rd33 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr34 rd35 rd34 vss sky130_fd_pr__res_high_po_1p41 l=20
+xr35 dtop rd35 vss sky130_fd_pr__res_high_po_1p41 l=20
 * tap select tree
 xg00 t0 m01 s0b s0 vdd vss tx_ldo_tg
 xg01 t1 m01 s0 s0b vdd vss tx_ldo_tg
