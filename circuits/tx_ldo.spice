@@ -102,7 +102,11 @@
 *   18.1 (ss), 9.4 / 11.1 / 13.8 (ff).
 * - zout (`ldo_bench.py zout C`, code 3, idle load): |Zout| 0.16 ohm at 1 kHz (tt), peak 5.5 ohm
 *   at 37 MHz (tt), 6.7 at 30 MHz (ss), 4.7 at 45 MHz (ff); 0.11 ohm at 1.5 GHz.
-* - Each run costs 1 to 15 CPU s (its BENCH line). Not run: supply rejection, a vdd ramp.
+* - psrr (`ldo_bench.py psrr C`, code 3, idle load): vreg / vdd -10.3 dB from 1 kHz to about 1 MHz
+*   at every corner, the divider's own ratio (11 / 36: the rail follows vdd by design), -12 to
+*   -13.5 dB at 10 MHz, -19 to -22 dB at 100 MHz, -51 to -53 dB at 1.5 GHz (the decoupling).
+* - Each run costs 1 to 15 CPU s (its BENCH line). Not run: a vdd ramp, the rail with the real legs
+*   (the bench ls_driver's).
 *
 .subckt tx_ldo_inv a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

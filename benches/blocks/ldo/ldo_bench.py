@@ -23,6 +23,7 @@ TEST is one of
          200 ohm in 20 ps) and 0.15 pC triangular pulses (100 ps wide) every 1/1.5 GHz start
          1 ns later; vreg peak-to-peak over 145 ns.
   zout   |Zout| of vreg at the idle load (1 A ac into vreg), 1 kHz to 3 GHz.
+  psrr   vreg / vdd at the idle load (1 V ac on vdd; en and the code from ideal dc sources).
 Bad input (an unknown test, corner or code, a missing file, a failed simulation or an unparsed
 output) exits non-zero with a message.
 """
@@ -247,9 +248,33 @@ wrdata zout.txt v(vreg)
           f"max_10M_1.5G_ohm={z[i]:.3f} at_MHz={f[i] / 1e6:.1f} max_ohm={z.max():.3f} at_MHz={f[int(np.argmax(z))] / 1e6:.3f}")
 
 
+def test_psrr(a, run):
+    deck = deck_head(a.corner, a.circuit, "tx_ldo supply rejection").replace(
+        "vdd vdd 0 {vdd}\n", "vdd vdd 0 dc {vdd} ac 1\n") + f"""ven en 0 {{vdd}}
+{codes_src(a.code)}
+rl vreg 0 100
+x1 en s0 s1 s2 vreg vdd 0 tx_ldo
+.control
+ac dec 50 1e3 3e9
+wrdata psrr.txt v(vreg)
+.endc
+.end
+"""
+    if "ac 1" not in deck:
+        fail("psrr: the supply line was not found in the deck")
+    ngspice(run, "psrr", deck)
+    d = load(run, "psrr.txt")
+    f, g = d[:, 0], 20 * np.log10(np.abs(d[:, 1] + 1j * d[:, 2]))
+    at = " ".join(f"vreg_over_vdd_{lab}_dB={np.interp(fx, f, g):.1f}" for lab, fx in
+                  (("1k", 1e3), ("1M", 1e6), ("10M", 1e7), ("100M", 1e8), ("1.5G", 1.5e9)))
+    i = int(np.argmax(g))
+    print(f"RESULT psrr corner={a.corner} code={a.code} (idle load; en and s0..s2 ideal dc) {at} "
+          f"worst_dB={g[i]:.1f} at_MHz={f[i] / 1e6:.2f}")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("test", choices=["dc", "loop", "start", "step", "zout"])
+    ap.add_argument("test", choices=["dc", "loop", "start", "step", "zout", "psrr"])
     ap.add_argument("corner")
     ap.add_argument("--code", type=int, default=3)
     ap.add_argument("--run", default=None)
@@ -265,7 +290,7 @@ def main():
     run = Path(a.run or REPO / "build" / "ldo_bench" / f"{a.test}_{a.corner}_{a.code}").resolve()
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(SPICEINIT)
-    {"dc": test_dc, "loop": test_loop, "start": test_start, "step": test_step, "zout": test_zout}[a.test](a, run)
+    {"dc": test_dc, "loop": test_loop, "start": test_start, "step": test_step, "zout": test_zout, "psrr": test_psrr}[a.test](a, run)
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"BENCH: CPU {ru.ru_utime + ru.ru_stime:.1f} s (ngspice, {a.test} {a.corner})")
 

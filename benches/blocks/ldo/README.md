@@ -12,6 +12,7 @@ rising pads' charge (0.15 pC triangles, 100 ps wide, every 1/1.5 GHz).
     python3 benches/blocks/ldo/ldo_bench.py start CORNER [--code S] # en rising, idle load, 2 % settling
     python3 benches/blocks/ldo/ldo_bench.py step  CORNER [--code S] # idle -> PRBS load + pulses, pp
     python3 benches/blocks/ldo/ldo_bench.py zout  CORNER [--code S] # output impedance, idle load
+    python3 benches/blocks/ldo/ldo_bench.py psrr  CORNER [--code S] # vreg / vdd, idle load
 
 The loop gain is measured by breaking the loop at the error amplifier's input (the gate of xi2, in a
 copy of the netlist written to the run folder): 1 MH from vreg to the gate, 1 F from the gate to the
