@@ -196,6 +196,9 @@ echo FINAL $&v(vreg)
     ts = t[bad[-1] + 1] - ten if len(bad) else 0.0
     print(f"RESULT start corner={a.corner} code={a.code} final_V={vf:.4f} settle_2pct_ns={ts * 1e9:.0f} "
           f"peak_V={v.max():.4f}")
+    if a.plot:
+        plot(a, t - ten, v, [vf * 0.98, vf * 1.02], "time from en rising (ns)",
+             f"tx_ldo start-up, {a.corner}, code {a.code}, idle load: within 2 % after {ts * 1e9:.0f} ns")
 
 
 def test_step(a, run):
@@ -223,6 +226,29 @@ wrdata step.txt v(vreg)
     v0 = np.interp(tstep - 1e-9, t, v)
     print(f"RESULT step corner={a.corner} code={a.code} before_V={v0:.4f} min_V={v.min():.4f} "
           f"max_V={v.max():.4f} pp_mV={1e3 * (v.max() - v.min()):.1f} end_V={v[-1]:.4f}")
+    if a.plot:
+        plot(a, t - tstep, v, [], "time from the load step (ns)",
+             f"tx_ldo idle -> PRBS load + pad charge, {a.corner}, code {a.code}: "
+             f"{1e3 * (v.max() - v.min()):.1f} mV peak-to-peak")
+
+
+def plot(a, t, v, levels, xlabel, title):
+    """vreg(t) of this run into a small PNG (the file says which run made it)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6.4, 3.2), dpi=100)
+    ax.plot(t * 1e9, v, lw=1)
+    for lv in levels:
+        ax.axhline(lv, color="grey", lw=0.6, ls="--")
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel("vreg (V)")
+    ax.set_title(title, fontsize=8)
+    ax.text(0.99, 0.02, "schematic; benches/blocks/ldo/ldo_bench.py " + a.test + " " + a.corner
+            + f" --code {a.code}", transform=ax.transAxes, ha="right", fontsize=6, color="grey")
+    fig.tight_layout()
+    fig.savefig(a.plot)
+    plt.close(fig)
 
 
 def test_zout(a, run):
@@ -279,6 +305,7 @@ def main():
     ap.add_argument("--code", type=int, default=3)
     ap.add_argument("--run", default=None)
     ap.add_argument("--circuit", default=str(REPO / "circuits" / "tx_ldo.spice"))
+    ap.add_argument("--plot", default=None, help="start / step: write vreg(t) of the run to this PNG")
     a = ap.parse_args()
     if a.corner not in CORNERS:
         fail(f"unknown corner {a.corner!r} (tt, ss, ff)")

@@ -18,3 +18,8 @@ The loop gain is measured by breaking the loop at the error amplifier's input (t
 copy of the netlist written to the run folder): 1 MH from vreg to the gate, 1 F from the gate to the
 ac source, T = -v(vreg). Each run prints RESULT lines and a `BENCH: CPU` line; a failed simulation,
 a missing or unparsed output, an unknown corner or code exits non-zero.
+
+`--plot FILE` (start and step) writes vreg(t) of that run to a PNG: docs/plots/ldo_start_ss.png
+and docs/plots/ldo_step_ss.png were written by
+`.venv/bin/python benches/blocks/ldo/ldo_bench.py start ss --code 3 --plot docs/plots/ldo_start_ss.png`
+and the same with `step` (schematic, design-time ss header).
