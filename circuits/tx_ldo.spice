@@ -20,10 +20,10 @@
 * - Error amplifier: PMOS lvt input pair (vref on xi1, vreg on xi2; n-well at vdd, whose body
 *   effect lifts the tail so that xi2 keeps 0.25 V across it with oa at 1.04 V at ss, code 7),
 *   NMOS mirror load, output oa. Lag network oa - 34 kohm (res_high_po) - z - 9.1 pF (MIM) - vss:
-*   the full DC gain (loop gain 25 to 37 dB) for the rail's accuracy and, above the network's zero
+*   the full DC gain (loop gain 28 to 37 dB) for the rail's accuracy and, above the network's zero
 *   (about 0.5 MHz), a flat mid-band gain of gm x 34 kohm, so that the rail's pole (the pass
 *   device's gm into the decoupling) is the loop's dominant pole at every load and the loop's
-*   crossing rises with the load (0.27 to 0.78 MHz with the legs off, 11 to 32 MHz loaded).
+*   crossing rises with the load (0.31 to 0.86 MHz with the legs off, 11 to 31 MHz loaded).
 * - Start-up precharge of the lag capacitor (28 units of 12.7 x 12.7 um, 0.326 pF each): 12 units
 *   sit on z, which en = 0 holds at vss; 9 units are held at vdd; 1 / 2 / 4 units are held at vdd
 *   or at vss as s0 / s1 / s2 is 1 or 0 (tx_ldo_pre). At en's rise transmission gates (4 / 0.15)
@@ -41,11 +41,11 @@
 *   operating point and, in the present netlist, kept the dc bench from finishing in 10 minutes
 *   (the diode alone behaves in a sweep); it is left out. Its capacitance, about 0.1 pF to vdd, is
 *   small beside the 1 nF decoupling.
-* - Bias: vdd - PMOS lvt diode pb (2 x 4 / 1) - res_high_po 118 um (about 118 kohm) - switch -
-*   vss: about 10 uA at tt. pb feeds the tail (x2) and the buffer (x4). The resistor sets the
-*   quiescent current's spread over the corners (83 uA at ss to 146 uA at ff, below).
-* - Bleed: res_high_po 16 um (about 17 kohm) with a switch from vreg: vreg / 17 kohm, about 23 to
-*   52 uA over the codes and corners. It keeps the pass device's gm, and so the rail's pole, high
+* - Bias: vdd - PMOS lvt diode pb (2 x 4 / 1) - res_high_po 125 um (about 125 kohm) - switch -
+*   vss: about 9.5 uA at tt. pb feeds the tail (x2) and the buffer (x4). The resistor sets the
+*   quiescent current's spread over the corners (85 uA at ss to 155 uA at ff, below).
+* - Bleed: res_high_po 13 um (about 14 kohm) with a switch from vreg: vreg / 14 kohm, about 27 to
+*   62 uA over the codes and corners. It keeps the pass device's gm, and so the rail's pole, high
 *   enough with the legs off for the phase margin there (the crossing must stay above the lag
 *   network's zero).
 * - Off switches: xoff (vreg, 4 / 0.15), xgoff (gp), xbpu (pb to vdd), xszb (z), the precharge
@@ -56,13 +56,13 @@
 *   7.1 mA); with the body at vss 1200 um were needed for the same gate voltage (scratch sweep of
 *   nfet_01v8_lvt in build/). Its gm (about 0.05 S at 2.75 mA, 0.13 S at 7.5 mA) sets the rail's
 *   pole with the decoupling.
-* - Input pair 4 x (8 / 2) per side at about 10 uA a side: l = 2 for the DC gain (gm about
-*   90 uS at ss, code 7, before the bias was cut by 16 %); mirror 16 / 4 in weak inversion so that it keeps its gain with oa at
+* - Input pair 4 x (8 / 2) per side at about 9.5 uA a side: l = 2 for the DC gain (gm about
+*   90 uS at ss, code 7, before the bias was cut by 20 %); mirror 16 / 4 in weak inversion so that it keeps its gain with oa at
 *   0.23 V (legs off, code 0, ss). Tail 4 x (4 / 1) = 2 x bias, buffer source 8 x (4 / 1) = 4 x bias.
-* - Buffer 8 x (5 / 0.35) lvt (0.35 um is the lvt PMOS's shortest length) at about 40 uA.
+* - Buffer 8 x (5 / 0.35) lvt (0.35 um is the lvt PMOS's shortest length) at about 38 uA.
 * - Lag network 34 kohm and 9.1 pF: the mid-band gain (a load step's excursion is about
-*   1 / (1 + gain) of the open-loop follower's) against the loaded crossing (PM >= 70.6 deg idle);
-*   the zero low enough for the light-load margin (>= 57.5 deg).
+*   1 / (1 + gain) of the open-loop follower's) against the loaded crossing (PM >= 71 deg idle);
+*   the zero low enough for the light-load margin (>= 60.6 deg with the bleed).
 * - Decoupling about 1.0 nF: nfet_01v8_lvt MOS capacitor, 11600 x (5 / 2), gate on vreg, source,
 *   drain and body at vss: 116000 um2 of gate, 5.5 / 6.6 / 7.3 fF/um2 at 0.40 / 0.55 / 0.75 V (tt,
 *   scratch ac deck): 0.64 / 0.77 / 0.85 nF; the kit's model gives it no gate current (0 A printed at
@@ -78,34 +78,35 @@
 *
 * Figures (schematic; benches/blocks/ldo/ldo_bench.py on the design-time headers of `make
 * headers`; loads: none = legs off, 200 ohm = vreg/200 = PRBS, 100 ohm = vreg/100 = idle)
-* - dc (`ldo_bench.py dc C`, codes 0..7, the three loads): vreg within -0.76 .. +1.13 % (tt),
-*   -1.01 .. +1.48 % (ss), -0.74 .. +0.98 % (ff) of the nominal scaled by vdd / 1.8 V; against the
-*   1.8 V nominal -6.0 .. -3.6 % at ss and +4.2 .. +6.0 % at ff (the reference follows vdd).
-*   Quiescent current (vdd current minus the load's): 102 to 120 uA (tt), 84 to 100 (ss), 127 to
-*   149 (ff), rising with the code (the bleed). en = 0: vdd current 8.5 nA (tt), 63 nA (ss), 21 nA
+* - dc (`ldo_bench.py dc C`, codes 0..7, the three loads): vreg within -0.77 .. +1.05 % (tt),
+*   -1.03 .. +1.32 % (ss), -0.76 .. +0.91 % (ff) of the nominal scaled by vdd / 1.8 V; against the
+*   1.8 V nominal -6.0 .. -3.7 % at ss and +4.2 .. +6.0 % at ff (the reference follows vdd).
+*   Quiescent current (vdd current minus the load's): 103 to 125 uA (tt), 85 to 104 (ss), 129 to
+*   155 (ff), rising with the code (the bleed). en = 0: vdd current 8.5 nA (tt), 63 nA (ss), 21 nA
 *   (ff); vreg under 8 uV.
 * - mismatch (scratch decks under build/: the tt design-time header with MC_MM_SWITCH = 1, seeds
-*   1..16, code 3, idle load; not a block-bench test): vreg sigma 1.64 mV (0.30 %), of which vref
-*   0.63 mV and the amplifier's offset (vreg - vref) 1.71 mV.
+*   1..16, code 3, idle load; not a block-bench test): vreg sigma 1.65 mV (0.30 %), of which vref
+*   0.63 mV and the amplifier's offset (vreg - vref) 1.72 mV.
 * - loop (`ldo_bench.py loop C --code S`: the loop broken at xi2's gate by 1 MH from vreg and 1 F
-*   from the ac source, T = -v(vreg); phase margin light / PRBS / idle, deg): tt s0 59.7 / 81.2 /
-*   73.0, s3 61.0 / 80.1 / 72.3, s7 64.9 / 79.5 / 72.9; ss s0 59.3 / 88.4 / 80.9, s3 57.6 / 86.6 /
-*   79.5, s7 61.3 / 87.0 / 83.3; ff s0 59.4 / 78.4 / 70.2, s3 61.3 / 77.6 / 69.8, s7 65.4 / 77.0 /
-*   69.9. Gain margin >= 14.0 dB (ff, s7, idle). Crossing 0.27 to 0.78 MHz (light), 11.4 to
-*   22.8 MHz (PRBS), 17.7 to 31.9 MHz (idle). DC loop gain 25 to 37 dB.
+*   from the ac source, T = -v(vreg); phase margin light / PRBS / idle, deg): tt s0 62.7 / 82.4 /
+*   74.5, s3 64.7 / 81.4 / 73.9, s7 68.7 / 80.8 / 74.5; ss s0 60.6 / 89.8 / 82.7, s3 61.1 / 88.1 /
+*   81.3, s7 65.1 / 88.5 / 85.4; ff s0 62.5 / 79.4 / 71.5, s3 64.9 / 78.7 / 71.1, s7 69.0 / 78.2 /
+*   71.3. Gain margin >= 14.3 dB (ff, s7, idle). Crossing 0.31 to 0.86 MHz (light), 11.0 to
+*   22.1 MHz (PRBS), 17.0 to 30.9 MHz (idle). DC loop gain 28 to 37 dB.
 * - start (`ldo_bench.py start C --code S`, en rising, idle load, to within 2 % of the DC point):
-*   s0 / s3 / s7: 72 / 73 / 98 ns (tt), 116 / 173 / 263 (ss), 66 / 61 / 69 (ff). vreg overshoots in
-*   the first 100 ns: peak 0.56 / 0.68 / 0.77 V (tt), 0.50 / 0.59 / 0.70 (ss), 0.62 / 0.73 / 0.83
+*   s0 / s3 / s7: 73 / 73 / 98 ns (tt), 119 / 186 / 289 (ss), 65 / 62 / 69 (ff). vreg overshoots in
+*   the first 100 ns: peak 0.56 / 0.68 / 0.78 V (tt), 0.49 / 0.59 / 0.70 (ss), 0.61 / 0.73 / 0.83
 *   (ff): the pass device charges the decoupling faster than the loop turns round.
+*   docs/plots/ldo_start_ss.png (ss, code 3).
 * - step (`ldo_bench.py step C --code S`, idle 100 ohm -> PRBS 200 ohm plus 0.15 pC pulses at
-*   1.5 GHz, vreg peak-to-peak over 145 ns): s0 / s3 / s7: 10.4 / 12.3 / 15.2 mV (tt), 12.4 / 14.8 /
-*   18.1 (ss), 9.4 / 11.1 / 13.8 (ff).
+*   1.5 GHz, vreg peak-to-peak over 145 ns): s0 / s3 / s7: 10.5 / 12.5 / 15.5 mV (tt), 12.7 / 15.0 /
+*   18.4 (ss), 9.5 / 11.3 / 14.0 (ff). docs/plots/ldo_step_ss.png (ss, code 3).
 * - zout (`ldo_bench.py zout C`, code 3, idle load): |Zout| 0.16 ohm at 1 kHz (tt), peak 5.5 ohm
-*   at 37 MHz (tt), 6.7 at 30 MHz (ss), 4.7 at 45 MHz (ff); 0.11 ohm at 1.5 GHz.
+*   at 37 MHz (tt), 6.8 at 28 MHz (ss), 4.8 at 43 MHz (ff); 0.11 ohm at 1.5 GHz.
 * - psrr (`ldo_bench.py psrr C`, code 3, idle load): vreg / vdd -10.3 dB from 1 kHz to about 1 MHz
 *   at every corner, the divider's own ratio (11 / 36: the rail follows vdd by design), -12 to
 *   -13.5 dB at 10 MHz, -19 to -22 dB at 100 MHz, -51 to -53 dB at 1.5 GHz (the decoupling).
-* - Each run costs 1 to 15 CPU s (its BENCH line). Not run: a vdd ramp, the rail with the real legs
+* - Each run costs 1 to 21 CPU s (its BENCH line). Not run: a vdd ramp, the rail with the real legs
 *   (the bench ls_driver's).
 *
 .subckt tx_ldo_inv a y vdd vss
@@ -205,7 +206,7 @@ xg21 n47 vref s2 s2b vdd vss tx_ldo_tg
 xcr vref vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 * bias branch
 xbp pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
-xbr pb bs vss sky130_fd_pr__res_high_po_0p35 l=118
+xbr pb bs vss sky130_fd_pr__res_high_po_0p35 l=125
 xbs bs eni vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbpu pb eni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * error amplifier: PMOS lvt pair, NMOS mirror
@@ -235,7 +236,7 @@ xgoff gp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * pass device, body tied to vreg (own p-well over deep n-well at vdd)
 xpass vdd gp vreg vreg sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=96
 * bleed and off switch
-xbl vreg bls vss sky130_fd_pr__res_high_po_0p35 l=16
+xbl vreg bls vss sky130_fd_pr__res_high_po_0p35 l=13
 xbls bls eni vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff vreg enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * decoupling (MOS capacitor under MIM in the same footprint) and the estimated wire load of
