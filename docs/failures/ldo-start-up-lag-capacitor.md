@@ -20,4 +20,4 @@ to about 6) and the capacitor down to 9.1 pF (the same zero, a smaller charge). 
 filter came out; a 0.34 pF one stays as a soft start (without any, the rail overshot to 0.75 V at
 ss, code 3, in the first 50 ns: the input pair's tail kicks vref up as it turns on, and the pass
 device charges the decoupling faster than the loop turns round). The figures now are in the
-cell's header (every code 0 / 3 / 7 and corner within 2 % in at most 229 ns).
+cell's header (every code 0 / 3 / 7 and corner within 2 % in at most 289 ns).
