@@ -7,4 +7,4 @@ sources turn off) and the NMOS diode's node bx to vss (for the bleed mirror) at 
 the bias resistor between them then carried vdd / 37.7 kohm.
 Fix: only one end of the resistor is held (pb at vdd); the branch's other end opens at its
 series switch. The bleed later became a resistor from vreg with its own switch, and the NMOS
-diode went. With en = 0 the vdd current is now 6 nA (tt), 49 nA (ss), 13 nA (ff).
+diode went. With en = 0 the vdd current is now 8.5 nA (tt), 63 nA (ss), 21 nA (ff) (at 4b5d693).
