@@ -26,6 +26,8 @@ PORTS = {
     "tx_predrv": ["a", "y", "yb", "vdd", "vss"],
     "tx_sst_half": ["m", "p"] + codes.ports("pu") + codes.ports("pd") + _bus("post", 32) + ["en", "pad", "vdd", "vss"],
     "tx_replica": codes.ports("pu") + codes.ports("pd") + ["cal_pd", "cmp_clk", "rext", "cmp_out", "en", "vdd", "vss"],
+    # the low-swing mode's regulator (not yet wired into the lane: its legs are not in tx_sst_half)
+    "tx_ldo": ["en", "s0", "s1", "s2", "vreg", "vdd", "vss"],
     # the dummy gate load of the lane's clock nets (not a block of the block list; a leaf cell)
     "tx_clkdummy": ["a", "vdd", "vss"],
 }
@@ -99,7 +101,9 @@ def test_lane_top_only_wires():
         assert words[0].startswith("x"), f"tx_lane: '{card}' is not an instance"
         model = [w for w in words[1:] if "=" not in w][-1]
         assert model in PORTS or model == MIM, f"tx_lane: '{card}' is not a lane cell or a kit capacitor"
-    assert {[w for w in c.split()[1:] if "=" not in w][-1] for c in lane} == set(PORTS) | {MIM}
+    # every cell but tx_ldo: the low-swing mode's regulator has no legs on its rail in
+    # tx_sst_half yet, so the lane top does not wire it
+    assert {[w for w in c.split()[1:] if "=" not in w][-1] for c in lane} == (set(PORTS) - {"tx_ldo"}) | {MIM}
 
 
 def test_lane_instances_match_their_cells_ports():

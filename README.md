@@ -259,6 +259,26 @@ ff (at least 12). The drawn 3 Gb/s path (docs/plots/layout_path.png), each block
 own configuration: clkbuf_duty 0.65 / 0.36 / 0.64 ps (at most 3), mux_window_dcd 0.44 / 1.93 / 2.07 ps (at most 10),
 predrv_edge 56.6 / 69.0 / 49.2 ps (at most 80) at tt / ss / ff.
 
+### The low-swing mode: its regulator alone
+
+The specification's low-swing mode (its legs' pull-up on a rail of 0.40 to 0.75 V set by a
+three-bit swing code, rows ls_*) is not in the lane yet. Its regulator tx_ldo is designed
+(circuits/tx_ldo.spice, schematic, not drawn: an NMOS lvt source follower from vdd driven by a
+PMOS-input amplifier through a PMOS follower, the reference a tap of a 36-unit res_high_po divider
+of vdd, so the rail is (8 + s) / 36 of vdd; about 1 nF of kit MOS and MIM decoupling, about
+0.15 mm2 by estimate) and simulated alone on its block bench (benches/blocks/ldo, resistive loads
+for the legs: none, 200 ohm for PRBS, 100 ohm for electrical idle; schematic; the runs that the
+cell's header lists, on the circuit as it is since 120a4d6): the rail within
+-1.03 to +1.32 % of its nominal scaled by vdd / 1.8 V over codes, loads and corners; phase margin
+60.6 to 69.0 degrees with the legs off and 71.1 to 89.8 loaded; start-up to 2 % within 289 ns
+(ss, code 7); the idle-to-PRBS load step with the pads' charge 18.4 mV peak-to-peak at most
+(ss, code 7); 85 to 155 uA of quiescent current; 8.5 to 63 nA with en = 0. docs/datasheet.md has
+the table. The legs on its rail, their layout, tx_logic's low-swing registers and the bench
+ls_driver were built and run on the branch ls-legs but are not merged: with the rail devices every
+full-swing bench that holds a half costs 1.45 to 1.56 times as much CPU, and CI would pass its
+two hours (docs/failures/ci-time-rail-legs.md, with the branch's figures). The rows ls_* stand in
+signoff/pending.
+
 docs/datasheet.md gathers these with the return loss, the de-emphasis, the model's million-bit
 runs and error-rate estimates (with the noise and jitter they assume), the energy of each block,
 the pipeline latencies, the logic and the flow, from the same run.

@@ -69,6 +69,7 @@ drift runs also use each corner at vdd +-5 % and at 0 and 100 C.
 | training_tt.png | power-up calibration: replica and driver codes against word clocks | the sign-off run's model bench at tt (model and RTL) |
 | drift_tt.png | codes and the model's impedance through the supply steps and temperature ramps | the sign-off run's model bench at tt (model and RTL) |
 | comwake_tt.png | a COMWAKE at the pads: the end of a burst (post 0), the gap, the next burst | the idle bench at tt of the clean-clone run at 93ad9a0 (transistors, the AOI22 select, before the half's buses; codes from the model; streams from the RTL): this run's idle bench was stopped |
+| ldo_start_ss.png, ldo_step_ss.png | tx_ldo alone at ss: the rail's start-up from en with the idle load, and its idle-to-PRBS load step with the pads' charge | benches/blocks/ldo/ldo_bench.py start / step at ss (schematic; resistive loads for the legs) |
 | layout_tx_sst_half.png, layout_path.png | the drawn tx_sst_half; tx_clkbuf, tx_mux4to1 and tx_predrv side by side | layout/plot_layout.py on the built GDS |
 
 ## Pins
@@ -523,6 +524,33 @@ circuits/tx_sst_half.spice), the unselected stream moves a main leg's pad edges 
 -1.25 ps at tt / ss / ff, where the AOI22 select before it moved them by 38 ps; the pads' falls
 come +2.2 / -1.3 / -4.3 ps after their rises, the rises' slope 1.07 / 0.80 / 1.06 of the falls'.
 
+## The low-swing mode's regulator tx_ldo (schematic, alone)
+
+The low-swing mode is not in the lane yet: tx_sst_half on main has no legs on the rail, and the
+rows ls_* stand in signoff/pending (docs/failures/ci-time-rail-legs.md gives why, and the rail
+legs' figures on the branch ls-legs). tx_ldo is designed and simulated alone: circuits/tx_ldo.spice
+(schematic, not drawn), on its block bench benches/blocks/ldo/ldo_bench.py with resistive loads
+for the legs (none = legs off, 200 ohm = PRBS, 100 ohm = electrical idle), the runs that the cell's
+header lists, on the circuit as it is since 120a4d6. Rail: vreg = (8 + s) / 36 x vdd, nominal
+0.40 + 0.05 s V at 1.8 V (s = 0..7, nominal code 3: 0.55 V), so it follows vdd (x 0.95 at ss,
+x 1.05 at ff).
+
+| figure (schematic) | tt | ss | ff |
+|---|---|---|---|
+| rail against its nominal scaled by vdd / 1.8 V, codes 0..7, three loads | -0.77 .. +1.05 % | -1.03 .. +1.32 % | -0.76 .. +0.91 % |
+| quiescent current (legs off to idle, codes 0..7) | 103 - 125 uA | 85 - 104 uA | 129 - 155 uA |
+| supply current with en = 0 | 8.5 nA | 63 nA | 21 nA |
+| start-up from en, idle load, to within 2 %, codes 0 / 3 / 7 | 73 / 73 / 98 ns | 119 / 186 / 289 ns | 65 / 62 / 69 ns |
+| idle-to-PRBS load step with 0.15 pC pulses at 1.5 GHz, peak-to-peak, codes 0 / 3 / 7 | 10.5 / 12.5 / 15.5 mV | 12.7 / 15.0 / 18.4 mV | 9.5 / 11.3 / 14.0 mV |
+| output impedance's peak, code 3, idle load | 5.5 ohm | 6.8 ohm | 4.8 ohm |
+
+Phase margin (the loop broken at the amplifier's input by 1 MH and 1 F in a copy that the bench
+writes), codes 0 / 3 / 7 over the three corners: 60.6 to 69.0 degrees with the legs off, 78.2 to
+89.8 at the PRBS load, 71.1 to 85.4 at the idle load; gain margin at least 14.3 dB. Decoupling
+about 1.0 nF (nfet_01v8_lvt MOS capacitor with MIM above it, about 0.15 mm2 by estimate, not
+drawn). Not in its netlist: the pass device's p-well to deep n-well junction (its header says
+why). The aims it misses are in docs/attempts/ls_ldo_margins.md.
+
 ## Blocks
 
 | cell | devices | the size that limits it |
@@ -569,6 +597,10 @@ CPU s a compared bit (docs/convergence.md).
 
 ## Not yet verified
 
+- The low-swing mode (rows ls_*, on the pending list): not in the lane. tx_ldo is simulated alone
+  on resistive loads (above); the legs on its rail, tx_logic's low-swing registers and the bench
+  ls_driver ran on the branch ls-legs only (docs/failures/ci-time-rail-legs.md). tx_ldo with
+  the real legs, a supply ramp, and its p-well junction are not simulated on main.
 - In the sign-off run (stopped, above): the lane at tt printed no figure (its check of the
   sleeping replica's supply refused -86 nW; changed after this run, in 63d9194), so the rows at
   tt (prbs_tt, prbs_tt_bits, energy, and the tt values of the eye and the model's agreement) are

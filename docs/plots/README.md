@@ -87,3 +87,7 @@
   PRBS7 bits from short.dat, beside the model's eye for the same bits (model_waveform on the
   stage rebuilt from the bench's model folder, noise and jitter zero). At tt: transistors 1050.55
   mV high, 0.8125 UI wide; model 1057.54 mV, 0.9375 UI; no errors.
+- ldo_start_ss.png, ldo_step_ss.png (benches/blocks/ldo/ldo_bench.py `start ss` and `step ss`,
+  the block bench of tx_ldo alone, schematic, resistive loads for the legs): the rail's start-up
+  from en rising with the idle load (100 ohm) at code 3, and its step from the idle load to the
+  PRBS load (200 ohm) with 0.15 pC pulses at 1.5 GHz for the pads' charge, at ss.
