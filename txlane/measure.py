@@ -281,11 +281,24 @@ def _checked_segment(seg, label):
     return _Checked(t, v, sent, float(seg.t_first), int(skip), label)
 
 
+def phase_times(t_first, t_last, ui, skip, p, n):
+    """The sampling times t_first + (k + p / n) ui, k = skip, skip + 1, ..., of every UI whose
+    time lies inside a record that ends at t_last.
+
+    The last k is taken from the times themselves, computed by the same expression as the times
+    sampled: floor((t_last - t_first) / ui - p / n) alone can round up by one where the record
+    ends at a phase point (a record that stops one double short of T0 + 168.5 UI at phase 32 of
+    64), and its time then lies a hair past the record's end, which sample() refuses.
+    """
+    last_ui = int(np.floor((t_last - t_first) / ui - p / n)) + 1  # one more than the estimate
+    times = t_first + (np.arange(skip, last_ui + 1) + p / n) * ui
+    return times[times <= t_last]
+
+
 def _first_delay(seg, ui, n, max_latency_ui):
     """Step 1 of compare_bits(): the delay index J of the phase and latency that best match."""
     def samples_at_phase(p):
-        last_ui = int(np.floor((seg.t[-1] - seg.t_first) / ui - p / n))
-        return sample(seg.t, seg.v, seg.t_first + (np.arange(seg.skip, last_ui + 1) + p / n) * ui)
+        return sample(seg.t, seg.v, phase_times(seg.t_first, seg.t[-1], ui, seg.skip, p, n))
 
     sent = seg.sent[seg.skip:]
     scores = [latency_scores(sent, samples_at_phase(p), max_latency_ui) for p in range(n)]

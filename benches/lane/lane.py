@@ -139,16 +139,18 @@ EDGE = timegrid.at(40e-12)  # bench source edges
 TMAX = 7.5e-12           # largest time step; the error control sets smaller ones at the edges
 RELTOL = None            # None: signoff/tx.toml's global reltol (1e-3); else the deck's own .options
 PREFIX_WORDS = 1         # settling prefix of every segment (16 bits; settling.py gives why)
-# Four segments of four compared words: 256 bits compared (the rows ask for 254, two PRBS7
-# periods). A segment costs its 64 compared bits plus about 42 UI of prefix and latency; the
-# sign-off ran the three corners' twelve segments in the four slots that txlane/spice.py's
-# LANE_POOL had while a segment held 2.3 GB, three full waves of 106 UI, where the three segments
-# of 96 bits a corner before went in three waves of 138 UI, the last with one segment alone
-# (docs/failures/ci-time-lane-waves.md); with twelve slots they go in one. settling.py: four segments of 64 bits give the eye of three of 96
-# within 0.1 mV on the channel alone.
-SEGMENT_WORDS = 4        # compared words a segment: 64 bits
-SEGMENTS = 4             # 256 bits compared
-JOBS = 4                 # segments run at once, one ngspice thread each (LANE_JOBS, --jobs)
+# Two segments of eight compared words: 256 bits compared (the rows ask for 254, two PRBS7
+# periods). A segment costs its compared bits plus about 43 UI of prefix and latency (16 UI of
+# prefix, 24 UI of LATENCY_MAX_UI, the word sent after the compared ones counted within it, and
+# 1.5 UI): two segments of 128 bits are 2 x 171.5 = 343 UI a corner where four of 64 were
+# 4 x 107.5 = 430 UI, about 20 % less CPU a corner for the same 256 bits (docs/convergence.md,
+# "The lane in two segments of 128 bits"). The six segments of a sign-off run's three corners go
+# in one wave in txlane/spice.py's LANE_POOL, as the twelve of 64 bits did
+# (docs/failures/ci-time-lane-waves.md). settling.py: two segments of 128 bits give the eye of
+# four of 64 on the channel alone (its docstring has the figures).
+SEGMENT_WORDS = 8        # compared words a segment: 128 bits
+SEGMENTS = 2             # 256 bits compared
+JOBS = 2                 # segments run at once, one ngspice thread each (LANE_JOBS, --jobs)
 # The record of a segment runs to the far-end sample of its last compared bit: its launch time
 # plus at most LATENCY_MAX_UI (the lane's latency is the load edge, one ck period to the first
 # window, the 4:1 mux, predriver and leg, and the channel's 3.3 ns), plus the half UI of the
