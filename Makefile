@@ -98,7 +98,7 @@ test: build pytest extract signoff
 
 # signoff sim exits non-zero while any row of its bench is unmet, or unmeasured; these targets
 # fail only when the bench itself did not finish (no result file from this run).
-# make lane: the model stage and the whole transistor lane at $(CORNER) (four segments of PRBS7
+# make lane: the model stage and the whole transistor lane at $(CORNER) (two segments of PRBS7
 # at once), with the eye plot docs/plots/eye_long_$(CORNER).png.
 LANE_RESULT := build/signoff/tx.sim.lane/spec/lane/$(CORNER)/lane_result.json
 lane: venv
@@ -158,13 +158,13 @@ mismatch: venv
 	$(VPY) scripts/sweep_table.py mismatch docs/sweeps.md build/sweeps/mismatch_tt
 
 # make lane-skew: the transistor lane bench (benches/lane/lane.py --bench lane: the model stage at
-# the corner, then the lane's four segments, LANE_JOBS at once) at the corners of
+# the corner, then the lane's two segments, LANE_JOBS at once) at the corners of
 # sweeps/lane_skew.toml, which includes signoff/tx.toml unchanged and adds sf_hot and fs_hot (the
 # kit's sf and fs sections at 1.71 V, 100 C, high resistors and capacitors), one after the other;
 # each run recorded by sweeps/sim.sh, then the lane_skew section of docs/sweeps.md (eye, cm_tone_mv
 # and every other lane.* figure against its rows). Not part of make test: each corner costs about an
 # hour on LANE_JOBS cores.
-LANE_JOBS ?= 3
+LANE_JOBS ?= 2
 lane-skew: venv
 	@test -s $(EXTRACTED) || { echo "make lane-skew: $(EXTRACTED) is missing (make extract)"; exit 1; }
 	LANE_JOBS=$(LANE_JOBS) sweeps/sim.sh lane_sf_hot sweeps/lane_skew.toml lane --corner sf_hot -j 1

@@ -566,8 +566,52 @@ def test_netlist_kind_names_the_extracted_cells(tmp_path):
 
 
 def test_the_lane_plan_compares_the_bits_the_rows_ask_for():
-    """SEGMENTS x SEGMENT_WORDS words of 16 bits: at least the rows' 254 bits."""
+    """SEGMENTS x SEGMENT_WORDS words of 16 bits: at least the rows' 254 bits; the plan is two
+    segments of eight compared words (128 bits), run side by side."""
     assert lane.SEGMENTS * 16 * lane.SEGMENT_WORDS >= 254
+    assert (lane.SEGMENTS, lane.SEGMENT_WORDS, lane.JOBS) == (2, 8, 2)
+    assert lane.plan_segments(lane.SEGMENTS, lane.SEGMENT_WORDS, lane.PREFIX_WORDS) == [(0, 10), (8, 18)]
+
+
+@pytest.mark.parametrize("short_by", [0, 1, 2])
+def test_a_record_ending_at_a_phase_point_is_measured_inside_it(short_by):
+    """The case that failed: a segment of 128 compared bits stops at T0 + 168.5 UI (5.71667e-08 s),
+    a point of sampling phase 32 of 64, and a record whose last point lies one double short of
+    that stop time once put the first sampling point's last time of that phase a hair past the
+    record, which sample() refuses. Every time sampled must lie inside the record, whatever its
+    last point's rounding, and every compared bit must still be compared."""
+    from txlane import measure, timegrid
+
+    n_end = 16 * (lane.PREFIX_WORDS + lane.SEGMENT_WORDS)
+    tstop = float(timegrid.fmt(lane.segment_tstop(n_end)))   # as the deck prints it
+    assert f"{tstop:.6g}" == "5.71667e-08"
+    t_last = tstop
+    for _ in range(short_by):
+        t_last = np.nextafter(t_last, 0.0)
+    # The time that the old floor((t_last - T0) / UI - p / n) gave at phase 32 lies past t_last
+    # when the record is one double short.
+    old_last = lane.T0 + (int(np.floor((t_last - lane.T0) / lane.UI - 32 / 64)) + 32 / 64) * lane.UI
+    if short_by == 1:
+        assert old_last > t_last
+    for p in range(64):
+        times = measure.phase_times(lane.T0, t_last, lane.UI, 16, p, 64)
+        assert times.max() <= t_last < times.max() + lane.UI
+    # A far-end record of the plan's segment: bit k of the sent bits flat from T0 + (k + 20) UI on,
+    # straight 0.1 UI edges, on a grid of UI / 64 that ends exactly at t_last.
+    bits = prbs.prbs7(n_end + 16)
+    t = np.append(np.arange(0.0, t_last, lane.UI / 64), t_last)
+    u = (t - lane.T0) / lane.UI - 20
+    k = np.floor(u).astype(int)
+    level = np.where(k < 0, -0.2, 0.4 * bits[np.clip(k, 0, None)] - 0.2)
+    before = np.where(k < 1, -0.2, 0.4 * bits[np.clip(k - 1, 0, None)] - 0.2)
+    v = before + (level - before) * np.clip((u - k) / 0.1, 0.0, 1.0)
+    seg = measure.Segment(t, v, bits[:n_end], lane.T0, 16)
+    result = measure.compare_segments([seg], lane.UI)
+    assert result.compared == ((16, n_end),)
+    assert (result.bits_compared, result.bit_errors, result.latency_ui) == (128, 0, 20)
+    # The check of the record's bounds stays: a time a hair past the record is still refused.
+    with pytest.raises(ValueError, match="outside"):
+        measure.sample(t, v, [np.nextafter(t_last, 1.0)])
 
 
 def test_replica_checks_counted_at_their_duty_from_the_logic_parameters(tmp_path):

@@ -5,7 +5,8 @@ The lane bench's transient (benches/lane/lane.py: TMAX, the largest step, and RE
 own reltol or the sign-off header's) must give the figures of a run that the error control no
 longer changes. This check runs the lane bench through `signoff sim signoff/tx.toml lane --corner
 tt`, each run in its own folder (--out OUT/NAME) and with one segment (LANE_SEGMENTS=1, segment 0
-of the sign-off plan: 107.5 UI, 64 compared bits), once as the reference (TMAX REF_TMAX_PS,
+of the sign-off plan: 171.5 UI, 128 compared bits; in docs/convergence.md's table, taken on the
+plan of four segments, segment 0 was 107.5 UI and 64 bits), once as the reference (TMAX REF_TMAX_PS,
 reltol REF_RELTOL) and once for each candidate (default: the lane deck's own TMAX and RELTOL),
 side by side, one ngspice thread each. The runs' model stages find the same codes and words (the
 check refuses runs whose decks differ in anything but the step and the tolerance).

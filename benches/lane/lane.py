@@ -140,14 +140,14 @@ TMAX = 7.5e-12           # largest time step; the error control sets smaller one
 RELTOL = None            # None: signoff/tx.toml's global reltol (1e-3); else the deck's own .options
 PREFIX_WORDS = 1         # settling prefix of every segment (16 bits; settling.py gives why)
 # Two segments of eight compared words: 256 bits compared (the rows ask for 254, two PRBS7
-# periods). A segment costs its compared bits plus about 43 UI of prefix and latency (16 UI of
-# prefix, 24 UI of LATENCY_MAX_UI, the word sent after the compared ones counted within it, and
-# 1.5 UI): two segments of 128 bits are 2 x 171.5 = 343 UI a corner where four of 64 were
-# 4 x 107.5 = 430 UI, about 20 % less CPU a corner for the same 256 bits (docs/convergence.md,
-# "The lane in two segments of 128 bits"). The six segments of a sign-off run's three corners go
-# in one wave in txlane/spice.py's LANE_POOL, as the twelve of 64 bits did
-# (docs/failures/ci-time-lane-waves.md). settling.py: two segments of 128 bits give the eye of
-# four of 64 on the channel alone (its docstring has the figures).
+# periods). A segment's record costs its compared bits plus 43.5 UI of start, prefix and latency
+# (T0, 3 UI; the prefix word, 16 UI; LATENCY_MAX_UI and the half UI of the window after the last
+# compared bit, 24.5 UI; segment_tstop()), whatever its length: two segments of 128 bits are
+# 2 x 171.5 = 343 UI a corner where four of 64 were 4 x 107.5 = 430 UI, about 20 % less CPU a
+# corner for the same 256 bits (docs/convergence.md, "The lane in two segments of 128 bits"). The
+# six segments of a sign-off run's three corners go in one wave in txlane/spice.py's LANE_POOL, as
+# the twelve of 64 bits did (docs/failures/ci-time-lane-waves.md). settling.py: two segments of
+# 128 bits give the eye of four of 64 on the channel alone (its docstring has the figures).
 SEGMENT_WORDS = 8        # compared words a segment: 128 bits
 SEGMENTS = 2             # 256 bits compared
 JOBS = 2                 # segments run at once, one ngspice thread each (LANE_JOBS, --jobs)

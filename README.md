@@ -288,7 +288,7 @@ the pipeline latencies, the logic and the flow, from the same run.
     make lane     # sets up the venv and runs the lane bench at typical (signoff sim ... lane --corner tt):
                   # the model stage, tx_logic on the model, then the transistor lane; prints bits,
                   # errors, eye, energy, the pads' common-mode tone and the model's agreement, and
-                  # writes docs/plots/eye_long_tt.png; LANE_JOBS=N runs N segments at once (default 4)
+                  # writes docs/plots/eye_long_tt.png; LANE_JOBS=N runs N segments at once (default 2)
     make test     # sets up and passes the tests: builds from source, runs pytest, runs
                   # `signoff run` whole on each configuration in signoff/, and prints signoff/pending
     make layout   # draws every drawn block: build/layout/BLOCK.gds and its LEF abstract BLOCK.lef

@@ -121,9 +121,12 @@ circuits/tx_sst_half.spice): 0 errors, 408.06 mV, 0.875 UI, 15.551 pJ/bit, 4.684
 The lane bench (benches/lane/lane.py --bench lane) first runs the model stage at its corner
 (block simulations, then tx_logic calibrating on the model: the codes above) and captures PRBS7
 words from tx_logic's generator from the first data word after the model stage's LINK.send write.
-Then the whole transistor lane (every tx_ cell of circuits/tx_lane.spice) runs as four segments
-of six words, each with a prefix word from the sequence (16 bits while the pipeline and the
-channel settle) and 64 bits compared: 256 bits at one sampling phase (the rows ask for 254). Each
+Then the whole transistor lane (every tx_ cell of circuits/tx_lane.spice) runs as two segments
+of ten words, each with a prefix word from the sequence (16 bits while the pipeline and the
+channel settle) and 128 bits compared: 256 bits at one sampling phase (the rows ask for 254; the
+sign-off runs whose figures this sheet gives sent the same 256 bits as four segments of 64, and
+docs/convergence.md, section "The lane in two segments of 128 bits", compares the two plans at
+tt). Each
 segment starts with the driver on (en high from the operating point) and the channel at rest (the
 operating point holds the pads and the far end at the common mode) and the replica asleep, as
 tx_logic keeps it between the drift watchdog's checks (rep_en and cmp_clk low); the bench fails
@@ -133,7 +136,7 @@ edge of the lane's own ld; the four phases and every static level come through k
 cells; the long channel (13.98 dB at 1.5 GHz, 200 fF of pad and ESD at each end) ends in 100 ohm
 differential. The deck steps at TMAX 7.5 ps with the header's reltol 1e-3, 0.607 mV from a run at
 2.5 ps and 1e-4 at the far end's eye centres (docs/convergence.md); every source time lies on
-one 1/9 ps grid. The eye is measured at 64 phases of the UI over the four segments together
+one 1/9 ps grid. The eye is measured at 64 phases of the UI over the segments together
 (txlane/measure.py). The energy is the mean power of the four tx_ supplies over the compared
 bits, divided by 3 Gb/s; the kit cells, the channel and the logic are excluded. The replica's
 share (vddr) is its leakage asleep in the lane deck plus its checks: one passing watchdog check
