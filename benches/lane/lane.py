@@ -146,8 +146,9 @@ PREFIX_WORDS = 1         # settling prefix of every segment (16 bits; settling.p
 # 2 x 171.5 = 343 UI a corner where four of 64 were 4 x 107.5 = 430 UI, about 20 % less CPU a
 # corner for the same 256 bits (docs/convergence.md, "The lane in two segments of 128 bits"). The
 # six segments of a sign-off run's three corners go in one wave in txlane/spice.py's LANE_POOL, as
-# the twelve of 64 bits did (docs/failures/ci-time-lane-waves.md). settling.py: two segments of
-# 128 bits give the eye of four of 64 on the channel alone (its docstring has the figures).
+# the twelve of 64 bits did (docs/failures/ci-time-lane-waves.md). settling.py, on the channel
+# alone: two segments of 128 bits give the eye of four of 64 within 0.8 mV (the more open), at
+# the same width.
 SEGMENT_WORDS = 8        # compared words a segment: 128 bits
 SEGMENTS = 2             # 256 bits compared
 JOBS = 2                 # segments run at once, one ngspice thread each (LANE_JOBS, --jobs)

@@ -17,16 +17,23 @@ swing, k = presets.LONG_POST) stands in for the driver, into benches/channels/lo
 Usage: python benches/lane/settling.py --workdir DIR [--segments N --cw BITS] (DIR a run folder
 outside the repository; the default plan is the lane bench's, SEGMENTS of CW bits). Every source
 time is on the lane bench's time grid (txlane/timegrid.py), printed in full.
-`python benches/lane/settling.py --workdir DIR` (ngspice 45, the long preset of
-txlane/presets.py; 17 s of CPU) gave, with its source times on the grid as with the six digits
+`python benches/lane/settling.py --workdir DIR --segments 4 --cw 64` (ngspice 45, the long preset
+of txlane/presets.py; 17 s of CPU) gave, with its source times on the grid as with the six digits
 that it printed before:
 step: 18.9 % still to come 4 UI after the 50 % point, 8.2 % after 16, 5.0 % after 32, 2.9 % after 64;
 whole sequence 394.5 mV, 0.859 UI (256 bits compared); with a prefix of 16 bits and 4 segments of
 64 bits, held 396.7 mV, 0.828 UI, idle 397.0 mV, 0.875 UI; prefix 32: held 397.2 mV, 0.828 UI,
-idle 397.4 mV, 0.875 UI. With `--segments 3 --cw 96` (the plan before, 288 bits): whole 394.5 mV,
+idle 397.4 mV, 0.875 UI. With `--segments 3 --cw 96` (an earlier plan, 288 bits): whole 394.5 mV,
 0.859 UI; prefix 16 held 390.2 mV, 0.828 UI, idle 397.1 mV, 0.875 UI; prefix 32 held 392.0 mV,
-idle 397.5 mV. So the lane's segments start idle, with a 16-bit prefix; four segments of 64 bits
-give the eye of three of 96 within 0.1 mV, both 2.5 mV above the whole sequence's.
+idle 397.5 mV. So the lane's segments start idle, with a 16-bit prefix.
+The lane bench's plan now, `python benches/lane/settling.py --workdir DIR` (two segments of 128
+bits), run at 20df0c7 one after the other with `--segments 4 --cw 64`, which gave the figures
+above again to the 0.1 mV (about 9 s of CPU each): whole sequence 394.5 mV, 0.859 UI; prefix 16 held
+390.2 mV, 0.828 UI, idle 397.8 mV, 0.875 UI; prefix 32 held 391.7 mV, 0.828 UI, idle 398.1 mV,
+0.875 UI. So two segments of 128 bits, idle with a 16-bit prefix, give the eye of four of 64
+within 0.8 mV (397.8 against 397.0 mV, the same 0.875 UI), 3.3 mV above the whole sequence's
+where four of 64 are 2.5 mV above it: on the channel alone the eye of the segments is the more
+open by 0.8 mV.
 """
 import argparse
 import subprocess
