@@ -99,18 +99,22 @@ def netlist_kind(netlist):
 # every 2 s from ps, and ngspice's "Maximum ngspice program size") in `signoff sim signoff/tx.toml
 # lane --corner tt` runs of one segment at ed10770, with each run's own reduced kit model file
 # (txlane/kitmodels.py; before it, in the sign-off runs, the figures in brackets):
-#   LANE_POOL    a whole-lane segment (benches/lane/lane.py), 0.54 GB (2.34 GB): twelve slots, so
-#                that the twelve segments of a sign-off run (three corners of four) go in one wave
-#                instead of three (docs/failures/ci-time-lane-waves.md);
+#   LANE_POOL    a whole-lane segment (benches/lane/lane.py), 0.54 GB (2.34 GB); at 316dfd5 and
+#                20df0c7 630 972 and 633 956 kB by `/usr/bin/time -v` for segment 0's deck at tt of
+#                64 and of 128 compared bits (622 and 623 MB by ngspice: the length does not change
+#                it; docs/convergence.md), counted at 0.65 GB: twelve slots,
+#                so that the twelve segments of a sign-off run of four segments a corner went in
+#                one wave instead of three (docs/failures/ci-time-lane-waves.md); the six of two
+#                segments a corner now take half of them;
 #   DRIVER_POOL  a part of the model's driver transient (model/drivertran.py), 0.33 GB (1.41 GB),
 #                and the transistor-driver decks of the short, idle, deemph and rl benches (1.1 GB
 #                before the reduction, not measured since): counted at 1.1 GB a slot;
 #   DC_POOL      a model DC table deck or the small-signal deck (model/dctables.py), 0.20 GB
 #                (0.43 GB).
-# Full: 12 x 0.55 + 6 x 1.1 + 8 x 0.2 = 14.8 GB, within the 16.2 GB that the pools held before.
+# Full: 12 x 0.65 + 6 x 1.1 + 8 x 0.2 = 16.0 GB, within the 16.2 GB that the pools held before.
 # More slots than cores do not add CPU time: they share the cores that the runs would otherwise
 # wait for.
-RUN_GB = {"lane": 0.55, "driver-transient": 1.1, "dc": 0.2}
+RUN_GB = {"lane": 0.65, "driver-transient": 1.1, "dc": 0.2}
 POOL_BUDGET_GB = 16.2
 LANE_POOL = ("lane", 12)
 DRIVER_POOL = ("driver-transient", 6)

@@ -70,9 +70,12 @@ one more word whose bits arrive after the last compared bit (its first bits stil
 compared ones through the channel's precursor). txlane.measure.compare_segments gives one eye at
 one best phase over the union of the compared bits.
 
-Cost (docs/convergence.md): `LANE_JOBS=4 signoff sim signoff/tx.toml lane --corner tt` at
-655af40 (schematic cells, the four drawn blocks extracted, on a shared 8-core machine): a segment
-is 107.5 UI, 5 376 time points at TMAX 7.5 ps, 1 225 to 1 256 s of analysis and 540 MB with the
+Cost (docs/convergence.md): in two segments of 128 compared bits (the plan now), `LANE_JOBS=1
+signoff sim signoff/tx.toml lane --corner tt` at 20df0c7 (schematic cells, the four drawn blocks
+extracted, on the shared 8-core machine): a segment is 171.5 UI, 8 570 time points, 371 and 400 s
+of analysis and 623 MB; the bench took 1 051 s of CPU. In four segments of 64 bits, the plan
+before, `LANE_JOBS=4 signoff sim signoff/tx.toml lane --corner tt` at 655af40: a segment
+was 107.5 UI, 5 376 time points at TMAX 7.5 ps, 1 225 to 1 256 s of analysis and 540 MB with the
 run's own reduced kit model file (txlane/kitmodels.py); the bench took 1 459 s wall and 3 040 s
 of CPU. Segment 0's deck rerun beside e130a86's (six-digit source times, TMAX 20 ps, the kit's
 whole model file), one thread each: 640.6 against 792.8 s of analysis (10.0 against 12.4 CPU s a
@@ -424,7 +427,8 @@ def run_figure(log, pattern):
 # of the LANE_SLOTS slots of txlane/spice.py's LANE_POOL: lock files shared by every lane bench on
 # the machine, the sign-off run's corners and its faults' copies alike, beside the driver and DC
 # pools (their sizes and budget are at LANE_POOL: with the run's own reduced kit model file a
-# segment holds 0.54 GB, and the twelve segments of a sign-off run fit at once).
+# segment holds 0.65 GB, of 128 compared bits as of 64, and the six segments of a sign-off run
+# fit at once, in half of the slots).
 LANE_SLOTS = spice.LANE_POOL[1]
 SLOT_DIR = None          # None: the pool's folder under txlane/spice.py slot_root()
 

@@ -326,8 +326,9 @@ taken from another bench's run (the deck cache had saved 6 850 s of repeated dec
 driver transient steps at 5 ps instead of 20 (2.2 times its Newton iterations), the idle bench
 measures its own latencies, and a sixth fault in tx.toml reruns the model bench at every corner. What is left to reach the
 aims, not built: a lane deck with fewer devices or fewer UI of prefix and latency per compared bit
-(the lane is 28 % of the CPU; a segment's 43 UI of settling and latency cost two thirds as much as its 64
-compared bits), and the driver benches' decks at the header's reltol where their own convergence
+(the lane was 28 % of the CPU; a segment's 43 UI of settling and latency cost two thirds as much as its 64
+compared bits, and a third as much as the 128 of the two segments a corner that the lane sends since:
+docs/convergence.md, section "The lane in two segments of 128 bits"), and the driver benches' decks at the header's reltol where their own convergence
 checks allow it.
 
 Longer runs, each recorded in docs/ with its results: `make model` (the model bench at

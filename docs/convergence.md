@@ -1,7 +1,8 @@
 # The lane deck's time step: a convergence check
 
 The lane bench (benches/lane/lane.py) sends its PRBS7 words through the whole transistor lane in
-independent transient segments of 107.5 UI. How finely ngspice steps through them is set by two
+independent transient segments (107.5 UI in the checks below, 171.5 UI since the lane sends two segments of
+128 bits a corner: section "The lane in two segments of 128 bits"). How finely ngspice steps through them is set by two
 figures: TMAX, the largest step, and reltol, the tolerance of the error control (the sign-off
 header's global reltol=1e-3 of signoff/tx.toml unless the lane deck sets its own). They are chosen
 by this check, not by speed: one segment at tt against a converged run, the far end's samples at
@@ -107,6 +108,96 @@ Every row of the lane bench at tt was met but energy_stretch (15.841 pJ/bit agai
 goal of 15, which gates nothing); cm_tone, met at tt, stays pending for its figure at ss (not run
 here). The eye height moved by 1.1 mV against the run at 96d6b7f, within what the 20 ps deck with its
 six-digit times was off the converged run (4.3 mV at the far end's eye centres, above).
+
+## The lane in two segments of 128 bits
+
+The lane bench compares its 256 bits at each corner in SEGMENTS = 2 segments of SEGMENT_WORDS = 8
+compared words (128 bits) where it compared them in four of 4 words (64 bits). Every segment pays
+43.5 UI of start, prefix and latency besides its compared bits (T0, 3 UI; the prefix word, 16 UI;
+LATENCY_MAX_UI and the half UI of the window after the last compared bit, 24.5 UI), so a corner
+is 2 x 171.5 = 343 UI instead of 4 x 107.5 = 430 UI. The deck, its TMAX and reltol, the prefix
+and the bits compared (words 1..16 of tx_logic's PRBS7, the same at both plans) are unchanged.
+
+The runs (schematic cells with tx_sst_half, tx_clkbuf, tx_mux4to1 and tx_predrv extracted from
+their layouts, ngspice 45, one thread a deck, on this 8-core machine beside a clean-clone CI and
+other work, load averages of 15 to 24):
+- two segments of 128 bits: `GOSTEADY_SLOT_DIR=FOLDER LANE_JOBS=1 GOSTEADY_MODEL_JOBS=1 nice -n 10
+  /usr/bin/time -v signoff sim signoff/tx.toml lane --corner tt -j 1 --out RUN` at 20df0c7 (one
+  segment at a time, one model deck at a time, the pools' slots in a folder of the run's own);
+- four segments of 64 bits: the lane bench at tt of the clean-clone CI of main at 316dfd5 (`signoff
+  run signoff/tx.toml`, read from its run folder), four segments at once beside the ss and ff
+  corners' and the rest of the run;
+- for the CPU of a segment on equal terms: segment 0's deck of each run, copied with the run's own
+  reduced kit model file and the sign-off tool's start-up file (the same files for both: the two
+  runs' reduced model files and cells are byte-identical), run side by side as `nice -n 10
+  /usr/bin/time -v ngspice -b lane.sp`; each wrote a record byte-identical to its run's.
+
+The figures, at tt (codes 20 / 18 from tx_logic on the model in both runs; far-end latency 20 UI,
+best phase 0.500 UI, the pads' 11 UI and 0.234 UI in both):
+
+| figure | two segments of 128 bits (20df0c7) | four segments of 64 bits (316dfd5) | moved |
+|---|---|---|---|
+| bits compared / errors | 256 / 0 | 256 / 0 | - |
+| far-end eye height | 407.58 mV | 405.83 mV | +1.75 mV (+0.43 %) |
+| far-end eye width | 0.8594 UI | 0.8594 UI | 0 |
+| energy | 15.049 pJ/bit | 15.051 pJ/bit | -0.002 pJ/bit |
+| energy by supply: clocks, serializer, driver, replica | 2.268, 0.724, 11.848, 0.209 pJ/bit | 2.268, 0.724, 11.849, 0.209 pJ/bit | at most 0.001 pJ/bit |
+| cm_tone (3 GHz, largest over the segments) | 3.175 mV | 3.495 mV | -0.320 mV (-9.2 %), see below |
+| cm_pp / cm_1g5 / cm_6g (no rows) | 70.77 / 0.450 / 0.725 mV | 70.37 / 1.053 / 0.831 mV | +0.40 / -0.603 / -0.106 mV |
+| model on the same bits: height / width | 419.62 mV / 0.9062 UI | 418.54 mV / 0.9062 UI | +1.08 mV / 0 |
+| model_height_error / model_width_error | 2.95 % / 5.45 % | 3.13 % / 5.45 % | -0.18 / 0 points |
+| driver turn-on, worst conducting net over the first compared word | -0.25 %, -0.22 % of vdd | -0.14 to -0.06 % of vdd | within 1 % in both |
+
+Every row of the lane bench at tt is met in both runs but the stretch row energy_stretch (15.049
+and 15.051 pJ/bit against 15, gating nothing). Not run: ss and ff on the new plan.
+
+The eye moved by 1.75 mV, more open, where on the channel alone (benches/lane/settling.py, its
+docstring) two segments of 128 bits give an eye 0.8 mV more open than four of 64 and 3.3 mV more
+open than the sequence sent whole. The model, run by the bench on the same segments, moved by
+1.08 mV the same way.
+
+cm_tone moved by construction, not by the circuit. Its window is a segment's compared bits, now
+128 UI instead of 64, and its 3 GHz bin over 128 UI is the mean of the two 64-UI halves' bins (the
+bin's phase runs through a whole number of cycles in each half), so it is never larger than the
+larger half's. The new run's records taken in 64-UI windows (the figure's own code,
+txlane.common_mode, over the compared bits of each segment from the same start) give 3.315,
+3.042, 3.495 and 2.853 mV, against the four 64-bit segments' 3.315, 2.999, 3.495 and 2.833 mV:
+the first halves, which start where the old segments 0 and 2 started, are the same to the uV, and
+the largest is 3.495 mV in both. So at the same bits the row's figure is 0.32 mV lower on the new
+plan because its window is longer; the row's definition in the specification (for each segment,
+over its compared bits) is followed as written, and its figure at ss (8.113 mV in the run at
+93ad9a0, against 5) stays pending either way. Taking it over 64-UI windows within each segment
+would keep the figure of before; that is not done here.
+
+CPU and memory:
+
+| | two segments of 128 bits | four segments of 64 bits |
+|---|---|---|
+| a segment's record | 171.5 UI, 8 570 time points | 107.5 UI, 5 370 time points |
+| time points a corner | 17 140 | 21 480 (x 0.798 for the new plan) |
+| a segment's CPU, side by side (user + system) | 398.3 s (3.11 s a compared bit) | 256.7 s (4.01 s a compared bit) |
+| the segments' CPU a corner from those | 797 s | 1 027 s (x 0.776 for the new plan) |
+| the whole bench's CPU (its own line: the model stage, the check deck and the segments) | 1 051 s | 1 445 s (beside the CI's other corners) |
+| the whole bench's wall time | 849 s, one segment at a time | 1 318 s, four at once |
+| a segment's memory (largest resident set by `/usr/bin/time -v`; ngspice's program size) | 633 956 kB; 623 MB | 630 972 kB; 622 MB |
+
+So the lane's segments cost 22 % less CPU a corner (20 % fewer time points), about 690 CPU s over
+the three corners of a sign-off run if ss and ff save as tt does (not measured), and a segment holds the same memory as
+before: ngspice's memory here is the circuit's, not the record's (it saves 38 vectors). The six
+segments of a sign-off run take half of txlane/spice.py's twelve lane slots, whose size is now
+counted at 0.65 GB each (16.0 GB with every pool full, within the 16.2 GB budget). The wall
+times are not comparable (other concurrency and load); the whole bench's CPU includes its model
+stage, whose decks ran beside the CI's other corners in the one run and not in the other.
+
+The record of a segment of 128 bits ends at T0 + 168.5 UI, a point of sampling phase 32 of 64,
+and ngspice's last point came one double short of it (5.716666666666666e-08 s against the stop
+time 5.716666666666667e-08 s): the measure chose a sampling time past that point until the
+first sampling point's times were chosen from the times themselves
+(docs/failures/lane-record-end-at-a-phase-point.md).
+
+The time step was chosen on segment 0 of the plan of 64 bits (above); the convergence check
+(`make convergence`, one segment) now runs segment 0 of the new plan, 171.5 UI, and has not been
+rerun on it.
 
 ## The model's driver transient
 
