@@ -25,10 +25,11 @@ whole sequence 394.5 mV, 0.859 UI (256 bits compared); with a prefix of 16 bits 
 64 bits, held 396.7 mV, 0.828 UI, idle 397.0 mV, 0.875 UI; prefix 32: held 397.2 mV, 0.828 UI,
 idle 397.4 mV, 0.875 UI. With `--segments 3 --cw 96` (an earlier plan, 288 bits): whole 394.5 mV,
 0.859 UI; prefix 16 held 390.2 mV, 0.828 UI, idle 397.1 mV, 0.875 UI; prefix 32 held 392.0 mV,
-idle 397.5 mV. So the lane's segments start idle, with a 16-bit prefix.
+idle 397.5 mV. So the lane's segments start idle, with a 16-bit prefix; four segments of 64 bits
+give the eye of three of 96 within 0.1 mV, both 2.5 mV above the whole sequence's.
 The lane bench's plan now, `python benches/lane/settling.py --workdir DIR` (two segments of 128
-bits), run at 20df0c7 one after the other with `--segments 4 --cw 64`, which gave the figures
-above again to the 0.1 mV (about 9 s of CPU each): whole sequence 394.5 mV, 0.859 UI; prefix 16 held
+bits), run at 20df0c7 one after the other with `--segments 4 --cw 64`, which gave the same
+figures as above (about 9 s of CPU each): whole sequence 394.5 mV, 0.859 UI; prefix 16 held
 390.2 mV, 0.828 UI, idle 397.8 mV, 0.875 UI; prefix 32 held 391.7 mV, 0.828 UI, idle 398.1 mV,
 0.875 UI. So two segments of 128 bits, idle with a 16-bit prefix, give the eye of four of 64
 within 0.8 mV (397.8 against 397.0 mV, the same 0.875 UI), 3.3 mV above the whole sequence's

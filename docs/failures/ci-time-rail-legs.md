@@ -50,6 +50,8 @@ at ss on the layout (docs/failures/ls-driver-ss-extracted-isolated-bit.md on the
    would drive gu from a supply stiff enough for a stronger inverter; or cheaper decks elsewhere:
    the lane in two segments of 128 compared bits instead of four of 64 (about 20 % of the lane:
    one scratch run stopped because the eye's last sampling time fell at the record's last point,
-   5.71667e-08 s, a boundary the bench does not yet allow for).
+   5.71667e-08 s, a boundary the bench did not yet allow for; made since, 22 % less CPU a corner
+   at tt: docs/convergence.md, section "The lane in two segments of 128 bits", and
+   docs/failures/lane-record-end-at-a-phase-point.md).
 2. A faster rail pull-up edge at ss (a stronger gu inverter, whose load on g every full-swing row
    then sees), and the energy back under 6 pJ/bit on the layout.
