@@ -20,8 +20,8 @@ import numpy as np
 import pytest
 
 from txlane.measure import (Segment, align, compare_bits, compare_segments, deemph_db,
-                            deemph_summary, energy_pj_per_bit, latency_scores, mean_power, sample,
-                            zout_ohm)
+                            deemph_summary, energy_pj_per_bit, latency_scores, mean_power,
+                            phase_times, sample, zout_ohm)
 from txlane.prbs import prbs7
 from txlane.wave import WaveformError, read_op, read_table
 
@@ -445,6 +445,24 @@ def test_bits_compared_stop_at_the_end_of_the_record():
     first, _ = grid_delays(0.05 * UI, 1.05 * UI, RAMP_DELAY)  # the window: first .. first + 63
     last_bit = math.floor(t_end / UI - (first + N - 1) / N)
     assert result.bits_compared == last_bit - SKIP + 1
+
+
+@pytest.mark.parametrize("end_ui", [104.5, 168.5, 200.0, 137.25])
+def test_phase_times_stay_inside_a_record_that_ends_at_a_phase_point(end_ui):
+    """A record ending at a phase point, on it or a few doubles either side of it: every phase's
+    times lie inside the record, and none inside it is left out (the next UI's lies past it)."""
+    t_first = 1e-9
+    end = t_first + end_ui * UI
+    for shift in range(-3, 4):
+        t_last = end
+        for _ in range(abs(shift)):
+            t_last = np.nextafter(t_last, np.inf if shift > 0 else 0.0)
+        for p in range(N):
+            times = phase_times(t_first, t_last, UI, 5, p, N)
+            assert times[0] == t_first + (5 + p / N) * UI
+            assert np.all(np.diff(times) > 0) and times.max() <= t_last
+            assert t_first + (5 + len(times) + p / N) * UI > t_last
+            sample([0.0, t_last], [0.0, 1.0], times)   # inside: no error
 
 
 def test_no_bits_inside_the_record_fails():
