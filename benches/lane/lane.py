@@ -75,8 +75,8 @@ signoff sim signoff/tx.toml lane --corner tt` at 20df0c7 (schematic cells, the f
 extracted, on the shared 8-core machine): a segment is 171.5 UI, 8 570 time points, 371 and 400 s
 of analysis and 623 MB; the bench took 1 051 s of CPU. Segment 0's deck beside the 64-bit plan's
 segment 0 (of the clean-clone run at 316dfd5), one thread each: 398.3 against 256.7 CPU s, 3.11
-against 4.01 CPU s a compared bit, 797 against 1 027 CPU s a corner. In four segments of 64 bits, the plan
-before, `LANE_JOBS=4 signoff sim signoff/tx.toml lane --corner tt` at 655af40: a segment
+against 4.01 CPU s a compared bit, 797 against 1 027 CPU s a corner. In four segments of 64 bits,
+the plan before, `LANE_JOBS=4 signoff sim signoff/tx.toml lane --corner tt` at 655af40: a segment
 was 107.5 UI, 5 376 time points at TMAX 7.5 ps, 1 225 to 1 256 s of analysis and 540 MB with the
 run's own reduced kit model file (txlane/kitmodels.py); the bench took 1 459 s wall and 3 040 s
 of CPU. Segment 0's deck rerun beside e130a86's (six-digit source times, TMAX 20 ps, the kit's

@@ -1,10 +1,11 @@
 # The lane deck's time step: a convergence check
 
 The lane bench (benches/lane/lane.py) sends its PRBS7 words through the whole transistor lane in
-independent transient segments (107.5 UI in the checks below, 171.5 UI since the lane sends two segments of
-128 bits a corner: section "The lane in two segments of 128 bits"). How finely ngspice steps through them is set by two
-figures: TMAX, the largest step, and reltol, the tolerance of the error control (the sign-off
-header's global reltol=1e-3 of signoff/tx.toml unless the lane deck sets its own). They are chosen
+independent transient segments (107.5 UI in the checks below; 171.5 UI since the lane sends two
+segments of 128 bits a corner: section "The lane in two segments of 128 bits"). How finely ngspice
+steps through them is set by two figures: TMAX, the largest step, and reltol, the tolerance of the
+error control (the sign-off header's global reltol=1e-3 of signoff/tx.toml unless the lane deck
+sets its own). They are chosen
 by this check, not by speed: one segment at tt against a converged run, the far end's samples at
 the eye centres within 1 mV of it.
 
@@ -124,9 +125,10 @@ other work, load averages of 15 to 24):
 - two segments of 128 bits: `GOSTEADY_SLOT_DIR=FOLDER LANE_JOBS=1 GOSTEADY_MODEL_JOBS=1 nice -n 10
   /usr/bin/time -v signoff sim signoff/tx.toml lane --corner tt -j 1 --out RUN` at 20df0c7 (one
   segment at a time, one model deck at a time, the pools' slots in a folder of the run's own);
-- four segments of 64 bits: the lane bench at tt of the clean-clone CI of main at 316dfd5 (`signoff
-  run signoff/tx.toml`, read from its run folder), four segments at once beside the ss and ff
-  corners' and the rest of the run;
+- four segments of 64 bits: the lane bench at tt of a clean-clone `bash .ci/run` of main at
+  316dfd5 (its `signoff run signoff/tx.toml`, read from its run folder build/signoff/tx/spec/lane/tt
+  when that bench had ended), four segments at once beside the ss and ff corners' and the rest of
+  the run;
 - for the CPU of a segment on equal terms: segment 0's deck of each run, copied with the run's own
   reduced kit model file and the sign-off tool's start-up file (the same files for both: the two
   runs' reduced model files and cells are byte-identical), run side by side as `nice -n 10
@@ -182,8 +184,9 @@ CPU and memory:
 | a segment's memory (largest resident set by `/usr/bin/time -v`; ngspice's program size) | 633 956 kB; 623 MB | 630 972 kB; 622 MB |
 
 So the lane's segments cost 22 % less CPU a corner (20 % fewer time points), about 690 CPU s over
-the three corners of a sign-off run if ss and ff save as tt does (not measured), and a segment holds the same memory as
-before: ngspice's memory here is the circuit's, not the record's (it saves 38 vectors). The six
+the three corners of a sign-off run if ss and ff save as tt does (not measured), and a segment
+holds the same memory as before: ngspice's memory here is the circuit's, not the record's (it
+saves 38 vectors). The six
 segments of a sign-off run take half of txlane/spice.py's twelve lane slots, whose size is now
 counted at 0.65 GB each (16.0 GB with every pool full, within the 16.2 GB budget). The wall
 times are not comparable (other concurrency and load); the whole bench's CPU includes its model
