@@ -5,9 +5,8 @@ independent transient segments (107.5 UI in the checks below; 171.5 UI since the
 segments of 128 bits a corner: section "The lane in two segments of 128 bits"). How finely ngspice
 steps through them is set by two figures: TMAX, the largest step, and reltol, the tolerance of the
 error control (the sign-off header's global reltol=1e-3 of signoff/tx.toml unless the lane deck
-sets its own). They are chosen
-by this check, not by speed: one segment at tt against a converged run, the far end's samples at
-the eye centres within 1 mV of it.
+sets its own). They are chosen by this check, not by speed: one segment at tt against a converged
+run, the far end's samples at the eye centres within 1 mV of it.
 
 ## The check
 
