@@ -322,8 +322,9 @@ def test_report_known_answer(tmp_path, monkeypatch, capsys):
 def test_report_prints_the_pads_common_mode_tone(tmp_path, monkeypatch, capsys):
     """Each segment's pads carry a common mode of 0.9 V plus a 3 GHz tone of 2.7, 9.0 and 4.5 mV
     (segments 0, 1, 2) and a 1.5 GHz tone of 6 mV: cm_tone_mv is the largest, 9.0 mV; cm_1g5_mv
-    6.0 mV; cm_6g_mv nothing; the differential figures are those of the test above."""
-    n_seg, cw, pw = 3, 6, 1
+    6.0 mV; cm_6g_mv nothing; each segment of 8 words is read in two windows of 64 UI; the
+    differential figures are those of the test above."""
+    n_seg, cw, pw = 3, 8, 1
     plan = lane.plan_segments(n_seg, cw, pw)
     words = prbs.words16(prbs.prbs7(16 * 40)[37:37 + 16 * lane.words_needed(n_seg, cw, pw)])
     tables = synthetic_tables(words, plan, 16 * (pw + cw))
@@ -344,10 +345,48 @@ def test_report_prints_the_pads_common_mode_tone(tmp_path, monkeypatch, capsys):
     assert float(figures["cm_6g_mv"]) == pytest.approx(0.0, abs=0.02)
     assert float(figures["cm_pp_mv"]) > 2 * 9.0
     assert float(figures["eye_height_mv"]) == pytest.approx(600.0, abs=1.0)
-    assert float(figures["bits_compared"]) == 288
+    assert float(figures["bits_compared"]) == 384
     saved = __import__("json").loads((tmp_path / "lane_result.json").read_text())
-    assert [round(seg["amplitude_mv"]["3e+09"], 1) for seg in saved["common_mode"]] == [2.7, 9.0, 4.5]
-    assert all(seg["n_ui"] == 96 for seg in saved["common_mode"])
+    assert [round(seg["amplitude_mv"]["3e+09"], 1) for seg in saved["common_mode"]] == [
+        2.7, 2.7, 9.0, 9.0, 4.5, 4.5]
+    assert all(seg["n_ui"] == 64 for seg in saved["common_mode"])
+
+
+def test_cm_tone_reads_a_tone_in_half_a_segment_whole(tmp_path, monkeypatch, capsys):
+    """A 3 GHz tone of 8 mV on the pads' common mode over the second half of a segment's 128
+    compared UI only: read over the whole segment it would be about 4 mV; read in windows of 64 UI
+    (TONE_WORDS) it is 8 mV, as on the plan of four segments of 64 bits."""
+    n_seg, cw, pw = 2, 8, 1
+    plan = lane.plan_segments(n_seg, cw, pw)
+    words = prbs.words16(prbs.prbs7(16 * 40)[37:37 + 16 * lane.words_needed(n_seg, cw, pw)])
+    tables = synthetic_tables(words, plan, 16 * (pw + cw))
+    monkeypatch.setattr(lane, "stage_waveform", lambda stage, bits, post: (
+        np.linspace(0.0, lane.T0 + (len(bits) + 30) * lane.UI, 20001),
+        nrz(bits, np.linspace(0.0, lane.T0 + (len(bits) + 30) * lane.UI, 20001), 11, 0.27)))
+    corner = SimpleNamespace(name="tt", vdd=1.8, folder=tmp_path)
+    # where the report's windows start: the compared bits as they leave the driver
+    lane.report(corner, {}, {"pu": 9, "pd": 8}, words, plan, cw, pw, 11, tables, [1.0] * 2,
+                [None] * 2, [], None, check=CHECK)
+    saved = __import__("json").loads((tmp_path / "lane_result.json").read_text())
+    half = saved["common_mode"][1]["t_start_s"]
+    capsys.readouterr()
+    tb = tables[1]
+    t = tb["time"]
+    cm = 0.9 + np.where(t >= half, 8e-3 * np.cos(2 * np.pi * 3e9 * t + 0.4), 0.0)
+    tb["v(txp)"], tb["v(txn)"] = cm + tb["v(txp)"], cm + tb["v(txn)"]
+    lane.report(corner, {}, {"pu": 9, "pd": 8}, words, plan, cw, pw, 11, tables, [1.0] * 2,
+                [None] * 2, [], None, check=CHECK)
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert float(figures["cm_tone_mv"]) == pytest.approx(8.0, abs=0.05)
+
+
+def test_tone_windows_cover_every_compared_bit():
+    assert lane.tone_windows(0.0, 8) == [(0.0, 64), (64 * lane.UI, 64)]
+    assert lane.tone_windows(1e-9, 2) == [(1e-9, 32)]
+    assert lane.tone_windows(0.0, 6) == [(0.0, 64), (32 * lane.UI, 64)]
+    with pytest.raises(spice.BenchError, match="no common mode"):
+        lane.tone_windows(0.0, 0)
 
 
 @pytest.mark.parametrize("text, jobs", [(None, lane.JOBS), ("1", 1), ("3", 3)])

@@ -97,8 +97,9 @@ e130a86; the check deck costs about 40 CPU s, beside the segments.
 The common mode at the pads (row cm_tone; txlane.common_mode): for each segment, (v(txp) +
 v(txn)) / 2 over its compared bits as they leave the driver (the window of the energy figure:
 16 x SEGMENT_WORDS UI from half a UI before the near-end eye's best phase of the first compared
-bit), resampled uniformly, its mean removed; its peak DFT amplitude at 3 GHz, the largest over the
-segments, is cm_tone_mv. Beside it, with no row: the largest over the segments of the peak-to-peak
+bit), read in consecutive windows of TONE_WORDS words (64 UI), each resampled uniformly, its mean
+removed; its peak DFT amplitude at 3 GHz, the largest over the windows of every segment, is
+cm_tone_mv (TONE_WORDS gives why: read over a whole segment of 128 bits the row would be easier). Beside it, with no row: the largest over the segments of the peak-to-peak
 (cm_pp_mv) and of the amplitudes at 1.5 GHz (cm_1g5_mv) and 6 GHz (cm_6g_mv).
 
 Prints, as the specification's notes define them: bench model: the model.* figures; bench lane:
@@ -157,6 +158,13 @@ PREFIX_WORDS = 1         # settling prefix of every segment (16 bits; settling.p
 SEGMENT_WORDS = 8        # compared words a segment: 128 bits
 SEGMENTS = 2             # 256 bits compared
 JOBS = 2                 # segments run at once, one ngspice thread each (LANE_JOBS, --jobs)
+# cm_tone is read over windows of TONE_WORDS compared words (64 UI), two to a segment of 128 bits,
+# the largest over all the windows: the compared bits of a segment of the four-segment plan. On a
+# bin of both lengths the DFT coefficient of 128 UI is the mean of its two halves' (each window's
+# own mean removed, which has no part at 3 GHz), so its amplitude is never above the larger half's:
+# read over whole segments of 128 bits the row would be easier than on the plan of 64 (3.175
+# against 3.495 mV at tt, docs/convergence.md), and the windows keep it as strict.
+TONE_WORDS = 4
 # The record of a segment runs to the far-end sample of its last compared bit: its launch time
 # plus at most LATENCY_MAX_UI (the lane's latency is the load edge, one ck period to the first
 # window, the 4:1 mux, predriver and leg, and the channel's 3.3 ns), plus the half UI of the
@@ -751,6 +759,21 @@ def segment_decks(corner, codes, post, words, plan, cw, pw, behavioural=(), tmax
     return out
 
 
+def tone_windows(t_start, cw):
+    """The windows (start time, UI) in which a segment of cw compared words, its first compared
+    bit leaving the driver at t_start, is read for cm_tone: consecutive windows of TONE_WORDS words
+    (the whole segment when it is shorter); when cw is not a whole number of them, one more window
+    of the same length ends where the segment's compared bits end, overlapping the one before it,
+    so that every compared bit is read at the same resolution."""
+    if cw < 1:
+        raise spice.BenchError(f"a segment of {cw} compared words has no common mode to read")
+    tw = min(cw, TONE_WORDS)
+    starts = [16 * k * tw for k in range(cw // tw)]
+    if cw % tw:
+        starts.append(16 * (cw - tw))
+    return [(t_start + s * UI, 16 * tw) for s in starts]
+
+
 def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, behavioural, plot,
            transient=None, *, check):
     """Measure the segments' records, print the figures and write lane_result.json. transient:
@@ -783,9 +806,10 @@ def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, 
     checks_pj = check_energy_per_bit(check["check_pj"], check)
     per_supply["i(vrep)"] = asleep_pj + checks_pj
     energy = sum(per_supply.values())
-    # The common mode at the pads over the same windows (row cm_tone).
+    # The common mode at the pads over the same windows (row cm_tone), each segment's read in
+    # windows of TONE_WORDS words (tone_windows).
     cm = [common_mode.common_mode_tones(tb["time"], tb["v(txp)"], tb["v(txn)"], a, bits, UI)
-          for tb, (a, _, bits) in zip(tables, windows)]
+          for tb, (t_seg, _, _) in zip(tables, windows) for a, bits in tone_windows(t_seg, cw)]
     cm_worst = {f: common_mode.largest(cm, f) for f in (common_mode.TONE_HZ,) + common_mode.INFO_HZ}
     cm_pp = max(tone.pp_mv for tone in cm)
     delays = launch_delays(tables[0]["time"], tables[0]["v(ld)"], tables[0]["v(d0)"], corner.vdd)
@@ -815,8 +839,10 @@ def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, 
           f"{check['awake_wclk']} word clocks: WAKE_WAIT {check['WAKE_WAIT']} and "
           f"{2 * check['decisions_side']} decisions, {check['awake_ma']:.3f} mA while deciding) "
           f"once every {check['cycle_wclk']} word clocks ({check['cycle_wclk'] * BITS_PER_WORD_CLOCK} bits)")
+    per_segment = len(tone_windows(0.0, cw))
     for s, tone in enumerate(cm):
-        print(f"lane: segment {s}: common mode at the pads over its {tone.n_ui} compared UI from "
+        print(f"lane: segment {s // per_segment}, window {s % per_segment}: common mode at the pads "
+              f"over {tone.n_ui} compared UI from "
               f"{tone.t_start * 1e9:.4f} ns: mean {tone.mean_v:.4f} V, {tone.pp_mv:.2f} mV "
               f"peak-to-peak; " + ", ".join(f"{a:.3f} mV at {f / 1e9:g} GHz"
                                            for f, a in sorted(tone.amplitude_mv.items()))

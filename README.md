@@ -133,7 +133,7 @@ the Where column says otherwise; 'pending' rows are open items of signoff/pendin
 | gen1_long_bits | PRBS31 bits at 1.5 Gb/s simulated through the long channel (model) | at least 1000000 | 1e+06 bits | tt; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | gen1_eye_height | far-end eye height at 1.5 Gb/s, long channel, noise and jitter zero (model) | at least 60 | 412.9 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
 | gen1_eye_width | far-end eye width at 1.5 Gb/s in its own UI, long channel, noise and jitter zero (model) | at least 0.55 | 0.8594 UI | ff; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | met |  |
-| cm_tone | near-end common mode (v(txp) + v(txn)) / 2 at 3 GHz, the data-rate frequency, over the compared bits, largest over the segments (transistors) | at most 5 | 8.113 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | missed, pending | 8.113 mV at ss in the clean-clone sign-off run at 93ad9a0 (3.261 / 1.001 mV at tt / ff), the lane in four segments of 64 bits a corner on the converged deck (TMAX 7.5 ps, source times on one grid; 7.927 mV at ss at 96d6b7f on the 20 ps deck): the legs' pull-up edge is slower than their pull-down (at ss about 0.58 of its slope), and the predriver's timing is already at its best at tt (docs/attempts/cm_tone.md) |
+| cm_tone | near-end common mode (v(txp) + v(txn)) / 2 at 3 GHz, the data-rate frequency, over the compared bits in windows of 64 UI, largest over the windows (transistors) | at most 5 | 8.113 mV | ss; schematic, tx_sst_half, tx_clkbuf, tx_mux4to1, tx_predrv extracted | missed, pending | 8.113 mV at ss in the clean-clone sign-off run at 93ad9a0 (3.261 / 1.001 mV at tt / ff), the lane in four segments of 64 bits a corner on the converged deck (TMAX 7.5 ps, source times on one grid; 7.927 mV at ss at 96d6b7f on the 20 ps deck): the legs' pull-up edge is slower than their pull-down (at ss about 0.58 of its slope), and the predriver's timing is already at its best at tt (docs/attempts/cm_tone.md) |
 | replica_ref_shift | comparator input difference at each decision of one continuous bring-up search against its value at the operating point with the same codes, largest (transistors) | at most 1.0 | 0.2421 mV | ss; schematic, tx_sst_half extracted | met |  |
 | zout_pu_5pct | stretch: output impedance after calibration within 5 %, driving high, with mismatch and the untrimmed comparator offset, every sample | at least 47.5, at most 52.5 (stretch) | 51.83 ohm | ss sample 10; schematic, tx_sst_half extracted | met (stretch, gates nothing) |  |
 | zout_pd_5pct | stretch: output impedance after calibration within 5 %, driving low, with mismatch and the untrimmed comparator offset, every sample | at least 47.5, at most 52.5 (stretch) | 51.534 ohm | ss sample 3; schematic, tx_sst_half extracted | met (stretch, gates nothing) |  |

@@ -143,7 +143,8 @@ best phase 0.500 UI, the pads' 11 UI and 0.234 UI in both):
 | far-end eye width | 0.8594 UI | 0.8594 UI | 0 |
 | energy | 15.049 pJ/bit | 15.051 pJ/bit | -0.002 pJ/bit |
 | energy by supply: clocks, serializer, driver, replica | 2.268, 0.724, 11.848, 0.209 pJ/bit | 2.268, 0.724, 11.849, 0.209 pJ/bit | at most 0.001 pJ/bit |
-| cm_tone (3 GHz, largest over the segments) | 3.175 mV | 3.495 mV | -0.320 mV (-9.2 %), see below |
+| cm_tone (3 GHz) over whole segments, the largest | 3.175 mV | 3.495 mV | -0.320 mV (-9.2 %), see below |
+| cm_tone over 64-UI windows, the largest (the bench's figure since) | 3.495 mV | 3.495 mV | 0 |
 | cm_pp / cm_1g5 / cm_6g (no rows) | 70.77 / 0.450 / 0.725 mV | 70.37 / 1.053 / 0.831 mV | +0.40 / -0.603 / -0.106 mV |
 | model on the same bits: height / width | 419.62 mV / 0.9062 UI | 418.54 mV / 0.9062 UI | +1.08 mV / 0 |
 | model_height_error / model_width_error | 2.95 % / 5.45 % | 3.13 % / 5.45 % | -0.18 / 0 points |
@@ -164,11 +165,12 @@ larger half's. The new run's records taken in 64-UI windows (the figure's own co
 txlane.common_mode, over the compared bits of each segment from the same start) give 3.315,
 3.042, 3.495 and 2.853 mV, against the four 64-bit segments' 3.315, 2.999, 3.495 and 2.833 mV:
 the first halves, which start where the old segments 0 and 2 started, are the same to the uV, and
-the largest is 3.495 mV in both. So at the same bits the row's figure is 0.32 mV lower on the new
-plan because its window is longer; the row's definition in the specification (for each segment,
-over its compared bits) is followed as written, and its figure at ss (8.113 mV in the run at
-93ad9a0, against 5) stays pending either way. Taking it over 64-UI windows within each segment
-would keep the figure of before; that is not done here.
+the largest is 3.495 mV in both. So read over whole segments the row's figure would be 0.32 mV lower on the new plan because its
+window is longer: an easier row for the same circuit. The bench therefore reads cm_tone in
+consecutive windows of 64 compared UI, two to a segment (benches/lane/lane.py, TONE_WORDS and
+tone_windows), the largest over all of them, so that the row is as strict as on the plan of 64-bit
+segments (3.495 mV at tt from these records; tests/test_lane.py holds a tone in one half of a
+segment, which the windows read whole where a 128-UI window reads half of it).
 
 CPU and memory:
 

@@ -147,9 +147,10 @@ the lane's codes from its sleeping operating point), counted once every 562 word
 failed check (a search after drift) is longer and rare and is not counted.
 
 The pads' common mode (row cm_tone): for each segment, (v(txp) + v(txn)) / 2 over its compared
-bits as they leave the driver, resampled at 64 points a UI, its mean removed, and the peak
-amplitude of its DFT at 3 GHz, where a rise/fall mismatch at the pads puts a tone
-(txlane/common_mode.py); the largest over the segments. Beside it, with no row, the largest
+bits as they leave the driver, read in windows of 64 UI (two to a segment of 128 bits, so that the
+row is as strict as with segments of 64 bits), resampled at 64 points a UI, its mean removed, and
+the peak amplitude of its DFT at 3 GHz, where a rise/fall mismatch at the pads puts a tone
+(txlane/common_mode.py); the largest over the windows. Beside it, with no row, the largest
 peak-to-peak and the amplitudes at 1.5 and 6 GHz:
 
 | corner | cm_tone_mv (3 GHz) | cm_pp_mv | cm_1g5_mv | cm_6g_mv | cm_tone_mv of the four segments |
