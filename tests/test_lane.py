@@ -322,8 +322,9 @@ def test_report_known_answer(tmp_path, monkeypatch, capsys):
 def test_report_prints_the_pads_common_mode_tone(tmp_path, monkeypatch, capsys):
     """Each segment's pads carry a common mode of 0.9 V plus a 3 GHz tone of 2.7, 9.0 and 4.5 mV
     (segments 0, 1, 2) and a 1.5 GHz tone of 6 mV: cm_tone_mv is the largest, 9.0 mV; cm_1g5_mv
-    6.0 mV; cm_6g_mv nothing; the differential figures are those of the test above."""
-    n_seg, cw, pw = 3, 6, 1
+    6.0 mV; cm_6g_mv nothing; each segment of 8 words is read in two windows of 64 UI; the
+    differential figures are those of the test above."""
+    n_seg, cw, pw = 3, 8, 1
     plan = lane.plan_segments(n_seg, cw, pw)
     words = prbs.words16(prbs.prbs7(16 * 40)[37:37 + 16 * lane.words_needed(n_seg, cw, pw)])
     tables = synthetic_tables(words, plan, 16 * (pw + cw))
@@ -344,10 +345,48 @@ def test_report_prints_the_pads_common_mode_tone(tmp_path, monkeypatch, capsys):
     assert float(figures["cm_6g_mv"]) == pytest.approx(0.0, abs=0.02)
     assert float(figures["cm_pp_mv"]) > 2 * 9.0
     assert float(figures["eye_height_mv"]) == pytest.approx(600.0, abs=1.0)
-    assert float(figures["bits_compared"]) == 288
+    assert float(figures["bits_compared"]) == 384
     saved = __import__("json").loads((tmp_path / "lane_result.json").read_text())
-    assert [round(seg["amplitude_mv"]["3e+09"], 1) for seg in saved["common_mode"]] == [2.7, 9.0, 4.5]
-    assert all(seg["n_ui"] == 96 for seg in saved["common_mode"])
+    assert [round(seg["amplitude_mv"]["3e+09"], 1) for seg in saved["common_mode"]] == [
+        2.7, 2.7, 9.0, 9.0, 4.5, 4.5]
+    assert all(seg["n_ui"] == 64 for seg in saved["common_mode"])
+
+
+def test_cm_tone_reads_a_tone_in_half_a_segment_whole(tmp_path, monkeypatch, capsys):
+    """A 3 GHz tone of 8 mV on the pads' common mode over the second half of a segment's 128
+    compared UI only: read over the whole segment it would be about 4 mV; read in windows of 64 UI
+    (TONE_WORDS) it is 8 mV, as on the plan of four segments of 64 bits."""
+    n_seg, cw, pw = 2, 8, 1
+    plan = lane.plan_segments(n_seg, cw, pw)
+    words = prbs.words16(prbs.prbs7(16 * 40)[37:37 + 16 * lane.words_needed(n_seg, cw, pw)])
+    tables = synthetic_tables(words, plan, 16 * (pw + cw))
+    monkeypatch.setattr(lane, "stage_waveform", lambda stage, bits, post: (
+        np.linspace(0.0, lane.T0 + (len(bits) + 30) * lane.UI, 20001),
+        nrz(bits, np.linspace(0.0, lane.T0 + (len(bits) + 30) * lane.UI, 20001), 11, 0.27)))
+    corner = SimpleNamespace(name="tt", vdd=1.8, folder=tmp_path)
+    # where the report's windows start: the compared bits as they leave the driver
+    lane.report(corner, {}, {"pu": 9, "pd": 8}, words, plan, cw, pw, 11, tables, [1.0] * 2,
+                [None] * 2, [], None, check=CHECK)
+    saved = __import__("json").loads((tmp_path / "lane_result.json").read_text())
+    half = saved["common_mode"][1]["t_start_s"]
+    capsys.readouterr()
+    tb = tables[1]
+    t = tb["time"]
+    cm = 0.9 + np.where(t >= half, 8e-3 * np.cos(2 * np.pi * 3e9 * t + 0.4), 0.0)
+    tb["v(txp)"], tb["v(txn)"] = cm + tb["v(txp)"], cm + tb["v(txn)"]
+    lane.report(corner, {}, {"pu": 9, "pd": 8}, words, plan, cw, pw, 11, tables, [1.0] * 2,
+                [None] * 2, [], None, check=CHECK)
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert float(figures["cm_tone_mv"]) == pytest.approx(8.0, abs=0.05)
+
+
+def test_tone_windows_cover_every_compared_bit():
+    assert lane.tone_windows(0.0, 8) == [(0.0, 64), (64 * lane.UI, 64)]
+    assert lane.tone_windows(1e-9, 2) == [(1e-9, 32)]
+    assert lane.tone_windows(0.0, 6) == [(0.0, 64), (32 * lane.UI, 64)]
+    with pytest.raises(spice.BenchError, match="no common mode"):
+        lane.tone_windows(0.0, 0)
 
 
 @pytest.mark.parametrize("text, jobs", [(None, lane.JOBS), ("1", 1), ("3", 3)])
@@ -566,8 +605,52 @@ def test_netlist_kind_names_the_extracted_cells(tmp_path):
 
 
 def test_the_lane_plan_compares_the_bits_the_rows_ask_for():
-    """SEGMENTS x SEGMENT_WORDS words of 16 bits: at least the rows' 254 bits."""
+    """SEGMENTS x SEGMENT_WORDS words of 16 bits: at least the rows' 254 bits; the plan is two
+    segments of eight compared words (128 bits), run side by side."""
     assert lane.SEGMENTS * 16 * lane.SEGMENT_WORDS >= 254
+    assert (lane.SEGMENTS, lane.SEGMENT_WORDS, lane.JOBS) == (2, 8, 2)
+    assert lane.plan_segments(lane.SEGMENTS, lane.SEGMENT_WORDS, lane.PREFIX_WORDS) == [(0, 10), (8, 18)]
+
+
+@pytest.mark.parametrize("short_by", [0, 1, 2])
+def test_a_record_ending_at_a_phase_point_is_measured_inside_it(short_by):
+    """The case that failed: a segment of 128 compared bits stops at T0 + 168.5 UI (5.71667e-08 s),
+    a point of sampling phase 32 of 64, and a record whose last point lies one double short of
+    that stop time once put the first sampling point's last time of that phase a hair past the
+    record, which sample() refuses. Every time sampled must lie inside the record, whatever its
+    last point's rounding, and every compared bit must still be compared."""
+    from txlane import measure, timegrid
+
+    n_end = 16 * (lane.PREFIX_WORDS + lane.SEGMENT_WORDS)
+    tstop = float(timegrid.fmt(lane.segment_tstop(n_end)))   # as the deck prints it
+    assert f"{tstop:.6g}" == "5.71667e-08"
+    t_last = tstop
+    for _ in range(short_by):
+        t_last = np.nextafter(t_last, 0.0)
+    # The time that the old floor((t_last - T0) / UI - p / n) gave at phase 32 lies past t_last
+    # when the record is one double short.
+    old_last = lane.T0 + (int(np.floor((t_last - lane.T0) / lane.UI - 32 / 64)) + 32 / 64) * lane.UI
+    if short_by == 1:
+        assert old_last > t_last
+    for p in range(64):
+        times = measure.phase_times(lane.T0, t_last, lane.UI, 16, p, 64)
+        assert times.max() <= t_last < times.max() + lane.UI
+    # A far-end record of the plan's segment: bit k of the sent bits flat from T0 + (k + 20) UI on,
+    # straight 0.1 UI edges, on a grid of UI / 64 that ends exactly at t_last.
+    bits = prbs.prbs7(n_end + 16)
+    t = np.append(np.arange(0.0, t_last, lane.UI / 64), t_last)
+    u = (t - lane.T0) / lane.UI - 20
+    k = np.floor(u).astype(int)
+    level = np.where(k < 0, -0.2, 0.4 * bits[np.clip(k, 0, None)] - 0.2)
+    before = np.where(k < 1, -0.2, 0.4 * bits[np.clip(k - 1, 0, None)] - 0.2)
+    v = before + (level - before) * np.clip((u - k) / 0.1, 0.0, 1.0)
+    seg = measure.Segment(t, v, bits[:n_end], lane.T0, 16)
+    result = measure.compare_segments([seg], lane.UI)
+    assert result.compared == ((16, n_end),)
+    assert (result.bits_compared, result.bit_errors, result.latency_ui) == (128, 0, 20)
+    # The check of the record's bounds stays: a time a hair past the record is still refused.
+    with pytest.raises(ValueError, match="outside"):
+        measure.sample(t, v, [np.nextafter(t_last, 1.0)])
 
 
 def test_replica_checks_counted_at_their_duty_from_the_logic_parameters(tmp_path):

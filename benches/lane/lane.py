@@ -70,9 +70,14 @@ one more word whose bits arrive after the last compared bit (its first bits stil
 compared ones through the channel's precursor). txlane.measure.compare_segments gives one eye at
 one best phase over the union of the compared bits.
 
-Cost (docs/convergence.md): `LANE_JOBS=4 signoff sim signoff/tx.toml lane --corner tt` at
-655af40 (schematic cells, the four drawn blocks extracted, on a shared 8-core machine): a segment
-is 107.5 UI, 5 376 time points at TMAX 7.5 ps, 1 225 to 1 256 s of analysis and 540 MB with the
+Cost (docs/convergence.md): in two segments of 128 compared bits (the plan now), `LANE_JOBS=1
+signoff sim signoff/tx.toml lane --corner tt` at 20df0c7 (schematic cells, the four drawn blocks
+extracted, on the shared 8-core machine): a segment is 171.5 UI, 8 570 time points, 371 and 400 s
+of analysis and 623 MB; the bench took 1 051 s of CPU. Segment 0's deck beside the 64-bit plan's
+segment 0 (of the clean-clone run at 316dfd5), one thread each: 398.3 against 256.7 CPU s, 3.11
+against 4.01 CPU s a compared bit, 797 against 1 027 CPU s a corner. In four segments of 64 bits,
+the plan before, `LANE_JOBS=4 signoff sim signoff/tx.toml lane --corner tt` at 655af40: a segment
+was 107.5 UI, 5 376 time points at TMAX 7.5 ps, 1 225 to 1 256 s of analysis and 540 MB with the
 run's own reduced kit model file (txlane/kitmodels.py); the bench took 1 459 s wall and 3 040 s
 of CPU. Segment 0's deck rerun beside e130a86's (six-digit source times, TMAX 20 ps, the kit's
 whole model file), one thread each: 640.6 against 792.8 s of analysis (10.0 against 12.4 CPU s a
@@ -92,8 +97,9 @@ e130a86; the check deck costs about 40 CPU s, beside the segments.
 The common mode at the pads (row cm_tone; txlane.common_mode): for each segment, (v(txp) +
 v(txn)) / 2 over its compared bits as they leave the driver (the window of the energy figure:
 16 x SEGMENT_WORDS UI from half a UI before the near-end eye's best phase of the first compared
-bit), resampled uniformly, its mean removed; its peak DFT amplitude at 3 GHz, the largest over the
-segments, is cm_tone_mv. Beside it, with no row: the largest over the segments of the peak-to-peak
+bit), read in consecutive windows of TONE_WORDS words (64 UI), each resampled uniformly, its mean
+removed; its peak DFT amplitude at 3 GHz, the largest over the windows of every segment, is
+cm_tone_mv (TONE_WORDS gives why: read over a whole segment of 128 bits the row would be easier). Beside it, with no row: the largest over the segments of the peak-to-peak
 (cm_pp_mv) and of the amplitudes at 1.5 GHz (cm_1g5_mv) and 6 GHz (cm_6g_mv).
 
 Prints, as the specification's notes define them: bench model: the model.* figures; bench lane:
@@ -139,16 +145,26 @@ EDGE = timegrid.at(40e-12)  # bench source edges
 TMAX = 7.5e-12           # largest time step; the error control sets smaller ones at the edges
 RELTOL = None            # None: signoff/tx.toml's global reltol (1e-3); else the deck's own .options
 PREFIX_WORDS = 1         # settling prefix of every segment (16 bits; settling.py gives why)
-# Four segments of four compared words: 256 bits compared (the rows ask for 254, two PRBS7
-# periods). A segment costs its 64 compared bits plus about 42 UI of prefix and latency; the
-# sign-off ran the three corners' twelve segments in the four slots that txlane/spice.py's
-# LANE_POOL had while a segment held 2.3 GB, three full waves of 106 UI, where the three segments
-# of 96 bits a corner before went in three waves of 138 UI, the last with one segment alone
-# (docs/failures/ci-time-lane-waves.md); with twelve slots they go in one. settling.py: four segments of 64 bits give the eye of three of 96
-# within 0.1 mV on the channel alone.
-SEGMENT_WORDS = 4        # compared words a segment: 64 bits
-SEGMENTS = 4             # 256 bits compared
-JOBS = 4                 # segments run at once, one ngspice thread each (LANE_JOBS, --jobs)
+# Two segments of eight compared words: 256 bits compared (the rows ask for 254, two PRBS7
+# periods). A segment's record costs its compared bits plus 43.5 UI of start, prefix and latency
+# (T0, 3 UI; the prefix word, 16 UI; LATENCY_MAX_UI and the half UI of the window after the last
+# compared bit, 24.5 UI; segment_tstop()), whatever its length: two segments of 128 bits are
+# 2 x 171.5 = 343 UI a corner where four of 64 were 4 x 107.5 = 430 UI, about 20 % less CPU a
+# corner for the same 256 bits (docs/convergence.md, "The lane in two segments of 128 bits"). The
+# six segments of a sign-off run's three corners go in one wave in txlane/spice.py's LANE_POOL, as
+# the twelve of 64 bits did (docs/failures/ci-time-lane-waves.md). settling.py, on the channel
+# alone: two segments of 128 bits give the eye of four of 64 within 0.8 mV (the more open), at
+# the same width.
+SEGMENT_WORDS = 8        # compared words a segment: 128 bits
+SEGMENTS = 2             # 256 bits compared
+JOBS = 2                 # segments run at once, one ngspice thread each (LANE_JOBS, --jobs)
+# cm_tone is read over windows of TONE_WORDS compared words (64 UI), two to a segment of 128 bits,
+# the largest over all the windows: the compared bits of a segment of the four-segment plan. On a
+# bin of both lengths the DFT coefficient of 128 UI is the mean of its two halves' (each window's
+# own mean removed, which has no part at 3 GHz), so its amplitude is never above the larger half's:
+# read over whole segments of 128 bits the row would be easier than on the plan of 64 (3.175
+# against 3.495 mV at tt, docs/convergence.md), and the windows keep it as strict.
+TONE_WORDS = 4
 # The record of a segment runs to the far-end sample of its last compared bit: its launch time
 # plus at most LATENCY_MAX_UI (the lane's latency is the load edge, one ck period to the first
 # window, the 4:1 mux, predriver and leg, and the channel's 3.3 ns), plus the half UI of the
@@ -421,7 +437,8 @@ def run_figure(log, pattern):
 # of the LANE_SLOTS slots of txlane/spice.py's LANE_POOL: lock files shared by every lane bench on
 # the machine, the sign-off run's corners and its faults' copies alike, beside the driver and DC
 # pools (their sizes and budget are at LANE_POOL: with the run's own reduced kit model file a
-# segment holds 0.54 GB, and the twelve segments of a sign-off run fit at once).
+# segment holds 0.65 GB, of 128 compared bits as of 64, and the six segments of a sign-off run
+# fit at once, in half of the slots).
 LANE_SLOTS = spice.LANE_POOL[1]
 SLOT_DIR = None          # None: the pool's folder under txlane/spice.py slot_root()
 
@@ -742,6 +759,21 @@ def segment_decks(corner, codes, post, words, plan, cw, pw, behavioural=(), tmax
     return out
 
 
+def tone_windows(t_start, cw):
+    """The windows (start time, UI) in which a segment of cw compared words, its first compared
+    bit leaving the driver at t_start, is read for cm_tone: consecutive windows of TONE_WORDS words
+    (the whole segment when it is shorter); when cw is not a whole number of them, one more window
+    of the same length ends where the segment's compared bits end, overlapping the one before it,
+    so that every compared bit is read at the same resolution."""
+    if cw < 1:
+        raise spice.BenchError(f"a segment of {cw} compared words has no common mode to read")
+    tw = min(cw, TONE_WORDS)
+    starts = [16 * k * tw for k in range(cw // tw)]
+    if cw % tw:
+        starts.append(16 * (cw - tw))
+    return [(t_start + s * UI, 16 * tw) for s in starts]
+
+
 def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, behavioural, plot,
            transient=None, *, check):
     """Measure the segments' records, print the figures and write lane_result.json. transient:
@@ -774,9 +806,10 @@ def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, 
     checks_pj = check_energy_per_bit(check["check_pj"], check)
     per_supply["i(vrep)"] = asleep_pj + checks_pj
     energy = sum(per_supply.values())
-    # The common mode at the pads over the same windows (row cm_tone).
+    # The common mode at the pads over the same windows (row cm_tone), each segment's read in
+    # windows of TONE_WORDS words (tone_windows).
     cm = [common_mode.common_mode_tones(tb["time"], tb["v(txp)"], tb["v(txn)"], a, bits, UI)
-          for tb, (a, _, bits) in zip(tables, windows)]
+          for tb, (t_seg, _, _) in zip(tables, windows) for a, bits in tone_windows(t_seg, cw)]
     cm_worst = {f: common_mode.largest(cm, f) for f in (common_mode.TONE_HZ,) + common_mode.INFO_HZ}
     cm_pp = max(tone.pp_mv for tone in cm)
     delays = launch_delays(tables[0]["time"], tables[0]["v(ld)"], tables[0]["v(d0)"], corner.vdd)
@@ -806,8 +839,10 @@ def report(corner, stage, codes, words, plan, cw, pw, post, tables, walls, cpu, 
           f"{check['awake_wclk']} word clocks: WAKE_WAIT {check['WAKE_WAIT']} and "
           f"{2 * check['decisions_side']} decisions, {check['awake_ma']:.3f} mA while deciding) "
           f"once every {check['cycle_wclk']} word clocks ({check['cycle_wclk'] * BITS_PER_WORD_CLOCK} bits)")
+    per_segment = len(tone_windows(0.0, cw))
     for s, tone in enumerate(cm):
-        print(f"lane: segment {s}: common mode at the pads over its {tone.n_ui} compared UI from "
+        print(f"lane: segment {s // per_segment}, window {s % per_segment}: common mode at the pads "
+              f"over {tone.n_ui} compared UI from "
               f"{tone.t_start * 1e9:.4f} ns: mean {tone.mean_v:.4f} V, {tone.pp_mv:.2f} mV "
               f"peak-to-peak; " + ", ".join(f"{a:.3f} mV at {f / 1e9:g} GHz"
                                            for f, a in sorted(tone.amplitude_mv.items()))
