@@ -24,7 +24,7 @@ Steps:
 2. tx_logic on the model (model/calloop.py, corner_comparator on the corner's tables, at the
    corner's supply and temperature): the codes at power-up (held codes when cal_done has risen)
    and PRBS7 words.
-3. The block transient of the driver at those codes (model/drivertran.py, its parts side by side)
+3. The block transient of the driver at those codes (model/drivertran.py, one deck)
    and its segment lookup (model/driver.py).
 4. (full) the drift runs, once the drift conditions' tables are there (table_comparator): a 5 %
    supply step up and one down, a 1 ms ramp 0 -> 100 C and one 100 -> 0 C, each with tx_logic on

@@ -138,7 +138,11 @@ def half_deck(header, netlist, conds, datafile):
     code = " ".join(f"c{k}" for k in range(CODE_BITS))
     lines += [f"xdrv dat dat {code} {code} {posts} en pad vdd 0 tx_sst_half",
               f"rload pad term {R_LOAD:g}", "vterm term 0 {vdd/2}",
-              ".options klu",
+              # No KLU here either (as the replica deck): with KLU and the kit's ngbehavior=hsa
+              # 126 of the 128 points of the tt corner's deck fell back to dynamic gmin stepping
+              # (20 338 Newton iterations, 34.9 s of analysis); on ngspice's own sparse solver
+              # none did (2 816 iterations, 12.2 s), every v(pad) the same within 8e-10 V and
+              # every i(vterm) within 2.2e-9 of itself (docs/model.md, section "Cost").
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "set numdgt=12", "set appendwrite"]
     blocks = []

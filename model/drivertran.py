@@ -19,13 +19,15 @@ tx_mux16to4's post streams do.
 Bits: a de Bruijn sequence of order 4 (16 bits) and one more bit, 17 bits (CYCLE) that are sent
 four times (REPEATS), so that every 4-bit pattern falls at least once in every one of the four
 windows (17 is odd: the sequence moves one window each time round), each (key, window) of the
-lookup (model/driver.py) once or twice. The four times round are sent as PARTS = 2 independent
-transients, run side by side (model/decks.py), each from its own operating point: part j sends
-the cycle twice, its first pattern bit in window 2 j (part_bits), after LEAD + 2 j bits (the end
-of the cycle, so that the first segments have their history and the deck's start from its
-operating point has settled) and before TAIL bits (the cycle's start). Each segment follows the
-same eight bits or more as in one deck sending the cycle four times over (pattern_bits(): 79
-bits, a 29.5 ns transient), in two decks of 45 and 47 bits (18.1 and 18.8 ns).
+lookup (model/driver.py) once or twice. The four times round are sent in PARTS = 1 transient
+(pattern_bits(): 79 bits, a 29.5 ns transient): the cycle four times over after LEAD bits (the
+end of the cycle, so that the first segments have their history and the deck's start from its
+operating point has settled) and before TAIL bits (the cycle's start). part_bits() also splits
+it into 2 or 4 parts, each from its own operating point (part j sends the cycle 4 / parts
+times, its first pattern bit in window j 4 / parts, after LEAD + j 4 / parts bits), each segment
+after the same eight bits or more as in the one deck; the stage ran two parts of 45 and 47 bits
+(18.1 and 18.8 ns) side by side until the one deck was shown to give the same figures for 0.80
+of their simulated time (docs/model.md, section "Cost").
 
 Bit k of a part (k = 0 its first lead bit) goes through window k mod 4, the window of the lane's
 bit k (bit j of a word is on stream j mod 4). Phase 0 rises at the clock buffer's input at
@@ -60,7 +62,7 @@ RELTOL = None            # the deck's own reltol; None: the sign-off header's (r
 CLK_DELAY = 0.2e-9       # nominal clock buffer delay, used only to place the stream changes
 LEAD = 8
 TAIL = 3
-PARTS = 2
+PARTS = 1                # one deck of the whole pattern (module docstring)
 ROOT = Path(__file__).resolve().parents[1]
 CHANNELS = ROOT / "benches" / "channels"
 # The vectors that the stage reads: the pads (the segment lookup, model/driver.py) and the far end

@@ -219,15 +219,17 @@ def test_move_pad_filter_identity_and_direction():
     assert up[1] == pytest.approx((120 / 220) / (100 / 200))
 
 
-def test_parts_hold_every_key_and_window_after_the_same_bits():
+@pytest.mark.parametrize("parts", [1, 2, 4])
+def test_parts_hold_every_key_and_window_after_the_same_bits(parts):
     # every (key, window) of the lookup falls in the parts, each segment after the same eight
     # bits as in one record sending the cycle four times over, so that the parts' lookup is the
-    # one record's
+    # one record's; the stage's own split (drivertran.PARTS) is one of those checked here
     from model import drivertran
+    assert drivertran.PARTS in (1, 2, 4)
     one, one_first, one_stop = drivertran.pattern_bits()
     seen = {}
-    per = drivertran.REPEATS // drivertran.PARTS
-    for j, (bits, first, stop) in enumerate(drivertran.pattern_parts()):
+    per = drivertran.REPEATS // parts
+    for j, (bits, first, stop) in enumerate(drivertran.pattern_parts(parts)):
         assert first - drivertran.LEAD == per * j                # its first cycle's window
         assert stop - first == per * len(drivertran.CYCLE)
         for k in range(first, stop):
@@ -241,7 +243,7 @@ def test_parts_hold_every_key_and_window_after_the_same_bits():
     assert {(key, w) for key, w, _ in seen} == {(key, w) for key in range(16) for w in range(4)}
     t0 = 1e-9
     records = [(*synthetic_record(bits, t0, rise=80e-12, window_late=8e-12), bits, first, stop)
-               for bits, first, stop in drivertran.pattern_parts()]
+               for bits, first, stop in drivertran.pattern_parts(parts)]
     t, v = synthetic_record(one, t0, rise=80e-12, window_late=8e-12)
     a = driver.build_lookup(t, v, one, t0, one_first, one_stop)
     b = driver.build_lookup_parts(records, t0)
@@ -249,7 +251,12 @@ def test_parts_hold_every_key_and_window_after_the_same_bits():
     assert b["d_pad"] == pytest.approx(a["d_pad"], abs=1e-15)
     # the same segments but for the record's 1 ps grid, sampled at other places in each part
     assert np.max(np.abs(a["seg"] - b["seg"])) < 1e-4
-    with pytest.raises(driver.DriverError):
-        driver.build_lookup_parts(records[:1], t0)                  # a window's keys missing
+    if parts == 1:
+        # one part is the one record itself
+        assert np.array_equal(drivertran.pattern_parts(1)[0][0], one)
+        assert np.array_equal(a["seg"], b["seg"])
+    else:
+        with pytest.raises(driver.DriverError):
+            driver.build_lookup_parts(records[:1], t0)              # a window's keys missing
     with pytest.raises(ValueError):
         drivertran.part_bits(0, parts=3)
