@@ -19,15 +19,18 @@ tx_mux16to4's post streams do.
 Bits: a de Bruijn sequence of order 4 (16 bits) and one more bit, 17 bits (CYCLE) that are sent
 four times (REPEATS), so that every 4-bit pattern falls at least once in every one of the four
 windows (17 is odd: the sequence moves one window each time round), each (key, window) of the
-lookup (model/driver.py) once or twice. The four times round are sent in PARTS = 1 transient
-(pattern_bits(): 79 bits, a 29.5 ns transient): the cycle four times over after LEAD bits (the
+lookup (model/driver.py) once or twice. The four times round are sent in one transient (PARTS =
+1; pattern_bits(): 79 bits, 29.5 ns): the cycle four times over after LEAD bits (the
 end of the cycle, so that the first segments have their history and the deck's start from its
-operating point has settled) and before TAIL bits (the cycle's start). part_bits() also splits
+operating point has settled; not wholly: a longer lead still moves the pads, docs/failures/
+model-driver-transient-parts.md) and before TAIL bits (the cycle's start). part_bits() also splits
 it into 2 or 4 parts, each from its own operating point (part j sends the cycle 4 / parts
 times, its first pattern bit in window j 4 / parts, after LEAD + j 4 / parts bits), each segment
-after the same eight bits or more as in the one deck; the stage ran two parts of 45 and 47 bits
-(18.1 and 18.8 ns) side by side until the one deck was shown to give the same figures for 0.80
-of their simulated time (docs/model.md, section "Cost").
+after the same eight bits or more as in the one deck. Before ee3a073 the stage ran two parts of
+45 and 47 bits (18.1 and 18.8 ns) side by side; the second part's segments were not the one
+deck's (its pads follow more than the eight bits before them:
+docs/failures/model-driver-transient-parts.md), and the one deck simulates 0.80 of their time
+(docs/model.md, section "Cost").
 
 Bit k of a part (k = 0 its first lead bit) goes through window k mod 4, the window of the lane's
 bit k (bit j of a word is on stream j mod 4). Phase 0 rises at the clock buffer's input at

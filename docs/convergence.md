@@ -111,8 +111,9 @@ six-digit times was off the converged run (4.3 mV at the far end's eye centres, 
 ## The model's driver transient
 
 The model takes its pad waveforms from a block transient (model/drivertran.py: the clock buffers,
-both tx_mux4to1, both tx_predrv and both tx_sst_half into the long channel's ends, in two parts of
-a PRBS pattern), which the model, lane and short benches run in their own model stage. The same
+both tx_mux4to1, both tx_predrv and both tx_sst_half into the long channel's ends: one deck of a
+de Bruijn pattern, two parts of it before ee3a073, docs/model.md section "Cost"), which the model,
+lane and short benches run in their own model stage. The same
 rule holds for it: the far end at the eye centres within 1 mV of a run at TMAX 2.5 ps and reltol
 1e-4. `make convergence-driver` repeats the check (model/drivertran_convergence.py): the model bench
 at tt, then its transient's part 0 rerun, with only its step and its tolerance changed, as the

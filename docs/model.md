@@ -95,11 +95,11 @@ whose commit was not recorded).
    buffers' and the legs' p inputs' loads); the long channel and its termination. 17 bits (a de
    Bruijn sequence of order 4 and one more bit) sent four times, so that every 4-bit pattern
    falls in every one of the four windows: every key and window of the lookup once or twice (64
-   of them in 68 segments). The four times round are two decks run side by side, each from its
-   own operating point, the cycle twice in each: 8 bits before and 3 after (45 bits, 18.1 ns),
-   and 10 before, so that its first bit falls in window 2, and 3 after (47 bits, 18.8 ns). Every
-   segment follows at least the same eight bits as in one deck of 79 bits (29.5 ns) that sent
-   the cycle four times over. Every source time (the phases' pulses, the streams' corners, the
+   of them in 68 segments). The four times round are one deck of 79 bits (29.5 ns): 8 bits
+   before the pattern and 3 after. (It was two decks run side by side, each from its own
+   operating point, the cycle twice in each, 45 and 47 bits, 18.1 and 18.8 ns; the second's
+   segments were not the one deck's, docs/failures/model-driver-transient-parts.md, and the one
+   deck simulates 0.80 of their time, section "Cost".) Every source time (the phases' pulses, the streams' corners, the
    stop time) lies on the 1/9 ps grid of txlane/timegrid.py and is printed with 17 digits, so
    that corners that coincide by design are one number in the deck (printed with six digits they
    lay up to 10 fs apart, and ngspice restarted its step at each: 57 % of the steps were under
@@ -126,7 +126,7 @@ outputs, and the analyses whose results the stage reads; nothing else.
 | replica shift (`dc_replica_C_shift`) | the same deck; the pdn levels against a pull-up twelve codes away (32 sweeps of two points), and at the corner the 19 off-diagonal check blocks after them | pdn: the pull-down's third point a code, and the pdn check |
 | small-signal (`smallsignal`) | one tx_sst_half at the code nearest 50 ohm, driving high and then low: AC 10 MHz to 48 GHz (ten points a decade), noise 10 MHz to 3 GHz | Z_s on the AC grid (moving the pad waveforms to the short channel), the integrated noise (the link's stated noise) |
 | channels (`ac`, `step`, each channel) | the channel netlist and its termination between two sources: an operating point, AC on 19 200 points, a 20 ns step | the DC load and H(f) on every point (the impulse response by FFT), the step against h (the check) |
-| driver transient (`tran/part0`, `part1`) | the 3 Gb/s path from clock buffers to channel (item 2) | the pads and the far end, four vectors (it saved nine before: the muxes' outputs, c0 and the main predriver's y and yb, which nothing read) |
+| driver transient (`tran/part0`, the one deck) | the 3 Gb/s path from clock buffers to channel (item 2) | the pads and the far end, four vectors (it saved nine before: the muxes' outputs, c0 and the main predriver's y and yb, which nothing read) |
 
 ### Cost
 
@@ -165,6 +165,106 @@ At ss and ff only the patched copies of the fault below ran (`GOSTEADY_MODEL_JOB
 a time, at ce481b8 with the patch): 1 052 s at ss and 1 284 s at ff of CPU (user + sys), against
 1 247 s at tt on the same copy. No run of the unpatched bench at ss or ff was made at either
 commit, so the saving there is not measured.
+
+#### The half deck's solver and the one transient deck
+
+Two changes, each against the model bench at 316dfd5 (`GOSTEADY_MODEL_JOBS=2 nice -n 10
+/usr/bin/time -v signoff sim signoff/tx.toml model --corner tt -j 1 --out RUN`, at 316dfd5 and at
+ee3a073, 2026-12-22, one after the other; model; tx_sst_half, tx_clkbuf, tx_mux4to1 and
+tx_predrv their extracted layouts from `make extract`, the other blocks their schematics; two
+decks at once in the bench, the machine shared with a clean-clone CI run, load 5 to 26):
+
+- The half's DC deck runs on ngspice's own sparse solver instead of KLU, as the replica decks
+  do (docs/failures/model-half-deck-gmin-stepping.md): with KLU and the kit's `ngbehavior=hsa`
+  126 of its 128 points fell back to dynamic gmin stepping at the corner, its supply conditions
+  and 100 C; on the sparse solver none did.
+- The driver transient is the one deck of the whole pattern (model/drivertran.py PARTS = 1, 79
+  bits, 29.5 ns), which the two parts (45 and 47 bits, 18.1 and 18.8 ns, each from its own
+  operating point) had stood in for: 0.80 of their simulated time, and the second part's
+  segments were not the one deck's (docs/failures/model-driver-transient-parts.md). Its step,
+  TMAX 5 ps at the header's reltol (docs/failures/model-driver-transient-step.md), is unchanged.
+
+Where the CPU goes, deck by deck (ngspice's "Total analysis time" and Newton iterations of each
+deck's log; `rusage all`):
+
+| deck (runs a bench at tt) | 316dfd5 | ee3a073 |
+|---|---|---|
+| driver transient | two parts: 4 228 + 4 374 points, 15 161 + 15 160 iterations, 110.7 + 109.2 s | one deck: 6 902 points, 23 835 iterations, 164.3 s (-25 %) |
+| half, corner | 20 338 iterations, 34.9 s (126 gmin steppings) | 2 816, 12.7 s (none) |
+| half, supply -5 % / +5 % | 20 249 / 20 270, 36.3 / 37.6 s | 2 816 / 2 880, 14.6 / 12.6 s |
+| half, 0 C / 100 C | 5 380 / 19 724, 10.5 / 37.9 s (11 / 126 gmin steppings) | 3 988 / 3 008, 14.1 / 13.2 s (11 / none) |
+| the five half decks | 85 961 iterations, 157.2 s | 15 508, 67.2 s (-57 %) |
+| the five replica diag decks (unchanged) | 58 211 iterations, 73.3 s | the same iterations, 77.7 s |
+| the five replica shift decks (unchanged) | 14 445 iterations, 21.9 s | the same iterations, 23.3 s |
+| small-signal deck (unchanged) | 88 iterations, 1.2 s | 88, 1.1 s |
+| every deck of the bench | 473.4 s | 333.5 s (-30 %) |
+| whole bench: user + sys CPU of every process | 561.0 s | 421.7 s (-25 %) |
+| whole bench: wall | 5 min 29 s | 5 min 36 s (the one deck runs 1.5 times as long as a part, side by side with the drift decks) |
+| largest resident process | 3.76 GB | 3.76 GB |
+
+The half deck at ss and ff (scratch decks written by model/dctables.py half_deck on copies of the
+tt run's header with the kit's ss or ff sections, passives, supply and temperature; the corner's
+own condition): ss 36.5 s on KLU (126 gmin steppings), 12.7 s on the sparse solver (none); ff
+21.1 s on KLU, 30.8 s on the sparse solver (38 gmin steppings on either: the from-scratch point
+of each sweep): at ff the sparse solver is 1.46 times as dear. The levels of the two solvers
+agree within 8e-10 V at tt, 1.3e-10 V at ss and 1e-12 V at ff.
+
+The figures side by side (`scripts/compare_model_stages.py BEFORE AFTER` on the two runs'
+folders: nothing simulated, every figure from what the runs wrote):
+
+| figure | 316dfd5 | ee3a073 |
+|---|---|---|
+| DC tables (every entry of dc/tables_drift.json, five conditions) | | largest relative difference 4.2e-8 (the pull-down's zout at 0 C), 1.65e-6 ohm |
+| codes (tx_logic on the model), pu / pd; tx_logic's words | 20 / 18 | 20 / 18; the same words |
+| lookup: level / mean pad delay / edge-delay spread | 0.91959 / 929.479 ps / 9.495 ps | 0.91562 / 929.434 ps / 9.411 ps |
+| lookup: the eight window timings (w0..w3, rise / fall) | 0.35 / 0.52, -0.42 / -0.28, 0.06 / 0.04, 0.02 / -0.27 ps | 0.20 / 0.09, -0.44 / -0.07, -0.05 / 0.06, 0.29 / -0.08 ps |
+| lookup: segments | | 4.75 mV rms, 20.5 mV at most from 316dfd5's |
+| block check: far end, model against the deck's own | 22.32 mV rms, 62.07 mV at most | 15.92 mV rms, 62.21 mV at most |
+| model on the lane bench's bits (four segments, long channel, preset 11; noise and jitter zero) | 418.54 mV, 0.9062 UI, 0 errors | 417.41 mV (-0.27 %), 0.9062 UI, 0 errors |
+| model on the short bench's bits (short channel, preset 5) | 1 057.54 mV, 0.9375 UI, 0 errors | 1 053.94 mV (-0.34 %), 0.9375 UI, 0 errors |
+| supply_restore_clocks / supply_code_span / temp_restore_clocks / temp_code_span | 498 / 1 / 26 / 1 | 498 / 1 / 26 / 1 |
+| long_bits, long_errors / short_bits, short_errors | 1 000 000, 0 / 1 000 000, 0 | the same |
+| short_eye_height_mv | 1 031.47 | 1 028.13 (-0.32 %) |
+| gen1_long_bits, gen1_long_errors | 1 000 000, 0 | the same |
+| gen1_eye_height_mv / gen1_eye_width_ui | 443.37 / 0.9062 | 441.65 (-0.39 %) / 0.9062 |
+| long_ber_log10 / short_ber_log10 (estimates) | -13 695 / -20 311 | -13 659 (0.26 %) / -20 606 (1.45 %) |
+
+Every row of the model bench was met at tt in both runs. Margins at ee3a073 (316dfd5's where
+they differ): drift_supply_restore 1 502 word clocks (498 of at most 2 000), drift_temp_restore
+1 974 (26 of 2 000), drift_supply_hold and drift_temp_hold 0 (1 code step of at most 1),
+model_long_errors, model_short_errors and gen1_long_errors 0 (0 errors of at most 0),
+model_long_bits, model_short_bits and gen1_long_bits 0 (1 000 000 bits of at least 1 000 000),
+gen1_eye_height 381.6 mV (383.4), gen1_eye_width 0.356 UI (the same), and the stretch rows
+model_short_height 968.1 mV (971.5), model_long_ber 13 647 decades (13 683) and model_short_ber
+20 594 decades (20 299). The half decks' change moves
+no figure: the tables are the same within 4.2e-8 of any entry. Every figure that moved, moved by
+the driver transient: the second part's 34 segments had followed that part's operating point
+about 20 UI back, where the one deck has the pattern's own bits. The model's eye heights move by
+0.27 to 0.39 % and no eye width moves; the lane's and short bench's agreement rows compare the
+model's eye with the transistors' (model_height_agreement 2.79 % and short_height_agreement 0.62
+% at 93ad9a0, limits 20 %), so they move by at most the model's own 0.27 and 0.34 % of its
+height. The short channel's error-rate estimate moves by 1.45 %: a Gaussian tail over the worst
+margin of a million bits, which moves by about twice the worst margin's relative change.
+
+Not settled by either deck: the pads still depend on the deck's lead. A scratch copy of the one
+deck with 34 more lead bits (the cycle twice more before the pattern; model/drivertran.py
+part_bits(0, parts=1, lead=42), 113 bits, 40.8 ns; 9 600 points, 213.8 s) lay 14.7 mV rms (35 mV
+at most) from the one deck's pads over its last 29 bits, and its lookup's level was 0.91092; the
+two-part lookup lay 14.3 mV rms from it, the one deck's 10.0 mV rms. The one deck is closer to it
+than the two parts were; the cause of the slow settling from the operating point was not traced.
+
+What this saves a CI run (estimated; every count from signoff/tx.toml and the specification's
+rows: the stage with the driver transient runs in the model bench and in the fault that reruns
+it at three corners each, the lane bench at three and the short bench at tt, ten runs; the
+corner's half deck also in the idle, deemph and rl benches at three corners each and the fault
+that reruns deemph, 22 runs, 8 at tt, 7 at ss, 7 at ff; the drift conditions' half decks in the
+model bench and its fault, six runs): the transient 56 s a run at tt, about 560 s over the ten if
+ss and ff save as much (not measured there); the corner's half deck 22 s at tt, 24 s at ss and
+-10 s at ff (the scratch decks above), 276 s over the 22; the drift half decks 68 s a run at tt
+(measured), about 41 s at ss and 5 s at ff (estimated from the temperatures of their conditions:
+100 C like ss, 0 C like ff), about 230 s over the six. In all about 1 060 CPU s (18 CPU minutes)
+a CI run, of which the 139 s of the model bench at tt and the scratch decks' figures are
+measured.
 
 ## Equations
 
@@ -234,8 +334,8 @@ The differential pad voltage of the block transient, D(t) = v(txp) - v(txn), is 
 segments one UI long on a uniform grid, each from the centre of bit k to the centre of bit k + 1
 (so it holds the edge into bit k + 1), 32 samples a UI, and filed under its key (b[k+1], b[k],
 b[k-1], b[k-2]) and the window (k + 1) mod 4 of the 4:1 mux that sends bit k + 1 (every one of
-the 64 is seen once or twice, over the transient's two parts: `driver.build_lookup_parts`, d_pad
-the mean over the edges of both). The segments of a key with an edge are aligned at their zero
+the 64 is seen once or twice in the transient: `driver.build_lookup_parts`, d_pad
+the mean over its edges). The segments of a key with an edge are aligned at their zero
 crossings and averaged over the four windows (the key's shape, from four to eight segments), and
 the shape is placed at each window's offset for the edge's polarity: the mean, over the keys of
 that polarity, of the window's crossing less the key's mean crossing. A key without an edge is the

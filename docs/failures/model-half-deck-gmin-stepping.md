@@ -20,3 +20,12 @@ corner's deck in 2 816 iterations and 12.2 s (no gmin stepping), every v(pad) wi
 every i(vterm) within 2.2e-9 of itself of the KLU deck's (scratch copies of the run's decks with
 the `.options klu` line removed, corner and supply +5 %); the whole bench's tables before and
 after in docs/model.md, section "Cost".
+
+At the other corners (scratch half decks written by model/dctables.py half_deck on copies of the
+tt run's header with the kit's ss or ff sections, resistors and capacitors, supply and
+temperature; one condition each, the corner's own): at ss 12.7 s on the sparse solver (no gmin
+stepping) against 36.5 s on KLU (126 gmin steppings); at ff 30.8 s against 21.1 s, both with 38
+gmin steppings, so at ff the sparse solver is 1.46 times as dear. There the from-scratch point of
+each sweep falls back to gmin stepping on either solver (also with itl1 = 400 or itl2 = 200,
+which only added iterations). The two solvers' levels agree within 1.3e-10 V at ss and 1e-12 V
+at ff. The sparse solver stays for every corner, one deck for all.
