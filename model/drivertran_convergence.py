@@ -66,9 +66,20 @@ def run_one(part, out, tmax_ps, reltol):
     shutil.copy(Path(part) / ".spiceinit", folder / ".spiceinit")
     (folder / "tran.sp").write_text(deck_with((Path(part) / "tran.sp").read_text(), tmax_ps, reltol))
     log = spice.run(folder / "tran.sp", folder)
-    points = re.search(r"Transient time-points\s*=\s*(\d+)", log)
-    seconds = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
-    return name, folder, int(points.group(1)) if points else None, float(seconds.group(1)) if seconds else None
+    points, seconds = log_figures(log)
+    return name, folder, points, seconds
+
+
+# ngspice 45's `rusage all` lines (it writes "timepoints"; an earlier pattern here read
+# "time-points" and found nothing, so the runs printed "None time points")
+_POINTS = re.compile(r"Transient time-?points\s*=\s*(\d+)")
+_SECONDS = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
+
+
+def log_figures(log):
+    """(time points, seconds of analysis) of an ngspice log; None where the log lacks one."""
+    points, seconds = _POINTS.search(log), _SECONDS.search(log)
+    return int(points.group(1)) if points else None, float(seconds.group(1)) if seconds else None
 
 
 def far_and_pads(folder):

@@ -42,3 +42,10 @@ def test_compare_reads_the_far_end_at_the_eye_centres(tmp_path):
     assert conv.compare(tmp_path / "ref", tmp_path / "same")[0] == pytest.approx(0.0, abs=1e-9)
     largest, rms, record = conv.compare(tmp_path / "ref", tmp_path / "off")
     assert largest == pytest.approx(0.5, abs=1e-6) and record == pytest.approx(0.5, abs=1e-6)
+
+
+def test_log_figures_read_ngspice_rusage_lines():
+    log = ("Transient iterations = 23835\nTransient timepoints = 6902\nAccepted timepoints = 6902\n"
+           "Total analysis time (seconds) = 164.252\n")
+    assert conv.log_figures(log) == (6902, 164.252)
+    assert conv.log_figures("no figures here") == (None, None)
