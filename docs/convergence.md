@@ -142,3 +142,17 @@ rule. 10 ps at reltol 1e-4 passes by 2 % only; 5 ps keeps 0.55 mV in hand, for 2
 iterations of the 20 ps deck (the cost of the stage's transient, about 200 s a part at 20 ps). Not
 checked: part 1 and the ss and ff corners against a reference of their own. The resident set of
 every run was 0.33 GB.
+
+The one deck (the whole pattern, 79 bits, 29.5 ns; model/drivertran.py PARTS = 1 since ee3a073),
+checked the same way: `model/drivertran_convergence.py --part RUN/spec/model/tt/model/tran/part0
+--out FOLDER` on the deck of the model bench at tt at ee3a073 (codes 20 / 18; the run of
+docs/model.md, section "Cost"), the reference and the deck's own setting side by side, one
+ngspice thread each, on the machine shared with a clean-clone CI run:
+
+| TMAX | reltol | time points | Newton iterations | analysis CPU s | far end at the eye centres, largest / rms | far end over the record from 5 ns |
+|---|---|---|---|---|---|---|
+| 2.5 ps | 1e-4 (the reference) | 12 738 | 41 962 | 313.0 | - | - |
+| **5 ps** | 1e-3 (header) | 6 902 | 23 835 | 178.8 | **0.267 / 0.132 mV** | 0.291 mV |
+
+The one deck at its own step passes (0.73 mV in hand); its rerun gave the bench's own record
+within 3e-8 V. Still not checked: the ss and ff corners against a reference of their own.

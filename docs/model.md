@@ -169,10 +169,14 @@ commit, so the saving there is not measured.
 #### The half deck's solver and the one transient deck
 
 Two changes, each against the model bench at 316dfd5 (`GOSTEADY_MODEL_JOBS=2 nice -n 10
-/usr/bin/time -v signoff sim signoff/tx.toml model --corner tt -j 1 --out RUN`, at 316dfd5 and at
-ee3a073, 2026-12-22, one after the other; model; tx_sst_half, tx_clkbuf, tx_mux4to1 and
-tx_predrv their extracted layouts from `make extract`, the other blocks their schematics; two
-decks at once in the bench, the machine shared with a clean-clone CI run, load 5 to 26):
+/usr/bin/time -v signoff sim signoff/tx.toml model --corner tt -j 1 --out RUN`, at 316dfd5 and on
+the model code that ee3a073 committed (the run was made just before that commit, from the same
+files), 2026-12-22, one after the other; model; tx_sst_half, tx_clkbuf, tx_mux4to1 and tx_predrv
+their extracted layouts from `make extract`, the other blocks their schematics; two decks at once
+in the bench, the machine shared with a clean-clone CI run, load 5 to 26). The same command at
+7c45991 wrote every DC table file of the ee3a073 column byte for byte and the same lookup and
+figures (`scripts/compare_model_stages.py` on the two runs), in 442.0 s of CPU (user + sys) and
+4 min 20 s wall:
 
 - The half's DC deck runs on ngspice's own sparse solver instead of KLU, as the replica decks
   do (docs/failures/model-half-deck-gmin-stepping.md): with KLU and the kit's `ngbehavior=hsa`
@@ -182,7 +186,9 @@ decks at once in the bench, the machine shared with a clean-clone CI run, load 5
   bits, 29.5 ns), which the two parts (45 and 47 bits, 18.1 and 18.8 ns, each from its own
   operating point) had stood in for: 0.80 of their simulated time, and the second part's
   segments were not the one deck's (docs/failures/model-driver-transient-parts.md). Its step,
-  TMAX 5 ps at the header's reltol (docs/failures/model-driver-transient-step.md), is unchanged.
+  TMAX 5 ps at the header's reltol (docs/failures/model-driver-transient-step.md), is unchanged,
+  and the one deck passes the step's convergence check: 0.267 mV at the far end's eye centres
+  from a run at TMAX 2.5 ps and reltol 1e-4 (docs/convergence.md, "The model's driver transient").
 
 Where the CPU goes, deck by deck (ngspice's "Total analysis time" and Newton iterations of each
 deck's log; `rusage all`):
