@@ -242,15 +242,19 @@ model_long_errors, model_short_errors and gen1_long_errors 0 (0 errors of at mos
 model_long_bits, model_short_bits and gen1_long_bits 0 (1 000 000 bits of at least 1 000 000),
 gen1_eye_height 381.6 mV (383.4), gen1_eye_width 0.356 UI (the same), and the stretch rows
 model_short_height 968.1 mV (971.5), model_long_ber 13 647 decades (13 683) and model_short_ber
-20 594 decades (20 299). The half decks' change moves
-no figure: the tables are the same within 4.2e-8 of any entry. Every figure that moved, moved by
-the driver transient: the second part's 34 segments had followed that part's operating point
-about 20 UI back, where the one deck has the pattern's own bits. The model's eye heights move by
-0.27 to 0.39 % and no eye width moves; the lane's and short bench's agreement rows compare the
-model's eye with the transistors' (model_height_agreement 2.79 % and short_height_agreement 0.62
-% at 93ad9a0, limits 20 %), so they move by at most the model's own 0.27 and 0.34 % of its
-height. The short channel's error-rate estimate moves by 1.45 %: a Gaussian tail over the worst
-margin of a million bits, which moves by about twice the worst margin's relative change.
+20 594 decades (20 299). The half decks' change moves no figure: the tables are the same within
+4.2e-8 of any entry. Every figure that moved, moved by the driver transient: the second part's
+34 segments had followed that part's operating point about 20 UI back, where the one deck has
+the pattern's own bits. The model's eye heights move by 0.27 to 0.39 % and no eye width moves;
+the lane's and short bench's agreement rows compare the model's eye with the transistors'
+(model_height_agreement 2.79 % and short_height_agreement 0.62 % at 93ad9a0, limits 20 %), so
+their figures move by about 0.3 percentage points (the transistors' eye is not changed by this).
+By the rule of docs/convergence-driver-benches.md (each figure within the smaller of a tenth of
+its margin and 1 % of its value) every figure above meets it but short_ber_log10, which moves by
+1.45 % (to a lower estimated rate, while the eye height fell by 0.32 %): it is an extrapolated
+Gaussian tail over the few smallest margins and the edges' slopes at the best delay, a stretch
+row 20 594 decades inside its limit. That rule is for a deck's time step; this change is not one
+of step, and its figures move by what the two parts had left out (above).
 
 Not settled by either deck: the pads still depend on the deck's lead. A scratch copy of the one
 deck with 34 more lead bits (the cycle twice more before the pattern; model/drivertran.py
