@@ -12,7 +12,8 @@ in 1, 2 or 4 parts (model/drivertran.py part_bits); each run is read with its ow
 Printed: the largest absolute and relative difference of every entry of the two runs' DC tables
 (dc/tables_drift.json), the codes and whether tx_logic's words are the same, the segment lookup's
 level, pad delay, edge-delay spread and window timings, the rms and largest difference of the two
-lookups' segments, each run's block check, the model's eye (noise and jitter zero) on the lane
+lookups' segments, (when one run has the one deck and the other parts) each part's pads against
+the one deck's on the segments that the lookup reads, each run's block check, the model's eye (noise and jitter zero) on the lane
 bench's bits (its four segments of tx_logic's PRBS7 words, long channel, long preset) and on the
 short bench's bits (short channel, short preset) as those benches measure it, and the model
 bench's figures (model_stage.json). Exit status 2 when a run folder lacks a file or holds a
@@ -99,6 +100,30 @@ def table_differences(a, b, path=""):
     return [(path, float(d.max()), float((d / np.maximum(np.abs(x), 1e-30)).max()))]
 
 
+def parts_against_one_deck(parts, one):
+    """Each part of a run in parts (record, bits, first, stop) against a run's one deck `one` (the
+    whole pattern, pattern_bits()) on the segments that the lookup reads (bits first .. stop of
+    the part, and one UI more), on a grid of UI / 64: [(part, first and stop bit in the one deck,
+    pads rms and largest difference in mV)]. Bit k of part j is bit k + shift of the one deck,
+    shift a multiple of 4 (the same window)."""
+    record_1, bits_1, first_1, _ = one
+    t1 = np.asarray(record_1["time"], float)
+    v1 = np.asarray(record_1["v(txp)"]) - np.asarray(record_1["v(txn)"])
+    ui = drivertran.UI
+    per = drivertran.REPEATS // len(parts) * len(drivertran.CYCLE)
+    out = []
+    for j, (record, bits, first, stop) in enumerate(parts):
+        shift = first_1 + j * per - first
+        if shift % 4 or not np.array_equal(bits[first:stop], bits_1[first + shift:stop + shift]):
+            raise CompareError(f"part {j}'s pattern is not the one deck's bits {first + shift} .. {stop + shift}")
+        t = np.asarray(record["time"], float)
+        v = np.asarray(record["v(txp)"]) - np.asarray(record["v(txn)"])
+        grid = drivertran.T0 + np.arange(first * ui, (stop + 1) * ui, ui / 64)
+        diff = (np.interp(grid, t, v) - np.interp(grid + shift * ui, t1, v1)) * 1e3
+        out.append((j, first + shift, stop + shift, float(np.sqrt(np.mean(diff ** 2))), float(np.abs(diff).max())))
+    return out
+
+
 def lane_eye(stage, words, lane):
     pw, cw = lane.PREFIX_WORDS, lane.SEGMENT_WORDS
     plan = lane.plan_segments(lane.SEGMENTS, cw, pw)
@@ -143,6 +168,11 @@ def main(argv=None):
             print(f"  window timing {key}: {la['timing_ps'][key]:.3f} and {lb['timing_ps'][key]:.3f} ps")
         seg = (np.asarray(la["seg"]) - np.asarray(lb["seg"])) * 1e3
         print(f"lookup segments: {np.sqrt(np.mean(seg ** 2)):.3f} mV rms apart, {np.abs(seg).max():.3f} mV at most")
+        if len(pa) != len(pb) and 1 in (len(pa), len(pb)):
+            many, one = (pa, pb[0]) if len(pb) == 1 else (pb, pa[0])
+            for j, lo, hi, rms, top in parts_against_one_deck(many, one):
+                print(f"pads of part {j} against the one deck's bits {lo} .. {hi}: {rms:.3f} mV rms, "
+                      f"{top:.3f} mV at most")
         for name, stage, parts in (("before", sa, pa), ("after", sb, pb)):
             check = bench.block_check(stage, parts)
             print(f"block check ({name}): far end {check['far_rms_mv']:.2f} mV rms, {check['far_max_mv']:.2f} mV at most")

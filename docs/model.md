@@ -225,6 +225,7 @@ folders: nothing simulated, every figure from what the runs wrote):
 | lookup: level / mean pad delay / edge-delay spread | 0.91959 / 929.479 ps / 9.495 ps | 0.91562 / 929.434 ps / 9.411 ps |
 | lookup: the eight window timings (w0..w3, rise / fall) | 0.35 / 0.52, -0.42 / -0.28, 0.06 / 0.04, 0.02 / -0.27 ps | 0.20 / 0.09, -0.44 / -0.07, -0.05 / 0.06, 0.29 / -0.08 ps |
 | lookup: segments | | 4.75 mV rms, 20.5 mV at most from 316dfd5's |
+| pads of 316dfd5's part 0 / part 1 against the one deck's same bits (the segments the lookup reads) | 0.000 mV / 17.71 mV rms (53.1 mV at most) | - |
 | block check: far end, model against the deck's own | 22.32 mV rms, 62.07 mV at most | 15.92 mV rms, 62.21 mV at most |
 | model on the lane bench's bits (four segments, long channel, preset 11; noise and jitter zero) | 418.54 mV, 0.9062 UI, 0 errors | 417.41 mV (-0.27 %), 0.9062 UI, 0 errors |
 | model on the short bench's bits (short channel, preset 5) | 1 057.54 mV, 0.9375 UI, 0 errors | 1 053.94 mV (-0.34 %), 0.9375 UI, 0 errors |
