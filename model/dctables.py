@@ -142,7 +142,7 @@ def half_deck(header, netlist, conds, datafile):
               # 126 of the 128 points of the tt corner's deck fell back to dynamic gmin stepping
               # (20 338 Newton iterations, 34.9 s of analysis); on ngspice's own sparse solver
               # none did (2 816 iterations, 12.2 s), every v(pad) the same within 8e-10 V and
-              # every i(vterm) within 2.2e-9 of itself (docs/model.md, section "Cost").
+              # every i(vterm) within 2.2e-9 of its value (docs/model.md, section "Cost").
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "set numdgt=12", "set appendwrite"]
     blocks = []

@@ -17,7 +17,7 @@ way), which was not repeated when the decks changed.
 
 **Fix.** The half deck runs on ngspice's own sparse solver, as the replica decks do: the tt
 corner's deck in 2 816 iterations and 12.2 s (no gmin stepping), every v(pad) within 8e-10 V and
-every i(vterm) within 2.2e-9 of itself of the KLU deck's (scratch copies of the run's decks with
+every i(vterm) within 2.2e-9 of its value of the KLU deck's (scratch copies of the run's decks with
 the `.options klu` line removed, corner and supply +5 %); the whole bench's tables before and
 after in docs/model.md, section "Cost".
 
