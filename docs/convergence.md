@@ -206,8 +206,9 @@ rerun on it.
 ## The model's driver transient
 
 The model takes its pad waveforms from a block transient (model/drivertran.py: the clock buffers,
-both tx_mux4to1, both tx_predrv and both tx_sst_half into the long channel's ends, in two parts of
-a PRBS pattern), which the model, lane and short benches run in their own model stage. The same
+both tx_mux4to1, both tx_predrv and both tx_sst_half into the long channel's ends: one deck of a
+de Bruijn pattern, two parts of it before ee3a073, docs/model.md section "Cost"), which the model,
+lane and short benches run in their own model stage. The same
 rule holds for it: the far end at the eye centres within 1 mV of a run at TMAX 2.5 ps and reltol
 1e-4. `make convergence-driver` repeats the check (model/drivertran_convergence.py): the model bench
 at tt, then its transient's part 0 rerun, with only its step and its tolerance changed, as the
@@ -236,3 +237,17 @@ rule. 10 ps at reltol 1e-4 passes by 2 % only; 5 ps keeps 0.55 mV in hand, for 2
 iterations of the 20 ps deck (the cost of the stage's transient, about 200 s a part at 20 ps). Not
 checked: part 1 and the ss and ff corners against a reference of their own. The resident set of
 every run was 0.33 GB.
+
+The one deck (the whole pattern, 79 bits, 29.5 ns; model/drivertran.py PARTS = 1 since ee3a073),
+checked the same way: `model/drivertran_convergence.py --part RUN/spec/model/tt/model/tran/part0
+--out FOLDER` on the deck of the model bench at tt at ee3a073 (codes 20 / 18; the run of
+docs/model.md, section "Cost"), the reference and the deck's own setting side by side, one
+ngspice thread each, on the machine shared with a clean-clone CI run:
+
+| TMAX | reltol | time points | Newton iterations | analysis CPU s | far end at the eye centres, largest / rms | far end over the record from 5 ns |
+|---|---|---|---|---|---|---|
+| 2.5 ps | 1e-4 (the reference) | 12 738 | 41 962 | 313.0 | - | - |
+| **5 ps** | 1e-3 (header) | 6 902 | 23 835 | 178.8 | **0.267 / 0.132 mV** | 0.291 mV |
+
+The one deck at its own step passes (0.73 mV in hand); its rerun gave the bench's own record
+within 3e-8 V. Still not checked: the ss and ff corners against a reference of their own.
