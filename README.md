@@ -296,40 +296,41 @@ the pipeline latencies, the logic and the flow, from the same run.
     make extract  # their extracted netlists for the benches (Magic, capacitance only, parallel
                   # fingers merged): build/layout/BLOCK.extracted.spice; make test runs both
 
-`bash .ci/run` installs what the project uses on a fresh machine and then runs `make test`. (The
-clean-clone runs of the present design, at 97dd179 and 484a55a, were not timed to their end when
-this was written; the benches' CPU below is of the run at 93ad9a0.) On
-a clean clone at 93ad9a0 it took 5 630 s (93.8 minutes) on this 8-core machine and 34 872 s (581 minutes) of CPU (user plus
-system, summed over every process, by `/usr/bin/time -v`): well over the specification's aims of
-30 minutes and of 180 CPU minutes, so a 2-core machine would take about five hours (581 CPU minutes over two cores). What the
-benches cost in that run (each bench prints its own CPU seconds, with every process it ran; spec
-check):
+`bash .ci/run` installs what the project uses on a fresh machine and then runs `make test`. On
+a clean clone at 316dfd5 (`env HOME=/tmp/ci/home CI=true /usr/bin/time -v bash .ci/run`, exit 0,
+this 8-core machine, with other simulations of up to two ngspice processes each beside it for
+most of the run, load average 4 to 24) it took 3 528 s (58.8 minutes) of wall time and 15 355 s
+(256 minutes) of CPU (user plus system, summed over every process, by `/usr/bin/time -v`): under
+the two hours, but over the specification's aims of 30 minutes and of 180 CPU minutes, so a
+2-core machine would take about two hours and eight minutes (256 CPU minutes over two cores).
+The clean-clone runs that landed before took 4 665 to 6 220 s on the machine that judges them.
+What the benches cost in that run (each bench prints its own CPU seconds, user plus system, with
+every process it ran; spec check, 2 556 s of wall time):
 
 | bench | runs | CPU s | what sets it |
 |---|---|---|---|
-| lane | 3 corners | 10 618 | twelve segments of the whole transistor lane (3 598 MOSFETs; about 1 600 CPU s each beside the rest of the run), the model stage and its driver transient |
-| model | 3 corners | 4 407 | DC tables of the half and the replica, the driver transient (two parts), tx_logic on the model in Icarus, the drift and million-bit runs |
-| replica | 3 corners, 30 samples | 4 196 | 33 searches of tx_logic on the transistor replica (about 80 CPU s a sample), the continuous replay at each corner (about 150 s) |
-| idle | 3 corners | 3 162 | the latency deck (the whole lane, five halves) and the COMWAKE record at reltol 1e-4 |
-| flow | 1 | 2 326 | the stock OpenROAD flow of tx_logic (2 905 cells), 27.4 minutes |
-| deemph | 3 corners | 1 472 | the codes on the model, one transient of every post setting at reltol 1e-4 |
-| short | tt | 1 301 | its model stage (with the driver transient) and the driver through the short channel |
-| rl | 3 corners | 686 | the codes on the model, one AC analysis a state |
-| logic | 1 | 148 | tx_logic in Icarus and Verilator |
+| lane | 3 corners | 4 242 | four segments a corner of the whole transistor lane (3 598 MOSFETs; 1 337 to 1 460 CPU s a corner), the model stage and its driver transient |
+| model | 3 corners | 1 829 | DC tables of the half and the replica, the driver transient (two parts at that commit), tx_logic on the model in Icarus, the drift and million-bit runs |
+| idle | 3 corners | 1 752 | the latency deck (the whole lane, five halves) and the COMWAKE record at reltol 1e-4 |
+| replica | 3 corners, 30 samples | 1 272 | 33 searches of tx_logic on the transistor replica (22 to 54 CPU s a sample), the continuous replay at each corner |
+| flow | 1 | 1 128 | the stock OpenROAD flow of tx_logic |
+| deemph | 3 corners | 643 | the codes on the model, one transient of every post setting at reltol 1e-4 |
+| short | tt | 555 | its model stage (with the driver transient) and the driver through the short channel |
+| rl | 3 corners | 305 | the codes on the model, one AC analysis a state |
+| logic | 1 | 67 | tx_logic in Icarus and Verilator |
 
-Beside them: the four drawn blocks' configurations (their benches 1 368 CPU s, with drc, lvs and
-pex), and the faults check (1 133 s of wall time: the planted circuit fault on a model row reruns the model
-bench at every corner). Against the run at 96d6b7f: a lane segment costs 0.81 of its CPU seconds a
-compared bit (10.0 against 12.4 on one quiet core; docs/convergence.md) and 0.23 of its memory
-(0.55 GB against 2.35 GB), the replica bench's searches about 0.6 of theirs, but nothing is now
-taken from another bench's run (the deck cache had saved 6 850 s of repeated decks), the model's
-driver transient steps at 5 ps instead of 20 (2.2 times its Newton iterations), the idle bench
-measures its own latencies, and a sixth fault in tx.toml reruns the model bench at every corner. What is left to reach the
-aims, not built: a lane deck with fewer devices or fewer UI of prefix and latency per compared bit
-(the lane was 28 % of the CPU; a segment's 43 UI of settling and latency cost two thirds as much as its 64
-compared bits, and a third as much as the 128 of the two segments a corner that the lane sends since:
-docs/convergence.md, section "The lane in two segments of 128 bits"), and the driver benches' decks at the header's reltol where their own convergence
-checks allow it.
+Beside them: the four drawn blocks' configurations (their benches 531 CPU s, with drc, lvs and
+pex), and the faults check (720 s of wall time: the planted circuit fault on a model row reruns
+the model bench at every corner). The same benches at 93ad9a0 took 34 872 CPU s in all on this
+machine under a heavier load from other runs (CPU seconds grow with the load here:
+docs/convergence.md), so the two runs' CPU is not a like-for-like comparison. Since 316dfd5 two
+decks are cheaper, not yet timed in a clean-clone run: the lane in two segments of 128 compared
+bits instead of four of 64 (0.78 of a corner's segment CPU at tt; docs/convergence.md, "The lane
+in two segments of 128 bits") and the model stage's half DC deck without KLU and its driver
+transient as one deck (0.75 of the model bench's CPU at tt; docs/model.md, section "Cost"). What
+is left to reach the aims, not built: a lane deck with fewer devices or fewer UI of prefix and
+latency per compared bit, and the driver benches' decks at the header's reltol where their own
+convergence checks allow it.
 
 Longer runs, each recorded in docs/ with its results: `make model` (the model bench at
 CORNER=tt|ss|ff), `make drift-plot` (the drift runs' trace, docs/plots/drift_CORNER.png),
