@@ -319,22 +319,29 @@ def test_report_known_answer(tmp_path, monkeypatch, capsys):
     assert saved["bits_compared"] == 288 and saved["codes"] == {"pu": 9, "pd": 8}
 
 
+def tone_case(monkeypatch, n_seg, cw, pw):
+    """The plan, words and synthetic tables of a common-mode test, with the model stage's
+    waveform (an NRZ of 0.27 V at 11 UI of latency) patched in."""
+    plan = lane.plan_segments(n_seg, cw, pw)
+    words = prbs.words16(prbs.prbs7(16 * 40)[37:37 + 16 * lane.words_needed(n_seg, cw, pw)])
+    tables = synthetic_tables(words, plan, 16 * (pw + cw))
+    monkeypatch.setattr(lane, "stage_waveform", lambda stage, bits, post: (
+        np.linspace(0.0, lane.T0 + (len(bits) + 30) * lane.UI, 20001),
+        nrz(bits, np.linspace(0.0, lane.T0 + (len(bits) + 30) * lane.UI, 20001), 11, 0.27)))
+    return plan, words, tables
+
+
 def test_report_prints_the_pads_common_mode_tone(tmp_path, monkeypatch, capsys):
     """Each segment's pads carry a common mode of 0.9 V plus a 3 GHz tone of 2.7, 9.0 and 4.5 mV
     (segments 0, 1, 2) and a 1.5 GHz tone of 6 mV: cm_tone_mv is the largest, 9.0 mV; cm_1g5_mv
     6.0 mV; cm_6g_mv nothing; each segment of 8 words is read in two windows of 64 UI; the
     differential figures are those of the test above."""
     n_seg, cw, pw = 3, 8, 1
-    plan = lane.plan_segments(n_seg, cw, pw)
-    words = prbs.words16(prbs.prbs7(16 * 40)[37:37 + 16 * lane.words_needed(n_seg, cw, pw)])
-    tables = synthetic_tables(words, plan, 16 * (pw + cw))
+    plan, words, tables = tone_case(monkeypatch, n_seg, cw, pw)
     for tb, a in zip(tables, (2.7e-3, 9.0e-3, 4.5e-3)):
         t = tb["time"]
         cm = 0.9 + a * np.cos(2 * np.pi * 3e9 * t + 0.4) + 6e-3 * np.sin(2 * np.pi * 1.5e9 * t)
         tb["v(txp)"], tb["v(txn)"] = cm + tb["v(txp)"], cm + tb["v(txn)"]
-    monkeypatch.setattr(lane, "stage_waveform", lambda stage, bits, post: (
-        np.linspace(0.0, lane.T0 + (len(bits) + 30) * lane.UI, 20001),
-        nrz(bits, np.linspace(0.0, lane.T0 + (len(bits) + 30) * lane.UI, 20001), 11, 0.27)))
     corner = SimpleNamespace(name="tt", vdd=1.8, folder=tmp_path)
     lane.report(corner, {}, {"pu": 9, "pd": 8}, words, plan, cw, pw, 11, tables, [1.0] * 3,
                 [None] * 3, [], None, check=CHECK)
@@ -357,12 +364,7 @@ def test_cm_tone_reads_a_tone_in_half_a_segment_whole(tmp_path, monkeypatch, cap
     compared UI only: read over the whole segment it would be about 4 mV; read in windows of 64 UI
     (TONE_WORDS) it is 8 mV, as on the plan of four segments of 64 bits."""
     n_seg, cw, pw = 2, 8, 1
-    plan = lane.plan_segments(n_seg, cw, pw)
-    words = prbs.words16(prbs.prbs7(16 * 40)[37:37 + 16 * lane.words_needed(n_seg, cw, pw)])
-    tables = synthetic_tables(words, plan, 16 * (pw + cw))
-    monkeypatch.setattr(lane, "stage_waveform", lambda stage, bits, post: (
-        np.linspace(0.0, lane.T0 + (len(bits) + 30) * lane.UI, 20001),
-        nrz(bits, np.linspace(0.0, lane.T0 + (len(bits) + 30) * lane.UI, 20001), 11, 0.27)))
+    plan, words, tables = tone_case(monkeypatch, n_seg, cw, pw)
     corner = SimpleNamespace(name="tt", vdd=1.8, folder=tmp_path)
     # where the report's windows start: the compared bits as they leave the driver
     lane.report(corner, {}, {"pu": 9, "pd": 8}, words, plan, cw, pw, 11, tables, [1.0] * 2,
