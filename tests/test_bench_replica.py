@@ -164,9 +164,11 @@ def test_deck_with_and_without_the_driver(tmp_path):
     # points, the driver's operating points (DC) on the sparse solver with it
     assert ".options klu noopiter" in search.splitlines()
     assert ".options klu" not in full and "noopiter" not in full
+    # the search's transients start with the comparator's SR latch held at a logic level
+    assert cmp.LATCH_IC in search.splitlines() and ".ic" not in full
     # the driver section comes after every line of the search deck's circuit
     circuit = [ln for ln in search.split(".control")[0].splitlines()
-               if ln and not ln.startswith("*") and not ln.startswith(".options")]
+               if ln and not ln.startswith("*") and not ln.startswith((".options", ".ic"))]
     full_lines = full.splitlines()
     assert full_lines.index(circuit[-1]) < full_lines.index(next(ln for ln in full_lines
                                                                  if ln.startswith("xdrv ")))

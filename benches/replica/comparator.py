@@ -84,6 +84,10 @@ TSTEP_S = 20e-12
 TMAX_S = 1e-9
 TMAX_GAP_STEPS = 300
 TMAX_LONG_S = 2e-9
+# The SR latch's held level in the operating point that starts each transient of the search and
+# the replay (deck_text); .ic holds a node through the whole operating point of a transient (not
+# that of an `op` command) and releases it at the transient's start.
+LATCH_IC = ".ic v(xrep.qb)=0"
 COLUMNS = ["v(cmp_clk)", "v(cmp_out)", "v(xrep.outm)", "v(xrep.outp)", "v(xrep.inp)",
            "v(xrep.inn)", "v(rext)", "v(xrep.pdn)", "v(xrep.ref)", "v(vdd)"]
 # ngspice reports failures on lines like these, sometimes without stopping.
@@ -114,7 +118,13 @@ def deck_text(header, netlist, driver):
         # (docs/failures/ci-time-six-bit-tables.md).
         if text.count("\n.control") != 1:
             raise ComparatorError(f"{TEMPLATE} has not one .control section")
-        text = text.replace("\n.control", "\n.options klu noopiter\n.control")
+        # The comparator's SR latch (two cross-coupled NAND gates, xrep.q and xrep.qb) held at a
+        # logic level in each transient's operating point: gmin stepping, which every point of
+        # these decks takes, finds the latch at its metastable point (q = qb = 0.84 V, cmp_out
+        # 1.01 V at tt), where its gates and cmp_out's inverter draw about 137 uA; from there each
+        # decision's transient first regenerated the latch. qb held at 0 V gives q = 1 and
+        # cmp_out = 1, a state of the latch (docs/failures/replica-latch-metastable-start.md).
+        text = text.replace("\n.control", "\n.options klu noopiter\n" + LATCH_IC + "\n.control")
     if "@" in re.sub(r"^\*.*$", "", text, flags=re.M):
         raise ComparatorError(f"{TEMPLATE} has an unfilled @...@ field")
     return text

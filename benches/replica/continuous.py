@@ -53,6 +53,8 @@ COLUMNS = ["v(cmp_clk)", "v(cmp_out)", "v(xrep.outm)", "v(xrep.outp)", "v(xrep.i
            "v(xrep.inn)", "v(rext)", "v(xrep.pdn)", "v(xrep.ref)", "v(xrep.sel)", "v(xrep.rsel)",
            "i(vvdd)"]
 OP_COLUMNS = ["v(xrep.inp)", "v(xrep.inn)", "v(rext)", "v(xrep.pdn)", "v(xrep.ref)", "i(vvdd)"]
+# The operating points: transients of this length, read at t = 0 (run(), initial_point()).
+OP_STEP_S = timegrid.at(TSTEP_S)
 # The logic's cmp_clk edge times and its change times agree with the word clock within this (ns).
 TIME_TOL_NS = 0.01
 PULSE_LINE = re.compile(r"^(v\w+)(\s+\S+\s+0\s+)pulse\(0 0 1n 50p 50p 1 2\)\s*$", re.M)
@@ -165,6 +167,14 @@ def alter_pwl(src, values):
     return f"alter @{src}[pwl] = [ " + " ".join(fields) + " ]"
 
 
+def initial_point(path):
+    """{name: value} of OP_COLUMNS at t = 0 of a one-step transient's wrdata table."""
+    w = wave.read_table(path, OP_COLUMNS, t_stop=OP_STEP_S)
+    if w["time"][0] != 0.0:
+        raise ReplayError(f"{path}: the table does not start at t = 0")
+    return {name: float(w[name][0]) for name in OP_COLUMNS}
+
+
 def run(header, netlist, workdir, trace, decisions, word_ns, logic_answers, extra_states=()):
     """The operating points and the continuous transient; returns a dict with one record a
     decision ("shift_mv", "diff_mv", "op_diff_mv", "cmp_out", "agrees", ...), "ref_shift_mv",
@@ -191,9 +201,13 @@ def run(header, netlist, workdir, trace, decisions, word_ns, logic_answers, extr
             lines = [alter_pwl(src, [0.0, v * vdd, 1.0, v * vdd]) for src, v in lv.items()]
             lines.append(alter_pwl("vclk", [0.0, 0.0, 1.0, 0.0]))
             out = f"op_{n:03d}.dat"
-            lines += ["op", f"wrdata {out} " + " ".join(OP_COLUMNS), "destroy all"]
+            # The operating point of a transient of one step (OP_STEP_S), read at its start: the
+            # deck's .ic holds the comparator's SR latch at a logic level there, which an `op`
+            # command would not (comparator.LATCH_IC).
+            lines += [f"tran {TSTEP_S:.3e} {timegrid.fmt(OP_STEP_S)} 0 {timegrid.fmt(OP_STEP_S)}",
+                      f"wrdata {out} " + " ".join(OP_COLUMNS), "destroy all"]
             session.command(lines, f"operating point {n}")
-            ops.append(wave.read_op(workdir / out, OP_COLUMNS))
+            ops.append(initial_point(workdir / out))
         vec = pwl_vectors(t0, states, edges, vdd)
         t_stop = timegrid.at(timegrid.at((edges[-1][1] - t0) * 1e-9) + timegrid.at(TAIL_NS * 1e-9))
         lines = [alter_pwl(src, v) for src, v in vec.items()]
