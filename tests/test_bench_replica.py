@@ -162,7 +162,7 @@ def test_deck_with_and_without_the_driver(tmp_path):
     assert "xdrv " in full and "xdrv " not in search
     # the search's transients on KLU without the direct Newton iteration of their operating
     # points, the driver's operating points (DC) on the sparse solver with it
-    assert ".options klu noopiter" in search.splitlines()
+    assert ".options klu noopiter gminfactor=100" in search.splitlines()
     assert ".options klu" not in full and "noopiter" not in full
     # the search's transients start with the comparator's SR latch held at a logic level
     assert cmp.LATCH_IC in search.splitlines() and ".ic" not in full

@@ -65,7 +65,11 @@ from txlane import codes, timegrid, wave  # noqa: E402
 
 TEMPLATE = Path(__file__).resolve().parent / "replica_deck.spice"
 DECISIONS_FILE = "comparator_decisions.jsonl"
-LEAD_NS = 0.25             # the inputs change this long after the transient starts
+# The inputs change this long after the transient starts. At 0 they start their edges at t = 0
+# (a PULSE is at its first level there, so the operating point is at the previous inputs): a
+# lead of 0.25 ns cost about 6 time points a decision before anything changed (module docstring
+# of benches/replica/replica.py).
+LEAD_NS = 0.0
 EDGE_S = 50e-12            # source edges (at the kit buffers' inputs)
 RESOLVED_FRACTION = 0.8    # StrongARM outputs apart by more than this fraction of vdd: resolved
 LOGIC_HIGH, LOGIC_LOW = 0.8, 0.2   # cmp_out above / below this fraction of vdd: a logic level
@@ -81,13 +85,18 @@ TSTEP_S = 20e-12
 # at 2 ns. A whole tt search (29 decisions, the same codes) at 1 ns against 0.5 ns: every
 # decision's input at its edge within 0.75 uV, its resolution within 4.6 ps, for 17 % less CPU
 # time (scratch runs of the search alone on one header and netlist, at commit acdbb7a).
+# The bring-up's decision (704 ns from en rising) at 4 ns: every input at its edge within 0.74 uV
+# of the run at 2 ns (its own input 47.2 mV, 0.8 uV from it), 44 % fewer of its time points
+# (scratch runs of a tt search, benches/replica/replica.py's docstring).
 TMAX_S = 1e-9
-TMAX_GAP_STEPS = 300
-TMAX_LONG_S = 2e-9
+TMAX_GAP_STEPS = 175
+TMAX_LONG_S = 4e-9
 # The SR latch's held level in the operating point that starts each transient of the search and
 # the replay (deck_text); .ic holds a node through the whole operating point of a transient (not
 # that of an `op` command) and releases it at the transient's start.
 LATCH_IC = ".ic v(xrep.qb)=0"
+# The search's and the replay's solver options (deck_text).
+OPTIONS = ".options klu noopiter gminfactor=100"
 COLUMNS = ["v(cmp_clk)", "v(cmp_out)", "v(xrep.outm)", "v(xrep.outp)", "v(xrep.inp)",
            "v(xrep.inn)", "v(rext)", "v(xrep.pdn)", "v(xrep.ref)", "v(vdd)"]
 # ngspice reports failures on lines like these, sometimes without stopping.
@@ -124,7 +133,11 @@ def deck_text(header, netlist, driver):
         # 1.01 V at tt), where its gates and cmp_out's inverter draw about 137 uA; from there each
         # decision's transient first regenerated the latch. qb held at 0 V gives q = 1 and
         # cmp_out = 1, a state of the latch (docs/failures/replica-latch-metastable-start.md).
-        text = text.replace("\n.control", "\n.options klu noopiter\n" + LATCH_IC + "\n.control")
+        # gmin stepping's first factor 100 instead of ngspice's 10: 54 iterations a point
+        # instead of 73 to 79 at tt, every point of a tt search the same within 1 nV but the
+        # bring-up's en = 0 point (ref there, a node of leakage alone: 0.37 uV); 1000 failed
+        # its stepping at 11 of 29 points (scratch runs, benches/replica/replica.py).
+        text = text.replace("\n.control", "\n" + OPTIONS + "\n" + LATCH_IC + "\n.control")
     if "@" in re.sub(r"^\*.*$", "", text, flags=re.M):
         raise ComparatorError(f"{TEMPLATE} has an unfilled @...@ field")
     return text
