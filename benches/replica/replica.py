@@ -65,8 +65,8 @@ Where a decision's time went, and what was cut (docs/failures/replica-decision-c
 devices' evaluation is about three quarters of ngspice's analysis time, so the cuts are in Newton
 iterations and time points: the operating points skip the direct Newton iteration that always
 failed (.options noopiter), each decision ends WINDOW_NS after its cmp_clk edge (comparator.py;
-simulated again to the logic's read time only if unresolved), a 0.25 ns lead, TMAX 1 ns in the
-decisions, two kit buffers fewer in the search's and the replay's decks, and source times on the
+simulated again to the logic's read time only if unresolved), a 0.25 ns lead (now none, below),
+TMAX 1 ns in the decisions, two kit buffers fewer in the search's and the replay's decks, and source times on the
 1/9 ps grid at full precision (txlane/timegrid.py; in the replay a code change and the cmp_clk
 fall that it coincides with are one time). Kept: the replay's TMAX of 0.5 ns (continuous.py),
 KLU, the one persistent session a search, every decision, sample and corner.
@@ -97,6 +97,48 @@ kitmodels.py's reduced model file and merged kit-cell fingers, from the kit mode
     same as before to the printed digit (pu/pd 50/51, 50.8137 and 51.2235 ohm; 48/53, 51.3712 and
     50.8532 ohm), the corner run's figures as after (ref_shift_mv 0.2421); tt --samples 0 the same
     as before in every figure.
+
+Profile at 73bf06a, and what was cut after it (`/usr/bin/time -v signoff sim signoff/tx.toml
+replica --corner tt` with its 10 mismatch samples; ngspice's rusage in each run's record; schematic
+of tx_replica, tx_sst_half extracted; a shared machine). The corner run 49 to 52 CPU s (the bench's
+own count), a sample 21 to 26 CPU s:
+  - the search, about 70 % of a sample (16.6 CPU s, the tt search's session rerun alone): 28 to 30 decisions, 12 347 to 13 429 Newton
+    iterations and 2 829 to 3 025 time points (tt: 12 959 and 2 931, 220 of them rejected); 15.3 s
+    of analysis, of which 10.7 s loading the devices (their evaluation), 2.1 s factoring; the 29
+    operating points 2 233 iterations (gmin stepping from the start, 73 to 79 each, 111 the first),
+    the bring-up's decision (704 ns from en rising, at TMAX 2 ns) 1 457 iterations and 423 points,
+    each later one about 400 and 86 (of its points about 12 in the 0.25 ns lead, before anything
+    changed). No source stepping anywhere; no operating point failed.
+  - the driver's deck, about 20 % (4.8 CPU s rerun alone): its parse 2.6 to 3.0 s and three operating points of 90 to
+    133 iterations on the sparse solver (2.4 to 2.9 s; about 20 ms an iteration on this deck).
+  - the rest, about 2 s: tx_logic in Icarus under cocotb and the bench's Python.
+  - the replay, in the corner run alone: 22 956 iterations, 6 167 points, 31 s of analysis.
+Cut (commit 39ebdb4; comparator.py): the inputs change at t = 0 instead of 0.25 ns (LEAD_NS), the
+bring-up's decision at TMAX 4 ns (TMAX_LONG_S, TMAX_GAP_STEPS), gmin stepping from a factor of 100
+(.options gminfactor=100: 54 iterations an operating point at tt). Together with the fault fix
+before it (the comparator's SR latch held at a logic level in the operating points,
+docs/failures/replica-latch-metastable-start.md, commit cb81e33; its replay operating points are
+one-step transients, about 500 time points more in the corner run) the search is 12.4 % fewer
+iterations and 11.6 % fewer time points at tt (11 348 and 2 590), 8.8 to 11.4 % fewer
+iterations in the samples. The same command at 73bf06a and at 39ebdb4, -j 1 each, side by side on
+the shared machine: 304.3 against 294.6 CPU s (user + sys, /usr/bin/time -v; the samples 241
+against 228 CPU s by the bench's own counts, the corner run 49 against 54); every figure the same
+in the corner run and in each of the 10 samples: pu_code, pd_code, zout_pu_ohm and zout_pd_ohm to
+the printed digit (20 / 17, 50.1098 / 51.0034 ohm at tt), ref_shift_mv 0.1934 (every decision's
+shift within 0.011 uV), every decision's answer; every decision's input at its edge within 6.0 uV and 9.1e-5
+of its value, within 0.06 uV where it is below 10 mV (the smallest is 0.41 mV). The printed
+supply currents at the codes found are 2.1709 / 2.1529 mA after and were 2.3077 / 2.2898 mA
+before: the metastable latch's current (the failure note).
+Tried and not taken (scratch runs of the tt search's and the driver's decks at 73bf06a): gmin
+stepping from a factor of 1000 (its stepping failed at 11 of 29 points and went on to source
+stepping: five times the iterations, an input 41 uV off); source stepping alone (gminsteps=0:
+149 to 193 iterations at each of 8 points); the direct Newton iteration with the latch held (4 of 29 points
+still fell back to gmin stepping, 1 % fewer iterations); TSTEP 0.2 ns in the decisions (0.6 %
+fewer iterations); the bring-up's decision at 8 ns (an input 3.8 uV off); KLU in the driver's deck
+(1.4 s instead of 2.6 s of analysis, but its direct iteration failed at all three points and gmin
+stepping then left the latch metastable in the corner run; held there by one-step transients it
+cost 1.9 to 2.6 s, no less than the sparse deck); a `.nodeset` on the latch (gmin stepping does
+not keep it).
 
 Inputs (environment): SIGNOFF_HEADER (models, .temp, .param vdd, seed), SIGNOFF_NETLIST (tx_replica,
 tx_sst_half and the kit standard cells of the sources), SIGNOFF_DIR, read through txlane/spice.py

@@ -180,3 +180,31 @@ bench's figures moved because its post pins are now placed from its own latencie
 116 ps later than the stored figures placed them at tt): idle_diff_mv 3.176 -> 3.011, entry_ns
 0.606 -> 0.489, cm_step_mv 0.886 -> 0.959, burst_diff_mv 336.68 -> 336.72, all at 50 ps and the
 header's reltol.
+
+## The replica bench's decks (profile and cuts at 73bf06a)
+
+The replica bench (tx_logic's search on the transistor comparator, the continuous replay at the
+corners, the driver's operating points) has one transient a decision, not one long record, so
+its step was checked decision by decision rather than by this page's tight runs; its module
+docstring (benches/replica/replica.py, "Profile at 73bf06a") gives the whole record, and the
+failure note "The replica bench's operating points held the comparator's SR latch at its
+metastable point" the fault found on the way. In short, at tt (`signoff sim signoff/tx.toml
+replica --corner tt`, the corner run and its 10 mismatch samples, schematic of tx_replica,
+tx_sst_half extracted):
+
+- Where the CPU goes, a sample (21 to 26 CPU s): the search's ngspice session about 70 % (12 347
+  to 13 429 Newton iterations over 28 to 30 decisions; device evaluation 10.7 s of its 15.3 s of
+  analysis at tt; its operating points on gmin stepping, 73 to 79 iterations each, no source
+  stepping; 220 of 2 931 time points rejected), the driver's deck about 20 % (its parse, then
+  three operating points on the sparse solver), tx_logic in Icarus and the bench's Python about
+  2 s. The corner run adds the replay (22 956 iterations, 6 167 points).
+- Cut: the decisions' inputs change at the transient's start (no 0.25 ns lead), the bring-up's
+  704 ns decision at TMAX 4 ns instead of 2 ns, gmin stepping from a factor of 100. With the
+  latch fix, the search is 12.4 % fewer iterations at tt and 8.8 to 11.4 % in the samples.
+- Figures: every code, impedance and ref_shift_mv the same to the printed digit in the corner run
+  and in each of the 10 samples, every decision's answer the same, every decision's input at its
+  edge within 6.0 uV and 9.1e-5 of its value (within 0.06 uV where it is below 10 mV; the
+  smallest is 0.41 mV).
+- CPU, the same command at 73bf06a and at 39ebdb4 side by side (-j 1 each, shared machine):
+  304.3 against 294.6 s for the corner run and its 10 samples, about 3 %: the search's saving,
+  less the replay's operating points, now one-step transients that hold the latch.
