@@ -40,7 +40,10 @@ dynamic gmin stepping found the point (171 iterations in all, a tt decision in a
 the deck); from the start, gmin stepping takes about 70. The point is the same: the bench checks
 that the driver's deck, on the sparse solver with the direct iteration, finds the replica where
 the search did within SAME_DRAW_V (benches/replica/replica.py), and a tt search's first points
-were the same to the printed digit with and without it.
+were the same to the printed digit with and without it. Gmin stepping starts from a factor of
+100 (OPTIONS; about 54 iterations a point at tt), and the comparator's SR latch is held at a logic
+level through each transient's operating point (LATCH_IC): the stepping alone left it at its
+metastable point in the corner runs (docs/failures/replica-latch-metastable-start.md).
 
 Every decision is appended to DECISIONS_FILE in the work folder (one JSON object a line): the
 inputs, the answer, the resolution time, the comparator's input difference at the edge and the
