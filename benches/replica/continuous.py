@@ -16,8 +16,10 @@ on the chip:
     isolation gates) is read, and cmp_out one word clock later, when the logic's synchronizer
     takes it; a decision counts only if the StrongARM resolved (comparator.py's rule).
 
-The reference of each decision is the operating point (.op) at its codes, cal_pd and en with
-cmp_clk low, in the same ngspice session before the transient (same devices, same draw). Then
+The reference of each decision is the operating point at its codes, cal_pd and en with cmp_clk
+low, in the same ngspice session before the transient (same devices, same draw), taken at the
+start of a one-step transient so that the deck's hold of the comparator's SR latch applies
+(initial_point()). Then
 
     shift_mv(n) = (inp - inn)(edge n) - (inp - inn)(operating point n),
     ref_shift_mv = max over n of |shift_mv(n)|        (the largest, whatever its sign).
