@@ -250,3 +250,30 @@ whose gates take more charge and whose isolated 1 is narrower, 217.2 ps at 8 um)
 precision block (4 mV, 100 pF or more a half, under 7 ohm, 0 V in full swing) that is not
 designed; and the pull-up's late edge against the pull-down is a new offset of 46 to 87 ps. None
 of the lean leg is in the design files.
+
+## Measured since: the lane at tt with and without the rail legs, side by side
+
+The two trees run at the same time, each alone in its own worktree and run folder, two ngspice
+processes each, nothing else heavy on the machine: main at 1fb929c (the lane in two segments of
+128 compared bits, the model stage's cheaper decks) and the branch ls-next at e70c6df (ls-legs
+with main at 1fb929c merged into it: the rail legs, their layout, tx_ldo wired into the lane top,
+off), each after its own `make extract`, by `GOSTEADY_SLOT_DIR=DIR LANE_JOBS=2
+GOSTEADY_MODEL_JOBS=1 nice -n 10 /usr/bin/time -v signoff sim signoff/tx.toml lane --corner tt -j 1
+--out DIR` (schematic, with the four drawn blocks extracted):
+
+| | main (1fb929c) | rail legs (e70c6df) | ratio |
+|---|---|---|---|
+| whole bench, CPU (user + system) | 1 195 s | 1 569 s | 1.31 |
+| whole bench, wall | 608 s | 770 s | 1.27 |
+| a segment's analysis (8 570 time points in both) | 537 to 538 s | 659 to 666 s | 1.23 |
+| a segment's largest ngspice program size | 625 MB | 802 MB | 1.28 |
+| eye height / width | 407.58 mV / 0.8594 UI | 406.47 mV / 0.875 UI | |
+| energy | 15.049 pJ/bit | 15.204 pJ/bit (driver 12.003 against 11.848) | |
+| cm_tone at tt | 3.495 mV | 3.108 mV | |
+
+Every lane row at tt is met on both (but the stretch row energy_stretch, which gates nothing).
+So on the present decks the rail legs cost the lane 1.31 times its CPU at tt, where the estimate
+above took 1.45 from a segment of 64 bits without the model stage. The legs still do not merge:
+on the extracted half the bench ls_driver stops at ss (the isolated bit, above), and a bench that
+stops fails the sign-off whatever its pending rows say; and the whole CI with the legs has not
+been run.
