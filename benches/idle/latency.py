@@ -53,7 +53,12 @@ from txlane import pipeline, spice, timegrid, wave  # noqa: E402
 UI = lane.UI
 T_WORD = lane.T_WORD            # one ld period, 16 UI
 T0 = lane.T0
-TMAX = lane.TMAX                # the lane deck's largest step (docs/convergence-driver-benches.md)
+# The latency deck's own largest step, chosen by its own convergence check (docs/convergence-
+# driver-benches.md, section "The latency deck": at 20 ps every latency within 2.0 ps of a run at
+# 5 ps and reltol 1e-4, the rule's residue within 0.003 UI). Not the lane deck's TMAX, which the
+# lane's eye at the far end sets (docs/convergence.md); tied to it, this deck ran at 7.5 ps with
+# 2.2 times the time points for the same latencies (docs/failures/idle-latency-step-of-the-lane.md).
+TMAX = 20e-12
 HALVES = [0x0000, 0xFFFF, 0xFFFF, 0xFFFF, 0x0000]
 POST_RISE_EDGE = 2              # post0..15 launched high on falling ld edge 2
 POST_FALL_EDGE = 3              # and low again on falling edge 3
