@@ -61,6 +61,38 @@ rule's residue (post change after the first constant bit, at least 0) and the lo
 UI 11). TMAX stays 20 ps (lane.TMAX). The lane deck's own sources (benches/lane/lane.py, another
 branch moves them to the grid) were still printed with six digits in these runs.
 
+### Again at 73bf06a, with the deck's own TMAX
+
+The deck took its step from the lane deck (`TMAX = lane.TMAX`), and when the lane deck moved to
+7.5 ps (655af40) it followed: the bench ran it at 7.5 ps, not at the 20 ps chosen above
+(docs/failures/idle-latency-step-of-the-lane.md). It now has its own TMAX (benches/idle/latency.py),
+checked again on the present design. The 7.5 ps row is the deck of the bench's run at 73bf06a
+(`GOSTEADY_SLOT_DIR=/tmp/h-idle/slots GOSTEADY_MODEL_JOBS=1 nice -n 10 /usr/bin/time -v signoff
+sim signoff/tx.toml idle --corner tt -j 1 --out RUN`; codes pu 20 pd 18 from tx_logic on the
+model; schematic cells with tx_sst_half, tx_clkbuf, tx_mux4to1 and tx_predrv extracted from their
+layouts); the other rows are copies of that deck with only `.tran`'s TMAX and `.options ...
+reltol=` changed, each run as `nice -n 10 /usr/bin/time -v ngspice -b latency.sp` in its own
+folder with the run's start-up file, and measured by latency.measure() and txlane/pipeline.py as
+the bench measures them. CPU seconds are user plus system by `/usr/bin/time -v`; the 20 and 30 ps
+copies ran side by side, the 7.5 ps deck (in the bench) beside the 5 ps copy.
+
+| TMAX, reltol | d to legs (ns) | m to gate (ns) | post launch (ns) | post pin to gate (ns) | residue at 1 ld (UI) | from the sampling instant (UI) | post pins after m (ns) | points (rejected) | iterations | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 7.5 ps, 1e-3 (as it ran) | 5.4843 / 5.4716 | 0.1231 / 0.1459 | 0.5637 / 0.4764 | 0.2745 / 0.2399 | +1.2964 | 10.3223 / 10.3526 | -4.9579 | 4 143 (0) | 14 274 | 242 s of analysis |
+| 20 ps, 1e-3 (chosen) | 5.4861 / 5.4727 | 0.1229 / 0.1464 | 0.5647 / 0.4767 | 0.2742 / 0.2403 | +1.2938 | 10.3270 / 10.3573 | -4.9587 | 1 908 (3) | 7 977 | 154 s |
+| 30 ps, 1e-3 | 5.4869 / 5.4723 | 0.1236 / 0.1476 | 0.5644 / 0.4766 | 0.2737 / 0.2404 | +1.2915 | 10.3316 / 10.3595 | -4.9591 | 1 628 (47) | 7 019 | 143 s |
+| 5 ps, 1e-4 (tight) | 5.4842 / 5.4715 | 0.1231 / 0.1458 | 0.5636 / 0.4762 | 0.2745 / 0.2399 | +1.2965 | 10.3219 / 10.3520 | -4.9579 | 6 076 (8) | 21 195 | 346 s |
+
+(rising / falling edges.) At 20 ps every latency is within 2.0 ps of the tight run (the largest,
+d to legs; m to gate 0.6 ps, 0.4 %, the largest relative), the residue within 0.0027 UI (allowed
+0.013 UI, 1 %), the count within 0.0053 UI (allowed 0.032 UI, a tenth of its 0.32 UI margin to
+UI 10), the post pins' placement within 0.8 ps (the record's timing tolerance is 20 ps). 30 ps
+meets the same criterion (2.8 ps, residue 0.0050 UI, count 0.0097 UI) for 7 % less CPU than
+20 ps and with 47 rejected steps; **chosen: 20 ps**, the step of the first check. Every step
+in the deck was the largest step at 7.5 ps (none rejected): the error control sets none of them,
+so the cost goes with 1/TMAX (2.2 times the time points at 7.5 ps, 1.8 times the iterations).
+Not checked: ss and ff against a reference of their own.
+
 ## idle (the record)
 
 Limits: idle_diff_mv at most 25, entry_ns at most 6.67, cm_step_mv at most 50, burst_diff_mv at
@@ -85,6 +117,75 @@ the miss does not move the row's verdict, but the criterion is not met; a run at
 reltol (1e-5) to find what meets it was not made. Cost of the record: 9 968 time points and
 603 CPU s at 50 ps and 1e-4, against 5 281 points (376 s of analysis) at the header's reltol and
 17 129 points (995 CPU s) in the tight run.
+
+### Again at 73bf06a: the record's steps, and the bench's profile
+
+The record of the bench's run at 73bf06a (the run of the latency table above; its plan: halves
+62..95, codes pu 20 pd 18) and copies of its deck with only `.tran`'s TMAX and `.options ...
+reltol=` changed, each run as `nice -n 10 /usr/bin/time -v ngspice -b idle.sp` in its own folder
+with the run's start-up file and measured by `benches/idle/idle.py --analyse FOLDER`. CPU: user
+plus system by `/usr/bin/time -v` (the 50 ps, 1e-4 row: the deck's analysis inside the bench);
+the rows ran beside each other in pairs and beside a clean-clone CI (load 5 to 10 on 8 cores).
+
+| TMAX, reltol | idle_diff_mv | entry_ns | cm_step_mv | burst_diff_mv | points (accepted, rejected) | iterations | CPU |
+|---|---|---|---|---|---|---|---|
+| 50 ps, 1e-4 (the bench) | 5.361 | 0.6713 | 0.380 | 835.33 | 10 600 (8 534, 2 066) | 35 947 | 238 s of analysis |
+| 100 ps, 1e-4 | 5.395 | 0.6719 | 0.385 | 835.34 | 9 367 (7 307, 2 060) | 32 877 | 203 s |
+| 12.5 ps, 1e-4 (tight by the method) | 5.354 | 0.6725 | 0.445 | 835.42 | 17 645 (16 494, 1 151) | 50 004 | 350 s |
+| 50 ps, 1e-5 | 5.354 | 0.6730 | 0.426 | 835.35 | 20 417 (15 914, 4 503) | 68 815 | 505 s |
+| 100 ps, 1e-5 | 5.350 | 0.6730 | 0.428 | 835.36 | 19 400 (14 844, 4 556) | 65 884 | 446 s |
+| 12.5 ps, 1e-5 (tighter) | 5.347 | 0.6732 | 0.427 | 835.36 | 27 786 (23 396, 4 390) | 84 559 | 581 s |
+| allowed difference (from the 12.5 ps, 1e-5 run) | 0.053 | 0.0067 | 0.0043 | 8.35 | | | |
+
+Where the steps go (the bench's 50 ps record): the gap's window (106.7 ns) holds 2 186 accepted
+points, 2 082 of them at the largest step; the two bursts' 77.7 ns hold 6 347, 12 ps apart on
+average and set by the error control; the 2 066 rejected steps are not written out, so not
+placed, but the gap's steps are nearly all at the largest step. No step fell back to gmin or
+source stepping (the operating points of the latency deck and the probe went through ngspice's
+dynamic gmin stepping, 332 of the latency deck's 14 606 iterations; the record's did not). Matrix
+loads (the devices' model evaluation) take 168 s of its 238 s, factoring 37 s. A larger TMAX
+thins only the gap: 100 ps takes 12 % fewer points (203 CPU s against the bench's 238 s of analysis, not
+side by side), and keeps idle_diff_mv
+(0.041 mV from the 12.5 ps, 1e-4 run; 0.048 mV from the 12.5 ps, 1e-5 run, where 0.053 mV is
+allowed), entry_ns and burst_diff_mv within the criterion, but idle_diff_mv
+moves 0.034 mV from the bench's 50 ps and keeps a tenth of its allowance and cm_step_mv is off the
+12.5 ps, 1e-4 run at both steps (0.065 mV, 15 %, at 50 ps; 0.060 mV at 100 ps). **Not adopted**: the
+record keeps TMAX 50 ps and reltol 1e-4. cm_step_mv misses the criterion by more than at
+d44ceab (2.6 % there): the runs at reltol 1e-5 agree
+within 0.002 mV on it (0.426, 0.428, 0.427 mV at 50, 100 and 12.5 ps), so the 1e-4 runs' error
+is the error control's, not the step's: against the 12.5 ps, 1e-5 run the bench's 50 ps, 1e-4
+record is 0.047 mV (11 %) off on cm_step_mv and the 12.5 ps, 1e-4 run 0.018 mV (4 %), where
+0.0043 mV (1 %) is allowed; its other three figures are within the criterion (idle_diff_mv
+0.014 mV, entry_ns 1.9 ps, burst_diff_mv 0.03 mV). The row's verdict does not move (0.38 against
+0.43 mV, limit 50 mV), but the criterion is not met at the bench's setting. A record that meets it
+for every figure: TMAX 100 ps at reltol 1e-5 (every figure within 0.003 mV and 0.2 ps of the
+12.5 ps, 1e-5 run), at 19 400 points and 446 CPU s, about 1.8 times the bench's record; not
+adopted here, where the aim was a cheaper deck: the choice is open.
+
+Profile of the whole bench at tt (`GOSTEADY_SLOT_DIR=/tmp/h-idle/slots GOSTEADY_MODEL_JOBS=1 nice
+-n 10 /usr/bin/time -v signoff sim signoff/tx.toml idle --corner tt -j 1 --out RUN`, at 73bf06a
+before and at c8978fb after; one ngspice at a time in the bench, beside a clean-clone CI and the
+scratch copies above; wall times from the run folders' file times):
+
+| part | before (73bf06a) | after (c8978fb) |
+|---|---|---|
+| the codes: model DC tables (half 12.3 s, replica with the external resistor 16.2 s at 10 753 Newton iterations, its shift deck 4.4 s, small-signal 1.2 s) and tx_logic on the model in Icarus | 49 s wall | 53 s wall (DC tables 36.1 s) |
+| the latency deck (the whole lane, five halves) | TMAX 7.5 ps: 4 143 points (none rejected), 14 274 iterations, 242 s of analysis, 249 s wall | TMAX 20 ps: 1 908 points (3 rejected), 7 977 iterations, 144 s of analysis, 151 s wall |
+| the probe (driver and channel, 9 ns) | 24 s wall | 30 s wall |
+| the record (driver and channel, 184 ns, 50 ps, 1e-4) | 10 600 points, 238 s of analysis | 10 583 points, 272 s of analysis (beside the 1e-5 copy) |
+| the bench's own CPU line | 555 s | 500 s |
+| the whole command, user + system | 567 s | 511 s |
+
+The bench's figures before and after (the same codes, stream and plan; the post pins placed
+0.78 ps earlier from the 20 ps deck's latencies, -4.9587 against -4.9579 ns after m): idle_diff_mv
+5.361 / 5.365, entry_ns 0.6713 / 0.6708, cm_step_mv 0.380 / 0.381, burst_diff_mv 835.33 / 835.34;
+the four rows met at tt in both; the RTL's IDLE_POST_DELAY_LD = 1 is the rule's delay in both
+(residue +1.296 / +1.294 UI), the data's bit in UI 10 in both (10.322, 10.353 / 10.327, 10.357
+UI). The latency deck's saving at tt: 2 235 time points and 6 297 Newton iterations, 98 s of its
+analysis here (40 %); the whole command 56 s less (567 to 511 s), its record having run on a
+busier machine than before. Per CI, if ss and ff save in the same proportion (not run): about
+300 CPU s at this load, more on the CI's oversubscribed cores (the idle bench took 3 162 CPU s
+over three corners at 93ad9a0).
 
 ## deemph
 
