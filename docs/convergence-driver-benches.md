@@ -67,7 +67,7 @@ The deck took its step from the lane deck (`TMAX = lane.TMAX`), and when the lan
 7.5 ps (655af40) it followed: the bench ran it at 7.5 ps, not at the 20 ps chosen above
 (docs/failures/idle-latency-step-of-the-lane.md). It now has its own TMAX (benches/idle/latency.py),
 checked again on the present design. The 7.5 ps row is the deck of the bench's run at 73bf06a
-(`GOSTEADY_SLOT_DIR=/tmp/h-idle/slots GOSTEADY_MODEL_JOBS=1 nice -n 10 /usr/bin/time -v signoff
+(`GOSTEADY_SLOT_DIR=FOLDER GOSTEADY_MODEL_JOBS=1 nice -n 10 /usr/bin/time -v signoff
 sim signoff/tx.toml idle --corner tt -j 1 --out RUN`; codes pu 20 pd 18 from tx_logic on the
 model; schematic cells with tx_sst_half, tx_clkbuf, tx_mux4to1 and tx_predrv extracted from their
 layouts); the other rows are copies of that deck with only `.tran`'s TMAX and `.options ...
@@ -162,7 +162,7 @@ for every figure: TMAX 100 ps at reltol 1e-5 (every figure within 0.003 mV and 0
 12.5 ps, 1e-5 run), at 19 400 points and 446 CPU s, about 1.8 times the bench's record; not
 adopted here, where the aim was a cheaper deck: the choice is open.
 
-Profile of the whole bench at tt (`GOSTEADY_SLOT_DIR=/tmp/h-idle/slots GOSTEADY_MODEL_JOBS=1 nice
+Profile of the whole bench at tt (`GOSTEADY_SLOT_DIR=FOLDER GOSTEADY_MODEL_JOBS=1 nice
 -n 10 /usr/bin/time -v signoff sim signoff/tx.toml idle --corner tt -j 1 --out RUN`, at 73bf06a
 before and at c8978fb after; one ngspice at a time in the bench, beside a clean-clone CI and the
 scratch copies above; wall times from the run folders' file times):
