@@ -95,8 +95,13 @@ BURST_INDEX = 1               # the record holds the end of the second burst (0-
 # delay (rising or falling pin) before the pin is to cross vdd/2.
 PROBE_POST_UP, PROBE_POST_DOWN = T_FIRST + 3e-9, T_FIRST + 5e-9
 ALIGN_TOL_NS = 0.02           # the record's timing against the plan (check_timing)
-RELTOL = 1e-4                 # the probe's and the record's own reltol: at the header's 1e-3, cm_step_mv
-                              # was 0.28 mV (23 %) from a run at 12.5 ps and 1e-4; at 1e-4, 0.032 mV
+RELTOL = 1e-5                 # the probe's and the record's own reltol: at the header's 1e-3, cm_step_mv
+                              # was 0.28 mV (23 %) from a run at 12.5 ps and 1e-4; at 1e-4 its
+                              # error is the error control's, 0.047 mV (11 %) from a run at 12.5 ps
+                              # and 1e-5 at 73bf06a, where 1 % is allowed; at 1e-5 (TMAX 50 ps) every
+                              # figure is within the criterion of that run (cm_step_mv 0.001 mV,
+                              # idle_diff_mv 0.007 mV), at about 2.1 times the record's CPU
+                              # (docs/convergence-driver-benches.md, "Again at 73bf06a")
 PROBE_BITS = [0, 0, 1, 1, 0, 0, 1, 1, 1, 1, 0, 0, 0, 0, 1, 1, 0, 0, 1, 1, 0, 0]   # 1.5 Gb/s-like
 OOB_REGISTER, COMWAKE_WRITE = 7, 0x2
 BENCH = "idle"

@@ -160,7 +160,12 @@ record is 0.047 mV (11 %) off on cm_step_mv and the 12.5 ps, 1e-4 run 0.018 mV (
 0.43 mV, limit 50 mV), but the criterion is not met at the bench's setting. A record that meets it
 for every figure: TMAX 100 ps at reltol 1e-5 (every figure within 0.003 mV and 0.2 ps of the
 12.5 ps, 1e-5 run), at 19 400 points and 446 CPU s, about 1.8 times the bench's record; not
-adopted here, where the aim was a cheaper deck: the choice is open.
+adopted in that change, whose aim was a cheaper deck. **Adopted since:** the probe and the record
+at reltol 1e-5 and TMAX 50 ps (benches/idle/idle.py RELTOL), the row 50 ps, 1e-5 above: every
+figure within the criterion of the 12.5 ps, 1e-5 run (cm_step_mv 0.001 mV, idle_diff_mv 0.007 mV,
+entry_ns 0.2 ps, burst_diff_mv 0.01 mV), at 505 CPU s for the record against 238 s; the bench
+then makes a figure that the check allows, at about 270 CPU s more a corner. (100 ps at 1e-5 was
+cheaper, 446 s, but the probe shares the record's TMAX and was not checked at 100 ps.)
 
 Profile of the whole bench at tt (`GOSTEADY_SLOT_DIR=FOLDER GOSTEADY_MODEL_JOBS=1 nice
 -n 10 /usr/bin/time -v signoff sim signoff/tx.toml idle --corner tt -j 1 --out RUN`, at 73bf06a
