@@ -323,11 +323,14 @@ Beside them: the four drawn blocks' configurations (their benches 531 CPU s, wit
 pex), and the faults check (720 s of wall time: the planted circuit fault on a model row reruns
 the model bench at every corner). The same benches at 93ad9a0 took 34 872 CPU s in all on this
 machine under a heavier load from other runs (CPU seconds grow with the load here:
-docs/convergence.md), so the two runs' CPU is not a like-for-like comparison. Since 316dfd5 two
-decks are cheaper, not yet timed in a clean-clone run: the lane in two segments of 128 compared
-bits instead of four of 64 (0.78 of a corner's segment CPU at tt; docs/convergence.md, "The lane
-in two segments of 128 bits") and the model stage's half DC deck without KLU and its driver
-transient as one deck (0.75 of the model bench's CPU at tt; docs/model.md, section "Cost"). What
+docs/convergence.md), so the two runs' CPU is not a like-for-like comparison. Since 316dfd5, not yet timed in a clean-clone run:
+the lane in two segments of 128 compared bits instead of four of 64 (0.78 of a corner's segment
+CPU at tt; docs/convergence.md, "The lane in two segments of 128 bits"), the model stage's half DC
+deck without KLU and its driver transient as one deck (0.75 of the model bench's CPU at tt;
+docs/model.md, section "Cost"), the idle bench's latency deck at its own TMAX of 20 ps (0.60 of
+its analysis at tt) but its probe and record at reltol 1e-5 so that cm_step_mv meets the
+convergence criterion (about 2.1 times the record's CPU), and the replica bench's search about 3 %
+cheaper (docs/convergence-driver-benches.md). What
 is left to reach the aims, not built: a lane deck with fewer devices or fewer UI of prefix and
 latency per compared bit, and the driver benches' decks at the header's reltol where their own
 convergence checks allow it.
