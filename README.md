@@ -274,9 +274,11 @@ cell's header lists, on the circuit as it is since 120a4d6): the rail within
 (ss, code 7); the idle-to-PRBS load step with the pads' charge 18.4 mV peak-to-peak at most
 (ss, code 7); 85 to 155 uA of quiescent current; 8.5 to 63 nA with en = 0. docs/datasheet.md has
 the table. The legs on its rail, their layout, tx_logic's low-swing registers and the bench
-ls_driver were built and run on the branch ls-legs but are not merged: with the rail devices every
-full-swing bench that holds a half costs 1.45 to 1.56 times as much CPU, and CI would pass its
-two hours (docs/failures/ci-time-rail-legs.md, with the branch's figures). The rows ls_* stand in
+ls_driver were built and run on the branch ls-legs but are not merged: on their extracted layout
+the bench ls_driver stops at ss (an isolated 1 does not reach the pads) and ls_energy is 6.711
+pJ/bit at tt against 6; and with the rail devices the lane costs 1.31 times its CPU at tt (side by
+side on the present decks), so the whole CI needs a run with them before they can land
+(docs/failures/ci-time-rail-legs.md, with the branch's figures). The rows ls_* stand in
 signoff/pending.
 
 docs/datasheet.md gathers these with the return loss, the de-emphasis, the model's million-bit
@@ -297,40 +299,39 @@ the pipeline latencies, the logic and the flow, from the same run.
                   # fingers merged): build/layout/BLOCK.extracted.spice; make test runs both
 
 `bash .ci/run` installs what the project uses on a fresh machine and then runs `make test`. On
-a clean clone at 316dfd5 (`env HOME=/tmp/ci/home CI=true /usr/bin/time -v bash .ci/run`, exit 0,
-this 8-core machine, with other simulations of up to two ngspice processes each beside it for
-most of the run, load average 4 to 24) it took 3 528 s (58.8 minutes) of wall time and 15 355 s
-(256 minutes) of CPU (user plus system, summed over every process, by `/usr/bin/time -v`): under
-the two hours, but over the specification's aims of 30 minutes and of 180 CPU minutes, so a
-2-core machine would take about two hours and eight minutes (256 CPU minutes over two cores).
-The clean-clone runs that landed before took 4 665 to 6 220 s on the machine that judges them.
-What the benches cost in that run (each bench prints its own CPU seconds, user plus system, with
-every process it ran; spec check, 2 556 s of wall time):
+a clean clone at 1b0b906 (`env HOME=/tmp/ci2/home CI=true /usr/bin/time -v bash .ci/run`, exit 0,
+this 8-core machine, nothing else heavy beside it) it took 2 616 s (43.6 minutes) of wall time and
+13 423 s (224 minutes) of CPU (user plus system, summed over every process, by `/usr/bin/time
+-v`): under the two hours, but over the specification's aims of 30 minutes and of 180 CPU
+minutes, so a 2-core machine would take about 1 h 52 min (224 CPU minutes over two cores). The
+run before it, at 316dfd5 (the same command, with other simulations beside it for most of the
+run, load average 4 to 24), took 3 528 s and 15 355 CPU s. The clean-clone runs that landed
+before took 4 665 to 6 220 s on the machine that judges them. What the benches cost (each bench
+prints its own CPU seconds, user plus system, with every process it ran; spec check 1 618 s of
+wall time at 1b0b906, 2 556 s at 316dfd5):
 
-| bench | runs | CPU s | what sets it |
-|---|---|---|---|
-| lane | 3 corners | 4 242 | four segments a corner of the whole transistor lane (3 598 MOSFETs; 1 337 to 1 460 CPU s a corner), the model stage and its driver transient |
-| model | 3 corners | 1 829 | DC tables of the half and the replica, the driver transient (two parts at that commit), tx_logic on the model in Icarus, the drift and million-bit runs |
-| idle | 3 corners | 1 752 | the latency deck (the whole lane, five halves) and the COMWAKE record at reltol 1e-4 |
-| replica | 3 corners, 30 samples | 1 272 | 33 searches of tx_logic on the transistor replica (22 to 54 CPU s a sample), the continuous replay at each corner |
-| flow | 1 | 1 128 | the stock OpenROAD flow of tx_logic |
-| deemph | 3 corners | 643 | the codes on the model, one transient of every post setting at reltol 1e-4 |
-| short | tt | 555 | its model stage (with the driver transient) and the driver through the short channel |
-| rl | 3 corners | 305 | the codes on the model, one AC analysis a state |
-| logic | 1 | 67 | tx_logic in Icarus and Verilator |
+| bench | runs | CPU s at 1b0b906 | at 316dfd5 | what sets it |
+|---|---|---|---|---|
+| lane | 3 corners | 3 408 | 4 242 | the whole transistor lane (3 598 MOSFETs) in two segments of 128 compared bits a corner (four of 64 at 316dfd5), the model stage and its driver transient |
+| idle | 3 corners | 2 066 | 1 752 | the latency deck (the whole lane, five halves; TMAX 20 ps since 1b0b906, the lane's 7.5 ps before) and the COMWAKE record (reltol 1e-5 since 1b0b906, 1e-4 before) |
+| model | 3 corners | 1 444 | 1 829 | DC tables of the half and the replica, the driver transient (one deck; two parts at 316dfd5), tx_logic on the model in Icarus, the drift and million-bit runs |
+| replica | 3 corners, 30 samples | 1 196 | 1 272 | 33 searches of tx_logic on the transistor replica, the continuous replay at each corner |
+| flow | 1 | 1 046 | 1 128 | the stock OpenROAD flow of tx_logic |
+| deemph | 3 corners | 551 | 643 | the codes on the model, one transient of every post setting at reltol 1e-4 |
+| short | tt | 476 | 555 | its model stage (with the driver transient) and the driver through the short channel |
+| rl | 3 corners | 214 | 305 | the codes on the model, one AC analysis a state |
+| logic | 1 | 63 | 67 | tx_logic in Icarus and Verilator |
 
-Beside them: the four drawn blocks' configurations (their benches 531 CPU s, with drc, lvs and
-pex), and the faults check (720 s of wall time: the planted circuit fault on a model row reruns
-the model bench at every corner). The same benches at 93ad9a0 took 34 872 CPU s in all on this
-machine under a heavier load from other runs (CPU seconds grow with the load here:
-docs/convergence.md), so the two runs' CPU is not a like-for-like comparison. Since 316dfd5, not yet timed in a clean-clone run:
-the lane in two segments of 128 compared bits instead of four of 64 (0.78 of a corner's segment
-CPU at tt; docs/convergence.md, "The lane in two segments of 128 bits"), the model stage's half DC
-deck without KLU and its driver transient as one deck (0.75 of the model bench's CPU at tt;
-docs/model.md, section "Cost"), the idle bench's latency deck at its own TMAX of 20 ps (0.60 of
-its analysis at tt) but its probe and record at reltol 1e-5 so that cm_step_mv meets the
-convergence criterion (about 2.1 times the record's CPU), and the replica bench's search about 3 %
-cheaper (docs/convergence-driver-benches.md). What
+Beside them: the four drawn blocks' configurations (their benches 663 CPU s at 1b0b906, with drc,
+lvs and pex), and the faults check (707 s of wall time: the planted circuit fault on a model row
+reruns the model bench at every corner). The deck changes between the two runs: the lane in two
+segments of 128 compared bits (docs/convergence.md, "The lane in two segments of 128 bits"), the
+model stage's half DC deck without KLU and its driver transient as one deck (docs/model.md,
+section "Cost"), the idle bench's latency deck at its own TMAX and its probe and record at reltol
+1e-5 so that cm_step_mv meets the convergence criterion, and the replica bench's search a little
+cheaper with its comparator latch held at a logic level (docs/convergence-driver-benches.md). The
+benches at 93ad9a0 took 34 872 CPU s in all on this machine under a heavier load from other runs
+(CPU seconds grow with the load here: docs/convergence.md), not a like-for-like comparison. What
 is left to reach the aims, not built: a lane deck with fewer devices or fewer UI of prefix and
 latency per compared bit, and the driver benches' decks at the header's reltol where their own
 convergence checks allow it.

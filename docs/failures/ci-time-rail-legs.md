@@ -277,3 +277,11 @@ above took 1.45 from a segment of 64 bits without the model stage. The legs stil
 on the extracted half the bench ls_driver stops at ss (the isolated bit, above), and a bench that
 stops fails the sign-off whatever its pending rows say; and the whole CI with the legs has not
 been run.
+
+The whole CI on main at 1b0b906, with these decks (`bash .ci/run` on a clean clone, exit 0, this
+8-core machine, nothing else heavy beside it), took 43.6 minutes and 13 423 CPU s (README, the CI
+section), against 58.8 minutes and 15 355 CPU s at 316dfd5; the estimate of about 130 minutes
+above was made from the run at 93ad9a0 on the decks of then, and is not remade here. What holds
+the legs back now is, first, the two failures on their extracted layout (the bench ls_driver
+stops at ss on the isolated bit, and ls_energy is 6.711 pJ/bit at tt against 6), and then a
+clean-clone CI with them, which has not been run.
