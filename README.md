@@ -303,10 +303,15 @@ a clean clone at 1b0b906 (`env HOME=/tmp/ci2/home CI=true /usr/bin/time -v bash 
 this 8-core machine, nothing else heavy beside it) it took 2 616 s (43.6 minutes) of wall time and
 13 423 s (224 minutes) of CPU (user plus system, summed over every process, by `/usr/bin/time
 -v`): under the two hours, but over the specification's aims of 30 minutes and of 180 CPU
-minutes, so a 2-core machine would take about 1 h 52 min (224 CPU minutes over two cores). The
+minutes, so a 2-core machine would take about 1 h 52 min (224 CPU minutes over two cores; 2 h 28
+min by the run at 625d182 below, over the two hours). The
 run before it, at 316dfd5 (the same command, with other simulations beside it for most of the
-run, load average 4 to 24), took 3 528 s and 15 355 CPU s. The clean-clone runs that landed
-before took 4 665 to 6 220 s on the machine that judges them. What the benches cost (each bench
+run, load average 4 to 24), took 3 528 s and 15 355 CPU s. The same tree again, at 625d182 (only
+docs and pending reasons changed since 1b0b906), took 3 382 s and 17 804 CPU s with every figure the
+same: on this machine a run's CPU seconds vary by up to about 40 % from one run to the next (the
+lane 3 408 against 4 793 CPU s), so the columns below compare within that, and each deck's saving
+is the one its paired runs give in the docs named below. The clean-clone runs that landed before
+took 4 665 to 6 220 s on the machine that judges them. What the benches cost (each bench
 prints its own CPU seconds, user plus system, with every process it ran; spec check 1 618 s of
 wall time at 1b0b906, 2 556 s at 316dfd5):
 
