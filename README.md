@@ -299,7 +299,7 @@ the pipeline latencies, the logic and the flow, from the same run.
                   # fingers merged): build/layout/BLOCK.extracted.spice; make test runs both
 
 `bash .ci/run` installs what the project uses on a fresh machine and then runs `make test`. On
-a clean clone at 1b0b906 (`env HOME=/tmp/ci2/home CI=true /usr/bin/time -v bash .ci/run`, exit 0,
+a clean clone at 1b0b906 (`env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run`, exit 0,
 this 8-core machine, nothing else heavy beside it) it took 2 616 s (43.6 minutes) of wall time and
 13 423 s (224 minutes) of CPU (user plus system, summed over every process, by `/usr/bin/time
 -v`): under the two hours, but over the specification's aims of 30 minutes and of 180 CPU
